@@ -1,34 +1,51 @@
 # CELSI byte lane: the main job, the tests and the plots.
-#   make lane           PRBS7 through the transistor lane at the typical corner (signoff sim), with the
-#                       bits compared and the errors
-#   make test           the project's tests (pytest)
-#   make plots          the PNGs of docs/img from simulations: channel loss, the typical eye
+#   make lane           installs what the project needs (make setup), then PRBS7 through the transistor
+#                       lane at the typical corner (signoff sim): block runs, the model fitted to them, the
+#                       logic trained on the model, then the lane on the trained codes
+#   make test           installs what the project needs, then the project's tests (pytest)
+#   make setup          the pinned Python packages (requirements.txt), and a check of the tools on PATH
+#   make plots          the PNGs of docs/img from simulations: channel loss, the typical eye, training
 #   make lane-standins  the lane deck on the behavioural stand-ins of benches/standins (never a sign-off)
 #   make signoff        signoff run signoff/celsi.toml, whole (as CI does)
+#   make lock           refreshes the locked copies from ../shared/lock (commit them)
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
 PYTHON ?= python3
 CORNER ?= tt_025C_1v80
 SIM = build/signoff/celsi.sim.lane/spec/lane/$(CORNER)
+BLOCKS = build/signoff/celsi.sim.blocks/spec/blocks/$(CORNER)
 
-.PHONY: lane test plots lane-standins signoff lock
+.PHONY: setup check-tools lane test plots lane-standins signoff lock
+
+# Tools that the project needs and does not install itself: ngspice, signoff, Icarus and the kit.
+check-tools:
+	@for tool in ngspice signoff iverilog vvp; do \
+	  command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; done
+	@[ -n "$$PDK_ROOT" ] && [ -f "$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ] || \
+	  { echo "setup: PDK_ROOT has no sky130A kit (libs.tech/combined/sky130.lib.spice)"; exit 1; }
+	@echo "setup: $$(ngspice --version 2>/dev/null | grep -m1 -o 'ngspice-[0-9]*'), signoff, $$(iverilog -V 2>/dev/null | head -1 | cut -d' ' -f1-4), sky130A under PDK_ROOT"
+
+setup: check-tools
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-lane:
+lane: setup
 	@mkdir -p build
 	signoff sim signoff/celsi.toml lane --corner $(CORNER) | tee build/lane.$(CORNER).txt
-	@grep -E '^(bit_errors|bits_checked) = ' $(SIM)/command.log
+	@grep -E '^(bit_errors|bits_checked|trim_code|sample_offset_ps) = ' $(SIM)/command.log
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 plots:
-	$(PYTHON) -m celsi.plots --lane $(SIM) --corner $(CORNER) --out docs/img \
+	$(PYTHON) -m celsi.plots --lane $(SIM) --blocks $(BLOCKS) --corner $(CORNER) --out docs/img \
 	  --run "make lane (signoff sim signoff/celsi.toml lane --corner $(CORNER))"
 
 lane-standins:
-	$(PYTHON) -m celsi.lane --standins --out build/lane/standins
+	$(PYTHON) -m celsi.lane --standins --trim 16 --vref 32 --header $(SIM)/header.spice --out build/lane/standins
 
 signoff:
-	signoff run signoff/celsi.toml
+	signoff run -j 5 signoff/celsi.toml

@@ -5,8 +5,9 @@
 *   header.spice    the corner's models, .temp and .param vdd / vtt (signoff's $SIGNOFF_HEADER)
 *   cells.spice     the leaf blocks' subcircuits (signoff's $SIGNOFF_NETLIST; behavioural stand-ins
 *                   from benches/standins/ only in the make target lane-standins, never in sign-off)
-*   stimulus.spice  the bench sources that carry the PRBS words, the neighbours' sequences and the codes,
-*                   and the control block (the transient, and the vectors written for the measurements)
+*   stimulus.spice  the bench sources that carry the PRBS words, the neighbours' sequences, the codes and
+*                   the logic's reset rst (high, then released), and the control block (the transient, and
+*                   the vectors written for the measurements)
 * Each data line runs between its own two neighbours (bench sources with the driver's swing, edges and
 * 300 ohm source, each with its own PRBS, terminated like the victim); the neighbours' pads and
 * terminations hang on vdd_nb and vtt_nb, so that the lane's energy counts only vdd and vtt.
@@ -57,12 +58,15 @@ Xtas as_out vtt_nb rx_term
 Xnbsn bs_in vdd_nb 0 ubump_pad
 Xnbsf bs_out vdd_nb 0 ubump_pad
 Xtbs bs_out vtt_nb rx_term
+* the byte's one word clock: clk_e / 4 for the eight des8 and the logic, its phase set by the logic's
+* reset rst (driven from stimulus.spice)
+Xdiv clk_e rst wclk vdd 0 des_div
 
 * ---- data bit 0 ----
 Xtx0 d0_0 d0_1 d0_2 d0_3 d0_4 d0_5 d0_6 d0_7 clk250 ph0 ph90 ph180 ph270 tx0 vdd 0 tx_bit
 Xch0 a0_in tx0 b0_in a0_out rx0 b0_out 0 chan_3mm
 Xrx0 rx0 vtt c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 clk_e clk_o nbias dout0_0 dout0_1 dout0_2 dout0_3 dout0_4 dout0_5 dout0_6 dout0_7
-+ wclk0 vdd 0 rx_bit
++ wclk vdd 0 rx_bit
 Xna0n a0_in vdd_nb 0 ubump_pad
 Xna0f a0_out vdd_nb 0 ubump_pad
 Xta0 a0_out vtt_nb rx_term
@@ -74,7 +78,7 @@ Xtb0 b0_out vtt_nb rx_term
 Xtx1 d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 d1_7 clk250 ph0 ph90 ph180 ph270 tx1 vdd 0 tx_bit
 Xch1 a1_in tx1 b1_in a1_out rx1 b1_out 0 chan_3mm
 Xrx1 rx1 vtt c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 clk_e clk_o nbias dout1_0 dout1_1 dout1_2 dout1_3 dout1_4 dout1_5 dout1_6 dout1_7
-+ wclk1 vdd 0 rx_bit
++ wclk vdd 0 rx_bit
 Xna1n a1_in vdd_nb 0 ubump_pad
 Xna1f a1_out vdd_nb 0 ubump_pad
 Xta1 a1_out vtt_nb rx_term
@@ -86,7 +90,7 @@ Xtb1 b1_out vtt_nb rx_term
 Xtx2 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 clk250 ph0 ph90 ph180 ph270 tx2 vdd 0 tx_bit
 Xch2 a2_in tx2 b2_in a2_out rx2 b2_out 0 chan_3mm
 Xrx2 rx2 vtt c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 clk_e clk_o nbias dout2_0 dout2_1 dout2_2 dout2_3 dout2_4 dout2_5 dout2_6 dout2_7
-+ wclk2 vdd 0 rx_bit
++ wclk vdd 0 rx_bit
 Xna2n a2_in vdd_nb 0 ubump_pad
 Xna2f a2_out vdd_nb 0 ubump_pad
 Xta2 a2_out vtt_nb rx_term
@@ -98,7 +102,7 @@ Xtb2 b2_out vtt_nb rx_term
 Xtx3 d3_0 d3_1 d3_2 d3_3 d3_4 d3_5 d3_6 d3_7 clk250 ph0 ph90 ph180 ph270 tx3 vdd 0 tx_bit
 Xch3 a3_in tx3 b3_in a3_out rx3 b3_out 0 chan_3mm
 Xrx3 rx3 vtt c3_0 c3_1 c3_2 c3_3 c3_4 c3_5 clk_e clk_o nbias dout3_0 dout3_1 dout3_2 dout3_3 dout3_4 dout3_5 dout3_6 dout3_7
-+ wclk3 vdd 0 rx_bit
++ wclk vdd 0 rx_bit
 Xna3n a3_in vdd_nb 0 ubump_pad
 Xna3f a3_out vdd_nb 0 ubump_pad
 Xta3 a3_out vtt_nb rx_term
@@ -110,7 +114,7 @@ Xtb3 b3_out vtt_nb rx_term
 Xtx4 d4_0 d4_1 d4_2 d4_3 d4_4 d4_5 d4_6 d4_7 clk250 ph0 ph90 ph180 ph270 tx4 vdd 0 tx_bit
 Xch4 a4_in tx4 b4_in a4_out rx4 b4_out 0 chan_3mm
 Xrx4 rx4 vtt c4_0 c4_1 c4_2 c4_3 c4_4 c4_5 clk_e clk_o nbias dout4_0 dout4_1 dout4_2 dout4_3 dout4_4 dout4_5 dout4_6 dout4_7
-+ wclk4 vdd 0 rx_bit
++ wclk vdd 0 rx_bit
 Xna4n a4_in vdd_nb 0 ubump_pad
 Xna4f a4_out vdd_nb 0 ubump_pad
 Xta4 a4_out vtt_nb rx_term
@@ -122,7 +126,7 @@ Xtb4 b4_out vtt_nb rx_term
 Xtx5 d5_0 d5_1 d5_2 d5_3 d5_4 d5_5 d5_6 d5_7 clk250 ph0 ph90 ph180 ph270 tx5 vdd 0 tx_bit
 Xch5 a5_in tx5 b5_in a5_out rx5 b5_out 0 chan_3mm
 Xrx5 rx5 vtt c5_0 c5_1 c5_2 c5_3 c5_4 c5_5 clk_e clk_o nbias dout5_0 dout5_1 dout5_2 dout5_3 dout5_4 dout5_5 dout5_6 dout5_7
-+ wclk5 vdd 0 rx_bit
++ wclk vdd 0 rx_bit
 Xna5n a5_in vdd_nb 0 ubump_pad
 Xna5f a5_out vdd_nb 0 ubump_pad
 Xta5 a5_out vtt_nb rx_term
@@ -134,7 +138,7 @@ Xtb5 b5_out vtt_nb rx_term
 Xtx6 d6_0 d6_1 d6_2 d6_3 d6_4 d6_5 d6_6 d6_7 clk250 ph0 ph90 ph180 ph270 tx6 vdd 0 tx_bit
 Xch6 a6_in tx6 b6_in a6_out rx6 b6_out 0 chan_3mm
 Xrx6 rx6 vtt c6_0 c6_1 c6_2 c6_3 c6_4 c6_5 clk_e clk_o nbias dout6_0 dout6_1 dout6_2 dout6_3 dout6_4 dout6_5 dout6_6 dout6_7
-+ wclk6 vdd 0 rx_bit
++ wclk vdd 0 rx_bit
 Xna6n a6_in vdd_nb 0 ubump_pad
 Xna6f a6_out vdd_nb 0 ubump_pad
 Xta6 a6_out vtt_nb rx_term
@@ -146,7 +150,7 @@ Xtb6 b6_out vtt_nb rx_term
 Xtx7 d7_0 d7_1 d7_2 d7_3 d7_4 d7_5 d7_6 d7_7 clk250 ph0 ph90 ph180 ph270 tx7 vdd 0 tx_bit
 Xch7 a7_in tx7 b7_in a7_out rx7 b7_out 0 chan_3mm
 Xrx7 rx7 vtt c7_0 c7_1 c7_2 c7_3 c7_4 c7_5 clk_e clk_o nbias dout7_0 dout7_1 dout7_2 dout7_3 dout7_4 dout7_5 dout7_6 dout7_7
-+ wclk7 vdd 0 rx_bit
++ wclk vdd 0 rx_bit
 Xna7n a7_in vdd_nb 0 ubump_pad
 Xna7f a7_out vdd_nb 0 ubump_pad
 Xta7 a7_out vtt_nb rx_term

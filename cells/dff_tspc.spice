@@ -3,8 +3,10 @@
 * Function
 *   q takes the value of d at each rising edge of clk and holds it until the next rising edge.
 *   One clock phase only (no local clock inverter, no complement clock). Non-inverting. No reset.
-*   The flip-flop of ser_retime (14 a bit) and des8 (18 a bit), in place of the kit's dfxtp_1 / dfxbp_1
-*   (24 / 28 MOSFETs each): 11 MOSFETs.
+*   The flip-flop of ser_retime (14 a bit), in place of the kit's dfxtp_1 (24 MOSFETs): 11 MOSFETs.
+*   Dynamic: only for clocks that never stop while the block is powered (ser_retime's clk250 and ph0,
+*   from the clock source). Where a clock can stop (des8's clk_e and clk_o, which stop with the strobe),
+*   the static cells/dff_st.spice serves (failure note dff_tspc-stopped-clock).
 *
 * Topology (three dynamic TSPC stages after Yuan and Svensson, then a static output inverter)
 *   stage 1, p-latch, transparent while clk is low:   mb  = not d

@@ -15,11 +15,14 @@
 *   nbias  output, about 0.72 V; drives nine tail gates (9 x 80 um x 0.5 um) and its route.
 *   vdd    1.71 .. 1.89 V; vss ground. nfet body and resistor body on vss.
 *
-* Branch current and node voltage (benches/blocks/rx_preamp_tb.spice, op, nine tails on nbias)
-*   corner            nbias     reference current (vdd -> xrb -> xmb)
-*   tt 1.80 V  25 C   0.719 V   65.1 uA
-*   ss 1.71 V 125 C   0.687 V   58.7 uA
-*   ff 1.89 V -40 C   0.740 V   70.4 uA
+* Node voltage, measured by the blocks bench (python3 -m celsi.blocks, run by
+* `signoff sim signoff/celsi.toml blocks --corner CORNER` at each corner), schematic, on signoff's
+* corner header: typical passives at tt, resistors and capacitors high at ss, low at ff
+* (deck benches/model/pa_ac.spice, op, nine tails on nbias):
+*   tt 1.80 V 25 C: nbias 0.719 V    ss 1.71 V 125 C: 0.677 V    ff 1.89 V -40 C: 0.749 V
+* Reference current (vdd -> xrb -> xmb), from benches/blocks/rx_preamp_tb.spice (typical passives
+* at every corner; not rerun): 65.1 uA (tt), 58.7 uA (ss), 70.4 uA (ff); nbias there 0.719 /
+* 0.687 / 0.740 V. The reference current is not rerun with the resistor's corners.
 *
 * Sizes and the reason for each (hand figures; the figures above are the measured ones)
 *   Why a resistor reference: each preamp's output common mode is VDD - Itail*RL/2 with RL a

@@ -17,13 +17,13 @@
 *   vref    from vref_dac6; about 19 fF at 1 GHz (rx_preamp).
 *   clk_e, clk_o  from clk_buf; one rx_sa clock input each, about 9 fF.
 *   nbias   from rx_bias (one a lane); one tail gate, 80 um x 0.5 um.
-*   q_e, q_o  to des8 (one dff_tspc d input each, 1.4 fF; the block benches load them with a kit dfxtp_1
-*             D input, 1.1 fF); each carries the estimated wire load cw_<net>.
+*   q_e, q_o  to des8 (one dff_st d input each, 1.4 fF; the block benches load them with a dff_st);
+*             each carries the estimated wire load cw_<net>.
 *   vdd     1.71 .. 1.89 V; vss ground.
 *
-* Currents: 386 uA (tt), 358 uA (ss), 407 uA (ff) average from vdd with the 2 Gb/s pattern and
-*   1 GHz clocks, rx_bias not included (benches/blocks/rx_fe_tb.spice); the preamp's tail is
-*   about 240 uA of it.
+* Currents: 386 uA (tt, the earlier bench), 337 uA (ss), 449 uA (ff) average from vdd with the 2 Gb/s pattern and
+*   1 GHz clocks, rx_bias not included (benches/blocks/rx_fe_tb.spice, loaded by dff_st d inputs); the
+*   preamp's tail is about 240 uA of it (tt).
 *
 * Sizes: see each sub-block's header. cw_q_e, cw_q_o: estimated wire load of the route from the
 *   latches to the deserialiser, 10 fF each.
@@ -41,7 +41,13 @@
 *   slicer O flipped within 0.02 mV of the search's first midpoint (0 mV); not cross-checked.
 *   The two slicers of one sample differ by up to 13 mV: the slicers' own mismatch, divided by the
 *   preamp's gain, is larger than the 1.9 mV of the input pair's hand figure (the latch devices
-*   are not in that figure). Not run: mismatch at ss and ff, more than five samples.
+*   are not in that figure). That bench drove vref from a 10k/10k divider with no capacitor, so the
+*   preamp's kickback read as offset (failure note vref-kickback-offset-ripple).
+*   The sign-off's offset bench (benches/offset.spice: vref from the real vref_dac6 at code 32, the pad
+*   from the real sstl_drv held high with the search step in rx_term's vtt return) reads +0.83 mV on
+*   both slicers with no mismatch, and over its 30 mismatch samples at tt (`signoff sim
+*   signoff/celsi.toml offset`) a worst of 17.9 mV (slicer E of sample 10), standard deviation 6.5 mV
+*   (E) and 7.2 mV (O). Not run: mismatch at ss and ff.
 
 .subckt rx_fe pad vref clk_e clk_o nbias q_e q_o vdd vss
 * preamp: inp = pad, inn = vref

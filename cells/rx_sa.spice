@@ -46,11 +46,11 @@
 *   cw_outp, cw_outn: estimated wire load of the route to rx_sr, 2 fF each.
 *
 * Measured (benches/blocks/rx_sa_tb.spice: +-10 mV differential at VDD - 0.4 V common mode,
-* through 3.3 kohm, rx_sr and a kit dfxtp D input plus 10 fF on q; four alternating cycles)
+* through 3.3 kohm, rx_sr and a dff_st d input (des8's) plus 10 fF on q, q starting at 0; four cycles)
 *   corner  clk 50% -> falling output 50%   losing output's lowest point   clk -> q (rise / fall)
-*   tt       96 .. 97 ps                    0.96 V                         142 / 258 ps
-*   ss      140 .. 144 ps                   0.96 V                         166 / 343 ps
-*   ff       64 .. 66 ps                    0.93 V                         172 / 204 ps
+*   tt       96 .. 97 ps                    0.96 V                         243 / 259 ps
+*   ss      140 .. 144 ps                   0.96 V                         298 / 345 ps
+*   ff       64 .. 66 ps                    0.93 V                         199 / 204 ps
 *   The losing output dips to about half of vdd before it is pulled back; rx_sr's inputs see the
 *   dip on both sides (it sets nothing in the runs above: the latch changes only on the winner).
 

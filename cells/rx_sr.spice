@@ -14,15 +14,15 @@
 *
 * Ports (order of the block list): s r q qb vdd vss
 *   s, r   from rx_sa's outn and outp; input load about 5 fF each (2 um pfet + 2 um nfet gate).
-*   q      to the deserialiser's first flop (a dff_tspc d input, 1.4 fF; the benches below load it with a
-*          kit sky130_fd_sc_hd dfxtp_1 D input, 1.1 fF) and its route;
+*   q      to the deserialiser's first flop (a dff_st d input, 1.4 fF; the benches below load it with a
+*          dff_st d input, as des8 has it) and its route;
 *          qb is the complement, loaded only by the latch.
 *   vdd    1.71 .. 1.89 V; vss ground. No static current.
 *
 * Sizes and the reason for each
 *   Input-driven devices (xq1p, xq2n, xb1p, xb2n): w = 2 um, l = 0.15 um. q falls in two stages
 *        (r low -> qb rises -> q falls through two series nfets), so the pull-down stacks are 2 um
-*        (about 1.5 kohm in series at tt) into about 20 fF on q (own drains, dfxtp D, 3 fF here and
+*        (about 1.5 kohm in series at tt) into about 20 fF on q (own drains, dff_st d, 3 fF here and
 *        rx_fe's 10 fF route): 2.2 * 1.5k * 20 fF = 66 ps a stage. With 1 um devices the fall of q
 *        took 314 ps after clk at ss (benches/blocks/rx_sa_tb.spice), too close to the
 *        deserialiser's sampling 500 ps after clk.
@@ -30,8 +30,10 @@
 *   Junction areas (lane plan): one finger of width W: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 *   cw_q, cw_qb: estimated wire load inside the latch, 3 fF on q, 1 fF on qb.
 *
-* Measured (benches/blocks/rx_sa_tb.spice, slicer input +-10 mV, q loaded by a dfxtp D and 10 fF)
-*   clk -> q 50%, rise / fall: 142 / 258 ps (tt), 166 / 343 ps (ss), 172 / 204 ps (ff).
+* Measured (benches/blocks/rx_sa_tb.spice, slicer input +-10 mV, q loaded by a dff_st d and 10 fF)
+*   clk -> q 50%, rise / fall: 243 / 259 ps (tt), 298 / 345 ps (ss), 199 / 204 ps (ff), q starting
+*   at 0 (.ic); the earlier bench (q free at the operating point, a kit dfxtp_1 D input as the load)
+*   read 142 / 258, 166 / 343, 172 / 204 ps.
 *   In the front end, with the preamp's full swing at the slicer, clk -> q is 142 .. 162 ps (tt),
 *   182 .. 220 ps (ss) and 113 .. 122 ps (ff) (benches/blocks/rx_fe_tb.spice).
 

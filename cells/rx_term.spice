@@ -26,13 +26,14 @@
 *   three in parallel: 100 ohm. Current density 0.75 mA / 5.73 um = 0.13 mA/um.
 *   Temperature: the body (tc1 +0.51e-3 /K, tc2 +1.2e-6 /K2, 80 % of the value) moves it.
 *
-* Measured (benches/blocks/drv_static.spice, pad at vtt + 0.23 V and vtt - 0.23 V through 100 ohm)
-*   tt 25 C: 99.98 ohm    ss 125 C: 104.80 ohm    ff -40 C: 97.95 ohm (the same at both levels:
-*   the kit's model has no voltage coefficient).
-*   Corners: the kit selects its resistor corner by the model library's section (hl, hh, lh, ll
-*   for high or low resistance), not by the transistor corner. The project's corner runs load the
-*   tt, ss and ff sections, which all carry typical passives, so the spread measured here is
-*   temperature only; a +-process spread of the sheet resistance is not run.
+* Measured by the blocks bench (python3 -m celsi.blocks, run by
+* `signoff sim signoff/celsi.toml blocks --corner CORNER` at each corner), schematic, on signoff's
+* corner header: typical passives at tt, resistors and capacitors high at ss, low at ff
+* (deck benches/model/drv_static.spice, pad at vtt + 0.23 V and vtt - 0.23 V through 100 ohm)
+*   tt 25 C: 99.98 ohm    ss 125 C: 119.05 ohm    ff -40 C: 83.93 ohm (the same at both
+*   levels: the kit's model has no voltage coefficient).
+*   Corners: signoff's corner header loads the resistor's high corner at ss and its low corner at
+*   ff with the transistors' section, so the spread is the sheet resistance's and the temperature's.
 
 .subckt rx_term pad vtt
 xrt1 pad vtt vtt sky130_fd_pr__res_high_po w=5.73 l=4.015

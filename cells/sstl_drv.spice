@@ -64,10 +64,18 @@
 *        0.29*Wf*(nf/2 + 1), pd = ps = 2*(Wf + 0.29)*(nf/2 + 1), rounded to 0.01.
 *   cw_pad: estimated wire load of the route from the driver to its bump, 10 fF.
 *
-* Measured (benches/blocks/drv_static.spice and drv_link.spice, typical passives at every corner)
+* Measured by the blocks bench (python3 -m celsi.blocks, run by
+* `signoff sim signoff/celsi.toml blocks --corner CORNER` at each corner), schematic, on signoff's
+* corner header: typical passives at tt, resistors and capacitors high at ss, low at ff
+* (deck benches/model/drv_static.spice: DC load lines at 100 and 50 ohm to vtt, input charge Q / VDD)
 *                           tt 25 C 1.80 V   ss 125 C 1.71 V   ff -40 C 1.89 V
-*   source, in high (ohm)        300.8            318.6             291.1
-*   source, in low (ohm)         301.3            324.1             288.4
+*   source, in high (ohm)        300.8            357.5             252.8
+*   source, in low (ohm)         301.3            364.0             248.9
+*   input, Q / VDD (fF)          8.66             8.74              8.71
+*   The source follows the resistor's corner and temperature (+19 % at ss, -16 % at ff); rx_term
+*   is the same resistor and moves with it, so the pad's settled swing moves less: 423, 396
+*   and 449 mV (benches/model/link_steps.spice, same runs).
+* Measured by benches/blocks/drv_link.spice (typical passives at every corner; not rerun):
 *   in -> g, rise/fall of pad (ps)  141/147        184/183           107/118
 *   Each edge of g couples through the legs' gate-drain capacitance to the pad: a pre-shoot of
 *   about 10 mV at the far end, opposite to the coming edge and just before it.

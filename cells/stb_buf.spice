@@ -1,70 +1,75 @@
 * stb_buf: strobe receiver's differential-to-single-ended buffer, non-inverting.
 *
-* Function: turns rx_preamp's differential strobe output (common mode about vdd - 0.4 V, 1.2 to
-*   1.5 V over corners, >= 300 mVpp differential, 1 GHz) into a full-swing CMOS clock with 50%
-*   duty cycle. out rises when inp rises above inn. Works over an input common mode of 1.1 to 1.6 V.
-* Topology (four stages):
-*   1. nfet pair xm1/xm2 (w = 4, l = 0.15) with res_high_po loads xrl1/xrl2 to vdd, tail xmt1:
-*      gain and a level shift down to o1p/o1n (about 1.16 V common mode at tt).
-*   2. nfet pair xm3/xm4 with a pfet mirror load xm5/xm6, tail xmt2: single-ended o2, rail to
-*      about 0.15 V, slewing alike both ways because the whole tail current is steered.
-*   3. inverter xn1/xp1 with a raised trip point (wp/wn = 5) near the middle of o2's swing.
-*   4. inverter xn2/xp2 (2/4 um) driving stb_trim.
-*   Bias: res_high_po xrb from vdd into the diode nfet xmb (nbias_50u); xmt1 (x4) and xmt2 (x3)
+* Function: turns rx_preamp's differential strobe output (common mode about vdd - 0.4 V, each side
+*   swinging about 0.8 V at the full line swing, 1 GHz) into a full-swing CMOS clock for stb_trim.
+*   out rises when inp rises above inn. Its rise is made slower than its fall, to take out most of
+*   the preamp's own duty error (the preamp's output falls 17 .. 42 ps more slowly than it rises).
+* Topology (two stages, so that the strobe path's fixed delay is short):
+*   1. nfet pair xm1/xm2 (4/0.15 um) with res_high_po loads xrl1/xrl2 to vdd, tail xmt1: gain and a
+*      level shift down to o1p/o1n, whose common mode leaves stage 2's tail its headroom.
+*   2. nfet pair xm3/xm4 (6/0.15 um) into a pfet mirror xm5 (diode, 12 um) / xm6 (output, 6.6 um),
+*      tail xmt2: the single-ended output out, rail to rail. It rises through the mirror at 0.55 of
+*      the mirrored current and falls through xm4.
+*   Bias: res_high_po xrb from vdd into the diode nfet xmb (nbias_50u); xmt1 (x8) and xmt2 (x10)
 *   mirror it. No bias port is needed and no ideal source is used.
-* Ports: inp, inn (from rx_preamp; input capacitance 5.4 fF a side at tt by AC at 1 GHz, limit
-*   20 fF), out (full-swing clock to stb_trim), vdd, vss.
+* Ports: inp, inn (from rx_preamp; the gates of one 4/0.15 um nfet each, about 5 fF a side, the
+*   input pair of the earlier four-stage cut, measured 5.4 fF there; not measured again), out
+*   (full-swing clock to stb_trim, one 3/6 um inverter gate), vdd, vss.
 * Supply: vdd 1.71 to 1.89 V.
-* Branch currents (balance, I_b : I_1 : I_2 = 1 : 4 : 3): 385 uA static from vdd in all at tt
-*   (bias 48 uA, stage 1 192 uA, stage 2 144 uA), 313 uA at ss (res high), 542 uA at ff;
-*   0.32..0.44 mA average over corners with the 1 GHz clock running.
-* Node voltages (balance, tt / ss res-high / ff): nbias_50u 0.92 / 0.90 / 0.92 V, tail1 0.50 /
-*   0.43 / 0.60 V, o1p = o1n 1.16 / 1.14 / 1.17 V, tail2 0.28 / 0.28 / 0.30 V, mir 0.88 /
-*   0.92 / 0.93 V (input common mode vdd - 0.4 V).
+* Branch currents (balance, I_b : I_1 : I_2 = 1 : 8 : 10, hand figures: I_b ~ 40 uA at ss, 48 uA at
+*   tt): static current from vdd in all at balance 0.84 mA at tt_025C_1v80, 0.65 mA at ss_125C_1v71
+*   (res high), 1.07 mA at ff_n40C_1v89 (res low).
+*   Mean supply current with the 1 GHz strobe (benches/blocks/stb_path.spice, current_code lines):
+*   0.63 mA at ss_125C_1v71, 0.79 mA at tt_025C_1v80, 1.00 mA at ff_n40C_1v89.
+* Node voltages (balance: rx_preamp with both inputs on vtt; benches/blocks/stb_path.spice, op_balance):
+*   corner         nbias_50u  tail1   o1p = o1n  tail2   mir     out     (inp = inn)
+*   tt_025C_1v80   0.923      0.438   1.263      0.306   0.776   0.442   1.402 V
+*   ss_125C_1v71   0.900      0.385   1.232      0.299   0.803   0.432   1.333 V
+*   ff_n40C_1v89   0.939      0.521   1.296      0.351   0.816   0.534   1.468 V
+*   out sits below vdd/2 at balance: with the 0.55 mirror it needs inp somewhat above inn to cross
+*   vdd/2 (that input offset was not measured), which is what delays its rise.
 *
-* Sizes and why (hand calculation for the slow corner, ss, 1.71 V, 125 C):
-* - Bias: I_b = (vdd - V_GS,b) / R_b. R_b = res_high_po w = 0.35 l = 20: body 325 Ohm/sq *
-*   (20 + 0.25) / 0.33 + head 346 / 0.48 ~ 20.6 kOhm nominal. At ss V_GS,b ~ 0.9 V:
+* Sizes and why (hand calculation for the slow corner, ss, 1.71 V, 125 C, res-high):
+* - Bias: I_b = (vdd - V_GS,b) / R_b, R_b = res_high_po w = 0.35 l = 20: body 325 Ohm/sq *
+*   (20 + 0.25) / 0.33 + heads 346 / 0.48 ~ 20.6 kOhm nominal; at ss V_GS,b ~ 0.9 V:
 *   I_b = 0.81 V / 20.6 kOhm ~ 40 uA. xmb w/l = 2/0.5 (long for mirror accuracy).
-* - Stage 1: tail xmt1 w = 8 (x4): I_1 ~ 160 uA at ss. Loads R_L = res_high_po 0.35 x 6:
-*   ~ 6.7 kOhm; common mode o1 = vdd - (I_1 / 2) R_L = 1.71 - 0.08 mA * 6.7 kOhm ~ 1.17 V (a
-*   ratio of two res_high_po, so it tracks the resistor corner). Gain gm R_L ~ 1.5 mS * 6.7 kOhm
-*   ~ 10: the 300 mVpp input steers the tail fully; o1 swings about 0.9 to 1.5 V.
-*   Headroom at the lowest input common mode 1.1 V: V_tail1 = 1.1 - V_GS(80 uA, w = 4) ~ 1.1 -
-*   0.75 = 0.35 V > V_DSAT of xmt1 (~0.2 V). At 1.6 V the pair enters triode on its low side,
-*   which a limiting stage allows. Pole: R_L * (C_gs(xm3) + C_db + C_res) ~ 6.7 kOhm * 12 fF =
-*   80 ps, f_p ~ 2 GHz, above the 1 GHz clock.
-*   Input pair w = 4, l = 0.15: C_in ~ W L C_ox * 2/3 + overlaps ~ 5 fF, a quarter of the 20 fF
-*   budget.
-* - Stage 2: tail xmt2 w = 6 (x3): I_2 ~ 120 uA at ss; xm3/xm4 w = 3 and mirror xm5/xm6 w = 6
-*   keep V_ov ~ 0.15 V; input common mode 1.17 V leaves V_tail2 ~ 0.3 V > V_DSAT. Slew at o2 with
-*   ~15 fF: I_2 / C ~ 8 V/ns, so o2 crosses the next trip point ~100 ps after the input does.
-* - Stage 3 wp/wn = 5/1: trip point ~0.95 V, the middle of o2's 0.15..1.7 V swing, which set the
-*   duty cycle to 49.6..50.7% over the input common mode 1.1..1.6 V and the three corners (first
-*   cut with wp/wn = 3: 52.5..53.5%).
-* - Stage 4 2/4 um: drives stb_trim's 2/4 um input inverter (~9 fF) and the wire, fan-out ~1.5.
+* - Stage 1: tail xmt1 w = 16 (x8): I_1 ~ 320 uA. Loads R_L = res_high_po 0.35 x 2: 325 * 2.25 /
+*   0.33 + 720 ~ 2.9 kOhm nominal; common mode o1 = vdd - (I_1 / 2) R_L ~ 1.71 - 0.16 mA * 2.9 kOhm
+*   ~ 1.25 V (a ratio of two res_high_po, so it tracks the resistor corner); fully steered the
+*   outputs swing by I_1 R_L ~ 0.9 V. Pole R_L * (C_gs(xm3) + C_db + C_res) ~ 2.9 kOhm * 15 fF =
+*   45 ps (the earlier cut: 6.7 kOhm and 80 ps). Headroom: V_tail1 = V_cm,in - V_GS(160 uA, w = 4)
+*   ~ 1.28 - 0.8 ~ 0.45 V > V_DSAT of xmt1.
+* - Stage 2: tail xmt2 w = 20 (x10): I_2 ~ 400 uA; xm3/xm4 w = 6 keep V_ov ~ 0.2 V at 200 uA each.
+*   out's load C ~ 27 fF (stb_trim's 3/6 um input, the 5 fF wire, the drains): falling slew ~ I_2 / C
+*   ~ 15 V/ns; rising through xm6 at 0.55 of the mirrored current ~ 8 V/ns.
+* - Mirror ratio 0.55 (xm6 6.6 um against xm5 12 um): the preamp's output falls more slowly than it
+*   rises (zero crossings 62 / 105 ps after the pad's at ss, 52 / 77 at tt, 39 / 55 at ff), so the
+*   strobe's fall reaches the slicers late unless the path after the preamp delays its rise. With a
+*   1:1 mirror the rise was the faster edge and clk_o rose 82 ps more than one UI after clk_e at ss
+*   (failure note on the two-stage buffer's duty). Measured with 0.55 (benches/blocks/stb_path.spice,
+*   the real preamp behind a line-like pad, codes 0..31), clk_o's rise less clk_e's rise less one UI:
+*   +12.5 .. +26.0 ps at ss_125C_1v71, -5.6 .. -2.8 ps at tt_025C_1v80, -17.4 .. -12.6 ps at ff_n40C_1v89:
+*   the preamp's error moves by 25 ps from ff to ss, so no one ratio zeroes all three corners.
+* - Delay (preamp zero crossing to out at 50 %, rising / falling; stb_path, code 0): 102.9 / 96.1 ps
+*   at ss_125C_1v71, 83.6 / 71.6 ps at tt_025C_1v80, 65.0 / 53.9 ps at ff_n40C_1v89 (the earlier
+*   four-stage cut: 242 ps at ss, in a scratch deck of the same sources).
 * Junction areas: ad = as = 0.29*W, pd = ps = 2*(W + 0.29), one finger each.
 .subckt stb_buf inp inn out vdd vss
 * bias: res_high_po into a diode nfet
 xrb vdd nbias_50u vss sky130_fd_pr__res_high_po w=0.35 l=20
 xmb nbias_50u nbias_50u vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* stage 1: nfet pair, res_high_po loads
-xmt1 tail1 nbias_50u vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* stage 1: nfet pair, res_high_po loads (level shift and gain)
+xmt1 tail1 nbias_50u vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm1 o1n inp tail1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2 o1p inn tail1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrl1 vdd o1n vss sky130_fd_pr__res_high_po w=0.35 l=6
-xrl2 vdd o1p vss sky130_fd_pr__res_high_po w=0.35 l=6
-* stage 2: nfet pair, pfet mirror load
-xmt2 tail2 nbias_50u vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm3 mir o1p tail2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm4 o2 o1n tail2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm5 mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm6 o2 mir vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* stages 3 and 4: inverters
-xn1 o3 o2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1 o3 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn2 out o3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 out o3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrl1 vdd o1n vss sky130_fd_pr__res_high_po w=0.35 l=2
+xrl2 vdd o1p vss sky130_fd_pr__res_high_po w=0.35 l=2
+* stage 2: nfet pair into a pfet mirror, full-swing single-ended output
+xmt2 tail2 nbias_50u vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm3 mir o1p tail2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm4 out o1n tail2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm5 mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm6 out mir vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78
 * estimated wire load
 cw_out out vss 5f
 .ends stb_buf

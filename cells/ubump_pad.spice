@@ -37,11 +37,13 @@
 *   Total about 120 fF at 0.9 V. Over the swing (0.675 .. 1.125 V) the diodes' share moves by
 *   about +-1.5 fF.
 *
-* Measured (benches/blocks/drv_static.spice: AC at 1 GHz, pad at VTT through 50 ohm,
-* C = Im(Y) / (2 pi f); typical passives at every corner)
-*   tt 25 C 1.80 V: 119.8 fF    ss 125 C 1.71 V: 125.1 fF    ff -40 C 1.89 V: 114.4 fF
-*   The MIM part is 87.1 fF at every corner; the +-5 % spread is the diodes' junction capacitance
-*   (process corner of the junction and temperature).
+* Measured by the blocks bench (python3 -m celsi.blocks, run by
+* `signoff sim signoff/celsi.toml blocks --corner CORNER` at each corner), schematic, on signoff's
+* corner header: typical passives at tt, resistors and capacitors high at ss, low at ff
+* (deck benches/model/drv_static.spice: AC at 1 GHz, pad at VTT through 50 ohm, C = Im(Y) / (2 pi f))
+*   tt 25 C 1.80 V: 119.8 fF    ss 125 C 1.71 V: 138.0 fF    ff -40 C 1.89 V: 102.7 fF
+*   The MIM part follows the kit's capacitor corner (high at ss, low at ff) and the diodes' junction
+*   capacitance their process corner and temperature.
 
 .subckt ubump_pad pad vdd vss
 xdup pad vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=13 perim=24

@@ -26,8 +26,20 @@
 *   - Code inputs: each b<k> drives one small inverter (b<k> -> b<k>_b, the complement); for k = 0 .. 3
 *     a second inverter makes the true line (b<k>_b -> b<k>_t) for the NOR3 inputs and the odd b3
 *     switches. b4 and b5 are their own true lines at the NOR2 inputs.
-*   - A kit MIM capacitor (sky130_fd_pr__cap_mim_m3_1, 14 um x 14 um) holds vref against the receiver
-*     preamp's kickback; cw_vref is the estimated wire load.
+*   - A kit MIM capacitor (sky130_fd_pr__cap_mim_m3_1, 30 um x 30 um, 1.82 pF) holds vref against the
+*     receiver preamp's kickback; cw_vref is the estimated wire load.
+*
+* Reference and VTT
+*   The string runs from vdd to vss, so every tap is a fixed fraction of VDD and the mid-point between
+*   codes 31 and 32 is VDD/2. The line does not sit at VDD/2 but at VTT: sstl_drv (300 ohm to vdd or
+*   vss) into rx_term (100 ohm to vtt) sets the pad at (VDD*100 + VTT*300)/400 or VTT*300/400, whose
+*   middle is VDD/8 + 0.75*VTT. With VTT = VDD/2, as the corners give it (0.9 / 0.855 / 0.945 V), the
+*   middle of the line's swing equals the DAC's mid-code. VTT comes from its own supply (the bench's
+*   vtt): an error dVTT of VTT against VDD/2 moves the line's middle by 0.75*dVTT and not the DAC, so
+*   the trained code moves by 0.75*dVTT / LSB (17 codes for 100 mV at tt), and the DAC's span (139 mV
+*   at tt, 128 mV at ss, each side of VDD/2) is what is left for the eye's own search once the line's
+*   middle has moved. The specification's 120 mV each side is read about VTT = VDD/2. Not run: a VTT
+*   away from VDD/2.
 *
 * Instance counts (this subcircuit; the lane has eight)
 *   before: 419 sky130_fd_pr__res_high_po (178 + 63 + 178 units of m = 2) and 296 MOSFETs: 64 tap and
@@ -113,14 +125,23 @@
 *     32 LSB away, and a 32 um gate switching one way, on vref at the carry (failure note "vref_dac6: slow
 *     mid-scale carry through an nfet tree on b3, b4, b5"); decoding only b1 b0 at the taps hung 28 lines
 *     on the string (failure note "vref_dac6: slow tail with four-tap lines and a b2 tree level").
-*   - Hold capacitor: 14 um x 14 um at 2 fF/um2 = 392 fF. Kickback from the preamp input (Cgs about
-*     20 fF swinging by a few hundred mV at its source) is divided by the total on vref, about 0.45 pF:
-*     a few mV peak, recovering with the output time constant below, with a small mean shift.
-*   - Output time constant at tap 63, tt: (5.9 + 2.4) kohm * (392 + 10 + 20 fF + the pair switches'
-*     junctions, about 30 fF) = 3.7 ns; a full-scale step (63 LSB) to half an LSB takes ln(126) = 4.8 time
-*     constants, 18 ns. The bench settles more slowly (30 ns at tt): the string recovers the charge that
-*     a change draws from its taps through its own 0.44 pF of resistor parasitics (63 units * 3.5 fF and
-*     4 bars * 55 fF; 1.47 pF in the previous 419 units) and the junctions of the lines hung on it.
+*   - Hold capacitor: 30 um x 30 um, 2 fF/um2 over (w + 0.15) x (l + 0.15) = 1.82 pF (kit model). The
+*     receiver's kickback (the preamp input's Cgs, about 20 fF, swinging with its source, and the
+*     slicers' kick through the preamp) is a charge dQ a clock edge, and vref's ripple is dQ / C on vref.
+*     With the previous 392 fF (0.45 pF on vref in all) the ripple was 8.1 mV pp at tt with a 1010 pad
+*     (dac_step) and 8 .. 12 mV pp in the lane, 2 .. 3 LSB: dQ about 3.6 fC. Under one LSB (4.4 mV at
+*     tt) with margin asks for C > 3.6 fC / 2.5 mV = 1.45 pF; 30 x 30 um gives 1.82 pF, 1.9 pF on vref
+*     in all. Measured (dac_step, PRBS7 pad): 2.67 / 2.15 / 3.19 mV pp at tt / ss / ff, 0.60 / 0.53 /
+*     0.67 LSB (10.8 mV pp, 2.45 LSB, at tt with 392 fF); in the lane 2.4 .. 3.5 mV pp (Figures).
+*   - Output time constant at tap 63, tt: (5.9 + 2.4) kohm * (1818 + 10 + 20 fF + the pair switches'
+*     junctions, about 30 fF) = 15.6 ns; a full-scale step (63 LSB) to half an LSB takes ln(126) = 4.8
+*     time constants, 75 ns (with the previous 392 fF: 3.7 ns and 18 ns; the bench gave 30 ns, the string
+*     also recovering the charge that a change draws from its taps through its own 0.44 pF of resistor
+*     parasitics and the junctions of the lines hung on it). Measured settling to half an LSB
+*     (dac_step): full scale 80 .. 87 ns at tt, 113 .. 127 ns at ss, 56 .. 60 ns at ff; one code (32 ->
+*     31) 16.7 / 20.5 / 15.1 ns. The logic waits 16 word clocks (128 ns) after a Vref code change
+*     before it counts errors, which covers a full-scale step at every corner (rtl/celsi_train.sv,
+*     SETTLE_DAC).
 *   - Code inverters: the input inverter nfet W = 0.42, pfet W = 0.84, L = 0.15 (1.2 .. 1.5 fF at each
 *     input, dac_codes, 100 MHz); true-line inverters 1 / 2 for b0 .. b2 (four NOR3 inputs each), 2 / 4
 *     for b3 (b3_t carries the odd b3 switches, 59 um of gate, about 100 fF). b4 and b5 carry two NOR2
@@ -130,23 +151,32 @@
 *     W = 0.42, pfets W = 1, two in series; a pair line carries one pair-switch gate (5 .. 32 um).
 *   - Junction areas: one finger of width W: ad = as = 0.29*W, pd = ps = 2*(W + 0.29) (lane plan).
 *
-* Figures (benches/blocks; python3 -m celsi.ngspice DECK --corner CORNER --out build/run/dac2/NAME/CORNER;
+* Figures (benches/blocks; python3 -m celsi.ngspice DECK --header HEADER --out build/run/dac2/NAME/CORNER;
 * the corner header takes res and cap high at ss and low at ff, as signoff's does)
 *   dac_codes, each side of VTT (code 0 / code 63), LSB, step min .. max, reversals, string current:
 *     tt_025C_1v80: 139.32 / 139.32 mV, 4.423 mV, 4.419 .. 4.428 mV, 0 reversals, 74.96 uA
 *     ss_125C_1v71: 128.60 / 128.44 mV, 4.080 mV, 4.079 .. 4.082 mV, 0 reversals, 59.39 .. 59.41 uA
 *     ff_n40C_1v89: 149.61 / 149.61 mV, 4.750 mV, 4.745 .. 4.755 mV, 0 reversals, 94.32 uA
 *     (the 64 dac_code lines give the same reversals and span through celsi.dac)
-*   dac_step, settling to half an LSB, ns: 0->63, 63->0, 0->31, 31->32, 32->31, 31->32; kickback
-*   ripple and mean shift at code 32. In brackets the previous cell, same bench and corner.
-*     tt_025C_1v80: 30.1, 31.1, 25.3, 10.9, 10.0, 10.9 (48.9, 45.5, 40.4, 17.4, 16.4, 17.5);
-*                   8.1 mV pp, +0.04 mV (7.3 mV pp, +0.07 mV)
-*     ss_125C_1v71: 42.3, 44.1, 36.2, 14.3, 9.3, 14.4 (60.7, 59.0, 52.5, 21.2, 21.6, 21.5);
-*                   6.7 mV pp, +0.05 mV (6.0 mV pp, +0.06 mV)
-*     ff_n40C_1v89: 21.0, 22.2, 17.4, 8.5, 10.1, 8.5 (36.9, 33.8, 29.6, 13.3, 12.1, 13.3);
-*                   9.3 mV pp, +0.02 mV (8.6 mV pp, +0.07 mV)
-*   The kickback ripple is about 10 % higher than before: 59 um of switch junction on vref, against
-*   192 um of transmission gates before.
+*   dac_step (200 ns slots since the hold capacitor grew; slot 7 with a PRBS7 pad behind 75 ohm and
+*   both slicers clocked at 1 GHz), settling to half an LSB, ns: 0->63, 63->0, 0->31, 31->32, 32->31,
+*   31->32; kickback ripple (pp) and mean shift at code 32. In brackets the same bench and corner with
+*   the previous 14 um x 14 um (392 fF) hold capacitor.
+*     tt_025C_1v80: 80.2, 86.7, 71.0, 0.7, 16.7, 0.7 (30.1, 31.2, 25.3, 10.9, 10.0, 10.9);
+*                   2.67 mV pp = 0.60 LSB, -0.006 mV (10.82 mV pp = 2.45 LSB, -0.031 mV)
+*     ss_125C_1v71: 113.4, 127.1, 102.6, 0.8, 20.5, 0.8; 2.15 mV pp = 0.53 LSB, +0.013 mV
+*     ff_n40C_1v89: 56.2, 60.2, 49.9, 0.6, 15.1, 0.6; 3.19 mV pp = 0.67 LSB, -0.019 mV
+*   (ss and ff with the previous capacitor were run with a 1010 pad behind 50 ohm only: 6.7 and
+*   9.3 mV pp, 1.6 and 2.0 LSB, and full-scale settling in 44 and 22 ns.)
+*   The 31->32 carry settles within 0.7 ns at tt: the 6.5 mV peak of the carry (16.6 mV before) is
+*   absorbed by the larger capacitor at once, and the remaining step of one LSB lands inside the band.
+*   A span past the eye's height (end bars of l = 40.32 um, +-236 .. 272 mV, LSB 7.5 .. 8.6 mV, 109 ..
+*   172 uA) was run too (dac_codes, dac_step, the blocks bench): the training's delay loop then ran out
+*   of its word clocks at tt (docs/attempts/sample_offset.md), and these bars were kept.
+*   In the lane (one-bit transistor runs of benches/lane.spice with celsi.lane's stimulus and the reset
+*   source of des_div, code 32, the corner's trim code, PRBS7 on the pad and both slicers running):
+*   vref's ripple after 14 ns is 3.00 mV pp at tt (0.68 LSB), 2.38 mV at ss (0.58 LSB), 3.52 mV at ff
+*   (0.74 LSB); it was 8 .. 12 mV pp with 392 fF.
 *
 * Not drawn: the wire load cw_vref stands for the route to the receiver front end.
 *
@@ -400,7 +430,7 @@ xng2_1 vref sel_hi1 h1_1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2
 xng2_2 vref sel_hi2 h1_2 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 nf=1
 xng2_3 vref sel_hi3 h1_3 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1
 * ---- hold capacitor and wire ----
-xchold vref vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=1
+xchold vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
 * cw_vref: estimated wire load (about 100 um of route to the receiver front end)
 cw_vref vref vss 10f
 .ends vref_dac6

@@ -11,7 +11,8 @@ What this module does:
   and the series R-C branches of the shunt arm (G rising with f), fitted by non-negative least squares;
 - netlist(): the text of channel/chan_3mm.spice, generated from the two above (the file is this
   function's output, and a test holds the two equal);
-- run_s21(), read_s21(): an ngspice AC run of chan_3mm between 50 ohm ports and its S21 (complex);
+- run_s21(), read_s21(): an ngspice AC run of chan_3mm between 50 ohm ports and its S21 (complex),
+  on a given corner header (signoff's) or on celsi.ngspice's;
 - channel_loss_db(): -20 log10 |S21| at 1 GHz;
 - pulse_from_s21(): the pulse response by inverse FFT of S21;
 - run_pulse(), read_pulse_response(): the pulse response of an ngspice transient run of the same ports;
@@ -293,20 +294,27 @@ def _header(d, sections, length):
 
 # ---- Runs and readers --------------------------------------------------------------------------
 
-def _prepare(folder, corner):
-    """Make the run folder and its header.spice (the corner's models, .temp, vdd and vtt)."""
+def _prepare(folder, header):
+    """Make the run folder and its header.spice: a copy of `header`, a corner header file (signoff's
+    $SIGNOFF_HEADER in the blocks bench), which must set the temperature (.temp)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(ngspice.header(corner))
+    if header is None or not Path(header).is_file():
+        raise MeasurementError(f"no corner header file {header!r}: give the run's header.spice")
+    text = Path(header).read_text()
+    if ".temp" not in text:
+        raise MeasurementError(f"{header}: a header without .temp sets no corner")
+    (folder / "header.spice").write_text(text)
     return folder
 
 
-def run_s21(folder, corner="tt_025C_1v80", deck=AC_DECK):
+def run_s21(folder, header, deck=AC_DECK):
     """Run the AC deck of chan_3mm (50 ohm ports, neighbours terminated) in folder; return (f Hz, S21).
 
-    S21 = 2 V(v_out) / E, E the AC EMF at v_in behind 50 ohm, v_out loaded by 50 ohm.
+    S21 = 2 V(v_out) / E, E the AC EMF at v_in behind 50 ohm, v_out loaded by 50 ohm. header: the
+    corner header file (the blocks bench passes signoff's).
     """
-    folder = _prepare(folder, corner)
+    folder = _prepare(folder, header)
     ngspice.run(deck, folder)
     return read_s21(folder / AC_FILE)
 
@@ -349,9 +357,9 @@ def check_s21(f, s21):
     return f, s21
 
 
-def run_pulse(folder, corner="tt_025C_1v80", deck=PULSE_DECK):
+def run_pulse(folder, header, deck=PULSE_DECK):
     """Run the pulse deck (one 500 ps pulse at v_in, 50 ohm ports) in folder; return (t s, v_out V)."""
-    folder = _prepare(folder, corner)
+    folder = _prepare(folder, header)
     ngspice.run(deck, folder)
     return read_pulse_response(folder / PULSE_FILE)
 

@@ -46,13 +46,40 @@ def read_run(folder):
     return values, status
 
 
-def lane_logs(folder):
-    """{corner: {figure: value}} from the lane bench's command logs."""
+def bench_logs(folder, bench):
+    """{corner: {figure: value}} from a bench's command logs (spec/BENCH/CORNER/command.log)."""
     found = {}
-    for log in sorted(Path(folder, "spec", "lane").glob("*/command.log")):
+    for log in sorted(Path(folder, "spec", bench).glob("*/command.log")):
         figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()))
         found[log.parent.name] = {name: float(value) for name, value in figures.items()}
     return found
+
+
+LANE_HEADING = "Lane run (transistors, schematic, on the trained codes; `signoff run signoff/celsi.toml`)"
+LANE_FIGURES = (("bits_checked", "data bits compared"), ("bit_errors", "bit errors"),
+                ("trim_code", "strobe delay code that the logic trained on the model"),
+                ("bit0_vref_code", "Vref code of data bit 0 trained on the model"),
+                ("sample_offset_ps", "worst sampling offset from the slicer-input eye's centre (ps)"),
+                ("eye_height_mv", "pad eye height, worst bit (mV)"),
+                ("model_eye_height_mv", "the model's pad eye height, worst bit (mV)"),
+                ("eye_width_ui", "pad eye width, worst bit (UI)"),
+                ("model_eye_width_ui", "the model's pad eye width, worst bit (UI)"),
+                ("training_word_clocks", "word clocks of the training before the lane run"),
+                ("bits_simulated", "data bits simulated"), ("cpu_s", "ngspice CPU time of the lane (s)"),
+                ("cpu_s_per_bit", "CPU seconds per simulated bit"))
+BLOCKS_HEADING = "Blocks bench (block runs, the model fitted to them, training on it)"
+BLOCKS_FIGURES = (("training_delay_code", "trained strobe delay code"),
+                  ("training_delay_centre", "the exhaustive sweep's delay centre"),
+                  ("training_word_clocks", "training word clocks"),
+                  ("word_latency_cycles", "word-to-word latency (125 MHz cycles)"),
+                  ("drv_source_up_ohm", "driver source impedance, pull-up (ohm)"),
+                  ("drv_source_down_ohm", "driver source impedance, pull-down (ohm)"),
+                  ("term_ohm", "termination (ohm)"), ("pad_c_ff", "microbump pad capacitance (fF)"),
+                  ("strobe_duty_error_ps", "strobe duty error, clk_o against clk_e, worst code (ps)"),
+                  ("strobe_trim_range_ps", "strobe path's delay, code 0 to 31, with its real loads (ps)"),
+                  ("noise_in_rms_mv", "preamp input-referred noise that the model assumes (mV rms)"),
+                  ("jitter_rms_ps", "sampling jitter that the model assumes (ps rms)"),
+                  ("block_runs_wall_s", "block runs' wall time (s)"))
 
 
 def table(folder):
@@ -63,13 +90,12 @@ def table(folder):
         numbers = [f"{values[name][corner]:.4g}" if corner in values.get(name, {}) else "" for corner in CORNERS]
         state = status.get(name, "not run") + (" (stretch)" if stretch and "stretch" not in status.get(name, "") else "")
         lines.append(f"| {name}: {about} | {bars} {unit} | " + " | ".join(numbers) + f" | {state} |")
-    logs = lane_logs(folder)
-    if logs:
-        lines += ["", "| Lane run (transistors, `signoff run signoff/celsi.toml`) | " + " | ".join(CORNERS) + " |",
-                  "|---|" + "---|" * len(CORNERS)]
-        for figure, words in (("bits_checked", "data bits compared"), ("bit_errors", "bit errors"),
-                              ("bits_simulated", "data bits simulated"), ("cpu_s", "ngspice CPU time (s)"),
-                              ("cpu_s_per_bit", "CPU seconds per simulated bit")):
+    for bench, heading, figures in (("lane", LANE_HEADING, LANE_FIGURES), ("blocks", BLOCKS_HEADING, BLOCKS_FIGURES)):
+        logs = bench_logs(folder, bench)
+        if not logs:
+            continue
+        lines += ["", f"| {heading} | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+        for figure, words in figures:
             lines.append(f"| {words} | " + " | ".join(f"{logs[c][figure]:.4g}" if figure in logs.get(c, {}) else ""
                                                       for c in CORNERS) + " |")
     return "\n".join(lines)

@@ -1,26 +1,35 @@
-"""The lane bench: PRBS7 through the whole transistor byte lane in ngspice, and its figures.
+"""The lane bench: PRBS7 through the whole transistor byte lane in ngspice, on the codes that training found.
 
     python3 -m celsi.lane                 as signoff's bench `lane` (reads $SIGNOFF_DIR, $SIGNOFF_HEADER,
                                           $SIGNOFF_NETLIST, $SIGNOFF_VDD, $SIGNOFF_VTT, $SIGNOFF_CORNER)
-    python3 -m celsi.lane --standins DIR  the same deck on the behavioural stand-ins (never a sign-off)
+    python3 -m celsi.lane --standins ...  the same deck on the behavioural stand-ins (never a sign-off)
 
-It writes each data bit's PRBS7 words (x^7 + x^6 + 1, its own fixed start state) and the neighbours'
-sequences as bench sources into stimulus.spice, runs benches/lane.spice with one ngspice thread in the
-run folder, and measures:
+Under signoff it first makes the block runs at the corner, fits the link model to them and trains the
+SystemVerilog logic on that model (celsi.blocks, the same code as the bench `blocks`); the transistor lane
+then runs on the strobe delay code and the eight Vref codes that training found. It writes each data
+bit's PRBS7 words (x^7 + x^6 + 1, its own fixed start state) and the neighbours' sequences as bench
+sources into stimulus.spice, runs benches/lane.spice with one ngspice thread in the run folder, and
+measures:
 - bit_errors, bits_checked: each bit's deserialised words against the sent PRBS7; the alignment is found
   once from the first word after the settling time, and every bit of every later word is compared;
 - eye_height_mv, eye_width_ui: the inner eye at each receiver pad over every bit after the settling
-  time, labelled by the serialiser's own output, height at the best phase, width at that bit's Vref;
-  worst bit;
+  time, each bit labelled from the stimulus's own stream, height at the best phase, width at that bit's
+  Vref; worst bit;
 - latency_ns: from the ser_mux4 phase edge that launches a bit to the 50% point of its slicer's rx_sr
   output, worst over bits and slicers;
+- sample_offset_ps: each slicer's mean sampling instant (its clock's 50 % point) against the centre of the
+  eye at its own input (the preamp's differential output, opening at 0 V), absolute, worst bit and slicer;
 - energy_pj_per_bit: VDD power plus vtt times the mean |I(vtt)| over one whole PRBS7 period, over the
-  lane's 16 Gb/s; bench sources (clocks, words, neighbours) are not counted.
-Every figure comes from this one transistor simulation. A failed ngspice run, a missing file or a word
-that can't be read ends the command with a non-zero exit and a message; no figure is then printed.
+  lane's 16 Gb/s; bench sources (clocks, words, neighbours) are not counted;
+- model_eye_height_error_pct, model_eye_width_error_pct: the link model's pad eye (the same streams and
+  neighbours, on the fitted parameters) against the transistors', worst bit, |model - transistors| /
+  transistors.
+A failed ngspice run, a missing file or a word that can't be read ends the command with a non-zero exit
+and a message; no figure is then printed.
 """
 
 import argparse
+import json
 import os
 import resource
 import shutil
@@ -30,7 +39,7 @@ from pathlib import Path
 
 import numpy as np
 
-from celsi import energy, eye, latency, ngspice, prbs, waves
+from celsi import blocks, energy, eye, latency, model, ngspice, params, prbs, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "lane.spice"
@@ -46,18 +55,18 @@ DATA_EDGE_S = 50e-12           # edge of the bench's word sources (behind 200 oh
 NEIGHBOUR_EDGE_S = 60e-12      # the neighbours' edges: the driver's (sstl_drv pre-driver into its legs)
 NEIGHBOUR_SKEW_S = 200e-12     # the neighbours switch this long after each phase edge, with the victim's
                                # pad (sstl_drv's delay at tt): the crosstalk then lands on its transitions
-SETTLE_S = 14e-9               # clocks, latches and the wclk divider have settled after this time
+SETTLE_S = 14e-9               # clocks, latches and the word clock have settled after this time
+RST_RELEASE_S = 2e-9           # the logic releases des_div's reset here (the word clock starts after it)
 LANE_BIT_RATE = BITS / UI_S    # 16 Gb/s
 STEP_S = 5e-12                 # the transient's output step (linearised), s
+MAX_PIPELINE_BITS = 40         # the serialiser's pipeline, launch edge to stream bit, is found in 0..40 bits
+# Fewest words a run sends: one whole PRBS7 period after the settling time, for the energy (the compare
+# then has 15 words or more after the settling time: the first aligns, the others are compared).
+MIN_WORDS = int(np.ceil((SETTLE_S + prbs.PERIOD * UI_S - T0_S) / WORD_S))
 
 # Fixed PRBS7 start states: one a data bit, one a neighbour (two neighbours a line, nine lines).
 DATA_STATES = [0x7F, 0x15, 0x2A, 0x33, 0x4C, 0x5A, 0x65, 0x0F]
 NEIGHBOUR_STATES = [0x01 + 7 * n for n in range(18)]
-
-VREF_CODE = 32                 # mid-code of the 6-bit Vref DAC until the logic trains it on the model
-# Strobe trim code of each corner, placed nearest mid-eye by the short sweeps of docs/trim-code.md (the
-# code the training will find, until the logic trains the strobe on the model).
-TRIM_CODES = {"tt_025C_1v80": 20, "ss_125C_1v71": 2, "ff_n40C_1v89": 31}
 
 
 class LaneError(RuntimeError):
@@ -79,8 +88,15 @@ def stepped(values, start, period, edge, high):
     return points + [(start + len(values) * period, high * values[-1])]
 
 
-def stimulus(vdd, vref_code, trim_code, words=WORDS, bits=BITS):
-    """The text of stimulus.spice and the streams sent: {bit: serial bits in order}."""
+def stimulus(vdd, vref_codes, trim_code, words=WORDS, bits=BITS):
+    """The text of stimulus.spice and the streams sent: {bit: serial bits in order}.
+
+    vref_codes: the Vref code of each data bit 0 .. bits-1 (0..63); trim_code: the strobe delay code
+    (0..31). The codes come from the register block, so they are CMOS levels behind 1 kohm; rst (des_div's
+    reset, from the logic) is high until RST_RELEASE_S and low after it.
+    """
+    vref_codes = checked_codes(vref_codes, bits, 63, "Vref")
+    trim_code = checked_codes([trim_code], 1, 31, "strobe delay")[0]
     lines = ["* stimulus.spice: written by python3 -m celsi.lane for benches/lane.spice; do not edit",
              f".param trim_code={trim_code}"]
     streams = {}
@@ -93,13 +109,26 @@ def stimulus(vdd, vref_code, trim_code, words=WORDS, bits=BITS):
             corners = stepped(values, T0_S + LAUNCH_AFTER_CLK_S - WORD_S, WORD_S, DATA_EDGE_S, vdd)
             lines += [f"Vd{bit}_{k} sd{bit}_{k} 0 PWL({pwl(corners)})", f"Rd{bit}_{k} sd{bit}_{k} d{bit}_{k} 200"]
         for k in range(6):
-            level = vdd * ((vref_code >> k) & 1)
+            level = vdd * ((vref_codes[bit] >> k) & 1)
             lines += [f"Vc{bit}_{k} sc{bit}_{k} 0 {level:.6g}", f"Rc{bit}_{k} sc{bit}_{k} c{bit}_{k} 1k"]
     for k in range(5):
         level = vdd * ((trim_code >> k) & 1)
         lines += [f"Vtrim{k} strim{k} 0 {level:.6g}", f"Rtrim{k} strim{k} trim{k} 1k"]
+    reset = [(0.0, vdd), (RST_RELEASE_S, vdd), (RST_RELEASE_S + DATA_EDGE_S, 0.0)]
+    lines += [f"Vrst srst 0 PWL({pwl(reset)})", "Rrst srst rst 1k"]
     lines += neighbour_sources(vdd, words, bits)
     return "\n".join(lines) + "\n", streams
+
+
+def checked_codes(codes, count, top, what):
+    """codes as a list of `count` whole numbers 0..top, or LaneError (a bool, a fraction or a string is refused)."""
+    codes = list(codes)
+    if len(codes) != count:
+        raise LaneError(f"{what} codes {codes}: {count} expected")
+    for code in codes:
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= top:
+            raise LaneError(f"{what} code {code!r}: a whole number 0 .. {top}")
+    return [int(code) for code in codes]
 
 
 def neighbour_sources(vdd, words, bits=BITS):
@@ -121,10 +150,10 @@ def neighbour_sources(vdd, words, bits=BITS):
 
 def vectors(bits=BITS):
     """The vectors written for the measurements, in wrdata's order."""
-    names = ["v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)", "v(clk_e)", "v(clk_o)", "i(vdd)", "i(vtt)", "v(rxs)"]
+    names = ["v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)", "v(clk_e)", "v(clk_o)", "i(vdd)", "i(vtt)", "v(rxs)", "v(wclk)"]
     for bit in range(bits):
         names += [f"v(xtx{bit}.ser)", f"v(rx{bit})", f"v(xrx{bit}.vref)", f"v(xrx{bit}.q_e)", f"v(xrx{bit}.q_o)",
-                  f"v(xrx{bit}.xfe.pa_p)", f"v(xrx{bit}.xfe.pa_n)", f"v(wclk{bit})"] + [f"v(dout{bit}_{k})" for k in range(WORD_BITS)]
+                  f"v(xrx{bit}.xfe.pa_p)", f"v(xrx{bit}.xfe.pa_n)"] + [f"v(dout{bit}_{k})" for k in range(WORD_BITS)]
     return names
 
 
@@ -153,7 +182,7 @@ def deck_text(bits=BITS):
     return "\n".join(kept) + "\n"
 
 
-def prepare(folder, cells, header, vdd, vref_code, trim_code, words=WORDS, bits=BITS):
+def prepare(folder, cells, header, vdd, vref_codes, trim_code, words=WORDS, bits=BITS):
     """Lay out the run folder: header, cells, stimulus and the deck. Returns the streams sent."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -163,7 +192,7 @@ def prepare(folder, cells, header, vdd, vref_code, trim_code, words=WORDS, bits=
             raise LaneError(f"{name}: no file {source}")
         if source.resolve() != (folder / name).resolve():
             shutil.copyfile(source, folder / name)
-    text, streams = stimulus(vdd, vref_code, trim_code, words, bits)
+    text, streams = stimulus(vdd, vref_codes, trim_code, words, bits)
     (folder / "stimulus.spice").write_text(text + control(words, bits))
     (folder / "lane.spice").write_text(deck_text(bits))
     return streams
@@ -179,18 +208,49 @@ def launch_edges(data, vdd):
     return edges
 
 
-def sent_bits(data, edges, bit, vdd):
-    """The bits that the serialiser put out, read from its output 0.6 UI after each launch edge."""
+def sent_labels(data, edges, stream, bit, vdd):
+    """(launch times, bits): the launch edges of the bits that data bit `bit` sent, each labelled from the
+    stimulus's own stream.
+
+    The serialiser's pipeline P (bits between the stream and the launch edges) is found once: with
+    r = the median time from a launch edge to the serialiser output's next crossing of vdd/2 (taken
+    modulo the edges, so 0 <= r < UI), the output at edge_j + r + UI/2 (the middle of the bit that edge
+    j launched) must equal stream[j - P] at every launch edge after the settling time, for exactly one
+    P in 0 .. MAX_PIPELINE_BITS. The labels are then stream[j - P]: the output's level decides nothing
+    but P. LaneError where no P fits (a serialiser that drops, repeats or garbles a bit) or several do.
+    The output is taken to follow its launch edge by less than one UI (ser_mux4: about 100 ps), so that
+    the edge before each output crossing is the one that launched it.
+    """
     t = data["time"]
-    keep = edges[edges + 0.6 * UI_S < t[-1]]
-    values = waves.sample(t, data[f"v(xtx{bit}.ser)"], keep + 0.6 * UI_S)
-    return keep, (values > vdd / 2).astype(np.uint8)
+    out = data[f"v(xtx{bit}.ser)"]
+    stream = waves.bit_array(stream, f"stream of bit {bit}")
+    crossings = waves.crossings(t, out, vdd / 2, "both")
+    crossings = crossings[crossings > edges[0]]
+    if crossings.size == 0:
+        raise LaneError(f"bit {bit}: the serialiser's output never crosses vdd/2 after the first launch edge")
+    before = edges[np.searchsorted(edges, crossings, side="right") - 1]
+    r_s = float(np.median(crossings - before))           # s, 0 <= r < UI
+    middle = edges + r_s + UI_S / 2
+    inside = middle < t[-1]
+    read = (waves.sample(t, out, middle[inside]) > vdd / 2).astype(np.uint8)
+    j = np.arange(read.size)
+    late = edges[inside] > SETTLE_S
+    fits = []
+    for pipeline in range(MAX_PIPELINE_BITS + 1):
+        use = late & (j - pipeline >= 0) & (j - pipeline < stream.size)
+        if use.sum() >= prbs.DEGREE + 1 and np.array_equal(read[use], stream[j[use] - pipeline]):
+            fits.append(pipeline)
+    if len(fits) != 1:
+        raise LaneError(f"bit {bit}: the serialiser's output matches the sent stream at {len(fits)} pipeline "
+                        f"delays ({fits}) of 0 .. {MAX_PIPELINE_BITS} bits; exactly one is expected")
+    keep = (j - fits[0] >= 0) & (j - fits[0] < stream.size)
+    return edges[inside][keep], stream[j[keep] - fits[0]]
 
 
 def received_words(data, bit, vdd):
     """Words at the middle of each wclk period (dout0 the oldest bit), from the settling time on."""
     t = data["time"]
-    rises = waves.crossings(t, data[f"v(wclk{bit})"], vdd / 2, "rise")
+    rises = waves.crossings(t, data["v(wclk)"], vdd / 2, "rise")
     rises = rises[(rises > SETTLE_S) & (rises + WORD_S / 2 < t[-1])]
     if rises.size < 2:
         raise LaneError(f"bit {bit}: wclk rose {rises.size} times after the settling time; des8 makes no words")
@@ -243,13 +303,15 @@ def measure(folder, streams, vdd, vtt):
     waves.need(data, ["time", *vectors(bits)])
     t = data["time"]
     edges = launch_edges(data, vdd)
-    figures, eyes, delays = {}, [], []
+    figures, eyes, delays, offsets_s = {}, [], [], []
     errors = checked = 0
     for bit in range(bits):
         period = streams[bit][:prbs.PERIOD]
         wrong, count = prbs.compare(period, received_words(data, bit, vdd))
         errors, checked = errors + wrong, checked + count
-        launched, sent = sent_bits(data, edges, bit, vdd)
+        launched, sent = sent_labels(data, edges, streams[bit], bit, vdd)
+        # the serialiser's pipeline: launch edges from the first to the one that sent stream bit 0
+        figures[f"bit{bit}_pipeline_bits"] = int(round((launched[0] - edges[0]) / UI_S))
         late = launched > SETTLE_S
         vref = float(np.mean(data[f"v(xrx{bit}.vref)"][t > SETTLE_S]))
         found = eye.eye(t, data[f"v(rx{bit})"], launched[late], sent[late], vref, UI_S)
@@ -257,17 +319,18 @@ def measure(folder, streams, vdd, vtt):
         # The slicers' clock against the eye at their own input (the preamp's differential output).
         diff = data[f"v(xrx{bit}.xfe.pa_p)"] - data[f"v(xrx{bit}.xfe.pa_n)"]
         inner = eye.eye(t, diff, launched[late], sent[late], 0.0, UI_S)
-        worst_bit, offsets = 0.0, []
+        worst_bit = 0.0
         for slicer in "eo":
             phase, wrong_decisions, delay = slicer_latency(data, launched, sent, bit, slicer, vdd)
             figures[f"bit{bit}_slicer_{slicer}_wrong"] = wrong_decisions
             worst_bit = max(worst_bit, float(np.max(delay)))
-            offsets.append(float(np.mean(phase)) - inner["centre_s"])
+            # sample offset = mean(clock edge - launch of the bit it slices) - centre of the slicer-input eye (s)
+            offset_s = float(np.mean(phase)) - inner["centre_s"]
+            offsets_s.append(offset_s)
+            figures[f"bit{bit}_sample_offset_{slicer}_ps"] = offset_s * 1e12
         delays.append(worst_bit)
         figures[f"bit{bit}_slicer_eye_height_mv"] = inner["height_v"] * 1e3
         figures[f"bit{bit}_slicer_eye_width_ui"] = inner["width_ui"]
-        figures[f"bit{bit}_sample_offset_e_ps"] = offsets[0] * 1e12
-        figures[f"bit{bit}_sample_offset_o_ps"] = offsets[1] * 1e12
         figures[f"bit{bit}_errors"] = wrong
         figures[f"bit{bit}_eye_height_mv"] = found["height_v"] * 1e3
         figures[f"bit{bit}_eye_width_ui"] = found["width_ui"]
@@ -279,14 +342,19 @@ def measure(folder, streams, vdd, vtt):
     figures["eye_height_mv"] = worst["height"]["height_v"] * 1e3
     figures["eye_width_ui"] = worst["width"]["width_ui"]
     figures["latency_ns"] = max(delays) * 1e9
+    # sample_offset = max over bits and slicers of |offset| (ps)
+    figures["sample_offset_ps"] = max(abs(offset) for offset in offsets_s) * 1e12
     joules = energy.energy_per_bit(t, data["i(vdd)"], vdd, data["i(vtt)"], vtt, SETTLE_S, prbs.PERIOD * UI_S,
                                    LANE_BIT_RATE * bits / BITS)
     figures["energy_pj_per_bit"] = joules * 1e12
     return figures
 
 
-def run(folder, cells, header, vdd, vtt, vref_code, trim_code, words=WORDS, bits=BITS):
-    streams = prepare(folder, cells, header, vdd, vref_code, trim_code, words, bits)
+def run(folder, cells, header, vdd, vtt, vref_codes, trim_code, words=WORDS, bits=BITS):
+    """The transistor lane on the given codes: (figures, streams sent)."""
+    if not MIN_WORDS <= words:
+        raise LaneError(f"--words {words}: at least {MIN_WORDS} (one PRBS7 period after the settling time)")
+    streams = prepare(folder, cells, header, vdd, vref_codes, trim_code, words, bits)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     ngspice.run(Path(folder) / "lane.spice", folder)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -296,7 +364,19 @@ def run(folder, cells, header, vdd, vtt, vref_code, trim_code, words=WORDS, bits
     figures["bits_simulated"] = bits * words * WORD_BITS
     figures["cpu_s"] = cpu_s
     figures["cpu_s_per_bit"] = cpu_s / figures["bits_simulated"]
-    return figures
+    return figures, streams
+
+
+def neighbour_streams(bit, words):
+    """The two neighbours' streams of data line `bit` (a, b), as neighbour_sources sends them."""
+    return tuple(prbs.prbs7(words * WORD_BITS + 8, NEIGHBOUR_STATES[2 * bit + side]) for side in (0, 1))
+
+
+def error_pct(model_value, transistor_value, what):
+    """|model - transistors| / |transistors| * 100 (%); LaneError where the transistors' figure is 0."""
+    if transistor_value == 0:
+        raise LaneError(f"the transistors' {what} is 0: no relative error can be taken")
+    return abs(model_value - transistor_value) / abs(transistor_value) * 100.0
 
 
 def leaf_cells(config=ROOT / "signoff" / "celsi.toml"):
@@ -337,6 +417,43 @@ def mixed_cells(path, transistors):
     return Path(path)
 
 
+def model_comparison(params_path, streams, figures, vref_codes, words):
+    """The link model's pad eye against the transistor lane's figures (worst bit of each).
+
+    The model (celsi.model, on the parameter file that the block runs at this corner wrote) is given the
+    same streams, the same neighbours and each bit's trained Vref code; its pad waveform is measured by
+    the same eye as the transistors' (celsi.eye), over the bits after the settling time:
+        error_pct = |model - transistors| / transistors * 100        (%), height and width alike
+    """
+    m = model.LinkModel(params.load(params_path))
+    t = np.arange(0.0, T0_S + words * WORD_S, STEP_S)
+    eyes = []
+    for bit, sent in streams.items():
+        neighbour_a, neighbour_b = neighbour_streams(bit, words)
+        # stream bit 0 went out on the launch edge that the transistor lane's serialiser pipeline gives
+        t0_s = T0_S + figures[f"bit{bit}_pipeline_bits"] * UI_S
+        v = m.pad_waveform(bit, sent, neighbour_a, neighbour_b, t0_s, t)
+        launch = t0_s + np.arange(sent.size) * UI_S
+        keep = launch + 4 * UI_S < t[-1]
+        launch, sent = launch[keep], sent[keep]
+        late = launch > SETTLE_S
+        eyes.append(eye.eye(t, v, launch[late], sent[late], m.vref_v(vref_codes[bit]), UI_S))
+    worst = eye.worst(eyes)
+    height_mv, width_ui = worst["height"]["height_v"] * 1e3, worst["width"]["width_ui"]
+    return {"model_eye_height_mv": height_mv, "model_eye_width_ui": width_ui,
+            "model_eye_height_error_pct": error_pct(height_mv, figures["eye_height_mv"], "eye height"),
+            "model_eye_width_error_pct": error_pct(width_ui, figures["eye_width_ui"], "eye width")}
+
+
+def design_header(path):
+    """A design run's model header: a header.spice that a signoff run wrote (signoff sim writes one in each
+    run folder); the project writes no corner header of its own."""
+    path = Path(path)
+    if not path.is_file():
+        raise LaneError(f"no header {path}: give --header, a header.spice of a signoff sim run at the corner")
+    return path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="PRBS7 through the CELSI byte lane in ngspice")
     parser.add_argument("--standins", action="store_true", help="behavioural stand-ins in place of the cells")
@@ -344,41 +461,63 @@ def main(argv=None):
                         help="with --standins: blocks (commas, or 'all') run as transistors")
     parser.add_argument("--bits", type=int, default=BITS,
                         help="while designing: data bits 0..bits-1 only (the energy is then that part's)")
-    parser.add_argument("--trim", type=int, default=None, help="strobe trim code 0..31 (default: the corner's)")
-    parser.add_argument("--vref", type=int, default=VREF_CODE, help="Vref code 0..63")
-    parser.add_argument("--words", type=int, default=WORDS, help="words sent on each bit")
-    parser.add_argument("--corner", default=None, help="a corner of celsi.ngspice, when not run by signoff")
+    parser.add_argument("--trim", type=int, default=None,
+                        help="while designing: strobe delay code 0..31 (signoff's runs take the trained one)")
+    parser.add_argument("--vref", type=int, default=None,
+                        help="while designing: one Vref code 0..63 for every bit (signoff's: the trained ones)")
+    parser.add_argument("--words", type=int, default=WORDS, help=f"words sent on each bit (at least {MIN_WORDS})")
+    parser.add_argument("--header", default=None, help="while designing: a header.spice of a signoff sim run")
     parser.add_argument("--out", default=None, help="run folder, when not run by signoff")
     args = parser.parse_args(argv)
     try:
-        if os.environ.get("SIGNOFF_DIR") and not args.corner:
+        signed = bool(os.environ.get("SIGNOFF_DIR"))
+        if signed:
+            if args.standins or args.trim is not None or args.vref is not None or args.bits != BITS:
+                raise LaneError("under signoff the lane runs every block as transistors, all eight bits, on the "
+                                "codes that training found: --standins, --trim, --vref and --bits are for design runs")
             folder = Path(os.environ["SIGNOFF_DIR"])
             header, cells = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
             vdd, vtt = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VTT"])
-            corner = os.environ.get("SIGNOFF_CORNER", "")
+            corner = os.environ["SIGNOFF_CORNER"]
         else:
-            corner = args.corner or "tt_025C_1v80"
-            folder = Path(args.out or ROOT / "build" / "lane" / corner)
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / "header.spice").write_text(ngspice.header(corner))
-            header = folder / "header.spice"
-            vdd, vtt = ngspice.CORNERS[corner].vdd, ngspice.CORNERS[corner].vtt
-            cells = folder / "cells.spice"
             if not args.standins:
                 raise LaneError("outside signoff, give --standins (the transistor lane runs through signoff sim)")
-        if args.standins:
+            if args.trim is None or args.vref is None:
+                raise LaneError("a design run takes fixed codes: give --trim and --vref")
+            folder = Path(args.out or ROOT / "build" / "lane" / "standins")
+            folder.mkdir(parents=True, exist_ok=True)
+            header = design_header(args.header or folder / "header.spice")
+            corner_line = header.read_text().splitlines()[0]
+            values = dict(line.split()[1].split("=") for line in header.read_text().splitlines()
+                          if line.startswith(".param vdd=") or line.startswith(".param vtt="))
+            vdd, vtt = float(values["vdd"]), float(values["vtt"])
+            corner = corner_line.lstrip("* ").strip()
             chosen = list(LEAVES) if args.transistors == "all" else [name for name in args.transistors.split(",") if name]
             cells = mixed_cells(folder / "mixed_cells.spice", chosen)
-        if not 1 <= args.bits <= BITS or (os.environ.get("SIGNOFF_DIR") and args.bits != BITS):
-            raise LaneError(f"--bits {args.bits}: 1 .. {BITS} while designing, and all {BITS} under signoff")
-        if args.trim is None and corner not in TRIM_CODES:
-            raise LaneError(f"corner {corner!r} has no trim code of docs/trim-code.md; give --trim")
-        trim = TRIM_CODES[corner] if args.trim is None else args.trim
-        if not 0 <= trim <= 31:
-            raise LaneError(f"trim code {trim}: 0 .. 31")
-        figures = run(folder, cells, header, vdd, vtt, args.vref, trim, args.words, args.bits)
+        if not 1 <= args.bits <= BITS:
+            raise LaneError(f"--bits {args.bits}: 1 .. {BITS}")
+        if signed:
+            # the bench blocks' own steps: block runs at this corner, the model, the logic trained on it
+            _, params_path, _ = blocks.fit(folder / "blocks", header, cells, corner, vdd, vtt)
+            blocks.check_model(params_path)
+            found, training_figures = blocks.train(params_path, folder / "blocks")
+            if training_figures["training_flagged_bits"]:
+                raise LaneError(f"training flagged {training_figures['training_flagged_bits']} bits: "
+                                "the lane has no trained code for them")
+            trained = {"params_path": params_path, "word_clocks": found["word_clocks"]}
+            trim, vref_codes = int(found["delay_code"]), [int(code) for code in found["vref_codes"]]
+        else:
+            trained = None
+            trim, vref_codes = args.trim, [args.vref] * args.bits
+        figures, streams = run(folder, cells, header, vdd, vtt, vref_codes, trim, args.words, args.bits)
         figures["trim_code"] = trim
-    except (LaneError, ngspice.SimulationFailed, waves.MeasurementError, KeyError, OSError) as error:
+        for bit, code in enumerate(vref_codes):
+            figures[f"bit{bit}_vref_code"] = code
+        if trained is not None:
+            figures.update(model_comparison(trained["params_path"], streams, figures, vref_codes, args.words))
+            figures["training_word_clocks"] = trained["word_clocks"]
+    except (LaneError, blocks.BlocksError, model.ModelError, params.ParamsError, ngspice.SimulationFailed,
+            waves.MeasurementError, KeyError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

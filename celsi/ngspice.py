@@ -1,12 +1,11 @@
-"""Runs a plain ngspice deck at one corner of the kit, for block design and the project's own benches.
+"""Runs a plain ngspice deck in a run folder with one thread, and reads the corners of the locked file.
 
-The signoff benches get their model header from signoff ($SIGNOFF_HEADER); this module writes an
-equivalent header for runs made while designing: the kit's combined model library at the corner's
-process section, the corner's temperature and supply as .param vdd and .param vtt.
+The model header of every run is signoff's ($SIGNOFF_HEADER, a header.spice that each signoff run
+writes in its folder): the project writes no corner header of its own. CORNERS are the locked limits
+file's [[corner]] tables, for the tables and plots that name them.
 """
 
 import os
-import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -43,53 +42,6 @@ class SimulationFailed(RuntimeError):
     """ngspice exited non-zero, aborted, or printed an error line."""
 
 
-def model_library():
-    """The kit's combined sky130 model library (loads several times faster than libs.tech/ngspice's)."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationFailed("PDK_ROOT is not set")
-    path = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
-    if not path.is_file():
-        raise SimulationFailed(f"the kit's model library is missing: {path}")
-    return path
-
-
-def library_section(path, name):
-    """The .include and other dot cards of one section of a model library, the sections it calls expanded."""
-    text = Path(path).read_text()
-    match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
-    if not match:
-        raise SimulationFailed(f"{path} has no section {name}")
-    cards = []
-    for line in match[1].split("\n"):
-        words = [word.strip("\"'") for word in line.split()]
-        if line.startswith(".lib "):
-            cards += library_section(Path(path).parent / words[1], words[2])
-        elif line.startswith(".include "):
-            cards.append(f".include {Path(path).parent / words[1]}")
-        elif line.startswith("."):
-            cards.append(line)
-    return cards
-
-
-def header(name):
-    """Model, temperature and supply lines for a corner name of CORNERS.
-
-    The kit pairs its passive corners with typical transistors only; as signoff's corner header does,
-    the process section's typical resistor and capacitor files are swapped for the corner's high or low.
-    """
-    if name not in CORNERS:
-        raise SimulationFailed(f"unknown corner {name!r}; known: {', '.join(CORNERS)}")
-    corner = CORNERS[name]
-    cards = library_section(model_library(), corner.process)
-    if corner.passives != "typ":
-        part = corner.passives
-        cards = [card.replace("res_nom", f"res_{part}").replace("cap_nom", f"cap_{part}")
-                 .replace("res_typical__cap_typical", f"res_{part}__cap_{part}") for card in cards]
-    return "\n".join([f"* {name}", *cards, f".temp {corner.temp}", f".param vdd={corner.vdd}",
-                      f".param vtt={corner.vtt}"]) + "\n"
-
-
 def write_spiceinit(folder):
     """ngspice's start-up file: one thread, and .include paths found from the project's root too."""
     lines = SPICEINIT + [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
@@ -121,16 +73,18 @@ def run(deck, folder, timeout_steps=None):
 
 
 def main(argv=None):
-    """python3 -m celsi.ngspice DECK [--corner NAME] [--out FOLDER]: writes FOLDER/header.spice, runs DECK there."""
+    """python3 -m celsi.ngspice DECK --header HEADER [--out FOLDER]: runs DECK in FOLDER beside a copy of
+    HEADER (a header.spice that a signoff run wrote at the corner)."""
     import argparse
+    import shutil
     parser = argparse.ArgumentParser(description=main.__doc__)
     parser.add_argument("deck")
-    parser.add_argument("--corner", default="tt_025C_1v80")
+    parser.add_argument("--header", required=True, help="a signoff run's header.spice")
     parser.add_argument("--out", default=None)
     args = parser.parse_args(argv)
-    out = Path(args.out or Path("build/run") / f"{Path(args.deck).stem}.{args.corner}")
+    out = Path(args.out or Path("build/run") / Path(args.deck).stem)
     out.mkdir(parents=True, exist_ok=True)
-    (out / "header.spice").write_text(header(args.corner))
+    shutil.copyfile(args.header, out / "header.spice")
     text = run(args.deck, out)
     print(text[-4000:])
 

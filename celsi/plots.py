@@ -1,10 +1,11 @@
-"""The datasheet's plots, remade from simulations: channel loss and the typical eye at the receiver pad.
+"""The datasheet's plots, remade from simulations: channel loss, the typical eye, the training trace.
 
-    python3 -m celsi.plots --lane RUN_FOLDER --out docs/img
+    python3 -m celsi.plots --lane LANE_FOLDER --blocks BLOCKS_FOLDER --out docs/img
 
-RUN_FOLDER is a lane run's folder (the one `make lane` leaves under build/signoff/), whose lane.dat holds
-the transistor lane's waveforms; the channel's S21 comes from a fresh ngspice AC run of chan_3mm.
-Each PNG's title names the run that made it.
+LANE_FOLDER is a lane run's folder (the one `make lane` leaves under build/signoff/), whose lane.dat holds
+the transistor lane's waveforms; BLOCKS_FOLDER a run folder of the bench blocks (or the lane's own
+blocks/ subfolder), whose training.json holds the training's trace on the model and whose block runs hold
+the channel's S21 (chan_ac). Each PNG's title names the run that made it.
 """
 
 import argparse
@@ -43,9 +44,43 @@ def plot_eye(folder, png, vdd, bit=0, title=""):
     plt.close(figure)
 
 
+def plot_training(result_path, png, title=""):
+    """The training's trace on the model: the strobe delay code, each bit's Vref code and its error count
+    at every word clock of the run (celsi.training.train's trace)."""
+    import json
+    result = json.loads(Path(result_path).read_text())
+    trace = result["trace"]
+    delay = np.asarray(trace["delay_code"])
+    vref = np.asarray(trace["vref_codes"])
+    errors = np.asarray(trace["error_counts"])
+    if delay.size == 0 or vref.shape != (delay.size, 8) or errors.shape != (delay.size, 8):
+        raise ValueError(f"{result_path}: a trace of {delay.size} word clocks with 8 bits each is expected")
+    clocks = np.arange(delay.size)
+    figure, axes = plt.subplots(3, 1, figsize=(6.4, 5.6), dpi=100, sharex=True)
+    axes[0].step(clocks, delay, where="post", color="tab:blue")
+    axes[0].set_ylabel("strobe delay code")
+    axes[0].axhline(result["delay_code"], color="tab:red", linewidth=0.8,
+                    label=f"trained {result['delay_code']} (sweep centre {result['delay_centre']:g})")
+    axes[0].legend(loc="upper right", fontsize=7)
+    for bit in range(8):
+        axes[1].step(clocks, vref[:, bit], where="post", linewidth=0.8, label=f"bit {bit}")
+    axes[1].set_ylabel("Vref code")
+    axes[1].legend(loc="upper right", fontsize=6, ncol=4)
+    axes[2].step(clocks, errors.sum(axis=1), where="post", color="tab:gray")
+    axes[2].set_ylabel("errors, 8 bits")
+    axes[2].set_xlabel("word clock (125 MHz)")
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    axes[0].set_title(title or "training on the link model", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--lane", required=True, help="a lane run folder holding lane.dat")
+    parser.add_argument("--blocks", required=True, help="a blocks run folder holding training.json")
     parser.add_argument("--out", default="docs/img")
     parser.add_argument("--corner", default="tt_025C_1v80")
     parser.add_argument("--run", default="", help="the command that made RUN_FOLDER, for the eye's title")
@@ -53,12 +88,15 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     from celsi import channel
-    f, s21 = channel.run_s21(Path("build/plots/channel"), corner=args.corner)
+    blocks_run = f"the blocks bench's runs at {args.corner} ({Path(args.blocks).as_posix()})"
+    f, s21 = channel.read_s21(Path(args.blocks) / "runs" / "chan_ac" / channel.AC_FILE)
     channel.plot_channel_loss(f, s21, out / "channel_loss.png",
-                              title=f"ngspice AC of channel/chan_3mm.spice at {args.corner} (make plots)")
+                              title=f"ngspice AC of channel/chan_3mm.spice, {blocks_run}")
     plot_eye(args.lane, out / "eye_tt.png", ngspice.CORNERS[args.corner].vdd,
              title=f"data bit 0 at the receiver pad, transistor lane (schematic), {args.corner}\n"
                    f"run: {args.run or Path(args.lane).as_posix()}")
+    plot_training(Path(args.blocks) / "training.json", out / "training.png",
+                  title=f"training of the logic on the link model (Icarus, cocotb)\n{blocks_run}")
 
 
 if __name__ == "__main__":

@@ -10,12 +10,25 @@ figures:
     range_ps     = d[31] - d[0]                  ps (code 0 to code 31, signed)
     reversals    = count of k with d[k] <= d[k-1] codes (a code not above the previous one)
 
-The bench deck benches/blocks/stb_path.spice prints one line a code, "trim_code K delay_ps D";
-parse_log() reads those lines back, and `python3 -m celsi.trim LOG` prints the three figures as
-"name = number" lines.
+The trim bench benches/trim.spice (and the strobe-path block deck) prints one line a code,
+"trim_code K delay_ps D"; parse_log() reads those lines back, and `python3 -m celsi.trim LOG` prints the
+three figures as "name = number" lines (without LOG, from $SIGNOFF_DIR/run.log: the trim bench's post).
+
+The strobe-path block deck benches/blocks/stb_path.spice prints, besides those lines, one line a code
+"path_code K pre_rise_ps .. duty_ps D" (the path's delays, see PATH_FIELDS) and, at a few codes,
+"supply_code K dv_mv M path_low_ps P path_high_ps Q" (the path at vdd - M and vdd + M millivolts).
+parse_path_log() reads both, path_figures() turns them into the path's figures:
+
+    path_range_ps       = path_e[31] - path_e[0]                              ps
+    duty_min_ps, _max   = min, max over codes of duty_ps                      ps (clk_o late: positive)
+    supply_ps_per_mv(K) = (path_low - path_high) / (2 * dv_mv)                ps/mV (slower at low vdd: positive)
+    supply_ps_per_mv    = the largest |supply_ps_per_mv(K)| over the codes, with its sign
+
+and `python3 -m celsi.trim --path LOG` prints them as "name = number" lines.
 """
 
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -108,17 +121,132 @@ def parse_log(text):
     return validate([found[code] for code in range(CODES)])
 
 
+PATH_FIELDS = ("pre_rise_ps", "pre_fall_ps", "buf_rise_ps", "buf_fall_ps", "trim_rise_ps", "trim_fall_ps",
+               "path_e_ps", "path_o_ps", "duty_ps")
+SUPPLY_FIELDS = ("dv_mv", "path_low_ps", "path_high_ps")
+
+
+def _fields(line, number, names):
+    """{name: float} from the words after "path_code K" or "supply_code K": name value pairs, in order."""
+    words = line.split()
+    if len(words) != 2 + 2 * len(names) or tuple(words[2::2]) != names:
+        raise ValueError(f"line {number}: garbled line {line.strip()!r}; expected fields {' '.join(names)}")
+    try:
+        code = int(words[1])
+        values = [float(word) for word in words[3::2]]
+    except ValueError:
+        raise ValueError(f"line {number}: garbled line {line.strip()!r}") from None
+    if not 0 <= code < CODES:
+        raise ValueError(f"line {number}: code {code} is outside 0..{CODES - 1}")
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"line {number}: a value is not finite in {line.strip()!r}")
+    return code, dict(zip(names, values))
+
+
+def parse_path_log(text):
+    """The strobe-path block deck's log -> (paths, supplies).
+
+    paths: a list of 32 dicts (index = code) of PATH_FIELDS, in ps; supplies: {code: dict of
+    SUPPLY_FIELDS}, at least one code. Raises ValueError on a garbled line, a code outside 0..31, a code
+    given twice, a path code missing, no supply line, or a supply step that is not above zero.
+    """
+    if not isinstance(text, str):
+        raise ValueError(f"expected the log as text, got {type(text).__name__}")
+    paths, supplies = {}, {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        first = line.split()[0] if line.split() else ""
+        if first == "path_code":
+            code, record = _fields(line, number, PATH_FIELDS)
+            if code in paths:
+                raise ValueError(f"line {number}: path code {code} is given twice")
+            paths[code] = record
+        elif first == "supply_code":
+            code, record = _fields(line, number, SUPPLY_FIELDS)
+            if code in supplies:
+                raise ValueError(f"line {number}: supply code {code} is given twice")
+            if record["dv_mv"] <= 0:
+                raise ValueError(f"line {number}: supply step {record['dv_mv']} mV is not above zero")
+            supplies[code] = record
+    missing = [code for code in range(CODES) if code not in paths]
+    if missing:
+        raise ValueError(f"path codes missing from the log: {missing}")
+    if not supplies:
+        raise ValueError("the log has no supply_code line")
+    return [paths[code] for code in range(CODES)], supplies
+
+
+def supply_ps_per_mv(path_low_ps, path_high_ps, dv_mv):
+    """Supply sensitivity of a delay, ps/mV: (path_low - path_high) / (2 dv), positive when slower at low vdd."""
+    dv_mv = float(dv_mv)
+    if not math.isfinite(dv_mv) or dv_mv <= 0:
+        raise ValueError(f"supply step {dv_mv!r} mV is not a positive number")
+    low, high = float(path_low_ps), float(path_high_ps)
+    if not (math.isfinite(low) and math.isfinite(high)):
+        raise ValueError("a path delay is not finite")
+    return (low - high) / (2.0 * dv_mv)
+
+
+def path_figures(paths, supplies):
+    """The strobe path's figures (see the module's docstring) from parse_path_log's two results."""
+    if len(paths) != CODES:
+        raise ValueError(f"expected {CODES} path records, got {len(paths)}")
+    path_e = validate([record["path_e_ps"] for record in paths])
+    duty = validate([record["duty_ps"] for record in paths])
+    figures = {"path_e_code0_ps": path_e[0], "path_e_code31_ps": path_e[CODES - 1],
+               "path_range_ps": path_e[CODES - 1] - path_e[0],
+               "path_step_max_ps": step_max_ps(path_e),
+               "duty_min_ps": min(duty), "duty_max_ps": max(duty)}
+    worst = None
+    for code in sorted(supplies):
+        record = supplies[code]
+        value = supply_ps_per_mv(record["path_low_ps"], record["path_high_ps"], record["dv_mv"])
+        figures[f"supply_ps_per_mv_code{code}"] = value
+        if worst is None or abs(value) > abs(worst):
+            worst = value
+    if worst is None:
+        raise ValueError("no supply record")
+    figures["supply_ps_per_mv"] = worst
+    return figures
+
+
 def main(argv=None):
-    """python3 -m celsi.trim LOG: print step_max_ps, range_ps and reversals of a trim bench log."""
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m celsi.trim LOG", file=sys.stderr)
+    """python3 -m celsi.trim [LOG] | --path LOG: print a trim bench's figures, or the strobe path's.
+
+    python3 -m celsi.trim [LOG] prints step_max_ps, range_ps and reversals of a trim bench log; without
+    LOG it reads run.log in $SIGNOFF_DIR, the log of the run that signoff has just made (the trim bench's
+    post script); with neither, it fails. python3 -m celsi.trim --path LOG prints path_figures() of the
+    strobe-path block deck's log.
+    """
+    argv = list(sys.argv[1:] if argv is None else argv)
+    path_mode = bool(argv) and argv[0] == "--path"
+    if path_mode:
+        argv = argv[1:]
+        if len(argv) != 1:
+            print("usage: python3 -m celsi.trim --path LOG", file=sys.stderr)
+            return 2
+    if len(argv) > 1:
+        print("usage: python3 -m celsi.trim [LOG] | --path LOG", file=sys.stderr)
+        return 2
+    if argv:
+        path = Path(argv[0])
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    else:
+        print("trim: no LOG given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        result = figures(parse_log(Path(argv[0]).read_text(errors="replace")))
+        text = path.read_text(errors="replace")
+        if path_mode:
+            result = path_figures(*parse_path_log(text))
+        else:
+            result = figures(parse_log(text))
     except (OSError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
+    if path_mode:
+        for name, value in result.items():
+            print(f"{name} = {value:.3f}")
+        return 0
     print(f"step_max_ps = {result['step_max_ps']:.3f}")
     print(f"range_ps = {result['range_ps']:.3f}")
     print(f"reversals = {result['reversals']}")

@@ -1,7 +1,8 @@
 * rx_bit: one data bit's receiver: the far-end ubump_pad, rx_term to vtt, its own vref_dac6, rx_fe and des8.
 * A level above the leaf blocks, included by the lane decks; it adds no device of its own.
 * Ports: pad (the microbump, from the channel), vtt, b0..b5 (the Vref code, b0 the LSB), clk_e clk_o (the
-* strobe from clk_buf), nbias (from rx_bias), dout0..dout7 and wclk (the word to the logic), vdd, vss.
+* strobe from clk_buf), nbias (from rx_bias), dout0..dout7 (the word to the logic), wclk (the byte's word
+* clock from des_div, an input: it loads the word register of des8), vdd, vss.
 .subckt rx_bit pad vtt b0 b1 b2 b3 b4 b5 clk_e clk_o nbias dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + wclk vdd vss
 Xpad pad vdd vss ubump_pad

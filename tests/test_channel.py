@@ -185,15 +185,22 @@ def test_a_good_s21_file_reads(tmp_path):
 def runs(tmp_path_factory):
     """One AC run and one pulse run of chan_3mm at the typical corner, in a temporary folder."""
     folder = tmp_path_factory.mktemp("chan_tt")
-    f, s21 = channel.run_s21(folder)
-    t, v = channel.run_pulse(folder)
+    # chan_3mm is the project's own RLGC ladder, with no kit device: its decks need only the temperature
+    # and the supplies of a corner header, written here for 25 C
+    header = folder / "corner.spice"
+    header.write_text("* the channel's test corner\n.temp 25\n.param vdd=1.8\n.param vtt=0.9\n")
+    f, s21 = channel.run_s21(folder, header)
+    t, v = channel.run_pulse(folder, header)
     return {"f": f, "s21": s21, "t": t, "v": v, "folder": folder}
 
 
-def test_chan_3mm_loss_is_at_least_2_db(runs):
-    loss = channel.channel_loss_db(runs["f"], runs["s21"])
-    assert loss >= 2.0                     # the specification's minimum at 1 GHz
-    assert 2.2 <= loss <= 2.6              # the model's design aim (channel README, "Loss")
+def test_chan_3mm_is_passive_and_its_loss_grows_with_frequency(runs):
+    """|S21| <= 1 everywhere, and the loss at 1 GHz is above the loss at 100 MHz and below that at 4 GHz
+    (skin effect and dielectric loss both grow with frequency). The specification's 2 dB is the blocks
+    bench's row (channel_loss_db), not judged here."""
+    assert np.all(np.abs(runs["s21"]) <= 1.0 + 1e-9)
+    loss = [channel.channel_loss_db(runs["f"], runs["s21"], at=f) for f in (100e6, 1e9, 4e9)]
+    assert 0.0 < loss[0] < loss[1] < loss[2]
 
 
 def test_transient_pulse_agrees_with_the_fft_of_s21(runs):
@@ -208,3 +215,12 @@ def test_transient_pulse_agrees_with_the_fft_of_s21(runs):
 def test_plot_channel_loss_writes_a_png(runs, tmp_path):
     png = channel.plot_channel_loss(runs["f"], runs["s21"], tmp_path / "channel_loss.png")
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_a_run_without_a_corner_header_fails(tmp_path):
+    with pytest.raises(channel.MeasurementError):
+        channel.run_s21(tmp_path / "run", tmp_path / "missing.spice")
+    no_temp = tmp_path / "no_temp.spice"
+    no_temp.write_text(".param vdd=1.8\n")
+    with pytest.raises(channel.MeasurementError):
+        channel.run_pulse(tmp_path / "run", no_temp)

@@ -40,7 +40,7 @@ def test_stepped_holds_each_value_from_its_slot():
 
 
 def test_stimulus_sends_d0_first_and_the_word_order():
-    text, streams = lane.stimulus(VDD, vref_code=32, trim_code=5, words=3)
+    text, streams = lane.stimulus(VDD, vref_codes=[32, 1, 32, 32, 32, 32, 32, 62], trim_code=5, words=3)
     assert np.array_equal(streams[0], prbs.prbs7(24, lane.DATA_STATES[0]))
     # Bit 2's d5 carries serial bits 5, 13, 21: word w holds 8w .. 8w+7, d0 first.
     line = next(row for row in text.splitlines() if row.startswith("Vd2_5 "))
@@ -48,9 +48,28 @@ def test_stimulus_sends_d0_first_and_the_word_order():
     wanted = streams[2][5::8]
     assert levels[0] == pytest.approx(VDD * wanted[0])
     assert levels[-1] == pytest.approx(VDD * wanted[-1])
-    # Vref code 32 is b5 alone; trim code 5 is t0 and t2.
+    # Vref code 32 is b5 alone, 1 is b0 alone, 62 all but b0: each bit its own; trim code 5 is t0 and t2.
     assert "Vc0_5 sc0_5 0 1.8" in text and "Vc0_0 sc0_0 0 0\n" in text
+    assert "Vc1_0 sc1_0 0 1.8" in text and "Vc1_5 sc1_5 0 0\n" in text
+    assert "Vc7_0 sc7_0 0 0\n" in text and "Vc7_1 sc7_1 0 1.8" in text and "Vc7_5 sc7_5 0 1.8" in text
     assert "Vtrim0 strim0 0 1.8" in text and "Vtrim1 strim1 0 0\n" in text and "Vtrim2 strim2 0 1.8" in text
+    # des_div's reset: high from 0, released at RST_RELEASE_S
+    reset = next(row for row in text.splitlines() if row.startswith("Vrst "))
+    assert reset.startswith("Vrst srst 0 PWL(0f 1.8 2000000f 1.8 ") and "Rrst srst rst 1k" in text
+
+
+@pytest.mark.parametrize("codes, trim", [([32] * 7, 5), ([32] * 7 + [64], 5), ([32] * 7 + [-1], 5),
+                                         ([32] * 7 + [2.5], 5), ([32] * 7 + [True], 5), ([32] * 8, 32),
+                                         ([32] * 8, -1), (["32"] * 8, 5)])
+def test_stimulus_refuses_codes_out_of_range(codes, trim):
+    with pytest.raises(lane.LaneError):
+        lane.stimulus(VDD, vref_codes=codes, trim_code=trim, words=3)
+
+
+def test_run_refuses_too_few_words(tmp_path):
+    with pytest.raises(lane.LaneError, match="at least"):
+        lane.run(tmp_path, tmp_path / "cells.spice", tmp_path / "header.spice", VDD, VDD / 2, [32] * 8, 5,
+                 words=lane.MIN_WORDS - 1)
 
 
 def test_launch_edges_are_every_phase_rise_in_order():
@@ -68,26 +87,47 @@ def test_launch_edges_refuse_dead_phases():
         lane.launch_edges(data, VDD)
 
 
-def serial_record(bits, delay, t):
-    """The serialiser's output: bit n from launch n (T0 + n UI) plus delay, full swing."""
-    times = lane.T0_S + np.arange(len(bits)) * UI + delay
+def serial_record(bits, delay, t, pipeline=0):
+    """The serialiser's output: stream bit n from launch edge n + pipeline (T0 + (n + pipeline) UI) plus
+    delay, full swing."""
+    times = lane.T0_S + (np.arange(len(bits)) + pipeline) * UI + delay
     return ramp_wave(t, np.concatenate([[0.0], times]), np.concatenate([[0], bits]) * VDD)
 
 
-@pytest.mark.parametrize("delay", [60e-12, 250e-12])
-def test_sent_bits_read_the_serialiser(delay):
-    bits = prbs.prbs7(40, 0x2A)
-    t = np.arange(0, lane.T0_S + 42 * UI, STEP)
-    data = {"time": t, "v(xtx3.ser)": serial_record(bits, delay, t)}
-    edges = lane.T0_S + np.arange(40) * UI
-    launched, read = lane.sent_bits(data, edges, 3, VDD)
-    assert np.array_equal(read, bits[:launched.size]) and launched.size >= 38
+# delays past 300 ps (0.6 UI) shifted the old reading by one bit with no error
+@pytest.mark.parametrize("delay, pipeline", [(60e-12, 0), (250e-12, 3), (420e-12, 2), (470e-12, 5)])
+def test_sent_labels_come_from_the_stream_at_the_serialisers_pipeline(delay, pipeline):
+    bits = prbs.prbs7(80, 0x2A)
+    t = np.arange(0, lane.T0_S + 90 * UI, STEP)
+    data = {"time": t, "v(xtx3.ser)": serial_record(bits, delay, t, pipeline)}
+    edges = lane.T0_S + np.arange(88) * UI
+    launched, labels = lane.sent_labels(data, edges, bits, 3, VDD)
+    # edge j launched stream bit j - pipeline: the first labelled edge is edge `pipeline`
+    assert launched[0] == pytest.approx(edges[pipeline])
+    assert np.array_equal(labels, bits[:labels.size]) and labels.size >= 78
+
+
+def test_sent_labels_refuse_a_serialiser_that_drops_a_bit():
+    bits = prbs.prbs7(80, 0x2A)
+    t = np.arange(0, lane.T0_S + 90 * UI, STEP)
+    dropped = np.delete(bits, 50)
+    data = {"time": t, "v(xtx3.ser)": serial_record(dropped, 100e-12, t, 2)}
+    edges = lane.T0_S + np.arange(88) * UI
+    with pytest.raises(lane.LaneError, match="pipeline"):
+        lane.sent_labels(data, edges, bits, 3, VDD)
+
+
+def test_sent_labels_refuse_a_dead_serialiser():
+    t = np.arange(0, lane.T0_S + 90 * UI, STEP)
+    data = {"time": t, "v(xtx3.ser)": np.zeros_like(t)}
+    with pytest.raises(lane.LaneError):
+        lane.sent_labels(data, lane.T0_S + np.arange(88) * UI, prbs.prbs7(80, 0x2A), 3, VDD)
 
 
 def words_record(words, t, first_rise):
     """wclk rising every 4 ns from first_rise, and dout0..7 holding each word from just after its rise."""
     rises = first_rise + np.arange(len(words)) * lane.WORD_S
-    data = {"time": t, "v(wclk0)": ramp_wave(t, np.concatenate([[0.0], rises, rises + 2e-9])[np.argsort(
+    data = {"time": t, "v(wclk)": ramp_wave(t, np.concatenate([[0.0], rises, rises + 2e-9])[np.argsort(
         np.concatenate([[0.0], rises, rises + 2e-9]))], [0] + [VDD, 0] * len(words))}
     for k in range(8):
         levels = [0] + [VDD * word[k] for word in words]
@@ -107,7 +147,7 @@ def test_received_words_in_order_after_settling():
 
 def test_received_words_refuse_a_dead_wclk():
     t = np.arange(0, 50e-9, STEP)
-    data = {"time": t, "v(wclk0)": np.zeros_like(t), **{f"v(dout0_{k})": np.zeros_like(t) for k in range(8)}}
+    data = {"time": t, "v(wclk)": np.zeros_like(t), **{f"v(dout0_{k})": np.zeros_like(t) for k in range(8)}}
     with pytest.raises(lane.LaneError):
         lane.received_words(data, 0, VDD)
 
@@ -182,3 +222,14 @@ def test_mixed_cells_bring_each_listed_file_once(tmp_path):
 def test_mixed_cells_refuse_a_block_that_is_no_leaf(tmp_path):
     with pytest.raises(lane.LaneError):
         lane.mixed_cells(tmp_path / "mixed.spice", ["ser8"])
+
+
+@pytest.mark.parametrize("model, transistors, answer", [(360.0, 400.0, 10.0), (440.0, 400.0, 10.0),
+                                                         (0.45, 0.9, 50.0), (1.8, 0.9, 100.0)])
+def test_model_error_is_relative_to_the_transistors_either_side(model, transistors, answer):
+    assert lane.error_pct(model, transistors, "eye height") == pytest.approx(answer)
+
+
+def test_model_error_refuses_a_closed_transistor_eye():
+    with pytest.raises(lane.LaneError):
+        lane.error_pct(0.3, 0.0, "eye width")

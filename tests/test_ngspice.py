@@ -1,4 +1,4 @@
-"""The design-time corner header: corners read from the locked limits file, passives swapped as signoff does."""
+"""The ngspice runner: corners read from the locked limits file, and a failed run that must raise."""
 
 import pytest
 
@@ -12,18 +12,23 @@ def test_corners_are_the_limits_file_corners():
     assert corners["ff_n40C_1v89"].passives == "low" and corners["tt_025C_1v80"].passives == "typ"
 
 
-def test_header_swaps_the_passives_of_the_slow_corner_only_there():
-    slow, typical = ngspice.header("ss_125C_1v71"), ngspice.header("tt_025C_1v80")
-    assert "res_high__cap_high.spice" in slow and "parameters_res_high.spice" in slow
-    assert "res_typical__cap_typical.spice" not in slow and "parameters_fet_ss.spice" in slow
-    assert "res_typical__cap_typical.spice" in typical and "parameters_res_nom.spice" in typical
-    assert ".param vtt=0.855" in slow and ".temp 125.0" in slow
-
-
-def test_an_unknown_corner_or_a_garbled_limits_file_fails(tmp_path):
-    with pytest.raises(ngspice.SimulationFailed):
-        ngspice.header("nokit_025C_1v80")
+def test_a_garbled_limits_file_fails(tmp_path):
     garbled = tmp_path / "limits.toml"
     garbled.write_text('[[corner]]\nname = "tt_025C_1v80"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n')
     with pytest.raises(KeyError):
         ngspice.read_corners(garbled)
+
+
+def test_a_deck_with_an_error_fails(tmp_path):
+    deck = tmp_path / "bad.spice"
+    deck.write_text("a deck that names a subcircuit nobody defines\nx1 a b nokit_undefined_cell\n.end\n")
+    with pytest.raises(ngspice.SimulationFailed):
+        ngspice.run(deck, tmp_path / "run")
+
+
+def test_a_good_deck_runs_with_one_thread(tmp_path):
+    deck = tmp_path / "rc.spice"
+    deck.write_text("rc divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n")
+    text = ngspice.run(deck, tmp_path / "run")
+    assert "v(b) = 5.0000000000e-01" in text          # numdgt=10 of the runner's .spiceinit
+    assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()

@@ -146,3 +146,139 @@ def test_main_prints_figures(tmp_path, capsys):
 
 def test_main_fails_on_missing_file(tmp_path):
     assert trim.main([str(tmp_path / "absent.log")]) != 0
+
+
+# ---- the strobe path's figures (parse_path_log, supply_ps_per_mv, path_figures) ----------------------
+
+PATH_BASE_PS = 430.0    # path_e at code 0 of the test log, ps
+PATH_STEP_PS = 12.0     # path_e step a code, ps
+
+
+def path_line(code, path_e, duty):
+    values = dict(pre_rise_ps=50.0, pre_fall_ps=76.0, buf_rise_ps=84.0, buf_fall_ps=72.0,
+                  trim_rise_ps=240.0 + code * 11.0, trim_fall_ps=232.0 + code * 11.0,
+                  path_e_ps=path_e, path_o_ps=path_e - 20.0, duty_ps=duty)
+    return f"path_code {code} " + " ".join(f"{name} {values[name]:.3f}" for name in trim.PATH_FIELDS)
+
+
+def path_log(duties=None, supplies=((0, 20.0, 450.0, 430.0), (16, 20.0, 640.0, 610.0))):
+    duties = duties or [-6.0 + 0.1 * k for k in range(trim.CODES)]
+    lines = ["ngspice banner"]
+    lines += [path_line(k, PATH_BASE_PS + k * PATH_STEP_PS, duties[k]) for k in range(trim.CODES)]
+    lines += [f"supply_code {code} dv_mv {dv:.1f} path_low_ps {low:.3f} path_high_ps {high:.3f}"
+              for code, dv, low, high in supplies]
+    return "\n".join(lines) + "\n"
+
+
+def test_supply_sensitivity_known_answer_and_sign():
+    # 20 ps slower 20 mV below than 20 mV above: 0.5 ps/mV; faster at low vdd gives a negative figure
+    assert trim.supply_ps_per_mv(510.0, 490.0, 20.0) == pytest.approx(0.5)
+    assert trim.supply_ps_per_mv(490.0, 510.0, 20.0) == pytest.approx(-0.5)
+    # the step is the half-width: twice the step halves the figure (a factor of 2 is caught)
+    assert trim.supply_ps_per_mv(510.0, 490.0, 10.0) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("dv", [0.0, -20.0, math.nan, math.inf])
+def test_supply_sensitivity_bad_step_raises(dv):
+    with pytest.raises(ValueError):
+        trim.supply_ps_per_mv(510.0, 490.0, dv)
+
+
+def test_supply_sensitivity_bad_delay_raises():
+    with pytest.raises(ValueError):
+        trim.supply_ps_per_mv(math.nan, 490.0, 20.0)
+
+
+def test_path_figures_known_answers():
+    paths, supplies = trim.parse_path_log(path_log())
+    assert len(paths) == trim.CODES and sorted(supplies) == [0, 16]
+    assert paths[5]["path_e_ps"] == pytest.approx(PATH_BASE_PS + 5 * PATH_STEP_PS)
+    f = trim.path_figures(paths, supplies)
+    assert f["path_e_code0_ps"] == pytest.approx(PATH_BASE_PS)
+    assert f["path_e_code31_ps"] == pytest.approx(PATH_BASE_PS + 31 * PATH_STEP_PS)
+    assert f["path_range_ps"] == pytest.approx(31 * PATH_STEP_PS)
+    assert f["path_step_max_ps"] == pytest.approx(PATH_STEP_PS)
+    assert f["duty_min_ps"] == pytest.approx(-6.0)
+    assert f["duty_max_ps"] == pytest.approx(-6.0 + 3.1)
+    assert f["supply_ps_per_mv_code0"] == pytest.approx(0.5)
+    assert f["supply_ps_per_mv_code16"] == pytest.approx(0.75)
+    assert f["supply_ps_per_mv"] == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_path_figures_worst_supply_in_both_orders(order):
+    supplies = [(0, 20.0, 460.0, 430.0), (31, 20.0, 820.0, 800.0)][::order]   # 0.75 and 0.5 ps/mV
+    f = trim.path_figures(*trim.parse_path_log(path_log(supplies=supplies)))
+    assert f["supply_ps_per_mv"] == pytest.approx(0.75)
+
+
+def test_path_figures_worst_duty_in_both_orders():
+    duties = [0.0] * trim.CODES
+    duties[3], duties[27] = 14.0, -9.0
+    for order in (duties, duties[::-1]):
+        f = trim.path_figures(*trim.parse_path_log(path_log(duties=order)))
+        assert f["duty_max_ps"] == pytest.approx(14.0)
+        assert f["duty_min_ps"] == pytest.approx(-9.0)
+
+
+def test_path_figures_negative_worst_keeps_its_sign():
+    supplies = [(0, 20.0, 430.0, 460.0), (16, 20.0, 620.0, 610.0)]               # -0.75 and +0.25 ps/mV
+    f = trim.path_figures(*trim.parse_path_log(path_log(supplies=supplies)))
+    assert f["supply_ps_per_mv"] == pytest.approx(-0.75)
+
+
+@pytest.mark.parametrize("mangle", [
+    lambda t: t.replace("path_code 7 pre_rise_ps", "path_code 7 pre_rise_ns"),           # wrong field
+    lambda t: t.replace(path_line(9, PATH_BASE_PS + 9 * PATH_STEP_PS, -6.0 + 0.9) + "\n", ""),  # code missing
+    lambda t: t + path_line(3, 500.0, 0.0) + "\n",                                     # code twice
+    lambda t: t + path_line(32, 900.0, 0.0) + "\n",                                    # code out of range
+    lambda t: t.replace("path_e_ps 490.000", "path_e_ps nan"),                         # not finite
+    lambda t: t.replace("path_e_ps 490.000", "path_e_ps abc"),                         # not a number
+    lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("supply_code")),  # no supply line
+    lambda t: t.replace("supply_code 0 dv_mv 20.0", "supply_code 0 dv_mv 0.0"),        # zero step
+    lambda t: t + "supply_code 0 dv_mv 20.0 path_low_ps 1 path_high_ps 2\n",           # supply twice
+    lambda t: t.replace("path_high_ps 430.000", "path_high_ps"),                       # value missing
+    lambda t: "",
+])
+def test_parse_path_log_garbled_or_missing_raises(mangle):
+    text = mangle(path_log())
+    assert text != path_log()
+    with pytest.raises(ValueError):
+        trim.parse_path_log(text)
+
+
+def test_parse_path_log_rejects_non_text():
+    with pytest.raises(ValueError):
+        trim.parse_path_log(None)
+
+
+def test_main_path_prints_figures(tmp_path, capsys):
+    path = tmp_path / "stb_path.log"
+    path.write_text(path_log())
+    assert trim.main(["--path", str(path)]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["path_range_ps"]) == pytest.approx(31 * PATH_STEP_PS)
+    assert float(out["supply_ps_per_mv"]) == pytest.approx(0.75)
+
+
+def test_main_path_fails_on_garbled_log(tmp_path):
+    path = tmp_path / "stb_path.log"
+    path.write_text(path_log().replace("path_code 4 ", "path_code four "))
+    assert trim.main(["--path", str(path)]) == 1
+
+
+def test_main_reads_signoff_run_log(tmp_path, capsys, monkeypatch):
+    (tmp_path / "run.log").write_text(log_text(ramp()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert trim.main([]) == 0
+    assert capsys.readouterr().out.splitlines()[1] == "range_ps = 434.000"
+
+
+def test_main_without_log_or_signoff_dir_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert trim.main([]) != 0
+
+
+def test_main_with_signoff_dir_but_no_run_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert trim.main([]) != 0

@@ -15,7 +15,7 @@ vref_dac6 bench: all 64 codes, code 0 and code 63 against VTT, step size, revers
 *   by rx_bias; both run from their own bench supply, so that the DAC's current is read alone.
 *   The pad is held at VTT through 50 ohm and the strobe clocks are low (slicers in reset).
 * Run from the project root:
-*   python3 -m celsi.ngspice benches/blocks/dac_codes.spice --corner tt_025C_1v80 --out build/run/dac/tt
+*   python3 -m celsi.ngspice benches/blocks/dac_codes.spice --header HEADER --out build/run/dac/tt
 * Check: python3 -m celsi.dac build/run/dac/tt/dac_codes.log reads the 64 dac_code lines (through any
 *   gmin-stepping note that ngspice writes into them) and must print the deck's own vref_reversals and
 *   vref_below/above_vtt_mv.

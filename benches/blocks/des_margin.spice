@@ -2,8 +2,9 @@ des8 margin bench: setup and hold of q_e and q_o, by bisection on the data delay
 * ---- include ------------------------------------------------------------------------------------
 .include header.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include cells/dff_tspc.spice
+.include cells/dff_st.spice
 .include cells/des8.spice
+.include cells/des_div.spice
 
 * ---- parameters -----------------------------------------------------------------------------------
 * tde, tdo: time from the slicer's clock edge (clk_e for q_e, clk_o for q_o, 50 % points) to the 50 %
@@ -17,6 +18,11 @@ des8 margin bench: setup and hold of q_e and q_o, by bisection on the data delay
 * ---- supplies -------------------------------------------------------------------------------------
 vdes vdd_des 0 {vdd}
 vlog vdd_log 0 {vdd}
+vdiv vdd_div 0 {vdd}
+
+* ---- the logic's reset: high until 1.5 ns, behind 1 kohm ---------------------------------------------
+vrst srst 0 PWL(0 {vdd} 1.475n {vdd} 1.525n 0)
+rrst srst rst 1k
 
 * ---- clocks: 1 GHz complementary, 40 ps edges, behind 50 ohm; clk_e 50 % rising at 2.02 ns + k ns --
 vcke cke_src 0 PULSE(0 {vdd} 2n 40p 40p 460p 1n)
@@ -43,7 +49,8 @@ vqo qo_src 0 PWL(
 + ) td={1n+tdo}
 rqo qo_src q_o 1k
 
-* ---- DUT ------------------------------------------------------------------------------------------
+* ---- DUT: one des8 on the byte's divider -----------------------------------------------------------
+xdiv clk_e rst wclk vdd_div 0 des_div
 xdes q_e q_o clk_e clk_o dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 wclk vdd_des 0 des8
 
 * ---- load: the logic's capture flip-flops, one kit dfxtp D input on each dout, clocked by wclk ------
@@ -55,6 +62,7 @@ xl4 wclk dout4 0 0 vdd_log vdd_log ql4 sky130_fd_sc_hd__dfxtp_1
 xl5 wclk dout5 0 0 vdd_log vdd_log ql5 sky130_fd_sc_hd__dfxtp_1
 xl6 wclk dout6 0 0 vdd_log vdd_log ql6 sky130_fd_sc_hd__dfxtp_1
 xl7 wclk dout7 0 0 vdd_log vdd_log ql7 sky130_fd_sc_hd__dfxtp_1
+.include benches/blocks/des_wclk_load.spice
 
 .control
 compose bits values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1

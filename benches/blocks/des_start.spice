@@ -1,20 +1,23 @@
-des8 start-up bench: the word-clock divider from a mid-rail operating point and from a supply ramp
+des_div start-up bench: the word clock under the logic's reset, its release, and a supply ramp
 * ---- include ------------------------------------------------------------------------------------
 .include header.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include cells/dff_tspc.spice
+.include cells/dff_st.spice
 .include cells/des8.spice
+.include cells/des_div.spice
 
 * ---- parameters -----------------------------------------------------------------------------------
-* run 1: vstart = vdd; the .ic lines below hold every storage node of both divider flip-flops at
-*        mid-rail while the operating point is found, and release them at t = 0 (the worst power-up
-*        state: each latch loop starts balanced, not at a rail);
-* run 2: vstart = 0 and vic = 0: vdd ramps from 0 V over tramp with the clocks already running
-*        (a power-up from an unpowered circuit).
-.param vstart={vdd} tramp=10n vic={vdd/2}
+* trel: instant of rst's fall (50 % point, 50 ps edges); clk_e's 50 % rising points are at 2.02 ns + k ns.
+* Runs 1..5: vdd steady, rst released at trel = 5.1, 5.3, 5.5, 5.7, 5.9 ns (across one strobe period);
+*   wclk must stay low while rst is high and rise first after the 4th clk_e edge after the release
+*   (edge k = 3, 4, 5, ...: T_k is the first clk_e edge after trel + the synchroniser's recovery).
+* Run 6: vdd ramps from 0 over tramp = 10 ns with the clocks running and rst high until trel = 15.1 ns.
+* Run 7: vdd steady, rst released at 5.1 ns and raised again at 20.1 ns: wclk must fall and stay low.
+.param trel=5.1n vstart={vdd} tramp=10n tre=200n
 
 * ---- supplies -------------------------------------------------------------------------------------
-vdes vdd_des 0 PWL(0 {vstart} {tramp} {vdd})
+vdiv vdd_div 0 PWL(0 {vstart} {tramp} {vdd})
+vdes vdd_des 0 {vdd}
 vlog vdd_log 0 {vdd}
 
 * ---- clocks: 1 GHz complementary, 40 ps edges, behind 50 ohm ---------------------------------------
@@ -23,16 +26,19 @@ rcke cke_src clk_e 50
 vcko cko_src 0 PULSE({vdd} 0 2n 40p 40p 460p 1n)
 rcko cko_src clk_o 50
 
+* ---- the logic's reset, behind 1 kohm: high from t = 0, falls at trel, rises again at tre -----------
+vrst srst 0 PWL(0 {vdd} {trel-25p} {vdd} {trel+25p} 0 {tre-25p} 0 {tre+25p} {vdd})
+rrst srst rst 1k
+
 * ---- data: held low behind 1 kohm (the divider does not see the data) -----------------------------
 vqe qe_src 0 0
 rqe qe_src q_e 1k
 vqo qo_src 0 0
 rqo qo_src q_o 1k
 
-* ---- DUT ------------------------------------------------------------------------------------------
+* ---- DUT: the byte's divider with one des8 and the rest of the byte's word-clock load ----------------
+xdiv clk_e rst wclk vdd_div 0 des_div
 xdes q_e q_o clk_e clk_o dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 wclk vdd_des 0 des8
-
-* ---- load: the logic's capture flip-flops, one kit dfxtp D input on each dout, clocked by wclk ------
 xl0 wclk dout0 0 0 vdd_log vdd_log ql0 sky130_fd_sc_hd__dfxtp_1
 xl1 wclk dout1 0 0 vdd_log vdd_log ql1 sky130_fd_sc_hd__dfxtp_1
 xl2 wclk dout2 0 0 vdd_log vdd_log ql2 sky130_fd_sc_hd__dfxtp_1
@@ -41,42 +47,62 @@ xl4 wclk dout4 0 0 vdd_log vdd_log ql4 sky130_fd_sc_hd__dfxtp_1
 xl5 wclk dout5 0 0 vdd_log vdd_log ql5 sky130_fd_sc_hd__dfxtp_1
 xl6 wclk dout6 0 0 vdd_log vdd_log ql6 sky130_fd_sc_hd__dfxtp_1
 xl7 wclk dout7 0 0 vdd_log vdd_log ql7 sky130_fd_sc_hd__dfxtp_1
-
-* ---- force: mid-rail on every storage node of the divider (the three dynamic stages mb, pre, qn of
-* both flip-flops, their outputs and the inverter after dv1), held during the operating point only
-* (.ic without uic) -------------------------------------------------------------------------------
-.ic v(xdes.dv0)={vic} v(xdes.dv1)={vic} v(xdes.dv1_b)={vic}
-.ic v(xdes.xdv0.mb)={vic} v(xdes.xdv0.pre)={vic} v(xdes.xdv0.qn)={vic}
-.ic v(xdes.xdv1.mb)={vic} v(xdes.xdv1.pre)={vic} v(xdes.xdv1.qn)={vic}
+.include benches/blocks/des_wclk_load.spice
 
 .control
-save v(vdd_des) v(wclk) v(xdes.dv0) v(xdes.dv1) v(xdes.dv1_b)
-save v(xdes.xdv0.mb) v(xdes.xdv0.pre) v(xdes.xdv0.qn) v(xdes.xdv1.mb) v(xdes.xdv1.pre) v(xdes.xdv1.qn)
+set num_threads=1
+save v(vdd_des) v(vdd_div) v(wclk) v(rst) v(xdiv.dv0) v(xdiv.dv1) v(xdiv.run_b)
 let run = 1
-while run <= 2
-  if run = 2
-    alterparam vstart=0
-    alterparam vic=0
-    reset
+let bad = 0
+while run <= 7
+  if run <= 5
+    let tr = 5.1e-9 + (run - 1)*0.2e-9
+    alterparam trel = $&tr
   end
+  if run = 6
+    alterparam trel = 15.1e-9
+    alterparam vstart = 0
+  end
+  if run = 7
+    let vfull = v(vdd_des)[0]
+    alterparam trel = 5.1e-9
+    alterparam vstart = $&vfull
+    alterparam tre = 20.1e-9
+  end
+  reset
   tran 20p 40n 0 40p
-  let vh = 0.5*v(vdd_des)[length(v(vdd_des))-1]
-  echo "run $&run: divider nodes at the operating point (t = 0)"
-  print v(xdes.dv0)[0] v(xdes.dv1)[0] v(xdes.dv1_b)[0]
-  print v(xdes.xdv0.mb)[0] v(xdes.xdv0.pre)[0] v(xdes.xdv0.qn)[0]
-  print v(xdes.xdv1.mb)[0] v(xdes.xdv1.pre)[0] v(xdes.xdv1.qn)[0]
-  * wclk must toggle with a 4 ns period from the first rising edge after 20 ns on
-  meas tran tr1 when v(wclk)=$&vh rise=1 from=20n
-  meas tran tr2 when v(wclk)=$&vh rise=2 from=20n
-  meas tran tr3 when v(wclk)=$&vh rise=3 from=20n
-  meas tran tf1 when v(wclk)=$&vh fall=1 from=$&tr1
-  let period_ns = 1e9*(tr3 - tr1)/2
-  let high_ns = 1e9*(tf1 - tr1)
-  echo "run $&run: wclk period_ns = $&period_ns high_ns = $&high_ns"
-  meas tran tfirst when v(wclk)=$&vh rise=1
-  let first_wclk_ns = 1e9*tfirst
-  echo "run $&run: first wclk rising edge at $&first_wclk_ns ns"
+  let vh = 0.5*v(vdd_des)[0]
+  meas tran trl when v(rst)=$&vh fall=1
+  * wclk must stay low until the release
+  meas tran wpre max v(wclk) from=1n to=$&trl
+  * first wclk rise after the release, counted in clk_e periods after the first clk_e edge after it
+  meas tran tw1 when v(wclk)=$&vh rise=1 from=$&trl
+  meas tran tk1 when v(clk_e)=$&vh rise=1 from=$&trl
+  let edges_to_wclk = floor((tw1 - tk1)/1e-9) + 1
+  let wclk_after_edge_ps = 1e12*((tw1 - tk1) - floor((tw1 - tk1)/1e-9)*1e-9)
+  if run = 7
+    * rst raised at 20.1 ns: wclk low from 22 ns on
+    meas tran wpost max v(wclk) from=22n to=40n
+    echo "run 7: wclk highest after rst rose again: $&wpost V"
+    if wpost > vh
+      let bad = bad + 1
+    end
+  else
+    meas tran tw2 when v(wclk)=$&vh rise=2 from=$&trl
+    meas tran tw4 when v(wclk)=$&vh rise=4 from=$&trl
+    meas tran tf1 when v(wclk)=$&vh fall=1 from=$&tw1
+    let period_ns = 1e9*(tw4 - tw2)/2
+    let high_ns = 1e9*(tf1 - tw1)
+    echo "run $&run: release at $&trl s; wclk highest before it $&wpre V; first rise after clk_e edge $&edges_to_wclk of the release, $&wclk_after_edge_ps ps after it; period_ns = $&period_ns high_ns = $&high_ns"
+    if wpre > vh
+      let bad = bad + 1
+    end
+    if abs(period_ns - 4) > 0.01
+      let bad = bad + 1
+    end
+  end
   let run = run + 1
 end
+echo "start_failures = $&bad"
 .endc
 .end

@@ -1,9 +1,10 @@
-des8 bench: 1:8 deserialiser, PRBS7 words read at mid wclk period
+des8 bench: 1:8 deserialiser on the byte's word clock (des_div), PRBS7 words read at mid wclk period
 * ---- include ------------------------------------------------------------------------------------
 .include header.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include cells/dff_tspc.spice
+.include cells/dff_st.spice
 .include cells/des8.spice
+.include cells/des_div.spice
 
 * ---- parameters -----------------------------------------------------------------------------------
 * tde, tdo: time from the slicer's clock edge (clk_e for q_e, clk_o for q_o, 50 % points) to the
@@ -14,8 +15,14 @@ des8 bench: 1:8 deserialiser, PRBS7 words read at mid wclk period
 
 * ---- supplies -------------------------------------------------------------------------------------
 vdes vdd_des 0 {vdd}
-* the next stage (eight kit flip-flops of the logic) on its own supply, so that i(vdes) is des8's alone
+* des_div on its own supply, so that i(vdes) is des8's alone and i(vdiv) the divider's
+vdiv vdd_div 0 {vdd}
+* the next stages (the logic's flip-flops, the other seven des8 word-clock inputs) on their own supply
 vlog vdd_log 0 {vdd}
+
+* ---- the logic's reset: high until 1.5 ns (50 ps edges), behind 1 kohm ---------------------------------
+vrst srst 0 PWL(0 {vdd} 1.475n {vdd} 1.525n 0)
+rrst srst rst 1k
 
 * ---- clocks: 1 GHz complementary, 40 ps edges, behind 50 ohm ---------------------------------------
 vcke cke_src 0 PULSE(0 {vdd} {tc0} 40p 40p 460p 1n)
@@ -61,7 +68,8 @@ vqo qo_src 0 PWL(
 + ) td={1n+tdo}
 rqo qo_src q_o 1k
 
-* ---- DUT ------------------------------------------------------------------------------------------
+* ---- DUT: the byte's divider and one des8 ---------------------------------------------------------
+xdiv clk_e rst wclk vdd_div 0 des_div
 xdes q_e q_o clk_e clk_o dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 wclk vdd_des 0 des8
 
 * ---- load: the logic's capture flip-flops, one kit dfxtp D input on each dout, clocked by wclk ------
@@ -73,22 +81,27 @@ xl4 wclk dout4 0 0 vdd_log vdd_log ql4 sky130_fd_sc_hd__dfxtp_1
 xl5 wclk dout5 0 0 vdd_log vdd_log ql5 sky130_fd_sc_hd__dfxtp_1
 xl6 wclk dout6 0 0 vdd_log vdd_log ql6 sky130_fd_sc_hd__dfxtp_1
 xl7 wclk dout7 0 0 vdd_log vdd_log ql7 sky130_fd_sc_hd__dfxtp_1
+* the rest of wclk's load: the other seven bits' 56 capture flip-flops of the logic (D held low) ...
+.include benches/blocks/des_wclk_load.spice
 
 .control
 * ---- checks ---------------------------------------------------------------------------------------
-* A word is loaded after clk_e edge k (T_k = 2.02 ns + k ns) when the divider's dv1 goes high there;
+* A word is loaded after clk_e edge k (T_k = 2.02 ns + k ns) when des_div's dv1 goes high there;
 * it must hold bits n = 2k-8 .. 2k-1 on dout0 .. dout7 (dout0 the oldest). Each dout is read at 1 ns,
 * 2 ns (the middle of the wclk period) and 3.8 ns after wclk rises, against the sent bits.
 * Printed: words_checked, word_errors, bit_errors; i_vdd_ua (des8's average supply current over 14
 * whole wclk periods); i_op_ua (its supply current at the operating point, t = 0); tclk_wclk (clk_e
 * edge to wclk, 50 % points), twclk_dout (wclk to each dout that changes), tclk_dout_max;
-* word_setup_skew (wck rise after the last O-register change) and word_hold_skew (next E-register
-* change after wck rise); cin_* (charge into a pin over one edge over the swing); cke_rise,
-* cko_rise, wck_rise (10-90 % rising edges of the internal clocks) and tclk_cke (clk_e -> cke, 50 %
-* points).
+* word_setup_skew (wck rise after the last change of the O register or the retimed E register, both
+* on clk_e) and word_hold_skew (their next change after wck rise); cin_* (charge into a pin over one
+* edge over the swing; cin_wclk_ff is des8's wclk pin); cke_rise, cko_rise, wck_rise, wclk_rise
+* (10-90 % rising edges) and tclk_cke (clk_e -> cke, 50 % points); i_div_ua (des_div's average supply
+* current); retime_setup_skew (clk_e's buffered edge cke after the E register's last change) and
+* retime_hold_skew (the E register's next change after cke).
 * only the vectors the checks below read are kept
-save v(vdd_des) v(wclk) v(xdes.wck) v(xdes.dv0) v(xdes.dv1) v(dout0) v(dout1) v(dout2) v(dout3)
-save v(dout4) v(dout5) v(dout6) v(dout7) i(vdes) i(vcke) i(vcko) i(vqe) v(clk_e) v(xdes.cke) v(xdes.cko)
+save v(vdd_des) v(wclk) v(xdes.wck) v(xdiv.dv0) v(xdiv.dv1) v(dout0) v(dout1) v(dout2) v(dout3)
+save v(dout4) v(dout5) v(dout6) v(dout7) i(vdes) i(vdiv) i(vcke) i(vcko) i(vqe) v(clk_e) v(xdes.cke) v(xdes.cko)
+save v(xdes.re0) v(xdes.re1) v(xdes.re2) v(xdes.re3) i(vlog)
 save v(xdes.so0) v(xdes.so1) v(xdes.so2) v(xdes.so3) v(xdes.se0) v(xdes.se1) v(xdes.se2) v(xdes.se3)
 * 40 ps largest step: the 40 ps edges and PWL corners are breakpoints, the flip-flops' own edges
 * are held by the local truncation error
@@ -97,7 +110,7 @@ tran 20p 84n 0 40p
 compose bits values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1
 let vh = 0.5*v(vdd_des)[0]
 echo "divider state at the operating point (t = 0):"
-print v(xdes.dv0)[0] v(xdes.dv1)[0] v(xdes.wck)[0]
+print v(xdiv.dv0)[0] v(xdiv.dv1)[0] v(xdes.wck)[0]
 let i_op_ua = -1e6*i(vdes)[0]
 print i_op_ua
 let nwords = 0
@@ -107,17 +120,19 @@ let dmax = 0
 let dmin = 1
 let wmax = 0
 let wmin = 1
-* word-load window: su = wck rise - last O-register change (new O bits must be there),
-* ho = next E-register change - wck rise (old E bits must still be there)
+* word-load window: su = wck rise - last change of so*/re* (the new bits must be there),
+* ho = next change of so*/re* - wck rise (the word's bits must still be there)
 let sumin = 1
 let homin = 1
+let rsumin = 1
+let rhomin = 1
 let k = 4
 while k < 78
   let tk = 2.02e-9 + k*1e-9
   let tb = tk - 0.1e-9
   let ta = tk + 0.9e-9
-  meas tran dvb find v(xdes.dv1) at=$&tb
-  meas tran dva find v(xdes.dv1) at=$&ta
+  meas tran dvb find v(xdiv.dv1) at=$&tb
+  meas tran dva find v(xdiv.dv1) at=$&ta
   if (dvb < vh) & (dva > vh)
     let tw1 = tk + 1e-9
     let tk2 = tk + 0.1e-9
@@ -136,23 +151,46 @@ while k < 78
     let t4r = tw + 2e-9
     meas tran twk when v(xdes.wck)=$&vh rise=1 from=$&tk to=$&tw1
     let tka = tk + 0.95e-9
-    let tkh = tk + 0.5e-9
-    let tkh2 = tk + 1.45e-9
-    foreach j 0 1 2 3
-      meas tran y0 find v(xdes.so$j) at=$&tk
-      meas tran y1 find v(xdes.so$j) at=$&tka
-      if (y0 > vh) ne (y1 > vh)
-        meas tran ty when v(xdes.so$j)=$&vh cross=1 from=$&tk to=$&tka
-        if (twk - ty) < sumin
-          let sumin = twk - ty
+    let tkb = tk + 1.95e-9
+    foreach r so re
+      foreach j 0 1 2 3
+        meas tran y0 find v(xdes.$r$j) at=$&tk
+        meas tran y1 find v(xdes.$r$j) at=$&tka
+        if (y0 > vh) ne (y1 > vh)
+          meas tran ty when v(xdes.$r$j)=$&vh cross=1 from=$&tk to=$&tka
+          if (twk - ty) < sumin
+            let sumin = twk - ty
+          end
+        end
+        meas tran y2 find v(xdes.$r$j) at=$&tkb
+        if (y1 > vh) ne (y2 > vh)
+          meas tran ty when v(xdes.$r$j)=$&vh cross=1 from=$&tka to=$&tkb
+          if (ty - twk) < homin
+            let homin = ty - twk
+          end
         end
       end
-      meas tran y0 find v(xdes.se$j) at=$&tkh
-      meas tran y1 find v(xdes.se$j) at=$&tkh2
+    end
+    * retime: cke edge k takes se*, which changed after clk_o's edge at T_k - 0.5 ns and changes
+    * again after the one at T_k + 0.5 ns
+    let tkm = tk - 0.5e-9
+    let tkp = tk + 0.5e-9
+    let tkq = tk + 0.95e-9
+    meas tran tcke when v(xdes.cke)=$&vh rise=1 from=$&tkm to=$&tkp
+    foreach j 0 1 2 3
+      meas tran y0 find v(xdes.se$j) at=$&tkm
+      meas tran y1 find v(xdes.se$j) at=$&tk
       if (y0 > vh) ne (y1 > vh)
-        meas tran ty when v(xdes.se$j)=$&vh cross=1 from=$&tkh to=$&tkh2
-        if (ty - twk) < homin
-          let homin = ty - twk
+        meas tran ty when v(xdes.se$j)=$&vh cross=1 from=$&tkm to=$&tk
+        if (tcke - ty) < rsumin
+          let rsumin = tcke - ty
+        end
+      end
+      meas tran y2 find v(xdes.se$j) at=$&tkq
+      if (y1 > vh) ne (y2 > vh)
+        meas tran ty when v(xdes.se$j)=$&vh cross=1 from=$&tk to=$&tkq
+        if (ty - tcke) < rhomin
+          let rhomin = ty - tcke
         end
       end
     end
@@ -196,6 +234,10 @@ let twclk_dout_max_ps = 1e12*dmax
 let tclk_dout_max_ps = 1e12*(wmax + dmax)
 let word_setup_skew_ps = 1e12*sumin
 let word_hold_skew_ps = 1e12*homin
+let retime_setup_skew_ps = 1e12*rsumin
+let retime_hold_skew_ps = 1e12*rhomin
+meas tran idiv avg i(vdiv) from=18.02n to=74.02n
+let i_div_ua = -1e6*idiv
 * input capacitance: charge drawn through a pin over one full edge, divided by the swing
 meas tran qce integ i(vcke) from=11.97n to=12.32n
 meas tran qco integ i(vcko) from=12.47n to=12.82n
@@ -203,6 +245,8 @@ meas tran qqe integ i(vqe) from=12.0n to=12.45n
 let cin_clk_e_ff = -1e15*qce/(2*vh)
 let cin_clk_o_ff = -1e15*qco/(2*vh)
 let cin_q_e_ff = -1e15*qqe/(2*vh)
+* des8's wclk pin: the charge that des_div's buffer delivers into it is not separable from the rest of
+* wclk's load; its input is the kit clkbuf_4's (Liberty 2.1 fF)
 * internal clock edges (10-90 %, the 20th clk_e edge and the 5th wck edge) and the clk_e -> cke delay
 let v10 = 0.1*v(vdd_des)[0]
 let v90 = 0.9*v(vdd_des)[0]
@@ -212,18 +256,21 @@ meas tran tb1 when v(xdes.cko)=$&v10 rise=20
 meas tran tb2 when v(xdes.cko)=$&v90 rise=20
 meas tran tc1 when v(xdes.wck)=$&v10 rise=5
 meas tran tc2 when v(xdes.wck)=$&v90 rise=5
+meas tran td1 when v(wclk)=$&v10 rise=5
+meas tran td2 when v(wclk)=$&v90 rise=5
 meas tran te1 when v(clk_e)=$&vh rise=20
 meas tran te2 when v(xdes.cke)=$&vh rise=20
 let cke_rise_ps = 1e12*(ta2 - ta1)
 let cko_rise_ps = 1e12*(tb2 - tb1)
 let wck_rise_ps = 1e12*(tc2 - tc1)
+let wclk_rise_ps = 1e12*(td2 - td1)
 let tclk_cke_ps = 1e12*(te2 - te1)
 echo "words_checked = $&nwords"
 echo "word_errors = $&nerr"
 echo "bit_errors = $&nbiterr"
 print i_vdd_ua tclk_wclk_ps tclk_wclk_max_ps twclk_dout_min_ps twclk_dout_max_ps tclk_dout_max_ps
-print word_setup_skew_ps word_hold_skew_ps
+print word_setup_skew_ps word_hold_skew_ps retime_setup_skew_ps retime_hold_skew_ps i_div_ua
 print cin_clk_e_ff cin_clk_o_ff cin_q_e_ff
-print cke_rise_ps cko_rise_ps wck_rise_ps tclk_cke_ps
+print cke_rise_ps cko_rise_ps wck_rise_ps wclk_rise_ps tclk_cke_ps
 .endc
 .end

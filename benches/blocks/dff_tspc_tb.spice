@@ -20,7 +20,7 @@ dff_tspc bench: one flip-flop, PRBS data at swept offsets from the clock edge, s
 *   clock edge at t0 + k * tper when toff < 0.
 * Load: 20 fF on q (the largest load in the blocks: a ser_mux4 NAND3 input and 5 fF of wire); 3 fF in run 19.
 * Run from the project root:
-*   python3 -m celsi.ngspice benches/blocks/dff_tspc_tb.spice --corner CORNER --out build/run/flop/dff_tb/CORNER
+*   python3 -m celsi.ngspice benches/blocks/dff_tspc_tb.spice --header HEADER --out build/run/flop/dff_tb/CORNER
 * Prints: one line a run (errors), then the figures (err_* count bits taken wrongly; q_glitch_*: the largest
 *   move of q, mV, on the edges that keep its value; qn_dip_*: the largest fall of the internal node qn on
 *   the edges that keep q = 0, mV).

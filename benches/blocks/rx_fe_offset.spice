@@ -5,7 +5,7 @@ rx_fe offset bench: input offset of each slicer path (pad - vref at which its de
 * With the kit's tt section the figure is the systematic offset; with a header that loads tt_mm
 * and sets .option seed=N, it is one mismatch sample.
 * Run from the project root:
-*   python3 -m celsi.ngspice benches/blocks/rx_fe_offset.spice --corner CORNER --out build/run/rx/off_CORNER
+*   python3 -m celsi.ngspice benches/blocks/rx_fe_offset.spice --header HEADER --out build/run/rx/off_CORNER
 * Prints offset_e_mv and offset_o_mv (signed) and their magnitudes.
 *
 * Procedure of one run: the pad holds vref + vin_e until 1.5 ns and vref + vin_o after it; clk_e

@@ -1,15 +1,15 @@
 rx_fe bench: 2 Gb/s PRBS7 at the pad, both slicers and latches, decisions checked bit by bit
 * What it shows: q_e (strobe-rise slicer) and q_o (strobe-fall slicer) against the bits sent,
 * sampled as the deserialiser samples them (q_e at clk_o rising, q_o at clk_e rising), and the
-* bits captured by kit dfxtp flops clocked the same way; clk -> q 50% delays; supply currents
+* bits captured by des8's own flip-flop (dff_st) clocked the same way; clk -> q 50% delays; supply currents
 * of the front end and of rx_bias; the preamp's differential output swing in the front end.
 * Run from the project root:
-*   python3 -m celsi.ngspice benches/blocks/rx_fe_tb.spice --corner CORNER --out build/run/rx/fe_CORNER
+*   python3 -m celsi.ngspice benches/blocks/rx_fe_tb.spice --header HEADER --out build/run/rx/fe_CORNER
 * Prints bit_errors (latch outputs) and flop_errors (captured bits) over 40 bits.
 
 *** include
 .include header.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include cells/dff_st.spice
 .include cells/rx_bias.spice
 .include cells/rx_preamp.spice
 .include cells/rx_sa.spice
@@ -71,9 +71,10 @@ rcko cko_s clk_o 50
 *** DUT
 xdut pad vref clk_e clk_o nbias q_e q_o vdd_fe 0 rx_fe
 
-*** load: the deserialiser's first flops (kit dfxtp D inputs), clocked as des8 clocks them
-xff_e clk_o q_e 0 0 vdd_b vdd_b ff_e sky130_fd_sc_hd__dfxtp_1
-xff_o clk_e q_o 0 0 vdd_b vdd_b ff_o sky130_fd_sc_hd__dfxtp_1
+*** load: the deserialiser's first flip-flops (des8's dff_st d inputs), clocked on the edges des8
+* samples on (des8 buffers its clocks; these take the bench clocks directly)
+xff_e q_e clk_o ff_e vdd_b 0 dff_st
+xff_o q_o clk_e ff_o vdd_b 0 dff_st
 
 *** initial state of the two latches and of slicer O (released at t = 0; breaks the balanced op)
 .ic v(q_e)=0 v(q_o)=0 v(xdut.sa_o_p)={vdd} v(xdut.sa_o_n)=0

@@ -4,7 +4,7 @@ rx_preamp bench: operating point, gain and bandwidth, input capacitance, 2 Gb/s 
 * at the pad pin and at the vref pin, and the differential output swing for a 450 mVpp, 2 Gb/s
 * PRBS7 pattern at the pad.
 * Run from the project root:
-*   python3 -m celsi.ngspice benches/blocks/rx_preamp_tb.spice --corner CORNER --out build/run/rx/pa_CORNER
+*   python3 -m celsi.ngspice benches/blocks/rx_preamp_tb.spice --header HEADER --out build/run/rx/pa_CORNER
 
 *** include
 .include header.spice

@@ -4,11 +4,11 @@ rx_sa bench: decision time for a small input, clock input capacitance, with its 
 * rx_sr latch that the slicer drives. Input common mode is the preamp's contracted output common
 * mode, VDD - 0.4 V, fed through 3.3 kohm (the preamp's load resistance, its output impedance).
 * Run from the project root:
-*   python3 -m celsi.ngspice benches/blocks/rx_sa_tb.spice --corner CORNER --out build/run/rx/sa_CORNER
+*   python3 -m celsi.ngspice benches/blocks/rx_sa_tb.spice --header HEADER --out build/run/rx/sa_CORNER
 
 *** include
 .include header.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include cells/dff_st.spice
 .include cells/rx_sa.spice
 .include cells/rx_sr.spice
 
@@ -35,13 +35,18 @@ vclk clk_s 0 pulse(0 {vdd} {t1-tr/2} {tr} {tr} {0.5n-tr} 1n)
 rclk clk_s clk_r 50
 vic clk_r clk 0
 
-*** DUT and its next stage: rx_sr (s = outn, r = outp), q loaded by a kit dfxtp D input and
+*** DUT and its next stage: rx_sr (s = outn, r = outp), q loaded by des8's first flip-flop (a dff_st
+* d input; its clock held low, the master transparent as while des8 waits for its sampling edge) and
 * 10 fF standing for rx_fe's route from the latch to the deserialiser (its cw_q_e)
 xdut inp inn clk outp outn vdd_sa 0 rx_sa
 xsr outn outp q qb vdd_l 0 rx_sr
-xff clk_l q 0 0 vdd_l vdd_l qff sky130_fd_sc_hd__dfxtp_1
+xff q clk_l qff vdd_l 0 dff_st
 vclkl clk_l 0 0
 cq q 0 10f
+
+*** the latch starts at q = 0 (released at t = 0), so that cycle 1 (+vid) sets it: from a balanced
+* operating point the latch may start at either level (at ff it started high, and cycle 1 made no rise)
+.ic v(q)=0 v(qb)={vdd}
 
 .control
 tran 1p 5n

@@ -1,4 +1,4 @@
-ser8 bench: PRBS7 words through the 8:1 serialiser, self-checked bit by bit, 30 fF class load
+ser8 bench: PRBS7 words through the 8:1 serialiser, self-checked bit by bit, loaded by sstl_drv
 * What it checks: the serial output equals d0 first ... d7 last for each of 20 words (160 bits), by
 *   sampling out in the middle of every bit (control section), and the supply current at 2 Gb/s. It also
 *   writes ser8_tb.dat (phases, clk250, out, q0..q3, and the half register's clock and inputs), from which
@@ -11,8 +11,8 @@ ser8 bench: PRBS7 words through the 8:1 serialiser, self-checked bit by bit, 30 
 *   Before word 0 every input is 0.
 * Expected timing: word n is captured by the clk250 edge at t0 + 4(n+1) and its d0 goes out in window 0
 *   of the ph0 period that starts at t0 + 4n + 6 ns; bit i of word n is sampled at t0 + 4n + 6 + 0.5i + 0.38 ns.
-* Load: a kit-transistor inverter of 30 fF input capacitance (the sstl_drv input budget of the lane plan),
-*   itself loaded by 60 fF; it runs on its own supply so that the serialiser's current is measured alone.
+* Load: the real next stage, sstl_drv (about 8.7 fF over a full-swing edge), driving its ubump_pad and
+*   rx_term to vtt; it runs on its own supply so that the serialiser's current is measured alone.
 * Run from the project root:
 *   python3 -m celsi.ngspice benches/blocks/ser8_tb.spice --corner CORNER --out build/run/ser/CORNER
 * Prints: bits_checked, bit_errors, i_ser (average supply current over 16 words at 2 Gb/s), i_op_ua (the
@@ -27,6 +27,9 @@ ser8 bench: PRBS7 words through the 8:1 serialiser, self-checked bit by bit, 30 
 .include cells/ser_retime.spice
 .include cells/ser_mux4.spice
 .include cells/ser8.spice
+.include cells/sstl_drv.spice
+.include cells/ubump_pad.spice
+.include cells/rx_term.spice
 
 *** options
 .options method=gear reltol=1e-4 klu
@@ -37,6 +40,7 @@ ser8 bench: PRBS7 words through the 8:1 serialiser, self-checked bit by bit, 30 
 *** supplies: the serialiser on vdd (its current is measured), the load on vdd_load
 vser  vdd 0 {vdd}
 vload vdd_load 0 {vdd}
+vvtt vtt 0 {vtt}
 
 *** clocks behind 50 ohm
 vclk  clk250_s 0 pulse(0 {vdd} {t0} {tr} {tr} {tph-tr} {2*tph})
@@ -86,11 +90,10 @@ rd7 d7_s d7 200
 *** DUT
 xdut d0 d1 d2 d3 d4 d5 d6 d7 clk250 ph0 ph90 ph180 ph270 out vdd 0 ser8
 
-*** load: 30 fF kit-transistor inverter (as in benches/blocks/ser_mux4_tb.spice), loaded by 60 fF
-xln  load_out out 0 0 sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlp0 load_out out vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlp1 load_out out vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-cl load_out 0 60f
+*** load: the next stage, sstl_drv, driving a ubump_pad and rx_term to vtt as on the line's near end
+xdrv out load_pad vdd_load 0 sstl_drv
+xpad load_pad vdd_load 0 ubump_pad
+xterm load_pad vtt rx_term
 
 *** analysis: 20 words and the pipeline's 6 ns
 .tran 2p 87.5n 0 5p

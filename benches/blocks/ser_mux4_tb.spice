@@ -1,12 +1,17 @@
-ser_mux4 bench: strobe replica pattern (q0..q3 = vdd vss vdd vss), 1 GHz clock out, 30 fF class load
+ser_mux4 bench: strobe replica pattern (q0..q3 = vdd vss vdd vss), 1 GHz clock out, loaded by sstl_drv
 * What it shows: phase edge -> out 50% delay for the four windows, output rise and fall times (10-90%),
 * output period and duty cycle, the load's input capacitance, the mux's average supply current.
+* Load: the real next stage, sstl_drv (about 8.7 fF over a full-swing edge, drv_static), driving its
+* ubump_pad and 100 ohm rx_term to vtt, on its own supply vdd_load.
 * Run from the project root:
 *   python3 -m celsi.ngspice benches/blocks/ser_mux4_tb.spice --corner CORNER --out build/run/ser/CORNER
 
 *** include
 .include header.spice
 .include cells/ser_mux4.spice
+.include cells/sstl_drv.spice
+.include cells/ubump_pad.spice
+.include cells/rx_term.spice
 
 *** options
 .options method=gear reltol=1e-4
@@ -18,6 +23,7 @@ ser_mux4 bench: strobe replica pattern (q0..q3 = vdd vss vdd vss), 1 GHz clock o
 *** supplies: the mux on vdd_mux (its current is measured), the load on vdd_load
 vmux  vdd_mux 0 {vdd}
 vload vdd_load 0 {vdd}
+vvtt vtt 0 {vtt}
 
 *** clocks: four 500 MHz phases, 50% duty at the 50% points, 500 ps apart, each behind 50 ohm
 vph0   ph0_s   0 pulse(0 {vdd} {t0}        {tr} {tr} {tph/2-tr} {tph})
@@ -32,13 +38,12 @@ rph270 ph270_s ph270 50
 *** DUT: the strobe replica, q0..q3 tied to 1 0 1 0
 xdut vdd_mux 0 vdd_mux 0 ph0 ph90 ph180 ph270 out vdd_mux 0 ser_mux4
 
-*** load: a kit-transistor inverter standing for the sstl_drv input (about 30 fF, measured below
-* through the 0 V source vcin), itself loaded by 60 fF standing for its next stage
+*** load: the next stage, sstl_drv (its input measured through the 0 V source vcin), driving a
+* ubump_pad and rx_term to vtt as on the line's near end
 vcin out load_in 0
-xln  load_out load_in 0 0 sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlp0 load_out load_in vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlp1 load_out load_in vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-cl load_out 0 60f
+xdrv load_in load_pad vdd_load 0 sstl_drv
+xpad load_pad vdd_load 0 ubump_pad
+xterm load_pad vtt rx_term
 
 * ngspice lists the measurements twice; in the second listing the param rows (duty_pct, c_in) read
 * 'failed'; the first listing holds the values.

@@ -1,47 +1,82 @@
-stb_path: strobe clock path stb_buf -> stb_trim -> clk_buf, 32 codes at one corner
+stb_path: the strobe path after its preamp (stb_buf, stb_trim, clk_buf) at 32 codes, duty error and supply sensitivity
+* ---------------------------------------------------------------------------------------------------
+* What it prints (schematic, one corner a run)
+*   For each code 0..31 (t0 the LSB), one line
+*     path_code K pre_rise_ps A pre_fall_ps B buf_rise_ps C buf_fall_ps D trim_rise_ps E trim_fall_ps F
+*       path_e_ps G path_o_ps H duty_ps J
+*   pre_*:  the pad's 50 % crossing (vtt) to the preamp's differential zero crossing, strobe rising and
+*           falling; buf_*, trim_*: each block's input to output at 50 % of vdd;
+*   path_e_ps: the preamp's rising zero crossing to clk_e's rising 50 % point (stb_buf + stb_trim +
+*           clk_buf); path_o_ps: the preamp's falling zero crossing to clk_o's rising 50 % point;
+*   duty_ps: clk_o's rise less clk_e's rise less one UI (500 ps); the pad's strobe is an exact 50 %
+*           clock, so this is the whole receiver's duty error (preamp included), in sampling time:
+*           clk_o's slicer samples duty_ps later in its eye than clk_e's.
+*   and "trim_code K delay_ps E" (python3 -m celsi.trim reads these: step_max_ps, range_ps, reversals),
+*   "current_code K i_buf_ma .. i_trim_ma .. i_clk_ma .." (each block's mean supply current, 3..5 ns;
+*   clk_buf's includes the charge of its loads and its wire).
+*   Supply sensitivity: at codes 0, 16 and 31 the path's supply (stb_buf, stb_trim, clk_buf and the clock
+*   loads; the preamp stays on vdd) is set 20 mV below and above vdd; one line each
+*     supply_code K dv_mv M path_low_ps P path_high_ps Q
+*   (python3 -m celsi.trim --path LOG prints the figures of the path from these lines).
+*   op_balance: stb_buf's node voltages and supply current at balance, behind a second rx_preamp
+*   whose two inputs sit on vtt (V, uA).
+* Sources and loads: every neighbour the real block of the lane, as in benches/trim.spice: the strobe's
+*   1 GHz pattern from a driver-like source (0 to vdd, 60 ps edges) behind 300 ohm through both pads
+*   and chan_3mm into rx_term; rx_preamp on rx_bias loaded by stb_buf and two rx_sa with rx_sr (as in
+*   lane/rx_strobe.spice); on clk_e and clk_o eight rx_sa clock inputs, eight kit clkbuf_2 (the des8
+*   clock inputs) and on clk_e one more clkbuf_2 (des_div's clock input); clk_buf carries the wire.
+* Run from the project root (a design run; signoff's header serves the same way):
+*   python3 -m celsi.ngspice benches/blocks/stb_path.spice --header HEADER   (about 13 minutes a corner)
+* ---------------------------------------------------------------------------------------------------
+
 * ---- include ------------------------------------------------------------------------------------
 .include header.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include cells/ubump_pad.spice
+.include cells/rx_term.spice
+.include cells/rx_bias.spice
+.include cells/rx_preamp.spice
+.include cells/rx_sa.spice
+.include cells/rx_sr.spice
 .include cells/stb_buf.spice
 .include cells/stb_trim.spice
 .include cells/clk_buf.spice
+.include channel/chan_3mm.spice
+
+* ---- options ------------------------------------------------------------------------------------
+.options reltol=1e-4
 
 * ---- parameters ---------------------------------------------------------------------------------
-* Preamp stand-in: 1 GHz differential clock, common mode vcm, 300 mVpp differential (each side
-* 150 mVpp), 150 ps edges, behind 1 kOhm a side (about the preamp's resistive output).
-.param vcm={vdd-0.4} vdm=0.15 rsrc=1k
-.param b0=0 b1=0 b2=0 b3=0 b4=0
-
-* ---- loads: kit transistors sized to the lane plan's load budget ----------------------------------
-* One rx_sa clock input, about 15 fF (tail nfet and two reset pfets; the AC probe below prints it).
-.subckt sa_clk_load clk vdd vss
-xn tail clk vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xp1 rstp clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xp2 rstn clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-.ends sa_clk_load
-* One des8 clock input, about 10 fF (a flip-flop's clock inverter).
-.subckt des_clk_load clk vdd vss
-xn y clk vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xp y clk vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-.ends des_clk_load
+* b0..b4: the code; dvs: the path supply's offset from vdd (V), for the supply sensitivity
+.param b0=0 b1=0 b2=0 b3=0 b4=0 dvs=0
 
 * ---- force --------------------------------------------------------------------------------------
-* One supply, split into three sources of the same value to read each block's current.
-vdd_buf vdd_b 0 {vdd}
-vdd_trim vdd_t 0 {vdd}
-vdd_clk vdd_c 0 {vdd}
-vdd_load vdd_l 0 {vdd}
-vp sp 0 pulse({vcm-vdm/2} {vcm+vdm/2} 0.1n 150p 150p 0.35n 1n) ac 1
-vn sn 0 pulse({vcm+vdm/2} {vcm-vdm/2} 0.1n 150p 150p 0.35n 1n)
-rp sp inp_src {rsrc}
-rn sn inn {rsrc}
-* 0 V ammeter for the input capacitance (AC)
-vmp inp_src inp 0
-* Code inputs: CMOS levels from the register block, through 1 kOhm with 50 ps edges at t = 0.
-vt0 t0s 0 pwl(0 0 50p {vdd*b0})
-vt1 t1s 0 pwl(0 0 50p {vdd*b1})
-vt2 t2s 0 pwl(0 0 50p {vdd*b2})
-vt3 t3s 0 pwl(0 0 50p {vdd*b3})
-vt4 t4s 0 pwl(0 0 50p {vdd*b4})
+vdd   vdd 0 {vdd}
+* the path's blocks and the clock loads on their own sources (currents), all at vdd + dvs
+vbuf  vdd_b 0 {vdd+dvs}
+vtrim vdd_t 0 {vdd+dvs}
+vclk  vdd_c 0 {vdd+dvs}
+vdds  vdd_s 0 {vdd+dvs}
+vtts  vtt 0 {vtt}
+vdrv  drv 0 pulse(0 {vdd} 1n 60p 60p {0.5n-60p} 1n)
+rdrv  drv near 300
+xpn   near vdd 0 ubump_pad
+vqa   qa 0 0
+rqa   qa a_in 300
+vqb   qb 0 0
+rqb   qb b_in 300
+xch   a_in near b_in a_out pad b_out 0 chan_3mm
+xpa   a_out vdd 0 ubump_pad
+xta   a_out vtt rx_term
+xpb   b_out vdd 0 ubump_pad
+xtb   b_out vtt rx_term
+xpf   pad vdd 0 ubump_pad
+xtf   pad vtt rx_term
+vt0 t0s 0 {vdd*b0}
+vt1 t1s 0 {vdd*b1}
+vt2 t2s 0 {vdd*b2}
+vt3 t3s 0 {vdd*b3}
+vt4 t4s 0 {vdd*b4}
 rt0 t0s t0 1k
 rt1 t1s t1 1k
 rt2 t2s t2 1k
@@ -49,39 +84,94 @@ rt3 t3s t3 1k
 rt4 t4s t4 1k
 
 * ---- DUT ----------------------------------------------------------------------------------------
-xbuf inp inn buf_out vdd_b 0 stb_buf
-xtrim buf_out t0 t1 t2 t3 t4 trim_out vdd_t 0 stb_trim
-xclk trim_out clk_e clk_o vdd_c 0 clk_buf
-* Each clock output: eight rx_sa clock inputs, eight des8 clock inputs, a byte-wide clock wire.
-xsa_e clk_e vdd_l 0 sa_clk_load m=8
-xde_e clk_e vdd_l 0 des_clk_load m=8
-cwire_e clk_e 0 100f
-xsa_o clk_o vdd_l 0 sa_clk_load m=8
-xde_o clk_o vdd_l 0 des_clk_load m=8
-cwire_o clk_o 0 100f
-* Load probes: one of each load on its own AC-driven node, to print their capacitance.
-vprobe_sa psa 0 dc {vdd/2} ac 1
-xsa_probe psa vdd_l 0 sa_clk_load
-vprobe_de pde 0 dc {vdd/2} ac 1
-xde_probe pde vdd_l 0 des_clk_load
+xbias nbias vdd 0 rx_bias
+xpre  pad vtt nbias sp sn vdd 0 rx_preamp
+xsae  sp sn clk_e sae_p sae_n vdd 0 rx_sa
+xsao  sp sn clk_o sao_p sao_n vdd 0 rx_sa
+xsre  sae_n sae_p sre_q sre_qb vdd 0 rx_sr
+xsro  sao_n sao_p sro_q sro_qb vdd 0 rx_sr
+xbuf  sp sn stb vdd_b 0 stb_buf
+xtrim stb t0 t1 t2 t3 t4 stbd vdd_t 0 stb_trim
+xclk  stbd clk_e clk_o vdd_c 0 clk_buf
 
-.options reltol=1e-4
+* ---- balance: a second preamp and stb_buf with pad = vref = vtt, for the operating point (op_balance)
+xbpre vtt vtt nbias bsp bsn vdd 0 rx_preamp
+vbbal vdd_bal 0 {vdd}
+xbbuf bsp bsn bstb vdd_bal 0 stb_buf
+
+* ---- loads: the byte's clock inputs ----------------------------------------------------------------
+vlp lsp 0 {vdd-0.4+0.01}
+vln lsn 0 {vdd-0.4-0.01}
+xlse1 lsp lsn clk_e lsep1 lsen1 vdd_s 0 rx_sa
+xlse2 lsp lsn clk_e lsep2 lsen2 vdd_s 0 rx_sa
+xlse3 lsp lsn clk_e lsep3 lsen3 vdd_s 0 rx_sa
+xlse4 lsp lsn clk_e lsep4 lsen4 vdd_s 0 rx_sa
+xlse5 lsp lsn clk_e lsep5 lsen5 vdd_s 0 rx_sa
+xlse6 lsp lsn clk_e lsep6 lsen6 vdd_s 0 rx_sa
+xlse7 lsp lsn clk_e lsep7 lsen7 vdd_s 0 rx_sa
+xlse8 lsp lsn clk_e lsep8 lsen8 vdd_s 0 rx_sa
+xlso1 lsp lsn clk_o lsop1 lson1 vdd_s 0 rx_sa
+xlso2 lsp lsn clk_o lsop2 lson2 vdd_s 0 rx_sa
+xlso3 lsp lsn clk_o lsop3 lson3 vdd_s 0 rx_sa
+xlso4 lsp lsn clk_o lsop4 lson4 vdd_s 0 rx_sa
+xlso5 lsp lsn clk_o lsop5 lson5 vdd_s 0 rx_sa
+xlso6 lsp lsn clk_o lsop6 lson6 vdd_s 0 rx_sa
+xlso7 lsp lsn clk_o lsop7 lson7 vdd_s 0 rx_sa
+xlso8 lsp lsn clk_o lsop8 lson8 vdd_s 0 rx_sa
+xlde1 clk_e 0 0 vdd_s vdd_s lde1 sky130_fd_sc_hd__clkbuf_2
+xlde2 clk_e 0 0 vdd_s vdd_s lde2 sky130_fd_sc_hd__clkbuf_2
+xlde3 clk_e 0 0 vdd_s vdd_s lde3 sky130_fd_sc_hd__clkbuf_2
+xlde4 clk_e 0 0 vdd_s vdd_s lde4 sky130_fd_sc_hd__clkbuf_2
+xlde5 clk_e 0 0 vdd_s vdd_s lde5 sky130_fd_sc_hd__clkbuf_2
+xlde6 clk_e 0 0 vdd_s vdd_s lde6 sky130_fd_sc_hd__clkbuf_2
+xlde7 clk_e 0 0 vdd_s vdd_s lde7 sky130_fd_sc_hd__clkbuf_2
+xlde8 clk_e 0 0 vdd_s vdd_s lde8 sky130_fd_sc_hd__clkbuf_2
+xldo1 clk_o 0 0 vdd_s vdd_s ldo1 sky130_fd_sc_hd__clkbuf_2
+xldo2 clk_o 0 0 vdd_s vdd_s ldo2 sky130_fd_sc_hd__clkbuf_2
+xldo3 clk_o 0 0 vdd_s vdd_s ldo3 sky130_fd_sc_hd__clkbuf_2
+xldo4 clk_o 0 0 vdd_s vdd_s ldo4 sky130_fd_sc_hd__clkbuf_2
+xldo5 clk_o 0 0 vdd_s vdd_s ldo5 sky130_fd_sc_hd__clkbuf_2
+xldo6 clk_o 0 0 vdd_s vdd_s ldo6 sky130_fd_sc_hd__clkbuf_2
+xldo7 clk_o 0 0 vdd_s vdd_s ldo7 sky130_fd_sc_hd__clkbuf_2
+xldo8 clk_o 0 0 vdd_s vdd_s ldo8 sky130_fd_sc_hd__clkbuf_2
+clde1 lde1 0 18f
+clde2 lde2 0 18f
+clde3 lde3 0 18f
+clde4 lde4 0 18f
+clde5 lde5 0 18f
+clde6 lde6 0 18f
+clde7 lde7 0 18f
+clde8 lde8 0 18f
+cldo1 ldo1 0 12f
+cldo2 ldo2 0 12f
+cldo3 ldo3 0 12f
+cldo4 ldo4 0 12f
+cldo5 ldo5 0 12f
+cldo6 ldo6 0 12f
+cldo7 ldo7 0 12f
+cldo8 ldo8 0 12f
+xldv clk_e 0 0 vdd_s vdd_s ldv sky130_fd_sc_hd__clkbuf_2
+cldv ldv 0 12f
+
 .control
-* Operating point and input capacitance at balance (vdm = 0: both inputs at vcm)
-alterparam vdm = 0
-reset
+set num_threads=1
+* operating point of stb_buf at balance (its own preamp with both inputs on vtt)
 op
-let i_buf_static_ua = -i(vdd_buf)*1e6
-echo "op v_nbias $&v(xbuf.nbias_50u) v_o1p $&v(xbuf.o1p) v_o1n $&v(xbuf.o1n) v_tail1 $&v(xbuf.tail1) v_tail2 $&v(xbuf.tail2) v_mir $&v(xbuf.mir) i_buf_static_ua $&i_buf_static_ua"
-ac lin 1 1G 1G
-let c_in_ff = abs(imag(i(vmp)/v(inp)))/(2*pi*1e9)*1e15
-let c_sa_ff = abs(imag(i(vprobe_sa)))/(2*pi*1e9)*1e15
-let c_de_ff = abs(imag(i(vprobe_de)))/(2*pi*1e9)*1e15
-echo "input inp_cap_ff $&c_in_ff sa_clk_load_ff $&c_sa_ff des_clk_load_ff $&c_de_ff"
-alterparam vdm = 0.15
+let i_bal_ua = -i(vbbal)*1e6
+echo "op_balance inp $&v(bsp) inn $&v(bsn) nbias_50u $&v(xbbuf.nbias_50u) tail1 $&v(xbbuf.tail1) o1p $&v(xbbuf.o1p) o1n $&v(xbbuf.o1n) tail2 $&v(xbbuf.tail2) mir $&v(xbbuf.mir) out $&v(bstb) i_buf_ua $&i_bal_ua"
 destroy all
-let code = 0
-while code < 32
+* codes 0..31 at the nominal supply, then codes 0, 16, 31 at vdd - 20 mV and vdd + 20 mV
+let runs = 38
+let run = 0
+while run < runs
+  if run < 32
+    let code = run
+    let dv = 0
+  else
+    let k = floor((run - 32)/2)
+    let code = 16*k - floor(k/2)
+    let dv = 0.02*(2*(run - 32 - 2*k) - 1)
+  end
   let c = code
   let x0 = c - 2*floor(c/2)
   let c = floor(c/2)
@@ -97,41 +187,53 @@ while code < 32
   alterparam b2 = $&x2
   alterparam b3 = $&x3
   alterparam b4 = $&x4
+  alterparam dvs = $&dv
   reset
-  tran 1p 5n
-  let vh = v(vdd_b)[0]/2
-  let vd = v(inp) - v(inn)
-* the third input period (2.1 ns on) is measured; the first two settle the path
-  meas tran t_in when vd=0 rise=3
-  meas tran t_inf when vd=0 fall=3
-  meas tran t_bufr when v(buf_out)=$&vh rise=1 td=$&t_in
-  meas tran t_buff when v(buf_out)=$&vh fall=1 td=$&t_inf
-  meas tran t_trimr when v(trim_out)=$&vh rise=1 td=$&t_bufr
-  meas tran t_trimf when v(trim_out)=$&vh fall=1 td=$&t_buff
-  meas tran t_er when v(clk_e)=$&vh rise=1 td=$&t_trimr
-  meas tran t_ef when v(clk_e)=$&vh fall=1 td=$&t_er
-  meas tran t_er2 when v(clk_e)=$&vh rise=1 td=$&t_ef
-  let t_w1 = t_er - 300p
-  meas tran t_of when v(clk_o)=$&vh fall=1 td=$&t_w1
-  let t_w2 = t_ef - 300p
-  meas tran t_or when v(clk_o)=$&vh rise=1 td=$&t_w2
-  meas tran i_buf avg i(vdd_buf) from=2n to=4n
-  meas tran i_trim avg i(vdd_trim) from=2n to=4n
-  meas tran i_clk avg i(vdd_clk) from=2n to=4n
-  let d_r = (t_trimr - t_bufr)*1e12
-  let d_f = (t_trimf - t_buff)*1e12
-  let d_buf = (t_bufr - t_in)*1e12
-  let d_path = (t_er - t_in)*1e12
-  let duty_e = (t_ef - t_er)/(t_er2 - t_er)*100
-  let skew_r = (t_of - t_er)*1e12
-  let skew_f = (t_or - t_ef)*1e12
-  let ib = -i_buf*1e3
-  let it = -i_trim*1e3
-  let ic = -i_clk*1e3
-  echo "trim_code $&code delay_ps $&d_r"
-  echo "code $&code trim_fall_ps $&d_f buf_ps $&d_buf path_ps $&d_path duty_e_pct $&duty_e skew_erise_ofall_ps $&skew_r skew_efall_orise_ps $&skew_f i_buf_ma $&ib i_trim_ma $&it i_clk_ma $&ic"
+  tran 1p 6n
+  let vh = v(vdd_c)[0]/2
+  let vt = v(vtt)[0]
+  let vd = v(sp) - v(sn)
+* the fourth strobe period (from 4 ns) is measured; the first three settle the path
+  meas tran tpr when v(pad)=$&vt rise=4
+  meas tran tpf when v(pad)=$&vt fall=4
+  meas tran tar when vd=0 rise=4
+  meas tran taf when vd=0 fall=4
+  meas tran tbr when v(stb)=$&vh rise=1 td=$&tar
+  meas tran tbf when v(stb)=$&vh fall=1 td=$&taf
+  meas tran ttr when v(stbd)=$&vh rise=1 td=$&tbr
+  meas tran ttf when v(stbd)=$&vh fall=1 td=$&tbf
+  meas tran ter when v(clk_e)=$&vh rise=1 td=$&ttr
+  meas tran tor when v(clk_o)=$&vh rise=1 td=$&ttf
+  let pre_r = (tar - tpr)*1e12
+  let pre_f = (taf - tpf)*1e12
+  let buf_r = (tbr - tar)*1e12
+  let buf_f = (tbf - taf)*1e12
+  let trim_r = (ttr - tbr)*1e12
+  let trim_f = (ttf - tbf)*1e12
+  let path_e = (ter - tar)*1e12
+  let path_o = (tor - taf)*1e12
+  let duty = (tor - ter)*1e12 - 500
+  let dv_mv = dv*1e3
+  meas tran i_b avg i(vbuf) from=3n to=5n
+  meas tran i_t avg i(vtrim) from=3n to=5n
+  meas tran i_c avg i(vclk) from=3n to=5n
+  let ib = -i_b*1e3
+  let it = -i_t*1e3
+  let ic = -i_c*1e3
+  if run < 32
+    echo "path_code $&code pre_rise_ps $&pre_r pre_fall_ps $&pre_f buf_rise_ps $&buf_r buf_fall_ps $&buf_f trim_rise_ps $&trim_r trim_fall_ps $&trim_f path_e_ps $&path_e path_o_ps $&path_o duty_ps $&duty"
+    echo "trim_code $&code delay_ps $&trim_r"
+    echo "current_code $&code i_buf_ma $&ib i_trim_ma $&it i_clk_ma $&ic"
+  else
+    let dv_abs = abs(dv_mv)
+    if dv < 0
+      set p_low = "$&path_e"
+    else
+      echo "supply_code $&code dv_mv $&dv_abs path_low_ps $p_low path_high_ps $&path_e"
+    end
+  end
   destroy all
-  let code = code + 1
+  let run = run + 1
 end
 .endc
 .end

@@ -148,10 +148,12 @@ Ao din do sb_inv
 Adac [de do] [clk_e clk_o] sb_dac
 .ends clk_buf
 
-* des8: q_e taken on clk_o rising, q_o on clk_e rising, each into four stages; a divide-by-four of clk_e
-* gives wclk, which loads the eight outputs in slicing order (dout0 the oldest).
+* des8: q_e taken on clk_o rising, q_o on clk_e rising, each into four stages; the eight outputs load in
+* slicing order (dout0 the oldest) on the clk_o rising edge that follows a rise of the word clock wclk (an
+* input, from des_div): en is high from wclk's rise until the next clk_e edge has sampled it, and a mux
+* feeds each output back otherwise, so the load never races a shift of the same edge.
 .subckt des8 q_e q_o clk_e clk_o dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 wclk vdd vss
-Aadc [q_e q_o clk_e clk_o] [de do ce co] sb_adc
+Aadc [q_e q_o clk_e clk_o wclk] [de do ce co wk] sb_adc
 Ae1 de co NULL NULL e1 ne1 sb_dff
 Ae2 e1 co NULL NULL e2 ne2 sb_dff
 Ae3 e2 co NULL NULL e3 ne3 sb_dff
@@ -160,13 +162,8 @@ Ao1 do ce NULL NULL o1 no1 sb_dff
 Ao2 o1 ce NULL NULL o2 no2 sb_dff
 Ao3 o2 ce NULL NULL o3 no3 sb_dff
 Ao4 o3 ce NULL NULL o4 no4 sb_dff
-Aw1 nw2 ce NULL NULL w1 nw1 sb_dff
-Aw2 w1 ce NULL NULL w2 nw2 sb_dff
-* w1 w2 count 00 10 11 01 on clk_e (a two-stage Johnson counter, every state in the loop); en is high in
-* state 10, one clk_e period in four. The outputs load on the clk_o rising edge inside it (a mux feeds each
-* output back otherwise), so the load never races a shift of the same edge; wclk is en taken on that edge.
-Aen [w1 nw2] en sb_and2
-Awl en co NULL NULL wl nwl sb_dff
+Awp wk ce NULL NULL wp nwp sb_dff
+Aen [wk nwp] en sb_and2
 Am0a [e4 en] g0_a sb_and2
 Am0n en g0_sn sb_inv
 Am0b [f0 g0_sn] g0_b sb_and2
@@ -207,5 +204,14 @@ Ad4 g4 co NULL NULL f4 nf4 sb_dff
 Ad5 g5 co NULL NULL f5 nf5 sb_dff
 Ad6 g6 co NULL NULL f6 nf6 sb_dff
 Ad7 g7 co NULL NULL f7 nf7 sb_dff
-Adac [f0 f1 f2 f3 f4 f5 f6 f7 wl] [dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 wclk] sb_dac
+Adac [f0 f1 f2 f3 f4 f5 f6 f7] [dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7] sb_dac
 .ends des8
+
+* des_div: clk_e / 4, a two-stage Johnson counter (00 10 11 01) held at 00 while rst is high; wclk is its
+* second stage, so its first rise comes on the second clk_e edge after rst falls.
+.subckt des_div clk_e rst wclk vdd vss
+Aadc [clk_e rst] [ce rs] sb_adc
+Aw1 nw2 ce NULL rs w1 nw1 sb_dff
+Aw2 w1 ce NULL rs w2 nw2 sb_dff
+Adac [w2] [wclk] sb_dac
+.ends des_div

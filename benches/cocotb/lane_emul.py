@@ -1,0 +1,241 @@
+"""Bit-level emulation of the byte lane's mixed-signal side around the logic, for cocotb.
+
+One concept: what the logic's pins see of the transistor lane, built on the link model
+(celsi.model.LinkModel, the contract's section 2):
+- ser8 (ser_retime + ser_mux4) of each data bit: the 8-bit word that the logic's 16:8 stage holds
+  after a clk250 rising edge at time T is captured by ser_retime on the next clk250 edge (T + 4 ns);
+  its d0 is launched on the ph0 rising edge 2 ns later (cells/ser_retime.spice, timing), so
+      launch of d_k = T + SER8_LAUNCH_S + k * UI,       SER8_LAUNCH_S = 6 ns,  k = 0..7
+  and the serial stream of a bit is the concatenation of its words, d0 first;
+- the receiver: each bit's stream goes through m.stream(bit).push(bits, vref_code, delay_code),
+  with the codes that the logic's pins hold at that clk250 edge; decision n of bit b decides sent
+  bit n - lag and is made at (contract section 2)
+      t_b(n) = T0 + (n - lag_b(code)) * UI + sampling_instant_s(b, slicer(n), code)
+  (T0 the launch of the first sent bit; slicer(n) = 'e' for even n, 'o' for odd n);
+- des_div: clk_e / 4. Its rst is the logic's des_rst; after rst falls it counts clk_e rising
+  edges and the fourth one (and every fourth after) ends a word. clk_e's edges are taken at the
+  byte's clk_e decision instants (DecisionTimes), so wclk's phase follows the strobe path's delay
+  code and the moment at which the logic released rst;
+- des8: the word loaded after clk_e edge C holds, for every bit, the eight decisions made in
+  eight slicing edges C - 4 ns + m UI (m = 0..7), dout0 the oldest (cells/des8.spice, bit map);
+  wclk rises after the fourth clk_e edge after rst falls and every fourth after
+  (cells/des_div.spice), WCLK_AFTER_CLKE_S after C, and dout changes DOUT_AFTER_WCLK_S after wclk.
+  Those two delays are assumed: they are the typical-corner schematic figures of des8 when it held
+  its own divider (des_words); des_div's own are not in its header yet. The crossing's margins
+  (docs/logic.md) are whole clock periods, far beyond what these fractions of a nanosecond move.
+So the word latency (in 125 MHz cycles) comes out of these delays, the model's and the logic's.
+"""
+
+import numpy as np
+import cocotb
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.simtime import get_sim_time
+
+UI_S = 500e-12                # one serial bit
+CLK250_PERIOD_S = 4e-9
+CLKE_PERIOD_S = 1e-9          # the strobe: one rising edge every two bits
+SER8_LAUNCH_S = 6e-9          # 16:8 register update -> d0's launch edge (4 ns + 2 ns)
+WCLK_AFTER_CLKE_S = 0.46e-9   # wclk after the clk_e edge that ends a word (assumed, see above)
+DOUT_AFTER_WCLK_S = 0.15e-9   # dout after wclk rises (assumed, see above)
+WORD_BITS = 8                 # des8 / ser8 word
+BITS = 8                      # data bits of the byte
+
+
+class EmulationError(RuntimeError):
+    """The emulation met an inconsistency (a decision asked for before it exists, a word that is
+    not eight decisions)."""
+
+
+def word_bits(value, bit, width=WORD_BITS):
+    """The width bits of data bit `bit` in a packed bus value (bit 0 of the word first)."""
+    word = (int(value) >> (width * bit)) & ((1 << width) - 1)
+    return np.array([(word >> k) & 1 for k in range(width)], dtype=np.uint8)
+
+
+def pack_words(words, width=WORD_BITS):
+    """Pack per-bit words (lists of 0/1, element 0 first) into one bus value (bit 0's word lowest)."""
+    value = 0
+    for bit, word in enumerate(words):
+        if len(word) != width:
+            raise EmulationError(f"bit {bit}: {len(word)} bits, expected {width}")
+        for k, b in enumerate(word):
+            value |= (int(b) & 1) << (width * bit + k)
+    return value
+
+
+def unpack_codes(value, width, count=BITS):
+    """count codes of `width` bits from a packed bus value (code 0 lowest)."""
+    return [(int(value) >> (width * i)) & ((1 << width) - 1) for i in range(count)]
+
+
+class DecisionTimes:
+    """Decision instants of the model, cached for the 32 delay codes.
+
+    Slot n of bit b decides sent bit n - lag and is made at
+        t_b(n) = T0 + (n - lag_b(code)) UI + sampling_instant_s(b, slicer(n), code)
+    (contract section 2). The byte's clk_e decisions (the strobe's rising edges plus the slicer's
+    aperture) are at T0 + e_phase(code) + 2 i UI, with e_phase = the model's instants(code)[0] +
+    its pa_delay (celsi.model: the first E decision's effective instant, before the preamp's
+    delay); slot n is an E decision when t_b(n) lies on that grid, an O decision otherwise.
+    """
+
+    def __init__(self, model, codes=range(32)):
+        self.lag = {}
+        self.inst = {}
+        self.e_phase = {}
+        for code in codes:
+            self.e_phase[code] = float(model.instants(code)[0] + model.pa_delay)
+            for bit in range(BITS):
+                self.lag[bit, code] = int(model.lag(bit, code))
+                for slicer in ("e", "o"):
+                    self.inst[bit, slicer, code] = float(model.sampling_instant_s(bit, slicer, code))
+
+    def is_e(self, bit, n, code):
+        """Slot n of bit b is a clk_e decision: its E-formula instant lies on the clk_e grid."""
+        t_e = (n - self.lag[bit, code]) * UI_S + self.inst[bit, "e", code]
+        k = (t_e - self.e_phase[code]) / UI_S
+        return int(round(k)) % 2 == 0
+
+    def time_s(self, bit, n, code, t0_s):
+        """t_b(n) = T0 + (n - lag) UI + sampling instant of slicer(n)."""
+        slicer = "e" if self.is_e(bit, n, code) else "o"
+        return t0_s + (n - self.lag[bit, code]) * UI_S + self.inst[bit, slicer, code]
+
+    def clke_phase_s(self, code, t0_s):
+        """One clk_e decision instant (all others are 1 ns apart)."""
+        return t0_s + self.e_phase[code]
+
+    def slots_near(self, bit, code, t0_s, t_s, span=3):
+        """Slots n whose instant under `code` lies within `span` UI of t_s."""
+        est = (t_s - t0_s - self.inst[bit, "e", code]) / UI_S + self.lag[bit, code]
+        centre = int(round(est))
+        return range(centre - span, centre + span + 1)
+
+
+class LaneEmulator:
+    """ser8, the model and des_div + des8 around the DUT (celsi_logic)."""
+
+    def __init__(self, dut, model, max_bits=1 << 18):
+        self.dut = dut
+        self.model = model
+        self.times = DecisionTimes(model)
+        self.streams = [model.stream(b) for b in range(BITS)]
+        self.decisions = np.zeros((BITS, max_bits), dtype=np.uint8)
+        self.sent = np.zeros((BITS, max_bits), dtype=np.uint8)
+        self.slot_code = np.zeros(max_bits, dtype=np.int16)    # delay code each slot was made at
+        self.last_slot = [-1] * BITS                            # the last slot packed into a word
+        self.last_bit = [0] * BITS                              # and its decision
+        self.n_pushed = 0
+        self.t0_s = None
+        self.delay_code = 16
+        self.words_out = 0
+
+    @staticmethod
+    def now_s():
+        return get_sim_time(unit="ps") * 1e-12
+
+    def start(self):
+        self.dut.wclk.value = 0
+        self.dut.des_d.value = 0
+        cocotb.start_soon(self._tx_loop())
+        cocotb.start_soon(self._wclk_loop())
+
+    async def _tx_loop(self):
+        """On every clk250 edge: the 16:8 stage's words into ser8 and through the model."""
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.clk250)
+            await ReadOnly()
+            t_edge = self.now_s()
+            ser = int(dut.ser_d.value)
+            vref = unpack_codes(dut.vref_code.value, 6)
+            delay = int(dut.delay_code.value)
+            self.delay_code = delay
+            if self.t0_s is None:
+                self.t0_s = t_edge + SER8_LAUNCH_S
+            n = self.n_pushed
+            if n + WORD_BITS > self.sent.shape[1]:
+                raise EmulationError("emulation buffer full: raise max_bits")
+            self.slot_code[n:n + WORD_BITS] = delay
+            for bit in range(BITS):
+                bits = word_bits(ser, bit)
+                self.sent[bit, n:n + WORD_BITS] = bits
+                self.decisions[bit, n:n + WORD_BITS] = self.streams[bit].push(bits, vref[bit], delay)
+            self.n_pushed = n + WORD_BITS
+
+    def slot_time(self, bit, n):
+        """Instant of slot n of `bit` under the delay code that the model made it with."""
+        return self.times.time_s(bit, n, int(self.slot_code[n]), self.t0_s)
+
+    def des8_word(self, clke_s, code):
+        """The packed 64-bit des8 word loaded after the clk_e edge at clke_s.
+
+        For each of the word's eight slicing edges, E_m = clke_s - 4 ns + m UI (m = 0..7, E_0 a clk_e
+        edge), the decision taken is the slot nearest in time (each slot placed by the delay code it
+        was made with), of a later slot than the last one packed. Where the delay code moves a
+        slicing instant across a slot boundary, the model's stream holds one physical decision twice
+        (the lag grows) or skips one (it shrinks); taking one decision an edge keeps one bit a slicing
+        edge, as des8's shift registers do, and a skipped one is stood in for by its neighbour (a
+        one-bit disturbance at that code change, which the training's settling time covers).
+        """
+        words = []
+        for bit in range(BITS):
+            word = []
+            for m in range(WORD_BITS):
+                edge = clke_s - 4e-9 + m * UI_S
+                best, best_dt = None, None
+                for n in self.times.slots_near(bit, code, self.t0_s, edge):
+                    if n <= self.last_slot[bit] or n < 0 or n >= self.n_pushed:
+                        continue
+                    t = self.slot_time(bit, n)
+                    if best is None or abs(t - edge) < best_dt:
+                        best, best_dt = n, abs(t - edge)
+                if best is None:
+                    if edge > self.t0_s + self.n_pushed * UI_S - 2e-9:
+                        raise EmulationError(f"bit {bit}: no decision at {edge:.4e} s ({self.n_pushed} "
+                                             "slots pushed)")
+                    word.append(self.last_bit[bit])   # before the first bit reached the receiver
+                    continue
+                if best_dt > UI_S / 2:
+                    word.append(self.last_bit[bit])   # a skipped slot: its neighbour stands in
+                    continue
+                self.last_slot[bit] = best
+                self.last_bit[bit] = int(self.decisions[bit, best])
+                word.append(self.last_bit[bit])
+            words.append(word)
+        return pack_words(words)
+
+    async def _wait_until(self, t_s):
+        dt_ps = int(round((t_s - self.now_s()) * 1e12))
+        if dt_ps > 0:
+            await Timer(dt_ps, unit="ps")
+
+    async def _wclk_loop(self):
+        """des_div and des8: wclk and dout0..dout7 of the eight bits."""
+        dut = self.dut
+        while True:
+            if int(dut.des_rst.value) != 0:
+                dut.wclk.value = 0
+                await FallingEdge(dut.des_rst)
+            while self.t0_s is None:
+                await RisingEdge(dut.clk250)
+            t_release = self.now_s()
+            code = self.delay_code
+            # first clk_e rising edge after the release, then the fourth: the first word's end
+            phase = self.times.clke_phase_s(code, self.t0_s)
+            k = int(np.floor((t_release - phase) / CLKE_PERIOD_S)) + 1
+            k += 3
+            while True:
+                code = self.delay_code
+                clke = self.times.clke_phase_s(code, self.t0_s) + k * CLKE_PERIOD_S
+                await self._wait_until(clke + WCLK_AFTER_CLKE_S)
+                if int(dut.des_rst.value) != 0:
+                    break
+                dut.wclk.value = 1
+                word = self.des8_word(clke, code)
+                await self._wait_until(clke + WCLK_AFTER_CLKE_S + DOUT_AFTER_WCLK_S)
+                dut.des_d.value = word
+                self.words_out += 1
+                await self._wait_until(clke + WCLK_AFTER_CLKE_S + 2e-9)
+                dut.wclk.value = 0
+                k += 4

@@ -1,0 +1,265 @@
+"""cocotb tests of celsi_logic at full byte width around the link model.
+
+The test reads its configuration from the JSON file named by $CELSI_BENCH_CONFIG (written by
+celsi.training) and writes its results to the file that the configuration names:
+  params_path, offsets_v, skews_s, seed  the model (celsi.model.LinkModel on celsi.params.load)
+  result_path                            where the results go (JSON)
+  train_limit_wc                         word clocks to wait for training's end (a bound, not a
+                                         target: the logic's own limits end it sooner)
+  prbs_words, mission_words              words checked after training in PRBS and mission mode
+Tests:
+  lane_train  reset, training in mode 2, the codes read back over the bus, PRBS mode (errors from
+              the logic's counters and, independently, against celsi.prbs), mission mode (random
+              words through the lane: rx_data must equal tx_data some cycles later; that number of
+              cycles is the word latency), and the trace (per word clock: delay code, each bit's
+              Vref code and its error count of the current test point).
+  reset_x     reset test: every output port checked for x or z while reset is held and after its
+              release; the number of output ports that showed an x or z is unknown_outputs.
+"""
+
+import json
+import os
+import random
+
+import numpy as np
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
+
+from celsi import prbs
+import lane_emul
+
+SEEDS = [0x7F, 0x3C, 0x55, 0x0F, 0x66, 0x19, 0x4A, 0x71]   # celsi_logic's SEEDS, bit 0 first
+ALIGN_WORD = 0x00FF
+REG_CTRL, REG_STATUS, REG_DELAY, REG_BIT_TO, REG_TRAIN_WC, REG_RUN, REG_RUN_M = 0, 1, 2, 3, 4, 5, 6
+REG_VREF, REG_SLIP, REG_ERR = 0x08, 0x10, 0x18
+MODE_MISSION, MODE_PRBS, MODE_TRAIN = 0, 1, 2
+CTRL_START, CTRL_CLEAR = 1 << 2, 1 << 3
+OUTPUT_PORTS = ["rx_data", "ser_d", "stb_q", "des_rst", "vref_code", "delay_code", "bus_rdata",
+                "train_busy", "train_done"]
+
+
+def load_config():
+    path = os.environ.get("CELSI_BENCH_CONFIG")
+    if not path:
+        raise RuntimeError("CELSI_BENCH_CONFIG is not set")
+    with open(path) as f:
+        return json.load(f)
+
+
+def make_model(cfg):
+    from celsi import model, params
+    p = params.load(cfg["params_path"])
+    return model.LinkModel(p, offsets_v=cfg.get("offsets_v"), skews_s=cfg.get("skews_s"),
+                           seed=int(cfg.get("seed", 1)))
+
+
+class Bus:
+    """The register bus of celsi_regs: one-clock strobes on clk125, read data a clock later."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        dut.bus_addr.value = 0
+        dut.bus_wdata.value = 0
+        dut.bus_wr.value = 0
+        dut.bus_rd.value = 0
+
+    async def write(self, addr, data):
+        dut = self.dut
+        await RisingEdge(dut.clk125)
+        dut.bus_addr.value = addr
+        dut.bus_wdata.value = data
+        dut.bus_wr.value = 1
+        await RisingEdge(dut.clk125)
+        dut.bus_wr.value = 0
+
+    async def read(self, addr):
+        dut = self.dut
+        await RisingEdge(dut.clk125)
+        dut.bus_addr.value = addr
+        dut.bus_rd.value = 1
+        await RisingEdge(dut.clk125)
+        dut.bus_rd.value = 0
+        await RisingEdge(dut.clk125)
+        await ReadOnly()
+        value = int(dut.bus_rdata.value)
+        await Timer(1, unit="ns")
+        return value
+
+
+def start_clocks(dut):
+    cocotb.start_soon(Clock(dut.clk250, 4, unit="ns").start())
+    cocotb.start_soon(Clock(dut.clk125, 8, unit="ns").start())
+
+
+async def reset(dut, cycles=8):
+    dut.rst.value = 1
+    dut.tx_data.value = 0
+    await ClockCycles(dut.clk125, cycles)
+    await Timer(1, unit="ns")
+    dut.rst.value = 0
+
+
+async def record_rx(dut, words):
+    """rx_data after each of `words` clk125 edges (the value registered at that edge)."""
+    out = []
+    for _ in range(words):
+        await RisingEdge(dut.clk125)
+        await ReadOnly()
+        out.append(int(dut.rx_data.value))
+    await Timer(1, unit="ns")
+    return out
+
+
+def bit_word(value, bit):
+    return (int(value) >> (16 * bit)) & 0xFFFF
+
+
+def prbs_check(rx_values, bit, skip=4):
+    """Errors and bits checked of bit `bit`'s received words against its PRBS7 (celsi.prbs)."""
+    period = prbs.prbs7(prbs.PERIOD, SEEDS[bit])
+    words8 = []
+    for value in rx_values[skip:]:
+        w = bit_word(value, bit)
+        bits = [(w >> k) & 1 for k in range(16)]
+        words8.append(bits[:8])
+        words8.append(bits[8:])
+    return prbs.compare(period, words8)
+
+
+def mission_latency(tx_words, rx_values, bit, max_lag=16):
+    """Smallest L with rx[k + L] == tx[k] for every k that both cover: the word latency (cycles)."""
+    tx = [bit_word(v, bit) for v in tx_words]
+    rx = [bit_word(v, bit) for v in rx_values]
+    for lag in range(max_lag):
+        pairs = [(tx[k], rx[k + lag]) for k in range(len(tx)) if k + lag < len(rx)]
+        if len(pairs) >= len(tx) // 2 and all(a == b for a, b in pairs):
+            return lag
+    return None
+
+
+@cocotb.test()
+async def lane_train(dut):
+    cfg = load_config()
+    model = make_model(cfg)
+    start_clocks(dut)
+    bus = Bus(dut)
+    dut.rst.value = 1
+    dut.tx_data.value = 0
+    await Timer(1, unit="ns")
+    emu = lane_emul.LaneEmulator(dut, model)
+    emu.start()
+    await reset(dut)
+    await ClockCycles(dut.clk125, 48)
+    status = await bus.read(REG_STATUS)
+    if not status & (1 << 6):
+        raise AssertionError(f"the receive crossing is not running after reset (status {status:#x})")
+
+    # ---- training ---------------------------------------------------------------------------
+    trace = []
+    await bus.write(REG_CTRL, MODE_TRAIN | CTRL_START)
+    limit = int(cfg.get("train_limit_wc", 6000))
+    waited = 0
+    started = False
+    while waited < limit:
+        await RisingEdge(dut.clk125)
+        await ReadOnly()
+        busy = int(dut.train_busy.value)
+        if busy:
+            started = True
+            errs = int(dut.u_train.pt_errs.value)
+            trace.append([int(dut.delay_code.value)] + lane_emul.unpack_codes(dut.vref_code.value, 6)
+                         + lane_emul.unpack_codes(errs, 8))
+        elif started:
+            break
+        waited += 1
+    await Timer(1, unit="ns")
+    finished = started and not int(dut.train_busy.value)
+    regs = {name: await bus.read(addr) for name, addr in
+            [("status", REG_STATUS), ("delay", REG_DELAY), ("bit_to", REG_BIT_TO),
+             ("train_wc", REG_TRAIN_WC), ("run", REG_RUN), ("run_m", REG_RUN_M)]}
+    vref = [await bus.read(REG_VREF + i) for i in range(8)]
+    slips = [await bus.read(REG_SLIP + i) for i in range(8)]
+    st = regs["status"]
+    result = {
+        "finished": bool(finished),
+        "word_clocks": regs["train_wc"],
+        "word_clocks_seen": len(trace),
+        "delay_code": regs["delay"],
+        "vref_codes": vref,
+        "slips": slips,
+        "timeouts": {"delay_loop": bool(st & 4), "vref_loop": bool(st & 8),
+                     "align_loop": bool(st & 16),
+                     "bits": [bool(regs["bit_to"] >> i & 1) for i in range(8)]},
+        "best_run": {"start": regs["run"] & 0x1F, "length": regs["run"] >> 5 & 0x3F,
+                     "min_window": regs["run_m"]},
+        "trace": trace,
+    }
+
+    # ---- PRBS mode ----------------------------------------------------------------------------
+    await bus.write(REG_CTRL, MODE_PRBS)
+    await ClockCycles(dut.clk125, 24)
+    await bus.write(REG_CTRL, MODE_PRBS | CTRL_CLEAR)
+    rx_prbs = await record_rx(dut, int(cfg.get("prbs_words", 64)))
+    counts = [await bus.read(REG_ERR + i) for i in range(8)]
+    ref = []
+    for bit in range(8):
+        try:
+            errors, checked = prbs_check(rx_prbs, bit)
+        except prbs.MeasurementError as error:
+            errors, checked = None, 0
+            dut._log.info(f"bit {bit}: no PRBS alignment ({error})")
+        ref.append({"errors": errors, "checked": checked})
+    result["prbs"] = {"checker_errors": counts, "reference": ref}
+
+    # ---- mission mode ---------------------------------------------------------------------------
+    await bus.write(REG_CTRL, MODE_MISSION)
+    await ClockCycles(dut.clk125, 4)
+    rng = random.Random(int(cfg.get("seed", 1)))
+    n_words = int(cfg.get("mission_words", 48))
+    tx_words = [rng.getrandbits(128) for _ in range(n_words)]
+    rx_values = []
+
+    async def drive():
+        for value in tx_words:
+            await RisingEdge(dut.clk125)
+            await Timer(1, unit="ns")
+            dut.tx_data.value = value
+
+    cocotb.start_soon(drive())
+    # rx sampled after the same edges: rx_values[j] is the value registered at the edge that
+    # starts cycle j + 1 of the drive; tx_words[k] is presented during cycle k + 1
+    rx_values = await record_rx(dut, n_words + 16)
+    result["mission"] = {"latency_cycles": [mission_latency(tx_words, rx_values, b) for b in range(8)]}
+    with open(cfg["result_path"], "w") as f:
+        json.dump(result, f)
+
+
+@cocotb.test()
+async def reset_x(dut):
+    """No output port may hold an x or z while reset is held, nor after it is released."""
+    cfg = load_config()
+    start_clocks(dut)
+    Bus(dut)
+    dut.tx_data.value = 0
+    dut.des_d.value = 0
+    dut.rst.value = 1
+    cocotb.start_soon(Clock(dut.wclk, 4, unit="ns").start())
+    unknown = set()
+
+    async def check():
+        await ReadOnly()
+        for name in OUTPUT_PORTS:
+            if not getattr(dut, name).value.is_resolvable:
+                unknown.add(name)
+        await Timer(1, unit="ns")
+
+    await ClockCycles(dut.clk125, 4)
+    await check()
+    await Timer(1, unit="ns")
+    dut.rst.value = 0
+    for _ in range(8):
+        await ClockCycles(dut.clk125, 8)
+        await check()
+    with open(cfg["result_path"], "w") as f:
+        json.dump({"unknown_outputs": sorted(unknown), "ports_checked": OUTPUT_PORTS}, f)

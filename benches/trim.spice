@@ -1,0 +1,162 @@
+CELSI strobe delay trim: stb_trim's delay from in to out at each code 0..31, in its own strobe path
+* ---------------------------------------------------------------------------------------------------
+* What it measures (rows trim_step, trim_range, trim_monotonic, judged at the slow corner)
+*   For each code 0..31 (t0 the LSB), the delay from stb_trim's in to its out at 50 % of vdd, rising
+*   edge: the first rise of out after the fourth rise of in (the first three 1 GHz periods settle the
+*   path; the delay stays below one 1 ns period at every code and corner, so the next rise is the one).
+*   Each code prints one line "trim_code K delay_ps D"; the post script (python3 -m celsi.trim) reads
+*   them back from the run's log and prints step_max_ps, range_ps and reversals.
+* The trim in its own path, every neighbour the real block of the lane
+*   pad:    a driver-like source (0 to vdd, 60 ps edges, the edges of sstl_drv's legs) behind the
+*           driver's 300 ohm, its near-end ubump_pad, chan_3mm with its two neighbours quiet (held low
+*           behind 300 ohm and terminated like the victim), the far-end ubump_pad and rx_term to vtt:
+*           the strobe's 1 GHz 1010 pattern as the lane's line delivers it (about vtt +- 0.2 V).
+*   preamp: rx_preamp against vtt on rx_bias, loaded as in the lane's strobe receiver: stb_buf and two
+*           rx_sa (with their rx_sr) clocked on clk_e and clk_o.
+*   stb_buf drives stb_trim; stb_trim drives clk_buf, whose clk_e and clk_o each carry the byte's
+*           clock loads: eight rx_sa clock inputs, eight des8 clock inputs (the kit clkbuf_2 that des8
+*           and des_div take their clocks through, each driving its flip-flops' clock load) and, on
+*           clk_e, des_div's clkbuf_2; clk_buf itself carries the 100 fF byte-wide wire estimates.
+*   code:   t0..t4 from the rails through 1 kohm (CMOS levels from the register block), held static.
+* Run: signoff sim signoff/celsi.toml trim --corner ss_125C_1v71
+* ---------------------------------------------------------------------------------------------------
+
+*** include: the channel model (signoff supplies the leaf cells and the models)
+.include channel/chan_3mm.spice
+
+*** options
+.options reltol=1e-4
+
+*** parameters: the code bits (set in the control loop)
+.param b0=0 b1=0 b2=0 b3=0 b4=0
+
+*** supplies: one vdd for the receiver, the clock loads on their own
+vdd   vdd 0 {vdd}
+vddl  vdd_l 0 {vdd}
+vtts  vtt 0 {vtt}
+
+*** pad: driver-like source behind 300 ohm, the line, both pads, the termination
+vdrv  drv 0 pulse(0 {vdd} 1n 60p 60p {0.5n-60p} 1n)
+rdrv  drv near 300
+xpn   near vdd 0 ubump_pad
+vqa   qa 0 0
+rqa   qa a_in 300
+vqb   qb 0 0
+rqb   qb b_in 300
+xch   a_in near b_in a_out pad b_out 0 chan_3mm
+xpa   a_out vdd 0 ubump_pad
+xta   a_out vtt rx_term
+xpb   b_out vdd 0 ubump_pad
+xtb   b_out vtt rx_term
+xpf   pad vdd 0 ubump_pad
+xtf   pad vtt rx_term
+
+*** the strobe receiver: preamp with a data preamp's load, stb_buf, stb_trim, clk_buf
+xbias nbias vdd 0 rx_bias
+xpre  pad vtt nbias sp sn vdd 0 rx_preamp
+xsae  sp sn clk_e sae_p sae_n vdd 0 rx_sa
+xsao  sp sn clk_o sao_p sao_n vdd 0 rx_sa
+xsre  sae_n sae_p sre_q sre_qb vdd 0 rx_sr
+xsro  sao_n sao_p sro_q sro_qb vdd 0 rx_sr
+xbuf  sp sn stb vdd 0 stb_buf
+vt0 t0s 0 {vdd*b0}
+vt1 t1s 0 {vdd*b1}
+vt2 t2s 0 {vdd*b2}
+vt3 t3s 0 {vdd*b3}
+vt4 t4s 0 {vdd*b4}
+rt0 t0s t0 1k
+rt1 t1s t1 1k
+rt2 t2s t2 1k
+rt3 t3s t3 1k
+rt4 t4s t4 1k
+xtrim stb t0 t1 t2 t3 t4 stbd vdd 0 stb_trim
+xclk  stbd clk_e clk_o vdd 0 clk_buf
+
+*** the byte's clock loads on clk_e and clk_o
+* eight rx_sa clock inputs each; their inputs sit at the preamp's common mode, 10 mV apart
+vlp lsp 0 {vdd-0.4+0.01}
+vln lsn 0 {vdd-0.4-0.01}
+xlse1 lsp lsn clk_e lsep1 lsen1 vdd_l 0 rx_sa
+xlse2 lsp lsn clk_e lsep2 lsen2 vdd_l 0 rx_sa
+xlse3 lsp lsn clk_e lsep3 lsen3 vdd_l 0 rx_sa
+xlse4 lsp lsn clk_e lsep4 lsen4 vdd_l 0 rx_sa
+xlse5 lsp lsn clk_e lsep5 lsen5 vdd_l 0 rx_sa
+xlse6 lsp lsn clk_e lsep6 lsen6 vdd_l 0 rx_sa
+xlse7 lsp lsn clk_e lsep7 lsen7 vdd_l 0 rx_sa
+xlse8 lsp lsn clk_e lsep8 lsen8 vdd_l 0 rx_sa
+xlso1 lsp lsn clk_o lsop1 lson1 vdd_l 0 rx_sa
+xlso2 lsp lsn clk_o lsop2 lson2 vdd_l 0 rx_sa
+xlso3 lsp lsn clk_o lsop3 lson3 vdd_l 0 rx_sa
+xlso4 lsp lsn clk_o lsop4 lson4 vdd_l 0 rx_sa
+xlso5 lsp lsn clk_o lsop5 lson5 vdd_l 0 rx_sa
+xlso6 lsp lsn clk_o lsop6 lson6 vdd_l 0 rx_sa
+xlso7 lsp lsn clk_o lsop7 lson7 vdd_l 0 rx_sa
+xlso8 lsp lsn clk_o lsop8 lson8 vdd_l 0 rx_sa
+* eight des8 clock inputs each (clkbuf_2 into its flip-flops' clocks, 18 fF on clk_e's, 12 fF on clk_o's)
+xlde1 clk_e 0 0 vdd_l vdd_l lde1 sky130_fd_sc_hd__clkbuf_2
+xlde2 clk_e 0 0 vdd_l vdd_l lde2 sky130_fd_sc_hd__clkbuf_2
+xlde3 clk_e 0 0 vdd_l vdd_l lde3 sky130_fd_sc_hd__clkbuf_2
+xlde4 clk_e 0 0 vdd_l vdd_l lde4 sky130_fd_sc_hd__clkbuf_2
+xlde5 clk_e 0 0 vdd_l vdd_l lde5 sky130_fd_sc_hd__clkbuf_2
+xlde6 clk_e 0 0 vdd_l vdd_l lde6 sky130_fd_sc_hd__clkbuf_2
+xlde7 clk_e 0 0 vdd_l vdd_l lde7 sky130_fd_sc_hd__clkbuf_2
+xlde8 clk_e 0 0 vdd_l vdd_l lde8 sky130_fd_sc_hd__clkbuf_2
+xldo1 clk_o 0 0 vdd_l vdd_l ldo1 sky130_fd_sc_hd__clkbuf_2
+xldo2 clk_o 0 0 vdd_l vdd_l ldo2 sky130_fd_sc_hd__clkbuf_2
+xldo3 clk_o 0 0 vdd_l vdd_l ldo3 sky130_fd_sc_hd__clkbuf_2
+xldo4 clk_o 0 0 vdd_l vdd_l ldo4 sky130_fd_sc_hd__clkbuf_2
+xldo5 clk_o 0 0 vdd_l vdd_l ldo5 sky130_fd_sc_hd__clkbuf_2
+xldo6 clk_o 0 0 vdd_l vdd_l ldo6 sky130_fd_sc_hd__clkbuf_2
+xldo7 clk_o 0 0 vdd_l vdd_l ldo7 sky130_fd_sc_hd__clkbuf_2
+xldo8 clk_o 0 0 vdd_l vdd_l ldo8 sky130_fd_sc_hd__clkbuf_2
+clde1 lde1 0 18f
+clde2 lde2 0 18f
+clde3 lde3 0 18f
+clde4 lde4 0 18f
+clde5 lde5 0 18f
+clde6 lde6 0 18f
+clde7 lde7 0 18f
+clde8 lde8 0 18f
+cldo1 ldo1 0 12f
+cldo2 ldo2 0 12f
+cldo3 ldo3 0 12f
+cldo4 ldo4 0 12f
+cldo5 ldo5 0 12f
+cldo6 ldo6 0 12f
+cldo7 ldo7 0 12f
+cldo8 ldo8 0 12f
+* des_div's clock input on clk_e (clkbuf_2 into its four flip-flops' clocks, 12 fF)
+xldv clk_e 0 0 vdd_l vdd_l ldv sky130_fd_sc_hd__clkbuf_2
+cldv ldv 0 12f
+
+.control
+set num_threads=1
+let code = 0
+while code < 32
+  let c = code
+  let x0 = c - 2*floor(c/2)
+  let c = floor(c/2)
+  let x1 = c - 2*floor(c/2)
+  let c = floor(c/2)
+  let x2 = c - 2*floor(c/2)
+  let c = floor(c/2)
+  let x3 = c - 2*floor(c/2)
+  let c = floor(c/2)
+  let x4 = c - 2*floor(c/2)
+  alterparam b0 = $&x0
+  alterparam b1 = $&x1
+  alterparam b2 = $&x2
+  alterparam b3 = $&x3
+  alterparam b4 = $&x4
+  reset
+  tran 1p 6n
+  let vh = v(vdd)[0]/2
+  meas tran t_in when v(stb)=$&vh rise=4
+  meas tran t_out when v(stbd)=$&vh rise=1 td=$&t_in
+  let d_ps = (t_out - t_in)*1e12
+  echo "trim_code $&code delay_ps $&d_ps"
+  destroy all
+  let code = code + 1
+end
+.endc
+.end

@@ -1,0 +1,334 @@
+"""The model's block runs: the decks of benches/model at one corner, and the parameters fitted to them.
+
+One concept: from transistor runs of the lane's blocks (through signoff's header and cells netlist) to
+the parameter file of celsi.params. run_all() runs every deck in its own subfolder, in parallel, one
+ngspice thread each (celsi.ngspice.run, which fails on an error line); measure() reads what they
+wrote and returns the parameters; each reader below states what it takes from its deck.
+
+Figures (all in SI units unless a name says otherwise):
+- line steps (link_steps): R(k dt) = v_rx(T_r + k dt) - pad_low, F(k dt) = pad_high - v_rx(T_f + k dt),
+  T_r and T_f the 50 % crossings of the ph0 and ph180 edges that launch the rise and the fall;
+- crosstalk (link_xtalk): X(k dt) = v_rx(T + k dt) - v_rx(T), T each neighbour ramp's start;
+- preamp (pa_fit): gain, limit, pole and delay by least squares of z = pole(limit tanh(gain
+  (vin(t - delay) - offset) / limit)) against pa_p - pa_n;
+- slicers (sa_offset, sa_aperture), the strobe's delays at 32 codes (stb_codes_*), its supply
+  sensitivity (stb_supply), the DAC (dac_codes), the driver, pad and termination (drv_static) and the
+  channel's loss (benches/blocks/chan_ac.spice through celsi.channel).
+"""
+
+import math
+import os
+import re
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from celsi import channel, dac, ngspice, params, waves
+
+ROOT = ngspice.ROOT
+DECKS = ROOT / "benches" / "model"
+UI_S = 500e-12
+T0_S = 1e-9                              # s, the decks' first ph0 edge (benches/model/link_net.spice)
+STEP_DT_S = 5e-12                        # s, grid of the step responses written to the parameters
+STEP_SPAN_S = 4.5e-9                     # s, length of each step response (the line settles in it)
+RISE_EDGE_S = T0_S + 2e-9                # s, link_steps: ph0 edge that launches the rise
+FALL_EDGE_S = T0_S + 7e-9                # s, link_steps: ph180 edge that launches the fall
+XTALK_STARTS_S = {"a_rise": 3.2e-9, "a_fall": 7.7e-9, "b_rise": 12.2e-9, "b_fall": 16.7e-9}
+STB_DECKS = 8                            # stb_codes_0 .. 7
+STB_CODES_PER_DECK = 4
+STB_FIRST_MEASURED = 1                   # strobe rise (0 = the first, at 2 ns) of a deck's first code
+STB_RISES_PER_CODE = 2                   # strobe rises between two codes' measured launches (2 ns)
+MIN_PATH_S = 0.3e-9                      # s, the strobe path's delay is more than this at any corner
+SUPPLY_RISES_APART = 3                   # stb_supply: rises between its two measured launches (3 ns)
+SUPPLY_STEP_V = 0.02                     # V, stb_supply: vdd_rx at vdd -/+ this
+SUPPLY_NOISE_RMS_V = 0.005               # V rms, the supply noise the model assumes on the strobe path
+SUPPLY_CODE = 16                         # trim code of stb_supply
+
+# Deck name -> the file it runs (chan_ac is the channel's own deck).
+STB_RUNS = [f"stb_codes_{deck}" for deck in range(STB_DECKS)]
+RUNS = {name: DECKS / f"{name}.spice" for name in
+        ["link_steps", "link_xtalk", "pa_fit", "pa_ac", "sa_offset", "sa_aperture", "drv_static",
+         "dac_codes", "stb_supply"] + STB_RUNS}
+RUNS["chan_ac"] = channel.AC_DECK
+# The longest first, so that a pool of a few workers ends soonest.
+ORDER = STB_RUNS + ["stb_supply", "link_xtalk", "pa_fit", "link_steps", "dac_codes", "sa_aperture",
+                    "sa_offset", "pa_ac", "drv_static", "chan_ac"]
+
+
+class BlockRunError(RuntimeError):
+    """A block run failed, or what it wrote cannot give a parameter."""
+
+
+def deck_label(name):
+    return str(RUNS[name].relative_to(ROOT))
+
+
+def run_one(name, folder, header, cells):
+    """Run one deck in folder/name with header.spice and cells.spice beside it; return its log text."""
+    run_folder = Path(folder) / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    for target, source in (("header.spice", header), ("cells.spice", cells)):
+        if not Path(source).is_file():
+            raise BlockRunError(f"{name}: no {target} source {source}")
+        shutil.copyfile(source, run_folder / target)
+    return ngspice.run(RUNS[name], run_folder)
+
+
+def run_all(folder, header, cells, workers=None, names=None):
+    """Run the block runs in parallel; return {name: log text}. Raises BlockRunError naming every failure."""
+    names = [name for name in ORDER if names is None or name in names]
+    # Two at a time: a strobe deck holds about 0.9 GB (its 1 100 kit MOSFETs expanded with their own
+    # models), and signoff runs the blocks bench and the faults' block runs side by side with the three
+    # lanes' transients, about 6 GB each; eight at a time would take 7 GB a bench.
+    workers = workers or int(os.environ.get("CELSI_BLOCK_WORKERS", "2"))
+    logs, failures = {}, []
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(run_one, name, folder, header, cells) for name in names}
+        for name, future in futures.items():
+            try:
+                logs[name] = future.result()
+            except (ngspice.SimulationFailed, BlockRunError, OSError) as error:
+                failures.append(f"{name}: {error}")
+    if failures:
+        raise BlockRunError("block runs failed: " + "; ".join(failures))
+    return logs
+
+
+# ---- readers ------------------------------------------------------------------------------------
+
+def echoed(text, name):
+    """The number printed as 'name = value' in a log; BlockRunError if absent or not a number."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    if not found:
+        raise BlockRunError(f"the log prints no {name}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise BlockRunError(f"{name} = {found[-1]!r} is no number") from None
+    if not math.isfinite(value):
+        raise BlockRunError(f"{name} is not finite")
+    return value
+
+
+def result(text, name):
+    """The number of a 'RESULT name value' line (benches/model/drv_static.spice)."""
+    found = re.findall(rf"^RESULT {re.escape(name)} (\S+)\s*$", text, re.M)
+    if not found:
+        raise BlockRunError(f"the log prints no RESULT {name}")
+    return float(found[-1])
+
+
+def crossing_near(t, v, level, direction, near, window=0.3e-9):
+    """The one crossing of level within +-window of near (s)."""
+    times = waves.crossings(t, v, level, direction)
+    times = times[np.abs(times - near) <= window]
+    if times.size != 1:
+        raise BlockRunError(f"{times.size} {direction} crossings of {level:g} within {window:g} s of {near:g} s")
+    return float(times[0])
+
+
+def samples(t, v, start, span=STEP_SPAN_S, dt=STEP_DT_S):
+    """v at start + k dt, k = 0 .. span / dt - 1 (linear interpolation inside the record)."""
+    times = start + np.arange(int(round(span / dt))) * dt
+    if times[-1] > t[-1]:
+        raise BlockRunError(f"the record ends at {t[-1]:g} s, before {times[-1]:g} s")
+    return np.interp(times, t, v)
+
+
+def line_steps(data, vdd):
+    """(phase_edge_lag_s, pad_low, pad_high, rise, fall) from link_steps.dat.
+
+        T_r = ph0's 50 % crossing near t0 + 2 ns; T_f = ph180's near t0 + 7 ns
+        pad_low  = mean of v_rx over [T_r - 0.5 ns, T_r]; pad_high = mean over [T_f - 0.5 ns, T_f]
+        R(k dt) = v_rx(T_r + k dt) - pad_low;  F(k dt) = pad_high - v_rx(T_f + k dt)
+    """
+    t = data["time"]
+    t_rise = crossing_near(t, data["v(ph0)"], vdd / 2, "rise", RISE_EDGE_S)
+    t_fall = crossing_near(t, data["v(ph180)"], vdd / 2, "rise", FALL_EDGE_S)
+    rx = data["v(rx)"]
+    low = float(np.mean(rx[(t >= t_rise - 0.5e-9) & (t <= t_rise)]))
+    high = float(np.mean(rx[(t >= t_fall - 0.5e-9) & (t <= t_fall)]))
+    rise = samples(t, rx, t_rise) - low
+    fall = high - samples(t, rx, t_fall)
+    return t_rise - RISE_EDGE_S, low, high, rise, fall
+
+
+def crosstalk(data):
+    """{a_rise, a_fall, b_rise, b_fall: X(k dt)} from link_xtalk.dat, X = v_rx(T + k dt) - v_rx(T)."""
+    t, rx = data["time"], data["v(rx)"]
+    return {name: samples(t, rx, start) - float(np.interp(start, t, rx))
+            for name, start in XTALK_STARTS_S.items()}
+
+
+def one_pole(u, pole):
+    """z[i] = pole z[i-1] + (1 - pole) u[i], from z[-1] = u[0]."""
+    from scipy.signal import lfilter
+    z, _ = lfilter([1.0 - pole], [1.0, -pole], u, zi=[pole * u[0]])
+    return z
+
+
+def preamp_model(t, vin, gain, limit, f3db_hz, delay_s, offset_v):
+    """The model's preamp on a uniform grid t (s): z = pole(limit tanh(gain (vin(t - delay) - offset) / limit))."""
+    dt = t[1] - t[0]
+    shifted = np.interp(t - delay_s, t, vin)
+    u = limit * np.tanh(gain * (shifted - offset_v) / limit)
+    return one_pole(u, math.exp(-2 * math.pi * f3db_hz * dt))
+
+
+def fit_preamp(data, offset_v, gain_guess, skip_s=2e-9, dt=2e-12):
+    """(gain, limit, f3db_hz, delay_s, rms_v): least squares of preamp_model against pa_p - pa_n."""
+    t = data["time"]
+    grid = np.arange(t[0], t[-1], dt)
+    vin = np.interp(grid, t, data["v(pad)"] - data["v(vref)"])
+    out = np.interp(grid, t, data["v(xfe.pa_p)"] - data["v(xfe.pa_n)"])
+    keep = grid >= skip_s
+    x0 = [gain_guess, float(np.max(np.abs(out[keep]))), 2e9, 20e-12]
+    scale = np.array([1.0, 0.1, 1e9, 10e-12])
+
+    def residual(x):
+        g, lim, f, d = x * scale
+        return (preamp_model(grid, vin, g, lim, f, d, offset_v) - out)[keep]
+
+    found = least_squares(residual, np.array(x0) / scale,
+                          bounds=(np.array([1.0, 0.05, 0.1e9, 0.0]) / scale,
+                                  np.array([50.0, 2.0, 30e9, 300e-12]) / scale))
+    if not found.success:
+        raise BlockRunError(f"the preamp fit did not converge: {found.message}")
+    g, lim, f, d = found.x * scale
+    rms = float(np.sqrt(np.mean(found.fun**2)))
+    return float(g), float(lim), float(f), float(d), rms
+
+
+def strobe_delays(data, vdd, first_rise=STB_FIRST_MEASURED, every=STB_RISES_PER_CODE, count=STB_CODES_PER_DECK):
+    """(clk_e delays, clk_o delays) (s), one a code, from a stb_codes (or stb_supply) record.
+
+    The strobe's rises are launched at the ph0 and ph180 rising crossings from the first ph180 one on
+    (L_0, L_1, ...); clk_e starts low and its rise m follows the strobe's rise m, clk_o starts high and
+    its rise m follows the strobe's fall m (launched 0.5 ns after L_m). Code j is measured on the rise
+    L_m, m = first_rise + every j:
+        clk_e_s = t(clk_e rise m) - L_m,   clk_o_s = t(clk_o rise m) - L_m
+    """
+    t = data["time"]
+    half = vdd / 2
+    if data["v(clk_e)"][0] > half or data["v(clk_o)"][0] < half:
+        raise BlockRunError("the strobe's clocks do not start with clk_e low and clk_o high")
+    ph180 = waves.crossings(t, data["v(ph180)"], half, "rise")
+    if ph180.size == 0:
+        raise BlockRunError("ph180 never rises")
+    launches = np.sort(np.concatenate([waves.crossings(t, data["v(ph0)"], half, "rise"), ph180]))
+    launches = launches[launches >= ph180[0]]
+    rises_e = waves.crossings(t, data["v(clk_e)"], half, "rise")
+    rises_o = waves.crossings(t, data["v(clk_o)"], half, "rise")
+    index = first_rise + every * np.arange(count)
+    if index[-1] >= min(rises_e.size, rises_o.size, launches.size):
+        raise BlockRunError(f"the record has {rises_e.size} clk_e and {rises_o.size} clk_o rises for "
+                            f"{launches.size} launches; rise {index[-1]} is needed")
+    # One clock rise a strobe period (a code moves the delay by far less than 150 ps), the first at least
+    # MIN_PATH_S after its launch (a rise sooner than the path's own delay is a glitch).
+    for name, rises, first_launch in (("clk_e", rises_e, launches[0]), ("clk_o", rises_o, launches[0] + UI_S)):
+        gaps = np.diff(rises[: index[-1] + 1])
+        if np.any(gaps < 0.85e-9) or np.any(gaps > 1.15e-9):
+            raise BlockRunError(f"{name}'s rises are not one a strobe period: gaps {gaps.min():g} .. {gaps.max():g} s")
+        if rises[0] < first_launch + MIN_PATH_S:
+            raise BlockRunError(f"{name} rises {rises[0] - first_launch:g} s after the strobe's first launch: a glitch")
+    return rises_e[index] - launches[index], rises_o[index] - launches[index]
+
+
+def read_dat(folder, name):
+    return waves.read_wrdata(Path(folder) / name / f"{name}.dat")
+
+
+# ---- the parameters ------------------------------------------------------------------------------
+
+def measure(folder, logs, corner, vdd, vtt, header):
+    """The parameter entries {name: entry} from the runs in folder (their logs in logs)."""
+    folder = Path(folder)
+    at = f" at {corner}"
+
+    def run(name, what):
+        return f"{deck_label(name)}{at}: {what}"
+
+    out = {}
+    lag, low, high, rise, fall = line_steps(read_dat(folder, "link_steps"), vdd)
+    out["step_dt_s"] = params.entry(STEP_DT_S, "s", run("link_steps", "grid of the step responses"))
+    out["phase_edge_lag_s"] = params.entry(lag, "s", run("link_steps", "ph0's 50 % crossing after its bench edge"))
+    out["pad_low_v"] = params.entry(low, "V", run("link_steps", "receiver pad, settled 0"))
+    out["pad_high_v"] = params.entry(high, "V", run("link_steps", "receiver pad, settled 1"))
+    out["line_rise_step_v"] = params.entry(rise, "V", run("link_steps", "pad after the ph0 edge that launches a 1"))
+    out["line_fall_step_v"] = params.entry(fall, "V", run("link_steps", "pad after the ph180 edge that launches a 0"))
+    for key, values in crosstalk(read_dat(folder, "link_xtalk")).items():
+        side, edge = key.split("_")
+        out[f"xtalk_{key}_v"] = params.entry(values, "V", run(
+            "link_xtalk", f"victim pad after neighbour {side}'s {edge} ramp starts"))
+
+    ac = logs["pa_ac"]
+    gain_ac = 10 ** (echoed(ac, "pa_gain_db") / 20)
+    pa_offset = -echoed(ac, "pa_out_diff_v") / gain_ac
+    gain, limit, f3db, delay, rms = fit_preamp(read_dat(folder, "pa_fit"), pa_offset, gain_ac)
+    fit = "fit of the preamp's output to the pad waveform"
+    out["pa_gain"] = params.entry(gain, "1", run("pa_fit", fit))
+    out["pa_limit_v"] = params.entry(limit, "V", run("pa_fit", fit))
+    out["pa_f3db_hz"] = params.entry(f3db, "Hz", run("pa_fit", fit))
+    out["pa_delay_s"] = params.entry(delay, "s", run("pa_fit", fit))
+    out["pa_fit_rms_v"] = params.entry(rms, "V", run("pa_fit", "rms residual of that fit"))
+    out["pa_offset_v"] = params.entry(pa_offset, "V", run("pa_ac", "op: -(pa_p - pa_n) / gain at pad = vref"))
+    noise = echoed(ac, "pa_onoise_total_v") / gain_ac
+    out["noise_in_rms_v"] = params.entry(noise, "V", run("pa_ac", ".noise, 1 MHz .. 100 GHz: output noise / gain"))
+    out["pa_ac_gain_db"] = params.entry(echoed(ac, "pa_gain_db"), "dB", run("pa_ac", "differential gain at 1 MHz"))
+    out["pa_ac_f3db_hz"] = params.entry(echoed(ac, "pa_f3db_hz"), "Hz", run("pa_ac", "-3 dB frequency"))
+    out["pa_tail_a"] = params.entry(echoed(ac, "pa_tail_a"), "A", run("pa_ac", "op: tail current"))
+    out["pa_out_cm_v"] = params.entry(echoed(ac, "pa_out_cm_v"), "V", run("pa_ac", "op: output common mode"))
+    out["pa_nbias_v"] = params.entry(echoed(ac, "pa_nbias_v"), "V", run("pa_ac", "op: nbias, nine tails"))
+    out["pa_tail_node_v"] = params.entry(echoed(ac, "pa_tail_node_v"), "V", run("pa_ac", "op: the tail's drain"))
+
+    for slicer in "eo":
+        total = echoed(logs["sa_offset"], f"sa_offset_{slicer}_v")
+        out[f"sa_offset_{slicer}_v"] = params.entry(total - pa_offset, "V", run(
+            "sa_offset", f"slicer {slicer.upper()}: front end's offset by bisection, less the preamp's"))
+        out[f"sa_aperture_{slicer}_s"] = params.entry(echoed(logs["sa_aperture"], f"sa_aperture_{slicer}_s"), "s", run(
+            "sa_aperture", f"slicer {slicer.upper()}: preamp output's zero crossing at the flip, after the clock"))
+
+    values, dac_vtt = dac.parse_log(logs["dac_codes"])
+    out["dac_vref_v"] = params.entry(values, "V", run("dac_codes", "vref at codes 0 .. 63 (op)"))
+
+    clk_e, clk_o = [], []
+    for name in STB_RUNS:
+        e, o = strobe_delays(read_dat(folder, name), vdd)
+        clk_e += list(e)
+        clk_o += list(o)
+    out["stb_clk_e_s"] = params.entry(clk_e, "s", run("stb_codes_0", "clk_e's rise after the strobe's launch, "
+                                                      "codes 0 .. 31 (stb_codes_0 .. 7)"))
+    out["stb_clk_o_s"] = params.entry(clk_o, "s", run("stb_codes_0", "clk_o's rise after the same launch, "
+                                                      "codes 0 .. 31 (stb_codes_0 .. 7)"))
+    e_s, _ = strobe_delays(read_dat(folder, "stb_supply"), vdd, every=SUPPLY_RISES_APART, count=2)
+    sens = (e_s[1] - e_s[0]) / (2 * SUPPLY_STEP_V)
+    out["stb_supply_sens_s_per_v"] = params.entry(sens, "s/V", run(
+        "stb_supply", f"clk_e delay at code {SUPPLY_CODE}, vdd_rx + and - {SUPPLY_STEP_V * 1e3:g} mV"))
+    out["supply_noise_rms_v"] = params.entry(SUPPLY_NOISE_RMS_V, "V", run(
+        "stb_supply", "stated assumption: supply noise on the strobe's receive path, rms, edge to edge"))
+    out["jitter_rms_s"] = params.entry(abs(sens) * SUPPLY_NOISE_RMS_V, "s", run(
+        "stb_supply", "|sensitivity| x the stated supply noise"))
+
+    drv = logs["drv_static"]
+    out["drv_source_up_ohm"] = params.entry(result(drv, "z_high_ohm"), "ohm", run("drv_static", "sstl_drv, in high: DC load line"))
+    out["drv_source_down_ohm"] = params.entry(result(drv, "z_low_ohm"), "ohm", run("drv_static", "sstl_drv, in low: DC load line"))
+    out["term_at_high_ohm"] = params.entry(result(drv, "r_term_at_high_ohm"), "ohm", run("drv_static", "rx_term at vtt + 0.23 V"))
+    out["term_at_low_ohm"] = params.entry(result(drv, "r_term_at_low_ohm"), "ohm", run("drv_static", "rx_term at vtt - 0.23 V"))
+    out["pad_c_f"] = params.entry(result(drv, "c_pad_ff"), "F", run("drv_static", "ubump_pad at vtt, AC 1 GHz"))
+    out["drv_in_c_f"] = params.entry(result(drv, "c_in_effective_f"), "F", run("drv_static", "sstl_drv input, Q / VDD"))
+
+    f, s21 = channel.read_s21(folder / "chan_ac" / channel.AC_FILE)
+    out["channel_loss_db"] = params.entry(channel.channel_loss_db(f, s21), "dB", run(
+        "chan_ac", "-20 log10 |S21| at 1 GHz, 50 ohm ports, neighbours terminated"))
+    return out
+
+
+def corner_fields(corner, vdd, vtt):
+    """The parameter file's corner from the locked limits file (name, process, temperature)."""
+    if corner not in ngspice.CORNERS:
+        raise BlockRunError(f"unknown corner {corner!r}")
+    c = ngspice.CORNERS[corner]
+    return {"name": corner, "process": c.process, "vdd_v": float(vdd), "temp_c": float(c.temp), "vtt_v": float(vtt)}

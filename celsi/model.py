@@ -1,0 +1,455 @@
+"""The bit-by-bit link model of one CELSI byte lane, from the block runs' parameters (celsi.params).
+
+One concept: what each data bit's receiver decides, bit by bit, for the bits sent, the Vref code and
+the strobe delay code. Its equations (docs/model.md gives them with their assumptions), on the pad
+time axis tau (s) from the launch of the victim's bit 0 (the 50 % crossing of the ser_mux4 phase edge
+that launches it), bits n launched at T_n = n UI:
+
+  pad(tau)  = pad_low + dV b[-1]
+              + sum_n [b_n > b_(n-1)] R(tau - T_n) - [b_n < b_(n-1)] F(tau - T_n)            (V)
+              + sum_m X_a(tau - T_m - t_nb) + X_b(tau - T_m - t_nb)                          (V)
+    dV = pad_high - pad_low; R, F the line's measured rising and falling step responses (from the
+    phase edge, through ser_mux4, sstl_drv, pads, chan_3mm, rx_term and the loaded receiver); X_a, X_b
+    each neighbour's measured rising or falling crosstalk step at the victim pad, launched t_nb after
+    each phase crossing (the lane bench's 200 ps after the edge, less the phase's own lag).
+  vin(tau)  = pad(tau - skew) - vref(code) - pa_offset - offset_bit                           (V)
+  u(tau)    = pa_limit tanh(pa_gain vin(tau) / pa_limit)                                      (V)
+  z(tau)    = one pole of pa_f3db_hz on u: dz/dtau = 2 pi pa_f3db_hz (u - z)                  (V)
+    the preamp's differential output is z(t - pa_delay) at real time t.
+  s_e(i)    = 2 i UI + stb_clk_e(delay code) + sa_aperture_e + jitter                          (s)
+  s_o(i)    = 2 i UI + stb_clk_o(delay code) + sa_aperture_o + jitter                          (s)
+    the slicers' decision instants: clk_e and clk_o after the strobe's rising launch edges, which
+    are the launch edges of the even bits (the strobe rises at every ph0 and ph180 edge).
+  q         = [ z(s - pa_delay) + pa_gain n > pa_gain sa_offset ]                              (0/1)
+    n ~ N(0, noise_in_rms) input-referred noise (from the preamp's .noise run), jitter ~ N(0,
+    jitter_rms) (the strobe path's supply sensitivity times a stated supply noise), both seeded.
+
+Decisions come in slots: slot j holds the decision whose effective instant s - pa_delay - skew lies
+in [j UI, (j + 1) UI) for slicer E; slicer O's decision after it fills slot j + 1. Slot j decides bit
+j - lag. Any error rate from this model is an estimate under these assumptions.
+"""
+
+import math
+
+import numpy as np
+from numpy.lib.stride_tricks import sliding_window_view
+from scipy.signal import lfilter
+
+from celsi import params as params_module
+from celsi import prbs
+
+UI_S = 500e-12                        # s, unit interval at 2 Gb/s
+BITS = 8                              # data bits of the byte lane
+GRID_PER_UI = 25                      # model grid points a UI (20 ps)
+VREF_CODES = 64
+DELAY_CODES = 32
+LANE_T0_S = 1e-9                      # the lane bench's first ph0 edge (celsi.lane.T0_S)
+NEIGHBOUR_SKEW_S = 200e-12            # the lane bench launches the neighbours this long after each phase
+                                      # edge (celsi.lane.NEIGHBOUR_SKEW_S)
+NEIGHBOUR_STATES = [0x01 + 7 * n for n in range(18)]   # celsi.lane.NEIGHBOUR_STATES: a, b of bit n at 2n, 2n+1
+LOOKAHEAD_UI = 0.5                    # the pad's response to a bit launched later starts after 0.15 ns at least
+
+
+class ModelError(ValueError):
+    """The model's parameters are missing or not physical, or a call's arguments are wrong."""
+
+
+def _code(value, count, what):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < count:
+        raise ModelError(f"{what} must be an integer 0 .. {count - 1}, got {value!r}")
+    return int(value)
+
+
+def _bits(values, what):
+    array = np.asarray(values)
+    if array.ndim != 1 or array.dtype.kind not in "biu":
+        raise ModelError(f"{what} must be a 1-D array of 0 and 1")
+    if array.size and (array.max() > 1 or (array.dtype.kind == "i" and array.min() < 0)):
+        raise ModelError(f"{what} must be a 1-D array of 0 and 1")
+    return array
+
+
+def _resample(values, dt_from, dt_to, length, shift=0.0, settled=None):
+    """values (sampled every dt_from from 0) at k dt_to - shift, k = 0 .. length - 1; 0 before 0 and the
+    last value (or `settled`) after the record."""
+    t_from = np.arange(values.size) * dt_from
+    t_to = np.arange(length) * dt_to - shift
+    end = values[-1] if settled is None else settled
+    return np.interp(t_to, t_from, values, left=0.0, right=end)
+
+
+class LinkModel:
+    """The byte lane's model at one corner: LinkModel(params, offsets_v=None, skews_s=None, seed=1)."""
+
+    UI_S = UI_S
+    BITS = BITS
+
+    def __init__(self, p, offsets_v=None, skews_s=None, seed=1):
+        if isinstance(p, dict):
+            try:
+                p = params_module.Params(p)
+            except params_module.ParamsError as error:
+                raise ModelError(f"parameters: {error}") from None
+        if not isinstance(p, params_module.Params):
+            raise ModelError(f"expected celsi.params.Params, got {type(p).__name__}")
+        try:
+            params_module.check(p.document)
+        except params_module.ParamsError as error:
+            raise ModelError(f"parameters: {error}") from None
+        self.p = p
+        self.offsets_v = self._per_bit(offsets_v, "offsets_v", 0.5)
+        self.skews_s = self._per_bit(skews_s, "skews_s", 2 * UI_S)
+        if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)):
+            raise ModelError(f"seed must be an integer, got {seed!r}")
+        self.seed = int(seed)
+
+        dt_step = p["step_dt_s"]                                    # s, the block runs' grid
+        self.dt = UI_S / GRID_PER_UI                                # s, the model's grid
+        self.pad_low = p["pad_low_v"]                               # V
+        self.swing = p["pad_high_v"] - p["pad_low_v"]               # V, dV
+        rise, fall = p["line_rise_step_v"], p["line_fall_step_v"]
+        self.t_nb = NEIGHBOUR_SKEW_S - p["phase_edge_lag_s"]        # s, neighbours' launch after a phase crossing
+        span_s = max(rise.size, p["xtalk_a_rise_v"].size) * dt_step + self.t_nb
+        self.H = int(math.ceil(span_s / UI_S))                      # bits of history a kernel spans
+        n = self.H * GRID_PER_UI
+        # Kernels on the model grid, one row a bit of age (m = 0 .. H-1), one column a grid phase.
+        kernels = [_resample(rise, dt_step, self.dt, n, settled=self.swing),
+                   -_resample(fall, dt_step, self.dt, n, settled=self.swing)]
+        for name in ("xtalk_a_rise_v", "xtalk_a_fall_v", "xtalk_b_rise_v", "xtalk_b_fall_v"):
+            kernels.append(_resample(p[name], dt_step, self.dt, n, shift=self.t_nb, settled=0.0))
+        self._step_kernels = kernels                                # on the model grid
+        self.kernel = [k.reshape(self.H, GRID_PER_UI) for k in kernels]   # (H, K) each: age m, phase k
+        self.table = self._pattern_table()                          # (2^(H+1), K): the pad's row a pattern
+
+        self.gain = p["pa_gain"]                                    # 1
+        self.limit = p["pa_limit_v"]                                # V
+        self.pole = math.exp(-2 * math.pi * p["pa_f3db_hz"] * self.dt)   # 1, per grid step
+        k = np.arange(GRID_PER_UI)
+        # One UI of the pole at once: z[r, k] = pole^(k+1) s_r + sum_(k' <= k) (1 - pole) pole^(k-k') u[r, k'],
+        # s_r the output at the end of the row before.
+        self.pole_rows = np.where(k[None, :] >= k[:, None],
+                                  (1 - self.pole) * self.pole ** (k[None, :] - k[:, None]), 0.0)   # (K, K)
+        self.pole_start = self.pole ** (k + 1)                      # (K,)
+        self.pa_delay = p["pa_delay_s"]                             # s
+        self.pa_offset = p["pa_offset_v"]                           # V
+        self.sa_offset = {"e": p["sa_offset_e_v"], "o": p["sa_offset_o_v"]}       # V, pad-referred
+        self.aperture = {"e": p["sa_aperture_e_s"], "o": p["sa_aperture_o_s"]}    # s
+        self.clk = {"e": p["stb_clk_e_s"], "o": p["stb_clk_o_s"]}                 # s, a code each
+        self.vref = p["dac_vref_v"]                                 # V, a code each
+        self.noise_v = p["noise_in_rms_v"]                          # V rms, input-referred
+        self.jitter_s = p["jitter_rms_s"]                           # s rms
+        self._firsts = {}
+        self.crossing_s = self._crossing()                          # s, eye edge on the tau axis
+
+    @staticmethod
+    def _per_bit(values, what, bound):
+        if values is None:
+            return np.zeros(BITS)
+        array = np.asarray(values, dtype=float)
+        if array.shape != (BITS,) or not np.all(np.isfinite(array)) or np.any(np.abs(array) > bound):
+            raise ModelError(f"{what} must be {BITS} finite numbers of magnitude <= {bound:g}")
+        return array
+
+    # ---- the receiver's front end on the model grid ----
+
+    def _pattern_table(self):
+        """The pad's row (V, K points of one UI) for each pattern of the bits b[j-H] .. b[j]:
+            pattern index = sum_m b[j-m] 2^m, m = 0 .. H
+            row = pad_low + dV b[j-H] + sum_(m < H) [b[j-m] > b[j-m-1]] R_m - [b[j-m] < b[j-m-1]] F_m
+        (R_m, F_m: the kernels' rows at age m; transitions older than H UI have settled)."""
+        H = self.H
+        index = np.arange(2 ** (H + 1))
+        bits = (index[:, None] >> np.arange(H + 1)[None, :]) & 1        # (P, H+1): b[j-m]
+        rises = ((bits[:, :H] == 1) & (bits[:, 1:] == 0)).astype(float)
+        falls = ((bits[:, :H] == 0) & (bits[:, 1:] == 1)).astype(float)
+        rise, fall = self.kernel[0], self.kernel[1]                      # fall holds -F already
+        return self.pad_low + self.swing * bits[:, H:H + 1] + rises @ rise + falls @ fall
+
+    def _pole(self, u, start):
+        """The one pole over rows of one UI: u (..., R, K) (V), start (...) the output before row 0.
+            s_(r+1) = pole^K s_r + part[r, K-1]  (the output at each row's end)"""
+        part = u @ self.pole_rows                                         # (..., R, K)
+        ends = part[..., -1]
+        decay = self.pole_start[-1]
+        s = np.empty(ends.shape)
+        if ends.ndim == 1:
+            value = float(start)
+            for r, end in enumerate(ends.tolist()):
+                s[r] = value
+                value = decay * value + end
+        else:
+            value = np.asarray(start, dtype=float)
+            for r in range(ends.shape[-1]):
+                s[..., r] = value
+                value = decay * value + ends[..., r]
+        return part + self.pole_start * s[..., None]
+
+    def _preamp(self, vin):
+        """z on the model grid (last axis) from vin (V), from rest at vin's first point: the limiter
+        u = pa_limit tanh(pa_gain vin / pa_limit), then the one pole, z[i] = p z[i-1] + (1 - p) u[i]
+        with p = exp(-2 pi pa_f3db_hz dt) (the pole's step response at the grid points)."""
+        u = self.limit * np.tanh(self.gain * vin / self.limit)            # V
+        z, _ = lfilter([1.0 - self.pole], [1.0, -self.pole], u, axis=-1, zi=self.pole * u[..., :1])
+        return z
+
+    def _crossing(self):
+        """tau (s) at which z crosses 0 after a lone 0 -> 1 and 1 -> 0 at tau = 0, vref at mid-swing,
+        averaged: the eye's edge on the tau axis, from which the lag is counted."""
+        mid = self.pad_low + self.swing / 2
+        times = []
+        for kernel, start in ((self._step_kernels[0], self.pad_low), (self._step_kernels[1], self.pad_low + self.swing)):
+            z = self._preamp(start + kernel - mid)
+            above = z > 0 if start < mid else z < 0
+            if not above.any():
+                raise ModelError("the model's preamp output never crosses 0 after a step: no eye")
+            k = int(np.argmax(above))
+            if k == 0:
+                raise ModelError("the model's preamp output starts on the far side of 0 before a step")
+            times.append((k - 1 + z[k - 1] / (z[k - 1] - z[k])) * self.dt)   # linear between the points
+        return float(np.mean(times))
+
+    def instants(self, delay_code):
+        """(phase_e, phase_o) (s): effective decision instants s - pa_delay (before skew and jitter) of the
+        first E and O decisions, E after the rising launch at tau = 0."""
+        code = _code(delay_code, DELAY_CODES, "delay_code")
+        return (self.clk["e"][code] + self.aperture["e"] - self.pa_delay,
+                self.clk["o"][code] + self.aperture["o"] - self.pa_delay)
+
+    def _slot_times(self, bit, delay_code, slots):
+        """Effective instants tau_j (s) of slots j (an int array), without jitter, and which are E's.
+
+        E's decisions fill the slots of parity `first`, at 2 i UI + phase; O's decision after each
+        E's fills the next slot, o_after later."""
+        phase, first, o_after = self._first(bit, delay_code)
+        is_e = (slots - first) % 2 == 0
+        base = np.where(is_e, slots - first, slots - first - 1) * UI_S    # s, 2 i UI of the pair
+        return base + phase + np.where(is_e, 0.0, o_after), is_e
+
+    def _first(self, bit, delay_code):
+        key = (bit, delay_code)
+        if key not in self._firsts:
+            self._firsts[key] = self._first_of(bit, delay_code)
+        return self._firsts[key]
+
+    def _first_of(self, bit, delay_code):
+        """(phase, first, o_after): E's effective instant within its 2 UI period (s), E's slot parity,
+        and O's instant after E's (s)."""
+        a_e, a_o = self.instants(delay_code)
+        phase = (a_e - self.skews_s[bit]) % (2 * UI_S)
+        return phase, int(math.floor(phase / UI_S)), a_o - a_e
+
+    def lag(self, bit, delay_code):
+        """Slots between a bit's launch and its decision: slot j decides bit j - lag (>= 0).
+
+        E's decision in slot `first` (effective instant `phase`) decides the bit whose eye holds it:
+        n = floor((phase - crossing) / UI), the crossing being the eye's edge on the tau axis."""
+        bit = _code(bit, BITS, "bit")
+        phase, first, _ = self._first(bit, delay_code)
+        return first - int(math.floor((phase - self.crossing_s) / UI_S))
+
+    def sampling_instant_s(self, bit, slicer, delay_code):
+        """The slicer's decision instant (s) after the launch edge of the bit it decides."""
+        bit = _code(bit, BITS, "bit")
+        if slicer not in ("e", "o"):
+            raise ModelError(f"slicer must be 'e' or 'o', got {slicer!r}")
+        phase, first, o_after = self._first(bit, delay_code)
+        decided = first - self.lag(bit, delay_code)                       # the bit E decides
+        real = phase + self.pa_delay + self.skews_s[bit]                  # s, E's clock edge plus aperture
+        if slicer == "e":
+            return float(real - decided * UI_S)
+        return float(real + o_after - (decided + 1) * UI_S)
+
+    def lane_launch_s(self, k):
+        """The k-th phase edge's 50 % crossing in the lane bench (s): ph0 starts at 1 ns, a phase a UI."""
+        return LANE_T0_S + k * UI_S + self.p["phase_edge_lag_s"]
+
+    def vref_v(self, code):
+        return float(self.vref[_code(code, VREF_CODES, "vref code")])
+
+    def stream(self, bit):
+        return Stream(self, _code(bit, BITS, "bit"))
+
+    # ---- waveforms in absolute time, as the lane bench's stimulus launches them ----
+
+    def pad_waveform(self, bit, sent, neighbour_a, neighbour_b, t0_s, t_s,
+                     neighbour_t0_s=LANE_T0_S + NEIGHBOUR_SKEW_S - UI_S):
+        """V at the victim's receiver pad at times t_s (s).
+
+        sent[n] is launched at t0_s + n UI (t0_s: the 50 % crossing of the phase edge that launches
+        sent[0], as celsi.lane.launch_edges finds it; for the lane's first word, lane_launch_s(4));
+        the line is low before. The neighbours hold neighbour_x[m] from neighbour_t0_s + m UI on
+        (celsi.lane's stepped sources: value 0 from t = 0, each change a ramp that starts there).
+        """
+        bit = _code(bit, BITS, "bit")
+        sent = _bits(sent, "sent")
+        t = np.asarray(t_s, dtype=float)
+        p = self.p
+        grid = np.arange(p["line_rise_step_v"].size) * p["step_dt_s"]     # s, the block runs' own grid
+        steps = {1: p["line_rise_step_v"], 0: -p["line_fall_step_v"]}     # R, and -F
+        previous = np.concatenate([[0], sent[:-1]])
+        v = np.full(t.shape, self.pad_low)
+        launch = t0_s + self.skews_s[bit] + np.arange(sent.size) * UI_S
+        for n in np.flatnonzero(sent != previous):
+            step = steps[int(sent[n])]
+            v += np.interp(t - launch[n], grid, step, left=0.0, right=step[-1])
+        for values, side in ((neighbour_a, "a"), (neighbour_b, "b")):
+            values = _bits(values, "neighbour stream")
+            x = {1: p[f"xtalk_{side}_rise_v"], 0: p[f"xtalk_{side}_fall_v"]}
+            x_grid = np.arange(x[1].size) * p["step_dt_s"]
+            starts = neighbour_t0_s + np.arange(values.size) * UI_S        # s, each value's ramp start
+            for m in np.flatnonzero(values[1:] != values[:-1]) + 1:
+                step = x[int(values[m])]
+                v += np.interp(t - starts[m], x_grid, step, left=0.0, right=0.0)
+        return v
+
+    def slicer_input_waveform(self, bit, sent, neighbour_a, neighbour_b, t0_s, t_s, vref_code=32,
+                              neighbour_t0_s=LANE_T0_S + NEIGHBOUR_SKEW_S - UI_S):
+        """The preamp's differential output (V) at times t_s (s), for the same stimulus as pad_waveform."""
+        bit = _code(bit, BITS, "bit")
+        t = np.asarray(t_s, dtype=float)
+        start = min(float(np.min(t)), t0_s) - 2e-9
+        grid = start + np.arange(int(math.ceil((float(np.max(t)) - start) / self.dt)) + 2) * self.dt
+        pad = self.pad_waveform(bit, sent, neighbour_a, neighbour_b, t0_s, grid, neighbour_t0_s)
+        vin = pad - self.vref_v(vref_code) - self.pa_offset - self.offsets_v[bit]
+        z = self._preamp(vin)
+        return np.interp(t - self.pa_delay, grid, z)
+
+    # ---- the exhaustive sweep ----
+
+    def sweep(self, bit, sent, settle_bits):
+        """Errors over sent after settle_bits at every (vref code, delay code): int array [64, 32].
+
+        A fresh receiver of `bit` (with its neighbours' own streams) takes sent once per point; the
+        decisions of slots j >= settle_bits are compared with sent[j - lag(bit, code)].
+        """
+        bit = _code(bit, BITS, "bit")
+        sent = _bits(sent, "sent")
+        if isinstance(settle_bits, bool) or not isinstance(settle_bits, (int, np.integer)) \
+                or not 0 <= settle_bits < sent.size:
+            raise ModelError(f"settle_bits must be an integer 0 .. {sent.size - 1}")
+        receiver = Stream(self, bit)
+        rows = receiver._rows(sent)                                        # (n + 1, K) of the pad, V
+        vin = rows[None] - (self.vref + self.pa_offset + self.offsets_v[bit])[:, None, None]
+        u = self.limit * np.tanh(self.gain * vin / self.limit)
+        z = self._pole(u, u[:, 0, 0]).reshape(VREF_CODES, -1)              # (64, points)
+        rng = np.random.default_rng([self.seed, bit, 1])
+        slots = np.arange(sent.size)
+        errors = np.zeros((VREF_CODES, DELAY_CODES), dtype=int)
+        noise = rng.normal(0.0, self.noise_v, (VREF_CODES, sent.size))
+        jitter = rng.normal(0.0, self.jitter_s, sent.size)
+        for code in range(DELAY_CODES):
+            times, is_e = self._slot_times(bit, code, slots)
+            index = np.clip((times + jitter) / self.dt, 0, z.shape[1] - 1.001)
+            i0 = index.astype(int)
+            frac = index - i0
+            sample = z[:, i0] * (1 - frac) + z[:, i0 + 1] * frac          # (64, slots)
+            offset = np.where(is_e, self.sa_offset["e"], self.sa_offset["o"])
+            decided = (sample + self.gain * noise > self.gain * offset).astype(np.uint8)
+            lag = self.lag(bit, code)
+            keep = slots[(slots >= settle_bits) & (slots - lag >= 0)]
+            errors[:, code] = np.count_nonzero(decided[:, keep] != sent[keep - lag][None, :], axis=1)
+        return errors
+
+
+class Stream:
+    """One bit's receiver with its own history: push(sent, vref_code, delay_code) -> decisions.
+
+    Its state: the last H bits sent (the line is low before the first), the count of bits pushed
+    (the slots' origin), the preamp's output at the end of the last UI and over that UI, and its two
+    neighbours' own PRBS7 streams (celsi.lane's seeds for this bit), which run one bit a UI from the
+    start as if they had run forever (their crosstalk is periodic in 127 UI)."""
+
+    def __init__(self, model, bit):
+        m = self.m = model
+        self.bit = bit
+        H = m.H
+        self.count = 0
+        self.pattern = 0                                                   # sum_m b[j-1-m] 2^m: the line low before
+        self.mask = 2 ** (H + 1) - 1
+        self.z_last = None
+        self.tail = None
+        self.neighbour_rows = self._neighbour_rows()                       # (127, K) V
+        self.neighbour_tiled = np.tile(self.neighbour_rows, (3, 1))        # for slices of up to 254 rows
+        self.slot_cache = {}
+        # push works on x = pa_gain vin / pa_limit: u = pa_limit tanh(x), and z = pa_limit pole(tanh x).
+        self.scale = m.gain / m.limit                                      # 1/V
+        self.table_x = m.table * self.scale
+        self.neighbour_x = self.neighbour_tiled * self.scale
+        self.offset_v = m.pa_offset + m.offsets_v[bit]
+        self.rng = np.random.default_rng([model.seed, bit, 0])
+
+    def _neighbour_rows(self):
+        """Both neighbours' crosstalk at the victim pad, row j mod 127 (V):
+            sum_(m < H) [c[j-m] > c[j-m-1]] X_rise_m + [c[j-m] < c[j-m-1]] X_fall_m, for each neighbour c."""
+        m = self.m
+        H, period = m.H, prbs.PERIOD
+        rows = np.zeros((period, GRID_PER_UI))
+        for side, (rise, fall) in enumerate(((m.kernel[2], m.kernel[3]), (m.kernel[4], m.kernel[5]))):
+            c = prbs.prbs7(period, NEIGHBOUR_STATES[2 * self.bit + side]).astype(int)
+            before = np.roll(c, 1)
+            flags_r, flags_f = (c > before).astype(float), (c < before).astype(float)
+            for age in range(H):
+                rows += np.roll(flags_r, age)[:, None] * rise[age] + np.roll(flags_f, age)[:, None] * fall[age]
+        return rows
+
+    def _patterns(self, sent):
+        """Pattern indices of the slots of sent and of the slot after them (no new launch in it):
+            pattern_j = ((pattern_(j-1) << 1) | b_j) & mask"""
+        pattern, mask = self.pattern, self.mask
+        out = np.empty(sent.size + 1, dtype=np.intp)
+        for j, b in enumerate(sent.tolist()):
+            pattern = ((pattern << 1) | b) & mask
+            out[j] = pattern
+        self.pattern = pattern
+        out[-1] = ((pattern << 1) | (pattern & 1)) & mask
+        return out
+
+    def _neighbours(self, table, n):
+        first = self.count % prbs.PERIOD
+        if n <= 2 * prbs.PERIOD:
+            return table[first:first + n]
+        return table[(self.count + np.arange(n)) % prbs.PERIOD]
+
+    def _rows(self, sent):
+        """The pad's rows (V) for the slots of sent and one more (no new launch in it); updates the bits."""
+        return self.m.table[self._patterns(sent)] + self._neighbours(self.neighbour_tiled, sent.size + 1)
+
+    def _slots(self, delay_code, n):
+        """(grid index of each slot's instant from the record's start, the slicers' offsets (V) x gain)
+        for n slots from this stream's count: the instants repeat every 2 UI, so they are kept by
+        (delay code, parity of count, n)."""
+        key = (delay_code, self.count & 1, n)
+        if key not in self.slot_cache:
+            m = self.m
+            slots = (self.count & 1) + np.arange(n)
+            times, is_e = m._slot_times(self.bit, delay_code, slots)
+            base = (times - (slots[0] - 1) * UI_S) / m.dt                   # record starts one UI before
+            offset = m.gain * np.where(is_e, m.sa_offset["e"], m.sa_offset["o"])
+            self.slot_cache[key] = (base, offset)
+        return self.slot_cache[key]
+
+    def push(self, sent, vref_code, delay_code):
+        """The next decisions (uint8) of this bit's two slicers for the next bits sent."""
+        m = self.m
+        sent = _bits(sent, "sent")
+        vref = m.vref_v(vref_code)
+        _code(delay_code, DELAY_CODES, "delay_code")
+        n = sent.size
+        if n == 0:
+            return np.zeros(0, dtype=np.uint8)
+        x = self.table_x[self._patterns(sent)]                             # pa_gain pad / pa_limit
+        x += self._neighbours(self.neighbour_x, n + 1)
+        x -= (vref + self.offset_v) * self.scale                           # x = pa_gain vin / pa_limit
+        w = m._pole(np.tanh(x), np.tanh(x[0, 0]) if self.z_last is None else self.z_last)   # z / pa_limit
+        tail = np.full(GRID_PER_UI, w[0, 0]) if self.tail is None else self.tail
+        record = np.concatenate([tail, w.ravel()])                         # from (count - 1) UI on
+        self.z_last, self.tail = w[n - 1, -1], w[n - 1]
+        base, offset = self._slots(delay_code, n)
+        draws = self.rng.standard_normal((2, n))
+        index = base + draws[0] * (m.jitter_s / m.dt)
+        np.clip(index, 0, record.size - 1.001, out=index)
+        i0 = index.astype(np.intp)
+        sample = record[i0] + (record[i0 + 1] - record[i0]) * (index - i0)
+        self.count += n
+        # z + gain n > gain offset, with z = pa_limit w
+        return (sample > (offset - (m.gain * m.noise_v) * draws[1]) / m.limit).astype(np.uint8)

@@ -1,0 +1,285 @@
+"""Training of the logic on the link model, and the exhaustive sweep's centre.
+
+One concept: how well the SystemVerilog training sequencer (rtl/celsi_train.sv) centres the strobe
+delay and each bit's Vref, against the exhaustive sweep of the link model.
+
+The exhaustive sweep's centre (the definition that the training rows use), on m.sweep's error
+counts E_i[v, d] of data bit i at Vref code v = 0..63 and delay code d = 0..31, each over one PRBS7
+period after settling:
+    V_i(d)  = length of the longest run of Vref codes v with E_i[v, d] = 0           (0..64)
+    bits that pass nowhere (V_i(d) = 0 for every d) are left out and flagged
+    m(d)    = min over the remaining bits of V_i(d)
+    delay centre = middle of the longest run of delay codes d with m(d) = max over d of m(d)
+                   (the first such run if two are equally long); a half code where the run's
+                   length is even
+    Vref centre of bit i = middle of the longest run of zero-error Vref codes at the trained
+                   delay code (the first such run on a tie)
+    training_delay_error_steps = |trained delay - delay centre|
+    training_vref_error_steps  = max over the remaining bits of |trained vref_i - Vref centre_i|
+A remaining bit with no zero-error Vref code at the trained delay has no centre there; its error is
+counted as VREF_CODES (64 steps), a failure that no rounding can hide.
+
+train() runs the logic in Icarus through cocotb against celsi.model.LinkModel (the bench in
+benches/cocotb: test_celsi_lane.py, the lane's emulation in lane_emul.py) and returns the codes it
+found, its time-outs, its word clocks and word latency, the sweep's centres and the errors.
+"""
+
+import json
+import math
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL_DIR = ROOT / "rtl"
+BENCH_DIR = ROOT / "benches" / "cocotb"
+TOP = "celsi_logic"
+TEST_MODULE = "test_celsi_lane"
+
+VREF_CODES = 64               # Vref DAC codes (6 bits)
+DELAY_CODES = 32              # strobe trim codes (5 bits)
+BITS = 8                      # data bits of the byte
+SETTLE_BITS = 32              # sweep: bits sent before the counted period
+SEEDS = (0x7F, 0x3C, 0x55, 0x0F, 0x66, 0x19, 0x4A, 0x71)   # the logic's PRBS7 seeds, bit 0 first
+TRAIN_LIMIT_WC = 6000         # the bench waits at most this for training to end (the logic's own
+                              # loop limits end it before 4,000 word clocks)
+
+
+class TrainingError(RuntimeError):
+    """A failed compile, a crash, an Icarus error, or a sweep that is missing or garbled."""
+
+
+# ---- the exhaustive sweep's centre ------------------------------------------------------------
+
+def _check_sweep(sweep, name="sweep"):
+    """A sweep as an int array [64 Vref codes, 32 delay codes] of error counts >= 0."""
+    if sweep is None:
+        raise TrainingError(f"{name}: missing")
+    array = np.asarray(sweep)
+    if array.shape != (VREF_CODES, DELAY_CODES):
+        raise TrainingError(f"{name}: shape {array.shape}, expected ({VREF_CODES}, {DELAY_CODES})")
+    if array.dtype.kind not in "iuf":
+        raise TrainingError(f"{name}: error counts must be numbers, got dtype {array.dtype}")
+    if not np.all(np.isfinite(array)):
+        raise TrainingError(f"{name}: an error count is not finite")
+    if np.any(array < 0) or np.any(array != np.round(array)):
+        raise TrainingError(f"{name}: error counts must be whole numbers >= 0")
+    return array.astype(np.int64)
+
+
+def longest_run(mask):
+    """(start, length) of the first longest run of True in a 1-D boolean sequence; (None, 0) if none."""
+    mask = np.asarray(mask, dtype=bool)
+    if mask.ndim != 1:
+        raise TrainingError(f"longest_run takes a 1-D sequence, got shape {mask.shape}")
+    best_start, best_len = None, 0
+    start = None
+    for k, value in enumerate(list(mask) + [False]):
+        if value and start is None:
+            start = k
+        elif not value and start is not None:
+            if k - start > best_len:
+                best_start, best_len = start, k - start
+            start = None
+    return best_start, best_len
+
+
+def run_middle(start, length):
+    """Middle of the run [start, start + length - 1] (a half code for an even length)."""
+    return start + (length - 1) / 2
+
+
+def window_widths(sweep):
+    """V(d): length of the longest run of zero-error Vref codes at each delay code d (int [32])."""
+    array = _check_sweep(sweep)
+    return np.array([longest_run(array[:, d] == 0)[1] for d in range(DELAY_CODES)], dtype=int)
+
+
+def delay_centre(sweeps):
+    """The sweep's delay centre over all bits: (centre, left_out, m).
+
+    sweeps: sequence of 8 sweeps (one a data bit). left_out: the bits that pass nowhere (flagged).
+    m: the minimum window width over the remaining bits at each delay code (int [32]).
+    Raises TrainingError if no bit passes anywhere.
+    """
+    if sweeps is None or len(sweeps) != BITS:
+        raise TrainingError(f"delay_centre needs {BITS} sweeps, got "
+                            f"{None if sweeps is None else len(sweeps)}")
+    widths = np.array([window_widths(s) for s in sweeps])          # [bit, d]
+    left_out = [i for i in range(BITS) if not np.any(widths[i] > 0)]
+    kept = [i for i in range(BITS) if i not in left_out]
+    if not kept:
+        raise TrainingError("no bit passes at any Vref and delay code: the sweep has no centre")
+    m = widths[kept].min(axis=0)
+    start, length = longest_run(m == m.max())
+    return run_middle(start, length), left_out, m
+
+
+def vref_centre(sweep, delay_code):
+    """Middle of the longest run of zero-error Vref codes of one bit at delay_code, or None."""
+    array = _check_sweep(sweep)
+    if not (isinstance(delay_code, (int, np.integer)) and 0 <= delay_code < DELAY_CODES):
+        raise TrainingError(f"delay code must be an integer 0..{DELAY_CODES - 1}, got {delay_code!r}")
+    start, length = longest_run(array[:, int(delay_code)] == 0)
+    return None if length == 0 else run_middle(start, length)
+
+
+def training_errors(delay_code, vref_codes, sweeps):
+    """The training rows' figures of trained codes against the sweeps (module docstring)."""
+    if vref_codes is None or len(vref_codes) != BITS:
+        raise TrainingError(f"need {BITS} trained Vref codes, got {vref_codes!r}")
+    for code in vref_codes:
+        if not (isinstance(code, (int, np.integer)) and 0 <= code < VREF_CODES):
+            raise TrainingError(f"a trained Vref code must be an integer 0..{VREF_CODES - 1}, got {code!r}")
+    centre, left_out, m = delay_centre(sweeps)
+    if not (isinstance(delay_code, (int, np.integer)) and 0 <= delay_code < DELAY_CODES):
+        raise TrainingError(f"trained delay code must be an integer 0..{DELAY_CODES - 1}, got {delay_code!r}")
+    centres = [None if i in left_out else vref_centre(sweeps[i], delay_code) for i in range(BITS)]
+    vref_errors = []
+    for i in range(BITS):
+        if i in left_out:
+            continue
+        vref_errors.append(float(VREF_CODES) if centres[i] is None else abs(vref_codes[i] - centres[i]))
+    return {
+        "delay_centre": centre,
+        "vref_centres": centres,
+        "left_out": left_out,
+        "min_window": [int(x) for x in m],
+        "training_delay_error_steps": abs(delay_code - centre),
+        "training_vref_error_steps": max(vref_errors),
+    }
+
+
+def model_sweeps(model, settle_bits=SETTLE_BITS):
+    """m.sweep of every bit over one PRBS7 period (the bit's own seed) after settle_bits."""
+    from celsi import prbs
+    sweeps = []
+    for bit in range(BITS):
+        sent = prbs.prbs7(settle_bits + prbs.PERIOD, SEEDS[bit])
+        sweeps.append(_check_sweep(model.sweep(bit, sent, settle_bits), f"sweep of bit {bit}"))
+    return sweeps
+
+
+# ---- the cocotb run ---------------------------------------------------------------------------
+
+def rtl_sources():
+    sources = sorted(RTL_DIR.glob("*.sv"))
+    if not sources:
+        raise TrainingError(f"no SystemVerilog sources in {RTL_DIR}")
+    return sources
+
+
+def run_cocotb(folder, config, testcase, test_module=TEST_MODULE, extra_path=()):
+    """Build the logic in Icarus in `folder` and run one cocotb test; returns its result JSON."""
+    from cocotb_tools.runner import get_runner
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    config = dict(config)
+    config["result_path"] = str(folder / f"{testcase}.result.json")
+    config_path = folder / f"{testcase}.config.json"
+    config_path.write_text(json.dumps(config))
+    result_path = Path(config["result_path"])
+    if result_path.exists():
+        result_path.unlink()
+    for path in [str(ROOT), str(BENCH_DIR), *map(str, extra_path)]:
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    runner = get_runner("icarus")
+    xml = folder / f"{testcase}.results.xml"
+    try:
+        runner.build(sources=rtl_sources(), hdl_toplevel=TOP, build_args=["-g2012"], always=True,
+                     build_dir=folder / "sim_build", log_file=folder / "build.log")
+        runner.test(hdl_toplevel=TOP, test_module=test_module, testcase=testcase,
+                    build_dir=folder / "sim_build", test_dir=folder, results_xml=str(xml),
+                    extra_env={"CELSI_BENCH_CONFIG": str(config_path)},
+                    log_file=folder / f"{testcase}.log")
+    except (SystemExit, RuntimeError, OSError) as error:
+        raise TrainingError(f"cocotb/Icarus run {testcase} failed in {folder}: {error!r}") from error
+    failures = _failed_tests(xml)
+    if failures:
+        raise TrainingError(f"cocotb test {testcase} failed ({failures}); see {folder / (testcase + '.log')}")
+    if not result_path.is_file():
+        raise TrainingError(f"cocotb test {testcase} wrote no result ({result_path})")
+    return json.loads(result_path.read_text())
+
+
+def _failed_tests(xml):
+    if not Path(xml).is_file():
+        raise TrainingError(f"no cocotb results file {xml}")
+    root = ElementTree.parse(xml).getroot()
+    cases = list(root.iter("testcase"))
+    if not cases:
+        raise TrainingError(f"cocotb results {xml} list no test")
+    return [c.get("name") for c in cases if c.find("failure") is not None or c.find("error") is not None]
+
+
+def _check_vector(values, name):
+    if values is None:
+        return None
+    values = [float(v) for v in values]
+    if len(values) != BITS or not all(math.isfinite(v) for v in values):
+        raise TrainingError(f"{name}: need {BITS} finite numbers, got {values!r}")
+    return values
+
+
+def make_model(params_path, offsets_v=None, skews_s=None, seed=1):
+    from celsi import model, params
+    return model.LinkModel(params.load(params_path), offsets_v=offsets_v, skews_s=skews_s, seed=seed)
+
+
+def train(params_path, folder, offsets_v=None, skews_s=None, seed=1, prbs_words=64,
+          mission_words=48, test_module=TEST_MODULE, extra_path=()):
+    """Train the logic on the model (contract section 4); returns a dict (see the module docstring).
+
+    Keys: delay_code, vref_codes[8], slips[8], word_clocks, timeouts {delay_loop, vref_loop,
+    align_loop, bits[8]}, word_latency_cycles (worst trained bit; None if a trained bit's mission
+    words did not come through), delay_centre, vref_centres[8], training_delay_error_steps,
+    training_vref_error_steps, trace {delay_code[], vref_codes[][8], error_counts[][8]}, and
+    left_out (bits the sweep leaves out), prbs (after training), latency_by_bit, finished.
+    """
+    offsets_v = _check_vector(offsets_v, "offsets_v")
+    skews_s = _check_vector(skews_s, "skews_s")
+    if not Path(params_path).is_file():
+        raise TrainingError(f"parameter file not found: {params_path}")
+    config = {"params_path": str(Path(params_path).resolve()), "offsets_v": offsets_v,
+              "skews_s": skews_s, "seed": seed, "train_limit_wc": TRAIN_LIMIT_WC,
+              "prbs_words": prbs_words, "mission_words": mission_words}
+    run = run_cocotb(folder, config, "lane_train", test_module=test_module, extra_path=extra_path)
+    if not run["finished"]:
+        raise TrainingError(f"training did not end within {TRAIN_LIMIT_WC} word clocks")
+    for path in [str(ROOT), *map(str, extra_path)]:
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    sweeps = model_sweeps(make_model(params_path, offsets_v, skews_s, seed))
+    errors = training_errors(run["delay_code"], run["vref_codes"], sweeps)
+    flagged = run["timeouts"]["bits"]
+    latencies = run["mission"]["latency_cycles"]
+    trained = [i for i in range(BITS) if not flagged[i]]
+    if trained and all(latencies[i] is not None for i in trained):
+        word_latency = max(latencies[i] for i in trained)
+    else:
+        word_latency = None
+    trace = run["trace"]
+    return {
+        "delay_code": run["delay_code"],
+        "vref_codes": run["vref_codes"],
+        "slips": run["slips"],
+        "word_clocks": run["word_clocks"],
+        "timeouts": run["timeouts"],
+        "word_latency_cycles": word_latency,
+        "latency_by_bit": latencies,
+        "delay_centre": errors["delay_centre"],
+        "vref_centres": errors["vref_centres"],
+        "left_out": errors["left_out"],
+        "min_window": errors["min_window"],
+        "training_delay_error_steps": errors["training_delay_error_steps"],
+        "training_vref_error_steps": errors["training_vref_error_steps"],
+        "prbs": run["prbs"],
+        "best_run": run["best_run"],
+        "finished": run["finished"],
+        "trace": {"delay_code": [row[0] for row in trace],
+                  "vref_codes": [row[1:1 + BITS] for row in trace],
+                  "error_counts": [row[1 + BITS:] for row in trace]},
+    }

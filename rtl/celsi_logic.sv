@@ -1,0 +1,151 @@
+// celsi_logic: the CELSI byte lane's logic (top): transmit 16:8, receive crossing and 8:16 with bit
+//   slip, PRBS7 generators and checkers, the register block and the training sequencer.
+//
+// Bit order: data bit i's 16-bit word is tx_data[16i +: 16] / rx_data[16i +: 16], bit 0 first sent
+//   (oldest); its ser8 word is ser_d[8i +: 8] (ser_d[8i] = d0, sent first); its des8 word is
+//   des_d[8i +: 8] (des_d[8i] = dout0, the oldest); its Vref code vref_code[6i +: 6].
+// Transmit source of each bit (word clock): mode 0 mission: tx_data; mode 1 PRBS: the bit's PRBS7
+//   generator (seed SEEDS[7i +: 7]); mode 2 train: the generator, or the alignment word while training
+//   aligns. Receive: rx_data is the aligned word in every mode; the checkers watch it always.
+// Ports:
+//   clk125, clk250  word clock (125 MHz) and the 16:8 stage's clock (250 MHz), from one source:
+//                   clk125 rises with every other clk250 rising edge
+//   rst             active high, asynchronous; released inside on each clock's own edges
+//   tx_data[127:0]  in  (clk125) mission words      rx_data[127:0] out (clk125) received words
+//   ser_d[63:0]     out (clk250) to the eight ser8   stb_q[3:0] out the strobe's fixed 1010 (q0 first)
+//   wclk            in  des_div's word clock (clk_e / 4, 250 MHz, unknown phase)
+//   des_d[63:0]     in  (wclk) the eight des8 words  des_rst out des_div's reset (clk125 register)
+//   vref_code[47:0] out per-bit Vref codes           delay_code[4:0] out the strobe delay code
+//   bus_*           the register bus (celsi_regs)    train_busy, train_done out status
+// Clocks: clk125, clk250, wclk (falling edge, the crossing's write side only).
+`timescale 1ns / 1ps
+`default_nettype none
+
+module celsi_logic (
+    input  wire logic         clk125,
+    input  wire logic         clk250,
+    input  wire logic         rst,
+    input  wire logic [127:0] tx_data,
+    output logic      [127:0] rx_data,
+    output logic      [63:0]  ser_d,
+    output logic      [3:0]   stb_q,
+    input  wire logic         wclk,
+    input  wire logic [63:0]  des_d,
+    output logic              des_rst,
+    output logic      [47:0]  vref_code,
+    output logic      [4:0]   delay_code,
+    input  wire logic [5:0]   bus_addr,
+    input  wire logic [15:0]  bus_wdata,
+    input  wire logic         bus_wr,
+    input  wire logic         bus_rd,
+    output logic      [15:0]  bus_rdata,
+    output logic              train_busy,
+    output logic              train_done
+);
+    localparam logic [15:0] ALIGN_WORD = 16'h00FF;
+    // PRBS7 seed (state before the first bit) of data bit i: distinct, so that neighbours differ
+    localparam logic [55:0] SEEDS = {7'h71, 7'h4A, 7'h19, 7'h66, 7'h0F, 7'h55, 7'h3C, 7'h7F};
+
+    // ---- resets -------------------------------------------------------------------------------
+    logic rst125, rst250, rx_rst250;
+    reset_sync u_rs125 (.clk(clk125), .rst_in(rst), .rst_out(rst125));
+    reset_sync u_rs250 (.clk(clk250), .rst_in(rst), .rst_out(rst250));
+
+    // des_div reset: held 16 word clocks after reset and after a receiver restart
+    logic [4:0] des_cnt;
+    logic       rx_restart;
+    always_ff @(posedge clk125 or posedge rst125) begin
+        if (rst125) begin
+            des_cnt <= 5'd0; des_rst <= 1'b1;
+        end else if (rx_restart) begin
+            des_cnt <= 5'd0; des_rst <= 1'b1;
+        end else if (des_cnt != 5'd16) begin
+            des_cnt <= des_cnt + 5'd1; des_rst <= 1'b1;
+        end else begin
+            des_rst <= 1'b0;
+        end
+    end
+    // the crossing's read side leaves reset with des_rst (clk125 to clk250, synchronous clocks)
+    always_ff @(posedge clk250 or posedge rst250) begin
+        if (rst250) rx_rst250 <= 1'b1;
+        else        rx_rst250 <= des_rst;
+    end
+
+    // ---- register block and sequencer ------------------------------------------------------
+    logic [1:0]   mode;
+    logic         start, tr_busy, tr_done, tr_load, pat_align;
+    logic         to_delay, to_vref, to_align;
+    logic [7:0]   bit_to;
+    logic [15:0]  train_wc;
+    logic [4:0]   best_start;
+    logic [5:0]   best_len;
+    logic [6:0]   best_m;
+    logic [47:0]  tr_vref;
+    logic [4:0]   tr_delay;
+    logic [31:0]  tr_slip, slip;
+    logic [63:0]  pt_errs;
+    logic [39:0]  err_num;
+    logic         rx_running;
+    logic [127:0] rx_word;
+
+    celsi_regs u_regs (
+        .clk(clk125), .rst(rst125), .bus_addr(bus_addr), .bus_wdata(bus_wdata), .bus_wr(bus_wr),
+        .bus_rd(bus_rd), .bus_rdata(bus_rdata), .tr_busy(tr_busy), .tr_done(tr_done),
+        .tr_load(tr_load), .tr_vref(tr_vref), .tr_delay(tr_delay), .tr_slip(tr_slip),
+        .tr_to_delay(to_delay), .tr_to_vref(to_vref), .tr_to_align(to_align), .tr_bit_to(bit_to),
+        .tr_wc(train_wc), .tr_best_start(best_start), .tr_best_len(best_len), .tr_best_m(best_m),
+        .err_num(err_num), .rx_running(rx_running), .mode(mode), .start(start),
+        .rx_restart(rx_restart), .vref(vref_code), .delay(delay_code), .slip(slip));
+
+    celsi_train #(.ALIGN_WORD(ALIGN_WORD)) u_train (
+        .clk(clk125), .rst(rst125), .start(start), .err_num(err_num), .rx_word(rx_word),
+        .busy(tr_busy), .done(tr_done), .load(tr_load), .vref(tr_vref), .delay(tr_delay),
+        .slip(tr_slip), .pat_align(pat_align), .to_delay(to_delay), .to_vref(to_vref),
+        .to_align(to_align), .bit_to(bit_to), .train_wc(train_wc), .best_start(best_start),
+        .best_len(best_len), .best_m(best_m), .pt_errs(pt_errs));
+
+    assign train_busy = tr_busy;
+    assign train_done = tr_done;
+
+    // ---- transmit ------------------------------------------------------------------------------
+    logic [127:0] prbs_word, tx_word;
+    genvar gi;
+    generate
+        for (gi = 0; gi < 8; gi++) begin : g_bit
+            prbs7_gen16 #(.SEED(SEEDS[7*gi +: 7])) u_gen (
+                .clk(clk125), .rst(rst125), .word(prbs_word[16*gi +: 16]));
+            prbs7_chk16 u_chk (
+                .clk(clk125), .rst(rst125), .word(rx_word[16*gi +: 16]),
+                .err_num(err_num[5*gi +: 5]), .err_any());
+        end
+    endgenerate
+
+    always_comb begin
+        for (int i = 0; i < 8; i++) begin
+            if (mode == 2'd0 && !tr_busy)
+                tx_word[16*i +: 16] = tx_data[16*i +: 16];
+            else if (pat_align)
+                tx_word[16*i +: 16] = ALIGN_WORD;
+            else
+                tx_word[16*i +: 16] = prbs_word[16*i +: 16];
+        end
+    end
+
+    tx_16to8 u_tx (
+        .clk125(clk125), .clk250(clk250), .rst125(rst125), .rst250(rst250), .word(tx_word),
+        .ser_d(ser_d), .stb_q(stb_q));
+
+    // ---- receive -------------------------------------------------------------------------------
+    logic [63:0] rd_data;
+    rx_cdc_fifo u_fifo (
+        .wclk(wclk), .wrst(des_rst), .din(des_d), .clk250(clk250), .rrst(rx_rst250),
+        .rd_data(rd_data), .started(rx_running));
+
+    rx_8to16 u_rx (
+        .clk250(clk250), .clk125(clk125), .rst250(rst250), .rst125(rst125), .rd(rd_data),
+        .slip(slip), .word(rx_word));
+
+    assign rx_data = rx_word;
+endmodule
+
+`default_nettype wire

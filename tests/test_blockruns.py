@@ -1,0 +1,158 @@
+"""Known-answer tests of celsi.blockruns' readers and fits, on records written here from closed forms."""
+
+import math
+
+import numpy as np
+import pytest
+
+from celsi import blockruns
+
+VDD = 1.8
+DT = 1e-12
+
+
+def ramp(t, start, edge, low, high):
+    """low until start, a linear edge of `edge`, then high."""
+    return low + (high - low) * np.clip((t - start) / edge, 0.0, 1.0)
+
+
+def test_echoed_and_result_read_the_last_value():
+    log = "pa_gain_db = 13.4\nnoise\npa_gain_db = 13.5\nRESULT z_high_ohm 300.8\n"
+    assert blockruns.echoed(log, "pa_gain_db") == 13.5
+    assert blockruns.result(log, "z_high_ohm") == 300.8
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.echoed(log, "pa_f3db_hz")
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.echoed("x = nan\n", "x")
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.echoed("x = abc\n", "x")
+
+
+def line_record(delay_s=0.34e-9, low=0.69, high=1.11, lag_s=16e-12):
+    """A link_steps record: ph0 rises at 3 ns + lag, ph180 at 8 ns + lag; the pad ramps 100 ps from delay after."""
+    t = np.arange(0, 12.6e-9, DT)
+    rise_at, fall_at = blockruns.RISE_EDGE_S + lag_s, blockruns.FALL_EDGE_S + lag_s
+    ph0 = sum(ramp(t, blockruns.T0_S + 2e-9 * k + lag_s - 15e-12, 30e-12, 0, VDD)
+              - ramp(t, blockruns.T0_S + 2e-9 * k + 1e-9 + lag_s - 15e-12, 30e-12, 0, VDD) for k in range(6))
+    ph180 = sum(ramp(t, blockruns.T0_S + 1e-9 + 2e-9 * k + lag_s - 15e-12, 30e-12, 0, VDD)
+                - ramp(t, blockruns.T0_S + 2e-9 + 2e-9 * k + lag_s - 15e-12, 30e-12, 0, VDD) for k in range(6))
+    rx = ramp(t, rise_at + delay_s - 50e-12, 100e-12, low, high) - ramp(t, fall_at + delay_s - 50e-12, 100e-12, 0, high - low)
+    return {"time": t, "v(ph0)": ph0, "v(ph180)": ph180, "v(rx)": rx}
+
+
+def test_line_steps_are_taken_from_the_phase_crossings():
+    lag, low, high, rise, fall = blockruns.line_steps(line_record(), VDD)
+    assert lag == pytest.approx(16e-12, abs=0.5e-12)
+    assert (low, high) == (pytest.approx(0.69), pytest.approx(1.11))
+    k = int(round(0.34e-9 / blockruns.STEP_DT_S))                    # the ramp's middle, 340 ps after the crossing
+    assert rise[k] == pytest.approx(0.21, abs=0.01) and fall[k] == pytest.approx(0.21, abs=0.01)
+    assert rise[0] == pytest.approx(0.0, abs=1e-9) and rise[-1] == pytest.approx(0.42)
+    # a later line shows in the steps, not in the lag
+    _, _, _, late, _ = blockruns.line_steps(line_record(delay_s=0.44e-9), VDD)
+    assert late[k] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_record_without_its_edge_raises():
+    data = line_record()
+    data["v(ph180)"] = np.zeros_like(data["time"])
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.line_steps(data, VDD)
+
+
+def test_crosstalk_is_taken_from_each_ramp_start_on_its_own_baseline():
+    t = np.arange(0, 21.3e-9, DT)
+    rx = np.full(t.size, 0.689)
+    for name, start in blockruns.XTALK_STARTS_S.items():
+        sign = 1.0 if name.endswith("rise") else -1.0
+        size = 0.017 if name.startswith("a") else 0.012
+        rx += sign * size * ((t >= start + 100e-12) & (t < start + 200e-12))
+    found = blockruns.crosstalk({"time": t, "v(rx)": rx})
+    k = int(round(150e-12 / blockruns.STEP_DT_S))
+    assert found["a_rise"][k] == pytest.approx(0.017) and found["a_fall"][k] == pytest.approx(-0.017)
+    assert found["b_rise"][k] == pytest.approx(0.012) and found["b_fall"][k] == pytest.approx(-0.012)
+    assert found["a_rise"][0] == 0.0 and found["b_fall"][-1] == pytest.approx(0.0)
+
+
+def test_the_preamp_fit_recovers_known_parameters():
+    t = np.arange(0, 12e-9, 2e-12)
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 1, 0])
+    amplitude = np.where(np.arange(bits.size) < 11, 0.225, 0.03)
+    level = np.where(bits == 1, amplitude, -amplitude)
+    edges = 1e-9 + np.arange(bits.size) * 0.5e-9
+    vin = np.interp(t, np.repeat(edges, 2)[1:], np.repeat(level, 2)[:-1])
+    out = blockruns.preamp_model(t, vin, 4.7, 0.8, 2.5e9, 25e-12, 0.002)
+    data = {"time": t, "v(pad)": vin + 0.9, "v(vref)": np.full(t.size, 0.9), "v(xfe.pa_p)": out + 1.4,
+            "v(xfe.pa_n)": np.full(t.size, 1.4)}
+    gain, limit, f3db, delay, rms = blockruns.fit_preamp(data, 0.002, 4.0)
+    assert gain == pytest.approx(4.7, rel=0.02) and limit == pytest.approx(0.8, rel=0.02)
+    assert f3db == pytest.approx(2.5e9, rel=0.03) and delay == pytest.approx(25e-12, abs=2e-12)
+    assert rms < 1e-3
+    # a swapped output (pa_n - pa_p) cannot be fitted with a positive gain
+    data["v(xfe.pa_p)"], data["v(xfe.pa_n)"] = data["v(xfe.pa_n)"], data["v(xfe.pa_p)"]
+    assert blockruns.fit_preamp(data, 0.002, 4.0)[4] > 0.3
+
+
+def strobe_record(d_e, d_o, extra_rise=False):
+    """ph0 / ph180 edges (50 % at 1, 2, 3 .. ns), clk_e rising d_e after each strobe rise (from 2 ns on),
+    clk_o rising d_o after the same rise (its fall launched 0.5 ns later), 50 % duty."""
+    t = np.arange(0, 14e-9, DT)
+    square = lambda starts, width: sum(((t >= s) & (t < s + width)).astype(float) for s in starts) * VDD
+    launches = 2e-9 + np.arange(10) * 1e-9
+    ph0 = square(1e-9 + np.arange(7) * 2e-9, 1e-9)
+    ph180 = square(2e-9 + np.arange(7) * 2e-9, 1e-9)
+    clk_e = square(launches + np.asarray(d_e), 0.5e-9)
+    clk_o = VDD - square(launches + np.asarray(d_o) - 0.5e-9, 0.5e-9)
+    if extra_rise:
+        clk_e = clk_e + square([2.2e-9], 0.05e-9)
+    return {"time": t, "v(ph0)": ph0, "v(ph180)": ph180, "v(clk_e)": clk_e, "v(clk_o)": clk_o}
+
+
+def test_strobe_delays_count_the_edges_from_the_start():
+    d_e = 0.95e-9 + 20e-12 * np.arange(10)                           # a different delay after each launch
+    d_o = d_e + 0.53e-9
+    e, o = blockruns.strobe_delays(strobe_record(d_e, d_o), VDD, count=4)
+    index = 1 + 2 * np.arange(4)                                      # rises 1, 3, 5, 7: launches at 3, 5, 7, 9 ns
+    assert e == pytest.approx(d_e[index], abs=2e-12) and o == pytest.approx(d_o[index], abs=2e-12)
+    # a delay above 1 ns is counted to its own launch, not to the one after
+    e_late, _ = blockruns.strobe_delays(strobe_record(np.full(10, 1.3e-9), np.full(10, 1.8e-9)), VDD, count=2)
+    assert e_late == pytest.approx([1.3e-9, 1.3e-9], abs=2e-12)
+
+
+def test_strobe_delays_refuse_a_glitch_and_swapped_clocks():
+    d_e = np.full(10, 0.95e-9)
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.strobe_delays(strobe_record(d_e, d_e + 0.5e-9, extra_rise=True), VDD, count=4)
+    swapped = strobe_record(d_e, d_e + 0.5e-9)
+    swapped["v(clk_e)"], swapped["v(clk_o)"] = swapped["v(clk_o)"], swapped["v(clk_e)"]
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.strobe_delays(swapped, VDD, count=4)
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.strobe_delays(strobe_record(d_e, d_e + 0.5e-9), VDD, count=9)    # more codes than rises
+
+
+def test_a_missing_run_raises(tmp_path):
+    with pytest.raises(Exception):
+        blockruns.read_dat(tmp_path, "link_steps")
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.run_one("link_steps", tmp_path, tmp_path / "no_header.spice", tmp_path / "no_cells.spice")
+
+
+def test_the_bench_figures_of_a_parameter_document():
+    """blocks.derived: the DAC's span about vtt and its reversals, the strobe's duty error and trim range."""
+    from test_params import synthetic_document
+
+    from celsi import blocks
+    doc = synthetic_document()
+    for name, value, unit in (("drv_source_up_ohm", 300.0, "ohm"), ("drv_source_down_ohm", 302.0, "ohm"),
+                              ("term_at_high_ohm", 100.0, "ohm"), ("term_at_low_ohm", 100.0, "ohm"),
+                              ("pad_c_f", 120e-15, "F")):
+        doc["parameters"][name] = {"value": value, "unit": unit, "run": "known answer"}
+    doc["parameters"]["stb_clk_o_s"]["value"][3] += 20e-12            # one code's clk_o 20 ps late
+    figures = blocks.derived(doc, 0.9)
+    assert figures["vref_below_vtt_mv"] == pytest.approx(120.0) and figures["vref_above_vtt_mv"] == pytest.approx(120.0)
+    assert figures["vref_reversals"] == 0
+    assert figures["strobe_duty_error_ps"] == pytest.approx(20.0)
+    assert figures["strobe_trim_range_ps"] == pytest.approx(31 * 15.0)
+    summary = blocks.figures_of(doc)
+    assert summary["dac_vref_v_first"] == pytest.approx(0.78) and summary["dac_vref_v_max"] == pytest.approx(1.02)
+    assert summary["pa_gain"] == 5.0

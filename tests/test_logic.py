@@ -1,0 +1,120 @@
+"""Tests of the logic (rtl/) and of its bench's pieces: the RTL blocks against Python references in
+Icarus (benches/cocotb/test_units.py), the lane emulation's bit packing, the case files of the
+logic bench, and the reset test's list of output ports against the top's declaration."""
+
+import json
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "cocotb"))
+
+from celsi import logic_bench, training   # noqa: E402
+
+
+def run_unit(tmp_path, toplevel, sources, testcase):
+    """Build `toplevel` from `sources` (rtl/ file names) in Icarus and run one test of test_units."""
+    from cocotb_tools.runner import get_runner
+    if str(ROOT / "benches" / "cocotb") not in sys.path:
+        sys.path.insert(0, str(ROOT / "benches" / "cocotb"))
+    runner = get_runner("icarus")
+    runner.build(sources=[ROOT / "rtl" / s for s in sources], hdl_toplevel=toplevel,
+                 build_args=["-g2012"], build_dir=tmp_path / "sim_build", always=True)
+    xml = runner.test(hdl_toplevel=toplevel, test_module="test_units", testcase=testcase,
+                      build_dir=tmp_path / "sim_build", test_dir=tmp_path)
+    failed = training._failed_tests(xml)
+    assert not failed, f"{testcase} failed; see {tmp_path}"
+
+
+def test_prbs_generator_matches_python_reference(tmp_path):
+    run_unit(tmp_path, "prbs7_gen16", ["prbs7_gen16.sv"], "prbs_gen")
+
+
+def test_prbs_checker_counts_known_errors(tmp_path):
+    run_unit(tmp_path, "prbs7_chk16", ["prbs7_chk16.sv"], "prbs_chk")
+
+
+def test_crossing_keeps_order_at_every_phase(tmp_path):
+    run_unit(tmp_path, "rx_cdc_fifo", ["rx_cdc_fifo.sv", "reset_sync.sv"], "fifo_phase")
+
+
+def test_edge_search_finds_made_up_windows(tmp_path):
+    run_unit(tmp_path, "edge_search", ["edge_search.sv"], "edge_search")
+
+
+def test_transmit_order_low_half_first(tmp_path):
+    run_unit(tmp_path, "tx_16to8", ["tx_16to8.sv"], "tx_order")
+
+
+def test_receive_slip_known_answer(tmp_path):
+    run_unit(tmp_path, "rx_8to16", ["rx_8to16.sv"], "rx_slip")
+
+
+def test_emulation_packing_known_answer():
+    import lane_emul
+    words = [[1, 0, 0, 0, 0, 0, 0, 0]] + [[0] * 8] * 6 + [[0, 0, 0, 0, 0, 0, 0, 1]]
+    value = lane_emul.pack_words(words)
+    assert value == (1 << 0) | (1 << (8 * 7 + 7))
+    assert lane_emul.word_bits(value, 0).tolist() == words[0]
+    assert lane_emul.word_bits(value, 7).tolist() == words[7]
+    assert lane_emul.unpack_codes((5 << 6) | 63, 6)[:2] == [63, 5]
+    with pytest.raises(lane_emul.EmulationError):
+        lane_emul.pack_words([[1, 0, 1]])
+
+
+def test_reset_port_list_matches_the_top():
+    import test_celsi_lane
+    text = (ROOT / "rtl" / "celsi_logic.sv").read_text()
+    start = text.index("module celsi_logic")
+    header = text[start:text.index(");", start)]
+    outputs = re.findall(r"output\s+logic\s*(?:\[[^\]]*\])?\s*(\w+)", header)
+    assert sorted(outputs) == sorted(test_celsi_lane.OUTPUT_PORTS)
+
+
+def test_case_files_are_valid_and_name_an_out_of_range_case():
+    cases = sorted((ROOT / "tests" / "cases").glob("logic_*.json"))
+    assert len(cases) >= 3
+    loaded = [logic_bench.load_case(p) for p in cases]
+    assert any(c["out_of_range_bits"] for c in loaded), "no case with an offset beyond the DAC's reach"
+    for c in loaded:
+        assert len(set(c["offsets_v"])) > 1 and len(set(c["skews_s"])) > 1, f"{c['name']}: equal bits"
+
+
+def test_garbled_case_is_refused(tmp_path):
+    bad = tmp_path / "logic_bad.json"
+    bad.write_text(json.dumps({"name": "x", "about": "", "offsets_v": [0] * 7, "skews_s": [0] * 8,
+                               "out_of_range_bits": []}))
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.load_case(bad)
+    bad.write_text("{not json")
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.load_case(bad)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.load_case(tmp_path / "missing.json")
+
+
+def _result(delay=15, vref=None, flags=None, centre=15.0):
+    vref = [31] * 8 if vref is None else vref
+    return {"finished": True, "word_clocks": 1200,
+            "timeouts": {"delay_loop": False, "vref_loop": False, "align_loop": False,
+                         "bits": [False] * 8 if flags is None else flags},
+            "training_delay_error_steps": abs(delay - centre), "delay_code": delay, "delay_centre": centre,
+            "vref_codes": vref, "vref_centres": [31.5] * 8,
+            "prbs": {"checker_errors": [0] * 8, "reference": [{"errors": 0, "checked": 900}] * 8},
+            "latency_by_bit": [4] * 8}
+
+
+def test_case_checks_known_answers():
+    case = {"name": "t", "out_of_range_bits": []}
+    assert logic_bench.case_failures(case, _result()) == []
+    assert len(logic_bench.case_failures(case, _result(delay=17))) == 1      # 2 steps off
+    assert len(logic_bench.case_failures(case, _result(vref=[31] * 7 + [34]))) == 1
+    flags = [False] * 5 + [True] + [False] * 2
+    assert len(logic_bench.case_failures(case, _result(flags=flags))) == 1   # a bit flagged wrongly
+    oor = {"name": "t", "out_of_range_bits": [5]}
+    assert logic_bench.case_failures(oor, _result(flags=flags)) == []
+    assert len(logic_bench.case_failures(oor, _result())) == 1               # its flag missing

@@ -7,34 +7,66 @@ driver behind a 300 ohm series resistor, 100 ohm termination to VTT = VDD/2 at t
 differential-pair receiver against a per-bit Vref from a 6-bit DAC. StrongARM slicers clocked at half
 rate by the strobe take each bit; the strobe crosses a replica of the data path (the same serialiser
 mux, driver, pads, channel, termination and preamp), in place of a DLL, and is placed at mid-eye by a
-5-bit trim. This first landing is the lane itself, every block as transistors, carrying PRBS7 end to end.
+5-bit trim. The lane trains itself: SystemVerilog logic centres the strobe and searches each bit's Vref
+on a bit-by-bit link model that the bench fits to transistor block runs at each corner, and the
+transistor lane then runs PRBS7 on the codes that the logic found.
 
 ## Block diagram
 
 ```
- data bit i (x8)
- d0..d7 @250M ─► ser8 ─► sstl_drv ─► ubump_pad ══ chan_3mm ══ ubump_pad ─┬─► rx_fe ─► q_e q_o ─► des8 ─► dout0..7 @250M
- clk250, ph0..ph270 ┘                    two bench neighbours ┘  rx_term ┘  ▲ vref      ▲ clk_e clk_o
-                                                                   vref_dac6 ◄ vref code (6 bits, one DAC a bit)
- strobe (x1): a replica of the data path
+ logic (rtl/, 125 MHz words of 16 bits a data bit; 16:8 and 8:16 stages on clk250)
+   │ d0..d7 @250M                                                                   dout0..7, wclk ▲
+ data bit i (x8)                                                                                   │
+ d0..d7 ─► ser8 ─► sstl_drv ─► ubump_pad ══ chan_3mm ══ ubump_pad ─┬─► rx_fe ─► q_e q_o ─► des8 ──┘
+ clk250, ph0..ph270 ┘                 two bench neighbours ┘  rx_term ┘  ▲ vref      ▲ clk_e clk_o ▲ wclk
+                                                               vref_dac6 ◄ Vref code (6 bits a bit)  │
+ strobe (x1): a replica of the data path                                                         des_div ◄ rst
  1 0 1 0 ─► ser_mux4 ─► sstl_drv ─► ubump_pad ══ chan_3mm ══ ubump_pad ─┬─► rx_preamp ─► stb_buf ─► stb_trim ─► clk_buf ─► clk_e clk_o
-                                                                rx_term ┘                       ▲ delay code (5 bits, byte-wide)
+                                                             rx_term ┘  (+ two rx_sa loads)    ▲ delay code (5 bits, byte-wide)
 ```
 
-ser8 is ser_retime (the 8-bit word at 250 MHz into two 4-bit halves at 500 MHz) and ser_mux4 (a
-quarter-rate 4:1 mux on the four 500 MHz phases); rx_fe is rx_preamp, two rx_sa StrongARM slicers (clk_e
-on the strobe's rise, clk_o on its fall) and their rx_sr latches, biased by rx_bias.
+ser8 is ser_retime (the 8-bit word at 250 MHz into two 4-bit halves at 500 MHz, of the dynamic flip-flop
+dff_tspc on the free-running transmit clocks) and ser_mux4 (a quarter-rate 4:1 mux on the four 500 MHz
+phases); rx_fe is rx_preamp, two rx_sa StrongARM slicers (clk_e on the strobe's rise, clk_o on its fall)
+and their rx_sr latches, biased by rx_bias. des8 is built of the static flip-flop dff_st (its clocks stop
+with the strobe); des_div is the byte's one word clock, clk_e / 4, its phase set by rst from the logic.
+The logic (rtl/celsi_logic.sv and its modules, docs/logic.md) holds the 16:8 and 8:16 stages, a
+gray-pointer crossing from wclk into clk250, per-bit word alignment, PRBS7 generators and self-locking
+checkers, a register block and the training sequencer.
+
+## What the lane does
+
+At each corner the lane bench (`python3 -m celsi.lane`, bench `lane`) first makes the block runs of the
+bench blocks (benches/model: the transistor driver's steps through pads, channel and termination, the
+neighbours' crosstalk, the preamp, the slicers, the DAC's 64 codes, the strobe path at its 32 codes),
+fits the link model (celsi/model.py, docs/model.md) and trains the logic on it in Icarus through cocotb
+(benches/cocotb, celsi/training.py); then it runs the whole transistor lane, PRBS7 on all eight bits
+through pads and channel, on the strobe delay code and the eight Vref codes that training found (no fixed
+code is left), and compares the model's pad eye with the transistors'. The training's codes, the sample
+offsets and the model's agreement at each corner are in the tables below, from the run that they name.
+The training trace at the typical corner is docs/img/training.png.
+
+![Training on the model](docs/img/training.png)
+
+The strobe path was redesigned for this (docs/trim-code.md): a two-stage stb_buf whose duty is set
+against the real preamp, a six-node trim (17.3 ps largest step, 505 ps range at the slow corner), a
+phase-splitter clk_buf sized for its real load, the strobe preamp loaded like a data preamp and a
+byte-wide wire estimate on clk_e and clk_o. Its fixed delay, 443 / 563 / 340 ps (tt / ss / ff) from the
+preamp to clk_e at code 0, is still too long for the trained code to reach mid-eye at the fast corner:
+the row sample_offset stays unmet there after three recorded attempts (docs/attempts/sample_offset.md,
+with its best figure); it stands in signoff/pending.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 61be514 with an empty
-HOME: its `signoff run signoff/celsi.toml`, the lane at the three corners side by side, 34 minutes in
-all (an earlier run of the same lane took 27), verdict SIGNOFF OPEN (all that failed is on
-signoff/pending). The figures are of schematics of kit
-transistors and kit passives with junction areas and estimated wire loads; nothing is drawn or
-extracted yet. The table is written by `python3 -m celsi.datasheet build/signoff/celsi` from that
-run's own tables (spec/values.csv, spec/table.md and the lane's command logs), never typed. A row that is not met stands in
-[signoff/pending](signoff/pending) with its reason; empty cells are rows whose bench is not built yet.
+Every figure below comes from one run of `.ci/run` on a clean clone (named in the table's note) with an
+empty HOME: its `signoff run signoff/celsi.toml`, whose last line is the verdict (only SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that all that failed is on signoff/pending). The transistor figures are
+of schematics of kit transistors and kit passives with junction areas and estimated wire loads; nothing
+is drawn or extracted yet (the receiver front end's layout is pending). Model figures are the link
+model's, on parameters fitted at that corner; a rate from the model is an estimate under the noise and
+jitter it states (docs/model.md). The tables are written by `python3 -m celsi.datasheet
+build/signoff/celsi` from that run's own tables and command logs, never typed; empty cells are rows whose
+bench is not built yet or corners a row does not name.
 
 <!-- results: begin -->
 <!-- written by python3 -m celsi.datasheet from build/signoff/celsi -->
@@ -85,55 +117,55 @@ run's own tables (spec/values.csv, spec/table.md and the lane's command logs), n
 | CPU seconds per simulated bit | 1.332 | 1.121 | 1.42 |
 <!-- results: end -->
 
-The lane runs with fixed codes until the logic trains them on the model: Vref at mid-code (32) on every
-bit, and one byte-wide strobe trim code a corner, placed nearest mid-eye by the short sweeps recorded
-in [docs/trim-code.md](docs/trim-code.md): 20 at tt_025C_1v80, 2 at ss_125C_1v71 and 31 at
-ff_n40C_1v89, where the trim's range ends 128 ps short of mid-eye (one-bit transistor runs of
-`python3 -m celsi.lane --standins --transistors all --bits 1`, schematics, 136 bits compared). This stands in signoff/pending as
-`lane-codes`. How the lane was closed on behavioural stand-ins and then block by block on transistors
-is in [docs/lane-closing.md](docs/lane-closing.md).
-
 ![Eye at the receiver pad](docs/img/eye_tt.png) ![Channel loss](docs/img/channel_loss.png)
 
-Both plots are generated by `make plots` (celsi/plots.py): the eye from the lane run of `make lane`
-(transistors, schematic, tt_025C_1v80, data bit 0, the bits after the settling time), the loss from an
-ngspice AC run of channel/chan_3mm.spice at the same corner.
+The plots are generated by `make plots` (celsi/plots.py) from the run folders of `make lane` at
+tt_025C_1v80: the eye from the transistor lane (schematic, data bit 0, the bits after the settling
+time), the channel's loss from the blocks bench's AC run of channel/chan_3mm.spice in the lane's block
+runs, the training trace from the lane's training on the model. Each names its run in its title.
 
-Benchmark: the lane table above gives the ngspice CPU seconds per simulated data bit of each corner's
-lane run (one ngspice thread; the whole lane, eight data bits and the strobe, about 5 400 kit MOSFETs
-and 657 kit resistors, counted from the subcircuits that the lane deck expands).
-[docs/lane-runtime.md](docs/lane-runtime.md) says where that time goes.
+Benchmark: the lane table gives the ngspice CPU seconds per simulated data bit of each corner's lane run
+(one ngspice thread; the whole lane, eight data bits and the strobe). [docs/lane-runtime.md](docs/lane-runtime.md)
+says where that time goes.
 
 ## Set up and run a fresh machine
 
-The project needs these tools on PATH: `ngspice` (45), `signoff` (the project's sign-off command), the
-SKY130 kit under `$PDK_ROOT/sky130A`, Python 3.11 and `rsync`. `signoff` judges what the project built;
-its last line is the verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that all that
-failed is listed in signoff/pending).
+The project needs these tools on PATH, which it does not install: `ngspice` (45), `signoff` (the
+project's sign-off command), Icarus Verilog (`iverilog`, `vvp`; .ci/run installs Debian's package where
+it is missing), Python 3.11 with pip, and the SKY130 kit under `$PDK_ROOT/sky130A`. `make check-tools`
+checks them and prints their versions; it fails naming the first one that is missing. `signoff` judges
+what the project built; its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
-    make lane     # PRBS7 through the transistor lane at tt_025C_1v80, with the bits compared and the errors
-    make test     # the project's tests (pytest): python3 -m pytest -q tests
+    make lane     # installs the pinned Python packages, then the lane at tt_025C_1v80: block runs, the model,
+                  # training on it, PRBS7 through the transistor lane on the trained codes, bits compared
+    make test     # installs the pinned Python packages, then the project's tests: python3 -m pytest -q tests
 
-`make lane` runs `signoff sim signoff/celsi.toml lane --corner tt_025C_1v80` (its run before the CI
-run above, transistors, schematic: 1419 s of ngspice CPU, about 28 minutes and 4.1 GB of one core). `.ci/run` is what CI runs on a clean clone: it installs the pinned Python packages
-(requirements.txt), copies the locked limits from ../shared/lock, runs `make test`, then `signoff run
-signoff/celsi.toml` whole (the lane at all three corners, in parallel), and prints signoff/pending.
-Other targets: `make plots` remakes docs/img from a lane run and a channel run, `make lane-standins`
-runs the lane deck on the behavioural stand-ins of benches/standins (never a sign-off).
+`make lane` runs `signoff sim signoff/celsi.toml lane --corner tt_025C_1v80` and keeps its exit status;
+it takes about 35 minutes and 6 GB of one core. `.ci/run` is what CI runs on a clean clone: it installs
+what it uses, runs `make test`, then `signoff run -j 5 signoff/celsi.toml` whole (every bench at every
+corner it names, the 30 mismatch samples of the offset bench, the three planted faults), on the locked
+limits as committed (`make lock` refreshes them from ../shared/lock), and prints signoff/pending.
+Other targets: `make plots` remakes docs/img, `make lane-standins` runs the lane deck on the behavioural
+stand-ins of benches/standins (never a sign-off), `make signoff` runs signoff whole. A block deck of
+benches/blocks runs alone as `python3 -m celsi.ngspice DECK --header HEADER`, HEADER a header.spice that a
+signoff run wrote at the corner (every `signoff sim` run folder holds one); the project writes no corner
+header of its own.
 
 ## Layout of the repository
 
 | Folder | What is in it |
 |---|---|
-| cells/ | one transistor block a file, each with its topology, currents and the reason for each size; dff_tspc is the flip-flop that ser_retime and des8 are built of |
+| cells/ | one transistor block a file, each with its topology, currents and the reason for each size; dff_tspc and dff_st are the flip-flops of ser_retime and of des8 |
 | lane/ | the levels above the leaves: a data bit's transmit and receive sides, the strobe's |
 | channel/ | chan_3mm, the 3 mm interposer line between its two neighbours, and its derivation (README) |
-| benches/ | the lane deck (lane.spice), block decks (blocks/) and the behavioural stand-ins (standins/) |
-| celsi/ | the lane bench command and the measurements (PRBS compare, eye, latency, energy), ngspice runner, plots |
-| signoff/ | the sign-off configuration, the locked limits (a copy), and pending: what is not met or not built |
-| docs/ | trim-code sweeps, the stand-in closing, runtime study, design failures met on the way (failures/), plots (img/) |
-| tests/ | pytest cases of known answers for every measurement; cases/ holds the project's test inputs |
+| rtl/ | the logic, synthesisable SystemVerilog, one module a file (docs/logic.md: registers, training, crossing, latency) |
+| benches/ | the lane deck (lane.spice), the trim and offset decks, the model's block runs (model/), block decks (blocks/), the cocotb bench around the model (cocotb/), the behavioural stand-ins (standins/) |
+| celsi/ | the bench commands (lane, blocks, logic_bench), the block runs and the link model (blockruns, params, model), training, the measurements (PRBS compare, eye, latency, energy, trim, DAC), ngspice runner, plots, datasheet table |
+| signoff/ | the sign-off configuration, the locked limits (copies), and pending: what is not met or not built |
+| docs/ | the model, the logic, the strobe trim, runtime, design failures met on the way (failures/), attempts at rows not met (attempts/), plots (img/) |
+| tests/ | pytest cases of known answers for every measurement; cases/ holds the project's test inputs, faults/ the planted test bugs |
 
 ## Python packages
 
-requirements.txt pins numpy, scipy, matplotlib and pytest, each as served by PyPI.
+requirements.txt pins numpy, scipy, matplotlib, pytest and cocotb (2.1.0), each as served by PyPI;
+`make setup` installs them.

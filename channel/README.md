@@ -151,8 +151,10 @@ The crosstalk of the pulse run (1 V EMF on the victim, 50 ohm everywhere): +-29.
 
 The specification's limit, 2 dB or more at 1 GHz, is judged at tt only (the limits file's
 channel_loss row); the copper's temperature moves the loss to 3.07 dB at ss and 2.07 dB at ff.
-tests/test_channel.py reruns the tt AC and pulse cases and checks the loss (>= 2.0 dB and inside
-the model's aim of 2.2 to 2.6 dB) and the pulse agreement (1 % on peak and shape).
+The blocks bench prints channel_loss_db from its own AC run of chan_3mm at each corner, and signoff
+judges the row there. tests/test_channel.py reruns the AC and pulse cases at 25 C and checks the
+channel's physics (passive, its loss growing with frequency) and the pulse agreement (1 % on peak and
+shape); it does not judge the specification's limit.
 
 ## What the model leaves out
 

@@ -65,6 +65,7 @@ is sized for the slow corner's headroom (ss, 1.71 V, 125 C) and checked at the f
 
 ## Deserialiser
 - des8 samples q_e on clk_o rising and q_o on clk_e rising (mid-way through each latch's valid time),
-  shifts each into a 1:4 register, and loads dout0..dout7 on its own wclk (= strobe / 4, 250 MHz).
+  shifts each into a 1:4 register, and loads dout0..dout7 on the byte's one word clock wclk (des_div:
+  clk_e / 4, 250 MHz, static flip-flops, its phase set by rst from the logic).
 - dout0..dout7 are the eight most recent sliced bits in the order in which they were sliced, dout0
   the oldest. They change just after wclk rises and are stable for the rest of the wclk period.

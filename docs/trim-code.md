@@ -1,66 +1,120 @@
-# The strobe trim code of the lane's runs
+# The strobe trim code: where the strobe path puts the slicers
 
-Until the logic trains the strobe on the model, the lane runs with one fixed, byte-wide trim code a
-corner (celsi/lane.py, TRIM_CODES), chosen here by a short sweep at each corner. The figure swept is the slicers' sampling
-offset: the mean time of a slicer's clock edge (clk_e or clk_o, 50 %) after the launch of the bit that it
-slices, less the middle of the eye's opening at the slicer's own input (the preamp's differential
-output pa_p - pa_n, opening taken at 0 V, over every bit after the settling time). Zero is mid-eye;
-a negative offset samples early.
+The slicers' clocks clk_e and clk_o reach the data eye through the strobe path after the strobe's
+preamp: stb_buf, stb_trim at the byte-wide code, clk_buf. This record gives that path's delays at
+every code (the strobe-path block deck), the sampling offsets that one-bit transistor lanes measured on
+it, the code nearest mid-eye at each corner, and the code that the training's eye map should centre on.
+Every figure is of schematics (kit transistors and passives with junction areas and estimated wire
+loads), none extracted.
 
-## The sweep at the typical corner
+The sampling offset is the figure that the lane prints for each slicer: the mean time of the slicer's
+clock edge (50 %) after the launch of the bit that it slices, less the middle of the eye's opening at
+the slicer's own input (the preamp's differential output, opening at 0 V), over every bit after the
+settling time. Zero is mid-eye; a negative offset samples early.
 
-Run: `python3 -m celsi.lane --standins --transistors all --bits 1 --trim CODE --out build/lane/b1_tCODE`
-for each code, tt_025C_1v80, every block as transistors (`--transistors all` leaves no stand-in), data
-bit 0 alone with its two neighbours and the whole strobe path (`--bits 1`, a partial lane for design
-work), 24 words, 152 bits compared a run. Schematics, not extracted. The offsets were taken from each
-run's lane.dat by the lane's own measurement (celsi/lane.py, measure).
+## The strobe path after its preamp
 
-| Trim code | clk_e offset (ps) | clk_o offset (ps) | mean (ps) | bit errors / bits compared | slicer-input eye width (UI) |
+benches/blocks/stb_path.spice at each corner (`python3 -m celsi.ngspice benches/blocks/stb_path.spice
+--corner CORNER`, figures by `python3 -m celsi.trim --path LOG`): the strobe's 1 GHz pattern from a
+driver-like source behind 300 ohm through both pads, chan_3mm and rx_term; the real rx_preamp with a data
+preamp's load (two rx_sa with their rx_sr) beside stb_buf; clk_e and clk_o each loaded by eight
+rx_sa clock inputs, eight kit clkbuf_2 (des8's clock inputs) and, on clk_e, des_div's clkbuf_2, beside
+clk_buf's 100 fF wire estimates. Path: the preamp's rising zero crossing to clk_e's rising 50 % point.
+Duty error: clk_o's rise less clk_e's rise less one UI (500 ps), the whole receiver's, preamp included.
+Supply: the path's delay at vdd - 20 mV less that at vdd + 20 mV, over 40 mV.
+
+| Corner | path at code 0 (ps) | at code 31 (ps) | range (ps) | largest step (ps) | duty error (ps) | supply (ps/mV), codes 0 / 16 / 31 |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 443.5 | 818.0 | 374.4 | 15.7 | -5.6 .. -2.8 | 0.41 / 0.58 / 0.75 |
+| ss_125C_1v71 | 563.3 | 1096.7 | 533.4 | 18.7 | +12.5 .. +26.0 | 0.49 / 0.77 / 0.96 |
+| ff_n40C_1v89 | 340.1 | 587.7 | 247.6 | 15.4 | -17.4 .. -12.6 | 0.27 / 0.40 / 0.49 |
+
+The trim alone (benches/trim.spice, `signoff sim signoff/celsi.toml trim --corner CORNER`: delay from
+stb_trim's in to out at 50 %, rising edge):
+
+| Corner | step_max_ps | range_ps | reversals |
+|---|---|---|---|
+| tt_025C_1v80 | 14.86 | 355.62 | 0 |
+| ss_125C_1v71 | 17.267 | 505.49 | 0 |
+| ff_n40C_1v89 | 15.572 | 240.58 | 0 |
+
+The rows trim_step, trim_range and trim_monotonic are judged at ss_125C_1v71, where all three are met;
+the range is 356 ps at tt and 241 ps at ff, where no row asks for 400 ps.
+
+## One-bit transistor lanes
+
+Runs of a one-bit lane (data bit 0 with its two neighbours and the whole strobe, every block as
+transistors, 22 words, 136 bits compared a run; the corner header of celsi.ngspice, passives high at
+ss and low at ff). While these runs were made the lane deck was taking in the byte's one word clock
+(des_div) ahead of its command, so they ran the lane deck, rx_bit, des8 and dff_tspc as they stood
+before it (a word clock from each des8) around the strobe cells of this record, with the lane
+command's own stimulus and measurement; with deck and command in step again, `python3 -m celsi.lane
+--standins --transistors all --bits 1 --trim CODE --corner CORNER` makes the same runs.
+
+| Corner | Trim code | clk_e offset (ps) | clk_o offset (ps) | bit errors / bits compared | slicer-input eye width (UI) |
 |---|---|---|---|---|---|
-| 8 | -133.2 | -98.3 | -115.8 | 0 / 152 | 0.91 |
-| 16 | -55.8 | -25.3 | -40.5 | 0 / 152 | 0.91 |
-| 20 | -14.7 | +16.5 | +0.9 | 0 / 152 | 0.91 |
-| 22 | +5.3 | +36.5 | +20.9 | 0 / 152 | 0.91 |
-| 23 | +14.5 | +47.5 | +31.0 | 0 / 152 | 0.90 |
-| 24 | +19.4 | +49.9 | +34.7 | 0 / 152 | 0.90 |
+| tt_025C_1v80 | 24 | -31.7 | -22.6 | 0 / 136 | 0.91 |
+| tt_025C_1v80 | 27 | +1.3 | +10.1 | 0 / 136 | 0.90 |
+| ss_125C_1v71 | 14 | +35.3 | +56.7 | 0 / 136 | 0.89 |
+| ss_125C_1v71 | 12 | -1.3 | +18.8 | 0 / 136 | 0.89 |
+| ff_n40C_1v89 | 0 | +73.1 | +83.0 | 0 / 136 | 0.92 |
 
-Code 20 puts the two slicers' mean sampling point 1 ps from mid-eye at the typical corner. Between
-codes 8 and 20 the strobe moves about 9.7 ps a code, as the strobe-path block deck gave
-(benches/blocks/stb_path.spice). clk_o samples about 31 ps later in its eye than clk_e at every code:
-the strobe's rise and fall reach the two slicers unequally (the strobe path's duty cycle and clk_buf's
-two outputs), a skew that one byte-wide code cannot take out; each slicer is within 17 ps of its
-mid-eye at code 20.
+In a one-bit lane clk_e and clk_o carry two slicer clocks and one des8 clock input each, not the
+byte's nine and eight: the block deck gives the full load's delays, and the offsets below are the
+lanes' offsets moved by the difference (the same deck with one load of each kind: 11 to 15 ps later
+with the full load), and to other codes by the block deck's delays at each code.
 
-## The slow and fast corners
+## The code nearest mid-eye
 
-The same runs at the other corners (`--corner ss_125C_1v71` or `--corner ff_n40C_1v89`, 22 words, 136
-bits compared a run; the corner header as signoff writes it, passives high at the slow corner and low
-at the fast one):
+From those runs, with the block deck's delay at every code and the full load:
 
-| Corner | Trim code | clk_e offset (ps) | clk_o offset (ps) | mean (ps) | bit errors / bits compared |
-|---|---|---|---|---|---|
-| ss_125C_1v71 | 20 | -242.9 | -211.3 | -227.1 | 14 / 136 (clk_e's slicer wrong on 15 of 74 edges) |
-| ss_125C_1v71 | 0 | -46.6 | -11.7 | -29.1 | 0 / 136 |
-| ss_125C_1v71 | 2 | -23.1 | +14.1 | -4.5 | 0 / 136 |
-| ss_125C_1v71 | 3 | -6.7 | +29.4 | +11.3 | 0 / 136 |
-| ff_n40C_1v89 | 20 | -210.4 | -190.5 | -200.5 | 0 / 136 |
-| ff_n40C_1v89 | 31 | -140.4 | -115.9 | -128.2 | 0 / 136 |
+| Corner | clk_e: code, offset (ps) | clk_o: code, offset (ps) | one-bit lane at the nearest code |
+|---|---|---|---|
+| tt_025C_1v80 | 26, +5 | 25, +4 | code 27: clk_e +1.3, clk_o +10.1 |
+| ss_125C_1v71 | 11, -4 | 10, +1 | code 12: clk_e -1.3, clk_o +18.8 |
+| ff_n40C_1v89 | 0, +85 | 0, +95 | code 0: clk_e +73.1, clk_o +83.0 |
 
-At the slow corner the strobe lands a quarter of a UI late at code 20 (the offset of -227 ps is the same
-sampling point seen from the next bit), and code 2 brings it within 5 ps of mid-eye. At the fast corner
-it lands 200 ps early at code 20, and the last code, 31, still leaves it 128 ps early: the trim's
-range there (31 codes of about 7.7 ps) does not reach mid-eye. The strobe path after its preamp
-(stb_buf, stb_trim at code 0, clk_buf) is about 600 ps of gate delay at the typical corner, 770 ps at
-the slow one and 470 ps at the fast one, against none in the data path after its preamp: that fixed
-delay, which the replica does not copy, moves the sampling point by a quarter UI from corner to corner.
-Less fixed delay in the strobe path, or a trim whose range at the fast corner spans that move, would
-centre the fast corner too.
+clk_o samples 9 to 20 ps later in its eye than clk_e at tt and ss (the duty error of the table of
+delays, and the data eye's own), so one byte-wide code puts the two slicers a code apart at most.
 
-The lane's runs therefore use code 20 at tt_025C_1v80, 2 at ss_125C_1v71 and 31 at ff_n40C_1v89
-(celsi/lane.py, TRIM_CODES): the codes that a strobe-centring loop would settle on. Each run prints
-the code it used (trim_code) and each bit's sampling offsets (bitN_sample_offset_e_ps and _o_ps).
+At ss and tt a code puts each slicer within a few ps of mid-eye. At ff no code does: the strobe path's
+fixed delay there (the path at code 0) already lands the slicers 85 ps (clk_e) and 95 ps (clk_o) past
+mid-eye of the earlier eye with the byte's load, and code 31 is 248 ps later, about 170 ps short of the
+next eye's middle.
 
-## What is not done yet
+## The code the training should find
 
-The training of the strobe on the model, which finds the code at each corner and each run, is not built
-yet (signoff/pending, `lane-codes` and `training`); the codes above are fixed by these sweeps.
+The training is held to the exhaustive sweep's centre on the model ("CELSI logic: register bus,
+training, receive crossing, latency", section "Training"; celsi/training.py): the middle of the
+longest run of delay codes at which the bits' zero-error Vref runs are longest.
+At every corner the eye at the slicer is taller than the Vref DAC's span, so every Vref code passes
+there and that run of delay codes is the time over which the eye is open at both of the DAC's
+extreme levels. Replaying a lane's pad waveform into
+rx_preamp with vref at the DAC's code 0 and code 63 levels (VTT -+ 139 mV at tt, 128 mV at ss) gives
+that window at the slicer's input: from 163 ps before to 186 ps after the 0 V eye's middle at tt, from
+131 ps before to 167 ps after at ss and from 179 ps before to 201 ps after at ff (DAC levels VTT -+
+150 mV). Where the trim's range cuts that window, its middle moves by half the cut. With each
+slicer's offset at every code as in the table above (the full load):
+
+| Corner | codes open at both DAC levels, both slicers | centre code | clk_e offset there (ps) | clk_o offset there (ps) |
+|---|---|---|---|---|
+| tt_025C_1v80 | 13 .. 31 (cut at code 31) | 22 | -44 | -34 |
+| ss_125C_1v71 | 4 .. 19 (the whole window) | 11.5 | +5 | +28 |
+| ff_n40C_1v89 | 0 .. 13 (cut at code 0), and 30 .. 31 | 6.5 | +134 | +142 |
+
+The estimated trained code lies between 3 and 28 at every corner (22, 11.5 and 6.5).
+
+These are estimates from transistor waveforms, not the model's own eye map, which the training
+computes; they say that the row sample_offset (50 ps) is met at tt and ss, barely at tt, and missed
+by about 90 ps at ff with this strobe path.
+Why, and what was tried, is in "Row sample_offset: three attempts".
+
+## The codes the lane runs with
+
+The lane bench no longer runs on fixed codes: at each corner it trains the logic on the link model first
+and runs the transistor lane on the strobe delay code and the Vref codes found (celsi/lane.py). The
+blocks bench's runs of `signoff sim signoff/celsi.toml blocks --corner CORNER` (schematic, this strobe
+path) trained codes 21 (tt_025C_1v80, sweep centre 21), 9 (ss_125C_1v71, centre 9.5) and 5 (ff_n40C_1v89,
+centre 5.5), against the codes nearest mid-eye in the table above (tt 25 or 26, ss 10 or 11, ff 0). The
+lane table of the README gives the sampling offsets that the transistor lane measured on the trained
+codes at each corner, from the run that it names.

@@ -18,3 +18,13 @@ waveform is kept here.
 | duplicate_name.wrdata | a name twice |
 
 missing.wrdata is named by a test and does not exist.
+
+## The link model's parameters and the logic bench's cases
+
+| file | what it is |
+|---|---|
+| model_params_tt.json | the link model's parameter file of tt_025C_1v80, written by `python3 -m celsi.blocks` (its "generator") in the run folder of `signoff sim signoff/celsi.toml blocks --corner tt_025C_1v80` (params.json there) and copied here unchanged; the bench logic and tests/test_model.py read it |
+| logic_skew_offset_a.json | per-bit input offsets and data skews, unequal, typed in (the reason is in the file) |
+| logic_skew_offset_b.json | the same values in the reverse bit order, so that a worst picked by bit index shows |
+| logic_offset_wide.json | two bits at +70 and -60 mV of offset, typed in |
+| logic_out_of_range.json | bit 5 at +450 mV, beyond the Vref DAC's reach: it must end in its flagged time-out while the other seven train |

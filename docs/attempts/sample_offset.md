@@ -1,0 +1,85 @@
+# Row sample_offset: three attempts
+
+The row (the specification's, at most 50 ps, every corner) holds each slicer's sampling instant, on
+the strobe trim code that the logic trained on the model, against the middle of the eye at its own
+input. Its figure comes from the lane bench on the trained code; the training is not run here, so the
+figures below are estimates of where the training's eye-map centre falls (the method of "The strobe trim
+code: where the strobe path puts the slicers", section "The code the training should find": one-bit transistor lanes, the strobe-path block
+deck's delays at every code, and the eye's window at the Vref DAC's two extreme levels). Schematics,
+not extracted.
+
+## Why the row depends on the strobe path's fixed delay
+
+At every corner the eye at the slicer is taller than the DAC's span, so the training's centre is the
+middle of the codes at which the eye is open at both extreme Vref levels: a window of about 350 ps at
+tt, 300 ps at ss and 380 ps at ff at the slicer's input. The trim's range is 534 ps at ss but 374 ps at tt and 248 ps
+at ff (its inverters are 1.7 times faster at ff and its MIM loads 1.3 to 1.7 times smaller), so at tt
+and ff the window is cut by the range, and the centre moves by half the cut. An unbiased centre needs,
+at each corner, either the whole window inside the range or a range centred on the window. At ff the
+window is cut at its start by the fixed delay itself (code 0 already samples past the window's
+middle), and the centre's error is then half of that cut whatever the range. With the
+window's middle about 250 ps (or 750 ps) after the strobe preamp's zero crossing, a scan of fixed
+delays F on paper (F scaled over corners as the gates scale, 1.33 from ss to tt and 1.67 from ss to ff,
+the ranges as built, the windows above; arithmetic, not a simulation) gives a worst |centre error| of
+about 35 ps only for F <= 200 ps at ss (F <= 120 ps at ff), 60 .. 80 ps at F = 250 ps, and 85 ps or
+more from F = 300 ps on.
+
+## Attempt 1: the strobe path as it stood (four-stage stb_buf, eight-inverter trim, 20/40 um clk_buf)
+
+Fixed delay (the real preamp's zero crossing to clk_e at code 0, in a scratch deck of the block deck's
+sources with one clock load of each kind): 567 ps at tt, 738 ps at ss, 434 ps at ff. The earlier one-bit lanes (the strobe trim-code record as it
+stood then) found ff 128 ps early at code 31, the last code: the eye's window lies past the range's
+end, and the centre, on the range's last codes, is at least 128 ps early. Best figure: about 130 ps
+(ff).
+
+## Attempt 2: the fewest stages (two-stage stb_buf, four-inverter trim, phase-splitter clk_buf)
+
+stb_buf cut to a level-shifting pair and a mirror stage (46 .. 56 ps at ff against 72 .. 104), the
+trim to four inverters whose four nodes carry all the load, clk_buf to one delay element and one
+output stage: fixed delay 438 ps at ss and 262 ps at ff (the same scratch deck). The trim lost its swing at code 31 at ss (the failure note
+on the four-node trim): each node had to add 120 .. 175 ps and could not settle in a 500 ps half
+period. Not usable; no figure.
+
+## Attempt 3: the present path (two-stage stb_buf, six-node trim, phase-splitter clk_buf)
+
+Six loaded nodes, each adding at most about 85 ps at ss, so that every node settles: fixed delay
+563 ps at ss, 443 ps at tt and 340 ps at ff with the byte's full clock load; trim range 506 ps
+at ss (benches/trim.spice). Estimated training centre and offsets (the same record, same section):
+
+| Corner | estimated centre code | clk_e (ps) | clk_o (ps) |
+|---|---|---|---|
+| tt_025C_1v80 | 22 | -44 | -34 |
+| ss_125C_1v71 | 11.5 | +5 | +28 |
+| ff_n40C_1v89 | 6.5 | +134 | +142 |
+
+Best figure: 142 ps (ff, clk_o); tt and ss within the row's 50 ps, ff not.
+
+## What would meet it, and why it was not reached
+
+The fixed delay would have to fall to about 200 ps at ss (120 ps at ff). Of the present 563 ps, stb_buf
+takes about 100 ps (the preamp's own output edges are slow: its pole is at about 1.1 GHz), clk_buf about
+150 ps into the byte's 215 fF, and the trim about 310 ps at code 0: a range of 400 ps or more in steps of
+20 ps or less at ss needs at least five or six loaded nodes (each may add only about 85 ps and still
+settle within the strobe's half period), and each node costs one inverter stage of 40 .. 50 ps at ss
+at code 0. stb_buf and clk_buf alone already exceed 200 ps at ss. A wider range at ff (loads that do
+not follow the MIM corner) moves the ff centre only while the window is cut at both ends; at ff it is
+cut at the start only, by the fixed delay, so the range's width does not enter. Meeting the row with
+a replica strobe and a switched-load trim needs a fixed delay that does not grow from ff to ss, or a
+strobe that leaves its preamp earlier than the data does; neither is in this design.
+
+## A further try: a Vref span past the eye's height
+
+At tt the training's window is cut at its start by the fixed delay, and the centre moves late by half the
+cut. With a Vref DAC that reaches past the eye's top and bottom, the eye map has a peak in its vertical
+opening at the eye's middle in time, and the centre no longer depends on where the range cuts the window.
+vref_dac6 was run with end bars of l = 40.32 um in place of 88.39 um (+-255 / 236 / 272 mV at tt / ss /
+ff, LSB 8.1 / 7.5 / 8.6 mV; dac_codes and dac_step at each corner, then the blocks bench at tt and ss).
+The eye map then peaked at code 27 at tt (vertical opening 51 codes) and at code 7 at ss (48 codes, on
+a plateau of 44 .. 48 codes from code 5 to 17), but the training's delay loop needed an edge search at
+every delay code and ran out of its word clocks at tt (3 702 word clocks, delay-loop time-out, trained
+code 20 against the sweep's centre 27: training_delay missed by 7 steps); at ss it met its rows in 3 449
+word clocks. A span this wide also needs a training that finds a plateau's middle rather than its
+single highest point (at ss the highest point, code 7, lies 3 .. 4 codes before the plateau's middle),
+and a faster search (a short wait after a small Vref step, a wide one only after a large step). Not
+adopted in this state: the bars stay at 88.39 um, and the fast corner's offset, which comes from the
+fixed delay, would not move with it.

@@ -1,0 +1,142 @@
+# The CELSI link model
+
+`celsi/model.py` is a bit-by-bit model of one byte lane at one corner. Its parameters come from
+transistor block runs of the lane's own cells at that corner (`celsi/blockruns.py`, the decks of
+`benches/model/`, through signoff's corner header and cells netlist), written and checked as one JSON
+file a corner (`celsi/params.py`, format `celsi-model-params 1`). The blocks bench
+(`python3 -m celsi.blocks`, bench `blocks` of signoff/celsi.toml) makes those runs at its corner, fits
+the parameters, builds the model and trains the SystemVerilog logic on it. The model is a model: its
+figures are marked "model" and any error rate it gives is an estimate under the noise and jitter stated
+below.
+
+## What is measured, and by which block run
+
+| Parameter(s) | Deck (benches/model) | What the run is |
+|---|---|---|
+| line_rise_step_v, line_fall_step_v, pad_low_v, pad_high_v, phase_edge_lag_s | link_steps | ser_mux4 (bench phases behind 50 ohm, 30 ps edges, ph0 at 1 ns), sstl_drv, ubump_pad, chan_3mm between quiet neighbours, ubump_pad, rx_term, rx_fe against a vref_dac6 at code 32, rx_bias: the pad after the ph0 edge that launches a 0 -> 1 and the ph180 edge that launches a 1 -> 0, 4.5 ns each, on a 5 ps grid |
+| xtalk_{a,b}_{rise,fall}_v | link_xtalk | the same line with its ser_mux4 holding 0; each neighbour's bench source (0 to vdd behind 300 ohm, 60 ps ramps, as the lane bench drives them) rises and falls once |
+| pa_gain, pa_limit_v, pa_f3db_hz, pa_delay_s, pa_fit_rms_v | pa_fit | rx_fe (preamp loaded by both slicers, clocked at 1 GHz mid-bit as in the lane) on a line-like pad: a 75 ohm Thevenin of the 300 ohm driver and 100 ohm termination onto the real ubump_pad, 56 bits of PRBS7 at 2 Gb/s at +-225, +-60 and +-25 mV about vtt, 80 ps edges; least squares of the model's preamp to pa_p - pa_n |
+| pa_offset_v, noise_in_rms_v, and the datasheet's pa_tail_a, pa_ac_gain_db, pa_ac_f3db_hz | pa_ac | op, ac and .noise (no KLU) of rx_fe (slicers in reset) with eight more tails on rx_bias, pad and vref at vtt |
+| sa_offset_e_v, sa_offset_o_v | sa_offset | each slicer path's flip point by bisection (0.02 mV), less the preamp's offset |
+| sa_aperture_e_s, sa_aperture_o_s | sa_aperture | bisection of a +-100 mV pad step's time against each slicer's clock (0.34 ps); the aperture is the preamp output's zero crossing at the flip, after the clock's 50 % point |
+| dac_vref_v | dac_codes | vref_dac6 at its 64 codes (op), loaded by rx_fe |
+| stb_clk_e_s, stb_clk_o_s | stb_codes_0 .. 7 | tx_strobe (ser_mux4 with 1 0 1 0, sstl_drv, ubump_pad), chan_3mm, rx_strobe (ubump_pad, rx_term, rx_preamp, stb_buf, stb_trim, clk_buf), clk_e and clk_o loaded as in the lane by eight rx_fe, eight des8 clock inputs (each the two clkbuf_2 of a des8 and the clock inverters of the flip-flops they clock: des8_clocks in benches/model/stb_net.spice) and des_div: four codes a deck, one every 2 ns, each from the strobe's rising launch edge |
+| stb_supply_sens_s_per_v, jitter_rms_s | stb_supply | the same path at code 16 with the strobe receiver's supply at vdd - 20 mV, then vdd + 20 mV |
+| channel_loss_db | benches/blocks/chan_ac.spice | S21 of chan_3mm with 50 ohm ports, neighbours terminated, through celsi.channel |
+| drv_source_up_ohm, drv_source_down_ohm, term_at_*_ohm, pad_c_f, drv_in_c_f | drv_static | DC load lines, AC at 1 GHz and the input's charge over an edge |
+
+## Equations
+
+Times on the pad axis tau are taken from the launch of bit 0: the 50 % crossing, at ser_mux4's input,
+of the phase edge that launches it; bit n is launched at T_n = n UI, UI = 500 ps.
+
+    pad(tau) = pad_low + dV b[-1]
+               + sum_n ([b_n > b_(n-1)] R(tau - T_n) - [b_n < b_(n-1)] F(tau - T_n))
+               + sum_m (X_a(tau - T_m - t_nb) + X_b(tau - T_m - t_nb))                 V
+        dV = pad_high - pad_low; R, F the measured step responses (R -> dV, F -> dV);
+        X the measured crosstalk step of the neighbour's rise or fall at its m-th change;
+        t_nb = 200 ps - phase_edge_lag_s (the lane bench starts the neighbours' ramps 200 ps
+        after each bench phase edge).
+    vin(tau) = pad(tau - skew_i) - vref(code) - pa_offset - offset_i                      V
+    u(tau)   = pa_limit tanh(pa_gain vin(tau) / pa_limit)                                 V
+    z(tau):    dz/dtau = 2 pi pa_f3db_hz (u - z)                                          V
+        the preamp's differential output at real time t is z(t - pa_delay).
+    s_e(i)   = 2 i UI + stb_clk_e_s[code] + sa_aperture_e_s + j                           s
+    s_o(i)   = 2 i UI + stb_clk_o_s[code] + sa_aperture_o_s + j                           s
+        the strobe rises at each ph0 and ph180 edge, the launch edges of the even bits.
+    q        = [ z(s - pa_delay) + pa_gain n > pa_gain sa_offset ]                        0 / 1
+        n ~ N(0, noise_in_rms_v), j ~ N(0, jitter_rms_s), independent draws at each decision.
+
+Superposition of the measured rising and falling responses carries the driver's asymmetry, the pads',
+channel's and termination's ISI and the pre-shoot of the driver's legs; it assumes that a transition's
+response does not depend on the ones before it (the driver is a switch into a linear line). The
+transitions older than the response's 4.5 ns are taken as settled.
+
+Decision slots: slot j holds the decision whose effective instant s - pa_delay - skew lies in
+[j UI, (j + 1) UI) for slicer E, and the next O decision fills slot j + 1. Slot j decides bit j - lag:
+
+    lag = first - floor((phase - crossing) / UI)
+        phase: E's effective instant modulo 2 UI; first = floor(phase / UI);
+        crossing: where z crosses 0 after a lone rise and a lone fall at tau = 0 (their mean), with
+        vref at mid-swing: the edge of the eye at the slicers' input.
+
+`Stream.push` computes z on a 20 ps grid (25 points a UI): the pad's rows come from a table of every
+pattern of the last H + 1 bits (H = the responses' length in UI, 10) and a table of the neighbours'
+crosstalk over their 127-bit period; the pole is exact at the grid points for an input held over each
+grid step; the decision instants are interpolated linearly. `sweep` uses the same code over all 64
+Vref codes at once, for each of the 32 delay codes. `pad_waveform` and `slicer_input_waveform` take
+the responses at their own 5 ps grid in absolute time, with the lane bench's launch timing: victim bits
+at t0_s + n UI (t0_s the crossing of the launching phase edge), neighbour values held from
+1 ns + 200 ps + (m - 1) UI as celsi.lane's sources.
+
+## Figures as run
+
+From one blocks-bench run a corner (`signoff sim signoff/celsi.toml blocks --corner CORNER`, each
+block run with one ngspice thread, two at a time), schematics of the cells as they stood at each run,
+on signoff's corner headers (typical passives at tt, resistors and capacitors high at ss and low at
+ff). The last row is the model's own pad eye for the lane bench's stimulus (22 words of PRBS7 a bit,
+its neighbours' sources, bits launched after 14 ns), by celsi.eye. The transistor lane's schematic
+eye at ss is 386.8 mV and 0.94 UI (the project's front page, section Results: the lane bench at
+ss_125C_1v71); the lane bench compares the two at every corner.
+
+| Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| pad levels, settled 0 / 1 (V) | 0.689 / 1.112 | 0.658 / 1.054 | 0.719 / 1.168 |
+| crosstalk step peak at the victim pad, neighbour a / b (mV) | 17.3 / 17.3 | 18.6 / 18.6 | 15.5 / 15.5 |
+| preamp fit: gain, limit (V), pole (GHz), delay (ps) | 4.80, 0.852, 2.63, 2.9 | 4.27, 0.765, 2.06, 6.3 | 4.76, 0.968, 3.45, 0.0 |
+| preamp fit residual, rms (mV) | 39.5 | 46.3 | 35.0 |
+| slicer aperture E / O (ps) | 22.8 / 14.1 | 30.9 / 18.5 | 15.0 / 7.4 |
+| slicer offset E / O, pad-referred (mV) | -3.02 / -1.24 | -3.02 / -0.48 | -2.39 / -1.61 |
+| vref at codes 0 / 63 (V) | 0.7607 / 1.0393 | 0.7264 / 0.9834 | 0.7954 / 1.0946 |
+| clk_e after the strobe launch, codes 0 / 31 (ns) | 0.842 / 1.213 | 1.070 / 1.599 | 0.646 / 0.893 |
+| clk_o less clk_e less 500 ps, least / most (ps) | 7.3 / 14.4 | 20.4 / 39.1 | 1.4 / 10.3 |
+| strobe receive path supply sensitivity (ps/mV) | -0.649 | -0.712 | -0.406 |
+| jitter assumed, rms (ps), at 5 mV rms supply noise | 3.24 | 3.56 | 2.03 |
+| input-referred noise, rms (mV) | 0.484 | 0.578 | 0.442 |
+| channel loss at 1 GHz (dB) | 2.486 | 3.074 | 2.072 |
+| pad eye, worst data bit, of the lane bench stimulus through pad_waveform (vref code 32) | 421.4 mV / 0.95 UI | 388.9 mV / 0.96 UI | 446.9 mV / 0.95 UI |
+
+On every corner the logic trained on this model within the specification's rows (the blocks bench's
+training figures: 4 cycles of word latency; 1596, 1279 and 1373 word clocks to train; 0 to 0.5 steps
+from the sweep's centre on delay and Vref). The block runs took 504, 471 and 767 s of wall time at
+tt, ss and ff with two at a time on a machine carrying other simulations; the bench runs eight at a
+time by default (CELSI_BLOCK_WORKERS sets it), the eight strobe decks being the longest, each 11.5 ns
+of transient of the strobe path with its sixteen loads.
+
+## How it is called
+
+    from celsi import params, model
+    p = params.load("tests/cases/model_params_tt.json")        # ParamsError if missing, garbled or unphysical
+    m = model.LinkModel(p, offsets_v=None, skews_s=None, seed=1)
+    s = m.stream(bit)                                           # bit 0 .. 7, with its own history
+    q = s.push(sent, vref_code, delay_code)                     # decisions of the next len(sent) slots
+    m.lag(bit, delay_code)                                      # slot j decides bit j - lag
+    m.sweep(bit, sent, settle_bits)                             # errors [64 vref codes, 32 delay codes]
+    m.sampling_instant_s(bit, "e" or "o", delay_code)           # after the decided bit's launch edge
+    m.pad_waveform(bit, sent, neighbour_a, neighbour_b, t0_s, t_s)
+    m.slicer_input_waveform(bit, sent, neighbour_a, neighbour_b, t0_s, t_s, vref_code=32)
+    m.lane_launch_s(k)                                          # the lane bench's k-th phase crossing
+
+tests/cases/model_params_tt.json is the parameter file of a blocks-bench run at tt_025C_1v80; its
+"generator" names the command. A chunk of 16 bits on all eight streams took 0.7 ms on this machine
+while it carried other simulations (load 4 to 6 on 8 cores).
+
+## Noise and jitter the model assumes
+
+- Input-referred noise: the preamp's integrated output noise from its .noise run (1 MHz to 100 GHz,
+  with its slicers as loads and the 75 ohm source), divided by its small-signal gain, applied at each
+  decision as a Gaussian draw, independent from decision to decision (the preamp's bandwidth is 3 GHz
+  against 1 GHz of decisions per slicer). The slicers' own noise is not in it.
+- Jitter: the strobe receive path's delay against its supply (stb_supply, clk_e, code 16) times a
+  stated supply noise of 5 mV rms on that path (an assumption, not a measurement), as a Gaussian
+  draw at each decision, independent from edge to edge. Jitter of the bench phases, of the data path's
+  own transmitter and of the channel is not in it: the transmitters share the phases with the strobe.
+- Both come from numpy's default generator seeded by (seed, bit); the same seed gives the same
+  decisions.
+
+## What the model leaves out
+
+Mismatch (the per-bit offsets_v stand for it when the caller gives them); the slicers' kickback and
+their dependence on their input's size (the aperture is measured at +-100 mV steps); the preamp's
+dependence on the Vref common mode; nonlinear interaction of successive transitions at the driver;
+crosstalk that depends on the victim's own level; the deserialiser (the decisions are the slicers').
