@@ -149,7 +149,9 @@ while code < 32
   alterparam b3 = $&x3
   alterparam b4 = $&x4
   reset
-  tran 1p 6n
+* 5 ps at most a time step: the same delays as a 1 ps limit within 0.9 ps (ss, all 32 codes: largest
+* step 17.244 against 17.267 ps, range 504.7 against 505.5 ps) in a third of the time
+  tran 1p 6n 0 5p
   let vh = v(vdd)[0]/2
   meas tran t_in when v(stb)=$&vh rise=4
   meas tran t_out when v(stbd)=$&vh rise=1 td=$&t_in

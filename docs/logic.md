@@ -166,20 +166,20 @@ The cases were typed for the bench (each says why in its "about"):
 ## Results
 
 One run of `signoff sim signoff/celsi.toml logic` (logic on the model: Icarus 13 through cocotb 2.1,
-celsi.model.LinkModel on tests/cases/model_params_tt.json, seed 1; 15 to 23 s of CPU a case with the
-simulator, about 1.5 minutes in all): failures = 0, flagged_timeouts = 1, unknown_outputs = 0 (9
-output ports checked).
+celsi.model.LinkModel on tests/cases/model_params_tt.json, the blocks bench's parameter file of
+tt_025C_1v80 with the present strobe path, seed 1; 17 to 28 s of CPU a case with the simulator):
+failures = 0, flagged_timeouts = 1, unknown_outputs = 0 (9 output ports checked).
 
 | Case | Trained delay (sweep's centre) | Vref codes (centres) | Word clocks | Word latency | Flagged bits |
 |---|---|---|---|---|---|
-| logic_skew_offset_a | 17 (17.0) | 31 on every bit (31.5) | 1416 | 4 cycles | none |
-| logic_skew_offset_b | 17 (16.5) | 31 on every bit (31.5) | 1416 | 4 cycles | none |
-| logic_offset_wide | 17 (17.5) | 31 on every bit (31.5) | 1531 | 4 cycles | none |
-| logic_out_of_range | 15 (15.0) | 31, bit 5 32 (no centre) | 1858 | 4 cycles | 5 |
+| logic_skew_offset_a | 23 (23.5) | 31 on every bit (31.5) | 2090 | 4 cycles | none |
+| logic_skew_offset_b | 23 (23.5) | 31 on every bit (31.5) | 2090 | 4 cycles | none |
+| logic_offset_wide | 28 (27.5) | 31 on every bit (31.5) | 2155 | 4 cycles | none |
+| logic_out_of_range | 22 (22.0) | 31, bit 5 32 (no centre) | 2420 | 4 cycles | 5 |
 
-With no offsets or skews (as the blocks bench trains) the same parameter file gave delay 15 against
-a centre of 15.5 (every delay code has full windows on every bit), Vref 31, 1572 word clocks, 4
-cycles of word latency (one run of celsi.training.train).
+The blocks bench trains with no offsets or skews; its runs at the three corners (`signoff sim
+signoff/celsi.toml blocks --corner CORNER`) trained delay 21 (centre 21), 9 (9.5) and 5 (5.5) at tt, ss
+and ff in 1776, 1453 and 1577 word clocks, Vref 31 on every bit, 4 cycles of word latency.
 
 At this parameter file the eye at the slicer is taller than the DAC's span even for the +70 mV bit,
 so every case took the b = 64 path (the window searches of step 2 were not needed); those searches
