@@ -14,7 +14,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= tt_025C_1v80
 SIM = build/signoff/celsi.sim.lane/spec/lane/$(CORNER)
-BLOCKS = build/signoff/celsi.sim.blocks/spec/blocks/$(CORNER)
+BLOCKS = $(SIM)/blocks
 
 .PHONY: setup check-tools lane test plots lane-standins signoff lock
 

@@ -83,3 +83,16 @@ single highest point (at ss the highest point, code 7, lies 3 .. 4 codes before 
 and a faster search (a short wait after a small Vref step, a wide one only after a large step). Not
 adopted in this state: the bars stay at 88.39 um, and the fast corner's offset, which comes from the
 fixed delay, would not move with it.
+
+## The lane on the trained codes (attempt 3's path)
+
+`signoff sim signoff/celsi.toml lane --corner CORNER` at each corner (schematic; block runs, the model
+and training first, then the whole transistor lane, 1 152 bits compared, 0 errors at each corner):
+
+| Corner | trained code (sweep's centre) | worst sampling offset (ps) | row |
+|---|---|---|---|
+| tt_025C_1v80 | 21 (21) | 57.6 (early) | unmet |
+| ss_125C_1v71 | 9 (9.5) | 41.1 (early) | met |
+| ff_n40C_1v89 | 5 (5.5) | 130.0 (late) | unmet |
+
+Best figures: 57.6 ps at tt and 130.0 ps at ff against the row's 50 ps; the row stays in signoff/pending.
