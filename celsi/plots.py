@@ -88,10 +88,10 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     from celsi import channel
-    blocks_run = f"the blocks bench's runs at {args.corner} ({Path(args.blocks).as_posix()})"
+    blocks_run = f"block runs at {args.corner} of {args.run or Path(args.blocks).as_posix()}"
     f, s21 = channel.read_s21(Path(args.blocks) / "runs" / "chan_ac" / channel.AC_FILE)
     channel.plot_channel_loss(f, s21, out / "channel_loss.png",
-                              title=f"ngspice AC of channel/chan_3mm.spice, {blocks_run}")
+                              title=f"ngspice AC of channel/chan_3mm.spice\n{blocks_run}")
     plot_eye(args.lane, out / "eye_tt.png", ngspice.CORNERS[args.corner].vdd,
              title=f"data bit 0 at the receiver pad, transistor lane (schematic), {args.corner}\n"
                    f"run: {args.run or Path(args.lane).as_posix()}")

@@ -49,12 +49,13 @@ The training trace at the typical corner is docs/img/training.png.
 ![Training on the model](docs/img/training.png)
 
 The strobe path was redesigned for this (docs/trim-code.md): a two-stage stb_buf whose duty is set
-against the real preamp, a six-node trim (17.3 ps largest step, 505 ps range at the slow corner), a
+against the real preamp, a six-node trim (its largest step and range at the slow corner in the table), a
 phase-splitter clk_buf sized for its real load, the strobe preamp loaded like a data preamp and a
 byte-wide wire estimate on clk_e and clk_o. Its fixed delay, 443 / 563 / 340 ps (tt / ss / ff) from the
-preamp to clk_e at code 0, is still too long for the trained code to reach mid-eye at the fast corner:
-the row sample_offset stays unmet there after three recorded attempts (docs/attempts/sample_offset.md,
-with its best figure); it stands in signoff/pending.
+preamp to clk_e at code 0 (benches/blocks/stb_path.spice, schematic), is still too long: at the fast
+corner even code 0 samples after mid-eye, and at the typical corner it cuts the start of the window that
+the training centres on, so the row sample_offset stays unmet at tt and ff after three recorded attempts
+(docs/attempts/sample_offset.md, with its best figures); it stands in signoff/pending.
 
 ## Results
 
