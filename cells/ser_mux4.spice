@@ -28,7 +28,7 @@
 * Ports (in order): q0 q1 q2 q3 ph0 ph90 ph180 ph270 out vdd vss
 *   q0..q3       in   CMOS data from ser_retime; q_k must be stable through window k
 *   ph0..ph270   in   CMOS 500 MHz phases, 50% duty, 500 ps apart (the serialiser's last clock edges)
-*   out          out  CMOS serial data at 2 Gb/s, non-inverting; load: sstl_drv input (at most 30 fF) and cw_out
+*   out          out  CMOS serial data at 2 Gb/s, non-inverting; load: sstl_drv input (8.7 fF; sized for 30 fF) and cw_out
 *   vdd vss           1.8 V +-5% (1.71 to 1.89 V); nfet bodies on vss, pfet bodies on vdd
 *
 * Node voltages: every node swings rail to rail (0 or vdd); there is no bias node.
@@ -59,12 +59,15 @@
 *
 * Estimated wire load: cw_out on out (the route to sstl_drv), 5 fF.
 *
-* Bench results (schematic with estimated wire loads; load: kit inverter of 30 fF input capacitance)
-*   benches/blocks/ser_mux4_tb.spice, strobe replica pattern 1 0 1 0, 1 GHz out:
+* Bench results (schematic with estimated wire loads; load: the real next stage, sstl_drv with its
+* ubump_pad and rx_term, 8.7 fF at out by the charge over an edge)
+*   benches/blocks/ser_mux4_tb.spice, strobe replica pattern 1 0 1 0, 1 GHz out
+*   (python3 -m celsi.ngspice benches/blocks/ser_mux4_tb.spice --header HEADER at each corner):
 *     corner          phase->out rise / fall   out rise / fall (10-90%)  duty    supply current
-*     tt_025C_1v80    133 / 135 ps             128 / 77 ps               50.2%   0.26 mA
-*     ss_125C_1v71    168 / 172 ps             156 / 120 ps              50.4%   0.25 mA
-*     ff_n40C_1v89    100 / 106 ps             104 / 55 ps               50.5%   0.26 mA
+*     tt_025C_1v80    117 / 124 ps             95 / 60 ps                50.7%   0.22 mA
+*     ss_125C_1v71    151 / 158 ps             118 / 91 ps               50.7%   0.22 mA
+*     ff_n40C_1v89     87 /  98 ps             75 / 42 ps                51.1%   0.22 mA
+*   (with the earlier bench's 30 fF kit-inverter load: 133 / 135, 168 / 172, 100 / 106 ps; 50.2 .. 50.5 %)
 *   benches/blocks/ser8_tb.spice (PRBS7 data): the same delays for each of the four bits within 1 ps.
 *   Not run: mismatch, phase duty-cycle error, supply noise.
 *
