@@ -34,10 +34,18 @@ def read_run(folder):
     """{row: {corner: value}} and {row: status} from a run folder's spec tables."""
     folder = Path(folder)
     values, status = {}, {}
+    # A row judged on several values at a corner (both slicers, the mismatch samples) shows its worst:
+    # the largest against a max, the smallest against a min.
+    bounds = {row["name"]: ("max" if "max" in row else "min") for row in
+              tomllib.loads((ROOT / "signoff" / "celsi.limits.toml").read_text())["spec"]}
     with open(folder / "spec" / "values.csv", newline="") as stream:
         for entry in csv.DictReader(stream):
             corner = entry["where"].split()[0]
-            values.setdefault(entry["row"], {})[corner] = float(entry["value"])
+            value = float(entry["value"])
+            kept = values.setdefault(entry["row"], {})
+            if corner in kept:
+                value = max(kept[corner], value) if bounds.get(entry["row"]) == "max" else min(kept[corner], value)
+            kept[corner] = value
     abouts = {about: name for name, about, *_ in rows_of_limits()}
     for line in (folder / "spec" / "table.md").read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip("|").split(" | ")]

@@ -73,7 +73,7 @@ SPEC = {
                             "slicer O decision instant after clk_o's rising 50 % point"),
     "sa_offset_e_v": Spec("V", -0.05, 0.05, None, "slicer E systematic offset, pad-referred"),
     "sa_offset_o_v": Spec("V", -0.05, 0.05, None, "slicer O systematic offset, pad-referred"),
-    "dac_vref_v": Spec("V", 0.3, 1.5, DAC_CODES, "vref_dac6 output at codes 0 .. 63"),
+    "dac_vref_v": Spec("V", 0.0, 1.9, DAC_CODES, "vref_dac6 output at codes 0 .. 63, between its string's rails (vss, vdd <= 1.89 V)"),
     "stb_clk_e_s": Spec("s", 0.2e-9, 4e-9, TRIM_CODES,
                         "clk_e's rising 50 % point after the strobe's rising launch edge, codes 0 .. 31"),
     "stb_clk_o_s": Spec("s", 0.5e-9, 5e-9, TRIM_CODES,

@@ -114,3 +114,18 @@ def test_an_extra_figure_with_unit_and_run_is_kept(tmp_path):
     doc = mutated(lambda d: d["parameters"].update(drv_source_up_ohm={"value": 301.0, "unit": "ohm", "run": "x"}))
     p = params.load(write(tmp_path, doc))
     assert p["drv_source_up_ohm"] == 301.0 and p.unit("drv_source_up_ohm") == "ohm"
+
+
+@pytest.mark.parametrize("bad", [-0.01, 1.95])
+def test_a_dac_output_outside_the_rails_is_refused(tmp_path, bad):
+    """The DAC's string runs between vss and vdd (1.89 V at most): a value beyond either rail is no DAC's,
+    while a wide span inside them (1.51 V at code 63) is a DAC's."""
+    def at(value):
+        def change(d):
+            values = list(d["parameters"]["dac_vref_v"]["value"])
+            values[63] = value
+            d["parameters"]["dac_vref_v"].update(value=values)
+        return change
+    with pytest.raises(params.ParamsError):
+        params.load(write(tmp_path, mutated(at(bad))))
+    assert params.load(write(tmp_path, mutated(at(1.51))))["dac_vref_v"][63] == pytest.approx(1.51)

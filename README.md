@@ -59,9 +59,10 @@ the training centres on, so the row sample_offset stays unmet at tt and ff after
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (named in the table's note) with an
-empty HOME: its `signoff run signoff/celsi.toml`, whose last line is the verdict (only SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that all that failed is on signoff/pending). The transistor figures are
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 3dc1e07 with an empty
+HOME: its `signoff run -j 5 signoff/celsi.toml` (the spec check took 37 minutes, the three planted
+faults about 16 more), whose last line is the verdict (only SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that all that failed is on signoff/pending). The transistor figures are
 of schematics of kit transistors and kit passives with junction areas and estimated wire loads; nothing
 is drawn or extracted yet (the receiver front end's layout is pending). Model figures are the link
 model's, on parameters fitted at that corner; a rate from the model is an estimate under the noise and
@@ -74,32 +75,33 @@ bench is not built yet or corners a row does not name.
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
 | prbs_tt: PRBS7 bit errors at 2 Gb/s, all eight data bits, typical corner (transistors) | <= 0 bits | 0 |  |  | met on the schematic |
-| prbs_bits_tt: data bits compared with those sent, typical corner (transistors) | >= 1016 bits | 1088 |  |  | met on the schematic |
+| prbs_bits_tt: data bits compared with those sent, typical corner (transistors) | >= 1016 bits | 1152 |  |  | met on the schematic |
 | prbs: PRBS7 bit errors at 2 Gb/s, all eight data bits, every corner (transistors) | <= 0 bits | 0 | 0 | 0 | met on the schematic |
-| prbs_bits: data bits compared with those sent, every corner (transistors) | >= 1016 bits | 1088 | 1088 | 1088 | met on the schematic |
+| prbs_bits: data bits compared with those sent, every corner (transistors) | >= 1016 bits | 1152 | 1152 | 1152 | met on the schematic |
 | eye_height: eye height at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 200 mV |  | 386.8 |  | met on the schematic |
 | eye_width: eye width at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 0.65 UI |  | 0.94 |  | met on the schematic |
 | eye_width_stretch: eye width at the receiver pad, stretch goal, slow corner (transistors) | >= 0.75 UI |  | 0.94 |  | met on the schematic (stretch) |
-| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 1.032 |  | met on the schematic |
-| energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 2.911 |  |  | met on the schematic |
-| energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 2.911 |  |  | met on the schematic (stretch) |
-| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % |  |  |  | not measured |
-| model_eye_width: model against transistors on the eye width at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % |  |  |  | not measured |
-| rx_offset: receiver input offset before trim, absolute, each slicer, worst of 30 mismatch samples at typical (transistors) | <= 25 mV |  |  |  | not measured |
-| trim_step: largest step of the 5-bit strobe delay trim, slow corner (transistors) | <= 20 ps |  |  |  | not measured |
-| trim_range: delay from code 0 to code 31 of the strobe delay trim, slow corner (transistors) | >= 400 ps |  |  |  | not measured |
-| trim_monotonic: codes whose delay is not above the previous code's, slow corner (transistors) | <= 0 codes |  |  |  | not measured |
-| vref_below_vtt: Vref DAC: VTT less the output at code 0, every corner (transistors) | >= 120 mV |  |  |  | not measured |
-| vref_above_vtt: Vref DAC: the output at code 63 less VTT, every corner (transistors) | >= 120 mV |  |  |  | not measured |
-| vref_monotonic: Vref DAC: codes whose output is not above the previous code's, every corner (transistors) | <= 0 codes |  |  |  | not measured |
-| channel_loss: insertion loss of the victim line at 1 GHz, 50 ohm ports, neighbours terminated (channel model) | >= 2 dB |  |  |  | not measured |
-| word_latency: word-to-word latency in 125 MHz cycles, every corner (logic on the model) | <= 6 cycles |  |  |  | not measured |
-| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles |  |  |  | not measured |
-| training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps |  |  |  | not measured |
-| training_vref: trained Vref code from an exhaustive sweep's centre, absolute, worst bit, every corner (logic on the model) | <= 1 steps |  |  |  | not measured |
-| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks |  |  |  | not measured |
-| logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases |  |  |  | not measured |
-| logic_reset: outputs of the logic that are unknown after reset, Icarus (logic) | <= 0 outputs |  |  |  | not measured |
+| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 0.9927 |  | met on the schematic |
+| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 57.62 | 41.1 | 130 | missed on the schematic |
+| energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.228 |  |  | met on the schematic |
+| energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.228 |  |  | met on the schematic (stretch) |
+| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1333 | 0.9213 | 0.1165 | met on the schematic |
+| model_eye_width: model against transistors on the eye width at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 1.064 | 1.064 | 2.151 | met on the schematic |
+| rx_offset: receiver input offset before trim, absolute, each slicer, worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 17.88 |  |  | met on the schematic |
+| trim_step: largest step of the 5-bit strobe delay trim, slow corner (transistors) | <= 20 ps |  | 17.26 |  | met on the schematic |
+| trim_range: delay from code 0 to code 31 of the strobe delay trim, slow corner (transistors) | >= 400 ps |  | 505.4 |  | met on the schematic |
+| trim_monotonic: codes whose delay is not above the previous code's, slow corner (transistors) | <= 0 codes |  | 0 |  | met on the schematic |
+| vref_below_vtt: Vref DAC: VTT less the output at code 0, every corner (transistors) | >= 120 mV | 139.3 | 128.6 | 149.6 | met on the schematic |
+| vref_above_vtt: Vref DAC: the output at code 63 less VTT, every corner (transistors) | >= 120 mV | 139.3 | 128.4 | 149.6 | met on the schematic |
+| vref_monotonic: Vref DAC: codes whose output is not above the previous code's, every corner (transistors) | <= 0 codes | 0 | 0 | 0 | met on the schematic |
+| channel_loss: insertion loss of the victim line at 1 GHz, 50 ohm ports, neighbours terminated (channel model) | >= 2 dB | 2.486 |  |  | met on the schematic |
+| word_latency: word-to-word latency in 125 MHz cycles, every corner (logic on the model) | <= 6 cycles | 4 | 4 | 4 | met on the schematic |
+| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 1776 | 1453 | 1577 | met on the schematic |
+| training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 0 | 0.5 | 0.5 | met on the schematic |
+| training_vref: trained Vref code from an exhaustive sweep's centre, absolute, worst bit, every corner (logic on the model) | <= 1 steps | 0.5 | 0.5 | 0.5 | met on the schematic |
+| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 0 |  |  | met |
+| logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 1 |  |  | met |
+| logic_reset: outputs of the logic that are unknown after reset, Icarus (logic) | <= 0 outputs | 0 |  |  | met |
 | flow_violations: detailed-route DRC violations of the logic in the kit's stock OpenROAD flow (flow) | <= 0 violations |  |  |  | not measured |
 | flow_derate: on-chip variation derate applied, early and late, in the flow's timing (flow) | >= 5 % |  |  |  | not measured |
 | flow_word_clock: period constrained on the 125 MHz word clock (flow) | <= 8 ns |  |  |  | not measured |
@@ -109,13 +111,37 @@ bench is not built yet or corners a row does not name.
 | slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns |  |  |  | not measured |
 | slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns |  |  |  | not measured |
 
-| Lane run (transistors, `signoff run signoff/celsi.toml`) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+| Lane run (transistors, schematic, on the trained codes; `signoff run signoff/celsi.toml`) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| data bits compared | 1088 | 1088 | 1088 |
+| data bits compared | 1152 | 1152 | 1152 |
 | bit errors | 0 | 0 | 0 |
+| strobe delay code that the logic trained on the model | 21 | 9 | 5 |
+| Vref code of data bit 0 trained on the model | 31 | 31 | 31 |
+| worst sampling offset from the slicer-input eye's centre (ps) | 57.62 | 41.1 | 130 |
+| pad eye height, worst bit (mV) | 420.9 | 386.8 | 446.8 |
+| the model's pad eye height, worst bit (mV) | 421.4 | 390.4 | 447.3 |
+| pad eye width, worst bit (UI) | 0.94 | 0.94 | 0.93 |
+| the model's pad eye width, worst bit (UI) | 0.95 | 0.95 | 0.95 |
+| word clocks of the training before the lane run | 1776 | 1453 | 1577 |
 | data bits simulated | 1408 | 1408 | 1408 |
-| ngspice CPU time (s) | 1876 | 1579 | 1999 |
-| CPU seconds per simulated bit | 1.332 | 1.121 | 1.42 |
+| ngspice CPU time of the lane (s) | 1761 | 1491 | 1951 |
+| CPU seconds per simulated bit | 1.251 | 1.059 | 1.385 |
+
+| Blocks bench (block runs, the model fitted to them, training on it) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| trained strobe delay code | 21 | 9 | 5 |
+| the exhaustive sweep's delay centre | 21 | 9.5 | 5.5 |
+| training word clocks | 1776 | 1453 | 1577 |
+| word-to-word latency (125 MHz cycles) | 4 | 4 | 4 |
+| driver source impedance, pull-up (ohm) | 300.8 | 357.5 | 252.8 |
+| driver source impedance, pull-down (ohm) | 301.3 | 364 | 248.9 |
+| termination (ohm) | 99.98 | 119.1 | 83.93 |
+| microbump pad capacitance (fF) | 119.8 | 138 | 102.7 |
+| strobe duty error, clk_o against clk_e, worst code (ps) | 14.11 | 38.72 | 10.29 |
+| strobe path's delay, code 0 to 31, with its real loads (ps) | 370.7 | 528.3 | 246.1 |
+| preamp input-referred noise that the model assumes (mV rms) | 0.4844 | 0.5779 | 0.442 |
+| sampling jitter that the model assumes (ps rms) | 3.136 | 3.661 | 2.035 |
+| block runs' wall time (s) | 155.4 | 114.6 | 168 |
 <!-- results: end -->
 
 ![Eye at the receiver pad](docs/img/eye_tt.png) ![Channel loss](docs/img/channel_loss.png)
