@@ -59,10 +59,10 @@ the training centres on, so the row sample_offset stays unmet at tt and ff after
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 3dc1e07 with an empty
-HOME: its `signoff run -j 5 signoff/celsi.toml` (the spec check took 37 minutes, the three planted
-faults about 16 more), whose last line is the verdict (only SIGNOFF PASS is signed off; SIGNOFF OPEN
-means that all that failed is on signoff/pending). The transistor figures are
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 1750696 with an empty
+HOME: its `signoff run -j 5 signoff/celsi.toml` (54 minutes in all: the spec check 40, the three planted
+faults 11 more), whose verdict was SIGNOFF OPEN: all that failed is on signoff/pending (only
+SIGNOFF PASS is signed off). The transistor figures are
 of schematics of kit transistors and kit passives with junction areas and estimated wire loads; nothing
 is drawn or extracted yet (the receiver front end's layout is pending). Model figures are the link
 model's, on parameters fitted at that corner; a rate from the model is an estimate under the noise and
@@ -124,8 +124,8 @@ bench is not built yet or corners a row does not name.
 | the model's pad eye width, worst bit (UI) | 0.95 | 0.95 | 0.95 |
 | word clocks of the training before the lane run | 1776 | 1453 | 1577 |
 | data bits simulated | 1408 | 1408 | 1408 |
-| ngspice CPU time of the lane (s) | 1761 | 1491 | 1951 |
-| CPU seconds per simulated bit | 1.251 | 1.059 | 1.385 |
+| ngspice CPU time of the lane (s) | 1977 | 1728 | 2157 |
+| CPU seconds per simulated bit | 1.404 | 1.227 | 1.532 |
 
 | Blocks bench (block runs, the model fitted to them, training on it) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -141,7 +141,7 @@ bench is not built yet or corners a row does not name.
 | strobe path's delay, code 0 to 31, with its real loads (ps) | 370.7 | 528.3 | 246.1 |
 | preamp input-referred noise that the model assumes (mV rms) | 0.4844 | 0.5779 | 0.442 |
 | sampling jitter that the model assumes (ps rms) | 3.136 | 3.661 | 2.035 |
-| block runs' wall time (s) | 155.4 | 114.6 | 168 |
+| block runs' wall time (s) | 127.1 | 139.9 | 232.2 |
 <!-- results: end -->
 
 ![Eye at the receiver pad](docs/img/eye_tt.png) ![Channel loss](docs/img/channel_loss.png)

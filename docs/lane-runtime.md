@@ -64,6 +64,6 @@ an hour with its expansion.
 des8 is now built of the static dff_st (24 MOSFETs in place of dff_tspc's 11, and four more flip-flops
 a bit for the retime of its E register), which adds about 2 100 kit MOSFETs to the eight bits; the
 strobe preamp carries two rx_sa with their rx_sr as its load, and des_div replaces the eight dividers.
-The lane's transient now holds about 5.9 GB and takes 1 500 .. 2 000 s of one ngspice thread (1.06 ..
-1.39 CPU s a simulated bit; the README's lane table gives each corner's figure from the run it names),
+The lane's transient now holds about 5.9 GB and takes 1 500 .. 2 200 s of one ngspice thread (1.06 ..
+1.53 CPU s a simulated bit over two runs of each corner; the README's lane table gives each corner's figure from the run it names),
 after about 2 to 3 minutes of block runs and training on the model at the corner.
