@@ -212,3 +212,12 @@ def test_a_chunk_of_16_bits_on_eight_bits_is_fast():
     per_call = (time.perf_counter() - start) / 50
     # eight bits' chunks of 16: 0.7 ms measured on a loaded 8-core host (load 4 to 6), 0.2 ms idle
     assert per_call < 2e-3
+
+
+def test_the_models_lane_timing_is_the_lane_benchs():
+    """celsi.model keeps the lane bench's launch timing as its own constants (celsi.lane imports the model,
+    so the model cannot import them back): they must stay equal to celsi.lane's."""
+    from celsi import lane, model
+    assert model.LANE_T0_S == lane.T0_S
+    assert model.NEIGHBOUR_SKEW_S == lane.NEIGHBOUR_SKEW_S
+    assert model.UI_S == lane.UI_S
