@@ -48,4 +48,4 @@ lane-standins:
 	$(PYTHON) -m celsi.lane --standins --trim 16 --vref 32 --header $(SIM)/header.spice --out build/lane/standins
 
 signoff:
-	signoff run -j 5 signoff/celsi.toml
+	signoff run -j 6 signoff/celsi.toml

@@ -92,7 +92,12 @@ xlso5 lsp lsn clk_o lsop5 lson5 vdd_l 0 rx_sa
 xlso6 lsp lsn clk_o lsop6 lson6 vdd_l 0 rx_sa
 xlso7 lsp lsn clk_o lsop7 lson7 vdd_l 0 rx_sa
 xlso8 lsp lsn clk_o lsop8 lson8 vdd_l 0 rx_sa
-* eight des8 clock inputs each (clkbuf_2 into its flip-flops' clocks, 18 fF on clk_e's, 12 fF on clk_o's)
+* eight des8 clock inputs each (clkbuf_2 into its flip-flops' clocks, 18 fF on clk_e's, 12 fF on clk_o's).
+* des8's pins now drive its own phase buffers (cells/des8.spice), whose first inverter has a clkbuf_2's
+* input gates; with des8_clocks of benches/loads/des8_clocks.spice and a real des_div in place of these
+* seventeen loads, the bench at ss_125C_1v71 gave step_max_ps 17.256 and range_ps 505.36 against 17.26
+* and 505.4 with these (stb_trim's out is before clk_buf, which isolates it from them), and took two to
+* three times as long; these loads stay.
 xlde1 clk_e 0 0 vdd_l vdd_l lde1 sky130_fd_sc_hd__clkbuf_2
 xlde2 clk_e 0 0 vdd_l vdd_l lde2 sky130_fd_sc_hd__clkbuf_2
 xlde3 clk_e 0 0 vdd_l vdd_l lde3 sky130_fd_sc_hd__clkbuf_2

@@ -3,9 +3,11 @@
 * Function: clk_e = in (true), clk_o = not in, each driving the byte's clock load with the clk_o edge
 *   matched to the clk_e edge of the same input edge. Its real load a side: eight rx_sa clock inputs of
 *   the byte's rx_fe and the strobe preamp's dummy rx_sa (8.9 .. 9.1 fF each, rx_sa's figure: 81 fF),
-*   eight des8 clock inputs (one kit clkbuf_2 each, 1.7 fF: 13 fF) and, on clk_e, des_div's clkbuf_2
-*   (2.2 fF), the byte-wide clock wire (cw_clk_e, cw_clk_o: 100 fF each, estimated wire load) and
-*   the output stage's own drains (about 20 fF): about 215 fF on clk_e, 210 fF on clk_o.
+*   eight des8 clock inputs (the first inverter of des8's phase buffer each, nfet 0.42 / pfet 1.0 um
+*   at l = 0.15 um, the input gate area of the kit clkbuf_2, whose Liberty figure is 1.7 fF: 13 fF) and,
+*   on clk_e, des_div's clkbuf_2 (2.2 fF), the byte-wide clock wire (cw_clk_e, cw_clk_o: 100 fF each,
+*   estimated wire load) and the output stage's own drains (about 20 fF): about 215 fF on clk_e,
+*   210 fF on clk_o.
 * Topology: a phase splitter, each path one delay element and one output stage from in:
 *   true path:       in -> e1 (5/10) -> clk_e (14/28)
 *   complement path: in -> transmission gate (nfet 5, pfet 10, always on) -> o0 -> clk_o (14/28)
@@ -16,8 +18,9 @@
 * Ports: in (from stb_trim; e1's gate, about 22 fF, and through the transmission gate clk_o's 14/28 um
 *   output stage, about 63 fF), clk_e, clk_o, vdd, vss.
 * Supply: vdd 1.71 to 1.89 V. No static current; mean supply current with the 1 GHz strobe and the
-*   byte's load 0.95 .. 0.97 mA at ss_125C_1v71, 0.99 .. 1.00 mA at tt_025C_1v80, 1.03 .. 1.04 mA at ff_n40C_1v89
-*   (benches/blocks/stb_path.spice, current_code lines: C V f = 2 * 215 fF * 1.8 V * 1 GHz ~ 0.77 mA).
+*   byte's load 0.95 .. 0.98 mA at ss_125C_1v71, 0.99 .. 1.00 mA at tt_025C_1v80, 1.03 .. 1.04 mA at ff_n40C_1v89
+*   (benches/blocks/stb_path.spice, schematic, codes 0..31, current_code lines: C V f = 2 * 215 fF *
+*   1.8 V * 1 GHz ~ 0.77 mA).
 * Node voltages: all nodes full swing 0..vdd.
 *
 * Sizes and why (slow corner, ss, 1.71 V, 125 C):
@@ -26,10 +29,11 @@
 *   slicer clocks and eight 10 fF des8 clocks that the blocks do not have).
 * - e1 5/10 um drives the 14/28 gate (~ 63 fF): fan-out ~ 4; the transmission gate's nfet 5 um and
 *   pfet 10 um have about e1's resistance into the same gate.
-* - Measured delays (benches/blocks/stb_path.spice, code 0; in rising to clk_e rising / in falling to
-*   clk_o rising): 151.3 / 138.2 ps at ss_125C_1v71, 120.1 / 110.2 ps at tt_025C_1v80, 89.4 / 82.9 ps
-*   at ff_n40C_1v89 (code 31: 179.0 / 169.2 ps at ss, the trim's slower output edge). The complement
-*   path is about 10 ps the faster, which takes out part of the preamp's duty error (see stb_buf).
+* - Measured delays (benches/blocks/stb_path.spice, schematic, with the byte's real clock loads, code 0;
+*   in rising to clk_e rising / in falling to clk_o rising): 151.4 / 138.3 ps at ss_125C_1v71,
+*   120.2 / 110.2 ps at tt_025C_1v80, 89.4 / 82.9 ps at ff_n40C_1v89 (code 31: 179.1 / 169.3 ps at ss,
+*   the trim's slower output edge). The complement path is about 10 ps the faster, which takes out
+*   part of the preamp's duty error (see stb_buf).
 * Junction areas: one finger, ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 .subckt clk_buf in clk_e clk_o vdd vss
 * true path: two inverters

@@ -18,125 +18,220 @@
 *   Which clk_e edges end words is set by des_div, the same for all eight bits; word alignment
 *   (which sliced bit is the first of a word) belongs to the logic.
 *
-* Topology (the flip-flops are dff_st of cells/dff_st.spice, a static master-slave of 24 kit
-*   MOSFETs; the clock buffers are the kit's sky130_fd_sc_hd cells; the decks that use this cell
-*   include both)
-*   clk_e -> clkbuf_2 -> cke : O register and E retime (8 dff_st)
-*   clk_o -> clkbuf_2 -> cko : E register (4 dff_st)
-*   wclk  -> clkbuf_2 -> wck : word register (8 dff_st)
-*   E register: q_e -> se0 -> se1 -> se2 -> se3 (se0 newest);  O register: q_o -> so0 .. so3
+* Topology (the flip-flops are dff_ms of cells/dff_ms.spice, a static master-slave of 16 kit MOSFETs
+*   with no clock, input or output stage of its own; the decks that use this cell include it; everything
+*   else here is kit MOSFETs, no standard cell)
+*   strobe phases: clk_e -> ce1 -> ce2 -> ce3 -> cke and clk_o -> co1 -> co2 -> co3 -> cko, four
+*     inverters a pin. clk_e and clk_o are complementary, so cke and cko are the two clock phases of
+*     all twelve strobe-clocked flip-flops, in place of each flip-flop's own two clock inverters:
+*     E register (samples on clk_o rising): ckp = cko, ckn = cke
+*     O register and E retime (on clk_e rising): ckp = cke, ckn = cko
+*   word phases: wclk -> wckb -> wck (ckp of the word register) -> wckn (its ckn), three inverters
+*   input inverters: q_e -> qeb, q_o -> qob (0.42 / 0.64 um each, the pins' only load)
+*   E register: qeb -> se0 -> se1 -> se2 -> se3 (se0 newest);  O register: qob -> so0 .. so3
 *   E retime:   re_j <- se_j on cke (j = 0 .. 3)
-*   word register: 8 dff_st on wck: dout(2i) <- re(3-i), dout(2i+1) <- so(3-i), i = 0..3
-*   MOSFETs: 498 (20 dff_st of 24, three clkbuf_2 of 6).
+*   word register: 8 dff_ms on wck / wckn: wq(2i) <- re(3-i), wq(2i+1) <- so(3-i), i = 0..3
+*   output inverters: dout_j = not wq_j (1.5 / 0.75 um)
+*   Polarity: the input inverters make se*, so*, re* and wq* hold the complement of each bit; the
+*   output inverters restore it, so that dout is the bit as sliced (the bit map above).
+*   MOSFETs: 362 (20 dff_ms of 16 = 320, the two strobe phase buffers 16, the word phases 6, input
+*   inverters 4, output inverters 16). Before: 498 (20 dff_st of 24, three kit clkbuf_2 of 6): 27 %
+*   fewer.
 *
 * Ports
-*   q_e, q_o   in   CMOS data from rx_fe's two latches; each drives one dff_st d input (1.38 .. 1.39 fF,
-*                   cells/dff_st.spice)
-*   clk_e      in   strobe, 1 GHz; one clkbuf_2 input, as clk_o's (10 fF allowed); des_words' charge
-*                   over an edge on the clk_e pin, 4.44 / 3.37 / 3.35 fF (tt / ss / ff), also holds
-*                   des_div's clkbuf_2 on the same net
-*   clk_o      in   complement of clk_e; one clkbuf_2 input (1.66 / 1.67 / 1.67 fF, same method)
-*   dout0..7   out  the word, CMOS, changing 290 .. 300 / 379 .. 384 / 499 .. 515 ps (ff / tt / ss)
+*   q_e, q_o   in   CMOS data from rx_fe's two latches; each drives one inverter input (0.42 / 0.64 um,
+*                   as dff_st's d input, with which the rx_fe and rx_sa benches load them): 1.35 / 1.37 /
+*                   1.38 fF (tt / ss / ff; des_words' charge over an edge)
+*   clk_e      in   strobe, 1 GHz; one inverter input (0.42 / 1.0 um); des_words' charge over an edge on
+*                   the clk_e pin, which also holds des_div's clkbuf_2: 3.41 / 3.51 / 4.58 fF (before:
+*                   4.44 / 3.37 / 3.35 fF); des8's pin alone 1.83 / 1.81 / 1.84 fF
+*                   (charge over a rising edge behind 50 ohm, a run-folder deck not kept; the old cell's
+*                   clkbuf_2 1.72 / 1.71 / 1.75 fF)
+*   clk_o      in   complement of clk_e; the same input: 1.75 / 1.81 / 1.76 fF (des_words; before 1.66 /
+*                   1.67 / 1.67 fF); alone 1.76 / 1.79 / 1.79 fF (old 1.68 / 1.69 / 1.70 fF)
+*   dout0..7   out  the word, CMOS, changing 303 .. 395 / 412 .. 515 / 226 .. 302 ps (tt / ss / ff)
 *                   after wclk rises at this pin (at des_div's output), so that the logic's capture
-*                   flip-flops on the same wclk take the previous word;
-*                   each sized for one dfxtp D input of the logic plus cw_dout* (5 fF)
-*   wclk       in   the byte's word clock from des_div, 250 MHz; one clkbuf_2 input (2.2 fF, the kit's
-*                   Liberty figure)
-*   vdd, vss        1.71 .. 1.89 V; nfet bodies (and the kit cells' VNB) on vss, pfet bodies (VPB) on vdd
+*                   flip-flops on the same wclk take the previous word (before: 379 .. 384 / 499 .. 515 /
+*                   290 .. 300 ps); each for one dfxtp D input of the logic plus cw_dout* (5 fF)
+*   wclk       in   the byte's word clock from des_div, 250 MHz; one inverter input (0.42 / 1.0 um, as
+*                   the kit clkbuf_2's that it replaces, 2.2 fF in the kit's Liberty): 1.78 / 1.79 /
+*                   1.81 fF (the same deck; the old cell's clkbuf_2 1.70 / 1.70 / 1.73 fF)
+*   vdd, vss        1.71 .. 1.89 V; nfet bodies on vss, pfet bodies on vdd
 *
 * Branch currents and node voltages
 *   Every internal net is full-swing CMOS (0 or vdd), driven or held in both levels of every clock
-*   (dff_st is static: with the strobe stopped, clk_e parks one register on a low clock and clk_o
-*   the other on a high one, and both keep their bits). No static branch.
-*   Average supply current with 2 Gb/s PRBS7 data (des_words' i_vdd_ua): 460 uA (tt), 448 uA (ss),
-*   474 uA (ff); 0.83 mW at tt, about 0.41 pJ a bit (the TSPC flip-flops and des8's own divider drew
-*   242 / 235 / 250 uA). At the operating point (clocks at the bench's t = 0 levels; des_words'
-*   i_op_ua): 0.018 uA (tt), 37 uA (ss), 0.003 uA (ff); at ss the dc solution leaves one slave latch
-*   (xso0) at its balance point (s, sn at 0.89 / 0.84 V), which conducts; the first clock edge sets
-*   it, as the bench's word checks show.
+*   (dff_ms is static: with the strobe stopped, clk_e and clk_o stand at opposite levels, so cke and
+*   cko do too; one register then sits on a low clock and the other on a high one, and each
+*   flip-flop has one latch driven through its transmission gate from a static output and the other
+*   held by its feedback). No static branch.
+*   Average supply current with 2 Gb/s PRBS7 data (des_words' i_vdd_ua): 402 uA (tt), 393 uA (ss),
+*   415 uA (ff); before: 460 / 448 / 474 uA. 0.72 mW at tt, about 0.36 pJ a bit. Most of it is the
+*   strobe phase buffers with the twelve flip-flops' clock gates (about 45 fF a phase at 1 GHz).
+*   At the operating point (clocks at the bench's t = 0 levels; des_words' i_op_ua): 0.011 uA (tt),
+*   0.21 uA (ss), 0.002 uA (ff); the old cell's 37 uA at ss (a slave latch left at its balance point
+*   by the dc solution) is gone.
 *
-* Sizes and the reasons for them (t_cq, t_su, t_h: a dff_st's clock-to-q, setup and hold;
-*   cells/dff_st.spice gives t_cq 176 .. 317 ps (20 fF; 134 .. 244 ps with 3 fF), t_su 43 .. 84 ps
-*   and t_h -27 .. -16 ps with 40 ps clock edges, 20 .. 43 ps and 2 .. 14 ps with 200 ps edges)
-*   - Input clock buffers clkbuf_2: the byte-wide clock allows 10 fF a pin; eight flip-flop clocks on
-*     cke are 8 x 1.64 fF = 13 fF, plus cw_cke 4 fF, so a buffer is needed (2.2 fF at its input);
-*     clk_o gets the same buffer so that both samplers are delayed alike.
+* Sizes and the reasons for them (t_su, t_h: a dff_ms's setup and hold against its ckp phase's
+*   50 % rising point, and t_cq its clock-to-q from there (q rising, into two d inputs): 106 / 133 /
+*   76 ps, -67 / -82 / -55 ps and 93 / 124 / 75 ps at tt / ss / ff, from cells/dff_ms.spice's figures; the
+*   phase itself comes 233 / 301 / 180 ps after the buffer's input pin)
+*   - Shared phases in place of local clock inverters: 4 MOSFETs a flip-flop (80) for 16 in the
+*     strobe buffers and 6 on wclk. Taking the two strobe phases from the two complementary pins
+*     keeps them aligned to the strobe's own complement (clk_buf's skew is a few ps); the flip-flop
+*     bench (cells/dff_ms.spice) finds no error in a flip-flop, in the next one on the same phases (a
+*     race through both) or in one on the opposite phases until clk_o lags clk_e by 241 / 291 / 156 ps
+*     or leads it by 341 / 297 / 378 ps (tt / ss / ff).
+*   - Strobe phase buffers, four inverters a pin: 0.42 / 1.0 um at the pin (the clkbuf_2's input size
+*     that it replaces, so that the pin load stays about 1.8 fF); 0.6 / 1.4 um at l = 0.3 um, 1.2 / 2.8,
+*     3.0 / 7.2 um (fan-out about 3 a stage). Each phase carries 27.0 (cke: nfet 11.84, pfet 15.2 um)
+*     or 28.6 um (cko: nfet 10.96, pfet 17.68 um) of clock gate, about 37 fF, and cw_cke / cw_cko 6 fF
+*     (each phase runs over all twelve flip-flops); edges 81 / 69 ps (tt), 91 / 89 ps (ss), 60 / 67 ps
+*     (ff; cke / cko 10-90 % rising, des_words), against the old cke's 149 / 174 / 138 ps. Four stages
+*     and the long second stage set the sampling point: with two stages (0.42 / 1.0, 1.5 / 3.6 um)
+*     both registers sampled about 50 ps earlier and the input setup margins fell to 243 / 231 ps at
+*     tt (failure note des8-shared-clock-sampling-point). clk_e -> cke: 231 / 297 / 177 ps.
+*   - Word phases: wclk -> xcw1 0.42 / 1.0 um (the pin load, as the clkbuf_2 it replaces) -> xcw2
+*     1.2 / 2.8 um -> wck, which carries the eight ckp gate sets (17 um) and xcw3's 3.4 um (about
+*     27 fF) and cw_wck 5 fF; xcw3 1.0 / 2.4 um -> wckn, the eight ckn gate sets (20 um, about 26 fF)
+*     and cw_wckn 5 fF. wckn lags wck by xcw3, so both phases stand high for that lag after wck rises
+*     and both low after it falls; the word register's inputs are steady then (the word-load window
+*     below). wck rising edge 125 / 152 / 110 ps (before 159 / 183 / 146 ps).
+*   - Input inverters 0.42 / 0.64 um: dff_st's input stage, so that q_e and q_o keep the load (1.4 fF)
+*     and the isolation from a transmission gate's charge that rx_fe and rx_sr were designed with.
+*   - Registers and retime: dff_ms with no output stage; a q drives at most two d inputs.
+*   - Output inverters 1.5 / 0.75 um (dff_st's output stage): dout's dfxtp D input (1.7 fF) and 5 fF.
 *   - Sampling point: a q_e bit is valid from t_slice + 0.25 ns to t_slice + 1.15 ns (the lane plan's
-*     150 .. 250 ps latch delay, held 1 ns); clk_o rises at t_slice + 0.5 ns, so the sampler's window
-*     is 0.25 ns + t_buf on the setup side and 0.65 ns - t_buf on the hold side, before t_su and t_h.
+*     150 .. 250 ps latch delay, held 1 ns); clk_o rises at t_slice + 0.5 ns, and the E register
+*     samples about a phase-buffer delay after it; des_margin's margins below.
 *   - E retime: the E register changes at T_k - 0.5 ns + t_buf + t_cq (clk_o's edge before clk_e edge
 *     k) and again 1 ns later; cke takes it at T_k + t_buf, so the retime has 0.5 ns - t_cq - t_su on
 *     the setup side and 0.5 ns + t_cq - t_h on the hold side (des_words' retime_setup_skew and
-*     retime_hold_skew, the clk_e buffer's edge cke against the E register's last and next changes:
-*     319 / 668 ps at tt, 248 / 729 ps at ss, 365 / 621 ps at ff; t_su 20 .. 43 ps).
-*   - Word-load window: with the E retime, the O register and the retimed E register change together at
-*     T_k + t1 (t1 = t_buf + t_cq after clk_e edge k) and next at T_k + 1 ns + t1, so wck must rise at
-*     T_k + t1 + b with
-*         t_su  <  b  <  1 ns - t_h
-*     a window of about 0.9 ns. Without the retime the E register's change at T_k + 0.5 ns + t1 would
-*     close it at 0.5 ns - t_h: with b as measured below, wck would come before that change by only
-*     0.5 ns - b = 154 / 17 / 229 ps (tt / ss / ff), 17 ps at ss against t_h = 14 ps (a hand figure
-*     from the measured b: the shared divider's kit flip-flop and buffers are slower than the
-*     registers' own clock path).
-*     des_div's path clk_e -> ckd -> dv1 -> wclk, then this cell's clkbuf_2 to wck, gives
-*     b = 346 / 483 / 271 ps (tt / ss / ff, des_words' word_setup_skew: wck rising minus the last
-*     change of so* and re*), and the next change comes 637 / 495 / 711 ps after wck (word_hold_skew):
-*     at least 251 ps clear of t_su and 481 ps clear of t_h (200 ps edge figures) at every corner.
-*     wck's rising edge is 159 / 183 / 146 ps (10-90 %, wck_rise), cke's 149 / 174 / 138 ps.
-*   - Word register and registers: dff_st; its output stage (1.5 / 0.75 um) drives 1.7 fF + 5 fF.
+*     retime_hold_skew, cke against the E register's last and next changes: 412 / 570 ps at tt,
+*     386 / 597 ps at ss, 430 / 560 ps at ff; before 319 / 668, 248 / 729, 365 / 621 ps).
+*   - Word-load window: the O register and the retimed E register change together at T_k + t1
+*     (t1 = t_buf + t_cq after clk_e edge k) and next at T_k + 1 ns + t1, so wck must rise at
+*     T_k + t1 + b with t_su < b < 1 ns - t_h. des_div's path clk_e -> ckd -> dv1 -> wclk, then this
+*     cell's xcw1, xcw2 to wck, gives b = 363 / 519 / 287 ps (tt / ss / ff, des_words'
+*     word_setup_skew: wck rising minus the last change of so* and re*), and the next change comes
+*     609 / 441 / 688 ps after wck (word_hold_skew); before 346 / 637, 483 / 495, 271 / 711 ps, with
+*     wck then the clkbuf_2's output ahead of dff_st's own clock inverters. Against dff_ms's t_su and
+*     t_h the window is at least 211 ps clear on the setup side (ff; 257 ps at tt, 386 ps at ss) and
+*     523 ps on the hold side (ss); the old cell's header gave 251 ps (ff) and 481 ps (ss) against
+*     dff_st's t_su and t_h (200 ps clock edges). The retime is at least 253 ps clear of t_su (ss;
+*     before 205 ps against dff_st's 43 ps).
 *
 * Power-up and reset: des8 has no reset and needs none: its registers hold data only, and the word
 *   boundary is des_div's (reset by the logic). The word is undefined until the first wclk edge.
 *
-* Benches (what was run, at tt_025C_1v80, ss_125C_1v71, ff_n40C_1v89; schematic): benches/blocks/
-*   des_words.spice (one des8 on des_div with the rest of the byte's word-clock load, 18 PRBS7 words,
-*   each checked at 1, 2 and 3.8 ns after wclk rises: no error at any corner),
-*   benches/blocks/des_start.spice (des_div's reset and release with this load) and
-*   benches/blocks/des_margin.spice (setup and hold of q_e and q_o by bisection on their delay, to
-*   12 ps). Input margins against the lane plan's 150 .. 250 ps latch delay (setup = limit - 250 ps,
-*   hold = 150 ps - limit), q_e / q_o:
-*     tt: setup 290 / 325 ps, hold 573 / 524 ps;  ss: setup 313 / 348 ps, hold 524 / 491 ps;
-*     ff: setup 290 / 313 ps, hold 573 / 557 ps.
-*   With the TSPC flip-flops and the divider inside des8 they were tt: setup 266 / 278, hold 508 / 491;
-*   ss: 290 / 313, 475 / 442; ff: 266 / 278, 524 / 508 ps: every margin is as large or larger (the
-*   static flip-flop's negative hold and its smaller clock load on cke and cko).
-*   Not run: mismatch, supply noise, clock duty-cycle error, layout.
+* Figures (schematic; python3 -m celsi.ngspice DECK --header HEADER in a run folder at each corner)
+*   benches/blocks/des_words.spice: one des8 on des_div with the rest of the byte's word-clock load
+*     (benches/blocks/des_wclk_load.spice), 18 PRBS7 words, each checked at 1, 2 and 3.8 ns after wclk
+*     rises; benches/blocks/des_start.spice: des_div's reset and release with this load;
+*     benches/blocks/des_margin.spice: setup and hold of q_e and q_o by bisection on their delay, to
+*     12 ps, against the lane plan's 150 .. 250 ps latch delay (setup = limit - 250 ps, hold =
+*     150 ps - limit).
+*                                          tt_025C_1v80   ss_125C_1v71   ff_n40C_1v89
+*   des_words: word / bit errors            0 / 0 of 18    0 / 0 of 18    0 / 0 of 18 words
+*   des_words: supply current                  402            393            415       uA
+*     (before)                                (460)          (448)          (474)
+*   des_words: retime setup / hold skew     412 / 570      386 / 597      430 / 560    ps
+*   des_words: word setup / hold skew       363 / 609      519 / 441      287 / 688    ps
+*   des_words: wclk -> dout                 303 .. 395     412 .. 515     226 .. 302   ps
+*   des_start: failures (runs 1 .. 7)           0              0              0
+*   des_margin: q_e setup / hold margin     337 / 524      360 / 475      325 / 541    ps
+*     (before)                             (290 / 573)    (313 / 524)    (290 / 573)
+*   des_margin: q_o setup / hold margin     337 / 508      360 / 475      325 / 541    ps
+*     (before)                             (325 / 524)    (348 / 491)    (313 / 557)
+*   The input margins moved towards the setup side by 35 .. 47 ps (q_e) and 12 ps (q_o), and the hold
+*   margins lost 16 .. 49 ps; the setup margin, the smaller of each pair, grew at every corner (a
+*   slicer given a small input resolves late, while no latch output can come before its clock edge).
+*   des_start: wclk held low under rst (below 40 mV, also under the 10 ns supply ramp), first rise
+*   after the 4th clk_e edge after a release (3rd for the release 80 ps after an edge), every 4.00 ns,
+*   held low again after rst rises, at each corner.
+*   ngspice time of one des8 alone (1 GHz strobe, 250 MHz word clock, 40 ns, KLU, tt, one thread; a
+*   run-folder deck not kept): transient 28.0 s, of which device evaluation (load) 21.0 s, against
+*   43.4 s and 33.2 s for the old cell, on the same 2637 time points: 36 % less for 27 % fewer MOSFETs.
+*   Not run: mismatch, supply noise, clock duty-cycle error, layout; the transistor lane with this cell.
 *
 .subckt des8 q_e q_o clk_e clk_o dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 wclk vdd vss
-* ---- clock input buffers
-xbce clk_e vss vss vdd vdd cke sky130_fd_sc_hd__clkbuf_2
-xbco clk_o vss vss vdd vdd cko sky130_fd_sc_hd__clkbuf_2
-xbw wclk vss vss vdd vdd wck sky130_fd_sc_hd__clkbuf_2
+* ---- strobe phases: clk_e -> ce1 -> ce2 -> ce3 -> cke, clk_o -> co1 -> co2 -> co3 -> cko (four inverters a pin)
+xce1n ce1 clk_e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xce1p ce1 clk_e vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xce2n ce2 ce1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xce2p ce2 ce1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.3 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xce3n ce3 ce2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xce3p ce3 ce2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xce4n cke ce3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xce4p cke ce3 vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98
+xco1n co1 clk_o vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xco1p co1 clk_o vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xco2n co2 co1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xco2p co2 co1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.3 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xco3n co3 co2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xco3p co3 co2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xco4n cko co3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xco4p cko co3 vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98
 * estimated wire load
-cw_cke cke vss 4f
+cw_cke cke vss 6f
 * estimated wire load
-cw_cko cko vss 4f
+cw_cko cko vss 6f
+* ---- word phases: wclk -> wckb -> wck (ckp) -> wckn (ckn)
+xcw1n wckb wclk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcw1p wckb wclk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcw2n wck wckb vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcw2p wck wckb vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xcw3n wckn wck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcw3p wckn wck vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 * estimated wire load
 cw_wck wck vss 5f
-* ---- E register: q_e sampled on clk_o rising, se0 newest
-xse0 q_e cko se0 vdd vss dff_st
-xse1 se0 cko se1 vdd vss dff_st
-xse2 se1 cko se2 vdd vss dff_st
-xse3 se2 cko se3 vdd vss dff_st
-* ---- E retime: the E register taken again on clk_e rising, so that all eight bits change together
-xre0 se0 cke re0 vdd vss dff_st
-xre1 se1 cke re1 vdd vss dff_st
-xre2 se2 cke re2 vdd vss dff_st
-xre3 se3 cke re3 vdd vss dff_st
-* ---- O register: q_o sampled on clk_e rising, so0 newest
-xso0 q_o cke so0 vdd vss dff_st
-xso1 so0 cke so1 vdd vss dff_st
-xso2 so1 cke so2 vdd vss dff_st
-xso3 so2 cke so3 vdd vss dff_st
-* ---- word register on wck: even douts from the retimed E register, odd douts from the O register
-xw0 re3 wck dout0 vdd vss dff_st
-xw1 so3 wck dout1 vdd vss dff_st
-xw2 re2 wck dout2 vdd vss dff_st
-xw3 so2 wck dout3 vdd vss dff_st
-xw4 re1 wck dout4 vdd vss dff_st
-xw5 so1 wck dout5 vdd vss dff_st
-xw6 re0 wck dout6 vdd vss dff_st
-xw7 so0 wck dout7 vdd vss dff_st
+* estimated wire load
+cw_wckn wckn vss 5f
+* ---- input inverters: qeb = not q_e, qob = not q_o (the registers hold the complement of each bit)
+xie_n qeb q_e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xie_p qeb q_e vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xio_n qob q_o vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xio_p qob q_o vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+* ---- E register: q_e sampled on clk_o rising (ckp = cko, ckn = cke), se0 newest
+xse0 qeb cko cke se0 vdd vss dff_ms
+xse1 se0 cko cke se1 vdd vss dff_ms
+xse2 se1 cko cke se2 vdd vss dff_ms
+xse3 se2 cko cke se3 vdd vss dff_ms
+* ---- E retime: the E register taken again on clk_e rising (ckp = cke, ckn = cko), so that all eight bits change together
+xre0 se0 cke cko re0 vdd vss dff_ms
+xre1 se1 cke cko re1 vdd vss dff_ms
+xre2 se2 cke cko re2 vdd vss dff_ms
+xre3 se3 cke cko re3 vdd vss dff_ms
+* ---- O register: q_o sampled on clk_e rising (ckp = cke, ckn = cko), so0 newest
+xso0 qob cke cko so0 vdd vss dff_ms
+xso1 so0 cke cko so1 vdd vss dff_ms
+xso2 so1 cke cko so2 vdd vss dff_ms
+xso3 so2 cke cko so3 vdd vss dff_ms
+* ---- word register on wck: even bits from the retimed E register, odd bits from the O register
+xw0 re3 wck wckn wq0 vdd vss dff_ms
+xw1 so3 wck wckn wq1 vdd vss dff_ms
+xw2 re2 wck wckn wq2 vdd vss dff_ms
+xw3 so2 wck wckn wq3 vdd vss dff_ms
+xw4 re1 wck wckn wq4 vdd vss dff_ms
+xw5 so1 wck wckn wq5 vdd vss dff_ms
+xw6 re0 wck wckn wq6 vdd vss dff_ms
+xw7 so0 wck wckn wq7 vdd vss dff_ms
+* ---- output inverters: dout_j = not wq_j, the bit as sliced
+xo0n dout0 wq0 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xo0p dout0 wq0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xo1n dout1 wq1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xo1p dout1 wq1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xo2n dout2 wq2 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xo2p dout2 wq2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xo3n dout3 wq3 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xo3p dout3 wq3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xo4n dout4 wq4 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xo4p dout4 wq4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xo5n dout5 wq5 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xo5p dout5 wq5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xo6n dout6 wq6 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xo6p dout6 wq6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xo7n dout7 wq7 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xo7p dout7 wq7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * estimated wire load (cw_dout0 .. cw_dout7)
 cw_dout0 dout0 vss 5f
 cw_dout1 dout1 vss 5f

@@ -27,7 +27,9 @@
 * Ports (in order): clk_e rst wclk vdd vss
 *   clk_e  in   strobe, 1 GHz, from clk_buf; one clkbuf_2 input (2.2 fF, the kit's Liberty figure)
 *   rst    in   the logic's reset, active high, CMOS; one inv_1 input (2.3 fF, Liberty)
-*   wclk   out  word clock to the eight des8 (one clkbuf_2 input each, 2.2 fF, Liberty: 17 fF) and the
+*   wclk   out  word clock to the eight des8 (each its wck buffer's first inverter, 1.78 .. 1.81 fF by
+*               charge over an edge, tt .. ff, cells/des8.spice; the former clkbuf_2's Liberty figure was 2.2 fF and
+*               this sum 17 fF, kept) and the
 *               logic's capture flops (64 sky130_fd_sc_hd__dfxtp_1 CLK pins, 1.8 fF each, Liberty:
 *               115 fF), plus cw_wclk (the byte-wide route, estimated): about 190 fF in all
 *   vdd, vss    1.71 .. 1.89 V; the kit cells' VNB on vss, VPB on vdd

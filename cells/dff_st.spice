@@ -3,9 +3,13 @@
 * Function
 *   q takes the value of d at each rising edge of clk and holds it until the next rising edge, however
 *   long the clock stays high or low: every internal node is driven or held by feedback in both clock
-*   levels. Non-inverting. No reset. The flip-flop of des8 (20 a bit), whose clocks clk_e and clk_o
-*   stop whenever the strobe does (they are complementary, so a stopped strobe parks one register on a
-*   low clock and the other on a high one). The dynamic cells/dff_tspc.spice, 11 MOSFETs, left a stored
+*   levels. Non-inverting. No reset. It was the flip-flop of des8 (20 a bit), whose clocks clk_e and
+*   clk_o stop whenever the strobe does (they are complementary, so a stopped strobe parks one register
+*   on a low clock and the other on a high one); des8 now uses cells/dff_ms.spice, this cell's core
+*   without its two clock inverters, its input inverter and its output inverter, on clock phases that
+*   one buffer makes for a whole register (16 MOSFETs in place of 24). This cell stays as des8's data
+*   input in benches/blocks/rx_fe_tb.spice and rx_sa_tb.spice (its input inverter, 0.42 / 0.64 um, is
+*   des8's input stage on q_e and q_o) and as the reference for dff_ms's figures. The dynamic cells/dff_tspc.spice, 11 MOSFETs, left a stored
 *   bit on a floating node while the clock stood still (failure note dff_tspc-stopped-clock), and
 *   keepers on those nodes slowed it several-fold (failure note dff_tspc-keepers); it stays in
 *   ser_retime only, whose clocks (clk250 and ph0, from the clock source) run whenever the serialiser
@@ -80,7 +84,7 @@
 *   322 / 230, 418 / 324, 263 / 174 ps; setup / hold 78 / -21, 107 / -39, 61 / -16 ps; 21 / 20 / 23 uA.
 *   This cell is 65 .. 126 ps slower from clock to q than the TSPC cell; against the kit's flip-flop it
 *   is 70 .. 110 ps faster on the rising output and as fast on the falling one, with negative hold.
-*   What ser8 and des8 need from it: setup under 0.2 ns and clock-to-q under 0.45 ns at ss inside
+*   What ser8 and des8 needed from it (when it was des8's): setup under 0.2 ns and clock-to-q under 0.45 ns at ss inside
 *   des8 (the E retime takes the E register 0.5 ns after it changes), positive clock-to-q for the hold
 *   side of ser_retime's windows (ser_retime's header); in the blocks: benches/blocks/ser8_tb.spice
 *   (ser_retime) and benches/blocks/des_words.spice, des_start.spice, des_margin.spice (des8).

@@ -3,7 +3,8 @@
 * Function: turns rx_preamp's differential strobe output (common mode about vdd - 0.4 V, each side
 *   swinging about 0.8 V at the full line swing, 1 GHz) into a full-swing CMOS clock for stb_trim.
 *   out rises when inp rises above inn. Its rise is made slower than its fall, to take out most of
-*   the preamp's own duty error (the preamp's output falls 17 .. 42 ps more slowly than it rises).
+*   the preamp's own duty error (the preamp's output falls 15 .. 47 ps more slowly than it rises, ff to
+*   ss over the 32 codes of benches/blocks/stb_path.spice, schematic).
 * Topology (two stages, so that the strobe path's fixed delay is short):
 *   1. nfet pair xm1/xm2 (4/0.15 um) with res_high_po loads xrl1/xrl2 to vdd, tail xmt1: gain and a
 *      level shift down to o1p/o1n, whose common mode leaves stage 2's tail its headroom.
@@ -19,9 +20,10 @@
 * Branch currents (balance, I_b : I_1 : I_2 = 1 : 8 : 10, hand figures: I_b ~ 40 uA at ss, 48 uA at
 *   tt): static current from vdd in all at balance 0.84 mA at tt_025C_1v80, 0.65 mA at ss_125C_1v71
 *   (res high), 1.07 mA at ff_n40C_1v89 (res low).
-*   Mean supply current with the 1 GHz strobe (benches/blocks/stb_path.spice, current_code lines):
-*   0.63 mA at ss_125C_1v71, 0.79 mA at tt_025C_1v80, 1.00 mA at ff_n40C_1v89.
-* Node voltages (balance: rx_preamp with both inputs on vtt; benches/blocks/stb_path.spice, op_balance):
+*   Mean supply current with the 1 GHz strobe (benches/blocks/stb_path.spice, schematic, current_code
+*   lines, codes 0..31): 0.63 mA at ss_125C_1v71, 0.79 mA at tt_025C_1v80, 1.00 mA at ff_n40C_1v89.
+* Node voltages (balance: rx_preamp with both inputs on vtt; benches/blocks/stb_path.spice, schematic,
+*   op_balance):
 *   corner         nbias_50u  tail1   o1p = o1n  tail2   mir     out     (inp = inn)
 *   tt_025C_1v80   0.923      0.438   1.263      0.306   0.776   0.442   1.402 V
 *   ss_125C_1v71   0.900      0.385   1.232      0.299   0.803   0.432   1.333 V
@@ -43,16 +45,18 @@
 *   out's load C ~ 27 fF (stb_trim's 3/6 um input, the 5 fF wire, the drains): falling slew ~ I_2 / C
 *   ~ 15 V/ns; rising through xm6 at 0.55 of the mirrored current ~ 8 V/ns.
 * - Mirror ratio 0.55 (xm6 6.6 um against xm5 12 um): the preamp's output falls more slowly than it
-*   rises (zero crossings 62 / 105 ps after the pad's at ss, 52 / 77 at tt, 39 / 55 at ff), so the
-*   strobe's fall reaches the slicers late unless the path after the preamp delays its rise. With a
+*   rises (zero crossings 62 / 105 ps after the pad's at ss, 52 / 77 at tt, 39 / 55 at ff; stb_path,
+*   schematic, code 0), so the strobe's fall reaches the slicers late unless the path after the
+*   preamp delays its rise. With a
 *   1:1 mirror the rise was the faster edge and clk_o rose 82 ps more than one UI after clk_e at ss
 *   (failure note on the two-stage buffer's duty). Measured with 0.55 (benches/blocks/stb_path.spice,
-*   the real preamp behind a line-like pad, codes 0..31), clk_o's rise less clk_e's rise less one UI:
-*   +12.5 .. +26.0 ps at ss_125C_1v71, -5.6 .. -2.8 ps at tt_025C_1v80, -17.4 .. -12.6 ps at ff_n40C_1v89:
-*   the preamp's error moves by 25 ps from ff to ss, so no one ratio zeroes all three corners.
-* - Delay (preamp zero crossing to out at 50 %, rising / falling; stb_path, code 0): 102.9 / 96.1 ps
-*   at ss_125C_1v71, 83.6 / 71.6 ps at tt_025C_1v80, 65.0 / 53.9 ps at ff_n40C_1v89 (the earlier
-*   four-stage cut: 242 ps at ss, in a scratch deck of the same sources).
+*   schematic, the real preamp behind a line-like pad, clk_e and clk_o loaded by the byte's real clock
+*   inputs, codes 0..31), clk_o's rise less clk_e's rise less one UI: +12.5 .. +26.1 ps at
+*   ss_125C_1v71, -5.6 .. -2.8 ps at tt_025C_1v80, -17.4 .. -12.6 ps at ff_n40C_1v89: the preamp's
+*   error moves by about 27 ps from ff to ss (code 0), so no one ratio zeroes all three corners.
+* - Delay (preamp zero crossing to out at 50 %, rising / falling; stb_path, schematic, code 0):
+*   102.9 / 96.1 ps at ss_125C_1v71, 83.6 / 71.5 ps at tt_025C_1v80, 65.0 / 53.9 ps at ff_n40C_1v89
+*   (the earlier four-stage cut: 242 ps at ss, in a scratch deck of the same sources).
 * Junction areas: ad = as = 0.29*W, pd = ps = 2*(W + 0.29), one finger each.
 .subckt stb_buf inp inn out vdd vss
 * bias: res_high_po into a diode nfet

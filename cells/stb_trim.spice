@@ -9,6 +9,10 @@
 *     tt_025C_1v80: 240 ps at code 0, range 356 ps, steps 10.0 .. 14.9 ps, no reversal (the
 *                   least step from the same delays in benches/blocks/stb_path.spice)
 *     ff_n40C_1v89: 186 ps at code 0, range 241 ps, steps 6.2 .. 15.6 ps, no reversal
+*   benches/blocks/stb_path.spice (schematic, each corner; clk_e and clk_o loaded by the rx_sa clock
+*   inputs, eight des8_clocks and des_div) gives these same figures at all three corners, to the
+*   digits shown (ss 309.1 ps, range 505.5 ps, steps 12.12 .. 17.27 ps; tt 239.9, 355.6, 10.03 ..
+*   14.86 ps; ff 185.7, 240.6, 6.17 .. 15.57 ps; trim_code lines).
 *   The range at ff is about half of the range at ss: the inverters are 1.7 times faster there and
 *   the MIM units 1.3 to 1.7 times smaller (cap-low against cap-high).
 * Topology: a chain of six inverters in -> a1 -> a2 -> a3 -> a4 -> a5 -> out (3/6 um, the last 6/12
@@ -26,7 +30,7 @@
 *   t0 the LSB; nfet gates of 1.7 um (t0) .. 24.6 um (t4) in all), out (to clk_buf), vdd, vss.
 * Supply: vdd 1.71 to 1.89 V. No static current; mean supply current with the 1 GHz strobe 0.48 mA at
 *   code 0 and 1.17 mA at code 31 (ss_125C_1v71), 0.49 / 1.12 mA (tt_025C_1v80), 0.50 / 1.05 mA (ff_n40C_1v89)
-*   (benches/blocks/stb_path.spice, current_code lines).
+*   (benches/blocks/stb_path.spice, schematic, current_code lines).
 * Node voltages: all nodes full-swing 0..vdd (at code 31 too: see the sizing of the load a node);
 *   switch drains s<node>_t<bit> at vss when on.
 *
@@ -50,7 +54,8 @@
 *   Slow edges make a node's delay grow faster than linearly with its load, and the MIM's edge term dw
 *   weighs most on the smallest squares; the sides were set from a least-squares fit of the 32
 *   simulated delays to d0 + sum(w_b x_b) (failure note on the six-node trim's carries). Fitted
-*   weights per LSB of t0 .. t4 with the final sides (benches/blocks/stb_path.spice, trim_code lines):
+*   weights per LSB of t0 .. t4 with the final sides (benches/blocks/stb_path.spice, schematic,
+*   trim_code lines):
 *   16.5, 16.6, 16.5, 16.5, 16.4 ps at ss_125C_1v71 (steps 12.1 .. 17.3 ps, fit residual 1.6 ps rms,
 *   the rest of the spread being the bits' interaction); 10.6, 11.1, 11.3, 11.5, 11.6 ps at tt.
 * - Switches: 0.22 um of nfet per unit capacitance step (t4 3.52 um, t3 1.76, t2 0.88, t1 0.44, t0 at

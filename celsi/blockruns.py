@@ -37,8 +37,11 @@ STEP_SPAN_S = 4.5e-9                     # s, length of each step response (the 
 RISE_EDGE_S = T0_S + 2e-9                # s, link_steps: ph0 edge that launches the rise
 FALL_EDGE_S = T0_S + 7e-9                # s, link_steps: ph180 edge that launches the fall
 XTALK_STARTS_S = {"a_rise": 3.2e-9, "a_fall": 7.7e-9, "b_rise": 12.2e-9, "b_fall": 16.7e-9}
-STB_DECKS = 8                            # stb_codes_0 .. 7
+STB_DECKS = 8                            # runs stb_codes_0 .. 7 of the one deck stb_codes.spice
 STB_CODES_PER_DECK = 4
+STB_CODE_BITS = 5                        # trim code t0 .. t4 (t0 the LSB)
+STB_FIRST_CODE_S = 5.25e-9               # s, stb_codes: the second code is set here, each next one 2 ns later
+STB_CODE_EDGE_S = 50e-12                 # s, edge of the code sources (behind 1 kohm in stb_net.spice)
 STB_FIRST_MEASURED = 1                   # strobe rise (0 = the first, at 2 ns) of a deck's first code
 STB_RISES_PER_CODE = 2                   # strobe rises between two codes' measured launches (2 ns)
 MIN_PATH_S = 0.3e-9                      # s, the strobe path's delay is more than this at any corner
@@ -47,11 +50,13 @@ SUPPLY_STEP_V = 0.02                     # V, stb_supply: vdd_rx at vdd -/+ this
 SUPPLY_NOISE_RMS_V = 0.005               # V rms, the supply noise the model assumes on the strobe path
 SUPPLY_CODE = 16                         # trim code of stb_supply
 
-# Deck name -> the file it runs (chan_ac is the channel's own deck).
+# Run name -> the deck it runs (chan_ac is the channel's own deck; the eight stb_codes runs share one deck,
+# each with its own code sources).
 STB_RUNS = [f"stb_codes_{deck}" for deck in range(STB_DECKS)]
 RUNS = {name: DECKS / f"{name}.spice" for name in
         ["link_steps", "link_xtalk", "pa_fit", "pa_ac", "sa_offset", "sa_aperture", "drv_static",
-         "dac_codes", "stb_supply"] + STB_RUNS}
+         "dac_codes", "stb_supply"]}
+RUNS.update({name: DECKS / "stb_codes.spice" for name in STB_RUNS})
 RUNS["chan_ac"] = channel.AC_DECK
 # The longest first, so that a pool of a few workers ends soonest.
 ORDER = STB_RUNS + ["stb_supply", "link_xtalk", "pa_fit", "link_steps", "dac_codes", "sa_aperture",
@@ -66,6 +71,27 @@ def deck_label(name):
     return str(RUNS[name].relative_to(ROOT))
 
 
+def trim_sources(first_code, count=STB_CODES_PER_DECK):
+    """stb_codes_trim.spice of a stb_codes run: the sources Vtrim0 .. 4 of codes first_code .. + count - 1.
+
+    Code first_code holds from t = 0, and code first_code + j (j >= 1) from STB_FIRST_CODE_S + 2 (j - 1) ns,
+    each code bit stepping in STB_CODE_EDGE_S; a bit that never changes is one level.
+    """
+    if not (0 <= first_code and first_code + count <= 2 ** STB_CODE_BITS):
+        raise BlockRunError(f"stb_codes: codes {first_code} .. {first_code + count - 1} are not all trim codes")
+    lines = []
+    for bit in range(STB_CODE_BITS):
+        levels = [(first_code + j) >> bit & 1 for j in range(count)]
+        points = [f"0 {{vdd*{levels[0]}}}"]
+        for j in range(1, count):
+            if levels[j] != levels[j - 1]:
+                at = STB_FIRST_CODE_S + 2e-9 * (j - 1)
+                points += [f"{at * 1e9:.3f}n {{vdd*{levels[j - 1]}}}",
+                           f"{(at + STB_CODE_EDGE_S) * 1e9:.3f}n {{vdd*{levels[j]}}}"]
+        lines.append(f"Vtrim{bit} strim{bit} 0 PWL({' '.join(points)})")
+    return "\n".join(lines) + "\n"
+
+
 def run_one(name, folder, header, cells):
     """Run one deck in folder/name with header.spice and cells.spice beside it; return its log text."""
     run_folder = Path(folder) / name
@@ -74,6 +100,11 @@ def run_one(name, folder, header, cells):
         if not Path(source).is_file():
             raise BlockRunError(f"{name}: no {target} source {source}")
         shutil.copyfile(source, run_folder / target)
+    if name in STB_RUNS:
+        first = STB_RUNS.index(name) * STB_CODES_PER_DECK
+        (run_folder / "stb_codes_trim.spice").write_text(
+            f"* {name}: trim codes {first} .. {first + STB_CODES_PER_DECK - 1} (celsi.blockruns.trim_sources)\n"
+            + trim_sources(first))
     return ngspice.run(RUNS[name], run_folder)
 
 
@@ -238,7 +269,7 @@ def strobe_delays(data, vdd, first_rise=STB_FIRST_MEASURED, every=STB_RISES_PER_
 
 
 def read_dat(folder, name):
-    return waves.read_wrdata(Path(folder) / name / f"{name}.dat")
+    return waves.read_wrdata(Path(folder) / name / f"{RUNS[name].stem}.dat")
 
 
 # ---- the parameters ------------------------------------------------------------------------------
@@ -300,9 +331,9 @@ def measure(folder, logs, corner, vdd, vtt, header):
         clk_e += list(e)
         clk_o += list(o)
     out["stb_clk_e_s"] = params.entry(clk_e, "s", run("stb_codes_0", "clk_e's rise after the strobe's launch, "
-                                                      "codes 0 .. 31 (stb_codes_0 .. 7)"))
+                                                      "codes 0 .. 31 (runs stb_codes_0 .. 7)"))
     out["stb_clk_o_s"] = params.entry(clk_o, "s", run("stb_codes_0", "clk_o's rise after the same launch, "
-                                                      "codes 0 .. 31 (stb_codes_0 .. 7)"))
+                                                      "codes 0 .. 31 (runs stb_codes_0 .. 7)"))
     e_s, _ = strobe_delays(read_dat(folder, "stb_supply"), vdd, every=SUPPLY_RISES_APART, count=2)
     sens = (e_s[1] - e_s[0]) / (2 * SUPPLY_STEP_V)
     out["stb_supply_sens_s_per_v"] = params.entry(sens, "s/V", run(

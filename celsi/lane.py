@@ -31,10 +31,12 @@ and a message; no figure is then printed.
 import argparse
 import json
 import os
+import re
 import resource
 import shutil
 import sys
 import tomllib
+import time
 from pathlib import Path
 
 import numpy as np
@@ -49,13 +51,18 @@ BITS = 8                       # data bits in the byte lane
 WORD_BITS = 8                  # bits a serialiser word carries (d0 first)
 WORD_S = WORD_BITS * UI_S      # 4 ns: the 250 MHz word clock
 T0_S = 1e-9                    # first ph0 and clk250 rising edge (benches/lane.spice, .param t0)
-WORDS = 22                     # words sent on each bit: 88 ns of traffic; 17 are compared (1088 bits)
+WORDS = 19                     # words sent on each bit: 76 ns of traffic; 16 words of each are compared after
+                               # the aligning word (1024 bits, the row asks 1016)
 LAUNCH_AFTER_CLK_S = 0.3e-9    # the bench launches each word this long after clk250 rises
 DATA_EDGE_S = 50e-12           # edge of the bench's word sources (behind 200 ohm in the stimulus)
 NEIGHBOUR_EDGE_S = 60e-12      # the neighbours' edges: the driver's (sstl_drv pre-driver into its legs)
 NEIGHBOUR_SKEW_S = 200e-12     # the neighbours switch this long after each phase edge, with the victim's
                                # pad (sstl_drv's delay at tt): the crosstalk then lands on its transitions
-SETTLE_S = 14e-9               # clocks, latches and the word clock have settled after this time
+SETTLE_S = 9e-9                # clocks, latches, Vref and the word clock have settled after this time: the
+                               # second wclk rise (about 10.1 ns) is the first whose word holds sent bits only
+                               # (ff_n40C_1v89, 22-word run: words from it on had no error; the first, at
+                               # 6.1 ns, holds bits from before the stream); the DACs' Vref means are within
+                               # 1 mV of their later values from 4 ns
 RST_RELEASE_S = 2e-9           # the logic releases des_div's reset here (the word clock starts after it)
 LANE_BIT_RATE = BITS / UI_S    # 16 Gb/s
 STEP_S = 5e-12                 # the transient's output step (linearised), s
@@ -161,7 +168,10 @@ def control(words=WORDS, bits=BITS):
     stop = T0_S + words * WORD_S
     # Only the measured vectors are kept: ngspice otherwise holds every node of the lane in memory
     # (gigabytes over a 97 ns run) and slows as it grows.
-    return "\n".join([".control", "save " + " ".join(vectors(bits)), f"tran {STEP_S:.3e} {stop:.6e} 0 20p", "linearize",
+    # rusage writes the transient's time points and Newton iterations to the log: a count of the run's
+    # work that does not depend on the machine's load (celsi.lane.solver_counts reads it back).
+    return "\n".join([".control", "save " + " ".join(vectors(bits)), f"tran {STEP_S:.3e} {stop:.6e} 0 20p",
+                      "rusage accept rejected traniter", "linearize",
                       "set wr_singlescale", "set wr_vecnames", "wrdata lane.dat " + " ".join(vectors(bits)),
                       "quit", ".endc"]) + "\n"
 
@@ -350,15 +360,32 @@ def measure(folder, streams, vdd, vtt):
     return figures
 
 
+SOLVER_COUNTS = {"timepoints_accepted": "Accepted timepoints", "timepoints_rejected": "Rejected timepoints",
+                 "transient_iterations": "Transient iterations"}
+
+
+def solver_counts(log_text):
+    """{name: count} of the transient's accepted and rejected time points and its Newton iterations, from
+    the lines that ngspice's rusage writes ("Accepted timepoints = 861"); LaneError if one is missing."""
+    counts = {}
+    for name, label in SOLVER_COUNTS.items():
+        found = re.findall(rf"^{label} = (\d+)\s*$", log_text, re.M)
+        if len(found) != 1:
+            raise LaneError(f"the lane's log has {len(found)} lines '{label} = N' (one expected)")
+        counts[name] = int(found[0])
+    return counts
+
+
 def run(folder, cells, header, vdd, vtt, vref_codes, trim_code, words=WORDS, bits=BITS):
     """The transistor lane on the given codes: (figures, streams sent)."""
     if not MIN_WORDS <= words:
         raise LaneError(f"--words {words}: at least {MIN_WORDS} (one PRBS7 period after the settling time)")
     streams = prepare(folder, cells, header, vdd, vref_codes, trim_code, words, bits)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ngspice.run(Path(folder) / "lane.spice", folder)
+    log_text = ngspice.run(Path(folder) / "lane.spice", folder)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = measure(folder, streams, vdd, vtt)
+    figures.update(solver_counts(log_text))
     # The benchmark: ngspice's CPU time over the data bits simulated (eight bits, every word sent).
     cpu_s = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     figures["bits_simulated"] = bits * words * WORD_BITS
@@ -396,7 +423,7 @@ def mixed_cells(path, transistors):
 
     For closing the lane block by block (make lane-standins); the sign-off runs take signoff's netlist.
     Each swapped block brings the files that signoff/celsi.toml lists for it (dff_tspc with ser_retime
-    and des8), each file once, and the kit's standard cells, which des8's clock buffers use.
+    and des8), each file once, and the kit's standard cells, which des_div uses.
     """
     text = (ROOT / "benches" / "standins" / "standins.spice").read_text()
     files = []
@@ -498,13 +525,16 @@ def main(argv=None):
             raise LaneError(f"--bits {args.bits}: 1 .. {BITS}")
         if signed:
             # the bench blocks' own steps: block runs at this corner, the model, the logic trained on it
+            # (their wall time is printed: the specification allows them 5 minutes of each corner's lane)
+            started = time.monotonic()
             _, params_path, _ = blocks.fit(folder / "blocks", header, cells, corner, vdd, vtt)
             blocks.check_model(params_path)
             found, training_figures = blocks.train(params_path, folder / "blocks")
             if training_figures["training_flagged_bits"]:
                 raise LaneError(f"training flagged {training_figures['training_flagged_bits']} bits: "
                                 "the lane has no trained code for them")
-            trained = {"params_path": params_path, "word_clocks": found["word_clocks"]}
+            trained = {"params_path": params_path, "word_clocks": found["word_clocks"],
+                       "wall_s": time.monotonic() - started}
             trim, vref_codes = int(found["delay_code"]), [int(code) for code in found["vref_codes"]]
         else:
             trained = None
@@ -516,6 +546,7 @@ def main(argv=None):
         if trained is not None:
             figures.update(model_comparison(trained["params_path"], streams, figures, vref_codes, args.words))
             figures["training_word_clocks"] = trained["word_clocks"]
+            figures["blocks_and_training_wall_s"] = trained["wall_s"]
     except (LaneError, blocks.BlocksError, model.ModelError, params.ParamsError, ngspice.SimulationFailed,
             waves.MeasurementError, KeyError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)

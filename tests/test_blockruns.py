@@ -1,6 +1,7 @@
 """Known-answer tests of celsi.blockruns' readers and fits, on records written here from closed forms."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -156,3 +157,42 @@ def test_the_bench_figures_of_a_parameter_document():
     summary = blocks.figures_of(doc)
     assert summary["dac_vref_v_first"] == pytest.approx(0.78) and summary["dac_vref_v_max"] == pytest.approx(1.02)
     assert summary["pa_gain"] == 5.0
+
+
+def test_trim_sources_step_the_code_bits_at_their_times():
+    # codes 20 .. 23 (10100, 10101, 10110, 10111): t2 and t4 high throughout, t3 low; t0 steps 0 1 0 1
+    # at 5.25, 7.25 and 9.25 ns, t1 rises once at 7.25 ns; each edge 50 ps
+    lines = blockruns.trim_sources(20).splitlines()
+    assert lines == [
+        "Vtrim0 strim0 0 PWL(0 {vdd*0} 5.250n {vdd*0} 5.300n {vdd*1} 7.250n {vdd*1} 7.300n {vdd*0} 9.250n {vdd*0} 9.300n {vdd*1})",
+        "Vtrim1 strim1 0 PWL(0 {vdd*0} 7.250n {vdd*0} 7.300n {vdd*1})",
+        "Vtrim2 strim2 0 PWL(0 {vdd*1})",
+        "Vtrim3 strim3 0 PWL(0 {vdd*0})",
+        "Vtrim4 strim4 0 PWL(0 {vdd*1})"]
+    # the carry from 15 to 16 inside one run: every bit changes at 5.25 ns
+    assert all("5.250n" in line for line in blockruns.trim_sources(15, 2).splitlines())
+
+
+def test_trim_sources_refuse_codes_past_the_trim():
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.trim_sources(29)
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.trim_sources(-1)
+
+
+def test_every_strobe_run_gets_its_own_four_codes(tmp_path):
+    header, cells = tmp_path / "h.spice", tmp_path / "c.spice"
+    header.write_text("* header\n")
+    cells.write_text("* cells\n")
+    seen = {}
+    original = blockruns.ngspice.run
+    try:
+        blockruns.ngspice.run = lambda deck, folder: seen.setdefault(Path(folder).name, Path(deck).name) or ""
+        for name in blockruns.STB_RUNS:
+            blockruns.run_one(name, tmp_path, header, cells)
+    finally:
+        blockruns.ngspice.run = original
+    assert set(seen.values()) == {"stb_codes.spice"}
+    firsts = [(tmp_path / name / "stb_codes_trim.spice").read_text().splitlines()[0] for name in blockruns.STB_RUNS]
+    assert firsts[0].endswith("trim codes 0 .. 3 (celsi.blockruns.trim_sources)")
+    assert firsts[7].endswith("trim codes 28 .. 31 (celsi.blockruns.trim_sources)")

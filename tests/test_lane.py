@@ -140,9 +140,9 @@ def test_received_words_in_order_after_settling():
     t = np.arange(0, 50e-9, STEP)
     data = words_record(words, t, first_rise=2.1e-9)
     got = lane.received_words(data, 0, VDD)
-    # wclk rises at 2.1 + 4k ns; the first after SETTLE_S (14 ns) is k = 3, and the last whose middle
+    # wclk rises at 2.1 + 4k ns; the first after SETTLE_S (9 ns) is k = 2, and the last whose middle
     # (rise + 2 ns) lies in the 50 ns record is k = 9.
-    assert got == words[3:10]
+    assert got == words[2:10]
 
 
 def test_received_words_refuse_a_dead_wclk():
@@ -233,3 +233,26 @@ def test_model_error_is_relative_to_the_transistors_either_side(model, transisto
 def test_model_error_refuses_a_closed_transistor_eye():
     with pytest.raises(lane.LaneError):
         lane.error_pct(0.3, 0.0, "eye width")
+
+
+def test_solver_counts_read_ngspice_rusage_lines():
+    log = ("Warning: something\nAccepted timepoints = 8612\n\nRejected timepoints = 861\n\n"
+           "Transient iterations = 30144\nngspice-45 done\n")
+    assert lane.solver_counts(log) == {"timepoints_accepted": 8612, "timepoints_rejected": 861,
+                                       "transient_iterations": 30144}
+
+
+def test_solver_counts_refuse_a_missing_or_doubled_line():
+    with pytest.raises(lane.LaneError):
+        lane.solver_counts("Accepted timepoints = 8612\nTransient iterations = 30144\n")
+    with pytest.raises(lane.LaneError):
+        lane.solver_counts("Accepted timepoints = 1\nAccepted timepoints = 2\nRejected timepoints = 0\n"
+                           "Transient iterations = 3\n")
+    with pytest.raises(lane.LaneError):
+        lane.solver_counts("Accepted timepoints = many\nRejected timepoints = 0\nTransient iterations = 3\n")
+
+
+def test_the_control_block_asks_ngspice_for_its_counts():
+    text = lane.control(words=lane.WORDS)
+    assert "rusage accept rejected traniter" in text
+    assert text.index("rusage") > text.index("tran ") and text.index("rusage") < text.index("wrdata")

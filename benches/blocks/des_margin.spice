@@ -2,7 +2,7 @@ des8 margin bench: setup and hold of q_e and q_o, by bisection on the data delay
 * ---- include ------------------------------------------------------------------------------------
 .include header.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include cells/dff_st.spice
+.include cells/dff_ms.spice
 .include cells/des8.spice
 .include cells/des_div.spice
 
@@ -92,7 +92,8 @@ while side <= 2
     save v(vdd_des) v(xdes.se0) v(xdes.so0)
     tran 20p 25n 0 40p
     let vh = 0.5*v(vdd_des)[0]
-    * bit n is in se0 (even n) or so0 (odd n) from its sampling edge T(n) + 0.5 ns until the next one
+    * bit n is in se0 (even n) or so0 (odd n) from its sampling edge T(n) + 0.5 ns until the next one;
+    * des8's registers hold the complement of each bit (des8's input inverters), so se0 or so0 is low for a 1
     let bad_e = 0
     let bad_o = 0
     let n = 2
@@ -100,12 +101,12 @@ while side <= 2
       let ts = 2.02e-9 + n*0.5e-9 + 1.4e-9
       if n - 2*floor(n/2) = 0
         meas tran z find v(xdes.se0) at=$&ts
-        if (z > vh) ne bits[n]
+        if (z < vh) ne bits[n]
           let bad_e = bad_e + 1
         end
       else
         meas tran z find v(xdes.so0) at=$&ts
-        if (z > vh) ne bits[n]
+        if (z < vh) ne bits[n]
           let bad_o = bad_o + 1
         end
       end

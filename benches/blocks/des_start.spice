@@ -2,7 +2,7 @@ des_div start-up bench: the word clock under the logic's reset, its release, and
 * ---- include ------------------------------------------------------------------------------------
 .include header.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include cells/dff_st.spice
+.include cells/dff_ms.spice
 .include cells/des8.spice
 .include cells/des_div.spice
 

@@ -2,7 +2,7 @@ des8 bench: 1:8 deserialiser on the byte's word clock (des_div), PRBS7 words rea
 * ---- include ------------------------------------------------------------------------------------
 .include header.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include cells/dff_st.spice
+.include cells/dff_ms.spice
 .include cells/des8.spice
 .include cells/des_div.spice
 
@@ -246,7 +246,7 @@ let cin_clk_e_ff = -1e15*qce/(2*vh)
 let cin_clk_o_ff = -1e15*qco/(2*vh)
 let cin_q_e_ff = -1e15*qqe/(2*vh)
 * des8's wclk pin: the charge that des_div's buffer delivers into it is not separable from the rest of
-* wclk's load; its input is the kit clkbuf_4's (Liberty 2.1 fF)
+* wclk's load; its input is one inverter, xcw1 (0.42 / 1.0 um; cells/des8.spice gives its charge alone)
 * internal clock edges (10-90 %, the 20th clk_e edge and the 5th wck edge) and the clk_e -> cke delay
 let v10 = 0.1*v(vdd_des)[0]
 let v90 = 0.9*v(vdd_des)[0]

@@ -23,10 +23,14 @@ stb_path: the strobe path after its preamp (stb_buf, stb_trim, clk_buf) at 32 co
 * Sources and loads: every neighbour the real block of the lane, as in benches/trim.spice: the strobe's
 *   1 GHz pattern from a driver-like source (0 to vdd, 60 ps edges) behind 300 ohm through both pads
 *   and chan_3mm into rx_term; rx_preamp on rx_bias loaded by stb_buf and two rx_sa with rx_sr (as in
-*   lane/rx_strobe.spice); on clk_e and clk_o eight rx_sa clock inputs, eight kit clkbuf_2 (the des8
-*   clock inputs) and on clk_e one more clkbuf_2 (des_div's clock input); clk_buf carries the wire.
+*   lane/rx_strobe.spice); on clk_e and clk_o each eight rx_sa clock inputs and eight des8 clock
+*   inputs (des8_clocks of benches/loads/des8_clocks.spice: des8's own four-inverter phase buffers with
+*   its dff_ms flip-flops' clock gates, the load of benches/trim.spice and of the model's strobe runs),
+*   and on clk_e des_div itself (cells/des_div.spice, rst low so that it divides, wclk unloaded), all
+*   on the load supply vdd_s; no ideal capacitor stands in for a load; clk_buf carries the wire.
 * Run from the project root (a design run; signoff's header serves the same way):
-*   python3 -m celsi.ngspice benches/blocks/stb_path.spice --header HEADER   (about 13 minutes a corner)
+*   python3 -m celsi.ngspice benches/blocks/stb_path.spice --header HEADER
+*   (53 to 56 minutes a corner, the three corners side by side on a shared host)
 * ---------------------------------------------------------------------------------------------------
 
 * ---- include ------------------------------------------------------------------------------------
@@ -41,7 +45,9 @@ stb_path: the strobe path after its preamp (stb_buf, stb_trim, clk_buf) at 32 co
 .include cells/stb_buf.spice
 .include cells/stb_trim.spice
 .include cells/clk_buf.spice
+.include cells/des_div.spice
 .include channel/chan_3mm.spice
+.include benches/loads/des8_clocks.spice
 
 * ---- options ------------------------------------------------------------------------------------
 .options reltol=1e-4
@@ -118,40 +124,17 @@ xlso5 lsp lsn clk_o lsop5 lson5 vdd_s 0 rx_sa
 xlso6 lsp lsn clk_o lsop6 lson6 vdd_s 0 rx_sa
 xlso7 lsp lsn clk_o lsop7 lson7 vdd_s 0 rx_sa
 xlso8 lsp lsn clk_o lsop8 lson8 vdd_s 0 rx_sa
-xlde1 clk_e 0 0 vdd_s vdd_s lde1 sky130_fd_sc_hd__clkbuf_2
-xlde2 clk_e 0 0 vdd_s vdd_s lde2 sky130_fd_sc_hd__clkbuf_2
-xlde3 clk_e 0 0 vdd_s vdd_s lde3 sky130_fd_sc_hd__clkbuf_2
-xlde4 clk_e 0 0 vdd_s vdd_s lde4 sky130_fd_sc_hd__clkbuf_2
-xlde5 clk_e 0 0 vdd_s vdd_s lde5 sky130_fd_sc_hd__clkbuf_2
-xlde6 clk_e 0 0 vdd_s vdd_s lde6 sky130_fd_sc_hd__clkbuf_2
-xlde7 clk_e 0 0 vdd_s vdd_s lde7 sky130_fd_sc_hd__clkbuf_2
-xlde8 clk_e 0 0 vdd_s vdd_s lde8 sky130_fd_sc_hd__clkbuf_2
-xldo1 clk_o 0 0 vdd_s vdd_s ldo1 sky130_fd_sc_hd__clkbuf_2
-xldo2 clk_o 0 0 vdd_s vdd_s ldo2 sky130_fd_sc_hd__clkbuf_2
-xldo3 clk_o 0 0 vdd_s vdd_s ldo3 sky130_fd_sc_hd__clkbuf_2
-xldo4 clk_o 0 0 vdd_s vdd_s ldo4 sky130_fd_sc_hd__clkbuf_2
-xldo5 clk_o 0 0 vdd_s vdd_s ldo5 sky130_fd_sc_hd__clkbuf_2
-xldo6 clk_o 0 0 vdd_s vdd_s ldo6 sky130_fd_sc_hd__clkbuf_2
-xldo7 clk_o 0 0 vdd_s vdd_s ldo7 sky130_fd_sc_hd__clkbuf_2
-xldo8 clk_o 0 0 vdd_s vdd_s ldo8 sky130_fd_sc_hd__clkbuf_2
-clde1 lde1 0 18f
-clde2 lde2 0 18f
-clde3 lde3 0 18f
-clde4 lde4 0 18f
-clde5 lde5 0 18f
-clde6 lde6 0 18f
-clde7 lde7 0 18f
-clde8 lde8 0 18f
-cldo1 ldo1 0 12f
-cldo2 ldo2 0 12f
-cldo3 ldo3 0 12f
-cldo4 ldo4 0 12f
-cldo5 ldo5 0 12f
-cldo6 ldo6 0 12f
-cldo7 ldo7 0 12f
-cldo8 ldo8 0 12f
-xldv clk_e 0 0 vdd_s vdd_s ldv sky130_fd_sc_hd__clkbuf_2
-cldv ldv 0 12f
+* eight des8 clock inputs on clk_e and clk_o (des8_clocks: des8's phase buffers and its flip-flops' clock gates)
+xlde1 clk_e clk_o vdd_s 0 des8_clocks
+xlde2 clk_e clk_o vdd_s 0 des8_clocks
+xlde3 clk_e clk_o vdd_s 0 des8_clocks
+xlde4 clk_e clk_o vdd_s 0 des8_clocks
+xlde5 clk_e clk_o vdd_s 0 des8_clocks
+xlde6 clk_e clk_o vdd_s 0 des8_clocks
+xlde7 clk_e clk_o vdd_s 0 des8_clocks
+xlde8 clk_e clk_o vdd_s 0 des8_clocks
+* des_div: its reset held low, so that it divides; its wclk output unloaded
+xldv clk_e 0 ldv vdd_s 0 des_div
 
 .control
 set num_threads=1

@@ -7,12 +7,10 @@
 *   300 ohm, pads and terminations as in the lane) -> rx_strobe (ubump_pad, rx_term, rx_preamp against
 *   vtt, stb_buf, stb_trim, clk_buf) on its own supply vdd_rx, biased by the lane's rx_bias (on vdd).
 * Loads, as in the lane: clk_e and clk_o each drive eight rx_fe (one slicer clock each; the preamps'
-*   tails make rx_bias's nine) and eight des8 clock inputs. A des8 clock pin drives one kit clkbuf_2
-*   (des8's xbce on clk_e, xbco on clk_o) and nothing else; des8_clocks below is that input network as
-*   des8 builds it: the two clkbuf_2 with their wire estimates and, on their outputs, the local clock
-*   inverter pair (xi1, xi2) of each dff_st that they clock (eight on cke, four on cko). The flip-flops'
-*   data stages and the gates that ckn and ckp drive inside them are left out: the clock pins see them
-*   only through two inverters. (Whole des8 cells here cost 85 % of these decks' time.) clk_e also
+*   tails make rx_bias's nine) and eight des8 clock inputs: des8_clocks of benches/loads/des8_clocks.spice,
+*   des8's own phase buffers on clk_e and clk_o with its flip-flops' clock gates lumped behind them (the
+*   flip-flops' data stages are left out: the clock pins see them only through the buffers; whole des8
+*   cells here cost 85 % of these decks' time with the former des8). clk_e also
 *   clocks the byte's des_div (its reset held low, so that it divides; its wclk output unloaded). The rx_fe pads sit at vtt through 50 ohm and
 *   their vref 50 mV below it through 1 kohm, so that every slicer decides a clean 1 (a slicer at 0 V
 *   input resolves slowly and costs the transient many steps).
@@ -20,6 +18,7 @@
 .include cells/rx_fe.spice
 .include lane/tx_strobe.spice
 .include lane/rx_strobe.spice
+.include benches/loads/des8_clocks.spice
 
 Vdd vdd 0 {vdd}
 Vtt vtt 0 {vtt}
@@ -78,30 +77,3 @@ Xde6 clk_e clk_o vdd 0 des8_clocks
 Xde7 clk_e clk_o vdd 0 des8_clocks
 Xde8 clk_e clk_o vdd 0 des8_clocks
 Xdiv clk_e 0 wclk_div vdd 0 des_div
-
-* des8's clock input network (see Loads): clkbuf_2 on each clock pin, then the flip-flops' clock inverters
-.subckt dff_st_clock clk vdd vss
-xi1n ckn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi1p ckn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xi2n ckp ckn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi2p ckp ckn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends dff_st_clock
-.subckt des8_clocks clk_e clk_o vdd vss
-xbce clk_e vss vss vdd vdd cke sky130_fd_sc_hd__clkbuf_2
-xbco clk_o vss vss vdd vdd cko sky130_fd_sc_hd__clkbuf_2
-* estimated wire load (des8's cw_cke, cw_cko)
-cw_cke cke vss 4f
-cw_cko cko vss 4f
-xe1 cke vdd vss dff_st_clock
-xe2 cke vdd vss dff_st_clock
-xe3 cke vdd vss dff_st_clock
-xe4 cke vdd vss dff_st_clock
-xe5 cke vdd vss dff_st_clock
-xe6 cke vdd vss dff_st_clock
-xe7 cke vdd vss dff_st_clock
-xe8 cke vdd vss dff_st_clock
-xo1 cko vdd vss dff_st_clock
-xo2 cko vdd vss dff_st_clock
-xo3 cko vdd vss dff_st_clock
-xo4 cko vdd vss dff_st_clock
-.ends des8_clocks

@@ -28,8 +28,9 @@ transistor lane then runs PRBS7 on the codes that the logic found.
 ser8 is ser_retime (the 8-bit word at 250 MHz into two 4-bit halves at 500 MHz, of the dynamic flip-flop
 dff_tspc on the free-running transmit clocks) and ser_mux4 (a quarter-rate 4:1 mux on the four 500 MHz
 phases); rx_fe is rx_preamp, two rx_sa StrongARM slicers (clk_e on the strobe's rise, clk_o on its fall)
-and their rx_sr latches, biased by rx_bias. des8 is built of the static flip-flop dff_st (its clocks stop
-with the strobe); des_div is the byte's one word clock, clk_e / 4, its phase set by rst from the logic.
+and their rx_sr latches, biased by rx_bias. des8 is built of the static flip-flop dff_ms (its clocks stop
+with the strobe), whose two clock phases come from des8's own phase buffers, one a register; des_div is
+the byte's one word clock, clk_e / 4, its phase set by rst from the logic.
 The logic (rtl/celsi_logic.sv and its modules, docs/logic.md) holds the 16:8 and 8:16 stages, a
 gray-pointer crossing from wclk into clk250, per-bit word alignment, PRBS7 generators and self-locking
 checkers, a register block and the training sequencer.
@@ -169,7 +170,7 @@ what the project built; its last line is the verdict, and only `SIGNOFF PASS` is
 
 `make lane` runs `signoff sim signoff/celsi.toml lane --corner tt_025C_1v80` and keeps its exit status;
 it takes about 35 minutes and 6 GB of one core. `.ci/run` is what CI runs on a clean clone: it installs
-what it uses, runs `make test`, then `signoff run -j 5 signoff/celsi.toml` whole (every bench at every
+what it uses, runs `make test`, then `signoff run -j 6 signoff/celsi.toml` whole (every bench at every
 corner it names, the 30 mismatch samples of the offset bench, the three planted faults), on the locked
 limits as committed (`make lock` refreshes them from ../shared/lock), and prints signoff/pending.
 Other targets: `make plots` remakes docs/img, `make lane-standins` runs the lane deck on the behavioural
@@ -182,11 +183,11 @@ header of its own.
 
 | Folder | What is in it |
 |---|---|
-| cells/ | one transistor block a file, each with its topology, currents and the reason for each size; dff_tspc and dff_st are the flip-flops of ser_retime and of des8 |
+| cells/ | one transistor block a file, each with its topology, currents and the reason for each size; dff_tspc and dff_ms are the flip-flops of ser_retime and of des8 |
 | lane/ | the levels above the leaves: a data bit's transmit and receive sides, the strobe's |
 | channel/ | chan_3mm, the 3 mm interposer line between its two neighbours, and its derivation (README) |
 | rtl/ | the logic, synthesisable SystemVerilog, one module a file (docs/logic.md: registers, training, crossing, latency) |
-| benches/ | the lane deck (lane.spice), the trim and offset decks, the model's block runs (model/), block decks (blocks/), the cocotb bench around the model (cocotb/), the behavioural stand-ins (standins/) |
+| benches/ | the lane deck (lane.spice), the trim and offset decks, the model's block runs (model/), block decks (blocks/), loads that several benches share (loads/), the cocotb bench around the model (cocotb/), the behavioural stand-ins (standins/) |
 | celsi/ | the bench commands (lane, blocks, logic_bench), the block runs and the link model (blockruns, params, model), training, the measurements (PRBS compare, eye, latency, energy, trim, DAC), ngspice runner, plots, datasheet table |
 | signoff/ | the sign-off configuration, the locked limits (copies), and pending: what is not met or not built |
 | docs/ | the model, the logic, the strobe trim, runtime, design failures met on the way (failures/), attempts at rows not met (attempts/), plots (img/) |

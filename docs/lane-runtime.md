@@ -67,3 +67,25 @@ strobe preamp carries two rx_sa with their rx_sr as its load, and des_div replac
 The lane's transient now holds about 5.9 GB and takes 1 500 .. 2 200 s of one ngspice thread (1.06 ..
 1.53 CPU s a simulated bit over two runs of each corner; the README's lane table gives each corner's figure from the run it names),
 after about 2 to 3 minutes of block runs and training on the model at the corner.
+
+## Since: a leaner des8, a shorter run, and counts in place of seconds
+
+CPU seconds depend on what else the machine runs: the same fast-corner lane took 2157 s in one
+clean-clone CI run and 2538 s beside other runs. The lane now also prints the transient's own counts
+(`timepoints_accepted`, `timepoints_rejected`, `transient_iterations`, from ngspice's `rusage`), which
+do not.
+
+- des8's flip-flops (cells/dff_ms.spice, 16 MOSFETs) take their two clock phases from des8's own
+  phase buffers, shared by each register, in place of each flip-flop's two clock inverters and its
+  input and output inverters: des8 went from 498 to 362 MOSFETs, the lane from about 7 700 to about
+  6 600, and its transient from 5.9 to 5.1 GB.
+- The run is 19 words a bit in place of 22 (77 ns in place of 89): the settling time is 9 ns, because
+  the second word clock (about 10.1 ns) is the first whose word holds sent bits only; 16 words of each
+  bit are compared after the aligning one (1024 bits; the row asks 1016).
+
+Measured side by side, under the same load (one data bit with its neighbours and the whole strobe
+path, every block transistors, ff_n40C_1v89, 20 words, `python3 -m celsi.lane --standins --transistors
+all --bits 1 --trim 5 --vref 31 --words 20`): 400 s of ngspice CPU with the former des8, 356 s with
+this one (11 % less; the one-bit deck has proportionally more strobe path than the lane). The whole
+lane at the three corners (`signoff sim signoff/celsi.toml lane --corner C`, the three side by side with
+other runs on the 8 cores): 2047 / 1791 / 2228 s (tt / ss / ff) for 1216 simulated bits.
