@@ -74,7 +74,10 @@ LANE_FIGURES = (("bits_checked", "data bits compared"), ("bit_errors", "bit erro
                 ("model_eye_width_ui", "the model's pad eye width, worst bit (UI)"),
                 ("training_word_clocks", "word clocks of the training before the lane run"),
                 ("bits_simulated", "data bits simulated"), ("cpu_s", "ngspice CPU time of the lane (s)"),
-                ("cpu_s_per_bit", "CPU seconds per simulated bit"))
+                ("cpu_s_per_bit", "CPU seconds per simulated bit"),
+                ("timepoints_accepted", "the transient's accepted time points (a count, the same on any machine)"),
+                ("transient_iterations", "the transient's Newton iterations"),
+                ("blocks_and_training_wall_s", "block runs and training before the lane, wall time (s)"))
 BLOCKS_HEADING = "Blocks bench (block runs, the model fitted to them, training on it)"
 BLOCKS_FIGURES = (("training_delay_code", "trained strobe delay code"),
                   ("training_delay_centre", "the exhaustive sweep's delay centre"),

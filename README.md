@@ -60,9 +60,9 @@ the training centres on, so the row sample_offset stays unmet at tt and ff after
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 1750696 with an empty
-HOME: its `signoff run -j 5 signoff/celsi.toml` (54 minutes in all: the spec check 40, the three planted
-faults 11 more), whose verdict was SIGNOFF OPEN: all that failed is on signoff/pending (only
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 58c0064 with an empty
+HOME: its `signoff run -j 6 signoff/celsi.toml` (52 minutes in all: the spec check 43, the three planted
+faults 9 more, all three caught), whose verdict was SIGNOFF OPEN: all that failed is on signoff/pending (only
 SIGNOFF PASS is signed off). The transistor figures are
 of schematics of kit transistors and kit passives with junction areas and estimated wire loads; nothing
 is drawn or extracted yet (the receiver front end's layout is pending). Model figures are the link
@@ -76,17 +76,17 @@ bench is not built yet or corners a row does not name.
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
 | prbs_tt: PRBS7 bit errors at 2 Gb/s, all eight data bits, typical corner (transistors) | <= 0 bits | 0 |  |  | met on the schematic |
-| prbs_bits_tt: data bits compared with those sent, typical corner (transistors) | >= 1016 bits | 1152 |  |  | met on the schematic |
+| prbs_bits_tt: data bits compared with those sent, typical corner (transistors) | >= 1016 bits | 1024 |  |  | met on the schematic |
 | prbs: PRBS7 bit errors at 2 Gb/s, all eight data bits, every corner (transistors) | <= 0 bits | 0 | 0 | 0 | met on the schematic |
-| prbs_bits: data bits compared with those sent, every corner (transistors) | >= 1016 bits | 1152 | 1152 | 1152 | met on the schematic |
+| prbs_bits: data bits compared with those sent, every corner (transistors) | >= 1016 bits | 1024 | 1024 | 1024 | met on the schematic |
 | eye_height: eye height at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 200 mV |  | 386.8 |  | met on the schematic |
 | eye_width: eye width at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 0.65 UI |  | 0.94 |  | met on the schematic |
 | eye_width_stretch: eye width at the receiver pad, stretch goal, slow corner (transistors) | >= 0.75 UI |  | 0.94 |  | met on the schematic (stretch) |
-| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 0.9927 |  | met on the schematic |
-| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 57.62 | 41.1 | 130 | missed on the schematic |
-| energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.228 |  |  | met on the schematic |
-| energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.228 |  |  | met on the schematic (stretch) |
-| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1333 | 0.9213 | 0.1165 | met on the schematic |
+| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 0.9929 |  | met on the schematic |
+| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 57.66 | 38.64 | 130 | missed on the schematic |
+| energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.175 |  |  | met on the schematic |
+| energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.175 |  |  | met on the schematic (stretch) |
+| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1336 | 0.9195 | 0.1159 | met on the schematic |
 | model_eye_width: model against transistors on the eye width at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 1.064 | 1.064 | 2.151 | met on the schematic |
 | rx_offset: receiver input offset before trim, absolute, each slicer, worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 17.88 |  |  | met on the schematic |
 | trim_step: largest step of the 5-bit strobe delay trim, slow corner (transistors) | <= 20 ps |  | 17.26 |  | met on the schematic |
@@ -114,19 +114,22 @@ bench is not built yet or corners a row does not name.
 
 | Lane run (transistors, schematic, on the trained codes; `signoff run signoff/celsi.toml`) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| data bits compared | 1152 | 1152 | 1152 |
+| data bits compared | 1024 | 1024 | 1024 |
 | bit errors | 0 | 0 | 0 |
 | strobe delay code that the logic trained on the model | 21 | 9 | 5 |
 | Vref code of data bit 0 trained on the model | 31 | 31 | 31 |
-| worst sampling offset from the slicer-input eye's centre (ps) | 57.62 | 41.1 | 130 |
+| worst sampling offset from the slicer-input eye's centre (ps) | 57.66 | 38.64 | 130 |
 | pad eye height, worst bit (mV) | 420.9 | 386.8 | 446.8 |
 | the model's pad eye height, worst bit (mV) | 421.4 | 390.4 | 447.3 |
 | pad eye width, worst bit (UI) | 0.94 | 0.94 | 0.93 |
 | the model's pad eye width, worst bit (UI) | 0.95 | 0.95 | 0.95 |
 | word clocks of the training before the lane run | 1776 | 1453 | 1577 |
-| data bits simulated | 1408 | 1408 | 1408 |
-| ngspice CPU time of the lane (s) | 1977 | 1728 | 2157 |
-| CPU seconds per simulated bit | 1.404 | 1.227 | 1.532 |
+| data bits simulated | 1216 | 1216 | 1216 |
+| ngspice CPU time of the lane (s) | 2034 | 1739 | 2244 |
+| CPU seconds per simulated bit | 1.673 | 1.43 | 1.845 |
+| the transient's accepted time points (a count, the same on any machine) | 6964 | 6482 | 7191 |
+| the transient's Newton iterations | 3.372e+04 | 2.863e+04 | 3.805e+04 |
+| block runs and training before the lane, wall time (s) | 223.5 | 196.3 | 298.4 |
 
 | Blocks bench (block runs, the model fitted to them, training on it) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -138,11 +141,11 @@ bench is not built yet or corners a row does not name.
 | driver source impedance, pull-down (ohm) | 301.3 | 364 | 248.9 |
 | termination (ohm) | 99.98 | 119.1 | 83.93 |
 | microbump pad capacitance (fF) | 119.8 | 138 | 102.7 |
-| strobe duty error, clk_o against clk_e, worst code (ps) | 14.11 | 38.72 | 10.29 |
-| strobe path's delay, code 0 to 31, with its real loads (ps) | 370.7 | 528.3 | 246.1 |
+| strobe duty error, clk_o against clk_e, worst code (ps) | 14.14 | 38.75 | 10.51 |
+| strobe path's delay, code 0 to 31, with its real loads (ps) | 370.8 | 528.4 | 244.4 |
 | preamp input-referred noise that the model assumes (mV rms) | 0.4844 | 0.5779 | 0.442 |
-| sampling jitter that the model assumes (ps rms) | 3.136 | 3.661 | 2.035 |
-| block runs' wall time (s) | 127.1 | 139.9 | 232.2 |
+| sampling jitter that the model assumes (ps rms) | 3.144 | 3.66 | 2.302 |
+| block runs' wall time (s) | 208.3 | 185.5 | 266.3 |
 <!-- results: end -->
 
 ![Eye at the receiver pad](docs/img/eye_tt.png) ![Channel loss](docs/img/channel_loss.png)
@@ -169,7 +172,7 @@ what the project built; its last line is the verdict, and only `SIGNOFF PASS` is
     make test     # installs the pinned Python packages, then the project's tests: python3 -m pytest -q tests
 
 `make lane` runs `signoff sim signoff/celsi.toml lane --corner tt_025C_1v80` and keeps its exit status;
-it takes about 35 minutes and 6 GB of one core. `.ci/run` is what CI runs on a clean clone: it installs
+it takes about 40 minutes (block runs and training about 4, the transient about 34) and 5 GB of one core. `.ci/run` is what CI runs on a clean clone: it installs
 what it uses, runs `make test`, then `signoff run -j 6 signoff/celsi.toml` whole (every bench at every
 corner it names, the 30 mismatch samples of the offset bench, the three planted faults), on the locked
 limits as committed (`make lock` refreshes them from ../shared/lock), and prints signoff/pending.
