@@ -94,7 +94,7 @@ In the clean-clone `.ci/run` of commit 58c0064 (`signoff run -j 6`, the README's
 took 2034 / 1739 / 2244 s of ngspice CPU (tt / ss / ff) for 1216 simulated bits, 6964 / 6482 / 7191
 accepted time points and 33 724 / 28 628 / 38 050 Newton iterations, after 223 / 196 / 298 s of block runs
 and training. The whole CI run took 52 minutes (spec 43, faults 9), the same as the run before these
-changes (which simulated 1408 bits a lane on the former des8): the lanes' CPU seconds a bit were 19 to 20 %
+changes (which simulated 1408 bits a lane on the former des8): the lanes' CPU seconds a bit were 16 to 20 %
 higher on this machine in this run, so the run's length is set by the fast corner's lane, about
 40 minutes with its block runs, and the CI stays over 40 minutes until a lane costs less than about
 25 minutes of a core here. The counts above are the figures to compare from run to run.
