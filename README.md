@@ -172,7 +172,8 @@ what the project built; its last line is the verdict, and only `SIGNOFF PASS` is
     make test     # installs the pinned Python packages, then the project's tests: python3 -m pytest -q tests
 
 `make lane` runs `signoff sim signoff/celsi.toml lane --corner tt_025C_1v80` and keeps its exit status;
-it takes about 40 minutes (block runs and training about 4, the transient about 34) and 5 GB of one core. `.ci/run` is what CI runs on a clean clone: it installs
+it takes about 40 minutes (in the CI run of the tables above, the typical corner's lane: 223 s of block
+runs and training, then 2034 s of ngspice CPU for the transient) and about 5 GB of one core. `.ci/run` is what CI runs on a clean clone: it installs
 what it uses, runs `make test`, then `signoff run -j 6 signoff/celsi.toml` whole (every bench at every
 corner it names, the 30 mismatch samples of the offset bench, the three planted faults), on the locked
 limits as committed (`make lock` refreshes them from ../shared/lock), and prints signoff/pending.

@@ -20,7 +20,7 @@ below.
 | sa_offset_e_v, sa_offset_o_v | sa_offset | each slicer path's flip point by bisection (0.02 mV), less the preamp's offset |
 | sa_aperture_e_s, sa_aperture_o_s | sa_aperture | bisection of a +-100 mV pad step's time against each slicer's clock (0.34 ps); the aperture is the preamp output's zero crossing at the flip, after the clock's 50 % point |
 | dac_vref_v | dac_codes | vref_dac6 at its 64 codes (op), loaded by rx_fe |
-| stb_clk_e_s, stb_clk_o_s | stb_codes (runs stb_codes_0 .. 7) | tx_strobe (ser_mux4 with 1 0 1 0, sstl_drv, ubump_pad), chan_3mm, rx_strobe (ubump_pad, rx_term, rx_preamp, stb_buf, stb_trim, clk_buf), clk_e and clk_o loaded as in the lane by eight rx_fe, eight des8 clock inputs (each the two clkbuf_2 of a des8 and the clock inverters of the flip-flops they clock: des8_clocks in benches/model/stb_net.spice) and des_div: four codes a run (code sources written by celsi.blockruns), one every 2 ns, each from the strobe's rising launch edge |
+| stb_clk_e_s, stb_clk_o_s | stb_codes (runs stb_codes_0 .. 7) | tx_strobe (ser_mux4 with 1 0 1 0, sstl_drv, ubump_pad), chan_3mm, rx_strobe (ubump_pad, rx_term, rx_preamp, stb_buf, stb_trim, clk_buf), clk_e and clk_o loaded as in the lane by eight rx_fe, eight des8 clock inputs (each des8's two strobe phase buffers with its flip-flops' clock gates: des8_clocks of benches/loads/des8_clocks.spice) and des_div: four codes a run (code sources written by celsi.blockruns), one every 2 ns, each from the strobe's rising launch edge |
 | stb_supply_sens_s_per_v, jitter_rms_s | stb_supply | the same path at code 16 with the strobe receiver's supply at vdd - 20 mV, then vdd + 20 mV |
 | channel_loss_db | benches/blocks/chan_ac.spice | S21 of chan_3mm with 50 ohm ports, neighbours terminated, through celsi.channel |
 | drv_source_up_ohm, drv_source_down_ohm, term_at_*_ohm, pad_c_f, drv_in_c_f | drv_static | DC load lines, AC at 1 GHz and the input's charge over an edge |
@@ -74,8 +74,9 @@ at t0_s + n UI (t0_s the crossing of the launching phase edge), neighbour values
 From one blocks-bench run a corner (`signoff sim signoff/celsi.toml blocks --corner CORNER`, each
 block run with one ngspice thread, two at a time), schematics of the cells as they stood at each run,
 on signoff's corner headers (typical passives at tt, resistors and capacitors high at ss and low at
-ff). The last row is the model's own pad eye for the lane bench's stimulus (22 words of PRBS7 a bit,
-its neighbours' sources, bits launched after 14 ns), by celsi.eye. The transistor lane's schematic
+ff). The last row is the model's own pad eye for the lane bench's stimulus as it then stood (22 words
+of PRBS7 a bit, its neighbours' sources, bits launched after 14 ns; the lane now sends 19 words and
+counts from 9 ns), by celsi.eye. The transistor lane's schematic
 eye at ss is 386.8 mV and 0.94 UI (the project's front page, section Results: the lane bench at
 ss_125C_1v71); the lane bench compares the two at every corner.
 
