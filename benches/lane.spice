@@ -1,7 +1,17 @@
 * CELSI byte lane: eight data bits and the forwarded strobe, PRBS7 through pads and channel
 *
-* One ngspice deck of the whole lane. The bench command (python3 -m celsi.lane) runs it in its own folder,
-* beside three files that it writes or is given there:
+* The deck of the whole lane: the strobe path, the byte's word clock and bias, and a section for each
+* data bit (its serialiser, driver, pads, channel, termination, DAC, front end and deserialiser). The
+* bench command (python3 -m celsi.lane) runs it in two parts side by side, each in its own folder and
+* its own ngspice thread: part 0 keeps data bits 0..3 as transistors, part 1 bits 4..7, and each part
+* has the whole strobe path. In a part, each data bit that the other part carries is replaced by
+* bit_loads (benches/loads/bit_loads.spice): what that bit presents to the nets that the byte shares,
+* built of the same kit devices (its rx_fe on the strobe clocks and nbias, des8's strobe and word-clock
+* input stages with their flip-flops' clock gates, ser8's clock inputs on clk250 and the four phases).
+* The data bits meet only on those nets (the supplies are the bench's), so each part's strobe, word
+* clock, bias and bench clocks carry the byte's whole load; the two runs' figures are put together
+* by celsi.lane.measure (docs/lane-runtime.md: why, and the check of the parts against the whole deck).
+* The run folder of a part holds three files that the command writes or is given there:
 *   header.spice    the corner's models, .temp and .param vdd / vtt (signoff's $SIGNOFF_HEADER)
 *   cells.spice     the leaf blocks' subcircuits (signoff's $SIGNOFF_NETLIST; behavioural stand-ins
 *                   from benches/standins/ only in the make target lane-standins, never in sign-off)
@@ -10,7 +20,9 @@
 *                   the vectors written for the measurements)
 * Each data line runs between its own two neighbours (bench sources with the driver's swing, edges and
 * 300 ohm source, each with its own PRBS, terminated like the victim); the neighbours' pads and
-* terminations hang on vdd_nb and vtt_nb, so that the lane's energy counts only vdd and vtt.
+* terminations hang on vdd_nb and vtt_nb. The data bits draw from vdd and vtt, the strobe path, the
+* word-clock divider and the bias from vdd_s and vtt_s, the left-out bits' loads from vdd_ld and vtt_ld:
+* the lane's energy counts vdd and vtt of both parts and vdd_s and vtt_s once.
 * Clocks come from the bench through 50 ohm with 30 ps edges: clk250 (4 ns) and the four 500 MHz
 * phases, ph0 rising at t0 = 1 ns and each next phase 0.5 ns later (docs/lane-plan.md).
 .include header.spice
@@ -22,17 +34,23 @@
 .include lane/rx_bit.spice
 .include lane/rx_strobe.spice
 .include channel/chan_3mm.spice
+.include benches/loads/bit_loads.spice
 .include stimulus.spice
 
 * KLU, the sparse solver for large circuits: the same time points as the default solver on a one-bit
 * part of this deck, in 60 % of the time (docs/lane-runtime.md).
 .option klu
 
-* ---- supplies: the lane's (counted) and the bench neighbours' (not counted) ----
+* ---- supplies: the data bits' and the strobe path's (counted), the bench neighbours' and the left-out
+* bits' loads (not counted) ----
 Vdd vdd 0 {vdd}
 Vtt vtt 0 {vtt}
+Vdds vdd_s 0 {vdd}
+Vtts vtt_s 0 {vtt}
 Vddnb vdd_nb 0 {vdd}
 Vttnb vtt_nb 0 {vtt}
+Vddld vdd_ld 0 {vdd}
+Vttld vtt_ld 0 {vtt}
 
 * ---- clocks from the bench, 50 ohm and 30 ps edges ----
 .param t0=1n tedge=30p
@@ -48,10 +66,10 @@ Vph270 sph270 0 PULSE(0 {vdd} {t0+1.5n} {tedge} {tedge} {1n-tedge} 2n)
 Rph270 sph270 ph270 50
 
 * ---- the byte's shared receive side: bias and the strobe ----
-Xbias nbias vdd 0 rx_bias
-Xtxs ph0 ph90 ph180 ph270 txs vdd 0 tx_strobe
+Xbias nbias vdd_s 0 rx_bias
+Xtxs ph0 ph90 ph180 ph270 txs vdd_s 0 tx_strobe
 Xchs as_in txs bs_in as_out rxs bs_out 0 chan_3mm
-Xrxs rxs vtt trim0 trim1 trim2 trim3 trim4 nbias clk_e clk_o vdd 0 rx_strobe
+Xrxs rxs vtt_s trim0 trim1 trim2 trim3 trim4 nbias clk_e clk_o vdd_s 0 rx_strobe
 Xnasn as_in vdd_nb 0 ubump_pad
 Xnasf as_out vdd_nb 0 ubump_pad
 Xtas as_out vtt_nb rx_term
@@ -60,7 +78,7 @@ Xnbsf bs_out vdd_nb 0 ubump_pad
 Xtbs bs_out vtt_nb rx_term
 * the byte's one word clock: clk_e / 4 for the eight des8 and the logic, its phase set by the logic's
 * reset rst (driven from stimulus.spice)
-Xdiv clk_e rst wclk vdd 0 des_div
+Xdiv clk_e rst wclk vdd_s 0 des_div
 
 * ---- data bit 0 ----
 Xtx0 d0_0 d0_1 d0_2 d0_3 d0_4 d0_5 d0_6 d0_7 clk250 ph0 ph90 ph180 ph270 tx0 vdd 0 tx_bit

@@ -27,7 +27,10 @@ CELSI receiver input offset before trim: each slicer of one rx_fe, on the real V
 *   the final interval; a search that never took one side (an offset beyond the interval) prints a
 *   message and an offset of 1000 mV, which fails the row.
 * Run: signoff sim signoff/celsi.toml offset --corner tt_025C_1v80 -j 1 (the row's 30 samples; -j caps
-*   the samples run at once): about 35 s of one core a sample. Run so at tt (schematic, 30 samples):
+*   the samples run at once): about 30 s of one core a sample (ngspice's user + system time, with the
+*   step control below, on samples 1, 10 and 20 of that row at tt: 29.3, 30.4 and 28.3 s; the earlier
+*   control, gear with a 2 ps maximum step, took 85.8, 83.0 and 88.5 s on the same samples). Run so at
+*   tt (schematic, 30 samples), with the earlier control:
 *   worst 17.9 mV (sample 10, slicer E); standard deviation 6.5 mV (E) and 7.2 mV (O); without
 *   mismatch (the same deck with the kit's tt section through python3 -m celsi.ngspice) +0.83 mV on
 *   both slicers.
@@ -36,8 +39,30 @@ CELSI receiver input offset before trim: each slicer of one rx_fe, on the real V
 *** include: the level above the leaves (signoff supplies the leaf cells and the models)
 .include cells/rx_fe.spice
 
-*** options
-.options method=gear reltol=1e-4
+*** options and step control
+* Trapezoidal integration (ngspice's default method), reltol 1e-4, and a 10 ps maximum time step (the
+* tran line's fourth field; tstep stays 2 ps). About 420 time points a run against 1 715 with gear and
+* the 2 ps maximum step that a tran line without tmax gets. Compared on the same mismatch draws (the
+* row's samples 1, 10 and 20 at tt, sample 10 at ss_125C_1v71 and ff_n40C_1v89; schematic), offset_e_mv
+* and offset_o_mv in mV:
+*   control                        tt s1            tt s10           tt s20           ss s10           ff s10
+*   gear, 2 ps max (earlier)    -3.4031 -5.3311  17.8808 13.5025  -3.3666  5.6291  17.5041 14.4651  18.6831 15.2260
+*   gear, 1 ps max (reference)  -3.4616 -5.3279  17.8221 13.5019  -3.3666  5.5707     -       -        -       -
+*   trap, 10 ps max (this one)  -3.4616 -5.3279  17.8221 13.5019  -3.3667  5.5707  17.5034 14.4651  18.6831 15.2261
+* (reference: gear, reltol 1e-4, tran 1p 3.3n 0 1p.) Each tt figure agrees with the reference to
+* 0.0002 mV, and the ss and ff figures with the earlier control to 0.001 mV. The earlier control sits one
+* search step (0.06 mV) off the reference on three of the six tt figures: a threshold that lies within
+* about 0.02 mV of a search midpoint can take either side, and finer search runs about the final interval (on
+* five of the six figures) put the two controls' thresholds 0.006 .. 0.025 mV apart. Rejected: gear at
+* 10 ps (ff s10 E 0.18 mV off), gear or trap with reltol 1e-3 at 10 ps, and maximum steps of 15 .. 50 ps
+* (one or more search steps off the reference at tt; 50 ps: 0.9 mV). Samples 2 and 15 against the same
+* reference: this control -> 7.6187 11.1864 and -2.7872 -4.5884, the reference 7.6186 11.2447 and -2.7871
+* -4.5885, the earlier control 7.6186 11.3032 and -2.7872 -4.6584 (sample 2, slicer O: each control one
+* search step off the reference, on either side). Run with this control (signoff sim, tt, 30 samples,
+* -j 3: 251 s of wall time, 748 s of CPU): worst 17.82 mV (sample 10, slicer E), standard deviation
+* 6.54 mV (E) and 7.15 mV (O); 39 of the 60 figures within 0.004 mV of the earlier control's, 20 one
+* search step (0.06 .. 0.07 mV) and one two steps (sample 2, slicer O) from them.
+.options reltol=1e-4
 
 *** parameters: clock edge
 .param tr=40p
@@ -89,7 +114,7 @@ while k < 10
   let mid_e = (lo_e + hi_e)/2
   let mid_o = (lo_o + hi_o)/2
   alter @vstep[pwl] = [ 0 $&mid_e 1.5e-9 $&mid_e 1.52e-9 $&mid_o 4e-9 $&mid_o ]
-  tran 2p 3.3n
+  tran 2p 3.3n 0 10p
   let vh = v(vdd_fe)[0]/2
   meas tran qe_end find v(q_e) at=1.75n
   meas tran qo_end find v(q_o) at=3.25n

@@ -27,6 +27,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from celsi import channel, dac, ngspice, params, waves
+from celsi.sources import pwl, stepped
 
 ROOT = ngspice.ROOT
 DECKS = ROOT / "benches" / "model"
@@ -41,6 +42,7 @@ STB_DECKS = 8                            # runs stb_codes_0 .. 7 of the one deck
 STB_CODES_PER_DECK = 4
 STB_CODE_BITS = 5                        # trim code t0 .. t4 (t0 the LSB)
 STB_FIRST_CODE_S = 5.25e-9               # s, stb_codes: the second code is set here, each next one 2 ns later
+STB_CODE_PERIOD_S = 2e-9                 # s, stb_codes: each code's slot
 STB_CODE_EDGE_S = 50e-12                 # s, edge of the code sources (behind 1 kohm in stb_net.spice)
 STB_FIRST_MEASURED = 1                   # strobe rise (0 = the first, at 2 ns) of a deck's first code
 STB_RISES_PER_CODE = 2                   # strobe rises between two codes' measured launches (2 ns)
@@ -82,13 +84,10 @@ def trim_sources(first_code, count=STB_CODES_PER_DECK):
     lines = []
     for bit in range(STB_CODE_BITS):
         levels = [(first_code + j) >> bit & 1 for j in range(count)]
-        points = [f"0 {{vdd*{levels[0]}}}"]
-        for j in range(1, count):
-            if levels[j] != levels[j - 1]:
-                at = STB_FIRST_CODE_S + 2e-9 * (j - 1)
-                points += [f"{at * 1e9:.3f}n {{vdd*{levels[j - 1]}}}",
-                           f"{(at + STB_CODE_EDGE_S) * 1e9:.3f}n {{vdd*{levels[j]}}}"]
-        lines.append(f"Vtrim{bit} strim{bit} 0 PWL({' '.join(points)})")
+        # code j >= 1 from STB_FIRST_CODE_S + 2 (j - 1) ns: a stepped source of 2 ns slots from 2 ns before
+        corners = stepped(levels, STB_FIRST_CODE_S - STB_CODE_PERIOD_S, STB_CODE_PERIOD_S, STB_CODE_EDGE_S, "vdd",
+                          end_point=False)
+        lines.append(f"Vtrim{bit} strim{bit} 0 PWL({pwl(corners)})")
     return "\n".join(lines) + "\n"
 
 
@@ -111,10 +110,12 @@ def run_one(name, folder, header, cells):
 def run_all(folder, header, cells, workers=None, names=None):
     """Run the block runs in parallel; return {name: log text}. Raises BlockRunError naming every failure."""
     names = [name for name in ORDER if names is None or name in names]
-    # Two at a time: a strobe deck holds about 0.9 GB (its 1 100 kit MOSFETs expanded with their own
-    # models), and signoff runs the blocks bench and the faults' block runs side by side with the three
-    # lanes' transients, about 6 GB each; eight at a time would take 7 GB a bench.
-    workers = workers or int(os.environ.get("CELSI_BLOCK_WORKERS", "2"))
+    # Three at a time: a strobe deck holds about 0.8 GB (its 1 100 kit MOSFETs expanded with their own
+    # models), and the strobe decks come first (ORDER); signoff starts the three lanes' block runs and the
+    # three blocks benches together (2.4 GB a bench while the strobe decks run, about 15 GB for the six),
+    # before the lanes' parts take about 3 GB each (18 GB for the six). The faults' blocks runs, after
+    # the lanes, go two corners at a time with the other faults: eight runs on the eight cores.
+    workers = workers or int(os.environ.get("CELSI_BLOCK_WORKERS", "3"))
     logs, failures = {}, []
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {name: pool.submit(run_one, name, folder, header, cells) for name in names}
@@ -132,7 +133,7 @@ def run_all(folder, header, cells, workers=None, names=None):
 
 def echoed(text, name):
     """The number printed as 'name = value' in a log; BlockRunError if absent or not a number."""
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    found = ngspice.printed(text, name)
     if not found:
         raise BlockRunError(f"the log prints no {name}")
     try:

@@ -73,10 +73,12 @@ LANE_FIGURES = (("bits_checked", "data bits compared"), ("bit_errors", "bit erro
                 ("eye_width_ui", "pad eye width, worst bit (UI)"),
                 ("model_eye_width_ui", "the model's pad eye width, worst bit (UI)"),
                 ("training_word_clocks", "word clocks of the training before the lane run"),
-                ("bits_simulated", "data bits simulated"), ("cpu_s", "ngspice CPU time of the lane (s)"),
+                ("bits_simulated", "data bits simulated"),
+                ("cpu_s", "ngspice CPU time of the lane, both parts (s)"),
                 ("cpu_s_per_bit", "CPU seconds per simulated bit"),
-                ("timepoints_accepted", "the transient's accepted time points (a count, the same on any machine)"),
-                ("transient_iterations", "the transient's Newton iterations"),
+                ("transient_wall_s", "the two parts' transient side by side, wall time (s)"),
+                ("timepoints_accepted", "accepted time points of the part with more iterations (a count, the same on any machine)"),
+                ("transient_iterations", "Newton iterations of that part"),
                 ("blocks_and_training_wall_s", "block runs and training before the lane, wall time (s)"))
 BLOCKS_HEADING = "Blocks bench (block runs, the model fitted to them, training on it)"
 BLOCKS_FIGURES = (("training_delay_code", "trained strobe delay code"),

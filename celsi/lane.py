@@ -8,8 +8,10 @@ Under signoff it first makes the block runs at the corner, fits the link model t
 SystemVerilog logic on that model (celsi.blocks, the same code as the bench `blocks`); the transistor lane
 then runs on the strobe delay code and the eight Vref codes that training found. It writes each data
 bit's PRBS7 words (x^7 + x^6 + 1, its own fixed start state) and the neighbours' sequences as bench
-sources into stimulus.spice, runs benches/lane.spice with one ngspice thread in the run folder, and
-measures:
+sources into stimulus.spice and runs benches/lane.spice in two parts side by side (PARTS: data bits 0..3
+and 4..7, each part with the whole strobe path and the other part's bits as their loads on the shared
+nets), one ngspice thread each in the folders part0 and part1 of the run folder, and measures each bit
+on its part's record:
 - bit_errors, bits_checked: each bit's deserialised words against the sent PRBS7; the alignment is found
   once from the first word after the settling time, and every bit of every later word is compared;
 - eye_height_mv, eye_width_ui: the inner eye at each receiver pad over every bit after the settling
@@ -20,7 +22,9 @@ measures:
 - sample_offset_ps: each slicer's mean sampling instant (its clock's 50 % point) against the centre of the
   eye at its own input (the preamp's differential output, opening at 0 V), absolute, worst bit and slicer;
 - energy_pj_per_bit: VDD power plus vtt times the mean |I(vtt)| over one whole PRBS7 period, over the
-  lane's 16 Gb/s; bench sources (clocks, words, neighbours) are not counted;
+  lane's 16 Gb/s, of both parts' data bits and one part's strobe path (supplies vdd and vtt, vdd_s and
+  vtt_s); bench sources (clocks, words, neighbours) and the loads of a part's left-out bits are not
+  counted;
 - model_eye_height_error_pct, model_eye_width_error_pct: the link model's pad eye (the same streams and
   neighbours, on the fitted parameters) against the transistors', worst bit, |model - transistors| /
   transistors.
@@ -31,17 +35,18 @@ and a message; no figure is then printed.
 import argparse
 import json
 import os
-import re
 import resource
 import shutil
 import sys
 import tomllib
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from celsi import blocks, energy, eye, latency, model, ngspice, params, prbs, waves
+from celsi.sources import pwl, stepped
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "lane.spice"
@@ -67,6 +72,12 @@ RST_RELEASE_S = 2e-9           # the logic releases des_div's reset here (the wo
 LANE_BIT_RATE = BITS / UI_S    # 16 Gb/s
 STEP_S = 5e-12                 # the transient's output step (linearised), s
 MAX_PIPELINE_BITS = 40         # the serialiser's pipeline, launch edge to stream bit, is found in 0..40 bits
+# The lane runs in two parts side by side, one ngspice thread each: each part keeps four data bits as
+# transistors and the whole strobe path, and loads the byte's shared nets with the other four bits'
+# bit_loads (benches/lane.spice). One deck of all eight bits takes one thread about 37 minutes at the
+# fast corner and 5 GB (the kit expands every MOSFET with its own binned models); a part takes about
+# 60 % of its time and memory (docs/lane-runtime.md).
+PARTS = ((0, 1, 2, 3), (4, 5, 6, 7))
 # Fewest words a run sends: one whole PRBS7 period after the settling time, for the energy (the compare
 # then has 15 words or more after the settling time: the first aligns, the others are compared).
 MIN_WORDS = int(np.ceil((SETTLE_S + prbs.PERIOD * UI_S - T0_S) / WORD_S))
@@ -80,34 +91,37 @@ class LaneError(RuntimeError):
     """The lane's run or one of its measurements could not be made."""
 
 
-def pwl(times_levels):
-    """ngspice PWL text of (time s, volts) pairs."""
-    return " ".join(f"{round(t * 1e15)}f {v:.6g}" for t, v in times_levels)
+def part_folder(folder, bit):
+    """The run folder, under a signoff lane run's folder, of the part (PARTS) that carries data bit `bit`."""
+    for index, bits in enumerate(PARTS):
+        if bit in bits:
+            return Path(folder) / f"part{index}"
+    raise LaneError(f"data bit {bit}: no part carries it")
 
 
-def stepped(values, start, period, edge, high):
-    """(time, volts) corners of a source that holds values[n] from start + n*period, with linear edges."""
-    points = [(0.0, high * values[0])]
-    for n in range(1, len(values)):
-        if values[n] != values[n - 1]:
-            t = start + n * period
-            points += [(t, high * values[n - 1]), (t + edge, high * values[n])]
-    return points + [(start + len(values) * period, high * values[-1])]
+def bit_list(bits):
+    """The data bits a run keeps as transistors: an int n means bits 0 .. n-1, else the bit numbers given."""
+    kept = list(range(bits)) if isinstance(bits, (int, np.integer)) else list(bits)
+    if not kept or len(set(kept)) != len(kept) or any(not 0 <= bit < BITS for bit in kept):
+        raise LaneError(f"data bits {bits}: distinct numbers 0 .. {BITS - 1}, at least one")
+    return sorted(kept)
 
 
 def stimulus(vdd, vref_codes, trim_code, words=WORDS, bits=BITS):
     """The text of stimulus.spice and the streams sent: {bit: serial bits in order}.
 
-    vref_codes: the Vref code of each data bit 0 .. bits-1 (0..63); trim_code: the strobe delay code
-    (0..31). The codes come from the register block, so they are CMOS levels behind 1 kohm; rst (des_div's
-    reset, from the logic) is high until RST_RELEASE_S and low after it.
+    vref_codes: the Vref code of each kept data bit, in the order of bit_list(bits) (0..63); trim_code:
+    the strobe delay code (0..31). The codes come from the register block, so they are CMOS levels behind
+    1 kohm; rst (des_div's reset, from the logic) is high until RST_RELEASE_S and low after it. Each
+    bit's stream and neighbours are its own whichever bits a run keeps.
     """
-    vref_codes = checked_codes(vref_codes, bits, 63, "Vref")
+    bits = bit_list(bits)
+    vref_codes = dict(zip(bits, checked_codes(vref_codes, len(bits), 63, "Vref")))
     trim_code = checked_codes([trim_code], 1, 31, "strobe delay")[0]
     lines = ["* stimulus.spice: written by python3 -m celsi.lane for benches/lane.spice; do not edit",
              f".param trim_code={trim_code}"]
     streams = {}
-    for bit in range(bits):
+    for bit in bits:
         stream = prbs.prbs7(words * WORD_BITS, DATA_STATES[bit])
         streams[bit] = stream
         for k in range(WORD_BITS):
@@ -141,9 +155,9 @@ def checked_codes(codes, count, top, what):
 def neighbour_sources(vdd, words, bits=BITS):
     """Each line's two neighbours: own PRBS7 at 2 Gb/s, 0 to VDD behind 300 ohm, the driver's edges."""
     # Neighbour n is side "ab"[n % 2] of line n // 2 (data bits 0..7, then the strobe s): its seed is
-    # NEIGHBOUR_STATES[n] whether or not a partial run (bits < 8) leaves some lines out.
+    # NEIGHBOUR_STATES[n] whether or not a run leaves some lines out.
     names = [str(bit) for bit in range(BITS)] + ["s"]
-    kept = [str(bit) for bit in range(bits)] + ["s"]
+    kept = [str(bit) for bit in bit_list(bits)] + ["s"]
     lines = []
     for n, state in enumerate(NEIGHBOUR_STATES):
         line, side = names[n // 2], "ab"[n % 2]
@@ -157,8 +171,9 @@ def neighbour_sources(vdd, words, bits=BITS):
 
 def vectors(bits=BITS):
     """The vectors written for the measurements, in wrdata's order."""
-    names = ["v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)", "v(clk_e)", "v(clk_o)", "i(vdd)", "i(vtt)", "v(rxs)", "v(wclk)"]
-    for bit in range(bits):
+    names = ["v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)", "v(clk_e)", "v(clk_o)", "i(vdd)", "i(vtt)", "i(vdds)",
+             "i(vtts)", "v(rxs)", "v(wclk)"]
+    for bit in bit_list(bits):
         names += [f"v(xtx{bit}.ser)", f"v(rx{bit})", f"v(xrx{bit}.vref)", f"v(xrx{bit}.q_e)", f"v(xrx{bit}.q_o)",
                   f"v(xrx{bit}.xfe.pa_p)", f"v(xrx{bit}.xfe.pa_n)"] + [f"v(dout{bit}_{k})" for k in range(WORD_BITS)]
     return names
@@ -176,15 +191,22 @@ def control(words=WORDS, bits=BITS):
                       "quit", ".endc"]) + "\n"
 
 
-def deck_text(bits=BITS):
-    """benches/lane.spice, or, for a partial run while designing (bits < 8), without data bits bits..7."""
+def deck_text(bits=BITS, loaded=()):
+    """benches/lane.spice with the data bits `bits` (bit_list) as transistors; each bit of `loaded` is
+    replaced by its bit_loads on the shared nets (a part of the lane), any other bit is left out (a
+    partial run while designing)."""
+    bits, loaded = bit_list(bits), sorted(loaded)
+    if set(bits) & set(loaded):
+        raise LaneError(f"data bits {sorted(set(bits) & set(loaded))} both kept and loaded")
     text = DECK.read_text()
-    if bits == BITS:
-        return text
-    kept, skip = [], False
+    kept, skip, section = [], False, None
     for line in text.splitlines():
         if line.startswith("* ---- data bit "):
-            skip = int(line.split()[4]) >= bits
+            section = int(line.split()[4])
+            skip = section not in bits
+            if section in loaded:
+                kept += [f"* ---- data bit {section}: its loads on the shared nets (the other part carries it) ----",
+                         f"Xld{section} clk_e clk_o wclk nbias clk250 ph0 ph90 ph180 ph270 vdd_ld vtt_ld 0 bit_loads"]
         elif line.startswith("* ----"):
             skip = False
         if not skip:
@@ -192,8 +214,9 @@ def deck_text(bits=BITS):
     return "\n".join(kept) + "\n"
 
 
-def prepare(folder, cells, header, vdd, vref_codes, trim_code, words=WORDS, bits=BITS):
-    """Lay out the run folder: header, cells, stimulus and the deck. Returns the streams sent."""
+def prepare(folder, cells, header, vdd, vref_codes, trim_code, words=WORDS, bits=BITS, loaded=()):
+    """Lay out the run folder: header, cells, stimulus and the deck (deck_text(bits, loaded)). Returns the
+    streams sent."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name, source in (("header.spice", header), ("cells.spice", cells)):
@@ -204,7 +227,7 @@ def prepare(folder, cells, header, vdd, vref_codes, trim_code, words=WORDS, bits
             shutil.copyfile(source, folder / name)
     text, streams = stimulus(vdd, vref_codes, trim_code, words, bits)
     (folder / "stimulus.spice").write_text(text + control(words, bits))
-    (folder / "lane.spice").write_text(deck_text(bits))
+    (folder / "lane.spice").write_text(deck_text(bits, loaded))
     return streams
 
 
@@ -306,16 +329,42 @@ def slicer_latency(data, edges, bits, bit, slicer, vdd):
         edges[index], held, t[window], data[f"v(xrx{bit}.q_{slicer})"][window], vdd / 2, max_latency=3e-9)
 
 
-def measure(folder, streams, vdd, vtt):
-    """The lane's figures from the run folder's lane.dat; streams: {bit: serial bits sent}, bits 0 .. n-1."""
-    bits = len(streams)
-    data = waves.read_wrdata(Path(folder) / "lane.dat")
-    waves.need(data, ["time", *vectors(bits)])
-    t = data["time"]
-    edges = launch_edges(data, vdd)
+def read_parts(parts):
+    """{bit: the lane.dat record of the part that carried it}, from parts = [(run folder, its bits)], and
+    the records in the parts' order. Each record must hold its bits' vectors on the one time grid of
+    the first (wrdata of `linearize`, STEP_S): the supply currents are added sample by sample."""
+    by_bit, records = {}, []
+    for folder, bits in parts:
+        data = waves.read_wrdata(Path(folder) / "lane.dat")
+        waves.need(data, ["time", *vectors(bits)])
+        if records and not (data["time"].size == records[0]["time"].size
+                            and np.allclose(data["time"], records[0]["time"], rtol=0, atol=1e-15)):
+            raise LaneError(f"{folder}: its lane.dat has another time grid than the first part's")
+        records.append(data)
+        for bit in bit_list(bits):
+            if bit in by_bit:
+                raise LaneError(f"data bit {bit} is in two parts")
+            by_bit[bit] = data
+    return by_bit, records
+
+
+def measure(parts, streams, vdd, vtt):
+    """The lane's figures from the parts' lane.dat files; parts: [(run folder, its data bits)], streams:
+    {bit: serial bits sent} for every bit of the parts.
+
+    Each bit is measured on the record of the part that carried it. The energy takes the lane's supply
+    currents as the sum over the parts of the data bits' vdd and vtt and, once, the first part's strobe
+    path (vdd_s, vtt_s): i_vdd = sum_p i_vdd,p + i_vdds,0 and i_vtt = sum_p i_vtt,p + i_vtts,0 (A), then
+    celsi.energy (|i_vtt| is taken of that sum, as one VTT supply sees it)."""
+    by_bit, records = read_parts(parts)
+    if sorted(by_bit) != sorted(streams):
+        raise LaneError(f"the parts carry bits {sorted(by_bit)}, the streams are of bits {sorted(streams)}")
+    t = records[0]["time"]
     figures, eyes, delays, offsets_s = {}, [], [], []
     errors = checked = 0
-    for bit in range(bits):
+    for bit in sorted(streams):
+        data = by_bit[bit]
+        edges = launch_edges(data, vdd)
         period = streams[bit][:prbs.PERIOD]
         wrong, count = prbs.compare(period, received_words(data, bit, vdd))
         errors, checked = errors + wrong, checked + count
@@ -354,8 +403,10 @@ def measure(folder, streams, vdd, vtt):
     figures["latency_ns"] = max(delays) * 1e9
     # sample_offset = max over bits and slicers of |offset| (ps)
     figures["sample_offset_ps"] = max(abs(offset) for offset in offsets_s) * 1e12
-    joules = energy.energy_per_bit(t, data["i(vdd)"], vdd, data["i(vtt)"], vtt, SETTLE_S, prbs.PERIOD * UI_S,
-                                   LANE_BIT_RATE * bits / BITS)
+    i_vdd = sum(record["i(vdd)"] for record in records) + records[0]["i(vdds)"]
+    i_vtt = sum(record["i(vtt)"] for record in records) + records[0]["i(vtts)"]
+    joules = energy.energy_per_bit(t, i_vdd, vdd, i_vtt, vtt, SETTLE_S, prbs.PERIOD * UI_S,
+                                   LANE_BIT_RATE * len(streams) / BITS)
     figures["energy_pj_per_bit"] = joules * 1e12
     return figures
 
@@ -369,27 +420,48 @@ def solver_counts(log_text):
     the lines that ngspice's rusage writes ("Accepted timepoints = 861"); LaneError if one is missing."""
     counts = {}
     for name, label in SOLVER_COUNTS.items():
-        found = re.findall(rf"^{label} = (\d+)\s*$", log_text, re.M)
-        if len(found) != 1:
-            raise LaneError(f"the lane's log has {len(found)} lines '{label} = N' (one expected)")
+        found = ngspice.printed(log_text, label)
+        if len(found) != 1 or not found[0].isdigit():
+            raise LaneError(f"the lane's log has {len(found)} lines '{label} = N' ({found}; one count expected)")
         counts[name] = int(found[0])
     return counts
 
 
-def run(folder, cells, header, vdd, vtt, vref_codes, trim_code, words=WORDS, bits=BITS):
-    """The transistor lane on the given codes: (figures, streams sent)."""
+def run(folder, cells, header, vdd, vtt, vref_codes, trim_code, words=WORDS, parts=PARTS):
+    """The transistor lane on the given codes, its parts side by side (one ngspice thread each, in the
+    folders part0, part1, ... of folder): (figures, streams sent). vref_codes: {bit: code} of every bit
+    of the parts. In a part, the bits of the other parts are loaded (bit_loads), never left out."""
     if not MIN_WORDS <= words:
         raise LaneError(f"--words {words}: at least {MIN_WORDS} (one PRBS7 period after the settling time)")
-    streams = prepare(folder, cells, header, vdd, vref_codes, trim_code, words, bits)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log_text = ngspice.run(Path(folder) / "lane.spice", folder)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = measure(folder, streams, vdd, vtt)
-    figures.update(solver_counts(log_text))
-    # The benchmark: ngspice's CPU time over the data bits simulated (eight bits, every word sent).
+    parts = [bit_list(bits) for bits in parts]
+    every = sorted(bit for bits in parts for bit in bits)
+    if len(set(every)) != len(every):
+        raise LaneError(f"parts {parts}: a data bit in two parts")
+    if sorted(vref_codes) != every:
+        raise LaneError(f"Vref codes for bits {sorted(vref_codes)}, the parts carry bits {every}")
+    streams, runs = {}, []
+    for index, bits in enumerate(parts):
+        part = Path(folder) / f"part{index}"
+        loaded = [bit for bit in every if bit not in bits]
+        streams.update(prepare(part, cells, header, vdd, [vref_codes[bit] for bit in bits], trim_code, words,
+                               bits, loaded))
+        runs.append((part, bits))
+    before, started = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        logs = list(pool.map(lambda run_: ngspice.run(run_[0] / "lane.spice", run_[0]), runs))
+    after, wall_s = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic() - started
+    figures = measure(runs, streams, vdd, vtt)
+    # ngspice's own counts, each part's and (unsuffixed) those of the part with the most iterations,
+    # the one that sets the lane's length
+    counts = [solver_counts(log_text) for log_text in logs]
+    for index, part_counts in enumerate(counts):
+        figures.update({f"part{index}_{name}": value for name, value in part_counts.items()})
+    figures.update(max(counts, key=lambda part_counts: part_counts["transient_iterations"]))
+    # The benchmark: ngspice's CPU time (all parts) over the data bits simulated (every word sent).
     cpu_s = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    figures["bits_simulated"] = bits * words * WORD_BITS
+    figures["bits_simulated"] = len(every) * words * WORD_BITS
     figures["cpu_s"] = cpu_s
+    figures["transient_wall_s"] = wall_s
     figures["cpu_s_per_bit"] = cpu_s / figures["bits_simulated"]
     return figures, streams
 
@@ -492,6 +564,8 @@ def main(argv=None):
                         help="while designing: strobe delay code 0..31 (signoff's runs take the trained one)")
     parser.add_argument("--vref", type=int, default=None,
                         help="while designing: one Vref code 0..63 for every bit (signoff's: the trained ones)")
+    parser.add_argument("--whole", action="store_true",
+                        help="while designing: every bit in one ngspice run, in place of the parts side by side")
     parser.add_argument("--words", type=int, default=WORDS, help=f"words sent on each bit (at least {MIN_WORDS})")
     parser.add_argument("--header", default=None, help="while designing: a header.spice of a signoff sim run")
     parser.add_argument("--out", default=None, help="run folder, when not run by signoff")
@@ -499,9 +573,10 @@ def main(argv=None):
     try:
         signed = bool(os.environ.get("SIGNOFF_DIR"))
         if signed:
-            if args.standins or args.trim is not None or args.vref is not None or args.bits != BITS:
+            if args.standins or args.trim is not None or args.vref is not None or args.bits != BITS or args.whole:
                 raise LaneError("under signoff the lane runs every block as transistors, all eight bits, on the "
-                                "codes that training found: --standins, --trim, --vref and --bits are for design runs")
+                                "codes that training found: --standins, --trim, --vref, --bits and --whole are for "
+                                "design runs")
             folder = Path(os.environ["SIGNOFF_DIR"])
             header, cells = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
             vdd, vtt = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VTT"])
@@ -539,7 +614,10 @@ def main(argv=None):
         else:
             trained = None
             trim, vref_codes = args.trim, [args.vref] * args.bits
-        figures, streams = run(folder, cells, header, vdd, vtt, vref_codes, trim, args.words, args.bits)
+        # the parts side by side (PARTS); a design run of fewer bits, or --whole, is one run of its bits
+        parts = PARTS if args.bits == BITS and not args.whole else [tuple(range(args.bits))]
+        figures, streams = run(folder, cells, header, vdd, vtt, dict(enumerate(vref_codes)), trim, args.words,
+                               parts)
         figures["trim_code"] = trim
         for bit, code in enumerate(vref_codes):
             figures[f"bit{bit}_vref_code"] = code

@@ -6,6 +6,7 @@ file's [[corner]] tables, for the tables and plots that name them.
 """
 
 import os
+import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -50,6 +51,12 @@ def write_spiceinit(folder):
 
 ERROR_MARKS = ("Error", "ERROR", "Fatal", "simulation(s) aborted", "Timestep too small",
                "could not find a valid modelname", "Unable to open")
+
+
+def printed(text, name):
+    """Every value printed on a line of its own as 'name = value' in a log (echo lines of a deck's control
+    block, ngspice's rusage lines), in order, as text: the caller decides which it takes and how."""
+    return re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
 
 
 def run(deck, folder, timeout_steps=None):

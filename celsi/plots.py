@@ -2,8 +2,8 @@
 
     python3 -m celsi.plots --lane LANE_FOLDER --blocks BLOCKS_FOLDER --out docs/img
 
-LANE_FOLDER is a lane run's folder (the one `make lane` leaves under build/signoff/), whose lane.dat holds
-the transistor lane's waveforms; BLOCKS_FOLDER a run folder of the bench blocks (or the lane's own
+LANE_FOLDER is a lane run's folder (the one `make lane` leaves under build/signoff/), whose parts' folders
+(part0, part1) hold the transistor lane's waveforms in lane.dat; BLOCKS_FOLDER a run folder of the bench blocks (or the lane's own
 blocks/ subfolder), whose training.json holds the training's trace on the model and whose block runs hold
 the channel's S21 (chan_ac). Each PNG's title names the run that made it.
 """
@@ -22,7 +22,7 @@ from celsi import lane, ngspice, waves  # noqa: E402
 
 def plot_eye(folder, png, vdd, bit=0, title=""):
     """Overlay of the receiver pad's voltage of one data bit, folded at two UI from each launch edge."""
-    data = waves.read_wrdata(Path(folder) / "lane.dat")
+    data = waves.read_wrdata(lane.part_folder(folder, bit) / "lane.dat")
     t = data["time"]
     edges = lane.launch_edges(data, vdd)
     edges = edges[(edges > lane.SETTLE_S) & (edges + 2 * lane.UI_S < t[-1])]
@@ -79,7 +79,7 @@ def plot_training(result_path, png, title=""):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--lane", required=True, help="a lane run folder holding lane.dat")
+    parser.add_argument("--lane", required=True, help="a lane run folder (its part0/lane.dat holds data bit 0)")
     parser.add_argument("--blocks", required=True, help="a blocks run folder holding training.json")
     parser.add_argument("--out", default="docs/img")
     parser.add_argument("--corner", default="tt_025C_1v80")

@@ -163,14 +163,16 @@ def test_trim_sources_step_the_code_bits_at_their_times():
     # codes 20 .. 23 (10100, 10101, 10110, 10111): t2 and t4 high throughout, t3 low; t0 steps 0 1 0 1
     # at 5.25, 7.25 and 9.25 ns, t1 rises once at 7.25 ns; each edge 50 ps
     lines = blockruns.trim_sources(20).splitlines()
+    # (times in fs: 5.25 ns = 5250000f)
     assert lines == [
-        "Vtrim0 strim0 0 PWL(0 {vdd*0} 5.250n {vdd*0} 5.300n {vdd*1} 7.250n {vdd*1} 7.300n {vdd*0} 9.250n {vdd*0} 9.300n {vdd*1})",
-        "Vtrim1 strim1 0 PWL(0 {vdd*0} 7.250n {vdd*0} 7.300n {vdd*1})",
-        "Vtrim2 strim2 0 PWL(0 {vdd*1})",
-        "Vtrim3 strim3 0 PWL(0 {vdd*0})",
-        "Vtrim4 strim4 0 PWL(0 {vdd*1})"]
+        "Vtrim0 strim0 0 PWL(0f {vdd*0} 5250000f {vdd*0} 5300000f {vdd*1} 7250000f {vdd*1} 7300000f {vdd*0} "
+        "9250000f {vdd*0} 9300000f {vdd*1})",
+        "Vtrim1 strim1 0 PWL(0f {vdd*0} 7250000f {vdd*0} 7300000f {vdd*1})",
+        "Vtrim2 strim2 0 PWL(0f {vdd*1})",
+        "Vtrim3 strim3 0 PWL(0f {vdd*0})",
+        "Vtrim4 strim4 0 PWL(0f {vdd*1})"]
     # the carry from 15 to 16 inside one run: every bit changes at 5.25 ns
-    assert all("5.250n" in line for line in blockruns.trim_sources(15, 2).splitlines())
+    assert all("5250000f" in line for line in blockruns.trim_sources(15, 2).splitlines())
 
 
 def test_trim_sources_refuse_codes_past_the_trim():

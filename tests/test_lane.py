@@ -256,3 +256,64 @@ def test_the_control_block_asks_ngspice_for_its_counts():
     text = lane.control(words=lane.WORDS)
     assert "rusage accept rejected traniter" in text
     assert text.index("rusage") > text.index("tran ") and text.index("rusage") < text.index("wrdata")
+
+
+def test_a_part_keeps_its_bits_and_loads_the_others():
+    text = lane.deck_text([0, 1, 2, 3], loaded=[4, 5, 6, 7])
+    for bit in range(4):
+        assert f"\nXtx{bit} " in text and f"\nXrx{bit} " in text and f"\nXld{bit} " not in text
+    for bit in range(4, 8):
+        assert f"\nXtx{bit} " not in text and f"\nXrx{bit} " not in text and f"\nXch{bit} " not in text
+        assert text.count(f"\nXld{bit} clk_e clk_o wclk nbias clk250 ph0 ph90 ph180 ph270 vdd_ld vtt_ld 0 bit_loads") == 1
+    # the shared side stays whole in every part
+    assert "\nXrxs " in text and "\nXtxs " in text and "\nXdiv " in text and "\nXbias " in text
+
+
+def test_a_partial_design_run_leaves_the_other_bits_out():
+    text = lane.deck_text(2)
+    assert "\nXtx1 " in text and "\nXtx2 " not in text and "bit_loads\n" not in text.split(".include stimulus.spice")[1]
+
+
+def test_the_parts_are_the_byte_once():
+    assert sorted(bit for part in lane.PARTS for bit in part) == list(range(lane.BITS))
+
+
+@pytest.mark.parametrize("bits", [[], [3, 3], [8], [-1]])
+def test_bit_lists_refuse_repeats_and_bits_out_of_the_byte(bits):
+    with pytest.raises(lane.LaneError):
+        lane.bit_list(bits)
+
+
+def test_a_bit_both_kept_and_loaded_is_refused():
+    with pytest.raises(lane.LaneError):
+        lane.deck_text([0, 1], loaded=[1, 2])
+
+
+def test_run_refuses_parts_that_overlap_or_codes_of_other_bits(tmp_path):
+    with pytest.raises(lane.LaneError, match="two parts"):
+        lane.run(tmp_path, tmp_path / "c", tmp_path / "h", VDD, VDD / 2, dict.fromkeys(range(5), 32), 5,
+                 parts=[(0, 1, 2), (2, 3, 4)])
+    with pytest.raises(lane.LaneError, match="Vref codes"):
+        lane.run(tmp_path, tmp_path / "c", tmp_path / "h", VDD, VDD / 2, dict.fromkeys(range(7), 32), 5)
+
+
+def test_the_stimulus_of_a_part_sends_each_bit_its_own_stream():
+    text, streams = lane.stimulus(VDD, vref_codes=[10, 20, 30, 40], trim_code=5, words=3, bits=[4, 5, 6, 7])
+    assert sorted(streams) == [4, 5, 6, 7]
+    assert np.array_equal(streams[6], prbs.prbs7(24, lane.DATA_STATES[6]))
+    assert "Vd4_0 " in text and "Vd0_0 " not in text
+    # bit 5's code 20 = 0b010100 on c5_0 .. c5_5
+    assert f"Vc5_2 sc5_2 0 {VDD:.6g}" in text and "Vc5_0 sc5_0 0 0" in text
+
+
+def test_each_bit_has_the_folder_of_its_part(tmp_path):
+    assert lane.part_folder(tmp_path, 0) == tmp_path / "part0"
+    assert lane.part_folder(tmp_path, 7) == tmp_path / "part1"
+    with pytest.raises(lane.LaneError):
+        lane.part_folder(tmp_path, 8)
+
+
+def test_a_stepped_source_with_a_parameter_level_writes_expressions():
+    from celsi import sources
+    corners = sources.stepped([0, 1], start=0.0, period=1e-9, edge=50e-12, high="vdd")
+    assert sources.pwl(corners) == "0f {vdd*0} 1000000f {vdd*0} 1050000f {vdd*1} 2000000f {vdd*1}"

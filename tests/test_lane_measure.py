@@ -1,11 +1,12 @@
-"""celsi.lane.measure on a whole synthetic wrdata file of two data bits, every figure of known answer.
+"""celsi.lane.measure on synthetic wrdata files of two data bits in two parts, every figure of known answer.
 
-The record is written as ngspice's wrdata would write the lane's vectors (lane.vectors(2)), from the
-lane's own stimulus streams, with delays, levels and currents chosen so that each figure has an answer
-worked out below, and so that the two bits differ the other way round wherever the measure picks a worst:
-bit 0 has the taller but narrower pad eye, bit 1 the later latch and the larger sampling offset. A factor
-of 2 (the energy's bit rate), a min in place of a max (the latency, the sampling offset) or the height
-of the width-worst bit each give a wrong figure here.
+The records are written as ngspice's wrdata would write each part's vectors (lane.vectors([0]) in part0,
+lane.vectors([1]) in part1), from the lane's own stimulus streams, with delays, levels and currents chosen
+so that each figure has an answer worked out below, and so that the two bits differ the other way round
+wherever the measure picks a worst: bit 0 has the taller but narrower pad eye, bit 1 the later latch and
+the larger sampling offset. A factor of 2 (the energy's bit rate), a min in place of a max (the latency,
+the sampling offset), the height of the width-worst bit, the strobe path's supply counted in both parts,
+or |i(vtt)| taken part by part in place of the sum's, each give a wrong figure here.
 """
 
 import numpy as np
@@ -28,6 +29,11 @@ PA_DELAY = (450e-12, 500e-12)  # s, launch edge to the preamp output's ramp star
 CLOCK_E, CLOCK_O = 700e-12, 740e-12   # s, clk_e's and clk_o's 50 % rise after the launch of the bit sliced
 LATCH = (150e-12, 210e-12)     # s, clock 50 % to the start of the latch's 30 ps edge, each bit
 I_VDD, I_VTT = 10e-3, 4e-3     # A delivered by VDD; VTT's current swings +-4 mA each ns
+# Each part's share (A): its data bits' vdd and vtt, and its strobe path's vdd_s and vtt_s; the lane's are
+# part0's + part1's data bits and part0's strobe path: 6 + 1 + 3 = 10 mA of VDD, and VTT's +6 - 2 + 0 =
+# +-4 mA (|part0| + |part1| would be 8 mA; part1's strobe path counted too, 13 mA of VDD).
+SHARES = ({"i(vdd)": 6e-3, "i(vdds)": 3e-3, "i(vtt)": 6e-3, "i(vtts)": 0.0},
+          {"i(vdd)": 1e-3, "i(vdds)": 3e-3, "i(vtt)": -2e-3, "i(vtts)": 1e-3})
 WORD_SHIFT = 5                 # bits: des8's words start this far into the sliced stream
 FLIPPED = (1, 11, 3)           # (bit, word, position): one wrong bit in a received word
 
@@ -64,8 +70,7 @@ def synthetic(tmp_path):
                             [0.0] + [VDD, 0.0] * clock_e.size, 30e-12)
     data["v(clk_o)"] = ramp(t, np.sort(np.concatenate([clock_o, clock_o + 0.5e-9])) - 15e-12,
                             [0.0] + [VDD, 0.0] * clock_o.size, 30e-12)
-    data["i(vdd)"] = np.full(t.shape, -I_VDD)
-    data["i(vtt)"] = I_VTT * np.where(np.floor(t / 1e-9) % 2 == 0, 1.0, -1.0)
+    swing = np.where(np.floor(t / 1e-9) % 2 == 0, 1.0, -1.0)
     data["v(rxs)"] = np.full(t.shape, VTT)
     wclk = lane.T0_S + 1.2e-9 + np.arange(WORDS + 1) * lane.WORD_S
     data["v(wclk)"] = ramp(t, np.sort(np.concatenate([wclk, wclk + 2e-9])), [0.0] + [VDD, 0.0] * wclk.size, 30e-12)
@@ -106,20 +111,27 @@ def synthetic(tmp_path):
             words[FLIPPED[1]][FLIPPED[2]] ^= 1
         for k in range(8):
             data[f"v(dout{bit}_{k})"] = ramp(t, wclk[1:WORDS] + 100e-12, [0.0] + [VDD * word[k] for word in words[:WORDS - 1]], 30e-12)
-    names = ["time", *lane.vectors(BITS)]
-    table = np.column_stack([data[name] for name in names])
-    (tmp_path / "lane.dat").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in table) + "\n")
+    parts = []
+    for bit, share in enumerate(SHARES):
+        folder = tmp_path / f"part{bit}"
+        folder.mkdir()
+        record = dict(data, **{"i(vdd)": np.full(t.shape, -share["i(vdd)"]), "i(vdds)": np.full(t.shape, -share["i(vdds)"]),
+                               "i(vtt)": share["i(vtt)"] * swing, "i(vtts)": share["i(vtts)"] * swing})
+        names = ["time", *lane.vectors([bit])]
+        table = np.column_stack([record[name] for name in names])
+        (folder / "lane.dat").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in table) + "\n")
+        parts.append((folder, [bit]))
     # received words: wclk rises after the settling time whose middle (rise + 2 ns) lies in the record;
     # the first aligns, the others are compared
     rises = wclk[(wclk > lane.SETTLE_S) & (wclk + 2e-9 < t[-1])]
     answers["checked"] = BITS * 8 * (rises.size - 1)
-    return tmp_path, streams, answers
+    return parts, streams, answers
 
 
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
-    folder, streams, answers = synthetic(tmp_path_factory.mktemp("lane"))
-    return lane.measure(folder, streams, VDD, VTT), answers, folder, streams
+    parts, streams, answers = synthetic(tmp_path_factory.mktemp("lane"))
+    return lane.measure(parts, streams, VDD, VTT), answers, parts, streams
 
 
 def test_bits_compared_and_the_one_wrong_bit(measured):
@@ -156,35 +168,61 @@ def test_sample_offset_is_the_largest_of_the_four_slicers(measured):
     assert max(abs(x) for x in answers["offset"]) == pytest.approx(75e-12)
 
 
-def test_energy_counts_vdd_and_vtt_over_the_part_of_the_lane_run(measured):
+def test_energy_counts_both_parts_bits_and_one_strobe_path(measured):
     figures, _, _, _ = measured
     # (1.8 V * 10 mA + 0.9 V * 4 mA) / (2 bits * 2 Gb/s) = 5.4 pJ; VTT's 5 ps swings take 0.25 % off |I|
     assert figures["energy_pj_per_bit"] == pytest.approx(5.4, rel=0.005)
 
 
+def edited_parts(parts, tmp_path, edit):
+    """A copy of the parts with part0's lane.dat lines passed through edit(lines)."""
+    copies = []
+    for index, (folder, bits) in enumerate(parts):
+        copy = tmp_path / folder.name
+        copy.mkdir()
+        lines = (folder / "lane.dat").read_text().splitlines()
+        (copy / "lane.dat").write_text("\n".join(edit(lines) if index == 0 else lines) + "\n")
+        copies.append((copy, bits))
+    return copies
+
+
 def test_a_missing_vector_fails(measured, tmp_path):
-    _, _, folder, streams = measured
-    lines = (folder / "lane.dat").read_text().splitlines()
-    names = lines[0].split()
-    drop = names.index("v(wclk)")
-    kept = [" ".join(word for k, word in enumerate(line.split()) if k != drop) for line in lines]
-    (tmp_path / "lane.dat").write_text("\n".join(kept) + "\n")
+    _, _, parts, streams = measured
+
+    def drop_wclk(lines):
+        drop = lines[0].split().index("v(wclk)")
+        return [" ".join(word for k, word in enumerate(line.split()) if k != drop) for line in lines]
     with pytest.raises(waves.MeasurementError, match="wclk"):
-        lane.measure(tmp_path, streams, VDD, VTT)
+        lane.measure(edited_parts(parts, tmp_path, drop_wclk), streams, VDD, VTT)
 
 
 def test_a_garbled_row_fails(measured, tmp_path):
-    _, _, folder, streams = measured
-    lines = (folder / "lane.dat").read_text().splitlines()
-    lines[500] = lines[500].replace("e", "x", 1)
-    (tmp_path / "lane.dat").write_text("\n".join(lines) + "\n")
+    _, _, parts, streams = measured
+
+    def garble(lines):
+        lines[500] = lines[500].replace("e", "x", 1)
+        return lines
     with pytest.raises(waves.MeasurementError):
-        lane.measure(tmp_path, streams, VDD, VTT)
+        lane.measure(edited_parts(parts, tmp_path, garble), streams, VDD, VTT)
+
+
+def test_parts_on_different_time_grids_fail(measured, tmp_path):
+    _, _, parts, streams = measured
+    with pytest.raises(lane.LaneError, match="time grid"):
+        lane.measure(edited_parts(parts, tmp_path, lambda lines: lines[:-10]), streams, VDD, VTT)
+
+
+def test_a_missing_part_or_a_bit_in_two_parts_fails(measured):
+    _, _, parts, streams = measured
+    with pytest.raises(lane.LaneError):
+        lane.measure(parts[:1], streams, VDD, VTT)
+    with pytest.raises(lane.LaneError):
+        lane.measure([parts[0], (parts[0][0], [0])], streams, VDD, VTT)
 
 
 def test_a_wrong_stream_fails(measured):
-    _, _, folder, streams = measured
+    _, _, parts, streams = measured
     wrong = dict(streams)
     wrong[1] = prbs.prbs7(streams[1].size, 0x33)
     with pytest.raises(lane.LaneError):
-        lane.measure(folder, wrong, VDD, VTT)
+        lane.measure(parts, wrong, VDD, VTT)

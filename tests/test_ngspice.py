@@ -32,3 +32,10 @@ def test_a_good_deck_runs_with_one_thread(tmp_path):
     text = ngspice.run(deck, tmp_path / "run")
     assert "v(b) = 5.0000000000e-01" in text          # numdgt=10 of the runner's .spiceinit
     assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
+
+
+def test_printed_values_come_in_order_and_only_from_their_own_lines():
+    from celsi import ngspice
+    log = "x = 1\nprefix x = 9\nx = 2.5e-3  \nxx = 7\nx=3\n"
+    assert ngspice.printed(log, "x") == ["1", "2.5e-3", "3"]
+    assert ngspice.printed(log, "y") == []

@@ -43,7 +43,13 @@ neighbours' crosstalk, the preamp, the slicers, the DAC's 64 codes, the strobe p
 fits the link model (celsi/model.py, docs/model.md) and trains the logic on it in Icarus through cocotb
 (benches/cocotb, celsi/training.py); then it runs the whole transistor lane, PRBS7 on all eight bits
 through pads and channel, on the strobe delay code and the eight Vref codes that training found (no fixed
-code is left), and compares the model's pad eye with the transistors'. The training's codes, the sample
+code is left), and compares the model's pad eye with the transistors'. The transistor lane runs as two
+ngspice runs side by side, one thread each: data bits 0..3 and 4..7, each with the whole strobe path,
+the word clock and the bias, and the other four bits' loads on the nets that the byte shares
+(benches/loads/bit_loads.spice: their rx_fe, des8's and ser8's clock inputs, of kit devices). Against one
+run of the whole deck at tt (same codes) the two parts gave the same errors and eye to 0.04 mV and one
+0.01 UI step, latency to 2 ps and sample offsets to 2.2 ps, in 57 % of the wall time
+(docs/lane-runtime.md). The training's codes, the sample
 offsets and the model's agreement at each corner are in the tables below, from the run that they name.
 The training trace at the typical corner is docs/img/training.png.
 
@@ -156,8 +162,8 @@ time), the channel's loss from the blocks bench's AC run of channel/chan_3mm.spi
 runs, the training trace from the lane's training on the model. Each names its run in its title.
 
 Benchmark: the lane table gives the ngspice CPU seconds per simulated data bit of each corner's lane run
-(one ngspice thread; the whole lane, eight data bits and the strobe). [docs/lane-runtime.md](docs/lane-runtime.md)
-says where that time goes.
+(both parts' CPU over the eight data bits' simulated bits; each part one ngspice thread), and the parts'
+wall time side by side. [docs/lane-runtime.md](docs/lane-runtime.md) says where that time goes.
 
 ## Set up and run a fresh machine
 
@@ -172,8 +178,8 @@ what the project built; its last line is the verdict, and only `SIGNOFF PASS` is
     make test     # installs the pinned Python packages, then the project's tests: python3 -m pytest -q tests
 
 `make lane` runs `signoff sim signoff/celsi.toml lane --corner tt_025C_1v80` and keeps its exit status;
-it takes about 40 minutes (in the CI run of the tables above, the typical corner's lane: 223 s of block
-runs and training, then 2034 s of ngspice CPU for the transient) and about 5 GB of one core. `.ci/run` is what CI runs on a clean clone: it installs
+it takes about 21 minutes on two cores, about 3 GB each (one such run on this machine: 200 s of block runs
+and training, then the lane's two parts side by side for 1049 s, 2083 s of ngspice CPU). `.ci/run` is what CI runs on a clean clone: it installs
 what it uses, runs `make test`, then `signoff run -j 6 signoff/celsi.toml` whole (every bench at every
 corner it names, the 30 mismatch samples of the offset bench, the three planted faults), on the locked
 limits as committed (`make lock` refreshes them from ../shared/lock), and prints signoff/pending.

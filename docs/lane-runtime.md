@@ -98,3 +98,57 @@ changes (which simulated 1408 bits a lane on the former des8): the lanes' CPU se
 higher on this machine in this run, so the run's length is set by the fast corner's lane, about
 40 minutes with its block runs, and the CI stays over 40 minutes until a lane costs less than about
 25 minutes of a core here. The counts above are the figures to compare from run to run.
+
+## Since: the lane in two parts side by side
+
+One thread a run, and a whole-lane deck that holds 5 GB for its ~6 600 kit MOSFETs, set the CI's
+length: the fast corner's lane was one thread for about 37 minutes after its block runs, and a lane
+cut in time (two runs of half the words each, side by side) would have held 5 GB a run, 30 GB for
+the three corners in the machine's 24 GB. The data bits of the byte meet only on a few nets: the strobe
+clocks clk_e and clk_o, the word clock wclk, the preamps' bias nbias, and the bench's clk250 and four
+phases (the supplies are the bench's ideal sources, and each line's crosstalk comes from its own two
+bench neighbours). So the lane now runs as two parts, one ngspice thread each, side by side
+(celsi.lane.PARTS): data bits 0..3 with the whole strobe path, and bits 4..7 with the whole strobe
+path. In each part, every bit of the other part is replaced by benches/loads/bit_loads.spice, what a
+bit hangs on those nets, of the same kit devices: its whole rx_fe (the slicers' clock inputs and the
+preamp's tail on nbias, its pad at vtt and its vref 50 mV below it, as in the model's strobe runs),
+des8's strobe phase buffers with the flip-flops' clock gates lumped behind them (des8_clocks), des8's
+word-clock stage likewise (des8_wclk) and ser8's clock inputs (ser8_clocks). Each part is about
+3 830 MOSFETs and holds 2.95 GB. The energy adds both parts' data-bit supplies (vdd, vtt) sample by
+sample and the first part's strobe-path supplies (vdd_s, vtt_s) once.
+
+The pin loads of the replicas, against the real cells (tt_025C_1v80, schematic; each file's header has
+the deck and the figures): des8_wclk and des8_clocks within 0.03 % of des8's pins on every edge; ser8's
+clock inputs 4 to 31 % high (rise and fall together: clk250 +10 %, ph0 +10 %, ph90 +10 %, ph180 +19 %,
+ph270 +16 %), because the lumped gates see a full channel where ser_mux4's stacked NAND3 nfets see
+little; behind the bench's 50 ohm that is about a picosecond on the phases' edges (below).
+
+Check of the parts against the whole deck: one run of each, side by side on this machine, tt_025C_1v80,
+schematic cells of signoff's netlist (commit 58c0064's cells), the CI run's trained codes (strobe 21,
+Vref 31 on every bit), 19 words (1216 bits simulated, 1024 compared); build/split/check.py and
+build/split/whole.py, run-folder scripts that are not kept. Figures of the parts against the whole:
+
+| Figure | two parts | whole deck | largest per-bit difference |
+|---|---|---|---|
+| bit errors / bits compared | 0 / 1024 | 0 / 1024 | 0 |
+| pad eye height, worst bit (mV) | 420.853 | 420.868 | 0.038 |
+| pad eye width, worst bit (UI) | 0.94 | 0.94 | 0.01 (the eye's step) |
+| latency, worst (ns) | 0.7859 | 0.7858 | 0.0018 |
+| sample offset, worst (ps) | 56.83 | 57.66 | 2.2 |
+| slicer-input eye height (mV, about 1 400) | | | 18.6 (1.3 %) |
+| energy (pJ/bit) | 3.17481 | 3.17476 | |
+| ngspice CPU (s) | 2191 (1095 a part) | 1953 | |
+| wall time of the transient (s) | 1108 | 1958 | |
+
+Against the whole deck, the parts' phases cross 0.5 (rising) and 1.0 ps (falling) later, clk_e, clk_o
+and the strobe pad 0.9 to 1.3 ps later on average (at most 3.3 ps on one edge) and wclk 0.5 to 1.0 ps
+later: the ser8 replicas' extra gate charge on the 50 ohm phase nets, which the data and the strobe
+inherit alike. The whole-deck run with the strobe path on its own supplies gave the CI run's figures
+(58c0064, tt) to the last digit. `python3 -m celsi.lane --standins --transistors all --whole ...`
+still runs one whole deck while designing.
+
+The bench itself, `signoff sim signoff/celsi.toml lane --corner tt_025C_1v80` (block runs, model,
+training on it, then the two parts on the trained codes, strobe 21 and Vref 31 again): 200 s of block
+runs and training, then 1049 s of the two parts side by side (2083 s of ngspice CPU, 6929 and 6898
+accepted time points, 33 569 and 33 530 Newton iterations), 21 minutes in all; its lane figures equal
+the check's parts to the last digit.
