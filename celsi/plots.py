@@ -3,9 +3,9 @@
     python3 -m celsi.plots --lane LANE_FOLDER --blocks BLOCKS_FOLDER --out docs/img
 
 LANE_FOLDER is a lane run's folder (the one `make lane` leaves under build/signoff/), whose parts' folders
-(part0, part1) hold the transistor lane's waveforms in lane.dat; BLOCKS_FOLDER a run folder of the bench blocks (or the lane's own
-blocks/ subfolder), whose training.json holds the training's trace on the model and whose block runs hold
-the channel's S21 (chan_ac). Each PNG's title names the run that made it.
+(part0, part1) hold the transistor lane's waveforms in lane.dat; BLOCKS_FOLDER a run folder of the bench
+blocks (or the lane's own blocks/ subfolder), whose training.json holds the training's trace on the
+model and whose block runs hold the channel's S21 (chan_ac). Each PNG's title names the run that made it.
 """
 
 import argparse
