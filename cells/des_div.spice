@@ -40,24 +40,28 @@
 * Sizes and the reasons for them
 *   - clkbuf_2 on clk_e: the byte-wide clock allows 10 fF a pin (lane plan); four flip-flop clocks
 *     (4 x 1.8 fF) and cw_ckd 3 fF are 10 fF behind it.
-*   - clkbuf_16 on wclk: 190 fF; measured edge 160 .. 217 ps (10-90 %, figures below), under the
-*     300 ps clock edges with which dff_st was run; a clkbuf_8 (half the drive) would about double
-*     it (hand estimate). Its 7.4 fF input (Liberty) is an easy load for dfrbp_1's Q.
+*   - clkbuf_16 on wclk: 190 fF; measured edge 166 .. 217 ps (10-90 %, figures below), under the
+*     300 ps clock edges with which des8's former flip-flop dff_st was run (des8's own word-phase
+*     inverters now take wclk and make the register's clock edges); a clkbuf_8 (half the drive)
+*     would about double it (hand estimate). Its 7.4 fF input (Liberty) is an easy load for dfrbp_1's Q.
 *   - Timing against des8's word-load window: the word register must be clocked between t1 + t_su and
-*     1 ns + t1 - t_h after the clk_e edge that ends a word (t1: des8's clk_e buffer plus one dff_st
+*     1 ns + t1 - t_h after the clk_e edge that ends a word (t1: des8's clk_e buffer plus one dff_ms
 *     clock-to-q, cells/des8.spice). The path clk_e -> ckd -> dv1 -> wclk -> des8's wck sets where
 *     the load falls in that window; figures below.
 *
 * Figures (schematic; python3 -m celsi.ngspice DECK --header HEADER, decks benches/blocks/des_words.spice:
 *   des_div with one des8, that des8's eight capture flip-flops of the logic and the rest of the byte's
 *   word-clock load, benches/blocks/des_start.spice: the same load, rst released at five instants across
-*   a strobe period, a supply ramp, and rst raised again)
+*   a strobe period, a supply ramp, and rst raised again). des_words rerun at the three corners with the
+*   present des8 (dff_ms) and the word-clock load of benches/loads/des8_wclk.spice on the other seven
+*   des8 (benches/blocks/des_wclk_load.spice): the first two rows, the supply current and the skews
+*   below are that run's (the high time and period, and des_start's rows, from the runs before it)
 *                                          tt_025C_1v80   ss_125C_1v71   ff_n40C_1v89
-*   clk_e 50 % -> wclk 50 % (rising)           519            721            413        ps
-*   wclk rising edge, 10-90 %                  182            217            160        ps
+*   clk_e 50 % -> wclk 50 % (rising)           523            721            415        ps
+*   wclk rising edge, 10-90 %                  183            217            166        ps
 *   wclk high time / period                 2.001 / 4.000  2.007 / 4.000  1.990 / 4.000 ns
-*   supply current (2 Gb/s traffic)            173            164            184        uA
-*   des8's word-load setup / hold skew      346 / 637      483 / 495      271 / 711     ps
+*   supply current (2 Gb/s traffic)            174            165            184        uA
+*   des8's word-load setup / hold skew      363 / 608      519 / 441      287 / 688     ps
 *   first wclk rise after the release        4th clk_e edge after rst falls (releases 0.28 .. 0.88 ns
 *                                            after an edge); 3rd for a release 80 ps after an edge,
 *                                            which ckd (110 .. 150 ps behind clk_e) takes on that edge
@@ -68,7 +72,7 @@
 *   (3.99 .. 4.01), high 2.00 .. 2.02 ns, 483 / 681 / 374 ps after clk_e (tt / ss / ff); 144 bits
 *   compared on data bit 0, no error at any corner.
 *   The word-load skews are des8's (cells/des8.spice): wck rising against the last and next changes of
-*   the registers it loads; des8's flip-flops need 20 .. 43 ps of setup and 2 .. 14 ps of hold.
+*   the registers it loads, against dff_ms's setup (76 .. 133 ps) and hold (-55 .. -82 ps) there.
 *
 .subckt des_div clk_e rst wclk vdd vss
 * ---- clock input buffer and the reset's complement

@@ -1,10 +1,28 @@
 * The rest of the byte's word-clock load, beside one des8 and its eight capture flip-flops in the des benches:
 * the logic's 56 other capture flip-flops (kit dfxtp_1, D held low) and the word-clock inputs of the other
-* seven des8: each is des8's own word-clock input stage, xcw1 (0.42 / 1.0 um) on wclk driving xcw2
-* (1.2 / 2.8 um), whose output wck carries 30 fF in place of what it drives in des8 (the ckp gates of the
-* eight word-register dff_ms, 8 x 2.1 um, and xcw3's 3.4 um of gate, at about 1.3 fF/um, and cw_wck 5 fF;
-* a hand estimate). Included by the des benches; nets wclk, vdd_log.
+* seven des8. Each of the seven is des8_wclk (benches/loads/des8_wclk.spice): des8's three word-phase
+* inverters as cells/des8.spice builds them, xcw1 (0.42 / 1.0 um) on wclk -> wckb -> xcw2 (1.2 / 2.8 um)
+* -> wck -> xcw3 (1.0 / 2.4 um) -> wckn, with des8's wire estimates cw_wck and cw_wckn (5 fF each) and the
+* clock gates of des8's eight word-register dff_ms lumped on wck (ckp: nfet and pfet 8.48 um each) and on
+* wckn (ckn: nfet 6.72, pfet 13.44 um). Its wclk pin draws the charge of the real des8's within 0.03 % on
+* every edge at tt, ss and ff (that file's header gives the check); inside, wck and wckn carry somewhat
+* more than des8's (the lumped gates sit with their channels at the rails). Before, each of the seven was
+* xcw1 -> xcw2 alone, with a hand-estimated 30 fF on wck in place of xcw3 and the word register.
+* Included by the des benches (benches/blocks/des_words.spice, des_start.spice, des_margin.spice); its
+* .include path is from the project's root, as theirs are (python3 -m celsi.ngspice puts the root on
+* ngspice's sourcepath). Nets wclk, vdd_log: the seven des8_wclk and the 56 flip-flops are on the benches'
+* vlog supply, as before, so that the benches' i(vdes) stays the one des8's alone.
+* Rerun with this file (schematic; python3 -m celsi.ngspice DECK --header HEADER with the headers of the
+* lane's signoff run): des_words, des_start and des_margin at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89,
+* against the former file at ff (all three) and at tt (des_words). Where both were run, wclk at des8's
+* pin did not move (clk_e -> wclk within 0.01 ps, its 10-90 % edge within 0.1 ps); des_start's and
+* des_margin's results at ff were the same to the last digit, des_words' timings within 0.12 ps and its
+* currents within 0.1 uA; at tt single crossings inside the unchanged des8 moved by up to 5 ps both ways
+* (the transient's time steps) and its wclk -> dout maximum by -2.2 ps. No figure that cells/des8.spice
+* quotes moved beyond that.
+.include benches/loads/des8_wclk.spice
 
+* ---- the logic's 56 other capture flip-flops on wclk (D held low)
 xlx0 wclk 0 0 0 vdd_log vdd_log qlx0 sky130_fd_sc_hd__dfxtp_1
 xlx1 wclk 0 0 0 vdd_log vdd_log qlx1 sky130_fd_sc_hd__dfxtp_1
 xlx2 wclk 0 0 0 vdd_log vdd_log qlx2 sky130_fd_sc_hd__dfxtp_1
@@ -61,38 +79,12 @@ xlx52 wclk 0 0 0 vdd_log vdd_log qlx52 sky130_fd_sc_hd__dfxtp_1
 xlx53 wclk 0 0 0 vdd_log vdd_log qlx53 sky130_fd_sc_hd__dfxtp_1
 xlx54 wclk 0 0 0 vdd_log vdd_log qlx54 sky130_fd_sc_hd__dfxtp_1
 xlx55 wclk 0 0 0 vdd_log vdd_log qlx55 sky130_fd_sc_hd__dfxtp_1
-xwb1n wckb1 wclk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwb1p wckb1 wclk vdd_log vdd_log sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwc1n wck1 wckb1 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xwc1p wck1 wckb1 vdd_log vdd_log sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-cwb1 wck1 0 30f
-xwb2n wckb2 wclk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwb2p wckb2 wclk vdd_log vdd_log sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwc2n wck2 wckb2 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xwc2p wck2 wckb2 vdd_log vdd_log sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-cwb2 wck2 0 30f
-xwb3n wckb3 wclk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwb3p wckb3 wclk vdd_log vdd_log sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwc3n wck3 wckb3 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xwc3p wck3 wckb3 vdd_log vdd_log sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-cwb3 wck3 0 30f
-xwb4n wckb4 wclk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwb4p wckb4 wclk vdd_log vdd_log sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwc4n wck4 wckb4 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xwc4p wck4 wckb4 vdd_log vdd_log sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-cwb4 wck4 0 30f
-xwb5n wckb5 wclk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwb5p wckb5 wclk vdd_log vdd_log sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwc5n wck5 wckb5 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xwc5p wck5 wckb5 vdd_log vdd_log sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-cwb5 wck5 0 30f
-xwb6n wckb6 wclk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwb6p wckb6 wclk vdd_log vdd_log sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwc6n wck6 wckb6 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xwc6p wck6 wckb6 vdd_log vdd_log sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-cwb6 wck6 0 30f
-xwb7n wckb7 wclk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwb7p wckb7 wclk vdd_log vdd_log sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwc7n wck7 wckb7 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xwc7p wck7 wckb7 vdd_log vdd_log sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-cwb7 wck7 0 30f
+
+* ---- the other seven des8's word-clock inputs
+xwd1 wclk vdd_log 0 des8_wclk
+xwd2 wclk vdd_log 0 des8_wclk
+xwd3 wclk vdd_log 0 des8_wclk
+xwd4 wclk vdd_log 0 des8_wclk
+xwd5 wclk vdd_log 0 des8_wclk
+xwd6 wclk vdd_log 0 des8_wclk
+xwd7 wclk vdd_log 0 des8_wclk
