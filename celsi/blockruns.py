@@ -20,6 +20,8 @@ import math
 import os
 import re
 import shutil
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -107,18 +109,73 @@ def run_one(name, folder, header, cells):
     return ngspice.run(RUNS[name], run_folder)
 
 
-def run_all(folder, header, cells, workers=None, names=None):
+# Memory: a strobe deck holds about 0.8 GB (its 1 100 kit MOSFETs expanded with their own binned
+# models). Signoff may run a blocks bench, or a lane's own block runs, while the lanes' parts hold about
+# 3 GB each (18 GB for the three corners' six parts in the machine's 24 GB), so a bench starts a run
+# beside its others only while the machine has EXTRA_RUN_FREE_BYTES available; with less, its runs go
+# one at a time (a bench always has one run going: it never waits on another's memory). 9 GB: with two
+# corners' parts going (12 GB) the runs already go one at a time, so that the third corner's parts
+# (6 GB more) still find room beside three benches of one run each.
+EXTRA_RUN_FREE_BYTES = 9e9
+ADMIT_POLL_S = 2.0                       # s between two looks at the free memory while a run waits
+ADMIT_SETTLE_S = 10.0                    # s after a run starts before the next one is admitted beside it
+                                         # (a strobe deck takes its memory within its first seconds)
+
+
+def mem_available_bytes(meminfo=Path("/proc/meminfo")):
+    """The kernel's MemAvailable (bytes), or 0 where it can't be read (the runs then go one at a time)."""
+    try:
+        for line in Path(meminfo).read_text().splitlines():
+            if line.startswith("MemAvailable:"):
+                return int(line.split()[1]) * 1024
+    except (OSError, ValueError, IndexError):
+        pass
+    return 0
+
+
+class Admission:
+    """Lets a block run start at once when none of this bench's runs is going, and beside others only
+    while mem_available() >= free_bytes, at least settle_s after the last start."""
+
+    def __init__(self, free_bytes=EXTRA_RUN_FREE_BYTES, mem_available=mem_available_bytes,
+                 poll_s=ADMIT_POLL_S, settle_s=ADMIT_SETTLE_S, clock=time.monotonic, sleep=time.sleep):
+        self.free_bytes, self.mem_available, self.poll_s, self.settle_s = free_bytes, mem_available, poll_s, settle_s
+        self.clock, self.sleep = clock, sleep
+        self.lock, self.going, self.last_start = threading.Lock(), 0, None
+
+    def enter(self):
+        while True:
+            with self.lock:
+                alone = self.going == 0
+                settled = self.last_start is None or self.clock() - self.last_start >= self.settle_s
+                if alone or (settled and self.mem_available() >= self.free_bytes):
+                    self.going += 1
+                    self.last_start = self.clock()
+                    return
+            self.sleep(self.poll_s)
+
+    def leave(self):
+        with self.lock:
+            self.going -= 1
+
+
+def run_all(folder, header, cells, workers=None, names=None, admission=None):
     """Run the block runs in parallel; return {name: log text}. Raises BlockRunError naming every failure."""
     names = [name for name in ORDER if names is None or name in names]
-    # Three at a time: a strobe deck holds about 0.8 GB (its 1 100 kit MOSFETs expanded with their own
-    # models), and the strobe decks come first (ORDER); signoff starts the three lanes' block runs and the
-    # three blocks benches together (2.4 GB a bench while the strobe decks run, about 15 GB for the six),
-    # before the lanes' parts take about 3 GB each (18 GB for the six). The faults' blocks runs, after
-    # the lanes, go two corners at a time with the other faults: eight runs on the eight cores.
+    # At most three at a time (CELSI_BLOCK_WORKERS sets it), the strobe decks first (ORDER), each start
+    # beside others subject to the machine's free memory (Admission).
     workers = workers or int(os.environ.get("CELSI_BLOCK_WORKERS", "3"))
+    admission = admission or Admission()
+
+    def admitted(name):
+        admission.enter()
+        try:
+            return run_one(name, folder, header, cells)
+        finally:
+            admission.leave()
     logs, failures = {}, []
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(run_one, name, folder, header, cells) for name in names}
+        futures = {name: pool.submit(admitted, name) for name in names}
         for name, future in futures.items():
             try:
                 logs[name] = future.result()

@@ -198,3 +198,77 @@ def test_every_strobe_run_gets_its_own_four_codes(tmp_path):
     firsts = [(tmp_path / name / "stb_codes_trim.spice").read_text().splitlines()[0] for name in blockruns.STB_RUNS]
     assert firsts[0].endswith("trim codes 0 .. 3 (celsi.blockruns.trim_sources)")
     assert firsts[7].endswith("trim codes 28 .. 31 (celsi.blockruns.trim_sources)")
+
+
+class FakeTime:
+    """A clock that the fake sleep moves on; `on_sleep` may act on each sleep (count, release a run)."""
+
+    def __init__(self):
+        self.now, self.sleeps, self.on_sleep = 100.0, 0, None
+
+    def clock(self):
+        return self.now
+
+    def sleep(self, seconds):
+        self.now += seconds
+        self.sleeps += 1
+        if self.on_sleep:
+            self.on_sleep(self.sleeps)
+
+
+def test_a_run_starts_at_once_when_none_is_going_whatever_the_memory():
+    fake = FakeTime()
+    admission = blockruns.Admission(free_bytes=7e9, mem_available=lambda: 0, clock=fake.clock, sleep=fake.sleep)
+    admission.enter()
+    assert admission.going == 1 and fake.sleeps == 0
+
+
+def test_a_second_run_waits_for_the_first_while_memory_is_short():
+    fake = FakeTime()
+    admission = blockruns.Admission(free_bytes=7e9, mem_available=lambda: 6.9e9, clock=fake.clock, sleep=fake.sleep)
+    admission.enter()
+    fake.on_sleep = lambda count: admission.leave() if count == 3 else None
+    admission.enter()
+    assert fake.sleeps == 3 and admission.going == 1
+
+
+def test_a_second_run_starts_beside_the_first_with_memory_after_the_settling_time():
+    fake = FakeTime()
+    admission = blockruns.Admission(free_bytes=7e9, mem_available=lambda: 7.1e9, poll_s=2.0, settle_s=10.0,
+                                    clock=fake.clock, sleep=fake.sleep)
+    admission.enter()
+    admission.enter()
+    assert admission.going == 2 and fake.sleeps == 5      # 5 polls of 2 s: 10 s after the first start
+
+
+def test_free_memory_is_read_from_meminfo_and_zero_when_unreadable(tmp_path):
+    meminfo = tmp_path / "meminfo"
+    meminfo.write_text("MemTotal:       24682000 kB\nMemFree:  100 kB\nMemAvailable:    6543210 kB\n")
+    assert blockruns.mem_available_bytes(meminfo) == 6543210 * 1024
+    meminfo.write_text("MemAvailable:    many kB\n")
+    assert blockruns.mem_available_bytes(meminfo) == 0
+    assert blockruns.mem_available_bytes(tmp_path / "none") == 0
+
+
+def test_run_all_goes_one_at_a_time_without_free_memory(monkeypatch, tmp_path):
+    import threading
+    import time as real_time
+    going, most, lock = [0], [0], threading.Lock()
+
+    def fake_run_one(name, folder, header, cells):
+        with lock:
+            going[0] += 1
+            most[0] = max(most[0], going[0])
+        real_time.sleep(0.05)
+        with lock:
+            going[0] -= 1
+        return f"{name} log"
+    monkeypatch.setattr(blockruns, "run_one", fake_run_one)
+    short = blockruns.Admission(mem_available=lambda: 0, poll_s=0.001)
+    logs = blockruns.run_all(tmp_path, tmp_path / "h", tmp_path / "c", workers=3, names=blockruns.ORDER[:5],
+                             admission=short)
+    assert sorted(logs) == sorted(blockruns.ORDER[:5]) and most[0] == 1
+    roomy = blockruns.Admission(mem_available=lambda: 1e12, poll_s=0.001, settle_s=0.0)
+    going[0], most[0] = 0, 0
+    blockruns.run_all(tmp_path, tmp_path / "h", tmp_path / "c", workers=3, names=blockruns.ORDER[:6], admission=roomy)
+    assert most[0] == 3

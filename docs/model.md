@@ -100,9 +100,10 @@ ss_125C_1v71); the lane bench compares the two at every corner.
 On every corner the logic trained on this model within the specification's rows (the blocks bench's
 training figures: 4 cycles of word latency; 1596, 1279 and 1373 word clocks to train; 0 to 0.5 steps
 from the sweep's centre on delay and Vref). The block runs took 504, 471 and 767 s of wall time at
-tt, ss and ff with two at a time on a machine carrying other simulations; the bench now runs three at
-a time by default (CELSI_BLOCK_WORKERS sets it; celsi/blockruns.py says why three), the eight strobe
-decks being the longest, each 11.5 ns of transient of the strobe path with its sixteen loads.
+tt, ss and ff with two at a time on a machine carrying other simulations; the bench now runs up to
+three at a time (CELSI_BLOCK_WORKERS sets it), one at a time while the machine has less than 9 GB free
+(celsi/blockruns.py says why), the eight strobe decks being the longest, each 11.5 ns of transient of
+the strobe path with its sixteen loads.
 
 ## How it is called
 
