@@ -66,10 +66,11 @@ the training centres on, so the row sample_offset stays unmet at tt and ff after
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 58c0064 with an empty
-HOME: its `signoff run -j 6 signoff/celsi.toml` (52 minutes in all: the spec check 43, the three planted
-faults 9 more, all three caught), whose verdict was SIGNOFF OPEN: all that failed is on signoff/pending (only
-SIGNOFF PASS is signed off). The transistor figures are
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 7662383 with an empty
+HOME, on this machine's 8 cores: 36 minutes in all (2170 s: the tests, then `signoff run -j 6
+signoff/celsi.toml` with the spec check 1674 s and the three planted faults 463 s more, all three
+caught), whose verdict was SIGNOFF OPEN: all that failed is on signoff/pending (only SIGNOFF PASS is
+signed off). The transistor figures are
 of schematics of kit transistors and kit passives with junction areas and estimated wire loads; nothing
 is drawn or extracted yet (the receiver front end's layout is pending). Model figures are the link
 model's, on parameters fitted at that corner; a rate from the model is an estimate under the noise and
@@ -85,16 +86,16 @@ bench is not built yet or corners a row does not name.
 | prbs_bits_tt: data bits compared with those sent, typical corner (transistors) | >= 1016 bits | 1024 |  |  | met on the schematic |
 | prbs: PRBS7 bit errors at 2 Gb/s, all eight data bits, every corner (transistors) | <= 0 bits | 0 | 0 | 0 | met on the schematic |
 | prbs_bits: data bits compared with those sent, every corner (transistors) | >= 1016 bits | 1024 | 1024 | 1024 | met on the schematic |
-| eye_height: eye height at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 200 mV |  | 386.8 |  | met on the schematic |
+| eye_height: eye height at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 200 mV |  | 386.7 |  | met on the schematic |
 | eye_width: eye width at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 0.65 UI |  | 0.94 |  | met on the schematic |
 | eye_width_stretch: eye width at the receiver pad, stretch goal, slow corner (transistors) | >= 0.75 UI |  | 0.94 |  | met on the schematic (stretch) |
-| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 0.9929 |  | met on the schematic |
-| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 57.66 | 38.64 | 130 | missed on the schematic |
+| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 0.9937 |  | met on the schematic |
+| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 56.83 | 38.02 | 130.6 | missed on the schematic |
 | energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.175 |  |  | met on the schematic |
 | energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.175 |  |  | met on the schematic (stretch) |
-| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1336 | 0.9195 | 0.1159 | met on the schematic |
+| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1371 | 0.9547 | 0.1164 | met on the schematic |
 | model_eye_width: model against transistors on the eye width at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 1.064 | 1.064 | 2.151 | met on the schematic |
-| rx_offset: receiver input offset before trim, absolute, each slicer, worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 17.88 |  |  | met on the schematic |
+| rx_offset: receiver input offset before trim, absolute, each slicer, worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 17.82 |  |  | met on the schematic |
 | trim_step: largest step of the 5-bit strobe delay trim, slow corner (transistors) | <= 20 ps |  | 17.26 |  | met on the schematic |
 | trim_range: delay from code 0 to code 31 of the strobe delay trim, slow corner (transistors) | >= 400 ps |  | 505.4 |  | met on the schematic |
 | trim_monotonic: codes whose delay is not above the previous code's, slow corner (transistors) | <= 0 codes |  | 0 |  | met on the schematic |
@@ -124,18 +125,19 @@ bench is not built yet or corners a row does not name.
 | bit errors | 0 | 0 | 0 |
 | strobe delay code that the logic trained on the model | 21 | 9 | 5 |
 | Vref code of data bit 0 trained on the model | 31 | 31 | 31 |
-| worst sampling offset from the slicer-input eye's centre (ps) | 57.66 | 38.64 | 130 |
-| pad eye height, worst bit (mV) | 420.9 | 386.8 | 446.8 |
+| worst sampling offset from the slicer-input eye's centre (ps) | 56.83 | 38.02 | 130.6 |
+| pad eye height, worst bit (mV) | 420.9 | 386.7 | 446.8 |
 | the model's pad eye height, worst bit (mV) | 421.4 | 390.4 | 447.3 |
 | pad eye width, worst bit (UI) | 0.94 | 0.94 | 0.93 |
 | the model's pad eye width, worst bit (UI) | 0.95 | 0.95 | 0.95 |
 | word clocks of the training before the lane run | 1776 | 1453 | 1577 |
 | data bits simulated | 1216 | 1216 | 1216 |
-| ngspice CPU time of the lane (s) | 2034 | 1739 | 2244 |
-| CPU seconds per simulated bit | 1.673 | 1.43 | 1.845 |
-| the transient's accepted time points (a count, the same on any machine) | 6964 | 6482 | 7191 |
-| the transient's Newton iterations | 3.372e+04 | 2.863e+04 | 3.805e+04 |
-| block runs and training before the lane, wall time (s) | 223.5 | 196.3 | 298.4 |
+| ngspice CPU time of the lane, both parts (s) | 2260 | 2002 | 2572 |
+| CPU seconds per simulated bit | 1.858 | 1.646 | 2.115 |
+| the two parts' transient side by side, wall time (s) | 1198 | 1076 | 1351 |
+| accepted time points of the part with more iterations (a count, the same on any machine) | 6929 | 6581 | 7194 |
+| Newton iterations of that part | 3.357e+04 | 2.93e+04 | 3.814e+04 |
+| block runs and training before the lane, wall time (s) | 274.6 | 263.9 | 317.3 |
 
 | Blocks bench (block runs, the model fitted to them, training on it) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -151,7 +153,7 @@ bench is not built yet or corners a row does not name.
 | strobe path's delay, code 0 to 31, with its real loads (ps) | 370.8 | 528.4 | 244.4 |
 | preamp input-referred noise that the model assumes (mV rms) | 0.4844 | 0.5779 | 0.442 |
 | sampling jitter that the model assumes (ps rms) | 3.144 | 3.66 | 2.302 |
-| block runs' wall time (s) | 208.3 | 185.5 | 266.3 |
+| block runs' wall time (s) | 447.9 | 419.4 | 537.8 |
 <!-- results: end -->
 
 ![Eye at the receiver pad](docs/img/eye_tt.png) ![Channel loss](docs/img/channel_loss.png)

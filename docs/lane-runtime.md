@@ -152,3 +152,13 @@ training on it, then the two parts on the trained codes, strobe 21 and Vref 31 a
 runs and training, then 1049 s of the two parts side by side (2083 s of ngspice CPU, 6929 and 6898
 accepted time points, 33 569 and 33 530 Newton iterations), 21 minutes in all; its lane figures equal
 the check's parts to the last digit.
+
+The clean-clone `.ci/run` of commit 7662383 (empty HOME, this machine's 8 cores, `signoff run -j 6`):
+36 minutes in all, 2170 s (the spec check 1674 s, the three faults 463 s, all caught). The lanes' block
+runs and training took 275 / 264 / 317 s (tt / ss / ff), three runs at a time at first; then the two
+parts side by side 1198 / 1076 / 1351 s of wall time, 2260 / 2002 / 2572 s of ngspice CPU for both parts
+(6929 / 6581 / 7194 accepted time points, 33 569 / 29 304 / 38 135 Newton iterations in the part with
+more): the fast corner's lane, 28 minutes with its block runs, set the spec check's length. The blocks
+benches' runs went one at a time beside the parts (448 / 419 / 538 s of block runs, as the machine had
+less than 9 GB free); the machine's memory in use peaked at 20.1 GB of 24 (a poll every 10 s). In the
+faults' round the model-row fault's blocks runs went three at a time.

@@ -96,3 +96,8 @@ and training first, then the whole transistor lane, 1 152 bits compared, 0 error
 | ff_n40C_1v89 | 5 (5.5) | 130.0 (late) | unmet |
 
 Best figures: 57.6 ps at tt and 130.0 ps at ff against the row's 50 ps; the row stays in signoff/pending.
+
+Since (no new attempt; the lane's transistors and codes are the same): in the `.ci/run` of commit 7662383,
+whose lane runs in two parts side by side with the other part's bits as loads on the shared nets
+(docs/lane-runtime.md), the same trained codes (21 / 9 / 5) gave 56.8 ps at tt, 38.0 ps at ss and 130.6 ps
+at ff (1 024 bits compared, 0 errors at each corner). The row stays in signoff/pending with these figures.
