@@ -92,11 +92,15 @@ class LaneError(RuntimeError):
 
 
 def part_folder(folder, bit):
-    """The run folder, under a signoff lane run's folder, of the part (PARTS) that carries data bit `bit`."""
-    for index, bits in enumerate(PARTS):
-        if bit in bits:
-            return Path(folder) / f"part{index}"
-    raise LaneError(f"data bit {bit}: no part carries it")
+    """The folder (part0, part1, ... of a lane run's folder) whose lane.dat holds data bit `bit`'s vectors,
+    read from each record's first line (the vector names): whatever parts the run had (PARTS, --whole)."""
+    for part in sorted(Path(folder).glob("part*")):
+        record = part / "lane.dat"
+        if record.is_file():
+            with open(record) as stream:
+                if f"v(rx{bit})" in stream.readline().split():
+                    return part
+    raise LaneError(f"{folder}: no part's lane.dat holds data bit {bit}")
 
 
 def bit_list(bits):

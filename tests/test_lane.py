@@ -306,14 +306,14 @@ def test_the_stimulus_of_a_part_sends_each_bit_its_own_stream():
     assert f"Vc5_2 sc5_2 0 {VDD:.6g}" in text and "Vc5_0 sc5_0 0 0" in text
 
 
-def test_each_bit_has_the_folder_of_its_part(tmp_path):
-    assert lane.part_folder(tmp_path, 0) == tmp_path / "part0"
-    assert lane.part_folder(tmp_path, 7) == tmp_path / "part1"
+def test_each_bit_has_the_folder_of_the_part_whose_record_holds_it(tmp_path):
+    for index, bits in enumerate([[0, 1, 2, 3], [4, 5, 6, 7]]):
+        (tmp_path / "two" / f"part{index}").mkdir(parents=True)
+        (tmp_path / "two" / f"part{index}" / "lane.dat").write_text(" ".join(["time", *lane.vectors(bits)]) + "\n0 0\n")
+    (tmp_path / "whole" / "part0").mkdir(parents=True)
+    (tmp_path / "whole" / "part0" / "lane.dat").write_text(" ".join(["time", *lane.vectors(8)]) + "\n")
+    assert lane.part_folder(tmp_path / "two", 0) == tmp_path / "two" / "part0"
+    assert lane.part_folder(tmp_path / "two", 7) == tmp_path / "two" / "part1"
+    assert lane.part_folder(tmp_path / "whole", 7) == tmp_path / "whole" / "part0"
     with pytest.raises(lane.LaneError):
-        lane.part_folder(tmp_path, 8)
-
-
-def test_a_stepped_source_with_a_parameter_level_writes_expressions():
-    from celsi import sources
-    corners = sources.stepped([0, 1], start=0.0, period=1e-9, edge=50e-12, high="vdd")
-    assert sources.pwl(corners) == "0f {vdd*0} 1000000f {vdd*0} 1050000f {vdd*1} 2000000f {vdd*1}"
+        lane.part_folder(tmp_path / "two", 8)

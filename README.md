@@ -47,9 +47,9 @@ code is left), and compares the model's pad eye with the transistors'. The trans
 ngspice runs side by side, one thread each: data bits 0..3 and 4..7, each with the whole strobe path,
 the word clock and the bias, and the other four bits' loads on the nets that the byte shares
 (benches/loads/bit_loads.spice: their rx_fe, des8's and ser8's clock inputs, of kit devices). Against one
-run of the whole deck at tt (same codes) the two parts gave the same errors and eye to 0.04 mV and one
-0.01 UI step, latency to 2 ps and sample offsets to 2.2 ps, in 57 % of the wall time
-(docs/lane-runtime.md). The training's codes, the sample
+run of the whole deck (schematic, tt_025C_1v80, trim 21 and Vref 31, 1024 bits compared; design runs side
+by side, docs/lane-runtime.md) the two parts gave the same errors and eye to 0.04 mV and one 0.01 UI
+step, latency to 2 ps and sample offsets to 2.2 ps, in 57 % of the wall time. The training's codes, the sample
 offsets and the model's agreement at each corner are in the tables below, from the run that they name.
 The training trace at the typical corner is docs/img/training.png.
 
@@ -180,8 +180,9 @@ what the project built; its last line is the verdict, and only `SIGNOFF PASS` is
     make test     # installs the pinned Python packages, then the project's tests: python3 -m pytest -q tests
 
 `make lane` runs `signoff sim signoff/celsi.toml lane --corner tt_025C_1v80` and keeps its exit status;
-it takes about 21 minutes on two cores, about 3 GB each (one such run on this machine: 200 s of block runs
-and training, then the lane's two parts side by side for 1049 s, 2083 s of ngspice CPU). `.ci/run` is what CI runs on a clean clone: it installs
+it takes about 21 minutes on two cores, about 3 GB each (one such run on this machine, on the lane code of
+commit b2c46cd, schematic: 200 s of block runs and training, then the lane's two parts side by side for
+1049 s, 2083 s of ngspice CPU). `.ci/run` is what CI runs on a clean clone: it installs
 what it uses, runs `make test`, then `signoff run -j 6 signoff/celsi.toml` whole (every bench at every
 corner it names, the 30 mismatch samples of the offset bench, the three planted faults), on the locked
 limits as committed (`make lock` refreshes them from ../shared/lock), and prints signoff/pending.
