@@ -79,7 +79,7 @@ def plot_training(result_path, png, title=""):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--lane", required=True, help="a lane run folder (its part0/lane.dat holds data bit 0)")
+    parser.add_argument("--lane", required=True, help="a lane run folder (its parts' folders part0, part1, ... hold lane.dat)")
     parser.add_argument("--blocks", required=True, help="a blocks run folder holding training.json")
     parser.add_argument("--out", default="docs/img")
     parser.add_argument("--corner", default="tt_025C_1v80")

@@ -66,11 +66,12 @@ the training centres on, so the row sample_offset stays unmet at tt and ff after
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 7662383 with an empty
-HOME, on this machine's 8 cores: 36 minutes in all (2170 s: the tests, then `signoff run -j 6
-signoff/celsi.toml` with the spec check 1674 s and the three planted faults 463 s more, all three
-caught), whose verdict was SIGNOFF OPEN: all that failed is on signoff/pending (only SIGNOFF PASS is
-signed off). The transistor figures are
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 55d8278 (`git clone .
+/tmp/clean`, ../shared beside it) with an empty HOME, on this machine's 8 cores: 38 minutes in all
+(2263 s: the tests, then `signoff run -j 6 signoff/celsi.toml` with the spec check 1744 s and the three
+planted faults 487 s more, all three caught), whose verdict was SIGNOFF OPEN: all that failed is on
+signoff/pending (only SIGNOFF PASS is signed off). An earlier run of commit 7662383 gave the same figures
+in 36 minutes (2170 s); only the times differ. The transistor figures are
 of schematics of kit transistors and kit passives with junction areas and estimated wire loads; nothing
 is drawn or extracted yet (the receiver front end's layout is pending). Model figures are the link
 model's, on parameters fitted at that corner; a rate from the model is an estimate under the noise and
@@ -132,12 +133,12 @@ bench is not built yet or corners a row does not name.
 | the model's pad eye width, worst bit (UI) | 0.95 | 0.95 | 0.95 |
 | word clocks of the training before the lane run | 1776 | 1453 | 1577 |
 | data bits simulated | 1216 | 1216 | 1216 |
-| ngspice CPU time of the lane, both parts (s) | 2260 | 2002 | 2572 |
-| CPU seconds per simulated bit | 1.858 | 1.646 | 2.115 |
-| the two parts' transient side by side, wall time (s) | 1198 | 1076 | 1351 |
+| ngspice CPU time of the lane, both parts (s) | 2415 | 2096 | 2684 |
+| CPU seconds per simulated bit | 1.986 | 1.724 | 2.208 |
+| the two parts' transient side by side, wall time (s) | 1286 | 1121 | 1420 |
 | accepted time points of the part with more iterations (a count, the same on any machine) | 6929 | 6581 | 7194 |
 | Newton iterations of that part | 3.357e+04 | 2.93e+04 | 3.814e+04 |
-| block runs and training before the lane, wall time (s) | 274.6 | 263.9 | 317.3 |
+| block runs and training before the lane, wall time (s) | 282.2 | 258.7 | 318.9 |
 
 | Blocks bench (block runs, the model fitted to them, training on it) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -153,7 +154,7 @@ bench is not built yet or corners a row does not name.
 | strobe path's delay, code 0 to 31, with its real loads (ps) | 370.8 | 528.4 | 244.4 |
 | preamp input-referred noise that the model assumes (mV rms) | 0.4844 | 0.5779 | 0.442 |
 | sampling jitter that the model assumes (ps rms) | 3.144 | 3.66 | 2.302 |
-| block runs' wall time (s) | 447.9 | 419.4 | 537.8 |
+| block runs' wall time (s) | 474.2 | 431.4 | 571.2 |
 <!-- results: end -->
 
 ![Eye at the receiver pad](docs/img/eye_tt.png) ![Channel loss](docs/img/channel_loss.png)

@@ -162,3 +162,8 @@ more): the fast corner's lane, 28 minutes with its block runs, set the spec chec
 benches' runs went one at a time beside the parts (448 / 419 / 538 s of block runs, as the machine had
 less than 9 GB free); the machine's memory in use peaked at 20.1 GB of 24 (a poll every 10 s). In the
 faults' round the model-row fault's blocks runs went three at a time.
+
+A second clean-clone `.ci/run`, of commit 55d8278 (the same lane, benches and codes), gave every figure
+of the first to the last digit and took 2263 s (spec 1744 s, faults 487 s): the parts 1286 / 1121 / 1420 s
+of wall time and 2415 / 2096 / 2684 s of CPU, 4 to 7 % more than in the first run on the same counts of
+time points and iterations. The margin under 40 minutes is therefore about 2 to 4 minutes on this machine.
