@@ -3,10 +3,14 @@
 The records are written as ngspice's wrdata would write each part's vectors (lane.vectors([0]) in part0,
 lane.vectors([1]) in part1), from the lane's own stimulus streams, with delays, levels and currents chosen
 so that each figure has an answer worked out below, and so that the two bits differ the other way round
-wherever the measure picks a worst: bit 0 has the taller but narrower pad eye, bit 1 the later latch and
-the larger sampling offset. A factor of 2 (the energy's bit rate), a min in place of a max (the latency,
-the sampling offset), the height of the width-worst bit, the strobe path's supply counted in both parts,
-or |i(vtt)| taken part by part in place of the sum's, each give a wrong figure here.
+wherever the measure picks a worst: bit 0 has the taller but narrower pad eye and the larger sampling
+offset (on slicer O), bit 1 the latest latch (on slicer E, a few of its decisions late). Each part's
+record is wrong before the settling time (the pad at VTT, the preamp output at 0 V, the DACs' Vref
+ramping up from 0, the first word garbled, VDD drawing twice its current): a figure that takes in the
+settling time comes out wrong. A factor of 2 (the energy's bit rate), a min or a mean in place of a max
+(the latency, the sampling offset), the height of the width-worst bit, the width at VTT in place of the
+bit's Vref, the offset against the eye's flat top in place of its centre, a supply counted twice or
+left out, or words read early in the word clock's period, each give a wrong figure here.
 """
 
 import numpy as np
@@ -25,32 +29,53 @@ PAD_DELAY = 400e-12            # s, launch edge to the pad's ramp start
 PAD_RAMP = 100e-12             # s, the pad's linear edge: it crosses VTT 50 ps into it
 JITTER = 40e-12                # s, bit 0: a transition after two or more equal bits starts this late
 AMPLITUDE = (0.22, 0.18)       # V, each bit's pad level about VTT: eye heights 440 and 360 mV
-PA_DELAY = (450e-12, 500e-12)  # s, launch edge to the preamp output's ramp start (50 ps ramps, +-0.5 V)
-CLOCK_E, CLOCK_O = 700e-12, 740e-12   # s, clk_e's and clk_o's 50 % rise after the launch of the bit sliced
-LATCH = (150e-12, 210e-12)     # s, clock 50 % to the start of the latch's 30 ps edge, each bit
-I_VDD, I_VTT = 10e-3, 4e-3     # A delivered by VDD; VTT's current swings +-4 mA each ns
-# Each part's share (A): its data bits' vdd and vtt, and its strobe path's vdd_s and vtt_s; the lane's are
-# part0's + part1's data bits and part0's strobe path: 6 + 1 + 3 = 10 mA of VDD, and VTT's +6 - 2 + 0 =
-# +-4 mA (|part0| + |part1| would be 8 mA; part1's strobe path counted too, 13 mA of VDD).
-SHARES = ({"i(vdd)": 6e-3, "i(vdds)": 3e-3, "i(vtt)": 6e-3, "i(vtts)": 0.0},
-          {"i(vdd)": 1e-3, "i(vdds)": 3e-3, "i(vtt)": -2e-3, "i(vtts)": 1e-3})
+VREF = (VTT, VTT + 0.05)       # V, each bit's settled Vref; the DAC's output ramps up from 0 over VREF_RAMP
+VREF_RAMP = 8e-9               # s
+GARBLED_UNTIL = 8.5e-9         # s: the pad sits at VTT and the preamp output at 0 V until here
+# The preamp's differential output: +-0.5 V, a 40 ps rise and a 200 ps fall from PA_DELAY after the launch.
+# At 0 V the eye opens where the zeros' 200 ps fall has crossed (100 ps in, open from 105 ps on the 5 ps
+# phases) and closes where the next 40 ps rise crosses (20 ps into the next bit, open to 515 ps): its
+# centre is PA_DELAY + 310 ps. Its height is flat (1 V) from the end of the fall to the next edge, 200 to
+# 500 ps: the flat top's middle, PA_DELAY + 350 ps, is 40 ps later than the centre.
+PA_DELAY = (480e-12, 330e-12)  # s, each bit: centres at 790 ps and 640 ps after the launch
+PA_RISE, PA_FALL = 40e-12, 200e-12
+CENTRE = tuple(delay + 310e-12 for delay in PA_DELAY)
+CLOCK_E, CLOCK_O = 700e-12, 660e-12   # s, clk_e's and clk_o's 50 % rise after the launch of the bit sliced
+CLOCK_E_LATE = 40e-12          # s: every fourth clk_e edge (0, 4, 8 ...) comes this much later
+# clock 50 % to the start of the latch's 30 ps edge, each bit and slicer; bit 1's slicer E takes
+# LATCH_LATE more on its clock edges 2, 6, 10 ... (edges without the late clock)
+LATCH = ({"e": 150e-12, "o": 250e-12}, {"e": 170e-12, "o": 150e-12})
+LATCH_LATE = 80e-12
+I_VDD_SETTLING = 20e-3         # A: part0's data bits draw this from VDD until GARBLED_UNTIL (6 mA after)
+# Each part's share (A): its data bits' vdd and vtt, and its strobe path's vdd_s and vtt_s. VTT's currents
+# swing +- each ns. The lane's are part0's + part1's data bits and part0's strobe path: 6 + 1 + 3 = 10 mA of
+# VDD, and VTT's 6 - 2 + 1 = 5 mA swinging (part0's strobe VTT left out: 4 mA; part1's counted too: 8 mA;
+# |part0| + |part1| + |strobe|: 9 mA); part1's strobe path counted too, 13 mA of VDD; left out, 7 mA.
+SHARES = ({"i(vdd)": 6e-3, "i(vdds)": 3e-3, "i(vtt)": 6e-3, "i(vtts)": 1e-3},
+          {"i(vdd)": 1e-3, "i(vdds)": 3e-3, "i(vtt)": -2e-3, "i(vtts)": 3e-3})
 WORD_SHIFT = 5                 # bits: des8's words start this far into the sliced stream
+WORD_BIT_SKEW = 200e-12        # s: dout_k changes 100 ps + k x this after its wclk rise (up to 1.5 ns)
 FLIPPED = (1, 11, 3)           # (bit, word, position): one wrong bit in a received word
 
 
-def ramp(t, starts, levels, edge):
-    """levels[0] up to starts[0], then levels[n + 1] reached linearly over `edge` from starts[n]."""
+def ramp(t, starts, levels, edges):
+    """levels[0] up to starts[0], then levels[n + 1] reached linearly over edges[n] (one edge or one a
+    change) from starts[n]."""
     v = np.full(t.shape, float(levels[0]))
-    for start, before, after in zip(starts, levels[:-1], levels[1:]):
+    edges = np.broadcast_to(np.asarray(edges, dtype=float), (len(starts),))
+    for start, before, after, edge in zip(starts, levels[:-1], levels[1:], edges):
         v = np.where(t >= start + edge, after, np.where(t > start, before + (after - before) * (t - start) / edge, v))
     return v
 
 
-def nrz(t, bits, starts, low, high, edge):
-    """The NRZ waveform of bits: bit n's level from starts[n] on, with linear edges; only changes ramp."""
+def nrz(t, bits, starts, low, high, rise, fall=None):
+    """The NRZ waveform of bits: bit n's level from starts[n] on, with linear edges (rise up, fall down);
+    only changes ramp."""
+    fall = rise if fall is None else fall
     change = np.flatnonzero(np.diff(bits) != 0) + 1
     levels = np.where(bits == 1, high, low)
-    return ramp(t, starts[change], np.concatenate([[levels[0]], levels[change]]), edge)
+    return ramp(t, starts[change], np.concatenate([[levels[0]], levels[change]]),
+                np.where(bits[change] == 1, rise, fall))
 
 
 def synthetic(tmp_path):
@@ -65,6 +90,7 @@ def synthetic(tmp_path):
         data[name] = ramp(t, np.sort(np.concatenate([rises, rises + 1e-9])) - 15e-12,
                           [0.0] + [VDD, 0.0] * rises.size, 30e-12)
     clock_e = edges[0::2] + CLOCK_E            # 50 % instants; clk_e slices the even launches
+    clock_e[0::4] += CLOCK_E_LATE
     clock_o = edges[1::2] + CLOCK_O
     data["v(clk_e)"] = ramp(t, np.sort(np.concatenate([clock_e, clock_e + 0.5e-9])) - 15e-12,
                             [0.0] + [VDD, 0.0] * clock_e.size, 30e-12)
@@ -74,7 +100,7 @@ def synthetic(tmp_path):
     data["v(rxs)"] = np.full(t.shape, VTT)
     wclk = lane.T0_S + 1.2e-9 + np.arange(WORDS + 1) * lane.WORD_S
     data["v(wclk)"] = ramp(t, np.sort(np.concatenate([wclk, wclk + 2e-9])), [0.0] + [VDD, 0.0] * wclk.size, 30e-12)
-    answers = {"latency": [], "offset": []}
+    answers = {"latency": [], "offset": {}}
     for bit in range(BITS):
         stream = streams[bit]
         # every launch edge j from PIPELINE on carries stream bit j - PIPELINE
@@ -88,9 +114,9 @@ def synthetic(tmp_path):
             late[2:] = (sent[1:-1] == sent[:-2])
             starts = starts + JITTER * late
         a = AMPLITUDE[bit]
-        data[f"v(rx{bit})"] = nrz(t, sent, starts, VTT - a, VTT + a, PAD_RAMP)
-        data[f"v(xrx{bit}.vref)"] = np.full(t.shape, VTT)
-        diff = nrz(t, sent, launch + PA_DELAY[bit], -0.5, 0.5, 50e-12)
+        data[f"v(rx{bit})"] = np.where(t < GARBLED_UNTIL, VTT, nrz(t, sent, starts, VTT - a, VTT + a, PAD_RAMP))
+        data[f"v(xrx{bit}.vref)"] = VREF[bit] * np.clip(t / VREF_RAMP, 0.0, 1.0)
+        diff = np.where(t < GARBLED_UNTIL, 0.0, nrz(t, sent, launch + PA_DELAY[bit], -0.5, 0.5, PA_RISE, PA_FALL))
         data[f"v(xrx{bit}.xfe.pa_p)"] = 1.3 + diff / 2
         data[f"v(xrx{bit}.xfe.pa_n)"] = 1.3 - diff / 2
         # slicer E decides the bits launched on even edges, O the odd ones; each latch shows its decision
@@ -99,23 +125,40 @@ def synthetic(tmp_path):
             index = np.arange(parity, edges.size, 2) - PIPELINE       # stream bit that each clock slices
             ok = (index >= 0) & (index < sent.size)
             decided = sent[index[ok]]
-            data[f"v(xrx{bit}.q_{slicer})"] = nrz(t, decided, clock[ok] + LATCH[bit], 0.0, VDD, 30e-12)
-            # latency: launch edge to the latch's 50 % point; phase: clock 50 % after the launch
-            answers["latency"].append((CLOCK_E if slicer == "e" else CLOCK_O) + LATCH[bit] + 15e-12)
-            # the preamp's eye opens at 0 V from PA_DELAY + 25 ps to UI later: its centre is UI / 2 on
-            answers["offset"].append((CLOCK_E if slicer == "e" else CLOCK_O) - (PA_DELAY[bit] + 25e-12 + UI / 2))
-        # des8's words: the sliced stream (the stream itself) in chunks of eight, dout0 the oldest, each word
-        # changing 100 ps after its wclk rise
+            latch = np.full(clock.size, LATCH[bit][slicer])
+            if (bit, slicer) == (1, "e"):
+                latch[2::4] += LATCH_LATE
+            data[f"v(xrx{bit}.q_{slicer})"] = nrz(t, decided, clock[ok] + latch[ok], 0.0, VDD, 30e-12)
+            # latency of each change of the latch after the settling time: launch edge to its 50 % point
+            # (clock edges whose read, 0.75 ns on, lies inside the record)
+            # (clock edges after the settling time whose read, 0.75 ns on, lies inside the record; the
+            # first of them serves only as the one before the second)
+            launched_at = launch[index[ok]]
+            kept = (clock[ok] > lane.SETTLE_S) & (clock[ok] + 0.75e-9 < t[-1])
+            change = np.flatnonzero(np.diff(decided) != 0) + 1
+            when = (clock[ok] + latch[ok] + 15e-12)[change]
+            inside = kept[change] & (clock[ok][change] > clock[ok][kept][0])
+            answers["latency"].append(float(np.max((when - launched_at[change])[inside])))
+            # offset: the mean clock phase over the kept clock edges, less the centre
+            phase = float(np.mean((clock[ok] - launched_at)[kept]))
+            answers["offset"][(bit, slicer)] = phase - CENTRE[bit]
+        # des8's words: the sliced stream (the stream itself) in chunks of eight, dout0 the oldest, dout_k
+        # changing 100 ps + k WORD_BIT_SKEW after its wclk rise; the word before the settling time garbled
         words = [stream[WORD_SHIFT + 8 * w:WORD_SHIFT + 8 * w + 8].copy() for w in range(WORDS)]
+        words[0] = np.array([1, 0, 0, 1, 1, 1, 1, 1], dtype=np.uint8)
         if bit == FLIPPED[0]:
             words[FLIPPED[1]][FLIPPED[2]] ^= 1
         for k in range(8):
-            data[f"v(dout{bit}_{k})"] = ramp(t, wclk[1:WORDS] + 100e-12, [0.0] + [VDD * word[k] for word in words[:WORDS - 1]], 30e-12)
+            data[f"v(dout{bit}_{k})"] = ramp(t, wclk[1:WORDS] + 100e-12 + k * WORD_BIT_SKEW,
+                                             [0.0] + [VDD * word[k] for word in words[:WORDS - 1]], 30e-12)
     parts = []
     for bit, share in enumerate(SHARES):
         folder = tmp_path / f"part{bit}"
         folder.mkdir()
-        record = dict(data, **{"i(vdd)": np.full(t.shape, -share["i(vdd)"]), "i(vdds)": np.full(t.shape, -share["i(vdds)"]),
+        i_vdd = np.full(t.shape, -share["i(vdd)"])
+        if bit == 0:
+            i_vdd[t < GARBLED_UNTIL] = -I_VDD_SETTLING
+        record = dict(data, **{"i(vdd)": i_vdd, "i(vdds)": np.full(t.shape, -share["i(vdds)"]),
                                "i(vtt)": share["i(vtt)"] * swing, "i(vtts)": share["i(vtts)"] * swing})
         names = ["time", *lane.vectors([bit])]
         table = np.column_stack([record[name] for name in names])
@@ -136,42 +179,78 @@ def measured(tmp_path_factory):
 
 def test_bits_compared_and_the_one_wrong_bit(measured):
     figures, answers, _, _ = measured
+    # 16 words compared after the aligning one on each of the two bits: 256 bits
+    assert answers["checked"] == 256
     assert figures["bits_checked"] == answers["checked"]
     assert figures["bit_errors"] == 1 and figures["bit1_errors"] == 1 and figures["bit0_errors"] == 0
+
+
+def test_the_serialiser_pipeline_is_found(measured):
+    figures, _, _, _ = measured
+    assert figures["bit0_pipeline_bits"] == PIPELINE and figures["bit1_pipeline_bits"] == PIPELINE
 
 
 def test_eye_height_is_the_lower_bit_and_width_the_narrower(measured):
     figures, _, _, _ = measured
     # heights 2 a: 440 mV (bit 0) and 360 mV (bit 1); the worst is bit 1's
     assert figures["bit0_eye_height_mv"] == pytest.approx(440.0, abs=0.5)
+    assert figures["bit1_eye_height_mv"] == pytest.approx(360.0, abs=0.5)
     assert figures["eye_height_mv"] == pytest.approx(360.0, abs=0.5)
-    # widths at VTT: bit 1's crossings all at 50 ps into the ramp, open 99 phases of 100 (0.99 UI);
-    # bit 0's entering crossings come up to 40 ps late: 91 phases (0.91 UI); the worst is bit 0's
-    assert figures["bit1_eye_width_ui"] == pytest.approx(0.99, abs=0.011)
+    # widths at each bit's Vref: bit 1's at VTT + 50 mV, on its +-180 mV edge of 100 ps, opens 63.9 ps into
+    # a rise and closes 36.1 ps into the next fall: 95 phases of 100 (0.95 UI; at VTT it would be 0.99);
+    # bit 0's entering crossings at VTT come up to 40 ps late: 91 phases (0.91 UI); the worst is bit 0's
+    assert figures["bit1_eye_width_ui"] == pytest.approx(0.95, abs=0.011)
+    assert figures["bit0_eye_width_ui"] == pytest.approx(0.91, abs=0.011)
     assert figures["eye_width_ui"] == pytest.approx(0.91, abs=0.011)
+
+
+def test_vref_is_the_settled_mean_of_each_bits_dac(measured):
+    figures, _, _, _ = measured
+    assert figures["bit0_vref_mv"] == pytest.approx(VREF[0] * 1e3, abs=0.1)
+    assert figures["bit1_vref_mv"] == pytest.approx(VREF[1] * 1e3, abs=0.1)
+
+
+def test_the_slicer_input_eye_is_the_preamps_differential_output(measured):
+    figures, _, _, _ = measured
+    # +-0.5 V: 1 V high, flat from the end of the fall to the next edge; open at 0 V over 83 phases
+    for bit in range(BITS):
+        assert figures[f"bit{bit}_slicer_eye_height_mv"] == pytest.approx(1000.0, abs=0.5)
+        assert figures[f"bit{bit}_slicer_eye_width_ui"] == pytest.approx(0.83, abs=0.011)
 
 
 def test_latency_is_the_latest_slicer_of_the_latest_bit(measured):
     figures, answers, _, _ = measured
-    # clk_o 740 ps + bit 1's latch 210 ps + half its 30 ps edge = 965 ps (the earliest, clk_e of bit 0: 865)
-    assert max(answers["latency"]) == pytest.approx(965e-12)
+    # bit 1's slicer E on its late latch: clk_e 700 ps + 170 + 80 ps + half its 30 ps edge = 965 ps; its
+    # slicer O: 660 + 150 + 15 = 825 ps; bit 0: clk_e's late edges 740 + 150 + 15 = 905 ps, clk_o 660 + 250
+    # + 15 = 925 ps. A slicer's mean, bit 0 alone or the slicers O alone give 925 ps at most.
+    assert answers["latency"] == pytest.approx([905e-12, 925e-12, 965e-12, 825e-12])
+    assert figures["bit0_latency_ns"] == pytest.approx(0.925, abs=2 * STEP * 1e9)
+    assert figures["bit1_latency_ns"] == pytest.approx(0.965, abs=2 * STEP * 1e9)
     assert figures["latency_ns"] == pytest.approx(0.965, abs=2 * STEP * 1e9)
 
 
-def test_sample_offset_is_the_largest_of_the_four_slicers(measured):
+def test_sample_offset_is_against_the_eyes_centre_and_the_largest_of_the_four_slicers(measured):
     figures, answers, _, _ = measured
-    # bit 1's eye centre at 500 + 25 + 250 = 775 ps: clk_e at 700 ps samples 75 ps early (the largest);
-    # bit 0's clk_o at 740 ps against 725 ps is +15 ps (the smallest)
-    assert figures["bit1_sample_offset_e_ps"] == pytest.approx(-75.0, abs=3.0)
-    assert figures["bit0_sample_offset_o_ps"] == pytest.approx(15.0, abs=3.0)
-    assert figures["sample_offset_ps"] == pytest.approx(75.0, abs=3.0)
-    assert max(abs(x) for x in answers["offset"]) == pytest.approx(75e-12)
+    # the clock's mean phase less the centre of the slicer-input eye (PA_DELAY + 310 ps): bit 0's centre at
+    # 790 ps, bit 1's at 640 ps; clk_e's mean phase is 700 ps plus a quarter of its late edges' 40 ps
+    # (about 10 ps: the kept edges' own count sets it), clk_o's 660 ps. The flat top's middle, 40 ps later
+    # than the centre, would give offsets 40 ps lower; the median of clk_e's phases 10 ps lower.
+    assert answers["offset"][(0, "o")] == pytest.approx(-130e-12)
+    assert answers["offset"][(1, "o")] == pytest.approx(20e-12)
+    assert answers["offset"][(0, "e")] - answers["offset"][(1, "e")] == pytest.approx(-150e-12)
+    assert answers["offset"][(1, "e")] == pytest.approx(70e-12, abs=2e-12)
+    for (bit, slicer), offset in answers["offset"].items():
+        assert figures[f"bit{bit}_sample_offset_{slicer}_ps"] == pytest.approx(offset * 1e12, abs=3.0)
+    # the worst is bit 0's slicer O, -130 ps, an early one: its absolute value (the largest signed, +70 ps
+    # on bit 1's slicer E, would not do)
+    assert figures["sample_offset_ps"] == pytest.approx(130.0, abs=3.0)
 
 
 def test_energy_counts_both_parts_bits_and_one_strobe_path(measured):
     figures, _, _, _ = measured
-    # (1.8 V * 10 mA + 0.9 V * 4 mA) / (2 bits * 2 Gb/s) = 5.4 pJ; VTT's 5 ps swings take 0.25 % off |I|
-    assert figures["energy_pj_per_bit"] == pytest.approx(5.4, rel=0.005)
+    # (1.8 V * 10 mA + 0.9 V * 5 mA) / (2 bits * 2 Gb/s) = 5.625 pJ over one PRBS7 period from the settling
+    # time on (part0's 20 mA before it left out); VTT's 5 ps swings take 0.25 % off |I|
+    assert figures["energy_pj_per_bit"] == pytest.approx(5.625, rel=0.005)
 
 
 def edited_parts(parts, tmp_path, edit):

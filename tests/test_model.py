@@ -221,3 +221,136 @@ def test_the_models_lane_timing_is_the_lane_benchs():
     assert model.LANE_T0_S == lane.T0_S
     assert model.NEIGHBOUR_SKEW_S == lane.NEIGHBOUR_SKEW_S
     assert model.UI_S == lane.UI_S
+
+
+# ---- the model's timing and noise terms, each against a closed form ----
+
+def with_values(**values):
+    """synthetic_document() with the named parameters' values replaced."""
+    doc = synthetic_document()
+    for name, value in values.items():
+        doc["parameters"][name]["value"] = value if np.isscalar(value) else [float(x) for x in value]
+    return doc
+
+
+def test_a_neighbours_crosstalk_lands_t_nb_after_each_phase_crossing():
+    """Neighbour a's rise puts 30 mV on the victim pad from 90 to 170 ps after its source's ramp starts;
+    the lane starts that ramp 200 ps after the bench's phase edge, whose 50 % crossing (the model's time
+    origin) is phase_edge_lag_s = 60 ps after it: t_nb = 140 ps, so the crosstalk lands 230 .. 310 ps into
+    the UI (grid points 12 .. 15 of 20 ps; 18 .. 21 with the lag's sign swapped), on the UIs where
+    neighbour a's own PRBS7 rises."""
+    t = np.arange(900) * 5e-12
+    bump = np.where((t >= 90e-12) & (t < 170e-12), 0.03, 0.0)
+    m = model.LinkModel(params.Params(with_values(phase_edge_lag_s=60e-12, xtalk_a_rise_v=bump)))
+    assert m.t_nb == pytest.approx(140e-12)
+    rows = m.stream(2).neighbour_rows                                  # (127, 25), V
+    assert sorted(set(np.flatnonzero(np.any(rows != 0.0, axis=0)))) == [12, 13, 14, 15]
+    a = prbs.prbs7(prbs.PERIOD, model.NEIGHBOUR_STATES[2 * 2]).astype(int)
+    rose = a > np.roll(a, 1)
+    assert np.array_equal(rows[:, 13] > 0, rose)
+    assert rows[rose, 13] == pytest.approx(0.03)
+
+
+def test_the_decision_instants_take_off_the_preamp_delay_and_add_each_slicers_aperture():
+    """clk_e = 0.6 ns + 15 ps code, clk_o 500 ps later; apertures 10 ps (E) and 30 ps (O), preamp delay
+    40 ps: at code 5 the effective instants are 675 + 10 - 40 = 645 ps and 1175 + 30 - 40 = 1165 ps. The
+    real instant after the decided bit's launch keeps the delay: 685 ps (E decides bit 0, whose eye opens
+    near 290 ps) and 1205 - 500 = 705 ps (O decides bit 1)."""
+    m = model.LinkModel(params.Params(with_values(pa_delay_s=40e-12, sa_aperture_e_s=10e-12,
+                                                  sa_aperture_o_s=30e-12)))
+    e, o = m.instants(5)
+    assert e == pytest.approx(645e-12, abs=1e-15) and o == pytest.approx(1165e-12, abs=1e-15)
+    assert m.sampling_instant_s(0, "e", 5) == pytest.approx(685e-12, abs=1e-15)
+    assert m.sampling_instant_s(0, "o", 5) == pytest.approx(705e-12, abs=1e-15)
+
+
+def test_the_slicer_input_follows_the_pad_after_the_preamp_delay_through_its_pole():
+    """A lone rise at the pad at t0 + 20 UI + 300 ps = 11.3 ns; preamp delay 100 ps, pole at 2 GHz: the
+    output holds its settled low value until 11.4 ns, then approaches u1 = limit tanh(gain (high - vref) /
+    limit) as exp(-2 pi f t): 100 ps apart, its distance to u1 shrinks by exp(-2 pi 2 GHz 100 ps) = 0.285."""
+    m = model.LinkModel(params.Params(with_values(pa_delay_s=100e-12, pa_f3db_hz=2e9)))
+    sent = np.array([0] * 20 + [1] * 20, dtype=np.uint8)
+    quiet = np.zeros(60, np.uint8)
+    t0 = 1e-9
+    vref = m.vref_v(32)
+    u0 = 2.0 * math.tanh(5.0 * (PAD_LOW - vref) / 2.0)
+    u1 = 2.0 * math.tanh(5.0 * (PAD_HIGH - vref) / 2.0)
+    # model-grid points (20 ps from t0 - 2 ns) plus the delay, so that no interpolation enters the ratio
+    t = np.array([11.38e-9, 11.44e-9, 11.54e-9])
+    z = m.slicer_input_waveform(0, sent, quiet, quiet, t0, t, vref_code=32)
+    assert z[0] == pytest.approx(u0, rel=1e-6)                          # a grid step before the delayed edge
+    assert (u1 - z[2]) / (u1 - z[1]) == pytest.approx(math.exp(-2 * math.pi * 2e9 * 100e-12), rel=1e-6)
+    assert u0 < z[1] < z[2] < u1
+
+
+def test_a_skew_delays_the_bits_pad_waveform():
+    skews = np.zeros(8)
+    skews[0] = 100e-12
+    m = model.LinkModel(params.Params(synthetic_document()), skews_s=skews)
+    quiet = np.zeros(20, np.uint8)
+    t0 = 1e-9
+    v = m.pad_waveform(0, np.array([1, 1, 1], np.uint8), quiet, quiet, t0, t0 + np.array([350e-12, 420e-12]))
+    assert v == pytest.approx([PAD_LOW, PAD_HIGH], abs=1e-9)           # the step 400 ps after t0, not 200
+
+
+def test_the_eye_edge_is_the_mean_of_the_rising_and_falling_crossings():
+    """A rise that ramps 200 ps from 300 ps crosses mid-swing at 400 ps (408 ps through the 20 GHz pole,
+    whose time constant is 8 ps), a sharp fall crosses near 291 ps on the 20 ps grid: the edge is their
+    mean, about 350 ps (the rise alone would give about 408 ps)."""
+    t = np.arange(900) * 5e-12
+    rise = (PAD_HIGH - PAD_LOW) * np.clip((t - 300e-12) / 200e-12, 0.0, 1.0)
+    m = model.LinkModel(params.Params(with_values(line_rise_step_v=rise)))
+    assert m.crossing_s == pytest.approx(350e-12, abs=10e-12)
+
+
+def jitter_expected(m, sent, code, sigma, settle):
+    """Errors that a Gaussian jitter sigma gives on a sharp eye: each decision of bit n errs with Q(phi /
+    sigma) where bit n - 1 differs and Q((UI - phi) / sigma) where bit n + 1 differs, phi the decision's
+    instant after the eye's edge (the slicer's own: E and O alternate)."""
+    q = lambda x: 0.5 * math.erfc(x / math.sqrt(2))
+    total = 0.0
+    for n in range(settle, sent.size - 1):
+        slicer = "e" if (n - settle) % 2 == 0 else "o"
+        phi = m.sampling_instant_s(0, slicer, code) - m.crossing_s
+        total += (sent[n] != sent[n - 1]) * q(phi / sigma) + (sent[n] != sent[n + 1]) * q((UI - phi) / sigma)
+    return total
+
+
+def test_jitter_closes_the_eye_by_its_gaussian_tail():
+    """Jitter 50 ps rms, sampled about 50 ps after the eye's edge (code 16): near 0.5 Q(1) of the bits err
+    (a factor of 2 in the jitter, or none, is far outside 20 %); the sweep gives the same."""
+    sigma = 50e-12
+    m = model.LinkModel(params.Params(with_values(jitter_rms_s=sigma)))
+    sent = prbs.prbs7(127 * 16, 0x2A)
+    code = 16
+    phi = m.sampling_instant_s(0, "e", code) - m.crossing_s
+    assert 40e-12 < phi < 60e-12
+    lag = m.lag(0, code)
+    got = run(m, 0, sent, delay_code=code, chunk=127)
+    errors = int(np.count_nonzero(got[lag + 32:] != sent[32:sent.size - lag]))
+    expected = jitter_expected(m, sent, code, sigma, 32)
+    assert expected == pytest.approx(0.5 * 0.1587 * sent.size, rel=0.1)
+    assert errors == pytest.approx(expected, rel=0.2)
+    swept = m.sweep(0, sent, 32)[32, code]
+    assert swept == pytest.approx(expected, rel=0.2)
+
+
+def test_input_noise_flips_ones_near_vref_by_its_gaussian_tail():
+    """Noise 20 mV rms (input-referred) at Vref code 47, 21 mV under the high level, mid-eye (code 25):
+    a 1 errs with Q(z1 / (gain sigma)), z1 = limit tanh(gain (high - vref) / limit) the settled preamp
+    output; a 0, 139 mV away, never does. The sweep gives the same."""
+    sigma = 0.02
+    m = model.LinkModel(params.Params(with_values(noise_in_rms_v=sigma)))
+    sent = prbs.prbs7(127 * 16, 0x2A)
+    code, vref_code = 25, 47
+    vref = m.vref_v(vref_code)
+    z1 = 2.0 * math.tanh(5.0 * (PAD_HIGH - vref) / 2.0)
+    p_one = 0.5 * math.erfc(z1 / (5.0 * sigma) / math.sqrt(2))
+    assert p_one == pytest.approx(0.148, abs=0.005)
+    lag = m.lag(0, code)
+    got = run(m, 0, sent, vref_code=vref_code, delay_code=code, chunk=127)
+    decided, wanted = got[lag + 32:], sent[32:sent.size - lag]
+    expected = p_one * np.count_nonzero(wanted)
+    assert np.count_nonzero(decided[wanted == 0]) == 0
+    assert np.count_nonzero(decided != wanted) == pytest.approx(expected, rel=0.2)
+    assert m.sweep(0, sent, 32)[vref_code, code] == pytest.approx(expected, rel=0.2)
