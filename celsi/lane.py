@@ -533,8 +533,9 @@ def model_comparison(params_path, streams, figures, vref_codes, words):
     eyes = []
     for bit, sent in streams.items():
         neighbour_a, neighbour_b = neighbour_streams(bit, words)
-        # stream bit 0 went out on the launch edge that the transistor lane's serialiser pipeline gives
-        t0_s = T0_S + figures[f"bit{bit}_pipeline_bits"] * UI_S
+        # stream bit 0 went out on the launch edge that the transistor lane's serialiser pipeline gives,
+        # at that phase edge's 50 % crossing (the model's time origin, as pad_waveform takes it)
+        t0_s = m.lane_launch_s(figures[f"bit{bit}_pipeline_bits"])
         v = m.pad_waveform(bit, sent, neighbour_a, neighbour_b, t0_s, t)
         launch = t0_s + np.arange(sent.size) * UI_S
         keep = launch + 4 * UI_S < t[-1]

@@ -7,8 +7,9 @@ input must raise.
 
 import numpy as np
 import pytest
+from test_params import synthetic_document
 
-from celsi import lane, prbs, waves
+from celsi import lane, params, prbs, waves
 
 VDD = 1.8          # V
 UI = lane.UI_S     # s
@@ -317,3 +318,71 @@ def test_each_bit_has_the_folder_of_the_part_whose_record_holds_it(tmp_path):
     assert lane.part_folder(tmp_path / "whole", 7) == tmp_path / "whole" / "part0"
     with pytest.raises(lane.LaneError):
         lane.part_folder(tmp_path / "two", 8)
+
+
+# ---- model_comparison: the link model's pad eye against the transistors' ----
+
+def comparison_inputs(tmp_path):
+    """A parameter file of a pure-delay line that ramps 200 ps from 300 ps after each launch (levels 0.82
+    and 0.98 V, no crosstalk), two bits' streams, their Vref codes and the transistor figures."""
+    path = params.save(tmp_path / "params.json", synthetic_document(edge_s=200e-12))
+    _, streams = lane.stimulus(VDD, [32, 42], 5, lane.WORDS, 2)
+    figures = {"bit0_pipeline_bits": 3, "bit1_pipeline_bits": 3, "eye_height_mv": 200.0, "eye_width_ui": 0.9,
+               "bit0_eye_width_ui": 0.95, "bit1_eye_width_ui": 0.9}
+    return path, streams, figures, [32, 42]
+
+
+def test_model_comparison_known_answer(tmp_path):
+    """The model's pad eye: 160 mV high on both bits (the line settles inside each UI); its width at each
+    bit's Vref, on the 200 ps ramps of 160 mV: code 32 (901.9 mV) opens 102.4 ps into a rise and closes
+    97.6 ps into the next fall, 0.99 UI; code 42 (940 mV) from 150 ps to 50 ps, 0.80 UI, the worst. Against
+    the transistors' 200 mV and 0.9 UI: 20 % and 11.1 %."""
+    path, streams, figures, codes = comparison_inputs(tmp_path)
+    found = lane.model_comparison(path, streams, figures, codes, lane.WORDS)
+    assert found["model_eye_height_mv"] == pytest.approx(160.0, abs=0.5)
+    assert found["model_eye_width_ui"] == pytest.approx(0.80, abs=0.011)
+    assert found["model_eye_height_error_pct"] == pytest.approx(20.0, abs=0.3)
+    assert found["model_eye_width_error_pct"] == pytest.approx(100 * 0.1 / 0.9, abs=1.3)
+
+
+def test_model_comparison_gives_the_model_the_lanes_own_stimulus(tmp_path, monkeypatch):
+    """Each bit's model waveform takes the bit's sent stream, its two neighbours' streams as the lane's
+    sources send them (a, then b), and stream bit 0's launch at the 50 % crossing of the phase edge that the
+    serialiser's pipeline gives (lane_launch_s: t0 + 3 UI + the phase's lag); its eye is taken over the bits
+    launched after the settling time, at the bit's trained Vref."""
+    from celsi import eye, model
+    path, streams, figures, codes = comparison_inputs(tmp_path)
+    waves_seen, eyes_seen = [], []
+    pad_waveform, eye_of = model.LinkModel.pad_waveform, eye.eye
+
+    def spy_pad(self, bit, sent, a, b, t0_s, t_s, *rest, **named):
+        waves_seen.append((bit, np.array(sent), np.array(a), np.array(b), t0_s, self))
+        return pad_waveform(self, bit, sent, a, b, t0_s, t_s, *rest, **named)
+
+    def spy_eye(t, v, launch, bits, vref, ui, *rest, **named):
+        eyes_seen.append((np.array(launch), vref))
+        return eye_of(t, v, launch, bits, vref, ui, *rest, **named)
+    monkeypatch.setattr(model.LinkModel, "pad_waveform", spy_pad)
+    monkeypatch.setattr(lane.eye, "eye", spy_eye)
+    lane.model_comparison(path, streams, figures, codes, lane.WORDS)
+    assert [seen[0] for seen in waves_seen] == [0, 1] and len(eyes_seen) == 2
+    for (bit, sent, a, b, t0_s, m), (launch, vref) in zip(waves_seen, eyes_seen):
+        assert np.array_equal(sent, streams[bit])
+        size = lane.WORDS * lane.WORD_BITS + 8
+        assert np.array_equal(a, prbs.prbs7(size, lane.NEIGHBOUR_STATES[2 * bit]))
+        assert np.array_equal(b, prbs.prbs7(size, lane.NEIGHBOUR_STATES[2 * bit + 1]))
+        assert t0_s == pytest.approx(lane.T0_S + 3 * UI + 16e-12, abs=1e-15)
+        assert launch.min() > lane.SETTLE_S and launch.min() < lane.SETTLE_S + UI
+        assert vref == pytest.approx(m.vref_v(codes[bit]))
+
+
+def test_the_neighbour_sources_send_the_streams_that_the_model_is_given():
+    """Line 3's neighbour a (source Va3) holds neighbour_streams(3)[0], b (Vb3) [1]: the levels of their
+    PWL corners, change by change."""
+    text, _ = lane.stimulus(VDD, [32] * 8, 5, words=3)
+    for side, name in ((0, "Va3"), (1, "Vb3")):
+        line = next(row for row in text.splitlines() if row.startswith(name + " "))
+        levels = [round(float(word) / VDD) for word in line.split("PWL(")[1].rstrip(")").split()[1::2]]
+        stream = lane.neighbour_streams(3, 3)[side]
+        changes = [int(stream[0])] + [int(value) for n, value in enumerate(stream) if n and value != stream[n - 1]]
+        assert [levels[0]] + levels[2:-1:2] == changes
