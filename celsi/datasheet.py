@@ -39,7 +39,10 @@ def read_run(folder):
     bounds = {row["name"]: ("max" if "max" in row else "min") for row in
               tomllib.loads((ROOT / "signoff" / "celsi.limits.toml").read_text())["spec"]}
     with open(folder / "spec" / "values.csv", newline="") as stream:
-        for entry in csv.DictReader(stream):
+        for number, entry in enumerate(csv.DictReader(stream), start=2):
+            # a row of more or fewer fields than the header's names would shift the value into another column
+            if None in entry or None in entry.values():
+                raise ValueError(f"{folder / 'spec' / 'values.csv'}, line {number}: not one field a column")
             corner = entry["where"].split()[0]
             value = float(entry["value"])
             kept = values.setdefault(entry["row"], {})

@@ -282,3 +282,24 @@ def test_main_without_log_or_signoff_dir_fails(monkeypatch):
 def test_main_with_signoff_dir_but_no_run_log_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert trim.main([]) != 0
+
+
+def test_path_figures_of_a_backward_path_keep_their_signs():
+    """A path whose delay falls 12 ps a code: its range is -372 ps (a lost sign would pass it as 372 ps
+    of range), its largest step still 12 ps; duties all early (-9 .. -1.5 ps): the largest is -1.5 ps,
+    not the 9 ps of the largest magnitude."""
+    duties = [-9.0 + 0.25 * k for k in range(trim.CODES)]
+    lines = ["ngspice banner"] + [path_line(k, 900.0 - k * PATH_STEP_PS, duties[k]) for k in range(trim.CODES)]
+    lines += ["supply_code 16 dv_mv 20.0 path_low_ps 700.000 path_high_ps 690.000"]
+    f = trim.path_figures(*trim.parse_path_log("\n".join(lines) + "\n"))
+    assert f["path_e_code0_ps"] == pytest.approx(900.0) and f["path_e_code31_ps"] == pytest.approx(528.0)
+    assert f["path_range_ps"] == pytest.approx(-31 * PATH_STEP_PS)
+    assert f["path_step_max_ps"] == pytest.approx(PATH_STEP_PS)
+    assert f["duty_min_ps"] == pytest.approx(-9.0) and f["duty_max_ps"] == pytest.approx(-9.0 + 0.25 * 31)
+    assert f["supply_ps_per_mv"] == pytest.approx(0.25)
+
+
+def test_the_path_is_clk_es_column_not_clk_os():
+    """path_line writes path_o 20 ps under path_e: the figures are clk_e's."""
+    f = trim.path_figures(*trim.parse_path_log(path_log()))
+    assert f["path_e_code0_ps"] == pytest.approx(PATH_BASE_PS) and f["path_e_code0_ps"] != pytest.approx(PATH_BASE_PS - 20)

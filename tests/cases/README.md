@@ -28,3 +28,18 @@ missing.wrdata is named by a test and does not exist.
 | logic_skew_offset_b.json | the same values in the reverse bit order, so that a worst picked by bit index shows |
 | logic_offset_wide.json | two bits at +70 and -60 mV of offset, typed in |
 | logic_out_of_range.json | bit 5 at +450 mV, beyond the Vref DAC's reach: it must end in its flagged time-out while the other seven train |
+
+## A sign-off run's tables, for the datasheet
+
+datasheet_run/ holds the files that `python3 -m celsi.datasheet` reads from a run folder, typed in with
+known answers for tests/test_datasheet.py (their layout is the one celsi/datasheet.py reads: values.csv
+with the names row, where, value, unit, netlist; table.md with the row's text in its first column and its
+status in its eighth; "name = value" lines in each command log). The values are those of the README's
+tables, with a second value added to some rows.
+
+| file | what it is |
+|---|---|
+| datasheet_run/spec/values.csv | several values of one row at one corner: sample_offset (a max bar) with its largest second at tt, first at ss and ff; rx_offset three samples at tt; eye_height and eye_width (min bars) at ss, the smallest second and first; one value a corner for vref_below_vtt |
+| datasheet_run/spec/table.md | the statuses of eight rows (the netlist, "schematic", in the seventh column); the rows not in it were not judged |
+| datasheet_run/spec/lane/tt_025C_1v80/command.log, .../ss_125C_1v71/command.log | the lane's figures at two corners, a different number at each, and a line that is no figure |
+| datasheet_run/spec/blocks/ff_n40C_1v89/command.log | two of the blocks bench's figures at one corner |
