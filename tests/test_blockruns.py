@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from celsi import blockruns
+from celsi import blockruns, waves
 
 VDD = 1.8
 DT = 1e-12
@@ -272,3 +272,129 @@ def test_run_all_goes_one_at_a_time_without_free_memory(monkeypatch, tmp_path):
     going[0], most[0] = 0, 0
     blockruns.run_all(tmp_path, tmp_path / "h", tmp_path / "c", workers=3, names=blockruns.ORDER[:6], admission=roomy)
     assert most[0] == 3
+
+
+# ---- measure: every block run's record and log of known answer, the parameters that come out ----
+
+def write_dat(path, data):
+    """A wrdata file (wr_singlescale, wr_vecnames) of the record `data`, time first."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    names = list(data)
+    table = np.column_stack([data[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in table) + "\n")
+
+
+GAIN, LIMIT, F3DB, PA_DELAY, PA_OFFSET = 4.7, 0.8, 2.5e9, 25e-12, 0.002   # the preamp of the fit's record
+STB_CODE_STEP = 15e-12                     # s: clk_e 500 ps + 15 ps a code after the strobe's launch
+SUPPLY_DELAYS = (620e-12, 600e-12)         # s: clk_e at code 16, vdd_rx 20 mV below and above vdd
+
+
+def block_runs(folder):
+    """Every block run's record and log in folder/<run>, with known answers; returns the logs."""
+    write_dat(folder / "link_steps" / "link_steps.dat", line_record())
+    t = np.arange(0, 21.3e-9, DT)
+    rx = np.full(t.size, 0.689)
+    for name, start in blockruns.XTALK_STARTS_S.items():
+        size = {"a_rise": 0.017, "a_fall": -0.015, "b_rise": 0.012, "b_fall": -0.010}[name]
+        rx += size * ((t >= start + 100e-12) & (t < start + 200e-12))
+    write_dat(folder / "link_xtalk" / "link_xtalk.dat", {"time": t, "v(rx)": rx})
+    # the preamp: the record of test_the_preamp_fit_recovers_known_parameters
+    t = np.arange(0, 12e-9, 2e-12)
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 1, 0])
+    amplitude = np.where(np.arange(bits.size) < 11, 0.225, 0.03)
+    level = np.where(bits == 1, amplitude, -amplitude)
+    edges = 1e-9 + np.arange(bits.size) * 0.5e-9
+    vin = np.interp(t, np.repeat(edges, 2)[1:], np.repeat(level, 2)[:-1])
+    out = blockruns.preamp_model(t, vin, GAIN, LIMIT, F3DB, PA_DELAY, PA_OFFSET)
+    write_dat(folder / "pa_fit" / "pa_fit.dat", {"time": t, "v(pad)": vin + 0.9, "v(vref)": np.full(t.size, 0.9),
+                                                 "v(xfe.pa_p)": out + 1.4, "v(xfe.pa_n)": np.full(t.size, 1.4)})
+    # the strobe: run k carries codes 4k .. 4k + 3 on its launches 1, 3, 5, 7; clk_o 530 ps after clk_e
+    for k, name in enumerate(blockruns.STB_RUNS):
+        code = 4 * k + np.clip((np.arange(10) - 1) // 2, 0, 3)
+        d_e = 500e-12 + STB_CODE_STEP * code
+        write_dat(folder / name / "stb_codes.dat", strobe_record(d_e, d_e + 530e-12))
+    # stb_supply: launches 1 and 4 (3 ns apart), the first at vdd - 20 mV
+    d_e = np.where(np.arange(10) < 4, SUPPLY_DELAYS[0], SUPPLY_DELAYS[1])
+    write_dat(folder / "stb_supply" / "stb_supply.dat", strobe_record(d_e, d_e + 530e-12))
+    (folder / "chan_ac").mkdir()
+    f = np.linspace(1e8, 4e9, 40)
+    s21 = 10 ** (-(1.0 + f / 1e9 * 1.5) / 20) * np.exp(-1j * f / 1e9)        # 2.5 dB at 1 GHz
+    (folder / "chan_ac" / "chan_ac.s21").write_text(
+        "frequency s21_re s21_im\n" + "".join(f"{x:.9e} {s.real:.9e} {s.imag:.9e}\n" for x, s in zip(f, s21)))
+    dac = "dac_vdd_v 1.8 dac_vtt_v 0.9\n" + "".join(f"dac_code {code} vref_v {0.76 + 0.28 * code / 63:.9g}\n"
+                                                      for code in range(64))
+    return {"pa_ac": f"pa_gain_db = {20 * math.log10(GAIN):.9g}\npa_out_diff_v = {-PA_OFFSET * GAIN:.9g}\n"
+                     f"pa_onoise_total_v = {0.0047 * GAIN:.9g}\npa_f3db_hz = 2.4e9\npa_tail_a = 0.0004\n"
+                     "pa_out_cm_v = 1.4\npa_nbias_v = 0.6\npa_tail_node_v = 0.2\n",
+            "sa_offset": "sa_offset_e_v = 0.0052\nsa_offset_o_v = -0.0031\n",
+            "sa_aperture": "sa_aperture_e_s = 1.2e-11\nsa_aperture_o_s = 1.8e-11\n",
+            "dac_codes": dac,
+            "drv_static": "RESULT z_high_ohm 300.8\nRESULT z_low_ohm 296.1\nRESULT r_term_at_high_ohm 99.0\n"
+                          "RESULT r_term_at_low_ohm 101.5\nRESULT c_pad_ff 1.2e-13\nRESULT c_in_effective_f 9e-15\n"}
+
+
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("runs")
+    logs = block_runs(folder)
+    entries = blockruns.measure(folder, logs, "tt_025C_1v80", VDD, 0.9, folder / "header.spice")
+    from celsi import params
+    params.document(blockruns.corner_fields("tt_025C_1v80", VDD, 0.9), "tests", entries)   # a whole document
+    return {name: entry["value"] for name, entry in entries.items()}, entries
+
+
+def test_measure_takes_the_line_and_the_crosstalk(measured):
+    p, _ = measured
+    assert p["phase_edge_lag_s"] == pytest.approx(16e-12, abs=0.5e-12)
+    assert (p["pad_low_v"], p["pad_high_v"]) == (pytest.approx(0.69), pytest.approx(1.11))
+    assert p["line_rise_step_v"][-1] == pytest.approx(0.42) and p["line_fall_step_v"][-1] == pytest.approx(0.42)
+    k = int(round(150e-12 / blockruns.STEP_DT_S))
+    assert [p[f"xtalk_{name}_v"][k] for name in ("a_rise", "a_fall", "b_rise", "b_fall")] == \
+        pytest.approx([0.017, -0.015, 0.012, -0.010])
+
+
+def test_measure_refers_the_preamps_offset_and_noise_to_its_input(measured):
+    """pa_ac's output offset -9.4 mV at a gain of 4.7 (13.44 dB) is +2 mV at the input; its output noise
+    22.1 mV rms is 4.7 mV at the input; the slicers' offsets (5.2 and -3.1 mV, front end's) less the
+    preamp's 2 mV: 3.2 and -5.1 mV. The fit finds the record's preamp."""
+    p, _ = measured
+    assert p["pa_offset_v"] == pytest.approx(PA_OFFSET, rel=1e-6)
+    assert p["noise_in_rms_v"] == pytest.approx(0.0047, rel=1e-6)
+    assert p["sa_offset_e_v"] == pytest.approx(0.0032, rel=1e-6)
+    assert p["sa_offset_o_v"] == pytest.approx(-0.0051, rel=1e-6)
+    assert (p["sa_aperture_e_s"], p["sa_aperture_o_s"]) == (pytest.approx(12e-12), pytest.approx(18e-12))
+    assert p["pa_gain"] == pytest.approx(GAIN, rel=0.02) and p["pa_limit_v"] == pytest.approx(LIMIT, rel=0.02)
+    assert p["pa_f3db_hz"] == pytest.approx(F3DB, rel=0.03) and p["pa_delay_s"] == pytest.approx(PA_DELAY, abs=2e-12)
+    assert p["pa_ac_gain_db"] == pytest.approx(20 * math.log10(GAIN))
+
+
+def test_measure_takes_each_strobe_code_and_the_supply_sensitivity(measured):
+    """clk_e 500 ps + 15 ps a code, clk_o 530 ps after; stb_supply's clk_e is 620 ps at vdd - 20 mV and
+    600 ps at vdd + 20 mV: -20 ps / 40 mV = -0.5 ns/V (faster at the higher supply), and a jitter of
+    |-0.5 ns/V| x 5 mV = 2.5 ps rms."""
+    p, _ = measured
+    assert p["stb_clk_e_s"] == pytest.approx(500e-12 + STB_CODE_STEP * np.arange(32), abs=2e-12)
+    assert np.asarray(p["stb_clk_o_s"]) - np.asarray(p["stb_clk_e_s"]) == pytest.approx(np.full(32, 530e-12), abs=2e-12)
+    assert p["stb_supply_sens_s_per_v"] == pytest.approx(-0.5e-9, rel=0.02)
+    assert p["supply_noise_rms_v"] == pytest.approx(blockruns.SUPPLY_NOISE_RMS_V)
+    assert p["jitter_rms_s"] == pytest.approx(2.5e-12, rel=0.02)
+
+
+def test_measure_takes_the_dac_the_driver_and_the_channel(measured):
+    p, entries = measured
+    assert p["dac_vref_v"][0] == pytest.approx(0.76) and p["dac_vref_v"][63] == pytest.approx(1.04)
+    assert (p["drv_source_up_ohm"], p["drv_source_down_ohm"]) == (300.8, 296.1)
+    assert (p["term_at_high_ohm"], p["term_at_low_ohm"]) == (99.0, 101.5)
+    assert p["pad_c_f"] == pytest.approx(120e-15) and p["drv_in_c_f"] == pytest.approx(9e-15)
+    assert p["channel_loss_db"] == pytest.approx(2.5, abs=0.01)
+    assert entries["stb_supply_sens_s_per_v"]["unit"] == "s/V" and "at tt_025C_1v80" in entries["pa_gain"]["run"]
+
+
+def test_measure_fails_on_a_missing_figure_or_run(measured, tmp_path):
+    logs = block_runs(tmp_path)
+    spoiled = dict(logs, pa_ac=logs["pa_ac"].replace("pa_gain_db = ", "pa_gain_db = x"))
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.measure(tmp_path, spoiled, "tt_025C_1v80", VDD, 0.9, tmp_path / "header.spice")
+    (tmp_path / "link_xtalk" / "link_xtalk.dat").unlink()
+    with pytest.raises(waves.MeasurementError):
+        blockruns.measure(tmp_path, logs, "tt_025C_1v80", VDD, 0.9, tmp_path / "header.spice")
