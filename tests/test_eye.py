@@ -200,3 +200,17 @@ def test_worst_of_a_negative_height_is_the_closed_eye():
 def test_worst_of_nothing_or_a_bad_entry_raises(results):
     with pytest.raises(MeasurementError):
         eye.worst(results)
+
+
+@pytest.mark.parametrize("steps, width, centre", [(100, 0.99, 430e-12), (50, 0.98, 430e-12)])
+def test_the_width_counts_every_open_phase_once(steps, width, centre):
+    """Edges of 100 ps from 130 ps cross vref at 180 ps after each launch, and the next bit's at 680 ps:
+    the eye is open at every phase strictly between, 185 .. 675 ps on 5 ps phases (99 of them, 0.99 UI),
+    190 .. 670 ps on 10 ps phases (49, 0.98 UI); either way its centre is 430 ps. No crossing lies on a
+    phase, so the counts are exact."""
+    bits = prbs.prbs7(254, 0x7F)
+    levels = VREF_V + 0.2 * (2.0 * bits - 1.0)
+    t, v, launch = nrz(bits, levels, delay_s=130e-12, edge_s=100e-12)
+    result = eye.eye(t, v, launch, bits, VREF_V, UI_S, steps_per_ui=steps)
+    assert result["width_ui"] == pytest.approx(width, abs=1e-9)
+    assert result["centre_s"] == pytest.approx(centre, abs=1e-15)

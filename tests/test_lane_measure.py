@@ -198,10 +198,11 @@ def test_eye_height_is_the_lower_bit_and_width_the_narrower(measured):
     assert figures["eye_height_mv"] == pytest.approx(360.0, abs=0.5)
     # widths at each bit's Vref: bit 1's at VTT + 50 mV, on its +-180 mV edge of 100 ps, opens 63.9 ps into
     # a rise and closes 36.1 ps into the next fall: 95 phases of 100 (0.95 UI; at VTT it would be 0.99);
-    # bit 0's entering crossings at VTT come up to 40 ps late: 91 phases (0.91 UI); the worst is bit 0's
-    assert figures["bit1_eye_width_ui"] == pytest.approx(0.95, abs=0.011)
-    assert figures["bit0_eye_width_ui"] == pytest.approx(0.91, abs=0.011)
-    assert figures["eye_width_ui"] == pytest.approx(0.91, abs=0.011)
+    # bit 0's entering crossings at VTT come up to 40 ps late: 91 phases (0.91 UI); the worst is bit 0's.
+    # Every count is exact (no crossing falls on a phase), so the widths are compared to 1e-9 UI
+    assert figures["bit1_eye_width_ui"] == pytest.approx(0.95, abs=1e-9)
+    assert figures["bit0_eye_width_ui"] == pytest.approx(0.91, abs=1e-9)
+    assert figures["eye_width_ui"] == pytest.approx(0.91, abs=1e-9)
 
 
 def test_vref_is_the_settled_mean_of_each_bits_dac(measured):
@@ -215,7 +216,7 @@ def test_the_slicer_input_eye_is_the_preamps_differential_output(measured):
     # +-0.5 V: 1 V high, flat from the end of the fall to the next edge; open at 0 V over 83 phases
     for bit in range(BITS):
         assert figures[f"bit{bit}_slicer_eye_height_mv"] == pytest.approx(1000.0, abs=0.5)
-        assert figures[f"bit{bit}_slicer_eye_width_ui"] == pytest.approx(0.83, abs=0.011)
+        assert figures[f"bit{bit}_slicer_eye_width_ui"] == pytest.approx(0.83, abs=1e-9)
 
 
 def test_latency_is_the_latest_slicer_of_the_latest_bit(measured):
