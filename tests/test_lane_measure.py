@@ -6,8 +6,8 @@ so that each figure has an answer worked out below, and so that the two bits dif
 wherever the measure picks a worst: bit 0 has the taller but narrower pad eye and the larger sampling
 offset (on slicer O), bit 1 the latest latch (on slicer E, a few of its decisions late). Each part's
 record is wrong before the settling time (the pad at VTT, the preamp output at 0 V, the DACs' Vref
-ramping up from 0, the first word garbled, VDD drawing twice its current): a figure that takes in the
-settling time comes out wrong. A factor of 2 (the energy's bit rate), a min or a mean in place of a max
+ramping up from 0, the first word garbled, part0's data bits drawing 20 mA of VDD in place of 6): a
+figure that takes in the settling time comes out wrong. A factor of 2 (the energy's bit rate), a min or a mean in place of a max
 (the latency, the sampling offset), the height of the width-worst bit, the width at VTT in place of the
 bit's Vref, the offset against the eye's flat top in place of its centre, a supply counted twice or
 left out, or words read early in the word clock's period, each give a wrong figure here.
