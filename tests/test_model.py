@@ -7,7 +7,7 @@ preamp is nearly linear (limit 2 V) and fast (20 GHz), with no noise or jitter; 
 
 import json
 import math
-import time
+import sys
 
 import numpy as np
 import pytest
@@ -199,19 +199,35 @@ def test_bad_parameters_and_arguments_raise(tmp_path):
         model.LinkModel(params.Params(synthetic_document()), offsets_v=[0.0] * 7)
 
 
-def test_a_chunk_of_16_bits_on_eight_bits_is_fast():
+def _calls_of_one_round(nbits):
+    """Function calls (Python and C) made by one push of an nbits chunk on each of the eight bits."""
     m = make()
     streams = [m.stream(bit) for bit in range(8)]
-    sent = prbs.prbs7(16, 0x7F)
+    sent = prbs.prbs7(nbits, 0x7F)
     for s in streams:
         s.push(sent, 32, 10)
-    start = time.perf_counter()
-    for _ in range(50):
+    count = [0]
+
+    def profile(frame, event, arg):
+        if event in ("call", "c_call"):
+            count[0] += 1
+
+    sys.setprofile(profile)
+    try:
         for s in streams:
             s.push(sent, 32, 10)
-    per_call = (time.perf_counter() - start) / 50
-    # eight bits' chunks of 16: 0.7 ms measured on a loaded 8-core host (load 4 to 6), 0.2 ms idle
-    assert per_call < 2e-3
+    finally:
+        sys.setprofile(None)
+    return count[0]
+
+
+def test_a_chunk_is_pushed_in_array_operations_whatever_its_length():
+    """The model carries training and long runs because a chunk is pushed with array operations, not a
+    loop over its bits: the calls that one round of eight pushes makes do not grow with the chunk's length
+    (counted, not timed: 249 calls for 16, 64 and 128 bits when this test was written)."""
+    calls = [_calls_of_one_round(n) for n in (16, 64, 128)]
+    assert calls[0] == calls[1] == calls[2]
+    assert calls[0] < 400
 
 
 def test_the_models_lane_timing_is_the_lane_benchs():
