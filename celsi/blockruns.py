@@ -406,7 +406,7 @@ def measure(folder, logs, corner, vdd, vtt, header):
     out["drv_source_down_ohm"] = params.entry(result(drv, "z_low_ohm"), "ohm", run("drv_static", "sstl_drv, in low: DC load line"))
     out["term_at_high_ohm"] = params.entry(result(drv, "r_term_at_high_ohm"), "ohm", run("drv_static", "rx_term at vtt + 0.23 V"))
     out["term_at_low_ohm"] = params.entry(result(drv, "r_term_at_low_ohm"), "ohm", run("drv_static", "rx_term at vtt - 0.23 V"))
-    out["pad_c_f"] = params.entry(result(drv, "c_pad_ff"), "F", run("drv_static", "ubump_pad at vtt, AC 1 GHz"))
+    out["pad_c_f"] = params.entry(result(drv, "c_pad_f"), "F", run("drv_static", "ubump_pad at vtt, AC 1 GHz"))
     out["drv_in_c_f"] = params.entry(result(drv, "c_in_effective_f"), "F", run("drv_static", "sstl_drv input, Q / VDD"))
 
     f, s21 = channel.read_s21(folder / "chan_ac" / channel.AC_FILE)

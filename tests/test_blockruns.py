@@ -330,7 +330,7 @@ def block_runs(folder):
             "sa_aperture": "sa_aperture_e_s = 1.2e-11\nsa_aperture_o_s = 1.8e-11\n",
             "dac_codes": dac,
             "drv_static": "RESULT z_high_ohm 300.8\nRESULT z_low_ohm 296.1\nRESULT r_term_at_high_ohm 99.0\n"
-                          "RESULT r_term_at_low_ohm 101.5\nRESULT c_pad_ff 1.2e-13\nRESULT c_in_effective_f 9e-15\n"}
+                          "RESULT r_term_at_low_ohm 101.5\nRESULT c_pad_f 1.2e-13\nRESULT c_in_effective_f 9e-15\n"}
 
 
 @pytest.fixture(scope="module")

@@ -92,7 +92,7 @@ let yin0 = ((v(sci0) - v(ci0)) / 200) / v(ci0)
 let c_in_low = imag(yin0) / (2 * pi * 1e9)
 let yin1 = ((v(sci1) - v(ci1)) / 200) / v(ci1)
 let c_in_high = imag(yin1) / (2 * pi * 1e9)
-echo "RESULT c_pad_ff $&c_pad"
+echo "RESULT c_pad_f $&c_pad"
 echo "RESULT c_in_at_in_low_f $&c_in_low"
 echo "RESULT c_in_at_in_high_f $&c_in_high"
 tran 1p 1.2n
