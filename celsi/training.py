@@ -22,6 +22,10 @@ counted as VREF_CODES (64 steps), a failure that no rounding can hide.
 train() runs the logic in Icarus through cocotb against celsi.model.LinkModel (the bench in
 benches/cocotb: test_celsi_lane.py, the lane's emulation in lane_emul.py) and returns the codes it
 found, its time-outs, its word clocks and word latency, the sweep's centres and the errors.
+train_table() does the same on a window table (benches/cocotb/table_loop.py: the logic's ser_d looped
+back to des_d, errors where the table fails), whose sweep is the table itself (table_sweeps).
+Both return eye_cut: the logic's flag that the delay loop's centre run touches delay code 0 or 31 (the
+eye cut by the trim's range, so the centre that training and the sweep agree on is biased).
 """
 
 import json
@@ -124,6 +128,21 @@ def vref_centre(sweep, delay_code):
         raise TrainingError(f"delay code must be an integer 0..{DELAY_CODES - 1}, got {delay_code!r}")
     start, length = longest_run(array[:, int(delay_code)] == 0)
     return None if length == 0 else run_middle(start, length)
+
+
+def table_sweeps(table):
+    """The sweeps of a window table: [8] int arrays [64, 32], 0 where the table passes, 1 where it fails.
+
+    table["windows"][bit][delay] lists [lo, hi] runs of passing Vref codes; a bit marked stuck or noise
+    passes nowhere (benches/cocotb/table_loop.py). Raises TrainingError on a garbled table."""
+    if str(BENCH_DIR) not in sys.path:
+        sys.path.insert(0, str(BENCH_DIR))
+    import table_loop
+    try:
+        passes = table_loop.pass_map(table)
+    except table_loop.TableError as error:
+        raise TrainingError(f"window table: {error}") from None
+    return [np.where(passes[bit].T, 0, 1).astype(np.int64) for bit in range(BITS)]
 
 
 def training_errors(delay_code, vref_codes, sweeps):
@@ -229,13 +248,68 @@ def make_model(params_path, offsets_v=None, skews_s=None, seed=1):
     return model.LinkModel(params.load(params_path), offsets_v=offsets_v, skews_s=skews_s, seed=seed)
 
 
+def _result(run, sweeps):
+    """train()'s and train_table()'s dict from a cocotb run and the sweeps it is held to."""
+    flagged = run["timeouts"]["bits"]
+    if all(flagged) and all(not np.any(window_widths(s) > 0) for s in sweeps):
+        # no bit passes anywhere: the sweep has no centre, and every bit must be flagged
+        errors = {"delay_centre": None, "vref_centres": [None] * BITS, "left_out": list(range(BITS)),
+                  "min_window": [0] * DELAY_CODES, "training_delay_error_steps": 0.0,
+                  "training_vref_error_steps": 0.0}
+    else:
+        errors = training_errors(run["delay_code"], run["vref_codes"], sweeps)
+    latencies = run["mission"]["latency_cycles"]
+    trained = [i for i in range(BITS) if not flagged[i]]
+    if trained and all(latencies[i] is not None for i in trained):
+        word_latency = max(latencies[i] for i in trained)
+    else:
+        word_latency = None
+    trace = run["trace"]
+    return {
+        "delay_code": run["delay_code"],
+        "vref_codes": run["vref_codes"],
+        "slips": run["slips"],
+        "word_clocks": run["word_clocks"],
+        "timeouts": run["timeouts"],
+        "eye_cut": run["eye_cut"],
+        "no_common": run["no_common"],
+        "word_latency_cycles": word_latency,
+        "latency_by_bit": latencies,
+        "delay_centre": errors["delay_centre"],
+        "vref_centres": errors["vref_centres"],
+        "left_out": errors["left_out"],
+        "min_window": errors["min_window"],
+        "training_delay_error_steps": errors["training_delay_error_steps"],
+        "training_vref_error_steps": errors["training_vref_error_steps"],
+        "prbs": run["prbs"],
+        "best_run": run["best_run"],
+        "finished": run["finished"],
+        "trace": {"delay_code": [row[0] for row in trace],
+                  "vref_codes": [row[1:1 + BITS] for row in trace],
+                  "error_counts": [row[1 + BITS:] for row in trace]},
+    }
+
+
+def train_table(table, folder, seed=1, prbs_words=64, mission_words=48, test_module=TEST_MODULE,
+                extra_path=()):
+    """Train the logic on a window table (table_loop.py) in place of the model; the same dict as
+    train(), the sweeps being the table's (table_sweeps)."""
+    sweeps = table_sweeps(table)
+    config = {"table": table, "seed": seed, "train_limit_wc": TRAIN_LIMIT_WC,
+              "prbs_words": prbs_words, "mission_words": mission_words}
+    run = run_cocotb(folder, config, "lane_train", test_module=test_module, extra_path=extra_path)
+    if not run["finished"]:
+        raise TrainingError(f"training did not end within {TRAIN_LIMIT_WC} word clocks")
+    return _result(run, sweeps)
+
+
 def train(params_path, folder, offsets_v=None, skews_s=None, seed=1, prbs_words=64,
           mission_words=48, test_module=TEST_MODULE, extra_path=()):
     """Train the logic on the model (contract section 4); returns a dict (see the module docstring).
 
     Keys: delay_code, vref_codes[8], slips[8], word_clocks, timeouts {delay_loop, vref_loop,
-    align_loop, bits[8]}, word_latency_cycles (worst trained bit; None if a trained bit's mission
-    words did not come through), delay_centre, vref_centres[8], training_delay_error_steps,
+    align_loop, bits[8]}, eye_cut, no_common, word_latency_cycles (worst trained bit; None if a
+    trained bit's mission words did not come through), delay_centre, vref_centres[8], training_delay_error_steps,
     training_vref_error_steps, trace {delay_code[], vref_codes[][8], error_counts[][8]}, and
     left_out (bits the sweep leaves out), prbs (after training), latency_by_bit, finished.
     """
@@ -253,33 +327,4 @@ def train(params_path, folder, offsets_v=None, skews_s=None, seed=1, prbs_words=
         if path not in sys.path:
             sys.path.insert(0, path)
     sweeps = model_sweeps(make_model(params_path, offsets_v, skews_s, seed))
-    errors = training_errors(run["delay_code"], run["vref_codes"], sweeps)
-    flagged = run["timeouts"]["bits"]
-    latencies = run["mission"]["latency_cycles"]
-    trained = [i for i in range(BITS) if not flagged[i]]
-    if trained and all(latencies[i] is not None for i in trained):
-        word_latency = max(latencies[i] for i in trained)
-    else:
-        word_latency = None
-    trace = run["trace"]
-    return {
-        "delay_code": run["delay_code"],
-        "vref_codes": run["vref_codes"],
-        "slips": run["slips"],
-        "word_clocks": run["word_clocks"],
-        "timeouts": run["timeouts"],
-        "word_latency_cycles": word_latency,
-        "latency_by_bit": latencies,
-        "delay_centre": errors["delay_centre"],
-        "vref_centres": errors["vref_centres"],
-        "left_out": errors["left_out"],
-        "min_window": errors["min_window"],
-        "training_delay_error_steps": errors["training_delay_error_steps"],
-        "training_vref_error_steps": errors["training_vref_error_steps"],
-        "prbs": run["prbs"],
-        "best_run": run["best_run"],
-        "finished": run["finished"],
-        "trace": {"delay_code": [row[0] for row in trace],
-                  "vref_codes": [row[1:1 + BITS] for row in trace],
-                  "error_counts": [row[1 + BITS:] for row in trace]},
-    }
+    return _result(run, sweeps)

@@ -1,5 +1,5 @@
 // celsi_logic: the CELSI byte lane's logic (top): transmit 16:8, receive crossing and 8:16 with bit
-//   slip, PRBS7 generators and checkers, the register block and the training sequencer.
+//   slip, PRBS7 generators and locking checkers, the register block and the training sequencer.
 //
 // Bit order: data bit i's 16-bit word is tx_data[16i +: 16] / rx_data[16i +: 16], bit 0 first sent
 //   (oldest); its ser8 word is ser_d[8i +: 8] (ser_d[8i] = d0, sent first); its des8 word is
@@ -74,8 +74,8 @@ module celsi_logic (
     // ---- register block and sequencer ------------------------------------------------------
     logic [1:0]   mode;
     logic         start, tr_busy, tr_done, tr_load, pat_align;
-    logic         to_delay, to_vref, to_align;
-    logic [7:0]   bit_to;
+    logic         to_delay, to_vref, to_align, eye_cut, no_common, chk_resync;
+    logic [7:0]   bit_to, chk_locked, chk_lol, chk_err_locked;
     logic [15:0]  train_wc;
     logic [4:0]   best_start;
     logic [5:0]   best_len;
@@ -94,14 +94,16 @@ module celsi_logic (
         .tr_load(tr_load), .tr_vref(tr_vref), .tr_delay(tr_delay), .tr_slip(tr_slip),
         .tr_to_delay(to_delay), .tr_to_vref(to_vref), .tr_to_align(to_align), .tr_bit_to(bit_to),
         .tr_wc(train_wc), .tr_best_start(best_start), .tr_best_len(best_len), .tr_best_m(best_m),
-        .err_num(err_num), .rx_running(rx_running), .mode(mode), .start(start),
+        .tr_eye_cut(eye_cut), .tr_no_common(no_common), .err_num(err_num),
+        .err_locked(chk_err_locked), .chk_locked(chk_locked), .chk_lol(chk_lol), .rx_running(rx_running), .mode(mode), .start(start),
         .rx_restart(rx_restart), .vref(vref_code), .delay(delay_code), .slip(slip));
 
     celsi_train #(.ALIGN_WORD(ALIGN_WORD)) u_train (
         .clk(clk125), .rst(rst125), .start(start), .err_num(err_num), .rx_word(rx_word),
         .busy(tr_busy), .done(tr_done), .load(tr_load), .vref(tr_vref), .delay(tr_delay),
-        .slip(tr_slip), .pat_align(pat_align), .to_delay(to_delay), .to_vref(to_vref),
-        .to_align(to_align), .bit_to(bit_to), .train_wc(train_wc), .best_start(best_start),
+        .slip(tr_slip), .pat_align(pat_align), .resync(chk_resync), .to_delay(to_delay),
+        .to_vref(to_vref), .to_align(to_align), .bit_to(bit_to), .eye_cut(eye_cut),
+        .no_common(no_common), .train_wc(train_wc), .best_start(best_start),
         .best_len(best_len), .best_m(best_m), .pt_errs(pt_errs));
 
     assign train_busy = tr_busy;
@@ -115,8 +117,9 @@ module celsi_logic (
             prbs7_gen16 #(.SEED(SEEDS[7*gi +: 7])) u_gen (
                 .clk(clk125), .rst(rst125), .word(prbs_word[16*gi +: 16]));
             prbs7_chk16 u_chk (
-                .clk(clk125), .rst(rst125), .word(rx_word[16*gi +: 16]),
-                .err_num(err_num[5*gi +: 5]), .err_any());
+                .clk(clk125), .rst(rst125), .word(rx_word[16*gi +: 16]), .resync(chk_resync),
+                .err_num(err_num[5*gi +: 5]), .err_locked(chk_err_locked[gi]), .lol(chk_lol[gi]),
+                .locked(chk_locked[gi]), .err_any());
         end
     endgenerate
 

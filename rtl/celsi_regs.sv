@@ -8,16 +8,22 @@
 //                 P  [4] restart the receiver (des_div rst and the crossing, 16 word clocks)
 //   0x01 STATUS   RO [0] training busy  [1] training done  [2] delay loop time-out
 //                    [3] Vref loop time-out  [4] alignment time-out  [5] a bit's time-out
-//                    [6] receive crossing running
+//                    [6] receive crossing running  [7] eye cut: the delay loop's centre run touches
+//                    delay code 0 or 31  [8] no common eye: no delay code at which every bit that
+//                    acquisition found passed (trained delay 15)
 //   0x02 DELAY    RW [4:0] strobe delay code
 //   0x03 BIT_TO   RO [7:0] per-bit time-out flags of the last training
 //   0x04 TRAIN_WC RO [15:0] word clocks of the last training, start to done
 //   0x05 RUN      RO [4:0] start and [10:5] length of the delay loop's best run
 //   0x06 RUN_M    RO [6:0] the smallest window (Vref codes) over the bits on that run
+//   0x07 LOCK     RO [7:0] each bit's PRBS7 checker locked on its free-running reference now
 //   0x08+i VREF_i RW [5:0] Vref code of data bit i (i = 0..7)
 //   0x10+i SLIP_i RW [3:0] word alignment of data bit i
-//   0x18+i ERR_i  RO [15:0] PRBS checker errors of data bit i since the last clear, in PRBS mode
-//                    (saturating)
+//   0x18+i ERR_i  RO [15:0] bit errors of data bit i since the last clear, in PRBS mode: each received
+//                    bit that differs from the locked checker's free-running reference counts once
+//                    (words checked while unlocked are not counted here; saturating)
+//   0x20+i LOL_i  RO [15:0] losses of lock of data bit i's checker since the last clear, in PRBS mode
+//                    (a word with 4 or more errors against the reference; saturating)
 //   While training is busy, writes to DELAY, VREF and SLIP are ignored and the codes come from the
 //   sequencer; at its end the registers take the trained codes.
 // Ports: as above, plus the sequencer's side (tr_*) and the codes out (vref, delay, slip, mode).
@@ -48,8 +54,13 @@ module celsi_regs (
     input  wire logic [4:0]  tr_best_start,
     input  wire logic [5:0]  tr_best_len,
     input  wire logic [6:0]  tr_best_m,
+    input  wire logic        tr_eye_cut,
+    input  wire logic        tr_no_common,
     // checker
     input  wire logic [39:0] err_num,
+    input  wire logic [7:0]  err_locked,
+    input  wire logic [7:0]  chk_locked,
+    input  wire logic [7:0]  chk_lol,
     input  wire logic        rx_running,
     // controls and codes
     output logic      [1:0]  mode,
@@ -62,7 +73,7 @@ module celsi_regs (
     logic [47:0]  vref_r;
     logic [4:0]   delay_r;
     logic [31:0]  slip_r;
-    logic [127:0] errcnt;
+    logic [127:0] errcnt, lolcnt;
     logic         clear;
 
     always_ff @(posedge clk or posedge rst) begin
@@ -90,18 +101,20 @@ module celsi_regs (
                 bus_rdata <= 16'd0;
                 case (bus_addr)
                     6'h00: bus_rdata <= {14'd0, mode};
-                    6'h01: bus_rdata <= {9'd0, rx_running, |tr_bit_to, tr_to_align, tr_to_vref,
-                                         tr_to_delay, tr_done, tr_busy};
+                    6'h01: bus_rdata <= {7'd0, tr_no_common, tr_eye_cut, rx_running, |tr_bit_to,
+                                         tr_to_align, tr_to_vref, tr_to_delay, tr_done, tr_busy};
                     6'h02: bus_rdata <= {11'd0, delay};
                     6'h03: bus_rdata <= {8'd0, tr_bit_to};
                     6'h04: bus_rdata <= tr_wc;
                     6'h05: bus_rdata <= {5'd0, tr_best_len, tr_best_start};
                     6'h06: bus_rdata <= {9'd0, tr_best_m};
+                    6'h07: bus_rdata <= {8'd0, chk_locked};
                     default: begin
                         for (int i = 0; i < 8; i++) begin
                             if (bus_addr == 6'h08 + 6'(i)) bus_rdata <= {10'd0, vref[6*i +: 6]};
                             if (bus_addr == 6'h10 + 6'(i)) bus_rdata <= {12'd0, slip[4*i +: 4]};
                             if (bus_addr == 6'h18 + 6'(i)) bus_rdata <= errcnt[16*i +: 16];
+                            if (bus_addr == 6'h20 + 6'(i)) bus_rdata <= lolcnt[16*i +: 16];
                         end
                     end
                 endcase
@@ -109,7 +122,7 @@ module celsi_regs (
         end
     end
 
-    // PRBS error counts (mode 1), saturating
+    // PRBS bit errors against the locked reference and losses of lock (mode 1), saturating
     function automatic logic [15:0] sat_add16(input logic [15:0] c, input logic [4:0] n);
         logic [16:0] s;
         s = {1'b0, c} + {12'd0, n};
@@ -117,12 +130,16 @@ module celsi_regs (
     endfunction
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            errcnt <= 128'd0;
+            errcnt <= 128'd0; lolcnt <= 128'd0;
         end else if (clear) begin
-            errcnt <= 128'd0;
+            errcnt <= 128'd0; lolcnt <= 128'd0;
         end else if (mode == 2'd1) begin
-            for (int i = 0; i < 8; i++)
-                errcnt[16*i +: 16] <= sat_add16(errcnt[16*i +: 16], err_num[5*i +: 5]);
+            for (int i = 0; i < 8; i++) begin
+                if (err_locked[i])
+                    errcnt[16*i +: 16] <= sat_add16(errcnt[16*i +: 16], err_num[5*i +: 5]);
+                if (chk_lol[i])
+                    lolcnt[16*i +: 16] <= sat_add16(lolcnt[16*i +: 16], 5'd1);
+            end
         end
     end
 

@@ -1,59 +1,84 @@
-// celsi_train: the training sequencer, a byte-wide strobe-centring loop and a per-bit Vref search.
+// celsi_train: the training sequencer: strobe-delay centring over the whole trim range and a per-bit
+//   Vref search over the whole DAC range, each result checked, every phase bounded in word clocks.
 //
-// Function (word clocks = clk125 cycles; every loop is bounded by a count that ends in a flag).
-//   A test point holds the codes, waits (SETTLE_DAC + 1 word clocks after a Vref change: the
-//   register to the pin, the DAC's 30 ns, the receive pipeline from the slicer to the checker;
-//   SETTLE_DLY + 1 after a change of the delay code alone), then sums each bit's PRBS checker
-//   errors over COUNT_WC word clocks (16 bits each: 128 bits >= one PRBS7 period). A bit passes a
-//   point with no error. The bits are tested side by side, each on its own Vref code.
-//   1. Acquisition: at delay code ACQ_D0 (then ACQ_D1 for bits still failing) each bit tries the
-//      Vref codes 32 0 63 16 48 8 24 40 56 until one passes. A bit that passes none at either delay
-//      is out of the DAC's reach: its time-out flag is set and both loops leave it out.
-//   2. Delay loop: the sweep's centre run, measured. For a live bit at delay code d, its window is
-//      the run of passing Vref codes [lo, hi] (one run: an eye), V_i(d) = hi - lo + 1 (0 if none)
-//      and m(d) = min over live bits. First m is measured at ACQ_D0 and ACQ_D1 (edge searches from
-//      the DAC's ends); the larger, b, is a lower bound of the largest m. Then, for d = 0..31:
-//      when b > 32, every window of width >= b holds the codes 64 - b and b - 1, so two points test
-//      all live bits there (in alternating order, so that the DAC moves every other point); a fail
-//      means m(d) < b, and d cannot be on the centre run. At a d that passes both (at b = 64 these
-//      are the codes 0 and 63, and the windows are 0..63 without a further test), each live bit's
-//      low and high edges are found by edge_search from the edges of the last such d, with 64 - b
-//      and b - 1 as known passes; when b <= 32 the searches run at every d. A bit seen narrower
-//      than b ends the d at once. m(d) then raises b. The first longest run of d with m(d) equal to
-//      the largest m is kept on line: trained delay = its middle (rounded down).
-//   3. Vref search: at the trained delay both edges of each live bit are searched again from the
-//      window kept with that run; Vref = (lo + hi) / 2 rounded down; a bit with no window there
-//      gets its flag and code 32.
-//   Acquisition and the delay loop are bounded by DELAY_LIMIT word clocks (flag to_delay, the best
-//   run so far is used), the Vref search at the trained delay by VREF_LIMIT (to_vref).
-//   4. Word alignment: the transmitter sends ALIGN_WORD on every bit (pat_align); each live bit
-//      steps its slip 0..15 (two word clocks a step) until its received word equals ALIGN_WORD,
-//      which it must then keep for four words; a bit that finds none gets its flag. Bounded by
-//      ALIGN_LIMIT (to_align). The limits and waits add up to under 4,000 word clocks.
+// Test points (word clocks = clk125 cycles). A point puts codes on the pins (each bit its own Vref code,
+//   one delay code for the byte), waits for them to settle, and counts each bit's checker errors over
+//   COUNT_WC word clocks (16 bits each: 128 bits, one whole PRBS7 period) or, in the two searches that
+//   only look for a first pass, ACQ_WC. A bit passes a point with no error.
+//   The wait is counted from the pins: one word clock for the register block's output flops, then the
+//   settling of the largest change among the bits: S_DLY after a change of the delay code (the strobe
+//   trim settles within its 500 ps half period; this also covers the one-bit disturbance of des8 at a
+//   code change), and after a Vref change of n codes the DAC's settling to half an LSB at the slow
+//   corner (cells/vref_dac6.spice, figures of benches/blocks/dac_step.spice at ss_125C_1v71: one code
+//   20.5 ns, full scale 127.1 ns; between them taken as 20.5 + 106.6 ln(n) / ln(63) ns): n = 1:
+//   S_V1 = 3 (24 ns >= 20.5), n <= 3: S_V3 = 7 (56 >= 49.2), n <= 7: S_V7 = 9 (72 >= 70.5), n <= 15:
+//   S_V15 = 12 (96 >= 90.2), larger: S_VFULL = 16 (128 >= 127.1). The errors of the bits sliced in
+//   the counted word clocks reach err_num PIPE = 5 word clocks later (the receive path from the slicer
+//   through des8, the crossing, the 8:16 stage and the checker's register; measured by the cocotb test
+//   probe_latency, a delay code change at the pins to the first error: 3 word clocks on the link
+//   model's emulation, 4 on the window-table loopback, and one more for a word wholly of new bits);
+//   the count is taken then,
+//   and the checkers are told to resynchronise on the point's first counted word, so that a slip of
+//   the stream at a delay change costs no error. Points whose codes do not depend on each other's
+//   results (acquisition, the delay sweep, the final Vref scan) follow each other without waiting for
+//   the results: the next point's codes go out as the last counted bits of the previous one are sliced.
+// Phases (each bounded; a point that a bound interrupts is discarded, and no phase goes back):
+//   1. Acquisition (ends by word clock ACQ_END of the training): a grid of points, every bit on the same
+//      Vref code, at the delay codes 2, 6, .. 30 (any eight consecutive delay codes hold two of them)
+//      for each Vref code of 32 24 40 16 48 8 56 0 63 (every window of 8 codes or more, and every window
+//      that touches an end of the DAC's range, holds one), then, for bits still without a pass, the
+//      same at 28 36 20 44 12 52 4 60 (with the first list every window of 4 codes or more). ACQ_WC
+//      word clocks a point. It ends at once when every bit has passed somewhere. A bit's first passing
+//      code is its acquisition code; a bit with none is left out of phases 2 and 3.
+//   2. Delay sweep (SWEEP_LIMIT): each found bit on its acquisition code at every delay code 0..31,
+//      ACQ_WC a point. The delay codes at which every found bit passes form the common range; none: the
+//      flag no_common, delay 15 (the middle of the range), phase 3 is skipped.
+//   3. Delay loop (ends by word clock TRACK_END): for d from the common range's first code to its last,
+//      each found bit's window of passing Vref codes [lo, hi] is measured by edge_search (one a bit),
+//      both edges in turn (the low first at even steps, the high first at odd ones, so that the DAC
+//      crosses the window once a delay code), each search starting from the edge predicted from the two
+//      previous delay codes and probing the middle of the bit's last window: a fail there means the
+//      window is closed at d. V_i(d) = hi - lo + 1 (0 if closed), m(d) = min over the found bits; the
+//      first longest run of d with m(d) equal to the largest m is kept on line (first code, length,
+//      m): trained delay = its middle (rounded down). eye_cut: that run touches code 0 or 31 (the eye
+//      cut by the trim's range, its centre biased).
+//   4. Vref scan and check (FINAL_LIMIT): at the trained delay every bit (found or not) is scanned
+//      over the codes 0..63, one code a point, COUNT_WC a point; its Vref code is the middle (rounded
+//      down) of its first longest run of passing codes. Then one point at those codes, COUNT_WC, checks
+//      every bit: a bit with no passing code, or that fails the check, is flagged and left on the code
+//      that had the fewest errors in the scan (its best checked code).
+//   5. Word alignment (ALIGN_LIMIT): the transmitter sends ALIGN_WORD on every bit (pat_align); each
+//      unflagged bit steps its slip 0..15 (two word clocks a step) until its received word equals
+//      ALIGN_WORD, which it must then keep for four words; a bit that finds none gets its flag.
+//   Bounds: 2950 (phases 1 to 3) + 830 + 12 + 160 + 7 + a few word clocks between phases: under 4,000.
 // Ports:  clk (clk125), rst, start (pulse), err_num[39:0] (checker errors of the last word, 5 bits a
 //   data bit), rx_word[127:0] (aligned received words), busy, done (level, from the end to the next
 //   start), load (pulse with done: the register block takes vref, delay, slip), vref[47:0],
-//   delay[4:0], slip[31:0], pat_align, to_delay, to_vref, to_align, bit_to[7:0], train_wc[15:0]
-//   (word clocks from start to done), best_start[4:0], best_len[5:0], best_m[6:0] (the centre run:
-//   its first code, length and minimum window), pt_errs[63:0] (errors of the current point, 8 bits
-//   a data bit, for the bench's trace).
-// Parameters: SETTLE_DAC, SETTLE_DLY, COUNT_WC, NMAX (tests of one edge search), DELAY_LIMIT,
-//   VREF_LIMIT, ALIGN_LIMIT (word clocks), ACQ_D0, ACQ_D1 (acquisition delay codes), ALIGN_WORD.
+//   delay[4:0], slip[31:0], pat_align, resync (to the checkers: the word now at their input opens a
+//   point), to_delay (phases 1..3 ended on a bound), to_vref (phase 4 did), to_align, bit_to[7:0],
+//   eye_cut, no_common, train_wc[15:0] (word clocks from start to done), best_start[4:0],
+//   best_len[5:0], best_m[6:0] (the centre run: first code, length, minimum window), pt_errs[63:0]
+//   (errors of the point being counted, 8 bits a data bit, for the bench's trace).
 // Clocks: clk only.
 `timescale 1ns / 1ps
 `default_nettype none
 
 module celsi_train #(
-    parameter int          SETTLE_DAC  = 15,     // word clocks of waiting after a Vref change, less one
-                                                 // (16 word clocks, 128 ns: vref_dac6's full-scale settling)
-    parameter int          SETTLE_DLY  = 6,      // the same after a change of the delay code alone
-    parameter int          COUNT_WC    = 8,      // word clocks of 16 bits counted a point
-    parameter int          NMAX        = 12,     // tests of one edge search before it gives up
-    parameter int          DELAY_LIMIT = 3300,   // word clocks of acquisition and delay loop
-    parameter int          VREF_LIMIT  = 400,    // word clocks of the Vref search at the trained delay
-    parameter int          ALIGN_LIMIT = 160,    // word clocks of the word alignment
-    parameter int          ACQ_D0      = 8,      // first acquisition delay code
-    parameter int          ACQ_D1      = 24,     // second acquisition delay code
+    parameter int          COUNT_WC    = 8,     // word clocks counted a point (128 bits)
+    parameter int          ACQ_WC      = 2,     // the same in acquisition and the delay sweep
+    parameter int          PIPE        = 5,     // slicer to err_num, word clocks
+    parameter int          S_DLY       = 2,     // settling after a delay code change, word clocks
+    parameter int          S_V1        = 3,     // after a Vref change of one code
+    parameter int          S_V3        = 7,     // of up to 3 codes
+    parameter int          S_V7        = 9,     // of up to 7 codes
+    parameter int          S_V15       = 12,    // of up to 15 codes
+    parameter int          S_VFULL     = 16,    // of more
+    parameter int          NMAX        = 12,    // tests of one edge search before it ends closed
+    parameter int          ACQ_END     = 760,   // word clock of the training by which acquisition ends
+    parameter int          SWEEP_LIMIT = 200,   // word clocks of the delay sweep
+    parameter int          TRACK_END   = 2950,  // word clock of the training by which the delay loop ends
+    parameter int          FINAL_LIMIT = 830,   // word clocks of the Vref scan and its check
+    parameter int          ALIGN_LIMIT = 160,   // word clocks of the word alignment
     parameter logic [15:0] ALIGN_WORD  = 16'h00FF
 ) (
     input  wire logic         clk,
@@ -68,25 +93,36 @@ module celsi_train #(
     output logic      [4:0]   delay,
     output logic      [31:0]  slip,
     output logic              pat_align,
+    output logic              resync,
     output logic              to_delay,
     output logic              to_vref,
     output logic              to_align,
     output logic      [7:0]   bit_to,
+    output logic              eye_cut,
+    output logic              no_common,
     output logic      [15:0]  train_wc,
     output logic      [4:0]   best_start,
     output logic      [5:0]   best_len,
     output logic      [6:0]   best_m,
     output logic      [63:0]  pt_errs
 );
-    localparam int NPROBE  = 9;
     localparam int AL_WAIT = 12;       // word clocks for the alignment word to reach rx_word
 
-    function automatic logic [5:0] probe_code(input logic [3:0] k);
-        case (k)
-            4'd0: probe_code = 6'd32;  4'd1: probe_code = 6'd0;   4'd2: probe_code = 6'd63;
-            4'd3: probe_code = 6'd16;  4'd4: probe_code = 6'd48;  4'd5: probe_code = 6'd8;
-            4'd6: probe_code = 6'd24;  4'd7: probe_code = 6'd40;  default: probe_code = 6'd56;
-        endcase
+    // acquisition's Vref codes: first list (9 codes), second list (8 codes)
+    function automatic logic [5:0] acq_code_of(input logic second, input logic [3:0] k);
+        if (!second) begin
+            case (k)
+                4'd0: acq_code_of = 6'd32;  4'd1: acq_code_of = 6'd24;  4'd2: acq_code_of = 6'd40;
+                4'd3: acq_code_of = 6'd16;  4'd4: acq_code_of = 6'd48;  4'd5: acq_code_of = 6'd8;
+                4'd6: acq_code_of = 6'd56;  4'd7: acq_code_of = 6'd0;   default: acq_code_of = 6'd63;
+            endcase
+        end else begin
+            case (k)
+                4'd0: acq_code_of = 6'd28;  4'd1: acq_code_of = 6'd36;  4'd2: acq_code_of = 6'd20;
+                4'd3: acq_code_of = 6'd44;  4'd4: acq_code_of = 6'd12;  4'd5: acq_code_of = 6'd52;
+                4'd6: acq_code_of = 6'd4;   default: acq_code_of = 6'd60;
+            endcase
+        end
     endfunction
 
     function automatic logic [7:0] sat_add8(input logic [7:0] c, input logic [4:0] n);
@@ -95,411 +131,662 @@ module celsi_train #(
         sat_add8 = s[8] ? 8'hFF : s[7:0];
     endfunction
 
+    function automatic logic [5:0] absdiff6(input logic [5:0] a, input logic [5:0] b);
+        absdiff6 = (a > b) ? a - b : b - a;
+    endfunction
+
+    // settling (word clocks after the pins change) of a change of n Vref codes and of the delay code
+    function automatic logic [4:0] settle_of(input logic [5:0] n, input logic dchg);
+        logic [4:0] s;
+        if (n >= 6'd16)     s = 5'(S_VFULL);
+        else if (n >= 6'd8) s = 5'(S_V15);
+        else if (n >= 6'd4) s = 5'(S_V7);
+        else if (n >= 6'd2) s = 5'(S_V3);
+        else if (n == 6'd1) s = 5'(S_V1);
+        else                s = 5'd0;
+        if (dchg && s < 5'(S_DLY)) s = 5'(S_DLY);
+        settle_of = s;
+    endfunction
+
     typedef enum logic [4:0] {
-        M_IDLE, M_ACQ, M_SW_D_GO, M_CUT, M_SW_LO_GO, M_SW_LO, M_SW_HI_GO, M_SW_HI,
-        M_SW_EVAL, M_FIN_GO, M_FIN_LO, M_FIN_HI_GO, M_FIN_HI, M_FIN_SET, M_AL_WAIT, M_AL,
-        M_AL_CHK, M_DONE
+        M_IDLE, M_ACQ, M_SW_GO, M_SWEEP, M_SW_END, M_TR_D, M_CUT_IS, M_CUT_WT, M_TR_RS, M_TR_RW,
+        M_TR_IS, M_TR_WT, M_TR_EV, M_FIN_GO, M_FIN_SCAN, M_FIN_SET, M_FIN_VI, M_FIN_VW, M_AL_WAIT, M_AL, M_AL_CHK,
+        M_DONE
     } mstate_t;
     mstate_t ms;
 
-    // ---- test point sequencer ---------------------------------------------------------------
-    logic        pt_go, pt_active, pt_done, pt_dac;
-    logic [4:0]  pt_cnt, pt_settle;
-    logic [7:0]  pt_fail;            // with pt_done
+    // ---- state ------------------------------------------------------------------------------
+    logic [5:0]  vref_r [8];
+    logic [7:0]  found;                  // bits that passed in acquisition (phases 2, 3)
+    logic [5:0]  acq_code [8];
+    logic        acq_second;             // the second list
+    logic [3:0]  acq_vi;                 // Vref index of the next point to issue
+    logic [2:0]  acq_di;                 // delay index of the next point to issue
+    logic        iss_more;               // a pipelined phase has points left to issue
+    logic [2:0]  outst;                  // points issued whose result has not come
+    logic [5:0]  sw_d;                   // next delay code to issue in the sweep (32: none)
+    logic [31:0] open_d [8];             // sweep: bit i passed its acquisition code at delay d
+    logic [4:0]  d_cur, d_last;
+    logic        first_step;             // step parity of the delay loop (0: low edge first)
+    logic        round2;
+    logic [5:0]  lo_k [8], hi_k [8];     // each bit's last open window
+    logic [5:0]  lo1 [8], hi1 [8], lo2 [8], hi2 [8];
+    logic [7:0]  vlo1, vlo2, vhi1, vhi2; // edge measured at the previous delay code / the one before
+    logic        seeding;                // the full-window test at the common range's middle
+    logic        cutmode;                // bound 64: each delay code is tested at codes 0 and 63 only
+    logic        cut_sub;                // second of the two points
+    logic        cut;                    // this delay code is not on the centre run (m(d) < bound)
+    logic [6:0]  bound;                  // a lower bound of the largest m(d)
+    logic [4:0]  d_mid;
+    logic [5:0]  r1_edge [8];
+    logic [7:0]  r1_closed;
+    logic        best_valid;
+    logic [4:0]  cur_start;
+    logic [5:0]  cur_len;
+    logic [4:0]  tr_delay;               // the trained delay
+    logic [6:0]  fk;                     // final scan: next code to issue (64: none)
+    logic [6:0]  f_cs [8], f_cl [8], f_bs [8], f_bl [8];
+    logic [7:0]  f_min [8];
+    logic [5:0]  f_minc [8], fin_code [8];
+    logic [7:0]  f_prev;                 // the previous scanned code passed
+    logic [7:0]  fin_ok;                 // bits with a checked code
+    logic [11:0] loop_cnt;               // word clocks in the current phase
+    logic [3:0]  al_try [8];
+    logic [7:0]  al_ok, al_fail;
+    logic        al_phase;
+    logic [4:0]  wait_cnt;
+    logic        eng_abort;
+
+    always_comb for (int i = 0; i < 8; i++) vref[6*i +: 6] = vref_r[i];
+
+    // ---- point engine -----------------------------------------------------------------------
+    // do_iss: the codes nv / nd go out at this clock edge; the engine then waits settle word clocks
+    // after the pins change (one clock later), marks the next iss_len word clocks as counted at the
+    // slicer, and counts the checkers' errors of those word clocks PIPE clocks later.
+    logic        do_iss;
+    logic [5:0]  nv [8];
+    logic [4:0]  nd;
+    logic        iss_long;
+    logic [7:0]  iss_tag;
+    logic        sw_active;
+    logic [5:0]  sw_cnt, sw_first, sw_last;
+    logic [7:0]  sw_tag;
+    logic        en_s, first_s, last_s, eng_free;
+    logic [PIPE-1:0] en_q, first_q, last_q;
+    logic [7:0]  tag_q [PIPE];
+    logic [7:0]  acc_fail;
+    logic        pt_done;
+    logic [7:0]  pt_fail;
+    logic [7:0]  pt_tag;
+    logic [63:0] pt_sum;                 // errors of the point that pt_done closes
+
+    assign en_s     = sw_active && (sw_cnt >= sw_first) && (sw_cnt <= sw_last);
+    assign first_s  = sw_active && (sw_cnt == sw_first);
+    assign last_s   = sw_active && (sw_cnt == sw_last);
+    assign eng_free = !sw_active || last_s;
+    assign resync   = first_q[PIPE-2];
+
+    // the settling of this issue: the largest Vref change among the bits, and the delay change
+    logic [5:0] maxdv;
+    logic [4:0] iss_settle;
+    always_comb begin
+        maxdv = 6'd0;
+        for (int i = 0; i < 8; i++)
+            if (absdiff6(nv[i], vref_r[i]) > maxdv) maxdv = absdiff6(nv[i], vref_r[i]);
+        iss_settle = settle_of(maxdv, nd != delay);
+    end
+
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            pt_active <= 1'b0; pt_cnt <= 5'd0; pt_done <= 1'b0; pt_fail <= 8'd0; pt_errs <= 64'd0;
-            pt_settle <= 5'd0;
+            sw_active <= 1'b0; sw_cnt <= 6'd0; sw_first <= 6'd0; sw_last <= 6'd0; sw_tag <= 8'd0;
+            en_q <= '0; first_q <= '0; last_q <= '0;
+            for (int k = 0; k < PIPE; k++) tag_q[k] <= 8'd0;
+            acc_fail <= 8'd0; pt_errs <= 64'd0; pt_done <= 1'b0; pt_fail <= 8'd0; pt_tag <= 8'd0;
+            pt_sum <= 64'd0;
         end else begin
             pt_done <= 1'b0;
-            if (pt_go) begin
-                pt_active <= 1'b1; pt_cnt <= 5'd0; pt_errs <= 64'd0;
-                pt_settle <= pt_dac ? 5'(SETTLE_DAC) : 5'(SETTLE_DLY);
-            end else if (pt_active) begin
-                pt_cnt <= pt_cnt + 5'd1;
-                if (pt_cnt >= pt_settle) begin
-                    for (int i = 0; i < 8; i++)
-                        pt_errs[8*i +: 8] <= sat_add8(pt_errs[8*i +: 8], err_num[5*i +: 5]);
+            if (eng_abort) begin
+                sw_active <= 1'b0; en_q <= '0; first_q <= '0; last_q <= '0;
+                acc_fail <= 8'd0; pt_errs <= 64'd0;
+            end else begin
+                if (do_iss) begin
+                    sw_active <= 1'b1; sw_cnt <= 6'd1;
+                    sw_first  <= 6'd2 + 6'(iss_settle);
+                    sw_last   <= 6'd2 + 6'(iss_settle) + (iss_long ? 6'(COUNT_WC - 1) : 6'(ACQ_WC - 1));
+                    sw_tag    <= iss_tag;
+                end else if (sw_active) begin
+                    sw_cnt <= sw_cnt + 6'd1;
+                    if (last_s) sw_active <= 1'b0;
                 end
-                if (pt_cnt == pt_settle + 5'(COUNT_WC - 1)) begin
-                    pt_active <= 1'b0;
-                    pt_done   <= 1'b1;
-                    for (int i = 0; i < 8; i++)
-                        pt_fail[i] <= (pt_errs[8*i +: 8] != 8'd0) || (err_num[5*i +: 5] != 5'd0);
+                en_q    <= {en_q[PIPE-2:0], en_s};
+                first_q <= {first_q[PIPE-2:0], first_s};
+                last_q  <= {last_q[PIPE-2:0], last_s};
+                tag_q[0] <= sw_tag;
+                for (int k = 1; k < PIPE; k++) tag_q[k] <= tag_q[k-1];
+                if (en_q[PIPE-1]) begin
+                    for (int i = 0; i < 8; i++) begin
+                        logic [7:0] e;
+                        logic       f;
+                        e = sat_add8(first_q[PIPE-1] ? 8'd0 : pt_errs[8*i +: 8], err_num[5*i +: 5]);
+                        f = (first_q[PIPE-1] ? 1'b0 : acc_fail[i]) | (err_num[5*i +: 5] != 5'd0);
+                        pt_errs[8*i +: 8] <= e;
+                        acc_fail[i] <= f;
+                        if (last_q[PIPE-1]) begin
+                            pt_fail[i] <= f;
+                            pt_sum[8*i +: 8] <= e;
+                        end
+                    end
+                    if (last_q[PIPE-1]) begin
+                        pt_done <= 1'b1;
+                        pt_tag  <= tag_q[PIPE-1];
+                    end
                 end
             end
         end
     end
 
     // ---- edge search engines ----------------------------------------------------------------
-    logic [7:0]  es_start, es_busy, es_closed, es_mirror, es_kpv;
-    logic [5:0]  es_g [8], es_kp [8], es_pr [8], es_code [8], es_edge [8];
+    logic [7:0] es_start, es_busy, es_closed, es_mirror, es_kpv;
+    logic [5:0] es_g [8], es_kp [8], es_pr [8], es_code [8], es_edge [8];
+    logic       es_result;
+    assign es_result = pt_done && (ms == M_TR_WT);
     genvar gi;
     generate
         for (gi = 0; gi < 8; gi++) begin : g_es
             edge_search #(.NMAX(NMAX)) u_es (
                 .clk(clk), .rst(rst), .start(es_start[gi]), .g(es_g[gi]), .kp_v(es_kpv[gi]),
-                .kp(es_kp[gi]), .pr(es_pr[gi]), .mirror(es_mirror[gi]), .result(pt_done),
+                .kp(es_kp[gi]), .pr(es_pr[gi]), .mirror(es_mirror[gi]), .result(es_result),
                 .pass(~pt_fail[gi]), .busy(es_busy[gi]), .code(es_code[gi]),
                 .closed(es_closed[gi]), .edge_code(es_edge[gi]));
         end
     endgenerate
 
-    // ---- state ------------------------------------------------------------------------------
-    logic [7:0]  live, acq;
-    logic [3:0]  acq_k;
-    logic        acq_second;
-    logic [4:0]  d;
-    logic        seeding;                  // measuring m at ACQ_D0 and ACQ_D1, for the bound
-    logic        seed_k;                   // which of the two
-    logic [6:0]  bound;                    // b: a lower bound of the largest m(d)
-    logic        cut;                      // this d ended early (m(d) < b)
-    logic        cut_sub;                  // second of the two cut points
-    logic        cutmode;                  // b > 32: cut points and known passes
-    logic [5:0]  c_lo, c_hi;               // the cut codes 64 - b and b - 1
-    logic [5:0]  lo_g [8], hi_g [8];       // guesses: window at the previous delay code
-    logic [5:0]  lo_r [8];                 // low edge at this delay code
-    logic [7:0]  lo_closed;
-    logic        best_valid;
-    logic [4:0]  cur_start;
-    logic [5:0]  cur_len;
-    logic [5:0]  cur_lo [8], cur_hi [8], best_lo [8], best_hi [8];
-    logic [11:0] loop_cnt;                 // word clocks in the current loop
-    logic [3:0]  al_try [8];
-    logic [7:0]  al_ok, al_fail;
-    logic        al_phase;
-    logic [4:0]  wait_cnt;
-    logic [5:0]  vref_r [8];
+    // predicted edges at d (from the two previous delay codes) and the last window's middle
+    logic [5:0] mid_k [8], g_lo [8], g_hi [8];
+    always_comb begin
+        for (int i = 0; i < 8; i++) begin
+            logic signed [8:0] p;
+            mid_k[i] = 6'((7'(lo_k[i]) + 7'(hi_k[i])) >> 1);
+            if (vlo1[i] && vlo2[i]) p = 9'(2 * 9'(lo1[i])) - 9'(lo2[i]);
+            else if (vlo1[i])       p = 9'(lo1[i]);
+            else                p = 9'(lo_k[i]);
+            if (p < 0) p = 0;
+            g_lo[i] = (p > 9'(mid_k[i])) ? mid_k[i] : 6'(p);
+            if (vhi1[i] && vhi2[i]) p = 9'(2 * 9'(hi1[i])) - 9'(hi2[i]);
+            else if (vhi1[i])       p = 9'(hi1[i]);
+            else                p = 9'(hi_k[i]);
+            if (p > 9'sd63) p = 9'sd63;
+            g_hi[i] = (p < 9'(mid_k[i])) ? mid_k[i] : 6'(p);
+        end
+    end
 
-    // window widths and their minimum over live bits at this delay code (pass 2)
+    // window widths at d after both rounds, and their minimum over the found bits
+    logic [5:0] w_lo [8], w_hi [8];
+    logic [7:0] w_closed;
     logic [6:0] width [8];
     logic [6:0] m_d;
-    logic [7:0] closed_d;
     always_comb begin
         m_d = 7'd64;
         for (int i = 0; i < 8; i++) begin
-            closed_d[i] = lo_closed[i] | es_closed[i];
-            width[i]    = closed_d[i] ? 7'd0 : 7'(es_edge[i]) - 7'(lo_r[i]) + 7'd1;
-            if (live[i] && width[i] < m_d) m_d = width[i];
+            w_closed[i] = r1_closed[i] | es_closed[i];
+            w_lo[i] = first_step ? es_edge[i] : r1_edge[i];
+            w_hi[i] = first_step ? r1_edge[i] : es_edge[i];
+            width[i] = (w_closed[i] || w_hi[i] < w_lo[i]) ? 7'd0 : 7'(w_hi[i]) - 7'(w_lo[i]) + 7'd1;
+            if (found[i] && width[i] < m_d) m_d = width[i];
         end
-        if (live == 8'd0) m_d = 7'd0;
+        if (found == 8'd0) m_d = 7'd0;
     end
 
-    // pass 2: a bit whose search has ended shows a window narrower than the bound
-    logic [7:0] narrow;
+    // after the first round: a bit whose window is closed or already narrower than the bound
+    logic [7:0] narrow1;
     always_comb begin
         for (int i = 0; i < 8; i++) begin
-            if (!live[i] || es_busy[i] || seeding)
-                narrow[i] = 1'b0;
+            if (!found[i] || bound == 7'd0)
+                narrow1[i] = 1'b0;
             else if (es_closed[i])
-                narrow[i] = 1'b1;
-            else if (ms == M_SW_LO)
-                narrow[i] = (7'd64 - 7'(es_edge[i])) < bound;
-            else if (ms == M_SW_HI)
-                narrow[i] = (7'(es_edge[i]) - 7'(lo_r[i]) + 7'd1) < bound;
+                narrow1[i] = 1'b1;
+            else if (!first_step)
+                narrow1[i] = (7'd64 - 7'(es_edge[i])) < bound;
             else
-                narrow[i] = 1'b0;
+                narrow1[i] = (7'(es_edge[i]) + 7'd1) < bound;
         end
     end
 
-    logic any_busy;
-    assign any_busy = |(es_busy & live);
-
-    // acquisition: bits passing so far, and the next probe
-    logic [7:0] acq_n;
-    logic [3:0] k_n;
-    assign acq_n = acq | ~pt_fail;
-    assign k_n   = (acq_k == 4'(NPROBE - 1)) ? 4'd0 : acq_k + 4'd1;
-
-    // a loop's word-clock bound reached
-    logic over;
-    assign over = (ms == M_SW_LO || ms == M_SW_HI || ms == M_CUT) ? (loop_cnt >= 12'(DELAY_LIMIT))
-                                                                 : (loop_cnt >= 12'(VREF_LIMIT));
-
-    // every live bit's DAC holds `code`
-    function automatic logic all_at_f(input logic [7:0] lv, input logic [47:0] v, input logic [5:0] code);
-        all_at_f = 1'b1;
-        for (int j = 0; j < 8; j++) if (lv[j] && v[6*j +: 6] != code) all_at_f = 1'b0;
-    endfunction
-    logic [2:0] first_live;
+    // the common range of the sweep: delay codes where every found bit passed
+    logic [31:0] common;
+    logic [4:0]  c_first, c_last;
+    logic        c_any;
     always_comb begin
-        first_live = 3'd0;
-        for (int j = 7; j >= 0; j--) if (live[j]) first_live = 3'(j);
+        for (int d = 0; d < 32; d++) begin
+            common[d] = 1'b1;
+            for (int i = 0; i < 8; i++) if (found[i] && !open_d[i][d]) common[d] = 1'b0;
+        end
+        if (found == 8'd0) common = 32'd0;
+        c_any = |common;
+        c_first = 5'd0; c_last = 5'd0;
+        d_mid = 5'd0;
+        for (int d = 31; d >= 0; d--) if (common[d]) c_first = 5'(d);
+        for (int d = 0; d < 32; d++)  if (common[d]) c_last = 5'(d);
+        d_mid = 5'((6'(c_first) + 6'(c_last)) >> 1);
     end
-    // the cut points' codes: start at the one that the DAC holds, then the other
-    logic [5:0] cut_first, cut_other;
-    logic       at_first;
 
-    // the cut codes of the bound b (used when b > 32)
-    logic [5:0] cb_lo, cb_hi;
-    assign cb_lo = 6'(7'd64 - bound);
-    assign cb_hi = 6'(bound - 7'd1);
-    assign cut_first = (vref_r[first_live] == cb_hi) ? cb_hi : cb_lo;
-    assign at_first  = all_at_f(live, vref, cut_first);
-    assign cut_other = (vref_r[first_live] == c_lo) ? c_hi : c_lo;
+    // a phase's bound reached
+    logic acq_over, sweep_over, track_over, fin_over;
+    assign acq_over   = train_wc >= 16'(ACQ_END);
+    assign sweep_over = loop_cnt >= 12'(SWEEP_LIMIT);
+    assign track_over = train_wc >= 16'(TRACK_END);
+    assign fin_over   = loop_cnt >= 12'(FINAL_LIMIT);
 
-    // the Vref search's starting window: the one kept with the best run (or the whole range)
-    logic [5:0] fin_lo [8], fin_hi [8];
+    // acquisition: bits passing with this result
+    logic [7:0] found_n;
+    assign found_n = found | ((pt_done && ms == M_ACQ) ? ~pt_fail : 8'd0);
+
+    // ---- issue decisions --------------------------------------------------------------------
     always_comb begin
-        for (int i = 0; i < 8; i++) begin
-            if (best_valid && best_hi[i] >= best_lo[i]) begin
-                fin_lo[i] = best_lo[i]; fin_hi[i] = best_hi[i];
-            end else begin
-                fin_lo[i] = 6'd0; fin_hi[i] = 6'd63;
+        do_iss = 1'b0; nd = delay; iss_long = 1'b1; iss_tag = 8'd0;
+        for (int i = 0; i < 8; i++) nv[i] = vref_r[i];
+        case (ms)
+            M_ACQ: begin
+                for (int i = 0; i < 8; i++) nv[i] = acq_code_of(acq_second, acq_vi);
+                nd = {acq_di, 2'b10};
+                iss_long = 1'b0;
+                iss_tag = {acq_second, acq_vi, acq_di};
+                do_iss = iss_more && eng_free && !acq_over && found_n != 8'hFF;
             end
-        end
+            M_SWEEP: begin
+                for (int i = 0; i < 8; i++) nv[i] = found[i] ? acq_code[i] : 6'd32;
+                nd = sw_d[4:0];
+                iss_long = 1'b0;
+                iss_tag = {3'd0, sw_d[4:0]};
+                do_iss = iss_more && eng_free && !sweep_over;
+            end
+            M_TR_IS: begin
+                for (int i = 0; i < 8; i++) if (found[i] && es_busy[i]) nv[i] = es_code[i];
+                nd = d_cur;
+                do_iss = |(es_busy & found) && !track_over;
+            end
+            M_CUT_IS: begin
+                for (int i = 0; i < 8; i++) if (found[i]) nv[i] = (cut_sub ^ first_step) ? 6'd63 : 6'd0;
+                nd = d_cur;
+                do_iss = !track_over;
+            end
+            M_FIN_SCAN: begin
+                for (int i = 0; i < 8; i++) nv[i] = fk[5:0];
+                nd = tr_delay;
+                iss_tag = {2'd0, fk[5:0]};
+                do_iss = iss_more && eng_free && !fin_over;
+            end
+            M_FIN_VI: begin
+                for (int i = 0; i < 8; i++) nv[i] = fin_code[i];
+                nd = tr_delay;
+                iss_tag = 8'd0;
+                do_iss = !fin_over;
+            end
+            default: ;
+        endcase
     end
 
-    always_comb for (int i = 0; i < 8; i++) vref[6*i +: 6] = vref_r[i];
-
+    // ---- sequencer --------------------------------------------------------------------------
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             ms <= M_IDLE; busy <= 1'b0; done <= 1'b0; load <= 1'b0; delay <= 5'd16; slip <= 32'd0;
             pat_align <= 1'b0; to_delay <= 1'b0; to_vref <= 1'b0; to_align <= 1'b0; bit_to <= 8'd0;
+            eye_cut <= 1'b0; no_common <= 1'b0;
             train_wc <= 16'd0; best_start <= 5'd0; best_len <= 6'd0; best_m <= 7'd0;
-            pt_go <= 1'b0; pt_dac <= 1'b1; es_start <= 8'd0; es_mirror <= 8'd0; es_kpv <= 8'd0;
-            live <= 8'd0; acq <= 8'd0; acq_k <= 4'd0; acq_second <= 1'b0; d <= 5'd0;
-            seeding <= 1'b0; seed_k <= 1'b0; bound <= 7'd0; cut <= 1'b0; cut_sub <= 1'b0;
-            cutmode <= 1'b0; c_lo <= 6'd0; c_hi <= 6'd63;
-            lo_closed <= 8'd0; best_valid <= 1'b0; cur_start <= 5'd0; cur_len <= 6'd0;
-            loop_cnt <= 12'd0; al_ok <= 8'd0; al_fail <= 8'd0; al_phase <= 1'b0; wait_cnt <= 5'd0;
+            found <= 8'd0; acq_second <= 1'b0; acq_vi <= 4'd0; acq_di <= 3'd0; iss_more <= 1'b0;
+            outst <= 3'd0; sw_d <= 6'd0; d_cur <= 5'd0; d_last <= 5'd0; first_step <= 1'b0;
+            round2 <= 1'b0; vlo1 <= 8'd0; vlo2 <= 8'd0; vhi1 <= 8'd0; vhi2 <= 8'd0;
+            seeding <= 1'b0; cutmode <= 1'b0; cut_sub <= 1'b0; cut <= 1'b0; bound <= 7'd0;
+            r1_closed <= 8'd0; best_valid <= 1'b0;
+            cur_start <= 5'd0; cur_len <= 6'd0; tr_delay <= 5'd15; fk <= 7'd0; f_prev <= 8'd0;
+            fin_ok <= 8'd0; loop_cnt <= 12'd0; al_ok <= 8'd0; al_fail <= 8'd0; al_phase <= 1'b0;
+            wait_cnt <= 5'd0; eng_abort <= 1'b0;
+            es_start <= 8'd0; es_mirror <= 8'd0; es_kpv <= 8'd0;
             for (int i = 0; i < 8; i++) begin
-                es_g[i] <= 6'd0; es_kp[i] <= 6'd0; es_pr[i] <= 6'd0; lo_g[i] <= 6'd0;
-                hi_g[i] <= 6'd63; lo_r[i] <= 6'd0; cur_lo[i] <= 6'd0; cur_hi[i] <= 6'd63;
-                best_lo[i] <= 6'd0; best_hi[i] <= 6'd63; al_try[i] <= 4'd0; vref_r[i] <= 6'd32;
+                vref_r[i] <= 6'd32; acq_code[i] <= 6'd32; open_d[i] <= 32'd0;
+                lo_k[i] <= 6'd0; hi_k[i] <= 6'd63; lo1[i] <= 6'd0; hi1[i] <= 6'd63;
+                lo2[i] <= 6'd0; hi2[i] <= 6'd63; r1_edge[i] <= 6'd0;
+                f_cs[i] <= 7'd0; f_cl[i] <= 7'd0; f_bs[i] <= 7'd0; f_bl[i] <= 7'd0;
+                f_min[i] <= 8'hFF; f_minc[i] <= 6'd32; fin_code[i] <= 6'd32; al_try[i] <= 4'd0;
+                es_g[i] <= 6'd0; es_kp[i] <= 6'd0; es_pr[i] <= 6'd0;
             end
         end else begin
-            pt_go    <= 1'b0;
-            es_start <= 8'd0;
-            load     <= 1'b0;
+            es_start  <= 8'd0;
+            load      <= 1'b0;
+            eng_abort <= 1'b0;
             if (busy && train_wc != 16'hFFFF) train_wc <= train_wc + 16'd1;
             if (loop_cnt != 12'hFFF) loop_cnt <= loop_cnt + 12'd1;
+            if (do_iss) begin
+                for (int i = 0; i < 8; i++) vref_r[i] <= nv[i];
+                delay <= nd;
+            end
+            // points in flight (pipelined phases)
+            if (do_iss && !pt_done) outst <= outst + 3'd1;
+            else if (!do_iss && pt_done && outst != 3'd0) outst <= outst - 3'd1;
 
             case (ms)
                 M_IDLE: begin
                     if (start) begin
                         busy <= 1'b1; done <= 1'b0; train_wc <= 16'd0; loop_cnt <= 12'd0;
                         to_delay <= 1'b0; to_vref <= 1'b0; to_align <= 1'b0; bit_to <= 8'd0;
-                        pat_align <= 1'b0; acq <= 8'd0; acq_k <= 4'd0; acq_second <= 1'b0;
-                        delay <= 5'(ACQ_D0); best_valid <= 1'b0; best_m <= 7'd0;
-                        best_start <= 5'd0; best_len <= 6'd0; bound <= 7'd0; seeding <= 1'b0;
-                        cut <= 1'b0;
-                        for (int i = 0; i < 8; i++) vref_r[i] <= probe_code(4'd0);
-                        pt_dac <= 1'b1; pt_go <= 1'b1;
+                        eye_cut <= 1'b0; no_common <= 1'b0; pat_align <= 1'b0;
+                        found <= 8'd0; acq_second <= 1'b0; acq_vi <= 4'd0; acq_di <= 3'd0;
+                        iss_more <= 1'b1; outst <= 3'd0; best_valid <= 1'b0; best_m <= 7'd0;
+                        best_start <= 5'd0; best_len <= 6'd0; cur_start <= 5'd0; cur_len <= 6'd0;
+                        eng_abort <= 1'b1;
+                        for (int i = 0; i < 8; i++) open_d[i] <= 32'd0;
                         ms <= M_ACQ;
                     end
                 end
 
-                // ---- 1. acquisition ---------------------------------------------------------
+                // ---- 1. acquisition (pipelined grid) -----------------------------------------
                 M_ACQ: begin
                     if (pt_done) begin
-                        acq <= acq_n;
-                        if (acq_n == 8'hFF || (acq_k == 4'(NPROBE - 1) && acq_second)) begin
-                            live   <= acq_n;
-                            bit_to <= ~acq_n;
-                            if (acq_n == 8'd0) begin
-                                to_delay <= 1'b1;
-                                ms <= M_FIN_GO;
-                            end else begin
-                                // m at the two acquisition delay codes: the bound b
-                                seeding <= 1'b1; seed_k <= 1'b0; d <= 5'(ACQ_D0); cutmode <= 1'b0;
-                                for (int i = 0; i < 8; i++) begin
-                                    lo_g[i] <= 6'd0; hi_g[i] <= 6'd63;
-                                end
-                                ms <= M_SW_LO_GO;
-                            end
+                        for (int i = 0; i < 8; i++)
+                            if (!found[i] && !pt_fail[i]) acq_code[i] <= acq_code_of(pt_tag[7], pt_tag[6:3]);
+                        found <= found_n;
+                    end
+                    if (do_iss) begin
+                        if (acq_di != 3'd7) begin
+                            acq_di <= acq_di + 3'd1;
                         end else begin
-                            if (acq_k == 4'(NPROBE - 1)) begin
-                                acq_second <= 1'b1;
-                                delay <= 5'(ACQ_D1);
-                            end
-                            acq_k <= k_n;
-                            for (int i = 0; i < 8; i++)
-                                if (!acq_n[i]) vref_r[i] <= probe_code(k_n);
-                            pt_dac <= 1'b1; pt_go <= 1'b1;
+                            acq_di <= 3'd0;
+                            if (acq_vi == (acq_second ? 4'd7 : 4'd8)) iss_more <= 1'b0;
+                            else acq_vi <= acq_vi + 4'd1;
+                        end
+                    end
+                    if (found_n == 8'hFF) begin
+                        eng_abort <= 1'b1; ms <= M_SW_GO;
+                    end else if (acq_over) begin
+                        eng_abort <= 1'b1; to_delay <= 1'b1; ms <= M_SW_GO;
+                    end else if (!iss_more && !do_iss && (outst == 3'd0 ||
+                                 (outst == 3'd1 && pt_done))) begin
+                        if (!acq_second) begin
+                            acq_second <= 1'b1; acq_vi <= 4'd0; acq_di <= 3'd0; iss_more <= 1'b1;
+                        end else begin
+                            eng_abort <= 1'b1; ms <= M_SW_GO;
                         end
                     end
                 end
 
-                // ---- 2. delay loop ---------------------------------------------------------------
-                M_SW_D_GO: begin
-                    delay <= d;
-                    cut <= 1'b0;
-                    cutmode <= (bound > 7'd32);
-                    c_lo <= cb_lo; c_hi <= cb_hi;
-                    if (bound > 7'd32) begin
-                        // first cut point: the code that the DAC holds, if it is one of the two
-                        for (int i = 0; i < 8; i++) if (live[i]) vref_r[i] <= cut_first;
-                        pt_dac <= !at_first;
-                        cut_sub <= 1'b0;
-                        pt_go <= 1'b1;
-                        ms <= M_CUT;
+                // ---- 2. delay sweep (pipelined) ------------------------------------------------
+                M_SW_GO: begin
+                    loop_cnt <= 12'd0; sw_d <= 6'd0; iss_more <= 1'b1; outst <= 3'd0;
+                    if (found == 8'd0) begin
+                        no_common <= 1'b1; tr_delay <= 5'd15; ms <= M_FIN_GO;
                     end else begin
-                        ms <= M_SW_LO_GO;
+                        ms <= M_SWEEP;
                     end
                 end
-                M_CUT: begin
-                    if (over) begin
-                        to_delay <= 1'b1;
-                        loop_cnt <= 12'd0;
-                        ms <= M_FIN_GO;
+                M_SWEEP: begin
+                    if (pt_done)
+                        for (int i = 0; i < 8; i++) open_d[i][pt_tag[4:0]] <= found[i] & ~pt_fail[i];
+                    if (do_iss) begin
+                        if (sw_d == 6'd31) iss_more <= 1'b0;
+                        sw_d <= sw_d + 6'd1;
+                    end
+                    if (sweep_over) begin
+                        eng_abort <= 1'b1; to_delay <= 1'b1; ms <= M_SW_END;
+                    end else if (!iss_more && !do_iss && (outst == 3'd0 ||
+                                 (outst == 3'd1 && pt_done))) begin
+                        ms <= M_SW_END;
+                    end
+                end
+                M_SW_END: begin
+                    // the common range (open_d holds every result by now)
+                    if (!c_any) begin
+                        no_common <= 1'b1; tr_delay <= 5'd15; ms <= M_FIN_GO;
+                    end else begin
+                        d_cur <= d_mid; d_last <= c_last; first_step <= 1'b0;
+                        vlo1 <= 8'd0; vlo2 <= 8'd0; vhi1 <= 8'd0; vhi2 <= 8'd0;
+                        seeding <= 1'b1; cutmode <= 1'b0; bound <= 7'd0;
+                        for (int i = 0; i < 8; i++) begin
+                            lo_k[i] <= acq_code[i]; hi_k[i] <= acq_code[i];
+                        end
+                        ms <= M_TR_D;
+                    end
+                end
+
+                // ---- 3. delay loop ---------------------------------------------------------------
+                M_TR_D: begin
+                    round2 <= 1'b0; cut_sub <= 1'b0; cut <= 1'b0;
+                    if (track_over) begin
+                        to_delay <= 1'b1; ms <= M_FIN_GO;
+                    end else if (seeding || cutmode) begin
+                        ms <= M_CUT_IS;
+                    end else if (!common[d_cur]) begin
+                        cut <= 1'b1; ms <= M_TR_EV;
+                    end else begin
+                        ms <= M_TR_RS;
+                    end
+                end
+                M_CUT_IS: begin
+                    if (track_over) begin
+                        eng_abort <= 1'b1; to_delay <= 1'b1; ms <= M_FIN_GO;
+                    end else if (do_iss) begin
+                        ms <= M_CUT_WT;
+                    end
+                end
+                M_CUT_WT: begin
+                    // codes 0 and 63 on every found bit: both pass means every window is 0..63
+                    if (track_over) begin
+                        eng_abort <= 1'b1; to_delay <= 1'b1; ms <= M_FIN_GO;
                     end else if (pt_done) begin
-                        if ((pt_fail & live) != 8'd0) begin
-                            cut <= 1'b1;               // m(d) < b
-                            ms <= M_SW_EVAL;
-                        end else if (!cut_sub) begin
-                            for (int i = 0; i < 8; i++) if (live[i]) vref_r[i] <= cut_other;
+                        if ((pt_fail & found) != 8'd0 || cut_sub) begin
+                            if (seeding) begin
+                                seeding <= 1'b0;
+                                if ((pt_fail & found) == 8'd0) begin
+                                    cutmode <= 1'b1; bound <= 7'd64;
+                                end
+                                d_cur <= c_first;
+                                first_step <= 1'b0;
+                                ms <= M_TR_D;
+                            end else begin
+                                cut <= ((pt_fail & found) != 8'd0);
+                                ms <= M_TR_EV;
+                            end
+                        end else begin
                             cut_sub <= 1'b1;
-                            pt_dac <= 1'b1; pt_go <= 1'b1;
-                        end else begin
-                            ms <= M_SW_LO_GO;
+                            ms <= M_CUT_IS;
                         end
                     end
                 end
-                M_SW_LO_GO: begin
-                    delay <= d;
+                M_TR_RS: begin
+                    // start one round of edge searches: low edge (mirror 0) or high edge (mirror 1)
                     for (int i = 0; i < 8; i++) begin
-                        es_g[i]  <= lo_g[i];
-                        es_pr[i] <= 6'((7'(lo_g[i]) + 7'(hi_g[i])) >> 1);
-                        es_kp[i] <= c_lo;
-                    end
-                    es_kpv <= (cutmode && !seeding) ? 8'hFF : 8'd0;
-                    es_mirror <= 8'd0; es_start <= live;
-                    pt_dac <= 1'b1;
-                    ms <= M_SW_LO;
-                end
-                M_SW_LO, M_SW_HI, M_FIN_LO, M_FIN_HI: begin
-                    if (es_start != 8'd0 || pt_go || pt_done) begin
-                        // engines or the point are updating this cycle
-                    end else if (over) begin
-                        if (ms == M_SW_LO || ms == M_SW_HI) begin
-                            to_delay <= 1'b1;
-                            loop_cnt <= 12'd0;
-                            ms <= M_FIN_GO;
+                        if (!round2) begin
+                            es_mirror[i] <= first_step;
+                            es_g[i]      <= first_step ? g_hi[i] : g_lo[i];
+                            es_kpv[i]    <= 1'b0;
+                            es_kp[i]     <= 6'd0;
+                            es_pr[i]     <= mid_k[i];
                         end else begin
-                            to_vref <= 1'b1;
-                            bit_to  <= bit_to | (es_busy & live) | (ms == M_FIN_LO ? live : 8'd0);
-                            for (int i = 0; i < 8; i++)
-                                if ((es_busy[i] || ms == M_FIN_LO) && live[i]) vref_r[i] <= 6'd32;
-                            loop_cnt <= 12'd0;
-                            ms <= M_AL_WAIT; wait_cnt <= 5'd0; pat_align <= 1'b1;
-                        end
-                    end else if (!pt_active) begin
-                        if (narrow != 8'd0) begin
-                            cut <= 1'b1;               // m(d) < bound: not on the centre run
-                            ms <= M_SW_EVAL;
-                        end else if (!any_busy) begin
-                            case (ms)
-                                M_SW_LO:  ms <= M_SW_HI_GO;
-                                M_SW_HI:  ms <= M_SW_EVAL;
-                                M_FIN_LO: ms <= M_FIN_HI_GO;
-                                default:  ms <= M_FIN_SET;
-                            endcase
-                        end else begin
-                            for (int i = 0; i < 8; i++)
-                                if (es_busy[i] && live[i]) vref_r[i] <= es_code[i];
-                            pt_go <= 1'b1;
+                            es_mirror[i] <= ~first_step;
+                            es_g[i]      <= first_step ? g_lo[i] : g_hi[i];
+                            es_kpv[i]    <= 1'b1;
+                            es_kp[i]     <= r1_edge[i];
+                            es_pr[i]     <= mid_k[i];
                         end
                     end
+                    es_start <= round2 ? (found & ~r1_closed) : found;
+                    ms <= M_TR_RW;
                 end
-                M_SW_HI_GO, M_FIN_HI_GO: begin
-                    for (int i = 0; i < 8; i++) begin
-                        lo_r[i]  <= es_edge[i];
-                        es_g[i]  <= (ms == M_SW_HI_GO) ? hi_g[i] : fin_hi[i];
-                        es_kp[i] <= (ms == M_SW_HI_GO && cutmode && !seeding && c_hi > es_edge[i])
-                                    ? c_hi : es_edge[i];
-                    end
-                    lo_closed <= es_closed & live;
-                    es_kpv <= 8'hFF; es_mirror <= 8'hFF; es_start <= live & ~es_closed;
-                    if (ms == M_SW_HI_GO) ms <= M_SW_HI;
-                    else                  ms <= M_FIN_HI;
-                end
-                M_SW_EVAL: begin
-                    if (seeding) begin
-                        // the bound; then the loop itself from d = 0
-                        if (m_d > bound) bound <= m_d;
-                        if (!seed_k) begin
-                            seed_k <= 1'b1; d <= 5'(ACQ_D1);
-                            ms <= M_SW_LO_GO;
+                M_TR_RW: ms <= M_TR_IS;              // the searches load their first code
+                M_TR_IS: begin
+                    if (track_over) begin
+                        eng_abort <= 1'b1; to_delay <= 1'b1; ms <= M_FIN_GO;
+                    end else if (do_iss) begin
+                        ms <= M_TR_WT;
+                    end else if (!round2) begin
+                        for (int i = 0; i < 8; i++) r1_edge[i] <= es_edge[i];
+                        r1_closed <= es_closed & found;
+                        if (narrow1 != 8'd0) begin
+                            cut <= 1'b1;                  // m(d) < bound: the second round is not needed
+                            ms <= M_TR_EV;
                         end else begin
-                            seeding <= 1'b0; d <= 5'd0;
-                            ms <= M_SW_D_GO;
+                            round2 <= 1'b1;
+                            ms <= M_TR_RS;
                         end
                     end else begin
-                        if (!cut) begin
-                            if (!best_valid || m_d > best_m) begin
-                                best_valid <= 1'b1; best_m <= m_d; best_start <= d; best_len <= 6'd1;
-                                cur_start <= d; cur_len <= 6'd1;
-                                for (int i = 0; i < 8; i++) begin
-                                    cur_lo[i] <= lo_r[i]; cur_hi[i] <= es_edge[i];
-                                    best_lo[i] <= lo_r[i]; best_hi[i] <= es_edge[i];
-                                end
-                            end else if (m_d == best_m) begin
-                                if (6'(cur_start) + cur_len == 6'(d)) begin
-                                    cur_len <= cur_len + 6'd1;
-                                    if (cur_len + 6'd1 > best_len) begin
-                                        best_start <= cur_start; best_len <= cur_len + 6'd1;
-                                        for (int i = 0; i < 8; i++) begin
-                                            best_lo[i] <= cur_lo[i]; best_hi[i] <= cur_hi[i];
-                                        end
-                                    end
-                                end else begin
-                                    cur_start <= d; cur_len <= 6'd1;
-                                    for (int i = 0; i < 8; i++) begin
-                                        cur_lo[i] <= lo_r[i]; cur_hi[i] <= es_edge[i];
-                                    end
-                                end
-                            end
-                            if (m_d > bound) bound <= m_d;
-                        end
-                        if (d == 5'd31) begin
-                            loop_cnt <= 12'd0;
-                            ms <= M_FIN_GO;
-                        end else begin
-                            d <= d + 5'd1;
-                            ms <= M_SW_D_GO;
-                        end
+                        ms <= M_TR_EV;
                     end
-                    // guesses for the next d: the edges found here
-                    for (int i = 0; i < 8; i++) begin
-                        if (live[i] && !cut && !closed_d[i]) begin
-                            lo_g[i] <= lo_r[i]; hi_g[i] <= es_edge[i];
+                end
+                M_TR_WT: begin
+                    if (track_over) begin
+                        eng_abort <= 1'b1; to_delay <= 1'b1; ms <= M_FIN_GO;
+                    end else if (pt_done) begin
+                        ms <= M_TR_IS;
+                    end
+                end
+                M_TR_EV: begin
+                    // m(d) (64 on a passing full-window test) and the first longest run of its largest
+                    // value; a cut delay code (m(d) < bound <= the largest m) only ends a run
+                    if (!cut) begin
+                        logic [6:0] m;
+                        m = cutmode ? 7'd64 : m_d;
+                        if (!best_valid || m > best_m) begin
+                            best_valid <= 1'b1; best_m <= m; best_start <= d_cur; best_len <= 6'd1;
+                            cur_start <= d_cur; cur_len <= 6'd1;
+                        end else if (m == best_m) begin
+                            if (6'(cur_start) + cur_len == 6'(d_cur)) begin
+                                cur_len <= cur_len + 6'd1;
+                                if (cur_len + 6'd1 > best_len) begin
+                                    best_start <= cur_start; best_len <= cur_len + 6'd1;
+                                end
+                            end else begin
+                                cur_start <= d_cur; cur_len <= 6'd1;
+                            end
                         end
+                        if (m > bound) bound <= m;
+                        if (m == 7'd64) cutmode <= 1'b1;
+                    end
+                    // each bit's edge history, for the next delay code's guesses: an edge measured at
+                    // this code shifts in, an edge not measured clears its history
+                    for (int i = 0; i < 8; i++) begin
+                        logic lo_m, hi_m;
+                        logic [5:0] lo_v, hi_v;
+                        if (cutmode) begin
+                            lo_m = !cut && found[i]; hi_m = lo_m; lo_v = 6'd0; hi_v = 6'd63;
+                        end else if (!common[d_cur]) begin
+                            lo_m = 1'b0; hi_m = 1'b0; lo_v = 6'd0; hi_v = 6'd63;
+                        end else begin
+                            // round one's edge (r1_edge / r1_closed, or es_* when cut after it)
+                            logic [5:0] e1;
+                            logic       c1, r2;
+                            e1 = round2 ? r1_edge[i] : es_edge[i];
+                            c1 = round2 ? r1_closed[i] : es_closed[i];
+                            r2 = round2 && !r1_closed[i] && !es_closed[i];
+                            if (!first_step) begin
+                                lo_m = found[i] && !c1; lo_v = e1;
+                                hi_m = found[i] && r2;  hi_v = es_edge[i];
+                            end else begin
+                                hi_m = found[i] && !c1; hi_v = e1;
+                                lo_m = found[i] && r2;  lo_v = es_edge[i];
+                            end
+                            if (lo_m && hi_m && hi_v < lo_v) begin lo_m = 1'b0; hi_m = 1'b0; end
+                        end
+                        if (lo_m) begin lo_k[i] <= lo_v; lo1[i] <= lo_v; end
+                        if (hi_m) begin hi_k[i] <= hi_v; hi1[i] <= hi_v; end
+                        lo2[i] <= lo1[i]; hi2[i] <= hi1[i];
+                        vlo1[i] <= lo_m; vhi1[i] <= hi_m;
+                        vlo2[i] <= lo_m & vlo1[i]; vhi2[i] <= hi_m & vhi1[i];
+                    end
+                    if (d_cur == d_last) begin
+                        ms <= M_FIN_GO;
+                    end else begin
+                        d_cur <= d_cur + 5'd1;
+                        first_step <= ~first_step;
+                        ms <= M_TR_D;
                     end
                 end
 
-                // ---- Vref search at the trained delay ---------------------------------------------
+                // ---- 4. Vref scan at the trained delay and the check -------------------------------
                 M_FIN_GO: begin
-                    loop_cnt <= 12'd0;
-                    if (best_valid)
-                        delay <= best_start + 5'((best_len - 6'd1) >> 1);
-                    for (int i = 0; i < 8; i++) begin
-                        es_g[i]  <= fin_lo[i];
-                        es_pr[i] <= 6'((7'(fin_lo[i]) + 7'(fin_hi[i])) >> 1);
+                    loop_cnt <= 12'd0; fk <= 7'd0; iss_more <= 1'b1; outst <= 3'd0; f_prev <= 8'd0;
+                    if (best_valid && !no_common && best_m != 7'd0) begin
+                        tr_delay <= best_start + 5'((best_len - 6'd1) >> 1);
+                        eye_cut  <= (best_start == 5'd0) ||
+                                    (7'(best_start) + 7'(best_len) - 7'd1 >= 7'd31);
+                    end else if (!no_common && best_valid) begin
+                        no_common <= 1'b1; tr_delay <= 5'd15;
+                    end else if (!best_valid) begin
+                        tr_delay <= 5'd15;
                     end
-                    es_kpv <= 8'd0; es_mirror <= 8'd0; es_start <= live;
-                    pt_dac <= 1'b1;
-                    ms <= M_FIN_LO;
+                    for (int i = 0; i < 8; i++) begin
+                        f_cs[i] <= 7'd0; f_cl[i] <= 7'd0; f_bs[i] <= 7'd0; f_bl[i] <= 7'd0;
+                        f_min[i] <= 8'hFF; f_minc[i] <= 6'd32;
+                    end
+                    ms <= M_FIN_SCAN;
+                end
+                M_FIN_SCAN: begin
+                    if (pt_done) begin
+                        for (int i = 0; i < 8; i++) begin
+                            if (!pt_fail[i]) begin
+                                logic [6:0] cl, cs;
+                                cs = f_prev[i] ? f_cs[i] : 7'(pt_tag[5:0]);
+                                cl = f_prev[i] ? f_cl[i] + 7'd1 : 7'd1;
+                                f_cs[i] <= cs; f_cl[i] <= cl;
+                                if (cl > f_bl[i]) begin
+                                    f_bs[i] <= cs; f_bl[i] <= cl;
+                                end
+                            end
+                            if (pt_sum[8*i +: 8] < f_min[i]) begin
+                                f_min[i] <= pt_sum[8*i +: 8]; f_minc[i] <= pt_tag[5:0];
+                            end
+                        end
+                        f_prev <= ~pt_fail;
+                    end
+                    if (do_iss) begin
+                        if (fk == 7'd63) iss_more <= 1'b0;
+                        fk <= fk + 7'd1;
+                    end
+                    if (fin_over) begin
+                        eng_abort <= 1'b1; to_vref <= 1'b1; ms <= M_FIN_SET;
+                    end else if (!iss_more && !do_iss && (outst == 3'd0 ||
+                                 (outst == 3'd1 && pt_done))) begin
+                        eng_abort <= 1'b1; ms <= M_FIN_SET;
+                    end
                 end
                 M_FIN_SET: begin
-                    for (int i = 0; i < 8; i++) begin
-                        if (!live[i] || closed_d[i])
-                            vref_r[i] <= 6'd32;
-                        else
-                            vref_r[i] <= 6'((7'(lo_r[i]) + 7'(es_edge[i])) >> 1);
+                    for (int i = 0; i < 8; i++)
+                        fin_code[i] <= (f_bl[i] != 7'd0) ? 6'(f_bs[i] + ((f_bl[i] - 7'd1) >> 1)) : f_minc[i];
+                    for (int i = 0; i < 8; i++) fin_ok[i] <= (f_bl[i] != 7'd0);
+                    if (to_vref) ms <= M_FIN_VW;
+                    else         ms <= M_FIN_VI;
+                end
+                M_FIN_VI: begin
+                    if (fin_over) begin
+                        to_vref <= 1'b1; ms <= M_FIN_VW;
+                    end else if (do_iss) begin
+                        ms <= M_FIN_VW;
                     end
-                    bit_to <= bit_to | (closed_d & live);
-                    loop_cnt <= 12'd0;
-                    wait_cnt <= 5'd0;
-                    pat_align <= 1'b1;
-                    ms <= M_AL_WAIT;
+                end
+                M_FIN_VW: begin
+                    // the check's result; on a bound every bit stays unchecked and is flagged
+                    if (to_vref || fin_over || pt_done) begin
+                        for (int i = 0; i < 8; i++) begin
+                            logic ok;
+                            ok = fin_ok[i] && !to_vref && !fin_over && !pt_fail[i];
+                            vref_r[i] <= ok ? fin_code[i] : f_minc[i];
+                            fin_ok[i] <= ok;
+                        end
+                        if (fin_over) to_vref <= 1'b1;
+                        eng_abort <= 1'b1;
+                        loop_cnt <= 12'd0;
+                        wait_cnt <= 5'd0;
+                        pat_align <= 1'b1;
+                        delay <= tr_delay;
+                        ms <= M_AL_WAIT;
+                    end
                 end
 
-                // ---- 4. word alignment ----------------------------------------------------------
+                // ---- 5. word alignment ----------------------------------------------------------
                 M_AL_WAIT: begin
+                    bit_to <= ~fin_ok;
                     wait_cnt <= wait_cnt + 5'd1;
                     if (wait_cnt == 5'(AL_WAIT)) begin
-                        slip <= 32'd0; al_ok <= 8'd0; al_fail <= ~live; al_phase <= 1'b0;
+                        slip <= 32'd0; al_ok <= 8'd0; al_fail <= ~fin_ok; al_phase <= 1'b0;
+                        loop_cnt <= 12'd0;
                         for (int i = 0; i < 8; i++) al_try[i] <= 4'd0;
                         ms <= M_AL;
                     end
@@ -508,7 +795,7 @@ module celsi_train #(
                     al_phase <= ~al_phase;
                     if (loop_cnt >= 12'(ALIGN_LIMIT)) begin
                         to_align <= 1'b1;
-                        bit_to <= bit_to | (live & ~al_ok);
+                        bit_to <= bit_to | ~al_ok;
                         ms <= M_DONE;
                     end else if ((al_ok | al_fail) == 8'hFF) begin
                         wait_cnt <= 5'd0;
@@ -536,7 +823,7 @@ module celsi_train #(
                             if (al_ok[i] && rx_word[16*i +: 16] != ALIGN_WORD) al_ok[i] <= 1'b0;
                     end
                     if (wait_cnt == 5'd6) begin
-                        bit_to <= bit_to | (live & ~al_ok);
+                        bit_to <= bit_to | ~al_ok;
                         ms <= M_DONE;
                     end
                 end

@@ -1,37 +1,63 @@
-// prbs7_chk16: self-synchronising PRBS7 (x^7 + x^6 + 1) checker, 16 bits a clock.
+// prbs7_chk16: PRBS7 (x^7 + x^6 + 1) checker with a free-running reference after lock, 16 bits a clock.
 //
-// Function: each received bit r[n] is compared with r[n-6] ^ r[n-7] of the received stream itself, so
-//   the checker locks by itself seven bits after any disturbance and needs no seed or alignment. A
-//   run of seven zeros (the LFSR's lock-up state, which PRBS7 never holds) also counts as an error at
-//   every bit where it is seen, so a stuck-at-0 input fails as a stuck-at-1 input does. word[0] is the
-//   oldest bit of the word. One wrong bit in the line gives up to three checker errors (at itself and
-//   where it is a tap six and seven bits later).
-// Ports:  clk (clk125), rst (active high), word[15:0] (received, word[0] oldest), err_num[4:0]
-//   (checker errors in the word of the previous clock, 0..16, registered), err_any (err_num != 0).
+// Function: two ways of checking a received word, word[0] its oldest bit.
+//   Unlocked (after reset, after a loss of lock, and on the word that resync marks): the
+//     self-synchronising check. Each received bit r[n] is compared with r[n-6] ^ r[n-7] of the received
+//     stream itself, and a run of seven zeros (the LFSR's lock-up state, which PRBS7 never holds) is an
+//     error at every bit where it is seen, so a stuck-at-0 input fails as a stuck-at-1 input does. One
+//     wrong bit then gives up to three errors (at itself and where it is a tap six and seven bits
+//     later). A word with no error of this check (23 received bits that follow the recurrence) locks
+//     the checker: the reference register takes the word's last seven received bits.
+//   Locked: the reference runs free (its own next 16 bits a clock, never the received ones) and each
+//     received bit is compared with it, so that an isolated bit error counts once and the errors of a
+//     burst count one a wrong bit. A word with LOL_ERRS or more errors against the reference (a slip of
+//     the stream, a stream of noise, a stuck input) is a loss of lock: the checker counts it, unlocks
+//     and checks the next word by the self-synchronising check until a clean word locks it again.
+//   resync (one clock, with a word) checks that word by the self-synchronising check whatever the lock
+//   state, and so relocks on a clean word: the training marks the first word of each test point with
+//   it, so that a slip of the stream before the point (a strobe delay change) costs no error.
+// Ports:  clk (clk125), rst (active high, asynchronous), word[15:0] (received, word[0] oldest), resync;
+//   registered outputs about the word of the previous clock: err_num[4:0] (errors, 0..16), err_locked
+//   (that word was checked against the locked reference), lol (that word lost the lock), locked (the
+//   reference is locked after that word), err_any (err_num != 0).
+// Parameters: LOL_ERRS, errors against the reference in one word that mean a loss of lock.
 // Clocks: clk only.
 `timescale 1ns / 1ps
 `default_nettype none
 
-module prbs7_chk16 (
+module prbs7_chk16 #(
+    parameter int LOL_ERRS = 4    // errors of one word against the reference that drop the lock
+) (
     input  wire logic        clk,
     input  wire logic        rst,
     input  wire logic [15:0] word,
+    input  wire logic        resync,
     output logic      [4:0]  err_num,
+    output logic             err_locked,
+    output logic             lol,
+    output logic             locked,
     output logic             err_any
 );
     logic [6:0]  hist;       // last seven received bits, hist[0] the most recent
     logic [22:0] ext;        // ext[22:16] = hist (ext[22] the oldest), ext[15 - k] = word[k]
     logic [6:0]  h;
-    logic [15:0] err;
-    logic [4:0]  num;
+    logic [15:0] err_s;      // self-synchronising check
+    logic [6:0]  refs;       // reference state: refs[0] the most recent reference bit
+    logic [22:0] rext;       // the reference's 16 next bits: rext[15 - k] is bit k of the word
+    logic [15:0] err_r;      // against the reference
+    logic [4:0]  num_s, num_r;
 
-    assign ext[22:16] = hist;
+    assign ext[22:16]  = hist;
+    assign rext[22:16] = refs;
     genvar k;
     generate
         for (k = 0; k < 16; k++) begin : g_bit
             assign ext[15 - k] = word[k];
             // r[n] against r[n-6] ^ r[n-7]; the seven bits before r[n] all zero is an error too
-            assign err[k] = (ext[15 - k] ^ ext[21 - k] ^ ext[22 - k]) | (ext[22 - k -: 7] == 7'd0);
+            assign err_s[k] = (ext[15 - k] ^ ext[21 - k] ^ ext[22 - k]) | (ext[22 - k -: 7] == 7'd0);
+            // the reference's own recurrence, and the received bit against it
+            assign rext[15 - k] = rext[22 - k] ^ rext[21 - k];
+            assign err_r[k] = word[k] ^ rext[15 - k];
         end
     endgenerate
     assign h = ext[6:0];
@@ -40,17 +66,33 @@ module prbs7_chk16 (
         popcount16 = 5'd0;
         for (int j = 0; j < 16; j++) popcount16 = popcount16 + {4'd0, v[j]};
     endfunction
-    assign num = popcount16(err);
+    assign num_s = popcount16(err_s);
+    assign num_r = popcount16(err_r);
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            hist    <= 7'd0;
-            err_num <= 5'd0;
-            err_any <= 1'b0;
+            hist <= 7'd0; refs <= 7'd0; locked <= 1'b0;
+            err_num <= 5'd0; err_locked <= 1'b0; lol <= 1'b0; err_any <= 1'b0;
         end else begin
-            hist    <= h;
-            err_num <= num;
-            err_any <= (num != 5'd0);
+            hist <= h;
+            if (locked && !resync) begin
+                err_num    <= num_r;
+                err_any    <= (num_r != 5'd0);
+                err_locked <= 1'b1;
+                refs       <= rext[6:0];
+                if (num_r >= 5'(LOL_ERRS)) begin
+                    locked <= 1'b0; lol <= 1'b1;
+                end else begin
+                    lol <= 1'b0;
+                end
+            end else begin
+                err_num    <= num_s;
+                err_any    <= (num_s != 5'd0);
+                err_locked <= 1'b0;
+                lol        <= 1'b0;
+                locked     <= (num_s == 5'd0);
+                refs       <= h;
+            end
         end
     end
 endmodule

@@ -4,7 +4,8 @@
 //   and shifts it in at s[0] (s[0] the most recent bit, s[6] the oldest), the convention of the
 //   project's Python PRBS reference (celsi/prbs.py). word[0] is the first bit of the word to be sent,
 //   word[15] the last; the stream repeats every 127 bits.
-// Ports:  clk (clk125), rst (synchronous to clk, active high: loads SEED), word[15:0] (registered).
+// Ports:  clk (clk125), rst (active high, asynchronous: loads SEED at once and holds word at 0),
+//   word[15:0] (registered).
 // Parameters: SEED, the 7-bit state before the first bit (1..127; 0 is the lock-up state).
 // Clocks: clk only.
 `timescale 1ns / 1ps

@@ -3,16 +3,22 @@
 The test reads its configuration from the JSON file named by $CELSI_BENCH_CONFIG (written by
 celsi.training) and writes its results to the file that the configuration names:
   params_path, offsets_v, skews_s, seed  the model (celsi.model.LinkModel on celsi.params.load)
+  table                                  in place of the model: a window table (table_loop.py), the
+                                         loopback whose errors come from it
   result_path                            where the results go (JSON)
   train_limit_wc                         word clocks to wait for training's end (a bound, not a
                                          target: the logic's own limits end it sooner)
   prbs_words, mission_words              words checked after training in PRBS and mission mode
 Tests:
-  lane_train  reset, training in mode 2, the codes read back over the bus, PRBS mode (errors from
-              the logic's counters and, independently, against celsi.prbs), mission mode (random
+  lane_train  reset, training in mode 2, the codes read back over the bus, PRBS mode (errors and
+              losses of lock from the logic's counters, the checkers' lock flags, and, independently,
+              errors against celsi.prbs), mission mode (random
               words through the lane: rx_data must equal tx_data some cycles later; that number of
               cycles is the word latency), and the trace (per word clock: delay code, each bit's
               Vref code and its error count of the current test point).
+  probe_latency  the word clocks from a delay code change at the pins to the first word whose
+              checker errors show it (PRBS mode, a good delay code changed to a bad one): the
+              training's PIPE must cover it
   reset_x     reset test: every output port checked for x or z while reset is held and after its
               release; the number of output ports that showed an x or z is unknown_outputs.
 """
@@ -32,7 +38,8 @@ import lane_emul
 SEEDS = [0x7F, 0x3C, 0x55, 0x0F, 0x66, 0x19, 0x4A, 0x71]   # celsi_logic's SEEDS, bit 0 first
 ALIGN_WORD = 0x00FF
 REG_CTRL, REG_STATUS, REG_DELAY, REG_BIT_TO, REG_TRAIN_WC, REG_RUN, REG_RUN_M = 0, 1, 2, 3, 4, 5, 6
-REG_VREF, REG_SLIP, REG_ERR = 0x08, 0x10, 0x18
+REG_LOCK = 7
+REG_VREF, REG_SLIP, REG_ERR, REG_LOL = 0x08, 0x10, 0x18, 0x20
 MODE_MISSION, MODE_PRBS, MODE_TRAIN = 0, 1, 2
 CTRL_START, CTRL_CLEAR = 1 << 2, 1 << 3
 OUTPUT_PORTS = ["rx_data", "ser_d", "stb_q", "des_rst", "vref_code", "delay_code", "bus_rdata",
@@ -45,6 +52,15 @@ def load_config():
         raise RuntimeError("CELSI_BENCH_CONFIG is not set")
     with open(path) as f:
         return json.load(f)
+
+
+def make_emulation(dut, cfg):
+    """The lane around the logic: the window table's loopback if the configuration has a table, else
+    the link model's emulation."""
+    if cfg.get("table") is not None:
+        import table_loop
+        return table_loop.TableLoopback(dut, cfg["table"], seed=int(cfg.get("seed", 1)))
+    return lane_emul.LaneEmulator(dut, make_model(cfg))
 
 
 def make_model(cfg):
@@ -141,13 +157,12 @@ def mission_latency(tx_words, rx_values, bit, max_lag=16):
 @cocotb.test()
 async def lane_train(dut):
     cfg = load_config()
-    model = make_model(cfg)
     start_clocks(dut)
     bus = Bus(dut)
     dut.rst.value = 1
     dut.tx_data.value = 0
     await Timer(1, unit="ns")
-    emu = lane_emul.LaneEmulator(dut, model)
+    emu = make_emulation(dut, cfg)
     emu.start()
     await reset(dut)
     await ClockCycles(dut.clk125, 48)
@@ -191,6 +206,8 @@ async def lane_train(dut):
         "timeouts": {"delay_loop": bool(st & 4), "vref_loop": bool(st & 8),
                      "align_loop": bool(st & 16),
                      "bits": [bool(regs["bit_to"] >> i & 1) for i in range(8)]},
+        "eye_cut": bool(st & (1 << 7)),
+        "no_common": bool(st & (1 << 8)),
         "best_run": {"start": regs["run"] & 0x1F, "length": regs["run"] >> 5 & 0x3F,
                      "min_window": regs["run_m"]},
         "trace": trace,
@@ -202,6 +219,8 @@ async def lane_train(dut):
     await bus.write(REG_CTRL, MODE_PRBS | CTRL_CLEAR)
     rx_prbs = await record_rx(dut, int(cfg.get("prbs_words", 64)))
     counts = [await bus.read(REG_ERR + i) for i in range(8)]
+    lols = [await bus.read(REG_LOL + i) for i in range(8)]
+    lock = await bus.read(REG_LOCK)
     ref = []
     for bit in range(8):
         try:
@@ -210,7 +229,8 @@ async def lane_train(dut):
             errors, checked = None, 0
             dut._log.info(f"bit {bit}: no PRBS alignment ({error})")
         ref.append({"errors": errors, "checked": checked})
-    result["prbs"] = {"checker_errors": counts, "reference": ref}
+    result["prbs"] = {"checker_errors": counts, "losses_of_lock": lols,
+                      "locked": [bool(lock >> i & 1) for i in range(8)], "reference": ref}
 
     # ---- mission mode ---------------------------------------------------------------------------
     await bus.write(REG_CTRL, MODE_MISSION)
@@ -233,6 +253,50 @@ async def lane_train(dut):
     result["mission"] = {"latency_cycles": [mission_latency(tx_words, rx_values, b) for b in range(8)]}
     with open(cfg["result_path"], "w") as f:
         json.dump(result, f)
+
+
+@cocotb.test()
+async def probe_latency(dut):
+    """Word clocks from a delay code change at the pins to the first checker error it causes.
+
+    PRBS mode, every bit at the configuration's probe_vref and probe_good delay code until the checkers
+    lock, then the DELAY register is written with probe_bad: the count starts at the first clk125 edge
+    after delay_code changed and ends at the first clock whose err_num is not zero on any bit."""
+    cfg = load_config()
+    start_clocks(dut)
+    bus = Bus(dut)
+    dut.rst.value = 1
+    dut.tx_data.value = 0
+    await Timer(1, unit="ns")
+    emu = make_emulation(dut, cfg)
+    emu.start()
+    await reset(dut)
+    await ClockCycles(dut.clk125, 48)
+    for i in range(8):
+        await bus.write(REG_VREF + i, int(cfg.get("probe_vref", 32)))
+    await bus.write(REG_DELAY, int(cfg["probe_good"]))
+    await bus.write(REG_CTRL, MODE_PRBS)
+    await ClockCycles(dut.clk125, 40)
+    locked = await bus.read(REG_LOCK)
+    await RisingEdge(dut.clk125)
+    dut.bus_addr.value = REG_DELAY
+    dut.bus_wdata.value = int(cfg["probe_bad"])
+    dut.bus_wr.value = 1
+    await RisingEdge(dut.clk125)
+    dut.bus_wr.value = 0
+    changed = None
+    first = None
+    for k in range(40):
+        await RisingEdge(dut.clk125)
+        await ReadOnly()
+        if changed is None and int(dut.delay_code.value) == int(cfg["probe_bad"]):
+            changed = k
+        if changed is not None and k > changed and int(dut.err_num.value) != 0:
+            first = k - changed
+            break
+        await Timer(1, unit="ns")
+    with open(cfg["result_path"], "w") as f:
+        json.dump({"locked_before": locked, "first_error_wc": first}, f)
 
 
 @cocotb.test()
