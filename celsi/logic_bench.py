@@ -1,22 +1,32 @@
-"""The logic's self-checking bench around the link model (sign-off bench `logic`, no corners).
+"""The logic's self-checking bench around the link model and window tables (sign-off bench `logic`,
+no corners).
 
     python3 -m celsi.logic_bench
 
-For each case of tests/cases/logic_*.json (per-bit offsets and skews of the model, typed for this
-bench, each with its reason in "about"; docs/logic.md lists them) it trains the SystemVerilog logic in Icarus through cocotb on
-celsi.model.LinkModel with the parameter file tests/cases/model_params_tt.json (celsi.training.train,
-full byte width: ser8, the model, des8 and des_div emulated bit by bit), then checks:
+Two kinds of case, tests/cases/logic_*.json, each with its reason in "about" (docs/logic.md lists them):
+  - model cases (typed in): per-bit offsets and skews of celsi.model.LinkModel on the parameter file
+    tests/cases/model_params_tt.json; the logic is trained in Icarus through cocotb on the model
+    (celsi.training.train, full byte width: ser8, the model, des8 and des_div emulated bit by bit);
+  - window-table cases ("kind": "table", written by tests/cases/gen_logic_cases.py, which each file
+    names): the pass or fail of every (bit, delay code, Vref code), the logic's ser_d looped back to
+    its des_d with errors injected where the table fails (celsi.training.train_table,
+    benches/cocotb/table_loop.py); the sweep is the table itself.
+Each case is checked:
   - training ended, within TRAINING_LIMIT_WC word clocks, with no loop time-out;
-  - delay and every trained bit's Vref within MAX_ERROR_STEPS of the exhaustive sweep's centre;
-  - the bits flagged are exactly the case's out-of-range bits (none, or the one whose offset is
-    beyond the DAC's reach);
-  - in PRBS mode after training, zero errors on every trained bit, both by the logic's own counters
-    and by celsi.prbs against the bit's PRBS7, with bits checked;
+  - the bits flagged are exactly the case's out-of-range bits (those that pass nowhere);
+  - unless every bit is out of range: delay and every trained bit's Vref within MAX_ERROR_STEPS of
+    the exhaustive sweep's centre, and the eye-cut flag equal to the sweep's (its centre run touches
+    delay code 0 or 31);
+  - in PRBS mode after training, every trained bit locked with no loss of lock and zero errors, both by
+    the logic's own counters and by celsi.prbs against the bit's PRBS7, with bits checked;
   - in mission mode, every trained bit's words come through unchanged (a word latency is found).
 Then the reset test in Icarus (every output port checked for x or z while reset is held and after).
-It prints
+It prints each case's codes and each failed check, a case that fails listed as a miss by name, and
+    cases = N             cases run
+    misses = N            cases with a failed check (each named above)
     failures = N          failed checks over all cases
-    flagged_timeouts = N  cases whose out-of-range bit ended in its flagged time-out, the others trained
+    flagged_timeouts = N  cases with out-of-range bits that ended with exactly those bits flagged and
+                          every other check passed
     unknown_outputs = N   output ports that showed an x or z in the reset test
 and exits non-zero when a run cannot be made (a failed compile, a crash, an Icarus error).
 """
@@ -40,24 +50,52 @@ class BenchError(RuntimeError):
 
 
 def load_case(path):
-    """A case: {"name", "about", "offsets_v"[8], "skews_s"[8], "out_of_range_bits"[...]}."""
+    """A case: {"name", "about", "out_of_range_bits"[...]} and either "offsets_v"[8], "skews_s"[8]
+    (a model case) or "kind": "table" with "table" and "generator" (a window-table case)."""
     path = Path(path)
     try:
         case = json.loads(path.read_text())
     except (OSError, ValueError) as error:
         raise BenchError(f"{path}: cannot read the case ({error})") from None
-    for key in ("name", "about", "offsets_v", "skews_s", "out_of_range_bits"):
+    if not isinstance(case, dict):
+        raise BenchError(f"{path}: a case is a JSON object")
+    kind = case.get("kind", "model")
+    keys = ("name", "about", "out_of_range_bits") + \
+        (("table", "generator") if kind == "table" else ("offsets_v", "skews_s"))
+    if kind not in ("model", "table"):
+        raise BenchError(f"{path}: kind must be 'model' or 'table', got {kind!r}")
+    for key in keys:
         if key not in case:
             raise BenchError(f"{path}: no {key!r}")
-    for key in ("offsets_v", "skews_s"):
-        values = case[key]
-        if not isinstance(values, list) or len(values) != training.BITS or \
-                not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in values):
-            raise BenchError(f"{path}: {key} must be {training.BITS} numbers")
+    if kind == "model":
+        for key in ("offsets_v", "skews_s"):
+            values = case[key]
+            if not isinstance(values, list) or len(values) != training.BITS or \
+                    not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in values):
+                raise BenchError(f"{path}: {key} must be {training.BITS} numbers")
     bits = case["out_of_range_bits"]
     if not isinstance(bits, list) or not all(isinstance(b, int) and 0 <= b < training.BITS for b in bits):
         raise BenchError(f"{path}: out_of_range_bits must list bit numbers 0..7")
+    if kind == "table":
+        try:
+            sweeps = training.table_sweeps(case["table"])
+        except training.TrainingError as error:
+            raise BenchError(f"{path}: {error}") from None
+        dead = [i for i in range(training.BITS) if not (sweeps[i] == 0).any()]
+        if sorted(bits) != dead:
+            raise BenchError(f"{path}: out_of_range_bits {bits} differ from the table's bits that pass "
+                             f"nowhere {dead}")
+    case["kind"] = kind
     return case
+
+
+def expected_eye_cut(min_window):
+    """The sweep's eye-cut flag: its centre run (first longest run of the largest m) touches 0 or 31."""
+    m = list(min_window)
+    if len(m) != training.DELAY_CODES or max(m) <= 0:
+        return False
+    start, length = training.longest_run([v == max(m) for v in m])
+    return start == 0 or start + length - 1 == training.DELAY_CODES - 1
 
 
 def case_failures(case, result):
@@ -75,20 +113,31 @@ def case_failures(case, result):
             failures.append(f"{loop} timed out")
     if flagged != expected:
         failures.append(f"flagged bits {flagged}, expected {expected}")
-    if result["training_delay_error_steps"] > MAX_ERROR_STEPS:
+    if not trained:
+        return failures
+    if result["delay_centre"] is None:
+        failures.append("the sweep has no delay centre although a bit passes")
+    elif result["training_delay_error_steps"] > MAX_ERROR_STEPS:
         failures.append(f"delay {result['delay_code']} is {result['training_delay_error_steps']} steps "
                         f"from the sweep's centre {result['delay_centre']}")
+    if "eye_cut" in result and bool(result["eye_cut"]) != expected_eye_cut(result["min_window"]):
+        failures.append(f"eye-cut flag {result['eye_cut']}, the sweep's {expected_eye_cut(result['min_window'])}")
     for i in trained:
         centre = result["vref_centres"][i]
         error = training.VREF_CODES if centre is None else abs(result["vref_codes"][i] - centre)
         if error > MAX_ERROR_STEPS:
             failures.append(f"bit {i}: Vref {result['vref_codes'][i]} is {error} steps from the "
                             f"sweep's centre {centre}")
+    prbs = result["prbs"]
     for i in trained:
-        counted = result["prbs"]["checker_errors"][i]
-        ref = result["prbs"]["reference"][i]
+        counted = prbs["checker_errors"][i]
+        ref = prbs["reference"][i]
         if counted != 0:
             failures.append(f"bit {i}: {counted} PRBS checker errors after training")
+        if "locked" in prbs and not prbs["locked"][i]:
+            failures.append(f"bit {i}: its PRBS checker is not locked after training")
+        if "losses_of_lock" in prbs and prbs["losses_of_lock"][i] != 0:
+            failures.append(f"bit {i}: {prbs['losses_of_lock'][i]} losses of lock after training")
         if ref["errors"] is None or ref["checked"] == 0:
             failures.append(f"bit {i}: the received words do not align with its PRBS7")
         elif ref["errors"] != 0:
@@ -115,21 +164,28 @@ def main(argv=None):
         return 2
     failures = 0
     flagged_timeouts = 0
+    misses = []
     try:
-        for path in cases:
-            case = load_case(path)
+        loaded = [load_case(path) for path in cases]
+        for case in loaded:
             start = _cpu_s()
-            result = training.train(PARAMS_PATH, folder / case["name"], offsets_v=case["offsets_v"],
-                                    skews_s=case["skews_s"])
+            if case["kind"] == "table":
+                result = training.train_table(case["table"], folder / case["name"])
+            else:
+                result = training.train(PARAMS_PATH, folder / case["name"], offsets_v=case["offsets_v"],
+                                        skews_s=case["skews_s"])
             messages = case_failures(case, result)
             failures += len(messages)
-            if case["out_of_range_bits"] and not messages:
+            if messages:
+                misses.append((case["name"], messages))
+            elif case["out_of_range_bits"]:
                 # the out-of-range bits flagged (and no other), the other bits trained and checked
                 flagged_timeouts += 1
-            print(f"case {case['name']}: delay {result['delay_code']} (centre {result['delay_centre']}), "
-                  f"vref {result['vref_codes']} (centres {result['vref_centres']}), slips {result['slips']}, "
-                  f"{result['word_clocks']} word clocks, word latency {result['word_latency_cycles']} "
-                  f"cycles, flagged bits {[i for i, f in enumerate(result['timeouts']['bits']) if f]}, "
+            print(f"case {case['name']} ({case['kind']}): delay {result['delay_code']} (centre "
+                  f"{result['delay_centre']}), vref {result['vref_codes']} (centres {result['vref_centres']}), "
+                  f"slips {result['slips']}, {result['word_clocks']} word clocks, word latency "
+                  f"{result['word_latency_cycles']} cycles, flagged bits "
+                  f"{[i for i, f in enumerate(result['timeouts']['bits']) if f]}, eye cut {result['eye_cut']}, "
                   f"{_cpu_s() - start:.1f} s CPU (with the simulator)")
             for message in messages:
                 print(f"case {case['name']}: FAILED: {message}")
@@ -140,6 +196,10 @@ def main(argv=None):
         return 1
     unknown = reset["unknown_outputs"]
     print(f"reset test: {len(reset['ports_checked'])} output ports checked, unknown: {unknown or 'none'}")
+    for name, messages in misses:
+        print(f"miss: {name}: {'; '.join(messages)}")
+    print(f"cases = {len(loaded)}")
+    print(f"misses = {len(misses)}")
     print(f"failures = {failures}")
     print(f"flagged_timeouts = {flagged_timeouts}")
     print(f"unknown_outputs = {len(unknown)}")

@@ -5,8 +5,10 @@
 //   one delay code for the byte), waits for them to settle, and counts each bit's checker errors over
 //   COUNT_WC word clocks (16 bits each: 128 bits, one whole PRBS7 period) or, in the two searches that
 //   only look for a first pass, ACQ_WC. A bit passes a point with no error.
-//   The wait is counted from the pins: one word clock for the register block's output flops, then the
-//   settling of the largest change among the bits: S_DLY after a change of the delay code (the strobe
+//   The wait is counted from the pins (one word clock after the sequencer's registers) and is the
+//   settling of the largest change among the bits plus one word clock, so that the word before the
+//   first counted one, whose last seven bits the checker's resynchronisation takes as its history, is
+//   settled too: S_DLY after a change of the delay code (the strobe
 //   trim settles within its 500 ps half period; this also covers the one-bit disturbance of des8 at a
 //   code change), and after a Vref change of n codes the DAC's settling to half an LSB at the slow
 //   corner (cells/vref_dac6.spice, figures of benches/blocks/dac_step.spice at ss_125C_1v71: one code
@@ -50,7 +52,7 @@
 //   5. Word alignment (ALIGN_LIMIT): the transmitter sends ALIGN_WORD on every bit (pat_align); each
 //      unflagged bit steps its slip 0..15 (two word clocks a step) until its received word equals
 //      ALIGN_WORD, which it must then keep for four words; a bit that finds none gets its flag.
-//   Bounds: 2950 (phases 1 to 3) + 830 + 12 + 160 + 7 + a few word clocks between phases: under 4,000.
+//   Bounds: 3220 (phases 1 to 3) + 680 + 13 + 60 + 7 + a few word clocks between phases: under 4,000.
 // Ports:  clk (clk125), rst, start (pulse), err_num[39:0] (checker errors of the last word, 5 bits a
 //   data bit), rx_word[127:0] (aligned received words), busy, done (level, from the end to the next
 //   start), load (pulse with done: the register block takes vref, delay, slip), vref[47:0],
@@ -66,6 +68,7 @@
 module celsi_train #(
     parameter int          COUNT_WC    = 8,     // word clocks counted a point (128 bits)
     parameter int          ACQ_WC      = 2,     // the same in acquisition and the delay sweep
+    parameter int          TRACK_WC    = 4,     // the same in the delay loop (64 bits)
     parameter int          PIPE        = 5,     // slicer to err_num, word clocks
     parameter int          S_DLY       = 2,     // settling after a delay code change, word clocks
     parameter int          S_V1        = 3,     // after a Vref change of one code
@@ -74,11 +77,11 @@ module celsi_train #(
     parameter int          S_V15       = 12,    // of up to 15 codes
     parameter int          S_VFULL     = 16,    // of more
     parameter int          NMAX        = 12,    // tests of one edge search before it ends closed
-    parameter int          ACQ_END     = 760,   // word clock of the training by which acquisition ends
+    parameter int          ACQ_END     = 720,    // word clock of the training by which acquisition ends
     parameter int          SWEEP_LIMIT = 200,   // word clocks of the delay sweep
-    parameter int          TRACK_END   = 2950,  // word clock of the training by which the delay loop ends
-    parameter int          FINAL_LIMIT = 830,   // word clocks of the Vref scan and its check
-    parameter int          ALIGN_LIMIT = 160,   // word clocks of the word alignment
+    parameter int          TRACK_END   = 3220,  // word clock of the training by which the delay loop ends
+    parameter int          FINAL_LIMIT = 680,   // word clocks of the Vref scan and its check
+    parameter int          ALIGN_LIMIT = 60,    // word clocks of the word alignment
     parameter logic [15:0] ALIGN_WORD  = 16'h00FF
 ) (
     input  wire logic         clk,
@@ -161,7 +164,7 @@ module celsi_train #(
     logic [5:0]  acq_code [8];
     logic        acq_second;             // the second list
     logic [3:0]  acq_vi;                 // Vref index of the next point to issue
-    logic [2:0]  acq_di;                 // delay index of the next point to issue
+    logic [1:0]  acq_di;                 // delay index of the next point to issue
     logic        iss_more;               // a pipelined phase has points left to issue
     logic [2:0]  outst;                  // points issued whose result has not come
     logic [5:0]  sw_d;                   // next delay code to issue in the sweep (32: none)
@@ -206,8 +209,12 @@ module celsi_train #(
     logic        do_iss;
     logic [5:0]  nv [8];
     logic [4:0]  nd;
-    logic        iss_long;
+    logic [1:0]  iss_len;                // 0: ACQ_WC, 1: TRACK_WC, 2: COUNT_WC
     logic [7:0]  iss_tag;
+    logic [7:0]  iss_stop;               // adaptive point: it ends at once when all these bits failed
+    logic        iss_any;                // ... or when any of them failed
+    logic [7:0]  sw_stop, stop_q;
+    logic        sw_any, any_q;
     logic        sw_active;
     logic [5:0]  sw_cnt, sw_first, sw_last;
     logic [7:0]  sw_tag;
@@ -242,18 +249,35 @@ module celsi_train #(
             en_q <= '0; first_q <= '0; last_q <= '0;
             for (int k = 0; k < PIPE; k++) tag_q[k] <= 8'd0;
             acc_fail <= 8'd0; pt_errs <= 64'd0; pt_done <= 1'b0; pt_fail <= 8'd0; pt_tag <= 8'd0;
-            pt_sum <= 64'd0;
+            pt_sum <= 64'd0; sw_stop <= 8'd0; stop_q <= 8'd0; sw_any <= 1'b0; any_q <= 1'b0;
         end else begin
             pt_done <= 1'b0;
             if (eng_abort) begin
-                sw_active <= 1'b0; en_q <= '0; first_q <= '0; last_q <= '0;
+                // the points in flight are dropped; a point issued in this clock starts
+                en_q <= '0; first_q <= '0; last_q <= '0;
                 acc_fail <= 8'd0; pt_errs <= 64'd0;
+                if (do_iss) begin
+                    sw_active <= 1'b1; sw_cnt <= 6'd1;
+                    sw_first  <= 6'd3 + 6'(iss_settle);
+                    sw_last   <= 6'd3 + 6'(iss_settle) + ((iss_len == 2'd2) ? 6'(COUNT_WC - 1) :
+                                                              (iss_len == 2'd1) ? 6'(TRACK_WC - 1) :
+                                                                                  6'(ACQ_WC - 1));
+                    sw_tag    <= iss_tag;
+                    sw_stop   <= iss_stop;
+                    sw_any    <= iss_any;
+                end else begin
+                    sw_active <= 1'b0;
+                end
             end else begin
                 if (do_iss) begin
                     sw_active <= 1'b1; sw_cnt <= 6'd1;
-                    sw_first  <= 6'd2 + 6'(iss_settle);
-                    sw_last   <= 6'd2 + 6'(iss_settle) + (iss_long ? 6'(COUNT_WC - 1) : 6'(ACQ_WC - 1));
+                    sw_first  <= 6'd3 + 6'(iss_settle);
+                    sw_last   <= 6'd3 + 6'(iss_settle) + ((iss_len == 2'd2) ? 6'(COUNT_WC - 1) :
+                                                              (iss_len == 2'd1) ? 6'(TRACK_WC - 1) :
+                                                                                  6'(ACQ_WC - 1));
                     sw_tag    <= iss_tag;
+                    sw_stop   <= iss_stop;
+                    sw_any    <= iss_any;
                 end else if (sw_active) begin
                     sw_cnt <= sw_cnt + 6'd1;
                     if (last_s) sw_active <= 1'b0;
@@ -262,23 +286,35 @@ module celsi_train #(
                 first_q <= {first_q[PIPE-2:0], first_s};
                 last_q  <= {last_q[PIPE-2:0], last_s};
                 tag_q[0] <= sw_tag;
+                if (first_s) begin
+                    stop_q <= sw_stop; any_q <= sw_any;
+                end
                 for (int k = 1; k < PIPE; k++) tag_q[k] <= tag_q[k-1];
                 if (en_q[PIPE-1]) begin
+                    logic [7:0] fv;
+                    logic       early;
+                    for (int i = 0; i < 8; i++)
+                        fv[i] = (first_q[PIPE-1] ? 1'b0 : acc_fail[i]) | (err_num[5*i +: 5] != 5'd0);
+                    // an adaptive point whose every watched bit has failed needs no more words
+                    early = (stop_q != 8'd0) && (any_q ? ((fv & stop_q) != 8'd0)
+                                                       : ((fv & stop_q) == stop_q));
                     for (int i = 0; i < 8; i++) begin
                         logic [7:0] e;
-                        logic       f;
                         e = sat_add8(first_q[PIPE-1] ? 8'd0 : pt_errs[8*i +: 8], err_num[5*i +: 5]);
-                        f = (first_q[PIPE-1] ? 1'b0 : acc_fail[i]) | (err_num[5*i +: 5] != 5'd0);
                         pt_errs[8*i +: 8] <= e;
-                        acc_fail[i] <= f;
-                        if (last_q[PIPE-1]) begin
-                            pt_fail[i] <= f;
+                        acc_fail[i] <= fv[i];
+                        if (last_q[PIPE-1] || early) begin
+                            pt_fail[i] <= fv[i];
                             pt_sum[8*i +: 8] <= e;
                         end
                     end
-                    if (last_q[PIPE-1]) begin
+                    if (last_q[PIPE-1] || early) begin
                         pt_done <= 1'b1;
                         pt_tag  <= tag_q[PIPE-1];
+                    end
+                    if (early && !last_q[PIPE-1]) begin
+                        // the rest of this point's window is dropped (no other point is in flight)
+                        sw_active <= 1'b0; en_q <= '0; first_q <= '0; last_q <= '0;
                     end
                 end
             end
@@ -383,36 +419,43 @@ module celsi_train #(
 
     // ---- issue decisions --------------------------------------------------------------------
     always_comb begin
-        do_iss = 1'b0; nd = delay; iss_long = 1'b1; iss_tag = 8'd0;
+        do_iss = 1'b0; nd = delay; iss_len = 2'd2; iss_tag = 8'd0; iss_stop = 8'd0;
+        iss_any = 1'b0;
         for (int i = 0; i < 8; i++) nv[i] = vref_r[i];
         case (ms)
             M_ACQ: begin
                 for (int i = 0; i < 8; i++) nv[i] = acq_code_of(acq_second, acq_vi);
-                nd = {acq_di, 2'b10};
-                iss_long = 1'b0;
-                iss_tag = {acq_second, acq_vi, acq_di};
+                nd = {acq_di, 3'b100};
+                iss_len = 2'd0;
+                iss_tag = {acq_second, acq_vi, 1'b0, acq_di};
                 do_iss = iss_more && eng_free && !acq_over && found_n != 8'hFF;
             end
             M_SWEEP: begin
                 for (int i = 0; i < 8; i++) nv[i] = found[i] ? acq_code[i] : 6'd32;
                 nd = sw_d[4:0];
-                iss_long = 1'b0;
+                iss_len = 2'd0;
                 iss_tag = {3'd0, sw_d[4:0]};
                 do_iss = iss_more && eng_free && !sweep_over;
             end
             M_TR_IS: begin
                 for (int i = 0; i < 8; i++) if (found[i] && es_busy[i]) nv[i] = es_code[i];
                 nd = d_cur;
+                iss_stop = es_busy & found;
+                iss_len = 2'd1;
                 do_iss = |(es_busy & found) && !track_over;
             end
             M_CUT_IS: begin
                 for (int i = 0; i < 8; i++) if (found[i]) nv[i] = (cut_sub ^ first_step) ? 6'd63 : 6'd0;
                 nd = d_cur;
+                iss_stop = found;
+                iss_any = 1'b1;
+                iss_len = 2'd1;
                 do_iss = !track_over;
             end
             M_FIN_SCAN: begin
                 for (int i = 0; i < 8; i++) nv[i] = fk[5:0];
                 nd = tr_delay;
+                iss_len = 2'd1;
                 iss_tag = {2'd0, fk[5:0]};
                 do_iss = iss_more && eng_free && !fin_over;
             end
@@ -433,7 +476,7 @@ module celsi_train #(
             pat_align <= 1'b0; to_delay <= 1'b0; to_vref <= 1'b0; to_align <= 1'b0; bit_to <= 8'd0;
             eye_cut <= 1'b0; no_common <= 1'b0;
             train_wc <= 16'd0; best_start <= 5'd0; best_len <= 6'd0; best_m <= 7'd0;
-            found <= 8'd0; acq_second <= 1'b0; acq_vi <= 4'd0; acq_di <= 3'd0; iss_more <= 1'b0;
+            found <= 8'd0; acq_second <= 1'b0; acq_vi <= 4'd0; acq_di <= 2'd0; iss_more <= 1'b0;
             outst <= 3'd0; sw_d <= 6'd0; d_cur <= 5'd0; d_last <= 5'd0; first_step <= 1'b0;
             round2 <= 1'b0; vlo1 <= 8'd0; vlo2 <= 8'd0; vhi1 <= 8'd0; vhi2 <= 8'd0;
             seeding <= 1'b0; cutmode <= 1'b0; cut_sub <= 1'b0; cut <= 1'b0; bound <= 7'd0;
@@ -470,7 +513,7 @@ module celsi_train #(
                         busy <= 1'b1; done <= 1'b0; train_wc <= 16'd0; loop_cnt <= 12'd0;
                         to_delay <= 1'b0; to_vref <= 1'b0; to_align <= 1'b0; bit_to <= 8'd0;
                         eye_cut <= 1'b0; no_common <= 1'b0; pat_align <= 1'b0;
-                        found <= 8'd0; acq_second <= 1'b0; acq_vi <= 4'd0; acq_di <= 3'd0;
+                        found <= 8'd0; acq_second <= 1'b0; acq_vi <= 4'd0; acq_di <= 2'd0;
                         iss_more <= 1'b1; outst <= 3'd0; best_valid <= 1'b0; best_m <= 7'd0;
                         best_start <= 5'd0; best_len <= 6'd0; cur_start <= 5'd0; cur_len <= 6'd0;
                         eng_abort <= 1'b1;
@@ -487,10 +530,10 @@ module celsi_train #(
                         found <= found_n;
                     end
                     if (do_iss) begin
-                        if (acq_di != 3'd7) begin
-                            acq_di <= acq_di + 3'd1;
+                        if (acq_di != 2'd3) begin
+                            acq_di <= acq_di + 2'd1;
                         end else begin
-                            acq_di <= 3'd0;
+                            acq_di <= 2'd0;
                             if (acq_vi == (acq_second ? 4'd7 : 4'd8)) iss_more <= 1'b0;
                             else acq_vi <= acq_vi + 4'd1;
                         end
@@ -502,7 +545,7 @@ module celsi_train #(
                     end else if (!iss_more && !do_iss && (outst == 3'd0 ||
                                  (outst == 3'd1 && pt_done))) begin
                         if (!acq_second) begin
-                            acq_second <= 1'b1; acq_vi <= 4'd0; acq_di <= 3'd0; iss_more <= 1'b1;
+                            acq_second <= 1'b1; acq_vi <= 4'd0; acq_di <= 2'd0; iss_more <= 1'b1;
                         end else begin
                             eng_abort <= 1'b1; ms <= M_SW_GO;
                         end
