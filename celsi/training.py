@@ -171,6 +171,22 @@ def training_errors(delay_code, vref_codes, sweeps):
     }
 
 
+def word_latency(latencies, flagged):
+    """The word latency of the lane (cycles): the worst (largest) of the trained bits' latencies.
+
+    latencies[i]: bit i's latency from its mission words, or None where they did not come through;
+    flagged[i]: bit i ended flagged (left out). None when no bit trained or a trained bit has none."""
+    if latencies is None or flagged is None or len(latencies) != BITS or len(flagged) != BITS:
+        raise TrainingError(f"word_latency needs {BITS} latencies and {BITS} flags")
+    trained = [i for i in range(BITS) if not flagged[i]]
+    if not trained or any(latencies[i] is None for i in trained):
+        return None
+    for i in trained:
+        if not isinstance(latencies[i], (int, np.integer)) or latencies[i] < 0:
+            raise TrainingError(f"bit {i}: latency must be a whole number of cycles >= 0, got {latencies[i]!r}")
+    return int(max(latencies[i] for i in trained))
+
+
 def model_sweeps(model, settle_bits=SETTLE_BITS):
     """m.sweep of every bit over one PRBS7 period (the bit's own seed) after settle_bits."""
     from celsi import prbs
@@ -259,11 +275,7 @@ def _result(run, sweeps):
     else:
         errors = training_errors(run["delay_code"], run["vref_codes"], sweeps)
     latencies = run["mission"]["latency_cycles"]
-    trained = [i for i in range(BITS) if not flagged[i]]
-    if trained and all(latencies[i] is not None for i in trained):
-        word_latency = max(latencies[i] for i in trained)
-    else:
-        word_latency = None
+    latency = word_latency(latencies, flagged)
     trace = run["trace"]
     return {
         "delay_code": run["delay_code"],
@@ -273,7 +285,7 @@ def _result(run, sweeps):
         "timeouts": run["timeouts"],
         "eye_cut": run["eye_cut"],
         "no_common": run["no_common"],
-        "word_latency_cycles": word_latency,
+        "word_latency_cycles": latency,
         "latency_by_bit": latencies,
         "delay_centre": errors["delay_centre"],
         "vref_centres": errors["vref_centres"],

@@ -77,10 +77,10 @@ module celsi_train #(
     parameter int          S_V15       = 12,    // of up to 15 codes
     parameter int          S_VFULL     = 16,    // of more
     parameter int          NMAX        = 12,    // tests of one edge search before it ends closed
-    parameter int          ACQ_END     = 720,    // word clock of the training by which acquisition ends
-    parameter int          SWEEP_LIMIT = 200,   // word clocks of the delay sweep
-    parameter int          TRACK_END   = 3220,  // word clock of the training by which the delay loop ends
-    parameter int          FINAL_LIMIT = 680,   // word clocks of the Vref scan and its check
+    parameter int          ACQ_END     = 800,   // word clock of the training by which acquisition ends
+    parameter int          SWEEP_LIMIT = 240,   // word clocks of the delay sweep
+    parameter int          TRACK_END   = 3270,  // word clock of the training by which the delay loop ends
+    parameter int          FINAL_LIMIT = 640,   // word clocks of the Vref scan and its check
     parameter int          ALIGN_LIMIT = 60,    // word clocks of the word alignment
     parameter logic [15:0] ALIGN_WORD  = 16'h00FF
 ) (
@@ -152,8 +152,8 @@ module celsi_train #(
     endfunction
 
     typedef enum logic [4:0] {
-        M_IDLE, M_ACQ, M_SW_GO, M_SWEEP, M_SW_END, M_TR_D, M_CUT_IS, M_CUT_WT, M_TR_RS, M_TR_RW,
-        M_TR_IS, M_TR_WT, M_TR_EV, M_FIN_GO, M_FIN_SCAN, M_FIN_SET, M_FIN_VI, M_FIN_VW, M_AL_WAIT, M_AL, M_AL_CHK,
+        M_IDLE, M_HINT, M_ACQ, M_SW_GO, M_SWEEP, M_SW_END, M_TR_D, M_CUT_IS, M_CUT_WT, M_SP_IS, M_SP_END,
+        M_TR_RS, M_TR_RW, M_TR_IS, M_TR_WT, M_TR_N1, M_TR_EV, M_RUN, M_FIN_GO, M_FIN_SCAN, M_FIN_SET, M_FIN_VI, M_FIN_VW, M_AL_WAIT, M_AL, M_AL_CHK,
         M_DONE
     } mstate_t;
     mstate_t ms;
@@ -181,8 +181,19 @@ module celsi_train #(
     logic        cut;                    // this delay code is not on the centre run (m(d) < bound)
     logic [6:0]  bound;                  // a lower bound of the largest m(d)
     logic [4:0]  d_mid;
-    logic [5:0]  r1_edge [8];
-    logic [7:0]  r1_closed;
+    logic [3:0]  hk;                     // full-window hint: next point to issue (8: none)
+    logic [7:0]  h_pass [8];             // its passes: codes 0 (k = 0..3) and 63 (k = 4..7)
+    logic        going_down;             // the delay loop's second leg, below the middle
+    logic [4:0]  d_first_r, d_mid_r, r_d;
+    logic [5:0]  save_lo [8], save_hi [8];
+    logic [7:0]  save_v;
+    logic [6:0]  m_arr [32];             // m(d) of each delay code (0: closed or cut)
+    logic [5:0]  r1_edge [8], r2_edge [8];
+    logic [7:0]  r1_closed, r2_closed;
+    logic [2:0]  sp_k;                   // next check point to issue (4: none)
+    logic [7:0]  sp_res [4];             // the check points' passes
+    logic [7:0]  conf1, conf2;           // first / second side's predicted edge confirmed
+    logic        sp_fs;                  // first_step of the check points (their first side)
     logic        best_valid;
     logic [4:0]  cur_start;
     logic [5:0]  cur_len;
@@ -356,6 +367,53 @@ module celsi_train #(
         end
     end
 
+    // the check points at d: the predicted edge and the code beyond it, first side then second
+    logic [5:0] sp_code [8];
+    always_comb begin
+        for (int i = 0; i < 8; i++) begin
+            logic [5:0] gi, go;
+            logic       side_hi, outer, hold;
+            side_hi = first_step ^ sp_k[1];          // k = 0, 1 first side; 2, 3 second side
+            outer   = sp_k[0];
+            gi = side_hi ? g_hi[i] : g_lo[i];
+            hold = side_hi ? (gi == 6'd63) : (gi == 6'd0);
+            go = side_hi ? gi + 6'd1 : gi - 6'd1;
+            sp_code[i] = (outer && !hold) ? go : gi;
+        end
+    end
+
+    // the rounds' guesses, moved by what the check points showed: a passing code beyond the predicted
+    // edge moves it out by one, a failing predicted edge moves it in by one (towards the middle)
+    logic [5:0] ga_lo [8], ga_hi [8];
+    always_comb begin
+        for (int i = 0; i < 8; i++) begin
+            logic in_p, out_p;
+            in_p  = sp_fs ? sp_res[2][i] : sp_res[0][i];
+            out_p = sp_fs ? sp_res[3][i] : sp_res[1][i];
+            ga_lo[i] = g_lo[i];
+            if (!in_p && g_lo[i] < mid_k[i])      ga_lo[i] = g_lo[i] + 6'd1;
+            else if (in_p && out_p && g_lo[i] != 6'd0) ga_lo[i] = g_lo[i] - 6'd1;
+            in_p  = sp_fs ? sp_res[0][i] : sp_res[2][i];
+            out_p = sp_fs ? sp_res[1][i] : sp_res[3][i];
+            ga_hi[i] = g_hi[i];
+            if (!in_p && g_hi[i] > mid_k[i])      ga_hi[i] = g_hi[i] - 6'd1;
+            else if (in_p && out_p && g_hi[i] != 6'd63) ga_hi[i] = g_hi[i] + 6'd1;
+        end
+    end
+
+    // a search is needed after the check points (some found bit's edge not confirmed)
+    logic sp_need;
+    always_comb begin
+        sp_need = 1'b0;
+        for (int i = 0; i < 8; i++) begin
+            logic h1, h2;
+            h1 = sp_fs ? (g_hi[i] == 6'd63) : (g_lo[i] == 6'd0);
+            h2 = sp_fs ? (g_lo[i] == 6'd0) : (g_hi[i] == 6'd63);
+            if (found[i] && !(sp_res[0][i] && (h1 || !sp_res[1][i]) && sp_res[2][i] && (h2 || !sp_res[3][i])))
+                sp_need = 1'b1;
+        end
+    end
+
     // window widths at d after both rounds, and their minimum over the found bits
     logic [5:0] w_lo [8], w_hi [8];
     logic [7:0] w_closed;
@@ -364,9 +422,9 @@ module celsi_train #(
     always_comb begin
         m_d = 7'd64;
         for (int i = 0; i < 8; i++) begin
-            w_closed[i] = r1_closed[i] | es_closed[i];
-            w_lo[i] = first_step ? es_edge[i] : r1_edge[i];
-            w_hi[i] = first_step ? r1_edge[i] : es_edge[i];
+            w_closed[i] = r1_closed[i] | r2_closed[i];
+            w_lo[i] = first_step ? r2_edge[i] : r1_edge[i];
+            w_hi[i] = first_step ? r1_edge[i] : r2_edge[i];
             width[i] = (w_closed[i] || w_hi[i] < w_lo[i]) ? 7'd0 : 7'(w_hi[i]) - 7'(w_lo[i]) + 7'd1;
             if (found[i] && width[i] < m_d) m_d = width[i];
         end
@@ -379,12 +437,12 @@ module celsi_train #(
         for (int i = 0; i < 8; i++) begin
             if (!found[i] || bound == 7'd0)
                 narrow1[i] = 1'b0;
-            else if (es_closed[i])
+            else if (r1_closed[i])
                 narrow1[i] = 1'b1;
             else if (!first_step)
-                narrow1[i] = (7'd64 - 7'(es_edge[i])) < bound;
+                narrow1[i] = (7'd64 - 7'(r1_edge[i])) < bound;
             else
-                narrow1[i] = (7'(es_edge[i]) + 7'd1) < bound;
+                narrow1[i] = (7'(r1_edge[i]) + 7'd1) < bound;
         end
     end
 
@@ -406,6 +464,47 @@ module celsi_train #(
         d_mid = 5'((6'(c_first) + 6'(c_last)) >> 1);
     end
 
+    // the full-window hint: a grid delay code (4, 12, 20, 28) at which every found bit passed both
+    // codes 0 and 63
+    logic       hint_any;
+    logic [4:0] hint_d;
+    always_comb begin
+        hint_any = 1'b0; hint_d = 5'd0;
+        for (int k = 3; k >= 0; k--) begin
+            if (found != 8'd0 && ((h_pass[k] & h_pass[7 - k] & found) == found)) begin
+                hint_any = 1'b1; hint_d = 5'(8 * k + 4);
+            end
+        end
+    end
+
+    // the edges measured at this delay code (for the guesses at the next one)
+    logic [7:0] vlo1_n, vhi1_n;
+    logic [5:0] lo_n [8], hi_n [8];
+    always_comb begin
+        for (int i = 0; i < 8; i++) begin
+            logic r2;
+            lo_n[i] = r1_edge[i]; hi_n[i] = r2_edge[i];
+            if (cutmode) begin
+                vlo1_n[i] = !cut && found[i]; vhi1_n[i] = vlo1_n[i]; lo_n[i] = 6'd0; hi_n[i] = 6'd63;
+            end else if (!common[d_cur]) begin
+                vlo1_n[i] = 1'b0; vhi1_n[i] = 1'b0;
+            end else begin
+                // round one's edge, and round two's where it ran
+                r2 = round2 && !r1_closed[i] && !r2_closed[i];
+                if (!first_step) begin
+                    vlo1_n[i] = found[i] && !r1_closed[i]; lo_n[i] = r1_edge[i];
+                    vhi1_n[i] = found[i] && r2;            hi_n[i] = r2_edge[i];
+                end else begin
+                    vhi1_n[i] = found[i] && !r1_closed[i]; hi_n[i] = r1_edge[i];
+                    vlo1_n[i] = found[i] && r2;            lo_n[i] = r2_edge[i];
+                end
+                if (vlo1_n[i] && vhi1_n[i] && hi_n[i] < lo_n[i]) begin
+                    vlo1_n[i] = 1'b0; vhi1_n[i] = 1'b0;
+                end
+            end
+        end
+    end
+
     // a phase's bound reached
     logic acq_over, sweep_over, track_over, fin_over;
     assign acq_over   = train_wc >= 16'(ACQ_END);
@@ -423,6 +522,14 @@ module celsi_train #(
         iss_any = 1'b0;
         for (int i = 0; i < 8; i++) nv[i] = vref_r[i];
         case (ms)
+            M_HINT: begin
+                // codes 0 at delay codes 4 12 20 28, then 63 at 28 20 12 4
+                for (int i = 0; i < 8; i++) nv[i] = hk[2] ? 6'd63 : 6'd0;
+                nd = hk[2] ? {~hk[1:0], 3'b100} : {hk[1:0], 3'b100};
+                iss_len = 2'd0;
+                iss_tag = {5'd0, hk[2:0]};
+                do_iss = iss_more && eng_free;
+            end
             M_ACQ: begin
                 for (int i = 0; i < 8; i++) nv[i] = acq_code_of(acq_second, acq_vi);
                 nd = {acq_di, 3'b100};
@@ -443,6 +550,13 @@ module celsi_train #(
                 iss_stop = es_busy & found;
                 iss_len = 2'd1;
                 do_iss = |(es_busy & found) && !track_over;
+            end
+            M_SP_IS: begin
+                for (int i = 0; i < 8; i++) if (found[i]) nv[i] = sp_code[i];
+                nd = d_cur;
+                iss_len = 2'd1;
+                iss_tag = {6'd0, sp_k[1:0]};
+                do_iss = iss_more && eng_free && !track_over;
             end
             M_CUT_IS: begin
                 for (int i = 0; i < 8; i++) if (found[i]) nv[i] = (cut_sub ^ first_step) ? 6'd63 : 6'd0;
@@ -480,7 +594,9 @@ module celsi_train #(
             outst <= 3'd0; sw_d <= 6'd0; d_cur <= 5'd0; d_last <= 5'd0; first_step <= 1'b0;
             round2 <= 1'b0; vlo1 <= 8'd0; vlo2 <= 8'd0; vhi1 <= 8'd0; vhi2 <= 8'd0;
             seeding <= 1'b0; cutmode <= 1'b0; cut_sub <= 1'b0; cut <= 1'b0; bound <= 7'd0;
-            r1_closed <= 8'd0; best_valid <= 1'b0;
+            r1_closed <= 8'd0; r2_closed <= 8'd0; best_valid <= 1'b0; sp_k <= 3'd0;
+            conf1 <= 8'd0; conf2 <= 8'd0;
+            for (int k = 0; k < 4; k++) sp_res[k] <= 8'd0;
             cur_start <= 5'd0; cur_len <= 6'd0; tr_delay <= 5'd15; fk <= 7'd0; f_prev <= 8'd0;
             fin_ok <= 8'd0; loop_cnt <= 12'd0; al_ok <= 8'd0; al_fail <= 8'd0; al_phase <= 1'b0;
             wait_cnt <= 5'd0; eng_abort <= 1'b0;
@@ -488,7 +604,7 @@ module celsi_train #(
             for (int i = 0; i < 8; i++) begin
                 vref_r[i] <= 6'd32; acq_code[i] <= 6'd32; open_d[i] <= 32'd0;
                 lo_k[i] <= 6'd0; hi_k[i] <= 6'd63; lo1[i] <= 6'd0; hi1[i] <= 6'd63;
-                lo2[i] <= 6'd0; hi2[i] <= 6'd63; r1_edge[i] <= 6'd0;
+                lo2[i] <= 6'd0; hi2[i] <= 6'd63; r1_edge[i] <= 6'd0; r2_edge[i] <= 6'd0;
                 f_cs[i] <= 7'd0; f_cl[i] <= 7'd0; f_bs[i] <= 7'd0; f_bl[i] <= 7'd0;
                 f_min[i] <= 8'hFF; f_minc[i] <= 6'd32; fin_code[i] <= 6'd32; al_try[i] <= 4'd0;
                 es_g[i] <= 6'd0; es_kp[i] <= 6'd0; es_pr[i] <= 6'd0;
@@ -516,13 +632,25 @@ module celsi_train #(
                         found <= 8'd0; acq_second <= 1'b0; acq_vi <= 4'd0; acq_di <= 2'd0;
                         iss_more <= 1'b1; outst <= 3'd0; best_valid <= 1'b0; best_m <= 7'd0;
                         best_start <= 5'd0; best_len <= 6'd0; cur_start <= 5'd0; cur_len <= 6'd0;
-                        eng_abort <= 1'b1;
+                        eng_abort <= 1'b1; hk <= 4'd0;
                         for (int i = 0; i < 8; i++) open_d[i] <= 32'd0;
-                        ms <= M_ACQ;
+                        for (int k = 0; k < 8; k++) h_pass[k] <= 8'd0;
+                        ms <= M_HINT;
                     end
                 end
 
-                // ---- 1. acquisition (pipelined grid) -----------------------------------------
+                // ---- 1. the full-window hint (pipelined) and acquisition (pipelined grid) --------
+                M_HINT: begin
+                    if (pt_done) h_pass[pt_tag[2:0]] <= ~pt_fail;
+                    if (do_iss) begin
+                        if (hk == 4'd7) iss_more <= 1'b0;
+                        hk <= hk + 4'd1;
+                    end
+                    if (!iss_more && !do_iss && (outst == 3'd0 || (outst == 3'd1 && pt_done))) begin
+                        iss_more <= 1'b1; outst <= 3'd0;
+                        ms <= M_ACQ;
+                    end
+                end
                 M_ACQ: begin
                     if (pt_done) begin
                         for (int i = 0; i < 8; i++)
@@ -580,7 +708,10 @@ module celsi_train #(
                     if (!c_any) begin
                         no_common <= 1'b1; tr_delay <= 5'd15; ms <= M_FIN_GO;
                     end else begin
-                        d_cur <= d_mid; d_last <= c_last; first_step <= 1'b0;
+                        // the full-window test first where the hint passed, else at the middle
+                        d_cur <= hint_any ? hint_d : d_mid; d_last <= c_last; first_step <= 1'b0;
+                        d_first_r <= c_first; d_mid_r <= d_mid; going_down <= 1'b0;
+                        for (int d = 0; d < 32; d++) m_arr[d] <= 7'd0;
                         vlo1 <= 8'd0; vlo2 <= 8'd0; vhi1 <= 8'd0; vhi2 <= 8'd0;
                         seeding <= 1'b1; cutmode <= 1'b0; bound <= 7'd0;
                         for (int i = 0; i < 8; i++) begin
@@ -600,8 +731,41 @@ module celsi_train #(
                     end else if (!common[d_cur]) begin
                         cut <= 1'b1; ms <= M_TR_EV;
                     end else begin
-                        ms <= M_TR_RS;
+                        sp_k <= 3'd0; iss_more <= 1'b1; outst <= 3'd0; sp_fs <= first_step;
+                        ms <= M_SP_IS;
                     end
+                end
+                M_SP_IS: begin
+                    // the four check points, one after the other without waiting for results
+                    if (pt_done) sp_res[pt_tag[1:0]] <= ~pt_fail;
+                    if (do_iss) begin
+                        if (sp_k == 3'd3) iss_more <= 1'b0;
+                        sp_k <= sp_k + 3'd1;
+                    end
+                    if (track_over) begin
+                        eng_abort <= 1'b1; to_delay <= 1'b1; ms <= M_FIN_GO;
+                    end else if (!iss_more && !do_iss && (outst == 3'd0 ||
+                                 (outst == 3'd1 && pt_done))) begin
+                        if (pt_done) sp_res[pt_tag[1:0]] <= ~pt_fail;
+                        ms <= M_SP_END;
+                    end
+                end
+                M_SP_END: begin
+                    // an edge is confirmed where the predicted code passes and the one beyond fails; the
+                    // searches then start on the side where the DAC is (the check points' second side)
+                    for (int i = 0; i < 8; i++) begin
+                        logic h1, h2, c1, c2;
+                        h1 = sp_fs ? (g_hi[i] == 6'd63) : (g_lo[i] == 6'd0);
+                        h2 = sp_fs ? (g_lo[i] == 6'd0) : (g_hi[i] == 6'd63);
+                        c1 = found[i] && sp_res[0][i] && (h1 || !sp_res[1][i]);
+                        c2 = found[i] && sp_res[2][i] && (h2 || !sp_res[3][i]);
+                        conf1[i] <= sp_need ? c2 : c1; conf2[i] <= sp_need ? c1 : c2;
+                        r1_edge[i] <= (sp_fs ^ sp_need) ? g_hi[i] : g_lo[i];
+                        r2_edge[i] <= (sp_fs ^ sp_need) ? g_lo[i] : g_hi[i];
+                        r1_closed[i] <= 1'b0; r2_closed[i] <= 1'b0;
+                    end
+                    if (sp_need) first_step <= ~sp_fs;
+                    ms <= M_TR_RS;
                 end
                 M_CUT_IS: begin
                     if (track_over) begin
@@ -621,7 +785,7 @@ module celsi_train #(
                                 if ((pt_fail & found) == 8'd0) begin
                                     cutmode <= 1'b1; bound <= 7'd64;
                                 end
-                                d_cur <= c_first;
+                                d_cur <= d_mid_r;
                                 first_step <= 1'b0;
                                 ms <= M_TR_D;
                             end else begin
@@ -639,19 +803,19 @@ module celsi_train #(
                     for (int i = 0; i < 8; i++) begin
                         if (!round2) begin
                             es_mirror[i] <= first_step;
-                            es_g[i]      <= first_step ? g_hi[i] : g_lo[i];
+                            es_g[i]      <= first_step ? ga_hi[i] : ga_lo[i];
                             es_kpv[i]    <= 1'b0;
                             es_kp[i]     <= 6'd0;
                             es_pr[i]     <= mid_k[i];
                         end else begin
                             es_mirror[i] <= ~first_step;
-                            es_g[i]      <= first_step ? g_lo[i] : g_hi[i];
+                            es_g[i]      <= first_step ? ga_lo[i] : ga_hi[i];
                             es_kpv[i]    <= 1'b1;
                             es_kp[i]     <= r1_edge[i];
                             es_pr[i]     <= mid_k[i];
                         end
                     end
-                    es_start <= round2 ? (found & ~r1_closed) : found;
+                    es_start <= round2 ? (found & ~r1_closed & ~conf2) : (found & ~conf1);
                     ms <= M_TR_RW;
                 end
                 M_TR_RW: ms <= M_TR_IS;              // the searches load their first code
@@ -661,17 +825,28 @@ module celsi_train #(
                     end else if (do_iss) begin
                         ms <= M_TR_WT;
                     end else if (!round2) begin
-                        for (int i = 0; i < 8; i++) r1_edge[i] <= es_edge[i];
-                        r1_closed <= es_closed & found;
-                        if (narrow1 != 8'd0) begin
-                            cut <= 1'b1;                  // m(d) < bound: the second round is not needed
-                            ms <= M_TR_EV;
-                        end else begin
-                            round2 <= 1'b1;
-                            ms <= M_TR_RS;
+                        for (int i = 0; i < 8; i++) begin
+                            if (found[i] && !conf1[i]) begin
+                                r1_edge[i] <= es_edge[i]; r1_closed[i] <= es_closed[i];
+                            end
                         end
+                        ms <= M_TR_N1;
                     end else begin
+                        for (int i = 0; i < 8; i++) begin
+                            if (found[i] && !conf2[i] && !r1_closed[i]) begin
+                                r2_edge[i] <= es_edge[i]; r2_closed[i] <= es_closed[i];
+                            end
+                        end
                         ms <= M_TR_EV;
+                    end
+                end
+                M_TR_N1: begin
+                    if (narrow1 != 8'd0) begin
+                        cut <= 1'b1;                      // m(d) < bound: the second round is not needed
+                        ms <= M_TR_EV;
+                    end else begin
+                        round2 <= 1'b1;
+                        ms <= M_TR_RS;
                     end
                 end
                 M_TR_WT: begin
@@ -682,65 +857,76 @@ module celsi_train #(
                     end
                 end
                 M_TR_EV: begin
-                    // m(d) (64 on a passing full-window test) and the first longest run of its largest
-                    // value; a cut delay code (m(d) < bound <= the largest m) only ends a run
+                    // m(d) (64 on a passing full-window test); a cut delay code (m(d) < bound <= the
+                    // largest m) is kept as 0: it cannot be on the centre run
                     if (!cut) begin
                         logic [6:0] m;
                         m = cutmode ? 7'd64 : m_d;
-                        if (!best_valid || m > best_m) begin
-                            best_valid <= 1'b1; best_m <= m; best_start <= d_cur; best_len <= 6'd1;
-                            cur_start <= d_cur; cur_len <= 6'd1;
-                        end else if (m == best_m) begin
-                            if (6'(cur_start) + cur_len == 6'(d_cur)) begin
-                                cur_len <= cur_len + 6'd1;
-                                if (cur_len + 6'd1 > best_len) begin
-                                    best_start <= cur_start; best_len <= cur_len + 6'd1;
-                                end
-                            end else begin
-                                cur_start <= d_cur; cur_len <= 6'd1;
-                            end
-                        end
+                        m_arr[d_cur] <= m;
                         if (m > bound) bound <= m;
                         if (m == 7'd64) cutmode <= 1'b1;
+                    end else begin
+                        m_arr[d_cur] <= 7'd0;
                     end
                     // each bit's edge history, for the next delay code's guesses: an edge measured at
                     // this code shifts in, an edge not measured clears its history
                     for (int i = 0; i < 8; i++) begin
-                        logic lo_m, hi_m;
-                        logic [5:0] lo_v, hi_v;
-                        if (cutmode) begin
-                            lo_m = !cut && found[i]; hi_m = lo_m; lo_v = 6'd0; hi_v = 6'd63;
-                        end else if (!common[d_cur]) begin
-                            lo_m = 1'b0; hi_m = 1'b0; lo_v = 6'd0; hi_v = 6'd63;
-                        end else begin
-                            // round one's edge (r1_edge / r1_closed, or es_* when cut after it)
-                            logic [5:0] e1;
-                            logic       c1, r2;
-                            e1 = round2 ? r1_edge[i] : es_edge[i];
-                            c1 = round2 ? r1_closed[i] : es_closed[i];
-                            r2 = round2 && !r1_closed[i] && !es_closed[i];
-                            if (!first_step) begin
-                                lo_m = found[i] && !c1; lo_v = e1;
-                                hi_m = found[i] && r2;  hi_v = es_edge[i];
-                            end else begin
-                                hi_m = found[i] && !c1; hi_v = e1;
-                                lo_m = found[i] && r2;  lo_v = es_edge[i];
-                            end
-                            if (lo_m && hi_m && hi_v < lo_v) begin lo_m = 1'b0; hi_m = 1'b0; end
-                        end
-                        if (lo_m) begin lo_k[i] <= lo_v; lo1[i] <= lo_v; end
-                        if (hi_m) begin hi_k[i] <= hi_v; hi1[i] <= hi_v; end
+                        if (vlo1_n[i]) begin lo_k[i] <= lo_n[i]; lo1[i] <= lo_n[i]; end
+                        if (vhi1_n[i]) begin hi_k[i] <= hi_n[i]; hi1[i] <= hi_n[i]; end
                         lo2[i] <= lo1[i]; hi2[i] <= hi1[i];
-                        vlo1[i] <= lo_m; vhi1[i] <= hi_m;
-                        vlo2[i] <= lo_m & vlo1[i]; vhi2[i] <= hi_m & vhi1[i];
                     end
-                    if (d_cur == d_last) begin
-                        ms <= M_FIN_GO;
-                    end else begin
+                    vlo1 <= vlo1_n; vhi1 <= vhi1_n;
+                    vlo2 <= vlo1_n & vlo1; vhi2 <= vhi1_n & vhi1;
+                    // the order: from the middle up to the last code, then from below the middle down
+                    // to the first; the second leg starts from the window kept at the middle
+                    if (!going_down && d_cur == d_mid_r) begin
+                        for (int i = 0; i < 8; i++) begin
+                            save_lo[i] <= vlo1_n[i] ? lo_n[i] : lo_k[i];
+                            save_hi[i] <= vhi1_n[i] ? hi_n[i] : hi_k[i];
+                        end
+                        save_v <= vlo1_n & vhi1_n;
+                    end
+                    first_step <= ~first_step;
+                    if (!going_down && d_cur != d_last) begin
                         d_cur <= d_cur + 5'd1;
-                        first_step <= ~first_step;
                         ms <= M_TR_D;
+                    end else if (!going_down && d_mid_r != d_first_r) begin
+                        going_down <= 1'b1;
+                        d_cur <= d_mid_r - 5'd1;
+                        for (int i = 0; i < 8; i++) begin
+                            lo_k[i] <= (d_cur == d_mid_r && vlo1_n[i]) ? lo_n[i] : save_lo[i];
+                            hi_k[i] <= (d_cur == d_mid_r && vhi1_n[i]) ? hi_n[i] : save_hi[i];
+                            lo1[i]  <= (d_cur == d_mid_r && vlo1_n[i]) ? lo_n[i] : save_lo[i];
+                            hi1[i]  <= (d_cur == d_mid_r && vhi1_n[i]) ? hi_n[i] : save_hi[i];
+                        end
+                        vlo1 <= (d_cur == d_mid_r) ? vlo1_n : save_v;
+                        vhi1 <= (d_cur == d_mid_r) ? vhi1_n : save_v;
+                        vlo2 <= 8'd0; vhi2 <= 8'd0;
+                        ms <= M_TR_D;
+                    end else if (going_down && d_cur != d_first_r) begin
+                        d_cur <= d_cur - 5'd1;
+                        ms <= M_TR_D;
+                    end else begin
+                        r_d <= 5'd0; best_valid <= 1'b0; best_len <= 6'd0; cur_len <= 6'd0;
+                        ms <= M_RUN;
                     end
+                end
+                M_RUN: begin
+                    // the first longest run of delay codes with m(d) equal to the largest m (bound)
+                    if (bound != 7'd0 && m_arr[r_d] == bound) begin
+                        logic [5:0] cl;
+                        logic [4:0] cs;
+                        cs = (cur_len == 6'd0) ? r_d : cur_start;
+                        cl = cur_len + 6'd1;
+                        cur_start <= cs; cur_len <= cl;
+                        if (cl > best_len) begin
+                            best_valid <= 1'b1; best_start <= cs; best_len <= cl; best_m <= bound;
+                        end
+                    end else begin
+                        cur_len <= 6'd0;
+                    end
+                    r_d <= r_d + 5'd1;
+                    if (r_d == 5'd31) ms <= M_FIN_GO;
                 end
 
                 // ---- 4. Vref scan at the trained delay and the check -------------------------------

@@ -110,3 +110,86 @@ def test_garbled_calls_raise():
         training.training_errors(3, [31] * 7 + [64], [good] * 8)
     with pytest.raises(training.TrainingError):
         training.train("tests/cases/missing_params.json", "build/never")
+
+
+def test_vref_centre_is_read_at_the_trained_delay():
+    # each delay code has its own window, 10 codes apart: a centre read one code off is 10 steps off
+    windows = [(max(0, 2 * d - 10), min(63, 2 * d + 10)) for d in range(D)]
+    sweeps = [sweep_from_windows(windows)] * 8
+    assert training.vref_centre(sweeps[0], 10) == 20.0
+    assert training.vref_centre(sweeps[0], 11) == 22.0
+    r = training.training_errors(10, [20] * 8, sweeps)
+    assert r["vref_centres"] == [20.0] * 8
+    assert r["training_vref_error_steps"] == 0.0
+    r = training.training_errors(11, [20] * 8, sweeps)
+    assert r["training_vref_error_steps"] == 2.0           # the centre at 11 is 22, not 20
+
+
+def test_vref_centre_known_answers_catch_an_edge_or_a_half():
+    s = sweep_from_windows([(12, 50)] * D)                 # 39 codes: middle 31
+    assert training.vref_centre(s, 0) == 31.0
+    s = sweep_from_windows([(12, 51)] * D)                 # 40 codes: middle 31.5
+    assert training.vref_centre(s, 0) == 31.5
+    s = sweep_from_windows([(0, 7)] * D)                   # at the DAC's low end: 3.5, not 4 or 7
+    assert training.vref_centre(s, 0) == 3.5
+    s = sweep_from_windows([(60, 63)] * D)
+    assert training.vref_centre(s, 0) == 61.5
+    gap = np.full((V, D), 5, dtype=int)
+    gap[10:21, :] = 0
+    gap[30:41, :] = 0                                      # two runs of 11: the first one's middle
+    assert training.vref_centre(gap, 3) == 15.0
+    gap[30:42, :] = 0                                      # the second run longer: its middle
+    assert training.vref_centre(gap, 3) == 35.5
+
+
+def test_delay_centre_known_answers_catch_an_off_by_one():
+    for lo, hi, centre in [(4, 27, 15.5), (0, 6, 3.0), (25, 31, 28.0), (12, 19, 15.5), (7, 7, 7.0)]:
+        windows = [(10, 50) if lo <= d <= hi else None for d in range(D)]
+        got, _, m = training.delay_centre([sweep_from_windows(windows)] * 8)
+        assert got == centre, (lo, hi, got)
+        assert m[lo] == 41 and (hi == D - 1 or m[hi + 1] == 0)
+
+
+def test_word_latency_is_the_worst_trained_bit_in_both_orders():
+    flags = [False] * 8
+    assert training.word_latency([4, 4, 4, 4, 4, 4, 4, 6], flags) == 6
+    assert training.word_latency([6, 4, 4, 4, 4, 4, 4, 4], flags) == 6
+    assert training.word_latency([3, 5, 4, 4, 4, 4, 4, 4], flags) == 5
+    assert training.word_latency([4] * 8, flags) == 4
+    # a flagged bit's latency is left out, whether larger or missing
+    flagged = [False] * 7 + [True]
+    assert training.word_latency([4] * 7 + [9], flagged) == 4
+    assert training.word_latency([4] * 7 + [None], flagged) == 4
+    # a trained bit without one: no latency; no bit trained: none
+    assert training.word_latency([4] * 7 + [None], flags) is None
+    assert training.word_latency([4] * 8, [True] * 8) is None
+    with pytest.raises(training.TrainingError):
+        training.word_latency([4] * 7, flags)
+    with pytest.raises(training.TrainingError):
+        training.word_latency([4] * 7 + [-1], flags)
+
+
+def test_mission_latency_known_answer():
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(training.BENCH_DIR)))
+    import test_celsi_lane
+    tx = [(0x1111 * (k + 1)) & 0xFFFF for k in range(12)]
+    for lag in (0, 3, 5):
+        rx = [0xBEEF] * lag + tx + [0] * 4
+        assert test_celsi_lane.mission_latency(tx, rx, 0) == lag
+    assert test_celsi_lane.mission_latency(tx, [0] * 30, 0) is None
+
+
+def test_table_sweeps_known_answer_and_garbled_tables():
+    windows = [[[[10, 20]] if d == 5 else [] for d in range(D)] for _ in range(8)]
+    sweeps = training.table_sweeps({"windows": windows})
+    assert sweeps[0].shape == (V, D)
+    assert (sweeps[0][10:21, 5] == 0).all() and sweeps[0][9, 5] == 1 and sweeps[0][21, 5] == 1
+    assert (sweeps[0][:, 4] == 1).all()
+    stuck = training.table_sweeps({"windows": windows, "stuck": [0] + [None] * 7})
+    assert (stuck[0] == 1).all() and (stuck[1][10:21, 5] == 0).all()
+    for bad in [{}, {"windows": windows[:7]}, {"windows": [[[[20, 10]]] * D] * 8},
+                {"windows": [[[[0, 64]]] * D] * 8}, {"windows": windows, "stuck": [2] * 8}]:
+        with pytest.raises(training.TrainingError):
+            training.table_sweeps(bad)

@@ -80,7 +80,8 @@ def pass_map(table):
 
 
 def settle_s(n):
-    """DAC settling to half an LSB after a change of n codes (the module docstring)."""
+    """DAC settling to half an LSB after a change of n codes (the module docstring; n need not be whole:
+    a change that starts before the previous one has settled)."""
     if n <= 0:
         return 0.0
     return DAC_ONE_CODE_S + (DAC_FULL_S - DAC_ONE_CODE_S) * math.log(n) / math.log(VREF_CODES - 1)
@@ -105,7 +106,7 @@ class Dac:
         n = abs(self.new - self.old)
         if n < 0.5 or t_s <= self.t_change:
             return self.old if t_s <= self.t_change else float(self.new)
-        ts = settle_s(max(1, int(math.ceil(n))))
+        ts = settle_s(max(1.0, n))
         return self.new + (self.old - self.new) * (2.0 * n) ** (-(t_s - self.t_change) / ts)
 
     def code(self, t_s):

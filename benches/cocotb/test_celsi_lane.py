@@ -278,9 +278,10 @@ async def probe_latency(dut):
     await bus.write(REG_CTRL, MODE_PRBS)
     await ClockCycles(dut.clk125, 40)
     locked = await bus.read(REG_LOCK)
+    vref_probe = cfg.get("probe_kind") == "vref"
     await RisingEdge(dut.clk125)
-    dut.bus_addr.value = REG_DELAY
-    dut.bus_wdata.value = int(cfg["probe_bad"])
+    dut.bus_addr.value = REG_VREF if vref_probe else REG_DELAY
+    dut.bus_wdata.value = int(cfg["probe_vref_bad"] if vref_probe else cfg["probe_bad"])
     dut.bus_wr.value = 1
     await RisingEdge(dut.clk125)
     dut.bus_wr.value = 0
@@ -289,9 +290,12 @@ async def probe_latency(dut):
     for k in range(40):
         await RisingEdge(dut.clk125)
         await ReadOnly()
-        if changed is None and int(dut.delay_code.value) == int(cfg["probe_bad"]):
+        pin = (int(dut.vref_code.value) & 63) if vref_probe else int(dut.delay_code.value)
+        target = int(cfg["probe_vref_bad"] if vref_probe else cfg["probe_bad"])
+        if changed is None and pin == target:
             changed = k
-        if changed is not None and k > changed and int(dut.err_num.value) != 0:
+        errs = (int(dut.err_num.value) & 31) if vref_probe else int(dut.err_num.value)
+        if changed is not None and k > changed and errs != 0:
             first = k - changed
             break
         await Timer(1, unit="ns")

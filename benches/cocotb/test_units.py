@@ -2,9 +2,10 @@
 
 Each test names its toplevel; tests/test_logic.py builds that module alone and runs the test.
   prbs_gen    prbs7_gen16 (SEED 7'h7F): its words against celsi.prbs.prbs7 from state 0x7F
-  prbs_chk    prbs7_chk16: zero errors on PRBS7 words after it locks; one flipped bit counts 3
-              errors (the bit and the two later bits whose taps it is); all-zero and all-one words
-              count 16 a word
+  prbs_chk    prbs7_chk16: it locks on clean PRBS7 words and then counts one error a flipped bit (one
+              and three in a word), a resynchronisation on a clean word costs nothing, a one-bit slip
+              loses the lock once and it relocks with no error after, all-zero and all-one words
+              count errors and never lock
   fifo_phase  rx_cdc_fifo: words 0, 1, 2 ... written on wclk come out on clk250 in order, none lost
               or repeated, for wclk phases over the whole period and a phase that drifts 0.6 ns
               after start
@@ -42,28 +43,46 @@ async def prbs_gen(dut):
 
 @cocotb.test()
 async def prbs_chk(dut):
+    """prbs7_chk16: lock, one count a bit error after lock, a slip as a loss of lock, stuck inputs."""
     cocotb.start_soon(Clock(dut.clk, 8, unit="ns").start())
     dut.rst.value = 1
     dut.word.value = 0
+    dut.resync.value = 0
     await ClockCycles(dut.clk, 2)
     dut.rst.value = 0
-    words = words_of(prbs.prbs7(16 * 40, 0x55))
-    flip_word, flip_bit = 20, 5
-    words[flip_word] ^= 1 << flip_bit
-    counts = []
-    for w in words + [0, 0, 0xFFFF, 0xFFFF]:
+    bits = list(prbs.prbs7(16 * 80, 0x55))
+    # the stream: words 0..59 as sent, with one bit flipped in word 20 and three in word 26; from word
+    # 40 on the stream slips by one bit (a bit lost); then four all-zero and four all-one words
+    flips = {(20, 5), (26, 1), (26, 8), (26, 14)}
+    stream = bits[:16 * 40] + bits[16 * 40 + 1:16 * 60 + 1]
+    words = [sum(int(b) << k for k, b in enumerate(stream[16 * j:16 * j + 16])) for j in range(60)]
+    for j, k in flips:
+        words[j] ^= 1 << k
+    words += [0] * 4 + [0xFFFF] * 4
+    seen = []
+    for j, w in enumerate(words):
         await FallingEdge(dut.clk)
         dut.word.value = w
+        dut.resync.value = int(j == 33)          # a resynchronisation on a clean word while locked
         await RisingEdge(dut.clk)
         await ReadOnly()
-        counts.append(int(dut.err_num.value))   # counts[j]: errors of word j
-    assert counts[0] > 0, "the first word (an all-zero history) must count errors"
-    assert all(c == 0 for c in counts[1:flip_word]), f"errors before the flipped bit: {counts[1:flip_word]}"
-    assert counts[flip_word] + counts[flip_word + 1] == 3, \
-        f"one flipped bit must count 3 checker errors, got {counts[flip_word:flip_word + 2]}"
-    assert all(c == 0 for c in counts[flip_word + 2:len(words)]), "errors after the flipped bit's taps"
-    assert counts[len(words) + 1] == 16, f"an all-zero word must count 16, got {counts[len(words) + 1]}"
-    assert counts[len(words) + 3] == 16, f"an all-one word must count 16, got {counts[len(words) + 3]}"
+        seen.append((int(dut.err_num.value), int(dut.locked.value), int(dut.lol.value),
+                     int(dut.err_locked.value)))
+    errs = [e for e, _, _, _ in seen]
+    locked = [lk for _, lk, _, _ in seen]
+    lols = [lo for _, _, lo, _ in seen]
+    assert errs[0] > 0 and not locked[0], "the first word (an all-zero history) must count errors, unlocked"
+    assert all(locked[j] for j in range(2, 40)), f"not locked on clean PRBS7 words: {locked[:40]}"
+    assert errs[20] == 1 and seen[20][3] == 1, f"one flipped bit after lock must count 1, got {errs[19:22]}"
+    assert errs[26] == 3, f"three flipped bits in a word must count 3, got {errs[26]}"
+    others = [errs[j] for j in range(2, 40) if j not in (20, 26)]
+    assert all(e == 0 for e in others), f"errors on clean locked words: {errs[2:40]}"
+    assert errs[33] == 0 and locked[33], "a resynchronisation on a clean word costs no error and relocks"
+    assert sum(lols[40:60]) == 1 and any(lols[40:44]), f"a one-bit slip must lose the lock once, soon: {lols[40:60]}"
+    assert all(locked[j] for j in range(48, 60)) and all(e == 0 for e in errs[48:60]), \
+        f"no relock after the slip: {locked[40:60]} {errs[40:60]}"
+    assert all(e >= 1 for e in errs[60:64]) and not any(locked[61:64]), f"all-zero words: {errs[60:64]}"
+    assert all(e >= 1 for e in errs[64:68]) and not any(locked[64:68]), f"all-one words: {errs[64:68]}"
 
 
 @cocotb.test()
