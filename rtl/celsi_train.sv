@@ -3,14 +3,14 @@
 //
 // Test points (word clocks = clk125 cycles). A point puts codes on the pins (each bit its own Vref code,
 //   one delay code for the byte), waits for them to settle, and counts each bit's checker errors over
-//   COUNT_WC word clocks (16 bits each: 128 bits, one whole PRBS7 period) or, in the two searches that
-//   only look for a first pass, ACQ_WC. A bit passes a point with no error.
+//   COUNT_WC word clocks (16 bits each: 128 bits, one whole PRBS7 period) in the check of the trained
+//   codes, TRACK_WC (64 bits) in the delay loop and the Vref scan, ACQ_WC in the phases that only look
+//   for passes (hint, acquisition, delay sweep). A bit passes a point with no error.
 //   The wait is counted from the pins (one word clock after the sequencer's registers) and is the
 //   settling of the largest change among the bits plus one word clock, so that the word before the
 //   first counted one, whose last seven bits the checker's resynchronisation takes as its history, is
-//   settled too: S_DLY after a change of the delay code (the strobe
-//   trim settles within its 500 ps half period; this also covers the one-bit disturbance of des8 at a
-//   code change), and after a Vref change of n codes the DAC's settling to half an LSB at the slow
+//   settled too: S_DLY after a change of the delay code (the strobe trim settles within its 500 ps
+//   half period; this also covers the one-bit disturbance of des8 at a code change), and after a Vref change of n codes the DAC's settling to half an LSB at the slow
 //   corner (cells/vref_dac6.spice, figures of benches/blocks/dac_step.spice at ss_125C_1v71: one code
 //   20.5 ns, full scale 127.1 ns; between them taken as 20.5 + 106.6 ln(n) / ln(63) ns): n = 1:
 //   S_V1 = 3 (24 ns >= 20.5), n <= 3: S_V3 = 7 (56 >= 49.2), n <= 7: S_V7 = 9 (72 >= 70.5), n <= 15:
@@ -19,40 +19,47 @@
 //   through des8, the crossing, the 8:16 stage and the checker's register; measured by the cocotb test
 //   probe_latency, a delay code change at the pins to the first error: 3 word clocks on the link
 //   model's emulation, 4 on the window-table loopback, and one more for a word wholly of new bits);
-//   the count is taken then,
-//   and the checkers are told to resynchronise on the point's first counted word, so that a slip of
+//   the count is taken then, and the checkers are told to resynchronise on the point's first counted word, so that a slip of
 //   the stream at a delay change costs no error. Points whose codes do not depend on each other's
 //   results (acquisition, the delay sweep, the final Vref scan) follow each other without waiting for
 //   the results: the next point's codes go out as the last counted bits of the previous one are sliced.
+//   A point of a search (phase 3) ends at once when every bit it watches has failed (the full-window
+//   test: when any has).
 // Phases (each bounded; a point that a bound interrupts is discarded, and no phase goes back):
-//   1. Acquisition (ends by word clock ACQ_END of the training): a grid of points, every bit on the same
-//      Vref code, at the delay codes 2, 6, .. 30 (any eight consecutive delay codes hold two of them)
-//      for each Vref code of 32 24 40 16 48 8 56 0 63 (every window of 8 codes or more, and every window
-//      that touches an end of the DAC's range, holds one), then, for bits still without a pass, the
-//      same at 28 36 20 44 12 52 4 60 (with the first list every window of 4 codes or more). ACQ_WC
-//      word clocks a point. It ends at once when every bit has passed somewhere. A bit's first passing
-//      code is its acquisition code; a bit with none is left out of phases 2 and 3.
+//   0. Full-window hint: codes 0 and 63 on every bit at delay codes 4, 12, 20, 28 (ACQ_WC, pipelined).
+//   1. Acquisition (ends by word clock ACQ_END of the training): a grid, every bit on the same Vref
+//      code, at delay codes 4, 12, 20, 28 (any eight consecutive delay codes hold one) for each Vref
+//      code of 32 24 40 16 48 8 56 0 63 (every window of 8 codes or more, and every window that touches
+//      an end of the DAC's range, holds one), then, for bits still without a pass, 28 36 20 44 12 52 4
+//      60 (with the first list every window of 4 codes or more). ACQ_WC a point, pipelined; it ends at
+//      once when every bit has passed somewhere. A bit's first passing code is its acquisition code; a
+//      bit with none is left out of phases 2 and 3.
 //   2. Delay sweep (SWEEP_LIMIT): each found bit on its acquisition code at every delay code 0..31,
-//      ACQ_WC a point. The delay codes at which every found bit passes form the common range; none: the
-//      flag no_common, delay 15 (the middle of the range), phase 3 is skipped.
-//   3. Delay loop (ends by word clock TRACK_END): for d from the common range's first code to its last,
-//      each found bit's window of passing Vref codes [lo, hi] is measured by edge_search (one a bit),
-//      both edges in turn (the low first at even steps, the high first at odd ones, so that the DAC
-//      crosses the window once a delay code), each search starting from the edge predicted from the two
-//      previous delay codes and probing the middle of the bit's last window: a fail there means the
-//      window is closed at d. V_i(d) = hi - lo + 1 (0 if closed), m(d) = min over the found bits; the
-//      first longest run of d with m(d) equal to the largest m is kept on line (first code, length,
-//      m): trained delay = its middle (rounded down). eye_cut: that run touches code 0 or 31 (the eye
-//      cut by the trim's range, its centre biased).
-//   4. Vref scan and check (FINAL_LIMIT): at the trained delay every bit (found or not) is scanned
-//      over the codes 0..63, one code a point, COUNT_WC a point; its Vref code is the middle (rounded
-//      down) of its first longest run of passing codes. Then one point at those codes, COUNT_WC, checks
-//      every bit: a bit with no passing code, or that fails the check, is flagged and left on the code
-//      that had the fewest errors in the scan (its best checked code).
+//      ACQ_WC a point, pipelined. The codes at which every found bit passes form the common range; none:
+//      the flag no_common, delay 15 (the middle of the range), phase 3 is skipped.
+//   3. Delay loop (ends by word clock TRACK_END), TRACK_WC a point. First the full-window test (codes 0
+//      and 63 on every found bit) at the grid code where the hint passed, else at the common range's
+//      middle; if it passes, each delay code is decided by that test alone (both pass: every window is
+//      0..63, m(d) = 64; a fail: m(d) < 64). Otherwise each found bit's window [lo, hi] of passing Vref
+//      codes is tracked from the common range's middle up to its last code, then from below the middle
+//      down to its first: four check points one after the other (the predicted edges, from the two
+//      previous codes, and the codes just beyond them; an edge is confirmed where its code passes and
+//      the one beyond fails), then edge_search (one a bit) for the edges not confirmed, starting one code
+//      in or out as the check points showed, on the side where the DAC is first, probing the middle of
+//      the bit's last window (a fail there: closed at d); after the first side a bit narrower than the
+//      largest m so far cuts d (m(d) < that m: not on the centre run). V_i(d) = hi - lo + 1 (0 if
+//      closed), m(d) = min over the found bits, kept a code (0 when cut or outside the common range).
+//      Then the first longest run of d with m(d) equal to its largest value: trained delay = its middle
+//      (rounded down); eye_cut: that run touches code 0 or 31 (the eye cut by the trim's range).
+//   4. Vref scan and check (FINAL_LIMIT): at the trained delay every bit (found or not) is scanned over
+//      the codes 0..63, one code a point, TRACK_WC a point, pipelined; its Vref code is the middle
+//      (rounded down) of its first longest run of passing codes. Then one point at those codes, COUNT_WC
+//      (a whole PRBS7 period), checks every bit: a bit with no passing code, or that fails the check, is
+//      flagged and left on the code that had the fewest errors in the scan (its best checked code).
 //   5. Word alignment (ALIGN_LIMIT): the transmitter sends ALIGN_WORD on every bit (pat_align); each
 //      unflagged bit steps its slip 0..15 (two word clocks a step) until its received word equals
 //      ALIGN_WORD, which it must then keep for four words; a bit that finds none gets its flag.
-//   Bounds: 3220 (phases 1 to 3) + 680 + 13 + 60 + 7 + a few word clocks between phases: under 4,000.
+//   Bounds: 3270 (phases 0 to 3) + 640 + 13 + 60 + 7 + a few word clocks between phases: under 4,000.
 // Ports:  clk (clk125), rst, start (pulse), err_num[39:0] (checker errors of the last word, 5 bits a
 //   data bit), rx_word[127:0] (aligned received words), busy, done (level, from the end to the next
 //   start), load (pulse with done: the register block takes vref, delay, slip), vref[47:0],
@@ -212,6 +219,11 @@ module celsi_train #(
     logic        eng_abort;
 
     always_comb for (int i = 0; i < 8; i++) vref[6*i +: 6] = vref_r[i];
+
+    // the flags at the end: a bit with no checked Vref code (no passing code at the trained delay, or
+    // it failed the check), and a checked bit that could not be aligned
+    logic [7:0] flag_end;
+    assign flag_end = ~fin_ok | (fin_ok & ~al_ok);
 
     // ---- point engine -----------------------------------------------------------------------
     // do_iss: the codes nv / nd go out at this clock edge; the engine then waits settle word clocks
@@ -1011,7 +1023,6 @@ module celsi_train #(
 
                 // ---- 5. word alignment ----------------------------------------------------------
                 M_AL_WAIT: begin
-                    bit_to <= ~fin_ok;
                     wait_cnt <= wait_cnt + 5'd1;
                     if (wait_cnt == 5'(AL_WAIT)) begin
                         slip <= 32'd0; al_ok <= 8'd0; al_fail <= ~fin_ok; al_phase <= 1'b0;
@@ -1024,7 +1035,7 @@ module celsi_train #(
                     al_phase <= ~al_phase;
                     if (loop_cnt >= 12'(ALIGN_LIMIT)) begin
                         to_align <= 1'b1;
-                        bit_to <= bit_to | ~al_ok;
+                        bit_to <= flag_end;
                         ms <= M_DONE;
                     end else if ((al_ok | al_fail) == 8'hFF) begin
                         wait_cnt <= 5'd0;
@@ -1052,7 +1063,7 @@ module celsi_train #(
                             if (al_ok[i] && rx_word[16*i +: 16] != ALIGN_WORD) al_ok[i] <= 1'b0;
                     end
                     if (wait_cnt == 5'd6) begin
-                        bit_to <= bit_to | ~al_ok;
+                        bit_to <= flag_end;
                         ms <= M_DONE;
                     end
                 end

@@ -13,7 +13,7 @@ of the receive crossing; clk125 rises with every other clk250 rising edge, one s
 | tx_16to8 | each bit's 16-bit word into two 8-bit ser8 words on clk250 (low half first); the strobe's fixed 1010 |
 | rx_cdc_fifo | the crossing from wclk into clk250 (below) |
 | rx_8to16 | 8:16 into clk125 with a per-bit word alignment (bit slip 0..15) |
-| prbs7_gen16, prbs7_chk16 | PRBS7 (x^7 + x^6 + 1) generator and self-synchronising checker, 16 bits a clock |
+| prbs7_gen16, prbs7_chk16 | PRBS7 (x^7 + x^6 + 1) generator, and checker that locks and then compares with a free-running reference, 16 bits a clock |
 | celsi_regs | the register block and its bus |
 | celsi_train, edge_search | the training sequencer and its per-bit window-edge search |
 | reset_sync | reset synchroniser (asynchronous assertion, release on the domain's own edges) |
@@ -33,69 +33,120 @@ one-clock pulse.
 | Address | Name | Bits |
 |---|---|---|
 | 0x00 | CTRL | RW [1:0] mode: 0 mission (tx_data to rx_data), 1 PRBS, 2 train; P [2] start training; P [3] clear the error counts; P [4] restart the receiver (des_div's rst and the crossing, 16 word clocks) |
-| 0x01 | STATUS | RO [0] training busy, [1] done, [2] delay loop time-out, [3] Vref loop time-out, [4] alignment time-out, [5] a bit's time-out, [6] receive crossing running |
+| 0x01 | STATUS | RO [0] training busy, [1] done, [2] time-out of acquisition, the delay sweep or the delay loop, [3] time-out of the Vref scan and check, [4] alignment time-out, [5] a bit flagged, [6] receive crossing running, [7] eye cut: the delay loop's centre run touches delay code 0 or 31, [8] no common eye: no delay code at which every bit that acquisition found passed |
 | 0x02 | DELAY | RW [4:0] strobe delay code |
 | 0x03 | BIT_TO | RO [7:0] per-bit time-out flags of the last training |
 | 0x04 | TRAIN_WC | RO [15:0] word clocks of the last training, start to done |
 | 0x05 | RUN | RO [4:0] first code and [10:5] length of the delay loop's centre run |
 | 0x06 | RUN_M | RO [6:0] the smallest window (Vref codes) over the bits on that run |
+| 0x07 | LOCK | RO [7:0] each bit's PRBS7 checker locked on its free-running reference now |
 | 0x08 + i | VREF_i | RW [5:0] Vref code of data bit i |
 | 0x10 + i | SLIP_i | RW [3:0] word alignment of data bit i |
-| 0x18 + i | ERR_i | RO [15:0] PRBS checker errors of bit i since the last clear, counted in PRBS mode, saturating |
+| 0x18 + i | ERR_i | RO [15:0] bit errors of bit i since the last clear, in PRBS mode: each received bit that differs from the locked checker's reference counts once (words checked while unlocked are not counted here), saturating |
+| 0x20 + i | LOL_i | RO [15:0] losses of lock of bit i's checker since the last clear, in PRBS mode (a word with 4 or more errors against the reference), saturating |
 
 While training is busy, writes to DELAY, VREF_i and SLIP_i are ignored and the codes come from the
 sequencer; when it ends the registers take the trained codes. vref_code and delay_code leave from
 flip-flops. After reset: mode 0, Vref 32 on every bit, delay 16, slips 0.
 
+## PRBS7 checker (prbs7_chk16)
+
+After reset, after a loss of lock and on a word that the training marks (resync), a word is checked by
+the self-synchronising check: each bit against the two received bits six and seven places before it,
+and seven zeros in a row (the LFSR's lock-up state) as an error, so a stuck-at-0 input fails as a
+stuck-at-1 input does; one wrong bit then counts up to three times. A word with no error of that check
+locks the checker: its reference register takes the word's last seven bits and from then on runs free
+(its own next 16 bits a clock). A locked checker compares each received bit with the reference, so an
+isolated bit error counts once and a burst counts one a wrong bit; a word with 4 or more errors against
+the reference (a slip of the stream, noise, a stuck input) is a loss of lock, counted in LOL_i, and the
+checker goes back to the self-synchronising check until a clean word locks it again. ERR_i counts the
+errors against the locked reference only; LOCK shows the lock state. The unit test prbs_chk checks one
+error for one flipped bit and three for three in a word after lock, no error for a resynchronisation on
+a clean word, one loss of lock for a one-bit slip and no error after the relock, and errors with no
+lock on all-zero and all-one words.
+
 ## Training
 
-Word clock = clk125 cycle. A test point holds the codes, waits, then counts each bit's checker errors
-over 8 word clocks (128 bits, at least one PRBS7 period); a bit passes a point with no error. The
-wait is 16 word clocks (128 ns) after a Vref change (a clock from the register to the pin, the DAC's
-full-scale settling to half an LSB, 44 .. 120 ns over the corners (cells/vref_dac6.spice, dac_step),
-and the receive pipeline from the slicer to the checker's error count, at most about 30 ns) and 7 (56 ns) after a change of the delay code alone (the same less the
-DAC's 30 ns, plus the checker's seven bits of resynchronisation after a disturbed bit, and the lane
-emulation's own 6 ns of launch pipeline between a code and the bits that it first decides). All eight bits are tested at once, each on its own
-Vref code. The sweep's centre that training is held to is the one defined in celsi/training.py
-(longest zero-error runs of Vref codes V_i(d), their minimum m(d) over the bits that pass somewhere,
-the middle of the longest run of delay codes where m(d) is largest, then each bit's middle of its
-longest zero-error Vref run at the trained delay).
+Word clock = clk125 cycle. The sweep's centre that training is held to is the one defined in
+celsi/training.py (the longest zero-error run of Vref codes V_i(d) at each delay code d, their minimum
+m(d) over the bits that pass somewhere, the middle of the first longest run of delay codes where m(d) is
+largest, then each bit's middle of its first longest zero-error Vref run at the trained delay).
 
-1. Acquisition: at delay code 8 (then 24 for bits still failing) each bit tries the Vref codes
-   32 0 63 16 48 8 24 40 56 until one passes. A bit that passes none is out of the DAC's reach: its
-   time-out flag is set, both loops leave it out (as the centre's definition leaves out a bit that
-   passes nowhere), and it keeps code 32.
-2. Delay loop. At the bit's window [lo, hi] (one run of passing codes: an eye), V_i(d) = hi - lo + 1.
-   m is measured first at delay codes 8 and 24 by edge searches from the DAC's two ends; the larger,
-   b, is a lower bound of the largest m. Then for d = 0..31: when b > 32 every window of width >= b
-   holds the codes 64 - b and b - 1, so two points test all live bits there (in alternating order,
-   so that the DAC moves every other point), and a fail means m(d) < b: d cannot be on the centre run.
-   At b = 64 these are the DAC's extreme codes 0 and 63 and a d that passes both has every window
-   0..63 with no further test (the eye at the slicer is taller than the DAC's span, so this is the
-   common case). At a d that passes, each bit's low and high edges are found by edge_search from the
-   edges of the last such d, with 64 - b and b - 1 as known passes; a bit seen narrower than b ends the
-   d at once. m(d) raises b. The first longest run of d with m(d) equal to the largest m is kept on line
-   (first code, length, and each bit's window at its start); the trained delay is its middle, rounded
-   down (the definition's centre may be a half code).
-3. Vref loop: at the trained delay both edges of each live bit are searched again from the windows
-   kept with the run (at b = 64 they are 0 and 63 and cost one point each); the trained code is
-   (lo + hi) / 2 rounded down (the centre 31.5 of a full window gives 31). A bit with no window there
-   gets its flag and code 32.
-4. Word alignment: every bit sends 16'h00FF (its 16 rotations differ); each live bit steps its slip
-   0..15 (two word clocks a step) until its received word equals it, and must keep it for four words.
-   A bit that finds none gets its flag.
+Test points. A point holds the codes (each bit its own Vref code, one delay code for the byte), waits,
+and counts each bit's checker errors over a number of word clocks; a bit passes with no error. The
+counts: 8 word clocks (128 bits, one whole PRBS7 period) for the final check of the trained codes; 4
+(64 bits) in the delay loop and the Vref scan; 2 in acquisition, the full-window hint and the delay
+sweep, which only look for passes. The wait is counted from the pins (the register block's output
+flops, one word clock after the sequencer) and is the settling of the largest change among the bits
+plus one word clock: after a change of the delay code 2 word clocks (the trim settles within its
+half period; des8's one-bit disturbance at a code change), after a Vref change of n codes the DAC's
+settling to half an LSB at the slow corner (cells/vref_dac6.spice, benches/blocks/dac_step.spice at
+ss_125C_1v71: one code 20.5 ns, full scale 127.1 ns, taken between them as 20.5 + 106.6 ln(n) / ln(63)
+ns): 3 word clocks for one code, 7 up to 3 codes, 9 up to 7, 12 up to 15 and 16 for more. The extra
+word clock settles the word before the first counted one, which the checker's resynchronisation takes as
+its history. The errors of a bit reach the sequencer 5 word clocks after it is sliced (the cocotb test
+probe_latency: a delay code change at the pins shows as checker errors 3 word clocks later on the link
+model's emulation and 4 on the window-table loopback, one more for a word wholly of new bits); the
+count is taken then, and the checkers resynchronise on the first counted word so that a slip of the
+stream at a delay change costs no error. Points whose codes do not depend on earlier results follow
+each other without waiting for results (the next codes go out as the last counted bits are sliced);
+a point of a search ends at once when every bit it watches has failed.
+
+Phases (each bounded by a count of word clocks; a point that a bound interrupts is discarded, and no
+phase goes back to an earlier one):
+1. Full-window hint: codes 0 and 63 on every bit at delay codes 4, 12, 20 and 28.
+2. Acquisition (ends by word clock 800 of the training): a grid, every bit on the same Vref code, at
+   delay codes 4, 12, 20, 28 (every eye open over 8 consecutive delay codes holds one) for the Vref
+   codes 32 24 40 16 48 8 56 0 63 (every window of 8 codes or more, and every window that touches an end
+   of the DAC's range, holds one), then for bits still without a pass 28 36 20 44 12 52 4 60 (with the
+   first list, every window of 4 codes or more). It ends at once when every bit has passed. A bit's
+   first pass is its acquisition code; a bit with none is left out of phases 3 and 4 (as the centre's
+   definition leaves out a bit that passes nowhere) and is looked for again in phase 5.
+3. Delay sweep (240): each found bit on its acquisition code at every delay code 0..31. The codes at
+   which every found bit passes form the common range; if there is none, the flag no common eye and
+   delay 15 (the middle of the range), phase 4 is skipped.
+4. Delay loop (ends by word clock 3270). First the full-window test (codes 0 and 63 on every found bit)
+   at the grid delay code where the hint passed, else at the middle of the common range: if it passes,
+   every delay code is measured by that test alone (both pass: every window is 0..63, m(d) = 64; a fail:
+   m(d) < 64, the code cannot be on the centre run). Otherwise the windows are tracked: from the
+   middle of the common range up to its last code, then from below the middle down to its first, each
+   bit's window [lo, hi] at each code d. Check points first: the edges predicted from the two previous
+   codes (or the last window) and the codes just beyond them, four points one after the other; an edge
+   whose predicted code passes and the code beyond fails is confirmed. An edge not confirmed is
+   searched by edge_search (one a bit), starting one code in or out as the check points showed and
+   probing the middle of the bit's last window (a fail there: closed at d), the side where the DAC is
+   first; after the first side, a bit already narrower than the largest m so far cuts d. V_i(d) =
+   hi - lo + 1, m(d) = the minimum over the found bits, kept a code (0 for a cut code or one outside the
+   common range). After the loop, the first longest run of codes with m(d) equal to its largest value
+   is the centre run: trained delay = its middle, rounded down; eye cut when it touches code 0 or 31.
+5. Vref scan and check (640): at the trained delay every bit (found or not) at the codes 0..63, one code
+   a point; its Vref code is the middle, rounded down, of its first longest run of passing codes (so a
+   window with a gap, or a failing code inside it, ends on the middle of the run that the centre's
+   definition takes). Then one point of 8 word clocks at those codes checks every bit: a bit with no
+   passing code, or that fails the check, is flagged and left on the code that had the fewest errors in
+   the scan (its best checked code).
+6. Word alignment (60): every bit sends 16'h00FF (its 16 rotations differ); each unflagged bit steps
+   its slip 0..15 (two word clocks a step) until its received word equals it, and must keep it for four
+   words. A bit that finds none gets its flag.
+
+The bounds add up to 3270 + 640 + 13 + 60 + 7 and a few word clocks between phases: under 4,000, so
+training always ends and busy falls. Per-bit flags (BIT_TO) mark a bit with no passing Vref code at the
+trained delay, a bit that failed the check and a bit that could not be aligned. The register block
+keeps the run (RUN, RUN_M) and the flags eye cut and no common eye in STATUS; celsi/training.py returns
+eye_cut (the lane's figures can say that the eye was cut by the trim's range).
 
 edge_search (one a bit) looks for the smallest passing code in its own coordinates (the code, or 63 -
 code for a high edge): from its guess it gallops down (g-1, g-2, g-4 ...) while it passes, or up
 while it fails (bounded by a known pass or by a probe whose fail means a closed window), then halves
-the interval to the edge. An edge that stayed or moved up by one code costs two points, down by one
-three. It gives up after 12 points (the bit's window is then taken as closed at that d).
+the interval to the edge. It gives up after 12 points (the bit's window is then taken as closed at
+that d).
 
-Every loop is bounded by a count of word clocks that ends in a flag: acquisition and the delay loop
-3,300 (STATUS[2]; the best run so far is used), the Vref loop 400 (STATUS[3]; unfinished bits are
-flagged and get code 32), the alignment 160 (STATUS[4]). With the waits between them the bound is
-under 4,000 word clocks: training always ends. Per-bit flags (BIT_TO) mark a bit out of the DAC's
-reach, a bit with no window at the trained delay, and a bit that could not be aligned.
+What the delay loop assumes: a bit's passing codes at a delay code form one run (an eye); a window
+with a gap or a failing code inside is measured from its outer edges there (phase 5 takes the runs
+themselves at the trained delay), and a window that moves by more than half its width between two
+delay codes, away from the last window's middle, is taken as closed at that code. A bit whose window is
+narrower than 4 codes at every grid delay code may be missed by acquisition; it is then left out of the
+delay loop but still found (not flagged) by phase 5 if it passes at the trained delay.
 
 ## Receive crossing (rx_cdc_fifo)
 
@@ -144,24 +195,50 @@ random words through the whole chain (4 cycles in every case of the run below).
 
 - benches/cocotb/lane_emul.py: the bit-level emulation of ser8, des8 and des_div around
   celsi.model.LinkModel, at full byte width, with the logic's register outputs as the codes.
+- benches/cocotb/table_loop.py: in place of the model, a loopback of ser_d to des_d with the timing of
+  lane_emul, errors injected where a window table fails (each decision flipped with probability 1/4, a
+  fixed seed; stuck or noisy bits), the Vref DAC's settling after a code change (the slow corner's
+  figures of dac_step: a decision is judged at the code nearest to the settling voltage) and a
+  one-bit slip of the stream each time the delay code crosses 15/16.
 - benches/cocotb/test_celsi_lane.py: the cocotb tests: lane_train (reset, training, the codes read back
-  over the bus, PRBS mode checked by the logic's counters and against celsi/prbs.py, mission mode with
-  random words and the word latency, and the trace) and reset_x (every output port checked for x or z
-  while reset is held and after its release).
+  over the bus, PRBS mode checked by the logic's counters, lock flags and losses of lock and against
+  celsi/prbs.py, mission mode with random words and the word latency, and the trace), probe_latency (a
+  delay or Vref code change at the pins to the first checker error) and reset_x (every output port
+  checked for x or z while reset is held and after its release).
 - benches/cocotb/test_units.py: the blocks against Python references (run by tests/test_logic.py).
-- celsi/training.py: train(params_path, folder, offsets_v, skews_s), and the sweep's centre.
-- celsi/logic_bench.py: sign-off bench `logic`: the cases of tests/cases/logic_*.json on the parameter
-  file tests/cases/model_params_tt.json, then the reset test; prints failures, flagged_timeouts and
-  unknown_outputs.
+- celsi/training.py: train(params_path, folder, offsets_v, skews_s) on the model, train_table(table,
+  folder) on a window table, and the sweep's centre (of the model's sweeps or of the table itself).
+- celsi/logic_bench.py: sign-off bench `logic`: the cases of tests/cases/logic_*.json (model cases on
+  the parameter file tests/cases/model_params_tt.json, window-table cases on the loopback), then the
+  reset test; prints each miss by name, cases, misses, failures, flagged_timeouts and unknown_outputs.
 
-The cases were typed for the bench (each says why in its "about"):
+The model cases were typed for the bench (each says why in its "about"):
 
 | Case | Offsets, skews |
 |---|---|
 | logic_skew_offset_a | unequal offsets -35..+40 mV and skews -35..+40 ps, within the DAC's reach |
 | logic_skew_offset_b | the same in the reverse bit order |
 | logic_offset_wide | two bits at +70 and -60 mV: no delay code passes every Vref code on every bit, so the windows themselves are measured |
-| logic_out_of_range | bit 5 at +450 mV, beyond the DAC's reach: it must end in its flagged time-out while the other seven train |
+| logic_out_of_range | bit 5 at +450 mV, beyond the DAC's reach: it must end flagged while the other seven train |
+
+The window-table cases are written by tests/cases/gen_logic_cases.py (each file names it):
+
+| Case | Table |
+|---|---|
+| logic_table_vref_high | windows above mid-scale (codes 38..59), flat over delay codes 4..27 |
+| logic_table_vref_low | windows below mid-scale (codes 1..23), flat over 4..27 |
+| logic_table_vref_mid | windows around mid-scale, each bit a code or two from its neighbour, flat over 5..26 |
+| logic_table_narrow | windows of 4 and 5 codes over the whole range, two at its ends (0..4, 59..63), flat over 6..25 |
+| logic_table_gap | bit 2 passes at 10..20 and 30..40 (a gap; centre 15, the middle of its outer edges fails) |
+| logic_table_hole | a failing code inside a window: bit 1 at its middle (centre 21), bit 5 off its middle (centre 38.5) |
+| logic_table_eye_start | an eye open only at delay codes 0..6 (lens-shaped) |
+| logic_table_eye_middle | an eye open only at delay codes 12..19 |
+| logic_table_eye_end | an eye open only at delay codes 25..31 |
+| logic_table_flat24 | a flat eye over 24 delay codes (4..27), codes 8..55 |
+| logic_table_lens24 | a lens-shaped eye over 24 delay codes, up to 24 codes either side of each bit's centre, the bits' runs shifted by a code |
+| logic_table_one_dead | bit 3 a dead receiver (random bits), the others flat 10..50 over 3..28 |
+| logic_table_stuck | every bit stuck (0 on even bits, 1 on odd ones): all flagged |
+| logic_table_dead | every bit random: all flagged |
 
 ## Results
 

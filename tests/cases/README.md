@@ -28,3 +28,4 @@ missing.wrdata is named by a test and does not exist.
 | logic_skew_offset_b.json | the same values in the reverse bit order, so that a worst picked by bit index shows |
 | logic_offset_wide.json | two bits at +70 and -60 mV of offset, typed in |
 | logic_out_of_range.json | bit 5 at +450 mV, beyond the Vref DAC's reach: it must end in its flagged time-out while the other seven train |
+| logic_table_*.json | window-table cases of the logic bench, written by `python3 tests/cases/gen_logic_cases.py` (named in each file as its "generator"): for each data bit and delay code the runs of passing Vref codes (or a bit stuck or noisy), the loopback of benches/cocotb/table_loop.py injecting errors elsewhere; each file's "about" says what it tries (docs/logic.md lists them) |
