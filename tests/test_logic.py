@@ -1,6 +1,7 @@
 """Tests of the logic (rtl/) and of its bench's pieces: the RTL blocks against Python references in
 Icarus (benches/cocotb/test_units.py), the lane emulation's bit packing, the case files of the
-logic bench, and the reset test's list of output ports against the top's declaration."""
+logic bench (model and window-table cases), its checks of a case's result, and the reset test's list of
+output ports against the top's declaration."""
 
 import json
 import re
@@ -81,7 +82,8 @@ def test_case_files_are_valid_and_name_an_out_of_range_case():
     loaded = [logic_bench.load_case(p) for p in cases]
     assert any(c["out_of_range_bits"] for c in loaded), "no case with an offset beyond the DAC's reach"
     for c in loaded:
-        assert len(set(c["offsets_v"])) > 1 and len(set(c["skews_s"])) > 1, f"{c['name']}: equal bits"
+        if c["kind"] == "model":
+            assert len(set(c["offsets_v"])) > 1 and len(set(c["skews_s"])) > 1, f"{c['name']}: equal bits"
 
 
 def test_garbled_case_is_refused(tmp_path):
@@ -118,3 +120,89 @@ def test_case_checks_known_answers():
     oor = {"name": "t", "out_of_range_bits": [5]}
     assert logic_bench.case_failures(oor, _result(flags=flags)) == []
     assert len(logic_bench.case_failures(oor, _result())) == 1               # its flag missing
+
+
+def test_table_cases_name_their_generator_and_their_dead_bits():
+    cases = sorted((ROOT / "tests" / "cases").glob("logic_table_*.json"))
+    assert len(cases) >= 14
+    loaded = [logic_bench.load_case(p) for p in cases]
+    for c in loaded:
+        assert c["kind"] == "table" and c["generator"] == "tests/cases/gen_logic_cases.py", c["name"]
+    names = {c["name"] for c in loaded}
+    for needed in ("vref_high", "vref_low", "vref_mid", "narrow", "gap", "hole", "eye_start", "eye_middle",
+                   "eye_end", "flat24", "lens24", "stuck", "dead"):
+        assert f"logic_table_{needed}" in names
+    assert any(c["out_of_range_bits"] and len(c["out_of_range_bits"]) < 8 for c in loaded)
+
+
+def test_table_case_with_a_wrong_dead_list_is_refused(tmp_path):
+    good = json.loads((ROOT / "tests" / "cases" / "logic_table_one_dead.json").read_text())
+    bad = dict(good, out_of_range_bits=[])
+    path = tmp_path / "logic_bad.json"
+    path.write_text(json.dumps(bad))
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.load_case(path)
+    bad = dict(good, table={"windows": good["table"]["windows"][:7]})
+    path.write_text(json.dumps(bad))
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.load_case(path)
+    bad = dict(good)
+    del bad["generator"]
+    path.write_text(json.dumps(bad))
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.load_case(path)
+
+
+def test_expected_eye_cut_known_answers():
+    m = [0] * 32
+    m[0:5] = [40] * 5
+    assert logic_bench.expected_eye_cut(m)                       # run at 0..4
+    m = [0] * 32
+    m[27:32] = [40] * 5
+    assert logic_bench.expected_eye_cut(m)                       # run at 27..31
+    m = [0] * 32
+    m[0:5] = [30] * 5
+    m[10:15] = [40] * 5
+    assert not logic_bench.expected_eye_cut(m)                   # the larger m's run is inside
+    m = [10] * 32
+    m[3] = 20
+    assert not logic_bench.expected_eye_cut(m)
+    assert not logic_bench.expected_eye_cut([0] * 32)
+
+
+def test_case_checks_lock_and_all_flagged():
+    case = {"name": "t", "out_of_range_bits": []}
+    r = _result()
+    r["prbs"]["locked"] = [True] * 7 + [False]
+    r["prbs"]["losses_of_lock"] = [0] * 8
+    assert len(logic_bench.case_failures(case, r)) == 1
+    r = _result()
+    r["prbs"]["locked"] = [True] * 8
+    r["prbs"]["losses_of_lock"] = [0, 2] + [0] * 6
+    assert len(logic_bench.case_failures(case, r)) == 1
+    dead = {"name": "t", "out_of_range_bits": list(range(8))}
+    r = _result(flags=[True] * 8)
+    r["delay_centre"] = None
+    assert logic_bench.case_failures(dead, r) == []
+    assert len(logic_bench.case_failures(dead, _result(flags=[True] * 7 + [False]))) == 1
+
+
+def test_loopback_dac_settling_known_answers():
+    import table_loop
+    assert table_loop.settle_s(1) == pytest.approx(20.5e-9)
+    assert table_loop.settle_s(63) == pytest.approx(127.1e-9)
+    assert table_loop.settle_s(8) == pytest.approx(20.5e-9 + 106.6e-9 * np.log(8) / np.log(63))
+    dac = table_loop.Dac(32)
+    dac.set(40, 0.0)
+    assert dac.code(1e-12) == 32                          # just after the change: still the old code
+    assert dac.code(0.5 * table_loop.settle_s(8)) < 40    # half-way in time: not there yet
+    assert dac.code(table_loop.settle_s(8) * 1.01) == 40  # within half an LSB after t_s(8)
+    t1 = table_loop.settle_s(8) * 1.01                    # a one-code change before the last settled:
+    dac.set(41, t1)                                       # about 1.5 codes to go, 30.7 ns to half an LSB
+    assert dac.code(t1 + 21e-9) == 40 and dac.code(t1 + 31e-9) == 41
+    dac = table_loop.Dac(40)
+    dac.set(41, 1e-6)                                     # from a settled code: 20.5 ns
+    assert dac.code(1e-6 + 19e-9) == 40 and dac.code(1e-6 + 21e-9) == 41
+    dac = table_loop.Dac(40)
+    dac.set(32, 0.0)                                      # downwards, the same in the other sign
+    assert dac.code(1e-12) == 40 and dac.code(table_loop.settle_s(8) * 1.01) == 32
