@@ -267,8 +267,9 @@ def make_model(params_path, offsets_v=None, skews_s=None, seed=1):
 def _result(run, sweeps):
     """train()'s and train_table()'s dict from a cocotb run and the sweeps it is held to."""
     flagged = run["timeouts"]["bits"]
-    if all(flagged) and all(not np.any(window_widths(s) > 0) for s in sweeps):
-        # no bit passes anywhere: the sweep has no centre, and every bit must be flagged
+    if all(not np.any(window_widths(s) > 0) for s in sweeps):
+        # no bit passes anywhere: the sweep has no centre (every bit should then end flagged; the
+        # bench's checks say so where one does not)
         errors = {"delay_centre": None, "vref_centres": [None] * BITS, "left_out": list(range(BITS)),
                   "min_window": [0] * DELAY_CODES, "training_delay_error_steps": 0.0,
                   "training_vref_error_steps": 0.0}
