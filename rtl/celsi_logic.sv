@@ -95,7 +95,8 @@ module celsi_logic (
         .tr_to_delay(to_delay), .tr_to_vref(to_vref), .tr_to_align(to_align), .tr_bit_to(bit_to),
         .tr_wc(train_wc), .tr_best_start(best_start), .tr_best_len(best_len), .tr_best_m(best_m),
         .tr_eye_cut(eye_cut), .tr_no_common(no_common), .err_num(err_num),
-        .err_locked(chk_err_locked), .chk_locked(chk_locked), .chk_lol(chk_lol), .rx_running(rx_running), .mode(mode), .start(start),
+        .err_locked(chk_err_locked), .chk_locked(chk_locked), .chk_lol(chk_lol),
+        .rx_running(rx_running), .mode(mode), .start(start),
         .rx_restart(rx_restart), .vref(vref_code), .delay(delay_code), .slip(slip));
 
     celsi_train #(.ALIGN_WORD(ALIGN_WORD)) u_train (

@@ -1,8 +1,8 @@
 // celsi_train: the training sequencer: strobe-delay centring over the whole trim range and a per-bit
 //   Vref search over the whole DAC range, each result checked, every phase bounded in word clocks.
 //
-// Test points (word clocks = clk125 cycles). A point puts codes on the pins (each bit its own Vref code,
-//   one delay code for the byte), waits for them to settle, and counts each bit's checker errors over
+// Test points (word clocks = clk125 cycles). A point puts codes on the pins (each bit its own Vref
+//   code, one delay code for the byte), waits for them to settle, and counts each bit's checker errors over
 //   COUNT_WC word clocks (16 bits each: 128 bits, one whole PRBS7 period) in the check of the trained
 //   codes, TRACK_WC (64 bits) in the delay loop and the Vref scan, ACQ_WC in the phases that only look
 //   for passes (hint, acquisition, delay sweep). A bit passes a point with no error.
@@ -10,21 +10,22 @@
 //   settling of the largest change among the bits plus one word clock, so that the word before the
 //   first counted one, whose last seven bits the checker's resynchronisation takes as its history, is
 //   settled too: S_DLY after a change of the delay code (the strobe trim settles within its 500 ps
-//   half period; this also covers the one-bit disturbance of des8 at a code change), and after a Vref change of n codes the DAC's settling to half an LSB at the slow
-//   corner (cells/vref_dac6.spice, figures of benches/blocks/dac_step.spice at ss_125C_1v71: one code
-//   20.5 ns, full scale 127.1 ns; between them taken as 20.5 + 106.6 ln(n) / ln(63) ns): n = 1:
+//   half period; this also covers the one-bit disturbance of des8 at a code change), and after a Vref
+//   change of n codes the DAC's settling to half an LSB at the slow corner (cells/vref_dac6.spice,
+//   figures of benches/blocks/dac_step.spice at ss_125C_1v71: one code 20.5 ns, full scale 127.1 ns;
+//   between them taken as 20.5 + 106.6 ln(n) / ln(63) ns): n = 1:
 //   S_V1 = 3 (24 ns >= 20.5), n <= 3: S_V3 = 7 (56 >= 49.2), n <= 7: S_V7 = 9 (72 >= 70.5), n <= 15:
 //   S_V15 = 12 (96 >= 90.2), larger: S_VFULL = 16 (128 >= 127.1). The errors of the bits sliced in
 //   the counted word clocks reach err_num PIPE = 5 word clocks later (the receive path from the slicer
 //   through des8, the crossing, the 8:16 stage and the checker's register; measured by the cocotb test
 //   probe_latency, a delay code change at the pins to the first error: 3 word clocks on the link
 //   model's emulation, 4 on the window-table loopback, and one more for a word wholly of new bits);
-//   the count is taken then, and the checkers are told to resynchronise on the point's first counted word, so that a slip of
-//   the stream at a delay change costs no error. Points whose codes do not depend on each other's
-//   results (acquisition, the delay sweep, the final Vref scan) follow each other without waiting for
-//   the results: the next point's codes go out as the last counted bits of the previous one are sliced.
-//   A point of a search (phase 3) ends at once when every bit it watches has failed (the full-window
-//   test: when any has).
+//   the count is taken then, and the checkers are told to resynchronise on the point's first counted
+//   word, so that a slip of the stream at a delay change costs no error. Points whose codes do not
+//   depend on each other's results (acquisition, the delay sweep, the final Vref scan) follow each
+//   other without waiting for the results: the next point's codes go out as the last counted bits of
+//   the previous one are sliced. A point of a search (phase 3) ends at once when every bit it watches
+//   has failed (the full-window test: when any has).
 // Phases (each bounded; a point that a bound interrupts is discarded, and no phase goes back):
 //   0. Full-window hint: codes 0 and 63 on every bit at delay codes 4, 12, 20, 28 (ACQ_WC, pipelined).
 //   1. Acquisition (ends by word clock ACQ_END of the training): a grid, every bit on the same Vref
@@ -35,7 +36,8 @@
 //      once when every bit has passed somewhere. A bit's first passing code is its acquisition code; a
 //      bit with none is left out of phases 2 and 3.
 //   2. Delay sweep (SWEEP_LIMIT): each found bit on its acquisition code at every delay code 0..31,
-//      ACQ_WC a point, pipelined. The codes at which every found bit passes form the common range; none:
+//      ACQ_WC a point, pipelined. The codes at which every found bit passes form the common range;
+//   none:
 //      the flag no_common, delay 15 (the middle of the range), phase 3 is skipped.
 //   3. Delay loop (ends by word clock TRACK_END), TRACK_WC a point. First the full-window test (codes 0
 //      and 63 on every found bit) at the grid code where the hint passed, else at the common range's
@@ -44,7 +46,8 @@
 //      codes is tracked from the common range's middle up to its last code, then from below the middle
 //      down to its first: four check points one after the other (the predicted edges, from the two
 //      previous codes, and the codes just beyond them; an edge is confirmed where its code passes and
-//      the one beyond fails), then edge_search (one a bit) for the edges not confirmed, starting one code
+//      the one beyond fails), then edge_search (one a bit) for the edges not confirmed, starting one
+//   code
 //      in or out as the check points showed, on the side where the DAC is first, probing the middle of
 //      the bit's last window (a fail there: closed at d); after the first side a bit narrower than the
 //      largest m so far cuts d (m(d) < that m: not on the centre run). V_i(d) = hi - lo + 1 (0 if
@@ -53,13 +56,16 @@
 //      (rounded down); eye_cut: that run touches code 0 or 31 (the eye cut by the trim's range).
 //   4. Vref scan and check (FINAL_LIMIT): at the trained delay every bit (found or not) is scanned over
 //      the codes 0..63, one code a point, TRACK_WC a point, pipelined; its Vref code is the middle
-//      (rounded down) of its first longest run of passing codes. Then one point at those codes, COUNT_WC
-//      (a whole PRBS7 period), checks every bit: a bit with no passing code, or that fails the check, is
+//      (rounded down) of its first longest run of passing codes. Then one point at those codes,
+//   COUNT_WC
+//      (a whole PRBS7 period), checks every bit: a bit with no passing code, or that fails the check,
+//   is
 //      flagged and left on the code that had the fewest errors in the scan (its best checked code).
 //   5. Word alignment (ALIGN_LIMIT): the transmitter sends ALIGN_WORD on every bit (pat_align); each
 //      unflagged bit steps its slip 0..15 (two word clocks a step) until its received word equals
 //      ALIGN_WORD, which it must then keep for four words; a bit that finds none gets its flag.
-//   Bounds: 3270 (phases 0 to 3) + 640 + 13 + 60 + 7 + a few word clocks between phases: under 4,000.
+//   Bounds: 3230 (phases 0 to 3) + 33 (the run) + 640 + 13 + 60 + 7 + a few word clocks between phases:
+//   under 4,000. A bound in the delay loop still finds the run from the delay codes measured before it.
 // Ports:  clk (clk125), rst, start (pulse), err_num[39:0] (checker errors of the last word, 5 bits a
 //   data bit), rx_word[127:0] (aligned received words), busy, done (level, from the end to the next
 //   start), load (pulse with done: the register block takes vref, delay, slip), vref[47:0],
@@ -86,7 +92,7 @@ module celsi_train #(
     parameter int          NMAX        = 12,    // tests of one edge search before it ends closed
     parameter int          ACQ_END     = 800,   // word clock of the training by which acquisition ends
     parameter int          SWEEP_LIMIT = 240,   // word clocks of the delay sweep
-    parameter int          TRACK_END   = 3270,  // word clock of the training by which the delay loop ends
+    parameter int          TRACK_END   = 3230,  // word clock of the training by which the delay loop ends
     parameter int          FINAL_LIMIT = 640,   // word clocks of the Vref scan and its check
     parameter int          ALIGN_LIMIT = 60,    // word clocks of the word alignment
     parameter logic [15:0] ALIGN_WORD  = 16'h00FF
@@ -159,9 +165,9 @@ module celsi_train #(
     endfunction
 
     typedef enum logic [4:0] {
-        M_IDLE, M_HINT, M_ACQ, M_SW_GO, M_SWEEP, M_SW_END, M_TR_D, M_CUT_IS, M_CUT_WT, M_SP_IS, M_SP_END,
-        M_TR_RS, M_TR_RW, M_TR_IS, M_TR_WT, M_TR_N1, M_TR_EV, M_RUN, M_FIN_GO, M_FIN_SCAN, M_FIN_SET, M_FIN_VI, M_FIN_VW, M_AL_WAIT, M_AL, M_AL_CHK,
-        M_DONE
+        M_IDLE, M_HINT, M_ACQ, M_SW_GO, M_SWEEP, M_SW_END, M_TR_D, M_CUT_IS, M_CUT_WT, M_SP_IS,
+        M_SP_END, M_TR_RS, M_TR_RW, M_TR_IS, M_TR_WT, M_TR_N1, M_TR_EV, M_RUN_GO, M_RUN, M_FIN_GO,
+        M_FIN_SCAN, M_FIN_SET, M_FIN_VI, M_FIN_VW, M_AL_WAIT, M_AL, M_AL_CHK, M_DONE
     } mstate_t;
     mstate_t ms;
 
@@ -421,7 +427,8 @@ module celsi_train #(
             logic h1, h2;
             h1 = sp_fs ? (g_hi[i] == 6'd63) : (g_lo[i] == 6'd0);
             h2 = sp_fs ? (g_lo[i] == 6'd0) : (g_hi[i] == 6'd63);
-            if (found[i] && !(sp_res[0][i] && (h1 || !sp_res[1][i]) && sp_res[2][i] && (h2 || !sp_res[3][i])))
+            if (found[i] && !(sp_res[0][i] && (h1 || !sp_res[1][i]) &&
+                              sp_res[2][i] && (h2 || !sp_res[3][i])))
                 sp_need = 1'b1;
         end
     end
@@ -737,7 +744,7 @@ module celsi_train #(
                 M_TR_D: begin
                     round2 <= 1'b0; cut_sub <= 1'b0; cut <= 1'b0;
                     if (track_over) begin
-                        to_delay <= 1'b1; ms <= M_FIN_GO;
+                        to_delay <= 1'b1; ms <= M_RUN_GO;
                     end else if (seeding || cutmode) begin
                         ms <= M_CUT_IS;
                     end else if (!common[d_cur]) begin
@@ -755,7 +762,7 @@ module celsi_train #(
                         sp_k <= sp_k + 3'd1;
                     end
                     if (track_over) begin
-                        eng_abort <= 1'b1; to_delay <= 1'b1; ms <= M_FIN_GO;
+                        eng_abort <= 1'b1; to_delay <= 1'b1; ms <= M_RUN_GO;
                     end else if (!iss_more && !do_iss && (outst == 3'd0 ||
                                  (outst == 3'd1 && pt_done))) begin
                         if (pt_done) sp_res[pt_tag[1:0]] <= ~pt_fail;
@@ -781,7 +788,7 @@ module celsi_train #(
                 end
                 M_CUT_IS: begin
                     if (track_over) begin
-                        eng_abort <= 1'b1; to_delay <= 1'b1; ms <= M_FIN_GO;
+                        eng_abort <= 1'b1; to_delay <= 1'b1; ms <= M_RUN_GO;
                     end else if (do_iss) begin
                         ms <= M_CUT_WT;
                     end
@@ -789,7 +796,7 @@ module celsi_train #(
                 M_CUT_WT: begin
                     // codes 0 and 63 on every found bit: both pass means every window is 0..63
                     if (track_over) begin
-                        eng_abort <= 1'b1; to_delay <= 1'b1; ms <= M_FIN_GO;
+                        eng_abort <= 1'b1; to_delay <= 1'b1; ms <= M_RUN_GO;
                     end else if (pt_done) begin
                         if ((pt_fail & found) != 8'd0 || cut_sub) begin
                             if (seeding) begin
@@ -833,7 +840,7 @@ module celsi_train #(
                 M_TR_RW: ms <= M_TR_IS;              // the searches load their first code
                 M_TR_IS: begin
                     if (track_over) begin
-                        eng_abort <= 1'b1; to_delay <= 1'b1; ms <= M_FIN_GO;
+                        eng_abort <= 1'b1; to_delay <= 1'b1; ms <= M_RUN_GO;
                     end else if (do_iss) begin
                         ms <= M_TR_WT;
                     end else if (!round2) begin
@@ -863,7 +870,7 @@ module celsi_train #(
                 end
                 M_TR_WT: begin
                     if (track_over) begin
-                        eng_abort <= 1'b1; to_delay <= 1'b1; ms <= M_FIN_GO;
+                        eng_abort <= 1'b1; to_delay <= 1'b1; ms <= M_RUN_GO;
                     end else if (pt_done) begin
                         ms <= M_TR_IS;
                     end
@@ -919,9 +926,13 @@ module celsi_train #(
                         d_cur <= d_cur - 5'd1;
                         ms <= M_TR_D;
                     end else begin
-                        r_d <= 5'd0; best_valid <= 1'b0; best_len <= 6'd0; cur_len <= 6'd0;
-                        ms <= M_RUN;
+                        ms <= M_RUN_GO;
                     end
+                end
+                M_RUN_GO: begin
+                    // the run from the delay codes measured (on a bound: those done before it)
+                    r_d <= 5'd0; best_valid <= 1'b0; best_len <= 6'd0; cur_len <= 6'd0;
+                    ms <= M_RUN;
                 end
                 M_RUN: begin
                     // the first longest run of delay codes with m(d) equal to the largest m (bound)

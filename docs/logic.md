@@ -105,7 +105,8 @@ phase goes back to an earlier one):
 3. Delay sweep (240): each found bit on its acquisition code at every delay code 0..31. The codes at
    which every found bit passes form the common range; if there is none, the flag no common eye and
    delay 15 (the middle of the range), phase 4 is skipped.
-4. Delay loop (ends by word clock 3270). First the full-window test (codes 0 and 63 on every found bit)
+4. Delay loop (ends by word clock 3230; a bound there still finds the run from the codes measured
+   before it). First the full-window test (codes 0 and 63 on every found bit)
    at the grid delay code where the hint passed, else at the middle of the common range: if it passes,
    every delay code is measured by that test alone (both pass: every window is 0..63, m(d) = 64; a fail:
    m(d) < 64, the code cannot be on the centre run). Otherwise the windows are tracked: from the
@@ -129,7 +130,8 @@ phase goes back to an earlier one):
    its slip 0..15 (two word clocks a step) until its received word equals it, and must keep it for four
    words. A bit that finds none gets its flag.
 
-The bounds add up to 3270 + 640 + 13 + 60 + 7 and a few word clocks between phases: under 4,000, so
+The bounds add up to 3230 + 33 (finding the run) + 640 + 13 + 60 + 7 and a few word clocks between
+phases: under 4,000, so
 training always ends and busy falls. Per-bit flags (BIT_TO) mark a bit with no passing Vref code at the
 trained delay, a bit that failed the check and a bit that could not be aligned. The register block
 keeps the run (RUN, RUN_M) and the flags eye cut and no common eye in STATUS; celsi/training.py returns
@@ -242,27 +244,49 @@ The window-table cases are written by tests/cases/gen_logic_cases.py (each file 
 
 ## Results
 
-One run of `signoff sim signoff/celsi.toml logic` (logic on the model: Icarus 13 through cocotb 2.1,
-celsi.model.LinkModel on tests/cases/model_params_tt.json, the blocks bench's parameter file of
-tt_025C_1v80 with the present strobe path, seed 1; 17 to 28 s of CPU a case with the simulator):
-failures = 0, flagged_timeouts = 1, unknown_outputs = 0 (9 output ports checked).
+One run of `signoff sim signoff/celsi.toml logic` (logic on the model and on window tables: Icarus 13
+through cocotb 2.1; model cases on tests/cases/model_params_tt.json, the blocks bench's parameter file
+of tt_025C_1v80, seed 1; loopback seed 1; 5.6 to 49.9 s of CPU a case with the simulator): cases = 18,
+misses = 0, failures = 0, flagged_timeouts = 4, unknown_outputs = 0 (9 output ports checked).
 
-| Case | Trained delay (sweep's centre) | Vref codes (centres) | Word clocks | Word latency | Flagged bits |
-|---|---|---|---|---|---|
-| logic_skew_offset_a | 23 (23.5) | 31 on every bit (31.5) | 2090 | 4 cycles | none |
-| logic_skew_offset_b | 23 (23.5) | 31 on every bit (31.5) | 2090 | 4 cycles | none |
-| logic_offset_wide | 28 (27.5) | 31 on every bit (31.5) | 2155 | 4 cycles | none |
-| logic_out_of_range | 22 (22.0) | 31, bit 5 32 (no centre) | 2420 | 4 cycles | 5 |
+| Case | Trained delay (sweep's centre) | Vref codes (centres) | Word clocks | Word latency (cycles) | Flagged bits | Eye cut |
+|---|---|---|---|---|---|---|
+| logic_offset_wide | 27 (27.5) | 31 on every bit (31.5) | 1943 | 4 | none | no |
+| logic_out_of_range | 22 (22) | 31, 31, 31, 31, 31, 0, 31, 31 (31.5, 31.5, 31.5, 31.5, 31.5, none, 31.5, 31.5) | 2822 | 4 | 5 | yes |
+| logic_skew_offset_a | 23 (23.5) | 31 on every bit (31.5) | 2035 | 4 | none | yes |
+| logic_skew_offset_b | 23 (23.5) | 31 on every bit (31.5) | 2035 | 4 | none | yes |
+| logic_table_dead | 15 (none) | 14, 7, 26, 39, 1, 54, 57, 58 (none, none, none, none, none, none, none, none) | 1389 | none (no bit trained) | 0, 1, 2, 3, 4, 5, 6, 7 | no |
+| logic_table_eye_end | 28 (28) | 30, 31, 32, 33, 34, 35, 36, 37 (30, 31, 32, 33, 34, 35, 36, 37) | 2573 | 4 | none | no |
+| logic_table_eye_middle | 15 (15.5) | 35, 34, 33, 32, 31, 30, 29, 28 (35, 34, 33, 32, 31, 30, 29, 28) | 2466 | 4 | none | no |
+| logic_table_eye_start | 3 (3) | 29, 30, 31, 32, 33, 34, 35, 36 (29, 30, 31, 32, 33, 34, 35, 36) | 2395 | 4 | none | no |
+| logic_table_flat24 | 15 (15.5) | 31 on every bit (31.5) | 3036 | 4 | none | no |
+| logic_table_gap | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 (31, 31, 15, 31, 31, 31, 31, 31) | 3047 | 4 | none | no |
+| logic_table_hole | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 (31, 21, 31, 31, 31, 38.5, 31, 31) | 3060 | 4 | none | no |
+| logic_table_lens24 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 (30, 31, 32, 33, 30, 31, 32, 33) | 3937 | 4 | none | no |
+| logic_table_narrow | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 (2, 12, 22.5, 32.5, 42, 48.5, 55, 61) | 2904 | 4 | none | no |
+| logic_table_one_dead | 15 (15.5) | 30, 30, 30, 23, 30, 30, 30, 30 (30, 30, 30, none, 30, 30, 30, 30) | 3814 | 4 | 3 | no |
+| logic_table_stuck | 15 (none) | 0 on every bit (none) | 1389 | none (no bit trained) | 0, 1, 2, 3, 4, 5, 6, 7 | no |
+| logic_table_vref_high | 15 (15.5) | 47, 48, 49, 47, 48, 49, 47, 48 (47.5, 48.5, 49.5, 47.5, 48.5, 49.5, 47.5, 48.5) | 2940 | 4 | none | no |
+| logic_table_vref_low | 15 (15.5) | 11, 12, 13, 11, 12, 13, 11, 12 (11, 12, 13, 11, 12, 13, 11, 12) | 3021 | 4 | none | no |
+| logic_table_vref_mid | 15 (15.5) | 32, 32, 32, 33, 33, 33, 35, 35 (32, 32, 32, 33.5, 33.5, 33.5, 35, 35) | 2837 | 4 | none | no |
 
-The blocks bench trains with no offsets or skews; its runs at the three corners (`signoff sim
-signoff/celsi.toml blocks --corner CORNER`) trained delay 21 (centre 21), 9 (9.5) and 5 (5.5) at tt, ss
-and ff in 1776, 1453 and 1577 word clocks, Vref 31 on every bit, 4 cycles of word latency.
+Every trained bit then carried PRBS7 with zero errors by the logic's counters and against celsi/prbs.py,
+its checker locked with no loss of lock, and its mission words came through. The eye-cut flag agrees
+with the sweep's on every case: at this parameter file the model's run of full windows ends at the
+trim's last code, 31, in logic_skew_offset_a, logic_skew_offset_b and logic_out_of_range (flag set);
+logic_offset_wide's centre run is 26..29 (flag clear).
 
-At this parameter file the eye at the slicer is taller than the DAC's span even for the +70 mV bit,
-so every case took the b = 64 path (the window searches of step 2 were not needed); those searches
-were run on made-up parameter files (ideal lines with an eye crossing inside the trim's range, and
-a swing smaller than the DAC's span: 1501 to 2051 word clocks, errors of 0 to 0.5 steps), which are
-not kept. How close the logic comes to the sweep is limited by marginal points: at a window's or a
-run's end a PRBS period can hold one error in one count and none in the other (noise and jitter are
-drawn independently). One code of difference at one end of the centre run moves its middle by half
-a step, and rounding down adds up to half a step.
+The blocks bench trains with no offsets or skews: its runs at the three corners (`signoff sim
+signoff/celsi.toml blocks --corner CORNER`, CELSI_BLOCK_WORKERS=1, schematic block runs, the model
+fitted to them) trained delay 21 (centre 21), 9 (centre 9.5), 5 (centre 5.5) at tt, ss and ff in 2360,
+2318, 2282 word clocks, Vref 31 on every bit (centres 31.5), 4 cycles of word latency;
+training_delay_error_steps 0, 0.5, 0.5, training_vref_error_steps 0.5, 0.5, 0.5. Eye cut: yes (centre
+run 11..31), no (centre run 2..17), yes (centre run 0..11): at tt the run of full windows ends at code
+31 and at ff it starts at code 0, so their centres are biased by the trim's range.
+
+How close the logic comes to the model's sweep is limited by marginal points: at a window's or a run's
+end a count can hold one error in one place and none in another (noise and jitter are drawn
+independently, and the delay loop and the scan count 64 bits a point, the sweep 127). One code of
+difference at one end of the centre run moves its middle by half a step, and rounding down adds up to
+half a step. On the tables there is no marginal point, and the trained codes are the sweep's centres
+rounded down.
