@@ -64,8 +64,8 @@
 //   5. Word alignment (ALIGN_LIMIT): the transmitter sends ALIGN_WORD on every bit (pat_align); each
 //      unflagged bit steps its slip 0..15 (two word clocks a step) until its received word equals
 //      ALIGN_WORD, which it must then keep for four words; a bit that finds none gets its flag.
-//   Bounds: 3230 (phases 0 to 3) + 33 (the run) + 640 + 13 + 60 + 7 + a few word clocks between phases:
-//   under 4,000. A bound in the delay loop still finds the run from the delay codes measured before it.
+//   Bounds: 3270 (phases 0 to 3) + 33 (the run) + 632 + 13 + 40 + 7 + 2 word clocks between phases:
+//   3997, under 4,000 (the scan and check take 630 at most, the alignment 34 at most). A bound in the delay loop still finds the run from the delay codes measured before it.
 // Ports:  clk (clk125), rst, start (pulse), err_num[39:0] (checker errors of the last word, 5 bits a
 //   data bit), rx_word[127:0] (aligned received words), busy, done (level, from the end to the next
 //   start), load (pulse with done: the register block takes vref, delay, slip), vref[47:0],
@@ -92,9 +92,9 @@ module celsi_train #(
     parameter int          NMAX        = 12,    // tests of one edge search before it ends closed
     parameter int          ACQ_END     = 800,   // word clock of the training by which acquisition ends
     parameter int          SWEEP_LIMIT = 240,   // word clocks of the delay sweep
-    parameter int          TRACK_END   = 3230,  // word clock of the training by which the delay loop ends
-    parameter int          FINAL_LIMIT = 640,   // word clocks of the Vref scan and its check
-    parameter int          ALIGN_LIMIT = 60,    // word clocks of the word alignment
+    parameter int          TRACK_END   = 3270,  // word clock of the training by which the delay loop ends
+    parameter int          FINAL_LIMIT = 632,   // word clocks of the Vref scan and its check
+    parameter int          ALIGN_LIMIT = 40,    // word clocks of the word alignment
     parameter logic [15:0] ALIGN_WORD  = 16'h00FF
 ) (
     input  wire logic         clk,

@@ -105,7 +105,7 @@ phase goes back to an earlier one):
 3. Delay sweep (240): each found bit on its acquisition code at every delay code 0..31. The codes at
    which every found bit passes form the common range; if there is none, the flag no common eye and
    delay 15 (the middle of the range), phase 4 is skipped.
-4. Delay loop (ends by word clock 3230; a bound there still finds the run from the codes measured
+4. Delay loop (ends by word clock 3270; a bound there still finds the run from the codes measured
    before it). First the full-window test (codes 0 and 63 on every found bit)
    at the grid delay code where the hint passed, else at the middle of the common range: if it passes,
    every delay code is measured by that test alone (both pass: every window is 0..63, m(d) = 64; a fail:
@@ -120,18 +120,18 @@ phase goes back to an earlier one):
    hi - lo + 1, m(d) = the minimum over the found bits, kept a code (0 for a cut code or one outside the
    common range). After the loop, the first longest run of codes with m(d) equal to its largest value
    is the centre run: trained delay = its middle, rounded down; eye cut when it touches code 0 or 31.
-5. Vref scan and check (640): at the trained delay every bit (found or not) at the codes 0..63, one code
+5. Vref scan and check (632; the phase itself takes 630 at most): at the trained delay every bit (found or not) at the codes 0..63, one code
    a point; its Vref code is the middle, rounded down, of its first longest run of passing codes (so a
    window with a gap, or a failing code inside it, ends on the middle of the run that the centre's
    definition takes). Then one point of 8 word clocks at those codes checks every bit: a bit with no
    passing code, or that fails the check, is flagged and left on the code that had the fewest errors in
    the scan (its best checked code).
-6. Word alignment (60): every bit sends 16'h00FF (its 16 rotations differ); each unflagged bit steps
+6. Word alignment (40; it takes 34 at most): every bit sends 16'h00FF (its 16 rotations differ); each unflagged bit steps
    its slip 0..15 (two word clocks a step) until its received word equals it, and must keep it for four
    words. A bit that finds none gets its flag.
 
-The bounds add up to 3230 + 33 (finding the run) + 640 + 13 + 60 + 7 and a few word clocks between
-phases: under 4,000, so
+The bounds add up to 3270 + 33 (finding the run) + 632 + 13 + 40 + 7 and 2 word clocks between
+phases: 3997, under 4,000, so
 training always ends and busy falls. Per-bit flags (BIT_TO) mark a bit with no passing Vref code at the
 trained delay, a bit that failed the check and a bit that could not be aligned. The register block
 keeps the run (RUN, RUN_M) and the flags eye cut and no common eye in STATUS; celsi/training.py returns
