@@ -614,8 +614,11 @@ module celsi_train #(
             round2 <= 1'b0; vlo1 <= 8'd0; vlo2 <= 8'd0; vhi1 <= 8'd0; vhi2 <= 8'd0;
             seeding <= 1'b0; cutmode <= 1'b0; cut_sub <= 1'b0; cut <= 1'b0; bound <= 7'd0;
             r1_closed <= 8'd0; r2_closed <= 8'd0; best_valid <= 1'b0; sp_k <= 3'd0;
-            conf1 <= 8'd0; conf2 <= 8'd0;
+            conf1 <= 8'd0; conf2 <= 8'd0; sp_fs <= 1'b0; hk <= 4'd0; going_down <= 1'b0;
+            d_first_r <= 5'd0; d_mid_r <= 5'd0; r_d <= 5'd0; save_v <= 8'd0;
             for (int k = 0; k < 4; k++) sp_res[k] <= 8'd0;
+            for (int k = 0; k < 8; k++) h_pass[k] <= 8'd0;
+            for (int d = 0; d < 32; d++) m_arr[d] <= 7'd0;
             cur_start <= 5'd0; cur_len <= 6'd0; tr_delay <= 5'd15; fk <= 7'd0; f_prev <= 8'd0;
             fin_ok <= 8'd0; loop_cnt <= 12'd0; al_ok <= 8'd0; al_fail <= 8'd0; al_phase <= 1'b0;
             wait_cnt <= 5'd0; eng_abort <= 1'b0;
@@ -624,6 +627,7 @@ module celsi_train #(
                 vref_r[i] <= 6'd32; acq_code[i] <= 6'd32; open_d[i] <= 32'd0;
                 lo_k[i] <= 6'd0; hi_k[i] <= 6'd63; lo1[i] <= 6'd0; hi1[i] <= 6'd63;
                 lo2[i] <= 6'd0; hi2[i] <= 6'd63; r1_edge[i] <= 6'd0; r2_edge[i] <= 6'd0;
+                save_lo[i] <= 6'd0; save_hi[i] <= 6'd63;
                 f_cs[i] <= 7'd0; f_cl[i] <= 7'd0; f_bs[i] <= 7'd0; f_bl[i] <= 7'd0;
                 f_min[i] <= 8'hFF; f_minc[i] <= 6'd32; fin_code[i] <= 6'd32; al_try[i] <= 4'd0;
                 es_g[i] <= 6'd0; es_kp[i] <= 6'd0; es_pr[i] <= 6'd0;
