@@ -244,31 +244,32 @@ The window-table cases are written by tests/cases/gen_logic_cases.py (each file 
 
 ## Results
 
-One run of `signoff sim signoff/celsi.toml logic` (logic on the model and on window tables: Icarus 13
-through cocotb 2.1; model cases on tests/cases/model_params_tt.json, the blocks bench's parameter file
-of tt_025C_1v80, seed 1; loopback seed 1; 5.6 to 49.9 s of CPU a case with the simulator): cases = 18,
-misses = 0, failures = 0, flagged_timeouts = 4, unknown_outputs = 0 (9 output ports checked).
+One run of `signoff sim signoff/celsi.toml logic` at commit ab056b4 (logic on the model and on window
+tables: Icarus 13 through cocotb 2.1; model cases on tests/cases/model_params_tt.json, the blocks
+bench's parameter file of tt_025C_1v80, seed 1; loopback seed 1; 5.6 to 40.6 s of CPU a case with the
+simulator): cases = 18, misses = 0, failures = 0, flagged_timeouts = 4, unknown_outputs = 0 (9 output
+ports checked).
 
 | Case | Trained delay (sweep's centre) | Vref codes (centres) | Word clocks | Word latency (cycles) | Flagged bits | Eye cut |
 |---|---|---|---|---|---|---|
-| logic_offset_wide | 27 (27.5) | 31 on every bit (31.5) | 1943 | 4 | none | no |
-| logic_out_of_range | 22 (22) | 31, 31, 31, 31, 31, 0, 31, 31 (31.5, 31.5, 31.5, 31.5, 31.5, none, 31.5, 31.5) | 2822 | 4 | 5 | yes |
-| logic_skew_offset_a | 23 (23.5) | 31 on every bit (31.5) | 2035 | 4 | none | yes |
-| logic_skew_offset_b | 23 (23.5) | 31 on every bit (31.5) | 2035 | 4 | none | yes |
+| logic_offset_wide | 27 (27.5) | 31 on every bit (31.5) | 1944 | 4 | none | no |
+| logic_out_of_range | 22 (22) | 31, 31, 31, 31, 31, 0, 31, 31 (31.5, 31.5, 31.5, 31.5, 31.5, none, 31.5, 31.5) | 2823 | 4 | 5 | yes |
+| logic_skew_offset_a | 23 (23.5) | 31 on every bit (31.5) | 2036 | 4 | none | yes |
+| logic_skew_offset_b | 23 (23.5) | 31 on every bit (31.5) | 2036 | 4 | none | yes |
 | logic_table_dead | 15 (none) | 14, 7, 26, 39, 1, 54, 57, 58 (none, none, none, none, none, none, none, none) | 1389 | none (no bit trained) | 0, 1, 2, 3, 4, 5, 6, 7 | no |
-| logic_table_eye_end | 28 (28) | 30, 31, 32, 33, 34, 35, 36, 37 (30, 31, 32, 33, 34, 35, 36, 37) | 2573 | 4 | none | no |
-| logic_table_eye_middle | 15 (15.5) | 35, 34, 33, 32, 31, 30, 29, 28 (35, 34, 33, 32, 31, 30, 29, 28) | 2466 | 4 | none | no |
-| logic_table_eye_start | 3 (3) | 29, 30, 31, 32, 33, 34, 35, 36 (29, 30, 31, 32, 33, 34, 35, 36) | 2395 | 4 | none | no |
-| logic_table_flat24 | 15 (15.5) | 31 on every bit (31.5) | 3036 | 4 | none | no |
-| logic_table_gap | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 (31, 31, 15, 31, 31, 31, 31, 31) | 3047 | 4 | none | no |
-| logic_table_hole | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 (31, 21, 31, 31, 31, 38.5, 31, 31) | 3060 | 4 | none | no |
-| logic_table_lens24 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 (30, 31, 32, 33, 30, 31, 32, 33) | 3937 | 4 | none | no |
-| logic_table_narrow | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 (2, 12, 22.5, 32.5, 42, 48.5, 55, 61) | 2904 | 4 | none | no |
-| logic_table_one_dead | 15 (15.5) | 30, 30, 30, 23, 30, 30, 30, 30 (30, 30, 30, none, 30, 30, 30, 30) | 3814 | 4 | 3 | no |
+| logic_table_eye_end | 28 (28) | 30, 31, 32, 33, 34, 35, 36, 37 (30, 31, 32, 33, 34, 35, 36, 37) | 2574 | 4 | none | no |
+| logic_table_eye_middle | 15 (15.5) | 35, 34, 33, 32, 31, 30, 29, 28 (35, 34, 33, 32, 31, 30, 29, 28) | 2467 | 4 | none | no |
+| logic_table_eye_start | 3 (3) | 29, 30, 31, 32, 33, 34, 35, 36 (29, 30, 31, 32, 33, 34, 35, 36) | 2396 | 4 | none | no |
+| logic_table_flat24 | 15 (15.5) | 31 on every bit (31.5) | 3037 | 4 | none | no |
+| logic_table_gap | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 (31, 31, 15, 31, 31, 31, 31, 31) | 3048 | 4 | none | no |
+| logic_table_hole | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 (31, 21, 31, 31, 31, 38.5, 31, 31) | 3061 | 4 | none | no |
+| logic_table_lens24 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 (30, 31, 32, 33, 30, 31, 32, 33) | 3938 | 4 | none | no |
+| logic_table_narrow | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 (2, 12, 22.5, 32.5, 42, 48.5, 55, 61) | 2905 | 4 | none | no |
+| logic_table_one_dead | 15 (15.5) | 30, 30, 30, 41, 30, 30, 30, 30 (30, 30, 30, none, 30, 30, 30, 30) | 3815 | 4 | 3 | no |
 | logic_table_stuck | 15 (none) | 0 on every bit (none) | 1389 | none (no bit trained) | 0, 1, 2, 3, 4, 5, 6, 7 | no |
-| logic_table_vref_high | 15 (15.5) | 47, 48, 49, 47, 48, 49, 47, 48 (47.5, 48.5, 49.5, 47.5, 48.5, 49.5, 47.5, 48.5) | 2940 | 4 | none | no |
-| logic_table_vref_low | 15 (15.5) | 11, 12, 13, 11, 12, 13, 11, 12 (11, 12, 13, 11, 12, 13, 11, 12) | 3021 | 4 | none | no |
-| logic_table_vref_mid | 15 (15.5) | 32, 32, 32, 33, 33, 33, 35, 35 (32, 32, 32, 33.5, 33.5, 33.5, 35, 35) | 2837 | 4 | none | no |
+| logic_table_vref_high | 15 (15.5) | 47, 48, 49, 47, 48, 49, 47, 48 (47.5, 48.5, 49.5, 47.5, 48.5, 49.5, 47.5, 48.5) | 2941 | 4 | none | no |
+| logic_table_vref_low | 15 (15.5) | 11, 12, 13, 11, 12, 13, 11, 12 (11, 12, 13, 11, 12, 13, 11, 12) | 3022 | 4 | none | no |
+| logic_table_vref_mid | 15 (15.5) | 32, 32, 32, 33, 33, 33, 35, 35 (32, 32, 32, 33.5, 33.5, 33.5, 35, 35) | 2838 | 4 | none | no |
 
 Every trained bit then carried PRBS7 with zero errors by the logic's counters and against celsi/prbs.py,
 its checker locked with no loss of lock, and its mission words came through. The eye-cut flag agrees
@@ -276,10 +277,12 @@ with the sweep's on every case: at this parameter file the model's run of full w
 trim's last code, 31, in logic_skew_offset_a, logic_skew_offset_b and logic_out_of_range (flag set);
 logic_offset_wide's centre run is 26..29 (flag clear).
 
-The blocks bench trains with no offsets or skews: its runs at the three corners (`signoff sim
-signoff/celsi.toml blocks --corner CORNER`, CELSI_BLOCK_WORKERS=1, schematic block runs, the model
-fitted to them) trained delay 21 (centre 21), 9 (centre 9.5), 5 (centre 5.5) at tt, ss and ff in 2360,
-2318, 2282 word clocks, Vref 31 on every bit (centres 31.5), 4 cycles of word latency;
+The blocks bench trains with no offsets or skews: its runs at commit 331cc4b (later commits add one word
+clock, the state before the centre run is found, and change only the bounds, what a bound in the delay
+loop leaves, the flags' expression and reset values; these runs met no bound; not rerun) at the three
+corners (`signoff sim signoff/celsi.toml blocks --corner CORNER`, CELSI_BLOCK_WORKERS=1, schematic block
+runs, the model fitted to them) trained delay 21 (centre 21), 9 (centre 9.5), 5 (centre 5.5) at tt, ss
+and ff in 2360, 2318, 2282 word clocks, Vref 31 on every bit (centres 31.5), 4 cycles of word latency;
 training_delay_error_steps 0, 0.5, 0.5, training_vref_error_steps 0.5, 0.5, 0.5. Eye cut: yes (centre
 run 11..31), no (centre run 2..17), yes (centre run 0..11): at tt the run of full windows ends at code
 31 and at ff it starts at code 0, so their centres are biased by the trim's range.
