@@ -4,6 +4,12 @@
                                          $SIGNOFF_NETLIST, $SIGNOFF_CORNER, $SIGNOFF_VDD, $SIGNOFF_VTT)
     python3 -m celsi.blocks --params-only   the same, without the training (while designing)
 
+Before any block run, signoff's inputs are checked (celsi.ngspice.signoff_inputs): the corner is one of
+the locked limits file's, the header is that corner (its first line's process and temperature, its .temp,
+.param vdd and .param vtt), $SIGNOFF_VDD and $SIGNOFF_VTT are numbers equal to the corner's supplies,
+and the netlist is a file with a subcircuit; a refused input is one line on stderr and exit 1, and
+nothing is written.
+
 Steps: celsi.blockruns runs the decks of benches/model (and the channel's AC deck) in subfolders of
 $SIGNOFF_DIR in parallel, one ngspice thread each, and fits the parameters; they are checked
 (celsi.params: a value out of its physical range stops the bench) and written to params.json; a
@@ -16,14 +22,13 @@ non-zero with a message, after printing every figure that it has.
 
 import argparse
 import json
-import os
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from celsi import blockruns, dac, params
+from celsi import blockruns, dac, ngspice, params
 
 GENERATOR = "python3 -m celsi.blocks (block runs at {corner})"
 SUMMARY = {"dac_vref_v": "dac_vref", "stb_clk_e_s": "stb_clk_e", "stb_clk_o_s": "stb_clk_o"}
@@ -143,18 +148,19 @@ def train(params_path, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="block runs, the link model and training on it")
+    parser = ngspice.CommandParser(
+        prog="python3 -m celsi.blocks",
+        description="The blocks bench under signoff: block runs at the corner, the link model fitted to them "
+                    "and the logic trained on it. It reads $SIGNOFF_DIR, $SIGNOFF_HEADER, $SIGNOFF_NETLIST, "
+                    "$SIGNOFF_CORNER, $SIGNOFF_VDD and $SIGNOFF_VTT, and checks them against the locked "
+                    "corners before any block run.")
     parser.add_argument("--params-only", action="store_true", help="stop after the parameter file")
     args = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, cells = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd, vtt = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VTT"])
-    except (KeyError, ValueError) as error:
-        print(f"blocks: needs signoff's environment ($SIGNOFF_DIR, _HEADER, _NETLIST, _CORNER, _VDD, _VTT): "
-              f"{error}", file=sys.stderr)
-        return 1
+        inputs = ngspice.signoff_inputs()
+    except ngspice.InputError as error:
+        return ngspice.refuse("blocks", error)
+    folder, header, cells, corner, vdd, vtt = inputs
     try:
         doc, params_path, figures = fit(folder, header, cells, corner, vdd, vtt)
         print_figures(figures)
@@ -163,8 +169,7 @@ def main(argv=None):
             return 0
         print_figures(train(params_path, folder)[1])
     except BlocksError as error:
-        print(f"blocks: {error}", file=sys.stderr)
-        return 1
+        return ngspice.refuse("blocks", error)
     return 0
 
 

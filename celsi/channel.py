@@ -513,15 +513,27 @@ def plot_channel_loss(f, s21, png, title=""):
 
 
 def main(argv=None):
-    """python3 -m celsi.channel [--sections N] [--out FILE]: write the chan_3mm netlist."""
-    import argparse
-    parser = argparse.ArgumentParser(description=main.__doc__)
-    parser.add_argument("--sections", type=int, default=SECTIONS)
-    parser.add_argument("--out", default=str(NETLIST))
+    """python3 -m celsi.channel [--sections N] [--out FILE]: write the chan_3mm netlist (channel/chan_3mm.spice
+    by default). N must be a whole number of sections, 1 or more, and FILE's folder must exist; a refusal
+    is one line on stderr and a non-zero exit, with nothing written."""
+    parser = ngspice.CommandParser(prog="python3 -m celsi.channel", description=main.__doc__)
+    parser.add_argument("--sections", type=int, default=SECTIONS, help=f"pi sections along the line ({SECTIONS})")
+    parser.add_argument("--out", default=str(NETLIST), help="the netlist file to write")
     args = parser.parse_args(argv)
-    Path(args.out).write_text(netlist(args.sections))
+    out = Path(args.out)
+    try:
+        if args.sections < 1:
+            raise ngspice.InputError(f"--sections {args.sections}: 1 or more")
+        if out.is_dir() or not out.parent.is_dir():
+            raise ngspice.InputError(f"--out {out}: {'a folder' if out.is_dir() else 'its folder does not exist'}")
+        text = netlist(args.sections)
+        out.write_text(text)
+    except (ValueError, OSError) as error:
+        return ngspice.refuse("channel", error)
     print(f"wrote {args.out} ({args.sections} sections)")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    import sys
+    sys.exit(main())

@@ -95,17 +95,18 @@ def parse_log(text):
 
 
 def main(argv=None):
-    """python3 -m celsi.dac LOG: print the Vref figures of a dac_codes bench log."""
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m celsi.dac LOG", file=sys.stderr)
-        return 2
+    """python3 -m celsi.dac LOG: print the Vref figures of a dac_codes bench log. A missing, empty or
+    garbled log is one line on stderr and exit 1; a bad command line exit 2; --help prints the usage."""
+    from celsi import ngspice
+    parser = ngspice.CommandParser(prog="python3 -m celsi.dac", description=main.__doc__.split(":")[1].strip())
+    parser.add_argument("log", metavar="LOG", help="a benches/blocks/dac_codes.spice log (64 dac_code lines)")
+    args = parser.parse_args(argv)
     try:
-        values, vtt = parse_log(Path(argv[0]).read_text(errors="replace"))
+        path = ngspice.need_file(args.log, "log")
+        values, vtt = parse_log(path.read_text(errors="replace"))
         below, above = span_mv(values, vtt)
     except (OSError, ValueError) as error:
-        print(f"dac: {error}", file=sys.stderr)
-        return 1
+        return ngspice.refuse("dac", error)
     print(f"vref_below_vtt_mv = {below:.3f}")
     print(f"vref_above_vtt_mv = {above:.3f}")
     print(f"vref_reversals = {reversals(values)}")

@@ -3,11 +3,20 @@
     python3 -m celsi.datasheet build/signoff/celsi [README.md]
 
 It reads the run's spec/values.csv (row, where, value, unit, netlist) and spec/table.md (the status of
-each row), and the lane's command logs for the bit counts and CPU time, and rewrites the part of the
-README between the markers '<!-- results: begin -->' and '<!-- results: end -->'.
+each row), and the lane's and the blocks bench's command logs for the lane's and the blocks' tables, and
+rewrites the part of the README between the markers '<!-- results: begin -->' and '<!-- results: end -->'.
+
+Only a whole run is written (check_run): report.json there with a verdict of a whole run (not PARTIAL or
+ERROR), values.csv and table.md with their columns and every locked row (a row that the run measured has
+a value at each corner that it names), and the lane's and the blocks bench's command logs at every corner
+with every figure that their tables print. Anything short of that, or a README without its two markers,
+is refused in one line on stderr with exit 1, and the README is left as it was.
 """
 
 import csv
+import json
+import math
+import os
 import re
 import sys
 import tomllib
@@ -114,18 +123,137 @@ def table(folder):
     return "\n".join(lines)
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else "build/signoff/celsi")
-    readme = Path(argv[1] if len(argv) > 1 else ROOT / "README.md")
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        raise SystemExit(f"{readme} has no {BEGIN} ... {END} markers")
+VALUES_COLUMNS = ["row", "where", "value", "unit"]
+TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+WHOLE_VERDICTS = ("SIGNOFF PASS", "SIGNOFF OPEN", "SIGNOFF FAIL")
+
+
+class IncompleteRun(ValueError):
+    """The run folder is not a whole sign-off run's, or the README has no markers; the message says why."""
+
+
+def locked_corners_of_rows():
+    """{row: the corners it names} from the locked limits file (every corner where it names none)."""
+    table = tomllib.loads((ROOT / "signoff" / "celsi.limits.toml").read_text())
+    return {row["name"]: list(row.get("corners", CORNERS)) for row in table["spec"]}
+
+
+def _text(path, what):
+    if not path.is_file():
+        raise IncompleteRun(f"{what} {path}: no such file")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise IncompleteRun(f"{what} {path}: the file is empty")
+    return text
+
+
+def check_run(folder):
+    """IncompleteRun naming the first thing that makes the run folder less than a whole sign-off run's
+    (the module's docstring lists what is checked); None for a whole run."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise IncompleteRun(f"run folder {folder}: no such folder")
+    try:
+        report = json.loads(_text(folder / "report.json", "report"))
+    except json.JSONDecodeError as error:
+        raise IncompleteRun(f"report {folder / 'report.json'}: not JSON ({error})") from None
+    verdicts = [value for key, value in (report.items() if isinstance(report, dict) else ())
+                if key.lower() == "verdict"]
+    if len(verdicts) != 1 or not isinstance(verdicts[0], str):
+        raise IncompleteRun(f"report {folder / 'report.json'}: no verdict")
+    if not verdicts[0].strip().upper().startswith(WHOLE_VERDICTS):
+        raise IncompleteRun(f"report {folder / 'report.json'}: verdict {verdicts[0]!r} is not a whole run's "
+                            f"({', '.join(WHOLE_VERDICTS)})")
+    rows = locked_corners_of_rows()
+    values_path = folder / "spec" / "values.csv"
+    lines = _text(values_path, "values").splitlines()
+    entries = list(csv.DictReader(lines))
+    header = next(csv.reader(lines[:1]), [])
+    if [name for name in VALUES_COLUMNS if name not in header]:
+        raise IncompleteRun(f"values {values_path}: its first line {lines[0][:60]!r} lacks the columns "
+                            f"{', '.join(VALUES_COLUMNS)}")
+    if not entries:
+        raise IncompleteRun(f"values {values_path}: no rows under its column names")
+    seen = {}
+    for number, entry in enumerate(entries, start=2):
+        if None in entry or any(entry.get(name) is None for name in VALUES_COLUMNS):
+            raise IncompleteRun(f"values {values_path}: line {number} has {len(lines[number - 1].split(','))} "
+                                f"fields, not {len(header)}")
+        if entry["row"] not in rows:
+            raise IncompleteRun(f"values {values_path}: line {number} names row {entry['row']!r}, no locked row")
+        corner = (entry["where"].split() or [""])[0]
+        if corner not in CORNERS:
+            raise IncompleteRun(f"values {values_path}: line {number} names corner {corner!r}, no locked corner")
+        try:
+            value = float(entry["value"])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise IncompleteRun(f"values {values_path}: line {number}: value {entry['value']!r} is not a finite number")
+        seen.setdefault(entry["row"], set()).add(corner)
+    table_path = folder / "spec" / "table.md"
+    table_lines = _text(table_path, "table").splitlines()
+    if [cell.strip() for cell in table_lines[0].strip().strip("|").split("|")] != TABLE_COLUMNS:
+        raise IncompleteRun(f"table {table_path}: its first line is not the columns {' | '.join(TABLE_COLUMNS)}")
+    status = read_run(folder)[1]
+    for row, corners in rows.items():
+        if row not in status:
+            raise IncompleteRun(f"table {table_path}: row {row} is missing")
+        if status[row].startswith(("met", "missed")):
+            absent = [corner for corner in corners if corner not in seen.get(row, set())]
+            if absent:
+                raise IncompleteRun(f"values {values_path}: row {row} ({status[row]}) has no value at {', '.join(absent)}")
+    for bench, figures in (("lane", LANE_FIGURES), ("blocks", BLOCKS_FIGURES)):
+        for corner in CORNERS:
+            log = folder / "spec" / bench / corner / "command.log"
+            text = _text(log, f"the {bench} bench's log")
+            found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", text))
+            for figure, _ in figures:
+                if figure not in found:
+                    raise IncompleteRun(f"the {bench} bench's log {log}: no figure {figure}")
+                try:
+                    ok = math.isfinite(float(found[figure]))
+                except ValueError:
+                    ok = False
+                if not ok:
+                    raise IncompleteRun(f"the {bench} bench's log {log}: {figure} = {found[figure]!r} is not a number")
+
+
+def rewritten(text, readme, folder, table_text):
+    """The README's text with its results part replaced by table_text; IncompleteRun without its markers
+    (each once, begin before end)."""
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise IncompleteRun(f"{readme}: no single {BEGIN} ... {END} pair of markers")
     head, rest = text.split(BEGIN, 1)
     tail = rest.split(END, 1)[1]
-    note = f"<!-- written by python3 -m celsi.datasheet from {folder.as_posix()} -->"
-    readme.write_text(f"{head}{BEGIN}\n{note}\n{table(folder)}\n{END}{tail}")
+    note = f"<!-- written by python3 -m celsi.datasheet from {Path(folder).as_posix()} -->"
+    return f"{head}{BEGIN}\n{note}\n{table_text}\n{END}{tail}"
+
+
+def main(argv=None):
+    parser = ngspice.CommandParser(prog="python3 -m celsi.datasheet", description=__doc__.strip().split("\n")[0],
+                                   epilog="Only a whole sign-off run's folder is written (see the module's "
+                                          "docstring: celsi/datasheet.py).")
+    parser.add_argument("folder", nargs="?", default="build/signoff/celsi",
+                        help="a whole signoff run's folder (build/signoff/celsi)")
+    parser.add_argument("readme", nargs="?", default=str(ROOT / "README.md"), help="the README to rewrite")
+    args = parser.parse_args(argv)
+    folder, readme = Path(args.folder), Path(args.readme)
+    try:
+        if not readme.is_file():
+            raise IncompleteRun(f"{readme}: no such file")
+        text = readme.read_text()
+        rewritten(text, readme, folder, "")                # the markers, before the run is read
+        check_run(folder)
+        new = rewritten(text, readme, folder, table(folder))
+        scratch = readme.with_name(f".{readme.name}.datasheet")
+        scratch.write_text(new)
+        os.replace(scratch, readme)
+    except (IncompleteRun, ValueError, KeyError, OSError) as error:
+        return ngspice.refuse("datasheet", error)
+    print(f"datasheet: wrote the results of {folder} into {readme}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -549,16 +549,50 @@ def model_comparison(params_path, streams, figures, vref_codes, words):
 
 
 def design_header(path):
-    """A design run's model header: a header.spice that a signoff run wrote (signoff sim writes one in each
-    run folder); the project writes no corner header of its own."""
+    """A design run's model header and its locked corner: (path, corner name). The header is a header.spice
+    that a signoff run of a command bench wrote (signoff sim writes one in the bench's run folder); the
+    project writes no corner header of its own. LaneError where it is missing or is no locked corner."""
     path = Path(path)
     if not path.is_file():
         raise LaneError(f"no header {path}: give --header, a header.spice of a signoff sim run at the corner")
-    return path
+    try:
+        return path, ngspice.header_corner(path)
+    except ngspice.InputError as error:
+        raise LaneError(str(error)) from None
+
+
+def check_arguments(args):
+    """The command line's checks, all made before anything is copied or run: LaneError naming the first
+    that fails."""
+    if not 1 <= args.bits <= BITS:
+        raise LaneError(f"--bits {args.bits}: 1 .. {BITS}")
+    if args.words < MIN_WORDS:
+        raise LaneError(f"--words {args.words}: at least {MIN_WORDS} (one PRBS7 period after the settling time)")
+    if args.trim is not None and not 0 <= args.trim <= 31:
+        raise LaneError(f"--trim {args.trim}: a strobe delay code 0 .. 31")
+    if args.vref is not None and not 0 <= args.vref <= 63:
+        raise LaneError(f"--vref {args.vref}: a Vref code 0 .. 63")
+    if args.transistors and not args.standins:
+        raise LaneError("--transistors is for --standins runs")
+    unknown = [name for name in transistor_blocks(args.transistors) if name not in LEAVES]
+    if unknown:
+        raise LaneError(f"--transistors: {', '.join(unknown)} no leaf block; the leaves are {', '.join(LEAVES)}")
+    if args.out is not None and Path(args.out).exists() and not Path(args.out).is_dir():
+        raise LaneError(f"--out {args.out}: a file, not a folder")
+
+
+def transistor_blocks(text):
+    """The blocks that --transistors names: 'all' for every leaf, else the names between its commas."""
+    return list(LEAVES) if text == "all" else [name.strip() for name in text.split(",") if name.strip()]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="PRBS7 through the CELSI byte lane in ngspice")
+    parser = ngspice.CommandParser(
+        prog="python3 -m celsi.lane",
+        description="PRBS7 through the CELSI byte lane in ngspice. Under signoff (bench lane) it reads "
+                    "$SIGNOFF_DIR, $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_CORNER, $SIGNOFF_VDD and "
+                    "$SIGNOFF_VTT, checked against the locked corners before any run; outside signoff it "
+                    "runs on the behavioural stand-ins (--standins) with fixed codes.")
     parser.add_argument("--standins", action="store_true", help="behavioural stand-ins in place of the cells")
     parser.add_argument("--transistors", default="",
                         help="with --standins: blocks (commas, or 'all') run as transistors")
@@ -571,37 +605,36 @@ def main(argv=None):
     parser.add_argument("--whole", action="store_true",
                         help="while designing: every bit in one ngspice run, in place of the parts side by side")
     parser.add_argument("--words", type=int, default=WORDS, help=f"words sent on each bit (at least {MIN_WORDS})")
-    parser.add_argument("--header", default=None, help="while designing: a header.spice of a signoff sim run")
+    parser.add_argument("--header", default=None,
+                        help="while designing: a header.spice of a signoff sim run of a command bench (its "
+                             "corner is the locked corner that it is); by default OUT/header.spice")
     parser.add_argument("--out", default=None, help="run folder, when not run by signoff")
     args = parser.parse_args(argv)
     try:
+        # Every input is checked before a folder is made, a file copied or a block run started.
         signed = bool(os.environ.get("SIGNOFF_DIR"))
         if signed:
-            if args.standins or args.trim is not None or args.vref is not None or args.bits != BITS or args.whole:
+            if args.standins or args.trim is not None or args.vref is not None or args.bits != BITS or args.whole \
+                    or args.transistors or args.words != WORDS or args.header or args.out:
                 raise LaneError("under signoff the lane runs every block as transistors, all eight bits, on the "
-                                "codes that training found: --standins, --trim, --vref, --bits and --whole are for "
-                                "design runs")
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            header, cells = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-            vdd, vtt = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VTT"])
-            corner = os.environ["SIGNOFF_CORNER"]
+                                "codes that training found: --standins, --transistors, --trim, --vref, --bits, "
+                                "--whole, --words, --header and --out are for design runs")
+            try:
+                folder, header, cells, corner, vdd, vtt = ngspice.signoff_inputs()
+            except ngspice.InputError as error:
+                raise LaneError(str(error)) from None
         else:
             if not args.standins:
                 raise LaneError("outside signoff, give --standins (the transistor lane runs through signoff sim)")
             if args.trim is None or args.vref is None:
                 raise LaneError("a design run takes fixed codes: give --trim and --vref")
+        check_arguments(args)
+        if not signed:
             folder = Path(args.out or ROOT / "build" / "lane" / "standins")
+            header, corner = design_header(args.header or folder / "header.spice")
+            vdd, vtt = ngspice.CORNERS[corner].vdd, ngspice.CORNERS[corner].vtt
             folder.mkdir(parents=True, exist_ok=True)
-            header = design_header(args.header or folder / "header.spice")
-            corner_line = header.read_text().splitlines()[0]
-            values = dict(line.split()[1].split("=") for line in header.read_text().splitlines()
-                          if line.startswith(".param vdd=") or line.startswith(".param vtt="))
-            vdd, vtt = float(values["vdd"]), float(values["vtt"])
-            corner = corner_line.lstrip("* ").strip()
-            chosen = list(LEAVES) if args.transistors == "all" else [name for name in args.transistors.split(",") if name]
-            cells = mixed_cells(folder / "mixed_cells.spice", chosen)
-        if not 1 <= args.bits <= BITS:
-            raise LaneError(f"--bits {args.bits}: 1 .. {BITS}")
+            cells = mixed_cells(folder / "mixed_cells.spice", transistor_blocks(args.transistors))
         if signed:
             # the bench blocks' own steps: block runs at this corner, the model, the logic trained on it
             # (their wall time is printed: the specification allows them 5 minutes of each corner's lane)
@@ -631,8 +664,7 @@ def main(argv=None):
             figures["blocks_and_training_wall_s"] = trained["wall_s"]
     except (LaneError, blocks.BlocksError, model.ModelError, params.ParamsError, ngspice.SimulationFailed,
             waves.MeasurementError, KeyError, OSError) as error:
-        print(f"lane: {error}", file=sys.stderr)
-        return 1
+        return ngspice.refuse("lane", error)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

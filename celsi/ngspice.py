@@ -1,10 +1,22 @@
 """Runs a plain ngspice deck in a run folder with one thread, and reads the corners of the locked file.
 
-The model header of every run is signoff's ($SIGNOFF_HEADER, a header.spice that each signoff run
-writes in its folder): the project writes no corner header of its own. CORNERS are the locked limits
-file's [[corner]] tables, for the tables and plots that name them.
+The model header of every run is signoff's ($SIGNOFF_HEADER, a header.spice that each signoff command
+bench's run writes in its folder): the project writes no corner header of its own. CORNERS are the
+locked limits file's [[corner]] tables, for the tables and plots that name them.
+
+The commands' input checks live here too, so that each command refuses a bad input before it copies or
+simulates anything, in one line on stderr and a non-zero exit:
+- read_header() reads a signoff corner header: its first line '* run at PROCESS, VDD V, TEMP C'
+  (', res R, cap C' where the passives are not typical), its .temp, .param vdd and .param vtt lines;
+- header_corner() names the locked corner that a header is, check_corner() checks a corner's name, a
+  header and the supplies given against the locked corner of that name;
+- signoff_inputs() reads and checks what signoff passes a command bench ($SIGNOFF_DIR, _HEADER,
+  _NETLIST, _CORNER, _VDD, _VTT, and _PROCESS and _TEMP where set);
+- CommandParser is argparse with a bad command line refused in one line (--help prints the usage, exit 0).
 """
 
+import argparse
+import math
 import os
 import re
 import subprocess
@@ -79,22 +91,193 @@ def run(deck, folder, timeout_steps=None):
     return text
 
 
+class InputError(ValueError):
+    """A command's input is missing, empty, short or garbled; the message says which, in one line."""
+
+
+class CommandParser(argparse.ArgumentParser):
+    """argparse for the project's commands: a bad command line ends in one line on stderr,
+    'PROG: MESSAGE (see --help)', and exit 2; --help prints the usage and exits 0."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {one_line(message)} (see --help)\n")
+
+
+def one_line(message):
+    """A message as one line: its line breaks joined with '; '."""
+    return "; ".join(part.strip() for part in str(message).splitlines() if part.strip()) or "failed"
+
+
+def refuse(name, error):
+    """Print 'name: message' on stderr as one line; return 1, the commands' exit status for a refusal.
+    A KeyError, whose text is only the key, is said as a missing one."""
+    import sys
+    if isinstance(error, KeyError):
+        error = f"no entry {error.args[0]!r} where one is needed" if error.args else "a missing entry"
+    print(f"{name}: {one_line(error)}", file=sys.stderr)
+    return 1
+
+
+def need_file(path, what):
+    """Path(path) where it names a file that holds text other than blanks, else InputError."""
+    if path is None or str(path) == "":
+        raise InputError(f"no {what} given")
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{what} {path}: no such file")
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise InputError(f"{what} {path}: can't be read ({error.strerror})") from None
+    if not text.strip():
+        raise InputError(f"{what} {path}: the file is empty")
+    return path
+
+
+def number(text, what):
+    """A finite float from text, else InputError naming what it is."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise InputError(f"{what} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise InputError(f"{what} {text!r} is not a finite number")
+    return value
+
+
+# The first line of signoff's corner header: "* run at ss, 1.71 V, 125 C, res high, cap high".
+HEADER_FIRST_LINE = re.compile(r"^\*\s*run at (\w+), (\S+) V, (\S+) C(?:, res (\w+), cap (\w+))?\s*$")
+# Two figures of one corner agree to this (V or C): the files print them with a few digits.
+SAME = 1e-6
+
+
+def read_header(path):
+    """A signoff corner header as a Corner (process, vdd, temp, passives, vtt), from its first line and its
+    .temp, .param vdd and .param vtt lines, each of which must be there once and agree with the first
+    line; InputError where the file is missing or empty or a line is missing, repeated, not a number or at
+    odds with another."""
+    path = need_file(path, "corner header")
+    lines = path.read_text(errors="replace").splitlines()
+    first = HEADER_FIRST_LINE.match(lines[0].strip()) if lines else None
+    if not first:
+        raise InputError(f"corner header {path}: its first line is not signoff's '* run at PROCESS, VDD V, "
+                         f"TEMP C' ({lines[0][:60]!r})")
+    process, vdd_text, temp_text, res, cap = first.groups()
+    if res != cap:
+        raise InputError(f"corner header {path}: res {res} and cap {cap} differ (they move together on this kit)")
+
+    def one(pattern, what):
+        found = [m.group(1) for m in (re.match(pattern, line.strip(), re.I) for line in lines) if m]
+        if len(found) != 1:
+            raise InputError(f"corner header {path}: {len(found)} lines {what} (one expected)")
+        return number(found[0], f"corner header {path}: {what}")
+    temp, vdd = one(r"^\.temp\s+(\S+)$", ".temp"), one(r"^\.param\s+vdd\s*=\s*(\S+)$", ".param vdd")
+    vtt = one(r"^\.param\s+vtt\s*=\s*(\S+)$", ".param vtt")
+    for value, text, what in ((vdd, vdd_text, ".param vdd"), (temp, temp_text, ".temp")):
+        if abs(value - number(text, f"corner header {path}: the first line's {what[-4:].strip('. ')}")) > SAME:
+            raise InputError(f"corner header {path}: {what} {value:g} is not the first line's {text}")
+    return Corner(process, vdd, temp, res or "typ", vtt)
+
+
+def header_corner(path, corners=None):
+    """The name of the locked corner that the header at path is (process, supplies, temperature and
+    passives), else InputError."""
+    corners = CORNERS if corners is None else corners
+    found = read_header(path)
+    for name, corner in corners.items():
+        if found.process == corner.process and found.passives == corner.passives and all(
+                abs(a - b) <= SAME for a, b in ((found.vdd, corner.vdd), (found.temp, corner.temp),
+                                                 (found.vtt, corner.vtt))):
+            return name
+    raise InputError(f"corner header {path}: {found.process}, {found.vdd:g} V, {found.temp:g} C, vtt "
+                     f"{found.vtt:g} V, passives {found.passives} is none of the locked corners "
+                     f"({', '.join(corners)})")
+
+
+def check_corner(name, header, vdd=None, vtt=None, corners=None):
+    """The locked Corner `name`, once the header at `header` is that corner and vdd and vtt (where given,
+    V) are its supplies; InputError naming the first that is not."""
+    corners = CORNERS if corners is None else corners
+    if name not in corners:
+        raise InputError(f"corner {name!r} is none of the locked corners ({', '.join(corners)})")
+    corner = corners[name]
+    found = header_corner(header, corners)
+    if found != name:
+        raise InputError(f"corner header {header} is corner {found}, not {name}")
+    for value, expected, what in ((vdd, corner.vdd, "vdd"), (vtt, corner.vtt, "vtt")):
+        if value is not None and abs(value - expected) > SAME:
+            raise InputError(f"{what} {value:g} V is not corner {name}'s {expected:g} V")
+    return corner
+
+
+class SignoffInputs(NamedTuple):
+    """What signoff passes a command bench, checked: run folder, header, cells netlist, corner, supplies."""
+    folder: Path
+    header: Path
+    cells: Path
+    corner: str
+    vdd: float
+    vtt: float
+
+
+SIGNOFF_NAMES = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VTT")
+
+
+def signoff_inputs(environ=None):
+    """The command bench's inputs from signoff's environment, each checked before any run: the variables
+    set and not empty, the run folder there, the header a corner header and the netlist a file with a
+    .subckt, the corner a locked one that the header is, $SIGNOFF_VDD and $SIGNOFF_VTT numbers equal to
+    that corner's vdd and vtt (and $SIGNOFF_PROCESS and $SIGNOFF_TEMP, where set, its process and
+    temperature). InputError naming the first that fails."""
+    environ = os.environ if environ is None else environ
+    missing = [name for name in SIGNOFF_NAMES if not environ.get(name, "").strip()]
+    if missing:
+        raise InputError(f"needs signoff's environment: ${', $'.join(missing)} not set")
+    folder = Path(environ["SIGNOFF_DIR"])
+    if not folder.is_dir():
+        raise InputError(f"$SIGNOFF_DIR {folder}: no such folder")
+    vdd, vtt = number(environ["SIGNOFF_VDD"], "$SIGNOFF_VDD"), number(environ["SIGNOFF_VTT"], "$SIGNOFF_VTT")
+    corner_name = environ["SIGNOFF_CORNER"]
+    header = need_file(environ["SIGNOFF_HEADER"], "$SIGNOFF_HEADER")
+    cells = need_file(environ["SIGNOFF_NETLIST"], "$SIGNOFF_NETLIST")
+    if not re.search(r"(?im)^\s*\.subckt\s", cells.read_text(errors="replace")):
+        raise InputError(f"$SIGNOFF_NETLIST {cells}: no .subckt in the file")
+    corner = check_corner(corner_name, header, vdd, vtt)
+    if environ.get("SIGNOFF_PROCESS") and environ["SIGNOFF_PROCESS"] != corner.process:
+        raise InputError(f"$SIGNOFF_PROCESS {environ['SIGNOFF_PROCESS']} is not corner {corner_name}'s {corner.process}")
+    if environ.get("SIGNOFF_TEMP") and abs(number(environ["SIGNOFF_TEMP"], "$SIGNOFF_TEMP") - corner.temp) > SAME:
+        raise InputError(f"$SIGNOFF_TEMP {environ['SIGNOFF_TEMP']} is not corner {corner_name}'s {corner.temp:g}")
+    return SignoffInputs(folder, header, cells, corner_name, vdd, vtt)
+
+
 def main(argv=None):
-    """python3 -m celsi.ngspice DECK --header HEADER [--out FOLDER]: runs DECK in FOLDER beside a copy of
-    HEADER (a header.spice that a signoff run wrote at the corner)."""
-    import argparse
+    """python3 -m celsi.ngspice DECK --header HEADER [--out FOLDER]: runs DECK in FOLDER (build/run/DECK's
+    name by default) beside a copy of HEADER, a corner header that a signoff run wrote (the header.spice
+    of a signoff sim run of a command bench, such as blocks). The deck and the header are checked first
+    (the header must be one of the locked corners); a refused input or a failed run is one line on
+    stderr and exit 1."""
     import shutil
-    parser = argparse.ArgumentParser(description=main.__doc__)
-    parser.add_argument("deck")
-    parser.add_argument("--header", required=True, help="a signoff run's header.spice")
-    parser.add_argument("--out", default=None)
+    parser = CommandParser(prog="python3 -m celsi.ngspice", description=main.__doc__)
+    parser.add_argument("deck", help="a plain ngspice deck")
+    parser.add_argument("--header", required=True, help="a signoff run's header.spice at the corner")
+    parser.add_argument("--out", default=None, help="the run folder (build/run/DECK's name by default)")
     args = parser.parse_args(argv)
-    out = Path(args.out or Path("build/run") / Path(args.deck).stem)
-    out.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(args.header, out / "header.spice")
-    text = run(args.deck, out)
+    try:
+        deck = need_file(args.deck, "deck")
+        corner = header_corner(args.header)
+        out = Path(args.out or Path("build/run") / deck.stem)
+        if out.exists() and not out.is_dir():
+            raise InputError(f"--out {out}: a file, not a folder")
+        out.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(args.header, out / "header.spice")
+        text = run(deck, out)
+    except (InputError, SimulationFailed, OSError) as error:
+        return refuse("ngspice", error)
     print(text[-4000:])
+    print(f"ngspice: ran {deck} at {corner} in {out}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    import sys
+    sys.exit(main())

@@ -8,7 +8,6 @@ blocks (or the lane's own blocks/ subfolder), whose training.json holds the trai
 model and whose block runs hold the channel's S21 (chan_ac). Each PNG's title names the run that made it.
 """
 
-import argparse
 from pathlib import Path
 
 import matplotlib
@@ -78,26 +77,58 @@ def plot_training(result_path, png, title=""):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    """The three PNGs from a lane run and a blocks run. Every input is read and checked first (the lane's
+    part holding data bit 0, the channel's S21, the training's trace, the corner); the PNGs are drawn in a
+    temporary folder and moved into --out only when all three are made, so a refused or failed input
+    writes nothing there. A refusal is one line on stderr and exit 1."""
+    import json
+    import shutil
+    import tempfile
+    parser = ngspice.CommandParser(prog="python3 -m celsi.plots", description=__doc__.split("\n")[0],
+                                   epilog=main.__doc__)
     parser.add_argument("--lane", required=True, help="a lane run folder (its parts' folders part0, part1, ... hold lane.dat)")
     parser.add_argument("--blocks", required=True, help="a blocks run folder holding training.json")
     parser.add_argument("--out", default="docs/img")
     parser.add_argument("--corner", default="tt_025C_1v80")
     parser.add_argument("--run", default="", help="the command that made RUN_FOLDER, for the eye's title")
     args = parser.parse_args(argv)
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
     from celsi import channel
-    blocks_run = f"block runs at {args.corner} of {args.run or Path(args.blocks).as_posix()}"
-    f, s21 = channel.read_s21(Path(args.blocks) / "runs" / "chan_ac" / channel.AC_FILE)
-    channel.plot_channel_loss(f, s21, out / "channel_loss.png",
-                              title=f"ngspice AC of channel/chan_3mm.spice\n{blocks_run}")
-    plot_eye(args.lane, out / "eye_tt.png", ngspice.CORNERS[args.corner].vdd,
-             title=f"data bit 0 at the receiver pad, transistor lane (schematic), {args.corner}\n"
-                   f"run: {args.run or Path(args.lane).as_posix()}")
-    plot_training(Path(args.blocks) / "training.json", out / "training.png",
-                  title=f"training of the logic on the link model (Icarus, cocotb)\n{blocks_run}")
+    out = Path(args.out)
+    try:
+        if args.corner not in ngspice.CORNERS:
+            raise ngspice.InputError(f"--corner {args.corner!r} is none of the locked corners ({', '.join(ngspice.CORNERS)})")
+        for folder, what in ((args.lane, "--lane"), (args.blocks, "--blocks")):
+            if not Path(folder).is_dir():
+                raise ngspice.InputError(f"{what} {folder}: no such folder")
+        if out.exists() and not out.is_dir():
+            raise ngspice.InputError(f"--out {out}: a file, not a folder")
+        lane_data = waves.read_wrdata(lane.part_folder(args.lane, 0) / "lane.dat")
+        waves.need(lane_data, ["time", "v(rx0)", "v(xrx0.vref)", "v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)"])
+        f, s21 = channel.read_s21(Path(args.blocks) / "runs" / "chan_ac" / channel.AC_FILE)
+        result_path = ngspice.need_file(Path(args.blocks) / "training.json", "training result")
+        try:
+            json.loads(result_path.read_text())["trace"]
+        except (ValueError, KeyError, TypeError) as error:
+            raise ngspice.InputError(f"training result {result_path}: no trace ({error})") from None
+        blocks_run = f"block runs at {args.corner} of {args.run or Path(args.blocks).as_posix()}"
+        with tempfile.TemporaryDirectory(prefix="celsi_plots_") as scratch:
+            scratch = Path(scratch)
+            channel.plot_channel_loss(f, s21, scratch / "channel_loss.png",
+                                      title=f"ngspice AC of channel/chan_3mm.spice\n{blocks_run}")
+            plot_eye(args.lane, scratch / "eye_tt.png", ngspice.CORNERS[args.corner].vdd,
+                     title=f"data bit 0 at the receiver pad, transistor lane (schematic), {args.corner}\n"
+                           f"run: {args.run or Path(args.lane).as_posix()}")
+            plot_training(result_path, scratch / "training.png",
+                          title=f"training of the logic on the link model (Icarus, cocotb)\n{blocks_run}")
+            out.mkdir(parents=True, exist_ok=True)
+            for png in ("channel_loss.png", "eye_tt.png", "training.png"):
+                shutil.move(str(scratch / png), str(out / png))
+    except (ngspice.InputError, lane.LaneError, waves.MeasurementError, ValueError, KeyError, OSError) as error:
+        return ngspice.refuse("plots", error)
+    print(f"plots: wrote channel_loss.png, eye_tt.png and training.png in {out}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    import sys
+    sys.exit(main())

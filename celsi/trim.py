@@ -215,34 +215,36 @@ def main(argv=None):
     python3 -m celsi.trim [LOG] prints step_max_ps, range_ps and reversals of a trim bench log; without
     LOG it reads run.log in $SIGNOFF_DIR, the log of the run that signoff has just made (the trim bench's
     post script); with neither, it fails. python3 -m celsi.trim --path LOG prints path_figures() of the
-    strobe-path block deck's log.
+    strobe-path block deck's log. A missing, empty or garbled log is one line on stderr and exit 1; a
+    bad command line exit 2; --help prints the usage and exits 0.
     """
-    argv = list(sys.argv[1:] if argv is None else argv)
-    path_mode = bool(argv) and argv[0] == "--path"
-    if path_mode:
-        argv = argv[1:]
-        if len(argv) != 1:
-            print("usage: python3 -m celsi.trim --path LOG", file=sys.stderr)
-            return 2
-    if len(argv) > 1:
-        print("usage: python3 -m celsi.trim [LOG] | --path LOG", file=sys.stderr)
+    from celsi import ngspice
+    parser = ngspice.CommandParser(prog="python3 -m celsi.trim", description=main.__doc__.split("\n")[0],
+                                   epilog="Without LOG and --path: run.log of $SIGNOFF_DIR (the trim bench's post).")
+    parser.add_argument("log", nargs="?", metavar="LOG", help="a trim bench log (lines 'trim_code K delay_ps D')")
+    parser.add_argument("--path", metavar="LOG", default=None, help="a strobe-path block deck's log")
+    args = parser.parse_args(argv)
+    path_mode = args.path is not None
+    if path_mode and args.log is not None:
+        print("python3 -m celsi.trim: give LOG or --path LOG, not both (see --help)", file=sys.stderr)
         return 2
-    if argv:
-        path = Path(argv[0])
+    if path_mode:
+        path = Path(args.path)
+    elif args.log is not None:
+        path = Path(args.log)
     elif os.environ.get("SIGNOFF_DIR"):
         path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
     else:
-        print("trim: no LOG given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
+        return ngspice.refuse("trim", "no LOG given and SIGNOFF_DIR is not set")
     try:
+        ngspice.need_file(path, "log")
         text = path.read_text(errors="replace")
         if path_mode:
             result = path_figures(*parse_path_log(text))
         else:
             result = figures(parse_log(text))
     except (OSError, ValueError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        return 1
+        return ngspice.refuse("trim", error)
     if path_mode:
         for name, value in result.items():
             print(f"{name} = {value:.3f}")
