@@ -45,7 +45,7 @@ from pathlib import Path
 
 import numpy as np
 
-from celsi import blocks, energy, eye, latency, model, ngspice, params, prbs, waves
+from celsi import energy, eye, latency, ngspice, params, prbs, waves
 from celsi.sources import pwl, stepped
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -528,6 +528,7 @@ def model_comparison(params_path, streams, figures, vref_codes, words):
     the same eye as the transistors' (celsi.eye), over the bits after the settling time:
         error_pct = |model - transistors| / transistors * 100        (%), height and width alike
     """
+    from celsi import model
     m = model.LinkModel(params.load(params_path))
     t = np.arange(0.0, T0_S + words * WORD_S, STEP_S)
     eyes = []
@@ -633,8 +634,12 @@ def main(argv=None):
             folder = Path(args.out or ROOT / "build" / "lane" / "standins")
             header, corner = design_header(args.header or folder / "header.spice")
             vdd, vtt = ngspice.CORNERS[corner].vdd, ngspice.CORNERS[corner].vtt
-            folder.mkdir(parents=True, exist_ok=True)
-            cells = mixed_cells(folder / "mixed_cells.spice", transistor_blocks(args.transistors))
+    except LaneError as error:
+        return ngspice.refuse("lane", error)
+    # the block runs, the model and the training are loaded only once the inputs have passed (scipy's
+    # import alone takes a second or two)
+    from celsi import blocks, model
+    try:
         if signed:
             # the bench blocks' own steps: block runs at this corner, the model, the logic trained on it
             # (their wall time is printed: the specification allows them 5 minutes of each corner's lane)
@@ -649,6 +654,8 @@ def main(argv=None):
                        "wall_s": time.monotonic() - started}
             trim, vref_codes = int(found["delay_code"]), [int(code) for code in found["vref_codes"]]
         else:
+            folder.mkdir(parents=True, exist_ok=True)
+            cells = mixed_cells(folder / "mixed_cells.spice", transistor_blocks(args.transistors))
             trained = None
             trim, vref_codes = args.trim, [args.vref] * args.bits
         # the parts side by side (PARTS); a design run of fewer bits, or --whole, is one run of its bits

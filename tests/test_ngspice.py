@@ -39,3 +39,78 @@ def test_printed_values_come_in_order_and_only_from_their_own_lines():
     log = "x = 1\nprefix x = 9\nx = 2.5e-3  \nxx = 7\nx=3\n"
     assert ngspice.printed(log, "x") == ["1", "2.5e-3", "3"]
     assert ngspice.printed(log, "y") == []
+
+
+# ---- corner headers and signoff's environment, against the locked corners --------------------------
+
+def write_header(path, first, temp="25", vdd="1.8", vtt="0.9"):
+    """A header in the layout of signoff's (first line, .temp, .param vdd, .param vtt), without the kit."""
+    path.write_text(f"{first}\n.option seed=1 \n.temp {temp}\n.param vdd={vdd}\n.param vtt={vtt}\n")
+    return path
+
+
+def test_each_locked_corners_header_reads_as_that_corner(tmp_path):
+    headers = {"tt_025C_1v80": ("* run at tt, 1.8 V, 25 C", "25", "1.8", "0.9"),
+               "ss_125C_1v71": ("* run at ss, 1.71 V, 125 C, res high, cap high", "125", "1.71", "0.855"),
+               "ff_n40C_1v89": ("* run at ff, 1.89 V, -40 C, res low, cap low", "-40", "1.89", "0.945")}
+    for name, fields in headers.items():
+        path = write_header(tmp_path / f"{name}.spice", *fields)
+        assert ngspice.read_header(path) == ngspice.CORNERS[name]
+        assert ngspice.header_corner(path) == name
+        assert ngspice.check_corner(name, path, ngspice.CORNERS[name].vdd, ngspice.CORNERS[name].vtt) == \
+            ngspice.CORNERS[name]
+
+
+@pytest.mark.parametrize("fields, words", [
+    (("* run at tt, 1.8 V, 25 C, res high, cap low", "25", "1.8", "0.9"), "res high and cap low"),
+    (("* run at tt, 1.8 V, 25 C", "27", "1.8", "0.9"), ".temp 27"),
+    (("* run at tt, 1.8 V, 25 C", "25", "1.71", "0.9"), ".param vdd 1.71"),
+    (("* run at tt, 1.8 V, 25 C", "25", "1.8", "x"), "not a number"),
+    (("* corner tt", "25", "1.8", "0.9"), "first line"),
+])
+def test_a_garbled_header_is_refused(tmp_path, fields, words):
+    with pytest.raises(ngspice.InputError, match=words.replace(".", r"\.")):
+        ngspice.read_header(write_header(tmp_path / "h.spice", *fields))
+
+
+def test_a_header_of_no_locked_corner_and_supplies_of_another_are_refused(tmp_path):
+    # the tt header at the ss corner's vtt: a header of no locked corner
+    odd = write_header(tmp_path / "odd.spice", "* run at tt, 1.8 V, 25 C", vtt="0.855")
+    with pytest.raises(ngspice.InputError, match="none of the locked corners"):
+        ngspice.header_corner(odd)
+    tt = write_header(tmp_path / "tt.spice", "* run at tt, 1.8 V, 25 C")
+    with pytest.raises(ngspice.InputError, match="is corner tt_025C_1v80, not ss_125C_1v71"):
+        ngspice.check_corner("ss_125C_1v71", tt)
+    # vdd and vtt each checked, in both orders of a wrong one
+    with pytest.raises(ngspice.InputError, match="vdd 1.89 V"):
+        ngspice.check_corner("tt_025C_1v80", tt, 1.89, 0.9)
+    with pytest.raises(ngspice.InputError, match="vtt 0.945 V"):
+        ngspice.check_corner("tt_025C_1v80", tt, 1.8, 0.945)
+    with pytest.raises(ngspice.InputError, match="nokit"):
+        ngspice.check_corner("nokit_025C_1v80", tt)
+
+
+def test_signoff_inputs_of_a_good_environment(tmp_path):
+    header = write_header(tmp_path / "header.spice", "* run at ss, 1.71 V, 125 C, res high, cap high", "125",
+                          "1.71", "0.855")
+    (tmp_path / "cells.spice").write_text(".subckt nokit_cell a b\nr1 a b 1k\n.ends nokit_cell\n")
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+           "SIGNOFF_CORNER": "ss_125C_1v71", "SIGNOFF_VDD": "1.71", "SIGNOFF_VTT": "0.855", "SIGNOFF_PROCESS": "ss",
+           "SIGNOFF_TEMP": "125"}
+    found = ngspice.signoff_inputs(env)
+    assert found == ngspice.SignoffInputs(tmp_path, header, tmp_path / "cells.spice", "ss_125C_1v71", 1.71, 0.855)
+    for name, value, words in (("SIGNOFF_VDD", "nan", "not a finite number"), ("SIGNOFF_VDD", "1.8", "vdd 1.8 V"),
+                               ("SIGNOFF_VTT", "", "$SIGNOFF_VTT not set"), ("SIGNOFF_CORNER", "tt_025C_1v80",
+                                                                             "not tt_025C_1v80")):
+        with pytest.raises(ngspice.InputError, match=words.replace("$", r"\$").replace(".", r"\.")):
+            ngspice.signoff_inputs(env | {name: value})
+
+
+def test_the_command_parser_refuses_in_one_line(capsys):
+    parser = ngspice.CommandParser(prog="python3 -m celsi.nokit")
+    parser.add_argument("--count", type=int, required=True)
+    with pytest.raises(SystemExit) as stop:
+        parser.parse_args(["--count", "two"])
+    assert stop.value.code == 2
+    assert capsys.readouterr().err == "python3 -m celsi.nokit: argument --count: invalid int value: 'two' (see --help)\n"
+    assert ngspice.one_line("first\n\n second \n") == "first; second"

@@ -1,0 +1,487 @@
+"""Every command (python3 -m celsi.X) on bad input: one line on stderr, a non-zero exit, nothing written.
+
+Each case runs the command as signoff or a designer would, in a subprocess from the project's root, and
+checks the exit code, that stderr is exactly one line naming what is wrong, and that the run folder,
+the output folder or the README is as it was. --help prints the usage and exits 0 for every command.
+The corner headers, netlists and run folders are written here by the tests, in signoff's layout (the
+header's first line, .temp, .param vdd and .param vtt; no kit include, which no check reads), so no
+simulation is made: a command that got past its checks would start ngspice, and its run folder would
+then not be empty.
+"""
+
+import csv
+import json
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from celsi import datasheet, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+COMMANDS = ["lane", "blocks", "ngspice", "trim", "dac", "plots", "datasheet", "channel"]
+
+
+def command(module, *args, env=None, cwd=ROOT):
+    """python3 -m celsi.MODULE ARGS in cwd, with the environment `env` in place of signoff's variables."""
+    base = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    return subprocess.run([sys.executable, "-m", f"celsi.{module}", *map(str, args)], cwd=cwd,
+                          env=base | (env or {}), capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
+def refused(result, *words):
+    """The command refused: non-zero exit, one line on stderr holding each of words, nothing on stdout."""
+    lines = result.stderr.splitlines()
+    assert result.returncode != 0, result.stdout + result.stderr
+    assert len(lines) == 1, result.stderr
+    assert "Traceback" not in result.stderr
+    for word in words:
+        assert word in lines[0], lines[0]
+    assert result.stdout == ""
+    return lines[0]
+
+
+def listing(folder):
+    """Every file and folder under folder, as sorted relative paths (a folder not there: None)."""
+    folder = Path(folder)
+    return sorted(str(p.relative_to(folder)) for p in folder.rglob("*")) if folder.exists() else None
+
+
+def header_text(corner, drop=None, first=None):
+    """A corner header in signoff's layout for a locked corner (without the kit's includes)."""
+    c = ngspice.CORNERS[corner]
+    passives = "" if c.passives == "typ" else f", res {c.passives}, cap {c.passives}"
+    lines = [first or f"* run at {c.process}, {c.vdd:g} V, {c.temp:g} C{passives}", ".option seed=1",
+             f".temp {c.temp:g}", f".param vdd={c.vdd:g}", f".param vtt={c.vtt:g}"]
+    return "\n".join(line for line in lines if not (drop and line.startswith(drop))) + "\n"
+
+
+@pytest.fixture
+def signoff_env(tmp_path):
+    """A good environment of signoff's command bench at tt_025C_1v80, with an empty run folder."""
+    run = tmp_path / "run"
+    run.mkdir()
+    (tmp_path / "header.spice").write_text(header_text("tt_025C_1v80"))
+    (tmp_path / "cells.spice").write_text(".subckt nokit_cell a b\nr1 a b 1k\n.ends nokit_cell\n")
+    return {"SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+            "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_CORNER": "tt_025C_1v80",
+            "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "25", "SIGNOFF_VDD": "1.8", "SIGNOFF_VTT": "0.9",
+            "SIGNOFF_SEED": "1"}
+
+
+# ---- --help and a garbled command line ----------------------------------------------------------
+
+@pytest.mark.parametrize("module", COMMANDS)
+def test_help_prints_the_usage_and_exits_0(module, tmp_path):
+    result = command(module, "--help", cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.startswith(f"usage: python3 -m celsi.{module}")
+    assert result.stderr == ""
+
+
+@pytest.mark.parametrize("module", COMMANDS)
+def test_an_unknown_option_is_one_line_and_exit_2(module):
+    result = command(module, "--nokit-option")
+    assert result.returncode == 2
+    lines = result.stderr.splitlines()
+    # argparse names the missing required arguments first, where a command has them
+    assert len(lines) == 1 and lines[0].startswith(f"python3 -m celsi.{module}: ") and "see --help" in lines[0]
+
+
+# ---- signoff's command benches: blocks and lane -------------------------------------------------
+
+SIGNOFF_CASES = {
+    # name: (change to the good environment or header, words the line must hold)
+    "no environment": (lambda env, tmp: {}, ["SIGNOFF_DIR"]),
+    "no vtt": (lambda env, tmp: env | {"SIGNOFF_VTT": ""}, ["$SIGNOFF_VTT", "not set"]),
+    "non-numeric vdd": (lambda env, tmp: env | {"SIGNOFF_VDD": "1.8V"}, ["$SIGNOFF_VDD", "not a number"]),
+    "vdd not the corner's": (lambda env, tmp: env | {"SIGNOFF_VDD": "1.71"}, ["vdd 1.71", "tt_025C_1v80"]),
+    "vtt not the corner's": (lambda env, tmp: env | {"SIGNOFF_VTT": "0.8"}, ["vtt 0.8", "tt_025C_1v80"]),
+    "corner not locked": (lambda env, tmp: env | {"SIGNOFF_CORNER": "nokit_025C_1v80"}, ["nokit_025C_1v80"]),
+    "process not the corner's": (lambda env, tmp: env | {"SIGNOFF_PROCESS": "ss"}, ["$SIGNOFF_PROCESS"]),
+    "temperature not the corner's": (lambda env, tmp: env | {"SIGNOFF_TEMP": "125"}, ["$SIGNOFF_TEMP"]),
+    "no run folder": (lambda env, tmp: env | {"SIGNOFF_DIR": str(tmp / "absent")}, ["$SIGNOFF_DIR"]),
+    "empty header": (lambda env, tmp: _write(tmp / "header.spice", "") or env, ["empty"]),
+    "header without vdd": (lambda env, tmp: _write(tmp / "header.spice", header_text("tt_025C_1v80", ".param vdd"))
+                           or env, ["0 lines .param vdd"]),
+    "header without a first line": (lambda env, tmp: _write(tmp / "header.spice", header_text(
+        "tt_025C_1v80", first=".temp 25")) or env, ["first line"]),
+    "header's vdd against its first line": (lambda env, tmp: _write(tmp / "header.spice", header_text(
+        "tt_025C_1v80").replace(".param vdd=1.8", ".param vdd=1.89")) or env, [".param vdd 1.89"]),
+    "header of another corner": (lambda env, tmp: _write(tmp / "header.spice", header_text("ss_125C_1v71"))
+                                 or env, ["ss_125C_1v71, not tt_025C_1v80"]),
+    "header of no corner": (lambda env, tmp: _write(tmp / "header.spice", header_text("tt_025C_1v80").replace(
+        "25", "27")) or env, ["none of the locked corners"]),
+    "empty netlist": (lambda env, tmp: _write(tmp / "cells.spice", "\n") or env, ["$SIGNOFF_NETLIST", "empty"]),
+    "netlist without a subcircuit": (lambda env, tmp: _write(tmp / "cells.spice", "r1 a b 1k\n") or env,
+                                     ["no .subckt"]),
+}
+
+
+def _write(path, text):
+    Path(path).write_text(text)
+
+
+# Both benches check signoff's inputs with celsi.ngspice.signoff_inputs: the lane (quick to start) on every
+# case, the blocks bench (whose start loads scipy, about 2 s) on a bad environment, header and netlist each.
+BLOCKS_CASES = ["no environment", "non-numeric vdd", "vdd not the corner's", "empty header", "header without vdd",
+                "header of another corner", "empty netlist"]
+
+
+@pytest.mark.parametrize("module, case", [("lane", case) for case in SIGNOFF_CASES] +
+                         [("blocks", case) for case in BLOCKS_CASES])
+def test_a_bad_signoff_input_is_refused_before_any_block_run(module, case, signoff_env, tmp_path):
+    change, words = SIGNOFF_CASES[case]
+    env = change(dict(signoff_env), tmp_path)
+    if module == "lane" and not env:
+        words = ["outside signoff", "--standins"]               # without $SIGNOFF_DIR the lane is a design run
+    refused(command(module, env=env), *words)
+    assert listing(tmp_path / "run") == []                   # no block run, no copy, no parameter file
+
+
+def test_the_lane_under_signoff_refuses_the_design_options(signoff_env):
+    for option in (["--standins"], ["--trim", "16"], ["--vref", "32"], ["--bits", "1"], ["--whole"],
+                   ["--words", "30"], ["--out", "build/nokit_lane"]):
+        refused(command("lane", *option, env=signoff_env), "under signoff")
+    assert listing(signoff_env["SIGNOFF_DIR"]) == []
+
+
+# ---- the lane's design runs ----------------------------------------------------------------------
+
+@pytest.fixture
+def design(tmp_path):
+    """A good tt header for a design run, and the run folder that must not be made when refused."""
+    (tmp_path / "header.spice").write_text(header_text("tt_025C_1v80"))
+    return {"header": tmp_path / "header.spice", "out": tmp_path / "lane"}
+
+
+LANE_DESIGN_CASES = {
+    "no --standins": ([], ["--standins"]),
+    "no --trim": (["--standins", "--vref", "32"], ["--trim and --vref"]),
+    "trim out of range": (["--standins", "--trim", "32", "--vref", "32"], ["--trim 32"]),
+    "vref out of range": (["--standins", "--trim", "16", "--vref", "-1"], ["--vref -1"]),
+    "too few words": (["--standins", "--trim", "16", "--vref", "32", "--words", "17"], ["--words 17"]),
+    "too many bits": (["--standins", "--trim", "16", "--vref", "32", "--bits", "9"], ["--bits 9"]),
+    "no bits": (["--standins", "--trim", "16", "--vref", "32", "--bits", "0"], ["--bits 0"]),
+    "an unknown block": (["--standins", "--trim", "16", "--vref", "32", "--transistors", "rx_sa,nokit_block"],
+                         ["nokit_block"]),
+    "transistors without stand-ins": (["--transistors", "rx_sa", "--trim", "16", "--vref", "32"], ["--standins"]),
+}
+
+
+@pytest.mark.parametrize("case", list(LANE_DESIGN_CASES))
+def test_a_bad_design_run_is_refused_before_its_folder_is_made(case, design):
+    args, words = LANE_DESIGN_CASES[case]
+    refused(command("lane", *args, "--header", design["header"], "--out", design["out"]), *words)
+    assert listing(design["out"]) is None
+
+
+@pytest.mark.parametrize("header, words", [("", ["empty"]), (None, ["no header"]),
+                                           (header_text("tt_025C_1v80", ".param vtt"), ["0 lines .param vtt"]),
+                                           ("* run at nokit, 1.8 V, 25 C\n.temp 25\n.param vdd=1.8\n.param vtt=0.9\n",
+                                            ["none of the locked corners"])])
+def test_a_design_run_on_a_bad_header_is_refused(header, words, design):
+    if header is None:
+        design["header"].unlink()
+    else:
+        design["header"].write_text(header)
+    refused(command("lane", "--standins", "--trim", "16", "--vref", "32", "--header", design["header"],
+                    "--out", design["out"]), *words)
+    assert listing(design["out"]) is None
+
+
+def test_a_design_run_into_a_file_is_refused(design):
+    design["out"].write_text("a file in place of the run folder\n")
+    refused(command("lane", "--standins", "--trim", "16", "--vref", "32", "--header", design["header"],
+                    "--out", design["out"]), "a file, not a folder")
+    assert design["out"].read_text() == "a file in place of the run folder\n"
+
+
+def test_a_garbled_number_on_the_lane_command_line_is_one_line(design):
+    result = command("lane", "--standins", "--trim", "sixteen", "--vref", "32", "--header", design["header"],
+                     "--out", design["out"])
+    assert result.returncode == 2 and len(result.stderr.splitlines()) == 1 and "sixteen" in result.stderr
+    assert listing(design["out"]) is None
+
+
+# ---- celsi.ngspice --------------------------------------------------------------------------------
+
+@pytest.fixture
+def deck_run(tmp_path):
+    (tmp_path / "rc.spice").write_text("rc divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n"
+                                       ".endc\n.end\n")
+    (tmp_path / "header.spice").write_text(header_text("ff_n40C_1v89"))
+    return {"deck": tmp_path / "rc.spice", "header": tmp_path / "header.spice", "out": tmp_path / "out"}
+
+
+@pytest.mark.parametrize("case, words", [("no deck", ["deck", "no such file"]), ("empty deck", ["deck", "empty"]),
+                                         ("no header", ["no such file"]), ("empty header", ["empty"]),
+                                         ("garbled header", ["first line"]),
+                                         ("header without temperature", ["0 lines .temp"])])
+def test_ngspice_refuses_a_bad_deck_or_header_before_the_run_folder(case, words, deck_run):
+    if case == "no deck":
+        deck_run["deck"].unlink()
+    elif case == "empty deck":
+        deck_run["deck"].write_text("")
+    elif case == "no header":
+        deck_run["header"].unlink()
+    elif case == "empty header":
+        deck_run["header"].write_text(" \n")
+    elif case == "garbled header":
+        deck_run["header"].write_text(".temp -40\n.param vdd=1.89\n.param vtt=0.945\n")
+    else:
+        deck_run["header"].write_text(header_text("ff_n40C_1v89", ".temp"))
+    refused(command("ngspice", deck_run["deck"], "--header", deck_run["header"], "--out", deck_run["out"]), *words)
+    assert listing(deck_run["out"]) is None
+
+
+def test_ngspice_without_a_header_is_one_line(deck_run):
+    result = command("ngspice", deck_run["deck"], "--out", deck_run["out"])
+    assert result.returncode == 2 and len(result.stderr.splitlines()) == 1 and "--header" in result.stderr
+    assert listing(deck_run["out"]) is None
+
+
+def test_ngspice_runs_a_good_deck_on_a_corner_header(deck_run):
+    result = command("ngspice", deck_run["deck"], "--header", deck_run["header"], "--out", deck_run["out"])
+    assert result.returncode == 0, result.stderr
+    assert "v(b) = 5.0000000000e-01" in result.stdout and "ff_n40C_1v89" in result.stdout.splitlines()[-1]
+    assert (deck_run["out"] / "header.spice").read_text() == deck_run["header"].read_text()
+
+
+def test_a_failed_simulation_is_one_line(deck_run):
+    deck_run["deck"].write_text("a deck that names a subcircuit nobody defines\nx1 a b nokit_undefined_cell\n.end\n")
+    refused(command("ngspice", deck_run["deck"], "--header", deck_run["header"], "--out", deck_run["out"]),
+            "ngspice failed")
+
+
+# ---- celsi.trim and celsi.dac ---------------------------------------------------------------------
+
+def trim_log(codes=range(32)):
+    return "".join(f"trim_code {k} delay_ps {300 + 14 * k:.3f}\n" for k in codes)
+
+
+def dac_log(codes=range(64)):
+    return "dac_vdd_v 1.8 dac_vtt_v 0.9\n" + "".join(f"dac_code {k} vref_v {0.76 + 0.0044 * k:.6f}\n" for k in codes)
+
+
+@pytest.mark.parametrize("module, text, words", [
+    ("trim", "", ["empty"]), ("trim", trim_log(range(31)), ["missing", "31"]),
+    ("trim", trim_log().replace("delay_ps 398.000", "delay_ps x.5"), []),
+    ("dac", "", ["empty"]), ("dac", dac_log(range(63)), ["missing", "63"]),
+    ("dac", dac_log().replace("vref_v 0.760000", "vref_v nan"), [])])
+def test_a_short_empty_or_garbled_log_is_refused(module, text, words, tmp_path):
+    log = tmp_path / "bench.log"
+    log.write_text(text)
+    refused(command(module, log), f"{module}:", *words)
+
+
+def test_the_trim_and_dac_logs_of_the_known_ramp_print_their_figures(tmp_path):
+    (tmp_path / "trim.log").write_text(trim_log())
+    result = command("trim", tmp_path / "trim.log")
+    assert result.returncode == 0 and result.stdout.splitlines() == [
+        "step_max_ps = 14.000", "range_ps = 434.000", "reversals = 0"]
+    (tmp_path / "dac.log").write_text(dac_log())
+    result = command("dac", tmp_path / "dac.log")
+    assert result.returncode == 0, result.stderr
+    # codes 0 and 63: 0.76 V and 1.0372 V against vtt 0.9 V: 140 mV below, 137.2 mV above
+    assert result.stdout.splitlines() == ["vref_below_vtt_mv = 140.000", "vref_above_vtt_mv = 137.200",
+                                          "vref_reversals = 0"]
+
+
+@pytest.mark.parametrize("module", ["trim", "dac"])
+def test_a_missing_log_is_refused(module, tmp_path):
+    refused(command(module, tmp_path / "absent.log"), "no such file")
+
+
+def test_trim_refuses_two_logs_and_dac_refuses_none(tmp_path):
+    result = command("trim", tmp_path / "a.log", "--path", tmp_path / "b.log")
+    assert result.returncode == 2 and len(result.stderr.splitlines()) == 1
+    result = command("dac")
+    assert result.returncode == 2 and len(result.stderr.splitlines()) == 1 and "LOG" in result.stderr
+
+
+def test_trim_as_the_post_script_needs_signoff_dir_or_a_log(tmp_path):
+    refused(command("trim"), "SIGNOFF_DIR")
+    refused(command("trim", env={"SIGNOFF_DIR": str(tmp_path)}), "run.log", "no such file")
+
+
+# ---- celsi.channel ---------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("args, words", [(["--sections", "0"], ["--sections 0"]),
+                                         (["--sections", "-3"], ["--sections -3"])])
+def test_channel_refuses_a_section_count_below_one(args, words, tmp_path):
+    out = tmp_path / "chan.spice"
+    refused(command("channel", *args, "--out", out), *words)
+    assert not out.exists()
+
+
+def test_channel_refuses_an_output_in_a_missing_folder(tmp_path):
+    refused(command("channel", "--out", tmp_path / "absent" / "chan.spice"), "does not exist")
+    assert listing(tmp_path) == []
+
+
+def test_channel_writes_the_committed_netlist(tmp_path):
+    result = command("channel", "--out", tmp_path / "chan.spice")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "chan.spice").read_text() == (ROOT / "channel" / "chan_3mm.spice").read_text()
+
+
+# ---- celsi.plots -----------------------------------------------------------------------------------
+
+def test_plots_refuses_missing_runs_and_writes_nothing(tmp_path):
+    out = tmp_path / "img"
+    (tmp_path / "lane").mkdir()
+    (tmp_path / "blocks").mkdir()
+    refused(command("plots", "--lane", tmp_path / "absent", "--blocks", tmp_path / "blocks", "--out", out),
+            "--lane", "no such folder")
+    refused(command("plots", "--lane", tmp_path / "lane", "--blocks", tmp_path / "blocks", "--out", out),
+            "data bit 0")
+    refused(command("plots", "--lane", tmp_path / "lane", "--blocks", tmp_path / "blocks", "--out", out,
+                    "--corner", "nokit_025C_1v80"), "nokit_025C_1v80")
+    assert listing(out) is None
+
+
+def test_plots_refuses_a_blocks_run_without_the_channel_or_the_training(tmp_path):
+    out = tmp_path / "img"
+    part = tmp_path / "lane" / "part0"
+    part.mkdir(parents=True)
+    names = ["time", "v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)", "v(rx0)", "v(xrx0.vref)"]
+    rows = [" ".join(f"{(k + 1) * 1e-12 if n == 0 else 0.9:.6e}" for n in range(len(names))) for k in range(4)]
+    (part / "lane.dat").write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+    blocks = tmp_path / "blocks"
+    blocks.mkdir()
+    refused(command("plots", "--lane", tmp_path / "lane", "--blocks", blocks, "--out", out), "S21")
+    ac = blocks / "runs" / "chan_ac"
+    ac.mkdir(parents=True)
+    from celsi import channel
+    (ac / channel.AC_FILE).write_text(" frequency s21_re s21_im\n 1e7 0.9 -0.1\n 2e7 0.8 -0.2\n")
+    refused(command("plots", "--lane", tmp_path / "lane", "--blocks", blocks, "--out", out), "training.json")
+    (blocks / "training.json").write_text("{}")
+    refused(command("plots", "--lane", tmp_path / "lane", "--blocks", blocks, "--out", out), "no trace")
+    assert listing(out) is None
+
+
+# ---- celsi.datasheet -------------------------------------------------------------------------------
+
+LIMITS = tomllib.loads((ROOT / "signoff" / "celsi.limits.toml").read_text())
+NOT_MEASURED = {row["name"] for row in LIMITS["spec"] if row["name"].startswith(("flow_", "slack_"))}
+README = "# A README\n\nBefore.\n\n<!-- results: begin -->\nold table\n<!-- results: end -->\n\nAfter.\n"
+
+
+def write_whole_run(folder):
+    """A whole run's folder, as a sign-off run lays it out: report.json, spec/values.csv and table.md with
+    every locked row (one value at each corner a row names: 1.5 at the first, 2.5 at the second, ...;
+    the flow's rows not measured), and the lane's and the blocks bench's command logs at each corner."""
+    spec = folder / "spec"
+    spec.mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps({"verdict": "SIGNOFF OPEN", "checks": []}))
+    with open(spec / "values.csv", "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["row", "where", "value", "unit", "netlist"])
+        for row in LIMITS["spec"]:
+            if row["name"] in NOT_MEASURED:
+                continue
+            for index, corner in enumerate(row.get("corners", datasheet.CORNERS)):
+                writer.writerow([row["name"], corner, f"{index + 1.5}", row.get("unit", ""), "schematic"])
+    lines = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
+    for row in LIMITS["spec"]:
+        status = "not measured" if row["name"] in NOT_MEASURED else "met on the schematic"
+        lines.append(f"| {row.get('about', '')} | at most 1 | 1.5 | {row.get('unit', '')} | tt_025C_1v80 | 1.5 | "
+                     f"1.5 | {status} |")
+    (spec / "table.md").write_text("\n".join(lines) + "\n")
+    for bench, figures in (("lane", datasheet.LANE_FIGURES), ("blocks", datasheet.BLOCKS_FIGURES)):
+        for index, corner in enumerate(datasheet.CORNERS):
+            log = spec / bench / corner / "command.log"
+            log.parent.mkdir(parents=True)
+            log.write_text("".join(f"{name} = {index + 7}\n" for name, _ in figures))
+    return folder
+
+
+@pytest.fixture
+def whole_run(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(README)
+    return {"folder": write_whole_run(tmp_path / "celsi"), "readme": readme}
+
+
+def test_datasheet_writes_a_whole_run(whole_run):
+    result = command("datasheet", whole_run["folder"], whole_run["readme"])
+    assert result.returncode == 0, result.stderr
+    text = whole_run["readme"].read_text()
+    assert text.startswith("# A README\n\nBefore.\n\n<!-- results: begin -->\n") and text.endswith(
+        "<!-- results: end -->\n\nAfter.\n")
+    assert "old table" not in text
+    # prbs (every corner): 1.5, 2.5, 3.5 at tt, ss, ff; eye_height (ss only): 1.5 in the ss column
+    assert "| prbs: PRBS7 bit errors at 2 Gb/s, all eight data bits, every corner (transistors) | <= 0 bits | 1.5 | 2.5 | 3.5 |" in text
+    assert "| >= 200 mV |  | 1.5 |  | met on the schematic |" in text
+    assert "| flow_derate:" in text and text.count("| not measured |") == len(NOT_MEASURED)
+    assert "| data bits compared | 7 | 8 | 9 |" in text
+
+
+BROKEN_RUNS = {
+    # name: (how the whole run is broken, words the line must hold)
+    "no folder": (lambda f: __import__("shutil").rmtree(f), ["no such folder"]),
+    "no report": (lambda f: (f / "report.json").unlink(), ["report", "no such file"]),
+    "empty report": (lambda f: (f / "report.json").write_text(""), ["report", "empty"]),
+    "garbled report": (lambda f: (f / "report.json").write_text("{verdict"), ["not JSON"]),
+    "report without verdict": (lambda f: (f / "report.json").write_text("{}"), ["no verdict"]),
+    "a partial run": (lambda f: (f / "report.json").write_text('{"verdict": "SIGNOFF PARTIAL"}'), ["PARTIAL"]),
+    "no values": (lambda f: (f / "spec" / "values.csv").unlink(), ["values", "no such file"]),
+    "empty values": (lambda f: (f / "spec" / "values.csv").write_text(""), ["values", "empty"]),
+    "values with names only": (lambda f: (f / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"),
+                               ["no rows"]),
+    "values without names": (lambda f: _cut_lines(f / "spec" / "values.csv", 0), ["lacks the columns"]),
+    "a value missing at a corner": (lambda f: _drop_matching(f / "spec" / "values.csv", "prbs,ss_125C_1v71"),
+                                    ["row prbs", "ss_125C_1v71"]),
+    "a garbled value": (lambda f: _replace(f / "spec" / "values.csv", "prbs,ss_125C_1v71,2.5", "prbs,ss_125C_1v71,x"),
+                        ["'x'", "not a finite number"]),
+    "a ragged value line": (lambda f: _replace(f / "spec" / "values.csv", "prbs,ss_125C_1v71,2.5,bits,schematic",
+                                               "prbs,ss_125C_1v71,2.5,bits,schematic,extra"), ["fields"]),
+    "a row of no limits file": (lambda f: _replace(f / "spec" / "values.csv", "prbs,ss_125C", "nokit_row,ss_125C"),
+                                ["nokit_row"]),
+    "no table": (lambda f: (f / "spec" / "table.md").unlink(), ["table", "no such file"]),
+    "empty table": (lambda f: (f / "spec" / "table.md").write_text("\n"), ["table", "empty"]),
+    "a row missing from the table": (lambda f: _drop_matching(f / "spec" / "table.md",
+                                                                                    "| lane energy per data bit with"),
+                                     ["row energy is missing"]),
+    "no lane log": (lambda f: (f / "spec" / "lane" / "ff_n40C_1v89" / "command.log").unlink(), ["lane", "no such file"]),
+    "a figure missing from the blocks log": (lambda f: _drop_matching(
+        f / "spec" / "blocks" / "tt_025C_1v80" / "command.log", "term_ohm"), ["no figure term_ohm"]),
+}
+
+
+def _cut_lines(path, index):
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:index] + lines[index + 1:]))
+
+
+def _drop_matching(path, *starts):
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith(starts)))
+
+
+def _replace(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("case", list(BROKEN_RUNS))
+def test_datasheet_never_writes_an_incomplete_run(case, whole_run):
+    breaking, words = BROKEN_RUNS[case]
+    breaking(whole_run["folder"])
+    refused(command("datasheet", whole_run["folder"], whole_run["readme"]), "datasheet:", *words)
+    assert whole_run["readme"].read_text() == README
+    assert sorted(p.name for p in whole_run["readme"].parent.iterdir() if p.name.startswith(".")) == []
+
+
+@pytest.mark.parametrize("text", ["# no markers\n", README.replace("<!-- results: end -->", ""),
+                                  README + "<!-- results: begin -->\n"])
+def test_datasheet_refuses_a_readme_without_one_pair_of_markers(text, whole_run):
+    whole_run["readme"].write_text(text)
+    refused(command("datasheet", whole_run["folder"], whole_run["readme"]), "markers")
+    assert whole_run["readme"].read_text() == text
+
