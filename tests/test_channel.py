@@ -1,7 +1,9 @@
 """Tests of celsi.channel: the channel's physics, its loss and pulse measurements, and chan_3mm itself.
 
-Known answers are typed in here; the two ngspice runs (AC and pulse, about 10 s each) write their
-folders under pytest's tmp_path and need PDK_ROOT; without it they fail, as a check that can't run must.
+Known answers are typed in here. The two ngspice runs of chan_3mm (AC and pulse, one each for the module)
+write their folders under pytest's tmp_path on a corner header that the fixture writes itself (.temp and
+the supplies only: chan_3mm is the project's own RLGC ladder, with no kit device), so they need ngspice
+but neither the kit nor PDK_ROOT; without ngspice they fail, as a check that can't run must.
 """
 
 import math
@@ -26,7 +28,9 @@ def test_lc_product_of_a_homogeneous_line_is_mu_eps():
 
 
 def test_line_constants_are_physical():
-    """Positive R, L, C; coupling below 1 and falling with distance; mutual capacitances positive."""
+    """R_dc is rho / (w t); the coupling is below 1 and falls with distance; the capacitance matrix has
+    positive self terms, negative mutual terms (positive mutual capacitances) and positive row sums; a
+    lone lossless line's sqrt(L / C) is the microstrip formula's Z0."""
     d = channel.line_constants()
     assert d["r_dc"] == pytest.approx(channel.RHO_CU / (channel.WIDTH * channel.THICKNESS))
     assert 0 < d["k_far"] < d["k_near"] < 1

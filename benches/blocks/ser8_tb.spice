@@ -14,7 +14,7 @@ ser8 bench: PRBS7 words through the 8:1 serialiser, self-checked bit by bit, loa
 * Load: the real next stage, sstl_drv (about 8.7 fF over a full-swing edge), driving its ubump_pad and
 *   rx_term to vtt; it runs on its own supply so that the serialiser's current is measured alone.
 * Run from the project root:
-*   python3 -m celsi.ngspice benches/blocks/ser8_tb.spice --corner CORNER --out build/run/ser/CORNER
+*   python3 -m celsi.ngspice benches/blocks/ser8_tb.spice --header HEADER --out build/run/ser/CORNER
 * Prints: bits_checked, bit_errors, i_ser (average supply current over 16 words at 2 Gb/s), i_op_ua (the
 *   supply current at the operating point, every input low), cin_clk250_ff, cin_ph0_ff, cin_d0_ff (charge
 *   through the pin's 50 or 200 ohm over one rising edge, over the swing; clk250 and d0 load ser_retime

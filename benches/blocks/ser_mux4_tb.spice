@@ -4,7 +4,7 @@ ser_mux4 bench: strobe replica pattern (q0..q3 = vdd vss vdd vss), 1 GHz clock o
 * Load: the real next stage, sstl_drv (about 8.7 fF over a full-swing edge, drv_static), driving its
 * ubump_pad and 100 ohm rx_term to vtt, on its own supply vdd_load.
 * Run from the project root:
-*   python3 -m celsi.ngspice benches/blocks/ser_mux4_tb.spice --corner CORNER --out build/run/ser/CORNER
+*   python3 -m celsi.ngspice benches/blocks/ser_mux4_tb.spice --header HEADER --out build/run/ser/CORNER
 
 *** include
 .include header.spice

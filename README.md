@@ -25,59 +25,16 @@ transistor lane then runs PRBS7 on the codes that the logic found.
                                                              rx_term ┘  (+ two rx_sa loads)    ▲ delay code (5 bits, byte-wide)
 ```
 
-ser8 is ser_retime (the 8-bit word at 250 MHz into two 4-bit halves at 500 MHz, of the dynamic flip-flop
-dff_tspc on the free-running transmit clocks) and ser_mux4 (a quarter-rate 4:1 mux on the four 500 MHz
-phases); rx_fe is rx_preamp, two rx_sa StrongARM slicers (clk_e on the strobe's rise, clk_o on its fall)
-and their rx_sr latches, biased by rx_bias. des8 is built of the static flip-flop dff_ms (its clocks stop
-with the strobe), whose two clock phases come from des8's own phase buffers, one a register; des_div is
-the byte's one word clock, clk_e / 4, its phase set by rst from the logic.
-The logic (rtl/celsi_logic.sv and its modules, docs/logic.md) holds the 16:8 and 8:16 stages, a
-gray-pointer crossing from wclk into clk250, per-bit word alignment, PRBS7 generators and self-locking
-checkers, a register block and the training sequencer.
-
-## What the lane does
-
-At each corner the lane bench (`python3 -m celsi.lane`, bench `lane`) first makes the block runs of the
-bench blocks (benches/model: the transistor driver's steps through pads, channel and termination, the
-neighbours' crosstalk, the preamp, the slicers, the DAC's 64 codes, the strobe path at its 32 codes),
-fits the link model (celsi/model.py, docs/model.md) and trains the logic on it in Icarus through cocotb
-(benches/cocotb, celsi/training.py); then it runs the whole transistor lane, PRBS7 on all eight bits
-through pads and channel, on the strobe delay code and the eight Vref codes that training found (no fixed
-code is left), and compares the model's pad eye with the transistors'. The transistor lane runs as two
-ngspice runs side by side, one thread each: data bits 0..3 and 4..7, each with the whole strobe path,
-the word clock and the bias, and the other four bits' loads on the nets that the byte shares
-(benches/loads/bit_loads.spice: their rx_fe, des8's and ser8's clock inputs, of kit devices). Against one
-run of the whole deck (schematic, tt_025C_1v80, trim 21 and Vref 31, 1024 bits compared; design runs side
-by side, docs/lane-runtime.md) the two parts gave the same errors and eye to 0.04 mV and one 0.01 UI
-step, latency to 2 ps and sample offsets to 2.2 ps, in 57 % of the wall time. The training's codes, the sample
-offsets and the model's agreement at each corner are in the tables below, from the run that they name.
-The training trace at the typical corner is docs/img/training.png.
-
-![Training on the model](docs/img/training.png)
-
-The strobe path was redesigned for this (docs/trim-code.md): a two-stage stb_buf whose duty is set
-against the real preamp, a six-node trim (its largest step and range at the slow corner in the table), a
-phase-splitter clk_buf sized for its real load, the strobe preamp loaded like a data preamp and a
-byte-wide wire estimate on clk_e and clk_o. Its fixed delay, 443 / 563 / 340 ps (tt / ss / ff) from the
-preamp to clk_e at code 0 (benches/blocks/stb_path.spice, schematic), is still too long: at the fast
-corner even code 0 samples after mid-eye, and at the typical corner it cuts the start of the window that
-the training centres on, so the row sample_offset stays unmet at tt and ff after three recorded attempts
-(docs/attempts/sample_offset.md, with its best figures); it stands in signoff/pending.
+The blocks, and the logic beside them, are described in "The blocks" below.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 55d8278 (`git clone .
-/tmp/clean`, ../shared beside it) with an empty HOME, on this machine's 8 cores: 38 minutes in all
-(2263 s: the tests, then `signoff run -j 6 signoff/celsi.toml` with the spec check 1744 s and the three
-planted faults 487 s more, all three caught), whose verdict was SIGNOFF OPEN: all that failed is on
-signoff/pending (only SIGNOFF PASS is signed off). An earlier run of commit 7662383 gave the same figures
-in 36 minutes (2170 s); only the times differ. The transistor figures are
-of schematics of kit transistors and kit passives with junction areas and estimated wire loads; nothing
-is drawn or extracted yet (the receiver front end's layout is pending). Model figures are the link
-model's, on parameters fitted at that corner; a rate from the model is an estimate under the noise and
-jitter it states (docs/model.md). The tables are written by `python3 -m celsi.datasheet
-build/signoff/celsi` from that run's own tables and command logs, never typed; empty cells are rows whose
-bench is not built yet or corners a row does not name.
+The specification's rows at each of its corners, and the lane's and the blocks bench's own figures, from
+one run of `.ci/run` on a clean clone of commit 55d8278 (verdict SIGNOFF OPEN: all that failed is on
+signoff/pending; only SIGNOFF PASS is signed off). Transistor figures are of schematics (kit devices,
+estimated wire loads; nothing drawn or extracted yet); model figures are the link model's. The tables
+are written by `python3 -m celsi.datasheet build/signoff/celsi` from that run's own tables and command
+logs, never typed; how the run was made, and what the figures are, follows the tables.
 
 <!-- results: begin -->
 <!-- written by python3 -m celsi.datasheet from build/signoff/celsi -->
@@ -157,6 +114,21 @@ bench is not built yet or corners a row does not name.
 | block runs' wall time (s) | 474.2 | 431.4 | 571.2 |
 <!-- results: end -->
 
+### How these figures were made
+
+Every figure above comes from one run of `.ci/run` on a clean clone of commit 55d8278 (`git clone .
+/tmp/clean`, ../shared beside it) with an empty HOME, on this machine's 8 cores: 38 minutes in all
+(2263 s: the tests, then `signoff run -j 6 signoff/celsi.toml` with the spec check 1744 s and the three
+planted faults 487 s more, all three caught). An earlier run of commit 7662383 gave the same figures in
+36 minutes (2170 s); only the times differ. The transistor figures are of schematics of kit transistors
+and kit passives with junction areas and estimated wire loads; nothing is drawn or extracted yet (the
+receiver front end's layout is pending). Model figures are the link model's, on parameters fitted at
+that corner; a rate from the model is an estimate under the noise and jitter it states (docs/model.md).
+Empty cells are rows whose bench is not built yet or corners a row does not name. celsi.datasheet writes
+the tables only from a whole run's folder (its report.json with a whole run's verdict, spec/values.csv and
+spec/table.md with every locked row, and the lane's and the blocks bench's command logs at every corner
+with every figure of their tables); it refuses anything less in one line and leaves the README as it was.
+
 ![Eye at the receiver pad](docs/img/eye_tt.png) ![Channel loss](docs/img/channel_loss.png)
 
 The plots are generated by `make plots` (celsi/plots.py) from the run folders of `make lane` at
@@ -189,9 +161,55 @@ corner it names, the 30 mismatch samples of the offset bench, the three planted 
 limits as committed (`make lock` refreshes them from ../shared/lock), and prints signoff/pending.
 Other targets: `make plots` remakes docs/img, `make lane-standins` runs the lane deck on the behavioural
 stand-ins of benches/standins (never a sign-off), `make signoff` runs signoff whole. A block deck of
-benches/blocks runs alone as `python3 -m celsi.ngspice DECK --header HEADER`, HEADER a header.spice that a
-signoff run wrote at the corner (every `signoff sim` run folder holds one); the project writes no corner
-header of its own.
+benches/blocks runs alone as `python3 -m celsi.ngspice DECK --header HEADER --out FOLDER`, HEADER a
+header.spice that signoff wrote at the corner: a `signoff sim` run of a command bench (blocks or lane)
+leaves one in its corner's folder, spec/BENCH/CORNER/header.spice (a deck bench's holds its header inside
+run.sp only); the project writes no corner header of its own. Every command (`python3 -m celsi.X`)
+checks its input before it copies or simulates anything: a missing, empty, short or garbled input, a
+header that is none of the locked corners, or a $SIGNOFF_VDD or $SIGNOFF_VTT that is not the corner's
+is refused in one line on stderr with a non-zero exit, and `--help` prints its usage.
+
+## The blocks
+
+ser8 is ser_retime (the 8-bit word at 250 MHz into two 4-bit halves at 500 MHz, of the dynamic flip-flop
+dff_tspc on the free-running transmit clocks) and ser_mux4 (a quarter-rate 4:1 mux on the four 500 MHz
+phases); rx_fe is rx_preamp, two rx_sa StrongARM slicers (clk_e on the strobe's rise, clk_o on its fall)
+and their rx_sr latches, biased by rx_bias. des8 is built of the static flip-flop dff_ms (its clocks stop
+with the strobe), whose two clock phases come from des8's own phase buffers, one a register; des_div is
+the byte's one word clock, clk_e / 4, its phase set by rst from the logic.
+The logic (rtl/celsi_logic.sv and its modules, docs/logic.md) holds the 16:8 and 8:16 stages, a
+gray-pointer crossing from wclk into clk250, per-bit word alignment, PRBS7 generators and self-locking
+checkers, a register block and the training sequencer.
+
+## What the lane does
+
+At each corner the lane bench (`python3 -m celsi.lane`, bench `lane`) first makes the block runs of the
+bench blocks (benches/model: the transistor driver's steps through pads, channel and termination, the
+neighbours' crosstalk, the preamp, the slicers, the DAC's 64 codes, the strobe path at its 32 codes),
+fits the link model (celsi/model.py, docs/model.md) and trains the logic on it in Icarus through cocotb
+(benches/cocotb, celsi/training.py); then it runs the whole transistor lane, PRBS7 on all eight bits
+through pads and channel, on the strobe delay code and the eight Vref codes that training found (no fixed
+code is left), and compares the model's pad eye with the transistors'. The transistor lane runs as two
+ngspice runs side by side, one thread each: data bits 0..3 and 4..7, each with the whole strobe path,
+the word clock and the bias, and the other four bits' loads on the nets that the byte shares
+(benches/loads/bit_loads.spice: their rx_fe, des8's and ser8's clock inputs, of kit devices). Against one
+run of the whole deck (schematic, tt_025C_1v80, trim 21 and Vref 31, 1024 bits compared; design runs side
+by side, docs/lane-runtime.md) the two parts gave the same errors and eye to 0.04 mV and one 0.01 UI
+step, latency to 2 ps and sample offsets to 2.2 ps, in 57 % of the wall time. The training's codes, the sample
+offsets and the model's agreement at each corner are in the tables below, from the run that they name.
+The training trace at the typical corner is docs/img/training.png.
+
+![Training on the model](docs/img/training.png)
+
+The strobe path was redesigned for this (docs/trim-code.md): a two-stage stb_buf whose duty is set
+against the real preamp, a six-node trim (its largest step and range at the slow corner in the table), a
+phase-splitter clk_buf sized for its real load, the strobe preamp loaded like a data preamp and a
+byte-wide wire estimate on clk_e and clk_o. Its fixed delay, 443 / 563 / 340 ps (tt / ss / ff) from the
+preamp to clk_e at code 0 (benches/blocks/stb_path.spice, schematic), is still too long: at the fast
+corner even code 0 samples after mid-eye, and at the typical corner the training's window runs past the
+trim's last code, so that the centre it finds lies early by about half the cut; the row sample_offset
+stays unmet at tt and ff after three recorded attempts ("Row sample_offset: three attempts",
+docs/attempts/sample_offset.md, with its best figures) and stands in signoff/pending.
 
 ## Layout of the repository
 

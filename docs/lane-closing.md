@@ -4,9 +4,13 @@ The lane deck (benches/lane.spice) was first closed on behavioural stand-ins of 
 (benches/standins/standins.spice: B-sources, XSPICE gates and ideal R and C, never used in cells/ or in
 sign-off), then each group of blocks was swapped for its transistor cells with the rest still stand-ins,
 and at the end every block is transistors and the deck holds no stand-in. Each line below is one run of
-`python3 -m celsi.lane --standins [--transistors BLOCKS] [--trim CODE]` at tt_025C_1v80, eight data
-bits, 22 words a bit (1152 bits compared, 1088 where a transistor serialiser or deserialiser adds a
-word of pipeline), unless it says otherwise. Schematics, not extracted.
+the lane command on the stand-ins, with the blocks that it names as transistors and the trim code that it
+gives, at tt_025C_1v80, eight data bits, 22 words a bit (1152 bits compared, 1088 where a transistor
+serialiser or deserialiser adds a word of pipeline), unless it says otherwise. Schematics, not
+extracted. The command now reads `python3 -m celsi.lane --standins --transistors BLOCKS --trim CODE
+--vref VREF --words 22 --header HEADER --out FOLDER` (HEADER the typical corner's header.spice of a
+`signoff sim` run; `make lane-standins` is the stand-ins' run at trim 16 and Vref 32); the table keeps
+no Vref code.
 
 | Run | Blocks as transistors | Trim code | Bit errors / bits compared | Eye at the pad (mV, UI) | Latency (ns) | ngspice CPU (s) |
 |---|---|---|---|---|---|---|

@@ -53,8 +53,10 @@ The lane went from 10 074 MOSFETs and 3 473 res_high_po to about 5 400 and 657.
 | peak memory (GB) | 4.1 | 4.1 | 4.1 |
 
 The typical corner's run is `signoff sim signoff/celsi.toml lane --corner tt_025C_1v80`; the other two
-are `python3 -m celsi.lane --standins --transistors all --corner CORNER` (every block as transistors,
-the corner header as signoff writes it), made to predict the sign-off run. The first-cut lane at the
+are design runs of the lane command with every block as transistors on the corner header as signoff
+writes it (today `python3 -m celsi.lane --standins --transistors all --trim CODE --vref VREF --header
+HEADER --out FOLDER`, HEADER the header.spice of a `signoff sim` run of a command bench at the corner),
+made to predict the sign-off run. The first-cut lane at the
 typical corner, with the default solver and 24 words, had not finished after signoff's 100-minute
 limit. Three corners now run side by side in about 12 GB; the fast corner's is the longest, about half
 an hour with its expansion.
@@ -85,7 +87,8 @@ do not.
 
 Measured side by side, under the same load (one data bit with its neighbours and the whole strobe
 path, every block transistors, ff_n40C_1v89, 20 words, `python3 -m celsi.lane --standins --transistors
-all --bits 1 --trim 5 --vref 31 --words 20`): 400 s of ngspice CPU with the former des8, 356 s with
+all --bits 1 --trim 5 --vref 31 --words 20 --header HEADER`, HEADER the fast corner's header.spice of a
+`signoff sim` run): 400 s of ngspice CPU with the former des8, 356 s with
 this one (11 % less; the one-bit deck has proportionally more strobe path than the lane). The whole
 lane at the three corners (`signoff sim signoff/celsi.toml lane --corner C`, the three side by side with
 other runs on the 8 cores): 2047 / 1791 / 2228 s (tt / ss / ff) for 1216 simulated bits.

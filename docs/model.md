@@ -77,7 +77,7 @@ on signoff's corner headers (typical passives at tt, resistors and capacitors hi
 ff). The last row is the model's own pad eye for the lane bench's stimulus as it then stood (22 words
 of PRBS7 a bit, its neighbours' sources, bits launched after 14 ns; the lane now sends 19 words and
 counts from 9 ns), by celsi.eye. The transistor lane's schematic
-eye at ss is 386.8 mV and 0.94 UI (the project's front page, section Results: the lane bench at
+eye at ss is 386.7 mV and 0.94 UI (the README, section Results, the lane table: the lane bench at
 ss_125C_1v71); the lane bench compares the two at every corner.
 
 | Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |

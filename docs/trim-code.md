@@ -15,7 +15,8 @@ settling time. Zero is mid-eye; a negative offset samples early.
 ## The strobe path after its preamp
 
 benches/blocks/stb_path.spice at each corner (`python3 -m celsi.ngspice benches/blocks/stb_path.spice
---corner CORNER`, figures by `python3 -m celsi.trim --path LOG`): the strobe's 1 GHz pattern from a
+--header HEADER --out FOLDER`, HEADER the header.spice that a `signoff sim` run of a command bench wrote at
+the corner; figures by `python3 -m celsi.trim --path FOLDER/stb_path.log`): the strobe's 1 GHz pattern from a
 driver-like source behind 300 ohm through both pads, chan_3mm and rx_term; the real rx_preamp with a data
 preamp's load (two rx_sa with their rx_sr) beside stb_buf; clk_e and clk_o each loaded by eight
 rx_sa clock inputs, eight des8 clock inputs (des8_clocks of benches/loads/des8_clocks.spice: des8's
@@ -46,12 +47,13 @@ the range is 356 ps at tt and 241 ps at ff, where no row asks for 400 ps.
 ## One-bit transistor lanes
 
 Runs of a one-bit lane (data bit 0 with its two neighbours and the whole strobe, every block as
-transistors, 22 words, 136 bits compared a run; the corner header of celsi.ngspice, passives high at
-ss and low at ff). While these runs were made the lane deck was taking in the byte's one word clock
+transistors, 22 words, 136 bits compared a run; on signoff's corner headers, passives high at ss and
+low at ff). While these runs were made the lane deck was taking in the byte's one word clock
 (des_div) ahead of its command, so they ran the lane deck, rx_bit, des8 and dff_tspc as they stood
 before it (a word clock from each des8) around the strobe cells of this record, with the lane
 command's own stimulus and measurement; with deck and command in step again, `python3 -m celsi.lane
---standins --transistors all --bits 1 --trim CODE --corner CORNER` makes the same runs.
+--standins --transistors all --bits 1 --words 22 --trim CODE --vref VREF --header HEADER --out FOLDER`
+(VREF a Vref code 0 .. 63, HEADER a signoff run's header.spice at the corner) makes the same runs.
 
 | Corner | Trim code | clk_e offset (ps) | clk_o offset (ps) | bit errors / bits compared | slicer-input eye width (UI) |
 |---|---|---|---|---|---|

@@ -17,14 +17,24 @@ waveform is kept here.
 | time_repeat.wrdata | a time repeated |
 | duplicate_name.wrdata | a name twice |
 
-missing.wrdata is named by a test and does not exist.
+missing.wrdata is named by tests/test_waves.py and missing_params.json by tests/test_training.py; neither
+exists, so that a missing file is refused.
 
 ## The link model's parameters and the logic bench's cases
 
 | file | what it is |
 |---|---|
-| model_params_tt.json | the link model's parameter file of tt_025C_1v80, written by `python3 -m celsi.blocks` (its "generator") in the run folder of `signoff sim signoff/celsi.toml blocks --corner tt_025C_1v80` (params.json there) and copied here unchanged; the bench logic and tests/test_model.py read it |
-| logic_skew_offset_a.json | per-bit input offsets and data skews, unequal, typed in (the reason is in the file) |
+| model_params_tt.json | the link model's parameter file of tt_025C_1v80, written by `python3 -m celsi.blocks` (its "generator") in the run folder of `signoff sim signoff/celsi.toml blocks --corner tt_025C_1v80` (params.json there) and copied here unchanged; the bench logic (celsi.logic_bench) trains on it. tests/test_model.py does not read it: its known answers are on the synthetic parameters of tests/test_params.py |
+| logic_skew_offset_a.json | per-bit input offsets and data skews, unequal, typed in (its "about" says what it holds) |
 | logic_skew_offset_b.json | the same values in the reverse bit order, so that a worst picked by bit index shows |
 | logic_offset_wide.json | two bits at +70 and -60 mV of offset, typed in |
 | logic_out_of_range.json | bit 5 at +450 mV, beyond the Vref DAC's reach: it must end in its flagged time-out while the other seven train |
+
+The logic bench (celsi.logic_bench) runs every logic_*.json here; tests/test_logic.py reads them as cases.
+
+## The commands' inputs
+
+tests/test_commands.py keeps no file here: each case writes its own corner header (signoff's layout: the
+first line, .temp, .param vdd and .param vtt, without the kit's includes, which no check reads), cells
+netlist, log or run folder under pytest's tmp_path, from the locked limits file's corners and rows, and
+each bad case then breaks one thing in it.
