@@ -125,7 +125,7 @@ def table(folder):
 
 VALUES_COLUMNS = ["row", "where", "value", "unit"]
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-WHOLE_VERDICTS = ("SIGNOFF PASS", "SIGNOFF OPEN", "SIGNOFF FAIL")
+WHOLE_VERDICTS = ("PASS", "OPEN", "FAIL")     # of a whole run; PARTIAL (--only) and ERROR are not
 
 
 class IncompleteRun(ValueError):
@@ -133,9 +133,12 @@ class IncompleteRun(ValueError):
 
 
 def locked_corners_of_rows():
-    """{row: the corners it names} from the locked limits file (every corner where it names none)."""
+    """{row: the corners it is run at} from the locked limits file: those it names; where it names none,
+    the typical corner for a row of mismatch samples (signoff runs those at the typical corner), every
+    corner for any other."""
     table = tomllib.loads((ROOT / "signoff" / "celsi.limits.toml").read_text())
-    return {row["name"]: list(row.get("corners", CORNERS)) for row in table["spec"]}
+    typical = [name for name, corner in ngspice.CORNERS.items() if corner.process == "tt"]
+    return {row["name"]: list(row.get("corners", typical if "samples" in row else CORNERS)) for row in table["spec"]}
 
 
 def _text(path, what):
@@ -161,9 +164,11 @@ def check_run(folder):
                 if key.lower() == "verdict"]
     if len(verdicts) != 1 or not isinstance(verdicts[0], str):
         raise IncompleteRun(f"report {folder / 'report.json'}: no verdict")
-    if not verdicts[0].strip().upper().startswith(WHOLE_VERDICTS):
+    # the verdict as the last line prints it ("SIGNOFF OPEN") or as its word alone ("OPEN")
+    word = verdicts[0].strip().upper().removeprefix("SIGNOFF").strip()
+    if word not in WHOLE_VERDICTS:
         raise IncompleteRun(f"report {folder / 'report.json'}: verdict {verdicts[0]!r} is not a whole run's "
-                            f"({', '.join(WHOLE_VERDICTS)})")
+                            f"(SIGNOFF {', SIGNOFF '.join(WHOLE_VERDICTS)})")
     rows = locked_corners_of_rows()
     values_path = folder / "spec" / "values.csv"
     lines = _text(values_path, "values").splitlines()
@@ -232,8 +237,10 @@ def rewritten(text, readme, folder, table_text):
 
 def main(argv=None):
     parser = ngspice.CommandParser(prog="python3 -m celsi.datasheet", description=__doc__.strip().split("\n")[0],
-                                   epilog="Only a whole sign-off run's folder is written (see the module's "
-                                          "docstring: celsi/datasheet.py).")
+                                   epilog="Only a whole sign-off run is written: its report.json with a whole "
+                                          "run's verdict, spec/values.csv and spec/table.md with every locked row, "
+                                          "and the lane's and the blocks bench's command logs at every corner. "
+                                          "Anything less is refused in one line, and the README is left as it was.")
     parser.add_argument("folder", nargs="?", default="build/signoff/celsi",
                         help="a whole signoff run's folder (build/signoff/celsi)")
     parser.add_argument("readme", nargs="?", default=str(ROOT / "README.md"), help="the README to rewrite")

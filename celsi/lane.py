@@ -29,7 +29,10 @@ on its part's record:
   neighbours, on the fitted parameters) against the transistors', worst bit, |model - transistors| /
   transistors.
 A failed ngspice run, a missing file or a word that can't be read ends the command with a non-zero exit
-and a message; no figure is then printed.
+and a message; no figure is then printed. Every input is checked before a folder is made, a file copied
+or a block run started: under signoff its environment and header against the locked corner
+(celsi.ngspice.signoff_inputs), in a design run the options (check_arguments) and the header, which must
+be one of the locked corners (design_header); a refusal is one line on stderr and exit 1.
 """
 
 import argparse
@@ -551,8 +554,9 @@ def model_comparison(params_path, streams, figures, vref_codes, words):
 
 def design_header(path):
     """A design run's model header and its locked corner: (path, corner name). The header is a header.spice
-    that a signoff run of a command bench wrote (signoff sim writes one in the bench's run folder); the
-    project writes no corner header of its own. LaneError where it is missing or is no locked corner."""
+    that a signoff run of a command bench wrote (signoff sim leaves one in spec/BENCH/CORNER of its run
+    folder); the project writes no corner header of its own. LaneError where it is missing or is no
+    locked corner."""
     path = Path(path)
     if not path.is_file():
         raise LaneError(f"no header {path}: give --header, a header.spice of a signoff sim run at the corner")

@@ -20,6 +20,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 from typing import NamedTuple
@@ -111,7 +112,6 @@ def one_line(message):
 def refuse(name, error):
     """Print 'name: message' on stderr as one line; return 1, the commands' exit status for a refusal.
     A KeyError, whose text is only the key, is said as a missing one."""
-    import sys
     if isinstance(error, KeyError):
         error = f"no entry {error.args[0]!r} where one is needed" if error.args else "a missing entry"
     print(f"{name}: {one_line(error)}", file=sys.stderr)
@@ -145,49 +145,89 @@ def number(text, what):
     return value
 
 
-# The first line of signoff's corner header: "* run at ss, 1.71 V, 125 C, res high, cap high".
-HEADER_FIRST_LINE = re.compile(r"^\*\s*run at (\w+), (\S+) V, (\S+) C(?:, res (\w+), cap (\w+))?\s*$")
+# signoff writes two kinds of corner header. A deck bench's run.sp (and a header written for a deck) opens
+# with "* run at ss, 1.71 V, 125 C, res high, cap high" (", res .., cap .." only where the passives are not
+# typical); a command bench's header.spice opens with the corner's name, "* ss_125C_1v71". Both then
+# include the kit's corner models (.../corners/ss.spice, .../rescap/res_high__cap_high.spice) and set
+# .temp, .param vdd and .param vtt.
+HEADER_RUN_AT = re.compile(r"^\*\s*run at (\w+), (\S+) V, (\S+) C(?:, res (\w+), cap (\w+))?$")
+HEADER_NAMED = re.compile(r"^\*\s*(\w+)$")
+KIT_PROCESS = re.compile(r"^\.include\s+\S*/corners/(\w+)\.spice\s*$", re.I)
+KIT_PASSIVES = re.compile(r"^\.include\s+\S*/rescap/res_(\w+?)__cap_(\w+?)(?:__lin)?\.spice\s*$", re.I)
+KIT_WORDS = {"typical": "typ", "high": "high", "low": "low"}
 # Two figures of one corner agree to this (V or C): the files print them with a few digits.
 SAME = 1e-6
 
 
-def read_header(path):
-    """A signoff corner header as a Corner (process, vdd, temp, passives, vtt), from its first line and its
-    .temp, .param vdd and .param vtt lines, each of which must be there once and agree with the first
-    line; InputError where the file is missing or empty or a line is missing, repeated, not a number or at
-    odds with another."""
+def _header_fields(path):
+    """(the corner name that the first line gives or None, Corner) of a signoff corner header; InputError
+    where the file is missing or empty, its first line is neither of signoff's, a line is missing,
+    repeated or not a number, or two lines disagree (first line, kit includes, .temp, .param vdd)."""
     path = need_file(path, "corner header")
-    lines = path.read_text(errors="replace").splitlines()
-    first = HEADER_FIRST_LINE.match(lines[0].strip()) if lines else None
-    if not first:
-        raise InputError(f"corner header {path}: its first line is not signoff's '* run at PROCESS, VDD V, "
-                         f"TEMP C' ({lines[0][:60]!r})")
-    process, vdd_text, temp_text, res, cap = first.groups()
-    if res != cap:
-        raise InputError(f"corner header {path}: res {res} and cap {cap} differ (they move together on this kit)")
+    lines = [line.strip() for line in path.read_text(errors="replace").splitlines()]
+    run_at, named = HEADER_RUN_AT.match(lines[0]), HEADER_NAMED.match(lines[0])
+    if not (run_at or named):
+        raise InputError(f"corner header {path}: its first line {lines[0][:60]!r} is neither of signoff's "
+                         f"('* run at PROCESS, VDD V, TEMP C' or '* CORNER')")
 
     def one(pattern, what):
-        found = [m.group(1) for m in (re.match(pattern, line.strip(), re.I) for line in lines) if m]
+        found = [m.group(1) for m in (re.match(pattern, line, re.I) for line in lines) if m]
         if len(found) != 1:
             raise InputError(f"corner header {path}: {len(found)} lines {what} (one expected)")
         return number(found[0], f"corner header {path}: {what}")
     temp, vdd = one(r"^\.temp\s+(\S+)$", ".temp"), one(r"^\.param\s+vdd\s*=\s*(\S+)$", ".param vdd")
     vtt = one(r"^\.param\s+vtt\s*=\s*(\S+)$", ".param vtt")
-    for value, text, what in ((vdd, vdd_text, ".param vdd"), (temp, temp_text, ".temp")):
-        if abs(value - number(text, f"corner header {path}: the first line's {what[-4:].strip('. ')}")) > SAME:
-            raise InputError(f"corner header {path}: {what} {value:g} is not the first line's {text}")
-    return Corner(process, vdd, temp, res or "typ", vtt)
+    processes = {m.group(1) for m in map(KIT_PROCESS.match, lines) if m}
+    passives = set()
+    for m in filter(None, map(KIT_PASSIVES.match, lines)):
+        res, cap = (KIT_WORDS.get(word.lower(), word.lower()) for word in m.groups())
+        if res != cap:
+            raise InputError(f"corner header {path}: res {res} and cap {cap} differ (they move together on this kit)")
+        passives.add(res)
+    if len(processes) > 1 or len(passives) > 1:
+        raise InputError(f"corner header {path}: the kit includes name processes {sorted(processes)} and passives "
+                         f"{sorted(passives)} (one each expected)")
+    if run_at:
+        process, vdd_text, temp_text, res, cap = run_at.groups()
+        if res != cap:
+            raise InputError(f"corner header {path}: res {res} and cap {cap} differ (they move together on this kit)")
+        for value, text, what in ((vdd, vdd_text, ".param vdd"), (temp, temp_text, ".temp")):
+            if abs(value - number(text, f"corner header {path}: the first line's {what}")) > SAME:
+                raise InputError(f"corner header {path}: {what} {value:g} is not the first line's {text}")
+        res = res or "typ"
+        for kit, line, what in ((processes, process, "process"), (passives, res, "passives")):
+            if kit and kit != {line}:
+                raise InputError(f"corner header {path}: the first line's {what} {line} is not the kit "
+                                 f"include's {kit.pop()}")
+        return None, Corner(process, vdd, temp, res, vtt)
+    if not processes or not passives:
+        raise InputError(f"corner header {path}: no kit include of its "
+                         f"{'process (.../corners/PROCESS.spice)' if not processes else 'passives (.../rescap/...)'}")
+    return named.group(1), Corner(processes.pop(), vdd, temp, passives.pop(), vtt)
+
+
+def read_header(path):
+    """A signoff corner header as a Corner (process, vdd, temp, passives, vtt), from its first line, the
+    kit's corner includes, .temp, .param vdd and .param vtt, each of which must be there once and agree
+    with the others; InputError where the file is missing or empty or a line is missing, repeated, not a
+    number or at odds with another."""
+    return _header_fields(path)[1]
 
 
 def header_corner(path, corners=None):
     """The name of the locked corner that the header at path is (process, supplies, temperature and
-    passives), else InputError."""
+    passives; and the name, where its first line gives one), else InputError."""
     corners = CORNERS if corners is None else corners
-    found = read_header(path)
+    named, found = _header_fields(path)
+    if named is not None and named not in corners:
+        raise InputError(f"corner header {path}: its first line names {named}, none of the locked corners "
+                         f"({', '.join(corners)})")
     for name, corner in corners.items():
         if found.process == corner.process and found.passives == corner.passives and all(
                 abs(a - b) <= SAME for a, b in ((found.vdd, corner.vdd), (found.temp, corner.temp),
                                                  (found.vtt, corner.vtt))):
+            if named is not None and named != name:
+                raise InputError(f"corner header {path}: its first line names {named}, its settings are {name}")
             return name
     raise InputError(f"corner header {path}: {found.process}, {found.vdd:g} V, {found.temp:g} C, vtt "
                      f"{found.vtt:g} V, passives {found.passives} is none of the locked corners "
@@ -279,5 +319,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    import sys
     sys.exit(main())

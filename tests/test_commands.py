@@ -3,10 +3,12 @@
 Each case runs the command as signoff or a designer would, in a subprocess from the project's root, and
 checks the exit code, that stderr is exactly one line naming what is wrong, and that the run folder,
 the output folder or the README is as it was. --help prints the usage and exits 0 for every command.
-The corner headers, netlists and run folders are written here by the tests, in signoff's layout (the
-header's first line, .temp, .param vdd and .param vtt; no kit include, which no check reads), so no
-simulation is made: a command that got past its checks would start ngspice, and its run folder would
-then not be empty.
+The corner headers, netlists, logs and run folders are written here by the tests, in signoff's layout
+(a header's first line, the kit's corner includes as text that no case loads, .temp, .param vdd and
+.param vtt). A bad case makes no simulation: a command that got past its checks would start its runs,
+and its run folder would then not be empty. The good cases run the trim and dac readers on known
+ramps, the datasheet on a whole run written here, the channel's netlist writer, and one RC divider
+through celsi.ngspice (ngspice, no kit).
 """
 
 import csv
@@ -50,12 +52,23 @@ def listing(folder):
     return sorted(str(p.relative_to(folder)) for p in folder.rglob("*")) if folder.exists() else None
 
 
-def header_text(corner, drop=None, first=None):
-    """A corner header in signoff's layout for a locked corner (without the kit's includes)."""
+KIT = "$PDK_ROOT/sky130A/libs.tech/combined"        # as text only: no case here loads the kit
+
+
+def header_text(corner, drop=None, first=None, named=False):
+    """A corner header in signoff's layout for a locked corner: a command bench's (named: its first line
+    the corner's name, then the kit's corner includes) or a deck's ('* run at ...', no include)."""
     c = ngspice.CORNERS[corner]
-    passives = "" if c.passives == "typ" else f", res {c.passives}, cap {c.passives}"
-    lines = [first or f"* run at {c.process}, {c.vdd:g} V, {c.temp:g} C{passives}", ".option seed=1",
-             f".temp {c.temp:g}", f".param vdd={c.vdd:g}", f".param vtt={c.vtt:g}"]
+    if named:
+        rescap = {"typ": "typical"}.get(c.passives, c.passives)
+        head = [f"* {corner}", f".include {KIT}/corners/{c.process}.spice",
+                f".include {KIT}/rescap/res_{rescap}__cap_{rescap}.spice"]
+    else:
+        passives = "" if c.passives == "typ" else f", res {c.passives}, cap {c.passives}"
+        head = [f"* run at {c.process}, {c.vdd:g} V, {c.temp:g} C{passives}"]
+    if first is not None:
+        head[0] = first
+    lines = head + [".option seed=1", f".temp {c.temp:g}", f".param vdd={c.vdd:g}", f".param vtt={c.vtt:g}"]
     return "\n".join(line for line in lines if not (drop and line.startswith(drop))) + "\n"
 
 
@@ -64,7 +77,7 @@ def signoff_env(tmp_path):
     """A good environment of signoff's command bench at tt_025C_1v80, with an empty run folder."""
     run = tmp_path / "run"
     run.mkdir()
-    (tmp_path / "header.spice").write_text(header_text("tt_025C_1v80"))
+    (tmp_path / "header.spice").write_text(header_text("tt_025C_1v80", named=True))
     (tmp_path / "cells.spice").write_text(".subckt nokit_cell a b\nr1 a b 1k\n.ends nokit_cell\n")
     return {"SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
             "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_CORNER": "tt_025C_1v80",
@@ -105,16 +118,23 @@ SIGNOFF_CASES = {
     "temperature not the corner's": (lambda env, tmp: env | {"SIGNOFF_TEMP": "125"}, ["$SIGNOFF_TEMP"]),
     "no run folder": (lambda env, tmp: env | {"SIGNOFF_DIR": str(tmp / "absent")}, ["$SIGNOFF_DIR"]),
     "empty header": (lambda env, tmp: _write(tmp / "header.spice", "") or env, ["empty"]),
-    "header without vdd": (lambda env, tmp: _write(tmp / "header.spice", header_text("tt_025C_1v80", ".param vdd"))
-                           or env, ["0 lines .param vdd"]),
+    "header without vdd": (lambda env, tmp: _write(tmp / "header.spice", header_text(
+        "tt_025C_1v80", ".param vdd", named=True)) or env, ["0 lines .param vdd"]),
     "header without a first line": (lambda env, tmp: _write(tmp / "header.spice", header_text(
-        "tt_025C_1v80", first=".temp 25")) or env, ["first line"]),
+        "tt_025C_1v80", first=".temp 25", named=True)) or env, ["first line"]),
+    "header without the kit's corner": (lambda env, tmp: _write(tmp / "header.spice", header_text(
+        "tt_025C_1v80", ".include", named=True)) or env, ["no kit include"]),
+    "header's name against its settings": (lambda env, tmp: _write(tmp / "header.spice", header_text(
+        "tt_025C_1v80", named=True).replace("* tt_025C_1v80", "* ff_n40C_1v89")) or env,
+        ["names ff_n40C_1v89, its settings are tt_025C_1v80"]),
     "header's vdd against its first line": (lambda env, tmp: _write(tmp / "header.spice", header_text(
         "tt_025C_1v80").replace(".param vdd=1.8", ".param vdd=1.89")) or env, [".param vdd 1.89"]),
-    "header of another corner": (lambda env, tmp: _write(tmp / "header.spice", header_text("ss_125C_1v71"))
-                                 or env, ["ss_125C_1v71, not tt_025C_1v80"]),
-    "header of no corner": (lambda env, tmp: _write(tmp / "header.spice", header_text("tt_025C_1v80").replace(
-        "25", "27")) or env, ["none of the locked corners"]),
+    "header of another corner": (lambda env, tmp: _write(tmp / "header.spice", header_text(
+        "ss_125C_1v71", named=True)) or env, ["ss_125C_1v71, not tt_025C_1v80"]),
+    "header of a deck at another corner": (lambda env, tmp: _write(tmp / "header.spice", header_text(
+        "ff_n40C_1v89")) or env, ["ff_n40C_1v89, not tt_025C_1v80"]),
+    "header of no corner": (lambda env, tmp: _write(tmp / "header.spice", header_text(
+        "tt_025C_1v80", named=True).replace(".temp 25", ".temp 27")) or env, ["none of the locked corners"]),
     "empty netlist": (lambda env, tmp: _write(tmp / "cells.spice", "\n") or env, ["$SIGNOFF_NETLIST", "empty"]),
     "netlist without a subcircuit": (lambda env, tmp: _write(tmp / "cells.spice", "r1 a b 1k\n") or env,
                                      ["no .subckt"]),
@@ -373,7 +393,7 @@ README = "# A README\n\nBefore.\n\n<!-- results: begin -->\nold table\n<!-- resu
 
 def write_whole_run(folder):
     """A whole run's folder, as a sign-off run lays it out: report.json, spec/values.csv and table.md with
-    every locked row (one value at each corner a row names: 1.5 at the first, 2.5 at the second, ...;
+    every locked row (one value at each corner a row is run at: 1.5 at the first, 2.5 at the second, ...;
     the flow's rows not measured), and the lane's and the blocks bench's command logs at each corner."""
     spec = folder / "spec"
     spec.mkdir(parents=True)
@@ -381,10 +401,11 @@ def write_whole_run(folder):
     with open(spec / "values.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["row", "where", "value", "unit", "netlist"])
+        corners = datasheet.locked_corners_of_rows()      # rx_offset's mismatch samples: typical only
         for row in LIMITS["spec"]:
             if row["name"] in NOT_MEASURED:
                 continue
-            for index, corner in enumerate(row.get("corners", datasheet.CORNERS)):
+            for index, corner in enumerate(corners[row["name"]]):
                 writer.writerow([row["name"], corner, f"{index + 1.5}", row.get("unit", ""), "schematic"])
     lines = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
     for row in LIMITS["spec"]:
@@ -407,7 +428,9 @@ def whole_run(tmp_path):
     return {"folder": write_whole_run(tmp_path / "celsi"), "readme": readme}
 
 
-def test_datasheet_writes_a_whole_run(whole_run):
+@pytest.mark.parametrize("verdict", ["SIGNOFF OPEN", "PASS", "SIGNOFF FAIL"])
+def test_datasheet_writes_a_whole_run(verdict, whole_run):
+    (whole_run["folder"] / "report.json").write_text(json.dumps({"verdict": verdict}))
     result = command("datasheet", whole_run["folder"], whole_run["readme"])
     assert result.returncode == 0, result.stderr
     text = whole_run["readme"].read_text()
@@ -419,6 +442,7 @@ def test_datasheet_writes_a_whole_run(whole_run):
     assert "| >= 200 mV |  | 1.5 |  | met on the schematic |" in text
     assert "| flow_derate:" in text and text.count("| not measured |") == len(NOT_MEASURED)
     assert "| data bits compared | 7 | 8 | 9 |" in text
+    assert "| rx_offset: " in text and "worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 1.5 |  |  |" in text
 
 
 BROKEN_RUNS = {
@@ -429,6 +453,8 @@ BROKEN_RUNS = {
     "garbled report": (lambda f: (f / "report.json").write_text("{verdict"), ["not JSON"]),
     "report without verdict": (lambda f: (f / "report.json").write_text("{}"), ["no verdict"]),
     "a partial run": (lambda f: (f / "report.json").write_text('{"verdict": "SIGNOFF PARTIAL"}'), ["PARTIAL"]),
+    "a run that could not read its configuration": (lambda f: (f / "report.json").write_text('{"verdict": "ERROR"}'),
+                                                    ["'ERROR'"]),
     "no values": (lambda f: (f / "spec" / "values.csv").unlink(), ["values", "no such file"]),
     "empty values": (lambda f: (f / "spec" / "values.csv").write_text(""), ["values", "empty"]),
     "values with names only": (lambda f: (f / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"),

@@ -67,6 +67,7 @@ def test_each_locked_corners_header_reads_as_that_corner(tmp_path):
     (("* run at tt, 1.8 V, 25 C", "25", "1.71", "0.9"), ".param vdd 1.71"),
     (("* run at tt, 1.8 V, 25 C", "25", "1.8", "x"), "not a number"),
     (("* corner tt", "25", "1.8", "0.9"), "first line"),
+    (("* tt_025C_1v80", "25", "1.8", "0.9"), "no kit include"),
 ])
 def test_a_garbled_header_is_refused(tmp_path, fields, words):
     with pytest.raises(ngspice.InputError, match=words.replace(".", r"\.")):
@@ -114,3 +115,53 @@ def test_the_command_parser_refuses_in_one_line(capsys):
     assert stop.value.code == 2
     assert capsys.readouterr().err == "python3 -m celsi.nokit: argument --count: invalid int value: 'two' (see --help)\n"
     assert ngspice.one_line("first\n\n second \n") == "first; second"
+
+
+KIT = "$PDK_ROOT/sky130A/libs.tech/combined"        # as text only: these headers are read, never simulated
+
+
+def named_header(path, name, process, rescap, temp, vdd, vtt):
+    """A command bench's header as signoff writes it: the corner's name, the kit's corner includes, the
+    settings."""
+    path.write_text(f"* {name}\n.include {KIT}/continuous/parameters_fet_{process}.spice\n"
+                    f".include {KIT}/corners/{process}.spice\n.include {KIT}/corners/{process}/specialized_cells.spice\n"
+                    f".include {KIT}/rescap/res_{rescap}__cap_{rescap}.spice\n"
+                    f".include {KIT}/rescap/res_{rescap}__cap_{rescap}__lin.spice\n"
+                    f".option seed=1 \n.temp {temp}\n.param vdd={vdd}\n.param vtt={vtt}\n")
+    return path
+
+
+def test_a_command_benchs_header_names_its_corner(tmp_path):
+    cases = {"tt_025C_1v80": ("tt", "typical", "25", "1.8", "0.9"), "ss_125C_1v71": ("ss", "high", "125", "1.71", "0.855"),
+             "ff_n40C_1v89": ("ff", "low", "-40", "1.89", "0.945")}
+    for name, fields in cases.items():
+        path = named_header(tmp_path / f"{name}.spice", name, *fields)
+        assert ngspice.read_header(path) == ngspice.CORNERS[name]
+        assert ngspice.header_corner(path) == name
+
+
+@pytest.mark.parametrize("name, fields, words", [
+    ("ss_125C_1v71", ("tt", "typical", "25", "1.8", "0.9"), "names ss_125C_1v71, its settings are tt_025C_1v80"),
+    ("tt_025C_1v80", ("ss", "high", "125", "1.71", "0.855"), "names tt_025C_1v80, its settings are ss_125C_1v71"),
+    ("nokit_025C_1v80", ("tt", "typical", "25", "1.8", "0.9"), "names nokit_025C_1v80, none of the locked"),
+    ("tt_025C_1v80", ("tt", "high", "25", "1.8", "0.9"), "none of the locked corners"),
+])
+def test_a_named_header_at_odds_with_its_settings_is_refused(tmp_path, name, fields, words):
+    with pytest.raises(ngspice.InputError, match=words):
+        ngspice.header_corner(named_header(tmp_path / "h.spice", name, *fields))
+
+
+def test_a_named_header_without_the_kits_corner_or_with_two_is_refused(tmp_path):
+    path = named_header(tmp_path / "h.spice", "tt_025C_1v80", "tt", "typical", "25", "1.8", "0.9")
+    text = path.read_text()
+    path.write_text("".join(line + "\n" for line in text.splitlines() if "/corners/" not in line))
+    with pytest.raises(ngspice.InputError, match="no kit include of its process"):
+        ngspice.read_header(path)
+    path.write_text(text + f".include {KIT}/corners/ss.spice\n")
+    with pytest.raises(ngspice.InputError, match="processes"):
+        ngspice.read_header(path)
+    # a deck's header whose first line and kit include disagree
+    deck = write_header(tmp_path / "deck.spice", "* run at tt, 1.8 V, 25 C")
+    deck.write_text(deck.read_text() + f".include {KIT}/corners/ff.spice\n")
+    with pytest.raises(ngspice.InputError, match="process tt is not the kit include's ff"):
+        ngspice.read_header(deck)
