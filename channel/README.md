@@ -131,10 +131,12 @@ valid AC analysis (known from earlier work on these tools; not rerun for this mo
   its causality check are stated in its docstring), `run_pulse` and `read_pulse_response`,
   `plot_channel_loss` (for docs/img/channel_loss.png).
 
-Run with `python3 -m celsi.ngspice benches/blocks/chan_ac.spice --header HEADER --out FOLDER`
-(and the same for chan_pulse.spice), HEADER the header.spice that a `signoff sim` run of a command bench
-wrote at the corner (celsi.ngspice refuses a header that is none of the locked corners). Without the kit's models the channel itself runs in about
-0.2 s (AC) and 0.3 s (pulse); each run takes 8 to 12 s in all, the time of loading the models.
+Run with `python3 -m celsi.ngspice benches/blocks/chan_ac.spice --header HEADER --out FOLDER` (and the
+same for chan_pulse.spice), HEADER the header.spice that a `signoff sim` run of a command bench wrote at
+the corner (celsi.ngspice refuses a header that is none of the locked corners). Without the kit's models
+the channel itself runs in about 0.2 s (AC) and 0.3 s (pulse); on signoff's typical header (a blocks
+bench's header.spice, which includes the kit's combined models) each command took 1.0 s in all on this
+machine.
 
 ## Figures as run (ngspice-45, schematic model, the three corners of the limits file)
 

@@ -15,11 +15,11 @@ settling time. Zero is mid-eye; a negative offset samples early.
 ## The strobe path after its preamp
 
 benches/blocks/stb_path.spice at each corner (`python3 -m celsi.ngspice benches/blocks/stb_path.spice
---header HEADER --out FOLDER`, HEADER the header.spice that a `signoff sim` run of a command bench wrote at
-the corner; figures by `python3 -m celsi.trim --path FOLDER/stb_path.log`): the strobe's 1 GHz pattern from a
-driver-like source behind 300 ohm through both pads, chan_3mm and rx_term; the real rx_preamp with a data
-preamp's load (two rx_sa with their rx_sr) beside stb_buf; clk_e and clk_o each loaded by eight
-rx_sa clock inputs, eight des8 clock inputs (des8_clocks of benches/loads/des8_clocks.spice: des8's
+--header HEADER --out FOLDER`, HEADER the header.spice that a `signoff sim` run of a command bench
+wrote at the corner; figures by `python3 -m celsi.trim --path FOLDER/stb_path.log`): the strobe's 1 GHz
+pattern from a driver-like source behind 300 ohm through both pads, chan_3mm and rx_term; the real
+rx_preamp with a data preamp's load (two rx_sa with their rx_sr) beside stb_buf; clk_e and clk_o each
+loaded by eight rx_sa clock inputs, eight des8 clock inputs (des8_clocks of benches/loads/des8_clocks.spice: des8's
 phase buffers and its flip-flops' clock gates; until des8's redesign, eight kit clkbuf_2 into ideal
 capacitors, which gave the same figures to 0.1 ps) and, on clk_e, des_div itself, beside clk_buf's
 100 fF wire estimates (the trim bench, benches/trim.spice, keeps the clkbuf_2 loads: see its comments). Path: the preamp's rising zero crossing to clk_e's rising 50 % point.
