@@ -27,6 +27,13 @@ ROOT = Path(__file__).resolve().parent.parent
 COMMANDS = ["lane", "blocks", "ngspice", "trim", "dac", "plots", "datasheet", "channel"]
 
 
+@pytest.fixture(scope="module", autouse=True)
+def matplotlib_font_cache():
+    """matplotlib builds its font cache at its first import under a new HOME and says so on stderr; it is
+    built here first, so that the plots command's stderr holds its own line only."""
+    import matplotlib.font_manager  # noqa: F401
+
+
 def command(module, *args, env=None, cwd=ROOT):
     """python3 -m celsi.MODULE ARGS in cwd, with the environment `env` in place of signoff's variables."""
     base = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}

@@ -220,10 +220,10 @@ docs/attempts/sample_offset.md, with its best figures) and stands in signoff/pen
 | channel/ | chan_3mm, the 3 mm interposer line between its two neighbours, and its derivation (README) |
 | rtl/ | the logic, synthesisable SystemVerilog, one module a file (docs/logic.md: registers, training, crossing, latency) |
 | benches/ | the lane deck (lane.spice), the trim and offset decks, the model's block runs (model/), block decks (blocks/), loads that several benches share (loads/), the cocotb bench around the model (cocotb/), the behavioural stand-ins (standins/) |
-| celsi/ | the bench commands (lane, blocks, logic_bench), the block runs and the link model (blockruns, params, model), training, the measurements (PRBS compare, eye, latency, energy, trim, DAC), ngspice runner, plots, datasheet table |
+| celsi/ | the bench commands (lane, blocks, logic_bench), the block runs and the link model (blockruns, params, model), training, the measurements (PRBS compare, eye, latency, energy, trim, DAC), ngspice runner with the commands' input checks (corner headers and signoff's environment against the locked corners), plots, datasheet table |
 | signoff/ | the sign-off configuration, the locked limits (copies), and pending: what is not met or not built |
 | docs/ | the model, the logic, the strobe trim, runtime, design failures met on the way (failures/), attempts at rows not met (attempts/), plots (img/) |
-| tests/ | pytest cases of known answers for every measurement; cases/ holds the project's test inputs, faults/ the planted test bugs |
+| tests/ | pytest cases of known answers for every measurement, and every command on bad input (test_commands); cases/ holds the project's test inputs, faults/ the planted test bugs |
 
 ## Python packages
 

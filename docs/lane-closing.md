@@ -36,4 +36,11 @@ The strobe run, whose strobe path is transistors, samples 6 to 10 ps from mid-ey
 all-transistor sweep of docs/trim-code.md found.
 
 The latency column is the lane's latency_ns: with a stand-in receiver it times the stand-in latch.
+
+The line run again as the command now reads it (`python3 -m celsi.lane --standins --transistors
+ubump_pad,rx_term --trim 20 --vref 32 --words 22 --header HEADER --out FOLDER`, tt_025C_1v80, HEADER a
+blocks bench's header.spice; both parts on one core): 0 / 1152, 421.0 mV and 0.99 UI, 0.31 ns, 704 s of
+ngspice CPU against the table's 160 s. The lane now runs in two parts, each with the other part's four
+bits as bit_loads of kit devices on the shared nets; how much of the difference those loads take was not
+measured apart.
 Design failures met on the way are under docs/failures/, each with its cause and fix.
