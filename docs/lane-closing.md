@@ -4,9 +4,13 @@ The lane deck (benches/lane.spice) was first closed on behavioural stand-ins of 
 (benches/standins/standins.spice: B-sources, XSPICE gates and ideal R and C, never used in cells/ or in
 sign-off), then each group of blocks was swapped for its transistor cells with the rest still stand-ins,
 and at the end every block is transistors and the deck holds no stand-in. Each line below is one run of
-`python3 -m celsi.lane --standins [--transistors BLOCKS] [--trim CODE]` at tt_025C_1v80, eight data
-bits, 22 words a bit (1152 bits compared, 1088 where a transistor serialiser or deserialiser adds a
-word of pipeline), unless it says otherwise. Schematics, not extracted.
+the lane command on the stand-ins, with the blocks that it names as transistors and the trim code that it
+gives, at tt_025C_1v80, eight data bits, 22 words a bit (1152 bits compared, 1088 where a transistor
+serialiser or deserialiser adds a word of pipeline), unless it says otherwise. Schematics, not
+extracted. The command now reads `python3 -m celsi.lane --standins --transistors BLOCKS --trim CODE
+--vref VREF --words 22 --header HEADER --out FOLDER` (HEADER the typical corner's header.spice of a
+`signoff sim` run; `make lane-standins` is the stand-ins' run at trim 16 and Vref 32); the table keeps
+no Vref code.
 
 | Run | Blocks as transistors | Trim code | Bit errors / bits compared | Eye at the pad (mV, UI) | Latency (ns) | ngspice CPU (s) |
 |---|---|---|---|---|---|---|
@@ -32,4 +36,11 @@ The strobe run, whose strobe path is transistors, samples 6 to 10 ps from mid-ey
 all-transistor sweep of docs/trim-code.md found.
 
 The latency column is the lane's latency_ns: with a stand-in receiver it times the stand-in latch.
+
+The line run again as the command now reads it (`python3 -m celsi.lane --standins --transistors
+ubump_pad,rx_term --trim 20 --vref 32 --words 22 --header HEADER --out FOLDER`, tt_025C_1v80, HEADER a
+blocks bench's header.spice; both parts on one core): 0 / 1152, 421.0 mV and 0.99 UI, 0.31 ns, 704 s of
+ngspice CPU against the table's 160 s. The lane now runs in two parts, each with the other part's four
+bits as bit_loads of kit devices on the shared nets; how much of the difference those loads take was not
+measured apart.
 Design failures met on the way are under docs/failures/, each with its cause and fix.
