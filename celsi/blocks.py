@@ -133,6 +133,9 @@ def train(params_path, folder):
                    "training_delay_code": found["delay_code"],
                    "training_delay_centre": found["delay_centre"],
                    "training_flagged_bits": flagged,
+                   # the logic's flag that the centre run of delay codes touches code 0 or 31: the eye is
+                   # cut by the trim's range and its trained centre is biased (printed, gates no row)
+                   "training_eye_cut": int(bool(found["eye_cut"])),
                    "training_timeouts": int(np.count_nonzero(np.asarray(_flags(found["timeouts"]))))}
         figures.update({f"training_vref_code_bit{bit}": code for bit, code in enumerate(found["vref_codes"])})
         # the word latency exists only where every trained bit's mission words came through; where they did

@@ -656,6 +656,7 @@ def main(argv=None):
                 raise LaneError(f"training flagged {training_figures['training_flagged_bits']} bits: "
                                 "the lane has no trained code for them")
             trained = {"params_path": params_path, "word_clocks": found["word_clocks"],
+                       "eye_cut": training_figures["training_eye_cut"],
                        "wall_s": time.monotonic() - started}
             trim, vref_codes = int(found["delay_code"]), [int(code) for code in found["vref_codes"]]
         else:
@@ -673,6 +674,7 @@ def main(argv=None):
         if trained is not None:
             figures.update(model_comparison(trained["params_path"], streams, figures, vref_codes, args.words))
             figures["training_word_clocks"] = trained["word_clocks"]
+            figures["training_eye_cut"] = trained["eye_cut"]
             figures["blocks_and_training_wall_s"] = trained["wall_s"]
     except (LaneError, blocks.BlocksError, model.ModelError, params.ParamsError, ngspice.SimulationFailed,
             waves.MeasurementError, KeyError, OSError) as error:

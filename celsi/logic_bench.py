@@ -154,6 +154,12 @@ def _cpu_s():
 
 
 def main(argv=None):
+    from celsi import ngspice
+    parser = ngspice.CommandParser(prog="python3 -m celsi.logic_bench",
+                                   description="The logic's self-checking bench around the link model (sign-off bench logic).",
+                                   epilog="It takes no argument: it runs every case tests/cases/logic_*.json, its run folder $SIGNOFF_DIR "
+                                          "(build/logic_bench without it).")
+    parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic_bench"))
     cases = sorted((ROOT / "tests" / "cases").glob(CASES_GLOB))
     if not cases:

@@ -24,7 +24,7 @@ import pytest
 from celsi import datasheet, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-COMMANDS = ["lane", "blocks", "ngspice", "trim", "dac", "plots", "datasheet", "channel"]
+COMMANDS = ["lane", "blocks", "ngspice", "trim", "dac", "plots", "datasheet", "channel", "logic_bench"]
 
 
 @pytest.fixture(scope="module", autouse=True)
