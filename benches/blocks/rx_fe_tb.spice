@@ -1,7 +1,8 @@
 rx_fe bench: 2 Gb/s PRBS7 at the pad, both slicers and latches, decisions checked bit by bit
 * What it shows: q_e (strobe-rise slicer) and q_o (strobe-fall slicer) against the bits sent,
 * sampled as the deserialiser samples them (q_e at clk_o rising, q_o at clk_e rising), and the
-* bits captured by des8's own flip-flop (dff_st) clocked the same way; clk -> q 50% delays; supply currents
+* bits captured by des8's input stage (its input inverter and first flip-flop, benches/loads/des8_input.spice)
+* clocked the same way; clk -> q 50% delays; supply currents
 * of the front end and of rx_bias; the preamp's differential output swing in the front end.
 * Run from the project root:
 *   python3 -m celsi.ngspice benches/blocks/rx_fe_tb.spice --header HEADER --out build/run/rx/fe_CORNER
@@ -9,7 +10,8 @@ rx_fe bench: 2 Gb/s PRBS7 at the pad, both slicers and latches, decisions checke
 
 *** include
 .include header.spice
-.include cells/dff_st.spice
+.include cells/dff_ms.spice
+.include benches/loads/des8_input.spice
 .include cells/rx_bias.spice
 .include cells/rx_preamp.spice
 .include cells/rx_sa.spice
@@ -71,13 +73,15 @@ rcko cko_s clk_o 50
 *** DUT
 xdut pad vref clk_e clk_o nbias q_e q_o vdd_fe 0 rx_fe
 
-*** load: the deserialiser's first flip-flops (des8's dff_st d inputs), clocked on the edges des8
-* samples on (des8 buffers its clocks; these take the bench clocks directly)
-xff_e q_e clk_o ff_e vdd_b 0 dff_st
-xff_o q_o clk_e ff_o vdd_b 0 dff_st
+*** load: des8's input stage on each latch output (its input inverter and the first flip-flop of the
+* register, which holds the complement of the bit), clocked on the edges des8 samples on: q_e on clk_o
+* rising (ckp = clk_o, ckn = clk_e), q_o on clk_e rising (des8 makes its phases with its own buffers;
+* these take the bench clocks directly)
+xff_e q_e clk_o clk_e ff_e vdd_b 0 des8_input
+xff_o q_o clk_e clk_o ff_o vdd_b 0 des8_input
 
 *** initial state of the two latches and of slicer O (released at t = 0; breaks the balanced op)
-.ic v(q_e)=0 v(q_o)=0 v(xdut.sa_o_p)={vdd} v(xdut.sa_o_n)=0
+.ic v(q_e)=0 v(q_o)=0 v(xdut.xsa_o.xp)={vdd} v(xdut.xsa_o.xn)=0
 
 .control
 tran 1p 22.8n
@@ -104,8 +108,8 @@ while m < 20
   let wo = bits[ko]
   let got_e = q_e_v gt vh
   let got_o = q_o_v gt vh
-  let got_fe = ff_e_v gt vh
-  let got_fo = ff_o_v gt vh
+  let got_fe = ff_e_v lt vh
+  let got_fo = ff_o_v lt vh
   if got_e ne we
     let errs = errs + 1
     echo "error: q_e bit $&ke"

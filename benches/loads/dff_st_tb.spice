@@ -1,4 +1,4 @@
-dff_st bench: one flip-flop, PRBS data at swept offsets from the clock edge, self-checked
+dff_st bench: the reference flip-flop of the benches (benches/loads/dff_st.spice, no cell of the IP), PRBS data at swept offsets from the clock edge, self-checked
 * What it checks, one run a line of the run list in the control block:
 *   run 1        1 GHz clock, 40 ps edges; d changes mid-way between edges: every bit taken, clock-to-q
 *                rise and fall, the largest move of q and of the slave node s on an edge that keeps q,
@@ -24,14 +24,14 @@ dff_st bench: one flip-flop, PRBS data at swept offsets from the clock edge, sel
 *   clock edge at t0 + k * tper when toff < 0.
 * Load: 20 fF on q (the largest load in the blocks: a ser_mux4 NAND3 input and 5 fF of wire); 3 fF in run 19.
 * Run from the project root:
-*   python3 -m celsi.ngspice benches/blocks/dff_st_tb.spice --header HEADER --out build/run/flop/dff_tb/CORNER
+*   python3 -m celsi.ngspice benches/loads/dff_st_tb.spice --header HEADER --out build/run/flop/dff_tb/CORNER
 * Prints: one line a run (errors), then the figures (err_* count bits taken wrongly; q_glitch_*: the largest
 *   move of q, mV, on the edges that keep its value; s_move_*: the largest move of the slave node s from
 *   the level it keeps on those edges, mV; stop_*: run 34).
 
 *** include
 .include header.spice
-.include cells/dff_st.spice
+.include benches/loads/dff_st.spice
 
 *** options
 .options method=gear reltol=1e-4

@@ -1,15 +1,20 @@
-* dff_st: positive-edge D flip-flop, static master-slave (CELSI, SKY130, ngspice)
+* dff_st: positive-edge D flip-flop, static master-slave (CELSI, SKY130, ngspice): a reference flip-flop
+* of the benches, not a cell of the IP
+*
+* What it is now
+*   No block of the IP and no bench load uses this flip-flop. It was des8's flip-flop (20 a bit);
+*   des8 is built of cells/dff_ms.spice, this flip-flop's core without its two clock inverters, its
+*   input inverter and its output inverter, on clock phases that one buffer makes for a whole register.
+*   The receiver benches that loaded rx_fe's latch outputs with this flip-flop's d input now load them
+*   with des8's own input stage (benches/loads/des8_input.spice). It stays here, with its own bench
+*   (benches/loads/dff_st_tb.spice), as the reference against which dff_ms's and dff_tspc's headers
+*   quote their figures; its figures below are from that bench as it stood in cells/ and
+*   benches/blocks/ (not rerun after the move: the circuit is unchanged).
 *
 * Function
 *   q takes the value of d at each rising edge of clk and holds it until the next rising edge, however
 *   long the clock stays high or low: every internal node is driven or held by feedback in both clock
-*   levels. Non-inverting. No reset. It was the flip-flop of des8 (20 a bit), whose clocks clk_e and
-*   clk_o stop whenever the strobe does (they are complementary, so a stopped strobe parks one register
-*   on a low clock and the other on a high one); des8 now uses cells/dff_ms.spice, this cell's core
-*   without its two clock inverters, its input inverter and its output inverter, on clock phases that
-*   one buffer makes for a whole register (16 MOSFETs in place of 24). This cell stays as des8's data
-*   input in benches/blocks/rx_fe_tb.spice and rx_sa_tb.spice (its input inverter, 0.42 / 0.64 um, is
-*   des8's input stage on q_e and q_o) and as the reference for dff_ms's figures. The dynamic cells/dff_tspc.spice, 11 MOSFETs, left a stored
+*   levels. Non-inverting. No reset. The dynamic cells/dff_tspc.spice, 11 MOSFETs, left a stored
 *   bit on a floating node while the clock stood still (failure note dff_tspc-stopped-clock), and
 *   keepers on those nodes slowed it several-fold (failure note dff_tspc-keepers); it stays in
 *   ser_retime only, whose clocks (clk250 and ph0, from the clock source) run whenever the serialiser
@@ -57,8 +62,8 @@
 *   - Output inverter xpo 1.5 um, xno 0.75 um: 20 fF load; R_p ~ 0.75 * 1.71 V / (1.5 um * 154 uA/um)
 *     ~ 5.6 kohm, t50 ~ 0.69 * R * C ~ 77 ps at ss; the nfet at half width gives about the same fall.
 *
-* Figures of one flip-flop (deck benches/blocks/dff_st_tb.spice, schematic, run at each corner as
-*   python3 -m celsi.ngspice benches/blocks/dff_st_tb.spice --header HEADER: 1 GHz clock with 40 ps
+* Figures of one flip-flop (deck benches/loads/dff_st_tb.spice, run when it was benches/blocks/dff_st_tb.spice, schematic, run at each corner as
+*   python3 -m celsi.ngspice benches/loads/dff_st_tb.spice --header HEADER: 1 GHz clock with 40 ps
 *   edges behind 50 ohm, 40 bits on d (0, then 39 of PRBS7) behind 500 ohm, 20 fF on q unless named;
 *   50 % points; setup and hold by bisection on d's offset from the clock, to 6 ps; each edge from the
 *   second on is checked; run 34: four more flip-flops with the clock stopped low and high after
