@@ -48,8 +48,8 @@
 .subckt rx_bias nbias vdd vss
 * reference resistor, 16.6 kohm (tt)
 xrb vdd nbias vss sky130_fd_pr__res_high_po w=1 l=50
-* diode-connected reference nfet, 16 x 5 um / 0.25 um
-xmb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16 ad=13.05 as=13.05 pd=95.22 ps=95.22
+* diode-connected reference nfet, 12 x 5 um / 0.25 um
+xmb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=10.15 as=10.15 pd=74.06 ps=74.06
 * decoupling of the shared bias line, 0.81 pF
 xcd nbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * estimated wire load

@@ -80,11 +80,11 @@
 *   tail node at ss falls by up to 120 mV and the tail leaves saturation.
 
 .subckt rx_preamp inp inn nbias outp outn vdd vss
-* tail: 4x mirror of rx_bias's diode (320 um / 0.25 um, 64 fingers of 5 um)
-xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.25 nf=64 ad=47.85 as=47.85 pd=349.14 ps=349.14
-* input pair, low-Vt, 4 fingers of 3.75 um
-xm1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=4 ad=3.2625 as=3.2625 pd=24.24 ps=24.24
-xm2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=4 ad=3.2625 as=3.2625 pd=24.24 ps=24.24
+* tail: 4x mirror of rx_bias's diode (240 um / 0.25 um, 48 fingers of 5 um)
+xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.25 nf=48 ad=36.25 as=36.25 pd=264.5 ps=264.5
+* input pair, low-Vt, 4 fingers of 3.5 um
+xm1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=4 ad=3.045 as=3.045 pd=22.74 ps=22.74
+xm2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=4 ad=3.045 as=3.045 pd=22.74 ps=22.74
 * loads, 3.34 kohm each
 xr1 vdd outn vss sky130_fd_pr__res_high_po w=1 l=9.1
 xr2 vdd outp vss sky130_fd_pr__res_high_po w=1 l=9.1

@@ -1,8 +1,12 @@
-rx_preamp bench: operating point, gain and bandwidth, input capacitance, 2 Gb/s swing
-* What it shows: the preamp's output common mode and tail current, the bias current, the
-* differential gain and -3 dB bandwidth loaded by its two real slicers, the AC input capacitance
-* at the pad pin and at the vref pin, and the differential output swing for a 450 mVpp, 2 Gb/s
-* PRBS7 pattern at the pad.
+rx_preamp bench: operating point at the DAC's extremes, low-frequency gain, input capacitance, 2 Gb/s swing
+* What it shows: the preamp's output common mode and tail current, the bias current; the tail at the
+* DAC's extremes: xlo (vref from the real vref_dac6 at code 0, the pad at the line's low level) and xhi
+* (a second vref_dac6 at code 63, the pad at the line's high level), each against its tail's Vdsat and
+* the tail current at balance (the DUT with pad and vref at vtt); the low-frequency differential gain;
+* the AC input capacitance at the pad pin and at the vref pin; and the differential output swing for a
+* 450 mVpp, 2 Gb/s PRBS7 pattern at the pad. No bandwidth: the preamp's bandwidth is the pole that
+* the link model fits with its slicers clocked (benches/model/pa_fit.spice, run by the blocks bench);
+* an AC -3 dB point here would be taken with the slicers frozen at one clock level.
 * Run from the project root:
 *   python3 -m celsi.ngspice benches/blocks/rx_preamp_tb.spice --header HEADER --out build/run/rx/pa_CORNER
 
@@ -11,6 +15,7 @@ rx_preamp bench: operating point, gain and bandwidth, input capacitance, 2 Gb/s 
 .include cells/rx_bias.spice
 .include cells/rx_preamp.spice
 .include cells/rx_sa.spice
+.include cells/vref_dac6.spice
 
 *** options
 .options method=gear reltol=1e-4
@@ -23,16 +28,46 @@ vpa vdd_pa 0 {vdd}
 vb  vdd_b 0 {vdd}
 vtts vtt 0 {vtt}
 
-*** bias: rx_bias with its real load, the DUT's tail and eight more preamp tails
+*** bias: rx_bias with its real load, the DUT's tail and eight more preamp tails (xlo, xhi and six)
 xbias nbias vdd_b 0 rx_bias
-xd1 vtt vtt nbias d1p d1n vdd_b 0 rx_preamp
-xd2 vtt vtt nbias d2p d2n vdd_b 0 rx_preamp
 xd3 vtt vtt nbias d3p d3n vdd_b 0 rx_preamp
 xd4 vtt vtt nbias d4p d4n vdd_b 0 rx_preamp
 xd5 vtt vtt nbias d5p d5n vdd_b 0 rx_preamp
 xd6 vtt vtt nbias d6p d6n vdd_b 0 rx_preamp
 xd7 vtt vtt nbias d7p d7n vdd_b 0 rx_preamp
-xd8 vtt vtt nbias d8p d8n vdd_b 0 rx_preamp
+
+*** the DAC's extremes (op only): each preamp loaded by two slicers in reset (clocks held low through
+* 50 ohm). The pad is the line's Thevenin source, 75 ohm from an EMF of 0.75 vtt (low: sstl_drv's
+* 300 ohm to vss against rx_term's 100 ohm to vtt) or vdd/4 + 0.75 vtt (high), onto the 120 fF pad
+* capacitor; vref is the real vref_dac6's output, code inputs from stiff bench levels through 1 kohm.
+vlo slo 0 {0.75*vtt}
+rlo slo padlo 75
+xclo padlo 0 sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+vhi shi 0 {vdd/4 + 0.75*vtt}
+rhi shi padhi 75
+xchi padhi 0 sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+vcode1 scode1 0 {vdd}
+rl0 0 lc0 1k
+rl1 0 lc1 1k
+rl2 0 lc2 1k
+rl3 0 lc3 1k
+rl4 0 lc4 1k
+rl5 0 lc5 1k
+xdaclo lc0 lc1 lc2 lc3 lc4 lc5 vreflo vdd_b 0 vref_dac6
+rh0 scode1 hc0 1k
+rh1 scode1 hc1 1k
+rh2 scode1 hc2 1k
+rh3 scode1 hc3 1k
+rh4 scode1 hc4 1k
+rh5 scode1 hc5 1k
+xdachi hc0 hc1 hc2 hc3 hc4 hc5 vrefhi vdd_b 0 vref_dac6
+xlo padlo vreflo nbias lop lon vdd_b 0 rx_preamp
+xhi padhi vrefhi nbias hip hin vdd_b 0 rx_preamp
+rckr 0 ckr 50
+xsalo1 lop lon ckr slo1p slo1n vdd_b 0 rx_sa
+xsalo2 lop lon ckr slo2p slo2n vdd_b 0 rx_sa
+xsahi1 hip hin ckr shi1p shi1n vdd_b 0 rx_sa
+xsahi2 hip hin ckr shi2p shi2n vdd_b 0 rx_sa
 
 *** pad: bench source (the Thevenin of the 300 ohm driver and 100 ohm termination) through
 * 75 ohm onto the pad's capacitance; PRBS7 (x^7 + x^6 + 1, seed all ones), first 40 bits
@@ -85,18 +120,45 @@ echo "cm_out_v = $&v(outp)"
 echo "nbias_v = $&v(nbias)"
 echo "tail_v = $&v(xdut.tail)"
 echo "i_preamp_a = $&i_pa"
-ac dec 40 1e6 2e10
+* the tail at the DAC's extremes against the DUT's (balance) and against its own Vdsat
+let itn = @m.xdut.xmt.msky130_fd_pr__nfet_01v8[id]
+let ilo = @m.xlo.xmt.msky130_fd_pr__nfet_01v8[id]
+let ihi = @m.xhi.xmt.msky130_fd_pr__nfet_01v8[id]
+let vsatn = @m.xdut.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let vsatlo = @m.xlo.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let vsathi = @m.xhi.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let rlo = ilo / itn
+let rhi = ihi / itn
+echo "tail_nominal_a = $&itn"
+echo "tail_vdsat_v = $&vsatn"
+echo "lo_vref_v = $&v(vreflo)"
+echo "lo_pad_v = $&v(padlo)"
+echo "lo_tail_node_v = $&v(xlo.tail)"
+echo "lo_tail_vdsat_v = $&vsatlo"
+echo "lo_tail_a = $&ilo"
+echo "lo_tail_ratio = $&rlo"
+echo "hi_vref_v = $&v(vrefhi)"
+echo "hi_pad_v = $&v(padhi)"
+echo "hi_tail_node_v = $&v(xhi.tail)"
+echo "hi_tail_vdsat_v = $&vsathi"
+echo "hi_tail_a = $&ihi"
+echo "hi_tail_ratio = $&rhi"
+* the on side of the pair at the high extreme (xm1, gate on the pad): drain - source against its Vdsat
+let vdshi = @m.xhi.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]
+let vsat1hi = @m.xhi.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "hi_pair_vds_v = $&vdshi"
+echo "hi_pair_vdsat_v = $&vsat1hi"
+ac dec 10 1e6 1e7
 let gdiff = vdb(outp,outn)
 meas ac gain_db find gdiff at=1e6
-let g3 = gain_db - 3
-meas ac f3db_hz when gdiff=g3
 * input capacitance at the pad pin: Im(I) / (2 pi f V) at 1 GHz; the pad node sits behind 75 ohm
+ac lin 3 0.9e9 1.1e9
 let yin = i(vip)/v(inp_g)
 let cin = imag(yin)/(2*pi*frequency)
 meas ac cin_pad_f find cin at=1e9
 alter vdcp acmag=0
 alter vdcn acmag=1
-ac dec 40 1e8 2e9
+ac lin 3 0.9e9 1.1e9
 let yinn = i(vin)/v(inn_g)
 let cinn = imag(yinn)/(2*pi*frequency)
 meas ac cin_vref_pin_f find cinn at=1e9
