@@ -13,41 +13,42 @@
 *   Polarity: pad > vref -> pa_p > pa_n -> the slicer's outn falls -> s low -> q = 1.
 *
 * Ports (order of the block list): pad vref clk_e clk_o nbias q_e q_o vdd vss
-*   pad     from the microbump pad and rx_term; about 16 fF at 1 GHz (rx_preamp).
-*   vref    from vref_dac6; about 19 fF at 1 GHz (rx_preamp).
-*   clk_e, clk_o  from clk_buf; one rx_sa clock input each, about 9 fF.
-*   nbias   from rx_bias (one a lane); one tail gate, 80 um x 0.5 um.
-*   q_e, q_o  to des8 (one dff_st d input each, 1.4 fF; the block benches load them with a dff_st);
-*             each carries the estimated wire load cw_<net>.
+*   pad     from the microbump pad and rx_term; 16.8 .. 17.2 fF at 1 GHz (rx_preamp).
+*   vref    from vref_dac6; 19.1 .. 19.7 fF at 1 GHz (rx_preamp).
+*   clk_e, clk_o  from clk_buf; one rx_sa clock input each, 9.1 .. 9.5 fF.
+*   nbias   from rx_bias (one a lane); one tail gate, 240 um x 0.25 um.
+*   q_e, q_o  to des8 (its input inverter, 0.42 / 0.64 um, on each; the block benches load them with
+*             des8's input stage, benches/loads/des8_input.spice); each carries the estimated wire
+*             load cw_<net>.
 *   vdd     1.71 .. 1.89 V; vss ground.
 *
-* Currents: 386 uA (tt, the earlier bench), 337 uA (ss), 449 uA (ff) average from vdd with the 2 Gb/s pattern and
-*   1 GHz clocks, rx_bias not included (benches/blocks/rx_fe_tb.spice, loaded by dff_st d inputs); the
-*   preamp's tail is about 240 uA of it (tt).
+* Currents: 500 uA (tt), 458 uA (ss), 556 uA (ff) average from vdd with the 2 Gb/s pattern and
+*   1 GHz clocks, rx_bias not included (benches/blocks/rx_fe_tb.spice); the preamp's tail is 189 ..
+*   278 uA of it, the two slicers with their buffers about 240 uA (rx_sa: 118 .. 122 uA each). The
+*   first cell drew 386 uA at tt (earlier bench).
 *
 * Sizes: see each sub-block's header. cw_q_e, cw_q_o: estimated wire load of the route from the
 *   latches to the deserialiser, 10 fF each.
 *
-* Measured (benches/blocks/rx_fe_tb.spice: PRBS7, 40 bits, 450 mVpp around VTT through 75 ohm,
-* vref from a divider through 1 kohm, clocks mid-bit through 50 ohm with 40 ps edges)
-*   corner  bits right (latch, flop)  clk -> q 50%    preamp swing in the front end
-*   tt      40, 40 of 40             142 .. 162 ps   -0.77 .. +0.80 V, average of pa_p 1.32 V
-*   ss      40, 40 of 40             182 .. 220 ps   -0.66 .. +0.72 V, 1.28 V
-*   ff      40, 40 of 40             113 .. 122 ps   -0.83 .. +0.85 V, 1.37 V
-*   Offset (benches/blocks/rx_fe_offset.spice, bisection to 0.02 mV, tt): -3.0 mV (slicer E) and
-*   -1.2 mV (slicer O) with the kit's tt models, no mismatch. Five mismatch samples (tt_mm section,
-*   .option seed = 1 .. 5), slicer E / slicer O: -2.9 / +10.0, -5.2 / -7.5, -3.2 / +3.4,
-*   -5.7 / -0.0, -14.5 / -11.9 mV; worst 14.5 mV, standard deviation of the ten 7.1 mV. Seed 4's
-*   slicer O flipped within 0.02 mV of the search's first midpoint (0 mV); not cross-checked.
-*   The two slicers of one sample differ by up to 13 mV: the slicers' own mismatch, divided by the
-*   preamp's gain, is larger than the 1.9 mV of the input pair's hand figure (the latch devices
-*   are not in that figure). That bench drove vref from a 10k/10k divider with no capacitor, so the
-*   preamp's kickback read as offset (failure note vref-kickback-offset-ripple).
-*   The sign-off's offset bench (benches/offset.spice: vref from the real vref_dac6 at code 32, the pad
-*   from the real sstl_drv held high with the search step in rx_term's vtt return) reads +0.83 mV on
-*   both slicers with no mismatch, and over its 30 mismatch samples at tt (`signoff sim
-*   signoff/celsi.toml offset`) a worst of 17.9 mV (slicer E of sample 10), standard deviation 6.5 mV
-*   (E) and 7.2 mV (O). Not run: mismatch at ss and ff.
+* Measured (schematic; `python3 -m celsi.ngspice BENCH --header build/hdr/CORNER.spice`, signoff's
+* corner header at tt_025C_1v80, ss_125C_1v71, ff_n40C_1v89)
+*   benches/blocks/rx_fe_tb.spice: PRBS7, 40 bits, 450 mVpp around VTT through 75 ohm, vref from a
+*   divider through 1 kohm, clocks mid-bit through 50 ohm with 40 ps edges, q_e and q_o loaded by
+*   des8's input stage clocked as des8 samples them:
+*   corner  bits right (latch, des8's flip-flop)  clk -> q 50%    preamp swing in the front end
+*   tt      40, 40 of 40                         144 .. 161 ps   -0.73 .. +0.80 V, average of pa_p 1.37 V
+*   ss      40, 40 of 40                         186 .. 215 ps   -0.68 .. +0.75 V, 1.30 V
+*   ff      40, 40 of 40                         111 .. 122 ps   -0.77 .. +0.83 V, 1.43 V
+*   (the first cell: 142 .. 162, 182 .. 220, 113 .. 122 ps)
+*   benches/blocks/rx_fe_offset.spice (bisection to 0.02 mV, no mismatch): slicer E / slicer O
+*   -2.06 / -2.49 mV (tt), -0.83 / -2.49 mV (ss), -2.80 / -3.12 mV (ff). That bench drives vref from a
+*   10k/10k divider with no capacitor, so the preamp's kickback reads as offset there (failure note
+*   vref-kickback-offset-ripple); the sign-off's offset bench (benches/offset.spice: vref from the real
+*   vref_dac6 at code 32, the pad from the real sstl_drv held high with the search step in rx_term's
+*   vtt return), 30 mismatch samples at tt (`signoff sim -j 3 signoff/celsi.toml offset --corner
+*   tt_025C_1v80 --out build/runs/offset_tt`): OFFSET_TT
+*   Not run with this cell: mismatch at ss and ff, and the five mismatch samples of rx_fe_offset with
+*   the tt_mm section (the first cell: worst 14.5 mV of ten).
 
 .subckt rx_fe pad vref clk_e clk_o nbias q_e q_o vdd vss
 * preamp: inp = pad, inn = vref

@@ -4,7 +4,7 @@
 *   Compares the pad (inp) with vref (inn; vtt for the strobe) and drives the two slicers of an
 *   rx_fe (or the strobe's stb_buf) differentially. outp rises when inp rises above inn. For the
 *   full line swing (VTT +- 225 mV) the pair steers nearly all of its tail current, so the output
-*   is limited to about +-0.75 V differential; small inputs see a gain of about 4.7.
+*   is limited to about +-0.75 V differential; small inputs see a gain of about 4.5.
 *
 * Topology
 *   xmt: tail nfet, a 4x mirror of rx_bias's diode (gate on nbias). xm1 (gate inp, drain outn) and
@@ -13,71 +13,76 @@
 *   the tail current and the loads (see rx_bias for why the two resistors' ratio holds it).
 *
 * Ports (order of the block list): inp inn nbias outp outn vdd vss
-*   inp    pad, 0.63 .. 1.12 V (VTT +- 225 mV over the supply range); gate of xm1.
-*   inn    vref (vref_dac6) or vtt; gate of xm2.
-*   nbias  from rx_bias, about 0.72 V.
+*   inp    pad, 0.63 .. 1.18 V (the line's low and high levels over the supply range); gate of xm1.
+*   inn    vref (vref_dac6, 0.73 .. 1.09 V over its codes and the corners) or vtt; gate of xm2.
+*   nbias  from rx_bias, 0.61 .. 0.71 V.
 *   outp, outn  to two rx_sa inputs (or stb_buf); each carries the estimated wire load cw_<net>.
 *   vdd    1.71 .. 1.89 V; vss ground. nfet bodies and resistor bodies on vss.
 *
-* Operating point, measured by the blocks bench (python3 -m celsi.blocks, run by
-* `signoff sim signoff/celsi.toml blocks --corner CORNER` at each corner), schematic, on signoff's
-* corner header: typical passives at tt, resistors and capacitors high at ss, low at ff
-* (deck benches/model/pa_ac.spice: rx_fe with its slicers in reset, pad = vref = VTT, nine tails on
-* one rx_bias; the tail current is the tail device's drain current)
-*   corner            tail current   tail node   output common mode (DC)
-*   tt 1.80 V  25 C   239 uA         0.244 V     1.402 V
-*   ss 1.71 V 125 C   190 uA         0.206 V     1.333 V
-*   ff 1.89 V -40 C   301 uA         0.308 V     1.468 V
-*   benches/blocks/rx_preamp_tb.spice (typical passives at every corner; not rerun) gave the output's
-*   average with its 2 Gb/s pattern: 1.322 V (tt), 1.284 V (ss), 1.371 V (ff), lower than the DC
-*   figure: with the pad high the tail node rises and the tail, not far from triode, carries more.
+* Tail at the DAC's extremes (benches/blocks/rx_preamp_tb.spice, schematic, `python3 -m celsi.ngspice
+* benches/blocks/rx_preamp_tb.spice --header build/hdr/CORNER.spice`, signoff's corner header: typical
+* passives at tt, high at ss, low at ff; op): balance is the DUT with pad and vref at vtt; code 0 is
+* vref from the real vref_dac6 at code 0 with the pad at the line's low level (75 ohm from 0.75 vtt,
+* the Thevenin of sstl_drv's 300 ohm to vss and rx_term's 100 ohm to vtt); code 63 likewise at the
+* high level; nine tails on one rx_bias, each preamp loaded by two slicers
+*   corner  balance: tail current, node, Vdsat   code 0, pad low: node, Vdsat, current   code 63, pad high
+*   tt      225.5 uA  0.248 V  59 mV            107 mV  59 mV  198.1 uA (0.878)         405 mV, 1.085
+*   ss      188.7 uA  0.206 V  75 mV             79 mV  75 mV  157.7 uA (0.836)         354 mV, 1.078
+*   ff      278.3 uA  0.314 V  48 mV            163 mV  48 mV  249.0 uA (0.895)         475 mV, 1.092
+*   (current as a fraction of balance in brackets). At code 63 with the pad high, the pair's on side
+*   keeps 0.77 .. 0.79 V from drain to source against a Vdsat of 93 .. 151 mV.
+*   The tail stays above its Vdsat at code 0 with the pad low at every corner, by 3.5 mV at ss (the
+*   first cell, 80 um / 0.5 um: 88 mV against 132 mV, 148 uA against 198 uA, failure note
+*   rx_preamp-tail-triode). Its current there is still 16 % under balance at ss and 11 .. 12 % at tt
+*   and ff: the tail works at 79 mV, 2.3 kT/q at 125 C, and at L = 0.25 um its output conductance
+*   takes the rest. Not closed: the tail node is the DAC's lowest vref less the pair's Vgs (0.64 V at
+*   ss, of which 0.48 V is the low-Vt device's threshold); more headroom needs a lower input threshold
+*   or a wider pair, and the pair's width is held by the input capacitance budget (below).
 *
-* Sizes and the reason for each (hand figures; the bench measures the real ones)
+* Sizes and the reason for each (hand figures; the benches measure the real ones)
 *   Loads xr1, xr2: res_high_po, w = 1 um (as rx_bias's reference), l = 9.1 um:
 *        RL = Rhead + Rsh*(l + 0.247)/weff = 299 + 325*9.35 = 3.34 kohm.
-*        Common mode: VDD - Itail*RL/2 = 1.80 - 240 uA*3.34k/2 = 1.40 V = VDD - 0.4 V (contract).
-*        Bandwidth: f3dB = 1/(2 pi RL Cout); for 1 GHz or more at 2 Gb/s, Cout <= 48 fF: two slicer
-*        inputs (about 2 x 6 fF), the pair's drain (about 6 fF), the loads' own capacitance, the
-*        wire (5 fF) and the slicers' Miller share. Measured: see "Measured" below.
-*        Full steering gives +-Itail*RL = +-0.80 V differential, well above the 300 mVpp needed.
-*   Tail xmt: nfet_01v8, w = 80 um (16 fingers of 5 um), l = 0.5 um, 4 x rx_bias's diode: 4 x 65 uA
-*        = 260 uA nominal; 239 uA measured at tt (the tail sits at 0.244 V, its copy at 0.72 V).
+*        Common mode: VDD - Itail*RL/2 = 1.80 - 225 uA*3.34k/2 = 1.42 V = VDD - 0.38 V (contract:
+*        about VDD - 0.4 V). Full steering gives +-Itail*RL = +-0.75 V differential, well above the
+*        300 mVpp needed.
+*   Tail xmt: nfet_01v8, w = 240 um (48 fingers of 5 um), l = 0.25 um, 4 x rx_bias's diode (60 um /
+*        0.25 um). W/L = 960, against 160 for the first cell's 80 um / 0.5 um: its Vdsat at 190 uA falls
+*        from 132 mV to 75 mV at ss. A wider tail (320 um) lowers Vdsat by 3 mV more, but its drain
+*        (the tail node) loads the inputs: with 320 um and a 15 um pair the vref pin read 21.9 fF at tt.
 *   Pair xm1, xm2: nfet_01v8_lvt, w = 14 um (4 fingers of 3.5 um), l = 0.15 um.
-*        Headroom at the slow corner: tail node = Vin,cm - Vgs. With vref = VTT = 0.855 V (ss) and
-*        Vgs(lvt, about 110 uA, with body effect) = 0.655 V the tail keeps 0.20 V (0.206 V
-*        measured at ss by the blocks bench's pa_ac, above).
-*        A standard-Vt pair needs about 80 mV more Vgs at this density (0.716 V against 0.635 V at
-*        100 uA, 16 um / 0.15 um, tt, measured on single devices), which would leave 0.12 V.
 *        Offset: the kit's low-Vt mismatch is 5.456 mV*um / sqrt(W*L) per device, so for the pair
 *        sigma(dVth) = sqrt(2)*5.456/sqrt(14*0.15) = 5.3 mV. The slicer adds its own sigma divided by
-*        this stage's gain (rx_sa: 8.9 mV / 4.7 = 1.9 mV): about 5.7 mV in all, referred to the pad.
-*        Input capacitance: the gate area is capped by the 20 fF input budget; 16 um gave 17.5 fF at
-*        the pad and 22 fF at the vref pin (1 GHz), 14 um gives 15.6 fF and 18.8 fF (tt, measured).
-*        Gain: gm*RL with gm about 1.4 mS per device at 120 uA (moderate inversion): 4.7 (13.4 dB).
+*        this stage's gain (rx_sa: 7.1 mV / 4.5 = 1.6 mV): about 5.5 mV in all, referred to the pad.
+*        Input capacitance: the gate area is capped by the 20 fF input budget. 15 um with this tail
+*        gave 17.2 / 20.4 / 20.8 fF at the vref pin (ss / tt / ff, exploratory runs of rx_preamp_tb, not
+*        kept); 14 um gives 19.1 .. 19.7 fF (Measured).
+*        Gain: gm*RL with gm about 1.35 mS per device at 110 uA (moderate inversion): 4.5 (13.1 dB).
 *   Junction areas (lane plan): nf fingers of width Wf: ad = as = 0.29*Wf*(nf/2 + 1),
 *        pd = ps = 2*(Wf + 0.29)*(nf/2 + 1).
 *   cw_outp, cw_outn: estimated wire load of the route to the two slicers, 5 fF each.
 *
-* Measured by the blocks bench (python3 -m celsi.blocks, run by
-* `signoff sim signoff/celsi.toml blocks --corner CORNER` at each corner), schematic, on signoff's
-* corner header: typical passives at tt, resistors and capacitors high at ss, low at ff
-*   pa_ac (AC, slicers in reset) and pa_fit (the link model's fit of gain, limit and one pole to a
-*   2 Gb/s line-like pad waveform, slicers clocked at 1 GHz as in the lane; decks of benches/model):
-*   corner  gain (AC)  f3dB (AC)  fit: gain  limit     pole       input noise (rms, .noise / gain)
-*   tt      13.4 dB    2.72 GHz   4.80       0.85 V    2.63 GHz   0.48 mV
-*   ss      12.4 dB    2.14 GHz   4.27       0.77 V    2.06 GHz   0.58 mV
-*   ff      13.3 dB    3.56 GHz   4.76       0.97 V    3.45 GHz   0.44 mV
-*   benches/blocks/rx_preamp_tb.spice (typical passives at every corner; not rerun) gave its -3 dB
-*   point as 1.09 / 1.07 / 1.17 GHz, at an operating point with slicer O's clock high (its clock
-*   source starts at vdd), which pa_ac does not share; and these input figures:
-*   corner  C at pad pin  C at vref pin  diff. swing, 2 Gb/s PRBS7  pad -> output
-*   tt      15.6 fF       18.8 fF        1.56 Vpp                   49 .. 83 ps
-*   ss      15.4 fF       17.9 fF        1.38 Vpp                   50 .. 99 ps
-*   ff      15.9 fF       19.1 fF        1.69 Vpp                   47 .. 71 ps
+* Measured, benches/blocks/rx_preamp_tb.spice (as above; pad through 75 ohm onto a 120 fF kit MIM
+* capacitor, the DUT's vref from a divider through 1 kohm, its two slicers clocked in the transient)
+*   corner  gain (1 MHz)  C at pad pin  C at vref pin  diff. swing, 2 Gb/s PRBS7  pad -> output  cm (tran)
+*   tt      13.1 dB       16.9 fF       19.7 fF        1.53 Vpp                   44 .. 125 ps   1.370 V
+*   ss      12.4 dB       17.2 fF       19.1 fF        1.43 Vpp                   51 .. 161 ps   1.297 V
+*   ff      13.0 dB       16.8 fF       19.6 fF        1.61 Vpp                   38 .. 91 ps    1.431 V
 *   The vref pin's figure is the larger one: driven from 1 kohm with the pad held by 75 ohm, the
-*   pair sees the whole input as differential (more Miller charge on Cgd).
-*   Not run: vref away from VTT (the DAC's codes at VTT +- 120 mV); at vref = VTT - 120 mV the
-*   tail node at ss falls by up to 120 mV and the tail leaves saturation.
+*   pair sees the whole input as differential (more Miller charge on Cgd), and the tail node's
+*   capacitance sits behind the other gate. The first cell gave 15.6 / 18.8 fF (tt), 1.56 Vpp and
+*   49 .. 83 ps: the slicers' wider pair (6 um) and the tail's drain load the preamp more.
+*   Pad -> output is the pad's 50 % to the output's zero crossing, the slow figure on the falling edge
+*   after seven ones (the limited output leaves its rail) and the fast one on an isolated one.
+*
+* Bandwidth: one figure, the pole that the link model fits (benches/model/pa_fit.spice: rx_fe with both
+* slicers clocked at 1 GHz mid-bit as in the lane, on a line-like pad; fitted by python3 -m celsi.blocks,
+* run by `CELSI_BLOCK_WORKERS=3 signoff sim signoff/celsi.toml blocks --corner CORNER --out
+* build/runs/blocks_CORNER`, schematic), with the rest of that fit and pa_ac's operating point and noise
+* (rx_fe with its slicers in reset, pad = vref = VTT):
+BLOCKS_TABLE
+*   No other bandwidth figure is quoted for this cell: an AC -3 dB point is taken with the slicers
+*   frozen at one clock level, which the lane never holds (the first cell's rx_preamp_tb read 1.1 GHz
+*   with slicer O's clock high, pa_ac 2.1 .. 3.6 GHz with both in reset).
 
 .subckt rx_preamp inp inn nbias outp outn vdd vss
 * tail: 4x mirror of rx_bias's diode (240 um / 0.25 um, 48 fingers of 5 um)

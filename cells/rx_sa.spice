@@ -1,65 +1,104 @@
-* rx_sa: StrongARM slicer (clocked comparator), resets while clk is low
+* rx_sa: StrongARM slicer (clocked comparator) with a buffered output pair, resets while clk is low
 *
 * Function
 *   While clk is low, both outputs are reset to vdd. On clk rising the slicer compares inp with inn
 *   and one output falls: outn falls when inp > inn (outp stays high), outp falls when inp < inn.
-*   The decision holds until clk falls. The outputs drive rx_sr directly (s = outn, r = outp).
+*   The decision holds until clk falls. The outputs drive rx_sr (s = outn, r = outp) at full swing:
+*   the losing output stays within 31 mV of vdd (below), so rx_sr never sees both inputs low.
 *
-* Topology (StrongARM latch)
+* Topology (StrongARM latch, then a two-inverter buffer on each regenerating node)
 *   xm0: clocked tail nfet (gate clk) from node ts to vss.
 *   xm1 (gate inp) from ts to sn, xm2 (gate inn) from ts to sp: input pair.
-*   xm3 (gate outp) from sn to outn, xm4 (gate outn) from sp to outp: cross-coupled nfets.
-*   xm5 (gate outp) and xm6 (gate outn): cross-coupled pfets from vdd to outn and outp.
-*   xm7, xm8 (gate clk): reset pfets on outn and outp; xm9, xm10 (gate clk): on sn and sp, so that
-*   no charge of the last decision is left on the internal nodes (no memory from cycle to cycle).
-*   When inp > inn, xm1 discharges sn first, xm3 then pulls outn down first, and the cross-coupled
-*   pair regenerates: outn to 0, outp back to vdd.
+*   xm3 (gate xp) from sn to xn, xm4 (gate xn) from sp to xp: cross-coupled nfets.
+*   xm5 (gate xp) and xm6 (gate xn): cross-coupled pfets from vdd to xn and xp.
+*   xm7, xm8 (gate clk): reset pfets on xn and xp; xm9, xm10 (gate clk): on sn and sp.
+*   xm11 (gate clk): equaliser pfet from xn to xp; xm12 (gate clk): from sn to sp. While clk is low they
+*   tie each node to its partner, so that what the last decision left on the pair (the winner's side at
+*   0 V, the loser's at 1.0 V or more) is gone by the next edge however far the reset pfets got.
+*   Buffers: bn = not xn (xb1), outn = not bn (xb2); bp = not xp (xc1), outp = not bp (xc2). The
+*   regenerating nodes see only the first inverter's gate, the same on both sides in either state of
+*   the latch behind.
+*   When inp > inn, xm1 discharges sn first, xm3 then pulls xn down first, and the cross-coupled
+*   pair regenerates: xn to 0, xp back to vdd; bn rises and outn falls.
 *
 * Ports (order of the block list): inp inn clk outp outn vdd vss
-*   inp, inn  from rx_preamp's outp and outn, common mode about VDD - 0.4 V (1.28 .. 1.47 V).
-*   clk       1 GHz, 50% duty, from the byte-wide clock buffer; input about 9 fF (budget 15 fF).
+*   inp, inn  from rx_preamp's outp and outn, common mode about VDD - 0.4 V (1.30 .. 1.50 V).
+*   clk       1 GHz, 50% duty, from the byte-wide clock buffer; input 9.1 .. 9.5 fF (budget 15 fF).
 *   outp, outn  to rx_sr; each carries the estimated wire load cw_<net>.
 *   vdd       1.71 .. 1.89 V; vss ground. nfet bodies on vss, pfet bodies on vdd.
 *
-* Currents and node voltages: no static current. Reset: outp = outn = sn = sp = vdd, ts at about
-*   VDD - 0.4 - Vt. Average supply current at 1 GHz with a 10 mV input: 70 uA (tt), 70 uA (ss),
-*   72 uA (ff) (benches/blocks/rx_sa_tb.spice).
+* Currents and node voltages: no static current. Reset: xn = xp = sn = sp = vdd, bn = bp = 0,
+*   outp = outn = vdd, ts at about VDD - 0.4 - Vt. Average supply current at 1 GHz with a 10 mV input
+*   alternating in sign: 119 uA (tt), 118 uA (ss), 122 uA (ff) (benches/blocks/rx_sa_tb.spice; the
+*   earlier cell without buffers: 70 / 70 / 72 uA).
 *
-* Sizes and the reason for each (hand figures; the bench measures the real ones)
-*   xm1, xm2: nfet_01v8, w = 4 um, l = 0.15 um. The input common mode (1.28 V or more) leaves
+* Sizes and the reason for each (hand figures; the benches measure the real ones)
+*   xm1, xm2: nfet_01v8, w = 6 um, l = 0.15 um. The input common mode (1.30 V or more) leaves
 *        Vgs - Vt of about 0.8 V at the start of evaluation, so a standard-Vt pair is fast enough.
 *        Offset: sigma(dVth) = sqrt(2) * 3.356 mV*um * (0.064/l + 0.992) * (0.245/w + 0.965)
-*        / sqrt(w*l) = sqrt(2)*3.356*1.419*1.026/0.775 = 8.9 mV at the slicer's input, 1.9 mV at the
-*        pad after the preamp's gain of 4.7 (the kit's length and width factors, tt_mm section).
-*        Load on the preamp: about 6 fF an input, 12 fF a side for the two slicers of an rx_fe
-*        (budget 20 fF a side).
-*   xm0: nfet_01v8, w = 4 um, l = 0.15 um: as wide as one input device, so that the tail does not
-*        limit the first phase's discharge; with the four reset pfets it sets the clock load.
-*   xm3, xm4: nfet_01v8, w = 2 um; xm5, xm6: pfet_01v8, w = 2 um (l = 0.15 um): regeneration time
-*        constant C/gm with C about 10 fF an output node (own drains, rx_sr input, wire).
-*   xm7, xm8: pfet_01v8, w = 1 um; xm9, xm10: w = 0.5 um (l = 0.15 um): reset of about 10 fF and
-*        5 fF in well under the 500 ps reset half period (R about 4 kohm*um / w).
-*   Clock load: xm0 (4 um) + reset pfets (3 um in all) at L = 0.15 um: about 9 fF; measured as the
-*        charge into clk over one rising edge and its evaluation, divided by vdd: 8.9 fF (tt),
-*        8.9 fF (ss), 9.1 fF (ff).
+*        / sqrt(w*l) = sqrt(2)*3.356*1.419*1.006/0.949 = 7.1 mV at the slicer's input, 1.6 mV at the
+*        pad after the preamp's gain of 4.5 (the kit's length and width factors, tt_mm section).
+*        6 um in place of 4 um: 5 ps off clk -> q at ss and a smaller offset. Load on the preamp:
+*        about 8 to 9 fF an input by the gate area (6 um x 0.15 um), 17 fF a side for the two slicers of
+*        an rx_fe (budget 20 fF a side); estimated from the gate area, not measured.
+*   xm0: nfet_01v8, w = 4 um, l = 0.15 um. It sets most of the clock load; 5, 6 and 8 um took clk -> q
+*        at ss from 283 ps to 277, 273 and 268 ps (fall) but the clock input to 10.5, 11.9 and 14.5 fF
+*        (rx_sa_tb's measure), on a clock that clk_buf drives into sixteen slicers; kept at 4 um.
+*   xm3, xm4: nfet_01v8, w = 3 um; xm5, xm6: pfet_01v8, w = 1.5 um (l = 0.15 um): the regeneration.
+*        Measured time constant (benches/blocks/rx_sa_hyst.spice: the growth of xp - xn from 50 mV to
+*        400 mV in a +2 mV decision, over ln 8): 28.5 ps (tt), 36.1 ps (ss), 21.2 ps (ff); the
+*        decision times of +20 mV and +2 mV, (t2 - t20) / ln 10, give 5.5 / 11.1 / 2.7 ps (the pair
+*        does not start regenerating from the input's own difference: the common-mode discharge sets
+*        the start, so this figure is not tau). In exploratory runs at ss (not kept), nfets of 4 um
+*        took clk -> q 1 ps longer and left 0.9 mV of hysteresis against 0.4 mV with 3 um.
+*   xm7, xm8: pfet_01v8, w = 0.5 um; xm9, xm10: w = 0.42 um; equalisers xm11 1 um, xm12 0.5 um
+*        (l = 0.15 um). The reset pfets alone left the last decision on the nodes: the first cell
+*        (1 um on xn and xp, 0.5 um on sn and sp, no equaliser) put the threshold after a -200 mV
+*        decision 5.0 mV above zero and the one after a +200 mV decision 5.2 mV below (10.2 mV apart
+*        at ss, 7.5 mV at tt, 12.0 mV at ff; failure note rx_sa-decision-memory). In exploratory runs
+*        of rx_sa_hyst at ss_125C_1v71 (variants of this cell, not kept): with the xn - xp equaliser
+*        but none on sn - sp, 1.7 mV (pair and tail of 5 um); with neither, 4.9 mV; with both, under
+*        0.6 mV, 0.58 mV as built (Measured).
+*   Buffers: xb1 / xc1 nfet 0.42 um, pfet 2.0 um: switches at about 0.9 V (ss), above the losing node's
+*        lowest point (1.0 V at every corner) and early on the winning node's fall; xb2 / xc2 nfet
+*        1.6 um, pfet 2.4 um: drives rx_sr's input (an inverter of 0.42 / 2.0 um and a 6 um pfet gate,
+*        about 12 fF) and the wire. A first inverter of 0.42 / 2.5 um was 3 ps faster but left 1.2 mV
+*        of hysteresis at ss (its Miller charge carries the state of the latch behind back onto xn;
+*        exploratory run, with a second inverter of 2.0 / 3.0 um, not kept).
+*   Clock load: xm0 (4 um) + reset and equaliser pfets (3.84 um in all) at L = 0.15 um; measured as the
+*        charge into clk over one rising edge and its evaluation, divided by vdd: 9.3 fF (tt),
+*        9.1 fF (ss), 9.5 fF (ff) (the first cell: 8.9 / 8.9 / 9.1 fF).
 *   Junction areas (lane plan): one finger of width W: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
-*   cw_outp, cw_outn: estimated wire load of the route to rx_sr, 2 fF each.
+*   cw_xn, cw_xp: estimated wire load of the latch nodes to the buffer, 1 fF each; cw_outp, cw_outn:
+*        of the route to rx_sr, 2 fF each.
 *
-* Measured (benches/blocks/rx_sa_tb.spice: +-10 mV differential at VDD - 0.4 V common mode,
-* through 3.3 kohm, rx_sr and a dff_st d input (des8's) plus 10 fF on q, q starting at 0; four cycles)
-*   corner  clk 50% -> falling output 50%   losing output's lowest point   clk -> q (rise / fall)
-*   tt       96 .. 97 ps                    0.96 V                         243 / 259 ps
-*   ss      140 .. 144 ps                   0.96 V                         298 / 345 ps
-*   ff       64 .. 66 ps                    0.93 V                         199 / 204 ps
-*   The losing output dips to about half of vdd before it is pulled back; rx_sr's inputs see the
-*   dip on both sides (it sets nothing in the runs above: the latch changes only on the winner).
+* Measured (schematic, each at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89 by
+* `python3 -m celsi.ngspice BENCH --header build/hdr/CORNER.spice`, signoff's corner header)
+*   benches/blocks/rx_sa_tb.spice: +-10 mV differential at VDD - 0.4 V common mode through 3.3 kohm,
+*   alternating in sign over four cycles; rx_sr (q starting at 0) loaded by des8's input stage
+*   (benches/loads/des8_input.spice) and 10 fF:
+*   corner  clk 50% -> xn / xp 50%  -> outn / outp 50%  losing side's lowest: node, port  clk -> q rise / fall
+*   tt       80 .. 86 ps            167 .. 173 ps       1.00 V, 1.764 V (of 1.80)        203 .. 210 / 218 ps
+*   ss      112 .. 121 ps           217 .. 226 ps       1.02 V, 1.679 V (of 1.71)        261 .. 270 / 283 ps
+*   ff       54 .. 57 ps            125 .. 129 ps       0.99 V, 1.848 V (of 1.89)        155 .. 158 / 165 ps
+*   benches/blocks/rx_sa_hyst.spice: the threshold (inp - inn at which the decision flips, by 14
+*   bisection steps from +-10 mV: 1.2 uV) in the cycle after a -200 mV and after a +200 mV decision,
+*   the same load:
+*   corner  after -200 mV   after +200 mV   hysteresis (difference)   clk -> q, +20 mV / +2 mV
+*   tt      +0.010 mV       +0.010 mV       0.000 mV                  190 / 236 ps
+*   ss      +0.290 mV       -0.290 mV       0.580 mV                  244 / 304 ps
+*   ff      +0.010 mV       -0.010 mV       0.021 mV                  145 / 177 ps
+*   The first cell (same bench, run with its outputs as the regenerating nodes): +3.77 / -3.77 mV (tt),
+*   +5.05 / -5.17 mV (ss), +5.97 / -5.99 mV (ff).
+*   Not met: clk -> q at most 250 ps at ss with 10 mV at the slicer (rx_sr's header): 270 ps (rise) and
+*   283 ps (fall). See rx_sr's header for why the fall takes four gate stages after the latch.
 
 .subckt rx_sa inp inn clk outp outn vdd vss
 * clocked tail
 xm0 ts clk vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input pair
-xm1 sn inp ts vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2 sp inn ts vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm1 sn inp ts vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 sp inn ts vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cross-coupled nfets (regeneration)
 xm3 xn xp sn vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm4 xp xn sp vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
