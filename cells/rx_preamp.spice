@@ -79,7 +79,7 @@
 * run by `CELSI_BLOCK_WORKERS=3 signoff sim signoff/celsi.toml blocks --corner CORNER --out
 * build/runs/blocks_CORNER`, schematic), with the rest of that fit and pa_ac's operating point and noise
 * (rx_fe with its slicers in reset, pad = vref = VTT):
-BLOCKS_TABLE
+*   BLOCKS_TABLE
 *   No other bandwidth figure is quoted for this cell: an AC -3 dB point is taken with the slicers
 *   frozen at one clock level, which the lane never holds (the first cell's rx_preamp_tb read 1.1 GHz
 *   with slicer O's clock high, pa_ac 2.1 .. 3.6 GHz with both in reset).
