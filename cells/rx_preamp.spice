@@ -53,9 +53,10 @@
 *        Offset: the kit's low-Vt mismatch is 5.456 mV*um / sqrt(W*L) per device, so for the pair
 *        sigma(dVth) = sqrt(2)*5.456/sqrt(14*0.15) = 5.3 mV. The slicer adds its own sigma divided by
 *        this stage's gain (rx_sa: 7.1 mV / 4.5 = 1.6 mV): about 5.5 mV in all, referred to the pad.
-*        Input capacitance: the gate area is capped by the 20 fF input budget. 15 um with this tail
-*        gave 17.2 / 20.4 / 20.8 fF at the vref pin (ss / tt / ff, exploratory runs of rx_preamp_tb, not
-*        kept); 14 um gives 19.1 .. 19.7 fF (Measured).
+*        Input capacitance: the gate area is capped by the 20 fF input budget. 15 um gave 20.5 fF at
+*        the vref pin at ss with this tail, and 20.4 / 20.8 fF at tt / ff with a 160 um tail
+*        (exploratory runs of rx_preamp_tb with 6 um slicer pairs, not kept); 14 um gives 19.5 .. 19.9 fF
+*        (Measured).
 *        Gain: gm*RL with gm about 1.35 mS per device at 110 uA (moderate inversion): 4.5 (13.1 dB).
 *   Junction areas (lane plan): nf fingers of width Wf: ad = as = 0.29*Wf*(nf/2 + 1),
 *        pd = ps = 2*(Wf + 0.29)*(nf/2 + 1).
@@ -64,13 +65,15 @@
 * Measured, benches/blocks/rx_preamp_tb.spice (as above; pad through 75 ohm onto a 120 fF kit MIM
 * capacitor, the DUT's vref from a divider through 1 kohm, its two slicers clocked in the transient)
 *   corner  gain (1 MHz)  C at pad pin  C at vref pin  diff. swing, 2 Gb/s PRBS7  pad -> output  cm (tran)
-*   tt      13.1 dB       16.9 fF       19.7 fF        1.53 Vpp                   44 .. 125 ps   1.370 V
-*   ss      12.4 dB       17.2 fF       19.1 fF        1.43 Vpp                   51 .. 161 ps   1.297 V
-*   ff      13.0 dB       16.8 fF       19.6 fF        1.61 Vpp                   38 .. 91 ps    1.431 V
+*   tt      13.1 dB       17.1 fF       19.9 fF        1.52 Vpp                   38 .. 109 ps   1.368 V
+*   ss      12.4 dB       17.5 fF       19.5 fF        1.43 Vpp                   44 .. 139 ps   1.295 V
+*   ff      13.0 dB       16.8 fF       19.8 fF        1.60 Vpp                   33 .. 79 ps    1.430 V
 *   The vref pin's figure is the larger one: driven from 1 kohm with the pad held by 75 ohm, the
 *   pair sees the whole input as differential (more Miller charge on Cgd), and the tail node's
 *   capacitance sits behind the other gate. The first cell gave 15.6 / 18.8 fF (tt), 1.56 Vpp and
-*   49 .. 83 ps: the slicers' wider pair (6 um) and the tail's drain load the preamp more.
+*   49 .. 83 ps: the wide tail's drain (the tail node) costs 1.1 fF at the vref pin and slows the
+*   output's fall after a long run (the tail node must fall with the pad and the pair turns off
+*   while it does).
 *   Pad -> output is the pad's 50 % to the output's zero crossing, the slow figure on the falling edge
 *   after seven ones (the limited output leaves its rail) and the fast one on an isolated one.
 *

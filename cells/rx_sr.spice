@@ -48,11 +48,11 @@
 *   benches/blocks/rx_sa_tb.spice (slicer input +-10 mV through 3.3 kohm, q loaded by des8's input
 *   stage and 10 fF, q starting at 0), clk 50% -> q 50%:
 *   corner  rise (cycles 1, 3)   fall (cycles 2, 4)   the first cell (NAND latch, dff_st d load)
-*   tt      210, 203 ps          218, 218 ps          243 / 259 ps
-*   ss      270, 261 ps          283, 283 ps          298 / 345 ps
-*   ff      158, 155 ps          165, 165 ps          199 / 204 ps
-*   Not met: at most 250 ps at ss with 10 mV at the slicer (270 ps rise, 283 ps fall). Of the fall at
-*   ss, 112 ps is the slicer's decision (clk to xp at 50 %), 105 ps its two buffer inverters, 66 ps
+*   tt      213, 207 ps          222, 222 ps          243 / 259 ps
+*   ss      273, 267 ps          289, 289 ps          298 / 345 ps
+*   ff      160, 157 ps          168, 168 ps          199 / 204 ps
+*   Not met: at most 250 ps at ss with 10 mV at the slicer (273 ps rise, 289 ps fall). Of the fall at
+*   ss, 113 ps is the slicer's decision (clk to xp at 50 %), 110 ps its two buffer inverters, 66 ps
 *   rx_sr's input inverter and q's driver. The drawn front end's decision_time row (rx_fe.limits.toml:
 *   350 ps, 10 mV around vref at the pad, the preamp's gain ahead) is a different measure.
 *   In the front end, with the preamp's swing at the slicer, clk -> q is 144 .. 161 ps (tt),

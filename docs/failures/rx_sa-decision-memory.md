@@ -13,7 +13,7 @@ The first phase of the next evaluation then started from that difference. In exp
 ss the memory followed the sn / sp nodes: an xn - xp equaliser alone left 1.7 mV, no equaliser 4.9 mV.
 
 **Fix.** Two equaliser pfets on clk, xn to xp (1 um) and sn to sp (0.5 um), beside smaller reset pfets
-(0.5 and 0.42 um), so the clock load stays at 9.1 .. 9.5 fF (8.9 .. 9.1 before). Same bench: 0.000 mV
-(tt), 0.580 mV (ss), 0.021 mV (ff). The output buffer added with it keeps the latch behind from loading
-the regenerating nodes unequally; a first inverter of 2.5 um pfet (in place of 2.0 um) brought the
-hysteresis back to 1.2 mV at ss through its Miller charge.
+(0.5 and 0.42 um), so the clock load stays at 9.2 .. 9.5 fF (8.9 .. 9.1 before). Same bench: 0.000 mV
+(tt), 0.240 mV (ss), 0.000 mV (ff), with a bisection step of 1.2 uV. The output buffer added with it keeps the latch behind from loading
+the regenerating nodes unequally; in an exploratory variant (6 um pair), a first inverter of 2.5 um
+pfet in place of 2.0 um brought the hysteresis back to 1.2 mV at ss through its Miller charge.
