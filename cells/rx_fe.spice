@@ -13,18 +13,18 @@
 *   Polarity: pad > vref -> pa_p > pa_n -> the slicer's outn falls -> s low -> q = 1.
 *
 * Ports (order of the block list): pad vref clk_e clk_o nbias q_e q_o vdd vss
-*   pad     from the microbump pad and rx_term; 16.8 .. 17.2 fF at 1 GHz (rx_preamp).
-*   vref    from vref_dac6; 19.1 .. 19.7 fF at 1 GHz (rx_preamp).
-*   clk_e, clk_o  from clk_buf; one rx_sa clock input each, 9.1 .. 9.5 fF.
+*   pad     from the microbump pad and rx_term; 16.8 .. 17.5 fF at 1 GHz (rx_preamp).
+*   vref    from vref_dac6; 19.5 .. 19.9 fF at 1 GHz (rx_preamp).
+*   clk_e, clk_o  from clk_buf; one rx_sa clock input each, 9.2 .. 9.5 fF.
 *   nbias   from rx_bias (one a lane); one tail gate, 240 um x 0.25 um.
 *   q_e, q_o  to des8 (its input inverter, 0.42 / 0.64 um, on each; the block benches load them with
 *             des8's input stage, benches/loads/des8_input.spice); each carries the estimated wire
 *             load cw_<net>.
 *   vdd     1.71 .. 1.89 V; vss ground.
 *
-* Currents: 500 uA (tt), 458 uA (ss), 556 uA (ff) average from vdd with the 2 Gb/s pattern and
+* Currents: 476 uA (tt), 437 uA (ss), 531 uA (ff) average from vdd with the 2 Gb/s pattern and
 *   1 GHz clocks, rx_bias not included (benches/blocks/rx_fe_tb.spice); the preamp's tail is 189 ..
-*   278 uA of it, the two slicers with their buffers about 240 uA (rx_sa: 118 .. 122 uA each). The
+*   278 uA of it, the two slicers with their buffers about 220 uA (rx_sa: 109 .. 112 uA each). The
 *   first cell drew 386 uA at tt (earlier bench).
 *
 * Sizes: see each sub-block's header. cw_q_e, cw_q_o: estimated wire load of the route from the
@@ -36,12 +36,12 @@
 *   divider through 1 kohm, clocks mid-bit through 50 ohm with 40 ps edges, q_e and q_o loaded by
 *   des8's input stage clocked as des8 samples them:
 *   corner  bits right (latch, des8's flip-flop)  clk -> q 50%    preamp swing in the front end
-*   tt      40, 40 of 40                         144 .. 161 ps   -0.73 .. +0.80 V, average of pa_p 1.37 V
-*   ss      40, 40 of 40                         186 .. 215 ps   -0.68 .. +0.75 V, 1.30 V
-*   ff      40, 40 of 40                         111 .. 122 ps   -0.77 .. +0.83 V, 1.43 V
+*   tt      40, 40 of 40                         144 .. 160 ps   -0.72 .. +0.79 V, average of pa_p 1.37 V
+*   ss      40, 40 of 40                         187 .. 214 ps   -0.68 .. +0.75 V, 1.30 V
+*   ff      40, 40 of 40                         110 .. 121 ps   -0.76 .. +0.83 V, 1.43 V
 *   (the first cell: 142 .. 162, 182 .. 220, 113 .. 122 ps)
 *   benches/blocks/rx_fe_offset.spice (bisection to 0.02 mV, no mismatch): slicer E / slicer O
-*   -2.06 / -2.49 mV (tt), -0.83 / -2.49 mV (ss), -2.80 / -3.12 mV (ff). That bench drives vref from a
+*   -2.16 / -2.49 mV (tt), -1.57 / -1.87 mV (ss), -2.41 / -2.49 mV (ff). That bench drives vref from a
 *   10k/10k divider with no capacitor, so the preamp's kickback reads as offset there (failure note
 *   vref-kickback-offset-ripple); the sign-off's offset bench (benches/offset.spice: vref from the real
 *   vref_dac6 at code 32, the pad from the real sstl_drv held high with the search step in rx_term's

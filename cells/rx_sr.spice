@@ -55,8 +55,8 @@
 *   ss, 113 ps is the slicer's decision (clk to xp at 50 %), 110 ps its two buffer inverters, 66 ps
 *   rx_sr's input inverter and q's driver. The drawn front end's decision_time row (rx_fe.limits.toml:
 *   350 ps, 10 mV around vref at the pad, the preamp's gain ahead) is a different measure.
-*   In the front end, with the preamp's swing at the slicer, clk -> q is 144 .. 161 ps (tt),
-*   186 .. 215 ps (ss) and 111 .. 122 ps (ff) (benches/blocks/rx_fe_tb.spice; the first cell
+*   In the front end, with the preamp's swing at the slicer, clk -> q is 144 .. 160 ps (tt),
+*   187 .. 214 ps (ss) and 110 .. 121 ps (ff) (benches/blocks/rx_fe_tb.spice; the first cell
 *   142 .. 162, 182 .. 220, 113 .. 122 ps).
 
 .subckt rx_sr s r q qb vdd vss
