@@ -14,3 +14,10 @@ corners). Not all of it: the current is still 16 % under balance at ss (11 .. 12
 79 mV the device works at 2.3 kT/q and its output conductance takes the rest. A wider tail or a wider
 pair gains a few mV only and loads the vref pin past its 20 fF budget (320 um with a 15 um pair:
 21.9 fF at tt), so the rest is open (rx_preamp's header).
+
+The wide tail has a cost of its own: its drain is the tail node, which must follow the pad down on
+each falling edge while the pair turns off, so the output's fall after a long run slows (pad to
+output 109 ps at tt against 83 ps before, rx_preamp_tb) and the link model's one-pole fit leaves twice
+the residual (benches/model/pa_fit.spice; figures in rx_preamp's header). A 480 um / 0.5 um tail left
+more residual, a 144 um / 0.15 um one less but lost a third of its limit (exploratory fits at tt, not
+kept).
