@@ -22,7 +22,7 @@
 *   pair regenerates: xn to 0, xp back to vdd; bn rises and outn falls.
 *
 * Ports (order of the block list): inp inn clk outp outn vdd vss
-*   inp, inn  from rx_preamp's outp and outn, common mode about VDD - 0.4 V (1.30 .. 1.50 V).
+*   inp, inn  from rx_preamp's outp and outn, common mode about VDD - 0.4 V (1.28 .. 1.47 V).
 *   clk       1 GHz, 50% duty, from the byte-wide clock buffer; input 9.1 .. 9.5 fF (budget 15 fF).
 *   outp, outn  to rx_sr; each carries the estimated wire load cw_<net>.
 *   vdd       1.71 .. 1.89 V; vss ground. nfet bodies on vss, pfet bodies on vdd.
@@ -36,8 +36,8 @@
 *   xm1, xm2: nfet_01v8, w = 4 um, l = 0.15 um. The input common mode (1.30 V or more) leaves
 *        Vgs - Vt of about 0.8 V at the start of evaluation, so a standard-Vt pair is fast enough.
 *        Offset: sigma(dVth) = sqrt(2) * 3.356 mV*um * (0.064/l + 0.992) * (0.245/w + 0.965)
-*        / sqrt(w*l) = sqrt(2)*3.356*1.419*1.026/0.775 = 8.9 mV at the slicer's input, 2.0 mV at the
-*        pad after the preamp's gain of 4.5 (the kit's length and width factors, tt_mm section).
+*        / sqrt(w*l) = sqrt(2)*3.356*1.419*1.026/0.775 = 8.9 mV at the slicer's input, 1.9 mV at the
+*        pad after the preamp's gain of 4.7 (the kit's length and width factors, tt_mm section).
 *        Load on the preamp: about 6 fF an input, 12 fF a side for the two slicers of an rx_fe (budget
 *        20 fF a side). A 6 um pair took clk -> q 5 ps shorter at ss but brought the preamp's fitted pole
 *        from 2.89 to 2.27 GHz at tt (benches/model/pa_fit.spice by hand on the tt blocks run's netlist,
