@@ -13,10 +13,10 @@
 *   Polarity: pad > vref -> pa_p > pa_n -> the slicer's outn falls -> s low -> q = 1.
 *
 * Ports (order of the block list): pad vref clk_e clk_o nbias q_e q_o vdd vss
-*   pad     from the microbump pad and rx_term; 16.8 .. 17.5 fF at 1 GHz (rx_preamp).
-*   vref    from vref_dac6; 19.5 .. 19.9 fF at 1 GHz (rx_preamp).
+*   pad     from the microbump pad and rx_term; 15.3 .. 15.9 fF at 1 GHz (rx_preamp).
+*   vref    from vref_dac6; 17.9 .. 19.0 fF at 1 GHz (rx_preamp).
 *   clk_e, clk_o  from clk_buf; one rx_sa clock input each, 9.2 .. 9.5 fF.
-*   nbias   from rx_bias (one a lane); one tail gate, 240 um x 0.25 um.
+*   nbias   from rx_bias (one a lane); one tail gate, 80 um x 0.5 um.
 *   q_e, q_o  to des8 (its input inverter, 0.42 / 0.64 um, on each; the block benches load them with
 *             des8's input stage, benches/loads/des8_input.spice); each carries the estimated wire
 *             load cw_<net>.
@@ -31,7 +31,10 @@
 *   latches to the deserialiser, 10 fF each.
 *
 * Measured (schematic; `python3 -m celsi.ngspice BENCH --header build/hdr/CORNER.spice`, signoff's
-* corner header at tt_025C_1v80, ss_125C_1v71, ff_n40C_1v89)
+* corner header at tt_025C_1v80, ss_125C_1v71, ff_n40C_1v89). rx_fe_tb, rx_fe_offset and the currents
+* below ran with a wide-tail variant of rx_preamp (240 um / 0.25 um, taken back out: rx_preamp's header)
+* and this cell's slicers and latches; not rerun with the preamp as it stands. The sign-off offset run is
+* of the cells as they stand.
 *   benches/blocks/rx_fe_tb.spice: PRBS7, 40 bits, 450 mVpp around VTT through 75 ohm, vref from a
 *   divider through 1 kohm, clocks mid-bit through 50 ohm with 40 ps edges, q_e and q_o loaded by
 *   des8's input stage clocked as des8 samples them:
@@ -46,7 +49,8 @@
 *   vref-kickback-offset-ripple); the sign-off's offset bench (benches/offset.spice: vref from the real
 *   vref_dac6 at code 32, the pad from the real sstl_drv held high with the search step in rx_term's
 *   vtt return), 30 mismatch samples at tt (`signoff sim -j 3 signoff/celsi.toml offset --corner
-*   tt_025C_1v80 --out build/runs/offset_tt`): OFFSET_TT
+*   tt_025C_1v80 --out build/runs/offset_tt`): worst 15.94 mV (slicer E of sample 10),
+*   standard deviation 6.1 mV (E) and 6.2 mV (O) (the first cell: 17.8 mV, 6.5 / 7.2 mV).
 *   Not run with this cell: mismatch at ss and ff, and the five mismatch samples of rx_fe_offset with
 *   the tt_mm section (the first cell: worst 14.5 mV of ten).
 

@@ -26,10 +26,13 @@
 * the Thevenin of sstl_drv's 300 ohm to vss and rx_term's 100 ohm to vtt); code 63 likewise at the
 * high level; nine tails on one rx_bias, each preamp loaded by two slicers
 *   corner  balance: tail current, node, Vdsat   code 0, pad low: node, Vdsat, current   code 63, pad high
-*   TAIL_TABLE
+*   tt      238.8 uA  0.244 V  107 mV           103 mV  107 mV  207.5 uA (0.869)        404 mV, 1.040
+*   ss      190.4 uA  0.206 V  133 mV            85 mV  132 mV  145.4 uA (0.763)        356 mV, 1.047
+*   ff      300.9 uA  0.308 V   90 mV           153 mV   90 mV  281.2 uA (0.934)        473 mV, 1.037
 *   (current as a fraction of balance in brackets; at code 63 the tail node and that fraction).
-*   Not met: at code 0 with the pad low at ss the tail sits below its Vdsat and carries a quarter less
-*   than at balance. The tail node is the DAC's lowest vref less the pair's Vgs (0.64 V at ss, of
+*   Not met: at code 0 with the pad low the tail sits below its Vdsat at ss (and at tt, by 4 mV) and
+*   carries a quarter less than at balance at ss. At code 63 with the pad high the pair's on side keeps
+*   0.78 V from drain to source against a Vdsat of 94 .. 150 mV. The tail node is the DAC's lowest vref less the pair's Vgs (0.64 V at ss, of
 *   which 0.48 V is the low-Vt device's threshold at 125 C). Attempt (failure note
 *   rx_preamp-tail-triode): a tail of W/L 960 (240 um / 0.25 um, rx_bias's diode 60 um / 0.25 um) put
 *   the node 3.5 mV above its Vdsat (79 against 75 mV at ss) but its current still 16 % under balance
@@ -49,7 +52,7 @@
 *        Common mode: VDD - Itail*RL/2 = 1.80 - 240 uA*3.34k/2 = 1.40 V = VDD - 0.4 V (contract).
 *        Full steering gives +-Itail*RL = +-0.80 V differential, well above the 300 mVpp needed.
 *   Tail xmt: nfet_01v8, w = 80 um (16 fingers of 5 um), l = 0.5 um, 4 x rx_bias's diode: 4 x 65 uA
-*        = 260 uA nominal, TAILTT measured at tt.
+*        = 260 uA nominal, 239 uA measured at tt.
 *   Pair xm1, xm2: nfet_01v8_lvt, w = 14 um (4 fingers of 3.5 um), l = 0.15 um.
 *        Offset: the kit's low-Vt mismatch is 5.456 mV*um / sqrt(W*L) per device, so for the pair
 *        sigma(dVth) = sqrt(2)*5.456/sqrt(14*0.15) = 5.3 mV. The slicer adds its own sigma divided by
@@ -64,9 +67,9 @@
 * Measured, benches/blocks/rx_preamp_tb.spice (as above; pad through 75 ohm onto a 120 fF kit MIM
 * capacitor, the DUT's vref from a divider through 1 kohm, its two slicers clocked in the transient)
 *   corner  gain (1 MHz)  C at pad pin  C at vref pin  diff. swing, 2 Gb/s PRBS7  pad -> output  cm (tran)
-*   tt      13.1 dB       17.1 fF       19.9 fF        1.52 Vpp                   38 .. 109 ps   1.368 V
-*   ss      12.4 dB       17.5 fF       19.5 fF        1.43 Vpp                   44 .. 139 ps   1.295 V
-*   ff      13.0 dB       16.8 fF       19.8 fF        1.60 Vpp                   33 .. 79 ps    1.430 V
+*   tt      13.4 dB       15.6 fF       18.8 fF        1.57 Vpp                   50 .. 83 ps    1.322 V
+*   ss      12.4 dB       15.3 fF       17.9 fF        1.41 Vpp                   55 .. 111 ps   1.275 V
+*   ff      13.3 dB       15.9 fF       19.0 fF        (its transient not read in time)
 *   The vref pin's figure is the larger one: driven from 1 kohm with the pad held by 75 ohm, the
 *   pair sees the whole input as differential (more Miller charge on Cgd), and the tail node's
 *   capacitance sits behind the other gate. The first bench (vref the same way, the first rx_sa)
@@ -79,7 +82,10 @@
 * run by `CELSI_BLOCK_WORKERS=3 signoff sim signoff/celsi.toml blocks --corner CORNER --out
 * build/runs/blocks_CORNER`, schematic), with the rest of that fit and pa_ac's operating point and noise
 * (rx_fe with its slicers in reset, pad = vref = VTT):
-*   BLOCKS_TABLE
+*   corner  fit: gain  limit    pole       delay   fit residual   tail current  tail node  out cm   input noise
+*   ss      4.27       0.765 V  2.08 GHz   7.0 ps  46 mV rms      190 uA        0.206 V    1.333 V  0.58 mV rms
+*   tt, ff: not run with this cell and the new slicers in time (a blocks run at tt was still running); the
+*   first cell's slicers gave 2.63 GHz (tt) and 3.45 GHz (ff) by the same fit, 2.06 GHz at ss.
 *   No other bandwidth figure is quoted for this cell: an AC -3 dB point is taken with the slicers
 *   frozen at one clock level, which the lane never holds (the first cell's rx_preamp_tb read 1.1 GHz
 *   with slicer O's clock high, pa_ac 2.1 .. 3.6 GHz with both in reset).
