@@ -40,7 +40,7 @@
 *
 * Ports
 *   q_e, q_o   in   CMOS data from rx_fe's two latches; each drives one inverter input (0.42 / 0.64 um,
-*                   as dff_st's d input, with which the rx_fe and rx_sa benches load them): 1.35 / 1.37 /
+*                   as dff_st's d input; the rx_fe and rx_sa benches load them with benches/loads/des8_input.spice): 1.35 / 1.37 /
 *                   1.38 fF (tt / ss / ff; des_words' charge over an edge)
 *   clk_e      in   strobe, 1 GHz; one inverter input (0.42 / 1.0 um); des_words' charge over an edge on
 *                   the clk_e pin, which also holds des_div's clkbuf_2: 3.41 / 3.51 / 4.58 fF (before:

@@ -6,7 +6,7 @@
 *   or from the master, or by its latch's clocked feedback, in both clock levels. Non-inverting. No
 *   reset. The flip-flop of des8 (20 a bit), whose strobe clocks stop whenever the strobe does: clk_e
 *   and clk_o are complementary, so a stopped strobe parks one register on a low clock and the other on
-*   a high one. It is cells/dff_st.spice's core without dff_st's four clock inverters, its input
+*   a high one. It is benches/loads/dff_st.spice's core without dff_st's four clock inverters, its input
 *   inverter and its output inverter (24 -> 16 MOSFETs): the clock phases come from a buffer shared by
 *   a register (des8 makes them), d must be a static CMOS output (another dff_ms q or an inverter) and
 *   q is the slave inverter itself. The dynamic cells/dff_tspc.spice lost stored bits while its clock

@@ -6,7 +6,7 @@
 *   The flip-flop of ser_retime (14 a bit), in place of the kit's dfxtp_1 (24 MOSFETs): 11 MOSFETs.
 *   Dynamic: only for clocks that never stop while the block is powered (ser_retime's clk250 and ph0,
 *   from the clock source). Where a clock can stop (des8's clk_e and clk_o, which stop with the strobe),
-*   the static cells/dff_st.spice serves (failure note dff_tspc-stopped-clock).
+*   the static benches/loads/dff_st.spice serves (failure note dff_tspc-stopped-clock).
 *
 * Topology (three dynamic TSPC stages after Yuan and Svensson, then a static output inverter)
 *   stage 1, p-latch, transparent while clk is low:   mb  = not d

@@ -79,3 +79,13 @@ def test_the_flattening_counts_a_resized_gate():
     cells["dff_ms"] = (ports, resized)
     nets = ["wck", "wckn"]
     assert on(gate_widths("des8_wclk", cells), nets) != on(gate_widths("des8", cells), nets)
+
+
+@pytest.mark.parametrize("pin", ["q_e", "q_o"])
+def test_the_latch_load_carries_des8s_gate_width_on_its_data_pin(pin):
+    """benches/loads/des8_input.spice is what one rx_fe latch output drives in des8: its gates on d are
+    des8's on q_e (and on q_o, the same input stage)."""
+    cells = subcircuits("cells/des8.spice", "cells/dff_ms.spice", "benches/loads/des8_input.spice")
+    replica = {(("pin",) + key[1:]): w for key, w in on(gate_widths("des8_input", cells), ["d"]).items()}
+    cell = {(("pin",) + key[1:]): w for key, w in on(gate_widths("des8", cells), [pin]).items()}
+    assert replica and replica == cell

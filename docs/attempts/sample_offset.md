@@ -57,7 +57,8 @@ Best figure: 142 ps (ff, clk_o); tt and ss within the row's 50 ps, ff not.
 ## What would meet it, and why it was not reached
 
 The fixed delay would have to fall to about 200 ps at ss (120 ps at ff). Of the present 563 ps, stb_buf
-takes about 100 ps (the preamp's own output edges are slow: its pole is at about 1.1 GHz), clk_buf about
+takes about 100 ps (the preamp's own output edges are slow: its fitted pole, slicers clocked, is 2.1 GHz at ss, from the
+blocks bench's pa_fit), clk_buf about
 150 ps into the byte's 215 fF, and the trim about 310 ps at code 0: a range of 400 ps or more in steps of
 20 ps or less at ss needs at least five or six loaded nodes (each may add only about 85 ps and still
 settle within the strobe's half period), and each node costs one inverter stage of 40 .. 50 ps at ss
@@ -69,8 +70,8 @@ strobe that leaves its preamp earlier than the data does; neither is in this des
 
 ## A further try: a Vref span past the eye's height
 
-At tt the training's window is cut at its start by the fixed delay, and the centre moves late by half the
-cut. With a Vref DAC that reaches past the eye's top and bottom, the eye map has a peak in its vertical
+At tt the training's window is cut at its end by the trim's last code (the strobe path's range ends
+before the window does), and the centre that training finds moves early by half the cut. With a Vref DAC that reaches past the eye's top and bottom, the eye map has a peak in its vertical
 opening at the eye's middle in time, and the centre no longer depends on where the range cuts the window.
 vref_dac6 was run with end bars of l = 40.32 um in place of 88.39 um (+-255 / 236 / 272 mV at tt / ss /
 ff, LSB 8.1 / 7.5 / 8.6 mV; dac_codes and dac_step at each corner, then the blocks bench at tt and ss).

@@ -19,9 +19,9 @@ other on a high one.
 
 ## Fix
 des8's flip-flop became a static transmission-gate master-slave with clocked feedback inverters and
-a local two-inverter clock (24 MOSFETs, cells/dff_st.spice): every node is driven by its gate or by its
+a local two-inverter clock (24 MOSFETs, then cells/dff_st.spice, now the bench flip-flop benches/loads/dff_st.spice): every node is driven by its gate or by its
 latch's feedback in both clock levels. Weak keepers on the TSPC nodes were tried first (failure note
-dff_tspc-keepers). benches/blocks/dff_st_tb.spice, run 34, holds all four cases for 10 us at tt, ss
+dff_tspc-keepers). benches/blocks/dff_st_tb.spice (now benches/loads/dff_st_tb.spice), run 34, holds all four cases for 10 us at tt, ss
 and ff (figures in the cell's header). ser_retime keeps the 11-transistor TSPC cell: its clocks
 (clk250, ph0) come from the clock source and run whenever the serialiser is powered, and the static
 cell in all 14 of its flip-flops would add 1 456 MOSFETs to the lane's eight bits (and about 13 % to
