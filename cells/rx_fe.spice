@@ -22,29 +22,27 @@
 *             load cw_<net>.
 *   vdd     1.71 .. 1.89 V; vss ground.
 *
-* Currents: 476 uA (tt), 437 uA (ss), 531 uA (ff) average from vdd with the 2 Gb/s pattern and
-*   1 GHz clocks, rx_bias not included (benches/blocks/rx_fe_tb.spice); the preamp's tail is 189 ..
-*   278 uA of it, the two slicers with their buffers about 220 uA (rx_sa: 109 .. 112 uA each). The
-*   first cell drew 386 uA at tt (earlier bench).
+* Currents: 488 uA (tt), 436 uA (ss), 553 uA (ff) average from vdd with the 2 Gb/s pattern and
+*   1 GHz clocks, rx_bias not included (65 / 52 / 82 uA) (benches/blocks/rx_fe_tb.spice, the run below);
+*   the preamp's tail is 190 .. 300 uA of it, the two slicers with their buffers the rest. The first cell
+*   drew 386 uA at tt (earlier bench).
 *
 * Sizes: see each sub-block's header. cw_q_e, cw_q_o: estimated wire load of the route from the
 *   latches to the deserialiser, 10 fF each.
 *
-* Measured (schematic; `python3 -m celsi.ngspice BENCH --header build/hdr/CORNER.spice`, signoff's
-* corner header at tt_025C_1v80, ss_125C_1v71, ff_n40C_1v89). rx_fe_tb, rx_fe_offset and the currents
-* below ran with a wide-tail variant of rx_preamp (240 um / 0.25 um, taken back out: rx_preamp's header)
-* and this cell's slicers and latches; not rerun with the preamp as it stands. The sign-off offset run is
-* of the cells as they stand.
+* Measured (schematic; `python3 -m celsi.ngspice BENCH --header build/hdr/CORNER.spice --out
+* build/run/rx/fe_CORNER` (off_CORNER for the offset deck), signoff's corner header at tt_025C_1v80,
+* ss_125C_1v71, ff_n40C_1v89; the cells as they stand: rx_preamp's first tail, this rx_sa and rx_sr)
 *   benches/blocks/rx_fe_tb.spice: PRBS7, 40 bits, 450 mVpp around VTT through 75 ohm, vref from a
 *   divider through 1 kohm, clocks mid-bit through 50 ohm with 40 ps edges, q_e and q_o loaded by
 *   des8's input stage clocked as des8 samples them:
 *   corner  bits right (latch, des8's flip-flop)  clk -> q 50%    preamp swing in the front end
-*   tt      40, 40 of 40                         144 .. 160 ps   -0.72 .. +0.79 V, average of pa_p 1.37 V
-*   ss      40, 40 of 40                         187 .. 214 ps   -0.68 .. +0.75 V, 1.30 V
-*   ff      40, 40 of 40                         110 .. 121 ps   -0.76 .. +0.83 V, 1.43 V
+*   tt      40, 40 of 40                         144 .. 159 ps   -0.77 .. +0.80 V, average of pa_p 1.32 V
+*   ss      40, 40 of 40                         187 .. 213 ps   -0.68 .. +0.73 V, 1.27 V
+*   ff      40, 40 of 40                         110 .. 121 ps   -0.82 .. +0.84 V, 1.37 V
 *   (the first cell: 142 .. 162, 182 .. 220, 113 .. 122 ps)
 *   benches/blocks/rx_fe_offset.spice (bisection to 0.02 mV, no mismatch): slicer E / slicer O
-*   -2.16 / -2.49 mV (tt), -1.57 / -1.87 mV (ss), -2.41 / -2.49 mV (ff). That bench drives vref from a
+*   -2.71 / -3.12 mV (tt), -1.96 / -2.49 mV (ss), -3.06 / -3.06 mV (ff). That bench drives vref from a
 *   10k/10k divider with no capacitor, so the preamp's kickback reads as offset there (failure note
 *   vref-kickback-offset-ripple); the sign-off's offset bench (benches/offset.spice: vref from the real
 *   vref_dac6 at code 32, the pad from the real sstl_drv held high with the search step in rx_term's
