@@ -14,6 +14,8 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= tt_025C_1v80
 SIM = build/signoff/celsi.sim.lane/spec/lane/$(CORNER)
+# the run that the plots name; make plots SIM=<a lane run folder> RUN="<its command>" plots another run
+RUN = make lane (signoff sim signoff/celsi.toml lane --corner $(CORNER))
 BLOCKS = $(SIM)/blocks
 
 .PHONY: setup check-tools lane test plots lane-standins signoff lock
@@ -41,8 +43,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 plots:
-	$(PYTHON) -m celsi.plots --lane $(SIM) --blocks $(BLOCKS) --corner $(CORNER) --out docs/img \
-	  --run "make lane (signoff sim signoff/celsi.toml lane --corner $(CORNER))"
+	$(PYTHON) -m celsi.plots --lane $(SIM) --blocks $(BLOCKS) --corner $(CORNER) --out docs/img --run "$(RUN)"
 
 lane-standins:
 	$(PYTHON) -m celsi.lane --standins --trim 16 --vref 32 --header $(SIM)/header.spice --out build/lane/standins
