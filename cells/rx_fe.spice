@@ -15,42 +15,52 @@
 * Ports (order of the block list): pad vref clk_e clk_o nbias q_e q_o vdd vss
 *   pad     from the microbump pad and rx_term; 15.3 .. 15.9 fF at 1 GHz (rx_preamp).
 *   vref    from vref_dac6; 17.9 .. 19.0 fF at 1 GHz (rx_preamp).
-*   clk_e, clk_o  from clk_buf; one rx_sa clock input each, 9.2 .. 9.5 fF.
+*   clk_e, clk_o  from clk_buf; one rx_sa clock input each, 11.0 .. 11.3 fF (rx_sa's header).
 *   nbias   from rx_bias (one a lane); one tail gate, 80 um x 0.5 um.
 *   q_e, q_o  to des8 (its input inverter, 0.42 / 0.64 um, on each; the block benches load them with
 *             des8's input stage, benches/loads/des8_input.spice); each carries the estimated wire
 *             load cw_<net>.
 *   vdd     1.71 .. 1.89 V; vss ground.
 *
-* Currents: 476 uA (tt), 437 uA (ss), 531 uA (ff) average from vdd with the 2 Gb/s pattern and
-*   1 GHz clocks, rx_bias not included (benches/blocks/rx_fe_tb.spice); the preamp's tail is 189 ..
-*   278 uA of it, the two slicers with their buffers about 220 uA (rx_sa: 109 .. 112 uA each). The
+* Currents: 521 uA (tt), 473 uA (ss), 581 uA (ff) average from vdd with the 2 Gb/s pattern and
+*   1 GHz clocks, rx_bias not included (benches/blocks/rx_fe_tb.spice, with the cells as they stand);
+*   the two slicers with their buffers about 250 uA of it (rx_sa: 126 .. 128 uA each in its own
+*   bench). The preamp's tail, 189 .. 278 uA, was measured with an earlier wide-tail variant (below).
+*   With the wide-tail preamp and the slicers before their present buffer: 476 / 437 / 531 uA; the
 *   first cell drew 386 uA at tt (earlier bench).
 *
 * Sizes: see each sub-block's header. cw_q_e, cw_q_o: estimated wire load of the route from the
 *   latches to the deserialiser, 10 fF each.
 *
 * Measured (schematic; `python3 -m celsi.ngspice BENCH --header build/hdr/CORNER.spice`, signoff's
-* corner header at tt_025C_1v80, ss_125C_1v71, ff_n40C_1v89). rx_fe_tb, rx_fe_offset and the currents
-* below ran with a wide-tail variant of rx_preamp (240 um / 0.25 um, taken back out: rx_preamp's header)
-* and this cell's slicers and latches; not rerun with the preamp as it stands. The sign-off offset run is
-* of the cells as they stand.
+* corner header at tt_025C_1v80, ss_125C_1v71, ff_n40C_1v89). rx_fe_tb (--out build/runs/fe_CORNER)
+* and the sign-off offset run are of the cells as they stand; rx_fe_offset ran with a wide-tail
+* variant of rx_preamp (240 um / 0.25 um, taken back out: rx_preamp's header) and the slicers and
+* latches before their present buffer and drivers, and was not rerun.
 *   benches/blocks/rx_fe_tb.spice: PRBS7, 40 bits, 450 mVpp around VTT through 75 ohm, vref from a
 *   divider through 1 kohm, clocks mid-bit through 50 ohm with 40 ps edges, q_e and q_o loaded by
 *   des8's input stage clocked as des8 samples them:
 *   corner  bits right (latch, des8's flip-flop)  clk -> q 50%    preamp swing in the front end
-*   tt      40, 40 of 40                         144 .. 160 ps   -0.72 .. +0.79 V, average of pa_p 1.37 V
-*   ss      40, 40 of 40                         187 .. 214 ps   -0.68 .. +0.75 V, 1.30 V
-*   ff      40, 40 of 40                         110 .. 121 ps   -0.76 .. +0.83 V, 1.43 V
-*   (the first cell: 142 .. 162, 182 .. 220, 113 .. 122 ps)
+*   tt      40, 40 of 40                         121 .. 126 ps   -0.77 .. +0.80 V, common mode 1.32 V
+*   ss      40, 40 of 40                         158 .. 169 ps   -0.68 .. +0.73 V, 1.27 V
+*   ff      40, 40 of 40                          92 .. 93 ps    -0.82 .. +0.84 V, 1.37 V
+*   (with the wide-tail preamp and the slicers and latches before: 144 .. 160, 187 .. 214,
+*   110 .. 121 ps; the first cell: 142 .. 162, 182 .. 220, 113 .. 122 ps)
 *   benches/blocks/rx_fe_offset.spice (bisection to 0.02 mV, no mismatch): slicer E / slicer O
 *   -2.16 / -2.49 mV (tt), -1.57 / -1.87 mV (ss), -2.41 / -2.49 mV (ff). That bench drives vref from a
 *   10k/10k divider with no capacitor, so the preamp's kickback reads as offset there (failure note
 *   vref-kickback-offset-ripple); the sign-off's offset bench (benches/offset.spice: vref from the real
 *   vref_dac6 at code 32, the pad from the real sstl_drv held high with the search step in rx_term's
 *   vtt return), 30 mismatch samples at tt (`signoff sim -j 3 signoff/celsi.toml offset --corner
-*   tt_025C_1v80 --out build/runs/offset_tt`): worst 15.94 mV (slicer E of sample 10),
-*   standard deviation 6.1 mV (E) and 6.2 mV (O) (the first cell: 17.8 mV, 6.5 / 7.2 mV).
+*   tt_025C_1v80 --out build/runs/offset_tt`): worst 18.11 mV (slicer O of sample 10), standard
+*   deviation 6.11 mV (E) and 6.12 mV (O); without mismatch (the same run's deck of sample 10 with
+*   MC_MM_SWITCH=0, plain ngspice) +0.091 / +0.094 mV (E / O). With the slicers and latches before
+*   their present buffer and drivers: worst 15.94 mV (slicer E of sample 10), 6.10 / 6.18 mV, without
+*   mismatch +0.091 / +0.094 mV. The worst moved with the mismatch draws, not with the design: the
+*   cells before with two inert pfets added to rx_sa (gate, drain, source and body on vdd; a
+*   diagnostic run, not kept), whose draws fall as the present cells' do, gave a worst of 17.99 mV
+*   (slicer O of sample 10), and the present cells differ from that run by at most 0.18 mV on each
+*   of the 60 figures (mean +0.003 mV; search step 0.06 mV). The first cell: 17.8 mV, 6.5 / 7.2 mV.
 *   Not run with this cell: mismatch at ss and ff, and the five mismatch samples of rx_fe_offset with
 *   the tt_mm section (the first cell: worst 14.5 mV of ten).
 

@@ -4,7 +4,7 @@
 *   While clk is low, both outputs are reset to vdd. On clk rising the slicer compares inp with inn
 *   and one output falls: outn falls when inp > inn (outp stays high), outp falls when inp < inn.
 *   The decision holds until clk falls. The outputs drive rx_sr (s = outn, r = outp) at full swing:
-*   the losing output stays within 43 mV of vdd, so rx_sr never sees both inputs low.
+*   the losing output stays within 80 mV of vdd, so rx_sr never sees both inputs low.
 *
 * Topology (StrongARM latch, then a two-inverter buffer on each regenerating node)
 *   xm0: clocked tail nfet (gate clk) from node ts to vss.
@@ -18,19 +18,22 @@
 *   Buffers: bn = not xn (xb1), outn = not bn (xb2); bp = not xp (xc1), outp = not bp (xc2). The
 *   regenerating nodes see only the first inverter's gate, the same on both sides in either state of
 *   the latch behind.
+*   xr_on, xr_op (gate clk): output reset pfets, outn and outp to vdd while clk is low, so that the
+*   second inverter's pfet can be of minimum width.
 *   When inp > inn, xm1 discharges sn first, xm3 then pulls xn down first, and the cross-coupled
 *   pair regenerates: xn to 0, xp back to vdd; bn rises and outn falls.
 *
 * Ports (order of the block list): inp inn clk outp outn vdd vss
 *   inp, inn  from rx_preamp's outp and outn, common mode about VDD - 0.4 V (1.28 .. 1.47 V).
-*   clk       1 GHz, 50% duty, from the byte-wide clock buffer; input 9.1 .. 9.5 fF (budget 15 fF).
+*   clk       1 GHz, 50% duty, from the byte-wide clock buffer; input 11.0 .. 11.3 fF (budget 15 fF).
 *   outp, outn  to rx_sr; each carries the estimated wire load cw_<net>.
 *   vdd       1.71 .. 1.89 V; vss ground. nfet bodies on vss, pfet bodies on vdd.
 *
 * Currents and node voltages: no static current. Reset: xn = xp = sn = sp = vdd, bn = bp = 0,
 *   outp = outn = vdd, ts at about VDD - 0.4 - Vt. Average supply current at 1 GHz with a 10 mV input
-*   alternating in sign: 109 uA (tt), 109 uA (ss), 112 uA (ff) (benches/blocks/rx_sa_tb.spice; the
-*   first cell, without buffers: 70 / 70 / 72 uA).
+*   alternating in sign: 126 uA (tt), 128 uA (ss), 127 uA (ff) (benches/blocks/rx_sa_tb.spice; the
+*   cell before, with the buffer of 0.42 / 2.0 and 1.6 / 2.4 um and no output reset: 109 / 109 /
+*   112 uA; the first cell, without buffers: 70 / 70 / 72 uA).
 *
 * Sizes and the reason for each (hand figures; the benches measure the real ones)
 *   xm1, xm2: nfet_01v8, w = 4 um, l = 0.15 um. The input common mode (1.30 V or more) leaves
@@ -44,16 +47,21 @@
 *        fitted by celsi.blockruns.fit_preamp; exploratory, not kept).
 *   xm0: nfet_01v8, w = 4 um, l = 0.15 um. It sets most of the clock load; 5, 6 and 8 um took clk -> q
 *        at ss from 283 ps to 277, 273 and 268 ps (fall) but the clock input to 10.5, 11.9 and 14.5 fF
-*        (rx_sa_tb's measure), on a clock that clk_buf drives into sixteen slicers; kept at 4 um.
+*        (rx_sa_tb's measure; an earlier variant, 6 um pair, without the output reset pfets), on a clock
+*        that clk_buf drives into sixteen slicers; kept at 4 um. With the present buffer (older rx_sr
+*        sizes), 5 um took the fall from 260 to 254 ps at ss and the clock input to 10.6 fF (exploratory).
 *   xm3, xm4: nfet_01v8, w = 3 um; xm5, xm6: pfet_01v8, w = 1.5 um (l = 0.15 um): the regeneration.
 *        Measured time constant (benches/blocks/rx_sa_hyst.spice: the growth of xp - xn from 50 mV to
-*        400 mV in a +2 mV decision, over ln 8): 30.0 ps (tt), 37.9 ps (ss), 22.1 ps (ff); the
-*        decision times of +20 mV and +2 mV, (t2 - t20) / ln 10, give 4.7 / 9.8 / 2.2 ps (the pair
+*        400 mV in a +2 mV decision, over ln 8): 31.1 ps (tt), 39.2 ps (ss), 22.9 ps (ff) (the cell
+*        before, with its lighter first buffer inverter: 30.0 / 37.9 / 22.1 ps); the decision times of
+*        +20 mV and +2 mV, (t2 - t20) / ln 10, give 4.9 / 10.2 / 2.2 ps (the pair
 *        does not start regenerating from the input's own difference: the common-mode discharge sets
 *        the start, so this figure is not tau). In exploratory runs at ss (not kept; 6 um pair), nfets
 *        of 4 um took clk -> q 1 ps longer and left 0.9 mV of hysteresis against 0.4 mV with 3 um.
 *        The first cell (2 um nfets and pfets straight into rx_sr) could not be measured this way: it
-*        decided the +2 mV input after -200 mV wrong at ss.
+*        decided the +2 mV input after -200 mV wrong at ss. With the present buffer, cross-coupled pfets
+*        of 0.84 um took clk -> q at ss 5 ps shorter but the thresholds' mean to +1.3 mV and tau to
+*        47 ps (exploratory, not kept).
 *   xm7, xm8: pfet_01v8, w = 0.5 um; xm9, xm10: w = 0.42 um; equalisers xm11 1 um, xm12 0.5 um
 *        (l = 0.15 um). The reset pfets alone left the last decision on the nodes: the first cell
 *        (1 um on xn and xp, 0.5 um on sn and sp, no equaliser) put the threshold after a -200 mV
@@ -62,39 +70,62 @@
 *        of rx_sa_hyst at ss_125C_1v71 (variants of this cell, not kept): with the xn - xp equaliser
 *        but none on sn - sp, 1.7 mV (pair and tail of 5 um); with neither, 4.9 mV; with both, under
 *        0.6 mV (with the 6 um pair); 0.24 mV as built (Measured).
-*   Buffers: xb1 / xc1 nfet 0.42 um, pfet 2.0 um: switches at about 0.9 V (ss), above the losing node's
-*        lowest point (0.95 .. 0.98 V) and early on the winning node's fall; xb2 / xc2 nfet
-*        1.6 um, pfet 2.4 um: drives rx_sr's input (an inverter of 0.42 / 2.0 um and a 6 um pfet gate,
-*        about 12 fF) and the wire. A first inverter of 0.42 / 2.5 um was 3 ps faster but left 1.2 mV
-*        of hysteresis at ss (its Miller charge carries the state of the latch behind back onto xn;
-*        exploratory run, with a second inverter of 2.0 / 3.0 um and the 6 um pair, not kept).
-*   Clock load: xm0 (4 um) + reset and equaliser pfets (3.34 um in all) at L = 0.15 um; measured as the
-*        charge into clk over one rising edge and its evaluation, divided by vdd: 9.3 fF (tt),
-*        9.2 fF (ss), 9.5 fF (ff) (the first cell: 8.9 / 8.9 / 9.1 fF).
+*   Buffers: xb1 / xc1 nfet 0.42 um, pfet 2.5 um: switches high (threshold not measured), early on the
+*        winning node's fall; on the losing side, whose node dips to 0.95 .. 0.98 V, its output rises
+*        to 0.20 V at ss and 0.37 V at ff (exploratory runs of this netlist), under the second
+*        inverter's threshold. In an earlier exploratory variant (6 um pair, the older second stage) a
+*        2.5 um pfet left 1.2 mV of hysteresis at ss through its Miller charge; as built it leaves
+*        0.12 mV (Measured). 2.0 um took clk -> q 3 ps longer at ss; 3.0 um (with an older rx_sr) 2 ps
+*        shorter than 2.5 um, not taken for the Miller charge (exploratory).
+*        xb2 / xc2 nfet 2.0 um, pfet 0.42 um: skewed low, so outn falls as soon as bn rises past the
+*        nfet's threshold, and bn's load (2.4 um of gate) is the least that drives rx_sr's input
+*        (about 9 fF) and the wire. The pfet only holds the output high: the reset is xr_on / xr_op's.
+*        The cell before (0.42 / 2.0 um, then 1.6 / 2.4 um, no output reset) took clk -> q to 273 / 289 ps
+*        at ss.
+*   xr_on, xr_op: pfet 0.8 um (gate clk): with the minimum pfet alone, outp came back only to 1.37 V
+*        by 30 ps before the next clock edge at ss and rx_sr's ri was still high (1.58 V), so q's
+*        pull-down was on when the next set came (exploratory run, not kept); with 0.8 um the output
+*        is back to 1.67 V and ri to 0.08 V by then. Without the clocked reset (no clock load), a
+*        second-inverter pfet of 1.1 um gave 247 / 249 ps but left ri at 0.73 V; the fastest such
+*        variant found that did reset in time (2.0 / 1.6 / 1.1 um buffer, rx_sr's inverter 0.67 / 4 um,
+*        4 um pull-down) took 255 ps at ss (exploratory).
+*   Clock load: xm0 (4 um) + reset and equaliser pfets (3.34 um in all) + output reset pfets (1.6 um)
+*        at L = 0.15 um; measured as the charge into clk over one rising edge and its evaluation,
+*        divided by vdd: 11.1 fF (tt), 11.0 fF (ss), 11.3 fF (ff) (the cell before, without output
+*        reset: 9.3 / 9.2 / 9.5 fF; the first cell: 8.9 / 8.9 / 9.1 fF).
 *   Junction areas (lane plan): one finger of width W: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 *   cw_xn, cw_xp: estimated wire load of the latch nodes to the buffer, 1 fF each; cw_outp, cw_outn:
 *        of the route to rx_sr, 2 fF each.
 *
 * Measured (schematic, each at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89 by
-* `python3 -m celsi.ngspice BENCH --header build/hdr/CORNER.spice`, signoff's corner header)
+* `python3 -m celsi.ngspice BENCH --header build/hdr/CORNER.spice --out build/runs/sa_CORNER` (and
+* sa_hyst_CORNER), signoff's corner header)
 *   benches/blocks/rx_sa_tb.spice: +-10 mV differential at VDD - 0.4 V common mode through 3.3 kohm,
 *   alternating in sign over four cycles; rx_sr (q starting at 0) loaded by des8's input stage
 *   (benches/loads/des8_input.spice) and 10 fF:
 *   corner  clk 50% -> xn / xp 50%  -> outn / outp 50%  losing side's lowest: node, port  clk -> q rise / fall
-*   tt       78 .. 82 ps            171 .. 176 ps       0.96 V, 1.763 V (of 1.80)        207 .. 213 / 222 ps
-*   ss      113 .. 119 ps           223 .. 229 ps       0.98 V, 1.679 V (of 1.71)        267 .. 273 / 289 ps
-*   ff       53 .. 55 ps            128 .. 131 ps       0.95 V, 1.847 V (of 1.89)        157 .. 160 / 168 ps
+*   tt       80 .. 84 ps            148 .. 153 ps       0.97 V, 1.731 V (of 1.80)        183 .. 188 / 186 ps
+*   ss      115 .. 121 ps           194 .. 200 ps       0.98 V, 1.648 V (of 1.71)        235 .. 241 / 242 ps
+*   ff       54 .. 56 ps            109 .. 112 ps       0.95 V, 1.810 V (of 1.89)        137 .. 140 / 137 ps
+*   (the cell before, same bench: clk -> q 207 .. 213 / 222 ps (tt), 267 .. 273 / 289 ps (ss),
+*   157 .. 160 / 168 ps (ff).)
 *   benches/blocks/rx_sa_hyst.spice: the threshold (inp - inn at which the decision flips, by 14
 *   bisection steps from +-10 mV: 1.2 uV) in the cycle after a -200 mV and after a +200 mV decision,
 *   the same load:
 *   corner  after -200 mV   after +200 mV   hysteresis (difference)   clk -> q, +20 mV / +2 mV
-*   tt      +0.010 mV       +0.010 mV       0.000 mV                  193 / 241 ps
-*   ss      +0.130 mV       -0.110 mV       0.240 mV                  250 / 309 ps
-*   ff      +0.010 mV       +0.010 mV       0.000 mV                  147 / 181 ps
+*   tt      +0.309 mV       +0.290 mV       0.020 mV                  170 / 211 ps
+*   ss      +0.670 mV       +0.550 mV       0.120 mV                  219 / 267 ps
+*   ff      +0.090 mV       +0.090 mV       0.000 mV                  128 / 155 ps
+*   The thresholds' mean moved to +0.30, +0.61, +0.09 mV (the cell before: +0.01, +0.01, +0.01 mV);
+*   the slicer is symmetric, so it is the bench's unequal loads behind it (rx_sr's s and r; q loaded,
+*   qb not) reaching the regenerating nodes through the buffer (not separated further). In the sign-off
+*   offset bench's deck without mismatch the
+*   front end's offset is +0.091 / +0.094 mV (slicer E / O) against +0.091 / +0.094 mV with the cell
+*   before (rx_fe's header).
 *   The first cell (same bench, run with its outputs as the regenerating nodes): +3.77 / -3.77 mV (tt),
 *   +5.05 / -5.17 mV (ss), +5.97 / -5.99 mV (ff).
-*   Not met: clk -> q at most 250 ps at ss with 10 mV at the slicer (rx_sr's header): 273 ps (rise) and
-*   289 ps (fall). See rx_sr's header for why the fall takes four gate stages after the latch.
+*   Met: clk -> q at most 250 ps at ss with 10 mV at the slicer (rx_sr's header): 241 ps (rise),
+*   242 ps (fall).
 
 .subckt rx_sa inp inn clk outp outn vdd vss
 * clocked tail
@@ -116,16 +147,19 @@ xm10 sp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * equalisers, on while clk is low: xn to xp and sn to sp (no memory of the last decision)
 xm11 xn clk xp vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm12 sn clk sp vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* output buffer, side n: bn = not xn (skewed: switches at about 0.9 V), outn = not bn
+* output buffer, side n: bn = not xn (skewed: switches high), outn = not bn (skewed: switches low)
 xb1n bn xn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb1p bn xn vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb2n outn bn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xb2p outn bn vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xb1p bn xn vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xb2n outn bn vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb2p outn bn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * output buffer, side p: bp = not xp, outp = not bp
 xc1n bp xp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1p bp xp vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc2n outp bp vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xc2p outp bp vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xc1p bp xp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xc2n outp bp vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc2p outp bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* output reset pfets (gate clk): outn and outp to vdd while clk is low
+xr_on outn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xr_op outp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 * estimated wire load
 cw_xn xn vss 1f
 * estimated wire load
