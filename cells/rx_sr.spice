@@ -19,9 +19,9 @@
 *   first cell (two cross-coupled NAND gates) made q's fall through qb, two stages in series and 345 ps
 *   from clk at ss.
 *   qb has no driver of its own: the cell before this one drove qb like q (a 6 um pfet from r, a 3 um
-*   nfet from an inverted copy of s), which put 8.4 um of gate on each input and took clk -> q's fall
-*   13 ps longer at ss (exploratory runs of rx_sa_tb, variants of this cell behind the slicer of the
-*   cell before rx_sa's present one, not kept: 289 -> 276 ps). The slicer's buffer keeps each input's
+*   nfet from an inverted copy of s), which put 8.4 um of gate on each input; without qb's drivers
+*   clk -> q's fall at ss went from 289 to 275 ps (exploratory runs of rx_sa_tb behind the slicer
+*   before its present buffer, not kept). The slicer's buffer keeps each input's
 *   load off the regenerating nodes, so the two inputs need not see the same gates: s sees one 6 um
 *   pfet gate, r an inverter of 5.7 um of gate.
 *

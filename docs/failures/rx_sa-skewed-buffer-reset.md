@@ -19,3 +19,5 @@ A figure of the decision alone (clk -> q) does not show it: the bench's cycles 3
 241 / 242 ps (rise / fall). Without the clocked reset, a second-inverter pfet of 1.1 um still left ri
 at 0.73 V, and the fastest variant found that did reset in time took clk -> q to 255 ps. The levels 30 ps before the next edge are now part of what the
 exploratory runs checked; the block bench does not print them.
+
+This closes what the note rx_sr-four-stage-fall left open (273 / 289 ps at ss).
