@@ -2,7 +2,8 @@
 *
 * Function: clk_e = in (true), clk_o = not in, each driving the byte's clock load with the clk_o edge
 *   matched to the clk_e edge of the same input edge. Its real load a side: eight rx_sa clock inputs of
-*   the byte's rx_fe and the strobe preamp's dummy rx_sa (8.9 .. 9.1 fF each, rx_sa's figure: 81 fF),
+*   the byte's rx_fe and the strobe preamp's dummy rx_sa (11.0 .. 11.3 fF each, rx_sa's figure: about
+*   100 fF; the slicers before their output reset pfets were 8.9 .. 9.1 fF, 81 fF, the figures below),
 *   eight des8 clock inputs (the first inverter of des8's phase buffer each, nfet 0.42 / pfet 1.0 um
 *   at l = 0.15 um, the input gate area of the kit clkbuf_2, whose Liberty figure is 1.7 fF: 13 fF) and,
 *   on clk_e, des_div's clkbuf_2 (2.2 fF), the byte-wide clock wire (cw_clk_e, cw_clk_o: 100 fF each,

@@ -48,8 +48,9 @@ is sized for the slow corner's headroom (ss, 1.71 V, 125 C) and checked at the f
   the stb_buf input (strobe), at most 20 fF a side, plus its wire.
 - rx_sa: StrongARM slicer; while clk is low both outputs are reset high; on clk rising one falls:
   outn falls when inp > inn (outp stays high), outp falls when inp < inn.
-- rx_sr: SR latch with active-low inputs (NAND latch): s low sets q = 1, r low resets q = 0; both high
-  holds. In rx_fe, s = the slicer's outn and r = its outp, so q = 1 when pad > vref at the clock edge.
+- rx_sr: SR latch with active-low inputs: s low sets q = 1 (a pfet from s pulls q up), r low resets
+  q = 0 (an nfet from an inverted copy of r pulls it down), both high holds (a keeper of two minimum
+  inverters). (The first cell was a NAND latch.) In rx_fe, s = the slicer's outn and r = its outp, so q = 1 when pad > vref at the clock edge.
 - rx_fe: the preamp, slicer E on clk_e, slicer O on clk_o, a latch each: q_e, q_o. q_e is valid
   from shortly after clk_e rises until shortly after its next rise (one strobe period, 1 ns).
 

@@ -15,4 +15,6 @@ rx_sr 66 ps, after a decision of 113 ps.
 tail took the fall from 283 ps to 277 .. 268 ps with 5 .. 8 um but the clock input to 10.5 .. 14.5 fF,
 on a clock that drives sixteen slicers, and a 6 um pair (5 ps faster) cut the preamp's fitted pole by
 a fifth, so the tail and the pair stayed at 4 um. A double-tail slicer (its latch's outputs rise, so one inverter would do) was
-tried in exploratory runs (ss, +-20 mV, not kept) and took clk -> q 450 .. 500 ps. Open: 273 / 289 ps at ss.
+tried in exploratory runs (ss, +-20 mV, not kept) and took clk -> q 450 .. 500 ps. That state left 273 / 289 ps at ss; the
+skewed buffer with a clocked output reset (failure note rx_sa-skewed-buffer-reset) closed it: 241 / 242 ps
+at ss (benches/blocks/rx_sa_tb.spice, schematic, rx_sr's header).
