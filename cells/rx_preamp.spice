@@ -64,12 +64,13 @@
 *        pd = ps = 2*(Wf + 0.29)*(nf/2 + 1).
 *   cw_outp, cw_outn: estimated wire load of the route to the two slicers, 5 fF each.
 *
-* Measured, benches/blocks/rx_preamp_tb.spice (as above; pad through 75 ohm onto a 120 fF kit MIM
+* Measured, benches/blocks/rx_preamp_tb.spice (as above; the ff transient rerun with the slicers as they
+* stand, --out build/run/rx/pa_ff; pad through 75 ohm onto a 120 fF kit MIM
 * capacitor, the DUT's vref from a divider through 1 kohm, its two slicers clocked in the transient)
 *   corner  gain (1 MHz)  C at pad pin  C at vref pin  diff. swing, 2 Gb/s PRBS7  pad -> output  cm (tran)
 *   tt      13.4 dB       15.6 fF       18.8 fF        1.57 Vpp                   50 .. 83 ps    1.322 V
 *   ss      12.4 dB       15.3 fF       17.9 fF        1.41 Vpp                   55 .. 111 ps   1.275 V
-*   ff      13.3 dB       15.9 fF       19.0 fF        (its transient not read in time)
+*   ff      13.3 dB       15.9 fF       19.0 fF        1.67 Vpp                   44 .. 63 ps    1.375 V
 *   The vref pin's figure is the larger one: driven from 1 kohm with the pad held by 75 ohm, the
 *   pair sees the whole input as differential (more Miller charge on Cgd), and the tail node's
 *   capacitance sits behind the other gate. The first bench (vref the same way, the first rx_sa)
@@ -78,14 +79,16 @@
 *   after seven ones (the limited output leaves its rail) and the fast one on an isolated one.
 *
 * Bandwidth: one figure, the pole that the link model fits (benches/model/pa_fit.spice: rx_fe with both
-* slicers clocked at 1 GHz mid-bit as in the lane, on a line-like pad; fitted by python3 -m celsi.blocks,
-* run by `CELSI_BLOCK_WORKERS=3 signoff sim signoff/celsi.toml blocks --corner CORNER --out
-* build/runs/blocks_CORNER`, schematic), with the rest of that fit and pa_ac's operating point and noise
-* (rx_fe with its slicers in reset, pad = vref = VTT):
-*   corner  fit: gain  limit    pole       delay   fit residual   tail current  tail node  out cm   input noise
-*   ss      4.27       0.765 V  2.08 GHz   7.0 ps  46 mV rms      190 uA        0.206 V    1.333 V  0.58 mV rms
-*   tt, ff: not run with this cell and the new slicers in time (a blocks run at tt was still running); the
-*   first cell's slicers gave 2.63 GHz (tt) and 3.45 GHz (ff) by the same fit, 2.06 GHz at ss.
+* slicers clocked at 1 GHz mid-bit as in the lane, on a line-like pad; fitted by python3 -m celsi.blocks
+* in the lane bench's block runs of `.ci/run` on a clean clone of b04b6b2, the cells as they stand,
+* schematic; the operating point and noise of pa_ac, rx_fe with its slicers in reset, pad = vref = VTT,
+* from the blocks bench's run at ss, --out build/runs/blocks_ss_125C_1v71, of the slicers before their
+* output reset pfets):
+*   corner  fit: gain  limit    pole       delay   fit residual
+*   tt      4.80       0.852 V  2.65 GHz   3.2 ps  40 mV rms
+*   ss      4.27       0.765 V  2.08 GHz   7.0 ps  46 mV rms      tail 190 uA, node 0.206 V, out cm 1.333 V,
+*   ff      4.76       0.969 V  3.45 GHz   0.0 ps  35 mV rms      input noise 0.58 mV rms (ss)
+*   The first cell's slicers gave 2.63 / 2.06 / 3.45 GHz by the same fit.
 *   No other bandwidth figure is quoted for this cell: an AC -3 dB point is taken with the slicers
 *   frozen at one clock level, which the lane never holds (the first cell's rx_preamp_tb read 1.1 GHz
 *   with slicer O's clock high, pa_ac 2.1 .. 3.6 GHz with both in reset).

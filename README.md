@@ -30,7 +30,7 @@ The blocks, and the logic beside them, are described in "The blocks" below.
 ## Results
 
 The specification's rows at each of its corners, and the lane's and the blocks bench's own figures, from
-one run of `.ci/run` on a clean clone of commit 55d8278 (verdict SIGNOFF OPEN: all that failed is on
+one run of `.ci/run` on a clean clone of commit b04b6b2 (verdict SIGNOFF OPEN: all that failed is on
 signoff/pending; only SIGNOFF PASS is signed off). Transistor figures are of schematics (kit devices,
 estimated wire loads; nothing drawn or extracted yet); model figures are the link model's. The tables
 are written by `python3 -m celsi.datasheet build/signoff/celsi` from that run's own tables and command
@@ -47,26 +47,26 @@ logs, never typed; how the run was made, and what the figures are, follows the t
 | eye_height: eye height at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 200 mV |  | 386.7 |  | met on the schematic |
 | eye_width: eye width at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 0.65 UI |  | 0.94 |  | met on the schematic |
 | eye_width_stretch: eye width at the receiver pad, stretch goal, slow corner (transistors) | >= 0.75 UI |  | 0.94 |  | met on the schematic (stretch) |
-| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 0.9937 |  | met on the schematic |
-| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 56.83 | 38.02 | 130.6 | missed on the schematic |
-| energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.175 |  |  | met on the schematic |
-| energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.175 |  |  | met on the schematic (stretch) |
-| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1371 | 0.9547 | 0.1164 | met on the schematic |
+| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 0.948 |  | met on the schematic |
+| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 64.47 | 36.09 | 126.1 | missed on the schematic |
+| energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.31 |  |  | met on the schematic |
+| energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.31 |  |  | met on the schematic (stretch) |
+| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.09891 | 0.572 | 0.02379 | met on the schematic |
 | model_eye_width: model against transistors on the eye width at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 1.064 | 1.064 | 2.151 | met on the schematic |
-| rx_offset: receiver input offset before trim, absolute, each slicer, worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 17.82 |  |  | met on the schematic |
+| rx_offset: receiver input offset before trim, absolute, each slicer, worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 18.11 |  |  | met on the schematic |
 | trim_step: largest step of the 5-bit strobe delay trim, slow corner (transistors) | <= 20 ps |  | 17.26 |  | met on the schematic |
-| trim_range: delay from code 0 to code 31 of the strobe delay trim, slow corner (transistors) | >= 400 ps |  | 505.4 |  | met on the schematic |
+| trim_range: delay from code 0 to code 31 of the strobe delay trim, slow corner (transistors) | >= 400 ps |  | 505.3 |  | met on the schematic |
 | trim_monotonic: codes whose delay is not above the previous code's, slow corner (transistors) | <= 0 codes |  | 0 |  | met on the schematic |
 | vref_below_vtt: Vref DAC: VTT less the output at code 0, every corner (transistors) | >= 120 mV | 139.3 | 128.6 | 149.6 | met on the schematic |
 | vref_above_vtt: Vref DAC: the output at code 63 less VTT, every corner (transistors) | >= 120 mV | 139.3 | 128.4 | 149.6 | met on the schematic |
 | vref_monotonic: Vref DAC: codes whose output is not above the previous code's, every corner (transistors) | <= 0 codes | 0 | 0 | 0 | met on the schematic |
 | channel_loss: insertion loss of the victim line at 1 GHz, 50 ohm ports, neighbours terminated (channel model) | >= 2 dB | 2.486 |  |  | met on the schematic |
 | word_latency: word-to-word latency in 125 MHz cycles, every corner (logic on the model) | <= 6 cycles | 4 | 4 | 4 | met on the schematic |
-| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 1776 | 1453 | 1577 | met on the schematic |
-| training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 0 | 0.5 | 0.5 | met on the schematic |
+| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 2265 | 2338 | 2263 | met on the schematic |
+| training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 0.5 | 0 | 1 | met on the schematic |
 | training_vref: trained Vref code from an exhaustive sweep's centre, absolute, worst bit, every corner (logic on the model) | <= 1 steps | 0.5 | 0.5 | 0.5 | met on the schematic |
 | logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 0 |  |  | met |
-| logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 1 |  |  | met |
+| logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 4 |  |  | met |
 | logic_reset: outputs of the logic that are unknown after reset, Icarus (logic) | <= 0 outputs | 0 |  |  | met |
 | flow_violations: detailed-route DRC violations of the logic in the kit's stock OpenROAD flow (flow) | <= 0 violations |  |  |  | not measured |
 | flow_derate: on-chip variation derate applied, early and late, in the flow's timing (flow) | >= 5 % |  |  |  | not measured |
@@ -81,46 +81,49 @@ logs, never typed; how the run was made, and what the figures are, follows the t
 |---|---|---|---|
 | data bits compared | 1024 | 1024 | 1024 |
 | bit errors | 0 | 0 | 0 |
-| strobe delay code that the logic trained on the model | 21 | 9 | 5 |
+| strobe delay code that the logic trained on the model | 20 | 9 | 4 |
 | Vref code of data bit 0 trained on the model | 31 | 31 | 31 |
-| worst sampling offset from the slicer-input eye's centre (ps) | 56.83 | 38.02 | 130.6 |
+| worst sampling offset from the slicer-input eye's centre (ps) | 64.47 | 36.09 | 126.1 |
 | pad eye height, worst bit (mV) | 420.9 | 386.7 | 446.8 |
-| the model's pad eye height, worst bit (mV) | 421.4 | 390.4 | 447.3 |
+| the model's pad eye height, worst bit (mV) | 421.4 | 388.9 | 446.9 |
 | pad eye width, worst bit (UI) | 0.94 | 0.94 | 0.93 |
 | the model's pad eye width, worst bit (UI) | 0.95 | 0.95 | 0.95 |
-| word clocks of the training before the lane run | 1776 | 1453 | 1577 |
+| word clocks of the training before the lane run | 2265 | 2338 | 2263 |
 | data bits simulated | 1216 | 1216 | 1216 |
-| ngspice CPU time of the lane, both parts (s) | 2415 | 2096 | 2684 |
-| CPU seconds per simulated bit | 1.986 | 1.724 | 2.208 |
-| the two parts' transient side by side, wall time (s) | 1286 | 1121 | 1420 |
-| accepted time points of the part with more iterations (a count, the same on any machine) | 6929 | 6581 | 7194 |
-| Newton iterations of that part | 3.357e+04 | 2.93e+04 | 3.814e+04 |
-| block runs and training before the lane, wall time (s) | 282.2 | 258.7 | 318.9 |
+| ngspice CPU time of the lane, both parts (s) | 2864 | 2518 | 3318 |
+| CPU seconds per simulated bit | 2.355 | 2.071 | 2.729 |
+| the two parts' transient side by side, wall time (s) | 1745 | 1575 | 1941 |
+| accepted time points of the part with more iterations (a count, the same on any machine) | 7074 | 6588 | 7399 |
+| Newton iterations of that part | 3.47e+04 | 2.966e+04 | 4.067e+04 |
+| block runs and training before the lane, wall time (s) | 434.1 | 415.8 | 513.6 |
 
 | Blocks bench (block runs, the model fitted to them, training on it) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| trained strobe delay code | 21 | 9 | 5 |
-| the exhaustive sweep's delay centre | 21 | 9.5 | 5.5 |
-| training word clocks | 1776 | 1453 | 1577 |
+| trained strobe delay code | 20 | 9 | 4 |
+| the exhaustive sweep's delay centre | 20.5 | 9 | 5 |
+| training word clocks | 2265 | 2338 | 2263 |
 | word-to-word latency (125 MHz cycles) | 4 | 4 | 4 |
 | driver source impedance, pull-up (ohm) | 300.8 | 357.5 | 252.8 |
 | driver source impedance, pull-down (ohm) | 301.3 | 364 | 248.9 |
 | termination (ohm) | 99.98 | 119.1 | 83.93 |
 | microbump pad capacitance (fF) | 119.8 | 138 | 102.7 |
-| strobe duty error, clk_o against clk_e, worst code (ps) | 14.14 | 38.75 | 10.51 |
-| strobe path's delay, code 0 to 31, with its real loads (ps) | 370.8 | 528.4 | 244.4 |
-| preamp input-referred noise that the model assumes (mV rms) | 0.4844 | 0.5779 | 0.442 |
-| sampling jitter that the model assumes (ps rms) | 3.144 | 3.66 | 2.302 |
-| block runs' wall time (s) | 474.2 | 431.4 | 571.2 |
+| strobe duty error, clk_o against clk_e, worst code (ps) | 15.1 | 39.69 | 10.36 |
+| strobe path's delay, code 0 to 31, with its real loads (ps) | 371.6 | 527.7 | 246.6 |
+| preamp input-referred noise that the model assumes (mV rms) | 0.4834 | 0.5768 | 0.4409 |
+| sampling jitter that the model assumes (ps rms) | 2.968 | 3.409 | 2.067 |
+| block runs' wall time (s) | 797.8 | 724 | 611.1 |
 <!-- results: end -->
 
 ### How these figures were made
 
-Every figure above comes from one run of `.ci/run` on a clean clone of commit 55d8278 (`git clone .
-/tmp/clean`, ../shared beside it) with an empty HOME, on this machine's 8 cores: 38 minutes in all
-(2263 s: the tests, then `signoff run -j 6 signoff/celsi.toml` with the spec check 1744 s and the three
-planted faults 487 s more, all three caught). An earlier run of commit 7662383 gave the same figures in
-36 minutes (2170 s); only the times differ. The transistor figures are of schematics of kit transistors
+Every figure above comes from one run of `.ci/run` on a clean clone of commit b04b6b2 (`git clone .
+/tmp/clean`, ../shared beside it) with an empty HOME, on this machine's 8 cores: 53 minutes in all
+(3152 s: the tests, then `signoff run -j 6 signoff/celsi.toml` with the spec check 2461 s and the three
+planted faults 598 s more, all three caught). The run of 55d8278 before the receiver's slicer and latch
+were rebuilt took 38 minutes (2263 s); the lane's accepted time points moved by 0 to 3 % and its Newton
+iterations by 1 to 7 %, its parts' wall time by 36 to 40 % and the block runs' by 7 to 68 % (not traced
+further: the slicers' buffers and output resets add devices to every part, and the training takes 2263
+.. 2338 word clocks in place of 1453 .. 1776). CI's 40-minute mark is missed by this run. The transistor figures are of schematics of kit transistors
 and kit passives with junction areas and estimated wire loads; nothing is drawn or extracted yet (the
 receiver front end's layout is pending). Model figures are the link model's, on parameters fitted at
 that corner; a rate from the model is an estimate under the noise and jitter it states (docs/model.md).
@@ -132,7 +135,9 @@ with every figure of their tables); it refuses anything less in one line and lea
 ![Eye at the receiver pad](docs/img/eye_tt.png) ![Channel loss](docs/img/channel_loss.png)
 
 The plots are generated by `make plots` (celsi/plots.py) from the run folders of `make lane` at
-tt_025C_1v80: the eye from the transistor lane (schematic, data bit 0, the bits after the settling
+tt_025C_1v80, or of another run with `make plots SIM=FOLDER RUN=NAME`; those shown are of the `.ci/run`
+above (`make plots SIM=/tmp/clean/build/signoff/celsi/spec/lane/tt_025C_1v80 RUN=".ci/run, clean clone of
+b04b6b2"`): the eye from the transistor lane (schematic, data bit 0, the bits after the settling
 time), the channel's loss from the blocks bench's AC run of channel/chan_3mm.spice in the lane's block
 runs, the training trace from the lane's training on the model. Each names its run in its title.
 

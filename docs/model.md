@@ -76,7 +76,11 @@ block run with one ngspice thread, two at a time), schematics of the cells as th
 on signoff's corner headers (typical passives at tt, resistors and capacitors high at ss and low at
 ff). The last row is the model's own pad eye for the lane bench's stimulus as it then stood (22 words
 of PRBS7 a bit, its neighbours' sources, bits launched after 14 ns; the lane now sends 19 words and
-counts from 9 ns), by celsi.eye. The transistor lane's schematic
+counts from 9 ns), by celsi.eye. These runs are of the receiver's first slicer and latch; with the slicer
+and latch as they stand (rx_sa's equalised reset and buffered outputs, rx_sr's one driver a side) the lane
+bench's block runs of `.ci/run` on a clean clone of b04b6b2 fitted the preamp's pole at 2.65 / 2.08 /
+3.45 GHz (tt / ss / ff), its gain at 4.80 / 4.27 / 4.76 and its limit at 0.852 / 0.765 / 0.969 V
+(rx_preamp's header); the README's blocks table gives that run's other figures. The transistor lane's schematic
 eye at ss is 386.7 mV and 0.94 UI (the README, section Results, the lane table: the lane bench at
 ss_125C_1v71); the lane bench compares the two at every corner.
 
@@ -127,7 +131,7 @@ while it carried other simulations (load 4 to 6 on 8 cores).
 
 - Input-referred noise: the preamp's integrated output noise from its .noise run (1 MHz to 100 GHz,
   with its slicers as loads and the 75 ohm source), divided by its small-signal gain, applied at each
-  decision as a Gaussian draw, independent from decision to decision (the preamp's bandwidth is 3 GHz
+  decision as a Gaussian draw, independent from decision to decision (the preamp's fitted pole is 2.1 to 3.5 GHz
   against 1 GHz of decisions per slicer). The slicers' own noise is not in it.
 - Jitter: the strobe receive path's delay against its supply (stb_supply, clk_e, code 16) times a
   stated supply noise of 5 mV rms on that path (an assumption, not a measurement), as a Gaussian

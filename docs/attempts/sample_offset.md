@@ -102,3 +102,11 @@ Since (no new attempt; the lane's transistors and codes are the same): in the `.
 whose lane runs in two parts side by side with the other part's bits as loads on the shared nets
 (docs/lane-runtime.md), the same trained codes (21 / 9 / 5) gave 56.8 ps at tt, 38.0 ps at ss and 130.6 ps
 at ff (1 024 bits compared, 0 errors at each corner). The row stays in signoff/pending with these figures.
+
+Since (no new attempt on the strobe; the receiver's slicer and latch were rebuilt, and the training
+sequencer with them): in the `.ci/run` of commit b04b6b2 on a clean clone (schematic; rx_sa with an
+equalised reset, buffered outputs and a clocked output reset, its clock input 11.0 .. 11.3 fF in place of
+8.9 .. 9.1 fF; rx_sr's q from one driver a side), the logic trained 20 / 9 / 4 (the sweep's centres 20.5 /
+9 / 5) and the lane gave 64.5 ps (early) at tt, 36.1 ps at ss and 126.1 ps (late) at ff, 1 024 bits
+compared, 0 errors at each corner; the training flagged the eye cut by the trim's range at tt and ff
+(training_eye_cut = 1), not at ss. The row stays in signoff/pending with these figures.
