@@ -34,9 +34,8 @@
 *
 * Measured (schematic; `python3 -m celsi.ngspice BENCH --header build/hdr/CORNER.spice`, signoff's
 * corner header at tt_025C_1v80, ss_125C_1v71, ff_n40C_1v89). rx_fe_tb (--out build/runs/fe_CORNER)
-* and the sign-off offset run are of the cells as they stand; rx_fe_offset ran with a wide-tail
-* variant of rx_preamp (240 um / 0.25 um, taken back out: rx_preamp's header) and the slicers and
-* latches before their present buffer and drivers, and was not rerun.
+* and the sign-off offset run are of the cells as they stand, and so is rx_fe_offset (--out
+* build/run/rx/off2_CORNER).
 *   benches/blocks/rx_fe_tb.spice: PRBS7, 40 bits, 450 mVpp around VTT through 75 ohm, vref from a
 *   divider through 1 kohm, clocks mid-bit through 50 ohm with 40 ps edges, q_e and q_o loaded by
 *   des8's input stage clocked as des8 samples them:
@@ -47,7 +46,8 @@
 *   (with the wide-tail preamp and the slicers and latches before: 144 .. 160, 187 .. 214,
 *   110 .. 121 ps; the first cell: 142 .. 162, 182 .. 220, 113 .. 122 ps)
 *   benches/blocks/rx_fe_offset.spice (bisection to 0.02 mV, no mismatch): slicer E / slicer O
-*   -2.16 / -2.49 mV (tt), -1.57 / -1.87 mV (ss), -2.41 / -2.49 mV (ff). That bench drives vref from a
+*   -2.69 / -3.12 mV (tt), -1.90 / -2.49 mV (ss), -3.10 / -3.10 mV (ff) (with the wide-tail preamp and
+*   the slicers before: -2.16 / -2.49, -1.57 / -1.87, -2.41 / -2.49 mV). That bench drives vref from a
 *   10k/10k divider with no capacitor, so the preamp's kickback reads as offset there (failure note
 *   vref-kickback-offset-ripple); the sign-off's offset bench (benches/offset.spice: vref from the real
 *   vref_dac6 at code 32, the pad from the real sstl_drv held high with the search step in rx_term's
