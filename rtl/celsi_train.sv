@@ -255,6 +255,10 @@ module celsi_train #(
     logic [7:0]  pt_fail;
     logic [7:0]  pt_tag;
     logic [63:0] pt_sum;                 // errors of the point that pt_done closes
+    // batch_done: a batch of pipelined points is over: none left to issue, none issued now, and the
+    // last result in (or coming in at this edge)
+    logic        batch_done;
+    assign batch_done = !iss_more && !do_iss && (outst == 3'd0 || (outst == 3'd1 && pt_done));
 
     assign en_s     = sw_active && (sw_cnt >= sw_first) && (sw_cnt <= sw_last);
     assign first_s  = sw_active && (sw_cnt == sw_first);
@@ -265,11 +269,15 @@ module celsi_train #(
     // the settling of this issue: the largest Vref change among the bits, and the delay change
     logic [5:0] maxdv;
     logic [4:0] iss_settle;
+    logic [5:0] iss_first, iss_last;   // the counted window of the point issued: its first and last word clock
     always_comb begin
         maxdv = 6'd0;
         for (int i = 0; i < 8; i++)
             if (absdiff6(nv[i], vref_r[i]) > maxdv) maxdv = absdiff6(nv[i], vref_r[i]);
         iss_settle = settle_of(maxdv, nd != delay);
+        iss_first  = 6'd3 + 6'(iss_settle);
+        iss_last   = iss_first + ((iss_len == 2'd2) ? 6'(COUNT_WC - 1) :
+                                  (iss_len == 2'd1) ? 6'(TRACK_WC - 1) : 6'(ACQ_WC - 1));
     end
 
     always_ff @(posedge clk or posedge rst) begin
@@ -281,36 +289,26 @@ module celsi_train #(
             pt_sum <= 64'd0; sw_stop <= 8'd0; stop_q <= 8'd0; sw_any <= 1'b0; any_q <= 1'b0;
         end else begin
             pt_done <= 1'b0;
+            // the sampling window: a point issued at this edge opens it (after an abort too); an
+            // abort closes the one in flight
+            if (do_iss) begin
+                sw_active <= 1'b1; sw_cnt <= 6'd1;
+                sw_first  <= iss_first;
+                sw_last   <= iss_last;
+                sw_tag    <= iss_tag;
+                sw_stop   <= iss_stop;
+                sw_any    <= iss_any;
+            end else if (eng_abort) begin
+                sw_active <= 1'b0;
+            end else if (sw_active) begin
+                sw_cnt <= sw_cnt + 6'd1;
+                if (last_s) sw_active <= 1'b0;
+            end
             if (eng_abort) begin
-                // the points in flight are dropped; a point issued in this clock starts
+                // the points in flight are dropped
                 en_q <= '0; first_q <= '0; last_q <= '0;
                 acc_fail <= 8'd0; pt_errs <= 64'd0;
-                if (do_iss) begin
-                    sw_active <= 1'b1; sw_cnt <= 6'd1;
-                    sw_first  <= 6'd3 + 6'(iss_settle);
-                    sw_last   <= 6'd3 + 6'(iss_settle) + ((iss_len == 2'd2) ? 6'(COUNT_WC - 1) :
-                                                              (iss_len == 2'd1) ? 6'(TRACK_WC - 1) :
-                                                                                  6'(ACQ_WC - 1));
-                    sw_tag    <= iss_tag;
-                    sw_stop   <= iss_stop;
-                    sw_any    <= iss_any;
-                end else begin
-                    sw_active <= 1'b0;
-                end
             end else begin
-                if (do_iss) begin
-                    sw_active <= 1'b1; sw_cnt <= 6'd1;
-                    sw_first  <= 6'd3 + 6'(iss_settle);
-                    sw_last   <= 6'd3 + 6'(iss_settle) + ((iss_len == 2'd2) ? 6'(COUNT_WC - 1) :
-                                                              (iss_len == 2'd1) ? 6'(TRACK_WC - 1) :
-                                                                                  6'(ACQ_WC - 1));
-                    sw_tag    <= iss_tag;
-                    sw_stop   <= iss_stop;
-                    sw_any    <= iss_any;
-                end else if (sw_active) begin
-                    sw_cnt <= sw_cnt + 6'd1;
-                    if (last_s) sw_active <= 1'b0;
-                end
                 en_q    <= {en_q[PIPE-2:0], en_s};
                 first_q <= {first_q[PIPE-2:0], first_s};
                 last_q  <= {last_q[PIPE-2:0], last_s};
@@ -669,7 +667,7 @@ module celsi_train #(
                         if (hk == 4'd7) iss_more <= 1'b0;
                         hk <= hk + 4'd1;
                     end
-                    if (!iss_more && !do_iss && (outst == 3'd0 || (outst == 3'd1 && pt_done))) begin
+                    if (batch_done) begin
                         iss_more <= 1'b1; outst <= 3'd0;
                         ms <= M_ACQ;
                     end
@@ -693,8 +691,7 @@ module celsi_train #(
                         eng_abort <= 1'b1; ms <= M_SW_GO;
                     end else if (acq_over) begin
                         eng_abort <= 1'b1; to_delay <= 1'b1; ms <= M_SW_GO;
-                    end else if (!iss_more && !do_iss && (outst == 3'd0 ||
-                                 (outst == 3'd1 && pt_done))) begin
+                    end else if (batch_done) begin
                         if (!acq_second) begin
                             acq_second <= 1'b1; acq_vi <= 4'd0; acq_di <= 2'd0; iss_more <= 1'b1;
                         end else begin
@@ -721,8 +718,7 @@ module celsi_train #(
                     end
                     if (sweep_over) begin
                         eng_abort <= 1'b1; to_delay <= 1'b1; ms <= M_SW_END;
-                    end else if (!iss_more && !do_iss && (outst == 3'd0 ||
-                                 (outst == 3'd1 && pt_done))) begin
+                    end else if (batch_done) begin
                         ms <= M_SW_END;
                     end
                 end
@@ -767,8 +763,7 @@ module celsi_train #(
                     end
                     if (track_over) begin
                         eng_abort <= 1'b1; to_delay <= 1'b1; ms <= M_RUN_GO;
-                    end else if (!iss_more && !do_iss && (outst == 3'd0 ||
-                                 (outst == 3'd1 && pt_done))) begin
+                    end else if (batch_done) begin
                         if (pt_done) sp_res[pt_tag[1:0]] <= ~pt_fail;
                         ms <= M_SP_END;
                     end
@@ -998,8 +993,7 @@ module celsi_train #(
                     end
                     if (fin_over) begin
                         eng_abort <= 1'b1; to_vref <= 1'b1; ms <= M_FIN_SET;
-                    end else if (!iss_more && !do_iss && (outst == 3'd0 ||
-                                 (outst == 3'd1 && pt_done))) begin
+                    end else if (batch_done) begin
                         eng_abort <= 1'b1; ms <= M_FIN_SET;
                     end
                 end

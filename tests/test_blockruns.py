@@ -74,13 +74,19 @@ def test_crosstalk_is_taken_from_each_ramp_start_on_its_own_baseline():
     assert found["a_rise"][0] == 0.0 and found["b_fall"][-1] == pytest.approx(0.0)
 
 
-def test_the_preamp_fit_recovers_known_parameters():
+def preamp_stimulus():
+    """The preamp fit's pad record: 22 bits at 2 Gb/s from 1 ns, +-225 mV for the first 11 and +-30 mV
+    after, linear edges of one UI: (t, vin) on a 2 ps grid."""
     t = np.arange(0, 12e-9, 2e-12)
     bits = np.array([0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 1, 0])
     amplitude = np.where(np.arange(bits.size) < 11, 0.225, 0.03)
     level = np.where(bits == 1, amplitude, -amplitude)
     edges = 1e-9 + np.arange(bits.size) * 0.5e-9
-    vin = np.interp(t, np.repeat(edges, 2)[1:], np.repeat(level, 2)[:-1])
+    return t, np.interp(t, np.repeat(edges, 2)[1:], np.repeat(level, 2)[:-1])
+
+
+def test_the_preamp_fit_recovers_known_parameters():
+    t, vin = preamp_stimulus()
     out = blockruns.preamp_model(t, vin, 4.7, 0.8, 2.5e9, 25e-12, 0.002)
     data = {"time": t, "v(pad)": vin + 0.9, "v(vref)": np.full(t.size, 0.9), "v(xfe.pa_p)": out + 1.4,
             "v(xfe.pa_n)": np.full(t.size, 1.4)}
@@ -299,12 +305,7 @@ def block_runs(folder):
         rx += size * ((t >= start + 100e-12) & (t < start + 200e-12))
     write_dat(folder / "link_xtalk" / "link_xtalk.dat", {"time": t, "v(rx)": rx})
     # the preamp: the record of test_the_preamp_fit_recovers_known_parameters
-    t = np.arange(0, 12e-9, 2e-12)
-    bits = np.array([0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 1, 0])
-    amplitude = np.where(np.arange(bits.size) < 11, 0.225, 0.03)
-    level = np.where(bits == 1, amplitude, -amplitude)
-    edges = 1e-9 + np.arange(bits.size) * 0.5e-9
-    vin = np.interp(t, np.repeat(edges, 2)[1:], np.repeat(level, 2)[:-1])
+    t, vin = preamp_stimulus()
     out = blockruns.preamp_model(t, vin, GAIN, LIMIT, F3DB, PA_DELAY, PA_OFFSET)
     write_dat(folder / "pa_fit" / "pa_fit.dat", {"time": t, "v(pad)": vin + 0.9, "v(vref)": np.full(t.size, 0.9),
                                                  "v(xfe.pa_p)": out + 1.4, "v(xfe.pa_n)": np.full(t.size, 1.4)})

@@ -112,7 +112,28 @@ class DecisionTimes:
         return range(centre - span, centre + span + 1)
 
 
-class LaneEmulator:
+class Loopback:
+    """What every emulation around the DUT shares: simulation time in seconds, its two loops started
+    (_tx_loop on clk250, _wclk_loop for des_div and des8, each written by the emulation), and a wait
+    until an absolute instant."""
+
+    @staticmethod
+    def now_s():
+        return get_sim_time(unit="ps") * 1e-12
+
+    def start(self):
+        self.dut.wclk.value = 0
+        self.dut.des_d.value = 0
+        cocotb.start_soon(self._tx_loop())
+        cocotb.start_soon(self._wclk_loop())
+
+    async def _wait_until(self, t_s):
+        dt_ps = int(round((t_s - self.now_s()) * 1e12))
+        if dt_ps > 0:
+            await Timer(dt_ps, unit="ps")
+
+
+class LaneEmulator(Loopback):
     """ser8, the model and des_div + des8 around the DUT (celsi_logic)."""
 
     def __init__(self, dut, model, max_bits=1 << 18):
@@ -129,16 +150,6 @@ class LaneEmulator:
         self.t0_s = None
         self.delay_code = 16
         self.words_out = 0
-
-    @staticmethod
-    def now_s():
-        return get_sim_time(unit="ps") * 1e-12
-
-    def start(self):
-        self.dut.wclk.value = 0
-        self.dut.des_d.value = 0
-        cocotb.start_soon(self._tx_loop())
-        cocotb.start_soon(self._wclk_loop())
 
     async def _tx_loop(self):
         """On every clk250 edge: the 16:8 stage's words into ser8 and through the model."""
@@ -204,11 +215,6 @@ class LaneEmulator:
                 word.append(self.last_bit[bit])
             words.append(word)
         return pack_words(words)
-
-    async def _wait_until(self, t_s):
-        dt_ps = int(round((t_s - self.now_s()) * 1e12))
-        if dt_ps > 0:
-            await Timer(dt_ps, unit="ps")
 
     async def _wclk_loop(self):
         """des_div and des8: wclk and dout0..dout7 of the eight bits."""

@@ -24,9 +24,7 @@ import math
 import random
 
 import numpy as np
-import cocotb
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
-from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
 import lane_emul
 
@@ -113,7 +111,7 @@ class Dac:
         return int(min(VREF_CODES - 1, max(0, round(self.value(t_s)))))
 
 
-class TableLoopback:
+class TableLoopback(lane_emul.Loopback):
     """ser_d looped back to des_d with the table's errors (the module docstring)."""
 
     def __init__(self, dut, table, seed=1):
@@ -128,16 +126,6 @@ class TableLoopback:
         self.prev_delay = None
         self.read = None
         self.words_out = 0
-
-    @staticmethod
-    def now_s():
-        return get_sim_time(unit="ps") * 1e-12
-
-    def start(self):
-        self.dut.wclk.value = 0
-        self.dut.des_d.value = 0
-        cocotb.start_soon(self._tx_loop())
-        cocotb.start_soon(self._wclk_loop())
 
     async def _tx_loop(self):
         dut = self.dut
@@ -180,11 +168,6 @@ class TableLoopback:
             elif slip < 0:
                 stamps = stamps[1:]
             self.decided_at.extend(stamps)
-
-    async def _wait_until(self, t_s):
-        dt_ps = int(round((t_s - self.now_s()) * 1e12))
-        if dt_ps > 0:
-            await Timer(dt_ps, unit="ps")
 
     async def _wclk_loop(self):
         dut = self.dut

@@ -108,6 +108,21 @@ def start_clocks(dut):
     cocotb.start_soon(Clock(dut.clk125, 8, unit="ns").start())
 
 
+async def bring_up(dut, cfg):
+    """Clocks, the register bus and the configuration's emulation started under reset, then reset
+    released and 48 word clocks waited: (bus, emulation)."""
+    start_clocks(dut)
+    bus = Bus(dut)
+    dut.rst.value = 1
+    dut.tx_data.value = 0
+    await Timer(1, unit="ns")
+    emu = make_emulation(dut, cfg)
+    emu.start()
+    await reset(dut)
+    await ClockCycles(dut.clk125, 48)
+    return bus, emu
+
+
 async def reset(dut, cycles=8):
     dut.rst.value = 1
     dut.tx_data.value = 0
@@ -157,15 +172,7 @@ def mission_latency(tx_words, rx_values, bit, max_lag=16):
 @cocotb.test()
 async def lane_train(dut):
     cfg = load_config()
-    start_clocks(dut)
-    bus = Bus(dut)
-    dut.rst.value = 1
-    dut.tx_data.value = 0
-    await Timer(1, unit="ns")
-    emu = make_emulation(dut, cfg)
-    emu.start()
-    await reset(dut)
-    await ClockCycles(dut.clk125, 48)
+    bus, _ = await bring_up(dut, cfg)
     status = await bus.read(REG_STATUS)
     if not status & (1 << 6):
         raise AssertionError(f"the receive crossing is not running after reset (status {status:#x})")
@@ -263,15 +270,7 @@ async def probe_latency(dut):
     lock, then the DELAY register is written with probe_bad: the count starts at the first clk125 edge
     after delay_code changed and ends at the first clock whose err_num is not zero on any bit."""
     cfg = load_config()
-    start_clocks(dut)
-    bus = Bus(dut)
-    dut.rst.value = 1
-    dut.tx_data.value = 0
-    await Timer(1, unit="ns")
-    emu = make_emulation(dut, cfg)
-    emu.start()
-    await reset(dut)
-    await ClockCycles(dut.clk125, 48)
+    bus, _ = await bring_up(dut, cfg)
     for i in range(8):
         await bus.write(REG_VREF + i, int(cfg.get("probe_vref", 32)))
     await bus.write(REG_DELAY, int(cfg["probe_good"]))
