@@ -160,7 +160,8 @@ what the project built; its last line is the verdict, and only `SIGNOFF PASS` is
 `make lane` runs `signoff sim signoff/celsi.toml lane --corner tt_025C_1v80` and keeps its exit status;
 it takes about 21 minutes on two cores, about 3 GB each (one such run on this machine, on the lane code of
 commit b2c46cd, schematic: 200 s of block runs and training, then the lane's two parts side by side for
-1049 s, 2083 s of ngspice CPU). `.ci/run` is what CI runs on a clean clone: it installs
+1049 s, 2083 s of ngspice CPU; a run of 07071b1, with the rebuilt slicer before its output reset pfets,
+took 234 s and 1083 s). `.ci/run` is what CI runs on a clean clone: it installs
 what it uses, runs `make test`, then `signoff run -j 6 signoff/celsi.toml` whole (every bench at every
 corner it names, the 30 mismatch samples of the offset bench, the three planted faults), on the locked
 limits as committed (`make lock` refreshes them from ../shared/lock), and prints signoff/pending.
@@ -202,7 +203,7 @@ ngspice runs side by side, one thread each: data bits 0..3 and 4..7, each with t
 the word clock and the bias, and the other four bits' loads on the nets that the byte shares
 (benches/loads/bit_loads.spice: their rx_fe, des8's and ser8's clock inputs, of kit devices). Against one
 run of the whole deck (schematic, tt_025C_1v80, trim 21 and Vref 31, 1024 bits compared; design runs side
-by side, docs/lane-runtime.md) the two parts gave the same errors and eye to 0.04 mV and one 0.01 UI
+by side, docs/lane-runtime.md, made before the receiver's slicer and latch were rebuilt, not repeated) the two parts gave the same errors and eye to 0.04 mV and one 0.01 UI
 step, latency to 2 ps and sample offsets to 2.2 ps, in 57 % of the wall time. The training's codes, the sample
 offsets and the model's agreement at each corner are in the tables below, from the run that they name.
 The training trace at the typical corner is docs/img/training.png.
@@ -213,7 +214,8 @@ The strobe path was redesigned for this (docs/trim-code.md): a two-stage stb_buf
 against the real preamp, a six-node trim (its largest step and range at the slow corner in the table), a
 phase-splitter clk_buf sized for its real load, the strobe preamp loaded like a data preamp and a
 byte-wide wire estimate on clk_e and clk_o. Its fixed delay, 443 / 563 / 340 ps (tt / ss / ff) from the
-preamp to clk_e at code 0 (benches/blocks/stb_path.spice, schematic), is still too long: at the fast
+preamp to clk_e at code 0 (benches/blocks/stb_path.spice, schematic, run with the first slicers, whose
+clock input was 9 fF a slicer against 11 fF now; not rerun since), is still too long: at the fast
 corner even code 0 samples after mid-eye, and at the typical corner the training's window runs past the
 trim's last code, so that the centre it finds lies early by about half the cut; the row sample_offset
 stays unmet at tt and ff after three recorded attempts ("Row sample_offset: three attempts",
