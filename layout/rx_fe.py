@@ -1,0 +1,199 @@
+"""rx_fe drawn: the receiver front end of one data bit, written as build/gds/rx_fe.gds.
+
+    $PYTHON_EXE layout/rx_fe.py [build/gds/rx_fe.gds]   (from the project's root; `make layout`)
+
+A klayout.db script: it draws each device of cells/rx_preamp.spice, cells/rx_sa.spice and
+cells/rx_sr.spice at its size from the kit's layers (layout/kit.py holds the layers, the rules used
+and the few shapes that every device is built from) and routes them by the coordinates written in
+layout/rx_preamp.py, layout/rx_sa.py, layout/rx_sr.py and below. No router, generator library or
+schematic writer takes part.
+
+Floor plan (x to the right, y up; um):
+
+                                  clk_o (top edge)
+          +------------------------+ | +----------+
+          | slicer O (rx_sa, flipped)| | latch O  |-- q_o
+    +-----+  nfets / channel / pfets |-+ (flipped)|
+    |     +------------------------+ | +----------+   vdd strap (met4) over both slicers' and
+    | pre |  pfets / channel / nfets |-+ latch E  |   latches' well ties, between the halves
+    | amp |  slicer E (rx_sa)        | |          |-- q_e
+    +-----+------------------------+ | +----------+
+                                  clk_e (bottom edge)
+
+Layout choices:
+- The preamp (left, full height) has its input pair in one diffusion, common-centroid A A B B B B A A,
+  its tail of 16 fingers under it, its two load resistors side by side (layout/rx_preamp.py).
+- The two slicers are one cell drawn once, slicer O a mirror image of slicer E about the line between
+  them, so that both see the same wiring; each slicer is two mirrored halves about its tail, with the
+  regenerating nodes xn and xp on neighbouring tracks of equal span (layout/rx_sa.py).
+- The preamp's outputs reach both slicers by one met2 wire each, side by side in the gap between the
+  preamp and the slicers, where no other wire runs, with each slicer's input met3 of the same length
+  (the mirror). A first drawing ran the clocks in that gap beside them: clk_e coupled 0.51 fF to pa_p and
+  0.23 fF to pa_n, and the kick moved the slicers' input by about 30 mV (failure note
+  rx_fe-layout-clock-kick).
+- The clock: each slicer's clock track leaves it on the right, towards the latches; clk_e enters at the
+  bottom edge and runs up the gap between slicers and latches to slicer E, clk_o enters at the top edge
+  and runs down the same line to slicer O; by the mirror the two wires are of equal length.
+- Guard rings and ties: every sub-cell is ringed by a p+ substrate tie, and its pfets by an n+ well tie;
+  all substrate ties are one net, vss (one substrate ground), joined on met1 across the gaps. vdd is
+  one met4 strap over the well ties between the two halves, with met1-to-met4 stacks onto each ring and
+  onto the preamp's load resistors' strip.
+- Every port of rx_fe is labelled on metal in this top cell: pad, vref, nbias (met3, left edge), clk_e
+  (met2, bottom edge, beside the latches), clk_o (met2, top edge), q_e, q_o (met3, right edge), vdd (met4), vss (met1).
+"""
+
+import sys
+
+import klayout.db as db
+
+if __package__ in (None, ""):
+    import os
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from layout import kit, rx_preamp, rx_sa, rx_sr  # noqa: E402
+from layout.kit import M1, M2, M3, M4  # noqa: E402
+
+NAME = "rx_fe"
+GAP_PRE = 3.2      # between the preamp and the slicers: the met2 verticals of pa_p and pa_n, 1.6 apart
+GAP_SR = 3.2       # between a slicer and its latch: the clock's met2 vertical, then outn's and outp's
+GAP_HALF = 0.4     # between the two halves' substrate rings (n-well to n-well 1.27 at least)
+
+
+def draw(layout):
+    pre = rx_preamp.draw(layout)
+    sa = rx_sa.draw(layout)
+    sr = rx_sr.draw(layout)
+    top = kit.Drawing(layout, NAME)
+    d = top
+    # ---- placement ----
+    pb = pre.d.bbox()
+    P = d.place(pre.d, -pb[0], -pb[1])
+    pre_box = P.bbox()
+    sab = sa.d.bbox()
+    xs = pre_box[2] + GAP_PRE - sab[0]
+    E = d.place(sa.d, xs, -sab[1])
+    e_box = E.bbox()
+    # slicer O: flipped, its bottom GAP_HALF above slicer E's top
+    o_dy = e_box[3] + GAP_HALF + sab[3]
+    O = d.place(sa.d, xs, o_dy, flip=True)
+    o_box = O.bbox()
+    # latches: their well ties' top edge level with the slicers'
+    srb = sr.d.bbox()
+    xl = e_box[2] + GAP_SR - srb[0]
+    dy_e = sa.vdd_y - sr.vdd_y
+    LE = d.place(sr.d, xl, E.dy + dy_e)
+    LO = d.place(sr.d, xl, O.dy - dy_e, flip=True)
+    le_box, lo_box = LE.bbox(), LO.bbox()
+    right = le_box[2]
+    top_y = max(o_box[3], pre_box[3], lo_box[3])
+    bot_y = min(e_box[1], pre_box[1], le_box[1])
+
+    # ---- preamp to slicers: pa_p (preamp outp) -> inp, pa_n (outn) -> inn; nothing else in this gap ----
+    col = dict(pa_p=pre_box[2] + 0.8, pa_n=pre_box[2] + 2.4)     # met2 verticals, 1.3 um apart
+
+    def hook(x_col, p_from, x_to):
+        """met3 from a sub-cell port's track end to the vertical at x_col (via2 there)."""
+        d.via2(x_col, p_from[1])
+        d.hwire(M3, x_col, x_to, p_from[1], 0.33)
+
+    def vertical(x, y1, y2):
+        d.vwire(M2, x, y1, y2, 0.3)
+
+    for net, pre_port, sa_port in (("pa_p", "outp", "inp"), ("pa_n", "outn", "inn")):
+        a = P.pt(pre.ports[pre_port])
+        be, bo = E.pt(sa.ports[sa_port]), O.pt(sa.ports[sa_port])
+        x = col[net]
+        hook(x, a, a[0])
+        hook(x, be, be[0])
+        hook(x, bo, bo[0])
+        vertical(x, min(a[1], be[1], bo[1]), max(a[1], be[1], bo[1]))
+
+    # ---- the clocks, in the gap between the slicers and the latches (away from the preamp's outputs):
+    # clk_e up from the bottom edge to slicer E's clock track, clk_o down from the top edge to slicer O's,
+    # on one met2 line (their spans do not meet); by the mirror both wires have the same length ----
+    lx = [e_box[2] + 0.8, e_box[2] + 1.6, e_box[2] + 2.4]
+    ce = E.pt(sa.ports["clk"])
+    hook(lx[0], ce, ce[0])
+    vertical(lx[0], bot_y + 0.2, ce[1])
+    d.label(M2, "clk_e", lx[0], bot_y + 0.35)
+    co = O.pt(sa.ports["clk"])
+    hook(lx[0], co, co[0])
+    vertical(lx[0], co[1], top_y - 0.2)
+    d.label(M2, "clk_o", lx[0], top_y - 0.35)
+
+    # ---- slicer to latch: outn -> s, outp -> r ----
+    for S, L in ((E, LE), (O, LO)):
+        for x, sa_port, sr_port in ((lx[1], "outn", "s"), (lx[2], "outp", "r")):
+            a, b = S.pt(sa.ports[sa_port]), L.pt(sr.ports[sr_port])
+            hook(x, a, a[0])
+            hook(x, b, b[0])
+            vertical(x, min(a[1], b[1]), max(a[1], b[1]))
+            # the two via2s' met3 as one piece where they are close (no notch between them)
+            if abs(a[1] - b[1]) < 0.8:
+                d.rect(M3, x - 0.165, min(a[1], b[1]) - 0.165, x + 0.165, max(a[1], b[1]) + 0.165)
+    # latch outputs to the right edge
+    for L, name in ((LE, "q_e"), (LO, "q_o")):
+        q = L.pt(sr.ports["q"])
+        d.hwire(M3, q[0], right, q[1], 0.33)
+        d.label(M3, name, right - 0.2, q[1])
+
+    # ---- input ports on the preamp's tracks at the left edge ----
+    for pre_port, name in (("inp", "pad"), ("inn", "vref"), ("nbias", "nbias")):
+        a = P.pt(pre.ports[pre_port])
+        d.hwire(M3, a[0] - 0.165, a[0] + 0.6, a[1], 0.33)
+        d.label(M3, name, a[0], a[1])
+
+    # ---- vss: the sub-cells' substrate rings joined on met1 across the gaps ----
+    def bridge_x(x1, x2, y):
+        d.hwire(M1, x1, x2, y, 0.6)
+
+    # the preamp ring's right side to each slicer ring's left side: at slicer E's lowest row, and for
+    # slicer O 1.5 um below the preamp's top (where both rings' sides run)
+    bridge_x(pre_box[2] - 0.3, e_box[0] + 0.3, E.y(sa.vss_y))
+    bridge_x(pre_box[2] - 0.3, o_box[0] + 0.3, pre_box[3] - 1.5)
+    # slicer rings to latch rings (at the latches' substrate ring rows)
+    for S, L in ((E, LE), (O, LO)):
+        bridge_x(S.bbox()[2] - 0.3, L.bbox()[0] + 0.3, L.y(sr.vss_y))
+    # slicer E to slicer O and latch E to latch O across the gap between the halves
+    for A, B in ((e_box, o_box), (le_box, lo_box)):
+        d.rect(M1, A[0] + 0.4, A[3] - 0.2, A[2] - 0.4, B[1] + 0.2)
+    d.label(M1, "vss", (e_box[0] + e_box[2]) / 2, E.y(sa.vss_y))
+
+    # ---- vdd: a met4 strap over the four well-tie rows next to the middle, stacks onto them ----
+    ye, yo = E.y(sa.vdd_y), O.y(sa.vdd_y)
+    strap_x1, strap_x2 = pre_box[0] + 1.0, right - 0.5
+    d.rect(M4, strap_x1, ye - 0.5, strap_x2, yo + 0.5)
+    for S, Lc in ((E, LE), (O, LO)):
+        for cell, pl in ((sa, S), (sr, Lc)):
+            for x in cell.tap_points():
+                d.stack(pl.pt((x, cell.vdd_y))[0], pl.y(cell.vdd_y))
+    # the preamp's vdd strip (its resistors' top heads) to the strap by a met4 wire down over the preamp
+    vx1, vx2, vy = pre.vdd_strip
+    vy = P.y(vy)
+    vxa, vxb = P.pt((vx1, 0))[0], P.pt((vx2, 0))[0]
+    for x in (vxa, (vxa + vxb) / 2, vxb):
+        d.stack(x, vy)
+    mid = (vxa + vxb) / 2
+    d.rect(M4, vxa, vy - 0.3, vxb, vy + 0.3)
+    d.vwire(M4, mid, vy, ye, 1.0)
+    d.hwire(M4, min(mid - 0.5, strap_x1), strap_x1 + 0.5, ye, 1.0)
+    d.label(M4, "vdd", (strap_x1 + strap_x2) / 2, (ye + yo) / 2)
+    d.rect(kit.BOUNDARY, pre_box[0], bot_y, right, top_y)
+    return top
+
+
+def main(argv):
+    out = argv[1] if len(argv) > 1 else "build/gds/rx_fe.gds"
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = draw(layout)
+    import os
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    layout.write(out)
+    x1, y1, x2, y2 = top.bbox()
+    print(f"{out}: {NAME} {x2 - x1:.2f} x {y2 - y1:.2f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

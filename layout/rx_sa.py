@@ -1,0 +1,70 @@
+"""rx_sa drawn: the StrongARM slicer (cells/rx_sa.spice), as two mirrored halves about its tail.
+
+Floor plan (kit.TwoRows): nfets in one row, pfets above them in the n-well, the met3 channel between.
+Left to right: outn's output inverter, its clocked reset, the bn inverter, the cross-coupled pair's
+left half (xm3 under xm5), the input device xm1 under its reset xm7, sn's reset xm9, then in the
+middle the clocked tail xm0 under the xn-xp equaliser xm11 and the sn-sp equaliser xm12, then the
+right half in the mirror order (xm10, xm2 / xm8, xm4 / xm6, xc1, xr_op, xc2). Each half's gate pads
+face the middle, so the two regenerating nodes' wires (xn on track 5, xp on track 6) run mirrored
+spans of the same length, and the input devices sit one each side of the shared tail.
+The 4 um tail and input devices and the 3 um cross-coupled nfets are drawn as two fingers (drain in
+the middle, between two sources: less drain capacitance on sn, sp, xn and xp), every other device as
+one finger of its width.
+Tracks: 0 ts, 1 inp, 2 inn, 3 sn, 4 sp, 5 xn, 6 xp, 7 bn (left) and bp (right), 8 outn, 9 outp (both
+to the right edge, towards the latch), 10 clk (inp, inn and clk to the left edge, towards the preamp
+and the clock pins). An nfet's wire reaches up to its track and a pfet's down to its own, so where two
+of them share an x (xm2's gate under xm8's) the nfet's net has the lower track.
+Ports (met3 labels at the track ends): inp inn clk outp outn; vdd and vss on the rings' met1.
+"""
+
+from layout import kit
+
+NAME = "rx_sa"
+
+L, R = "right", "left"     # gate pads towards the middle
+COLS = [
+    (("xb2n", 2.0, 1), ("xb2p", 0.42, 1), L),
+    (None, ("xr_on", 0.8, 1), L),
+    (("xb1n", 0.42, 1), ("xb1p", 2.5, 1), L),
+    (("xm0a", 2.0, 1), ("xm9", 0.42, 1), L),
+    (("xm1", 2.0, 2), ("xm7", 0.5, 1), L),
+    (("xm3", 1.5, 2), ("xm5", 1.5, 1), L),
+    (None, ("xm11", 1.0, 1), L),
+    (None, ("xm12", 0.5, 1), R),
+    (("xm4", 1.5, 2), ("xm6", 1.5, 1), R),
+    (("xm2", 2.0, 2), ("xm8", 0.5, 1), R),
+    (("xm0b", 2.0, 1), ("xm10", 0.42, 1), R),
+    (("xc1n", 0.42, 1), ("xc1p", 2.5, 1), R),
+    (None, ("xr_op", 0.8, 1), R),
+    (("xc2n", 2.0, 1), ("xc2p", 0.42, 1), R),
+]
+
+
+def draw(layout):
+    rows = kit.TwoRows(layout, NAME, COLS, ntracks=11)
+    n, p = rows.n, rows.p
+    dr, g = rows.drain, rows.gate
+    for name in ("xb2n", "xb1n", "xc1n", "xc2n"):
+        rows.to_vss(n[name], [0])
+    rows.to_vss(n["xm0a"], [0])
+    rows.to_vss(n["xm0b"], [1])
+    for name in ("xb2p", "xr_on", "xb1p", "xm5", "xm7", "xm9", "xm10", "xm8", "xm6", "xc1p", "xr_op", "xc2p"):
+        rows.to_vdd(p[name], [0])
+    rows.net(0, "ts", [dr(n["xm0a"], 1), dr(n["xm1"], 0), dr(n["xm1"], 2), dr(n["xm2"], 0), dr(n["xm2"], 2),
+                       dr(n["xm0b"], 0)])
+    rows.net(1, "inp", [g(n["xm1"])], port="left")
+    rows.net(2, "inn", [g(n["xm2"])], port="left")
+    rows.net(3, "sn", [dr(n["xm1"], 1), dr(n["xm3"], 0), dr(n["xm3"], 2), dr(p["xm9"], 1), dr(p["xm12"], 0)])
+    rows.net(4, "sp", [dr(n["xm2"], 1), dr(n["xm4"], 0), dr(n["xm4"], 2), dr(p["xm10"], 1), dr(p["xm12"], 1)])
+    rows.net(5, "xn", [dr(n["xm3"], 1), dr(p["xm5"], 1), dr(p["xm7"], 1), dr(p["xm11"], 0),
+                       g(n["xm4"]), g(p["xm6"]), g(n["xb1n"]), g(p["xb1p"])])
+    rows.net(6, "xp", [dr(n["xm4"], 1), dr(p["xm6"], 1), dr(p["xm8"], 1), dr(p["xm11"], 1),
+                       g(n["xm3"]), g(p["xm5"]), g(n["xc1n"]), g(p["xc1p"])])
+    rows.net(7, "bn", [dr(n["xb1n"], 1), dr(p["xb1p"], 1), g(n["xb2n"]), g(p["xb2p"])])
+    rows.net(7, "bp", [dr(n["xc1n"], 1), dr(p["xc1p"], 1), g(n["xc2n"]), g(p["xc2p"])])
+    rows.net(8, "outn", [dr(n["xb2n"], 1), dr(p["xb2p"], 1), dr(p["xr_on"], 1)], port="right")
+    rows.net(9, "outp", [dr(n["xc2n"], 1), dr(p["xc2p"], 1), dr(p["xr_op"], 1)], port="right")
+    rows.net(10, "clk", [g(n["xm0a"]), g(n["xm0b"])] + [g(p[k]) for k in ("xr_on", "xm7", "xm9", "xm11", "xm12",
+                                                                         "xm10", "xm8", "xr_op")], port="right")
+    rows.finish()
+    return rows
