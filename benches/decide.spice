@@ -24,9 +24,10 @@ CELSI decide: the drawn receiver front end's decision time, each slicer and latc
 *   schematic with --schematic). Every other block is the lane's own, .included from cells/.
 * Sources and loads
 *   vref:  the real vref_dac6 at code 32 (b5 on vdd, b0 .. b4 on vss, static as the register block holds
-*          them): the code nearest VTT = VDD/2 from above (code 32 stands VDD/407, 4.4 mV at tt, above
-*          VDD/2; the mid-point of codes 31 and 32 is VDD/2), with its 1.82 pF hold capacitor and its
-*          string's output resistance, so the preamp's kickback on vref is the lane's.
+*          them): a code next to VTT = VDD/2 (the mid-point of codes 31 and 32 is VDD/2, so code 32
+*          stands half a step, VDD/814, above it; vref by the operating point: 0.9022 V at tt, 0.8570 V
+*          at ss, 0.9474 V at ff), the code of the offset bench, with its 1.82 pF hold capacitor and
+*          its string's output resistance, so that the preamp's kickback on vref is the lane's.
 *   nbias: the real rx_bias with its real load, this preamp's tail and eight more rx_preamp tails (the
 *          byte's other seven and the strobe's), as benches/blocks/rx_fe_tb.spice.
 *   pad:   a bench pulse source through 75 ohm (the Thevenin source of the 300 ohm driver and the 100
@@ -57,7 +58,26 @@ CELSI decide: the drawn receiver front end's decision time, each slicer and latc
 *   Supplies: the DUT on vdd_fe, the DAC, bias and data loads on vdd_b, the clock path and its loads
 *          on vdd_c; all at {vdd}.
 * Run (from the project's root): signoff sim signoff/rx_fe.toml decide --corner CORNER [--schematic]
-*   --out build/runs/decide_CORNER. Figures: see signoff/rx_fe.toml's header.
+*   --out build/runs/decide_CORNER: 2 min 36 s to 3 min 41 s a corner (one ngspice thread).
+* Figures (ps; rise: q to 1), schematic of rx_fe as it stands (`signoff sim signoff/rx_fe.toml decide
+* --corner CORNER --schematic`, each corner), 16 decisions each, every one flipping its latch:
+*   corner          decision_ps  e_rise  e_fall  o_rise  o_fall  |pad - vref| (mV)
+*   tt_025C_1v80       169.2     169.2   166.5   168.9   166.2   9.87 .. 10.03
+*   ss_125C_1v71       224.4     222.4   224.4   221.5   223.5   9.88 .. 10.03
+*   ff_n40C_1v89       126.9     126.9   120.6   126.4   120.2   9.88 .. 10.01
+*   The schematic of rx_fe still carried its own 10 fF cw_q_e and cw_q_o at these runs, so q_e and q_o
+*   carried 20 fF of wire estimate each there. The same deck on that schematic without them (the route
+*   only in the bench; plain ngspice through python3 -m celsi.ngspice, ss_125C_1v71): 218.4 ps (211.3,
+*   218.4, 210.3, 217.5).
+*   clk_e's second rising edge (the first run): 2.20 ns (tt), 2.46 ns (ss), 2.00 ns (ff); the pad crosses
+*   vref about 290 ps before each clk_e edge (the 75 ohm and pad capacitance add about 10 ps).
+* Figures of the extracted layout (build/gds/rx_fe.gds as the project's drawing script had written it
+* at the time of the runs, `signoff sim signoff/rx_fe.toml decide --corner CORNER`, each corner):
+*   tt_025C_1v80       371.7     257.3   371.7   274.0   278.4   9.81 .. 10.07   missed (<= 350 ps)
+*   ss_125C_1v71       no value: slicer E's latch never falls again after its first rise (q_e held
+*                      at 1 while the pad is 10 mV below vref); the post refuses the run (q_o flips
+*                      right, about 390 .. 440 ps after clk_o)
+*   ff_n40C_1v89       247.1     195.2   247.1   206.1   204.9   9.80 .. 10.06
 * ---------------------------------------------------------------------------------------------------
 
 *** include: the lane's other blocks and the bench loads (signoff supplies rx_fe and the models)
