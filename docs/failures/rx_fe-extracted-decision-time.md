@@ -1,0 +1,28 @@
+# rx_fe, extracted: slicer E loses its 0 decisions at ss and the decision time misses at tt
+
+**Seen.** benches/decide.spice (the pad 10 mV above and below vref, every decision flipping its latch)
+on the extracted layout of build/gds/rx_fe.gds as the drawing script had written it at the time of the
+runs (`signoff sim signoff/rx_fe.toml decide --corner CORNER`): at ss_125C_1v71 slicer E's latch q_e
+rose once at start-up and never fell again (every decision of 0 lost; the post refused the run), while
+q_o flipped right 390 .. 440 ps after clk_o; at tt_025C_1v80 decision_ps 371.7 ps (slicer E falling;
+the specification's decision time is at most 350 ps); at ff_n40C_1v89 247.1 ps. The schematic on the
+same deck: 169.2, 224.4 and 126.9 ps, every decision flipping.
+
+**Cause (diagnosis, not a fix).** Plain ngspice runs of the same deck on the extracted netlist at ss and
+tt, the slicers' inner nets probed (build/ runs, not kept):
+- The extracted wiring capacitance on the slicers' inner nets is several times the schematic's estimate:
+  12.4 / 12.0 fF on each slicer's regenerating nodes xn / xp (estimated 1 fF each), 7.8 / 7.1 fF on sn /
+  sp (none estimated), 10.4 / 6.2 fF on outn / outp (2 fF), 16.7 / 20.1 fF on the preamp outputs pa_p /
+  pa_n (5 fF). At ss slicer E's xn was still at 0.5 V 150 ps into the reset half period and reached only
+  1.65 V (xp 1.68 V) by the next edge; outn (the latch's s) was still at 0.47 V 450 ps after clk_e fell,
+  and the next decision started from that.
+- The clocks couple unequally onto the preamp's outputs: clk_e 0.51 fF to pa_p and 0.23 fF to pa_n,
+  clk_o 0.55 fF to pa_n and 0.10 fF to pa_p. At clk_e's rising edge pa_p - pa_n moved from -35 mV to
+  -5 mV (ss), a push towards 1 for slicer E (towards 0 for slicer O). With those four capacitances set
+  to each clock's mean in a copy of the extracted netlist, tt gave 301.7 ps (from 371.7 ps) and ss still
+  lost slicer E's 0 decisions: the kick is a part of the loss, the slow reset of the loaded inner nets
+  the rest.
+
+**Fix.** Open: a matter of the drawing (shorter, symmetric inner wires of the slicers; the clock wires
+kept equally far from pa_p and pa_n, or shielded). The bench is unchanged; it refuses the ss run as it
+must.
