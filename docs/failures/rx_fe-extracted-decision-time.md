@@ -13,9 +13,10 @@ tt, the slicers' inner nets probed (build/ runs, not kept):
 - The extracted wiring capacitance on the slicers' inner nets is several times the schematic's estimate:
   12.4 / 12.0 fF on each slicer's regenerating nodes xn / xp (estimated 1 fF each), 7.8 / 7.1 fF on sn /
   sp (none estimated), 10.4 / 6.2 fF on outn / outp (2 fF), 16.7 / 20.1 fF on the preamp outputs pa_p /
-  pa_n (5 fF). At ss slicer E's xn was still at 0.5 V 150 ps into the reset half period and reached only
-  1.65 V (xp 1.68 V) by the next edge; outn (the latch's s) was still at 0.47 V 450 ps after clk_e fell,
-  and the next decision started from that.
+  pa_n (5 fF). At ss slicer E's xn was still at 0.5 V 150 ps into the reset half period and at 1.65 V
+  (xp 1.68 V) 60 ps before the next edge; outn (the latch's s) was still at 0.47 V 450 ps after clk_e
+  fell, and the next decision started from that. The schematic's inner nets were not probed on this
+  deck, so how much slower this reset is than the schematic's was not measured.
 - The clocks couple unequally onto the preamp's outputs: clk_e 0.51 fF to pa_p and 0.23 fF to pa_n,
   clk_o 0.55 fF to pa_n and 0.10 fF to pa_p. At clk_e's rising edge pa_p - pa_n moved from -35 mV to
   -5 mV (ss), a push towards 1 for slicer E (towards 0 for slicer O). With those four capacitances set
