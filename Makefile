@@ -4,21 +4,26 @@
 #                       logic trained on the model, then the lane on the trained codes
 #   make test           installs what the project needs, then the project's tests (pytest)
 #   make setup          the pinned Python packages (requirements.txt), and a check of the tools on PATH
+#   make layout         the drawn receiver front end: layout/rx_fe.py writes build/gds/rx_fe.gds (klayout.db)
 #   make plots          the PNGs of docs/img from simulations: channel loss, the typical eye, training
 #   make lane-standins  the lane deck on the behavioural stand-ins of benches/standins (never a sign-off)
-#   make signoff        signoff run signoff/celsi.toml, whole (as CI does)
+#   make signoff        the layout, then signoff run on signoff/rx_fe.toml and signoff/celsi.toml, whole (as CI
+#                       does); it fails if either fails
 #   make lock           refreshes the locked copies from ../shared/lock (commit them)
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 PYTHON ?= python3
+# the Python that has the klayout module (the machine's $PYTHON_EXE; python3 where it is not set)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+GDS = build/gds/rx_fe.gds
 CORNER ?= tt_025C_1v80
 SIM = build/signoff/celsi.sim.lane/spec/lane/$(CORNER)
 # the run that the plots name; make plots SIM=<a lane run folder> RUN="<its command>" plots another run
 RUN = make lane (signoff sim signoff/celsi.toml lane --corner $(CORNER))
 BLOCKS = $(SIM)/blocks
 
-.PHONY: setup check-tools lane test plots lane-standins signoff lock
+.PHONY: setup check-tools layout lane test plots lane-standins signoff lock
 
 # Tools that the project needs and does not install itself: ngspice, signoff, Icarus and the kit.
 check-tools:
@@ -26,6 +31,7 @@ check-tools:
 	  command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; done
 	@[ -n "$$PDK_ROOT" ] && [ -f "$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ] || \
 	  { echo "setup: PDK_ROOT has no sky130A kit (libs.tech/combined/sky130.lib.spice)"; exit 1; }
+	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { echo "setup: $(KLAYOUT_PYTHON) has no klayout module"; exit 1; }
 	@echo "setup: $$(ngspice --version 2>/dev/null | grep -m1 -o 'ngspice-[0-9]*'), signoff, $$(iverilog -V 2>/dev/null | head -1 | cut -d' ' -f1-4), sky130A under PDK_ROOT"
 
 setup: check-tools
@@ -34,7 +40,10 @@ setup: check-tools
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-lane: setup
+layout:
+	$(KLAYOUT_PYTHON) layout/rx_fe.py $(GDS)
+
+lane: setup layout
 	@mkdir -p build
 	signoff sim signoff/celsi.toml lane --corner $(CORNER) | tee build/lane.$(CORNER).txt
 	@grep -E '^(bit_errors|bits_checked|trim_code|sample_offset_ps) = ' $(SIM)/command.log
@@ -42,11 +51,15 @@ lane: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-plots:
+plots: layout
+	$(PYTHON) -m layout.plot $(GDS) docs/img/rx_fe_layout.png --run "make layout ($(KLAYOUT_PYTHON) layout/rx_fe.py $(GDS))"
 	$(PYTHON) -m celsi.plots --lane $(SIM) --blocks $(BLOCKS) --corner $(CORNER) --out docs/img --run "$(RUN)"
 
 lane-standins:
 	$(PYTHON) -m celsi.lane --standins --trim 16 --vref 32 --header $(SIM)/header.spice --out build/lane/standins
 
-signoff:
-	signoff run -j 6 signoff/celsi.toml
+signoff: layout
+	status=0; \
+	signoff run -j 6 signoff/rx_fe.toml || status=1; \
+	signoff run -j 6 signoff/celsi.toml || status=1; \
+	exit $$status

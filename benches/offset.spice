@@ -37,7 +37,7 @@ CELSI receiver input offset before trim: each slicer of one rx_fe, on the real V
 * ---------------------------------------------------------------------------------------------------
 
 *** include: the level above the leaves (signoff supplies the leaf cells and the models)
-.include cells/rx_fe.spice
+* rx_fe is a listed cell, drawn: signoff's cells.spice holds it, extracted (or its schematic under --schematic)
 
 *** options and step control
 * Trapezoidal integration (ngspice's default method), reltol 1e-4, and a 10 ps maximum time step (the

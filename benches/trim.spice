@@ -23,6 +23,10 @@ CELSI strobe delay trim: stb_trim's delay from in to out at each code 0..31, in 
 
 *** include: the channel model (signoff supplies the leaf cells and the models)
 .include channel/chan_3mm.spice
+* the strobe preamp's dummy slicers and latches: the schematic rx_sa and rx_sr, which are not listed on
+* their own (they are drawn inside the listed rx_fe)
+.include cells/rx_sa.spice
+.include cells/rx_sr.spice
 
 *** options
 .options reltol=1e-4

@@ -18,8 +18,8 @@
 *   clk_e, clk_o  from clk_buf; one rx_sa clock input each, 11.0 .. 11.3 fF (rx_sa's header).
 *   nbias   from rx_bias (one a lane); one tail gate, 80 um x 0.5 um.
 *   q_e, q_o  to des8 (its input inverter, 0.42 / 0.64 um, on each; the block benches load them with
-*             des8's input stage, benches/loads/des8_input.spice); each carries the estimated wire
-*             load cw_<net>.
+*             des8's input stage, benches/loads/des8_input.spice); the route to des8 is outside the
+*             drawn cell and its estimate (10 fF a side) is in lane/rx_bit.spice.
 *   vdd     1.71 .. 1.89 V; vss ground.
 *
 * Currents: 521 uA (tt), 473 uA (ss), 581 uA (ff) average from vdd with the 2 Gb/s pattern and
@@ -29,8 +29,8 @@
 *   With the wide-tail preamp and the slicers before their present buffer: 476 / 437 / 531 uA; the
 *   first cell drew 386 uA at tt (earlier bench).
 *
-* Sizes: see each sub-block's header. cw_q_e, cw_q_o: estimated wire load of the route from the
-*   latches to the deserialiser, 10 fF each.
+* Sizes: see each sub-block's header. The cell has no estimated wire load: it is drawn
+*   (layout/rx_fe.py) and its extraction carries the wiring inside it.
 *
 * Measured (schematic; `python3 -m celsi.ngspice BENCH --header build/hdr/CORNER.spice`, signoff's
 * corner header at tt_025C_1v80, ss_125C_1v71, ff_n40C_1v89). rx_fe_tb (--out build/runs/fe_CORNER)
@@ -73,8 +73,4 @@ xsa_o pa_p pa_n clk_o sa_o_p sa_o_n vdd vss rx_sa
 * latches: s = slicer outn, r = slicer outp
 xsr_e sa_e_n sa_e_p q_e q_e_b vdd vss rx_sr
 xsr_o sa_o_n sa_o_p q_o q_o_b vdd vss rx_sr
-* estimated wire load
-cw_q_e q_e vss 10f
-* estimated wire load
-cw_q_o q_o vss 10f
 .ends rx_fe

@@ -16,7 +16,7 @@
 *   inp    pad, 0.63 .. 1.18 V (the line's low and high levels over the supply range); gate of xm1.
 *   inn    vref (vref_dac6, 0.73 .. 1.09 V over its codes and the corners) or vtt; gate of xm2.
 *   nbias  from rx_bias, 0.68 .. 0.75 V.
-*   outp, outn  to two rx_sa inputs (or stb_buf); each carries the estimated wire load cw_<net>.
+*   outp, outn  to two rx_sa inputs (or stb_buf).
 *   vdd    1.71 .. 1.89 V; vss ground. nfet bodies and resistor bodies on vss.
 *
 * Tail at the DAC's extremes (benches/blocks/rx_preamp_tb.spice, schematic, `python3 -m celsi.ngspice
@@ -62,7 +62,9 @@
 *        Gain: gm*RL with gm about 1.4 mS per device at 120 uA (moderate inversion): 4.7 (13.4 dB).
 *   Junction areas (lane plan): nf fingers of width Wf: ad = as = 0.29*Wf*(nf/2 + 1),
 *        pd = ps = 2*(Wf + 0.29)*(nf/2 + 1).
-*   cw_outp, cw_outn: estimated wire load of the route to the two slicers, 5 fF each.
+*   No estimated wire load in the cell: a data bit's preamp is drawn inside rx_fe (layout/rx_fe.py),
+*   whose extraction carries the route to its two slicers; the strobe's preamp, schematic, carries
+*   the estimate (5 fF a side) in lane/rx_strobe.spice.
 *
 * Measured, benches/blocks/rx_preamp_tb.spice (as above; the ff transient rerun with the slicers as they
 * stand, --out build/run/rx/pa_ff; pad through 75 ohm onto a 120 fF kit MIM
@@ -102,8 +104,4 @@ xm2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=4 ad=3.045 as=3
 * loads, 3.34 kohm each
 xr1 vdd outn vss sky130_fd_pr__res_high_po w=1 l=9.1
 xr2 vdd outp vss sky130_fd_pr__res_high_po w=1 l=9.1
-* estimated wire load
-cw_outp outp vss 5f
-* estimated wire load
-cw_outn outn vss 5f
 .ends rx_preamp

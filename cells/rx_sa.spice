@@ -26,7 +26,7 @@
 * Ports (order of the block list): inp inn clk outp outn vdd vss
 *   inp, inn  from rx_preamp's outp and outn, common mode about VDD - 0.4 V (1.28 .. 1.47 V).
 *   clk       1 GHz, 50% duty, from the byte-wide clock buffer; input 11.0 .. 11.3 fF (budget 15 fF).
-*   outp, outn  to rx_sr; each carries the estimated wire load cw_<net>.
+*   outp, outn  to rx_sr.
 *   vdd       1.71 .. 1.89 V; vss ground. nfet bodies on vss, pfet bodies on vdd.
 *
 * Currents and node voltages: no static current. Reset: xn = xp = sn = sp = vdd, bn = bp = 0,
@@ -94,8 +94,9 @@
 *        divided by vdd: 11.1 fF (tt), 11.0 fF (ss), 11.3 fF (ff) (the cell before, without output
 *        reset: 9.3 / 9.2 / 9.5 fF; the first cell: 8.9 / 8.9 / 9.1 fF).
 *   Junction areas (lane plan): one finger of width W: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
-*   cw_xn, cw_xp: estimated wire load of the latch nodes to the buffer, 1 fF each; cw_outp, cw_outn:
-*        of the route to rx_sr, 2 fF each.
+*   No estimated wire load: the slicer is drawn inside rx_fe (layout/rx_fe.py), whose extraction
+*   carries its wiring (1 fF on xn and xp and 2 fF on outp and outn were estimated before the layout;
+*   the strobe's dummy slicers, schematic, go without them).
 *
 * Measured (schematic, each at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89 by
 * `python3 -m celsi.ngspice BENCH --header build/hdr/CORNER.spice --out build/runs/sa_CORNER` (and
@@ -160,12 +161,4 @@ xc2p outp bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * output reset pfets (gate clk): outn and outp to vdd while clk is low
 xr_on outn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xr_op outp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-* estimated wire load
-cw_xn xn vss 1f
-* estimated wire load
-cw_xp xp vss 1f
-* estimated wire load
-cw_outp outp vss 2f
-* estimated wire load
-cw_outn outn vss 2f
 .ends rx_sa

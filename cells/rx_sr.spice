@@ -50,7 +50,8 @@
 *   Keeper inverters: 0.42 um nfet and pfet: a 6 um pfet or a 5 um nfet overrides them by a ratio of
 *        7 or more at every corner.
 *   Junction areas (lane plan): one finger of width W: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
-*   cw_q, cw_qb: estimated wire load inside the latch, 3 fF on q, 1 fF on qb.
+*   No estimated wire load: the latch is drawn inside rx_fe (layout/rx_fe.py), whose extraction
+*   carries its wiring (3 fF on q and 1 fF on qb were estimated before the layout).
 *
 * Measured (schematic; `python3 -m celsi.ngspice BENCH --header build/hdr/CORNER.spice --out
 * build/runs/sa_CORNER`, signoff's corner header at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89)
@@ -84,8 +85,4 @@ xkqn q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 xkqp q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkbn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkbp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* estimated wire load
-cw_q q vss 3f
-* estimated wire load
-cw_qb qb vss 1f
 .ends rx_sr

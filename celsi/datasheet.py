@@ -29,9 +29,13 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = list(ngspice.CORNERS)   # the locked limits file's corners, in its order
 
 
-def rows_of_limits():
+LANE_LIMITS = "celsi.limits.toml"
+DRAWN_LIMITS = "rx_fe.limits.toml"
+
+
+def rows_of_limits(limits=LANE_LIMITS):
     """[(name, about, limit text, unit, stretch)] in the locked file's order."""
-    table = tomllib.loads((ROOT / "signoff" / "celsi.limits.toml").read_text())
+    table = tomllib.loads((ROOT / "signoff" / limits).read_text())
     found = []
     for row in table["spec"]:
         bars = [f"{word} {row[key]:g}" for key, word in (("min", ">="), ("max", "<=")) if key in row]
@@ -39,14 +43,14 @@ def rows_of_limits():
     return found
 
 
-def read_run(folder):
+def read_run(folder, limits=LANE_LIMITS):
     """{row: {corner: value}} and {row: status} from a run folder's spec tables."""
     folder = Path(folder)
     values, status = {}, {}
     # A row judged on several values at a corner (both slicers, the mismatch samples) shows its worst:
     # the largest against a max, the smallest against a min.
     bounds = {row["name"]: ("max" if "max" in row else "min") for row in
-              tomllib.loads((ROOT / "signoff" / "celsi.limits.toml").read_text())["spec"]}
+              tomllib.loads((ROOT / "signoff" / limits).read_text())["spec"]}
     with open(folder / "spec" / "values.csv", newline="") as stream:
         for number, entry in enumerate(csv.DictReader(stream), start=2):
             # a row of more or fewer fields than the header's names would shift the value into another column
@@ -58,7 +62,7 @@ def read_run(folder):
             if corner in kept:
                 value = max(kept[corner], value) if bounds.get(entry["row"]) == "max" else min(kept[corner], value)
             kept[corner] = value
-    abouts = {about: name for name, about, *_ in rows_of_limits()}
+    abouts = {about: name for name, about, *_ in rows_of_limits(limits)}
     for line in (folder / "spec" / "table.md").read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip("|").split(" | ")]
         if len(cells) >= 8 and cells[0] in abouts:
@@ -107,15 +111,20 @@ BLOCKS_FIGURES = (("training_delay_code", "trained strobe delay code"),
                   ("block_runs_wall_s", "block runs' wall time (s)"))
 
 
-def table(folder):
-    values, status = read_run(folder)
+def table(folder, limits=LANE_LIMITS, benches=None):
+    """The results table of a whole run: every locked row of `limits` at each corner with its status, then
+    the tables of the benches' own figures (benches: (bench, heading, figures); the lane's and blocks' by
+    default)."""
+    values, status = read_run(folder, limits)
     lines = ["| Row (the specification's) | Limit | " + " | ".join(CORNERS) + " | Status |",
              "|---|---|" + "---|" * len(CORNERS) + "---|"]
-    for name, about, bars, unit, stretch in rows_of_limits():
+    for name, about, bars, unit, stretch in rows_of_limits(limits):
         numbers = [f"{values[name][corner]:.4g}" if corner in values.get(name, {}) else "" for corner in CORNERS]
         state = status.get(name, "not run") + (" (stretch)" if stretch and "stretch" not in status.get(name, "") else "")
         lines.append(f"| {name}: {about} | {bars} {unit} | " + " | ".join(numbers) + f" | {state} |")
-    for bench, heading, figures in (("lane", LANE_HEADING, LANE_FIGURES), ("blocks", BLOCKS_HEADING, BLOCKS_FIGURES)):
+    if benches is None:
+        benches = (("lane", LANE_HEADING, LANE_FIGURES), ("blocks", BLOCKS_HEADING, BLOCKS_FIGURES))
+    for bench, heading, figures in benches:
         logs = bench_logs(folder, bench)
         if not logs:
             continue
@@ -135,11 +144,11 @@ class IncompleteRun(ValueError):
     """The run folder is not a whole sign-off run's, or the README has no markers; the message says why."""
 
 
-def locked_corners_of_rows():
+def locked_corners_of_rows(limits=LANE_LIMITS):
     """{row: the corners it is run at} from the locked limits file: those it names; where it names none,
     the typical corner for a row of mismatch samples (signoff runs those at the typical corner), every
     corner for any other."""
-    table = tomllib.loads((ROOT / "signoff" / "celsi.limits.toml").read_text())
+    table = tomllib.loads((ROOT / "signoff" / limits).read_text())
     typical = [name for name, corner in ngspice.CORNERS.items() if corner.process == "tt"]
     return {row["name"]: list(row.get("corners", typical if "samples" in row else CORNERS)) for row in table["spec"]}
 
@@ -153,9 +162,10 @@ def _text(path, what):
     return text
 
 
-def check_run(folder):
+def check_run(folder, limits=LANE_LIMITS, benches=("lane", "blocks")):
     """IncompleteRun naming the first thing that makes the run folder less than a whole sign-off run's
-    (the module's docstring lists what is checked); None for a whole run."""
+    (the module's docstring lists what is checked; `benches` are those whose command logs it needs, with
+    their figures); None for a whole run. Returns the report (the parsed report.json)."""
     folder = Path(folder)
     if not folder.is_dir():
         raise IncompleteRun(f"run folder {folder}: no such folder")
@@ -172,7 +182,7 @@ def check_run(folder):
     if word not in WHOLE_VERDICTS:
         raise IncompleteRun(f"report {folder / 'report.json'}: verdict {verdicts[0]!r} is not a whole run's "
                             f"(SIGNOFF {', SIGNOFF '.join(WHOLE_VERDICTS)})")
-    rows = locked_corners_of_rows()
+    rows = locked_corners_of_rows(limits)
     values_path = folder / "spec" / "values.csv"
     lines = _text(values_path, "values").splitlines()
     entries = list(csv.DictReader(lines))
@@ -203,7 +213,7 @@ def check_run(folder):
     table_lines = _text(table_path, "table").splitlines()
     if [cell.strip() for cell in table_lines[0].strip().strip("|").split("|")] != TABLE_COLUMNS:
         raise IncompleteRun(f"table {table_path}: its first line is not the columns {' | '.join(TABLE_COLUMNS)}")
-    status = read_run(folder)[1]
+    status = read_run(folder, limits)[1]
     for row, corners in rows.items():
         if row not in status:
             raise IncompleteRun(f"table {table_path}: row {row} is missing")
@@ -212,6 +222,8 @@ def check_run(folder):
             if absent:
                 raise IncompleteRun(f"values {values_path}: row {row} ({status[row]}) has no value at {', '.join(absent)}")
     for bench, figures in (("lane", LANE_FIGURES), ("blocks", BLOCKS_FIGURES)):
+        if bench not in benches:
+            continue
         for corner in CORNERS:
             log = folder / "spec" / bench / corner / "command.log"
             text = _text(log, f"the {bench} bench's log")
@@ -225,17 +237,38 @@ def check_run(folder):
                     ok = False
                 if not ok:
                     raise IncompleteRun(f"the {bench} bench's log {log}: {figure} = {found[figure]!r} is not a number")
+    return report
 
 
-def rewritten(text, readme, folder, table_text):
+DRAWN_BEGIN, DRAWN_END = "<!-- drawn results: begin -->", "<!-- drawn results: end -->"
+DRAWN_FIGURES = (("area_um2", "area of the drawn cell (um2; signoff's lvs figure)"),
+                 ("wiring_fF", "wiring capacitance that the extraction adds (fF; signoff's pex figure)"))
+
+
+def drawn_table(folder, report, cell="rx_fe"):
+    """The drawn front end's table: its locked rows at each corner (signoff/rx_fe.limits.toml), then the
+    cell's area and extracted wiring capacitance from the run's report.json figures (ValueError where
+    either is missing or not a number)."""
+    lines = [table(folder, DRAWN_LIMITS, benches=()), "", "| The drawn cell | figure |", "|---|---|"]
+    figures = report.get("figures", {}) if isinstance(report, dict) else {}
+    for key, words in DRAWN_FIGURES:
+        name = f"{cell}.{key}"
+        value = figures.get(name)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise IncompleteRun(f"report {Path(folder) / 'report.json'}: no figure {name}")
+        lines.append(f"| {words} | {value:.4g} |")
+    return "\n".join(lines)
+
+
+def rewritten(text, readme, folder, table_text, begin=BEGIN, end=END):
     """The README's text with its results part replaced by table_text; IncompleteRun without its markers
     (each once, begin before end)."""
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise IncompleteRun(f"{readme}: no single {BEGIN} ... {END} pair of markers")
-    head, rest = text.split(BEGIN, 1)
-    tail = rest.split(END, 1)[1]
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise IncompleteRun(f"{readme}: no single {begin} ... {end} pair of markers")
+    head, rest = text.split(begin, 1)
+    tail = rest.split(end, 1)[1]
     note = f"<!-- written by python3 -m celsi.datasheet from {Path(folder).as_posix()} -->"
-    return f"{head}{BEGIN}\n{note}\n{table_text}\n{END}{tail}"
+    return f"{head}{begin}\n{note}\n{table_text}\n{end}{tail}"
 
 
 def main(argv=None):
@@ -247,6 +280,8 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default="build/signoff/celsi",
                         help="a whole signoff run's folder (build/signoff/celsi)")
     parser.add_argument("readme", nargs="?", default=str(ROOT / "README.md"), help="the README to rewrite")
+    parser.add_argument("--drawn", default=None,
+                        help="also the drawn front end's whole run (build/signoff/rx_fe), into its own markers")
     args = parser.parse_args(argv)
     folder, readme = Path(args.folder), Path(args.readme)
     try:
@@ -254,8 +289,13 @@ def main(argv=None):
             raise IncompleteRun(f"{readme}: no such file")
         text = readme.read_text()
         rewritten(text, readme, folder, "")                # the markers, before the run is read
+        if args.drawn:
+            rewritten(text, readme, args.drawn, "", DRAWN_BEGIN, DRAWN_END)
         check_run(folder)
         new = rewritten(text, readme, folder, table(folder))
+        if args.drawn:
+            report = check_run(args.drawn, DRAWN_LIMITS, benches=())
+            new = rewritten(new, readme, args.drawn, drawn_table(args.drawn, report), DRAWN_BEGIN, DRAWN_END)
         scratch = readme.with_name(f".{readme.name}.datasheet")
         scratch.write_text(new)
         os.replace(scratch, readme)

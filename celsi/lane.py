@@ -38,6 +38,7 @@ be one of the locked corners (design_header); a refusal is one line on stderr an
 import argparse
 import json
 import os
+import re
 import resource
 import shutil
 import sys
@@ -502,18 +503,23 @@ def mixed_cells(path, transistors):
 
     For closing the lane block by block (make lane-standins); the sign-off runs take signoff's netlist.
     Each swapped block brings the files that signoff/celsi.toml lists for it (dff_tspc with ser_retime
-    and des8), each file once, and the kit's standard cells, which des_div uses.
+    and des8; rx_preamp, rx_sa and rx_sr with rx_fe), each file once, and the kit's standard cells,
+    which des_div uses; every stand-in that those files define anew is taken out. Where rx_fe is not
+    swapped, its level (cells/rx_fe.spice) is built over the stand-ins of its children.
     """
     text = (ROOT / "benches" / "standins" / "standins.spice").read_text()
     files = []
     for name in transistors:
         if name not in LEAVES:
             raise LaneError(f"{name} is no leaf block; the leaves are {', '.join(LEAVES)}")
-        start, end = text.find(f"\n.subckt {name} "), text.find(f"\n.ends {name}\n")
-        if start < 0 or end < 0:
-            raise LaneError(f"the stand-ins have no subcircuit {name}")
-        text = text[:start] + f"\n* {name}: the transistor cell below" + text[end + len(f"\n.ends {name}"):]
         files += [file for file in LEAVES[name] if file not in files]
+    defined = [m for file in files for m in re.findall(r"(?im)^\.subckt\s+(\S+)", (ROOT / file).read_text())]
+    for name in defined:
+        start, end = text.find(f"\n.subckt {name} "), text.find(f"\n.ends {name}\n")
+        if start >= 0 and end >= 0:
+            text = text[:start] + f"\n* {name}: the transistor cell below" + text[end + len(f"\n.ends {name}"):]
+    if "rx_fe" not in transistors:
+        files.append("cells/rx_fe.spice")
     for file in files:
         text += "\n" + (ROOT / file).read_text()
     if transistors:

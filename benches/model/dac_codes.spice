@@ -49,7 +49,7 @@ rs5 b5s b5 {rsrc}
 xdac b0 b1 b2 b3 b4 b5 vref vdd 0 vref_dac6
 
 * ---- load: the next stage, the receiver front end (its rx_preamp inn gate) with its bias ----
-.include cells/rx_fe.spice
+* rx_fe is a listed cell, drawn: signoff's cells.spice holds it, extracted (or its schematic under --schematic)
 vpad pads 0 {vtt}
 rpad pads pad 50
 vclke clkes 0 0

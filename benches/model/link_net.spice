@@ -8,7 +8,7 @@
 *   a ubump_pad at each end and rx_term at the far end, on their own supplies, as in the lane.
 * Supplies: vdd (the path), vdd_nb and vtt_nb (the neighbours' pads and terminations), vtt.
 .include channel/chan_3mm.spice
-.include cells/rx_fe.spice
+* rx_fe is a listed cell, drawn: signoff's cells.spice holds it, extracted (or its schematic under --schematic)
 
 Vdd vdd 0 {vdd}
 Vtt vtt 0 {vtt}

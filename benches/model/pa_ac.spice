@@ -2,7 +2,10 @@ pa_ac: the receiver preamp in rx_fe: operating point, gain and bandwidth, input-
 * What it runs: rx_fe (rx_preamp loaded by both rx_sa, clocks low) biased by rx_bias with eight
 *   more rx_preamp tails on nbias (the lane's nine), pad and vref both at vtt: the pad through 75 ohm
 *   onto the real ubump_pad, vref through 1 kohm.
-*   The tail current is the tail device's drain current (its model instance, @m.xfe.xpa.xmt...[id]).
+*   The tail current and the tail node are those of Xd1, one of the eight preamps beside it: the same
+*   rx_preamp on the same nbias with both inputs at vtt, as this front end's preamp is at the operating
+*   point. rx_fe is drawn and simulated extracted: its devices are renumbered and its nets flattened, so
+*   its own tail device has no name to probe (the extraction changes wiring, not the devices' sizes).
 *   op: tail current, tail node, output common mode, nbias. ac: differential gain at 1 MHz and its
 *   -3 dB frequency. noise: output noise of v(pa_p, pa_n) from 1 MHz to 100 GHz, integrated
 *   (onoise_total), for the model's input-referred noise = onoise_total / gain. No KLU here: it
@@ -10,7 +13,7 @@ pa_ac: the receiver preamp in rx_fe: operating point, gain and bandwidth, input-
 * Prints pa_NAME = value lines.
 .include header.spice
 .include cells.spice
-.include cells/rx_fe.spice
+* rx_fe is a listed cell, drawn: signoff's cells.spice holds it, extracted (or its schematic under --schematic)
 
 Vdd vdd 0 {vdd}
 Vtt vtt 0 {vtt}
@@ -36,11 +39,11 @@ Xd8 vtt vtt nbias d8p d8n vdd 0 rx_preamp
 set num_threads=1
 op
 echo "pa_nbias_v = $&v(nbias)"
-echo "pa_tail_node_v = $&v(xfe.xpa.tail)"
+echo "pa_tail_node_v = $&v(xd1.tail)"
 echo "pa_out_cm_v = $&v(xfe.pa_p)"
 let vdiff = v(xfe.pa_p) - v(xfe.pa_n)
 echo "pa_out_diff_v = $&vdiff"
-let itail = @m.xfe.xpa.xmt.msky130_fd_pr__nfet_01v8[id]
+let itail = @m.xd1.xmt.msky130_fd_pr__nfet_01v8[id]
 echo "pa_tail_a = $&itail"
 * the front end's supply at this op also holds both rx_sr latches in their balanced (metastable) DC
 * state, about 22 uA in each of four pfets: not a current of the running lane

@@ -12,7 +12,7 @@ pa_fit: the receiver preamp in rx_fe, loaded by its two slicers, on a line-like 
 * Cost: 29 ns of transient at a step of at most 5 ps.
 .include header.spice
 .include cells.spice
-.include cells/rx_fe.spice
+* rx_fe is a listed cell, drawn: signoff's cells.spice holds it, extracted (or its schematic under --schematic)
 
 Vdd vdd 0 {vdd}
 Vtt vtt 0 {vtt}

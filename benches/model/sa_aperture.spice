@@ -11,7 +11,7 @@ sa_aperture: each slicer's decision instant after its clock's 50 % point, in rx_
 * Prints sa_aperture_e_s and sa_aperture_o_s.
 .include header.spice
 .include cells.spice
-.include cells/rx_fe.spice
+* rx_fe is a listed cell, drawn: signoff's cells.spice holds it, extracted (or its schematic under --schematic)
 .options method=gear reltol=1e-4
 .param tr=40p
 vfe   vdd_fe 0 {vdd}

@@ -8,7 +8,7 @@ sa_offset: systematic input offset of each slicer path of rx_fe (pad - vref at w
 * Prints sa_offset_e_v and sa_offset_o_v (signed, referred to the pad).
 .include header.spice
 .include cells.spice
-.include cells/rx_fe.spice
+* rx_fe is a listed cell, drawn: signoff's cells.spice holds it, extracted (or its schematic under --schematic)
 .options method=gear reltol=1e-4
 .param tr=40p
 vfe   vdd_fe 0 {vdd}

@@ -15,7 +15,11 @@
 *   their vref 50 mV below it through 1 kohm, so that every slicer decides a clean 1 (a slicer at 0 V
 *   input resolves slowly and costs the transient many steps).
 .include channel/chan_3mm.spice
-.include cells/rx_fe.spice
+* rx_fe is a listed cell, drawn: signoff's cells.spice holds it, extracted (or its schematic under --schematic)
+* the strobe's dummy slicers and latches (lane/rx_strobe.spice) are the schematic rx_sa and rx_sr,
+* which are not listed on their own (a listed parent's children are not)
+.include cells/rx_sa.spice
+.include cells/rx_sr.spice
 .include lane/tx_strobe.spice
 .include lane/rx_strobe.spice
 .include benches/loads/des8_clocks.spice
