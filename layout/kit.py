@@ -47,6 +47,7 @@ LABEL = {LI: (67, 5), M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
 PIN = {LI: (67, 16), M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16)}
 
 GRID = 0.005
+ROOT = __import__("pathlib").Path(__file__).resolve().parent.parent
 
 # finger geometry: a source/drain strip between two gates holds one licon column with 0.06 to each
 # gate (0.055 is the rule), an end strip the same; the finger pitch is l + SD
@@ -212,9 +213,43 @@ class Drawing:
             else:
                 raise ValueError(f"{self.name}: diagonal wire {pts}")
 
+    def close_gaps(self, ld, gap):
+        """Merges the shapes of one layer and fills every gap narrower than gap between them (npc,
+        implants: a gap under their spacing rule between two pieces of one layer is filled, as the
+        rule's text asks)."""
+        index = self.layer(ld)
+        shapes = self.cell.shapes(index)
+        region = db.Region(shapes).merged()
+        half = dbu(gap / 2)
+        closed = region.sized(half).sized(-half)
+        shapes.clear()
+        shapes.insert(closed)
+
     def bbox(self):
         b = self.cell.bbox()
         return b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000
+
+
+def schematic_sizes(path):
+    """{device: (w, l, nf)} of every MOSFET and P+ poly resistor line of a SPICE cell file (w the total
+    width, um; a resistor's nf is 1)."""
+    import re
+    from pathlib import Path
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        if not line[:1].lower() == "x" or not ("fet_01v8" in line or "res_high_po" in line):
+            continue
+        words = line.split()
+        params = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
+        found[words[0]] = (float(params["w"]), float(params["l"]), int(params.get("nf", 1)))
+    return found
+
+
+def fingers(sizes, name, n=1, device=None):
+    """A TwoRows device spec for schematic device `device` (default: name) drawn as n fingers of equal
+    width: (name, width of a finger, n, length)."""
+    w, l, _ = sizes[device or name]
+    return (name, snap(w / n), n, l)
 
 
 class Placed:
@@ -258,7 +293,7 @@ class Mos:
     kind 'n' or 'p'; lvt draws lvtn over the device. The implant is drawn by the device; the n-well of
     a pfet by the caller, over a whole row (well_box gives what it must cover)."""
 
-    PAD_OUT = 0.6   # gate pad centre beyond the diffusion's end
+    PAD_OUT = 0.35  # gate pad centre beyond the diffusion's end: its licon 0.25 off a p+ diffusion (licon.9 + psdm.5a), its met1 and met2 clear of the last strip's
 
     def __init__(self, d, x, y, w, l, nf, kind, gate="top", side="right", lvt=False):
         self.d, self.x, self.y, self.w, self.l, self.nf, self.kind = d, x, y, w, l, nf, kind
@@ -409,9 +444,9 @@ class TwoRows:
     middle. nfets' drains and gates reach up to their track, pfets' down: where two such wires of
     different nets share an x, the nfet's track must be the lower."""
 
-    TRACK = 0.7
+    TRACK = 0.63
 
-    def __init__(self, layout, name, cols, ntracks, gap=0.5, x0=0.0):
+    def __init__(self, layout, name, cols, ntracks, gap=0.25, x0=0.0, bars=False):
         self.d = Drawing(layout, name)
         d = self.d
         self.n, self.p = {}, {}
@@ -446,13 +481,26 @@ class TwoRows:
         self.well = (o[0] - 0.18, o[1] - 0.18, o[2] + 0.18, o[3] + 0.18)
         d.rect(NWELL, *self.well)
         nbot = min(m.poly_box[1] for m in self.n.values())
-        self.pring = TapRing(d, self.well[0] - 0.25, nbot - 0.35, self.well[2] + 0.25, self.well[3] + 0.25, "p")
+        # bars: room below the nfet row for met1 bars that join strips of one net there (bar_below)
+        self.bar_y = min(m.y for m in self.n.values()) - 0.3
+        low = min(nbot, self.bar_y - 0.115) if bars else nbot
+        self.pring = TapRing(d, self.well[0] - 0.25, low - 0.35, self.well[2] + 0.25, self.well[3] + 0.25, "p")
         self.vss_y = self.pring.inner[1] - TapRing.W / 2
         self.vdd_y = self.nring.inner[3] + TapRing.W / 2
         self.left = self.pring.outer[0]
         self.right = self.pring.outer[2]
         self.ports = {}
         self.vdd_x = []
+
+    def bar_below(self, terms):
+        """A met1 bar under the nfet row joining strips of one net: terms [(nfet, strip index)], each
+        strip's met1 run down to the bar (the other strips over the bar end above it)."""
+        xs = []
+        for m, i in terms:
+            sx, y1, y2 = m.sd[i]
+            self.d.vwire(M1, sx, y1, self.bar_y, 0.23)
+            xs.append(sx)
+        self.d.hwire(M1, min(xs) - 0.115, max(xs) + 0.115, self.bar_y, 0.23)
 
     def to_vss(self, m, strips):
         for i in strips:
@@ -501,6 +549,7 @@ class TwoRows:
 
     def finish(self):
         d = self.d
+        d.close_gaps(NPC, 0.27)
         o = self.pring.outer
         d.label(M1, "vss", (o[0] + o[2]) / 2, self.vss_y)
         d.label(M1, "vdd", (o[0] + o[2]) / 2, self.vdd_y)

@@ -55,7 +55,7 @@ from layout.kit import M1, M2, M3, M4  # noqa: E402
 
 NAME = "rx_fe"
 GAP_PRE = 3.2      # between the preamp and the slicers: the met2 verticals of pa_p and pa_n, 1.6 apart
-GAP_SR = 3.2       # between a slicer and its latch: the clock's met2 vertical, then outn's and outp's
+GAP_SR = 1.6       # between a slicer and its latch: the clock's met2 vertical (outn and outp cross on met3)
 GAP_HALF = 0.4     # between the two halves' substrate rings (n-well to n-well 1.27 at least)
 
 
@@ -73,14 +73,17 @@ def draw(layout):
     xs = pre_box[2] + GAP_PRE - sab[0]
     E = d.place(sa.d, xs, -sab[1])
     e_box = E.bbox()
-    # slicer O: flipped, its bottom GAP_HALF above slicer E's top
-    o_dy = e_box[3] + GAP_HALF + sab[3]
-    O = d.place(sa.d, xs, o_dy, flip=True)
-    o_box = O.bbox()
-    # latches: their well ties' top edge level with the slicers'
+    # latches: their s and r tracks level with the slicers' outn and outp tracks (straight met3 wires)
     srb = sr.d.bbox()
     xl = e_box[2] + GAP_SR - srb[0]
-    dy_e = sa.vdd_y - sr.vdd_y
+    dy_e = sa.ports["outn"][1] - sr.ports["s"][1]
+    # slicer O: flipped, its bottom GAP_HALF above slicer E's top, or more where the latches reach
+    # higher than the slicers (the two latches' rings then GAP_HALF apart)
+    gap = GAP_HALF + max(0.0, 2 * ((dy_e + srb[3]) - sab[3]))
+    o_dy = e_box[3] + gap + sab[3]
+    O = d.place(sa.d, xs, o_dy, flip=True)
+    o_box = O.bbox()
+    assert abs((sa.ports["outp"][1] - sa.ports["outn"][1]) - (sr.ports["r"][1] - sr.ports["s"][1])) < 1e-6
     LE = d.place(sr.d, xl, E.dy + dy_e)
     LO = d.place(sr.d, xl, O.dy - dy_e, flip=True)
     le_box, lo_box = LE.bbox(), LO.bbox()
@@ -111,7 +114,7 @@ def draw(layout):
     # ---- the clocks, in the gap between the slicers and the latches (away from the preamp's outputs):
     # clk_e up from the bottom edge to slicer E's clock track, clk_o down from the top edge to slicer O's,
     # on one met2 line (their spans do not meet); by the mirror both wires have the same length ----
-    lx = [e_box[2] + 0.8, e_box[2] + 1.6, e_box[2] + 2.4]
+    lx = [e_box[2] + 0.8]
     ce = E.pt(sa.ports["clk"])
     hook(lx[0], ce, ce[0])
     vertical(lx[0], bot_y + 0.2, ce[1])
@@ -121,16 +124,12 @@ def draw(layout):
     vertical(lx[0], co[1], top_y - 0.2)
     d.label(M2, "clk_o", lx[0], top_y - 0.35)
 
-    # ---- slicer to latch: outn -> s, outp -> r ----
+    # ---- slicer to latch: outn -> s, outp -> r, each one straight met3 wire across the gap ----
     for S, L in ((E, LE), (O, LO)):
-        for x, sa_port, sr_port in ((lx[1], "outn", "s"), (lx[2], "outp", "r")):
+        for sa_port, sr_port in (("outn", "s"), ("outp", "r")):
             a, b = S.pt(sa.ports[sa_port]), L.pt(sr.ports[sr_port])
-            hook(x, a, a[0])
-            hook(x, b, b[0])
-            vertical(x, min(a[1], b[1]), max(a[1], b[1]))
-            # the two via2s' met3 as one piece where they are close (no notch between them)
-            if abs(a[1] - b[1]) < 0.8:
-                d.rect(M3, x - 0.165, min(a[1], b[1]) - 0.165, x + 0.165, max(a[1], b[1]) + 0.165)
+            assert abs(a[1] - b[1]) < 1e-6, (sa_port, sr_port)
+            d.hwire(M3, a[0], b[0], a[1], 0.33)
     # latch outputs to the right edge
     for L, name in ((LE, "q_e"), (LO, "q_o")):
         q = L.pt(sr.ports["q"])
@@ -161,17 +160,20 @@ def draw(layout):
 
     # ---- vdd: a met4 strap over the four well-tie rows next to the middle, stacks onto them ----
     ye, yo = E.y(sa.vdd_y), O.y(sa.vdd_y)
-    strap_x1, strap_x2 = pre_box[0] + 1.0, right - 0.5
+    strap_x1, strap_x2 = pre_box[0] + 1.0, le_box[0] + 0.6
     d.rect(M4, strap_x1, ye - 0.5, strap_x2, yo + 0.5)
     for S, Lc in ((E, LE), (O, LO)):
         for cell, pl in ((sa, S), (sr, Lc)):
             for x in cell.tap_points():
                 d.stack(pl.pt((x, cell.vdd_y))[0], pl.y(cell.vdd_y))
+    # the latches' well ties lie at their own height: a strap piece over the latches' span alone
+    yle, ylo = LE.y(sr.vdd_y), LO.y(sr.vdd_y)
+    d.rect(M4, le_box[0] + 0.3, min(yle, ylo) - 0.5, right - 0.5, max(yle, ylo) + 0.5)
     # the preamp's vdd strip (its resistors' top heads) to the strap by a met4 wire down over the preamp
     vx1, vx2, vy = pre.vdd_strip
     vy = P.y(vy)
     vxa, vxb = P.pt((vx1, 0))[0], P.pt((vx2, 0))[0]
-    for x in (vxa, (vxa + vxb) / 2, vxb):
+    for x in kit.spread(vxa, vxb, 1.0):
         d.stack(x, vy)
     mid = (vxa + vxb) / 2
     d.rect(M4, vxa, vy - 0.3, vxb, vy + 0.3)

@@ -16,27 +16,35 @@ from layout import kit
 from layout.kit import M1, Mos, Pair, PolyRes, TapRing
 
 NAME = "rx_preamp"
+S = kit.schematic_sizes(kit.ROOT / "cells" / "rx_preamp.spice")     # the devices at their schematic sizes
+TAIL_FINGERS = 16
+PAIR = "AABBBBAA"       # A = xm1 (inp), B = xm2 (inn), common-centroid
 
 
 def draw(layout):
     d = kit.Drawing(layout, NAME)
     # the tail, gate bar below: diffusion from y = 0
-    tail = Mos(d, 0.0, 0.0, 5.0, 0.5, 16, "n", gate="bottom")
+    wt, lt, _ = S["xmt"]
+    tail = Mos(d, 0.0, 0.0, kit.snap(wt / TAIL_FINGERS), lt, TAIL_FINGERS, "n", gate="bottom")
     tail_track = tail.y2 + 0.8
     inn_track = tail_track + 0.7
     # the pair, centred over the tail
-    pat = "AABBBBAA"
-    pw = len(pat) * 0.15 + (len(pat) + 1) * kit.SD
+    pat = PAIR
+    wi, li_, _ = S["xm1"]
+    assert S["xm2"][:2] == (wi, li_), "the pair's two devices differ in the schematic"
+    pw = len(pat) * li_ + (len(pat) + 1) * kit.SD
     px0 = kit.snap((tail.x + tail.x2) / 2 - pw / 2)
     py0 = inn_track + 0.7 + 0.35 + 0.33 + 0.1
-    pair = Pair(d, px0, py0, 3.5, 0.15, pat, lvt=True)
+    pair = Pair(d, px0, py0, kit.snap(wi / pat.count("A")), li_, pat, lvt=True)
     inp_track = pair.y2 + 0.34 + 0.33 + 0.65
     outn_track = inp_track + 0.7
     outp_track = outn_track + 0.7
     # the load resistors, outside the pair's span
     ry = outp_track + 0.6 + PolyRes.HEAD
-    r1 = PolyRes(d, px0 - 2.0, ry, 1.0, 9.1)
-    r2 = PolyRes(d, pair.box_[2] + 1.2, ry, 1.0, 9.1)
+    rw, rl, _ = S["xr1"]
+    assert S["xr2"] == S["xr1"], "the two load resistors differ in the schematic"
+    r1 = PolyRes(d, px0 - 2.0, ry, rw, rl)
+    r2 = PolyRes(d, pair.box_[2] + 1.2, ry, rw, rl)
     nbias_track = tail.poly_box[1] - 0.6
     # ring
     x1 = min(tail.box()[0], r1.box[0]) - 0.4
@@ -45,10 +53,10 @@ def draw(layout):
     vss_y = ring.inner[1] - TapRing.W / 2
     left, right = ring.outer[0], ring.outer[2]
     # tail: sources to vss, drains to the tail track, gate to nbias
-    for i in range(0, 17, 2):
+    for i in range(0, TAIL_FINGERS + 1, 2):
         sx, y1, y2 = tail.sd[i]
         d.vwire(M1, sx, y1, vss_y, 0.23)
-    tail_terms = [tail.sd_end(i, "top") for i in range(1, 17, 2)]
+    tail_terms = [tail.sd_end(i, "top") for i in range(1, TAIL_FINGERS + 1, 2)]
     tail_terms += [pair.sd_end(i, "bottom") for i, s in enumerate(pair.strips) if s == "S"]
     d.net(tail_terms, tail_track)
     d.stub(tail.gate_pad, nbias_track)
@@ -78,6 +86,7 @@ def draw(layout):
     d.hwire(M1, r1.heads[1][0] - 0.145, r2.heads[1][0] + 0.145, vy, 0.3)
     d.label(M1, "vdd", (r1.heads[1][0] + r2.heads[1][0]) / 2, vy)
     d.label(M1, "vss", (left + right) / 2, vss_y)
+    d.close_gaps(kit.NPC, 0.27)
     d.rect(kit.BOUNDARY, *ring.outer)
 
     return Cell(d, dict(inp=(left + 0.165, inp_track), inn=(left + 0.165, inn_track),

@@ -22,26 +22,28 @@ from layout import kit
 NAME = "rx_sa"
 
 L, R = "right", "left"     # gate pads towards the middle
+S = kit.schematic_sizes(kit.ROOT / "cells" / "rx_sa.spice")     # every device at its schematic size
+F = kit.fingers
 COLS = [
-    (("xb2n", 2.0, 1), ("xb2p", 0.42, 1), L),
-    (None, ("xr_on", 0.8, 1), L),
-    (("xb1n", 0.42, 1), ("xb1p", 2.5, 1), L),
-    (("xm0a", 2.0, 1), ("xm9", 0.42, 1), L),
-    (("xm1", 2.0, 2), ("xm7", 0.5, 1), L),
-    (("xm3", 1.5, 2), ("xm5", 1.5, 1), L),
-    (None, ("xm11", 1.0, 1), L),
-    (None, ("xm12", 0.5, 1), R),
-    (("xm4", 1.5, 2), ("xm6", 1.5, 1), R),
-    (("xm2", 2.0, 2), ("xm8", 0.5, 1), R),
-    (("xm0b", 2.0, 1), ("xm10", 0.42, 1), R),
-    (("xc1n", 0.42, 1), ("xc1p", 2.5, 1), R),
-    (None, ("xr_op", 0.8, 1), R),
-    (("xc2n", 2.0, 1), ("xc2p", 0.42, 1), R),
+    (F(S, "xb2n"), F(S, "xb2p"), L),
+    (None, F(S, "xr_on"), L),
+    (F(S, "xb1n"), F(S, "xb1p"), L),
+    (("xm0a", S["xm0"][0] / 2, 1, S["xm0"][1]), F(S, "xm9"), L),
+    (F(S, "xm1", 2), F(S, "xm7"), L),
+    (F(S, "xm3", 2), F(S, "xm5"), L),
+    (None, F(S, "xm11"), L),
+    (None, F(S, "xm12"), R),
+    (F(S, "xm4", 2), F(S, "xm6"), R),
+    (F(S, "xm2", 2), F(S, "xm8"), R),
+    (("xm0b", S["xm0"][0] / 2, 1, S["xm0"][1]), F(S, "xm10"), R),
+    (F(S, "xc1n"), F(S, "xc1p"), R),
+    (None, F(S, "xr_op"), R),
+    (F(S, "xc2n"), F(S, "xc2p"), R),
 ]
 
 
 def draw(layout):
-    rows = kit.TwoRows(layout, NAME, COLS, ntracks=11)
+    rows = kit.TwoRows(layout, NAME, COLS, ntracks=11, bars=True)
     n, p = rows.n, rows.p
     dr, g = rows.drain, rows.gate
     for name in ("xb2n", "xb1n", "xc1n", "xc2n"):
@@ -54,8 +56,13 @@ def draw(layout):
                        dr(n["xm0b"], 0)])
     rows.net(1, "inp", [g(n["xm1"])], port="left")
     rows.net(2, "inn", [g(n["xm2"])], port="left")
-    rows.net(3, "sn", [dr(n["xm1"], 1), dr(n["xm3"], 0), dr(n["xm3"], 2), dr(p["xm9"], 1), dr(p["xm12"], 0)])
-    rows.net(4, "sp", [dr(n["xm2"], 1), dr(n["xm4"], 0), dr(n["xm4"], 2), dr(p["xm10"], 1), dr(p["xm12"], 1)])
+    # sn and sp: the input device's drain and the cross-coupled nfet's two sources joined by a met1 bar
+    # under the nfet row (no met2 beside xn's and xp's), one met2 wire from there to the resets' track
+    # (from the input device's drain strip, between two ts strips, away from xn's and xp's wires)
+    rows.bar_below([(n["xm1"], 1), (n["xm3"], 0), (n["xm3"], 2)])
+    rows.bar_below([(n["xm2"], 1), (n["xm4"], 0), (n["xm4"], 2)])
+    rows.net(3, "sn", [dr(n["xm1"], 1), dr(p["xm9"], 1), dr(p["xm12"], 0)])
+    rows.net(4, "sp", [dr(n["xm2"], 1), dr(p["xm10"], 1), dr(p["xm12"], 1)])
     rows.net(5, "xn", [dr(n["xm3"], 1), dr(p["xm5"], 1), dr(p["xm7"], 1), dr(p["xm11"], 0),
                        g(n["xm4"]), g(p["xm6"]), g(n["xb1n"]), g(p["xb1p"])])
     rows.net(6, "xp", [dr(n["xm4"], 1), dr(p["xm6"], 1), dr(p["xm8"], 1), dr(p["xm11"], 1),
