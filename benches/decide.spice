@@ -59,25 +59,26 @@ CELSI decide: the drawn receiver front end's decision time, each slicer and latc
 *          on vdd_c; all at {vdd}.
 * Run (from the project's root): signoff sim signoff/rx_fe.toml decide --corner CORNER [--schematic]
 *   --out build/runs/decide_CORNER: 2 min 36 s to 3 min 41 s a corner (one ngspice thread).
-* Figures (ps; rise: q to 1), schematic of rx_fe as it stands (`signoff sim signoff/rx_fe.toml decide
-* --corner CORNER --schematic`, each corner), 16 decisions each, every one flipping its latch:
+* Figures (ps; rise: q to 1; 16 decisions each, every one flipping its latch), of the cells as they
+* stand (the slicer resized for its extracted wiring; no estimated wire load in rx_fe), each corner:
+*   extracted layout (build/gds/rx_fe.gds of `make layout`; `signoff sim signoff/rx_fe.toml decide
+*   --corner CORNER`):
 *   corner          decision_ps  e_rise  e_fall  o_rise  o_fall  |pad - vref| (mV)
-*   tt_025C_1v80       169.2     169.2   166.5   168.9   166.2   9.87 .. 10.03
-*   ss_125C_1v71       224.4     222.4   224.4   221.5   223.5   9.88 .. 10.03
-*   ff_n40C_1v89       126.9     126.9   120.6   126.4   120.2   9.88 .. 10.01
-*   The schematic of rx_fe still carried its own 10 fF cw_q_e and cw_q_o at these runs, so q_e and q_o
-*   carried 20 fF of wire estimate each there. The same deck on that schematic without them (the route
-*   only in the bench; plain ngspice through python3 -m celsi.ngspice, ss_125C_1v71): 218.4 ps (211.3,
-*   218.4, 210.3, 217.5).
-*   clk_e's second rising edge (the first run): 2.20 ns (tt), 2.46 ns (ss), 2.00 ns (ff); the pad crosses
+*   tt_025C_1v80       245.8     245.7   245.8   242.9   242.4   9.84 .. 10.03
+*   ss_125C_1v71       333.2     330.5   333.2   325.8   327.1   9.87 .. 10.03
+*   ff_n40C_1v89       186.4     186.4   183.2   184.8   181.6   9.85 .. 10.02
+*   schematic (the same runs with --schematic):
+*   tt_025C_1v80       155.0     150.7   155.0   149.3   153.8   9.89 .. 10.00
+*   ss_125C_1v71       209.1     200.2   209.1   197.2   206.4   9.90 .. 10.00
+*   ff_n40C_1v89       106.4     105.7   106.4   105.3   106.0   9.89 .. 9.99
+*   The extraction adds 59 .. 75 % (its wiring: about 11.5 fF on each slicer's xn and xp, 10 fF on outn,
+*   7 fF on sn and sp, 13.7 fF on each clock pin; cells/rx_fe.spice's header).
+*   Before, with the first drawing and the slicer's first sizes: schematic 169.2 / 224.4 / 126.9 ps (its
+*   rx_fe then carried 10 fF estimates on q_e and q_o beside the bench's own 10 fF), extracted 371.7 ps at
+*   tt, no value at ss (slicer E's latch never fell: the clocks kicked the preamp's outputs unequally) and
+*   247.1 ps at ff (failure note rx_fe-extracted-decision-time).
+*   clk_e's second rising edge (the first run): 2.22 ns (tt), 2.47 ns (ss), 2.02 ns (ff); the pad crosses
 *   vref about 290 ps before each clk_e edge (the 75 ohm and pad capacitance add about 10 ps).
-* Figures of the extracted layout (build/gds/rx_fe.gds as the project's drawing script had written it
-* at the time of the runs, `signoff sim signoff/rx_fe.toml decide --corner CORNER`, each corner):
-*   tt_025C_1v80       371.7     257.3   371.7   274.0   278.4   9.81 .. 10.07   missed (<= 350 ps)
-*   ss_125C_1v71       no value: slicer E's latch never falls again after its first rise (q_e held
-*                      at 1 while the pad is 10 mV below vref); the post refuses the run (q_o flips
-*                      right, about 390 .. 440 ps after clk_o)
-*   ff_n40C_1v89       247.1     195.2   247.1   206.1   204.9   9.80 .. 10.06
 * ---------------------------------------------------------------------------------------------------
 
 *** include: the lane's other blocks and the bench loads (signoff supplies rx_fe and the models)

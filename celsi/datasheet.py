@@ -79,7 +79,8 @@ def bench_logs(folder, bench):
     return found
 
 
-LANE_HEADING = "Lane run (transistors, schematic, on the trained codes; `signoff run signoff/celsi.toml`)"
+LANE_HEADING = ("Lane run (transistors: schematics, each data bit's receiver front end extracted; on the trained codes; "
+                "`signoff run signoff/celsi.toml`)")
 LANE_FIGURES = (("bits_checked", "data bits compared"), ("bit_errors", "bit errors"),
                 ("trim_code", "strobe delay code that the logic trained on the model"),
                 ("bit0_vref_code", "Vref code of data bit 0 trained on the model"),

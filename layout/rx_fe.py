@@ -24,20 +24,24 @@ Layout choices:
 - The preamp (left, full height) has its input pair in one diffusion, common-centroid A A B B B B A A,
   its tail of 16 fingers under it, its two load resistors side by side (layout/rx_preamp.py).
 - The two slicers are one cell drawn once, slicer O a mirror image of slicer E about the line between
-  them, so that both see the same wiring; each slicer is two mirrored halves about its tail, with the
-  regenerating nodes xn and xp on neighbouring tracks of equal span (layout/rx_sa.py).
+  them, so that both see the same wiring; each slicer is two mirrored halves about its cross-coupled
+  pair, with the regenerating nodes xn and xp on neighbouring tracks of equal span (layout/rx_sa.py).
+- Each latch stands right of its slicer with its s and r tracks level with the slicer's outn and outp,
+  so that two straight met3 wires join them across the gap; where a latch so placed reaches past its
+  slicer's edge, the two halves stand further apart, so that the latches' rings keep GAP_HALF too.
 - The preamp's outputs reach both slicers by one met2 wire each, side by side in the gap between the
   preamp and the slicers, where no other wire runs, with each slicer's input met3 of the same length
   (the mirror). A first drawing ran the clocks in that gap beside them: clk_e coupled 0.51 fF to pa_p and
   0.23 fF to pa_n, and the kick moved the slicers' input by about 30 mV (failure note
-  rx_fe-layout-clock-kick).
+  rx_fe-extracted-decision-time).
 - The clock: each slicer's clock track leaves it on the right, towards the latches; clk_e enters at the
   bottom edge and runs up the gap between slicers and latches to slicer E, clk_o enters at the top edge
   and runs down the same line to slicer O; by the mirror the two wires are of equal length.
 - Guard rings and ties: every sub-cell is ringed by a p+ substrate tie, and its pfets by an n+ well tie;
   all substrate ties are one net, vss (one substrate ground), joined on met1 across the gaps. vdd is
-  one met4 strap over the well ties between the two halves, with met1-to-met4 stacks onto each ring and
-  onto the preamp's load resistors' strip.
+  one met4 strap over the slicers' well ties between the two halves, a second piece over the latches'
+  (at their own height), met1-to-met4 stacks onto each well tie and onto the preamp's load resistors'
+  strip, and a met4 wire from that strip down to the strap.
 - Every port of rx_fe is labelled on metal in this top cell: pad, vref, nbias (met3, left edge), clk_e
   (met2, bottom edge, beside the latches), clk_o (met2, top edge), q_e, q_o (met3, right edge), vdd (met4), vss (met1).
 """

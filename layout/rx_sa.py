@@ -1,19 +1,26 @@
-"""rx_sa drawn: the StrongARM slicer (cells/rx_sa.spice), as two mirrored halves about its tail.
+"""rx_sa drawn: the StrongARM slicer (cells/rx_sa.spice), as two mirrored halves about its middle.
 
 Floor plan (kit.TwoRows): nfets in one row, pfets above them in the n-well, the met3 channel between.
-Left to right: outn's output inverter, its clocked reset, the bn inverter, the cross-coupled pair's
-left half (xm3 under xm5), the input device xm1 under its reset xm7, sn's reset xm9, then in the
-middle the clocked tail xm0 under the xn-xp equaliser xm11 and the sn-sp equaliser xm12, then the
-right half in the mirror order (xm10, xm2 / xm8, xm4 / xm6, xc1, xr_op, xc2). Each half's gate pads
-face the middle, so the two regenerating nodes' wires (xn on track 5, xp on track 6) run mirrored
-spans of the same length, and the input devices sit one each side of the shared tail.
-The 4 um tail and input devices and the 3 um cross-coupled nfets are drawn as two fingers (drain in
-the middle, between two sources: less drain capacitance on sn, sp, xn and xp), every other device as
-one finger of its width.
-Tracks: 0 ts, 1 inp, 2 inn, 3 sn, 4 sp, 5 xn, 6 xp, 7 bn (left) and bp (right), 8 outn, 9 outp (both
-to the right edge, towards the latch), 10 clk (inp, inn and clk to the left edge, towards the preamp
-and the clock pins). An nfet's wire reaches up to its track and a pfet's down to its own, so where two
-of them share an x (xm2's gate under xm8's) the nfet's net has the lower track.
+Left to right: outn's output inverter (xb2), its clocked reset (xr_on), the bn inverter (xb1), one half
+of the clocked tail (xm0a) under sn's reset xm9, the input device xm1 under xn's reset xm7, the
+cross-coupled nfet xm3 under the cross-coupled pfet xm5, then in the middle the equalisers xm11 (xn-xp)
+and xm12 (sn-sp), then the right half in the mirror order (xm4 / xm6, xm2 / xm8, xm0b / xm10, xc1,
+xr_op, xc2). The cross-coupled pair stands in the middle, so that xn and xp (tracks 5 and 6) span no
+more than the pair, the resets, the equaliser and the first buffer; each half's gate pads face the
+middle, so those spans are mirror images of the same length; the input devices sit one each side of
+the pair, each between it and its half of the tail (6 um in all, drawn as two 3 um devices, the
+schematic's one xm0 in parallel).
+Sizes are the schematic's (read from cells/rx_sa.spice): the 2-finger devices (input devices and the
+cross-coupled nfets, drain in the middle between two sources: less drain capacitance on sn, sp, xn and
+xp) have half the width a finger; every other device is one finger of its width.
+sn and sp: each side's input-device drain and its cross-coupled nfet's two sources are joined by a met1
+bar under the nfet row, not by met2 wires beside xn's and xp's; one met2 wire from the input device's
+drain (between two ts strips) reaches the resets' track.
+Tracks: 0 ts, 1 inp, 2 inn, 3 sn, 4 sp, 5 xn, 6 xp, 7 bn (left) and bp (right), 8 outn, 9 outp, 10 clk
+(inp and inn to the left edge, towards the preamp; outn, outp and clk to the right edge, towards the
+latch and the clock wire that runs between slicers and latches). An nfet's wire reaches up to its track
+and a pfet's down to its own, so where two of them share an x (xm2's gate under xm8's) the nfet's net
+has the lower track.
 Ports (met3 labels at the track ends): inp inn clk outp outn; vdd and vss on the rings' met1.
 """
 

@@ -518,3 +518,59 @@ def test_datasheet_refuses_a_readme_without_one_pair_of_markers(text, whole_run)
     refused(command("datasheet", whole_run["folder"], whole_run["readme"]), "markers")
     assert whole_run["readme"].read_text() == text
 
+
+
+# ---- celsi.datasheet --drawn: the drawn front end's run (tests/cases/datasheet_drawn_run) -------------
+
+DRAWN_RUN = ROOT / "tests" / "cases" / "datasheet_drawn_run"
+DRAWN_README = README + "\n<!-- drawn results: begin -->\nold drawn table\n<!-- drawn results: end -->\n"
+
+
+@pytest.fixture
+def drawn_run(tmp_path, whole_run):
+    import shutil
+    shutil.copytree(DRAWN_RUN, tmp_path / "rx_fe")
+    whole_run["readme"].write_text(DRAWN_README)
+    return dict(whole_run, drawn=tmp_path / "rx_fe")
+
+
+def test_datasheet_writes_the_drawn_run_beside_the_lanes(drawn_run):
+    result = command("datasheet", drawn_run["folder"], drawn_run["readme"], "--drawn", drawn_run["drawn"])
+    assert result.returncode == 0, result.stderr
+    text = drawn_run["readme"].read_text()
+    assert "old drawn table" not in text and "old table" not in text
+    drawn = text.split("<!-- drawn results: begin -->")[1].split("<!-- drawn results: end -->")[0]
+    # decision_time at each corner in the corners' order (tt 249.5, ss 333.2, ff 185.6), met
+    assert "| <= 350 ps | 249.5 | 333.2 | 185.6 | met |" in drawn
+    assert "| area of the drawn cell (um2; signoff's lvs figure) | 2071 |" in drawn
+    assert "| wiring capacitance that the extraction adds (fF; signoff's pex figure) | 388.5 |" in drawn
+    assert "rx_fe" in drawn and "prbs" not in drawn
+
+
+DRAWN_BROKEN = {
+    "no drawn report": (lambda f: (f / "report.json").unlink(), ["report", "no such file"]),
+    "a partial drawn run": (lambda f: _replace(f / "report.json", '"OPEN"', '"PARTIAL"'), ["PARTIAL"]),
+    "no area figure": (lambda f: _replace(f / "report.json", '"rx_fe.area_um2"', '"rx_fe.other"'),
+                       ["no figure rx_fe.area_um2"]),
+    "a garbled wiring figure": (lambda f: _replace(f / "report.json", "388.5", '"x"'), ["no figure rx_fe.wiring_fF"]),
+    "a corner missing": (lambda f: _drop_matching(f / "spec" / "values.csv", "decision_time,ff_n40C_1v89"),
+                         ["decision_time", "ff_n40C_1v89"]),
+    "a lane row in the drawn run": (lambda f: _replace(f / "spec" / "values.csv", "decision_time,tt", "prbs,tt"),
+                                    ["'prbs'", "no locked row"]),
+}
+
+
+@pytest.mark.parametrize("case", list(DRAWN_BROKEN))
+def test_datasheet_never_writes_an_incomplete_drawn_run(case, drawn_run):
+    breaking, words = DRAWN_BROKEN[case]
+    breaking(drawn_run["drawn"])
+    refused(command("datasheet", drawn_run["folder"], drawn_run["readme"], "--drawn", drawn_run["drawn"]),
+            "datasheet:", *words)
+    assert drawn_run["readme"].read_text() == DRAWN_README
+
+
+def test_datasheet_refuses_a_readme_without_the_drawn_markers(drawn_run):
+    drawn_run["readme"].write_text(README)
+    refused(command("datasheet", drawn_run["folder"], drawn_run["readme"], "--drawn", drawn_run["drawn"]),
+            "drawn results")
+    assert drawn_run["readme"].read_text() == README

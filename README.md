@@ -190,6 +190,49 @@ once; a lock flag and a loss-of-lock count a bit), a register block and the trai
 phase bounded in word clocks, every reported code checked over a whole PRBS7 period, an eye-cut flag
 where the centre run of delay codes touches code 0 or 31).
 
+## The drawn receiver front end
+
+rx_fe, the block where layout decides the margin (the preamp's outputs, the slicers' regenerating nodes
+and their clocks), is drawn: `make layout` runs layout/rx_fe.py, a klayout.db script that draws every
+device of cells/rx_preamp.spice, cells/rx_sa.spice and cells/rx_sr.spice at its schematic size from the
+kit's layers (layout/kit.py: the layers, the rules it keeps and the few shapes every device is built
+from) and routes them by hand-written coordinates, and writes build/gds/rx_fe.gds (never committed).
+signoff/rx_fe.toml (kind analog, with the locked signoff/rx_fe.limits.toml) checks it: Magic's and
+KLayout's DRC, netgen's LVS against the schematic, Magic's extraction (capacitance), and the bench
+decide (benches/decide.spice, measured by celsi/decide.py) on the extracted netlist at the three corners;
+its [[fault]] is a layout slip (the via between slicer O's clock and the clk_o wire left out,
+tests/faults/layout_clk_o_via_missing.patch), which LVS must catch. signoff/celsi.toml lists rx_fe with
+the same layout, so every lane and block run simulates it extracted; its slicers and latches are no
+longer listed on their own (the strobe's preamp and its dummy slicers stay schematic), and the
+schematics carry no wire estimate that the extraction now gives (the routes outside the cell keep theirs,
+in lane/rx_bit.spice and lane/rx_strobe.spice).
+
+![rx_fe drawn](docs/img/rx_fe_layout.png)
+
+The layout (its choices are in the script's headers): the preamp at the left, its input pair in one
+diffusion, common-centroid A A B B B B A A, over its 16-finger tail, its two load resistors side by side;
+the two slicers one cell drawn once, slicer O the mirror image of slicer E, each two mirrored halves
+about its cross-coupled pair; the preamp's outputs alone in the gap beside it, the clocks (clk_e from
+the bottom edge, clk_o from the top, equal in length) in the gap between the slicers and the latches;
+each latch level with its slicer's outputs, joined by straight wires; p+ substrate rings round every
+part and n+ well ties round every pfet row, one vss; one met4 vdd strap between the halves.
+54.5 x 38.0 um, 2071 um2, 250 fF of extracted wiring in all (`signoff run signoff/rx_fe.toml --only
+drc,lvs,pex`; DRC clean in both decks, LVS 67 devices and 9 ports); the wiring of the main nets is in
+cells/rx_fe.spice's header.
+
+The extraction moved the decision time (the specification's row, at most 350 ps) by 59 to 75 %: the
+slicer's regenerating nodes carry about 11.5 fF of wiring each against the 1 fF once estimated, and the
+slicer was resized for it (failure note rx_fe-extracted-decision-time, which also tells how a first
+drawing's clock wires beside the preamp's outputs lost slicer E's decisions at ss):
+
+| decide (ps, worst of both slicers and signs, 16 decisions) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| schematic (`signoff sim signoff/rx_fe.toml decide --corner C --schematic`) | 155.0 | 209.1 | 106.4 |
+| extracted layout (the same without --schematic) | 245.8 | 333.2 | 186.4 |
+
+<!-- drawn results: begin -->
+<!-- drawn results: end -->
+
 ## What the lane does
 
 At each corner the lane bench (`python3 -m celsi.lane`, bench `lane`) first makes the block runs of the

@@ -24,6 +24,21 @@ tt, the slicers' inner nets probed (build/ runs, not kept):
   lost slicer E's 0 decisions: the kick is a part of the loss, the slow reset of the loaded inner nets
   the rest.
 
-**Fix.** Open: a matter of the drawing (shorter, symmetric inner wires of the slicers; the clock wires
-kept equally far from pa_p and pa_n, or shielded). The bench is unchanged; it refuses the ss run as it
-must.
+**Fix.** In the drawing and in the slicer's sizes, each step checked on the decide bench on the
+extracted layout (`signoff sim signoff/rx_fe.toml decide --corner CORNER`):
+- The clocks no longer run beside the preamp's outputs: the slicer's clock track leaves it on the right,
+  and clk_e (up from the bottom edge) and clk_o (down from the top edge) run on one met2 line in the gap
+  between the slicers and the latches; the preamp's gap holds only pa_p and pa_n. Extracted again, each
+  clock couples 0.068 fF to pa_p and 0.068 fF to pa_n. Slicer E then decided every bit at ss:
+  tt 273.0 ps, ss 398.8 ps, ff 203.7 ps.
+- The resets for the real load: xm7 / xm8 0.5 -> 1.5 um, xm9 / xm10 0.42 -> 1.0 um, the first buffer's
+  nfets 0.42 -> 0.84 um, the output resets 0.8 -> 1.2 um. At ss outn / outp came back within 266 / 288 ps
+  of clk falling (from 491 / 557 ps, when they still stood at 0.71 / 0.95 V at the next edge): ss 380.8 ps.
+- The regeneration and the buffer for the wiring: tail 4 -> 6 um, cross-coupled nfets 3 -> 4.5 um and
+  pfets 1.5 -> 2 um (ss 356.3 ps); first buffer pfets 2.5 -> 3.5 um, second buffer nfets 2 -> 3 um, the
+  latch's s and r placed level with the slicer's outn and outp so that straight met3 wires join them
+  (ss 338.6 ps); sn and sp joined under the nfet row by met1 (ss 333.2 ps).
+- The layout compacted (gate pads 0.35 um past the diffusion, 0.25 um between columns, tracks 0.63 um
+  apart: each slicer 30.7 -> 25.1 um wide), which moved xn's wiring little (11.4 -> 11.3 fF): most of it
+  is the devices' own strips and the coupling between the cross-coupled pair's gates and drains.
+Final figures are in cells/rx_fe.spice's header and the README (the runs that made them named there).

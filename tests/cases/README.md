@@ -54,3 +54,15 @@ tests/test_commands.py keeps no file here: each case writes its own corner heade
 first line, .temp, .param vdd and .param vtt, without the kit's includes, which no check reads), cells
 netlist, log or run folder under pytest's tmp_path, from the locked limits file's corners and rows, and
 each bad case then breaks one thing in it.
+
+## The drawn front end's run, for the datasheet's --drawn table
+
+datasheet_drawn_run/ holds what `python3 -m celsi.datasheet ... --drawn FOLDER` reads from a whole run of
+signoff/rx_fe.toml, typed in with known answers for tests/test_commands.py (the layout of each file is the
+one that signoff wrote in build/lt runs of the decide bench: values.csv's netlist column says "layout").
+
+| file | what it holds |
+|---|---|
+| datasheet_drawn_run/report.json | a whole run's verdict (OPEN) and the cell's two figures, area_um2 2071.25 and wiring_fF 388.5 |
+| datasheet_drawn_run/spec/values.csv | decision_time at each corner, a different number at each: 249.5 (tt), 333.2 (ss), 185.6 (ff) |
+| datasheet_drawn_run/spec/table.md | the row's status, met |
