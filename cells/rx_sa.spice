@@ -4,7 +4,8 @@
 *   While clk is low, both outputs are reset to vdd. On clk rising the slicer compares inp with inn
 *   and one output falls: outn falls when inp > inn (outp stays high), outp falls when inp < inn.
 *   The decision holds until clk falls. The outputs drive rx_sr (s = outn, r = outp) at full swing:
-*   the losing output stays within 80 mV of vdd, so rx_sr never sees both inputs low.
+*   the losing output dips by at most 0.10 V below vdd (rx_sa_tb below: 81 mV at tt, 69 mV at ss,
+*   101 mV at ff), so rx_sr never sees both inputs low.
 *
 * Topology (StrongARM latch, then a two-inverter buffer on each regenerating node)
 *   xm0: clocked tail nfet (gate clk) from node ts to vss.
@@ -14,7 +15,7 @@
 *   xm7, xm8 (gate clk): reset pfets on xn and xp; xm9, xm10 (gate clk): on sn and sp.
 *   xm11 (gate clk): equaliser pfet from xn to xp; xm12 (gate clk): from sn to sp. While clk is low they
 *   tie each node to its partner, so that what the last decision left on the pair (the winner's side at
-*   0 V, the loser's at 1.0 V or more) is gone by the next edge however far the reset pfets got.
+*   0 V, the loser's at 0.9 V or more) is gone by the next edge however far the reset pfets got.
 *   Buffers: bn = not xn (xb1), outn = not bn (xb2); bp = not xp (xc1), outp = not bp (xc2). The
 *   regenerating nodes see only the first inverter's gate, the same on both sides in either state of
 *   the latch behind.
@@ -25,108 +26,140 @@
 *
 * Ports (order of the block list): inp inn clk outp outn vdd vss
 *   inp, inn  from rx_preamp's outp and outn, common mode about VDD - 0.4 V (1.28 .. 1.47 V).
-*   clk       1 GHz, 50% duty, from the byte-wide clock buffer; input 11.0 .. 11.3 fF (budget 15 fF).
+*   clk       1 GHz, 50% duty, from the byte-wide clock buffer; input 18.4 .. 18.6 fF of the devices
+*             (rx_sa_tb below), and in the drawn rx_fe about 13.7 fF of the clock's wiring on top
+*             (extracted, rx_fe's header). That is more than the 15 fF first budgeted for a slicer's
+*             clock (clk_buf's earlier 20/40 um stages were sized for it); clk_buf's header still
+*             counts 11.0 .. 11.3 fF a slicer.
 *   outp, outn  to rx_sr.
 *   vdd       1.71 .. 1.89 V; vss ground. nfet bodies on vss, pfet bodies on vdd.
 *
 * Currents and node voltages: no static current. Reset: xn = xp = sn = sp = vdd, bn = bp = 0,
 *   outp = outn = vdd, ts at about VDD - 0.4 - Vt. Average supply current at 1 GHz with a 10 mV input
-*   alternating in sign: 126 uA (tt), 128 uA (ss), 127 uA (ff) (benches/blocks/rx_sa_tb.spice; the
-*   cell before, with the buffer of 0.42 / 2.0 and 1.6 / 2.4 um and no output reset: 109 / 109 /
+*   alternating in sign: 148 uA (tt), 150 uA (ss), 151 uA (ff) (benches/blocks/rx_sa_tb.spice,
+*   schematic, the devices alone; the cell before its resize, with the estimated wire loads: 126 /
+*   128 / 127 uA; before its output reset, with the buffer of 0.42 / 2.0 and 1.6 / 2.4 um: 109 / 109 /
 *   112 uA; the first cell, without buffers: 70 / 70 / 72 uA).
 *
-* Sizes and the reason for each (hand figures; the benches measure the real ones)
-*   xm1, xm2: nfet_01v8, w = 4 um, l = 0.15 um. The input common mode (1.30 V or more) leaves
-*        Vgs - Vt of about 0.8 V at the start of evaluation, so a standard-Vt pair is fast enough.
+* Sizes and the reason for each (hand figures and bench runs; the benches measure the real ones)
+*   The present sizes were set for the wiring that the drawn rx_fe puts on the slicer's nets (its
+*   extraction: about 11.5 fF on each of xn and xp against the 1 fF estimated, 7 fF on each of sn and
+*   sp against none, 10 fF on outn against 2 fF, 13 fF on each slicer's clock), by runs of the decide
+*   bench on the extracted layout at ss_125C_1v71 (`signoff sim signoff/rx_fe.toml decide --corner
+*   ss_125C_1v71`, the layout and sizes of each step; intermediate steps not kept). Before the resize
+*   the extracted cell missed the decision_time row (at most 350 ps; failure note
+*   rx_fe-extracted-decision-time); the steps below, in this order, took it at ss from 399 ps to
+*   381, 356, 339 and 333 ps. As built, the same bench on the extracted layout gives 245.8 ps (tt),
+*   333.2 ps (ss) and 186.4 ps (ff) (`signoff sim -j 3 signoff/rx_fe.toml decide --corner
+*   tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89`, 16 decisions a corner, each flipping its latch).
+*   xm1, xm2: nfet_01v8, w = 4 um, l = 0.15 um (unchanged by the resize). The input common mode
+*        (1.30 V or more) leaves Vgs - Vt of about 0.8 V at the start of evaluation, so a standard-Vt
+*        pair is fast enough.
 *        Offset: sigma(dVth) = sqrt(2) * 3.356 mV*um * (0.064/l + 0.992) * (0.245/w + 0.965)
 *        / sqrt(w*l) = sqrt(2)*3.356*1.419*1.026/0.775 = 8.9 mV at the slicer's input, 1.9 mV at the
 *        pad after the preamp's gain of 4.7 (the kit's length and width factors, tt_mm section).
 *        Load on the preamp: about 6 fF an input, 12 fF a side for the two slicers of an rx_fe (budget
-*        20 fF a side). A 6 um pair took clk -> q 5 ps shorter at ss but brought the preamp's fitted pole
-*        from 2.89 to 2.27 GHz at tt (benches/model/pa_fit.spice by hand on the tt blocks run's netlist,
-*        fitted by celsi.blockruns.fit_preamp; exploratory, not kept).
-*   xm0: nfet_01v8, w = 4 um, l = 0.15 um. It sets most of the clock load; 5, 6 and 8 um took clk -> q
-*        at ss from 283 ps to 277, 273 and 268 ps (fall) but the clock input to 10.5, 11.9 and 14.5 fF
-*        (rx_sa_tb's measure; an earlier variant, 6 um pair, without the output reset pfets), on a clock
-*        that clk_buf drives into sixteen slicers; kept at 4 um. With the present buffer (older rx_sr
-*        sizes), 5 um took the fall from 260 to 254 ps at ss and the clock input to 10.6 fF (exploratory).
-*   xm3, xm4: nfet_01v8, w = 3 um; xm5, xm6: pfet_01v8, w = 1.5 um (l = 0.15 um): the regeneration.
-*        Measured time constant (benches/blocks/rx_sa_hyst.spice: the growth of xp - xn from 50 mV to
-*        400 mV in a +2 mV decision, over ln 8): 31.1 ps (tt), 39.2 ps (ss), 22.9 ps (ff) (the cell
-*        before, with its lighter first buffer inverter: 30.0 / 37.9 / 22.1 ps); the decision times of
-*        +20 mV and +2 mV, (t2 - t20) / ln 10, give 4.9 / 10.2 / 2.2 ps (the pair
-*        does not start regenerating from the input's own difference: the common-mode discharge sets
-*        the start, so this figure is not tau). In exploratory runs at ss (not kept; 6 um pair), nfets
-*        of 4 um took clk -> q 1 ps longer and left 0.9 mV of hysteresis against 0.4 mV with 3 um.
-*        The first cell (2 um nfets and pfets straight into rx_sr) could not be measured this way: it
-*        decided the +2 mV input after -200 mV wrong at ss. With the present buffer, cross-coupled pfets
-*        of 0.84 um took clk -> q at ss 5 ps shorter but the thresholds' mean to +1.3 mV and tau to
-*        47 ps (exploratory, not kept).
-*   xm7, xm8: pfet_01v8, w = 0.5 um; xm9, xm10: w = 0.42 um; equalisers xm11 1 um, xm12 0.5 um
-*        (l = 0.15 um). The reset pfets alone left the last decision on the nodes: the first cell
-*        (1 um on xn and xp, 0.5 um on sn and sp, no equaliser) put the threshold after a -200 mV
-*        decision 5.0 mV above zero and the one after a +200 mV decision 5.2 mV below (10.2 mV apart
-*        at ss, 7.5 mV at tt, 12.0 mV at ff; failure note rx_sa-decision-memory). In exploratory runs
-*        of rx_sa_hyst at ss_125C_1v71 (variants of this cell, not kept): with the xn - xp equaliser
-*        but none on sn - sp, 1.7 mV (pair and tail of 5 um); with neither, 4.9 mV; with both, under
-*        0.6 mV (with the 6 um pair); 0.24 mV as built (Measured).
-*   Buffers: xb1 / xc1 nfet 0.42 um, pfet 2.5 um: switches high (threshold not measured), early on the
-*        winning node's fall; on the losing side, whose node dips to 0.95 .. 0.98 V, its output rises
-*        to 0.20 V at ss and 0.37 V at ff (exploratory runs of this netlist), under the second
-*        inverter's threshold. In an earlier exploratory variant (6 um pair, the older second stage) a
-*        2.5 um pfet left 1.2 mV of hysteresis at ss through its Miller charge; as built it leaves
-*        0.12 mV (Measured). 2.0 um took clk -> q 3 ps longer at ss; 3.0 um (with an older rx_sr) 2 ps
-*        shorter than 2.5 um, not taken for the Miller charge (exploratory).
-*        xb2 / xc2 nfet 2.0 um, pfet 0.42 um: skewed low, so outn falls as soon as bn rises past the
-*        nfet's threshold, and bn's load (2.4 um of gate) is the least that drives rx_sr's input
-*        (about 9 fF) and the wire. The pfet only holds the output high: the reset is xr_on / xr_op's.
-*        The cell before (0.42 / 2.0 um, then 1.6 / 2.4 um, no output reset) took clk -> q to 273 / 289 ps
-*        at ss.
-*   xr_on, xr_op: pfet 0.8 um (gate clk): with the minimum pfet alone, outp came back only to 1.37 V
-*        by 30 ps before the next clock edge at ss and rx_sr's ri was still high (1.58 V), so q's
-*        pull-down was on when the next set came (exploratory run, not kept); with 0.8 um the output
-*        is back to 1.67 V and ri to 0.08 V by then. Without the clocked reset (no clock load), a
-*        second-inverter pfet of 1.1 um gave 247 / 249 ps but left ri at 0.73 V; the fastest such
-*        variant found that did reset in time (2.0 / 1.6 / 1.1 um buffer, rx_sr's inverter 0.67 / 4 um,
-*        4 um pull-down) took 255 ps at ss (exploratory).
-*   Clock load: xm0 (4 um) + reset and equaliser pfets (3.34 um in all) + output reset pfets (1.6 um)
-*        at L = 0.15 um; measured as the charge into clk over one rising edge and its evaluation,
-*        divided by vdd: 11.1 fF (tt), 11.0 fF (ss), 11.3 fF (ff) (the cell before, without output
+*        20 fF a side), gates alone (the drawn rx_fe adds 14.6 / 17.7 fF of wiring on pa_p / pa_n).
+*        A 6 um pair took clk -> q 5 ps shorter at ss but brought the preamp's fitted pole from 2.89
+*        to 2.27 GHz at tt (an earlier cell; benches/model/pa_fit.spice by hand on the tt blocks run's
+*        netlist, fitted by celsi.blockruns.fit_preamp; exploratory, not kept).
+*   xm0: nfet_01v8, w = 6 um, l = 0.15 um (was 4 um), with xm3 / xm4 and xm5 / xm6 below: the
+*        regeneration works against the wiring capacitance, which now outweighs the devices' own;
+*        together 381 -> 356 ps at ss (extracted, decide). It sets the largest part of the clock load.
+*        On earlier schematic cells (estimated wires, not the present buffer), 5, 6 and 8 um had taken
+*        clk -> q at ss from 283 ps to 277, 273 and 268 ps and the clock input to 10.5, 11.9 and
+*        14.5 fF, and 4 um was kept then for the clock load (exploratory, rx_sa_tb).
+*   xm3, xm4: nfet_01v8, w = 4.5 um (was 3 um); xm5, xm6: pfet_01v8, w = 2 um (was 1.5 um)
+*        (l = 0.15 um): the regeneration (with xm0, above). Measured time constant
+*        (benches/blocks/rx_sa_hyst.spice: the growth of xp - xn from 50 mV to 400 mV in a +2 mV
+*        decision, over ln 8; schematic, the devices alone): 31.7 ps (tt), 39.9 ps (ss), 20.7 ps (ff)
+*        (the cell before its resize, with the estimated wires: 31.1 / 39.2 / 22.9 ps; the cell before
+*        that, with its lighter first buffer inverter: 30.0 / 37.9 / 22.1 ps). The schematic's tau
+*        barely moves: the wider devices bring their own capacitance, and on the schematic no wiring
+*        stands against them; the gain is on the extracted cell (381 -> 356 ps, above). The decision
+*        times of +20 mV and +2 mV, (t2 - t20) / ln 10, give 3.9 / 9.0 / 1.2 ps (the cell before: 4.9 /
+*        10.2 / 2.2 ps; the pair does not start regenerating from the input's own difference: the
+*        common-mode discharge sets the start, so this figure is not tau). Of earlier cells
+*        (exploratory, not kept): at ss with the 6 um pair, nfets of 4 um took clk -> q 1 ps longer
+*        and left 0.9 mV of hysteresis against 0.4 mV with 3 um; the first cell (2 um nfets and pfets
+*        straight into rx_sr) decided the +2 mV input after -200 mV wrong at ss; with the buffer
+*        before the resize, cross-coupled pfets of 0.84 um took clk -> q at ss 5 ps shorter but the
+*        thresholds' mean to +1.3 mV and tau to 47 ps.
+*   xm7, xm8: pfet_01v8, w = 1.5 um (was 0.5 um); xm9, xm10: w = 1.0 um (was 0.42 um) (l = 0.15 um):
+*        with the extracted wiring, xn took 300 ps at ss to reset after clk fell (xm7 of 0.5 um
+*        charging about 21 fF), bn fell late, and outn / outp were still at 0.7 / 0.95 V at the next
+*        clock edge, so rx_sr saw its old set. With these and the output resets of 1.2 um (below):
+*        399 -> 381 ps at ss, and the two outputs back within 266 / 288 ps of clk falling (from
+*        491 / 557 ps) (extracted, decide).
+*   Equalisers xm11 1 um, xm12 0.5 um (l = 0.15 um; unchanged). The reset pfets alone left the last
+*        decision on the nodes: the first cell (1 um on xn and xp, 0.5 um on sn and sp, no equaliser)
+*        put the threshold after a -200 mV decision 5.0 mV above zero and the one after a +200 mV
+*        decision 5.2 mV below (10.2 mV apart at ss, 7.5 mV at tt, 12.0 mV at ff; failure note
+*        rx_sa-decision-memory). In exploratory runs of rx_sa_hyst at ss_125C_1v71 (earlier variants,
+*        not kept): with the xn - xp equaliser but none on sn - sp, 1.7 mV (pair and tail of 5 um);
+*        with neither, 4.9 mV; with both, under 0.6 mV (with the 6 um pair); the cell before the
+*        resize 0.12 mV; as it stands 0 at every corner (the two searches end in the same 1.2 uV step;
+*        Measured below).
+*   Buffers: xb1 / xc1 nfet 0.84 um (was 0.42), pfet 3.5 um (was 2.5): switches high (threshold not
+*        measured), early on the winning node's fall, and drives bn's wiring (5.4 fF extracted) and
+*        the second inverter's 3.42 um of gate. On the losing side, whose node dips to 0.90 .. 0.96 V,
+*        its output rises to 0.21 V (tt), 0.17 V (ss) and 0.48 V (ff) (a copy of rx_sa_tb that also
+*        probes bn and bp, not kept); at ff that is at the second inverter's nfet threshold, and the
+*        losing port dips to 1.789 V (of 1.89). xb2 / xc2 nfet 3.0 um (was 2.0), pfet 0.42 um:
+*        skewed low, so outn falls as soon as bn rises past the nfet's threshold; the wider nfet
+*        drives outn's wiring (10 fF extracted) and rx_sr's input (about 9 fF). The pfet only holds the
+*        output high: the reset is xr_on / xr_op's. Both buffer changes, with the layout's straight
+*        latch wires: 356 -> 339 ps at ss, and with sn and sp joined under the nfet row 333 ps
+*        (extracted, decide). Of earlier cells (exploratory): a 2.5 um first-inverter pfet left
+*        1.2 mV of hysteresis at ss through its Miller charge in a variant with the 6 um pair and the
+*        older second stage; the buffer of 0.42 / 2.0 um, then 1.6 / 2.4 um, without output reset, took
+*        clk -> q to 273 / 289 ps at ss.
+*   xr_on, xr_op: pfet 1.2 um (was 0.8 um) (gate clk): the output reset against outn's and outp's
+*        wiring (above, with xm7 .. xm10). Before them, with the minimum pfet alone, outp came back
+*        only to 1.37 V by 30 ps before the next clock edge at ss and rx_sr's ri was still high
+*        (1.58 V), so q's pull-down was on when the next set came (failure note
+*        rx_sa-skewed-buffer-reset). On the schematic, outn is back at vdd/2 161 ps (tt), 195 ps (ss)
+*        and 137 ps (ff) after clk falls at vdd/2 (the same probing copy of rx_sa_tb).
+*   Clock load: xm0 (6 um) + reset and equaliser pfets (6.5 um in all) + output reset pfets (2.4 um):
+*        14.9 um of gate at L = 0.15 um (was 8.94 um); measured as the charge into clk over one rising
+*        edge and its evaluation, divided by vdd: 18.4 fF (tt), 18.5 fF (ss), 18.6 fF (ff)
+*        (rx_sa_tb, schematic; the cell before its resize: 11.1 / 11.0 / 11.3 fF; before its output
 *        reset: 9.3 / 9.2 / 9.5 fF; the first cell: 8.9 / 8.9 / 9.1 fF).
 *   Junction areas (lane plan): one finger of width W: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 *   No estimated wire load: the slicer is drawn inside rx_fe (layout/rx_fe.py), whose extraction
 *   carries its wiring (1 fF on xn and xp and 2 fF on outp and outn were estimated before the layout;
 *   the strobe's dummy slicers, schematic, go without them).
 *
-* Measured (schematic, each at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89 by
-* `python3 -m celsi.ngspice BENCH --header build/hdr/CORNER.spice --out build/runs/sa_CORNER` (and
-* sa_hyst_CORNER), signoff's corner header)
+* Measured (schematic, the devices alone (no wire estimate is left in the cells), each at
+* tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89 by `python3 -m celsi.ngspice BENCH --header
+* build/hdr/CORNER.spice --out build/runs/sa_CORNER` (and sa_hyst_CORNER), signoff's corner header)
 *   benches/blocks/rx_sa_tb.spice: +-10 mV differential at VDD - 0.4 V common mode through 3.3 kohm,
 *   alternating in sign over four cycles; rx_sr (q starting at 0) loaded by des8's input stage
 *   (benches/loads/des8_input.spice) and 10 fF:
-*   corner  clk 50% -> xn / xp 50%  -> outn / outp 50%  losing side's lowest: node, port  clk -> q rise / fall
-*   tt       80 .. 84 ps            148 .. 153 ps       0.97 V, 1.731 V (of 1.80)        183 .. 188 / 186 ps
-*   ss      115 .. 121 ps           194 .. 200 ps       0.98 V, 1.648 V (of 1.71)        235 .. 241 / 242 ps
-*   ff       54 .. 56 ps            109 .. 112 ps       0.95 V, 1.810 V (of 1.89)        137 .. 140 / 137 ps
-*   (the cell before, same bench: clk -> q 207 .. 213 / 222 ps (tt), 267 .. 273 / 289 ps (ss),
-*   157 .. 160 / 168 ps (ff).)
+*   corner  clk 50% -> xn / xp 50%  -> outn / outp 50%  losing side's lowest  clk -> q rise / fall
+*                                                       (node, port)
+*   tt       79 .. 83 ps            146 .. 151 ps       0.93 V, 1.719 V of 1.80  175.7 .. 180.1 / 180.6 ps
+*   ss      115 .. 120 ps           190 .. 195 ps       0.96 V, 1.641 V of 1.71  224.4 .. 229.5 / 233.8 ps
+*   ff       49 .. 51 ps             99 .. 101 ps       0.90 V, 1.789 V of 1.89  123.1 .. 125.6 / 124.2 ps
+*   (the cell before its resize, with the estimated wires, same bench: clk -> q 183 .. 188 / 186 ps
+*   (tt), 235 .. 241 / 242 ps (ss), 137 .. 140 / 137 ps (ff); before its output reset: 207 .. 213 /
+*   222 ps (tt), 267 .. 273 / 289 ps (ss), 157 .. 160 / 168 ps (ff).)
 *   benches/blocks/rx_sa_hyst.spice: the threshold (inp - inn at which the decision flips, by 14
 *   bisection steps from +-10 mV: 1.2 uV) in the cycle after a -200 mV and after a +200 mV decision,
 *   the same load:
 *   corner  after -200 mV   after +200 mV   hysteresis (difference)   clk -> q, +20 mV / +2 mV
-*   tt      +0.309 mV       +0.290 mV       0.020 mV                  170 / 211 ps
-*   ss      +0.670 mV       +0.550 mV       0.120 mV                  219 / 267 ps
-*   ff      +0.090 mV       +0.090 mV       0.000 mV                  128 / 155 ps
-*   The thresholds' mean moved to +0.30, +0.61, +0.09 mV (the cell before: +0.01, +0.01, +0.01 mV);
-*   the slicer is symmetric, so it is the bench's unequal loads behind it (rx_sr's s and r; q loaded,
-*   qb not) reaching the regenerating nodes through the buffer (not separated further). In the sign-off
-*   offset bench's deck without mismatch the
-*   front end's offset is +0.091 / +0.094 mV (slicer E / O) against +0.091 / +0.094 mV with the cell
-*   before (rx_fe's header).
-*   The first cell (same bench, run with its outputs as the regenerating nodes): +3.77 / -3.77 mV (tt),
-*   +5.05 / -5.17 mV (ss), +5.97 / -5.99 mV (ff).
-*   Met: clk -> q at most 250 ps at ss with 10 mV at the slicer (rx_sr's header): 241 ps (rise),
-*   242 ps (fall).
+*   tt      +0.370 mV       +0.370 mV       0 (same 1.2 uV step)      163.0 / 202.7 ps
+*   ss      +0.490 mV       +0.490 mV       0 (same 1.2 uV step)      209.0 / 257.7 ps
+*   ff      +0.030 mV       +0.030 mV       0 (same 1.2 uV step)      115.9 / 137.0 ps
+*   (the cell before its resize: hysteresis 0.020 / 0.120 / 0.000 mV, thresholds' mean +0.30 / +0.61
+*   / +0.09 mV.) The thresholds' mean is +0.37, +0.49, +0.03 mV; the slicer is symmetric, so it is the
+*   bench's unequal loads behind it (rx_sr's s and r; q loaded, qb not) reaching the regenerating
+*   nodes through the buffer (not separated further). The first cell (same bench, run with its
+*   outputs as the regenerating nodes): +3.77 / -3.77 mV (tt), +5.05 / -5.17 mV (ss), +5.97 /
+*   -5.99 mV (ff).
+*   Met: clk -> q at most 250 ps at ss with 10 mV at the slicer (rx_sr's header): 229.5 ps (rise),
+*   233.8 ps (fall); hysteresis under 1 mV at every corner.
+*   Not met: the clock input (18.4 .. 18.6 fF) is over the 15 fF first budgeted (Ports, above).
 
 .subckt rx_sa inp inn clk outp outn vdd vss
 * clocked tail
