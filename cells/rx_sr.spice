@@ -35,10 +35,12 @@
 *          holds a full-swing state.
 *
 * Sizes and the reason for each (l = 0.15 um everywhere)
-*   xqp: pfet 6 um: q's load is about 20 fF (own drains, the keeper, des8's input inverter,
-*        3 fF here and rx_fe's 10 fF route): 0.69 * (1.71 V / (6 um * 150 uA/um)) * 20 fF = 26 ps at ss.
-*        In exploratory runs at ss (rx_sa_tb, this netlist with one size changed, not kept), 4.5 um took
-*        the rise 5 ps longer; 8 um took it 2 ps shorter and the fall 1 ps longer.
+*   xqp: pfet 6 um: q's load is about 24 fF (own drains, the keeper, des8's input inverter, 6.7 fF
+*        of wiring inside the drawn rx_fe (extracted; 3 fF was estimated before the layout) and the
+*        10 fF route to des8, estimated in lane/rx_bit.spice): 0.69 * (1.71 V / (6 um * 150 uA/um))
+*        * 24 fF = 31 ps at ss. In exploratory runs at ss (rx_sa_tb behind the slicer before its
+*        resize, this netlist with one size changed, not kept), 4.5 um took the rise 5 ps longer; 8 um
+*        took it 2 ps shorter and the fall 1 ps longer.
 *   xqn: nfet 5 um: with the wide pfet of the inverter ahead it sets the fall; 4 um took it 1 ps
 *        longer at ss in the same exploratory runs, and 5.3 um gained nothing.
 *   Input inverter on r: pfet 5.0 um, nfet 0.7 um: ri's rise (r falling) sets the reset path's speed, so
@@ -53,24 +55,31 @@
 *   No estimated wire load: the latch is drawn inside rx_fe (layout/rx_fe.py), whose extraction
 *   carries its wiring (3 fF on q and 1 fF on qb were estimated before the layout).
 *
-* Measured (schematic; `python3 -m celsi.ngspice BENCH --header build/hdr/CORNER.spice --out
-* build/runs/sa_CORNER`, signoff's corner header at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89)
+* Measured (schematic, the devices alone: no wire estimate is left in this cell or in rx_sa;
+* `python3 -m celsi.ngspice BENCH --header build/hdr/CORNER.spice --out build/runs/sa_CORNER`,
+* signoff's corner header at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89)
 *   benches/blocks/rx_sa_tb.spice (slicer input +-10 mV through 3.3 kohm, q loaded by des8's input
-*   stage and 10 fF, q starting at 0), behind rx_sa as it stands, clk 50% -> q 50%:
-*   corner  rise (cycles 1, 3)   fall (cycles 2, 4)   the cell before (qb driven)   the first cell
-*   tt      188, 183 ps          186, 186 ps          213 / 222 ps                  243 / 259 ps
-*   ss      241, 235 ps          242, 242 ps          273 / 289 ps                  298 / 345 ps
-*   ff      140, 137 ps          137, 137 ps          160 / 168 ps                  199 / 204 ps
-*   (the cell before and the first cell behind the slicers of their time.)
+*   stage and 10 fF, q starting at 0), behind rx_sa as it stands (resized for the drawn rx_fe's
+*   wiring), clk 50% -> q 50%:
+*   corner  rise (cycles 1, 3)   fall (cycles 2, 4)   behind the slicer    the cell before   the first cell
+*                                                     before its resize    (qb driven)
+*   tt      180.1, 175.7 ps      180.6, 180.6 ps      188, 183 / 186 ps    213 / 222 ps      243 / 259 ps
+*   ss      229.5, 224.4 ps      233.8, 233.8 ps      241, 235 / 242 ps    273 / 289 ps      298 / 345 ps
+*   ff      125.6, 123.1 ps      124.2, 124.2 ps      140, 137 / 137 ps    160 / 168 ps      199 / 204 ps
+*   (the slicer before its resize with the estimated wires of both cells; the cell before and the
+*   first cell behind the slicers of their time.)
 *   Met: at most 250 ps at ss with 10 mV at the slicer, both edges. Of the fall at ss, 115 ps is the
-*   slicer's decision (clk to xp at 50 %), 79 ps its two buffer inverters (clk to outp at 50 %: 194 ps),
-*   48 ps this cell's input inverter and q's driver (ri at 50 % at 218 ps; exploratory run of the same
-*   netlist with those nodes measured). The drawn front end's decision_time row (rx_fe.limits.toml:
-*   350 ps, 10 mV around vref at the pad, the preamp's gain ahead) is a different measure.
-*   In the front end, with the preamp's swing at the slicer, clk -> q is 121 .. 126 ps (tt),
-*   158 .. 169 ps (ss) and 92 .. 93 ps (ff) (benches/blocks/rx_fe_tb.spice, --out build/runs/fe_CORNER;
-*   the cell before: 144 .. 160, 187 .. 214, 110 .. 121 ps; the first cell 142 .. 162, 182 .. 220,
-*   113 .. 122 ps).
+*   slicer's decision (clk to xp at 50 %), 75 ps its two buffer inverters (clk to outp at 50 %: 190 ps),
+*   44 ps this cell's input inverter and q's driver (ri at 50 % at 212 ps; a copy of rx_sa_tb that
+*   also probes ri, not kept). The drawn front end's decision_time row (rx_fe.limits.toml: 350 ps,
+*   10 mV around vref at the pad, the preamp's gain ahead) is a different measure: 209.1 ps at ss on
+*   the schematic, 333.2 ps on the extracted layout (rx_sa's and rx_fe's headers).
+*   In the front end, with the preamp's swing at the slicer, clk -> q is 100 .. 111 ps (tt),
+*   133 .. 149 ps (ss) and 71 .. 78 ps (ff) (benches/blocks/rx_fe_tb.spice, --out build/runs/fe_CORNER;
+*   q carries no route there: its 10 fF estimate moved to lane/rx_bit.spice. The cells before the
+*   slicer's resize, with their wire estimates and that route: 121 .. 126, 158 .. 169, 92 .. 93 ps;
+*   the cells before those (qb driven, the wide-tail preamp): 144 .. 160, 187 .. 214, 110 .. 121 ps;
+*   the first cell 142 .. 162, 182 .. 220, 113 .. 122 ps).
 
 .subckt rx_sr s r q qb vdd vss
 * input inverter: ri = not r (the active-high copy of r for q's pull-down; skewed: switches high)
