@@ -159,7 +159,8 @@
 *   -5.99 mV (ff).
 *   Met: clk -> q at most 250 ps at ss with 10 mV at the slicer (rx_sr's header): 229.5 ps (rise),
 *   233.8 ps (fall); hysteresis under 1 mV at every corner.
-*   Not met: the clock input (18.4 .. 18.6 fF) is over the 15 fF first budgeted (Ports, above).
+*   Not met: the clock input (18.4 .. 18.6 fF) is over the 15 fF first budgeted (Ports, above;
+*   failure note rx_sa-clock-load-resize).
 
 .subckt rx_sa inp inn clk outp outn vdd vss
 * clocked tail
