@@ -13,54 +13,96 @@
 *   Polarity: pad > vref -> pa_p > pa_n -> the slicer's outn falls -> s low -> q = 1.
 *
 * Ports (order of the block list): pad vref clk_e clk_o nbias q_e q_o vdd vss
-*   pad     from the microbump pad and rx_term; 15.3 .. 15.9 fF at 1 GHz (rx_preamp).
-*   vref    from vref_dac6; 17.9 .. 19.0 fF at 1 GHz (rx_preamp).
-*   clk_e, clk_o  from clk_buf; one rx_sa clock input each, 11.0 .. 11.3 fF (rx_sa's header).
-*   nbias   from rx_bias (one a lane); one tail gate, 80 um x 0.5 um.
+*   pad     from the microbump pad and rx_term; 15.3 .. 15.9 fF at 1 GHz (rx_preamp, schematic), and
+*           3.2 fF of wiring in the drawn cell (extracted, Layout below).
+*   vref    from vref_dac6; 17.9 .. 19.0 fF at 1 GHz (rx_preamp, schematic), and 3.2 fF of wiring.
+*   clk_e, clk_o  from clk_buf; one rx_sa clock input each, 18.4 .. 18.6 fF of devices (rx_sa's
+*           header, schematic), and 13.7 fF of wiring each in the drawn cell (extracted): about 32 fF
+*           a clock. clk_buf's header still counts 11.0 .. 11.3 fF a slicer and no wiring inside rx_fe.
+*   nbias   from rx_bias (one a lane); one tail gate, 80 um x 0.5 um, and 11.6 fF of wiring.
 *   q_e, q_o  to des8 (its input inverter, 0.42 / 0.64 um, on each; the block benches load them with
 *             des8's input stage, benches/loads/des8_input.spice); the route to des8 is outside the
-*             drawn cell and its estimate (10 fF a side) is in lane/rx_bit.spice.
+*             drawn cell and its estimate (10 fF a side) is in lane/rx_bit.spice; inside the cell
+*             each carries 6.7 fF of wiring (extracted).
 *   vdd     1.71 .. 1.89 V; vss ground.
 *
-* Currents: 521 uA (tt), 473 uA (ss), 581 uA (ff) average from vdd with the 2 Gb/s pattern and
-*   1 GHz clocks, rx_bias not included (benches/blocks/rx_fe_tb.spice, with the cells as they stand);
-*   the two slicers with their buffers about 250 uA of it (rx_sa: 126 .. 128 uA each in its own
-*   bench). The preamp's tail, 189 .. 278 uA, was measured with an earlier wide-tail variant (below).
-*   With the wide-tail preamp and the slicers before their present buffer: 476 / 437 / 531 uA; the
-*   first cell drew 386 uA at tt (earlier bench).
+* Currents: 547 uA (tt), 501 uA (ss), 607 uA (ff) average from vdd with the 2 Gb/s pattern and
+*   1 GHz clocks, rx_bias not included (it drew 65 / 52 / 82 uA from its own supply, with nine
+*   preamp tails on it) (benches/blocks/rx_fe_tb.spice, schematic, the cells as they stand, the
+*   devices alone); the two slicers with their buffers about 300 uA of it (rx_sa: 148 .. 151 uA each
+*   in its own bench). The preamp's tail, 189 .. 278 uA, was measured with an earlier wide-tail
+*   variant (below). The cells before the slicer's resize, with their wire estimates: 521 / 473 /
+*   581 uA; with the wide-tail preamp and the slicers before their present buffer: 476 / 437 /
+*   531 uA; the first cell drew 386 uA at tt (earlier bench).
 *
 * Sizes: see each sub-block's header. The cell has no estimated wire load: it is drawn
 *   (layout/rx_fe.py) and its extraction carries the wiring inside it.
 *
-* Measured (schematic; `python3 -m celsi.ngspice BENCH --header build/hdr/CORNER.spice`, signoff's
-* corner header at tt_025C_1v80, ss_125C_1v71, ff_n40C_1v89). rx_fe_tb (--out build/runs/fe_CORNER)
-* and the sign-off offset run are of the cells as they stand, and so is rx_fe_offset (--out
-* build/run/rx/off2_CORNER).
+* Layout: drawn by layout/rx_fe.py (klayout.db; `make layout` writes build/gds/rx_fe.gds),
+*   54.5 x 38.0 um (2070.8 um2). Checked by signoff/rx_fe.toml: Magic and KLayout DRC clean, netgen
+*   LVS 67 devices and 9 ports matched (the drc and lvs checks of signoff/rx_fe.toml on these cells;
+*   not rerun with this header). Extracted capacitance of the main nets (`signoff extract
+*   signoff/rx_fe.toml rx_fe` after `make layout`; build/extracted/rx_fe.spice, each net's C lines
+*   summed, to the rails and to every other net; fF):
+*     preamp: pa_p 14.6, pa_n 17.7, its tail 19.1, nbias 11.6, pad 3.2, vref 3.2;
+*     each slicer (E and O alike): xn 11.7, xp 11.4, sn 7.4, sp 6.9, ts 6.9, bn 5.4, bp 4.6,
+*       outn (sa_e_n, sa_o_n) 9.9, outp (sa_e_p, sa_o_p) 6.6, its clock (clk_e, clk_o) 13.7;
+*     each latch: q (q_e, q_o) 6.7, qb 3.1, ri 3.4.
+*   Each clock couples 0.072 fF onto pa_p and 0.072 fF onto pa_n (equal to 0.1 aF; unequal coupling
+*   kicked the preamp's outputs in an earlier drawing, failure note rx_fe-extracted-decision-time).
+*   The decide bench (benches/decide.spice: 10 mV around vref at the pad, the real vref_dac6, stb_trim
+*   and clk_buf with the byte's clock load, q_e and q_o loaded by des8's input stage and their route;
+*   16 decisions a corner, each flipping its latch), `signoff sim -j 3 signoff/rx_fe.toml decide
+*   --corner tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89` (worst of both slicers and both signs):
+*   corner  extracted layout   schematic (--schematic)   schematic of the cells before the slicer's
+*                                                        resize, with their wire estimates
+*   tt      245.8 ps           155.0 ps                  169.2 ps
+*   ss      333.2 ps           209.1 ps                  224.4 ps
+*   ff      186.4 ps           106.4 ps                  126.9 ps
+*   Met: the decision_time row (at most 350 ps) at ss on the extracted layout, 333.2 ps. The cell
+*   before the resize, extracted, missed it (rx_sa's header, failure note
+*   rx_fe-extracted-decision-time).
+*
+* Measured (the block benches on the schematic, the devices alone: no wire estimate is left in the
+* cells; `python3 -m celsi.ngspice BENCH --header build/hdr/CORNER.spice --out build/runs/NAME_CORNER`,
+* signoff's corner header at tt_025C_1v80, ss_125C_1v71, ff_n40C_1v89; NAME fe for rx_fe_tb, fe_off
+* for rx_fe_offset. The sign-off offset bench, last, on the extracted layout.)
 *   benches/blocks/rx_fe_tb.spice: PRBS7, 40 bits, 450 mVpp around VTT through 75 ohm, vref from a
 *   divider through 1 kohm, clocks mid-bit through 50 ohm with 40 ps edges, q_e and q_o loaded by
-*   des8's input stage clocked as des8 samples them:
+*   des8's input stage clocked as des8 samples them (no route on q: its estimate is in
+*   lane/rx_bit.spice):
 *   corner  bits right (latch, des8's flip-flop)  clk -> q 50%    preamp swing in the front end
-*   tt      40, 40 of 40                         121 .. 126 ps   -0.77 .. +0.80 V, common mode 1.32 V
-*   ss      40, 40 of 40                         158 .. 169 ps   -0.68 .. +0.73 V, 1.27 V
-*   ff      40, 40 of 40                          92 .. 93 ps    -0.82 .. +0.84 V, 1.37 V
-*   (with the wide-tail preamp and the slicers and latches before: 144 .. 160, 187 .. 214,
-*   110 .. 121 ps; the first cell: 142 .. 162, 182 .. 220, 113 .. 122 ps)
+*   tt      40, 40 of 40                         100 .. 111 ps   -0.77 .. +0.81 V, common mode 1.32 V
+*   ss      40, 40 of 40                         133 .. 149 ps   -0.68 .. +0.75 V, 1.27 V
+*   ff      40, 40 of 40                          71 .. 78 ps    -0.84 .. +0.85 V, 1.37 V
+*   (the cells before the slicer's resize, with their wire estimates, 10 fF on q among them: 121 ..
+*   126, 158 .. 169, 92 .. 93 ps, swing -0.77 .. +0.80, -0.68 .. +0.73, -0.82 .. +0.84 V; with the
+*   wide-tail preamp and the slicers and latches before: 144 .. 160, 187 .. 214, 110 .. 121 ps; the
+*   first cell: 142 .. 162, 182 .. 220, 113 .. 122 ps)
 *   benches/blocks/rx_fe_offset.spice (bisection to 0.02 mV, no mismatch): slicer E / slicer O
-*   -2.69 / -3.12 mV (tt), -1.90 / -2.49 mV (ss), -3.10 / -3.10 mV (ff) (with the wide-tail preamp and
-*   the slicers before: -2.16 / -2.49, -1.57 / -1.87, -2.41 / -2.49 mV). That bench drives vref from a
-*   10k/10k divider with no capacitor, so the preamp's kickback reads as offset there (failure note
-*   vref-kickback-offset-ripple); the sign-off's offset bench (benches/offset.spice: vref from the real
-*   vref_dac6 at code 32, the pad from the real sstl_drv held high with the search step in rx_term's
-*   vtt return), 30 mismatch samples at tt (`signoff sim -j 3 signoff/celsi.toml offset --corner
-*   tt_025C_1v80 --out build/runs/offset_tt`): worst 18.11 mV (slicer O of sample 10), standard
-*   deviation 6.11 mV (E) and 6.12 mV (O); without mismatch (the same run's deck of sample 10 with
-*   MC_MM_SWITCH=0, plain ngspice) +0.091 / +0.094 mV (E / O). With the slicers and latches before
-*   their present buffer and drivers: worst 15.94 mV (slicer E of sample 10), 6.10 / 6.18 mV, without
-*   mismatch +0.091 / +0.094 mV. The worst moved with the mismatch draws, not with the design: the
-*   cells before with two inert pfets added to rx_sa (gate, drain, source and body on vdd; a
-*   diagnostic run, not kept), whose draws fall as the present cells' do, gave a worst of 17.99 mV
-*   (slicer O of sample 10), and the present cells differ from that run by at most 0.18 mV on each
-*   of the 60 figures (mean +0.003 mV; search step 0.06 mV). The first cell: 17.8 mV, 6.5 / 7.2 mV.
+*   -4.52 / -4.46 mV (tt), -3.25 / -3.25 mV (ss), -5.32 / -5.01 mV (ff) (the cells before the
+*   slicer's resize, with their wire estimates: -2.69 / -3.12, -1.90 / -2.49, -3.10 / -3.10 mV; with
+*   the wide-tail preamp and the slicers before: -2.16 / -2.49, -1.57 / -1.87, -2.41 / -2.49 mV).
+*   That bench drives vref from a 10k/10k divider with no capacitor, so the preamp's kickback reads
+*   as offset there (failure note vref-kickback-offset-ripple). In diagnostic copies of the deck
+*   (build/ runs, not kept): the slicer before its resize, without the wire estimates, reads -4.58 /
+*   -4.58 (tt), -3.45 / -3.47 (ss), -5.05 / -4.13 mV (ff), so the move from the earlier figures came
+*   with the estimates' removal, not with the resize; with vref_dac6's 1.82 pF hold capacitor (a kit
+*   MIM of 30 x 30 um) on vref, the present cells read +1.01 / +0.95, +0.75 / +0.75, +0.97 / +0.97 mV
+*   and the slicer before its resize +0.83 / +0.63, +0.67 / +0.67, +0.79 / +0.79 mV.
+*   The sign-off's offset bench (benches/offset.spice: vref from the real vref_dac6 at code 32, the
+*   pad from the real sstl_drv held high with the search step in rx_term's vtt return; rx_fe from its
+*   extracted layout, the other blocks schematic), 30 mismatch samples at tt (`signoff sim -j 3
+*   signoff/celsi.toml offset --corner tt_025C_1v80 --out build/runs/offset_tt`): worst 15.44 mV
+*   (slicer E of sample 29; the row rx_offset allows 25 mV), standard deviation 5.89 mV (E) and
+*   5.66 mV (O), mean -1.90 / -1.06 mV; without mismatch (the same run's deck of sample 29 with
+*   MC_MM_SWITCH=0, plain ngspice) +0.20 / +0.37 mV (E / O). The cells before the slicer's resize,
+*   schematic with their wire estimates: worst 18.11 mV (slicer O of sample 10), 6.11 / 6.12 mV,
+*   without mismatch +0.091 / +0.094 mV; with the slicers and latches before their present buffer
+*   and drivers: worst 15.94 mV (slicer E of sample 10), 6.10 / 6.18 mV, without mismatch +0.091 /
+*   +0.094 mV (the worst of those two moved with the mismatch draws, not with the design: a
+*   diagnostic run with two inert pfets added to rx_sa, whose draws fell as the later cells' did,
+*   gave 17.99 mV). The first cell: 17.8 mV, 6.5 / 7.2 mV.
 *   Not run with this cell: mismatch at ss and ff, and the five mismatch samples of rx_fe_offset with
 *   the tt_mm section (the first cell: worst 14.5 mV of ten).
 
