@@ -51,7 +51,8 @@
 *   rx_fe-extracted-decision-time); the steps below, in this order, took it at ss from 399 ps to
 *   381, 356, 339 and 333 ps. As built, the same bench on the extracted layout gives 245.8 ps (tt),
 *   333.2 ps (ss) and 186.4 ps (ff) (`signoff sim -j 3 signoff/rx_fe.toml decide --corner
-*   tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89`, 16 decisions a corner, each flipping its latch).
+*   tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89`, 16 decisions a corner, each flipping its latch); on
+*   the schematic (--schematic) 155.0 / 209.1 / 106.4 ps.
 *   xm1, xm2: nfet_01v8, w = 4 um, l = 0.15 um (unchanged by the resize). The input common mode
 *        (1.30 V or more) leaves Vgs - Vt of about 0.8 V at the start of evaluation, so a standard-Vt
 *        pair is fast enough.
