@@ -45,7 +45,8 @@ CELSI decide: the drawn receiver front end's decision time, each slicer and latc
 *          header, benches/blocks/stb_path.spice): besides this rx_fe's two slicers, eight more rx_sa
 *          clock inputs a side (the byte's other seven rx_fe and the strobe preamp's dummy slicers), eight
 *          des8 clock inputs (benches/loads/des8_clocks.spice) and on clk_e des_div (rst low, so that it
-*          divides; wclk unloaded). The load slicers' inputs sit on two bench levels, vdd - 0.4 V +- 10 mV
+*          divides; wclk unloaded), and the clock wiring inside the other seven drawn rx_fe (92 fF a side,
+*          from this cell's extraction). The load slicers' inputs sit on two bench levels, vdd - 0.4 V +- 10 mV
 *          (a preamp output's common mode; they carry only load), as in stb_path. The pad's pattern is
 *          placed on the clock: a first short run (3.2 ns, the pad held low) finds clk_e's second rising
 *          edge, and the pad then crosses vref 300 ps before each of clk_e's rising edges from the third
@@ -60,24 +61,27 @@ CELSI decide: the drawn receiver front end's decision time, each slicer and latc
 * Run (from the project's root): signoff sim signoff/rx_fe.toml decide --corner CORNER [--schematic]
 *   --out build/runs/decide_CORNER: 2 min 36 s to 3 min 41 s a corner (one ngspice thread).
 * Figures (ps; rise: q to 1; 16 decisions each, every one flipping its latch), of the cells as they
-* stand (the slicer resized for its extracted wiring; no estimated wire load in rx_fe), each corner:
+* stand (the slicer resized for its extracted wiring, clk_buf's 22/44 um stages; no estimated wire load
+* in rx_fe), each corner:
 *   extracted layout (build/gds/rx_fe.gds of `make layout`; `signoff sim signoff/rx_fe.toml decide
 *   --corner CORNER`):
 *   corner          decision_ps  e_rise  e_fall  o_rise  o_fall  |pad - vref| (mV)
-*   tt_025C_1v80       245.8     245.7   245.8   242.9   242.4   9.84 .. 10.03
-*   ss_125C_1v71       333.2     330.5   333.2   325.8   327.1   9.87 .. 10.03
-*   ff_n40C_1v89       186.4     186.4   183.2   184.8   181.6   9.85 .. 10.02
+*   tt_025C_1v80       243.5     243.5   243.5   241.7   240.4   9.84 .. 10.04
+*   ss_125C_1v71       330.4     327.0   330.4   324.8   324.8   9.85 .. 10.05
+*   ff_n40C_1v89       185.5     185.5   181.8   183.9   180.1   9.85 .. 10.03
 *   schematic (the same runs with --schematic):
-*   tt_025C_1v80       155.0     150.7   155.0   149.3   153.8   9.89 .. 10.00
-*   ss_125C_1v71       209.1     200.2   209.1   197.2   206.4   9.90 .. 10.00
-*   ff_n40C_1v89       106.4     105.7   106.4   105.3   106.0   9.89 .. 9.99
-*   The extraction adds 59 .. 75 % (its wiring: about 11.5 fF on each slicer's xn and xp, 10 fF on outn,
-*   7 fF on sn and sp, 13.7 fF on each clock pin; cells/rx_fe.spice's header).
+*   tt_025C_1v80       153.8     149.6   153.8   148.0   152.4   9.89 .. 10.00
+*   ss_125C_1v71       207.1     198.2   207.1   195.6   204.7   9.89 .. 10.01
+*   ff_n40C_1v89       105.9     105.3   105.9   104.8   105.4   9.89 .. 9.99
+*   The extraction adds 58 .. 75 % (its wiring: about 11.5 fF on each slicer's xn and xp, 10 fF on outn,
+*   7 fF on sn and sp, 13.1 fF on each clock pin; cells/rx_fe.spice's header). With clk_buf's earlier
+*   14/28 um stages and without the other front ends' clock wiring: extracted 245.8 / 333.2 / 186.4 ps,
+*   schematic 155.0 / 209.1 / 106.4 ps.
 *   Before, with the first drawing and the slicer's first sizes: schematic 169.2 / 224.4 / 126.9 ps (its
 *   rx_fe then carried 10 fF estimates on q_e and q_o beside the bench's own 10 fF), extracted 371.7 ps at
 *   tt, no value at ss (slicer E's latch never fell: the clocks kicked the preamp's outputs unequally) and
 *   247.1 ps at ff (failure note rx_fe-extracted-decision-time).
-*   clk_e's second rising edge (the first run): 2.22 ns (tt), 2.47 ns (ss), 2.02 ns (ff); the pad crosses
+*   clk_e's second rising edge (the first run): 2.25 ns (tt), 2.51 ns (ss), 2.05 ns (ff); the pad crosses
 *   vref about 290 ps before each clk_e edge (the 75 ohm and pad capacitance add about 10 ps).
 * ---------------------------------------------------------------------------------------------------
 
@@ -162,6 +166,11 @@ xlde6 clk_e clk_o vdd_c 0 des8_clocks
 xlde7 clk_e clk_o vdd_c 0 des8_clocks
 xlde8 clk_e clk_o vdd_c 0 des8_clocks
 xldv clk_e 0 ldv vdd_c 0 des_div
+* the wiring inside the byte's other seven drawn rx_fe on each clock (13.1 fF a clock pin, their
+* extraction's figure from `signoff extract signoff/rx_fe.toml rx_fe`; the load slicers above are the
+* schematic rx_sa, which has none; the strobe's dummy slicers are schematic in the lane too)
+cw_fe_clk_e clk_e 0 92f
+cw_fe_clk_o clk_o 0 92f
 
 *** DUT
 xdut pad vref clk_e clk_o nbias q_e q_o vdd_fe 0 rx_fe

@@ -17,8 +17,8 @@
 *           3.2 fF of wiring in the drawn cell (extracted, Layout below).
 *   vref    from vref_dac6; 17.9 .. 19.0 fF at 1 GHz (rx_preamp, schematic), and 3.2 fF of wiring.
 *   clk_e, clk_o  from clk_buf; one rx_sa clock input each, 18.4 .. 18.6 fF of devices (rx_sa's
-*           header, schematic), and 13.7 fF of wiring each in the drawn cell (extracted): about 32 fF
-*           a clock. clk_buf's header still counts 11.0 .. 11.3 fF a slicer and no wiring inside rx_fe.
+*           header, schematic), and 13.1 fF of wiring each in the drawn cell (extracted): about 31.6 fF
+*           a clock (clk_buf's header counts this load).
 *   nbias   from rx_bias (one a lane); one tail gate, 80 um x 0.5 um, and 11.6 fF of wiring.
 *   q_e, q_o  to des8 (its input inverter, 0.42 / 0.64 um, on each; the block benches load them with
 *             des8's input stage, benches/loads/des8_input.spice); the route to des8 is outside the
@@ -39,28 +39,33 @@
 *   (layout/rx_fe.py) and its extraction carries the wiring inside it.
 *
 * Layout: drawn by layout/rx_fe.py (klayout.db; `make layout` writes build/gds/rx_fe.gds),
-*   54.5 x 38.0 um (2070.8 um2). Checked by signoff/rx_fe.toml: Magic and KLayout DRC clean, netgen
-*   LVS 67 devices and 9 ports matched (the drc and lvs checks of signoff/rx_fe.toml on these cells;
-*   not rerun with this header). Extracted capacitance of the main nets (`signoff extract
+*   55.8 x 38.0 um (2118.5 um2), 250.1 fF of wiring in all (`signoff run signoff/rx_fe.toml --only
+*   drc,lvs,pex`: Magic and KLayout DRC clean, netgen LVS 67 devices and 9 ports matched, Magic's
+*   extraction, capacitance only). The floor plan puts slicer E upside down under slicer O, so that
+*   both slicers' inputs lie next to the preamp's outputs and each clock enters next to its slicer's
+*   clock track (layout/rx_fe.py). Extracted capacitance of the main nets (`signoff extract
 *   signoff/rx_fe.toml rx_fe` after `make layout`; build/extracted/rx_fe.spice, each net's C lines
 *   summed, to the rails and to every other net; fF):
-*     preamp: pa_p 14.6, pa_n 17.7, its tail 19.1, nbias 11.6, pad 3.2, vref 3.2;
+*     preamp: pa_p 12.8, pa_n 16.3 (of it 4.0 between the two), its tail 19.1, nbias 11.6, pad 3.2,
+*       vref 3.2;
 *     each slicer (E and O alike): xn 11.7, xp 11.4, sn 7.4, sp 6.9, ts 6.9, bn 5.4, bp 4.6,
-*       outn (sa_e_n, sa_o_n) 9.9, outp (sa_e_p, sa_o_p) 6.6, its clock (clk_e, clk_o) 13.7;
-*     each latch: q (q_e, q_o) 6.7, qb 3.1, ri 3.4.
+*       outn (sa_e_n, sa_o_n) 9.9, outp (sa_e_p, sa_o_p) 6.6, its clock (clk_e, clk_o) 13.1;
+*     each latch: q (q_e, q_o) 6.7, qb 3.1, ri 3.5.
 *   Each clock couples 0.072 fF onto pa_p and 0.072 fF onto pa_n (equal to 0.1 aF; unequal coupling
 *   kicked the preamp's outputs in an earlier drawing, failure note rx_fe-extracted-decision-time).
 *   The decide bench (benches/decide.spice: 10 mV around vref at the pad, the real vref_dac6, stb_trim
 *   and clk_buf with the byte's clock load, q_e and q_o loaded by des8's input stage and their route;
-*   16 decisions a corner, each flipping its latch), `signoff sim -j 3 signoff/rx_fe.toml decide
-*   --corner tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89` (worst of both slicers and both signs):
+*   16 decisions a corner, each flipping its latch), `signoff sim signoff/rx_fe.toml decide --corner
+*   CORNER` at each corner (worst of both slicers and both signs):
 *   corner  extracted layout   schematic (--schematic)   schematic of the cells before the slicer's
 *                                                        resize, with their wire estimates
-*   tt      245.8 ps           155.0 ps                  169.2 ps
-*   ss      333.2 ps           209.1 ps                  224.4 ps
-*   ff      186.4 ps           106.4 ps                  126.9 ps
-*   Met: the decision_time row (at most 350 ps) at ss on the extracted layout, 333.2 ps. The cell
-*   before the resize, extracted, missed it (rx_sa's header, failure note
+*   tt      243.5 ps           153.8 ps                  169.2 ps
+*   ss      330.4 ps           207.1 ps                  224.4 ps
+*   ff      185.5 ps           105.9 ps                  126.9 ps
+*   (with clk_buf's 22/44 um stages and the other front ends' clock wiring on the bench's clocks;
+*   before those, 245.8 / 333.2 / 186.4 and 155.0 / 209.1 / 106.4 ps.)
+*   Met: the decision_time row (at most 350 ps) at every corner on the extracted layout, 330.4 ps at
+*   ss. The cell before the resize, extracted, missed it (rx_sa's header, failure note
 *   rx_fe-extracted-decision-time).
 *
 * Measured (the block benches on the schematic, the devices alone: no wire estimate is left in the

@@ -27,10 +27,10 @@
 * Ports (order of the block list): inp inn clk outp outn vdd vss
 *   inp, inn  from rx_preamp's outp and outn, common mode about VDD - 0.4 V (1.28 .. 1.47 V).
 *   clk       1 GHz, 50% duty, from the byte-wide clock buffer; input 18.4 .. 18.6 fF of the devices
-*             (rx_sa_tb below), and in the drawn rx_fe about 13.7 fF of the clock's wiring on top
+*             (rx_sa_tb below), and in the drawn rx_fe about 13.1 fF of the clock's wiring on top
 *             (extracted, rx_fe's header). That is more than the 15 fF first budgeted for a slicer's
-*             clock (clk_buf's earlier 20/40 um stages were sized for it); clk_buf's header still
-*             counts 11.0 .. 11.3 fF a slicer.
+*             clock; clk_buf was resized for the byte's load that this makes (its header: about
+*             420 fF a side, 22/44 um output stages).
 *   outp, outn  to rx_sr.
 *   vdd       1.71 .. 1.89 V; vss ground. nfet bodies on vss, pfet bodies on vdd.
 *
@@ -49,10 +49,10 @@
 *   ss_125C_1v71`, the layout and sizes of each step; intermediate steps not kept). Before the resize
 *   the extracted cell missed the decision_time row (at most 350 ps; failure note
 *   rx_fe-extracted-decision-time); the steps below, in this order, took it at ss from 399 ps to
-*   381, 356, 339 and 333 ps. As built, the same bench on the extracted layout gives 245.8 ps (tt),
-*   333.2 ps (ss) and 186.4 ps (ff) (`signoff sim -j 3 signoff/rx_fe.toml decide --corner
-*   tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89`, 16 decisions a corner, each flipping its latch); on
-*   the schematic (--schematic) 155.0 / 209.1 / 106.4 ps.
+*   381, 356, 339 and 333 ps. As built, with the floor plan's short clock and input wires and clk_buf
+*   resized, the same bench on the extracted layout gives 243.5 ps (tt), 330.4 ps (ss) and 185.5 ps
+*   (ff) (`signoff sim signoff/rx_fe.toml decide --corner CORNER`, 16 decisions a corner, each
+*   flipping its latch); on the schematic (--schematic) 153.8 / 207.1 / 105.9 ps.
 *   xm1, xm2: nfet_01v8, w = 4 um, l = 0.15 um (unchanged by the resize). The input common mode
 *        (1.30 V or more) leaves Vgs - Vt of about 0.8 V at the start of evaluation, so a standard-Vt
 *        pair is fast enough.
@@ -160,8 +160,8 @@
 *   -5.99 mV (ff).
 *   Met: clk -> q at most 250 ps at ss with 10 mV at the slicer (rx_sr's header): 229.5 ps (rise),
 *   233.8 ps (fall); hysteresis under 1 mV at every corner.
-*   Not met: the clock input (18.4 .. 18.6 fF) is over the 15 fF first budgeted (Ports, above;
-*   failure note rx_sa-clock-load-resize).
+*   Over its first budget: the clock input (18.4 .. 18.6 fF) against the 15 fF first budgeted; clk_buf
+*   was resized for it (Ports, above; failure note rx_sa-clock-load-resize).
 
 .subckt rx_sa inp inn clk outp outn vdd vss
 * clocked tail

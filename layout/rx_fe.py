@@ -70,31 +70,39 @@ def draw(layout):
     top = kit.Drawing(layout, NAME)
     d = top
     # ---- placement ----
+    # Slicer E is the flipped one (its pfets and clock track at the bottom edge, its nfets and inputs at
+    # the middle), slicer O the upright one above it (nfets and inputs at the middle, pfets and clock at
+    # the top edge): the inputs of both slicers meet near the preamp's outputs, and each clock enters the
+    # cell next to its own slicer's clock track.
     pb = pre.d.bbox()
-    P = d.place(pre.d, -pb[0], -pb[1])
-    pre_box = P.bbox()
     sab = sa.d.bbox()
-    xs = pre_box[2] + GAP_PRE - sab[0]
-    E = d.place(sa.d, xs, -sab[1])
-    e_box = E.bbox()
-    # latches: their s and r tracks level with the slicers' outn and outp tracks (straight met3 wires)
     srb = sr.d.bbox()
-    xl = e_box[2] + GAP_SR - srb[0]
+    xs = (pb[2] - pb[0]) + GAP_PRE - sab[0]
+    xl = xs + sab[2] + GAP_SR - srb[0]
+    # latches: their s and r tracks level with the slicers' outn and outp tracks (straight met3 wires)
     dy_e = sa.ports["outn"][1] - sr.ports["s"][1]
-    # slicer O: flipped, its bottom GAP_HALF above slicer E's top, or more where the latches reach
-    # higher than the slicers (the two latches' rings then GAP_HALF apart)
-    gap = GAP_HALF + max(0.0, 2 * ((dy_e + srb[3]) - sab[3]))
-    o_dy = e_box[3] + gap + sab[3]
-    O = d.place(sa.d, xs, o_dy, flip=True)
-    o_box = O.bbox()
     assert abs((sa.ports["outp"][1] - sa.ports["outn"][1]) - (sr.ports["r"][1] - sr.ports["s"][1])) < 1e-6
-    LE = d.place(sr.d, xl, E.dy + dy_e)
-    LO = d.place(sr.d, xl, O.dy - dy_e, flip=True)
+    # the two halves meet at their substrate rings (GAP_HALF apart), further where a latch so placed
+    # reaches below its slicer's nfet-side edge
+    reach = max(0.0, sab[1] - (dy_e + srb[1]))
+    gap = GAP_HALF + 2 * reach
+    mid = sab[3] - sab[1]                                  # slicer E's nfet-side edge, from y = 0
+    E = d.place(sa.d, xs, sab[3], flip=True)               # E spans 0 .. mid
+    O = d.place(sa.d, xs, mid + gap - sab[1])              # O spans mid + gap .. mid + gap + its height
+    e_box, o_box = E.bbox(), O.bbox()
+    LE = d.place(sr.d, xl, E.dy - dy_e, flip=True)
+    LO = d.place(sr.d, xl, O.dy + dy_e)
     le_box, lo_box = LE.bbox(), LO.bbox()
+    # the preamp: its outputs' tracks level with the middle of the slicers' inputs, inside the cell's height
+    inputs = [S.pt(sa.ports[p])[1] for S in (E, O) for p in ("inp", "inn")]
+    outs = [pre.ports[p][1] for p in ("outp", "outn")]
+    dy_p = (min(inputs) + max(inputs)) / 2 - (min(outs) + max(outs)) / 2
+    dy_p = min(max(dy_p, min(e_box[1], le_box[1]) - pb[1]), max(o_box[3], lo_box[3]) - pb[3])
+    P = d.place(pre.d, -pb[0], kit.snap(dy_p))
+    pre_box = P.bbox()
     right = le_box[2]
     top_y = max(o_box[3], pre_box[3], lo_box[3])
     bot_y = min(e_box[1], pre_box[1], le_box[1])
-
     # ---- preamp to slicers: pa_p (preamp outp) -> inp, pa_n (outn) -> inn; nothing else in this gap ----
     col = dict(pa_p=pre_box[2] + 0.8, pa_n=pre_box[2] + 2.4)     # met2 verticals, 1.3 um apart
 
@@ -150,41 +158,44 @@ def draw(layout):
     def bridge_x(x1, x2, y):
         d.hwire(M1, x1, x2, y, 0.6)
 
-    # the preamp ring's right side to each slicer ring's left side: at slicer E's lowest row, and for
-    # slicer O 1.5 um below the preamp's top (where both rings' sides run)
-    bridge_x(pre_box[2] - 0.3, e_box[0] + 0.3, E.y(sa.vss_y))
+    # the preamp ring's right side to each slicer ring's left side, 1.5 um inside the preamp's height
+    bridge_x(pre_box[2] - 0.3, e_box[0] + 0.3, pre_box[1] + 1.5)
     bridge_x(pre_box[2] - 0.3, o_box[0] + 0.3, pre_box[3] - 1.5)
     # slicer rings to latch rings (at the latches' substrate ring rows)
     for S, L in ((E, LE), (O, LO)):
         bridge_x(S.bbox()[2] - 0.3, L.bbox()[0] + 0.3, L.y(sr.vss_y))
-    # slicer E to slicer O and latch E to latch O across the gap between the halves
-    for A, B in ((e_box, o_box), (le_box, lo_box)):
-        d.rect(M1, A[0] + 0.4, A[3] - 0.2, A[2] - 0.4, B[1] + 0.2)
+    # slicer E to slicer O across the gap between the halves (their nfet-side rings face each other)
+    d.rect(M1, e_box[0] + 0.4, e_box[3] - 0.2, e_box[2] - 0.4, o_box[1] + 0.2)
     d.label(M1, "vss", (e_box[0] + e_box[2]) / 2, E.y(sa.vss_y))
 
-    # ---- vdd: a met4 strap over the four well-tie rows next to the middle, stacks onto them ----
-    ye, yo = E.y(sa.vdd_y), O.y(sa.vdd_y)
-    strap_x1, strap_x2 = pre_box[0] + 1.0, le_box[0] + 0.6
-    d.rect(M4, strap_x1, ye - 0.5, strap_x2, yo + 0.5)
+    # ---- vdd: a met4 strap along the bottom edge over slicer E's and latch E's well ties, one along the
+    # top edge over slicer O's and latch O's, stacks onto the ties, the preamp's strip to the top strap,
+    # and a met4 spine at the right edge joining the two straps ----
     for S, Lc in ((E, LE), (O, LO)):
         for cell, pl in ((sa, S), (sr, Lc)):
             for x in cell.tap_points():
                 d.stack(pl.pt((x, cell.vdd_y))[0], pl.y(cell.vdd_y))
-    # the latches' well ties lie at their own height: a strap piece over the latches' span alone
-    yle, ylo = LE.y(sr.vdd_y), LO.y(sr.vdd_y)
-    d.rect(M4, le_box[0] + 0.3, min(yle, ylo) - 0.5, right - 0.5, max(yle, ylo) + 0.5)
-    # the preamp's vdd strip (its resistors' top heads) to the strap by a met4 wire down over the preamp
+    spine_x = right + 0.8
+    for S, Lc in ((E, LE), (O, LO)):
+        ys, yl = S.y(sa.vdd_y), Lc.y(sr.vdd_y)
+        sb, lb = S.bbox(), Lc.bbox()
+        d.rect(M4, sb[0] + 0.3, ys - 0.5, sb[2] - 0.3, ys + 0.5)
+        d.rect(M4, lb[0] + 0.3, yl - 0.5, spine_x + 0.5, yl + 0.5)
+        # across the gap between slicer and latch, from the slicer's strap to the latch's
+        d.rect(M4, sb[2] - 0.8, min(ys, yl) - 0.5, lb[0] + 0.8, max(ys, yl) + 0.5)
+    ylo, yle = LO.y(sr.vdd_y), LE.y(sr.vdd_y)
+    d.vwire(M4, spine_x, yle, ylo, 1.0)
+    # the preamp's vdd strip (its resistors' top heads) up to slicer O's strap
     vx1, vx2, vy = pre.vdd_strip
     vy = P.y(vy)
     vxa, vxb = P.pt((vx1, 0))[0], P.pt((vx2, 0))[0]
     for x in kit.spread(vxa, vxb, 1.0):
         d.stack(x, vy)
-    mid = (vxa + vxb) / 2
-    d.rect(M4, vxa, vy - 0.3, vxb, vy + 0.3)
-    d.vwire(M4, mid, vy, ye, 1.0)
-    d.hwire(M4, min(mid - 0.5, strap_x1), strap_x1 + 0.5, ye, 1.0)
-    d.label(M4, "vdd", (strap_x1 + strap_x2) / 2, (ye + yo) / 2)
-    d.rect(kit.BOUNDARY, pre_box[0], bot_y, right, top_y)
+    yo = O.y(sa.vdd_y)
+    d.rect(M4, vxa - 0.3, vy - 0.3, vxb + 0.3, vy + 0.3)
+    d.rect(M4, vxb - 0.5, vy, o_box[0] + 0.8, yo + 0.5)
+    d.label(M4, "vdd", (o_box[0] + o_box[2]) / 2, yo)
+    d.rect(kit.BOUNDARY, pre_box[0], bot_y, spine_x + 0.5, top_y)
     return top
 
 

@@ -149,7 +149,9 @@ wall time side by side. [docs/lane-runtime.md](docs/lane-runtime.md) says where 
 
 The project needs these tools on PATH, which it does not install: `ngspice` (45), `signoff` (the
 project's sign-off command), Icarus Verilog (`iverilog`, `vvp`; .ci/run installs Debian's package where
-it is missing), Python 3.11 with pip, and the SKY130 kit under `$PDK_ROOT/sky130A`. `make check-tools`
+it is missing), Python 3.11 with pip and the klayout module (the machine's `$PYTHON_EXE` has it, and python3 finds
+it too; the layout script and its tests import it), and the SKY130 kit under `$PDK_ROOT/sky130A`; signoff
+brings Magic, netgen and KLayout's DRC deck for the drawn block. `make check-tools`
 checks them and prints their versions; it fails naming the first one that is missing. `signoff` judges
 what the project built; its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
@@ -157,16 +159,22 @@ what the project built; its last line is the verdict, and only `SIGNOFF PASS` is
                   # training on it, PRBS7 through the transistor lane on the trained codes, bits compared
     make test     # installs the pinned Python packages, then the project's tests: python3 -m pytest -q tests
 
-`make lane` runs `signoff sim signoff/celsi.toml lane --corner tt_025C_1v80` and keeps its exit status;
+`make lane` draws the receiver front end (`make layout`: layout/rx_fe.py through `$PYTHON_EXE`, the
+Python that has the klayout module, into build/gds/rx_fe.gds), then runs `signoff sim signoff/celsi.toml
+lane --corner tt_025C_1v80` and keeps its exit status;
 it takes about 21 minutes on two cores, about 3 GB each (one such run on this machine, on the lane code of
 commit b2c46cd, schematic: 200 s of block runs and training, then the lane's two parts side by side for
 1049 s, 2083 s of ngspice CPU; a run of 07071b1, with the rebuilt slicer before its output reset pfets,
-took 234 s and 1083 s). `.ci/run` is what CI runs on a clean clone: it installs
-what it uses, runs `make test`, then `signoff run -j 6 signoff/celsi.toml` whole (every bench at every
-corner it names, the 30 mismatch samples of the offset bench, the three planted faults), on the locked
-limits as committed (`make lock` refreshes them from ../shared/lock), and prints signoff/pending.
-Other targets: `make plots` remakes docs/img, `make lane-standins` runs the lane deck on the behavioural
-stand-ins of benches/standins (never a sign-off), `make signoff` runs signoff whole. A block deck of
+took 234 s and 1083 s; these runs were of the schematic front end). `.ci/run` is what CI runs on a
+clean clone: it installs what it uses, runs `make test`, draws the layout (`make layout`), then
+`signoff run -j 6 signoff/rx_fe.toml` (DRC, LVS, extraction and the decide bench at three corners, and
+the layout fault) and `signoff run -j 6 signoff/celsi.toml` (every bench at every corner it names, the
+30 mismatch samples of the offset bench, the three planted faults), both whole, on the locked limits as
+committed (`make lock` refreshes them from ../shared/lock); it fails if either fails, and prints
+signoff/pending.
+Other targets: `make plots` remakes docs/img (the layout PNG from the GDS too), `make lane-standins` runs
+the lane deck on the behavioural stand-ins of benches/standins (never a sign-off), `make signoff` draws
+the layout and runs signoff whole on both configurations. A block deck of
 benches/blocks runs alone as `python3 -m celsi.ngspice DECK --header HEADER --out FOLDER`, HEADER a
 header.spice that signoff wrote at the corner: a `signoff sim` run of a command bench (blocks or lane)
 leaves one in its corner's folder, spec/BENCH/CORNER/header.spice (a deck bench's holds its header inside
@@ -216,19 +224,19 @@ about its cross-coupled pair; the preamp's outputs alone in the gap beside it, t
 the bottom edge, clk_o from the top, equal in length) in the gap between the slicers and the latches;
 each latch level with its slicer's outputs, joined by straight wires; p+ substrate rings round every
 part and n+ well ties round every pfet row, one vss; one met4 vdd strap between the halves.
-54.5 x 38.0 um, 2071 um2, 250 fF of extracted wiring in all (`signoff run signoff/rx_fe.toml --only
+55.8 x 38.0 um, 2119 um2, 250 fF of extracted wiring in all (`signoff run signoff/rx_fe.toml --only
 drc,lvs,pex`; DRC clean in both decks, LVS 67 devices and 9 ports); the wiring of the main nets is in
 cells/rx_fe.spice's header.
 
-The extraction moved the decision time (the specification's row, at most 350 ps) by 59 to 75 %: the
+The extraction moved the decision time (the specification's row, at most 350 ps) by 58 to 75 %: the
 slicer's regenerating nodes carry about 11.5 fF of wiring each against the 1 fF once estimated, and the
 slicer was resized for it (failure note rx_fe-extracted-decision-time, which also tells how a first
 drawing's clock wires beside the preamp's outputs lost slicer E's decisions at ss):
 
 | decide (ps, worst of both slicers and signs, 16 decisions) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| schematic (`signoff sim signoff/rx_fe.toml decide --corner C --schematic`) | 155.0 | 209.1 | 106.4 |
-| extracted layout (the same without --schematic) | 245.8 | 333.2 | 186.4 |
+| schematic (`signoff sim signoff/rx_fe.toml decide --corner C --schematic`) | 153.8 | 207.1 | 105.9 |
+| extracted layout (the same without --schematic) | 243.5 | 330.4 | 185.5 |
 
 <!-- drawn results: begin -->
 <!-- drawn results: end -->
@@ -269,16 +277,18 @@ docs/attempts/sample_offset.md, with its best figures) and stands in signoff/pen
 | Folder | What is in it |
 |---|---|
 | cells/ | one transistor block a file, each with its topology, currents and the reason for each size; dff_tspc and dff_ms are the flip-flops of ser_retime and of des8 |
+| layout/ | the drawn receiver front end: rx_fe.py (the top cell and its wiring) over rx_preamp.py, rx_sa.py and rx_sr.py, kit.py (the kit's layers, the rules kept, the shapes every device is built from), plot.py (the layout PNG) |
 | lane/ | the levels above the leaves: a data bit's transmit and receive sides, the strobe's |
 | channel/ | chan_3mm, the 3 mm interposer line between its two neighbours, and its derivation (README) |
 | rtl/ | the logic, synthesisable SystemVerilog, one module a file (docs/logic.md: registers, training, crossing, latency) |
 | benches/ | the lane deck (lane.spice), the trim and offset decks, the model's block runs (model/), block decks (blocks/), loads that several benches share (loads/), the cocotb bench around the model (cocotb/), the behavioural stand-ins (standins/) |
 | celsi/ | the bench commands (lane, blocks, logic_bench), the block runs and the link model (blockruns, params, model), training, the measurements (PRBS compare, eye, latency, energy, trim, DAC), ngspice runner with the commands' input checks (corner headers and signoff's environment against the locked corners), plots, datasheet table |
-| signoff/ | the sign-off configuration, the locked limits (copies), and pending: what is not met or not built |
+| signoff/ | the sign-off configurations (celsi.toml for the lane, rx_fe.toml for the drawn front end), the locked limits (copies), and pending: what is not met or not built |
 | docs/ | the model, the logic, the strobe trim, runtime, design failures met on the way (failures/), attempts at rows not met (attempts/), plots (img/) |
 | tests/ | pytest cases of known answers for every measurement, and every command on bad input (test_commands); cases/ holds the project's test inputs, faults/ the planted test bugs |
 
 ## Python packages
 
 requirements.txt pins numpy, scipy, matplotlib, pytest and cocotb (2.1.0), each as served by PyPI;
-`make setup` installs them.
+`make setup` installs them. The klayout module (layout/, tests/test_layout.py, layout/plot.py) is the machine's
+(0.30.12 under /opt/eda), not installed from a registry.

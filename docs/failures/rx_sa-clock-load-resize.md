@@ -13,9 +13,13 @@ of xn and xp from 0.5 to 1.5 um and of sn and sp from 0.42 to 1.0 um, the output
 back by the next edge at ss, and with the smaller tail the decision time missed its row (rx_sa's
 header). The clock load was the price, and the budget was not kept.
 
-**Fix.** Open. The decide bench carries the resized slicers on the real clk_buf (the other eight a side
-as schematics, without their 13.7 fF of wiring inside their rx_fe) and meets its row on the extracted
-cell (333.2 ps at ss, 350 ps allowed). clk_buf's sizing and its header's load figure (about 215 fF a
-side) were not rechecked against the new load (nine slicers of 18.5 fF and eight rx_fe clock wires of
-13.7 fF a side: about 410 fF with des8, des_div, the byte's wire and the drains):
-benches/blocks/stb_path.spice and the lane were not run with the resized slicer.
+**Fix.** The clock budget was raised to what the drawn byte needs, and clk_buf was resized for it: the
+decide bench now carries the wiring of the other seven drawn front ends on each clock (92 fF a side,
+13.1 fF a pin from the extraction after the floor plan put the clocks beside their slicers), and
+clk_buf's output stages went from 14/28 to 22/44 um (e1 and the transmission gate 5/10 -> 8/16 um) for
+its load of about 420 fF a side. At rx_fe's clock pin at trim code 31 the 10 .. 90 % rise went from
+178 / 206 ps to 121 / 143 ps (tt / ss), and the extracted front end's decision time from 249.1 / 338.2
+to 243.5 / 330.4 ps (`signoff sim signoff/rx_fe.toml decide --corner CORNER`). The trim's rows at ss
+were rerun with the larger clk_buf on its output (figures in the README's table, from the CI run that it
+names); benches/blocks/stb_path.spice was not rerun (the lane's block runs measure the strobe path as
+it stands, and the model carries their figures).
