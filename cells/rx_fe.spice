@@ -14,7 +14,7 @@
 *
 * Ports (order of the block list): pad vref clk_e clk_o nbias q_e q_o vdd vss
 *   pad     from the microbump pad and rx_term; 15.3 .. 15.9 fF at 1 GHz (rx_preamp, schematic), and
-*           3.2 fF of wiring in the drawn cell (extracted, Layout below).
+*           3.3 fF of wiring in the drawn cell (extracted, Layout below).
 *   vref    from vref_dac6; 17.9 .. 19.0 fF at 1 GHz (rx_preamp, schematic), and 3.2 fF of wiring.
 *   clk_e, clk_o  from clk_buf; one rx_sa clock input each, 18.4 .. 18.6 fF of devices (rx_sa's
 *           header, schematic), and 13.1 fF of wiring each in the drawn cell (extracted): about 31.6 fF
@@ -39,20 +39,26 @@
 *   (layout/rx_fe.py) and its extraction carries the wiring inside it.
 *
 * Layout: drawn by layout/rx_fe.py (klayout.db; `make layout` writes build/gds/rx_fe.gds),
-*   55.8 x 38.0 um (2118.5 um2), 250.1 fF of wiring in all (`signoff run signoff/rx_fe.toml --only
+*   55.8 x 38.0 um (2118.5 um2), 247.8 fF of wiring in all (`signoff run signoff/rx_fe.toml --only
 *   drc,lvs,pex`: Magic and KLayout DRC clean, netgen LVS 67 devices and 9 ports matched, Magic's
 *   extraction, capacitance only). The floor plan puts slicer E upside down under slicer O, so that
 *   both slicers' inputs lie next to the preamp's outputs and each clock enters next to its slicer's
 *   clock track (layout/rx_fe.py). Extracted capacitance of the main nets (`signoff extract
 *   signoff/rx_fe.toml rx_fe` after `make layout`; build/extracted/rx_fe.spice, each net's C lines
 *   summed, to the rails and to every other net; fF):
-*     preamp: pa_p 12.8, pa_n 16.3 (of it 4.0 between the two), its tail 19.1, nbias 11.6, pad 3.2,
+*     preamp: pa_p 12.6, pa_n 15.6 (of it 3.6 between the two), its tail 19.1, nbias 11.6, pad 3.3,
 *       vref 3.2;
 *     each slicer (E and O alike): xn 11.7, xp 11.4, sn 7.4, sp 6.9, ts 6.9, bn 5.4, bp 4.6,
 *       outn (sa_e_n, sa_o_n) 9.9, outp (sa_e_p, sa_o_p) 6.6, its clock (clk_e, clk_o) 13.1;
 *     each latch: q (q_e, q_o) 6.7, qb 3.1, ri 3.5.
-*   Each clock couples 0.072 fF onto pa_p and 0.072 fF onto pa_n (equal to 0.1 aF; unequal coupling
-*   kicked the preamp's outputs in an earlier drawing, failure note rx_fe-extracted-decision-time).
+*   Each clock couples 0.072 fF onto pa_p and 0.072 fF onto pa_n (0.5 aF apart, against 0.28 .. 0.45 fF
+*   in an earlier drawing whose unequal coupling kicked the preamp's outputs, failure note
+*   rx_fe-extracted-decision-time). The preamp's AC bandwidth in the drawn cell (benches/model/pa_ac
+*   on the extracted netlist at ss_125C_1v71, slicers in reset; a plain ngspice run of that block run's
+*   deck): 1.45 GHz, against 2.66 GHz on the schematic (the lane's blocks run, --schematic): the
+*   outputs' wiring, about 13 .. 16 fF a side, of it 3.6 fF between them, weighs as much as the slicers'
+*   inputs. Taking the two outputs' tracks apart in the preamp and moving its loads next to the
+*   outputs' ends took it from 1.41 to 1.45 GHz (the same run).
 *   The decide bench (benches/decide.spice: 10 mV around vref at the pad, the real vref_dac6, stb_trim
 *   and clk_buf with the byte's clock load, q_e and q_o loaded by des8's input stage and their route;
 *   16 decisions a corner, each flipping its latch), `signoff sim signoff/rx_fe.toml decide --corner

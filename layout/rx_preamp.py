@@ -5,9 +5,11 @@ of 5 um at l = 0.5, its gate bar below, sources down to the ring, drains up to t
 lower channel (tracks tail, inn); the input pair xm1 / xm2 (lvt, 4 fingers of 3.5 um each) in one
 diffusion, common-centroid in the order A A B B B B A A (A = xm1, the pad's side; B = xm2, vref's),
 each side's two neighbouring fingers sharing a drain strip and every strip between sides a shared
-source on the tail; the upper channel (tracks inp, outn, outp); then the two P+ poly load resistors
-xr1 (left, outn) and xr2 (right, outp), side by side and outside the pair's span so that their heads'
-wires meet no drain wire, each 1 um wide with a 9.1 um body, their top heads on one vdd met1 strip.
+source on the tail; the upper channel (tracks outn, inp, outp: the pad's track between the two outputs,
+so that they do not run side by side); then the two P+ poly load resistors xr1 (outn) and xr2 (outp),
+side by side right of the pair (towards the outputs' ends at the right edge, and outside the pair's
+span so that their heads' wires meet no drain wire), each at its schematic size (1 um wide, a 9.1 um
+body), their top heads on one vdd met1 strip.
 Ports (met3 labels at the track ends): inp inn nbias (left) outp outn (right); vss on the ring's met1,
 vdd on the resistors' met1 strip.
 """
@@ -36,15 +38,18 @@ def draw(layout):
     px0 = kit.snap((tail.x + tail.x2) / 2 - pw / 2)
     py0 = inn_track + 0.7 + 0.35 + 0.33 + 0.1
     pair = Pair(d, px0, py0, kit.snap(wi / pat.count("A")), li_, pat, lvt=True)
-    inp_track = pair.y2 + 0.34 + 0.33 + 0.65
-    outn_track = inp_track + 0.7
-    outp_track = outn_track + 0.7
+    # outn and outp with the pad's track between them (not side by side: their coupling counts twice
+    # against the preamp's difference)
+    outn_track = pair.y2 + 0.34 + 0.33 + 0.65
+    inp_track = outn_track + 0.7
+    outp_track = inp_track + 0.7
     # the load resistors, outside the pair's span
     ry = outp_track + 0.6 + PolyRes.HEAD
     rw, rl, _ = S["xr1"]
     assert S["xr2"] == S["xr1"], "the two load resistors differ in the schematic"
-    r1 = PolyRes(d, px0 - 2.0, ry, rw, rl)
-    r2 = PolyRes(d, pair.box_[2] + 1.2, ry, rw, rl)
+    # both loads right of the pair (towards the outputs' ends), 1.3 um apart (their rpm 0.84 apart)
+    r1 = PolyRes(d, pair.box_[2] + 1.0, ry, rw, rl)
+    r2 = PolyRes(d, pair.box_[2] + 1.0 + rw + 1.3, ry, rw, rl)
     nbias_track = tail.poly_box[1] - 0.6
     # ring
     x1 = min(tail.box()[0], r1.box[0]) - 0.4

@@ -224,7 +224,7 @@ about its cross-coupled pair; the preamp's outputs alone in the gap beside it, t
 the bottom edge, clk_o from the top, equal in length) in the gap between the slicers and the latches;
 each latch level with its slicer's outputs, joined by straight wires; p+ substrate rings round every
 part and n+ well ties round every pfet row, one vss; one met4 vdd strap between the halves.
-55.8 x 38.0 um, 2119 um2, 250 fF of extracted wiring in all (`signoff run signoff/rx_fe.toml --only
+55.8 x 38.0 um, 2119 um2, 248 fF of extracted wiring in all (`signoff run signoff/rx_fe.toml --only
 drc,lvs,pex`; DRC clean in both decks, LVS 67 devices and 9 ports); the wiring of the main nets is in
 cells/rx_fe.spice's header.
 
