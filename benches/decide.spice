@@ -63,13 +63,13 @@ CELSI decide: the drawn receiver front end's decision time, each slicer and latc
 * Figures (ps; rise: q to 1; 16 decisions each, every one flipping its latch), of the cells as they
 * stand (the slicer resized for its extracted wiring, clk_buf's 22/44 um stages; no estimated wire load
 * in rx_fe), each corner:
-*   extracted layout (build/gds/rx_fe.gds of `make layout`; `signoff sim signoff/rx_fe.toml decide
-*   --corner CORNER`):
+*   extracted layout (build/gds/rx_fe.gds of `make layout`; the `.ci/run` of commit 1359da1 on a clean
+*   clone, `signoff run -j 6 signoff/rx_fe.toml`):
 *   corner          decision_ps  e_rise  e_fall  o_rise  o_fall  |pad - vref| (mV)
-*   tt_025C_1v80       243.5     243.5   243.5   241.7   240.4   9.84 .. 10.04
-*   ss_125C_1v71       330.4     327.0   330.4   324.8   324.8   9.85 .. 10.05
-*   ff_n40C_1v89       185.5     185.5   181.8   183.9   180.1   9.85 .. 10.03
-*   schematic (the same runs with --schematic):
+*   tt_025C_1v80       244.3     242.7   244.3   241.1   241.1   9.84 .. 10.04
+*   ss_125C_1v71       331.2     325.8   331.2   324.1   325.5   9.85 .. 10.05
+*   ff_n40C_1v89       184.9     184.9   182.4   183.5   180.7   9.85 .. 10.03
+*   schematic (`signoff sim signoff/rx_fe.toml decide --corner CORNER --schematic`):
 *   tt_025C_1v80       153.8     149.6   153.8   148.0   152.4   9.89 .. 10.00
 *   ss_125C_1v71       207.1     198.2   207.1   195.6   204.7   9.89 .. 10.01
 *   ff_n40C_1v89       105.9     105.3   105.9   104.8   105.4   9.89 .. 9.99

@@ -61,16 +61,17 @@
 *   outputs' ends took it from 1.41 to 1.45 GHz (the same run).
 *   The decide bench (benches/decide.spice: 10 mV around vref at the pad, the real vref_dac6, stb_trim
 *   and clk_buf with the byte's clock load, q_e and q_o loaded by des8's input stage and their route;
-*   16 decisions a corner, each flipping its latch), `signoff sim signoff/rx_fe.toml decide --corner
-*   CORNER` at each corner (worst of both slicers and both signs):
+*   16 decisions a corner, each flipping its latch; worst of both slicers and both signs): extracted
+*   from the `.ci/run` of commit 1359da1 (`signoff run -j 6 signoff/rx_fe.toml`), schematic from
+*   `signoff sim signoff/rx_fe.toml decide --corner CORNER --schematic`:
 *   corner  extracted layout   schematic (--schematic)   schematic of the cells before the slicer's
 *                                                        resize, with their wire estimates
-*   tt      243.5 ps           153.8 ps                  169.2 ps
-*   ss      330.4 ps           207.1 ps                  224.4 ps
-*   ff      185.5 ps           105.9 ps                  126.9 ps
+*   tt      244.3 ps           153.8 ps                  169.2 ps
+*   ss      331.2 ps           207.1 ps                  224.4 ps
+*   ff      184.9 ps           105.9 ps                  126.9 ps
 *   (with clk_buf's 22/44 um stages and the other front ends' clock wiring on the bench's clocks;
 *   before those, 245.8 / 333.2 / 186.4 and 155.0 / 209.1 / 106.4 ps.)
-*   Met: the decision_time row (at most 350 ps) at every corner on the extracted layout, 330.4 ps at
+*   Met: the decision_time row (at most 350 ps) at every corner on the extracted layout, 331.2 ps at
 *   ss. The cell before the resize, extracted, missed it (rx_sa's header, failure note
 *   rx_fe-extracted-decision-time).
 *

@@ -50,9 +50,9 @@
 *   the extracted cell missed the decision_time row (at most 350 ps; failure note
 *   rx_fe-extracted-decision-time); the steps below, in this order, took it at ss from 399 ps to
 *   381, 356, 339 and 333 ps. As built, with the floor plan's short clock and input wires and clk_buf
-*   resized, the same bench on the extracted layout gives 243.5 ps (tt), 330.4 ps (ss) and 185.5 ps
-*   (ff) (`signoff sim signoff/rx_fe.toml decide --corner CORNER`, 16 decisions a corner, each
-*   flipping its latch); on the schematic (--schematic) 153.8 / 207.1 / 105.9 ps.
+*   resized, the same bench on the extracted layout gives 244.3 ps (tt), 331.2 ps (ss) and 184.9 ps
+*   (ff) (the `.ci/run` of commit 1359da1, `signoff run signoff/rx_fe.toml`, 16 decisions a corner,
+*   each flipping its latch); on the schematic (--schematic) 153.8 / 207.1 / 105.9 ps.
 *   xm1, xm2: nfet_01v8, w = 4 um, l = 0.15 um (unchanged by the resize). The input common mode
 *        (1.30 V or more) leaves Vgs - Vt of about 0.8 V at the start of evaluation, so a standard-Vt
 *        pair is fast enough.

@@ -73,7 +73,7 @@
 *   44 ps this cell's input inverter and q's driver (ri at 50 % at 212 ps; a copy of rx_sa_tb that
 *   also probes ri, not kept). The drawn front end's decision_time row (rx_fe.limits.toml: 350 ps,
 *   10 mV around vref at the pad, the preamp's gain ahead) is a different measure: 207.1 ps at ss on
-*   the schematic, 330.4 ps on the extracted layout (rx_sa's and rx_fe's headers).
+*   the schematic, 331.2 ps on the extracted layout (rx_sa's and rx_fe's headers).
 *   In the front end, with the preamp's swing at the slicer, clk -> q is 100 .. 111 ps (tt),
 *   133 .. 149 ps (ss) and 71 .. 78 ps (ff) (benches/blocks/rx_fe_tb.spice, --out build/runs/fe_CORNER;
 *   q carries no route there: its 10 fF estimate moved to lane/rx_bit.spice. The cells before the

@@ -116,7 +116,7 @@ def main(argv=None):
             channel.plot_channel_loss(f, s21, scratch / "channel_loss.png",
                                       title=f"ngspice AC of channel/chan_3mm.spice\n{blocks_run}")
             plot_eye(args.lane, scratch / "eye_tt.png", ngspice.CORNERS[args.corner].vdd,
-                     title=f"data bit 0 at the receiver pad, transistor lane (schematic), {args.corner}\n"
+                     title=f"data bit 0 at the receiver pad, transistor lane (schematics, rx_fe extracted), {args.corner}\n"
                            f"run: {args.run or Path(args.lane).as_posix()}")
             plot_training(result_path, scratch / "training.png",
                           title=f"training of the logic on the link model (Icarus, cocotb)\n{blocks_run}")

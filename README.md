@@ -30,40 +30,45 @@ The blocks, and the logic beside them, are described in "The blocks" below.
 ## Results
 
 The specification's rows at each of its corners, and the lane's and the blocks bench's own figures, from
-one run of `.ci/run` on a clean clone of commit b04b6b2 (verdict SIGNOFF OPEN: all that failed is on
-signoff/pending; only SIGNOFF PASS is signed off). Transistor figures are of schematics (kit devices,
-estimated wire loads; nothing drawn or extracted yet); model figures are the link model's. The tables
-are written by `python3 -m celsi.datasheet build/signoff/celsi` from that run's own tables and command
-logs, never typed; how the run was made, and what the figures are, follows the tables.
+one run of `.ci/run` on a clean clone of commit 1359da1 (signoff/celsi.toml: SIGNOFF OPEN, all that
+failed is on signoff/pending; signoff/rx_fe.toml: SIGNOFF PASS, its table under "The drawn receiver front
+end" below; only SIGNOFF PASS is signed off). Transistor figures are of schematics of kit devices, except
+each data bit's receiver front end, rx_fe, which is drawn and simulated extracted (capacitance) in every
+lane and block run: the lane's netlist at each corner holds rx_fe as Magic's flat extraction, 208
+capacitors beside its devices. signoff's status column says "on the schematic" for the lane's
+configuration, whose other blocks are schematics; it says "met" for the drawn block's own. Model figures
+are the link model's. The tables are written by `python3 -m celsi.datasheet build/signoff/celsi README.md
+--drawn build/signoff/rx_fe` from that run's own tables and command logs, never typed; how the run was
+made, and what the figures are, follows the tables.
 
 <!-- results: begin -->
-<!-- written by python3 -m celsi.datasheet from build/signoff/celsi -->
+<!-- written by python3 -m celsi.datasheet from /tmp/clean2/build/signoff/celsi -->
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
 | prbs_tt: PRBS7 bit errors at 2 Gb/s, all eight data bits, typical corner (transistors) | <= 0 bits | 0 |  |  | met on the schematic |
 | prbs_bits_tt: data bits compared with those sent, typical corner (transistors) | >= 1016 bits | 1024 |  |  | met on the schematic |
 | prbs: PRBS7 bit errors at 2 Gb/s, all eight data bits, every corner (transistors) | <= 0 bits | 0 | 0 | 0 | met on the schematic |
 | prbs_bits: data bits compared with those sent, every corner (transistors) | >= 1016 bits | 1024 | 1024 | 1024 | met on the schematic |
-| eye_height: eye height at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 200 mV |  | 386.7 |  | met on the schematic |
+| eye_height: eye height at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 200 mV |  | 386.4 |  | met on the schematic |
 | eye_width: eye width at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 0.65 UI |  | 0.94 |  | met on the schematic |
 | eye_width_stretch: eye width at the receiver pad, stretch goal, slow corner (transistors) | >= 0.75 UI |  | 0.94 |  | met on the schematic (stretch) |
-| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 0.948 |  | met on the schematic |
-| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 64.47 | 36.09 | 126.1 | missed on the schematic |
-| energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.31 |  |  | met on the schematic |
-| energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.31 |  |  | met on the schematic (stretch) |
-| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.09891 | 0.572 | 0.02379 | met on the schematic |
+| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 1.012 |  | met on the schematic |
+| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 48.54 | 67.92 | 179.8 | missed on the schematic |
+| energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.612 |  |  | met on the schematic |
+| energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.612 |  |  | met on the schematic (stretch) |
+| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1514 | 0.5536 | 0.03254 | met on the schematic |
 | model_eye_width: model against transistors on the eye width at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 1.064 | 1.064 | 2.151 | met on the schematic |
-| rx_offset: receiver input offset before trim, absolute, each slicer, worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 18.11 |  |  | met on the schematic |
-| trim_step: largest step of the 5-bit strobe delay trim, slow corner (transistors) | <= 20 ps |  | 17.26 |  | met on the schematic |
-| trim_range: delay from code 0 to code 31 of the strobe delay trim, slow corner (transistors) | >= 400 ps |  | 505.3 |  | met on the schematic |
+| rx_offset: receiver input offset before trim, absolute, each slicer, worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 11.95 |  |  | met on the schematic |
+| trim_step: largest step of the 5-bit strobe delay trim, slow corner (transistors) | <= 20 ps |  | 17.39 |  | met on the schematic |
+| trim_range: delay from code 0 to code 31 of the strobe delay trim, slow corner (transistors) | >= 400 ps |  | 507.4 |  | met on the schematic |
 | trim_monotonic: codes whose delay is not above the previous code's, slow corner (transistors) | <= 0 codes |  | 0 |  | met on the schematic |
 | vref_below_vtt: Vref DAC: VTT less the output at code 0, every corner (transistors) | >= 120 mV | 139.3 | 128.6 | 149.6 | met on the schematic |
 | vref_above_vtt: Vref DAC: the output at code 63 less VTT, every corner (transistors) | >= 120 mV | 139.3 | 128.4 | 149.6 | met on the schematic |
 | vref_monotonic: Vref DAC: codes whose output is not above the previous code's, every corner (transistors) | <= 0 codes | 0 | 0 | 0 | met on the schematic |
 | channel_loss: insertion loss of the victim line at 1 GHz, 50 ohm ports, neighbours terminated (channel model) | >= 2 dB | 2.486 |  |  | met on the schematic |
 | word_latency: word-to-word latency in 125 MHz cycles, every corner (logic on the model) | <= 6 cycles | 4 | 4 | 4 | met on the schematic |
-| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 2265 | 2338 | 2263 | met on the schematic |
-| training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 0.5 | 0 | 1 | met on the schematic |
+| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 2353 | 2284 | 2224 | met on the schematic |
+| training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 0 | 0.5 | 0 | met on the schematic |
 | training_vref: trained Vref code from an exhaustive sweep's centre, absolute, worst bit, every corner (logic on the model) | <= 1 steps | 0.5 | 0.5 | 0.5 | met on the schematic |
 | logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 0 |  |  | met |
 | logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 4 |  |  | met |
@@ -77,56 +82,55 @@ logs, never typed; how the run was made, and what the figures are, follows the t
 | slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns |  |  |  | not measured |
 | slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns |  |  |  | not measured |
 
-| Lane run (transistors, schematic, on the trained codes; `signoff run signoff/celsi.toml`) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+| Lane run (transistors: schematics, each data bit's receiver front end extracted; on the trained codes; `signoff run signoff/celsi.toml`) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | data bits compared | 1024 | 1024 | 1024 |
 | bit errors | 0 | 0 | 0 |
-| strobe delay code that the logic trained on the model | 20 | 9 | 4 |
+| strobe delay code that the logic trained on the model | 20 | 6 | 28 |
 | Vref code of data bit 0 trained on the model | 31 | 31 | 31 |
-| worst sampling offset from the slicer-input eye's centre (ps) | 64.47 | 36.09 | 126.1 |
-| pad eye height, worst bit (mV) | 420.9 | 386.7 | 446.8 |
-| the model's pad eye height, worst bit (mV) | 421.4 | 388.9 | 446.9 |
+| worst sampling offset from the slicer-input eye's centre (ps) | 48.54 | 67.92 | 179.8 |
+| pad eye height, worst bit (mV) | 420.6 | 386.4 | 446.7 |
+| the model's pad eye height, worst bit (mV) | 421.2 | 388.6 | 446.9 |
 | pad eye width, worst bit (UI) | 0.94 | 0.94 | 0.93 |
 | the model's pad eye width, worst bit (UI) | 0.95 | 0.95 | 0.95 |
-| word clocks of the training before the lane run | 2265 | 2338 | 2263 |
+| word clocks of the training before the lane run | 2353 | 2284 | 2224 |
 | data bits simulated | 1216 | 1216 | 1216 |
-| ngspice CPU time of the lane, both parts (s) | 2864 | 2518 | 3318 |
-| CPU seconds per simulated bit | 2.355 | 2.071 | 2.729 |
-| the two parts' transient side by side, wall time (s) | 1745 | 1575 | 1941 |
-| accepted time points of the part with more iterations (a count, the same on any machine) | 7074 | 6588 | 7399 |
-| Newton iterations of that part | 3.47e+04 | 2.966e+04 | 4.067e+04 |
-| block runs and training before the lane, wall time (s) | 434.1 | 415.8 | 513.6 |
+| ngspice CPU time of the lane, both parts (s) | 2865 | 2438 | 3203 |
+| CPU seconds per simulated bit | 2.356 | 2.005 | 2.634 |
+| the two parts' transient side by side, wall time (s) | 1626 | 1369 | 1786 |
+| accepted time points of the part with more iterations (a count, the same on any machine) | 7037 | 6516 | 7435 |
+| Newton iterations of that part | 3.418e+04 | 2.934e+04 | 3.827e+04 |
+| block runs and training before the lane, wall time (s) | 429.1 | 413.4 | 500.9 |
 
 | Blocks bench (block runs, the model fitted to them, training on it) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| trained strobe delay code | 20 | 9 | 4 |
-| the exhaustive sweep's delay centre | 20.5 | 9 | 5 |
-| training word clocks | 2265 | 2338 | 2263 |
+| trained strobe delay code | 20 | 6 | 28 |
+| the exhaustive sweep's delay centre | 20 | 6.5 | 28 |
+| training word clocks | 2353 | 2284 | 2224 |
 | word-to-word latency (125 MHz cycles) | 4 | 4 | 4 |
 | driver source impedance, pull-up (ohm) | 300.8 | 357.5 | 252.8 |
 | driver source impedance, pull-down (ohm) | 301.3 | 364 | 248.9 |
 | termination (ohm) | 99.98 | 119.1 | 83.93 |
 | microbump pad capacitance (fF) | 119.8 | 138 | 102.7 |
-| strobe duty error, clk_o against clk_e, worst code (ps) | 15.1 | 39.69 | 10.36 |
-| strobe path's delay, code 0 to 31, with its real loads (ps) | 371.6 | 527.7 | 246.6 |
-| preamp input-referred noise that the model assumes (mV rms) | 0.4834 | 0.5768 | 0.4409 |
-| sampling jitter that the model assumes (ps rms) | 2.968 | 3.409 | 2.067 |
-| block runs' wall time (s) | 797.8 | 724 | 611.1 |
+| strobe duty error, clk_o against clk_e, worst code (ps) | 7.179 | 37.84 | 16.81 |
+| strobe path's delay, code 0 to 31, with its real loads (ps) | 374.1 | 517.7 | 248.1 |
+| preamp input-referred noise that the model assumes (mV rms) | 0.3887 | 0.4661 | 0.354 |
+| sampling jitter that the model assumes (ps rms) | 3.271 | 3.887 | 2.183 |
+| block runs' wall time (s) | 842.4 | 768.7 | 785.1 |
 <!-- results: end -->
 
 ### How these figures were made
 
-Every figure above comes from one run of `.ci/run` on a clean clone of commit b04b6b2 (`git clone .
-/tmp/clean`, ../shared beside it) with an empty HOME, on this machine's 8 cores: 53 minutes in all
-(3152 s: the tests, then `signoff run -j 6 signoff/celsi.toml` with the spec check 2461 s and the three
-planted faults 598 s more, all three caught). The run of 55d8278 before the receiver's slicer and latch
-were rebuilt took 38 minutes (2263 s); the lane's accepted time points moved by 0 to 3 % and its Newton
-iterations by 1 to 7 %, its parts' wall time by 36 to 40 % and the block runs' by 7 to 68 % (not traced
-further: the slicers' buffers and output resets add devices to every part, and the training takes 2263
-.. 2338 word clocks in place of 1453 .. 1776). CI's 40-minute mark is missed by this run. The transistor figures are of schematics of kit transistors
-and kit passives with junction areas and estimated wire loads; nothing is drawn or extracted yet (the
-receiver front end's layout is pending). Model figures are the link model's, on parameters fitted at
-that corner; a rate from the model is an estimate under the noise and jitter it states (docs/model.md).
+Every figure above comes from one run of `.ci/run` on a clean clone of commit 1359da1 (`git clone .
+/tmp/clean2`, ../shared beside it) with an empty HOME, on this machine's 8 cores: 57 minutes in all
+(3427 s: the tests (564), the layout, `signoff run -j 6 signoff/rx_fe.toml` in about 4 minutes (its
+decide bench 234 s, its layout fault caught), then `signoff run -j 6 signoff/celsi.toml` with the spec
+check 2295 s and the three planted faults 768 s more, all three caught). The run of b04b6b2, before the
+front end was drawn, took 53 minutes; CI's 40-minute mark is missed by both. The transistor figures are
+of schematics of kit transistors and kit passives with junction areas, the estimated wire loads of the
+routes between blocks, and rx_fe extracted. Model figures are the link model's, on parameters fitted at
+that corner (to block runs with rx_fe extracted); a rate from the model is an estimate under the noise
+and jitter it states (docs/model.md).
 Empty cells are rows whose bench is not built yet or corners a row does not name. celsi.datasheet writes
 the tables only from a whole run's folder (its report.json with a whole run's verdict, spec/values.csv and
 spec/table.md with every locked row, and the lane's and the blocks bench's command logs at every corner
@@ -134,12 +138,13 @@ with every figure of their tables); it refuses anything less in one line and lea
 
 ![Eye at the receiver pad](docs/img/eye_tt.png) ![Channel loss](docs/img/channel_loss.png)
 
-The plots are generated by `make plots` (celsi/plots.py) from the run folders of `make lane` at
-tt_025C_1v80, or of another run with `make plots SIM=FOLDER RUN=NAME`; those shown are of the `.ci/run`
-above (`make plots SIM=/tmp/clean/build/signoff/celsi/spec/lane/tt_025C_1v80 RUN=".ci/run, clean clone of
-b04b6b2"`): the eye from the transistor lane (schematic, data bit 0, the bits after the settling
-time), the channel's loss from the blocks bench's AC run of channel/chan_3mm.spice in the lane's block
-runs, the training trace from the lane's training on the model. Each names its run in its title.
+The plots are generated by `make plots` (celsi/plots.py, and layout/plot.py for the layout) from the run
+folders of `make lane` at tt_025C_1v80, or of another run with `make plots SIM=FOLDER RUN=NAME`; those
+shown are of the `.ci/run` above (`make plots SIM=/tmp/clean2/build/signoff/celsi/spec/lane/tt_025C_1v80
+RUN=".ci/run, clean clone of 1359da1"`): the eye from the transistor lane (rx_fe extracted, data bit 0,
+the bits after the settling time), the channel's loss from the blocks bench's AC run of
+channel/chan_3mm.spice in the lane's block runs, the training trace from the lane's training on the
+model, and the layout from the GDS that `make layout` draws. Each names its run in its title.
 
 Benchmark: the lane table gives the ngspice CPU seconds per simulated data bit of each corner's lane run
 (both parts' CPU over the eight data bits' simulated bits; each part one ngspice thread), and the parts'
@@ -219,16 +224,17 @@ in lane/rx_bit.spice and lane/rx_strobe.spice).
 
 The layout (its choices are in the script's headers): the preamp at the left, its input pair in one
 diffusion, common-centroid A A B B B B A A, over its 16-finger tail, its two load resistors side by side;
-the two slicers one cell drawn once, slicer O the mirror image of slicer E, each two mirrored halves
-about its cross-coupled pair; the preamp's outputs alone in the gap beside it, the clocks (clk_e from
+the two slicers one cell drawn once, slicer E the mirror image of slicer O under it (both slicers'
+inputs beside the preamp's outputs), each two mirrored halves about its cross-coupled pair; the preamp's outputs alone in the gap beside it, the clocks (clk_e from
 the bottom edge, clk_o from the top, equal in length) in the gap between the slicers and the latches;
 each latch level with its slicer's outputs, joined by straight wires; p+ substrate rings round every
-part and n+ well ties round every pfet row, one vss; one met4 vdd strap between the halves.
+part and n+ well ties round every pfet row, one vss; met4 vdd straps along the top and bottom edges
+over the well ties, joined at the right edge.
 55.8 x 38.0 um, 2119 um2, 248 fF of extracted wiring in all (`signoff run signoff/rx_fe.toml --only
 drc,lvs,pex`; DRC clean in both decks, LVS 67 devices and 9 ports); the wiring of the main nets is in
 cells/rx_fe.spice's header.
 
-The extraction moved the decision time (the specification's row, at most 350 ps) by 58 to 75 %: the
+The extraction moved the decision time (the specification's row, at most 350 ps) by 59 to 75 %: the
 slicer's regenerating nodes carry about 11.5 fF of wiring each against the 1 fF once estimated, and the
 slicer was resized for it (failure note rx_fe-extracted-decision-time, which also tells how a first
 drawing's clock wires beside the preamp's outputs lost slicer E's decisions at ss):
@@ -236,9 +242,18 @@ drawing's clock wires beside the preamp's outputs lost slicer E's decisions at s
 | decide (ps, worst of both slicers and signs, 16 decisions) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | schematic (`signoff sim signoff/rx_fe.toml decide --corner C --schematic`) | 153.8 | 207.1 | 105.9 |
-| extracted layout (the same without --schematic) | 243.5 | 330.4 | 185.5 |
+| extracted layout (the `.ci/run` of the results, `signoff run signoff/rx_fe.toml`) | 244.3 | 331.2 | 184.9 |
 
 <!-- drawn results: begin -->
+<!-- written by python3 -m celsi.datasheet from /tmp/clean2/build/signoff/rx_fe -->
+| Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
+|---|---|---|---|---|---|
+| decision_time: drawn receiver front end: slicing clock edge to the 50% point of its latch output, the pad alternating 10 mV above and below vref so that every decision flips its latch, worst of both slicers and both signs, every corner (extracted layout) | <= 350 ps | 244.3 | 331.2 | 184.9 | met |
+
+| The drawn cell | figure |
+|---|---|
+| area of the drawn cell (um2; signoff's lvs figure) | 2119 |
+| wiring capacitance that the extraction adds (fF; signoff's pex figure) | 247.8 |
 <!-- drawn results: end -->
 
 ## What the lane does
@@ -263,14 +278,16 @@ The training trace at the typical corner is docs/img/training.png.
 
 The strobe path was redesigned for this (docs/trim-code.md): a two-stage stb_buf whose duty is set
 against the real preamp, a six-node trim (its largest step and range at the slow corner in the table), a
-phase-splitter clk_buf sized for its real load, the strobe preamp loaded like a data preamp and a
-byte-wide wire estimate on clk_e and clk_o. Its fixed delay, 443 / 563 / 340 ps (tt / ss / ff) from the
-preamp to clk_e at code 0 (benches/blocks/stb_path.spice, schematic, run with the first slicers, whose
-clock input was 9 fF a slicer against 11 fF now; not rerun since), is still too long: at the fast
-corner even code 0 samples after mid-eye, and at the typical corner the training's window runs past the
-trim's last code, so that the centre it finds lies early by about half the cut; the row sample_offset
-stays unmet at tt and ff after three recorded attempts ("Row sample_offset: three attempts",
-docs/attempts/sample_offset.md, with its best figures) and stands in signoff/pending.
+phase-splitter clk_buf sized for its real load (22/44 um stages for the drawn byte's 420 fF a side), the
+strobe preamp loaded like a data preamp and a byte-wide wire estimate on clk_e and clk_o. The row
+sample_offset stays unmet after three recorded attempts ("Row sample_offset: three attempts",
+docs/attempts/sample_offset.md, with its best figures) and stands in signoff/pending: on the schematic
+the strobe path's fixed delay cut the training's window at tt and ff; with the front end drawn, the
+training centres the slicers' effective sampling instant, which the extracted slicer puts 25 .. 55 ps
+after its clock's 50 % point (the model's fitted aperture) behind a preamp whose bandwidth the drawn
+cell's output wiring lowers by a third to a half, so the clock's 50 % point, which the row measures,
+stands early: 48.5 ps at tt (met), 67.9 ps at ss, 179.8 ps at ff (the training flags its window cut by
+the trim's range at every corner).
 
 ## Layout of the repository
 

@@ -110,3 +110,17 @@ equalised reset, buffered outputs and a clocked output reset, its clock input 11
 9 / 5) and the lane gave 64.5 ps (early) at tt, 36.1 ps at ss and 126.1 ps (late) at ff, 1 024 bits
 compared, 0 errors at each corner; the training flagged the eye cut by the trim's range at tt and ff
 (training_eye_cut = 1), not at ss. The row stays in signoff/pending with these figures.
+
+Since (no new attempt on the strobe; the receiver front end drawn and simulated extracted, its slicer
+resized for the extraction, clk_buf resized for the drawn byte's clock load): in the `.ci/run` of commit
+1359da1 on a clean clone, the logic trained 20 / 6 / 28 (the sweep's centres 20 / 6.5 / 28) and the lane
+gave 48.5 ps (early) at tt, 67.9 ps (early) at ss and 179.8 ps (early) at ff, 1 024 bits compared, 0
+errors at each corner; the training flagged the eye cut at every corner. The model's fitted aperture of
+the extracted slicers (the preamp output's zero crossing at the flip, after the clock's 50 % point) is
+34.5 / 45.1 ps at tt, 48.1 / 54.4 ps at ss and 25.4 / 40.9 ps at ff (slicer E / O), against 24.9 / 19.4,
+34.1 / 27.3 and 17.1 / 12.7 ps in the run of b04b6b2's cells (schematic); the preamp's fitted bandwidth
+in the drawn cell is 1.69 / 1.39 / 2.17 GHz against 2.65 / 2.08 / 3.45 GHz. Training centres the
+effective sampling instant, so the clock's 50 % point, which the row measures, stands early by about the
+aperture. On the schematic of the present cells (`signoff sim signoff/celsi.toml lane --corner
+ss_125C_1v71 --schematic`) the row reads 19.6 ps at ss (trained code 7, aperture 33.9 / 27.7 ps). The row
+stays in signoff/pending with the extracted figures.
