@@ -244,6 +244,27 @@ drawing's clock wires beside the preamp's outputs lost slicer E's decisions at s
 | schematic (`signoff sim signoff/rx_fe.toml decide --corner C --schematic`) | 153.8 | 207.1 | 105.9 |
 | extracted layout (the `.ci/run` of the results, `signoff run signoff/rx_fe.toml`) | 244.3 | 331.2 | 184.9 |
 
+What the extraction moved in the lane, at each corner: the eye at the slicers' inputs (the preamp's
+differential output, worst of the eight bits) and the sample offset, on the present cells, schematic
+(`signoff sim signoff/celsi.toml lane --corner CORNER --schematic`, one run a corner, 1 024 bits compared,
+0 errors) against extracted (the `.ci/run` of the results, 1 024 bits, 0 errors):
+
+| lane, worst bit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| slicer-input eye height, schematic / extracted (mV) | 1459 / 1346 | 1227 / 1085 | 1611 / 1549 |
+| slicer-input eye width, schematic / extracted (UI) | 0.90 / 0.86 | 0.88 / 0.83 | 0.91 / 0.87 |
+| sample offset, schematic / extracted (ps, early) | 40.1 / 48.5 | 19.6 / 67.9 | 169.4 / 179.8 |
+| trained strobe delay code, schematic / extracted | 19 / 20 | 7 / 6 | 27 / 28 |
+| preamp's fitted bandwidth, schematic / extracted (GHz) | 3.56 / 1.69 | 2.79 / 1.39 | 4.62 / 2.17 |
+| slicers' fitted aperture E, O, schematic / extracted (ps) | 24.7, 18.8 / 34.5, 45.1 | 33.9, 27.7 / 48.1, 54.4 | 16.9, 10.1 / 25.4, 40.9 |
+
+The drawn cell's output wiring halves the preamp's bandwidth; the slicer-input eye loses 4 to 12 % of its
+height and 0.04 to 0.05 UI; the slicers sample later after their clock's 50 % point, and the training,
+which centres that effective instant, puts the clock's edge earlier: the row sample_offset, which
+measures the edge, moves from 40 to 49 ps at tt (still met) and from 20 to 68 ps at ss (missed). At ff the
+schematic misses it already (the strobe path's fixed delay; the training flags the eye cut by the trim's
+range). The row stays in signoff/pending (its three attempts in docs/attempts/sample_offset.md).
+
 <!-- drawn results: begin -->
 <!-- written by python3 -m celsi.datasheet from /tmp/clean2/build/signoff/rx_fe -->
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
