@@ -12,7 +12,7 @@ with level = vdd / 2 (vdd: the median of v(vdd_fe)):
     edges      the rising crossings of level by the slicer's clock, in time order (s)
     measured   edges SKIP .. SKIP + COUNT - 1 (counted from 0; the first SKIP are the start-up), each
                with the next edge present in the record
-    input      d_k = pad - vref at edges[k] - LEAD_S (V); |d_k| must lie within OVERDRIVE_V +- the
+    input      d_k = pad - vref at edges[k] - READ_BEFORE_S (V); |d_k| must lie within OVERDRIVE_V +- the
                tolerance; the decision wanted is 1 where d_k > 0, else 0
     flip       q's side of level at edges[k] must be the other one (the latch holds the other
                decision), and q must cross level exactly once in (edges[k], edges[k + 1]], in the
@@ -45,12 +45,12 @@ WAVE_NAMES = ("v(clk_e)", "v(clk_o)", "v(q_e)", "v(q_o)", "v(pad)", "v(vref)", "
 SLICERS = (("e", "v(clk_e)", "v(q_e)"), ("o", "v(clk_o)", "v(q_o)"))
 SKIP = 3                 # start-up edges of each clock, not measured
 COUNT = 8                # decisions measured a slicer
-LEAD_S = 100e-12         # pad - vref is read this long before the clock's 50% point (s)
+READ_BEFORE_S = 100e-12         # pad - vref is read this long before the clock's 50% point (s)
 OVERDRIVE_V = 0.010      # the bench's input: 10 mV above or below vref
 OVERDRIVE_TOL_V = 0.003  # the input read before a measured edge may differ from it by this (V)
 
 
-def slicer_decisions(t, clk, q, diff, level, skip=SKIP, count=COUNT, lead=LEAD_S,
+def slicer_decisions(t, clk, q, diff, level, skip=SKIP, count=COUNT, read_before=READ_BEFORE_S,
                      overdrive=OVERDRIVE_V, tolerance=OVERDRIVE_TOL_V, name="slicer"):
     """The measured decisions of one slicer: a list of (edge time s, decision 0/1, delay s, |d| V).
 
@@ -63,7 +63,7 @@ def slicer_decisions(t, clk, q, diff, level, skip=SKIP, count=COUNT, lead=LEAD_S
     level = positive_number(level, "level (V)")
     skip = whole_number(skip, "skip")
     count = whole_number(count, "count", least=1)
-    lead = positive_number(lead, "lead (s)")
+    read_before = positive_number(read_before, "read_before (s)")
     overdrive = positive_number(overdrive, "overdrive (V)")
     tolerance = positive_number(tolerance, "tolerance (V)")
     if tolerance >= overdrive:
@@ -76,7 +76,7 @@ def slicer_decisions(t, clk, q, diff, level, skip=SKIP, count=COUNT, lead=LEAD_S
     found = []
     for k in range(skip, skip + count):
         edge, after = edges[k], edges[k + 1]
-        d = float(sample(t, diff, [edge - lead])[0])
+        d = float(sample(t, diff, [edge - read_before])[0])
         if abs(abs(d) - overdrive) > tolerance:
             raise MeasurementError(f"{name}: pad - vref is {d * 1e3:.3f} mV before the edge at {edge:.6e} s;"
                                    f" the bench's input is {overdrive * 1e3:g} +- {tolerance * 1e3:g} mV")
