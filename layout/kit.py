@@ -114,12 +114,6 @@ class Drawing:
         for x in spread(x1, x2, MCON_PITCH):
             self.rect(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
 
-    def via(self, x, y):
-        """met1 -> met2 via with both metals' enclosure (0.085 on all sides: both rule pairs hold)."""
-        self.rect(VIA, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-        self.rect(M1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-        self.rect(M2, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-
     def via2(self, x, y):
         """met2 -> met3 via: met2 0.04 / 0.085 (0.28 x 0.37), met3 0.065 (0.33 square) round the 0.2 cut."""
         self.rect(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
@@ -138,12 +132,6 @@ class Drawing:
         self.via1_pad(x, y)
         self.via2(x, y)
         self.via3(x, y)
-
-    def li_m1(self, x, y):
-        """li -> met1 contact: one mcon with li and met1 pads (met1 0.06 all round)."""
-        self.rect(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        self.rect(LI, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        self.rect(M1, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
     # ---- hand-placed routes ----
     def stub(self, term, track_y, w=0.2):
@@ -202,16 +190,6 @@ class Drawing:
 
     def vwire(self, ld, x, y1, y2, w):
         self.rect(ld, x - w / 2, min(y1, y2), x + w / 2, max(y1, y2))
-
-    def path(self, ld, pts, w):
-        """Manhattan wire through the points, each segment extended by w/2 at its ends."""
-        for (xa, ya), (xb, yb) in zip(pts, pts[1:]):
-            if abs(ya - yb) < 1e-9:
-                self.rect(ld, min(xa, xb) - w / 2, ya - w / 2, max(xa, xb) + w / 2, ya + w / 2)
-            elif abs(xa - xb) < 1e-9:
-                self.rect(ld, xa - w / 2, min(ya, yb) - w / 2, xa + w / 2, max(ya, yb) + w / 2)
-            else:
-                raise ValueError(f"{self.name}: diagonal wire {pts}")
 
     def close_gaps(self, ld, gap):
         """Merges the shapes of one layer and fills every gap narrower than gap between them (npc,
@@ -291,7 +269,7 @@ class Mos:
     the bar runs on past the diffusion's right end (or left, side='left') to a contact pad with mcon
     and met1 whose centre is gate_pad, far enough out that a met2 wire from it clears the strips'.
     kind 'n' or 'p'; lvt draws lvtn over the device. The implant is drawn by the device; the n-well of
-    a pfet by the caller, over a whole row (well_box gives what it must cover)."""
+    a pfet by the caller, over a whole row (0.18 past every pfet's diffusion)."""
 
     PAD_OUT = 0.35  # gate pad centre beyond the diffusion's end: its licon 0.25 off a p+ diffusion (licon.9 + psdm.5a), its met1 and met2 clear of the last strip's
 
@@ -362,10 +340,6 @@ class Mos:
         """Where a via goes on strip i: end 'top' or 'bottom' of its met1, 0.16 in."""
         sx, y1, y2 = self.sd[i]
         return (sx, snap(y2 - 0.16) if end == "top" else snap(y1 + 0.16))
-
-    def well_box(self):
-        """What an n-well must cover for this pfet (its diffusion plus 0.18)."""
-        return (self.x - 0.18, self.y - 0.18, self.x2 + 0.18, self.y2 + 0.18)
 
     def box(self):
         """The device's outline over diffusion, poly and the gate pad."""
