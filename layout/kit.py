@@ -261,6 +261,30 @@ def spread(a, b, pitch):
     return [snap(start + i * step) for i in range(n)]
 
 
+def sd_strip(d, sx, y1, y2):
+    """One source/drain strip at x = sx over a diffusion from y1 to y2: a licon column 0.06 from the
+    diffusion's ends, li over it (0.08 past the end licons, 0.33 long at least), an mcon column and a
+    met1 strip over those (0.37 long at least). Returns (sx, met1 bottom, met1 top)."""
+    ly1, ly2 = y1 + 0.06 + 0.085, y2 - 0.06 - 0.085
+    if ly2 < ly1:
+        ly1 = ly2 = (y1 + y2) / 2
+    d.licon_col(sx, ly1, ly2)
+    cy = spread(ly1, ly2, LICON_PITCH)
+    li_y1, li_y2 = cy[0] - 0.085 - 0.08, cy[-1] + 0.085 + 0.08
+    if li_y2 - li_y1 < 0.33:
+        mid = (li_y1 + li_y2) / 2
+        li_y1, li_y2 = mid - 0.165, mid + 0.165
+    d.rect(LI, sx - 0.085, li_y1, sx + 0.085, li_y2)
+    d.mcon_col(sx, ly1, ly2)
+    mc = spread(ly1, ly2, MCON_PITCH)
+    m_y1, m_y2 = mc[0] - 0.145, mc[-1] + 0.145
+    if m_y2 - m_y1 < 0.37:
+        mid = (m_y1 + m_y2) / 2
+        m_y1, m_y2 = mid - 0.185, mid + 0.185
+    d.rect(M1, sx - 0.115, m_y1, sx + 0.115, m_y2)
+    return (sx, m_y1, m_y2)
+
+
 class Mos:
     """A MOSFET of nf vertical fingers of width w (um) and length l, its diffusion's lower left at
     (x, y). Every source/drain strip gets a licon column and li under an mcon column and a met1 strip
@@ -281,27 +305,7 @@ class Mos:
         d.rect(DIFF, x, y, self.x2, self.y2)
         self.gx = [x + SD + i * (l + SD) + l / 2 for i in range(nf)]
         self.sdx = [x + SD / 2 + i * (l + SD) for i in range(nf + 1)]
-        # licon column in each strip: 0.06 from the diffusion's ends
-        ly1, ly2 = y + 0.06 + 0.085, self.y2 - 0.06 - 0.085
-        if ly2 < ly1:
-            ly1 = ly2 = y + w / 2
-        self.sd = []
-        for sx in self.sdx:
-            d.licon_col(sx, ly1, ly2)
-            cy = spread(ly1, ly2, LICON_PITCH)
-            li_y1, li_y2 = cy[0] - 0.085 - 0.08, cy[-1] + 0.085 + 0.08
-            if li_y2 - li_y1 < 0.33:
-                mid = (li_y1 + li_y2) / 2
-                li_y1, li_y2 = mid - 0.165, mid + 0.165
-            d.rect(LI, sx - 0.085, li_y1, sx + 0.085, li_y2)
-            d.mcon_col(sx, ly1, ly2)
-            mc = spread(ly1, ly2, MCON_PITCH)
-            m_y1, m_y2 = mc[0] - 0.145, mc[-1] + 0.145
-            if m_y2 - m_y1 < 0.37:
-                mid = (m_y1 + m_y2) / 2
-                m_y1, m_y2 = mid - 0.185, mid + 0.185
-            d.rect(M1, sx - 0.115, m_y1, sx + 0.115, m_y2)
-            self.sd.append((sx, m_y1, m_y2))
+        self.sd = [sd_strip(d, sx, y, self.y2) for sx in self.sdx]
         # poly fingers and the gate bar (0.33 high, 0.17 off the diffusion: its licons 0.25 off, for
         # licon.9 + psdm.5a's 0.235)
         bar_h = 0.33
@@ -557,16 +561,7 @@ class Pair:
                 self.strips.append(pattern[i])
             else:
                 raise ValueError(f"pattern {pattern}: fingers {i - 1} and {i} share a drain strip")
-        ly1, ly2 = y + 0.145, self.y2 - 0.145
-        self.sd = []
-        for sx in sdx:
-            d.licon_col(sx, ly1, ly2)
-            cy = spread(ly1, ly2, LICON_PITCH)
-            d.rect(LI, sx - 0.085, cy[0] - 0.165, sx + 0.085, cy[-1] + 0.165)
-            d.mcon_col(sx, ly1, ly2)
-            mc = spread(ly1, ly2, MCON_PITCH)
-            d.rect(M1, sx - 0.115, mc[0] - 0.145, sx + 0.115, mc[-1] + 0.145)
-            self.sd.append((sx, mc[0] - 0.145, mc[-1] + 0.145))
+        self.sd = [sd_strip(d, sx, y, self.y2) for sx in sdx]
         bar_h, off = 0.33, 0.34
         top1, top2 = self.y2 + off, self.y2 + off + bar_h
         bot1, bot2 = y - off - bar_h, y - off
