@@ -261,6 +261,22 @@ def spread(a, b, pitch):
     return [snap(start + i * step) for i in range(n)]
 
 
+def gate_bar(d, bx1, bx2, b1, b2, px):
+    """A gate bar of poly from bx1 to bx2 between b1 and b2 (0.33 high), licons along it over its whole
+    length, npc over them, li along them, and at x = px (the bar's pad end) one mcon under a met1 pad.
+    Returns the pad's centre."""
+    d.rect(POLY, bx1, b1, bx2, b2)
+    by = (b1 + b2) / 2
+    cxs = spread(bx1 + 0.135, bx2 - 0.135, LICON_PITCH)
+    for cx in cxs:
+        d.rect(LICON, cx - 0.085, by - 0.085, cx + 0.085, by + 0.085)
+    d.rect(NPC, cxs[0] - 0.185, by - 0.185, cxs[-1] + 0.185, by + 0.185)
+    d.rect(LI, min(cxs[0], px) - 0.165, by - 0.085, max(cxs[-1], px) + 0.165, by + 0.085)
+    d.rect(MCON, px - 0.085, by - 0.085, px + 0.085, by + 0.085)
+    d.rect(M1, px - 0.145, by - 0.115, px + 0.145, by + 0.115)
+    return (snap(px), snap(by))
+
+
 def sd_strip(d, sx, y1, y2):
     """One source/drain strip at x = sx over a diffusion from y1 to y2: a licon column 0.06 from the
     diffusion's ends, li over it (0.08 past the end licons, 0.33 long at least), an mcon column and a
@@ -317,23 +333,13 @@ class Mos:
             py1, py2 = bar1, self.y2 + 0.13
         for gx in self.gx:
             d.rect(POLY, gx - l / 2, py1, gx + l / 2, py2)
-        by = (bar1 + bar2) / 2
         if side == "right":
             px = self.x2 + self.PAD_OUT
             bx1, bx2 = self.gx[0] - l / 2, px + 0.135
         else:
             px = x - self.PAD_OUT
             bx1, bx2 = px - 0.135, self.gx[-1] + l / 2
-        d.rect(POLY, bx1, bar1, bx2, bar2)
-        # licons along the bar over the fingers' span and at the pad
-        cx1, cx2 = bx1 + 0.135, bx2 - 0.135
-        d.licon_row(cx1, cx2, by)
-        cxs = spread(cx1, cx2, LICON_PITCH)
-        d.rect(NPC, cxs[0] - 0.185, by - 0.185, cxs[-1] + 0.185, by + 0.185)
-        d.rect(LI, min(cxs[0], px) - 0.165, by - 0.085, max(cxs[-1], px) + 0.165, by + 0.085)
-        self.gate_pad = (snap(px), snap(by))
-        d.rect(MCON, px - 0.085, by - 0.085, px + 0.085, by + 0.085)
-        d.rect(M1, px - 0.145, by - 0.115, px + 0.145, by + 0.115)
+        self.gate_pad = gate_bar(d, bx1, bx2, bar1, bar2, px)
         self.poly_box = (bx1, py1, bx2, py2)
         imp = NSDM if kind == "n" else PSDM
         d.rect(imp, x - 0.125, y - 0.125, self.x2 + 0.125, self.y2 + 0.125)
@@ -575,16 +581,7 @@ class Pair:
         for side, (b1, b2) in (("A", (top1, top2)), ("B", (bot1, bot2))):
             first = gx[pattern.index(side)]
             bx1, bx2 = first - l / 2, px + 0.135
-            d.rect(POLY, bx1, b1, bx2, b2)
-            by = (b1 + b2) / 2
-            cxs = spread(bx1 + 0.135, bx2 - 0.135, LICON_PITCH)
-            for cx in cxs:
-                d.rect(LICON, cx - 0.085, by - 0.085, cx + 0.085, by + 0.085)
-            d.rect(NPC, cxs[0] - 0.185, by - 0.185, cxs[-1] + 0.185, by + 0.185)
-            d.rect(LI, min(cxs[0], px) - 0.165, by - 0.085, max(cxs[-1], px) + 0.165, by + 0.085)
-            d.rect(MCON, px - 0.085, by - 0.085, px + 0.085, by + 0.085)
-            d.rect(M1, px - 0.145, by - 0.115, px + 0.145, by + 0.115)
-            self.pads[side] = (snap(px), snap(by))
+            self.pads[side] = gate_bar(d, bx1, bx2, b1, b2, px)
         d.rect(NSDM if kind == "n" else PSDM, x - 0.125, y - 0.125, self.x2 + 0.125, self.y2 + 0.125)
         if lvt:
             d.rect(LVTN, x - 0.18, y - 0.18, self.x2 + 0.18, self.y2 + 0.18)
