@@ -45,7 +45,7 @@ WAVE_NAMES = ("v(clk_e)", "v(clk_o)", "v(q_e)", "v(q_o)", "v(pad)", "v(vref)", "
 SLICERS = (("e", "v(clk_e)", "v(q_e)"), ("o", "v(clk_o)", "v(q_o)"))
 SKIP = 3                 # start-up edges of each clock, not measured
 COUNT = 8                # decisions measured a slicer
-READ_BEFORE_S = 100e-12         # pad - vref is read this long before the clock's 50% point (s)
+READ_BEFORE_S = 100e-12  # pad - vref is read this long before the clock's 50% point (s)
 OVERDRIVE_V = 0.010      # the bench's input: 10 mV above or below vref
 OVERDRIVE_TOL_V = 0.003  # the input read before a measured edge may differ from it by this (V)
 
@@ -111,7 +111,6 @@ def figures(data, skip=SKIP, count=COUNT):
     diff = np.asarray(pad, dtype=float) - np.asarray(vref, dtype=float)
     waves = {"v(clk_e)": clk_e, "v(clk_o)": clk_o, "v(q_e)": q_e, "v(q_o)": q_o}
     result, overdrives = {}, []
-    worst = None
     for slicer, clk_name, q_name in SLICERS:
         decisions = slicer_decisions(t, waves[clk_name], waves[q_name], diff, level, skip=skip,
                                      count=count, name=f"slicer {slicer.upper()}")
@@ -121,9 +120,8 @@ def figures(data, skip=SKIP, count=COUNT):
                 raise MeasurementError(f"slicer {slicer.upper()}: no decision of q to {wanted} measured")
             result[f"decision_{slicer}_{sign}_ps"] = max(delays) * 1e12
         overdrives += [od for _, _, _, od in decisions]
-        largest = max(delay for _, _, delay, _ in decisions)
-        worst = largest if worst is None else max(worst, largest)
-    result = {"decision_ps": worst * 1e12, **result, "decisions": len(overdrives),
+    # the worst of both slicers and both signs is the largest of the four worsts
+    result = {"decision_ps": max(result.values()), **result, "decisions": len(overdrives),
               "overdrive_min_mv": min(overdrives) * 1e3, "overdrive_max_mv": max(overdrives) * 1e3}
     return result
 
