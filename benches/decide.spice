@@ -97,6 +97,7 @@ CELSI decide: the drawn receiver front end's decision time, each slicer and latc
 .include cells/dff_ms.spice
 .include benches/loads/des8_input.spice
 .include benches/loads/des8_clocks.spice
+.include benches/loads/byte_clock_load.spice
 
 *** options
 .options method=gear reltol=1e-4
@@ -139,33 +140,7 @@ xtrim stb vdd_c vdd_c vdd_c vdd_c vdd_c stbd vdd_c 0 stb_trim
 xclk stbd clk_e clk_o vdd_c 0 clk_buf
 
 *** the byte's other clock loads: eight rx_sa a side, eight des8 clock inputs, des_div on clk_e
-vlp lsp 0 {vdd-0.4+0.01}
-vln lsn 0 {vdd-0.4-0.01}
-xlse1 lsp lsn clk_e lsep1 lsen1 vdd_c 0 rx_sa
-xlse2 lsp lsn clk_e lsep2 lsen2 vdd_c 0 rx_sa
-xlse3 lsp lsn clk_e lsep3 lsen3 vdd_c 0 rx_sa
-xlse4 lsp lsn clk_e lsep4 lsen4 vdd_c 0 rx_sa
-xlse5 lsp lsn clk_e lsep5 lsen5 vdd_c 0 rx_sa
-xlse6 lsp lsn clk_e lsep6 lsen6 vdd_c 0 rx_sa
-xlse7 lsp lsn clk_e lsep7 lsen7 vdd_c 0 rx_sa
-xlse8 lsp lsn clk_e lsep8 lsen8 vdd_c 0 rx_sa
-xlso1 lsp lsn clk_o lsop1 lson1 vdd_c 0 rx_sa
-xlso2 lsp lsn clk_o lsop2 lson2 vdd_c 0 rx_sa
-xlso3 lsp lsn clk_o lsop3 lson3 vdd_c 0 rx_sa
-xlso4 lsp lsn clk_o lsop4 lson4 vdd_c 0 rx_sa
-xlso5 lsp lsn clk_o lsop5 lson5 vdd_c 0 rx_sa
-xlso6 lsp lsn clk_o lsop6 lson6 vdd_c 0 rx_sa
-xlso7 lsp lsn clk_o lsop7 lson7 vdd_c 0 rx_sa
-xlso8 lsp lsn clk_o lsop8 lson8 vdd_c 0 rx_sa
-xlde1 clk_e clk_o vdd_c 0 des8_clocks
-xlde2 clk_e clk_o vdd_c 0 des8_clocks
-xlde3 clk_e clk_o vdd_c 0 des8_clocks
-xlde4 clk_e clk_o vdd_c 0 des8_clocks
-xlde5 clk_e clk_o vdd_c 0 des8_clocks
-xlde6 clk_e clk_o vdd_c 0 des8_clocks
-xlde7 clk_e clk_o vdd_c 0 des8_clocks
-xlde8 clk_e clk_o vdd_c 0 des8_clocks
-xldv clk_e 0 ldv vdd_c 0 des_div
+xbyte clk_e clk_o vdd_c 0 byte_clock_load
 * the wiring inside the byte's other seven drawn rx_fe on each clock (13.1 fF a clock pin, their
 * extraction's figure from `signoff extract signoff/rx_fe.toml rx_fe`; the load slicers above are the
 * schematic rx_sa, which has none; the strobe's dummy slicers are schematic in the lane too)

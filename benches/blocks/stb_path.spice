@@ -48,6 +48,7 @@ stb_path: the strobe path after its preamp (stb_buf, stb_trim, clk_buf) at 32 co
 .include cells/des_div.spice
 .include channel/chan_3mm.spice
 .include benches/loads/des8_clocks.spice
+.include benches/loads/byte_clock_load.spice
 
 * ---- options ------------------------------------------------------------------------------------
 .options reltol=1e-4
@@ -106,35 +107,7 @@ vbbal vdd_bal 0 {vdd}
 xbbuf bsp bsn bstb vdd_bal 0 stb_buf
 
 * ---- loads: the byte's clock inputs ----------------------------------------------------------------
-vlp lsp 0 {vdd-0.4+0.01}
-vln lsn 0 {vdd-0.4-0.01}
-xlse1 lsp lsn clk_e lsep1 lsen1 vdd_s 0 rx_sa
-xlse2 lsp lsn clk_e lsep2 lsen2 vdd_s 0 rx_sa
-xlse3 lsp lsn clk_e lsep3 lsen3 vdd_s 0 rx_sa
-xlse4 lsp lsn clk_e lsep4 lsen4 vdd_s 0 rx_sa
-xlse5 lsp lsn clk_e lsep5 lsen5 vdd_s 0 rx_sa
-xlse6 lsp lsn clk_e lsep6 lsen6 vdd_s 0 rx_sa
-xlse7 lsp lsn clk_e lsep7 lsen7 vdd_s 0 rx_sa
-xlse8 lsp lsn clk_e lsep8 lsen8 vdd_s 0 rx_sa
-xlso1 lsp lsn clk_o lsop1 lson1 vdd_s 0 rx_sa
-xlso2 lsp lsn clk_o lsop2 lson2 vdd_s 0 rx_sa
-xlso3 lsp lsn clk_o lsop3 lson3 vdd_s 0 rx_sa
-xlso4 lsp lsn clk_o lsop4 lson4 vdd_s 0 rx_sa
-xlso5 lsp lsn clk_o lsop5 lson5 vdd_s 0 rx_sa
-xlso6 lsp lsn clk_o lsop6 lson6 vdd_s 0 rx_sa
-xlso7 lsp lsn clk_o lsop7 lson7 vdd_s 0 rx_sa
-xlso8 lsp lsn clk_o lsop8 lson8 vdd_s 0 rx_sa
-* eight des8 clock inputs on clk_e and clk_o (des8_clocks: des8's phase buffers and its flip-flops' clock gates)
-xlde1 clk_e clk_o vdd_s 0 des8_clocks
-xlde2 clk_e clk_o vdd_s 0 des8_clocks
-xlde3 clk_e clk_o vdd_s 0 des8_clocks
-xlde4 clk_e clk_o vdd_s 0 des8_clocks
-xlde5 clk_e clk_o vdd_s 0 des8_clocks
-xlde6 clk_e clk_o vdd_s 0 des8_clocks
-xlde7 clk_e clk_o vdd_s 0 des8_clocks
-xlde8 clk_e clk_o vdd_s 0 des8_clocks
-* des_div: its reset held low, so that it divides; its wclk output unloaded
-xldv clk_e 0 ldv vdd_s 0 des_div
+xbyte clk_e clk_o vdd_s 0 byte_clock_load
 
 .control
 set num_threads=1
