@@ -299,7 +299,8 @@ The training trace at the typical corner is docs/img/training.png.
 
 The strobe path was redesigned for this (docs/trim-code.md): a two-stage stb_buf whose duty is set
 against the real preamp, a six-node trim (its largest step and range at the slow corner in the table), a
-phase-splitter clk_buf sized for its real load (22/44 um stages for the drawn byte's 420 fF a side), the
+phase-splitter clk_buf sized for its real load (22/44 um stages for the drawn byte's load, about 420 fF a
+side: the sum in its header of the slicers' measured clock inputs and the extracted clock wiring), the
 strobe preamp loaded like a data preamp and a byte-wide wire estimate on clk_e and clk_o. The row
 sample_offset stays unmet after three recorded attempts ("Row sample_offset: three attempts",
 docs/attempts/sample_offset.md, with its best figures) and stands in signoff/pending: on the schematic
@@ -307,8 +308,8 @@ the strobe path's fixed delay cut the training's window at tt and ff; with the f
 training centres the slicers' effective sampling instant, which the extracted slicer puts 25 .. 55 ps
 after its clock's 50 % point (the model's fitted aperture) behind a preamp whose bandwidth the drawn
 cell's output wiring lowers by a third to a half, so the clock's 50 % point, which the row measures,
-stands early: 48.5 ps at tt (met), 67.9 ps at ss, 179.8 ps at ff (the training flags its window cut by
-the trim's range at every corner).
+stands early: 48.5 ps at tt (met), 67.9 ps at ss, 179.8 ps at ff (transistors, rx_fe extracted, the
+`.ci/run` of the results; the training flags its window cut by the trim's range at every corner).
 
 ## Layout of the repository
 
