@@ -1,0 +1,293 @@
+// train_unit: the training sequencer's per-bit arithmetic, one data bit at a time (combinational).
+//
+// Function. rtl/celsi_train.sv keeps each data bit's training state in two rings of four entries, one
+//   a unit: during an operation each ring turns one place a word clock, and its unit takes the entry
+//   at the ring's head (with the bit's flags and the result of its last point) and gives the entry
+//   that enters at the tail, so that the four bits of a ring are done in four word clocks, inside the
+//   waits of the points. Each operation is a few additions, compares and selects deep, so that a step
+//   fits the 8 ns word clock at the slow corner; what needs more (a window's width against the byte's
+//   smallest, the common range) is taken from the entry just written, a clock later, by the sequencer.
+//   The operations (op):
+//   SWEEP_RES  the delay sweep: the bit's first longest run of delay codes at which it passes on its
+//              acquisition code (current run: ra start, rb length; best: rc, rd; only a longer run
+//              replaces it)
+//   SWEEP_END  a bit whose run is under two codes was a misread in acquisition: it is dropped
+//   SCAN_RES   a Vref scan (codes 0..63 in turn): as each run of passing codes ends, the first longest
+//              run (rc, rd) and the longest after it (lo2 start, hi2 length, valid act2)
+//   SCAN_END   the window [lo, hi] is the longest run (a bit with none is closed); the second run as
+//              [lo2, hi2] (act2: the bit has one); sel2: the scan at the start delay,
+//              where a bit that passes is found (else found is whether it passes)
+//   CONF_INIT  a side's confirmation walk (side 0 the low edge, 1 the high one; sel2 the second run
+//              [lo2, hi2] in place of the window) starts on every bit whose window is open: its next
+//              code is its edge, and the window's middle is kept (wm)
+//   CONF_STEP  the walk on the last point's result: a pass confirms the edge; a fail moves it one code
+//              in; after two fails the middle is tested, whose fail closes the window, and then the edge
+//              again; the next code is the edge (or the middle)
+//   WIDTH      the window and its second run saved (ra, rb, rc, rd) for the delay map's second leg and
+//              the trained codes; the map's predicted edges (pl, ph) are the window's, its steps (dl, dh)
+//              zero
+//   MAP_SET    the delay map's check point mk at the next delay code: 0 the low edge predicted (pl), 1
+//              the code below it, 2 the high edge predicted (ph), 3 the code above it; a code beyond an
+//              edge at the DAC's end does not exist (has = 0)
+//   MAP_UPD    one edge from its two check points (mres: pass of each; side 0 the low edge from points
+//              0 and 1, side 1 the high edge from 2 and 3): the edge passes and the code beyond fails:
+//              kept; both pass: one code out; the edge fails: one code in (the window so read is never
+//              inside the eye by a misread). Its step follows (saturating at 3 codes), and the edge's
+//              prediction for the next delay code is the edge moved on by its step. The three outcomes
+//              are worked out beside each other and the results only select.
+//   LEG2       the window saved at the start delay, for the map's second leg
+//   RESTORE    the window and the second run saved at the start delay (the trained delay is the start
+//              delay: its runs serve as the trained codes' runs)
+//   PICK_A     the two confirmed runs' lengths (ra, rb), for PICK_C
+//   PICK_C     the longer of the two runs (on a tie the lower one, the sweep's first longest run)
+//              becomes the window, the other kept as the second; a bit with neither is not ok
+//   PICK_B     the trained Vref code: the window's middle (rounded down); a bit not ok gets 32
+// Ports: op[3:0], the context (v: the scan code or the delay code of the result; side, sel2, last: the
+//   scan's last code; mk), pass (the bit passed its last point), mres[3:0], the bit's flags and entry
+//   in (*_i) and out (*_o), has_o (the bit has a code at the point being set), mid_o (its next code is a
+//   window's middle: the DAC's long settling).
+// Clocks: none (combinational).
+`timescale 1ns / 1ps
+`default_nettype none
+
+module train_unit (
+    input  wire logic [3:0] op,
+    input  wire logic [5:0] v,
+    input  wire logic       side,
+    input  wire logic       sel2,
+    input  wire logic       last,
+    input  wire logic [1:0] mk,
+    input  wire logic       pass,
+    input  wire logic [3:0] mres,
+    // flags
+    input  wire logic       found_i, closed_i, todo_i, act2_i, ok_i,
+    output logic            found_o, closed_o, todo_o, act2_o, ok_o, has_o, mid_o,
+    // entry
+    input  wire logic [6:0] ra_i, rb_i, rc_i, rd_i,
+    input  wire logic [5:0] lo_i, hi_i, pl_i, ph_i, lo2_i, hi2_i, wm_i, nc_i,
+    input  wire logic [2:0] dl_i, dh_i,
+    input  wire logic [1:0] wst_i,
+    output logic      [6:0] ra_o, rb_o, rc_o, rd_o,
+    output logic      [5:0] lo_o, hi_o, pl_o, ph_o, lo2_o, hi2_o, wm_o, nc_o,
+    output logic      [2:0] dl_o, dh_o,
+    output logic      [1:0] wst_o
+);
+    localparam logic [3:0] OP_NOP = 4'd0, OP_SWEEP_RES = 4'd1, OP_SWEEP_END = 4'd2, OP_SCAN_RES = 4'd3,
+                           OP_SCAN_END = 4'd4, OP_CONF_INIT = 4'd5, OP_CONF_STEP = 4'd6, OP_WIDTH = 4'd7,
+                           OP_MAP_SET = 4'd8, OP_MAP_UPD = 4'd9, OP_LEG2 = 4'd10, OP_RESTORE = 4'd11,
+                           OP_PICK_A = 4'd12, OP_PICK_B = 4'd13,
+                           OP_PICK_C = 4'd14;
+
+    // a step of -1, 0 or +1 (a) on an edge's saturating step s (-3..3): k = a + sat3(s + a), the move
+    // of the edge's prediction from its last prediction (a function of four bits)
+    function automatic logic signed [3:0] move_of(input logic signed [2:0] s, input logic signed [1:0] a);
+        logic signed [3:0] t;
+        t = 4'(s) + 4'(a);
+        if (t > 4'sd3) t = 4'sd3;
+        if (t < -4'sd3) t = -4'sd3;
+        move_of = t + 4'(a);
+    endfunction
+    function automatic logic [2:0] step_of(input logic signed [2:0] s, input logic signed [1:0] a);
+        logic signed [3:0] t;
+        t = 4'(s) + 4'(a);
+        if (t > 4'sd3) t = 4'sd3;
+        if (t < -4'sd3) t = -4'sd3;
+        step_of = 3'(t);
+    endfunction
+    // x + k, saturating to the codes 0..63
+    function automatic logic [5:0] add_sat(input logic [5:0] x, input logic signed [3:0] k);
+        logic signed [7:0] y;
+        y = 8'($signed({2'b00, x})) + 8'(k);
+        add_sat = (y < 0) ? 6'd0 : (y > 8'sd63) ? 6'd63 : 6'(y);
+    endfunction
+
+    // the map's three outcomes of an edge, side by side (a = -1, 0, +1 as codes move up)
+    logic [5:0] e, p;             // the edge's predicted code, the other edge
+    logic signed [2:0] st;
+    always_comb begin
+        p  = side ? ph_i : pl_i;
+        st = side ? $signed(dh_i) : $signed(dl_i);
+        e  = side ? lo_i : hi_i;
+    end
+    logic [6:0]  ne [3];          // the edge's new code (7 bits: 64 or -1 closes)
+    logic [5:0]  np [3];          // its next prediction
+    logic [2:0]  ns [3];          // its next step
+    logic        cls [3];         // the window closes
+    logic signed [7:0] pe;        // the prediction less the other edge (one subtract for the three)
+    always_comb begin
+        pe = 8'($signed({2'b00, p})) - 8'($signed({2'b00, e}));
+        for (int j = 0; j < 3; j++) begin
+            logic signed [1:0] a;
+            a = 2'($signed(j) - 1);
+            ne[j] = 7'($signed({1'b0, p}) + 7'(a));
+            ns[j] = step_of(st, a);
+            np[j] = add_sat(p, move_of(st, a));
+            // the low edge passes the high one (p + a > e), or the high edge the low one (p + a < e)
+            cls[j] = side ? (pe + 8'(a) < 0) : (pe + 8'(a) > 0);
+        end
+    end
+
+    always_comb begin
+        // defaults: as they are
+        found_o = found_i; closed_o = closed_i; todo_o = todo_i; act2_o = act2_i; ok_o = ok_i;
+        has_o = 1'b0; mid_o = 1'b0;
+        ra_o = ra_i; rb_o = rb_i; rc_o = rc_i; rd_o = rd_i;
+        lo_o = lo_i; hi_o = hi_i; pl_o = pl_i; ph_o = ph_i; lo2_o = lo2_i; hi2_o = hi2_i;
+        wm_o = wm_i; nc_o = nc_i; dl_o = dl_i; dh_o = dh_i; wst_o = wst_i;
+        case (op)
+            OP_SWEEP_RES: begin
+                if (found_i) begin
+                    if (pass) begin
+                        logic [6:0] s, l;
+                        s = (rb_i == 7'd0) ? 7'(v) : ra_i;
+                        l = rb_i + 7'd1;
+                        ra_o = s; rb_o = l;
+                        // rb + 1 > rd, as rb >= rd (one compare beside the increment)
+                        if (rb_i >= rd_i) begin rc_o = s; rd_o = l; end
+                    end else begin
+                        rb_o = 7'd0;
+                    end
+                end
+            end
+            OP_SWEEP_END: found_o = found_i && (rd_i >= 7'd2);
+            OP_SCAN_RES: begin
+                logic [6:0] rs, rl;
+                logic       run_end, gt_best, gt_second;
+                rs = ra_i; rl = rb_i;
+                if (pass) begin
+                    rs = (rb_i == 7'd0) ? 7'(v) : ra_i;
+                    rl = rb_i + 7'd1;
+                    ra_o = rs; rb_o = rl;
+                end else begin
+                    rb_o = 7'd0;
+                end
+                run_end = (!pass && rb_i != 7'd0) || (pass && last);
+                // the run's length against the best's and the second's, each one compare on rb beside
+                // the increment: rb + 1 > x as rb >= x, rb > x as it is
+                gt_best   = pass ? (rb_i >= rd_i) : (rb_i > rd_i);
+                gt_second = pass ? (rb_i >= 7'(hi2_i)) : (rb_i > 7'(hi2_i));
+                if (run_end) begin
+                    if (gt_best) begin
+                        // the best so far becomes the second (a longer best after it: it is under 32)
+                        if (rd_i != 7'd0) begin lo2_o = 6'(rc_i); hi2_o = 6'(rd_i); act2_o = 1'b1; end
+                        rc_o = rs; rd_o = rl;
+                    end else if (!act2_i || gt_second) begin
+                        lo2_o = 6'(rs); hi2_o = 6'(rl); act2_o = 1'b1;
+                    end
+                end
+            end
+            OP_SCAN_END: begin
+                logic act;
+                act = (rd_i != 7'd0);
+                lo_o = 6'(rc_i); hi_o = 6'(rc_i + rd_i - 7'd1);
+                hi2_o = lo2_i + hi2_i - 6'd1;
+                act2_o = act2_i && act;
+                closed_o = !act; todo_o = act;
+                found_o = sel2 ? (found_i || act) : act;
+            end
+            OP_CONF_INIT: begin
+                logic [5:0] xl, xh;
+                logic       t;
+                xl = sel2 ? lo2_i : lo_i;
+                xh = sel2 ? hi2_i : hi_i;
+                t  = sel2 ? act2_i : (found_i && !closed_i);
+                todo_o = t; wst_o = 2'd0;
+                wm_o = 6'((7'(xl) + 7'(xh)) >> 1);
+                nc_o = side ? xh : xl;
+                has_o = t;
+            end
+            OP_CONF_STEP: begin
+                logic [5:0] xl, xh;
+                logic       t, cl;
+                logic [1:0] ws;
+                xl = sel2 ? lo2_i : lo_i;
+                xh = sel2 ? hi2_i : hi_i;
+                t = todo_i; ws = wst_i; cl = 1'b0;
+                if (t) begin
+                    if (ws == 2'd2) begin
+                        // the middle was tested
+                        if (!pass) begin cl = 1'b1; t = 1'b0; end
+                        else ws = 2'd3;
+                    end else if (!pass) begin
+                        ws = (ws == 2'd0) ? 2'd1 : (ws == 2'd1) ? 2'd2 : 2'd3;
+                        if (xl == xh) begin cl = 1'b1; t = 1'b0; end
+                        else if (side) xh = xh - 6'd1;
+                        else xl = xl + 6'd1;
+                    end else begin
+                        t = 1'b0;
+                    end
+                end
+                if (sel2) begin
+                    lo2_o = xl; hi2_o = xh;
+                    if (cl) act2_o = 1'b0;
+                end else begin
+                    lo_o = xl; hi_o = xh;
+                    if (cl) closed_o = 1'b1;
+                end
+                todo_o = t; wst_o = ws;
+                nc_o = (ws == 2'd2) ? wm_i : (side ? xh : xl);
+                has_o = t;
+                mid_o = t && (ws == 2'd2);
+            end
+            OP_WIDTH: begin
+                ra_o = 7'(lo_i); rb_o = 7'(hi_i); rc_o = 7'(lo2_i); rd_o = 7'(hi2_i);
+                pl_o = lo_i; ph_o = hi_i; dl_o = 3'd0; dh_o = 3'd0;
+            end
+            OP_MAP_SET: begin
+                if (found_i && !closed_i) begin
+                    case (mk)
+                        2'd0: begin nc_o = pl_i; has_o = 1'b1; end
+                        2'd1: begin nc_o = pl_i - 6'd1; has_o = (pl_i != 6'd0); end
+                        2'd2: begin nc_o = ph_i; has_o = 1'b1; end
+                        default: begin nc_o = ph_i + 6'd1; has_o = (ph_i != 6'd63); end
+                    endcase
+                end
+            end
+            OP_MAP_UPD: begin
+                if (found_i && !closed_i) begin
+                    logic [1:0] sel;       // 0: one code down, 1: kept, 2: one code up
+                    logic       cl;
+                    if (!side) sel = mres[0] ? ((pl_i != 6'd0 && mres[1]) ? 2'd0 : 2'd1) : 2'd2;
+                    else       sel = mres[2] ? ((ph_i != 6'd63 && mres[3]) ? 2'd2 : 2'd1) : 2'd0;
+                    // the window closes where the edge leaves the codes or passes the other edge
+                    cl = ne[sel][6] || cls[sel];
+                    if (cl) closed_o = 1'b1;
+                    if (!side) begin
+                        lo_o = ne[sel][5:0]; pl_o = np[sel]; dl_o = ns[sel];
+                    end else begin
+                        hi_o = ne[sel][5:0]; ph_o = np[sel]; dh_o = ns[sel];
+                    end
+                end
+            end
+            OP_LEG2: begin
+                lo_o = 6'(ra_i); hi_o = 6'(rb_i); pl_o = 6'(ra_i); ph_o = 6'(rb_i); dl_o = 3'd0; dh_o = 3'd0;
+                closed_o = !found_i;
+            end
+            OP_RESTORE: begin
+                lo_o = 6'(ra_i); hi_o = 6'(rb_i); lo2_o = 6'(rc_i); hi2_o = 6'(rd_i);
+                closed_o = !found_i;
+            end
+            OP_PICK_A: begin
+                // the two runs' lengths (ra: the window's, rb: the second's), for PICK_C
+                ra_o = closed_i ? 7'd0 : 7'(hi_i) - 7'(lo_i) + 7'd1;
+                rb_o = act2_i ? 7'(hi2_i) - 7'(lo2_i) + 7'd1 : 7'd0;
+            end
+            OP_PICK_C: begin
+                logic take2;
+                take2 = (rb_i > ra_i) || (rb_i == ra_i && rb_i != 7'd0 && lo2_i < lo_i);
+                if (take2) begin
+                    lo_o = lo2_i; hi_o = hi2_i; lo2_o = lo_i; hi2_o = hi_i; act2_o = (ra_i != 7'd0);
+                end
+                ok_o = (ra_i != 7'd0) || (rb_i != 7'd0);
+                closed_o = !ok_o;
+            end
+            OP_PICK_B: begin
+                nc_o = ok_i ? 6'((7'(lo_i) + 7'(hi_i)) >> 1) : 6'd32;
+                has_o = 1'b1;
+            end
+            default: ;
+        endcase
+    end
+endmodule
+
+`default_nettype wire
