@@ -159,12 +159,24 @@ class Admission:
             self.going -= 1
 
 
+WORKERS = 3          # block runs at a time where CELSI_BLOCK_WORKERS is not set
+
+
+def block_workers(environ=None):
+    """Block runs at a time: CELSI_BLOCK_WORKERS, a whole number from 1 up, else WORKERS; BlockRunError in
+    one line where it is anything else (the lane and the blocks bench check it before any run)."""
+    try:
+        return ngspice.whole_number_env("CELSI_BLOCK_WORKERS", WORKERS, environ)
+    except ngspice.InputError as error:
+        raise BlockRunError(str(error)) from None
+
+
 def run_all(folder, header, cells, workers=None, names=None, admission=None):
     """Run the block runs in parallel; return {name: log text}. Raises BlockRunError naming every failure."""
     names = [name for name in ORDER if names is None or name in names]
     # At most three at a time (CELSI_BLOCK_WORKERS sets it), the strobe decks first (ORDER), each start
     # beside others subject to the machine's free memory (Admission).
-    workers = workers or int(os.environ.get("CELSI_BLOCK_WORKERS", "3"))
+    workers = workers or block_workers()
     admission = admission or Admission()
 
     def admitted(name):

@@ -7,8 +7,9 @@
 Before any block run, signoff's inputs are checked (celsi.ngspice.signoff_inputs): the corner is one of
 the locked limits file's, the header is that corner (its first line's process and temperature, its .temp,
 .param vdd and .param vtt), $SIGNOFF_VDD and $SIGNOFF_VTT are numbers equal to the corner's supplies,
-and the netlist is a file with a subcircuit; a refused input is one line on stderr and exit 1, and
-nothing is written.
+the netlist defines every leaf cell of signoff/celsi.toml (celsi.ngspice.need_cells), and
+CELSI_BLOCK_WORKERS, where set, is a whole number from 1 up; a refused input is one line on stderr and
+exit 1, and nothing is written.
 
 Steps: celsi.blockruns runs the decks of benches/model (and the channel's AC deck) in subfolders of
 $SIGNOFF_DIR in parallel, one ngspice thread each, and fits the parameters; they are checked
@@ -161,7 +162,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         inputs = ngspice.signoff_inputs()
-    except ngspice.InputError as error:
+        # every leaf cell in the netlist, and the block runs' count, before any block run
+        ngspice.need_cells(inputs.cells)
+        blockruns.block_workers()
+    except (ngspice.InputError, blockruns.BlockRunError) as error:
         return ngspice.refuse("blocks", error)
     folder, header, cells, corner, vdd, vtt = inputs
     try:

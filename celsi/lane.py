@@ -31,7 +31,8 @@ on its part's record:
 A failed ngspice run, a missing file or a word that can't be read ends the command with a non-zero exit
 and a message; no figure is then printed. Every input is checked before a folder is made, a file copied
 or a block run started: under signoff its environment and header against the locked corner
-(celsi.ngspice.signoff_inputs), in a design run the options (check_arguments) and the header, which must
+(celsi.ngspice.signoff_inputs), the netlist for every leaf cell of signoff/celsi.toml (need_cells) and
+CELSI_BLOCK_WORKERS, in a design run the options (check_arguments) and the header, which must
 be one of the locked corners (design_header); a refusal is one line on stderr and exit 1.
 """
 
@@ -633,6 +634,9 @@ def main(argv=None):
                                 "--whole, --words, --header and --out are for design runs")
             try:
                 folder, header, cells, corner, vdd, vtt = ngspice.signoff_inputs()
+                # every leaf cell in the netlist, and the block runs' count, before any block run
+                ngspice.need_cells(cells)
+                ngspice.whole_number_env("CELSI_BLOCK_WORKERS", None)
             except ngspice.InputError as error:
                 raise LaneError(str(error)) from None
         else:

@@ -11,7 +11,11 @@ simulates anything, in one line on stderr and a non-zero exit:
 - header_corner() names the locked corner that a header is, check_corner() checks a corner's name, a
   header and the supplies given against the locked corner of that name;
 - signoff_inputs() reads and checks what signoff passes a command bench ($SIGNOFF_DIR, _HEADER,
-  _NETLIST, _CORNER, _VDD, _VTT, and _PROCESS and _TEMP where set);
+  _NETLIST, _CORNER, _VDD, _VTT, and _PROCESS and _TEMP where set); need_cells() checks that the netlist
+  defines every leaf cell of signoff/celsi.toml, and whole_number_env() reads a count such as
+  CELSI_BLOCK_WORKERS;
+- check_runnable() finds ngspice on PATH and checks that a deck is whole (its last card .end), before
+  run() makes the run's folder;
 - CommandParser is argparse with a bad command line refused in one line (--help prints the usage, exit 0).
 """
 
@@ -19,6 +23,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -78,11 +83,48 @@ def printed(text, name):
 NICE = 10
 
 
+class CannotRun(SimulationFailed):
+    """The run can't start: ngspice (or nice) is not on PATH, or the deck is missing, empty or cut short.
+    Found before the run's folder is made."""
+
+
+def check_deck(deck):
+    """CannotRun where the deck is missing or holds no card, or is cut short: its last card (blank lines and
+    comments aside) is not .end, or its .control and .endc, or its .subckt and .ends, do not pair up."""
+    path = Path(deck)
+    if not path.is_file():
+        raise CannotRun(f"deck {deck}: no such file")
+    cards = [line.split()[0].lower() for line in path.read_text(errors="replace").splitlines()
+             if line.strip() and not line.lstrip().startswith("*")]
+    if not cards:
+        raise CannotRun(f"deck {deck}: no card, only blank lines and comments")
+    if cards[-1] != ".end":
+        raise CannotRun(f"deck {deck}: its last card is {cards[-1]!r}, not .end (a deck cut short?)")
+    for opening, closing in ((".control", ".endc"), (".subckt", ".ends")):
+        depth = 0
+        for card in cards:
+            depth += (card == opening) - (card == closing)
+            if depth < 0:
+                break
+        if depth != 0:
+            raise CannotRun(f"deck {deck}: its {opening} and {closing} cards do not pair up (a deck cut short?)")
+
+
+def check_runnable(deck):
+    """CannotRun where ngspice or nice is not on PATH or the deck is not whole (check_deck)."""
+    for tool in ("nice", "ngspice"):
+        if shutil.which(tool) is None:
+            raise CannotRun(f"{tool} is not on PATH")
+    check_deck(deck)
+
+
 def run(deck, folder, timeout_steps=None):
     """Run a deck file with ngspice -b in folder (with one thread, at nice NICE); return the log text.
 
-    Raises SimulationFailed on a non-zero exit or an error line in the log.
+    Raises CannotRun (a SimulationFailed) before the folder is made where ngspice is not on PATH or the
+    deck is not whole (check_runnable), and SimulationFailed on a non-zero exit or an error line in the log.
     """
+    check_runnable(deck)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
@@ -297,6 +339,70 @@ def signoff_inputs(environ=None):
     return SignoffInputs(folder, header, cells, corner_name, vdd, vtt)
 
 
+# A machine's absolute path (a clone's folder, a program's install folder, a home's file) in a text that
+# the project commits (a title, a table's note): a path from the root of two parts or more, or one from ~;
+# not one that follows a word, a variable, another slash or a colon (a unit such as ps/mV, vdd/2, a URL,
+# $PDK_ROOT/...). The project's committed files name none.
+MACHINE_PATH = re.compile(r"(?<![\w.~/:$)}\]-])(?:~/[\w.+-]+|/[A-Za-z_][\w.+-]*/[\w.+-]+)(?:/[\w.+-]*)*")
+# A commit as a run's name gives it: 7 to 40 hexadecimal digits (git's short or full hash).
+COMMIT_HASH = re.compile(r"(?<![0-9A-Za-z])[0-9a-f]{7,40}(?![0-9A-Za-z])")
+
+
+def machine_paths(text):
+    """The machine paths (MACHINE_PATH) in text, in order."""
+    return MACHINE_PATH.findall(str(text))
+
+
+def run_name(text, option="--run"):
+    """A run's name for a title, as given: InputError where it is empty, names no commit (COMMIT_HASH) or
+    holds a machine path (a run is named by its command and commit, never by a folder of the machine)."""
+    text = (text or "").strip()
+    if not text:
+        raise InputError(f"no {option} given: name the run by its command and commit")
+    if not COMMIT_HASH.search(text):
+        raise InputError(f"{option} {text!r} names no commit (7 to 40 hexadecimal digits)")
+    paths = machine_paths(text)
+    if paths:
+        raise InputError(f"{option} {text!r} holds the machine path {paths[0]}: name the run by its command and commit")
+    return text
+
+
+CONFIG = ROOT / "signoff" / "celsi.toml"
+SHOWN_NAMES = 4          # a refusal names this many missing cells, then says how many more
+
+
+def signoff_cells(config=CONFIG):
+    """The leaf cells that the sign-off configuration lists ([[cell]] names), in its order: the netlist that
+    signoff passes the lane's and the blocks bench's command benches holds a .subckt of each."""
+    return [cell["name"] for cell in tomllib.loads(Path(config).read_text())["cell"]]
+
+
+def need_cells(netlist, names=None):
+    """InputError, in one short line, where the netlist defines no .subckt of some of `names` (the sign-off
+    configuration's leaf cells by default; SPICE's names are case-blind): checked before any run, since each
+    block run or lane part would otherwise fail on its own."""
+    names = signoff_cells() if names is None else list(names)
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(netlist).read_text(errors="replace"))}
+    missing = [name for name in names if name.lower() not in defined]
+    if missing:
+        shown = ", ".join(missing[:SHOWN_NAMES]) + (f" and {len(missing) - SHOWN_NAMES} more"
+                                                    if len(missing) > SHOWN_NAMES else "")
+        raise InputError(f"$SIGNOFF_NETLIST {netlist}: no .subckt of {len(missing)} of the {len(names)} cells that "
+                         f"signoff/celsi.toml lists: {shown}")
+
+
+def whole_number_env(name, default, environ=None):
+    """A whole number from 1 up from the environment variable `name` (`default` where it is unset or blank);
+    InputError in one line where it is anything else."""
+    environ = os.environ if environ is None else environ
+    text = environ.get(name, "").strip()
+    if not text:
+        return default
+    if not text.isdigit() or int(text) < 1:
+        raise InputError(f"{name}={text!r} is not a whole number from 1 up")
+    return int(text)
+
+
 def main(argv=None):
     """python3 -m celsi.ngspice DECK --header HEADER [--out FOLDER]: runs DECK in FOLDER (build/run/DECK's
     name by default) beside a copy of HEADER, a corner header that a signoff run wrote (the header.spice
@@ -315,6 +421,7 @@ def main(argv=None):
         out = Path(args.out or Path("build/run") / deck.stem)
         if out.exists() and not out.is_dir():
             raise InputError(f"--out {out}: a file, not a folder")
+        check_runnable(deck)                  # ngspice on PATH and the deck whole, before the folder is made
         out.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(args.header, out / "header.spice")
         text = run(deck, out)

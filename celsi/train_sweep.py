@@ -376,6 +376,18 @@ def sweep(params_path, out, cases, jobs, settings, log=print):
     return summary
 
 
+def check_out(out):
+    """SweepError where the sweep's folder can't be made: --out, or the nearest of its parents that
+    exists, is a file (checked before any case runs)."""
+    path = Path(out)
+    for folder in (path, *path.parents):
+        if folder.exists():
+            if not folder.is_dir():
+                raise SweepError(f"--out {out}: {'a file' if folder == path else f'its parent {folder} is a file'}, "
+                                 "not a folder")
+            return
+
+
 def main(argv=None):
     from celsi import ngspice, params
     parser = ngspice.CommandParser(
@@ -415,6 +427,7 @@ def main(argv=None):
             raise SweepError(f"parameter file {error}") from None
         if args.jobs < 1:
             raise SweepError(f"--jobs must be >= 1, got {args.jobs}")
+        check_out(args.out)
         cases = draw_cases(args.first_seed, args.cases, args.offset_sigma_mv * 1e-3, args.skew_sigma_ps * 1e-12,
                            args.skew_bound_sigmas)
     except SweepError as error:
