@@ -505,7 +505,8 @@ def plot_channel_loss(f, s21, png, title=""):
     ax.grid(True, alpha=0.3)
     ax.legend()
     if title:
-        ax.set_title(title, fontsize=9)
+        from celsi.plots import fit_title          # wrapped to the figure's width
+        fit_title(ax, title, 9)
     fig.tight_layout()
     fig.savefig(png, dpi=120)
     plt.close(fig)

@@ -30,9 +30,11 @@ trained delay code on (towards code 0 first), and that failing code; at the trai
 and four codes further inside.
 
     python3 -m celsi.margins points --blocks BLOCKS --out build/margins   runs the lane points
-    python3 -m celsi.margins plot --blocks BLOCKS --points build/margins --out docs/img --run "..."
+    python3 -m celsi.margins plot --blocks BLOCKS --points build/margins --out docs/img --run "COMMAND at commit HASH"
 
-BLOCKS is a run folder of the bench blocks (params.json, training.json, header.spice, cells.spice).
+BLOCKS is a run folder of the bench blocks (params.json, training.json, header.spice, cells.spice); --run
+names the run that made it in the titles, by its command and commit (celsi.ngspice.run_name: a commit's
+hash and no machine path; make margins reads the commit that the run's folder records).
 """
 
 import json
@@ -318,9 +320,11 @@ def main(argv=None):
     parser.add_argument("--blocks", required=True, help="a run folder of the bench blocks")
     parser.add_argument("--points", default="build/margins", help="the lane points' folders (plot)")
     parser.add_argument("--out", default=None, help="points: their folders (build/margins); plot: docs/img")
-    parser.add_argument("--run", default="", help="the command that made --blocks, for the titles")
+    parser.add_argument("--run", default="", help="plot: the command and commit of the run that made --blocks, "
+                        "for the titles (a commit's hash, no machine path)")
     args = parser.parse_args(argv)
     try:
+        run = ngspice.run_name(args.run) if args.action == "plot" else None
         m, trained, corner = blocks_run(args.blocks)
         sweeps = training.model_sweeps(m)
         chosen = edge_points(sweeps[LANE_BIT], trained["delay_code"], trained["vref_codes"][LANE_BIT])
@@ -343,7 +347,6 @@ def main(argv=None):
             return 0
         points = [(label, read_point(point_folder(args.points, delay, vref))) for label, delay, vref in chosen]
         out = Path(args.out or "docs/img")
-        run = args.run or Path(args.blocks).as_posix()
         with tempfile.TemporaryDirectory(prefix="celsi_margins_") as scratch:
             scratch = Path(scratch)
             shown = plots.plot_bathtub(m, trained, scratch / "bathtub.png", corner, run)

@@ -6,7 +6,9 @@ and the link model's bathtub and margin scan (drawn for python3 -m celsi.margins
 LANE_FOLDER is a lane run's folder (the one `make lane` leaves under build/signoff/), whose parts' folders
 (part0, part1) hold the transistor lane's waveforms in lane.dat; BLOCKS_FOLDER a run folder of the bench
 blocks (or the lane's own blocks/ subfolder), whose training.json holds the training's trace on the
-model and whose block runs hold the channel's S21 (chan_ac). Each PNG's title names the run that made it.
+model and whose block runs hold the channel's S21 (chan_ac). Each PNG's title names the run that made it
+by --run, its command and commit (celsi.ngspice.run_name: a commit's hash and no machine path), and is
+wrapped at its spaces to fit the figure (fit_title).
 """
 
 from pathlib import Path
@@ -18,6 +20,38 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from celsi import lane, ngspice, waves  # noqa: E402
+
+
+def fit_title(axes, text, fontsize):
+    """Set axes' title to text with each of its lines wrapped at spaces, so that the title, centred over the
+    axes, fits inside the figure's width (the widths measured with the figure's renderer once the layout is
+    tight); returns the text set. A single word wider than the figure stays on its own line."""
+    figure = axes.figure
+    figure.tight_layout()
+    renderer = figure.canvas.get_renderer()
+    box = axes.get_window_extent(renderer)
+    centre = (box.x0 + box.x1) / 2
+    limit = 0.96 * 2 * min(centre, figure.bbox.width - centre)
+    probe = figure.text(0, 0, "", fontsize=fontsize)
+
+    def width(line):
+        probe.set_text(line)
+        return probe.get_window_extent(renderer).width
+    lines = []
+    for paragraph in text.split("\n"):
+        line = ""
+        for word in paragraph.split(" "):
+            trial = f"{line} {word}" if line else word
+            if line and width(trial) > limit:
+                lines.append(line)
+                line = word
+            else:
+                line = trial
+        lines.append(line)
+    probe.remove()
+    text = "\n".join(lines)
+    axes.set_title(text, fontsize=fontsize)
+    return text
 
 
 def plot_eye(folder, png, vdd, bit=0, title=""):
@@ -36,9 +70,9 @@ def plot_eye(folder, png, vdd, bit=0, title=""):
     axes.set_xlabel("time from the launching phase edge (ps)")
     axes.set_ylabel("receiver pad (mV)")
     shown = f"{edges.size} bits after {lane.SETTLE_S * 1e9:.0f} ns, folded at 2 UI"
-    axes.set_title(f"{title or f'data bit {bit} at the receiver pad'}\n{shown}", fontsize=9)
     axes.legend(loc="upper right", fontsize=8)
     axes.grid(alpha=0.3)
+    fit_title(axes, f"{title or f'data bit {bit} at the receiver pad'}\n{shown}", 9)
     figure.tight_layout()
     figure.savefig(png)
     plt.close(figure)
@@ -71,7 +105,7 @@ def plot_training(result_path, png, title=""):
     axes[2].set_xlabel("word clock (125 MHz)")
     for axis in axes:
         axis.grid(alpha=0.3)
-    axes[0].set_title(title or "training on the link model", fontsize=9)
+    fit_title(axes[0], title or "training on the link model", 9)
     figure.tight_layout()
     figure.savefig(png)
     plt.close(figure)
@@ -117,9 +151,9 @@ def plot_bathtub(m, trained, png, corner, run):
     axes.set_ylabel("log10 error rate (model estimate)")
     axes.legend(loc="upper center", fontsize=6, ncol=2)
     axes.grid(alpha=0.3)
-    axes.set_title(f"bathtub of the link model at the trained codes (delay {trained['delay_code']}, "
-                   f"Vref {'/'.join(str(c) for c in sorted(set(trained['vref_codes'])))}), {corner}\n"
-                   f"model estimate; run: {run}", fontsize=8)
+    fit_title(axes, f"bathtub of the link model at the trained codes (delay {trained['delay_code']}, "
+                    f"Vref {'/'.join(str(c) for c in sorted(set(trained['vref_codes'])))}), {corner}\n"
+                    f"model estimate; run: {run}", 8)
     summary = {"worst_bit": worst, "opening_ps": (right - left) * 1e12, "left_ps": left * 1e12,
                "right_ps": right * 1e12, "instant_e_ps": instants["e"] * 1e12, "instant_o_ps": instants["o"] * 1e12,
                "margin_left_ps": (min(instants.values()) - left) * 1e12,
@@ -208,11 +242,13 @@ def main(argv=None):
     parser.add_argument("--blocks", required=True, help="a blocks run folder holding training.json")
     parser.add_argument("--out", default="docs/img")
     parser.add_argument("--corner", default="tt_025C_1v80")
-    parser.add_argument("--run", default="", help="the command that made RUN_FOLDER, for the eye's title")
+    parser.add_argument("--run", default="", help="the command and commit of the run that made --lane and "
+                        "--blocks, for the titles (a commit's hash, no machine path)")
     args = parser.parse_args(argv)
     from celsi import channel
     out = Path(args.out)
     try:
+        run = ngspice.run_name(args.run)
         if args.corner not in ngspice.CORNERS:
             raise ngspice.InputError(f"--corner {args.corner!r} is none of the locked corners ({', '.join(ngspice.CORNERS)})")
         for folder, what in ((args.lane, "--lane"), (args.blocks, "--blocks")):
@@ -228,14 +264,14 @@ def main(argv=None):
             json.loads(result_path.read_text())["trace"]
         except (ValueError, KeyError, TypeError) as error:
             raise ngspice.InputError(f"training result {result_path}: no trace ({error})") from None
-        blocks_run = f"block runs at {args.corner} of {args.run or Path(args.blocks).as_posix()}"
+        blocks_run = f"block runs at {args.corner} of {run}"
         with tempfile.TemporaryDirectory(prefix="celsi_plots_") as scratch:
             scratch = Path(scratch)
             channel.plot_channel_loss(f, s21, scratch / "channel_loss.png",
                                       title=f"ngspice AC of channel/chan_3mm.spice\n{blocks_run}")
             plot_eye(args.lane, scratch / "eye_tt.png", ngspice.CORNERS[args.corner].vdd,
                      title=f"data bit 0 at the receiver pad, transistor lane (schematics, rx_fe extracted), {args.corner}\n"
-                           f"run: {args.run or Path(args.lane).as_posix()}")
+                           f"run: {run}")
             plot_training(result_path, scratch / "training.png",
                           title=f"training of the logic on the link model (Icarus, cocotb)\n{blocks_run}")
             out.mkdir(parents=True, exist_ok=True)

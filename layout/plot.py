@@ -3,13 +3,17 @@
 Reads the GDS that layout/rx_fe.py wrote (klayout.db), flattens its top cell and draws the layers
 that carry the design (n-well, diffusion and tap, poly, li, met1 to met4) with matplotlib, each layer
 merged into polygons, with the port labels of the top cell; the title names the cell, its size and
-the command that made the GDS. A GDS with no top cell or no shapes is refused.
+the run that made the GDS by --run, its command and commit (celsi.ngspice.run_name: a commit's hash and
+no machine path, such as the path of the interpreter that ran it). A --run short of that, or a GDS with
+no top cell or no shapes, is refused in one line.
 """
 
 import argparse
 import sys
 
 import klayout.db as db
+
+from celsi import ngspice
 
 # (GDS layer, datatype), name, colour, opacity; drawn in this order
 LAYERS = [((64, 20), "nwell", "#d9d9a0", 0.35), ((65, 20), "diff", "#3cb043", 0.55),
@@ -52,8 +56,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m layout.plot", description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--run", required=True, help="the command that wrote the GDS, for the title")
+    parser.add_argument("--run", required=True, help="the command and commit of the run that wrote the GDS, for "
+                        "the title (a commit's hash, no machine path)")
     args = parser.parse_args(argv)
+    try:
+        run = ngspice.run_name(args.run)
+    except ngspice.InputError as error:
+        print(f"layout.plot: {error}", file=sys.stderr)
+        return 1
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -91,7 +101,7 @@ def main(argv=None):
     ax.set_ylabel("y (um)")
     ax.legend(handles=handles, loc="upper center", bbox_to_anchor=(0.5, -0.1), ncol=len(handles), fontsize=7,
               frameon=False)
-    ax.set_title(f"{cell.name}: {box.width():.1f} x {box.height():.1f} um (drawn, SKY130)\n{args.run}",
+    ax.set_title(f"{cell.name}: {box.width():.1f} x {box.height():.1f} um (drawn, SKY130)\n{run}",
                  fontsize=8)
     fig.tight_layout()
     fig.savefig(args.png)

@@ -67,6 +67,9 @@ def test_spread_keeps_the_pitch_inside_the_span_on_the_grid(a, b, pitch):
     assert (len(points) - 1) * pitch <= hi - lo + 1e-9 < len(points) * pitch + 1e-9
 
 
+RUN = "make layout (layout/rx_fe.py build/gds/rx_fe.gds) at commit 0123456789ab"
+
+
 def plot(*args):
     return subprocess.run([sys.executable, "-m", "layout.plot", *map(str, args)], capture_output=True, text=True,
                           cwd=kit.ROOT)
@@ -80,7 +83,7 @@ def test_the_plot_refuses_a_missing_a_garbled_and_an_empty_gds(tmp_path):
     layout.create_cell("nothing")
     layout.write(str(empty))
     for gds in (tmp_path / "missing.gds", garbled, empty):
-        result = plot(gds, tmp_path / "out.png", "--run", "test")
+        result = plot(gds, tmp_path / "out.png", "--run", RUN)
         assert result.returncode != 0 and "layout.plot:" in result.stderr, (gds, result.stderr)
         assert not (tmp_path / "out.png").exists()
 
@@ -89,6 +92,21 @@ def test_the_plot_names_its_run(tmp_path, drawn):
     layout, _ = drawn
     gds = tmp_path / "rx_fe.gds"
     layout.write(str(gds))
-    result = plot(gds, tmp_path / "rx_fe.png", "--run", "a named run")
+    result = plot(gds, tmp_path / "rx_fe.png", "--run", RUN)
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "rx_fe.png").stat().st_size > 10000
+
+
+@pytest.mark.parametrize("run, words", [
+    ("make layout", "names no commit"),
+    ("make layout (TMP/bin/python3 layout/rx_fe.py build/gds/rx_fe.gds) at commit 0123abc", "machine path TMP/bin/python3"),
+    ("make layout at commit 0123abc in TMP/clean", "machine path TMP/clean")])
+def test_the_plot_refuses_a_run_named_by_no_commit_or_a_machine_path(run, words, tmp_path, drawn):
+    # TMP: pytest's folder for the case, a machine path (the project's files name none)
+    run, words = run.replace("TMP", str(tmp_path)), words.replace("TMP", str(tmp_path))
+    layout, _ = drawn
+    gds = tmp_path / "rx_fe.gds"
+    layout.write(str(gds))
+    result = plot(gds, tmp_path / "rx_fe.png", "--run", run)
+    assert result.returncode == 1 and len(result.stderr.splitlines()) == 1 and words in result.stderr, result.stderr
+    assert not (tmp_path / "rx_fe.png").exists()

@@ -274,13 +274,17 @@ def test_a_missing_or_unreadable_point_raises(tmp_path):
 
 # ---- the command -----------------------------------------------------------------------------------
 
+# a blocks run as make margins names it, by its command and commit
+RUN = ["--run", "signoff sim signoff/celsi.toml blocks --corner tt_025C_1v80 at commit 0123456789ab"]
+
+
 def test_the_command_refuses_a_missing_or_incomplete_blocks_run_and_writes_nothing(tmp_path):
     out = tmp_path / "img"
-    refused(command("margins", "plot", "--blocks", tmp_path / "absent", "--out", out), "no parameter file")
+    refused(command("margins", "plot", "--blocks", tmp_path / "absent", "--out", out, *RUN), "no parameter file")
     blocks = tmp_path / "blocks"
     blocks.mkdir()
     (blocks / "params.json").write_text(json.dumps(synthetic_document()))
-    refused(command("margins", "plot", "--blocks", blocks, "--out", out), "training.json")
+    refused(command("margins", "plot", "--blocks", blocks, "--out", out, *RUN), "training.json")
     (blocks / "training.json").write_text(json.dumps({"delay_code": 10}))
     refused(command("margins", "points", "--blocks", blocks, "--out", tmp_path / "points"), "garbled")
     assert listing(out) is None and listing(tmp_path / "points") is None
@@ -302,6 +306,6 @@ def test_the_command_refuses_a_plot_whose_lane_points_did_not_run(tmp_path):
                                                       "delay_centre": trained["delay_centre"],
                                                       "vref_centres": trained["vref_centres"]}))
     out = tmp_path / "img"
-    refused(command("margins", "plot", "--blocks", blocks, "--points", tmp_path / "points", "--out", out),
+    refused(command("margins", "plot", "--blocks", blocks, "--points", tmp_path / "points", "--out", out, *RUN),
             "did not run")
     assert listing(out) is None
