@@ -13,13 +13,21 @@ verdicts, the change table, latency, energy and power, every locked row of both 
 netlist and samples, the flow's area, slack and power, and signoff/pending.
 
 Only a whole run is written (check_run): report.json there with a verdict of a whole run (not PARTIAL or
-ERROR), values.csv and table.md with their columns and every locked row (a row that the run measured has
-a value at each corner that it names), and the lane's and the blocks bench's command logs at every corner
+ERROR), the run's commit in its file `commit` (run_commit), values.csv and table.md with their columns
+and every locked row (a row that the run measured has a value at each corner that it names), and the lane's and the blocks bench's command logs at every corner
 with every figure that their tables print. The datasheet needs more (read_sheet_run): every row measured
 at each of its corners and values.csv's netlist column, the figures that the sheet prints in each corner's lane and
 blocks log, the blocks bench's DAC run at each corner with every code's supply current, the drawn cell's
 figures, and the one command log of each bench with no corners (flow, logic) with each of its figures. Anything short of that, or a README without its markers, is refused in one line
 on stderr with exit 1, and every file is left as it was.
+
+A run is named by its command and commit, never by a folder of the machine: signoff's report.json records
+no commit, so `make signoff` and .ci/run write the clone's `git rev-parse HEAD` (taken before the run
+starts, with " with uncommitted changes" after it where `git status --porcelain` lists any) into the run's
+folder as `commit` once the run has ended; signoff empties the folder at a run's start, so a later run
+leaves none. A run without that file, or of a tree with uncommitted changes, is refused. The command in
+the sheet names the two runs LANE_RUN and DRAWN_RUN, and the README and the sheet by their paths in the
+project; no text is written that holds a machine path (celsi.ngspice.machine_paths).
 """
 
 import csv
@@ -207,6 +215,7 @@ def check_run(folder, limits=LANE_LIMITS, benches=("lane", "blocks")):
     if word not in WHOLE_VERDICTS:
         raise IncompleteRun(f"report {folder / 'report.json'}: verdict {verdicts[0]!r} is not a whole run's "
                             f"(SIGNOFF {', SIGNOFF '.join(WHOLE_VERDICTS)})")
+    run_commit(folder)
     rows = locked_corners_of_rows(limits)
     values_path = folder / "spec" / "values.csv"
     lines = _text(values_path, "values").splitlines()
@@ -296,21 +305,75 @@ def drawn_cell_table(folder, report, cell="rx_fe"):
     return "\n".join(lines)
 
 
-def rewritten(text, readme, folder, table_text, begin=BEGIN, end=END):
-    """The README's text with its results part replaced by table_text; IncompleteRun without its markers
-    (each once, begin before end)."""
+def rewritten(text, readme, run, table_text, begin=BEGIN, end=END):
+    """The README's text with its results part replaced by table_text, its note naming the run (`run`:
+    run_label's words); IncompleteRun without its markers (each once, begin before end)."""
     if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
         raise IncompleteRun(f"{readme}: no single {begin} ... {end} pair of markers")
     head, rest = text.split(begin, 1)
     tail = rest.split(end, 1)[1]
-    note = f"<!-- written by python3 -m celsi.datasheet from {Path(folder).as_posix()} -->"
+    note = f"<!-- written by python3 -m celsi.datasheet from the run of {run} -->"
     return f"{head}{begin}\n{note}\n{table_text}\n{end}{tail}"
+
+
+# The command of each kind of run that the datasheet reads, by its limits file (make signoff and .ci/run
+# add -j; signoff writes the run in build/signoff/NAME).
+RUN_COMMANDS = {LANE_LIMITS: "signoff run signoff/celsi.toml", DRAWN_LIMITS: "signoff run signoff/rx_fe.toml"}
+COMMIT_FILE = "commit"
+DIRTY = " with uncommitted changes"
+
+
+def run_commit(folder):
+    """The commit of a run: the one line of its folder's file `commit` (40 hexadecimal digits, which
+    make signoff and .ci/run write after the run), checked to be a commit of the project (git cat-file).
+    IncompleteRun where the file is missing, empty or garbled, says the tree had uncommitted changes, or
+    names a commit that the project does not hold: a run that no commit names has no datasheet."""
+    path = Path(folder) / COMMIT_FILE
+    if not path.is_file():
+        raise IncompleteRun(f"commit {path}: no such file (make signoff and .ci/run write the run's commit there "
+                            "after the run)")
+    lines = [line.strip() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise IncompleteRun(f"commit {path}: the file is empty")
+    if len(lines) == 1 and lines[0].endswith(DIRTY) and re.fullmatch(r"[0-9a-f]{40}", lines[0][:-len(DIRTY)]):
+        raise IncompleteRun(f"commit {path}: the run was made on {lines[0][:12]} with uncommitted changes, so no "
+                            "commit names it")
+    if len(lines) != 1 or not re.fullmatch(r"[0-9a-f]{40}", lines[0]):
+        raise IncompleteRun(f"commit {path}: {lines[0][:60]!r} is not one commit's 40 hexadecimal digits")
+    found = subprocess.run(["git", "-C", str(ROOT), "cat-file", "-e", f"{lines[0]}^{{commit}}"],
+                           capture_output=True, text=True)
+    if found.returncode != 0:
+        raise IncompleteRun(f"commit {path}: {lines[0]} is no commit of the project")
+    return lines[0]
+
+
+def run_label(folder, limits=LANE_LIMITS):
+    """A run as the README's notes name it: its command and its commit (run_commit), e.g.
+    'signoff run signoff/celsi.toml at commit 0123...'."""
+    return f"{RUN_COMMANDS[limits]} at commit {run_commit(folder)}"
+
+
+def no_machine_path(text, what):
+    """text, where it holds no machine path (celsi.ngspice.machine_paths); else IncompleteRun naming it."""
+    paths = ngspice.machine_paths(text)
+    if paths:
+        raise IncompleteRun(f"{what} would hold the machine path {paths[0]}: a run is named by its command and commit")
+    return text
+
+
+def project_path(path):
+    """A path as the project's texts give it: as given where relative, relative to the project's root
+    where inside it, else its name alone (never a machine path)."""
+    path = Path(path)
+    if not path.is_absolute():
+        return path.as_posix()
+    resolved = path.resolve()
+    return resolved.relative_to(ROOT).as_posix() if resolved.is_relative_to(ROOT) else path.name
 
 
 # ---- the datasheet, docs/datasheet.md: the same whole run and the drawn front end's ------------------
 
 TEMPLATE = ROOT / "docs" / "datasheet.template.md"
-PENDING = ROOT / "signoff" / "pending"
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
 PREAMPS = 9          # the tails on rx_bias: eight data bits' preamps and the strobe's (cells/rx_bias.spice)
 # The figures that the sheet reads besides the tables': the lane's and the blocks bench's at every corner,
@@ -349,6 +412,7 @@ class SheetRun(NamedTuple):
     logic: dict        # {figure: value} of LOGIC_FIGURES
     logs: dict         # {"flow": its log's path, "logic": its log's path}
     dac_ua: dict       # {corner: [the DAC's supply current at codes 0 .. 63]} (uA), the blocks bench's DAC run
+    commits: dict      # {"lane": the commit of folder, "drawn": that of drawn} (run_commit)
 
 
 def dac_supply_ua(folder, corner):
@@ -407,7 +471,8 @@ def read_sheet_run(folder, drawn):
     flow = log_figures(logs["flow"], "flow", [figure for figure, _ in FLOW_FIGURES])
     logic = log_figures(logs["logic"], "logic", LOGIC_FIGURES)
     dac_ua = {corner: dac_supply_ua(folder, corner) for corner in CORNERS}
-    return SheetRun(folder, drawn, reports, values, status, entries, lane, blocks, flow, logic, logs, dac_ua)
+    commits = {"lane": run_commit(folder), "drawn": run_commit(drawn)}
+    return SheetRun(folder, drawn, reports, values, status, entries, lane, blocks, flow, logic, logs, dac_ua, commits)
 
 
 def corner_short(corner):
@@ -448,34 +513,24 @@ def report_fields(report):
     return ", ".join(fields)
 
 
-def run_commit(report):
-    """The commit that the run's report.json records (a field whose name says commit or revision), or None."""
-    found = [str(value) for key, value in report.items()
-             if isinstance(value, str) and re.search("commit|revision", key, re.IGNORECASE)]
-    return found[0] if found else None
-
-
 def verdict_line(report):
     """The verdict as the run's last line prints it: SIGNOFF PASS, SIGNOFF OPEN or SIGNOFF FAIL."""
     word = next(value for key, value in report.items() if key.lower() == "verdict")
     return "SIGNOFF " + word.strip().upper().removeprefix("SIGNOFF").strip()
 
 
-def pending_entries(commit=None, path=PENDING):
-    """([(key, reason)], the words that say where the list was read): signoff/pending as committed at
-    `commit` (git show) where the run records one, else the project's file as it is. IncompleteRun where it
-    can't be read or a line has a key and no reason."""
-    if commit:
-        shown = subprocess.run(["git", "-C", str(ROOT), "show", f"{commit}:signoff/pending"],
-                               capture_output=True, text=True)
-        if shown.returncode != 0:
-            raise IncompleteRun(f"signoff/pending at the run's commit {commit}: {shown.stderr.strip() or 'git show failed'}")
-        text, where = shown.stdout, f"signoff/pending as committed at the run's commit {commit} (git show)"
-    else:
-        text = _text(Path(path), "the pending list")
-        where = (f"{Path(path).relative_to(ROOT) if Path(path).is_relative_to(ROOT) else path} as it stood in the "
-                 "project when this sheet was written: the run's report.json records no commit, so that it is the "
-                 "list as committed at the run is not checked")
+def pending_entries(commit):
+    """([(key, reason)], the words that say where the list was read): signoff/pending as committed at the
+    run's `commit` (git show). IncompleteRun where it can't be read there (parse_pending on its lines)."""
+    shown = subprocess.run(["git", "-C", str(ROOT), "show", f"{commit}:signoff/pending"],
+                           capture_output=True, text=True)
+    if shown.returncode != 0:
+        raise IncompleteRun(f"signoff/pending at the run's commit {commit}: {shown.stderr.strip() or 'git show failed'}")
+    return parse_pending(shown.stdout), f"signoff/pending as committed at the run's commit {commit} (git show)"
+
+
+def parse_pending(text):
+    """[(key, reason)] of a pending list's text; IncompleteRun where a line has a key and no reason."""
     found = []
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.split(None, 1)
@@ -484,22 +539,23 @@ def pending_entries(commit=None, path=PENDING):
         if len(words) < 2:
             raise IncompleteRun(f"the pending list, line {number}: {words[0]} has no reason")
         found.append((words[0], words[1].strip()))
-    return found, where
+    return found
 
 
 def sheet_run_part(run, command):
     """The sheet's top: its generator and the two runs it was written from."""
     lines = [f"Written by `{command}` from the template docs/datasheet.template.md and the two whole sign-off "
-             "runs below; the same command writes the README's results tables from the same runs. Every figure "
-             "here is taken from those runs' tables, command logs and reports, except the corners (the locked "
-             "limits file's) and the design's counts (codes of the trim and the DAC, the nine preamps, the "
-             "lane's 16 Gb/s).", "",
-             "| Run | Folder | Verdict | report.json's fields | Commit |", "|---|---|---|---|---|"]
-    for key, words, folder in (("lane", "the lane (signoff/celsi.toml)", run.folder),
-                               ("drawn", "the drawn receiver front end (signoff/rx_fe.toml)", run.drawn)):
+             "runs below (LANE_RUN and DRAWN_RUN, each run's folder, which signoff writes as build/signoff/NAME "
+             "of the clone that ran it); the same command writes the README's results tables from the same "
+             "runs. Every figure here is taken from those runs' tables, command logs and reports, except the "
+             "corners (the locked limits file's) and the design's counts (codes of the trim and the DAC, the nine "
+             "preamps, the lane's 16 Gb/s).", "",
+             "| Run | Command | Verdict | report.json's fields | Commit |", "|---|---|---|---|---|"]
+    for key, words, limits in (("lane", "the lane (signoff/celsi.toml), LANE_RUN", LANE_LIMITS),
+                               ("drawn", "the drawn receiver front end (signoff/rx_fe.toml), DRAWN_RUN", DRAWN_LIMITS)):
         report = run.reports[key]
-        commit = run_commit(report) or "not recorded in report.json"
-        lines.append(f"| {words} | `{folder.as_posix()}` | {verdict_line(report)} | {report_fields(report)} | {commit} |")
+        lines.append(f"| {words} | `{RUN_COMMANDS[limits]}` | {verdict_line(report)} | {report_fields(report)} | "
+                     f"{run.commits[key]} |")
     lines += ["", "Only SIGNOFF PASS is signed off; SIGNOFF OPEN says that all that failed is on the pending list "
               "(the last section)."]
     return "\n".join(lines)
@@ -640,11 +696,12 @@ def samples_of(run, row):
 
 def rows_part(run):
     parts = []
-    for folder, limits in ((run.folder, LANE_LIMITS), (run.drawn, DRAWN_LIMITS)):
+    for folder, limits, key in ((run.folder, LANE_LIMITS, "lane"), (run.drawn, DRAWN_LIMITS, "drawn")):
         rows = {row["name"]: row for row in locked_rows(limits)}
         extra = (("Run on", "Samples"), lambda name: (run_on(run, name, rows[name].get("about", "")),
                                                       samples_of(run, rows[name])))
-        parts.append(f"From `{folder.as_posix()}` (signoff/{limits}):\n\n" + table(folder, limits, benches=(), extra=extra))
+        parts.append(f"From the run of `{RUN_COMMANDS[limits]}` at commit {run.commits[key]} (signoff/{limits}):\n\n"
+                     + table(folder, limits, benches=(), extra=extra))
     parts.append(drawn_cell_table(run.drawn, run.reports["drawn"]))
     parts.append(f"The rows of the model (logic on the model, model and transistors) are on {model_assumes(run)}; "
                  "the transistor lane's figures are of the bits it simulated, a count too short to show a low error "
@@ -653,7 +710,8 @@ def rows_part(run):
 
 
 def flow_part(run):
-    lines = [f"The flow bench's log `{run.logs['flow'].as_posix()}` (the logic through the kit's stock OpenROAD "
+    log = run.logs["flow"].relative_to(run.folder).as_posix()
+    lines = [f"The flow bench's log `{log}` of the lane's run (the logic through the kit's stock OpenROAD "
              "flow, one run; the flow sets its own slow and fast Liberty corners):", "",
              "| The logic in the flow | figure |", "|---|---|"]
     lines += [f"| {words} | {shown(run.flow[figure])} |" for figure, words in FLOW_FIGURES]
@@ -662,9 +720,8 @@ def flow_part(run):
     return "\n".join(lines)
 
 
-def pending_part(run, pending_path=PENDING):
-    commit = run_commit(run.reports["lane"])
-    found, where = pending_entries(commit, pending_path)
+def pending_part(run):
+    found, where = pending_entries(run.commits["lane"])
     lines = [f"From {where}.", ""]
     if not found:
         return "\n".join(lines + ["Nothing is pending."])
@@ -673,14 +730,14 @@ def pending_part(run, pending_path=PENDING):
     return "\n".join(lines)
 
 
-def sheet(folder, drawn, command, template=TEMPLATE, pending_path=PENDING):
+def sheet(folder, drawn, command, template=TEMPLATE):
     """The datasheet's text: the template with each {{name}} filled from the two whole runs
-    (read_sheet_run); IncompleteRun where a run is short of whole or the template names a part that does
-    not exist or lacks one."""
+    (read_sheet_run); IncompleteRun where a run is short of whole, the template names a part that does
+    not exist or lacks one, or the text would hold a machine path."""
     run = read_sheet_run(folder, drawn)
     parts = {"run": lambda: sheet_run_part(run, command), "corners": corners_part, "changes": lambda: changes_part(run),
              "latency": lambda: latency_part(run), "power": lambda: power_part(run), "rows": lambda: rows_part(run),
-             "flow": lambda: flow_part(run), "pending": lambda: pending_part(run, pending_path)}
+             "flow": lambda: flow_part(run), "pending": lambda: pending_part(run)}
     text = _text(Path(template), "the datasheet's template")
     if text.startswith("<!--"):                      # the template's own note, not the sheet's
         text = text.split("-->", 1)[1].lstrip("\n")
@@ -692,7 +749,7 @@ def sheet(folder, drawn, command, template=TEMPLATE, pending_path=PENDING):
     filled = {name: make() for name, make in parts.items()}
     note = (f"<!-- written by {command} from {Path(template).name}; rerun it to change this file, which is "
             "never edited by hand -->\n")
-    return note + PLACEHOLDER.sub(lambda match: filled[match.group(1)], text)
+    return no_machine_path(note + PLACEHOLDER.sub(lambda match: filled[match.group(1)], text), "the datasheet")
 
 
 def main(argv=None):
@@ -712,9 +769,11 @@ def main(argv=None):
                              "(needs --drawn), from docs/datasheet.template.md")
     args = parser.parse_args(argv)
     folder, readme = Path(args.folder), Path(args.readme)
-    command = " ".join(["python3 -m celsi.datasheet", folder.as_posix(), readme.as_posix()]
-                       + (["--drawn", Path(args.drawn).as_posix()] if args.drawn else [])
-                       + (["--sheet", Path(args.sheet).as_posix()] if args.sheet else []))
+    # the command as the sheet gives it: the runs by the names that its table of runs gives them, the README
+    # and the sheet by their paths in the project
+    command = " ".join(["python3 -m celsi.datasheet", "LANE_RUN", project_path(readme)]
+                       + (["--drawn", "DRAWN_RUN"] if args.drawn else [])
+                       + (["--sheet", project_path(args.sheet)] if args.sheet else []))
     scratches = []
     try:
         if not readme.is_file():
@@ -722,14 +781,18 @@ def main(argv=None):
         if args.sheet and not args.drawn:
             raise IncompleteRun("--sheet needs --drawn: the datasheet gives the drawn front end's rows too")
         text = readme.read_text()
-        rewritten(text, readme, folder, "")                # the markers, before the run is read
+        rewritten(text, readme, "", "")                    # the markers, before the run is read
         if args.drawn:
-            rewritten(text, readme, args.drawn, "", DRAWN_BEGIN, DRAWN_END)
+            rewritten(text, readme, "", "", DRAWN_BEGIN, DRAWN_END)
         check_run(folder)
-        new = rewritten(text, readme, folder, table(folder))
+        new = rewritten(text, readme, run_label(folder), table(folder))
         if args.drawn:
             report = check_run(args.drawn, DRAWN_LIMITS, benches=())
-            new = rewritten(new, readme, args.drawn, drawn_table(args.drawn, report), DRAWN_BEGIN, DRAWN_END)
+            new = rewritten(new, readme, run_label(args.drawn, DRAWN_LIMITS), drawn_table(args.drawn, report),
+                            DRAWN_BEGIN, DRAWN_END)
+        # the README's parts that this command writes hold no machine path (the rest is the README's own)
+        for begin, end in ((BEGIN, END),) + (((DRAWN_BEGIN, DRAWN_END),) if args.drawn else ()):
+            no_machine_path(new.split(begin, 1)[1].split(end, 1)[0], f"{readme}'s part {begin}")
         written = [(readme, new)]
         if args.sheet:
             written.append((Path(args.sheet), sheet(folder, args.drawn, command)))

@@ -1,7 +1,9 @@
 """celsi.datasheet on a whole run folder of known answers (tests/cases/datasheet_run) and the drawn front
 end's (tests/cases/datasheet_drawn_run).
 
-The folder holds what the datasheet reads from a sign-off run: report.json, spec/values.csv (every locked
+The folder holds what the datasheet reads from a sign-off run: report.json, the run's commit (commit, as
+make signoff and .ci/run write it after a run: ef9818b, whose signoff/pending differs from the project's
+file as it is now), spec/values.csv (every locked
 row at each of its corners; several values of one row at one corner, the worst of them listed first at one
 corner and last at another, against a max bar and a min bar), spec/table.md (each row's status in its
 eighth column) and the command logs of the lane and the blocks bench at each corner and of the flow and the
@@ -17,10 +19,11 @@ import subprocess
 
 import pytest
 
-from celsi import datasheet
+from celsi import datasheet, ngspice
 
 RUN = datasheet.ROOT / "tests" / "cases" / "datasheet_run"
 DRAWN_RUN = datasheet.ROOT / "tests" / "cases" / "datasheet_drawn_run"
+COMMIT = "ef9818be99d881eb50d23989a7fce246fbc35fe5"      # tests/cases/gen_datasheet_run.py's COMMIT
 
 
 def cells(text, start):
@@ -117,17 +120,22 @@ def test_the_sheet_names_its_generator_and_both_runs(sheet):
     assert sheet.startswith(f"<!-- written by {COMMAND} from datasheet.template.md;")
     top = sheet.split("\n## ", 1)[0]
     assert f"Written by `{COMMAND}`" in top
-    lane, drawn = cells(top, "| the lane (signoff/celsi.toml) |"), cells(top, "| the drawn receiver front end")
-    assert lane[1:5] == [f"`{RUN.as_posix()}`", "SIGNOFF OPEN", "version 1.4, name celsi, verdict SIGNOFF OPEN, 2 checks",
-                         "not recorded in report.json"]
+    lane, drawn = cells(top, "| the lane (signoff/celsi.toml), LANE_RUN |"), cells(top, "| the drawn receiver front end")
+    # each run by its command and its commit (its folder's file commit), never by its folder
+    assert lane[1:5] == ["`signoff run signoff/celsi.toml`", "SIGNOFF OPEN",
+                         "version 1.4, name celsi, verdict SIGNOFF OPEN, 2 checks", COMMIT]
     # the drawn run's report says its verdict as a word alone: the sheet says it as the last line prints it
-    assert drawn[1:3] == [f"`{DRAWN_RUN.as_posix()}`", "SIGNOFF OPEN"]
+    assert drawn[1:3] == ["`signoff run signoff/rx_fe.toml`", "SIGNOFF OPEN"] and drawn[4] == COMMIT
+    # the case's folders are absolute paths of this machine: the sheet holds none of them, nor any other
+    assert ngspice.machine_paths(sheet) == [] and RUN.as_posix() not in sheet and DRAWN_RUN.name not in sheet
     assert "{{" not in sheet and "}}" not in sheet
     assert cells(sheet, "| ss_125C_1v71 | ss |")[2:] == ["1.71", "125", "high", "0.855"]
 
 
 def test_each_row_has_its_figure_at_its_corners_its_status_netlist_and_samples(sheet):
     rows = section(sheet, "The specification's rows")
+    assert f"From the run of `signoff run signoff/celsi.toml` at commit {COMMIT} (signoff/celsi.limits.toml):" in rows
+    assert f"From the run of `signoff run signoff/rx_fe.toml` at commit {COMMIT} (signoff/rx_fe.limits.toml):" in rows
     # sample_offset (<= 50 ps): the worst of each corner's two values, in its corner's column
     row = cells(rows, "| sample_offset:")
     assert row[1:9] == ["<= 50 ps", "56.83", "38.02", "130.6", "missed on the schematic", "schematic; transistors",
@@ -204,7 +212,7 @@ def test_the_change_table_gives_each_change_its_figures(sheet):
 
 def test_the_flows_figures_and_rows(sheet):
     flow = section(sheet, "The logic's area and timing")
-    assert f"`{(RUN / 'spec' / 'flow' / 'tt_025C_1v80' / 'command.log').as_posix()}`" in flow
+    assert "The flow bench's log `spec/flow/tt_025C_1v80/command.log` of the lane's run" in flow
     assert cells(flow, "| worst setup slack, slow Liberty corner (ns) |")[1] == "0.412"
     assert cells(flow, "| worst hold slack, fast Liberty corner (ns) |")[1] == "0.051"
     assert cells(flow, "| standard-cell area (um2) |")[1] == "41236"
@@ -213,37 +221,57 @@ def test_the_flows_figures_and_rows(sheet):
     assert "row slack_setup_fast (>= 0 ns): tt 1.93 ns, met" in flow
 
 
-def test_the_pending_list_is_the_projects_and_says_where_it_was_read(sheet, tmp_path):
-    pending = section(sheet, "Pending")
-    assert "signoff/pending as it stood in the project" in pending and "records no commit" in pending
-    keys = [line.split()[0] for line in (datasheet.ROOT / "signoff" / "pending").read_text().splitlines()
+def pending_at(commit):
+    """[(key, reason)] of signoff/pending as committed at `commit` (git show), read here on its own."""
+    text = subprocess.run(["git", "-C", str(datasheet.ROOT), "show", f"{commit}:signoff/pending"], capture_output=True,
+                          text=True, check=True).stdout
+    return [tuple(part.strip() for part in line.split(None, 1)) for line in text.splitlines()
             if line.strip() and not line.startswith("#")]
-    assert [cells(line, "|")[0] for line in pending.splitlines() if line.startswith("| ") and "---" not in line][1:] == keys
-    typed = tmp_path / "pending"
-    typed.write_text("# a comment\n\ncelsi:spec:row_a   first reason\nthing_b second | reason\n")
-    found, where = datasheet.pending_entries(None, typed)
+
+
+def pending_rows(text):
+    """[(key, reason)] of the sheet's pending table."""
+    pending = section(text, "Pending")
+    return [tuple(cells(line, "|")) for line in pending.splitlines() if line.startswith("| ") and "---" not in line][1:]
+
+
+def test_the_pending_list_is_read_at_the_runs_commit_and_says_so(sheet, tmp_path):
+    assert f"From signoff/pending as committed at the run's commit {COMMIT} (git show)." in section(sheet, "Pending")
+    expected = [(key, reason.replace("|", "/")) for key, reason in pending_at(COMMIT)]
+    assert pending_rows(sheet) == expected
+    # the project's file as it is now differs from the run's, so the sheet shows which it read
+    now = datasheet.parse_pending((datasheet.ROOT / "signoff" / "pending").read_text())
+    assert dict(now).get("celsi:spec:slack_setup_slow") != dict(expected)["celsi:spec:slack_setup_slow"]
+    found = datasheet.parse_pending("# a comment\n\ncelsi:spec:row_a   first reason\nthing_b second | reason\n")
     assert found == [("celsi:spec:row_a", "first reason"), ("thing_b", "second | reason")]
-    typed.write_text("celsi:spec:row_a\n")
     with pytest.raises(datasheet.IncompleteRun, match="row_a has no reason"):
-        datasheet.pending_entries(None, typed)
+        datasheet.parse_pending("celsi:spec:row_a\n")
 
 
-def test_a_recorded_commit_reads_the_pending_list_as_committed_there(tmp_path):
+def test_the_runs_commit_names_the_run_and_its_pending_list(tmp_path):
     head = subprocess.run(["git", "-C", str(datasheet.ROOT), "rev-parse", "HEAD"], capture_output=True, text=True,
                           check=True).stdout.strip()
     shutil.copytree(RUN, tmp_path / "run")
-    report = json.loads((RUN / "report.json").read_text()) | {"commit": head}
-    (tmp_path / "run" / "report.json").write_text(json.dumps(report))
+    (tmp_path / "run" / "commit").write_text(head + "\n")
     text = datasheet.sheet(tmp_path / "run", DRAWN_RUN, COMMAND)
-    assert cells(text, "| the lane (signoff/celsi.toml) |")[4] == head
-    committed = subprocess.run(["git", "-C", str(datasheet.ROOT), "show", f"{head}:signoff/pending"], capture_output=True,
-                               text=True, check=True).stdout
-    first = next(line.split()[0] for line in committed.splitlines() if line.strip() and not line.startswith("#"))
-    assert f"as committed at the run's commit {head}" in section(text, "Pending") and f"| {first} |" in text
-    report["commit"] = "0" * 40                      # a commit that the project does not hold
-    (tmp_path / "run" / "report.json").write_text(json.dumps(report))
-    with pytest.raises(datasheet.IncompleteRun, match="signoff/pending at the run's commit"):
-        datasheet.sheet(tmp_path / "run", DRAWN_RUN, COMMAND)
+    assert cells(text, "| the lane (signoff/celsi.toml), LANE_RUN |")[4] == head
+    assert cells(text, "| the drawn receiver front end (signoff/rx_fe.toml), DRAWN_RUN |")[4] == COMMIT
+    assert f"as committed at the run's commit {head}" in section(text, "Pending")
+    assert pending_rows(text) == [(key, reason.replace("|", "/")) for key, reason in pending_at(head)]
+
+
+@pytest.mark.parametrize("commit, words", [
+    (None, "no such file"), ("", "the file is empty"), ("ef9818b", "not one commit's 40 hexadecimal digits"),
+    (COMMIT + "\n" + COMMIT, "not one commit's"), (COMMIT + " with uncommitted changes", "no commit names it"),
+    ("0" * 40, "no commit of the project")])
+@pytest.mark.parametrize("which", ["lane", "drawn"])
+def test_a_run_that_no_commit_names_has_no_datasheet(commit, words, which, tmp_path):
+    shutil.copytree(RUN, tmp_path / "run")
+    shutil.copytree(DRAWN_RUN, tmp_path / "drawn")
+    broken = tmp_path / ("run" if which == "lane" else "drawn") / "commit"
+    broken.unlink() if commit is None else broken.write_text(commit + "\n")
+    with pytest.raises(datasheet.IncompleteRun, match=words):
+        datasheet.sheet(tmp_path / "run", tmp_path / "drawn", COMMAND)
 
 
 def test_the_template_must_name_each_part_once_known(tmp_path):
@@ -279,9 +307,18 @@ def run_command(runs, *more):
 def test_the_readme_and_the_datasheet_are_written_from_the_same_run(runs, capsys):
     assert run_command(runs) == 0, capsys.readouterr().err
     readme, text = (runs / "README.md").read_text(), (runs / "datasheet.md").read_text()
-    assert f"<!-- written by python3 -m celsi.datasheet from {(runs / 'celsi').as_posix()} -->" in readme
-    assert f"| the lane (signoff/celsi.toml) | `{(runs / 'celsi').as_posix()}` |" in text
-    assert f"`{(runs / 'rx_fe').as_posix()}`" in text
+    assert f"<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit " \
+           f"{COMMIT} -->" in readme
+    assert f"<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit " \
+           f"{COMMIT} -->" in readme
+    assert f"| the lane (signoff/celsi.toml), LANE_RUN | `signoff run signoff/celsi.toml` | SIGNOFF OPEN |" in text
+    # the command as the sheet gives it: the runs by their names in its table, the files by their names
+    # (these are outside the project)
+    assert text.startswith("<!-- written by python3 -m celsi.datasheet LANE_RUN README.md --drawn DRAWN_RUN "
+                           "--sheet datasheet.md from datasheet.template.md;")
+    # every folder here is an absolute path of this machine: neither file takes one in
+    assert ngspice.machine_paths(readme) == [] and ngspice.machine_paths(text) == []
+    assert str(runs) not in readme and str(runs) not in text
     # the same row, the same figures in both
     assert cells(readme, "| sample_offset:")[2:6] == cells(text, "| sample_offset:")[2:6] == \
         ["56.83", "38.02", "130.6", "missed on the schematic"]
@@ -326,6 +363,9 @@ SHEET_BROKEN = {
     "the drawn cell's area missing": (lambda r: _put(r / "rx_fe" / "report.json", '"rx_fe.area_um2"', '"rx_fe.other"'),
                                       ["no figure rx_fe.area_um2"]),
     "a partial run": (lambda r: _put(r / "celsi" / "report.json", "SIGNOFF OPEN", "SIGNOFF PARTIAL"), ["PARTIAL"]),
+    "no commit of the lane's run": (lambda r: (r / "celsi" / "commit").unlink(), ["commit", "no such file"]),
+    "the drawn run of a changed tree": (lambda r: _put(r / "rx_fe" / "commit", COMMIT, COMMIT + " with uncommitted changes"),
+                                        ["uncommitted changes"]),
     "a sheet whose folder does not exist": (lambda r: None, ["no such file or directory"]),
 }
 

@@ -11,6 +11,11 @@ spec/blocks/CORNER/runs/dac_codes/dac_codes.log: the lines of the blocks bench's
 datasheet reads (benches/model/dac_codes.spice's echo lines: the supplies, then each code's vref and
 supply current): vref rising by DAC_STEP_V a code about VTT, the supply current DAC_SUPPLY_UA[corner] at
 code 0 and DAC_SUPPLY_STEP_UA more at each code, so that the least is code 0's and the largest code 63's.
+
+commit, in datasheet_run/ and in datasheet_drawn_run/: the run's commit as make signoff and .ci/run write
+it after a run (one line, `git rev-parse HEAD`), here COMMIT below (typed in): ef9818b, the commit of the
+project's last whole run of .ci/run, a commit that the project holds and whose signoff/pending differs
+from later ones, so that the datasheet's pending list shows that it is read at the run's commit.
 """
 
 import csv
@@ -19,6 +24,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 RUN = ROOT / "tests" / "cases" / "datasheet_run"
+DRAWN_RUN = ROOT / "tests" / "cases" / "datasheet_drawn_run"
+COMMIT = "ef9818be99d881eb50d23989a7fce246fbc35fe5"
 STATUS = {"prbs_tt": "missed on the schematic", "prbs": "missed on the schematic",
           "sample_offset": "missed on the schematic", "energy_stretch": "met on the schematic (stretch)",
           "logic_bench": "met", "logic_timeout": "met", "logic_reset": "met"}
@@ -58,6 +65,12 @@ def dac_logs():
         log.write_text("\n".join(lines) + "\n")
 
 
+def commits():
+    for folder in (RUN, DRAWN_RUN):
+        (folder / "commit").write_text(COMMIT + "\n")
+
+
 if __name__ == "__main__":
     table()
     dac_logs()
+    commits()

@@ -1,12 +1,12 @@
-<!-- written by python3 -m celsi.datasheet /tmp/clean/build/signoff/celsi README.md --drawn /tmp/clean/build/signoff/rx_fe --sheet docs/datasheet.md from datasheet.template.md; rerun it to change this file, which is never edited by hand -->
+<!-- written by python3 -m celsi.datasheet LANE_RUN README.md --drawn DRAWN_RUN --sheet docs/datasheet.md from datasheet.template.md; rerun it to change this file, which is never edited by hand -->
 # CELSI datasheet
 
-Written by `python3 -m celsi.datasheet /tmp/clean/build/signoff/celsi README.md --drawn /tmp/clean/build/signoff/rx_fe --sheet docs/datasheet.md` from the template docs/datasheet.template.md and the two whole sign-off runs below; the same command writes the README's results tables from the same runs. Every figure here is taken from those runs' tables, command logs and reports, except the corners (the locked limits file's) and the design's counts (codes of the trim and the DAC, the nine preamps, the lane's 16 Gb/s).
+Written by `python3 -m celsi.datasheet LANE_RUN README.md --drawn DRAWN_RUN --sheet docs/datasheet.md` from the template docs/datasheet.template.md and the two whole sign-off runs below (LANE_RUN and DRAWN_RUN, each run's folder, which signoff writes as build/signoff/NAME of the clone that ran it); the same command writes the README's results tables from the same runs. Every figure here is taken from those runs' tables, command logs and reports, except the corners (the locked limits file's) and the design's counts (codes of the trim and the DAC, the nine preamps, the lane's 16 Gb/s).
 
-| Run | Folder | Verdict | report.json's fields | Commit |
+| Run | Command | Verdict | report.json's fields | Commit |
 |---|---|---|---|---|
-| the lane (signoff/celsi.toml) | `/tmp/clean/build/signoff/celsi` | SIGNOFF OPEN | version 1.4, name celsi, verdict OPEN, release False | not recorded in report.json |
-| the drawn receiver front end (signoff/rx_fe.toml) | `/tmp/clean/build/signoff/rx_fe` | SIGNOFF PASS | version 1.4, name rx_fe, verdict PASS, release False | not recorded in report.json |
+| the lane (signoff/celsi.toml), LANE_RUN | `signoff run signoff/celsi.toml` | SIGNOFF OPEN | version 1.4, name celsi, verdict OPEN, release False | ef9818be99d881eb50d23989a7fce246fbc35fe5 |
+| the drawn receiver front end (signoff/rx_fe.toml), DRAWN_RUN | `signoff run signoff/rx_fe.toml` | SIGNOFF PASS | version 1.4, name rx_fe, verdict PASS, release False | ef9818be99d881eb50d23989a7fce246fbc35fe5 |
 
 Only SIGNOFF PASS is signed off; SIGNOFF OPEN says that all that failed is on the pending list (the last section).
 
@@ -150,7 +150,7 @@ drawn receiver front end) with its figure at each corner it is run at (the worst
 several values), its status as the run's table gives it, what it was run on (the netlist column of the
 run's values, and the source that the row names) and its samples.
 
-From `/tmp/clean/build/signoff/celsi` (signoff/celsi.limits.toml):
+From the run of `signoff run signoff/celsi.toml` at commit ef9818be99d881eb50d23989a7fce246fbc35fe5 (signoff/celsi.limits.toml):
 
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status | Run on | Samples |
 |---|---|---|---|---|---|---|---|
@@ -191,7 +191,7 @@ From `/tmp/clean/build/signoff/celsi` (signoff/celsi.limits.toml):
 | slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.242 |  |  | met | configured; flow | values tt 1 |
 | slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.0683 |  |  | met | configured; flow | values tt 1 |
 
-From `/tmp/clean/build/signoff/rx_fe` (signoff/rx_fe.limits.toml):
+From the run of `signoff run signoff/rx_fe.toml` at commit ef9818be99d881eb50d23989a7fce246fbc35fe5 (signoff/rx_fe.limits.toml):
 
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status | Run on | Samples |
 |---|---|---|---|---|---|---|---|
@@ -206,7 +206,7 @@ The rows of the model (logic on the model, model and transistors) are on the pre
 
 ## The logic's area and timing
 
-The flow bench's log `/tmp/clean/build/signoff/celsi/spec/flow/tt_025C_1v80/command.log` (the logic through the kit's stock OpenROAD flow, one run; the flow sets its own slow and fast Liberty corners):
+The flow bench's log `spec/flow/tt_025C_1v80/command.log` of the lane's run (the logic through the kit's stock OpenROAD flow, one run; the flow sets its own slow and fast Liberty corners):
 
 | The logic in the flow | figure |
 |---|---|
@@ -227,9 +227,9 @@ The rows: row flow_violations (<= 0 violations): tt 0 violations, met; row flow_
 
 ## Pending
 
-From signoff/pending as it stood in the project when this sheet was written: the run's report.json records no commit, so that it is the list as committed at the run is not checked.
+From signoff/pending as committed at the run's commit ef9818be99d881eb50d23989a7fce246fbc35fe5 (git show).
 
 | Pending | Reason |
 |---|---|
 | celsi:spec:sample_offset | unmet at ss_125C_1v71 (67.9 ps, early) and ff_n40C_1v89 (179.8 ps, early) with rx_fe drawn and extracted, after three recorded attempts on the schematic ("Row sample_offset: three attempts", docs/attempts/sample_offset.md, which also records the extracted runs); met at tt_025C_1v80 (48.5 ps). The logic trains the strobe on the model, which places the slicers' effective sampling instant at the eye's centre; the extracted slicer samples 48 .. 55 ps after its clock's 50% point at ss (the model's fitted aperture, against 28 .. 34 ps on the schematic) behind a preamp whose bandwidth the drawn cell's output wiring halves (1.45 GHz in the cell against 2.66 GHz on the schematic, ss), so the clock's 50% point, which the row measures, stands early; at ff the trained code is 28 and the training flags the eye cut at every corner; on the schematic with the present cells the row reads 19.6 ps at ss (signoff sim --schematic); best figures in the README's lane table |
-| celsi:spec:slack_setup_slow | unmet: worst setup slack of the logic at the slow Liberty corner (ss_100C_1v60) of the stock OpenROAD flow, 5% derate, 8 ns word clock, after six recorded attempts ("Rows slack_setup_slow (and the flow's other slack rows): six attempts", docs/attempts/flow_slack.md): -0.41 ns after detailed routing and OpenRCX extraction in the run of .ci/run on ef9818b (the flow's other rows met there); -0.76 ns at the end of the global route's repair in the sixth attempt (design run build/flow12 of fbd4a2b, 954 endpoints below 0), on edge_search's one-clock step (a binary search's next code: an add, a halving and a compare), the slips' clk125 to clk250 selects and the windows' minimum m(d) (README, "The logic through the stock OpenROAD flow") |
+| celsi:spec:slack_setup_slow | unmet: worst setup slack of the logic at the slow Liberty corner (ss_100C_1v60) of the stock OpenROAD flow, 5% derate, 8 ns word clock, after six recorded attempts ("Rows slack_setup_slow (and the flow's other slack rows): six attempts", docs/attempts/flow_slack.md): best -0.76 ns at the end of the global route's repair in the sixth (design run build/flow12 of fbd4a2b, 954 endpoints below 0), on edge_search's one-clock step (a binary search's next code: an add, a halving and a compare), the slips' clk125 to clk250 selects and the windows' minimum m(d); -0.59 ns at the same stage in the run of .ci/run on 9f5fda9, whose figure after detailed routing and extraction was not seen (README, "The logic through the stock OpenROAD flow") |

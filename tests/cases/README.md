@@ -45,7 +45,8 @@ lane log, two corners' blocks logs and the rows prbs and flow_violations taken o
 
 | file | what it is |
 |---|---|
-| datasheet_run/report.json | a whole run's verdict (SIGNOFF OPEN), version and name, two checks, no commit |
+| datasheet_run/report.json | a whole run's verdict (SIGNOFF OPEN), version and name, two checks, no commit (signoff's report.json records none) |
+| datasheet_run/commit | the run's commit as make signoff and .ci/run write it after a run, one line of `git rev-parse HEAD`: ef9818b's hash, typed in (written by `python3 tests/cases/gen_datasheet_run.py`), a commit that the project holds and whose signoff/pending differs from later ones |
 | datasheet_run/spec/values.csv | every locked row at each of its corners; several values of one row at one corner: sample_offset (a max bar) with its largest second at tt, first at ss and ff; rx_offset three samples at tt; eye_height, eye_width and eye_width_stretch (min bars) at ss, the smallest second and first; the flow's rows (flow_*, slack_*) at tt |
 | datasheet_run/spec/table.md | every locked row with its status, written by `python3 tests/cases/gen_datasheet_run.py` from the limits file's abouts, values.csv and the statuses typed in that script (prbs_tt, prbs and sample_offset missed) |
 | datasheet_run/spec/lane/CORNER/command.log | the lane's figures at each corner (the README's and the datasheet's: latency_ns, energy_pj_per_bit, ...), a different number at each, and a line that is no figure |
@@ -70,5 +71,6 @@ one that signoff wrote in build/lt runs of the decide bench: values.csv's netlis
 | file | what it holds |
 |---|---|
 | datasheet_drawn_run/report.json | a whole run's verdict (OPEN) and the cell's two figures, area_um2 2071.25 and wiring_fF 388.5 |
+| datasheet_drawn_run/commit | the run's commit, the same as datasheet_run/commit's (written by `python3 tests/cases/gen_datasheet_run.py`) |
 | datasheet_drawn_run/spec/values.csv | decision_time at each corner, a different number at each: 249.5 (tt), 333.2 (ss), 185.6 (ff) |
 | datasheet_drawn_run/spec/table.md | the row's status, met |
