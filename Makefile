@@ -1,11 +1,13 @@
 # CELSI byte lane: the main job, the tests and the plots.
 #   make lane           installs what the project needs (make setup), then PRBS7 through the transistor
 #                       lane at the typical corner (signoff sim): block runs, the model fitted to them, the
-#                       logic trained on the model, then the lane on the trained codes
+#                       logic trained on the model, then the lane on the trained codes; the run's commit in
+#                       its folder (commit)
 #   make test           installs what the project needs, then the project's tests (pytest)
 #   make setup          the pinned Python packages (requirements.txt), and a check of the tools on PATH
 #   make layout         the drawn receiver front end: layout/rx_fe.py writes build/gds/rx_fe.gds (klayout.db)
-#   make plots          the PNGs of docs/img from simulations: channel loss, the typical eye, training
+#   make plots          the PNGs of docs/img from simulations: channel loss, the typical eye, training, and
+#                       the layout; each title names its run by command and commit (RUN), never by a folder
 #   make margins        docs/img/bathtub.png and margin_scan.png: the link model's bathtub and margin scan
 #                       at the trained codes, from a blocks run (MARGIN_BLOCKS) and the transistor-lane
 #                       points beside them (MARGIN_POINTS, run by make margin-points)
@@ -17,7 +19,7 @@
 #                       the blocks run's params.json under build/, made first by signoff sim ... blocks when
 #                       absent); summary in build/train_sweep (summary.json, summary.md); fails on a crash
 #   make signoff        the layout, then signoff run on signoff/rx_fe.toml and signoff/celsi.toml, whole (as CI
-#                       does); it fails if either fails
+#                       does), each run's commit written in its folder (commit) after it; it fails if either fails
 #   make flow           the logic (rtl/) through the kit's stock OpenROAD flow for sky130hd in build/flow
 #                       (flow/run.sh), and its figures from the flow's reports (python3 -m celsi.flow)
 #   make datasheet      README's tables and docs/datasheet.md from the whole runs in build/signoff (make
@@ -31,15 +33,29 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 GDS = build/gds/rx_fe.gds
 CORNER ?= tt_025C_1v80
-SIM = build/signoff/celsi.sim.lane/spec/lane/$(CORNER)
-# the run that the plots name; make plots SIM=<a lane run folder> RUN="<its command>" plots another run
-RUN = make lane (signoff sim signoff/celsi.toml lane --corner $(CORNER))
+# A run is named by its command and its commit, never by a folder of the machine. signoff's report.json
+# records no commit: make lane, make signoff, the blocks run below and .ci/run write the clone's commit
+# (git rev-parse HEAD, taken before the run, with " with uncommitted changes" where git status lists any)
+# into the run's folder as `commit` once the run has ended. signoff empties a run's folder when a run
+# starts, so a later run of the same bench leaves no commit there. TREE_COMMIT sets $commit in a recipe.
+TREE_COMMIT = commit="$$(git rev-parse HEAD)"; [ -z "$$(git status --porcelain)" ] || commit="$$commit with uncommitted changes"
+# a run's commit as a title gives it (12 digits), from the file `commit` of the run's folder, which holds the
+# bench's folder $(1) as spec/BENCH/CORNER
+commit_of = $(shell sed -E 's/^([0-9a-f]{12})[0-9a-f]{28}/\1/' $(patsubst %/spec/$(2)/$(CORNER),%,$(1))/commit 2>/dev/null)
+# the worktree's commit as a title gives it (make layout draws the GDS from the tree as it is)
+TREE_SHORT = $(shell git rev-parse --short=12 HEAD)$(if $(shell git status --porcelain), with uncommitted changes)
+LANE_RUN_DIR = build/signoff/celsi.sim.lane
+SIM = $(LANE_RUN_DIR)/spec/lane/$(CORNER)
+# the run that the plots name: make lane's, its commit from the run's folder (SIM is its spec/lane/CORNER);
+# make plots SIM=<a lane run folder> RUN="<its command> at commit <its commit>" plots another run
+RUN = make lane (signoff sim signoff/celsi.toml lane --corner $(CORNER)) at commit $(call commit_of,$(SIM),lane)
 BLOCKS = $(SIM)/blocks
-# the blocks run that the margin plots name (signoff sim signoff/celsi.toml blocks --corner $(CORNER)), and
-# the folder of the transistor-lane points beside them
+# the blocks run that the margin plots name (signoff sim signoff/celsi.toml blocks --corner $(CORNER), made by
+# the rule of BLOCKS_PARAMS below, which writes its commit), and the folder of the transistor-lane points
+# beside them
 MARGIN_BLOCKS = build/signoff/celsi.sim.blocks/spec/blocks/$(CORNER)
 MARGIN_POINTS = build/margins
-MARGIN_RUN = signoff sim signoff/celsi.toml blocks --corner $(CORNER)
+MARGIN_RUN = signoff sim signoff/celsi.toml blocks --corner $(CORNER) at commit $(call commit_of,$(MARGIN_BLOCKS),blocks)
 
 .PHONY: setup check-tools layout lane test plots margins margin-points lane-standins signoff lock flow datasheet train-sweep
 
@@ -84,19 +100,31 @@ layout:
 
 lane: setup layout
 	@mkdir -p build
-	signoff sim signoff/celsi.toml lane --corner $(CORNER) | tee build/lane.$(CORNER).txt
+	$(TREE_COMMIT); status=0; \
+	signoff sim signoff/celsi.toml lane --corner $(CORNER) | tee build/lane.$(CORNER).txt || status=$$?; \
+	[ ! -d $(LANE_RUN_DIR) ] || echo "$$commit" > $(LANE_RUN_DIR)/commit; \
+	exit $$status
 	@grep -E '^(bit_errors|bits_checked|trim_code|sample_offset_ps) = ' $(SIM)/command.log
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 plots: layout
-	$(PYTHON) -m layout.plot $(GDS) docs/img/rx_fe_layout.png --run "make layout ($(KLAYOUT_PYTHON) layout/rx_fe.py $(GDS))"
+	$(PYTHON) -m layout.plot $(GDS) docs/img/rx_fe_layout.png --run "make layout (layout/rx_fe.py $(GDS)) at commit $(TREE_SHORT)"
 	$(PYTHON) -m celsi.plots --lane $(SIM) --blocks $(BLOCKS) --corner $(CORNER) --out docs/img --run "$(RUN)"
 
-.PHONY: setup check-tools layout lane test plots margins margin-points lane-standins signoff lock flow datasheet train-sweep
+margins:
+	$(PYTHON) -m celsi.margins plot --blocks $(MARGIN_BLOCKS) --points $(MARGIN_POINTS) --out docs/img --run "$(MARGIN_RUN)"
+
+margin-points:
+	$(PYTHON) -m celsi.margins points --blocks $(MARGIN_BLOCKS) --out $(MARGIN_POINTS)
+
+$(BLOCKS_PARAMS):
 	$(MAKE) layout
-	CELSI_BLOCK_WORKERS=$(JOBS) signoff sim signoff/celsi.toml blocks --corner $(CORNER)
+	$(TREE_COMMIT); status=0; \
+	CELSI_BLOCK_WORKERS=$(JOBS) signoff sim signoff/celsi.toml blocks --corner $(CORNER) || status=$$?; \
+	[ ! -d build/signoff/celsi.sim.blocks ] || echo "$$commit" > build/signoff/celsi.sim.blocks/commit; \
+	exit $$status
 
 train-sweep: setup $(PARAMS)
 	@mkdir -p build
@@ -108,7 +136,9 @@ lane-standins:
 	$(PYTHON) -m celsi.lane --standins --trim 16 --vref 32 --header $(SIM)/header.spice --out build/lane/standins
 
 signoff: layout
-	status=0; \
+	$(TREE_COMMIT); status=0; \
 	signoff run -j 6 signoff/rx_fe.toml || status=1; \
+	[ ! -d build/signoff/rx_fe ] || echo "$$commit" > build/signoff/rx_fe/commit; \
 	signoff run -j 10 signoff/celsi.toml || status=1; \
+	[ ! -d build/signoff/celsi ] || echo "$$commit" > build/signoff/celsi/commit; \
 	exit $$status

@@ -14,6 +14,7 @@ through celsi.ngspice (ngspice, no kit).
 import csv
 import json
 import os
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -170,6 +171,39 @@ def test_a_bad_signoff_input_is_refused_before_any_block_run(module, case, signo
     assert listing(tmp_path / "run") == []                   # no block run, no copy, no parameter file
 
 
+CELLS = [cell["name"] for cell in tomllib.loads((ROOT / "signoff" / "celsi.toml").read_text())["cell"]]
+
+
+def all_cells_but(*left_out):
+    """A netlist with a .subckt (a resistor) of every leaf cell of signoff/celsi.toml but `left_out`."""
+    return "".join(f".subckt {name} a b\nr1 a b 1k\n.ends {name}\n" for name in CELLS if name not in left_out)
+
+
+@pytest.mark.parametrize("module", ["lane", "blocks"])
+def test_a_netlist_without_the_cells_is_refused_in_one_short_line_before_any_block_run(module, signoff_env):
+    # the good environment's netlist holds one cell of no kit: all 14 leaf cells are missing
+    cells = CELLS
+    line = refused(command(module, env=signoff_env), "$SIGNOFF_NETLIST", f"no .subckt of {len(cells)} of the "
+                   f"{len(cells)} cells", ", ".join(cells[:4]), f"and {len(cells) - 4} more")
+    assert len(line) < 240, line
+    assert listing(signoff_env["SIGNOFF_DIR"]) == []
+    # two cells left out, in both orders of the configuration: the line names those two
+    for left_out in (("rx_fe", "des8"), ("des_div", "ser_retime")):
+        Path(signoff_env["SIGNOFF_NETLIST"]).write_text(all_cells_but(*left_out))
+        line = refused(command(module, env=signoff_env), f"no .subckt of 2 of the {len(CELLS)} cells")
+        assert line.endswith(": " + ", ".join(name for name in cells if name in left_out)), line
+        assert listing(signoff_env["SIGNOFF_DIR"]) == []
+
+
+@pytest.mark.parametrize("module", ["lane", "blocks"])
+@pytest.mark.parametrize("workers", ["abc", "0", "-2", "1.5"])
+def test_a_garbled_block_worker_count_is_one_line_before_any_block_run(module, workers, signoff_env):
+    Path(signoff_env["SIGNOFF_NETLIST"]).write_text(all_cells_but())
+    refused(command(module, env=signoff_env | {"CELSI_BLOCK_WORKERS": workers}),
+            f"CELSI_BLOCK_WORKERS={workers!r} is not a whole number from 1 up")
+    assert listing(signoff_env["SIGNOFF_DIR"]) == []
+
+
 def test_the_lane_under_signoff_refuses_the_design_options(signoff_env):
     for option in (["--standins"], ["--trim", "16"], ["--vref", "32"], ["--bits", "1"], ["--whole"],
                    ["--words", "30"], ["--out", "build/nokit_lane"]):
@@ -263,6 +297,42 @@ def test_ngspice_refuses_a_bad_deck_or_header_before_the_run_folder(case, words,
     else:
         deck_run["header"].write_text(header_text("ff_n40C_1v89", ".temp"))
     refused(command("ngspice", deck_run["deck"], "--header", deck_run["header"], "--out", deck_run["out"]), *words)
+    assert listing(deck_run["out"]) is None
+
+
+@pytest.mark.parametrize("case, words", [
+    ("no .end", ["last card is 'print'", "not .end"]),
+    ("control block cut", [".control and .endc", "do not pair up"]),
+    ("subcircuit cut", [".subckt and .ends", "do not pair up"]),
+    ("comments only", ["no card"])])
+def test_ngspice_refuses_a_deck_cut_short_before_the_run_folder(case, words, deck_run):
+    whole = deck_run["deck"].read_text()
+    cut = {"no .end": whole.split(".endc")[0],
+           "control block cut": whole.replace(".endc\n", ""),
+           "subcircuit cut": whole.replace("r2 b 0 1k\n", "r2 b 0 1k\n.subckt half a b\nr3 a b 1k\n"),
+           "comments only": "* a title\n* and a comment\n"}[case]
+    deck_run["deck"].write_text(cut)
+    refused(command("ngspice", deck_run["deck"], "--header", deck_run["header"], "--out", deck_run["out"]),
+            "ngspice:", *words)
+    assert listing(deck_run["out"]) is None
+
+
+def test_ngspice_not_on_path_is_refused_before_the_run_folder(deck_run, tmp_path):
+    # a PATH that holds nice and no ngspice
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    (bin_dir / "nice").symlink_to(shutil.which("nice"))
+    refused(command("ngspice", deck_run["deck"], "--header", deck_run["header"], "--out", deck_run["out"],
+                    env={"PATH": str(bin_dir)}), "ngspice is not on PATH")
+    assert listing(deck_run["out"]) is None
+    # the runner that the benches call: the same, before it makes the folder
+    original = os.environ["PATH"]
+    try:
+        os.environ["PATH"] = str(bin_dir)
+        with pytest.raises(ngspice.CannotRun, match="ngspice is not on PATH"):
+            ngspice.run(deck_run["deck"], deck_run["out"])
+    finally:
+        os.environ["PATH"] = original
     assert listing(deck_run["out"]) is None
 
 
@@ -382,18 +452,56 @@ def test_train_sweep_refuses_a_bad_input_and_writes_nothing(args, words, tmp_pat
     assert not out.exists() and listing(tmp_path) == ["garbled.json"]
 
 
+@pytest.mark.parametrize("where", ["the folder", "its parent"])
+def test_train_sweep_into_a_file_is_refused_before_any_case_runs(where, tmp_path):
+    stray = tmp_path / "a_file"
+    stray.write_text("a file in place of the sweep's folder\n")
+    out = stray if where == "the folder" else stray / "sweep"
+    line = refused(command("train_sweep", "--params", PARAMS_TT, "--out", out, "--cases", "1", "--jobs", "1"),
+                   "train_sweep:", f"--out {out}", "not a folder")
+    assert ("its parent" in line) == (where == "its parent")
+    assert stray.read_text() == "a file in place of the sweep's folder\n" and listing(tmp_path) == ["a_file"]
+
+
 # ---- celsi.plots -----------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("run, words", [
+    (None, ["no --run given"]), ("make lane", ["names no commit"]),
+    ("make lane at commit 0123abc (build/signoff/celsi.sim.lane)", None),
+    ("make lane at commit 0123abc in TMP/clean/build/signoff/celsi", ["machine path TMP/clean/build/signoff/celsi"]),
+    ("make layout (TMP/bin/python3 layout/rx_fe.py) at commit 0123abc", ["machine path TMP/bin/python3"]),
+    ("at commit 0123abc in ~/clone", ["machine path ~/clone"])])
+def test_plots_and_margins_refuse_a_run_named_by_no_commit_or_a_machine_path(run, words, tmp_path):
+    # TMP: pytest's folder for the case, a machine path (the project's files name none)
+    run = run and run.replace("TMP", str(tmp_path))
+    words = words and [word.replace("TMP", str(tmp_path)) for word in words]
+    out = tmp_path / "img"
+    (tmp_path / "lane").mkdir()
+    (tmp_path / "blocks").mkdir()
+    given = [] if run is None else ["--run", run]
+    plots = command("plots", "--lane", tmp_path / "lane", "--blocks", tmp_path / "blocks", "--out", out, *given)
+    margins = command("margins", "plot", "--blocks", tmp_path / "blocks", "--out", out, *given)
+    if words is None:                             # a good name: refused further on, for the empty runs
+        assert "--run" not in plots.stderr and "--run" not in margins.stderr
+    else:
+        refused(plots, "plots:", *words)
+        refused(margins, "margins:", *words)
+    assert listing(out) is None
+
+
+RUN = ["--run", "make lane at commit 0123abc"]
+
 
 def test_plots_refuses_missing_runs_and_writes_nothing(tmp_path):
     out = tmp_path / "img"
     (tmp_path / "lane").mkdir()
     (tmp_path / "blocks").mkdir()
-    refused(command("plots", "--lane", tmp_path / "absent", "--blocks", tmp_path / "blocks", "--out", out),
+    refused(command("plots", "--lane", tmp_path / "absent", "--blocks", tmp_path / "blocks", "--out", out, *RUN),
             "--lane", "no such folder")
-    refused(command("plots", "--lane", tmp_path / "lane", "--blocks", tmp_path / "blocks", "--out", out),
+    refused(command("plots", "--lane", tmp_path / "lane", "--blocks", tmp_path / "blocks", "--out", out, *RUN),
             "data bit 0")
     refused(command("plots", "--lane", tmp_path / "lane", "--blocks", tmp_path / "blocks", "--out", out,
-                    "--corner", "nokit_025C_1v80"), "nokit_025C_1v80")
+                    "--corner", "nokit_025C_1v80", *RUN), "nokit_025C_1v80")
     assert listing(out) is None
 
 
@@ -406,14 +514,14 @@ def test_plots_refuses_a_blocks_run_without_the_channel_or_the_training(tmp_path
     (part / "lane.dat").write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
     blocks = tmp_path / "blocks"
     blocks.mkdir()
-    refused(command("plots", "--lane", tmp_path / "lane", "--blocks", blocks, "--out", out), "S21")
+    refused(command("plots", "--lane", tmp_path / "lane", "--blocks", blocks, "--out", out, *RUN), "S21")
     ac = blocks / "runs" / "chan_ac"
     ac.mkdir(parents=True)
     from celsi import channel
     (ac / channel.AC_FILE).write_text(" frequency s21_re s21_im\n 1e7 0.9 -0.1\n 2e7 0.8 -0.2\n")
-    refused(command("plots", "--lane", tmp_path / "lane", "--blocks", blocks, "--out", out), "training.json")
+    refused(command("plots", "--lane", tmp_path / "lane", "--blocks", blocks, "--out", out, *RUN), "training.json")
     (blocks / "training.json").write_text("{}")
-    refused(command("plots", "--lane", tmp_path / "lane", "--blocks", blocks, "--out", out), "no trace")
+    refused(command("plots", "--lane", tmp_path / "lane", "--blocks", blocks, "--out", out, *RUN), "no trace")
     assert listing(out) is None
 
 
@@ -424,13 +532,19 @@ NOT_MEASURED = {row["name"] for row in LIMITS["spec"] if row["name"].startswith(
 README = "# A README\n\nBefore.\n\n<!-- results: begin -->\nold table\n<!-- results: end -->\n\nAfter.\n"
 
 
+# the commit that the datasheet's cases name as their run's (tests/cases/gen_datasheet_run.py's)
+CASE_COMMIT = (ROOT / "tests" / "cases" / "datasheet_run" / "commit").read_text().strip()
+
+
 def write_whole_run(folder):
     """A whole run's folder, as a sign-off run lays it out: report.json, spec/values.csv and table.md with
     every locked row (one value at each corner a row is run at: 1.5 at the first, 2.5 at the second, ...;
-    the flow's rows not measured), and the lane's and the blocks bench's command logs at each corner."""
+    the flow's rows not measured), and the lane's and the blocks bench's command logs at each corner; and
+    the run's commit (`commit`), as make signoff and .ci/run write it after the run."""
     spec = folder / "spec"
     spec.mkdir(parents=True)
     (folder / "report.json").write_text(json.dumps({"verdict": "SIGNOFF OPEN", "checks": []}))
+    (folder / "commit").write_text(CASE_COMMIT + "\n")
     with open(spec / "values.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["row", "where", "value", "unit", "netlist"])
@@ -476,6 +590,10 @@ def test_datasheet_writes_a_whole_run(verdict, whole_run):
     assert "| flow_derate:" in text and text.count("| not measured |") == len(NOT_MEASURED)
     assert "| data bits compared | 7 | 8 | 9 |" in text
     assert "| rx_offset: " in text and "worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 1.5 |  |  |" in text
+    # the run is named by its command and commit, never by its folder (an absolute path of this machine)
+    assert f"<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit " \
+           f"{CASE_COMMIT} -->" in text
+    assert ngspice.machine_paths(text) == [] and str(whole_run["folder"]) not in text
 
 
 BROKEN_RUNS = {
@@ -488,6 +606,13 @@ BROKEN_RUNS = {
     "a partial run": (lambda f: (f / "report.json").write_text('{"verdict": "SIGNOFF PARTIAL"}'), ["PARTIAL"]),
     "a run that could not read its configuration": (lambda f: (f / "report.json").write_text('{"verdict": "ERROR"}'),
                                                     ["'ERROR'"]),
+    "no commit": (lambda f: (f / "commit").unlink(), ["commit", "no such file"]),
+    "an empty commit": (lambda f: (f / "commit").write_text("\n"), ["commit", "empty"]),
+    "a garbled commit": (lambda f: (f / "commit").write_text("ef9818b\n"), ["'ef9818b'", "40 hexadecimal digits"]),
+    "a commit of a changed tree": (lambda f: (f / "commit").write_text(CASE_COMMIT + " with uncommitted changes\n"),
+                                   ["uncommitted changes", "no commit names it"]),
+    "a commit that the project does not hold": (lambda f: (f / "commit").write_text("0" * 40 + "\n"),
+                                                ["no commit of the project"]),
     "no values": (lambda f: (f / "spec" / "values.csv").unlink(), ["values", "no such file"]),
     "empty values": (lambda f: (f / "spec" / "values.csv").write_text(""), ["values", "empty"]),
     "values with names only": (lambda f: (f / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"),
@@ -506,6 +631,8 @@ BROKEN_RUNS = {
     "a row missing from the table": (lambda f: _drop_matching(f / "spec" / "table.md",
                                                                                     "| lane energy per data bit with"),
                                      ["row energy is missing"]),
+    "a machine path in a row's status": (lambda f: _replace(f / "spec" / "table.md", "| met on the schematic |",
+                                                            f"| met on the schematic of {f} |"), ["machine path"]),
     "no lane log": (lambda f: (f / "spec" / "lane" / "ff_n40C_1v89" / "command.log").unlink(), ["lane", "no such file"]),
     "a figure missing from the blocks log": (lambda f: _drop_matching(
         f / "spec" / "blocks" / "tt_025C_1v80" / "command.log", "term_ohm"), ["no figure term_ohm"]),
@@ -571,6 +698,8 @@ def test_datasheet_writes_the_drawn_run_beside_the_lanes(drawn_run):
     assert "| area of the drawn cell (um2; signoff's lvs figure) | 2071 |" in drawn
     assert "| wiring capacitance that the extraction adds (fF; signoff's pex figure) | 388.5 |" in drawn
     assert "rx_fe" in drawn and "prbs" not in drawn
+    assert f"from the run of signoff run signoff/rx_fe.toml at commit {CASE_COMMIT} -->" in drawn
+    assert ngspice.machine_paths(text) == []
 
 
 DRAWN_BROKEN = {
@@ -583,6 +712,7 @@ DRAWN_BROKEN = {
                          ["decision_time", "ff_n40C_1v89"]),
     "a lane row in the drawn run": (lambda f: _replace(f / "spec" / "values.csv", "decision_time,tt", "prbs,tt"),
                                     ["'prbs'", "no locked row"]),
+    "no drawn commit": (lambda f: (f / "commit").unlink(), ["commit", "no such file"]),
 }
 
 
