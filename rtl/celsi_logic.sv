@@ -119,7 +119,7 @@ module celsi_logic (
     generate
         for (gi = 0; gi < 8; gi++) begin : g_bit
             prbs7_gen16 #(.SEED(SEEDS[7*gi +: 7])) u_gen (
-                .clk(clk125), .rst(rst125), .word(), .word_next(prbs_next[16*gi +: 16]));
+                .clk(clk125), .rst(rst125), .word_next(prbs_next[16*gi +: 16]));
             prbs7_chk16 u_chk (
                 .clk(clk125), .rst(rst125), .word(rx_word[16*gi +: 16]), .resync(chk_resync),
                 .err_num(err_num[5*gi +: 5]), .err_locked(chk_err_locked[gi]), .lol(chk_lol[gi]),

@@ -2,11 +2,13 @@
 //
 // Function: a Fibonacci LFSR advanced 16 steps a clock. Each step takes new = s[6] ^ s[5], puts it out
 //   and shifts it in at s[0] (s[0] the most recent bit, s[6] the oldest), the convention of the
-//   project's Python PRBS reference (celsi/prbs.py). word[0] is the first bit of the word to be sent,
-//   word[15] the last; the stream repeats every 127 bits.
-// Ports:  clk (clk125), rst (active high, asynchronous: loads SEED at once and holds word at 0),
-//   word[15:0] (registered), word_next[15:0] (the word that word takes at the next edge, from the state:
-//   the transmit path takes it a clock ahead).
+//   project's Python PRBS reference (celsi/prbs.py). word_next is the word of the 16 steps from the
+//   present state, combinational (the transmit path registers it in its 16:8 stage): word_next[0] is
+//   the first bit of the word to be sent, word_next[15] the last; each clock edge moves the state on by
+//   those 16 steps, so the words that word_next shows clock after clock, from reset on, are the stream
+//   from SEED. It repeats every 127 bits.
+// Ports:  clk (clk125), rst (active high, asynchronous: loads SEED at once), word_next[15:0] (the word
+//   of the next 16 steps, from the state register).
 // Parameters: SEED, the 7-bit state before the first bit (1..127; 0 is the lock-up state).
 // Clocks: clk only.
 `timescale 1ns / 1ps
@@ -17,13 +19,10 @@ module prbs7_gen16 #(
 ) (
     input  wire logic        clk,
     input  wire logic        rst,
-    output logic      [15:0] word,
-    output logic      [15:0] word_next   // the word that word takes at the next clock edge
+    output logic      [15:0] word_next   // the word of the next 16 steps from the state
 );
     logic [6:0]  state;
     logic [22:0] ext;      // state (oldest first from bit 22) followed by the 16 new bits
-    logic [6:0]  s_next;
-    logic [15:0] w_next;
 
     // b[n] = b[n-7] ^ b[n-6]: ext[22:16] is the state (ext[22] = s[6], the oldest), and new bit k
     // is ext[15 - k] = ext[22 - k] ^ ext[21 - k]
@@ -31,21 +30,14 @@ module prbs7_gen16 #(
     genvar k;
     generate
         for (k = 0; k < 16; k++) begin : g_step
-            assign ext[15 - k] = ext[22 - k] ^ ext[21 - k];
-            assign w_next[k]   = ext[15 - k];
+            assign ext[15 - k]  = ext[22 - k] ^ ext[21 - k];
+            assign word_next[k] = ext[15 - k];
         end
     endgenerate
-    assign s_next = ext[6:0];
-    assign word_next = w_next;
 
     always_ff @(posedge clk or posedge rst) begin
-        if (rst) begin
-            state <= SEED;
-            word  <= 16'h0000;
-        end else begin
-            state <= s_next;
-            word  <= w_next;
-        end
+        if (rst) state <= SEED;
+        else     state <= ext[6:0];
     end
 endmodule
 

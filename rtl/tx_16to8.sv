@@ -6,6 +6,10 @@
 //   the clk125 edge takes it (a whole-cycle path from clk125's registers), the low half goes out on the
 //   next clk250 edge, in the middle of the clk125 cycle, and the high half on the edge after (the one that
 //   coincides with the next clk125 edge), which also takes the next word.
+//   Two registers a bit hold the word: low, which ser_d copies on every clk250 edge, and high. The
+//   coincident edge loads both from word_next (ser_d takes the last word's high half from low); the
+//   middle edge moves high into low (ser_d takes this word's low half). So ser_d is a register with no
+//   select in front of it, and only low and high choose their inputs.
 //   Which clk250 edge is the middle one is found without sampling a clock: tog125 toggles on every
 //   clk125 edge, and the clk250 side compares it with its own copy taken one clk250 edge before
 //   (they differ on the middle edge only); that comparison, made on each edge for the next one (the
@@ -13,9 +17,9 @@
 //   register. clk125 and clk250 come from one source, clk125 rising with every other clk250 rising edge
 //   (the lane plan's clocks), so these are synchronous paths.
 //   The strobe's fixed 1010 (ser_mux4 q0..q3 = 1 0 1 0) is put out as stb_q, a constant.
-// Ports:  clk125, clk250, rst (active high, released synchronously to both clocks by the top),
-//   word_next[127:0] (clk125 domain, a cycle ahead), ser_d[63:0] (clk250 register outputs), stb_q[3:0]
-//   (q0 = stb_q[0]).
+// Ports:  clk125, clk250, rst125 and rst250 (active high, each released on its own clock's edges by the
+//   top), word_next[127:0] (clk125 domain, a cycle ahead), ser_d[63:0] (clk250 register outputs),
+//   stb_q[3:0] (q0 = stb_q[0]).
 // Clocks: clk125 (tog125 only), clk250 (everything else).
 `timescale 1ns / 1ps
 `default_nettype none
@@ -32,7 +36,8 @@ module tx_16to8 (
     logic        tog125;    // clk125 domain: toggles every word clock
     logic        tog250;    // clk250 copy of tog125, one clk250 edge old
     logic        next_mid;  // the next clk250 edge is the middle of a clk125 cycle
-    logic [63:0] low, high; // the word taken on the last coincident edge: low halves, high halves
+    logic [63:0] low;       // the half that ser_d takes at the next clk250 edge (eight bits a data bit)
+    logic [63:0] high;      // the high halves of the word taken on the last coincident edge
 
     always_ff @(posedge clk125 or posedge rst125) begin
         if (rst125) tog125 <= 1'b0;
@@ -50,13 +55,13 @@ module tx_16to8 (
             tog250   <= tog125;
             // this edge is the middle one when tog125 and tog250 differ; the next is then not
             next_mid <= ~(tog125 ^ tog250);
-            for (int i = 0; i < 8; i++) begin
-                if (next_mid) begin
-                    ser_d[8*i +: 8] <= low[8*i +: 8];
-                end else begin
-                    ser_d[8*i +: 8] <= high[8*i +: 8];
-                    low[8*i +: 8]   <= word_next[16*i +: 8];
-                    high[8*i +: 8]  <= word_next[16*i + 8 +: 8];
+            ser_d    <= low;
+            if (next_mid) begin
+                low <= high;
+            end else begin
+                for (int i = 0; i < 8; i++) begin
+                    low[8*i +: 8]  <= word_next[16*i +: 8];
+                    high[8*i +: 8] <= word_next[16*i + 8 +: 8];
                 end
             end
         end

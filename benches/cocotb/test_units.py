@@ -1,7 +1,8 @@
 """cocotb unit tests of the logic's blocks against Python references (run by tests/test_logic.py).
 
 Each test names its toplevel; tests/test_logic.py builds that module alone and runs the test.
-  prbs_gen    prbs7_gen16 (SEED 7'h7F): its words against celsi.prbs.prbs7 from state 0x7F
+  prbs_gen    prbs7_gen16 (SEED 7'h7F): its word_next, word after word from reset, against celsi.prbs.prbs7
+              from state 0x7F
   prbs_chk    prbs7_chk16: it locks on clean PRBS7 words and then counts one error a flipped bit (one
               and three in a word), a resynchronisation on a clean word costs nothing, a one-bit slip
               loses the lock once and it relocks with no error after, all-zero and all-one words
@@ -31,15 +32,17 @@ def words_of(bits):
 
 @cocotb.test()
 async def prbs_gen(dut):
+    """prbs7_gen16: word_next before each clock edge, from reset on, is the stream from the seed."""
     cocotb.start_soon(Clock(dut.clk, 8, unit="ns").start())
     dut.rst.value = 1
     await ClockCycles(dut.clk, 2)
+    await FallingEdge(dut.clk)
     dut.rst.value = 0
     got = []
     for _ in range(20):
-        await RisingEdge(dut.clk)
         await ReadOnly()
-        got.append(int(dut.word.value))
+        got.append(int(dut.word_next.value))   # the word of the 16 steps that the next edge makes
+        await RisingEdge(dut.clk)
     expected = words_of(prbs.prbs7(16 * 20, 0x7F))
     assert got == expected, f"generator words {got[:4]} ... differ from celsi.prbs {expected[:4]} ..."
 
