@@ -60,8 +60,9 @@ set_multicycle_path -hold 1 -from [get_clocks clk125] -to $tx_take
 # ring are bounded to two periods less the trim's whole drift of wclk's phase (0.5 ns): 7.5 ns; the
 # pointer's, into the synchroniser's first flip-flops, to one period less the drift, 3.5 ns, so that its
 # two bits stay within a write of each other; clock latencies aside, and no hold check, since no edge of
-# one clock bears on the other. The 8:16 stage's word register (rtl/rx_8to16.sv) takes the same entry on
-# clk125, whose edges are clk250 edges, so its paths from the ring are bounded alike.
+# one clock bears on the other. The 8:16 stage's word register (through its slip shifter) and its prev
+# register (rtl/rx_8to16.sv) take the same entry on clk125, whose edges are clk250 edges, so their paths
+# from the ring are bounded alike.
 set_max_delay 7.5 -ignore_clock_latency -from [get_clocks wclk] -to [get_clocks clk250]
 set_max_delay 3.5 -ignore_clock_latency -from [get_clocks wclk] -to [get_cells {u_fifo.sync1*}]
 set_false_path -hold -from [get_clocks wclk] -to [get_clocks clk250]

@@ -149,17 +149,14 @@ module celsi_logic (
         .ser_d(ser_d), .stb_q(stb_q));
 
     // ---- receive -------------------------------------------------------------------------------
-    logic [63:0]  rd_data;
-    logic [255:0] rd_entries;
-    logic [3:0]   rd_sel_next;
+    logic [63:0]  rd_data, rd_word;
     rx_cdc_fifo u_fifo (
-        .wclk(wclk), .wrst(des_rst), .din(des_d), .clk250(clk250), .rrst(rx_rst250),
-        .rd_data(rd_data), .entries(rd_entries), .rsel_next(rd_sel_next), .started(rx_running));
+        .wclk(wclk), .wrst(des_rst), .din(des_d), .clk250(clk250), .clk125(clk125), .rrst(rx_rst250),
+        .rd_data(rd_data), .rd_word(rd_word), .started(rx_running));
 
     rx_8to16 u_rx (
-        .clk250(clk250), .clk125(clk125), .rst250(rst250), .rst125(rst125), .rd(rd_data), .entries(rd_entries),
-        .rsel_next(rd_sel_next),
-        .slip(slip), .word(rx_word));
+        .clk250(clk250), .clk125(clk125), .rst125(rst125), .rd(rd_data), .rd_w(rd_word), .slip(slip),
+        .word(rx_word));
 
     assign rx_data = rx_word;
 endmodule

@@ -1,84 +1,74 @@
 // rx_8to16: receive 8:16 stage with per-bit word alignment (bit slip), clk250 into clk125.
 //
-// Function: the crossing's entries (one 8-bit des8 word per data bit, bit 0 the oldest) enter a
-//   clk250 shift register w1 (last entry), w2, w3. For bit i the 32-bit window
-//       win = {rd[i], w1[i], w2[i], w3[i]}   (win[0] the oldest bit, rd the entry read now)
-//   holds the 32 most recent bits at each clk125 edge, and the word register takes
+// Function: the crossing gives one 8-bit des8 word a data bit each clk250 edge (bit 0 the oldest): rd,
+//   the entry that the next clk250 edge reads, and rd_w, the entry that the next clk125 edge reads (the
+//   same entry at that edge, from a read select registered on clk125). At a clk125 edge the four latest
+//   entries of bit i are
+//       e0 = rd_w[i] (the entry this edge reads), e1 = w1[i] (read on the middle clk250 edge, the one
+//       between two clk125 edges), e2 and e3 (read on the edge before and the middle edge before that,
+//       kept in prev[i] since that edge),
+//   and the 32-bit window win = {e0, e1, e2, e3} (win[0] the oldest bit, e3[0]) holds the 32 most
+//   recent bits. The word register takes
 //       word[i] = win[slip_i + 1 +: 16]      slip_i = 0..15
 //   so that every one of the 16 word alignments is reachable and a word leaves on the first clk125
-//   edge at which its newest bit has been read (slip 15 takes the newest 16 bits). Training sets each
-//   slip so that word[i] equals the 16-bit word that was sent (word[i][0] the first bit sent).
-//   A slip change shows in word on the next clk125 edge.
-// Ports:  clk250, clk125, rst250, rst125 (active high), rd[63:0] (the crossing's rd_data, into w1),
-//   entries[255:0] and rsel_next[3:0] (the crossing's ring and next read select, from which the word
-//   register reads the same entry as rd),
-//   slip[31:0] (4 bits a data bit, slip[4i +: 4]), word[127:0] (clk125 registers, word[16i +: 16]).
-// Clocks: clk250 (w1..w3), clk125 (word).
+//   edge at which its newest bit has been read (slip 15 takes the newest 16 bits, 8 to 15 take bits of
+//   e0, 0 to 7 only registered bits); the slips mean what they meant with the AND-OR select before
+//   (the same trained slips). Training sets each slip so that word[i] equals the 16-bit word that was
+//   sent (word[i][0] the first bit sent). A slip change shows in word on the next clk125 edge.
+//   The select is a shifter of four stages of 2:1 selects on the slip's own bits, by 8, 4, 2 and 1
+//   (23, 19, 17 and 16 selects a data bit), with no decode of the slip; win[0] is never taken, so prev
+//   keeps e2 and e3[7:1] (15 bits a data bit).
+// Timing: w1 takes rd on every clk250 edge (its value at the clk125 edges is the middle edge's entry);
+//   e0 comes from the ring through rd_w, whose select is a clk125 register, so that the path from the
+//   select through the shifter into word is a whole word clock, and the path from the ring is bounded
+//   to 7.5 ns from the entry's write in the flow, like the crossing's own read. From w1 (clk250, the
+//   middle edge) into word is half a word clock through the four stages.
+// Ports:  clk250, clk125, rst125 (active high, for word: rx_data leaves reset defined; w1 and prev are
+//   data registers with no reset, filled from the crossing's reset ring while the clocks run),
+//   rd[63:0] and rd_w[63:0] (the crossing's rd_data and rd_word, bit i at [8i +: 8]), slip[31:0]
+//   (4 bits a data bit, slip[4i +: 4]), word[127:0] (clk125 registers, word[16i +: 16]).
+// Clocks: clk250 (w1), clk125 (prev, word).
 `timescale 1ns / 1ps
 `default_nettype none
 
 module rx_8to16 (
     input  wire logic         clk250,
     input  wire logic         clk125,
-    input  wire logic         rst250,
     input  wire logic         rst125,
     input  wire logic [63:0]  rd,
-    input  wire logic [255:0] entries,   // the crossing's ring (entry e at [64e +: 64])
-    input  wire logic [3:0]   rsel_next, // the crossing's read select after the next clk250 edge, one-hot
+    input  wire logic [63:0]  rd_w,
     input  wire logic [31:0]  slip,
     output logic      [127:0] word
 );
-    logic [63:0] w1, w2, w3;
-    // For slips 8..15 the word takes bits of the entry read now (rd); they are read here from the ring
-    // itself, on registered selects: sel_r[i][4t + e] = (entry e is read at this clk250 edge) and
-    // (bit i's slip is 8 + t), taken on the edge before from the crossing's next select and the slip
-    // (which changes on clk125 edges only). The path from the ring, bounded to 7.5 ns from its write,
-    // is then one AND-OR of the entries' bits, as a read of its own.
-    logic [31:0] sel_r [8];
+    logic [63:0]  w1;     // the entry read on the last clk250 edge (8 bits a data bit)
+    logic [119:0] prev;   // {e2, e3[7:1]} of the next clk125 edge: {rd_w, w1[7:1]} of this one (15 a bit)
 
-    always_ff @(posedge clk250 or posedge rst250) begin
-        if (rst250) begin
-            w1 <= 64'd0;
-            w2 <= 64'd0;
-            w3 <= 64'd0;
-            for (int i = 0; i < 8; i++) sel_r[i] <= 32'd0;
-        end else begin
-            w1 <= rd;
-            w2 <= w1;
-            w3 <= w2;
-            for (int i = 0; i < 8; i++)
-                for (int t = 0; t < 8; t++)
-                    for (int e = 0; e < 4; e++)
-                        sel_r[i][4*t + e] <= rsel_next[e] && (slip[4*i +: 4] == 4'(8 + t));
-        end
+    // word = win[s + 1 +: 16] by four stages of 2:1 selects: a[k] = win[k + 8 s3], b[k] = a[k + 4 s2],
+    // c[k] = b[k + 2 s1], d[k] = c[k + s0], so d[k] = win[k + s] for k = 1..16
+    function automatic logic [15:0] align(input logic [31:1] win, input logic [3:0] s);
+        logic [23:1] a;
+        logic [19:1] b;
+        logic [17:1] c;
+        logic [16:1] d;
+        for (int k = 1; k <= 23; k++) a[k] = s[3] ? win[k + 8] : win[k];
+        for (int k = 1; k <= 19; k++) b[k] = s[2] ? a[k + 4] : a[k];
+        for (int k = 1; k <= 17; k++) c[k] = s[1] ? b[k + 2] : b[k];
+        for (int k = 1; k <= 16; k++) d[k] = s[0] ? c[k + 1] : c[k];
+        align = d;
+    endfunction
+
+    always_ff @(posedge clk250) w1 <= rd;
+
+    always_ff @(posedge clk125) begin
+        for (int i = 0; i < 8; i++) prev[15*i +: 15] <= {rd_w[8*i +: 8], w1[8*i + 1 +: 7]};
     end
 
-    // win = {r, x1, x2, x3} (win[0] the oldest bit, r the entry read now); the word is win[s + 1 +: 16]:
-    // bits below 24 from the registers x3, x2, x1 on s decoded one-hot, bits from 24 up from the ring
-    // on sel_r
     always_ff @(posedge clk125 or posedge rst125) begin
         if (rst125) begin
             word <= 128'd0;
         end else begin
-            for (int i = 0; i < 8; i++) begin
-                logic [23:0] x;
-                logic [3:0]  s;
-                x = {w1[8*i +: 8], w2[8*i +: 8], w3[8*i +: 8]};
-                s = slip[4*i +: 4];
-                for (int j = 0; j < 16; j++) begin
-                    logic b;
-                    b = 1'b0;
-                    for (int k = 0; k < 16; k++) begin
-                        if (k + 1 + j < 24) begin
-                            b |= x[k + 1 + j] && (s == 4'(k));
-                        end else begin
-                            for (int e = 0; e < 4; e++)
-                                b |= entries[64*e + 8*i + (k + 1 + j - 24)] && sel_r[i][4*(k - 8) + e];
-                        end
-                    end
-                    word[16*i + j] <= b;
-                end
-            end
+            for (int i = 0; i < 8; i++)
+                word[16*i +: 16] <= align({rd_w[8*i +: 8], w1[8*i +: 8], prev[15*i +: 15]}, slip[4*i +: 4]);
         end
     end
 endmodule

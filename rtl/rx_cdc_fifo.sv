@@ -4,28 +4,41 @@
 //   follows the strobe path and des_div's release from reset). The write side stores each 64-bit
 //   byte word (eight des8 words) in a ring of DEPTH = 4 entries on the falling edge of wclk, 2 ns
 //   after des8 loads it (des8 changes dout just after wclk rises and holds it to the next rise),
-//   and counts its write pointer in Gray code. The read side synchronises that pointer through two
-//   clk250 flip-flops once, at start: rptr = (synchronised write pointer), and from then on reads
-//   one entry each clk250 edge, as the writer writes one each wclk edge.
+//   and counts its write pointer in Gray code (00 01 11 10: the next entry to write is the pointer's
+//   binary value, {g1, g1 ^ g0}). The read side synchronises that pointer through two clk250
+//   flip-flops once, at start: its one-hot read pointer rsel takes the synchronised value, and from
+//   then on rsel moves one entry each clk250 edge, as the writer writes one each wclk edge. rd_data is
+//   the entry that rsel names: the next clk250 edge reads it (its registers take it).
+//   A second read port serves the registers of clk125 (clk125 rises with every other clk250 rising
+//   edge): rd_word is the entry that the next clk125 edge reads, the same entry as rd_data at that edge,
+//   on a one-hot select rsel_w registered on clk125 edges from the read pointer's state two clk250 edges
+//   on, so that its select is a register of the clk125 edge before, a whole word clock ahead of the
+//   registers that take rd_word. For that state to follow from sync2 alone (never from sync1), the
+//   start is taken on a clk250 edge that is also a clk125 edge (at125: tog125, toggled on clk125
+//   edges, equals tog250, its copy of the clk250 edge before, on those edges only), and the edge
+//   between two clk125 edges only moves rsel on.
 // Why it is safe: a Gray pointer changes one bit a write, so the synchronised value is the pointer
-//   either just before or just after the write that raced the sampling edge. With rptr = that
+//   either just before or just after the write that raced the sampling edge. With rsel = that
 //   value, the entry read on a clk250 edge was written between 2T and 3T earlier (T = 4 ns), and
 //   it is overwritten again DEPTH - 3 = 1 period after that edge. Both margins (>= T on each side)
 //   exceed the drift of wclk's phase that the strobe trim can make after start (its whole range,
-//   about 0.5 ns), so no entry is read while it changes; a metastable synchroniser output (the only
-//   asynchronous sample) is used once, two flip-flops late. The read data path rd_data is asynchronous
-//   by construction (the ring) and is constrained as such in the flow: 2T less the drift from the
-//   entry's write to its read. (The read a period sooner, rptr = that value + 1, leaves the same
-//   margins the other way round, T to 2T: its read path, bounded to T less the drift, was the logic's
-//   slowest at the slow corner, and a period later costs no word clock where the 8:16 stage's slip
-//   takes no bit of the newest entry, and one where it does.)
+//   about 0.5 ns), so no entry is read while it changes; rd_word reads no other entry at the clk125
+//   edges than rd_data does. A metastable synchroniser output (the only asynchronous sample) is used
+//   once, two flip-flops late (sync2, by rsel and by rsel_w alike). The start waits at most one clk250
+//   edge for a clk125 edge: the pointer stays nonzero for three writes, so two samples in a row show
+//   it, and the later sample serves as the earlier one would. The read data paths are
+//   asynchronous by construction (the ring) and are constrained as such in the flow: 2T less the drift
+//   from the entry's write to its read. (The read a period sooner, rsel = that value + 1, leaves the
+//   same margins the other way round, T to 2T: its read path, bounded to T less the drift, was the
+//   logic's slowest at the slow corner.)
 // Ports:  wclk, wrst (active high; asynchronous assertion, released inside on falling wclk edges),
-//   din[63:0] (des8's dout0..dout7 of bits 0..7, din[8i] = dout0 of bit i), clk250, rrst (active
-//   high, synchronous to clk250), rd_data[63:0] (the entry at rptr), entries[255:0] (the ring itself) and
-//   rsel_next[3:0] (rptr after the next clk250 edge, one-hot), from which the 8:16 stage reads the same
-//   entry into its word register by selects of its own, started (reading has begun).
+//   din[63:0] (des8's dout0..dout7 of bits 0..7, din[8i] = dout0 of bit i), clk250, clk125, rrst
+//   (active high, synchronous to clk250), rd_data[63:0] (the entry that the next clk250 edge reads),
+//   rd_word[63:0] (the entry that the next clk125 edge reads), each one AND-OR of the ring's registers on
+//   a one-hot select register, started (reading has begun).
 // Parameters: none (DEPTH = 4 is part of the margin argument above).
-// Clocks: wclk (falling edge: ring, write pointer), clk250 (synchroniser, read pointer).
+// Clocks: wclk (falling edge: ring, write pointer), clk250 (synchroniser, read pointer, tog250), clk125
+//   (rsel_w, tog125).
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -34,70 +47,90 @@ module rx_cdc_fifo (
     input  wire logic        wrst,
     input  wire logic [63:0] din,
     input  wire logic        clk250,
+    input  wire logic        clk125,
     input  wire logic        rrst,
     output logic      [63:0] rd_data,
-    output logic      [255:0] entries,  // the ring, entry e at [64e +: 64], for the 8:16 stage's word
-    output logic      [3:0]  rsel_next, // the one-hot read select that the next clk250 edge sets
+    output logic      [63:0] rd_word,
     output logic             started
 );
     logic [63:0] ring [4];
-    logic [1:0]  wptr_b;        // write pointer, binary
-    logic [1:0]  wptr_g;        // write pointer, Gray
+    logic [1:0]  wptr_g;        // write pointer, Gray: the next entry written is {g1, g1 ^ g0}
     logic [1:0]  sync1, sync2;  // clk250 synchroniser of wptr_g
-    logic [1:0]  rptr;
-    logic [1:0]  rptr_next;     // rptr after the next clk250 edge
+    logic [3:0]  rsel;          // read pointer, one-hot: rd_data = ring[e] where rsel[e]
+    logic [3:0]  rsel_w;        // clk125: the read pointer of the next clk125 edge's read
     logic        wrst_s;        // write-side reset, released on falling wclk edges
+    logic        tog125;        // clk125: toggles on each clk125 edge
+    logic        tog250;        // clk250: tog125 as it was before the last clk250 edge
+    logic        at125;         // this clk250 edge is a clk125 edge too
+    logic        go;            // the read starts at this clk250 edge
 
     reset_sync #(.NEGEDGE(1'b1)) u_wrst (.clk(wclk), .rst_in(wrst), .rst_out(wrst_s));
 
+    // the ring's reset makes every entry defined before the first write (the reads take entry 0 then)
     always_ff @(negedge wclk or posedge wrst_s) begin
         if (wrst_s) begin
-            wptr_b <= 2'd0;
-            wptr_g <= 2'd0;
+            wptr_g <= 2'b00;
             for (int e = 0; e < 4; e++) ring[e] <= 64'd0;
         end else begin
-            ring[wptr_b] <= din;
-            wptr_b       <= wptr_b + 2'd1;
-            wptr_g       <= (wptr_b + 2'd1) ^ ((wptr_b + 2'd1) >> 1);
+            ring[{wptr_g[1], wptr_g[1] ^ wptr_g[0]}] <= din;
+            wptr_g <= {wptr_g[0], ~wptr_g[1]};      // 00 01 11 10 00 ...
         end
     end
+
+    // which clk250 edges are clk125 edges: at those tog125 has not toggled since tog250 copied it (the
+    // first edge after rrst is taken for one whatever it is, and starts nothing: sync2 is 0 there)
+    always_ff @(posedge clk125 or posedge rrst) begin
+        if (rrst) tog125 <= 1'b0;
+        else      tog125 <= ~tog125;
+    end
+    assign at125 = (tog125 == tog250);
+    assign go    = !started && sync2 != 2'd0 && at125;
+
+    // the read pointer's next state at this clk250 edge: one entry a clock once started; at start, the
+    // synchronised write pointer (Gray to binary, b1 = g1, b0 = g1 ^ g0), decoded one-hot
+    function automatic logic [3:0] rsel_after(input logic run, input logic start, input logic [3:0] sel,
+                                              input logic [1:0] sync);
+        if (run)        rsel_after = {sel[2:0], sel[3]};
+        else if (start) rsel_after = 4'b0001 << {sync[1], sync[1] ^ sync[0]};
+        else            rsel_after = sel;
+    endfunction
 
     always_ff @(posedge clk250 or posedge rrst) begin
         if (rrst) begin
             sync1   <= 2'd0;
             sync2   <= 2'd0;
-            rptr    <= 2'd0;
+            tog250  <= 1'b0;
+            rsel    <= 4'b0001;
             started <= 1'b0;
         end else begin
-            sync1 <= wptr_g;
-            sync2 <= sync1;
-            rptr <= rptr_next;
-            if (!started && sync2 != 2'd0) started <= 1'b1;
+            sync1   <= wptr_g;
+            sync2   <= sync1;
+            tog250  <= tog125;
+            rsel    <= rsel_after(started, go, rsel, sync2);
+            started <= started || go;
         end
     end
 
-    // the read pointer's next value: one entry a clock once started; at start, the synchronised write
-    // pointer (Gray to binary, 2 bits: b1 = g1, b0 = g1 ^ g0)
-    always_comb begin
-        if (rrst)                  rptr_next = 2'd0;
-        else if (started)          rptr_next = rptr + 2'd1;
-        else if (sync2 != 2'd0)    rptr_next = {sync2[1], sync2[1] ^ sync2[0]};
-        else                       rptr_next = rptr;
+    // on a clk125 edge: rsel after this edge and after the middle one, at which it only moves on if
+    // started: the entry that the next clk125 edge reads
+    always_ff @(posedge clk125 or posedge rrst) begin
+        logic [3:0] next;
+        if (rrst) begin
+            rsel_w <= 4'b0001;
+        end else begin
+            next   = rsel_after(started, go, rsel, sync2);
+            rsel_w <= (started || go) ? {next[2:0], next[3]} : next;
+        end
     end
-    assign rsel_next = 4'b0001 << rptr_next;
 
-    // rd_data = ring[rptr], read on rsel, rptr one-hot in a register of its own (taken from rsel_next on
-    // the same edge as rptr), so that the read is one AND-OR of registered selects
-    logic [3:0] rsel;
-    always_ff @(posedge clk250 or posedge rrst) begin
-        if (rrst) rsel <= 4'b0001;
-        else      rsel <= rsel_next;
-    end
     always_comb begin
         rd_data = 64'd0;
-        for (int e = 0; e < 4; e++) rd_data |= ring[e] & {64{rsel[e]}};
+        rd_word = 64'd0;
+        for (int e = 0; e < 4; e++) begin
+            rd_data |= ring[e] & {64{rsel[e]}};
+            rd_word |= ring[e] & {64{rsel_w[e]}};
+        end
     end
-    always_comb for (int e = 0; e < 4; e++) entries[64*e +: 64] = ring[e];
 endmodule
 
 `default_nettype wire

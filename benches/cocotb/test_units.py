@@ -7,16 +7,16 @@ Each test names its toplevel; tests/test_logic.py builds that module alone and r
               and three in a word), a resynchronisation on a clean word costs nothing, a one-bit slip
               loses the lock once and it relocks with no error after, all-zero and all-one words
               count errors and never lock
-  fifo_phase  rx_cdc_fifo: words 0, 1, 2 ... written on wclk come out on clk250 in order (rd_data, and
-              the entry that rsel_next named an edge before the same), none lost
-              or repeated, for wclk phases over the whole period and a phase that drifts 0.6 ns
-              after start
+  fifo_phase  rx_cdc_fifo: words 0, 1, 2 ... written on wclk come out on clk250 in order (rd_data), none
+              lost or repeated, each read 2T to 3T after its write, for wclk phases over the whole period
+              and a phase that drifts 0.6 ns after start; rd_word gives each clk125 edge rd_data's entry
   edge_search edge_search: on a made-up window [lo, hi] of passing codes, the low and high edges
               are found from guesses below, inside and above the window; a closed window ends closed
   tx_order    tx_16to8: each word (presented a clk125 cycle ahead) leaves as its low half, then its high
               half, on ser_d; the strobe's 1010
-  rx_slip     rx_8to16: slip s takes bits s + 1 .. s + 16 of the 32 latest received bits (rd, and the
-              ring's entry that rsel_next names, carry the same entry, as the crossing gives them)
+  rx_slip     rx_8to16: slip s takes bits s + 1 .. s + 16 of the 32 latest received bits, for every slip
+              0..15 and each bit its own slip, each register from its own read port (rd on the middle
+              clk250 edge, rd_w on clk125's), and a slip change shows on the next clk125 edge
 """
 
 import cocotb
@@ -93,23 +93,39 @@ async def prbs_chk(dut):
 
 @cocotb.test()
 async def fifo_phase(dut):
-    """Order and completeness through the crossing for 14 phases of wclk and a drifting one."""
+    """Order, completeness and each entry's age at its read, through the crossing, for 14 phases of wclk
+    over its whole period and a phase that drifts 0.6 ns after the start; rd_word against rd_data.
+
+    The age of an entry at its read (the clk250 edge whose registers take it) less its write (the falling
+    wclk edge) must lie between 2T and 3T (T = 4 ns, widened by the drift where it drifts): the margins
+    of the crossing's safety argument, T or more to the entry's write and to its next one. rd_word must
+    hold, from each clk125 edge to the next, the entry that rd_data gives the next clk125 edge. The read
+    side leaves reset on a clk125 edge in half the runs and on the clk250 edge between two in the other, and
+    the runs must see the first write reach the synchroniser before both kinds of clk250 edge."""
+    from cocotb.utils import get_sim_time
     period_ps = 4000
-    for run, phase_ps in enumerate(list(range(100, 4000, 300)) + [1900]):
-        drift_ps = 600 if run == 14 else 0
+    runs = [(100 + 280 * k, 0) for k in range(14)] + [(1900, 600)]
+    sync_kinds = set()
+    for run, (phase_ps, drift_ps) in enumerate(runs):
+        first_sync = None
         dut.rrst.value = 1
         dut.wrst.value = 1
         dut.wclk.value = 0
         dut.clk250.value = 0
+        dut.clk125.value = 0
         dut.din.value = 0
-        state = {"n": 0, "stop": False}
+        state = {"n": 0, "stop": False, "k": 0}
+        written = {}
 
-        async def clk250():
+        async def clocks():
+            # clk125 rises with every other clk250 rising edge (k even) and falls with the ones between
             while not state["stop"]:
                 dut.clk250.value = 1
+                dut.clk125.value = 1 if state["k"] % 2 == 0 else 0
                 await Timer(period_ps // 2, unit="ps")
                 dut.clk250.value = 0
                 await Timer(period_ps // 2, unit="ps")
+                state["k"] += 1
 
         async def wclk():
             await Timer(phase_ps, unit="ps")
@@ -121,36 +137,53 @@ async def fifo_phase(dut):
                 dut.din.value = state["n"]          # des8: dout changes just after wclk rises
                 state["n"] += 1
                 await Timer(period_ps // 2 - 150 + extra, unit="ps")
-                dut.wclk.value = 0
+                dut.wclk.value = 0                  # the ring writes din on this falling edge
+                written.setdefault(state["n"] - 1, get_sim_time("ps"))
                 await Timer(period_ps // 2, unit="ps")
                 k += 1
 
-        t1 = cocotb.start_soon(clk250())
+        t1 = cocotb.start_soon(clocks())
         t2 = cocotb.start_soon(wclk())
+        # as in celsi_logic, the read side leaves reset a clk250 edge after des_rst falls and the write
+        # side two falling wclk edges after it, so that the first write comes after the read side's
+        # release, on a clk250 edge of either kind as the phase varies
         await Timer(5 * period_ps, unit="ps")
-        dut.wrst.value = 0
         await RisingEdge(dut.clk250)
+        if (state["k"] % 2 == 0) != (run % 2 == 0):
+            await RisingEdge(dut.clk250)            # leave reset after a clk125 edge or after the middle one
         dut.rrst.value = 0
+        dut.wrst.value = 0
         got = []
-        prev_sel = 0
+        ages = []
+        words = 0
         for _ in range(100):
             await RisingEdge(dut.clk250)
             await ReadOnly()
+            next_is_125 = state["k"] % 2 == 1       # the edge after this one is a clk125 edge
+            if first_sync is None and int(dut.sync2.value) != 0:
+                first_sync = next_is_125            # sync2 showed the first write before this kind of edge
+                sync_kinds.add(first_sync)
             if int(dut.started.value):
-                got.append(int(dut.rd_data.value))
-                sel = int(dut.rsel_next.value)   # the select for the cycle after this edge
-                if prev_sel:
-                    e = prev_sel.bit_length() - 1
-                    entry = (int(dut.entries.value) >> (64 * e)) & ((1 << 64) - 1)
-                    assert entry == got[-1], "the entry that rsel_next named must be the one rd_data reads"
-                prev_sel = sel
+                value = int(dut.rd_data.value)      # the entry that the next clk250 edge reads
+                got.append(value)
+                if value in written:
+                    ages.append(get_sim_time("ps") + period_ps - written[value])
+                if next_is_125:
+                    assert int(dut.rd_word.value) == value, \
+                        f"phase {phase_ps} ps: rd_word {int(dut.rd_word.value)} before a clk125 edge, rd_data {value}"
+                    words += 1
             await Timer(1, unit="ps")
         state["stop"] = True
         await Timer(2 * period_ps, unit="ps")
-        assert len(got) > 80, f"phase {phase_ps} ps: reading started late ({len(got)} words)"
+        assert len(got) > 80 and words > 40, f"phase {phase_ps} ps: reading started late ({len(got)} words)"
         steps = [b - a for a, b in zip(got, got[1:])]
         assert all(s == 1 for s in steps), \
             f"phase {phase_ps} ps, drift {drift_ps} ps: words out of order or lost: {got[:12]} ..."
+        assert len(ages) == len(got), f"phase {phase_ps} ps: an entry read that was never written"
+        assert 2 * period_ps - drift_ps <= min(ages) and max(ages) <= 3 * period_ps + drift_ps, \
+            f"phase {phase_ps} ps, drift {drift_ps} ps: ages at read {min(ages)} .. {max(ages)} ps, not 2T .. 3T"
+    assert sync_kinds == {False, True}, \
+        f"the first write reached sync2 before one kind of clk250 edge only ({sync_kinds}): the start's wait untested"
 
 
 @cocotb.test()
@@ -241,35 +274,62 @@ async def tx_order(dut):
 
 @cocotb.test()
 async def rx_slip(dut):
-    """rx_8to16: slip s puts bits s + 1 .. s + 16 of the 32 latest (oldest first) into the word."""
+    """rx_8to16: slip s puts bits s + 1 .. s + 16 of the 32 latest (oldest first) into the word.
+
+    Each data bit carries its own PRBS7 (its own seed), one 8-bit entry a clk250 edge: on rd before the
+    edge between two clk125 edges, on rd_w before a clk125 edge, and random bits on the other port
+    then, so that each register must take its own port at its own edge. Each bit's slip changes in every
+    clk125 cycle, (7 c + 3 i) mod 16 in cycle c, set just after a clk125 edge, so that every slip 0..15 is
+    met on every bit and each word is checked against the slip set in the cycle before its edge."""
+    import random
     cocotb.start_soon(Clock(dut.clk250, 4, unit="ns").start())
     cocotb.start_soon(Clock(dut.clk125, 8, unit="ns").start())
     dut.rst125.value = 1
-    dut.rst250.value = 1
     dut.rd.value = 0
-    dut.entries.value = 0
-    dut.rsel_next.value = 1   # the ring's entry 0 carries the entry read now
+    dut.rd_w.value = 0
     dut.slip.value = 0
     await ClockCycles(dut.clk125, 2)
     dut.rst125.value = 0
-    dut.rst250.value = 0
-    stream = [int(b) for b in prbs.prbs7(8 * 64, 0x7F)]
-    for slip in (0, 5, 15):
-        dut.slip.value = sum(slip << (4 * i) for i in range(8))
-        seen = []
-        for j in range(40):
-            await FallingEdge(dut.clk250)
-            byte = sum(b << k for k, b in enumerate(stream[8 * j:8 * j + 8]))
-            entry = sum(byte << (8 * i) for i in range(8))
-            dut.rd.value = entry
-            dut.entries.value = entry   # entry 0 of the ring, which rsel_next names: the same as rd
-            await RisingEdge(dut.clk250)
-            if int(dut.clk125.value) == 1:
-                await ReadOnly()
-                seen.append((j, int(dut.word.value) & 0xFFFF))
-                await Timer(1, unit="ns")
-        for j, word in seen[4:]:
-            # the window at this edge: bytes j-3 .. j (rd = byte j, still at the register's input)
-            win = stream[8 * (j - 3):8 * (j + 1)]
-            expected = sum(b << k for k, b in enumerate(win[slip + 1:slip + 17]))
-            assert word == expected, f"slip {slip}, byte {j}: word {word:04x}, expected {expected:04x}"
+    rng = random.Random(3)
+    seeds = [0x7F, 0x3C, 0x55, 0x0F, 0x66, 0x19, 0x4A, 0x71]
+    n_entries = 100
+    streams = [[int(b) for b in prbs.prbs7(8 * n_entries, seed)] for seed in seeds]
+    slips = [0] * 8
+    cycle = 0
+    change = False
+    checked = set()
+    words_checked = 0
+    next_is_125 = False            # the clk250 edge after the first falling edge is the middle one
+    for j in range(n_entries):
+        await FallingEdge(dut.clk250)
+        entry = sum(sum(b << k for k, b in enumerate(streams[i][8 * j:8 * j + 8])) << (8 * i)
+                    for i in range(8))
+        noise = rng.getrandbits(64)
+        dut.rd.value = noise if next_is_125 else entry
+        dut.rd_w.value = entry if next_is_125 else noise
+        if change:
+            cycle += 1
+            slips = [(7 * cycle + 3 * i) % 16 for i in range(8)]
+            dut.slip.value = sum(s << (4 * i) for i, s in enumerate(slips))
+            change = False
+        await RisingEdge(dut.clk250)
+        assert (int(dut.clk125.value) == 1) == next_is_125, "the test lost the clk125 phase"
+        next_is_125 = not next_is_125
+        if int(dut.clk125.value) != 1:
+            continue
+        await ReadOnly()
+        word = int(dut.word.value)
+        if j >= 5:
+            # the window at this edge: entries j-3 .. j of each bit (rd_w = entry j, still at the input)
+            for i in range(8):
+                win = streams[i][8 * (j - 3):8 * (j + 1)]
+                expected = sum(b << k for k, b in enumerate(win[slips[i] + 1:slips[i] + 17]))
+                got = (word >> (16 * i)) & 0xFFFF
+                assert got == expected, \
+                    f"bit {i}, slip {slips[i]}, entry {j}: word {got:04x}, expected {expected:04x}"
+                checked.add((i, slips[i]))
+            words_checked += 1
+        await Timer(1, unit="ns")
+        change = True
+    assert len(checked) == 8 * 16 and words_checked >= 40, \
+        f"{len(checked)} (bit, slip) pairs and {words_checked} words checked"
