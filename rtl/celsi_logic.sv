@@ -9,7 +9,10 @@
 //   aligns; each word is chosen a word clock ahead (the 16:8 stage takes it on the edge that starts its
 //   word clock), so a change of source takes effect one word clock after the change of mode, busy or
 //   pat_align, and mission words go out one word clock after they are presented. Receive: rx_data is
-//   the aligned word in every mode; the checkers watch it always.
+//   the aligned word in every mode; the checkers watch it in PRBS mode and while training is busy.
+// Power: the eight PRBS7 checkers run on clk125 gated (clk_gate, the kit's clock gate) to training busy
+//   or PRBS mode, and hold still otherwise; the register block gates its error counts likewise
+//   (celsi_regs).
 // Ports:
 //   clk125, clk250  word clock (125 MHz) and the 16:8 stage's clock (250 MHz), from one source:
 //                   clk125 rises with every other clk250 rising edge
@@ -20,7 +23,8 @@
 //   des_d[63:0]     in  (wclk) the eight des8 words  des_rst out des_div's reset (clk125 register)
 //   vref_code[47:0] out per-bit Vref codes           delay_code[4:0] out the strobe delay code
 //   bus_*           the register bus (celsi_regs)    train_busy, train_done out status
-// Clocks: clk125, clk250, wclk (falling edge, the crossing's write side only).
+// Clocks: clk125 (and its gated copy for the checkers), clk250, wclk (falling edge, the crossing's write
+//   side only).
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -78,7 +82,7 @@ module celsi_logic (
     logic [1:0]   mode;
     logic         start, tr_busy, tr_done, tr_load, pat_align;
     logic         to_delay, to_vref, to_align, eye_cut, no_common, chk_resync;
-    logic [7:0]   bit_to, chk_locked, chk_lol, chk_err_locked;
+    logic [7:0]   bit_to, chk_locked, chk_lol;
     logic [15:0]  train_wc;
     logic [4:0]   best_start;
     logic [5:0]   best_len;
@@ -98,7 +102,7 @@ module celsi_logic (
         .tr_to_delay(to_delay), .tr_to_vref(to_vref), .tr_to_align(to_align), .tr_bit_to(bit_to),
         .tr_wc(train_wc), .tr_best_start(best_start), .tr_best_len(best_len), .tr_best_m(best_m),
         .tr_eye_cut(eye_cut), .tr_no_common(no_common), .err_num(err_num),
-        .err_locked(chk_err_locked), .chk_locked(chk_locked), .chk_lol(chk_lol),
+        .chk_locked(chk_locked), .chk_lol(chk_lol),
         .rx_running(rx_running), .mode(mode), .start(start),
         .rx_restart(rx_restart), .vref(vref_code), .delay(delay_code), .slip(slip));
 
@@ -115,15 +119,18 @@ module celsi_logic (
 
     // ---- transmit ------------------------------------------------------------------------------
     logic [127:0] prbs_next, tx_next;
+    // the checkers' clock: clk125 while training is busy or in PRBS mode (registers' outputs, so the
+    // gate's enable is set up for the next edge)
+    logic clk_chk;
+    clk_gate u_cg_chk (.clk(clk125), .en(tr_busy || mode == 2'd1), .gclk(clk_chk));
     genvar gi;
     generate
         for (gi = 0; gi < 8; gi++) begin : g_bit
             prbs7_gen16 #(.SEED(SEEDS[7*gi +: 7])) u_gen (
                 .clk(clk125), .rst(rst125), .word_next(prbs_next[16*gi +: 16]));
             prbs7_chk16 u_chk (
-                .clk(clk125), .rst(rst125), .word(rx_word[16*gi +: 16]), .resync(chk_resync),
-                .err_num(err_num[5*gi +: 5]), .err_locked(chk_err_locked[gi]), .lol(chk_lol[gi]),
-                .locked(chk_locked[gi]), .err_any());
+                .clk(clk_chk), .rst(rst125), .word(rx_word[16*gi +: 16]), .resync(chk_resync),
+                .err_num(err_num[5*gi +: 5]), .lol(chk_lol[gi]), .locked(chk_locked[gi]));
         end
     endgenerate
 

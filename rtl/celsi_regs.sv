@@ -16,18 +16,28 @@
 //   0x04 TRAIN_WC RO [15:0] word clocks of the last training, start to done
 //   0x05 RUN      RO [4:0] start and [10:5] length of the delay loop's best run
 //   0x06 RUN_M    RO [6:0] the smallest window (Vref codes) over the bits on that run
-//   0x07 LOCK     RO [7:0] each bit's PRBS7 checker locked on its free-running reference now
+//   0x07 LOCK     RO [7:0] each bit's PRBS7 checker locked on its free-running reference (the checkers
+//                    run in PRBS mode and while training is busy; otherwise their state when they stopped)
 //   0x08+i VREF_i RW [5:0] Vref code of data bit i (i = 0..7)
 //   0x10+i SLIP_i RW [3:0] word alignment of data bit i
-//   0x18+i ERR_i  RO [15:0] bit errors of data bit i since the last clear, in PRBS mode: each received
-//                    bit that differs from the locked checker's free-running reference counts once
-//                    (words checked while unlocked are not counted here; saturating)
+//   0x18+i ERR_i  RO [15:0] errors of data bit i since the last clear, in PRBS mode: every word checked
+//                    counts its checker's errors, locked or not: against the locked checker's
+//                    free-running reference one a wrong bit; by the self-synchronising check while
+//                    unlocked (up to three a wrong bit, 16 a word for a stuck-at-0, stuck-at-1 or inverted
+//                    input, about 8 for noise), so that a bit that never locks never reads 0; saturating.
+//                    A switch into PRBS mode can count the words before the checker locks: software
+//                    clears (CTRL [3]) after switching to PRBS mode, once the stream has settled
 //   0x20+i LOL_i  RO [15:0] losses of lock of data bit i's checker since the last clear, in PRBS mode
-//                    (a word with 4 or more errors against the reference; saturating)
+//                    (a locked word with 4 or more errors against the reference; saturating)
 //   While training is busy, writes to DELAY, VREF and SLIP are ignored and the codes come from the
 //   sequencer; at its end the registers take the trained codes.
-// Ports: as above, plus the sequencer's side (tr_*) and the codes out (vref, delay, slip, mode).
-// Clocks: clk (clk125) only.
+// Power: the error counts (ERR_i, LOL_i) are registers on a gated copy of clk (clk_gate, the kit's
+//   clock gate) that runs only in PRBS mode and on the clock that a clear takes effect; they hold still
+//   in the other modes, training included.
+// Ports: as above, plus the sequencer's side (tr_*), the checkers' side (err_num[39:0]: errors of each
+//   bit's last word, 5 bits a bit; chk_locked, chk_lol: each bit's lock and loss of lock) and the codes
+//   out (vref, delay, slip, mode).
+// Clocks: clk (clk125), and its gated copy for the error counts.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -58,7 +68,6 @@ module celsi_regs (
     input  wire logic        tr_no_common,
     // checker
     input  wire logic [39:0] err_num,
-    input  wire logic [7:0]  err_locked,
     input  wire logic [7:0]  chk_locked,
     input  wire logic [7:0]  chk_lol,
     input  wire logic        rx_running,
@@ -75,6 +84,7 @@ module celsi_regs (
     logic [31:0]  slip_r;
     logic [127:0] errcnt, lolcnt;
     logic         clear;
+    logic         clk_cnt;    // clk, gated: PRBS mode, or a clear
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
@@ -122,21 +132,22 @@ module celsi_regs (
         end
     end
 
-    // PRBS bit errors against the locked reference and losses of lock (mode 1), saturating
+    // PRBS errors of every word checked (locked or not) and losses of lock (mode 1), saturating, on
+    // clk gated to PRBS mode and to the clock of a clear
     function automatic logic [15:0] sat_add16(input logic [15:0] c, input logic [4:0] n);
         logic [16:0] s;
         s = {1'b0, c} + {12'd0, n};
         sat_add16 = s[16] ? 16'hFFFF : s[15:0];
     endfunction
-    always_ff @(posedge clk or posedge rst) begin
+    clk_gate u_cg_cnt (.clk(clk), .en(mode == 2'd1 || clear), .gclk(clk_cnt));
+    always_ff @(posedge clk_cnt or posedge rst) begin
         if (rst) begin
             errcnt <= 128'd0; lolcnt <= 128'd0;
         end else if (clear) begin
             errcnt <= 128'd0; lolcnt <= 128'd0;
         end else if (mode == 2'd1) begin
             for (int i = 0; i < 8; i++) begin
-                if (err_locked[i])
-                    errcnt[16*i +: 16] <= sat_add16(errcnt[16*i +: 16], err_num[5*i +: 5]);
+                errcnt[16*i +: 16] <= sat_add16(errcnt[16*i +: 16], err_num[5*i +: 5]);
                 if (chk_lol[i])
                     lolcnt[16*i +: 16] <= sat_add16(lolcnt[16*i +: 16], 5'd1);
             end
@@ -145,8 +156,8 @@ module celsi_regs (
 
     // the analog codes leave from flip-flops (one clock after the source); the slips stay inside, from
     // the sequencer while slip_tr is set. slip_tr is busy a clock late, a flip-flop of its own: busy
-    // reaches the whole block and its status port, and the slips go on into the 8:16 stage's clk250
-    // selects, a 4 ns path. Late by a clock, it still passes every slip that the sequencer sets (the
+    // reaches the whole block and its status port, and the slips go on into the 8:16 stage's shifter
+    // and word register, a clk125 path. Late by a clock, it still passes every slip that the sequencer sets (the
     // sequencer changes none in its first word clock) and the trained slips up to the clock at which
     // the registers take them (tr_load, the clock after busy falls), so the slips run on unbroken.
     logic slip_tr;

@@ -1,25 +1,33 @@
 // prbs7_chk16: PRBS7 (x^7 + x^6 + 1) checker with a free-running reference after lock, 16 bits a clock.
 //
-// Function: two ways of checking a received word, word[0] its oldest bit.
+// Function: two ways of checking a received word, word[0] its oldest bit; every word is checked one way
+//   or the other, and err_num gives its errors either way.
 //   Unlocked (after reset, after a loss of lock, and on the word that resync marks): the
 //     self-synchronising check. Each received bit r[n] is compared with r[n-6] ^ r[n-7] of the received
-//     stream itself, and a run of seven zeros (the LFSR's lock-up state, which PRBS7 never holds) is an
-//     error at every bit where it is seen, so a stuck-at-0 input fails as a stuck-at-1 input does. One
-//     wrong bit then gives up to three errors (at itself and where it is a tap six and seven bits
-//     later). A word with no error of this check (23 received bits that follow the recurrence) locks
-//     the checker: the reference register takes the word's last seven received bits.
+//     stream itself (23 received bits: the word and the last seven before it). Only a PRBS7 segment
+//     and an all-zero window follow that recurrence at every bit (its solutions are the LFSR's
+//     sequences), and PRBS7 never holds more than six zeros in a row, so an all-zero word counts as 16
+//     errors whatever the recurrence says: a stuck-at-0 input fails as a stuck-at-1 input does (16
+//     errors a word each), and so does an inverted PRBS7 (the recurrence has three terms, so an
+//     inverted stream breaks it at every bit). One wrong bit in a clean stream gives up to three errors
+//     (at itself and where it is a tap six and seven bits later). A word with no error of this check (a
+//     PRBS7 segment) locks the checker: the reference register takes the word's last seven received
+//     bits.
 //   Locked: the reference runs free (its own next 16 bits a clock, never the received ones) and each
 //     received bit is compared with it, so that an isolated bit error counts once and the errors of a
 //     burst count one a wrong bit. A word with LOL_ERRS or more errors against the reference (a slip of
-//     the stream, a stream of noise, a stuck input) is a loss of lock: the checker counts it, unlocks
-//     and checks the next word by the self-synchronising check until a clean word locks it again.
+//     the stream, a stream of noise, a stuck input) is a loss of lock: the checker unlocks and checks the
+//     next word by the self-synchronising check until a clean word locks it again.
 //   resync (one clock, with a word) checks that word by the self-synchronising check whatever the lock
 //   state, and so relocks on a clean word: the training marks the first word of each test point with
 //   it, so that a slip of the stream before the point (a strobe delay change) costs no error.
-// Ports:  clk (clk125), rst (active high, asynchronous), word[15:0] (received, word[0] oldest), resync;
-//   registered outputs about the word of the previous clock: err_num[4:0] (errors, 0..16), err_locked
-//   (that word was checked against the locked reference), lol (that word lost the lock), locked (the
-//   reference is locked after that word), err_any (err_num != 0).
+//   One count of ones serves both checks: it counts the error vector of the check that the word takes,
+//   and the all-zero word's 16 is chosen after it, so that the count starts from the recurrence's
+//   two XORs (or the reference's one) and a select.
+// Ports:  clk (clk125, or the top's gated copy of it), rst (active high, asynchronous), word[15:0]
+//   (received, word[0] oldest), resync; registered outputs about the word of the previous clock:
+//   err_num[4:0] (its errors, 0..16, by the check it took), lol (that word lost the lock), locked (the
+//   reference is locked after that word).
 // Parameters: LOL_ERRS, errors against the reference in one word that mean a loss of lock.
 // Clocks: clk only.
 `timescale 1ns / 1ps
@@ -33,19 +41,19 @@ module prbs7_chk16 #(
     input  wire logic [15:0] word,
     input  wire logic        resync,
     output logic      [4:0]  err_num,
-    output logic             err_locked,
     output logic             lol,
-    output logic             locked,
-    output logic             err_any
+    output logic             locked
 );
     logic [6:0]  hist;       // last seven received bits, hist[0] the most recent
     logic [22:0] ext;        // ext[22:16] = hist (ext[22] the oldest), ext[15 - k] = word[k]
     logic [6:0]  h;
-    logic [15:0] err_s;      // self-synchronising check
+    logic [15:0] err_s;      // self-synchronising check: the recurrence
+    logic        zero_word;  // the word is all zeros
     logic [6:0]  refs;       // reference state: refs[0] the most recent reference bit
     logic [22:0] rext;       // the reference's 16 next bits: rext[15 - k] is bit k of the word
     logic [15:0] err_r;      // against the reference
-    logic [4:0]  num_s, num_r;
+    logic        use_ref;    // this word is checked against the reference
+    logic [4:0]  num;
 
     assign ext[22:16]  = hist;
     assign rext[22:16] = refs;
@@ -53,14 +61,16 @@ module prbs7_chk16 #(
     generate
         for (k = 0; k < 16; k++) begin : g_bit
             assign ext[15 - k] = word[k];
-            // r[n] against r[n-6] ^ r[n-7]; the seven bits before r[n] all zero is an error too
-            assign err_s[k] = (ext[15 - k] ^ ext[21 - k] ^ ext[22 - k]) | (ext[22 - k -: 7] == 7'd0);
+            // r[n] against r[n-6] ^ r[n-7]
+            assign err_s[k] = ext[15 - k] ^ ext[21 - k] ^ ext[22 - k];
             // the reference's own recurrence, and the received bit against it
             assign rext[15 - k] = rext[22 - k] ^ rext[21 - k];
             assign err_r[k] = word[k] ^ rext[15 - k];
         end
     endgenerate
     assign h = ext[6:0];
+    assign use_ref   = locked && !resync;
+    assign zero_word = (word == 16'd0);
 
     // the count of ones of 16 bits, as a tree of adders (pairs, then fours, eights, sixteen)
     function automatic logic [4:0] popcount16(input logic [15:0] v);
@@ -72,32 +82,22 @@ module prbs7_chk16 #(
         for (int j = 0; j < 2; j++) c8[j] = {1'b0, c4[2*j]} + {1'b0, c4[2*j + 1]};
         popcount16 = {1'b0, c8[0]} + {1'b0, c8[1]};
     endfunction
-    assign num_s = popcount16(err_s);
-    assign num_r = popcount16(err_r);
+    assign num = (!use_ref && zero_word) ? 5'd16 : popcount16(use_ref ? err_r : err_s);
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            hist <= 7'd0; refs <= 7'd0; locked <= 1'b0;
-            err_num <= 5'd0; err_locked <= 1'b0; lol <= 1'b0; err_any <= 1'b0;
+            hist <= 7'd0; refs <= 7'd0; locked <= 1'b0; err_num <= 5'd0; lol <= 1'b0;
         end else begin
-            hist <= h;
-            if (locked && !resync) begin
-                err_num    <= num_r;
-                err_any    <= (num_r != 5'd0);
-                err_locked <= 1'b1;
-                refs       <= rext[6:0];
-                if (num_r >= 5'(LOL_ERRS)) begin
-                    locked <= 1'b0; lol <= 1'b1;
-                end else begin
-                    lol <= 1'b0;
-                end
+            hist    <= h;
+            err_num <= num;
+            if (use_ref) begin
+                refs   <= rext[6:0];
+                lol    <= (num >= 5'(LOL_ERRS));
+                locked <= (num < 5'(LOL_ERRS));
             end else begin
-                err_num    <= num_s;
-                err_any    <= (num_s != 5'd0);
-                err_locked <= 1'b0;
-                lol        <= 1'b0;
-                locked     <= (num_s == 5'd0);
-                refs       <= h;
+                refs   <= h;
+                lol    <= 1'b0;
+                locked <= (num == 5'd0);
             end
         end
     end

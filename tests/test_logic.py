@@ -17,13 +17,15 @@ sys.path.insert(0, str(ROOT / "benches" / "cocotb"))
 from celsi import logic_bench, training   # noqa: E402
 
 
-def run_unit(tmp_path, toplevel, sources, testcase):
-    """Build `toplevel` from `sources` (rtl/ file names) in Icarus and run one test of test_units."""
+def run_unit(tmp_path, toplevel, sources, testcase, harness=()):
+    """Build `toplevel` from `sources` (rtl/ file names) and `harness` (benches/cocotb/ file names) in
+    Icarus and run one test of test_units."""
     from cocotb_tools.runner import get_runner
     if str(ROOT / "benches" / "cocotb") not in sys.path:
         sys.path.insert(0, str(ROOT / "benches" / "cocotb"))
     runner = get_runner("icarus")
-    runner.build(sources=[ROOT / "rtl" / s for s in sources], hdl_toplevel=toplevel,
+    files = [ROOT / "rtl" / s for s in sources] + [ROOT / "benches" / "cocotb" / h for h in harness]
+    runner.build(sources=files, hdl_toplevel=toplevel,
                  build_args=["-g2012"], build_dir=tmp_path / "sim_build", always=True)
     xml = runner.test(hdl_toplevel=toplevel, test_module="test_units", testcase=testcase,
                       build_dir=tmp_path / "sim_build", test_dir=tmp_path)
@@ -37,6 +39,15 @@ def test_prbs_generator_matches_python_reference(tmp_path):
 
 def test_prbs_checker_counts_known_errors(tmp_path):
     run_unit(tmp_path, "prbs7_chk16", ["prbs7_chk16.sv"], "prbs_chk")
+
+
+def test_error_counts_never_zero_for_a_dead_bit(tmp_path):
+    run_unit(tmp_path, "prbs_count_tb", ["prbs7_chk16.sv", "celsi_regs.sv", "clk_gate.sv"], "prbs_count",
+             harness=["prbs_count_tb.sv"])
+
+
+def test_clock_gate_passes_whole_pulses_on_enable(tmp_path):
+    run_unit(tmp_path, "clk_gate", ["clk_gate.sv"], "clk_gate")
 
 
 def test_crossing_keeps_order_at_every_phase(tmp_path):

@@ -5,8 +5,15 @@ Each test names its toplevel; tests/test_logic.py builds that module alone and r
               from state 0x7F
   prbs_chk    prbs7_chk16: it locks on clean PRBS7 words and then counts one error a flipped bit (one
               and three in a word), a resynchronisation on a clean word costs nothing, a one-bit slip
-              loses the lock once and it relocks with no error after, all-zero and all-one words
-              count errors and never lock
+              loses the lock once and it relocks with no error after, all-zero, all-one and inverted
+              words count errors and never lock
+  prbs_count  prbs_count_tb (benches/cocotb/prbs_count_tb.sv: the eight checkers on their gated clock
+              into celsi_regs): in PRBS mode, after a clear, a stuck-at-0, a stuck-at-1, an inverted and
+              a random stream each read ERR_i > 0 and no LOCK, clean locked streams read 0, one flipped
+              bit after lock reads 1, a slip reads one loss of lock; outside PRBS mode and training the
+              checkers' clock and the counts stand still, and a clear there still clears
+  clk_gate    clk_gate (its Icarus model): gclk carries clk's rising edges while en is 1 and none while it
+              is 0, whole pulses only when en changes while clk is high
   fifo_phase  rx_cdc_fifo: words 0, 1, 2 ... written on wclk come out on clk250 in order (rd_data), none
               lost or repeated, each read 2T to 3T after its write, for wclk phases over the whole period
               and a phase that drifts 0.6 ns after start; rd_word gives each clk125 edge rd_data's entry
@@ -58,13 +65,15 @@ async def prbs_chk(dut):
     dut.rst.value = 0
     bits = list(prbs.prbs7(16 * 80, 0x55))
     # the stream: words 0..59 as sent, with one bit flipped in word 20 and three in word 26; from word
-    # 40 on the stream slips by one bit (a bit lost); then four all-zero and four all-one words
+    # 40 on the stream slips by one bit (a bit lost); then four all-zero, four all-one and four inverted
+    # PRBS7 words (after the first of each, every bit an error: 16 a word)
     flips = {(20, 5), (26, 1), (26, 8), (26, 14)}
     stream = bits[:16 * 40] + bits[16 * 40 + 1:16 * 60 + 1]
     words = [sum(int(b) << k for k, b in enumerate(stream[16 * j:16 * j + 16])) for j in range(60)]
     for j, k in flips:
         words[j] ^= 1 << k
-    words += [0] * 4 + [0xFFFF] * 4
+    inverted = [w ^ 0xFFFF for w in words_of(bits[16 * 60:16 * 64])]
+    words += [0] * 4 + [0xFFFF] * 4 + inverted
     seen = []
     for j, w in enumerate(words):
         await FallingEdge(dut.clk)
@@ -72,14 +81,13 @@ async def prbs_chk(dut):
         dut.resync.value = int(j == 33)          # a resynchronisation on a clean word while locked
         await RisingEdge(dut.clk)
         await ReadOnly()
-        seen.append((int(dut.err_num.value), int(dut.locked.value), int(dut.lol.value),
-                     int(dut.err_locked.value)))
-    errs = [e for e, _, _, _ in seen]
-    locked = [lk for _, lk, _, _ in seen]
-    lols = [lo for _, _, lo, _ in seen]
+        seen.append((int(dut.err_num.value), int(dut.locked.value), int(dut.lol.value)))
+    errs = [e for e, _, _ in seen]
+    locked = [lk for _, lk, _ in seen]
+    lols = [lo for _, _, lo in seen]
     assert errs[0] > 0 and not locked[0], "the first word (an all-zero history) must count errors, unlocked"
     assert all(locked[j] for j in range(2, 40)), f"not locked on clean PRBS7 words: {locked[:40]}"
-    assert errs[20] == 1 and seen[20][3] == 1, f"one flipped bit after lock must count 1, got {errs[19:22]}"
+    assert errs[20] == 1 and locked[20], f"one flipped bit after lock must count 1, got {errs[19:22]}"
     assert errs[26] == 3, f"three flipped bits in a word must count 3, got {errs[26]}"
     others = [errs[j] for j in range(2, 40) if j not in (20, 26)]
     assert all(e == 0 for e in others), f"errors on clean locked words: {errs[2:40]}"
@@ -89,6 +97,189 @@ async def prbs_chk(dut):
         f"no relock after the slip: {locked[40:60]} {errs[40:60]}"
     assert all(e >= 1 for e in errs[60:64]) and not any(locked[61:64]), f"all-zero words: {errs[60:64]}"
     assert all(e >= 1 for e in errs[64:68]) and not any(locked[64:68]), f"all-one words: {errs[64:68]}"
+    assert all(e == 16 for e in errs[65:68]), f"all-one words after the first: {errs[64:68]}"
+    assert all(e == 16 for e in errs[61:64]), f"all-zero words after the first: {errs[60:64]}"
+    assert all(e == 16 for e in errs[69:72]) and not any(locked[68:72]), f"inverted PRBS7 words: {errs[68:72]}"
+
+
+class UnitBus:
+    """celsi_regs's bus on clk: one-clock strobes, read data on the clock after bus_rd."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        dut.bus_addr.value = 0
+        dut.bus_wdata.value = 0
+        dut.bus_wr.value = 0
+        dut.bus_rd.value = 0
+
+    async def write(self, addr, data):
+        await FallingEdge(self.dut.clk)
+        self.dut.bus_addr.value = addr
+        self.dut.bus_wdata.value = data
+        self.dut.bus_wr.value = 1
+        await FallingEdge(self.dut.clk)
+        self.dut.bus_wr.value = 0
+
+    async def read(self, addr):
+        await FallingEdge(self.dut.clk)
+        self.dut.bus_addr.value = addr
+        self.dut.bus_rd.value = 1
+        await FallingEdge(self.dut.clk)
+        self.dut.bus_rd.value = 0
+        await FallingEdge(self.dut.clk)
+        return int(self.dut.bus_rdata.value)
+
+
+@cocotb.test()
+async def prbs_count(dut):
+    """ERR_i, LOL_i and LOCK from the eight checkers on their gated clock (prbs_count_tb).
+
+    Bits: 0 and 7 clean PRBS7; 1 stuck at 0; 2 stuck at 1; 3 inverted PRBS7; 4 random words (a fixed
+    seed); 5 clean with one bit flipped after the clear; 6 clean with a one-bit slip after the clear.
+    In PRBS mode, after the clear: the stuck and inverted bits count 16 a word counted, the random one
+    between 4 and 12 a word, the flipped bit 1, the slip one loss of lock, the clean bits 0. Outside PRBS
+    mode and training the checkers' clock stands still and so do the counts; a clear there clears."""
+    import random
+    REG_CTRL, REG_LOCK, REG_ERR, REG_LOL = 0x00, 0x07, 0x18, 0x20
+    MODE_MISSION, MODE_PRBS, CLEAR = 0, 1, 1 << 3
+    cocotb.start_soon(Clock(dut.clk, 8, unit="ns").start())
+    bus = UnitBus(dut)
+    dut.rst.value = 1
+    dut.words.value = 0
+    dut.resync.value = 0
+    dut.tr_busy.value = 0
+    n_words = 400
+    clean = {b: words_of(prbs.prbs7(16 * (n_words + 1), seed))
+             for b, seed in ((0, 0x7F), (3, 0x55), (5, 0x0F), (7, 0x19))}
+    slip_bits = list(prbs.prbs7(16 * (n_words + 1), 0x66))
+    rng = random.Random(1)
+    noise = [rng.getrandbits(16) for _ in range(n_words)]
+    state = {"c": 0, "flip_at": None, "slip_at": None, "chk_edges": 0, "cnt_edges": 0, "counted": 0}
+
+    def word_of(bit, c):
+        if bit in (0, 7):
+            return clean[bit][c]
+        if bit == 1:
+            return 0x0000
+        if bit == 2:
+            return 0xFFFF
+        if bit == 3:
+            return clean[3][c] ^ 0xFFFF
+        if bit == 4:
+            return noise[c]
+        if bit == 5:
+            return clean[5][c] ^ (1 << 9 if c == state["flip_at"] else 0)
+        lost = 1 if state["slip_at"] is not None and c >= state["slip_at"] else 0
+        return words_of(slip_bits[16 * c + lost:16 * c + lost + 16])[0]
+
+    async def drive():
+        while True:
+            await FallingEdge(dut.clk)
+            c = state["c"]
+            dut.words.value = sum(word_of(b, c) << (16 * b) for b in range(8))
+            state["c"] = c + 1
+
+    async def count_edges(signal, key):
+        while True:
+            await RisingEdge(signal)
+            state[key] += 1
+            if key == "cnt_edges" and int(dut.u_regs.clear.value) == 0 and int(dut.mode.value) == MODE_PRBS:
+                state["counted"] += 1          # an edge at which the counts add (values before the edge)
+
+    await ClockCycles(dut.clk, 2)
+    dut.rst.value = 0
+    cocotb.start_soon(drive())
+    cocotb.start_soon(count_edges(dut.clk_chk, "chk_edges"))
+    cocotb.start_soon(count_edges(dut.u_regs.clk_cnt, "cnt_edges"))
+
+    # mission mode, training idle: both gated clocks stand still
+    await ClockCycles(dut.clk, 20)
+    assert state["chk_edges"] == 0 and state["cnt_edges"] == 0, \
+        f"gated clocks ran while idle: {state['chk_edges']} checker, {state['cnt_edges']} counter edges"
+    # training busy: the checkers run, the counts do not
+    await FallingEdge(dut.clk)
+    dut.tr_busy.value = 1
+    await ClockCycles(dut.clk, 10)
+    await FallingEdge(dut.clk)
+    dut.tr_busy.value = 0
+    assert state["chk_edges"] == 10 and state["cnt_edges"] == 0, \
+        f"busy for 10 clocks: {state['chk_edges']} checker edges, {state['cnt_edges']} counter edges"
+
+    # PRBS mode, cleared once the checkers have run a while (as software does), then counted
+    await bus.write(REG_CTRL, MODE_PRBS)
+    await ClockCycles(dut.clk, 20)
+    await bus.write(REG_CTRL, MODE_PRBS | CLEAR)
+    state["counted"] = 0
+    state["flip_at"] = state["c"] + 8
+    state["slip_at"] = state["c"] + 16
+    await ClockCycles(dut.clk, 60)
+    await bus.write(REG_CTRL, MODE_MISSION)            # the counts stop with the mode
+    counted = state["counted"]
+    err = [await bus.read(REG_ERR + i) for i in range(8)]
+    lol = [await bus.read(REG_LOL + i) for i in range(8)]
+    lock = await bus.read(REG_LOCK)
+    dut._log.info(f"counted {counted} words: ERR {err}, LOL {lol}, LOCK {lock:08b}")
+    assert 55 <= counted <= 70, f"{counted} words counted after the clear"
+    assert err[0] == 0 and err[7] == 0 and lol[0] == 0 and lol[7] == 0, f"clean bits: ERR {err}, LOL {lol}"
+    for b in (1, 2, 3):
+        assert err[b] == 16 * counted, f"bit {b} (stuck or inverted): ERR {err[b]}, expected {16 * counted}"
+    assert 4 * counted < err[4] < 12 * counted, f"random bit: ERR {err[4]} for {counted} words"
+    assert err[5] == 1 and lol[5] == 0, f"one flipped bit after lock: ERR {err[5]}, LOL {lol[5]}"
+    assert lol[6] == 1 and err[6] >= 4, f"a slip after lock: LOL {lol[6]}, ERR {err[6]}"
+    assert lock == 0b11100001, f"LOCK {lock:08b}: clean, flipped and relocked bits locked, the others not"
+
+    # mission mode: the checkers and the counts stand still; a clear there still clears
+    edges = state["chk_edges"]
+    await ClockCycles(dut.clk, 20)
+    again = [await bus.read(REG_ERR + i) for i in range(8)]
+    assert again == err and state["chk_edges"] == edges, "the counts or the checkers moved in mission mode"
+    await bus.write(REG_CTRL, MODE_MISSION | CLEAR)
+    await ClockCycles(dut.clk, 2)
+    cleared = [await bus.read(REG_ERR + i) for i in range(8)] + [await bus.read(REG_LOL + i) for i in range(8)]
+    assert cleared == [0] * 16, f"a clear in mission mode left {cleared}"
+
+
+@cocotb.test()
+async def clk_gate(dut):
+    """clk_gate: en before a rising edge lets it through as a whole pulse; en changed while clk is high
+    changes nothing until the next low phase."""
+    from cocotb.utils import get_sim_time
+    edges = []
+
+    async def watch():
+        while True:
+            await RisingEdge(dut.gclk)
+            rise = get_sim_time("ps")
+            await FallingEdge(dut.gclk)
+            edges.append((rise, get_sim_time("ps") - rise))
+
+    dut.clk.value = 0
+    dut.en.value = 0
+    await Timer(2, unit="ns")
+    cocotb.start_soon(Clock(dut.clk, 8, unit="ns").start(start_high=False))
+    cocotb.start_soon(watch())
+    await ClockCycles(dut.clk, 4)                       # en 0: no pulse
+    assert edges == [], f"pulses with en 0: {edges}"
+    await Timer(1, unit="ns")                           # clk high: en set now waits for the low phase
+    dut.en.value = 1
+    await Timer(1, unit="ns")
+    assert int(dut.gclk.value) == 0, "en set while clk is high cut a pulse short"
+    await ClockCycles(dut.clk, 5)                       # five whole pulses
+    await Timer(1, unit="ns")
+    dut.en.value = 0                                    # cleared while clk is high: this pulse stays whole
+    await Timer(1, unit="ns")
+    assert int(dut.gclk.value) == 1, "en cleared while clk is high cut the pulse"
+    await ClockCycles(dut.clk, 4)
+    await FallingEdge(dut.clk)
+    dut.en.value = 1                                    # a pulse of en in the low phase, gone before the edge
+    await Timer(1, unit="ns")
+    dut.en.value = 0
+    await ClockCycles(dut.clk, 3)
+    widths = [w for _, w in edges]
+    assert len(edges) == 5, f"expected 5 gated pulses (the last in flight when en fell), got {len(edges)}: {edges}"
+    assert all(w == 4000 for w in widths), f"gated pulses not whole clk pulses (4 ns): {widths}"
+    steps = [b - a for (a, _), (b, _) in zip(edges, edges[1:])]
+    assert all(s == 8000 for s in steps), f"gated pulses not on consecutive clk edges: {steps}"
 
 
 @cocotb.test()
