@@ -13,7 +13,8 @@ Two kinds of case, tests/cases/logic_*.json, each with its reason in "about" (do
     benches/cocotb/table_loop.py); the sweep is the table itself.
 Each case is checked:
   - training ended, within TRAINING_LIMIT_WC word clocks, with no loop time-out;
-  - the bits flagged are exactly the case's out-of-range bits (those that pass nowhere);
+  - the bits flagged are exactly the case's out-of-range bits (those that pass nowhere), and every
+    out-of-range bit flagged reads ERR_i > 0 in PRBS mode after training (a dead bit never reads 0);
   - unless every bit is out of range: delay and every trained bit's Vref within MAX_ERROR_STEPS of
     the exhaustive sweep's centre, and the eye-cut flag equal to the sweep's (its centre run touches
     delay code 0 or 31);
@@ -117,6 +118,9 @@ def case_failures(case, result):
             failures.append(f"{loop} timed out")
     if flagged != expected:
         failures.append(f"flagged bits {flagged}, expected {expected}")
+    for i in flagged:
+        if i in expected and result["prbs"]["checker_errors"][i] == 0:
+            failures.append(f"bit {i}: flagged, but ERR_{i} reads 0 in PRBS mode after training")
     if not trained:
         return failures
     if result["delay_centre"] is None:

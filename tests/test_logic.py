@@ -110,14 +110,15 @@ def test_garbled_case_is_refused(tmp_path):
         logic_bench.load_case(tmp_path / "missing.json")
 
 
-def _result(delay=15, vref=None, flags=None, centre=15.0):
+def _result(delay=15, vref=None, flags=None, centre=15.0, errors=None):
     vref = [31] * 8 if vref is None else vref
     return {"finished": True, "word_clocks": 1200,
             "timeouts": {"delay_loop": False, "vref_loop": False, "align_loop": False,
                          "bits": [False] * 8 if flags is None else flags},
             "training_delay_error_steps": abs(delay - centre), "delay_code": delay, "delay_centre": centre,
             "vref_codes": vref, "vref_centres": [31.5] * 8,
-            "prbs": {"checker_errors": [0] * 8, "reference": [{"errors": 0, "checked": 900}] * 8},
+            "prbs": {"checker_errors": [0] * 8 if errors is None else errors,
+                     "reference": [{"errors": 0, "checked": 900}] * 8},
             "latency_by_bit": [4] * 8}
 
 
@@ -129,8 +130,22 @@ def test_case_checks_known_answers():
     flags = [False] * 5 + [True] + [False] * 2
     assert len(logic_bench.case_failures(case, _result(flags=flags))) == 1   # a bit flagged wrongly
     oor = {"name": "t", "out_of_range_bits": [5]}
-    assert logic_bench.case_failures(oor, _result(flags=flags)) == []
-    assert len(logic_bench.case_failures(oor, _result())) == 1               # its flag missing
+    dead5 = [0] * 5 + [1024] + [0] * 2                                       # bit 5 dead: 16 a word
+    assert logic_bench.case_failures(oor, _result(flags=flags, errors=dead5)) == []
+    assert len(logic_bench.case_failures(oor, _result(errors=dead5))) == 1   # its flag missing
+
+
+def test_case_checks_a_flagged_bit_counts_errors():
+    oor = {"name": "t", "out_of_range_bits": [5]}
+    flags = [False] * 5 + [True] + [False] * 2
+    assert logic_bench.case_failures(oor, _result(flags=flags, errors=[0] * 5 + [1] + [0] * 2)) == []
+    assert len(logic_bench.case_failures(oor, _result(flags=flags))) == 1    # the dead bit reads 0
+    dead = {"name": "t", "out_of_range_bits": list(range(8))}
+    r = _result(flags=[True] * 8, errors=[0, 7, 0, 7, 7, 7, 7, 0])         # every bit dead, three at 0
+    r["delay_centre"] = None
+    assert len(logic_bench.case_failures(dead, r)) == 3
+    wrong = {"name": "t", "out_of_range_bits": []}                           # a live bit flagged wrongly,
+    assert len(logic_bench.case_failures(wrong, _result(flags=flags))) == 1  # 0 errors: one failure only
 
 
 def test_table_cases_name_their_generator_and_their_dead_bits():
@@ -192,10 +207,10 @@ def test_case_checks_lock_and_all_flagged():
     r["prbs"]["losses_of_lock"] = [0, 2] + [0] * 6
     assert len(logic_bench.case_failures(case, r)) == 1
     dead = {"name": "t", "out_of_range_bits": list(range(8))}
-    r = _result(flags=[True] * 8)
+    r = _result(flags=[True] * 8, errors=[1024] * 8)
     r["delay_centre"] = None
     assert logic_bench.case_failures(dead, r) == []
-    assert len(logic_bench.case_failures(dead, _result(flags=[True] * 7 + [False]))) == 1
+    assert len(logic_bench.case_failures(dead, _result(flags=[True] * 7 + [False], errors=[1024] * 8))) == 1
 
 
 def test_loopback_dac_settling_known_answers():
