@@ -211,9 +211,11 @@ and their rx_sr latches, biased by rx_bias. des8 is built of the static flip-flo
 with the strobe), whose two clock phases come from des8's own phase buffers, one a register; des_div is
 the byte's one word clock, clk_e / 4, its phase set by rst from the logic.
 The logic (rtl/celsi_logic.sv and its modules, docs/logic.md) holds the 16:8 and 8:16 stages, a
-gray-pointer crossing from wclk into clk250, per-bit word alignment, PRBS7 generators and checkers (each
-checker locks on a clean word, then compares against a free-running reference, so that a bit error counts
-once; a lock flag and a loss-of-lock count a bit), a register block and the training sequencer (every
+gray-pointer crossing from wclk into clk250, per-bit word alignment (a shifter of four 2:1 stages),
+PRBS7 generators and checkers (each checker locks on a clean word, then compares against a free-running
+reference, so that a bit error counts once; the words checked unlocked count too, so that a dead bit never
+reads 0 errors; a lock flag and a loss-of-lock count a bit; the checkers and the counts on the kit's clock
+gate, running in PRBS mode and while training), a register block and the training sequencer (every
 phase bounded in word clocks, every reported code checked over a whole PRBS7 period, an eye-cut flag
 where the centre run of delay codes touches code 0 or 31).
 

@@ -72,8 +72,9 @@ lane/rx_strobe.spice (the strobe), with des_div the byte's one word clock.
 ### Modes and registers (rtl/celsi_regs.sv)
 
 CTRL's mode: 0 mission (tx_data to rx_data), 1 PRBS (each bit's PRBS7 generator, x^7 + x^6 + 1, its own
-seed; the checkers count errors against a free-running reference once locked), 2 train (the generator, or
-the alignment word while training aligns). Training starts on CTRL's start pulse in any mode; while it is
+seed; the checkers count errors against a free-running reference once locked and by the self-synchronising
+check while unlocked, so that a dead bit never reads 0; clear the counts after switching to PRBS mode), 2
+train (the generator, or the alignment word while training aligns). Training starts on CTRL's start pulse in any mode; while it is
 busy, writes to DELAY, VREF and SLIP are ignored and the codes come from the sequencer; at its end the
 registers take the trained codes. After reset: mode 0, Vref 32 on every bit, delay 16, slips 0.
 RW: read and write; RO: read only; P: write 1 for a one-clock pulse (reads 0).
@@ -87,10 +88,10 @@ RW: read and write; RO: read only; P: write 1 for a one-clock pulse (reads 0).
 | 0x04 | TRAIN_WC | RO [15:0] word clocks of the last training, start to done |
 | 0x05 | RUN | RO [4:0] start and [10:5] length of the delay loop's best run |
 | 0x06 | RUN_M | RO [6:0] the smallest window (Vref codes) over the bits on that run |
-| 0x07 | LOCK | RO [7:0] each bit's PRBS7 checker locked on its free-running reference |
+| 0x07 | LOCK | RO [7:0] each bit's PRBS7 checker locked on its free-running reference (the checkers run in PRBS mode and while training is busy) |
 | 0x08 + i | VREF_i | RW [5:0] Vref code of data bit i |
 | 0x10 + i | SLIP_i | RW [3:0] word alignment of data bit i |
-| 0x18 + i | ERR_i | RO [15:0] bit errors of data bit i since the last clear, PRBS mode, saturating |
+| 0x18 + i | ERR_i | RO [15:0] errors of data bit i since the last clear, PRBS mode, of every word checked: one a wrong bit against the locked reference, by the self-synchronising check while unlocked (16 a word for a stuck or inverted bit), saturating |
 | 0x20 + i | LOL_i | RO [15:0] losses of lock of data bit i's checker since the last clear, PRBS mode, saturating |
 
 ## What changed, and why
