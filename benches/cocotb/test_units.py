@@ -1,21 +1,29 @@
 """cocotb unit tests of the logic's blocks against Python references (run by tests/test_logic.py).
 
 Each test names its toplevel; tests/test_logic.py builds that module alone and runs the test.
-  prbs_gen    prbs7_gen16 (SEED 7'h7F): its words against celsi.prbs.prbs7 from state 0x7F
+  prbs_gen    prbs7_gen16 (SEED 7'h7F): its word_next, word after word from reset, against celsi.prbs.prbs7
+              from state 0x7F
   prbs_chk    prbs7_chk16: it locks on clean PRBS7 words and then counts one error a flipped bit (one
               and three in a word), a resynchronisation on a clean word costs nothing, a one-bit slip
-              loses the lock once and it relocks with no error after, all-zero and all-one words
-              count errors and never lock
-  fifo_phase  rx_cdc_fifo: words 0, 1, 2 ... written on wclk come out on clk250 in order (rd_data, and
-              the entry that rsel_next named an edge before the same), none lost
-              or repeated, for wclk phases over the whole period and a phase that drifts 0.6 ns
-              after start
+              loses the lock once and it relocks with no error after, all-zero, all-one and inverted
+              words count errors and never lock
+  prbs_count  prbs_count_tb (benches/cocotb/prbs_count_tb.sv: the eight checkers on their gated clock
+              into celsi_regs): in PRBS mode, after a clear, a stuck-at-0, a stuck-at-1, an inverted and
+              a random stream each read ERR_i > 0 and no LOCK, clean locked streams read 0, one flipped
+              bit after lock reads 1, a slip reads one loss of lock; outside PRBS mode and training the
+              checkers' clock and the counts stand still, and a clear there still clears
+  clk_gate    clk_gate (its Icarus model): gclk carries clk's rising edges while en is 1 and none while it
+              is 0, whole pulses only when en changes while clk is high
+  fifo_phase  rx_cdc_fifo: words 0, 1, 2 ... written on wclk come out on clk250 in order (rd_data), none
+              lost or repeated, each read 2T to 3T after its write, for wclk phases over the whole period
+              and a phase that drifts 0.6 ns after start; rd_word gives each clk125 edge rd_data's entry
   edge_search edge_search: on a made-up window [lo, hi] of passing codes, the low and high edges
               are found from guesses below, inside and above the window; a closed window ends closed
   tx_order    tx_16to8: each word (presented a clk125 cycle ahead) leaves as its low half, then its high
               half, on ser_d; the strobe's 1010
-  rx_slip     rx_8to16: slip s takes bits s + 1 .. s + 16 of the 32 latest received bits (rd, and the
-              ring's entry that rsel_next names, carry the same entry, as the crossing gives them)
+  rx_slip     rx_8to16: slip s takes bits s + 1 .. s + 16 of the 32 latest received bits, for every slip
+              0..15 and each bit its own slip, each register from its own read port (rd on the middle
+              clk250 edge, rd_w on clk125's), and a slip change shows on the next clk125 edge
 """
 
 import cocotb
@@ -31,15 +39,17 @@ def words_of(bits):
 
 @cocotb.test()
 async def prbs_gen(dut):
+    """prbs7_gen16: word_next before each clock edge, from reset on, is the stream from the seed."""
     cocotb.start_soon(Clock(dut.clk, 8, unit="ns").start())
     dut.rst.value = 1
     await ClockCycles(dut.clk, 2)
+    await FallingEdge(dut.clk)
     dut.rst.value = 0
     got = []
     for _ in range(20):
-        await RisingEdge(dut.clk)
         await ReadOnly()
-        got.append(int(dut.word.value))
+        got.append(int(dut.word_next.value))   # the word of the 16 steps that the next edge makes
+        await RisingEdge(dut.clk)
     expected = words_of(prbs.prbs7(16 * 20, 0x7F))
     assert got == expected, f"generator words {got[:4]} ... differ from celsi.prbs {expected[:4]} ..."
 
@@ -55,13 +65,15 @@ async def prbs_chk(dut):
     dut.rst.value = 0
     bits = list(prbs.prbs7(16 * 80, 0x55))
     # the stream: words 0..59 as sent, with one bit flipped in word 20 and three in word 26; from word
-    # 40 on the stream slips by one bit (a bit lost); then four all-zero and four all-one words
+    # 40 on the stream slips by one bit (a bit lost); then four all-zero, four all-one and four inverted
+    # PRBS7 words (after the first of each, every bit an error: 16 a word)
     flips = {(20, 5), (26, 1), (26, 8), (26, 14)}
     stream = bits[:16 * 40] + bits[16 * 40 + 1:16 * 60 + 1]
     words = [sum(int(b) << k for k, b in enumerate(stream[16 * j:16 * j + 16])) for j in range(60)]
     for j, k in flips:
         words[j] ^= 1 << k
-    words += [0] * 4 + [0xFFFF] * 4
+    inverted = [w ^ 0xFFFF for w in words_of(bits[16 * 60:16 * 64])]
+    words += [0] * 4 + [0xFFFF] * 4 + inverted
     seen = []
     for j, w in enumerate(words):
         await FallingEdge(dut.clk)
@@ -69,14 +81,13 @@ async def prbs_chk(dut):
         dut.resync.value = int(j == 33)          # a resynchronisation on a clean word while locked
         await RisingEdge(dut.clk)
         await ReadOnly()
-        seen.append((int(dut.err_num.value), int(dut.locked.value), int(dut.lol.value),
-                     int(dut.err_locked.value)))
-    errs = [e for e, _, _, _ in seen]
-    locked = [lk for _, lk, _, _ in seen]
-    lols = [lo for _, _, lo, _ in seen]
+        seen.append((int(dut.err_num.value), int(dut.locked.value), int(dut.lol.value)))
+    errs = [e for e, _, _ in seen]
+    locked = [lk for _, lk, _ in seen]
+    lols = [lo for _, _, lo in seen]
     assert errs[0] > 0 and not locked[0], "the first word (an all-zero history) must count errors, unlocked"
     assert all(locked[j] for j in range(2, 40)), f"not locked on clean PRBS7 words: {locked[:40]}"
-    assert errs[20] == 1 and seen[20][3] == 1, f"one flipped bit after lock must count 1, got {errs[19:22]}"
+    assert errs[20] == 1 and locked[20], f"one flipped bit after lock must count 1, got {errs[19:22]}"
     assert errs[26] == 3, f"three flipped bits in a word must count 3, got {errs[26]}"
     others = [errs[j] for j in range(2, 40) if j not in (20, 26)]
     assert all(e == 0 for e in others), f"errors on clean locked words: {errs[2:40]}"
@@ -86,27 +97,226 @@ async def prbs_chk(dut):
         f"no relock after the slip: {locked[40:60]} {errs[40:60]}"
     assert all(e >= 1 for e in errs[60:64]) and not any(locked[61:64]), f"all-zero words: {errs[60:64]}"
     assert all(e >= 1 for e in errs[64:68]) and not any(locked[64:68]), f"all-one words: {errs[64:68]}"
+    assert all(e == 16 for e in errs[65:68]), f"all-one words after the first: {errs[64:68]}"
+    assert all(e == 16 for e in errs[61:64]), f"all-zero words after the first: {errs[60:64]}"
+    assert all(e == 16 for e in errs[69:72]) and not any(locked[68:72]), f"inverted PRBS7 words: {errs[68:72]}"
+
+
+class UnitBus:
+    """celsi_regs's bus on clk: one-clock strobes, read data on the clock after bus_rd."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        dut.bus_addr.value = 0
+        dut.bus_wdata.value = 0
+        dut.bus_wr.value = 0
+        dut.bus_rd.value = 0
+
+    async def write(self, addr, data):
+        await FallingEdge(self.dut.clk)
+        self.dut.bus_addr.value = addr
+        self.dut.bus_wdata.value = data
+        self.dut.bus_wr.value = 1
+        await FallingEdge(self.dut.clk)
+        self.dut.bus_wr.value = 0
+
+    async def read(self, addr):
+        await FallingEdge(self.dut.clk)
+        self.dut.bus_addr.value = addr
+        self.dut.bus_rd.value = 1
+        await FallingEdge(self.dut.clk)
+        self.dut.bus_rd.value = 0
+        await FallingEdge(self.dut.clk)
+        return int(self.dut.bus_rdata.value)
+
+
+@cocotb.test()
+async def prbs_count(dut):
+    """ERR_i, LOL_i and LOCK from the eight checkers on their gated clock (prbs_count_tb).
+
+    Bits: 0 and 7 clean PRBS7; 1 stuck at 0; 2 stuck at 1; 3 inverted PRBS7; 4 random words (a fixed
+    seed); 5 clean with one bit flipped after the clear; 6 clean with a one-bit slip after the clear.
+    In PRBS mode, after the clear: the stuck and inverted bits count 16 a word counted, the random one
+    between 4 and 12 a word, the flipped bit 1, the slip one loss of lock, the clean bits 0. Outside PRBS
+    mode and training the checkers' clock stands still and so do the counts; a clear there clears."""
+    import random
+    REG_CTRL, REG_LOCK, REG_ERR, REG_LOL = 0x00, 0x07, 0x18, 0x20
+    MODE_MISSION, MODE_PRBS, CLEAR = 0, 1, 1 << 3
+    cocotb.start_soon(Clock(dut.clk, 8, unit="ns").start())
+    bus = UnitBus(dut)
+    dut.rst.value = 1
+    dut.words.value = 0
+    dut.resync.value = 0
+    dut.tr_busy.value = 0
+    n_words = 400
+    clean = {b: words_of(prbs.prbs7(16 * (n_words + 1), seed))
+             for b, seed in ((0, 0x7F), (3, 0x55), (5, 0x0F), (7, 0x19))}
+    slip_bits = list(prbs.prbs7(16 * (n_words + 1), 0x66))
+    rng = random.Random(1)
+    noise = [rng.getrandbits(16) for _ in range(n_words)]
+    state = {"c": 0, "flip_at": None, "slip_at": None, "chk_edges": 0, "cnt_edges": 0, "counted": 0}
+
+    def word_of(bit, c):
+        if bit in (0, 7):
+            return clean[bit][c]
+        if bit == 1:
+            return 0x0000
+        if bit == 2:
+            return 0xFFFF
+        if bit == 3:
+            return clean[3][c] ^ 0xFFFF
+        if bit == 4:
+            return noise[c]
+        if bit == 5:
+            return clean[5][c] ^ (1 << 9 if c == state["flip_at"] else 0)
+        lost = 1 if state["slip_at"] is not None and c >= state["slip_at"] else 0
+        return words_of(slip_bits[16 * c + lost:16 * c + lost + 16])[0]
+
+    async def drive():
+        while True:
+            await FallingEdge(dut.clk)
+            c = state["c"]
+            dut.words.value = sum(word_of(b, c) << (16 * b) for b in range(8))
+            state["c"] = c + 1
+
+    async def count_edges(signal, key):
+        while True:
+            await RisingEdge(signal)
+            state[key] += 1
+            if key == "cnt_edges" and int(dut.u_regs.clear.value) == 0 and int(dut.mode.value) == MODE_PRBS:
+                state["counted"] += 1          # an edge at which the counts add (values before the edge)
+
+    await ClockCycles(dut.clk, 2)
+    dut.rst.value = 0
+    cocotb.start_soon(drive())
+    cocotb.start_soon(count_edges(dut.clk_chk, "chk_edges"))
+    cocotb.start_soon(count_edges(dut.u_regs.clk_cnt, "cnt_edges"))
+
+    # mission mode, training idle: both gated clocks stand still
+    await ClockCycles(dut.clk, 20)
+    assert state["chk_edges"] == 0 and state["cnt_edges"] == 0, \
+        f"gated clocks ran while idle: {state['chk_edges']} checker, {state['cnt_edges']} counter edges"
+    # training busy: the checkers run, the counts do not
+    await FallingEdge(dut.clk)
+    dut.tr_busy.value = 1
+    await ClockCycles(dut.clk, 10)
+    await FallingEdge(dut.clk)
+    dut.tr_busy.value = 0
+    assert state["chk_edges"] == 10 and state["cnt_edges"] == 0, \
+        f"busy for 10 clocks: {state['chk_edges']} checker edges, {state['cnt_edges']} counter edges"
+
+    # PRBS mode, cleared once the checkers have run a while (as software does), then counted
+    await bus.write(REG_CTRL, MODE_PRBS)
+    await ClockCycles(dut.clk, 20)
+    await bus.write(REG_CTRL, MODE_PRBS | CLEAR)
+    state["counted"] = 0
+    state["flip_at"] = state["c"] + 8
+    state["slip_at"] = state["c"] + 16
+    await ClockCycles(dut.clk, 60)
+    await bus.write(REG_CTRL, MODE_MISSION)            # the counts stop with the mode
+    counted = state["counted"]
+    err = [await bus.read(REG_ERR + i) for i in range(8)]
+    lol = [await bus.read(REG_LOL + i) for i in range(8)]
+    lock = await bus.read(REG_LOCK)
+    dut._log.info(f"counted {counted} words: ERR {err}, LOL {lol}, LOCK {lock:08b}")
+    assert 55 <= counted <= 70, f"{counted} words counted after the clear"
+    assert err[0] == 0 and err[7] == 0 and lol[0] == 0 and lol[7] == 0, f"clean bits: ERR {err}, LOL {lol}"
+    for b in (1, 2, 3):
+        assert err[b] == 16 * counted, f"bit {b} (stuck or inverted): ERR {err[b]}, expected {16 * counted}"
+    assert 4 * counted < err[4] < 12 * counted, f"random bit: ERR {err[4]} for {counted} words"
+    assert err[5] == 1 and lol[5] == 0, f"one flipped bit after lock: ERR {err[5]}, LOL {lol[5]}"
+    assert lol[6] == 1 and err[6] >= 4, f"a slip after lock: LOL {lol[6]}, ERR {err[6]}"
+    assert lock == 0b11100001, f"LOCK {lock:08b}: clean, flipped and relocked bits locked, the others not"
+
+    # mission mode: the checkers and the counts stand still; a clear there still clears
+    edges = state["chk_edges"]
+    await ClockCycles(dut.clk, 20)
+    again = [await bus.read(REG_ERR + i) for i in range(8)]
+    assert again == err and state["chk_edges"] == edges, "the counts or the checkers moved in mission mode"
+    await bus.write(REG_CTRL, MODE_MISSION | CLEAR)
+    await ClockCycles(dut.clk, 2)
+    cleared = [await bus.read(REG_ERR + i) for i in range(8)] + [await bus.read(REG_LOL + i) for i in range(8)]
+    assert cleared == [0] * 16, f"a clear in mission mode left {cleared}"
+
+
+@cocotb.test()
+async def clk_gate(dut):
+    """clk_gate: en before a rising edge lets it through as a whole pulse; en changed while clk is high
+    changes nothing until the next low phase."""
+    from cocotb.utils import get_sim_time
+    edges = []
+
+    async def watch():
+        while True:
+            await RisingEdge(dut.gclk)
+            rise = get_sim_time("ps")
+            await FallingEdge(dut.gclk)
+            edges.append((rise, get_sim_time("ps") - rise))
+
+    dut.clk.value = 0
+    dut.en.value = 0
+    await Timer(2, unit="ns")
+    cocotb.start_soon(Clock(dut.clk, 8, unit="ns").start(start_high=False))
+    cocotb.start_soon(watch())
+    await ClockCycles(dut.clk, 4)                       # en 0: no pulse
+    assert edges == [], f"pulses with en 0: {edges}"
+    await Timer(1, unit="ns")                           # clk high: en set now waits for the low phase
+    dut.en.value = 1
+    await Timer(1, unit="ns")
+    assert int(dut.gclk.value) == 0, "en set while clk is high cut a pulse short"
+    await ClockCycles(dut.clk, 5)                       # five whole pulses
+    await Timer(1, unit="ns")
+    dut.en.value = 0                                    # cleared while clk is high: this pulse stays whole
+    await Timer(1, unit="ns")
+    assert int(dut.gclk.value) == 1, "en cleared while clk is high cut the pulse"
+    await ClockCycles(dut.clk, 4)
+    await FallingEdge(dut.clk)
+    dut.en.value = 1                                    # a pulse of en in the low phase, gone before the edge
+    await Timer(1, unit="ns")
+    dut.en.value = 0
+    await ClockCycles(dut.clk, 3)
+    widths = [w for _, w in edges]
+    assert len(edges) == 5, f"expected 5 gated pulses (the last in flight when en fell), got {len(edges)}: {edges}"
+    assert all(w == 4000 for w in widths), f"gated pulses not whole clk pulses (4 ns): {widths}"
+    steps = [b - a for (a, _), (b, _) in zip(edges, edges[1:])]
+    assert all(s == 8000 for s in steps), f"gated pulses not on consecutive clk edges: {steps}"
 
 
 @cocotb.test()
 async def fifo_phase(dut):
-    """Order and completeness through the crossing for 14 phases of wclk and a drifting one."""
+    """Order, completeness and each entry's age at its read, through the crossing, for 14 phases of wclk
+    over its whole period and a phase that drifts 0.6 ns after the start; rd_word against rd_data.
+
+    The age of an entry at its read (the clk250 edge whose registers take it) less its write (the falling
+    wclk edge) must lie between 2T and 3T (T = 4 ns, widened by the drift where it drifts): the margins
+    of the crossing's safety argument, T or more to the entry's write and to its next one. rd_word must
+    hold, from each clk125 edge to the next, the entry that rd_data gives the next clk125 edge. The read
+    side leaves reset on a clk125 edge in half the runs and on the clk250 edge between two in the other, and
+    the runs must see the first write reach the synchroniser before both kinds of clk250 edge."""
+    from cocotb.utils import get_sim_time
     period_ps = 4000
-    for run, phase_ps in enumerate(list(range(100, 4000, 300)) + [1900]):
-        drift_ps = 600 if run == 14 else 0
+    runs = [(100 + 280 * k, 0) for k in range(14)] + [(1900, 600)]
+    sync_kinds = set()
+    for run, (phase_ps, drift_ps) in enumerate(runs):
+        first_sync = None
         dut.rrst.value = 1
         dut.wrst.value = 1
         dut.wclk.value = 0
         dut.clk250.value = 0
+        dut.clk125.value = 0
         dut.din.value = 0
-        state = {"n": 0, "stop": False}
+        state = {"n": 0, "stop": False, "k": 0}
+        written = {}
 
-        async def clk250():
+        async def clocks():
+            # clk125 rises with every other clk250 rising edge (k even) and falls with the ones between
             while not state["stop"]:
                 dut.clk250.value = 1
+                dut.clk125.value = 1 if state["k"] % 2 == 0 else 0
                 await Timer(period_ps // 2, unit="ps")
                 dut.clk250.value = 0
                 await Timer(period_ps // 2, unit="ps")
+                state["k"] += 1
 
         async def wclk():
             await Timer(phase_ps, unit="ps")
@@ -118,36 +328,53 @@ async def fifo_phase(dut):
                 dut.din.value = state["n"]          # des8: dout changes just after wclk rises
                 state["n"] += 1
                 await Timer(period_ps // 2 - 150 + extra, unit="ps")
-                dut.wclk.value = 0
+                dut.wclk.value = 0                  # the ring writes din on this falling edge
+                written.setdefault(state["n"] - 1, get_sim_time("ps"))
                 await Timer(period_ps // 2, unit="ps")
                 k += 1
 
-        t1 = cocotb.start_soon(clk250())
+        t1 = cocotb.start_soon(clocks())
         t2 = cocotb.start_soon(wclk())
+        # as in celsi_logic, the read side leaves reset a clk250 edge after des_rst falls and the write
+        # side two falling wclk edges after it, so that the first write comes after the read side's
+        # release, on a clk250 edge of either kind as the phase varies
         await Timer(5 * period_ps, unit="ps")
-        dut.wrst.value = 0
         await RisingEdge(dut.clk250)
+        if (state["k"] % 2 == 0) != (run % 2 == 0):
+            await RisingEdge(dut.clk250)            # leave reset after a clk125 edge or after the middle one
         dut.rrst.value = 0
+        dut.wrst.value = 0
         got = []
-        prev_sel = 0
+        ages = []
+        words = 0
         for _ in range(100):
             await RisingEdge(dut.clk250)
             await ReadOnly()
+            next_is_125 = state["k"] % 2 == 1       # the edge after this one is a clk125 edge
+            if first_sync is None and int(dut.sync2.value) != 0:
+                first_sync = next_is_125            # sync2 showed the first write before this kind of edge
+                sync_kinds.add(first_sync)
             if int(dut.started.value):
-                got.append(int(dut.rd_data.value))
-                sel = int(dut.rsel_next.value)   # the select for the cycle after this edge
-                if prev_sel:
-                    e = prev_sel.bit_length() - 1
-                    entry = (int(dut.entries.value) >> (64 * e)) & ((1 << 64) - 1)
-                    assert entry == got[-1], "the entry that rsel_next named must be the one rd_data reads"
-                prev_sel = sel
+                value = int(dut.rd_data.value)      # the entry that the next clk250 edge reads
+                got.append(value)
+                if value in written:
+                    ages.append(get_sim_time("ps") + period_ps - written[value])
+                if next_is_125:
+                    assert int(dut.rd_word.value) == value, \
+                        f"phase {phase_ps} ps: rd_word {int(dut.rd_word.value)} before a clk125 edge, rd_data {value}"
+                    words += 1
             await Timer(1, unit="ps")
         state["stop"] = True
         await Timer(2 * period_ps, unit="ps")
-        assert len(got) > 80, f"phase {phase_ps} ps: reading started late ({len(got)} words)"
+        assert len(got) > 80 and words > 40, f"phase {phase_ps} ps: reading started late ({len(got)} words)"
         steps = [b - a for a, b in zip(got, got[1:])]
         assert all(s == 1 for s in steps), \
             f"phase {phase_ps} ps, drift {drift_ps} ps: words out of order or lost: {got[:12]} ..."
+        assert len(ages) == len(got), f"phase {phase_ps} ps: an entry read that was never written"
+        assert 2 * period_ps - drift_ps <= min(ages) and max(ages) <= 3 * period_ps + drift_ps, \
+            f"phase {phase_ps} ps, drift {drift_ps} ps: ages at read {min(ages)} .. {max(ages)} ps, not 2T .. 3T"
+    assert sync_kinds == {False, True}, \
+        f"the first write reached sync2 before one kind of clk250 edge only ({sync_kinds}): the start's wait untested"
 
 
 @cocotb.test()
@@ -238,35 +465,62 @@ async def tx_order(dut):
 
 @cocotb.test()
 async def rx_slip(dut):
-    """rx_8to16: slip s puts bits s + 1 .. s + 16 of the 32 latest (oldest first) into the word."""
+    """rx_8to16: slip s puts bits s + 1 .. s + 16 of the 32 latest (oldest first) into the word.
+
+    Each data bit carries its own PRBS7 (its own seed), one 8-bit entry a clk250 edge: on rd before the
+    edge between two clk125 edges, on rd_w before a clk125 edge, and random bits on the other port
+    then, so that each register must take its own port at its own edge. Each bit's slip changes in every
+    clk125 cycle, (7 c + 3 i) mod 16 in cycle c, set just after a clk125 edge, so that every slip 0..15 is
+    met on every bit and each word is checked against the slip set in the cycle before its edge."""
+    import random
     cocotb.start_soon(Clock(dut.clk250, 4, unit="ns").start())
     cocotb.start_soon(Clock(dut.clk125, 8, unit="ns").start())
     dut.rst125.value = 1
-    dut.rst250.value = 1
     dut.rd.value = 0
-    dut.entries.value = 0
-    dut.rsel_next.value = 1   # the ring's entry 0 carries the entry read now
+    dut.rd_w.value = 0
     dut.slip.value = 0
     await ClockCycles(dut.clk125, 2)
     dut.rst125.value = 0
-    dut.rst250.value = 0
-    stream = [int(b) for b in prbs.prbs7(8 * 64, 0x7F)]
-    for slip in (0, 5, 15):
-        dut.slip.value = sum(slip << (4 * i) for i in range(8))
-        seen = []
-        for j in range(40):
-            await FallingEdge(dut.clk250)
-            byte = sum(b << k for k, b in enumerate(stream[8 * j:8 * j + 8]))
-            entry = sum(byte << (8 * i) for i in range(8))
-            dut.rd.value = entry
-            dut.entries.value = entry   # entry 0 of the ring, which rsel_next names: the same as rd
-            await RisingEdge(dut.clk250)
-            if int(dut.clk125.value) == 1:
-                await ReadOnly()
-                seen.append((j, int(dut.word.value) & 0xFFFF))
-                await Timer(1, unit="ns")
-        for j, word in seen[4:]:
-            # the window at this edge: bytes j-3 .. j (rd = byte j, still at the register's input)
-            win = stream[8 * (j - 3):8 * (j + 1)]
-            expected = sum(b << k for k, b in enumerate(win[slip + 1:slip + 17]))
-            assert word == expected, f"slip {slip}, byte {j}: word {word:04x}, expected {expected:04x}"
+    rng = random.Random(3)
+    seeds = [0x7F, 0x3C, 0x55, 0x0F, 0x66, 0x19, 0x4A, 0x71]
+    n_entries = 100
+    streams = [[int(b) for b in prbs.prbs7(8 * n_entries, seed)] for seed in seeds]
+    slips = [0] * 8
+    cycle = 0
+    change = False
+    checked = set()
+    words_checked = 0
+    next_is_125 = False            # the clk250 edge after the first falling edge is the middle one
+    for j in range(n_entries):
+        await FallingEdge(dut.clk250)
+        entry = sum(sum(b << k for k, b in enumerate(streams[i][8 * j:8 * j + 8])) << (8 * i)
+                    for i in range(8))
+        noise = rng.getrandbits(64)
+        dut.rd.value = noise if next_is_125 else entry
+        dut.rd_w.value = entry if next_is_125 else noise
+        if change:
+            cycle += 1
+            slips = [(7 * cycle + 3 * i) % 16 for i in range(8)]
+            dut.slip.value = sum(s << (4 * i) for i, s in enumerate(slips))
+            change = False
+        await RisingEdge(dut.clk250)
+        assert (int(dut.clk125.value) == 1) == next_is_125, "the test lost the clk125 phase"
+        next_is_125 = not next_is_125
+        if int(dut.clk125.value) != 1:
+            continue
+        await ReadOnly()
+        word = int(dut.word.value)
+        if j >= 5:
+            # the window at this edge: entries j-3 .. j of each bit (rd_w = entry j, still at the input)
+            for i in range(8):
+                win = streams[i][8 * (j - 3):8 * (j + 1)]
+                expected = sum(b << k for k, b in enumerate(win[slips[i] + 1:slips[i] + 17]))
+                got = (word >> (16 * i)) & 0xFFFF
+                assert got == expected, \
+                    f"bit {i}, slip {slips[i]}, entry {j}: word {got:04x}, expected {expected:04x}"
+                checked.add((i, slips[i]))
+            words_checked += 1
+        await Timer(1, unit="ns")
+        change = True
+    assert len(checked) == 8 * 16 and words_checked >= 40, \
+        f"{len(checked)} (bit, slip) pairs and {words_checked} words checked"
