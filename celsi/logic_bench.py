@@ -11,26 +11,50 @@ Two kinds of case, tests/cases/logic_*.json, each with its reason in "about" (do
     names): the pass or fail of every (bit, delay code, Vref code), the logic's ser_d looped back to
     its des_d with errors injected where the table fails (celsi.training.train_table,
     benches/cocotb/table_loop.py); the sweep is the table itself.
-Each case is checked:
+Each case runs at every phase of wclk of the bench (PHASES: wclk's rising edge after a clk250 rising
+edge, which the lane does not fix): first the cocotb test probe_latency at PROBE_PHASES_NS on the
+window-table loopback (a delay code change from a passing point to one that errs on every decision)
+and on the model, each phase's word clocks from the change at the pins to the first checker error and
+the number of that word's bits decided on the new code; the phase at which the new code reaches the
+checkers earliest (the least margin for a point followed by the next: the most new bits in the earliest
+word, the first such phase of PROBE_PHASES_NS) is the bench's first phase, the phase half a clk250
+period from it the second. Every (case, phase) run is checked:
   - training ended, within TRAINING_LIMIT_WC word clocks, with no loop time-out;
-  - the bits flagged are exactly the case's out-of-range bits (those that pass nowhere);
-  - unless every bit is out of range: delay and every trained bit's Vref within MAX_ERROR_STEPS of
-    the exhaustive sweep's centre, and the eye-cut flag equal to the sweep's (its centre run touches
-    delay code 0 or 31);
+  - wclk's phase is the run's (as the emulation set it);
+  - the bits flagged are exactly the case's out-of-range bits (those that pass nowhere), or the case's
+    expect_flagged_bits where it says expect_no_common;
+  - the flag no common eye raised exactly where the case says expect_no_common (not checked where every
+    bit is out of range);
+  - a delay loop that found no centre run (RUN's length 0) with no flag (no common eye, the delay loop's
+    time-out) fails on its own message, whatever the delay it fell back to;
+  - unless every bit is out of range or the case expects no common eye: delay and every trained bit's
+    Vref within MAX_ERROR_STEPS of the exhaustive sweep's centre, and the eye-cut flag equal to the
+    sweep's (its centre run touches delay code 0 or 31);
+  - where the case says retrain (trained twice, the second started over the bus after the first ended,
+    no reset between): the two trainings' delay code, every flag (per bit, eye cut, no common eye, the
+    time-outs) and the Vref codes and slips of the bits that neither flagged are the same;
   - in PRBS mode after training, every trained bit locked with no loss of lock and zero errors, both by
     the logic's own counters and by celsi.prbs against the bit's PRBS7, with bits checked;
   - in mission mode, every trained bit's words come through unchanged (a word latency is found).
 Then the reset test in Icarus (every output port checked for x or z while reset is held and after).
-It prints each case's codes and each failed check, a case that fails listed as a miss by name, and
+It prints each probe, each (case, phase) run's codes and each failed check on its own line, a run that
+fails listed as a miss by case and phase, and
     cases = N             cases run
-    misses = N            cases with a failed check (each named above)
-    failures = N          failed checks over all cases
-    flagged_timeouts = N  cases with out-of-range bits that ended with exactly those bits flagged and
-                          every other check passed
+    runs = N              (case, phase) runs
+    misses = N            runs with a failed check (each named above)
+    failures = N          failed checks over all runs
+    flagged_timeouts = N  cases with out-of-range bits that ended, at every phase, with exactly those bits
+                          flagged and every other check passed
     unknown_outputs = N   output ports that showed an x or z in the reset test
-and exits non-zero when a run cannot be made (a failed compile, a crash, an Icarus error).
-The cases run side by side, LOGIC_JOBS worker processes (default 4), each in its own folder with its own
-fixed seeds, so that what a case gives does not depend on the others; they are printed in file order.
+    probe_wc_min, probe_wc_max, probe_model_wc_min, probe_model_wc_max  probe_latency's word clocks over
+                          the phases, on the loopback and on the model
+    least_margin_phase_ns the bench's first phase
+    cpu_s = N             CPU seconds of the runs with the simulator
+and exits non-zero when a run cannot be made (a failed compile, a crash, an Icarus error, a probe that
+sees no error).
+The runs go side by side, LOGIC_JOBS worker processes (default 4), each in its own folder with its own
+fixed seeds, so that what a run gives does not depend on the others; they are printed in file order,
+the phases in order within a case.
 """
 
 import json
@@ -47,15 +71,39 @@ CASES_GLOB = "logic_*.json"
 TRAINING_LIMIT_WC = 4000       # the specification's training time, word clocks
 JOBS = 4                       # cases side by side (LOGIC_JOBS)
 MAX_ERROR_STEPS = 1            # the specification's training rows, steps from the sweep's centre
+FALLBACK_DELAY = 15            # the delay code of training with no common eye (docs/logic.md, phase 3)
+PHASE_PERIOD_NS = 4.0          # clk250's period: wclk's phases lie in [0, 4) ns
+PROBE_PHASES_NS = tuple(0.125 + 0.25 * k for k in range(16))   # probed phases, off the clk250 edges
+PHASE_MATCH_NS = 1e-3          # wclk's phase as set against the run's
+# probe_latency's table: every bit passes every Vref code at delay codes 0..7 and errs on every decision
+# at 8..31 (an edge band of rate 1 over the whole delay axis), so that the first error word's count is
+# the number of its bits decided on the new code; the change from 4 to 12 does not cross the slip at 16
+PROBE_TABLE = {"windows": [[[[0, 63]] if d < 8 else [] for d in range(32)] for _ in range(8)],
+               "edge_error_rate": 1.0, "edge_band": {"vref": 0, "delay": 31}}
+PROBE_TABLE_CODES = {"probe_good": 4, "probe_bad": 12, "probe_vref": 32}
+# on the model (tests/cases/model_params_tt.json): delay 21 passes every Vref code, delay 2 fails at
+# Vref 32 on about one decision in six (its sweep)
+PROBE_MODEL_CODES = {"probe_good": 21, "probe_bad": 2, "probe_vref": 32}
 
 
 class BenchError(RuntimeError):
     """A case file is missing or garbled."""
 
 
+def _bit_list(value, path, key):
+    if not isinstance(value, list) or not all(isinstance(b, int) and not isinstance(b, bool) and
+                                               0 <= b < training.BITS for b in value) or \
+            len(set(value)) != len(value):
+        raise BenchError(f"{path}: {key} must list bit numbers 0..7, each once")
+    return value
+
+
 def load_case(path):
     """A case: {"name", "about", "out_of_range_bits"[...]} and either "offsets_v"[8], "skews_s"[8]
-    (a model case) or "kind": "table" with "table" and "generator" (a window-table case)."""
+    (a model case) or "kind": "table" with "table" and "generator" (a window-table case); optional
+    "retrain" (true: trained twice with no reset between, compared), "expect_no_common" (true: an eye
+    with no delay code common to every bit) with "expect_flagged_bits" (the bits that end flagged then;
+    on a table, those that pass nowhere at the fallback delay code, FALLBACK_DELAY)."""
     path = Path(path)
     try:
         case = json.loads(path.read_text())
@@ -77,9 +125,17 @@ def load_case(path):
             if not isinstance(values, list) or len(values) != training.BITS or \
                     not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in values):
                 raise BenchError(f"{path}: {key} must be {training.BITS} numbers")
-    bits = case["out_of_range_bits"]
-    if not isinstance(bits, list) or not all(isinstance(b, int) and 0 <= b < training.BITS for b in bits):
-        raise BenchError(f"{path}: out_of_range_bits must list bit numbers 0..7")
+    bits = _bit_list(case["out_of_range_bits"], path, "out_of_range_bits")
+    for key in ("retrain", "expect_no_common"):
+        if not isinstance(case.get(key, False), bool):
+            raise BenchError(f"{path}: {key} must be true or false, got {case[key]!r}")
+    no_common = case.get("expect_no_common", False)
+    if no_common != ("expect_flagged_bits" in case):
+        raise BenchError(f"{path}: expect_flagged_bits is given with expect_no_common true, and only then")
+    if no_common:
+        flagged = _bit_list(case["expect_flagged_bits"], path, "expect_flagged_bits")
+        if not set(bits) <= set(flagged):
+            raise BenchError(f"{path}: expect_flagged_bits {flagged} leave out an out-of-range bit {bits}")
     if kind == "table":
         try:
             sweeps = training.table_sweeps(case["table"])
@@ -89,7 +145,19 @@ def load_case(path):
         if sorted(bits) != dead:
             raise BenchError(f"{path}: out_of_range_bits {bits} differ from the table's bits that pass "
                              f"nowhere {dead}")
+        live = [i for i in range(training.BITS) if i not in dead]
+        common = [d for d in range(training.DELAY_CODES)
+                  if live and all((sweeps[i][:, d] == 0).any() for i in live)]
+        if no_common:
+            if common:
+                raise BenchError(f"{path}: expect_no_common, but every bit passes at delay codes {common}")
+            at_fallback = [i for i in range(training.BITS) if not (sweeps[i][:, FALLBACK_DELAY] == 0).any()]
+            if sorted(case["expect_flagged_bits"]) != at_fallback:
+                raise BenchError(f"{path}: expect_flagged_bits {case['expect_flagged_bits']} differ from the "
+                                 f"bits that pass nowhere at delay {FALLBACK_DELAY}, {at_fallback}")
     case["kind"] = kind
+    case["retrain"] = case.get("retrain", False)
+    case["expect_no_common"] = no_common
     return case
 
 
@@ -102,23 +170,72 @@ def expected_eye_cut(min_window):
     return start == 0 or start + length - 1 == training.DELAY_CODES - 1
 
 
-def case_failures(case, result):
-    """The failed checks of one case's training result (a list of messages)."""
+def retrain_failures(first, second):
+    """The differences between two trainings of one run (first, then second with no reset): the delay
+    code, every flag, and the Vref codes and slips of the bits that neither training flagged."""
     failures = []
-    expected = sorted(case["out_of_range_bits"])
+    if first is None:
+        return ["the case says retrain, but the run holds no first training"]
+    if first["delay_code"] != second["delay_code"]:
+        failures.append(f"retrain: delay {first['delay_code']} then {second['delay_code']}")
+    for key in ("eye_cut", "no_common"):
+        if bool(first[key]) != bool(second[key]):
+            failures.append(f"retrain: {key} {bool(first[key])} then {bool(second[key])}")
+    for loop in ("delay_loop", "vref_loop", "align_loop"):
+        if bool(first["timeouts"][loop]) != bool(second["timeouts"][loop]):
+            failures.append(f"retrain: {loop} time-out {bool(first['timeouts'][loop])} then "
+                            f"{bool(second['timeouts'][loop])}")
+    flags1 = [i for i, f in enumerate(first["timeouts"]["bits"]) if f]
+    flags2 = [i for i, f in enumerate(second["timeouts"]["bits"]) if f]
+    if flags1 != flags2:
+        failures.append(f"retrain: flagged bits {flags1} then {flags2}")
+    for i in range(training.BITS):
+        if i in flags1 or i in flags2:
+            continue
+        for key, name in (("vref_codes", "Vref"), ("slips", "slip")):
+            if first[key][i] != second[key][i]:
+                failures.append(f"retrain: bit {i}: {name} {first[key][i]} then {second[key][i]}")
+    return failures
+
+
+def case_failures(case, result, phase_ns=None):
+    """The failed checks of one (case, phase) run's training result (a list of messages); phase_ns: the
+    run's phase of wclk, checked against the one the emulation set (not checked where None)."""
+    failures = []
+    no_common_case = case.get("expect_no_common", False)
+    expected = sorted(case["expect_flagged_bits"] if no_common_case else case["out_of_range_bits"])
     flagged = [i for i, f in enumerate(result["timeouts"]["bits"]) if f]
     trained = [i for i in range(training.BITS) if i not in expected]
+    all_out = len(case["out_of_range_bits"]) == training.BITS
     if not result["finished"]:
         failures.append("training did not end")
     if result["word_clocks"] > TRAINING_LIMIT_WC:
         failures.append(f"training took {result['word_clocks']} word clocks (> {TRAINING_LIMIT_WC})")
+    if phase_ns is not None:
+        got = result.get("wclk_phase_ns")
+        if got is None or abs((got - phase_ns + PHASE_PERIOD_NS / 2) % PHASE_PERIOD_NS
+                              - PHASE_PERIOD_NS / 2) > PHASE_MATCH_NS:
+            failures.append(f"wclk's phase {got} ns, the run's {phase_ns} ns")
     for loop in ("delay_loop", "vref_loop", "align_loop"):
         if result["timeouts"][loop]:
             failures.append(f"{loop} timed out")
     if flagged != expected:
         failures.append(f"flagged bits {flagged}, expected {expected}")
+    if not all_out and bool(result["no_common"]) != no_common_case:
+        failures.append(f"no common eye {'raised' if result['no_common'] else 'not raised'}, expected "
+                        f"{'raised' if no_common_case else 'clear'}")
+    run = result.get("best_run")
+    if run is None:
+        failures.append("the run holds no centre run (RUN, RUN_M)")
+    elif run["length"] == 0 and not result["no_common"] and not result["timeouts"]["delay_loop"]:
+        failures.append(f"the delay loop found no centre run and no flag was raised (delay "
+                        f"{result['delay_code']} taken)")
+    if case.get("retrain", False):
+        failures += retrain_failures(result.get("first"), result)
     if not trained:
         return failures
+    if no_common_case:
+        return failures + _trained_bit_failures(result, trained)
     if result["delay_centre"] is None:
         failures.append("the sweep has no delay centre although a bit passes")
     elif result["training_delay_error_steps"] > MAX_ERROR_STEPS:
@@ -132,6 +249,12 @@ def case_failures(case, result):
         if error > MAX_ERROR_STEPS:
             failures.append(f"bit {i}: Vref {result['vref_codes'][i]} is {error} steps from the "
                             f"sweep's centre {centre}")
+    return failures + _trained_bit_failures(result, trained)
+
+
+def _trained_bit_failures(result, trained):
+    """PRBS mode and mission mode on the trained bits."""
+    failures = []
     prbs = result["prbs"]
     for i in trained:
         counted = prbs["checker_errors"][i]
@@ -157,15 +280,51 @@ def _cpu_s():
     return t.user + t.system + t.children_user + t.children_system
 
 
-def run_case(case, folder):
-    """Train one case in folder / its name; returns (result, CPU seconds with the simulator)."""
+def phase_name(phase_ns):
+    return f"{phase_ns:.3f}"
+
+
+def run_case(case, folder, phase_ns):
+    """Train one case at one phase of wclk in folder / its name / phase_<phase>; returns (result, CPU
+    seconds with the simulator)."""
     start = _cpu_s()
+    where = folder / case["name"] / f"phase_{phase_name(phase_ns)}"
     if case["kind"] == "table":
-        result = training.train_table(case["table"], folder / case["name"])
+        result = training.train_table(case["table"], where, wclk_phase_ns=phase_ns,
+                                      retrain=case["retrain"])
     else:
-        result = training.train(PARAMS_PATH, folder / case["name"], offsets_v=case["offsets_v"],
-                                skews_s=case["skews_s"])
+        result = training.train(PARAMS_PATH, where, offsets_v=case["offsets_v"], skews_s=case["skews_s"],
+                                wclk_phase_ns=phase_ns, retrain=case["retrain"])
     return result, _cpu_s() - start
+
+
+def run_probe(kind, folder, phase_ns):
+    """probe_latency at one phase on the loopback ("table") or the model; returns (result, CPU s)."""
+    start = _cpu_s()
+    where = folder / "probe" / kind / f"phase_{phase_name(phase_ns)}"
+    if kind == "table":
+        result = training.probe_latency(where, phase_ns, PROBE_TABLE_CODES, table=PROBE_TABLE)
+    else:
+        result = training.probe_latency(where, phase_ns, PROBE_MODEL_CODES, params_path=PARAMS_PATH)
+    return result, _cpu_s() - start
+
+
+def arrival_bits(probe):
+    """When the new code reaches the checkers, in bits after the change: 16 a word clock to the first
+    error word, less that word's bits decided on the new code (its largest count over the bits)."""
+    counts = probe.get("first_error_counts")
+    if probe.get("first_error_wc") is None or not counts or len(counts) != training.BITS:
+        raise BenchError(f"a probe without its first error word: {probe!r}")
+    return 16 * int(probe["first_error_wc"]) - max(int(c) for c in counts)
+
+
+def bench_phases(probes):
+    """The bench's phases from the loopback's probes [(phase_ns, probe result)]: the first phase at
+    which the new code arrives earliest (the least margin), and the phase half a period from it."""
+    if not probes:
+        raise BenchError("no probe of wclk's phase")
+    least = min(probes, key=lambda item: arrival_bits(item[1]))[0]
+    return [least, (least + PHASE_PERIOD_NS / 2) % PHASE_PERIOD_NS]
 
 
 def jobs():
@@ -194,43 +353,75 @@ def main(argv=None):
         print(f"logic bench: no parameter file {PARAMS_PATH}", file=sys.stderr)
         return 2
     failures = 0
-    flagged_timeouts = 0
     misses = []
     try:
         loaded = [load_case(path) for path in cases]
-        with ProcessPoolExecutor(max_workers=min(jobs(), len(loaded))) as pool:
-            runs = [pool.submit(run_case, case, folder) for case in loaded]
-            done = [run.result() for run in runs]
-        for case, (result, cpu_s) in zip(loaded, done):
-            messages = case_failures(case, result)
-            failures += len(messages)
-            if messages:
-                misses.append((case["name"], messages))
-            elif case["out_of_range_bits"]:
+        with ProcessPoolExecutor(max_workers=jobs()) as pool:
+            probe_runs = {kind: [pool.submit(run_probe, kind, folder, ph) for ph in PROBE_PHASES_NS]
+                          for kind in ("table", "model")}
+            probes = {kind: [run.result() for run in runs] for kind, runs in probe_runs.items()}
+            cpu_s = sum(c for kind in probes for _, c in probes[kind])
+            for kind in ("table", "model"):
+                for ph, (probe, _) in zip(PROBE_PHASES_NS, probes[kind]):
+                    print(f"probe {kind} phase {phase_name(ph)} ns: first error {probe['first_error_wc']} word "
+                          f"clocks after the change, counts in that word {probe['first_error_counts']}"
+                          + (f", new code {arrival_bits(probe)} bits after the change" if kind == "table"
+                             else ""))
+            phases = bench_phases([(ph, probe) for ph, (probe, _) in zip(PROBE_PHASES_NS, probes["table"])])
+            print(f"phases of wclk (ns after a clk250 edge): {[phase_name(ph) for ph in phases]} (the first "
+                  "the least margin)")
+            runs = [[pool.submit(run_case, case, folder, ph) for ph in phases] for case in loaded]
+            done = [[run.result() for run in row] for row in runs]
+        flagged_timeouts = 0
+        for case, row in zip(loaded, done):
+            case_ok = True
+            for ph, (result, run_cpu_s) in zip(phases, row):
+                cpu_s += run_cpu_s
+                messages = case_failures(case, result, ph)
+                failures += len(messages)
+                if messages:
+                    misses.append((case["name"], ph, messages))
+                    case_ok = False
+                first = result.get("first")
+                print(f"case {case['name']} ({case['kind']}) phase {phase_name(ph)} ns: delay {result['delay_code']} "
+                      f"(centre {result['delay_centre']}), vref {result['vref_codes']} (centres "
+                      f"{result['vref_centres']}), slips {result['slips']}, {result['word_clocks']} word clocks, "
+                      f"run {result['best_run']}, word latency {result['word_latency_cycles']} cycles, flagged bits "
+                      f"{[i for i, f in enumerate(result['timeouts']['bits']) if f]}, eye cut {result['eye_cut']}, "
+                      f"no common {result['no_common']}"
+                      + (f", first training: delay {first['delay_code']}, vref {first['vref_codes']}, slips "
+                         f"{first['slips']}, flagged bits {[i for i, f in enumerate(first['timeouts']['bits']) if f]}"
+                         if first else "")
+                      + f", {run_cpu_s:.1f} s CPU (with the simulator)")
+                for message in messages:
+                    print(f"case {case['name']} phase {phase_name(ph)} ns: FAILED: {message}")
+                where = folder / case["name"] / f"phase_{phase_name(ph)}"
+                (where / "result.json").write_text(json.dumps(result))
+            if case_ok and case["out_of_range_bits"] and not case["expect_no_common"]:
                 # the out-of-range bits flagged (and no other), the other bits trained and checked
                 flagged_timeouts += 1
-            print(f"case {case['name']} ({case['kind']}): delay {result['delay_code']} (centre "
-                  f"{result['delay_centre']}), vref {result['vref_codes']} (centres {result['vref_centres']}), "
-                  f"slips {result['slips']}, {result['word_clocks']} word clocks, word latency "
-                  f"{result['word_latency_cycles']} cycles, flagged bits "
-                  f"{[i for i, f in enumerate(result['timeouts']['bits']) if f]}, eye cut {result['eye_cut']}, "
-                  f"{cpu_s:.1f} s CPU (with the simulator)")
-            for message in messages:
-                print(f"case {case['name']}: FAILED: {message}")
-            (folder / case["name"] / "result.json").write_text(json.dumps(result))
         reset = training.run_cocotb(folder / "reset", {}, "reset_x")
     except (training.TrainingError, BenchError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
     unknown = reset["unknown_outputs"]
     print(f"reset test: {len(reset['ports_checked'])} output ports checked, unknown: {unknown or 'none'}")
-    for name, messages in misses:
-        print(f"miss: {name}: {'; '.join(messages)}")
+    for name, ph, messages in misses:
+        print(f"miss: {name} phase {phase_name(ph)} ns: {'; '.join(messages)}")
+    table_wc = [p["first_error_wc"] for p, _ in probes["table"]]
+    model_wc = [p["first_error_wc"] for p, _ in probes["model"]]
     print(f"cases = {len(loaded)}")
+    print(f"runs = {len(loaded) * len(phases)}")
     print(f"misses = {len(misses)}")
     print(f"failures = {failures}")
     print(f"flagged_timeouts = {flagged_timeouts}")
     print(f"unknown_outputs = {len(unknown)}")
+    print(f"probe_wc_min = {min(table_wc)}")
+    print(f"probe_wc_max = {max(table_wc)}")
+    print(f"probe_model_wc_min = {min(model_wc)}")
+    print(f"probe_model_wc_max = {max(model_wc)}")
+    print(f"least_margin_phase_ns = {phase_name(phases[0])}")
+    print(f"cpu_s = {cpu_s:.0f}")
     return 0
 
 

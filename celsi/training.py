@@ -26,6 +26,11 @@ train_table() does the same on a window table (benches/cocotb/table_loop.py: the
 back to des_d, errors where the table fails), whose sweep is the table itself (table_sweeps).
 Both return eye_cut: the logic's flag that the delay loop's centre run touches delay code 0 or 31 (the
 eye cut by the trim's range, so the centre that training and the sweep agree on is biased).
+Both take wclk_phase_ns, wclk's phase after a clk250 rising edge (0 <= phase < 4 ns, required: the lane
+does not fix it, benches/cocotb/lane_emul.py and table_loop.py say how each emulation sets it), and
+retrain (the logic trained a second time over the bus, with no reset, after the first training ends;
+the first training's codes and flags come back as "first"). probe_latency() runs the cocotb test
+probe_latency at one phase: the word clocks from a code change at the pins to the first checker error.
 """
 
 import json
@@ -133,12 +138,14 @@ def vref_centre(sweep, delay_code):
 def table_sweeps(table):
     """The sweeps of a window table: [8] int arrays [64, 32], 0 where the table passes, 1 where it fails.
 
-    table["windows"][bit][delay] lists [lo, hi] runs of passing Vref codes; a bit marked stuck or noise
-    passes nowhere (benches/cocotb/table_loop.py). Raises TrainingError on a garbled table."""
+    table["windows"][bit][delay] lists [lo, hi] runs of passing Vref codes; a bit marked stuck, noise or
+    invert passes nowhere, and an edge band's points fail (sparsely) as every other failing point does
+    (benches/cocotb/table_loop.py). Raises TrainingError on a garbled table, its edge band included."""
     if str(BENCH_DIR) not in sys.path:
         sys.path.insert(0, str(BENCH_DIR))
     import table_loop
     try:
+        table_loop.error_map(table)
         passes = table_loop.pass_map(table)
     except table_loop.TableError as error:
         raise TrainingError(f"window table: {error}") from None
@@ -206,8 +213,27 @@ def rtl_sources():
     return sources
 
 
-def run_cocotb(folder, config, testcase, test_module=TEST_MODULE, extra_path=()):
-    """Build the logic in Icarus in `folder` and run one cocotb test; returns its result JSON."""
+def check_phase(wclk_phase_ns):
+    """wclk's phase (ns after a clk250 rising edge) as the emulations take it; a missing or garbled one
+    raises TrainingError before any run."""
+    if str(BENCH_DIR) not in sys.path:
+        sys.path.insert(0, str(BENCH_DIR))
+    import lane_emul
+    try:
+        return lane_emul.check_phase_ns(wclk_phase_ns)
+    except lane_emul.EmulationError as error:
+        raise TrainingError(str(error)) from None
+
+
+def _check_retrain(retrain):
+    if not isinstance(retrain, bool):
+        raise TrainingError(f"retrain must be True or False, got {retrain!r}")
+    return retrain
+
+
+def run_cocotb(folder, config, testcase, test_module=TEST_MODULE, extra_path=(), build_dir=None):
+    """Build the logic in Icarus in `folder` and run one cocotb test; returns its result JSON.
+    build_dir: a folder where the logic is already built (it is then not built again)."""
     from cocotb_tools.runner import get_runner
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -224,10 +250,12 @@ def run_cocotb(folder, config, testcase, test_module=TEST_MODULE, extra_path=())
     runner = get_runner("icarus")
     xml = folder / f"{testcase}.results.xml"
     try:
-        runner.build(sources=rtl_sources(), hdl_toplevel=TOP, build_args=["-g2012"], always=True,
-                     build_dir=folder / "sim_build", log_file=folder / "build.log")
+        if build_dir is None:
+            build_dir = folder / "sim_build"
+            runner.build(sources=rtl_sources(), hdl_toplevel=TOP, build_args=["-g2012"], always=True,
+                         build_dir=build_dir, log_file=folder / "build.log")
         runner.test(hdl_toplevel=TOP, test_module=test_module, testcase=testcase,
-                    build_dir=folder / "sim_build", test_dir=folder, results_xml=str(xml),
+                    build_dir=build_dir, test_dir=folder, results_xml=str(xml),
                     extra_env={"CELSI_BENCH_CONFIG": str(config_path)},
                     log_file=folder / f"{testcase}.log")
     except (SystemExit, RuntimeError, OSError) as error:
@@ -297,19 +325,22 @@ def _result(run, sweeps):
         "prbs": run["prbs"],
         "best_run": run["best_run"],
         "finished": run["finished"],
+        "wclk_phase_ns": run["wclk_phase_ns"],
+        "first": run["first"],
         "trace": {"delay_code": [row[0] for row in trace],
                   "vref_codes": [row[1:1 + BITS] for row in trace],
                   "error_counts": [row[1 + BITS:] for row in trace]},
     }
 
 
-def train_table(table, folder, seed=1, prbs_words=64, mission_words=48, test_module=TEST_MODULE,
-                extra_path=()):
+def train_table(table, folder, wclk_phase_ns, seed=1, prbs_words=64, mission_words=48, retrain=False,
+                test_module=TEST_MODULE, extra_path=()):
     """Train the logic on a window table (table_loop.py) in place of the model; the same dict as
     train(), the sweeps being the table's (table_sweeps)."""
     sweeps = table_sweeps(table)
     config = {"table": table, "seed": seed, "train_limit_wc": TRAIN_LIMIT_WC,
-              "prbs_words": prbs_words, "mission_words": mission_words}
+              "prbs_words": prbs_words, "mission_words": mission_words,
+              "wclk_phase_ns": check_phase(wclk_phase_ns), "retrain": _check_retrain(retrain)}
     run = run_cocotb(folder, config, "lane_train", test_module=test_module, extra_path=extra_path)
     if not run["finished"]:
         raise TrainingError(f"training did not end within {TRAIN_LIMIT_WC} word clocks")
@@ -317,22 +348,27 @@ def train_table(table, folder, seed=1, prbs_words=64, mission_words=48, test_mod
 
 
 def train(params_path, folder, offsets_v=None, skews_s=None, seed=1, prbs_words=64,
-          mission_words=48, test_module=TEST_MODULE, extra_path=()):
+          mission_words=48, wclk_phase_ns=None, retrain=False, test_module=TEST_MODULE, extra_path=()):
     """Train the logic on the model (contract section 4); returns a dict (see the module docstring).
 
     Keys: delay_code, vref_codes[8], slips[8], word_clocks, timeouts {delay_loop, vref_loop,
     align_loop, bits[8]}, eye_cut, no_common, word_latency_cycles (worst trained bit; None if a
     trained bit's mission words did not come through), delay_centre, vref_centres[8], training_delay_error_steps,
     training_vref_error_steps, trace {delay_code[], vref_codes[][8], error_counts[][8]}, and
-    left_out (bits the sweep leaves out), prbs (after training), latency_by_bit, finished.
+    left_out (bits the sweep leaves out), prbs (after training), latency_by_bit, finished,
+    wclk_phase_ns (as the emulation set it), first (retrain: the first training's codes and flags, the
+    keys of the cocotb test's train_once; else None). wclk_phase_ns is required (the module docstring).
     """
+    phase = check_phase(wclk_phase_ns)
+    retrain = _check_retrain(retrain)
     offsets_v = _check_vector(offsets_v, "offsets_v")
     skews_s = _check_vector(skews_s, "skews_s")
     if not Path(params_path).is_file():
         raise TrainingError(f"parameter file not found: {params_path}")
     config = {"params_path": str(Path(params_path).resolve()), "offsets_v": offsets_v,
               "skews_s": skews_s, "seed": seed, "train_limit_wc": TRAIN_LIMIT_WC,
-              "prbs_words": prbs_words, "mission_words": mission_words}
+              "prbs_words": prbs_words, "mission_words": mission_words, "wclk_phase_ns": phase,
+              "retrain": retrain}
     run = run_cocotb(folder, config, "lane_train", test_module=test_module, extra_path=extra_path)
     if not run["finished"]:
         raise TrainingError(f"training did not end within {TRAIN_LIMIT_WC} word clocks")
@@ -341,3 +377,26 @@ def train(params_path, folder, offsets_v=None, skews_s=None, seed=1, prbs_words=
             sys.path.insert(0, path)
     sweeps = model_sweeps(make_model(params_path, offsets_v, skews_s, seed))
     return _result(run, sweeps)
+
+
+def probe_latency(folder, wclk_phase_ns, probe, table=None, params_path=None, seed=1, build_dir=None):
+    """The cocotb test probe_latency at one phase of wclk, on a window table or on the model (params_path).
+
+    probe: {"probe_good", "probe_bad"} delay codes (and "probe_vref", every bit's Vref code), or with
+    "probe_kind": "vref" a change of bit 0's Vref code to "probe_vref_bad" at delay "probe_good".
+    Returns {"first_error_wc", "first_error_counts"[8], "locked_before", "wclk_phase_ns"}; a probe that
+    sees no error raises TrainingError."""
+    if (table is None) == (params_path is None):
+        raise TrainingError("probe_latency takes a table or a parameter file, one of them")
+    config = dict(probe, seed=seed, wclk_phase_ns=check_phase(wclk_phase_ns))
+    if table is not None:
+        table_sweeps(table)
+        config["table"] = table
+    else:
+        if not Path(params_path).is_file():
+            raise TrainingError(f"parameter file not found: {params_path}")
+        config["params_path"] = str(Path(params_path).resolve())
+    run = run_cocotb(folder, config, "probe_latency", build_dir=build_dir)
+    if run.get("first_error_wc") is None:
+        raise TrainingError(f"probe_latency at wclk phase {wclk_phase_ns} ns saw no error")
+    return run

@@ -99,13 +99,16 @@ def test_garbled_case_is_refused(tmp_path):
         logic_bench.load_case(tmp_path / "missing.json")
 
 
-def _result(delay=15, vref=None, flags=None, centre=15.0):
+def _result(delay=15, vref=None, flags=None, centre=15.0, no_common=False, run_length=24, phase=1.625):
     vref = [31] * 8 if vref is None else vref
     return {"finished": True, "word_clocks": 1200,
             "timeouts": {"delay_loop": False, "vref_loop": False, "align_loop": False,
                          "bits": [False] * 8 if flags is None else flags},
             "training_delay_error_steps": abs(delay - centre), "delay_code": delay, "delay_centre": centre,
-            "vref_codes": vref, "vref_centres": [31.5] * 8,
+            "vref_codes": vref, "vref_centres": [31.5] * 8, "slips": [8] * 8, "eye_cut": False,
+            "min_window": [0] * 4 + [48] * 24 + [0] * 4,
+            "no_common": no_common, "wclk_phase_ns": phase,
+            "best_run": {"start": 4, "length": run_length, "min_window": 48},
             "prbs": {"checker_errors": [0] * 8, "reference": [{"errors": 0, "checked": 900}] * 8},
             "latency_by_bit": [4] * 8}
 
@@ -130,9 +133,17 @@ def test_table_cases_name_their_generator_and_their_dead_bits():
         assert c["kind"] == "table" and c["generator"] == "tests/cases/gen_logic_cases.py", c["name"]
     names = {c["name"] for c in loaded}
     for needed in ("vref_high", "vref_low", "vref_mid", "narrow", "gap", "hole", "eye_start", "eye_middle",
-                   "eye_end", "flat24", "lens24", "stuck", "dead"):
+                   "eye_end", "flat24", "lens24", "stuck", "dead", "win2", "win2_off", "win3", "skew_common",
+                   "skew_split", "skew_one_out", "retrain_flat", "retrain_edge_lens", "dead_mix",
+                   "dead_mix_b", "edge_flat_both_r64", "edge_lens_both_r256"):
         assert f"logic_table_{needed}" in names
+    for shape in ("flat", "lens", "gap", "narrow", "hole"):
+        for axis in ("vref", "delay", "both"):
+            assert f"logic_table_edge_{shape}_{axis}" in names
     assert any(c["out_of_range_bits"] and len(c["out_of_range_bits"]) < 8 for c in loaded)
+    rates = {c["table"].get("edge_error_rate") for c in loaded}
+    assert {1 / 64, 1 / 128, 1 / 256} <= rates
+    assert any(c["retrain"] for c in loaded) and any(c["expect_no_common"] for c in loaded)
 
 
 def test_table_case_with_a_wrong_dead_list_is_refused(tmp_path):
@@ -217,3 +228,297 @@ def test_worker_count_is_read_or_refused(monkeypatch):
         monkeypatch.setenv("LOGIC_JOBS", bad)
         with pytest.raises(logic_bench.BenchError):
             logic_bench.jobs()
+
+
+# ---- the loopback's edge band, dead bits and wclk's phase ----------------------------------------
+
+def _band_table(band, rate=1 / 128):
+    """Bit 0 passes Vref 20..30 at delay 10 only; every other bit passes nowhere else than 0..63 at 0."""
+    windows = [[[] for _ in range(32)] for _ in range(8)]
+    windows[0][10] = [[20, 30]]
+    for b in range(1, 8):
+        windows[b][0] = [[0, 63]]
+    return {"windows": windows, "edge_error_rate": rate, "edge_band": band}
+
+
+def test_edge_band_map_known_answers():
+    import table_loop
+    rate, flip = 1 / 128, table_loop.FLIP_P
+    p = table_loop.error_map(_band_table(1))
+    assert p[0, 10, 25] == 0.0 and p[0, 10, 20] == 0.0 and p[0, 10, 30] == 0.0       # passing
+    assert p[0, 10, 19] == rate and p[0, 10, 31] == rate                            # Vref edges
+    assert p[0, 10, 18] == flip and p[0, 10, 32] == flip                            # beyond the band
+    assert p[0, 9, 25] == rate and p[0, 11, 25] == rate                             # delay edges
+    assert p[0, 8, 25] == flip and p[0, 12, 25] == flip
+    assert p[0, 9, 19] == flip and p[0, 11, 31] == flip     # diagonal: no pass on its delay or its Vref
+    assert p[0, 9, 20] == rate                              # a passing point one delay code away
+    p = table_loop.error_map(_band_table({"vref": 1, "delay": 0}))
+    assert p[0, 10, 19] == rate and p[0, 9, 25] == flip                             # Vref edges only
+    p = table_loop.error_map(_band_table({"vref": 0, "delay": 2}))
+    assert p[0, 10, 19] == flip and p[0, 8, 25] == rate and p[0, 7, 25] == flip     # delay edges only
+    p = table_loop.error_map(_band_table({"vref": 3, "delay": 0}))
+    assert p[0, 10, 17] == rate and p[0, 10, 16] == flip and p[0, 10, 33] == rate and p[0, 10, 34] == flip
+    plain = _band_table(1)
+    del plain["edge_error_rate"], plain["edge_band"]
+    p = table_loop.error_map(plain)
+    assert p[0, 10, 19] == flip and p[0, 9, 25] == flip and p[0, 10, 25] == 0.0       # no band: FLIP_P
+    assert p[1, 0, 0] == 0.0 and p[1, 1, 0] == flip
+
+
+def _error_count(probs, words, seed=7):
+    import random
+    import table_loop
+    rng = random.Random(seed)
+    errors = 0
+    for k in range(words):
+        sent = (k * 37) & 0xFF
+        errors += bin(table_loop.decide_word(sent, probs, rng) ^ sent).count("1")
+    return errors
+
+
+def test_edge_band_error_rate_known_answer():
+    import table_loop
+    p = table_loop.error_map(_band_table(1))
+    # 20,000 words of 8 decisions at an edge point: 1,250 expected (sd 35); a factor 2 lands far outside
+    assert 1100 <= _error_count(p[0, 10, 19], 20000) <= 1400
+    assert 1100 <= _error_count(p[0, 9, 25], 20000) <= 1400
+    # outside the band: FLIP_P, 40,000 decisions, 10,000 expected (sd 87)
+    assert 9600 <= _error_count(p[0, 10, 17], 5000) <= 10400
+    # the rate 1/64 doubles it, 1/256 halves it
+    p64 = table_loop.error_map(_band_table(1, rate=1 / 64))
+    assert 2250 <= _error_count(p64[0, 10, 19], 20000) <= 2750
+    p256 = table_loop.error_map(_band_table(1, rate=1 / 256))
+    assert 530 <= _error_count(p256[0, 10, 19], 20000) <= 720
+    # a passing point never errs and draws nothing; per-decision probabilities follow their decision
+    import random
+    rng = random.Random(3)
+    state = rng.getstate()
+    assert table_loop.decide_word(0xA5, 0.0, rng) == 0xA5 and rng.getstate() == state
+    assert table_loop.decide_word(0xA5, [1.0] + [0.0] * 7, rng) == 0xA4
+    assert table_loop.decide_word(0xA5, [0.0] * 7 + [1.0], rng) == 0x25
+
+
+def test_dead_bits_known_answers():
+    import random
+    import table_loop
+    rng = random.Random(1)
+    assert table_loop.decide_word(0x5A, 0.0, rng, "stuck0") == 0x00
+    assert table_loop.decide_word(0x5A, 0.0, rng, "stuck1") == 0xFF
+    assert table_loop.decide_word(0x5A, 0.0, rng, "invert") == 0xA5
+    noisy = [table_loop.decide_word(0x00, 0.0, rng, "noise") for _ in range(2000)]
+    ones = sum(bin(w).count("1") for w in noisy)
+    assert 7600 <= ones <= 8400                                         # 16,000 bits, half of them ones
+    windows = [[[[0, 63]]] * 32 for _ in range(8)]
+    modes = table_loop.dead_modes({"windows": windows, "stuck": [None, 0, 1] + [None] * 5,
+                                   "noise": [False] * 6 + [True, False], "invert": [True] + [False] * 7})
+    assert modes == ["invert", "stuck0", "stuck1", None, None, None, "noise", None]
+    passes = table_loop.pass_map({"windows": windows, "invert": [False] * 7 + [True]})
+    assert not passes[7].any() and passes[6].all()
+    for bad in [{"stuck": [0] + [None] * 7, "invert": [True] + [False] * 7},       # marked twice
+                {"invert": [1] + [False] * 7}, {"invert": [False] * 7}, {"noise": [None] * 8}]:
+        with pytest.raises(table_loop.TableError):
+            table_loop.dead_modes(dict(bad, windows=windows))
+
+
+@pytest.mark.parametrize("keys", [
+    {"edge_band": 0}, {"edge_band": -1}, {"edge_band": 1.5}, {"edge_band": True}, {"edge_band": "1"},
+    {"edge_band": {"vref": 1}}, {"edge_band": {"vref": 0, "delay": 0}},
+    {"edge_band": {"vref": 1, "delay": 1, "bit": 2}}, {"edge_band": {"vref": -1, "delay": 1}},
+    {"edge_band": {"vref": 1, "delay": 1.0}}, {"edge_error_rate": 0}, {"edge_error_rate": 1.5},
+    {"edge_error_rate": float("nan")}, {"edge_error_rate": "1/128"}, {"edge_error_rate": True},
+    {"edge_error_rate": None}, {"edge_error_rate": -0.01},
+])
+def test_garbled_edge_band_is_refused(keys, tmp_path):
+    import table_loop
+    table = dict(_band_table(1), **keys)
+    with pytest.raises(table_loop.TableError):
+        table_loop.error_map(table)
+    with pytest.raises(training.TrainingError):
+        training.table_sweeps(table)
+    good = json.loads((ROOT / "tests" / "cases" / "logic_table_edge_flat_both.json").read_text())
+    good["table"].update(keys)
+    path = tmp_path / "logic_bad.json"
+    path.write_text(json.dumps(good))
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.load_case(path)
+
+
+def test_half_given_edge_band_is_refused():
+    import table_loop
+    for drop in ("edge_error_rate", "edge_band"):
+        table = _band_table(1)
+        del table[drop]
+        with pytest.raises(table_loop.TableError):
+            table_loop.error_map(table)
+
+
+def test_wclk_phase_key_is_read_or_refused():
+    import lane_emul
+    assert lane_emul.check_phase_ns(0) == 0.0
+    assert lane_emul.check_phase_ns(1.7) == 1.7
+    assert lane_emul.check_phase_ns(3.999) == 3.999
+    for bad in (None, "1.7", True, -0.001, 4.0, 7, float("nan"), float("inf"), [1.7]):
+        with pytest.raises(lane_emul.EmulationError):
+            lane_emul.check_phase_ns(bad)
+    with pytest.raises(training.TrainingError):
+        training.check_phase(None)
+    table = json.loads((ROOT / "tests" / "cases" / "logic_table_flat24.json").read_text())["table"]
+    for bad in (None, "x", 4.5):
+        with pytest.raises(training.TrainingError):
+            training.train_table(table, ROOT / "build" / "never", wclk_phase_ns=bad)
+        with pytest.raises(training.TrainingError):
+            training.train(logic_bench.PARAMS_PATH, ROOT / "build" / "never", wclk_phase_ns=bad)
+    with pytest.raises(training.TrainingError):
+        training.train_table(table, ROOT / "build" / "never", wclk_phase_ns=1.0, retrain="yes")
+    with pytest.raises(training.TrainingError):
+        training.probe_latency(ROOT / "build" / "never", 1.0, {}, table=table,
+                               params_path=logic_bench.PARAMS_PATH)
+    assert not (ROOT / "build" / "never").exists()
+
+
+def test_phase_shift_known_answers():
+    import lane_emul
+    ns = 1e-9
+    # clk250 rises at 0, 4, 8 ... ns; wclk wanted 1.7 ns after one of them
+    assert lane_emul.phase_shift_s(10.3 * ns, 0.0, 1.7 * ns) == pytest.approx(3.4 * ns)
+    assert lane_emul.phase_shift_s(13.7 * ns, 0.0, 1.7 * ns) == pytest.approx(0.0, abs=1e-15)
+    assert lane_emul.phase_shift_s(13.71 * ns, 0.0, 1.7 * ns) == pytest.approx(3.99 * ns)
+    assert lane_emul.phase_shift_s(13.69 * ns, 0.0, 1.7 * ns) == pytest.approx(0.01 * ns)
+    # the clk250 edge given at another instant of the same grid gives the same shift
+    assert lane_emul.phase_shift_s(10.3 * ns, 8 * ns, 1.7 * ns) == pytest.approx(3.4 * ns)
+    assert lane_emul.phase_shift_s(10.3 * ns, 1 * ns, 1.7 * ns) == pytest.approx(0.4 * ns)
+
+
+def test_measured_phase_known_answers():
+    import test_celsi_lane
+
+    class Emu:
+        pass
+    emu = Emu()
+    emu.first_wclk_s, emu.clk250_s = 1001.7e-9, 4e-9
+    assert test_celsi_lane.measured_phase_ns(emu) == pytest.approx(1.7)
+    emu.first_wclk_s = 1003.9e-9
+    assert test_celsi_lane.measured_phase_ns(emu) == pytest.approx(3.9)
+    emu.first_wclk_s = None
+    assert test_celsi_lane.measured_phase_ns(emu) is None
+
+
+def _probe(wc, n):
+    return {"first_error_wc": wc, "first_error_counts": [n] * 7 + [n - 1]}
+
+
+def test_bench_phases_take_the_earliest_arrival_in_both_orders():
+    probes = [(0.125, _probe(5, 9)), (1.625, _probe(5, 12)), (2.125, _probe(5, 5)), (3.625, _probe(5, 8))]
+    assert logic_bench.arrival_bits(_probe(5, 12)) == 68
+    assert logic_bench.bench_phases(probes) == [1.625, 3.625]
+    assert logic_bench.bench_phases(probes[::-1]) == [1.625, 3.625]
+    # a word clock sooner wins over more new bits in a later word
+    probes = [(0.375, _probe(6, 15)), (3.125, _probe(5, 2))]
+    assert logic_bench.bench_phases(probes) == [3.125, 1.125]
+    assert logic_bench.bench_phases(probes[::-1]) == [3.125, 1.125]
+    # a tie: the first phase in the probes' order
+    assert logic_bench.bench_phases([(0.5, _probe(5, 9)), (2.5, _probe(5, 9))])[0] == 0.5
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.bench_phases([])
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.arrival_bits({"first_error_wc": None, "first_error_counts": None})
+
+
+# ---- the bench's new checks -----------------------------------------------------------------------
+
+def test_retrain_check_in_both_orders():
+    case = {"name": "t", "out_of_range_bits": [], "retrain": True}
+    r = _result()
+    r["first"] = _result()
+    assert logic_bench.case_failures(case, r) == []
+    for a, b in ((15, 16), (16, 15)):
+        r = _result(delay=b, centre=15.5)
+        r["first"] = _result(delay=a, centre=15.5)
+        assert logic_bench.case_failures(case, r) == [f"retrain: delay {a} then {b}"]
+    for first_v, second_v in (([31] * 8, [31] * 3 + [32] + [31] * 4), ([31] * 3 + [32] + [31] * 4, [31] * 8)):
+        r = _result(vref=second_v)
+        r["first"] = _result(vref=first_v)
+        assert logic_bench.case_failures(case, r) == [
+            f"retrain: bit 3: Vref {first_v[3]} then {second_v[3]}"]
+    flags = [False] * 2 + [True] + [False] * 5
+    for f1, f2 in ((flags, [False] * 8), ([False] * 8, flags)):
+        first, second = _result(flags=f1), _result(flags=f2)
+        first["slips"] = [8, 8, 3, 8, 8, 8, 8, 8]
+        assert logic_bench.retrain_failures(first, second) == [
+            f"retrain: flagged bits {[i for i, f in enumerate(f1) if f]} then "
+            f"{[i for i, f in enumerate(f2) if f]}"]                 # bit 2's slip is not compared
+    first, second = _result(), _result()
+    second["slips"] = [8] * 7 + [9]
+    second["no_common"] = True
+    assert sorted(logic_bench.retrain_failures(first, second)) == [
+        "retrain: bit 7: slip 8 then 9", "retrain: no_common False then True"]
+    assert logic_bench.retrain_failures(None, second) != []
+    r = _result()
+    r["first"] = None
+    assert len(logic_bench.case_failures(case, r)) == 1             # retrain asked, no first training
+    plain = {"name": "t", "out_of_range_bits": []}
+    r = _result(delay=16, centre=15.5)
+    r["first"] = _result(delay=12)
+    assert logic_bench.case_failures(plain, r) == []                # not a retrain case: not compared
+
+
+def test_no_common_check_both_ways():
+    plain = {"name": "t", "out_of_range_bits": []}
+    assert logic_bench.case_failures(plain, _result(no_common=True)) == ["no common eye raised, expected clear"]
+    split = {"name": "t", "out_of_range_bits": [], "expect_no_common": True, "expect_flagged_bits": [7]}
+    flags = [False] * 7 + [True]
+    # the delay far from any centre: no centre check applies
+    r = _result(delay=15, centre=3.0, flags=flags, no_common=True, run_length=0)
+    r["vref_centres"] = [None] * 8
+    assert logic_bench.case_failures(split, r) == []
+    r = _result(delay=15, centre=3.0, flags=flags, no_common=False)
+    assert logic_bench.case_failures(split, r) == ["no common eye not raised, expected raised"]
+    r = _result(delay=15, centre=3.0, flags=[False] * 8, no_common=True, run_length=0)
+    assert logic_bench.case_failures(split, r) == ["flagged bits [], expected [7]"]
+    r = _result(delay=15, centre=3.0, flags=flags, no_common=True, run_length=0)
+    r["prbs"]["checker_errors"] = [0, 3] + [0] * 6
+    assert logic_bench.case_failures(split, r) == ["bit 1: 3 PRBS checker errors after training"]
+    dead = {"name": "t", "out_of_range_bits": list(range(8))}
+    r = _result(flags=[True] * 8, no_common=True, run_length=0)
+    assert logic_bench.case_failures(dead, r) == []                 # every bit out: not checked
+
+
+def test_no_centre_run_must_be_flagged():
+    case = {"name": "t", "out_of_range_bits": []}
+    messages = logic_bench.case_failures(case, _result(run_length=0))
+    assert messages == ["the delay loop found no centre run and no flag was raised (delay 15 taken)"]
+    r = _result(run_length=0)
+    r["timeouts"]["delay_loop"] = True
+    assert logic_bench.case_failures(case, r) == ["delay_loop timed out"]
+    assert logic_bench.case_failures(case, _result(run_length=1)) == []
+
+
+def test_phase_check_against_the_run():
+    case = {"name": "t", "out_of_range_bits": []}
+    assert logic_bench.case_failures(case, _result(phase=1.625), 1.625) == []
+    assert logic_bench.case_failures(case, _result(phase=3.9999), 0.0) == []       # across the wrap
+    assert len(logic_bench.case_failures(case, _result(phase=3.625), 1.625)) == 1
+    assert len(logic_bench.case_failures(case, _result(phase=1.625), 3.625)) == 1
+    assert len(logic_bench.case_failures(case, _result(phase=None), 1.625)) == 1
+
+
+def test_garbled_case_keys_are_refused(tmp_path):
+    good = json.loads((ROOT / "tests" / "cases" / "logic_table_skew_one_out.json").read_text())
+    path = tmp_path / "logic_bad.json"
+    for change in ({"retrain": "yes"}, {"expect_no_common": 1}, {"expect_flagged_bits": [8]},
+                   {"expect_flagged_bits": [7, 7]}, {"expect_flagged_bits": [6]},
+                   {"expect_flagged_bits": [True]}, {"expect_no_common": False}):
+        path.write_text(json.dumps(dict(good, **change)))
+        with pytest.raises(logic_bench.BenchError):
+            logic_bench.load_case(path)
+    bad = dict(good)
+    del bad["expect_flagged_bits"]
+    path.write_text(json.dumps(bad))
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.load_case(path)
+    flat = json.loads((ROOT / "tests" / "cases" / "logic_table_flat24.json").read_text())
+    path.write_text(json.dumps(dict(flat, expect_no_common=True, expect_flagged_bits=[])))
+    with pytest.raises(logic_bench.BenchError):                    # every bit passes at 4..27
+        logic_bench.load_case(path)
+    path.write_text(json.dumps(good))
+    assert logic_bench.load_case(path)["expect_flagged_bits"] == [7]

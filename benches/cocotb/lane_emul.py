@@ -23,6 +23,15 @@ One concept: what the logic's pins see of the transistor lane, built on the link
   Those two delays are assumed: they are the typical-corner schematic figures of des8 when it held
   its own divider (des_words); des_div's own are not in its header yet. The crossing's margins
   (docs/logic.md) are whole clock periods, far beyond what these fractions of a nanosecond move.
+- wclk's phase (a run's configuration, wclk_phase_ns, 0 <= phase < 4 ns; check_phase_ns): the lane
+  does not fix wclk's phase against clk250 (it follows the strobe's flight and des_div's release), so the
+  emulation sets it. At the first release of des_div's rst the instant of the first word's wclk edge
+  that the rules above give is moved later by s (0 <= s < 4 ns) to the next instant that lies
+  wclk_phase_ns after a clk250 rising edge: by s mod 1 ns in the launch instant (T0, every bit sent
+  and every clk_e edge later by it: a longer flight) and by floor(s / 1 ns) clk_e edges in des_div's
+  start (its release seen that many edges later). At a later release the launch offset is kept and
+  des_div's start is again moved to the phase. The phase so set holds at the delay code of the release
+  (16 after reset); a later delay code moves clk_e, and with it wclk, by the trim's own delay.
 So the word latency (in 125 MHz cycles) comes out of these delays, the model's and the logic's.
 """
 
@@ -41,9 +50,32 @@ WORD_BITS = 8                 # des8 / ser8 word
 BITS = 8                      # data bits of the byte
 
 
+PHASE_PERIOD_NS = 4.0         # wclk_phase_ns lies in [0, 4): one clk250 period
+
+
 class EmulationError(RuntimeError):
     """The emulation met an inconsistency (a decision asked for before it exists, a word that is
-    not eight decisions)."""
+    not eight decisions), or its configuration is missing or garbled."""
+
+
+def check_phase_ns(value):
+    """wclk's phase after a clk250 rising edge, ns: a finite number 0 <= phase < 4; a missing (None)
+    or garbled one is refused (EmulationError)."""
+    if value is None:
+        raise EmulationError("no wclk_phase_ns: wclk's phase after a clk250 edge must be given")
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not np.isfinite(value) or \
+            not 0 <= value < PHASE_PERIOD_NS:
+        raise EmulationError(f"wclk_phase_ns must be a number 0 <= phase < {PHASE_PERIOD_NS:g} ns, "
+                             f"got {value!r}")
+    return float(value)
+
+
+def phase_shift_s(natural_s, clk250_s, phase_s, period_s=CLK250_PERIOD_S):
+    """The delay s, 0 <= s < one clk250 period, that moves an edge at natural_s to the next instant
+    phase_s after a clk250 rising edge (clk250_s is one)."""
+    target = clk250_s + phase_s + period_s * np.ceil((natural_s - clk250_s - phase_s) / period_s - 1e-9)
+    shift = float(target - natural_s)
+    return 0.0 if abs(shift) < 1e-15 else shift
 
 
 def word_bits(value, bit, width=WORD_BITS):
@@ -136,9 +168,13 @@ class Loopback:
 class LaneEmulator(Loopback):
     """ser8, the model and des_div + des8 around the DUT (celsi_logic)."""
 
-    def __init__(self, dut, model, max_bits=1 << 18):
+    def __init__(self, dut, model, max_bits=1 << 18, wclk_phase_ns=None):
         self.dut = dut
         self.model = model
+        self.phase_s = check_phase_ns(wclk_phase_ns) * 1e-9
+        self.launch_offset_s = None                             # set at the first release
+        self.first_wclk_s = None                                # the first wclk rising edge after it
+        self.clk250_s = None                                    # a clk250 rising edge
         self.times = DecisionTimes(model)
         self.streams = [model.stream(b) for b in range(BITS)]
         self.decisions = np.zeros((BITS, max_bits), dtype=np.uint8)
@@ -164,6 +200,7 @@ class LaneEmulator(Loopback):
             self.delay_code = delay
             if self.t0_s is None:
                 self.t0_s = t_edge + SER8_LAUNCH_S
+                self.clk250_s = t_edge
             n = self.n_pushed
             if n + WORD_BITS > self.sent.shape[1]:
                 raise EmulationError("emulation buffer full: raise max_bits")
@@ -231,6 +268,17 @@ class LaneEmulator(Loopback):
             phase = self.times.clke_phase_s(code, self.t0_s)
             k = int(np.floor((t_release - phase) / CLKE_PERIOD_S)) + 1
             k += 3
+            # wclk's phase (the module docstring): the launch offset once, des_div's start each release
+            natural = self.times.clke_phase_s(code, self.t0_s) + k * CLKE_PERIOD_S + WCLK_AFTER_CLKE_S
+            shift = phase_shift_s(natural, self.clk250_s, self.phase_s)
+            if self.launch_offset_s is None:
+                self.launch_offset_s = shift % CLKE_PERIOD_S
+                if self.launch_offset_s > CLKE_PERIOD_S - 1e-15:
+                    self.launch_offset_s = 0.0
+                self.t0_s += self.launch_offset_s
+                shift -= self.launch_offset_s
+            k += int(round(shift / CLKE_PERIOD_S))
+            first = True
             while True:
                 code = self.delay_code
                 clke = self.times.clke_phase_s(code, self.t0_s) + k * CLKE_PERIOD_S
@@ -238,6 +286,9 @@ class LaneEmulator(Loopback):
                 if int(dut.des_rst.value) != 0:
                     break
                 dut.wclk.value = 1
+                if first:
+                    self.first_wclk_s = clke + WCLK_AFTER_CLKE_S
+                    first = False
                 word = self.des8_word(clke, code)
                 await self._wait_until(clke + WCLK_AFTER_CLKE_S + DOUT_AFTER_WCLK_S)
                 dut.des_d.value = word

@@ -3,21 +3,39 @@
 One concept: what the logic's pins see when each (data bit, delay code, Vref code) either passes or fails
 as a case's table says, in place of the link model (lane_emul.py). The logic's ser_d is looped back to
 its des_d bit by bit, with the timing of lane_emul (a bit of the 8-bit word that the 16:8 stage holds
-after a clk250 edge at T is launched at T + 6 ns + k UI and decided 1.5 ns later; des_div's wclk rises
-0.46 ns after a word's last decision and dout follows 0.15 ns later), and with:
+after a clk250 edge at T is launched at T + 6 ns + k UI and decided 1.5 ns later; des8's word of eight
+decisions is loaded as wclk rises, at least 0.46 ns after its last decision, and dout follows 0.15 ns
+later), and with:
+- wclk's phase: wclk rises wclk_phase_ns after every clk250 rising edge (a run's configuration,
+  lane_emul.wclk_phase_ns; 0 <= phase < 4 ns): the crossing's write side and the grouping of the decided
+  stream into des8 words move with it against clk125, as the strobe's flight and des_div's release move
+  them in the lane. The first word taken is the one whose last decision lies 1 to 1.5 ns before
+  wclk's edge less 0.46 ns (two decisions of slack), every later word the next eight decisions;
 - the Vref DAC's settling: after a code change of n codes at the pins the bit sees the code
       v(t) = v_new + (v_old - v_new) * (2 n) ** (-t / t_s(n)),
       t_s(n) = 20.5 ns + (127.1 - 20.5) ns * ln(n) / ln(63)
   (half an LSB at t_s(n): the slow corner's figures of benches/blocks/dac_step.spice, one code
   20.5 ns and full scale 127.1 ns, cells/vref_dac6.spice), and a decision is judged by the table at
-  the code nearest to v(t); a delay code takes effect at once (the strobe trim settles within its
-  half period);
+  the code nearest to v(t) (from t_s(n) on that is v_new); a delay code takes effect at once (the
+  strobe trim settles within its half period);
 - a one-bit slip of the received stream each time the delay code crosses from 15 to 16 (a bit repeated)
   or back (a bit lost), as a strobe moving across a bit boundary would make;
-- errors: a decision at a failing (bit, delay, Vref) is flipped with probability FLIP_P (a fixed seed);
-  a bit marked stuck puts out its stuck value whatever it is sent; a bit marked noise puts out random
-  bits (a dead receiver).
-The table: "windows"[bit][delay] is a list of [lo, hi] runs of passing Vref codes (inclusive).
+- errors (error_map): a decision at a failing (bit, delay, Vref) is flipped with probability FLIP_P, or
+  with the table's edge_error_rate where the point lies in its edge band (below); a bit marked stuck
+  puts out its stuck value whatever it is sent; a bit marked noise puts out random bits (a dead
+  receiver); a bit marked invert flips every decision (a receiver whose output is inverted). One
+  random.Random(seed) draws every random decision, in bit order and then decision order, a draw only
+  where a decision can err.
+The table: "windows"[bit][delay] is a list of [lo, hi] runs of passing Vref codes (inclusive); optional
+"stuck" [8] (null, 0 or 1), "noise" [8] and "invert" [8] (booleans); and optionally, both or neither:
+  "edge_error_rate"  the error probability of a decision at an edge point, 0 < rate <= 1 (1/128 is
+                     sparse errors at an eye's edge: a 64-bit count then passes with probability 0.61)
+  "edge_band"        codes: an integer n >= 1 (n Vref codes and n delay codes), or {"vref": n, "delay": m}
+                     (whole numbers >= 0, not both 0). A failing point is an edge point when a passing
+                     code of the same bit lies within n Vref codes of it at the same delay code, or a
+                     passing point within m delay codes at the same Vref code.
+The sweep that a table is held to (celsi.training.table_sweeps) counts every failing point as failing:
+an edge point fails too, only sparsely.
 """
 
 import math
@@ -38,16 +56,46 @@ WCLK_AFTER_S = 0.46e-9         # last decision of a word -> wclk (lane_emul.WCLK
 DOUT_AFTER_WCLK_S = 0.15e-9
 DAC_ONE_CODE_S = 20.5e-9       # settling to half an LSB, one code, ss_125C_1v71 (dac_step)
 DAC_FULL_S = 127.1e-9          # the same, full scale
-FLIP_P = 0.25
+FLIP_P = 0.25                  # error probability of a decision at a failing point outside the edge band
 SLIP_AT = 16                   # the delay code at which the stream slips by one bit
+WORD_BITS = lane_emul.WORD_BITS
+WORD_MASK = (1 << WORD_BITS) - 1
 
 
 class TableError(RuntimeError):
     """A window table that is missing or garbled."""
 
 
+def _flags(table, key, allowed, default):
+    values = table.get(key, [default] * BITS)
+    if not isinstance(values, list) or len(values) != BITS:
+        raise TableError(f"'{key}' needs {BITS} entries")
+    for value in values:
+        if not any(value is a or (type(value) is type(a) and value == a) for a in allowed):
+            raise TableError(f"'{key}' entries are {', '.join(map(repr, allowed))}, got {value!r}")
+    return list(values)
+
+
+def dead_modes(table):
+    """Each bit's dead receiver, or None for a live bit: 'stuck0', 'stuck1', 'noise' or 'invert'.
+    A bit marked twice is refused."""
+    if not isinstance(table, dict):
+        raise TableError("the table must be a JSON object")
+    stuck = _flags(table, "stuck", (None, 0, 1), None)
+    noise = _flags(table, "noise", (False, True), False)
+    invert = _flags(table, "invert", (False, True), False)
+    modes = []
+    for bit in range(BITS):
+        marks = ([f"stuck{stuck[bit]}"] if stuck[bit] is not None else []) + \
+                (["noise"] if noise[bit] else []) + (["invert"] if invert[bit] else [])
+        if len(marks) > 1:
+            raise TableError(f"bit {bit} is marked {' and '.join(marks)}")
+        modes.append(marks[0] if marks else None)
+    return modes
+
+
 def pass_map(table):
-    """bool [8, 32, 64]: (bit, delay, Vref) passes, from a case's table."""
+    """bool [8, 32, 64]: (bit, delay, Vref) passes, from a case's table (a dead bit passes nowhere)."""
     windows = table.get("windows") if isinstance(table, dict) else None
     if not isinstance(windows, list) or len(windows) != BITS:
         raise TableError(f"the table needs 'windows' for {BITS} bits")
@@ -64,17 +112,100 @@ def pass_map(table):
                         not 0 <= run[0] <= run[1] < VREF_CODES):
                     raise TableError(f"bit {bit}, delay {d}: bad run {run!r}")
                 out[bit, d, run[0]:run[1] + 1] = True
-    for key in ("stuck", "noise"):
-        values = table.get(key, [None] * BITS if key == "stuck" else [False] * BITS)
-        if not isinstance(values, list) or len(values) != BITS:
-            raise TableError(f"'{key}' needs {BITS} entries")
-    for value in table.get("stuck", [None] * BITS):
-        if value not in (None, 0, 1):
-            raise TableError(f"'stuck' entries are null, 0 or 1, got {value!r}")
-    for bit in range(BITS):
-        if table.get("stuck", [None] * BITS)[bit] is not None or table.get("noise", [False] * BITS)[bit]:
+    for bit, mode in enumerate(dead_modes(table)):
+        if mode is not None:
             out[bit] = False
     return out
+
+
+def _whole(value, name, low):
+    if not isinstance(value, int) or isinstance(value, bool) or value < low:
+        raise TableError(f"{name} must be a whole number >= {low}, got {value!r}")
+    return value
+
+
+def edge_band(table):
+    """(rate, vref_band, delay_band) of a table's edge band, or None where it has none; a garbled,
+    half-given or empty band is refused."""
+    has_rate, has_band = "edge_error_rate" in table, "edge_band" in table
+    if not has_rate and not has_band:
+        return None
+    if has_rate != has_band:
+        raise TableError("'edge_error_rate' and 'edge_band' are given together or not at all")
+    rate = table["edge_error_rate"]
+    if not isinstance(rate, (int, float)) or isinstance(rate, bool) or not math.isfinite(rate) or \
+            not 0 < rate <= 1:
+        raise TableError(f"edge_error_rate must be a number 0 < rate <= 1, got {rate!r}")
+    band = table["edge_band"]
+    if isinstance(band, dict):
+        if set(band) != {"vref", "delay"}:
+            raise TableError(f"edge_band as an object has the keys 'vref' and 'delay', got {sorted(band)}")
+        vref_band = _whole(band["vref"], "edge_band's vref", 0)
+        delay_band = _whole(band["delay"], "edge_band's delay", 0)
+        if vref_band == 0 and delay_band == 0:
+            raise TableError("edge_band is 0 codes on both axes")
+    else:
+        vref_band = delay_band = _whole(band, "edge_band", 1)
+    return float(rate), vref_band, delay_band
+
+
+def _near(passes, band, axis):
+    """bool like passes: within band codes of a passing point along axis (the point itself included)."""
+    out = passes.copy()
+    n = passes.shape[axis]
+    for shift in range(1, min(band, n - 1) + 1):
+        lead = [slice(None)] * passes.ndim
+        lag = [slice(None)] * passes.ndim
+        lead[axis], lag[axis] = slice(shift, None), slice(None, -shift)
+        out[tuple(lead)] |= passes[tuple(lag)]
+        out[tuple(lag)] |= passes[tuple(lead)]
+    return out
+
+
+def error_map(table):
+    """float [8, 32, 64]: the probability that a decision at (bit, delay, Vref) errs, for the live bits
+    (0 where the table passes, the edge rate in the edge band, FLIP_P elsewhere); a dead bit's row is
+    all FLIP_P (its own mode decides its output, dead_modes)."""
+    passes = pass_map(table)
+    p = np.where(passes, 0.0, FLIP_P)
+    band = edge_band(table)
+    if band is not None:
+        rate, vref_band, delay_band = band
+        near = np.zeros_like(passes)
+        if vref_band:
+            near |= _near(passes, vref_band, 2)
+        if delay_band:
+            near |= _near(passes, delay_band, 1)
+        p[near & ~passes] = rate
+    return p
+
+
+def decide_word(sent, probs, rng, mode=None):
+    """One bit's word of WORD_BITS decisions (an int, decision k at bit k) from the word sent.
+
+    probs: the error probability of each decision (a sequence of WORD_BITS, or one number for all);
+    mode: dead_modes' entry. A decision of probability 0 draws nothing; every other draws one
+    rng.random() (an error where it is below the probability), in decision order."""
+    if mode == "stuck0":
+        return 0
+    if mode == "stuck1":
+        return WORD_MASK
+    if mode == "invert":
+        return sent ^ WORD_MASK
+    if mode == "noise":
+        got = 0
+        for k in range(WORD_BITS):
+            got |= rng.getrandbits(1) << k
+        return got
+    if not isinstance(probs, (list, tuple)):
+        if probs == 0.0:
+            return sent
+        probs = (probs,) * WORD_BITS
+    flips = 0
+    for k, p in enumerate(probs):
+        if p != 0.0 and rng.random() < p:
+            flips |= 1 << k
+    return sent ^ flips
 
 
 def settle_s(n):
@@ -86,12 +217,14 @@ def settle_s(n):
 
 
 class Dac:
-    """One bit's Vref DAC as the loopback sees it (the module docstring's settling)."""
+    """One bit's Vref DAC as the loopback sees it (the module docstring's settling). settled_at is the
+    instant from which code() is the new code (t_s after the change: |v - v_new| < half an LSB then)."""
 
     def __init__(self, code=32):
         self.old = float(code)
         self.new = int(code)
         self.t_change = -1.0
+        self.settled_at = -1.0
 
     def set(self, code, t_s):
         code = int(code)
@@ -99,6 +232,8 @@ class Dac:
             self.old = self.value(t_s)
             self.new = code
             self.t_change = t_s
+            n = abs(self.new - self.old)
+            self.settled_at = t_s if n < 0.5 else t_s + settle_s(max(1.0, n))
 
     def value(self, t_s):
         n = abs(self.new - self.old)
@@ -108,17 +243,19 @@ class Dac:
         return self.new + (self.old - self.new) * (2.0 * n) ** (-(t_s - self.t_change) / ts)
 
     def code(self, t_s):
+        if t_s > self.settled_at and t_s > self.t_change:
+            return self.new
         return int(min(VREF_CODES - 1, max(0, round(self.value(t_s)))))
 
 
 class TableLoopback(lane_emul.Loopback):
     """ser_d looped back to des_d with the table's errors (the module docstring)."""
 
-    def __init__(self, dut, table, seed=1):
+    def __init__(self, dut, table, seed=1, wclk_phase_ns=None):
         self.dut = dut
-        self.passes = pass_map(table)
-        self.stuck = list(table.get("stuck", [None] * BITS))
-        self.noise = [bool(v) for v in table.get("noise", [False] * BITS)]
+        self.probs = error_map(table).tolist()           # [bit][delay][vref], plain floats
+        self.modes = dead_modes(table)
+        self.phase_s = lane_emul.check_phase_ns(wclk_phase_ns) * 1e-9
         self.rng = random.Random(int(seed))
         self.dacs = [Dac() for _ in range(BITS)]
         self.stream = [[] for _ in range(BITS)]       # decided bits
@@ -126,48 +263,51 @@ class TableLoopback(lane_emul.Loopback):
         self.prev_delay = None
         self.read = None
         self.words_out = 0
+        self.first_wclk_s = None                       # the first wclk rising edge after a release
+        self.clk250_s = None                           # a clk250 rising edge
 
     async def _tx_loop(self):
         dut = self.dut
+        offsets = [LAUNCH_S + k * UI_S + DECIDE_S for k in range(WORD_BITS)]
         while True:
             await RisingEdge(dut.clk250)
             await ReadOnly()
             t = self.now_s()
+            if self.clk250_s is None:
+                self.clk250_s = t
             ser = int(dut.ser_d.value)
             codes = lane_emul.unpack_codes(dut.vref_code.value, 6)
             delay = int(dut.delay_code.value)
-            for bit in range(BITS):
-                self.dacs[bit].set(codes[bit], t)
             slip = 0
             if self.prev_delay is not None and (self.prev_delay < SLIP_AT) != (delay < SLIP_AT):
                 slip = 1 if delay >= SLIP_AT else -1
             self.prev_delay = delay
-            times = [t + LAUNCH_S + k * UI_S + DECIDE_S for k in range(lane_emul.WORD_BITS)]
+            times = [t + o for o in offsets]
             for bit in range(BITS):
-                sent = lane_emul.word_bits(ser, bit)
-                got = []
-                for k in range(lane_emul.WORD_BITS):
-                    if self.stuck[bit] is not None:
-                        value = int(self.stuck[bit])
-                    elif self.noise[bit]:
-                        value = self.rng.getrandbits(1)
+                dac = self.dacs[bit]
+                dac.set(codes[bit], t)
+                sent = (ser >> (WORD_BITS * bit)) & WORD_MASK
+                mode = self.modes[bit]
+                if mode is not None:
+                    got = decide_word(sent, None, self.rng, mode)
+                else:
+                    row = self.probs[bit][delay]
+                    if times[0] > dac.settled_at and times[0] > dac.t_change:
+                        probs = row[dac.new]                      # settled over the whole word
                     else:
-                        value = int(sent[k])
-                        if not self.passes[bit, delay, self.dacs[bit].code(times[k])] and \
-                                self.rng.random() < FLIP_P:
-                            value ^= 1
-                    got.append(value)
+                        probs = [row[dac.code(tk)] for tk in times]
+                    got = decide_word(sent, probs, self.rng)
+                bits = [(got >> k) & 1 for k in range(WORD_BITS)]
                 if slip > 0:
-                    got = got[:1] + got                     # a bit decided twice
+                    bits = bits[:1] + bits                     # a bit decided twice
                 elif slip < 0:
-                    got = got[1:]                           # a bit lost
-                self.stream[bit].extend(got)
-            stamps = list(times)
+                    bits = bits[1:]                            # a bit lost
+                self.stream[bit].extend(bits)
             if slip > 0:
-                stamps = stamps[:1] + stamps
+                times = times[:1] + times
             elif slip < 0:
-                stamps = stamps[1:]
-            self.decided_at.extend(stamps)
+                times = times[1:]
+            self.decided_at.extend(times)
 
     async def _wclk_loop(self):
         dut = self.dut
@@ -177,7 +317,7 @@ class TableLoopback(lane_emul.Loopback):
                 self.read = None
                 await FallingEdge(dut.des_rst)
             await RisingEdge(dut.clk250)
-            t_edge = self.now_s() + 1.7e-9            # wclk's phase: 1.7 ns after a clk250 edge
+            t_edge = self.now_s() + self.phase_s      # wclk's phase after a clk250 edge
             while True:
                 await self._wait_until(t_edge)
                 if int(dut.des_rst.value) != 0:
@@ -196,6 +336,8 @@ class TableLoopback(lane_emul.Loopback):
                 words = [self.stream[bit][self.read:self.read + 8] for bit in range(BITS)]
                 self.read += 8
                 dut.wclk.value = 1
+                if self.first_wclk_s is None:
+                    self.first_wclk_s = t_edge
                 await self._wait_until(t_edge + DOUT_AFTER_WCLK_S)
                 dut.des_d.value = lane_emul.pack_words(words)
                 self.words_out += 1

@@ -5,20 +5,26 @@ celsi.training) and writes its results to the file that the configuration names:
   params_path, offsets_v, skews_s, seed  the model (celsi.model.LinkModel on celsi.params.load)
   table                                  in place of the model: a window table (table_loop.py), the
                                          loopback whose errors come from it
+  wclk_phase_ns                          wclk's phase after a clk250 rising edge, 0 <= phase < 4 ns
+                                         (both emulations; required: lane_emul.check_phase_ns)
+  retrain                                lane_train trains twice, the second started over the bus after
+                                         the first ends, with no reset between them (optional, false)
   result_path                            where the results go (JSON)
   train_limit_wc                         word clocks to wait for training's end (a bound, not a
                                          target: the logic's own limits end it sooner)
   prbs_words, mission_words              words checked after training in PRBS and mission mode
 Tests:
-  lane_train  reset, training in mode 2, the codes read back over the bus, PRBS mode (errors and
+  lane_train  reset, training in mode 2 (twice where retrain is set: the first training's codes and
+              flags are kept as "first"), the codes read back over the bus, PRBS mode (errors and
               losses of lock from the logic's counters, the checkers' lock flags, and, independently,
               errors against celsi.prbs), mission mode (random
               words through the lane: rx_data must equal tx_data some cycles later; that number of
               cycles is the word latency), and the trace (per word clock: delay code, each bit's
               Vref code and its error count of the current test point).
   probe_latency  the word clocks from a delay code change at the pins to the first word whose
-              checker errors show it (PRBS mode, a good delay code changed to a bad one): the
-              training's PIPE must cover it
+              checker errors show it (PRBS mode, a good delay code changed to a bad one), and each
+              bit's error count in that word (on a table whose bad point flips every decision: the
+              number of that word's bits decided on the new code): the training's PIPE must cover it
   reset_x     reset test: every output port checked for x or z while reset is held and after its
               release; the number of output ports that showed an x or z is unknown_outputs.
 """
@@ -57,10 +63,20 @@ def load_config():
 def make_emulation(dut, cfg):
     """The lane around the logic: the window table's loopback if the configuration has a table, else
     the link model's emulation."""
+    phase = cfg.get("wclk_phase_ns")
     if cfg.get("table") is not None:
         import table_loop
-        return table_loop.TableLoopback(dut, cfg["table"], seed=int(cfg.get("seed", 1)))
-    return lane_emul.LaneEmulator(dut, make_model(cfg))
+        return table_loop.TableLoopback(dut, cfg["table"], seed=int(cfg.get("seed", 1)),
+                                        wclk_phase_ns=phase)
+    return lane_emul.LaneEmulator(dut, make_model(cfg), wclk_phase_ns=phase)
+
+
+def measured_phase_ns(emu):
+    """wclk's first rising edge after des_div's release, ns after a clk250 rising edge (None before)."""
+    if emu.first_wclk_s is None or emu.clk250_s is None:
+        return None
+    period = lane_emul.CLK250_PERIOD_S
+    return round(((emu.first_wclk_s - emu.clk250_s) % period) * 1e9, 6) % (period * 1e9)
 
 
 def make_model(cfg):
@@ -169,18 +185,10 @@ def mission_latency(tx_words, rx_values, bit, max_lag=16):
     return None
 
 
-@cocotb.test()
-async def lane_train(dut):
-    cfg = load_config()
-    bus, _ = await bring_up(dut, cfg)
-    status = await bus.read(REG_STATUS)
-    if not status & (1 << 6):
-        raise AssertionError(f"the receive crossing is not running after reset (status {status:#x})")
-
-    # ---- training ---------------------------------------------------------------------------
+async def train_once(dut, bus, limit):
+    """Start a training over the bus (mode 2) and wait for its end: (registers read back, trace)."""
     trace = []
     await bus.write(REG_CTRL, MODE_TRAIN | CTRL_START)
-    limit = int(cfg.get("train_limit_wc", 6000))
     waited = 0
     started = False
     while waited < limit:
@@ -217,8 +225,32 @@ async def lane_train(dut):
         "no_common": bool(st & (1 << 8)),
         "best_run": {"start": regs["run"] & 0x1F, "length": regs["run"] >> 5 & 0x3F,
                      "min_window": regs["run_m"]},
-        "trace": trace,
     }
+    return result, trace
+
+
+@cocotb.test()
+async def lane_train(dut):
+    cfg = load_config()
+    bus, emu = await bring_up(dut, cfg)
+    status = await bus.read(REG_STATUS)
+    if not status & (1 << 6):
+        raise AssertionError(f"the receive crossing is not running after reset (status {status:#x})")
+
+    # ---- training (twice, with no reset between, where the configuration says retrain) ------------
+    limit = int(cfg.get("train_limit_wc", 6000))
+    retrain = cfg.get("retrain", False)
+    if not isinstance(retrain, bool):
+        raise ValueError(f"retrain must be true or false, got {retrain!r}")
+    first = None
+    if retrain:
+        first, _ = await train_once(dut, bus, limit)
+        if not first["finished"]:
+            raise AssertionError(f"the first training did not end within {limit} word clocks")
+    result, trace = await train_once(dut, bus, limit)
+    result["trace"] = trace
+    result["first"] = first
+    result["wclk_phase_ns"] = measured_phase_ns(emu)
 
     # ---- PRBS mode ----------------------------------------------------------------------------
     await bus.write(REG_CTRL, MODE_PRBS)
@@ -270,7 +302,7 @@ async def probe_latency(dut):
     lock, then the DELAY register is written with probe_bad: the count starts at the first clk125 edge
     after delay_code changed and ends at the first clock whose err_num is not zero on any bit."""
     cfg = load_config()
-    bus, _ = await bring_up(dut, cfg)
+    bus, emu = await bring_up(dut, cfg)
     for i in range(8):
         await bus.write(REG_VREF + i, int(cfg.get("probe_vref", 32)))
     await bus.write(REG_DELAY, int(cfg["probe_good"]))
@@ -286,6 +318,7 @@ async def probe_latency(dut):
     dut.bus_wr.value = 0
     changed = None
     first = None
+    counts = None
     for k in range(40):
         await RisingEdge(dut.clk125)
         await ReadOnly()
@@ -296,10 +329,12 @@ async def probe_latency(dut):
         errs = (int(dut.err_num.value) & 31) if vref_probe else int(dut.err_num.value)
         if changed is not None and k > changed and errs != 0:
             first = k - changed
+            counts = lane_emul.unpack_codes(int(dut.err_num.value), 5)
             break
         await Timer(1, unit="ns")
     with open(cfg["result_path"], "w") as f:
-        json.dump({"locked_before": locked, "first_error_wc": first}, f)
+        json.dump({"locked_before": locked, "first_error_wc": first, "first_error_counts": counts,
+                   "wclk_phase_ns": measured_phase_ns(emu)}, f)
 
 
 @cocotb.test()

@@ -3,10 +3,15 @@
     python3 tests/cases/gen_logic_cases.py
 
 Each case gives, for every data bit and delay code 0..31, the runs of Vref codes 0..63 that pass (the
-loopback of benches/cocotb/table_loop.py injects errors everywhere else), or marks a bit stuck or noisy.
-The bench (celsi.logic_bench) holds the training to the exhaustive sweep's centre of the table itself
-(celsi.training's definition). The shapes are written here by formula; each case's "about" says what it
-tries. Every file names this generator; rerunning it rewrites them all the same.
+loopback of benches/cocotb/table_loop.py injects errors everywhere else), or marks a bit stuck, noisy or
+inverted; a table may give an edge band (edge_error_rate, edge_band: failing points beside a passing one
+err only sparsely). The bench (celsi.logic_bench) holds the training to the exhaustive sweep's centre of
+the table itself (celsi.training's definition), at each of its phases of wclk. A case may also say
+"retrain" (the logic trained twice with no reset between, the two compared), and "expect_no_common" with
+"expect_flagged_bits" (an eye with no delay code common to every bit: the flag no common eye and the bits
+flagged at the fallback delay code 15 are checked, not a centre). The shapes are written here by
+formula; each case's "about" says what it tries. Every file names this generator; rerunning it rewrites
+them all the same.
 """
 
 import json
@@ -54,17 +59,101 @@ def with_hole(per_delay, code):
     return out
 
 
-def case(name, about, windows, stuck=None, noise=None):
+def case(name, about, windows, stuck=None, noise=None, invert=None, edge=None, retrain=False,
+         expect_no_common=False, expect_flagged_bits=None):
+    """One case file's content. edge: (edge_error_rate, edge_band) of the table or None."""
     table = {"windows": windows}
     if stuck is not None:
         table["stuck"] = stuck
     if noise is not None:
         table["noise"] = noise
+    if invert is not None:
+        table["invert"] = invert
+    if edge is not None:
+        table["edge_error_rate"], table["edge_band"] = edge
     dead = [b for b in range(BITS)
-            if (stuck and stuck[b] is not None) or (noise and noise[b]) or
+            if (stuck and stuck[b] is not None) or (noise and noise[b]) or (invert and invert[b]) or
             not any(runs for runs in windows[b])]
-    return {"name": name, "about": about, "generator": GENERATOR, "kind": "table", "table": table,
-            "out_of_range_bits": dead}
+    out = {"name": name, "about": about, "generator": GENERATOR, "kind": "table", "table": table,
+           "out_of_range_bits": dead}
+    if retrain:
+        out["retrain"] = True
+    if expect_no_common:
+        out["expect_no_common"] = True
+        out["expect_flagged_bits"] = expect_flagged_bits
+    return out
+
+
+# ---- the shapes that the edge-band cases put sparse errors around --------------------------------
+
+NARROW = [(0, 4), (10, 14), (21, 24), (30, 35), (40, 44), (47, 50), (53, 57), (59, 63)]
+
+
+def shape_flat():
+    return [flat(8, 55, 4, 27) for _ in range(BITS)]
+
+
+def shape_lens():
+    return [lens(30 + b % 4, 24, 4 + (b % 3) - 1, 27 + (b % 3) - 1) for b in range(BITS)]
+
+
+def shape_gap():
+    windows = [flat(12, 50, 4, 27) for _ in range(BITS)]
+    windows[2] = [[[10, 20], [30, 40]] if 4 <= d <= 27 else [] for d in range(DELAYS)]
+    return windows
+
+
+def shape_narrow():
+    return [flat(lo, hi, 6, 25) for lo, hi in NARROW]
+
+
+def shape_hole():
+    windows = [flat(12, 50, 4, 27) for _ in range(BITS)]
+    windows[1] = with_hole(flat(12, 50, 4, 27), 31)
+    windows[5] = with_hole(flat(10, 50, 4, 27), 26)
+    return windows
+
+
+SHAPES = {
+    "flat": (shape_flat, "a flat eye, Vref codes 8..55 on every bit over delay codes 4..27 (centre 15.5)"),
+    "lens": (shape_lens, "a lens-shaped eye over 24 delay codes, up to 24 codes either side of each bit's "
+                         "centre (30..33), the bits' runs shifted by a code either way"),
+    "gap": (shape_gap, "flat windows 12..50 over 4..27, bit 2 in two runs 10..20 and 30..40 (centre 15)"),
+    "narrow": (shape_narrow, "narrow windows of 4 to 5 codes spread over the DAC's range (two at its ends), "
+                             "flat over delay codes 6..25"),
+    "hole": (shape_hole, "flat windows 12..50 over 4..27 with a failing code inside bit 1's (31, centre 21) "
+                         "and bit 5's (26 of 10..50, centre 38.5): each hole an edge point of its own"),
+}
+AXES = {
+    "vref": ({"vref": 1, "delay": 0}, "the failing Vref codes next to a window at the same delay code"),
+    "delay": ({"vref": 0, "delay": 1}, "the failing points one delay code beyond the eye at the same Vref code"),
+    "both": (1, "the failing points next to a window in Vref or one delay code beyond it"),
+}
+EDGE_RATE = 1 / 128
+
+
+def edge_cases():
+    """The sparse-error cases: each shape with its edge band on the Vref axis, the delay axis and both,
+    at 1/128 a decision; two more at 1/64 and 1/256."""
+    out = []
+    for shape, (make, text) in SHAPES.items():
+        for axis, (band, where) in AXES.items():
+            out.append(case(
+                f"logic_table_edge_{shape}_{axis}",
+                f"{text}; sparse errors at its edges: {where} err at 1/128 a decision (a 64-bit count then "
+                "reads a pass 61 % of the time, a 32-bit one 78 %), every other failing point at 1/4",
+                make(), edge=(EDGE_RATE, band)))
+    out.append(case(
+        "logic_table_edge_flat_both_r64",
+        f"{SHAPES['flat'][1]}; sparse errors at its Vref and delay edges (one code) at 1/64 a decision "
+        "(a 64-bit count reads a pass 37 % of the time)",
+        shape_flat(), edge=(1 / 64, 1)))
+    out.append(case(
+        "logic_table_edge_lens_both_r256",
+        f"{SHAPES['lens'][1]}; sparse errors two codes deep at its Vref and delay edges at 1/256 a decision "
+        "(a 64-bit count reads a pass 78 % of the time)",
+        shape_lens(), edge=(1 / 256, 2)))
+    return out
 
 
 def cases():
@@ -142,6 +231,115 @@ def cases():
         "logic_table_dead",
         "a dead link: every bit's receiver puts out random bits: all eight must end flagged",
         [[[] for _ in range(DELAYS)] for _ in range(BITS)], noise=[True] * BITS))
+    out += edge_cases()
+    out += more_cases()
+    out.append(case(
+        "logic_table_edge_ends_vref_r64",
+        "windows 1..62 on every bit, flat over delay codes 4..27, the DAC's end codes 0 and 63 erring "
+        "sparsely (1/64 a decision, a Vref edge band of one code): the full-window test (codes 0 and 63) "
+        "reads a pass now and then, so that it can take a delay code for one whose every window is "
+        "0..63; the centre is 15.5 with windows of 62 codes",
+        [flat(1, 62, 4, 27) for _ in range(BITS)], edge=(1 / 64, {"vref": 1, "delay": 0})))
+    return out
+
+
+def more_cases():
+    """Narrow windows, skewed eyes, a second training without reset, dead bits beside live ones."""
+    out = []
+    out.append(case(
+        "logic_table_win2",
+        "windows of two Vref codes, flat over delay codes 4..27: the even bits' between acquisition's grid "
+        "codes (1..2, 17..18, 33..34, 49..50: the grid misses them), the odd bits' on one (11..12, 27..28, "
+        "43..44, 59..60): no bit may end flagged and no common eye must stay clear",
+        [flat(8 * b + 1, 8 * b + 2, 4, 27) if b % 2 == 0 else flat(8 * b + 3, 8 * b + 4, 4, 27)
+         for b in range(BITS)]))
+    out.append(case(
+        "logic_table_win2_off",
+        "windows of two Vref codes, flat over delay codes 4..27, every one between acquisition's grid codes "
+        "(1..2, 9..10, ... 57..58): the grid finds no bit; no bit may end flagged and no common eye must "
+        "stay clear",
+        [flat(8 * b + 1, 8 * b + 2, 4, 27) for b in range(BITS)]))
+    out.append(case(
+        "logic_table_win3",
+        "windows of three Vref codes, flat over delay codes 4..27: the even bits' between acquisition's grid "
+        "codes (5..7, 21..23, 37..39, 53..55), the odd bits' on one (11..13, 27..29, 43..45, 59..61): no "
+        "bit may end flagged and no common eye must stay clear",
+        [flat(8 * b + 5, 8 * b + 7, 4, 27) if b % 2 == 0 else flat(8 * b + 3, 8 * b + 5, 4, 27)
+         for b in range(BITS)]))
+    out.append(case(
+        "logic_table_skew_common",
+        "eyes skewed in delay: bit b open (Vref codes 14..48, shifted by b codes) over delay codes b..b+20, "
+        "so that delay codes 7..20 are common to every bit (centre 13.5)",
+        [flat(14 + b, 48 + b, b, b + 20) for b in range(BITS)]))
+    out.append(case(
+        "logic_table_skew_drift",
+        "windows of five Vref codes that move three codes a delay code (bit b at 3d - 20 + b .. 3d - 16 + b, "
+        "where that lies in the DAC's range): each bit passes at its acquisition code at a delay code or "
+        "two only, and no two bits at the same ones, yet every bit has its whole window at every delay code "
+        "7..24 (m(d) = 5 there, centre 15.5): no common eye must stay clear and the eye train to its centre",
+        [[[[max(0, 3 * d - 20 + b), min(CODES - 1, 3 * d - 16 + b)]]
+          if 3 * d - 16 + b >= 0 and 3 * d - 20 + b <= CODES - 1 else [] for d in range(DELAYS)]
+         for b in range(BITS)]))
+    out.append(case(
+        "logic_table_skew_split",
+        "eyes skewed so that no delay code is common to all bits: bits 0..3 open over delay codes 2..13, bits "
+        "4..7 over 17..28 (Vref 12..50): the flag no common eye must be raised; at the fallback delay code "
+        "15 no bit passes, so all eight end flagged",
+        [flat(12, 50, 2, 13) if b < 4 else flat(12, 50, 17, 28) for b in range(BITS)],
+        expect_no_common=True, expect_flagged_bits=list(range(BITS))))
+    out.append(case(
+        "logic_table_skew_one_out",
+        "eyes skewed so that no delay code is common to all bits: bits 0..6 open over delay codes 4..22, bit 7 "
+        "only over 25..31 (Vref 12..50): the flag no common eye must be raised; at the fallback delay code 15 "
+        "bit 7 fails and ends flagged, the other seven train there",
+        [flat(12, 50, 4, 22) if b < 7 else flat(12, 50, 25, 31) for b in range(BITS)],
+        expect_no_common=True, expect_flagged_bits=[7]))
+    out.append(case(
+        "logic_table_no_run",
+        "windows 40..50 on every bit, flat over delay codes 4..27, with sparse errors (1/128 a decision) "
+        "eight Vref codes deep either side (32..39 and 51..58): acquisition's first code, 32, and the delay "
+        "loop's probes there read passes often, so that the loop can measure no centre run at all; a "
+        "training that finds none must end flagged, one that finds the run trains to its centre (15.5)",
+        [flat(40, 50, 4, 27) for _ in range(BITS)], edge=(EDGE_RATE, {"vref": 8, "delay": 0})))
+    out.append(case(
+        "logic_table_no_run_late",
+        "the windows and sparse errors of logic_table_no_run (40..50, 1/128 a decision eight codes deep on "
+        "either side) over delay codes 18..31 only (centre 24.5, the run touching code 31): a training that "
+        "finds no centre run must end flagged, and the fallback delay code 15 fails there",
+        [flat(40, 50, 18, 31) for _ in range(BITS)], edge=(EDGE_RATE, {"vref": 8, "delay": 0})))
+    out.append(case(
+        "logic_table_retrain_flat",
+        "the flat eye of logic_table_flat24 (codes 8..55 over delay codes 4..27), trained twice: the second "
+        "training, started over the bus with no reset after the first ends, must give the same codes and "
+        "flags",
+        [flat(8, 55, 4, 27) for _ in range(BITS)], retrain=True))
+    out.append(case(
+        "logic_table_retrain_edge_lens",
+        f"{SHAPES['lens'][1]}, with sparse errors at its Vref and delay edges (1/128 a decision), trained "
+        "twice with no reset between: both trainings must give the same codes and flags",
+        shape_lens(), edge=(EDGE_RATE, 1), retrain=True))
+    windows = [flat(10, 50, 3, 28) for _ in range(BITS)]
+    stuck = [None, 0, 1, None, None, None, None, None]
+    invert = [False] * BITS
+    invert[5] = True
+    noise = [False] * BITS
+    noise[6] = True
+    out.append(case(
+        "logic_table_dead_mix",
+        "dead bits beside live ones: bit 1 stuck at 0, bit 2 stuck at 1, bit 5 inverted (every decision "
+        "flipped), bit 6 noise; bits 0, 3, 4 and 7 flat 10..50 over delay codes 3..28: the four dead bits "
+        "must end flagged, the four live ones trained",
+        windows, stuck=stuck, noise=noise, invert=invert))
+    stuck = [None, None, None, 1, None, None, None, 0]
+    invert = [True] + [False] * 7
+    noise = [False] * BITS
+    noise[4] = True
+    out.append(case(
+        "logic_table_dead_mix_b",
+        "dead bits beside live ones at other places: bit 0 inverted, bit 3 stuck at 1, bit 4 noise, bit 7 "
+        "stuck at 0; bits 1, 2, 5 and 6 flat 10..50 over delay codes 3..28: the four dead bits must end "
+        "flagged, the four live ones trained",
+        windows, stuck=stuck, noise=noise, invert=invert))
     return out
 
 
