@@ -120,7 +120,7 @@ def train(params_path, folder):
     except ImportError as error:
         raise BlocksError(f"training not built ({error})") from error
     try:
-        found = training.train(params_path, Path(folder) / "training")
+        found = training.train(params_path, Path(folder) / "training", wclk_phase_ns=training.MODEL_PHASE)
     except Exception as error:          # a TrainingError or a crash of the logic's run: the rows fail
         raise BlocksError(f"training failed: {type(error).__name__}: {error}") from error
     Path(folder, "training.json").write_text(json.dumps(found, indent=1, default=str))

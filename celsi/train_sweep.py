@@ -258,7 +258,7 @@ def run_case(params_path, out, case, params_sha):
     folder = case_folder(out, case["seed"])
     start_cpu, start_wall = _cpu_s(), time.monotonic()
     result = training.train(params_path, folder / "run", offsets_v=case["offsets_v"],
-                            skews_s=case["skews_s"], seed=case["seed"])
+                            skews_s=case["skews_s"], seed=case["seed"], wclk_phase_ns=training.MODEL_PHASE)
     record = record_of(case, result, params_sha, _cpu_s() - start_cpu, time.monotonic() - start_wall)
     record["offsets_v"], record["skews_s"] = case["offsets_v"], case["skews_s"]
     (folder / "record.json").write_text(json.dumps(record, indent=1) + "\n")

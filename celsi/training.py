@@ -213,14 +213,17 @@ def rtl_sources():
     return sources
 
 
-def check_phase(wclk_phase_ns):
-    """wclk's phase (ns after a clk250 rising edge) as the emulations take it; a missing or garbled one
-    raises TrainingError before any run."""
+MODEL_PHASE = "model"         # train()'s wclk_phase_ns for wclk where the model's delays put it, unshifted
+
+
+def check_phase(wclk_phase_ns, model_ok=False):
+    """wclk's phase (ns after a clk250 rising edge) as the emulations take it, or MODEL_PHASE where
+    model_ok (on the model); a missing or garbled one raises TrainingError before any run."""
     if str(BENCH_DIR) not in sys.path:
         sys.path.insert(0, str(BENCH_DIR))
     import lane_emul
     try:
-        return lane_emul.check_phase_ns(wclk_phase_ns)
+        return lane_emul.check_phase_ns(wclk_phase_ns, model_ok=model_ok)
     except lane_emul.EmulationError as error:
         raise TrainingError(str(error)) from None
 
@@ -357,9 +360,10 @@ def train(params_path, folder, offsets_v=None, skews_s=None, seed=1, prbs_words=
     training_vref_error_steps, trace {delay_code[], vref_codes[][8], error_counts[][8]}, and
     left_out (bits the sweep leaves out), prbs (after training), latency_by_bit, finished,
     wclk_phase_ns (as the emulation set it), first (retrain: the first training's codes and flags, the
-    keys of the cocotb test's train_once; else None). wclk_phase_ns is required (the module docstring).
+    keys of the cocotb test's train_once; else None). wclk_phase_ns is required (the module docstring);
+    MODEL_PHASE leaves wclk where the model's delays and des_div's release put it (the lane's benches).
     """
-    phase = check_phase(wclk_phase_ns)
+    phase = check_phase(wclk_phase_ns, model_ok=True)
     retrain = _check_retrain(retrain)
     offsets_v = _check_vector(offsets_v, "offsets_v")
     skews_s = _check_vector(skews_s, "skews_s")
@@ -388,7 +392,7 @@ def probe_latency(folder, wclk_phase_ns, probe, table=None, params_path=None, se
     sees no error raises TrainingError."""
     if (table is None) == (params_path is None):
         raise TrainingError("probe_latency takes a table or a parameter file, one of them")
-    config = dict(probe, seed=seed, wclk_phase_ns=check_phase(wclk_phase_ns))
+    config = dict(probe, seed=seed, wclk_phase_ns=check_phase(wclk_phase_ns, model_ok=params_path is not None))
     if table is not None:
         table_sweeps(table)
         config["table"] = table

@@ -362,10 +362,20 @@ def test_wclk_phase_key_is_read_or_refused():
             lane_emul.check_phase_ns(bad)
     with pytest.raises(training.TrainingError):
         training.check_phase(None)
+    # the model's own phase, unshifted: for lane_emul alone (the lane's benches), never the table's
+    assert lane_emul.check_phase_ns("model", model_ok=True) == "model"
+    assert training.check_phase(training.MODEL_PHASE, model_ok=True) == "model"
+    for bad in ("model", "Model", "natural"):
+        with pytest.raises(lane_emul.EmulationError):
+            lane_emul.check_phase_ns(bad)
+    with pytest.raises(lane_emul.EmulationError):
+        lane_emul.check_phase_ns("natural", model_ok=True)
     table = json.loads((ROOT / "tests" / "cases" / "logic_table_flat24.json").read_text())["table"]
     for bad in (None, "x", 4.5):
         with pytest.raises(training.TrainingError):
             training.train_table(table, ROOT / "build" / "never", wclk_phase_ns=bad)
+        with pytest.raises(training.TrainingError):
+            training.train_table(table, ROOT / "build" / "never", wclk_phase_ns=training.MODEL_PHASE)
         with pytest.raises(training.TrainingError):
             training.train(logic_bench.PARAMS_PATH, ROOT / "build" / "never", wclk_phase_ns=bad)
     with pytest.raises(training.TrainingError):

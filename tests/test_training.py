@@ -193,3 +193,37 @@ def test_table_sweeps_known_answer_and_garbled_tables():
                 {"windows": [[[[0, 64]]] * D] * 8}, {"windows": windows, "stuck": [2] * 8}]:
         with pytest.raises(training.TrainingError):
             training.table_sweeps(bad)
+
+
+def test_table_sweeps_count_edge_points_and_inverted_bits_as_failing():
+    windows = [[[[10, 20]] if 4 <= d <= 8 else [] for d in range(D)] for _ in range(8)]
+    table = {"windows": windows, "edge_error_rate": 1 / 128, "edge_band": 1,
+             "invert": [False] * 7 + [True]}
+    sweeps = training.table_sweeps(table)
+    assert sweeps[0][9, 6] == 1 and sweeps[0][21, 6] == 1 and sweeps[0][15, 3] == 1   # edge points fail
+    assert (sweeps[0][10:21, 4:9] == 0).all()
+    assert (sweeps[7] == 1).all()                                                     # inverted: nowhere
+    centre, left_out, m = training.delay_centre(sweeps)
+    assert centre == 6.0 and left_out == [7] and m[6] == 11 and m[3] == 0 and m[9] == 0
+    for bad in [dict(table, edge_band=0), dict(table, edge_error_rate=2.0),
+                {"windows": windows, "edge_band": 1}, dict(table, invert=[1] * 8)]:
+        with pytest.raises(training.TrainingError):
+            training.table_sweeps(bad)
+
+
+def test_phase_and_retrain_arguments_are_checked():
+    assert training.check_phase(1.625) == 1.625
+    assert training.check_phase(0) == 0.0
+    for bad in (None, -1, 4, "2", False, float("nan")):
+        with pytest.raises(training.TrainingError):
+            training.check_phase(bad)
+    for bad in ("true", 1, None):
+        with pytest.raises(training.TrainingError):
+            training._check_retrain(bad)
+    windows = [[[[0, 63]]] * D for _ in range(8)]
+    with pytest.raises(training.TrainingError):                  # neither a table nor a parameter file
+        training.probe_latency("build/never", 1.0, {})
+    with pytest.raises(training.TrainingError):                  # a garbled table, before any run
+        training.probe_latency("build/never", 1.0, {}, table={"windows": windows[:7]})
+    with pytest.raises(training.TrainingError):
+        training.probe_latency("build/never", None, {}, table={"windows": windows})

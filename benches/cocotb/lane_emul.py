@@ -23,7 +23,8 @@ One concept: what the logic's pins see of the transistor lane, built on the link
   Those two delays are assumed: they are the typical-corner schematic figures of des8 when it held
   its own divider (des_words); des_div's own are not in its header yet. The crossing's margins
   (docs/logic.md) are whole clock periods, far beyond what these fractions of a nanosecond move.
-- wclk's phase (a run's configuration, wclk_phase_ns, 0 <= phase < 4 ns; check_phase_ns): the lane
+- wclk's phase (a run's configuration, wclk_phase_ns, 0 <= phase < 4 ns, or MODEL_PHASE for wclk where
+  the rules above put it, unshifted, as the lane's own benches train; check_phase_ns): the lane
   does not fix wclk's phase against clk250 (it follows the strobe's flight and des_div's release), so the
   emulation sets it. At the first release of des_div's rst the instant of the first word's wclk edge
   that the rules above give is moved later by s (0 <= s < 4 ns) to the next instant that lies
@@ -51,6 +52,8 @@ BITS = 8                      # data bits of the byte
 
 
 PHASE_PERIOD_NS = 4.0         # wclk_phase_ns lies in [0, 4): one clk250 period
+MODEL_PHASE = "model"         # wclk_phase_ns of lane_emul alone: wclk where the model's delays and
+                              # des_div's release put it, unshifted (the lane's own benches)
 
 
 class EmulationError(RuntimeError):
@@ -58,11 +61,13 @@ class EmulationError(RuntimeError):
     not eight decisions), or its configuration is missing or garbled."""
 
 
-def check_phase_ns(value):
-    """wclk's phase after a clk250 rising edge, ns: a finite number 0 <= phase < 4; a missing (None)
-    or garbled one is refused (EmulationError)."""
+def check_phase_ns(value, model_ok=False):
+    """wclk's phase after a clk250 rising edge, ns: a finite number 0 <= phase < 4, or, where model_ok
+    (lane_emul), MODEL_PHASE; a missing (None) or garbled one is refused (EmulationError)."""
     if value is None:
         raise EmulationError("no wclk_phase_ns: wclk's phase after a clk250 edge must be given")
+    if model_ok and isinstance(value, str) and value == MODEL_PHASE:
+        return MODEL_PHASE
     if not isinstance(value, (int, float)) or isinstance(value, bool) or not np.isfinite(value) or \
             not 0 <= value < PHASE_PERIOD_NS:
         raise EmulationError(f"wclk_phase_ns must be a number 0 <= phase < {PHASE_PERIOD_NS:g} ns, "
@@ -171,7 +176,8 @@ class LaneEmulator(Loopback):
     def __init__(self, dut, model, max_bits=1 << 18, wclk_phase_ns=None):
         self.dut = dut
         self.model = model
-        self.phase_s = check_phase_ns(wclk_phase_ns) * 1e-9
+        phase = check_phase_ns(wclk_phase_ns, model_ok=True)
+        self.phase_s = None if phase == MODEL_PHASE else phase * 1e-9
         self.launch_offset_s = None                             # set at the first release
         self.first_wclk_s = None                                # the first wclk rising edge after it
         self.clk250_s = None                                    # a clk250 rising edge
@@ -270,7 +276,7 @@ class LaneEmulator(Loopback):
             k += 3
             # wclk's phase (the module docstring): the launch offset once, des_div's start each release
             natural = self.times.clke_phase_s(code, self.t0_s) + k * CLKE_PERIOD_S + WCLK_AFTER_CLKE_S
-            shift = phase_shift_s(natural, self.clk250_s, self.phase_s)
+            shift = 0.0 if self.phase_s is None else phase_shift_s(natural, self.clk250_s, self.phase_s)
             if self.launch_offset_s is None:
                 self.launch_offset_s = shift % CLKE_PERIOD_S
                 if self.launch_offset_s > CLKE_PERIOD_S - 1e-15:

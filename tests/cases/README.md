@@ -29,9 +29,11 @@ exists, so that a missing file is refused.
 | logic_skew_offset_b.json | the same values in the reverse bit order, so that a worst picked by bit index shows |
 | logic_offset_wide.json | two bits at +70 and -60 mV of offset, typed in |
 | logic_out_of_range.json | bit 5 at +450 mV, beyond the Vref DAC's reach: it must end in its flagged time-out while the other seven train |
-| logic_table_*.json | window-table cases of the logic bench, written by `python3 tests/cases/gen_logic_cases.py` (named in each file as its "generator"): for each data bit and delay code the runs of passing Vref codes (or a bit stuck or noisy), the loopback of benches/cocotb/table_loop.py injecting errors elsewhere; each file's "about" says what it tries (docs/logic.md lists them) |
+| logic_model_retrain.json | per-bit offsets (-40..+40 mV) and skews (-90..+90 ps), typed in, with "retrain": true: the logic trained twice on the model with no reset between, the two compared; the model is the source for the intermittent errors at its windows' edges |
+| logic_table_*.json | window-table cases of the logic bench, written by `python3 tests/cases/gen_logic_cases.py` (named in each file as its "generator"): for each data bit and delay code the runs of passing Vref codes (or a bit stuck, noisy or inverted), optionally an edge band (edge_error_rate, edge_band: the failing points beside a window err sparsely), the loopback of benches/cocotb/table_loop.py injecting errors elsewhere; some with "retrain", or "expect_no_common" and "expect_flagged_bits"; each file's "about" says what it tries (docs/logic.md lists them and their keys) |
 
-The logic bench (celsi.logic_bench) runs every logic_*.json here; tests/test_logic.py reads them as cases.
+The logic bench (celsi.logic_bench) runs every logic_*.json here at each of its phases of wclk;
+tests/test_logic.py reads them as cases. Rerunning the generator rewrites every table file the same.
 
 ## A sign-off run's tables, for the datasheet
 
