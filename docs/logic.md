@@ -204,27 +204,134 @@ bench measures it from 48 random words through the whole chain (the table below 
 ## Benches
 
 - benches/cocotb/lane_emul.py: the bit-level emulation of ser8, des8 and des_div around
-  celsi.model.LinkModel, at full byte width, with the logic's register outputs as the codes.
+  celsi.model.LinkModel, at full byte width, with the logic's register outputs as the codes; wclk's
+  phase set as below.
 - benches/cocotb/table_loop.py: in place of the model, a loopback of ser_d to des_d with the timing of
-  lane_emul, errors injected where a window table fails (each decision flipped with probability 1/4, a
-  fixed seed; stuck or noisy bits), the Vref DAC's settling after a code change (the slow corner's
-  figures of dac_step: a decision is judged at the code nearest to the settling voltage) and a
-  one-bit slip of the stream each time the delay code crosses 15/16.
-- benches/cocotb/test_celsi_lane.py: the cocotb tests: lane_train (reset, training, the codes read back
-  over the bus, PRBS mode checked by the logic's counters, lock flags and losses of lock and against
-  celsi/prbs.py, mission mode with random words and the word latency, and the trace), probe_latency (a
-  delay or Vref code change at the pins to the first checker error) and reset_x (every output port
-  checked for x or z while reset is held and after its release).
+  lane_emul, errors injected where a window table fails (error_map: each decision at a failing point
+  flipped with probability 1/4, or at the table's edge_error_rate in its edge band; one seeded
+  random.Random for every random decision), dead bits (stuck at 0 or 1, noise, inverted), the Vref DAC's
+  settling after a code change (the slow corner's figures of dac_step: a decision is judged at the code
+  nearest to the settling voltage) and a one-bit slip of the stream each time the delay code crosses
+  15/16; wclk rises wclk_phase_ns after every clk250 rising edge.
+- benches/cocotb/test_celsi_lane.py: the cocotb tests: lane_train (reset, training (twice, with no
+  reset between, where the configuration says retrain), the codes read back over the bus, PRBS mode
+  checked by the logic's counters, lock flags and losses of lock and against celsi/prbs.py, mission
+  mode with random words and the word latency, the trace of the last training, and wclk's phase as the
+  emulation set it), probe_latency (a delay or Vref code change at the pins to the first checker
+  error, with each bit's error count in that word) and reset_x (every output port checked for x or z
+  while reset is held and after its release).
 - benches/cocotb/test_units.py: the blocks against Python references (run by tests/test_logic.py).
-- celsi/training.py: train(params_path, folder, offsets_v, skews_s) on the model, train_table(table,
-  folder) on a window table, and the sweep's centre (of the model's sweeps or of the table itself).
-- celsi/logic_bench.py: sign-off bench `logic`: the cases of tests/cases/logic_*.json (model cases on
-  the parameter file tests/cases/model_params_tt.json, window-table cases on the loopback), then the
-  reset test; prints each miss by name, cases, misses, failures, flagged_timeouts and unknown_outputs.
+- celsi/training.py: train(params_path, folder, offsets_v, skews_s, wclk_phase_ns, retrain) on the
+  model, train_table(table, folder, wclk_phase_ns, retrain) on a window table,
+  probe_latency(folder, wclk_phase_ns, probe, table or params_path), and the sweep's centre (of the
+  model's sweeps or of the table itself).
+- celsi/logic_bench.py: sign-off bench `logic`: the phase probes, then every case of
+  tests/cases/logic_*.json (model cases on the parameter file tests/cases/model_params_tt.json,
+  window-table cases on the loopback) at each of the bench's phases of wclk, then the reset test
+  (below).
 - celsi/train_sweep.py (`make train-sweep`, not a sign-off bench): the training on the model over many
   cases of per-bit offsets and skews drawn with fixed seeds (200 at the typical corner by default), each
   case within a step of the sweep's centre, flagged by the logic, or wrong; the README's section "The
   training sweep over 200 cases" has the run and its counts.
+
+### The configuration of a cocotb run
+
+celsi.training writes it (JSON, $CELSI_BENCH_CONFIG) for benches/cocotb/test_celsi_lane.py:
+
+| Key | Meaning |
+|---|---|
+| params_path, offsets_v, skews_s, seed | the model (celsi.model.LinkModel on celsi.params.load); seed also seeds the loopback's errors and the mission words |
+| table | in place of the model: a window table (below) and its loopback |
+| wclk_phase_ns | required: wclk's rising edge, ns after a clk250 rising edge, 0 <= phase < 4, or on the model "model" (wclk where the model's delays and des_div's release put it, unshifted: the blocks bench and the training sweep train so); a missing or garbled one fails the run before it starts |
+| retrain | lane_train trains twice: CTRL start again over the bus once the first training has ended, with no reset; the result holds the second training and, as "first", the first one's codes and flags (optional, false) |
+| train_limit_wc, prbs_words, mission_words | the bench's wait for training's end, and the words checked after it |
+| probe_good, probe_bad, probe_vref, probe_kind, probe_vref_bad | probe_latency's codes |
+
+How each emulation sets wclk's phase, which the lane does not fix (it follows the strobe's flight and
+des_div's release, and the crossing takes any phase): table_loop's wclk rises wclk_phase_ns after every
+clk250 rising edge (before this key it was 1.7 ns), and its first word is the eight decisions whose
+last lies 1 to 1.5 ns before that edge less 0.46 ns; lane_emul, at the first release of des_div's rst,
+moves the first word's wclk edge from where its rules put it to the next instant wclk_phase_ns after a
+clk250 rising edge, by the shift modulo 1 ns in the launch instant (every bit and every clk_e edge
+later: a longer flight) and by the whole clk_e periods left in des_div's start (its release seen that
+many clk_e edges later); at a later release the launch offset is kept and the start moved again. In
+lane_emul the phase holds at the delay code of the release (16 after reset); the trim's own delay moves
+wclk with the delay code afterwards (its whole range, about 0.5 ns).
+
+### Window tables
+
+A table (a case's "table", benches/cocotb/table_loop.py):
+
+| Key | Meaning |
+|---|---|
+| windows | [bit][delay code] the runs [lo, hi] of passing Vref codes (inclusive), 8 x 32 lists |
+| stuck | [8] null, 0 or 1: a receiver whose output is constant (optional) |
+| noise | [8] booleans: a receiver that puts out random bits (optional) |
+| invert | [8] booleans: a receiver whose every decision is flipped (optional) |
+| edge_error_rate | the error probability of a decision at an edge point, 0 < rate <= 1, with edge_band (optional) |
+| edge_band | an integer n >= 1 (n Vref codes and n delay codes) or {"vref": n, "delay": m} (whole numbers, not both 0): a failing point is an edge point where a passing code of its bit lies within n Vref codes at the same delay code, or a passing point within m delay codes at the same Vref code |
+
+A bit marked twice, or a half-given or garbled edge band, is refused. Every other failing point of a
+live bit errs at 1/4 a decision. The sweep that the table is held to counts every failing point, an
+edge point too, as failing: the edge band is the sparse errors at an eye's edge (1/128 a decision: a
+64-bit count reads a pass 61 % of the time, 32 bits 78 %, 128 bits 37 %), which training must not read
+as a wider window.
+
+### Phases of wclk and the probe
+
+probe_latency runs, on the loopback, a table that passes every Vref code at delay codes 0..7 and errs on
+every decision at 8..31 (an edge band of rate 1 over the whole delay axis): in PRBS mode at delay 4,
+the delay code changed to 12, it gives the word clocks from the change at the pins to the first word
+with checker errors and, each bit, that word's count, which is then the number of its bits decided on
+the new code. On the model (tests/cases/model_params_tt.json) it changes the delay from 21 (every Vref
+code passes) to 2 (about one decision in six errs at Vref 32): the word clocks alone. The bench runs
+both at 16 phases, 0.125 ns + k 0.25 ns (k = 0..15, off the clk250 edges), prints every one, and takes
+as its first phase the one at which the new code reaches the checkers soonest, 16 bits a word clock to
+the first error word less that word's new bits (the least margin for a point followed by the next,
+whose codes go out as its last counted bits are sliced: "a passing point followed by a failing one"
+fails there first); a tie goes to the first phase in that order. Its second phase is half a clk250
+period (2 ns) from the first. Every case runs at both.
+
+On the logic of commit 745bb27 (`LOGIC_JOBS=3 python3 -m celsi.logic_bench`): on the loopback the first
+error word is the fifth word clock after the change at every one of the 16 phases, with 9, 9, 10, 10,
+11, 11, 12, 12 new bits in it at the phases 0.125 .. 1.875 ns and 5, 5, 6, 6, 7, 7, 8, 8 at 2.125 ..
+3.875 ns (one bit more every 0.5 ns, one UI, and 7 fewer across 2 ns, where the 8:16 stage takes the
+crossing's entries a clk250 period later against clk125); the soonest, 12 bits, at 1.625 and 1.875
+ns: the bench's phases are 1.625 and 3.625 ns. The phase of the loopback before the key, 1.7 ns, lies
+in that band. On the model the first error word is likewise the fifth at every phase; its counts are
+of random errors (one decision in six), and they too are largest at 1.625 and 1.875 ns (36 over the
+eight bits, against 17 at 2.125 ns).
+
+### What the bench checks
+
+Every (case, phase) run, each failed check printed on its own line with the case and the phase:
+
+- training ended within 4,000 word clocks, with no time-out of the delay loop, the Vref scan or the
+  alignment;
+- wclk's phase is the run's (as the emulation set it, to 0.001 ns);
+- the bits flagged are exactly the case's out-of-range bits (those that pass nowhere), or its
+  expect_flagged_bits where it says expect_no_common;
+- no common eye is raised exactly where the case says expect_no_common (not checked where every bit is
+  out of range: acquisition then finds none and the flag is raised);
+- a delay loop that found no centre run (RUN's length 0) without the flag no common eye or the delay
+  loop's time-out fails on its own ("no centre run and no flag"), whatever delay code it fell back to;
+- unless every bit is out of range or the case expects no common eye: the delay and every trained bit's
+  Vref code within one step of the sweep's centre, and eye cut equal to the sweep's;
+- where the case says retrain: the two trainings' delay code, every flag (each bit's, eye cut, no common
+  eye, the three time-outs) and the Vref codes and slips of the bits that neither training flagged are
+  the same;
+- on the bits that must train: PRBS mode with no error by the logic's counters and against celsi/prbs.py,
+  every checker locked with no loss of lock, and mission words through (a word latency found).
+
+It prints each probe, each run's codes (and a retrained run's first training), each failed check, then
+a line `miss: CASE phase PHASE ns: ...` for every run with a failed check, and cases, runs, misses
+(runs with a failed check), failures (failed checks; the row logic_bench's figure), flagged_timeouts
+(cases with out-of-range bits that passed every check at every phase; the row logic_timeout's),
+unknown_outputs, probe_wc_min and probe_wc_max (the loopback's probe over the phases),
+probe_model_wc_min and probe_model_wc_max, least_margin_phase_ns and cpu_s (the runs' CPU seconds with
+the simulator). A case's keys beyond the table: "retrain": true, and "expect_no_common": true with
+"expect_flagged_bits" (on a table, the bits that pass nowhere at the fallback delay code 15, which
+load_case checks, with the table having no delay code at which every live bit passes).
 
 The model cases were typed for the bench (each says why in its "about"):
 
@@ -234,6 +341,7 @@ The model cases were typed for the bench (each says why in its "about"):
 | logic_skew_offset_b | the same in the reverse bit order |
 | logic_offset_wide | two bits at +70 and -60 mV: no delay code passes every Vref code on every bit, so the windows themselves are measured |
 | logic_out_of_range | bit 5 at +450 mV, beyond the DAC's reach: it must end flagged while the other seven train |
+| logic_model_retrain | offsets -40..+40 mV and skews -90..+90 ps (full windows only from delay code 20 up, the model's noise and jitter making the narrower windows' edges intermittent), trained twice with no reset between (retrain) |
 
 The window-table cases are written by tests/cases/gen_logic_cases.py (each file names it):
 
@@ -253,8 +361,191 @@ The window-table cases are written by tests/cases/gen_logic_cases.py (each file 
 | logic_table_one_dead | bit 3 a dead receiver (random bits), the others flat 10..50 over 3..28 |
 | logic_table_stuck | every bit stuck (0 on even bits, 1 on odd ones): all flagged |
 | logic_table_dead | every bit random: all flagged |
+| logic_table_edge_SHAPE_AXIS | SHAPE flat (flat24's eye), lens (lens24's), gap, narrow or hole (those cases' windows); AXIS vref, delay or both: sparse errors, 1/128 a decision, at the failing points one Vref code beside a window at the same delay code (vref), one delay code beyond the eye at the same Vref code (delay), or either (both); 15 cases |
+| logic_table_edge_flat_both_r64 | the flat eye with sparse errors at both edges at 1/64 |
+| logic_table_edge_lens_both_r256 | the lens with sparse errors two codes deep at both edges at 1/256 |
+| logic_table_edge_ends_vref_r64 | windows 1..62 over 4..27, the DAC's end codes 0 and 63 erring at 1/64: the full-window test's codes |
+| logic_table_no_run | windows 40..50 over 4..27, sparse errors (1/128) eight Vref codes deep either side (32..39, 51..58, acquisition's first code among them): the delay loop can find no centre run, and must then end flagged |
+| logic_table_no_run_late | the same over delay codes 18..31 (centre 24.5): the fallback delay 15 fails there |
+| logic_table_win2 | windows of two Vref codes, flat over 4..27, the even bits' between acquisition's grid codes, the odd bits' on one: none flagged, no common eye clear |
+| logic_table_win2_off | windows of two codes, every one between the grid's codes: the grid finds no bit |
+| logic_table_win3 | windows of three codes, the even bits' between the grid's codes |
+| logic_table_skew_common | eyes skewed in delay (bit b open over b..b+20), 7..20 common (centre 13.5): they train |
+| logic_table_skew_drift | windows of five codes moving three Vref codes a delay code: each bit passes at its acquisition code at a delay code or two, no two bits at the same, but every bit has its window at 7..24 (centre 15.5): no common eye must stay clear |
+| logic_table_skew_split | bits 0..3 open over 2..13, bits 4..7 over 17..28: no common eye (expect_no_common), all eight flagged at the fallback delay 15 |
+| logic_table_skew_one_out | bits 0..6 open over 4..22, bit 7 over 25..31: no common eye, bit 7 flagged, the others trained at 15 |
+| logic_table_retrain_flat | flat24's eye, trained twice with no reset between (retrain) |
+| logic_table_retrain_edge_lens | the lens with sparse errors at both edges (1/128), trained twice (retrain) |
+| logic_table_dead_mix | bit 1 stuck at 0, bit 2 stuck at 1, bit 5 inverted, bit 6 noise; the other four flat 10..50 over 3..28 |
+| logic_table_dead_mix_b | bit 0 inverted, bit 3 stuck at 1, bit 4 noise, bit 7 stuck at 0; the other four the same |
 
 ## Results
+
+### Over two phases of wclk, with the cases for the sequencer's rewrite
+
+One run of `LOGIC_JOBS=3 python3 -m celsi.logic_bench` at commit 745bb27 (the bench of this section;
+the logic in rtl/ is that of fbd4a2b, unchanged), Icarus 13 through cocotb 2.1, model cases on
+tests/cases/model_params_tt.json, seeds 1, three workers on a machine shared with other runs (57
+minutes): cases = 50, runs = 100, misses = 38, failures = 105, flagged_timeouts = 6, unknown_outputs =
+0 (9 output ports checked), probe_wc_min = probe_wc_max = 5, probe_model_wc_min = probe_model_wc_max =
+5, least_margin_phase_ns = 1.625, cpu_s = 8488 (8156 for the runs, 29.8 to 189.9 s a run with the
+simulator; the rest the 32 probes). The 18 cases of the earlier bench take 1390 s of it at one phase.
+
+The 18 earlier cases pass every check at both phases. At 1.625 ns the table cases repeat the run below
+(its loopback's wclk at 1.7 ns, in the same band of the probe) word clock for word clock; at 3.625 ns
+they train to the same codes and flags in 0 to 25 fewer word clocks, with a word latency of 6 cycles
+(5 at 1.625 ns) and other slips. The model cases train to the same codes at both phases; their word
+clocks at 3.625 ns are those of the run below (the model's own phase at this parameter file, which
+train() with wclk_phase_ns "model" leaves unshifted, is 3.518 ns), at 1.625 ns 8 fewer, and 216 more
+on logic_skew_offset_b.
+
+The misses, each with its failed checks (the sequencer's rewrite is held to them):
+
+- logic_table_edge_ends_vref_r64 phase 1.625 ns: delay_loop timed out; delay 19 is 3.5 steps from the sweep's centre 15.5
+- logic_table_edge_ends_vref_r64 phase 3.625 ns: delay_loop timed out; delay 19 is 3.5 steps from the sweep's centre 15.5
+- logic_table_edge_flat_both phase 1.625 ns: delay_loop timed out; delay 18 is 2.5 steps from the sweep's centre 15.5
+- logic_table_edge_flat_both phase 3.625 ns: delay_loop timed out; delay 23 is 7.5 steps from the sweep's centre 15.5
+- logic_table_edge_flat_both_r64 phase 1.625 ns: delay_loop timed out; delay 14 is 1.5 steps from the sweep's centre 15.5
+- logic_table_edge_flat_both_r64 phase 3.625 ns: delay_loop timed out; delay 20 is 4.5 steps from the sweep's centre 15.5
+- logic_table_edge_flat_vref phase 1.625 ns: delay_loop timed out; delay 18 is 2.5 steps from the sweep's centre 15.5
+- logic_table_edge_flat_vref phase 3.625 ns: delay_loop timed out; delay 23 is 7.5 steps from the sweep's centre 15.5
+- logic_table_edge_gap_both phase 1.625 ns: delay_loop timed out; delay 18 is 2.5 steps from the sweep's centre 15.5; bit 2: Vref 35 is 20.0 steps from the sweep's centre 15.0
+- logic_table_edge_gap_both phase 3.625 ns: delay_loop timed out; delay 25 is 9.5 steps from the sweep's centre 15.5; bit 2: Vref 34 is 19.0 steps from the sweep's centre 15.0
+- logic_table_edge_gap_vref phase 1.625 ns: delay_loop timed out; delay 18 is 2.5 steps from the sweep's centre 15.5; bit 2: Vref 35 is 20.0 steps from the sweep's centre 15.0
+- logic_table_edge_gap_vref phase 3.625 ns: delay_loop timed out; delay 25 is 9.5 steps from the sweep's centre 15.5; bit 2: Vref 34 is 19.0 steps from the sweep's centre 15.0
+- logic_table_edge_hole_both phase 1.625 ns: delay_loop timed out; delay 23 is 7.5 steps from the sweep's centre 15.5; bit 1: Vref 31 is 10.0 steps from the sweep's centre 21.0; bit 5: Vref 29 is 9.5 steps from the sweep's centre 38.5; bit 1: 8 PRBS checker errors after training; bit 1: 8 bit errors of 952 against its PRBS7; bit 1: mission words did not come through
+- logic_table_edge_hole_both phase 3.625 ns: delay_loop timed out; flagged bits [1], expected []; delay 23 is 7.5 steps from the sweep's centre 15.5; bit 1: Vref 12 is 9.0 steps from the sweep's centre 21.0; bit 1: mission words did not come through
+- logic_table_edge_hole_vref phase 1.625 ns: delay_loop timed out; delay 23 is 7.5 steps from the sweep's centre 15.5; bit 1: Vref 31 is 10.0 steps from the sweep's centre 21.0; bit 5: Vref 29 is 9.5 steps from the sweep's centre 38.5; bit 1: 8 PRBS checker errors after training; bit 1: 8 bit errors of 952 against its PRBS7; bit 1: mission words did not come through
+- logic_table_edge_hole_vref phase 3.625 ns: delay_loop timed out; flagged bits [1], expected []; delay 23 is 7.5 steps from the sweep's centre 15.5; bit 1: Vref 12 is 9.0 steps from the sweep's centre 21.0; bit 1: mission words did not come through
+- logic_table_edge_lens_both phase 1.625 ns: delay_loop timed out; delay 18 is 2.5 steps from the sweep's centre 15.5
+- logic_table_edge_lens_both phase 3.625 ns: delay_loop timed out; delay 14 is 1.5 steps from the sweep's centre 15.5
+- logic_table_edge_lens_both_r256 phase 1.625 ns: delay_loop timed out
+- logic_table_edge_lens_both_r256 phase 3.625 ns: delay_loop timed out
+- logic_table_edge_lens_delay phase 1.625 ns: delay_loop timed out
+- logic_table_edge_lens_delay phase 3.625 ns: delay_loop timed out
+- logic_table_edge_lens_vref phase 1.625 ns: delay_loop timed out; delay 14 is 1.5 steps from the sweep's centre 15.5
+- logic_table_edge_lens_vref phase 3.625 ns: delay_loop timed out
+- logic_table_edge_narrow_both phase 1.625 ns: delay_loop timed out; delay 25 is 9.5 steps from the sweep's centre 15.5
+- logic_table_edge_narrow_both phase 3.625 ns: delay_loop timed out
+- logic_table_edge_narrow_vref phase 1.625 ns: delay_loop timed out; delay 25 is 9.5 steps from the sweep's centre 15.5
+- logic_table_edge_narrow_vref phase 3.625 ns: delay_loop timed out
+- logic_table_no_run phase 1.625 ns: the delay loop found no centre run and no flag was raised (delay 15 taken); bit 0: Vref 43 is 2.0 steps from the sweep's centre 45.0; bit 1: Vref 43 is 2.0 steps from the sweep's centre 45.0; bit 5: Vref 43 is 2.0 steps from the sweep's centre 45.0
+- logic_table_no_run phase 3.625 ns: the delay loop found no centre run and no flag was raised (delay 15 taken); bit 1: Vref 43 is 2.0 steps from the sweep's centre 45.0
+- logic_table_no_run_late phase 1.625 ns: delay 22 is 2.5 steps from the sweep's centre 24.5; eye-cut flag False, the sweep's True; bit 1: Vref 43 is 2.0 steps from the sweep's centre 45.0; bit 5: Vref 43 is 2.0 steps from the sweep's centre 45.0
+- logic_table_no_run_late phase 3.625 ns: delay 29 is 4.5 steps from the sweep's centre 24.5; eye-cut flag False, the sweep's True; bit 2: Vref 47 is 2.0 steps from the sweep's centre 45.0; bit 5: Vref 47 is 2.0 steps from the sweep's centre 45.0
+- logic_table_retrain_edge_lens phase 1.625 ns: delay_loop timed out; retrain: delay 18 then 14; retrain: bit 0: slip 13 then 12; retrain: bit 1: Vref 31 then 30; retrain: bit 1: slip 13 then 12; retrain: bit 2: slip 13 then 12; retrain: bit 3: slip 13 then 12; retrain: bit 4: slip 13 then 12; retrain: bit 5: slip 13 then 12; retrain: bit 6: Vref 31 then 32; retrain: bit 6: slip 13 then 12; retrain: bit 7: slip 13 then 12; delay 14 is 1.5 steps from the sweep's centre 15.5
+- logic_table_retrain_edge_lens phase 3.625 ns: delay_loop timed out; retrain: bit 1: Vref 30 then 31; retrain: bit 3: Vref 33 then 32; retrain: bit 5: Vref 31 then 30; delay 14 is 1.5 steps from the sweep's centre 15.5
+- logic_table_skew_drift phase 1.625 ns: no common eye raised, expected clear
+- logic_table_skew_drift phase 3.625 ns: no common eye raised, expected clear
+- logic_table_win2_off phase 1.625 ns: no common eye raised, expected clear
+- logic_table_win2_off phase 3.625 ns: no common eye raised, expected clear
+
+Every run:
+
+| Case | Phase (ns) | Delay (centre) | Vref codes | Word clocks | Latency | Flagged bits | Eye cut, no common | Centre run (start, length, m) | Failed checks |
+|---|---|---|---|---|---|---|---|---|---|
+| logic_model_retrain | 1.625 | 25 (25.5) | 31 on every bit | 2190 | 5 | none | yes, no | 20, 12, 64 | none |
+| logic_model_retrain | 3.625 | 25 (25.5) | 31 on every bit | 2195 | 5 | none | yes, no | 20, 12, 64 | none |
+| logic_offset_wide | 1.625 | 27 (27.5) | 31 on every bit | 1933 | 5 | none | no, no | 26, 3, 64 | none |
+| logic_offset_wide | 3.625 | 27 (27.5) | 31 on every bit | 1941 | 5 | none | no, no | 26, 3, 64 | none |
+| logic_out_of_range | 1.625 | 22 (22.0) | 31, 31, 31, 31, 31, 0, 31, 31 | 2805 | 5 | 5 | yes, no | 13, 19, 64 | none |
+| logic_out_of_range | 3.625 | 22 (22.0) | 31, 31, 31, 31, 31, 0, 31, 31 | 2813 | 5 | 5 | yes, no | 13, 19, 64 | none |
+| logic_skew_offset_a | 1.625 | 23 (23.5) | 31 on every bit | 2047 | 5 | none | yes, no | 16, 16, 64 | none |
+| logic_skew_offset_a | 3.625 | 23 (23.5) | 31 on every bit | 2055 | 5 | none | yes, no | 16, 16, 64 | none |
+| logic_skew_offset_b | 1.625 | 23 (23.5) | 31 on every bit | 2271 | 5 | none | yes, no | 16, 16, 64 | none |
+| logic_skew_offset_b | 3.625 | 23 (23.5) | 31 on every bit | 2055 | 5 | none | yes, no | 16, 16, 64 | none |
+| logic_table_dead | 1.625 | 15 (None) | 14, 47, 1, 12, 1, 2, 27, 58 | 1389 | None | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes | 0, 0, 0 | none |
+| logic_table_dead | 3.625 | 15 (None) | 14, 7, 54, 38, 1, 54, 27, 22 | 1389 | None | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes | 0, 0, 0 | none |
+| logic_table_dead_mix | 1.625 | 15 (15.5) | 30, 0, 0, 30, 30, 0, 47, 30 | 3834 | 5 | 1, 2, 5, 6 | no, no | 3, 26, 41 | none |
+| logic_table_dead_mix | 3.625 | 15 (15.5) | 30, 0, 0, 30, 30, 0, 47, 30 | 3810 | 6 | 1, 2, 5, 6 | no, no | 3, 26, 41 | none |
+| logic_table_dead_mix_b | 1.625 | 15 (15.5) | 0, 30, 30, 0, 47, 30, 30, 0 | 3834 | 5 | 0, 3, 4, 7 | no, no | 3, 26, 41 | none |
+| logic_table_dead_mix_b | 3.625 | 15 (15.5) | 0, 30, 30, 0, 47, 30, 30, 0 | 3810 | 6 | 0, 3, 4, 7 | no, no | 3, 26, 41 | none |
+| logic_table_edge_ends_vref_r64 | 1.625 | 19 (15.5) | 31, 32, 31, 32, 31, 31, 31, 32 | 3986 | 5 | none | no, no | 12, 16, 62 | 2 |
+| logic_table_edge_ends_vref_r64 | 3.625 | 19 (15.5) | 31, 31, 31, 32, 32, 31, 31, 31 | 3962 | 6 | none | no, no | 11, 17, 62 | 2 |
+| logic_table_edge_flat_both | 1.625 | 18 (15.5) | 31, 32, 31, 31, 32, 31, 31, 31 | 3986 | 5 | none | no, no | 18, 1, 49 | 2 |
+| logic_table_edge_flat_both | 3.625 | 23 (15.5) | 31, 32, 31, 32, 32, 31, 31, 31 | 3962 | 6 | none | no, no | 23, 2, 49 | 2 |
+| logic_table_edge_flat_both_r64 | 1.625 | 14 (15.5) | 31 on every bit | 3984 | 5 | none | no, no | 14, 1, 49 | 2 |
+| logic_table_edge_flat_both_r64 | 3.625 | 20 (15.5) | 31, 31, 31, 32, 31, 31, 31, 32 | 3958 | 6 | none | no, no | 13, 15, 48 | 2 |
+| logic_table_edge_flat_delay | 1.625 | 15 (15.5) | 31 on every bit | 3056 | 5 | none | no, no | 4, 24, 48 | none |
+| logic_table_edge_flat_delay | 3.625 | 15 (15.5) | 31 on every bit | 3032 | 6 | none | no, no | 4, 24, 48 | none |
+| logic_table_edge_flat_vref | 1.625 | 18 (15.5) | 31, 32, 31, 31, 32, 31, 31, 31 | 3986 | 5 | none | no, no | 18, 1, 49 | 2 |
+| logic_table_edge_flat_vref | 3.625 | 23 (15.5) | 31, 32, 31, 32, 32, 31, 31, 31 | 3962 | 6 | none | no, no | 23, 2, 49 | 2 |
+| logic_table_edge_gap_both | 1.625 | 18 (15.5) | 31, 30, 35, 31, 31, 31, 31, 30 | 3986 | 5 | none | no, no | 18, 2, 13 | 3 |
+| logic_table_edge_gap_both | 3.625 | 25 (15.5) | 31, 31, 34, 31, 31, 31, 31, 31 | 3962 | 6 | none | no, no | 25, 2, 13 | 3 |
+| logic_table_edge_gap_delay | 1.625 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 3067 | 5 | none | no, no | 4, 24, 11 | none |
+| logic_table_edge_gap_delay | 3.625 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 3043 | 6 | none | no, no | 4, 24, 11 | none |
+| logic_table_edge_gap_vref | 1.625 | 18 (15.5) | 31, 30, 35, 31, 31, 31, 31, 30 | 3986 | 5 | none | no, no | 18, 2, 13 | 3 |
+| logic_table_edge_gap_vref | 3.625 | 25 (15.5) | 31, 31, 34, 31, 31, 31, 31, 31 | 3962 | 6 | none | no, no | 25, 2, 13 | 3 |
+| logic_table_edge_hole_both | 1.625 | 23 (15.5) | 31, 31, 31, 31, 31, 29, 31, 31 | 3986 | None | none | no, no | 23, 1, 40 | 7 |
+| logic_table_edge_hole_both | 3.625 | 23 (15.5) | 30, 12, 31, 31, 31, 39, 31, 31 | 3962 | 6 | 1 | no, no | 23, 1, 41 | 5 |
+| logic_table_edge_hole_delay | 1.625 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 3080 | 5 | none | no, no | 4, 24, 19 | none |
+| logic_table_edge_hole_delay | 3.625 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 3056 | 6 | none | no, no | 4, 24, 19 | none |
+| logic_table_edge_hole_vref | 1.625 | 23 (15.5) | 31, 31, 31, 31, 31, 29, 31, 31 | 3986 | None | none | no, no | 23, 1, 40 | 7 |
+| logic_table_edge_hole_vref | 3.625 | 23 (15.5) | 30, 12, 31, 31, 31, 39, 31, 31 | 3962 | 6 | 1 | no, no | 23, 1, 41 | 5 |
+| logic_table_edge_lens_both | 1.625 | 18 (15.5) | 30, 31, 32, 33, 30, 31, 31, 33 | 3986 | 5 | none | no, no | 18, 1, 48 | 2 |
+| logic_table_edge_lens_both | 3.625 | 14 (15.5) | 30, 30, 32, 33, 30, 31, 32, 33 | 3960 | 6 | none | no, no | 14, 1, 48 | 2 |
+| logic_table_edge_lens_both_r256 | 1.625 | 16 (15.5) | 29, 32, 32, 33, 29, 31, 32, 32 | 3986 | 5 | none | no, no | 16, 2, 49 | 1 |
+| logic_table_edge_lens_both_r256 | 3.625 | 16 (15.5) | 29, 31, 31, 33, 29, 31, 32, 33 | 3958 | 6 | none | no, no | 16, 2, 49 | 1 |
+| logic_table_edge_lens_delay | 1.625 | 16 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3982 | 5 | none | no, no | 13, 7, 47 | 1 |
+| logic_table_edge_lens_delay | 3.625 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3960 | 6 | none | no, no | 13, 6, 47 | 1 |
+| logic_table_edge_lens_vref | 1.625 | 14 (15.5) | 29, 30, 31, 33, 29, 31, 32, 32 | 3980 | 5 | none | no, no | 14, 1, 48 | 2 |
+| logic_table_edge_lens_vref | 3.625 | 15 (15.5) | 30, 31, 31, 33, 29, 31, 31, 33 | 3960 | 6 | none | no, no | 13, 6, 47 | 1 |
+| logic_table_edge_narrow_both | 1.625 | 25 (15.5) | 2, 11, 23, 32, 42, 48, 55, 61 | 3986 | 5 | none | no, no | 25, 1, 6 | 2 |
+| logic_table_edge_narrow_both | 3.625 | 16 (15.5) | 2, 11, 22, 33, 42, 48, 55, 60 | 3962 | 6 | none | no, no | 16, 1, 6 | 1 |
+| logic_table_edge_narrow_delay | 1.625 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2924 | 5 | none | no, no | 6, 20, 4 | none |
+| logic_table_edge_narrow_delay | 3.625 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2900 | 6 | none | no, no | 6, 20, 4 | none |
+| logic_table_edge_narrow_vref | 1.625 | 25 (15.5) | 2, 11, 23, 32, 42, 48, 55, 61 | 3986 | 5 | none | no, no | 25, 1, 6 | 2 |
+| logic_table_edge_narrow_vref | 3.625 | 16 (15.5) | 2, 11, 22, 33, 42, 48, 55, 60 | 3962 | 6 | none | no, no | 16, 1, 6 | 1 |
+| logic_table_eye_end | 1.625 | 28 (28.0) | 30, 31, 32, 33, 34, 35, 36, 37 | 2593 | 5 | none | no, no | 28, 1, 45 | none |
+| logic_table_eye_end | 3.625 | 28 (28.0) | 30, 31, 32, 33, 34, 35, 36, 37 | 2569 | 6 | none | no, no | 28, 1, 45 | none |
+| logic_table_eye_middle | 1.625 | 15 (15.5) | 35, 34, 33, 32, 31, 30, 29, 28 | 2486 | 5 | none | no, no | 15, 2, 43 | none |
+| logic_table_eye_middle | 3.625 | 15 (15.5) | 35, 34, 33, 32, 31, 30, 29, 28 | 2463 | 6 | none | no, no | 15, 2, 43 | none |
+| logic_table_eye_start | 1.625 | 3 (3.0) | 29, 30, 31, 32, 33, 34, 35, 36 | 2414 | 5 | none | no, no | 3, 1, 45 | none |
+| logic_table_eye_start | 3.625 | 3 (3.0) | 29, 30, 31, 32, 33, 34, 35, 36 | 2390 | 6 | none | no, no | 3, 1, 45 | none |
+| logic_table_flat24 | 1.625 | 15 (15.5) | 31 on every bit | 3056 | 5 | none | no, no | 4, 24, 48 | none |
+| logic_table_flat24 | 3.625 | 15 (15.5) | 31 on every bit | 3032 | 6 | none | no, no | 4, 24, 48 | none |
+| logic_table_gap | 1.625 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 3067 | 5 | none | no, no | 4, 24, 11 | none |
+| logic_table_gap | 3.625 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 3043 | 6 | none | no, no | 4, 24, 11 | none |
+| logic_table_hole | 1.625 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 3080 | 5 | none | no, no | 4, 24, 19 | none |
+| logic_table_hole | 3.625 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 3056 | 6 | none | no, no | 4, 24, 19 | none |
+| logic_table_lens24 | 1.625 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3958 | 5 | none | no, no | 13, 6, 47 | none |
+| logic_table_lens24 | 3.625 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3933 | 6 | none | no, no | 13, 6, 47 | none |
+| logic_table_narrow | 1.625 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2924 | 5 | none | no, no | 6, 20, 4 | none |
+| logic_table_narrow | 3.625 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2900 | 6 | none | no, no | 6, 20, 4 | none |
+| logic_table_no_run | 1.625 | 15 (15.5) | 43, 43, 45, 44, 45, 43, 45, 46 | 1655 | 5 | none | no, no | 0, 0, 0 | 4 |
+| logic_table_no_run | 3.625 | 15 (15.5) | 44, 43, 46, 45, 44, 45, 45, 45 | 1854 | 6 | none | no, no | 0, 0, 0 | 2 |
+| logic_table_no_run_late | 1.625 | 22 (24.5) | 46, 43, 45, 45, 46, 43, 44, 45 | 2077 | 5 | none | no, no | 22, 2, 1 | 4 |
+| logic_table_no_run_late | 3.625 | 29 (24.5) | 45, 46, 47, 45, 45, 47, 44, 45 | 2061 | 6 | none | no, no | 29, 1, 1 | 4 |
+| logic_table_one_dead | 1.625 | 15 (15.5) | 30, 30, 30, 4, 30, 30, 30, 30 | 3834 | 5 | 3 | no, no | 3, 26, 41 | none |
+| logic_table_one_dead | 3.625 | 15 (15.5) | 30, 30, 30, 4, 30, 30, 30, 30 | 3810 | 6 | 3 | no, no | 3, 26, 41 | none |
+| logic_table_retrain_edge_lens | 1.625 | 14 (15.5) | 30, 30, 32, 33, 30, 31, 32, 33 | 3984 | 5 | none | no, no | 14, 1, 48 | 13 |
+| logic_table_retrain_edge_lens | 3.625 | 14 (15.5) | 30, 31, 32, 32, 30, 30, 32, 33 | 3960 | 6 | none | no, no | 14, 1, 48 | 5 |
+| logic_table_retrain_flat | 1.625 | 15 (15.5) | 31 on every bit | 3056 | 5 | none | no, no | 4, 24, 48 | none |
+| logic_table_retrain_flat | 3.625 | 15 (15.5) | 31 on every bit | 3032 | 6 | none | no, no | 4, 24, 48 | none |
+| logic_table_skew_common | 1.625 | 13 (13.5) | 31, 32, 33, 34, 35, 36, 37, 38 | 2428 | 5 | none | no, no | 7, 14, 35 | none |
+| logic_table_skew_common | 3.625 | 13 (13.5) | 31, 32, 33, 34, 35, 36, 37, 38 | 2404 | 6 | none | no, no | 7, 14, 35 | none |
+| logic_table_skew_drift | 1.625 | 15 (15.5) | 27, 28, 29, 30, 31, 32, 33, 34 | 1429 | 5 | none | no, yes | 0, 0, 0 | 1 |
+| logic_table_skew_drift | 3.625 | 15 (15.5) | 27, 28, 29, 30, 31, 32, 33, 34 | 1405 | 6 | none | no, yes | 0, 0, 0 | 1 |
+| logic_table_skew_one_out | 1.625 | 15 (15.5) | 31, 31, 31, 31, 31, 31, 31, 55 | 1020 | 5 | 7 | no, yes | 0, 0, 0 | none |
+| logic_table_skew_one_out | 3.625 | 15 (15.5) | 31, 31, 31, 31, 31, 31, 31, 55 | 996 | 6 | 7 | no, yes | 0, 0, 0 | none |
+| logic_table_skew_split | 1.625 | 15 (15.5) | 40, 49, 41, 30, 25, 3, 12, 25 | 978 | None | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes | 0, 0, 0 | none |
+| logic_table_skew_split | 3.625 | 15 (15.5) | 40, 11, 41, 22, 32, 3, 58, 25 | 978 | None | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes | 0, 0, 0 | none |
+| logic_table_stuck | 1.625 | 15 (None) | 0 on every bit | 1389 | None | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes | 0, 0, 0 | none |
+| logic_table_stuck | 3.625 | 15 (None) | 0 on every bit | 1389 | None | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes | 0, 0, 0 | none |
+| logic_table_vref_high | 1.625 | 15 (15.5) | 47, 48, 49, 47, 48, 49, 47, 48 | 2960 | 5 | none | no, no | 4, 24, 20 | none |
+| logic_table_vref_high | 3.625 | 15 (15.5) | 47, 48, 49, 47, 48, 49, 47, 48 | 2936 | 6 | none | no, no | 4, 24, 20 | none |
+| logic_table_vref_low | 1.625 | 15 (15.5) | 11, 12, 13, 11, 12, 13, 11, 12 | 3041 | 5 | none | no, no | 4, 24, 21 | none |
+| logic_table_vref_low | 3.625 | 15 (15.5) | 11, 12, 13, 11, 12, 13, 11, 12 | 3017 | 6 | none | no, no | 4, 24, 21 | none |
+| logic_table_vref_mid | 1.625 | 15 (15.5) | 32, 32, 32, 33, 33, 33, 35, 35 | 2857 | 5 | none | no, no | 5, 22, 17 | none |
+| logic_table_vref_mid | 3.625 | 15 (15.5) | 32, 32, 32, 33, 33, 33, 35, 35 | 2833 | 6 | none | no, no | 5, 22, 17 | none |
+| logic_table_win2 | 1.625 | 15 (15.5) | 1, 11, 17, 27, 33, 43, 49, 59 | 3102 | 5 | none | no, no | 4, 24, 2 | none |
+| logic_table_win2 | 3.625 | 15 (15.5) | 1, 11, 17, 27, 33, 43, 49, 59 | 3078 | 6 | none | no, no | 4, 24, 2 | none |
+| logic_table_win2_off | 1.625 | 15 (15.5) | 1, 9, 17, 25, 33, 41, 49, 57 | 1415 | 5 | none | no, yes | 0, 0, 0 | 1 |
+| logic_table_win2_off | 3.625 | 15 (15.5) | 1, 9, 17, 25, 33, 41, 49, 57 | 1391 | 6 | none | no, yes | 0, 0, 0 | 1 |
+| logic_table_win3 | 1.625 | 15 (15.5) | 6, 12, 22, 28, 38, 44, 54, 60 | 3128 | 5 | none | no, no | 4, 24, 3 | none |
+| logic_table_win3 | 3.625 | 15 (15.5) | 6, 12, 22, 28, 38, 44, 54, 60 | 3104 | 6 | none | no, no | 4, 24, 3 | none |
+
+### Before the phases
 
 One run of `python3 -m celsi.logic_bench` (the bench `logic`'s command) on the logic of commit
 fbd4a2b (logic on the model and on window tables: Icarus 13 through cocotb 2.1; model cases on
