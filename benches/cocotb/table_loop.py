@@ -154,11 +154,11 @@ def _near(passes, band, axis):
     out = passes.copy()
     n = passes.shape[axis]
     for shift in range(1, min(band, n - 1) + 1):
-        lead = [slice(None)] * passes.ndim
-        lag = [slice(None)] * passes.ndim
-        lead[axis], lag[axis] = slice(shift, None), slice(None, -shift)
-        out[tuple(lead)] |= passes[tuple(lag)]
-        out[tuple(lag)] |= passes[tuple(lead)]
+        ahead = [slice(None)] * passes.ndim
+        behind = [slice(None)] * passes.ndim
+        ahead[axis], behind[axis] = slice(shift, None), slice(None, -shift)
+        out[tuple(ahead)] |= passes[tuple(behind)]
+        out[tuple(behind)] |= passes[tuple(ahead)]
     return out
 
 
