@@ -87,9 +87,9 @@ module celsi_train #(
     parameter int          S_V7        = 9,     // of up to 7 codes
     parameter int          S_V15       = 12,    // of up to 15 codes
     parameter int          S_VFULL     = 16,    // of more
-    parameter int          WALK_MAX    = 4,     // points of one side's confirmation walk
+    parameter int          WALK_MAX    = 8,     // points of one side's confirmation walk
     parameter int          T_DELAY     = 3150,  // word clock of the training by which phases 1..5 end
-    parameter int          T_VREF      = 3900,  // word clock by which phase 7's walks end
+    parameter int          T_VREF      = 3860,  // word clock by which phase 7's walks end
     parameter int          ALIGN_LIMIT = 40,    // word clocks of the word alignment
     parameter logic [15:0] ALIGN_WORD  = 16'h00FF
 ) (
@@ -168,8 +168,10 @@ module celsi_train #(
 
     // ---- the bits' state ----------------------------------------------------------------------
     // Two rings of four entries (ring u holds bits 4u .. 4u + 3, bit 4u + j at place 4u + j between
-    // operations); during an operation each turns one place a word clock through its unit. The flags,
-    // the map's results and the codes stay in place, indexed by bit.
+    // operations); during an operation each turns one place a word clock through its unit, the bits'
+    // flags (found .. hasc, and the result the operation takes, u_fail) with their entries, so that a
+    // unit reads its bit at a fixed place. The map's results (written as they come, by bit) and the
+    // codes on the pins stay in place.
     logic [6:0] e_ra [8], e_rb [8], e_rc [8], e_rd [8];
     logic [5:0] e_lo [8], e_hi [8], e_pl [8], e_ph [8], e_lo2 [8], e_hi2 [8], e_wm [8], e_nc [8];
     logic [2:0] e_dl [8], e_dh [8];
@@ -203,6 +205,8 @@ module celsi_train #(
     logic [1:0] u_mk;
     logic [7:0] u_fail;                      // the result that the operation takes
     logic [6:0] red_min;                     // the smallest window of the found bits (127: none)
+    logic [6:0] red_max;                     // the widest (0: none)
+    logic [4:0] j_settle;                    // the map's settling where the DAC crosses the windows
     logic       red_any, red_mid, red_keep;  // a bit has a code / probes a middle / is kept
     logic [4:0] red_lo, red_hi;              // the sweep's common range
     logic       nc_any, nc_mid;              // red_any, red_mid of the last operation that set codes
@@ -221,9 +225,9 @@ module celsi_train #(
             localparam int H = 4 * gu;       // the ring's head
             train_unit u_unit (
                 .op(u_busy ? u_op : OP_NOP), .v(u_v), .side(u_side), .sel2(u_sel2), .last(u_last),
-                .mk(u_mk), .pass(!u_fail[ub[gu]]), .mres(mres[ub[gu]]),
-                .found_i(found[ub[gu]]), .closed_i(closed[ub[gu]]), .todo_i(todo[ub[gu]]),
-                .act2_i(act2[ub[gu]]), .ok_i(ok[ub[gu]]),
+                .mk(u_mk), .pass(!u_fail[H]), .mres(mres[ub[gu]]),
+                .found_i(found[H]), .closed_i(closed[H]), .todo_i(todo[H]),
+                .act2_i(act2[H]), .ok_i(ok[H]),
                 .found_o(uf_o[gu]), .closed_o(ucl_o[gu]), .todo_o(utd_o[gu]), .act2_o(ua2_o[gu]),
                 .ok_o(uok_o[gu]), .has_o(uhas_o[gu]), .mid_o(umid_o[gu]),
                 .ra_i(e_ra[H]), .rb_i(e_rb[H]), .rc_i(e_rc[H]), .rd_i(e_rd[H]),
@@ -241,7 +245,7 @@ module celsi_train #(
     typedef enum logic [5:0] {
         M_IDLE, M_ACQ, M_ACQ_LIST, M_VET, M_SW, M_SW_END, M_SW_DEC, M_SC, M_SC_END, M_UWAIT,
         M_CF_INIT, M_CF_ISS, M_CF_WAIT, M_CF_NEXT, M_PICK_S, M_WIDTH, M_WIDTH_DEC, M_MAP_SET,
-        M_MAP_ISS, M_MAP_WLO, M_MAP_WLO2, M_MAP_WHI, M_MAP_DEC, M_LEG_END, M_CENTRE, M_FALLBACK,
+        M_MAP_ISS, M_MAP_WLO, M_MAP_WLO2, M_MAP_WHI, M_MAP_CMP, M_MAP_DEC, M_LEG_END, M_CENTRE, M_FALLBACK,
         M_PICK, M_PICK_C, M_PICK_B, M_PICK_S2, M_CHK, M_CHK_WAIT, M_AL_WAIT, M_AL, M_AL_CHK, M_DONE
     } mstate_t;
     mstate_t ms, ms_ret;
@@ -249,6 +253,8 @@ module celsi_train #(
     logic [15:0] wc;                 // word clocks since start
     logic [5:0]  a_k;                // acquisition: list index of the next point
     logic [1:0]  a_g;                // its grid step (0..3); the vetting's grid index
+    logic [5:0]  a_k_v;              // a_k and a_g where acquisition stopped for the vetting
+    logic [1:0]  a_g_v;
     logic [5:0]  a_end;              // the index where the current list ends
     logic        a_first;            // the phase's first point (full settling)
     logic [3:0]  n_out;              // points taken by the engine whose results have not come
@@ -257,7 +263,7 @@ module celsi_train #(
     logic        cf_side, cf_sel2;   // the walk: side (1 the high edge), the second run
     logic        cf_final;           // the walk of phase 7 (else of phase 4)
     logic        cf_first;           // the side's first point (full settling)
-    logic [2:0]  cf_n;               // points of this side's walk
+    logic [3:0]  cf_n;               // points of this side's walk
     logic [1:0]  cf_len;
     logic [4:0]  d_s, d_cur, r_a, r_b, r_diff;
     logic        leg_dn;             // the map's second leg (downwards)
@@ -268,6 +274,7 @@ module celsi_train #(
     logic        lo_pend;            // d_cur's low edge is still to update
     logic        m_last;             // d_cur is the leg's last code (the trim's end)
     logic [6:0]  m_c;                // the start window's width: the map's threshold
+    logic        m_below;            // the width at the delay code decided is under m_c
     logic [4:0]  fb_delay;           // the fallback delay
     logic [3:0]  al_try [8];
     logic [7:0]  al_ok, al_fail;
@@ -292,7 +299,7 @@ module celsi_train #(
     assign flag_end = ~ok | (ok & ~al_ok);
 
     // the reductions, in two stages: the entry a ring wrote a clock before (at its tail), with its
-    // bit's flags, gives its window's width and the sweep's run (registered: w_*), and those the byte's
+    // flags, gives its window's width and the sweep's run (registered: w_*), and those the byte's
     // smallest and common range a clock later (one carry chain a clock)
     logic [6:0] w_c [2];
     logic       w_keep [2];
@@ -308,12 +315,11 @@ module celsi_train #(
         end else begin
             r2_v <= r_v; r2_k <= r_k;
             for (int g = 0; g < 2; g++) begin
-                logic [2:0] b;
-                b = {1'(g), r_k};
-                w_c[g]    <= !found[b] ? 7'h7F : closed[b] ? 7'd0 : 7'(e_hi[4*g + 3]) - 7'(e_lo[4*g + 3]) + 7'd1;
-                w_keep[g] <= found[b];
+                w_c[g]    <= !found[4*g + 3] ? 7'h7F : closed[4*g + 3] ? 7'd0 :
+                             7'(e_hi[4*g + 3]) - 7'(e_lo[4*g + 3]) + 7'd1;
+                w_keep[g] <= found[4*g + 3];
                 w_lo[g]   <= 5'(e_rc[4*g + 3]);
-                w_hi[g]   <= 5'(e_rc[4*g + 3] + e_rd[4*g + 3] - 7'd1);
+                w_hi[g]   <= 5'(e_rc[4*g + 3] + (e_rd[4*g + 3] << 1) - 7'd2);   // samples two codes apart
             end
         end
     end
@@ -322,7 +328,7 @@ module celsi_train #(
     // clocks (M_UWAIT), the reductions two clocks after each; ms_ret follows the last reduction
     task automatic uop(input logic [3:0] op, input mstate_t ret);
         u_op <= op; u_busy <= 1'b1; u_k <= 2'd0;
-        red_min <= 7'h7F; red_any <= 1'b0; red_mid <= 1'b0; red_keep <= 1'b0;
+        red_min <= 7'h7F; red_max <= 7'd0; red_any <= 1'b0; red_mid <= 1'b0; red_keep <= 1'b0;
         red_lo <= 5'd0; red_hi <= 5'd31;
         ms <= M_UWAIT; ms_ret <= ret;
     endtask
@@ -336,8 +342,8 @@ module celsi_train #(
             go <= 1'b0; go_len <= LEN1; go_settle <= 5'd0; go_watch <= 8'd0; go_tag <= 8'd0; abort <= 1'b0;
             u_busy <= 1'b0; u_k <= 2'd0; r_v <= 1'b0; r_k <= 2'd0; u_op <= OP_NOP; u_v <= 6'd0;
             u_side <= 1'b0; u_sel2 <= 1'b0; u_last <= 1'b0; u_mk <= 2'd0; u_fail <= 8'd0;
-            red_min <= 7'h7F; red_any <= 1'b0; red_mid <= 1'b0; red_keep <= 1'b0; red_lo <= 5'd0;
-            red_hi <= 5'd31; nc_any <= 1'b0; nc_mid <= 1'b0;
+            red_min <= 7'h7F; red_max <= 7'd0; red_any <= 1'b0; red_mid <= 1'b0; red_keep <= 1'b0;
+            red_lo <= 5'd0; red_hi <= 5'd31; nc_any <= 1'b0; nc_mid <= 1'b0; j_settle <= 5'(S_VFULL);
             found <= 8'd0; closed <= 8'hFF; todo <= 8'd0; act2 <= 8'd0; ok <= 8'd0; hasc <= 8'd0;
             for (int i = 0; i < 8; i++) begin
                 e_ra[i] <= 7'd0; e_rb[i] <= 7'd0; e_rc[i] <= 7'd0; e_rd[i] <= 7'd0;
@@ -347,10 +353,11 @@ module celsi_train #(
                 al_try[i] <= 4'd0;
             end
             a_k <= 6'd0; a_g <= 2'd0; a_end <= 6'd9; a_first <= 1'b0; n_out <= 4'd0; p_k <= 7'd0;
+            a_k_v <= 6'd0; a_g_v <= 2'd0;
             sc_fin <= 1'b0; cf_side <= 1'b0; cf_sel2 <= 1'b0; cf_final <= 1'b0; cf_first <= 1'b0;
-            cf_n <= 3'd0; cf_len <= LEN32; d_s <= 5'd0; d_cur <= 5'd0; r_a <= 5'd0; r_b <= 5'd0; r_diff <= 5'd0;
+            cf_n <= 4'd0; cf_len <= LEN32; d_s <= 5'd0; d_cur <= 5'd0; r_a <= 5'd0; r_b <= 5'd0; r_diff <= 5'd0;
             leg_dn <= 1'b0; map_on <= 1'b0; m_k <= 2'd0; lo_got <= 2'd0; hi_got <= 2'd0;
-            pend_hi <= 1'b0; lo_pend <= 1'b0; m_last <= 1'b0; m_c <= 7'd0; fb_delay <= 5'd15;
+            pend_hi <= 1'b0; lo_pend <= 1'b0; m_last <= 1'b0; m_c <= 7'd0; m_below <= 1'b0; fb_delay <= 5'd15;
             al_ok <= 8'd0; al_fail <= 8'd0; al_phase <= 1'b0; wait_cnt <= 6'd0; loop_cnt <= 12'd0;
         end else begin
             go <= 1'b0; abort <= 1'b0; load <= 1'b0;
@@ -384,10 +391,16 @@ module celsi_train #(
                     e_pl[4*g + 3] <= upl_o[g]; e_ph[4*g + 3] <= uph_o[g]; e_lo2[4*g + 3] <= ulo2_o[g];
                     e_hi2[4*g + 3] <= uhi2_o[g]; e_wm[4*g + 3] <= uwm_o[g]; e_nc[4*g + 3] <= unc_o[g];
                     e_dl[4*g + 3] <= udl_o[g]; e_dh[4*g + 3] <= udh_o[g]; e_wst[4*g + 3] <= uws_o[g];
-                    found[ub[g]] <= uf_o[g]; closed[ub[g]] <= ucl_o[g]; todo[ub[g]] <= utd_o[g];
-                    act2[ub[g]] <= ua2_o[g]; ok[ub[g]] <= uok_o[g];
-                    if (u_op == OP_MAP_SET || u_op == OP_CONF_INIT || u_op == OP_CONF_STEP ||
-                        u_op == OP_PICK_B) hasc[ub[g]] <= uhas_o[g];
+                    for (int j = 0; j < 3; j++) begin
+                        found[4*g + j] <= found[4*g + j + 1]; closed[4*g + j] <= closed[4*g + j + 1];
+                        todo[4*g + j] <= todo[4*g + j + 1]; act2[4*g + j] <= act2[4*g + j + 1];
+                        ok[4*g + j] <= ok[4*g + j + 1]; hasc[4*g + j] <= hasc[4*g + j + 1];
+                        u_fail[4*g + j] <= u_fail[4*g + j + 1];
+                    end
+                    found[4*g + 3] <= uf_o[g]; closed[4*g + 3] <= ucl_o[g]; todo[4*g + 3] <= utd_o[g];
+                    act2[4*g + 3] <= ua2_o[g]; ok[4*g + 3] <= uok_o[g]; u_fail[4*g + 3] <= u_fail[4*g];
+                    hasc[4*g + 3] <= (u_op == OP_MAP_SET || u_op == OP_CONF_INIT || u_op == OP_CONF_STEP ||
+                                      u_op == OP_PICK_B) ? uhas_o[g] : hasc[4*g];
                 end
                 red_any <= red_any | uhas_o[0] | uhas_o[1];
                 red_mid <= red_mid | umid_o[0] | umid_o[1];
@@ -395,15 +408,16 @@ module celsi_train #(
                 if (u_k == 2'd3) u_busy <= 1'b0;
             end
             if (r2_v) begin
-                logic [6:0] mn;
+                logic [6:0] mn, mx;
                 logic [4:0] rl, rh;
-                mn = red_min; rl = red_lo; rh = red_hi;
+                mn = red_min; mx = red_max; rl = red_lo; rh = red_hi;
                 for (int g = 0; g < 2; g++) begin
                     if (w_c[g] < mn) mn = w_c[g];
+                    if (w_c[g] != 7'h7F && w_c[g] > mx) mx = w_c[g];
                     if (w_keep[g] && w_lo[g] > rl) rl = w_lo[g];
                     if (w_keep[g] && w_hi[g] < rh) rh = w_hi[g];
                 end
-                red_min <= mn; red_lo <= rl; red_hi <= rh;
+                red_min <= mn; red_max <= mx; red_lo <= rl; red_hi <= rh;
                 red_keep <= red_keep | w_keep[0] | w_keep[1];
                 // what the next point needs of an operation that set codes, kept for it while other
                 // operations run before it is made
@@ -464,8 +478,10 @@ module celsi_train #(
                     end
                     if (delay_over) begin
                         abort <= 1'b1; to_delay <= 1'b1; ms <= M_FALLBACK;
-                    end else if (a_k == a_end || fnow == 8'hFF) begin
-                        // the list is done (or every bit found): its last results, then the decision
+                    end else if (a_k == a_end || fnow == 8'hFF || (a_end == 6'd33 && found != 8'd0 && a_g == 2'd0)) begin
+                        // the list is done (or every bit found; in the last list, a code's four points
+                        // after a find, the other bits left to the start scan): its last results, then
+                        // the decision
                         if (!go && (n_out == 4'd0 || (n_out == 4'd1 && res_v))) ms <= M_ACQ_LIST;
                     end else if (can_go && !go) begin
                         go <= 1'b1; go_len <= LEN1; go_watch <= 8'd0; go_tag <= {a_k, g};
@@ -478,14 +494,18 @@ module celsi_train #(
                     end
                 end
                 M_ACQ_LIST: begin
-                    // the next list while no bit has passed; no bit after the last list: the fallback
-                    if (found == 8'd0 && a_end != 6'd33) begin
+                    // while no bit has passed (or every find failed its vetting): the rest of the list,
+                    // else the next list; no bit after the last list: the fallback
+                    if (found == 8'd0 && a_k < a_end) begin
+                        ms <= M_ACQ;
+                    end else if (found == 8'd0 && a_end != 6'd33) begin
                         a_end <= (a_end == 6'd9) ? 6'd17 : 6'd33;
                         ms <= M_ACQ;
                     end else if (found == 8'd0) begin
                         no_common <= 1'b1;
                         ms <= M_FALLBACK;
                     end else begin
+                        a_k_v <= a_k; a_g_v <= a_g;
                         a_g <= 2'd0; a_first <= 1'b1;
                         ms <= M_VET;
                     end
@@ -510,10 +530,17 @@ module celsi_train #(
                             if (a_g == 2'd3) a_g <= 2'd0; else a_g <= a_g + 2'd1;
                         end
                     end else if (!go && (n_out == 4'd0 || (n_out == 4'd1 && res_v))) begin
-                        // the sweep: its records cleared, from delay code 0
-                        for (int i = 0; i < 8; i++) begin e_rb[i] <= 7'd0; e_rd[i] <= 7'd0; end
-                        p_k <= 7'd0; a_first <= 1'b1;
-                        ms <= M_SW;
+                        if ((found & ~(res_v ? (vet_sel[res_tag[1:0]] & res_fail) : 8'd0)) == 8'd0) begin
+                            // every find was a misread: acquisition goes on from the next code
+                            a_first <= 1'b1;
+                            a_k <= a_k_v + ((a_g_v != 2'd0) ? 6'd1 : 6'd0); a_g <= 2'd0;
+                            ms <= M_ACQ_LIST;
+                        end else begin
+                            // the sweep: its records cleared, from delay code 0
+                            for (int i = 0; i < 8; i++) begin e_rb[i] <= 7'd0; e_rd[i] <= 7'd0; end
+                            p_k <= 7'd0; a_first <= 1'b1;
+                            ms <= M_SW;
+                        end
                     end
                 end
 
@@ -523,14 +550,15 @@ module celsi_train #(
                         abort <= 1'b1; to_delay <= 1'b1; ms <= M_FALLBACK;
                     end else if (found == 8'd0) begin
                         no_common <= 1'b1; ms <= M_FALLBACK;
-                    end else if (p_k != 7'd32) begin
+                    end else if (p_k < 7'd32) begin
+                        // every other delay code: the common range to two codes, its middle the start
                         if (can_go && !go) begin
                             go <= 1'b1; go_len <= LEN1; go_watch <= 8'd0; go_tag <= {3'd0, p_k[4:0]};
                             delay <= p_k[4:0];
                             if (a_first) for (int i = 0; i < 8; i++) if (found[i]) vref_r[i] <= acq[i];
                             go_settle <= a_first ? 5'(S_VFULL) : 5'(S_DLY);
                             a_first <= 1'b0;
-                            p_k <= p_k + 7'd1;
+                            p_k <= p_k + 7'd2;
                         end
                     end else if (!go && n_out == 4'd0 && !res_v && !u_busy && !r_v && !r2_v) begin
                         ms <= M_SW_END;
@@ -584,22 +612,25 @@ module celsi_train #(
                 // ---- confirmation walks (phases 4 and 7) -----------------------------------------------
                 M_CF_INIT: begin
                     u_side <= cf_side; u_sel2 <= cf_sel2;
-                    cf_n <= 3'd0; cf_first <= 1'b1;
+                    cf_n <= 4'd0; cf_first <= 1'b1;
                     uop(OP_CONF_INIT, M_CF_ISS);
                 end
                 M_CF_ISS: begin
                     if (cf_final ? vref_over : delay_over) begin
                         if (cf_final) to_vref <= 1'b1; else to_delay <= 1'b1;
                         ms <= M_CF_NEXT;
-                    end else if (!nc_any || cf_n == 3'(WALK_MAX)) begin
+                    end else if (!nc_any || cf_n == 4'(WALK_MAX)) begin
                         ms <= M_CF_NEXT;
                     end else if (can_go && !go) begin
-                        go <= 1'b1; go_len <= cf_len; go_watch <= todo; go_tag <= {7'd0, cf_side};
+                        // the side's first point at the walk's long count (the start's 1024 bits: the
+                        // map's threshold), the rest at 512 (a fail decides with any count, and a bisection
+                        // passes inside the window)
+                        go <= 1'b1; go_len <= cf_first ? cf_len : LEN32; go_watch <= todo; go_tag <= {7'd0, cf_side};
                         delay <= d_cur;
                         for (int i = 0; i < 8; i++) if (hasc[i]) vref_r[i] <= e_nc[i];
                         go_settle <= (cf_first || nc_mid) ? 5'(S_VFULL) : 5'(S_V1);
                         cf_first <= 1'b0;
-                        cf_n <= cf_n + 3'd1;
+                        cf_n <= cf_n + 4'd1;
                         ms <= M_CF_WAIT;
                     end
                 end
@@ -635,6 +666,11 @@ module celsi_train #(
                 M_WIDTH_DEC: begin
                     m_c <= red_min;
                     best_m <= red_min;
+                    // the DAC's change where it crosses a window (the point above the high edge after
+                    // the one below the low edge, and the next code's low edge after the high edge): the
+                    // widest window and both edges' predicted moves (three codes each) and the code
+                    // beyond, bounded by the widest + 8
+                    j_settle <= settle_of((red_max > 7'd55) ? 6'd63 : 6'(red_max + 7'd8), 1'b1);
                     if (red_min == 7'd0 || red_min == 7'h7F) begin
                         no_common <= 1'b1; fb_delay <= d_s;
                         ms <= M_FALLBACK;
@@ -655,10 +691,11 @@ module celsi_train #(
                 // high edge's first point, the DAC's longest settling, or after the last), the high edge
                 // during the next delay code's first point, and then the decision for d: so the points
                 // follow each other without a pause, and a leg that ends at d drops the next code's first
-                // point. Settling: the DAC crosses the window before the first and third (S_VFULL), one
-                // code before the second and fourth (S_V1).
+                // point. Settling: the DAC crosses the windows before the first and third (j_settle, from
+                // the widest window), one code before the second and fourth (S_V1).
                 M_MAP_SET: begin
                     u_mk <= map_mk(m_k);
+                    u_sel2 <= (lo_got != 2'd0);      // the low edge's first result (its pass) is in
                     if (m_k == 2'd3) uop(OP_MAP_SET, M_MAP_WLO); else uop(OP_MAP_SET, M_MAP_ISS);
                 end
                 M_MAP_ISS: begin
@@ -678,7 +715,8 @@ module celsi_train #(
                         go <= 1'b1; go_len <= LEN1; go_watch <= 8'd0; go_tag <= {6'd0, u_mk};
                         delay <= d_cur;
                         for (int i = 0; i < 8; i++) if (hasc[i]) vref_r[i] <= e_nc[i];
-                        go_settle <= m_k[0] ? 5'(S_V1) : 5'(S_VFULL);
+                        // (the fourth: the middle for a bit whose low edge failed, a long change)
+                        go_settle <= (m_k == 2'd3 && nc_mid) ? j_settle : m_k[0] ? 5'(S_V1) : j_settle;
                         map_on <= 1'b1;
                         case (m_k)
                             2'd0: begin
@@ -733,15 +771,22 @@ module celsi_train #(
                     end else if (hi_got == 2'd2 || (hi_got == 2'd1 && res_v && map_on && res_tag[1])) begin
                         hi_got <= 2'd0; pend_hi <= 1'b0;
                         u_side <= 1'b1;
-                        uop(OP_MAP_UPD, M_MAP_DEC);
+                        uop(OP_MAP_UPD, M_MAP_CMP);
                     end
+                end
+                M_MAP_CMP: begin
+                    // the width against the threshold, registered for the decision; the crossing's
+                    // settling from the windows at this delay code
+                    m_below <= (red_min < m_c);
+                    j_settle <= settle_of((red_max > 7'd55) ? 6'd63 : 6'(red_max + 7'd8), 1'b1);
+                    ms <= M_MAP_DEC;
                 end
                 M_MAP_DEC: begin
                     // the decision for the delay code whose high edge was just updated: d_cur at the leg's
                     // last code, else the code before d_cur (whose first point is in flight)
                     logic [4:0] dp;
                     dp = m_last ? d_cur : (leg_dn ? d_cur + 5'd1 : d_cur - 5'd1);
-                    if (red_min < m_c) begin
+                    if (m_below) begin
                         abort <= 1'b1; map_on <= 1'b0;
                         ms <= M_LEG_END;
                     end else begin

@@ -21,18 +21,22 @@
 //              [lo2, hi2] in place of the window) starts on every bit whose window is open: its next
 //              code is its edge, and the window's middle is kept (wm)
 //   CONF_STEP  the walk on the last point's result: a pass confirms the edge; a fail moves it one code
-//              in; after two fails the middle is tested, whose fail closes the window, and then the edge
-//              again; the next code is the edge (or the middle)
+//              in; after two fails the middle is tested, whose fail closes the window, and then the
+//              edge is bisected between the last failing code and the passing middle (a sparse band
+//              several codes deep is crossed in a few points); the next code is the edge, the middle
+//              or the bisection's code
 //   WIDTH      the window and its second run saved (ra, rb, rc, rd) for the delay map's second leg and
 //              the trained codes; the map's predicted edges (pl, ph) are the window's, its steps (dl, dh)
 //              zero
 //   MAP_SET    the delay map's check point mk at the next delay code: 0 the low edge predicted (pl), 1
 //              the code below it, 2 the high edge predicted (ph), 3 the code above it; a code beyond an
-//              edge at the DAC's end does not exist (has = 0)
+//              edge at the DAC's end does not exist (has = 0); where the low edge has failed (its result
+//              in: sel2), the middle in place of the high edge
 //   MAP_UPD    one edge from its two check points (mres: pass of each; side 0 the low edge from points
 //              0 and 1, side 1 the high edge from 2 and 3): the edge passes and the code beyond fails:
 //              kept; both pass: one code out; the edge fails: one code in (the window so read is never
-//              inside the eye by a misread). Its step follows (saturating at 3 codes), and the edge's
+//              inside the eye by a misread); where the middle was tested in place of the high edge, its
+//              fail closes the window and the high edge is kept or moved out. Its step follows (saturating at 3 codes), and the edge's
 //              prediction for the next delay code is the edge moved on by its step. The three outcomes
 //              are worked out beside each other and the results only select.
 //   LEG2       the window saved at the start delay, for the map's second leg
@@ -139,6 +143,7 @@ module train_unit (
                 if (found_i) begin
                     if (pass) begin
                         logic [6:0] s, l;
+                        // the sweep takes every other delay code: a run of n passes spans 2 n - 1 codes
                         s = (rb_i == 7'd0) ? 7'(v) : ra_i;
                         l = rb_i + 7'd1;
                         ra_o = s; rb_o = l;
@@ -197,24 +202,50 @@ module train_unit (
                 has_o = t;
             end
             OP_CONF_STEP: begin
-                logic [5:0] xl, xh;
-                logic       t, cl;
+                // wst 0, 1: the edge tested (a fail moves it one code in; after the second the failed
+                // code is kept as F); 2: the middle tested (its fail closes the window; its pass starts
+                // the bisection with wm the passing code M); 3: bisection between F (xl or xh, failing)
+                // and M (wm, passing), the code tested being nc: the edge is M once M and F are next
+                // to each other
+                logic [5:0] xl, xh, f, m, c;
+                logic       t, cl, bis;
                 logic [1:0] ws;
+                logic [6:0] dfm;
                 xl = sel2 ? lo2_i : lo_i;
                 xh = sel2 ? hi2_i : hi_i;
-                t = todo_i; ws = wst_i; cl = 1'b0;
+                t = todo_i; ws = wst_i; cl = 1'b0; bis = 1'b0;
+                f = side ? xh : xl; m = wm_i;
                 if (t) begin
-                    if (ws == 2'd2) begin
-                        // the middle was tested
-                        if (!pass) begin cl = 1'b1; t = 1'b0; end
-                        else ws = 2'd3;
+                    if (ws == 2'd3 || ws == 2'd2) begin
+                        if (ws == 2'd2 && !pass) begin
+                            cl = 1'b1; t = 1'b0;                 // the middle fails: closed
+                        end else begin
+                            if (pass) m = nc_i; else f = nc_i;   // (ws 2: M is the middle, nc)
+                            bis = 1'b1; ws = 2'd3;
+                        end
                     end else if (!pass) begin
-                        ws = (ws == 2'd0) ? 2'd1 : (ws == 2'd1) ? 2'd2 : 2'd3;
-                        if (xl == xh) begin cl = 1'b1; t = 1'b0; end
-                        else if (side) xh = xh - 6'd1;
-                        else xl = xl + 6'd1;
+                        if (xl == xh) begin
+                            cl = 1'b1; t = 1'b0;
+                        end else if (ws == 2'd0) begin
+                            ws = 2'd1;
+                            if (side) xh = xh - 6'd1; else xl = xl + 6'd1;
+                        end else begin
+                            ws = 2'd2;                           // F = the code just failed (xl, xh)
+                        end
                     end else begin
+                        t = 1'b0;                                // the edge passes: confirmed
+                    end
+                end
+                // the bisection: done when F and M are next to each other (the edge M), else the code
+                // between them (two carry chains side by side)
+                dfm = side ? 7'(f) - 7'(m) : 7'(m) - 7'(f);
+                c = 6'((7'(f) + 7'(m) + (side ? 7'd0 : 7'd1)) >> 1);
+                if (bis) begin
+                    if (dfm == 7'd1) begin
                         t = 1'b0;
+                        if (side) xh = m; else xl = m;
+                    end else begin
+                        if (side) xh = f; else xl = f;
                     end
                 end
                 if (sel2) begin
@@ -224,21 +255,31 @@ module train_unit (
                     lo_o = xl; hi_o = xh;
                     if (cl) closed_o = 1'b1;
                 end
-                todo_o = t; wst_o = ws;
-                nc_o = (ws == 2'd2) ? wm_i : (side ? xh : xl);
+                todo_o = t; wst_o = ws; wm_o = m;
+                nc_o = bis ? c : (ws == 2'd2) ? wm_i : (side ? xh : xl);
                 has_o = t;
-                mid_o = t && (ws == 2'd2);
+                mid_o = t && (ws >= 2'd2);
             end
             OP_WIDTH: begin
                 ra_o = 7'(lo_i); rb_o = 7'(hi_i); rc_o = 7'(lo2_i); rd_o = 7'(hi2_i);
                 pl_o = lo_i; ph_o = hi_i; dl_o = 3'd0; dh_o = 3'd0;
             end
             OP_MAP_SET: begin
+                // the high edge (mk 2) of a bit whose low edge failed at this delay code (sel2: its result
+                // is in, mres[0] the low edge's pass): the window's middle in its place (wst[1] marks it),
+                // so that a window that closes at once is seen closed, not narrowed two codes a delay code
                 if (found_i && !closed_i) begin
                     case (mk)
                         2'd0: begin nc_o = pl_i; has_o = 1'b1; end
                         2'd1: begin nc_o = pl_i - 6'd1; has_o = (pl_i != 6'd0); end
-                        2'd2: begin nc_o = ph_i; has_o = 1'b1; end
+                        2'd2: begin
+                            if (sel2 && !mres[0]) begin
+                                nc_o = 6'((7'(lo_i) + 7'(hi_i)) >> 1); wst_o = 2'b10; mid_o = 1'b1;
+                            end else begin
+                                nc_o = ph_i; wst_o = 2'b00;
+                            end
+                            has_o = 1'b1;
+                        end
                         default: begin nc_o = ph_i + 6'd1; has_o = (ph_i != 6'd63); end
                     endcase
                 end
@@ -248,9 +289,11 @@ module train_unit (
                     logic [1:0] sel;       // 0: one code down, 1: kept, 2: one code up
                     logic       cl;
                     if (!side) sel = mres[0] ? ((pl_i != 6'd0 && mres[1]) ? 2'd0 : 2'd1) : 2'd2;
+                    else if (wst_i[1]) sel = (ph_i != 6'd63 && mres[3]) ? 2'd2 : 2'd1;
                     else       sel = mres[2] ? ((ph_i != 6'd63 && mres[3]) ? 2'd2 : 2'd1) : 2'd0;
-                    // the window closes where the edge leaves the codes or passes the other edge
-                    cl = ne[sel][6] || cls[sel];
+                    // the window closes where the edge leaves the codes or passes the other edge, or
+                    // where its middle, tested in place of the high edge, fails
+                    cl = ne[sel][6] || cls[sel] || (side && wst_i[1] && !mres[2]);
                     if (cl) closed_o = 1'b1;
                     if (!side) begin
                         lo_o = ne[sel][5:0]; pl_o = np[sel]; dl_o = ns[sel];
