@@ -12,7 +12,8 @@
 //   the aligned word in every mode; the checkers watch it in PRBS mode and while training is busy.
 // Power: the eight PRBS7 checkers run on clk125 gated (clk_gate, the kit's clock gate) to training busy
 //   or PRBS mode, and hold still otherwise; the register block gates its error counts likewise
-//   (celsi_regs).
+//   (celsi_regs); the training sequencer runs on clk125 gated to a start, busy and the clock of its load,
+//   and sleeps between trainings.
 // Ports:
 //   clk125, clk250  word clock (125 MHz) and the 16:8 stage's clock (250 MHz), from one source:
 //                   clk125 rises with every other clk250 rising edge
@@ -106,8 +107,13 @@ module celsi_logic (
         .rx_running(rx_running), .mode(mode), .start(start),
         .rx_restart(rx_restart), .vref(vref_code), .delay(delay_code), .slip(slip));
 
+    // the sequencer's clock: clk125 from a start to the clock after its end (load), so that it sleeps
+    // between trainings (its outputs held: the trained codes live in the register block)
+    logic clk_train;
+    clk_gate u_cg_train (.clk(clk125), .en(start || tr_busy || tr_load), .gclk(clk_train));
+
     celsi_train #(.ALIGN_WORD(ALIGN_WORD)) u_train (
-        .clk(clk125), .rst(rst125), .start(start), .err_num(err_num), .rx_word(rx_word),
+        .clk(clk_train), .rst(rst125), .start(start), .err_num(err_num), .rx_word(rx_word),
         .busy(tr_busy), .done(tr_done), .load(tr_load), .vref(tr_vref), .delay(tr_delay),
         .slip(tr_slip), .pat_align(pat_align), .resync(chk_resync), .to_delay(to_delay),
         .to_vref(to_vref), .to_align(to_align), .bit_to(bit_to), .eye_cut(eye_cut),
