@@ -54,8 +54,8 @@ def test_crossing_keeps_order_at_every_phase(tmp_path):
     run_unit(tmp_path, "rx_cdc_fifo", ["rx_cdc_fifo.sv", "reset_sync.sv"], "fifo_phase")
 
 
-def test_edge_search_finds_made_up_windows(tmp_path):
-    run_unit(tmp_path, "edge_search", ["edge_search.sv"], "edge_search")
+def test_point_engine_counts_its_window_only(tmp_path):
+    run_unit(tmp_path, "train_point", ["train_point.sv"], "train_point")
 
 
 def test_transmit_order_low_half_first(tmp_path):
@@ -504,20 +504,24 @@ def test_no_common_check_both_ways():
     assert logic_bench.case_failures(plain, _result(no_common=True)) == ["no common eye raised, expected clear"]
     split = {"name": "t", "out_of_range_bits": [], "expect_no_common": True, "expect_flagged_bits": [7]}
     flags = [False] * 7 + [True]
+    dead7 = [0] * 7 + [1024]                     # bit 7, flagged, counts errors at the trained codes
     # the delay far from any centre: no centre check applies
-    r = _result(delay=15, centre=3.0, flags=flags, no_common=True, run_length=0)
+    r = _result(delay=15, centre=3.0, flags=flags, no_common=True, run_length=0, errors=dead7)
     r["vref_centres"] = [None] * 8
     assert logic_bench.case_failures(split, r) == []
-    r = _result(delay=15, centre=3.0, flags=flags, no_common=False)
+    r = _result(delay=15, centre=3.0, flags=flags, no_common=False, errors=dead7)
     assert logic_bench.case_failures(split, r) == ["no common eye not raised, expected raised"]
     r = _result(delay=15, centre=3.0, flags=[False] * 8, no_common=True, run_length=0)
     assert logic_bench.case_failures(split, r) == ["flagged bits [], expected [7]"]
     r = _result(delay=15, centre=3.0, flags=flags, no_common=True, run_length=0)
-    r["prbs"]["checker_errors"] = [0, 3] + [0] * 6
+    r["prbs"]["checker_errors"] = [0, 3] + [0] * 5 + [1024]
     assert logic_bench.case_failures(split, r) == ["bit 1: 3 PRBS checker errors after training"]
+    r = _result(delay=15, centre=3.0, flags=flags, no_common=True, run_length=0)
+    assert logic_bench.case_failures(split, r) == [
+        "bit 7: flagged, but ERR_7 reads 0 in PRBS mode after training"]
     dead = {"name": "t", "out_of_range_bits": list(range(8))}
-    r = _result(flags=[True] * 8, no_common=True, run_length=0)
-    assert logic_bench.case_failures(dead, r) == []                 # every bit out: not checked
+    r = _result(flags=[True] * 8, no_common=True, run_length=0, errors=[1024] * 8)
+    assert logic_bench.case_failures(dead, r) == []                 # every bit out: no centre checked
 
 
 def test_no_centre_run_must_be_flagged():

@@ -17,8 +17,10 @@ Each test names its toplevel; tests/test_logic.py builds that module alone and r
   fifo_phase  rx_cdc_fifo: words 0, 1, 2 ... written on wclk come out on clk250 in order (rd_data), none
               lost or repeated, each read 2T to 3T after its write, for wclk phases over the whole period
               and a phase that drifts 0.6 ns after start; rd_word gives each clk125 edge rd_data's entry
-  edge_search edge_search: on a made-up window [lo, hi] of passing codes, the low and high edges
-              are found from guesses below, inside and above the window; a closed window ends closed
+  train_point train_point: a bit fails on an error sliced in its window's first or last word and on
+              none just outside it, for each window length and three settles; the result's clock and
+              tag, can_go's first clock, counts saturating at 15, a watched point's early stop, abort,
+              and two points back to back
   tx_order    tx_16to8: each word (presented a clk125 cycle ahead) leaves as its low half, then its high
               half, on ser_d; the strobe's 1010
   rx_slip     rx_8to16: slip s takes bits s + 1 .. s + 16 of the 32 latest received bits, for every slip
@@ -378,57 +380,129 @@ async def fifo_phase(dut):
 
 
 @cocotb.test()
-async def edge_search(dut):
+async def train_point(dut):
+    """train_point: each bit fails on an error sliced inside its window and on none outside it, the
+    result comes a fixed count of clocks after the window with its tag, can_go rises GUARD - 1 clocks
+    after the window (a clock ahead of the sequencer's registered go), the counts saturate at 15, a
+    watched point stops at its last watched bit's first error, and abort drops a point."""
+    PIPE, GUARD = int(dut.PIPE.value), int(dut.GUARD.value)
     cocotb.start_soon(Clock(dut.clk, 8, unit="ns").start())
-    dut.rst.value = 1
-    dut.start.value = 0
-    dut.result.value = 0
-    for name in ("g", "kp_v", "kp", "pr", "mirror"):
+    for name in ("go", "len", "settle", "watch", "tag", "err_num", "abort"):
         getattr(dut, name).value = 0
-    getattr(dut, "pass").value = 0
+    dut.rst.value = 1
     await ClockCycles(dut.clk, 2)
+    await FallingEdge(dut.clk)
     dut.rst.value = 0
+    words = {0: 1, 1: 8, 2: 32, 3: 64}
 
-    async def run(window, guess, mirror, **kw):
+    async def point(length, settle, errs, tag=0, watch=0, abort_at=None, clocks=None):
+        """One point: go in the clock before t = 1; errs maps a slicing clock t (cnt) to {bit: count},
+        presented at err_num PIPE clocks later. Returns (t of res_v or None, res_fail, res_tag, t from
+        which can_go stood, pt_errs at the result)."""
+        dut.len.value, dut.settle.value, dut.watch.value, dut.tag.value = length, settle, watch, tag
+        dut.go.value = 1
+        await RisingEdge(dut.clk)
         await FallingEdge(dut.clk)
-        dut.g.value = guess
-        dut.kp_v.value = kw.get("kp_v", 0)
-        dut.kp.value = kw.get("kp", 0)
-        dut.pr.value = kw.get("probe", 32)
-        dut.mirror.value = mirror
-        dut.start.value = 1
-        await FallingEdge(dut.clk)
-        dut.start.value = 0
-        tests = 0
-        while int(dut.busy.value) and tests < 40:
-            code = int(dut.code.value)
-            getattr(dut, "pass").value = int(window is not None and window[0] <= code <= window[1])
-            dut.result.value = 1
+        dut.go.value = 0
+        got, can_from, t = None, None, 1
+        for t in range(1, (clocks or 100) + 1):
+            e = errs.get(t - PIPE, {})
+            dut.err_num.value = sum(min(n, 31) << (5 * b) for b, n in e.items())
+            dut.abort.value = int(abort_at == t)
+            await ReadOnly()
+            if int(dut.can_go.value) and can_from is None:
+                can_from = t
+            if not int(dut.can_go.value):
+                can_from = None
+            if int(dut.res_v.value) and got is None:
+                got = (t, int(dut.res_fail.value), int(dut.res_tag.value), int(dut.pt_errs.value))
             await FallingEdge(dut.clk)
-            dut.result.value = 0
-            await FallingEdge(dut.clk)
-            tests += 1
-        return int(dut.edge_code.value), int(dut.closed.value), tests
+            if got is not None and int(dut.idle.value) and t > 3 + settle + words[length] + GUARD:
+                break
+        dut.err_num.value = 0
+        dut.abort.value = 0
+        if got is None:
+            return None, None, None, can_from, None
+        return got[0], got[1], got[2], can_from, got[3]
 
-    for window in [(0, 63), (12, 50), (20, 21), (0, 40), (33, 63)]:
-        lo, hi = window
-        for guess in sorted({0, max(lo - 3, 0), lo, min(lo + 2, hi), (lo + hi) // 2}):
-            edge, closed, tests = await run(window, guess, 0, probe=(lo + hi) // 2)
-            assert not closed and edge == lo, f"low edge of {window} from {guess}: {edge} (closed {closed})"
-            assert tests <= 12, f"low edge of {window} from {guess}: {tests} tests"
-        for guess in sorted({63, min(hi + 3, 63), hi, max(hi - 2, lo)}):
-            edge, closed, tests = await run(window, guess, 1, kp_v=1, kp=lo)
-            assert not closed and edge == hi, f"high edge of {window} from {guess}: {edge} (closed {closed})"
-    # a tracked edge that stayed or moved up by one code costs two tests, down by one three
-    edge, closed, tests = await run((10, 50), 10, 0, probe=30)
-    assert (edge, closed, tests) == (10, 0, 2), f"edge stayed: {(edge, closed, tests)}"
-    edge, closed, tests = await run((11, 50), 10, 0, probe=30)
-    assert (edge, closed, tests) == (11, 0, 2), f"edge moved up by one: {(edge, closed, tests)}"
-    edge, closed, tests = await run((9, 50), 10, 0, probe=30)
-    assert (edge, closed, tests) == (9, 0, 3), f"edge moved down by one: {(edge, closed, tests)}"
-    # closed window: ends closed
-    edge, closed, tests = await run(None, 10, 0, probe=30)
-    assert closed == 1, "a closed window must end closed"
+    for length in (0, 1, 2, 3):
+        for settle in (0, 3, 17):
+            first = 3 + settle
+            last = 2 + settle + words[length]
+            # bit 0 just before the window, bit 1 at its first word, bit 2 at its last, bit 3 just after,
+            # bit 4 in the middle, bits 5..7 none: the window is [first, last] and nothing else
+            errs = {first - 1: {0: 1}, first: {1: 2}, last + 1: {3: 1}}
+            errs.setdefault(last, {})[2] = 1
+            errs.setdefault((first + last) // 2, {})[4] = 16
+            tag = (length * 7 + settle) & 0xFF
+            t_res, fail, rtag, can_from, pt = await point(length, settle, errs, tag=tag)
+            expect = (1 << 1) | (1 << 2) | (1 << 4)
+            assert fail == expect, \
+                f"len {length} settle {settle}: res_fail {fail:08b}, expected {expect:08b} (window {first}..{last})"
+            assert rtag == tag, f"len {length} settle {settle}: tag {rtag}, expected {tag}"
+            assert t_res == last + PIPE + 1, \
+                f"len {length} settle {settle}: result at t = {t_res}, expected {last + PIPE + 1}"
+            assert can_from == last + GUARD - 1, \
+                f"len {length} settle {settle}: can_go from t = {can_from}, expected {last + GUARD - 1}"
+            counts = [(pt >> (8 * b)) & 0xFF for b in range(8)]
+            exp_counts = [0, 2, 1, 0, 15, 0, 0, 0]     # bit 4's 16 saturate at 15
+            assert counts == exp_counts, f"len {length} settle {settle}: counts {counts}, expected {exp_counts}"
+
+    # saturation: 16 errors in each of two words read 15, not 0 or 32 mod 16
+    t_res, fail, _, _, pt = await point(1, 0, {3: {6: 16}, 4: {6: 16}})
+    assert fail == 1 << 6 and (pt >> 48) & 0xFF == 15, f"saturation: fail {fail:08b}, count {(pt >> 48) & 0xFF}"
+
+    # early stop: watched bits 0 and 5, both failing early in a 64-word window: the result comes with the
+    # sample of the later one's first error, and a late error of an unwatched bit is not waited for
+    first = 3
+    t_res, fail, _, _, _ = await point(3, 0, {first + 2: {0: 1}, first + 6: {5: 1}, first + 40: {7: 1}},
+                                       watch=0b0010_0001)
+    assert t_res == first + 6 + PIPE + 1 and fail == 0b0010_0001, \
+        f"early stop: result at t = {t_res} (expected {first + 6 + PIPE + 1}), fail {fail:08b}"
+    await ClockCycles(dut.clk, 2)
+    assert int(dut.idle.value) == 1, "early stop: the engine not idle after its result"
+    # a watched point whose watched bits do not all fail runs its whole window
+    t_res, fail, _, _, _ = await point(2, 0, {first + 2: {0: 1}}, watch=0b0010_0001)
+    assert t_res == 2 + 32 + PIPE + 1 and fail == 1, f"watched, one bit failing: t = {t_res}, fail {fail:08b}"
+
+    # abort in the window: no result, idle after
+    t_res, *_ = await point(1, 0, {4: {1: 1}}, abort_at=5, clocks=30)
+    assert t_res is None, f"abort: a result came at t = {t_res}"
+    assert int(dut.idle.value) == 1, "abort: the engine not idle"
+
+    # two points back to back (the second at can_go): both results, in order, each its own window
+    dut.len.value, dut.settle.value, dut.watch.value = 1, 0, 0
+    results, goes = [], [0]
+    dut.tag.value = 1
+    dut.go.value = 1
+    await RisingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    dut.go.value = 0
+    for t in range(1, 60):
+        # one clock an iteration (from a falling edge, the rising edge in its second half); point 1's
+        # count is t, point 2's t - goes[1] (goes[1]: the clock in which its go stands)
+        e, s1 = 0, t - PIPE
+        if s1 == 10:
+            e |= 1 << 0                         # point 1's last word, bit 0
+        if len(goes) > 1 and s1 - goes[1] == 3:
+            e |= 1 << 5                         # point 2's first word, bit 1
+        if len(goes) > 1 and s1 - goes[1] == 2:
+            e |= 1 << 10                        # bit 2, a word before point 2's window: never counted
+        dut.err_num.value = e
+        await ReadOnly()
+        if int(dut.res_v.value):
+            results.append((int(dut.res_tag.value), int(dut.res_fail.value)))
+        can = int(dut.can_go.value)
+        await FallingEdge(dut.clk)
+        dut.go.value = 0
+        if can and len(goes) == 1 and t >= 2:
+            dut.tag.value = 2
+            dut.go.value = 1                    # stands in clock t + 1, point 2's t = 1 in clock t + 2
+            goes.append(t + 1)
+    dut.go.value = 0
+    dut.err_num.value = 0
+    assert goes[1] == 10 + GUARD, f"pipelined: the second go in clock {goes[1]}, expected {10 + GUARD}"
+    assert results == [(1, 0b1), (2, 0b10)], f"pipelined: results {results}, goes {goes}"
 
 
 @cocotb.test()
