@@ -566,12 +566,17 @@ module celsi_train #(
                 end
                 M_SW_END: uop(OP_SWEEP_END, M_SW_DEC);
                 M_SW_DEC: begin
-                    if (!red_keep || red_hi < red_lo) begin
+                    if (red_keep && red_hi < red_lo) begin
+                        // the kept runs are disjoint: no common eye
                         no_common <= 1'b1; fb_delay <= 5'd15;
                         ms <= M_FALLBACK;
                     end else begin
-                        d_s <= 5'((6'(red_lo) + 6'(red_hi)) >> 1);
-                        d_cur <= 5'((6'(red_lo) + 6'(red_hi)) >> 1);
+                        // the common range's middle; with no run kept (every bit's eye crossing its
+                        // acquisition code at a delay code or two: a window that moves with the delay),
+                        // the trim's middle, where the start scan finds the windows or ends the training
+                        // with no common eye
+                        d_s <= red_keep ? 5'((6'(red_lo) + 6'(red_hi)) >> 1) : 5'd15;
+                        d_cur <= red_keep ? 5'((6'(red_lo) + 6'(red_hi)) >> 1) : 5'd15;
                         sc_fin <= 1'b0;
                         for (int i = 0; i < 8; i++) begin e_rb[i] <= 7'd0; e_rd[i] <= 7'd0; end
                         act2 <= 8'd0;

@@ -15,7 +15,7 @@
 //     bits.
 //   Locked: the reference runs free (its own next 16 bits a clock, never the received ones) and each
 //     received bit is compared with it, so that an isolated bit error counts once and the errors of a
-//     burst count one a wrong bit. A word with LOL_ERRS or more errors against the reference (a slip of
+//     burst count one a wrong bit. A word with four or more errors against the reference (a slip of
 //     the stream, a stream of noise, a stuck input) is a loss of lock: the checker unlocks and checks the
 //     next word by the self-synchronising check until a clean word locks it again.
 //   resync (one clock, with a word) checks that word by the self-synchronising check whatever the lock
@@ -23,19 +23,19 @@
 //   it, so that a slip of the stream before the point (a strobe delay change) costs no error.
 //   One count of ones serves both checks: it counts the error vector of the check that the word takes,
 //   and the all-zero word's 16 is chosen after it, so that the count starts from the recurrence's
-//   two XORs (or the reference's one) and a select.
+//   two XORs (or the reference's one) and a select. The lock's decisions do not wait for the count's
+//   last adder: no error is a NOR of the error vector, and four or more is read from the two halves'
+//   counts (either at least four, or the carry out of their two low bits), a few gates after them.
 // Ports:  clk (clk125, or the top's gated copy of it), rst (active high, asynchronous), word[15:0]
 //   (received, word[0] oldest), resync; registered outputs about the word of the previous clock:
 //   err_num[4:0] (its errors, 0..16, by the check it took), lol (that word lost the lock), locked (the
 //   reference is locked after that word).
-// Parameters: LOL_ERRS, errors against the reference in one word that mean a loss of lock.
+// The loss of lock's four errors are built into its decision (ge4), not a parameter.
 // Clocks: clk only.
 `timescale 1ns / 1ps
 `default_nettype none
 
-module prbs7_chk16 #(
-    parameter int LOL_ERRS = 4    // errors of one word against the reference that drop the lock
-) (
+module prbs7_chk16 (
     input  wire logic        clk,
     input  wire logic        rst,
     input  wire logic [15:0] word,
@@ -54,6 +54,9 @@ module prbs7_chk16 #(
     logic [15:0] err_r;      // against the reference
     logic        use_ref;    // this word is checked against the reference
     logic [4:0]  num;
+    logic [15:0] err_v;      // the error vector of the check that the word takes
+    logic [3:0]  half0, half1;   // its halves' counts of ones
+    logic        none, ge4;  // no error; four or more
 
     assign ext[22:16]  = hist;
     assign rext[22:16] = refs;
@@ -72,17 +75,22 @@ module prbs7_chk16 #(
     assign use_ref   = locked && !resync;
     assign zero_word = (word == 16'd0);
 
-    // the count of ones of 16 bits, as a tree of adders (pairs, then fours, eights, sixteen)
-    function automatic logic [4:0] popcount16(input logic [15:0] v);
-        logic [1:0] c2 [8];
-        logic [2:0] c4 [4];
-        logic [3:0] c8 [2];
-        for (int j = 0; j < 8; j++) c2[j] = {1'b0, v[2*j]} + {1'b0, v[2*j + 1]};
-        for (int j = 0; j < 4; j++) c4[j] = {1'b0, c2[2*j]} + {1'b0, c2[2*j + 1]};
-        for (int j = 0; j < 2; j++) c8[j] = {1'b0, c4[2*j]} + {1'b0, c4[2*j + 1]};
-        popcount16 = {1'b0, c8[0]} + {1'b0, c8[1]};
+    // the count of ones of 8 bits, as a tree of adders (pairs, then fours, eight)
+    function automatic logic [3:0] popcount8(input logic [7:0] v);
+        logic [1:0] c2 [4];
+        logic [2:0] c4 [2];
+        for (int j = 0; j < 4; j++) c2[j] = {1'b0, v[2*j]} + {1'b0, v[2*j + 1]};
+        for (int j = 0; j < 2; j++) c4[j] = {1'b0, c2[2*j]} + {1'b0, c2[2*j + 1]};
+        popcount8 = {1'b0, c4[0]} + {1'b0, c4[1]};
     endfunction
-    assign num = (!use_ref && zero_word) ? 5'd16 : popcount16(use_ref ? err_r : err_s);
+    assign err_v = use_ref ? err_r : err_s;
+    assign half0 = popcount8(err_v[7:0]);
+    assign half1 = popcount8(err_v[15:8]);
+    assign num   = (!use_ref && zero_word) ? 5'd16 : {1'b0, half0} + {1'b0, half1};
+    assign none  = (err_v == 16'd0);
+    // half0 + half1 >= 4: a half of four or more, or both under four with their sum carried past 3
+    assign ge4   = half0[3] | half0[2] | half1[3] | half1[2] |
+                   (half0[1] & half1[1]) | ((half0[1] | half1[1]) & half0[0] & half1[0]);
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
@@ -92,12 +100,12 @@ module prbs7_chk16 #(
             err_num <= num;
             if (use_ref) begin
                 refs   <= rext[6:0];
-                lol    <= (num >= 5'(LOL_ERRS));
-                locked <= (num < 5'(LOL_ERRS));
+                lol    <= ge4;
+                locked <= !ge4;
             end else begin
                 refs   <= h;
                 lol    <= 1'b0;
-                locked <= (num == 5'd0);
+                locked <= none && !zero_word;
             end
         end
     end

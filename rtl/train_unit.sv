@@ -21,10 +21,11 @@
 //              [lo2, hi2] in place of the window) starts on every bit whose window is open: its next
 //              code is its edge, and the window's middle is kept (wm)
 //   CONF_STEP  the walk on the last point's result: a pass confirms the edge; a fail moves it one code
-//              in; after two fails the middle is tested, whose fail closes the window, and then the
-//              edge is bisected between the last failing code and the passing middle (a sparse band
-//              several codes deep is crossed in a few points); the next code is the edge, the middle
-//              or the bisection's code
+//              in; after two fails it gallops towards the window's middle (one code past the last
+//              failing code, then two, four ... past it, never past the middle, whose fail closes the
+//              window), and from its first pass bisects between the last failing code and that pass
+//              (a sparse band one or two codes deep costs three points, one several codes deep a few
+//              more); the next code is the edge, the gallop's or the bisection's code
 //   WIDTH      the window and its second run saved (ra, rb, rc, rd) for the delay map's second leg and
 //              the trained codes; the map's predicted edges (pl, ph) are the window's, its steps (dl, dh)
 //              zero
@@ -203,25 +204,43 @@ module train_unit (
             end
             OP_CONF_STEP: begin
                 // wst 0, 1: the edge tested (a fail moves it one code in; after the second the failed
-                // code is kept as F); 2: the middle tested (its fail closes the window; its pass starts
-                // the bisection with wm the passing code M); 3: bisection between F (xl or xh, failing)
-                // and M (wm, passing), the code tested being nc: the edge is M once M and F are next
-                // to each other
-                logic [5:0] xl, xh, f, m, c;
-                logic       t, cl, bis;
+                // code is kept as F, and a window whose middle has so failed is closed); 2: a gallop
+                // from F towards the middle (the code one past F, then two, four, eight ... past the
+                // last failing code, never past the middle; a fail moves F there, the middle's fail
+                // closes the window, a pass at M starts the bisection); 3: bisection between F (xl or
+                // xh, failing) and M (wm, passing), the code tested being nc: the edge is M once M and
+                // F are next to each other. So a sparse band one or two codes deep costs three points,
+                // and one several codes deep a few more.
+                logic [5:0] xl, xh, f, m, c, g;
+                logic       t, cl, bis, gal;
                 logic [1:0] ws;
                 logic [6:0] dfm;
+                logic signed [8:0] gs;
                 xl = sel2 ? lo2_i : lo_i;
                 xh = sel2 ? hi2_i : hi_i;
-                t = todo_i; ws = wst_i; cl = 1'b0; bis = 1'b0;
+                t = todo_i; ws = wst_i; cl = 1'b0; bis = 1'b0; gal = 1'b0;
                 f = side ? xh : xl; m = wm_i;
+                // the gallop's next code: twice as far past the failed nc as nc lay past F (from the
+                // first failing pair, one past F), capped at the middle
+                if (ws == 2'd2)
+                    gs = side ? 9'($signed({3'b000, nc_i})) - 9'sd2 * (9'($signed({3'b000, f})) - 9'($signed({3'b000, nc_i})))
+                              : 9'($signed({3'b000, nc_i})) + 9'sd2 * (9'($signed({3'b000, nc_i})) - 9'($signed({3'b000, f})));
+                else
+                    gs = side ? 9'($signed({3'b000, f})) - 9'sd1 : 9'($signed({3'b000, f})) + 9'sd1;
+                if (side) g = (gs <= 9'($signed({3'b000, wm_i}))) ? wm_i : 6'(gs);
+                else      g = (gs >= 9'($signed({3'b000, wm_i}))) ? wm_i : 6'(gs);
                 if (t) begin
-                    if (ws == 2'd3 || ws == 2'd2) begin
-                        if (ws == 2'd2 && !pass) begin
+                    if (ws == 2'd3) begin
+                        if (pass) m = nc_i; else f = nc_i;
+                        bis = 1'b1;
+                    end else if (ws == 2'd2) begin
+                        if (pass) begin
+                            m = nc_i; bis = 1'b1; ws = 2'd3;     // M found: bisect from F
+                        end else if (nc_i == wm_i) begin
                             cl = 1'b1; t = 1'b0;                 // the middle fails: closed
                         end else begin
-                            if (pass) m = nc_i; else f = nc_i;   // (ws 2: M is the middle, nc)
-                            bis = 1'b1; ws = 2'd3;
+                            gal = 1'b1;                          // F moves to nc, the gallop goes on
+                            if (side) xh = nc_i; else xl = nc_i;
                         end
                     end else if (!pass) begin
                         if (xl == xh) begin
@@ -229,8 +248,10 @@ module train_unit (
                         end else if (ws == 2'd0) begin
                             ws = 2'd1;
                             if (side) xh = xh - 6'd1; else xl = xl + 6'd1;
+                        end else if (side ? (xh <= wm_i) : (xl >= wm_i)) begin
+                            cl = 1'b1; t = 1'b0;                 // the middle is among the failed codes
                         end else begin
-                            ws = 2'd2;                           // F = the code just failed (xl, xh)
+                            ws = 2'd2; gal = 1'b1;               // F = the code just failed (xl, xh)
                         end
                     end else begin
                         t = 1'b0;                                // the edge passes: confirmed
@@ -256,7 +277,7 @@ module train_unit (
                     if (cl) closed_o = 1'b1;
                 end
                 todo_o = t; wst_o = ws; wm_o = m;
-                nc_o = bis ? c : (ws == 2'd2) ? wm_i : (side ? xh : xl);
+                nc_o = bis ? c : gal ? g : (side ? xh : xl);
                 has_o = t;
                 mid_o = t && (ws >= 2'd2);
             end

@@ -3,13 +3,13 @@
 // Function: for each data bit i, the word to be sent in the next clk125 cycle, word_next[16i +: 16]
 //   (presented a cycle ahead; word_next[16i] the first bit to send), becomes two 8-bit words on
 //   ser_d[8i +: 8] for ser8's d0..d7 (ser_d[8i] = d0, sent first): the clk250 edge that coincides with
-//   the clk125 edge takes it (a whole-cycle path from clk125's registers), the low half goes out on the
-//   next clk250 edge, in the middle of the clk125 cycle, and the high half on the edge after (the one that
-//   coincides with the next clk125 edge), which also takes the next word.
-//   Two registers a bit hold the word: low, which ser_d copies on every clk250 edge, and high. The
-//   coincident edge loads both from word_next (ser_d takes the last word's high half from low); the
-//   middle edge moves high into low (ser_d takes this word's low half). So ser_d is a register with no
-//   select in front of it, and only low and high choose their inputs.
+//   the clk125 edge takes it (a whole-cycle path from clk125's registers) and puts its low half out,
+//   the next clk250 edge, in the middle of the clk125 cycle, puts its high half out, and the edge after
+//   (the one that coincides with the next clk125 edge) takes the next word.
+//   Two registers a bit hold the word: low, which is ser_d, and high. The coincident edge loads both
+//   from word_next; the middle edge moves high into low. So ser_d is a register's output with a 2:1
+//   select in front, and the word leaves on the edge that takes it, with no register stage of its own
+//   (a stage there would cost half a word clock of latency: docs/logic.md, "Word latency").
 //   Which clk250 edge is the middle one is found without sampling a clock: tog125 toggles on every
 //   clk125 edge, and the clk250 side compares it with its own copy taken one clk250 edge before
 //   (they differ on the middle edge only); that comparison, made on each edge for the next one (the
@@ -18,7 +18,7 @@
 //   (the lane plan's clocks), so these are synchronous paths.
 //   The strobe's fixed 1010 (ser_mux4 q0..q3 = 1 0 1 0) is put out as stb_q, a constant.
 // Ports:  clk125, clk250, rst125 and rst250 (active high, each released on its own clock's edges by the
-//   top), word_next[127:0] (clk125 domain, a cycle ahead), ser_d[63:0] (clk250 register outputs),
+//   top), word_next[127:0] (clk125 domain, a cycle ahead), ser_d[63:0] (clk250 register outputs: low),
 //   stb_q[3:0] (q0 = stb_q[0]).
 // Clocks: clk125 (tog125 only), clk250 (everything else).
 `timescale 1ns / 1ps
@@ -36,7 +36,7 @@ module tx_16to8 (
     logic        tog125;    // clk125 domain: toggles every word clock
     logic        tog250;    // clk250 copy of tog125, one clk250 edge old
     logic        next_mid;  // the next clk250 edge is the middle of a clk125 cycle
-    logic [63:0] low;       // the half that ser_d takes at the next clk250 edge (eight bits a data bit)
+    logic [63:0] low;       // the half on ser_d now (eight bits a data bit)
     logic [63:0] high;      // the high halves of the word taken on the last coincident edge
 
     always_ff @(posedge clk125 or posedge rst125) begin
@@ -48,14 +48,12 @@ module tx_16to8 (
         if (rst250) begin
             tog250   <= 1'b0;
             next_mid <= 1'b0;
-            ser_d    <= 64'd0;
             low      <= 64'd0;
             high     <= 64'd0;
         end else begin
             tog250   <= tog125;
             // this edge is the middle one when tog125 and tog250 differ; the next is then not
             next_mid <= ~(tog125 ^ tog250);
-            ser_d    <= low;
             if (next_mid) begin
                 low <= high;
             end else begin
@@ -67,6 +65,7 @@ module tx_16to8 (
         end
     end
 
+    assign ser_d = low;
     assign stb_q = 4'b0101;   // q0 = 1, q1 = 0, q2 = 1, q3 = 0
 endmodule
 

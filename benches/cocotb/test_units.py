@@ -21,8 +21,8 @@ Each test names its toplevel; tests/test_logic.py builds that module alone and r
               none just outside it, for each window length and three settles; the result's clock and
               tag, can_go's first clock, counts saturating at 15, a watched point's early stop, abort,
               and two points back to back
-  tx_order    tx_16to8: each word (presented a clk125 cycle ahead) leaves as its low half, then its high
-              half, on ser_d; the strobe's 1010
+  tx_order    tx_16to8: each word presented in a clk125 cycle leaves as its low half on ser_d from the
+              clk250 edge that ends that cycle, then its high half from the middle edge; the strobe's 1010
   rx_slip     rx_8to16: slip s takes bits s + 1 .. s + 16 of the 32 latest received bits, for every slip
               0..15 and each bit its own slip, each register from its own read port (rd on the middle
               clk250 edge, rd_w on clk125's), and a slip change shows on the next clk125 edge
@@ -30,6 +30,7 @@ Each test names its toplevel; tests/test_logic.py builds that module alone and r
 
 import cocotb
 from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
 
 from celsi import prbs
@@ -66,10 +67,12 @@ async def prbs_chk(dut):
     await ClockCycles(dut.clk, 2)
     dut.rst.value = 0
     bits = list(prbs.prbs7(16 * 80, 0x55))
-    # the stream: words 0..59 as sent, with one bit flipped in word 20 and three in word 26; from word
-    # 40 on the stream slips by one bit (a bit lost); then four all-zero, four all-one and four inverted
-    # PRBS7 words (after the first of each, every bit an error: 16 a word)
-    flips = {(20, 5), (26, 1), (26, 8), (26, 14)}
+    # the stream: words 0..59 as sent, with one bit flipped in word 20, three in words 26 (one in the low
+    # half, two in the high) and 28 (three in the low), four in words 30 (three low, one high) and 36 (two
+    # and two); from word 40 on the stream slips by one bit (a bit lost); then four all-zero, four all-one
+    # and four inverted PRBS7 words (after the first of each, every bit an error: 16 a word)
+    flips = {(20, 5), (26, 1), (26, 8), (26, 14), (28, 0), (28, 2), (28, 4),
+             (30, 0), (30, 3), (30, 7), (30, 8), (36, 2), (36, 6), (36, 10), (36, 12)}
     stream = bits[:16 * 40] + bits[16 * 40 + 1:16 * 60 + 1]
     words = [sum(int(b) << k for k, b in enumerate(stream[16 * j:16 * j + 16])) for j in range(60)]
     for j, k in flips:
@@ -87,11 +90,20 @@ async def prbs_chk(dut):
     errs = [e for e, _, _ in seen]
     locked = [lk for _, lk, _ in seen]
     lols = [lo for _, _, lo in seen]
+    assert sum(lols[:40]) == 2, f"losses of lock before the slip: {lols[:40]}, expected at words 30 and 36 only"
     assert errs[0] > 0 and not locked[0], "the first word (an all-zero history) must count errors, unlocked"
-    assert all(locked[j] for j in range(2, 40)), f"not locked on clean PRBS7 words: {locked[:40]}"
+    relock = (30, 36, 37)         # a loss of lock, and 37 checks 36's flipped bits 10 and 12 as history
+    assert all(locked[j] for j in range(2, 40) if j not in relock), f"not locked on clean PRBS7 words: {locked[:40]}"
     assert errs[20] == 1 and locked[20], f"one flipped bit after lock must count 1, got {errs[19:22]}"
-    assert errs[26] == 3, f"three flipped bits in a word must count 3, got {errs[26]}"
-    others = [errs[j] for j in range(2, 40) if j not in (20, 26)]
+    for j in (26, 28):
+        assert errs[j] == 3 and locked[j] and not lols[j], \
+            f"word {j}: three flipped bits must count 3 and keep the lock, got {seen[j]}"
+    for j in (30, 36):
+        assert errs[j] == 4 and lols[j] and not locked[j], \
+            f"word {j}: four flipped bits must count 4 and lose the lock, got {seen[j]}"
+    assert locked[31] and errs[31] == 0, f"no relock on the clean word after word 30: {seen[31]}"
+    assert errs[37] > 0 and locked[38] and errs[38] == 0, f"no relock after word 36: {seen[36:39]}"
+    others = [errs[j] for j in range(2, 40) if j not in (20, 26, 28, 30, 36, 37)]
     assert all(e == 0 for e in others), f"errors on clean locked words: {errs[2:40]}"
     assert errs[33] == 0 and locked[33], "a resynchronisation on a clean word costs no error and relocks"
     assert sum(lols[40:60]) == 1 and any(lols[40:44]), f"a one-bit slip must lose the lock once, soon: {lols[40:60]}"
@@ -507,7 +519,8 @@ async def train_point(dut):
 
 @cocotb.test()
 async def tx_order(dut):
-    """tx_16to8: a word presented a clk125 cycle ahead leaves as its low half, then its high half."""
+    """tx_16to8: a word presented in a clk125 cycle leaves as its low half on ser_d from the clk250 edge
+    that ends that cycle, and its high half from the middle edge after."""
     cocotb.start_soon(Clock(dut.clk250, 4, unit="ns").start())
     cocotb.start_soon(Clock(dut.clk125, 8, unit="ns").start())
     dut.rst125.value = 1
@@ -517,23 +530,29 @@ async def tx_order(dut):
     dut.rst125.value = 0
     dut.rst250.value = 0
     words = [(0x1234 + 0x1111 * k) & 0xFFFF for k in range(6)]
-    out = []
+    presented = []           # the clk125 edge (ns) that starts the cycle in which word k is presented
+    out = {}                 # clk250 edge (ns) -> ser_d's bit 0 byte after it
 
     async def drive():
         for w in words:
             await RisingEdge(dut.clk125)
+            presented.append(get_sim_time("ns"))
             await Timer(1, unit="ns")
             dut.word_next.value = sum(w << (16 * i) for i in range(8))
 
     cocotb.start_soon(drive())
-    for _ in range(20):   # the six words' twelve halves, from a word presented a clk125 cycle ahead
+    for _ in range(20):
         await RisingEdge(dut.clk250)
+        edge = get_sim_time("ns")
         await ReadOnly()
-        out.append(int(dut.ser_d.value) & 0xFF)
+        out[edge] = int(dut.ser_d.value) & 0xFF
         await Timer(1, unit="ns")
-    halves = [h for w in words for h in (w & 0xFF, w >> 8)]
-    start = out.index(halves[0])
-    assert out[start:start + len(halves)] == halves, f"ser_d words {out} do not carry {halves} in order"
+    for k, w in enumerate(words):
+        t = presented[k] + 8
+        got = (out.get(t), out.get(t + 4))
+        assert got == (w & 0xFF, w >> 8), \
+            f"word {k} ({w:04x}, presented from {presented[k]} ns): ser_d {got} after {t} and {t + 4} ns, " \
+            f"expected ({w & 0xFF}, {w >> 8})"
     assert int(dut.stb_q.value) == 0b0101, "the strobe pattern must be q0..q3 = 1 0 1 0"
 
 
