@@ -49,8 +49,12 @@ set_false_path -from [get_ports rst]
 # The 16:8 stage (rtl/tx_16to8.sv) takes the next word from clk125's registers into its low and high
 # registers only on the clk250 edges that coincide with clk125's (they load where next_mid is 0), so each
 # path from clk125 into them is captured one clk125 period after its launch: setup on the second clk250
-# edge, hold on the launch edge.
-set tx_take [get_cells {u_tx.low* u_tx.high*}]
+# edge, hold on the launch edge. The low register drives ser_d itself, and synthesis names its flip-flops
+# after that port (u_tx.ser_d*); the 64 low and 64 high flip-flops must all be found.
+set tx_take [get_cells -quiet {u_tx.low* u_tx.ser_d* u_tx.high*}]
+if {[llength $tx_take] != 128} {
+  error "celsi_logic.sdc: [llength $tx_take] flip-flops of the 16:8 stage's low and high registers found, not 128"
+}
 set_multicycle_path -setup 2 -from [get_clocks clk125] -to $tx_take
 set_multicycle_path -hold 1 -from [get_clocks clk125] -to $tx_take
 

@@ -174,8 +174,8 @@ module celsi_train #(
     // codes on the pins stay in place.
     logic [6:0] e_ra [8], e_rb [8], e_rc [8], e_rd [8];
     logic [5:0] e_lo [8], e_hi [8], e_pl [8], e_ph [8], e_lo2 [8], e_hi2 [8], e_wm [8], e_nc [8];
-    logic [2:0] e_dl [8], e_dh [8];
-    logic [1:0] e_wst [8];
+    logic [2:0] e_dl [8], e_dh [8];          // the map's steps (dl: during a walk, its gallop's exponent)
+    logic [1:0] e_wst [8];                   // a walk's state
     logic [7:0] found, closed, todo, act2, ok, hasc;
     logic [3:0] mres [8];                    // the map's check points: pass of lo_in, lo_out, hi_in, hi_out
     logic [5:0] acq [8];                     // acquisition code
@@ -246,7 +246,8 @@ module celsi_train #(
         M_IDLE, M_ACQ, M_ACQ_LIST, M_VET, M_SW, M_SW_END, M_SW_DEC, M_SC, M_SC_END, M_UWAIT,
         M_CF_INIT, M_CF_ISS, M_CF_WAIT, M_CF_NEXT, M_PICK_S, M_WIDTH, M_WIDTH_DEC, M_MAP_SET,
         M_MAP_ISS, M_MAP_WLO, M_MAP_WLO2, M_MAP_WHI, M_MAP_CMP, M_MAP_DEC, M_LEG_END, M_CENTRE, M_FALLBACK,
-        M_PICK, M_PICK_C, M_PICK_B, M_PICK_S2, M_CHK, M_CHK_WAIT, M_AL_WAIT, M_AL, M_AL_CHK, M_DONE
+        M_PICK, M_PICK_C, M_PICK_B, M_PICK_S2, M_CHK, M_CHK_WAIT, M_AL_WAIT, M_AL, M_AL_CHK, M_DONE,
+        M_SW_DEC0
     } mstate_t;
     mstate_t ms, ms_ret;
 
@@ -276,6 +277,8 @@ module celsi_train #(
     logic [6:0]  m_c;                // the start window's width: the map's threshold
     logic        m_below;            // the width at the delay code decided is under m_c
     logic [4:0]  fb_delay;           // the fallback delay
+    logic        sw_disj;            // the sweep's kept runs are disjoint (registered from red_*)
+    logic [4:0]  sw_mid;             // the middle of their common range (registered)
     logic [3:0]  al_try [8];
     logic [7:0]  al_ok, al_fail;
     logic        al_phase;
@@ -359,8 +362,11 @@ module celsi_train #(
             leg_dn <= 1'b0; map_on <= 1'b0; m_k <= 2'd0; lo_got <= 2'd0; hi_got <= 2'd0;
             pend_hi <= 1'b0; lo_pend <= 1'b0; m_last <= 1'b0; m_c <= 7'd0; m_below <= 1'b0; fb_delay <= 5'd15;
             al_ok <= 8'd0; al_fail <= 8'd0; al_phase <= 1'b0; wait_cnt <= 6'd0; loop_cnt <= 12'd0;
+            sw_disj <= 1'b0; sw_mid <= 5'd15;
         end else begin
             go <= 1'b0; abort <= 1'b0; load <= 1'b0;
+            sw_disj <= red_keep && (red_hi < red_lo);
+            sw_mid  <= 5'((6'(red_lo) + 6'(red_hi)) >> 1);
             if (busy) begin
                 wc[7:0] <= wc[7:0] + 8'd1;
                 if (wc_c) wc[15:8] <= wc[15:8] + 8'd1;
@@ -564,9 +570,12 @@ module celsi_train #(
                         ms <= M_SW_END;
                     end
                 end
-                M_SW_END: uop(OP_SWEEP_END, M_SW_DEC);
+                // the common range's compare and middle are registered (sw_disj, sw_mid) a clock after
+                // the last reduction
+                M_SW_END: uop(OP_SWEEP_END, M_SW_DEC0);
+                M_SW_DEC0: ms <= M_SW_DEC;
                 M_SW_DEC: begin
-                    if (red_keep && red_hi < red_lo) begin
+                    if (sw_disj) begin
                         // the kept runs are disjoint: no common eye
                         no_common <= 1'b1; fb_delay <= 5'd15;
                         ms <= M_FALLBACK;
@@ -575,8 +584,8 @@ module celsi_train #(
                         // acquisition code at a delay code or two: a window that moves with the delay),
                         // the trim's middle, where the start scan finds the windows or ends the training
                         // with no common eye
-                        d_s <= red_keep ? 5'((6'(red_lo) + 6'(red_hi)) >> 1) : 5'd15;
-                        d_cur <= red_keep ? 5'((6'(red_lo) + 6'(red_hi)) >> 1) : 5'd15;
+                        d_s <= red_keep ? sw_mid : 5'd15;
+                        d_cur <= red_keep ? sw_mid : 5'd15;
                         sc_fin <= 1'b0;
                         for (int i = 0; i < 8; i++) begin e_rb[i] <= 7'd0; e_rd[i] <= 7'd0; end
                         act2 <= 8'd0;

@@ -23,7 +23,7 @@
 //   CONF_STEP  the walk on the last point's result: a pass confirms the edge; a fail moves it one code
 //              in; after two fails it gallops towards the window's middle (one code past the last
 //              failing code, then two, four ... past it, never past the middle, whose fail closes the
-//              window), and from its first pass bisects between the last failing code and that pass
+//              window; dl holds the power of two), and from its first pass bisects between the last failing code and that pass
 //              (a sparse band one or two codes deep costs three points, one several codes deep a few
 //              more); the next code is the edge, the gallop's or the bisection's code
 //   WIDTH      the window and its second run saved (ra, rb, rc, rd) for the delay map's second leg and
@@ -197,7 +197,7 @@ module train_unit (
                 xl = sel2 ? lo2_i : lo_i;
                 xh = sel2 ? hi2_i : hi_i;
                 t  = sel2 ? act2_i : (found_i && !closed_i);
-                todo_o = t; wst_o = 2'd0;
+                todo_o = t; wst_o = 2'd0; dl_o = 3'd0;
                 wm_o = 6'((7'(xl) + 7'(xh)) >> 1);
                 nc_o = side ? xh : xl;
                 has_o = t;
@@ -207,77 +207,105 @@ module train_unit (
                 // code is kept as F, and a window whose middle has so failed is closed); 2: a gallop
                 // from F towards the middle (the code one past F, then two, four, eight ... past the
                 // last failing code, never past the middle; a fail moves F there, the middle's fail
-                // closes the window, a pass at M starts the bisection); 3: bisection between F (xl or
-                // xh, failing) and M (wm, passing), the code tested being nc: the edge is M once M and
-                // F are next to each other. So a sparse band one or two codes deep costs three points,
-                // and one several codes deep a few more.
-                logic [5:0] xl, xh, f, m, c, g;
-                logic       t, cl, bis, gal;
+                // closes the window, a pass at M starts the bisection); 3: bisection between F (the
+                // edge register, failing) and M (wm, passing), the code tested being nc: the edge is M
+                // once M and F are next to each other. So a sparse band one or two codes deep costs
+                // three points, and one several codes deep a few more.
+                // Timing: every code that the step may need is worked out for both sides beside each
+                // other, from the registers alone (no result, state or side in front of an adder);
+                // those select at the end.
+                logic [5:0] xl0, xh0;             // the edges in (the window or the second run)
+                logic [5:0] inc_l, dec_h;         // the low edge one code up, the high one down
+                logic [5:0] nci, mi;              // nc + 1, wm + 1
+                logic [6:0] sfl, sfh, snm;        // xl0 + nc + 1, xh0 + nc, nc + wm + (low side)
+                logic [6:0] gpn, gmn;             // nc + 2^k, nc - 2^k (7 bits: past the ends)
+                logic       adj_fl, adj_fh;       // F (the edge) and nc next to each other, each side
+                logic       adj_ml, adj_mh;       // nc and M (wm) next to each other, each side
+                logic [5:0] gfl, gfh, gnl, gnh;   // the gallop's next code, capped at the middle
+                logic       mid_fl, mid_fh;       // the middle among the failed codes, each side
+                logic       t, cl, done, gal, fnc, mnc, bmf;
                 logic [1:0] ws;
-                logic [6:0] dfm;
-                logic signed [8:0] gs;
-                xl = sel2 ? lo2_i : lo_i;
-                xh = sel2 ? hi2_i : hi_i;
-                t = todo_i; ws = wst_i; cl = 1'b0; bis = 1'b0; gal = 1'b0;
-                f = side ? xh : xl; m = wm_i;
-                // the gallop's next code: twice as far past the failed nc as nc lay past F (from the
-                // first failing pair, one past F), capped at the middle
-                if (ws == 2'd2)
-                    gs = side ? 9'($signed({3'b000, nc_i})) - 9'sd2 * (9'($signed({3'b000, f})) - 9'($signed({3'b000, nc_i})))
-                              : 9'($signed({3'b000, nc_i})) + 9'sd2 * (9'($signed({3'b000, nc_i})) - 9'($signed({3'b000, f})));
-                else
-                    gs = side ? 9'($signed({3'b000, f})) - 9'sd1 : 9'($signed({3'b000, f})) + 9'sd1;
-                if (side) g = (gs <= 9'($signed({3'b000, wm_i}))) ? wm_i : 6'(gs);
-                else      g = (gs >= 9'($signed({3'b000, wm_i}))) ? wm_i : 6'(gs);
+                logic [5:0] e, c;
+                xl0 = sel2 ? lo2_i : lo_i;
+                xh0 = sel2 ? hi2_i : hi_i;
+                inc_l = xl0 + 6'd1;
+                dec_h = xh0 - 6'd1;
+                nci   = nc_i + 6'd1;
+                mi    = wm_i + 6'd1;
+                sfl   = 7'(xl0) + 7'(nc_i) + 7'd1;
+                sfh   = 7'(xh0) + 7'(nc_i);
+                snm   = 7'(nc_i) + 7'(wm_i) + 7'(!side);
+                gpn   = 7'(nc_i) + (7'd1 << dl_i);
+                gmn   = 7'(nc_i) - (7'd1 << dl_i);
+                adj_fl = (inc_l == nc_i);
+                adj_fh = (dec_h == nc_i);
+                adj_ml = (nci == wm_i);
+                adj_mh = (mi == nc_i);
+                gfl = (inc_l >= wm_i) ? wm_i : inc_l;
+                gfh = (dec_h <= wm_i) ? wm_i : dec_h;
+                gnl = (gpn >= 7'(wm_i)) ? wm_i : gpn[5:0];
+                gnh = (gmn[6] || gmn[5:0] <= wm_i) ? wm_i : gmn[5:0];
+                mid_fl = (xl0 >= wm_i);
+                mid_fh = (xh0 <= wm_i);
+                // the decision (what happens to the edge e, the next code c and the middle)
+                t = todo_i; ws = wst_i; cl = 1'b0; done = 1'b0; gal = 1'b0;
+                fnc = 1'b0;     // F moves to nc (the edge register takes nc)
+                mnc = 1'b0;     // M moves to nc (wm takes nc)
+                bmf = 1'b0;     // a bisection code is next (c = the middle of F and M)
                 if (t) begin
-                    if (ws == 2'd3) begin
-                        if (pass) m = nc_i; else f = nc_i;
-                        bis = 1'b1;
-                    end else if (ws == 2'd2) begin
+                    if (ws[1]) begin
                         if (pass) begin
-                            m = nc_i; bis = 1'b1; ws = 2'd3;     // M found: bisect from F
-                        end else if (nc_i == wm_i) begin
-                            cl = 1'b1; t = 1'b0;                 // the middle fails: closed
+                            mnc = 1'b1; ws = 2'd3;                       // M = nc
+                            if (side ? adj_fh : adj_fl) done = 1'b1; else bmf = 1'b1;
+                        end else if (ws == 2'd2 && nc_i == wm_i) begin
+                            cl = 1'b1;                                   // the middle fails: closed
+                        end else if (ws == 2'd2) begin
+                            fnc = 1'b1; gal = 1'b1;                      // F = nc, the gallop goes on
                         end else begin
-                            gal = 1'b1;                          // F moves to nc, the gallop goes on
-                            if (side) xh = nc_i; else xl = nc_i;
+                            fnc = 1'b1;                                  // F = nc
+                            if (side ? adj_mh : adj_ml) done = 1'b1; else bmf = 1'b1;
                         end
-                    end else if (!pass) begin
-                        if (xl == xh) begin
-                            cl = 1'b1; t = 1'b0;
-                        end else if (ws == 2'd0) begin
-                            ws = 2'd1;
-                            if (side) xh = xh - 6'd1; else xl = xl + 6'd1;
-                        end else if (side ? (xh <= wm_i) : (xl >= wm_i)) begin
-                            cl = 1'b1; t = 1'b0;                 // the middle is among the failed codes
-                        end else begin
-                            ws = 2'd2; gal = 1'b1;               // F = the code just failed (xl, xh)
-                        end
+                    end else if (pass) begin
+                        t = 1'b0;                                        // the edge passes: confirmed
+                    end else if (xl0 == xh0) begin
+                        cl = 1'b1;
+                    end else if (ws == 2'd0) begin
+                        ws = 2'd1;                                       // one code in
+                    end else if (side ? mid_fh : mid_fl) begin
+                        cl = 1'b1;                                       // the middle among the failed
                     end else begin
-                        t = 1'b0;                                // the edge passes: confirmed
+                        ws = 2'd2; gal = 1'b1;                           // F = the edge, gallop from it
                     end
                 end
-                // the bisection: done when F and M are next to each other (the edge M), else the code
-                // between them (two carry chains side by side)
-                dfm = side ? 7'(f) - 7'(m) : 7'(m) - 7'(f);
-                c = 6'((7'(f) + 7'(m) + (side ? 7'd0 : 7'd1)) >> 1);
-                if (bis) begin
-                    if (dfm == 7'd1) begin
-                        t = 1'b0;
-                        if (side) xh = m; else xl = m;
-                    end else begin
-                        if (side) xh = f; else xl = f;
-                    end
-                end
+                if (cl || done) t = 1'b0;
+                // the edge: one code in (ws 0 to 1), nc (a new F, or a new M that ends the walk), or kept
+                if (todo_i && !wst_i[1] && !pass && ws == 2'd1 && wst_i == 2'd0)
+                    e = side ? dec_h : inc_l;
+                else if (fnc && !done)
+                    e = nc_i;
+                else if (done)
+                    e = mnc ? nc_i : wm_i;
+                else
+                    e = side ? xh0 : xl0;
+                // the next code: the bisection's (F and M after this step), the gallop's, or the edge
+                if (bmf)
+                    c = mnc ? (side ? sfh[6:1] : sfl[6:1]) : snm[6:1];
+                else if (gal)
+                    c = (wst_i == 2'd2) ? (side ? gnh : gnl) : (side ? gfh : gfl);
+                else
+                    c = e;
                 if (sel2) begin
-                    lo2_o = xl; hi2_o = xh;
+                    if (side) hi2_o = e; else lo2_o = e;
                     if (cl) act2_o = 1'b0;
                 end else begin
-                    lo_o = xl; hi_o = xh;
+                    if (side) hi_o = e; else lo_o = e;
                     if (cl) closed_o = 1'b1;
                 end
-                todo_o = t; wst_o = ws; wm_o = m;
-                nc_o = bis ? c : gal ? g : (side ? xh : xl);
+                todo_o = t; wst_o = ws; wm_o = mnc ? nc_i : wm_i;
+                nc_o = c;
+                // the gallop's exponent (dl, zero from CONF_INIT): one more with each gallop code, up to
+                // 5 (32 codes, half the DAC's range)
+                dl_o = gal ? ((dl_i >= 3'd5) ? 3'd5 : dl_i + 3'd1) : dl_i;
                 has_o = t;
                 mid_o = t && (ws >= 2'd2);
             end
