@@ -58,6 +58,10 @@ def test_point_engine_counts_its_window_only(tmp_path):
     run_unit(tmp_path, "train_point", ["train_point.sv"], "train_point")
 
 
+def test_walk_finds_made_up_edges(tmp_path):
+    run_unit(tmp_path, "train_unit", ["train_unit.sv"], "unit_walk")
+
+
 def test_transmit_order_low_half_first(tmp_path):
     run_unit(tmp_path, "tx_16to8", ["tx_16to8.sv"], "tx_order")
 

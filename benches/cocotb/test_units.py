@@ -21,6 +21,9 @@ Each test names its toplevel; tests/test_logic.py builds that module alone and r
               none just outside it, for each window length and three settles; the result's clock and
               tag, can_go's first clock, counts saturating at 15, a watched point's early stop, abort,
               and two points back to back
+  unit_walk   train_unit: the confirmation walk on made-up windows, each side, both runs, from scanned
+              edges 0 to 12 codes into a band of failing codes: the true edge within a bound of points;
+              closed windows end closed
   tx_order    tx_16to8: each word presented in a clk125 cycle leaves as its low half on ser_d from the
               clk250 edge that ends that cycle, then its high half from the middle edge; the strobe's 1010
   rx_slip     rx_8to16: slip s takes bits s + 1 .. s + 16 of the 32 latest received bits, for every slip
@@ -515,6 +518,129 @@ async def train_point(dut):
     dut.err_num.value = 0
     assert goes[1] == 10 + GUARD, f"pipelined: the second go in clock {goes[1]}, expected {10 + GUARD}"
     assert results == [(1, 0b1), (2, 0b10)], f"pipelined: results {results}, goes {goes}"
+
+
+UNIT_ENTRY = ["ra", "rb", "rc", "rd", "lo", "hi", "pl", "ph", "lo2", "hi2", "wm", "nc", "dl", "dh", "wst"]
+UNIT_FLAGS = ["found", "closed", "todo", "act2", "ok"]
+OP_CONF_INIT, OP_CONF_STEP = 5, 6
+
+
+async def unit_op(dut, op, entry, flags, **ctx):
+    """One train_unit operation on a bit's entry and flags: returns the entry and flags it gives."""
+    dut.op.value = op
+    for name in ("v", "side", "sel2", "last", "mk", "pass", "mres"):
+        getattr(dut, name).value = int(ctx.get(name, 0))
+    for name in UNIT_ENTRY:
+        getattr(dut, name + "_i").value = entry[name]
+    for name in UNIT_FLAGS:
+        getattr(dut, name + "_i").value = flags[name]
+    await Timer(1, unit="ns")
+    out = {name: int(getattr(dut, name + "_o").value) for name in UNIT_ENTRY}
+    fl = {name: int(getattr(dut, name + "_o").value) for name in UNIT_FLAGS}
+    fl["has"] = int(dut.has_o.value)
+    return out, fl
+
+
+@cocotb.test()
+async def unit_walk(dut):
+    """train_unit's confirmation walk (CONF_INIT, CONF_STEP) on made-up windows: from a scanned run
+    [lo, hi] whose edge codes lie in a band of failing codes d deep, the walk tests the codes that its
+    header states (the reference below, code by code) and ends on the true edge of either side, in at
+    most 3 + 2 log2(d) points (three for a band one or two deep); a run whose middle fails ends closed;
+    the second run (sel2) is walked in its own registers."""
+    def reference(scan, true, side):
+        """The walk's codes as its header states them: the edge, the edge one code in, then the gallop
+        (one, two, four ... past the last fail, capped at the middle, whose fail closes), then the
+        bisection between the last fail F and the first pass M (the code (F + M + 1) // 2 on the low side,
+        (F + M) // 2 on the high one) until they are next to each other. Returns (codes, edge, closed)."""
+        lo, hi = scan
+        mid = (lo + hi) // 2
+        sgn = -1 if side else 1
+        e = hi if side else lo
+        ok = (lambda c: true is not None and true[0] <= c <= true[1])
+        codes = [e]
+        if ok(e):
+            return codes, e, False
+        if lo == hi:
+            return codes, e, True
+        e += sgn
+        codes.append(e)
+        if ok(e):
+            return codes, e, False
+        if (e <= mid) if side else (e >= mid):
+            return codes, e, True
+        f, k = e, 0
+        while True:
+            c = f + sgn * (1 << k)
+            if (c <= mid) if side else (c >= mid):
+                c = mid
+            codes.append(c)
+            if ok(c):
+                m = c
+                break
+            if c == mid:
+                return codes, f, True
+            f, k = c, min(k + 1, 5)
+        while abs(m - f) != 1:
+            c = (f + m) // 2 if side else (f + m + 1) // 2
+            codes.append(c)
+            if ok(c):
+                m = c
+            else:
+                f = c
+        return codes, m, False
+
+    async def walk(scan, true, side, sel2=0):
+        entry = {name: 0 for name in UNIT_ENTRY}
+        flags = {"found": 1, "closed": 0, "todo": 0, "act2": 0, "ok": 0}
+        if sel2:
+            entry["lo2"], entry["hi2"] = scan
+            flags["act2"] = 1
+        else:
+            entry["lo"], entry["hi"] = scan
+        entry, fl = await unit_op(dut, OP_CONF_INIT, entry, flags, side=side, sel2=sel2)
+        flags.update({k: fl[k] for k in UNIT_FLAGS})
+        points, codes = 0, []
+        while flags["todo"] and points < 40:
+            code = entry["nc"]
+            codes.append(code)
+            ok = true is not None and true[0] <= code <= true[1]
+            points += 1
+            entry, fl = await unit_op(dut, OP_CONF_STEP, entry, flags, side=side, sel2=sel2, **{"pass": ok})
+            flags.update({k: fl[k] for k in UNIT_FLAGS})
+        lo, hi = (entry["lo2"], entry["hi2"]) if sel2 else (entry["lo"], entry["hi"])
+        closed = (not flags["act2"]) if sel2 else bool(flags["closed"])
+        ref_codes, ref_edge, ref_closed = reference(scan, true, side)
+        assert codes == ref_codes, \
+            f"true {true}, scan {scan}, side {side}, sel2 {sel2}: codes {codes}, the walk as stated {ref_codes}"
+        assert closed == ref_closed and (closed or (hi if side else lo) == ref_edge), \
+            f"true {true}, scan {scan}, side {side}: edges {lo, hi} closed {closed}, stated {ref_edge} {ref_closed}"
+        return lo, hi, closed, points
+
+    for true in [(20, 40), (0, 63), (5, 50), (30, 33)]:
+        for depth in (0, 1, 2, 3, 5, 8, 12):
+            scan = (max(0, true[0] - depth), min(63, true[1] + depth))
+            bound = 1 if depth == 0 else 3 if depth <= 2 else 3 + 2 * (depth - 1).bit_length()
+            for side in (0, 1):
+                for sel2 in (0, 1):
+                    lo, hi, closed, points = await walk(scan, true, side, sel2)
+                    edge = hi if side else lo
+                    want = true[1] if side else true[0]
+                    assert not closed and edge == want, \
+                        f"true {true}, scan {scan}, side {side}, sel2 {sel2}: edge {edge} (closed {closed}), expected {want}"
+                    assert points <= bound, \
+                        f"true {true}, scan {scan}, side {side}: {points} points, at most {bound}"
+                    other = lo if side else hi
+                    assert other == (scan[0] if side else scan[1]), \
+                        f"true {true}, scan {scan}, side {side}: the other edge moved to {other}"
+    # no passing code: the walk ends closed (at the edge pair or at the middle), within a few points
+    for scan in [(10, 50), (10, 11), (10, 12), (20, 23), (30, 30)]:
+        for side in (0, 1):
+            lo, hi, closed, points = await walk(scan, None, side)
+            assert closed and points <= 2 + 2 * 6, f"closed window {scan}, side {side}: closed {closed}, {points} points"
+    # a pass on the far side of the middle only: closed once the middle fails
+    lo, hi, closed, points = await walk((10, 50), (40, 50), 0)
+    assert closed, f"a window passing above its middle only, low side: closed {closed}, edges {lo, hi}"
 
 
 @cocotb.test()
