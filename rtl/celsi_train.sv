@@ -12,8 +12,9 @@
 //   (24 ns), n <= 3: S_V3 = 7 (56 ns >= 49.2), n <= 7: S_V9 = 9 (72 >= 70.5), n <= 15: S_V15 = 12
 //   (96 >= 90.2), more: S_VFULL = 16 (128 >= 127.1). Counts: short points (1 word clock) wherever a
 //   later long count decides, or a misread only widens what is measured; long points where a pass
-//   decides: 32 (the acquisition's vetting, the final Vref edges), 64 (the start window, whose width is
-//   the map's threshold); 8 for the check of the trained codes. A failing point that errs as rarely as
+//   decides: 64 (each start-window walk's first point: that width is the map's threshold), 32 (the
+//   acquisition's vetting, the walks' other points, the final Vref edges); 8 for the check of the
+//   trained codes. A failing point that errs as rarely as
 //   one bit in 128 passes a long count of 512 bits with a probability of 1.8 % and of 1024 bits 0.03 %.
 //   Where a point's codes do not depend on the points before, it follows them without waiting for
 //   their results (acquisition, the vetting, the delay sweep, the scans, a delay code's four check
@@ -28,34 +29,46 @@
 //      eye eight delay codes wide holds one) for the codes 32 40 48 56 63 24 16 8 0 (a window of eight
 //      codes or more holds one); if no bit passed, the codes 4 12 .. 60 (every window of four codes);
 //      if none yet, 2 6 .. 62 (every window of two). A bit's first pass is its acquisition point. It
-//      ends when every bit has passed, or after the first list in which any bit passed: a bit missed
-//      here is found in the start scan (phase 4) if its eye holds the start delay.
+//      ends when every bit has passed, or after the first list in which any bit passed (in the last
+//      list, after the first code at which one did): a bit missed here is found in the start scan
+//      (phase 4) if its eye holds the start delay.
 //   2. Vetting: each found bit on its acquisition point again, 512 bits; a bit that fails was a misread
-//      (a code in the sparse errors just outside an eye) and is left to the start scan.
-//   3. Delay sweep: each found bit on its acquisition code at every delay code 0..31 (1 word clock a
-//      point); each bit's first longest run of passing delay codes; a bit whose run is under two codes
-//      is dropped (left to the start scan); the common range is the intersection of the kept bits'
-//      runs, the start delay d_s its middle. No common range (or no bit): no_common, the delay falls
-//      back to 15 and phase 7 runs there.
+//      (a code in the sparse errors just outside an eye) and is left to the start scan. If every find
+//      fails, acquisition goes on from the code after the one where it stopped.
+//   3. Delay sweep: each found bit on its acquisition code at every other delay code (0, 2 .. 30; 1
+//      word clock a point); each bit's first longest run of passing codes; a bit whose run holds fewer
+//      than two of them is dropped (left to the start scan); the common range is the intersection of
+//      the kept bits' runs, the start delay d_s its middle. Kept runs with no common code: no_common,
+//      the delay falls back to 15 and phase 7 runs there. No run kept at all (every bit's eye crossing
+//      its acquisition code at a delay code or two: a window that moves with the delay): d_s = 15, where
+//      the start scan finds the windows or ends the training with no_common.
 //   4. Start scan and window: every bit at every Vref code 0..63 at d_s; each bit's window there is its
-//      first longest run of passing codes (a bit that passes there is found); each edge is then
-//      confirmed with 1024 bits (the walk of train_unit CONF: a fail moves the edge one code in; after
-//      two the middle is tested, whose fail closes the window). M_c = the smallest window of the found
-//      bits at d_s. M_c = 0: no_common, the delay falls back to d_s.
+//      first longest run of passing codes, and the longest run after it is kept too (a bit that passes
+//      there is found). Each edge of both is then confirmed by a walk (train_unit CONF_STEP), its first
+//      point 1024 bits, the rest 512: a pass confirms the edge; a fail moves it one code in; after two
+//      fails it gallops towards the run's middle (one, two, four ... codes past the last failing code,
+//      never past the middle, whose fail closes the run) and bisects between the last fail and the
+//      first pass; at most WALK_MAX points a side. The longer confirmed run is the window (on a tie the
+//      lower). M_c = the smallest window of the found bits at d_s. M_c = 0: no_common, the delay falls
+//      back to d_s.
 //   5. Delay map: from d_s up to code 31, then from d_s down to code 0, each found bit's window is
-//      tracked with four check points a delay code (its predicted low and high edges and the codes just
-//      beyond, the sides taken alternately so that the DAC crosses the window once a code): an edge
-//      that passes with the code beyond failing is kept, both passing moves it one code out, the edge
-//      failing moves it one code in; so the window read is never narrower than the eye (a sparse error
-//      only widens it). m(d) = the smallest window. A leg ends at the first delay code where m(d) < M_c
-//      (which no misread can fake) or at the trim's end; R = [a, b] is the run of codes from d_s with
-//      m(d) >= M_c: an over-read width inside R cannot move it. The trained delay is R's middle
-//      (rounded down); eye_cut: R touches code 0 or 31 (the eye cut by the trim's range).
+//      tracked with four check points a delay code: its predicted low edge and the code below it, then
+//      the code above its predicted high edge and that edge (the DAC crosses the window between the
+//      second and third points and again to the next code's first: j_settle, from the widest window).
+//      An edge that passes with the code beyond failing is kept, both passing moves it one code out, the
+//      edge failing moves it one code in; so the window read is never narrower than the eye (a sparse
+//      error only widens it). Where the low edge failed, the window's middle is tested in place of the
+//      high edge, so that a window that closes at once reads closed. Each edge's prediction for the next
+//      code is the edge moved on by its step (the last moves, saturating at three codes). m(d) = the
+//      smallest window. A leg ends at the first delay code where m(d) < M_c (which no misread can fake)
+//      or at the trim's end; R = [a, b] is the run of codes from d_s with m(d) >= M_c: an over-read
+//      width inside R cannot move it. The trained delay is R's middle (rounded down); eye_cut: R touches
+//      code 0 or 31 (the eye cut by the trim's range).
 //   6. (The run R, its start, length and M_c are kept for the register block: best_*.)
-//   7. Vref scan at the trained delay: every bit at every code; its window is its first longest run,
-//      and the next longest run too if it is within two codes of it; each run's edges are confirmed
-//      with 512 bits (the same walk); the Vref code is the middle (rounded down) of the longer
-//      confirmed run (on a tie the first, as the sweep's definition takes it). A bit with no run is
+//   7. Vref scan at the trained delay (at d_s itself the start's confirmed runs serve): every bit at
+//      every code; its first longest run and the longest after it, each run's edges confirmed by the
+//      same walk (512 bits a point); the Vref code is the middle (rounded down) of the longer confirmed
+//      run (on a tie the lower, as the sweep's definition takes the first). A bit with no run is
 //      flagged. Then one point of 128 bits at those codes checks every bit: a bit that fails is
 //      flagged. A flagged bit is left at code 32.
 //   8. Word alignment (ALIGN_LIMIT): the transmitter sends ALIGN_WORD on every bit (pat_align); each
@@ -63,8 +76,11 @@
 //      ALIGN_WORD, which it must then keep for four words; a bit that finds none gets its flag.
 //   A start clears every state of the last training, slips too, so that a second training from the
 //   same eye starts where the first did.
-// Bounds: T_DELAY (3150) for phases 1..5, T_VREF (3900) for phase 7's walks, then the check (at most 27
-//   word clocks) and the alignment (AL_WAIT + ALIGN_LIMIT + 7 = 59): 3986 in all, under 4 000.
+// Bounds: T_DELAY (3150) for phases 1..5, T_VREF (3860) for phase 7's scan and walks (each cut at its
+//   bound within a few word clocks: the point in flight is dropped), then the picks of the trained codes
+//   (three operations, 21 word clocks), the check (34: a point of 8 words after the DAC's full
+//   settling, and its result) and the alignment (at most AL_WAIT + ALIGN_LIMIT + 7 = 59): under 3 980
+//   word clocks in all, under the specification's 4 000.
 // Ports:  clk (clk125), rst, start (pulse), err_num[39:0] (checker errors of the last word, 5 bits a
 //   data bit), rx_word[127:0] (aligned received words), busy, done (level, from the end to the next
 //   start), load (pulse with done: the register block takes vref, delay, slip), vref[47:0],
@@ -247,7 +263,7 @@ module celsi_train #(
         M_CF_INIT, M_CF_ISS, M_CF_WAIT, M_CF_NEXT, M_PICK_S, M_WIDTH, M_WIDTH_DEC, M_MAP_SET,
         M_MAP_ISS, M_MAP_WLO, M_MAP_WLO2, M_MAP_WHI, M_MAP_CMP, M_MAP_DEC, M_LEG_END, M_CENTRE, M_FALLBACK,
         M_PICK, M_PICK_C, M_PICK_B, M_PICK_S2, M_CHK, M_CHK_WAIT, M_AL_WAIT, M_AL, M_AL_CHK, M_DONE,
-        M_SW_DEC0
+        M_SW_DEC0, M_RCHK_A, M_RCHK_B, M_RCHK, M_RCHK_W
     } mstate_t;
     mstate_t ms, ms_ret;
 
@@ -278,6 +294,12 @@ module celsi_train #(
     logic        m_below;            // the width at the delay code decided is under m_c
     logic [4:0]  fb_delay;           // the fallback delay
     logic        sw_disj;            // the sweep's kept runs are disjoint (registered from red_*)
+    logic [5:0]  e_qlo [8], e_qhi [8];   // each bit's window at the last delay code of R so far
+    logic [1:0]  rc_n;               // R's end check: points issued
+    logic [1:0]  rc_got;             // its results in
+    logic        rc_fail;            // a critical bit failed an edge there
+    logic [6:0]  rc_s [8];           // its low edge + M_c - 1
+    logic [7:0]  rc_crit;            // the bits whose window there is M_c wide: the ones that decide
     logic [4:0]  sw_mid;             // the middle of their common range (registered)
     logic [3:0]  al_try [8];
     logic [7:0]  al_ok, al_fail;
@@ -363,6 +385,8 @@ module celsi_train #(
             pend_hi <= 1'b0; lo_pend <= 1'b0; m_last <= 1'b0; m_c <= 7'd0; m_below <= 1'b0; fb_delay <= 5'd15;
             al_ok <= 8'd0; al_fail <= 8'd0; al_phase <= 1'b0; wait_cnt <= 6'd0; loop_cnt <= 12'd0;
             sw_disj <= 1'b0; sw_mid <= 5'd15;
+            rc_n <= 2'd0; rc_got <= 2'd0; rc_fail <= 1'b0; rc_crit <= 8'd0;
+            for (int i = 0; i < 8; i++) begin e_qlo[i] <= 6'd0; e_qhi[i] <= 6'd63; rc_s[i] <= 7'd0; end
         end else begin
             go <= 1'b0; abort <= 1'b0; load <= 1'b0;
             sw_disj <= red_keep && (red_hi < red_lo);
@@ -800,18 +824,67 @@ module celsi_train #(
                     // last code, else the code before d_cur (whose first point is in flight)
                     logic [4:0] dp;
                     dp = m_last ? d_cur : (leg_dn ? d_cur + 5'd1 : d_cur - 5'd1);
+                    rc_n <= 2'd0; rc_got <= 2'd0; rc_fail <= 1'b0;
                     if (m_below) begin
                         abort <= 1'b1; map_on <= 1'b0;
-                        ms <= M_LEG_END;
+                        // R's end, if it is not the start delay: its windows confirmed (M_RCHK)
+                        if ((leg_dn ? r_a : r_b) != d_s && m_c == 7'd64) ms <= M_RCHK_A; else ms <= M_LEG_END;
                     end else begin
                         if (leg_dn) r_a <= dp; else r_b <= dp;
+                        for (int i = 0; i < 8; i++) begin e_qlo[i] <= e_lo[i]; e_qhi[i] <= e_hi[i]; end
                         if (m_last) begin
-                            map_on <= 1'b0;
-                            ms <= M_LEG_END;
+                            abort <= 1'b1; map_on <= 1'b0;
+                            if (dp != d_s && m_c == 7'd64) ms <= M_RCHK_A; else ms <= M_LEG_END;
                         end else begin
                             ms <= M_MAP_SET;
                         end
                     end
+                end
+                // R's end where M_c = 64 (every code passes at the start delay): a window's edge at an end
+                // of the DAC's range has no code beyond it, so the map keeps it on its 16-bit point alone,
+                // which an error rate of 1e-3 there passes 98 % of the time, and a code of R's end where
+                // the eye has just begun to close can read the whole range. The bits whose window there is
+                // the whole range (the ones that put the code in R) are tested again at codes 0 and 63
+                // with 512 bits (two points, one after the other); any fail takes that code out of R (R's
+                // end one code in). At most one code is so taken back. (With M_c under 64 the map's
+                // out points bound an over-read at R's end, and a test of edges that sparse errors have
+                // widened would take good codes out: the bench's lens and two-code cases.) The widths are
+                // compared over two clocks (M_RCHK_A, _B).
+                M_RCHK_A: begin
+                    for (int i = 0; i < 8; i++) rc_s[i] <= 7'(e_qlo[i]) + m_c - 7'd1;
+                    ms <= M_RCHK_B;
+                end
+                M_RCHK_B: begin
+                    for (int i = 0; i < 8; i++) rc_crit[i] <= found[i] && (rc_s[i] == 7'(e_qhi[i]));
+                    ms <= M_RCHK;
+                end
+                M_RCHK: begin
+                    if (delay_over) begin
+                        abort <= 1'b1; to_delay <= 1'b1;
+                        ms <= M_LEG_END;
+                    end else if (rc_crit == 8'd0) begin
+                        ms <= M_LEG_END;
+                    end else if (rc_n != 2'd2) begin
+                        if (can_go && !go) begin
+                            go <= 1'b1; go_len <= LEN32; go_watch <= 8'd0; go_tag <= {7'd0, rc_n[0]};
+                            delay <= leg_dn ? r_a : r_b;
+                            for (int i = 0; i < 8; i++)
+                                if (rc_crit[i]) vref_r[i] <= rc_n[0] ? e_qhi[i] : e_qlo[i];
+                            go_settle <= 5'(S_VFULL);
+                            rc_n <= rc_n + 2'd1;
+                        end
+                    end
+                    if (res_v) begin
+                        rc_got <= rc_got + 2'd1;
+                        if ((res_fail & rc_crit) != 8'd0) rc_fail <= 1'b1;
+                    end
+                    if (rc_got == 2'd2) ms <= M_RCHK_W;
+                end
+                M_RCHK_W: begin
+                    if (rc_fail) begin
+                        if (leg_dn) r_a <= r_a + 5'd1; else r_b <= r_b - 5'd1;
+                    end
+                    ms <= M_LEG_END;
                 end
                 M_LEG_END: begin
                     m_k <= 2'd0; lo_got <= 2'd0; hi_got <= 2'd0; pend_hi <= 1'b0; m_last <= 1'b0;
