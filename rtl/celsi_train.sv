@@ -62,8 +62,11 @@
 //      code is the edge moved on by its step (the last moves, saturating at three codes). m(d) = the
 //      smallest window. A leg ends at the first delay code where m(d) < M_c (which no misread can fake)
 //      or at the trim's end; R = [a, b] is the run of codes from d_s with m(d) >= M_c: an over-read
-//      width inside R cannot move it. The trained delay is R's middle (rounded down); eye_cut: R touches
-//      code 0 or 31 (the eye cut by the trim's range).
+//      width inside R cannot move it. Where M_c = 64 (the whole DAC range at d_s), each end code of R
+//      (other than d_s) is tested again at codes 0 and 63 with 512 bits on the bits that put it in R, and
+//      a fail takes it out of R (at an end of the DAC's range there is no code beyond an edge, so the
+//      map keeps the edge on its 16-bit point alone). The trained delay is R's middle (rounded down);
+//      eye_cut: R touches code 0 or 31 (the eye cut by the trim's range).
 //   6. (The run R, its start, length and M_c are kept for the register block: best_*.)
 //   7. Vref scan at the trained delay (at d_s itself the start's confirmed runs serve): every bit at
 //      every code; its first longest run and the longest after it, each run's edges confirmed by the

@@ -16,7 +16,7 @@ of the receive crossing; clk125 rises with every other clk250 rising edge, one s
 | prbs7_gen16, prbs7_chk16 | PRBS7 (x^7 + x^6 + 1) generator (its next word, from the state), and checker that locks and then compares with a free-running reference, 16 bits a clock |
 | celsi_regs | the register block and its bus |
 | clk_gate | clock gate: the kit's sky130_fd_sc_hd__dlclkp in synthesis, a latch and an AND in Icarus (below) |
-| celsi_train, edge_search | the training sequencer and its per-bit window-edge search |
+| celsi_train, train_point, train_unit | the training sequencer: its controller, its point engine (one test point in flight and one queued) and its per-bit arithmetic (two shared units stepping over the bits) |
 | reset_sync | reset synchroniser (asynchronous assertion, release on the domain's own edges) |
 
 Bit order everywhere: bit 0 of a word is the first sent (the oldest received). Data bit i's 16-bit
@@ -106,9 +106,11 @@ sky130_fd_sc_hd__dlclkp_1 in the netlist), and so does the stock flow's own synt
 Makefile's target synth on flow/config.mk, at commit c5868b5: two sky130_fd_sc_hd__dlclkp_1 in
 1_2_yosys.v, 32,617 cells and 4,678 flip-flops in its synth_stat report).
 
-The same module serves the sequencer: an instance of clk_gate inside celsi_train, with its registers on
-the gated clock and the enable busy or a start pending (start, the register block's one-clock pulse),
-and one clock more for each of its pulse outputs to fall (load falls on the clock after busy does).
+The same module serves the sequencer: celsi_logic's u_cg_train gives celsi_train clk125 gated to a start
+(the register block's one-clock pulse), busy, and load (so that load, which rises with done as busy falls,
+falls on the next clock); between trainings the sequencer's clock stands still, its outputs held (done
+stays a level; the trained codes live in the register block). Its reset is asynchronous, so it resets
+with its clock stopped.
 
 ## Training
 
@@ -116,87 +118,118 @@ Word clock = clk125 cycle. The sweep's centre that training is held to is the on
 celsi/training.py (the longest zero-error run of Vref codes V_i(d) at each delay code d, their minimum
 m(d) over the bits that pass somewhere, the middle of the first longest run of delay codes where m(d) is
 largest, then each bit's middle of its first longest zero-error Vref run at the trained delay).
+rtl/celsi_train.sv's header gives the phases in full; this section gives the structure and the reasons.
 
-Test points. A point holds the codes (each bit its own Vref code, one delay code for the byte), waits,
-and counts each bit's checker errors over a number of word clocks; a bit passes with no error. The
-counts: 8 word clocks (128 bits, one whole PRBS7 period) for the final check of the trained codes; 4
-(64 bits) in the delay loop and the Vref scan; 2 in acquisition, the full-window hint and the delay
-sweep, which only look for passes. The wait is counted from the pins (the register block's output
-flops, one word clock after the sequencer) and is the settling of the largest change among the bits
-plus one word clock: after a change of the delay code 2 word clocks (the trim settles within its
-half period; des8's one-bit disturbance at a code change), after a Vref change of n codes the DAC's
-settling to half an LSB at the slow corner (cells/vref_dac6.spice, benches/blocks/dac_step.spice at
-ss_125C_1v71: one code 20.5 ns, full scale 127.1 ns, taken between them as 20.5 + 106.6 ln(n) / ln(63)
-ns): 3 word clocks for one code, 7 up to 3 codes, 9 up to 7, 12 up to 15 and 16 for more. The extra
-word clock settles the word before the first counted one, which the checker's resynchronisation takes as
-its history. The errors of a bit reach the sequencer 5 word clocks after it is sliced (the cocotb test
-probe_latency: a delay code change at the pins shows as checker errors 3 word clocks later on the link
-model's emulation and 4 on the window-table loopback, one more for a word wholly of new bits); the
-count is taken then, and the checkers resynchronise on the first counted word so that a slip of the
-stream at a delay change costs no error. Points whose codes do not depend on earlier results follow
-each other without waiting for results (the next codes go out as the last counted bits are sliced);
-a point of a search ends at once when every bit it watches has failed.
+### Structure: a point engine, two shared units, rings of per-bit state
 
-Phases (each bounded by a count of word clocks; a point that a bound interrupts is discarded, and no
-phase goes back to an earlier one):
-1. Full-window hint: codes 0 and 63 on every bit at delay codes 4, 12, 20 and 28.
-2. Acquisition (ends by word clock 800 of the training): a grid, every bit on the same Vref code, at
-   delay codes 4, 12, 20, 28 (every eye open over 8 consecutive delay codes holds one) for the Vref
-   codes 32 24 40 16 48 8 56 0 63 (every window of 8 codes or more, and every window that touches an end
-   of the DAC's range, holds one), then for bits still without a pass 28 36 20 44 12 52 4 60 (with the
-   first list, every window of 4 codes or more). It ends at once when every bit has passed. A bit's
-   first pass is its acquisition code; a bit with none is left out of phases 3 and 4 (as the centre's
-   definition leaves out a bit that passes nowhere) and is looked for again in phase 5.
-3. Delay sweep (240): each found bit on its acquisition code at every delay code 0..31. The codes at
-   which every found bit passes form the common range; if there is none, the flag no common eye and
-   delay 15 (the middle of the range), phase 4 is skipped.
-4. Delay loop (ends by word clock 3270; a bound there still finds the run from the codes measured
-   before it). First the full-window test (codes 0 and 63 on every found bit)
-   at the grid delay code where the hint passed, else at the middle of the common range: if it passes,
-   every delay code is measured by that test alone (both pass: every window is 0..63, m(d) = 64; a fail:
-   m(d) < 64, the code cannot be on the centre run). Otherwise the windows are tracked: from the
-   middle of the common range up to its last code, then from below the middle down to its first, each
-   bit's window [lo, hi] at each code d. Check points first: the edges predicted from the two previous
-   codes (or the last window) and the codes just beyond them, four points one after the other; an edge
-   whose predicted code passes and the code beyond fails is confirmed. An edge not confirmed is
-   searched by edge_search (one a bit), starting one code in or out as the check points showed and
-   probing the middle of the bit's last window (a fail there: closed at d), the side where the DAC is
-   first; after the first side, a bit already narrower than the largest m so far cuts d. V_i(d) =
-   hi - lo + 1, m(d) = the minimum over the found bits, kept a code (0 for a cut code or one outside the
-   common range). After the loop, the first longest run of codes with m(d) equal to its largest value
-   is the centre run: trained delay = its middle, rounded down; eye cut when it touches code 0 or 31.
-5. Vref scan and check (632; the phase itself takes 630 at most): at the trained delay every bit (found or not) at the codes 0..63, one code
-   a point; its Vref code is the middle, rounded down, of its first longest run of passing codes (so a
-   window with a gap, or a failing code inside it, ends on the middle of the run that the centre's
-   definition takes). Then one point of 8 word clocks at those codes checks every bit: a bit with no
-   passing code, or that fails the check, is flagged and left on the code that had the fewest errors in
-   the scan (its best checked code).
-6. Word alignment (40; it takes 34 at most): every bit sends 16'h00FF (its 16 rotations differ); each unflagged bit steps
-   its slip 0..15 (two word clocks a step) until its received word equals it, and must keep it for four
-   words. A bit that finds none gets its flag.
+- train_point (the point engine) makes one test point at a time, with the next one queued behind it:
+  each bit its own Vref code, one delay code for the byte, a settling, a counted window of 1, 8, 32 or
+  64 words (16 to 1024 bits a data bit), and each bit's pass (no error in the window) PIPE = 5 word
+  clocks after the window's last word. Counted from the clock at which the sequencer raises go (cnt =
+  1): the codes reach the pins a clock later (the register block's output flops), cnt 2 .. 1 + S settle
+  (S from the largest Vref change and the delay change), cnt 2 + S is a word for the checker's history
+  (its resynchronisation takes the last seven bits of the word before the first counted one) and for the
+  receive path's latency spread over wclk's phase, and the window follows. The next point's go may come
+  from cnt = last + GUARD (GUARD = 1; can_go rises a clock before, for the sequencer's registered go),
+  so that its codes reach the pins GUARD + 1 word clocks after the last counted word: at least one whole
+  word lies between a window and the next codes at any phase of wclk against clk125 (one word of the
+  receive path's spread is taken at each end). Points whose codes do not depend on the results before
+  them follow each other without waiting (acquisition, the vetting, the sweep, the scans, a delay
+  code's four check points); a watched point (a walk's) stops as soon as every watched bit has failed.
+- train_unit (two instances) is the per-bit arithmetic: the sweep's and the scans' running records
+  (the current run, the first longest run, the longest after it), the walks' steps, the map's check
+  points and edge updates, the picks of the trained codes. It is combinational; celsi_train keeps the
+  bits' state in two rings of four entries, and during an operation each ring turns one place a word
+  clock through its unit (bits k and 4 + k in word clock k), so that an operation takes four word
+  clocks and its byte-wide reductions (the smallest and widest window, the common range, whether any
+  bit is still under test) two more, inside the points' waits. Each of the unit's operations is a few
+  additions, compares and selects deep; where a step may need one of several codes (the walk's next
+  code: the edge one code in, a gallop code, a bisection code), each candidate is worked out from the
+  registers beside the others and the result only selects.
+- celsi_train is the controller: the phases below, their bounds, the flags.
 
-The bounds add up to 3270 + 34 (finding the run, with one word clock for the last m(d) to be written)
-+ 632 + 13 + 40 + 7 and 2 word clocks between phases: 3998, under 4,000, so
-training always ends and busy falls. For the 8 ns word clock at the flow's slow corner, the sequencer
-registers its wide reductions and reads them once they hold their inputs' values (rtl/celsi_train.sv,
-"Timing"; docs/failures/logic-flow-word-clock-paths.md): a point's settling is found in the two clocks
-after it is issued, m(d) two clocks after M_TR_EV, the common range two clocks after the sweep. Per-bit flags (BIT_TO) mark a bit with no passing Vref code at the
-trained delay, a bit that failed the check and a bit that could not be aligned. The register block
-keeps the run (RUN, RUN_M) and the flags eye cut and no common eye in STATUS; celsi/training.py returns
-eye_cut (the lane's figures can say that the eye was cut by the trim's range).
+### Counts and settling
 
-edge_search (one a bit) looks for the smallest passing code in its own coordinates (the code, or 63 -
-code for a high edge): from its guess it gallops down (g-1, g-2, g-4 ...) while it passes, or up
-while it fails (bounded by a known pass or by a probe whose fail means a closed window), then halves
-the interval to the edge. It gives up after 12 points (the bit's window is then taken as closed at
-that d).
+Settling, in word clocks after the pins change: after a delay code change 2 (the strobe trim settles
+within its 500 ps half period; des8's one-bit disturbance at a code change); after a Vref change of n
+codes the DAC's settling to half an LSB at the slow corner (cells/vref_dac6.spice, benches/blocks/dac_step.spice
+at ss_125C_1v71: one code 20.5 ns, full scale 127.1 ns, between them 20.5 + 106.6 ln(n) / ln(63) ns):
+3 for one code, 7 up to 3 codes, 9 up to 7, 12 up to 15 and 16 for more. Counts: 1 word (16 bits)
+wherever a later long count decides or a misread only widens what is measured (acquisition, the sweep,
+the scans, the map's check points); 64 words (1024 bits) for each start-window walk's first point,
+whose width is the map's threshold; 32 (512 bits) for the vetting, the walks' other points and the final
+Vref edges; 8 (128 bits, one whole PRBS7 period) for the check of the trained codes. A failing point
+that errs as rarely as one bit in 128 passes a count of 512 bits with a probability of 1.8 % and one of
+1024 bits with 0.03 %. The cocotb test probe_latency finds the first error 5 word clocks after a delay
+code change at the pins at every phase of wclk that it runs (the model's emulation and the window-table
+loopback, PROBE_PHASES_NS of celsi/logic_bench.py), which is the engine's PIPE.
 
-What the delay loop assumes: a bit's passing codes at a delay code form one run (an eye); a window
-with a gap or a failing code inside is measured from its outer edges there (phase 5 takes the runs
-themselves at the trained delay), and a window that moves by more than half its width between two
-delay codes, away from the last window's middle, is taken as closed at that code. A bit whose window is
-narrower than 4 codes at every grid delay code may be missed by acquisition; it is then left out of the
-delay loop but still found (not flagged) by phase 5 if it passes at the trained delay.
+### Phases
+
+Each phase is bounded in word clocks; a bound that cuts a phase drops the point in flight, raises
+to_delay or to_vref, and the training goes on from what it has. No phase goes back to an earlier one,
+except acquisition after a vetting that found every find a misread.
+
+1. Acquisition: the bits not yet found on one Vref code at the grid delay codes 4, 12, 20, 28 (any eye
+   eight delay codes wide holds one), for the codes 32 40 48 56 63 24 16 8 0 (every window of eight codes
+   or more, and every window that touches an end of the DAC's range, holds one); if no bit passed, 4 12
+   .. 60 (every window of four); if none yet, 2 6 .. 62 (every window of two). A bit's first pass is its
+   acquisition point.
+2. Vetting: each found bit on its acquisition point again with 512 bits; a bit that fails was a misread
+   (a code in the sparse errors just outside an eye) and is left to the start scan.
+3. Delay sweep: each found bit on its acquisition code at every other delay code, its first longest run
+   of passing codes; a run of fewer than two sampled codes is dropped. The common range is the
+   intersection of the kept runs, the start delay d_s its middle. Kept runs with no common code raise
+   no_common (the delay falls back to 15, phase 7 runs there); with no run kept at all (a window that
+   moves with the delay, as on skewed eyes) d_s is 15 and the start scan decides.
+4. Start scan and window: every bit at every Vref code at d_s, its first longest run and the longest
+   after it, each edge of both confirmed by a walk (above: a pass confirms, a fail moves the edge in,
+   two fails start a gallop towards the middle and a bisection), the longer confirmed run the window. The
+   smallest window of the found bits is M_c, the map's threshold; M_c = 0 raises no_common.
+5. Delay map: from d_s up to code 31, then down to 0, four check points a delay code track each bit's
+   window (its predicted low edge and the code below, the code above its predicted high edge and the
+   edge). An edge that passes with the code beyond failing is kept, both passing moves it one code out,
+   the edge failing moves it one code in, so the window read is never narrower than the eye: a sparse
+   error only widens it. A leg ends at the first code with m(d) < M_c, which no misread can fake; R is
+   the run of codes from d_s with m(d) >= M_c, the trained delay its middle (rounded down), eye_cut where
+   R touches code 0 or 31. An over-read width inside R cannot move the result, which is what a delay
+   chosen as the widest measured window could not say; an over-read at R's end code can stretch R by
+   that code. Where M_c = 64 (every code passes at the start delay, as on the model's eyes) the edges
+   are the DAC's ends, where no code lies beyond an edge and the map keeps it on a 16-bit point alone
+   (an error rate of 1e-3 there passes 98 % of the time): each end code of R other than d_s is tested
+   again at codes 0 and 63 with 512 bits on the bits whose window there is the whole range, and a fail
+   takes it out of R. On the tt model of the blocks bench (`signoff sim signoff/celsi.toml blocks
+   --corner tt_025C_1v80`, the logic of c75969a) R read 8..31 against the sweep's 9..31 (trained 19,
+   centre 20); with the test, 9..31 and 20 (the same model's parameters, the logic of dc60224). With
+   M_c under 64 the map's out points bound the over-read, and the same test of edges that sparse errors
+   have widened took good codes out of R (the bench's lens and two-code cases: 18 misses of 100 against
+   10), so it is not made there.
+6. Vref at the trained delay: the start's confirmed runs where the trained delay is d_s, else a second
+   scan and walks there; each bit's code is the middle of its longer confirmed run. A bit with no run is
+   flagged. One point of 128 bits checks every bit at its code; a bit that fails is flagged; a flagged
+   bit is left at code 32.
+7. Word alignment: the transmitter sends 16'h00FF on every bit (its 16 rotations differ); each unflagged
+   bit steps its slip 0..15, two word clocks a step, until its received word equals it, and must keep
+   it for four words; a bit that finds none gets its flag.
+
+A start clears every state of the last training, the slips too, so that a second training from the same
+eye starts where the first did (the bench's retrain cases compare them).
+
+Bounds: T_DELAY = 3150 for phases 1..5 and T_VREF = 3860 for phase 6's scan and walks (each cut within a
+few word clocks), then the picks of the trained codes (three unit operations, 21 word clocks), the check
+(34) and the alignment (at most 59): under 3 980 word clocks in all, under the specification's 4 000, so
+training always ends and busy falls.
+
+Flags: BIT_TO marks a bit with no confirmed Vref code at the trained delay, a bit that failed the check
+and a bit that could not be aligned; STATUS holds no_common (the delay is a fallback: no common eye, no
+bit found, or a closed start window) and eye_cut; to_delay and to_vref say that a bound cut a phase. RUN
+and RUN_M give R's start, length and M_c.
+
+What the training assumes: a bit's passing Vref codes at the start delay form runs whose longest (or the
+longest after it) holds the eye; the eye's window moves by at most three codes a delay code beyond the
+step the map has seen (the prediction), else the map reads it closed and the leg ends; an eye at least
+two sampled delay codes wide at a bit's acquisition code, or one that holds delay code 15. A failing
+code inside a window (a hole) is read by the 1-word scan only as often as its errors show in 16 bits.
 
 ## Receive crossing (rx_cdc_fifo)
 
@@ -266,19 +299,23 @@ delays from the cells' headers and the model):
 
 | Step | From the tx_data edge E |
 |---|---|
-| the 16:8 stage takes it on the clk250 edge of the next clk125 edge (a mission word waits a word clock; PRBS and alignment words are chosen a word clock ahead and do not) | E + 8 ns |
-| 16:8 stage puts the low half out on the middle clk250 edge | E + 12 ns |
-| ser_retime captures it on the next clk250 edge, d0 launched on ph0 2 ns later | E + 18 ns |
-| d15 launched (the high half on the next clk250 edge, 7.5 ns of bits) | E + 25.5 ns |
-| d15 sliced: the model's sampling instant after launch, about 1.3 to 1.7 ns | about E + 27 ns |
-| des8 loads the word on the next word-ending clk_e edge, wclk 0.46 ns later (0 to 4 ns) | E + 27.5 .. 31.5 ns |
+| the 16:8 stage takes it on the clk250 edge of the next clk125 edge and puts its low half out on ser_d there (a mission word waits a word clock; PRBS and alignment words are chosen a word clock ahead and do not) | E + 8 ns |
+| ser_retime captures the low half on the next clk250 edge, d0 launched on ph0 2 ns later; the 16:8 stage puts the high half out on that edge | E + 14 ns |
+| d15 launched (the high half a clk250 period later, 7.5 ns of bits) | E + 21.5 ns |
+| d15 sliced: the model's sampling instant after launch, about 1.3 to 1.7 ns | about E + 23 ns |
+| des8 loads the word on the next word-ending clk_e edge, wclk 0.46 ns later (0 to 4 ns) | E + 23.5 .. 27.5 ns |
 | the crossing writes it on wclk's falling edge | + 2 ns |
 | the read side reads it 2T to 3T later, on a clk250 edge | + 8 .. 12 ns |
 | rx_8to16 registers the aligned word on the first clk125 edge that has its newest bit | + 0 .. 4 ns |
 
 The sum lies between 4 and 6 cycles of 8 ns depending on the phases (the mission word's wait in the
-16:8 stage, which makes every path from clk125 into that stage a whole cycle for the flow, adds one); the
-bench measures it from 48 random words through the whole chain (the table below gives it a case).
+16:8 stage, which makes every path from clk125 into that stage a whole cycle for the flow, adds one);
+the bench measures it from 48 random words through the whole chain. The 16:8 stage's low register is
+ser_d itself: a register stage behind it (ser_d as a copy of low, as before) put every word out a clk250
+period later and made the latency 6 cycles at wclk phases late in the clk250 period (3.625 ns in the
+bench); without it the bench reads 5 cycles on every trained bit at both phases of its cases (the
+run of `LOGIC_JOBS=7 python3 -m celsi.logic_bench` on the logic of 076f6f4, window-table loopback and
+model).
 
 ## Size and timing
 
