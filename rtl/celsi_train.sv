@@ -143,7 +143,7 @@ module celsi_train #(
                            OP_SCAN_END = 4'd4, OP_CONF_INIT = 4'd5, OP_CONF_STEP = 4'd6, OP_WIDTH = 4'd7,
                            OP_MAP_SET = 4'd8, OP_MAP_UPD = 4'd9, OP_LEG2 = 4'd10, OP_RESTORE = 4'd11,
                            OP_PICK_A = 4'd12, OP_PICK_B = 4'd13,
-                           OP_PICK_C = 4'd14;
+                           OP_PICK_C = 4'd14, OP_CONF_SWAP = 4'd15;
 
     // acquisition's codes: index 0..8 the first list, 9..16 the second, 17..32 the third, and the
     // settling of each index's first point (the change from the index before, a constant)
@@ -221,6 +221,7 @@ module celsi_train #(
     logic [3:0] u_op;
     logic [5:0] u_v;
     logic       u_side, u_sel2, u_last;
+    logic       sets_codes;                  // the operation sets the bits' next codes (nc, has)
     logic [1:0] u_mk;
     logic [7:0] u_fail;                      // the result that the operation takes
     logic [6:0] red_min;                     // the smallest window of the found bits (127: none)
@@ -352,6 +353,9 @@ module celsi_train #(
         end
     end
 
+    assign sets_codes = (u_op == OP_MAP_SET || u_op == OP_CONF_INIT || u_op == OP_CONF_SWAP ||
+                         u_op == OP_CONF_STEP || u_op == OP_PICK_B);
+
     // the operation that a state starts (its context set beside it): the units step in the next four
     // clocks (M_UWAIT), the reductions two clocks after each; ms_ret follows the last reduction
     task automatic uop(input logic [3:0] op, input mstate_t ret);
@@ -432,8 +436,7 @@ module celsi_train #(
                     end
                     found[4*g + 3] <= uf_o[g]; closed[4*g + 3] <= ucl_o[g]; todo[4*g + 3] <= utd_o[g];
                     act2[4*g + 3] <= ua2_o[g]; ok[4*g + 3] <= uok_o[g]; u_fail[4*g + 3] <= u_fail[4*g];
-                    hasc[4*g + 3] <= (u_op == OP_MAP_SET || u_op == OP_CONF_INIT || u_op == OP_CONF_STEP ||
-                                      u_op == OP_PICK_B) ? uhas_o[g] : hasc[4*g];
+                    hasc[4*g + 3] <= sets_codes ? uhas_o[g] : hasc[4*g];
                 end
                 red_any <= red_any | uhas_o[0] | uhas_o[1];
                 red_mid <= red_mid | umid_o[0] | umid_o[1];
@@ -454,8 +457,7 @@ module celsi_train #(
                 red_keep <= red_keep | w_keep[0] | w_keep[1];
                 // what the next point needs of an operation that set codes, kept for it while other
                 // operations run before it is made
-                if (r2_k == 2'd3 && (u_op == OP_MAP_SET || u_op == OP_CONF_INIT || u_op == OP_CONF_STEP ||
-                                     u_op == OP_PICK_B)) begin
+                if (r2_k == 2'd3 && sets_codes) begin
                     nc_any <= red_any; nc_mid <= red_mid;
                 end
             end
@@ -654,7 +656,8 @@ module celsi_train #(
                 M_CF_INIT: begin
                     u_side <= cf_side; u_sel2 <= cf_sel2;
                     cf_n <= 4'd0; cf_first <= 1'b1;
-                    uop(OP_CONF_INIT, M_CF_ISS);
+                    // the second run's first side: it changes places with the window (CONF_SWAP)
+                    uop((cf_sel2 && cf_side) ? OP_CONF_SWAP : OP_CONF_INIT, M_CF_ISS);
                 end
                 M_CF_ISS: begin
                     if (cf_final ? vref_over : delay_over) begin

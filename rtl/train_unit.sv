@@ -17,9 +17,11 @@
 //   SCAN_END   the window [lo, hi] is the longest run (a bit with none is closed); the second run as
 //              [lo2, hi2] (act2: the bit has one); sel2: the scan at the start delay,
 //              where a bit that passes is found (else found is whether it passes)
-//   CONF_INIT  a side's confirmation walk (side 0 the low edge, 1 the high one; sel2 the second run
-//              [lo2, hi2] in place of the window) starts on every bit whose window is open: its next
-//              code is its edge, and the window's middle is kept (wm)
+//   CONF_INIT  a side's confirmation walk (side 0 the low edge, 1 the high one) starts on every bit
+//              whose window [lo, hi] is open: its next code is its edge, and the window's middle is kept
+//              (wm)
+//   CONF_SWAP  the second run's walks: the window and the second run change places (closed and act2
+//              with them), and CONF_INIT's start follows on the run now in [lo, hi]
 //   CONF_STEP  the walk on the last point's result: a pass confirms the edge; a fail moves it one code
 //              in; after two fails it gallops towards the window's middle (one code past the last
 //              failing code, then two, four ... past it, never past the middle, whose fail closes the
@@ -81,7 +83,7 @@ module train_unit (
                            OP_SCAN_END = 4'd4, OP_CONF_INIT = 4'd5, OP_CONF_STEP = 4'd6, OP_WIDTH = 4'd7,
                            OP_MAP_SET = 4'd8, OP_MAP_UPD = 4'd9, OP_LEG2 = 4'd10, OP_RESTORE = 4'd11,
                            OP_PICK_A = 4'd12, OP_PICK_B = 4'd13,
-                           OP_PICK_C = 4'd14;
+                           OP_PICK_C = 4'd14, OP_CONF_SWAP = 4'd15;
 
     // a step of -1, 0 or +1 (a) on an edge's saturating step s (-3..3): k = a + sat3(s + a), the move
     // of the edge's prediction from its last prediction (a function of four bits)
@@ -192,15 +194,22 @@ module train_unit (
                 found_o = sel2 ? (found_i || act) : act;
             end
             OP_CONF_INIT: begin
-                logic [5:0] xl, xh;
-                logic       t;
-                xl = sel2 ? lo2_i : lo_i;
-                xh = sel2 ? hi2_i : hi_i;
-                t  = sel2 ? act2_i : (found_i && !closed_i);
-                todo_o = t; wst_o = 2'd0; dl_o = 3'd0;
-                wm_o = 6'((7'(xl) + 7'(xh)) >> 1);
-                nc_o = side ? xh : xl;
-                has_o = t;
+                todo_o = found_i && !closed_i; wst_o = 2'd0; dl_o = 3'd0;
+                wm_o = 6'((7'(lo_i) + 7'(hi_i)) >> 1);
+                nc_o = side ? hi_i : lo_i;
+                has_o = found_i && !closed_i;
+            end
+            OP_CONF_SWAP: begin
+                // the second run's walk: the two runs change places (the second into lo, hi with closed
+                // as its absence, the window into lo2, hi2 with act2 as its presence), and the walk starts
+                // on lo, hi, so that CONF_STEP has one pair of edges to walk; PICK_A and PICK_C read both
+                // places alike
+                lo_o = lo2_i; hi_o = hi2_i; lo2_o = lo_i; hi2_o = hi_i;
+                closed_o = !act2_i; act2_o = found_i && !closed_i;
+                todo_o = found_i && act2_i; wst_o = 2'd0; dl_o = 3'd0;
+                wm_o = 6'((7'(lo2_i) + 7'(hi2_i)) >> 1);
+                nc_o = side ? hi2_i : lo2_i;
+                has_o = found_i && act2_i;
             end
             OP_CONF_STEP: begin
                 // wst 0, 1: the edge tested (a fail moves it one code in; after the second the failed
@@ -226,8 +235,8 @@ module train_unit (
                 logic       t, cl, done, gal, fnc, mnc, bmf;
                 logic [1:0] ws;
                 logic [5:0] e, c;
-                xl0 = sel2 ? lo2_i : lo_i;
-                xh0 = sel2 ? hi2_i : hi_i;
+                xl0 = lo_i;
+                xh0 = hi_i;
                 inc_l = xl0 + 6'd1;
                 dec_h = xh0 - 6'd1;
                 nci   = nc_i + 6'd1;
@@ -294,13 +303,8 @@ module train_unit (
                     c = (wst_i == 2'd2) ? (side ? gnh : gnl) : (side ? gfh : gfl);
                 else
                     c = e;
-                if (sel2) begin
-                    if (side) hi2_o = e; else lo2_o = e;
-                    if (cl) act2_o = 1'b0;
-                end else begin
-                    if (side) hi_o = e; else lo_o = e;
-                    if (cl) closed_o = 1'b1;
-                end
+                if (side) hi_o = e; else lo_o = e;
+                if (cl) closed_o = 1'b1;
                 todo_o = t; wst_o = ws; wm_o = mnc ? nc_i : wm_i;
                 nc_o = c;
                 // the gallop's exponent (dl, zero from CONF_INIT): one more with each gallop code, up to

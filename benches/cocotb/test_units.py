@@ -21,7 +21,8 @@ Each test names its toplevel; tests/test_logic.py builds that module alone and r
               none just outside it, for each window length and three settles; the result's clock and
               tag, can_go's first clock, counts saturating at 15, a watched point's early stop, abort,
               and two points back to back
-  unit_walk   train_unit: the confirmation walk on made-up windows, each side, both runs, from scanned
+  unit_walk   train_unit: the confirmation walk on made-up windows, each side, the window and the second
+              run (after CONF_SWAP), from scanned
               edges 0 to 12 codes into a band of failing codes: the true edge within a bound of points;
               closed windows end closed
   tx_order    tx_16to8: each word presented in a clk125 cycle leaves as its low half on ser_d from the
@@ -522,7 +523,7 @@ async def train_point(dut):
 
 UNIT_ENTRY = ["ra", "rb", "rc", "rd", "lo", "hi", "pl", "ph", "lo2", "hi2", "wm", "nc", "dl", "dh", "wst"]
 UNIT_FLAGS = ["found", "closed", "todo", "act2", "ok"]
-OP_CONF_INIT, OP_CONF_STEP = 5, 6
+OP_CONF_INIT, OP_CONF_STEP, OP_CONF_SWAP = 5, 6, 15
 
 
 async def unit_op(dut, op, entry, flags, **ctx):
@@ -547,7 +548,7 @@ async def unit_walk(dut):
     [lo, hi] whose edge codes lie in a band of failing codes d deep, the walk tests the codes that its
     header states (the reference below, code by code) and ends on the true edge of either side, in at
     most 3 + 2 log2(d) points (three for a band one or two deep); a run whose middle fails ends closed;
-    the second run (sel2) is walked in its own registers."""
+    the second run is walked after CONF_SWAP has put it in the window's place and the window in its."""
     def reference(scan, true, side):
         """The walk's codes as its header states them: the edge, the edge one code in, then the gallop
         (one, two, four ... past the last fail, capped at the middle, whose fail closes), then the
@@ -594,11 +595,16 @@ async def unit_walk(dut):
         entry = {name: 0 for name in UNIT_ENTRY}
         flags = {"found": 1, "closed": 0, "todo": 0, "act2": 0, "ok": 0}
         if sel2:
+            # the second run's walk: CONF_SWAP puts it in lo, hi and the window (here 60..63) in lo2, hi2
             entry["lo2"], entry["hi2"] = scan
+            entry["lo"], entry["hi"] = 60, 63
             flags["act2"] = 1
         else:
             entry["lo"], entry["hi"] = scan
-        entry, fl = await unit_op(dut, OP_CONF_INIT, entry, flags, side=side, sel2=sel2)
+        entry, fl = await unit_op(dut, OP_CONF_SWAP if sel2 else OP_CONF_INIT, entry, flags, side=side)
+        if sel2:
+            assert (entry["lo2"], entry["hi2"], fl["act2"]) == (60, 63, 1), \
+                f"CONF_SWAP: the window in the second place {entry['lo2'], entry['hi2']}, act2 {fl['act2']}"
         flags.update({k: fl[k] for k in UNIT_FLAGS})
         points, codes = 0, []
         while flags["todo"] and points < 40:
@@ -606,10 +612,12 @@ async def unit_walk(dut):
             codes.append(code)
             ok = true is not None and true[0] <= code <= true[1]
             points += 1
-            entry, fl = await unit_op(dut, OP_CONF_STEP, entry, flags, side=side, sel2=sel2, **{"pass": ok})
+            entry, fl = await unit_op(dut, OP_CONF_STEP, entry, flags, side=side, **{"pass": ok})
             flags.update({k: fl[k] for k in UNIT_FLAGS})
-        lo, hi = (entry["lo2"], entry["hi2"]) if sel2 else (entry["lo"], entry["hi"])
-        closed = (not flags["act2"]) if sel2 else bool(flags["closed"])
+        lo, hi = entry["lo"], entry["hi"]
+        closed = bool(flags["closed"])
+        if sel2:
+            assert (entry["lo2"], entry["hi2"]) == (60, 63), "the second place changed during the walk"
         ref_codes, ref_edge, ref_closed = reference(scan, true, side)
         assert codes == ref_codes, \
             f"true {true}, scan {scan}, side {side}, sel2 {sel2}: codes {codes}, the walk as stated {ref_codes}"
