@@ -82,7 +82,7 @@ module celsi_logic (
     // ---- register block and sequencer ------------------------------------------------------
     logic [1:0]   mode;
     logic         start, tr_busy, tr_done, tr_load, pat_align;
-    logic         to_delay, to_vref, to_align, eye_cut, no_common, chk_resync;
+    logic         to_delay, to_vref, to_align, eye_cut, no_common, chk_resync_next;
     logic [7:0]   bit_to, chk_locked, chk_lol;
     logic [15:0]  train_wc;
     logic [4:0]   best_start;
@@ -115,7 +115,7 @@ module celsi_logic (
     celsi_train #(.ALIGN_WORD(ALIGN_WORD)) u_train (
         .clk(clk_train), .rst(rst125), .start(start), .err_num(err_num), .rx_word(rx_word),
         .busy(tr_busy), .done(tr_done), .load(tr_load), .vref(tr_vref), .delay(tr_delay),
-        .slip(tr_slip), .pat_align(pat_align), .resync(chk_resync), .to_delay(to_delay),
+        .slip(tr_slip), .pat_align(pat_align), .resync_next(chk_resync_next), .to_delay(to_delay),
         .to_vref(to_vref), .to_align(to_align), .bit_to(bit_to), .eye_cut(eye_cut),
         .no_common(no_common), .train_wc(train_wc), .best_start(best_start),
         .best_len(best_len), .best_m(best_m), .pt_errs(pt_errs));
@@ -135,7 +135,7 @@ module celsi_logic (
             prbs7_gen16 #(.SEED(SEEDS[7*gi +: 7])) u_gen (
                 .clk(clk125), .rst(rst125), .word_next(prbs_next[16*gi +: 16]));
             prbs7_chk16 u_chk (
-                .clk(clk_chk), .rst(rst125), .word(rx_word[16*gi +: 16]), .resync(chk_resync),
+                .clk(clk_chk), .rst(rst125), .word(rx_word[16*gi +: 16]), .resync_next(chk_resync_next),
                 .err_num(err_num[5*gi +: 5]), .lol(chk_lol[gi]), .locked(chk_locked[gi]));
         end
     endgenerate

@@ -87,8 +87,8 @@
 // Ports:  clk (clk125), rst, start (pulse), err_num[39:0] (checker errors of the last word, 5 bits a
 //   data bit), rx_word[127:0] (aligned received words), busy, done (level, from the end to the next
 //   start), load (pulse with done: the register block takes vref, delay, slip), vref[47:0],
-//   delay[4:0], slip[31:0], pat_align, resync (to the checkers: the word now at their input opens a
-//   point), to_delay (a delay phase ended on its bound), to_vref (the Vref phase did), to_align,
+//   delay[4:0], slip[31:0], pat_align, resync_next (to the checkers: the word at their input in the next
+//   clock opens a point), to_delay (a delay phase ended on its bound), to_vref (the Vref phase did), to_align,
 //   bit_to[7:0], eye_cut, no_common (the delay is a fallback: no common eye, no bit, or a closed start
 //   window), train_wc[15:0] (word clocks from start to done), best_start[4:0], best_len[5:0],
 //   best_m[6:0] (R's first code and length, and M_c), pt_errs[63:0] (errors of the point being
@@ -124,7 +124,7 @@ module celsi_train #(
     output logic      [4:0]   delay,
     output logic      [31:0]  slip,
     output logic              pat_align,
-    output logic              resync,
+    output logic              resync_next,
     output logic              to_delay,
     output logic              to_vref,
     output logic              to_align,
@@ -211,7 +211,8 @@ module celsi_train #(
     train_point #(.PIPE(PIPE), .GUARD(GUARD), .TAGW(8)) u_pt (
         .clk(clk), .rst(rst), .abort(abort), .go(go), .len(go_len), .settle(go_settle),
         .watch(go_watch), .tag(go_tag), .err_num(err_num), .can_go(can_go), .idle(eng_idle),
-        .res_v(res_v), .res_fail(res_fail), .res_tag(res_tag), .resync(resync), .pt_errs(pt_errs));
+        .res_v(res_v), .res_fail(res_fail), .res_tag(res_tag), .resync_next(resync_next),
+        .pt_errs(pt_errs));
 
     // ---- the units ---------------------------------------------------------------------------
     // An operation: u_busy for four steps (u_k = 0..3; in step k the units take bits k and 4 + k at

@@ -18,8 +18,9 @@
 //     burst count one a wrong bit. A word with four or more errors against the reference (a slip of
 //     the stream, a stream of noise, a stuck input) is a loss of lock: the checker unlocks and checks the
 //     next word by the self-synchronising check until a clean word locks it again.
-//   resync (one clock, with a word) checks that word by the self-synchronising check whatever the lock
-//   state, and so relocks on a clean word: the training marks the first word of each test point with
+//   resync_next (one clock, a clock before a word) checks that word by the self-synchronising check
+//   whatever the lock state, and so relocks on a clean word (the checker registers it beside its own
+//   state, so that its fan-out to the sixteen bits' selects is its own): the training marks the first word of each test point with
 //   it, so that a slip of the stream before the point (a strobe delay change) costs no error.
 //   One count of ones serves both checks: it counts the error vector of the check that the word takes,
 //   and the all-zero word's 16 is chosen after it, so that the count starts from the recurrence's
@@ -27,7 +28,7 @@
 //   last adder: no error is a NOR of the error vector, and four or more is read from the two halves'
 //   counts (either at least four, or the carry out of their two low bits), a few gates after them.
 // Ports:  clk (clk125, or the top's gated copy of it), rst (active high, asynchronous), word[15:0]
-//   (received, word[0] oldest), resync; registered outputs about the word of the previous clock:
+//   (received, word[0] oldest), resync_next; registered outputs about the word of the previous clock:
 //   err_num[4:0] (its errors, 0..16, by the check it took), lol (that word lost the lock), locked (the
 //   reference is locked after that word).
 // The loss of lock's four errors are built into its decision (ge4), not a parameter.
@@ -39,7 +40,7 @@ module prbs7_chk16 (
     input  wire logic        clk,
     input  wire logic        rst,
     input  wire logic [15:0] word,
-    input  wire logic        resync,
+    input  wire logic        resync_next,
     output logic      [4:0]  err_num,
     output logic             lol,
     output logic             locked
@@ -53,6 +54,7 @@ module prbs7_chk16 (
     logic [22:0] rext;       // the reference's 16 next bits: rext[15 - k] is bit k of the word
     logic [15:0] err_r;      // against the reference
     logic        use_ref;    // this word is checked against the reference
+    logic        resync;     // this word opens a point (resync_next a clock ago)
     logic [4:0]  num;
     logic [15:0] err_v;      // the error vector of the check that the word takes
     logic [3:0]  half0, half1;   // its halves' counts of ones
@@ -94,8 +96,9 @@ module prbs7_chk16 (
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            hist <= 7'd0; refs <= 7'd0; locked <= 1'b0; err_num <= 5'd0; lol <= 1'b0;
+            hist <= 7'd0; refs <= 7'd0; locked <= 1'b0; err_num <= 5'd0; lol <= 1'b0; resync <= 1'b0;
         end else begin
+            resync  <= resync_next;
             hist    <= h;
             err_num <= num;
             if (use_ref) begin

@@ -30,7 +30,8 @@
 // Ports:  clk (clk125), rst; go, len[1:0] (0: 1, 1: 8, 2: 32, 3: 64 word clocks), settle[4:0],
 //   watch[7:0], tag[TAGW-1:0] (returned with the result); err_num[39:0] (the checkers' errors of the
 //   last word, 5 bits a data bit); can_go, idle (no point in flight and no result to come); res_v (one
-//   clock), res_fail[7:0] (the bit had an error in the window), res_tag; resync (to the checkers);
+//   clock), res_fail[7:0] (the bit had an error in the window), res_tag; resync_next (to the checkers:
+//   the window's first word is at their input in the next clock);
 //   pt_errs[63:0] (errors of the point being counted, saturating at 15, 8 bits a data bit, for the
 //   bench's trace).
 // Parameters: PIPE (word clocks from a slicing to its errors at err_num), GUARD (words between a window
@@ -58,7 +59,7 @@ module train_point #(
     output logic                 res_v,
     output logic      [7:0]      res_fail,
     output logic      [TAGW-1:0] res_tag,
-    output logic                 resync,
+    output logic                 resync_next,
     output logic      [63:0]     pt_errs
 );
     // the window of the point in flight, in word clocks after its go (cnt)
@@ -88,7 +89,7 @@ module train_point #(
     logic [3:0]      cnt_e [8];       // errors so far, saturating
     logic            early;           // every watched bit has failed at this sample
 
-    assign resync = first_q[PIPE-2];
+    assign resync_next = first_q[PIPE-3];
     // go is a register of the sequencer, seen here a clock after can_go: can_go rises a clock early
     assign can_go = !active || (cnt >= lastg);
     assign idle   = !active && (en_q == '0);

@@ -14,7 +14,7 @@ module prbs_count_tb (
     input  wire logic         clk,
     input  wire logic         rst,
     input  wire logic [127:0] words,
-    input  wire logic         resync,
+    input  wire logic         resync_next,
     input  wire logic         tr_busy,
     input  wire logic [5:0]   bus_addr,
     input  wire logic [15:0]  bus_wdata,
@@ -32,7 +32,7 @@ module prbs_count_tb (
     generate
         for (gi = 0; gi < 8; gi++) begin : g_bit
             prbs7_chk16 u_chk (
-                .clk(clk_chk), .rst(rst), .word(words[16*gi +: 16]), .resync(resync),
+                .clk(clk_chk), .rst(rst), .word(words[16*gi +: 16]), .resync_next(resync_next),
                 .err_num(err_num[5*gi +: 5]), .lol(chk_lol[gi]), .locked(chk_locked[gi]));
         end
     endgenerate

@@ -67,7 +67,7 @@ async def prbs_chk(dut):
     cocotb.start_soon(Clock(dut.clk, 8, unit="ns").start())
     dut.rst.value = 1
     dut.word.value = 0
-    dut.resync.value = 0
+    dut.resync_next.value = 0
     await ClockCycles(dut.clk, 2)
     dut.rst.value = 0
     bits = list(prbs.prbs7(16 * 80, 0x55))
@@ -75,8 +75,10 @@ async def prbs_chk(dut):
     # half, two in the high) and 28 (three in the low), four in words 30 (three low, one high) and 36 (two
     # and two); from word 40 on the stream slips by one bit (a bit lost); then four all-zero, four all-one
     # and four inverted PRBS7 words (after the first of each, every bit an error: 16 a word)
+    # words 32 and 33 one flipped bit each (bit 2): resync_next rises with word 32, so word 33 alone is
+    # checked by the self-synchronising check (three errors: the bit and its taps six and seven later)
     flips = {(20, 5), (26, 1), (26, 8), (26, 14), (28, 0), (28, 2), (28, 4),
-             (30, 0), (30, 3), (30, 7), (30, 8), (36, 2), (36, 6), (36, 10), (36, 12)}
+             (30, 0), (30, 3), (30, 7), (30, 8), (36, 2), (36, 6), (36, 10), (36, 12), (32, 2), (33, 2)}
     stream = bits[:16 * 40] + bits[16 * 40 + 1:16 * 60 + 1]
     words = [sum(int(b) << k for k, b in enumerate(stream[16 * j:16 * j + 16])) for j in range(60)]
     for j, k in flips:
@@ -87,7 +89,7 @@ async def prbs_chk(dut):
     for j, w in enumerate(words):
         await FallingEdge(dut.clk)
         dut.word.value = w
-        dut.resync.value = int(j == 33)          # a resynchronisation on a clean word while locked
+        dut.resync_next.value = int(j == 32)     # word 33 resynchronises (a word with one error)
         await RisingEdge(dut.clk)
         await ReadOnly()
         seen.append((int(dut.err_num.value), int(dut.locked.value), int(dut.lol.value)))
@@ -96,7 +98,7 @@ async def prbs_chk(dut):
     lols = [lo for _, _, lo in seen]
     assert sum(lols[:40]) == 2, f"losses of lock before the slip: {lols[:40]}, expected at words 30 and 36 only"
     assert errs[0] > 0 and not locked[0], "the first word (an all-zero history) must count errors, unlocked"
-    relock = (30, 36, 37)         # a loss of lock, and 37 checks 36's flipped bits 10 and 12 as history
+    relock = (30, 33, 36, 37)     # losses of lock; 33 resynchronised on an error; 37 checks 36's 10, 12
     assert all(locked[j] for j in range(2, 40) if j not in relock), f"not locked on clean PRBS7 words: {locked[:40]}"
     assert errs[20] == 1 and locked[20], f"one flipped bit after lock must count 1, got {errs[19:22]}"
     for j in (26, 28):
@@ -107,9 +109,12 @@ async def prbs_chk(dut):
             f"word {j}: four flipped bits must count 4 and lose the lock, got {seen[j]}"
     assert locked[31] and errs[31] == 0, f"no relock on the clean word after word 30: {seen[31]}"
     assert errs[37] > 0 and locked[38] and errs[38] == 0, f"no relock after word 36: {seen[36:39]}"
-    others = [errs[j] for j in range(2, 40) if j not in (20, 26, 28, 30, 36, 37)]
+    others = [errs[j] for j in range(2, 40) if j not in (20, 26, 28, 30, 32, 33, 36, 37)]
     assert all(e == 0 for e in others), f"errors on clean locked words: {errs[2:40]}"
-    assert errs[33] == 0 and locked[33], "a resynchronisation on a clean word costs no error and relocks"
+    assert errs[32] == 1 and locked[32], f"word 32, before the resynchronised word: {seen[32]}, expected one error, locked"
+    assert errs[33] == 3 and not locked[33] and not lols[33], \
+        f"word 33, resynchronised with one flipped bit: {seen[33]}, expected the self-synchronising check's 3"
+    assert errs[34] == 0 and locked[34], f"word 34, clean after the resynchronisation: {seen[34]}"
     assert sum(lols[40:60]) == 1 and any(lols[40:44]), f"a one-bit slip must lose the lock once, soon: {lols[40:60]}"
     assert all(locked[j] for j in range(48, 60)) and all(e == 0 for e in errs[48:60]), \
         f"no relock after the slip: {locked[40:60]} {errs[40:60]}"
@@ -164,7 +169,7 @@ async def prbs_count(dut):
     bus = UnitBus(dut)
     dut.rst.value = 1
     dut.words.value = 0
-    dut.resync.value = 0
+    dut.resync_next.value = 0
     dut.tr_busy.value = 0
     n_words = 400
     clean = {b: words_of(prbs.prbs7(16 * (n_words + 1), seed))
@@ -420,7 +425,7 @@ async def train_point(dut):
         await RisingEdge(dut.clk)
         await FallingEdge(dut.clk)
         dut.go.value = 0
-        got, can_from, t = None, None, 1
+        got, can_from, t, rs = None, None, 1, []
         for t in range(1, (clocks or 100) + 1):
             e = errs.get(t - PIPE, {})
             dut.err_num.value = sum(min(n, 31) << (5 * b) for b, n in e.items())
@@ -432,11 +437,14 @@ async def train_point(dut):
                 can_from = None
             if int(dut.res_v.value) and got is None:
                 got = (t, int(dut.res_fail.value), int(dut.res_tag.value), int(dut.pt_errs.value))
+            if int(dut.resync_next.value):
+                rs.append(t)
             await FallingEdge(dut.clk)
             if got is not None and int(dut.idle.value) and t > 3 + settle + words[length] + GUARD:
                 break
         dut.err_num.value = 0
         dut.abort.value = 0
+        point.resync = rs
         if got is None:
             return None, None, None, can_from, None
         return got[0], got[1], got[2], can_from, got[3]
@@ -460,6 +468,10 @@ async def train_point(dut):
                 f"len {length} settle {settle}: result at t = {t_res}, expected {last + PIPE + 1}"
             assert can_from == last + GUARD - 1, \
                 f"len {length} settle {settle}: can_go from t = {can_from}, expected {last + GUARD - 1}"
+            # the checkers resynchronise on the window's first word: it is at their input in clock
+            # first + PIPE - 1 (its errors at err_num a clock later), resync_next a clock before that
+            assert point.resync == [first + PIPE - 2], \
+                f"len {length} settle {settle}: resync_next in clocks {point.resync}, expected [{first + PIPE - 2}]"
             counts = [(pt >> (8 * b)) & 0xFF for b in range(8)]
             exp_counts = [0, 2, 1, 0, 15, 0, 0, 0]     # bit 4's 16 saturate at 15
             assert counts == exp_counts, f"len {length} settle {settle}: counts {counts}, expected {exp_counts}"
