@@ -185,6 +185,18 @@ module celsi_train #(
         endcase
     endfunction
 
+    // the smallest and the largest of three, from their pairwise compares side by side
+    function automatic logic [6:0] min3(input logic [6:0] a, input logic [6:0] b, input logic [6:0] c);
+        logic ab, ac, bc;
+        ab = (a <= b); ac = (a <= c); bc = (b <= c);
+        min3 = (ab && ac) ? a : bc ? b : c;
+    endfunction
+    function automatic logic [6:0] max3(input logic [6:0] a, input logic [6:0] b, input logic [6:0] c);
+        logic ab, ac, bc;
+        ab = (a >= b); ac = (a >= c); bc = (b >= c);
+        max3 = (ab && ac) ? a : bc ? b : c;
+    endfunction
+
     // ---- the bits' state ----------------------------------------------------------------------
     // Two rings of four entries (ring u holds bits 4u .. 4u + 3, bit 4u + j at place 4u + j between
     // operations); during an operation each turns one place a word clock through its unit, the bits'
@@ -268,7 +280,7 @@ module celsi_train #(
         M_CF_INIT, M_CF_ISS, M_CF_WAIT, M_CF_NEXT, M_PICK_S, M_WIDTH, M_WIDTH_DEC, M_MAP_SET,
         M_MAP_ISS, M_MAP_WLO, M_MAP_WLO2, M_MAP_WHI, M_MAP_CMP, M_MAP_DEC, M_LEG_END, M_CENTRE, M_FALLBACK,
         M_PICK, M_PICK_C, M_PICK_B, M_PICK_S2, M_CHK, M_CHK_WAIT, M_AL_WAIT, M_AL, M_AL_CHK, M_DONE,
-        M_SW_DEC0, M_RCHK_A, M_RCHK_B, M_RCHK, M_RCHK_W
+        M_SW_DEC0, M_RCHK_A, M_RCHK_B, M_RCHK, M_RCHK_W, M_CENTRE0
     } mstate_t;
     mstate_t ms, ms_ret;
 
@@ -299,6 +311,7 @@ module celsi_train #(
     logic        m_below;            // the width at the delay code decided is under m_c
     logic [4:0]  fb_delay;           // the fallback delay
     logic        sw_disj;            // the sweep's kept runs are disjoint (registered from red_*)
+    logic [4:0]  d_c;                // the trained delay, R's middle
     logic [5:0]  e_qlo [8], e_qhi [8];   // each bit's window at the last delay code of R so far
     logic [1:0]  rc_n;               // R's end check: points issued
     logic [1:0]  rc_got;             // its results in
@@ -331,7 +344,8 @@ module celsi_train #(
     // the reductions, in two stages: the entry a ring wrote a clock before (at its tail), with its
     // flags, gives its window's width and the sweep's run (registered: w_*), and those the byte's
     // smallest and common range a clock later (one carry chain a clock)
-    logic [6:0] w_c [2];
+    logic [6:0] w_c [2];                     // the width (7F: not found), for the smallest
+    logic [6:0] w_x [2];                     // the width (0: not found), for the widest
     logic       w_keep [2];
     logic [4:0] w_lo [2], w_hi [2];
     logic       r2_v;
@@ -340,13 +354,15 @@ module celsi_train #(
         if (rst) begin
             r2_v <= 1'b0; r2_k <= 2'd0;
             for (int g = 0; g < 2; g++) begin
-                w_c[g] <= 7'h7F; w_keep[g] <= 1'b0; w_lo[g] <= 5'd0; w_hi[g] <= 5'd31;
+                w_c[g] <= 7'h7F; w_x[g] <= 7'd0; w_keep[g] <= 1'b0; w_lo[g] <= 5'd0; w_hi[g] <= 5'd31;
             end
         end else begin
             r2_v <= r_v; r2_k <= r_k;
             for (int g = 0; g < 2; g++) begin
-                w_c[g]    <= !found[4*g + 3] ? 7'h7F : closed[4*g + 3] ? 7'd0 :
-                             7'(e_hi[4*g + 3]) - 7'(e_lo[4*g + 3]) + 7'd1;
+                logic [6:0] wd;
+                wd = 7'(e_hi[4*g + 3]) - 7'(e_lo[4*g + 3]) + 7'd1;
+                w_c[g]    <= !found[4*g + 3] ? 7'h7F : closed[4*g + 3] ? 7'd0 : wd;
+                w_x[g]    <= (!found[4*g + 3] || closed[4*g + 3]) ? 7'd0 : wd;
                 w_keep[g] <= found[4*g + 3];
                 w_lo[g]   <= 5'(e_rc[4*g + 3]);
                 w_hi[g]   <= 5'(e_rc[4*g + 3] + (e_rd[4*g + 3] << 1) - 7'd2);   // samples two codes apart
@@ -392,7 +408,7 @@ module celsi_train #(
             leg_dn <= 1'b0; map_on <= 1'b0; m_k <= 2'd0; lo_got <= 2'd0; hi_got <= 2'd0;
             pend_hi <= 1'b0; lo_pend <= 1'b0; m_last <= 1'b0; m_c <= 7'd0; m_below <= 1'b0; fb_delay <= 5'd15;
             al_ok <= 8'd0; al_fail <= 8'd0; al_phase <= 1'b0; wait_cnt <= 6'd0; loop_cnt <= 12'd0;
-            sw_disj <= 1'b0; sw_mid <= 5'd15;
+            sw_disj <= 1'b0; sw_mid <= 5'd15; d_c <= 5'd15;
             rc_n <= 2'd0; rc_got <= 2'd0; rc_fail <= 1'b0; rc_crit <= 8'd0;
             for (int i = 0; i < 8; i++) begin e_qlo[i] <= 6'd0; e_qhi[i] <= 6'd63; rc_s[i] <= 7'd0; end
         end else begin
@@ -445,16 +461,12 @@ module celsi_train #(
                 if (u_k == 2'd3) u_busy <= 1'b0;
             end
             if (r2_v) begin
-                logic [6:0] mn, mx;
-                logic [4:0] rl, rh;
-                mn = red_min; mx = red_max; rl = red_lo; rh = red_hi;
-                for (int g = 0; g < 2; g++) begin
-                    if (w_c[g] < mn) mn = w_c[g];
-                    if (w_c[g] != 7'h7F && w_c[g] > mx) mx = w_c[g];
-                    if (w_keep[g] && w_lo[g] > rl) rl = w_lo[g];
-                    if (w_keep[g] && w_hi[g] < rh) rh = w_hi[g];
-                end
-                red_min <= mn; red_max <= mx; red_lo <= rl; red_hi <= rh;
+                // each reduction of three values (the running one and the two units' entries) from
+                // their three pairwise compares side by side, then a select: one compare deep
+                red_min <= min3(red_min, w_c[0], w_c[1]);
+                red_max <= max3(red_max, w_x[0], w_x[1]);
+                red_lo  <= 5'(max3(7'(red_lo), w_keep[0] ? 7'(w_lo[0]) : 7'd0, w_keep[1] ? 7'(w_lo[1]) : 7'd0));
+                red_hi  <= 5'(min3(7'(red_hi), w_keep[0] ? 7'(w_hi[0]) : 7'd31, w_keep[1] ? 7'(w_hi[1]) : 7'd31));
                 red_keep <= red_keep | w_keep[0] | w_keep[1];
                 // what the next point needs of an operation that set codes, kept for it while other
                 // operations run before it is made
@@ -901,14 +913,18 @@ module celsi_train #(
                         uop(OP_LEG2, M_MAP_SET);
                     end else begin
                         r_diff <= r_b - r_a;
-                        ms <= M_CENTRE;
+                        ms <= M_CENTRE0;
                     end
                 end
+                // the trained delay: R's middle, rounded down (registered in d_c); at the start delay the
+                // start's confirmed runs serve (no second scan), else phase 7 scans there
+                M_CENTRE0: begin
+                    d_c <= r_a + (r_diff >> 1);
+                    ms <= M_CENTRE;
+                end
                 M_CENTRE: begin
-                    // the trained delay: R's middle, rounded down; at the start delay the start's
-                    // confirmed runs serve (no second scan), else phase 7 scans there
                     logic [4:0] dc;
-                    dc = r_a + (r_diff >> 1);
+                    dc = d_c;
                     d_cur <= dc;
                     best_start <= r_a;
                     best_len <= 6'(r_diff) + 6'd1;
