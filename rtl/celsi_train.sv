@@ -23,6 +23,13 @@
 //   an operation, four word clocks an operation) inside the points' waits; the bits' state is kept in
 //   register files of eight; the byte's reductions (the smallest window, the largest Vref change, the
 //   range common to the bits, whether a bit is still under test) are accumulated as the units step.
+// Timing: every path is one word clock (no multicycle path): each unit operation is a few additions,
+//   compares and selects deep, with its candidates worked out beside each other from registers
+//   (train_unit); the byte's reductions take the entry a ring wrote a clock before and combine three
+//   values by their pairwise compares and a select; a decision on a reduction reads it a clock after
+//   its last update (M_SW_DEC0, M_RCHK_A/B, M_CENTRE0, M_MAP_CMP); the second run's walks swap the runs
+//   (CONF_SWAP) rather than select between them in front of the walk's adders; the checkers register
+//   the resynchronisation (resync_next) beside their own state.
 // Phases (the delay phases end by word clock T_DELAY of the training, the Vref phases by T_VREF; a
 //   bound that cuts a phase raises to_delay or to_vref, and the training goes on from what it has):
 //   1. Acquisition: every bit not yet found on the same Vref code, at delay codes 4, 12, 20, 28 (any
