@@ -20,12 +20,11 @@ The figures, each from a file that the flow wrote (FOLDER = sky130hd/celsi_logic
                          finish__design__instance__area__stdcell, finish__design__core__area and
                          finish__design__instance__count__stdcell of logs/FOLDER/6_report.json
     logic_power_mw       the slow corner's total power in 6_corners.rpt (OpenSTA's default activity)
-A file that is missing, a line that can't be read, or a figure that is absent or not finite is a
-FlowError: one line on stderr and exit 1, after the flow's own failure if it failed; nothing is printed
-as a zero in its place.
+A file that is missing or is not UTF-8 text, a line that can't be read, or a figure that is absent or
+not finite is a FlowError: one line on stderr and exit 1, after the flow's own failure if it failed;
+nothing is printed as a zero in its place. A bad command line is refused in one line (exit 2).
 """
 
-import argparse
 import json
 import math
 import os
@@ -33,6 +32,8 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+
+from celsi import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = Path("sky130hd") / "celsi_logic" / "base"
@@ -52,6 +53,8 @@ def _text(path):
         return Path(path).read_text()
     except OSError as err:
         raise FlowError(f"{path}: can't be read ({err.strerror})") from None
+    except UnicodeDecodeError as err:
+        raise FlowError(f"{path}: not UTF-8 text (byte {err.start})") from None
 
 
 def _number(text, what):
@@ -183,7 +186,7 @@ def read(work):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m celsi.flow", description=__doc__.split("\n")[0])
+    parser = ngspice.CommandParser(prog="python3 -m celsi.flow", description=__doc__.split("\n")[0])
     parser.add_argument("--read", metavar="WORK", help="read a flow already run in WORK")
     args = parser.parse_args(argv)
     try:

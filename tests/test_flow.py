@@ -154,3 +154,33 @@ def test_main_prints_and_fails(tmp_path, capsys):
     assert "derate_pct = 5\n" in out and "route_violations = 2\n" in out
     assert flow.main(["--read", str(tmp_path / "none")]) == 1
     assert "can't be read" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("kind, name", [("reports", "6_corners.rpt"), ("results", "6_final.sdc"),
+                                        ("logs", "6_report.json"), ("reports", "5_route_drc.rpt")])
+def test_report_not_utf8_fails_in_one_line(tmp_path, capsys, kind, name):
+    work = work_tree(tmp_path)
+    (work / kind / flow.FOLDER / name).write_bytes(b"slow setup 0.1\n\xff\xfe garbled\n")
+    with pytest.raises(flow.FlowError, match="not UTF-8"):
+        flow.read(work)
+    assert flow.main(["--read", str(work)]) == 1
+    err = capsys.readouterr().err
+    assert err.startswith("flow: ") and name in err and "not UTF-8" in err
+    assert err.count("\n") == 1 and "Traceback" not in err
+
+
+@pytest.mark.parametrize("argv", [["--bogus"], ["--read"], ["--read", "a", "b"]])
+def test_bad_command_line_refused_in_one_line(capsys, argv):
+    with pytest.raises(SystemExit) as stop:
+        flow.main(argv)
+    assert stop.value.code == 2
+    err = capsys.readouterr().err
+    assert err.startswith("python3 -m celsi.flow: ") and err.endswith("(see --help)\n")
+    assert err.count("\n") == 1
+
+
+def test_help_exits_zero(capsys):
+    with pytest.raises(SystemExit) as stop:
+        flow.main(["--help"])
+    assert stop.value.code == 0
+    assert "--read" in capsys.readouterr().out
