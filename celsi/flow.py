@@ -20,6 +20,11 @@ The figures, each from a file that the flow wrote (FOLDER = sky130hd/celsi_logic
                          finish__design__instance__area__stdcell, finish__design__core__area and
                          finish__design__instance__count__stdcell of logs/FOLDER/6_report.json
     logic_power_mw       the slow corner's total power in 6_corners.rpt (OpenSTA's default activity)
+    logic_power_mission_mw
+                         the slow corner's total power in mission mode in 6_corners.rpt: the same
+                         default activity with the training sequencer and the PRBS checkers held idle
+                         (their registers' outputs at activity 0, the enables of clock gates that clock
+                         only them held low; flow/corner_report.tcl says how)
 A file that is missing or is not UTF-8 text, a line that can't be read, or a figure that is absent or
 not finite is a FlowError: one line on stderr and exit 1, after the flow's own failure if it failed;
 nothing is printed as a zero in its place. A bad command line is refused in one line (exit 2).
@@ -41,7 +46,7 @@ CLOCKS = {"word_clock_period_ns": "clk125", "fast_clock_period_ns": "clk250"}
 CORNERS = ("slow", "fast")
 ORDER = ("route_violations", "derate_pct", "word_clock_period_ns", "fast_clock_period_ns",
          "setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns",
-         "logic_area_um2", "core_area_um2", "logic_instances", "logic_power_mw")
+         "logic_area_um2", "core_area_um2", "logic_instances", "logic_power_mw", "logic_power_mission_mw")
 
 
 class FlowError(RuntimeError):
@@ -129,16 +134,17 @@ def sdc_figures(text, where="SDC"):
 
 
 def corner_figures(text, where="6_corners.rpt"):
-    """{setup_slack_slow_ns, ..., logic_power_mw} of flow/corner_report.tcl's report.
+    """{setup_slack_slow_ns, ..., logic_power_mw, logic_power_mission_mw} of flow/corner_report.tcl's report.
 
-    Lines 'CORNER setup|hold SLACK_NS' and 'CORNER power TOTAL_W'; '#' starts a comment. Each of the
-    six must appear once."""
+    Lines 'CORNER setup|hold SLACK_NS', 'CORNER power TOTAL_W' and 'CORNER power_mission TOTAL_W'; '#'
+    starts a comment. No line may appear twice; the four slacks, the slow corner's power and its mission
+    power must appear."""
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         words = line.split()
-        if len(words) != 3 or words[0] not in CORNERS or words[1] not in ("setup", "hold", "power"):
+        if len(words) != 3 or words[0] not in CORNERS or words[1] not in ("setup", "hold", "power", "power_mission"):
             raise FlowError(f"{where} line {number}: can't read {line.strip()!r}")
         key = (words[0], words[1])
         if key in found:
@@ -153,6 +159,9 @@ def corner_figures(text, where="6_corners.rpt"):
     if ("slow", "power") not in found:
         raise FlowError(f"{where}: no slow power")
     figures["logic_power_mw"] = 1e3 * found[("slow", "power")]
+    if ("slow", "power_mission") not in found:
+        raise FlowError(f"{where}: no slow power_mission")
+    figures["logic_power_mission_mw"] = 1e3 * found[("slow", "power_mission")]
     return figures
 
 

@@ -1,6 +1,11 @@
 """celsi.flow: the flow bench's figures read from the stock flow's reports, on report files written here."""
 
 import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -27,6 +32,8 @@ slow power 0.0212
 fast setup 2.5000
 fast hold -0.0100
 fast power 0.0350
+# mission: 812 registers held (u_train 500, g_bit[0].u_chk 39, ...), 1 clock gates' enables held low
+slow power_mission 0.0088
 """
 
 DRC = """\
@@ -72,6 +79,7 @@ def test_known_figures(tmp_path):
     assert figures["setup_slack_fast_ns"] == pytest.approx(2.5)
     assert figures["hold_slack_fast_ns"] == pytest.approx(-0.01)   # sign kept
     assert figures["logic_power_mw"] == pytest.approx(21.2)         # slow corner's, in mW
+    assert figures["logic_power_mission_mw"] == pytest.approx(8.8)  # its own line, not the default's
     assert figures["logic_area_um2"] == pytest.approx(101234.5)
     assert figures["logic_instances"] == 30123
 
@@ -119,7 +127,14 @@ def test_missing_report_fails(tmp_path, missing):
 
 @pytest.mark.parametrize("corners, match", [
     (CORNERS.replace("fast hold -0.0100\n", ""), "no fast hold"),
-    (CORNERS.replace("slow power 0.0212\n", ""), "no slow power"),
+    (CORNERS.replace("slow power 0.0212\n", ""), "no slow power$"),
+    (CORNERS.replace("slow power_mission 0.0088\n", ""), "no slow power_mission"),
+    (CORNERS.replace("slow power_mission 0.0088\n", "fast power_mission 0.0088\n"),
+     "no slow power_mission"),                                  # the fast corner's is not the slow's
+    (CORNERS.replace("power_mission 0.0088", "power_mission"), "can't read"),
+    (CORNERS.replace("power_mission 0.0088", "power_mission 8.8mW"), "not a number"),
+    (CORNERS.replace("power_mission 0.0088", "power_mission NaN"), "not finite"),
+    (CORNERS + "slow power_mission 0.0090\n", "twice"),
     (CORNERS.replace("0.1234", "INF"), "not finite"),
     (CORNERS.replace("0.1234", "x.12"), "not a number"),
     (CORNERS + "slow setup 0.2\n", "twice"),
@@ -152,6 +167,7 @@ def test_main_prints_and_fails(tmp_path, capsys):
     assert flow.main(["--read", str(work_tree(tmp_path))]) == 0
     out = capsys.readouterr().out
     assert "derate_pct = 5\n" in out and "route_violations = 2\n" in out
+    assert "logic_power_mw = 21.2\n" in out and "logic_power_mission_mw = 8.8\n" in out
     assert flow.main(["--read", str(tmp_path / "none")]) == 1
     assert "can't be read" in capsys.readouterr().err
 
@@ -184,3 +200,100 @@ def test_help_exits_zero(capsys):
         flow.main(["--help"])
     assert stop.value.code == 0
     assert "--read" in capsys.readouterr().out
+
+
+# flow/corner_report.tcl run by OpenROAD on a small netlist of kit cells, named as the flow's flattened
+# netlist names them: u_train's register behind a clock gate, one register in each of the eight checkers,
+# and registers elsewhere (u_rx), at the flow's two Liberty corners.
+HD_LIB = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+LIBS = {"slow": HD_LIB / "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": HD_LIB / "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
+PLATFORM = Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "platforms" / "sky130hd" / "lef"
+LEFS = {"tech_lef": PLATFORM / "sky130_fd_sc_hd.tlef", "sc_lef": PLATFORM / "sky130_fd_sc_hd_merged.lef"}
+
+
+def netlist(train="u_train", gated_extra=False):
+    """celsi_logic of a few kit cells: REG names the instance u_train's register has; gated_extra also
+    clocks a register of u_rx through u_train's clock gate (the gate is then not idle)."""
+    cells = [f"  sky130_fd_sc_hd__dlclkp_1 \\{train}.u_cg  (.CLK(clk), .GATE(en), .GCLK(gclk));",
+             f"  sky130_fd_sc_hd__dfxtp_1 \\{train}.st  (.CLK(gclk), .D(d), .Q(t));"]
+    wires = ["gclk", "t"]
+    prev = "t"
+    for i in range(8):
+        cells.append(f"  sky130_fd_sc_hd__xor2_1 x{i} (.A({prev}), .B(d), .X(x{i}));")
+        cells.append(f"  sky130_fd_sc_hd__dfxtp_1 \\g_bit[{i}].u_chk.e  (.CLK(clk), .D(x{i}), .Q(c{i}));")
+        wires += [f"x{i}", f"c{i}"]
+        prev = f"c{i}"
+    cells.append(f"  sky130_fd_sc_hd__dfxtp_1 \\u_rx.w  (.CLK(clk), .D({prev}), .Q(q));")
+    cells.append(f"  sky130_fd_sc_hd__dfxtp_1 \\u_rx.v  (.CLK({'gclk' if gated_extra else 'clk'}), .D(d), .Q(p));")
+    return ("module celsi_logic (clk, en, d, q, p);\n  input clk, en, d;\n  output q, p;\n"
+            f"  wire {', '.join(wires)};\n" + "\n".join(cells) + "\nendmodule\n")
+
+
+LOAD = """\
+read_lef {tech_lef}
+read_lef {sc_lef}
+define_corners slow fast
+read_liberty -corner slow {slow}
+read_liberty -corner fast {fast}
+read_verilog {netlist}
+link_design celsi_logic
+create_clock -name clk125 -period 8 [get_ports clk]
+set_input_delay 1 -clock clk125 [get_ports {{en d}}]
+set_output_delay 1 -clock clk125 [get_ports {{q p}}]
+set_propagated_clock [all_clocks]
+"""
+
+
+def openroad(tmp_path, script):
+    assert shutil.which("openroad"), "openroad is not on PATH: flow/corner_report.tcl can't be tried"
+    assert all(lib.is_file() for lib in LIBS.values()), f"no sky130_fd_sc_hd Liberty under {HD_LIB}"
+    assert all(lef.is_file() for lef in LEFS.values()), f"no sky130hd LEF under {PLATFORM} (FLOW_HOME)"
+    (tmp_path / "run.tcl").write_text(script)
+    env = os.environ | {"REPORTS_DIR": str(tmp_path), "CORNERS": "slow fast"}
+    run = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(tmp_path / "run.tcl")], cwd=tmp_path,
+                         env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    return run.stdout
+
+
+def corner_report(tmp_path, **kwargs):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "net.v").write_text(netlist(**kwargs))
+    load = LOAD.format(netlist=tmp_path / "net.v", **LIBS, **LEFS)
+    openroad(tmp_path, load + f"source {flow.ROOT / 'flow' / 'corner_report.tcl'}\n")
+    return (tmp_path / "6_corners.rpt").read_text()
+
+
+def test_corner_report_mission_power_against_hand_set_activities(tmp_path):
+    text = corner_report(tmp_path / "report")
+    figures = flow.corner_figures(text)
+    assert "9 registers held" in text and "1 clock gates' enables held low" in text
+    # the same activities set by hand on the same netlist: every idle register's Q and the gate's GATE
+    hand = tmp_path / "hand"
+    hand.mkdir()
+    (hand / "net.v").write_text(netlist())
+    pins = "u_train.st/Q " + " ".join(f"g_bit\\[{i}\\].u_chk.e/Q" for i in range(8))
+    out = openroad(hand, LOAD.format(netlist=hand / "net.v", **LIBS, **LEFS) +
+                   'puts "default [lindex [sta::design_power [sta::find_scene slow]] 3]"\n'
+                   f"set_power_activity -pins [get_pins {{{pins}}}] -activity 0 -duty 0\n"
+                   "set_power_activity -pins [get_pins u_train.u_cg/GATE] -activity 0 -duty 0\n"
+                   'puts "mission [lindex [sta::design_power [sta::find_scene slow]] 3]"\n')
+    default = float(re.search(r"^default (\S+)$", out, re.M).group(1))
+    mission = float(re.search(r"^mission (\S+)$", out, re.M).group(1))
+    assert figures["logic_power_mw"] == pytest.approx(1e3 * default, rel=1e-5)
+    assert figures["logic_power_mission_mw"] == pytest.approx(1e3 * mission, rel=1e-5)
+    assert mission < 0.9 * default                                  # the idle blocks are a real part
+
+
+def test_corner_report_gate_that_clocks_an_active_register_is_not_held(tmp_path):
+    text = corner_report(tmp_path, gated_extra=True)
+    assert "9 registers held" in text and "0 clock gates' enables held low" in text
+    figures = flow.corner_figures(text)
+    assert figures["logic_power_mission_mw"] < figures["logic_power_mw"]
+
+
+def test_corner_report_without_the_sequencer_gives_no_mission_power(tmp_path):
+    text = corner_report(tmp_path, train="u_tx")
+    assert "no register under u_train" in text
+    with pytest.raises(flow.FlowError, match="no slow power_mission"):
+        flow.corner_figures(text)
