@@ -18,35 +18,40 @@ export SLOW_LIB_FILES  = $(HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES  = $(HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Adders: left to ABC, which maps them for the clock period, in place of the platform's ripple-carry
-# map (ADDER_MAP_FILE), whose full-adder chains cost about 1 ns a bit at the slow corner.
+# map (ADDER_MAP_FILE), whose full-adder chains are slow at the slow corner: a 16-bit sum between
+# registers, mapped as the flow maps (its synthesis steps and abc_speed.script) and timed by OpenSTA at
+# ss_100C_1v60 with an ideal clock, took 8.3 ns with the map (125 cells) and 4.8 ns without (147 cells),
+# against the word clock's 8 ns.
 export ADDER_MAP_FILE :=
 
 # Floorplan and placement: a small, register-heavy block (the crossing's ring, the 16:8 and 8:16
-# stages, eight PRBS checkers, the sequencer's counters).
+# stages, eight PRBS checkers, the sequencer). The floorplan's utilisation has no platform default;
+# placement at the platform's density (0.60): in design runs of the logic with a stub sequencer, a
+# density of 0.50 left the detailed router as many violations after its first iteration (6,238 against
+# 6,392) and the global route's repair a worse setup slack (-0.59 ns against -0.41).
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.55
 
 # Global routing: met1 and met2 derated by half for the detailed router (flow/fastroute.tcl, read at
-# the floorplan), and met1 by 0.6 for the global route itself (flow/pre_grt.tcl).
+# the floorplan, which says what the platform's 0.2 cost); detailed routing as the platform sets it (the
+# router took 1.5 GB at most in the design run of flow/fastroute.tcl).
 export FASTROUTE_TCL = $(CELSI_ROOT)/flow/fastroute.tcl
-export PRE_GLOBAL_ROUTE_TCL = $(CELSI_ROOT)/flow/pre_grt.tcl
 
-# Detailed routing: the router starts once the machine has 4 GB available (flow/pre_drt.tcl).
-export PRE_DETAIL_ROUTE_TCL = $(CELSI_ROOT)/flow/pre_drt.tcl
-
-# Repair: keep a little hold margin, since the two clocks of one source (clk125, clk250) and the
-# receive word clock reach their registers through separate trees.
+# Repair: a little hold margin ('signoff help closing'), since the two clocks of one source (clk125,
+# clk250) and the receive word clock reach their registers through separate trees, and a little setup
+# margin for the difference between the flow's extraction and sign-off's (within 25 ps on a small block,
+# 'signoff help closing'). The setup repair takes every failing endpoint, as the stock flow does: a logic
+# that meets its timing leaves it none, and the time it takes otherwise is the logic's to remove (in a
+# design run of the logic with a stub sequencer, whose 8:16 stage and checkers failed by up to 0.35 ns,
+# 358 endpoints took 9 minutes after the clock tree and 418 took 5.4 after the global route).
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
-# Setup repair on the worst tenth of the failing endpoints (the worst slack, which the rows judge, is
-# theirs); on all of them the global route's repair ran over 25 minutes of the bench's time.
-export TNS_END_PERCENT    = 10
 
-# After the clock tree: clk250's tree brought to clk125's latency, the constraints read again with the
-# tree built (port budgets at the clocks' mean arrival), then the stock repair (flow/post_cts.tcl).
+# After the clock tree: the constraints read again with the tree built (port budgets at the clocks'
+# mean arrival), then the stock repair (flow/post_cts.tcl), as 'signoff help closing' describes.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(CELSI_ROOT)/flow/post_cts.tcl
 export CELSI_SDC = $(SDC_FILE)
 
-# The per-corner worst slacks, written to the final reports by flow/corner_report.tcl.
+# The per-corner worst slacks and the slow corner's power (OpenSTA's default activity, and mission mode
+# with the sequencer and the checkers idle), written to the final reports by flow/corner_report.tcl.
 export POST_FINAL_REPORT_TCL = $(CELSI_ROOT)/flow/corner_report.tcl

@@ -230,12 +230,21 @@ fast ff_n40C_1v95. The constraints: 8.0 ns on clk125, the 125 MHz word clock; 4.
 16:8 stage's; wclk, the receive word clock (des_div's clk_e / 4), its own 4.0 ns clock with its crossing
 bounded as rtl/rx_cdc_fifo.sv states it (7.5 ns from the ring's write to its read, 3.5 ns into the pointer's synchroniser, no hold check); a 5%
 on-chip-variation derate early and late; port budgets counted from each clock's mean arrival at the
-registers; the 16:8 stage's take of clk125's words a whole-cycle path. Four hooks of the stock flow:
-flow/post_cts.tcl brings clk250's tree to clk125's latency with delay cells at its root, reads the
-constraints again with the tree built and runs the stock repair; flow/pre_grt.tcl sets the global
-router's capacities for the route itself; flow/pre_drt.tcl holds the detailed router back until the
-machine has 4 GB available (beside the lanes' parts in signoff's run); flow/corner_report.tcl writes the
-worst setup and hold slack and the power at each corner into the final reports. celsi/flow.py reads every
+registers; the 16:8 stage's take of clk125's words a whole-cycle path. Two hooks of the stock flow:
+flow/post_cts.tcl reads the constraints again with the tree built and runs the stock repair ('signoff
+help closing'); flow/corner_report.tcl writes the worst setup and hold slack and the power at each
+corner into the final reports, and the slow corner's power in mission mode: the training sequencer
+(u_train) and the eight PRBS checkers (g_bit[i].u_chk) idle, their registers' outputs at activity 0 and
+the enables of the clock gates that clock only them held low (set_power_activity), the rest at OpenSTA's
+default activity, so that the two figures differ by the idle blocks alone. Otherwise the flow runs on
+the sky130hd platform's settings but for the repair's margins (0.05 ns of hold and setup) and two
+departures, each argued in its file with the figures that need it: the adders left to ABC in place of
+the platform's ripple-carry map (flow/config.mk), and met1 and met2 derated by half for the global
+route (flow/fastroute.tcl). The settings are those of a logic of 10,000 to 20,000 cells; the logic of
+37,000 cells needed more for CI's time (docs/failures/flow-bench-past-ci-time.md), which is not kept: met1
+derated by 0.6 for the global route itself, the detailed router held back until 4 GB were available,
+setup repair on a tenth of the failing endpoints, delay cells at clk250's root, placement at a density
+of 0.55. celsi/flow.py reads every
 figure from the flow's own files (the router's DRC report and its count, the final SDC as the flow wrote
 it, the corner report, the final metrics); a missing or unreadable report fails the bench.
 
@@ -247,23 +256,35 @@ ahead on the coincident clk250 edge (the PRBS words chosen a word clock ahead, s
 before; mission words a word clock later, word latency 5 cycles), the slips selected on a register of
 their own, the crossing reading each entry a period later (2T to 3T after its write) so that the 8:16
 stage's word has 7.5 ns from the ring, the checkers' count a tree. The logic bench trains every case to
-the same delay and Vref codes as before ("CELSI logic", section Results). What keeps the flow
-within CI's time (docs/failures/flow-bench-past-ci-time.md): flow/fastroute.tcl derates met1 and met2
-by half in the global route, for the detailed router, and flow/pre_grt.tcl met1 by 0.6 for the route
-itself; flow/run.sh gives the flow every core; .ci/run runs
-the lane's configuration with ten slots, so that the flow, whose rows come last, starts about three
-minutes in, and the project's ngspice runs at nice 10 beside it. The
+the same delay and Vref codes as before ("CELSI logic", section Results). For CI's time
+(docs/failures/flow-bench-past-ci-time.md) flow/run.sh gives the flow every core; .ci/run runs the
+lane's configuration with ten slots, so that the flow, whose rows come last, starts about three minutes
+in, and the project's ngspice runs at nice 10 beside it. The
 row slack_setup_slow is not met and stands in signoff/pending with its six recorded attempts
 (docs/attempts/flow_slack.md); setup at the slow corner misses on the training sequencer's one-clock
 decisions (edge_search's step, the windows' minimum) and on the slips' selects from clk125 into clk250.
 The results table above, docs/datasheet.md (the flow's area, cell count and power among its figures)
 and signoff/pending come from the run of `.ci/run` on a clean clone of ef9818b ("How these figures
-were made"): its bench flow (the logic's routed netlist, parasitics extracted by OpenRCX) had no
+were made"), on the flow's settings then (met1 and met2 derated by half and met1 by 0.6 for the global
+route, repair on a tenth of the failing endpoints, delay cells at clk250's root, placement density
+0.55, no mission power): its bench flow (the logic's routed netlist, parasitics extracted by OpenRCX) had no
 detailed-route violation, setup slack -0.41 ns at the slow corner (the unmet row) and +1.24 ns at the
 fast, hold +0.13 and +0.07 ns, 49,738 cells in 374,000 um2 of a 770,000 um2 core, 109 mW at the slow
 corner (OpenSTA's default activity); the blocks bench (logic on the model) 2387, 2303 and 2261 word
 clocks of training and a word latency of 5 cycles, the logic bench (logic on the model and window
 tables) no miss.
+
+The present settings were tried in design runs (four threads, FLOW_CORES=4) on a copy of rtl/ whose
+training sequencer was a stub with the same ports and 32 registers behind a clock gate (a
+sky130_fd_sc_hd__dlclkp_1), never committed: 11,262 cells synthesised, 16,375 after routing (3,402 of
+them tap cells, 2,220 the repair's buffers). The flow took 60 minutes: synthesis 1, floorplan 0.5,
+placement 2.7, clock tree 9.8 (its repair 9, on 358 failing endpoints), global route 10.9 (the router's
+pin access 3.4, the repair 5.4 on 418 endpoints), detailed route 32.5 (the first route 19.5 minutes, then
+the stock antenna repair's two more routes for 23 and 1 violations), fill, final report and GDS 1.8; no
+route violation, setup slack -0.34 ns at the slow corner (the 8:16 stage's slip selects from clk125 into
+clk250 and its word register from clk250 into clk125, 4 ns paths; the checkers' error counts) and
++1.26 ns at the fast, hold +0.19 and +0.07 ns, 80.3 mW at the slow corner with OpenSTA's default
+activity and 65.0 mW in mission mode. The logic of 37,000 cells has not been run on these settings.
 
 ## The drawn receiver front end
 
@@ -474,7 +495,7 @@ trained delay ran from 17 to 27; its error was 0 steps in 29 cases, 0.5 in 28 an
 | lane/ | the levels above the leaves: a data bit's transmit and receive sides, the strobe's |
 | channel/ | chan_3mm, the 3 mm interposer line between its two neighbours, and its derivation (README) |
 | rtl/ | the logic, synthesisable SystemVerilog, one module a file (docs/logic.md: registers, training, crossing, latency) |
-| flow/ | the logic through the kit's stock OpenROAD flow for sky130hd: run.sh (the script), config.mk, celsi_logic.sdc (the constraints), post_cts.tcl, pre_grt.tcl, pre_drt.tcl and corner_report.tcl (the flow's hooks) |
+| flow/ | the logic through the kit's stock OpenROAD flow for sky130hd: run.sh (the script), config.mk, celsi_logic.sdc (the constraints), fastroute.tcl (the global route's layers), post_cts.tcl and corner_report.tcl (the flow's hooks) |
 | benches/ | the lane deck (lane.spice), the trim and offset decks, the model's block runs (model/), block decks (blocks/), loads that several benches share (loads/), the cocotb bench around the model (cocotb/), the behavioural stand-ins (standins/) |
 | celsi/ | the bench commands (lane, blocks, logic_bench, flow), the block runs and the link model (blockruns, params, model), training and its sweep (train_sweep), the measurements (PRBS compare, eye, latency, energy, trim, DAC, margins), the flow's report reader (flow), ngspice runner with the commands' input checks (corner headers and signoff's environment against the locked corners), plots, the datasheet and the README's tables (datasheet) |
 | signoff/ | the sign-off configurations (celsi.toml for the lane, rx_fe.toml for the drawn front end), the locked limits (copies), and pending: what is not met or not built |
