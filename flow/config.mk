@@ -36,14 +36,17 @@ export CORE_UTILIZATION = 40
 # router took 1.5 GB at most in the design run of flow/fastroute.tcl).
 export FASTROUTE_TCL = $(CELSI_ROOT)/flow/fastroute.tcl
 
-# Repair: a little hold margin ('signoff help closing'), since the two clocks of one source (clk125,
-# clk250) and the receive word clock reach their registers through separate trees, and a little setup
-# margin for the difference between the flow's extraction and sign-off's (within 25 ps on a small block,
-# 'signoff help closing'). The setup repair takes every failing endpoint, as the stock flow does: a logic
+# Repair: a hold margin ('signoff help closing'), since the two clocks of one source (clk125, clk250) and
+# the receive word clock reach their registers through separate trees: in design runs of the logic with
+# a stub sequencer, a margin of 0.05 ns left +0.07 ns of hold at the fast corner after routing and
+# extraction (the 8:16 stage's word register from clk250), 0.15 ns left +0.14 (52 hold buffers more
+# after the clock tree, setup at the slow corner -0.37 ns against -0.34). A little setup margin for the
+# difference between the flow's extraction and sign-off's (within 25 ps on a small block, 'signoff help
+# closing'). The setup repair takes every failing endpoint, as the stock flow does: a logic
 # that meets its timing leaves it none, and the time it takes otherwise is the logic's to remove (in a
 # design run of the logic with a stub sequencer, whose 8:16 stage and checkers failed by up to 0.35 ns,
 # 358 endpoints took 9 minutes after the clock tree and 418 took 5.4 after the global route).
-export HOLD_SLACK_MARGIN  = 0.05
+export HOLD_SLACK_MARGIN  = 0.15
 export SETUP_SLACK_MARGIN = 0.05
 
 # After the clock tree: the constraints read again with the tree built (port budgets at the clocks'

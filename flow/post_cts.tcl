@@ -9,9 +9,10 @@
 # The trees are left as the tree builder makes them, with no delay cells to bring one clock's latency to
 # the other's: in a design run of the logic with a stub sequencer, clk125's tree reached its registers
 # 0.42 ns later than clk250's at the slow corner after routing (the middles of their least and largest
-# latencies, 2.29 and 1.87 ns), the hold repair after the tree put 2 buffers, and the worst paths each way
-# across the two clocks failed alike (-0.34 ns from clk125 into clk250, the 8:16 stage's slip selects;
-# -0.32 ns back, its word register): cells on either tree would trade one for the other.
+# latencies, 2.29 and 1.87 ns), the hold repair after the tree put 2 buffers (at a margin of 0.05 ns),
+# and the worst paths each way across the two clocks failed alike (-0.34 ns from clk125 into clk250, the
+# 8:16 stage's slip selects; -0.32 ns back, its word register): cells on either tree would trade one for
+# the other.
 set ::clock_tree_built 1
 source $::env(CELSI_SDC)
 set_propagated_clock [all_clocks]

@@ -237,14 +237,15 @@ corner into the final reports, and the slow corner's power in mission mode: the 
 (u_train) and the eight PRBS checkers (g_bit[i].u_chk) idle, their registers' outputs at activity 0 and
 the enables of the clock gates that clock only them held low (set_power_activity), the rest at OpenSTA's
 default activity, so that the two figures differ by the idle blocks alone. Otherwise the flow runs on
-the sky130hd platform's settings but for the repair's margins (0.05 ns of hold and setup) and two
+the sky130hd platform's settings but for the repair's margins (0.15 ns of hold, 0.05 of setup) and two
 departures, each argued in its file with the figures that need it: the adders left to ABC in place of
 the platform's ripple-carry map (flow/config.mk), and met1 and met2 derated by half for the global
-route (flow/fastroute.tcl). The settings are those of a logic of 10,000 to 20,000 cells; the logic of
-37,000 cells needed more for CI's time (docs/failures/flow-bench-past-ci-time.md), which is not kept: met1
-derated by 0.6 for the global route itself, the detailed router held back until 4 GB were available,
-setup repair on a tenth of the failing endpoints, delay cells at clk250's root, placement at a density
-of 0.55. celsi/flow.py reads every
+route (flow/fastroute.tcl). The settings are those of a logic of 10,000 to 20,000 cells; the present
+rtl/ (35,368 cells synthesised with its hierarchy kept) needed more for CI's time
+(docs/failures/flow-bench-past-ci-time.md), which is not kept: met1 derated by 0.6 for the global route
+itself, the detailed router held back until 4 GB were available, setup repair on a tenth of the failing
+endpoints, delay cells at clk250's root; nor is its placement density of 0.55 (flow/config.mk has the
+design runs' figures at 0.50). celsi/flow.py reads every
 figure from the flow's own files (the router's DRC report and its count, the final SDC as the flow wrote
 it, the corner report, the final metrics); a missing or unreadable report fails the bench.
 
@@ -284,7 +285,10 @@ the stock antenna repair's two more routes for 23 and 1 violations), fill, final
 route violation, setup slack -0.34 ns at the slow corner (the 8:16 stage's slip selects from clk125 into
 clk250 and its word register from clk250 into clk125, 4 ns paths; the checkers' error counts) and
 +1.26 ns at the fast, hold +0.19 and +0.07 ns, 80.3 mW at the slow corner with OpenSTA's default
-activity and 65.0 mW in mission mode. The logic of 37,000 cells has not been run on these settings.
+activity and 65.0 mW in mission mode. That run repaired hold to 0.05 ns; with the margin of 0.15 the
+flow keeps, hold was +0.44 and +0.14 ns, setup -0.37 and +1.27 ns, 16,445 cells, 80.6 and 65.3 mW (71
+minutes on a busier machine, the clock tree's stage 12.3). The present rtl/ has not been run on these
+settings.
 
 ## The drawn receiver front end
 
