@@ -12,7 +12,8 @@
 #   router had 6,392 violations after its first iteration, 2,636 after its second, 79 after its fifth
 #   and none at the end of its first route, 19.5 minutes (3.5 an iteration at first).
 # The logic of commit fbd4a2b (about 35,000 cells synthesised), on eight threads, had begun from 28,000
-# at 0.2 (a quarter of an hour an iteration). Layers as the platform sets them: signals met1 to met5, clocks met3 to met5.
+# at 0.2 (a quarter of an hour an iteration). Layers as the platform sets them: signals met1 to met5,
+# clocks met3 to met5.
 set_global_routing_layer_adjustment met1-met2 0.5
 set_global_routing_layer_adjustment met3-$::env(MAX_ROUTING_LAYER) 0.2
 set_routing_layers -clock $::env(MIN_CLK_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
