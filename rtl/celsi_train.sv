@@ -27,7 +27,7 @@
 //   compares and selects deep, with its candidates worked out beside each other from registers
 //   (train_unit); the byte's reductions take the entry a ring wrote a clock before and combine three
 //   values by their pairwise compares and a select; a decision on a reduction reads it a clock after
-//   its last update (M_SW_DEC0, M_RCHK_A/B, M_CENTRE0, M_MAP_CMP); the second run's walks swap the runs
+//   its last update (M_SW_DEC0, M_CENTRE0, M_MAP_CMP); the second run's walks swap the runs
 //   (CONF_SWAP) rather than select between them in front of the walk's adders; the checkers register
 //   the resynchronisation (resync_next) beside their own state.
 // Phases (the delay phases end by word clock T_DELAY of the training, the Vref phases by T_VREF; a
@@ -70,8 +70,8 @@
 //      smallest window. A leg ends at the first delay code where m(d) < M_c (which no misread can fake)
 //      or at the trim's end; R = [a, b] is the run of codes from d_s with m(d) >= M_c: an over-read
 //      width inside R cannot move it. Where M_c = 64 (the whole DAC range at d_s), each end code of R
-//      (other than d_s) is tested again at codes 0 and 63 with 512 bits on the bits that put it in R, and
-//      a fail takes it out of R (at an end of the DAC's range there is no code beyond an edge, so the
+//      (other than d_s) is tested again at codes 0 and 63 with 512 bits on every found bit (all of
+//      them read the whole range there), and a fail takes it out of R (at an end of the DAC's range there is no code beyond an edge, so the
 //      map keeps the edge on its 16-bit point alone). The trained delay is R's middle (rounded down);
 //      eye_cut: R touches code 0 or 31 (the eye cut by the trim's range).
 //   6. (The run R, its start, length and M_c are kept for the register block: best_*.)
@@ -287,7 +287,7 @@ module celsi_train #(
         M_CF_INIT, M_CF_ISS, M_CF_WAIT, M_CF_NEXT, M_PICK_S, M_WIDTH, M_WIDTH_DEC, M_MAP_SET,
         M_MAP_ISS, M_MAP_WLO, M_MAP_WLO2, M_MAP_WHI, M_MAP_CMP, M_MAP_DEC, M_LEG_END, M_CENTRE, M_FALLBACK,
         M_PICK, M_PICK_C, M_PICK_B, M_PICK_S2, M_CHK, M_CHK_WAIT, M_AL_WAIT, M_AL, M_AL_CHK, M_DONE,
-        M_SW_DEC0, M_RCHK_A, M_RCHK_B, M_RCHK, M_RCHK_W, M_CENTRE0
+        M_SW_DEC0, M_RCHK, M_RCHK_W, M_CENTRE0
     } mstate_t;
     mstate_t ms, ms_ret;
 
@@ -319,12 +319,9 @@ module celsi_train #(
     logic [4:0]  fb_delay;           // the fallback delay
     logic        sw_disj;            // the sweep's kept runs are disjoint (registered from red_*)
     logic [4:0]  d_c;                // the trained delay, R's middle
-    logic [5:0]  e_qlo [8], e_qhi [8];   // each bit's window at the last delay code of R so far
     logic [1:0]  rc_n;               // R's end check: points issued
     logic [1:0]  rc_got;             // its results in
     logic        rc_fail;            // a critical bit failed an edge there
-    logic [6:0]  rc_s [8];           // its low edge + M_c - 1
-    logic [7:0]  rc_crit;            // the bits whose window there is M_c wide: the ones that decide
     logic [4:0]  sw_mid;             // the middle of their common range (registered)
     logic [3:0]  al_try [8];
     logic [7:0]  al_ok, al_fail;
@@ -416,8 +413,7 @@ module celsi_train #(
             pend_hi <= 1'b0; lo_pend <= 1'b0; m_last <= 1'b0; m_c <= 7'd0; m_below <= 1'b0; fb_delay <= 5'd15;
             al_ok <= 8'd0; al_fail <= 8'd0; al_phase <= 1'b0; wait_cnt <= 6'd0; loop_cnt <= 12'd0;
             sw_disj <= 1'b0; sw_mid <= 5'd15; d_c <= 5'd15;
-            rc_n <= 2'd0; rc_got <= 2'd0; rc_fail <= 1'b0; rc_crit <= 8'd0;
-            for (int i = 0; i < 8; i++) begin e_qlo[i] <= 6'd0; e_qhi[i] <= 6'd63; rc_s[i] <= 7'd0; end
+            rc_n <= 2'd0; rc_got <= 2'd0; rc_fail <= 1'b0;
         end else begin
             go <= 1'b0; abort <= 1'b0; load <= 1'b0;
             sw_disj <= red_keep && (red_hi < red_lo);
@@ -854,13 +850,12 @@ module celsi_train #(
                     if (m_below) begin
                         abort <= 1'b1; map_on <= 1'b0;
                         // R's end, if it is not the start delay: its windows confirmed (M_RCHK)
-                        if ((leg_dn ? r_a : r_b) != d_s && m_c == 7'd64) ms <= M_RCHK_A; else ms <= M_LEG_END;
+                        if ((leg_dn ? r_a : r_b) != d_s && m_c == 7'd64) ms <= M_RCHK; else ms <= M_LEG_END;
                     end else begin
                         if (leg_dn) r_a <= dp; else r_b <= dp;
-                        for (int i = 0; i < 8; i++) begin e_qlo[i] <= e_lo[i]; e_qhi[i] <= e_hi[i]; end
                         if (m_last) begin
                             abort <= 1'b1; map_on <= 1'b0;
-                            if (dp != d_s && m_c == 7'd64) ms <= M_RCHK_A; else ms <= M_LEG_END;
+                            if (dp != d_s && m_c == 7'd64) ms <= M_RCHK; else ms <= M_LEG_END;
                         end else begin
                             ms <= M_MAP_SET;
                         end
@@ -869,40 +864,29 @@ module celsi_train #(
                 // R's end where M_c = 64 (every code passes at the start delay): a window's edge at an end
                 // of the DAC's range has no code beyond it, so the map keeps it on its 16-bit point alone,
                 // which an error rate of 1e-3 there passes 98 % of the time, and a code of R's end where
-                // the eye has just begun to close can read the whole range. The bits whose window there is
-                // the whole range (the ones that put the code in R) are tested again at codes 0 and 63
-                // with 512 bits (two points, one after the other); any fail takes that code out of R (R's
-                // end one code in). At most one code is so taken back. (With M_c under 64 the map's
-                // out points bound an over-read at R's end, and a test of edges that sparse errors have
-                // widened would take good codes out: the bench's lens and two-code cases.) The widths are
-                // compared over two clocks (M_RCHK_A, _B).
-                M_RCHK_A: begin
-                    for (int i = 0; i < 8; i++) rc_s[i] <= 7'(e_qlo[i]) + m_c - 7'd1;
-                    ms <= M_RCHK_B;
-                end
-                M_RCHK_B: begin
-                    for (int i = 0; i < 8; i++) rc_crit[i] <= found[i] && (rc_s[i] == 7'(e_qhi[i]));
-                    ms <= M_RCHK;
-                end
+                // the eye has just begun to close can read the whole range. With M_c = 64 every found bit's
+                // window at R's end is the whole range (m there is at least M_c): each is tested again at
+                // codes 0 and 63 with 512 bits (two points, one after the other); any fail takes that code
+                // out of R (R's end one code in). At most one code is so taken back. (With M_c under 64
+                // the map's out points bound an over-read at R's end, and a test of edges that sparse
+                // errors have widened would take good codes out: the bench's lens and two-code cases.)
                 M_RCHK: begin
                     if (delay_over) begin
                         abort <= 1'b1; to_delay <= 1'b1;
-                        ms <= M_LEG_END;
-                    end else if (rc_crit == 8'd0) begin
                         ms <= M_LEG_END;
                     end else if (rc_n != 2'd2) begin
                         if (can_go && !go) begin
                             go <= 1'b1; go_len <= LEN32; go_watch <= 8'd0; go_tag <= {7'd0, rc_n[0]};
                             delay <= leg_dn ? r_a : r_b;
                             for (int i = 0; i < 8; i++)
-                                if (rc_crit[i]) vref_r[i] <= rc_n[0] ? e_qhi[i] : e_qlo[i];
+                                if (found[i]) vref_r[i] <= rc_n[0] ? 6'd63 : 6'd0;
                             go_settle <= 5'(S_VFULL);
                             rc_n <= rc_n + 2'd1;
                         end
                     end
                     if (res_v) begin
                         rc_got <= rc_got + 2'd1;
-                        if ((res_fail & rc_crit) != 8'd0) rc_fail <= 1'b1;
+                        if ((res_fail & found) != 8'd0) rc_fail <= 1'b1;
                     end
                     if (rc_got == 2'd2) ms <= M_RCHK_W;
                 end
