@@ -197,8 +197,8 @@ except acquisition after a vetting that found every find a misread.
    that code. Where M_c = 64 (every code passes at the start delay, as on the model's eyes) the edges
    are the DAC's ends, where no code lies beyond an edge and the map keeps it on a 16-bit point alone
    (an error rate of 1e-3 there passes 98 % of the time): each end code of R other than d_s is tested
-   again at codes 0 and 63 with 512 bits on the bits whose window there is the whole range, and a fail
-   takes it out of R. On the tt model of the blocks bench (`signoff sim signoff/celsi.toml blocks
+   again at codes 0 and 63 with 512 bits on every found bit (with m there at least 64, each reads the
+   whole range), and a fail takes it out of R. On the tt model of the blocks bench (`signoff sim signoff/celsi.toml blocks
    --corner tt_025C_1v80`, the logic of c75969a) R read 8..31 against the sweep's 9..31 (trained 19,
    centre 20); with the test, 9..31 and 20 (the same model's parameters, the logic of dc60224). With
    M_c under 64 the map's out points bound the over-read, and the same test of edges that sparse errors

@@ -14,8 +14,9 @@ R takes the code at which the eye starts to close.
 
 ## Fix
 Where M_c = 64, each end code of R other than the start delay is tested again at codes 0 and 63 with
-512 bits on the bits whose window there is the whole range; a fail takes the code out of R
+512 bits on every found bit (each reads the whole range there); a fail takes the code out of R
 (rtl/celsi_train.sv, M_RCHK). On the same model's parameters, the logic of dc60224 trains delay 20
-against 20. The same test made with M_c under 64, on the bits whose window is just M_c wide, took good
+against 20 (and so does that of 6cb0743). The same test made with M_c under 64, on the edges of the
+bits whose window is just M_c wide, took good
 codes out of R where sparse errors had widened the edges (the bench's lens and two-code cases: 18 of 100
 runs missed against 10), so it is made at M_c = 64 only.
