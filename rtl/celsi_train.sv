@@ -146,11 +146,12 @@ module celsi_train #(
 );
     localparam int AL_WAIT = 12;       // word clocks for the alignment word to reach rx_word
     localparam logic [1:0] LEN1 = 2'd0, LEN8 = 2'd1, LEN32 = 2'd2, LEN64 = 2'd3;
-    localparam logic [3:0] OP_NOP = 4'd0, OP_SWEEP_RES = 4'd1, OP_SWEEP_END = 4'd2, OP_SCAN_RES = 4'd3,
-                           OP_SCAN_END = 4'd4, OP_CONF_INIT = 4'd5, OP_CONF_STEP = 4'd6, OP_WIDTH = 4'd7,
-                           OP_MAP_SET = 4'd8, OP_MAP_UPD = 4'd9, OP_LEG2 = 4'd10, OP_RESTORE = 4'd11,
-                           OP_PICK_A = 4'd12, OP_PICK_B = 4'd13,
-                           OP_PICK_C = 4'd14, OP_CONF_SWAP = 4'd15;
+    localparam logic [4:0] OP_NOP = 5'd0, OP_SWEEP_RES = 5'd1, OP_SWEEP_END = 5'd2, OP_SCAN_RES = 5'd3,
+                           OP_SCAN_END = 5'd4, OP_CONF_INIT = 5'd5, OP_CONF_STEP = 5'd6, OP_WIDTH = 5'd7,
+                           OP_MAP_SET = 5'd8, OP_MAP_UPD = 5'd9, OP_LEG2 = 5'd10, OP_RESTORE = 5'd11,
+                           OP_PICK_A = 5'd12, OP_PICK_B = 5'd13,
+                           OP_PICK_C = 5'd14, OP_CONF_SWAP = 5'd15,
+                           OP_CONF_PREP = 5'd16;
 
     // acquisition's codes: index 0..8 the first list, 9..16 the second, 17..32 the third, and the
     // settling of each index's first point (the change from the index before, a constant)
@@ -238,7 +239,7 @@ module celsi_train #(
     // the rings' heads); the reductions of the entries written follow a clock later (r_v, r_k).
     logic       u_busy, r_v;
     logic [1:0] u_k, r_k;
-    logic [3:0] u_op;
+    logic [4:0] u_op;
     logic [5:0] u_v;
     logic       u_side, u_sel2, u_last;
     logic       sets_codes;                  // the operation sets the bits' next codes (nc, has)
@@ -302,6 +303,8 @@ module celsi_train #(
     logic [6:0]  p_k;                // sweep / scan: the next delay or Vref code to issue
     logic        sc_fin;             // the scan at the trained delay (else at the start delay)
     logic        cf_side, cf_sel2;   // the walk: side (1 the high edge), the second run
+    logic        cf_got;             // the walk's point's result has come (while its CONF_PREP ran)
+    logic [7:0]  cf_fail;            // and its fails
     logic        cf_final;           // the walk of phase 7 (else of phase 4)
     logic        cf_first;           // the side's first point (full settling)
     logic [3:0]  cf_n;               // points of this side's walk
@@ -379,7 +382,7 @@ module celsi_train #(
 
     // the operation that a state starts (its context set beside it): the units step in the next four
     // clocks (M_UWAIT), the reductions two clocks after each; ms_ret follows the last reduction
-    task automatic uop(input logic [3:0] op, input mstate_t ret);
+    task automatic uop(input logic [4:0] op, input mstate_t ret);
         u_op <= op; u_busy <= 1'b1; u_k <= 2'd0;
         red_min <= 7'h7F; red_max <= 7'd0; red_any <= 1'b0; red_mid <= 1'b0; red_keep <= 1'b0;
         red_lo <= 5'd0; red_hi <= 5'd31;
@@ -408,6 +411,7 @@ module celsi_train #(
             a_k <= 6'd0; a_g <= 2'd0; a_end <= 6'd9; a_first <= 1'b0; n_out <= 4'd0; p_k <= 7'd0;
             a_k_v <= 6'd0; a_g_v <= 2'd0;
             sc_fin <= 1'b0; cf_side <= 1'b0; cf_sel2 <= 1'b0; cf_final <= 1'b0; cf_first <= 1'b0;
+            cf_got <= 1'b0; cf_fail <= 8'd0;
             cf_n <= 4'd0; cf_len <= LEN32; d_s <= 5'd0; d_cur <= 5'd0; r_a <= 5'd0; r_b <= 5'd0; r_diff <= 5'd0;
             leg_dn <= 1'b0; map_on <= 1'b0; m_k <= 2'd0; lo_got <= 2'd0; hi_got <= 2'd0;
             pend_hi <= 1'b0; lo_pend <= 1'b0; m_last <= 1'b0; m_c <= 7'd0; m_below <= 1'b0; fb_delay <= 5'd15;
@@ -489,6 +493,11 @@ module celsi_train #(
             if (res_v && map_on) begin
                 for (int i = 0; i < 8; i++) mres[i][res_tag[1:0]] <= !res_fail[i];
                 if (res_tag[1]) hi_got <= hi_got + 2'd1; else lo_got <= lo_got + 2'd1;
+            end
+
+            // a walk's result, taken whenever it comes (its CONF_PREP may still run: ms is M_UWAIT then)
+            if (res_v && (ms == M_CF_WAIT || (ms == M_UWAIT && u_op == OP_CONF_PREP))) begin
+                cf_got <= 1'b1; cf_fail <= res_fail;
             end
 
             case (ms)
@@ -691,16 +700,20 @@ module celsi_train #(
                         go_settle <= (cf_first || nc_mid) ? 5'(S_VFULL) : 5'(S_V1);
                         cf_first <= 1'b0;
                         cf_n <= cf_n + 4'd1;
-                        ms <= M_CF_WAIT;
+                        cf_got <= 1'b0;
+                        // the step's candidate codes for both results, while the point is counted
+                        uop(OP_CONF_PREP, M_CF_WAIT);
                     end
                 end
                 M_CF_WAIT: begin
+                    // the result (taken in cf_got, cf_fail, also while CONF_PREP runs), then the step
                     if (cf_final ? vref_over : delay_over) begin
                         abort <= 1'b1;
                         if (cf_final) to_vref <= 1'b1; else to_delay <= 1'b1;
                         ms <= M_CF_NEXT;
-                    end else if (res_v) begin
-                        u_fail <= res_fail;
+                    end else if (cf_got && !u_busy && !r_v && !r2_v) begin
+                        u_fail <= cf_fail;
+                        cf_got <= 1'b0;
                         uop(OP_CONF_STEP, M_CF_ISS);
                     end
                 end

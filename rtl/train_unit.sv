@@ -58,7 +58,7 @@
 `default_nettype none
 
 module train_unit (
-    input  wire logic [3:0] op,
+    input  wire logic [4:0] op,
     input  wire logic [5:0] v,
     input  wire logic       side,
     input  wire logic       sel2,
@@ -79,11 +79,12 @@ module train_unit (
     output logic      [2:0] dl_o, dh_o,
     output logic      [1:0] wst_o
 );
-    localparam logic [3:0] OP_NOP = 4'd0, OP_SWEEP_RES = 4'd1, OP_SWEEP_END = 4'd2, OP_SCAN_RES = 4'd3,
-                           OP_SCAN_END = 4'd4, OP_CONF_INIT = 4'd5, OP_CONF_STEP = 4'd6, OP_WIDTH = 4'd7,
-                           OP_MAP_SET = 4'd8, OP_MAP_UPD = 4'd9, OP_LEG2 = 4'd10, OP_RESTORE = 4'd11,
-                           OP_PICK_A = 4'd12, OP_PICK_B = 4'd13,
-                           OP_PICK_C = 4'd14, OP_CONF_SWAP = 4'd15;
+    localparam logic [4:0] OP_NOP = 5'd0, OP_SWEEP_RES = 5'd1, OP_SWEEP_END = 5'd2, OP_SCAN_RES = 5'd3,
+                           OP_SCAN_END = 5'd4, OP_CONF_INIT = 5'd5, OP_CONF_STEP = 5'd6, OP_WIDTH = 5'd7,
+                           OP_MAP_SET = 5'd8, OP_MAP_UPD = 5'd9, OP_LEG2 = 5'd10, OP_RESTORE = 5'd11,
+                           OP_PICK_A = 5'd12, OP_PICK_B = 5'd13,
+                           OP_PICK_C = 5'd14, OP_CONF_SWAP = 5'd15,
+                           OP_CONF_PREP = 5'd16;
 
     // a step of -1, 0 or +1 (a) on an edge's saturating step s (-3..3): k = a + sat3(s + a), the move
     // of the edge's prediction from its last prediction (a function of four bits)
@@ -211,6 +212,24 @@ module train_unit (
                 nc_o = side ? hi2_i : lo2_i;
                 has_o = found_i && act2_i;
             end
+            OP_CONF_PREP: begin
+                // while the walk's point at nc is counted: the next code if it passes (ra: the
+                // bisection between the edge F and M = nc) and if it fails (rb: the edge one code in, the
+                // gallop's first code or its next, or the bisection between F = nc and M = wm, by the
+                // walk's state), each from one adder; CONF_STEP only selects (and caps a gallop code at
+                // the middle). ra and rb hold nothing else during the walks.
+                logic [6:0] sum_fm, sum_nm, gal_n, inc_e;
+                sum_fm = side ? 7'(hi_i) + 7'(nc_i) : 7'(lo_i) + 7'(nc_i) + 7'd1;
+                sum_nm = 7'(nc_i) + 7'(wm_i) + 7'(!side);
+                gal_n  = side ? 7'(nc_i) - (7'd1 << dl_i) : 7'(nc_i) + (7'd1 << dl_i);
+                inc_e  = side ? 7'(hi_i) - 7'd1 : 7'(lo_i) + 7'd1;
+                ra_o = {1'b0, sum_fm[6:1]};
+                case (wst_i)
+                    2'd0, 2'd1: rb_o = inc_e;
+                    2'd2:       rb_o = gal_n;
+                    default:    rb_o = {1'b0, sum_nm[6:1]};
+                endcase
+            end
             OP_CONF_STEP: begin
                 // wst 0, 1: the edge tested (a fail moves it one code in; after the second the failed
                 // code is kept as F, and a window whose middle has so failed is closed); 2: a gallop
@@ -220,42 +239,29 @@ module train_unit (
                 // edge register, failing) and M (wm, passing), the code tested being nc: the edge is M
                 // once M and F are next to each other. So a sparse band one or two codes deep costs
                 // three points, and one several codes deep a few more.
-                // Timing: every code that the step may need is worked out for both sides beside each
-                // other, from the registers alone (no result, state or side in front of an adder);
-                // those select at the end.
-                logic [5:0] xl0, xh0;             // the edges in (the window or the second run)
-                logic [5:0] inc_l, dec_h;         // the low edge one code up, the high one down
+                // Timing: the next codes come worked out from CONF_PREP (ra if this point passed, rb if
+                // it failed); the step compares and selects.
+                logic [5:0] xl0, xh0;             // the edges in
                 logic [5:0] nci, mi;              // nc + 1, wm + 1
-                logic [6:0] sfl, sfh, snm;        // xl0 + nc + 1, xh0 + nc, nc + wm + (low side)
-                logic [6:0] gpn, gmn;             // nc + 2^k, nc - 2^k (7 bits: past the ends)
                 logic       adj_fl, adj_fh;       // F (the edge) and nc next to each other, each side
                 logic       adj_ml, adj_mh;       // nc and M (wm) next to each other, each side
-                logic [5:0] gfl, gfh, gnl, gnh;   // the gallop's next code, capped at the middle
                 logic       mid_fl, mid_fh;       // the middle among the failed codes, each side
+                logic       capl, caph;           // rb (a gallop code) at or past the middle, each side
                 logic       t, cl, done, gal, fnc, mnc, bmf;
                 logic [1:0] ws;
                 logic [5:0] e, c;
                 xl0 = lo_i;
                 xh0 = hi_i;
-                inc_l = xl0 + 6'd1;
-                dec_h = xh0 - 6'd1;
-                nci   = nc_i + 6'd1;
-                mi    = wm_i + 6'd1;
-                sfl   = 7'(xl0) + 7'(nc_i) + 7'd1;
-                sfh   = 7'(xh0) + 7'(nc_i);
-                snm   = 7'(nc_i) + 7'(wm_i) + 7'(!side);
-                gpn   = 7'(nc_i) + (7'd1 << dl_i);
-                gmn   = 7'(nc_i) - (7'd1 << dl_i);
-                adj_fl = (inc_l == nc_i);
-                adj_fh = (dec_h == nc_i);
+                nci = nc_i + 6'd1;
+                mi  = wm_i + 6'd1;
+                adj_fl = (xl0 + 6'd1 == nc_i);
+                adj_fh = (nci == xh0);
                 adj_ml = (nci == wm_i);
                 adj_mh = (mi == nc_i);
-                gfl = (inc_l >= wm_i) ? wm_i : inc_l;
-                gfh = (dec_h <= wm_i) ? wm_i : dec_h;
-                gnl = (gpn >= 7'(wm_i)) ? wm_i : gpn[5:0];
-                gnh = (gmn[6] || gmn[5:0] <= wm_i) ? wm_i : gmn[5:0];
                 mid_fl = (xl0 >= wm_i);
                 mid_fh = (xh0 <= wm_i);
+                capl = (rb_i >= 7'(wm_i));
+                caph = rb_i[6] || (rb_i[5:0] <= wm_i);
                 // the decision (what happens to the edge e, the next code c and the middle)
                 t = todo_i; ws = wst_i; cl = 1'b0; done = 1'b0; gal = 1'b0;
                 fnc = 1'b0;     // F moves to nc (the edge register takes nc)
@@ -287,20 +293,22 @@ module train_unit (
                     end
                 end
                 if (cl || done) t = 1'b0;
-                // the edge: one code in (ws 0 to 1), nc (a new F, or a new M that ends the walk), or kept
+                // the edge: one code in (ws 0 to 1: CONF_PREP's rb), nc (a new F, or a new M that ends
+                // the walk), or kept
                 if (todo_i && !wst_i[1] && !pass && ws == 2'd1 && wst_i == 2'd0)
-                    e = side ? dec_h : inc_l;
+                    e = rb_i[5:0];
                 else if (fnc && !done)
                     e = nc_i;
                 else if (done)
                     e = mnc ? nc_i : wm_i;
                 else
                     e = side ? xh0 : xl0;
-                // the next code: the bisection's (F and M after this step), the gallop's, or the edge
+                // the next code: the bisection's (ra after a pass, rb after a fail), the gallop's (rb,
+                // capped at the middle), or the edge
                 if (bmf)
-                    c = mnc ? (side ? sfh[6:1] : sfl[6:1]) : snm[6:1];
+                    c = mnc ? ra_i[5:0] : rb_i[5:0];
                 else if (gal)
-                    c = (wst_i == 2'd2) ? (side ? gnh : gnl) : (side ? gfh : gfl);
+                    c = (side ? caph : capl) ? wm_i : rb_i[5:0];
                 else
                     c = e;
                 if (side) hi_o = e; else lo_o = e;

@@ -535,7 +535,7 @@ async def train_point(dut):
 
 UNIT_ENTRY = ["ra", "rb", "rc", "rd", "lo", "hi", "pl", "ph", "lo2", "hi2", "wm", "nc", "dl", "dh", "wst"]
 UNIT_FLAGS = ["found", "closed", "todo", "act2", "ok"]
-OP_CONF_INIT, OP_CONF_STEP, OP_CONF_SWAP = 5, 6, 15
+OP_CONF_INIT, OP_CONF_STEP, OP_CONF_SWAP, OP_CONF_PREP = 5, 6, 15, 16
 
 
 async def unit_op(dut, op, entry, flags, **ctx):
@@ -624,6 +624,9 @@ async def unit_walk(dut):
             codes.append(code)
             ok = true is not None and true[0] <= code <= true[1]
             points += 1
+            # CONF_PREP while the point is counted (the candidates of both results), then the step
+            entry, fl = await unit_op(dut, OP_CONF_PREP, entry, flags, side=side)
+            assert entry["nc"] == code, "CONF_PREP changed the code under test"
             entry, fl = await unit_op(dut, OP_CONF_STEP, entry, flags, side=side, **{"pass": ok})
             flags.update({k: fl[k] for k in UNIT_FLAGS})
         lo, hi = entry["lo"], entry["hi"]
