@@ -203,7 +203,8 @@ def control(words=WORDS, bits=BITS):
 def deck_text(bits=BITS, loaded=()):
     """benches/lane.spice with the data bits `bits` (bit_list) as transistors; each bit of `loaded` is
     replaced by its bit_loads on the shared nets (a part of the lane), any other bit is left out (a
-    partial run while designing)."""
+    partial run while designing). A bit's section runs from its header line to the next section's header
+    or the deck's .end, which every text keeps."""
     bits, loaded = bit_list(bits), sorted(loaded)
     if set(bits) & set(loaded):
         raise LaneError(f"data bits {sorted(set(bits) & set(loaded))} both kept and loaded")
@@ -216,7 +217,8 @@ def deck_text(bits=BITS, loaded=()):
             if section in loaded:
                 kept += [f"* ---- data bit {section}: its loads on the shared nets (the other part carries it) ----",
                          f"Xld{section} clk_e clk_o wclk nbias clk250 ph0 ph90 ph180 ph270 vdd_ld vtt_ld 0 bit_loads"]
-        elif line.startswith("* ----"):
+        elif line.startswith("* ----") or line.strip().lower() == ".end":
+            # the next section's header, or the deck's end, which follows the last bit's section
             skip = False
         if not skip:
             kept.append(line)

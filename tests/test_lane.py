@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from test_params import synthetic_document
 
-from celsi import lane, params, prbs, waves
+from celsi import lane, ngspice, params, prbs, waves
 
 VDD = 1.8          # V
 UI = lane.UI_S     # s
@@ -273,6 +273,18 @@ def test_a_part_keeps_its_bits_and_loads_the_others():
 def test_a_partial_design_run_leaves_the_other_bits_out():
     text = lane.deck_text(2)
     assert "\nXtx1 " in text and "\nXtx2 " not in text and "bit_loads\n" not in text.split(".include stimulus.spice")[1]
+
+
+@pytest.mark.parametrize("bits, loaded", [((0, 1, 2, 3), (4, 5, 6, 7)), ((4, 5, 6, 7), (0, 1, 2, 3)), (2, ()),
+                                          ((0,), ()), ((7,), ()), (8, ())])
+def test_every_deck_text_is_whole_whichever_bit_is_last_left_out(tmp_path, bits, loaded):
+    """The last bit's section is followed by the deck's .end only: a part that loads bit 7 (part 0) or a
+    design run without it must still end in .end (celsi.ngspice refuses a deck cut short)."""
+    deck = tmp_path / "lane.spice"
+    deck.write_text(lane.deck_text(bits, loaded))
+    ngspice.check_deck(deck)
+    cards = [line for line in deck.read_text().splitlines() if line.strip() and not line.startswith("*")]
+    assert cards[-1].lower() == ".end" and cards.count(".end") == 1
 
 
 def test_the_parts_are_the_byte_once():
