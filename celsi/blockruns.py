@@ -109,13 +109,15 @@ def run_one(name, folder, header, cells):
     return ngspice.run(RUNS[name], run_folder)
 
 
-# Memory: a strobe deck holds about 0.8 GB (its 1 100 kit MOSFETs expanded with their own binned
-# models). Signoff may run a blocks bench, or a lane's own block runs, while the lanes' parts hold about
-# 3 GB each (18 GB for the three corners' six parts in the machine's 24 GB), so a bench starts a run
-# beside its others only while the machine has EXTRA_RUN_FREE_BYTES available; with less, its runs go
-# one at a time (a bench always has one run going: it never waits on another's memory). 9 GB: with two
-# corners' parts going (12 GB) the runs already go one at a time, so that the third corner's parts
-# (6 GB more) still find room beside three benches of one run each.
+# Memory: a strobe deck holds about 1.1 GB (its 1 100 kit MOSFETs expanded with their own binned models;
+# three side by side held 3.4 GB at tt_025C_1v80). In CI the spec's blocks benches take the lanes' block
+# runs (celsi.blockshare) and run none beside the lanes' parts; a bench's own runs (a planted fault's
+# copy, or a lane's record that it can't take) may still start while the parts hold about 3.3 GB each
+# (20 GB for the three corners' six parts in the machine's 24 GB), so a bench starts a run beside its
+# others only while the machine has EXTRA_RUN_FREE_BYTES available; with less, its runs go one at a time
+# (a bench always has one run going: it never waits on another's memory). 9 GB: with two corners' parts
+# going (13 GB) the runs already go one at a time, so that the third corner's parts (7 GB more) still
+# find room beside three benches of one run each.
 EXTRA_RUN_FREE_BYTES = 9e9
 ADMIT_POLL_S = 2.0                       # s between two looks at the free memory while a run waits
 ADMIT_SETTLE_S = 10.0                    # s after a run starts before the next one is admitted beside it
@@ -159,12 +161,13 @@ class Admission:
             self.going -= 1
 
 
-WORKERS = 3          # block runs at a time where CELSI_BLOCK_WORKERS is not set
+WORKERS = 3          # block runs at a time where CELSI_BLOCK_WORKERS is not set (the bench blocks; the lane
+                     # sets its own count, celsi.lane.BLOCK_WORKERS)
 
 
 def block_workers(environ=None):
     """Block runs at a time: CELSI_BLOCK_WORKERS, a whole number from 1 up, else WORKERS; BlockRunError in
-    one line where it is anything else (the lane and the blocks bench check it before any run)."""
+    one line where it is anything else (the blocks bench checks it before any run)."""
     try:
         return ngspice.whole_number_env("CELSI_BLOCK_WORKERS", WORKERS, environ)
     except ngspice.InputError as error:
@@ -174,8 +177,8 @@ def block_workers(environ=None):
 def run_all(folder, header, cells, workers=None, names=None, admission=None):
     """Run the block runs in parallel; return {name: log text}. Raises BlockRunError naming every failure."""
     names = [name for name in ORDER if names is None or name in names]
-    # At most three at a time (CELSI_BLOCK_WORKERS sets it), the strobe decks first (ORDER), each start
-    # beside others subject to the machine's free memory (Admission).
+    # `workers` at a time (the bench blocks' CELSI_BLOCK_WORKERS where not given), the strobe decks first
+    # (ORDER), each start beside others subject to the machine's free memory (Admission).
     workers = workers or block_workers()
     admission = admission or Admission()
 

@@ -5,8 +5,9 @@
     python3 -m celsi.lane --standins ...  the same deck on the behavioural stand-ins (never a sign-off)
 
 Under signoff it first makes the block runs at the corner, fits the link model to them and trains the
-SystemVerilog logic on that model (celsi.blocks, the same code as the bench `blocks`); the transistor lane
-then runs on the strobe delay code and the eight Vref codes that training found. It writes each data
+SystemVerilog logic on that model (celsi.blocks, the same code as the bench `blocks`, which takes them from
+this bench's folder where its inputs are the same: celsi.blockshare); the transistor lane then runs on the
+strobe delay code and the eight Vref codes that training found. It writes each data
 bit's PRBS7 words (x^7 + x^6 + 1, its own fixed start state) and the neighbours' sequences as bench
 sources into stimulus.spice and runs benches/lane.spice in two parts side by side (PARTS: data bits 0..3
 and 4..7, each part with the whole strobe path and the other part's bits as their loads on the shared
@@ -32,7 +33,8 @@ A failed ngspice run, a missing file or a word that can't be read ends the comma
 and a message; no figure is then printed. Every input is checked before a folder is made, a file copied
 or a block run started: under signoff its environment and header against the locked corner
 (celsi.ngspice.signoff_inputs), the netlist for every leaf cell of signoff/celsi.toml (need_cells) and
-CELSI_BLOCK_WORKERS, in a design run the options (check_arguments) and the header, which must
+CELSI_LANE_BLOCK_WORKERS (the lane's block runs at a time, BLOCK_WORKERS where unset), in a design run the
+options (check_arguments) and the header, which must
 be one of the locked corners (design_header); a refusal is one line on stderr and exit 1.
 """
 
@@ -83,6 +85,10 @@ MAX_PIPELINE_BITS = 40         # the serialiser's pipeline, launch edge to strea
 # fast corner and 5 GB (the kit expands every MOSFET with its own binned models); a part takes about
 # 60 % of its time and memory (docs/lane-runtime.md).
 PARTS = ((0, 1, 2, 3), (4, 5, 6, 7))
+# The lane's block runs at a time where CELSI_LANE_BLOCK_WORKERS is not set: as many as its parts, which run
+# side by side after them, so that a lane holds the same cores from its first block run to its end (its
+# training between them takes one). The bench blocks' own count is CELSI_BLOCK_WORKERS (celsi.blockruns).
+BLOCK_WORKERS = len(PARTS)
 # Fewest words a run sends: one whole PRBS7 period after the settling time, for the energy (the compare
 # then has 15 words or more after the settling time: the first aligns, the others are compared).
 MIN_WORDS = int(np.ceil((SETTLE_S + prbs.PERIOD * UI_S - T0_S) / WORD_S))
@@ -638,7 +644,7 @@ def main(argv=None):
                 folder, header, cells, corner, vdd, vtt = ngspice.signoff_inputs()
                 # every leaf cell in the netlist, and the block runs' count, before any block run
                 ngspice.need_cells(cells)
-                ngspice.whole_number_env("CELSI_BLOCK_WORKERS", None)
+                workers = ngspice.whole_number_env("CELSI_LANE_BLOCK_WORKERS", BLOCK_WORKERS)
             except ngspice.InputError as error:
                 raise LaneError(str(error)) from None
         else:
@@ -660,10 +666,10 @@ def main(argv=None):
         if signed:
             # the bench blocks' own steps: block runs at this corner, the model, the logic trained on it
             # (their wall time is printed: the specification allows them 5 minutes of each corner's lane)
+            # (with the record that lets the bench blocks at this corner of the same run take them)
             started = time.monotonic()
-            _, params_path, _ = blocks.fit(folder / "blocks", header, cells, corner, vdd, vtt)
-            blocks.check_model(params_path)
-            found, training_figures = blocks.train(params_path, folder / "blocks")
+            params_path, found, training_figures = blocks.fit_and_train(folder / "blocks", header, cells, corner,
+                                                                        vdd, vtt, workers)
             if training_figures["training_flagged_bits"]:
                 raise LaneError(f"training flagged {training_figures['training_flagged_bits']} bits: "
                                 "the lane has no trained code for them")

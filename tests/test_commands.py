@@ -195,12 +195,12 @@ def test_a_netlist_without_the_cells_is_refused_in_one_short_line_before_any_blo
         assert listing(signoff_env["SIGNOFF_DIR"]) == []
 
 
-@pytest.mark.parametrize("module", ["lane", "blocks"])
+@pytest.mark.parametrize("module, variable", [("lane", "CELSI_LANE_BLOCK_WORKERS"), ("blocks", "CELSI_BLOCK_WORKERS")])
 @pytest.mark.parametrize("workers", ["abc", "0", "-2", "1.5"])
-def test_a_garbled_block_worker_count_is_one_line_before_any_block_run(module, workers, signoff_env):
+def test_a_garbled_block_worker_count_is_one_line_before_any_block_run(module, variable, workers, signoff_env):
     Path(signoff_env["SIGNOFF_NETLIST"]).write_text(all_cells_but())
-    refused(command(module, env=signoff_env | {"CELSI_BLOCK_WORKERS": workers}),
-            f"CELSI_BLOCK_WORKERS={workers!r} is not a whole number from 1 up")
+    refused(command(module, env=signoff_env | {variable: workers}),
+            f"{variable}={workers!r} is not a whole number from 1 up")
     assert listing(signoff_env["SIGNOFF_DIR"]) == []
 
 

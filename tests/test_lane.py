@@ -291,6 +291,10 @@ def test_the_parts_are_the_byte_once():
     assert sorted(bit for part in lane.PARTS for bit in part) == list(range(lane.BITS))
 
 
+def test_the_lanes_block_runs_go_as_many_at_a_time_as_its_parts():
+    assert lane.BLOCK_WORKERS == len(lane.PARTS) == 2
+
+
 @pytest.mark.parametrize("bits", [[], [3, 3], [8], [-1]])
 def test_bit_lists_refuse_repeats_and_bits_out_of_the_byte(bits):
     with pytest.raises(lane.LaneError):
