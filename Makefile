@@ -18,8 +18,9 @@
 #                       drawn with fixed seeds, JOBS (3) at a time (celsi/train_sweep.py), on PARAMS (default:
 #                       the blocks run's params.json under build/, made first by signoff sim ... blocks when
 #                       absent); summary in build/train_sweep (summary.json, summary.md); fails on a crash
-#   make signoff        the layout, then signoff run on signoff/rx_fe.toml and signoff/celsi.toml, whole (as CI
-#                       does), each run's commit written in its folder (commit) after it; it fails if either fails
+#   make signoff        the layout, then signoff run on signoff/rx_fe.toml and signoff/celsi.toml, whole, with
+#                       CI's slots and thread counts (one after the other; CI runs them side by side), each
+#                       run's commit written in its folder (commit) after it; it fails if either fails
 #   make flow           the logic (rtl/) through the kit's stock OpenROAD flow for sky130hd in build/flow
 #                       (flow/run.sh), and its figures from the flow's reports (python3 -m celsi.flow)
 #   make datasheet      README's tables and docs/datasheet.md from the whole runs in build/signoff (make
@@ -135,10 +136,15 @@ train-sweep: setup $(PARAMS)
 lane-standins:
 	$(PYTHON) -m celsi.lane --standins --trim 16 --vref 32 --header $(SIM)/header.spice --out build/lane/standins
 
+# CI's slots and thread counts (.ci/run, README "CI: the schedule and each bench's time"; tests/test_ci.py
+# holds the two equal)
+CELSI_THREADS = CELSI_LANE_BLOCK_WORKERS=2 CELSI_BLOCK_WORKERS=5 LOGIC_JOBS=2 FLOW_CORES=2
+CELSI_SLOTS = 4
+RX_FE_SLOTS = 1
 signoff: layout
 	$(TREE_COMMIT); status=0; \
-	signoff run -j 6 signoff/rx_fe.toml || status=1; \
+	signoff run -j $(RX_FE_SLOTS) signoff/rx_fe.toml || status=1; \
 	[ ! -d build/signoff/rx_fe ] || echo "$$commit" > build/signoff/rx_fe/commit; \
-	signoff run -j 10 signoff/celsi.toml || status=1; \
+	env $(CELSI_THREADS) signoff run -j $(CELSI_SLOTS) signoff/celsi.toml || status=1; \
 	[ ! -d build/signoff/celsi ] || echo "$$commit" > build/signoff/celsi/commit; \
 	exit $$status

@@ -1,0 +1,158 @@
+"""The CI's schedule (.ci/run; README, "CI: the schedule and each bench's time"): the slots and thread
+counts that .ci/run gives signoff, read from the script as text, against this machine's 8 cores.
+
+Each bench's threads follow from the project's own files: a lane holds the larger of its block runs at a
+time and its parts (celsi.lane); a deck bench (offset, trim) one ngspice thread; the logic LOGIC_JOBS; the
+flow FLOW_CORES; the bench blocks, in the spec, takes the lanes' runs (celsi.blockshare) and in a fault's
+copy runs CELSI_BLOCK_WORKERS. signoff starts the benches in the order of the locked limits file's rows and
+gives each planted fault a third of -j (rounded down), as its recorded runs with -j 8 and -j 10 showed.
+The cases check that no mix of benches that can run at once asks for more than the cores, in the spec,
+beside it and in the faults' round, and that the Makefile's make signoff uses the same counts. Nothing is
+run."""
+
+import re
+import sys
+import tomllib
+
+import pytest
+
+from celsi import lane, ngspice
+
+ROOT = ngspice.ROOT
+CORES = 8                       # this machine's cores (README, "CI: the schedule and each bench's time")
+DECK_BENCH_THREADS = 1          # signoff runs a deck bench's ngspice with one thread (.spiceinit num_threads=1)
+
+
+def ci_text():
+    return (ROOT / ".ci" / "run").read_text()
+
+
+def ci_settings(text=None):
+    """(thread variables, celsi.toml's slots, rx_fe.toml's slots) as .ci/run sets them."""
+    text = ci_text() if text is None else text
+    threads = re.search(r"^celsi_threads=\(([^)]*)\)$", text, re.M)
+    celsi = re.search(r"^celsi_slots=(\d+)$", text, re.M)
+    rx_fe = re.search(r"^rx_fe_slots=(\d+)$", text, re.M)
+    assert threads and celsi and rx_fe, "celsi_threads, celsi_slots and rx_fe_slots must be set in .ci/run"
+    variables = dict(item.split("=") for item in threads.group(1).split())
+    return {name: int(value) for name, value in variables.items()}, int(celsi.group(1)), int(rx_fe.group(1))
+
+
+def bench_order():
+    """The benches in the order that signoff starts them: of the locked rows, each bench at its first row."""
+    rows = tomllib.loads((ROOT / "signoff" / "celsi.limits.toml").read_text())["spec"]
+    order = []
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        if bench not in order:
+            order.append(bench)
+    return order
+
+
+def fault_runs():
+    """{fault: (its bench, the corners its row names)} of signoff/celsi.toml's [[fault]] entries."""
+    config = tomllib.loads((ROOT / "signoff" / "celsi.toml").read_text())
+    limits = tomllib.loads((ROOT / "signoff" / "celsi.limits.toml").read_text())
+    rows = {row["name"]: row for row in limits["spec"]}
+    every = [corner["name"] for corner in limits["corner"]]
+    found = {}
+    for fault in config["fault"]:
+        kind, row = fault["fails"].split(":")
+        assert kind == "spec", f"fault {fault['name']}: a check the schedule does not count ({fault['fails']})"
+        found[fault["name"]] = (rows[row]["figure"].split(".")[0], len(rows[row].get("corners", every)))
+    return found
+
+
+def threads_of(variables):
+    """{bench: threads} of the lane configuration's benches under .ci/run's variables."""
+    lane_threads = max(variables["CELSI_LANE_BLOCK_WORKERS"], len(lane.PARTS))
+    return {"lane": lane_threads, "offset": DECK_BENCH_THREADS, "trim": DECK_BENCH_THREADS, "blocks": 0,
+            "logic": variables["LOGIC_JOBS"], "flow": variables["FLOW_CORES"]}
+
+
+def test_ci_sets_every_thread_count_that_a_bench_reads():
+    variables, celsi_slots, rx_fe_slots = ci_settings()
+    assert set(variables) == {"CELSI_LANE_BLOCK_WORKERS", "CELSI_BLOCK_WORKERS", "LOGIC_JOBS", "FLOW_CORES"}
+    assert all(value >= 1 for value in variables.values()) and celsi_slots >= 1 and rx_fe_slots >= 1
+    text = ci_text()
+    assert 'env "${celsi_threads[@]}" signoff run -j "$celsi_slots" signoff/celsi.toml' in text
+    assert 'signoff run -j "$rx_fe_slots" signoff/rx_fe.toml' in text
+    # the tests come after the front end's run in the one stream beside the lane configuration
+    assert text.index('signoff run -j "$rx_fe_slots"') < text.index("make test >") < text.index(") &")
+
+
+def test_the_benches_are_the_ones_the_schedule_counts():
+    benches = [bench["name"] for bench in tomllib.loads((ROOT / "signoff" / "celsi.toml").read_text())["bench"]]
+    assert sorted(benches) == sorted(threads_of(ci_settings()[0]))
+    order = bench_order()
+    assert order[0] == "lane" and order[-1] == "flow" and order.index("logic") == len(order) - 2
+
+
+def test_no_slot_of_the_spec_holds_more_than_a_lanes_threads_and_all_of_them_fit():
+    variables, celsi_slots, rx_fe_slots = ci_settings()
+    threads = threads_of(variables)
+    assert max(threads.values()) == threads["lane"]
+    assert celsi_slots * threads["lane"] <= CORES
+
+
+def test_the_stream_beside_fits_while_the_fourth_slot_holds_a_one_thread_bench():
+    """Beside the lanes and one slot of offset samples or trim: the front end's slots, then the tests (one)."""
+    variables, celsi_slots, rx_fe_slots = ci_settings()
+    threads = threads_of(variables)
+    corners = len(ngspice.CORNERS)
+    order = bench_order()
+    # the slots after the lanes' take, first, the offset samples and the trim bench, one thread each
+    assert order[1:3] == ["offset", "trim"] and celsi_slots - corners == 1
+    beside = max(rx_fe_slots, 1)
+    assert corners * threads["lane"] + (celsi_slots - corners) * threads["offset"] + beside <= CORES
+
+
+def test_the_flow_starts_only_in_a_slot_that_a_lane_has_left():
+    """With one slot after the lanes', the logic and the flow (the last two benches) take the first two slots
+    that free: the trim's or a lane's, then a lane's. So the flow never runs beside all six parts."""
+    variables, celsi_slots, rx_fe_slots = ci_settings()
+    assert celsi_slots - len(ngspice.CORNERS) == 1 and bench_order()[-2:] == ["logic", "flow"]
+
+
+def test_the_faults_round_fits():
+    variables, celsi_slots, rx_fe_slots = ci_settings()
+    threads = threads_of(variables) | {"blocks": variables["CELSI_BLOCK_WORKERS"]}
+    per_fault = max(1, celsi_slots // 3)
+    runs = fault_runs()
+    assert {bench for bench, corners in runs.values()} == {"blocks", "trim", "logic"}
+    total = sum(min(per_fault, corners) * threads[bench] for bench, corners in runs.values())
+    assert total <= CORES, runs
+
+
+def test_make_signoff_uses_cis_counts():
+    variables, celsi_slots, rx_fe_slots = ci_settings()
+    makefile = (ROOT / "Makefile").read_text()
+    threads = re.search(r"^CELSI_THREADS = (.*)$", makefile, re.M).group(1).split()
+    assert dict(item.split("=") for item in threads) == {name: str(value) for name, value in variables.items()}
+    assert re.search(r"^CELSI_SLOTS = (\d+)$", makefile, re.M).group(1) == str(celsi_slots)
+    assert re.search(r"^RX_FE_SLOTS = (\d+)$", makefile, re.M).group(1) == str(rx_fe_slots)
+
+
+@pytest.mark.parametrize("change, case", [
+    ("celsi_slots=4", "celsi_slots=5"), ("LOGIC_JOBS=2", "LOGIC_JOBS=4"), ("CELSI_BLOCK_WORKERS=5", "CELSI_BLOCK_WORKERS=6"),
+    ("FLOW_CORES=2", "FLOW_CORES=3"), ("rx_fe_slots=1", "rx_fe_slots=2")])
+def test_a_count_past_the_cores_is_caught(change, case, monkeypatch):
+    """Each count one step higher breaks one of the checks above (the checks read the script's text)."""
+    text = ci_text()
+    assert change in text
+    monkeypatch.setattr(sys.modules[__name__], "ci_text", lambda: text.replace(change, case))
+    checks = [test_no_slot_of_the_spec_holds_more_than_a_lanes_threads_and_all_of_them_fit,
+              test_the_stream_beside_fits_while_the_fourth_slot_holds_a_one_thread_bench,
+              test_the_flow_starts_only_in_a_slot_that_a_lane_has_left, test_the_faults_round_fits]
+    failed = 0
+    for check in checks:
+        try:
+            check()
+        except AssertionError:
+            failed += 1
+    assert failed >= 1
+
+
+def test_a_script_without_the_counts_is_refused():
+    with pytest.raises(AssertionError, match="celsi_threads"):
+        ci_settings("#!/usr/bin/env bash\nsignoff run -j 4 signoff/celsi.toml\n")
