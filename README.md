@@ -183,7 +183,9 @@ it takes about 21 minutes on two cores, about 3 GB each (one such run on this ma
 commit b2c46cd, schematic: 200 s of block runs and training, then the lane's two parts side by side for
 1049 s, 2083 s of ngspice CPU; a run of 07071b1, with the rebuilt slicer before its output reset pfets,
 took 234 s and 1083 s; these runs were of the schematic front end; the lane's block runs now go two at
-a time, as many as its parts, where CELSI_LANE_BLOCK_WORKERS does not set them). `.ci/run` is what CI
+a time, as many as its parts, where CELSI_LANE_BLOCK_WORKERS does not set them: 366 s of block runs and
+training, then 1186 s of the parts, 2295 s of ngspice CPU, in a run of 3dfc9a4 with rx_fe extracted,
+beside other work). `.ci/run` is what CI
 runs on a clean clone: it installs what it uses (`make setup`), draws the layout (`make layout`), then
 `signoff run -j 4 signoff/celsi.toml` (every bench at every corner it names, the 30 mismatch samples of
 the offset bench, the logic's stock OpenROAD flow, the three planted faults) and beside it, on one
