@@ -13,7 +13,7 @@ import pytest
 from celsi import blocks, blockshare
 
 CORNER = "tt_025C_1v80"
-HEADER = "* tt_025C_1v80\n.include /kit/corners/tt.spice\n.option seed=1\n.temp 25\n.param vdd=1.8\n.param vtt=0.9\n"
+HEADER = "* tt_025C_1v80\n.include $PDK_ROOT/sky130A/libs.tech/combined/corners/tt.spice\n.option seed=1\n.temp 25\n.param vdd=1.8\n.param vtt=0.9\n"
 CELLS = "* The cells of bench {bench}\n.subckt inv a y vdd vss\nxm1 y a vss vss nfet w=1 l=0.15\n.ends inv\n"
 FIT = ["vref_below_vtt_mv = 139.32", "block_runs_wall_s = 317.36"]
 TRAINING = ["training_word_clocks = 3122", "training_delay_code = 20"]
