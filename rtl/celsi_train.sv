@@ -27,7 +27,7 @@
 //   compares and selects deep, with its candidates worked out beside each other from registers
 //   (train_unit); the byte's reductions take the entry a ring wrote a clock before and combine three
 //   values by their pairwise compares and a select; a decision on a reduction reads it a clock after
-//   its last update (M_SW_DEC0, M_CENTRE0, M_MAP_CMP); the second run's walks swap the runs
+//   its last update (M_SW_DEC0, M_CENTRE0, M_FULL0, M_MAP_CMP); the second run's walks swap the runs
 //   (CONF_SWAP) rather than select between them in front of the walk's adders; the checkers register
 //   the resynchronisation (resync_next) beside their own state.
 // Phases (the delay phases end by word clock T_DELAY of the training, the Vref phases by T_VREF; a
@@ -72,7 +72,11 @@
 //      width inside R cannot move it. Where M_c = 64 (the whole DAC range at d_s), each end code of R
 //      (other than d_s) is tested again at codes 0 and 63 with 512 bits on every found bit (all of
 //      them read the whole range there), and a fail takes it out of R (at an end of the DAC's range there is no code beyond an edge, so the
-//      map keeps the edge on its 16-bit point alone). The trained delay is R's middle (rounded down);
+//      map keeps the edge on its 16-bit point alone). Where M_c < 64 and the map read every bit's
+//      window as the whole range at some codes (the eye's widest part away from d_s: cut by the trim's
+//      range, or offsets that narrow some bits at d_s), the first longest run of such codes is tested at
+//      codes 0 and 63 with 512 bits at its middle and both ends; if the middle passes, R becomes that run
+//      (a failing end taken out) and M_c 64. The trained delay is R's middle (rounded down);
 //      eye_cut: R touches code 0 or 31 (the eye cut by the trim's range).
 //   6. (The run R, its start, length and M_c are kept for the register block: best_*.)
 //   7. Vref scan at the trained delay (at d_s itself the start's confirmed runs serve): every bit at
@@ -288,7 +292,7 @@ module celsi_train #(
         M_CF_INIT, M_CF_ISS, M_CF_WAIT, M_CF_NEXT, M_PICK_S, M_WIDTH, M_WIDTH_DEC, M_MAP_SET,
         M_MAP_ISS, M_MAP_WLO, M_MAP_WLO2, M_MAP_WHI, M_MAP_CMP, M_MAP_DEC, M_LEG_END, M_CENTRE, M_FALLBACK,
         M_PICK, M_PICK_C, M_PICK_B, M_PICK_S2, M_CHK, M_CHK_WAIT, M_AL_WAIT, M_AL, M_AL_CHK, M_DONE,
-        M_SW_DEC0, M_RCHK, M_RCHK_W, M_CENTRE0
+        M_SW_DEC0, M_RCHK, M_RCHK_W, M_CENTRE0, M_FULL0, M_FULL, M_FULL_W
     } mstate_t;
     mstate_t ms, ms_ret;
 
@@ -322,6 +326,13 @@ module celsi_train #(
     logic [4:0]  fb_delay;           // the fallback delay
     logic        sw_disj;            // the sweep's kept runs are disjoint (registered from red_*)
     logic [4:0]  d_c;                // the trained delay, R's middle
+    // the map's full windows (every bit the whole range) where M_c < 64: the current run of codes that
+    // read them in this leg (c64_*) and the first longest (b64_*), and their test (M_FULL)
+    logic        m_full;             // the width at the delay code decided is 64
+    logic [4:0]  c64_lo, c64_hi, b64_lo, b64_hi, b64_mid;
+    logic [5:0]  c64_len, b64_len;
+    logic [2:0]  fu_n, fu_got;       // the test's points issued, results in
+    logic [2:0]  fu_ok;              // its middle, low end and high end passed
     logic [1:0]  rc_n;               // R's end check: points issued
     logic [1:0]  rc_got;             // its results in
     logic        rc_fail;            // a critical bit failed an edge there
@@ -417,6 +428,8 @@ module celsi_train #(
             pend_hi <= 1'b0; lo_pend <= 1'b0; m_last <= 1'b0; m_c <= 7'd0; m_below <= 1'b0; fb_delay <= 5'd15;
             al_ok <= 8'd0; al_fail <= 8'd0; al_phase <= 1'b0; wait_cnt <= 6'd0; loop_cnt <= 12'd0;
             sw_disj <= 1'b0; sw_mid <= 5'd15; d_c <= 5'd15;
+            m_full <= 1'b0; c64_lo <= 5'd0; c64_hi <= 5'd0; b64_lo <= 5'd0; b64_hi <= 5'd0; b64_mid <= 5'd0;
+            c64_len <= 6'd0; b64_len <= 6'd0; fu_n <= 3'd0; fu_got <= 3'd0; fu_ok <= 3'd0;
             rc_n <= 2'd0; rc_got <= 2'd0; rc_fail <= 1'b0;
         end else begin
             go <= 1'b0; abort <= 1'b0; load <= 1'b0;
@@ -510,6 +523,7 @@ module celsi_train #(
                         best_m <= 7'd0; slip <= 32'd0; pat_align <= 1'b0;
                         found <= 8'd0; closed <= 8'hFF; todo <= 8'd0; act2 <= 8'd0; ok <= 8'd0;
                         hasc <= 8'd0; al_ok <= 8'd0; al_fail <= 8'd0; map_on <= 1'b0;
+                        c64_len <= 6'd0; b64_len <= 6'd0;
                         for (int i = 0; i < 8; i++) begin
                             e_ra[i] <= 7'd0; e_rb[i] <= 7'd0; e_rc[i] <= 7'd0; e_rd[i] <= 7'd0;
                             e_wst[i] <= 2'd0; e_dl[i] <= 3'd0; e_dh[i] <= 3'd0;
@@ -851,6 +865,7 @@ module celsi_train #(
                     // the width against the threshold, registered for the decision; the crossing's
                     // settling from the windows at this delay code
                     m_below <= (red_min < m_c);
+                    m_full  <= (red_min == 7'd64);
                     j_settle <= settle_of((red_max > 7'd55) ? 6'd63 : 6'(red_max + 7'd8), 1'b1);
                     ms <= M_MAP_DEC;
                 end
@@ -866,6 +881,21 @@ module celsi_train #(
                         if ((leg_dn ? r_a : r_b) != d_s && m_c == 7'd64) ms <= M_RCHK; else ms <= M_LEG_END;
                     end else begin
                         if (leg_dn) r_a <= dp; else r_b <= dp;
+                        // the run of full windows in this leg, and the first longest (a tie goes to the
+                        // lower codes: the down leg's)
+                        if (m_full) begin
+                            logic [5:0] n;
+                            logic [4:0] lo, hi;
+                            n  = (c64_len == 6'd0) ? 6'd1 : c64_len + 6'd1;
+                            lo = (c64_len == 6'd0 || leg_dn) ? dp : c64_lo;
+                            hi = (c64_len == 6'd0 || !leg_dn) ? dp : c64_hi;
+                            c64_len <= n; c64_lo <= lo; c64_hi <= hi;
+                            if (n > b64_len || (leg_dn && n == b64_len)) begin
+                                b64_len <= n; b64_lo <= lo; b64_hi <= hi;
+                            end
+                        end else begin
+                            c64_len <= 6'd0;
+                        end
                         if (m_last) begin
                             abort <= 1'b1; map_on <= 1'b0;
                             if (dp != d_s && m_c == 7'd64) ms <= M_RCHK; else ms <= M_LEG_END;
@@ -912,16 +942,64 @@ module celsi_train #(
                 M_LEG_END: begin
                     m_k <= 2'd0; lo_got <= 2'd0; hi_got <= 2'd0; pend_hi <= 1'b0; m_last <= 1'b0;
                     lo_pend <= 1'b0; map_on <= 1'b0;
+                    c64_len <= 6'd0;
                     if (!leg_dn && d_s != 5'd0 && !delay_over) begin
                         leg_dn <= 1'b1; d_cur <= d_s - 5'd1;
                         uop(OP_LEG2, M_MAP_SET);
+                    end else if (m_c != 7'd64 && b64_len != 6'd0 && !delay_over) begin
+                        ms <= M_FULL0;
                     end else begin
                         r_diff <= r_b - r_a;
                         ms <= M_CENTRE0;
                     end
                 end
-                // the trained delay: R's middle, rounded down (registered in d_c); at the start delay the
-                // start's confirmed runs serve (no second scan), else phase 7 scans there
+                // Full windows beyond the start: where M_c < 64 (the start delay's window is not the whole
+                // range) and the map read every bit's window as the whole range at some codes, the widest
+                // windows of the eye lie there, not at the start delay (an eye whose widest part the
+                // trim's range cuts, or offsets that narrow some bits at the start delay). The first
+                // longest run of such codes is tested at codes 0 and 63 with 512 bits at its middle and at
+                // both its ends (six points, one after the other); if the middle passes, R becomes that
+                // run (an end that fails taken out of it) and M_c 64; else R stands.
+                M_FULL0: begin
+                    b64_mid <= 5'((6'(b64_lo) + 6'(b64_hi)) >> 1);
+                    fu_n <= 3'd0; fu_got <= 3'd0; fu_ok <= 3'b111;
+                    ms <= M_FULL;
+                end
+                M_FULL: begin
+                    if (delay_over) begin
+                        abort <= 1'b1; to_delay <= 1'b1;
+                        r_diff <= r_b - r_a;
+                        ms <= M_CENTRE0;
+                    end else begin
+                        if (fu_n != 3'd6 && can_go && !go) begin
+                            // points 0, 1: the middle; 2, 3: the low end; 4, 5: the high end (codes 0, 63)
+                            go <= 1'b1; go_len <= LEN32; go_watch <= 8'd0; go_tag <= {5'd0, fu_n};
+                            delay <= (fu_n[2:1] == 2'd0) ? b64_mid : (fu_n[2:1] == 2'd1) ? b64_lo : b64_hi;
+                            for (int i = 0; i < 8; i++) if (found[i]) vref_r[i] <= fu_n[0] ? 6'd63 : 6'd0;
+                            go_settle <= 5'(S_VFULL);
+                            fu_n <= fu_n + 3'd1;
+                        end
+                        if (res_v) begin
+                            fu_got <= fu_got + 3'd1;
+                            if ((res_fail & found) != 8'd0)
+                                fu_ok[(res_tag[2:1] == 2'd0) ? 0 : (res_tag[2:1] == 2'd1) ? 1 : 2] <= 1'b0;
+                        end
+                        if (fu_got == 3'd6) ms <= M_FULL_W;
+                    end
+                end
+                M_FULL_W: begin
+                    logic [4:0] lo, hi;
+                    lo = (fu_ok[1] || b64_lo == b64_hi) ? b64_lo : b64_lo + 5'd1;
+                    hi = (fu_ok[2] || b64_lo == b64_hi) ? b64_hi : b64_hi - 5'd1;
+                    if (lo > hi) begin lo = b64_mid; hi = b64_mid; end
+                    if (fu_ok[0]) begin
+                        r_a <= lo; r_b <= hi; r_diff <= hi - lo;
+                        m_c <= 7'd64; best_m <= 7'd64;
+                    end else begin
+                        r_diff <= r_b - r_a;
+                    end
+                    ms <= M_CENTRE0;
+                end
                 M_CENTRE0: begin
                     d_c <= r_a + (r_diff >> 1);
                     ms <= M_CENTRE;

@@ -203,7 +203,14 @@ except acquisition after a vetting that found every find a misread.
    centre 20); with the test, 9..31 and 20 (the same model's parameters, the logic of dc60224). With
    M_c under 64 the map's out points bound the over-read, and the same test of edges that sparse errors
    have widened took good codes out of R (the bench's lens and two-code cases: 18 misses of 100 against
-   10), so it is not made there.
+   10), so it is not made there. M_c is the width at the start delay, and the eye's widest part can lie
+   away from it (an eye whose widest part the trim's range cuts, as on the model at ff, or offsets that
+   narrow some bits at the start delay): where M_c < 64 and the map read every bit's window as the whole
+   range at some codes, the first longest run of such codes is tested at codes 0 and 63 with 512 bits at
+   its middle and both its ends, and if the middle passes R becomes that run (a failing end taken out)
+   with M_c = 64. On the ff model of the blocks bench (`signoff sim signoff/celsi.toml blocks --corner
+   ff_n40C_1v89`, logic of 494f05f) M_c was 58 at the start delay 23, R 22..31 and the trained delay 26
+   against the sweep's 28; with the test, on the same model's parameters, 26..31 and 28.
 6. Vref at the trained delay: the start's confirmed runs where the trained delay is d_s, else a second
    scan and walks there; each bit's code is the middle of its longer confirmed run. A bit with no run is
    flagged. One point of 128 bits checks every bit at its code; a bit that fails is flagged; a flagged

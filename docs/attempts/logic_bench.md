@@ -1,0 +1,61 @@
+# Row logic_bench: attempts on the rebuilt training sequencer
+
+The row: failed checks of the logic's self-checking bench (`python3 -m celsi.logic_bench`, the bench
+`logic` of signoff/celsi.toml), at most 0 (celsi.limits.toml, logic_bench). The bench runs each of the
+50 cases of tests/cases/logic_*.json (tests/cases/gen_logic_cases.py writes the window-table cases) at two
+phases of wclk against clk250, 1.625 and 3.625 ns: 100 runs, the logic (rtl/) in Icarus 13 through
+cocotb 2.1 on the link model (tests/cases/model_params_tt.json, seed 1) or on a window table looped back
+(seed 1). Each figure below is the last lines of one run of `LOGIC_JOBS=N python3 -m celsi.logic_bench`
+on the logic named, on a machine shared with other runs; "misses" counts the (case, phase) runs with a
+failed check, "failures" the checks.
+
+The logic before the rebuild (fbd4a2b, the bench of 745bb27): 38 misses, 105 failures.
+
+1. The sequencer rebuilt around train_point and two train_units on rotating rings (fc0ab7b, the bench
+   of the merge 8a8ea9c): 14 misses, 54 failures; CPU 2729 s against 8488. Missed: logic_offset_wide,
+   logic_table_edge_hole_both and _vref, logic_table_no_run and _no_run_late, logic_table_win2,
+   logic_table_win2_off, logic_table_win3.
+2. The flags rotating with the rings, the walk bisecting, the map's middle test in place of the high
+   edge where the low edge failed, acquisition resumed after a vetting that finds every find a misread,
+   the sweep on every other delay code (5c52a69 with the sequencer's clock gate, 26a0007): 13 misses,
+   41 failures. The two-code and three-code windows and no_run_late pass; logic_table_edge_lens_both_r256
+   timed out in the Vref phase, logic_table_skew_drift raised no common eye, logic_table_retrain_edge_lens
+   trained 15 then 14 at 1.625 ns.
+3. The walk galloping after two fails, a sweep that keeps no run starting the scan at the trim's middle,
+   the 16:8 stage's word put out on the edge that takes it (076f6f4): 10 misses. Missed: logic_offset_wide,
+   logic_table_edge_hole_both and _vref, logic_table_no_run, logic_table_skew_drift, each at both phases.
+   Word latency 5 cycles on every trained bit at both phases.
+4. R's end code tested again with 512 bits at the edges of every bit whose window there is M_c wide, at
+   any M_c (c75969a with that change, never committed): 18 misses: the lens and two-code cases took good
+   codes out of R, their edges widened by sparse errors, and the longer delay phase timed out on
+   logic_table_win2, _win2_off and _win3.
+5. The same test at M_c = 64 only (dc60224): 15 misses, 41 failures. Its RTL trains the cases as 4 did
+   where M_c < 64; against 3 it also differs by a clock in the sweep's decision (c75969a), which moves
+   the sparse errors' draws: logic_table_edge_lens_both (both phases, delay 14 against 15.5),
+   logic_table_retrain_edge_lens (14 then 15) and logic_table_edge_gap_both (1.625 ns, the Vref phase's
+   bound) missed here and passed in 3.
+
+What stands in the way (analysis of the traces of the runs above, the bench's emulation with the
+internal registers traced):
+- logic_offset_wide (the model with two bits offset by +70 and -60 mV): m(d) is not flat at the start
+  delay; the threshold M_c = 62 is the start window's width while the sweep's widest windows (64) lie at
+  24..31, so R, the codes with m >= M_c, runs 17..31 and its middle 24 against the sweep's 27.5. Raising
+  M_c where the map reads a wider window would need that width confirmed by long counts at that code
+  (the walks, about 400 word clocks a raise), since a read width can be an over-read.
+- logic_table_edge_lens_both, logic_table_retrain_edge_lens (an eye that narrows two codes a delay code,
+  with errors at 1/128 a decision one code deep at its edges): the map's 16-bit check points pass the
+  sparse codes most of the time and its reading, never narrower than the eye, lags a window that closes:
+  at delay codes 11 and 12 it read 48 to 50 where the sweep's windows are 43 to 47 (M_c = 47), so R ran
+  11..19 against 13..18. A longer count at the check points (128 bits pass such a code 37 % of the time)
+  costs seven word clocks a point, four points a delay code.
+- logic_table_edge_hole_both and _vref (a failing code inside a window, with sparse edges): the 1-word
+  scan at the trained delay sees the hole only as often as its errors show in 16 bits; a bit trains on a
+  run that holds the hole and is flagged by the check.
+- logic_table_no_run (sparse errors eight codes deep on either side of a 40..50 window): the walks through
+  eight sparse codes and a map over 24 delay codes exceed the delay phases' bound (to_delay raised, the
+  ending flagged).
+- logic_table_skew_drift (windows of five codes moving three codes a delay code): the map's prediction
+  follows an edge by its last moves, at most one code a delay code beyond them, and reads the window
+  closed where it runs ahead; the leg ends early (delay 11 against 15.5).
+- logic_table_edge_gap_both (two runs a bit with sparse edges): four walks in the Vref phase, up to 64
+  word clocks a point, reach its bound in some draws.
