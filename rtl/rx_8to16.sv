@@ -50,10 +50,11 @@ module rx_8to16 (
         logic [19:1] b;
         logic [17:1] c;
         logic [16:1] d;
-        for (int k = 1; k <= 23; k++) a[k] = s[3] ? win[k + 8] : win[k];
-        for (int k = 1; k <= 19; k++) b[k] = s[2] ? a[k + 4] : a[k];
-        for (int k = 1; k <= 17; k++) c[k] = s[1] ? b[k + 2] : b[k];
-        for (int k = 1; k <= 16; k++) d[k] = s[0] ? c[k + 1] : c[k];
+        // each stage a 2:1 select of two part-selects (a vector each, not a loop of bits)
+        a = s[3] ? win[31:9] : win[23:1];
+        b = s[2] ? a[23:5]   : a[19:1];
+        c = s[1] ? b[19:3]   : b[17:1];
+        d = s[0] ? c[17:2]   : c[16:1];
         align = d;
     endfunction
 
