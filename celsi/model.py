@@ -33,7 +33,6 @@ import math
 
 import numpy as np
 from numpy.lib.stride_tricks import sliding_window_view
-from scipy.signal import lfilter
 
 from celsi import params as params_module
 from celsi import prbs
@@ -188,6 +187,8 @@ class LinkModel:
         """z on the model grid (last axis) from vin (V), from rest at vin's first point: the limiter
         u = pa_limit tanh(pa_gain vin / pa_limit), then the one pole, z[i] = p z[i-1] + (1 - p) u[i]
         with p = exp(-2 pi pa_f3db_hz dt) (the pole's step response at the grid points)."""
+        from scipy.signal import lfilter    # here, not at the import: a model made once and loaded where
+                                            # it is used (celsi.training's runs) takes no scipy there
         u = self.limit * np.tanh(self.gain * vin / self.limit)            # V
         z, _ = lfilter([1.0 - self.pole], [1.0, -self.pole], u, axis=-1, zi=self.pole * u[..., :1])
         return z
@@ -474,3 +475,149 @@ class Stream:
         self.count += n
         # z + gain n > gain offset, with z = pa_limit w
         return (sample > (offset - (m.gain * m.noise_v) * draws[1]) / m.limit).astype(np.uint8)
+
+
+
+class StreamBatch:
+    """Streams of one model pushed together: push(sent[B, n], vref_codes[B], delay_code) -> decisions
+    [B, n] (uint8), row b what streams[b].push(sent[b], vref_codes[b], delay_code) would return, to the
+    bit: the same operations on the same numbers, a row of an array each stream (the pattern indices
+    from a table of every word where n is 8, the pole's row-end recursion on Python floats as Stream
+    does, the noise and jitter drawn ahead from each stream's own generator, in its order). The batch
+    takes the streams' state over from their count on: from here on they are pushed only through it
+    (their own state is left where the batch found it)."""
+
+    DRAW_AHEAD = 1024           # normal draws that each generator makes at once
+
+    def __init__(self, streams):
+        streams = list(streams)
+        if not streams:
+            raise ModelError("a stream batch needs at least one stream")
+        self.m = m = streams[0].m
+        if any(s.m is not m for s in streams):
+            raise ModelError("a stream batch's streams must be of one model")
+        if len({s.count for s in streams}) != 1:
+            raise ModelError("a stream batch's streams must have pushed as many bits each")
+        self.streams = streams
+        self.B = len(streams)
+        self.count = streams[0].count
+        self.mask = streams[0].mask
+        self.table_x = streams[0].table_x
+        self.scale = streams[0].scale
+        self.neighbour_x = np.stack([s.neighbour_x for s in streams])      # (B, 3 x 127, K)
+        self.offset_v = [s.offset_v for s in streams]
+        self.pattern = np.array([s.pattern for s in streams], dtype=np.intp)
+        self.z_last = [s.z_last for s in streams]                          # None before the first push
+        self.tail = None if streams[0].tail is None else np.stack([s.tail for s in streams])
+        self.rngs = [s.rng for s in streams]
+        self.draws, self.used = None, 0                                   # drawn ahead, (B, L)
+        self.slot_cache = {}
+        self.level_cache = {}
+        # pattern_j of a word (sent[k] at bit k) from the pattern p before it: ((p << j + 1) | WORD[w, j]) & mask,
+        # and the slot after it (no new launch) as j = 8
+        word = np.arange(256)[:, None] >> np.arange(8)[None, :] & 1                 # (256, 8) sent[k]
+        prefix = np.zeros((256, 9), dtype=np.intp)
+        for j in range(8):
+            prefix[:, j] = (prefix[:, j - 1] << 1 | word[:, j]) if j else word[:, 0]
+        prefix[:, 8] = prefix[:, 7] << 1 | word[:, 7]
+        self.word_prefix = prefix
+        self.word_shift = np.array([1, 2, 3, 4, 5, 6, 7, 8, 9], dtype=np.intp)
+
+    def _slots(self, delay_code, n):
+        key = (delay_code, self.count & 1, n)
+        if key not in self.slot_cache:
+            pairs = []
+            for s in self.streams:                                         # each stream's own _slots
+                count, s.count = s.count, self.count
+                pairs.append(s._slots(delay_code, n))
+                s.count = count
+            self.slot_cache[key] = (np.stack([p[0] for p in pairs]), np.stack([p[1] for p in pairs]))
+        return self.slot_cache[key]
+
+    def _level(self, vref_codes):
+        """(vref + offset) x scale of each stream, as Stream.push subtracts it, [B, 1, 1]."""
+        key = tuple(vref_codes)
+        if key not in self.level_cache:
+            m = self.m
+            self.level_cache[key] = np.array([(m.vref_v(code) + off) * self.scale
+                                              for code, off in zip(vref_codes, self.offset_v)])[:, None, None]
+        return self.level_cache[key]
+
+    def _draws(self, n):
+        """Each stream's next draws (B, 2, n), as its standard_normal((2, n)) would give them (a generator
+        gives its normal draws one after the other whatever the shape asked for)."""
+        if self.draws is None or self.used + 2 * n > self.draws.shape[1]:
+            more = max(2 * n, self.DRAW_AHEAD)
+            fresh = np.stack([rng.standard_normal(more) for rng in self.rngs])
+            self.draws = fresh if self.draws is None else np.concatenate([self.draws[:, self.used:], fresh], axis=1)
+            self.used = 0
+        k = self.used
+        self.used += 2 * n
+        return self.draws[:, k:k + 2 * n].reshape(self.B, 2, n)
+
+    def _patterns(self, sent):
+        """Pattern indices (B, n + 1), as each Stream._patterns gives them, and the patterns kept."""
+        B, n = sent.shape
+        if n == 8:
+            words = np.packbits(sent, axis=1, bitorder="little")[:, 0]
+            out = ((self.pattern[:, None] << self.word_shift) | self.word_prefix[words]) & self.mask
+            self.pattern = out[:, 7]
+            return out
+        out = np.empty((B, n + 1), dtype=np.intp)
+        for b in range(B):
+            pattern = int(self.pattern[b])
+            for j, bit in enumerate(sent[b].tolist()):
+                pattern = ((pattern << 1) | bit) & self.mask
+                out[b, j] = pattern
+            out[b, n] = ((pattern << 1) | (pattern & 1)) & self.mask
+            self.pattern[b] = pattern
+        return out
+
+    def push(self, sent, vref_codes, delay_code):
+        m, B = self.m, self.B
+        sent = np.asarray(sent)
+        if sent.ndim != 2 or sent.shape[0] != B or sent.dtype.kind not in "biu" or \
+                (sent.size and (sent.max() > 1 or (sent.dtype.kind == "i" and sent.min() < 0))):
+            raise ModelError(f"sent must be {B} rows of 0 and 1, one a stream")
+        if len(vref_codes) != B:
+            raise ModelError(f"need {B} Vref codes, one a stream")
+        level = self._level(vref_codes)
+        _code(delay_code, DELAY_CODES, "delay_code")
+        n = sent.shape[1]
+        if n == 0:
+            return np.zeros((B, 0), dtype=np.uint8)
+        K = GRID_PER_UI
+        patterns = self._patterns(sent.astype(np.uint8))                  # (B, n + 1)
+        x = self.table_x[patterns]                                         # (B, n + 1, K)
+        first = self.count % prbs.PERIOD
+        if n + 1 <= 2 * prbs.PERIOD:
+            x += self.neighbour_x[:, first:first + n + 1]
+        else:
+            x += self.neighbour_x[:, (self.count + np.arange(n + 1)) % prbs.PERIOD]
+        x -= level
+        start = [float(np.tanh(x[b, 0, 0])) if z is None else float(z) for b, z in enumerate(self.z_last)]
+        np.tanh(x, out=x)
+        part = x @ m.pole_rows                                             # (B, n + 1, K), a product a stream
+        decay = float(m.pole_start[-1])
+        s_rows = []
+        for value, ends in zip(start, part[:, :, -1].tolist()):           # Stream._pole's recursion
+            row = []
+            for end in ends:
+                row.append(value)
+                value = decay * value + end
+            s_rows.append(row)
+        w = part + m.pole_start * np.array(s_rows)[..., None]              # z / pa_limit
+        tail = np.repeat(w[:, 0, :1], K, axis=1) if self.tail is None else self.tail
+        record = np.concatenate([tail, w.reshape(B, -1)], axis=1)          # from (count - 1) UI on
+        self.z_last, self.tail = w[:, n - 1, -1].tolist(), w[:, n - 1]
+        base, offset = self._slots(delay_code, n)
+        draws = self._draws(n)
+        index = base + draws[:, 0] * (m.jitter_s / m.dt)
+        size = record.shape[1]
+        np.clip(index, 0, size - 1.001, out=index)
+        i0 = index.astype(np.intp)
+        flat = i0 + (np.arange(B) * size)[:, None]
+        r0 = record.ravel()[flat]
+        sample = r0 + (record.ravel()[flat + 1] - r0) * (index - i0)
+        self.count += n
+        return (sample > (offset - (m.gain * m.noise_v) * draws[:, 1]) / m.limit).astype(np.uint8)

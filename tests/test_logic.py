@@ -76,6 +76,137 @@ def test_emulation_packing_known_answer():
     assert lane_emul.unpack_codes((5 << 6) | 63, 6)[:2] == [63, 5]
     with pytest.raises(lane_emul.EmulationError):
         lane_emul.pack_words([[1, 0, 1]])
+    # every bit's word at once: the same map, bit 0 of bit b's word at bit 8 b of the bus
+    value = 0x80_01_00_00_00_00_C3_05
+    rows = lane_emul.word_bits_all(value)
+    assert rows.shape == (8, 8)
+    assert rows[0].tolist() == [1, 0, 1, 0, 0, 0, 0, 0] and rows[1].tolist() == [1, 1, 0, 0, 0, 0, 1, 1]
+    assert rows[6].tolist() == [1, 0, 0, 0, 0, 0, 0, 0] and rows[7].tolist() == [0] * 7 + [1]
+    assert [lane_emul.word_bits(value, b).tolist() for b in range(8)] == rows.tolist()
+    assert lane_emul.pack_word_array(rows) == value == lane_emul.pack_words(rows.tolist())
+    assert lane_emul.pack_word_array(np.array(words)) == (1 << 0) | (1 << (8 * 7 + 7))
+    for bad in (np.full((8, 8), 2), np.zeros((8, 3), int), np.zeros(8, int), -np.ones((8, 8), int)):
+        with pytest.raises(lane_emul.EmulationError):
+            lane_emul.pack_word_array(bad)
+
+
+def _des8_reference(emu, clke_s, code):
+    """des8's word slot by slot, each slot's instant from slot_time, as LaneEmulator.des8_word describes it."""
+    import lane_emul
+    words = []
+    for bit in range(8):
+        word = []
+        for m in range(8):
+            edge = clke_s - 4e-9 + m * lane_emul.UI_S
+            best, best_dt = None, None
+            for n in emu.times.slots_near(bit, code, emu.t0_s, edge):
+                if n <= emu.last_slot[bit] or n < 0 or n >= emu.n_pushed:
+                    continue
+                t = emu.slot_time(bit, n)
+                if best is None or abs(t - edge) < best_dt:
+                    best, best_dt = n, abs(t - edge)
+            if best is None or best_dt > lane_emul.UI_S / 2:
+                word.append(emu.last_bit[bit])
+                continue
+            emu.last_slot[bit] = best
+            emu.last_bit[bit] = int(emu.decisions[bit, best])
+            word.append(emu.last_bit[bit])
+        words.append(word)
+    return lane_emul.pack_words(words)
+
+
+def test_lane_emulation_words_match_the_slot_by_slot_reference():
+    """LaneEmulator's des8 words (all edges of all bits at once, then the edges whose nearest slot is not
+    a later one taken one by one) against the slot-by-slot reference, on the bench's model: the delay
+    code changing often (the lag grows and shrinks: a slot taken twice or skipped), the word's edges at
+    times a clk_e period off the grid, the launch moved once as at des_div's first release."""
+    import random
+    import lane_emul
+    case = json.loads((ROOT / "tests" / "cases" / "logic_skew_offset_a.json").read_text())
+    emus = [lane_emul.LaneEmulator(None, training.make_model(logic_bench.PARAMS_PATH, case["offsets_v"],
+                                                             case["skews_s"], 1), wclk_phase_ns=1.625)
+            for _ in range(2)]
+    rng = random.Random(3)
+    delay, vref, stood_in = 16, [32] * 8, 0
+    for k in range(360):
+        if rng.random() < 0.3:
+            delay = rng.randrange(32)
+        if rng.random() < 0.05:
+            vref = [rng.randrange(24, 40) for _ in range(8)]
+        ser = rng.getrandbits(64)
+        for emu in emus:
+            emu.push_word(4e-9 * (k + 3), ser, vref, delay)
+        if k == 20:
+            for emu in emus:
+                emu.t0_s += 0.37e-9
+        if k >= 24:
+            code = emus[0].delay_code
+            clke = emus[0].times.clke_phase_s(code, emus[0].t0_s) + (k - 10) * 4e-9 + (rng.random() < 0.05) * 1e-9
+            before = list(emus[0].last_slot)
+            want = _des8_reference(emus[0], clke, code)
+            got = emus[1].des8_word(clke, code)
+            assert got == want, k
+            assert emus[1].last_slot == emus[0].last_slot and emus[1].last_bit == emus[0].last_bit, k
+            stood_in += sum(emus[0].last_slot[b] - before[b] != 8 for b in range(8))
+    assert stood_in > 20          # the slots taken twice or skipped were met, not only the plain words
+
+
+def _loopback_reference_push(lb, t, ser, codes, delay, streams):
+    """TableLoopback's decisions of one word as lists of bits (table_loop's module docstring), into streams."""
+    import table_loop
+    offsets = [table_loop.LAUNCH_S + k * table_loop.UI_S + table_loop.DECIDE_S for k in range(8)]
+    slip = 0
+    if lb.prev_delay is not None and (lb.prev_delay < table_loop.SLIP_AT) != (delay < table_loop.SLIP_AT):
+        slip = 1 if delay >= table_loop.SLIP_AT else -1
+    lb.prev_delay = delay
+    times = [t + o for o in offsets]
+    for bit in range(8):
+        dac = lb.dacs[bit]
+        dac.set(codes[bit], t)
+        sent = (ser >> (8 * bit)) & 0xFF
+        if lb.modes[bit] is not None:
+            got = table_loop.decide_word(sent, None, lb.rng, lb.modes[bit])
+        else:
+            row = lb.probs[bit][delay]
+            probs = [row[dac.code(tk)] for tk in times]
+            got = table_loop.decide_word(sent, probs, lb.rng)     # a settled word draws as one number would
+        bits = [(got >> k) & 1 for k in range(8)]
+        streams[bit].extend(bits[:1] + bits if slip > 0 else bits[1:] if slip < 0 else bits)
+    lb.decided_at.extend(times[:1] + times if slip > 0 else times[1:] if slip < 0 else times)
+
+
+def test_loopback_words_match_a_bit_list_reference():
+    """TableLoopback's streams (each bit's decisions as the bits of one integer, dropped behind the read
+    position) against lists of bits, on a table with an edge band and on one with dead bits: the words
+    read, the random draws made (one generator, in bit order), with slips both ways and the Vref codes
+    changing while the DAC settles."""
+    import random
+    import lane_emul
+    import table_loop
+    for name in ("logic_table_edge_lens_both", "logic_table_dead_mix"):
+        table = json.loads((ROOT / "tests" / "cases" / f"{name}.json").read_text())["table"]
+        ref, new = (table_loop.TableLoopback(None, table, seed=1, wclk_phase_ns=1.625) for _ in range(2))
+        streams = [[] for _ in range(8)]
+        rng = random.Random(5)
+        delay, codes, read, slips = 16, [32] * 8, None, 0
+        for k in range(700):
+            if rng.random() < 0.05:
+                delay = rng.randrange(32)
+            if rng.random() < 0.1:
+                codes = [rng.randrange(64) for _ in range(8)]
+            ser = rng.getrandbits(64)
+            before = len(ref.decided_at)
+            _loopback_reference_push(ref, 4e-9 * (k + 1), ser, codes, delay, streams)
+            new.push_word(4e-9 * (k + 1), ser, codes, delay)
+            slips += len(ref.decided_at) - before != 8
+            assert new.decided_at == ref.decided_at
+            if k == 10 or (k > 10 and rng.random() < 0.01):       # a release: read from near the end
+                read = new.read = len(ref.decided_at) - 12
+            if k > 10:
+                assert new.take_word() == lane_emul.pack_words([s[read:read + 8] for s in streams]), (name, k)
+                read += 8
+        assert ref.rng.getstate() == new.rng.getstate()
+        assert slips > 10
 
 
 def test_reset_port_list_matches_the_top():
@@ -563,3 +694,4 @@ def test_garbled_case_keys_are_refused(tmp_path):
         logic_bench.load_case(path)
     path.write_text(json.dumps(good))
     assert logic_bench.load_case(path)["expect_flagged_bits"] == [7]
+

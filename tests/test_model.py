@@ -370,3 +370,54 @@ def test_input_noise_flips_ones_near_vref_by_its_gaussian_tail():
     assert np.count_nonzero(decided[wanted == 0]) == 0
     assert np.count_nonzero(decided != wanted) == pytest.approx(expected, rel=0.2)
     assert m.sweep(0, sent, 32)[vref_code, code] == pytest.approx(expected, rel=0.2)
+
+
+def _real_model(seed=3):
+    """The model on the bench's parameter file, with unequal offsets and skews, noise and jitter."""
+    from pathlib import Path
+    path = Path(__file__).resolve().parent / "cases" / "model_params_tt.json"
+    return model.LinkModel(params.load(path), offsets_v=[0.004, -0.006, 0.0, 0.01, -0.002, 0.003, -0.008, 0.005],
+                           skews_s=[10e-12, -20e-12, 0.0, 35e-12, -5e-12, 50e-12, -40e-12, 15e-12], seed=seed)
+
+
+def test_a_stream_batch_decides_to_the_bit_what_each_stream_would():
+    """Eight streams pushed as a batch against the same eight pushed one by one, on the bench's model with
+    its noise and jitter: every decision, and the state that the next push starts from (the preamp's
+    output at the end of the last UI and over it, the bits' pattern, the count), equal to the bit, over
+    words of eight (the bench's) and of other lengths, with the Vref and delay codes changing."""
+    import random
+    m_ref, m_batch = _real_model(), _real_model()
+    ref = [m_ref.stream(b) for b in range(8)]
+    batch = model.StreamBatch([m_batch.stream(b) for b in range(8)])
+    rng = random.Random(7)
+    vref, delay = [32] * 8, 16
+    for k in range(240):
+        n = 8 if k % 40 else (1, 5, 13, 8, 3, 8)[k // 40]
+        if rng.random() < 0.05:
+            delay = rng.randrange(32)
+        if rng.random() < 0.05:
+            vref = [rng.randrange(20, 44) for _ in range(8)]
+        sent = np.array([[rng.getrandbits(1) for _ in range(n)] for _ in range(8)], dtype=np.uint8)
+        want = np.stack([ref[b].push(sent[b], vref[b], delay) for b in range(8)])
+        assert np.array_equal(batch.push(sent, vref, delay), want), k
+        assert batch.z_last == [float(s.z_last) for s in ref], k
+        assert np.array_equal(batch.tail, np.stack([s.tail for s in ref])), k
+        assert batch.pattern.tolist() == [s.pattern for s in ref] and batch.count == ref[0].count, k
+
+
+def test_a_stream_batch_refuses_what_its_streams_would():
+    m = _real_model()
+    batch = model.StreamBatch([m.stream(b) for b in range(8)])
+    for sent, vref, delay in ((np.full((8, 8), 2), [32] * 8, 16), (np.zeros((7, 8), int), [32] * 8, 16),
+                              (np.zeros((8, 8), int), [32] * 7, 16), (np.zeros((8, 8), int), [32] * 7 + [64], 16),
+                              (np.zeros((8, 8), int), [32] * 8, 32), (np.zeros(8, int), [32] * 8, 16)):
+        with pytest.raises(model.ModelError):
+            batch.push(sent, vref, delay)
+    pushed = m.stream(0)
+    pushed.push(np.zeros(4, dtype=np.uint8), 32, 16)
+    with pytest.raises(model.ModelError):
+        model.StreamBatch([m.stream(1), pushed])                  # counts differ
+    with pytest.raises(model.ModelError):
+        model.StreamBatch([m.stream(0), _real_model().stream(1)])  # two models
+    with pytest.raises(model.ModelError):
+        model.StreamBatch([])

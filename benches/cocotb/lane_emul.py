@@ -49,6 +49,7 @@ WCLK_AFTER_CLKE_S = 0.46e-9   # wclk after the clk_e edge that ends a word (assu
 DOUT_AFTER_WCLK_S = 0.15e-9   # dout after wclk rises (assumed, see above)
 WORD_BITS = 8                 # des8 / ser8 word
 BITS = 8                      # data bits of the byte
+DELAY_CODES = 32              # strobe trim codes
 
 
 PHASE_PERIOD_NS = 4.0         # wclk_phase_ns lies in [0, 4): one clk250 period
@@ -100,9 +101,27 @@ def pack_words(words, width=WORD_BITS):
     return value
 
 
+def word_bits_all(value, width=WORD_BITS, count=BITS):
+    """word_bits of every data bit at once: uint8 [count, width], row b data bit b's word, bit 0 first."""
+    raw = np.frombuffer(int(value).to_bytes(width * count // 8, "little"), dtype=np.uint8)
+    return np.unpackbits(raw, bitorder="little").reshape(count, width)
+
+
+def pack_word_array(words):
+    """pack_words of an array [bits, width] of 0 and 1 (row b data bit b's word, element 0 first)."""
+    words = np.asarray(words)
+    if words.ndim != 2 or words.shape[1] % 8 or ((words != 0) & (words != 1)).any():
+        raise EmulationError(f"words must be rows of 0 and 1, a multiple of 8 each, got shape {words.shape}")
+    return int.from_bytes(np.packbits(words.astype(np.uint8).ravel(), bitorder="little").tobytes(), "little")
+
+
 def unpack_codes(value, width, count=BITS):
     """count codes of `width` bits from a packed bus value (code 0 lowest)."""
-    return [(int(value) >> (width * i)) & ((1 << width) - 1) for i in range(count)]
+    value, mask = int(value), (1 << width) - 1
+    return [(value >> (width * i)) & mask for i in range(count)]
+
+
+_SPAN = np.arange(-3, 4)      # DecisionTimes.slots_near's slots about the estimate (span 3)
 
 
 class DecisionTimes:
@@ -183,15 +202,26 @@ class LaneEmulator(Loopback):
         self.clk250_s = None                                    # a clk250 rising edge
         self.times = DecisionTimes(model)
         self.streams = [model.stream(b) for b in range(BITS)]
+        from celsi.model import StreamBatch
+        self.batch = StreamBatch(self.streams)                  # the eight pushed together
         self.decisions = np.zeros((BITS, max_bits), dtype=np.uint8)
         self.sent = np.zeros((BITS, max_bits), dtype=np.uint8)
         self.slot_code = np.zeros(max_bits, dtype=np.int16)    # delay code each slot was made at
+        self.slot_t = np.zeros((BITS, max_bits))               # slot_time of each slot pushed (s)
+        self.n_timed = 0                                        # slots with slot_t set, at t0_timed
+        self.t0_timed = None
         self.last_slot = [-1] * BITS                            # the last slot packed into a word
         self.last_bit = [0] * BITS                              # and its decision
         self.n_pushed = 0
         self.t0_s = None
         self.delay_code = 16
         self.words_out = 0
+        # DecisionTimes' figures as arrays [bit, code] (and [code]), for the slots' instants at once
+        codes = range(DELAY_CODES)
+        self.lag_a = np.array([[self.times.lag[b, c] for c in codes] for b in range(BITS)], dtype=np.int64)
+        self.inst_a = {sl: np.array([[self.times.inst[b, sl, c] for c in codes] for b in range(BITS)])
+                       for sl in ("e", "o")}
+        self.e_phase_a = np.array([self.times.e_phase[c] for c in codes])
 
     async def _tx_loop(self):
         """On every clk250 edge: the 16:8 stage's words into ser8 and through the model."""
@@ -199,27 +229,45 @@ class LaneEmulator(Loopback):
         while True:
             await RisingEdge(dut.clk250)
             await ReadOnly()
-            t_edge = self.now_s()
-            ser = int(dut.ser_d.value)
-            vref = unpack_codes(dut.vref_code.value, 6)
-            delay = int(dut.delay_code.value)
-            self.delay_code = delay
-            if self.t0_s is None:
-                self.t0_s = t_edge + SER8_LAUNCH_S
-                self.clk250_s = t_edge
-            n = self.n_pushed
-            if n + WORD_BITS > self.sent.shape[1]:
-                raise EmulationError("emulation buffer full: raise max_bits")
-            self.slot_code[n:n + WORD_BITS] = delay
-            for bit in range(BITS):
-                bits = word_bits(ser, bit)
-                self.sent[bit, n:n + WORD_BITS] = bits
-                self.decisions[bit, n:n + WORD_BITS] = self.streams[bit].push(bits, vref[bit], delay)
-            self.n_pushed = n + WORD_BITS
+            self.push_word(self.now_s(), int(dut.ser_d.value), unpack_codes(dut.vref_code.value, 6),
+                           int(dut.delay_code.value))
+
+    def push_word(self, t_edge, ser, vref, delay):
+        """The 16:8 stage's word ser (every bit's eight, packed as ser_d) at a clk250 edge at t_edge, with
+        the Vref codes vref[8] and the delay code at the pins then: into ser8 and through the model."""
+        self.delay_code = delay
+        if self.t0_s is None:
+            self.t0_s = t_edge + SER8_LAUNCH_S
+            self.clk250_s = t_edge
+        n = self.n_pushed
+        if n + WORD_BITS > self.sent.shape[1]:
+            raise EmulationError("emulation buffer full: raise max_bits")
+        self.slot_code[n:n + WORD_BITS] = delay
+        bits = word_bits_all(ser)
+        self.sent[:, n:n + WORD_BITS] = bits
+        self.decisions[:, n:n + WORD_BITS] = self.batch.push(bits, vref, delay)
+        self.n_pushed = n + WORD_BITS
 
     def slot_time(self, bit, n):
         """Instant of slot n of `bit` under the delay code that the model made it with."""
         return self.times.time_s(bit, n, int(self.slot_code[n]), self.t0_s)
+
+    def _time_slots(self):
+        """slot_t of every slot pushed, each as slot_time gives it (the same operations, on arrays), at
+        the present T0 (all again where T0 has moved since)."""
+        if self.t0_timed != self.t0_s:
+            self.t0_timed, self.n_timed = self.t0_s, 0
+        a, b = self.n_timed, self.n_pushed
+        if b <= a:
+            return
+        n = np.arange(a, b, dtype=np.int64)
+        code = self.slot_code[a:b].astype(np.int64)
+        steps = (n[None, :] - self.lag_a[:, code]) * UI_S                    # (n - lag) UI
+        inst_e = self.inst_a["e"][:, code]
+        k = (steps + inst_e - self.e_phase_a[code][None, :]) / UI_S
+        is_e = np.rint(k).astype(np.int64) % 2 == 0                         # DecisionTimes.is_e
+        self.slot_t[:, a:b] = self.t0_s + steps + np.where(is_e, inst_e, self.inst_a["o"][:, code])
+        self.n_timed = b
 
     def des8_word(self, clke_s, code):
         """The packed 64-bit des8 word loaded after the clk_e edge at clke_s.
@@ -231,33 +279,61 @@ class LaneEmulator(Loopback):
         (the lag grows) or skips one (it shrinks); taking one decision an edge keeps one bit a slicing
         edge, as des8's shift registers do, and a skipped one is stood in for by its neighbour (a
         one-bit disturbance at that code change, which the training's settling time covers).
+        The candidates of an edge are the slots within 3 of its estimate under `code`
+        (DecisionTimes.slots_near), the first nearest taken. All edges of all bits are looked at once
+        with no regard to the last slot packed; where that choice is a later slot than the last one
+        packed on every edge, in order, each within half a UI, it is the word; elsewhere the edges of that
+        bit are taken one by one as above.
         """
-        words = []
+        self._time_slots()
+        t0, n_pushed = self.t0_s, self.n_pushed
+        base = clke_s - 4e-9
+        edges = base + np.arange(WORD_BITS) * UI_S                          # E_m
+        est = (edges[None, :] - t0 - self.inst_a["e"][:, code][:, None]) / UI_S + self.lag_a[:, code][:, None]
+        cand = np.rint(est).astype(np.int64)[:, :, None] + _SPAN            # (bit, m, 7) slots
+        valid = (cand >= 0) & (cand < n_pushed)
+        rows = np.arange(BITS)[:, None, None]
+        dt = np.abs(self.slot_t[rows, np.clip(cand, 0, max(n_pushed - 1, 0))] - edges[None, :, None])
+        dt[~valid] = np.inf
+        pick = np.argmin(dt, axis=2)                                        # the first nearest
+        best = np.take_along_axis(cand, pick[..., None], axis=2)[..., 0]    # (bit, m)
+        best_dt = np.take_along_axis(dt, pick[..., None], axis=2)[..., 0]
+        last = np.array(self.last_slot)
+        plain = (np.isfinite(best_dt).all(axis=1) & (best_dt <= UI_S / 2).all(axis=1) &
+                 (best[:, 0] > last) & (np.diff(best, axis=1) > 0).all(axis=1))
+        bits = self.decisions[rows[:, :, 0], np.clip(best, 0, self.decisions.shape[1] - 1)]
+        words = np.zeros((BITS, WORD_BITS), dtype=np.uint8)
         for bit in range(BITS):
-            word = []
+            if plain[bit]:
+                words[bit] = bits[bit]
+                self.last_slot[bit] = int(best[bit, -1])
+                self.last_bit[bit] = int(bits[bit, -1])
+                continue
             for m in range(WORD_BITS):
-                edge = clke_s - 4e-9 + m * UI_S
-                best, best_dt = None, None
-                for n in self.times.slots_near(bit, code, self.t0_s, edge):
-                    if n <= self.last_slot[bit] or n < 0 or n >= self.n_pushed:
-                        continue
-                    t = self.slot_time(bit, n)
-                    if best is None or abs(t - edge) < best_dt:
-                        best, best_dt = n, abs(t - edge)
-                if best is None:
-                    if edge > self.t0_s + self.n_pushed * UI_S - 2e-9:
-                        raise EmulationError(f"bit {bit}: no decision at {edge:.4e} s ({self.n_pushed} "
+                edge = base + m * UI_S
+                if np.isfinite(best_dt[bit, m]) and best[bit, m] > self.last_slot[bit]:
+                    b_n, b_dt = int(best[bit, m]), float(best_dt[bit, m])
+                else:
+                    b_n, b_dt = None, None
+                    for k in range(len(_SPAN)):
+                        n = int(cand[bit, m, k])
+                        if n <= self.last_slot[bit] or not valid[bit, m, k]:
+                            continue
+                        if b_n is None or dt[bit, m, k] < b_dt:
+                            b_n, b_dt = n, float(dt[bit, m, k])
+                if b_n is None:
+                    if edge > t0 + n_pushed * UI_S - 2e-9:
+                        raise EmulationError(f"bit {bit}: no decision at {edge:.4e} s ({n_pushed} "
                                              "slots pushed)")
-                    word.append(self.last_bit[bit])   # before the first bit reached the receiver
+                    words[bit, m] = self.last_bit[bit]   # before the first bit reached the receiver
                     continue
-                if best_dt > UI_S / 2:
-                    word.append(self.last_bit[bit])   # a skipped slot: its neighbour stands in
+                if b_dt > UI_S / 2:
+                    words[bit, m] = self.last_bit[bit]   # a skipped slot: its neighbour stands in
                     continue
-                self.last_slot[bit] = best
-                self.last_bit[bit] = int(self.decisions[bit, best])
-                word.append(self.last_bit[bit])
-            words.append(word)
-        return pack_words(words)
+                self.last_slot[bit] = b_n
+                self.last_bit[bit] = int(self.decisions[bit, b_n])
+                words[bit, m] = self.last_bit[bit]
+        return pack_word_array(words)
 
     async def _wclk_loop(self):
         """des_div and des8: wclk and dout0..dout7 of the eight bits."""

@@ -218,13 +218,16 @@ def settle_s(n):
 
 class Dac:
     """One bit's Vref DAC as the loopback sees it (the module docstring's settling). settled_at is the
-    instant from which code() is the new code (t_s after the change: |v - v_new| < half an LSB then)."""
+    instant from which code() is the new code (t_s after the change: |v - v_new| < half an LSB then).
+    The change's size and settling time are kept from set() on (value() takes them as it would work
+    them out)."""
 
     def __init__(self, code=32):
         self.old = float(code)
         self.new = int(code)
         self.t_change = -1.0
         self.settled_at = -1.0
+        self._n, self._ts = 0.0, None                 # |new - old|, and settle_s of it (n >= 0.5)
 
     def set(self, code, t_s):
         code = int(code)
@@ -233,14 +236,14 @@ class Dac:
             self.new = code
             self.t_change = t_s
             n = abs(self.new - self.old)
-            self.settled_at = t_s if n < 0.5 else t_s + settle_s(max(1.0, n))
+            self._n, self._ts = n, (None if n < 0.5 else settle_s(max(1.0, n)))
+            self.settled_at = t_s if n < 0.5 else t_s + self._ts
 
     def value(self, t_s):
-        n = abs(self.new - self.old)
+        n = self._n
         if n < 0.5 or t_s <= self.t_change:
             return self.old if t_s <= self.t_change else float(self.new)
-        ts = settle_s(max(1.0, n))
-        return self.new + (self.old - self.new) * (2.0 * n) ** (-(t_s - self.t_change) / ts)
+        return self.new + (self.old - self.new) * (2.0 * n) ** (-(t_s - self.t_change) / self._ts)
 
     def code(self, t_s):
         if t_s > self.settled_at and t_s > self.t_change:
@@ -248,8 +251,13 @@ class Dac:
         return int(min(VREF_CODES - 1, max(0, round(self.value(t_s)))))
 
 
+KEEP_BITS = 64                 # decided bits kept behind the read position (a later release reads on)
+
+
 class TableLoopback(lane_emul.Loopback):
-    """ser_d looped back to des_d with the table's errors (the module docstring)."""
+    """ser_d looped back to des_d with the table's errors (the module docstring). Each bit's decided
+    stream is held as the bits of an integer, from stream position `base` on (bit j: position base + j),
+    all bits' streams as long as decided_at."""
 
     def __init__(self, dut, table, seed=1, wclk_phase_ns=None):
         self.dut = dut
@@ -258,56 +266,74 @@ class TableLoopback(lane_emul.Loopback):
         self.phase_s = lane_emul.check_phase_ns(wclk_phase_ns) * 1e-9
         self.rng = random.Random(int(seed))
         self.dacs = [Dac() for _ in range(BITS)]
-        self.stream = [[] for _ in range(BITS)]       # decided bits
+        self.stream = [0] * BITS                        # decided bits from position base on
+        self.base = 0
         self.decided_at = []                            # decision instant of each stream position
         self.prev_delay = None
         self.read = None
         self.words_out = 0
         self.first_wclk_s = None                       # the first wclk rising edge after a release
         self.clk250_s = None                           # a clk250 rising edge
+        self.offsets = [LAUNCH_S + k * UI_S + DECIDE_S for k in range(WORD_BITS)]
 
     async def _tx_loop(self):
         dut = self.dut
-        offsets = [LAUNCH_S + k * UI_S + DECIDE_S for k in range(WORD_BITS)]
         while True:
             await RisingEdge(dut.clk250)
             await ReadOnly()
-            t = self.now_s()
-            if self.clk250_s is None:
-                self.clk250_s = t
-            ser = int(dut.ser_d.value)
-            codes = lane_emul.unpack_codes(dut.vref_code.value, 6)
-            delay = int(dut.delay_code.value)
-            slip = 0
-            if self.prev_delay is not None and (self.prev_delay < SLIP_AT) != (delay < SLIP_AT):
-                slip = 1 if delay >= SLIP_AT else -1
-            self.prev_delay = delay
-            times = [t + o for o in offsets]
-            for bit in range(BITS):
-                dac = self.dacs[bit]
-                dac.set(codes[bit], t)
-                sent = (ser >> (WORD_BITS * bit)) & WORD_MASK
-                mode = self.modes[bit]
-                if mode is not None:
-                    got = decide_word(sent, None, self.rng, mode)
+            self.push_word(self.now_s(), int(dut.ser_d.value), lane_emul.unpack_codes(dut.vref_code.value, 6),
+                           int(dut.delay_code.value))
+
+    def push_word(self, t, ser, codes, delay):
+        """The 16:8 stage's word ser (packed as ser_d) at a clk250 edge at t, with the Vref codes codes[8]
+        and the delay code at the pins then: every bit's eight decisions onto its stream."""
+        if self.clk250_s is None:
+            self.clk250_s = t
+        slip = 0
+        if self.prev_delay is not None and (self.prev_delay < SLIP_AT) != (delay < SLIP_AT):
+            slip = 1 if delay >= SLIP_AT else -1
+        self.prev_delay = delay
+        times = [t + o for o in self.offsets]
+        at = len(self.decided_at) - self.base          # where this word's first bit goes
+        for bit in range(BITS):
+            dac = self.dacs[bit]
+            dac.set(codes[bit], t)
+            sent = (ser >> (WORD_BITS * bit)) & WORD_MASK
+            mode = self.modes[bit]
+            if mode is not None:
+                got = decide_word(sent, None, self.rng, mode)
+            else:
+                row = self.probs[bit][delay]
+                if times[0] > dac.settled_at and times[0] > dac.t_change:
+                    probs = row[dac.new]                      # settled over the whole word
                 else:
-                    row = self.probs[bit][delay]
-                    if times[0] > dac.settled_at and times[0] > dac.t_change:
-                        probs = row[dac.new]                      # settled over the whole word
-                    else:
-                        probs = [row[dac.code(tk)] for tk in times]
-                    got = decide_word(sent, probs, self.rng)
-                bits = [(got >> k) & 1 for k in range(WORD_BITS)]
-                if slip > 0:
-                    bits = bits[:1] + bits                     # a bit decided twice
-                elif slip < 0:
-                    bits = bits[1:]                            # a bit lost
-                self.stream[bit].extend(bits)
+                    probs = [row[dac.code(tk)] for tk in times]
+                got = decide_word(sent, probs, self.rng)
             if slip > 0:
-                times = times[:1] + times
+                got = (got << 1) | (got & 1)                   # a bit decided twice
             elif slip < 0:
-                times = times[1:]
-            self.decided_at.extend(times)
+                got >>= 1                                      # a bit lost
+            self.stream[bit] |= got << at
+        if slip > 0:
+            times = times[:1] + times
+        elif slip < 0:
+            times = times[1:]
+        self.decided_at.extend(times)
+
+    def take_word(self):
+        """The packed des8 word of the eight stream positions from read on (read moves on by eight)."""
+        shift = self.read - self.base
+        if shift < 0:
+            raise lane_emul.EmulationError(f"loopback: word at {self.read} no longer held (from {self.base})")
+        value = 0
+        for bit in range(BITS):
+            value |= ((self.stream[bit] >> shift) & WORD_MASK) << (WORD_BITS * bit)
+        self.read += WORD_BITS
+        drop = self.read - KEEP_BITS - self.base
+        if drop > 0:
+            self.stream = [s >> drop for s in self.stream]
+            self.base += drop
+        return value
 
     async def _wclk_loop(self):
         dut = self.dut
@@ -333,13 +359,12 @@ class TableLoopback(lane_emul.Loopback):
                 if self.read + 8 > n or self.decided_at[self.read + 7] > ready + 1e-12:
                     raise lane_emul.EmulationError(f"loopback: word at {self.read} not decided by "
                                                    f"{ready:.4e} s")
-                words = [self.stream[bit][self.read:self.read + 8] for bit in range(BITS)]
-                self.read += 8
+                word = self.take_word()
                 dut.wclk.value = 1
                 if self.first_wclk_s is None:
                     self.first_wclk_s = t_edge
                 await self._wait_until(t_edge + DOUT_AFTER_WCLK_S)
-                dut.des_d.value = lane_emul.pack_words(words)
+                dut.des_d.value = word
                 self.words_out += 1
                 await self._wait_until(t_edge + 2e-9)
                 dut.wclk.value = 0
