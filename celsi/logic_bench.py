@@ -288,28 +288,31 @@ def phase_name(phase_ns):
     return f"{phase_ns:.3f}"
 
 
-def run_case(case, folder, phase_ns):
-    """Train one case at one phase of wclk in folder / its name / phase_<phase>; returns (result, CPU
-    seconds with the simulator)."""
+def run_case(case, folder, phase_ns, build_dir=None):
+    """Train one case at one phase of wclk in folder / its name / phase_<phase>, on the logic built in
+    build_dir (training.build_logic; built in the run's folder where None); returns (result, CPU seconds
+    with the simulator)."""
     start = _cpu_s()
     where = folder / case["name"] / f"phase_{phase_name(phase_ns)}"
     if case["kind"] == "table":
         result = training.train_table(case["table"], where, wclk_phase_ns=phase_ns,
-                                      retrain=case["retrain"])
+                                      retrain=case["retrain"], build_dir=build_dir)
     else:
         result = training.train(PARAMS_PATH, where, offsets_v=case["offsets_v"], skews_s=case["skews_s"],
-                                wclk_phase_ns=phase_ns, retrain=case["retrain"])
+                                wclk_phase_ns=phase_ns, retrain=case["retrain"], build_dir=build_dir)
     return result, _cpu_s() - start
 
 
-def run_probe(kind, folder, phase_ns):
+def run_probe(kind, folder, phase_ns, build_dir=None):
     """probe_latency at one phase on the loopback ("table") or the model; returns (result, CPU s)."""
     start = _cpu_s()
     where = folder / "probe" / kind / f"phase_{phase_name(phase_ns)}"
     if kind == "table":
-        result = training.probe_latency(where, phase_ns, PROBE_TABLE_CODES, table=PROBE_TABLE)
+        result = training.probe_latency(where, phase_ns, PROBE_TABLE_CODES, table=PROBE_TABLE,
+                                        build_dir=build_dir)
     else:
-        result = training.probe_latency(where, phase_ns, PROBE_MODEL_CODES, params_path=PARAMS_PATH)
+        result = training.probe_latency(where, phase_ns, PROBE_MODEL_CODES, params_path=PARAMS_PATH,
+                                        build_dir=build_dir)
     return result, _cpu_s() - start
 
 
@@ -360,11 +363,15 @@ def main(argv=None):
     misses = []
     try:
         loaded = [load_case(path) for path in cases]
-        with ProcessPoolExecutor(max_workers=jobs()) as pool:
-            probe_runs = {kind: [pool.submit(run_probe, kind, folder, ph) for ph in PROBE_PHASES_NS]
+        workers = jobs()
+        build_start = _cpu_s()
+        build_dir = training.build_logic(folder / "sim_build")
+        cpu_s = _cpu_s() - build_start
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            probe_runs = {kind: [pool.submit(run_probe, kind, folder, ph, build_dir) for ph in PROBE_PHASES_NS]
                           for kind in ("table", "model")}
             probes = {kind: [run.result() for run in runs] for kind, runs in probe_runs.items()}
-            cpu_s = sum(c for kind in probes for _, c in probes[kind])
+            cpu_s += sum(c for kind in probes for _, c in probes[kind])
             for kind in ("table", "model"):
                 for ph, (probe, _) in zip(PROBE_PHASES_NS, probes[kind]):
                     print(f"probe {kind} phase {phase_name(ph)} ns: first error {probe['first_error_wc']} word "
@@ -374,7 +381,7 @@ def main(argv=None):
             phases = bench_phases([(ph, probe) for ph, (probe, _) in zip(PROBE_PHASES_NS, probes["table"])])
             print(f"phases of wclk (ns after a clk250 edge): {[phase_name(ph) for ph in phases]} (the first "
                   "the least margin)")
-            runs = [[pool.submit(run_case, case, folder, ph) for ph in phases] for case in loaded]
+            runs = [[pool.submit(run_case, case, folder, ph, build_dir) for ph in phases] for case in loaded]
             done = [[run.result() for run in row] for row in runs]
         flagged_timeouts = 0
         for case, row in zip(loaded, done):
@@ -404,7 +411,7 @@ def main(argv=None):
             if case_ok and case["out_of_range_bits"] and not case["expect_no_common"]:
                 # the out-of-range bits flagged (and no other), the other bits trained and checked
                 flagged_timeouts += 1
-        reset = training.run_cocotb(folder / "reset", {}, "reset_x")
+        reset = training.run_cocotb(folder / "reset", {}, "reset_x", build_dir=build_dir)
     except (training.TrainingError, BenchError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1

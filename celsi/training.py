@@ -35,6 +35,7 @@ probe_latency at one phase: the word clocks from a code change at the pins to th
 
 import json
 import math
+import os
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -234,9 +235,33 @@ def _check_retrain(retrain):
     return retrain
 
 
+def build_logic(build_dir, log_file=None):
+    """Build the logic (rtl/, top celsi_logic) in Icarus in build_dir; returns build_dir, for run_cocotb's
+    build_dir (one build serves any number of runs, side by side: a run only reads it)."""
+    from cocotb_tools.runner import get_runner
+    build_dir = Path(build_dir).resolve()
+    build_dir.mkdir(parents=True, exist_ok=True)
+    try:
+        get_runner("icarus").build(sources=rtl_sources(), hdl_toplevel=TOP, build_args=["-g2012"], always=True,
+                                   build_dir=build_dir, log_file=log_file or build_dir / "build.log")
+    except (SystemExit, RuntimeError, OSError) as error:
+        raise TrainingError(f"Icarus build of the logic failed in {build_dir}: {error!r}") from error
+    return build_dir
+
+
+def simulator_env(test_module):
+    """The simulator's environment beside the run's configuration: cocotb rewrites the assertions of the
+    test module only (its default, every module, recompiles numpy and every other module that the bench
+    imports, in every run), and numpy's OpenBLAS runs one thread (the bench's matrices are a few rows);
+    either left as it is where the environment sets it."""
+    return {"COCOTB_REWRITE_ASSERTION_FILES": os.environ.get("COCOTB_REWRITE_ASSERTION_FILES",
+                                                             f"{test_module}.py"),
+            "OPENBLAS_NUM_THREADS": os.environ.get("OPENBLAS_NUM_THREADS", "1")}
+
+
 def run_cocotb(folder, config, testcase, test_module=TEST_MODULE, extra_path=(), build_dir=None):
     """Build the logic in Icarus in `folder` and run one cocotb test; returns its result JSON.
-    build_dir: a folder where the logic is already built (it is then not built again)."""
+    build_dir: a folder where the logic is already built (build_logic; it is then not built again)."""
     from cocotb_tools.runner import get_runner
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -257,9 +282,9 @@ def run_cocotb(folder, config, testcase, test_module=TEST_MODULE, extra_path=(),
             build_dir = folder / "sim_build"
             runner.build(sources=rtl_sources(), hdl_toplevel=TOP, build_args=["-g2012"], always=True,
                          build_dir=build_dir, log_file=folder / "build.log")
-        runner.test(hdl_toplevel=TOP, test_module=test_module, testcase=testcase,
+        runner.test(hdl_toplevel=TOP, hdl_toplevel_lang="verilog", test_module=test_module, testcase=testcase,
                     build_dir=build_dir, test_dir=folder, results_xml=str(xml),
-                    extra_env={"CELSI_BENCH_CONFIG": str(config_path)},
+                    extra_env={"CELSI_BENCH_CONFIG": str(config_path), **simulator_env(test_module)},
                     log_file=folder / f"{testcase}.log")
     except (SystemExit, RuntimeError, OSError) as error:
         raise TrainingError(f"cocotb/Icarus run {testcase} failed in {folder}: {error!r}") from error
@@ -293,6 +318,21 @@ def _check_vector(values, name):
 def make_model(params_path, offsets_v=None, skews_s=None, seed=1):
     from celsi import model, params
     return model.LinkModel(params.load(params_path), offsets_v=offsets_v, skews_s=skews_s, seed=seed)
+
+
+MODEL_FILE = "model.pickle"   # a run's link model, made here and loaded by the cocotb test
+
+
+def save_model(model, folder):
+    """The link model of a run, as made here (before any stream of it is pushed), pickled in folder for
+    the cocotb test (its configuration's model_path), which so loads the very model that the sweep is
+    taken on, and makes none itself (no scipy import, no parameter checks in every simulator run)."""
+    import pickle
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / MODEL_FILE
+    path.write_bytes(pickle.dumps(model, protocol=pickle.HIGHEST_PROTOCOL))
+    return str(path)
 
 
 def _result(run, sweeps):
@@ -337,21 +377,23 @@ def _result(run, sweeps):
 
 
 def train_table(table, folder, wclk_phase_ns, seed=1, prbs_words=64, mission_words=48, retrain=False,
-                test_module=TEST_MODULE, extra_path=()):
+                test_module=TEST_MODULE, extra_path=(), build_dir=None):
     """Train the logic on a window table (table_loop.py) in place of the model; the same dict as
-    train(), the sweeps being the table's (table_sweeps)."""
+    train(), the sweeps being the table's (table_sweeps). build_dir: as run_cocotb's."""
     sweeps = table_sweeps(table)
     config = {"table": table, "seed": seed, "train_limit_wc": TRAIN_LIMIT_WC,
               "prbs_words": prbs_words, "mission_words": mission_words,
               "wclk_phase_ns": check_phase(wclk_phase_ns), "retrain": _check_retrain(retrain)}
-    run = run_cocotb(folder, config, "lane_train", test_module=test_module, extra_path=extra_path)
+    run = run_cocotb(folder, config, "lane_train", test_module=test_module, extra_path=extra_path,
+                     build_dir=build_dir)
     if not run["finished"]:
         raise TrainingError(f"training did not end within {TRAIN_LIMIT_WC} word clocks")
     return _result(run, sweeps)
 
 
 def train(params_path, folder, offsets_v=None, skews_s=None, seed=1, prbs_words=64,
-          mission_words=48, wclk_phase_ns=None, retrain=False, test_module=TEST_MODULE, extra_path=()):
+          mission_words=48, wclk_phase_ns=None, retrain=False, test_module=TEST_MODULE, extra_path=(),
+          build_dir=None):
     """Train the logic on the model (contract section 4); returns a dict (see the module docstring).
 
     Keys: delay_code, vref_codes[8], slips[8], word_clocks, timeouts {delay_loop, vref_loop,
@@ -362,6 +404,7 @@ def train(params_path, folder, offsets_v=None, skews_s=None, seed=1, prbs_words=
     wclk_phase_ns (as the emulation set it), first (retrain: the first training's codes and flags, the
     keys of the cocotb test's train_once; else None). wclk_phase_ns is required (the module docstring);
     MODEL_PHASE leaves wclk where the model's delays and des_div's release put it (the lane's benches).
+    build_dir: as run_cocotb's.
     """
     phase = check_phase(wclk_phase_ns, model_ok=True)
     retrain = _check_retrain(retrain)
@@ -369,17 +412,19 @@ def train(params_path, folder, offsets_v=None, skews_s=None, seed=1, prbs_words=
     skews_s = _check_vector(skews_s, "skews_s")
     if not Path(params_path).is_file():
         raise TrainingError(f"parameter file not found: {params_path}")
-    config = {"params_path": str(Path(params_path).resolve()), "offsets_v": offsets_v,
-              "skews_s": skews_s, "seed": seed, "train_limit_wc": TRAIN_LIMIT_WC,
-              "prbs_words": prbs_words, "mission_words": mission_words, "wclk_phase_ns": phase,
-              "retrain": retrain}
-    run = run_cocotb(folder, config, "lane_train", test_module=test_module, extra_path=extra_path)
-    if not run["finished"]:
-        raise TrainingError(f"training did not end within {TRAIN_LIMIT_WC} word clocks")
     for path in [str(ROOT), *map(str, extra_path)]:
         if path not in sys.path:
             sys.path.insert(0, path)
-    sweeps = model_sweeps(make_model(params_path, offsets_v, skews_s, seed))
+    model = make_model(params_path, offsets_v, skews_s, seed)
+    config = {"params_path": str(Path(params_path).resolve()), "offsets_v": offsets_v,
+              "skews_s": skews_s, "seed": seed, "train_limit_wc": TRAIN_LIMIT_WC,
+              "prbs_words": prbs_words, "mission_words": mission_words, "wclk_phase_ns": phase,
+              "retrain": retrain, "model_path": save_model(model, folder)}
+    run = run_cocotb(folder, config, "lane_train", test_module=test_module, extra_path=extra_path,
+                     build_dir=build_dir)
+    if not run["finished"]:
+        raise TrainingError(f"training did not end within {TRAIN_LIMIT_WC} word clocks")
+    sweeps = model_sweeps(model)
     return _result(run, sweeps)
 
 
@@ -400,6 +445,7 @@ def probe_latency(folder, wclk_phase_ns, probe, table=None, params_path=None, se
         if not Path(params_path).is_file():
             raise TrainingError(f"parameter file not found: {params_path}")
         config["params_path"] = str(Path(params_path).resolve())
+        config["model_path"] = save_model(make_model(params_path, seed=seed), folder)
     run = run_cocotb(folder, config, "probe_latency", build_dir=build_dir)
     if run.get("first_error_wc") is None:
         raise TrainingError(f"probe_latency at wclk phase {wclk_phase_ns} ns saw no error")

@@ -695,3 +695,42 @@ def test_garbled_case_keys_are_refused(tmp_path):
     path.write_text(json.dumps(good))
     assert logic_bench.load_case(path)["expect_flagged_bits"] == [7]
 
+
+# ---- the bench's runs: one build, the simulator's environment, the model handed over ----------------
+
+def test_one_build_serves_runs_in_other_folders(tmp_path, monkeypatch):
+    build = training.build_logic(tmp_path / "build")
+    assert (build / "sim.vvp").is_file()
+    for run in ("a", "b"):
+        reset = training.run_cocotb(tmp_path / run, {}, "reset_x", build_dir=build)
+        assert reset["unknown_outputs"] == [] and len(reset["ports_checked"]) == 9
+        assert not (tmp_path / run / "sim_build").exists()                      # not built again
+    bad = tmp_path / "bad.sv"
+    bad.write_text("module celsi_logic(; endmodule\n")
+    monkeypatch.setattr(training, "rtl_sources", lambda: [bad])
+    with pytest.raises(training.TrainingError):
+        training.build_logic(tmp_path / "bad_build")
+
+
+def test_simulator_environment_is_set_or_kept(monkeypatch):
+    monkeypatch.delenv("COCOTB_REWRITE_ASSERTION_FILES", raising=False)
+    monkeypatch.delenv("OPENBLAS_NUM_THREADS", raising=False)
+    assert training.simulator_env("test_celsi_lane") == {"COCOTB_REWRITE_ASSERTION_FILES": "test_celsi_lane.py",
+                                                         "OPENBLAS_NUM_THREADS": "1"}
+    monkeypatch.setenv("COCOTB_REWRITE_ASSERTION_FILES", "*.py")
+    monkeypatch.setenv("OPENBLAS_NUM_THREADS", "2")
+    assert training.simulator_env("test_units") == {"COCOTB_REWRITE_ASSERTION_FILES": "*.py",
+                                                    "OPENBLAS_NUM_THREADS": "2"}
+
+
+def test_the_saved_model_is_the_model(tmp_path):
+    import pickle
+    case = json.loads((ROOT / "tests" / "cases" / "logic_skew_offset_b.json").read_text())
+    made = training.make_model(logic_bench.PARAMS_PATH, case["offsets_v"], case["skews_s"], 4)
+    path = training.save_model(made, tmp_path / "run")
+    loaded = pickle.loads(Path(path).read_bytes())
+    assert [loaded.lag(b, c) for b in range(8) for c in range(32)] == [made.lag(b, c) for b in range(8) for c in range(32)]
+    assert loaded.seed == 4 and np.array_equal(loaded.skews_s, case["skews_s"])
+    sent = (np.arange(64) * 37 % 5 < 2).astype(np.uint8)
+    for bit in (0, 5):
+        assert np.array_equal(loaded.stream(bit).push(sent, 30, 12), made.stream(bit).push(sent, 30, 12))

@@ -3,6 +3,7 @@
 The test reads its configuration from the JSON file named by $CELSI_BENCH_CONFIG (written by
 celsi.training) and writes its results to the file that the configuration names:
   params_path, offsets_v, skews_s, seed  the model (celsi.model.LinkModel on celsi.params.load)
+  model_path                             in place of those: the model itself, pickled (celsi.training)
   table                                  in place of the model: a window table (table_loop.py), the
                                          loopback whose errors come from it
   wclk_phase_ns                          wclk's phase after a clk250 rising edge, 0 <= phase < 4 ns
@@ -80,6 +81,12 @@ def measured_phase_ns(emu):
 
 
 def make_model(cfg):
+    """The link model: the one that model_path holds (pickled by celsi.training, which takes the sweep on
+    it), else one made from params_path, offsets_v, skews_s and seed."""
+    if cfg.get("model_path"):
+        import pickle
+        with open(cfg["model_path"], "rb") as f:
+            return pickle.load(f)
     from celsi import model, params
     p = params.load(cfg["params_path"])
     return model.LinkModel(p, offsets_v=cfg.get("offsets_v"), skews_s=cfg.get("skews_s"),
@@ -120,8 +127,10 @@ class Bus:
 
 
 def start_clocks(dut):
-    cocotb.start_soon(Clock(dut.clk250, 4, unit="ns").start())
-    cocotb.start_soon(Clock(dut.clk125, 8, unit="ns").start())
+    """clk250 and clk125, both rising at 0 and every period after, toggled by the simulator's own clock
+    (cocotb's GPI clock: no Python call an edge; the edges are where a Python clock puts them)."""
+    Clock(dut.clk250, 4, unit="ns", impl="gpi").start()
+    Clock(dut.clk125, 8, unit="ns", impl="gpi").start()
 
 
 async def bring_up(dut, cfg):
@@ -191,14 +200,16 @@ async def train_once(dut, bus, limit):
     await bus.write(REG_CTRL, MODE_TRAIN | CTRL_START)
     waited = 0
     started = False
+    clk, busy_h, errs_h, delay_h, vref_h = dut.clk125, dut.train_busy, dut.u_train.pt_errs, dut.delay_code, \
+        dut.vref_code
     while waited < limit:
-        await RisingEdge(dut.clk125)
+        await RisingEdge(clk)
         await ReadOnly()
-        busy = int(dut.train_busy.value)
+        busy = int(busy_h.value)
         if busy:
             started = True
-            errs = int(dut.u_train.pt_errs.value)
-            trace.append([int(dut.delay_code.value)] + lane_emul.unpack_codes(dut.vref_code.value, 6)
+            errs = int(errs_h.value)
+            trace.append([int(delay_h.value)] + lane_emul.unpack_codes(vref_h.value, 6)
                          + lane_emul.unpack_codes(errs, 8))
         elif started:
             break
@@ -346,7 +357,7 @@ async def reset_x(dut):
     dut.tx_data.value = 0
     dut.des_d.value = 0
     dut.rst.value = 1
-    cocotb.start_soon(Clock(dut.wclk, 4, unit="ns").start())
+    Clock(dut.wclk, 4, unit="ns", impl="gpi").start()
     unknown = set()
 
     async def check():
