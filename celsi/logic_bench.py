@@ -50,12 +50,15 @@ fails listed as a miss by case and phase, and
     probe_wc_min, probe_wc_max, probe_model_wc_min, probe_model_wc_max  probe_latency's word clocks over
                           the phases, on the loopback and on the model
     least_margin_phase_ns the bench's first phase
-    cpu_s = N             CPU seconds of the runs with the simulator
+    cpu_s = N             CPU seconds of the logic's build and of the probes and runs with the simulator
 and exits non-zero when a run cannot be made (a failed compile, a crash, an Icarus error, a probe that
 sees no error).
-The runs go side by side, LOGIC_JOBS worker processes (default 4), each in its own folder with its own
-fixed seeds, so that what a run gives does not depend on the others; they are printed in file order,
-the phases in order within a case.
+The logic is built once in Icarus (the run folder's sim_build, training.build_logic) and every probe,
+run and the reset test read that build. The probes and runs go side by side, LOGIC_JOBS worker
+processes (default 4), each in its own folder with its own fixed seeds, so that what a run gives does
+not depend on the others; they are printed in file order, the phases in order within a case. A model
+run's link model is made once in its worker, pickled in its folder and loaded by the cocotb test (the
+sweep is taken on the same model).
 """
 
 import json

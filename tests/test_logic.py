@@ -1,7 +1,8 @@
 """Tests of the logic (rtl/) and of its bench's pieces: the RTL blocks against Python references in
-Icarus (benches/cocotb/test_units.py), the lane emulation's bit packing, the case files of the
-logic bench (model and window-table cases), its checks of a case's result, and the reset test's list of
-output ports against the top's declaration."""
+Icarus (benches/cocotb/test_units.py), the lane emulation's bit packing, the emulations' words against
+slot-by-slot and bit-list references, the case files of the logic bench (model and window-table cases),
+its checks of a case's result, the reset test's list of output ports against the top's declaration,
+and the bench's runs on one build of the logic."""
 
 import json
 import re

@@ -115,6 +115,11 @@ def pack_word_array(words):
     return int.from_bytes(np.packbits(words.astype(np.uint8).ravel(), bitorder="little").tobytes(), "little")
 
 
+def _pack_bits(words):
+    """pack_word_array of rows already known to be 0 and 1 (uint8)."""
+    return int.from_bytes(np.packbits(words, bitorder="little").tobytes(), "little")
+
+
 def unpack_codes(value, width, count=BITS):
     """count codes of `width` bits from a packed bus value (code 0 lowest)."""
     value, mask = int(value), (1 << width) - 1
@@ -122,6 +127,9 @@ def unpack_codes(value, width, count=BITS):
 
 
 _SPAN = np.arange(-3, 4)      # DecisionTimes.slots_near's slots about the estimate (span 3)
+_EDGE_STEPS = np.arange(WORD_BITS) * UI_S                      # m UI, the word's slicing edges
+_ROWS3 = np.arange(BITS)[:, None, None]
+_ROWS2, _EDGES2 = np.arange(BITS)[:, None], np.arange(WORD_BITS)[None, :]
 
 
 class DecisionTimes:
@@ -222,6 +230,8 @@ class LaneEmulator(Loopback):
         self.inst_a = {sl: np.array([[self.times.inst[b, sl, c] for c in codes] for b in range(BITS)])
                        for sl in ("e", "o")}
         self.e_phase_a = np.array([self.times.e_phase[c] for c in codes])
+        self._inst_e_col = [self.inst_a["e"][:, c][:, None] for c in codes]    # [code] -> (bit, 1)
+        self._lag_col = [self.lag_a[:, c][:, None] for c in codes]
 
     async def _tx_loop(self):
         """On every clk250 edge: the 16:8 stage's words into ser8 and through the model."""
@@ -288,24 +298,25 @@ class LaneEmulator(Loopback):
         self._time_slots()
         t0, n_pushed = self.t0_s, self.n_pushed
         base = clke_s - 4e-9
-        edges = base + np.arange(WORD_BITS) * UI_S                          # E_m
-        est = (edges[None, :] - t0 - self.inst_a["e"][:, code][:, None]) / UI_S + self.lag_a[:, code][:, None]
+        edges = base + _EDGE_STEPS                                          # E_m, m = 0..7
+        est = ((edges - t0)[None, :] - self._inst_e_col[code]) / UI_S + self._lag_col[code]
         cand = np.rint(est).astype(np.int64)[:, :, None] + _SPAN            # (bit, m, 7) slots
-        valid = (cand >= 0) & (cand < n_pushed)
-        rows = np.arange(BITS)[:, None, None]
-        dt = np.abs(self.slot_t[rows, np.clip(cand, 0, max(n_pushed - 1, 0))] - edges[None, :, None])
-        dt[~valid] = np.inf
+        slot = np.clip(cand, 0, n_pushed - 1)
+        valid = slot == cand                                                # 0 <= slot < n_pushed
+        dt = np.where(valid, np.abs(self.slot_t[_ROWS3, slot] - edges[None, :, None]), np.inf)
         pick = np.argmin(dt, axis=2)                                        # the first nearest
-        best = np.take_along_axis(cand, pick[..., None], axis=2)[..., 0]    # (bit, m)
-        best_dt = np.take_along_axis(dt, pick[..., None], axis=2)[..., 0]
-        last = np.array(self.last_slot)
-        plain = (np.isfinite(best_dt).all(axis=1) & (best_dt <= UI_S / 2).all(axis=1) &
-                 (best[:, 0] > last) & (np.diff(best, axis=1) > 0).all(axis=1))
-        bits = self.decisions[rows[:, :, 0], np.clip(best, 0, self.decisions.shape[1] - 1)]
-        words = np.zeros((BITS, WORD_BITS), dtype=np.uint8)
+        best = cand[_ROWS2, _EDGES2, pick]                                  # (bit, m)
+        best_dt = dt[_ROWS2, _EDGES2, pick]
+        bits = self.decisions[_ROWS2, slot[_ROWS2, _EDGES2, pick]]
+        plain = ((best_dt <= UI_S / 2).all(axis=1) & (best[:, 1:] > best[:, :-1]).all(axis=1) &
+                 (best[:, 0] > self.last_slot)).tolist()
+        if all(plain):                                                      # every bit's word as chosen
+            self.last_slot = best[:, -1].tolist()
+            self.last_bit = bits[:, -1].tolist()
+            return _pack_bits(bits)
+        words = bits.copy()
         for bit in range(BITS):
             if plain[bit]:
-                words[bit] = bits[bit]
                 self.last_slot[bit] = int(best[bit, -1])
                 self.last_bit[bit] = int(bits[bit, -1])
                 continue
@@ -333,7 +344,7 @@ class LaneEmulator(Loopback):
                 self.last_slot[bit] = b_n
                 self.last_bit[bit] = int(self.decisions[bit, b_n])
                 words[bit, m] = self.last_bit[bit]
-        return pack_word_array(words)
+        return _pack_bits(words)
 
     async def _wclk_loop(self):
         """des_div and des8: wclk and dout0..dout7 of the eight bits."""
