@@ -316,8 +316,12 @@ def _check_vector(values, name):
 
 
 def make_model(params_path, offsets_v=None, skews_s=None, seed=1):
+    """celsi.model.LinkModel on the parameter file; a garbled file or argument raises TrainingError."""
     from celsi import model, params
-    return model.LinkModel(params.load(params_path), offsets_v=offsets_v, skews_s=skews_s, seed=seed)
+    try:
+        return model.LinkModel(params.load(params_path), offsets_v=offsets_v, skews_s=skews_s, seed=seed)
+    except (model.ModelError, params.ParamsError, OSError, ValueError) as error:
+        raise TrainingError(f"link model on {params_path}: {error}") from None
 
 
 MODEL_FILE = "model.pickle"   # a run's link model, made here and loaded by the cocotb test
