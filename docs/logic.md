@@ -507,8 +507,11 @@ a line `miss: CASE phase PHASE ns: ...` for every run with a failed check, and c
 (runs with a failed check), failures (failed checks; the row logic_bench's figure), flagged_timeouts
 (cases with out-of-range bits that passed every check at every phase; the row logic_timeout's),
 unknown_outputs, probe_wc_min and probe_wc_max (the loopback's probe over the phases),
-probe_model_wc_min and probe_model_wc_max, least_margin_phase_ns and cpu_s (the runs' CPU seconds with
-the simulator). A case's keys beyond the table: "retrain": true, and "expect_no_common": true with
+probe_model_wc_min and probe_model_wc_max, least_margin_phase_ns and cpu_s (the CPU seconds of the
+logic's one Icarus build and of the probes and runs with the simulator). The logic is built once (the
+run folder's sim_build) and every probe, run and the reset test read that build; a model run's link
+model is made once in its worker process, pickled in the run's folder and loaded by the cocotb test, and
+the sweep is taken on the same model. A case's keys beyond the table: "retrain": true, and "expect_no_common": true with
 "expect_flagged_bits" (on a table, the bits that pass nowhere at the fallback delay code 15, which
 load_case checks, with the table having no delay code at which every live bit passes).
 
