@@ -394,7 +394,9 @@ FLOW_FIGURES = (("route_violations", "detailed-route DRC violations"),
                 ("logic_area_um2", "standard-cell area (um2)"),
                 ("core_area_um2", "core area (um2)"),
                 ("logic_instances", "cell instances"),
-                ("logic_power_mw", "power, the flow's final power report at its slow corner (mW)"))
+                ("logic_power_mw", "power, the flow's final power report at its slow corner, OpenSTA's default activity (mW)"),
+                ("logic_power_mission_mw", "power at the slow corner in mission mode: the training sequencer and "
+                 "the PRBS checkers idle, their clock gates' enables low (mW)"))
 LOGIC_FIGURES = ("cases", "failures", "flagged_timeouts", "unknown_outputs")
 
 
@@ -662,7 +664,9 @@ def power_part(run):
         "each at its operating point in a block run (static figures, not a lane transient's). The bench sources "
         "(the neighbours, the clocks' 50 ohm sources) are not counted.", "",
         f"The logic: {shown(run.flow['logic_power_mw'])} mW, the flow's final power report at its slow Liberty "
-        "corner (flow; not a simulation of the lane's traffic)."])
+        f"corner with OpenSTA's default activity, and {shown(run.flow['logic_power_mission_mw'])} mW in mission "
+        "mode (the training sequencer and the eight PRBS checkers idle behind their clock gates, the rest at "
+        "the default activity) (flow; not a simulation of the lane's traffic)."])
 
 
 def run_on(run, name, about):

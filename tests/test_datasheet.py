@@ -192,6 +192,7 @@ def test_latency_energy_and_power_at_each_corner(sheet):
     assert cells(power, "| the 8 DACs from VDD")[1:] == ["1.088", "0.8609", "1.342"]
     assert "Power by block in the running lane is not measured." in power
     assert "The logic: 4.82 mW" in power
+    assert "and 3.91 mW in mission mode" in power       # its own figure, not the default activity's
 
 
 def test_the_change_table_gives_each_change_its_figures(sheet):
@@ -339,6 +340,8 @@ SHEET_BROKEN = {
                                                 r / "celsi" / "spec" / "flow" / "ss_125C_1v71"), ["2 command logs"]),
     "a flow figure missing": (lambda r: _drop_lines(r / "celsi" / "spec" / "flow" / "tt_025C_1v80" / "command.log",
                                                     "logic_power_mw"), ["no figure logic_power_mw"]),
+    "the mission power missing": (lambda r: _drop_lines(r / "celsi" / "spec" / "flow" / "tt_025C_1v80" / "command.log",
+                                                        "logic_power_mission_mw"), ["no figure logic_power_mission_mw"]),
     "a garbled flow figure": (lambda r: _put(r / "celsi" / "spec" / "flow" / "tt_025C_1v80" / "command.log",
                                              "setup_slack_slow_ns = 0.412", "setup_slack_slow_ns = 0.4x2"),
                               ["setup_slack_slow_ns", "'0.4x2' is not a number"]),
