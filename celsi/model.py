@@ -32,7 +32,6 @@ j - lag. Any error rate from this model is an estimate under these assumptions.
 import math
 
 import numpy as np
-from numpy.lib.stride_tricks import sliding_window_view
 
 from celsi import params as params_module
 from celsi import prbs
