@@ -88,30 +88,31 @@ def test_the_benches_are_the_ones_the_schedule_counts():
     assert order[0] == "lane" and order[-1] == "flow" and order.index("logic") == len(order) - 2
 
 
-def test_no_slot_of_the_spec_holds_more_than_a_lanes_threads_and_all_of_them_fit():
+def test_the_lanes_hold_every_slot_first():
+    """The lanes are the first rows and there are as many slots as corners: they start together and hold
+    every slot, so no other bench of the spec starts until a lane has ended."""
     variables, celsi_slots, rx_fe_slots = ci_settings()
-    threads = threads_of(variables)
-    assert max(threads.values()) == threads["lane"]
-    assert celsi_slots * threads["lane"] <= CORES
+    assert bench_order()[0] == "lane" and celsi_slots == len(ngspice.CORNERS)
 
 
-def test_the_stream_beside_fits_while_the_fourth_slot_holds_a_one_thread_bench():
-    """Beside the lanes and one slot of offset samples or trim: the front end's slots, then the tests (one)."""
+def test_every_mix_of_the_spec_fits_once_a_lane_has_ended():
+    """Once a lane has ended, any celsi_slots benches may run at once: at most the other lanes, the offset
+    samples (up to a slot each), the trim, the blocks, the logic and the flow. The largest such mix fits."""
     variables, celsi_slots, rx_fe_slots = ci_settings()
     threads = threads_of(variables)
     corners = len(ngspice.CORNERS)
-    order = bench_order()
-    # the slots after the lanes' take, first, the offset samples and the trim bench, one thread each
-    assert order[1:3] == ["offset", "trim"] and celsi_slots - corners == 1
-    beside = max(rx_fe_slots, 1)
-    assert corners * threads["lane"] + (celsi_slots - corners) * threads["offset"] + beside <= CORES
+    pool = ([threads["lane"]] * (corners - 1) + [threads["offset"]] * celsi_slots
+            + [threads["blocks"]] * corners + [threads[bench] for bench in ("trim", "logic", "flow")])
+    assert sum(sorted(pool, reverse=True)[:celsi_slots]) <= CORES, pool
 
 
-def test_the_flow_starts_only_in_a_slot_that_a_lane_has_left():
-    """With one slot after the lanes', the logic and the flow (the last two benches) take the first two slots
-    that free: the trim's or a lane's, then a lane's. So the flow never runs beside all six parts."""
+def test_the_stream_beside_fits_while_the_lanes_hold_every_slot():
+    """Beside the lanes, in the stream of .ci/run: the front end's slots, then the tests (one thread). Both
+    end before the first lane does (README: about 15 minutes against 25 or more)."""
     variables, celsi_slots, rx_fe_slots = ci_settings()
-    assert celsi_slots - len(ngspice.CORNERS) == 1 and bench_order()[-2:] == ["logic", "flow"]
+    threads = threads_of(variables)
+    beside = max(rx_fe_slots, 1)
+    assert len(ngspice.CORNERS) * threads["lane"] + beside <= CORES
 
 
 def test_the_faults_round_fits():
@@ -134,16 +135,17 @@ def test_make_signoff_uses_cis_counts():
 
 
 @pytest.mark.parametrize("change, case", [
-    ("celsi_slots=4", "celsi_slots=5"), ("LOGIC_JOBS=2", "LOGIC_JOBS=4"), ("CELSI_BLOCK_WORKERS=5", "CELSI_BLOCK_WORKERS=6"),
-    ("FLOW_CORES=2", "FLOW_CORES=3"), ("rx_fe_slots=1", "rx_fe_slots=2")])
+    ("celsi_slots=3", "celsi_slots=4"), ("LOGIC_JOBS=2", "LOGIC_JOBS=3"), ("CELSI_BLOCK_WORKERS=5", "CELSI_BLOCK_WORKERS=6"),
+    ("FLOW_CORES=4", "FLOW_CORES=5"), ("CELSI_LANE_BLOCK_WORKERS=2", "CELSI_LANE_BLOCK_WORKERS=3"),
+    ("rx_fe_slots=1", "rx_fe_slots=3")])
 def test_a_count_past_the_cores_is_caught(change, case, monkeypatch):
-    """Each count one step higher breaks one of the checks above (the checks read the script's text)."""
+    """Each count one step higher breaks one of the checks above (the checks read the script's text); the
+    front end's slots two steps, since a second one fits beside the six lanes' threads (seven and one)."""
     text = ci_text()
     assert change in text
     monkeypatch.setattr(sys.modules[__name__], "ci_text", lambda: text.replace(change, case))
-    checks = [test_no_slot_of_the_spec_holds_more_than_a_lanes_threads_and_all_of_them_fit,
-              test_the_stream_beside_fits_while_the_fourth_slot_holds_a_one_thread_bench,
-              test_the_flow_starts_only_in_a_slot_that_a_lane_has_left, test_the_faults_round_fits]
+    checks = [test_the_lanes_hold_every_slot_first, test_every_mix_of_the_spec_fits_once_a_lane_has_ended,
+              test_the_stream_beside_fits_while_the_lanes_hold_every_slot, test_the_faults_round_fits]
     failed = 0
     for check in checks:
         try:

@@ -101,10 +101,11 @@ assignment only, so the registers on it sample the values from before the edge a
 unit test clk_gate checks the model: no pulse while en is 0, whole pulses on consecutive edges while it
 is 1, an en set or cleared while clk is high taking effect from the next low phase only, and an en pulse
 within a low phase that has fallen before the edge letting no edge through. A yosys run with read_slang
--D SYNTHESIS on rtl/*.sv (the commands of "Size and timing" below) maps both gates to the cell (two
-sky130_fd_sc_hd__dlclkp_1 in the netlist), and so does the stock flow's own synthesis step (its
-Makefile's target synth on flow/config.mk, at commit c5868b5: two sky130_fd_sc_hd__dlclkp_1 in
-1_2_yosys.v, 32,617 cells and 4,678 flip-flops in its synth_stat report).
+-D SYNTHESIS on rtl/*.sv (the commands of "Size and timing" below) maps the gates to the cell (on the
+logic of commit e8a0ca0, with the sequencer's gate below: three sky130_fd_sc_hd__dlclkp_1 in the
+netlist), and so does the stock flow's own synthesis step (its Makefile's target synth on
+flow/config.mk, at commit c5868b5, before the sequencer's gate: two sky130_fd_sc_hd__dlclkp_1 in
+1_2_yosys.v).
 
 The same module serves the sequencer: celsi_logic's u_cg_train gives celsi_train clk125 gated to a start
 (the register block's one-clock pulse), busy, and load (so that load, which rises with done as busy falls,
@@ -329,54 +330,28 @@ model).
 Size, by yosys 0.69 (read_liberty -lib of the kit's sky130_fd_sc_hd__tt_025C_1v80.lib, read_slang -D
 SYNTHESIS --keep-hierarchy --top celsi_logic on rtl/*.sv, synth -top celsi_logic with the hierarchy kept,
 dfflibmap and abc with the flow's abc_speed.script at -D 8000 on that Liberty, the platform's dont-use
-cells excluded, stat per module; cells and flip-flops, the eight copies of a module added up), before
-(commit aa1199b) and after (commit c5868b5):
+cells excluded, the last stat per module; cells and flip-flops, the copies of a module added up), on the
+logic of commit aa1199b (before the sequencer's rewrite) and of commit e8a0ca0 (the logic of the run that
+the README's table names):
 
-| Module | Cells before | Flip-flops before | Cells after | Flip-flops after |
+| Module | Cells, aa1199b | Flip-flops, aa1199b | Cells, e8a0ca0 | Flip-flops, e8a0ca0 |
 |---|---|---|---|---|
-| rx_8to16 | 4,209 | 568 | 973 | 312 |
-| rx_cdc_fifo | 805 | 270 | 1,030 | 273 |
-| tx_16to8 | 414 | 195 | 343 | 195 |
-| prbs7_chk16 (8) | 3,080 | 184 | 1,608 | 168 |
-| prbs7_gen16 (8) | 313 | 161 | 216 | 56 |
-| celsi_regs | 2,425 | 416 | 2,401 | 416 |
-| clk_gate (2) | - | - | 2 (sky130_fd_sc_hd__dlclkp_1) | - |
-| the modules above | 11,246 | 1,794 | 6,573 | 1,420 |
-| the whole logic (every module) | 37,363 | 5,052 | 32,509 | 4,678 |
+| the training sequencer: celsi_train with its eight edge_search (aa1199b); celsi_train, train_point and the two train_unit (e8a0ca0) | 27,625 (20,185 + 8 x 930) | 3,245 | 11,218 (7,049 + 1,074 + 1,542 + 1,553) | 1,499 |
+| rx_8to16 | 4,417 | 568 | 1,056 | 312 |
+| rx_cdc_fifo | 1,043 | 270 | 1,241 | 273 |
+| tx_16to8 | 584 | 195 | 392 | 131 |
+| prbs7_chk16 (8) | 3,072 | 184 | 1,784 | 176 |
+| prbs7_gen16 (8) | 466 | 161 | 256 | 56 |
+| celsi_regs | 2,814 | 416 | 2,763 | 416 |
+| clk_gate (3) | - | - | 3 (sky130_fd_sc_hd__dlclkp_1) | - |
+| reset_sync (3) and the top module's own | 380 | 13 | 383 | 13 |
+| the whole logic | 40,401 | 5,052 | 19,096 | 2,876 |
 
-rx_8to16 lost its 256 select registers (sel_r) and its 16-way AND-OR a bit, and w2, w3 became prev; the
-crossing gained its second read port (rd_word, about 240 cells) and lost rptr and its outputs entries and
-rsel_next; each checker has one count of ones in place of two and a zero-word test in place of sixteen
-seven-input ones; the generators lost their 16-bit word registers. Flattened (synth -flatten, the same
-mapping) the whole logic went from 35,776 cells and 4,939 flip-flops to 32,606 and 4,678. The modules
-left alone (celsi_train, edge_search) came out within 1 % of their cells before, abc's mapping of them
-varying with the rest of the design.
-
-Timing, by OpenSTA 3.1 on that flattened netlist at the kit's slow Liberty sky130_fd_sc_hd__ss_100C_1v60
-with flow/celsi_logic.sdc (its helper sdc.tcl read from beside the signoff command, as flow/run.sh
-passes it), ideal clocks, no wires and no buffering beyond abc's own, recovery and removal checks off:
-the worst setup slack of the paths into each module's registers (and the clock gates' enable pins),
-before and after:
-
-| Paths into | Before (ns) | After (ns) |
-|---|---|---|
-| rx_8to16's word | 0.210 (from sel_r) | 0.979 (from w1, half a word clock; from rd_word's select 3.358) |
-| rx_8to16's other registers | -0.757 (sel_r, from the slips), 1.155 (w1), 2.667 (w2, w3) | 1.097 (w1), 2.958 (prev) |
-| rx_cdc_fifo's ring (wclk) | 0.163 | 0.163 |
-| rx_cdc_fifo's synchroniser (3.5 ns bound) | 2.389 | 2.365 |
-| rx_cdc_fifo's read pointers | 0.356 (rsel), 1.845 (rptr) | 1.250 (rsel, rsel_w) |
-| tx_16to8 | 0.969 | 0.439 (high, from next_mid through abc's chain of three clkbuf_1) |
-| prbs7_chk16 | -1.151 | 0.196 |
-| prbs7_gen16 | 5.362 | 5.395 |
-| celsi_regs | -0.568 (the error counts) | 0.440 (the error counts) |
-| the clock gates' enable | - | 5.362 |
-
-Hold slack in these modules is 0.52 ns or more before and after. The sequencer (celsi_train, unchanged)
-reads -1.537 ns before and -0.643 ns after in the same check. This check leaves out what the
-flow adds: wires and the clock trees (one to two nanoseconds at this corner on a block this size), the
-tree that the stock clock-tree builder grows behind each clock gate (it builds a gated clock's tree on
-its own, so the checkers' and the counts' trees may differ in latency from clk125's), and the repair
-that buffers high fanout; the flow past its synthesis step was not run on this logic.
+The sequencer's cut: one point engine and two shared units in place of eight edge searches and a
+decision a word clock; no table of all delays (the sweep keeps a running AND and its best run, the map
+its running record), no register copies for timing. The whole logic through the stock flow (its own
+synthesis, flattened), its slack after routing and extraction, its power and its time are in the README
+("The logic through the stock OpenROAD flow"), from the run that its table names.
 
 ## Benches
 
