@@ -110,10 +110,10 @@ def run_one(name, folder, header, cells):
 
 
 # Memory: a strobe deck holds about 1.1 GB (its 1 100 kit MOSFETs expanded with their own binned models;
-# three side by side held 3.4 GB at tt_025C_1v80). In CI the spec's blocks benches take the lanes' block
-# runs (celsi.blockshare) and run none beside the lanes' parts; a bench's own runs (a planted fault's
-# copy, or a lane's record that it can't take) may still start while the parts hold about 3.3 GB each
-# (20 GB for the three corners' six parts in the machine's 24 GB), so a bench starts a run beside its
+# three side by side held 3.4 GB at tt_025C_1v80). A blocks bench, or a lane's own block runs, may start
+# while other lanes' parts hold about 3.3 GB each (20 GB for the three corners' six parts in the
+# machine's 24 GB; in CI's schedule a blocks bench starts once a lane has ended, beside two lanes at
+# most, README "CI: the schedule and each bench's time"), so a bench starts a run beside its
 # others only while the machine has EXTRA_RUN_FREE_BYTES available; with less, its runs go one at a time
 # (a bench always has one run going: it never waits on another's memory). 9 GB: with two corners' parts
 # going (13 GB) the runs already go one at a time, so that the third corner's parts (7 GB more) still

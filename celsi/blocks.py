@@ -11,12 +11,6 @@ the netlist defines every leaf cell of signoff/celsi.toml (celsi.ngspice.need_ce
 CELSI_BLOCK_WORKERS, where set, is a whole number from 1 up; a refused input is one line on stderr and
 exit 1, and nothing is written.
 
-Where the lane bench at the same corner of the same signoff run has made these steps on the same inputs
-(the same corner, header and netlist, and the same project files; celsi.blockshare), the bench takes its
-parameter file, training result, block runs' and training's folders and printed figures, after the
-record's checks, and prints those figures (the model's check is made again); where the lane's are still
-going it waits for them. Else:
-
 Steps: celsi.blockruns runs the decks of benches/model (and the channel's AC deck) in subfolders of
 $SIGNOFF_DIR in parallel, one ngspice thread each, and fits the parameters; they are checked
 (celsi.params: a value out of its physical range stops the bench) and written to params.json; a
@@ -35,7 +29,7 @@ from pathlib import Path
 
 import numpy as np
 
-from celsi import blockruns, blockshare, dac, ngspice, params
+from celsi import blockruns, dac, ngspice, params
 
 GENERATOR = "python3 -m celsi.blocks (block runs at {corner})"
 SUMMARY = {"dac_vref_v": "dac_vref", "stb_clk_e_s": "stb_clk_e", "stb_clk_o_s": "stb_clk_o"}
@@ -185,16 +179,6 @@ def main(argv=None):
         return ngspice.refuse("blocks", error)
     folder, header, cells, corner, vdd, vtt = inputs
     try:
-        # the lane bench's block runs and training at this corner of the same signoff run, where its inputs
-        # are this bench's (celsi.blockshare); else this bench's own
-        shared = blockshare.take(folder, corner, blockshare.key_or_none(header, cells, corner, vdd, vtt))
-        if shared is not None:
-            fit_lines, training_lines = shared
-            print_lines(fit_lines)
-            check_model(folder / "params.json")
-            if not args.params_only:
-                print_lines(training_lines)
-            return 0
         doc, params_path, figures = fit(folder, header, cells, corner, vdd, vtt)
         print_figures(figures)
         check_model(params_path)
@@ -204,36 +188,6 @@ def main(argv=None):
     except BlocksError as error:
         return ngspice.refuse("blocks", error)
     return 0
-
-
-def fit_and_train(folder, header, cells, corner, vdd, vtt, workers=None):
-    """The lane bench's first steps, this bench's own: the block runs at the corner in folder (`workers` at
-    a time), the model's check and the logic trained on it: (params_path, training result, training
-    figures). Around them the lane writes the record that lets the bench blocks at the same corner of the
-    same signoff run take them (celsi.blockshare): running before the block runs, done with the figures'
-    lines after the training, failed where a step failed (the error is raised on). A record that can't be
-    written, or a key that can't be made, is left out: the bench blocks then makes its own runs."""
-    key = blockshare.key_or_none(header, cells, corner, vdd, vtt)
-    folder = Path(folder)
-    _record(blockshare.claim, folder, key)
-    try:
-        _, params_path, fit_figures = fit(folder, header, cells, corner, vdd, vtt, workers)
-        check_model(params_path)
-        found, training_figures = train(params_path, folder)
-    except BaseException as error:
-        _record(blockshare.fail, folder, key, f"{type(error).__name__}: {error}")
-        raise
-    _record(blockshare.publish, folder, key, figure_lines(fit_figures), figure_lines(training_figures))
-    return params_path, found, training_figures
-
-
-def _record(write, folder, key, *args):
-    if key is None:
-        return
-    try:
-        write(folder, key, *args)
-    except OSError as error:
-        print(f"blocks: the record for the bench blocks is left out ({error})", file=sys.stderr)
 
 
 def _flags(timeouts):

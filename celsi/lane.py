@@ -5,10 +5,9 @@
     python3 -m celsi.lane --standins ...  the same deck on the behavioural stand-ins (never a sign-off)
 
 Under signoff it first makes the block runs at the corner, fits the link model to them and trains the
-SystemVerilog logic on that model (celsi.blocks, the same code as the bench `blocks`, which takes them from
-this bench's folder where its inputs are the same: celsi.blockshare); the transistor lane then runs on the
-strobe delay code and the eight Vref codes that training found. It writes each data
-bit's PRBS7 words (x^7 + x^6 + 1, its own fixed start state) and the neighbours' sequences as bench
+SystemVerilog logic on that model (celsi.blocks, the same code as the bench `blocks`, which makes its own
+runs: benches share no results); the transistor lane then runs on the strobe delay code and the eight
+Vref codes that training found. It writes each data bit's PRBS7 words (x^7 + x^6 + 1, its own fixed start state) and the neighbours' sequences as bench
 sources into stimulus.spice and runs benches/lane.spice in two parts side by side (PARTS: data bits 0..3
 and 4..7, each part with the whole strobe path and the other part's bits as their loads on the shared
 nets), one ngspice thread each in the folders part0 and part1 of the run folder, and measures each bit
@@ -666,10 +665,10 @@ def main(argv=None):
         if signed:
             # the bench blocks' own steps: block runs at this corner, the model, the logic trained on it
             # (their wall time is printed: the specification allows them 5 minutes of each corner's lane)
-            # (with the record that lets the bench blocks at this corner of the same run take them)
             started = time.monotonic()
-            params_path, found, training_figures = blocks.fit_and_train(folder / "blocks", header, cells, corner,
-                                                                        vdd, vtt, workers)
+            _, params_path, _ = blocks.fit(folder / "blocks", header, cells, corner, vdd, vtt, workers)
+            blocks.check_model(params_path)
+            found, training_figures = blocks.train(params_path, folder / "blocks")
             if training_figures["training_flagged_bits"]:
                 raise LaneError(f"training flagged {training_figures['training_flagged_bits']} bits: "
                                 "the lane has no trained code for them")

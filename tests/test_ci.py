@@ -3,8 +3,8 @@ counts that .ci/run gives signoff, read from the script as text, against this ma
 
 Each bench's threads follow from the project's own files: a lane holds the larger of its block runs at a
 time and its parts (celsi.lane); a deck bench (offset, trim) one ngspice thread; the logic LOGIC_JOBS; the
-flow FLOW_CORES; the bench blocks, in the spec, takes the lanes' runs (celsi.blockshare) and in a fault's
-copy runs CELSI_BLOCK_WORKERS. signoff starts the benches in the order of the locked limits file's rows and
+flow FLOW_CORES; the bench blocks CELSI_BLOCK_WORKERS (it makes its own block runs: benches share no
+results). signoff starts the benches in the order of the locked limits file's rows and
 gives each planted fault a third of -j (rounded down), as its recorded runs with -j 8 and -j 10 showed.
 The cases check that no mix of benches that can run at once asks for more than the cores, in the spec,
 beside it and in the faults' round, and that the Makefile's make signoff uses the same counts. Nothing is
@@ -66,7 +66,8 @@ def fault_runs():
 def threads_of(variables):
     """{bench: threads} of the lane configuration's benches under .ci/run's variables."""
     lane_threads = max(variables["CELSI_LANE_BLOCK_WORKERS"], len(lane.PARTS))
-    return {"lane": lane_threads, "offset": DECK_BENCH_THREADS, "trim": DECK_BENCH_THREADS, "blocks": 0,
+    return {"lane": lane_threads, "offset": DECK_BENCH_THREADS, "trim": DECK_BENCH_THREADS,
+            "blocks": variables["CELSI_BLOCK_WORKERS"],
             "logic": variables["LOGIC_JOBS"], "flow": variables["FLOW_CORES"]}
 
 
@@ -117,7 +118,7 @@ def test_the_stream_beside_fits_while_the_lanes_hold_every_slot():
 
 def test_the_faults_round_fits():
     variables, celsi_slots, rx_fe_slots = ci_settings()
-    threads = threads_of(variables) | {"blocks": variables["CELSI_BLOCK_WORKERS"]}
+    threads = threads_of(variables)
     per_fault = max(1, celsi_slots // 3)
     runs = fault_runs()
     assert {bench for bench, corners in runs.values()} == {"blocks", "trim", "logic"}
@@ -135,7 +136,7 @@ def test_make_signoff_uses_cis_counts():
 
 
 @pytest.mark.parametrize("change, case", [
-    ("celsi_slots=3", "celsi_slots=4"), ("LOGIC_JOBS=2", "LOGIC_JOBS=3"), ("CELSI_BLOCK_WORKERS=5", "CELSI_BLOCK_WORKERS=6"),
+    ("celsi_slots=3", "celsi_slots=4"), ("LOGIC_JOBS=2", "LOGIC_JOBS=3"), ("CELSI_BLOCK_WORKERS=2", "CELSI_BLOCK_WORKERS=3"),
     ("FLOW_CORES=4", "FLOW_CORES=5"), ("CELSI_LANE_BLOCK_WORKERS=2", "CELSI_LANE_BLOCK_WORKERS=3"),
     ("rx_fe_slots=1", "rx_fe_slots=3")])
 def test_a_count_past_the_cores_is_caught(change, case, monkeypatch):

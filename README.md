@@ -215,97 +215,18 @@ is refused in one line on stderr with a non-zero exit, and `--help` prints its u
 `.ci/run` is scheduled for this machine's 8 cores and 24 GB so that no bench's time depends on what runs
 beside it: every bench has a fixed number of threads, and no mix of benches that can run at once asks
 for more than 8 threads or more memory than the machine has. tests/test_ci.py reads the counts from
-.ci/run and checks them against these rules (and that `make signoff` uses the same).
+.ci/run and checks them against these rules (and that `make signoff` uses the same). Benches share no
+results: each makes its own runs from the sources.
 
 | What can run at once | Threads | Memory |
 |---|---|---|
-| signoff/celsi.toml, `-j 4`: the lanes at the three corners, one slot each (block runs two at a time, CELSI_LANE_BLOCK_WORKERS=2; training one thread; then the two ngspice parts side by side) | 3 x 2 | 3 x 2.3 GB during the block runs, 3 x 6.7 GB during the parts |
-| its fourth slot: the 30 offset samples one after another, then the trim bench | 1 | 0.3 to 0.5 GB |
-| beside it, one thread: `signoff run -j 1 signoff/rx_fe.toml`, then `make test` (both end 12 to 15 minutes in, while the fourth slot still holds the offset samples) | 1 | 0.8 GB |
-| as the lanes end, in their slots: the blocks benches (they take their lane's block runs and training, seconds each), the logic bench (LOGIC_JOBS=2), the flow (FLOW_CORES=2) | at most 2 a slot | the flow beside at most four parts (13.4 GB) |
-| the three planted faults after the spec, one slot each (a third of `-j 4`, rounded down, as signoff divided `-j 8` and `-j 10` in the recorded runs): the blocks bench at the three corners one after another (CELSI_BLOCK_WORKERS=5), the trim bench, the logic bench | 5 + 1 + 2 | 5.7 + 0.5 + 0.3 GB |
+| signoff/celsi.toml, `-j 3`: the lanes at the three corners first, one slot each, holding every slot until one ends (block runs two at a time, CELSI_LANE_BLOCK_WORKERS=2; training one thread; then the two ngspice parts side by side) | 3 x 2 | 3 x 2.3 GB during the block runs, 3 x 6.7 GB during the parts |
+| beside it, one thread: `signoff run -j 1 signoff/rx_fe.toml`, then `make test` (both end while the lanes still hold every slot) | 1 | 0.8 GB |
+| once a lane has ended, in the three slots: at most two lanes, and the offset samples and the trim bench (one thread each), the blocks benches (their own block runs, CELSI_BLOCK_WORKERS=2), the logic bench (LOGIC_JOBS=2) and the flow (FLOW_CORES=4), in the locked file's row order | at most 4 + 2 + 2 | two lanes' parts (13.4 GB) beside the flow (under 2 GB) and a blocks bench (2 x 1.1 GB) at most |
+| the three planted faults after the spec, one slot each (a third of `-j 3`, as signoff divided `-j 8` and `-j 10` in the recorded runs): the blocks bench at the three corners one after another (two block runs at a time), the trim bench, the logic bench | 2 + 1 + 2 | 2.2 + 0.5 + 0.3 GB |
 
-No slot holds more than two threads, so a bench that takes a lane's slot never adds any. The logic and
-the flow come after the blocks benches in the locked file's row order; with one slot beyond the lanes',
-held by the offset samples and then the trim bench for about 27 to 33 minutes, the flow starts in the
-slot of the second lane that ends, never beside all six parts.
-
-The lane's block runs are the bench blocks' own (celsi.blocks) at the same corner, on the same decks,
-header and netlist, and the training is the same: the bench blocks of the same signoff run takes them
-from the lane's folder (celsi/blockshare.py) where its key is the lane's: the sha256 of the corner and
-its supplies, of the header's and the netlist's lines other than comments, and of every file of the
-project outside what .gitignore leaves out. A planted fault's patched copy differs in a file (and in the
-netlist where it patches a cell), so its bench blocks makes its own runs, and a patched copy never takes
-an unpatched result. The record is the lane's, in the same run's folder, which signoff empties when a run
-starts; it names the sha256 of each file that it hands over. While the lane's runs are going the bench
-blocks waits (as long as the lane's process is there); where the lane failed, or no record holds, it
-makes its own runs, CELSI_BLOCK_WORKERS at a time (in the spec that is a fallback, not the schedule: its
-block runs then add threads beside the lanes, and the memory admission of celsi/blockruns.py holds
-them to one at a time while less than 9 GB are free). Checked on one run: `signoff sim
-signoff/celsi.toml lane blocks --corner ff_n40C_1v89 -j 2`, the lane's block runs two at a time (the
-bench blocks waited for them and took them) against `CELSI_BLOCK_WORKERS=1 signoff sim
-signoff/celsi.toml blocks --corner ff_n40C_1v89` (its own): the 94 figures other than block_runs_wall_s
-the same, params.json and training.json the same bytes. In that run the lane's part 0 was refused (its
-deck had lost its .end, which celsi.lane now keeps), so it gave no lane figures; the ff parts' CPU
-seconds below are its part 1's and those of part 0 run by hand in a copy of its folder with the .end
-restored, side by side. Then `signoff sim signoff/celsi.toml lane blocks --corner tt_025C_1v80 -j 2` on
-a copy of commit 3dfc9a4: the bench blocks took the lane's runs, its figures equal to a run of its own at
-tt; the lane 1024 bits compared, 0 errors, every row at tt met, its figures equal to the results' run
-above (eye 420.6 mV and 0.94 UI, sample offset 48.54 ps, 3.612 pJ/bit), 366 s of block runs and training
-two at a time, then its parts side by side for 1186 s.
-
-Each bench's cost, measured on this machine beside other work (load average 6 to 12 on the 8 cores;
-CPU seconds are user + system time of `/usr/bin/time -v`, memory the process tree's summed resident
-size), and its expected wall time in CI beside its time-out (signoff/celsi.toml `minutes`, signoff's
-default 30) and half that:
-
-| Bench (its runs in CI) | Threads | CPU s a run | Peak memory a run | Expected wall in CI | Time-out (half), min |
-|---|---|---|---|---|---|
-| lane (3): block runs and training | 2 | tt 672, ss 595, ff 982 | 2.3 GB | 4 to 9 min | |
-| lane (3): its two parts side by side | 2 | tt 2295, ff 3018 (1507 + 1511); in the recorded run of ef9818b tt 2194, ss 1946, ff 2399 | 3.34 and 3.37 GB | 17 to 25 min | |
-| lane (3), whole | 2 | | 6.7 GB | tt 25, ss 22 to 26, ff 29 to 34 min | 100 (50) |
-| offset (30 samples at tt) | 1 | 43 a sample | 0.33 GB | 0.6 to 0.7 min a sample | 30 (15) |
-| trim (1, ss) | 1 | 701 | 0.49 GB | 10 to 12 min | 30 (15) |
-| blocks in the spec (3) | 0 | about 1 (the lane's results copied) | | seconds | 20 (10) |
-| blocks in the fault dac_end_bars_short (3) | 5 | tt 672, ss 595, ff 982 | 5.7 GB | 3 to 5 min each | 20 (10) |
-| trim in the fault trim_code_pins_crossed (1) | 1 | 701 | 0.49 GB | 10 to 12 min | 30 (15) |
-| logic (1, and 1 in the fault logic_flag_dropped) | 2 | 1 000, assumed (not run) | | about 9 min | 30 (15) |
-| flow (1) | 2 | up to 1 800, assumed (not run): 15 minutes on two threads | up to 3.5 GB (the earlier logic's) | 15 min, assumed | 150 (75) |
-| rx_fe.toml: DRC, LVS and extraction | 1 | 16 | 0.4 GB | 0.3 min | signoff's |
-| rx_fe.toml: decide (3) | 1 | tt 165, ss 160 (ff not run) | 0.83 GB | 2.2 to 2.7 min each | 30 (15) |
-| rx_fe.toml: the layout fault | 1 | 8 | 0.1 GB | 0.1 min | |
-| make test (897 tests; 850 when measured) | 1 | 351 | 0.5 GB | 5 to 6 min | |
-
-The lanes at the three corners take about 8 800 CPU seconds with their parts as in the recorded run
-(tt's parts did the same work here, 7037 accepted time points and 34 185 Newton iterations in the
-heavier part, both equal to that run's, in 2295 s against its 2194) and about 10 000 with the parts as
-measured here (ss's taken from ff's by the recorded run's ratio); the rest of the spec with the front end
-and the tests takes about 5 700, the faults' round about 3 950: 18 400 to 19 600 CPU seconds in all
-against the 21 600 of 8 cores for 45 minutes (85 to 91 %). The ff parts' 3018 s here, on a busier
-machine, are 26 % more than the recorded run's 2399 s for 2 % more work (7576 accepted time points and
-39 483 Newton iterations in the heavier part against 7435 and 38 270; the training found strobe code 26
-here, 28 then).
-
-Estimate of the whole CI (not run; worked out from the table above with a small event model of
-signoff's slot order and the thread counts, which is not kept in the project), with the lanes' parts
-as in the recorded run and every other bench as measured here: the lanes' parts start 5 to 9 minutes in;
-the 30 offset samples end at about 21 minutes and the trim bench runs to about 33; the lane at ss ends at
-about 22: the blocks benches, then the logic bench to about 31; the lane at tt ends at about 25 and the
-flow starts in its slot; the lane at ff ends at about 29; the flow ends the spec at about 40; the faults'
-round takes about 12 minutes. The whole CI: about 52 minutes (54 with the lanes as measured here, 50
-with every figure measured here divided by 1.22, the ff parts' ratio), with `make setup` and `make
-layout` (seconds where the packages are installed). That is over the 45 minutes set for this machine's
-CI (the specification aims at 30), by the flow's place: the spec ends at the second lane's end plus the
-flow's time, and the faults' round (at least the trim bench's 10 to 12 minutes, one ngspice thread)
-follows it. Every minute of the flow is a minute of CI: with a flow of 8 minutes the estimate is about
-45. A fifth slot would start the flow about 2 minutes sooner, but in signoff's row order it first takes a
-second offset sample beside the six parts and the stream beside them, then the trim and logic benches
-beside the parts: 9 to 10 threads for about 20 minutes (the same model: about 2 minutes less in all);
-six slots, up to 12 threads, about 5 minutes less, with the trim bench past half its time-out; the
-lanes, the trim and the logic benches would then slow each other, which this schedule is made to rule
-out. The flow runs beside at most four parts, with about 9 GB of the machine free for it, so flow/pre_drt.tcl's wait for 4 GB does
-not hold it; two threads, since a third would fit in the expected order of events (the lane at ff, the
-trim and the logic beside it) but not in every one (a lane still going when the trim bench ends).
+Each bench's wall time in the run of `.ci/run` that the results name is in "How these figures were
+made", beside its time-out (signoff/celsi.toml `minutes`, signoff's default 30) and half that.
 
 ## The blocks
 
@@ -607,7 +528,7 @@ trained delay ran from 17 to 27; its error was 0 steps in 29 cases, 0.5 in 28 an
 | rtl/ | the logic, synthesisable SystemVerilog, one module a file (docs/logic.md: registers, training, crossing, latency) |
 | flow/ | the logic through the kit's stock OpenROAD flow for sky130hd: run.sh (the script), config.mk, celsi_logic.sdc (the constraints), fastroute.tcl (the global route's layers), post_cts.tcl and corner_report.tcl (the flow's hooks) |
 | benches/ | the lane deck (lane.spice), the trim and offset decks, the model's block runs (model/), block decks (blocks/), loads that several benches share (loads/), the cocotb bench around the model (cocotb/), the behavioural stand-ins (standins/) |
-| celsi/ | the bench commands (lane, blocks, logic_bench, flow), the block runs and the link model (blockruns, params, model; blockshare: the lane's block runs taken by the bench blocks of the same run), training and its sweep (train_sweep), the measurements (PRBS compare, eye, latency, energy, trim, DAC, margins), the flow's report reader (flow), ngspice runner with the commands' input checks (corner headers and signoff's environment against the locked corners), plots, the datasheet and the README's tables (datasheet) |
+| celsi/ | the bench commands (lane, blocks, logic_bench, flow), the block runs and the link model (blockruns, params, model), training and its sweep (train_sweep), the measurements (PRBS compare, eye, latency, energy, trim, DAC, margins), the flow's report reader (flow), ngspice runner with the commands' input checks (corner headers and signoff's environment against the locked corners), plots, the datasheet and the README's tables (datasheet) |
 | signoff/ | the sign-off configurations (celsi.toml for the lane, rx_fe.toml for the drawn front end), the locked limits (copies), and pending: what is not met or not built |
 | docs/ | the datasheet's template (datasheet.template.md; `make datasheet` writes datasheet.md from a whole run), the model, the logic, the strobe trim, runtime, design failures met on the way (failures/), attempts at rows not met (attempts/), plots (img/) |
 | tests/ | pytest cases of known answers for every measurement, and every command on bad input (test_commands); cases/ holds the project's test inputs, faults/ the planted test bugs |

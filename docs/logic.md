@@ -538,6 +538,54 @@ The window-table cases are written by tests/cases/gen_logic_cases.py (each file 
 
 ## Results
 
+### The present logic, in the run of .ci/run
+
+The bench `logic` in the run of `.ci/run` on a clean clone of commit e5c5550 (README, "How these figures
+were made"; `LOGIC_JOBS=2 python3 -m celsi.logic_bench` under signoff, the logic of rtl/ as at e8a0ca0:
+the point engine, the two shared units, the full-window test; Icarus 13 through cocotb 2.1, model cases
+on tests/cases/model_params_tt.json, seeds 1, loopback seed 1; 50 cases at wclk phases 1.625 and 3.625 ns):
+cases = 50, runs = 100, misses = 8, failures = 36, flagged_timeouts = 6, unknown_outputs = 0 (9 output
+ports checked), probe_wc_min = probe_wc_max = 5, probe_model_wc_min = probe_model_wc_max = 5,
+least_margin_phase_ns = 1.625, cpu_s = 1374 (4.0 to 45.9 s a run with the simulator), 11.7 minutes of
+wall time on two workers. Every run that measures a word latency reads 5 cycles (92 of the 100; the
+other eight have no trained bit to measure it on, or, in the two holes' runs at 1.625 ns, a bit whose
+words did not come through). Training takes 2,666 to 3,636 word clocks in the cases that are not
+missed (the most: logic_table_one_dead, 3,602 and 3,636; then logic_table_edge_hole_delay, 3,591 and
+3,578), and 3,961 and 3,969 in logic_table_no_run, whose delay phases reach their bound; every case stays
+under the specification's 4,000. The worst case not missed is over the 3,600 set for the bench's cases.
+
+The 46 cases other than these four pass every check at both phases, among them the classes that the
+previous sequencer missed (below), but for the holes, the no-run case and the drift: sparse errors at the delay and Vref edges (logic_table_edge_*,
+but the two holes), eyes that narrow (the lens cases), windows of two and three codes, the model with
+two bits offset by +70 and -60 mV (logic_offset_wide: delay 27, centre 27.5), a second training without
+reset (logic_table_retrain_flat, logic_table_retrain_edge_lens), skewed eyes with a common delay and
+without one, dead bits beside live ones. The misses, each with its failed checks, listed (they fail no
+CI; signoff/pending holds the row):
+
+- logic_table_edge_hole_both, phase 1.625 ns: delay 10 is 5.5 steps from the sweep's centre 15.5; bit 1:
+  Vref 31 is 10.0 steps from the sweep's centre 21.0; bit 5: Vref 30 is 8.5 steps from 38.5; bit 1: 10
+  PRBS checker errors after training, 8 bit errors of 952 against its PRBS7, mission words did not come
+  through.
+- logic_table_edge_hole_both, phase 3.625 ns: bit 1 flagged, none expected; delay 12 is 3.5 steps from
+  15.5; bit 1: Vref 32 is 11.0 steps from 21.0; bit 5: Vref 30 is 8.5 steps from 38.5; bit 1: mission
+  words did not come through.
+- logic_table_edge_hole_vref, both phases: the same checks as logic_table_edge_hole_both at each phase,
+  with the same codes.
+- logic_table_no_run, phase 1.625 ns: delay_loop and vref_loop timed out; delay 19 is 3.5 steps from
+  15.5; bits 3 and 4: Vref 43 and 42 are 2.0 and 3.0 steps from 45.0.
+- logic_table_no_run, phase 3.625 ns: delay_loop and vref_loop timed out; delay 19 is 3.5 steps from
+  15.5; bits 0, 1, 2 and 6: Vref 41, 47, 43 and 48 are 4.0, 2.0, 2.0 and 3.0 steps from 45.0.
+- logic_table_skew_drift, both phases: delay 11 is 4.5 steps from the sweep's centre 15.5.
+
+Their causes as the traces of the earlier runs showed them (docs/attempts/logic_bench.md, "What stands
+in the way"; this run was not traced): a hole (a failing Vref code inside a bit's window, with sparse
+edges) seen by the one-word scan only as often as its errors show in 16 bits, so that a bit's run holds
+the hole; sparse errors eight codes deep on either side of a narrow window, whose walks and map exceed
+the delay phases' bound; windows moving three codes a delay code, which the map's prediction, at most a
+code beyond an edge's last moves, reads as closed.
+
+### The previous sequencer, its first 18 cases
+
 One run of `LOGIC_JOBS=2 python3 -m celsi.logic_bench` (the bench `logic`'s command, two cases side by
 side) on the logic of commit c5868b5 (the shifter of rx_8to16, the crossing's second read port, the
 checkers' counting and their clock gates; logic on the model and on window tables: Icarus 13 through
@@ -547,7 +595,7 @@ shared with other runs): cases = 18, misses = 0, failures = 0, flagged_timeouts 
 (9 output ports checked), the bench now also checking that every out-of-range bit flagged reads
 ERR_i > 0 in PRBS mode after training.
 
-### Over two phases of wclk, with the cases for the sequencer's rewrite
+### The previous sequencer over two phases of wclk, with the cases for its rewrite
 
 One run of `LOGIC_JOBS=3 python3 -m celsi.logic_bench` at commit 745bb27 (the bench of this section;
 the logic in rtl/ is that of fbd4a2b, unchanged), Icarus 13 through cocotb 2.1, model cases on
@@ -711,7 +759,7 @@ Every run:
 | logic_table_win3 | 1.625 | 15 (15.5) | 6, 12, 22, 28, 38, 44, 54, 60 | 3128 | 5 | none | no, no | 4, 24, 3 | none |
 | logic_table_win3 | 3.625 | 15 (15.5) | 6, 12, 22, 28, 38, 44, 54, 60 | 3104 | 6 | none | no, no | 4, 24, 3 | none |
 
-### Before the phases
+### The previous sequencer before the phases
 
 One run of `python3 -m celsi.logic_bench` (the bench `logic`'s command) on the logic of commit
 fbd4a2b (logic on the model and on window tables: Icarus 13 through cocotb 2.1; model cases on

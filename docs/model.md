@@ -105,9 +105,9 @@ On every corner the logic trained on this model within the specification's rows 
 training figures: 4 cycles of word latency; 1596, 1279 and 1373 word clocks to train; 0 to 0.5 steps
 from the sweep's centre on delay and Vref). The block runs took 504, 471 and 767 s of wall time at
 tt, ss and ff with two at a time on a machine carrying other simulations; the bench now runs up to
-three at a time (CELSI_BLOCK_WORKERS sets it; the lane's own block runs go two at a time,
-CELSI_LANE_BLOCK_WORKERS, and the bench blocks of the same signoff run takes them: celsi/blockshare.py),
-one at a time while the machine has less than 9 GB free (celsi/blockruns.py says why), the eight strobe decks being the longest, each 11.5 ns of transient of
+three at a time where CELSI_BLOCK_WORKERS does not set it (CI sets two; the lane's own block runs go
+two at a time, CELSI_LANE_BLOCK_WORKERS), one at a time while the machine has less than 9 GB free
+(celsi/blockruns.py says why), the eight strobe decks being the longest, each 11.5 ns of transient of
 the strobe path with its sixteen loads.
 
 ## How it is called

@@ -34,10 +34,20 @@ The logic before the rebuild (fbd4a2b, the bench of 745bb27): 38 misses, 105 fai
    the sparse errors' draws: logic_table_edge_lens_both (both phases, delay 14 against 15.5),
    logic_table_retrain_edge_lens (14 then 15) and logic_table_edge_gap_both (1.625 ns, the Vref phase's
    bound) missed here and passed in 3.
+6. Full windows away from the start delay (a56dc9a): where M_c < 64 and the map reads 64 at some delay
+   codes, the first longest run of them tested at codes 0 and 63 at its middle and ends (512 bits each),
+   R taken there and M_c = 64; the walks' next codes prepared while a point is counted (494f05f,
+   OP_CONF_PREP); rx_8to16's stages as part-selects (the same function). The run of `.ci/run` on a
+   clean clone of e5c5550 (the bench under signoff, LOGIC_JOBS=2, the logic as at e8a0ca0): 8 misses,
+   36 failures, cpu_s 1374. logic_offset_wide trains to delay 27 (centre 27.5); the lens cases,
+   logic_table_retrain_edge_lens and logic_table_edge_gap_both pass at both phases. Missed:
+   logic_table_edge_hole_both and _vref, logic_table_no_run, logic_table_skew_drift, each at both phases
+   (docs/logic.md, "The present logic, in the run of .ci/run").
 
 What stands in the way (analysis of the traces of the runs above, the bench's emulation with the
 internal registers traced):
-- logic_offset_wide (the model with two bits offset by +70 and -60 mV): m(d) is not flat at the start
+- logic_offset_wide (the model with two bits offset by +70 and -60 mV; trained right since attempt 6,
+  whose full-window test takes R from the map's 64-wide run): m(d) is not flat at the start
   delay; the threshold M_c = 62 is the start window's width while the sweep's widest windows (64) lie at
   24..31, so R, the codes with m >= M_c, runs 17..31 and its middle 24 against the sweep's 27.5. Raising
   M_c where the map reads a wider window would need that width confirmed by long counts at that code
