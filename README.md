@@ -187,7 +187,7 @@ a time, as many as its parts, where CELSI_LANE_BLOCK_WORKERS does not set them: 
 training, then 1186 s of the parts, 2295 s of ngspice CPU, in a run of 3dfc9a4 with rx_fe extracted,
 beside other work). `.ci/run` is what CI
 runs on a clean clone: it installs what it uses (`make setup`), draws the layout (`make layout`), then
-`signoff run -j 4 signoff/celsi.toml` (every bench at every corner it names, the 30 mismatch samples of
+`signoff run -j 3 signoff/celsi.toml` (every bench at every corner it names, the 30 mismatch samples of
 the offset bench, the logic's stock OpenROAD flow, the three planted faults) and beside it, on one
 thread, `signoff run -j 1 signoff/rx_fe.toml` (DRC, LVS, extraction and the decide bench at three
 corners, and the layout fault) and then `make test`, both configurations whole, on the locked limits as
@@ -256,66 +256,53 @@ flow times the logic at two Liberty corners of sky130_fd_sc_hd, each the kit's n
 lane's corner (the kit has no view at 1.71 V and 125 C, nor at 1.89 V and -40 C): slow ss_100C_1v60,
 fast ff_n40C_1v95. The constraints: 8.0 ns on clk125, the 125 MHz word clock; 4.0 ns on clk250, the
 16:8 stage's; wclk, the receive word clock (des_div's clk_e / 4), its own 4.0 ns clock with its crossing
-bounded as rtl/rx_cdc_fifo.sv states it (7.5 ns from the ring's write to its read, 3.5 ns into the pointer's synchroniser, no hold check); a 5%
-on-chip-variation derate early and late; port budgets counted from each clock's mean arrival at the
-registers; the 16:8 stage's take of clk125's words a whole-cycle path. Two hooks of the stock flow:
+bounded as rtl/rx_cdc_fifo.sv states it (7.5 ns from the ring's write to its read, 3.5 ns into the
+pointer's synchroniser, no hold check); a 5% on-chip-variation derate early and late; port budgets
+counted from each clock's mean arrival at the registers; the 16:8 stage's take of clk125's words a
+whole-cycle path, its 128 registers checked by name in the SDC. Two hooks of the stock flow:
 flow/post_cts.tcl reads the constraints again with the tree built and runs the stock repair ('signoff
-help closing'); flow/corner_report.tcl writes the worst setup and hold slack and the power at each
-corner into the final reports, and the slow corner's power in mission mode: the training sequencer
-(u_train) and the eight PRBS checkers (g_bit[i].u_chk) idle, their registers' outputs at activity 0 and
-the enables of the clock gates that clock only them held low (set_power_activity), the rest at OpenSTA's
-default activity, so that the two figures differ by the idle blocks alone. Otherwise the flow runs on
-the sky130hd platform's settings but for the repair's margins (0.15 ns of hold, 0.05 of setup) and two
-departures, each argued in its file with the figures that need it: the adders left to ABC in place of
-the platform's ripple-carry map (flow/config.mk), and met1 and met2 derated by half for the global
-route (flow/fastroute.tcl). The settings are those of a logic of 10,000 to 20,000 cells; the present
-rtl/ (35,368 cells synthesised with its hierarchy kept) needed more for CI's time
-(docs/failures/flow-bench-past-ci-time.md), which is not kept: met1 derated by 0.6 for the global route
-itself, the detailed router held back until 4 GB were available, setup repair on a tenth of the failing
-endpoints, delay cells at clk250's root; nor is its placement density of 0.55 (flow/config.mk has the
-design runs' figures at 0.50). celsi/flow.py reads every
-figure from the flow's own files (the router's DRC report and its count, the final SDC as the flow wrote
-it, the corner report, the final metrics); a missing or unreadable report fails the bench.
+help closing'), after delay cells at clk250's root where the tree builder's balancing behind the three
+clock gates leaves clk125's registers later than clk250's by more than half a cell; flow/corner_report.tcl
+writes the worst setup and hold slack and the power at each corner into the final reports, and the slow
+corner's power in mission mode: the training sequencer (u_train) and the eight PRBS checkers
+(g_bit[i].u_chk) idle, their registers' outputs at activity 0 and the enables of the clock gates that
+clock only them held low (set_power_activity), the rest at OpenSTA's default activity, so that the two
+figures differ by the idle blocks alone. Otherwise the flow runs on the sky130hd platform's settings but
+for these, each argued in flow/config.mk or its file with the figures that need it: the adders left to
+ABC in place of the platform's ripple-carry map; met1 and met2 derated by half for the global route, the
+stock flow's own default, in place of the platform's 0.2 (flow/fastroute.tcl); the repair's margins (0.15
+ns of hold, 0.05 of setup); a core utilisation of 40 % (the platform sets none). The departures that the
+earlier logic of 35,000 cells needed (met1 derated by 0.6 for the global route itself, the detailed
+router held back until 4 GB were free, setup repair on a tenth of the failing endpoints, a placement
+density of 0.55) are gone. celsi/flow.py reads every figure from the flow's own files (the router's DRC
+report and its count, the final SDC as the flow wrote it, the corner report, the final metrics); a
+missing or unreadable report fails the bench.
 
-The logic was reworked for the word clock at the slow corner on the way (rtl/celsi_train.sv's
-"Timing"; docs/failures/logic-flow-word-clock-paths.md): the sequencer's wide reductions registered and
-read once they hold their inputs' values, the predicted edges' flags beside them and their kept edges
-copied a clock later for the states after the check points, the 16:8 stage taking each word a clock
-ahead on the coincident clk250 edge (the PRBS words chosen a word clock ahead, so the streams go out as
-before; mission words a word clock later, word latency 5 cycles), the slips selected on a register of
-their own, the crossing reading each entry a period later (2T to 3T after its write) so that the 8:16
-stage's word has 7.5 ns from the ring, the checkers' count a tree. The logic bench trains every case to
-the same delay and Vref codes as before ("CELSI logic", section Results). flow/run.sh gives the flow
-FLOW_CORES threads (every core where unset); `.ci/run` gives it two ("CI: the schedule and each bench's
-time"). The
-row slack_setup_slow is not met and stands in signoff/pending with its six recorded attempts
-(docs/attempts/flow_slack.md); setup at the slow corner misses on the training sequencer's one-clock
-decisions (edge_search's step, the windows' minimum) and on the slips' selects from clk125 into clk250.
-The results table above, docs/datasheet.md (the flow's area, cell count and power among its figures)
-and signoff/pending come from the run of `.ci/run` on a clean clone of ef9818b ("How these figures
-were made"), on the flow's settings then (met1 and met2 derated by half and met1 by 0.6 for the global
-route, repair on a tenth of the failing endpoints, delay cells at clk250's root, placement density
-0.55, no mission power): its bench flow (the logic's routed netlist, parasitics extracted by OpenRCX) had no
-detailed-route violation, setup slack -0.41 ns at the slow corner (the unmet row) and +1.24 ns at the
-fast, hold +0.13 and +0.07 ns, 49,738 cells in 374,000 um2 of a 770,000 um2 core, 109 mW at the slow
-corner (OpenSTA's default activity); the blocks bench (logic on the model) 2387, 2303 and 2261 word
-clocks of training and a word latency of 5 cycles, the logic bench (logic on the model and window
-tables) no miss.
+The logic that the flow takes (docs/logic.md, "Training" and "Size and timing"): the training sequencer
+rebuilt around one point engine and two shared units that step over the bits inside each point's wait,
+each search's next codes ready before its result so that the result only selects, every reduction one
+compare deep; rx_8to16 a shifter of four 2:1 stages on registered words; the checkers' counts in halves.
+The flow's own synthesis (flattened) gives 17,086 cells, 2,829 flip-flops and the three clock gates (its
+synth_stat report); synthesised with the hierarchy kept, 19,096 cells against 40,401 for the logic before
+the rebuild (docs/logic.md, "Size and timing").
 
-The present settings were tried in design runs (four threads, FLOW_CORES=4) on a copy of rtl/ whose
-training sequencer was a stub with the same ports and 32 registers behind a clock gate (a
-sky130_fd_sc_hd__dlclkp_1), never committed: 11,262 cells synthesised, 16,375 after routing (3,402 of
-them tap cells, 2,220 the repair's buffers). The flow took 60 minutes: synthesis 1, floorplan 0.5,
-placement 2.7, clock tree 9.8 (its repair 9, on 358 failing endpoints), global route 10.9 (the router's
-pin access 3.4, the repair 5.4 on 418 endpoints), detailed route 32.5 (the first route 19.5 minutes, then
-the stock antenna repair's two more routes for 23 and 1 violations), fill, final report and GDS 1.8; no
-route violation, setup slack -0.34 ns at the slow corner (the 8:16 stage's slip selects from clk125 into
-clk250 and its word register from clk250 into clk125, 4 ns paths; the checkers' error counts) and
-+1.26 ns at the fast, hold +0.19 and +0.07 ns, 80.3 mW at the slow corner with OpenSTA's default
-activity and 65.0 mW in mission mode. That run repaired hold to 0.05 ns; with the margin of 0.15 the
-flow keeps, hold was +0.44 and +0.14 ns, setup -0.37 and +1.27 ns, 16,445 cells, 80.6 and 65.3 mW (71
-minutes on a busier machine, the clock tree's stage 12.3). The present rtl/ has not been run on these
-settings.
+The bench flow in the run of `.ci/run` that the results name ("How these figures were made", four
+threads, FLOW_CORES=4): no detailed-route violation; worst setup slack +0.178 ns at the slow corner and
++1.168 ns at the fast, worst hold slack +0.366 and +0.130 ns, after detailed routing and OpenRCX
+extraction (the rows slack_setup_slow, slack_hold_slow, slack_setup_fast, slack_hold_fast, all met);
+24,402 cell instances (tap cells, the repair's buffers and the antenna diodes among them) of 194,585 um2
+in a 399,713 um2 core; 19.41 mW at the slow corner with OpenSTA's default activity and 18.40 mW in mission
+mode. On the way: clk125's registers 3.437 ns and clk250's 2.085 ns after their ports at the slow corner
+after the tree, one delay cell at clk250's root (3.038 ns after it); the worst setup slack +0.051 ns
+after the clock tree's repair and +0.030 ns after the global route's (two endpoints inside the 0.05 ns
+margin, a checker's error count); the detailed router's first route 1,135 s, then the stock antenna
+repair's 36 diodes for 28 violations and its second route. The flow's steps (each step's own log): 1.7
+minutes of synthesis, 0.7 of floorplan, 5.4 of placement, 1.8 of clock tree, 8.6 of global route with
+its repair, 27.4 of detailed route, 1.5 of fill, final report and GDS: 47.2 minutes and 140 CPU minutes,
+1.7 GB at most (the detailed router). The setup slack at the slow corner stays under the +1.0 ns that
+the rebuild aimed at, and the flow's time over the 20 minutes it aimed at: the detailed router's 99 CPU
+minutes on 24,000 instances, on four threads. The attempts at the slow corner's setup slack before the
+rebuild are in docs/attempts/flow_slack.md.
 
 ## The drawn receiver front end
 

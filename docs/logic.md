@@ -540,27 +540,28 @@ The window-table cases are written by tests/cases/gen_logic_cases.py (each file 
 
 ### The present logic, in the run of .ci/run
 
-The bench `logic` in the run of `.ci/run` on a clean clone of commit e5c5550 (README, "How these figures
+The bench `logic` in the run of `.ci/run` on a clean clone of commit e7f1b3e (README, "How these figures
 were made"; `LOGIC_JOBS=2 python3 -m celsi.logic_bench` under signoff, the logic of rtl/ as at e8a0ca0:
 the point engine, the two shared units, the full-window test; Icarus 13 through cocotb 2.1, model cases
-on tests/cases/model_params_tt.json, seeds 1, loopback seed 1; 50 cases at wclk phases 1.625 and 3.625 ns):
-cases = 50, runs = 100, misses = 8, failures = 36, flagged_timeouts = 6, unknown_outputs = 0 (9 output
-ports checked), probe_wc_min = probe_wc_max = 5, probe_model_wc_min = probe_model_wc_max = 5,
-least_margin_phase_ns = 1.625, cpu_s = 1374 (4.0 to 45.9 s a run with the simulator), 11.7 minutes of
-wall time on two workers. Every run that measures a word latency reads 5 cycles (92 of the 100; the
-other eight have no trained bit to measure it on, or, in the two holes' runs at 1.625 ns, a bit whose
-words did not come through). Training takes 2,666 to 3,636 word clocks in the cases that are not
-missed (the most: logic_table_one_dead, 3,602 and 3,636; then logic_table_edge_hole_delay, 3,591 and
-3,578), and 3,961 and 3,969 in logic_table_no_run, whose delay phases reach their bound; every case stays
-under the specification's 4,000. The worst case not missed is over the 3,600 set for the bench's cases.
+on tests/cases/model_params_tt.json, seeds 1, loopback seed 1; 50 cases at wclk phases 1.625 and 3.625
+ns): cases = 50, runs = 100, misses = 8, failures = 36, flagged_timeouts = 6, unknown_outputs = 0 (9
+output ports checked), probe_wc_min = probe_wc_max = 5, probe_model_wc_min = probe_model_wc_max = 5,
+least_margin_phase_ns = 1.625, cpu_s = 1479 (4.2 to 43.2 s a run with the simulator), 12.5 minutes of
+wall time on two workers. Every run that measures a word latency reads 5 cycles (92 of the 100; the other
+eight have no trained bit to measure it on, or, in the two holes' runs at 1.625 ns, a bit whose words did
+not come through). Training takes 866 word clocks (logic_table_skew_split, no common eye) to 3,636 in the
+cases that are not missed (the most: logic_table_one_dead, 3,602 and 3,636; then
+logic_table_edge_hole_delay, 3,591 and 3,578), and 3,961 and 3,969 in logic_table_no_run, whose delay
+phases reach their bound; every case stays under the specification's 4,000. The worst case not missed,
+3,636, leaves 9 % of that bound, short of the 10 % (3,600) that the sequencer was designed to leave.
 
 The 46 cases other than these four pass every check at both phases, among them the classes that the
-previous sequencer missed (below), but for the holes, the no-run case and the drift: sparse errors at the delay and Vref edges (logic_table_edge_*,
-but the two holes), eyes that narrow (the lens cases), windows of two and three codes, the model with
-two bits offset by +70 and -60 mV (logic_offset_wide: delay 27, centre 27.5), a second training without
-reset (logic_table_retrain_flat, logic_table_retrain_edge_lens), skewed eyes with a common delay and
-without one, dead bits beside live ones. The misses, each with its failed checks, listed (they fail no
-CI; signoff/pending holds the row):
+previous sequencer missed (below), but for the holes, the no-run case and the drift: sparse errors at the
+delay and Vref edges (logic_table_edge_*, but the two holes), eyes that narrow (the lens cases), windows
+of two and three codes, the model with two bits offset by +70 and -60 mV (logic_offset_wide: delay 27,
+centre 27.5), a second training without reset (logic_table_retrain_flat, logic_table_retrain_edge_lens),
+skewed eyes with a common delay and without one, dead bits beside live ones. The misses, each with its
+failed checks, listed (they fail no CI; signoff/pending holds the row):
 
 - logic_table_edge_hole_both, phase 1.625 ns: delay 10 is 5.5 steps from the sweep's centre 15.5; bit 1:
   Vref 31 is 10.0 steps from the sweep's centre 21.0; bit 5: Vref 30 is 8.5 steps from 38.5; bit 1: 10
