@@ -122,17 +122,16 @@ made, and what the figures are, follows the tables.
 
 ### How these figures were made
 
-Every figure above comes from one run of `.ci/run` on a clean clone of commit ef9818b (`git clone` of
-the project into a new folder, ../shared beside it) with an empty HOME and CI=true, on this machine's 8 cores: 91 minutes
-in all (5466 s: the tests (756, 201 s), the layout, then `signoff run -j 10 signoff/celsi.toml` with
-the spec check 4603 s and the three planted faults 655 s more, all three caught, and beside it `signoff
-run -j 6 signoff/rx_fe.toml`, SIGNOFF PASS, its decide bench 273 s and its layout fault caught). Its
-bench flow started four minutes into the lane's run and took 73 minutes: synthesis to the clock tree 22.5
-(beside the lanes' runs), the global route 13.6, the detailed route 33 (the first route 19.7 minutes from
-14,300 violations, then the stock antenna repair's two more routes, 104 and 5 diodes), fill, final report
-and GDS 3. The commit after it, 7c02562, adds flow/pre_drt.tcl (and its line in flow/config.mk),
-which holds the detailed router back until the machine has 4 GB available; it and the commits after it
-(text, tables, PNGs) were not run through `.ci/run`. The transistor figures are
+Every figure above comes from one run of `.ci/run` on a clean clone of commit e6e0fef (`git clone` of
+the project into a new folder, ../shared beside it) with an empty HOME and nothing else in the
+environment but PATH, PDK_ROOT, FLOW_HOME and PYTHON_EXE, on this machine's 8 cores with nothing beside
+it: @TOTAL@ minutes in all (`make setup` and `make layout` in under a minute, then `signoff run -j 3
+signoff/celsi.toml`, the spec @SPEC@ minutes and the three planted faults @FAULTS@ more, @CAUGHT@, and
+beside it on one thread `signoff run -j 1 signoff/rx_fe.toml`, SIGNOFF PASS, @RXFE@ minutes, then `make
+test`, @TESTS@). Each bench's wall time in that run is in "CI: the schedule and each bench's time". The
+commits after it change the README's text and tables, docs/ and its PNGs, and tests/ (no product
+file: rtl/, flow/, cells/, benches/, celsi/ and signoff/ are as run).
+The transistor figures are
 of schematics of kit transistors and kit passives with junction areas, the estimated wire loads of the
 routes between blocks, and rx_fe extracted. Model figures are the link model's, on parameters fitted at
 that corner (to block runs with rx_fe extracted); a rate from the model is an estimate under the noise
@@ -157,6 +156,10 @@ The link model's bathtub and margin scan (docs/img/bathtub.png, docs/img/margin_
 by `make margins` from a blocks run at tt_025C_1v80. Nine transistor-lane points (data bit 0, rx_fe
 extracted) stand beside the scan. docs/model.md, section "Margins at the trained codes: the bathtub and
 the margin scan", names the runs and the noise and jitter assumed; the bathtub's rate is a model estimate.
+Both are of a blocks run at commit e997ad0, before the rebuilt training sequencer (its title names it),
+not of the run that the tables name: `make margin-points` and `make margins` were not run on that run's
+blocks folder (the nine lane points take about half an hour on three threads), so these two PNGs stay as
+they were.
 
 Benchmark: the lane table gives the ngspice CPU seconds per simulated data bit of each corner's lane run
 (both parts' CPU over the eight data bits' simulated bits; each part one ngspice thread), and the parts'
@@ -225,8 +228,19 @@ results: each makes its own runs from the sources.
 | once a lane has ended, in the three slots: at most two lanes, and the offset samples and the trim bench (one thread each), the blocks benches (their own block runs, CELSI_BLOCK_WORKERS=2), the logic bench (LOGIC_JOBS=2) and the flow (FLOW_CORES=4), in the locked file's row order | at most 4 + 2 + 2 | two lanes' parts (13.4 GB) beside the flow (under 2 GB) and a blocks bench (2 x 1.1 GB) at most |
 | the three planted faults after the spec, one slot each (a third of `-j 3`, as signoff divided `-j 8` and `-j 10` in the recorded runs): the blocks bench at the three corners one after another (two block runs at a time), the trim bench, the logic bench | 2 + 1 + 2 | 2.2 + 0.5 + 0.3 GB |
 
-Each bench's wall time in the run of `.ci/run` that the results name is in "How these figures were
-made", beside its time-out (signoff/celsi.toml `minutes`, signoff's default 30) and half that.
+Each bench's wall time in the run of `.ci/run` that the results name (commit e6e0fef, "How these figures
+were made"), from its run folder's first and last files, minutes from the start of `signoff run -j 3
+signoff/celsi.toml`, beside its time-out (signoff/celsi.toml `minutes`, signoff's default 30) and half
+that:
+
+@BENCHTABLE@
+
+The whole CI took @TOTAL@ minutes, over the 45 minutes set for this machine's CI (the specification aims at
+30): the spec ends with the flow, which starts once the lanes, the 30 offset samples and the trim and
+blocks benches have taken the slots before it in the locked file's row order, and the faults' round
+follows it. A fourth slot would start the offset samples beside the lanes, but then the flow could
+start beside two lanes and the logic bench, and would have two threads: on two threads its 140 CPU
+minutes run past half its time-out (docs/failures/ci-flow-on-two-threads.md).
 
 ## The blocks
 
@@ -442,7 +456,8 @@ blocks --corner tt_025C_1v80` writes it); when it is absent the target draws the
 bench first. PARAMS=FILE takes another (tests/cases/model_params_tt.json is the logic bench's); CASES,
 FIRST_SEED, OFFSET_SIGMA_MV and SKEW_SIGMA_PS set the rest.
 
-The run recorded here, logic on the model at tt_025C_1v80: `make train-sweep
+The sweep has not been run on the rebuilt training sequencer (rtl/ since fc0ab7b); the runs recorded
+here are of the earlier sequencer. The run recorded here, logic on the model at tt_025C_1v80: `make train-sweep
 PARAMS=build/train_sweep_params/params_tt.json` (200 cases, seeds 1 to 200, JOBS=3) in a clean worktree
 of commit 6aefba3 (the logic with its timing work for the flow; commit 7d05f25 after it changes only how
 the 8:16 stage reads the crossing's entry, and trains the logic bench's cases to the same codes in the
