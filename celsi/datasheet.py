@@ -413,6 +413,7 @@ class SheetRun(NamedTuple):
     flow: dict         # {figure: value} of FLOW_FIGURES
     logic: dict        # {figure: value} of LOGIC_FIGURES
     logs: dict         # {"flow": its log's path, "logic": its log's path}
+    flow_min: float    # the stock flow's steps' time, minutes (flow_minutes)
     dac_ua: dict       # {corner: [the DAC's supply current at codes 0 .. 63]} (uA), the blocks bench's DAC run
     commits: dict      # {"lane": the commit of folder, "drawn": that of drawn} (run_commit)
 
@@ -438,6 +439,30 @@ def one_log(folder, bench):
         raise IncompleteRun(f"the {bench} bench's log: {len(logs)} command logs under {Path(folder, 'spec', bench)}, "
                             "one expected")
     return logs[0]
+
+
+# The stock flow's steps each end their log (orfs/logs/PLATFORM/DESIGN/VARIANT/N_*.log beside the flow
+# bench's command log) with GNU time's line, its elapsed time as [hours:]minutes:seconds.
+ELAPSED = re.compile(r"^Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec\.", re.M)
+
+
+def flow_minutes(flow_log):
+    """The stock flow's own time in minutes: the sum of the elapsed times that its steps' logs state (every
+    orfs/logs/**/N_*.log beside the flow bench's command log, N a digit; a step still running, *.tmp.log,
+    is not a step's log). IncompleteRun where there is no step log, or a step log without the line."""
+    base = Path(flow_log).parent / "orfs" / "logs"
+    steps = sorted(path for path in base.rglob("*.log")
+                   if re.fullmatch(r"\d_[A-Za-z0-9_]+\.log", path.name) and not path.name.endswith(".tmp.log"))
+    if not steps:
+        raise IncompleteRun(f"the flow bench's step logs: none under {base}")
+    total = 0.0
+    for step in steps:
+        found = ELAPSED.findall(_text(step, "the flow's step log"))
+        if not found:
+            raise IncompleteRun(f"the flow's step log {step}: no line 'Elapsed time: ...[h:]min:sec.'")
+        hours, minutes, seconds = found[-1]
+        total += 3600 * int(hours or 0) + 60 * int(minutes) + float(seconds)
+    return total / 60
 
 
 def read_sheet_run(folder, drawn):
@@ -472,9 +497,11 @@ def read_sheet_run(folder, drawn):
     logs = {bench: one_log(folder, bench) for bench in ("flow", "logic")}
     flow = log_figures(logs["flow"], "flow", [figure for figure, _ in FLOW_FIGURES])
     logic = log_figures(logs["logic"], "logic", LOGIC_FIGURES)
+    flow_min = flow_minutes(logs["flow"])
     dac_ua = {corner: dac_supply_ua(folder, corner) for corner in CORNERS}
     commits = {"lane": run_commit(folder), "drawn": run_commit(drawn)}
-    return SheetRun(folder, drawn, reports, values, status, entries, lane, blocks, flow, logic, logs, dac_ua, commits)
+    return SheetRun(folder, drawn, reports, values, status, entries, lane, blocks, flow, logic, logs, flow_min, dac_ua,
+                    commits)
 
 
 def corner_short(corner):
@@ -719,6 +746,8 @@ def flow_part(run):
              "flow, one run; the flow sets its own slow and fast Liberty corners):", "",
              "| The logic in the flow | figure |", "|---|---|"]
     lines += [f"| {words} | {shown(run.flow[figure])} |" for figure, words in FLOW_FIGURES]
+    lines += [f"| the flow's time: its steps' elapsed times, as each step's log states them, added up (minutes) "
+              f"| {run.flow_min:.1f} |"]
     lines += ["", "The rows: " + "; ".join(row_said(run, row["name"]) for row in locked_rows(LANE_LIMITS)
                                             if row["figure"].startswith("flow.")) + "."]
     return "\n".join(lines)

@@ -219,6 +219,8 @@ def test_the_flows_figures_and_rows(sheet):
     assert cells(flow, "| standard-cell area (um2) |")[1] == "41236"
     assert cells(flow, "| core area (um2) |")[1] == "90000"
     assert cells(flow, "| cell instances |")[1] == "5120"
+    # two step logs: 1:35.15 and 1:02:03.00, 95.15 s + 3723 s = 63.64 minutes (the .tmp.log not counted)
+    assert cells(flow, "| the flow's time: its steps' elapsed times")[1] == "63.6"
     assert "row slack_setup_fast (>= 0 ns): tt 1.93 ns, met" in flow
 
 
@@ -345,6 +347,11 @@ SHEET_BROKEN = {
     "a garbled flow figure": (lambda r: _put(r / "celsi" / "spec" / "flow" / "tt_025C_1v80" / "command.log",
                                              "setup_slack_slow_ns = 0.412", "setup_slack_slow_ns = 0.4x2"),
                               ["setup_slack_slow_ns", "'0.4x2' is not a number"]),
+    "a flow step log without its elapsed time": (lambda r: _put(
+        r / "celsi" / "spec" / "flow" / "tt_025C_1v80" / "orfs" / "logs" / "sky130hd" / "celsi_logic" / "base"
+        / "5_2_route.log", "Elapsed time: 1:02:03.00", "Elapsed: 1:02:03.00"), ["5_2_route.log", "no line"]),
+    "no flow step logs": (lambda r: shutil.rmtree(r / "celsi" / "spec" / "flow" / "tt_025C_1v80" / "orfs"),
+                          ["step logs: none"]),
     "no logic log": (lambda r: (r / "celsi" / "spec" / "logic" / "tt_025C_1v80" / "command.log").unlink(),
                      ["logic", "0 command logs"]),
     "a lane figure missing at a corner": (lambda r: _drop_lines(
