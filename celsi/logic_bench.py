@@ -213,6 +213,12 @@ def case_failures(case, result, phase_ns=None):
     all_out = len(case["out_of_range_bits"]) == training.BITS
     if not result["finished"]:
         failures.append("training did not end")
+    off_edges = result.get("tx_take_off_edges_ns")
+    if not isinstance(off_edges, list):
+        failures.append("the 16:8 stage's loads were not watched (no tx_take_off_edges_ns)")
+    elif off_edges:
+        failures.append(f"the 16:8 stage took clk125's words on {len(off_edges)} clk250 edges between clk125's "
+                        f"(the first at {off_edges[0]} ns): the SDC's multicycle paths into it do not hold")
     if result["word_clocks"] > TRAINING_LIMIT_WC:
         failures.append(f"training took {result['word_clocks']} word clocks (> {TRAINING_LIMIT_WC})")
     if phase_ns is not None:

@@ -373,6 +373,7 @@ def _result(run, sweeps):
         "best_run": run["best_run"],
         "finished": run["finished"],
         "wclk_phase_ns": run["wclk_phase_ns"],
+        "tx_take_off_edges_ns": run.get("tx_take_off_edges_ns"),
         "first": run["first"],
         "trace": {"delay_code": [row[0] for row in trace],
                   "vref_codes": [row[1:1 + BITS] for row in trace],
@@ -405,7 +406,9 @@ def train(params_path, folder, offsets_v=None, skews_s=None, seed=1, prbs_words=
     trained bit's mission words did not come through), delay_centre, vref_centres[8], training_delay_error_steps,
     training_vref_error_steps, trace {delay_code[], vref_codes[][8], error_counts[][8]}, and
     left_out (bits the sweep leaves out), prbs (after training), latency_by_bit, finished,
-    wclk_phase_ns (as the emulation set it), first (retrain: the first training's codes and flags, the
+    wclk_phase_ns (as the emulation set it), tx_take_off_edges_ns (the times of the clk250 edges between
+    clk125's at which the 16:8 stage took a word: lane_emul.tx_take_off_edge; None where the cocotb test
+    did not watch it), first (retrain: the first training's codes and flags, the
     keys of the cocotb test's train_once; else None). wclk_phase_ns is required (the module docstring);
     MODEL_PHASE leaves wclk where the model's delays and des_div's release put it (the lane's benches).
     build_dir: as run_cocotb's.

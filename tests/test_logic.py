@@ -259,7 +259,7 @@ def _result(delay=15, vref=None, flags=None, centre=15.0, no_common=False, run_l
             "best_run": {"start": 4, "length": run_length, "min_window": 48},
             "prbs": {"checker_errors": [0] * 8 if errors is None else errors,
                      "reference": [{"errors": 0, "checked": 900}] * 8},
-            "latency_by_bit": [4] * 8}
+            "latency_by_bit": [4] * 8, "tx_take_off_edges_ns": []}
 
 
 def test_case_checks_known_answers():
@@ -273,6 +273,35 @@ def test_case_checks_known_answers():
     dead5 = [0] * 5 + [1024] + [0] * 2                                       # bit 5 dead: 16 a word
     assert logic_bench.case_failures(oor, _result(flags=flags, errors=dead5)) == []
     assert len(logic_bench.case_failures(oor, _result(errors=dead5))) == 1   # its flag missing
+
+
+def test_case_checks_the_16to8_stages_take_edges():
+    case = {"name": "t", "out_of_range_bits": []}
+    r = _result()
+    r["tx_take_off_edges_ns"] = [1252.0, 1260.0]
+    found = logic_bench.case_failures(case, r)
+    assert len(found) == 1 and "on 2 clk250 edges" in found[0] and "1252.0 ns" in found[0]
+    del r["tx_take_off_edges_ns"]                                            # not watched: a failure, not a pass
+    assert len(logic_bench.case_failures(case, r)) == 1
+    r["tx_take_off_edges_ns"] = "none"
+    assert len(logic_bench.case_failures(case, r)) == 1
+
+
+def test_the_16to8_stages_take_is_judged_on_the_middle_edges_only():
+    import lane_emul
+    low, high, word = 0x11, 0x22, (0x33, 0x44)
+    # a middle edge (4 ns after clk125's) moves high into low and holds high: no finding
+    assert not lane_emul.tx_take_off_edge(1252.0, (low, high), (high, high))
+    # the same edge taking a new word, or swapping the halves (low and high in the other order), is one
+    assert lane_emul.tx_take_off_edge(1252.0, (low, high), word)
+    assert lane_emul.tx_take_off_edge(1252.0, (low, high), (high, low))
+    assert lane_emul.tx_take_off_edge(1252.0, (high, low), (high, high))
+    # on clk125's own edges (every 8 ns from 0) the stage takes the next word
+    assert not lane_emul.tx_take_off_edge(1256.0, (low, high), word)
+    assert not lane_emul.tx_take_off_edge(0.0, (low, high), word)
+    # a clk125 period of 4 ns would make every clk250 edge coincident: the period is the bench's, 8 ns
+    assert lane_emul.tx_take_off_edge(1252.0, (low, high), word, clk125_period_ns=8.0)
+    assert not lane_emul.tx_take_off_edge(1252.0, (low, high), word, clk125_period_ns=4.0)
 
 
 def test_case_checks_a_flagged_bit_counts_errors():

@@ -62,6 +62,21 @@ class EmulationError(RuntimeError):
     not eight decisions), or its configuration is missing or garbled."""
 
 
+CLK125_PERIOD_NS = 8.0        # the bench's word clock; it and clk250 rise together at 0 (start_clocks)
+
+
+def tx_take_off_edge(t_ns, before, after, clk125_period_ns=CLK125_PERIOD_NS):
+    """The 16:8 stage's whole-cycle paths (flow/celsi_logic.sdc, tx_take: a multicycle of 2 from clk125 into
+    its low and high registers) hold only if those registers take nothing from clk125's registers on a
+    clk250 edge between two clk125 edges: there low takes high and high holds (rtl/tx_16to8.sv). True where
+    the clk250 edge at t_ns (ns) lies between clk125's rising edges and the registers' values (low, high)
+    went from `before` to anything but (before's high, before's high)."""
+    cycles = t_ns / clk125_period_ns
+    if abs(cycles - round(cycles)) < 1e-6:
+        return False
+    return tuple(after) != (before[1], before[1])
+
+
 def check_phase_ns(value, model_ok=False):
     """wclk's phase after a clk250 rising edge, ns: a finite number 0 <= phase < 4, or, where model_ok
     (lane_emul), MODEL_PHASE; a missing (None) or garbled one is refused (EmulationError)."""

@@ -37,6 +37,7 @@ import random
 import numpy as np
 import cocotb
 from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
 from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
 
 from celsi import prbs
@@ -194,6 +195,26 @@ def mission_latency(tx_words, rx_values, bit, max_lag=16):
     return None
 
 
+async def watch_tx_take(dut, found):
+    """Append to `found` the time (ns) of every clk250 edge between clk125's at which the 16:8 stage's low and
+    high registers took anything but high into low (lane_emul.tx_take_off_edge), from reset's release on:
+    the assertion behind the SDC's multicycle paths into the stage. Runs until the test ends."""
+    low_h, high_h = dut.u_tx.low, dut.u_tx.high
+    before = None
+    while True:
+        await RisingEdge(dut.clk250)
+        await ReadOnly()
+        try:
+            now = (int(low_h.value), int(high_h.value))
+        except ValueError:                  # unknown before the first reset
+            before = None
+            continue
+        if before is not None and not int(dut.rst.value) and \
+                lane_emul.tx_take_off_edge(get_sim_time(unit="ns"), before, now):
+            found.append(get_sim_time(unit="ns"))
+        before = now
+
+
 async def train_once(dut, bus, limit):
     """Start a training over the bus (mode 2) and wait for its end: (registers read back, trace)."""
     trace = []
@@ -244,6 +265,8 @@ async def train_once(dut, bus, limit):
 async def lane_train(dut):
     cfg = load_config()
     bus, emu = await bring_up(dut, cfg)
+    tx_take_off = []
+    cocotb.start_soon(watch_tx_take(dut, tx_take_off))
     status = await bus.read(REG_STATUS)
     if not status & (1 << 6):
         raise AssertionError(f"the receive crossing is not running after reset (status {status:#x})")
@@ -301,6 +324,7 @@ async def lane_train(dut):
     # starts cycle j + 1 of the drive; tx_words[k] is presented during cycle k + 1
     rx_values = await record_rx(dut, n_words + 16)
     result["mission"] = {"latency_cycles": [mission_latency(tx_words, rx_values, b) for b in range(8)]}
+    result["tx_take_off_edges_ns"] = tx_take_off
     with open(cfg["result_path"], "w") as f:
         json.dump(result, f)
 

@@ -463,6 +463,11 @@ Every (case, phase) run, each failed check printed on its own line with the case
 - training ended within 4,000 word clocks, with no time-out of the delay loop, the Vref scan or the
   alignment;
 - wclk's phase is the run's (as the emulation set it, to 0.001 ns);
+- the assertion behind the SDC's one multicycle path (flow/celsi_logic.sdc, tx_take: clk125's registers
+  into the 16:8 stage's low and high registers, captured a clk125 period after their launch): from
+  reset's release to the test's end, on every clk250 edge between two clk125 edges the stage's registers
+  move high into low and hold high, and take nothing from clk125's registers (lane_emul.tx_take_off_edge;
+  each such edge is reported with its time, and a run whose stage was not watched fails);
 - the bits flagged are exactly the case's out-of-range bits (those that pass nowhere), or its
   expect_flagged_bits where it says expect_no_common;
 - no common eye is raised exactly where the case says expect_no_common (not checked where every bit is
