@@ -4,8 +4,8 @@ counts that .ci/run gives signoff, read from the script as text, against this ma
 Each bench's threads follow from the project's own files: a lane holds the larger of its block runs at a
 time and its parts (celsi.lane); a deck bench (offset, trim) one ngspice thread; the logic LOGIC_JOBS; the
 flow FLOW_CORES; the bench blocks CELSI_BLOCK_WORKERS (it makes its own block runs: benches share no
-results). signoff starts the benches in the order of the locked limits file's rows and
-gives each planted fault a third of -j (rounded down), as its recorded runs with -j 8 and -j 10 showed.
+results). signoff starts the benches in the order of the locked limits file's rows, and runs the planted
+faults after the spec, as many runs at once as -j.
 The cases check that no mix of benches that can run at once asks for more than the cores, in the spec,
 beside it and in the faults' round, and that the Makefile's make signoff uses the same counts. Nothing is
 run."""
@@ -117,13 +117,14 @@ def test_the_stream_beside_fits_while_the_lanes_hold_every_slot():
 
 
 def test_the_faults_round_fits():
+    """The planted faults' runs after the spec, any celsi_slots of them at once (a fault's corners among
+    them: the run of .ci/run on e7f1b3e ran two corners of one fault side by side with a third fault)."""
     variables, celsi_slots, rx_fe_slots = ci_settings()
     threads = threads_of(variables)
-    per_fault = max(1, celsi_slots // 3)
     runs = fault_runs()
     assert {bench for bench, corners in runs.values()} == {"blocks", "trim", "logic"}
-    total = sum(min(per_fault, corners) * threads[bench] for bench, corners in runs.values())
-    assert total <= CORES, runs
+    pool = [threads[bench] for bench, corners in runs.values() for _ in range(corners)]
+    assert sum(sorted(pool, reverse=True)[:celsi_slots]) <= CORES, runs
 
 
 def test_make_signoff_uses_cis_counts():

@@ -226,7 +226,7 @@ results: each makes its own runs from the sources.
 | signoff/celsi.toml, `-j 3`: the lanes at the three corners first, one slot each, holding every slot until one ends (block runs two at a time, CELSI_LANE_BLOCK_WORKERS=2; training one thread; then the two ngspice parts side by side) | 3 x 2 | 3 x 2.3 GB during the block runs, 3 x 6.7 GB during the parts |
 | beside it, one thread: `signoff run -j 1 signoff/rx_fe.toml`, then `make test` (both end while the lanes still hold every slot) | 1 | 0.8 GB |
 | once a lane has ended, in the three slots: at most two lanes, and the offset samples and the trim bench (one thread each), the blocks benches (their own block runs, CELSI_BLOCK_WORKERS=2), the logic bench (LOGIC_JOBS=2) and the flow (FLOW_CORES=4), in the locked file's row order | at most 4 + 2 + 2 | two lanes' parts (13.4 GB) beside the flow (under 2 GB) and a blocks bench (2 x 1.1 GB) at most |
-| the three planted faults after the spec, one slot each (a third of `-j 3`, as signoff divided `-j 8` and `-j 10` in the recorded runs): the blocks bench at the three corners one after another (two block runs at a time), the trim bench, the logic bench | 2 + 1 + 2 | 2.2 + 0.5 + 0.3 GB |
+| the three planted faults after the spec, three runs at once in the three slots (a fault's corners among them): the blocks bench at its three corners (two block runs at a time), the trim bench, the logic bench | at most 2 + 2 + 2 | at most 3 x 2.2 GB |
 
 Each bench's wall time in the run of `.ci/run` that the results name (commit e6e0fef, "How these figures
 were made"), from its run folder's first and last files, minutes from the start of `signoff run -j 3
