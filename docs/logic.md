@@ -545,14 +545,15 @@ The window-table cases are written by tests/cases/gen_logic_cases.py (each file 
 
 ### The present logic, in the run of .ci/run
 
-The bench `logic` in the run of `.ci/run` on a clean clone of commit e7f1b3e (README, "How these figures
+The bench `logic` in the run of `.ci/run` on a clean clone of commit f948ec7 (README, "How these figures
 were made"; `LOGIC_JOBS=2 python3 -m celsi.logic_bench` under signoff, the logic of rtl/ as at e8a0ca0:
 the point engine, the two shared units, the full-window test; Icarus 13 through cocotb 2.1, model cases
 on tests/cases/model_params_tt.json, seeds 1, loopback seed 1; 50 cases at wclk phases 1.625 and 3.625
 ns): cases = 50, runs = 100, misses = 8, failures = 36, flagged_timeouts = 6, unknown_outputs = 0 (9
 output ports checked), probe_wc_min = probe_wc_max = 5, probe_model_wc_min = probe_model_wc_max = 5,
-least_margin_phase_ns = 1.625, cpu_s = 1479 (4.2 to 43.2 s a run with the simulator), 12.5 minutes of
-wall time on two workers. Every run that measures a word latency reads 5 cycles (92 of the 100; the other
+least_margin_phase_ns = 1.625, cpu_s = 1324 (4.2 to 41.2 s a run with the simulator), 11.1 minutes of
+wall time on two workers. No run found the 16:8 stage taking a word on a clk250 edge between clk125's (the SDC's multicycle
+paths hold in every run). Every run that measures a word latency reads 5 cycles (92 of the 100; the other
 eight have no trained bit to measure it on, or, in the two holes' runs at 1.625 ns, a bit whose words did
 not come through). Training takes 866 word clocks (logic_table_skew_split, no common eye) to 3,636 in the
 cases that are not missed (the most: logic_table_one_dead, 3,602 and 3,636; then

@@ -39,7 +39,8 @@ The logic before the rebuild (fbd4a2b, the bench of 745bb27): 38 misses, 105 fai
    R taken there and M_c = 64; the walks' next codes prepared while a point is counted (494f05f,
    OP_CONF_PREP); rx_8to16's stages as part-selects (the same function). The run of `.ci/run` on a
    clean clone of e7f1b3e (the bench under signoff, LOGIC_JOBS=2, the logic as at e8a0ca0): 8 misses,
-   36 failures, cpu_s 1479. logic_offset_wide trains to delay 27 (centre 27.5); the lens cases,
+   36 failures, cpu_s 1479; the run of f948ec7, whose bench also asserts the 16:8 stage's take, printed the
+   same cases, misses and failures (cpu_s 1324). logic_offset_wide trains to delay 27 (centre 27.5); the lens cases,
    logic_table_retrain_edge_lens and logic_table_edge_gap_both pass at both phases. Missed:
    logic_table_edge_hole_both and _vref, logic_table_no_run, logic_table_skew_drift, each at both phases
    (docs/logic.md, "The present logic, in the run of .ci/run").
