@@ -43,7 +43,7 @@ routed by the stock OpenROAD flow, timed with parasitics that OpenRCX extracted 
 made, and what the figures are, follows the tables.
 
 <!-- results: begin -->
-<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit ef9818be99d881eb50d23989a7fce246fbc35fe5 -->
+<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit f948ec733cf92afb5e9badfd73c793613e68b972 -->
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
 | prbs_tt: PRBS7 bit errors at 2 Gb/s, all eight data bits, typical corner (transistors) | <= 0 bits | 0 |  |  | met on the schematic |
@@ -68,20 +68,20 @@ made, and what the figures are, follows the tables.
 | vref_monotonic: Vref DAC: codes whose output is not above the previous code's, every corner (transistors) | <= 0 codes | 0 | 0 | 0 | met on the schematic |
 | channel_loss: insertion loss of the victim line at 1 GHz, 50 ohm ports, neighbours terminated (channel model) | >= 2 dB | 2.486 |  |  | met on the schematic |
 | word_latency: word-to-word latency in 125 MHz cycles, every corner (logic on the model) | <= 6 cycles | 5 | 5 | 5 | met on the schematic |
-| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 2387 | 2303 | 2261 | met on the schematic |
+| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 3124 | 2666 | 2740 | met on the schematic |
 | training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 0 | 0.5 | 0 | met on the schematic |
 | training_vref: trained Vref code from an exhaustive sweep's centre, absolute, worst bit, every corner (logic on the model) | <= 1 steps | 0.5 | 0.5 | 0.5 | met on the schematic |
-| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 0 |  |  | met |
-| logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 4 |  |  | met |
+| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 36 |  |  | missed |
+| logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 6 |  |  | met |
 | logic_reset: outputs of the logic that are unknown after reset, Icarus (logic) | <= 0 outputs | 0 |  |  | met |
 | flow_violations: detailed-route DRC violations of the logic in the kit's stock OpenROAD flow (flow) | <= 0 violations | 0 |  |  | met |
 | flow_derate: on-chip variation derate applied, early and late, in the flow's timing (flow) | >= 5 % | 5 |  |  | met |
 | flow_word_clock: period constrained on the 125 MHz word clock (flow) | <= 8 ns | 8 |  |  | met |
 | flow_fast_clock: period constrained on the 250 MHz clock of the 16:8 stage (flow) | <= 4 ns | 4 |  |  | met |
-| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | -0.4135 |  |  | missed |
-| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.1263 |  |  | met |
-| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.242 |  |  | met |
-| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.0683 |  |  | met |
+| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.1775 |  |  | met |
+| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.366 |  |  | met |
+| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.168 |  |  | met |
+| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.1296 |  |  | met |
 
 | Lane run (transistors: schematics, each data bit's receiver front end extracted; on the trained codes; `signoff run signoff/celsi.toml`) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -94,20 +94,20 @@ made, and what the figures are, follows the tables.
 | the model's pad eye height, worst bit (mV) | 421.2 | 388.6 | 446.9 |
 | pad eye width, worst bit (UI) | 0.94 | 0.94 | 0.93 |
 | the model's pad eye width, worst bit (UI) | 0.95 | 0.95 | 0.95 |
-| word clocks of the training before the lane run | 2387 | 2303 | 2261 |
+| word clocks of the training before the lane run | 3124 | 2666 | 2740 |
 | data bits simulated | 1216 | 1216 | 1216 |
-| ngspice CPU time of the lane, both parts (s) | 2194 | 1946 | 2399 |
-| CPU seconds per simulated bit | 1.805 | 1.6 | 1.973 |
-| the two parts' transient side by side, wall time (s) | 2105 | 1555 | 2538 |
+| ngspice CPU time of the lane, both parts (s) | 2311 | 2018 | 2649 |
+| CPU seconds per simulated bit | 1.9 | 1.66 | 2.178 |
+| the two parts' transient side by side, wall time (s) | 1189 | 1044 | 1360 |
 | accepted time points of the part with more iterations (a count, the same on any machine) | 7037 | 6516 | 7435 |
 | Newton iterations of that part | 3.418e+04 | 2.934e+04 | 3.827e+04 |
-| block runs and training before the lane, wall time (s) | 1214 | 1204 | 1339 |
+| block runs and training before the lane, wall time (s) | 354 | 320.3 | 457.8 |
 
 | Blocks bench (block runs, the model fitted to them, training on it) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | trained strobe delay code | 20 | 6 | 28 |
 | the exhaustive sweep's delay centre | 20 | 6.5 | 28 |
-| training word clocks | 2387 | 2303 | 2261 |
+| training word clocks | 3124 | 2666 | 2740 |
 | word-to-word latency (125 MHz cycles) | 5 | 5 | 5 |
 | driver source impedance, pull-up (ohm) | 300.8 | 357.5 | 252.8 |
 | driver source impedance, pull-down (ohm) | 301.3 | 364 | 248.9 |
@@ -117,7 +117,7 @@ made, and what the figures are, follows the tables.
 | strobe path's delay, code 0 to 31, with its real loads (ps) | 374.1 | 517.7 | 248.1 |
 | preamp input-referred noise that the model assumes (mV rms) | 0.3887 | 0.4661 | 0.354 |
 | sampling jitter that the model assumes (ps rms) | 3.271 | 3.887 | 2.183 |
-| block runs' wall time (s) | 965.7 | 912 | 1051 |
+| block runs' wall time (s) | 305.6 | 281.5 | 398.9 |
 <!-- results: end -->
 
 ### How these figures were made
@@ -125,10 +125,10 @@ made, and what the figures are, follows the tables.
 Every figure above comes from one run of `.ci/run` on a clean clone of commit f948ec7 (`git clone` of
 the project into a new folder, ../shared beside it) with an empty HOME and nothing else in the
 environment but PATH, PDK_ROOT, FLOW_HOME and PYTHON_EXE, on this machine's 8 cores with nothing beside
-it: @TOTAL@ minutes in all (`make setup` and `make layout` in under a minute, then `signoff run -j 3
-signoff/celsi.toml`, the spec @SPEC@ minutes and the three planted faults @FAULTS@ more, @CAUGHT@, and
-beside it on one thread `signoff run -j 1 signoff/rx_fe.toml`, SIGNOFF PASS, @RXFE@ minutes, then `make
-test`, @TESTS@). Each bench's wall time in that run is in "CI: the schedule and each bench's time". The
+it: 108 minutes in all (`make setup` and `make layout` in under a minute, then `signoff run -j 3
+signoff/celsi.toml`, the spec 88 minutes and the three planted faults 20 more, all three caught (faults: 3 of 3 items passed), and
+beside it on one thread `signoff run -j 1 signoff/rx_fe.toml`, SIGNOFF PASS, 7.7 minutes, then `make
+test`, 900 passed in 3.7 minutes). Each bench's wall time in that run is in "CI: the schedule and each bench's time". The
 commits after it change only this README and docs/ (its text, the datasheet and the PNGs that `make plots`
 draws from that run).
 The transistor figures are
@@ -233,9 +233,25 @@ were made"), from its run folder's first and last files, minutes from the start 
 signoff/celsi.toml`, beside its time-out (signoff/celsi.toml `minutes`, signoff's default 30) and half
 that:
 
-@BENCHTABLE@
+| Bench (its run in CI) | Start, min | End, min | Wall time, min | Time-out (half), min |
+|---|---|---|---|---|
+| lane at ff_n40C_1v89 | 0.0 | 30.4 | 30.4 | 100 (50) |
+| lane at ss_125C_1v71 | 0.0 | 22.8 | 22.8 | 100 (50) |
+| lane at tt_025C_1v80 | 0.0 | 25.8 | 25.8 | 100 (50) |
+| offset, its 30 samples at tt_025C_1v80 | 22.8 | 31.0 | 0.4 to 0.6 each | 30 (15) |
+| trim at ss_125C_1v71 | 30.7 | 39.0 | 8.3 | 30 (15) |
+| blocks at tt_025C_1v80 | 31.0 | 36.4 | 5.4 | 20 (10) |
+| blocks at ss_125C_1v71 | 31.0 | 36.1 | 5.0 | 20 (10) |
+| blocks at ff_n40C_1v89 | 36.1 | 43.0 | 6.9 | 20 (10) |
+| logic | 36.4 | 47.5 | 11.1 | 30 (15) |
+| flow | 39.0 | 88.4 | 49.3 | 150 (75) |
+| fault logic_flag_dropped: logic | 88.4 | 100.8 | 12.4 | 30 (15) |
+| fault trim_code_pins_crossed: trim at ss_125C_1v71 | 88.4 | 97.9 | 9.5 | 30 (15) |
+| fault dac_end_bars_short: blocks at ss_125C_1v71 | 88.5 | 94.1 | 5.6 | 20 (10) |
+| fault dac_end_bars_short: blocks at tt_025C_1v80 | 94.0 | 99.7 | 5.7 | 20 (10) |
+| fault dac_end_bars_short: blocks at ff_n40C_1v89 | 99.7 | 108.2 | 8.5 | 20 (10) |
 
-The whole CI took @TOTAL@ minutes, over the 45 minutes set for this machine's CI (the specification aims at
+The whole CI took 108 minutes, over the 45 minutes set for this machine's CI (the specification aims at
 30): the spec ends with the flow, which starts once the lanes, the 30 offset samples and the trim and
 blocks benches have taken the slots before it in the locked file's row order, and the faults' round
 follows it. A fourth slot would start the offset samples beside the lanes, but then the flow could
@@ -309,13 +325,14 @@ in a 399,713 um2 core; 19.41 mW at the slow corner with OpenSTA's default activi
 mode. On the way: clk125's registers 3.437 ns and clk250's 2.085 ns after their ports at the slow corner
 after the tree, one delay cell at clk250's root (3.038 ns after it); the worst setup slack +0.051 ns
 after the clock tree's repair and +0.030 ns after the global route's (two endpoints inside the 0.05 ns
-margin, a checker's error count); the detailed router's first route 1,135 s, then the stock antenna
-repair's 36 diodes for 28 violations and its second route. The flow's steps (each step's own log): 1.7
-minutes of synthesis, 0.7 of floorplan, 5.4 of placement, 1.8 of clock tree, 8.6 of global route with
-its repair, 27.4 of detailed route, 1.5 of fill, final report and GDS: 47.2 minutes and 140 CPU minutes,
+margin, a checker's error count); the detailed router's first route 1,243 s, then the stock antenna
+repair's 36 diodes for 28 violations and its second route. The flow's steps (each step's own log): 1.5
+minutes of synthesis, 0.6 of floorplan, 4.0 of placement, 1.5 of clock tree, 8.7 of global route with
+its repair, 30.7 of detailed route, 1.8 of fill, final report and GDS: 48.8 minutes and 150 CPU minutes,
 1.7 GB at most (the detailed router). The setup slack at the slow corner stays under the +1.0 ns that
-the rebuild aimed at, and the flow's time over the 20 minutes it aimed at: the detailed router's 99 CPU
-minutes on 24,000 instances, on four threads. The attempts at the slow corner's setup slack before the
+the rebuild aimed at, and the flow's time over the 20 minutes it aimed at: the detailed router's 111 CPU
+minutes on 24,000 instances, on four threads. The run of `.ci/run` on e7f1b3e (the same rtl/ and
+flow/) gave the same figures to the last digit. The attempts at the slow corner's setup slack before the
 rebuild are in docs/attempts/flow_slack.md.
 
 ## The drawn receiver front end
@@ -381,7 +398,7 @@ schematic misses it already (the strobe path's fixed delay; the training flags t
 range). The row stays in signoff/pending (its three attempts in docs/attempts/sample_offset.md).
 
 <!-- drawn results: begin -->
-<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit ef9818be99d881eb50d23989a7fce246fbc35fe5 -->
+<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit f948ec733cf92afb5e9badfd73c793613e68b972 -->
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
 | decision_time: drawn receiver front end: slicing clock edge to the 50% point of its latch output, the pad alternating 10 mV above and below vref so that every decision flips its latch, worst of both slicers and both signs, every corner (extracted layout) | <= 350 ps | 244.3 | 331.2 | 184.9 | met |

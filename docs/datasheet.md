@@ -5,8 +5,8 @@ Written by `python3 -m celsi.datasheet LANE_RUN README.md --drawn DRAWN_RUN --sh
 
 | Run | Command | Verdict | report.json's fields | Commit |
 |---|---|---|---|---|
-| the lane (signoff/celsi.toml), LANE_RUN | `signoff run signoff/celsi.toml` | SIGNOFF OPEN | version 1.4, name celsi, verdict OPEN, release False | ef9818be99d881eb50d23989a7fce246fbc35fe5 |
-| the drawn receiver front end (signoff/rx_fe.toml), DRAWN_RUN | `signoff run signoff/rx_fe.toml` | SIGNOFF PASS | version 1.4, name rx_fe, verdict PASS, release False | ef9818be99d881eb50d23989a7fce246fbc35fe5 |
+| the lane (signoff/celsi.toml), LANE_RUN | `signoff run signoff/celsi.toml` | SIGNOFF OPEN | version 1.4, name celsi, verdict OPEN, release False | f948ec733cf92afb5e9badfd73c793613e68b972 |
+| the drawn receiver front end (signoff/rx_fe.toml), DRAWN_RUN | `signoff run signoff/rx_fe.toml` | SIGNOFF PASS | version 1.4, name rx_fe, verdict PASS, release False | f948ec733cf92afb5e9badfd73c793613e68b972 |
 
 Only SIGNOFF PASS is signed off; SIGNOFF OPEN says that all that failed is on the pending list (the last section).
 
@@ -83,8 +83,9 @@ lane/rx_strobe.spice (the strobe), with des_div the byte's one word clock.
 ### Modes and registers (rtl/celsi_regs.sv)
 
 CTRL's mode: 0 mission (tx_data to rx_data), 1 PRBS (each bit's PRBS7 generator, x^7 + x^6 + 1, its own
-seed; the checkers count errors against a free-running reference once locked), 2 train (the generator, or
-the alignment word while training aligns). Training starts on CTRL's start pulse in any mode; while it is
+seed; the checkers count errors against a free-running reference once locked and by the self-synchronising
+check while unlocked, so that a dead bit never reads 0; clear the counts after switching to PRBS mode), 2
+train (the generator, or the alignment word while training aligns). Training starts on CTRL's start pulse in any mode; while it is
 busy, writes to DELAY, VREF and SLIP are ignored and the codes come from the sequencer; at its end the
 registers take the trained codes. After reset: mode 0, Vref 32 on every bit, delay 16, slips 0.
 RW: read and write; RO: read only; P: write 1 for a one-clock pulse (reads 0).
@@ -98,10 +99,10 @@ RW: read and write; RO: read only; P: write 1 for a one-clock pulse (reads 0).
 | 0x04 | TRAIN_WC | RO [15:0] word clocks of the last training, start to done |
 | 0x05 | RUN | RO [4:0] start and [10:5] length of the delay loop's best run |
 | 0x06 | RUN_M | RO [6:0] the smallest window (Vref codes) over the bits on that run |
-| 0x07 | LOCK | RO [7:0] each bit's PRBS7 checker locked on its free-running reference |
+| 0x07 | LOCK | RO [7:0] each bit's PRBS7 checker locked on its free-running reference (the checkers run in PRBS mode and while training is busy) |
 | 0x08 + i | VREF_i | RW [5:0] Vref code of data bit i |
 | 0x10 + i | SLIP_i | RW [3:0] word alignment of data bit i |
-| 0x18 + i | ERR_i | RO [15:0] bit errors of data bit i since the last clear, PRBS mode, saturating |
+| 0x18 + i | ERR_i | RO [15:0] errors of data bit i since the last clear, PRBS mode, of every word checked: one a wrong bit against the locked reference, by the self-synchronising check while unlocked (16 a word for a stuck or inverted bit), saturating |
 | 0x20 + i | LOL_i | RO [15:0] losses of lock of data bit i's checker since the last clear, PRBS mode, saturating |
 
 ## What changed, and why
@@ -141,7 +142,7 @@ The rows: row energy (<= 20 pJ/bit): tt 3.612 pJ/bit, met on the schematic; row 
 
 Power by block in the running lane is not measured. The lane counts the data bits' supplies (vdd, vtt) and the strobe path's, the bias's and the word clock's (vdd_s, vtt_s) in one figure, the energy above, and prints neither VDD's nor VTT's power on its own; no bench gives a switching block's own supply current (serialiser, driver, slicers, deserialiser, strobe path). The block currents that the run prints are two of the blocks that draw a steady current: the preamp's tail and the Vref DAC's supply, each at its operating point in a block run (static figures, not a lane transient's). The bench sources (the neighbours, the clocks' 50 ohm sources) are not counted.
 
-The logic: 109.3 mW, the flow's final power report at its slow Liberty corner (flow; not a simulation of the lane's traffic).
+The logic: 19.41 mW, the flow's final power report at its slow Liberty corner with OpenSTA's default activity, and 18.4 mW in mission mode (the training sequencer and the eight PRBS checkers idle behind their clock gates, the rest at the default activity) (flow; not a simulation of the lane's traffic).
 
 ## The specification's rows
 
@@ -150,7 +151,7 @@ drawn receiver front end) with its figure at each corner it is run at (the worst
 several values), its status as the run's table gives it, what it was run on (the netlist column of the
 run's values, and the source that the row names) and its samples.
 
-From the run of `signoff run signoff/celsi.toml` at commit ef9818be99d881eb50d23989a7fce246fbc35fe5 (signoff/celsi.limits.toml):
+From the run of `signoff run signoff/celsi.toml` at commit f948ec733cf92afb5e9badfd73c793613e68b972 (signoff/celsi.limits.toml):
 
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status | Run on | Samples |
 |---|---|---|---|---|---|---|---|
@@ -176,22 +177,22 @@ From the run of `signoff run signoff/celsi.toml` at commit ef9818be99d881eb50d23
 | vref_monotonic: Vref DAC: codes whose output is not above the previous code's, every corner (transistors) | <= 0 codes | 0 | 0 | 0 | met on the schematic | schematic; transistors | 64 codes, values tt 1, ss 1, ff 1 |
 | channel_loss: insertion loss of the victim line at 1 GHz, 50 ohm ports, neighbours terminated (channel model) | >= 2 dB | 2.486 |  |  | met on the schematic | schematic; channel model | values tt 1 |
 | word_latency: word-to-word latency in 125 MHz cycles, every corner (logic on the model) | <= 6 cycles | 5 | 5 | 5 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
-| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 2387 | 2303 | 2261 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
+| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 3124 | 2666 | 2740 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
 | training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 0 | 0.5 | 0 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
 | training_vref: trained Vref code from an exhaustive sweep's centre, absolute, worst bit, every corner (logic on the model) | <= 1 steps | 0.5 | 0.5 | 0.5 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
-| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 0 |  |  | met | configured; logic on the model | 18 cases of the logic bench |
-| logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 4 |  |  | met | configured; logic on the model | 18 cases of the logic bench |
-| logic_reset: outputs of the logic that are unknown after reset, Icarus (logic) | <= 0 outputs | 0 |  |  | met | configured; logic | 18 cases of the logic bench |
+| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 36 |  |  | missed | configured; logic on the model | 50 cases of the logic bench |
+| logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 6 |  |  | met | configured; logic on the model | 50 cases of the logic bench |
+| logic_reset: outputs of the logic that are unknown after reset, Icarus (logic) | <= 0 outputs | 0 |  |  | met | configured; logic | 50 cases of the logic bench |
 | flow_violations: detailed-route DRC violations of the logic in the kit's stock OpenROAD flow (flow) | <= 0 violations | 0 |  |  | met | configured; flow | values tt 1 |
 | flow_derate: on-chip variation derate applied, early and late, in the flow's timing (flow) | >= 5 % | 5 |  |  | met | configured; flow | values tt 1 |
 | flow_word_clock: period constrained on the 125 MHz word clock (flow) | <= 8 ns | 8 |  |  | met | configured; flow | values tt 1 |
 | flow_fast_clock: period constrained on the 250 MHz clock of the 16:8 stage (flow) | <= 4 ns | 4 |  |  | met | configured; flow | values tt 1 |
-| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | -0.4135 |  |  | missed | configured; flow | values tt 1 |
-| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.1263 |  |  | met | configured; flow | values tt 1 |
-| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.242 |  |  | met | configured; flow | values tt 1 |
-| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.0683 |  |  | met | configured; flow | values tt 1 |
+| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.1775 |  |  | met | configured; flow | values tt 1 |
+| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.366 |  |  | met | configured; flow | values tt 1 |
+| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.168 |  |  | met | configured; flow | values tt 1 |
+| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.1296 |  |  | met | configured; flow | values tt 1 |
 
-From the run of `signoff run signoff/rx_fe.toml` at commit ef9818be99d881eb50d23989a7fce246fbc35fe5 (signoff/rx_fe.limits.toml):
+From the run of `signoff run signoff/rx_fe.toml` at commit f948ec733cf92afb5e9badfd73c793613e68b972 (signoff/rx_fe.limits.toml):
 
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status | Run on | Samples |
 |---|---|---|---|---|---|---|---|
@@ -214,22 +215,24 @@ The flow bench's log `spec/flow/tt_025C_1v80/command.log` of the lane's run (the
 | on-chip variation derate, early and late (%) | 5 |
 | period constrained on the 125 MHz word clock (ns) | 8 |
 | period constrained on the 250 MHz clock of the 16:8 stage (ns) | 4 |
-| worst setup slack, slow Liberty corner (ns) | -0.4135 |
-| worst hold slack, slow Liberty corner (ns) | 0.1263 |
-| worst setup slack, fast Liberty corner (ns) | 1.242 |
-| worst hold slack, fast Liberty corner (ns) | 0.0683 |
-| standard-cell area (um2) | 374219 |
-| core area (um2) | 769916 |
-| cell instances | 49738 |
-| power, the flow's final power report at its slow corner (mW) | 109.3 |
+| worst setup slack, slow Liberty corner (ns) | 0.1775 |
+| worst hold slack, slow Liberty corner (ns) | 0.366 |
+| worst setup slack, fast Liberty corner (ns) | 1.168 |
+| worst hold slack, fast Liberty corner (ns) | 0.1296 |
+| standard-cell area (um2) | 194585 |
+| core area (um2) | 399713 |
+| cell instances | 24402 |
+| power, the flow's final power report at its slow corner, OpenSTA's default activity (mW) | 19.41 |
+| power at the slow corner in mission mode: the training sequencer and the PRBS checkers idle, their clock gates' enables low (mW) | 18.4 |
+| the flow's time: its steps' elapsed times, as each step's log states them, added up (minutes) | 48.8 |
 
-The rows: row flow_violations (<= 0 violations): tt 0 violations, met; row flow_derate (>= 5 %): tt 5 %, met; row flow_word_clock (<= 8 ns): tt 8 ns, met; row flow_fast_clock (<= 4 ns): tt 4 ns, met; row slack_setup_slow (>= 0 ns): tt -0.4135 ns, missed; row slack_hold_slow (>= 0 ns): tt 0.1263 ns, met; row slack_setup_fast (>= 0 ns): tt 1.242 ns, met; row slack_hold_fast (>= 0 ns): tt 0.0683 ns, met.
+The rows: row flow_violations (<= 0 violations): tt 0 violations, met; row flow_derate (>= 5 %): tt 5 %, met; row flow_word_clock (<= 8 ns): tt 8 ns, met; row flow_fast_clock (<= 4 ns): tt 4 ns, met; row slack_setup_slow (>= 0 ns): tt 0.1775 ns, met; row slack_hold_slow (>= 0 ns): tt 0.366 ns, met; row slack_setup_fast (>= 0 ns): tt 1.168 ns, met; row slack_hold_fast (>= 0 ns): tt 0.1296 ns, met.
 
 ## Pending
 
-From signoff/pending as committed at the run's commit ef9818be99d881eb50d23989a7fce246fbc35fe5 (git show).
+From signoff/pending as committed at the run's commit f948ec733cf92afb5e9badfd73c793613e68b972 (git show).
 
 | Pending | Reason |
 |---|---|
 | celsi:spec:sample_offset | unmet at ss_125C_1v71 (67.9 ps, early) and ff_n40C_1v89 (179.8 ps, early) with rx_fe drawn and extracted, after three recorded attempts on the schematic ("Row sample_offset: three attempts", docs/attempts/sample_offset.md, which also records the extracted runs); met at tt_025C_1v80 (48.5 ps). The logic trains the strobe on the model, which places the slicers' effective sampling instant at the eye's centre; the extracted slicer samples 48 .. 55 ps after its clock's 50% point at ss (the model's fitted aperture, against 28 .. 34 ps on the schematic) behind a preamp whose bandwidth the drawn cell's output wiring halves (1.45 GHz in the cell against 2.66 GHz on the schematic, ss), so the clock's 50% point, which the row measures, stands early; at ff the trained code is 28 and the training flags the eye cut at every corner; on the schematic with the present cells the row reads 19.6 ps at ss (signoff sim --schematic); best figures in the README's lane table |
-| celsi:spec:slack_setup_slow | unmet: worst setup slack of the logic at the slow Liberty corner (ss_100C_1v60) of the stock OpenROAD flow, 5% derate, 8 ns word clock, after six recorded attempts ("Rows slack_setup_slow (and the flow's other slack rows): six attempts", docs/attempts/flow_slack.md): best -0.76 ns at the end of the global route's repair in the sixth (design run build/flow12 of fbd4a2b, 954 endpoints below 0), on edge_search's one-clock step (a binary search's next code: an add, a halving and a compare), the slips' clk125 to clk250 selects and the windows' minimum m(d); -0.59 ns at the same stage in the run of .ci/run on 9f5fda9, whose figure after detailed routing and extraction was not seen (README, "The logic through the stock OpenROAD flow") |
+| celsi:spec:logic_bench | unmet: 36 failed checks in 8 of the 100 (case, phase) runs of the bench logic (`LOGIC_JOBS=2 python3 -m celsi.logic_bench`) in the run of .ci/run on a clean clone of e7f1b3e (50 cases at wclk phases 1.625 and 3.625 ns), after six recorded attempts on the rebuilt training sequencer (docs/attempts/logic_bench.md): a failing Vref code inside a bit's window with sparse edges (logic_table_edge_hole_both, logic_table_edge_hole_vref: delay 3.5 to 5.5 steps off centre, bits 1 and 5 off their Vref centres, bit 1's mission words lost), sparse errors eight codes deep on either side of a narrow window (logic_table_no_run: the delay and Vref loops' time-outs, delay 3.5 steps off centre) and windows moving three Vref codes a delay code (logic_table_skew_drift: delay 4.5 steps off centre), each at both phases; every miss listed in docs/logic.md ("The present logic, in the run of .ci/run") |
