@@ -68,19 +68,10 @@ def derived(doc, vtt):
             "noise_in_rms_mv": p["noise_in_rms_v"]["value"] * 1e3}
 
 
-def figure_lines(figures):
-    """The lines "name = value" that the bench prints for figures, in their order."""
-    return [f"{name} = {value:.6g}" for name, value in figures.items()]
-
-
-def print_lines(lines):
-    for line in lines:
-        print(line)
-    sys.stdout.flush()
-
-
 def print_figures(figures):
-    print_lines(figure_lines(figures))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
 
 
 class BlocksError(RuntimeError):

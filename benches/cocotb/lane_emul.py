@@ -62,7 +62,8 @@ class EmulationError(RuntimeError):
     not eight decisions), or its configuration is missing or garbled."""
 
 
-CLK125_PERIOD_NS = 8.0        # the bench's word clock; it and clk250 rise together at 0 (start_clocks)
+CLK125_PERIOD_NS = round(2 * CLK250_PERIOD_S * 1e9, 9)   # the word clock; it and clk250 rise together at 0
+                                                       # (test_celsi_lane.start_clocks)
 
 
 def tx_take_off_edge(t_ns, before, after, clk125_period_ns=CLK125_PERIOD_NS):

@@ -130,8 +130,8 @@ class Bus:
 def start_clocks(dut):
     """clk250 and clk125, both rising at 0 and every period after, toggled by the simulator's own clock
     (cocotb's GPI clock: no Python call an edge; the edges are where a Python clock puts them)."""
-    Clock(dut.clk250, 4, unit="ns", impl="gpi").start()
-    Clock(dut.clk125, 8, unit="ns", impl="gpi").start()
+    Clock(dut.clk250, round(lane_emul.CLK250_PERIOD_S * 1e9, 9), unit="ns", impl="gpi").start()
+    Clock(dut.clk125, lane_emul.CLK125_PERIOD_NS, unit="ns", impl="gpi").start()
 
 
 async def bring_up(dut, cfg):

@@ -129,8 +129,11 @@ it: 108 minutes in all (`make setup` and `make layout` in under a minute, then `
 signoff/celsi.toml`, the spec 88 minutes and the three planted faults 20 more, all three caught (faults: 3 of 3 items passed), and
 beside it on one thread `signoff run -j 1 signoff/rx_fe.toml`, SIGNOFF PASS, 7.7 minutes, then `make
 test`, 900 passed in 3.7 minutes). Each bench's wall time in that run is in "CI: the schedule and each bench's time". The
-commits after it change only this README and docs/ (its text, the datasheet and the PNGs that `make plots`
-draws from that run).
+commits after it change this README and docs/ (its text, the datasheet and the PNGs that `make plots`
+draws from that run), and two pieces of code without changing what they do: celsi/blocks.py prints its
+figures without the helpers that the removed result sharing needed, and the logic bench's clocks take
+their periods from benches/cocotb/lane_emul.py (one case, logic_table_flat24 at 1.625 ns, run again on
+it with no failed check); neither has been through `.ci/run`.
 The transistor figures are
 of schematics of kit transistors and kit passives with junction areas, the estimated wire loads of the
 routes between blocks, and rx_fe extracted. Model figures are the link model's, on parameters fitted at
