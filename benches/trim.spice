@@ -4,8 +4,11 @@ CELSI strobe delay trim: stb_trim's delay from in to out at each code 0..31, in 
 *   For each code 0..31 (t0 the LSB), the delay from stb_trim's in to its out at 50 % of vdd, rising
 *   edge: the first rise of out after the fourth rise of in (the first three 1 GHz periods settle the
 *   path; the delay stays below one 1 ns period at every code and corner, so the next rise is the one).
-*   Each code prints one line "trim_code K delay_ps D"; the post script (python3 -m celsi.trim) reads
-*   them back from the run's log and prints step_max_ps, range_ps and reversals.
+*   Each code prints one line "trim_code K delay_ps D". The trim bench (python3 -m celsi.trim --bench,
+*   a signoff command) runs this deck as two parts side by side, codes 0..15 and 16..31, each with its
+*   code loop's first two lines set to its part and signoff's header and cells (header.spice,
+*   cells.spice) included after this title, the same runs code by code in half the time; it reads the
+*   lines back and prints step_max_ps, range_ps and reversals.
 * The trim in its own path, every neighbour the real block of the lane
 *   pad:    a driver-like source (0 to vdd, 60 ps edges, the edges of sstl_drv's legs) behind the
 *           driver's 300 ohm, its near-end ubump_pad, chan_3mm with its two neighbours quiet (held low
@@ -21,7 +24,7 @@ CELSI strobe delay trim: stb_trim's delay from in to out at each code 0..31, in 
 * Run: signoff sim signoff/celsi.toml trim --corner ss_125C_1v71
 * ---------------------------------------------------------------------------------------------------
 
-*** include: the channel model (signoff supplies the leaf cells and the models)
+*** include: the channel model (the bench includes signoff's header and cells in each part's deck)
 .include channel/chan_3mm.spice
 * the strobe preamp's dummy slicers and latches: the schematic rx_sa and rx_sr, which are not listed on
 * their own (they are drawn inside the listed rx_fe)

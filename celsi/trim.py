@@ -10,9 +10,12 @@ figures:
     range_ps     = d[31] - d[0]                  ps (code 0 to code 31, signed)
     reversals    = count of k with d[k] <= d[k-1] codes (a code not above the previous one)
 
-The trim bench benches/trim.spice (and the strobe-path block deck) prints one line a code,
+The trim deck benches/trim.spice (and the strobe-path block deck) prints one line a code,
 "trim_code K delay_ps D"; parse_log() reads those lines back, and `python3 -m celsi.trim LOG` prints the
-three figures as "name = number" lines (without LOG, from $SIGNOFF_DIR/run.log: the trim bench's post).
+three figures as "name = number" lines. The trim bench is `python3 -m celsi.trim --bench`, a signoff
+command: it runs the one deck as two parts side by side (PARTS: codes 0..15 and 16..31, one ngspice
+thread each, each part's loop bounds set by part_deck()), the same runs code by code as the whole deck,
+in half the time, and prints each code's line and the three figures.
 
 The strobe-path block deck benches/blocks/stb_path.spice prints, besides those lines, one line a code
 "path_code K pre_rise_ps .. duty_ps D" (the path's delays, see PATH_FIELDS) and, at a few codes,
@@ -30,10 +33,18 @@ and `python3 -m celsi.trim --path LOG` prints them as "name = number" lines.
 import math
 import os
 import re
+import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CODES = 32  # 5-bit code, 0..31
+DECK = Path(__file__).resolve().parent.parent / "benches" / "trim.spice"
+# The trim bench's runs, side by side, one ngspice thread each: codes [first, end) of the one deck. Two
+# parts: the bench holds two threads (tests/test_ci.py counts them in CI's schedule).
+PARTS = ((0, 16), (16, CODES))
+LOOP_FIRST = "let code = 0"             # the deck's code loop, as benches/trim.spice writes it
+LOOP_END = f"while code < {CODES}"
 
 LINE = re.compile(r"^\s*trim_code\s+(\S+)\s+delay_ps\s+(\S+)\s*$")
 
@@ -119,6 +130,45 @@ def parse_log(text):
     if missing:
         raise ValueError(f"codes missing from the log: {missing}")
     return validate([found[code] for code in range(CODES)])
+
+
+def part_deck(text, first, end):
+    """The trim deck's text for codes first .. end - 1: its code loop's two lines (LOOP_FIRST, LOOP_END)
+    set to the part's bounds, and the corner header and the cells (header.spice, cells.spice beside the
+    part's deck) included after its title line. ValueError where the bounds are not a part of 0..31 or
+    either loop line is not in the deck exactly once."""
+    if not (isinstance(first, int) and isinstance(end, int) and 0 <= first < end <= CODES):
+        raise ValueError(f"codes {first} .. {end} are not a part of 0 .. {CODES - 1}")
+    lines = text.splitlines()
+    for wanted in (LOOP_FIRST, LOOP_END):
+        count = sum(1 for line in lines if line.strip() == wanted)
+        if count != 1:
+            raise ValueError(f"the trim deck has {count} lines {wanted!r}, not one")
+    bounds = {LOOP_FIRST: f"let code = {first}", LOOP_END: f"while code < {end}"}
+    out = lines[:1] + [".include header.spice", ".include cells.spice"]
+    out += [line.replace(line.strip(), bounds[line.strip()]) if line.strip() in bounds else line for line in lines[1:]]
+    return "\n".join(out) + "\n"
+
+
+def run_parts(folder, header, cells, deck=DECK, run=None):
+    """Run the trim deck as PARTS side by side, each in folder/codes_F_L beside copies of header and cells;
+    return their logs joined, in code order. run(deck, folder) runs one deck (celsi.ngspice.run, which
+    raises on a failed run)."""
+    if run is None:
+        from celsi import ngspice
+        run = ngspice.run
+    text = Path(deck).read_text()
+    jobs = []
+    for first, end in PARTS:
+        part = Path(folder) / f"codes_{first}_{end - 1}"
+        part.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(header, part / "header.spice")
+        shutil.copyfile(cells, part / "cells.spice")
+        (part / "trim.spice").write_text(part_deck(text, first, end))
+        jobs.append((part / "trim.spice", part))
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        logs = list(pool.map(lambda job: run(*job), jobs))
+    return "\n".join(logs)
 
 
 PATH_FIELDS = ("pre_rise_ps", "pre_fall_ps", "buf_rise_ps", "buf_fall_ps", "trim_rise_ps", "trim_fall_ps",
@@ -210,45 +260,46 @@ def path_figures(paths, supplies):
 
 
 def main(argv=None):
-    """python3 -m celsi.trim [LOG] | --path LOG: print a trim bench's figures, or the strobe path's.
+    """python3 -m celsi.trim LOG | --path LOG | --bench: a trim log's figures, the strobe path's, or the bench.
 
-    python3 -m celsi.trim [LOG] prints step_max_ps, range_ps and reversals of a trim bench log; without
-    LOG it reads run.log in $SIGNOFF_DIR, the log of the run that signoff has just made (the trim bench's
-    post script); with neither, it fails. python3 -m celsi.trim --path LOG prints path_figures() of the
-    strobe-path block deck's log. A missing, empty or garbled log is one line on stderr and exit 1; a
-    bad command line exit 2; --help prints the usage and exits 0.
+    python3 -m celsi.trim LOG prints step_max_ps, range_ps and reversals of a trim deck's log;
+    python3 -m celsi.trim --path LOG prints path_figures() of the strobe-path block deck's log;
+    python3 -m celsi.trim --bench is the trim bench, a signoff command: with signoff's inputs
+    ($SIGNOFF_DIR, _HEADER, _NETLIST, _CORNER, _VDD, _VTT, each checked before any run) it runs
+    benches/trim.spice as PARTS side by side in $SIGNOFF_DIR and prints each code's line and the three
+    figures. A missing, empty or garbled log, a refused input or a failed run is one line on stderr and
+    exit 1; a bad command line exit 2; --help prints the usage and exits 0.
     """
     from celsi import ngspice
-    parser = ngspice.CommandParser(prog="python3 -m celsi.trim", description=main.__doc__.split("\n")[0],
-                                   epilog="Without LOG and --path: run.log of $SIGNOFF_DIR (the trim bench's post).")
-    parser.add_argument("log", nargs="?", metavar="LOG", help="a trim bench log (lines 'trim_code K delay_ps D')")
+    parser = ngspice.CommandParser(prog="python3 -m celsi.trim", description=main.__doc__.split("\n")[0])
+    parser.add_argument("log", nargs="?", metavar="LOG", help="a trim deck's log (lines 'trim_code K delay_ps D')")
     parser.add_argument("--path", metavar="LOG", default=None, help="a strobe-path block deck's log")
+    parser.add_argument("--bench", action="store_true", help="the trim bench under signoff (its command)")
     args = parser.parse_args(argv)
-    path_mode = args.path is not None
-    if path_mode and args.log is not None:
-        print("python3 -m celsi.trim: give LOG or --path LOG, not both (see --help)", file=sys.stderr)
+    if sum((args.log is not None, args.path is not None, args.bench)) != 1:
+        print("python3 -m celsi.trim: give one of LOG, --path LOG and --bench (see --help)", file=sys.stderr)
         return 2
-    if path_mode:
-        path = Path(args.path)
-    elif args.log is not None:
-        path = Path(args.log)
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        return ngspice.refuse("trim", "no LOG given and SIGNOFF_DIR is not set")
     try:
-        ngspice.need_file(path, "log")
-        text = path.read_text(errors="replace")
-        if path_mode:
+        if args.bench:
+            inputs = ngspice.signoff_inputs()
+            text = run_parts(inputs.folder, inputs.header, inputs.cells)
+        else:
+            path = ngspice.need_file(Path(args.path or args.log), "log")
+            text = path.read_text(errors="replace")
+        if args.path is not None:
             result = path_figures(*parse_path_log(text))
         else:
-            result = figures(parse_log(text))
-    except (OSError, ValueError) as error:
+            delays = parse_log(text)
+            result = figures(delays)
+    except (OSError, ValueError, ngspice.SimulationFailed) as error:
         return ngspice.refuse("trim", error)
-    if path_mode:
+    if args.path is not None:
         for name, value in result.items():
             print(f"{name} = {value:.3f}")
         return 0
+    if args.bench:
+        for code, delay in enumerate(delays):
+            print(f"trim_code {code} delay_ps {delay:.3f}")
     print(f"step_max_ps = {result['step_max_ps']:.3f}")
     print(f"range_ps = {result['range_ps']:.3f}")
     print(f"reversals = {result['reversals']}")

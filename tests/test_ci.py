@@ -2,7 +2,8 @@
 counts that .ci/run gives signoff, read from the script as text, against this machine's 8 cores.
 
 Each bench's threads follow from the project's own files: a lane holds the larger of its block runs at a
-time and its parts (celsi.lane); a deck bench (offset, trim) one ngspice thread; the logic LOGIC_JOBS; the
+time and its parts (celsi.lane); the deck bench offset one ngspice thread; the trim its parts side by side
+(celsi.trim.PARTS); the logic LOGIC_JOBS; the
 flow FLOW_CORES; the bench blocks CELSI_BLOCK_WORKERS (it makes its own block runs: benches share no
 results). signoff starts the benches in the order of the locked limits file's rows, and runs the planted
 faults after the spec, as many runs at once as -j.
@@ -16,7 +17,7 @@ import tomllib
 
 import pytest
 
-from celsi import lane, ngspice
+from celsi import lane, ngspice, trim
 
 ROOT = ngspice.ROOT
 CORES = 8                       # this machine's cores (README, "CI: the schedule and each bench's time")
@@ -66,7 +67,7 @@ def fault_runs():
 def threads_of(variables):
     """{bench: threads} of the lane configuration's benches under .ci/run's variables."""
     lane_threads = max(variables["CELSI_LANE_BLOCK_WORKERS"], len(lane.PARTS))
-    return {"lane": lane_threads, "offset": DECK_BENCH_THREADS, "trim": DECK_BENCH_THREADS,
+    return {"lane": lane_threads, "offset": DECK_BENCH_THREADS, "trim": len(trim.PARTS),
             "blocks": variables["CELSI_BLOCK_WORKERS"],
             "logic": variables["LOGIC_JOBS"], "flow": variables["FLOW_CORES"]}
 

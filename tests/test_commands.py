@@ -401,9 +401,13 @@ def test_trim_refuses_two_logs_and_dac_refuses_none(tmp_path):
     assert result.returncode == 2 and len(result.stderr.splitlines()) == 1 and "LOG" in result.stderr
 
 
-def test_trim_as_the_post_script_needs_signoff_dir_or_a_log(tmp_path):
-    refused(command("trim"), "SIGNOFF_DIR")
-    refused(command("trim", env={"SIGNOFF_DIR": str(tmp_path)}), "run.log", "no such file")
+def test_the_trim_bench_needs_signoff_inputs_and_runs_nothing_without_them(tmp_path):
+    refused(command("trim", "--bench"), "SIGNOFF_DIR")
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "absent.spice"),
+           "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_CORNER": "ss_125C_1v71",
+           "SIGNOFF_VDD": "1.71", "SIGNOFF_VTT": "0.855"}
+    refused(command("trim", "--bench", env=env), "SIGNOFF_HEADER")
+    assert listing(tmp_path) == []
 
 
 # ---- celsi.channel ---------------------------------------------------------------------------------

@@ -267,21 +267,87 @@ def test_main_path_fails_on_garbled_log(tmp_path):
     assert trim.main(["--path", str(path)]) == 1
 
 
-def test_main_reads_signoff_run_log(tmp_path, capsys, monkeypatch):
-    (tmp_path / "run.log").write_text(log_text(ramp()))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert trim.main([]) == 0
-    assert capsys.readouterr().out.splitlines()[1] == "range_ps = 434.000"
+def test_main_takes_one_mode():
+    """No log, or a log with --bench, is a bad command line (exit 2): the bench reads no log."""
+    assert trim.main([]) == 2
+    assert trim.main(["some.log", "--bench"]) == 2
 
 
-def test_main_without_log_or_signoff_dir_fails(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert trim.main([]) != 0
+def test_main_bench_without_signoff_inputs_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VTT"):
+        monkeypatch.delenv(name, raising=False)
+    assert trim.main(["--bench"]) == 1
 
 
-def test_main_with_signoff_dir_but_no_run_log_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert trim.main([]) != 0
+DECK_TEXT = """trim test deck
+.include channel/chan_3mm.spice
+.control
+let code = 0
+while code < 32
+  echo "trim_code $&code delay_ps 1"
+  let code = code + 1
+end
+.endc
+.end
+"""
+
+
+def test_part_deck_sets_the_loop_to_its_codes_and_includes_the_header_and_cells():
+    lines = trim.part_deck(DECK_TEXT, 16, 32).splitlines()
+    assert lines[:3] == ["trim test deck", ".include header.spice", ".include cells.spice"]
+    assert "let code = 16" in lines and "while code < 32" in lines and "let code = 0" not in lines
+    lines = trim.part_deck(DECK_TEXT, 0, 16).splitlines()
+    assert "let code = 0" in lines and "while code < 16" in lines and "while code < 32" not in lines
+    assert lines[-1] == ".end" and "  let code = code + 1" in lines
+
+
+@pytest.mark.parametrize("text, first, end", [
+    (DECK_TEXT.replace("let code = 0\n", ""), 0, 16),                    # no loop start
+    (DECK_TEXT.replace("while code < 32", "while code < 31"), 0, 16),      # a loop of another length
+    (DECK_TEXT.replace("let code = 0\n", "let code = 0\nlet code = 0\n"), 0, 16),  # twice
+    (DECK_TEXT, 16, 16), (DECK_TEXT, -1, 16), (DECK_TEXT, 16, 33), (DECK_TEXT, 20, 10)])
+def test_part_deck_refuses_a_deck_or_bounds_it_cannot_split(text, first, end):
+    with pytest.raises(ValueError):
+        trim.part_deck(text, first, end)
+
+
+def test_the_parts_cover_every_code_once():
+    codes = [code for first, end in trim.PARTS for code in range(first, end)]
+    assert codes == list(range(trim.CODES))
+
+
+def test_the_committed_deck_splits():
+    for first, end in trim.PARTS:
+        assert f"while code < {end}" in trim.part_deck(trim.DECK.read_text(), first, end)
+
+
+def fake_runs(delays, lose=None):
+    """run(deck, folder) standing in for ngspice: each part's log holds its codes' lines (those of code
+    `lose` left out), read from the bounds in the part's deck."""
+    def run(deck, folder):
+        text = deck.read_text()
+        first = int(text.split("let code = ")[1].split()[0])
+        end = int(text.split("while code < ")[1].split()[0])
+        assert (folder / "header.spice").read_text() == "header" and (folder / "cells.spice").read_text() == "cells"
+        return "\n".join(f"trim_code {k} delay_ps {delays[k]:.3f}" for k in range(first, end) if k != lose)
+    return run
+
+
+def test_run_parts_joins_the_two_logs(tmp_path):
+    (tmp_path / "h.spice").write_text("header")
+    (tmp_path / "c.spice").write_text("cells")
+    d = ramp()
+    text = trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK, run=fake_runs(d))
+    assert trim.parse_log(text) == pytest.approx(d)
+    assert sorted(p.name for p in tmp_path.iterdir() if p.is_dir()) == ["codes_0_15", "codes_16_31"]
+
+
+def test_run_parts_with_a_code_lost_fails_to_parse(tmp_path):
+    (tmp_path / "h.spice").write_text("header")
+    (tmp_path / "c.spice").write_text("cells")
+    text = trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK, run=fake_runs(ramp(), lose=20))
+    with pytest.raises(ValueError, match="20"):
+        trim.parse_log(text)
 
 
 def test_path_figures_of_a_backward_path_keep_their_signs():
