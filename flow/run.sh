@@ -3,7 +3,12 @@
 # clock tree, route, final report, as $FLOW_HOME/Makefile runs them on flow/config.mk.
 #   flow/run.sh [WORK]    WORK: the flow's folder, under build/ (default build/flow; under signoff,
 #                         $SIGNOFF_DIR/orfs). The flow writes nothing outside it.
-#   FLOW_CORES            the flow's threads (NUM_CORES; default: every core that nproc finds)
+#   FLOW_CORES            the route's threads (NUM_CORES; default: every core that nproc finds); the
+#                         steps up to the clock tree take at most PLACE_CORES of them
+# The stock flow runs at the idle priority (chrt --idle, SCHED_IDLE): its threads take the cores that
+# nothing else wants, so that a bench beside it keeps its own cores whatever FLOW_CORES is (CI gives the
+# flow every core beside two benches of two threads at most: README, "CI: the schedule and each bench's
+# time").
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 : "${FLOW_HOME:?FLOW_HOME is not set (the OpenROAD flow scripts)}"
@@ -20,10 +25,26 @@ SIGNOFF_SDC_TCL="$(dirname "$(dirname "$(readlink -f "$signoff_bin")")")/sdc.tcl
 # flow's threads are NUM_CORES
 unset OMP_NUM_THREADS OMP_THREAD_LIMIT
 export TMPDIR=/tmp CELSI_ROOT="$root" SIGNOFF_SDC_TCL
+command -v chrt >/dev/null || { echo "flow: chrt (util-linux) is not on PATH" >&2; exit 1; }
+cores="${FLOW_CORES:-$(nproc)}"
+case "$cores" in ''|*[!0-9]*|0) echo "flow: FLOW_CORES=$cores is not a whole number from 1 up" >&2; exit 1;; esac
+# The stock flow's targets in two runs of its Makefile, which takes up each step whose inputs are newer
+# than its results: synthesis, floorplan, placement and clock tree on at most PLACE_CORES threads, then
+# the global and detailed route and the final report on FLOW_CORES. The global placement takes no gain
+# from more threads: on eight it took 4:55 minutes (734 CPU seconds) against 2:18 (244) on four, the
+# same placement (the detailed route's first iteration left 8,180 violations after both), in design runs
+# of the logic of 7603ec0; the route's pin access took 2:30 against 4:06 and its iterations 3:05 to 3:27
+# against 4:13 to 4:25.
+PLACE_CORES=4
+place_cores=$(( cores < PLACE_CORES ? cores : PLACE_CORES ))
 cd "$work"
-make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-     NUM_CORES="${FLOW_CORES:-$(nproc)}" finish > "$work/flow.log" 2>&1 || {
-  echo "flow: the stock flow failed; the last lines of $work/flow.log:" >&2
-  tail -n 30 "$work/flow.log" >&2
-  exit 1
-}
+: > "$work/flow.log"
+for step in "cts $place_cores" "finish $cores"; do
+  set -- $step
+  chrt --idle 0 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+       NUM_CORES="$2" "$1" >> "$work/flow.log" 2>&1 || {
+    echo "flow: the stock flow failed at its target $1; the last lines of $work/flow.log:" >&2
+    tail -n 30 "$work/flow.log" >&2
+    exit 1
+  }
+done

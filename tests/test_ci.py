@@ -6,10 +6,11 @@ time and its parts (celsi.lane); the deck bench offset one ngspice thread; the t
 (celsi.trim.PARTS); the logic LOGIC_JOBS; the
 flow FLOW_CORES; the bench blocks CELSI_BLOCK_WORKERS (it makes its own block runs: benches share no
 results). signoff starts the benches in the order of the locked limits file's rows, and runs the planted
-faults after the spec, as many runs at once as -j.
+faults after the spec, as many runs at once as -j. The flow alone runs at the idle priority (flow/run.sh:
+chrt --idle), on as many threads as the cores: it takes what the benches beside it leave.
 The cases check that no mix of benches that can run at once asks for more than the cores, in the spec,
-beside it and in the faults' round, and that the Makefile's make signoff uses the same counts. Nothing is
-run."""
+beside it and in the faults' round, that the benches beside the flow leave it FLOW_FLOOR_CORES at least,
+and that the Makefile's make signoff uses the same counts. Nothing is run."""
 
 import re
 import sys
@@ -22,6 +23,8 @@ from celsi import lane, ngspice, trim
 ROOT = ngspice.ROOT
 CORES = 8                       # this machine's cores (README, "CI: the schedule and each bench's time")
 DECK_BENCH_THREADS = 1          # signoff runs a deck bench's ngspice with one thread (.spiceinit num_threads=1)
+FLOW_FLOOR_CORES = 4            # the cores the flow has at least beside the other slots: on four threads it
+                                # takes about 50 minutes (README), a third of its 150-minute time-out
 
 
 def ci_text():
@@ -99,13 +102,30 @@ def test_the_lanes_hold_every_slot_first():
 
 def test_every_mix_of_the_spec_fits_once_a_lane_has_ended():
     """Once a lane has ended, any celsi_slots benches may run at once: at most the other lanes, the offset
-    samples (up to a slot each), the trim, the blocks, the logic and the flow. The largest such mix fits."""
+    samples (up to a slot each), the trim, the blocks, the logic and the flow. The largest such mix of the
+    benches other than the flow fits; the largest mix of them in the slots beside the flow leaves it
+    FLOW_FLOOR_CORES at least, and the flow asks for no more threads than the cores."""
     variables, celsi_slots, rx_fe_slots = ci_settings()
     threads = threads_of(variables)
     corners = len(ngspice.CORNERS)
-    pool = ([threads["lane"]] * (corners - 1) + [threads["offset"]] * celsi_slots
-            + [threads["blocks"]] * corners + [threads[bench] for bench in ("trim", "logic", "flow")])
-    assert sum(sorted(pool, reverse=True)[:celsi_slots]) <= CORES, pool
+    pool = sorted([threads["lane"]] * (corners - 1) + [threads["offset"]] * celsi_slots
+                  + [threads["blocks"]] * corners + [threads[bench] for bench in ("trim", "logic")], reverse=True)
+    assert sum(pool[:celsi_slots]) <= CORES, pool
+    assert CORES - sum(pool[:celsi_slots - 1]) >= FLOW_FLOOR_CORES, pool
+    assert threads["flow"] <= CORES
+
+
+def test_the_flow_runs_at_the_idle_priority(text=None):
+    """flow/run.sh runs the stock flow under chrt --idle (SCHED_IDLE), and fails where chrt is missing."""
+    text = (ROOT / "flow" / "run.sh").read_text() if text is None else text
+    assert 'chrt --idle 0 make -C "$FLOW_HOME"' in text
+    assert "command -v chrt" in text
+
+
+def test_a_flow_at_the_normal_priority_is_caught():
+    text = (ROOT / "flow" / "run.sh").read_text().replace("chrt --idle 0 make", "make")
+    with pytest.raises(AssertionError):
+        test_the_flow_runs_at_the_idle_priority(text)
 
 
 def test_the_stream_beside_fits_while_the_lanes_hold_every_slot():
@@ -139,7 +159,7 @@ def test_make_signoff_uses_cis_counts():
 
 @pytest.mark.parametrize("change, case", [
     ("celsi_slots=3", "celsi_slots=4"), ("LOGIC_JOBS=2", "LOGIC_JOBS=3"), ("CELSI_BLOCK_WORKERS=2", "CELSI_BLOCK_WORKERS=3"),
-    ("FLOW_CORES=4", "FLOW_CORES=5"), ("CELSI_LANE_BLOCK_WORKERS=2", "CELSI_LANE_BLOCK_WORKERS=3"),
+    ("FLOW_CORES=8", "FLOW_CORES=9"), ("CELSI_LANE_BLOCK_WORKERS=2", "CELSI_LANE_BLOCK_WORKERS=3"),
     ("rx_fe_slots=1", "rx_fe_slots=3")])
 def test_a_count_past_the_cores_is_caught(change, case, monkeypatch):
     """Each count one step higher breaks one of the checks above (the checks read the script's text); the
