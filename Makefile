@@ -138,7 +138,7 @@ lane-standins:
 
 # CI's slots and thread counts (.ci/run, README "CI: the schedule and each bench's time"; tests/test_ci.py
 # holds the two equal)
-CELSI_THREADS = CELSI_LANE_BLOCK_WORKERS=2 CELSI_BLOCK_WORKERS=2 LOGIC_JOBS=2 FLOW_CORES=8
+CELSI_THREADS = CELSI_LANE_BLOCK_WORKERS=2 CELSI_BLOCK_WORKERS=2 CELSI_BLOCK_IDLE_WORKERS=2 LOGIC_JOBS=2 FLOW_CORES=8
 CELSI_SLOTS = 3
 RX_FE_SLOTS = 1
 signoff: layout

@@ -18,6 +18,7 @@ Figures (all in SI units unless a name says otherwise):
 
 import math
 import os
+import queue
 import re
 import shutil
 import threading
@@ -93,8 +94,9 @@ def trim_sources(first_code, count=STB_CODES_PER_DECK):
     return "\n".join(lines) + "\n"
 
 
-def run_one(name, folder, header, cells):
-    """Run one deck in folder/name with header.spice and cells.spice beside it; return its log text."""
+def run_one(name, folder, header, cells, idle=False):
+    """Run one deck in folder/name with header.spice and cells.spice beside it (at the idle priority where
+    idle); return its log text."""
     run_folder = Path(folder) / name
     run_folder.mkdir(parents=True, exist_ok=True)
     for target, source in (("header.spice", header), ("cells.spice", cells)):
@@ -106,7 +108,7 @@ def run_one(name, folder, header, cells):
         (run_folder / "stb_codes_trim.spice").write_text(
             f"* {name}: trim codes {first} .. {first + STB_CODES_PER_DECK - 1} (celsi.blockruns.trim_sources)\n"
             + trim_sources(first))
-    return ngspice.run(RUNS[name], run_folder)
+    return ngspice.run(RUNS[name], run_folder, idle=idle)
 
 
 # Memory: a strobe deck holds about 1.1 GB (its 1 100 kit MOSFETs expanded with their own binned models;
@@ -163,6 +165,7 @@ class Admission:
 
 WORKERS = 3          # block runs at a time where CELSI_BLOCK_WORKERS is not set (the bench blocks; the lane
                      # sets its own count, celsi.lane.BLOCK_WORKERS)
+IDLE_WORKERS = 0     # block runs at the idle priority beside them where CELSI_BLOCK_IDLE_WORKERS is not set
 
 
 def block_workers(environ=None):
@@ -174,22 +177,44 @@ def block_workers(environ=None):
         raise BlockRunError(str(error)) from None
 
 
-def run_all(folder, header, cells, workers=None, names=None, admission=None):
+def block_idle_workers(environ=None):
+    """Block runs at the idle priority beside the others: CELSI_BLOCK_IDLE_WORKERS, a whole number from 0
+    up, else IDLE_WORKERS; BlockRunError in one line where it is anything else."""
+    try:
+        return ngspice.whole_number_env("CELSI_BLOCK_IDLE_WORKERS", IDLE_WORKERS, environ, least=0)
+    except ngspice.InputError as error:
+        raise BlockRunError(str(error)) from None
+
+
+def run_all(folder, header, cells, workers=None, names=None, admission=None, idle_workers=0):
     """Run the block runs in parallel; return {name: log text}. Raises BlockRunError naming every failure."""
     names = [name for name in ORDER if names is None or name in names]
-    # `workers` at a time (the bench blocks' CELSI_BLOCK_WORKERS where not given), the strobe decks first
-    # (ORDER), each start beside others subject to the machine's free memory (Admission).
+    # `workers` at a time at ngspice's own priority (the bench blocks' CELSI_BLOCK_WORKERS where not
+    # given) and `idle_workers` more at the idle priority, the strobe decks first (ORDER), each start
+    # beside others subject to the machine's free memory (Admission). A run takes a worker's place from
+    # the queue of places, the ones at ngspice's priority first, and gives it back when it ends, so the
+    # next run takes it: `workers` runs at ngspice's priority go on while the queue has runs left, and
+    # the idle places take the cores that nothing else wants. The bench takes at most its time with
+    # `workers` alone and the rest of one run at the idle priority, which then shares the cores that the
+    # machine's other work leaves (this bench's own among them) with any other work at that priority.
     workers = workers or block_workers()
     admission = admission or Admission()
+    places = queue.Queue()
+    for idle in [False] * workers + [True] * idle_workers:
+        places.put(idle)
 
     def admitted(name):
-        admission.enter()
+        idle = places.get()
         try:
-            return run_one(name, folder, header, cells)
+            admission.enter()
+            try:
+                return run_one(name, folder, header, cells, idle=idle)
+            finally:
+                admission.leave()
         finally:
-            admission.leave()
+            places.put(idle)
     logs, failures = {}, []
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    with ThreadPoolExecutor(max_workers=workers + idle_workers) as pool:
         futures = {name: pool.submit(admitted, name) for name in names}
         for name, future in futures.items():
             try:

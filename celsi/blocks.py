@@ -8,8 +8,9 @@ Before any block run, signoff's inputs are checked (celsi.ngspice.signoff_inputs
 the locked limits file's, the header is that corner (its first line's process and temperature, its .temp,
 .param vdd and .param vtt), $SIGNOFF_VDD and $SIGNOFF_VTT are numbers equal to the corner's supplies,
 the netlist defines every leaf cell of signoff/celsi.toml (celsi.ngspice.need_cells), and
-CELSI_BLOCK_WORKERS, where set, is a whole number from 1 up; a refused input is one line on stderr and
-exit 1, and nothing is written.
+CELSI_BLOCK_WORKERS, where set, is a whole number from 1 up and CELSI_BLOCK_IDLE_WORKERS (the block runs
+beside them at the idle priority, celsi.blockruns.run_all) one from 0 up; a refused input is one line on
+stderr and exit 1, and nothing is written.
 
 Steps: celsi.blockruns runs the decks of benches/model (and the channel's AC deck) in subfolders of
 $SIGNOFF_DIR in parallel, one ngspice thread each, and fits the parameters; they are checked
@@ -88,7 +89,8 @@ def fit(folder, header, cells, corner, vdd, vtt, workers=None):
     folder = Path(folder)
     start = time.monotonic()
     try:
-        logs = blockruns.run_all(folder / "runs", header, cells, workers=workers)
+        logs = blockruns.run_all(folder / "runs", header, cells, workers=workers,
+                                 idle_workers=blockruns.block_idle_workers())
         entries = blockruns.measure(folder / "runs", logs, corner, vdd, vtt, header)
         doc = params.document(blockruns.corner_fields(corner, vdd, vtt), GENERATOR.format(corner=corner), entries)
     except (blockruns.BlockRunError, params.ParamsError, ValueError, OSError) as error:
@@ -166,6 +168,7 @@ def main(argv=None):
         # every leaf cell in the netlist, and the block runs' count, before any block run
         ngspice.need_cells(inputs.cells)
         blockruns.block_workers()
+        blockruns.block_idle_workers()
     except (ngspice.InputError, blockruns.BlockRunError) as error:
         return ngspice.refuse("blocks", error)
     folder, header, cells, corner, vdd, vtt = inputs

@@ -110,28 +110,36 @@ def check_deck(deck):
             raise CannotRun(f"deck {deck}: its {opening} and {closing} cards do not pair up (a deck cut short?)")
 
 
-def check_runnable(deck):
-    """CannotRun where ngspice or nice is not on PATH or the deck is not whole (check_deck)."""
-    for tool in ("nice", "ngspice"):
+def check_runnable(deck, idle=False):
+    """CannotRun where ngspice or nice (chrt for a run at the idle priority) is not on PATH or the deck
+    is not whole (check_deck)."""
+    for tool in ("chrt" if idle else "nice", "ngspice"):
         if shutil.which(tool) is None:
             raise CannotRun(f"{tool} is not on PATH")
     check_deck(deck)
 
 
-def run(deck, folder, timeout_steps=None):
-    """Run a deck file with ngspice -b in folder (with one thread, at nice NICE); return the log text.
+def priority(idle=False):
+    """The words before ngspice's: nice NICE, or at the idle priority (idle, SCHED_IDLE: the run takes
+    only the cores that nothing else wants) chrt --idle 0."""
+    return ["chrt", "--idle", "0"] if idle else ["nice", "-n", str(NICE)]
+
+
+def run(deck, folder, timeout_steps=None, idle=False):
+    """Run a deck file with ngspice -b in folder (with one thread, at nice NICE, or at the idle priority
+    where idle); return the log text.
 
     Raises CannotRun (a SimulationFailed) before the folder is made where ngspice is not on PATH or the
     deck is not whole (check_runnable), and SimulationFailed on a non-zero exit or an error line in the log.
     """
-    check_runnable(deck)
+    check_runnable(deck, idle)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     log = folder / (Path(deck).stem + ".log")
     env = os.environ | {"SPICE_USERINIT_DIR": str(folder.resolve()), "OMP_NUM_THREADS": "1"}
     with open(log, "w") as stream:
-        argv = ["nice", "-n", str(NICE), "ngspice", "-b", str(Path(deck).resolve())]
+        argv = priority(idle) + ["ngspice", "-b", str(Path(deck).resolve())]
         code = subprocess.run(argv, cwd=folder, env=env, stdout=stream, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL).returncode
     text = log.read_text(errors="replace")
@@ -391,15 +399,15 @@ def need_cells(netlist, names=None):
                          f"signoff/celsi.toml lists: {shown}")
 
 
-def whole_number_env(name, default, environ=None):
-    """A whole number from 1 up from the environment variable `name` (`default` where it is unset or blank);
-    InputError in one line where it is anything else."""
+def whole_number_env(name, default, environ=None, least=1):
+    """A whole number from `least` (1 unless given) up from the environment variable `name` (`default`
+    where it is unset or blank); InputError in one line where it is anything else."""
     environ = os.environ if environ is None else environ
     text = environ.get(name, "").strip()
     if not text:
         return default
-    if not text.isdigit() or int(text) < 1:
-        raise InputError(f"{name}={text!r} is not a whole number from 1 up")
+    if not text.isdigit() or int(text) < least:
+        raise InputError(f"{name}={text!r} is not a whole number from {least} up")
     return int(text)
 
 

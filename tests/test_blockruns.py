@@ -195,7 +195,7 @@ def test_every_strobe_run_gets_its_own_four_codes(tmp_path):
     seen = {}
     original = blockruns.ngspice.run
     try:
-        blockruns.ngspice.run = lambda deck, folder: seen.setdefault(Path(folder).name, Path(deck).name) or ""
+        blockruns.ngspice.run = lambda deck, folder, idle=False: seen.setdefault(Path(folder).name, Path(deck).name) or ""
         for name in blockruns.STB_RUNS:
             blockruns.run_one(name, tmp_path, header, cells)
     finally:
@@ -261,7 +261,7 @@ def test_run_all_goes_one_at_a_time_without_free_memory(monkeypatch, tmp_path):
     import time as real_time
     going, most, lock = [0], [0], threading.Lock()
 
-    def fake_run_one(name, folder, header, cells):
+    def fake_run_one(name, folder, header, cells, idle=False):
         with lock:
             going[0] += 1
             most[0] = max(most[0], going[0])
@@ -278,6 +278,45 @@ def test_run_all_goes_one_at_a_time_without_free_memory(monkeypatch, tmp_path):
     going[0], most[0] = 0, 0
     blockruns.run_all(tmp_path, tmp_path / "h", tmp_path / "c", workers=3, names=blockruns.ORDER[:6], admission=roomy)
     assert most[0] == 3
+
+
+def test_run_all_keeps_its_workers_at_ngspices_priority_and_the_idle_ones_beside(monkeypatch, tmp_path):
+    """Two workers and two idle places over six runs: at most two runs at ngspice's priority and two at the
+    idle priority at once, all four places used, every run made once; without idle places none is idle."""
+    import threading
+    import time as real_time
+    going, most, seen, lock = {False: 0, True: 0}, {False: 0, True: 0}, [], threading.Lock()
+
+    def fake_run_one(name, folder, header, cells, idle=False):
+        with lock:
+            going[idle] += 1
+            most[idle] = max(most[idle], going[idle])
+            seen.append((name, idle))
+        real_time.sleep(0.05)
+        with lock:
+            going[idle] -= 1
+        return f"{name} log"
+    monkeypatch.setattr(blockruns, "run_one", fake_run_one)
+    roomy = blockruns.Admission(mem_available=lambda: 1e12, poll_s=0.001, settle_s=0.0)
+    names = blockruns.ORDER[:6]
+    logs = blockruns.run_all(tmp_path, tmp_path / "h", tmp_path / "c", workers=2, names=names, admission=roomy,
+                             idle_workers=2)
+    assert sorted(logs) == sorted(names) and sorted(name for name, _ in seen) == sorted(names)
+    assert most == {False: 2, True: 2}
+    seen.clear()
+    blockruns.run_all(tmp_path, tmp_path / "h", tmp_path / "c", workers=3, names=names, admission=roomy)
+    assert not any(idle for _, idle in seen) and len(seen) == 6
+
+
+@pytest.mark.parametrize("text, count", [("", blockruns.IDLE_WORKERS), ("0", 0), ("2", 2), (" 3 ", 3)])
+def test_block_idle_workers_from_the_environment(text, count):
+    assert blockruns.block_idle_workers({"CELSI_BLOCK_IDLE_WORKERS": text}) == count
+
+
+@pytest.mark.parametrize("text", ["-1", "two", "1.5"])
+def test_block_idle_workers_refuses_what_is_no_count(text):
+    with pytest.raises(blockruns.BlockRunError, match="from 0 up"):
+        blockruns.block_idle_workers({"CELSI_BLOCK_IDLE_WORKERS": text})
 
 
 # ---- measure: every block run's record and log of known answer, the parameters that come out ----

@@ -5,9 +5,11 @@ Each bench's threads follow from the project's own files: a lane holds the large
 time and its parts (celsi.lane); the deck bench offset one ngspice thread; the trim its parts side by side
 (celsi.trim.PARTS); the logic LOGIC_JOBS; the
 flow FLOW_CORES; the bench blocks CELSI_BLOCK_WORKERS (it makes its own block runs: benches share no
-results). signoff starts the benches in the order of the locked limits file's rows, and runs the planted
-faults after the spec, as many runs at once as -j. The flow alone runs at the idle priority (flow/run.sh:
-chrt --idle), on as many threads as the cores: it takes what the benches beside it leave.
+results), and CELSI_BLOCK_IDLE_WORKERS more at the idle priority. signoff starts the benches in the order
+of the locked limits file's rows, and runs the planted faults after the spec, as many runs at once as -j.
+The flow runs at the idle priority (flow/run.sh: chrt --idle), on as many threads as the cores: it takes
+what the benches beside it leave, as the blocks bench's idle block runs do (those are in no mix below;
+the flow's floor of cores is).
 The cases check that no mix of benches that can run at once asks for more than the cores, in the spec,
 beside it and in the faults' round, that the benches beside the flow leave it FLOW_FLOOR_CORES at least,
 and that the Makefile's make signoff uses the same counts. Nothing is run."""
@@ -77,8 +79,10 @@ def threads_of(variables):
 
 def test_ci_sets_every_thread_count_that_a_bench_reads():
     variables, celsi_slots, rx_fe_slots = ci_settings()
-    assert set(variables) == {"CELSI_LANE_BLOCK_WORKERS", "CELSI_BLOCK_WORKERS", "LOGIC_JOBS", "FLOW_CORES"}
-    assert all(value >= 1 for value in variables.values()) and celsi_slots >= 1 and rx_fe_slots >= 1
+    assert set(variables) == {"CELSI_LANE_BLOCK_WORKERS", "CELSI_BLOCK_WORKERS", "CELSI_BLOCK_IDLE_WORKERS",
+                              "LOGIC_JOBS", "FLOW_CORES"}
+    assert all(value >= (0 if name == "CELSI_BLOCK_IDLE_WORKERS" else 1) for name, value in variables.items())
+    assert celsi_slots >= 1 and rx_fe_slots >= 1
     text = ci_text()
     assert 'env "${celsi_threads[@]}" signoff run -j "$celsi_slots" signoff/celsi.toml' in text
     assert 'signoff run -j "$rx_fe_slots" signoff/rx_fe.toml' in text

@@ -181,3 +181,27 @@ def test_a_named_header_without_the_kits_corner_or_with_two_is_refused(tmp_path)
     deck.write_text(deck.read_text() + f".include {KIT}/corners/ff.spice\n")
     with pytest.raises(ngspice.InputError, match="process tt is not the kit include's ff"):
         ngspice.read_header(deck)
+
+
+def test_a_run_at_the_idle_priority_goes_under_chrt_and_the_others_under_nice():
+    assert ngspice.priority(idle=True) == ["chrt", "--idle", "0"]
+    assert ngspice.priority() == ["nice", "-n", str(ngspice.NICE)]
+
+
+def test_whole_number_env_takes_its_floor():
+    assert ngspice.whole_number_env("N", 5, {"N": "0"}, least=0) == 0
+    with pytest.raises(ngspice.InputError, match="from 1 up"):
+        ngspice.whole_number_env("N", 5, {"N": "0"})
+
+
+def test_ngspice_runs_at_the_idle_priority_where_asked(tmp_path, monkeypatch):
+    # a stand-in ngspice on PATH that prints the scheduling policy that it was started with
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    (bin_dir / "ngspice").write_text("#!/bin/sh\necho \"policy = $(chrt -p $$ | head -1 | sed 's/.*: //')\"\n")
+    (bin_dir / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    deck = tmp_path / "any.spice"
+    deck.write_text("any deck\n.end\n")
+    assert ngspice.printed(ngspice.run(deck, tmp_path / "idle", idle=True), "policy") == ["SCHED_IDLE"]
+    assert ngspice.printed(ngspice.run(deck, tmp_path / "plain"), "policy") == ["SCHED_OTHER"]
