@@ -30,7 +30,7 @@ The blocks, and the logic beside them, are described in "The blocks" below.
 ## Results
 
 The specification's rows at each of its corners, and the lane's and the blocks bench's own figures, from
-one run of `.ci/run` on a clean clone of commit f948ec7 (signoff/celsi.toml: SIGNOFF OPEN, all that
+one run of `.ci/run` on a clean clone of commit 256f8d0 (signoff/celsi.toml: SIGNOFF OPEN, all that
 failed is on signoff/pending; signoff/rx_fe.toml: SIGNOFF PASS, its table under "The drawn receiver front
 end" below; only SIGNOFF PASS is signed off). Transistor figures are of schematics of kit devices, except
 each data bit's receiver front end, rx_fe, which is drawn and simulated extracted (capacitance) in every
@@ -43,7 +43,7 @@ routed by the stock OpenROAD flow, timed with parasitics that OpenRCX extracted 
 made, and what the figures are, follows the tables.
 
 <!-- results: begin -->
-<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit f948ec733cf92afb5e9badfd73c793613e68b972 -->
+<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit 256f8d050a014de6abc98bd1a0752de81d3566ed -->
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
 | prbs_tt: PRBS7 bit errors at 2 Gb/s, all eight data bits, typical corner (transistors) | <= 0 bits | 0 |  |  | met on the schematic |
@@ -96,12 +96,12 @@ made, and what the figures are, follows the tables.
 | the model's pad eye width, worst bit (UI) | 0.95 | 0.95 | 0.95 |
 | word clocks of the training before the lane run | 3124 | 2666 | 2740 |
 | data bits simulated | 1216 | 1216 | 1216 |
-| ngspice CPU time of the lane, both parts (s) | 2311 | 2018 | 2649 |
-| CPU seconds per simulated bit | 1.9 | 1.66 | 2.178 |
-| the two parts' transient side by side, wall time (s) | 1189 | 1044 | 1360 |
+| ngspice CPU time of the lane, both parts (s) | 2192 | 1892 | 2388 |
+| CPU seconds per simulated bit | 1.803 | 1.556 | 1.964 |
+| the two parts' transient side by side, wall time (s) | 1126 | 974.4 | 1219 |
 | accepted time points of the part with more iterations (a count, the same on any machine) | 7037 | 6516 | 7435 |
 | Newton iterations of that part | 3.418e+04 | 2.934e+04 | 3.827e+04 |
-| block runs and training before the lane, wall time (s) | 354 | 320.3 | 457.8 |
+| block runs and training before the lane, wall time (s) | 272 | 239.8 | 328.5 |
 
 | Blocks bench (block runs, the model fitted to them, training on it) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -117,23 +117,24 @@ made, and what the figures are, follows the tables.
 | strobe path's delay, code 0 to 31, with its real loads (ps) | 374.1 | 517.7 | 248.1 |
 | preamp input-referred noise that the model assumes (mV rms) | 0.3887 | 0.4661 | 0.354 |
 | sampling jitter that the model assumes (ps rms) | 3.271 | 3.887 | 2.183 |
-| block runs' wall time (s) | 305.6 | 281.5 | 398.9 |
+| block runs' wall time (s) | 200.7 | 191.4 | 234 |
 <!-- results: end -->
 
 ### How these figures were made
 
-Every figure above comes from one run of `.ci/run` on a clean clone of commit f948ec7 (`git clone` of
-the project into a new folder, ../shared beside it) with an empty HOME and nothing else in the
-environment but PATH, PDK_ROOT, FLOW_HOME and PYTHON_EXE, on this machine's 8 cores with nothing beside
-it: 108 minutes in all (`make setup` and `make layout` in under a minute, then `signoff run -j 3
-signoff/celsi.toml`, the spec 88 minutes and the three planted faults 20 more, all three caught (faults: 3 of 3 items passed), and
-beside it on one thread `signoff run -j 1 signoff/rx_fe.toml`, SIGNOFF PASS, 7.7 minutes, then `make
-test`, 900 passed in 3.7 minutes). Each bench's wall time in that run is in "CI: the schedule and each bench's time". The
-commits after it change this README and docs/ (its text, the datasheet and the PNGs that `make plots`
-draws from that run), and two pieces of code without changing what they do: celsi/blocks.py prints its
-figures without the helpers that the removed result sharing needed, and the logic bench's clocks take
-their periods from benches/cocotb/lane_emul.py (one case, logic_table_flat24 at 1.625 ns, run again on
-it with no failed check); neither has been through `.ci/run`.
+Every figure above comes from one run of `.ci/run` on a clean clone of commit 256f8d0 (`git clone` of
+the project into a new folder, ../shared beside it) with an empty HOME and CI=true, in this machine's
+environment otherwise, on its 8 cores with nothing beside it: 74 minutes in all (`make setup` and `make
+layout` in under a minute, then `signoff run -j 3 signoff/celsi.toml`, the spec 63 minutes and the three
+planted faults 11 more, all three caught (faults: 3 of 3 items passed), and beside it on one thread
+`signoff run -j 1 signoff/rx_fe.toml`, SIGNOFF PASS, 6.7 minutes, then `make test`, 924 passed in 3.5
+minutes). Each bench's wall time in that run is in "CI: the schedule and each bench's time". Every
+figure of the tables equals that of the run of f948ec7 before it (the same benches, the logic and the
+cells), but the runs' own times: the commits between them run the trim bench in two parts, the flow at
+the idle priority on every core and two of the blocks bench's block runs at the idle priority
+(docs/failures/ci-past-the-landing-limit.md). The commits after it change this README and docs/ (its
+text, the datasheet and the PNGs that `make plots` draws from that run) and two comments in .ci/run;
+none has been through `.ci/run`.
 The transistor figures are
 of schematics of kit transistors and kit passives with junction areas, the estimated wire loads of the
 routes between blocks, and rx_fe extracted. Model figures are the link model's, on parameters fitted at
@@ -151,7 +152,7 @@ with every figure of their tables); it refuses anything less in one line and lea
 The plots are generated by `make plots` (celsi/plots.py, and layout/plot.py for the layout) from the run
 folders of `make lane` at tt_025C_1v80, or of another run with `make plots SIM=FOLDER RUN="COMMAND at commit HASH"`; those
 shown are of the `.ci/run` above (`make plots SIM=CLONE/build/signoff/celsi/spec/lane/tt_025C_1v80
-RUN=".ci/run, clean clone of f948ec7"`, CLONE that clone's folder): the eye from the transistor lane (rx_fe extracted, data bit 0,
+RUN=".ci/run, clean clone of 256f8d0"`, CLONE that clone's folder): the eye from the transistor lane (rx_fe extracted, data bit 0,
 the bits after the settling time), the channel's loss from the blocks bench's AC run of
 channel/chan_3mm.spice in the lane's block runs, the training trace from the lane's training on the
 model, and the layout from the GDS that `make layout` draws. Each names its run in its title (`make plots` names it by its command and commit, never by a folder).
@@ -220,46 +221,55 @@ is refused in one line on stderr with a non-zero exit, and `--help` prints its u
 
 `.ci/run` is scheduled for this machine's 8 cores and 24 GB so that no bench's time depends on what runs
 beside it: every bench has a fixed number of threads, and no mix of benches that can run at once asks
-for more than 8 threads or more memory than the machine has. tests/test_ci.py reads the counts from
-.ci/run and checks them against these rules (and that `make signoff` uses the same). Benches share no
-results: each makes its own runs from the sources.
+for more than 8 threads or more memory than the machine has. The flow runs at the idle priority
+(flow/run.sh: `chrt --idle`, SCHED_IDLE) on every core: its threads take only what the benches beside it
+leave, at least four cores (the two other slots hold four threads at most) and all eight once they have
+ended. The blocks bench runs two block runs more at the idle priority beside its two
+(CELSI_BLOCK_IDLE_WORKERS=2), which take idle cores in the same way. tests/test_ci.py reads the counts
+from .ci/run and checks them against these rules (and that `make signoff` uses the same). Benches share
+no results: each makes its own runs from the sources.
 
 | What can run at once | Threads | Memory |
 |---|---|---|
 | signoff/celsi.toml, `-j 3`: the lanes at the three corners first, one slot each, holding every slot until one ends (block runs two at a time, CELSI_LANE_BLOCK_WORKERS=2; training one thread; then the two ngspice parts side by side) | 3 x 2 | 3 x 2.3 GB during the block runs, 3 x 6.7 GB during the parts |
 | beside it, one thread: `signoff run -j 1 signoff/rx_fe.toml`, then `make test` (both end while the lanes still hold every slot) | 1 | 0.8 GB |
-| once a lane has ended, in the three slots: at most two lanes, and the offset samples and the trim bench (one thread each), the blocks benches (their own block runs, CELSI_BLOCK_WORKERS=2), the logic bench (LOGIC_JOBS=2) and the flow (FLOW_CORES=4), in the locked file's row order | at most 4 + 2 + 2 | two lanes' parts (13.4 GB) beside the flow (under 2 GB) and a blocks bench (2 x 1.1 GB) at most |
-| the three planted faults after the spec, three runs at once in the three slots (a fault's corners among them): the blocks bench at its three corners (two block runs at a time), the trim bench, the logic bench | at most 2 + 2 + 2 | at most 3 x 2.2 GB |
+| once a lane has ended, in the three slots: at most two lanes, and the offset samples (one thread each), the trim bench (its two parts side by side), the blocks benches (their own block runs, CELSI_BLOCK_WORKERS=2, and two at the idle priority), the logic bench (LOGIC_JOBS=2) and the flow (FLOW_CORES=8 at the idle priority; its steps up to the clock tree on four), in the locked file's row order | at most 2 + 2 + 2 without the flow; beside it 2 + 2, and the flow the rest | two lanes' parts (13.4 GB) beside the flow (under 2 GB) and a blocks bench (2 x 1.1 GB) at most |
+| the three planted faults after the spec, three runs at once in the three slots, each fault a signoff run of its own with one slot (-j 3 over three faults), so that its corners go one after another: the blocks bench at its three corners (two block runs at a time, two more at the idle priority), the trim bench (two parts), the logic bench | at most 2 + 2 + 2, and the idle block runs on the rest | at most 3 x 2.2 GB |
 
-Each bench's wall time in the run of `.ci/run` that the results name (commit f948ec7, "How these figures
+Each bench's wall time in the run of `.ci/run` that the results name (commit 256f8d0, "How these figures
 were made"), from its run folder's first and last files, minutes from the start of `signoff run -j 3
 signoff/celsi.toml`, beside its time-out (signoff/celsi.toml `minutes`, signoff's default 30) and half
 that:
 
 | Bench (its run in CI) | Start, min | End, min | Wall time, min | Time-out (half), min |
 |---|---|---|---|---|
-| lane at ff_n40C_1v89 | 0.0 | 30.4 | 30.4 | 100 (50) |
-| lane at ss_125C_1v71 | 0.0 | 22.8 | 22.8 | 100 (50) |
-| lane at tt_025C_1v80 | 0.0 | 25.8 | 25.8 | 100 (50) |
-| offset, its 30 samples at tt_025C_1v80 | 22.8 | 31.0 | 0.4 to 0.6 each | 30 (15) |
-| trim at ss_125C_1v71 | 30.7 | 39.0 | 8.3 | 30 (15) |
-| blocks at tt_025C_1v80 | 31.0 | 36.4 | 5.4 | 20 (10) |
-| blocks at ss_125C_1v71 | 31.0 | 36.1 | 5.0 | 20 (10) |
-| blocks at ff_n40C_1v89 | 36.1 | 43.0 | 6.9 | 20 (10) |
-| logic | 36.4 | 47.5 | 11.1 | 30 (15) |
-| flow | 39.0 | 88.4 | 49.3 | 150 (75) |
-| fault logic_flag_dropped: logic | 88.4 | 100.8 | 12.4 | 30 (15) |
-| fault trim_code_pins_crossed: trim at ss_125C_1v71 | 88.4 | 97.9 | 9.5 | 30 (15) |
-| fault dac_end_bars_short: blocks at ss_125C_1v71 | 88.5 | 94.1 | 5.6 | 20 (10) |
-| fault dac_end_bars_short: blocks at tt_025C_1v80 | 94.0 | 99.7 | 5.7 | 20 (10) |
-| fault dac_end_bars_short: blocks at ff_n40C_1v89 | 99.7 | 108.2 | 8.5 | 20 (10) |
+| lane at ss_125C_1v71 | 0.0 | 20.3 | 20.3 | 100 (50) |
+| lane at ff_n40C_1v89 | 0.0 | 25.8 | 25.8 | 100 (50) |
+| lane at tt_025C_1v80 | 0.0 | 23.4 | 23.4 | 100 (50) |
+| offset, its 30 samples at tt_025C_1v80 | 20.3 | 27.2 | 0.3 to 0.5 each | 30 (15) |
+| trim at ss_125C_1v71 | 27.0 | 30.6 | 3.7 | 30 (15) |
+| blocks at tt_025C_1v80 | 27.0 | 30.6 | 3.6 | 20 (10) |
+| blocks at ss_125C_1v71 | 27.2 | 30.6 | 3.4 | 20 (10) |
+| blocks at ff_n40C_1v89 | 30.6 | 34.8 | 4.2 | 20 (10) |
+| logic | 30.6 | 40.3 | 9.7 | 30 (15) |
+| flow | 30.6 | 62.6 | 31.9 | 150 (75) |
+| fault logic_flag_dropped: logic | 62.6 | 73.6 | 11.0 | 30 (15) |
+| fault trim_code_pins_crossed: trim at ss_125C_1v71 | 62.6 | 66.1 | 3.5 | 30 (15) |
+| fault dac_end_bars_short: blocks at ss_125C_1v71 | 62.6 | 66.0 | 3.4 | 20 (10) |
+| fault dac_end_bars_short: blocks at tt_025C_1v80 | 66.0 | 69.4 | 3.4 | 20 (10) |
+| fault dac_end_bars_short: blocks at ff_n40C_1v89 | 69.3 | 73.7 | 4.3 | 20 (10) |
 
-The whole CI took 108 minutes, over the 45 minutes set for this machine's CI (the specification aims at
-30): the spec ends with the flow, which starts once the lanes, the 30 offset samples and the trim and
-blocks benches have taken the slots before it in the locked file's row order, and the faults' round
-follows it. A fourth slot would start the offset samples beside the lanes, but then the flow could
-start beside two lanes and the logic bench, and would have two threads: on two threads its 140 CPU
-minutes run past half its time-out (docs/failures/ci-flow-on-two-threads.md).
+The whole CI took 74 minutes (108 in the run of f948ec7, whose schedule held the flow to four threads
+and ran the trim bench as one run and the blocks bench on two), over the 45 minutes set for this
+machine's CI (the specification aims at 30): the spec ends with the flow, which starts once the lanes,
+the 30 offset samples and the trim and blocks benches have taken the slots before it in the locked
+file's row order, and the faults' round follows it, each fault a signoff run of its own with one slot,
+so the blocks bench's three corners go one after another (11.1 minutes) beside the logic bench (11.0).
+The machine's own speed moves these times: a run of 9848b55 the same evening, stopped 52 minutes in,
+took 24.3, 28.0 and 33.2 minutes for the lanes against 20.3, 23.4 and 25.8 here
+(docs/failures/ci-past-the-landing-limit.md). A fourth slot would start the offset samples beside the
+lanes, but then the trim and a blocks bench could start beside the three lanes' parts (20 GB of the
+24), so the slots stay three.
 
 ## The blocks
 
@@ -319,8 +329,8 @@ The flow's own synthesis (flattened) gives 17,086 cells, 2,829 flip-flops and th
 synth_stat report); synthesised with the hierarchy kept, 19,096 cells against 40,401 for the logic before
 the rebuild (docs/logic.md, "Size and timing").
 
-The bench flow in the run of `.ci/run` that the results name ("How these figures were made", four
-threads, FLOW_CORES=4): no detailed-route violation; worst setup slack +0.178 ns at the slow corner and
+The bench flow in the run of `.ci/run` that the results name ("How these figures were made", at the
+idle priority, its steps up to the clock tree on four threads and the rest on eight, FLOW_CORES=8): no detailed-route violation; worst setup slack +0.178 ns at the slow corner and
 +1.168 ns at the fast, worst hold slack +0.366 and +0.130 ns, after detailed routing and OpenRCX
 extraction (the rows slack_setup_slow, slack_hold_slow, slack_setup_fast, slack_hold_fast, all met);
 24,402 cell instances (tap cells, the repair's buffers and the antenna diodes among them) of 194,585 um2
@@ -328,11 +338,12 @@ in a 399,713 um2 core; 19.41 mW at the slow corner with OpenSTA's default activi
 mode. On the way: clk125's registers 3.437 ns and clk250's 2.085 ns after their ports at the slow corner
 after the tree, one delay cell at clk250's root (3.038 ns after it); the worst setup slack +0.051 ns
 after the clock tree's repair and +0.030 ns after the global route's (two endpoints inside the 0.05 ns
-margin, a checker's error count); the detailed router's first route 1,243 s, then the stock antenna
-repair's 36 diodes for 28 violations and its second route. The flow's steps (each step's own log): 1.5
-minutes of synthesis, 0.6 of floorplan, 4.0 of placement, 1.5 of clock tree, 8.7 of global route with
-its repair, 30.7 of detailed route, 1.8 of fill, final report and GDS: 48.8 minutes and 150 CPU minutes,
-1.7 GB at most (the detailed router). The setup slack at the slow corner stays under the +1.0 ns that
+margin, a checker's error count); the detailed router's first route 661 s (1,243 s on four threads in
+the run of f948ec7), then the stock antenna repair's 36 diodes for 28 violations and its second route.
+The flow's steps (each step's own log): 1.4 minutes of synthesis, 0.5 of floorplan, 4.4 of placement,
+1.4 of clock tree, 6.6 of global route with its repair, 15.5 of detailed route, 1.4 of fill, final report
+and GDS: 31.4 minutes and 139 CPU minutes (48.8 and 150 on four threads in the run of f948ec7), the same
+figures as on four threads to the last digit, 2.2 GB at most (the detailed router). The setup slack at the slow corner stays under the +1.0 ns that
 the rebuild aimed at, and the flow's time over the 20 minutes it aimed at: the detailed router's 111 CPU
 minutes on 24,000 instances, on four threads. The run of `.ci/run` on e7f1b3e (the same rtl/ and
 flow/) gave the same figures to the last digit. The attempts at the slow corner's setup slack before the
@@ -401,7 +412,7 @@ schematic misses it already (the strobe path's fixed delay; the training flags t
 range). The row stays in signoff/pending (its three attempts in docs/attempts/sample_offset.md).
 
 <!-- drawn results: begin -->
-<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit f948ec733cf92afb5e9badfd73c793613e68b972 -->
+<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit 256f8d050a014de6abc98bd1a0752de81d3566ed -->
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
 | decision_time: drawn receiver front end: slicing clock edge to the 50% point of its latch output, the pad alternating 10 mV above and below vref so that every decision flips its latch, worst of both slicers and both signs, every corner (extracted layout) | <= 350 ps | 244.3 | 331.2 | 184.9 | met |

@@ -5,8 +5,8 @@ Written by `python3 -m celsi.datasheet LANE_RUN README.md --drawn DRAWN_RUN --sh
 
 | Run | Command | Verdict | report.json's fields | Commit |
 |---|---|---|---|---|
-| the lane (signoff/celsi.toml), LANE_RUN | `signoff run signoff/celsi.toml` | SIGNOFF OPEN | version 1.4, name celsi, verdict OPEN, release False | f948ec733cf92afb5e9badfd73c793613e68b972 |
-| the drawn receiver front end (signoff/rx_fe.toml), DRAWN_RUN | `signoff run signoff/rx_fe.toml` | SIGNOFF PASS | version 1.4, name rx_fe, verdict PASS, release False | f948ec733cf92afb5e9badfd73c793613e68b972 |
+| the lane (signoff/celsi.toml), LANE_RUN | `signoff run signoff/celsi.toml` | SIGNOFF OPEN | version 1.4, name celsi, verdict OPEN, release False | 256f8d050a014de6abc98bd1a0752de81d3566ed |
+| the drawn receiver front end (signoff/rx_fe.toml), DRAWN_RUN | `signoff run signoff/rx_fe.toml` | SIGNOFF PASS | version 1.4, name rx_fe, verdict PASS, release False | 256f8d050a014de6abc98bd1a0752de81d3566ed |
 
 Only SIGNOFF PASS is signed off; SIGNOFF OPEN says that all that failed is on the pending list (the last section).
 
@@ -151,7 +151,7 @@ drawn receiver front end) with its figure at each corner it is run at (the worst
 several values), its status as the run's table gives it, what it was run on (the netlist column of the
 run's values, and the source that the row names) and its samples.
 
-From the run of `signoff run signoff/celsi.toml` at commit f948ec733cf92afb5e9badfd73c793613e68b972 (signoff/celsi.limits.toml):
+From the run of `signoff run signoff/celsi.toml` at commit 256f8d050a014de6abc98bd1a0752de81d3566ed (signoff/celsi.limits.toml):
 
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status | Run on | Samples |
 |---|---|---|---|---|---|---|---|
@@ -192,7 +192,7 @@ From the run of `signoff run signoff/celsi.toml` at commit f948ec733cf92afb5e9ba
 | slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.168 |  |  | met | configured; flow | values tt 1 |
 | slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.1296 |  |  | met | configured; flow | values tt 1 |
 
-From the run of `signoff run signoff/rx_fe.toml` at commit f948ec733cf92afb5e9badfd73c793613e68b972 (signoff/rx_fe.limits.toml):
+From the run of `signoff run signoff/rx_fe.toml` at commit 256f8d050a014de6abc98bd1a0752de81d3566ed (signoff/rx_fe.limits.toml):
 
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status | Run on | Samples |
 |---|---|---|---|---|---|---|---|
@@ -224,13 +224,13 @@ The flow bench's log `spec/flow/tt_025C_1v80/command.log` of the lane's run (the
 | cell instances | 24402 |
 | power, the flow's final power report at its slow corner, OpenSTA's default activity (mW) | 19.41 |
 | power at the slow corner in mission mode: the training sequencer and the PRBS checkers idle, their clock gates' enables low (mW) | 18.4 |
-| the flow's time: its steps' elapsed times, as each step's log states them, added up (minutes) | 48.8 |
+| the flow's time: its steps' elapsed times, as each step's log states them, added up (minutes) | 31.4 |
 
 The rows: row flow_violations (<= 0 violations): tt 0 violations, met; row flow_derate (>= 5 %): tt 5 %, met; row flow_word_clock (<= 8 ns): tt 8 ns, met; row flow_fast_clock (<= 4 ns): tt 4 ns, met; row slack_setup_slow (>= 0 ns): tt 0.1775 ns, met; row slack_hold_slow (>= 0 ns): tt 0.366 ns, met; row slack_setup_fast (>= 0 ns): tt 1.168 ns, met; row slack_hold_fast (>= 0 ns): tt 0.1296 ns, met.
 
 ## Pending
 
-From signoff/pending as committed at the run's commit f948ec733cf92afb5e9badfd73c793613e68b972 (git show).
+From signoff/pending as committed at the run's commit 256f8d050a014de6abc98bd1a0752de81d3566ed (git show).
 
 | Pending | Reason |
 |---|---|

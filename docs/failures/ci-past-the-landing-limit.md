@@ -28,5 +28,14 @@ clock tree take four (the global placement is slower on eight). On eight threads
 the logic of 7603ec0, the detailed route's first route took 911 s against 1,243 s on four, the global
 route 6.5 minutes against 8.7. The trim bench runs its deck as two parts side by side (celsi.trim
 --bench, codes 0 to 15 and 16 to 31), the same runs code by code: the same three figures at
-ss_125C_1v71 (17.386 ps, 507.352 ps, 0) in half the time. The run of `.ci/run` that followed is in the
-README ("CI: the schedule and each bench's time").
+ss_125C_1v71 (17.386 ps, 507.352 ps, 0) in half the time. The blocks bench runs two block runs more at
+the idle priority beside its two (CELSI_BLOCK_IDLE_WORKERS=2), the same runs: in the faults' round the
+logic and trim faults hold four threads at most, and the idle runs take the cores left. The run of
+`.ci/run` that followed is in the README ("CI: the schedule and each bench's time").
+
+A run of `.ci/run` on 9848b55 (the flow at the idle priority, the trim in two parts, the blocks bench
+without idle runs) was stopped 52 minutes in, once the flow's global route had started on eight
+threads after its clock tree on four, for the run of the blocks bench's idle runs: its lanes had taken
+24.3, 28.0 and 33.2 minutes (22.8, 25.8 and 30.4 in the run of f948ec7, the same benches), its blocks
+benches 5.9 and 6.3 (5.0 and 5.4), the trim bench 5.0 (8.3 as one run): the machine ran about a tenth
+slower that evening than in the run of f948ec7.
