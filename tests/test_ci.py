@@ -11,7 +11,8 @@ The flow runs at the idle priority (flow/run.sh: chrt --idle), on as many thread
 what the benches beside it leave, as the blocks bench's idle block runs do (those are in no mix below;
 the flow's floor of cores is).
 The cases check that no mix of benches that can run at once asks for more than the cores, in the spec,
-beside it and in the faults' round, that the benches beside the flow leave it FLOW_FLOOR_CORES at least,
+beside it and in the faults' round, that the benches beside the flow leave FLOW_FLOOR_CORES at least to
+the work at the idle priority,
 and that the Makefile's make signoff uses the same counts. Nothing is run."""
 
 import re
@@ -107,8 +108,9 @@ def test_the_lanes_hold_every_slot_first():
 def test_every_mix_of_the_spec_fits_once_a_lane_has_ended():
     """Once a lane has ended, any celsi_slots benches may run at once: at most the other lanes, the offset
     samples (up to a slot each), the trim, the blocks, the logic and the flow. The largest such mix of the
-    benches other than the flow fits; the largest mix of them in the slots beside the flow leaves it
-    FLOW_FLOOR_CORES at least, and the flow asks for no more threads than the cores."""
+    benches other than the flow fits; the largest mix of them in the slots beside the flow leaves
+    FLOW_FLOOR_CORES at least to the work at the idle priority (the flow's threads, a blocks bench's idle
+    runs), and the flow asks for no more threads than the cores."""
     variables, celsi_slots, rx_fe_slots = ci_settings()
     threads = threads_of(variables)
     corners = len(ngspice.CORNERS)

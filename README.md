@@ -133,8 +133,8 @@ figure of the tables equals that of the run of f948ec7 before it (the same bench
 cells), but the runs' own times: the commits between them run the trim bench in two parts, the flow at
 the idle priority on every core and two of the blocks bench's block runs at the idle priority
 (docs/failures/ci-past-the-landing-limit.md). The commits after it change this README and docs/ (its
-text, the datasheet and the PNGs that `make plots` draws from that run) and two comments in .ci/run;
-none has been through `.ci/run`.
+text, the datasheet and the PNGs that `make plots` draws from that run) and comments in .ci/run and
+tests/test_ci.py; none has been through `.ci/run` (`make test` on them: 924 passed).
 The transistor figures are
 of schematics of kit transistors and kit passives with junction areas, the estimated wire loads of the
 routes between blocks, and rx_fe extracted. Model figures are the link model's, on parameters fitted at
@@ -223,9 +223,10 @@ is refused in one line on stderr with a non-zero exit, and `--help` prints its u
 beside it: every bench has a fixed number of threads, and no mix of benches that can run at once asks
 for more than 8 threads or more memory than the machine has. The flow runs at the idle priority
 (flow/run.sh: `chrt --idle`, SCHED_IDLE) on every core: its threads take only what the benches beside it
-leave, at least four cores (the two other slots hold four threads at most) and all eight once they have
-ended. The blocks bench runs two block runs more at the idle priority beside its two
-(CELSI_BLOCK_IDLE_WORKERS=2), which take idle cores in the same way. tests/test_ci.py reads the counts
+leave: the two other slots hold four threads at most, which leave four cores at least to the work at
+the idle priority, and all eight once they have ended. The blocks bench runs two block runs more at the
+idle priority beside its two (CELSI_BLOCK_IDLE_WORKERS=2), which share those cores with the flow's
+threads. tests/test_ci.py reads the counts
 from .ci/run and checks them against these rules (and that `make signoff` uses the same). Benches share
 no results: each makes its own runs from the sources.
 

@@ -23,7 +23,7 @@ the other run). Neither was kept.
 
 Fix: the flow runs at the idle priority (flow/run.sh: `chrt --idle`, SCHED_IDLE), so that its threads
 take only the cores that the benches beside it leave; it has every core (FLOW_CORES=8) for its route,
-at least four beside the two other slots and all eight once they have ended, and its steps up to the
+at least four beside the two other slots (shared with a blocks bench's idle runs) and all eight once they have ended, and its steps up to the
 clock tree take four (the global placement is slower on eight). On eight threads, in a design run of
 the logic of 7603ec0, the detailed route's first route took 911 s against 1,243 s on four, the global
 route 6.5 minutes against 8.7. The trim bench runs its deck as two parts side by side (celsi.trim
