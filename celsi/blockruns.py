@@ -20,7 +20,6 @@ import math
 import os
 import queue
 import re
-import shutil
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -98,11 +97,10 @@ def run_one(name, folder, header, cells, idle=False):
     """Run one deck in folder/name with header.spice and cells.spice beside it (at the idle priority where
     idle); return its log text."""
     run_folder = Path(folder) / name
-    run_folder.mkdir(parents=True, exist_ok=True)
-    for target, source in (("header.spice", header), ("cells.spice", cells)):
-        if not Path(source).is_file():
-            raise BlockRunError(f"{name}: no {target} source {source}")
-        shutil.copyfile(source, run_folder / target)
+    try:
+        ngspice.copy_inputs(run_folder, header, cells)
+    except ngspice.InputError as error:
+        raise BlockRunError(f"{name}: {error}") from None
     if name in STB_RUNS:
         first = STB_RUNS.index(name) * STB_CODES_PER_DECK
         (run_folder / "stb_codes_trim.spice").write_text(

@@ -42,7 +42,6 @@ import json
 import os
 import re
 import resource
-import shutil
 import sys
 import tomllib
 import time
@@ -234,13 +233,10 @@ def prepare(folder, cells, header, vdd, vref_codes, trim_code, words=WORDS, bits
     """Lay out the run folder: header, cells, stimulus and the deck (deck_text(bits, loaded)). Returns the
     streams sent."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for name, source in (("header.spice", header), ("cells.spice", cells)):
-        source = Path(source)
-        if not source.is_file():
-            raise LaneError(f"{name}: no file {source}")
-        if source.resolve() != (folder / name).resolve():
-            shutil.copyfile(source, folder / name)
+    try:
+        ngspice.copy_inputs(folder, header, cells)
+    except ngspice.InputError as error:
+        raise LaneError(str(error)) from None
     text, streams = stimulus(vdd, vref_codes, trim_code, words, bits)
     (folder / "stimulus.spice").write_text(text + control(words, bits))
     (folder / "lane.spice").write_text(deck_text(bits, loaded))

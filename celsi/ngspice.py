@@ -119,6 +119,21 @@ def check_runnable(deck, idle=False):
     check_deck(deck)
 
 
+def copy_inputs(folder, header, cells):
+    """Make the run folder and put the corner header and the cells netlist beside its deck as
+    header.spice and cells.spice (a source that already is that file stays as it is); InputError naming
+    the first source that is not a file, before anything is copied."""
+    folder = Path(folder)
+    pairs = (("header.spice", Path(header)), ("cells.spice", Path(cells)))
+    for name, source in pairs:
+        if not source.is_file():
+            raise InputError(f"{name}: no file {source}")
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, source in pairs:
+        if source.resolve() != (folder / name).resolve():
+            shutil.copyfile(source, folder / name)
+
+
 def priority(idle=False):
     """The words before ngspice's: nice NICE, or at the idle priority (idle, SCHED_IDLE: the run takes
     only the cores that nothing else wants) chrt --idle 0."""

@@ -33,7 +33,6 @@ and `python3 -m celsi.trim --path LOG` prints them as "name = number" lines.
 import math
 import os
 import re
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -154,16 +153,13 @@ def run_parts(folder, header, cells, deck=DECK, run=None):
     """Run the trim deck as PARTS side by side, each in folder/codes_F_L beside copies of header and cells;
     return their logs joined, in code order. run(deck, folder) runs one deck (celsi.ngspice.run, which
     raises on a failed run)."""
-    if run is None:
-        from celsi import ngspice
-        run = ngspice.run
+    from celsi import ngspice
+    run = run or ngspice.run
     text = Path(deck).read_text()
     jobs = []
     for first, end in PARTS:
         part = Path(folder) / f"codes_{first}_{end - 1}"
-        part.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(header, part / "header.spice")
-        shutil.copyfile(cells, part / "cells.spice")
+        ngspice.copy_inputs(part, header, cells)
         (part / "trim.spice").write_text(part_deck(text, first, end))
         jobs.append((part / "trim.spice", part))
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:

@@ -36,15 +36,20 @@ def test_a_good_deck_runs_with_one_thread(tmp_path):
     assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
 
 
-def test_ngspice_runs_at_the_runners_nice(tmp_path, monkeypatch):
-    # a stand-in ngspice on PATH that prints the niceness that it was started at
+def stand_in_ngspice(tmp_path, monkeypatch, line):
+    """An ngspice on PATH that only prints `line` (sh, evaluated as it starts); returns a deck to run."""
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
-    (bin_dir / "ngspice").write_text("#!/bin/sh\necho \"niceness = $(nice)\"\n")
+    (bin_dir / "ngspice").write_text(f"#!/bin/sh\necho \"{line}\"\n")
     (bin_dir / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
     deck = tmp_path / "any.spice"
     deck.write_text("any deck\n.end\n")
+    return deck
+
+
+def test_ngspice_runs_at_the_runners_nice(tmp_path, monkeypatch):
+    deck = stand_in_ngspice(tmp_path, monkeypatch, "niceness = $(nice)")
     text = ngspice.run(deck, tmp_path / "run")
     assert ngspice.NICE == 10
     assert ngspice.printed(text, "niceness") == [str(min(19, os.nice(0) + ngspice.NICE))]
@@ -195,13 +200,19 @@ def test_whole_number_env_takes_its_floor():
 
 
 def test_ngspice_runs_at_the_idle_priority_where_asked(tmp_path, monkeypatch):
-    # a stand-in ngspice on PATH that prints the scheduling policy that it was started with
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    (bin_dir / "ngspice").write_text("#!/bin/sh\necho \"policy = $(chrt -p $$ | head -1 | sed 's/.*: //')\"\n")
-    (bin_dir / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
-    deck = tmp_path / "any.spice"
-    deck.write_text("any deck\n.end\n")
+    deck = stand_in_ngspice(tmp_path, monkeypatch, "policy = $(chrt -p $$ | head -1 | sed 's/.*: //')")
     assert ngspice.printed(ngspice.run(deck, tmp_path / "idle", idle=True), "policy") == ["SCHED_IDLE"]
     assert ngspice.printed(ngspice.run(deck, tmp_path / "plain"), "policy") == ["SCHED_OTHER"]
+
+
+def test_copy_inputs_puts_header_and_cells_beside_the_deck_and_refuses_a_missing_one(tmp_path):
+    (tmp_path / "h").write_text("header")
+    (tmp_path / "c").write_text("cells")
+    ngspice.copy_inputs(tmp_path / "run", tmp_path / "h", tmp_path / "c")
+    assert (tmp_path / "run" / "header.spice").read_text() == "header"
+    assert (tmp_path / "run" / "cells.spice").read_text() == "cells"
+    ngspice.copy_inputs(tmp_path / "run", tmp_path / "run" / "header.spice", tmp_path / "c")   # itself: kept
+    assert (tmp_path / "run" / "header.spice").read_text() == "header"
+    with pytest.raises(ngspice.InputError, match="cells.spice: no file"):
+        ngspice.copy_inputs(tmp_path / "other", tmp_path / "h", tmp_path / "absent")
+    assert not (tmp_path / "other").exists()

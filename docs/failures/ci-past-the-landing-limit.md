@@ -27,8 +27,9 @@ at least four beside the two other slots (shared with a blocks bench's idle runs
 clock tree take four (the global placement is slower on eight). On eight threads, in a design run of
 the logic of 7603ec0, the detailed route's first route took 911 s against 1,243 s on four, the global
 route 6.5 minutes against 8.7. The trim bench runs its deck as two parts side by side (celsi.trim
---bench, codes 0 to 15 and 16 to 31), the same runs code by code: the same three figures at
-ss_125C_1v71 (17.386 ps, 507.352 ps, 0) in half the time. The blocks bench runs two block runs more at
+--bench, codes 0 to 15 and 16 to 31), the same runs code by code: the same three figures (transistors,
+schematic; `signoff sim signoff/celsi.toml trim --corner ss_125C_1v71` on 3ac4a96 against the deck's
+one run in the run of f948ec7: 17.386 ps, 507.352 ps, 0) in half the time. The blocks bench runs two block runs more at
 the idle priority beside its two (CELSI_BLOCK_IDLE_WORKERS=2), the same runs: in the faults' round the
 logic and trim faults hold four threads at most, and the idle runs take the cores left. The run of
 `.ci/run` that followed is in the README ("CI: the schedule and each bench's time").
