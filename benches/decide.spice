@@ -136,7 +136,7 @@ xcpad pad 0 sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 *** clocks: the strobe through 50 ohm into stb_trim at code 31, then clk_buf
 vstb stb_s 0 pulse(0 {vdd} {0.5n-trs/2} {trs} {trs} {0.5n-trs} 1n)
 rstb stb_s stb 50
-xtrim stb vdd_c vdd_c vdd_c vdd_c vdd_c stbd vdd_c 0 stb_trim
+xtrim stb vdd_c vdd_c vdd_c vdd_c vdd_c stbd 0 0 vdd_c 0 stb_trim
 xclk stbd clk_e clk_o vdd_c 0 clk_buf
 
 *** the byte's other clock loads: eight rx_sa a side, eight des8 clock inputs, des_div on clk_e

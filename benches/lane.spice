@@ -73,7 +73,7 @@ Rph270 sph270 ph270 50
 Xbias nbias vdd_s 0 rx_bias
 Xtxs ph0 ph90 ph180 ph270 txs vdd_s 0 tx_strobe
 Xchs as_in txs bs_in as_out rxs bs_out 0 chan_3mm
-Xrxs rxs vtt_s trim0 trim1 trim2 trim3 trim4 nbias clk_e clk_o vdd_s 0 rx_strobe
+Xrxs rxs vtt_s trim0 trim1 trim2 trim3 trim4 set0 set1 nbias clk_e clk_o vdd_s 0 rx_strobe
 Xnasn as_in vdd_nb 0 ubump_pad
 Xnasf as_out vdd_nb 0 ubump_pad
 Xtas as_out vtt_nb rx_term

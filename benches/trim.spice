@@ -76,7 +76,11 @@ rt1 t1s t1 1k
 rt2 t2s t2 1k
 rt3 t3s t3 1k
 rt4 t4s t4 1k
-xtrim stb t0 t1 t2 t3 t4 stbd vdd 0 stb_trim
+vs0 s0s 0 0
+vs1 s1s 0 0
+rs0 s0s s0 1k
+rs1 s1s s1 1k
+xtrim stb t0 t1 t2 t3 t4 stbd s0 s1 vdd 0 stb_trim
 xclk  stbd clk_e clk_o vdd 0 clk_buf
 
 *** the byte's clock loads on clk_e and clk_o

@@ -27,7 +27,9 @@
 *   node's driver and its weight depends on the others: the failure note on the trim's LSB
 *   interaction).
 * Ports: in (from stb_buf, 1.8 V CMOS; one 3/6 um inverter gate, about 14 fF), t0 t1 t2 t3 t4 (code,
-*   t0 the LSB; nfet gates of 1.7 um (t0) .. 24.6 um (t4) in all), out (to clk_buf), vdd, vss.
+*   t0 the LSB; nfet gates of 1.7 um (t0) .. 24.6 um (t4) in all), out (to clk_buf), s0 s1 (the
+*   setting, s0 the LSB, CMOS levels from the register block; not yet connected inside: every setting
+*   is the one chain below), vdd, vss.
 * Supply: vdd 1.71 to 1.89 V. No static current; mean supply current with the 1 GHz strobe 0.48 mA at
 *   code 0 and 1.17 mA at code 31 (ss_125C_1v71), 0.49 / 1.12 mA (tt_025C_1v80), 0.50 / 1.05 mA (ff_n40C_1v89)
 *   (benches/blocks/stb_path.spice, schematic, current_code lines).
@@ -65,7 +67,7 @@
 * - Corner tracking: the MIM units follow the cap corner (t4's unit 33.0 fF cap-high against
 *   23.8 fF cap-low, 1.39 times; t0's 1.72 times), so the range at ff is about 0.48 of the range at ss.
 * Junction areas: ad = as = 0.29*W, pd = ps = 2*(W + 0.29), one finger each.
-.subckt stb_trim in t0 t1 t2 t3 t4 out vdd vss
+.subckt stb_trim in t0 t1 t2 t3 t4 out s0 s1 vdd vss
 * delay chain: six inverters; a1..a5 and out carry the switched loads
 xn1 a1 in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp1 a1 in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -90,6 +90,8 @@ def trim_sources(first_code, count=STB_CODES_PER_DECK):
         corners = stepped(levels, STB_FIRST_CODE_S - STB_CODE_PERIOD_S, STB_CODE_PERIOD_S, STB_CODE_EDGE_S, "vdd",
                           end_point=False)
         lines.append(f"Vtrim{bit} strim{bit} 0 PWL({pwl(corners)})")
+    # the trim's setting pins s0 s1 (stb_net.spice's sset0 sset1): setting 0
+    lines += ["Vset0 sset0 0 0", "Vset1 sset1 0 0"]
     return "\n".join(lines) + "\n"
 
 

@@ -148,6 +148,9 @@ def stimulus(vdd, vref_codes, trim_code, words=WORDS, bits=BITS):
     for k in range(5):
         level = vdd * ((trim_code >> k) & 1)
         lines += [f"Vtrim{k} strim{k} 0 {level:.6g}", f"Rtrim{k} strim{k} trim{k} 1k"]
+    # the trim's setting pins s0 s1 (setting 0 until the training chooses one)
+    for k in range(2):
+        lines += [f"Vset{k} sset{k} 0 0", f"Rset{k} sset{k} set{k} 1k"]
     reset = [(0.0, vdd), (RST_RELEASE_S, vdd), (RST_RELEASE_S + DATA_EDGE_S, 0.0)]
     lines += [f"Vrst srst 0 PWL({pwl(reset)})", "Rrst srst rst 1k"]
     lines += neighbour_sources(vdd, words, bits)

@@ -7,7 +7,7 @@
 * A level above the leaf blocks, included by the lane decks; its only devices are the estimated wire
 * loads of the preamp's outputs (the route to stb_buf and the dummy slicers, 5 fF a side), which a data
 * bit's preamp has in rx_fe's extraction.
-.subckt rx_strobe pad vtt t0 t1 t2 t3 t4 nbias clk_e clk_o vdd vss
+.subckt rx_strobe pad vtt t0 t1 t2 t3 t4 s0 s1 nbias clk_e clk_o vdd vss
 Xpad pad vdd vss ubump_pad
 Xterm pad vtt rx_term
 Xpre pad vtt nbias sp sn vdd vss rx_preamp
@@ -20,6 +20,6 @@ Xbuf sp sn stb vdd vss stb_buf
 cw_sp sp vss 5f
 * estimated wire load
 cw_sn sn vss 5f
-Xtrim stb t0 t1 t2 t3 t4 stbd vdd vss stb_trim
+Xtrim stb t0 t1 t2 t3 t4 stbd s0 s1 vdd vss stb_trim
 Xclk stbd clk_e clk_o vdd vss clk_buf
 .ends rx_strobe

@@ -176,9 +176,10 @@ def test_trim_sources_step_the_code_bits_at_their_times():
         "Vtrim1 strim1 0 PWL(0f {vdd*0} 7250000f {vdd*0} 7300000f {vdd*1})",
         "Vtrim2 strim2 0 PWL(0f {vdd*1})",
         "Vtrim3 strim3 0 PWL(0f {vdd*0})",
-        "Vtrim4 strim4 0 PWL(0f {vdd*1})"]
-    # the carry from 15 to 16 inside one run: every bit changes at 5.25 ns
-    assert all("5250000f" in line for line in blockruns.trim_sources(15, 2).splitlines())
+        "Vtrim4 strim4 0 PWL(0f {vdd*1})",
+        "Vset0 sset0 0 0", "Vset1 sset1 0 0"]
+    # the carry from 15 to 16 inside one run: every code bit changes at 5.25 ns
+    assert all("5250000f" in line for line in blockruns.trim_sources(15, 2).splitlines() if line.startswith("Vtrim"))
 
 
 def test_trim_sources_refuse_codes_past_the_trim():

@@ -98,7 +98,7 @@ xsao  sp sn clk_o sao_p sao_n vdd 0 rx_sa
 xsre  sae_n sae_p sre_q sre_qb vdd 0 rx_sr
 xsro  sao_n sao_p sro_q sro_qb vdd 0 rx_sr
 xbuf  sp sn stb vdd_b 0 stb_buf
-xtrim stb t0 t1 t2 t3 t4 stbd vdd_t 0 stb_trim
+xtrim stb t0 t1 t2 t3 t4 stbd 0 0 vdd_t 0 stb_trim
 xclk  stbd clk_e clk_o vdd_c 0 clk_buf
 
 * ---- balance: a second preamp and stb_buf with pad = vref = vtt, for the operating point (op_balance)

@@ -18,6 +18,8 @@ Vtrim1 strim1 0 0
 Vtrim2 strim2 0 0
 Vtrim3 strim3 0 0
 Vtrim4 strim4 0 {vdd}
+Vset0 sset0 0 0
+Vset1 sset1 0 0
 
 .control
 set num_threads=1

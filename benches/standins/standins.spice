@@ -134,7 +134,7 @@ Cs out vss 50f
 
 * stb_trim: a fixed delay of 150 ps plus 15 ps a code step, the code taken from the bench's parameter
 * trim_code (a stand-in can't read its code pins into a delay).
-.subckt stb_trim in t0 t1 t2 t3 t4 out vdd vss
+.subckt stb_trim in t0 t1 t2 t3 t4 out s0 s1 vdd vss
 .model sb_dly d_buffer(rise_delay={150p + 15p*trim_code} fall_delay={150p + 15p*trim_code})
 Aadc [in] [din] sb_adc
 Ad din dout sb_dly
