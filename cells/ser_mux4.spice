@@ -28,7 +28,8 @@
 * Ports (in order): q0 q1 q2 q3 ph0 ph90 ph180 ph270 out vdd vss
 *   q0..q3       in   CMOS data from ser_retime; q_k must be stable through window k
 *   ph0..ph270   in   CMOS 500 MHz phases, 50% duty, 500 ps apart (the serialiser's last clock edges)
-*   out          out  CMOS serial data at 2 Gb/s, non-inverting; load: sstl_drv input (8.7 fF; sized for 30 fF) and cw_out
+*   out          out  CMOS serial data at 2 Gb/s, non-inverting; load: sstl_drv input (8.7 fF measured, below)
+*                     and cw_out; the output stage was sized for an estimated 30 fF (Sizes)
 *   vdd vss           1.8 V +-5% (1.71 to 1.89 V); nfet bodies on vss, pfet bodies on vdd
 *
 * Node voltages: every node swings rail to rail (0 or vdd); there is no bias node.
@@ -40,8 +41,9 @@
 *
 * Sizes (L = 0.15 um, the kit minimum, everywhere for speed; one finger each; junction areas by the lane
 *   plan's rule ad = as = 0.29*W, pd = ps = 2*(W + 0.29))
-*   Output stage first (it sets everything before it): C_out ~ 30 fF (sstl_drv) + 5 fF (cw_out) + drains
-*   ~ 20 fF ~ 55 fF. For a 50% point in ~60 ps from one PMOS: t ~ 0.69 * R_p * C, R_p ~ 6 kohm*um / W
+*   Output stage first (it sets everything before it): C_out ~ 30 fF (sstl_drv, the estimate the stage was
+*   sized for; the driver's input measures 8.7 fF, Bench results, so the stage drives about 34 fF in all
+*   and has margin) + 5 fF (cw_out) + drains ~ 20 fF ~ 55 fF. For a 50% point in ~60 ps from one PMOS: t ~ 0.69 * R_p * C, R_p ~ 6 kohm*um / W
 *   -> W_p ~ 0.69 * 6 kohm*um * 55 fF / 60 ps ~ 4 um; 8 um is used because the ss corner (slower, lower
 *   vdd) must still leave eye; NAND4 pull-down: four branches of four 3 um devices in series, effective
 *   width 4 * 3/4 = 3 um of NMOS ~ 7.5 um of PMOS at the kit's mobility ratio of about 2.5, so the rising

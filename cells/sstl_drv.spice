@@ -92,7 +92,7 @@ xi2p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=4 ad=3.26 as=3.26 pd=2
 * pre-driver stage 3: Wn 18 um (4 x 4.5 um), Wp 45 um (10 x 4.5 um)
 xi3n g n2 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=3.92 as=3.92 pd=28.74 ps=28.74
 xi3p g n2 vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=10 ad=7.83 as=7.83 pd=57.48 ps=57.48
-* output legs: mn 30 um (6 x 5 um), mp 135 um (24 x 5.625 um)
+* output legs: mn 42 um (8 x 5.25 um), mp 135 um (24 x 5.625 um)
 xmn dn g vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=8 ad=7.61 as=7.61 pd=55.4 ps=55.4
 xmp dp g vdd vdd sky130_fd_pr__pfet_01v8 w=135 l=0.15 nf=24 ad=21.21 as=21.21 pd=153.79 ps=153.79
 * series resistors, 275 ohm each with the head
