@@ -11,7 +11,7 @@ Figures (all in SI units unless a name says otherwise):
 - crosstalk (link_xtalk): X(k dt) = v_rx(T + k dt) - v_rx(T), T each neighbour ramp's start;
 - preamp (pa_fit): gain, limit, pole and delay by least squares of z = pole(limit tanh(gain
   (vin(t - delay) - offset) / limit)) against pa_p - pa_n;
-- slicers (sa_offset, sa_aperture), the strobe's delays at 32 codes (stb_codes_*), its supply
+- slicers (sa_offset; sa_aperture: each slicer's lag, celsi.aperture), the strobe's delays at 32 codes (stb_codes_*), its supply
   sensitivity (stb_supply), the DAC (dac_codes), the driver, pad and termination (drv_static) and the
   channel's loss (benches/blocks/chan_ac.spice through celsi.channel).
 """
@@ -28,7 +28,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from celsi import channel, dac, ngspice, params, waves
+from celsi import aperture, channel, dac, ngspice, params, waves
 from celsi.sources import pwl, stepped
 
 ROOT = ngspice.ROOT
@@ -63,7 +63,7 @@ RUNS = {name: DECKS / f"{name}.spice" for name in
 RUNS.update({name: DECKS / "stb_codes.spice" for name in STB_RUNS})
 RUNS["chan_ac"] = channel.AC_DECK
 # The longest first, so that a pool of a few workers ends soonest.
-ORDER = STB_RUNS + ["stb_supply", "link_xtalk", "pa_fit", "link_steps", "dac_codes", "sa_aperture",
+ORDER = ["sa_aperture"] + STB_RUNS + ["stb_supply", "link_xtalk", "pa_fit", "link_steps", "dac_codes",
                     "sa_offset", "pa_ac", "drv_static", "chan_ac"]
 
 
@@ -108,7 +108,30 @@ def run_one(name, folder, header, cells, idle=False):
         (run_folder / "stb_codes_trim.spice").write_text(
             f"* {name}: trim codes {first} .. {first + STB_CODES_PER_DECK - 1} (celsi.blockruns.trim_sources)\n"
             + trim_sources(first))
+    if name == "sa_aperture":
+        write_aperture_inputs(run_folder, cells)
     return ngspice.run(RUNS[name], run_folder, idle=idle)
+
+
+def write_aperture_inputs(run_folder, cells):
+    """sa_aperture's two inputs beside its deck: the slicers' input pulses and the probes of each slicer's
+    regenerating pair (rx_fe's extracted or schematic names, from the cells netlist)."""
+    try:
+        extracted = aperture.is_extracted(Path(cells).read_text())
+    except (OSError, aperture.ApertureError) as error:
+        raise BlockRunError(f"sa_aperture: {error}") from None
+    (run_folder / "sa_aperture_pulses.spice").write_text(aperture.sources_text())
+    (run_folder / "sa_aperture_probes.spice").write_text(aperture.probes_text(extracted))
+
+
+def slicer_lags(folder, log, vdd):
+    """{slicer: (lag s, readout delay s)} from the sa_aperture run (celsi.aperture)."""
+    try:
+        anchors = {slicer: echoed(log, f"sa_anchor_{slicer}_s") for slicer in aperture.SLICERS}
+        found = aperture.lags(read_dat(folder, "sa_aperture"), vdd, anchors)
+    except (aperture.ApertureError, waves.MeasurementError) as error:
+        raise BlockRunError(f"sa_aperture: {error}") from None
+    return {slicer: (value[0], value[1]) for slicer, value in found.items()}
 
 
 # Memory: a strobe deck holds about 1.1 GB (its 1 100 kit MOSFETs expanded with their own binned models;
@@ -417,8 +440,11 @@ def measure(folder, logs, corner, vdd, vtt, header):
         total = echoed(logs["sa_offset"], f"sa_offset_{slicer}_v")
         out[f"sa_offset_{slicer}_v"] = params.entry(total - pa_offset, "V", run(
             "sa_offset", f"slicer {slicer.upper()}: front end's offset by bisection, less the preamp's"))
-        out[f"sa_aperture_{slicer}_s"] = params.entry(echoed(logs["sa_aperture"], f"sa_aperture_{slicer}_s"), "s", run(
-            "sa_aperture", f"slicer {slicer.upper()}: preamp output's zero crossing at the flip, after the clock"))
+    lags = slicer_lags(folder, logs["sa_aperture"], vdd)
+    for slicer in "eo":
+        out[f"sa_aperture_{slicer}_s"] = params.entry(lags[slicer][0], "s", run(
+            "sa_aperture", f"slicer {slicer.upper()}: centroid of its impulse sensitivity after its clock's 50 % "
+                           "point, clocks through stb_trim and clk_buf (celsi.aperture)"))
 
     values, dac_vtt = dac.parse_log(logs["dac_codes"])
     out["dac_vref_v"] = params.entry(values, "V", run("dac_codes", "vref at codes 0 .. 63 (op)"))

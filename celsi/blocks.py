@@ -66,7 +66,10 @@ def derived(doc, vtt):
             "strobe_trim_range_ps": float((e[-1] - e[0]) * 1e12),
             "stb_supply_sens_ps_per_mv": p["stb_supply_sens_s_per_v"]["value"] * 1e9,
             "jitter_rms_ps": p["jitter_rms_s"]["value"] * 1e12,
-            "noise_in_rms_mv": p["noise_in_rms_v"]["value"] * 1e3}
+            "noise_in_rms_mv": p["noise_in_rms_v"]["value"] * 1e3,
+            # each slicer's lag (celsi.aperture), the model's aperture and the lane's effective instant
+            "sa_lag_e_ps": p["sa_aperture_e_s"]["value"] * 1e12,
+            "sa_lag_o_ps": p["sa_aperture_o_s"]["value"] * 1e12}
 
 
 def print_figures(figures):

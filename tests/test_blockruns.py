@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from celsi import blockruns, waves
+from aperture_records import ANCHOR, gaussian, record
 
 VDD = 1.8
 DT = 1e-12
@@ -357,6 +358,9 @@ def block_runs(folder):
     # stb_supply: launches 1 and 4 (3 ns apart), the first at vdd - 20 mV
     d_e = np.where(np.arange(10) < 4, SUPPLY_DELAYS[0], SUPPLY_DELAYS[1])
     write_dat(folder / "stb_supply" / "stb_supply.dat", strobe_record(d_e, d_e + 530e-12))
+    # the slicers: sensitivities centred 40 ps (E) and 25 ps (O) after their clocks' 50 % points
+    write_dat(folder / "sa_aperture" / "sa_aperture.dat", record({"e": gaussian(40e-12, 15e-12),
+                                                                  "o": gaussian(25e-12, 15e-12)}))
     (folder / "chan_ac").mkdir()
     f = np.linspace(1e8, 4e9, 40)
     s21 = 10 ** (-(1.0 + f / 1e9 * 1.5) / 20) * np.exp(-1j * f / 1e9)        # 2.5 dB at 1 GHz
@@ -368,7 +372,7 @@ def block_runs(folder):
                      f"pa_onoise_total_v = {0.0047 * GAIN:.9g}\npa_f3db_hz = 2.4e9\npa_tail_a = 0.0004\n"
                      "pa_out_cm_v = 1.4\npa_nbias_v = 0.6\npa_tail_node_v = 0.2\n",
             "sa_offset": "sa_offset_e_v = 0.0052\nsa_offset_o_v = -0.0031\n",
-            "sa_aperture": "sa_aperture_e_s = 1.2e-11\nsa_aperture_o_s = 1.8e-11\n",
+            "sa_aperture": f"sa_anchor_e_s = {ANCHOR['e']:.9g}\nsa_anchor_o_s = {ANCHOR['o']:.9g}\n",
             "dac_codes": dac,
             "drv_static": "RESULT z_high_ohm 300.8\nRESULT z_low_ohm 296.1\nRESULT r_term_at_high_ohm 99.0\n"
                           "RESULT r_term_at_low_ohm 101.5\nRESULT c_pad_f 1.2e-13\nRESULT c_in_effective_f 9e-15\n"}
@@ -403,7 +407,9 @@ def test_measure_refers_the_preamps_offset_and_noise_to_its_input(measured):
     assert p["noise_in_rms_v"] == pytest.approx(0.0047, rel=1e-6)
     assert p["sa_offset_e_v"] == pytest.approx(0.0032, rel=1e-6)
     assert p["sa_offset_o_v"] == pytest.approx(-0.0051, rel=1e-6)
-    assert (p["sa_aperture_e_s"], p["sa_aperture_o_s"]) == (pytest.approx(12e-12), pytest.approx(18e-12))
+    # each slicer's lag, the centroid of its own sensitivity (not the other's)
+    assert p["sa_aperture_e_s"] == pytest.approx(40e-12, abs=0.3e-12)
+    assert p["sa_aperture_o_s"] == pytest.approx(25e-12, abs=0.3e-12)
     assert p["pa_gain"] == pytest.approx(GAIN, rel=0.02) and p["pa_limit_v"] == pytest.approx(LIMIT, rel=0.02)
     assert p["pa_f3db_hz"] == pytest.approx(F3DB, rel=0.03) and p["pa_delay_s"] == pytest.approx(PA_DELAY, abs=2e-12)
     assert p["pa_ac_gain_db"] == pytest.approx(20 * math.log10(GAIN))

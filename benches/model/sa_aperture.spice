@@ -1,92 +1,94 @@
-sa_aperture: each slicer's decision instant after its clock's 50 % point, in rx_fe
-* What it runs: rx_fe (rx_preamp, both rx_sa, both rx_sr) biased by rx_bias, vref at vdd/2 from a
-*   divider through 1 kohm, the pad behind 75 ohm on a 120 fF kit MIM capacitor (as sa_offset),
-*   driven from a stiff vdd/2 plus a step of vref - 100 mV to vref + 100 mV (50 ps edge) at t_e and back at t_o. clk_e's 50 %
-*   points are at 0.3, 1.3 and 2.3 ns, clk_o's at 0.8, 1.8 and 2.8 ns (40 ps edges behind 50 ohm).
-*   Slicer E's decision at 1.3 ns is 1 if the step came before its decision instant; slicer O's at
-*   2.8 ns is 0 if the step back came before its own. Bisection on t_e in [0.9, 1.6] ns and on t_o in
-*   [2.4, 3.1] ns over 11 runs (0.34 ps), then one run at the found steps: the decision instant is
-*   where the preamp's differential output crosses 0 V on that run, and the aperture is that time
-*   less the clock's 50 % crossing.
-* Prints sa_aperture_e_s and sa_aperture_o_s.
+sa_aperture: each slicer's impulse sensitivity in rx_fe and its centroid after the clock's 50 % point
+* What it runs: rx_fe (extracted where signoff's cells.spice holds it so; its schematic under
+*   --schematic) with the lane's own clock edges: a bench 1 GHz strobe (40 ps edges behind 50 ohm,
+*   standing for stb_buf's output) into the real stb_trim at code 16 (t4 high; setting 0), then the
+*   real clk_buf, loaded as in the lane (benches/decide.spice): this rx_fe's two slicers, the byte's
+*   other clock inputs (benches/loads/byte_clock_load.spice) and the other seven drawn front ends'
+*   clock wiring (92 fF a side). q_e and q_o drive des8's input stage and 10 fF of route.
+* The slicers' input: rx_fe's inner nets pa_p and pa_n (the preamp's outputs, which the slicers' input
+*   gates sit on) are forced through 1 ohm from bench sources at the preamp's own operating-point common
+*   mode, plus pin_v and the pulses of sa_aperture_pulses.spice (celsi.aperture.sources_text, written
+*   by celsi.blockruns into the run's folder): pa_p - pa_n = pin_v + pe(t) + po(t). The preamp itself
+*   stays in the cell (pad and vref at vdd/2); its output current goes into the sources.
+*   Once rx_fe brings pa_p pa_n out as ports (pre_p pre_n after q_o), the nodes xdut.pa_p and
+*   xdut.pa_n below become those ports on the instance line.
+* First pass: an operating point with the forcing open (1e12 ohm) gives the preamp's common mode, and a
+*   short transient the clocks' rises that anchor the pulses: t_e, clk_e's second rise, and t_o,
+*   clk_o's first rise after it. Then the forcing closes and the main transient runs the cycles of
+*   celsi.aperture.SCHEDULE.
+* sa_aperture_probes.spice (celsi.aperture.probes_text, written beside it) copies each slicer's inner
+*   nets xp and xn (Magic's flat names where rx_fe is extracted, the schematic's hierarchy else) onto
+*   the bench nodes sa_xp_e sa_xn_e sa_xp_o sa_xn_o (unloaded behavioural sources).
+* Writes sa_aperture.dat (clk_e, clk_o at rx_fe's pins, each slicer's xp and xn) and prints
+*   sa_anchor_e_s, sa_anchor_o_s, sa_cm_v; celsi.aperture reads them (the lag of each slicer).
 .include header.spice
 .include cells.spice
 * rx_fe is a listed cell, drawn: signoff's cells.spice holds it, extracted (or its schematic under --schematic)
+.include cells/rx_sa.spice
+.include benches/loads/des8_clocks.spice
+.include benches/loads/byte_clock_load.spice
+.include benches/loads/des8_input.spice
+.include sa_aperture_pulses.spice
+.include sa_aperture_probes.spice
 .options method=gear reltol=1e-4
-.param tr=40p
+.param rf=1e12 vcm=0.9 trs=40p t_e=2n t_o=2.5n
 vfe   vdd_fe 0 {vdd}
 vb    vdd_b 0 {vdd}
+vc    vdd_c 0 {vdd}
 xbias nbias vdd_b 0 rx_bias
-rdv1 vdd_b vdiv 10k
-rdv2 vdiv 0 10k
-rvref vdiv vref 1k
-vpdiv pdiv 0 {vdd/2}
-vstep pstep pdiv pwl(0 -0.1 1.2n -0.1 1.25n 0.1 2.7n 0.1 2.75n -0.1)
-rsrc pstep pad 75
-xcpad pad 0 sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
-vcke cke_s 0 pulse(0 {vdd} {0.3n-tr/2} {tr} {tr} {0.5n-tr} 1n)
-vcko cko_s 0 pulse(0 {vdd} {0.8n-tr/2} {tr} {tr} {0.5n-tr} 1n)
-rcke cke_s clk_e 50
-rcko cko_s clk_o 50
+vpad pad 0 {vdd/2}
+vvref vref 0 {vdd/2}
+
+*** clocks: the strobe into stb_trim at code 16 (t4 high), setting 0, then clk_buf and the byte's load
+vstb stb_s 0 pulse(0 {vdd} {0.5n-trs/2} {trs} {trs} {0.5n-trs} 1n)
+rstb stb_s stb 50
+xtrim stb 0 0 0 0 vdd_c stbd 0 0 vdd_c 0 stb_trim
+xclk stbd clk_e clk_o vdd_c 0 clk_buf
+xbyte clk_e clk_o vdd_c 0 byte_clock_load
+cw_fe_clk_e clk_e 0 92f
+cw_fe_clk_o clk_o 0 92f
+
+*** DUT
 xdut pad vref clk_e clk_o nbias q_e q_o vdd_fe 0 rx_fe
+cw_q_e_route q_e 0 10f
+cw_q_o_route q_o 0 10f
+xff_e q_e clk_o clk_e ff_e vdd_b 0 des8_input
+xff_o q_o clk_e clk_o ff_o vdd_b 0 des8_input
+
+*** the slicers' input, forced: common mode vcm, difference pin_v + pe + po
+bfp fp 0 v={vcm} + 0.5*({pin_v} + v(pe) + v(po))
+bfn fn 0 v={vcm} - 0.5*({pin_v} + v(pe) + v(po))
+rfp fp xdut.pa_p {rf}
+rfn fn xdut.pa_n {rf}
 .ic v(q_e)=0 v(q_o)=0
 
 .control
 set num_threads=1
-let lo_e = 0.9e-9
-let hi_e = 1.6e-9
-let lo_o = 2.4e-9
-let hi_o = 3.1e-9
-let k = 0
-while k < 12
-  let mid_e = (lo_e + hi_e)/2
-  let mid_o = (lo_o + hi_o)/2
-  let e0 = mid_e - 25e-12
-  let e1 = mid_e + 25e-12
-  let o0 = mid_o - 25e-12
-  let o1 = mid_o + 25e-12
-  alter @vstep[pwl] = [ 0 -0.1 $&e0 -0.1 $&e1 0.1 $&o0 0.1 $&o1 -0.1 4e-9 -0.1 ]
-  tran 1p 3.3n 0 5p
-  if k = 11
-    let vh = v(vdd_fe)[0]/2
-    let vd = v(xdut.pa_p) - v(xdut.pa_n)
-    meas tran tce when v(clk_e)=vh rise=2
-    meas tran tco when v(clk_o)=vh rise=3
-    meas tran tde when vd=0 rise=1 td=0.8n
-    meas tran tdo when vd=0 fall=1 td=2.3n
-    let ap_e = tde - tce
-    let ap_o = tdo - tco
-    echo "sa_aperture_e_s = $&ap_e"
-    echo "sa_aperture_o_s = $&ap_o"
-    echo "sa_step_e_s = $&mid_e"
-    echo "sa_step_o_s = $&mid_o"
-  end
-  let vh = v(vdd_fe)[0]/2
-  meas tran qe_end find v(q_e) at=1.75n
-  meas tran qo_end find v(q_o) at=3.25n
-  if qe_end gt vh
-    set dec_e = 1
-  else
-    set dec_e = 0
-  end
-  if qo_end gt vh
-    set dec_o = 1
-  else
-    set dec_o = 0
-  end
-  destroy all
-  if $dec_e eq 1
-    let lo_e = mid_e
-  else
-    let hi_e = mid_e
-  end
-  if $dec_o eq 0
-    let lo_o = mid_o
-  else
-    let hi_o = mid_o
-  end
-  let k = k + 1
-end
-quit
+set wr_singlescale
+set wr_vecnames
+op
+let cm = (v(xdut.pa_p) + v(xdut.pa_n))/2
+echo "sa_cm_v = $&cm"
+set cm_s = "$&cm"
+alterparam vcm = $cm_s
+reset
+tran 1p 3.1n 0 5p
+let vh = v(vdd_c)[0]/2
+meas tran te when v(clk_e)=$&vh rise=2
+meas tran to_all when v(clk_o)=$&vh rise=1 from=$&te
+echo "sa_anchor_e_s = $&te"
+echo "sa_anchor_o_s = $&to_all"
+set te_s = "$&te"
+set to_s = "$&to_all"
+* celsi.aperture.RUN_S: the schedule's cycles and 1.3 ns
+let tend = te + 27.3e-9
+set tend_s = "$&tend"
+destroy all
+alterparam t_e = $te_s
+alterparam t_o = $to_s
+alterparam rf = 1
+reset
+tran 1p $tend_s 0 2p
+wrdata sa_aperture.dat v(clk_e) v(clk_o) v(sa_xp_e) v(sa_xn_e) v(sa_xp_o) v(sa_xn_o)
 .endc
 .end

@@ -18,7 +18,7 @@ below.
 | pa_gain, pa_limit_v, pa_f3db_hz, pa_delay_s, pa_fit_rms_v | pa_fit | rx_fe (preamp loaded by both slicers, clocked at 1 GHz mid-bit as in the lane) on a line-like pad: a 75 ohm Thevenin of the 300 ohm driver and 100 ohm termination onto the real ubump_pad, 56 bits of PRBS7 at 2 Gb/s at +-225, +-60 and +-25 mV about vtt, 80 ps edges; least squares of the model's preamp to pa_p - pa_n |
 | pa_offset_v, noise_in_rms_v, and the datasheet's pa_tail_a, pa_ac_gain_db, pa_ac_f3db_hz | pa_ac | op, ac and .noise (no KLU) of rx_fe (slicers in reset) with eight more tails on rx_bias, pad and vref at vtt |
 | sa_offset_e_v, sa_offset_o_v | sa_offset | each slicer path's flip point by bisection (0.02 mV), less the preamp's offset |
-| sa_aperture_e_s, sa_aperture_o_s | sa_aperture | bisection of a +-100 mV pad step's time against each slicer's clock (0.34 ps); the aperture is the preamp output's zero crossing at the flip, after the clock's 50 % point |
+| sa_aperture_e_s, sa_aperture_o_s | sa_aperture | each slicer's lag: the centroid of its impulse sensitivity after its clock's 50 % point at rx_fe's pin (celsi.aperture), the clocks through the real stb_trim (code 16, setting 0) and clk_buf with the byte's clock load; 5 mV, 15 ps differential pulses forced on the slicers' input at 16 offsets from -60 to +165 ps, the regenerating pair's imbalance xp - xn read where its common mode falls through vdd/2; the lane takes the same figures as each slicer's effective sampling instant |
 | dac_vref_v | dac_codes | vref_dac6 at its 64 codes (op), loaded by rx_fe |
 | stb_clk_e_s, stb_clk_o_s | stb_codes (runs stb_codes_0 .. 7) | tx_strobe (ser_mux4 with 1 0 1 0, sstl_drv, ubump_pad), chan_3mm, rx_strobe (ubump_pad, rx_term, rx_preamp, stb_buf, stb_trim, clk_buf), clk_e and clk_o loaded as in the lane by eight rx_fe, eight des8 clock inputs (each des8's two strobe phase buffers with its flip-flops' clock gates: des8_clocks of benches/loads/des8_clocks.spice) and des_div: four codes a run (code sources written by celsi.blockruns), one every 2 ns, each from the strobe's rising launch edge |
 | stb_supply_sens_s_per_v, jitter_rms_s | stb_supply | the same path at code 16 with the strobe receiver's supply at vdd - 20 mV, then vdd + 20 mV |
@@ -211,6 +211,6 @@ Newton iterations. Each held 1.74 GB, and they ran beside other runs on the mach
 ## What the model leaves out
 
 Mismatch (the per-bit offsets_v stand for it when the caller gives them); the slicers' kickback and
-their dependence on their input's size (the aperture is measured at +-100 mV steps); the preamp's
+their dependence on their input's size (the aperture is a small-signal figure, the centroid of 5 mV pulses' sensitivity); the preamp's
 dependence on the Vref common mode; nonlinear interaction of successive transitions at the driver;
 crosstalk that depends on the victim's own level; the deserialiser (the decisions are the slicers').
