@@ -19,8 +19,15 @@ on its part's record:
   Vref; worst bit;
 - latency_ns: from the ser_mux4 phase edge that launches a bit to the 50% point of its slicer's rx_sr
   output, worst over bits and slicers;
-- sample_offset_ps: each slicer's mean sampling instant (its clock's 50 % point) against the centre of the
-  eye at its own input (the preamp's differential output, opening at 0 V), absolute, worst bit and slicer;
+- sample_offset_clock_ps: each slicer's clock's mean 50 % point against the centre of the eye at its own
+  input (the preamp's differential output, opening at 0 V), absolute, worst bit and slicer (its bit and
+  slicer as sample_offset_clock_bit, sample_offset_clock_slicer: 0 for E, 1 for O), and each bit's and
+  slicer's signed figure bitB_sample_offset_clock_S_ps;
+- sample_offset_ps: the same at each slicer's effective sampling instant, its clock's 50 % point plus that
+  slicer's lag (the centroid of its impulse sensitivity, celsi.aperture, from the sa_aperture run of the
+  lane's own block runs at the corner: the parameters sa_aperture_e_s and sa_aperture_o_s), with
+  sample_offset_bit, sample_offset_slicer, bitB_sample_offset_S_ps and the lags sa_lag_e_ps, sa_lag_o_ps.
+  A design run on the stand-ins has no block runs and so no lags: it prints the clock's figures only;
 - energy_pj_per_bit: VDD power plus vtt times the mean |I(vtt)| over one whole PRBS7 period, over the
   lane's 16 Gb/s, of both parts' data bits and one part's strobe path (supplies vdd and vtt, vdd_s and
   vtt_s); bench sources (clocks, words, neighbours) and the loads of a part's left-out bits are not
@@ -50,7 +57,7 @@ from pathlib import Path
 
 import numpy as np
 
-from celsi import energy, eye, latency, ngspice, params, prbs, waves
+from celsi import aperture, energy, eye, latency, ngspice, params, prbs, waves
 from celsi.sources import pwl, stepped
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -363,9 +370,43 @@ def read_parts(parts):
     return by_bit, records
 
 
-def measure(parts, streams, vdd, vtt):
+SLICER_NUMBER = {"e": 0, "o": 1}   # the worst slicer's figure
+
+
+def sample_offsets(clock_offsets_s, lags_s=None):
+    """The sample-offset figures from {(bit, slicer): clock 50 % offset (s)} and, where given, the slicers'
+    lags {slicer: s}: the clock's (always) and the effective instant's (with lags), each worst bit and
+    slicer by |offset|, and each bit's and slicer's signed figure."""
+    figures = {}
+    try:
+        sets = [("_clock", clock_offsets_s)]
+        if lags_s is not None:
+            sets.append(("", aperture.effective_offsets(clock_offsets_s, lags_s)))
+        for suffix, offsets in sets:
+            for (bit, slicer), offset in sorted(offsets.items()):
+                figures[f"bit{bit}_sample_offset{suffix}_{slicer}_ps"] = offset * 1e12
+            value, bit, slicer = aperture.worst(offsets)
+            figures[f"sample_offset{suffix}_ps"] = value * 1e12
+            figures[f"sample_offset{suffix}_bit"] = bit
+            figures[f"sample_offset{suffix}_slicer"] = SLICER_NUMBER[slicer]
+    except aperture.ApertureError as error:
+        raise LaneError(f"sample offset: {error}") from None
+    if lags_s is not None:
+        for slicer in aperture.SLICERS:
+            figures[f"sa_lag_{slicer}_ps"] = lags_s[slicer] * 1e12
+    return figures
+
+
+def slicer_lags(params_path):
+    """{slicer: lag (s)} from the parameter file of the lane's own block runs (sa_aperture_E_s)."""
+    p = params.load(params_path)
+    return {slicer: float(p[f"sa_aperture_{slicer}_s"]) for slicer in aperture.SLICERS}
+
+
+def measure(parts, streams, vdd, vtt, lags_s=None):
     """The lane's figures from the parts' lane.dat files; parts: [(run folder, its data bits)], streams:
-    {bit: serial bits sent} for every bit of the parts.
+    {bit: serial bits sent} for every bit of the parts; lags_s: {slicer: lag (s)}, the slicers' lags at
+    the corner (None in a design run on the stand-ins: the clock's sample offsets only).
 
     Each bit is measured on the record of the part that carried it. The energy takes the lane's supply
     currents as the sum over the parts of the data bits' vdd and vtt and, once, the first part's strobe
@@ -375,7 +416,7 @@ def measure(parts, streams, vdd, vtt):
     if sorted(by_bit) != sorted(streams):
         raise LaneError(f"the parts carry bits {sorted(by_bit)}, the streams are of bits {sorted(streams)}")
     t = records[0]["time"]
-    figures, eyes, delays, offsets_s = {}, [], [], []
+    figures, eyes, delays, offsets_s = {}, [], [], {}
     errors = checked = 0
     for bit in sorted(streams):
         data = by_bit[bit]
@@ -398,10 +439,9 @@ def measure(parts, streams, vdd, vtt):
             phase, wrong_decisions, delay = slicer_latency(data, launched, sent, bit, slicer, vdd)
             figures[f"bit{bit}_slicer_{slicer}_wrong"] = wrong_decisions
             worst_bit = max(worst_bit, float(np.max(delay)))
-            # sample offset = mean(clock edge - launch of the bit it slices) - centre of the slicer-input eye (s)
-            offset_s = float(np.mean(phase)) - inner["centre_s"]
-            offsets_s.append(offset_s)
-            figures[f"bit{bit}_sample_offset_{slicer}_ps"] = offset_s * 1e12
+            # sample offset at the clock's 50 % point = mean(clock edge - launch of the bit it slices) -
+            # centre of the slicer-input eye (s); sample_offsets() adds each slicer's lag
+            offsets_s[(bit, slicer)] = float(np.mean(phase)) - inner["centre_s"]
         delays.append(worst_bit)
         figures[f"bit{bit}_slicer_eye_height_mv"] = inner["height_v"] * 1e3
         figures[f"bit{bit}_slicer_eye_width_ui"] = inner["width_ui"]
@@ -416,8 +456,9 @@ def measure(parts, streams, vdd, vtt):
     figures["eye_height_mv"] = worst["height"]["height_v"] * 1e3
     figures["eye_width_ui"] = worst["width"]["width_ui"]
     figures["latency_ns"] = max(delays) * 1e9
-    # sample_offset = max over bits and slicers of |offset| (ps)
-    figures["sample_offset_ps"] = max(abs(offset) for offset in offsets_s) * 1e12
+    # sample_offset = max over bits and slicers of |offset| (ps), at the clock's 50 % point and at the
+    # effective instant
+    figures.update(sample_offsets(offsets_s, lags_s))
     i_vdd = sum(record["i(vdd)"] for record in records) + records[0]["i(vdds)"]
     i_vtt = sum(record["i(vtt)"] for record in records) + records[0]["i(vtts)"]
     joules = energy.energy_per_bit(t, i_vdd, vdd, i_vtt, vtt, SETTLE_S, prbs.PERIOD * UI_S,
@@ -442,7 +483,7 @@ def solver_counts(log_text):
     return counts
 
 
-def run(folder, cells, header, vdd, vtt, vref_codes, trim_code, words=WORDS, parts=PARTS):
+def run(folder, cells, header, vdd, vtt, vref_codes, trim_code, words=WORDS, parts=PARTS, lags_s=None):
     """The transistor lane on the given codes, its parts side by side (one ngspice thread each, in the
     folders part0, part1, ... of folder): (figures, streams sent). vref_codes: {bit: code} of every bit
     of the parts. In a part, the bits of the other parts are loaded (bit_loads), never left out."""
@@ -465,7 +506,7 @@ def run(folder, cells, header, vdd, vtt, vref_codes, trim_code, words=WORDS, par
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         logs = list(pool.map(lambda run_: ngspice.run(run_[0] / "lane.spice", run_[0]), runs))
     after, wall_s = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic() - started
-    figures = measure(runs, streams, vdd, vtt)
+    figures = measure(runs, streams, vdd, vtt, lags_s)
     # ngspice's own counts, each part's and (unsuffixed) those of the part with the most iterations,
     # the one that sets the lane's length
     counts = [solver_counts(log_text) for log_text in logs]
@@ -672,6 +713,7 @@ def main(argv=None):
                 raise LaneError(f"training flagged {training_figures['training_flagged_bits']} bits: "
                                 "the lane has no trained code for them")
             trained = {"params_path": params_path, "word_clocks": found["word_clocks"],
+                       "lags_s": slicer_lags(params_path),
                        "eye_cut": training_figures["training_eye_cut"],
                        "wall_s": time.monotonic() - started}
             trim, vref_codes = int(found["delay_code"]), [int(code) for code in found["vref_codes"]]
@@ -683,7 +725,10 @@ def main(argv=None):
         # the parts side by side (PARTS); a design run of fewer bits, or --whole, is one run of its bits
         parts = PARTS if args.bits == BITS and not args.whole else [tuple(range(args.bits))]
         figures, streams = run(folder, cells, header, vdd, vtt, dict(enumerate(vref_codes)), trim, args.words,
-                               parts)
+                               parts, trained["lags_s"] if trained is not None else None)
+        if trained is None:
+            print("lane: a design run has no block runs and so no slicer lags: sample_offset_ps (the effective "
+                  "instant) is not measured, sample_offset_clock_ps is", file=sys.stderr)
         figures["trim_code"] = trim
         for bit, code in enumerate(vref_codes):
             figures[f"bit{bit}_vref_code"] = code

@@ -13,10 +13,15 @@ bit's Vref, the offset against the eye's flat top in place of its centre, a supp
 left out, or words read early in the word clock's period, each give a wrong figure here.
 """
 
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from celsi import lane, prbs, waves
+
+ROOT = Path(__file__).resolve().parent.parent
 
 VDD, VTT = 1.8, 0.9            # V
 UI = lane.UI_S                 # s
@@ -174,7 +179,10 @@ def synthetic(tmp_path):
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
     parts, streams, answers = synthetic(tmp_path_factory.mktemp("lane"))
-    return lane.measure(parts, streams, VDD, VTT), answers, parts, streams
+    return lane.measure(parts, streams, VDD, VTT, LAGS), answers, parts, streams
+
+
+LAGS = {"e": 40e-12, "o": 10e-12}        # s, the slicers' lags that the fixture's measure takes
 
 
 def test_bits_compared_and_the_one_wrong_bit(measured):
@@ -241,10 +249,71 @@ def test_sample_offset_is_against_the_eyes_centre_and_the_largest_of_the_four_sl
     assert answers["offset"][(0, "e")] - answers["offset"][(1, "e")] == pytest.approx(-150e-12)
     assert answers["offset"][(1, "e")] == pytest.approx(70e-12, abs=2e-12)
     for (bit, slicer), offset in answers["offset"].items():
-        assert figures[f"bit{bit}_sample_offset_{slicer}_ps"] == pytest.approx(offset * 1e12, abs=3.0)
+        assert figures[f"bit{bit}_sample_offset_clock_{slicer}_ps"] == pytest.approx(offset * 1e12, abs=3.0)
     # the worst is bit 0's slicer O, -130 ps, an early one: its absolute value (the largest signed, +70 ps
     # on bit 1's slicer E, would not do)
-    assert figures["sample_offset_ps"] == pytest.approx(130.0, abs=3.0)
+    assert figures["sample_offset_clock_ps"] == pytest.approx(130.0, abs=3.0)
+    assert (figures["sample_offset_clock_bit"], figures["sample_offset_clock_slicer"]) == (0, 1)
+
+
+def test_the_row_reads_the_effective_instant_each_slicer_with_its_own_lag(measured):
+    figures, answers, _, _ = measured
+    # effective = clock + lag: E + 40 ps, O + 10 ps; bit 0 O -130 + 10 = -120 ps stays the worst (bit 1 E:
+    # 70 + 40 = 110 ps); with the lags swapped (E + 10, O + 40) bit 0 O would be -90 and bit 1 E 80 ps
+    for (bit, slicer), offset in answers["offset"].items():
+        assert figures[f"bit{bit}_sample_offset_{slicer}_ps"] == pytest.approx((offset + LAGS[slicer]) * 1e12,
+                                                                                abs=3.0)
+    assert figures["sample_offset_ps"] == pytest.approx(120.0, abs=3.0)
+    assert (figures["sample_offset_bit"], figures["sample_offset_slicer"]) == (0, 1)
+    assert (figures["sa_lag_e_ps"], figures["sa_lag_o_ps"]) == (pytest.approx(40.0), pytest.approx(10.0))
+
+
+CLOCK_OFFSETS = {(0, "e"): -80e-12, (0, "o"): -130e-12, (1, "e"): 70e-12, (1, "o"): 20e-12}
+
+
+@pytest.mark.parametrize("lags, worst, bit, slicer", [
+    # E + 70 ps: bit 1 E 140 ps beats bit 0 O's -130 ps (the clock's worst)
+    ({"e": 70e-12, "o": 0.0}, 140.0, 1, 0),
+    # O + 100 ps: bit 0 O -30, bit 1 O 120 ps, bit 1 E 70, bit 0 E -80: the worst is bit 1 O
+    ({"e": 0.0, "o": 100e-12}, 120.0, 1, 1),
+    # the same lags on both: bit 0 O -130 + 20 = -110 ps against bit 1 E 90 ps
+    ({"e": 20e-12, "o": 20e-12}, 110.0, 0, 1),
+])
+def test_sample_offsets_pick_the_worst_at_the_effective_instant(lags, worst, bit, slicer):
+    for order in (CLOCK_OFFSETS, dict(reversed(list(CLOCK_OFFSETS.items())))):
+        figures = lane.sample_offsets(order, lags)
+        assert figures["sample_offset_ps"] == pytest.approx(worst)
+        assert (figures["sample_offset_bit"], figures["sample_offset_slicer"]) == (bit, slicer)
+        # the clock's figure is the same whatever the lags
+        assert figures["sample_offset_clock_ps"] == pytest.approx(130.0)
+        assert (figures["sample_offset_clock_bit"], figures["sample_offset_clock_slicer"]) == (0, 1)
+
+
+def test_sample_offsets_without_lags_give_the_clocks_figure_only():
+    figures = lane.sample_offsets(CLOCK_OFFSETS)
+    assert "sample_offset_ps" not in figures and figures["sample_offset_clock_ps"] == pytest.approx(130.0)
+
+
+def test_sample_offsets_refuse_a_missing_lag_or_offset():
+    with pytest.raises(lane.LaneError, match="no lag for slicer O"):
+        lane.sample_offsets(CLOCK_OFFSETS, {"e": 40e-12})
+    with pytest.raises(lane.LaneError, match="not finite"):
+        lane.sample_offsets(CLOCK_OFFSETS, {"e": 40e-12, "o": float("nan")})
+    with pytest.raises(lane.LaneError, match="no offsets"):
+        lane.sample_offsets({}, {"e": 40e-12, "o": 10e-12})
+
+
+def test_slicer_lags_come_from_the_parameter_file(tmp_path):
+    from celsi import params
+    doc = json.loads((ROOT / "tests" / "cases" / "model_params_tt.json").read_text())
+    doc["parameters"]["sa_aperture_e_s"]["value"] = 41e-12
+    doc["parameters"]["sa_aperture_o_s"]["value"] = 43e-12
+    path = params.save(tmp_path / "params.json", doc)
+    assert lane.slicer_lags(path) == {"e": pytest.approx(41e-12), "o": pytest.approx(43e-12)}
+    del doc["parameters"]["sa_aperture_o_s"]
+    (tmp_path / "short.json").write_text(json.dumps(doc))
+    with pytest.raises(params.ParamsError):
+        lane.slicer_lags(tmp_path / "short.json")
 
 
 def test_energy_counts_both_parts_bits_and_one_strobe_path(measured):
