@@ -1,29 +1,35 @@
 """Each slicer's lag: the centroid of its impulse sensitivity after its clock's 50 % point.
 
-One concept: from the record of benches/model/sa_aperture.spice (rx_fe at the corner, its clocks through
+One concept: from the records of benches/model/sa_aperture.spice (rx_fe at the corner, its clocks through
 the real stb_trim and clk_buf with the byte's clock load) to each slicer's lag, the model's aperture
 (celsi.blockruns) and the lane's effective sampling instant (celsi.lane).
 
 The deck forces the slicers' input, the preamp's differential output pa_p - pa_n, from bench sources: a
 common mode (the preamp's own at its operating point), a small fixed pin (PIN_V, so that every decision
 goes the same way and the latches' states repeat) and, in the pulsed cycles, a short differential pulse
-(PULSE_V high, PULSE_EDGE_S edges, PULSE_TOP_S flat) at a fixed offset from the slicer's clock edge.
-Settling, baseline and pulse cycles follow SCHEDULE, one cycle a strobe period (PERIOD_S), both slicers
-pulsed in the same cycles (slicer O's clock rises half a period after E's, beyond the other's window).
+(PULSE_V high, PULSE_EDGE_S edges, PULSE_TOP_S flat) at a fixed offset from the slicer's clock edge. The
+offsets are run in PARTS block runs of the one deck side by side (part p takes every PARTS-th offset from
+the p-th), each on its own schedule(part): baseline cycles, one pulsed cycle an offset, baseline cycles,
+one cycle a strobe period (PERIOD_S), both slicers pulsed in the same cycles (slicer O's clock rises half
+a period after E's, beyond the other's window).
 
-For each slicer and cycle m (the record's clock rise nearest its anchor + m PERIOD_S):
+For each slicer, part and cycle m (the record's clock rise nearest its anchor + m PERIOD_S):
     t_c(m)   clock's 50 % rising crossing at rx_fe's clock pin
     D        readout delay: the baseline cycles' mean time from t_c to where the regenerating pair's
              common mode (xp + xn) / 2 falls through vdd / 2
     Y(m)     xp - xn at t_c(m) + D (the regenerating pair's imbalance, still in its linear region)
-    S_k      (Y(m) - Y_base(m)) / (PULSE_V * pulse width) for the pulsed cycle m of offset k, Y_base the
-             baseline at the same phase of the word clock (des_div divides clk_e by DIVIDE, which moves the
-             clocks' load with a period of DIVIDE cycles): the mean of that phase's baseline cycles
+    S_k      (Y(m) - Y_base) / (PULSE_V * pulse width) for the pulsed cycle m of offset k, Y_base the mean
+             of the part's baseline cycles
     tau_k    the pulse's centre - t_c(m)
-    lag      centroid of S over tau: trapz(tau S) / trapz(S)
+    lag      centroid of S over tau (both parts' offsets together): trapz(tau S) / trapz(S)
 A missing or garbled record, a decision that goes the other way, a baseline that spreads, a sensitivity
 whose area is not positive or that the window cuts (its first or last value above EDGE_FRACTION of its
 peak) fails with ApertureError: never a number.
+
+The deck's main transient takes its largest step at 2 ps: with 5 ps, the baseline cycles read up to
+0.8 mV apart at ff_n40C_1v89 as the step sequence changed from cycle to cycle, a sixth of a 2 mV pulse's
+response; at 2 ps they read within 0.02 mV at tt_025C_1v80 and ff_n40C_1v89, against 14 mV of the 5 mV
+pulses' largest response.
 """
 
 import math
@@ -41,17 +47,10 @@ PULSE_TOP_S = 10e-12             # s, its flat top; width at half height PULSE_E
 PIN_V = -3e-3                    # V, fixed differential input that sets every decision's direction
 STEP_S = 15e-12                  # s, between two offsets: the pulses tile the window (trapezoids, equal sums)
 OFFSETS_S = tuple(-60e-12 + STEP_S * k for k in range(16))   # s, the pulses' centres after the clock edge
-DIVIDE = 4                       # des_div: clk_e / 4
-# The cycles after the anchor (m = 1, 2, ...): two that settle (read by nothing: at ff_n40C_1v89 the
-# first baseline read 0.75 mV off the later ones, a sixth of the largest pulse response), then a whole
-# word-clock period of baselines before and after the pulses, so that each pulsed cycle has baselines at
-# its own phase of des_div.
-SETTLE_CYCLES = 2
-SCHEDULE = (("settle",) * SETTLE_CYCLES + ("base",) * DIVIDE + tuple(range(len(OFFSETS_S)))
-            + ("base",) * DIVIDE)
-RUN_S = (len(SCHEDULE) + 1.3) * PERIOD_S   # s, the main transient after the anchor (the deck's tend)
+PARTS = 2                        # block runs of the one deck, side by side
+BASE_CYCLES = 2                  # baseline cycles before a part's pulses, and as many after
 EDGE_FRACTION = 0.1              # the window's first and last values, at most this of the peak
-BASE_SPREAD = 0.05               # the baseline cycles of one phase, within this of the peak |Y - Y_base|
+BASE_SPREAD = 0.05               # the baseline cycles, within this of the largest |Y - Y_base|
 LINEAR_FRACTION = 0.5            # each pulse moves Y by at most this of |Y_base| (the linear region)
 SLICERS = ("e", "o")
 
@@ -60,17 +59,27 @@ class ApertureError(ValueError):
     """The record or the sensitivity can't give a lag."""
 
 
+def schedule(part):
+    """The cycles after the anchor (m = 1, 2, ...) of one part: 'base' or the index of an offset."""
+    if part not in range(PARTS):
+        raise ApertureError(f"no part {part!r}: the parts are 0 .. {PARTS - 1}")
+    return ("base",) * BASE_CYCLES + tuple(range(part, len(OFFSETS_S), PARTS)) + ("base",) * BASE_CYCLES
+
+
+RUN_S = (len(schedule(0)) + 1.3) * PERIOD_S   # s, the main transient after the anchor (the deck's tend)
+
+
 def pulse_width_s():
     return PULSE_EDGE_S + PULSE_TOP_S
 
 
-def pulse_corners(slicer, schedule=SCHEDULE, offsets=OFFSETS_S):
-    """[(time expression, volts)] of one slicer's pulse source: times as the deck's expressions of its
-    anchor parameter (t_e or t_o, the clock's rise found by the deck's first pass)."""
+def pulse_corners(slicer, part, offsets=OFFSETS_S):
+    """[(time expression, volts)] of one slicer's pulse source in one part: times as the deck's
+    expressions of its anchor parameter (t_e or t_o, the clock's rise found by the deck's first pass)."""
     anchor = f"t_{slicer}"
     corners = [("0", 0.0)]
-    for m, entry in enumerate(schedule, start=1):
-        if entry in ("base", "settle"):
+    for m, entry in enumerate(schedule(part), start=1):
+        if entry == "base":
             continue
         centre = m * PERIOD_S + offsets[entry]
         start = centre - pulse_width_s() / 2 - PULSE_EDGE_S / 2
@@ -81,14 +90,16 @@ def pulse_corners(slicer, schedule=SCHEDULE, offsets=OFFSETS_S):
     return corners
 
 
-def sources_text():
-    """sa_aperture_pulses.spice: the pulse sources vpe (slicer E) and vpo (slicer O) and the pin."""
-    lines = ["* the slicers' input pulses (celsi.aperture.sources_text): offsets "
-             + " ".join(f"{tau * 1e12:g}" for tau in OFFSETS_S) + " ps after each clock's 50 % point, "
+def sources_text(part):
+    """sa_aperture_pulses.spice of one part: the pulse sources vpe (slicer E) and vpo (slicer O), the pin."""
+    lines = [f"* the slicers' input pulses of part {part} (celsi.aperture.sources_text): offsets "
+             + " ".join(f"{OFFSETS_S[k] * 1e12:g}" for k in schedule(part) if k != "base")
+             + " ps after each clock's 50 % point, "
              f"{PULSE_V * 1e3:g} mV, {PULSE_EDGE_S * 1e12:g} ps edges, {PULSE_TOP_S * 1e12:g} ps top",
-             f".param pin_v={PIN_V:g}"]
+             f".param pin_v={PIN_V:g}",
+             f".csparam sa_part={part}"]
     for slicer in SLICERS:
-        points = " ".join(f"{at} {volts:g}" for at, volts in pulse_corners(slicer))
+        points = " ".join(f"{at} {volts:g}" for at, volts in pulse_corners(slicer, part))
         lines.append(f"vp{slicer} p{slicer} 0 PWL({points})")
     return "\n".join(lines) + "\n"
 
@@ -142,8 +153,9 @@ def cycle_edges(t, clock, vdd, anchor_s, count):
     return np.array(out)
 
 
-def sensitivity(t, clock, xp, xn, vdd, anchor_s, schedule=SCHEDULE, offsets=OFFSETS_S):
-    """(tau_k, S_k, readout delay D) of one slicer from its record (arrays on one time grid)."""
+def sensitivity(t, clock, xp, xn, vdd, anchor_s, part, offsets=OFFSETS_S):
+    """(tau_k, S_k, readout delay D) of one slicer from one part's record (arrays on one time grid)."""
+    cycles = schedule(part)
     t = np.asarray(t, float)
     arrays = [np.asarray(a, float) for a in (clock, xp, xn)]
     if any(a.shape != t.shape for a in arrays) or t.size < 10:
@@ -151,33 +163,23 @@ def sensitivity(t, clock, xp, xn, vdd, anchor_s, schedule=SCHEDULE, offsets=OFFS
     if not all(np.all(np.isfinite(a)) for a in [t] + arrays) or np.any(np.diff(t) <= 0):
         raise ApertureError("the record holds non-finite values or a time that does not rise")
     clock, xp, xn = arrays
-    edges = cycle_edges(t, clock, vdd, anchor_s, len(schedule))
-    base = [i for i, entry in enumerate(schedule) if entry == "base"]
-    if not base:
-        raise ApertureError("the schedule has no baseline cycle")
-    cm = (xp + xn) / 2
+    edges = cycle_edges(t, clock, vdd, anchor_s, len(cycles))
+    base = [i for i, entry in enumerate(cycles) if entry == "base"]
+    falls = falling(t, (xp + xn) / 2, vdd / 2)
     delays = []
     for i in base:
-        after = falling(t, cm, vdd / 2)
-        after = after[(after > edges[i]) & (after < edges[i] + PERIOD_S / 2)]
+        after = falls[(falls > edges[i]) & (falls < edges[i] + PERIOD_S / 2)]
         if after.size == 0:
             raise ApertureError(f"the regenerating pair's common mode never falls through vdd/2 in cycle {i + 1}")
         delays.append(after[0] - edges[i])
     readout = float(np.mean(delays))
     imbalance = np.interp(edges + readout, t, xp - xn)
-    m_anchor = np.arange(1, len(schedule) + 1)
-    phase = m_anchor % DIVIDE
-    base_y = {}
-    for p in range(DIVIDE):
-        ys = [imbalance[i] for i in base if phase[i] == p]
-        if not ys:
-            raise ApertureError(f"no baseline cycle at phase {p} of the word clock")
-        base_y[p] = ys
+    base_y = imbalance[base]
+    ref = float(np.mean(base_y))
     taus, values = [], []
-    for i, entry in enumerate(schedule):
-        if entry in ("base", "settle"):
+    for i, entry in enumerate(cycles):
+        if entry == "base":
             continue
-        ref = float(np.mean(base_y[phase[i]]))
         if np.sign(imbalance[i]) != np.sign(ref) or abs(imbalance[i] - ref) > LINEAR_FRACTION * abs(ref):
             raise ApertureError(f"cycle {i + 1}: the imbalance {imbalance[i]:g} V against the baseline's {ref:g} V "
                                 "is not a small change of a decision that goes the same way")
@@ -185,11 +187,9 @@ def sensitivity(t, clock, xp, xn, vdd, anchor_s, schedule=SCHEDULE, offsets=OFFS
         taus.append(centre - edges[i])
         values.append((imbalance[i] - ref) / (PULSE_V * pulse_width_s()))
     taus, values = np.array(taus), np.array(values)
-    order = np.argsort(taus)
-    taus, values = taus[order], values[order]
-    # the largest pulse response |Y - Y_base| (V) against the spread of each phase's baselines
+    # the largest pulse response |Y - Y_base| (V) against the spread of the baselines
     largest = float(np.max(np.abs(values))) * PULSE_V * pulse_width_s() if values.size else 0.0
-    spread = max(max(ys) - min(ys) for ys in base_y.values())
+    spread = float(np.max(base_y) - np.min(base_y))
     if largest == 0.0 or spread > BASE_SPREAD * largest:
         raise ApertureError(f"the baseline cycles spread by {spread:g} V, against a largest pulse response of "
                             f"{largest:g} V")
@@ -215,21 +215,36 @@ def centroid(taus, values):
     return float(np.trapezoid(taus * values, taus)) / area
 
 
-def lags(data, vdd, anchors):
-    """{slicer: (lag s, readout delay s, taus, values)} from a sa_aperture record (waves.read_wrdata's
-    dict) and anchors {slicer: s}."""
+def check_parts(printed):
+    """The part numbers that the runs printed (sa_part), in the parts' order: each run must be its own part."""
+    if list(printed) != list(range(PARTS)):
+        raise ApertureError(f"the runs printed parts {list(printed)}, not 0 .. {PARTS - 1} in order")
+
+
+def lags(records, vdd):
+    """{slicer: (lag s, readout delay s, taus, values)} from the parts' sa_aperture records: records is
+    [(data, anchors)] in the parts' order, data a record (waves.read_wrdata's dict), anchors {slicer: s}."""
+    if len(records) != PARTS:
+        raise ApertureError(f"{len(records)} records for the {PARTS} parts")
     out = {}
     for slicer in SLICERS:
         xp, xn = f"sa_xp_{slicer}", f"sa_xn_{slicer}"
-        names = ["time", f"v(clk_{slicer})", f"v({xp})", f"v({xn})"]
-        missing = [name for name in names if name not in data]
-        if missing:
-            raise ApertureError(f"the record lacks {', '.join(missing)}")
-        if slicer not in anchors or not math.isfinite(anchors[slicer]):
-            raise ApertureError(f"no anchor for slicer {slicer.upper()}")
-        taus, values, readout = sensitivity(data["time"], data[f"v(clk_{slicer})"], data[f"v({xp})"],
-                                            data[f"v({xn})"], vdd, anchors[slicer])
-        out[slicer] = (centroid(taus, values), readout, taus, values)
+        taus, values, readouts = [], [], []
+        for part, (data, anchors) in enumerate(records):
+            names = ["time", f"v(clk_{slicer})", f"v({xp})", f"v({xn})"]
+            missing = [name for name in names if name not in data]
+            if missing:
+                raise ApertureError(f"part {part}: the record lacks {', '.join(missing)}")
+            if slicer not in anchors or not math.isfinite(anchors[slicer]):
+                raise ApertureError(f"part {part}: no anchor for slicer {slicer.upper()}")
+            found = sensitivity(data["time"], data[f"v(clk_{slicer})"], data[f"v({xp})"], data[f"v({xn})"],
+                                vdd, anchors[slicer], part)
+            taus.append(found[0])
+            values.append(found[1])
+            readouts.append(found[2])
+        taus, values = np.concatenate(taus), np.concatenate(values)
+        order = np.argsort(taus)
+        out[slicer] = (centroid(taus[order], values[order]), float(np.mean(readouts)), taus[order], values[order])
     return out
 
 

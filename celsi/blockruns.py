@@ -55,15 +55,18 @@ SUPPLY_NOISE_RMS_V = 0.005               # V rms, the supply noise the model ass
 SUPPLY_CODE = 16                         # trim code of stb_supply
 
 # Run name -> the deck it runs (chan_ac is the channel's own deck; the eight stb_codes runs share one deck,
-# each with its own code sources).
+# each with its own code sources, and so do the sa_aperture runs, each with its own pulses).
 STB_RUNS = [f"stb_codes_{deck}" for deck in range(STB_DECKS)]
+# the slicers' lags: one deck in aperture.PARTS runs, each with its share of the offsets (celsi.aperture)
+APERTURE_RUNS = [f"sa_aperture_{part}" for part in range(aperture.PARTS)]
 RUNS = {name: DECKS / f"{name}.spice" for name in
-        ["link_steps", "link_xtalk", "pa_fit", "pa_ac", "sa_offset", "sa_aperture", "drv_static",
+        ["link_steps", "link_xtalk", "pa_fit", "pa_ac", "sa_offset", "drv_static",
          "dac_codes", "stb_supply"]}
 RUNS.update({name: DECKS / "stb_codes.spice" for name in STB_RUNS})
+RUNS.update({name: DECKS / "sa_aperture.spice" for name in APERTURE_RUNS})
 RUNS["chan_ac"] = channel.AC_DECK
 # The longest first, so that a pool of a few workers ends soonest.
-ORDER = ["sa_aperture"] + STB_RUNS + ["stb_supply", "link_xtalk", "pa_fit", "link_steps", "dac_codes",
+ORDER = APERTURE_RUNS + STB_RUNS + ["stb_supply", "link_xtalk", "pa_fit", "link_steps", "dac_codes",
                     "sa_offset", "pa_ac", "drv_static", "chan_ac"]
 
 
@@ -108,27 +111,30 @@ def run_one(name, folder, header, cells, idle=False):
         (run_folder / "stb_codes_trim.spice").write_text(
             f"* {name}: trim codes {first} .. {first + STB_CODES_PER_DECK - 1} (celsi.blockruns.trim_sources)\n"
             + trim_sources(first))
-    if name == "sa_aperture":
-        write_aperture_inputs(run_folder, cells)
+    if name in APERTURE_RUNS:
+        write_aperture_inputs(run_folder, cells, APERTURE_RUNS.index(name))
     return ngspice.run(RUNS[name], run_folder, idle=idle)
 
 
-def write_aperture_inputs(run_folder, cells):
-    """sa_aperture's two inputs beside its deck: the slicers' input pulses and the probes of each slicer's
-    regenerating pair (rx_fe's extracted or schematic names, from the cells netlist)."""
+def write_aperture_inputs(run_folder, cells, part):
+    """A sa_aperture run's two inputs beside its deck: its part's input pulses and the probes of each
+    slicer's regenerating pair (rx_fe's extracted or schematic names, from the cells netlist)."""
     try:
         extracted = aperture.is_extracted(Path(cells).read_text())
     except (OSError, aperture.ApertureError) as error:
         raise BlockRunError(f"sa_aperture: {error}") from None
-    (run_folder / "sa_aperture_pulses.spice").write_text(aperture.sources_text())
+    (run_folder / "sa_aperture_pulses.spice").write_text(aperture.sources_text(part))
     (run_folder / "sa_aperture_probes.spice").write_text(aperture.probes_text(extracted))
 
 
-def slicer_lags(folder, log, vdd):
-    """{slicer: (lag s, readout delay s)} from the sa_aperture run (celsi.aperture)."""
+def slicer_lags(folder, logs, vdd):
+    """{slicer: (lag s, readout delay s)} from the sa_aperture runs (celsi.aperture)."""
     try:
-        anchors = {slicer: echoed(log, f"sa_anchor_{slicer}_s") for slicer in aperture.SLICERS}
-        found = aperture.lags(read_dat(folder, "sa_aperture"), vdd, anchors)
+        aperture.check_parts([echoed(logs[name], "sa_part") for name in APERTURE_RUNS])
+        records = [(read_dat(folder, name),
+                    {slicer: echoed(logs[name], f"sa_anchor_{slicer}_s") for slicer in aperture.SLICERS})
+                   for name in APERTURE_RUNS]
+        found = aperture.lags(records, vdd)
     except (aperture.ApertureError, waves.MeasurementError) as error:
         raise BlockRunError(f"sa_aperture: {error}") from None
     return {slicer: (value[0], value[1]) for slicer, value in found.items()}
@@ -440,11 +446,11 @@ def measure(folder, logs, corner, vdd, vtt, header):
         total = echoed(logs["sa_offset"], f"sa_offset_{slicer}_v")
         out[f"sa_offset_{slicer}_v"] = params.entry(total - pa_offset, "V", run(
             "sa_offset", f"slicer {slicer.upper()}: front end's offset by bisection, less the preamp's"))
-    lags = slicer_lags(folder, logs["sa_aperture"], vdd)
+    lags = slicer_lags(folder, logs, vdd)
     for slicer in "eo":
         out[f"sa_aperture_{slicer}_s"] = params.entry(lags[slicer][0], "s", run(
-            "sa_aperture", f"slicer {slicer.upper()}: centroid of its impulse sensitivity after its clock's 50 % "
-                           "point, clocks through stb_trim and clk_buf (celsi.aperture)"))
+            "sa_aperture_0", f"slicer {slicer.upper()}: centroid of its impulse sensitivity after its clock's 50 % "
+                           "point, clocks through stb_trim and clk_buf (runs sa_aperture_0 and _1, celsi.aperture)"))
 
     values, dac_vtt = dac.parse_log(logs["dac_codes"])
     out["dac_vref_v"] = params.entry(values, "V", run("dac_codes", "vref at codes 0 .. 63 (op)"))

@@ -24,7 +24,7 @@ on its part's record:
   slicer as sample_offset_clock_bit, sample_offset_clock_slicer: 0 for E, 1 for O), and each bit's and
   slicer's signed figure bitB_sample_offset_clock_S_ps;
 - sample_offset_ps: the same at each slicer's effective sampling instant, its clock's 50 % point plus that
-  slicer's lag (the centroid of its impulse sensitivity, celsi.aperture, from the sa_aperture run of the
+  slicer's lag (the centroid of its impulse sensitivity, celsi.aperture, from the sa_aperture runs of the
   lane's own block runs at the corner: the parameters sa_aperture_e_s and sa_aperture_o_s), with
   sample_offset_bit, sample_offset_slicer, bitB_sample_offset_S_ps and the lags sa_lag_e_ps, sa_lag_o_ps.
   A design run on the stand-ins has no block runs and so no lags: it prints the clock's figures only;

@@ -22,26 +22,26 @@ def skewed(tau):
     return t * np.exp(1 - t)
 
 
-def record(sens, slicers=("e", "o"), scale=1e6, base=BASE_V, spread=0.0, sign=1.0):
-    """A record whose regenerating pair holds, from each clock rise t_c until 400 ps later, an imbalance Y =
-    base + sign x scale x PULSE_V x width x sens(tau) (pulsed cycles) or base (baselines); its common mode
-    falls through vdd/2 READOUT_S after t_c. The clock's rises are 0.4 ps after anchor + m period. sens: a function of tau (s), or {slicer: function}."""
+def record(sens, part, slicers=("e", "o"), scale=1e6, base=BASE_V, spread=0.0, sign=1.0):
+    """One part's record whose regenerating pair holds, from each clock rise t_c until 400 ps later, an
+    imbalance Y = base + sign x scale x PULSE_V x width x sens(tau) (pulsed cycles) or base (baselines,
+    those after the pulses base + spread); its common mode falls through vdd/2 READOUT_S after t_c. The
+    clock's rises are 0.4 ps after anchor + m period. sens: a function of tau (s), or {slicer: function}."""
     if not isinstance(sens, dict):
         sens = {slicer: sens for slicer in slicers}
-    t = np.arange(1.0e-9, ANCHOR["o"] + (len(aperture.SCHEDULE) + 1.5) * aperture.PERIOD_S, 1e-12)
+    cycles = aperture.schedule(part)
+    t = np.arange(1.0e-9, ANCHOR["o"] + (len(cycles) + 1.5) * aperture.PERIOD_S, 1e-12)
     data = {"time": t}
     for slicer in slicers:
         clock = np.zeros_like(t)
         xp = np.full_like(t, VDD)
         xn = np.full_like(t, VDD)
-        for m, entry in enumerate(aperture.SCHEDULE, start=1):
+        for m, entry in enumerate(cycles, start=1):
             t_c = ANCHOR[slicer] + m * aperture.PERIOD_S + 0.4e-12
             clock += np.interp(t, [t_c - 60e-12, t_c + 60e-12, t_c + 440e-12, t_c + 560e-12], [0, VDD, VDD, 0],
                                left=0, right=0)
-            if entry == "settle":
-                y = base + 0.01          # read by nothing
-            elif entry == "base":
-                y = base + spread * (m > len(aperture.SCHEDULE) // 2)
+            if entry == "base":
+                y = base + spread * (m > len(cycles) // 2)
             else:
                 tau = ANCHOR[slicer] + m * aperture.PERIOD_S + aperture.OFFSETS_S[entry] - t_c
                 y = base + sign * scale * aperture.PULSE_V * aperture.pulse_width_s() * sens[slicer](tau)
@@ -55,3 +55,6 @@ def record(sens, slicers=("e", "o"), scale=1e6, base=BASE_V, spread=0.0, sign=1.
     return data
 
 
+def records(sens, **options):
+    """[(record, anchors)] of every part, as celsi.aperture.lags takes them."""
+    return [(record(sens, part, **options), dict(ANCHOR)) for part in range(aperture.PARTS)]

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from celsi import aperture
-from aperture_records import ANCHOR, READOUT_S, VDD, gaussian, record, skewed
+from aperture_records import ANCHOR, READOUT_S, VDD, gaussian, record, records, skewed
 
 def expected_centroid(sens, shift=0.4e-12):
     """The trapezoid centroid of sens sampled at the offsets less shift (the clock 0.4 ps late, so the
@@ -15,7 +15,7 @@ def expected_centroid(sens, shift=0.4e-12):
 
 
 def test_a_symmetric_sensitivity_gives_its_centre():
-    found = aperture.lags(record(gaussian(35e-12, 15e-12)), VDD, ANCHOR)
+    found = aperture.lags(records(gaussian(35e-12, 15e-12)), VDD)
     for slicer in "eo":
         lag, readout = found[slicer][0], found[slicer][1]
         assert lag == pytest.approx(35e-12, abs=0.2e-12)
@@ -23,70 +23,86 @@ def test_a_symmetric_sensitivity_gives_its_centre():
 
 
 def test_an_asymmetric_sensitivity_gives_its_centroid_not_its_peak():
-    lag = aperture.lags(record(skewed), VDD, ANCHOR)["e"][0]
+    lag = aperture.lags(records(skewed), VDD)["e"][0]
     assert lag == pytest.approx(expected_centroid(skewed), abs=0.1e-12)
     # the peak is at 10 ps; the centroid near 30 ps
     assert 25e-12 < lag < 32e-12
 
 
 def test_a_factor_of_two_in_the_lag_is_seen():
-    short = aperture.lags(record(gaussian(20e-12, 12e-12)), VDD, ANCHOR)["e"][0]
-    long = aperture.lags(record(gaussian(40e-12, 12e-12)), VDD, ANCHOR)["e"][0]
+    short = aperture.lags(records(gaussian(20e-12, 12e-12)), VDD)["e"][0]
+    long = aperture.lags(records(gaussian(40e-12, 12e-12)), VDD)["e"][0]
     assert long - short == pytest.approx(20e-12, abs=0.3e-12)
     assert long / short == pytest.approx(40.0 / 20.0, rel=0.05)
 
 
 def test_the_lag_does_not_depend_on_the_sensitivitys_scale():
-    one = aperture.lags(record(gaussian(35e-12, 15e-12), scale=1e6), VDD, ANCHOR)["o"][0]
-    two = aperture.lags(record(gaussian(35e-12, 15e-12), scale=2e6), VDD, ANCHOR)["o"][0]
+    one = aperture.lags(records(gaussian(35e-12, 15e-12), scale=1e6), VDD)["o"][0]
+    two = aperture.lags(records(gaussian(35e-12, 15e-12), scale=2e6), VDD)["o"][0]
     assert one == pytest.approx(two, abs=1e-15)
 
 
 def test_a_swapped_sign_fails():
     with pytest.raises(aperture.ApertureError, match="not positive"):
-        aperture.lags(record(gaussian(35e-12, 15e-12), sign=-1.0), VDD, ANCHOR)
+        aperture.lags(records(gaussian(35e-12, 15e-12), sign=-1.0), VDD)
 
 
 def test_a_swapped_edge_fails():
     """Pulses placed on the clock's falling edge (the clock's rise half a period away) find no rise near
     their anchor."""
-    late = {slicer: value + aperture.PERIOD_S / 2 for slicer, value in ANCHOR.items()}
+    late = [(data, {slicer: value + aperture.PERIOD_S / 2 for slicer, value in anchors.items()})
+            for data, anchors in records(gaussian(35e-12, 15e-12))]
     with pytest.raises(aperture.ApertureError, match="no clock rise"):
-        aperture.lags(record(gaussian(35e-12, 15e-12)), VDD, late)
+        aperture.lags(late, VDD)
+
+
+def test_each_part_takes_its_own_offsets():
+    """Each run prints its part; runs in another order, or a part missing, fail."""
+    aperture.check_parts([0.0, 1.0])
+    for printed in ([1, 0], [0], [0, 0], [0, 1, 2]):
+        with pytest.raises(aperture.ApertureError, match="printed parts"):
+            aperture.check_parts(printed)
+    parts = records(skewed)
+    assert aperture.lags(parts, VDD)["e"][0] == pytest.approx(expected_centroid(skewed), abs=0.1e-12)
+    with pytest.raises(aperture.ApertureError, match="2 parts"):
+        aperture.lags(parts[:1], VDD)
+    with pytest.raises(aperture.ApertureError, match="no part"):
+        aperture.schedule(2)
 
 
 def test_a_window_that_cuts_the_sensitivity_fails():
     with pytest.raises(aperture.ApertureError, match="window cuts"):
-        aperture.lags(record(gaussian(150e-12, 20e-12)), VDD, ANCHOR)
+        aperture.lags(records(gaussian(150e-12, 20e-12)), VDD)
 
 
 def test_a_spreading_baseline_fails():
     with pytest.raises(aperture.ApertureError, match="spread"):
-        aperture.lags(record(gaussian(35e-12, 15e-12), spread=2e-3), VDD, ANCHOR)
+        aperture.lags(records(gaussian(35e-12, 15e-12), spread=2e-3), VDD)
 
 
 def test_a_decision_that_flips_fails():
     with pytest.raises(aperture.ApertureError, match="same way"):
-        aperture.lags(record(gaussian(35e-12, 15e-12), scale=3e12), VDD, ANCHOR)
+        aperture.lags(records(gaussian(35e-12, 15e-12), scale=3e12), VDD)
 
 
 def test_a_missing_vector_or_anchor_fails():
-    data = record(gaussian(35e-12, 15e-12), slicers=("e",))
-    with pytest.raises(aperture.ApertureError, match="lacks"):
-        aperture.lags(data, VDD, ANCHOR)
-    with pytest.raises(aperture.ApertureError, match="no anchor"):
-        aperture.lags(record(gaussian(35e-12, 15e-12)), VDD, {"e": ANCHOR["e"]})
+    parts = records(gaussian(35e-12, 15e-12))
+    short = [(record(gaussian(35e-12, 15e-12), 0, slicers=("e",)), dict(ANCHOR)), parts[1]]
+    with pytest.raises(aperture.ApertureError, match="part 0: the record lacks"):
+        aperture.lags(short, VDD)
+    with pytest.raises(aperture.ApertureError, match="part 1: no anchor"):
+        aperture.lags([parts[0], (parts[1][0], {"e": ANCHOR["e"]})], VDD)
 
 
 def test_a_garbled_record_fails():
-    data = record(gaussian(35e-12, 15e-12))
-    data["v(sa_xp_e)"] = data["v(sa_xp_e)"][:-5]
+    parts = records(gaussian(35e-12, 15e-12))
+    parts[0][0]["v(sa_xp_e)"] = parts[0][0]["v(sa_xp_e)"][:-5]
     with pytest.raises(aperture.ApertureError, match="unequal"):
-        aperture.lags(data, VDD, ANCHOR)
-    data = record(gaussian(35e-12, 15e-12))
-    data["v(sa_xn_o)"][100] = np.nan
+        aperture.lags(parts, VDD)
+    parts = records(gaussian(35e-12, 15e-12))
+    parts[1][0]["v(sa_xn_o)"][100] = np.nan
     with pytest.raises(aperture.ApertureError, match="non-finite"):
-        aperture.lags(data, VDD, ANCHOR)
+        aperture.lags(parts, VDD)
 
 
 @pytest.mark.parametrize("taus, values, match", [
@@ -109,19 +125,23 @@ def test_centroid_known_answer():
 
 
 def test_the_sources_place_one_pulse_a_pulsed_cycle_on_each_anchor():
-    text = aperture.sources_text()
-    assert text.count("vpe pe 0 PWL(") == 1 and text.count("vpo po 0 PWL(") == 1
-    pulsed = sum(1 for entry in aperture.SCHEDULE if entry not in ("base", "settle"))
-    assert pulsed == len(aperture.OFFSETS_S) == 16
-    corners = aperture.pulse_corners("e")
-    assert len(corners) == 1 + 4 * pulsed
-    # the first pulse: cycle 7 (after two settling cycles and four baselines), offset -60 ps, 15 ps wide
-    # at half height
-    first = [float(at.strip("{}").split("+")[1]) for at, _ in corners[1:5]]
-    assert first[0] == pytest.approx(7e-9 - 60e-12 - 10e-12)
+    every = []
+    for part in range(aperture.PARTS):
+        text = aperture.sources_text(part)
+        assert text.count("vpe pe 0 PWL(") == 1 and text.count("vpo po 0 PWL(") == 1
+        assert f".csparam sa_part={part}\n" in text
+        pulsed = [entry for entry in aperture.schedule(part) if entry != "base"]
+        every += pulsed
+        corners = aperture.pulse_corners("e", part)
+        assert len(corners) == 1 + 4 * len(pulsed)
+        assert all(at.startswith("{t_o+") for at, _ in aperture.pulse_corners("o", part)[1:])
+    # the parts together take every offset once
+    assert sorted(every) == list(range(len(aperture.OFFSETS_S))) and len(aperture.OFFSETS_S) == 16
+    # part 1's first pulse: cycle 3 (after two baselines), offset -45 ps, 15 ps wide at half height
+    first = [float(at.strip("{}").split("+")[1]) for at, _ in aperture.pulse_corners("e", 1)[1:5]]
+    assert first[0] == pytest.approx(3e-9 - 45e-12 - 10e-12)
     assert (first[1] + first[2]) / 2 - (first[0] + first[3]) / 2 == pytest.approx(0, abs=1e-18)
     assert (first[2] + first[3]) / 2 - (first[0] + first[1]) / 2 == pytest.approx(aperture.pulse_width_s())
-    assert all(at.startswith("{t_o+") for at, _ in aperture.pulse_corners("o")[1:])
 
 
 def test_the_probes_follow_the_cells_netlist():

@@ -359,8 +359,9 @@ def block_runs(folder):
     d_e = np.where(np.arange(10) < 4, SUPPLY_DELAYS[0], SUPPLY_DELAYS[1])
     write_dat(folder / "stb_supply" / "stb_supply.dat", strobe_record(d_e, d_e + 530e-12))
     # the slicers: sensitivities centred 40 ps (E) and 25 ps (O) after their clocks' 50 % points
-    write_dat(folder / "sa_aperture" / "sa_aperture.dat", record({"e": gaussian(40e-12, 15e-12),
-                                                                  "o": gaussian(25e-12, 15e-12)}))
+    for part, name in enumerate(blockruns.APERTURE_RUNS):
+        write_dat(folder / name / "sa_aperture.dat", record({"e": gaussian(40e-12, 15e-12),
+                                                             "o": gaussian(25e-12, 15e-12)}, part))
     (folder / "chan_ac").mkdir()
     f = np.linspace(1e8, 4e9, 40)
     s21 = 10 ** (-(1.0 + f / 1e9 * 1.5) / 20) * np.exp(-1j * f / 1e9)        # 2.5 dB at 1 GHz
@@ -372,7 +373,8 @@ def block_runs(folder):
                      f"pa_onoise_total_v = {0.0047 * GAIN:.9g}\npa_f3db_hz = 2.4e9\npa_tail_a = 0.0004\n"
                      "pa_out_cm_v = 1.4\npa_nbias_v = 0.6\npa_tail_node_v = 0.2\n",
             "sa_offset": "sa_offset_e_v = 0.0052\nsa_offset_o_v = -0.0031\n",
-            "sa_aperture": f"sa_anchor_e_s = {ANCHOR['e']:.9g}\nsa_anchor_o_s = {ANCHOR['o']:.9g}\n",
+            **{name: f"sa_part = {part}\nsa_anchor_e_s = {ANCHOR['e']:.9g}\nsa_anchor_o_s = {ANCHOR['o']:.9g}\n"
+               for part, name in enumerate(blockruns.APERTURE_RUNS)},
             "dac_codes": dac,
             "drv_static": "RESULT z_high_ohm 300.8\nRESULT z_low_ohm 296.1\nRESULT r_term_at_high_ohm 99.0\n"
                           "RESULT r_term_at_low_ohm 101.5\nRESULT c_pad_f 1.2e-13\nRESULT c_in_effective_f 9e-15\n"}

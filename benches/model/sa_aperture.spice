@@ -14,13 +14,15 @@ sa_aperture: each slicer's impulse sensitivity in rx_fe and its centroid after t
 *   xdut.pa_n below become those ports on the instance line.
 * First pass: an operating point with the forcing open (1e12 ohm) gives the preamp's common mode, and a
 *   short transient the clocks' rises that anchor the pulses: t_e, clk_e's second rise, and t_o,
-*   clk_o's first rise after it. Then the forcing closes and the main transient runs the cycles of
-*   celsi.aperture.SCHEDULE.
+*   clk_o's first rise after it. Then the forcing closes and the main transient (largest step 2 ps,
+*   celsi.aperture's doc says why) runs the cycles of celsi.aperture.schedule(part): celsi.blockruns
+*   runs this deck as the block runs sa_aperture_0 and sa_aperture_1 side by side, each with its own
+*   pulses (every other offset).
 * sa_aperture_probes.spice (celsi.aperture.probes_text, written beside it) copies each slicer's inner
 *   nets xp and xn (Magic's flat names where rx_fe is extracted, the schematic's hierarchy else) onto
 *   the bench nodes sa_xp_e sa_xn_e sa_xp_o sa_xn_o (unloaded behavioural sources).
 * Writes sa_aperture.dat (clk_e, clk_o at rx_fe's pins, each slicer's xp and xn) and prints
-*   sa_anchor_e_s, sa_anchor_o_s, sa_cm_v; celsi.aperture reads them (the lag of each slicer).
+*   sa_anchor_e_s, sa_anchor_o_s, sa_cm_v, sa_part; celsi.aperture reads them (the lag of each slicer).
 .include header.spice
 .include cells.spice
 * rx_fe is a listed cell, drawn: signoff's cells.spice holds it, extracted (or its schematic under --schematic)
@@ -69,6 +71,8 @@ set wr_vecnames
 op
 let cm = (v(xdut.pa_p) + v(xdut.pa_n))/2
 echo "sa_cm_v = $&cm"
+* the part that sa_aperture_pulses.spice is of (its .csparam)
+echo "sa_part = $&sa_part"
 set cm_s = "$&cm"
 alterparam vcm = $cm_s
 reset
@@ -80,8 +84,8 @@ echo "sa_anchor_e_s = $&te"
 echo "sa_anchor_o_s = $&to_all"
 set te_s = "$&te"
 set to_s = "$&to_all"
-* celsi.aperture.RUN_S: the schedule's cycles and 1.3 ns
-let tend = te + 27.3e-9
+* celsi.aperture.RUN_S: a part's cycles and 1.3 ns
+let tend = te + 13.3e-9
 set tend_s = "$&tend"
 destroy all
 alterparam t_e = $te_s

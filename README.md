@@ -442,6 +442,20 @@ step, latency to 2 ps and sample offsets to 2.2 ps, in 57 % of the wall time. Th
 offsets and the model's agreement at each corner are in the tables below, from the run that they name.
 The training trace at the typical corner is docs/img/training.png.
 
+The sample offset is taken at each slicer's effective sampling instant: its clock's 50 % point plus its
+lag, the centroid of its impulse sensitivity (celsi/aperture.py). The block runs sa_aperture_0 and _1
+(benches/model/sa_aperture.spice, one deck in two parts side by side) measure it on rx_fe as the corner's
+netlist holds it (extracted), with the lane's own clock edges: a 1 GHz strobe into the real stb_trim (code
+16, setting 0) and clk_buf, loaded with the byte's clock inputs as benches/decide.spice loads them. They
+force the slicers' input (rx_fe's preamp outputs) at the preamp's common mode with 5 mV, 15 ps
+differential pulses at 16 offsets from -60 to +165 ps after each clock's 50 % point and read each slicer's
+regenerating pair, xp - xn, where its common mode falls through vdd/2, against baseline cycles. The same
+lags are the model's aperture (sa_aperture_e_s, sa_aperture_o_s), so the training and the lane's figure
+place the same instant; the lane prints sample_offset_ps at that instant and sample_offset_clock_ps at
+the clock's 50 % point, each with its worst bit and slicer. Scratch runs of the deck on the extracted
+rx_fe at the three corners' headers (one part holding all 16 offsets, largest step 2 ps) gave lags E / O
+of 41.7 / 41.9 ps (tt_025C_1v80) and 29.2 / 29.0 ps (ff_n40C_1v89).
+
 ![Training on the model](docs/img/training.png)
 
 The strobe path was redesigned for this (docs/trim-code.md): a two-stage stb_buf whose duty is set
