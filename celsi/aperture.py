@@ -22,7 +22,8 @@ For each slicer, part and cycle m (the record's clock rise nearest its anchor + 
              of the part's baseline cycles
     tau_k    the pulse's centre - t_c(m)
     lag      centroid of S over tau (both parts' offsets together): trapz(tau S) / trapz(S)
-A missing or garbled record, a decision that goes the other way, a baseline that spreads, a sensitivity
+A missing or garbled record, a decision that goes the other way or an imbalance beyond LINEAR_LIMIT_V at
+the readout, a baseline that spreads, a sensitivity
 whose area is not positive or that the window cuts (its first or last value above EDGE_FRACTION of its
 peak) fails with ApertureError: never a number.
 
@@ -51,7 +52,7 @@ PARTS = 2                        # block runs of the one deck, side by side
 BASE_CYCLES = 2                  # baseline cycles before a part's pulses, and as many after
 EDGE_FRACTION = 0.1              # the window's first and last values, at most this of the peak
 BASE_SPREAD = 0.05               # the baseline cycles, within this of the largest |Y - Y_base|
-LINEAR_FRACTION = 0.5            # each pulse moves Y by at most this of |Y_base| (the linear region)
+LINEAR_LIMIT_V = 0.2             # V, |Y| of every cycle read at most this (the latch's linear region)
 SLICERS = ("e", "o")
 
 
@@ -176,13 +177,14 @@ def sensitivity(t, clock, xp, xn, vdd, anchor_s, part, offsets=OFFSETS_S):
     imbalance = np.interp(edges + readout, t, xp - xn)
     base_y = imbalance[base]
     ref = float(np.mean(base_y))
+    for i in range(len(cycles)):
+        if np.sign(imbalance[i]) != np.sign(ref) or abs(imbalance[i]) > LINEAR_LIMIT_V:
+            raise ApertureError(f"cycle {i + 1}: the imbalance {imbalance[i]:g} V against the baseline's {ref:g} V: "
+                                f"not a decision that goes the same way within +-{LINEAR_LIMIT_V:g} V (linear)")
     taus, values = [], []
     for i, entry in enumerate(cycles):
         if entry == "base":
             continue
-        if np.sign(imbalance[i]) != np.sign(ref) or abs(imbalance[i] - ref) > LINEAR_FRACTION * abs(ref):
-            raise ApertureError(f"cycle {i + 1}: the imbalance {imbalance[i]:g} V against the baseline's {ref:g} V "
-                                "is not a small change of a decision that goes the same way")
         centre = anchor_s + (i + 1) * PERIOD_S + offsets[entry]
         taus.append(centre - edges[i])
         values.append((imbalance[i] - ref) / (PULSE_V * pulse_width_s()))

@@ -80,9 +80,14 @@ def test_a_spreading_baseline_fails():
         aperture.lags(records(gaussian(35e-12, 15e-12), spread=2e-3), VDD)
 
 
-def test_a_decision_that_flips_fails():
+def test_a_decision_that_flips_or_leaves_the_linear_region_fails():
     with pytest.raises(aperture.ApertureError, match="same way"):
         aperture.lags(records(gaussian(35e-12, 15e-12), scale=3e12), VDD)
+    with pytest.raises(aperture.ApertureError, match="linear"):
+        aperture.lags(records(gaussian(35e-12, 15e-12), base=-0.25), VDD)
+    # a pulse that moves Y by most of the baseline, the same way and in the linear region, is read
+    lag = aperture.lags(records(gaussian(35e-12, 15e-12), scale=0.03 / (aperture.PULSE_V * aperture.pulse_width_s())), VDD)["e"][0]
+    assert lag == pytest.approx(35e-12, abs=0.2e-12)
 
 
 def test_a_missing_vector_or_anchor_fails():

@@ -23,6 +23,17 @@ sa_aperture: each slicer's impulse sensitivity in rx_fe and its centroid after t
 *   the bench nodes sa_xp_e sa_xn_e sa_xp_o sa_xn_o (unloaded behavioural sources).
 * Writes sa_aperture.dat (clk_e, clk_o at rx_fe's pins, each slicer's xp and xn) and prints
 *   sa_anchor_e_s, sa_anchor_o_s, sa_cm_v, sa_part; celsi.aperture reads them (the lag of each slicer).
+* Figures (lag = impulse-sensitivity centroid after the clock's 50 % point at rx_fe's pin; readout = where
+*   (xp + xn) / 2 falls through vdd / 2, after that point), rx_fe extracted, both parts:
+*   corner          lag E (ps)  lag O (ps)  readout (ps)  a part's run (one thread)
+*   tt_025C_1v80      41.65       41.93        124.5       2 min 13 s (signoff sim ... blocks --corner tt_025C_1v80)
+*   ss_125C_1v71      59.99       60.84        197.0       2 min 9 s .. 2 min 22 s (by hand, see below)
+*   ff_n40C_1v89      29.17       29.02         83.7       2 min 42 s .. 2 min 43 s (by hand)
+*   At ss and ff the two parts ran by hand in a folder each with signoff's cells.spice of the tt blocks
+*   run and a header.spice written for the corner as signoff writes tt's (its corner files, .temp, vdd,
+*   vtt), not from signoff's own runs at those corners. On the same tt netlist with 2 mV pulses and a
+*   5 ps largest step the lags read 39.7 / 43.1 ps, and ff failed the baseline check (0.86 mV spread
+*   against 4.7 mV of pulse response): hence 5 mV and 2 ps.
 .include header.spice
 .include cells.spice
 * rx_fe is a listed cell, drawn: signoff's cells.spice holds it, extracted (or its schematic under --schematic)

@@ -452,9 +452,13 @@ differential pulses at 16 offsets from -60 to +165 ps after each clock's 50 % po
 regenerating pair, xp - xn, where its common mode falls through vdd/2, against baseline cycles. The same
 lags are the model's aperture (sa_aperture_e_s, sa_aperture_o_s), so the training and the lane's figure
 place the same instant; the lane prints sample_offset_ps at that instant and sample_offset_clock_ps at
-the clock's 50 % point, each with its worst bit and slicer. Scratch runs of the deck on the extracted
-rx_fe at the three corners' headers (one part holding all 16 offsets, largest step 2 ps) gave lags E / O
-of 41.7 / 41.9 ps (tt_025C_1v80) and 29.2 / 29.0 ps (ff_n40C_1v89).
+the clock's 50 % point, each with its worst bit and slicer. Lags E / O on the extracted rx_fe: 41.65 /
+41.93 ps at tt_025C_1v80 (`signoff sim signoff/celsi.toml blocks --corner tt_025C_1v80`, its block runs
+two at a time: 2 min 13 s each part), 59.99 / 60.84 ps at ss_125C_1v71 and 29.17 / 29.02 ps at
+ff_n40C_1v89 (the deck's two parts run by hand on signoff's tt netlist with a header written for that
+corner as signoff's tt header is, 2 min 9 s to 2 min 43 s a part; not yet from signoff's own runs at
+those corners). The blocks bench's block runs took 387 s of wall time at tt with the two parts, against
+331 s before with the bisection deck (two at a time on this machine).
 
 ![Training on the model](docs/img/training.png)
 
