@@ -33,7 +33,10 @@ sa_aperture: each slicer's impulse sensitivity in rx_fe and its centroid after t
 *   run and a header.spice written for the corner as signoff writes tt's (its corner files, .temp, vdd,
 *   vtt), not from signoff's own runs at those corners. On the same tt netlist with 2 mV pulses and a
 *   5 ps largest step the lags read 39.7 / 43.1 ps, and ff failed the baseline check (0.86 mV spread
-*   against 4.7 mV of pulse response): hence 5 mV and 2 ps.
+*   against 4.7 mV of pulse response): hence 5 mV and 2 ps. With 2.5 mV pulses (2 ps, the same tt
+*   netlist, by hand) the lags read 41.71 / 41.99 ps, 0.06 ps from 5 mV's: the read is linear. On rx_fe's
+*   schematic (the same tt run by hand with cells/rx_fe.spice in the extracted cell's place) 27.14 /
+*   27.15 ps, each pulse there moving the imbalance by up to 73 % of its 41 mV baseline.
 .include header.spice
 .include cells.spice
 * rx_fe is a listed cell, drawn: signoff's cells.spice holds it, extracted (or its schematic under --schematic)
