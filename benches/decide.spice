@@ -43,9 +43,10 @@ CELSI decide: the drawn receiver front end's decision time, each slicer and latc
 *          estimated clock wires cw_clk_e and cw_clk_o (100 fF a side) are the clock wire that the lane
 *          gives rx_fe. clk_buf carries the byte's clock load as the lane does (cells/clk_buf.spice's
 *          header, benches/blocks/stb_path.spice): besides this rx_fe's two slicers, eight more rx_sa
-*          clock inputs a side (the byte's other seven rx_fe and the strobe preamp's dummy slicers), eight
+*          clock inputs a side (the byte's other seven rx_fe and the strobe's rx_fe, whose slicers are its
+*          dummies), eight
 *          des8 clock inputs (benches/loads/des8_clocks.spice) and on clk_e des_div (rst low, so that it
-*          divides; wclk unloaded), and the clock wiring inside the other seven drawn rx_fe (92 fF a side,
+*          divides; wclk unloaded), and the clock wiring inside the other eight drawn rx_fe (105 fF a side,
 *          from this cell's extraction). The load slicers' inputs sit on two bench levels, vdd - 0.4 V +- 10 mV
 *          (a preamp output's common mode; they carry only load), as in stb_path. The pad's pattern is
 *          placed on the clock: a first short run (3.2 ns, the pad held low) finds clk_e's second rising
@@ -141,14 +142,17 @@ xclk stbd clk_e clk_o vdd_c 0 clk_buf
 
 *** the byte's other clock loads: eight rx_sa a side, eight des8 clock inputs, des_div on clk_e
 xbyte clk_e clk_o vdd_c 0 byte_clock_load
-* the wiring inside the byte's other seven drawn rx_fe on each clock (13.1 fF a clock pin, their
-* extraction's figure from `signoff extract signoff/rx_fe.toml rx_fe`; the load slicers above are the
-* schematic rx_sa, which has none; the strobe's dummy slicers are schematic in the lane too)
-cw_fe_clk_e clk_e 0 92f
-cw_fe_clk_o clk_o 0 92f
+* the wiring inside the byte's other eight drawn rx_fe on each clock (the seven other data bits' and
+* the strobe's, whose slicers are its dummies: 8 x 13.1 fF a clock pin, their extraction's figure from
+* `signoff extract signoff/rx_fe.toml rx_fe`; the load slicers above are the schematic rx_sa, which has
+* none)
+cw_fe_clk_e clk_e 0 105f
+cw_fe_clk_o clk_o 0 105f
 
 *** DUT
-xdut pad vref clk_e clk_o nbias q_e q_o vdd_fe 0 rx_fe
+* rx_fe's preamp outputs pre_p, pre_n are left unconnected, as in every data bit; each node bears
+* the name of that output inside the cell (pa_p, pa_n), so that v(xdut.pa_p) and v(xdut.pa_n) name them
+xdut pad vref clk_e clk_o nbias q_e q_o xdut.pa_p xdut.pa_n vdd_fe 0 rx_fe
 
 *** loads of q_e and q_o: the estimated route to des8 and des8's input stage, clocked as des8 samples
 cw_q_e_route q_e 0 10f

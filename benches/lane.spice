@@ -28,11 +28,8 @@
 .include header.spice
 .include cells.spice
 .include cells/ser8.spice
-* rx_fe is a listed cell, drawn: signoff's cells.spice holds it, extracted (or its schematic under --schematic)
-* the strobe's dummy slicers and latches (lane/rx_strobe.spice) are the schematic rx_sa and rx_sr,
-* which are not listed on their own (a listed parent's children are not)
-.include cells/rx_sa.spice
-.include cells/rx_sr.spice
+* rx_fe is a listed cell, drawn: signoff's cells.spice holds it, extracted (or its schematic under --schematic);
+* the strobe's receiver (lane/rx_strobe.spice) is the same cell, its slicers and latches the strobe's dummies
 .include lane/tx_bit.spice
 .include lane/tx_strobe.spice
 .include lane/rx_bit.spice

@@ -11,8 +11,9 @@
 *   pa_p, pa_n -> xsa_e (rx_sa, clk_e) -> sa_e_p, sa_e_n -> xsr_e (rx_sr: s = sa_e_n, r = sa_e_p) -> q_e
 *   pa_p, pa_n -> xsa_o (rx_sa, clk_o) -> sa_o_p, sa_o_n -> xsr_o (rx_sr: s = sa_o_n, r = sa_o_p) -> q_o
 *   Polarity: pad > vref -> pa_p > pa_n -> the slicer's outn falls -> s low -> q = 1.
+*   pa_p and pa_n are the ports pre_p and pre_n (the preamp's outputs brought out).
 *
-* Ports (order of the block list): pad vref clk_e clk_o nbias q_e q_o vdd vss
+* Ports (order of the block list): pad vref clk_e clk_o nbias q_e q_o pre_p pre_n vdd vss
 *   pad     from the microbump pad and rx_term; 15.3 .. 15.9 fF at 1 GHz (rx_preamp, schematic), and
 *           3.3 fF of wiring in the drawn cell (extracted, Layout below).
 *   vref    from vref_dac6; 17.9 .. 19.0 fF at 1 GHz (rx_preamp, schematic), and 3.2 fF of wiring.
@@ -24,6 +25,11 @@
 *             des8's input stage, benches/loads/des8_input.spice); the route to des8 is outside the
 *             drawn cell and its estimate (10 fF a side) is in lane/rx_bit.spice; inside the cell
 *             each carries 6.7 fF of wiring (extracted).
+*   pre_p, pre_n  the preamp's outputs (pre_p = the preamp's outp, which rises when pad rises above
+*           vref; pre_n its outn), the slicers' inputs, brought out as ports at the drawn cell's top
+*           edge for the strobe's receiver, whose stb_buf takes them (lane/rx_strobe.spice: stb_buf's
+*           inp on pre_p, inn on pre_n). A data bit leaves them unconnected; their wiring inside the
+*           cell, extracted, is that of pa_p and pa_n (Layout below).
 *   vdd     1.71 .. 1.89 V; vss ground.
 *
 * Currents: 547 uA (tt), 501 uA (ss), 607 uA (ff) average from vdd with the 2 Gb/s pattern and
@@ -39,39 +45,43 @@
 *   (layout/rx_fe.py) and its extraction carries the wiring inside it.
 *
 * Layout: drawn by layout/rx_fe.py (klayout.db; `make layout` writes build/gds/rx_fe.gds),
-*   55.8 x 38.0 um (2118.5 um2), 247.8 fF of wiring in all (`signoff run signoff/rx_fe.toml --only
-*   drc,lvs,pex`: Magic and KLayout DRC clean, netgen LVS 67 devices and 9 ports matched, Magic's
-*   extraction, capacitance only). The floor plan puts slicer E upside down under slicer O, so that
+*   55.8 x 38.0 um (2118.5 um2), 249.8 fF of wiring in all (`signoff run -j 2 signoff/rx_fe.toml --only
+*   drc,lvs,pex`: Magic and KLayout DRC clean, netgen LVS "Circuits match uniquely", 78 devices in
+*   netgen's count and the 11 ports' pin lists equivalent, Magic's extraction, capacitance only). The floor plan puts slicer E upside down under slicer O, so that
 *   both slicers' inputs lie next to the preamp's outputs and each clock enters next to its slicer's
 *   clock track (layout/rx_fe.py). Extracted capacitance of the main nets (`signoff extract
 *   signoff/rx_fe.toml rx_fe` after `make layout`; build/extracted/rx_fe.spice, each net's C lines
 *   summed, to the rails and to every other net; fF):
-*     preamp: pa_p 12.6, pa_n 15.6 (of it 3.6 between the two), its tail 19.1, nbias 11.6, pad 3.3,
-*       vref 3.2;
+*     preamp: pa_p (the port pre_p) 14.0, pa_n (pre_n) 16.8 (of it 4.0 between the two), its tail 19.1,
+*       nbias 11.6, pad 3.3, vref 3.2 (the outputs' met2 verticals run on to the top edge, where they are the
+*       ports: 12.6 and 12.0 um more, which added 1.3 fF to each; before, 12.6 and 15.6 fF);
 *     each slicer (E and O alike): xn 11.7, xp 11.4, sn 7.4, sp 6.9, ts 6.9, bn 5.4, bp 4.6,
 *       outn (sa_e_n, sa_o_n) 9.9, outp (sa_e_p, sa_o_p) 6.6, its clock (clk_e, clk_o) 13.1;
 *     each latch: q (q_e, q_o) 6.7, qb 3.1, ri 3.5.
 *   Each clock couples 0.072 fF onto pa_p and 0.072 fF onto pa_n (0.5 aF apart, against 0.28 .. 0.45 fF
 *   in an earlier drawing whose unequal coupling kicked the preamp's outputs, failure note
-*   rx_fe-extracted-decision-time). The preamp's AC bandwidth in the drawn cell (benches/model/pa_ac
-*   on the extracted netlist at ss_125C_1v71, slicers in reset; a plain ngspice run of that block run's
-*   deck): 1.45 GHz, against 2.66 GHz on the schematic (the lane's blocks run, --schematic): the
-*   outputs' wiring, about 13 .. 16 fF a side, of it 3.6 fF between them, weighs as much as the slicers'
+*   rx_fe-extracted-decision-time). The preamp's bandwidth in the drawn cell, the pole that the link
+*   model fits (pa_f3db_hz of `signoff sim -j 2 signoff/celsi.toml blocks --corner tt_025C_1v80`,
+*   benches/model/pa_fit.spice on the extracted cell, slicers clocked): 1.61 GHz at tt, 1.69 GHz on
+*   the cell before its outputs' verticals ran on to the ports (the same bench on commit 8b56927); the
+*   outputs' wiring, 14 .. 17 fF a side, of it 4.0 fF between them, weighs as much as the slicers'
 *   inputs. Taking the two outputs' tracks apart in the preamp and moving its loads next to the
-*   outputs' ends took it from 1.41 to 1.45 GHz (the same run).
+*   outputs' ends had raised pa_ac's AC -3 dB point at ss from 1.41 to 1.45 GHz (an earlier drawing).
 *   The decide bench (benches/decide.spice: 10 mV around vref at the pad, the real vref_dac6, stb_trim
 *   and clk_buf with the byte's clock load, q_e and q_o loaded by des8's input stage and their route;
 *   16 decisions a corner, each flipping its latch; worst of both slicers and both signs): extracted
-*   from the `.ci/run` of commit 1359da1 (`signoff run -j 6 signoff/rx_fe.toml`), schematic from
-*   `signoff sim signoff/rx_fe.toml decide --corner CORNER --schematic`:
+*   from `signoff sim signoff/rx_fe.toml decide --corner CORNER` (the cell with its ports pre_p and
+*   pre_n, and the clock wiring of eight other drawn rx_fe on the bench's clocks: the seven other data
+*   bits' and the strobe's), schematic from the same with --schematic (before the ports):
 *   corner  extracted layout   schematic (--schematic)   schematic of the cells before the slicer's
 *                                                        resize, with their wire estimates
-*   tt      244.3 ps           153.8 ps                  169.2 ps
-*   ss      331.2 ps           207.1 ps                  224.4 ps
-*   ff      184.9 ps           105.9 ps                  126.9 ps
-*   (with clk_buf's 22/44 um stages and the other front ends' clock wiring on the bench's clocks;
-*   before those, 245.8 / 333.2 / 186.4 and 155.0 / 209.1 / 106.4 ps.)
-*   Met: the decision_time row (at most 350 ps) at every corner on the extracted layout, 331.2 ps at
+*   tt      244.7 ps           153.8 ps                  169.2 ps
+*   ss      332.1 ps           207.1 ps                  224.4 ps
+*   ff      185.1 ps           105.9 ps                  126.9 ps
+*   (before the ports, with seven other front ends' clock wiring: extracted 244.3 / 331.2 / 184.9 ps,
+*   the `.ci/run` of commit 1359da1; before clk_buf's 22/44 um stages and the other front ends' clock
+*   wiring, 245.8 / 333.2 / 186.4 and 155.0 / 209.1 / 106.4 ps.)
+*   Met: the decision_time row (at most 350 ps) at every corner on the extracted layout, 332.1 ps at
 *   ss. The cell before the resize, extracted, missed it (rx_sa's header, failure note
 *   rx_fe-extracted-decision-time).
 *
@@ -118,12 +128,12 @@
 *   Not run with this cell: mismatch at ss and ff, and the five mismatch samples of rx_fe_offset with
 *   the tt_mm section (the first cell: worst 14.5 mV of ten).
 
-.subckt rx_fe pad vref clk_e clk_o nbias q_e q_o vdd vss
-* preamp: inp = pad, inn = vref
-xpa pad vref nbias pa_p pa_n vdd vss rx_preamp
+.subckt rx_fe pad vref clk_e clk_o nbias q_e q_o pre_p pre_n vdd vss
+* preamp: inp = pad, inn = vref; its outputs pa_p, pa_n are the ports pre_p, pre_n
+xpa pad vref nbias pre_p pre_n vdd vss rx_preamp
 * slicer E on the strobe rise, slicer O on the strobe fall
-xsa_e pa_p pa_n clk_e sa_e_p sa_e_n vdd vss rx_sa
-xsa_o pa_p pa_n clk_o sa_o_p sa_o_n vdd vss rx_sa
+xsa_e pre_p pre_n clk_e sa_e_p sa_e_n vdd vss rx_sa
+xsa_o pre_p pre_n clk_o sa_o_p sa_o_n vdd vss rx_sa
 * latches: s = slicer outn, r = slicer outp
 xsr_e sa_e_n sa_e_p q_e q_e_b vdd vss rx_sr
 xsr_o sa_o_n sa_o_p q_o q_o_b vdd vss rx_sr

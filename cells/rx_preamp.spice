@@ -62,9 +62,10 @@
 *        Gain: gm*RL with gm about 1.4 mS per device at 120 uA (moderate inversion): 4.7 (13.4 dB).
 *   Junction areas (lane plan): nf fingers of width Wf: ad = as = 0.29*Wf*(nf/2 + 1),
 *        pd = ps = 2*(Wf + 0.29)*(nf/2 + 1).
-*   No estimated wire load in the cell: a data bit's preamp is drawn inside rx_fe (layout/rx_fe.py),
-*   whose extraction carries the route to its two slicers; the strobe's preamp, schematic, carries
-*   the estimate (5 fF a side) in lane/rx_strobe.spice.
+*   No estimated wire load in the cell: every preamp of the lane is drawn inside rx_fe (layout/rx_fe.py),
+*   whose extraction carries the route to its two slicers and to the ports pre_p, pre_n; the strobe's
+*   receiver is that cell too, and its route from those ports to stb_buf carries an estimate (3 fF a
+*   side) in lane/rx_strobe.spice.
 *
 * Measured, benches/blocks/rx_preamp_tb.spice (as above; the ff transient rerun with the slicers as they
 * stand, --out build/run/rx/pa_ff; pad through 75 ohm onto a 120 fF kit MIM

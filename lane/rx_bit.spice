@@ -9,7 +9,10 @@
 Xpad pad vdd vss ubump_pad
 Xterm pad vtt rx_term
 Xdac b0 b1 b2 b3 b4 b5 vref vdd vss vref_dac6
-Xfe pad vref clk_e clk_o nbias q_e q_o vdd vss rx_fe
+* rx_fe's preamp outputs pre_p, pre_n are left unconnected (a data bit uses them only inside the cell);
+* each node bears the name of that output inside the cell (pa_p, pa_n), so that the lane's vectors
+* v(xrxN.xfe.pa_p) and v(xrxN.xfe.pa_n) name them
+Xfe pad vref clk_e clk_o nbias q_e q_o xfe.pa_p xfe.pa_n vdd vss rx_fe
 * estimated wire load
 cw_q_e q_e vss 10f
 * estimated wire load

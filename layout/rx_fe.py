@@ -10,7 +10,8 @@ schematic writer takes part.
 
 Floor plan (x to the right, y up; um):
 
-                                  clk_o (top edge)
+     pre_p pre_n (top edge)       clk_o (top edge)
+          ||
           +------------------------+ | +----------+
           | slicer O (rx_sa, flipped)| | latch O  |-- q_o
     +-----+  nfets / channel / pfets |-+ (flipped)|
@@ -42,8 +43,12 @@ Layout choices:
   one met4 strap over the slicers' well ties between the two halves, a second piece over the latches'
   (at their own height), met1-to-met4 stacks onto each well tie and onto the preamp's load resistors'
   strip, and a met4 wire from that strip down to the strap.
+- The preamp's outputs are ports too (pre_p = pa_p, pre_n = pa_n, for the strobe's receiver, which takes
+  them to stb_buf): their two met2 verticals go on up the same gap to the top edge, side by side, with
+  nothing else in that gap; a data bit leaves them unconnected there.
 - Every port of rx_fe is labelled on metal in this top cell: pad, vref, nbias (met3, left edge), clk_e
-  (met2, bottom edge, beside the latches), clk_o (met2, top edge), q_e, q_o (met3, right edge), vdd (met4), vss (met1).
+  (met2, bottom edge, beside the latches), clk_o (met2, top edge), pre_p, pre_n (met2, top edge, at the
+  gap beside the preamp), q_e, q_o (met3, right edge), vdd (met4), vss (met1).
 """
 
 import sys
@@ -114,14 +119,17 @@ def draw(layout):
     def vertical(x, y1, y2):
         d.vwire(M2, x, y1, y2, 0.3)
 
-    for net, pre_port, sa_port in (("pa_p", "outp", "inp"), ("pa_n", "outn", "inn")):
+    # Each vertical goes on up the same gap to the top edge, where it is the port pre_p (pa_p) or pre_n
+    # (pa_n): the strobe's receiver takes its preamp's outputs there to stb_buf, side by side.
+    for net, pre_port, sa_port, name in (("pa_p", "outp", "inp", "pre_p"), ("pa_n", "outn", "inn", "pre_n")):
         a = P.pt(pre.ports[pre_port])
         be, bo = E.pt(sa.ports[sa_port]), O.pt(sa.ports[sa_port])
         x = col[net]
         hook(x, a, a[0])
         hook(x, be, be[0])
         hook(x, bo, bo[0])
-        vertical(x, min(a[1], be[1], bo[1]), max(a[1], be[1], bo[1]))
+        vertical(x, min(a[1], be[1], bo[1]), top_y - 0.2)
+        d.label(M2, name, x, top_y - 0.35)
 
     # ---- the clocks, in the gap between the slicers and the latches (away from the preamp's outputs):
     # clk_e up from the bottom edge to slicer E's clock track, clk_o down from the top edge to slicer O's,

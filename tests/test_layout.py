@@ -9,7 +9,7 @@ import pytest
 
 from layout import kit, rx_fe
 
-PORTS = {"pad", "vref", "clk_e", "clk_o", "nbias", "q_e", "q_o", "vdd", "vss"}
+PORTS = {"pad", "vref", "clk_e", "clk_o", "nbias", "q_e", "q_o", "pre_p", "pre_n", "vdd", "vss"}
 TEXT_TO_DRAWING = {(68, 5): (68, 20), (69, 5): (69, 20), (70, 5): (70, 20), (71, 5): (71, 20)}
 
 

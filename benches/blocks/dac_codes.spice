@@ -62,7 +62,9 @@ vclke clkes 0 0
 vclko clkos 0 0
 rclke clkes clk_e 50
 rclko clkos clk_o 50
-xfe pad vref clk_e clk_o nbias q_e q_o vddl 0 rx_fe
+* rx_fe's preamp outputs pre_p, pre_n are left unconnected, as in every data bit; each node bears
+* the name of that output inside the cell (pa_p, pa_n), so that v(xfe.pa_p) and v(xfe.pa_n) name them
+xfe pad vref clk_e clk_o nbias q_e q_o xfe.pa_p xfe.pa_n vddl 0 rx_fe
 xbias nbias vddl 0 rx_bias
 
 .control

@@ -169,7 +169,9 @@ vclke clkes 0 pulse(0 {vdd} 1400.25n 30p 30p 470p 1n)
 vclko clkos 0 pulse(0 {vdd} 1400.75n 30p 30p 470p 1n)
 rclke clkes clk_e 50
 rclko clkos clk_o 50
-xfe pad vref clk_e clk_o nbias q_e q_o vddl 0 rx_fe
+* rx_fe's preamp outputs pre_p, pre_n are left unconnected, as in every data bit; each node bears
+* the name of that output inside the cell (pa_p, pa_n), so that v(xfe.pa_p) and v(xfe.pa_n) name them
+xfe pad vref clk_e clk_o nbias q_e q_o xfe.pa_p xfe.pa_n vddl 0 rx_fe
 xbias nbias vddl 0 rx_bias
 
 .control

@@ -71,7 +71,9 @@ rcke cke_s clk_e 50
 rcko cko_s clk_o 50
 
 *** DUT
-xdut pad vref clk_e clk_o nbias q_e q_o vdd_fe 0 rx_fe
+* rx_fe's preamp outputs pre_p, pre_n are left unconnected, as in every data bit; each node bears
+* the name of that output inside the cell (pa_p, pa_n), so that v(xdut.pa_p) and v(xdut.pa_n) name them
+xdut pad vref clk_e clk_o nbias q_e q_o xdut.pa_p xdut.pa_n vdd_fe 0 rx_fe
 
 *** load: des8's input stage on each latch output (its input inverter and the first flip-flop of the
 * register, which holds the complement of the bit), clocked on the edges des8 samples on: q_e on clk_o

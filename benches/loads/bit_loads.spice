@@ -27,7 +27,9 @@
 Rlpad vttl ldpad 50
 Vlref slref vss {vtt-0.05}
 Rlvref slref ldvref 1k
-Xfe ldpad ldvref clk_e clk_o nbias lqe lqo vdd vss rx_fe
+* rx_fe's preamp outputs pre_p, pre_n are left unconnected, as in every data bit; each node bears
+* the name of that output inside the cell (pa_p, pa_n), so that v(xfe.pa_p) and v(xfe.pa_n) name them
+Xfe ldpad ldvref clk_e clk_o nbias lqe lqo xfe.pa_p xfe.pa_n vdd vss rx_fe
 Xdc clk_e clk_o vdd vss des8_clocks
 Xdw wclk vdd vss des8_wclk
 Xsc clk250 ph0 ph90 ph180 ph270 vdd vss ser8_clocks

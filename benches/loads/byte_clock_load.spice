@@ -1,6 +1,6 @@
 * byte_clock_load: what the byte's other clock inputs present to clk_e and clk_o, beside one front end
 * under test (an include for benches, not a cell of the IP): eight rx_sa clock inputs a side (the
-* byte's other seven front ends' slicers and the strobe preamp's dummy slicer; the schematic rx_sa,
+* byte's other seven front ends' slicers and the strobe's rx_fe's dummy slicer; the schematic rx_sa,
 * its inputs on two bench levels, vdd - 0.4 V +- 10 mV, a preamp output's common mode, since they carry
 * only load), eight des8 clock inputs (des8_clocks) and, on clk_e, des_div (its reset low, so that it
 * divides; its wclk output unloaded). benches/decide.spice and benches/blocks/stb_path.spice load

@@ -59,5 +59,7 @@ Rc5 sc5 c5 1k
 Xdac c0 c1 c2 c3 c4 c5 vref vdd 0 vref_dac6
 Rcke 0 clk_e 50
 Rcko 0 clk_o 50
-Xfe rx vref clk_e clk_o nbias q_e q_o vdd 0 rx_fe
+* rx_fe's preamp outputs pre_p, pre_n are left unconnected, as in every data bit; each node bears
+* the name of that output inside the cell (pa_p, pa_n), so that v(xfe.pa_p) and v(xfe.pa_n) name them
+Xfe rx vref clk_e clk_o nbias q_e q_o xfe.pa_p xfe.pa_n vdd 0 rx_fe
 Xbias nbias vdd 0 rx_bias

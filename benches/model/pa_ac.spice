@@ -24,7 +24,9 @@ Rvref vtt vref 1k
 Rcke 0 clk_e 50
 Rcko 0 clk_o 50
 Vfe vdd_fe 0 {vdd}
-Xfe pad vref clk_e clk_o nbias q_e q_o vdd_fe 0 rx_fe
+* rx_fe's preamp outputs pre_p, pre_n are left unconnected, as in every data bit; each node bears
+* the name of that output inside the cell (pa_p, pa_n), so that v(xfe.pa_p) and v(xfe.pa_n) name them
+Xfe pad vref clk_e clk_o nbias q_e q_o xfe.pa_p xfe.pa_n vdd_fe 0 rx_fe
 Xbias nbias vdd 0 rx_bias
 Xd1 vtt vtt nbias d1p d1n vdd 0 rx_preamp
 Xd2 vtt vtt nbias d2p d2n vdd 0 rx_preamp

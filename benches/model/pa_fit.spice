@@ -44,7 +44,9 @@ Rcke scke clk_e 50
 Vcko scko 0 PULSE(0 {vdd} 1.73n 40p 40p 460p 1n)
 Rcko scko clk_o 50
 * ---- DUT ----
-Xfe pad vref clk_e clk_o nbias q_e q_o vdd 0 rx_fe
+* rx_fe's preamp outputs pre_p, pre_n are left unconnected, as in every data bit; each node bears
+* the name of that output inside the cell (pa_p, pa_n), so that v(xfe.pa_p) and v(xfe.pa_n) name them
+Xfe pad vref clk_e clk_o nbias q_e q_o xfe.pa_p xfe.pa_n vdd 0 rx_fe
 Xbias nbias vdd 0 rx_bias
 
 .control

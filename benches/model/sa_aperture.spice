@@ -28,7 +28,9 @@ vcke cke_s 0 pulse(0 {vdd} {0.3n-tr/2} {tr} {tr} {0.5n-tr} 1n)
 vcko cko_s 0 pulse(0 {vdd} {0.8n-tr/2} {tr} {tr} {0.5n-tr} 1n)
 rcke cke_s clk_e 50
 rcko cko_s clk_o 50
-xdut pad vref clk_e clk_o nbias q_e q_o vdd_fe 0 rx_fe
+* rx_fe's preamp outputs pre_p, pre_n are left unconnected, as in every data bit; each node bears
+* the name of that output inside the cell (pa_p, pa_n), so that v(xdut.pa_p) and v(xdut.pa_n) name them
+xdut pad vref clk_e clk_o nbias q_e q_o xdut.pa_p xdut.pa_n vdd_fe 0 rx_fe
 .ic v(q_e)=0 v(q_o)=0
 
 .control

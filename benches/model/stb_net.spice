@@ -15,11 +15,8 @@
 *   their vref 50 mV below it through 1 kohm, so that every slicer decides a clean 1 (a slicer at 0 V
 *   input resolves slowly and costs the transient many steps).
 .include channel/chan_3mm.spice
-* rx_fe is a listed cell, drawn: signoff's cells.spice holds it, extracted (or its schematic under --schematic)
-* the strobe's dummy slicers and latches (lane/rx_strobe.spice) are the schematic rx_sa and rx_sr,
-* which are not listed on their own (a listed parent's children are not)
-.include cells/rx_sa.spice
-.include cells/rx_sr.spice
+* rx_fe is a listed cell, drawn: signoff's cells.spice holds it, extracted (or its schematic under --schematic);
+* the strobe's receiver (lane/rx_strobe.spice) is the same cell, its slicers and latches the strobe's dummies
 .include lane/tx_strobe.spice
 .include lane/rx_strobe.spice
 .include benches/loads/des8_clocks.spice
@@ -66,14 +63,16 @@ Xrxs rxs vtt trim0 trim1 trim2 trim3 trim4 set0 set1 nbias clk_e clk_o vdd_rx 0 
 Rlpad vtt ldpad 50
 Vlref slref 0 {vtt-0.05}
 Rlvref slref ldvref 1k
-Xfe1 ldpad ldvref clk_e clk_o nbias qe1 qo1 vdd 0 rx_fe
-Xfe2 ldpad ldvref clk_e clk_o nbias qe2 qo2 vdd 0 rx_fe
-Xfe3 ldpad ldvref clk_e clk_o nbias qe3 qo3 vdd 0 rx_fe
-Xfe4 ldpad ldvref clk_e clk_o nbias qe4 qo4 vdd 0 rx_fe
-Xfe5 ldpad ldvref clk_e clk_o nbias qe5 qo5 vdd 0 rx_fe
-Xfe6 ldpad ldvref clk_e clk_o nbias qe6 qo6 vdd 0 rx_fe
-Xfe7 ldpad ldvref clk_e clk_o nbias qe7 qo7 vdd 0 rx_fe
-Xfe8 ldpad ldvref clk_e clk_o nbias qe8 qo8 vdd 0 rx_fe
+* rx_fe's preamp outputs pre_p, pre_n are left unconnected, as in every data bit; each node bears
+* the name of that output inside the cell (pa_p, pa_n), so that v(xfeK.pa_p) and v(xfeK.pa_n) name them
+Xfe1 ldpad ldvref clk_e clk_o nbias qe1 qo1 xfe1.pa_p xfe1.pa_n vdd 0 rx_fe
+Xfe2 ldpad ldvref clk_e clk_o nbias qe2 qo2 xfe2.pa_p xfe2.pa_n vdd 0 rx_fe
+Xfe3 ldpad ldvref clk_e clk_o nbias qe3 qo3 xfe3.pa_p xfe3.pa_n vdd 0 rx_fe
+Xfe4 ldpad ldvref clk_e clk_o nbias qe4 qo4 xfe4.pa_p xfe4.pa_n vdd 0 rx_fe
+Xfe5 ldpad ldvref clk_e clk_o nbias qe5 qo5 xfe5.pa_p xfe5.pa_n vdd 0 rx_fe
+Xfe6 ldpad ldvref clk_e clk_o nbias qe6 qo6 xfe6.pa_p xfe6.pa_n vdd 0 rx_fe
+Xfe7 ldpad ldvref clk_e clk_o nbias qe7 qo7 xfe7.pa_p xfe7.pa_n vdd 0 rx_fe
+Xfe8 ldpad ldvref clk_e clk_o nbias qe8 qo8 xfe8.pa_p xfe8.pa_n vdd 0 rx_fe
 Xde1 clk_e clk_o vdd 0 des8_clocks
 Xde2 clk_e clk_o vdd 0 des8_clocks
 Xde3 clk_e clk_o vdd 0 des8_clocks

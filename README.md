@@ -363,9 +363,11 @@ decide (benches/decide.spice, measured by celsi/decide.py) on the extracted netl
 its [[fault]] is a layout slip (the via between slicer O's clock and the clk_o wire left out,
 tests/faults/layout_clk_o_via_missing.patch), which LVS must catch. signoff/celsi.toml lists rx_fe with
 the same layout, so every lane and block run simulates it extracted; its slicers and latches are no
-longer listed on their own (the strobe's preamp and its dummy slicers stay schematic), and the
-schematics carry no wire estimate that the extraction now gives (the routes outside the cell keep theirs,
-in lane/rx_bit.spice and lane/rx_strobe.spice).
+longer listed on their own, and the schematics carry no wire estimate that the extraction now gives (the
+routes outside the cell keep theirs, in lane/rx_bit.spice and lane/rx_strobe.spice). The strobe's
+receiver is the same drawn cell (lane/rx_strobe.spice): rx_fe's ports pre_p and pre_n bring its preamp's
+outputs to stb_buf, and its slicers and latches are the strobe's dummies, so the strobe's preamp is
+simulated extracted, as the data bits' are.
 
 ![rx_fe drawn](docs/img/rx_fe_layout.png)
 

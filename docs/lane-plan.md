@@ -41,7 +41,7 @@ is sized for the slow corner's headroom (ss, 1.71 V, 125 C) and checked at the f
 ## Receiver
 - vref_dac6 (one per data bit): code 0 at VTT - 120 mV or lower, code 63 at VTT + 120 mV or higher,
   monotonic; b0 is the LSB; the code inputs are CMOS from the register block.
-- rx_bias: one per lane, nbias for the nine preamps (eight rx_fe and the strobe's rx_preamp).
+- rx_bias: one per lane, nbias for the nine preamps (eight data bits' rx_fe and the strobe's rx_fe).
 - rx_preamp: inp = pad, inn = vref (strobe: vtt); outp rises when inp rises above inn. Input common
   mode 0.8 to 1.0 V; output common mode about VDD - 0.4 V (1.2 to 1.5 V over corners) with at least
   300 mVpp differential swing at 2 Gb/s for the full line swing. Its load: two rx_sa inputs (data) or
@@ -52,15 +52,18 @@ is sized for the slow corner's headroom (ss, 1.71 V, 125 C) and checked at the f
   q = 0 (an nfet from an inverted copy of r pulls it down), both high holds (a keeper of two minimum
   inverters). (The first cell was a NAND latch.) In rx_fe, s = the slicer's outn and r = its outp, so q = 1 when pad > vref at the clock edge.
 - rx_fe: the preamp, slicer E on clk_e, slicer O on clk_o, a latch each: q_e, q_o. q_e is valid
-  from shortly after clk_e rises until shortly after its next rise (one strobe period, 1 ns).
+  from shortly after clk_e rises until shortly after its next rise (one strobe period, 1 ns). The
+  preamp's outputs are ports too (pre_p = outp, pre_n = outn), for the strobe's receiver; a data bit
+  leaves them unconnected.
 
 ## Strobe
 - The strobe crosses a replica of the data path: ser_mux4 with q0..q3 tied to 1 0 1 0, sstl_drv,
-  ubump_pad, its own chan_3mm with two neighbours, ubump_pad, rx_term, rx_preamp (inn = vtt), then
+  ubump_pad, its own chan_3mm with two neighbours, ubump_pad, rx_term, rx_fe (vref = vtt: the data
+  bits' drawn front end, its slicers the strobe's dummies), its preamp's outputs pre_p, pre_n into
   stb_buf (full-swing clock), stb_trim (5-bit code t0..t4, t0 the LSB) and clk_buf.
 - The strobe is a 1 GHz clock whose edges line up with data transitions. clk_e = strobe (true),
-  clk_o = its complement, each loaded by eight rx_sa clock inputs, eight des8 clock inputs and a
-  byte-wide clock wire.
+  clk_o = its complement, each loaded by nine rx_fe clock pins (the eight data bits' and the
+  strobe's own dummy slicer), eight des8 clock inputs and a byte-wide clock wire.
 - The strobe path delay after the preamp (stb_buf + stb_trim + clk_buf), taken modulo one UI, places
   the slicers' clock edges in the data eye; the trim code sets it at mid-eye.
 
