@@ -65,7 +65,9 @@ cw_fe_clk_e clk_e 0 92f
 cw_fe_clk_o clk_o 0 92f
 
 *** DUT
-xdut pad vref clk_e clk_o nbias q_e q_o vdd_fe 0 rx_fe
+* rx_fe's preamp outputs pre_p, pre_n carry the names of those outputs inside the cell (pa_p, pa_n), so
+* that xdut.pa_p and xdut.pa_n name them: the forcing below lands on them
+xdut pad vref clk_e clk_o nbias q_e q_o xdut.pa_p xdut.pa_n vdd_fe 0 rx_fe
 cw_q_e_route q_e 0 10f
 cw_q_o_route q_o 0 10f
 xff_e q_e clk_o clk_e ff_e vdd_b 0 des8_input
