@@ -9,9 +9,9 @@ sa_aperture: each slicer's impulse sensitivity in rx_fe and its centroid after t
 *   gates sit on) are forced through 1 ohm from bench sources at the preamp's own operating-point common
 *   mode, plus pin_v and the pulses of sa_aperture_pulses.spice (celsi.aperture.sources_text, written
 *   by celsi.blockruns into the run's folder): pa_p - pa_n = pin_v + pe(t) + po(t). The preamp itself
-*   stays in the cell (pad and vref at vdd/2); its output current goes into the sources.
-*   Once rx_fe brings pa_p pa_n out as ports (pre_p pre_n after q_o), the nodes xdut.pa_p and
-*   xdut.pa_n below become those ports on the instance line.
+*   stays in the cell (pad and vref at vdd/2); its output current goes into the sources. rx_fe brings
+*   pa_p and pa_n out as its ports pre_p and pre_n: the instance line names those nodes xdut.pa_p and
+*   xdut.pa_n.
 * First pass: an operating point with the forcing open (1e12 ohm) gives the preamp's common mode, and a
 *   short transient the clocks' rises that anchor the pulses: t_e, clk_e's second rise, and t_o,
 *   clk_o's first rise after it. Then the forcing closes and the main transient (largest step 2 ps,
