@@ -25,7 +25,7 @@ set_timing_derate -late  1.05
 # integration takes at this tree's arrival; des8's words arrive just after wclk rises (its clk-to-q) and
 # hold to the next.
 set in125  [get_ports {tx_data[*] bus_addr[*] bus_wdata[*] bus_wr bus_rd}]
-set out125 [get_ports {rx_data[*] bus_rdata[*] train_busy train_done des_rst vref_code[*] delay_code[*]}]
+set out125 [get_ports {rx_data[*] bus_rdata[*] train_busy train_done des_rst vref_code[*] delay_code[*] trim_setting[*]}]
 set out250 [get_ports {ser_d[*] stb_q[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.010 [all_outputs]

@@ -23,6 +23,7 @@
 //   wclk            in  des_div's word clock (clk_e / 4, 250 MHz, unknown phase)
 //   des_d[63:0]     in  (wclk) the eight des8 words  des_rst out des_div's reset (clk125 register)
 //   vref_code[47:0] out per-bit Vref codes           delay_code[4:0] out the strobe delay code
+//   trim_setting[1:0] out the strobe trim's setting (trim_setting[0] to s0, [1] to s1)
 //   bus_*           the register bus (celsi_regs)    train_busy, train_done out status
 // Clocks: clk125 (and its gated copy for the checkers), clk250, wclk (falling edge, the crossing's write
 //   side only).
@@ -42,6 +43,7 @@ module celsi_logic (
     output logic              des_rst,
     output logic      [47:0]  vref_code,
     output logic      [4:0]   delay_code,
+    output logic      [1:0]   trim_setting,
     input  wire logic [5:0]   bus_addr,
     input  wire logic [15:0]  bus_wdata,
     input  wire logic         bus_wr,
@@ -90,6 +92,7 @@ module celsi_logic (
     logic [6:0]   best_m;
     logic [47:0]  tr_vref;
     logic [4:0]   tr_delay;
+    logic [1:0]   tr_setting;
     logic [31:0]  tr_slip, slip;
     logic [63:0]  pt_errs;
     logic [39:0]  err_num;
@@ -99,13 +102,14 @@ module celsi_logic (
     celsi_regs u_regs (
         .clk(clk125), .rst(rst125), .bus_addr(bus_addr), .bus_wdata(bus_wdata), .bus_wr(bus_wr),
         .bus_rd(bus_rd), .bus_rdata(bus_rdata), .tr_busy(tr_busy), .tr_done(tr_done),
-        .tr_load(tr_load), .tr_vref(tr_vref), .tr_delay(tr_delay), .tr_slip(tr_slip),
+        .tr_load(tr_load), .tr_vref(tr_vref), .tr_delay(tr_delay), .tr_setting(tr_setting), .tr_slip(tr_slip),
         .tr_to_delay(to_delay), .tr_to_vref(to_vref), .tr_to_align(to_align), .tr_bit_to(bit_to),
         .tr_wc(train_wc), .tr_best_start(best_start), .tr_best_len(best_len), .tr_best_m(best_m),
         .tr_eye_cut(eye_cut), .tr_no_common(no_common), .err_num(err_num),
         .chk_locked(chk_locked), .chk_lol(chk_lol),
         .rx_running(rx_running), .mode(mode), .start(start),
-        .rx_restart(rx_restart), .vref(vref_code), .delay(delay_code), .slip(slip));
+        .rx_restart(rx_restart), .vref(vref_code), .delay(delay_code), .setting(trim_setting),
+        .slip(slip));
 
     // the sequencer's clock: clk125 from a start to the clock after its end (load), so that it sleeps
     // between trainings (its outputs held: the trained codes live in the register block)
@@ -115,7 +119,7 @@ module celsi_logic (
     celsi_train #(.ALIGN_WORD(ALIGN_WORD)) u_train (
         .clk(clk_train), .rst(rst125), .start(start), .err_num(err_num), .rx_word(rx_word),
         .busy(tr_busy), .done(tr_done), .load(tr_load), .vref(tr_vref), .delay(tr_delay),
-        .slip(tr_slip), .pat_align(pat_align), .resync_next(chk_resync_next), .to_delay(to_delay),
+        .setting(tr_setting), .slip(tr_slip), .pat_align(pat_align), .resync_next(chk_resync_next), .to_delay(to_delay),
         .to_vref(to_vref), .to_align(to_align), .bit_to(bit_to), .eye_cut(eye_cut),
         .no_common(no_common), .train_wc(train_wc), .best_start(best_start),
         .best_len(best_len), .best_m(best_m), .pt_errs(pt_errs));

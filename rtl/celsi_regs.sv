@@ -9,9 +9,9 @@
 //   0x01 STATUS   RO [0] training busy  [1] training done  [2] delay loop time-out
 //                    [3] Vref loop time-out  [4] alignment time-out  [5] a bit's time-out
 //                    [6] receive crossing running  [7] eye cut: the delay loop's centre run touches
-//                    delay code 0 or 31  [8] no common eye: no delay code at which every bit that
+//                    delay code 0 or 31 at the trained setting  [8] no common eye: no delay code at which every bit that
 //                    acquisition found passed (trained delay 15)
-//   0x02 DELAY    RW [4:0] strobe delay code
+//   0x02 DELAY    RW [4:0] strobe delay code  [6:5] the strobe trim's setting (s1 s0)
 //   0x03 BIT_TO   RO [7:0] per-bit time-out flags of the last training
 //   0x04 TRAIN_WC RO [15:0] word clocks of the last training, start to done
 //   0x05 RUN      RO [4:0] start and [10:5] length of the delay loop's best run
@@ -29,14 +29,14 @@
 //                    clears (CTRL [3]) after switching to PRBS mode, once the stream has settled
 //   0x20+i LOL_i  RO [15:0] losses of lock of data bit i's checker since the last clear, in PRBS mode
 //                    (a locked word with 4 or more errors against the reference; saturating)
-//   While training is busy, writes to DELAY, VREF and SLIP are ignored and the codes come from the
+//   While training is busy, writes to DELAY (code and setting), VREF and SLIP are ignored and the codes come from the
 //   sequencer; at its end the registers take the trained codes.
 // Power: the error counts (ERR_i, LOL_i) are registers on a gated copy of clk (clk_gate, the kit's
 //   clock gate) that runs only in PRBS mode and on the clock that a clear takes effect; they hold still
 //   in the other modes, training included.
 // Ports: as above, plus the sequencer's side (tr_*), the checkers' side (err_num[39:0]: errors of each
 //   bit's last word, 5 bits a bit; chk_locked, chk_lol: each bit's lock and loss of lock) and the codes
-//   out (vref, delay, slip, mode).
+//   out (vref, delay, setting, slip, mode).
 // Clocks: clk (clk125), and its gated copy for the error counts.
 `timescale 1ns / 1ps
 `default_nettype none
@@ -55,6 +55,7 @@ module celsi_regs (
     input  wire logic        tr_load,
     input  wire logic [47:0] tr_vref,
     input  wire logic [4:0]  tr_delay,
+    input  wire logic [1:0]  tr_setting,
     input  wire logic [31:0] tr_slip,
     input  wire logic        tr_to_delay,
     input  wire logic        tr_to_vref,
@@ -77,10 +78,12 @@ module celsi_regs (
     output logic             rx_restart,
     output logic      [47:0] vref,
     output logic      [4:0]  delay,
+    output logic      [1:0]  setting,
     output logic      [31:0] slip
 );
     logic [47:0]  vref_r;
     logic [4:0]   delay_r;
+    logic [1:0]   setting_r;
     logic [31:0]  slip_r;
     logic [127:0] errcnt, lolcnt;
     logic         clear;
@@ -89,18 +92,21 @@ module celsi_regs (
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             mode <= 2'd0; start <= 1'b0; clear <= 1'b0; rx_restart <= 1'b0;
-            vref_r <= {8{6'd32}}; delay_r <= 5'd16; slip_r <= 32'd0; bus_rdata <= 16'd0;
+            vref_r <= {8{6'd32}}; delay_r <= 5'd16; setting_r <= 2'd0; slip_r <= 32'd0;
+            bus_rdata <= 16'd0;
         end else begin
             start <= 1'b0; clear <= 1'b0; rx_restart <= 1'b0;
             if (tr_load) begin
-                vref_r <= tr_vref; delay_r <= tr_delay; slip_r <= tr_slip;
+                vref_r <= tr_vref; delay_r <= tr_delay; setting_r <= tr_setting; slip_r <= tr_slip;
             end
             if (bus_wr) begin
                 if (bus_addr == 6'h00) begin
                     mode <= bus_wdata[1:0]; start <= bus_wdata[2]; clear <= bus_wdata[3];
                     rx_restart <= bus_wdata[4];
                 end else if (!tr_busy) begin
-                    if (bus_addr == 6'h02) delay_r <= bus_wdata[4:0];
+                    if (bus_addr == 6'h02) begin
+                        delay_r <= bus_wdata[4:0]; setting_r <= bus_wdata[6:5];
+                    end
                     for (int i = 0; i < 8; i++) begin
                         if (bus_addr == 6'h08 + 6'(i)) vref_r[6*i +: 6] <= bus_wdata[5:0];
                         if (bus_addr == 6'h10 + 6'(i)) slip_r[4*i +: 4] <= bus_wdata[3:0];
@@ -113,7 +119,7 @@ module celsi_regs (
                     6'h00: bus_rdata <= {14'd0, mode};
                     6'h01: bus_rdata <= {7'd0, tr_no_common, tr_eye_cut, rx_running, |tr_bit_to,
                                          tr_to_align, tr_to_vref, tr_to_delay, tr_done, tr_busy};
-                    6'h02: bus_rdata <= {11'd0, delay};
+                    6'h02: bus_rdata <= {9'd0, setting, delay};
                     6'h03: bus_rdata <= {8'd0, tr_bit_to};
                     6'h04: bus_rdata <= tr_wc;
                     6'h05: bus_rdata <= {5'd0, tr_best_len, tr_best_start};
@@ -165,10 +171,12 @@ module celsi_regs (
         if (rst) begin
             vref    <= {8{6'd32}};
             delay   <= 5'd16;
+            setting <= 2'd0;
             slip_tr <= 1'b0;
         end else begin
             vref    <= tr_busy ? tr_vref  : vref_r;
             delay   <= tr_busy ? tr_delay : delay_r;
+            setting <= tr_busy ? tr_setting : setting_r;
             slip_tr <= tr_busy;
         end
     end

@@ -32,6 +32,18 @@
 //   the resynchronisation (resync_next) beside their own state.
 // Phases (the delay phases end by word clock T_DELAY of the training, the Vref phases by T_VREF; a
 //   bound that cuts a phase raises to_delay or to_vref, and the training goes on from what it has):
+//   0. The trim's setting (setting[1:0], the strobe trim's s1 s0): from setting 0, a touch test at each
+//      setting but the last: every bit at Vref codes 0 and 63 at delay code 31, then at delay code 0,
+//      8 words (128 bits) a point, four points one behind the other. Where every bit passes both
+//      points at code 31 (or at code 0) the windows there are the whole DAC range, so the eye's run of
+//      full windows, its centre run where the eye is that wide (as the model's eyes are at every
+//      corner), touches that end of the trim's range: the training moves to the next setting (a pass
+//      at code 31 ends the test there: the points at code 0 are dropped). Otherwise, and at the last
+//      setting, phases 1..8 run at that setting. A code at which the trim loses the clock passes no
+//      point (no new words reach the checkers), so it counts as failing. A window narrower than the
+//      whole range that the trim's end cuts is not seen by the test: the training then stays at that
+//      setting, and eye_cut says so. Cost: 2 points (a move on a full window at code 31) or 4 points
+//      a setting tested, about 50 or 95 word clocks; at most three settings are tested.
 //   1. Acquisition: every bit not yet found on the same Vref code, at delay codes 4, 12, 20, 28 (any
 //      eye eight delay codes wide holds one) for the codes 32 40 48 56 63 24 16 8 0 (a window of eight
 //      codes or more holds one); if no bit passed, the codes 4 12 .. 60 (every window of four codes);
@@ -77,7 +89,8 @@
 //      range, or offsets that narrow some bits at d_s), the first longest run of such codes is tested at
 //      codes 0 and 63 with 512 bits at its middle and both ends; if the middle passes, R becomes that run
 //      (a failing end taken out) and M_c 64. The trained delay is R's middle (rounded down);
-//      eye_cut: R touches code 0 or 31 (the eye cut by the trim's range).
+//      eye_cut: R touches code 0 or 31 at the trained setting (the eye cut by the trim's range: at the
+//      last setting, or at an earlier one whose windows at that code were not the whole range).
 //   6. (The run R, its start, length and M_c are kept for the register block: best_*.)
 //   7. Vref scan at the trained delay (at d_s itself the start's confirmed runs serve): every bit at
 //      every code; its first longest run and the longest after it, each run's edges confirmed by the
@@ -98,7 +111,7 @@
 // Ports:  clk (clk125), rst, start (pulse), err_num[39:0] (checker errors of the last word, 5 bits a
 //   data bit), rx_word[127:0] (aligned received words), busy, done (level, from the end to the next
 //   start), load (pulse with done: the register block takes vref, delay, slip), vref[47:0],
-//   delay[4:0], slip[31:0], pat_align, resync_next (to the checkers: the word at their input in the next
+//   delay[4:0], setting[1:0] (the trim's setting, s1 s0), slip[31:0], pat_align, resync_next (to the checkers: the word at their input in the next
 //   clock opens a point), to_delay (a delay phase ended on its bound), to_vref (the Vref phase did), to_align,
 //   bit_to[7:0], eye_cut, no_common (the delay is a fallback: no common eye, no bit, or a closed start
 //   window), train_wc[15:0] (word clocks from start to done), best_start[4:0], best_len[5:0],
@@ -133,6 +146,7 @@ module celsi_train #(
     output logic              load,
     output logic      [47:0]  vref,
     output logic      [4:0]   delay,
+    output logic      [1:0]   setting,
     output logic      [31:0]  slip,
     output logic              pat_align,
     output logic              resync_next,
@@ -292,7 +306,7 @@ module celsi_train #(
         M_CF_INIT, M_CF_ISS, M_CF_WAIT, M_CF_NEXT, M_PICK_S, M_WIDTH, M_WIDTH_DEC, M_MAP_SET,
         M_MAP_ISS, M_MAP_WLO, M_MAP_WLO2, M_MAP_WHI, M_MAP_CMP, M_MAP_DEC, M_LEG_END, M_CENTRE, M_FALLBACK,
         M_PICK, M_PICK_C, M_PICK_B, M_PICK_S2, M_CHK, M_CHK_WAIT, M_AL_WAIT, M_AL, M_AL_CHK, M_DONE,
-        M_SW_DEC0, M_RCHK, M_RCHK_W, M_CENTRE0, M_FULL0, M_FULL, M_FULL_W
+        M_SW_DEC0, M_RCHK, M_RCHK_W, M_CENTRE0, M_FULL0, M_FULL, M_FULL_W, M_TOUCH, M_TOUCH_NXT
     } mstate_t;
     mstate_t ms, ms_ret;
 
@@ -343,6 +357,8 @@ module celsi_train #(
     logic [5:0]  wait_cnt;
     logic [11:0] loop_cnt;
     logic        delay_over, vref_over, wc_c;
+    logic [2:0]  t_n, t_got;         // the touch test: points issued, results in
+    logic        t_f31, t_f0;        // a bit failed a point at delay code 31, at code 0
 
     // the training's word clocks: two bytes, the upper one counted on a carry registered a clock ahead;
     // the bounds compared a clock late (registered)
@@ -403,7 +419,8 @@ module celsi_train #(
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             ms <= M_IDLE; ms_ret <= M_IDLE;
-            busy <= 1'b0; done <= 1'b0; load <= 1'b0; delay <= 5'd16; slip <= 32'd0; pat_align <= 1'b0;
+            busy <= 1'b0; done <= 1'b0; load <= 1'b0; delay <= 5'd16; setting <= 2'd0; slip <= 32'd0;
+            pat_align <= 1'b0; t_n <= 3'd0; t_got <= 3'd0; t_f31 <= 1'b0; t_f0 <= 1'b0;
             to_delay <= 1'b0; to_vref <= 1'b0; to_align <= 1'b0; bit_to <= 8'd0; eye_cut <= 1'b0;
             no_common <= 1'b0; wc <= 16'd0; wc_c <= 1'b0; delay_over <= 1'b0; vref_over <= 1'b0; best_start <= 5'd0; best_len <= 6'd0; best_m <= 7'd0;
             go <= 1'b0; go_len <= LEN1; go_settle <= 5'd0; go_watch <= 8'd0; go_tag <= 8'd0; abort <= 1'b0;
@@ -531,8 +548,42 @@ module celsi_train #(
                         end
                         a_k <= 6'd0; a_g <= 2'd0; a_end <= 6'd9; a_first <= 1'b1;
                         fb_delay <= 5'd15;
-                        ms <= M_ACQ;
+                        setting <= 2'd0; t_n <= 3'd0; t_got <= 3'd0; t_f31 <= 1'b0; t_f0 <= 1'b0;
+                        ms <= M_TOUCH;
                     end
+                end
+
+                // ---- 0. the trim's setting: the touch test ---------------------------------------
+                M_TOUCH: begin
+                    // points 0, 1: delay code 31 at Vref 0, 63; points 2, 3: code 0 at Vref 63, 0
+                    if (res_v) begin
+                        t_got <= t_got + 3'd1;
+                        if (res_fail != 8'd0) begin
+                            if (res_tag[1]) t_f0 <= 1'b1; else t_f31 <= 1'b1;
+                        end
+                    end
+                    if (t_got == 3'd2 && !t_f31) begin
+                        // full windows at code 31: the next setting (the points at code 0 dropped)
+                        abort <= 1'b1;
+                        ms <= M_TOUCH_NXT;
+                    end else if (t_got == 3'd4) begin
+                        if (!t_f0) ms <= M_TOUCH_NXT;
+                        else       ms <= M_ACQ;
+                    end else if (t_n != 3'd4 && can_go && !go) begin
+                        go <= 1'b1; go_len <= LEN8; go_watch <= 8'd0; go_tag <= {6'd0, t_n[1:0]};
+                        delay <= t_n[1] ? 5'd0 : 5'd31;
+                        for (int i = 0; i < 8; i++)
+                            vref_r[i] <= (t_n[1:0] == 2'd1 || t_n[1:0] == 2'd2) ? 6'd63 : 6'd0;
+                        go_settle <= (t_n[1:0] == 2'd2) ? 5'(S_DLY) : 5'(S_VFULL);
+                        t_n <= t_n + 3'd1;
+                    end
+                end
+                M_TOUCH_NXT: begin
+                    // the points of the last setting dropped (abort), the next setting's test or, at
+                    // the last setting, the phases
+                    setting <= setting + 2'd1;
+                    t_n <= 3'd0; t_got <= 3'd0; t_f31 <= 1'b0; t_f0 <= 1'b0;
+                    if (setting == 2'd2) ms <= M_ACQ; else ms <= M_TOUCH;
                 end
 
                 // ---- 1. acquisition ------------------------------------------------------------

@@ -38,7 +38,7 @@ lane/rx_strobe.spice (the strobe), with des_div the byte's one word clock.
 | `vtt` | supply | rx_bit, rx_strobe | termination supply of rx_term (100 ohm); the strobe's preamp also takes it as its reference |
 | `b0` .. `b5` | in | rx_bit | the bit's 6-bit Vref code from the logic's vref_code, b0 the LSB |
 | `t0` .. `t4` | in | rx_strobe | the byte's 5-bit strobe delay code from the logic's delay_code, t0 the LSB |
-| `s0` `s1` | in | rx_strobe | the strobe trim's setting (range and coarse step), s0 the LSB |
+| `s0` `s1` | in | rx_strobe | the strobe trim's setting (range and coarse step) from the logic's trim_setting, s0 the LSB |
 | `clk_e` `clk_o` | out (rx_strobe), in (rx_bit) | rx_strobe, rx_bit, des_div | the strobe's true and complement from clk_buf: slicer E on the strobe's rise, slicer O on its fall |
 | `nbias` | in | rx_bit, rx_strobe | the preamps' tail bias from rx_bias, shared by the nine preamps of the byte |
 | `dout0` .. `dout7` | out | rx_bit | des8's 8-bit word to the logic's des_d, dout0 the oldest |
@@ -62,6 +62,7 @@ lane/rx_strobe.spice (the strobe), with des_div the byte's one word clock.
 | `des_rst` | out | 1 | clk125 | des_div's reset, held 16 word clocks after reset and after a receiver restart |
 | `vref_code` | out | 48 | clk125 | per-bit Vref codes, bit i's vref_code[6i +: 6] |
 | `delay_code` | out | 5 | clk125 | the strobe delay code |
+| `trim_setting` | out | 2 | clk125 | the strobe trim's setting, to rx_strobe's s0 (trim_setting[0]) and s1 |
 | `bus_addr` | in | 6 | clk125 | register address |
 | `bus_wdata` | in | 16 | clk125 | write data |
 | `bus_wr` | in | 1 | clk125 | write strobe, one clock |
