@@ -11,7 +11,8 @@ Figures (all in SI units unless a name says otherwise):
 - crosstalk (link_xtalk): X(k dt) = v_rx(T + k dt) - v_rx(T), T each neighbour ramp's start;
 - preamp (pa_fit): gain, limit, pole and delay by least squares of z = pole(limit tanh(gain
   (vin(t - delay) - offset) / limit)) against pa_p - pa_n;
-- slicers (sa_offset, sa_aperture), the strobe's delays at 32 codes (stb_codes_*), its supply
+- slicers (sa_offset, sa_aperture), the strobe's delays at each of the trim's four settings (stb_codes_*:
+  eight codes a setting, fitted to d(code) = d0 + sum_b w_b t_b, below), its supply
   sensitivity (stb_supply), the DAC (dac_codes), the driver, pad and termination (drv_static) and the
   channel's loss (benches/blocks/chan_ac.spice through celsi.channel).
 """
@@ -42,6 +43,15 @@ FALL_EDGE_S = T0_S + 7e-9                # s, link_steps: ph180 edge that launch
 XTALK_STARTS_S = {"a_rise": 3.2e-9, "a_fall": 7.7e-9, "b_rise": 12.2e-9, "b_fall": 16.7e-9}
 STB_DECKS = 8                            # runs stb_codes_0 .. 7 of the one deck stb_codes.spice
 STB_CODES_PER_DECK = 4
+STB_SETTINGS = params.TRIM_SETTINGS      # the trim's settings (s1 s0), two runs each
+# The codes of a setting's two runs: the code with no bit set and each one-bit code give d0 and the five
+# bit weights of the fit; 15 and 31 check it (its residual); the largest codes last in their run, so that
+# a code that loses the clock leaves the codes before it in its run measured.
+STB_RUN_CODES = ((0, 1, 2, 4), (8, 16, 15, 31))
+STB_FIT_MIN_CODES = 1 + params.TRIM_BITS  # codes that keep the clock, at least, for the fit
+STB_LOST_FROM_S = 1.0e-9                 # s after a code is set: from here to the next code's setting (or
+                                         # the record's end) clk_e must rise and fall, else it lost the clock
+STB_RECORD_END_S = 11.5e-9               # s, stb_codes.spice's transient
 STB_CODE_BITS = 5                        # trim code t0 .. t4 (t0 the LSB)
 STB_FIRST_CODE_S = 5.25e-9               # s, stb_codes: the second code is set here, each next one 2 ns later
 STB_CODE_PERIOD_S = 2e-9                 # s, stb_codes: each code's slot
@@ -49,6 +59,8 @@ STB_CODE_EDGE_S = 50e-12                 # s, edge of the code sources (behind 1
 STB_FIRST_MEASURED = 1                   # strobe rise (0 = the first, at 2 ns) of a deck's first code
 STB_RISES_PER_CODE = 2                   # strobe rises between two codes' measured launches (2 ns)
 MIN_PATH_S = 0.3e-9                      # s, the strobe path's delay is more than this at any corner
+STB_GAP_SLACK_S = 0.4e-9                 # s, a clock rise's gap to the one before may differ from the strobe
+                                         # period by this much across a code change (strobe_delays)
 SUPPLY_RISES_APART = 3                   # stb_supply: rises between its two measured launches (3 ns)
 SUPPLY_STEP_V = 0.02                     # V, stb_supply: vdd_rx at vdd -/+ this
 SUPPLY_NOISE_RMS_V = 0.005               # V rms, the supply noise the model assumes on the strobe path
@@ -56,7 +68,8 @@ SUPPLY_CODE = 16                         # trim code of stb_supply
 
 # Run name -> the deck it runs (chan_ac is the channel's own deck; the eight stb_codes runs share one deck,
 # each with its own code sources).
-STB_RUNS = [f"stb_codes_{deck}" for deck in range(STB_DECKS)]
+STB_RUNS = [f"stb_codes_{deck}" for deck in range(STB_DECKS)]       # run k: setting k // 2, codes
+                                                                    # STB_RUN_CODES[k % 2]
 RUNS = {name: DECKS / f"{name}.spice" for name in
         ["link_steps", "link_xtalk", "pa_fit", "pa_ac", "sa_offset", "sa_aperture", "drv_static",
          "dac_codes", "stb_supply"]}
@@ -75,23 +88,38 @@ def deck_label(name):
     return str(RUNS[name].relative_to(ROOT))
 
 
-def trim_sources(first_code, count=STB_CODES_PER_DECK):
-    """stb_codes_trim.spice of a stb_codes run: the sources Vtrim0 .. 4 of codes first_code .. + count - 1.
+def stb_run(name):
+    """(setting, codes) of a stb_codes run."""
+    if name not in STB_RUNS:
+        raise BlockRunError(f"{name!r} is not a stb_codes run")
+    k = STB_RUNS.index(name)
+    return k // len(STB_RUN_CODES), STB_RUN_CODES[k % len(STB_RUN_CODES)]
 
-    Code first_code holds from t = 0, and code first_code + j (j >= 1) from STB_FIRST_CODE_S + 2 (j - 1) ns,
-    each code bit stepping in STB_CODE_EDGE_S; a bit that never changes is one level.
+
+def trim_sources(codes, setting):
+    """stb_codes_trim.spice of a stb_codes run: the sources Vtrim0 .. 4 of the codes (a sequence of
+    STB_CODES_PER_DECK trim codes, in order) and Vset0, Vset1 of the trim's setting (0 .. 3, s0 its LSB).
+
+    codes[0] holds from t = 0, and codes[j] (j >= 1) from STB_FIRST_CODE_S + 2 (j - 1) ns, each code bit
+    stepping in STB_CODE_EDGE_S; a bit that never changes is one level. The setting holds throughout,
+    s0 and s1 at 0 or vdd.
     """
-    if not (0 <= first_code and first_code + count <= 2 ** STB_CODE_BITS):
-        raise BlockRunError(f"stb_codes: codes {first_code} .. {first_code + count - 1} are not all trim codes")
+    codes = list(codes) if isinstance(codes, (list, tuple)) else None
+    if codes is None or len(codes) != STB_CODES_PER_DECK or \
+            not all(isinstance(c, int) and not isinstance(c, bool) and 0 <= c < 2 ** STB_CODE_BITS for c in codes):
+        raise BlockRunError(f"stb_codes: {STB_CODES_PER_DECK} trim codes 0 .. {2 ** STB_CODE_BITS - 1} expected, "
+                            f"got {codes!r}")
+    if isinstance(setting, bool) or not isinstance(setting, int) or not 0 <= setting < STB_SETTINGS:
+        raise BlockRunError(f"stb_codes: setting must be 0 .. {STB_SETTINGS - 1}, got {setting!r}")
     lines = []
     for bit in range(STB_CODE_BITS):
-        levels = [(first_code + j) >> bit & 1 for j in range(count)]
+        levels = [c >> bit & 1 for c in codes]
         # code j >= 1 from STB_FIRST_CODE_S + 2 (j - 1) ns: a stepped source of 2 ns slots from 2 ns before
         corners = stepped(levels, STB_FIRST_CODE_S - STB_CODE_PERIOD_S, STB_CODE_PERIOD_S, STB_CODE_EDGE_S, "vdd",
                           end_point=False)
         lines.append(f"Vtrim{bit} strim{bit} 0 PWL({pwl(corners)})")
-    # the trim's setting pins s0 s1 (stb_net.spice's sset0 sset1): setting 0
-    lines += ["Vset0 sset0 0 0", "Vset1 sset1 0 0"]
+    # the trim's setting pins s0 s1 (stb_net.spice's sset0 sset1)
+    lines += [f"Vset{bit} sset{bit} 0 {'vdd' if setting >> bit & 1 else 0}" for bit in range(2)]
     return "\n".join(lines) + "\n"
 
 
@@ -104,10 +132,10 @@ def run_one(name, folder, header, cells, idle=False):
     except ngspice.InputError as error:
         raise BlockRunError(f"{name}: {error}") from None
     if name in STB_RUNS:
-        first = STB_RUNS.index(name) * STB_CODES_PER_DECK
+        setting, codes = stb_run(name)
         (run_folder / "stb_codes_trim.spice").write_text(
-            f"* {name}: trim codes {first} .. {first + STB_CODES_PER_DECK - 1} (celsi.blockruns.trim_sources)\n"
-            + trim_sources(first))
+            f"* {name}: setting {setting}, trim codes {', '.join(map(str, codes))} "
+            "(celsi.blockruns.trim_sources)\n" + trim_sources(codes, setting))
     return ngspice.run(RUNS[name], run_folder, idle=idle)
 
 
@@ -355,15 +383,94 @@ def strobe_delays(data, vdd, first_rise=STB_FIRST_MEASURED, every=STB_RISES_PER_
     if index[-1] >= min(rises_e.size, rises_o.size, launches.size):
         raise BlockRunError(f"the record has {rises_e.size} clk_e and {rises_o.size} clk_o rises for "
                             f"{launches.size} launches; rise {index[-1]} is needed")
-    # One clock rise a strobe period (a code moves the delay by far less than 150 ps), the first at least
-    # MIN_PATH_S after its launch (a rise sooner than the path's own delay is a glitch).
+    # One clock rise a strobe period, the first at least MIN_PATH_S after its launch (a rise sooner than
+    # the path's own delay is a glitch). A code change moves the next rise by the two codes' difference:
+    # up to the weight of the trim's top bit (15 -> 31 in STB_RUN_CODES, about half its range: 190 to
+    # 260 ps, and 8 -> 16 about a quarter), so a gap may be 1 ns -+ STB_GAP_SLACK_S; a missing rise (2 ns)
+    # or a glitch or a doubled rise (0.5 ns or less) lies outside.
     for name, rises, first_launch in (("clk_e", rises_e, launches[0]), ("clk_o", rises_o, launches[0] + UI_S)):
         gaps = np.diff(rises[: index[-1] + 1])
-        if np.any(gaps < 0.85e-9) or np.any(gaps > 1.15e-9):
+        if np.any(gaps < 1e-9 - STB_GAP_SLACK_S) or np.any(gaps > 1e-9 + STB_GAP_SLACK_S):
             raise BlockRunError(f"{name}'s rises are not one a strobe period: gaps {gaps.min():g} .. {gaps.max():g} s")
         if rises[0] < first_launch + MIN_PATH_S:
             raise BlockRunError(f"{name} rises {rises[0] - first_launch:g} s after the strobe's first launch: a glitch")
     return rises_e[index] - launches[index], rises_o[index] - launches[index]
+
+
+def lost_codes(data, vdd, count=STB_CODES_PER_DECK):
+    """bool [count]: the codes of a stb_codes record at which the trim loses the clock: clk_e does not
+    both rise and fall between STB_LOST_FROM_S after the code is set and the next code's setting (the
+    record's end for the last)."""
+    t = data["time"]
+    half = vdd / 2
+    rises = waves.crossings(t, data["v(clk_e)"], half, "rise")
+    falls = waves.crossings(t, data["v(clk_e)"], half, "fall")
+    sets = [0.0] + [STB_FIRST_CODE_S + STB_CODE_PERIOD_S * j for j in range(count - 1)]
+    ends = sets[1:] + [min(STB_RECORD_END_S, float(t[-1]))]
+    out = []
+    for start, end in zip(sets, ends):
+        lo = start + STB_LOST_FROM_S
+        out.append(not (np.any((rises > lo) & (rises < end)) and np.any((falls > lo) & (falls < end))))
+    return np.array(out, dtype=bool)
+
+
+def strobe_codes(data, vdd, count=STB_CODES_PER_DECK):
+    """(clk_e delays, clk_o delays, lost) of a stb_codes record: the delays (s, NaN where not measured)
+    and the codes that lose the clock (lost_codes). The codes before the first lost one are measured as
+    strobe_delays measures them; a lost code and the codes after it in the record are not (the count of
+    clock rises from the record's start no longer holds after it)."""
+    lost = lost_codes(data, vdd, count)
+    e = np.full(count, np.nan)
+    o = np.full(count, np.nan)
+    good = count if not lost.any() else int(np.argmax(lost))
+    if good:
+        e[:good], o[:good] = strobe_delays(data, vdd, count=good)
+    return e, o, lost
+
+
+def fit_trim(codes, delays):
+    """The trim's fit d(code) = d0 + sum_b w_b t_b (t_b bit b of the code) by least squares on the
+    measured codes: (coefficients [d0, w0 .. w4] (s), rms residual (s)). Needs STB_FIT_MIN_CODES codes
+    that give every coefficient (the code 0 and each one-bit code, or as many independent ones)."""
+    codes = np.asarray(codes, dtype=int)
+    delays = np.asarray(delays, dtype=float)
+    if codes.shape != delays.shape or codes.size < STB_FIT_MIN_CODES or not np.all(np.isfinite(delays)):
+        raise BlockRunError(f"trim fit: {codes.size} measured codes with finite delays, at least "
+                            f"{STB_FIT_MIN_CODES} needed")
+    a = np.column_stack([np.ones(codes.size)] + [(codes >> b) & 1 for b in range(STB_CODE_BITS)])
+    if np.linalg.matrix_rank(a) < a.shape[1]:
+        raise BlockRunError(f"trim fit: codes {codes.tolist()} do not give every bit's weight")
+    coef, *_ = np.linalg.lstsq(a, delays, rcond=None)
+    rms = float(np.sqrt(np.mean((a @ coef - delays) ** 2)))
+    return coef, rms
+
+
+def trim_delays(coef):
+    """d(code) of a fit's coefficients at the 32 codes (s)."""
+    codes = np.arange(2 ** STB_CODE_BITS)
+    a = np.column_stack([np.ones(codes.size)] + [(codes >> b) & 1 for b in range(STB_CODE_BITS)])
+    return a @ np.asarray(coef, dtype=float)
+
+
+def trim_table(codes, e, o, lost):
+    """One setting's tables from its measured codes: {"clk_e", "clk_o" (32 delays, s, from the fits),
+    "lost" (bool [32]), "fit_e", "fit_o" (coefficients), "rms_e", "rms_o" (s)}. A code loses the clock
+    where it was measured so, or where its fitted clk_e delay is at least that of the least delayed code
+    measured so (the trim's output settles the slower, the longer its delay); a measured code that kept
+    the clock keeps it."""
+    codes, e, o, lost = (np.asarray(x) for x in (codes, e, o, lost))
+    kept = ~lost & np.isfinite(e) & np.isfinite(o)
+    fit_e, rms_e = fit_trim(codes[kept], e[kept])
+    fit_o, rms_o = fit_trim(codes[kept], o[kept])
+    clk_e, clk_o = trim_delays(fit_e), trim_delays(fit_o)
+    lost32 = np.zeros(clk_e.size, dtype=bool)
+    if lost.any():
+        threshold = clk_e[codes[lost]].min()
+        lost32 = clk_e >= threshold
+        lost32[codes[kept]] = False
+        lost32[codes[lost]] = True
+    return {"clk_e": clk_e, "clk_o": clk_o, "lost": lost32, "fit_e": fit_e, "fit_o": fit_o,
+            "rms_e": rms_e, "rms_o": rms_o}
 
 
 def read_dat(folder, name):
@@ -423,15 +530,40 @@ def measure(folder, logs, corner, vdd, vtt, header):
     values, dac_vtt = dac.parse_log(logs["dac_codes"])
     out["dac_vref_v"] = params.entry(values, "V", run("dac_codes", "vref at codes 0 .. 63 (op)"))
 
-    clk_e, clk_o = [], []
-    for name in STB_RUNS:
-        e, o = strobe_delays(read_dat(folder, name), vdd)
-        clk_e += list(e)
-        clk_o += list(o)
-    out["stb_clk_e_s"] = params.entry(clk_e, "s", run("stb_codes_0", "clk_e's rise after the strobe's launch, "
-                                                      "codes 0 .. 31 (runs stb_codes_0 .. 7)"))
-    out["stb_clk_o_s"] = params.entry(clk_o, "s", run("stb_codes_0", "clk_o's rise after the same launch, "
-                                                      "codes 0 .. 31 (runs stb_codes_0 .. 7)"))
+    clk_e, clk_o, lost, fit_e, fit_o, rms = [], [], [], [], [], []
+    for setting in range(STB_SETTINGS):
+        codes, e, o, gone = [], [], [], []
+        for name in STB_RUNS:
+            if stb_run(name)[0] != setting:
+                continue
+            try:
+                de, do, dl = strobe_codes(read_dat(folder, name), vdd)
+            except BlockRunError as error:
+                raise BlockRunError(f"{name}: {error}") from None
+            codes += list(stb_run(name)[1])
+            e += list(de)
+            o += list(do)
+            gone += list(dl)
+        try:
+            table = trim_table(codes, e, o, gone)
+        except BlockRunError as error:
+            raise BlockRunError(f"setting {setting}: {error}") from None
+        clk_e += list(table["clk_e"])
+        clk_o += list(table["clk_o"])
+        lost += [float(v) for v in table["lost"]]
+        fit_e += list(table["fit_e"])
+        fit_o += list(table["fit_o"])
+        rms.append(max(table["rms_e"], table["rms_o"]))
+    what = (f"codes {', '.join(map(str, STB_RUN_CODES[0] + STB_RUN_CODES[1]))} a setting (runs stb_codes_0 .. 7, "
+            "two a setting), fitted to d0 + sum_b w_b t_b; setting s, code c at 32 s + c")
+    out["stb_clk_e_s"] = params.entry(clk_e, "s", run("stb_codes_0", "clk_e's rise after the strobe's launch, " + what))
+    out["stb_clk_o_s"] = params.entry(clk_o, "s", run("stb_codes_0", "clk_o's rise after the same launch, " + what))
+    out["stb_lost"] = params.entry(lost, "1", run("stb_codes_0", "1 where the trim loses the clock (clk_e stops "
+                                                  "toggling at a code measured, or a code fitted at least as late)"))
+    out["stb_fit_e_s"] = params.entry(fit_e, "s", run("stb_codes_0", "clk_e's fit, d0 w0 .. w4 of each setting"))
+    out["stb_fit_o_s"] = params.entry(fit_o, "s", run("stb_codes_0", "clk_o's fit, d0 w0 .. w4 of each setting"))
+    out["stb_fit_rms_s"] = params.entry(rms, "s", run("stb_codes_0", "rms residual of each setting's fits, the "
+                                                      "larger of clk_e's and clk_o's, over its eight codes"))
     e_s, _ = strobe_delays(read_dat(folder, "stb_supply"), vdd, every=SUPPLY_RISES_APART, count=2)
     sens = (e_s[1] - e_s[0]) / (2 * SUPPLY_STEP_V)
     out["stb_supply_sens_s_per_v"] = params.entry(sens, "s/V", run(

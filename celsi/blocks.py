@@ -55,6 +55,16 @@ def derived(doc, vtt):
     p = doc["parameters"]
     below, above = dac.span_mv(p["dac_vref_v"]["value"], vtt)
     e, o = np.asarray(p["stb_clk_e_s"]["value"]), np.asarray(p["stb_clk_o_s"]["value"])
+    tables = e.size // params.TRIM_CODES                 # 1 (every setting) or one a setting
+    per_setting = {}
+    for s in range(tables):
+        es = e[params.TRIM_CODES * s:params.TRIM_CODES * (s + 1)]
+        per_setting[f"strobe_trim_range_s{s}_ps"] = float((es[-1] - es[0]) * 1e12)
+    if "stb_fit_rms_s" in p:
+        per_setting.update({f"strobe_fit_rms_s{s}_ps": float(v) * 1e12
+                            for s, v in enumerate(p["stb_fit_rms_s"]["value"])})
+    if "stb_lost" in p:
+        per_setting["strobe_lost_codes"] = int(np.count_nonzero(np.asarray(p["stb_lost"]["value"]) > 0.5))
     return {"vref_below_vtt_mv": below, "vref_above_vtt_mv": above,
             "vref_reversals": dac.reversals(p["dac_vref_v"]["value"]),
             "channel_loss_db": p["channel_loss_db"]["value"],
@@ -63,7 +73,9 @@ def derived(doc, vtt):
             "term_ohm": 0.5 * (p["term_at_high_ohm"]["value"] + p["term_at_low_ohm"]["value"]),
             "pad_c_ff": p["pad_c_f"]["value"] * 1e15,
             "strobe_duty_error_ps": float(np.max(np.abs(o - e - 500e-12)) * 1e12),
-            "strobe_trim_range_ps": float((e[-1] - e[0]) * 1e12),
+            # setting 0's range (the others: strobe_trim_range_sN_ps)
+            "strobe_trim_range_ps": float((e[params.TRIM_CODES - 1] - e[0]) * 1e12),
+            **per_setting,
             "stb_supply_sens_ps_per_mv": p["stb_supply_sens_s_per_v"]["value"] * 1e9,
             "jitter_rms_ps": p["jitter_rms_s"]["value"] * 1e12,
             "noise_in_rms_mv": p["noise_in_rms_v"]["value"] * 1e3}
@@ -135,6 +147,8 @@ def train(params_path, folder):
                    "training_delay_error_steps": found["training_delay_error_steps"],
                    "training_vref_error_steps": vref_error,
                    "training_delay_code": found["delay_code"],
+                   "training_setting": found["setting"],
+                   "training_sweep_setting": found["sweep_setting"],
                    "training_delay_centre": found["delay_centre"],
                    "training_flagged_bits": flagged,
                    # the logic's flag that the centre run of delay codes touches code 0 or 31: the eye is

@@ -16,10 +16,13 @@ that launches it), bits n launched at T_n = n UI:
   u(tau)    = pa_limit tanh(pa_gain vin(tau) / pa_limit)                                      (V)
   z(tau)    = one pole of pa_f3db_hz on u: dz/dtau = 2 pi pa_f3db_hz (u - z)                  (V)
     the preamp's differential output is z(t - pa_delay) at real time t.
-  s_e(i)    = 2 i UI + stb_clk_e(delay code) + sa_aperture_e + jitter                          (s)
-  s_o(i)    = 2 i UI + stb_clk_o(delay code) + sa_aperture_o + jitter                          (s)
+  s_e(i)    = 2 i UI + stb_clk_e(setting, delay code) + sa_aperture_e + jitter                 (s)
+  s_o(i)    = 2 i UI + stb_clk_o(setting, delay code) + sa_aperture_o + jitter                 (s)
     the slicers' decision instants: clk_e and clk_o after the strobe's rising launch edges, which
-    are the launch edges of the even bits (the strobe rises at every ph0 and ph180 edge).
+    are the launch edges of the even bits (the strobe rises at every ph0 and ph180 edge), at the
+    trim's setting (LinkModel's setting, select_setting) and delay code. A code at which the trim
+    loses the clock (stb_lost) decides nothing: its decisions are 0 (des8 takes no new word), and the
+    sweep counts every one of its points as failing.
   q         = [ z(s - pa_delay) + pa_gain n > pa_gain sa_offset ]                              (0/1)
     n ~ N(0, noise_in_rms) input-referred noise (from the preamp's .noise run), jitter ~ N(0,
     jitter_rms) (the strobe path's supply sensitivity times a stated supply noise), both seeded.
@@ -77,12 +80,13 @@ def _resample(values, dt_from, dt_to, length, shift=0.0, settled=None):
 
 
 class LinkModel:
-    """The byte lane's model at one corner: LinkModel(params, offsets_v=None, skews_s=None, seed=1)."""
+    """The byte lane's model at one corner: LinkModel(params, offsets_v=None, skews_s=None, seed=1,
+    setting=0); select_setting(s) moves it to the trim's setting s (0 .. 3)."""
 
     UI_S = UI_S
     BITS = BITS
 
-    def __init__(self, p, offsets_v=None, skews_s=None, seed=1):
+    def __init__(self, p, offsets_v=None, skews_s=None, seed=1, setting=0):
         if isinstance(p, dict):
             try:
                 p = params_module.Params(p)
@@ -132,12 +136,23 @@ class LinkModel:
         self.pa_offset = p["pa_offset_v"]                           # V
         self.sa_offset = {"e": p["sa_offset_e_v"], "o": p["sa_offset_o_v"]}       # V, pad-referred
         self.aperture = {"e": p["sa_aperture_e_s"], "o": p["sa_aperture_o_s"]}    # s
-        self.clk = {"e": p["stb_clk_e_s"], "o": p["stb_clk_o_s"]}                 # s, a code each
+        self.select_setting(setting)                                # self.clk, self.lost of the setting
         self.vref = p["dac_vref_v"]                                 # V, a code each
         self.noise_v = p["noise_in_rms_v"]                          # V rms, input-referred
         self.jitter_s = p["jitter_rms_s"]                           # s rms
-        self._firsts = {}
         self.crossing_s = self._crossing()                          # s, eye edge on the tau axis
+
+    def select_setting(self, setting):
+        """Take the trim's setting (0 .. 3): its clk_e and clk_o delays (s, a code each) and the codes
+        that lose the clock."""
+        try:
+            clk_e, clk_o, lost = params_module.strobe_table(self.p, setting)
+        except params_module.ParamsError as error:
+            raise ModelError(str(error)) from None
+        self.setting = int(setting)
+        self.clk = {"e": clk_e, "o": clk_o}
+        self.lost = lost
+        self._firsts = {}
 
     @staticmethod
     def _per_bit(values, what, bound):
@@ -226,7 +241,7 @@ class LinkModel:
         return base + phase + np.where(is_e, 0.0, o_after), is_e
 
     def _first(self, bit, delay_code):
-        key = (bit, delay_code)
+        key = (bit, delay_code)                     # of the present setting (select_setting clears them)
         if key not in self._firsts:
             self._firsts[key] = self._first_of(bit, delay_code)
         return self._firsts[key]
@@ -369,6 +384,8 @@ class LinkModel:
             lag = self.lag(bit, code)
             keep = slots[(slots >= settle_bits) & (slots - lag >= 0)]
             errors[:, code] = np.count_nonzero(decided[:, keep] != sent[keep - lag][None, :], axis=1)
+            if self.lost[code]:
+                errors[:, code] = keep.size                               # no clock: every point fails
         return errors
 
 
@@ -439,7 +456,7 @@ class Stream:
         """(grid index of each slot's instant from the record's start, the slicers' offsets (V) x gain)
         for n slots from this stream's count: the instants repeat every 2 UI, so they are kept by
         (delay code, parity of count, n)."""
-        key = (delay_code, self.count & 1, n)
+        key = (self.m.setting, delay_code, self.count & 1, n)
         if key not in self.slot_cache:
             m = self.m
             slots = (self.count & 1) + np.arange(n)
@@ -472,6 +489,8 @@ class Stream:
         i0 = index.astype(np.intp)
         sample = record[i0] + (record[i0 + 1] - record[i0]) * (index - i0)
         self.count += n
+        if m.lost[delay_code]:
+            return np.zeros(n, dtype=np.uint8)                             # no clock: no decision
         # z + gain n > gain offset, with z = pa_limit w
         return (sample > (offset - (m.gain * m.noise_v) * draws[1]) / m.limit).astype(np.uint8)
 
@@ -523,7 +542,7 @@ class StreamBatch:
         self.word_shift = np.array([1, 2, 3, 4, 5, 6, 7, 8, 9], dtype=np.intp)
 
     def _slots(self, delay_code, n):
-        key = (delay_code, self.count & 1, n)
+        key = (self.m.setting, delay_code, self.count & 1, n)
         if key not in self.slot_cache:
             pairs = []
             for s in self.streams:                                         # each stream's own _slots
@@ -619,4 +638,6 @@ class StreamBatch:
         r0 = record.ravel()[flat]
         sample = r0 + (record.ravel()[flat + 1] - r0) * (index - i0)
         self.count += n
+        if m.lost[delay_code]:
+            return np.zeros((B, n), dtype=np.uint8)                        # no clock: no decision
         return (sample > (offset - (m.gain * m.noise_v) * draws[:, 1]) / m.limit).astype(np.uint8)

@@ -28,6 +28,8 @@ FORMAT = "celsi-model-params 1"
 UI_S = 500e-12                    # s, one bit at 2 Gb/s
 DAC_CODES = 64                    # the 6-bit Vref DAC
 TRIM_CODES = 32                   # the 5-bit strobe trim
+TRIM_SETTINGS = 4                 # the strobe trim's 2-bit setting (s1 s0)
+TRIM_BITS = 5                     # code bits t0 .. t4 (t0 the LSB)
 
 
 class ParamsError(ValueError):
@@ -74,10 +76,11 @@ SPEC = {
     "sa_offset_e_v": Spec("V", -0.05, 0.05, None, "slicer E systematic offset, pad-referred"),
     "sa_offset_o_v": Spec("V", -0.05, 0.05, None, "slicer O systematic offset, pad-referred"),
     "dac_vref_v": Spec("V", 0.0, 1.9, DAC_CODES, "vref_dac6 output at codes 0 .. 63, between its string's rails (vss, vdd <= 1.89 V)"),
-    "stb_clk_e_s": Spec("s", 0.2e-9, 4e-9, TRIM_CODES,
-                        "clk_e's rising 50 % point after the strobe's rising launch edge, codes 0 .. 31"),
-    "stb_clk_o_s": Spec("s", 0.5e-9, 5e-9, TRIM_CODES,
-                        "clk_o's rising 50 % point after the same launch edge, codes 0 .. 31"),
+    "stb_clk_e_s": Spec("s", 0.2e-9, 4e-9, (TRIM_CODES, TRIM_SETTINGS * TRIM_CODES),
+                        "clk_e's rising 50 % point after the strobe's rising launch edge, code c of setting s "
+                        "at 32 s + c (32 values: one table for every setting)"),
+    "stb_clk_o_s": Spec("s", 0.5e-9, 5e-9, (TRIM_CODES, TRIM_SETTINGS * TRIM_CODES),
+                        "clk_o's rising 50 % point after the same launch edge, as stb_clk_e_s"),
     "stb_supply_sens_s_per_v": Spec("s/V", -1e-8, 1e-8, None,
                                     "strobe receive path delay against its supply (clk_e, code 16)"),
     "supply_noise_rms_v": Spec("V", 0.0, 0.1, None, "stated supply noise on the strobe path (assumption)"),
@@ -85,6 +88,15 @@ SPEC = {
     "noise_in_rms_v": Spec("V", 0.0, 0.02, None, "preamp input-referred noise, rms (from .noise)"),
     "channel_loss_db": Spec("dB", 0.5, 10.0, None, "-20 log10 |S21| of chan_3mm at 1 GHz, 50 ohm ports"),
 }
+
+# Parameters that a file may leave out (the files written before the trim had its setting): where it does,
+# no code loses the clock.
+OPTIONAL = {
+    "stb_lost": Spec("1", 0.0, 1.0, (TRIM_CODES, TRIM_SETTINGS * TRIM_CODES),
+                     "1 where the trim loses the clock (clk_e stops toggling) at code c of setting s, at "
+                     "32 s + c, as stb_clk_e_s; such a code fails every point"),
+}
+SPEC.update(OPTIONAL)
 
 CORNER_FIELDS = {"name": str, "process": str, "vdd_v": float, "temp_c": float, "vtt_v": float}
 
@@ -179,18 +191,50 @@ def check(document):
     parameters = document.get("parameters")
     if not isinstance(parameters, dict):
         raise ParamsError("no parameters")
-    missing = [name for name in SPEC if name not in parameters]
+    missing = [name for name in SPEC if name not in parameters and name not in OPTIONAL]
     if missing:
         raise ParamsError(f"missing parameters: {', '.join(missing)}")
     for name, entry in parameters.items():
         check_entry(name, entry)
-    values = {name: parameters[name]["value"] for name in SPEC}
+    values = {name: parameters[name]["value"] for name in SPEC if name in parameters}
+    tables = [len(values[name]) for name in ("stb_clk_e_s", "stb_clk_o_s", "stb_lost") if name in values]
+    if any(n not in (TRIM_CODES, TRIM_SETTINGS * TRIM_CODES) for n in tables) or len(set(tables)) != 1:
+        raise ParamsError(f"stb_clk_e_s, stb_clk_o_s and stb_lost must each hold {TRIM_CODES} values (every "
+                          f"setting) or {TRIM_SETTINGS * TRIM_CODES} (each setting's), all alike; got {tables}")
+    if "stb_lost" in values and any(v not in (0, 1) for v in values["stb_lost"]):
+        raise ParamsError("stb_lost: every value must be 0 or 1")
     if values["pad_high_v"] <= values["pad_low_v"]:
         raise ParamsError("pad_high_v is not above pad_low_v: the line's levels are swapped")
     for name in ("line_rise_step_v", "line_fall_step_v"):
         if len(values[name]) != len(values["line_rise_step_v"]):
             raise ParamsError("line_rise_step_v and line_fall_step_v differ in length")
     return document
+
+
+def strobe_table(p, setting):
+    """(clk_e, clk_o, lost) of one trim setting: two arrays of TRIM_CODES delays (s) and a boolean array
+    (the codes that lose the clock), from a Params or a parameter document. A table of TRIM_CODES values
+    serves every setting."""
+    if isinstance(setting, bool) or not isinstance(setting, (int, np.integer)) or \
+            not 0 <= setting < TRIM_SETTINGS:
+        raise ParamsError(f"setting must be an integer 0 .. {TRIM_SETTINGS - 1}, got {setting!r}")
+    if isinstance(p, Params):
+        get = p.__getitem__
+        has = p.__contains__
+    else:
+        check(p)
+        get = lambda name: np.asarray(p["parameters"][name]["value"], dtype=float)
+        has = lambda name: name in p["parameters"]
+    out = []
+    for name in ("stb_clk_e_s", "stb_clk_o_s", "stb_lost"):
+        if name == "stb_lost" and not has(name):
+            out.append(np.zeros(TRIM_CODES, dtype=bool))
+            continue
+        values = np.asarray(get(name), dtype=float)
+        if values.size == TRIM_SETTINGS * TRIM_CODES:
+            values = values[TRIM_CODES * setting:TRIM_CODES * (setting + 1)]
+        out.append(values > 0.5 if name == "stb_lost" else values.copy())
+    return tuple(out)
 
 
 def load(path):

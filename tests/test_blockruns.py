@@ -168,7 +168,7 @@ def test_the_bench_figures_of_a_parameter_document():
 def test_trim_sources_step_the_code_bits_at_their_times():
     # codes 20 .. 23 (10100, 10101, 10110, 10111): t2 and t4 high throughout, t3 low; t0 steps 0 1 0 1
     # at 5.25, 7.25 and 9.25 ns, t1 rises once at 7.25 ns; each edge 50 ps
-    lines = blockruns.trim_sources(20).splitlines()
+    lines = blockruns.trim_sources([20, 21, 22, 23], 0).splitlines()
     # (times in fs: 5.25 ns = 5250000f)
     assert lines == [
         "Vtrim0 strim0 0 PWL(0f {vdd*0} 5250000f {vdd*0} 5300000f {vdd*1} 7250000f {vdd*1} 7300000f {vdd*0} "
@@ -179,14 +179,14 @@ def test_trim_sources_step_the_code_bits_at_their_times():
         "Vtrim4 strim4 0 PWL(0f {vdd*1})",
         "Vset0 sset0 0 0", "Vset1 sset1 0 0"]
     # the carry from 15 to 16 inside one run: every code bit changes at 5.25 ns
-    assert all("5250000f" in line for line in blockruns.trim_sources(15, 2).splitlines() if line.startswith("Vtrim"))
+    assert all("5250000f" in line for line in blockruns.trim_sources([15, 16, 16, 16], 0).splitlines() if line.startswith("Vtrim"))
 
 
 def test_trim_sources_refuse_codes_past_the_trim():
     with pytest.raises(blockruns.BlockRunError):
-        blockruns.trim_sources(29)
+        blockruns.trim_sources([29, 30, 31, 32], 0)
     with pytest.raises(blockruns.BlockRunError):
-        blockruns.trim_sources(-1)
+        blockruns.trim_sources([-1, 0, 1, 2], 0)
 
 
 def test_every_strobe_run_gets_its_own_four_codes(tmp_path):
@@ -203,8 +203,10 @@ def test_every_strobe_run_gets_its_own_four_codes(tmp_path):
         blockruns.ngspice.run = original
     assert set(seen.values()) == {"stb_codes.spice"}
     firsts = [(tmp_path / name / "stb_codes_trim.spice").read_text().splitlines()[0] for name in blockruns.STB_RUNS]
-    assert firsts[0].endswith("trim codes 0 .. 3 (celsi.blockruns.trim_sources)")
-    assert firsts[7].endswith("trim codes 28 .. 31 (celsi.blockruns.trim_sources)")
+    assert firsts[0].endswith("setting 0, trim codes 0, 1, 2, 4 (celsi.blockruns.trim_sources)")
+    assert firsts[7].endswith("setting 3, trim codes 8, 16, 15, 31 (celsi.blockruns.trim_sources)")
+    assert (tmp_path / "stb_codes_5" / "stb_codes_trim.spice").read_text().splitlines()[-2:] == [
+        "Vset0 sset0 0 0", "Vset1 sset1 0 vdd"]
 
 
 class FakeTime:
@@ -332,6 +334,7 @@ def write_dat(path, data):
 
 GAIN, LIMIT, F3DB, PA_DELAY, PA_OFFSET = 4.7, 0.8, 2.5e9, 25e-12, 0.002   # the preamp of the fit's record
 STB_CODE_STEP = 15e-12                     # s: clk_e 500 ps + 15 ps a code after the strobe's launch
+STB_SETTING_STEP = 10e-12                  # s: and 10 ps more a setting
 SUPPLY_DELAYS = (620e-12, 600e-12)         # s: clk_e at code 16, vdd_rx 20 mV below and above vdd
 
 
@@ -349,10 +352,12 @@ def block_runs(folder):
     out = blockruns.preamp_model(t, vin, GAIN, LIMIT, F3DB, PA_DELAY, PA_OFFSET)
     write_dat(folder / "pa_fit" / "pa_fit.dat", {"time": t, "v(pad)": vin + 0.9, "v(vref)": np.full(t.size, 0.9),
                                                  "v(xfe.pa_p)": out + 1.4, "v(xfe.pa_n)": np.full(t.size, 1.4)})
-    # the strobe: run k carries codes 4k .. 4k + 3 on its launches 1, 3, 5, 7; clk_o 530 ps after clk_e
+    # the strobe: run k carries its setting's codes (blockruns.stb_run) on its launches 1, 3, 5, 7,
+    # 10 ps later a setting; clk_o 530 ps after clk_e
     for k, name in enumerate(blockruns.STB_RUNS):
-        code = 4 * k + np.clip((np.arange(10) - 1) // 2, 0, 3)
-        d_e = 500e-12 + STB_CODE_STEP * code
+        setting, codes = blockruns.stb_run(name)
+        code = np.asarray(codes)[np.clip((np.arange(10) - 1) // 2, 0, 3)]
+        d_e = 500e-12 + STB_CODE_STEP * code + STB_SETTING_STEP * setting
         write_dat(folder / name / "stb_codes.dat", strobe_record(d_e, d_e + 530e-12))
     # stb_supply: launches 1 and 4 (3 ns apart), the first at vdd - 20 mV
     d_e = np.where(np.arange(10) < 4, SUPPLY_DELAYS[0], SUPPLY_DELAYS[1])
@@ -414,8 +419,12 @@ def test_measure_takes_each_strobe_code_and_the_supply_sensitivity(measured):
     600 ps at vdd + 20 mV: -20 ps / 40 mV = -0.5 ns/V (faster at the higher supply), and a jitter of
     |-0.5 ns/V| x 5 mV = 2.5 ps rms."""
     p, _ = measured
-    assert p["stb_clk_e_s"] == pytest.approx(500e-12 + STB_CODE_STEP * np.arange(32), abs=2e-12)
-    assert np.asarray(p["stb_clk_o_s"]) - np.asarray(p["stb_clk_e_s"]) == pytest.approx(np.full(32, 530e-12), abs=2e-12)
+    expected = np.concatenate([500e-12 + STB_CODE_STEP * np.arange(32) + STB_SETTING_STEP * s for s in range(4)])
+    assert p["stb_clk_e_s"] == pytest.approx(expected, abs=2e-12)
+    assert np.asarray(p["stb_clk_o_s"]) - np.asarray(p["stb_clk_e_s"]) == pytest.approx(np.full(128, 530e-12), abs=2e-12)
+    assert p["stb_lost"] == [0.0] * 128
+    assert max(p["stb_fit_rms_s"]) < 2e-12
+    assert p["stb_fit_e_s"][6:12] == pytest.approx([510e-12] + [STB_CODE_STEP * 2 ** b for b in range(5)], abs=2e-12)
     assert p["stb_supply_sens_s_per_v"] == pytest.approx(-0.5e-9, rel=0.02)
     assert p["supply_noise_rms_v"] == pytest.approx(blockruns.SUPPLY_NOISE_RMS_V)
     assert p["jitter_rms_s"] == pytest.approx(2.5e-12, rel=0.02)
