@@ -70,7 +70,8 @@ from pathlib import Path
 from celsi import training
 
 ROOT = Path(__file__).resolve().parents[1]
-PARAMS_PATH = ROOT / "tests" / "cases" / "model_params_tt.json"
+CASES_DIR = ROOT / "tests" / "cases"
+PARAMS_PATH = CASES_DIR / "model_params_tt.json"
 CASES_GLOB = "logic_*.json"
 TRAINING_LIMIT_WC = 4000       # the specification's training time, word clocks
 JOBS = 4                       # cases side by side (LOGIC_JOBS)
@@ -107,7 +108,10 @@ def load_case(path):
     (a model case) or "kind": "table" with "table" and "generator" (a window-table case); optional
     "retrain" (true: trained twice with no reset between, compared), "expect_no_common" (true: an eye
     with no delay code common to every bit) with "expect_flagged_bits" (the bits that end flagged then;
-    on a table, those that pass nowhere at the fallback delay code, FALLBACK_DELAY)."""
+    on a table, those that pass nowhere at the fallback delay code, FALLBACK_DELAY), "params_file" (a
+    model case: a parameter file in tests/cases in place of model_params_tt.json, such as one with
+    per-setting strobe delays) and "expect_setting" (the trim setting that the sweep's rule picks,
+    0 .. 3: checked against the sweep, so that a case is what it says)."""
     path = Path(path)
     try:
         case = json.loads(path.read_text())
@@ -159,6 +163,16 @@ def load_case(path):
             if sorted(case["expect_flagged_bits"]) != at_fallback:
                 raise BenchError(f"{path}: expect_flagged_bits {case['expect_flagged_bits']} differ from the "
                                  f"bits that pass nowhere at delay {FALLBACK_DELAY}, {at_fallback}")
+    if "params_file" in case:
+        name = case["params_file"]
+        if kind != "model" or not isinstance(name, str) or "/" in name or \
+                not (CASES_DIR / name).is_file():
+            raise BenchError(f"{path}: params_file must name a parameter file in tests/cases of a model "
+                             f"case, got {name!r}")
+    if "expect_setting" in case:
+        value = case["expect_setting"]
+        if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value < training.SETTINGS:
+            raise BenchError(f"{path}: expect_setting must be 0 .. {training.SETTINGS - 1}, got {value!r}")
     case["kind"] = kind
     case["retrain"] = case.get("retrain", False)
     case["expect_no_common"] = no_common
@@ -180,6 +194,8 @@ def retrain_failures(first, second):
     failures = []
     if first is None:
         return ["the case says retrain, but the run holds no first training"]
+    if first.get("setting") != second.get("setting"):
+        failures.append(f"retrain: setting {first.get('setting')} then {second.get('setting')}")
     if first["delay_code"] != second["delay_code"]:
         failures.append(f"retrain: delay {first['delay_code']} then {second['delay_code']}")
     for key in ("eye_cut", "no_common"):
@@ -249,6 +265,11 @@ def case_failures(case, result, phase_ns=None):
         return failures
     if no_common_case:
         return failures + _trained_bit_failures(result, trained)
+    if result["setting"] != result["sweep_setting"]:
+        failures.append(f"trim setting {result['setting']}, the sweep's rule picks {result['sweep_setting']}")
+    if "expect_setting" in case and result["sweep_setting"] != case["expect_setting"]:
+        failures.append(f"the case expects the sweep to pick setting {case['expect_setting']}, it picks "
+                        f"{result['sweep_setting']}")
     if result["delay_centre"] is None:
         failures.append("the sweep has no delay centre although a bit passes")
     elif result["training_delay_error_steps"] > MAX_ERROR_STEPS:
@@ -307,7 +328,8 @@ def run_case(case, folder, phase_ns, build_dir=None):
         result = training.train_table(case["table"], where, wclk_phase_ns=phase_ns,
                                       retrain=case["retrain"], build_dir=build_dir)
     else:
-        result = training.train(PARAMS_PATH, where, offsets_v=case["offsets_v"], skews_s=case["skews_s"],
+        params_path = CASES_DIR / case["params_file"] if "params_file" in case else PARAMS_PATH
+        result = training.train(params_path, where, offsets_v=case["offsets_v"], skews_s=case["skews_s"],
                                 wclk_phase_ns=phase_ns, retrain=case["retrain"], build_dir=build_dir)
     return result, _cpu_s() - start
 
@@ -403,7 +425,8 @@ def main(argv=None):
                     misses.append((case["name"], ph, messages))
                     case_ok = False
                 first = result.get("first")
-                print(f"case {case['name']} ({case['kind']}) phase {phase_name(ph)} ns: delay {result['delay_code']} "
+                print(f"case {case['name']} ({case['kind']}) phase {phase_name(ph)} ns: setting {result['setting']} "
+                      f"(sweep's {result['sweep_setting']}), delay {result['delay_code']} "
                       f"(centre {result['delay_centre']}), vref {result['vref_codes']} (centres "
                       f"{result['vref_centres']}), slips {result['slips']}, {result['word_clocks']} word clocks, "
                       f"run {result['best_run']}, word latency {result['word_latency_cycles']} cycles, flagged bits "

@@ -136,8 +136,9 @@ def vref_centre(sweep, delay_code):
     return None if length == 0 else run_middle(start, length)
 
 
-def table_sweeps(table):
-    """The sweeps of a window table: [8] int arrays [64, 32], 0 where the table passes, 1 where it fails.
+def table_sweeps(table, setting=0):
+    """The sweeps of a window table at the trim's setting: [8] int arrays [64, 32], 0 where the table
+    passes, 1 where it fails.
 
     table["windows"][bit][delay] lists [lo, hi] runs of passing Vref codes; a bit marked stuck, noise or
     invert passes nowhere, and an edge band's points fail (sparsely) as every other failing point does
@@ -146,11 +147,40 @@ def table_sweeps(table):
         sys.path.insert(0, str(BENCH_DIR))
     import table_loop
     try:
-        table_loop.error_map(table)
-        passes = table_loop.pass_map(table)
+        table_loop.error_map(table, setting)
+        passes = table_loop.pass_map(table, setting)
     except table_loop.TableError as error:
         raise TrainingError(f"window table: {error}") from None
     return [np.where(passes[bit].T, 0, 1).astype(np.int64) for bit in range(BITS)]
+
+
+SETTINGS = 4                  # the strobe trim's settings, in the order the training tries them
+
+
+def full_window_touch(sweeps):
+    """Whether the sweep's centre run (delay_centre's run of codes where m(d) is largest) touches delay
+    code 0 or 31 with windows of the whole DAC range on every remaining bit: the training's rule for
+    moving to the next setting (its touch test sees full windows at codes 0 and 31). A sweep in which
+    no bit passes does not touch."""
+    try:
+        _, _, m = delay_centre(sweeps)
+    except TrainingError as error:
+        if "no bit passes" in str(error):
+            return False
+        raise
+    start, length = longest_run(m == m.max())
+    return bool(m.max() == VREF_CODES and (start == 0 or start + length - 1 == DELAY_CODES - 1))
+
+
+def setting_choice(sweeps_of):
+    """(setting, sweeps): the trim setting that the training's rule picks on exhaustive sweeps, and its
+    sweeps. sweeps_of(s) gives the 8 sweeps at setting s; from setting 0, the next while the centre run
+    touches code 0 or 31 with full windows (full_window_touch), the last setting whatever its run."""
+    for setting in range(SETTINGS):
+        sweeps = sweeps_of(setting)
+        if setting == SETTINGS - 1 or not full_window_touch(sweeps):
+            return setting, sweeps
+    raise AssertionError("unreachable")
 
 
 def training_errors(delay_code, vref_codes, sweeps):
@@ -195,8 +225,16 @@ def word_latency(latencies, flagged):
     return int(max(latencies[i] for i in trained))
 
 
-def model_sweeps(model, settle_bits=SETTLE_BITS):
-    """m.sweep of every bit over one PRBS7 period (the bit's own seed) after settle_bits."""
+def model_sweeps(model, settle_bits=SETTLE_BITS, setting=None):
+    """m.sweep of every bit over one PRBS7 period (the bit's own seed) after settle_bits, at the trim's
+    setting (the model's own where None; the model is left at the setting it had)."""
+    if setting is not None:
+        before = model.setting
+        model.select_setting(setting)
+        try:
+            return model_sweeps(model, settle_bits)
+        finally:
+            model.select_setting(before)
     from celsi import prbs
     sweeps = []
     for bit in range(BITS):
@@ -339,8 +377,21 @@ def save_model(model, folder):
     return str(path)
 
 
-def _result(run, sweeps):
-    """train()'s and train_table()'s dict from a cocotb run and the sweeps it is held to."""
+def _result(run, sweeps_of):
+    """train()'s and train_table()'s dict from a cocotb run and the sweeps it is held to: sweeps_of(s)
+    gives the sweeps at the trim's setting s; the trained codes are held to the sweeps of the trained
+    setting, and the trained setting to setting_choice's."""
+    setting = run.get("setting")
+    if not isinstance(setting, int) or isinstance(setting, bool) or not 0 <= setting < SETTINGS:
+        raise TrainingError(f"the run gives no trim setting 0 .. {SETTINGS - 1}: {setting!r}")
+    cache = {}
+
+    def cached(s):
+        if s not in cache:
+            cache[s] = sweeps_of(s)
+        return cache[s]
+    sweep_setting, _ = setting_choice(cached)
+    sweeps = cached(setting)
     flagged = run["timeouts"]["bits"]
     if all(not np.any(window_widths(s) > 0) for s in sweeps):
         # no bit passes anywhere: the sweep has no centre (every bit should then end flagged; the
@@ -354,6 +405,8 @@ def _result(run, sweeps):
     latency = word_latency(latencies, flagged)
     trace = run["trace"]
     return {
+        "setting": setting,
+        "sweep_setting": sweep_setting,
         "delay_code": run["delay_code"],
         "vref_codes": run["vref_codes"],
         "slips": run["slips"],
@@ -375,9 +428,10 @@ def _result(run, sweeps):
         "wclk_phase_ns": run["wclk_phase_ns"],
         "tx_take_off_edges_ns": run.get("tx_take_off_edges_ns"),
         "first": run["first"],
-        "trace": {"delay_code": [row[0] for row in trace],
-                  "vref_codes": [row[1:1 + BITS] for row in trace],
-                  "error_counts": [row[1 + BITS:] for row in trace]},
+        "trace": {"setting": [row[0] for row in trace],
+                  "delay_code": [row[1] for row in trace],
+                  "vref_codes": [row[2:2 + BITS] for row in trace],
+                  "error_counts": [row[2 + BITS:] for row in trace]},
     }
 
 
@@ -385,7 +439,7 @@ def train_table(table, folder, wclk_phase_ns, seed=1, prbs_words=64, mission_wor
                 test_module=TEST_MODULE, extra_path=(), build_dir=None):
     """Train the logic on a window table (table_loop.py) in place of the model; the same dict as
     train(), the sweeps being the table's (table_sweeps). build_dir: as run_cocotb's."""
-    sweeps = table_sweeps(table)
+    table_sweeps(table)
     config = {"table": table, "seed": seed, "train_limit_wc": TRAIN_LIMIT_WC,
               "prbs_words": prbs_words, "mission_words": mission_words,
               "wclk_phase_ns": check_phase(wclk_phase_ns), "retrain": _check_retrain(retrain)}
@@ -393,7 +447,7 @@ def train_table(table, folder, wclk_phase_ns, seed=1, prbs_words=64, mission_wor
                      build_dir=build_dir)
     if not run["finished"]:
         raise TrainingError(f"training did not end within {TRAIN_LIMIT_WC} word clocks")
-    return _result(run, sweeps)
+    return _result(run, lambda s: table_sweeps(table, s))
 
 
 def train(params_path, folder, offsets_v=None, skews_s=None, seed=1, prbs_words=64,
@@ -431,8 +485,7 @@ def train(params_path, folder, offsets_v=None, skews_s=None, seed=1, prbs_words=
                      build_dir=build_dir)
     if not run["finished"]:
         raise TrainingError(f"training did not end within {TRAIN_LIMIT_WC} word clocks")
-    sweeps = model_sweeps(model)
-    return _result(run, sweeps)
+    return _result(run, lambda s: model_sweeps(model, setting=s))
 
 
 def probe_latency(folder, wclk_phase_ns, probe, table=None, params_path=None, seed=1, build_dir=None):

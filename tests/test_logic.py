@@ -768,3 +768,58 @@ def test_the_saved_model_is_the_model(tmp_path):
     sent = (np.arange(64) * 37 % 5 < 2).astype(np.uint8)
     for bit in (0, 5):
         assert np.array_equal(loaded.stream(bit).push(sent, 30, 12), made.stream(bit).push(sent, 30, 12))
+
+
+def test_datasheet_logic_port_table_matches_the_top():
+    # every port of celsi_logic, with its direction and width, is a row of the datasheet's logic table
+    text = (ROOT / "rtl" / "celsi_logic.sv").read_text()
+    start = text.index("module celsi_logic")
+    header = text[start:text.index(");", start)]
+    ports = {}
+    for direction, msb, lsb, name in re.findall(
+            r"(input|output)\s+(?:wire\s+)?logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)", header):
+        ports[name] = ("in" if direction == "input" else "out", int(msb) - int(lsb) + 1 if msb else 1)
+    sheet = (ROOT / "docs" / "datasheet.template.md").read_text()
+    section = sheet[sheet.index("### The logic (rtl/celsi_logic.sv)"):]
+    section = section[:section.index("\n### ", 5)]
+    rows = {}
+    for name, direction, width in re.findall(r"^\| `(\w+)` \| (in|out) \| (\d+) \|", section, re.M):
+        rows[name] = (direction, int(width))
+    assert "trim_setting" in ports and ports["trim_setting"] == ("out", 2)
+    assert rows == ports
+
+
+def test_case_keys_for_the_setting_are_checked(tmp_path):
+    base = json.loads((ROOT / "tests" / "cases" / "logic_model_setting_31.json").read_text())
+    assert logic_bench.load_case(ROOT / "tests" / "cases" / "logic_model_setting_31.json")["expect_setting"] == 1
+    for key, value in (("expect_setting", 4), ("expect_setting", True), ("expect_setting", "1"),
+                       ("params_file", "no_such_params.json"), ("params_file", "../cases/model_params_tt.json")):
+        case = dict(base, **{key: value})
+        path = tmp_path / "logic_bad.json"
+        path.write_text(json.dumps(case))
+        with pytest.raises(logic_bench.BenchError):
+            logic_bench.load_case(path)
+
+
+def test_case_checks_the_trained_setting_against_the_sweep():
+    case = {"name": "c", "kind": "table", "out_of_range_bits": [], "expect_setting": 1, "retrain": False,
+            "expect_no_common": False}
+    result = fake_result_for_setting(setting=1, sweep_setting=1)
+    assert not [f for f in logic_bench.case_failures(case, result, 1.625) if "setting" in f]
+    result = fake_result_for_setting(setting=0, sweep_setting=1)
+    assert any("trim setting 0, the sweep's rule picks 1" in f for f in logic_bench.case_failures(case, result, 1.625))
+    result = fake_result_for_setting(setting=2, sweep_setting=2)
+    assert any("expects the sweep to pick setting 1" in f for f in logic_bench.case_failures(case, result, 1.625))
+
+
+def fake_result_for_setting(setting, sweep_setting):
+    m = [64] * 32
+    return {"setting": setting, "sweep_setting": sweep_setting, "delay_code": 15, "delay_centre": 15.5,
+            "training_delay_error_steps": 0.5, "vref_codes": [31] * 8, "vref_centres": [31.5] * 8,
+            "eye_cut": True, "min_window": m, "no_common": False, "word_clocks": 3000, "finished": True,
+            "timeouts": {"delay_loop": False, "vref_loop": False, "align_loop": False, "bits": [False] * 8},
+            "best_run": {"start": 0, "length": 32, "min_window": 64}, "wclk_phase_ns": 1.625,
+            "tx_take_off_edges_ns": [], "first": None, "word_latency_cycles": 5,
+            "latency_by_bit": [5] * 8, "slips": [0] * 8,
+            "prbs": {"checker_errors": [0] * 8, "reference": [{"errors": 0, "checked": 900}] * 8,
+                     "locked": [True] * 8, "losses_of_lock": [0] * 8, "mission_ok": [True] * 8}}

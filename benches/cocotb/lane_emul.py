@@ -50,6 +50,7 @@ DOUT_AFTER_WCLK_S = 0.15e-9   # dout after wclk rises (assumed, see above)
 WORD_BITS = 8                 # des8 / ser8 word
 BITS = 8                      # data bits of the byte
 DELAY_CODES = 32              # strobe trim codes
+SETTINGS = 4                  # the strobe trim's settings (s1 s0), trim_setting at the pins
 
 
 PHASE_PERIOD_NS = 4.0         # wclk_phase_ns lies in [0, 4): one clk250 period
@@ -149,7 +150,8 @@ _ROWS2, _EDGES2 = np.arange(BITS)[:, None], np.arange(WORD_BITS)[None, :]
 
 
 class DecisionTimes:
-    """Decision instants of the model, cached for the 32 delay codes.
+    """Decision instants of the model, cached for the 32 delay codes of each of the trim's four settings:
+    code k = 32 s + c is delay code c at setting s (the model's select_setting; it is left at setting 0).
 
     Slot n of bit b decides sent bit n - lag and is made at
         t_b(n) = T0 + (n - lag_b(code)) UI + sampling_instant_s(b, slicer(n), code)
@@ -159,16 +161,19 @@ class DecisionTimes:
     delay); slot n is an E decision when t_b(n) lies on that grid, an O decision otherwise.
     """
 
-    def __init__(self, model, codes=range(32)):
+    def __init__(self, model, codes=range(SETTINGS * DELAY_CODES)):
         self.lag = {}
         self.inst = {}
         self.e_phase = {}
         for code in codes:
-            self.e_phase[code] = float(model.instants(code)[0] + model.pa_delay)
+            model.select_setting(code // DELAY_CODES)
+            c = code % DELAY_CODES
+            self.e_phase[code] = float(model.instants(c)[0] + model.pa_delay)
             for bit in range(BITS):
-                self.lag[bit, code] = int(model.lag(bit, code))
+                self.lag[bit, code] = int(model.lag(bit, c))
                 for slicer in ("e", "o"):
-                    self.inst[bit, slicer, code] = float(model.sampling_instant_s(bit, slicer, code))
+                    self.inst[bit, slicer, code] = float(model.sampling_instant_s(bit, slicer, c))
+        model.select_setting(0)
 
     def is_e(self, bit, n, code):
         """Slot n of bit b is a clk_e decision: its E-formula instant lies on the clk_e grid."""
@@ -230,7 +235,7 @@ class LaneEmulator(Loopback):
         self.batch = StreamBatch(self.streams)                  # the eight pushed together
         self.decisions = np.zeros((BITS, max_bits), dtype=np.uint8)
         self.sent = np.zeros((BITS, max_bits), dtype=np.uint8)
-        self.slot_code = np.zeros(max_bits, dtype=np.int16)    # delay code each slot was made at
+        self.slot_code = np.zeros(max_bits, dtype=np.int16)    # code 32 s + c each slot was made at
         self.slot_t = np.zeros((BITS, max_bits))               # slot_time of each slot pushed (s)
         self.n_timed = 0                                        # slots with slot_t set, at t0_timed
         self.t0_timed = None
@@ -238,10 +243,10 @@ class LaneEmulator(Loopback):
         self.last_bit = [0] * BITS                              # and its decision
         self.n_pushed = 0
         self.t0_s = None
-        self.delay_code = 16
+        self.delay_code = 16                                    # 32 setting + delay code at the pins
         self.words_out = 0
         # DecisionTimes' figures as arrays [bit, code] (and [code]), for the slots' instants at once
-        codes = range(DELAY_CODES)
+        codes = range(SETTINGS * DELAY_CODES)
         self.lag_a = np.array([[self.times.lag[b, c] for c in codes] for b in range(BITS)], dtype=np.int64)
         self.inst_a = {sl: np.array([[self.times.inst[b, sl, c] for c in codes] for b in range(BITS)])
                        for sl in ("e", "o")}
@@ -256,22 +261,28 @@ class LaneEmulator(Loopback):
             await RisingEdge(dut.clk250)
             await ReadOnly()
             self.push_word(self.now_s(), int(dut.ser_d.value), unpack_codes(dut.vref_code.value, 6),
-                           int(dut.delay_code.value))
+                           int(dut.delay_code.value), int(dut.trim_setting.value))
 
-    def push_word(self, t_edge, ser, vref, delay):
+    def push_word(self, t_edge, ser, vref, delay, setting=0):
         """The 16:8 stage's word ser (every bit's eight, packed as ser_d) at a clk250 edge at t_edge, with
-        the Vref codes vref[8] and the delay code at the pins then: into ser8 and through the model."""
-        self.delay_code = delay
+        the Vref codes vref[8], the delay code and the trim's setting at the pins then: into ser8 and
+        through the model (at that setting)."""
+        if not (0 <= delay < DELAY_CODES and 0 <= setting < SETTINGS):
+            raise EmulationError(f"delay code {delay} or setting {setting} out of range")
+        if setting != self.model.setting:
+            self.model.select_setting(setting)
+        self.delay_code = DELAY_CODES * setting + delay
         if self.t0_s is None:
             self.t0_s = t_edge + SER8_LAUNCH_S
             self.clk250_s = t_edge
         n = self.n_pushed
         if n + WORD_BITS > self.sent.shape[1]:
             raise EmulationError("emulation buffer full: raise max_bits")
-        self.slot_code[n:n + WORD_BITS] = delay
+
         bits = word_bits_all(ser)
         self.sent[:, n:n + WORD_BITS] = bits
         self.decisions[:, n:n + WORD_BITS] = self.batch.push(bits, vref, delay)
+        self.slot_code[n:n + WORD_BITS] = self.delay_code
         self.n_pushed = n + WORD_BITS
 
     def slot_time(self, bit, n):

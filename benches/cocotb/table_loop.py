@@ -26,7 +26,9 @@ later), and with:
   receiver); a bit marked invert flips every decision (a receiver whose output is inverted). One
   random.Random(seed) draws every random decision, in bit order and then decision order, a draw only
   where a decision can err.
-The table: "windows"[bit][delay] is a list of [lo, hi] runs of passing Vref codes (inclusive); optional
+The table: "windows"[bit][delay] is a list of [lo, hi] runs of passing Vref codes (inclusive), the same
+at each of the strobe trim's four settings, or in its place "setting_windows"[setting][bit][delay], one
+such list a setting (0 .. 3: the setting at the pins, trim_setting, chooses); optional
 "stuck" [8] (null, 0 or 1), "noise" [8] and "invert" [8] (booleans); and optionally, both or neither:
   "edge_error_rate"  the error probability of a decision at an edge point, 0 < rate <= 1 (1/128 is
                      sparse errors at an eye's edge: a 64-bit count then passes with probability 0.61)
@@ -94,9 +96,25 @@ def dead_modes(table):
     return modes
 
 
-def pass_map(table):
-    """bool [8, 32, 64]: (bit, delay, Vref) passes, from a case's table (a dead bit passes nowhere)."""
-    windows = table.get("windows") if isinstance(table, dict) else None
+SETTINGS = 4                  # the strobe trim's settings
+
+
+def pass_map(table, setting=0):
+    """bool [8, 32, 64]: (bit, delay, Vref) passes at the trim's setting, from a case's table (a dead bit
+    passes nowhere)."""
+    if not isinstance(table, dict):
+        raise TableError("the table is not an object")
+    if not isinstance(setting, int) or isinstance(setting, bool) or not 0 <= setting < SETTINGS:
+        raise TableError(f"setting must be 0 .. {SETTINGS - 1}, got {setting!r}")
+    if "setting_windows" in table:
+        if "windows" in table:
+            raise TableError("a table gives 'windows' or 'setting_windows', not both")
+        per_setting = table["setting_windows"]
+        if not isinstance(per_setting, list) or len(per_setting) != SETTINGS:
+            raise TableError(f"'setting_windows' needs {SETTINGS} window lists, one a setting")
+        windows = per_setting[setting]
+    else:
+        windows = table.get("windows")
     if not isinstance(windows, list) or len(windows) != BITS:
         raise TableError(f"the table needs 'windows' for {BITS} bits")
     out = np.zeros((BITS, DELAY_CODES, VREF_CODES), dtype=bool)
@@ -162,11 +180,11 @@ def _near(passes, band, axis):
     return out
 
 
-def error_map(table):
-    """float [8, 32, 64]: the probability that a decision at (bit, delay, Vref) errs, for the live bits
-    (0 where the table passes, the edge rate in the edge band, FLIP_P elsewhere); a dead bit's row is
-    all FLIP_P (its own mode decides its output, dead_modes)."""
-    passes = pass_map(table)
+def error_map(table, setting=0):
+    """float [8, 32, 64]: the probability that a decision at (bit, delay, Vref) errs at the trim's
+    setting, for the live bits (0 where the table passes, the edge rate in the edge band, FLIP_P
+    elsewhere); a dead bit's row is all FLIP_P (its own mode decides its output, dead_modes)."""
+    passes = pass_map(table, setting)
     p = np.where(passes, 0.0, FLIP_P)
     band = edge_band(table)
     if band is not None:
@@ -261,7 +279,8 @@ class TableLoopback(lane_emul.Loopback):
 
     def __init__(self, dut, table, seed=1, wclk_phase_ns=None):
         self.dut = dut
-        self.probs = error_map(table).tolist()           # [bit][delay][vref], plain floats
+        # [setting][bit][delay][vref], plain floats
+        self.probs = [error_map(table, s).tolist() for s in range(SETTINGS)]
         self.modes = dead_modes(table)
         self.phase_s = lane_emul.check_phase_ns(wclk_phase_ns) * 1e-9
         self.rng = random.Random(int(seed))
@@ -282,11 +301,12 @@ class TableLoopback(lane_emul.Loopback):
             await RisingEdge(dut.clk250)
             await ReadOnly()
             self.push_word(self.now_s(), int(dut.ser_d.value), lane_emul.unpack_codes(dut.vref_code.value, 6),
-                           int(dut.delay_code.value))
+                           int(dut.delay_code.value), int(dut.trim_setting.value))
 
-    def push_word(self, t, ser, codes, delay):
-        """The 16:8 stage's word ser (packed as ser_d) at a clk250 edge at t, with the Vref codes codes[8]
-        and the delay code at the pins then: every bit's eight decisions onto its stream."""
+    def push_word(self, t, ser, codes, delay, setting=0):
+        """The 16:8 stage's word ser (packed as ser_d) at a clk250 edge at t, with the Vref codes codes[8],
+        the delay code and the trim's setting at the pins then: every bit's eight decisions onto its
+        stream."""
         if self.clk250_s is None:
             self.clk250_s = t
         slip = 0
@@ -303,7 +323,7 @@ class TableLoopback(lane_emul.Loopback):
             if mode is not None:
                 got = decide_word(sent, None, self.rng, mode)
             else:
-                row = self.probs[bit][delay]
+                row = self.probs[setting][bit][delay]
                 if times[0] > dac.settled_at and times[0] > dac.t_change:
                     probs = row[dac.new]                      # settled over the whole word
                 else:

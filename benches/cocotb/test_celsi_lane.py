@@ -50,7 +50,7 @@ REG_LOCK = 7
 REG_VREF, REG_SLIP, REG_ERR, REG_LOL = 0x08, 0x10, 0x18, 0x20
 MODE_MISSION, MODE_PRBS, MODE_TRAIN = 0, 1, 2
 CTRL_START, CTRL_CLEAR = 1 << 2, 1 << 3
-OUTPUT_PORTS = ["rx_data", "ser_d", "stb_q", "des_rst", "vref_code", "delay_code", "bus_rdata",
+OUTPUT_PORTS = ["rx_data", "ser_d", "stb_q", "des_rst", "vref_code", "delay_code", "trim_setting", "bus_rdata",
                 "train_busy", "train_done"]
 
 
@@ -223,6 +223,7 @@ async def train_once(dut, bus, limit):
     started = False
     clk, busy_h, errs_h, delay_h, vref_h = dut.clk125, dut.train_busy, dut.u_train.pt_errs, dut.delay_code, \
         dut.vref_code
+    setting_h = dut.trim_setting
     while waited < limit:
         await RisingEdge(clk)
         await ReadOnly()
@@ -230,7 +231,7 @@ async def train_once(dut, bus, limit):
         if busy:
             started = True
             errs = int(errs_h.value)
-            trace.append([int(delay_h.value)] + lane_emul.unpack_codes(vref_h.value, 6)
+            trace.append([int(setting_h.value), int(delay_h.value)] + lane_emul.unpack_codes(vref_h.value, 6)
                          + lane_emul.unpack_codes(errs, 8))
         elif started:
             break
@@ -247,7 +248,8 @@ async def train_once(dut, bus, limit):
         "finished": bool(finished),
         "word_clocks": regs["train_wc"],
         "word_clocks_seen": len(trace),
-        "delay_code": regs["delay"],
+        "delay_code": regs["delay"] & 0x1F,
+        "setting": regs["delay"] >> 5 & 3,
         "vref_codes": vref,
         "slips": slips,
         "timeouts": {"delay_loop": bool(st & 4), "vref_loop": bool(st & 8),

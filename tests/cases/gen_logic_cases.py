@@ -60,9 +60,12 @@ def with_hole(per_delay, code):
 
 
 def case(name, about, windows, stuck=None, noise=None, invert=None, edge=None, retrain=False,
-         expect_no_common=False, expect_flagged_bits=None):
-    """One case file's content. edge: (edge_error_rate, edge_band) of the table or None."""
-    table = {"windows": windows}
+         expect_no_common=False, expect_flagged_bits=None, setting_windows=None, expect_setting=None):
+    """One case file's content. edge: (edge_error_rate, edge_band) of the table or None;
+    setting_windows: the windows at each of the strobe trim's four settings, in place of windows (None)."""
+    table = {"windows": windows} if setting_windows is None else {"setting_windows": setting_windows}
+    if setting_windows is not None:
+        windows = setting_windows[0]
     if stuck is not None:
         table["stuck"] = stuck
     if noise is not None:
@@ -81,6 +84,54 @@ def case(name, about, windows, stuck=None, noise=None, invert=None, edge=None, r
     if expect_no_common:
         out["expect_no_common"] = True
         out["expect_flagged_bits"] = expect_flagged_bits
+    if expect_setting is not None:
+        out["expect_setting"] = expect_setting
+    return out
+
+
+def full_eye(d0, d1, shift=0):
+    """An eye whose windows are the whole DAC range (0..63) at delay codes d0..d1 and narrow over the
+    three codes beyond each end (12..51, 20..43, 28..35, each a code higher a step of shift), closed
+    elsewhere: the model's eyes are so, the whole range at their middle."""
+    out = []
+    for d in range(DELAYS):
+        if d0 <= d <= d1:
+            out.append([[0, CODES - 1]])
+            continue
+        k = d0 - d if d < d0 else d - d1
+        if k > 3:
+            out.append([])
+            continue
+        lo, hi = 4 + 8 * k + shift, 59 - 8 * k + shift
+        out.append([[lo, hi]])
+    return out
+
+
+def setting_cases():
+    """The strobe trim's setting: windows that differ with the setting (setting_windows)."""
+    out = []
+    out.append(case(
+        "logic_table_setting_31",
+        "the trim's setting: at setting 0 the eye's full windows (0..63) run over delay codes 12..31, "
+        "cut by the trim's last code, at settings 1..3 over 4..25: the training must move to setting 1 "
+        "and centre there (14.5)",
+        None, setting_windows=[[full_eye(12, 31, b % 2) for b in range(BITS)]] +
+        [[full_eye(4, 25, b % 2) for b in range(BITS)] for _ in range(3)], expect_setting=1))
+    out.append(case(
+        "logic_table_setting_0",
+        "the trim's setting: at settings 0 and 1 the full windows run over delay codes 0..18 and 0..22, "
+        "cut by the trim's first code, at settings 2 and 3 over 6..27: the training must move to setting "
+        "2 and centre there (16.5)",
+        None, setting_windows=[[full_eye(0, 18, b % 2) for b in range(BITS)],
+                               [full_eye(0, 22, b % 2) for b in range(BITS)]] +
+        [[full_eye(6, 27, b % 2) for b in range(BITS)] for _ in range(2)], expect_setting=2))
+    out.append(case(
+        "logic_table_setting_cut",
+        "the trim's setting: at every setting the full windows run over delay codes 10..31, cut by the "
+        "trim's last code: the training must end at the last setting, 3, with eye cut raised (centre "
+        "20.5)",
+        None, setting_windows=[[full_eye(10, 31, b % 2) for b in range(BITS)] for _ in range(4)],
+        expect_setting=3))
     return out
 
 
@@ -233,6 +284,7 @@ def cases():
         [[[] for _ in range(DELAYS)] for _ in range(BITS)], noise=[True] * BITS))
     out += edge_cases()
     out += more_cases()
+    out += setting_cases()
     out.append(case(
         "logic_table_edge_ends_vref_r64",
         "windows 1..62 on every bit, flat over delay codes 4..27, the DAC's end codes 0 and 63 erring "
