@@ -120,19 +120,21 @@ def bit_list(bits):
     return sorted(kept)
 
 
-def stimulus(vdd, vref_codes, trim_code, words=WORDS, bits=BITS):
+def stimulus(vdd, vref_codes, trim_code, words=WORDS, bits=BITS, setting=0):
     """The text of stimulus.spice and the streams sent: {bit: serial bits in order}.
 
     vref_codes: the Vref code of each kept data bit, in the order of bit_list(bits) (0..63); trim_code:
-    the strobe delay code (0..31). The codes come from the register block, so they are CMOS levels behind
+    the strobe delay code (0..31); setting: the strobe trim's setting (0..3, Vset0 its LSB s0, Vset1 s1).
+    The codes come from the register block, so they are CMOS levels behind
     1 kohm; rst (des_div's reset, from the logic) is high until RST_RELEASE_S and low after it. Each
     bit's stream and neighbours are its own whichever bits a run keeps.
     """
     bits = bit_list(bits)
     vref_codes = dict(zip(bits, checked_codes(vref_codes, len(bits), 63, "Vref")))
     trim_code = checked_codes([trim_code], 1, 31, "strobe delay")[0]
+    setting = checked_codes([setting], 1, 3, "strobe trim setting")[0]
     lines = ["* stimulus.spice: written by python3 -m celsi.lane for benches/lane.spice; do not edit",
-             f".param trim_code={trim_code}"]
+             f".param trim_code={trim_code}", f".param trim_setting={setting}"]
     streams = {}
     for bit in bits:
         stream = prbs.prbs7(words * WORD_BITS, DATA_STATES[bit])
@@ -148,9 +150,10 @@ def stimulus(vdd, vref_codes, trim_code, words=WORDS, bits=BITS):
     for k in range(5):
         level = vdd * ((trim_code >> k) & 1)
         lines += [f"Vtrim{k} strim{k} 0 {level:.6g}", f"Rtrim{k} strim{k} trim{k} 1k"]
-    # the trim's setting pins s0 s1 (setting 0 until the training chooses one)
+    # the trim's setting pins s0 s1, CMOS levels from the register block as the codes
     for k in range(2):
-        lines += [f"Vset{k} sset{k} 0 0", f"Rset{k} sset{k} set{k} 1k"]
+        level = vdd * ((setting >> k) & 1)
+        lines += [f"Vset{k} sset{k} 0 {level:.6g}", f"Rset{k} sset{k} set{k} 1k"]
     reset = [(0.0, vdd), (RST_RELEASE_S, vdd), (RST_RELEASE_S + DATA_EDGE_S, 0.0)]
     lines += [f"Vrst srst 0 PWL({pwl(reset)})", "Rrst srst rst 1k"]
     lines += neighbour_sources(vdd, words, bits)
@@ -232,7 +235,7 @@ def deck_text(bits=BITS, loaded=()):
     return "\n".join(kept) + "\n"
 
 
-def prepare(folder, cells, header, vdd, vref_codes, trim_code, words=WORDS, bits=BITS, loaded=()):
+def prepare(folder, cells, header, vdd, vref_codes, trim_code, words=WORDS, bits=BITS, loaded=(), setting=0):
     """Lay out the run folder: header, cells, stimulus and the deck (deck_text(bits, loaded)). Returns the
     streams sent."""
     folder = Path(folder)
@@ -240,7 +243,7 @@ def prepare(folder, cells, header, vdd, vref_codes, trim_code, words=WORDS, bits
         ngspice.copy_inputs(folder, header, cells)
     except ngspice.InputError as error:
         raise LaneError(str(error)) from None
-    text, streams = stimulus(vdd, vref_codes, trim_code, words, bits)
+    text, streams = stimulus(vdd, vref_codes, trim_code, words, bits, setting)
     (folder / "stimulus.spice").write_text(text + control(words, bits))
     (folder / "lane.spice").write_text(deck_text(bits, loaded))
     return streams
@@ -442,7 +445,7 @@ def solver_counts(log_text):
     return counts
 
 
-def run(folder, cells, header, vdd, vtt, vref_codes, trim_code, words=WORDS, parts=PARTS):
+def run(folder, cells, header, vdd, vtt, vref_codes, trim_code, words=WORDS, parts=PARTS, setting=0):
     """The transistor lane on the given codes, its parts side by side (one ngspice thread each, in the
     folders part0, part1, ... of folder): (figures, streams sent). vref_codes: {bit: code} of every bit
     of the parts. In a part, the bits of the other parts are loaded (bit_loads), never left out."""
@@ -459,7 +462,7 @@ def run(folder, cells, header, vdd, vtt, vref_codes, trim_code, words=WORDS, par
         part = Path(folder) / f"part{index}"
         loaded = [bit for bit in every if bit not in bits]
         streams.update(prepare(part, cells, header, vdd, [vref_codes[bit] for bit in bits], trim_code, words,
-                               bits, loaded))
+                               bits, loaded, setting))
         runs.append((part, bits))
     before, started = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
@@ -589,6 +592,8 @@ def check_arguments(args):
         raise LaneError(f"--words {args.words}: at least {MIN_WORDS} (one PRBS7 period after the settling time)")
     if args.trim is not None and not 0 <= args.trim <= 31:
         raise LaneError(f"--trim {args.trim}: a strobe delay code 0 .. 31")
+    if not 0 <= args.setting <= 3:
+        raise LaneError(f"--setting {args.setting}: a strobe trim setting 0 .. 3")
     if args.vref is not None and not 0 <= args.vref <= 63:
         raise LaneError(f"--vref {args.vref}: a Vref code 0 .. 63")
     if args.transistors and not args.standins:
@@ -619,6 +624,9 @@ def main(argv=None):
                         help="while designing: data bits 0..bits-1 only (the energy is then that part's)")
     parser.add_argument("--trim", type=int, default=None,
                         help="while designing: strobe delay code 0..31 (signoff's runs take the trained one)")
+    parser.add_argument("--setting", type=int, default=0,
+                        help="while designing: the strobe trim's setting 0..3 beside --trim (signoff's runs "
+                             "take the trained one)")
     parser.add_argument("--vref", type=int, default=None,
                         help="while designing: one Vref code 0..63 for every bit (signoff's: the trained ones)")
     parser.add_argument("--whole", action="store_true",
@@ -633,10 +641,11 @@ def main(argv=None):
         # Every input is checked before a folder is made, a file copied or a block run started.
         signed = bool(os.environ.get("SIGNOFF_DIR"))
         if signed:
-            if args.standins or args.trim is not None or args.vref is not None or args.bits != BITS or args.whole \
+            if args.standins or args.trim is not None or args.setting != 0 or args.vref is not None \
+                    or args.bits != BITS or args.whole \
                     or args.transistors or args.words != WORDS or args.header or args.out:
                 raise LaneError("under signoff the lane runs every block as transistors, all eight bits, on the "
-                                "codes that training found: --standins, --transistors, --trim, --vref, --bits, "
+                                "codes that training found: --standins, --transistors, --trim, --setting, --vref, --bits, "
                                 "--whole, --words, --header and --out are for design runs")
             try:
                 folder, header, cells, corner, vdd, vtt = ngspice.signoff_inputs()
@@ -675,16 +684,19 @@ def main(argv=None):
                        "eye_cut": training_figures["training_eye_cut"],
                        "wall_s": time.monotonic() - started}
             trim, vref_codes = int(found["delay_code"]), [int(code) for code in found["vref_codes"]]
+            setting = int(found["setting"])
         else:
             folder.mkdir(parents=True, exist_ok=True)
             cells = mixed_cells(folder / "mixed_cells.spice", transistor_blocks(args.transistors))
             trained = None
             trim, vref_codes = args.trim, [args.vref] * args.bits
+            setting = args.setting
         # the parts side by side (PARTS); a design run of fewer bits, or --whole, is one run of its bits
         parts = PARTS if args.bits == BITS and not args.whole else [tuple(range(args.bits))]
         figures, streams = run(folder, cells, header, vdd, vtt, dict(enumerate(vref_codes)), trim, args.words,
-                               parts)
+                               parts, setting)
         figures["trim_code"] = trim
+        figures["trim_setting"] = setting
         for bit, code in enumerate(vref_codes):
             figures[f"bit{bit}_vref_code"] = code
         if trained is not None:
