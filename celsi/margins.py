@@ -296,6 +296,11 @@ def blocks_run(folder):
         trained = {name: found[name] for name in ("delay_code", "vref_codes", "delay_centre", "vref_centres")}
     except (ValueError, KeyError, TypeError) as error:
         raise MarginError(f"{path}: garbled ({error})") from None
+    # the trim's setting that the training chose (a training.json from before the setting: setting 0)
+    try:
+        m.select_setting(found.get("setting", 0))
+    except model.ModelError as error:
+        raise MarginError(f"{path}: garbled setting ({error})") from None
     codes = [trained["delay_code"]] + (list(trained["vref_codes"]) if isinstance(trained["vref_codes"], list) else [])
     tops = [DELAY_CODES] + [VREF_CODES] * BITS
     centres = trained["vref_centres"] if isinstance(trained["vref_centres"], list) else []

@@ -25,7 +25,12 @@ found, its time-outs, its word clocks and word latency, the sweep's centres and 
 train_table() does the same on a window table (benches/cocotb/table_loop.py: the logic's ser_d looped
 back to des_d, errors where the table fails), whose sweep is the table itself (table_sweeps).
 Both return eye_cut: the logic's flag that the delay loop's centre run touches delay code 0 or 31 (the
-eye cut by the trim's range, so the centre that training and the sweep agree on is biased).
+eye cut by the trim's range, so the centre that training and the sweep agree on is biased), and setting:
+the strobe trim's setting that the logic chose. The sweeps are taken at that setting (the model's
+select_setting, a table's setting_windows), and sweep_setting is the setting that the training's rule
+picks on the exhaustive sweeps (setting_choice: from setting 0, the next while the sweep's centre run
+touches delay code 0 or 31 with windows of the whole DAC range on every bit, which the logic's touch test
+sees; the last setting whatever its run).
 Both take wclk_phase_ns, wclk's phase after a clk250 rising edge (0 <= phase < 4 ns, required: the lane
 does not fix it, benches/cocotb/lane_emul.py and table_loop.py say how each emulation sets it), and
 retrain (the logic trained a second time over the bus, with no reset, after the first training ends;

@@ -2,7 +2,8 @@
 
 The logic (rtl/, SystemVerilog, one module a file) sits beside the byte lane's transistor blocks: it
 feeds the eight ser8 serialisers, takes the eight des8 words on des_div's word clock, and holds the
-per-bit Vref codes and the byte-wide strobe delay code that the analog blocks use. It runs on three
+per-bit Vref codes, the byte-wide strobe delay code and the strobe trim's setting that the analog blocks
+use. It runs on three
 clocks: clk125 (the word clock, 16 bits a data bit a cycle), clk250 (the 16:8 stage and the read side
 of the receive crossing; clk125 rises with every other clk250 rising edge, one source) and wclk
 (des_div: clk_e / 4, the frequency of clk250 and an unknown phase; only the crossing's write side).
@@ -34,8 +35,8 @@ one-clock pulse.
 | Address | Name | Bits |
 |---|---|---|
 | 0x00 | CTRL | RW [1:0] mode: 0 mission (tx_data to rx_data), 1 PRBS, 2 train; P [2] start training; P [3] clear the error counts; P [4] restart the receiver (des_div's rst and the crossing, 16 word clocks) |
-| 0x01 | STATUS | RO [0] training busy, [1] done, [2] time-out of acquisition, the delay sweep or the delay loop, [3] time-out of the Vref scan and check, [4] alignment time-out, [5] a bit flagged, [6] receive crossing running, [7] eye cut: the delay loop's centre run touches delay code 0 or 31, [8] no common eye: no delay code at which every bit that acquisition found passed |
-| 0x02 | DELAY | RW [4:0] strobe delay code |
+| 0x01 | STATUS | RO [0] training busy, [1] done, [2] time-out of acquisition, the delay sweep or the delay loop, [3] time-out of the Vref scan and check, [4] alignment time-out, [5] a bit flagged, [6] receive crossing running, [7] eye cut: the delay loop's centre run touches delay code 0 or 31 at the trained setting (at the last setting; at an earlier one only where its windows there were not the whole range, which the touch test does not see), [8] no common eye: no delay code at which every bit that acquisition found passed |
+| 0x02 | DELAY | RW [4:0] strobe delay code, [6:5] the strobe trim's setting (trim_setting, to the trim's s1 s0) |
 | 0x03 | BIT_TO | RO [7:0] per-bit time-out flags of the last training |
 | 0x04 | TRAIN_WC | RO [15:0] word clocks of the last training, start to done |
 | 0x05 | RUN | RO [4:0] first code and [10:5] length of the delay loop's centre run |
@@ -46,9 +47,10 @@ one-clock pulse.
 | 0x18 + i | ERR_i | RO [15:0] errors of bit i since the last clear, in PRBS mode, of every word checked, locked or not: against the locked checker's reference one a wrong bit; by the self-synchronising check while unlocked (up to three a wrong bit; 16 a word for a stuck-at-0, stuck-at-1 or inverted input, about 8 for noise), so that a bit that never locks never reads 0; saturating |
 | 0x20 + i | LOL_i | RO [15:0] losses of lock of bit i's checker since the last clear, in PRBS mode (a locked word with 4 or more errors against the reference), saturating |
 
-While training is busy, writes to DELAY, VREF_i and SLIP_i are ignored and the codes come from the
-sequencer; when it ends the registers take the trained codes. vref_code and delay_code leave from
-flip-flops. After reset: mode 0, Vref 32 on every bit, delay 16, slips 0.
+While training is busy, writes to DELAY (code and setting), VREF_i and SLIP_i are ignored and the codes
+come from the sequencer; when it ends the registers take the trained codes and setting. vref_code,
+delay_code and trim_setting leave from flip-flops. After reset: mode 0, Vref 32 on every bit, delay 16,
+setting 0, slips 0.
 
 What the three PRBS registers count, and how software reads them: LOCK is each checker's lock state;
 LOL_i counts the locked words that lost the lock; ERR_i counts the errors of every word checked in PRBS
@@ -171,6 +173,23 @@ Each phase is bounded in word clocks; a bound that cuts a phase drops the point 
 to_delay or to_vref, and the training goes on from what it has. No phase goes back to an earlier one,
 except acquisition after a vetting that found every find a misread.
 
+0. The trim's setting: from setting 0, at each setting but the last a touch test of four points of
+   8 words (128 bits) one behind the other: every bit at Vref codes 0 and 63 at delay code 31, then at
+   Vref 63 and 0 at delay code 0. Where every bit passes both points at code 31 (or both at code 0),
+   the windows there are the whole DAC range, so the eye's run of full windows, which is its centre run
+   where the eye is that wide (the model's eyes are, at every corner), touches that end of the trim's
+   range: the training moves to the next setting (a pass at code 31 ends that setting's test; its points
+   at code 0 are dropped). Otherwise, and at the last setting (3), phases 1 to 7 run at that setting. A
+   code at which the trim loses the clock passes no point (no new words reach the checkers), so it counts
+   as failing, and a window cut by a lost clock does not touch the trim's end. Cost: about 50 word clocks
+   a setting that moves on a full window at code 31, about 95 one that tests both ends; at most three
+   settings are tested (under 300 word clocks), all inside T_DELAY. The same rule on the exhaustive
+   sweeps (celsi.training.setting_choice: the next setting while the sweep's centre run touches code 0 or
+   31 with windows of the whole range on every bit) gives the setting that the bench holds the training
+   to. What the test cannot see: a window narrower than the whole range that the trim's end cuts (a
+   table's eye, logic_table_eye_start and logic_table_eye_end); the training stays at that setting and
+   raises eye_cut, as the sweep's rule does, rather than run the delay phases again at the next setting,
+   which the bound of 4 000 word clocks does not leave room for.
 1. Acquisition: the bits not yet found on one Vref code at the grid delay codes 4, 12, 20, 28 (any eye
    eight delay codes wide holds one), for the codes 32 40 48 56 63 24 16 8 0 (every window of eight codes
    or more, and every window that touches an end of the DAC's range, holds one); if no bit passed, 4 12
@@ -230,7 +249,8 @@ training always ends and busy falls.
 
 Flags: BIT_TO marks a bit with no confirmed Vref code at the trained delay, a bit that failed the check
 and a bit that could not be aligned; STATUS holds no_common (the delay is a fallback: no common eye, no
-bit found, or a closed start window) and eye_cut; to_delay and to_vref say that a bound cut a phase. RUN
+bit found, or a closed start window) and eye_cut (R touches code 0 or 31 at the trained setting: a
+window cut at the last setting, or one the touch test could not see); to_delay and to_vref say that a bound cut a phase. RUN
 and RUN_M give R's start, length and M_c.
 
 What the training assumes: a bit's passing Vref codes at the start delay form runs whose longest (or the
@@ -397,6 +417,7 @@ celsi.training writes it (JSON, $CELSI_BENCH_CONFIG) for benches/cocotb/test_cel
 | params_path, offsets_v, skews_s, seed | the model (celsi.model.LinkModel on celsi.params.load); seed also seeds the loopback's errors and the mission words |
 | table | in place of the model: a window table (below) and its loopback |
 | wclk_phase_ns | required: wclk's rising edge, ns after a clk250 rising edge, 0 <= phase < 4, or on the model "model" (wclk where the model's delays and des_div's release put it, unshifted: the blocks bench and the training sweep train so); a missing or garbled one fails the run before it starts |
+| (setting) | the trim's setting at the pins (trim_setting) chooses the model's delays (select_setting) or the table's windows (setting_windows); the result's setting is read from DELAY [6:5], sweep_setting is setting_choice's on the sweeps, and the trace's rows start with the setting |
 | retrain | lane_train trains twice: CTRL start again over the bus once the first training has ended, with no reset; the result holds the second training and, as "first", the first one's codes and flags (optional, false) |
 | train_limit_wc, prbs_words, mission_words | the bench's wait for training's end, and the words checked after it |
 | probe_good, probe_bad, probe_vref, probe_kind, probe_vref_bad | probe_latency's codes |
@@ -418,7 +439,8 @@ A table (a case's "table", benches/cocotb/table_loop.py):
 
 | Key | Meaning |
 |---|---|
-| windows | [bit][delay code] the runs [lo, hi] of passing Vref codes (inclusive), 8 x 32 lists |
+| windows | [bit][delay code] the runs [lo, hi] of passing Vref codes (inclusive), 8 x 32 lists, the same at every setting of the trim |
+| setting_windows | in place of windows: [setting][bit][delay code], one such list for each of the four settings |
 | stuck | [8] null, 0 or 1: a receiver whose output is constant (optional) |
 | noise | [8] booleans: a receiver that puts out random bits (optional) |
 | invert | [8] booleans: a receiver whose every decision is flipped (optional) |
@@ -474,8 +496,10 @@ Every (case, phase) run, each failed check printed on its own line with the case
   out of range: acquisition then finds none and the flag is raised);
 - a delay loop that found no centre run (RUN's length 0) without the flag no common eye or the delay
   loop's time-out fails on its own ("no centre run and no flag"), whatever delay code it fell back to;
-- unless every bit is out of range or the case expects no common eye: the delay and every trained bit's
-  Vref code within one step of the sweep's centre, and eye cut equal to the sweep's;
+- unless every bit is out of range or the case expects no common eye: the trained setting equal to the
+  sweep's rule's (setting_choice), and the setting that the case expects (expect_setting) equal to it;
+  the delay and every trained bit's Vref code within one step of the sweep's centre at the trained
+  setting, and eye cut equal to the sweep's there;
 - where the case says retrain: the two trainings' delay code, every flag (each bit's, eye cut, no common
   eye, the three time-outs) and the Vref codes and slips of the bits that neither training flagged are
   the same;
@@ -504,6 +528,15 @@ The model cases were typed for the bench (each says why in its "about"):
 | logic_offset_wide | two bits at +70 and -60 mV: no delay code passes every Vref code on every bit, so the windows themselves are measured |
 | logic_out_of_range | bit 5 at +450 mV, beyond the DAC's reach: it must end flagged while the other seven train |
 | logic_model_retrain | offsets -40..+40 mV and skews -90..+90 ps (full windows only from delay code 20 up, the model's noise and jitter making the narrower windows' edges intermittent), trained twice with no reset between (retrain) |
+| logic_model_setting_31 | small offsets and skews on tests/cases/model_params_tt_setting_31.json: setting 0's full windows run to code 31, settings 1..3 (100 ps later) fit: setting 1 expected |
+| logic_model_setting_0 | the same on model_params_tt_setting_0.json: settings 0 and 1 (250 and 130 ps later) run from code 0, settings 2 and 3 fit: setting 2 expected |
+| logic_model_setting_cut | the same on model_params_tt.json (one table for every setting, cut at code 31): setting 3 and eye cut expected |
+| logic_model_lost_clock | the same on model_params_tt_lost.json: at setting 0 codes 29..31 lose the clock, so its full windows end at 28: setting 0 expected |
+
+Every model case says the parameter file it runs on where it is not model_params_tt.json ("params_file"),
+and the setting cases the setting that the sweep's rule must pick ("expect_setting"). The per-setting
+parameter files are written by tests/cases/gen_model_settings.py from model_params_tt.json (each
+setting's tables that file's delayed by a constant, and stb_lost where a file says so).
 
 The window-table cases are written by tests/cases/gen_logic_cases.py (each file names it):
 
@@ -540,6 +573,9 @@ The window-table cases are written by tests/cases/gen_logic_cases.py (each file 
 | logic_table_retrain_edge_lens | the lens with sparse errors at both edges (1/128), trained twice (retrain) |
 | logic_table_dead_mix | bit 1 stuck at 0, bit 2 stuck at 1, bit 5 inverted, bit 6 noise; the other four flat 10..50 over 3..28 |
 | logic_table_dead_mix_b | bit 0 inverted, bit 3 stuck at 1, bit 4 noise, bit 7 stuck at 0; the other four the same |
+| logic_table_setting_31 | setting_windows: full windows (0..63, narrowing over three codes beyond) over 12..31 at setting 0, over 4..25 at settings 1..3: setting 1 expected (centre 14.5) |
+| logic_table_setting_0 | full windows over 0..18 and 0..22 at settings 0 and 1, over 6..27 at 2 and 3: setting 2 expected (centre 16.5) |
+| logic_table_setting_cut | full windows over 10..31 at every setting: setting 3 and eye cut expected (centre 20.5) |
 
 ## Results
 
