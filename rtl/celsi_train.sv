@@ -33,17 +33,20 @@
 // Phases (the delay phases end by word clock T_DELAY of the training, the Vref phases by T_VREF; a
 //   bound that cuts a phase raises to_delay or to_vref, and the training goes on from what it has):
 //   0. The trim's setting (setting[1:0], the strobe trim's s1 s0): from setting 0, a touch test at each
-//      setting but the last: every bit at Vref codes 0 and 63 at delay code 31, then at delay code 0,
-//      8 words (128 bits) a point, four points one behind the other. Where every bit passes both
-//      points at code 31 (or at code 0) the windows there are the whole DAC range, so the eye's run of
-//      full windows, its centre run where the eye is that wide (as the model's eyes are at every
-//      corner), touches that end of the trim's range: the training moves to the next setting (a pass
-//      at code 31 ends the test there: the points at code 0 are dropped). Otherwise, and at the last
-//      setting, phases 1..8 run at that setting. A code at which the trim loses the clock passes no
-//      point (no new words reach the checkers), so it counts as failing. A window narrower than the
-//      whole range that the trim's end cuts is not seen by the test: the training then stays at that
-//      setting, and eye_cut says so. Cost: 2 points (a move on a full window at code 31) or 4 points
-//      a setting tested, about 50 or 95 word clocks; at most three settings are tested.
+//      setting but the last: every bit at Vref codes 0 and 63 at delay code 31, then at codes 63 and 0
+//      at delay code 0, 8 words (128 bits) a point, four points one behind the other. An end touches
+//      where a bit passes both of its points and none passes one of them only: the windows there are
+//      the whole DAC range on every bit that passes there (a bit that fails both is taken for one that
+//      passes nowhere, a dead bit, which the sweep leaves out too), so the eye's run of full windows,
+//      its centre run where the eye is that wide (as the model's eyes are at every corner), touches
+//      that end of the trim's range: the training moves to the next setting (a touch at code 31 ends
+//      the test there: the points at code 0 are dropped). Otherwise, and at the last setting, phases
+//      1..8 run at that setting. A code at which the trim loses the clock passes no point (no new
+//      words reach the checkers), so it counts as failing. A window narrower than the whole range that
+//      the trim's end cuts is not seen by the test: the training then stays at that setting, and
+//      eye_cut says so. Cost: 2 points (a move on a touch at code 31) or 4 points a setting tested,
+//      about 50 or 95 word clocks; at most three settings are tested. T_DELAY counts from the test's
+//      end, so that phases 1..5 have the time they had before it.
 //   1. Acquisition: every bit not yet found on the same Vref code, at delay codes 4, 12, 20, 28 (any
 //      eye eight delay codes wide holds one) for the codes 32 40 48 56 63 24 16 8 0 (a window of eight
 //      codes or more holds one); if no bit passed, the codes 4 12 .. 60 (every window of four codes);
@@ -103,7 +106,8 @@
 //      ALIGN_WORD, which it must then keep for four words; a bit that finds none gets its flag.
 //   A start clears every state of the last training, slips too, so that a second training from the
 //   same eye starts where the first did.
-// Bounds: T_DELAY (3150) for phases 1..5, T_VREF (3860) for phase 7's scan and walks (each cut at its
+// Bounds: T_DELAY (3150) word clocks after the touch test for phases 1..5, T_VREF (3860) word clocks
+//   of the training for phase 7's scan and walks (each cut at its
 //   bound within a few word clocks: the point in flight is dropped), then the picks of the trained codes
 //   (three operations, 21 word clocks), the check (34: a point of 8 words after the DAC's full
 //   settling, and its result) and the alignment (at most AL_WAIT + ALIGN_LIMIT + 7 = 59): under 3 980
@@ -131,7 +135,7 @@ module celsi_train #(
     parameter int          S_V15       = 12,    // of up to 15 codes
     parameter int          S_VFULL     = 16,    // of more
     parameter int          WALK_MAX    = 8,     // points of one side's confirmation walk
-    parameter int          T_DELAY     = 3150,  // word clock of the training by which phases 1..5 end
+    parameter int          T_DELAY     = 3150,  // word clocks after the touch test by which phases 1..5 end
     parameter int          T_VREF      = 3860,  // word clock by which phase 7's walks end
     parameter int          ALIGN_LIMIT = 40,    // word clocks of the word alignment
     parameter logic [15:0] ALIGN_WORD  = 16'h00FF
@@ -358,7 +362,9 @@ module celsi_train #(
     logic [11:0] loop_cnt;
     logic        delay_over, vref_over, wc_c;
     logic [2:0]  t_n, t_got;         // the touch test: points issued, results in
-    logic        t_f31, t_f0;        // a bit failed a point at delay code 31, at code 0
+    logic        t_f31, t_f0;        // the end does not touch: at delay code 31, at code 0
+    logic [7:0]  t_pa;               // the bits that passed the first point of an end
+    logic [15:0] t_lim;              // the word clock by which phases 1..5 end (T_DELAY after the test)
 
     // the training's word clocks: two bytes, the upper one counted on a carry registered a clock ahead;
     // the bounds compared a clock late (registered)
@@ -420,7 +426,8 @@ module celsi_train #(
         if (rst) begin
             ms <= M_IDLE; ms_ret <= M_IDLE;
             busy <= 1'b0; done <= 1'b0; load <= 1'b0; delay <= 5'd16; setting <= 2'd0; slip <= 32'd0;
-            pat_align <= 1'b0; t_n <= 3'd0; t_got <= 3'd0; t_f31 <= 1'b0; t_f0 <= 1'b0;
+            pat_align <= 1'b0; t_n <= 3'd0; t_got <= 3'd0; t_f31 <= 1'b0; t_f0 <= 1'b0; t_pa <= 8'd0;
+            t_lim <= 16'(T_DELAY);
             to_delay <= 1'b0; to_vref <= 1'b0; to_align <= 1'b0; bit_to <= 8'd0; eye_cut <= 1'b0;
             no_common <= 1'b0; wc <= 16'd0; wc_c <= 1'b0; delay_over <= 1'b0; vref_over <= 1'b0; best_start <= 5'd0; best_len <= 6'd0; best_m <= 7'd0;
             go <= 1'b0; go_len <= LEN1; go_settle <= 5'd0; go_watch <= 8'd0; go_tag <= 8'd0; abort <= 1'b0;
@@ -457,7 +464,7 @@ module celsi_train #(
                 if (wc_c) wc[15:8] <= wc[15:8] + 8'd1;
                 wc_c <= (wc[7:0] == 8'hFE);
             end
-            delay_over <= busy && (wc >= 16'(T_DELAY));
+            delay_over <= busy && (wc >= t_lim);
             vref_over  <= busy && (wc >= 16'(T_VREF));
             // points taken by the engine (go seen) less results come; an abort drops them all
             if (abort) n_out <= 4'd0;
@@ -549,17 +556,24 @@ module celsi_train #(
                         a_k <= 6'd0; a_g <= 2'd0; a_end <= 6'd9; a_first <= 1'b1;
                         fb_delay <= 5'd15;
                         setting <= 2'd0; t_n <= 3'd0; t_got <= 3'd0; t_f31 <= 1'b0; t_f0 <= 1'b0;
+                        t_lim <= 16'hFFFF;
                         ms <= M_TOUCH;
                     end
                 end
 
                 // ---- 0. the trim's setting: the touch test ---------------------------------------
                 M_TOUCH: begin
-                    // points 0, 1: delay code 31 at Vref 0, 63; points 2, 3: code 0 at Vref 63, 0
+                    // points 0, 1: delay code 31 at Vref 0, 63; points 2, 3: code 0 at Vref 63, 0. An end
+                    // touches where a bit passed both its points and none passed one of them only.
                     if (res_v) begin
                         t_got <= t_got + 3'd1;
-                        if (res_fail != 8'd0) begin
-                            if (res_tag[1]) t_f0 <= 1'b1; else t_f31 <= 1'b1;
+                        if (!res_tag[0]) begin
+                            t_pa <= ~res_fail;
+                        end else begin
+                            logic none, part;
+                            none = (t_pa & ~res_fail) == 8'd0;
+                            part = (t_pa ^ ~res_fail) != 8'd0;
+                            if (res_tag[1]) t_f0 <= none || part; else t_f31 <= none || part;
                         end
                     end
                     if (t_got == 3'd2 && !t_f31) begin
@@ -567,8 +581,12 @@ module celsi_train #(
                         abort <= 1'b1;
                         ms <= M_TOUCH_NXT;
                     end else if (t_got == 3'd4) begin
-                        if (!t_f0) ms <= M_TOUCH_NXT;
-                        else       ms <= M_ACQ;
+                        if (!t_f0) begin
+                            ms <= M_TOUCH_NXT;
+                        end else begin
+                            t_lim <= wc + 16'(T_DELAY);
+                            ms <= M_ACQ;
+                        end
                     end else if (t_n != 3'd4 && can_go && !go) begin
                         go <= 1'b1; go_len <= LEN8; go_watch <= 8'd0; go_tag <= {6'd0, t_n[1:0]};
                         delay <= t_n[1] ? 5'd0 : 5'd31;
@@ -583,7 +601,12 @@ module celsi_train #(
                     // the last setting, the phases
                     setting <= setting + 2'd1;
                     t_n <= 3'd0; t_got <= 3'd0; t_f31 <= 1'b0; t_f0 <= 1'b0;
-                    if (setting == 2'd2) ms <= M_ACQ; else ms <= M_TOUCH;
+                    if (setting == 2'd2) begin
+                        t_lim <= wc + 16'(T_DELAY);
+                        ms <= M_ACQ;
+                    end else begin
+                        ms <= M_TOUCH;
+                    end
                 end
 
                 // ---- 1. acquisition ------------------------------------------------------------

@@ -8,7 +8,7 @@ tests/cases/model_params_tt.json (the blocks bench's parameter file of tt_025C_1
 and stb_clk_o_s made four tables, one a setting (index 32 s + c), each setting's table that file's table
 delayed by a constant (the same trim range), and with stb_lost where a file says so. At that file's table
 the eye's full windows run over delay codes 11..31 (cut by the trim's last code); 100 ps later they run
-over about 3..29, 130 ps later about 0..27 and 250 ps later about 0..17 (celsi.model's sweep, seed 1). The
+over about 3..29, 200 ps later about 0..20 and 250 ps later about 0..15 (celsi.model's sweep, seed 1). The
 generator field of each file names this script; rerunning it rewrites them all the same.
 """
 
@@ -26,8 +26,8 @@ FILES = {
         [0.0, 100e-12, 100e-12, 100e-12], [[], [], [], []],
         "setting 0 the blocks bench's table (full windows cut at code 31), settings 1..3 100 ps later"),
     "model_params_tt_setting_0.json": (
-        [250e-12, 130e-12, 100e-12, 100e-12], [[], [], [], []],
-        "settings 0 and 1 250 and 130 ps later than the blocks bench's table (full windows from code 0), "
+        [250e-12, 200e-12, 100e-12, 100e-12], [[], [], [], []],
+        "settings 0 and 1 250 and 200 ps later than the blocks bench's table (full windows from code 0), "
         "settings 2 and 3 100 ps later"),
     "model_params_tt_lost.json": (
         [0.0, 0.0, 0.0, 0.0], [[29, 30, 31], [], [], []],

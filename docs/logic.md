@@ -175,15 +175,21 @@ except acquisition after a vetting that found every find a misread.
 
 0. The trim's setting: from setting 0, at each setting but the last a touch test of four points of
    8 words (128 bits) one behind the other: every bit at Vref codes 0 and 63 at delay code 31, then at
-   Vref 63 and 0 at delay code 0. Where every bit passes both points at code 31 (or both at code 0),
-   the windows there are the whole DAC range, so the eye's run of full windows, which is its centre run
+   Vref 63 and 0 at delay code 0. An end touches where a bit passes both of its points and none passes
+   one of them only: the windows there are the whole DAC range on every bit that passes there (a bit
+   that fails both is taken for one that passes nowhere, a dead bit, which the sweep leaves out too: with
+   every bit counted, logic_out_of_range's bit 5 held the training at setting 0), so the eye's run of
+   full windows, which is its centre run
    where the eye is that wide (the model's eyes are, at every corner), touches that end of the trim's
    range: the training moves to the next setting (a pass at code 31 ends that setting's test; its points
    at code 0 are dropped). Otherwise, and at the last setting (3), phases 1 to 7 run at that setting. A
    code at which the trim loses the clock passes no point (no new words reach the checkers), so it counts
    as failing, and a window cut by a lost clock does not touch the trim's end. Cost: about 50 word clocks
    a setting that moves on a full window at code 31, about 95 one that tests both ends; at most three
-   settings are tested (under 300 word clocks), all inside T_DELAY. The same rule on the exhaustive
+   settings are tested (under 300 word clocks). T_DELAY counts from the test's end, so that phases 1 to
+   5 keep the time they had before it (counted from the start, as first written, the test's 95 word
+   clocks at setting 0 made the delay phases of five table cases near the bound time out); T_VREF still
+   counts from the start, which keeps the whole training under 4 000 word clocks. The same rule on the exhaustive
    sweeps (celsi.training.setting_choice: the next setting while the sweep's centre run touches code 0 or
    31 with windows of the whole range on every bit) gives the setting that the bench holds the training
    to. What the test cannot see: a window narrower than the whole range that the trim's end cuts (a
@@ -242,7 +248,8 @@ except acquisition after a vetting that found every find a misread.
 A start clears every state of the last training, the slips too, so that a second training from the same
 eye starts where the first did (the bench's retrain cases compare them).
 
-Bounds: T_DELAY = 3150 for phases 1..5 and T_VREF = 3860 for phase 6's scan and walks (each cut within a
+Bounds: T_DELAY = 3150 word clocks after the touch test for phases 1..5 and T_VREF = 3860 word clocks of
+the training for phase 6's scan and walks (each cut within a
 few word clocks), then the picks of the trained codes (three unit operations, 21 word clocks), the check
 (34) and the alignment (at most 59): under 3 980 word clocks in all, under the specification's 4 000, so
 training always ends and busy falls.
@@ -529,7 +536,7 @@ The model cases were typed for the bench (each says why in its "about"):
 | logic_out_of_range | bit 5 at +450 mV, beyond the DAC's reach: it must end flagged while the other seven train |
 | logic_model_retrain | offsets -40..+40 mV and skews -90..+90 ps (full windows only from delay code 20 up, the model's noise and jitter making the narrower windows' edges intermittent), trained twice with no reset between (retrain) |
 | logic_model_setting_31 | small offsets and skews on tests/cases/model_params_tt_setting_31.json: setting 0's full windows run to code 31, settings 1..3 (100 ps later) fit: setting 1 expected |
-| logic_model_setting_0 | the same on model_params_tt_setting_0.json: settings 0 and 1 (250 and 130 ps later) run from code 0, settings 2 and 3 fit: setting 2 expected |
+| logic_model_setting_0 | the same on model_params_tt_setting_0.json: settings 0 and 1 (250 and 200 ps later) run from code 0, settings 2 and 3 fit: setting 2 expected |
 | logic_model_setting_cut | the same on model_params_tt.json (one table for every setting, cut at code 31): setting 3 and eye cut expected |
 | logic_model_lost_clock | the same on model_params_tt_lost.json: at setting 0 codes 29..31 lose the clock, so its full windows end at 28: setting 0 expected |
 
