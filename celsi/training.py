@@ -29,8 +29,8 @@ eye cut by the trim's range, so the centre that training and the sweep agree on 
 the strobe trim's setting that the logic chose. The sweeps are taken at that setting (the model's
 select_setting, a table's setting_windows), and sweep_setting is the setting that the training's rule
 picks on the exhaustive sweeps (setting_choice: from setting 0, the next while the sweep's centre run
-touches delay code 0 or 31 with windows of the whole DAC range on every bit, which the logic's touch test
-sees; the last setting whatever its run).
+touches delay code 0 or 31 with windows of the whole DAC range there on every bit, which the logic's
+touch test sees; the last setting whatever its run).
 Both take wclk_phase_ns, wclk's phase after a clk250 rising edge (0 <= phase < 4 ns, required: the lane
 does not fix it, benches/cocotb/lane_emul.py and table_loop.py say how each emulation sets it), and
 retrain (the logic trained a second time over the bus, with no reset, after the first training ends;
@@ -164,17 +164,21 @@ SETTINGS = 4                  # the strobe trim's settings, in the order the tra
 
 def full_window_touch(sweeps):
     """Whether the sweep's centre run (delay_centre's run of codes where m(d) is largest) touches delay
-    code 0 or 31 with windows of the whole DAC range on every remaining bit: the training's rule for
-    moving to the next setting (its touch test sees full windows at codes 0 and 31). A sweep in which
-    no bit passes does not touch."""
+    code 0 or 31 with windows of the whole DAC range there on every bit, a bit that passes nowhere
+    included: the training's rule for moving to the next setting (its touch test sees full windows on
+    all eight bits at codes 0 and 31, so a bit that passes nowhere holds it where it is). A sweep in
+    which no bit passes does not touch."""
     try:
         _, _, m = delay_centre(sweeps)
     except TrainingError as error:
         if "no bit passes" in str(error):
             return False
         raise
+    every = np.array([window_widths(s) for s in sweeps]).min(axis=0)          # every bit, none left out
     start, length = longest_run(m == m.max())
-    return bool(m.max() == VREF_CODES and (start == 0 or start + length - 1 == DELAY_CODES - 1))
+    end = start + length - 1
+    return bool(m.max() == VREF_CODES and ((start == 0 and every[0] == VREF_CODES) or
+                                           (end == DELAY_CODES - 1 and every[-1] == VREF_CODES)))
 
 
 def setting_choice(sweeps_of):

@@ -35,11 +35,10 @@
 //   0. The trim's setting (setting[1:0], the strobe trim's s1 s0): from setting 0, a touch test at each
 //      setting but the last: every bit at Vref codes 0 and 63 at delay code 31, then at codes 63 and 0
 //      at delay code 0, 8 words (128 bits) a point, four points one behind the other. An end touches
-//      where a bit passes both of its points and none passes one of them only: the windows there are
-//      the whole DAC range on every bit that passes there (a bit that fails both is taken for one that
-//      passes nowhere, a dead bit, which the sweep leaves out too), so the eye's run of full windows,
-//      its centre run where the eye is that wide (as the model's eyes are at every corner), touches
-//      that end of the trim's range: the training moves to the next setting (a touch at code 31 ends
+//      where every bit passes both of its points: the windows there are the whole DAC range, so the
+//      eye's run of full windows, its centre run where the eye is that wide (as the model's eyes are
+//      at every corner), touches that end of the trim's range (a bit that passes nowhere, flagged at
+//      the end, holds the training at the setting where it is: no end touches on every bit): the training moves to the next setting (a touch at code 31 ends
 //      the test there: the points at code 0 are dropped). Otherwise, and at the last setting, phases
 //      1..8 run at that setting. A code at which the trim loses the clock passes no point (no new
 //      words reach the checkers), so it counts as failing. A window narrower than the whole range that
@@ -362,8 +361,7 @@ module celsi_train #(
     logic [11:0] loop_cnt;
     logic        delay_over, vref_over, wc_c;
     logic [2:0]  t_n, t_got;         // the touch test: points issued, results in
-    logic        t_f31, t_f0;        // the end does not touch: at delay code 31, at code 0
-    logic [7:0]  t_pa;               // the bits that passed the first point of an end
+    logic        t_f31, t_f0;        // a bit failed a point at delay code 31, at code 0: no touch there
     logic [15:0] t_lim;              // the word clock by which phases 1..5 end (T_DELAY after the test)
 
     // the training's word clocks: two bytes, the upper one counted on a carry registered a clock ahead;
@@ -426,7 +424,7 @@ module celsi_train #(
         if (rst) begin
             ms <= M_IDLE; ms_ret <= M_IDLE;
             busy <= 1'b0; done <= 1'b0; load <= 1'b0; delay <= 5'd16; setting <= 2'd0; slip <= 32'd0;
-            pat_align <= 1'b0; t_n <= 3'd0; t_got <= 3'd0; t_f31 <= 1'b0; t_f0 <= 1'b0; t_pa <= 8'd0;
+            pat_align <= 1'b0; t_n <= 3'd0; t_got <= 3'd0; t_f31 <= 1'b0; t_f0 <= 1'b0;
             t_lim <= 16'(T_DELAY);
             to_delay <= 1'b0; to_vref <= 1'b0; to_align <= 1'b0; bit_to <= 8'd0; eye_cut <= 1'b0;
             no_common <= 1'b0; wc <= 16'd0; wc_c <= 1'b0; delay_over <= 1'b0; vref_over <= 1'b0; best_start <= 5'd0; best_len <= 6'd0; best_m <= 7'd0;
@@ -563,17 +561,11 @@ module celsi_train #(
 
                 // ---- 0. the trim's setting: the touch test ---------------------------------------
                 M_TOUCH: begin
-                    // points 0, 1: delay code 31 at Vref 0, 63; points 2, 3: code 0 at Vref 63, 0. An end
-                    // touches where a bit passed both its points and none passed one of them only.
+                    // points 0, 1: delay code 31 at Vref 0, 63; points 2, 3: code 0 at Vref 63, 0
                     if (res_v) begin
                         t_got <= t_got + 3'd1;
-                        if (!res_tag[0]) begin
-                            t_pa <= ~res_fail;
-                        end else begin
-                            logic none, part;
-                            none = (t_pa & ~res_fail) == 8'd0;
-                            part = (t_pa ^ ~res_fail) != 8'd0;
-                            if (res_tag[1]) t_f0 <= none || part; else t_f31 <= none || part;
+                        if (res_fail != 8'd0) begin
+                            if (res_tag[1]) t_f0 <= 1'b1; else t_f31 <= 1'b1;
                         end
                     end
                     if (t_got == 3'd2 && !t_f31) begin

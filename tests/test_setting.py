@@ -202,6 +202,9 @@ def test_full_window_touch_reads_both_ends_and_only_full_windows():
         s[:4, :] = 1                                            # windows 4..63: not the whole range
     assert not training.full_window_touch(narrow)
     assert not training.full_window_touch([np.ones((64, 32), dtype=int)] * 8)   # no bit passes
+    dead = full_sweeps(10, 31)
+    dead[5] = np.ones((64, 32), dtype=int)                      # a bit that passes nowhere holds the setting
+    assert not training.full_window_touch(dead)
 
 
 def test_setting_choice_moves_while_the_run_touches_and_stops_at_the_last():

@@ -175,11 +175,8 @@ except acquisition after a vetting that found every find a misread.
 
 0. The trim's setting: from setting 0, at each setting but the last a touch test of four points of
    8 words (128 bits) one behind the other: every bit at Vref codes 0 and 63 at delay code 31, then at
-   Vref 63 and 0 at delay code 0. An end touches where a bit passes both of its points and none passes
-   one of them only: the windows there are the whole DAC range on every bit that passes there (a bit
-   that fails both is taken for one that passes nowhere, a dead bit, which the sweep leaves out too: with
-   every bit counted, logic_out_of_range's bit 5 held the training at setting 0), so the eye's run of
-   full windows, which is its centre run
+   Vref 63 and 0 at delay code 0. An end touches where every bit passes both of its points: the windows
+   there are the whole DAC range, so the eye's run of full windows, which is its centre run
    where the eye is that wide (the model's eyes are, at every corner), touches that end of the trim's
    range: the training moves to the next setting (a pass at code 31 ends that setting's test; its points
    at code 0 are dropped). Otherwise, and at the last setting (3), phases 1 to 7 run at that setting. A
@@ -191,8 +188,13 @@ except acquisition after a vetting that found every find a misread.
    clocks at setting 0 made the delay phases of five table cases near the bound time out); T_VREF still
    counts from the start, which keeps the whole training under 4 000 word clocks. The same rule on the exhaustive
    sweeps (celsi.training.setting_choice: the next setting while the sweep's centre run touches code 0 or
-   31 with windows of the whole range on every bit) gives the setting that the bench holds the training
-   to. What the test cannot see: a window narrower than the whole range that the trim's end cuts (a
+   31 with windows of the whole range there on every bit) gives the setting that the bench holds the
+   training to. A bit that passes nowhere (out of the DAC's reach, dead) holds the training at the
+   setting where it is (logic_out_of_range trains at setting 0 with eye cut, its bit 5 flagged): a test
+   that took a bit failing every point for a dead one also took a live bit whose eye is closed at that
+   end for one (in a run that did so, logic_offset_wide at 3.625 ns moved to setting 1, its bits at +70
+   and -60 mV closed at code 31, where the sweep stays at setting 0), and it cannot tell the two apart
+   before acquisition. What the test cannot see: a window narrower than the whole range that the trim's end cuts (a
    table's eye, logic_table_eye_start and logic_table_eye_end); the training stays at that setting and
    raises eye_cut, as the sweep's rule does, rather than run the delay phases again at the next setting,
    which the bound of 4 000 word clocks does not leave room for.
