@@ -44,10 +44,16 @@ XTALK_STARTS_S = {"a_rise": 3.2e-9, "a_fall": 7.7e-9, "b_rise": 12.2e-9, "b_fall
 STB_DECKS = 8                            # runs stb_codes_0 .. 7 of the one deck stb_codes.spice
 STB_CODES_PER_DECK = 4
 STB_SETTINGS = params.TRIM_SETTINGS      # the trim's settings (s1 s0), two runs each
-# The codes of a setting's two runs: the code with no bit set and each one-bit code give d0 and the five
-# bit weights of the fit; 15 and 31 check it (its residual); the largest codes last in their run, so that
-# a code that loses the clock leaves the codes before it in its run measured.
-STB_RUN_CODES = ((0, 1, 2, 4), (8, 16, 15, 31))
+# The codes of a setting's two runs, six independent (d0 and the five bit weights of the fit) and two
+# more for its residual. Each code after a run's first follows a change of one bit, the trim's top bit
+# (t4) never among them, and each run ends on its largest code, so that a code that loses the clock
+# leaves the codes before it measured. A change of many bits leaves the next measured rise unsettled: in
+# runs at tt_025C_1v80 (schematic cells of commit 8b56927, setting 0) code 15 read 1093.0 ps after 16
+# (every bit changing) against 1071.3 ps held from the start, code 24 after 8 (t4 on) 4.6 ps short and
+# code 7 after 3 (t2 on) 0.6 ps long; with these codes the fit's rms residual was 1.3 ps and its
+# delays at codes 15, 31, 24 and 7 within 0.3, 3.7, 2.5 and 0.6 ps of those codes held from the start
+# (the codes 0 1 2 4 and 8 16 15 31 gave 7.2 ps and up to 9.7 ps).
+STB_RUN_CODES = ((0, 1, 3, 7), (8, 24, 25, 27))
 STB_FIT_MIN_CODES = 1 + params.TRIM_BITS  # codes that keep the clock, at least, for the fit
 STB_LOST_FROM_S = 1.0e-9                 # s after a code is set: from here to the next code's setting (or
                                          # the record's end) clk_e must rise and fall, else it lost the clock
@@ -385,9 +391,9 @@ def strobe_delays(data, vdd, first_rise=STB_FIRST_MEASURED, every=STB_RISES_PER_
                             f"{launches.size} launches; rise {index[-1]} is needed")
     # One clock rise a strobe period, the first at least MIN_PATH_S after its launch (a rise sooner than
     # the path's own delay is a glitch). A code change moves the next rise by the two codes' difference:
-    # up to the weight of the trim's top bit (15 -> 31 in STB_RUN_CODES, about half its range: 190 to
-    # 260 ps, and 8 -> 16 about a quarter), so a gap may be 1 ns -+ STB_GAP_SLACK_S; a missing rise (2 ns)
-    # or a glitch or a doubled rise (0.5 ns or less) lies outside.
+    # up to the weight of the trim's top bit (8 -> 24 in STB_RUN_CODES, about half its range: 190 to
+    # 260 ps), so a gap may be 1 ns -+ STB_GAP_SLACK_S; a missing rise (2 ns) or a glitch or a doubled
+    # rise (0.5 ns or less) lies outside.
     for name, rises, first_launch in (("clk_e", rises_e, launches[0]), ("clk_o", rises_o, launches[0] + UI_S)):
         gaps = np.diff(rises[: index[-1] + 1])
         if np.any(gaps < 1e-9 - STB_GAP_SLACK_S) or np.any(gaps > 1e-9 + STB_GAP_SLACK_S):

@@ -136,8 +136,8 @@ def test_the_fit_recovers_known_bit_weights_and_reports_its_residual():
     assert coef == pytest.approx(np.concatenate([[d0], w]), abs=1e-16)
     assert rms == pytest.approx(0.0, abs=1e-16)
     assert blockruns.trim_delays(coef)[31] == pytest.approx(d0 + w.sum(), abs=1e-16)
-    # a nonlinearity at code 31 (+6 ps) shows in the residual, not as a factor of two
-    bent = delays + np.where(codes == 31, 6e-12, 0.0)
+    # a nonlinearity at code 27 (+6 ps) shows in the residual, not as a factor of two
+    bent = delays + np.where(codes == 27, 6e-12, 0.0)
     _, rms = blockruns.fit_trim(codes, bent)
     assert 0.8e-12 < rms < 3e-12
 
@@ -155,15 +155,16 @@ def test_a_lost_code_and_the_codes_fitted_later_are_lost():
     codes = np.array(blockruns.STB_RUN_CODES[0] + blockruns.STB_RUN_CODES[1])
     w = np.array([12e-12, 24e-12, 47e-12, 95e-12, 190e-12])
     e = 0.85e-9 + ((codes[:, None] >> np.arange(5)) & 1) @ w
-    lost = codes == 31
+    lost = codes == 27
     e = np.where(lost, np.nan, e)
-    table = blockruns.trim_table(codes, e, e + 0.5e-9, lost)
-    d = table["clk_e"]
-    assert table["lost"][31] and not table["lost"][30] and not table["lost"][16]
-    assert table["lost"].sum() == 1                             # code 31 the latest: only it
-    # the other order: code 16 lost (its run's 15 and 31 after it unmeasured): every code at least as late
-    lost = codes == 16
-    e2 = np.where(np.isin(codes, [16, 15, 31]), np.nan, 0.85e-9 + ((codes[:, None] >> np.arange(5)) & 1) @ w)
+    table = blockruns.trim_table(codes, e, e + 0.5e-9, lost)     # seven codes still give every weight
+    late = table["clk_e"] >= table["clk_e"][27]
+    assert table["lost"][27] and table["lost"][31] and not table["lost"][26] and not table["lost"][24]
+    assert np.array_equal(table["lost"], late)
+    assert table["clk_e"][27] == pytest.approx(0.85e-9 + w[[0, 1, 3, 4]].sum(), abs=1e-16)
+    # a run's first code lost (its run's later codes unmeasured): too few codes for the fit
+    lost = codes == 8
+    e2 = np.where(np.isin(codes, [8, 24, 25, 27]), np.nan, 0.85e-9 + ((codes[:, None] >> np.arange(5)) & 1) @ w)
     with pytest.raises(blockruns.BlockRunError):
         blockruns.trim_table(codes, e2, e2 + 0.5e-9, lost)      # five codes left: no fit
 

@@ -20,7 +20,7 @@ below.
 | sa_offset_e_v, sa_offset_o_v | sa_offset | each slicer path's flip point by bisection (0.02 mV), less the preamp's offset |
 | sa_aperture_e_s, sa_aperture_o_s | sa_aperture | bisection of a +-100 mV pad step's time against each slicer's clock (0.34 ps); the aperture is the preamp output's zero crossing at the flip, after the clock's 50 % point |
 | dac_vref_v | dac_codes | vref_dac6 at its 64 codes (op), loaded by rx_fe |
-| stb_clk_e_s, stb_clk_o_s | stb_codes (runs stb_codes_0 .. 7) | tx_strobe (ser_mux4 with 1 0 1 0, sstl_drv, ubump_pad), chan_3mm, rx_strobe (ubump_pad, rx_term, rx_preamp, stb_buf, stb_trim, clk_buf), clk_e and clk_o loaded as in the lane by eight rx_fe, eight des8 clock inputs (each des8's two strobe phase buffers with its flip-flops' clock gates: des8_clocks of benches/loads/des8_clocks.spice) and des_div: four codes a run (code sources written by celsi.blockruns), one every 2 ns, each from the strobe's rising launch edge; two runs a setting of the trim (Vset0 Vset1 at the setting), codes 0 1 2 4 and 8 16 15 31, fitted below |
+| stb_clk_e_s, stb_clk_o_s | stb_codes (runs stb_codes_0 .. 7) | tx_strobe (ser_mux4 with 1 0 1 0, sstl_drv, ubump_pad), chan_3mm, rx_strobe (ubump_pad, rx_term, rx_preamp, stb_buf, stb_trim, clk_buf), clk_e and clk_o loaded as in the lane by eight rx_fe, eight des8 clock inputs (each des8's two strobe phase buffers with its flip-flops' clock gates: des8_clocks of benches/loads/des8_clocks.spice) and des_div: four codes a run (code sources written by celsi.blockruns), one every 2 ns, each from the strobe's rising launch edge; two runs a setting of the trim (Vset0 Vset1 at the setting), codes 0 1 3 7 and 8 24 25 27, fitted below |
 | stb_lost, stb_fit_e_s, stb_fit_o_s, stb_fit_rms_s | stb_codes (the same runs) | where the trim loses the clock at a code (clk_e does not both rise and fall from 1 ns after the code is set to the next code's setting); each setting's fit d0 w0 .. w4 of clk_e and clk_o; its rms residual over the eight codes, the larger of the two |
 | stb_supply_sens_s_per_v, jitter_rms_s | stb_supply | the same path at code 16 with the strobe receiver's supply at vdd - 20 mV, then vdd + 20 mV |
 | channel_loss_db | benches/blocks/chan_ac.spice | S21 of chan_3mm with 50 ohm ports, neighbours terminated, through celsi.channel |
@@ -49,7 +49,9 @@ of the phase edge that launches it; bit n is launched at T_n = n UI, UI = 500 ps
         every setting, as the files written before the setting).
     d(s, code) = d0(s) + sum_(b = 0..4) w_b(s) t_b(code)                                  s
         each setting's table of clk_e (and of clk_o) from its fit: least squares over its eight codes
-        measured (the code 0 and the one-bit codes give d0 and the weights, 15 and 31 the residual).
+        measured (six independent codes give d0 and the weights, two more the residual; each code after a
+        run's first follows a change of one bit, never the top bit, as a change of many bits leaves the
+        next measured rise unsettled: celsi/blockruns.py gives the runs that showed it).
         A code loses the clock where it was measured so, or where its fitted clk_e delay is at least
         that of the least delayed code measured so; a measured code that kept the clock keeps it; a
         code measured after a lost one in its run is not measured (the count of rises no longer holds),
