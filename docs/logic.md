@@ -588,6 +588,50 @@ The window-table cases are written by tests/cases/gen_logic_cases.py (each file 
 
 ## Results
 
+### The trim's setting search
+
+One run of `LOGIC_JOBS=2 python3 -m celsi.logic_bench` on the logic of this section (the touch test of
+phase 0, counting every bit, T_DELAY from the test's end; Icarus 13 through cocotb 2.1, model cases on
+their parameter files, seeds 1, loopback seed 1, two workers on a machine shared with other runs; not
+under signoff): cases = 57, runs = 114, misses = 13, failures = 39, flagged_timeouts = 6,
+unknown_outputs = 0 (10 output ports checked), probe_wc_min = probe_wc_max = 5, probe_model_wc_min =
+probe_model_wc_max = 5, least_margin_phase_ns = 1.625, cpu_s = 1433. Against the run of .ci/run below
+(50 cases, 8 misses, 36 failures) the bench has seven cases more: the three tables and four model
+cases of the setting search.
+
+The setting cases, at both phases: logic_table_setting_31 setting 1, delay 14 (centre 14.5), 3309 and
+3317 word clocks; logic_table_setting_0 setting 2, delay 16 (16.5), 3454 and 3462; logic_table_setting_cut
+setting 3, delay 20 (20.5), eye cut, 3266 and 3274; logic_model_setting_31 setting 1, delay 16 (16.5), 3461
+and 3469; logic_model_setting_0 setting 2, delay 16 (16.5), 3556 and 3564; logic_model_setting_cut setting
+3, delay 22 (22.5), eye cut, 3154 and 3162. Every other case trains at the setting that the sweep's rule
+picks: setting 3 on the model cases whose full windows reach code 31 (logic_skew_offset_a and _b, 2998
+to 3006 word clocks; logic_model_retrain, 2842 and 2798), setting 0 on logic_offset_wide (no full window),
+logic_out_of_range (its bit 5 passes nowhere: 3346 and 3354 word clocks, eye cut) and every table that
+gives no setting_windows.
+
+The misses, each with its failed checks (listed; they fail no CI):
+
+- logic_model_lost_clock, both phases: the delay loop and the Vref loop time out (3946 and 3954 word
+  clocks), though setting 0 (the sweep's), delay 22 (centre 21.0) and the Vref codes are within a step.
+  The trace shows the map's down leg held at delay code 15 for about 1 300 word clocks after the up leg
+  had ended on the lost codes 29 and 30 and the R check at code 28; a table with the same full windows
+  over 11..28 and closed codes beyond (no lost clock) trains in 2423 word clocks (setting 0, delay 19,
+  centre 19.5). The cause, in the emulation's lost clock (decisions of 0) or in the sequencer, was not
+  found.
+- logic_offset_wide, phase 3.625 ns: delay 23 is 4.5 steps from the sweep's centre 27.5; eye cut set,
+  the sweep's clear (it trained 27 before the touch test; at 1.625 ns it trains 27 now).
+- logic_table_edge_hole_both, both phases; logic_table_edge_hole_vref, 1.625 ns; logic_table_no_run,
+  both phases; logic_table_skew_drift, both phases: misses of the run below (edge_hole_vref at 3.625 ns
+  now passes).
+- logic_table_no_run_late, 1.625 ns: bit 3's Vref 41 is 4.0 steps from 45.0; logic_table_retrain_edge_lens,
+  1.625 ns: delay 15 then 14 on the retraining, 1.5 steps from 15.5; logic_table_win2_off, 1.625 ns: the
+  delay loop timed out. These three passed in the run below. The loopback draws every erring decision
+  from one generator in order, so the touch test's 95 word clocks at setting 0 move every later draw:
+  these are sparse-error cases, whose marginal points now fall otherwise (not traced).
+
+The longest training of a run not missed: 3819 word clocks (logic_table_edge_flat_both, 1.625 ns), under
+the specification's 4 000.
+
 ### The present logic, in the run of .ci/run
 
 The bench `logic` in the run of `.ci/run` on a clean clone of commit f948ec7 (README, "How these figures
