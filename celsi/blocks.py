@@ -17,7 +17,8 @@ $SIGNOFF_DIR in parallel, one ngspice thread each, and fits the parameters; they
 (celsi.params: a value out of its physical range stops the bench) and written to params.json; a
 LinkModel is built on them; celsi.training.train(params.json, folder) trains the SystemVerilog logic on
 that model. It prints "name = number" lines: the DAC's span and reversals, the channel's loss, the
-training's figures, and the model's parameters (scalars, and the first, last, least and largest of
+training's figures (the trained setting of the strobe trim, training_setting, and the sweep's rule's,
+training_sweep_setting, among them), and the model's parameters (scalars, and the first, last, least and largest of
 each list). A failed block run, a parameter out of range or a missing training module exits
 non-zero with a message, after printing every figure that it has.
 """

@@ -124,6 +124,18 @@ two at a time, CELSI_LANE_BLOCK_WORKERS), one at a time while the machine has le
 (celsi/blockruns.py says why), the eight strobe decks being the longest, each 11.5 ns of transient of
 the strobe path with its sixteen loads.
 
+### The strobe's tables a setting
+
+One run of `signoff sim signoff/celsi.toml blocks --corner tt_025C_1v80` (CELSI_BLOCK_WORKERS=2, no idle
+workers; schematic cells of commit 8b56927, on which every setting of stb_trim is the same chain): the
+fit of setting 0, clk_e d0 892.69 ps and weights 11.38, 23.04, 47.14, 96.71, 195.88 ps (t0 .. t4),
+clk_o d0 1390.27 ps and 10.77, 23.75, 45.73, 93.35, 197.52 ps; rms residual 1.26 ps at every setting
+(the four settings alike, as the cell is); range 374.15 ps; no code lost the clock; duty error 7.8 ps;
+the block runs 275 s of wall time. The training moved from setting 0 to 1, 2 and 3 at word clocks 64,
+127 and 190 (its touch test found full windows at code 31 each time), trained setting 3 (the sweep's
+rule's), delay 20 (the sweep's centre 20.0, centre run 9..31, eye cut), Vref 0.5 steps from the centres,
+in 3313 word clocks, 5 cycles of word latency.
+
 ## How it is called
 
     from celsi import params, model
