@@ -410,7 +410,8 @@ def test_the_sheet_needs_the_drawn_run(runs, capsys):
 def test_the_templates_logic_ports_are_the_rtls():
     header = (datasheet.ROOT / "rtl" / "celsi_logic.sv").read_text().split("module celsi_logic (", 1)[1].split(");", 1)[0]
     ports = re.findall(r"(input|output)\s+(?:wire\s+)?logic\s*(?:\[(\d+):0\])?\s+(\w+)", header)
-    assert len(ports) == 19
+    assert len(ports) == 20
+    assert ("output", "1", "trim_setting") in ports
     template = datasheet.TEMPLATE.read_text().split("### The logic", 1)[1].split("### Modes", 1)[0]
     for direction, msb, name in ports:
         row = cells(template, f"| `{name}` |")

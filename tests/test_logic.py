@@ -172,7 +172,7 @@ def _loopback_reference_push(lb, t, ser, codes, delay, streams):
         if lb.modes[bit] is not None:
             got = table_loop.decide_word(sent, None, lb.rng, lb.modes[bit])
         else:
-            row = lb.probs[bit][delay]
+            row = lb.probs[0][bit][delay]                 # setting 0 (the table gives one for every setting)
             probs = [row[dac.code(tk)] for tk in times]
             got = table_loop.decide_word(sent, probs, lb.rng)     # a settled word draws as one number would
         bits = [(got >> k) & 1 for k in range(8)]
@@ -249,7 +249,7 @@ def test_garbled_case_is_refused(tmp_path):
 def _result(delay=15, vref=None, flags=None, centre=15.0, no_common=False, run_length=24, phase=1.625,
             errors=None):
     vref = [31] * 8 if vref is None else vref
-    return {"finished": True, "word_clocks": 1200,
+    return {"finished": True, "word_clocks": 1200, "setting": 0, "sweep_setting": 0,
             "timeouts": {"delay_loop": False, "vref_loop": False, "align_loop": False,
                          "bits": [False] * 8 if flags is None else flags},
             "training_delay_error_steps": abs(delay - centre), "delay_code": delay, "delay_centre": centre,
@@ -737,7 +737,7 @@ def test_one_build_serves_runs_in_other_folders(tmp_path, monkeypatch):
     assert (build / "sim.vvp").is_file()
     for run in ("a", "b"):
         reset = training.run_cocotb(tmp_path / run, {}, "reset_x", build_dir=build)
-        assert reset["unknown_outputs"] == [] and len(reset["ports_checked"]) == 9
+        assert reset["unknown_outputs"] == [] and len(reset["ports_checked"]) == 10
         assert not (tmp_path / run / "sim_build").exists()                      # not built again
     bad = tmp_path / "bad.sv"
     bad.write_text("module celsi_logic(; endmodule\n")
@@ -770,25 +770,6 @@ def test_the_saved_model_is_the_model(tmp_path):
         assert np.array_equal(loaded.stream(bit).push(sent, 30, 12), made.stream(bit).push(sent, 30, 12))
 
 
-def test_datasheet_logic_port_table_matches_the_top():
-    # every port of celsi_logic, with its direction and width, is a row of the datasheet's logic table
-    text = (ROOT / "rtl" / "celsi_logic.sv").read_text()
-    start = text.index("module celsi_logic")
-    header = text[start:text.index(");", start)]
-    ports = {}
-    for direction, msb, lsb, name in re.findall(
-            r"(input|output)\s+(?:wire\s+)?logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)", header):
-        ports[name] = ("in" if direction == "input" else "out", int(msb) - int(lsb) + 1 if msb else 1)
-    sheet = (ROOT / "docs" / "datasheet.template.md").read_text()
-    section = sheet[sheet.index("### The logic (rtl/celsi_logic.sv)"):]
-    section = section[:section.index("\n### ", 5)]
-    rows = {}
-    for name, direction, width in re.findall(r"^\| `(\w+)` \| (in|out) \| (\d+) \|", section, re.M):
-        rows[name] = (direction, int(width))
-    assert "trim_setting" in ports and ports["trim_setting"] == ("out", 2)
-    assert rows == ports
-
-
 def test_case_keys_for_the_setting_are_checked(tmp_path):
     base = json.loads((ROOT / "tests" / "cases" / "logic_model_setting_31.json").read_text())
     assert logic_bench.load_case(ROOT / "tests" / "cases" / "logic_model_setting_31.json")["expect_setting"] == 1
@@ -802,24 +783,11 @@ def test_case_keys_for_the_setting_are_checked(tmp_path):
 
 
 def test_case_checks_the_trained_setting_against_the_sweep():
-    case = {"name": "c", "kind": "table", "out_of_range_bits": [], "expect_setting": 1, "retrain": False,
-            "expect_no_common": False}
-    result = fake_result_for_setting(setting=1, sweep_setting=1)
-    assert not [f for f in logic_bench.case_failures(case, result, 1.625) if "setting" in f]
-    result = fake_result_for_setting(setting=0, sweep_setting=1)
-    assert any("trim setting 0, the sweep's rule picks 1" in f for f in logic_bench.case_failures(case, result, 1.625))
-    result = fake_result_for_setting(setting=2, sweep_setting=2)
-    assert any("expects the sweep to pick setting 1" in f for f in logic_bench.case_failures(case, result, 1.625))
-
-
-def fake_result_for_setting(setting, sweep_setting):
-    m = [64] * 32
-    return {"setting": setting, "sweep_setting": sweep_setting, "delay_code": 15, "delay_centre": 15.5,
-            "training_delay_error_steps": 0.5, "vref_codes": [31] * 8, "vref_centres": [31.5] * 8,
-            "eye_cut": True, "min_window": m, "no_common": False, "word_clocks": 3000, "finished": True,
-            "timeouts": {"delay_loop": False, "vref_loop": False, "align_loop": False, "bits": [False] * 8},
-            "best_run": {"start": 0, "length": 32, "min_window": 64}, "wclk_phase_ns": 1.625,
-            "tx_take_off_edges_ns": [], "first": None, "word_latency_cycles": 5,
-            "latency_by_bit": [5] * 8, "slips": [0] * 8,
-            "prbs": {"checker_errors": [0] * 8, "reference": [{"errors": 0, "checked": 900}] * 8,
-                     "locked": [True] * 8, "losses_of_lock": [0] * 8, "mission_ok": [True] * 8}}
+    case = {"name": "c", "kind": "table", "out_of_range_bits": [], "expect_setting": 1}
+    ok = dict(_result(), setting=1, sweep_setting=1)
+    assert not [f for f in logic_bench.case_failures(case, ok, 1.625) if "setting" in f]
+    for setting, sweep, message in ((0, 1, "trim setting 0, the sweep's rule picks 1"),
+                                    (1, 0, "trim setting 1, the sweep's rule picks 0"),
+                                    (2, 2, "expects the sweep to pick setting 1")):
+        failures = logic_bench.case_failures(case, dict(_result(), setting=setting, sweep_setting=sweep), 1.625)
+        assert any(message in f for f in failures), failures
