@@ -376,6 +376,19 @@ the README's table names):
 | reset_sync (3) and the top module's own | 380 | 13 | 383 | 13 |
 | the whole logic | 40,401 | 5,052 | 19,096 | 2,876 |
 
+The trim's setting (phase 0: its touch test's counters and flags, the setting, the bound T_DELAY counted
+from the test's end, the register block's setting and its read-back), by the same yosys 0.69 run flattened
+(read_slang -D SYNTHESIS --top celsi_logic, synth -flatten, dfflibmap and abc with abc_speed.script at
+-D 8000 on the typical Liberty, the platform's dont-use cells excluded): 18,457 cells and 168,525 um2 of
+cell area against 18,325 and 167,076 on the logic of commit 8b56927 (+132 cells, +0.9 %), 2,859 flip-flops
+against 2,829 (+30). Timing, not the stock flow (its slack stays the README's, from the run it names):
+OpenSTA in OpenROAD at ss_100C_1v60 with flow/celsi_logic.sdc (that commit's SDC for its logic), ideal
+clocks, after a quick floorplan (utilisation 40), global placement (density 0.60), placement parasitics
+and repair_design, with no clock tree and no repair_timing: worst setup slack -3.527 ns against
+-3.219 ns (the sequencer's unit rings from its operation registers, clk125), hold +0.626 against
++0.625 ns. That check closes neither logic (the flow's repair_timing does: +0.178 ns at commit e7f1b3e),
+so the 0.31 ns between them says the new paths are not the deepest, not what the flow would close to.
+
 The sequencer's cut: one point engine and two shared units in place of eight edge searches and a
 decision a word clock; no table of all delays (the sweep keeps a running AND and its best run, the map
 its running record), no register copies for timing. The whole logic through the stock flow (its own
