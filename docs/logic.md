@@ -385,9 +385,10 @@ against 2,829 (+30). Timing, not the stock flow (its slack stays the README's, f
 OpenSTA in OpenROAD at ss_100C_1v60 with flow/celsi_logic.sdc (that commit's SDC for its logic), ideal
 clocks, after a quick floorplan (utilisation 40), global placement (density 0.60), placement parasitics
 and repair_design, with no clock tree and no repair_timing: worst setup slack -3.527 ns against
--3.219 ns (the sequencer's unit rings from its operation registers, clk125), hold +0.626 against
-+0.625 ns. That check closes neither logic (the flow's repair_timing does: +0.178 ns at commit e7f1b3e),
-so the 0.31 ns between them says the new paths are not the deepest, not what the flow would close to.
+-3.219 ns, both at the sequencer's unit rings (endpoints e_lo[3] and e_rb[4], clk125), which the search
+does not change; hold +0.626 against +0.625 ns. That check closes neither logic (the flow's repair_timing
+does: +0.178 ns in the run that the README names), and the 0.31 ns between the two (placement and
+synthesis of two netlists) was not analysed further: it is no prediction of the flow's slack.
 
 The sequencer's cut: one point engine and two shared units in place of eight edge searches and a
 decision a word clock; no table of all delays (the sweep keeps a running AND and its best run, the map
