@@ -172,7 +172,7 @@ def _loopback_reference_push(lb, t, ser, codes, delay, streams):
         if lb.modes[bit] is not None:
             got = table_loop.decide_word(sent, None, lb.rng, lb.modes[bit])
         else:
-            row = lb.probs[bit][delay]
+            row = lb.probs[0][bit][delay]                 # setting 0 (the table gives one for every setting)
             probs = [row[dac.code(tk)] for tk in times]
             got = table_loop.decide_word(sent, probs, lb.rng)     # a settled word draws as one number would
         bits = [(got >> k) & 1 for k in range(8)]
@@ -249,7 +249,7 @@ def test_garbled_case_is_refused(tmp_path):
 def _result(delay=15, vref=None, flags=None, centre=15.0, no_common=False, run_length=24, phase=1.625,
             errors=None):
     vref = [31] * 8 if vref is None else vref
-    return {"finished": True, "word_clocks": 1200,
+    return {"finished": True, "word_clocks": 1200, "setting": 0, "sweep_setting": 0,
             "timeouts": {"delay_loop": False, "vref_loop": False, "align_loop": False,
                          "bits": [False] * 8 if flags is None else flags},
             "training_delay_error_steps": abs(delay - centre), "delay_code": delay, "delay_centre": centre,
@@ -737,7 +737,7 @@ def test_one_build_serves_runs_in_other_folders(tmp_path, monkeypatch):
     assert (build / "sim.vvp").is_file()
     for run in ("a", "b"):
         reset = training.run_cocotb(tmp_path / run, {}, "reset_x", build_dir=build)
-        assert reset["unknown_outputs"] == [] and len(reset["ports_checked"]) == 9
+        assert reset["unknown_outputs"] == [] and len(reset["ports_checked"]) == 10
         assert not (tmp_path / run / "sim_build").exists()                      # not built again
     bad = tmp_path / "bad.sv"
     bad.write_text("module celsi_logic(; endmodule\n")
@@ -768,3 +768,26 @@ def test_the_saved_model_is_the_model(tmp_path):
     sent = (np.arange(64) * 37 % 5 < 2).astype(np.uint8)
     for bit in (0, 5):
         assert np.array_equal(loaded.stream(bit).push(sent, 30, 12), made.stream(bit).push(sent, 30, 12))
+
+
+def test_case_keys_for_the_setting_are_checked(tmp_path):
+    base = json.loads((ROOT / "tests" / "cases" / "logic_model_setting_31.json").read_text())
+    assert logic_bench.load_case(ROOT / "tests" / "cases" / "logic_model_setting_31.json")["expect_setting"] == 1
+    for key, value in (("expect_setting", 4), ("expect_setting", True), ("expect_setting", "1"),
+                       ("params_file", "no_such_params.json"), ("params_file", "../cases/model_params_tt.json")):
+        case = dict(base, **{key: value})
+        path = tmp_path / "logic_bad.json"
+        path.write_text(json.dumps(case))
+        with pytest.raises(logic_bench.BenchError):
+            logic_bench.load_case(path)
+
+
+def test_case_checks_the_trained_setting_against_the_sweep():
+    case = {"name": "c", "kind": "table", "out_of_range_bits": [], "expect_setting": 1}
+    ok = dict(_result(), setting=1, sweep_setting=1)
+    assert not [f for f in logic_bench.case_failures(case, ok, 1.625) if "setting" in f]
+    for setting, sweep, message in ((0, 1, "trim setting 0, the sweep's rule picks 1"),
+                                    (1, 0, "trim setting 1, the sweep's rule picks 0"),
+                                    (2, 2, "expects the sweep to pick setting 1")):
+        failures = logic_bench.case_failures(case, dict(_result(), setting=setting, sweep_setting=sweep), 1.625)
+        assert any(message in f for f in failures), failures

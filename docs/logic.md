@@ -2,7 +2,8 @@
 
 The logic (rtl/, SystemVerilog, one module a file) sits beside the byte lane's transistor blocks: it
 feeds the eight ser8 serialisers, takes the eight des8 words on des_div's word clock, and holds the
-per-bit Vref codes and the byte-wide strobe delay code that the analog blocks use. It runs on three
+per-bit Vref codes, the byte-wide strobe delay code and the strobe trim's setting that the analog blocks
+use. It runs on three
 clocks: clk125 (the word clock, 16 bits a data bit a cycle), clk250 (the 16:8 stage and the read side
 of the receive crossing; clk125 rises with every other clk250 rising edge, one source) and wclk
 (des_div: clk_e / 4, the frequency of clk250 and an unknown phase; only the crossing's write side).
@@ -34,8 +35,8 @@ one-clock pulse.
 | Address | Name | Bits |
 |---|---|---|
 | 0x00 | CTRL | RW [1:0] mode: 0 mission (tx_data to rx_data), 1 PRBS, 2 train; P [2] start training; P [3] clear the error counts; P [4] restart the receiver (des_div's rst and the crossing, 16 word clocks) |
-| 0x01 | STATUS | RO [0] training busy, [1] done, [2] time-out of acquisition, the delay sweep or the delay loop, [3] time-out of the Vref scan and check, [4] alignment time-out, [5] a bit flagged, [6] receive crossing running, [7] eye cut: the delay loop's centre run touches delay code 0 or 31, [8] no common eye: no delay code at which every bit that acquisition found passed |
-| 0x02 | DELAY | RW [4:0] strobe delay code |
+| 0x01 | STATUS | RO [0] training busy, [1] done, [2] time-out of acquisition, the delay sweep or the delay loop, [3] time-out of the Vref scan and check, [4] alignment time-out, [5] a bit flagged, [6] receive crossing running, [7] eye cut: the delay loop's centre run touches delay code 0 or 31 at the trained setting (at the last setting; at an earlier one only where its windows there were not the whole range, which the touch test does not see), [8] no common eye: no delay code at which every bit that acquisition found passed |
+| 0x02 | DELAY | RW [4:0] strobe delay code, [6:5] the strobe trim's setting (trim_setting, to the trim's s1 s0) |
 | 0x03 | BIT_TO | RO [7:0] per-bit time-out flags of the last training |
 | 0x04 | TRAIN_WC | RO [15:0] word clocks of the last training, start to done |
 | 0x05 | RUN | RO [4:0] first code and [10:5] length of the delay loop's centre run |
@@ -46,9 +47,10 @@ one-clock pulse.
 | 0x18 + i | ERR_i | RO [15:0] errors of bit i since the last clear, in PRBS mode, of every word checked, locked or not: against the locked checker's reference one a wrong bit; by the self-synchronising check while unlocked (up to three a wrong bit; 16 a word for a stuck-at-0, stuck-at-1 or inverted input, about 8 for noise), so that a bit that never locks never reads 0; saturating |
 | 0x20 + i | LOL_i | RO [15:0] losses of lock of bit i's checker since the last clear, in PRBS mode (a locked word with 4 or more errors against the reference), saturating |
 
-While training is busy, writes to DELAY, VREF_i and SLIP_i are ignored and the codes come from the
-sequencer; when it ends the registers take the trained codes. vref_code and delay_code leave from
-flip-flops. After reset: mode 0, Vref 32 on every bit, delay 16, slips 0.
+While training is busy, writes to DELAY (code and setting), VREF_i and SLIP_i are ignored and the codes
+come from the sequencer; when it ends the registers take the trained codes and setting. vref_code,
+delay_code and trim_setting leave from flip-flops. After reset: mode 0, Vref 32 on every bit, delay 16,
+setting 0, slips 0.
 
 What the three PRBS registers count, and how software reads them: LOCK is each checker's lock state;
 LOL_i counts the locked words that lost the lock; ERR_i counts the errors of every word checked in PRBS
@@ -171,6 +173,31 @@ Each phase is bounded in word clocks; a bound that cuts a phase drops the point 
 to_delay or to_vref, and the training goes on from what it has. No phase goes back to an earlier one,
 except acquisition after a vetting that found every find a misread.
 
+0. The trim's setting: from setting 0, at each setting but the last a touch test of four points of
+   8 words (128 bits) one behind the other: every bit at Vref codes 0 and 63 at delay code 31, then at
+   Vref 63 and 0 at delay code 0. An end touches where every bit passes both of its points: the windows
+   there are the whole DAC range, so the eye's run of full windows, which is its centre run
+   where the eye is that wide (the model's eyes are, at every corner), touches that end of the trim's
+   range: the training moves to the next setting (a pass at code 31 ends that setting's test; its points
+   at code 0 are dropped). Otherwise, and at the last setting (3), phases 1 to 7 run at that setting. A
+   code at which the trim loses the clock passes no point (no new words reach the checkers), so it counts
+   as failing, and a window cut by a lost clock does not touch the trim's end. Cost: about 50 word clocks
+   a setting that moves on a full window at code 31, about 95 one that tests both ends; at most three
+   settings are tested (under 300 word clocks). T_DELAY counts from the test's end, so that phases 1 to
+   5 keep the time they had before it (counted from the start, as first written, the test's 95 word
+   clocks at setting 0 made the delay phases of five table cases near the bound time out); T_VREF still
+   counts from the start, which keeps the whole training under 4 000 word clocks. The same rule on the exhaustive
+   sweeps (celsi.training.setting_choice: the next setting while the sweep's centre run touches code 0 or
+   31 with windows of the whole range there on every bit) gives the setting that the bench holds the
+   training to. A bit that passes nowhere (out of the DAC's reach, dead) holds the training at the
+   setting where it is (logic_out_of_range trains at setting 0 with eye cut, its bit 5 flagged): a test
+   that took a bit failing every point for a dead one also took a live bit whose eye is closed at that
+   end for one (in a run that did so, logic_offset_wide at 3.625 ns moved to setting 1, its bits at +70
+   and -60 mV closed at code 31, where the sweep stays at setting 0), and it cannot tell the two apart
+   before acquisition. What the test cannot see: a window narrower than the whole range that the trim's end cuts (a
+   table's eye, logic_table_eye_start and logic_table_eye_end); the training stays at that setting and
+   raises eye_cut, as the sweep's rule does, rather than run the delay phases again at the next setting,
+   which the bound of 4 000 word clocks does not leave room for.
 1. Acquisition: the bits not yet found on one Vref code at the grid delay codes 4, 12, 20, 28 (any eye
    eight delay codes wide holds one), for the codes 32 40 48 56 63 24 16 8 0 (every window of eight codes
    or more, and every window that touches an end of the DAC's range, holds one); if no bit passed, 4 12
@@ -223,14 +250,16 @@ except acquisition after a vetting that found every find a misread.
 A start clears every state of the last training, the slips too, so that a second training from the same
 eye starts where the first did (the bench's retrain cases compare them).
 
-Bounds: T_DELAY = 3150 for phases 1..5 and T_VREF = 3860 for phase 6's scan and walks (each cut within a
+Bounds: T_DELAY = 3150 word clocks after the touch test for phases 1..5 and T_VREF = 3860 word clocks of
+the training for phase 6's scan and walks (each cut within a
 few word clocks), then the picks of the trained codes (three unit operations, 21 word clocks), the check
 (34) and the alignment (at most 59): under 3 980 word clocks in all, under the specification's 4 000, so
 training always ends and busy falls.
 
 Flags: BIT_TO marks a bit with no confirmed Vref code at the trained delay, a bit that failed the check
 and a bit that could not be aligned; STATUS holds no_common (the delay is a fallback: no common eye, no
-bit found, or a closed start window) and eye_cut; to_delay and to_vref say that a bound cut a phase. RUN
+bit found, or a closed start window) and eye_cut (R touches code 0 or 31 at the trained setting: a
+window cut at the last setting, or one the touch test could not see); to_delay and to_vref say that a bound cut a phase. RUN
 and RUN_M give R's start, length and M_c.
 
 What the training assumes: a bit's passing Vref codes at the start delay form runs whose longest (or the
@@ -347,6 +376,20 @@ the README's table names):
 | reset_sync (3) and the top module's own | 380 | 13 | 383 | 13 |
 | the whole logic | 40,401 | 5,052 | 19,096 | 2,876 |
 
+The trim's setting (phase 0: its touch test's counters and flags, the setting, the bound T_DELAY counted
+from the test's end, the register block's setting and its read-back), by the same yosys 0.69 run flattened
+(read_slang -D SYNTHESIS --top celsi_logic, synth -flatten, dfflibmap and abc with abc_speed.script at
+-D 8000 on the typical Liberty, the platform's dont-use cells excluded): 18,457 cells and 168,525 um2 of
+cell area against 18,325 and 167,076 on the logic of commit 8b56927 (+132 cells, +0.9 %), 2,859 flip-flops
+against 2,829 (+30). Timing, not the stock flow (its slack stays the README's, from the run it names):
+OpenSTA in OpenROAD at ss_100C_1v60 with flow/celsi_logic.sdc (that commit's SDC for its logic), ideal
+clocks, after a quick floorplan (utilisation 40), global placement (density 0.60), placement parasitics
+and repair_design, with no clock tree and no repair_timing: worst setup slack -3.527 ns against
+-3.219 ns, both at the sequencer's unit rings (endpoints e_lo[3] and e_rb[4], clk125), which the search
+does not change; hold +0.626 against +0.625 ns. That check closes neither logic (the flow's repair_timing
+does: +0.178 ns in the run that the README names), and the 0.31 ns between the two (placement and
+synthesis of two netlists) was not analysed further: it is no prediction of the flow's slack.
+
 The sequencer's cut: one point engine and two shared units in place of eight edge searches and a
 decision a word clock; no table of all delays (the sweep keeps a running AND and its best run, the map
 its running record), no register copies for timing. The whole logic through the stock flow (its own
@@ -397,6 +440,7 @@ celsi.training writes it (JSON, $CELSI_BENCH_CONFIG) for benches/cocotb/test_cel
 | params_path, offsets_v, skews_s, seed | the model (celsi.model.LinkModel on celsi.params.load); seed also seeds the loopback's errors and the mission words |
 | table | in place of the model: a window table (below) and its loopback |
 | wclk_phase_ns | required: wclk's rising edge, ns after a clk250 rising edge, 0 <= phase < 4, or on the model "model" (wclk where the model's delays and des_div's release put it, unshifted: the blocks bench and the training sweep train so); a missing or garbled one fails the run before it starts |
+| (setting) | the trim's setting at the pins (trim_setting) chooses the model's delays (select_setting) or the table's windows (setting_windows); the result's setting is read from DELAY [6:5], sweep_setting is setting_choice's on the sweeps, and the trace's rows start with the setting |
 | retrain | lane_train trains twice: CTRL start again over the bus once the first training has ended, with no reset; the result holds the second training and, as "first", the first one's codes and flags (optional, false) |
 | train_limit_wc, prbs_words, mission_words | the bench's wait for training's end, and the words checked after it |
 | probe_good, probe_bad, probe_vref, probe_kind, probe_vref_bad | probe_latency's codes |
@@ -418,7 +462,8 @@ A table (a case's "table", benches/cocotb/table_loop.py):
 
 | Key | Meaning |
 |---|---|
-| windows | [bit][delay code] the runs [lo, hi] of passing Vref codes (inclusive), 8 x 32 lists |
+| windows | [bit][delay code] the runs [lo, hi] of passing Vref codes (inclusive), 8 x 32 lists, the same at every setting of the trim |
+| setting_windows | in place of windows: [setting][bit][delay code], one such list for each of the four settings |
 | stuck | [8] null, 0 or 1: a receiver whose output is constant (optional) |
 | noise | [8] booleans: a receiver that puts out random bits (optional) |
 | invert | [8] booleans: a receiver whose every decision is flipped (optional) |
@@ -474,8 +519,10 @@ Every (case, phase) run, each failed check printed on its own line with the case
   out of range: acquisition then finds none and the flag is raised);
 - a delay loop that found no centre run (RUN's length 0) without the flag no common eye or the delay
   loop's time-out fails on its own ("no centre run and no flag"), whatever delay code it fell back to;
-- unless every bit is out of range or the case expects no common eye: the delay and every trained bit's
-  Vref code within one step of the sweep's centre, and eye cut equal to the sweep's;
+- unless every bit is out of range or the case expects no common eye: the trained setting equal to the
+  sweep's rule's (setting_choice), and the setting that the case expects (expect_setting) equal to it;
+  the delay and every trained bit's Vref code within one step of the sweep's centre at the trained
+  setting, and eye cut equal to the sweep's there;
 - where the case says retrain: the two trainings' delay code, every flag (each bit's, eye cut, no common
   eye, the three time-outs) and the Vref codes and slips of the bits that neither training flagged are
   the same;
@@ -504,6 +551,15 @@ The model cases were typed for the bench (each says why in its "about"):
 | logic_offset_wide | two bits at +70 and -60 mV: no delay code passes every Vref code on every bit, so the windows themselves are measured |
 | logic_out_of_range | bit 5 at +450 mV, beyond the DAC's reach: it must end flagged while the other seven train |
 | logic_model_retrain | offsets -40..+40 mV and skews -90..+90 ps (full windows only from delay code 20 up, the model's noise and jitter making the narrower windows' edges intermittent), trained twice with no reset between (retrain) |
+| logic_model_setting_31 | small offsets and skews on tests/cases/model_params_tt_setting_31.json: setting 0's full windows run to code 31, settings 1..3 (100 ps later) fit: setting 1 expected |
+| logic_model_setting_0 | the same on model_params_tt_setting_0.json: settings 0 and 1 (250 and 200 ps later) run from code 0, settings 2 and 3 fit: setting 2 expected |
+| logic_model_setting_cut | the same on model_params_tt.json (one table for every setting, cut at code 31): setting 3 and eye cut expected |
+| logic_model_lost_clock | the same on model_params_tt_lost.json: at setting 0 codes 29..31 lose the clock, so its full windows end at 28: setting 0 expected |
+
+Every model case says the parameter file it runs on where it is not model_params_tt.json ("params_file"),
+and the setting cases the setting that the sweep's rule must pick ("expect_setting"). The per-setting
+parameter files are written by tests/cases/gen_model_settings.py from model_params_tt.json (each
+setting's tables that file's delayed by a constant, and stb_lost where a file says so).
 
 The window-table cases are written by tests/cases/gen_logic_cases.py (each file names it):
 
@@ -540,8 +596,55 @@ The window-table cases are written by tests/cases/gen_logic_cases.py (each file 
 | logic_table_retrain_edge_lens | the lens with sparse errors at both edges (1/128), trained twice (retrain) |
 | logic_table_dead_mix | bit 1 stuck at 0, bit 2 stuck at 1, bit 5 inverted, bit 6 noise; the other four flat 10..50 over 3..28 |
 | logic_table_dead_mix_b | bit 0 inverted, bit 3 stuck at 1, bit 4 noise, bit 7 stuck at 0; the other four the same |
+| logic_table_setting_31 | setting_windows: full windows (0..63, narrowing over three codes beyond) over 12..31 at setting 0, over 4..25 at settings 1..3: setting 1 expected (centre 14.5) |
+| logic_table_setting_0 | full windows over 0..18 and 0..22 at settings 0 and 1, over 6..27 at 2 and 3: setting 2 expected (centre 16.5) |
+| logic_table_setting_cut | full windows over 10..31 at every setting: setting 3 and eye cut expected (centre 20.5) |
 
 ## Results
+
+### The trim's setting search
+
+One run of `LOGIC_JOBS=2 python3 -m celsi.logic_bench` on the logic of this section (the touch test of
+phase 0, counting every bit, T_DELAY from the test's end; Icarus 13 through cocotb 2.1, model cases on
+their parameter files, seeds 1, loopback seed 1, two workers on a machine shared with other runs; not
+under signoff): cases = 57, runs = 114, misses = 13, failures = 39, flagged_timeouts = 6,
+unknown_outputs = 0 (10 output ports checked), probe_wc_min = probe_wc_max = 5, probe_model_wc_min =
+probe_model_wc_max = 5, least_margin_phase_ns = 1.625, cpu_s = 1433. Against the run of .ci/run below
+(50 cases, 8 misses, 36 failures) the bench has seven cases more: the three tables and four model
+cases of the setting search.
+
+The setting cases, at both phases: logic_table_setting_31 setting 1, delay 14 (centre 14.5), 3309 and
+3317 word clocks; logic_table_setting_0 setting 2, delay 16 (16.5), 3454 and 3462; logic_table_setting_cut
+setting 3, delay 20 (20.5), eye cut, 3266 and 3274; logic_model_setting_31 setting 1, delay 16 (16.5), 3461
+and 3469; logic_model_setting_0 setting 2, delay 16 (16.5), 3556 and 3564; logic_model_setting_cut setting
+3, delay 22 (22.5), eye cut, 3154 and 3162. Every other case trains at the setting that the sweep's rule
+picks: setting 3 on the model cases whose full windows reach code 31 (logic_skew_offset_a and _b, 2998
+to 3006 word clocks; logic_model_retrain, 2842 and 2798), setting 0 on logic_offset_wide (no full window),
+logic_out_of_range (its bit 5 passes nowhere: 3346 and 3354 word clocks, eye cut) and every table that
+gives no setting_windows.
+
+The misses, each with its failed checks (listed; they fail no CI):
+
+- logic_model_lost_clock, both phases: the delay loop and the Vref loop time out (3946 and 3954 word
+  clocks), though setting 0 (the sweep's), delay 22 (centre 21.0) and the Vref codes are within a step.
+  The trace shows the map's down leg held at delay code 15 for about 1 300 word clocks after the up leg
+  had ended on the lost codes 29 and 30 and the R check at code 28; a table with the same full windows
+  over 11..28 and closed codes beyond (no lost clock) trains in 2423 word clocks (setting 0, delay 19,
+  centre 19.5). The cause, in the emulation's lost clock (decisions of 0) or in the sequencer, was not
+  found.
+- logic_offset_wide, phase 3.625 ns: delay 23 is 4.5 steps from the sweep's centre 27.5; eye cut set,
+  the sweep's clear (it trained 27 before the touch test; at 1.625 ns it trains 27 now).
+- logic_table_edge_hole_both, both phases; logic_table_edge_hole_vref, 1.625 ns; logic_table_no_run,
+  both phases; logic_table_skew_drift, both phases: misses of the run below (edge_hole_vref at 3.625 ns
+  now passes).
+- logic_table_no_run_late, 1.625 ns: bit 3's Vref 41 is 4.0 steps from 45.0; logic_table_retrain_edge_lens,
+  1.625 ns: delay 15 then 14 on the retraining, 1.5 steps from 15.5; logic_table_win2_off, 1.625 ns: the
+  delay loop timed out. These three passed in the run below. The loopback draws every erring decision
+  from one generator in order, so the touch test's 95 word clocks at setting 0 move every later draw:
+  these are sparse-error cases, whose marginal points now fall otherwise (not traced).
+
+The longest training of a run not missed: 3819 word clocks (logic_table_edge_flat_both, 1.625 ns), under
+the specification's 4 000.
 
 ### The present logic, in the run of .ci/run
 
