@@ -1,14 +1,19 @@
-CELSI strobe delay trim: stb_trim's delay from in to out at each code 0..31, in its own strobe path
+CELSI strobe delay trim: stb_trim's delay from in to out at each setting 0..3 and code 0..31, in its own strobe path
 * ---------------------------------------------------------------------------------------------------
-* What it measures (rows trim_step, trim_range, trim_monotonic, judged at the slow corner)
-*   For each code 0..31 (t0 the LSB), the delay from stb_trim's in to its out at 50 % of vdd, rising
-*   edge: the first rise of out after the fourth rise of in (the first three 1 GHz periods settle the
-*   path; the delay stays below one 1 ns period at every code and corner, so the next rise is the one).
-*   Each code prints one line "trim_code K delay_ps D". The trim bench (python3 -m celsi.trim --bench,
-*   a signoff command) runs this deck as two parts side by side, codes 0..15 and 16..31, each with its
-*   code loop's first two lines set to its part and signoff's header and cells (header.spice,
-*   cells.spice) included after this title, the same runs code by code in half the time; it reads the
-*   lines back and prints step_max_ps, range_ps and reversals.
+* What it measures (rows trim_step, trim_range, trim_monotonic, judged at the slow corner on setting 1)
+*   For each setting (s1 s0) and code 0..31 (t0 the LSB), the delay from stb_trim's in to its out at
+*   50 % of vdd, rising edge, after the fourth rise of in (the first three 1 GHz periods settle the
+*   path), and the strobe-only stages' delay from the preamp's fourth rising zero crossing to clk_e's
+*   rising 50 % point. The trim's delay passes one period on the long chain at the slow corner, so it is
+*   read in hops of less than a period (in to a2 or l3, to a4, to out, each the first crossing after
+*   the one before). Each code prints one line "trim_setting S code K delay_ps D path_ps P", or
+*   "trim_setting S code K lost" where a hop does not come (out stops toggling). The trim bench
+*   (python3 -m celsi.trim --bench, a signoff command) runs this deck as four parts side by side, one a
+*   setting (its lines "let setting", "let code", "while code" set to its part, signoff's header and
+*   cells included after this title); it prints every setting's step_max_ps, range_ps, reversals and
+*   lost codes (s<S>_...), and the rows' figures step_max_ps, range_ps and reversals of setting 1, the
+*   one that the slow corner trains (celsi.trim.TRAINED_AT_SLOW: its eye's centre lies before the short
+*   chain's code 0 at ss, so it samples one UI later on the long chain with its coarse loads).
 * The trim in its own path, every neighbour the real block of the lane
 *   pad:    a driver-like source (0 to vdd, 60 ps edges, the edges of sstl_drv's legs) behind the
 *           driver's 300 ohm, its near-end ubump_pad, chan_3mm with its two neighbours quiet (held low
@@ -34,8 +39,8 @@ CELSI strobe delay trim: stb_trim's delay from in to out at each code 0..31, in 
 *** options
 .options reltol=1e-4
 
-*** parameters: the code bits (set in the control loop)
-.param b0=0 b1=0 b2=0 b3=0 b4=0
+*** parameters: the code bits and the setting's bits q0 (s0) and q1 (s1), set in the control loop
+.param b0=0 b1=0 b2=0 b3=0 b4=0 q0=0 q1=0
 
 *** supplies: one vdd for the receiver, the clock loads on their own
 vdd   vdd 0 {vdd}
@@ -76,8 +81,8 @@ rt1 t1s t1 1k
 rt2 t2s t2 1k
 rt3 t3s t3 1k
 rt4 t4s t4 1k
-vs0 s0s 0 0
-vs1 s1s 0 0
+vs0 s0s 0 {vdd*q0}
+vs1 s1s 0 {vdd*q1}
 rs0 s0s s0 1k
 rs1 s1s s1 1k
 xtrim stb t0 t1 t2 t3 t4 stbd s0 s1 vdd 0 stb_trim
@@ -147,6 +152,8 @@ cldv ldv 0 12f
 
 .control
 set num_threads=1
+* the part's setting (s1 s0 = 0..3) and its codes: celsi.trim sets these three lines for each part
+let setting = 0
 let code = 0
 while code < 32
   let c = code
@@ -159,20 +166,48 @@ while code < 32
   let x3 = c - 2*floor(c/2)
   let c = floor(c/2)
   let x4 = c - 2*floor(c/2)
+  let y0 = setting - 2*floor(setting/2)
+  let y1 = floor(setting/2)
   alterparam b0 = $&x0
   alterparam b1 = $&x1
   alterparam b2 = $&x2
   alterparam b3 = $&x3
   alterparam b4 = $&x4
+  alterparam q0 = $&y0
+  alterparam q1 = $&y1
   reset
-* 5 ps at most a time step: the same delays as a 1 ps limit within 0.9 ps (ss, all 32 codes: largest
-* step 17.244 against 17.267 ps, range 504.7 against 505.5 ps) in a third of the time
+* 5 ps at most a time step: the same delays as a 1 ps limit within 0.9 ps (ss, all 32 codes of the
+* five-bit trim: largest step 17.244 against 17.267 ps, range 504.7 against 505.5 ps) in a third of the time
   tran 1p 6n 0 5p
   let vh = v(vdd)[0]/2
-  meas tran t_in when v(stb)=$&vh rise=4
-  meas tran t_out when v(stbd)=$&vh rise=1 td=$&t_in
-  let d_ps = (t_out - t_in)*1e12
-  echo "trim_code $&code delay_ps $&d_ps"
+  let vd = v(sp) - v(sn)
+* each measure starts from zero, so that one that fails (a code that loses the clock) is seen
+  let t_pre = 0
+  let t_in = 0
+  let t_hop = 0
+  let t_mid = 0
+  let t_out = 0
+  let t_e = 0
+  meas tran t_pre when vd=0 rise=4
+  meas tran t_in when v(stb)=$&vh rise=1 td=$&t_pre
+* the trim's delay can pass one strobe period (the long chain at the slow corner), so it is read in
+* hops of less than a period each: in to a2 (rising) or l3 (falling), to a4 (rising, where the two
+* chains merge), to out (rising)
+  if setting = 0
+    meas tran t_hop when v(xtrim.a2)=$&vh rise=1 td=$&t_in
+  else
+    meas tran t_hop when v(xtrim.l3)=$&vh fall=1 td=$&t_in
+  end
+  meas tran t_mid when v(xtrim.a4)=$&vh rise=1 td=$&t_hop
+  meas tran t_out when v(stbd)=$&vh rise=1 td=$&t_mid
+  meas tran t_e when v(clk_e)=$&vh rise=1 td=$&t_out
+  if t_pre > 0 and t_in > t_pre and t_hop > t_in and t_mid > t_hop and t_out > t_mid and t_e > t_out
+    let d_ps = (t_out - t_in)*1e12
+    let p_ps = (t_e - t_pre)*1e12
+    echo "trim_setting $&setting code $&code delay_ps $&d_ps path_ps $&p_ps"
+  else
+    echo "trim_setting $&setting code $&code lost"
+  end
   destroy all
   let code = code + 1
 end

@@ -10,12 +10,18 @@ figures:
     range_ps     = d[31] - d[0]                  ps (code 0 to code 31, signed)
     reversals    = count of k with d[k] <= d[k-1] codes (a code not above the previous one)
 
-The trim deck benches/trim.spice (and the strobe-path block deck) prints one line a code,
-"trim_code K delay_ps D"; parse_log() reads those lines back, and `python3 -m celsi.trim LOG` prints the
-three figures as "name = number" lines. The trim bench is `python3 -m celsi.trim --bench`, a signoff
-command: it runs the one deck as two parts side by side (PARTS: codes 0..15 and 16..31, one ngspice
-thread each, each part's loop bounds set by part_deck()), the same runs code by code as the whole deck,
-in half the time, and prints each code's line and the three figures.
+The trim has a 2-bit range setting (s1 s0, 0..3) besides its code. The trim deck benches/trim.spice
+prints one line a setting and code, "trim_setting S code K delay_ps D path_ps P" (P: the strobe-only
+stages, the preamp's crossing to clk_e) or "trim_setting S code K lost" (a code whose output stops
+toggling); parse_settings_log() reads them back, setting_figures() gives each setting's figures over its
+codes before the first lost one, and bench_lines() the bench's printed lines: every setting's figures
+(s<S>_step_max_ps, s<S>_range_ps, s<S>_reversals, s<S>_lost_codes, s<S>_path_code<K>_ps) and the rows'
+three figures of TRAINED_AT_SLOW, the setting that the slow corner trains (a lost code there refuses).
+The trim bench is `python3 -m celsi.trim --bench`, a signoff command: it runs the one deck as four parts
+side by side (PARTS: one a setting, its 32 codes, one ngspice thread each, set by part_deck()); a log
+of those lines given as `python3 -m celsi.trim LOG` prints the same. The strobe-path block deck prints
+"trim_code K delay_ps D" lines of setting 0; parse_log() reads those, and `python3 -m celsi.trim LOG`
+prints the three figures of such a log as "name = number" lines.
 
 The strobe-path block deck benches/blocks/stb_path.spice prints, besides those lines, one line a code
 "path_code K pre_rise_ps .. duty_ps D" (the path's delays, see PATH_FIELDS) and, at a few codes,
@@ -38,14 +44,23 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CODES = 32  # 5-bit code, 0..31
+SETTINGS = 4  # 2-bit range setting s1 s0, 0..3
+# The setting that the slow corner trains, on which the rows trim_step, trim_range and trim_monotonic are
+# judged: at ss_125C_1v71 the eye's centre lies about 709 ps after the strobe preamp's crossing, before
+# the short chain's code 0 (its strobe-only stages take about 610 ps there), so the slow corner samples
+# one UI later, about 1209 ps, on the long chain with its coarse loads (setting 1, cells/stb_trim.spice);
+# settings 0 (the short chain) touches code 0 there and so comes first in the training.
+TRAINED_AT_SLOW = 1
 DECK = Path(__file__).resolve().parent.parent / "benches" / "trim.spice"
-# The trim bench's runs, side by side, one ngspice thread each: codes [first, end) of the one deck. Two
-# parts: the bench holds two threads (tests/test_ci.py counts them in CI's schedule).
-PARTS = ((0, 16), (16, CODES))
-LOOP_FIRST = "let code = 0"             # the deck's code loop, as benches/trim.spice writes it
+# The trim bench's runs, side by side, one ngspice thread each: one part a setting, its 32 codes, of the one
+# deck. Four parts: the bench holds four threads (tests/test_ci.py counts them in CI's schedule).
+PARTS = tuple((setting, 0, CODES) for setting in range(SETTINGS))
+LOOP_SETTING = "let setting = 0"        # the deck's part lines, as benches/trim.spice writes them
+LOOP_FIRST = "let code = 0"
 LOOP_END = f"while code < {CODES}"
 
 LINE = re.compile(r"^\s*trim_code\s+(\S+)\s+delay_ps\s+(\S+)\s*$")
+SETTING_LINE = re.compile(r"^\s*trim_setting\s+(\S+)\s+code\s+(\S+)\s+(?:delay_ps\s+(\S+)\s+path_ps\s+(\S+)|(lost))\s*$")
 
 
 def validate(delays_ps):
@@ -131,40 +146,140 @@ def parse_log(text):
     return validate([found[code] for code in range(CODES)])
 
 
-def part_deck(text, first, end):
-    """The trim deck's text for codes first .. end - 1: its code loop's two lines (LOOP_FIRST, LOOP_END)
-    set to the part's bounds, and the corner header and the cells (header.spice, cells.spice beside the
-    part's deck) included after its title line. ValueError where the bounds are not a part of 0..31 or
-    either loop line is not in the deck exactly once."""
+def part_deck(text, first, end, setting=0):
+    """The trim deck's text for one setting's codes first .. end - 1: its part lines (LOOP_SETTING,
+    LOOP_FIRST, LOOP_END) set to the part's setting and bounds, and the corner header and the cells
+    (header.spice, cells.spice beside the part's deck) included after its title line. ValueError where the
+    setting is not one of 0 .. 3, the bounds are not a part of 0..31 or a part line is not in the deck
+    exactly once."""
     if not (isinstance(first, int) and isinstance(end, int) and 0 <= first < end <= CODES):
         raise ValueError(f"codes {first} .. {end} are not a part of 0 .. {CODES - 1}")
+    if isinstance(setting, bool) or not isinstance(setting, int) or not 0 <= setting < SETTINGS:
+        raise ValueError(f"setting {setting!r} is not one of 0 .. {SETTINGS - 1}")
     lines = text.splitlines()
-    for wanted in (LOOP_FIRST, LOOP_END):
+    for wanted in (LOOP_SETTING, LOOP_FIRST, LOOP_END):
         count = sum(1 for line in lines if line.strip() == wanted)
         if count != 1:
             raise ValueError(f"the trim deck has {count} lines {wanted!r}, not one")
-    bounds = {LOOP_FIRST: f"let code = {first}", LOOP_END: f"while code < {end}"}
+    bounds = {LOOP_SETTING: f"let setting = {setting}", LOOP_FIRST: f"let code = {first}",
+              LOOP_END: f"while code < {end}"}
     out = lines[:1] + [".include header.spice", ".include cells.spice"]
     out += [line.replace(line.strip(), bounds[line.strip()]) if line.strip() in bounds else line for line in lines[1:]]
     return "\n".join(out) + "\n"
 
 
 def run_parts(folder, header, cells, deck=DECK, run=None):
-    """Run the trim deck as PARTS side by side, each in folder/codes_F_L beside copies of header and cells;
-    return their logs joined, in code order. run(deck, folder) runs one deck (celsi.ngspice.run, which
-    raises on a failed run)."""
+    """Run the trim deck as PARTS side by side, each in folder/setting_S_codes_F_L beside copies of header
+    and cells; return their logs joined, in part order. run(deck, folder) runs one deck
+    (celsi.ngspice.run, which raises on a failed run)."""
     from celsi import ngspice
     run = run or ngspice.run
     text = Path(deck).read_text()
     jobs = []
-    for first, end in PARTS:
-        part = Path(folder) / f"codes_{first}_{end - 1}"
+    for setting, first, end in PARTS:
+        part = Path(folder) / f"setting_{setting}_codes_{first}_{end - 1}"
         ngspice.copy_inputs(part, header, cells)
-        (part / "trim.spice").write_text(part_deck(text, first, end))
+        (part / "trim.spice").write_text(part_deck(text, first, end, setting))
         jobs.append((part / "trim.spice", part))
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    # CELSI_TRIM_WORKERS (unset: every part at once) caps the parts that run at once on a host with fewer cores
+    workers = min(len(jobs), ngspice.whole_number_env("CELSI_TRIM_WORKERS", len(jobs)))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         logs = list(pool.map(lambda job: run(*job), jobs))
     return "\n".join(logs)
+
+
+def parse_settings_log(text):
+    """The trim bench's log -> (delays, paths): {setting: list of 32 delays in ps (index = code), None for a
+    code that lost the clock}, and the same of the strobe-only stages' delay (preamp crossing to clk_e).
+
+    Every setting 0..3 must give every code 0..31 once, as "trim_setting S code K delay_ps D path_ps P" or
+    "trim_setting S code K lost". Raises ValueError on a garbled line, a setting or code outside its
+    range, a code given twice or one missing, or a delay that is not finite."""
+    if not isinstance(text, str):
+        raise ValueError(f"expected the log as text, got {type(text).__name__}")
+    found = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.lstrip().startswith("trim_setting"):
+            continue
+        match = SETTING_LINE.match(line)
+        if not match:
+            raise ValueError(f"line {number}: garbled trim line {line.strip()!r}")
+        try:
+            setting, code = int(match.group(1)), int(match.group(2))
+            values = None if match.group(5) else (float(match.group(3)), float(match.group(4)))
+        except ValueError:
+            raise ValueError(f"line {number}: garbled trim line {line.strip()!r}") from None
+        if not 0 <= setting < SETTINGS:
+            raise ValueError(f"line {number}: setting {setting} is outside 0..{SETTINGS - 1}")
+        if not 0 <= code < CODES:
+            raise ValueError(f"line {number}: code {code} is outside 0..{CODES - 1}")
+        if values is not None and not all(math.isfinite(v) for v in values):
+            raise ValueError(f"line {number}: a delay is not finite in {line.strip()!r}")
+        if (setting, code) in found:
+            raise ValueError(f"line {number}: setting {setting} code {code} is given twice")
+        found[setting, code] = values
+    missing = [(s, k) for s in range(SETTINGS) for k in range(CODES) if (s, k) not in found]
+    if missing:
+        raise ValueError(f"setting, code pairs missing from the log: {missing}")
+    delays = {s: [None if found[s, k] is None else found[s, k][0] for k in range(CODES)] for s in range(SETTINGS)}
+    paths = {s: [None if found[s, k] is None else found[s, k][1] for k in range(CODES)] for s in range(SETTINGS)}
+    return delays, paths
+
+
+def setting_figures(delays):
+    """One setting's figures from its 32 delays (None: a code that lost the clock): lost_codes, and
+    step_max_ps, range_ps, reversals over the codes before the first lost one (all 32 where none is lost;
+    then first_lost_code is absent). ValueError where code 0 or code 1 is lost (no step to give)."""
+    if not isinstance(delays, (list, tuple)) or len(delays) != CODES:
+        raise ValueError(f"expected {CODES} delays (None for a lost code)")
+    lost = [code for code, delay in enumerate(delays) if delay is None]
+    kept = list(delays[:lost[0]]) if lost else list(delays)
+    if len(kept) < 2:
+        raise ValueError(f"code {lost[0]} lost the clock: no step to give")
+    out = {"lost_codes": len(lost)}
+    if lost:
+        out["first_lost_code"] = lost[0]
+    d = [float(v) for v in kept]
+    if not all(math.isfinite(v) for v in d):
+        raise ValueError("a delay is not finite")
+    steps = [d[k] - d[k - 1] for k in range(1, len(d))]
+    out.update(step_max_ps=max(abs(x) for x in steps), range_ps=d[-1] - d[0],
+               reversals=sum(1 for x in steps if x <= 0.0))
+    return out
+
+
+def bench_lines(delays, paths, trained=TRAINED_AT_SLOW):
+    """The trim bench's printed lines: each setting's codes and figures (s<S>_...), then the rows' figures
+    step_max_ps, range_ps, reversals of the setting `trained`. ValueError where that setting lost a code."""
+    lines = []
+    for setting in range(SETTINGS):
+        for code in range(CODES):
+            if delays[setting][code] is None:
+                lines.append(f"trim_setting {setting} code {code} lost")
+            else:
+                lines.append(f"trim_setting {setting} code {code} delay_ps {delays[setting][code]:.3f} "
+                             f"path_ps {paths[setting][code]:.3f}")
+    for setting in range(SETTINGS):
+        f = setting_figures(delays[setting])
+        for name in ("step_max_ps", "range_ps"):
+            lines.append(f"s{setting}_{name} = {f[name]:.3f}")
+        lines.append(f"s{setting}_reversals = {f['reversals']}")
+        lines.append(f"s{setting}_lost_codes = {f['lost_codes']}")
+        if "first_lost_code" in f:
+            lines.append(f"s{setting}_first_lost_code = {f['first_lost_code']}")
+        path = paths[setting]
+        for code in (0, 2, 29, CODES - 1):
+            if path[code] is not None:
+                lines.append(f"s{setting}_path_code{code}_ps = {path[code]:.3f}")
+    if any(delay is None for delay in delays[trained]):
+        raise ValueError(f"setting {trained}, the one that the slow corner trains, lost the clock at codes "
+                         f"{[k for k, d in enumerate(delays[trained]) if d is None]}")
+    result = figures(delays[trained])
+    lines.append(f"trained_setting = {trained}")
+    lines.append(f"step_max_ps = {result['step_max_ps']:.3f}")
+    lines.append(f"range_ps = {result['range_ps']:.3f}")
+    lines.append(f"reversals = {result['reversals']}")
+    return lines
 
 
 PATH_FIELDS = ("pre_rise_ps", "pre_fall_ps", "buf_rise_ps", "buf_fall_ps", "trim_rise_ps", "trim_fall_ps",
@@ -262,8 +377,8 @@ def main(argv=None):
     python3 -m celsi.trim --path LOG prints path_figures() of the strobe-path block deck's log;
     python3 -m celsi.trim --bench is the trim bench, a signoff command: with signoff's inputs
     ($SIGNOFF_DIR, _HEADER, _NETLIST, _CORNER, _VDD, _VTT, each checked before any run) it runs
-    benches/trim.spice as PARTS side by side in $SIGNOFF_DIR and prints each code's line and the three
-    figures. A missing, empty or garbled log, a refused input or a failed run is one line on stderr and
+    benches/trim.spice as PARTS side by side in $SIGNOFF_DIR and prints bench_lines(): each setting's
+    codes and figures, then the three figures of the setting that the slow corner trains. A missing, empty or garbled log, a refused input or a failed run is one line on stderr and
     exit 1; a bad command line exit 2; --help prints the usage and exits 0.
     """
     from celsi import ngspice
@@ -284,6 +399,8 @@ def main(argv=None):
             text = path.read_text(errors="replace")
         if args.path is not None:
             result = path_figures(*parse_path_log(text))
+        elif args.bench or "trim_setting" in text:
+            lines = bench_lines(*parse_settings_log(text))
         else:
             delays = parse_log(text)
             result = figures(delays)
@@ -293,9 +410,9 @@ def main(argv=None):
         for name, value in result.items():
             print(f"{name} = {value:.3f}")
         return 0
-    if args.bench:
-        for code, delay in enumerate(delays):
-            print(f"trim_code {code} delay_ps {delay:.3f}")
+    if args.bench or "trim_setting" in text:
+        print("\n".join(lines))
+        return 0
     print(f"step_max_ps = {result['step_max_ps']:.3f}")
     print(f"range_ps = {result['range_ps']:.3f}")
     print(f"reversals = {result['reversals']}")

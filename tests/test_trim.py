@@ -282,9 +282,10 @@ def test_main_bench_without_signoff_inputs_fails(monkeypatch):
 DECK_TEXT = """trim test deck
 .include channel/chan_3mm.spice
 .control
+let setting = 0
 let code = 0
 while code < 32
-  echo "trim_code $&code delay_ps 1"
+  echo "trim_setting $&setting code $&code delay_ps 1 path_ps 2"
   let code = code + 1
 end
 .endc
@@ -292,62 +293,208 @@ end
 """
 
 
-def test_part_deck_sets_the_loop_to_its_codes_and_includes_the_header_and_cells():
-    lines = trim.part_deck(DECK_TEXT, 16, 32).splitlines()
+def test_part_deck_sets_the_loop_to_its_setting_and_codes_and_includes_the_header_and_cells():
+    lines = trim.part_deck(DECK_TEXT, 16, 32, 2).splitlines()
     assert lines[:3] == ["trim test deck", ".include header.spice", ".include cells.spice"]
     assert "let code = 16" in lines and "while code < 32" in lines and "let code = 0" not in lines
+    assert "let setting = 2" in lines and "let setting = 0" not in lines
     lines = trim.part_deck(DECK_TEXT, 0, 16).splitlines()
     assert "let code = 0" in lines and "while code < 16" in lines and "while code < 32" not in lines
+    assert "let setting = 0" in lines
     assert lines[-1] == ".end" and "  let code = code + 1" in lines
 
 
-@pytest.mark.parametrize("text, first, end", [
-    (DECK_TEXT.replace("let code = 0\n", ""), 0, 16),                    # no loop start
-    (DECK_TEXT.replace("while code < 32", "while code < 31"), 0, 16),      # a loop of another length
-    (DECK_TEXT.replace("let code = 0\n", "let code = 0\nlet code = 0\n"), 0, 16),  # twice
-    (DECK_TEXT, 16, 16), (DECK_TEXT, -1, 16), (DECK_TEXT, 16, 33), (DECK_TEXT, 20, 10)])
-def test_part_deck_refuses_a_deck_or_bounds_it_cannot_split(text, first, end):
+@pytest.mark.parametrize("text, first, end, setting", [
+    (DECK_TEXT.replace("let code = 0\n", ""), 0, 16, 0),                    # no loop start
+    (DECK_TEXT.replace("let setting = 0\n", ""), 0, 16, 0),                 # no setting line
+    (DECK_TEXT.replace("while code < 32", "while code < 31"), 0, 16, 0),      # a loop of another length
+    (DECK_TEXT.replace("let code = 0\n", "let code = 0\nlet code = 0\n"), 0, 16, 0),  # twice
+    (DECK_TEXT, 16, 16, 0), (DECK_TEXT, -1, 16, 0), (DECK_TEXT, 16, 33, 0), (DECK_TEXT, 20, 10, 0),
+    (DECK_TEXT, 0, 32, 4), (DECK_TEXT, 0, 32, -1), (DECK_TEXT, 0, 32, True), (DECK_TEXT, 0, 32, "1")])
+def test_part_deck_refuses_a_deck_or_bounds_it_cannot_split(text, first, end, setting):
     with pytest.raises(ValueError):
-        trim.part_deck(text, first, end)
+        trim.part_deck(text, first, end, setting)
 
 
-def test_the_parts_cover_every_code_once():
-    codes = [code for first, end in trim.PARTS for code in range(first, end)]
-    assert codes == list(range(trim.CODES))
+def test_the_parts_cover_every_setting_and_code_once():
+    pairs = [(setting, code) for setting, first, end in trim.PARTS for code in range(first, end)]
+    assert sorted(pairs) == [(s, k) for s in range(trim.SETTINGS) for k in range(trim.CODES)]
+    assert len(pairs) == len(set(pairs)) and len(trim.PARTS) <= 4
 
 
 def test_the_committed_deck_splits():
-    for first, end in trim.PARTS:
-        assert f"while code < {end}" in trim.part_deck(trim.DECK.read_text(), first, end)
+    for setting, first, end in trim.PARTS:
+        text = trim.part_deck(trim.DECK.read_text(), first, end, setting)
+        assert f"while code < {end}" in text and f"let setting = {setting}" in text
+
+
+def test_the_trained_setting_is_a_setting():
+    assert trim.TRAINED_AT_SLOW in range(trim.SETTINGS)
+
+
+def settings_log(delays, paths=None, lose=()):
+    """A bench log: delays {setting: 32 ps}, paths the same (delay + 300 ps where not given); the pairs in
+    lose print as lost."""
+    lines = ["ngspice banner"]
+    for setting in sorted(delays):
+        for code, delay in enumerate(delays[setting]):
+            if (setting, code) in lose:
+                lines.append(f"trim_setting {setting} code {code} lost")
+            else:
+                path = paths[setting][code] if paths else delay + 300.0
+                lines.append(f"trim_setting {setting} code {code} delay_ps {delay:.3f} path_ps {path:.3f}")
+    return "\n".join(lines) + "\n"
+
+
+def four_ramps():
+    """Setting s: base 250 + 100 s ps, step 10 + 2 s ps (0: 10, 1: 12, 2: 14, 3: 16 ps)."""
+    return {s: ramp(step=10.0 + 2 * s, base=250.0 + 100 * s) for s in range(trim.SETTINGS)}
+
+
+def test_parse_settings_log_round_trip():
+    d = four_ramps()
+    delays, paths = trim.parse_settings_log(settings_log(d))
+    for s in range(trim.SETTINGS):
+        assert delays[s] == pytest.approx(d[s])
+        assert paths[s] == pytest.approx([x + 300.0 for x in d[s]])
+
+
+def test_parse_settings_log_keeps_a_lost_code_as_none():
+    delays, paths = trim.parse_settings_log(settings_log(four_ramps(), lose={(3, 30), (3, 31)}))
+    assert delays[3][30] is None and delays[3][31] is None and paths[3][31] is None
+    assert delays[3][29] == pytest.approx(250.0 + 300 + 29 * 16.0)
+
+
+@pytest.mark.parametrize("mangle", [
+    lambda t: t.replace("trim_setting 1 code 7 delay_ps", "trim_setting 1 code 7 delay_ns"),
+    lambda t: t.replace("trim_setting 2 code 3 delay_ps 492.000", "trim_setting 2 code 3 delay_ps abc"),
+    lambda t: t.replace("trim_setting 0 code 3 delay_ps 280.000 path_ps 580.000\n", ""),
+    lambda t: t + "trim_setting 0 code 3 delay_ps 280.000 path_ps 580.000\n",
+    lambda t: t + "trim_setting 0 code 32 delay_ps 900.000 path_ps 1200.000\n",
+    lambda t: t + "trim_setting 4 code 3 delay_ps 900.000 path_ps 1200.000\n",
+    lambda t: t.replace("trim_setting 0 code 9 delay_ps 340.000 path_ps 640.000", "trim_setting 0 code 9 delay_ps 340.000"),
+    lambda t: t.replace("trim_setting 0 code 9 delay_ps 340.000", "trim_setting 0 code 9 delay_ps nan"),
+    lambda t: t.replace("trim_setting 0 code 9 delay_ps 340.000 path_ps 640.000", "trim_setting 0 code 9 lost now"),
+    lambda t: "\n".join(line for line in t.splitlines() if not line.startswith("trim_setting 3")),
+    lambda t: "",
+])
+def test_parse_settings_log_garbled_or_missing_raises(mangle):
+    with pytest.raises(ValueError):
+        trim.parse_settings_log(mangle(settings_log(four_ramps())))
+
+
+def test_setting_figures_known_answers():
+    f = trim.setting_figures(ramp(step=12.0))
+    assert f == {"lost_codes": 0, "step_max_ps": pytest.approx(12.0), "range_ps": pytest.approx(372.0), "reversals": 0}
+
+
+def test_setting_figures_with_lost_codes_count_them_and_stop_at_the_first():
+    d = ramp(step=12.0)
+    d[20] = None
+    d[25] = None
+    f = trim.setting_figures(d)
+    assert f["lost_codes"] == 2 and f["first_lost_code"] == 20
+    assert f["range_ps"] == pytest.approx(19 * 12.0) and f["step_max_ps"] == pytest.approx(12.0)
+
+
+@pytest.mark.parametrize("bad", [None, ramp()[:31], [None] + ramp()[1:], ramp()[:1] + [None] + ramp()[2:], "x" * 32])
+def test_setting_figures_refuses_what_it_cannot_judge(bad):
+    with pytest.raises(ValueError):
+        trim.setting_figures(bad)
+
+
+def test_bench_lines_print_every_setting_and_the_trained_settings_rows():
+    d = four_ramps()
+    d[trim.TRAINED_AT_SLOW][17] = d[trim.TRAINED_AT_SLOW][16] - 3.0   # one reversal on the trained setting only
+    lines = trim.bench_lines(*trim.parse_settings_log(settings_log(d)))
+    values = dict(line.split(" = ") for line in lines if " = " in line)
+    for s in range(trim.SETTINGS):
+        assert float(values[f"s{s}_range_ps"]) == pytest.approx(31 * (10.0 + 2 * s))
+        assert values[f"s{s}_lost_codes"] == "0"
+        assert float(values[f"s{s}_path_code0_ps"]) == pytest.approx(550.0 + 100 * s)
+    t = trim.TRAINED_AT_SLOW
+    step = 10.0 + 2 * t
+    assert values["trained_setting"] == str(t)
+    assert values["reversals"] == "1" and values[f"s{t}_reversals"] == "1"
+    assert sum(values[f"s{s}_reversals"] == "0" for s in range(trim.SETTINGS)) == trim.SETTINGS - 1
+    assert float(values["step_max_ps"]) == pytest.approx(2 * step + 3.0)
+    assert float(values["range_ps"]) == pytest.approx(31 * step)
+
+
+@pytest.mark.parametrize("trained", range(4))
+def test_bench_lines_rows_follow_the_trained_setting(trained):
+    lines = trim.bench_lines(*trim.parse_settings_log(settings_log(four_ramps())), trained=trained)
+    values = dict(line.split(" = ") for line in lines if " = " in line)
+    assert float(values["step_max_ps"]) == pytest.approx(10.0 + 2 * trained)
+
+
+def test_bench_lines_with_a_lost_code_elsewhere_print_it_and_keep_the_rows():
+    other = (trim.TRAINED_AT_SLOW + 1) % trim.SETTINGS
+    lines = trim.bench_lines(*trim.parse_settings_log(settings_log(four_ramps(), lose={(other, 31)})))
+    values = dict(line.split(" = ") for line in lines if " = " in line)
+    assert values[f"s{other}_lost_codes"] == "1" and values[f"s{other}_first_lost_code"] == "31"
+    assert f"trim_setting {other} code 31 lost" in lines and "step_max_ps" in values
+
+
+def test_bench_lines_refuse_a_lost_code_on_the_trained_setting():
+    with pytest.raises(ValueError, match="lost"):
+        trim.bench_lines(*trim.parse_settings_log(settings_log(four_ramps(), lose={(trim.TRAINED_AT_SLOW, 31)})))
+
+
+def test_main_reads_a_bench_log(tmp_path, capsys):
+    path = tmp_path / "bench.log"
+    path.write_text(settings_log(four_ramps()))
+    assert trim.main([str(path)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[-3:] == [f"step_max_ps = {10.0 + 2 * trim.TRAINED_AT_SLOW:.3f}",
+                        f"range_ps = {31 * (10.0 + 2 * trim.TRAINED_AT_SLOW):.3f}", "reversals = 0"]
+
+
+def test_main_fails_on_a_bench_log_with_a_setting_missing(tmp_path):
+    path = tmp_path / "bench.log"
+    path.write_text("\n".join(l for l in settings_log(four_ramps()).splitlines() if not l.startswith("trim_setting 2")))
+    assert trim.main([str(path)]) == 1
 
 
 def fake_runs(delays, lose=None):
-    """run(deck, folder) standing in for ngspice: each part's log holds its codes' lines (those of code
-    `lose` left out), read from the bounds in the part's deck."""
+    """run(deck, folder) standing in for ngspice: each part's log holds its setting's codes' lines (those
+    of the pair `lose` left out), read from the part lines in the part's deck."""
     def run(deck, folder):
         text = deck.read_text()
+        setting = int(text.split("let setting = ")[1].split()[0])
         first = int(text.split("let code = ")[1].split()[0])
         end = int(text.split("while code < ")[1].split()[0])
         assert (folder / "header.spice").read_text() == "header" and (folder / "cells.spice").read_text() == "cells"
-        return "\n".join(f"trim_code {k} delay_ps {delays[k]:.3f}" for k in range(first, end) if k != lose)
+        return "\n".join(f"trim_setting {setting} code {k} delay_ps {delays[setting][k]:.3f} path_ps {delays[setting][k] + 300:.3f}"
+                         for k in range(first, end) if (setting, k) != lose)
     return run
 
 
-def test_run_parts_joins_the_two_logs(tmp_path):
+def test_run_parts_joins_the_four_logs(tmp_path):
     (tmp_path / "h.spice").write_text("header")
     (tmp_path / "c.spice").write_text("cells")
-    d = ramp()
+    d = four_ramps()
     text = trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK, run=fake_runs(d))
-    assert trim.parse_log(text) == pytest.approx(d)
-    assert sorted(p.name for p in tmp_path.iterdir() if p.is_dir()) == ["codes_0_15", "codes_16_31"]
+    delays, _ = trim.parse_settings_log(text)
+    assert all(delays[s] == pytest.approx(d[s]) for s in range(trim.SETTINGS))
+    assert sorted(p.name for p in tmp_path.iterdir() if p.is_dir()) == [f"setting_{s}_codes_0_31" for s in range(4)]
 
 
 def test_run_parts_with_a_code_lost_fails_to_parse(tmp_path):
     (tmp_path / "h.spice").write_text("header")
     (tmp_path / "c.spice").write_text("cells")
-    text = trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK, run=fake_runs(ramp(), lose=20))
+    text = trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK,
+                          run=fake_runs(four_ramps(), lose=(2, 20)))
     with pytest.raises(ValueError, match="20"):
-        trim.parse_log(text)
+        trim.parse_settings_log(text)
+
+
+def test_run_parts_refuses_a_bad_worker_count(tmp_path, monkeypatch):
+    (tmp_path / "h.spice").write_text("header")
+    (tmp_path / "c.spice").write_text("cells")
+    monkeypatch.setenv("CELSI_TRIM_WORKERS", "zero")
+    with pytest.raises(ValueError):
+        trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK, run=fake_runs(four_ramps()))
 
 
 def test_path_figures_of_a_backward_path_keep_their_signs():

@@ -17,7 +17,9 @@ stb_path: the strobe path after its preamp (stb_buf, stb_trim, clk_buf) at 32 co
 *   Supply sensitivity: at codes 0, 16 and 31 the path's supply (stb_buf, stb_trim, clk_buf and the clock
 *   loads; the preamp stays on vdd) is set 20 mV below and above vdd; one line each
 *     supply_code K dv_mv M path_low_ps P path_high_ps Q
-*   (python3 -m celsi.trim --path LOG prints the figures of the path from these lines).
+*   (python3 -m celsi.trim --path LOG prints the figures of the path from these lines, setting 0's).
+*   Every run, settings 1, 2 and 3 too (stb_trim's range setting s1 s0), also prints
+*     setting_code S K path_e_ps G path_o_ps H duty_ps J trim_rise_ps E i_trim_ma I dv_mv M
 *   op_balance: stb_buf's node voltages and supply current at balance, behind a second rx_preamp
 *   whose two inputs sit on vtt (V, uA).
 * Sources and loads: every neighbour the real block of the lane, as in benches/trim.spice: the strobe's
@@ -30,7 +32,9 @@ stb_path: the strobe path after its preamp (stb_buf, stb_trim, clk_buf) at 32 co
 *   on the load supply vdd_s; no ideal capacitor stands in for a load; clk_buf carries the wire.
 * Run from the project root (a design run; signoff's header serves the same way):
 *   python3 -m celsi.ngspice benches/blocks/stb_path.spice --header HEADER
-*   (53 to 56 minutes a corner, the three corners side by side on a shared host)
+*   (134 runs; with the five-bit trim's 38 runs and ngspice's default 1 ps step limit it took 53 to 56
+*   minutes a corner, the three corners side by side on a shared host; this deck's 5 ps limit and 134 runs
+*   were not timed in full)
 * ---------------------------------------------------------------------------------------------------
 
 * ---- include ------------------------------------------------------------------------------------
@@ -54,8 +58,9 @@ stb_path: the strobe path after its preamp (stb_buf, stb_trim, clk_buf) at 32 co
 .options reltol=1e-4
 
 * ---- parameters ---------------------------------------------------------------------------------
-* b0..b4: the code; dvs: the path supply's offset from vdd (V), for the supply sensitivity
-.param b0=0 b1=0 b2=0 b3=0 b4=0 dvs=0
+* b0..b4: the code; q0, q1: the setting's bits (s0, s1); dvs: the path supply's offset from vdd (V), for
+* the supply sensitivity
+.param b0=0 b1=0 b2=0 b3=0 b4=0 q0=0 q1=0 dvs=0
 
 * ---- force --------------------------------------------------------------------------------------
 vdd   vdd 0 {vdd}
@@ -89,6 +94,10 @@ rt1 t1s t1 1k
 rt2 t2s t2 1k
 rt3 t3s t3 1k
 rt4 t4s t4 1k
+vs0 s0s 0 {vdd*q0}
+vs1 s1s 0 {vdd*q1}
+rs0 s0s s0 1k
+rs1 s1s s1 1k
 
 * ---- DUT ----------------------------------------------------------------------------------------
 xbias nbias vdd 0 rx_bias
@@ -98,7 +107,7 @@ xsao  sp sn clk_o sao_p sao_n vdd 0 rx_sa
 xsre  sae_n sae_p sre_q sre_qb vdd 0 rx_sr
 xsro  sao_n sao_p sro_q sro_qb vdd 0 rx_sr
 xbuf  sp sn stb vdd_b 0 stb_buf
-xtrim stb t0 t1 t2 t3 t4 stbd 0 0 vdd_t 0 stb_trim
+xtrim stb t0 t1 t2 t3 t4 stbd s0 s1 vdd_t 0 stb_trim
 xclk  stbd clk_e clk_o vdd_c 0 clk_buf
 
 * ---- balance: a second preamp and stb_buf with pad = vref = vtt, for the operating point (op_balance)
@@ -116,17 +125,26 @@ op
 let i_bal_ua = -i(vbbal)*1e6
 echo "op_balance inp $&v(bsp) inn $&v(bsn) nbias_50u $&v(xbbuf.nbias_50u) tail1 $&v(xbbuf.tail1) o1p $&v(xbbuf.o1p) o1n $&v(xbbuf.o1n) tail2 $&v(xbbuf.tail2) mir $&v(xbbuf.mir) out $&v(bstb) i_buf_ua $&i_bal_ua"
 destroy all
-* codes 0..31 at the nominal supply, then codes 0, 16, 31 at vdd - 20 mV and vdd + 20 mV
-let runs = 38
-let run = 0
+* setting 0's codes 0..31 at the nominal supply, then its codes 0, 16, 31 at vdd - 20 mV and vdd + 20 mV,
+* then settings 1, 2, 3, codes 0..31 each at the nominal supply (a design run may cut first_run and runs)
+let first_run = 0
+let runs = 134
+let run = first_run
 while run < runs
+  let setting = 0
+  let dv = 0
   if run < 32
     let code = run
-    let dv = 0
-  else
-    let k = floor((run - 32)/2)
-    let code = 16*k - floor(k/2)
-    let dv = 0.02*(2*(run - 32 - 2*k) - 1)
+  end
+  if run >= 32
+    if run < 38
+      let k = floor((run - 32)/2)
+      let code = 16*k - floor(k/2)
+      let dv = 0.02*(2*(run - 32 - 2*k) - 1)
+    else
+      let setting = 1 + floor((run - 38)/32)
+      let code = run - 38 - 32*(setting - 1)
+    end
   end
   let c = code
   let x0 = c - 2*floor(c/2)
@@ -138,26 +156,42 @@ while run < runs
   let x3 = c - 2*floor(c/2)
   let c = floor(c/2)
   let x4 = c - 2*floor(c/2)
+  let y0 = setting - 2*floor(setting/2)
+  let y1 = floor(setting/2)
   alterparam b0 = $&x0
   alterparam b1 = $&x1
   alterparam b2 = $&x2
   alterparam b3 = $&x3
   alterparam b4 = $&x4
+  alterparam q0 = $&y0
+  alterparam q1 = $&y1
   alterparam dvs = $&dv
   reset
-  tran 1p 6n
+* 5 ps at most a time step (as benches/trim.spice; ngspice's default limit here is the 1 ps print step)
+  tran 1p 6n 0 5p
   let vh = v(vdd_c)[0]/2
   let vt = v(vtt)[0]
   let vd = v(sp) - v(sn)
-* the fourth strobe period (from 4 ns) is measured; the first three settle the path
+* the fourth strobe period (from 4 ns) is measured; the first three settle the path. The trim's delay can
+* pass one strobe period (the long chain at the slow corner): it is read in hops of less than a period,
+* through a2 (the short chain, setting 0) or l3 (the long chain), and a4 where the chains merge.
   meas tran tpr when v(pad)=$&vt rise=4
   meas tran tpf when v(pad)=$&vt fall=4
   meas tran tar when vd=0 rise=4
   meas tran taf when vd=0 fall=4
   meas tran tbr when v(stb)=$&vh rise=1 td=$&tar
   meas tran tbf when v(stb)=$&vh fall=1 td=$&taf
-  meas tran ttr when v(stbd)=$&vh rise=1 td=$&tbr
-  meas tran ttf when v(stbd)=$&vh fall=1 td=$&tbf
+  if setting = 0
+    meas tran thr when v(xtrim.a2)=$&vh rise=1 td=$&tbr
+    meas tran thf when v(xtrim.a2)=$&vh fall=1 td=$&tbf
+  else
+    meas tran thr when v(xtrim.l3)=$&vh fall=1 td=$&tbr
+    meas tran thf when v(xtrim.l3)=$&vh rise=1 td=$&tbf
+  end
+  meas tran tmr when v(xtrim.a4)=$&vh rise=1 td=$&thr
+  meas tran tmf when v(xtrim.a4)=$&vh fall=1 td=$&thf
+  meas tran ttr when v(stbd)=$&vh rise=1 td=$&tmr
+  meas tran ttf when v(stbd)=$&vh fall=1 td=$&tmf
   meas tran ter when v(clk_e)=$&vh rise=1 td=$&ttr
   meas tran tor when v(clk_o)=$&vh rise=1 td=$&ttf
   let pre_r = (tar - tpr)*1e12
@@ -180,14 +214,18 @@ while run < runs
     echo "path_code $&code pre_rise_ps $&pre_r pre_fall_ps $&pre_f buf_rise_ps $&buf_r buf_fall_ps $&buf_f trim_rise_ps $&trim_r trim_fall_ps $&trim_f path_e_ps $&path_e path_o_ps $&path_o duty_ps $&duty"
     echo "trim_code $&code delay_ps $&trim_r"
     echo "current_code $&code i_buf_ma $&ib i_trim_ma $&it i_clk_ma $&ic"
-  else
-    let dv_abs = abs(dv_mv)
-    if dv < 0
-      set p_low = "$&path_e"
-    else
-      echo "supply_code $&code dv_mv $&dv_abs path_low_ps $p_low path_high_ps $&path_e"
+  end
+  if run >= 32
+    if run < 38
+      let dv_abs = abs(dv_mv)
+      if dv < 0
+        set p_low = "$&path_e"
+      else
+        echo "supply_code $&code dv_mv $&dv_abs path_low_ps $p_low path_high_ps $&path_e"
+      end
     end
   end
+  echo "setting_code $&setting $&code path_e_ps $&path_e path_o_ps $&path_o duty_ps $&duty trim_rise_ps $&trim_r i_trim_ma $&it dv_mv $&dv_mv"
   destroy all
   let run = run + 1
 end
