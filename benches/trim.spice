@@ -193,14 +193,42 @@ while code < 32
 * the trim's delay can pass one strobe period (the long chain at the slow corner), so it is read in
 * hops of less than a period each: in to a2 (rising) or l3 (falling), to a4 (rising, where the two
 * chains merge), to out (rising)
+* a hop is measured only where its node crosses the half supply after the hop before (a measure that
+* finds no crossing is an ngspice error, which fails the run): a code that loses the clock prints as lost
   if setting = 0
-    meas tran t_hop when v(xtrim.a2)=$&vh rise=1 td=$&t_in
+    meas tran g_hi max v(xtrim.a2) from=$&t_in to=6n
+    meas tran g_lo min v(xtrim.a2) from=$&t_in to=6n
+    if g_hi > vh and g_lo < vh
+      meas tran t_hop when v(xtrim.a2)=$&vh rise=1 td=$&t_in
+    end
   else
-    meas tran t_hop when v(xtrim.l3)=$&vh fall=1 td=$&t_in
+    meas tran g_hi max v(xtrim.l3) from=$&t_in to=6n
+    meas tran g_lo min v(xtrim.l3) from=$&t_in to=6n
+    if g_hi > vh and g_lo < vh
+      meas tran t_hop when v(xtrim.l3)=$&vh fall=1 td=$&t_in
+    end
   end
-  meas tran t_mid when v(xtrim.a4)=$&vh rise=1 td=$&t_hop
-  meas tran t_out when v(stbd)=$&vh rise=1 td=$&t_mid
-  meas tran t_e when v(clk_e)=$&vh rise=1 td=$&t_out
+  if t_hop > t_in
+    meas tran g_hi max v(xtrim.a4) from=$&t_hop to=6n
+    meas tran g_lo min v(xtrim.a4) from=$&t_hop to=6n
+    if g_hi > vh and g_lo < vh
+      meas tran t_mid when v(xtrim.a4)=$&vh rise=1 td=$&t_hop
+    end
+  end
+  if t_mid > t_hop
+    meas tran g_hi max v(stbd) from=$&t_mid to=6n
+    meas tran g_lo min v(stbd) from=$&t_mid to=6n
+    if g_hi > vh and g_lo < vh
+      meas tran t_out when v(stbd)=$&vh rise=1 td=$&t_mid
+    end
+  end
+  if t_out > t_mid
+    meas tran g_hi max v(clk_e) from=$&t_out to=6n
+    meas tran g_lo min v(clk_e) from=$&t_out to=6n
+    if g_hi > vh and g_lo < vh
+      meas tran t_e when v(clk_e)=$&vh rise=1 td=$&t_out
+    end
+  end
   if t_pre > 0 and t_in > t_pre and t_hop > t_in and t_mid > t_hop and t_out > t_mid and t_e > t_out
     let d_ps = (t_out - t_in)*1e12
     let p_ps = (t_e - t_pre)*1e12

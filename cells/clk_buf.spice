@@ -21,9 +21,7 @@
 *   output stage, about 100 fF), clk_e, clk_o, vdd, vss.
 * Supply: vdd 1.71 to 1.89 V. No static current; mean supply current with the 1 GHz strobe and the
 *   byte's load about C V f = 2 * 420 fF * 1.8 V * 1 GHz ~ 1.5 mA (hand figure; the lane's energy row
-*   counts it). With the earlier 14/28 um stages and the 215 fF load: 0.95 .. 0.98 mA at ss_125C_1v71,
-*   0.99 .. 1.00 mA at tt_025C_1v80, 1.03 .. 1.04 mA at ff_n40C_1v89 (benches/blocks/stb_path.spice,
-*   schematic, codes 0..31).
+*   counts it); measured 1.41 .. 1.54 mA over the corners (see Delays below).
 * Node voltages: all nodes full swing 0..vdd.
 *
 * Sizes and why (slow corner, ss, 1.71 V, 125 C):
@@ -32,16 +30,19 @@
 *   14/28 um stages, sized for the 215 fF of the schematic, gave clk_e a 10 .. 90 % rise of 178 ps (tt)
 *   and 206 ps (ss) at rx_fe's pin at trim code 31 under the present load; 22/44 gives 121 / 143 ps, and
 *   the drawn front end's decision time 249.1 -> 243.5 ps (tt) and 338.2 -> 330.4 ps (ss) (the decide
-*   bench on the extracted rx_fe, `signoff sim signoff/rx_fe.toml decide --corner CORNER`).
+*   bench on the extracted rx_fe, `signoff sim signoff/rx_fe.toml decide --corner CORNER`). Those edge
+*   figures are from the five-bit trim, whose 6/12 um out stage drove in; they were not rerun with the
+*   ranged trim's 12/24 um out stage (a faster edge into e1 and the transmission gate).
 * - e1 8/16 um drives the 22/44 gate (~ 100 fF): fan-out ~ 3.5; the transmission gate's nfet 8 um and
 *   pfet 16 um have about e1's resistance into the same gate; the cross-coupled pair scaled with them.
-* - Delays: with the 14/28 um stages and the 215 fF load (benches/blocks/stb_path.spice, schematic, code
-*   0; in rising to clk_e rising / in falling to clk_o rising): 151.4 / 138.3 ps at ss_125C_1v71,
-*   120.2 / 110.2 ps at tt_025C_1v80, 89.4 / 82.9 ps at ff_n40C_1v89 (code 31: 179.1 / 169.3 ps at ss).
-*   The complement path was about 10 ps the faster, which takes out part of the preamp's duty error
-*   (see stb_buf). stb_path was not rerun with the present stages and load; the lane's block runs
-*   (benches/model/stb_codes.spice, stb_net.spice) measure the strobe path as it stands at each corner
-*   and the model carries their figures.
+* - Delays with the present stages and load, driven by stb_trim's 12/24 um out stage
+*   (benches/blocks/stb_path.spice, schematic, setting 0, codes 0 and 31 in a design run of the deck with
+*   its run list cut to them; in rising to clk_e rising / in falling to clk_o rising, from the deck's
+*   path_e, path_o, buf_* and trim_* figures): 139.1 / 127.0 ps at ss_125C_1v71 (code 31: 173.8 /
+*   173.5 ps), 111.3 / 101.8 ps at tt_025C_1v80 (134.5 / 130.4 ps), 82.8 / 75.5 ps at ff_n40C_1v89
+*   (94.5 / 93.0 ps). The complement path is 7 to 12 ps the faster at code 0, which takes out part of the
+*   preamp's duty error (see stb_buf). Mean supply current with the byte's load, the same runs: 1.41 /
+*   1.43 mA at ss (codes 0 / 31), 1.45 / 1.48 mA at tt, 1.51 / 1.54 mA at ff.
 * Junction areas: one finger, ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 .subckt clk_buf in clk_e clk_o vdd vss
 * true path: two inverters
