@@ -19,8 +19,9 @@ CELSI strobe delay trim: stb_trim's delay from in to out at each setting 0..3 an
 *           driver's 300 ohm, its near-end ubump_pad, chan_3mm with its two neighbours quiet (held low
 *           behind 300 ohm and terminated like the victim), the far-end ubump_pad and rx_term to vtt:
 *           the strobe's 1 GHz 1010 pattern as the lane's line delivers it (about vtt +- 0.2 V).
-*   preamp: rx_preamp against vtt on rx_bias, loaded as in the lane's strobe receiver: stb_buf and two
-*           rx_sa (with their rx_sr) clocked on clk_e and clk_o.
+*   preamp: the strobe's receiver as the lane builds it (lane/rx_strobe.spice): the drawn rx_fe (extracted,
+*           a listed cell) against vtt on rx_bias, its slicers clocked on clk_e and clk_o, its preamp's
+*           outputs pre_p pre_n (sp sn here) into stb_buf behind the 3 fF route estimate a side.
 *   stb_buf drives stb_trim; stb_trim drives clk_buf, whose clk_e and clk_o each carry the byte's
 *           clock loads: eight rx_sa clock inputs, eight des8 clock inputs (the kit clkbuf_2 that des8
 *           and des_div take their clocks through, each driving its flip-flops' clock load) and, on
@@ -31,10 +32,9 @@ CELSI strobe delay trim: stb_trim's delay from in to out at each setting 0..3 an
 
 *** include: the channel model (the bench includes signoff's header and cells in each part's deck)
 .include channel/chan_3mm.spice
-* the strobe preamp's dummy slicers and latches: the schematic rx_sa and rx_sr, which are not listed on
-* their own (they are drawn inside the listed rx_fe)
+* the byte's slicer clock loads below: the schematic rx_sa, which is not listed on its own (it is drawn
+* inside the listed rx_fe)
 .include cells/rx_sa.spice
-.include cells/rx_sr.spice
 
 *** options
 .options reltol=1e-4
@@ -63,13 +63,13 @@ xtb   b_out vtt rx_term
 xpf   pad vdd 0 ubump_pad
 xtf   pad vtt rx_term
 
-*** the strobe receiver: preamp with a data preamp's load, stb_buf, stb_trim, clk_buf
+*** the strobe receiver: the drawn front end, stb_buf, stb_trim, clk_buf
 xbias nbias vdd 0 rx_bias
-xpre  pad vtt nbias sp sn vdd 0 rx_preamp
-xsae  sp sn clk_e sae_p sae_n vdd 0 rx_sa
-xsao  sp sn clk_o sao_p sao_n vdd 0 rx_sa
-xsre  sae_n sae_p sre_q sre_qb vdd 0 rx_sr
-xsro  sao_n sao_p sro_q sro_qb vdd 0 rx_sr
+xfe   pad vtt clk_e clk_o nbias sq_e sq_o sp sn vdd 0 rx_fe
+* estimated wire load: the route from rx_fe's pre_p pre_n to stb_buf (lane/rx_strobe.spice)
+cw_sp sp 0 3f
+* estimated wire load
+cw_sn sn 0 3f
 xbuf  sp sn stb vdd 0 stb_buf
 vt0 t0s 0 {vdd*b0}
 vt1 t1s 0 {vdd*b1}

@@ -2,8 +2,8 @@
 counts that .ci/run gives signoff, read from the script as text, against this machine's 8 cores.
 
 Each bench's threads follow from the project's own files: a lane holds the larger of its block runs at a
-time and its parts (celsi.lane); the deck bench offset one ngspice thread; the trim its parts side by side
-(celsi.trim.PARTS); the logic LOGIC_JOBS; the
+time and its parts (celsi.lane); the deck bench offset one ngspice thread; the trim its parts (celsi.trim.PARTS),
+CELSI_TRIM_WORKERS at a time; the logic LOGIC_JOBS; the
 flow FLOW_CORES; the bench blocks CELSI_BLOCK_WORKERS (it makes its own block runs: benches share no
 results), and CELSI_BLOCK_IDLE_WORKERS more at the idle priority. signoff starts the benches in the order
 of the locked limits file's rows, and runs the planted faults after the spec, as many runs at once as -j.
@@ -73,7 +73,7 @@ def fault_runs():
 def threads_of(variables):
     """{bench: threads} of the lane configuration's benches under .ci/run's variables."""
     lane_threads = max(variables["CELSI_LANE_BLOCK_WORKERS"], len(lane.PARTS))
-    return {"lane": lane_threads, "offset": DECK_BENCH_THREADS, "trim": len(trim.PARTS),
+    return {"lane": lane_threads, "offset": DECK_BENCH_THREADS, "trim": min(len(trim.PARTS), variables["CELSI_TRIM_WORKERS"]),
             "blocks": variables["CELSI_BLOCK_WORKERS"],
             "logic": variables["LOGIC_JOBS"], "flow": variables["FLOW_CORES"]}
 
@@ -81,7 +81,7 @@ def threads_of(variables):
 def test_ci_sets_every_thread_count_that_a_bench_reads():
     variables, celsi_slots, rx_fe_slots = ci_settings()
     assert set(variables) == {"CELSI_LANE_BLOCK_WORKERS", "CELSI_BLOCK_WORKERS", "CELSI_BLOCK_IDLE_WORKERS",
-                              "LOGIC_JOBS", "FLOW_CORES"}
+                              "CELSI_TRIM_WORKERS", "LOGIC_JOBS", "FLOW_CORES"}
     assert all(value >= (0 if name == "CELSI_BLOCK_IDLE_WORKERS" else 1) for name, value in variables.items())
     assert celsi_slots >= 1 and rx_fe_slots >= 1
     text = ci_text()
