@@ -53,7 +53,11 @@ STB_SETTINGS = params.TRIM_SETTINGS      # the trim's settings (s1 s0), two runs
 # code 7 after 3 (t2 on) 0.6 ps long; with these codes the fit's rms residual was 1.3 ps and its
 # delays at codes 15, 31, 24 and 7 within 0.3, 3.7, 2.5 and 0.6 ps of those codes held from the start
 # (the codes 0 1 2 4 and 8 16 15 31 gave 7.2 ps and up to 9.7 ps).
-STB_RUN_CODES = ((0, 1, 3, 7), (8, 24, 25, 27))
+# The second run starts at 16 (held from the start) and steps t3, t0, t1: its first change is half the top
+# bit's weight, so that the long chain's larger steps (settings 2 and 3) keep a clock rise's gap within
+# STB_GAP_SLACK_S of the strobe period (8 -> 24 moved clk_e by more than 400 ps at tt_025C_1v80, setting 2);
+# the accuracies above are of the run 8 24 25 27, not measured again for 16 24 25 27.
+STB_RUN_CODES = ((0, 1, 3, 7), (16, 24, 25, 27))
 STB_FIT_MIN_CODES = 1 + params.TRIM_BITS  # codes that keep the clock, at least, for the fit
 STB_LOST_FROM_S = 1.0e-9                 # s after a code is set: from here to the next code's setting (or
                                          # the record's end) clk_e must rise and fall, else it lost the clock
@@ -420,8 +424,8 @@ def strobe_delays(data, vdd, first_rise=STB_FIRST_MEASURED, every=STB_RISES_PER_
                             f"{launches.size} launches; rise {index[-1]} is needed")
     # One clock rise a strobe period, the first at least MIN_PATH_S after its launch (a rise sooner than
     # the path's own delay is a glitch). A code change moves the next rise by the two codes' difference:
-    # up to the weight of the trim's top bit (8 -> 24 in STB_RUN_CODES, about half its range: 190 to
-    # 260 ps), so a gap may be 1 ns -+ STB_GAP_SLACK_S; a missing rise (2 ns) or a glitch or a doubled
+    # up to half the weight of the trim's top bit (16 -> 24 in STB_RUN_CODES, about a quarter of its
+    # range), so a gap may be 1 ns -+ STB_GAP_SLACK_S; a missing rise (2 ns) or a glitch or a doubled
     # rise (0.5 ns or less) lies outside.
     for name, rises, first_launch in (("clk_e", rises_e, launches[0]), ("clk_o", rises_o, launches[0] + UI_S)):
         gaps = np.diff(rises[: index[-1] + 1])
@@ -463,20 +467,28 @@ def strobe_codes(data, vdd, count=STB_CODES_PER_DECK):
     return e, o, lost
 
 
-def fit_trim(codes, delays):
+def fit_trim(codes, delays, bits=tuple(range(STB_CODE_BITS))):
     """The trim's fit d(code) = d0 + sum_b w_b t_b (t_b bit b of the code) by least squares on the
-    measured codes: (coefficients [d0, w0 .. w4] (s), rms residual (s)). Needs STB_FIT_MIN_CODES codes
-    that give every coefficient (the code 0 and each one-bit code, or as many independent ones)."""
+    measured codes: (coefficients [d0, w0 .. w4] (s), rms residual (s)). The weights of `bits` are fitted
+    (every bit unless told), those of the other bits are 0. Needs 1 + len(bits) codes at least that give
+    every fitted coefficient (the code 0 and each one-bit code, or as many independent ones)."""
     codes = np.asarray(codes, dtype=int)
     delays = np.asarray(delays, dtype=float)
-    if codes.shape != delays.shape or codes.size < STB_FIT_MIN_CODES or not np.all(np.isfinite(delays)):
+    bits = sorted(set(int(b) for b in bits))
+    if not bits or bits[0] < 0 or bits[-1] >= STB_CODE_BITS:
+        raise BlockRunError(f"trim fit: bits {bits} are not the trim's code bits")
+    if codes.shape != delays.shape or codes.size < 1 + len(bits) or not np.all(np.isfinite(delays)):
         raise BlockRunError(f"trim fit: {codes.size} measured codes with finite delays, at least "
-                            f"{STB_FIT_MIN_CODES} needed")
-    a = np.column_stack([np.ones(codes.size)] + [(codes >> b) & 1 for b in range(STB_CODE_BITS)])
+                            f"{1 + len(bits)} needed")
+    a = np.column_stack([np.ones(codes.size)] + [(codes >> b) & 1 for b in bits])
     if np.linalg.matrix_rank(a) < a.shape[1]:
         raise BlockRunError(f"trim fit: codes {codes.tolist()} do not give every bit's weight")
-    coef, *_ = np.linalg.lstsq(a, delays, rcond=None)
-    rms = float(np.sqrt(np.mean((a @ coef - delays) ** 2)))
+    fitted, *_ = np.linalg.lstsq(a, delays, rcond=None)
+    rms = float(np.sqrt(np.mean((a @ fitted - delays) ** 2)))
+    coef = np.zeros(1 + STB_CODE_BITS)
+    coef[0] = fitted[0]
+    for k, b in enumerate(bits):
+        coef[1 + b] = fitted[1 + k]
     return coef, rms
 
 
@@ -492,18 +504,25 @@ def trim_table(codes, e, o, lost):
     "lost" (bool [32]), "fit_e", "fit_o" (coefficients), "rms_e", "rms_o" (s)}. A code loses the clock
     where it was measured so, or where its fitted clk_e delay is at least that of the least delayed code
     measured so (the trim's output settles the slower, the longer its delay); a measured code that kept
-    the clock keeps it."""
+    the clock keeps it. Where the codes that kept the clock never set a bit (a setting that loses the
+    clock early: its later codes were not measured), the fit leaves that bit's weight out and every code
+    that sets it is carried as lost: no run places it."""
     codes, e, o, lost = (np.asarray(x) for x in (codes, e, o, lost))
     kept = ~lost & np.isfinite(e) & np.isfinite(o)
-    fit_e, rms_e = fit_trim(codes[kept], e[kept])
-    fit_o, rms_o = fit_trim(codes[kept], o[kept])
+    bits = [b for b in range(STB_CODE_BITS) if np.any((codes[kept] >> b) & 1)]
+    fit_e, rms_e = fit_trim(codes[kept], e[kept], bits)
+    fit_o, rms_o = fit_trim(codes[kept], o[kept], bits)
     clk_e, clk_o = trim_delays(fit_e), trim_delays(fit_o)
-    lost32 = np.zeros(clk_e.size, dtype=bool)
-    if lost.any():
-        threshold = clk_e[codes[lost]].min()
-        lost32 = clk_e >= threshold
-        lost32[codes[kept]] = False
-        lost32[codes[lost]] = True
+    every = np.arange(clk_e.size)
+    unplaced = np.zeros(clk_e.size, dtype=bool)
+    for b in set(range(STB_CODE_BITS)) - set(bits):
+        unplaced |= ((every >> b) & 1).astype(bool)
+    lost32 = unplaced.copy()
+    placed_lost = codes[lost & ~unplaced[codes]]
+    if placed_lost.size:
+        lost32 |= clk_e >= clk_e[placed_lost].min()
+    lost32[codes[kept]] = False
+    lost32[codes[lost]] = True
     return {"clk_e": clk_e, "clk_o": clk_o, "lost": lost32, "fit_e": fit_e, "fit_o": fit_o,
             "rms_e": rms_e, "rms_o": rms_o}
 

@@ -205,7 +205,7 @@ def test_every_strobe_run_gets_its_own_four_codes(tmp_path):
     assert set(seen.values()) == {"stb_codes.spice"}
     firsts = [(tmp_path / name / "stb_codes_trim.spice").read_text().splitlines()[0] for name in blockruns.STB_RUNS]
     assert firsts[0].endswith("setting 0, trim codes 0, 1, 3, 7 (celsi.blockruns.trim_sources)")
-    assert firsts[7].endswith("setting 3, trim codes 8, 24, 25, 27 (celsi.blockruns.trim_sources)")
+    assert firsts[7].endswith("setting 3, trim codes 16, 24, 25, 27 (celsi.blockruns.trim_sources)")
     assert (tmp_path / "stb_codes_5" / "stb_codes_trim.spice").read_text().splitlines()[-2:] == [
         "Vset0 sset0 0 0", "Vset1 sset1 0 vdd"]
 
@@ -428,7 +428,8 @@ def test_measure_takes_each_strobe_code_and_the_supply_sensitivity(measured):
     |-0.5 ns/V| x 5 mV = 2.5 ps rms."""
     p, _ = measured
     expected = np.concatenate([500e-12 + STB_CODE_STEP * np.arange(32) + STB_SETTING_STEP * s for s in range(4)])
-    assert p["stb_clk_e_s"] == pytest.approx(expected, abs=2e-12)
+    # within 3 ps: the records' 2 ps grid (DT), which the fit of eight codes carries to the others
+    assert p["stb_clk_e_s"] == pytest.approx(expected, abs=3e-12)
     # clk_o within 4 ps: the record's clk_o pulses (strobe_record) overlap by a picosecond where the code
     # jumps by 16 codes between two launches, which the fit spreads over the codes
     assert np.asarray(p["stb_clk_o_s"]) - np.asarray(p["stb_clk_e_s"]) == pytest.approx(np.full(128, 530e-12), abs=4e-12)

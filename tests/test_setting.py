@@ -162,11 +162,30 @@ def test_a_lost_code_and_the_codes_fitted_later_are_lost():
     assert table["lost"][27] and table["lost"][31] and not table["lost"][26] and not table["lost"][24]
     assert np.array_equal(table["lost"], late)
     assert table["clk_e"][27] == pytest.approx(0.85e-9 + w[[0, 1, 3, 4]].sum(), abs=1e-16)
-    # a run's first code lost (its run's later codes unmeasured): too few codes for the fit
-    lost = codes == 8
-    e2 = np.where(np.isin(codes, [8, 24, 25, 27]), np.nan, 0.85e-9 + ((codes[:, None] >> np.arange(5)) & 1) @ w)
+    # a run's first code lost (its run's later codes unmeasured): no code that kept the clock sets t3 or
+    # t4, so the fit leaves both out and every code with either set is lost, placed by no run; the rest
+    # from the fit
+    lost = codes == 16
+    e2 = np.where(np.isin(codes, [16, 24, 25, 27]), np.nan, 0.85e-9 + ((codes[:, None] >> np.arange(5)) & 1) @ w)
+    table = blockruns.trim_table(codes, e2, e2 + 0.5e-9, lost)
+    assert np.array_equal(table["lost"], np.arange(32) >= 8)
+    assert table["fit_e"][4] == 0.0 and table["fit_e"][5] == 0.0
+    assert table["fit_e"][1:4] == pytest.approx(w[:3], abs=1e-16)
+    assert table["clk_e"][7] == pytest.approx(0.85e-9 + w[:3].sum(), abs=1e-16)
+    # the slow corner's long range (lost from code 21): 16 kept, 24 lost; t3 never set by a kept code
+    lost = np.isin(codes, [24, 25, 27])
+    e3 = np.where(lost, np.nan, 0.85e-9 + ((codes[:, None] >> np.arange(5)) & 1) @ w)
+    table = blockruns.trim_table(codes, e3, e3 + 0.5e-9, lost)
+    every = np.arange(32)
+    assert np.array_equal(table["lost"], (every & 8) > 0)
+    assert table["clk_e"][21] == pytest.approx(0.85e-9 + w[[0, 2, 4]].sum(), abs=1e-16)
+    # too few codes kept for the bits they set: no fit
+    lost = np.isin(codes, [3, 7, 16, 24, 25, 27])
+    e4 = np.where(lost, np.nan, e3)
+    e4[codes == 1] = np.nan
+    lost4 = lost | (codes == 1)
     with pytest.raises(blockruns.BlockRunError):
-        blockruns.trim_table(codes, e2, e2 + 0.5e-9, lost)      # five codes left: no fit
+        blockruns.trim_table(codes, e4, e4 + 0.5e-9, lost4)      # code 0 alone: nothing to fit
 
 
 def clk_record(stop_after_s=None):
