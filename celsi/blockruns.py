@@ -455,15 +455,29 @@ def lost_codes(data, vdd, count=STB_CODES_PER_DECK):
 
 def strobe_codes(data, vdd, count=STB_CODES_PER_DECK):
     """(clk_e delays, clk_o delays, lost) of a stb_codes record: the delays (s, NaN where not measured)
-    and the codes that lose the clock (lost_codes). The codes before the first lost one are measured as
+    and the codes that lose the clock. The codes before the first lost one are measured as
     strobe_delays measures them; a lost code and the codes after it in the record are not (the count of
-    clock rises from the record's start no longer holds after it)."""
+    clock rises from the record's start no longer holds after it). A code loses the clock where clk_e
+    stops toggling (lost_codes), or where the clocks' rises up to its measured one are not one a strobe
+    period (strobe_delays refuses them: a trim output that toggles on some cycles only, as the long
+    chain's larger range does at its top codes at the slow corner). A record whose strobe never launches
+    is refused."""
     lost = lost_codes(data, vdd, count)
     e = np.full(count, np.nan)
     o = np.full(count, np.nan)
-    good = count if not lost.any() else int(np.argmax(lost))
-    if good:
-        e[:good], o[:good] = strobe_delays(data, vdd, count=good)
+    half = vdd / 2
+    if waves.crossings(data["time"], data["v(ph180)"], half, "rise").size == 0:
+        raise BlockRunError("ph180 never rises")
+    stops = count if not lost.any() else int(np.argmax(lost))
+    good = stops
+    while good:
+        try:
+            e[:good], o[:good] = strobe_delays(data, vdd, count=good)
+            break
+        except BlockRunError:
+            good -= 1
+    if good < stops:
+        lost[good] = True        # the first code whose rises are not one a period; the later ones unmeasured
     return e, o, lost
 
 

@@ -459,3 +459,22 @@ def test_measure_fails_on_a_missing_figure_or_run(measured, tmp_path):
     (tmp_path / "link_xtalk" / "link_xtalk.dat").unlink()
     with pytest.raises(waves.MeasurementError):
         blockruns.measure(tmp_path, logs, "tt_025C_1v80", VDD, 0.9, tmp_path / "header.spice")
+
+
+def test_strobe_codes_take_a_code_whose_clock_rises_are_irregular_for_lost():
+    """A glitch rise at 7.5 ns (clk_e low), while clk_e still toggles, breaks the one-rise-a-period count at the
+    third code (measured on the rise after the 7 ns launch): the first two codes are measured, the third
+    is lost and the fourth is not measured; without the glitch all four are measured."""
+    d_e = np.full(10, 0.95e-9)
+    e, o, lost = blockruns.strobe_codes(strobe_record(d_e, d_e + 0.5e-9), VDD)
+    assert e == pytest.approx(np.full(4, 0.95e-9), abs=2e-12) and not lost.any()
+    record = strobe_record(d_e, d_e + 0.5e-9)
+    t = record["time"]
+    record["v(clk_e)"] = record["v(clk_e)"] + VDD * ((t >= 7.5e-9) & (t < 7.52e-9))
+    e, o, lost = blockruns.strobe_codes(record, VDD)
+    assert e[:2] == pytest.approx([0.95e-9, 0.95e-9], abs=2e-12) and np.isnan(e[2:]).all()
+    assert lost.tolist() == [False, False, True, False]
+    # a record whose strobe never launches is refused, not read as every code lost
+    record["v(ph180)"] = np.zeros(t.size)
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.strobe_codes(record, VDD)
