@@ -68,8 +68,11 @@ BITS = 8                       # data bits in the byte lane
 WORD_BITS = 8                  # bits a serialiser word carries (d0 first)
 WORD_S = WORD_BITS * UI_S      # 4 ns: the 250 MHz word clock
 T0_S = 1e-9                    # first ph0 and clk250 rising edge (benches/lane.spice, .param t0)
-WORDS = 19                     # words sent on each bit: 76 ns of traffic; 16 words of each are compared after
-                               # the aligning word (1024 bits, the row asks 1016)
+WORDS = 20                     # words sent on each bit: 80 ns of traffic; 16 or 17 words of each are compared
+                               # after the aligning word (1024 or 1088 bits, the row asks 1016): the trim's
+                               # setting 1 (the slow corner's) samples one UI later, its word clock comes
+                               # later and the record's last word is cut (with 19 words 960 bits at
+                               # ss_125C_1v71, 1024 at the other corners)
 LAUNCH_AFTER_CLK_S = 0.3e-9    # the bench launches each word this long after clk250 rises
 DATA_EDGE_S = 50e-12           # edge of the bench's word sources (behind 200 ohm in the stimulus)
 NEIGHBOUR_EDGE_S = 60e-12      # the neighbours' edges: the driver's (sstl_drv pre-driver into its legs)

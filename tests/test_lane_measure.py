@@ -187,8 +187,8 @@ LAGS = {"e": 40e-12, "o": 10e-12}        # s, the slicers' lags that the fixture
 
 def test_bits_compared_and_the_one_wrong_bit(measured):
     figures, answers, _, _ = measured
-    # 16 words compared after the aligning one on each of the two bits: 256 bits
-    assert answers["checked"] == 256
+    # 17 words compared after the aligning one on each of the two bits (lane.WORDS = 20 sent): 272 bits
+    assert answers["checked"] == 272
     assert figures["bits_checked"] == answers["checked"]
     assert figures["bit_errors"] == 1 and figures["bit1_errors"] == 1 and figures["bit0_errors"] == 0
 
