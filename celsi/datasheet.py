@@ -114,8 +114,13 @@ LANE_HEADING = ("Lane run (transistors: schematics, each data bit's receiver fro
                 "`signoff run signoff/celsi.toml`)")
 LANE_FIGURES = (("bits_checked", "data bits compared"), ("bit_errors", "bit errors"),
                 ("trim_code", "strobe delay code that the logic trained on the model"),
+                ("trim_setting", "strobe trim setting that the logic trained on the model"),
                 ("bit0_vref_code", "Vref code of data bit 0 trained on the model"),
-                ("sample_offset_ps", "worst sampling offset from the slicer-input eye's centre (ps)"),
+                ("sample_offset_ps", "worst sampling offset, each slicer's effective instant (its clock's 50 % point "
+                                     "plus its lag) from the slicer-input eye's centre (ps)"),
+                ("sample_offset_clock_ps", "worst offset of the slicers' clock 50 % point alone from that centre (ps)"),
+                ("sa_lag_e_ps", "slicer E's lag: its impulse sensitivity's centroid after its clock's 50 % point (ps)"),
+                ("sa_lag_o_ps", "slicer O's lag (ps)"),
                 ("eye_height_mv", "pad eye height, worst bit (mV)"),
                 ("model_eye_height_mv", "the model's pad eye height, worst bit (mV)"),
                 ("eye_width_ui", "pad eye width, worst bit (UI)"),
@@ -129,7 +134,8 @@ LANE_FIGURES = (("bits_checked", "data bits compared"), ("bit_errors", "bit erro
                 ("transient_iterations", "Newton iterations of that part"),
                 ("blocks_and_training_wall_s", "block runs and training before the lane, wall time (s)"))
 BLOCKS_HEADING = "Blocks bench (block runs, the model fitted to them, training on it)"
-BLOCKS_FIGURES = (("training_delay_code", "trained strobe delay code"),
+BLOCKS_FIGURES = (("training_setting", "trained strobe trim setting"),
+                  ("training_delay_code", "trained strobe delay code"),
                   ("training_delay_centre", "the exhaustive sweep's delay centre"),
                   ("training_word_clocks", "training word clocks"),
                   ("word_latency_cycles", "word-to-word latency (125 MHz cycles)"),
