@@ -13,8 +13,10 @@ SKY130 at 1.8 V +-5% from -40 to 125 C. Each pin carries SSTL_2-style signalling
 driver behind a 300 ohm series resistor, 100 ohm termination to VTT = VDD/2 at the far end (VTT supplied
 by the bench), and a differential-pair receiver against a per-bit Vref from a 6-bit DAC of kit resistors.
 Two StrongARM slicers a bit, clocked at half rate on the strobe's rise and fall, take the bits; the strobe
-crosses a replica of the data path in place of a DLL and is placed at mid-eye by a 5-bit switched-load
-trim. SystemVerilog logic (125 MHz, a 16-bit word a data bit, 16:8 and 8:16 stages at 250 MHz) trains
+crosses a replica of the data path in place of a DLL (the same drawn receiver front end as a data bit's)
+and is placed at mid-eye by a 5-bit switched-load trim whose 2-bit setting (a shorter or longer chain, a
+coarse step, a larger range) the training chooses, so that the eye's whole window lies inside the trim's
+codes at each corner. SystemVerilog logic (125 MHz, a 16-bit word a data bit, 16:8 and 8:16 stages at 250 MHz) trains
 each bit's Vref and the byte's strobe delay, and holds PRBS7 generators and checkers and a register
 block. The channel is the project's own RLGC model of a 3 mm interposer line between two neighbours; no
 compliance with a standard is claimed.
@@ -84,8 +86,8 @@ RW: read and write; RO: read only; P: write 1 for a one-clock pulse (reads 0).
 | Address | Register | Fields |
 |---|---|---|
 | 0x00 | CTRL | RW [1:0] mode; P [2] start training; P [3] clear the error counts; P [4] restart the receiver (des_div's rst and the crossing, 16 word clocks) |
-| 0x01 | STATUS | RO [0] training busy, [1] done, [2] delay loop time-out, [3] Vref loop time-out, [4] alignment time-out, [5] a bit's time-out, [6] receive crossing running, [7] eye cut (the delay loop's centre run touches code 0 or 31), [8] no common eye (trained delay 15) |
-| 0x02 | DELAY | RW [4:0] strobe delay code |
+| 0x01 | STATUS | RO [0] training busy, [1] done, [2] delay loop time-out, [3] Vref loop time-out, [4] alignment time-out, [5] a bit's time-out, [6] receive crossing running, [7] eye cut (the delay loop's centre run touches code 0 or 31 at the trained setting: at the last setting, or at an earlier one whose windows there were not the whole Vref range), [8] no common eye (trained delay 15) |
+| 0x02 | DELAY | RW [4:0] strobe delay code, [6:5] the strobe trim's setting (trim_setting, to the trim's s1 s0) |
 | 0x03 | BIT_TO | RO [7:0] per-bit time-out flags of the last training |
 | 0x04 | TRAIN_WC | RO [15:0] word clocks of the last training, start to done |
 | 0x05 | RUN | RO [4:0] start and [10:5] length of the delay loop's best run |
