@@ -234,8 +234,8 @@ no results: each makes its own runs from the sources.
 |---|---|---|
 | signoff/celsi.toml, `-j 3`: the lanes at the three corners first, one slot each, holding every slot until one ends (block runs two at a time, CELSI_LANE_BLOCK_WORKERS=2; training one thread; then the two ngspice parts side by side) | 3 x 2 | 3 x 2.3 GB during the block runs, 3 x 6.7 GB during the parts |
 | beside it, one thread: `signoff run -j 1 signoff/rx_fe.toml`, then `make test` (both end while the lanes still hold every slot) | 1 | 0.8 GB |
-| once a lane has ended, in the three slots: at most two lanes, and the offset samples (one thread each), the trim bench (its two parts side by side), the blocks benches (their own block runs, CELSI_BLOCK_WORKERS=2, and two at the idle priority), the logic bench (LOGIC_JOBS=2) and the flow (FLOW_CORES=8 at the idle priority; its steps up to the clock tree on four), in the locked file's row order | at most 2 + 2 + 2 without the flow; beside it 2 + 2, and the flow the rest | two lanes' parts (13.4 GB) beside the flow (under 2 GB) and a blocks bench (2 x 1.1 GB) at most |
-| the three planted faults after the spec, three runs at once in the three slots, each fault a signoff run of its own with one slot (-j 3 over three faults), so that its corners go one after another: the blocks bench at its three corners (two block runs at a time, two more at the idle priority), the trim bench (two parts), the logic bench | at most 2 + 2 + 2, and the idle block runs on the rest | at most 3 x 2.2 GB |
+| once a lane has ended, in the three slots: at most two lanes, and the offset samples (one thread each), the trim bench (its four parts, one a setting, two at a time: CELSI_TRIM_WORKERS=2), the blocks benches (their own block runs, CELSI_BLOCK_WORKERS=2, and two at the idle priority), the logic bench (LOGIC_JOBS=2) and the flow (FLOW_CORES=8 at the idle priority; its steps up to the clock tree on four), in the locked file's row order | at most 2 + 2 + 2 without the flow; beside it 2 + 2, and the flow the rest | two lanes' parts (13.4 GB) beside the flow (under 2 GB) and a blocks bench (2 x 1.1 GB) at most |
+| the three planted faults after the spec, three runs at once in the three slots, each fault a signoff run of its own with one slot (-j 3 over three faults), so that its corners go one after another: the blocks bench at its three corners (two block runs at a time, two more at the idle priority), the trim bench (four parts, two at a time), the logic bench | at most 2 + 2 + 2, and the idle block runs on the rest | at most 3 x 2.2 GB |
 
 Each bench's wall time in the run of `.ci/run` that the results name (commit 256f8d0, "How these figures
 were made"), from its run folder's first and last files, minutes from the start of `signoff run -j 3
@@ -464,19 +464,47 @@ those corners). The blocks bench's block runs took 387 s of wall time at tt with
 
 ![Training on the model](docs/img/training.png)
 
-The strobe path was redesigned for this (docs/trim-code.md): a two-stage stb_buf whose duty is set
-against the real preamp, a six-node trim (its largest step and range at the slow corner in the table), a
-phase-splitter clk_buf sized for its real load (22/44 um stages for the drawn byte's load, about 420 fF a
-side: the sum in its header of the slicers' measured clock inputs and the extracted clock wiring), the
-strobe preamp loaded like a data preamp and a byte-wide wire estimate on clk_e and clk_o. The row
-sample_offset stays unmet after three recorded attempts ("Row sample_offset: three attempts",
-docs/attempts/sample_offset.md, with its best figures) and stands in signoff/pending: on the schematic
-the strobe path's fixed delay cut the training's window at tt and ff; with the front end drawn, the
-training centres the slicers' effective sampling instant, which the extracted slicer puts 25 .. 55 ps
-after its clock's 50 % point (the model's fitted aperture) behind a preamp whose bandwidth the drawn
-cell's output wiring lowers by a third to a half, so the clock's 50 % point, which the row measures,
-stands early: 48.5 ps at tt (met), 67.9 ps at ss, 179.8 ps at ff (transistors, rx_fe extracted, the
-`.ci/run` of the results; the training flags its window cut by the trim's range at every corner).
+The strobe path (docs/trim-code.md for its history): the strobe's receiver is the data bits' drawn front
+end (rx_fe, extracted, its preamp's outputs pre_p pre_n into stb_buf, its slicers the strobe's dummies),
+then stb_buf, stb_trim and clk_buf. stb_trim (cells/stb_trim.spice, its header has every figure with its
+run) holds a 5-bit code and a 2-bit setting, in the order that the training tries them: 0, the short
+chain (six loaded nodes), the typical corner's; 1, the long chain with its coarse loads, which samples one
+UI later, the slow corner's (each bit is still sampled at its own eye's centre, so no latency changes:
+1.041 ns at ss in the lane below); 2, the long chain with its larger-range bank, the fast corner's; 3,
+both. The training (docs/logic.md, "The trim's setting search") starts at setting 0 and moves on while a
+short touch test finds every bit's window open at delay code 0 or 31 at both extreme Vref codes; the
+register DELAY holds the setting in [6:5]; eye cut now flags a window cut at the trained setting. The
+link model (docs/model.md) carries each setting's clk_e and clk_o delays, fitted to d0 + sum of five bit
+weights on eight codes a setting (the eight stb_codes block runs, two a setting, as before), and the
+codes that lose the clock. The row sample_offset is read at each slicer's effective instant (above).
+
+Design runs of the lane on the commit before the tables' run (`CELSI_LANE_BLOCK_WORKERS=2 signoff sim
+signoff/celsi.toml lane --corner CORNER`, rx_fe extracted, 1 024 bits compared and 0 errors at tt and ff,
+and at ss 960 with 19 words sent, which the lane's 20 words now put right; the tables above are of the
+run that they name):
+
+| lane, worst bit and slicer | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| trained setting, delay code (the sweep's centre) | 0, 15 (15) | 1, 14 (15) | 2, 14 (15) |
+| eye cut | no | no | no |
+| sample offset at the effective instant (ps; E, O of the worst bit) | 24.1 | 30.9 (-13.1, +30.9) | 26.1 (-26.1, +3.9) |
+| sample offset of the clock's 50 % point alone (ps) | 52.3 | 75.6 | 55.2 |
+| slicers' lags E / O (ps) | 41.6 / 41.8 | 59.9 / 60.5 | 29.1 / 29.0 |
+| strobe duty, clk_o less clk_e less one UI, at the trained code (ps, the model's table) | 37 | 51 | 37 |
+| training word clocks | 3042 | 2987 | 2488 |
+
+The row is met at every corner (at most 50 ps); the goal of 25 ps is met at tt and missed at ss (30.9 ps)
+and ff (26.1 ps): slicer O samples later than slicer E by about the strobe's duty error, clk_o rising
+37 to 51 ps more than one UI after clk_e at the trained codes. stb_buf's rise is slowed against the
+preamp's slow fall (its header), but the drawn preamp's output wiring slows the strobe preamp's fall
+further than the schematic did (its duty error at ss went from 38.8 to 74.8 ps at its worst code), and
+the mirror was not retuned for it. Not met, beside it (goals of the design, no row): the long chain's
+larger range (settings 2 and 3) loses the clock at the slow corner's top codes (ss: setting 2 from code
+21, setting 3 from code 15; at tt setting 3's code 27 misses a clock rise), which the training never
+reaches at ss (setting 1 fits there) and the model carries as lost codes; the strobe-only stages'
+supply sensitivity stays 0.51 / 0.40 / 0.27 ps/mV at ss / tt / ff (setting 0, code 0; the goal was
+half); the preamp's tail stays in triode at Vref code 0 with the pad low at ss (two drawn variants that
+lifted it doubled the strobe's duty error: docs/failures/rx_preamp-tail-triode.md).
 
 ## The training sweep over 200 cases
 

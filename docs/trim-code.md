@@ -1,5 +1,10 @@
 # The strobe trim code: where the strobe path puts the slicers
 
+This record is of the five-bit trim before its setting: the present cell (cells/stb_trim.spice) adds a
+2-bit setting that the training chooses, and the strobe's receiver is now the drawn rx_fe; their figures
+are in the cell's header and the README ("What the lane does"), and the sample offset is now read at
+each slicer's effective instant. What follows is kept as the record of the earlier path.
+
 The slicers' clocks clk_e and clk_o reach the data eye through the strobe path after the strobe's
 preamp: stb_buf, stb_trim at the byte-wide code, clk_buf. This record gives that path's delays at
 every code (the strobe-path block deck), the sampling offsets that one-bit transistor lanes measured on
@@ -111,7 +116,7 @@ The estimated trained code lies between 3 and 28 at every corner (22, 11.5 and 6
 These are estimates from transistor waveforms, not the model's own eye map, which the training
 computes; they say that the row sample_offset (50 ps) is met at tt and ss, barely at tt, and missed
 by about 90 ps at ff with this strobe path.
-Why, and what was tried, is in "Row sample_offset: three attempts".
+Why, and what was tried, is in "Row sample_offset: three attempts, and the design that meets it".
 
 ## The codes the lane runs with
 
