@@ -14,9 +14,9 @@
 *   pa_p and pa_n are the ports pre_p and pre_n (the preamp's outputs brought out).
 *
 * Ports (order of the block list): pad vref clk_e clk_o nbias q_e q_o pre_p pre_n vdd vss
-*   pad     from the microbump pad and rx_term; 15.3 .. 15.9 fF at 1 GHz (rx_preamp, schematic), and
+*   pad     from the microbump pad and rx_term; 15.6 .. 16.0 fF at 1 GHz (rx_preamp, schematic), and
 *           3.3 fF of wiring in the drawn cell (extracted, Layout below).
-*   vref    from vref_dac6; 17.9 .. 19.0 fF at 1 GHz (rx_preamp, schematic), and 3.2 fF of wiring.
+*   vref    from vref_dac6; 18.3 .. 19.1 fF at 1 GHz (rx_preamp, schematic), and 3.2 fF of wiring.
 *   clk_e, clk_o  from clk_buf; one rx_sa clock input each, 18.4 .. 18.6 fF of devices (rx_sa's
 *           header, schematic), and 13.1 fF of wiring each in the drawn cell (extracted): about 31.6 fF
 *           a clock (clk_buf's header counts this load).
@@ -114,11 +114,13 @@
 *   and the slicer before its resize +0.83 / +0.63, +0.67 / +0.67, +0.79 / +0.79 mV.
 *   The sign-off's offset bench (benches/offset.spice: vref from the real vref_dac6 at code 32, the
 *   pad from the real sstl_drv held high with the search step in rx_term's vtt return; rx_fe from its
-*   extracted layout, the other blocks schematic), 30 mismatch samples at tt (`signoff sim -j 3
-*   signoff/celsi.toml offset --corner tt_025C_1v80 --out build/runs/offset_tt`): worst 15.44 mV
-*   (slicer E of sample 29; the row rx_offset allows 25 mV), standard deviation 5.89 mV (E) and
-*   5.66 mV (O), mean -1.90 / -1.06 mV; without mismatch (the same run's deck of sample 29 with
-*   MC_MM_SWITCH=0, plain ngspice) +0.20 / +0.37 mV (E / O). The cells before the slicer's resize,
+*   extracted layout, the other blocks schematic), 30 mismatch samples at tt (`signoff sim -j 2
+*   signoff/celsi.toml offset --corner tt_025C_1v80 --out build/runs/offset_tt`, the cell with its
+*   ports pre_p and pre_n): worst 12.07 mV (slicer O of sample 28; the row rx_offset allows 25 mV),
+*   standard deviation 4.73 mV (E) and 5.35 mV (O), mean +1.92 / +2.24 mV (the signed figures of the
+*   30 samples' run logs). An earlier cell, before the ports: worst 15.44 mV (slicer E of sample 29),
+*   5.89 / 5.66 mV, mean -1.90 / -1.06 mV; without mismatch (that run's deck of sample 29 with
+*   MC_MM_SWITCH=0, plain ngspice) +0.20 / +0.37 mV (E / O); not rerun. The cells before the slicer's resize,
 *   schematic with their wire estimates: worst 18.11 mV (slicer O of sample 10), 6.11 / 6.12 mV,
 *   without mismatch +0.091 / +0.094 mV; with the slicers and latches before their present buffer
 *   and drivers: worst 15.94 mV (slicer E of sample 10), 6.10 / 6.18 mV, without mismatch +0.091 /

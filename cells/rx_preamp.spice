@@ -20,7 +20,8 @@
 *   vdd    1.71 .. 1.89 V; vss ground. nfet bodies and resistor bodies on vss.
 *
 * Tail at the DAC's extremes (benches/blocks/rx_preamp_tb.spice, schematic, `python3 -m celsi.ngspice
-* benches/blocks/rx_preamp_tb.spice --header build/hdr/CORNER.spice`, signoff's corner header: typical
+* benches/blocks/rx_preamp_tb.spice --header build/hdr/CORNER.spice --out build/runs/pa_CORNER`, rerun
+* on the cells of commit 0b749fc at each corner, the same figures as before; signoff's corner header: typical
 * passives at tt, high at ss, low at ff; op): balance is the DUT with pad and vref at vtt; code 0 is
 * vref from the real vref_dac6 at code 0 with the pad at the line's low level (75 ohm from 0.75 vtt,
 * the Thevenin of sstl_drv's 300 ohm to vss and rx_term's 100 ohm to vtt); code 63 likewise at the
@@ -42,9 +43,14 @@
 *   and the link model's one-pole fit left 80 / 87 / 69 mV rms against 40 / 46 / 35 mV
 *   (`CELSI_BLOCK_WORKERS=3 signoff sim -j 3 signoff/celsi.toml blocks --corner CORNER`, runs kept
 *   as build/runs/blocks_CORNER_widetail, not committed). That tail was taken back out: the strobe
-*   replica's duty bears on the lane's sample_offset row. Closing it needs more headroom at the pair
-*   (a lower input threshold) rather than a larger tail; the pair's width is held by the 20 fF input
-*   budget (vref pin 19.5 .. 19.9 fF with the wide tail at 14 um, 20.5 fF at 15 um at ss).
+*   replica's duty bears on the lane's sample_offset row. A second round, with the strobe's receiver
+*   the drawn rx_fe (same failure note, its runs named there): a 28 um pair on an 80 um / 0.25 um tail
+*   (rx_bias's diode at 0.25 um too) put the node 24 mV above its Vdsat at ss (121.7 against 98.1 mV,
+*   88 % of balance), but the strobe's duty error at ss went from 74.8 to 140.3 ps and the fitted pole
+*   from 1.33 to 1.07 GHz (blocks bench, extracted); a 20 um pair on a 120 um / 0.25 um tail, 10 mV
+*   above (op copy), 176.5 ps and 1.21 GHz. Both were taken back out: whatever adds capacitance to the
+*   tail node (which follows the single-ended pad) slows every falling edge. Closing it needs a lower
+*   input threshold at the same size or a tail that follows the input's common mode.
 
 * Sizes and the reason for each (hand figures; the benches measure the real ones)
 *   Loads xr1, xr2: res_high_po, w = 1 um (as rx_bias's reference), l = 9.1 um:
@@ -67,13 +73,15 @@
 *   receiver is that cell too, and its route from those ports to stb_buf carries an estimate (3 fF a
 *   side) in lane/rx_strobe.spice.
 *
-* Measured, benches/blocks/rx_preamp_tb.spice (as above; the ff transient rerun with the slicers as they
-* stand, --out build/run/rx/pa_ff; pad through 75 ohm onto a 120 fF kit MIM
-* capacitor, the DUT's vref from a divider through 1 kohm, its two slicers clocked in the transient)
+* Measured, benches/blocks/rx_preamp_tb.spice (the same runs as above, the cells of commit 0b749fc, the
+* slicers as they stand; pad through 75 ohm onto a 120 fF kit MIM capacitor, the DUT's vref from a
+* divider through 1 kohm, its two slicers clocked in the transient)
 *   corner  gain (1 MHz)  C at pad pin  C at vref pin  diff. swing, 2 Gb/s PRBS7  pad -> output  cm (tran)
-*   tt      13.4 dB       15.6 fF       18.8 fF        1.57 Vpp                   50 .. 83 ps    1.322 V
-*   ss      12.4 dB       15.3 fF       17.9 fF        1.41 Vpp                   55 .. 111 ps   1.275 V
-*   ff      13.3 dB       15.9 fF       19.0 fF        1.67 Vpp                   44 .. 63 ps    1.375 V
+*   tt      13.4 dB       15.8 fF       19.1 fF        1.59 Vpp                   40 .. 69 ps    1.321 V
+*   ss      12.4 dB       15.6 fF       18.3 fF        1.43 Vpp                   44 .. 92 ps    1.274 V
+*   ff      13.3 dB       16.0 fF       19.1 fF        1.69 Vpp                   37 .. 53 ps    1.374 V
+*   (before, with the slicers of their time at tt and ss: 15.6 / 15.3 fF at the pad, 18.8 / 17.9 fF at
+*   vref, 1.57 / 1.41 Vpp, 50 .. 83 / 55 .. 111 ps)
 *   The vref pin's figure is the larger one: driven from 1 kohm with the pad held by 75 ohm, the
 *   pair sees the whole input as differential (more Miller charge on Cgd), and the tail node's
 *   capacitance sits behind the other gate. The first bench (vref the same way, the first rx_sa)
@@ -82,19 +90,22 @@
 *   after seven ones (the limited output leaves its rail) and the fast one on an isolated one.
 *
 * Bandwidth: one figure, the pole that the link model fits (benches/model/pa_fit.spice: rx_fe with both
-* slicers clocked at 1 GHz mid-bit as in the lane, on a line-like pad; fitted by python3 -m celsi.blocks
-* in the lane bench's block runs of `.ci/run` on a clean clone of b04b6b2, the cells as they stand,
-* schematic; the operating point and noise of pa_ac, rx_fe with its slicers in reset, pad = vref = VTT,
-* from the blocks bench's run at ss, --out build/runs/blocks_ss_125C_1v71, of the slicers before their
-* output reset pfets):
-*   corner  fit: gain  limit    pole       delay   fit residual
-*   tt      4.80       0.852 V  2.65 GHz   3.2 ps  40 mV rms
-*   ss      4.27       0.765 V  2.08 GHz   7.0 ps  46 mV rms      tail 190 uA, node 0.206 V, out cm 1.333 V,
-*   ff      4.76       0.969 V  3.45 GHz   0.0 ps  35 mV rms      input noise 0.58 mV rms (ss)
-*   The first cell's slicers gave 2.63 / 2.06 / 3.45 GHz by the same fit.
-*   No other bandwidth figure is quoted for this cell: an AC -3 dB point is taken with the slicers
-*   frozen at one clock level, which the lane never holds (the first cell's rx_preamp_tb read 1.1 GHz
-*   with slicer O's clock high, pa_ac 2.1 .. 3.6 GHz with both in reset).
+* slicers clocked at 1 GHz mid-bit as in the lane, on a line-like pad; fitted by python3 -m celsi.blocks)
+* on the drawn cell, extracted, with its ports pre_p and pre_n: 1.33 GHz at ss_125C_1v71, the slow
+* corner's figure that this project quotes for the preamp (`CELSI_BLOCK_WORKERS=2 signoff sim -j 2
+* signoff/celsi.toml blocks --corner ss_125C_1v71` on commit 0b749fc, pa_f3db_hz of its params.json);
+* the same bench at tt on the same cells, 1.61 GHz; not run at ff on these cells. The operating
+* point and noise from pa_ac of the same runs (rx_fe with its slicers in reset, pad = vref = VTT):
+*   corner  fit: gain  limit    pole       delay   fit residual   tail, node, out cm; input noise
+*   tt      4.87       0.837 V  1.61 GHz   2.2 ps  41 mV rms      239 uA, 0.244 V, 1.402 V; 0.38 mV rms
+*   ss      4.27       0.739 V  1.33 GHz   8.2 ps  48 mV rms      190 uA, 0.206 V, 1.338 V; 0.45 mV rms
+*   On the schematic (no wiring), in the lane bench's block runs of `.ci/run` on a clean clone of
+*   b04b6b2, with the slicers before their output reset pfets: 2.65 / 2.08 / 3.45 GHz (tt / ss / ff),
+*   gain 4.80 / 4.27 / 4.76, limit 0.852 / 0.765 / 0.969 V. The drawn outputs' wiring (14 .. 17 fF a
+*   side, rx_fe's header) takes the difference.
+*   No AC -3 dB point is quoted as this cell's bandwidth: it is taken with the slicers frozen at one
+*   clock level, which the lane never holds (pa_ac's AC -3 dB point, pa_ac_f3db_hz, is only recorded in
+*   the parameter file: 1.38 GHz at ss, 1.80 GHz at tt, the same runs).
 
 .subckt rx_preamp inp inn nbias outp outn vdd vss
 * tail: 4x mirror of rx_bias's diode (80 um / 0.5 um)

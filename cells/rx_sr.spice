@@ -68,12 +68,25 @@
 *   ff      125.6, 123.1 ps      124.2, 124.2 ps      140, 137 / 137 ps    160 / 168 ps      199 / 204 ps
 *   (the slicer before its resize with the estimated wires of both cells; the cell before and the
 *   first cell behind the slicers of their time.)
-*   Met: at most 250 ps at ss with 10 mV at the slicer, both edges. Of the fall at ss, 115 ps is the
+*   The cell's goal, at most 250 ps at ss with 10 mV at the slicer, both edges, is met on the schematic
+*   (the columns above, with the bench's 40 ps clock edges) and not with the drawn wiring (below). Of
+*   the fall at ss (schematic), 115 ps is the
 *   slicer's decision (clk to xp at 50 %), 75 ps its two buffer inverters (clk to outp at 50 %: 190 ps),
 *   44 ps this cell's input inverter and q's driver (ri at 50 % at 212 ps; a copy of rx_sa_tb that
 *   also probes ri, not kept). The drawn front end's decision_time row (rx_fe.limits.toml: 350 ps,
 *   10 mV around vref at the pad, the preamp's gain ahead) is a different measure: 207.1 ps at ss on
-*   the schematic, 331.2 ps on the extracted layout (rx_sa's and rx_fe's headers).
+*   the schematic (before rx_fe's ports pre_p, pre_n), 332.1 ps on the extracted layout.
+*   Clock to q with the drawn wiring: benches/decide.spice on the extracted rx_fe (`signoff sim
+*   signoff/rx_fe.toml decide --corner CORNER`, the cell with its ports pre_p and pre_n, commit
+*   0b749fc): clk_e or clk_o 50 % (clk_buf's own edges, stb_trim at code 31, the byte's clock load) to
+*   q_e or q_o 50 %, q loaded by des8's input stage and its 10 fF route, 10 mV at the pad (about 43 mV
+*   at the slicer at ss, the preamp's fitted gain 4.27 there), 16 decisions a corner, each flipping
+*   its latch: slicer E rise / fall, slicer O rise / fall
+*     tt   243.1 / 244.7, 241.5 / 240.7 ps
+*     ss   326.8 / 332.1, 324.7 / 324.5 ps
+*     ff   185.1 / 182.5, 183.7 / 180.6 ps
+*   The slicer's wiring (about 11.5 fF on each of xn and xp, 10 fF on outn) and the latch's (6.7 fF on
+*   q, 3.1 fF on qb, 3.5 fF on ri; rx_fe's header) take the difference from the schematic.
 *   In the front end, with the preamp's swing at the slicer, clk -> q is 100 .. 111 ps (tt),
 *   133 .. 149 ps (ss) and 71 .. 78 ps (ff) (benches/blocks/rx_fe_tb.spice, --out build/runs/fe_CORNER;
 *   q carries no route there: its 10 fF estimate moved to lane/rx_bit.spice. The cells before the
