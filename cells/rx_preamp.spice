@@ -94,18 +94,20 @@
 * on the drawn cell, extracted, with its ports pre_p and pre_n: 1.33 GHz at ss_125C_1v71, the slow
 * corner's figure that this project quotes for the preamp (`CELSI_BLOCK_WORKERS=2 signoff sim -j 2
 * signoff/celsi.toml blocks --corner ss_125C_1v71` on commit 0b749fc, pa_f3db_hz of its params.json);
-* the same bench at tt on the same cells, 1.61 GHz; not run at ff on these cells. The operating
+* the same bench on the same cells, 1.61 GHz at tt and 2.06 GHz at ff (ff with CELSI_BLOCK_WORKERS=1
+* and -j 1). The operating
 * point and noise from pa_ac of the same runs (rx_fe with its slicers in reset, pad = vref = VTT):
 *   corner  fit: gain  limit    pole       delay   fit residual   tail, node, out cm; input noise
 *   tt      4.87       0.837 V  1.61 GHz   2.2 ps  41 mV rms      239 uA, 0.244 V, 1.402 V; 0.38 mV rms
 *   ss      4.27       0.739 V  1.33 GHz   8.2 ps  48 mV rms      190 uA, 0.206 V, 1.338 V; 0.45 mV rms
+*   ff      4.86       0.968 V  2.06 GHz   0.0 ps  38 mV rms      301 uA, 0.308 V, 1.460 V; 0.35 mV rms
 *   On the schematic (no wiring), in the lane bench's block runs of `.ci/run` on a clean clone of
 *   b04b6b2, with the slicers before their output reset pfets: 2.65 / 2.08 / 3.45 GHz (tt / ss / ff),
 *   gain 4.80 / 4.27 / 4.76, limit 0.852 / 0.765 / 0.969 V. The drawn outputs' wiring (14 .. 17 fF a
 *   side, rx_fe's header) takes the difference.
 *   No AC -3 dB point is quoted as this cell's bandwidth: it is taken with the slicers frozen at one
 *   clock level, which the lane never holds (pa_ac's AC -3 dB point, pa_ac_f3db_hz, is only recorded in
-*   the parameter file: 1.38 GHz at ss, 1.80 GHz at tt, the same runs).
+*   the parameter file: 1.80 / 1.38 / 2.41 GHz at tt / ss / ff, the same runs).
 
 .subckt rx_preamp inp inn nbias outp outn vdd vss
 * tail: 4x mirror of rx_bias's diode (80 um / 0.5 um)
