@@ -1,10 +1,12 @@
 * clk_buf: true (clk_e) and complement (clk_o) strobe clock drivers for the byte.
 *
 * Function: clk_e = in (true), clk_o = not in, each driving the byte's clock load with the clk_o edge
-*   matched to the clk_e edge of the same input edge. Its real load a side: eight rx_fe clock pins, each
-*   one rx_sa clock input (18.4 .. 18.6 fF, rx_sa's header) and that pin's wiring inside the drawn rx_fe
-*   (13.1 fF, its extraction: `signoff extract signoff/rx_fe.toml rx_fe`), the strobe preamp's dummy
-*   rx_sa (schematic, 18.5 fF), eight des8 clock inputs (the first inverter of des8's phase buffer each,
+*   matched to the clk_e edge of the same input edge. Its real load a side: nine rx_fe clock pins (the
+*   eight data bits' and the strobe's receiver, the same drawn cell, whose slicers are the strobe's
+*   dummies), each one rx_sa clock input (18.4 .. 18.6 fF, rx_sa's header) and that pin's wiring inside
+*   the drawn rx_fe (13.1 fF, its extraction: `signoff extract signoff/rx_fe.toml rx_fe`; the hand sum
+*   below counted the strobe's dummy as a schematic rx_sa, 18.5 fF, before the strobe's receiver was
+*   drawn, 13 fF less than now), eight des8 clock inputs (the first inverter of des8's phase buffer each,
 *   nfet 0.42 / pfet 1.0 um at l = 0.15 um, the input gate area of the kit clkbuf_2, whose Liberty figure
 *   is 1.7 fF: 13 fF) and, on clk_e, des_div's clkbuf_2 (2.2 fF), the byte-wide clock wire (cw_clk_e,
 *   cw_clk_o: 100 fF each, estimated wire load) and the output stage's own drains (about 30 fF): about
