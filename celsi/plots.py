@@ -79,23 +79,32 @@ def plot_eye(folder, png, vdd, bit=0, title=""):
 
 
 def plot_training(result_path, png, title=""):
-    """The training's trace on the model: the strobe delay code, each bit's Vref code and its error count
-    at every word clock of the run (celsi.training.train's trace)."""
+    """The training's trace on the model: the trim's setting and the strobe delay code, each bit's Vref code
+    and its error count at every word clock of the run (celsi.training.train's trace)."""
     import json
     result = json.loads(Path(result_path).read_text())
     trace = result["trace"]
+    setting = np.asarray(trace["setting"])
     delay = np.asarray(trace["delay_code"])
     vref = np.asarray(trace["vref_codes"])
     errors = np.asarray(trace["error_counts"])
-    if delay.size == 0 or vref.shape != (delay.size, 8) or errors.shape != (delay.size, 8):
-        raise ValueError(f"{result_path}: a trace of {delay.size} word clocks with 8 bits each is expected")
+    if delay.size == 0 or setting.shape != delay.shape or vref.shape != (delay.size, 8) \
+            or errors.shape != (delay.size, 8):
+        raise ValueError(f"{result_path}: a trace of {delay.size} word clocks with a setting and 8 bits each "
+                         "is expected")
     clocks = np.arange(delay.size)
     figure, axes = plt.subplots(3, 1, figsize=(6.4, 5.6), dpi=100, sharex=True)
     axes[0].step(clocks, delay, where="post", color="tab:blue")
     axes[0].set_ylabel("strobe delay code")
     axes[0].axhline(result["delay_code"], color="tab:red", linewidth=0.8,
-                    label=f"trained {result['delay_code']} (sweep centre {result['delay_centre']:g})")
+                    label=f"trained {result['delay_code']} (sweep centre {result['delay_centre']:g}), "
+                          f"setting {result['setting']}")
     axes[0].legend(loc="upper right", fontsize=7)
+    held = axes[0].twinx()
+    held.step(clocks, setting, where="post", color="tab:orange", linewidth=0.8)
+    held.set_ylabel("trim setting", color="tab:orange", fontsize=8)
+    held.set_ylim(-0.5, 3.5)
+    held.set_yticks(range(4))
     for bit in range(8):
         axes[1].step(clocks, vref[:, bit], where="post", linewidth=0.8, label=f"bit {bit}")
     axes[1].set_ylabel("Vref code")
