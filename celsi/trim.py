@@ -170,8 +170,14 @@ def part_deck(text, first, end, setting=0):
 
 def run_parts(folder, header, cells, deck=DECK, run=None):
     """Run the trim deck as PARTS side by side, each in folder/setting_S_codes_F_L beside copies of header
-    and cells; return their logs joined, in part order. run(deck, folder) runs one deck
-    (celsi.ngspice.run, which raises on a failed run)."""
+    and cells; return their logs joined, in part order. run(deck, folder, idle=False) runs one deck
+    (celsi.ngspice.run, which raises on a failed run; idle: at the idle priority).
+
+    CELSI_TRIM_WORKERS (unset: every part at once) parts run at once at ngspice's own priority, and
+    CELSI_TRIM_IDLE_WORKERS (unset: none) more at the idle priority beside them, which take only the cores
+    that nothing else wants (as the blocks bench's idle block runs do); each worker takes the next part
+    not yet started, in part order. A failed part fails the bench once every started part has ended."""
+    import threading
     from celsi import ngspice
     run = run or ngspice.run
     text = Path(deck).read_text()
@@ -181,10 +187,32 @@ def run_parts(folder, header, cells, deck=DECK, run=None):
         ngspice.copy_inputs(part, header, cells)
         (part / "trim.spice").write_text(part_deck(text, first, end, setting))
         jobs.append((part / "trim.spice", part))
-    # CELSI_TRIM_WORKERS (unset: every part at once) caps the parts that run at once on a host with fewer cores
     workers = min(len(jobs), ngspice.whole_number_env("CELSI_TRIM_WORKERS", len(jobs)))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        logs = list(pool.map(lambda job: run(*job), jobs))
+    idle_workers = min(len(jobs) - workers, ngspice.whole_number_env("CELSI_TRIM_IDLE_WORKERS", 0, least=0))
+    logs = [None] * len(jobs)
+    failures = []
+    lock = threading.Lock()
+    following = iter(range(len(jobs)))
+
+    def worker(idle):
+        while True:
+            with lock:
+                if failures:
+                    return
+                index = next(following, None)
+            if index is None:
+                return
+            try:
+                logs[index] = run(*jobs[index], idle=True) if idle else run(*jobs[index])
+            except Exception as error:          # re-raised below, once the other started parts have ended
+                with lock:
+                    failures.append(error)
+                return
+    with ThreadPoolExecutor(max_workers=workers + idle_workers) as pool:
+        for idle in [False] * workers + [True] * idle_workers:
+            pool.submit(worker, idle)
+    if failures:
+        raise failures[0]
     return "\n".join(logs)
 
 

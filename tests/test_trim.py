@@ -459,7 +459,7 @@ def test_main_fails_on_a_bench_log_with_a_setting_missing(tmp_path):
 def fake_runs(delays, lose=None):
     """run(deck, folder) standing in for ngspice: each part's log holds its setting's codes' lines (those
     of the pair `lose` left out), read from the part lines in the part's deck."""
-    def run(deck, folder):
+    def run(deck, folder, idle=False):
         text = deck.read_text()
         setting = int(text.split("let setting = ")[1].split()[0])
         first = int(text.split("let code = ")[1].split()[0])
@@ -516,3 +516,55 @@ def test_the_path_is_clk_es_column_not_clk_os():
     """path_line writes path_o 20 ps under path_e: the figures are clk_e's."""
     f = trim.path_figures(*trim.parse_path_log(path_log()))
     assert f["path_e_code0_ps"] == pytest.approx(PATH_BASE_PS) and f["path_e_code0_ps"] != pytest.approx(PATH_BASE_PS - 20)
+
+
+def test_run_parts_runs_the_parts_beyond_the_workers_at_the_idle_priority(tmp_path, monkeypatch):
+    """Two workers and two idle ones: the four parts run at once, two of them at the idle priority; the
+    logs come back in part order whichever ran where."""
+    (tmp_path / "h.spice").write_text("header")
+    (tmp_path / "c.spice").write_text("cells")
+    d = four_ramps()
+    plain = fake_runs(d)
+    seen = []
+    import threading
+    together = threading.Barrier(4)         # every part waits until all four have started: they run at once
+
+    def run(deck, folder, idle=False):
+        seen.append((folder.name, idle))
+        together.wait(timeout=60)           # a guard against a hang, not a limit on the work
+        return plain(deck, folder)
+    monkeypatch.setenv("CELSI_TRIM_WORKERS", "2")
+    monkeypatch.setenv("CELSI_TRIM_IDLE_WORKERS", "2")
+    text = trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK, run=run)
+    delays, _ = trim.parse_settings_log(text)
+    assert all(delays[s] == pytest.approx(d[s]) for s in range(trim.SETTINGS))
+    assert sorted(idle for _, idle in seen) == [False, False, True, True]
+    assert sorted(name for name, _ in seen) == [f"setting_{s}_codes_0_31" for s in range(4)]
+    # no idle worker by default, and no more workers than parts
+    seen.clear()
+    monkeypatch.delenv("CELSI_TRIM_IDLE_WORKERS")
+    monkeypatch.setenv("CELSI_TRIM_WORKERS", "1")
+
+    def one_at_a_time(deck, folder, idle=False):
+        seen.append((folder.name, idle))
+        return plain(deck, folder)
+    trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK, run=one_at_a_time)
+    assert [idle for _, idle in seen] == [False] * 4
+
+
+def test_run_parts_fails_on_a_failed_part_and_refuses_a_bad_idle_count(tmp_path, monkeypatch):
+    (tmp_path / "h.spice").write_text("header")
+    (tmp_path / "c.spice").write_text("cells")
+    plain = fake_runs(four_ramps())
+
+    def run(deck, folder, idle=False):
+        if folder.name.startswith("setting_2"):
+            raise RuntimeError("setting 2's run failed")
+        return plain(deck, folder)
+    monkeypatch.setenv("CELSI_TRIM_WORKERS", "2")
+    monkeypatch.setenv("CELSI_TRIM_IDLE_WORKERS", "2")
+    with pytest.raises(RuntimeError, match="setting 2"):
+        trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK, run=run)
+    monkeypatch.setenv("CELSI_TRIM_IDLE_WORKERS", "-1")
+    with pytest.raises(ValueError):
+        trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK, run=plain)
