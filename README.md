@@ -225,8 +225,8 @@ for more than 8 threads or more memory than the machine has. The flow runs at th
 (flow/run.sh: `chrt --idle`, SCHED_IDLE) on every core: its threads take only what the benches beside it
 leave: the two other slots hold four threads at most, which leave four cores at least to the work at
 the idle priority, and all eight once they have ended. The blocks bench runs two block runs more at the
-idle priority beside its two (CELSI_BLOCK_IDLE_WORKERS=2), which share those cores with the flow's
-threads. tests/test_ci.py reads the counts
+idle priority beside its two (CELSI_BLOCK_IDLE_WORKERS=2), and the trim bench two of its four parts
+(CELSI_TRIM_IDLE_WORKERS=2), which share those cores with the flow's threads. tests/test_ci.py reads the counts
 from .ci/run and checks them against these rules (and that `make signoff` uses the same). Benches share
 no results: each makes its own runs from the sources.
 
@@ -234,8 +234,8 @@ no results: each makes its own runs from the sources.
 |---|---|---|
 | signoff/celsi.toml, `-j 3`: the lanes at the three corners first, one slot each, holding every slot until one ends (block runs two at a time, CELSI_LANE_BLOCK_WORKERS=2; training one thread; then the two ngspice parts side by side) | 3 x 2 | 3 x 2.3 GB during the block runs, 3 x 6.7 GB during the parts |
 | beside it, one thread: `signoff run -j 1 signoff/rx_fe.toml`, then `make test` (both end while the lanes still hold every slot) | 1 | 0.8 GB |
-| once a lane has ended, in the three slots: at most two lanes, and the offset samples (one thread each), the trim bench (its four parts, one a setting, two at a time: CELSI_TRIM_WORKERS=2), the blocks benches (their own block runs, CELSI_BLOCK_WORKERS=2, and two at the idle priority), the logic bench (LOGIC_JOBS=2) and the flow (FLOW_CORES=8 at the idle priority; its steps up to the clock tree on four), in the locked file's row order | at most 2 + 2 + 2 without the flow; beside it 2 + 2, and the flow the rest | two lanes' parts (13.4 GB) beside the flow (under 2 GB) and a blocks bench (2 x 1.1 GB) at most |
-| the three planted faults after the spec, three runs at once in the three slots, each fault a signoff run of its own with one slot (-j 3 over three faults), so that its corners go one after another: the blocks bench at its three corners (two block runs at a time, two more at the idle priority), the trim bench (four parts, two at a time), the logic bench | at most 2 + 2 + 2, and the idle block runs on the rest | at most 3 x 2.2 GB |
+| once a lane has ended, in the three slots: at most two lanes, and the offset samples (one thread each), the trim bench (its four parts, one a setting: two at a time, CELSI_TRIM_WORKERS=2, and two more at the idle priority, CELSI_TRIM_IDLE_WORKERS=2), the blocks benches (their own block runs, CELSI_BLOCK_WORKERS=2, and two at the idle priority), the logic bench (LOGIC_JOBS=2) and the flow (FLOW_CORES=8 at the idle priority; its steps up to the clock tree on four), in the locked file's row order | at most 2 + 2 + 2 without the flow; beside it 2 + 2, and the flow the rest | two lanes' parts (13.4 GB) beside the flow (under 2 GB) and a blocks bench (2 x 1.1 GB) at most |
+| the three planted faults after the spec, three runs at once in the three slots, each fault a signoff run of its own with one slot (-j 3 over three faults), so that its corners go one after another: the blocks bench at its three corners (two block runs at a time, two more at the idle priority), the trim bench (four parts, two at a time and two at the idle priority), the logic bench | at most 2 + 2 + 2, and the idle block runs on the rest | at most 3 x 2.2 GB |
 
 Each bench's wall time in the run of `.ci/run` that the results name (commit 256f8d0, "How these figures
 were made"), from its run folder's first and last files, minutes from the start of `signoff run -j 3
