@@ -23,6 +23,11 @@
 *                 1        372.4    214.8  13.5      0          522.3  535.6   733.9   747.8
 *                 2        293.8    548.3  24.0      0          442.3  476.9   969.3  1004.6
 *                 3        372.4    522.1 over codes 0..30, 23.9, 0     522.3  554.8  1045.3  (code 31 not run)
+*   The trim bench as it now stands (its strobe receiver the drawn rx_fe, extracted, as the lane's), at
+*   ss_125C_1v71 in the run of .ci/run on a clean clone of 8b50ebf: setting 1 step_max 17.680 ps, range
+*   424.723 ps, 0 reversals (the rows); setting 0 step_max 46.942 ps, range 461.373 ps, 2 reversals;
+*   setting 2 13 codes lost (487.236 ps over the others, 2 reversals); setting 3 20 codes lost. The
+*   figures below are of the bench before, with the schematic rx_preamp as the strobe's receiver.
 *   The rows trim_step, trim_range and trim_monotonic are judged at ss_125C_1v71 on setting 1, the
 *   slow corner's (celsi.trim.TRAINED_AT_SLOW). ss and ff from runs of the bench with its parts two at a
 *   time (CELSI_TRIM_WORKERS=2 at ff, 1 at ss), which signoff stopped at its 30-minute limit after the

@@ -499,11 +499,14 @@ and ff (26.1 ps): slicer O samples later than slicer E by about the strobe's dut
 preamp's slow fall (its header), but the drawn preamp's output wiring slows the strobe preamp's fall
 further than the schematic did (its duty error at ss went from 38.8 to 74.8 ps at its worst code), and
 the mirror was not retuned for it. Not met, beside it (goals of the design, no row): the long chain's
-larger range (settings 2 and 3) loses the clock at the slow corner's top codes (ss: setting 2 from code
-21, setting 3 from code 15; at tt setting 3's code 27 misses a clock rise), which the training never
-reaches at ss (setting 1 fits there) and the model carries as lost codes; the strobe-only stages'
-supply sensitivity stays 0.51 / 0.40 / 0.27 ps/mV at ss / tt / ff (setting 0, code 0; the goal was
-half); the preamp's tail stays in triode at Vref code 0 with the pad low at ss (two drawn variants that
+larger range (settings 2 and 3) loses the clock at the slow corner's top codes (the trim bench at ss in
+the run that the tables name: setting 2 loses 13 codes, setting 3 20; at tt setting 3's code 27 misses a
+clock rise in the lane's block runs), which the training never reaches at ss (setting 1 fits there) and
+the model carries as lost codes, and the same bench gives setting 0 two reversals and a 47 ps step at ss,
+where the training tests only its end codes; every setting's worst-code duty error (the blocks bench,
+over the four settings' 128 codes) is 97 / 112 / 49 ps at tt / ss / ff against 7.2 / 37.8 / 16.8 ps of
+the five-bit trim; the strobe path's supply sensitivity (the blocks bench, code 16 of setting 0) is
+-0.68 / -0.92 / -0.39 ps/mV against -0.65 / -0.78 / -0.44 before, where the goal was half; the preamp's tail stays in triode at Vref code 0 with the pad low at ss (two drawn variants that
 lifted it doubled the strobe's duty error: docs/failures/rx_preamp-tail-triode.md).
 
 ## The training sweep over 200 cases
