@@ -43,81 +43,86 @@ routed by the stock OpenROAD flow, timed with parasitics that OpenRCX extracted 
 made, and what the figures are, follows the tables.
 
 <!-- results: begin -->
-<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit 256f8d050a014de6abc98bd1a0752de81d3566ed -->
+<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit 8b50ebf6f88b5d61916360c0af258bd7159fd8aa -->
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
 | prbs_tt: PRBS7 bit errors at 2 Gb/s, all eight data bits, typical corner (transistors) | <= 0 bits | 0 |  |  | met on the schematic |
-| prbs_bits_tt: data bits compared with those sent, typical corner (transistors) | >= 1016 bits | 1024 |  |  | met on the schematic |
+| prbs_bits_tt: data bits compared with those sent, typical corner (transistors) | >= 1016 bits | 1088 |  |  | met on the schematic |
 | prbs: PRBS7 bit errors at 2 Gb/s, all eight data bits, every corner (transistors) | <= 0 bits | 0 | 0 | 0 | met on the schematic |
-| prbs_bits: data bits compared with those sent, every corner (transistors) | >= 1016 bits | 1024 | 1024 | 1024 | met on the schematic |
+| prbs_bits: data bits compared with those sent, every corner (transistors) | >= 1016 bits | 1088 | 1024 | 1088 | met on the schematic |
 | eye_height: eye height at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 200 mV |  | 386.4 |  | met on the schematic |
 | eye_width: eye width at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 0.65 UI |  | 0.94 |  | met on the schematic |
 | eye_width_stretch: eye width at the receiver pad, stretch goal, slow corner (transistors) | >= 0.75 UI |  | 0.94 |  | met on the schematic (stretch) |
-| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 1.012 |  | met on the schematic |
-| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 48.54 | 67.92 | 179.8 | missed on the schematic |
-| energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.612 |  |  | met on the schematic |
-| energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.612 |  |  | met on the schematic (stretch) |
-| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1514 | 0.5536 | 0.03254 | met on the schematic |
+| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 1.041 |  | met on the schematic |
+| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 24.1 | 30.94 | 31.33 | met on the schematic |
+| energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.692 |  |  | met on the schematic |
+| energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.692 |  |  | met on the schematic (stretch) |
+| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1566 | 0.5551 | 0.07798 | met on the schematic |
 | model_eye_width: model against transistors on the eye width at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 1.064 | 1.064 | 2.151 | met on the schematic |
-| rx_offset: receiver input offset before trim, absolute, each slicer, worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 11.95 |  |  | met on the schematic |
-| trim_step: largest step of the 5-bit strobe delay trim, slow corner (transistors) | <= 20 ps |  | 17.39 |  | met on the schematic |
-| trim_range: delay from code 0 to code 31 of the strobe delay trim, slow corner (transistors) | >= 400 ps |  | 507.4 |  | met on the schematic |
+| rx_offset: receiver input offset before trim, absolute, each slicer, worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 12.07 |  |  | met on the schematic |
+| trim_step: largest step of the 5-bit strobe delay trim, slow corner (transistors) | <= 20 ps |  | 17.68 |  | met on the schematic |
+| trim_range: delay from code 0 to code 31 of the strobe delay trim, slow corner (transistors) | >= 400 ps |  | 424.7 |  | met on the schematic |
 | trim_monotonic: codes whose delay is not above the previous code's, slow corner (transistors) | <= 0 codes |  | 0 |  | met on the schematic |
 | vref_below_vtt: Vref DAC: VTT less the output at code 0, every corner (transistors) | >= 120 mV | 139.3 | 128.6 | 149.6 | met on the schematic |
 | vref_above_vtt: Vref DAC: the output at code 63 less VTT, every corner (transistors) | >= 120 mV | 139.3 | 128.4 | 149.6 | met on the schematic |
 | vref_monotonic: Vref DAC: codes whose output is not above the previous code's, every corner (transistors) | <= 0 codes | 0 | 0 | 0 | met on the schematic |
 | channel_loss: insertion loss of the victim line at 1 GHz, 50 ohm ports, neighbours terminated (channel model) | >= 2 dB | 2.486 |  |  | met on the schematic |
 | word_latency: word-to-word latency in 125 MHz cycles, every corner (logic on the model) | <= 6 cycles | 5 | 5 | 5 | met on the schematic |
-| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 3124 | 2666 | 2740 | met on the schematic |
-| training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 0 | 0.5 | 0 | met on the schematic |
+| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 3042 | 2987 | 3112 | met on the schematic |
+| training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 0 | 1 | 0 | met on the schematic |
 | training_vref: trained Vref code from an exhaustive sweep's centre, absolute, worst bit, every corner (logic on the model) | <= 1 steps | 0.5 | 0.5 | 0.5 | met on the schematic |
-| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 36 |  |  | missed |
+| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 39 |  |  | missed |
 | logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 6 |  |  | met |
 | logic_reset: outputs of the logic that are unknown after reset, Icarus (logic) | <= 0 outputs | 0 |  |  | met |
 | flow_violations: detailed-route DRC violations of the logic in the kit's stock OpenROAD flow (flow) | <= 0 violations | 0 |  |  | met |
 | flow_derate: on-chip variation derate applied, early and late, in the flow's timing (flow) | >= 5 % | 5 |  |  | met |
 | flow_word_clock: period constrained on the 125 MHz word clock (flow) | <= 8 ns | 8 |  |  | met |
 | flow_fast_clock: period constrained on the 250 MHz clock of the 16:8 stage (flow) | <= 4 ns | 4 |  |  | met |
-| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.1775 |  |  | met |
-| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.366 |  |  | met |
-| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.168 |  |  | met |
-| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.1296 |  |  | met |
+| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.2025 |  |  | met |
+| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.2931 |  |  | met |
+| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.244 |  |  | met |
+| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.1064 |  |  | met |
 
 | Lane run (transistors: schematics, each data bit's receiver front end extracted; on the trained codes; `signoff run signoff/celsi.toml`) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| data bits compared | 1024 | 1024 | 1024 |
+| data bits compared | 1088 | 1024 | 1088 |
 | bit errors | 0 | 0 | 0 |
-| strobe delay code that the logic trained on the model | 20 | 6 | 28 |
+| strobe delay code that the logic trained on the model | 15 | 14 | 15 |
+| strobe trim setting that the logic trained on the model | 0 | 1 | 2 |
 | Vref code of data bit 0 trained on the model | 31 | 31 | 31 |
-| worst sampling offset from the slicer-input eye's centre (ps) | 48.54 | 67.92 | 179.8 |
-| pad eye height, worst bit (mV) | 420.6 | 386.4 | 446.7 |
+| worst sampling offset, each slicer's effective instant (its clock's 50 % point plus its lag) from the slicer-input eye's centre (ps) | 24.1 | 30.94 | 31.33 |
+| worst offset of the slicers' clock 50 % point alone from that centre (ps) | 52.22 | 75.53 | 30.75 |
+| slicer E's lag: its impulse sensitivity's centroid after its clock's 50 % point (ps) | 41.63 | 59.92 | 29.08 |
+| slicer O's lag (ps) | 41.77 | 60.47 | 29.02 |
+| pad eye height, worst bit (mV) | 420.5 | 386.4 | 446.5 |
 | the model's pad eye height, worst bit (mV) | 421.2 | 388.6 | 446.9 |
 | pad eye width, worst bit (UI) | 0.94 | 0.94 | 0.93 |
 | the model's pad eye width, worst bit (UI) | 0.95 | 0.95 | 0.95 |
-| word clocks of the training before the lane run | 3124 | 2666 | 2740 |
-| data bits simulated | 1216 | 1216 | 1216 |
-| ngspice CPU time of the lane, both parts (s) | 2192 | 1892 | 2388 |
-| CPU seconds per simulated bit | 1.803 | 1.556 | 1.964 |
-| the two parts' transient side by side, wall time (s) | 1126 | 974.4 | 1219 |
-| accepted time points of the part with more iterations (a count, the same on any machine) | 7037 | 6516 | 7435 |
-| Newton iterations of that part | 3.418e+04 | 2.934e+04 | 3.827e+04 |
-| block runs and training before the lane, wall time (s) | 272 | 239.8 | 328.5 |
+| word clocks of the training before the lane run | 3042 | 2987 | 3112 |
+| data bits simulated | 1280 | 1280 | 1280 |
+| ngspice CPU time of the lane, both parts (s) | 2595 | 2288 | 3111 |
+| CPU seconds per simulated bit | 2.027 | 1.787 | 2.431 |
+| the two parts' transient side by side, wall time (s) | 1374 | 1193 | 1573 |
+| accepted time points of the part with more iterations (a count, the same on any machine) | 7332 | 6931 | 7813 |
+| Newton iterations of that part | 3.514e+04 | 3.086e+04 | 4.155e+04 |
+| block runs and training before the lane, wall time (s) | 564.6 | 561.6 | 809.6 |
 
 | Blocks bench (block runs, the model fitted to them, training on it) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| trained strobe delay code | 20 | 6 | 28 |
-| the exhaustive sweep's delay centre | 20 | 6.5 | 28 |
-| training word clocks | 3124 | 2666 | 2740 |
+| trained strobe trim setting | 0 | 1 | 2 |
+| trained strobe delay code | 15 | 14 | 15 |
+| the exhaustive sweep's delay centre | 15 | 15 | 15 |
+| training word clocks | 3042 | 2987 | 3112 |
 | word-to-word latency (125 MHz cycles) | 5 | 5 | 5 |
 | driver source impedance, pull-up (ohm) | 300.8 | 357.5 | 252.8 |
 | driver source impedance, pull-down (ohm) | 301.3 | 364 | 248.9 |
 | termination (ohm) | 99.98 | 119.1 | 83.93 |
 | microbump pad capacitance (fF) | 119.8 | 138 | 102.7 |
-| strobe duty error, clk_o against clk_e, worst code (ps) | 7.179 | 37.84 | 16.81 |
-| strobe path's delay, code 0 to 31, with its real loads (ps) | 374.1 | 517.7 | 248.1 |
-| preamp input-referred noise that the model assumes (mV rms) | 0.3887 | 0.4661 | 0.354 |
-| sampling jitter that the model assumes (ps rms) | 3.271 | 3.887 | 2.183 |
-| block runs' wall time (s) | 200.7 | 191.4 | 234 |
+| strobe duty error, clk_o against clk_e, worst code (ps) | 96.86 | 112 | 49.3 |
+| strobe path's delay, code 0 to 31, with its real loads (ps) | 464.2 | 628.9 | 297.9 |
+| preamp input-referred noise that the model assumes (mV rms) | 0.3797 | 0.4549 | 0.3461 |
+| sampling jitter that the model assumes (ps rms) | 3.411 | 4.591 | 1.928 |
+| block runs' wall time (s) | 428.6 | 427.4 | 501.2 |
 <!-- results: end -->
 
 ### How these figures were made
@@ -126,16 +131,16 @@ Every figure above comes from one run of `.ci/run` on a clean clone of commit 8b
 the project into a new folder, ../shared beside it) with an empty HOME and CI=true, in this machine's
 environment otherwise, on its 8 cores with nothing beside it but, from its 40th to its 63rd minute, one idle-
 priority run of the trim bench (`chrt --idle 0 signoff sim signoff/celsi.toml trim --corner
-ss_125C_1v71`, to check the trim's idle parts, which took only the cores that CI left): @TOTAL@ minutes in
+ss_125C_1v71`, to check the trim's idle parts, which took only the cores that CI left): 115 minutes in
 all (`make setup` and `make layout` in under a minute, then `signoff run -j 3 signoff/celsi.toml`, the
-spec @SPEC@ minutes and the three planted faults @FAULTS@ more, @CAUGHT@, and beside it on one thread
-`signoff run -j 1 signoff/rx_fe.toml`, SIGNOFF PASS, @RXFE@ minutes, then `make test`, @TESTS@).
+spec 95 minutes and the three planted faults 20 more, all three caught (faults: 3 of 3 items passed), and beside it on one thread
+`signoff run -j 1 signoff/rx_fe.toml`, SIGNOFF PASS, 10.1 minutes, then `make test`, 1028 passed in 5.0 minutes).
 Each bench's wall time in that run is in "CI: the schedule and each bench's time". That run gave the
 trim bench two workers and no idle ones: the commits after it run its other two parts at the idle
 priority (CELSI_TRIM_IDLE_WORKERS=2; the trim bench so at ss, in the run above beside CI: the same
 figures to the last digit, its four parts at once), draw the setting in the training plot, and change
 this README, docs/, signoff/pending and comments of cells (stb_trim's, clk_buf's, rx_preamp's, rx_sr's,
-rx_fe's headers); none has been through `.ci/run` (`make test` on them: @TESTS2@).
+rx_fe's headers); none has been through `.ci/run` (`make test` on them: 1030 passed).
 The transistor figures are
 of schematics of kit transistors and kit passives with junction areas, the estimated wire loads of the
 routes between blocks, and rx_fe extracted. Model figures are the link model's, on parameters fitted at
@@ -243,9 +248,25 @@ were made"), from its run folder's first and last files, minutes from the start 
 signoff/celsi.toml`, beside its time-out (signoff/celsi.toml `minutes`, signoff's default 30) and half
 that:
 
-@BENCHTABLE@
+| Bench (its run in CI) | Start, min | End, min | Wall time, min | Time-out (half), min |
+|---|---|---|---|---|
+| lane at tt_025C_1v80 | 0.0 | 32.4 | 32.4 | 100 (50) |
+| lane at ff_n40C_1v89 | 0.0 | 39.8 | 39.8 | 100 (50) |
+| lane at ss_125C_1v71 | 0.0 | 29.3 | 29.3 | 100 (50) |
+| offset, its 30 samples at tt_025C_1v80 | 29.3 | 38.4 | 0.4 to 0.7 each | 30 (15) |
+| trim at ss_125C_1v71 | 38.3 | 59.9 | 21.5 | 30 (15) |
+| blocks at tt_025C_1v80 | 38.4 | 45.9 | 7.5 | 20 (10) |
+| blocks at ss_125C_1v71 | 39.8 | 47.2 | 7.4 | 20 (10) |
+| blocks at ff_n40C_1v89 | 45.9 | 54.6 | 8.7 | 20 (10) |
+| logic | 47.2 | 60.1 | 12.9 | 30 (15) |
+| flow | 54.6 | 95.4 | 40.8 | 150 (75) |
+| fault logic_flag_dropped: logic | 95.4 | 110.7 | 15.3 | 30 (15) |
+| fault dac_end_bars_short: blocks at ss_125C_1v71 | 95.4 | 100.5 | 5.0 | 20 (10) |
+| fault trim_code_pins_crossed: trim at ss_125C_1v71 | 95.4 | 114.9 | 19.5 | 30 (15) |
+| fault dac_end_bars_short: blocks at tt_025C_1v80 | 100.4 | 105.6 | 5.2 | 20 (10) |
+| fault dac_end_bars_short: blocks at ff_n40C_1v89 | 105.5 | 112.2 | 6.7 | 20 (10) |
 
-The whole CI took @TOTAL@ minutes (74 in the run of 256f8d0 before the trim's setting), over the 45
+The whole CI took 115 minutes (74 in the run of 256f8d0 before the trim's setting), over the 45
 minutes set for this machine's CI (the specification aims at 30). The trim bench grew most: four
 settings of 32 codes at ss, two parts at a time in that run (3.7 minutes for the five-bit trim's 32
 codes in two parts before), in the spec and again in the planted fault trim_code_pins_crossed; the
@@ -398,15 +419,15 @@ schematic misses it already (the strobe path's fixed delay; the training flags t
 range). The row stays in signoff/pending (its three attempts in docs/attempts/sample_offset.md).
 
 <!-- drawn results: begin -->
-<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit 256f8d050a014de6abc98bd1a0752de81d3566ed -->
+<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit 8b50ebf6f88b5d61916360c0af258bd7159fd8aa -->
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
-| decision_time: drawn receiver front end: slicing clock edge to the 50% point of its latch output, the pad alternating 10 mV above and below vref so that every decision flips its latch, worst of both slicers and both signs, every corner (extracted layout) | <= 350 ps | 244.3 | 331.2 | 184.9 | met |
+| decision_time: drawn receiver front end: slicing clock edge to the 50% point of its latch output, the pad alternating 10 mV above and below vref so that every decision flips its latch, worst of both slicers and both signs, every corner (extracted layout) | <= 350 ps | 244.1 | 331.4 | 185.1 | met |
 
 | The drawn cell | figure |
 |---|---|
 | area of the drawn cell (um2; signoff's lvs figure) | 2119 |
-| wiring capacitance that the extraction adds (fF; signoff's pex figure) | 247.8 |
+| wiring capacitance that the extraction adds (fF; signoff's pex figure) | 249.8 |
 <!-- drawn results: end -->
 
 ## What the lane does

@@ -5,8 +5,8 @@ Written by `python3 -m celsi.datasheet LANE_RUN README.md --drawn DRAWN_RUN --sh
 
 | Run | Command | Verdict | report.json's fields | Commit |
 |---|---|---|---|---|
-| the lane (signoff/celsi.toml), LANE_RUN | `signoff run signoff/celsi.toml` | SIGNOFF OPEN | version 1.4, name celsi, verdict OPEN, release False | 256f8d050a014de6abc98bd1a0752de81d3566ed |
-| the drawn receiver front end (signoff/rx_fe.toml), DRAWN_RUN | `signoff run signoff/rx_fe.toml` | SIGNOFF PASS | version 1.4, name rx_fe, verdict PASS, release False | 256f8d050a014de6abc98bd1a0752de81d3566ed |
+| the lane (signoff/celsi.toml), LANE_RUN | `signoff run signoff/celsi.toml` | SIGNOFF OPEN | version 1.4, name celsi, verdict OPEN, release False | 8b50ebf6f88b5d61916360c0af258bd7159fd8aa |
+| the drawn receiver front end (signoff/rx_fe.toml), DRAWN_RUN | `signoff run signoff/rx_fe.toml` | SIGNOFF PASS | version 1.4, name rx_fe, verdict PASS, release False | 8b50ebf6f88b5d61916360c0af258bd7159fd8aa |
 
 Only SIGNOFF PASS is signed off; SIGNOFF OPEN says that all that failed is on the pending list (the last section).
 
@@ -18,8 +18,10 @@ SKY130 at 1.8 V +-5% from -40 to 125 C. Each pin carries SSTL_2-style signalling
 driver behind a 300 ohm series resistor, 100 ohm termination to VTT = VDD/2 at the far end (VTT supplied
 by the bench), and a differential-pair receiver against a per-bit Vref from a 6-bit DAC of kit resistors.
 Two StrongARM slicers a bit, clocked at half rate on the strobe's rise and fall, take the bits; the strobe
-crosses a replica of the data path in place of a DLL and is placed at mid-eye by a 5-bit switched-load
-trim. SystemVerilog logic (125 MHz, a 16-bit word a data bit, 16:8 and 8:16 stages at 250 MHz) trains
+crosses a replica of the data path in place of a DLL (the same drawn receiver front end as a data bit's)
+and is placed at mid-eye by a 5-bit switched-load trim whose 2-bit setting (a shorter or longer chain, a
+coarse step, a larger range) the training chooses, so that the eye's whole window lies inside the trim's
+codes at each corner. SystemVerilog logic (125 MHz, a 16-bit word a data bit, 16:8 and 8:16 stages at 250 MHz) trains
 each bit's Vref and the byte's strobe delay, and holds PRBS7 generators and checkers and a register
 block. The channel is the project's own RLGC model of a 3 mm interposer line between two neighbours; no
 compliance with a standard is claimed.
@@ -49,6 +51,7 @@ lane/rx_strobe.spice (the strobe), with des_div the byte's one word clock.
 | `vtt` | supply | rx_bit, rx_strobe | termination supply of rx_term (100 ohm); the strobe's preamp also takes it as its reference |
 | `b0` .. `b5` | in | rx_bit | the bit's 6-bit Vref code from the logic's vref_code, b0 the LSB |
 | `t0` .. `t4` | in | rx_strobe | the byte's 5-bit strobe delay code from the logic's delay_code, t0 the LSB |
+| `s0` `s1` | in | rx_strobe | the strobe trim's setting (range and coarse step) from the logic's trim_setting, s0 the LSB |
 | `clk_e` `clk_o` | out (rx_strobe), in (rx_bit) | rx_strobe, rx_bit, des_div | the strobe's true and complement from clk_buf: slicer E on the strobe's rise, slicer O on its fall |
 | `nbias` | in | rx_bit, rx_strobe | the preamps' tail bias from rx_bias, shared by the nine preamps of the byte |
 | `dout0` .. `dout7` | out | rx_bit | des8's 8-bit word to the logic's des_d, dout0 the oldest |
@@ -72,6 +75,7 @@ lane/rx_strobe.spice (the strobe), with des_div the byte's one word clock.
 | `des_rst` | out | 1 | clk125 | des_div's reset, held 16 word clocks after reset and after a receiver restart |
 | `vref_code` | out | 48 | clk125 | per-bit Vref codes, bit i's vref_code[6i +: 6] |
 | `delay_code` | out | 5 | clk125 | the strobe delay code |
+| `trim_setting` | out | 2 | clk125 | the strobe trim's setting, to rx_strobe's s0 (trim_setting[0]) and s1 |
 | `bus_addr` | in | 6 | clk125 | register address |
 | `bus_wdata` | in | 16 | clk125 | write data |
 | `bus_wr` | in | 1 | clk125 | write strobe, one clock |
@@ -93,8 +97,8 @@ RW: read and write; RO: read only; P: write 1 for a one-clock pulse (reads 0).
 | Address | Register | Fields |
 |---|---|---|
 | 0x00 | CTRL | RW [1:0] mode; P [2] start training; P [3] clear the error counts; P [4] restart the receiver (des_div's rst and the crossing, 16 word clocks) |
-| 0x01 | STATUS | RO [0] training busy, [1] done, [2] delay loop time-out, [3] Vref loop time-out, [4] alignment time-out, [5] a bit's time-out, [6] receive crossing running, [7] eye cut (the delay loop's centre run touches code 0 or 31), [8] no common eye (trained delay 15) |
-| 0x02 | DELAY | RW [4:0] strobe delay code |
+| 0x01 | STATUS | RO [0] training busy, [1] done, [2] delay loop time-out, [3] Vref loop time-out, [4] alignment time-out, [5] a bit's time-out, [6] receive crossing running, [7] eye cut (the delay loop's centre run touches code 0 or 31 at the trained setting: at the last setting, or at an earlier one whose windows there were not the whole Vref range), [8] no common eye (trained delay 15) |
+| 0x02 | DELAY | RW [4:0] strobe delay code, [6:5] the strobe trim's setting (trim_setting, to the trim's s1 s0) |
 | 0x03 | BIT_TO | RO [7:0] per-bit time-out flags of the last training |
 | 0x04 | TRAIN_WC | RO [15:0] word clocks of the last training, start to done |
 | 0x05 | RUN | RO [4:0] start and [10:5] length of the delay loop's best run |
@@ -111,38 +115,38 @@ The specification's change list, each change with the figures of the run that sh
 
 | Change | Why | What the run shows |
 |---|---|---|
-| One 1.8 V supply for the blocks and the signalling | removes the level converter and its delay | serialiser's last clock edge to the slicer decision, worst bit (lane, transistors): tt 0.8392, ss 1.012, ff 0.5832 ns; row latency (<= 1.5 ns): ss 1.012 ns, met on the schematic |
-| A 300 ohm source (driver legs and res_high_po) into a 100 ohm termination to VTT | gives about 450 mVpp at the pad from the 1.8 V driver | driver source impedance, pull-up tt 300.8, ss 357.5, ff 252.8 ohm, pull-down tt 301.3, ss 364, ff 248.9 ohm; termination tt 99.98, ss 119.1, ff 83.93 ohm (blocks bench, DC load lines, transistors); settled swing at the receiver pad (pad_high_v less pad_low_v, blocks bench's driver steps): tt 422.6, ss 395.8, ff 448.9 mVpp; eye height at the receiver pad, worst bit (lane): tt 420.6, ss 386.4, ff 446.7 mV; row eye_height (>= 200 mV): ss 386.4 mV, met on the schematic |
+| One 1.8 V supply for the blocks and the signalling | removes the level converter and its delay | serialiser's last clock edge to the slicer decision, worst bit (lane, transistors): tt 0.8649, ss 1.041, ff 0.7442 ns; row latency (<= 1.5 ns): ss 1.041 ns, met on the schematic |
+| A 300 ohm source (driver legs and res_high_po) into a 100 ohm termination to VTT | gives about 450 mVpp at the pad from the 1.8 V driver | driver source impedance, pull-up tt 300.8, ss 357.5, ff 252.8 ohm, pull-down tt 301.3, ss 364, ff 248.9 ohm; termination tt 99.98, ss 119.1, ff 83.93 ohm (blocks bench, DC load lines, transistors); settled swing at the receiver pad (pad_high_v less pad_low_v, blocks bench's driver steps): tt 422.6, ss 395.8, ff 448.9 mVpp; eye height at the receiver pad, worst bit (lane): tt 420.5, ss 386.4, ff 446.5 mV; row eye_height (>= 200 mV): ss 386.4 mV, met on the schematic |
 | Microbump pads, 120 fF of pad and ESD | the dies meet through the interposer's microbumps, whose pad and ESD load the line at each end | pad capacitance (blocks bench, AC at 1 GHz, transistors): tt 119.8, ss 138, ff 102.7 fF; eye width at the receiver pad, worst bit (lane): tt 0.94, ss 0.94, ff 0.93 UI; row eye_width (>= 0.65 UI): ss 0.94 UI, met on the schematic |
-| No DLL: the strobe crosses a replica of the data path (the final mux with a fixed 1010, the driver, the line and the receiver), and a 5-bit switched-load trim places it at mid-eye | the strobe's delay is made of the same blocks as the data's, so the two move together over process, supply and temperature; the trim and the training take out what is left | row trim_range (>= 400 ps): ss 507.4 ps, met on the schematic; row trim_step (<= 20 ps): ss 17.39 ps, met on the schematic; row trim_monotonic (<= 0 codes): ss 0 codes, met on the schematic; the strobe path's delay from code 0 to 31 with its real loads (blocks bench): tt 374.1, ss 517.7, ff 248.1 ps; duty error, clk_o against clk_e, worst code: tt 7.179, ss 37.84, ff 16.81 ps; supply sensitivity of the strobe path: tt -0.6543, ss -0.7774, ff -0.4367 ps/mV; row sample_offset (<= 50 ps): tt 48.54, ss 67.92, ff 179.8 ps, missed on the schematic |
+| No DLL: the strobe crosses a replica of the data path (the final mux with a fixed 1010, the driver, the line and the receiver), and a 5-bit switched-load trim places it at mid-eye | the strobe's delay is made of the same blocks as the data's, so the two move together over process, supply and temperature; the trim and the training take out what is left | row trim_range (>= 400 ps): ss 424.7 ps, met on the schematic; row trim_step (<= 20 ps): ss 17.68 ps, met on the schematic; row trim_monotonic (<= 0 codes): ss 0 codes, met on the schematic; the strobe path's delay from code 0 to 31 with its real loads (blocks bench): tt 464.2, ss 628.9, ff 297.9 ps; duty error, clk_o against clk_e, worst code: tt 96.86, ss 112, ff 49.3 ps; supply sensitivity of the strobe path: tt -0.6822, ss -0.9183, ff -0.3857 ps/mV; row sample_offset (<= 50 ps): tt 24.1, ss 30.94, ff 31.33 ps, met on the schematic |
 
 ## Latency
 
 | Latency | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| serialiser's last clock edge (the ser_mux4 phase edge that launches a bit) to the 50% point of its slicer's rx_sr output, worst bit (lane, transistors; ns) | 0.8392 | 1.012 | 0.5832 |
+| serialiser's last clock edge (the ser_mux4 phase edge that launches a bit) to the 50% point of its slicer's rx_sr output, worst bit (lane, transistors; ns) | 0.8649 | 1.041 | 0.7442 |
 | word to word, tx_data to rx_data, mission mode (logic on the model; 125 MHz cycles) | 5 | 5 | 5 |
 | word to word in ns: cycles times the word clock's period that the flow constrains, 8 ns | 40 | 40 | 40 |
 
-The rows: row latency (<= 1.5 ns): ss 1.012 ns, met on the schematic; row word_latency (<= 6 cycles): tt 5, ss 5, ff 5 cycles, met on the schematic. The word latency is the blocks bench's, from the logic trained on the model of that corner's block runs; a figure of the model, not of the transistor lane, on the preamp's input-referred noise tt 0.3887, ss 0.4661, ff 0.354 mV rms and the sampling jitter tt 3.271, ss 3.887, ff 2.183 ps rms (blocks bench, from its block runs).
+The rows: row latency (<= 1.5 ns): ss 1.041 ns, met on the schematic; row word_latency (<= 6 cycles): tt 5, ss 5, ff 5 cycles, met on the schematic. The word latency is the blocks bench's, from the logic trained on the model of that corner's block runs; a figure of the model, not of the transistor lane, on the preamp's input-referred noise tt 0.3797, ss 0.4549, ff 0.3461 mV rms and the sampling jitter tt 3.411, ss 4.591, ff 1.928 ps rms (blocks bench, from its block runs).
 
 ## Power and energy
 
 | Energy and power | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| lane energy per data bit: VDD power plus VTT times the mean of its current's magnitude, of the eight data bits and the whole strobe path, over 16 Gb/s (lane, transistors; pJ/bit) | 3.612 | 3.026 | 4.343 |
-| the lane's VDD and VTT power together: that energy times 16 Gb/s (mW) | 57.79 | 48.42 | 69.48 |
+| lane energy per data bit: VDD power plus VTT times the mean of its current's magnitude, of the eight data bits and the whole strobe path, over 16 Gb/s (lane, transistors; pJ/bit) | 3.692 | 3.173 | 4.477 |
+| the lane's VDD and VTT power together: that energy times 16 Gb/s (mW) | 59.07 | 50.77 | 71.64 |
 | a preamp's tail current at its operating point (blocks bench, op of rx_fe with the nine tails on rx_bias, transistors; uA) | 238.8 | 190.4 | 300.9 |
 | the 9 preamps' tails from VDD: 9 times VDD times that current (mW) | 3.868 | 2.93 | 5.118 |
 | a Vref DAC's supply current from VDD, the least of its 64 codes (blocks bench's DAC run, op of each code, loaded by rx_fe, transistors; uA) | 74.96 | 59.39 | 94.32 |
 | the same, the largest of its 64 codes (uA) | 74.96 | 59.41 | 94.32 |
 | the 8 DACs from VDD at the largest: 8 times VDD times that current (mW) | 1.079 | 0.8128 | 1.426 |
 
-The rows: row energy (<= 20 pJ/bit): tt 3.612 pJ/bit, met on the schematic; row energy_stretch (<= 12 pJ/bit): tt 3.612 pJ/bit, met on the schematic (stretch). The energy row is judged at the typical corner; the lane's log prints the same figure at the other two corners, which no row judges.
+The rows: row energy (<= 20 pJ/bit): tt 3.692 pJ/bit, met on the schematic; row energy_stretch (<= 12 pJ/bit): tt 3.692 pJ/bit, met on the schematic (stretch). The energy row is judged at the typical corner; the lane's log prints the same figure at the other two corners, which no row judges.
 
 Power by block in the running lane is not measured. The lane counts the data bits' supplies (vdd, vtt) and the strobe path's, the bias's and the word clock's (vdd_s, vtt_s) in one figure, the energy above, and prints neither VDD's nor VTT's power on its own; no bench gives a switching block's own supply current (serialiser, driver, slicers, deserialiser, strobe path). The block currents that the run prints are two of the blocks that draw a steady current: the preamp's tail and the Vref DAC's supply, each at its operating point in a block run (static figures, not a lane transient's). The bench sources (the neighbours, the clocks' 50 ohm sources) are not counted.
 
-The logic: 19.41 mW, the flow's final power report at its slow Liberty corner with OpenSTA's default activity, and 18.4 mW in mission mode (the training sequencer and the eight PRBS checkers idle behind their clock gates, the rest at the default activity) (flow; not a simulation of the lane's traffic).
+The logic: 22.12 mW, the flow's final power report at its slow Liberty corner with OpenSTA's default activity, and 19.31 mW in mission mode (the training sequencer and the eight PRBS checkers idle behind their clock gates, the rest at the default activity) (flow; not a simulation of the lane's traffic).
 
 ## The specification's rows
 
@@ -151,59 +155,59 @@ drawn receiver front end) with its figure at each corner it is run at (the worst
 several values), its status as the run's table gives it, what it was run on (the netlist column of the
 run's values, and the source that the row names) and its samples.
 
-From the run of `signoff run signoff/celsi.toml` at commit 256f8d050a014de6abc98bd1a0752de81d3566ed (signoff/celsi.limits.toml):
+From the run of `signoff run signoff/celsi.toml` at commit 8b50ebf6f88b5d61916360c0af258bd7159fd8aa (signoff/celsi.limits.toml):
 
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status | Run on | Samples |
 |---|---|---|---|---|---|---|---|
-| prbs_tt: PRBS7 bit errors at 2 Gb/s, all eight data bits, typical corner (transistors) | <= 0 bits | 0 |  |  | met on the schematic | schematic; transistors | tt 1024 bits compared of 1216 simulated |
-| prbs_bits_tt: data bits compared with those sent, typical corner (transistors) | >= 1016 bits | 1024 |  |  | met on the schematic | schematic; transistors | tt 1024 bits compared of 1216 simulated |
-| prbs: PRBS7 bit errors at 2 Gb/s, all eight data bits, every corner (transistors) | <= 0 bits | 0 | 0 | 0 | met on the schematic | schematic; transistors | tt 1024 bits compared of 1216 simulated; ss 1024 bits compared of 1216 simulated; ff 1024 bits compared of 1216 simulated |
-| prbs_bits: data bits compared with those sent, every corner (transistors) | >= 1016 bits | 1024 | 1024 | 1024 | met on the schematic | schematic; transistors | tt 1024 bits compared of 1216 simulated; ss 1024 bits compared of 1216 simulated; ff 1024 bits compared of 1216 simulated |
-| eye_height: eye height at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 200 mV |  | 386.4 |  | met on the schematic | schematic; transistors, receiver front end extracted | ss 1024 bits compared of 1216 simulated |
-| eye_width: eye width at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 0.65 UI |  | 0.94 |  | met on the schematic | schematic; transistors, receiver front end extracted | ss 1024 bits compared of 1216 simulated |
-| eye_width_stretch: eye width at the receiver pad, stretch goal, slow corner (transistors) | >= 0.75 UI |  | 0.94 |  | met on the schematic (stretch) | schematic; transistors | ss 1024 bits compared of 1216 simulated |
-| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 1.012 |  | met on the schematic | schematic; transistors | ss 1024 bits compared of 1216 simulated |
-| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 48.54 | 67.92 | 179.8 | missed on the schematic | schematic; transistors | tt 1024 bits compared of 1216 simulated; ss 1024 bits compared of 1216 simulated; ff 1024 bits compared of 1216 simulated |
-| energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.612 |  |  | met on the schematic | schematic; transistors | tt 1024 bits compared of 1216 simulated |
-| energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.612 |  |  | met on the schematic (stretch) | schematic; transistors | tt 1024 bits compared of 1216 simulated |
-| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1514 | 0.5536 | 0.03254 | met on the schematic | schematic; model and transistors | tt 1024 bits compared of 1216 simulated; ss 1024 bits compared of 1216 simulated; ff 1024 bits compared of 1216 simulated |
-| model_eye_width: model against transistors on the eye width at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 1.064 | 1.064 | 2.151 | met on the schematic | schematic; model and transistors | tt 1024 bits compared of 1216 simulated; ss 1024 bits compared of 1216 simulated; ff 1024 bits compared of 1216 simulated |
-| rx_offset: receiver input offset before trim, absolute, each slicer, worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 11.95 |  |  | met on the schematic | schematic; transistors | 30 mismatch samples (the locked row's), values tt 60 |
-| trim_step: largest step of the 5-bit strobe delay trim, slow corner (transistors) | <= 20 ps |  | 17.39 |  | met on the schematic | schematic; transistors | 32 codes, values ss 1 |
-| trim_range: delay from code 0 to code 31 of the strobe delay trim, slow corner (transistors) | >= 400 ps |  | 507.4 |  | met on the schematic | schematic; transistors | 32 codes, values ss 1 |
+| prbs_tt: PRBS7 bit errors at 2 Gb/s, all eight data bits, typical corner (transistors) | <= 0 bits | 0 |  |  | met on the schematic | schematic; transistors | tt 1088 bits compared of 1280 simulated |
+| prbs_bits_tt: data bits compared with those sent, typical corner (transistors) | >= 1016 bits | 1088 |  |  | met on the schematic | schematic; transistors | tt 1088 bits compared of 1280 simulated |
+| prbs: PRBS7 bit errors at 2 Gb/s, all eight data bits, every corner (transistors) | <= 0 bits | 0 | 0 | 0 | met on the schematic | schematic; transistors | tt 1088 bits compared of 1280 simulated; ss 1024 bits compared of 1280 simulated; ff 1088 bits compared of 1280 simulated |
+| prbs_bits: data bits compared with those sent, every corner (transistors) | >= 1016 bits | 1088 | 1024 | 1088 | met on the schematic | schematic; transistors | tt 1088 bits compared of 1280 simulated; ss 1024 bits compared of 1280 simulated; ff 1088 bits compared of 1280 simulated |
+| eye_height: eye height at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 200 mV |  | 386.4 |  | met on the schematic | schematic; transistors, receiver front end extracted | ss 1024 bits compared of 1280 simulated |
+| eye_width: eye width at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 0.65 UI |  | 0.94 |  | met on the schematic | schematic; transistors, receiver front end extracted | ss 1024 bits compared of 1280 simulated |
+| eye_width_stretch: eye width at the receiver pad, stretch goal, slow corner (transistors) | >= 0.75 UI |  | 0.94 |  | met on the schematic (stretch) | schematic; transistors | ss 1024 bits compared of 1280 simulated |
+| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 1.041 |  | met on the schematic | schematic; transistors | ss 1024 bits compared of 1280 simulated |
+| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 24.1 | 30.94 | 31.33 | met on the schematic | schematic; transistors | tt 1088 bits compared of 1280 simulated; ss 1024 bits compared of 1280 simulated; ff 1088 bits compared of 1280 simulated |
+| energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.692 |  |  | met on the schematic | schematic; transistors | tt 1088 bits compared of 1280 simulated |
+| energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.692 |  |  | met on the schematic (stretch) | schematic; transistors | tt 1088 bits compared of 1280 simulated |
+| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1566 | 0.5551 | 0.07798 | met on the schematic | schematic; model and transistors | tt 1088 bits compared of 1280 simulated; ss 1024 bits compared of 1280 simulated; ff 1088 bits compared of 1280 simulated |
+| model_eye_width: model against transistors on the eye width at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 1.064 | 1.064 | 2.151 | met on the schematic | schematic; model and transistors | tt 1088 bits compared of 1280 simulated; ss 1024 bits compared of 1280 simulated; ff 1088 bits compared of 1280 simulated |
+| rx_offset: receiver input offset before trim, absolute, each slicer, worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 12.07 |  |  | met on the schematic | schematic; transistors | 30 mismatch samples (the locked row's), values tt 60 |
+| trim_step: largest step of the 5-bit strobe delay trim, slow corner (transistors) | <= 20 ps |  | 17.68 |  | met on the schematic | schematic; transistors | 32 codes, values ss 1 |
+| trim_range: delay from code 0 to code 31 of the strobe delay trim, slow corner (transistors) | >= 400 ps |  | 424.7 |  | met on the schematic | schematic; transistors | 32 codes, values ss 1 |
 | trim_monotonic: codes whose delay is not above the previous code's, slow corner (transistors) | <= 0 codes |  | 0 |  | met on the schematic | schematic; transistors | 32 codes, values ss 1 |
 | vref_below_vtt: Vref DAC: VTT less the output at code 0, every corner (transistors) | >= 120 mV | 139.3 | 128.6 | 149.6 | met on the schematic | schematic; transistors | 64 codes, values tt 1, ss 1, ff 1 |
 | vref_above_vtt: Vref DAC: the output at code 63 less VTT, every corner (transistors) | >= 120 mV | 139.3 | 128.4 | 149.6 | met on the schematic | schematic; transistors | 64 codes, values tt 1, ss 1, ff 1 |
 | vref_monotonic: Vref DAC: codes whose output is not above the previous code's, every corner (transistors) | <= 0 codes | 0 | 0 | 0 | met on the schematic | schematic; transistors | 64 codes, values tt 1, ss 1, ff 1 |
 | channel_loss: insertion loss of the victim line at 1 GHz, 50 ohm ports, neighbours terminated (channel model) | >= 2 dB | 2.486 |  |  | met on the schematic | schematic; channel model | values tt 1 |
 | word_latency: word-to-word latency in 125 MHz cycles, every corner (logic on the model) | <= 6 cycles | 5 | 5 | 5 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
-| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 3124 | 2666 | 2740 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
-| training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 0 | 0.5 | 0 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
+| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 3042 | 2987 | 3112 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
+| training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 0 | 1 | 0 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
 | training_vref: trained Vref code from an exhaustive sweep's centre, absolute, worst bit, every corner (logic on the model) | <= 1 steps | 0.5 | 0.5 | 0.5 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
-| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 36 |  |  | missed | configured; logic on the model | 50 cases of the logic bench |
-| logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 6 |  |  | met | configured; logic on the model | 50 cases of the logic bench |
-| logic_reset: outputs of the logic that are unknown after reset, Icarus (logic) | <= 0 outputs | 0 |  |  | met | configured; logic | 50 cases of the logic bench |
+| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 39 |  |  | missed | configured; logic on the model | 57 cases of the logic bench |
+| logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 6 |  |  | met | configured; logic on the model | 57 cases of the logic bench |
+| logic_reset: outputs of the logic that are unknown after reset, Icarus (logic) | <= 0 outputs | 0 |  |  | met | configured; logic | 57 cases of the logic bench |
 | flow_violations: detailed-route DRC violations of the logic in the kit's stock OpenROAD flow (flow) | <= 0 violations | 0 |  |  | met | configured; flow | values tt 1 |
 | flow_derate: on-chip variation derate applied, early and late, in the flow's timing (flow) | >= 5 % | 5 |  |  | met | configured; flow | values tt 1 |
 | flow_word_clock: period constrained on the 125 MHz word clock (flow) | <= 8 ns | 8 |  |  | met | configured; flow | values tt 1 |
 | flow_fast_clock: period constrained on the 250 MHz clock of the 16:8 stage (flow) | <= 4 ns | 4 |  |  | met | configured; flow | values tt 1 |
-| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.1775 |  |  | met | configured; flow | values tt 1 |
-| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.366 |  |  | met | configured; flow | values tt 1 |
-| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.168 |  |  | met | configured; flow | values tt 1 |
-| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.1296 |  |  | met | configured; flow | values tt 1 |
+| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.2025 |  |  | met | configured; flow | values tt 1 |
+| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.2931 |  |  | met | configured; flow | values tt 1 |
+| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.244 |  |  | met | configured; flow | values tt 1 |
+| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.1064 |  |  | met | configured; flow | values tt 1 |
 
-From the run of `signoff run signoff/rx_fe.toml` at commit 256f8d050a014de6abc98bd1a0752de81d3566ed (signoff/rx_fe.limits.toml):
+From the run of `signoff run signoff/rx_fe.toml` at commit 8b50ebf6f88b5d61916360c0af258bd7159fd8aa (signoff/rx_fe.limits.toml):
 
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status | Run on | Samples |
 |---|---|---|---|---|---|---|---|
-| decision_time: drawn receiver front end: slicing clock edge to the 50% point of its latch output, the pad alternating 10 mV above and below vref so that every decision flips its latch, worst of both slicers and both signs, every corner (extracted layout) | <= 350 ps | 244.3 | 331.2 | 184.9 | met | layout; extracted layout | values tt 1, ss 1, ff 1 |
+| decision_time: drawn receiver front end: slicing clock edge to the 50% point of its latch output, the pad alternating 10 mV above and below vref so that every decision flips its latch, worst of both slicers and both signs, every corner (extracted layout) | <= 350 ps | 244.1 | 331.4 | 185.1 | met | layout; extracted layout | values tt 1, ss 1, ff 1 |
 
 | The drawn cell | figure |
 |---|---|
 | area of the drawn cell (um2; signoff's lvs figure) | 2119 |
-| wiring capacitance that the extraction adds (fF; signoff's pex figure) | 247.8 |
+| wiring capacitance that the extraction adds (fF; signoff's pex figure) | 249.8 |
 
-The rows of the model (logic on the model, model and transistors) are on the preamp's input-referred noise tt 0.3887, ss 0.4661, ff 0.354 mV rms and the sampling jitter tt 3.271, ss 3.887, ff 2.183 ps rms (blocks bench, from its block runs); the transistor lane's figures are of the bits it simulated, a count too short to show a low error rate (ngspice's devices are silent in a transient).
+The rows of the model (logic on the model, model and transistors) are on the preamp's input-referred noise tt 0.3797, ss 0.4549, ff 0.3461 mV rms and the sampling jitter tt 3.411, ss 4.591, ff 1.928 ps rms (blocks bench, from its block runs); the transistor lane's figures are of the bits it simulated, a count too short to show a low error rate (ngspice's devices are silent in a transient).
 
 ## The logic's area and timing
 
@@ -215,24 +219,23 @@ The flow bench's log `spec/flow/tt_025C_1v80/command.log` of the lane's run (the
 | on-chip variation derate, early and late (%) | 5 |
 | period constrained on the 125 MHz word clock (ns) | 8 |
 | period constrained on the 250 MHz clock of the 16:8 stage (ns) | 4 |
-| worst setup slack, slow Liberty corner (ns) | 0.1775 |
-| worst hold slack, slow Liberty corner (ns) | 0.366 |
-| worst setup slack, fast Liberty corner (ns) | 1.168 |
-| worst hold slack, fast Liberty corner (ns) | 0.1296 |
-| standard-cell area (um2) | 194585 |
-| core area (um2) | 399713 |
-| cell instances | 24402 |
-| power, the flow's final power report at its slow corner, OpenSTA's default activity (mW) | 19.41 |
-| power at the slow corner in mission mode: the training sequencer and the PRBS checkers idle, their clock gates' enables low (mW) | 18.4 |
-| the flow's time: its steps' elapsed times, as each step's log states them, added up (minutes) | 31.4 |
+| worst setup slack, slow Liberty corner (ns) | 0.2025 |
+| worst hold slack, slow Liberty corner (ns) | 0.2931 |
+| worst setup slack, fast Liberty corner (ns) | 1.244 |
+| worst hold slack, fast Liberty corner (ns) | 0.1064 |
+| standard-cell area (um2) | 195618 |
+| core area (um2) | 400294 |
+| cell instances | 24384 |
+| power, the flow's final power report at its slow corner, OpenSTA's default activity (mW) | 22.12 |
+| power at the slow corner in mission mode: the training sequencer and the PRBS checkers idle, their clock gates' enables low (mW) | 19.31 |
+| the flow's time: its steps' elapsed times, as each step's log states them, added up (minutes) | 40.2 |
 
-The rows: row flow_violations (<= 0 violations): tt 0 violations, met; row flow_derate (>= 5 %): tt 5 %, met; row flow_word_clock (<= 8 ns): tt 8 ns, met; row flow_fast_clock (<= 4 ns): tt 4 ns, met; row slack_setup_slow (>= 0 ns): tt 0.1775 ns, met; row slack_hold_slow (>= 0 ns): tt 0.366 ns, met; row slack_setup_fast (>= 0 ns): tt 1.168 ns, met; row slack_hold_fast (>= 0 ns): tt 0.1296 ns, met.
+The rows: row flow_violations (<= 0 violations): tt 0 violations, met; row flow_derate (>= 5 %): tt 5 %, met; row flow_word_clock (<= 8 ns): tt 8 ns, met; row flow_fast_clock (<= 4 ns): tt 4 ns, met; row slack_setup_slow (>= 0 ns): tt 0.2025 ns, met; row slack_hold_slow (>= 0 ns): tt 0.2931 ns, met; row slack_setup_fast (>= 0 ns): tt 1.244 ns, met; row slack_hold_fast (>= 0 ns): tt 0.1064 ns, met.
 
 ## Pending
 
-From signoff/pending as committed at the run's commit 256f8d050a014de6abc98bd1a0752de81d3566ed (git show).
+From signoff/pending as committed at the run's commit 8b50ebf6f88b5d61916360c0af258bd7159fd8aa (git show).
 
 | Pending | Reason |
 |---|---|
-| celsi:spec:sample_offset | unmet at ss_125C_1v71 (67.9 ps, early) and ff_n40C_1v89 (179.8 ps, early) with rx_fe drawn and extracted, after three recorded attempts on the schematic ("Row sample_offset: three attempts", docs/attempts/sample_offset.md, which also records the extracted runs); met at tt_025C_1v80 (48.5 ps). The logic trains the strobe on the model, which places the slicers' effective sampling instant at the eye's centre; the extracted slicer samples 48 .. 55 ps after its clock's 50% point at ss (the model's fitted aperture, against 28 .. 34 ps on the schematic) behind a preamp whose bandwidth the drawn cell's output wiring halves (1.45 GHz in the cell against 2.66 GHz on the schematic, ss), so the clock's 50% point, which the row measures, stands early; at ff the trained code is 28 and the training flags the eye cut at every corner; on the schematic with the present cells the row reads 19.6 ps at ss (signoff sim --schematic); best figures in the README's lane table |
-| celsi:spec:logic_bench | unmet: 36 failed checks in 8 of the 100 (case, phase) runs of the bench logic (`LOGIC_JOBS=2 python3 -m celsi.logic_bench`) in the run of .ci/run on a clean clone of e7f1b3e (50 cases at wclk phases 1.625 and 3.625 ns), after six recorded attempts on the rebuilt training sequencer (docs/attempts/logic_bench.md): a failing Vref code inside a bit's window with sparse edges (logic_table_edge_hole_both, logic_table_edge_hole_vref: delay 3.5 to 5.5 steps off centre, bits 1 and 5 off their Vref centres, bit 1's mission words lost), sparse errors eight codes deep on either side of a narrow window (logic_table_no_run: the delay and Vref loops' time-outs, delay 3.5 steps off centre) and windows moving three Vref codes a delay code (logic_table_skew_drift: delay 4.5 steps off centre), each at both phases; every miss listed in docs/logic.md ("The present logic, in the run of .ci/run") |
+| celsi:spec:logic_bench | unmet: 39 failed checks in 13 of the 114 (case, phase) runs of the bench logic (`LOGIC_JOBS=2 python3 -m celsi.logic_bench`, 57 cases at wclk phases 1.625 and 3.625 ns, on the logic that chooses the trim's setting; a run not under signoff, docs/logic.md "The trim's setting search"), after six recorded attempts on the rebuilt training sequencer (docs/attempts/logic_bench.md): the eight misses of the run before the setting search less one (logic_table_edge_hole_vref at 3.625 ns now passes: a failing Vref code inside a bit's window with sparse edges, sparse errors eight codes deep on either side of a narrow window, windows moving three Vref codes a delay code), and six more: logic_model_lost_clock at both phases (the delay and Vref loops time out on a model whose top codes lose the clock; cause not found), logic_offset_wide at 3.625 ns (delay 4.5 steps off centre, eye cut set where the sweep's is clear) and three sparse-error tables at 1.625 ns (logic_table_no_run_late, logic_table_retrain_edge_lens, logic_table_win2_off), every miss listed in docs/logic.md |
