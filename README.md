@@ -498,7 +498,7 @@ run that they name):
 | training word clocks | 3042 | 2987 | 2488 |
 
 The row is met at every corner (at most 50 ps); the goal of 25 ps is met at tt and missed at ss (30.9 ps)
-and ff (26.1 ps): slicer O samples later than slicer E by about the strobe's duty error, clk_o rising
+and ff (26.1 ps; 31.3 ps in the tables' run, trained on code 15): slicer O samples later than slicer E by about the strobe's duty error, clk_o rising
 37 to 51 ps more than one UI after clk_e at the trained codes. stb_buf's rise is slowed against the
 preamp's slow fall (its header), but the drawn preamp's output wiring slows the strobe preamp's fall
 further than the schematic did (its duty error at ss went from 38.8 to 74.8 ps at its worst code), and
