@@ -63,6 +63,20 @@ LINE = re.compile(r"^\s*trim_code\s+(\S+)\s+delay_ps\s+(\S+)\s*$")
 SETTING_LINE = re.compile(r"^\s*trim_setting\s+(\S+)\s+code\s+(\S+)\s+(?:delay_ps\s+(\S+)\s+path_ps\s+(\S+)|(lost))\s*$")
 
 
+def matched_lines(text, first_word, pattern):
+    """(line number, line, match) of each line of a log that starts with first_word, matched by pattern;
+    ValueError where the log is not text or such a line does not match (a garbled line)."""
+    if not isinstance(text, str):
+        raise ValueError(f"expected the log as text, got {type(text).__name__}")
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.lstrip().startswith(first_word):
+            continue
+        match = pattern.match(line)
+        if not match:
+            raise ValueError(f"line {number}: garbled trim line {line.strip()!r}")
+        yield number, line, match
+
+
 def validate(delays_ps):
     """Return the delays as a list of 32 floats (ps), or raise ValueError.
 
@@ -121,15 +135,8 @@ def parse_log(text):
 
     Raises ValueError on a garbled line, a code outside 0..31, a code given twice or one missing.
     """
-    if not isinstance(text, str):
-        raise ValueError(f"expected the log as text, got {type(text).__name__}")
     found = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.lstrip().startswith("trim_code"):
-            continue
-        match = LINE.match(line)
-        if not match:
-            raise ValueError(f"line {number}: garbled trim line {line.strip()!r}")
+    for number, line, match in matched_lines(text, "trim_code", LINE):
         try:
             code = int(match.group(1))
             delay = float(match.group(2))
@@ -223,15 +230,8 @@ def parse_settings_log(text):
     Every setting 0..3 must give every code 0..31 once, as "trim_setting S code K delay_ps D path_ps P" or
     "trim_setting S code K lost". Raises ValueError on a garbled line, a setting or code outside its
     range, a code given twice or one missing, or a delay that is not finite."""
-    if not isinstance(text, str):
-        raise ValueError(f"expected the log as text, got {type(text).__name__}")
     found = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.lstrip().startswith("trim_setting"):
-            continue
-        match = SETTING_LINE.match(line)
-        if not match:
-            raise ValueError(f"line {number}: garbled trim line {line.strip()!r}")
+    for number, line, match in matched_lines(text, "trim_setting", SETTING_LINE):
         try:
             setting, code = int(match.group(1)), int(match.group(2))
             values = None if match.group(5) else (float(match.group(3)), float(match.group(4)))
