@@ -18,6 +18,10 @@
 #                       drawn with fixed seeds, JOBS (3) at a time (celsi/train_sweep.py), on PARAMS (default:
 #                       the blocks run's params.json under build/, made first by signoff sim ... blocks when
 #                       absent); summary in build/train_sweep (summary.json, summary.md); fails on a crash
+#   make trim-settings  the trim bench's deck at every setting 0..3 (celsi.trim --bench --all-settings, four
+#                       ngspice runs side by side) at TRIM_CORNER (ss_125C_1v71) on the corner header and netlist
+#                       of signoff sim's trim bench there (run first when absent), in build/trim_settings;
+#                       the sign-off bench itself measures the setting that the slow corner trains
 #   make signoff        the layout, then signoff run on signoff/rx_fe.toml and signoff/celsi.toml, whole, with
 #                       CI's slots and thread counts (one after the other; CI runs them side by side), each
 #                       run's commit written in its folder (commit) after it; it fails if either fails
@@ -58,7 +62,7 @@ MARGIN_BLOCKS = build/signoff/celsi.sim.blocks/spec/blocks/$(CORNER)
 MARGIN_POINTS = build/margins
 MARGIN_RUN = signoff sim signoff/celsi.toml blocks --corner $(CORNER) at commit $(call commit_of,$(MARGIN_BLOCKS),blocks)
 
-.PHONY: setup check-tools layout lane test plots margins margin-points lane-standins signoff lock flow datasheet train-sweep
+.PHONY: setup check-tools layout lane test plots margins margin-points lane-standins signoff lock flow datasheet train-sweep trim-settings
 
 # The training sweep: its parameter file, cases, jobs and spread (celsi/train_sweep.py has the defaults'
 # sources: the offset run's sigma, the skew's stated allowance).
@@ -127,6 +131,19 @@ $(BLOCKS_PARAMS):
 	[ ! -d build/signoff/celsi.sim.blocks ] || echo "$$commit" > build/signoff/celsi.sim.blocks/commit; \
 	exit $$status
 
+# The trim at every setting: the bench's folder gives the corner's header and netlist (signoff's inputs).
+TRIM_CORNER ?= ss_125C_1v71
+TRIM_SIM = build/signoff/celsi.sim.trim/spec/trim/$(TRIM_CORNER)
+TRIM_SETTINGS_OUT = build/trim_settings
+trim-settings: setup layout
+	[ -f $(TRIM_SIM)/header.spice ] && [ -f $(TRIM_SIM)/cells.spice ] || \
+	  signoff sim signoff/celsi.toml trim --corner $(TRIM_CORNER)
+	rm -rf $(TRIM_SETTINGS_OUT); mkdir -p $(TRIM_SETTINGS_OUT)
+	read -r vdd vtt < <($(PYTHON) -c "from celsi import ngspice; c = ngspice.CORNERS['$(TRIM_CORNER)']; print(c.vdd, c.vtt)"); \
+	SIGNOFF_DIR=$(abspath $(TRIM_SETTINGS_OUT)) SIGNOFF_HEADER=$(abspath $(TRIM_SIM))/header.spice \
+	SIGNOFF_NETLIST=$(abspath $(TRIM_SIM))/cells.spice SIGNOFF_CORNER=$(TRIM_CORNER) SIGNOFF_VDD=$$vdd SIGNOFF_VTT=$$vtt \
+	  $(PYTHON) -m celsi.trim --bench --all-settings | tee $(TRIM_SETTINGS_OUT).txt
+
 train-sweep: setup $(PARAMS)
 	@mkdir -p build
 	TMPDIR=/tmp $(PYTHON) -u -m celsi.train_sweep --params $(PARAMS) --out $(SWEEP_OUT) --cases $(CASES) \
@@ -138,7 +155,7 @@ lane-standins:
 
 # CI's slots and thread counts (.ci/run, README "CI: the schedule and each bench's time"; tests/test_ci.py
 # holds the two equal)
-CELSI_THREADS = CELSI_LANE_BLOCK_WORKERS=2 CELSI_BLOCK_WORKERS=2 CELSI_BLOCK_IDLE_WORKERS=2 CELSI_TRIM_WORKERS=2 CELSI_TRIM_IDLE_WORKERS=2 LOGIC_JOBS=2 FLOW_CORES=8
+CELSI_THREADS = CELSI_LANE_BLOCK_WORKERS=2 CELSI_BLOCK_WORKERS=2 CELSI_BLOCK_IDLE_WORKERS=4 CELSI_TRIM_WORKERS=2 LOGIC_JOBS=2 LOGIC_IDLE_JOBS=2 FLOW_CORES=8
 CELSI_SLOTS = 3
 RX_FE_SLOTS = 1
 signoff: layout

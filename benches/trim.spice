@@ -8,12 +8,14 @@ CELSI strobe delay trim: stb_trim's delay from in to out at each setting 0..3 an
 *   read in hops of less than a period (in to a2 or l3, to a4, to out, each the first crossing after
 *   the one before). Each code prints one line "trim_setting S code K delay_ps D path_ps P", or
 *   "trim_setting S code K lost" where a hop does not come (out stops toggling). The trim bench
-*   (python3 -m celsi.trim --bench, a signoff command) runs this deck as four parts side by side, one a
-*   setting (its lines "let setting", "let code", "while code" set to its part, signoff's header and
-*   cells included after this title); it prints every setting's step_max_ps, range_ps, reversals and
-*   lost codes (s<S>_...), and the rows' figures step_max_ps, range_ps and reversals of setting 1, the
-*   one that the slow corner trains (celsi.trim.TRAINED_AT_SLOW: its eye's centre lies before the short
-*   chain's code 0 at ss, so it samples one UI later on the long chain with its coarse loads).
+*   (python3 -m celsi.trim --bench, a signoff command) runs this deck's 32 codes of setting 1, the one
+*   that the slow corner trains (celsi.trim.TRAINED_AT_SLOW: its eye's centre lies before the short
+*   chain's code 0 at ss, so it samples one UI later on the long chain with its coarse loads), as two
+*   parts side by side, codes 0..15 and 16..31 (its lines "let setting", "let code", "while code" set to
+*   its part, signoff's header and cells included after this title); it prints that setting's
+*   step_max_ps, range_ps, reversals and lost codes (s1_...) and the rows' figures step_max_ps, range_ps
+*   and reversals. A design run of every setting, one part a setting (`make trim-settings`: python3 -m
+*   celsi.trim --bench --all-settings on the bench's header and cells), prints each setting's s<S>_...
 * The trim in its own path, every neighbour the real block of the lane
 *   pad:    a driver-like source (0 to vdd, 60 ps edges, the edges of sstl_drv's legs) behind the
 *           driver's 300 ohm, its near-end ubump_pad, chan_3mm with its two neighbours quiet (held low

@@ -27,6 +27,9 @@
 *   ss_125C_1v71 in the run of .ci/run on a clean clone of 8b50ebf: setting 1 step_max 17.680 ps, range
 *   424.723 ps, 0 reversals (the rows); setting 0 step_max 46.942 ps, range 461.373 ps, 2 reversals;
 *   setting 2 13 codes lost (487.236 ps over the others, 2 reversals); setting 3 20 codes lost. The
+*   bench now runs setting 1 alone (its 32 codes in two parts), and gave the same three figures to the
+*   last digit (`signoff sim signoff/celsi.toml trim --corner ss_125C_1v71`, 4.4 minutes); every setting
+*   is the design run `make trim-settings`. The
 *   figures below are of the bench before, with the schematic rx_preamp as the strobe's receiver.
 *   The rows trim_step, trim_range and trim_monotonic are judged at ss_125C_1v71 on setting 1, the
 *   slow corner's (celsi.trim.TRAINED_AT_SLOW). ss and ff from runs of the bench with its parts two at a

@@ -55,7 +55,7 @@ and exits non-zero when a run cannot be made (a failed compile, a crash, an Icar
 sees no error).
 The logic is built once in Icarus (the run folder's sim_build, training.build_logic) and every probe,
 run and the reset test read that build. The probes and runs go side by side, LOGIC_JOBS worker
-processes (default 4), each in its own folder with its own fixed seeds, so that what a run gives does
+processes (default 4) and LOGIC_IDLE_JOBS more at the idle priority (default none), each in its own folder with its own fixed seeds, so that what a run gives does
 not depend on the others; they are printed in file order, the phases in order within a case. A model
 run's link model is made once in its worker, pickled in its folder and loaded by the cocotb test (the
 sweep is taken on the same model).
@@ -375,6 +375,38 @@ def jobs():
     return int(text)
 
 
+def idle_jobs():
+    """Worker processes more at the idle priority (SCHED_IDLE: they take only the cores that nothing else
+    wants, as the blocks bench's idle block runs do): LOGIC_IDLE_JOBS, a whole number from 0 up, else 0."""
+    text = os.environ.get("LOGIC_IDLE_JOBS", "").strip()
+    if not text:
+        return 0
+    if not text.isdigit():
+        raise BenchError(f"LOGIC_IDLE_JOBS={text!r} is not a whole number from 0 up")
+    return int(text)
+
+
+def _start_worker(started, normal):
+    """A worker process's start: the first `normal` workers keep the bench's priority, each one after them
+    (and so the simulator that it starts) runs at the idle priority."""
+    with started.get_lock():
+        index = started.value
+        started.value += 1
+    if index >= normal:
+        os.sched_setscheduler(0, os.SCHED_IDLE, os.sched_param(0))
+
+
+def worker_pool(workers, idle):
+    """A process pool of workers + idle processes, idle of them at the idle priority (_start_worker). Each
+    case goes to the next free worker, whichever its priority: a case's result depends on its own fixed
+    seeds alone."""
+    import multiprocessing
+    context = multiprocessing.get_context("fork")
+    started = context.Value("i", 0)
+    return ProcessPoolExecutor(max_workers=workers + idle, mp_context=context, initializer=_start_worker,
+                               initargs=(started, workers))
+
+
 def main(argv=None):
     from celsi import ngspice
     parser = ngspice.CommandParser(prog="python3 -m celsi.logic_bench",
@@ -394,11 +426,11 @@ def main(argv=None):
     misses = []
     try:
         loaded = [load_case(path) for path in cases]
-        workers = jobs()
+        workers, idle = jobs(), idle_jobs()
         build_start = _cpu_s()
         build_dir = training.build_logic(folder / "sim_build")
         cpu_s = _cpu_s() - build_start
-        with ProcessPoolExecutor(max_workers=workers) as pool:
+        with worker_pool(workers, idle) as pool:
             probe_runs = {kind: [pool.submit(run_probe, kind, folder, ph, build_dir) for ph in PROBE_PHASES_NS]
                           for kind in ("table", "model")}
             probes = {kind: [run.result() for run in runs] for kind, runs in probe_runs.items()}

@@ -17,9 +17,11 @@ toggling); parse_settings_log() reads them back, setting_figures() gives each se
 codes before the first lost one, and bench_lines() the bench's printed lines: every setting's figures
 (s<S>_step_max_ps, s<S>_range_ps, s<S>_reversals, s<S>_lost_codes, s<S>_path_code<K>_ps) and the rows'
 three figures of TRAINED_AT_SLOW, the setting that the slow corner trains (a lost code there refuses).
-The trim bench is `python3 -m celsi.trim --bench`, a signoff command: it runs the one deck as four parts
-side by side (PARTS: one a setting, its 32 codes, one ngspice thread each, set by part_deck()); a log
-of those lines given as `python3 -m celsi.trim LOG` prints the same. The strobe-path block deck prints
+The trim bench is `python3 -m celsi.trim --bench`, a signoff command: it runs the one deck's 32 codes of
+TRAINED_AT_SLOW as two parts side by side (PARTS: 16 codes each, one ngspice thread each, set by
+part_deck()); `--bench --all-settings`, a design run, runs every setting (ALL_SETTINGS_PARTS: one part a
+setting, its 32 codes); a log of those lines given as `python3 -m celsi.trim LOG` (of every setting:
+`--all-settings LOG`) prints the same. The strobe-path block deck prints
 "trim_code K delay_ps D" lines of setting 0; parse_log() reads those, and `python3 -m celsi.trim LOG`
 prints the three figures of such a log as "name = number" lines.
 
@@ -52,9 +54,14 @@ SETTINGS = 4  # 2-bit range setting s1 s0, 0..3
 # settings 0 (the short chain) touches code 0 there and so comes first in the training.
 TRAINED_AT_SLOW = 1
 DECK = Path(__file__).resolve().parent.parent / "benches" / "trim.spice"
-# The trim bench's runs, side by side, one ngspice thread each: one part a setting, its 32 codes, of the one
-# deck. Four parts: the bench holds four threads (tests/test_ci.py counts them in CI's schedule).
-PARTS = tuple((setting, 0, CODES) for setting in range(SETTINGS))
+# The trim bench's runs, side by side, one ngspice thread each, of the one deck: the 32 codes of the setting
+# that the slow corner trains, in two parts of 16 codes (the bench holds two threads: tests/test_ci.py counts
+# them in CI's schedule). The rows are read on that setting alone; the other three settings' codes cost three
+# times its CPU time, and the model carries every setting from the strobe's own block runs (stb_codes,
+# celsi.blockruns), so they are measured by a design run, --all-settings (ALL_SETTINGS_PARTS: one part a
+# setting, four threads; `make trim-settings`), and not in each sign-off run.
+PARTS = ((TRAINED_AT_SLOW, 0, CODES // 2), (TRAINED_AT_SLOW, CODES // 2, CODES))
+ALL_SETTINGS_PARTS = tuple((setting, 0, CODES) for setting in range(SETTINGS))
 LOOP_SETTING = "let setting = 0"        # the deck's part lines, as benches/trim.spice writes them
 LOOP_FIRST = "let code = 0"
 LOOP_END = f"while code < {CODES}"
@@ -175,10 +182,11 @@ def part_deck(text, first, end, setting=0):
     return "\n".join(out) + "\n"
 
 
-def run_parts(folder, header, cells, deck=DECK, run=None):
-    """Run the trim deck as PARTS side by side, each in folder/setting_S_codes_F_L beside copies of header
-    and cells; return their logs joined, in part order. run(deck, folder, idle=False) runs one deck
-    (celsi.ngspice.run, which raises on a failed run; idle: at the idle priority).
+def run_parts(folder, header, cells, deck=DECK, run=None, parts=PARTS):
+    """Run the trim deck as parts (PARTS, or ALL_SETTINGS_PARTS), side by side, each in
+    folder/setting_S_codes_F_L beside copies of header and cells; return their logs joined, in part order.
+    run(deck, folder, idle=False) runs one deck (celsi.ngspice.run, which raises on a failed run; idle: at
+    the idle priority).
 
     CELSI_TRIM_WORKERS (unset: every part at once) parts run at once at ngspice's own priority, and
     CELSI_TRIM_IDLE_WORKERS (unset: none) more at the idle priority beside them, which take only the cores
@@ -189,7 +197,7 @@ def run_parts(folder, header, cells, deck=DECK, run=None):
     run = run or ngspice.run
     text = Path(deck).read_text()
     jobs = []
-    for setting, first, end in PARTS:
+    for setting, first, end in parts:
         part = Path(folder) / f"setting_{setting}_codes_{first}_{end - 1}"
         ngspice.copy_inputs(part, header, cells)
         (part / "trim.spice").write_text(part_deck(text, first, end, setting))
@@ -223,13 +231,19 @@ def run_parts(folder, header, cells, deck=DECK, run=None):
     return "\n".join(logs)
 
 
-def parse_settings_log(text):
+def parse_settings_log(text, settings=(TRAINED_AT_SLOW,)):
     """The trim bench's log -> (delays, paths): {setting: list of 32 delays in ps (index = code), None for a
-    code that lost the clock}, and the same of the strobe-only stages' delay (preamp crossing to clk_e).
+    code that lost the clock}, and the same of the strobe-only stages' delay (preamp crossing to clk_e),
+    for each of settings (the bench's: the setting that the slow corner trains; a design run of
+    --all-settings: 0..3).
 
-    Every setting 0..3 must give every code 0..31 once, as "trim_setting S code K delay_ps D path_ps P" or
-    "trim_setting S code K lost". Raises ValueError on a garbled line, a setting or code outside its
-    range, a code given twice or one missing, or a delay that is not finite."""
+    Every one of settings must give every code 0..31 once, as "trim_setting S code K delay_ps D path_ps P"
+    or "trim_setting S code K lost", and no other setting may appear. Raises ValueError on a garbled line,
+    a setting outside settings or a code outside 0..31, a code given twice or one missing, or a delay that
+    is not finite."""
+    settings = tuple(settings)
+    if not settings or any(isinstance(s, bool) or not isinstance(s, int) or not 0 <= s < SETTINGS for s in settings):
+        raise ValueError(f"settings {settings!r} are not settings of 0 .. {SETTINGS - 1}")
     found = {}
     for number, line, match in matched_lines(text, "trim_setting", SETTING_LINE):
         try:
@@ -237,8 +251,8 @@ def parse_settings_log(text):
             values = None if match.group(5) else (float(match.group(3)), float(match.group(4)))
         except ValueError:
             raise ValueError(f"line {number}: garbled trim line {line.strip()!r}") from None
-        if not 0 <= setting < SETTINGS:
-            raise ValueError(f"line {number}: setting {setting} is outside 0..{SETTINGS - 1}")
+        if setting not in settings:
+            raise ValueError(f"line {number}: setting {setting} is not one of this log's settings {list(settings)}")
         if not 0 <= code < CODES:
             raise ValueError(f"line {number}: code {code} is outside 0..{CODES - 1}")
         if values is not None and not all(math.isfinite(v) for v in values):
@@ -246,11 +260,11 @@ def parse_settings_log(text):
         if (setting, code) in found:
             raise ValueError(f"line {number}: setting {setting} code {code} is given twice")
         found[setting, code] = values
-    missing = [(s, k) for s in range(SETTINGS) for k in range(CODES) if (s, k) not in found]
+    missing = [(s, k) for s in settings for k in range(CODES) if (s, k) not in found]
     if missing:
         raise ValueError(f"setting, code pairs missing from the log: {missing}")
-    delays = {s: [None if found[s, k] is None else found[s, k][0] for k in range(CODES)] for s in range(SETTINGS)}
-    paths = {s: [None if found[s, k] is None else found[s, k][1] for k in range(CODES)] for s in range(SETTINGS)}
+    delays = {s: [None if found[s, k] is None else found[s, k][0] for k in range(CODES)] for s in settings}
+    paths = {s: [None if found[s, k] is None else found[s, k][1] for k in range(CODES)] for s in settings}
     return delays, paths
 
 
@@ -277,17 +291,20 @@ def setting_figures(delays):
 
 
 def bench_lines(delays, paths, trained=TRAINED_AT_SLOW):
-    """The trim bench's printed lines: each setting's codes and figures (s<S>_...), then the rows' figures
-    step_max_ps, range_ps, reversals of the setting `trained`. ValueError where that setting lost a code."""
+    """The trim bench's printed lines: each setting's codes and figures (s<S>_...), for the settings that
+    delays holds, then the rows' figures step_max_ps, range_ps, reversals of the setting `trained`.
+    ValueError where delays lacks that setting or it lost a code."""
+    if trained not in delays:
+        raise ValueError(f"setting {trained}, the one that the slow corner trains, is not in the log")
     lines = []
-    for setting in range(SETTINGS):
+    for setting in sorted(delays):
         for code in range(CODES):
             if delays[setting][code] is None:
                 lines.append(f"trim_setting {setting} code {code} lost")
             else:
                 lines.append(f"trim_setting {setting} code {code} delay_ps {delays[setting][code]:.3f} "
                              f"path_ps {paths[setting][code]:.3f}")
-    for setting in range(SETTINGS):
+    for setting in sorted(delays):
         f = setting_figures(delays[setting])
         for name in ("step_max_ps", "range_ps"):
             lines.append(f"s{setting}_{name} = {f[name]:.3f}")
@@ -405,15 +422,19 @@ def main(argv=None):
     python3 -m celsi.trim --path LOG prints path_figures() of the strobe-path block deck's log;
     python3 -m celsi.trim --bench is the trim bench, a signoff command: with signoff's inputs
     ($SIGNOFF_DIR, _HEADER, _NETLIST, _CORNER, _VDD, _VTT, each checked before any run) it runs
-    benches/trim.spice as PARTS side by side in $SIGNOFF_DIR and prints bench_lines(): each setting's
-    codes and figures, then the three figures of the setting that the slow corner trains. A missing, empty or garbled log, a refused input or a failed run is one line on stderr and
-    exit 1; a bad command line exit 2; --help prints the usage and exits 0.
+    benches/trim.spice as PARTS side by side in $SIGNOFF_DIR and prints bench_lines(): the codes and
+    figures of the setting that the slow corner trains, then its three figures for the rows. With
+    --all-settings (a design run, or a log of one) every setting's codes and figures come first. A
+    missing, empty or garbled log, a refused input or a failed run is one line on stderr and exit 1; a
+    bad command line exit 2; --help prints the usage and exits 0.
     """
     from celsi import ngspice
     parser = ngspice.CommandParser(prog="python3 -m celsi.trim", description=main.__doc__.split("\n")[0])
     parser.add_argument("log", nargs="?", metavar="LOG", help="a trim deck's log (lines 'trim_code K delay_ps D')")
     parser.add_argument("--path", metavar="LOG", default=None, help="a strobe-path block deck's log")
     parser.add_argument("--bench", action="store_true", help="the trim bench under signoff (its command)")
+    parser.add_argument("--all-settings", action="store_true",
+                        help="every setting 0..3 (a design run of the bench, or a log of one), not only the trained one")
     args = parser.parse_args(argv)
     if sum((args.log is not None, args.path is not None, args.bench)) != 1:
         print("python3 -m celsi.trim: give one of LOG, --path LOG and --bench (see --help)", file=sys.stderr)
@@ -421,14 +442,15 @@ def main(argv=None):
     try:
         if args.bench:
             inputs = ngspice.signoff_inputs()
-            text = run_parts(inputs.folder, inputs.header, inputs.cells)
+            text = run_parts(inputs.folder, inputs.header, inputs.cells,
+                             parts=ALL_SETTINGS_PARTS if args.all_settings else PARTS)
         else:
             path = ngspice.need_file(Path(args.path or args.log), "log")
             text = path.read_text(errors="replace")
         if args.path is not None:
             result = path_figures(*parse_path_log(text))
         elif args.bench or "trim_setting" in text:
-            lines = bench_lines(*parse_settings_log(text))
+            lines = bench_lines(*parse_settings_log(text, range(SETTINGS) if args.all_settings else (TRAINED_AT_SLOW,)))
         else:
             delays = parse_log(text)
             result = figures(delays)

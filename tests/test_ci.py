@@ -3,8 +3,7 @@ counts that .ci/run gives signoff, read from the script as text, against this ma
 
 Each bench's threads follow from the project's own files: a lane holds the larger of its block runs at a
 time and its parts (celsi.lane); the deck bench offset one ngspice thread; the trim its parts (celsi.trim.PARTS),
-CELSI_TRIM_WORKERS at a time (and CELSI_TRIM_IDLE_WORKERS more at the idle priority, in no mix below, as the
-blocks bench's idle runs); the logic LOGIC_JOBS; the
+CELSI_TRIM_WORKERS at a time; the logic LOGIC_JOBS (and LOGIC_IDLE_JOBS more at the idle priority); the
 flow FLOW_CORES; the bench blocks CELSI_BLOCK_WORKERS (it makes its own block runs: benches share no
 results), and CELSI_BLOCK_IDLE_WORKERS more at the idle priority. signoff starts the benches in the order
 of the locked limits file's rows, and runs the planted faults after the spec, as many runs at once as -j.
@@ -82,7 +81,7 @@ def threads_of(variables):
 def test_ci_sets_every_thread_count_that_a_bench_reads():
     variables, celsi_slots, rx_fe_slots = ci_settings()
     assert set(variables) == {"CELSI_LANE_BLOCK_WORKERS", "CELSI_BLOCK_WORKERS", "CELSI_BLOCK_IDLE_WORKERS",
-                              "CELSI_TRIM_WORKERS", "CELSI_TRIM_IDLE_WORKERS", "LOGIC_JOBS", "FLOW_CORES"}
+                              "CELSI_TRIM_WORKERS", "LOGIC_JOBS", "LOGIC_IDLE_JOBS", "FLOW_CORES"}
     assert all(value >= (0 if name.endswith("_IDLE_WORKERS") else 1) for name, value in variables.items())
     assert celsi_slots >= 1 and rx_fe_slots >= 1
     text = ci_text()

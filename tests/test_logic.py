@@ -422,6 +422,48 @@ def test_worker_count_is_read_or_refused(monkeypatch):
             logic_bench.jobs()
 
 
+def test_idle_worker_count_is_read_or_refused(monkeypatch):
+    monkeypatch.delenv("LOGIC_IDLE_JOBS", raising=False)
+    assert logic_bench.idle_jobs() == 0
+    for text, count in (("0", 0), ("2", 2)):
+        monkeypatch.setenv("LOGIC_IDLE_JOBS", text)
+        assert logic_bench.idle_jobs() == count
+    for bad in ("-1", "two", "1.5"):
+        monkeypatch.setenv("LOGIC_IDLE_JOBS", bad)
+        with pytest.raises(logic_bench.BenchError):
+            logic_bench.idle_jobs()
+
+
+def _policy(_):
+    import os
+    return os.sched_getscheduler(0)
+
+
+_TOGETHER = None            # a barrier of the pool's workers, inherited by the forked workers
+
+
+def _policy_after_all(_):
+    import os
+    _TOGETHER.wait(timeout=60)          # a guard against a hang, not a limit on the work
+    return os.sched_getscheduler(0)
+
+
+def test_worker_pool_puts_the_workers_beyond_the_normal_ones_at_the_idle_priority():
+    """Two workers and two idle ones: four processes, two of them at SCHED_IDLE, whichever runs a task;
+    with no idle worker every process keeps the bench's own policy."""
+    import multiprocessing
+    import os
+    global _TOGETHER
+    _TOGETHER = multiprocessing.get_context("fork").Barrier(4)
+    with logic_bench.worker_pool(2, 2) as pool:
+        # four tasks that each hold their worker until all four have started, so that each runs in its own
+        policies = list(pool.map(_policy_after_all, range(4)))
+    own = os.sched_getscheduler(0)         # the normal workers keep the bench's own (SCHED_OTHER in CI)
+    assert sorted(policies) == sorted([own] * 2 + [os.SCHED_IDLE] * 2)
+    with logic_bench.worker_pool(2, 0) as pool:
+        assert set(pool.map(_policy, range(4))) == {own}
+
+
 # ---- the loopback's edge band, dead bits and wclk's phase ----------------------------------------
 
 def _band_table(band, rate=1 / 128):

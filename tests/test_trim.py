@@ -316,14 +316,17 @@ def test_part_deck_refuses_a_deck_or_bounds_it_cannot_split(text, first, end, se
         trim.part_deck(text, first, end, setting)
 
 
-def test_the_parts_cover_every_setting_and_code_once():
+def test_the_benchs_parts_cover_the_trained_settings_codes_once_and_the_design_runs_every_setting():
     pairs = [(setting, code) for setting, first, end in trim.PARTS for code in range(first, end)]
+    assert sorted(pairs) == [(trim.TRAINED_AT_SLOW, k) for k in range(trim.CODES)]
+    assert len(pairs) == len(set(pairs)) and len(trim.PARTS) == 2
+    pairs = [(setting, code) for setting, first, end in trim.ALL_SETTINGS_PARTS for code in range(first, end)]
     assert sorted(pairs) == [(s, k) for s in range(trim.SETTINGS) for k in range(trim.CODES)]
-    assert len(pairs) == len(set(pairs)) and len(trim.PARTS) <= 4
+    assert len(pairs) == len(set(pairs)) and len(trim.ALL_SETTINGS_PARTS) == 4
 
 
 def test_the_committed_deck_splits():
-    for setting, first, end in trim.PARTS:
+    for setting, first, end in trim.PARTS + trim.ALL_SETTINGS_PARTS:
         text = trim.part_deck(trim.DECK.read_text(), first, end, setting)
         assert f"while code < {end}" in text and f"let setting = {setting}" in text
 
@@ -346,6 +349,11 @@ def settings_log(delays, paths=None, lose=()):
     return "\n".join(lines) + "\n"
 
 
+def parse_all(text):
+    """A log of every setting, as a design run of --all-settings writes it."""
+    return trim.parse_settings_log(text, range(trim.SETTINGS))
+
+
 def four_ramps():
     """Setting s: base 250 + 100 s ps, step 10 + 2 s ps (0: 10, 1: 12, 2: 14, 3: 16 ps)."""
     return {s: ramp(step=10.0 + 2 * s, base=250.0 + 100 * s) for s in range(trim.SETTINGS)}
@@ -353,14 +361,14 @@ def four_ramps():
 
 def test_parse_settings_log_round_trip():
     d = four_ramps()
-    delays, paths = trim.parse_settings_log(settings_log(d))
+    delays, paths = parse_all(settings_log(d))
     for s in range(trim.SETTINGS):
         assert delays[s] == pytest.approx(d[s])
         assert paths[s] == pytest.approx([x + 300.0 for x in d[s]])
 
 
 def test_parse_settings_log_keeps_a_lost_code_as_none():
-    delays, paths = trim.parse_settings_log(settings_log(four_ramps(), lose={(3, 30), (3, 31)}))
+    delays, paths = parse_all(settings_log(four_ramps(), lose={(3, 30), (3, 31)}))
     assert delays[3][30] is None and delays[3][31] is None and paths[3][31] is None
     assert delays[3][29] == pytest.approx(250.0 + 300 + 29 * 16.0)
 
@@ -380,7 +388,7 @@ def test_parse_settings_log_keeps_a_lost_code_as_none():
 ])
 def test_parse_settings_log_garbled_or_missing_raises(mangle):
     with pytest.raises(ValueError):
-        trim.parse_settings_log(mangle(settings_log(four_ramps())))
+        parse_all(mangle(settings_log(four_ramps())))
 
 
 def test_setting_figures_known_answers():
@@ -406,7 +414,7 @@ def test_setting_figures_refuses_what_it_cannot_judge(bad):
 def test_bench_lines_print_every_setting_and_the_trained_settings_rows():
     d = four_ramps()
     d[trim.TRAINED_AT_SLOW][17] = d[trim.TRAINED_AT_SLOW][16] - 3.0   # one reversal on the trained setting only
-    lines = trim.bench_lines(*trim.parse_settings_log(settings_log(d)))
+    lines = trim.bench_lines(*parse_all(settings_log(d)))
     values = dict(line.split(" = ") for line in lines if " = " in line)
     for s in range(trim.SETTINGS):
         assert float(values[f"s{s}_range_ps"]) == pytest.approx(31 * (10.0 + 2 * s))
@@ -423,14 +431,14 @@ def test_bench_lines_print_every_setting_and_the_trained_settings_rows():
 
 @pytest.mark.parametrize("trained", range(4))
 def test_bench_lines_rows_follow_the_trained_setting(trained):
-    lines = trim.bench_lines(*trim.parse_settings_log(settings_log(four_ramps())), trained=trained)
+    lines = trim.bench_lines(*parse_all(settings_log(four_ramps())), trained=trained)
     values = dict(line.split(" = ") for line in lines if " = " in line)
     assert float(values["step_max_ps"]) == pytest.approx(10.0 + 2 * trained)
 
 
 def test_bench_lines_with_a_lost_code_elsewhere_print_it_and_keep_the_rows():
     other = (trim.TRAINED_AT_SLOW + 1) % trim.SETTINGS
-    lines = trim.bench_lines(*trim.parse_settings_log(settings_log(four_ramps(), lose={(other, 31)})))
+    lines = trim.bench_lines(*parse_all(settings_log(four_ramps(), lose={(other, 31)})))
     values = dict(line.split(" = ") for line in lines if " = " in line)
     assert values[f"s{other}_lost_codes"] == "1" and values[f"s{other}_first_lost_code"] == "31"
     assert f"trim_setting {other} code 31 lost" in lines and "step_max_ps" in values
@@ -438,13 +446,13 @@ def test_bench_lines_with_a_lost_code_elsewhere_print_it_and_keep_the_rows():
 
 def test_bench_lines_refuse_a_lost_code_on_the_trained_setting():
     with pytest.raises(ValueError, match="lost"):
-        trim.bench_lines(*trim.parse_settings_log(settings_log(four_ramps(), lose={(trim.TRAINED_AT_SLOW, 31)})))
+        trim.bench_lines(*parse_all(settings_log(four_ramps(), lose={(trim.TRAINED_AT_SLOW, 31)})))
 
 
 def test_main_reads_a_bench_log(tmp_path, capsys):
     path = tmp_path / "bench.log"
     path.write_text(settings_log(four_ramps()))
-    assert trim.main([str(path)]) == 0
+    assert trim.main(["--all-settings", str(path)]) == 0
     out = capsys.readouterr().out.splitlines()
     assert out[-3:] == [f"step_max_ps = {10.0 + 2 * trim.TRAINED_AT_SLOW:.3f}",
                         f"range_ps = {31 * (10.0 + 2 * trim.TRAINED_AT_SLOW):.3f}", "reversals = 0"]
@@ -453,7 +461,27 @@ def test_main_reads_a_bench_log(tmp_path, capsys):
 def test_main_fails_on_a_bench_log_with_a_setting_missing(tmp_path):
     path = tmp_path / "bench.log"
     path.write_text("\n".join(l for l in settings_log(four_ramps()).splitlines() if not l.startswith("trim_setting 2")))
+    assert trim.main(["--all-settings", str(path)]) == 1
+
+
+def test_main_reads_the_benchs_log_of_the_trained_setting_and_refuses_other_settings_in_it(tmp_path, capsys):
+    """The bench's log holds the trained setting alone: read, its rows printed and no other setting's
+    figures; a log that also holds another setting is not the bench's and fails (read it with
+    --all-settings), as does one of every setting but the trained one."""
+    t = trim.TRAINED_AT_SLOW
+    path = tmp_path / "bench.log"
+    path.write_text(settings_log({t: four_ramps()[t]}))
+    assert trim.main([str(path)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[-3:] == [f"step_max_ps = {10.0 + 2 * t:.3f}", f"range_ps = {31 * (10.0 + 2 * t):.3f}", "reversals = 0"]
+    assert not [line for line in out if line.startswith("s") and not line.startswith(f"s{t}_") and " = " in line
+                and not line.startswith("step_")]
+    path.write_text(settings_log(four_ramps()))
     assert trim.main([str(path)]) == 1
+    path.write_text(settings_log({s: r for s, r in four_ramps().items() if s != t}))
+    assert trim.main(["--all-settings", str(path)]) == 1
+    with pytest.raises(ValueError):
+        trim.parse_settings_log(settings_log({s: r for s, r in four_ramps().items() if s != t}), (t,))
 
 
 def fake_runs(delays, lose=None):
@@ -474,19 +502,33 @@ def test_run_parts_joins_the_four_logs(tmp_path):
     (tmp_path / "h.spice").write_text("header")
     (tmp_path / "c.spice").write_text("cells")
     d = four_ramps()
-    text = trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK, run=fake_runs(d))
-    delays, _ = trim.parse_settings_log(text)
+    text = trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK, run=fake_runs(d),
+                          parts=trim.ALL_SETTINGS_PARTS)
+    delays, _ = parse_all(text)
     assert all(delays[s] == pytest.approx(d[s]) for s in range(trim.SETTINGS))
     assert sorted(p.name for p in tmp_path.iterdir() if p.is_dir()) == [f"setting_{s}_codes_0_31" for s in range(4)]
+
+
+def test_run_parts_of_the_bench_run_the_trained_settings_two_halves(tmp_path):
+    """The bench's default parts: the trained setting's codes 0..15 and 16..31, one folder each; their
+    joined log reads as the trained setting's 32 codes, in order."""
+    (tmp_path / "h.spice").write_text("header")
+    (tmp_path / "c.spice").write_text("cells")
+    d = four_ramps()
+    t = trim.TRAINED_AT_SLOW
+    text = trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK, run=fake_runs(d))
+    delays, _ = trim.parse_settings_log(text)
+    assert list(delays) == [t] and delays[t] == pytest.approx(d[t])
+    assert sorted(p.name for p in tmp_path.iterdir() if p.is_dir()) == [f"setting_{t}_codes_0_15", f"setting_{t}_codes_16_31"]
 
 
 def test_run_parts_with_a_code_lost_fails_to_parse(tmp_path):
     (tmp_path / "h.spice").write_text("header")
     (tmp_path / "c.spice").write_text("cells")
     text = trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK,
-                          run=fake_runs(four_ramps(), lose=(2, 20)))
+                          run=fake_runs(four_ramps(), lose=(2, 20)), parts=trim.ALL_SETTINGS_PARTS)
     with pytest.raises(ValueError, match="20"):
-        trim.parse_settings_log(text)
+        parse_all(text)
 
 
 def test_run_parts_refuses_a_bad_worker_count(tmp_path, monkeypatch):
@@ -535,8 +577,9 @@ def test_run_parts_runs_the_parts_beyond_the_workers_at_the_idle_priority(tmp_pa
         return plain(deck, folder)
     monkeypatch.setenv("CELSI_TRIM_WORKERS", "2")
     monkeypatch.setenv("CELSI_TRIM_IDLE_WORKERS", "2")
-    text = trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK, run=run)
-    delays, _ = trim.parse_settings_log(text)
+    text = trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK, run=run,
+                          parts=trim.ALL_SETTINGS_PARTS)
+    delays, _ = parse_all(text)
     assert all(delays[s] == pytest.approx(d[s]) for s in range(trim.SETTINGS))
     assert sorted(idle for _, idle in seen) == [False, False, True, True]
     assert sorted(name for name, _ in seen) == [f"setting_{s}_codes_0_31" for s in range(4)]
@@ -548,7 +591,8 @@ def test_run_parts_runs_the_parts_beyond_the_workers_at_the_idle_priority(tmp_pa
     def one_at_a_time(deck, folder, idle=False):
         seen.append((folder.name, idle))
         return plain(deck, folder)
-    trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK, run=one_at_a_time)
+    trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK, run=one_at_a_time,
+                   parts=trim.ALL_SETTINGS_PARTS)
     assert [idle for _, idle in seen] == [False] * 4
 
 
@@ -564,7 +608,8 @@ def test_run_parts_fails_on_a_failed_part_and_refuses_a_bad_idle_count(tmp_path,
     monkeypatch.setenv("CELSI_TRIM_WORKERS", "2")
     monkeypatch.setenv("CELSI_TRIM_IDLE_WORKERS", "2")
     with pytest.raises(RuntimeError, match="setting 2"):
-        trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK, run=run)
+        trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK, run=run,
+                       parts=trim.ALL_SETTINGS_PARTS)
     monkeypatch.setenv("CELSI_TRIM_IDLE_WORKERS", "-1")
     with pytest.raises(ValueError):
         trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK, run=plain)

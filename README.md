@@ -166,10 +166,10 @@ The link model's bathtub and margin scan (docs/img/bathtub.png, docs/img/margin_
 by `make margins` from a blocks run at tt_025C_1v80. Nine transistor-lane points (data bit 0, rx_fe
 extracted) stand beside the scan. docs/model.md, section "Margins at the trained codes: the bathtub and
 the margin scan", names the runs and the noise and jitter assumed; the bathtub's rate is a model estimate.
-Both are of a blocks run at commit e997ad0, before the rebuilt training sequencer (its title names it),
-not of the run that the tables name: `make margin-points` and `make margins` were not run on that run's
-blocks folder (the nine lane points take about half an hour on three threads), so these two PNGs stay as
-they were.
+Both are of a blocks run at commit 30a6028 (`signoff sim signoff/celsi.toml blocks --corner
+tt_025C_1v80`, its title names it; the cells of the run that the tables name, whose blocks bench at tt
+trained the same codes: setting 0, delay 15, Vref 31), with its nine lane points by `make margin-points`
+on that run's folder (25 minutes on three threads).
 
 Benchmark: the lane table gives the ngspice CPU seconds per simulated data bit of each corner's lane run
 (both parts' CPU over the eight data bits' simulated bits; each part one ngspice thread), and the parts'
@@ -230,18 +230,18 @@ beside it: every bench has a fixed number of threads, and no mix of benches that
 for more than 8 threads or more memory than the machine has. The flow runs at the idle priority
 (flow/run.sh: `chrt --idle`, SCHED_IDLE) on every core: its threads take only what the benches beside it
 leave: the two other slots hold four threads at most, which leave four cores at least to the work at
-the idle priority, and all eight once they have ended. The blocks bench runs two block runs more at the
-idle priority beside its two (CELSI_BLOCK_IDLE_WORKERS=2), and the trim bench two of its four parts
-(CELSI_TRIM_IDLE_WORKERS=2), which share those cores with the flow's threads. tests/test_ci.py reads the counts
-from .ci/run and checks them against these rules (and that `make signoff` uses the same). Benches share
-no results: each makes its own runs from the sources.
+the idle priority, and all eight once they have ended. The blocks bench runs four block runs more at the
+idle priority beside its two (CELSI_BLOCK_IDLE_WORKERS=4; a lane's block runs take the same count), and
+the logic bench two cases more beside its two (LOGIC_IDLE_JOBS=2), which share those cores with the
+flow's threads. tests/test_ci.py reads the counts from .ci/run and checks them against these rules (and
+that `make signoff` uses the same). Benches share no results: each makes its own runs from the sources.
 
 | What can run at once | Threads | Memory |
 |---|---|---|
-| signoff/celsi.toml, `-j 3`: the lanes at the three corners first, one slot each, holding every slot until one ends (block runs two at a time, CELSI_LANE_BLOCK_WORKERS=2; training one thread; then the two ngspice parts side by side) | 3 x 2 | 3 x 2.3 GB during the block runs, 3 x 6.7 GB during the parts |
+| signoff/celsi.toml, `-j 3`: the lanes at the three corners first, one slot each, holding every slot until one ends (block runs two at a time, CELSI_LANE_BLOCK_WORKERS=2, and four more at the idle priority; training one thread; then the two ngspice parts side by side) | 3 x 2 | 3 x 2.3 GB during the block runs, 3 x 6.7 GB during the parts |
 | beside it, one thread: `signoff run -j 1 signoff/rx_fe.toml`, then `make test` (both end while the lanes still hold every slot) | 1 | 0.8 GB |
-| once a lane has ended, in the three slots: at most two lanes, and the offset samples (one thread each), the trim bench (its four parts, one a setting: two at a time, CELSI_TRIM_WORKERS=2, and two more at the idle priority, CELSI_TRIM_IDLE_WORKERS=2), the blocks benches (their own block runs, CELSI_BLOCK_WORKERS=2, and two at the idle priority), the logic bench (LOGIC_JOBS=2) and the flow (FLOW_CORES=8 at the idle priority; its steps up to the clock tree on four), in the locked file's row order | at most 2 + 2 + 2 without the flow; beside it 2 + 2, and the flow the rest | two lanes' parts (13.4 GB) beside the flow (under 2 GB) and a blocks bench (2 x 1.1 GB) at most |
-| the three planted faults after the spec, three runs at once in the three slots, each fault a signoff run of its own with one slot (-j 3 over three faults), so that its corners go one after another: the blocks bench at its three corners (two block runs at a time, two more at the idle priority), the trim bench (four parts, two at a time and two at the idle priority), the logic bench | at most 2 + 2 + 2, and the idle block runs on the rest | at most 3 x 2.2 GB |
+| once a lane has ended, in the three slots: at most two lanes, and the offset samples (one thread each), the trim bench (the trained setting's 32 codes in two parts side by side, CELSI_TRIM_WORKERS=2), the blocks benches (their own block runs, CELSI_BLOCK_WORKERS=2, and four at the idle priority), the logic bench (LOGIC_JOBS=2, and two cases more at the idle priority, LOGIC_IDLE_JOBS=2) and the flow (FLOW_CORES=8 at the idle priority; its steps up to the clock tree on four), in the locked file's row order | at most 2 + 2 + 2 without the flow; beside it 2 + 2, and the flow the rest | two lanes' parts (13.4 GB) beside the flow (under 2 GB) and a blocks bench (2 x 1.1 GB) at most; a block run more beside others starts only while 9 GB are free |
+| the three planted faults after the spec, three runs at once in the three slots, each fault a signoff run of its own with one slot (-j 3 over three faults), so that its corners go one after another: the blocks bench at its three corners (two block runs at a time, four more at the idle priority), the trim bench (two parts), the logic bench (two cases at a time, two more at the idle priority) | at most 2 + 2 + 2, and the idle runs on the rest | at most 3 x 2.2 GB |
 
 Each bench's wall time in the run of `.ci/run` that the results name (commit 8b50ebf, "How these figures
 were made"), from its run folder's first and last files, minutes from the start of `signoff run -j 3
@@ -503,8 +503,10 @@ and ff (26.1 ps; 31.3 ps in the tables' run, trained on code 15): slicer O sampl
 preamp's slow fall (its header), but the drawn preamp's output wiring slows the strobe preamp's fall
 further than the schematic did (its duty error at ss went from 38.8 to 74.8 ps at its worst code), and
 the mirror was not retuned for it. Not met, beside it (goals of the design, no row): the long chain's
-larger range (settings 2 and 3) loses the clock at the slow corner's top codes (the trim bench at ss in
-the run that the tables name: setting 2 loses 13 codes, setting 3 20; at tt setting 3's code 27 misses a
+larger range (settings 2 and 3) loses the clock at the slow corner's top codes (the trim bench of every
+setting at ss, in the run of .ci/run on a clean clone of 8b50ebf, whose cells the lane still has; the
+bench now measures setting 1 alone, and `make trim-settings` every setting: setting 2 loses 13 codes,
+setting 3 20; at tt setting 3's code 27 misses a
 clock rise in the lane's block runs), which the training never reaches at ss (setting 1 fits there) and
 the model carries as lost codes, and the same bench gives setting 0 two reversals and a 47 ps step at ss,
 where the training tests only its end codes; every setting's worst-code duty error (the blocks bench,

@@ -175,64 +175,65 @@ while it carried other simulations (load 4 to 6 on 8 cores).
 
 Both figures are drawn by `make margins` (`python3 -m celsi.margins plot`, celsi/margins.py and
 celsi/plots.py) from one run of the blocks bench, `signoff sim signoff/celsi.toml blocks --corner
-tt_025C_1v80` (its params.json, and its training.json: the logic trained on the model to strobe delay
-code 20 and Vref code 31 on every bit, the sweep's centre 20 and 31.5, with its flag that the trim's
-range cuts the eye). The lane points beside the margin scan are transistor runs, made by `make
+tt_025C_1v80` at commit 30a6028 (its params.json, and its training.json: the logic trained on the model
+at trim setting 0 to strobe delay code 15 and Vref code 31 on every bit, the sweep's centre 15 and 31.5,
+no eye cut, 3042 word clocks). The lane points beside the margin scan are transistor runs, made by `make
 margin-points` (`python3 -m celsi.margins points`) on that run's header.spice and cells.spice.
 
 The bathtub comes from the model and is an estimate. For each data bit, at its trained Vref code and
 the trained delay code, the model's noise-free slicer input (`LinkModel.slicer_record`: the pad's ISI
 and crosstalk for the bit's own PRBS7, through the preamp's limiter and pole) is sampled at each
 decision instant on a 0.5 ps grid, for the 127 bits of one period after 32 settling bits. Each bit stays
-on the slicer that decides it at code 20. The error probability of each decision under the model's
-Gaussian input noise is then convolved with the model's Gaussian jitter (the module docstring of
-celsi/margins.py gives the equations), and the results are averaged over the 127 bits. The noise and
-jitter are the model's own, as listed above: 0.389 mV rms input-referred (from the preamp's .noise
-run; 1.89 mV at the slicer after the fitted gain of 4.86), and 3.27 ps rms of jitter (the strobe
-path's -0.654 ps/mV supply sensitivity times 5 mV rms of supply noise, which is assumed, not measured).
-Both are taken with unbounded Gaussian tails. The noise is small against the slicer input's slope, so
-the jitter sets the walls: bit 0's left wall goes from 1e-3 to 1e-12 in 15 ps. The worst bit
-(the narrowest opening at 1e-12) is bit 3, open for 424 ps (0.85 UI), from 452.5 to 876.1 ps after the
-decided bit's launch edge. The eight bits open for 423.6 to 429.2 ps. The trained instants, 671.6 ps
-(slicer E) and 676.3 ps (slicer O), lie 219 ps inside the left wall and 200 ps inside the right. Jitter
-that the model leaves out (the bench phases', the transmitter's and the channel's) and the slicers'
-own noise are not in these figures.
+on the slicer that decides it at the trained code. The error probability of each decision under the
+model's Gaussian input noise is then convolved with the model's Gaussian jitter (the module docstring
+of celsi/margins.py gives the equations), and the results are averaged over the 127 bits. The noise and
+jitter are the model's own, as listed above: 0.380 mV rms input-referred (from the preamp's .noise
+run; 1.85 mV at the slicer after the fitted gain of 4.87), and 3.41 ps rms of jitter (the strobe
+path's -0.682 ps/mV supply sensitivity times 5 mV rms of supply noise, which is assumed, not measured).
+Both are taken with unbounded Gaussian tails. The worst bit (the narrowest opening at 1e-12) is bit 3,
+open for 421 ps (0.84 UI), from 456.7 to 878.2 ps after the decided bit's launch edge; the eight bits
+open for 421.5 to 427.2 ps. The trained instants, 666.0 ps (slicer E, its clock's 50 % point and its
+lag) and 705.6 ps (slicer O), lie 209 ps inside the left wall and 173 ps inside the right: O's instant
+sits 40 ps later than E's, the strobe's duty error at the trained code (README, "What the lane does").
+Jitter that the model leaves out (the bench phases', the transmitter's and the channel's) and the
+slicers' own noise are not in these figures.
 
 The margin scan's left panel counts, at each of the 64 x 32 code pairs, the data bits with any error
-in the model's sweep (`celsi.training.model_sweeps`, 127 bits a bit and point). 1813 of the 2048 points
-pass on every bit. The Vref DAC's span (0.761 to 1.039 V) lies inside the settled pad levels (0.689 and
-1.112 V), so no Vref code fails from delay code 9 on. The scan's only edge lies at the low delay codes,
-where the decision instant reaches the bathtub's left wall (E at 429 ps at code 0). Code 31 (803 ps)
-stops short of the right wall, so the eye is cut by the trim's range. The right panel shows data bit
-0's own sweep and nine transistor-lane points. The points were picked by `celsi.margins.edge_points`
-on that sweep: the trained point; at Vref codes 31, 0 and 63, the last passing delay code before the
-first failing one ("edge") and that failing code ("outside"); and at Vref 31, two points two and four
-codes inside the edge. Each point runs benches/lane.spice with data bit 0 as transistors and the other
-seven bits as its loads on the shared nets (benches/loads/bit_loads.spice, as in the lane's parts),
-with the whole strobe path. The netlist is the blocks run's cells.spice: rx_fe extracted by Magic, the
-other cells schematics. Each point is one ngspice thread, three at a time, 19 words (152 bits
-simulated). The 128 bits after the settling time and the aligning word are compared (celsi.lane's
-compare).
+in the model's sweep at the trained setting (`celsi.training.model_sweeps`, 127 bits a bit and point).
+1545 of the 2048 points pass on every bit. The Vref DAC's span (0.761 to 1.039 V) lies inside the
+settled pad levels (0.689 and 1.112 V), so every Vref code passes from delay code 7 to 23; the eye
+closes at both ends of the trim's range (delay codes 0 to 5 at the low Vref codes, 24 to 31 from the
+middle codes out), where the decision instants reach the bathtub's walls, so the trim's range does not
+cut it. The right panel shows data bit 0's own sweep and nine transistor-lane points. The points were
+picked by `celsi.margins.edge_points` on that sweep: the trained point; at Vref codes 31, 0 and 63, the
+last passing delay code before the first failing one ("edge") and that failing code ("outside"); and
+at Vref 31, two points two and four codes inside the edge. Each point runs benches/lane.spice with
+data bit 0 as transistors and the other seven bits as its loads on the shared nets
+(benches/loads/bit_loads.spice, as in the lane's parts), with the whole strobe path, at the trained
+setting. The netlist is the blocks run's cells.spice: rx_fe extracted by Magic, the other cells
+schematics. Each point is one ngspice thread, three at a time, 20 words (160 bits simulated). The 136
+bits after the settling time and the aligning word are compared (celsi.lane's compare).
 
 | point | delay code | Vref code | transistor lane: errors / bits | model: errors / 127 bits |
 |---|---|---|---|---|
-| trained | 20 | 31 | 0 / 128 | 0 |
-| edge | 1 | 31 | 21 / 128 | 0 |
-| outside | 0 | 31 | 33 / 128 | 2 |
-| inside | 3 | 31 | 0 / 128 | 0 |
-| inside | 5 | 31 | 0 / 128 | 0 |
-| edge | 9 | 0 | 0 / 128 | 0 |
-| outside | 8 | 0 | 9 / 128 | 2 |
-| edge | 7 | 63 | 0 / 128 | 0 |
-| outside | 6 | 63 | 0 / 128 | 1 |
+| trained | 15 | 31 | 0 / 136 | 0 |
+| edge | 27 | 31 | 12 / 136 | 0 |
+| outside | 28 | 31 | 13 / 136 | 5 |
+| inside | 25 | 31 | 0 / 136 | 0 |
+| inside | 23 | 31 | 0 / 136 | 0 |
+| edge | 6 | 0 | 1 / 136 | 0 |
+| outside | 5 | 0 | 49 / 136 | 18 |
+| edge | 4 | 63 | 0 / 136 | 0 |
+| outside | 3 | 63 | 1 / 136 | 15 |
 
-The lane and the model agree at Vref code 0 (the edge between delay codes 8 and 9), at the trained
-point and at codes 3 and 5. At the trained Vref the lane's edge sits one to two delay codes later than
-the model's: code 1 passes on the model (its bathtub gives about 1e-4 at slicer E's instant there, 437.8 ps) and fails 21 times in 128
-on the transistors. At Vref 63 the lane passes one code earlier than the model (0 errors against 1 at
-code 6). With 128 bits a point, a rate below about 1 % counts 0 errors on either side. The nine points
-took 536 to 625 s of wall time each, with 6 641 to 6 731 accepted time points and 31 923 to 33 155
-Newton iterations. Each held 1.74 GB, and they ran beside other runs on the machine.
+The lane and the model agree at the trained point, at the two inside points and at Vref 63's edge. At
+the trained Vref the lane's right edge sits one delay code earlier than the model's: code 27 passes on
+the model and fails 12 times in 136 on the transistors. At Vref code 0 the lane errs once at code 6,
+where the model passes, and more often than the model at code 5; at Vref 63 it errs once at code 3,
+where the model errs 15 times. With 136 bits a point, a rate below about 1 % counts 0 errors on either
+side. The nine points took 470 to 522 s of wall time each, with 6 992 to 7 069 accepted time points
+(the five at Vref 31) and 32 935 to 33 884 Newton iterations, beside other runs on the machine (`make
+margin-points`, 25 minutes on three threads).
 
 ## What the model leaves out
 
