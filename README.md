@@ -192,7 +192,8 @@ what the project built; its last line is the verdict, and only `SIGNOFF PASS` is
 `make lane` draws the receiver front end (`make layout`: layout/rx_fe.py through `$PYTHON_EXE`, the
 Python that has the klayout module, into build/gds/rx_fe.gds), then runs `signoff sim signoff/celsi.toml
 lane --corner tt_025C_1v80` and keeps its exit status;
-it takes about 21 minutes on two cores, about 3 GB each (one such run on this machine, on the lane code of
+it takes about 24 minutes on two cores, about 3 GB each (a run of 30a6028 on this machine, beside other
+work: 6.5 minutes of block runs, 18 s of training, then 17 minutes of the parts; one on the lane code of
 commit b2c46cd, schematic: 200 s of block runs and training, then the lane's two parts side by side for
 1049 s, 2083 s of ngspice CPU; a run of 07071b1, with the rebuilt slicer before its output reset pfets,
 took 234 s and 1083 s; these runs were of the schematic front end; the lane's block runs now go two at
@@ -214,7 +215,8 @@ other). `make train-sweep` trains the logic on the model over 200
 cases of per-bit offsets and skews ("The training sweep over 200 cases" below), `make margins` draws the
 model's bathtub and margin scan, `make flow` takes the logic through the stock OpenROAD flow ("The logic
 through the stock OpenROAD flow" below), `make datasheet` writes the README's tables and
-docs/datasheet.md from a whole run's folders. A block deck of
+docs/datasheet.md from a whole run's folders, `make trim-settings` measures the strobe trim at each of its
+four settings at ss_125C_1v71 (the trim bench measures the one that the slow corner trains). A block deck of
 benches/blocks runs alone as `python3 -m celsi.ngspice DECK --header HEADER --out FOLDER`, HEADER a
 header.spice that signoff wrote at the corner: a `signoff sim` run of a command bench (blocks or lane)
 leaves one in its corner's folder, spec/BENCH/CORNER/header.spice (a deck bench's holds its header inside
