@@ -18,10 +18,12 @@ run folder and returns the trained codes, the logic's flags and the errors from 
              time-out flag (BIT_TO), or no common eye. The eye-cut flag is not counted: it says that the
              centre run touches delay code 0 or 31 (the window cut by the trim's range); the codes are
              still held to the sweep's centre, and it is counted beside the classes (eye_cut);
-    within   not flagged, delay and every bit's Vref within MAX_ERROR_STEPS (1 step) of the sweep's
-             centre, and no bit that passes nowhere in the sweep;
-    wrong    not flagged, yet the delay or a bit's Vref more than a step from the centre, or a bit that
-             passes nowhere in the sweep left unflagged.
+    within   not flagged, the trim setting the one that the training's rule picks on the exhaustive
+             sweeps (celsi.training.setting_choice: sweep_setting), delay and every bit's Vref within
+             MAX_ERROR_STEPS (1 step) of the centre of the sweep at that setting, and no bit that passes
+             nowhere in the sweep;
+    wrong    not flagged, yet another setting than the rule's, the delay or a bit's Vref more than a
+             step from the centre, or a bit that passes nowhere in the sweep left unflagged.
 A case whose run fails (a compile or Icarus error, a training that did not end, a garbled result, a
 process that died) is a crash, not a flagged case: the sweep writes what it has and exits 1.
 
@@ -55,6 +57,7 @@ from celsi import training
 
 ROOT = Path(__file__).resolve().parents[1]
 BITS = training.BITS
+SETTINGS = training.SETTINGS              # the trim's settings, 0..3
 MAX_ERROR_STEPS = 1                  # the specification's training rows: at most 1 step from the centre
 CLASSES = ("within", "flagged", "wrong")
 LOOPS = ("delay_loop", "vref_loop", "align_loop")
@@ -207,9 +210,15 @@ def classify(result):
     left_out = result.get("left_out")
     if not isinstance(left_out, list) or not all(isinstance(b, int) and 0 <= b < BITS for b in left_out):
         raise SweepError(f"training result: left_out must list bit numbers, got {left_out!r}")
+    setting, sweep_setting = result.get("setting"), result.get("sweep_setting")
+    for name, value in (("setting", setting), ("sweep_setting", sweep_setting)):
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < SETTINGS:
+            raise SweepError(f"training result: {name} must be a trim setting 0..{SETTINGS - 1}, got {value!r}")
     if flags:
         return "flagged", [f"flagged: {', '.join(flags)}"]
     reasons = []
+    if setting != sweep_setting:
+        reasons.append(f"setting {setting}, the sweep's rule gives {sweep_setting}")
     if delay_error > MAX_ERROR_STEPS:
         reasons.append(f"delay {delay_error:g} steps from the sweep's centre")
     if vref_error > MAX_ERROR_STEPS:
@@ -236,6 +245,7 @@ def record_of(case, result, params_sha, cpu_s, wall_s):
             "offsets_mv": [v * 1e3 for v in case["offsets_v"]],
             "skews_ps": [v * 1e12 for v in case["skews_s"]],
             "class": category, "reasons": reasons,
+            "setting": result["setting"], "sweep_setting": result["sweep_setting"],
             "delay_code": result["delay_code"], "delay_centre": result["delay_centre"],
             "vref_codes": result["vref_codes"], "vref_centres": result["vref_centres"],
             "training_delay_error_steps": result["training_delay_error_steps"],
@@ -283,7 +293,8 @@ def stored_record(out, case, params_sha):
     except ValueError:
         return None
     same = (record.get("params_sha256") == params_sha and record.get("offsets_v") == case["offsets_v"]
-            and record.get("skews_s") == case["skews_s"] and record.get("class") in CLASSES)
+            and record.get("skews_s") == case["skews_s"] and record.get("class") in CLASSES
+            and "sweep_setting" in record)     # a record from before the setting was judged is run again
     return record if same else None
 
 
@@ -323,10 +334,10 @@ def summary_table(summary):
             lines.append(f"- seed {record['seed']}: {record['class']}: {'; '.join(record['reasons'])}")
     for crash in summary["crashes"]:
         lines.append(f"- seed {crash['seed']}: crashed: {crash['message']}")
-    lines += ["", "| seed | class | delay (centre) | Vref codes | delay error | Vref error | flags | eye cut |",
-              "|---|---|---|---|---|---|---|---|"]
+    lines += ["", "| seed | class | setting (the rule's) | delay (centre) | Vref codes | delay error | Vref error | flags | eye cut |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for r in summary["records"]:
-        lines.append(f"| {r['seed']} | {r['class']} | {r['delay_code']} ({r['delay_centre']}) | "
+        lines.append(f"| {r['seed']} | {r['class']} | {r['setting']} ({r['sweep_setting']}) | {r['delay_code']} ({r['delay_centre']}) | "
                      f"{' '.join(str(v) for v in r['vref_codes'])} | {r['training_delay_error_steps']:g} | "
                      f"{r['training_vref_error_steps']:g} | {', '.join(r['flags']) or '-'} | "
                      f"{'yes' if r['eye_cut'] else 'no'} |")
@@ -366,7 +377,8 @@ def sweep(params_path, out, cases, jobs, settings, log=print):
                     log(f"seed {case['seed']}: CRASHED: {message}")
                 else:
                     records.append(record)
-                    log(f"seed {case['seed']}: {record['class']}: delay {record['delay_code']} (centre "
+                    log(f"seed {case['seed']}: {record['class']}: setting {record['setting']} (the rule's "
+                        f"{record['sweep_setting']}), delay {record['delay_code']} (centre "
                         f"{record['delay_centre']}), errors {record['training_delay_error_steps']:g} / "
                         f"{record['training_vref_error_steps']:g} steps, flags {record['flags'] or 'none'}, "
                         f"eye cut {record['eye_cut']}, {record['cpu_s']:.1f} s CPU")

@@ -17,9 +17,10 @@ ROOT = ts.ROOT
 PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
 
 
-def result(delay=0.5, vref=0.5, loops=(), bits=(), no_common=False, eye_cut=False, left_out=()):
-    """A training result in celsi.training.train's layout, with the given errors and flags."""
-    return {"delay_code": 20, "delay_centre": 20 + delay, "vref_codes": [31] * 8, "vref_centres": [31.5] * 8,
+def result(delay=0.5, vref=0.5, loops=(), bits=(), no_common=False, eye_cut=False, left_out=(), setting=0,
+           sweep_setting=0):
+    """A training result in celsi.training.train's layout, with the given errors, flags and settings."""
+    return {"setting": setting, "sweep_setting": sweep_setting, "delay_code": 20, "delay_centre": 20 + delay, "vref_codes": [31] * 8, "vref_centres": [31.5] * 8,
             "training_delay_error_steps": delay, "training_vref_error_steps": vref,
             "timeouts": {"delay_loop": "delay_loop" in loops, "vref_loop": "vref_loop" in loops,
                          "align_loop": "align_loop" in loops, "bits": [i in bits for i in range(8)]},
@@ -67,6 +68,28 @@ def test_flags_listed_in_order():
 def test_eye_cut_is_not_a_counted_flag():
     assert ts.classify(result(0.5, 0.5, eye_cut=True)) == ("within", [])
     assert ts.classify(result(2, 0.5, eye_cut=True))[0] == "wrong"
+
+
+def test_another_setting_than_the_rules_is_wrong_in_both_orders():
+    """Trained at setting 1 where the sweep's rule gives 0, and at 0 where it gives 1: wrong, with codes
+    within a step of that setting's sweep; the same setting on both sides is within; flagged stays flagged."""
+    for setting, rule in ((1, 0), (0, 1), (3, 2)):
+        category, reasons = ts.classify(result(0, 0, setting=setting, sweep_setting=rule))
+        assert category == "wrong" and reasons == [f"setting {setting}, the sweep's rule gives {rule}"]
+    assert ts.classify(result(0, 0, setting=2, sweep_setting=2)) == ("within", [])
+    assert ts.classify(result(0, 0, setting=1, sweep_setting=0, bits=(2,)))[0] == "flagged"
+
+
+@pytest.mark.parametrize("name, value", [("setting", None), ("setting", 4), ("sweep_setting", -1),
+                                         ("sweep_setting", True), ("setting", "1")])
+def test_a_missing_or_garbled_setting_raises(name, value):
+    r = result()
+    r[name] = value
+    with pytest.raises(ts.SweepError):
+        ts.classify(r)
+    del r[name]
+    with pytest.raises(ts.SweepError):
+        ts.classify(r)
 
 
 def test_a_bit_passing_nowhere_left_unflagged_is_wrong_and_flagged_is_flagged():
@@ -310,3 +333,9 @@ def test_one_case_in_icarus_then_reused_from_its_record(tmp_path):
     other["skews_s"][0] += 1e-12
     assert ts.stored_record(tmp_path, other, record["params_sha256"]) is None     # a changed draw is rerun
     assert ts.stored_record(tmp_path, case, "0" * 64) is None                     # so is another parameter file
+    assert record["setting"] in range(4) and record["sweep_setting"] in range(4)
+    path = tmp_path / "cases" / "seed_0001" / "record.json"
+    older = json.loads(path.read_text())
+    del older["sweep_setting"]                   # a record from before the setting was judged
+    path.write_text(json.dumps(older))
+    assert ts.stored_record(tmp_path, case, record["params_sha256"]) is None

@@ -526,14 +526,16 @@ data skews, and holds each case's trained codes to the model's exhaustive sweep
 `default_rng(s)` the eight bits' offsets, N(0, sigma_offset), then their skews, N(0, sigma_skew) clipped
 at 3 sigma; s is also the model's own seed (its noise and jitter). Each case is one of:
 
-- within a step: not flagged, the delay and every bit's Vref at most 1 step from the sweep's centre;
+- within a step: not flagged, trained at the setting that the rule picks, the delay and every bit's
+  Vref at most 1 step from the sweep's centre at that setting;
 - flagged: the logic set a loop time-out (acquisition, the delay sweep or the delay loop; the Vref scan
   and check; word alignment), a bit's time-out flag, or no common eye. The eye-cut flag does not count:
   it says that the centre run touches delay code 0 or 31 (the trim's range cuts the window), which the
   training at tt sets with no offset or skew (the blocks bench), and the codes are still held to the
   sweep's centre; the cases with it are counted beside the classes;
-- wrong: not flagged, yet the delay or a bit's Vref more than a step from the centre (or a bit that
-  passes nowhere in the sweep left unflagged).
+- wrong: not flagged, yet another trim setting than the one that the training's rule picks on the
+  exhaustive sweeps (celsi.training.setting_choice), the delay or a bit's Vref more than a step from the
+  centre of the sweep at the trained setting (or a bit that passes nowhere in the sweep left unflagged).
 
 A case whose run fails (a compile or Icarus error, a training that does not end, a garbled result) is a
 crash, not a flagged case: the sweep writes its summary and exits non-zero. Each case runs in its own
