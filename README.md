@@ -43,7 +43,7 @@ routed by the stock OpenROAD flow, timed with parasitics that OpenRCX extracted 
 made, and what the figures are, follows the tables.
 
 <!-- results: begin -->
-<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit 8b50ebf6f88b5d61916360c0af258bd7159fd8aa -->
+<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit 39efa83a4da2aabf5b012d5d2304d78424d5605e -->
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
 | prbs_tt: PRBS7 bit errors at 2 Gb/s, all eight data bits, typical corner (transistors) | <= 0 bits | 0 |  |  | met on the schematic |
@@ -100,12 +100,12 @@ made, and what the figures are, follows the tables.
 | the model's pad eye width, worst bit (UI) | 0.95 | 0.95 | 0.95 |
 | word clocks of the training before the lane run | 3042 | 2987 | 3112 |
 | data bits simulated | 1280 | 1280 | 1280 |
-| ngspice CPU time of the lane, both parts (s) | 2595 | 2288 | 3111 |
-| CPU seconds per simulated bit | 2.027 | 1.787 | 2.431 |
-| the two parts' transient side by side, wall time (s) | 1374 | 1193 | 1573 |
+| ngspice CPU time of the lane, both parts (s) | 2203 | 2018 | 2688 |
+| CPU seconds per simulated bit | 1.721 | 1.577 | 2.1 |
+| the two parts' transient side by side, wall time (s) | 1110 | 1021 | 1348 |
 | accepted time points of the part with more iterations (a count, the same on any machine) | 7332 | 6931 | 7813 |
 | Newton iterations of that part | 3.514e+04 | 3.086e+04 | 4.155e+04 |
-| block runs and training before the lane, wall time (s) | 564.6 | 561.6 | 809.6 |
+| block runs and training before the lane, wall time (s) | 580.5 | 584.2 | 659.5 |
 
 | Blocks bench (block runs, the model fitted to them, training on it) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -122,25 +122,22 @@ made, and what the figures are, follows the tables.
 | strobe path's delay, code 0 to 31, with its real loads (ps) | 464.2 | 628.9 | 297.9 |
 | preamp input-referred noise that the model assumes (mV rms) | 0.3797 | 0.4549 | 0.3461 |
 | sampling jitter that the model assumes (ps rms) | 3.411 | 4.591 | 1.928 |
-| block runs' wall time (s) | 428.6 | 427.4 | 501.2 |
+| block runs' wall time (s) | 377.3 | 363.6 | 412.3 |
 <!-- results: end -->
 
 ### How these figures were made
 
-Every figure above comes from one run of `.ci/run` on a clean clone of commit 8b50ebf (`git clone` of
+Every figure above comes from one run of `.ci/run` on a clean clone of commit 39efa83 (`git clone` of
 the project into a new folder, ../shared beside it) with an empty HOME and CI=true, in this machine's
-environment otherwise, on its 8 cores with nothing beside it but, from its 40th to its 63rd minute, one idle-
-priority run of the trim bench (`chrt --idle 0 signoff sim signoff/celsi.toml trim --corner
-ss_125C_1v71`, to check the trim's idle parts, which took only the cores that CI left): 115 minutes in
-all (`make setup` and `make layout` in under a minute, then `signoff run -j 3 signoff/celsi.toml`, the
-spec 95 minutes and the three planted faults 20 more, all three caught (faults: 3 of 3 items passed), and beside it on one thread
-`signoff run -j 1 signoff/rx_fe.toml`, SIGNOFF PASS, 10.1 minutes, then `make test`, 1028 passed in 5.0 minutes).
-Each bench's wall time in that run is in "CI: the schedule and each bench's time". That run gave the
-trim bench two workers and no idle ones: the commits after it run its other two parts at the idle
-priority (CELSI_TRIM_IDLE_WORKERS=2; the trim bench so at ss, in the run above beside CI: the same
-figures to the last digit, its four parts at once), draw the setting in the training plot, and change
-this README, docs/, signoff/pending and comments of cells (stb_trim's, clk_buf's, rx_preamp's, rx_sr's,
-rx_fe's headers); none has been through `.ci/run` (`make test` on them: 1030 passed).
+environment otherwise, on its 8 cores with nothing beside it but, from its 18th to its 45th minute, one case
+at a time of `make train-sweep` at the idle priority (`chrt --idle 0`, taking only the cores that CI
+left; stopped once the flow had started): 95.7 minutes in all (`make setup` and `make layout` in under a
+minute, then `signoff run -j 3 signoff/celsi.toml`, the spec 80.8 minutes and the three planted faults
+14.8 more, all three caught (faults: 3 of 3 items passed), and beside it on one thread `signoff run -j 1
+signoff/rx_fe.toml`, SIGNOFF PASS, 7.7 minutes, then `make test`, 1034 passed in 3.1 minutes). Each
+bench's wall time in that run is in "CI: the schedule and each bench's time". The commits after it:
+`make train-sweep` judges the trim's setting (celsi/train_sweep.py and its tests), its run, and this
+README and docs/; the first has not been through `.ci/run` (`make test` on it: TESTS_AFTER passed).
 The transistor figures are
 of schematics of kit transistors and kit passives with junction areas, the estimated wire loads of the
 routes between blocks, and rx_fe extracted. Model figures are the link model's, on parameters fitted at
@@ -245,38 +242,46 @@ that `make signoff` uses the same). Benches share no results: each makes its own
 | once a lane has ended, in the three slots: at most two lanes, and the offset samples (one thread each), the trim bench (the trained setting's 32 codes in two parts side by side, CELSI_TRIM_WORKERS=2), the blocks benches (their own block runs, CELSI_BLOCK_WORKERS=2, and four at the idle priority), the logic bench (LOGIC_JOBS=2, and two cases more at the idle priority, LOGIC_IDLE_JOBS=2) and the flow (FLOW_CORES=8 at the idle priority; its steps up to the clock tree on four), in the locked file's row order | at most 2 + 2 + 2 without the flow; beside it 2 + 2, and the flow the rest | two lanes' parts (13.4 GB) beside the flow (under 2 GB) and a blocks bench (2 x 1.1 GB) at most; a block run more beside others starts only while 9 GB are free |
 | the three planted faults after the spec, three runs at once in the three slots, each fault a signoff run of its own with one slot (-j 3 over three faults), so that its corners go one after another: the blocks bench at its three corners (two block runs at a time, four more at the idle priority), the trim bench (two parts), the logic bench (two cases at a time, two more at the idle priority) | at most 2 + 2 + 2, and the idle runs on the rest | at most 3 x 2.2 GB |
 
-Each bench's wall time in the run of `.ci/run` that the results name (commit 8b50ebf, "How these figures
+Each bench's wall time in the run of `.ci/run` that the results name (commit 39efa83, "How these figures
 were made"), from its run folder's first and last files, minutes from the start of `signoff run -j 3
 signoff/celsi.toml`, beside its time-out (signoff/celsi.toml `minutes`, signoff's default 30) and half
 that:
 
 | Bench (its run in CI) | Start, min | End, min | Wall time, min | Time-out (half), min |
 |---|---|---|---|---|
-| lane at tt_025C_1v80 | 0.0 | 32.4 | 32.4 | 100 (50) |
-| lane at ff_n40C_1v89 | 0.0 | 39.8 | 39.8 | 100 (50) |
-| lane at ss_125C_1v71 | 0.0 | 29.3 | 29.3 | 100 (50) |
-| offset, its 30 samples at tt_025C_1v80 | 29.3 | 38.4 | 0.4 to 0.7 each | 30 (15) |
-| trim at ss_125C_1v71 | 38.3 | 59.9 | 21.5 | 30 (15) |
-| blocks at tt_025C_1v80 | 38.4 | 45.9 | 7.5 | 20 (10) |
-| blocks at ss_125C_1v71 | 39.8 | 47.2 | 7.4 | 20 (10) |
-| blocks at ff_n40C_1v89 | 45.9 | 54.6 | 8.7 | 20 (10) |
-| logic | 47.2 | 60.1 | 12.9 | 30 (15) |
-| flow | 54.6 | 95.4 | 40.8 | 150 (75) |
-| fault logic_flag_dropped: logic | 95.4 | 110.7 | 15.3 | 30 (15) |
-| fault dac_end_bars_short: blocks at ss_125C_1v71 | 95.4 | 100.5 | 5.0 | 20 (10) |
-| fault trim_code_pins_crossed: trim at ss_125C_1v71 | 95.4 | 114.9 | 19.5 | 30 (15) |
-| fault dac_end_bars_short: blocks at tt_025C_1v80 | 100.4 | 105.6 | 5.2 | 20 (10) |
-| fault dac_end_bars_short: blocks at ff_n40C_1v89 | 105.5 | 112.2 | 6.7 | 20 (10) |
+| lane at tt_025C_1v80 | 0.0 | 28.2 | 28.2 | 100 (50) |
+| lane at ff_n40C_1v89 | 0.0 | 33.5 | 33.5 | 100 (50) |
+| lane at ss_125C_1v71 | 0.0 | 26.8 | 26.8 | 100 (50) |
+| offset, its 30 samples at tt_025C_1v80 | 26.8 | 34.7 | 0.4 to 0.6 each | 30 (15) |
+| trim at ss_125C_1v71 | 34.2 | 40.7 | 6.6 | 30 (15) |
+| blocks at tt_025C_1v80 | 34.4 | 40.9 | 6.6 | 20 (10) |
+| blocks at ss_125C_1v71 | 34.7 | 41.0 | 6.3 | 20 (10) |
+| blocks at ff_n40C_1v89 | 40.7 | 47.9 | 7.2 | 20 (10) |
+| logic | 40.9 | 49.5 | 8.6 | 30 (15) |
+| flow | 41.1 | 80.8 | 39.7 | 150 (75) |
+| fault logic_flag_dropped: logic | 80.8 | 89.7 | 8.9 | 30 (15) |
+| fault trim_code_pins_crossed: trim at ss_125C_1v71 | 80.8 | 86.6 | 5.8 | 30 (15) |
+| fault dac_end_bars_short: blocks at ss_125C_1v71 | 80.8 | 86.3 | 5.5 | 20 (10) |
+| fault dac_end_bars_short: blocks at tt_025C_1v80 | 86.3 | 90.6 | 4.3 | 20 (10) |
+| fault dac_end_bars_short: blocks at ff_n40C_1v89 | 86.3 | 95.6 | 9.3 | 20 (10) |
 
-The whole CI took 115 minutes (74 in the run of 256f8d0 before the trim's setting), over the 45
-minutes set for this machine's CI (the specification aims at 30). The trim bench grew most: four
-settings of 32 codes at ss, two parts at a time in that run (3.7 minutes for the five-bit trim's 32
-codes in two parts before), in the spec and again in the planted fault trim_code_pins_crossed; the
-commits after it run its two other parts at the idle priority. The lanes take their block runs' two
-slicer-lag runs more, and the blocks bench the same. The machine's own speed moves these times by about
-a tenth either way (docs/failures/ci-past-the-landing-limit.md). A fourth slot would start the offset
-samples beside the lanes, but then the trim and a blocks bench could start beside the three lanes' parts
-(20 GB of the 24), so the slots stay three.
+(The fault's tt folder holds a file from the round's start; its run came after ss, beside ff, once the
+trim fault had freed a slot.) Beside them, on one thread: `signoff run -j 1 signoff/rx_fe.toml` 7.7
+minutes, then `make test` 3.1 minutes, both within the lanes' first 11 minutes.
+
+The whole CI took 95.7 minutes (115 in the run of 8b50ebf before these counts; the landing's run of
+30a6028, the same benches, 6,611 s of its 7,200), over the 45 minutes set for this machine's CI (the
+specification aims at 30): the spec 80.8 minutes, the faults' round 14.8. What moved it: the trim bench
+measures the setting that the slow corner trains, 6.6 minutes in the spec and 5.8 in the round where
+it took 21.5 and 19.5 on four settings (docs/failures/ci-four-setting-trim-bench.md), so the flow
+started at minute 41.1 in place of 54.6; the logic bench's two idle cases, 8.6 minutes in place of
+12.9; the lanes ended 2.5 to 6.3 minutes earlier than in the run of 8b50ebf, on the same runs (their
+block runs had four idle places in place of two, and the machine's own speed moves these times by
+about a tenth either way, docs/failures/ci-past-the-landing-limit.md). The flow is now the spec's longest stretch: from minute
+49.5 it ran alone, and its detailed route (21.9 of its 39.2 minutes by its steps' logs) routed four
+times, once and then after each of three antenna repairs (25, 3 and 1 antenna violations found after
+a route). A fourth slot would start the offset samples beside the lanes, but then the trim and a
+blocks bench could start beside the three lanes' parts (20 GB of the 24), so the slots stay three.
 
 ## The blocks
 
@@ -337,23 +342,25 @@ synth_stat report); synthesised with the hierarchy kept, 19,096 cells against 40
 the rebuild (docs/logic.md, "Size and timing").
 
 The bench flow in the run of `.ci/run` that the results name ("How these figures were made", at the
-idle priority, its steps up to the clock tree on four threads and the rest on eight, FLOW_CORES=8): no detailed-route violation; worst setup slack +0.178 ns at the slow corner and
-+1.168 ns at the fast, worst hold slack +0.366 and +0.130 ns, after detailed routing and OpenRCX
-extraction (the rows slack_setup_slow, slack_hold_slow, slack_setup_fast, slack_hold_fast, all met);
-24,402 cell instances (tap cells, the repair's buffers and the antenna diodes among them) of 194,585 um2
-in a 399,713 um2 core; 19.41 mW at the slow corner with OpenSTA's default activity and 18.40 mW in mission
-mode. On the way: clk125's registers 3.437 ns and clk250's 2.085 ns after their ports at the slow corner
-after the tree, one delay cell at clk250's root (3.038 ns after it); the worst setup slack +0.051 ns
-after the clock tree's repair and +0.030 ns after the global route's (two endpoints inside the 0.05 ns
-margin, a checker's error count); the detailed router's first route 661 s (1,243 s on four threads in
-the run of f948ec7), then the stock antenna repair's 36 diodes for 28 violations and its second route.
-The flow's steps (each step's own log): 1.4 minutes of synthesis, 0.5 of floorplan, 4.4 of placement,
-1.4 of clock tree, 6.6 of global route with its repair, 15.5 of detailed route, 1.4 of fill, final report
-and GDS: 31.4 minutes and 139 CPU minutes (48.8 and 150 on four threads in the run of f948ec7), the same
-figures as on four threads to the last digit, 2.2 GB at most (the detailed router). The setup slack at the slow corner stays under the +1.0 ns that
-the rebuild aimed at, and the flow's time over the 20 minutes it aimed at: the detailed router's 111 CPU
-minutes on 24,000 instances, on four threads. The run of `.ci/run` on e7f1b3e (the same rtl/ and
-flow/) gave the same figures to the last digit. The attempts at the slow corner's setup slack before the
+idle priority, its steps up to the clock tree on four threads and the rest on eight, FLOW_CORES=8): no
+detailed-route violation; worst setup slack +0.2025 ns at the slow corner and +1.244 ns at the fast,
+worst hold slack +0.293 and +0.106 ns, after detailed routing and OpenRCX extraction (the rows
+slack_setup_slow, slack_hold_slow, slack_setup_fast, slack_hold_fast, all met); 24,384 cell instances
+(tap cells, the repair's buffers and the antenna diodes among them) of 195,618 um2 in a 400,294 um2 core;
+22.12 mW at the slow corner with OpenSTA's default activity and 19.31 mW in mission mode. On the way
+(flow/post_cts.tcl's line in the clock tree's log): clk125's registers 3.663 ns and clk250's 1.774 ns
+after their ports at the slow corner after the tree, two delay cells at clk250's root (3.539 ns after
+them; 1.403 and 1.344 ns at the fast corner). The detailed router routed four times: its first route
+(0 violations after five iterations, from 7,442 after the first), then after each of the stock
+antenna repair's three rounds (27, 3 and 1 diodes for 25, 3 and 1 antenna violations found after a
+route), each route to 0 violations. The flow's steps (each step's own log): 3.5 minutes of synthesis,
+1.6 of floorplan, 5.0 of placement, 1.3 of clock tree, 4.3 of global route with its repair, 21.9 of
+detailed route, 1.6 of fill, final report and GDS: 39.2 minutes and 183 CPU minutes, the first ten
+beside the other benches (the blocks bench's idle runs and the logic bench's idle cases share the idle
+priority), 2.2 GB at most (the detailed router). The same rtl/ and flow/ in the run of 8b50ebf gave the
+same figures to the last digit (in 40.2 minutes by its steps' logs). The setup slack at the slow corner stays under the
++1.0 ns that the rebuild aimed at, and the flow's time over the 20 minutes it aimed at: the detailed
+router's four routes take 145 CPU minutes on 24,000 instances. The attempts at the slow corner's setup slack before the
 rebuild are in docs/attempts/flow_slack.md.
 
 ## The drawn receiver front end
@@ -421,7 +428,7 @@ schematic misses it already (the strobe path's fixed delay; the training flags t
 range). The row stays in signoff/pending (its three attempts in docs/attempts/sample_offset.md).
 
 <!-- drawn results: begin -->
-<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit 8b50ebf6f88b5d61916360c0af258bd7159fd8aa -->
+<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit 39efa83a4da2aabf5b012d5d2304d78424d5605e -->
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
 | decision_time: drawn receiver front end: slicing clock edge to the 50% point of its latch output, the pad alternating 10 mV above and below vref so that every decision flips its latch, worst of both slicers and both signs, every corner (extracted layout) | <= 350 ps | 244.1 | 331.4 | 185.1 | met |
@@ -530,9 +537,9 @@ at 3 sigma; s is also the model's own seed (its noise and jitter). Each case is 
   Vref at most 1 step from the sweep's centre at that setting;
 - flagged: the logic set a loop time-out (acquisition, the delay sweep or the delay loop; the Vref scan
   and check; word alignment), a bit's time-out flag, or no common eye. The eye-cut flag does not count:
-  it says that the centre run touches delay code 0 or 31 (the trim's range cuts the window), which the
-  training at tt sets with no offset or skew (the blocks bench), and the codes are still held to the
-  sweep's centre; the cases with it are counted beside the classes;
+  it says that the centre run touches delay code 0 or 31 at the trained setting (the trim's range cuts
+  the window), and the codes are still held to the sweep's centre; the cases with it are counted beside
+  the classes;
 - wrong: not flagged, yet another trim setting than the one that the training's rule picks on the
   exhaustive sweeps (celsi.training.setting_choice), the delay or a bit's Vref more than a step from the
   centre of the sweep at the trained setting (or a bit that passes nowhere in the sweep left unflagged).
@@ -549,57 +556,46 @@ blocks --corner tt_025C_1v80` writes it); when it is absent the target draws the
 bench first. PARAMS=FILE takes another (tests/cases/model_params_tt.json is the logic bench's); CASES,
 FIRST_SEED, OFFSET_SIGMA_MV and SKEW_SIGMA_PS set the rest.
 
-The sweep has not been run on the rebuilt training sequencer (rtl/ since fc0ab7b); the runs recorded
-here are of the earlier sequencer. The run recorded here, logic on the model at tt_025C_1v80: `make train-sweep
-PARAMS=build/train_sweep_params/params_tt.json` (200 cases, seeds 1 to 200, JOBS=3) in a clean worktree
-of commit 6aefba3 (the logic with its timing work for the flow; commit 7d05f25 after it changes only how
-the 8:16 stage reads the crossing's entry, and trains the logic bench's cases to the same codes in the
-same word clocks). The figures below are of that run. It was run again on the logic as it now stands
-(`make train-sweep PARAMS=build/train_sweep_params/params_tt.json JOBS=6`, the same parameter file and
-draw, in a clean worktree of commit d7e0230, after 5960f88 and fbd4a2b, whose crossing reads a period
-later): 200 within a step, 0 flagged, 0 wrong, 0 crashed; eye cut in 199 (not in seed 50); the delay 0
-steps from the sweep's centre in 62 cases, 0.5 in 116 and exactly 1 in 22 (the 21 below less seed 195,
-with seeds 17 and 54); every Vref 0.5 steps from its centre; 2248 to 2555 word clocks (2232 to 2539
-below), word latency 5 cycles in every case. Four cases trained another delay code than in the run
-below (seeds 17, 54, 144 and 195, each by one code); the other 196 gave the same result line.
+The run recorded here, logic on the model at tt_025C_1v80, on the logic of rtl/ with the trim's setting
+search: `make train-sweep PARAMS=build/signoff/celsi.sim.blocks/spec/blocks/tt_025C_1v80/params.json`
+(200 cases, seeds 1 to 200) on commit 2e3ce90, the sweep that judges the setting (SWEEP_TIME).
 
 - Parameter file: the params.json of one run of `signoff sim signoff/celsi.toml blocks --corner
-  tt_025C_1v80` on commit 66f08c3 (block runs with rx_fe extracted; its own training: delay 20, the
-  sweep's centre 20, 2353 word clocks), copied unchanged (sha256 2389b4a4...).
+  tt_025C_1v80` on commit 30a6028 (block runs with rx_fe extracted, the cells of the run that the tables
+  name; its own training: setting 0, delay 15, the sweep's centre 15, 3042 word clocks; sha256
+  1adfa630...), the blocks run of the bathtub and the margin scan.
 - Offset: sigma 5.00 mV, the sample standard deviation of the 60 signed figures (offset_e_mv and
   offset_o_mv) of one run of `signoff sim signoff/celsi.toml offset --corner tt_025C_1v80 -j 3` on commit
   66f08c3 (30 mismatch samples, rx_fe extracted; slicer E mean +1.88 mV, sd 4.71 mV; slicer O mean +2.10
-  mV, sd 5.35 mV; worst 11.95 mV, sample 28, slicer O, the figure of the results' run).
+  mV, sd 5.35 mV; worst 11.95 mV, sample 28, slicer O), the target's default. The offset bench of the run that the tables name (`.ci/run` on 39efa83) gives
+  5.01 mV (E mean +1.92, sd 4.73 mV; O mean +2.24, sd 5.35 mV; worst 12.07 mV, sample 28, slicer O).
   `python3 -m celsi.train_sweep --offset-run build/signoff/celsi.sim.offset/spec/offset` prints it from
   such a run. The model has one offset a bit for both slicers, so both slicers' figures are pooled; their
   mean, the offset without mismatch, is in the model's own fitted offsets.
 - Skew: not measured. The lane draws its eight bits alike (the same channel, driver and receiver a
   bit), so it has no per-bit skew of its own, and the parameter file has one data path. Sigma 12 ps is
   an assumption: an allowance for the interposer's routing and placement mismatch of about one trim step
-  (the trim's mean step at tt in that parameter file, 374.1 ps over 31 codes, 12.07 ps), clipped at 3
-  sigma (36 ps).
+  (the trim's mean step at tt at setting 0 in that parameter file, 464.2 ps over 31 codes, 15.0 ps),
+  clipped at 3 sigma (36 ps).
 - Drawn: offsets with a standard deviation of 4.97 mV, -16.2 to +14.6 mV; skews 11.9 ps, -33.4 to
   +36.0 ps (one value clipped); the largest less the smallest skew of a case 33 ps on average, 59 ps at
   most.
-- Counts: 200 within a step, 0 flagged, 0 wrong, 0 crashed; eye cut in 198 of them (not in seeds 17
-  and 50). No case was flagged or wrong. The delay was 0 steps from the sweep's centre in 63 cases, 0.5
-  in 116, and exactly 1 step (the training rows' limit) in 21 (seeds 22, 37, 46, 63, 72, 85, 88, 96, 100,
-  101, 107, 110, 120, 124, 128, 135, 139, 145, 158, 190, 195). In each of them the logic's run of full
-  windows was 10..31 (22 codes) and the sweep's 11..31 (at code 10 the sweep's 127 bits a point found an
-  error at an end of a bit's window, where the logic's 64 found none), so the trained code, the middle
-  20.5 rounded down, is 20 against a centre of 21.0: the marginal points at a run's end that "CELSI
-  logic", section Results, describes. Every bit of every case trained Vref 31 against a centre of 31.5
-  (0.5 steps): at the trained delay every Vref code passes (the eye at the slicer is taller than the
-  DAC's span), so these offsets never moved a Vref centre, and the sweep tries the delay loop, not the
-  Vref scan's edges. Training took 2232 to 2539 word clocks; word latency 5 cycles in every case; in
-  PRBS mode after training no bit had a checker error.
-- Time: 46 min 56 s of wall time for `make train-sweep` (2812 s the 200 cases), 8476 s of CPU over the
-  cases (up to 59 s a case: Icarus and the model's sweeps), 3 jobs on this machine's 8 cores, which flow
-  runs shared.
-- An earlier run of the same command on the logic of commit 7ed7a5a (before the timing work; the same
-  parameter file, seeds and draw) gave the same counts (200 within, 0 flagged, 0 wrong, 0 crashed), eye
-  cut in 196, and 23 cases at exactly 1 step, 19 of them the same seeds: the timing work moved the
-  training by a few word clocks, and the model's noise met a few marginal points differently.
+- Counts: 200 within a step, 0 flagged, 0 wrong, 0 crashed; eye cut in none. Every case trained at
+  setting 0, the setting that the rule picks on its sweeps. The delay was 0 steps from the sweep's
+  centre in 74 cases, 0.5 in 123 and exactly 1 step (the training rows' limit) in 3 (seeds 41, 67 and
+  137); the trained delay code was 15 in 171 cases, 14 in 18 and 16 in 11. Every bit of every case
+  trained Vref 31 against a centre of 31.5 (0.5 steps): at the trained delay every Vref code passes (the
+  eye at the slicer is taller than the DAC's span), so these offsets never moved a Vref centre. Training
+  took 2366 to 3042 word clocks; word latency 5 cycles in every case; in PRBS mode after training no bit
+  had a checker error.
+- Time: SWEEP_CPU.
+
+Earlier runs, on the training sequencer before the setting search (rtl/ before 95f6dae; a parameter file
+of commit 66f08c3 whose training cut the eye at code 31): `make train-sweep
+PARAMS=build/train_sweep_params/params_tt.json` on commit 6aefba3 and again on d7e0230 gave 200 within a
+step, 0 flagged, 0 wrong and 0 crashed each (eye cut in 198 and 199 of them; the delay exactly 1 step
+from the centre in 21 and 22 cases, where the logic's run of full windows was 10..31 and the sweep's
+11..31: marginal points at a run's end), 2232 to 2555 word clocks.
 
 A wider draw, to try the classes on cases that move the delay loop further: `make train-sweep
 PARAMS=build/train_sweep_params/params_tt.json CASES=60 FIRST_SEED=1001 OFFSET_SIGMA_MV=20

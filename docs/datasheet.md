@@ -5,8 +5,8 @@ Written by `python3 -m celsi.datasheet LANE_RUN README.md --drawn DRAWN_RUN --sh
 
 | Run | Command | Verdict | report.json's fields | Commit |
 |---|---|---|---|---|
-| the lane (signoff/celsi.toml), LANE_RUN | `signoff run signoff/celsi.toml` | SIGNOFF OPEN | version 1.4, name celsi, verdict OPEN, release False | 8b50ebf6f88b5d61916360c0af258bd7159fd8aa |
-| the drawn receiver front end (signoff/rx_fe.toml), DRAWN_RUN | `signoff run signoff/rx_fe.toml` | SIGNOFF PASS | version 1.4, name rx_fe, verdict PASS, release False | 8b50ebf6f88b5d61916360c0af258bd7159fd8aa |
+| the lane (signoff/celsi.toml), LANE_RUN | `signoff run signoff/celsi.toml` | SIGNOFF OPEN | version 1.4, name celsi, verdict OPEN, release False | 39efa83a4da2aabf5b012d5d2304d78424d5605e |
+| the drawn receiver front end (signoff/rx_fe.toml), DRAWN_RUN | `signoff run signoff/rx_fe.toml` | SIGNOFF PASS | version 1.4, name rx_fe, verdict PASS, release False | 39efa83a4da2aabf5b012d5d2304d78424d5605e |
 
 Only SIGNOFF PASS is signed off; SIGNOFF OPEN says that all that failed is on the pending list (the last section).
 
@@ -155,7 +155,7 @@ drawn receiver front end) with its figure at each corner it is run at (the worst
 several values), its status as the run's table gives it, what it was run on (the netlist column of the
 run's values, and the source that the row names) and its samples.
 
-From the run of `signoff run signoff/celsi.toml` at commit 8b50ebf6f88b5d61916360c0af258bd7159fd8aa (signoff/celsi.limits.toml):
+From the run of `signoff run signoff/celsi.toml` at commit 39efa83a4da2aabf5b012d5d2304d78424d5605e (signoff/celsi.limits.toml):
 
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status | Run on | Samples |
 |---|---|---|---|---|---|---|---|
@@ -196,7 +196,7 @@ From the run of `signoff run signoff/celsi.toml` at commit 8b50ebf6f88b5d6191636
 | slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.244 |  |  | met | configured; flow | values tt 1 |
 | slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.1064 |  |  | met | configured; flow | values tt 1 |
 
-From the run of `signoff run signoff/rx_fe.toml` at commit 8b50ebf6f88b5d61916360c0af258bd7159fd8aa (signoff/rx_fe.limits.toml):
+From the run of `signoff run signoff/rx_fe.toml` at commit 39efa83a4da2aabf5b012d5d2304d78424d5605e (signoff/rx_fe.limits.toml):
 
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status | Run on | Samples |
 |---|---|---|---|---|---|---|---|
@@ -228,14 +228,14 @@ The flow bench's log `spec/flow/tt_025C_1v80/command.log` of the lane's run (the
 | cell instances | 24384 |
 | power, the flow's final power report at its slow corner, OpenSTA's default activity (mW) | 22.12 |
 | power at the slow corner in mission mode: the training sequencer and the PRBS checkers idle, their clock gates' enables low (mW) | 19.31 |
-| the flow's time: its steps' elapsed times, as each step's log states them, added up (minutes) | 40.2 |
+| the flow's time: its steps' elapsed times, as each step's log states them, added up (minutes) | 39.2 |
 
 The rows: row flow_violations (<= 0 violations): tt 0 violations, met; row flow_derate (>= 5 %): tt 5 %, met; row flow_word_clock (<= 8 ns): tt 8 ns, met; row flow_fast_clock (<= 4 ns): tt 4 ns, met; row slack_setup_slow (>= 0 ns): tt 0.2025 ns, met; row slack_hold_slow (>= 0 ns): tt 0.2931 ns, met; row slack_setup_fast (>= 0 ns): tt 1.244 ns, met; row slack_hold_fast (>= 0 ns): tt 0.1064 ns, met.
 
 ## Pending
 
-From signoff/pending as committed at the run's commit 8b50ebf6f88b5d61916360c0af258bd7159fd8aa (git show).
+From signoff/pending as committed at the run's commit 39efa83a4da2aabf5b012d5d2304d78424d5605e (git show).
 
 | Pending | Reason |
 |---|---|
-| celsi:spec:logic_bench | unmet: 39 failed checks in 13 of the 114 (case, phase) runs of the bench logic (`LOGIC_JOBS=2 python3 -m celsi.logic_bench`, 57 cases at wclk phases 1.625 and 3.625 ns, on the logic that chooses the trim's setting; a run not under signoff, docs/logic.md "The trim's setting search"), after six recorded attempts on the rebuilt training sequencer (docs/attempts/logic_bench.md): the eight misses of the run before the setting search less one (logic_table_edge_hole_vref at 3.625 ns now passes: a failing Vref code inside a bit's window with sparse edges, sparse errors eight codes deep on either side of a narrow window, windows moving three Vref codes a delay code), and six more: logic_model_lost_clock at both phases (the delay and Vref loops time out on a model whose top codes lose the clock; cause not found), logic_offset_wide at 3.625 ns (delay 4.5 steps off centre, eye cut set where the sweep's is clear) and three sparse-error tables at 1.625 ns (logic_table_no_run_late, logic_table_retrain_edge_lens, logic_table_win2_off), every miss listed in docs/logic.md |
+| celsi:spec:logic_bench | unmet: 39 failed checks in 13 of the 114 (case, phase) runs of the bench logic (`LOGIC_JOBS=2 python3 -m celsi.logic_bench`, 57 cases at wclk phases 1.625 and 3.625 ns, on the logic that chooses the trim's setting) in the run of .ci/run on a clean clone of 8b50ebf, the same counts as the run in docs/logic.md, "The trim's setting search", after six recorded attempts on the rebuilt training sequencer (docs/attempts/logic_bench.md): the eight misses of the run before the setting search less one (logic_table_edge_hole_vref at 3.625 ns now passes: a failing Vref code inside a bit's window with sparse edges, sparse errors eight codes deep on either side of a narrow window, windows moving three Vref codes a delay code), and six more: logic_model_lost_clock at both phases (the delay and Vref loops time out on a model whose top codes lose the clock; cause not found), logic_offset_wide at 3.625 ns (delay 4.5 steps off centre, eye cut set where the sweep's is clear) and three sparse-error tables at 1.625 ns (logic_table_no_run_late, logic_table_retrain_edge_lens, logic_table_win2_off), every miss listed in docs/logic.md |

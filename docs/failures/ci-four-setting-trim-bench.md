@@ -22,3 +22,10 @@ lane and the flow, against 21.5 in the CI run of 8b50ebf. The fault trim_code_pi
 code pins of every setting, so the trained one still shows it. The logic bench takes two cases more at
 the idle priority (LOGIC_IDLE_JOBS=2), and the blocks bench (and a lane's block runs) four block runs
 in place of two (CELSI_BLOCK_IDLE_WORKERS=4): both only take cores that nothing else wants.
+
+The run of `.ci/run` that followed, on a clean clone of 39efa83 (README, "CI: the schedule and each
+bench's time"): 95.7 minutes in all, against 115; the spec 80.8 minutes (the trim bench 6.6, the flow
+from minute 41.1 in place of 54.6, the logic bench 8.6 in place of 12.9) and the faults' round 14.8 in
+place of 20 (the blocks bench's ff corner its longest, 9.3 minutes beside its tt corner). Every figure
+of the spec as in the run of 8b50ebf. The flow, alone from minute 49.5, is now the spec's longest
+stretch.
