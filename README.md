@@ -137,7 +137,7 @@ minute, then `signoff run -j 3 signoff/celsi.toml`, the spec 80.8 minutes and th
 signoff/rx_fe.toml`, SIGNOFF PASS, 7.7 minutes, then `make test`, 1034 passed in 3.1 minutes). Each
 bench's wall time in that run is in "CI: the schedule and each bench's time". The commits after it:
 `make train-sweep` judges the trim's setting (celsi/train_sweep.py and its tests), its run, and this
-README and docs/; the first has not been through `.ci/run` (`make test` on it: TESTS_AFTER passed).
+README and docs/; the first has not been through `.ci/run` (its tests, `python3 -m pytest -q tests` as `make test` runs them: 1040 passed).
 The transistor figures are
 of schematics of kit transistors and kit passives with junction areas, the estimated wire loads of the
 routes between blocks, and rx_fe extracted. Model figures are the link model's, on parameters fitted at
@@ -491,7 +491,7 @@ link model (docs/model.md) carries each setting's clk_e and clk_o delays, fitted
 weights on eight codes a setting (the eight stb_codes block runs, two a setting, as before), and the
 codes that lose the clock. The row sample_offset is read at each slicer's effective instant (above).
 
-Design runs of the lane on the commit before the tables' run (`CELSI_LANE_BLOCK_WORKERS=2 signoff sim
+Design runs of the lane made before commit 8b50ebf, with 19 words a bit (`CELSI_LANE_BLOCK_WORKERS=2 signoff sim
 signoff/celsi.toml lane --corner CORNER`, rx_fe extracted, 1 024 bits compared and 0 errors at tt and ff,
 and at ss 960 with 19 words sent, which the lane's 20 words now put right; the tables above are of the
 run that they name):
@@ -507,7 +507,7 @@ run that they name):
 | training word clocks | 3042 | 2987 | 2488 |
 
 The row is met at every corner (at most 50 ps); the goal of 25 ps is met at tt and missed at ss (30.9 ps)
-and ff (26.1 ps; 31.3 ps in the tables' run, trained on code 15): slicer O samples later than slicer E by about the strobe's duty error, clk_o rising
+and ff (26.1 ps; 31.3 ps in the tables' run and in that of 8b50ebf, trained on code 15): slicer O samples later than slicer E by about the strobe's duty error, clk_o rising
 37 to 51 ps more than one UI after clk_e at the trained codes. stb_buf's rise is slowed against the
 preamp's slow fall (its header), but the drawn preamp's output wiring slows the strobe preamp's fall
 further than the schematic did (its duty error at ss went from 38.8 to 74.8 ps at its worst code), and
@@ -558,7 +558,9 @@ FIRST_SEED, OFFSET_SIGMA_MV and SKEW_SIGMA_PS set the rest.
 
 The run recorded here, logic on the model at tt_025C_1v80, on the logic of rtl/ with the trim's setting
 search: `make train-sweep PARAMS=build/signoff/celsi.sim.blocks/spec/blocks/tt_025C_1v80/params.json`
-(200 cases, seeds 1 to 200) on commit 2e3ce90, the sweep that judges the setting (SWEEP_TIME).
+(200 cases, seeds 1 to 200) on commit 2e3ce90, the sweep that judges the setting (seeds 1 to 61 one case
+at a time at the idle priority beside the run of `.ci/run` on 39efa83, stopped there and resumed after
+it with JOBS=6, which reran none of them: 461 s of wall time for the other 139).
 
 - Parameter file: the params.json of one run of `signoff sim signoff/celsi.toml blocks --corner
   tt_025C_1v80` on commit 30a6028 (block runs with rx_fe extracted, the cells of the run that the tables
@@ -588,7 +590,10 @@ search: `make train-sweep PARAMS=build/signoff/celsi.sim.blocks/spec/blocks/tt_0
   eye at the slicer is taller than the DAC's span), so these offsets never moved a Vref centre. Training
   took 2366 to 3042 word clocks; word latency 5 cycles in every case; in PRBS mode after training no bit
   had a checker error.
-- Time: SWEEP_CPU.
+- Time: 3816 s of CPU over the 200 cases (up to 29 s a case: Icarus and the model's sweeps). A first
+  run of the same command on 30a6028's sweep, which did not yet judge the setting (3 jobs at the idle
+  priority beside a lane, the flow and the margin points, 46 min 55 s of wall time), gave the same
+  class, delay code, centre and errors in every case (their logs' lines, case by case).
 
 Earlier runs, on the training sequencer before the setting search (rtl/ before 95f6dae; a parameter file
 of commit 66f08c3 whose training cut the eye at code 31): `make train-sweep
