@@ -428,7 +428,8 @@ synthesis, flattened), its slack after routing and extraction, its power and its
   (below).
 - celsi/train_sweep.py (`make train-sweep`, not a sign-off bench): the training on the model over many
   cases of per-bit offsets and skews drawn with fixed seeds (200 at the typical corner by default), each
-  case within a step of the sweep's centre, flagged by the logic, or wrong; the README's section "The
+  case within a step of the sweep's centre at the setting that the rule picks, flagged by the logic,
+  or wrong; the README's section "The
   training sweep over 200 cases" has the run and its counts.
 
 ### The configuration of a cocotb run
