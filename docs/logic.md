@@ -629,7 +629,10 @@ The misses, each with its failed checks (listed; they fail no CI):
 - logic_model_lost_clock, both phases: the delay loop and the Vref loop time out (3946 and 3954 word
   clocks), though setting 0 (the sweep's), delay 22 (centre 21.0) and the Vref codes are within a step.
   The trace shows the map's down leg held at delay code 15 for about 1 300 word clocks after the up leg
-  had ended on the lost codes 29 and 30 and the R check at code 28; a table with the same full windows
+  had ended on the lost codes 29 and 30 and the R check at code 28 (in the run of .ci/run on 39efa83, at
+  1.625 ns: code 16 for 47 word clocks, then code 15 with every bit at Vref 0 for 39 and at Vref 63 for
+  1 292, no error counted in any of them, until the delay loop's bound at word clock 3 258; the point at
+  code 15, Vref 63 never completes, and the trained delay 22 comes after the bound); a table with the same full windows
   over 11..28 and closed codes beyond (no lost clock) trains in 2423 word clocks (setting 0, delay 19,
   centre 19.5). The cause, in the emulation's lost clock (decisions of 0) or in the sequencer, was not
   found.
