@@ -26,6 +26,6 @@ in place of two (CELSI_BLOCK_IDLE_WORKERS=4): both only take cores that nothing 
 The run of `.ci/run` that followed, on a clean clone of 39efa83 (README, "CI: the schedule and each
 bench's time"): 95.7 minutes in all, against 115; the spec 80.8 minutes (the trim bench 6.6, the flow
 from minute 41.1 in place of 54.6, the logic bench 8.6 in place of 12.9) and the faults' round 14.8 in
-place of 20 (the blocks bench's ff corner its longest, 9.3 minutes beside its tt corner). Every figure
+place of 20 (the blocks bench's corners two at a time, tt 9.7 and ff 9.3 minutes, each beside another). Every figure
 of the spec as in the run of 8b50ebf. The flow, alone from minute 49.5, is now the spec's longest
 stretch.
