@@ -143,14 +143,19 @@ def test_the_stream_beside_fits_while_the_lanes_hold_every_slot():
     assert len(ngspice.CORNERS) * threads["lane"] + beside <= CORES
 
 
+FAULT_CORNERS_AT_ONCE = 2       # a fault's own signoff run takes two of its corners at a time (the runs of
+                                # .ci/run on e7f1b3e and 39efa83: the blocks fault's tt and ss together)
+
+
 def test_the_faults_round_fits():
-    """The planted faults' runs after the spec, any celsi_slots of them at once (a fault's corners among
-    them: the run of .ci/run on e7f1b3e ran two corners of one fault side by side with a third fault)."""
+    """The planted faults' runs after the spec: every fault at once, celsi_slots of them at most, each with
+    up to FAULT_CORNERS_AT_ONCE of its corners side by side (the run of .ci/run on 39efa83 ran the blocks
+    fault's tt and ss corners beside the trim and logic faults: eight threads)."""
     variables, celsi_slots, rx_fe_slots = ci_settings()
     threads = threads_of(variables)
     runs = fault_runs()
     assert {bench for bench, corners in runs.values()} == {"blocks", "trim", "logic"}
-    pool = [threads[bench] for bench, corners in runs.values() for _ in range(corners)]
+    pool = [threads[bench] * min(corners, FAULT_CORNERS_AT_ONCE) for bench, corners in runs.values()]
     assert sum(sorted(pool, reverse=True)[:celsi_slots]) <= CORES, runs
 
 
