@@ -365,25 +365,24 @@ def bench_phases(probes):
     return [least, (least + PHASE_PERIOD_NS / 2) % PHASE_PERIOD_NS]
 
 
+def _count(name, default, least):
+    """celsi.ngspice.whole_number_env's count of `name`, its refusal a BenchError."""
+    from celsi import ngspice
+    try:
+        return ngspice.whole_number_env(name, default, least=least)
+    except ngspice.InputError as error:
+        raise BenchError(str(error)) from None
+
+
 def jobs():
     """Worker processes: LOGIC_JOBS, a whole number from 1 up, else JOBS."""
-    text = os.environ.get("LOGIC_JOBS", "").strip()
-    if not text:
-        return JOBS
-    if not text.isdigit() or int(text) < 1:
-        raise BenchError(f"LOGIC_JOBS={text!r} is not a whole number from 1 up")
-    return int(text)
+    return _count("LOGIC_JOBS", JOBS, 1)
 
 
 def idle_jobs():
     """Worker processes more at the idle priority (SCHED_IDLE: they take only the cores that nothing else
     wants, as the blocks bench's idle block runs do): LOGIC_IDLE_JOBS, a whole number from 0 up, else 0."""
-    text = os.environ.get("LOGIC_IDLE_JOBS", "").strip()
-    if not text:
-        return 0
-    if not text.isdigit():
-        raise BenchError(f"LOGIC_IDLE_JOBS={text!r} is not a whole number from 0 up")
-    return int(text)
+    return _count("LOGIC_IDLE_JOBS", 0, 0)
 
 
 def _start_worker(started, normal):
