@@ -517,7 +517,8 @@ further than the schematic did (its duty error at ss went from 38.8 to 74.8 ps a
 the mirror was not retuned for it. Not met, beside it (goals of the design, no row): the long chain's
 larger range (settings 2 and 3) loses the clock at the slow corner's top codes (the trim bench of every
 setting at ss, in the run of .ci/run on a clean clone of 8b50ebf, whose cells the lane still has; the
-bench now measures setting 1 alone, and `make trim-settings` every setting, which on 8281693 gave the
+bench now measures setting 1 alone, and `make trim-settings` every setting, which on 8281693 (`make
+trim-settings`, ss_125C_1v71; transistors: schematic cells, the strobe receiver rx_fe extracted) gave the
 same figures to the last digit in 12.2 minutes on four threads: setting 2 loses 13 codes, setting 3 20; at tt setting 3's code 27 misses a
 clock rise in the lane's block runs), which the training never reaches at ss (setting 1 fits there) and
 the model carries as lost codes, and the same bench gives setting 0 two reversals and a 47 ps step at ss,
