@@ -125,6 +125,9 @@ LANE_FIGURES = (("bits_checked", "data bits compared"), ("bit_errors", "bit erro
                 ("model_eye_height_mv", "the model's pad eye height, worst bit (mV)"),
                 ("eye_width_ui", "pad eye width, worst bit (UI)"),
                 ("model_eye_width_ui", "the model's pad eye width, worst bit (UI)"),
+                ("power_vdd_mw", "VDD power of the byte's blocks, the sum of their ammeters (mW; each block's in "
+                                 "docs/datasheet.md, \"Power and energy\")"),
+                ("power_vtt_mw", "VTT power of the nine terminations (mW)"),
                 ("training_word_clocks", "word clocks of the training before the lane run"),
                 ("bits_simulated", "data bits simulated"),
                 ("cpu_s", "ngspice CPU time of the lane, both parts (s)"),
@@ -384,8 +387,29 @@ PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
 PREAMPS = 9          # the tails on rx_bias: eight data bits' preamps and the strobe's (cells/rx_bias.spice)
 # The figures that the sheet reads besides the tables': the lane's and the blocks bench's at every corner,
 # and the command benches with no corners (flow, logic), whose one log each is under spec/BENCH.
+# The lane's power by block (celsi.lane: power_BLOCK_mw, each block's ammeter in benches/lane.spice), in the
+# sheet's order, with what each holds; "vtt" is the terminations' power from VTT, the others' from VDD.
+POWER_BLOCKS = (("ser", "the eight serialisers, ser8 (ser_retime and ser_mux4), from VDD"),
+                ("drv", "the eight drivers, sstl_drv, with their near-end pads, from VDD"),
+                ("vtt", "the nine terminations, rx_term (eight data lines and the strobe's), from VTT: VTT times "
+                        "the mean of its current's magnitude"),
+                ("dac", "the eight Vref DACs, vref_dac6, from VDD"),
+                ("rx_fe", "the eight receiver front ends, rx_fe (preamp, two slicers, their latches), with their "
+                          "far-end pads, from VDD"),
+                ("des", "the eight deserialisers, des8, from VDD"),
+                ("strobe_tx", "the strobe's transmitter, tx_strobe (ser_mux4 on 1010, sstl_drv, pad), from VDD"),
+                ("strobe_rx", "the strobe's receiver: its pad, rx_fe and stb_buf, from VDD"),
+                ("strobe_trim", "the strobe delay trim, stb_trim, from VDD"),
+                ("clk_buf", "clk_buf, which drives clk_e and clk_o to the byte's sixteen slicers and eight "
+                            "deserialisers, from VDD"),
+                ("bias", "rx_bias, the nine preamps' tail bias, from VDD"),
+                ("div", "des_div, the byte's word clock, from VDD"))
+POWER_FIGURES = tuple(f"power_{block}_mw" for block, _ in POWER_BLOCKS) + ("power_vdd_mw",)
+# The printed power figures (six digits each) add up to the printed energy times the lane's bit rate
+# within this fraction; a log whose figures do not is refused.
+POWER_SUM_TOLERANCE = 1e-4
 SHEET_LANE = ("bits_checked", "bits_simulated", "latency_ns", "energy_pj_per_bit", "eye_height_mv",
-              "eye_width_ui", "sample_offset_ps")
+              "eye_width_ui", "sample_offset_ps") + POWER_FIGURES
 SHEET_BLOCKS = ("drv_source_up_ohm", "drv_source_down_ohm", "term_ohm", "pad_c_ff", "pad_low_v", "pad_high_v",
                 "strobe_trim_range_ps", "strobe_duty_error_ps", "stb_supply_sens_ps_per_mv", "jitter_rms_ps",
                 "noise_in_rms_mv", "pa_tail_a", "word_latency_cycles")
@@ -489,15 +513,22 @@ def read_sheet_run(folder, drawn):
             raise IncompleteRun(f"values {run / 'spec' / 'values.csv'}: no netlist column")
         for entry in lines:
             entries.setdefault(entry["row"], {}).setdefault(entry["where"].split()[0], []).append(entry)
+        pending = {key for key, _ in pending_entries(run_commit(folder))[0]}
         for row, corners in locked_corners_of_rows(limits).items():
             absent = [corner for corner in corners if corner not in found.get(row, {})]
-            if absent:
+            # a row that the run did not measure at all stands in the sheet only where the run's pending list
+            # holds it (a part not built yet); one measured at some corners and not others, never
+            if absent and not (states[row] == NOT_MEASURED and not found.get(row)
+                               and f"{Path(limits).name.split('.')[0]}:spec:{row}" in pending):
                 raise IncompleteRun(f"values {run / 'spec' / 'values.csv'}: row {row} ({states[row]}) has no value at "
-                                    f"{', '.join(absent)}; the datasheet gives every row")
+                                    f"{', '.join(absent)}; the datasheet gives every row but one not measured "
+                                    "that the run's signoff/pending holds")
         values.update(found)
         status.update(states)
     lane = {corner: log_figures(folder / "spec" / "lane" / corner / "command.log", "lane", SHEET_LANE)
             for corner in CORNERS}
+    for corner, figures in lane.items():
+        power_adds_up(figures, folder / "spec" / "lane" / corner / "command.log")
     blocks = {corner: log_figures(folder / "spec" / "blocks" / corner / "command.log", "blocks", SHEET_BLOCKS)
               for corner in CORNERS}
     logs = {bench: one_log(folder, bench) for bench in ("flow", "logic")}
@@ -508,6 +539,21 @@ def read_sheet_run(folder, drawn):
     commits = {"lane": run_commit(folder), "drawn": run_commit(drawn)}
     return SheetRun(folder, drawn, reports, values, status, entries, lane, blocks, flow, logic, logs, flow_min, dac_ua,
                     commits)
+
+
+NOT_MEASURED = "not measured"      # signoff's status of a row that no run gave a value
+
+
+def power_adds_up(figures, log):
+    """None where a lane log's power figures add up: the VDD blocks to power_vdd_mw, and power_vdd_mw with
+    power_vtt_mw to energy_pj_per_bit times the lane's bit rate, each within POWER_SUM_TOLERANCE;
+    IncompleteRun naming the log otherwise."""
+    blocks = sum(figures[f"power_{block}_mw"] for block, _ in POWER_BLOCKS if block != "vtt")
+    total_mw = figures["energy_pj_per_bit"] * 1e-12 * lane.LANE_BIT_RATE * 1e3
+    for what, got, want in (("the VDD blocks' powers", blocks, figures["power_vdd_mw"]),
+                            ("power_vdd_mw and power_vtt_mw", figures["power_vdd_mw"] + figures["power_vtt_mw"], total_mw)):
+        if not abs(got - want) <= POWER_SUM_TOLERANCE * abs(want):
+            raise IncompleteRun(f"the lane bench's log {log}: {what} add up to {got:.6g} mW, not {want:.6g} mW")
 
 
 def corner_short(corner):
@@ -536,7 +582,8 @@ def row_said(run, name):
     for limits in (LANE_LIMITS, DRAWN_LIMITS):
         for row, _, bars, unit, _ in rows_of_limits(limits):
             if row == name:
-                return f"row {name} ({bars} {unit}): {across(run.values[name], unit)}, {run.status[name]}"
+                figures = across(run.values[name], unit) if run.values.get(name) else "no value"
+                return f"row {name} ({bars} {unit}): {figures}, {run.status[name]}"
     raise KeyError(name)
 
 
@@ -685,26 +732,44 @@ def power_part(run):
              "of each code, loaded by rx_fe, transistors; uA)", least, 1.0),
             (f"the same, the largest of its {dac.N_CODES} codes (uA)", most, 1.0),
             (f"the {lane.BITS} DACs from VDD at the largest: {lane.BITS} times VDD times that current (mW)", dacs, 1e-3))
+    blocks = [(words, of_log(run.lane, f"power_{block}_mw"), 1.0) for block, words in POWER_BLOCKS]
+    blocks.append(("VDD, the blocks' sum", of_log(run.lane, "power_vdd_mw"), 1.0))
+    blocks.append(("VDD and VTT, the lane's whole power", energy, 1e-12 * rate * 1e3))
+    shares = [(words, values, 1e-3 / rate * 1e12) for words, values, _ in blocks[:-1]]
+    shares.append(("the lane's energy per data bit", energy, 1.0))
     return "\n".join([
         corner_table("Energy and power", rows), "",
         f"The rows: {row_said(run, 'energy')}; {row_said(run, 'energy_stretch')}. The energy row is judged at "
         "the typical corner; the lane's log prints the same figure at the other two corners, which no row judges.", "",
-        "Power by block in the running lane is not measured. The lane counts the data bits' supplies (vdd, vtt) "
-        "and the strobe path's, the bias's and the word clock's (vdd_s, vtt_s) in one figure, the energy above, "
-        "and prints neither VDD's nor VTT's power on its own; no bench gives a switching block's own supply "
-        "current (serialiser, driver, slicers, deserialiser, strobe path). The block currents that the run "
-        "prints are two of the blocks that draw a steady current: the preamp's tail and the Vref DAC's supply, "
-        "each at its operating point in a block run (static figures, not a lane transient's). The bench sources "
-        "(the neighbours, the clocks' 50 ohm sources) are not counted.", "",
+        "Power by block in the running lane (lane, transistors, rx_fe extracted, on the trained codes, PRBS7 on "
+        "every data bit beside its two neighbours): the byte's blocks share one VDD and one VTT in the lane deck, "
+        "and each kind of block takes its supply through a 0 V source of its own in its own branch "
+        "(benches/lane.spice, section \"supplies\"); the lane checks that each supply's current is the sum of its "
+        "ammeters' at every time point, and takes each block's mean power over the same window as the energy "
+        "(one whole PRBS7 period after the settling time). The figures are the byte's: every data bit's block of "
+        "the eight together, and the strobe's blocks once. The bench sources (the neighbours, the clocks' and "
+        "words' sources, the left-out bits' loads in each of the lane's two parts) are not counted. VTT is one "
+        "figure for the nine terminations, as the energy counts it (VTT spends what it sinks as what it "
+        "sources: the magnitude is of the sum of the nine lines' currents, which is not the sum of their "
+        "magnitudes).", "",
+        corner_table("Power by block (mW)", blocks), "",
+        corner_table("The same as energy per data bit: each power over the lane's "
+                     f"{rate / 1e9:g} Gb/s (pJ/bit)", shares), "",
+        "The static figures above check two steady loads: the nine preamps' tails and the eight DACs, each at "
+        "its operating point in a block run, are part of the front ends', the strobe receiver's and the DACs' "
+        "power in the lane.", "",
         f"The logic: {shown(run.flow['logic_power_mw'])} mW, the flow's final power report at its slow Liberty "
         f"corner with OpenSTA's default activity, and {shown(run.flow['logic_power_mission_mw'])} mW in mission "
         "mode (the training sequencer and the eight PRBS checkers idle behind their clock gates, the rest at "
-        "the default activity) (flow; not a simulation of the lane's traffic)."])
+        "the default activity) (flow; not a simulation of the lane's traffic); it is not in the lane's energy."])
 
 
 def run_on(run, name, about):
     """What a row was run on: the netlist column of its values ("no netlist named" where a value's is
-    empty, as a command bench without cells may leave it) and the source its about names."""
+    empty, as a command bench without cells may leave it) and the source its about names; "not run" for a
+    row that the run did not measure (read_sheet_run lets only a pending one through)."""
+    if not run.entries.get(name):
+        return "not run: its part is not built (Pending)"
     netlists = sorted({entry["netlist"].strip() or "no netlist named" for lines in run.entries.get(name, {}).values()
                        for entry in lines})
     source = re.search(r"\(([^()]*)\)\s*$", about)
@@ -716,6 +781,8 @@ def samples_of(run, row):
     codes of a trim or DAC row, else the values of the run at each corner."""
     name, bench = row["name"], row["figure"].split(".")[0]
     counts = {corner: len(lines) for corner, lines in run.entries.get(name, {}).items()}
+    if not counts:
+        return "none"
     values = "values " + ", ".join(f"{corner_short(c)} {counts[c]}" for c in CORNERS if c in counts)
     if bench == "lane":
         return "; ".join(f"{corner_short(c)} {run.lane[c]['bits_checked']:.0f} bits compared of "

@@ -1,9 +1,10 @@
-"""Energy per bit from the supply currents of a transient run.
+"""Energy per bit, and power by block, from the supply currents of a transient run.
 
 One concept: the lane's energy figure (CELSI: blocks and ports, section "Benches", how the figures
 are taken): average VDD power plus vtt times the average of |I(vtt)| (a VTT supply spends what it
 sinks too), over whole PRBS periods, divided by the lane's bit rate. Bench sources are the caller's
-to leave out.
+to leave out. Power by block (block_powers): each block's mean power from the ammeter, a 0 V source, in
+front of its own VDD net, over the same window, the blocks' currents checked to add up to the supply's.
 
 Sign convention: ngspice's current of a voltage source is positive into its + terminal, so a supply
 that delivers power has a negative current, and -i_vdd is the current that VDD delivers.
@@ -55,6 +56,23 @@ def mean_abs_over(t, y, t_start, t_stop):
     return trapezoid(tw, yw) / (t_stop - t_start)
 
 
+def whole_periods(t, t_start, period):
+    """t_stop (s): the end of the whole periods of `period` (s) that the record t (s) holds from t_start (s).
+        N      = floor((t_end - t_start) / period),  N >= 1
+        t_stop = t_start + N * period
+    MeasurementError where t_start lies outside the record or fewer than one whole period follows it."""
+    t_start = finite_number(t_start, "t_start (s)")
+    period = positive_number(period, "period (s)")
+    if not t[0] <= t_start < t[-1]:
+        raise MeasurementError(f"t_start {t_start:.6e} s lies outside the record [{t[0]:.6e}, {t[-1]:.6e}] s")
+    # N = floor((t_end - t_start) / period): whole periods inside the record
+    periods = math.floor((t[-1] - t_start) / period + PERIOD_ROUNDING)
+    if periods < 1:
+        raise MeasurementError(f"the record holds {(t[-1] - t_start) / period:.3f} periods of "
+                               f"{period:.3e} s after t_start: fewer than one whole period")
+    return min(t_start + periods * period, t[-1])
+
+
 def energy_per_bit(t, i_vdd, vdd, i_vtt, vtt, t_start, period, bitrate):
     """Energy per bit (J) of a lane from its VDD and VTT currents.
 
@@ -69,30 +87,82 @@ def energy_per_bit(t, i_vdd, vdd, i_vtt, vtt, t_start, period, bitrate):
     sign error: VDD's current taken the wrong way round), or bad inputs.
     """
     t, i_vdd = record(t, i_vdd, "i_vdd")
-    _, i_vtt = record(t, i_vtt, "i_vtt")
     vdd = positive_number(vdd, "vdd (V)")
-    vtt = finite_number(vtt, "vtt (V)")
-    if vtt < 0.0:
-        raise MeasurementError(f"vtt (V) must be >= 0, got {vtt}")
-    t_start = finite_number(t_start, "t_start (s)")
-    period = positive_number(period, "period (s)")
     bitrate = positive_number(bitrate, "bitrate (bit/s)")
-    if not t[0] <= t_start < t[-1]:
-        raise MeasurementError(f"t_start {t_start:.6e} s lies outside the record [{t[0]:.6e}, {t[-1]:.6e}] s")
-
-    # N = floor((t_end - t_start) / period): whole periods inside the record
-    periods = math.floor((t[-1] - t_start) / period + PERIOD_ROUNDING)
-    if periods < 1:
-        raise MeasurementError(f"the record holds {(t[-1] - t_start) / period:.3f} periods of "
-                               f"{period:.3e} s after t_start: fewer than one whole period")
-    t_stop = min(t_start + periods * period, t[-1])
+    # P_vtt = vtt * mean(|i_vtt|) (W): VTT spends what it sinks as well as what it sources
+    power_vtt_w = vtt_power(t, i_vtt, vtt, t_start, period)
+    t_stop = whole_periods(t, t_start, period)
 
     # P_vdd = vdd * mean(-i_vdd) (W): power that VDD delivers
     power_vdd_w = vdd * mean_over(t, -i_vdd, t_start, t_stop)
     if power_vdd_w < 0.0:
         raise MeasurementError(f"VDD power comes out negative ({power_vdd_w:.3e} W): VDD's current has the"
                                " wrong sign (ngspice's source current is positive into the + terminal)")
-    # P_vtt = vtt * mean(|i_vtt|) (W): VTT spends what it sinks as well as what it sources
-    power_vtt_w = vtt * mean_abs_over(t, i_vtt, t_start, t_stop)
     # E = P / bitrate (J a bit)
     return (power_vdd_w + power_vtt_w) / bitrate
+
+
+# A supply's current and the sum of its ammeters' (the 0 V sources that are its only loads) are equal
+# by Kirchhoff's current law to the solver's tolerance (ngspice's abstol, 1 pA) and the record's printed
+# digits, against milliamperes: at every time point they must agree within this fraction of the supply's
+# largest current; a block left out or counted twice is off by its whole share.
+SUM_TOLERANCE = 1e-6
+
+
+def ammeters_add_up(currents, i_supply, what="the supply"):
+    """None where the ammeters' currents add up to the supply's own at every sample:
+        |sum_b i_b + i_supply| <= SUM_TOLERANCE * max |i_supply|
+    currents: {block: ngspice's current of the block's ammeter (A), positive from the supply into the
+    block}; i_supply (A): ngspice's current of the supply's source (negative as it delivers), on the same
+    samples. MeasurementError otherwise (a block left out, counted twice or its ammeter reversed), or
+    where no block is given or a record is not finite or of another length."""
+    if not currents:
+        raise MeasurementError(f"{what}: no block's current is given")
+    i_supply = np.asarray(i_supply, dtype=float)
+    total = np.zeros_like(i_supply)
+    for block, current in currents.items():
+        current = np.asarray(current, dtype=float)
+        if current.shape != i_supply.shape or not np.all(np.isfinite(current)):
+            raise MeasurementError(f"{what}: block {block}'s current has {current.shape} values, or values "
+                                   f"that are not finite, for the supply's {i_supply.shape}")
+        total += current
+    if not np.all(np.isfinite(i_supply)):
+        raise MeasurementError(f"{what}: its current has values that are not finite")
+    worst = float(np.max(np.abs(total + i_supply))) if i_supply.size else 0.0
+    scale = float(np.max(np.abs(i_supply))) if i_supply.size else 0.0
+    if worst > SUM_TOLERANCE * scale:
+        raise MeasurementError(f"{what}: its blocks' currents differ from its own by up to {worst:.3e} A (of "
+                               f"{scale:.3e} A at most): a block is left out, counted twice or reversed")
+
+
+def block_powers(t, currents, supply_v, t_start, period):
+    """{block: mean power (W)} that one supply delivers to each block, from the blocks' ammeters.
+
+    t (s); currents: {block: the current of the block's ammeter (A)}, a 0 V source from the supply's node
+    into the block's own branch, positive from the supply into the block; supply_v (V); t_start (s),
+    period (s): the window, the whole periods from t_start (whole_periods), as energy_per_bit takes it.
+        P_b = supply_v * mean(i_b)                                                   (W)
+    MeasurementError where a block's mean power is negative (its ammeter taken the wrong way round),
+    there is no block, or an input is bad."""
+    if not currents:
+        raise MeasurementError("no block's current is given")
+    t = np.asarray(t, dtype=float)
+    supply_v = positive_number(supply_v, "supply (V)")
+    powers = {}
+    for block, current in currents.items():
+        t, current = record(t, current, f"block {block}'s current")
+        mean = mean_over(t, current, t_start, whole_periods(t, t_start, period))
+        if mean < 0.0:
+            raise MeasurementError(f"block {block} draws a negative mean current ({mean:.3e} A): its ammeter "
+                                   "has the wrong sign (positive from the supply into the block)")
+        powers[block] = supply_v * mean
+    return powers
+
+
+def vtt_power(t, i_vtt, vtt, t_start, period):
+    """VTT's power (W) as energy_per_bit counts it: vtt * mean(|i_vtt|) over the whole periods from t_start."""
+    t, i_vtt = record(t, i_vtt, "i_vtt")
+    vtt = finite_number(vtt, "vtt (V)")
+    if vtt < 0.0:
+        raise MeasurementError(f"vtt (V) must be >= 0, got {vtt}")
+    return vtt * mean_abs_over(t, i_vtt, t_start, whole_periods(t, t_start, period))

@@ -29,9 +29,15 @@ on its part's record:
   sample_offset_bit, sample_offset_slicer, bitB_sample_offset_S_ps and the lags sa_lag_e_ps, sa_lag_o_ps.
   A design run on the stand-ins has no block runs and so no lags: it prints the clock's figures only;
 - energy_pj_per_bit: VDD power plus vtt times the mean |I(vtt)| over one whole PRBS7 period, over the
-  lane's 16 Gb/s, of both parts' data bits and one part's strobe path (supplies vdd and vtt, vdd_s and
-  vtt_s); bench sources (clocks, words, neighbours) and the loads of a part's left-out bits are not
-  counted;
+  lane's 16 Gb/s, of both parts' data bits and one part's shared blocks (the strobe path, the bias and
+  the word-clock divider), each taken from its ammeters (benches/lane.spice, "supplies"); bench sources
+  (clocks, words, neighbours) and the loads of a part's left-out bits are not counted;
+- power_BLOCK_mw for each block of BLOCKS (the eight data bits' serialisers, drivers, DACs, front ends
+  and deserialisers; the strobe's transmitter, receiver and trim, clk_buf, rx_bias, des_div) and
+  power_vtt_mw (the nine terminations from VTT): the same window's mean power of each, from the block's
+  ammeter; power_vdd_mw their VDD sum. They add up to the energy times the lane's bit rate. Each part's
+  ammeters must add up to its supply's current at every time point (a block left out or counted twice,
+  else LaneError);
 - model_eye_height_error_pct, model_eye_width_error_pct: the link model's pad eye (the same streams and
   neighbours, on the fitted parameters) against the transistors', worst bit, |model - transistors| /
   transistors.
@@ -100,6 +106,17 @@ BLOCK_WORKERS = len(PARTS)
 # Fewest words a run sends: one whole PRBS7 period after the settling time, for the energy (the compare
 # then has 15 words or more after the settling time: the first aligns, the others are compared).
 MIN_WORDS = int(np.ceil((SETTLE_S + prbs.PERIOD * UI_S - T0_S) / WORD_S))
+
+# The lane's blocks by their ammeters in benches/lane.spice (its section "supplies"): (block, the ammeter's
+# current vector, shared). A data bit's block (shared False) is counted in every part, for the bits that
+# the part carries; a shared block (the strobe path, the bias, the word clock) in the first part alone,
+# as every part has one. VDD_BLOCKS draw from vdd, VTT_BLOCKS from vtt.
+VDD_BLOCKS = (("ser", "i(viser)", False), ("drv", "i(vidrv)", False), ("dac", "i(vidac)", False),
+              ("rx_fe", "i(vife)", False), ("des", "i(vides)", False),
+              ("strobe_tx", "i(vistx)", True), ("strobe_rx", "i(visrx)", True), ("strobe_trim", "i(vitrim)", True),
+              ("clk_buf", "i(viclk)", True), ("bias", "i(vibias)", True), ("div", "i(vidiv)", True))
+VTT_BLOCKS = (("term", "i(vittd)", False), ("strobe_term", "i(vitts)", True))
+SUPPLY_VECTORS = ["i(vdd)", "i(vtt)"] + [vector for _, vector, _ in VDD_BLOCKS + VTT_BLOCKS]
 
 # Fixed PRBS7 start states: one a data bit, one a neighbour (two neighbours a line, nine lines).
 DATA_STATES = [0x7F, 0x15, 0x2A, 0x33, 0x4C, 0x5A, 0x65, 0x0F]
@@ -200,8 +217,7 @@ def neighbour_sources(vdd, words, bits=BITS):
 
 def vectors(bits=BITS):
     """The vectors written for the measurements, in wrdata's order."""
-    names = ["v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)", "v(clk_e)", "v(clk_o)", "i(vdd)", "i(vtt)", "i(vdds)",
-             "i(vtts)", "v(rxs)", "v(wclk)"]
+    names = ["v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)", "v(clk_e)", "v(clk_o)", *SUPPLY_VECTORS, "v(rxs)", "v(wclk)"]
     for bit in bit_list(bits):
         names += [f"v(xtx{bit}.ser)", f"v(rx{bit})", f"v(xrx{bit}.vref)", f"v(xrx{bit}.q_e)", f"v(xrx{bit}.q_o)",
                   f"v(xrx{bit}.xfe.pa_p)", f"v(xrx{bit}.xfe.pa_n)"] + [f"v(dout{bit}_{k})" for k in range(WORD_BITS)]
@@ -414,10 +430,11 @@ def measure(parts, streams, vdd, vtt, lags_s=None):
     {bit: serial bits sent} for every bit of the parts; lags_s: {slicer: lag (s)}, the slicers' lags at
     the corner (None in a design run on the stand-ins: the clock's sample offsets only).
 
-    Each bit is measured on the record of the part that carried it. The energy takes the lane's supply
-    currents as the sum over the parts of the data bits' vdd and vtt and, once, the first part's strobe
-    path (vdd_s, vtt_s): i_vdd = sum_p i_vdd,p + i_vdds,0 and i_vtt = sum_p i_vtt,p + i_vtts,0 (A), then
-    celsi.energy (|i_vtt| is taken of that sum, as one VTT supply sees it)."""
+    Each bit is measured on the record of the part that carried it. The energy and the power by block
+    take the lane's currents from the ammeters (lane_currents): each data-bit block's summed over the
+    parts, each shared block's of the first part; i_vdd = -sum_b i_b over VDD_BLOCKS and
+    i_vtt = i_term + i_strobe_term (A), then celsi.energy (|i_vtt| is taken of that sum, as one VTT
+    supply sees it)."""
     by_bit, records = read_parts(parts)
     if sorted(by_bit) != sorted(streams):
         raise LaneError(f"the parts carry bits {sorted(by_bit)}, the streams are of bits {sorted(streams)}")
@@ -465,10 +482,39 @@ def measure(parts, streams, vdd, vtt, lags_s=None):
     # sample_offset = max over bits and slicers of |offset| (ps), at the clock's 50 % point and at the
     # effective instant
     figures.update(sample_offsets(offsets_s, lags_s))
-    i_vdd = sum(record["i(vdd)"] for record in records) + records[0]["i(vdds)"]
-    i_vtt = sum(record["i(vtt)"] for record in records) + records[0]["i(vtts)"]
-    joules = energy.energy_per_bit(t, i_vdd, vdd, i_vtt, vtt, SETTLE_S, prbs.PERIOD * UI_S,
-                                   LANE_BIT_RATE * len(streams) / BITS)
+    figures.update(supply_figures(records, t, vdd, vtt, LANE_BIT_RATE * len(streams) / BITS))
+    return figures
+
+
+def lane_currents(records, blocks):
+    """{block: the lane's current of it (A), sample by sample}: a data bit's block summed over the parts'
+    records, a shared block's from the first part's (blocks: VDD_BLOCKS or VTT_BLOCKS)."""
+    return {block: (records[0][vector] if shared else sum(record[vector] for record in records))
+            for block, vector, shared in blocks}
+
+
+def supply_figures(records, t, vdd, vtt, bitrate):
+    """The energy and the power by block from the parts' records (the module's docstring): each part's
+    ammeters checked against its supplies (celsi.energy.ammeters_add_up), then energy_pj_per_bit,
+    power_BLOCK_mw of each VDD block, power_vtt_mw and power_vdd_mw, over the whole PRBS7 periods after
+    the settling time. LaneError where a part's ammeters do not add up to its supply's current."""
+    period = prbs.PERIOD * UI_S
+    try:
+        for index, record in enumerate(records):
+            for supply, blocks in (("i(vdd)", VDD_BLOCKS), ("i(vtt)", VTT_BLOCKS)):
+                energy.ammeters_add_up({block: record[vector] for block, vector, _ in blocks}, record[supply],
+                                       f"part {index}'s {supply}")
+        currents = lane_currents(records, VDD_BLOCKS)
+        i_vtt = sum(lane_currents(records, VTT_BLOCKS).values())
+        powers = energy.block_powers(t, currents, vdd, SETTLE_S, period)
+        power_vtt = energy.vtt_power(t, i_vtt, vtt, SETTLE_S, period)
+        # i_vdd = -sum_b i_b: the lane's VDD current as one source would carry it (negative as it delivers)
+        joules = energy.energy_per_bit(t, -sum(currents.values()), vdd, i_vtt, vtt, SETTLE_S, period, bitrate)
+    except waves.MeasurementError as error:
+        raise LaneError(f"supplies: {error}") from None
+    figures = {f"power_{block}_mw": watts * 1e3 for block, watts in powers.items()}
+    figures["power_vdd_mw"] = sum(powers.values()) * 1e3
+    figures["power_vtt_mw"] = power_vtt * 1e3
     figures["energy_pj_per_bit"] = joules * 1e12
     return figures
 

@@ -95,7 +95,8 @@ def test_the_benches_are_the_ones_the_schedule_counts():
     benches = [bench["name"] for bench in tomllib.loads((ROOT / "signoff" / "celsi.toml").read_text())["bench"]]
     assert sorted(benches) == sorted(threads_of(ci_settings()[0]))
     order = bench_order()
-    assert order[0] == "lane" and order[-1] == "flow" and order.index("logic") == len(order) - 2
+    # the locked rows put the flow's after the lanes': signoff starts it in the first slot that a lane leaves
+    assert order[0] == "lane" and order[1] == "flow" and order[-1] == "logic"
 
 
 def test_the_lanes_hold_every_slot_first():

@@ -163,6 +163,21 @@ def test_each_row_has_its_figure_at_its_corners_its_status_netlist_and_samples(s
     assert [line.split(":")[0][2:] for line in rows.splitlines() if re.match(r"\| \w+: ", line)] == names
 
 
+def test_a_row_not_measured_stands_where_the_runs_pending_list_holds_it(tmp_path):
+    """slack_setup_slow is on signoff/pending at the case's commit: with no value and signoff's status of a
+    row not measured, the sheet gives it as not run, with no samples; latency, which that list does not
+    hold, is refused (SHEET_BROKEN)."""
+    shutil.copytree(RUN, tmp_path / "run")
+    _drop_lines(tmp_path / "run" / "spec" / "values.csv", "slack_setup_slow,")
+    _put(tmp_path / "run" / "spec" / "table.md", "| 0.412 | ns | tt_025C_1v80 | 0.412 | 0.412 | met |",
+         "|  | ns |  |  |  | not measured |")
+    text = datasheet.sheet(tmp_path / "run", DRAWN_RUN, COMMAND)
+    assert "row slack_setup_slow (>= 0 ns): no value, not measured" in section(text, "The logic's area and timing")
+    rows = section(text, "The specification's rows")
+    assert cells(rows, "| slack_setup_slow:")[1:8] == [">= 0 ns", "", "", "", "not measured",
+                                                        "not run: its part is not built (Pending)", "none"]
+
+
 def test_a_value_with_no_netlist_named_says_so(tmp_path):
     shutil.copytree(RUN, tmp_path / "run")
     _put(tmp_path / "run" / "spec" / "values.csv", "logic_reset,tt_025C_1v80,0,outputs,schematic", "logic_reset,tt_025C_1v80,0,outputs,")
@@ -190,9 +205,21 @@ def test_latency_energy_and_power_at_each_corner(sheet):
     assert cells(power, "| the same, the largest")[1:] == ["75.53", "62.93", "88.73"]
     # 8 x VDD x the largest: 8 x 1.8 V x 75.53 uA = 1.088 mW
     assert cells(power, "| the 8 DACs from VDD")[1:] == ["1.088", "0.8609", "1.342"]
-    assert "Power by block in the running lane is not measured." in power
-    assert "The logic: 4.82 mW" in power
-    assert "and 3.91 mW in mission mode" in power       # its own figure, not the default activity's
+    # power by block: each block's figure from each corner's lane log, their VDD sum, and VDD with VTT
+    power, shares = power.split("(pJ/bit) |", 1)
+    assert cells(power, "| the eight serialisers, ser8")[1:] == ["6.1", "6.4", "7.5"]
+    assert cells(power, "| the nine terminations, rx_term")[1:] == ["16.5", "18.4", "20.49"]
+    assert cells(power, "| clk_buf, which drives clk_e and clk_o")[1:] == ["3.4", "3.8", "4.2"]
+    assert cells(power, "| des_div, the byte's word clock")[1:] == ["0.4", "0.472", "0.5"]
+    assert cells(power, "| VDD, the blocks' sum |")[1:] == ["34.3", "36.03", "41.16"]
+    assert cells(power, "| VDD and VTT, the lane's whole power |")[1:] == ["50.8", "54.43", "61.65"]
+    # the same over 16 Gb/s: 6.1 mW / 16 Gb/s = 0.38125 pJ/bit; the energy's own row last
+    assert cells(shares, "| the eight serialisers, ser8")[1:] == ["0.3813", "0.4", "0.4688"]
+    assert cells(shares, "| VDD, the blocks' sum |")[1:] == ["2.144", "2.252", "2.573"]
+    assert cells(shares, "| the lane's energy per data bit |")[1:] == ["3.175", "3.402", "3.853"]
+    assert "each kind of block takes its supply through a 0 V source of its own" in power
+    assert "The logic: 4.82 mW" in shares
+    assert "and 3.91 mW in mission mode" in shares       # its own figure, not the default activity's
 
 
 def test_the_change_table_gives_each_change_its_figures(sheet):
@@ -366,6 +393,19 @@ SHEET_BROKEN = {
     "a row not measured": (lambda r: (_drop_lines(r / "celsi" / "spec" / "values.csv", "slack_hold_fast,"),
                                       _put(r / "celsi" / "spec" / "table.md", "| 0.051 | met |", "| 0.051 | not measured |")),
                            ["row slack_hold_fast", "tt_025C_1v80", "the datasheet gives every row"]),
+    "a row not measured that the run's pending list does not hold": (lambda r: (
+        _drop_lines(r / "celsi" / "spec" / "values.csv", "latency,"),
+        _put(r / "celsi" / "spec" / "table.md", "| 1.012 | ns | ss_125C_1v71 | 1.012 | 1.012 | met on the schematic |",
+             "|  | ns |  |  |  | not measured |")),
+        ["row latency", "not measured", "ss_125C_1v71", "signoff/pending"]),
+    "a power figure missing": (lambda r: _drop_lines(r / "celsi" / "spec" / "lane" / "ff_n40C_1v89" / "command.log",
+                                                     "power_strobe_trim_mw"), ["ff_n40C_1v89", "no figure power_strobe_trim_mw"]),
+    "the blocks' power not adding up to VDD's": (lambda r: _put(
+        r / "celsi" / "spec" / "lane" / "tt_025C_1v80" / "command.log", "power_ser_mw = 6.1", "power_ser_mw = 6.2"),
+        ["tt_025C_1v80", "the VDD blocks' powers add up to 34.4 mW, not 34.3 mW"]),
+    "VDD and VTT not adding up to the energy": (lambda r: _put(
+        r / "celsi" / "spec" / "lane" / "ss_125C_1v71" / "command.log", "power_vtt_mw = 18.4", "power_vtt_mw = 9.2"),
+        ["ss_125C_1v71", "power_vdd_mw and power_vtt_mw add up to 45.232 mW, not 54.432 mW"]),
     "values without a netlist column": (lambda r: (r / "celsi" / "spec" / "values.csv").write_text("".join(
         line.rsplit(",", 1)[0] + "\n" for line in (r / "celsi" / "spec" / "values.csv").read_text().splitlines(keepends=True))),
                                         ["no netlist column"]),

@@ -1,10 +1,11 @@
-"""Energy per bit from supply currents with known means, on uniform and non-uniform time steps."""
+"""Energy per bit and power by block from supply currents with known means, on uniform and non-uniform
+time steps."""
 
 import numpy as np
 import pytest
 
 from celsi import waves
-from celsi.energy import energy_per_bit
+from celsi.energy import ammeters_add_up, block_powers, energy_per_bit, vtt_power
 from celsi.waves import MeasurementError
 
 LANE_BITRATE = 16e9     # eight bits at 2 Gb/s (bit/s)
@@ -93,3 +94,81 @@ def test_bad_inputs_raise(change):
         args["vtt"] = -0.9
     with pytest.raises(MeasurementError):
         energy_per_bit(**args)
+
+
+# ---- power by block: the ammeters of one supply ----------------------------------------------------------
+
+
+def test_each_blocks_power_is_its_ammeters_mean_over_whole_periods():
+    # block a draws 1 mA, block b 3 mA for the first half of each 1 ns period and 1 mA for the second: a
+    # mean of 2 mA; a 10 mA spike after the last whole period is left out
+    t = np.array([0.0, 0.5e-9, 0.5001e-9, 1e-9, 1.0001e-9, 1.5e-9, 1.5001e-9, 2e-9, 2.1e-9])
+    a = np.full(t.size, 1e-3)
+    b = np.array([3e-3, 3e-3, 1e-3, 1e-3, 3e-3, 3e-3, 1e-3, 1e-3, 10e-3])
+    powers = block_powers(t, {"a": a, "b": b}, 1.8, 0.0, 1e-9)
+    assert powers["a"] == pytest.approx(1.8e-3, rel=1e-9, abs=0.0)
+    # the ramps of 0.1 ps between the halves move b's mean by 1e-4 of it
+    assert powers["b"] == pytest.approx(3.6e-3, rel=1e-3, abs=0.0)
+    # the blocks given the other way round: the same powers, each its own
+    assert block_powers(t, {"b": b, "a": a}, 1.8, 0.0, 1e-9) == powers
+
+
+def test_a_blocks_negative_mean_is_its_ammeter_reversed():
+    t = np.linspace(0.0, 2e-9, 5)
+    with pytest.raises(MeasurementError, match="block b draws a negative mean current"):
+        block_powers(t, {"a": np.full(5, 1e-3), "b": np.full(5, -1e-3)}, 1.8, 0.0, 1e-9)
+    with pytest.raises(MeasurementError, match="block a draws a negative mean current"):
+        block_powers(t, {"a": np.full(5, -1e-3), "b": np.full(5, 1e-3)}, 1.8, 0.0, 1e-9)
+
+
+@pytest.mark.parametrize("change", ["none", "short", "nan", "no_blocks", "short_record", "zero_supply_v"])
+def test_bad_block_inputs_raise(change):
+    t = np.linspace(0.0, 2e-9, 5)
+    currents, volts, period = {"a": np.full(5, 1e-3)}, 1.8, 1e-9
+    if change == "short":
+        currents["a"] = np.full(4, 1e-3)
+    elif change == "nan":
+        currents["a"] = np.where(np.arange(5) == 2, np.nan, 1e-3)
+    elif change == "no_blocks":
+        currents = {}
+    elif change == "short_record":
+        period = 3e-9
+    elif change == "zero_supply_v":
+        volts = 0.0
+    if change == "none":
+        assert block_powers(t, currents, volts, 0.0, period) == {"a": pytest.approx(1.8e-3, rel=1e-9, abs=0.0)}
+        return
+    with pytest.raises(MeasurementError):
+        block_powers(t, currents, volts, 0.0, period)
+
+
+def test_ammeters_that_add_up_to_their_supply_pass_and_others_fail():
+    # two blocks of 1 and 2 mA that swing; the supply delivers their sum, its current negative
+    swing = np.array([1.0, -0.5, 1.0, 0.2])
+    a, b = 1e-3 * swing, 2e-3 * swing
+    supply = -(a + b)
+    ammeters_add_up({"a": a, "b": b}, supply, "vdd")
+    ammeters_add_up({"b": b, "a": a}, supply, "vdd")
+    # a block left out, counted twice, or reversed: off by its whole share at some time point
+    for currents in ({"a": a}, {"a": a, "b": b, "b2": b}, {"a": -a, "b": b}):
+        with pytest.raises(MeasurementError, match="left out, counted twice or reversed"):
+            ammeters_add_up(currents, supply, "vdd")
+    # an error of one part in ten million of the largest current is the solver's, and passes
+    ammeters_add_up({"a": a + 3e-10, "b": b}, supply, "vdd")
+    with pytest.raises(MeasurementError, match="no block"):
+        ammeters_add_up({}, supply, "vdd")
+    with pytest.raises(MeasurementError, match="values"):
+        ammeters_add_up({"a": a[:3], "b": b}, supply, "vdd")
+    with pytest.raises(MeasurementError, match="not finite"):
+        ammeters_add_up({"a": a, "b": b}, np.where(np.arange(4) == 1, np.nan, supply), "vdd")
+
+
+def test_vtt_power_is_the_energys_vtt_part():
+    t = np.array([0.0, 1e-9, 2e-9])
+    i_vtt = np.array([-1e-3, 1e-3, -1e-3])
+    # 0.9 V x mean |i| 0.5 mA = 0.45 mW, the part that energy_per_bit adds to VDD's
+    assert vtt_power(t, i_vtt, 0.9, 0.0, 2e-9) == pytest.approx(0.45e-3, rel=1e-9, abs=0.0)
+    total = energy_per_bit(t, np.full(3, -1e-3), 1.8, i_vtt, 0.9, 0.0, 2e-9, 1e9) * 1e9
+    assert total == pytest.approx(1.8e-3 + vtt_power(t, i_vtt, 0.9, 0.0, 2e-9), rel=1e-12, abs=0.0)
+    with pytest.raises(MeasurementError):
+        vtt_power(t, i_vtt, -0.9, 0.0, 2e-9)

@@ -9,8 +9,9 @@ record is wrong before the settling time (the pad at VTT, the preamp output at 0
 ramping up from 0, the first word garbled, part0's data bits drawing 20 mA of VDD in place of 6): a
 figure that takes in the settling time comes out wrong. A factor of 2 (the energy's bit rate), a min or a mean in place of a max
 (the latency, the sampling offset), the height of the width-worst bit, the width at VTT in place of the
-bit's Vref, the offset against the eye's flat top in place of its centre, a supply counted twice or
-left out, or words read early in the word clock's period, each give a wrong figure here.
+bit's Vref, the offset against the eye's flat top in place of its centre, a supply or a block counted
+twice or left out, a shared block taken from the wrong part, or words read early in the word clock's
+period, each give a wrong figure here.
 """
 
 import json
@@ -51,13 +52,23 @@ CLOCK_E_LATE = 40e-12          # s: every fourth clk_e edge (0, 4, 8 ...) comes 
 # LATCH_LATE more on its clock edges 2, 6, 10 ... (edges without the late clock)
 LATCH = ({"e": 150e-12, "o": 250e-12}, {"e": 170e-12, "o": 150e-12})
 LATCH_LATE = 80e-12
-I_VDD_SETTLING = 20e-3         # A: part0's data bits draw this from VDD until GARBLED_UNTIL (6 mA after)
-# Each part's share (A): its data bits' vdd and vtt, and its strobe path's vdd_s and vtt_s. VTT's currents
-# swing +- each ns. The lane's are part0's + part1's data bits and part0's strobe path: 6 + 1 + 3 = 10 mA of
-# VDD, and VTT's 6 - 2 + 1 = 5 mA swinging (part0's strobe VTT left out: 4 mA; part1's counted too: 8 mA;
-# |part0| + |part1| + |strobe|: 9 mA); part1's strobe path counted too, 13 mA of VDD; left out, 7 mA.
-SHARES = ({"i(vdd)": 6e-3, "i(vdds)": 3e-3, "i(vtt)": 6e-3, "i(vtts)": 1e-3},
-          {"i(vdd)": 1e-3, "i(vdds)": 3e-3, "i(vtt)": -2e-3, "i(vtts)": 3e-3})
+I_VDD_SETTLING = 20e-3         # A: part0's data bits draw this from VDD until GARBLED_UNTIL (6 mA after; the
+                               # 14 mA more on its drivers' ammeter)
+# Each part's ammeters (A, positive from the supply into the block): its data bits' blocks and its shared
+# blocks (the strobe path, bias, divider), and its VTT ammeters, whose currents swing +- each ns. The
+# lane's are part0's + part1's data-bit blocks and part0's shared blocks: data 6 + 1, shared 3: 10 mA of
+# VDD, each block's in LANE_BLOCKS_MA; and VTT's 6 - 2 + 1 = 5 mA swinging (part0's strobe VTT left out:
+# 4 mA; part1's counted too: 8 mA; |part0| + |part1| + |strobe|: 9 mA); part1's shared blocks counted too,
+# 13 mA of VDD; left out, 7 mA. Part1's shared blocks split their 3 mA otherwise than part0's, so that a
+# shared block taken from the wrong part comes out wrong.
+SHARES = ({"ser": 1.0e-3, "drv": 2.0e-3, "dac": 0.5e-3, "rx_fe": 2.0e-3, "des": 0.5e-3,
+           "strobe_tx": 0.8e-3, "strobe_rx": 0.5e-3, "strobe_trim": 0.4e-3, "clk_buf": 1.0e-3, "bias": 0.1e-3,
+           "div": 0.2e-3, "term": 6e-3, "strobe_term": 1e-3},
+          {"ser": 0.1e-3, "drv": 0.3e-3, "dac": 0.1e-3, "rx_fe": 0.4e-3, "des": 0.1e-3,
+           "strobe_tx": 0.3e-3, "strobe_rx": 0.3e-3, "strobe_trim": 0.3e-3, "clk_buf": 1.5e-3, "bias": 0.3e-3,
+           "div": 0.3e-3, "term": -2e-3, "strobe_term": 3e-3})
+LANE_BLOCKS_MA = {"ser": 1.1, "drv": 2.3, "dac": 0.6, "rx_fe": 2.4, "des": 0.6, "strobe_tx": 0.8, "strobe_rx": 0.5,
+                  "strobe_trim": 0.4, "clk_buf": 1.0, "bias": 0.1, "div": 0.2}
 WORD_SHIFT = 5                 # bits: des8's words start this far into the sliced stream
 WORD_BIT_SKEW = 200e-12        # s: dout_k changes 100 ps + k x this after its wclk rise (up to 1.5 ns)
 FLIPPED = (1, 11, 3)           # (bit, word, position): one wrong bit in a received word
@@ -160,11 +171,16 @@ def synthetic(tmp_path):
     for bit, share in enumerate(SHARES):
         folder = tmp_path / f"part{bit}"
         folder.mkdir()
-        i_vdd = np.full(t.shape, -share["i(vdd)"])
+        record = dict(data)
+        for block, vector, _ in lane.VDD_BLOCKS:
+            record[vector] = np.full(t.shape, share[block])
         if bit == 0:
-            i_vdd[t < GARBLED_UNTIL] = -I_VDD_SETTLING
-        record = dict(data, **{"i(vdd)": i_vdd, "i(vdds)": np.full(t.shape, -share["i(vdds)"]),
-                               "i(vtt)": share["i(vtt)"] * swing, "i(vtts)": share["i(vtts)"] * swing})
+            record["i(vidrv)"][t < GARBLED_UNTIL] += I_VDD_SETTLING - 6e-3
+        for block, vector, _ in lane.VTT_BLOCKS:
+            record[vector] = share[block] * swing
+        # each supply's current: the sum of its ammeters', negative as it delivers
+        record["i(vdd)"] = -sum(record[vector] for _, vector, _ in lane.VDD_BLOCKS)
+        record["i(vtt)"] = -sum(record[vector] for _, vector, _ in lane.VTT_BLOCKS)
         names = ["time", *lane.vectors([bit])]
         table = np.column_stack([record[name] for name in names])
         (folder / "lane.dat").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in table) + "\n")
@@ -321,6 +337,56 @@ def test_energy_counts_both_parts_bits_and_one_strobe_path(measured):
     # (1.8 V * 10 mA + 0.9 V * 5 mA) / (2 bits * 2 Gb/s) = 5.625 pJ over one PRBS7 period from the settling
     # time on (part0's 20 mA before it left out); VTT's 5 ps swings take 0.25 % off |I|
     assert figures["energy_pj_per_bit"] == pytest.approx(5.625, rel=0.005)
+
+
+def test_power_by_block_counts_each_block_once_and_adds_up_to_the_energy(measured):
+    figures, _, _, _ = measured
+    # each block's mean power from the settling time on: 1.8 V times its lane current (part0's drivers'
+    # 14 mA more before the settling time left out)
+    for block, milliamperes in LANE_BLOCKS_MA.items():
+        assert figures[f"power_{block}_mw"] == pytest.approx(VDD * milliamperes, rel=1e-6), block
+    assert figures["power_vdd_mw"] == pytest.approx(VDD * 10.0, rel=1e-6)
+    # VTT: 0.9 V times the 5 mA swinging, less the 0.25 % that its 5 ps swings take off |I|
+    assert figures["power_vtt_mw"] == pytest.approx(0.9 * 5.0, rel=0.005)
+    # the blocks and VTT add up to the energy times the lane's bit rate (two bits at 2 Gb/s)
+    total_mw = figures["power_vdd_mw"] + figures["power_vtt_mw"]
+    assert total_mw == pytest.approx(figures["energy_pj_per_bit"] * 1e-12 * 4e9 * 1e3, rel=1e-9)
+
+
+def edit_vector(lines, name, change):
+    """lane.dat's lines with the column `name` passed through change(value, time)."""
+    column = lines[0].split().index(name)
+    edited = [lines[0]]
+    for line in lines[1:]:
+        words = line.split()
+        words[column] = f"{change(float(words[column]), float(words[0])):.9e}"
+        edited.append(" ".join(words))
+    return edited
+
+
+@pytest.mark.parametrize("name, change, match", [
+    # a block's current doubled, its supply's left as it was: a block counted twice
+    ("i(vife)", lambda value, t: 2 * value, "left out, counted twice"),
+    # the strobe's VTT ammeter zeroed, VTT's current left as it was: a block left out
+    ("i(vitts)", lambda value, t: 0.0, "left out, counted twice"),
+])
+def test_ammeters_that_do_not_add_up_to_their_supply_fail(measured, tmp_path, name, change, match):
+    _, _, parts, streams = measured
+    with pytest.raises(lane.LaneError, match=match):
+        lane.measure(edited_parts(parts, tmp_path, lambda lines: edit_vector(lines, name, change)), streams, VDD, VTT)
+
+
+def test_a_reversed_ammeter_fails(measured, tmp_path):
+    """The divider's ammeter taken the wrong way round, the supply's current with it: the sum still holds,
+    the block's negative mean power is refused."""
+    _, _, parts, streams = measured
+    div = SHARES[0]["div"]
+
+    def reverse(lines):
+        lines = edit_vector(lines, "i(vidiv)", lambda value, t: -value)
+        return edit_vector(lines, "i(vdd)", lambda value, t: value + 2 * div)
+    with pytest.raises(lane.LaneError, match="negative mean current"):
+        lane.measure(edited_parts(parts, tmp_path, reverse), streams, VDD, VTT)
 
 
 def edited_parts(parts, tmp_path, edit):

@@ -57,7 +57,7 @@ Rtrim4 strim4 trim4 1k
 Rset0 sset0 set0 1k
 Rset1 sset1 set1 1k
 Xbias nbias vdd 0 rx_bias
-Xrxs rxs vtt trim0 trim1 trim2 trim3 trim4 set0 set1 nbias clk_e clk_o vdd_rx 0 rx_strobe
+Xrxs rxs vtt trim0 trim1 trim2 trim3 trim4 set0 set1 nbias clk_e clk_o vdd_rx vdd_rx vdd_rx 0 rx_strobe
 
 * ---- the byte's clock loads: eight rx_fe, eight des8 clock inputs, des_div ----
 Rlpad vtt ldpad 50

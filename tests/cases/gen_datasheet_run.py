@@ -3,7 +3,8 @@
 spec/table.md: the table in the layout of signoff's spec/table.md (Row | Limit | Worst | Unit | Where |
 Least | Greatest | Status): one line for every row of the locked signoff/celsi.limits.toml, its row text
 the row's about, its worst, least and greatest taken from the values of datasheet_run/spec/values.csv
-(typed in), and its status from STATUS below (typed in; "met on the schematic" where it names none).
+(typed in), and its status from STATUS below (typed in; "met on the schematic" where it names none; a row
+with no value gets signoff's line of a row not measured, empty figures and the status "not measured").
 celsi.datasheet reads the first column and the status; the other columns give the file the run table's
 layout.
 
@@ -28,7 +29,9 @@ DRAWN_RUN = ROOT / "tests" / "cases" / "datasheet_drawn_run"
 COMMIT = "ef9818be99d881eb50d23989a7fce246fbc35fe5"
 STATUS = {"prbs_tt": "missed on the schematic", "prbs": "missed on the schematic",
           "sample_offset": "missed on the schematic", "energy_stretch": "met on the schematic (stretch)",
-          "logic_bench": "met", "logic_timeout": "met", "logic_reset": "met"}
+          "logic_bench": "met", "logic_timeout": "met", "logic_reset": "met",
+          "trim_lost_codes": "missed on the schematic", "prbs_spare": "missed on the schematic",
+          "repair": "met", "repair_flagged": "met", "training_time_16": "met"}
 STATUS.update({name: "met" for name in ("flow_violations", "flow_derate", "flow_word_clock", "flow_fast_clock",
                                         "slack_setup_slow", "slack_hold_slow", "slack_setup_fast", "slack_hold_fast")})
 # corner: (vdd, vtt) of the locked corners, and the DAC's supply current at code 0 (uA)
@@ -46,8 +49,12 @@ def table():
     lines = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         found = [(float(entry["value"]), entry["where"]) for entry in entries if entry["row"] == row["name"]]
-        worst = max(found) if "max" in row else min(found)
         limit = f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}"
+        if not found:
+            # a row without a value: the line that signoff writes for a row not measured
+            lines.append(f"| {row['about']} | {limit} |  | {row['unit']} |  |  |  | not measured |")
+            continue
+        worst = max(found) if "max" in row else min(found)
         lines.append(f"| {row['about']} | {limit} | {worst[0]:g} | {row['unit']} | {worst[1]} | "
                      f"{min(found)[0]:g} | {max(found)[0]:g} | {STATUS.get(row['name'], 'met on the schematic')} |")
     lines += ["", f"<!-- {GENERATED} -->"]

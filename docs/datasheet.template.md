@@ -47,6 +47,9 @@ lane/rx_strobe.spice (the strobe), with des_div the byte's one word clock.
 | `wclk` | in (rx_bit), out (des_div) | rx_bit, des_div | the byte's word clock, clk_e / 4, to the eight des8 and the logic |
 | `rst` | in | des_div | sets the word clock's phase; the logic's des_rst |
 | `vdd` `vss` | supply | every block | the one 1.8 V supply and ground |
+| `vdd_ser` `vdd_drv` | supply | tx_bit | vdd, in two pins: ser8's, and sstl_drv's with its pad's (one supply on the die; the lane deck takes each through its own ammeter for the power by block) |
+| `vdd_fe` `vdd_dac` `vdd_des` | supply | rx_bit | vdd, in three pins: rx_fe's with its pad's, vref_dac6's and des8's |
+| `vdd_trim` `vdd_clk` | supply | rx_strobe | vdd, in two pins more beside its `vdd` (the pad's, rx_fe's and stb_buf's): stb_trim's and clk_buf's |
 
 ### The logic (rtl/celsi_logic.sv)
 

@@ -117,8 +117,11 @@ bit hangs on those nets, of the same kit devices: its whole rx_fe (the slicers' 
 preamp's tail on nbias, its pad at vtt and its vref 50 mV below it, as in the model's strobe runs),
 des8's strobe phase buffers with the flip-flops' clock gates lumped behind them (des8_clocks), des8's
 word-clock stage likewise (des8_wclk) and ser8's clock inputs (ser8_clocks). Each part is about
-3 830 MOSFETs and holds 2.95 GB. The energy adds both parts' data-bit supplies (vdd, vtt) sample by
-sample and the first part's strobe-path supplies (vdd_s, vtt_s) once.
+3 830 MOSFETs and holds 2.95 GB. The energy adds both parts' data-bit blocks' ammeters (the 0 V sources
+in each block's branch of the one vdd and vtt; benches/lane.spice, "supplies") sample by sample and the
+first part's shared blocks' ammeters (the strobe path, the bias, the word clock) once. (Before the power
+by block, the data bits drew from vdd and vtt and the shared blocks from vdd_s and vtt_s, and the sum was
+taken of those sources in the same way.)
 
 The pin loads of the replicas, against the real cells (tt_025C_1v80, schematic; each file's header has
 the deck and the figures): des8_wclk and des8_clocks within 0.03 % of des8's pins on every edge; ser8's
