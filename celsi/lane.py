@@ -32,7 +32,7 @@ on its part's record:
   lane's 16 Gb/s, of both parts' data bits and one part's shared blocks (the strobe path, the bias and
   the word-clock divider), each taken from its ammeters (benches/lane.spice, "supplies"); bench sources
   (clocks, words, neighbours) and the loads of a part's left-out bits are not counted;
-- power_BLOCK_mw for each block of BLOCKS (the eight data bits' serialisers, drivers, DACs, front ends
+- power_BLOCK_mw for each block of VDD_BLOCKS (the eight data bits' serialisers, drivers, DACs, front ends
   and deserialisers; the strobe's transmitter, receiver and trim, clk_buf, rx_bias, des_div) and
   power_vtt_mw (the nine terminations from VTT): the same window's mean power of each, from the block's
   ammeter; power_vdd_mw their VDD sum. They add up to the energy times the lane's bit rate. Each part's

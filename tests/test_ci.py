@@ -137,7 +137,7 @@ def test_a_flow_at_the_normal_priority_is_caught():
 
 def test_the_stream_beside_fits_while_the_lanes_hold_every_slot():
     """Beside the lanes, in the stream of .ci/run: the front end's slots, then the tests (one thread). Both
-    end before the first lane does (README: about 15 minutes against 25 or more)."""
+    end before the first lane does (README: 4.9 minutes against 14.3 in its run)."""
     variables, celsi_slots, rx_fe_slots = ci_settings()
     threads = threads_of(variables)
     beside = max(rx_fe_slots, 1)

@@ -30,10 +30,14 @@ The blocks, and the logic beside them, are described in "The blocks" below.
 ## Results
 
 The specification's rows at each of its corners, and the lane's and the blocks bench's own figures, from
-one run of `.ci/run` on a clean clone of commit 39efa83 (signoff/celsi.toml: SIGNOFF OPEN, all that
+one run of `.ci/run` on a clean clone of commit 3ec7eba (signoff/celsi.toml: SIGNOFF OPEN, all that
 failed is on signoff/pending; signoff/rx_fe.toml: SIGNOFF PASS, its table under "The drawn receiver front
-end" below; only SIGNOFF PASS is signed off). signoff/pending holds one row, logic_bench (unmet after six
-recorded attempts, docs/attempts/logic_bench.md), and one part not built, the datasheet's power by block. Transistor figures are of schematics of kit devices, except
+end" below; only SIGNOFF PASS is signed off). signoff/pending holds one row unmet, logic_bench (after six
+recorded attempts, docs/attempts/logic_bench.md), and five rows not built yet, "not measured" below:
+trim_lost_codes (the strobe trim's codes that lose the clock, at every setting) and the 16-bit lane's
+prbs_spare, repair, repair_flagged and training_time_16, rows of the locked file whose benches do not
+print their figures yet. The power by block is in docs/datasheet.md, "Power and energy" ("What the
+lane does" below). Transistor figures are of schematics of kit devices, except
 each data bit's receiver front end, rx_fe, which is drawn and simulated extracted (capacitance) in every
 lane and block run: the lane's netlist at each corner holds rx_fe as Magic's flat extraction, 208
 capacitors beside its devices. signoff's status column says "on the schematic" for the lane's
@@ -44,7 +48,7 @@ routed by the stock OpenROAD flow, timed with parasitics that OpenRCX extracted 
 made, and what the figures are, follows the tables.
 
 <!-- results: begin -->
-<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit 39efa83a4da2aabf5b012d5d2304d78424d5605e -->
+<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit 3ec7eba6617a3a000f2a399b92635ff8ec9f9539 -->
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
 | prbs_tt: PRBS7 bit errors at 2 Gb/s, all eight data bits, typical corner (transistors) | <= 0 bits | 0 |  |  | met on the schematic |
@@ -55,15 +59,24 @@ made, and what the figures are, follows the tables.
 | eye_width: eye width at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 0.65 UI |  | 0.94 |  | met on the schematic |
 | eye_width_stretch: eye width at the receiver pad, stretch goal, slow corner (transistors) | >= 0.75 UI |  | 0.94 |  | met on the schematic (stretch) |
 | latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 1.041 |  | met on the schematic |
-| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 24.1 | 30.94 | 31.33 | met on the schematic |
+| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 24.12 | 30.97 | 31.34 | met on the schematic |
 | energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.692 |  |  | met on the schematic |
 | energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.692 |  |  | met on the schematic (stretch) |
-| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1566 | 0.5551 | 0.07798 | met on the schematic |
+| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1582 | 0.5552 | 0.08062 | met on the schematic |
 | model_eye_width: model against transistors on the eye width at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 1.064 | 1.064 | 2.151 | met on the schematic |
+| flow_violations: detailed-route DRC violations of the logic in the kit's stock OpenROAD flow (flow) | <= 0 violations | 0 |  |  | met |
+| flow_derate: on-chip variation derate applied, early and late, in the flow's timing (flow) | >= 5 % | 5 |  |  | met |
+| flow_word_clock: period constrained on the 125 MHz word clock (flow) | <= 8 ns | 8 |  |  | met |
+| flow_fast_clock: period constrained on the 250 MHz clock of the 16:8 stage (flow) | <= 4 ns | 4 |  |  | met |
+| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.2025 |  |  | met |
+| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.2931 |  |  | met |
+| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.244 |  |  | met |
+| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.1064 |  |  | met |
 | rx_offset: receiver input offset before trim, absolute, each slicer, worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 12.07 |  |  | met on the schematic |
 | trim_step: largest step of the 5-bit strobe delay trim, slow corner (transistors) | <= 20 ps |  | 17.68 |  | met on the schematic |
 | trim_range: delay from code 0 to code 31 of the strobe delay trim, slow corner (transistors) | >= 400 ps |  | 424.7 |  | met on the schematic |
 | trim_monotonic: codes whose delay is not above the previous code's, slow corner (transistors) | <= 0 codes |  | 0 |  | met on the schematic |
+| trim_lost_codes: codes of the strobe delay trim, over every setting that its pins select, at which its output does not carry each edge of the strobe once (an edge missing or an edge added), every corner (transistors) | <= 0 codes |  |  |  | not measured |
 | vref_below_vtt: Vref DAC: VTT less the output at code 0, every corner (transistors) | >= 120 mV | 139.3 | 128.6 | 149.6 | met on the schematic |
 | vref_above_vtt: Vref DAC: the output at code 63 less VTT, every corner (transistors) | >= 120 mV | 139.3 | 128.4 | 149.6 | met on the schematic |
 | vref_monotonic: Vref DAC: codes whose output is not above the previous code's, every corner (transistors) | <= 0 codes | 0 | 0 | 0 | met on the schematic |
@@ -75,14 +88,10 @@ made, and what the figures are, follows the tables.
 | logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 39 |  |  | missed |
 | logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 6 |  |  | met |
 | logic_reset: outputs of the logic that are unknown after reset, Icarus (logic) | <= 0 outputs | 0 |  |  | met |
-| flow_violations: detailed-route DRC violations of the logic in the kit's stock OpenROAD flow (flow) | <= 0 violations | 0 |  |  | met |
-| flow_derate: on-chip variation derate applied, early and late, in the flow's timing (flow) | >= 5 % | 5 |  |  | met |
-| flow_word_clock: period constrained on the 125 MHz word clock (flow) | <= 8 ns | 8 |  |  | met |
-| flow_fast_clock: period constrained on the 250 MHz clock of the 16:8 stage (flow) | <= 4 ns | 4 |  |  | met |
-| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.2025 |  |  | met |
-| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.2931 |  |  | met |
-| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.244 |  |  | met |
-| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.1064 |  |  | met |
+| prbs_spare: PRBS7 bit errors at 2 Gb/s on the byte's spare data bit through pads and channel beside the eight, every corner (transistors) | <= 0 bits |  |  |  | not measured |
+| repair: cases of the 16-bit lane with one dead bit (each of a byte's eight data bits and its spare in turn, dead as an open microbump) in which training does not end with that bit mapped out, the byte's bits trained and PRBS7 error-free on all sixteen data bits (logic on the model) | <= 0 cases |  |  |  | not measured |
+| repair_flagged: a byte with two dead bits ended in a flagged training error, with the other byte trained (logic on the model) | >= 1 cases |  |  |  | not measured |
+| training_time_16: word clocks to train the 16-bit lane, both bytes with their spares, Vref, strobe delay and repair, worst of the repair cases (logic on the model) | <= 4000 cycles |  |  |  | not measured |
 
 | Lane run (transistors: schematics, each data bit's receiver front end extracted; on the trained codes; `signoff run signoff/celsi.toml`) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -91,22 +100,24 @@ made, and what the figures are, follows the tables.
 | strobe delay code that the logic trained on the model | 15 | 14 | 15 |
 | strobe trim setting that the logic trained on the model | 0 | 1 | 2 |
 | Vref code of data bit 0 trained on the model | 31 | 31 | 31 |
-| worst sampling offset, each slicer's effective instant (its clock's 50 % point plus its lag) from the slicer-input eye's centre (ps) | 24.1 | 30.94 | 31.33 |
-| worst offset of the slicers' clock 50 % point alone from that centre (ps) | 52.22 | 75.53 | 30.75 |
+| worst sampling offset, each slicer's effective instant (its clock's 50 % point plus its lag) from the slicer-input eye's centre (ps) | 24.12 | 30.97 | 31.34 |
+| worst offset of the slicers' clock 50 % point alone from that centre (ps) | 52.21 | 75.5 | 30.76 |
 | slicer E's lag: its impulse sensitivity's centroid after its clock's 50 % point (ps) | 41.63 | 59.92 | 29.08 |
 | slicer O's lag (ps) | 41.77 | 60.47 | 29.02 |
 | pad eye height, worst bit (mV) | 420.5 | 386.4 | 446.5 |
 | the model's pad eye height, worst bit (mV) | 421.2 | 388.6 | 446.9 |
 | pad eye width, worst bit (UI) | 0.94 | 0.94 | 0.93 |
 | the model's pad eye width, worst bit (UI) | 0.95 | 0.95 | 0.95 |
+| VDD power of the byte's blocks, the sum of their ammeters (mW; each block's in docs/datasheet.md, "Power and energy") | 55 | 47.77 | 66.13 |
+| VTT power of the nine terminations (mW) | 4.071 | 3 | 5.506 |
 | word clocks of the training before the lane run | 3042 | 2987 | 3112 |
 | data bits simulated | 1280 | 1280 | 1280 |
-| ngspice CPU time of the lane, both parts (s) | 2203 | 2018 | 2688 |
-| CPU seconds per simulated bit | 1.721 | 1.577 | 2.1 |
-| the two parts' transient side by side, wall time (s) | 1110 | 1021 | 1348 |
-| accepted time points of the part with more iterations (a count, the same on any machine) | 7332 | 6931 | 7813 |
-| Newton iterations of that part | 3.514e+04 | 3.086e+04 | 4.155e+04 |
-| block runs and training before the lane, wall time (s) | 580.5 | 584.2 | 659.5 |
+| ngspice CPU time of the lane, both parts (s) | 1369 | 1213 | 1694 |
+| CPU seconds per simulated bit | 1.069 | 0.9479 | 1.323 |
+| the two parts' transient side by side, wall time (s) | 692.7 | 610.9 | 853 |
+| accepted time points of the part with more iterations (a count, the same on any machine) | 7332 | 6918 | 7833 |
+| Newton iterations of that part | 3.516e+04 | 3.086e+04 | 4.166e+04 |
+| block runs and training before the lane, wall time (s) | 244.9 | 244 | 275.8 |
 
 | Blocks bench (block runs, the model fitted to them, training on it) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -123,22 +134,23 @@ made, and what the figures are, follows the tables.
 | strobe path's delay, code 0 to 31, with its real loads (ps) | 464.2 | 628.9 | 297.9 |
 | preamp input-referred noise that the model assumes (mV rms) | 0.3797 | 0.4549 | 0.3461 |
 | sampling jitter that the model assumes (ps rms) | 3.411 | 4.591 | 1.928 |
-| block runs' wall time (s) | 377.3 | 363.6 | 412.3 |
+| block runs' wall time (s) | 174.1 | 181.5 | 211.4 |
 <!-- results: end -->
 
 ### How these figures were made
 
-Every figure above comes from one run of `.ci/run` on a clean clone of commit 39efa83 (`git clone` of
+Every figure above comes from one run of `.ci/run` on a clean clone of commit 3ec7eba (`git clone` of
 the project into a new folder, ../shared beside it) with an empty HOME and CI=true, in this machine's
-environment otherwise, on its 8 cores with nothing beside it but, from its 18th to its 45th minute, one case
-at a time of `make train-sweep` at the idle priority (`chrt --idle 0`, taking only the cores that CI
-left; stopped once the flow had started): 95.7 minutes in all (`make setup` and `make layout` in under a
-minute, then `signoff run -j 3 signoff/celsi.toml`, the spec 80.8 minutes and the three planted faults
-14.8 more, all three caught (faults: 3 of 3 items passed), and beside it on one thread `signoff run -j 1
-signoff/rx_fe.toml`, SIGNOFF PASS, 7.7 minutes, then `make test`, 1034 passed in 3.1 minutes). Each
-bench's wall time in that run is in "CI: the schedule and each bench's time". The commits after it:
-`make train-sweep` judges the trim's setting (celsi/train_sweep.py and its tests), its run, and this
-README and docs/; the first has not been through `.ci/run` (its tests, `python3 -m pytest -q tests` as `make test` runs them: 1040 passed).
+environment otherwise, on its 8 cores with nothing beside it: 47.2 minutes in all (`make setup` and
+`make layout` in under a minute, then `signoff run -j 3 signoff/celsi.toml`, the spec 37.8 minutes and
+the three planted faults 9.3 more, all three caught (faults: 3 of 3 items passed), and beside it on one
+thread `signoff run -j 1 signoff/rx_fe.toml`, SIGNOFF PASS, 3.0 minutes, then `make test`, 1059 passed in
+1.9 minutes). Each bench's wall time in that run is in "CI: the schedule and each bench's time". The
+commit after it changes no bench, cell or measurement: this README, docs/ (the datasheet, the plots),
+signoff/pending's text, comments of .ci/run and docstrings of celsi/lane.py and tests/test_ci.py. This machine ran the lanes at 0.95 to 1.32 ngspice CPU seconds a simulated bit, where
+the run of 39efa83 that the tables named before (95.7 minutes in all) ran them at 1.58 to 2.10, on
+another machine: the lanes' accepted time points and Newton iterations are within three in a thousand of
+that run's (the deck now has the blocks' ammeters), so that machine was about half as fast.
 The transistor figures are
 of schematics of kit transistors and kit passives with junction areas, the estimated wire loads of the
 routes between blocks, and rx_fe extracted. Model figures are the link model's, on parameters fitted at
@@ -156,7 +168,8 @@ with every figure of their tables); it refuses anything less in one line and lea
 The plots are generated by `make plots` (celsi/plots.py, and layout/plot.py for the layout) from the run
 folders of `make lane` at tt_025C_1v80, or of another run with `make plots SIM=FOLDER RUN="COMMAND at commit HASH"`; those
 shown are of the `.ci/run` above (`make plots SIM=CLONE/build/signoff/celsi/spec/lane/tt_025C_1v80
-RUN=".ci/run, clean clone of 39efa83"`, CLONE that clone's folder): the eye from the transistor lane (rx_fe extracted, data bit 0,
+RUN=".ci/run, clean clone of 3ec7eba"`, CLONE that clone's folder; the layout's PNG by layout/plot.py in
+that clone, so that its title names the clean commit): the eye from the transistor lane (rx_fe extracted, data bit 0,
 the bits after the settling time), the channel's loss from the blocks bench's AC run of
 channel/chan_3mm.spice in the lane's block runs, the training trace from the lane's training on the
 model, and the layout from the GDS that `make layout` draws. Each names its run in its title (`make plots` names it by its command and commit, never by a folder).
@@ -240,49 +253,50 @@ that `make signoff` uses the same). Benches share no results: each makes its own
 |---|---|---|
 | signoff/celsi.toml, `-j 3`: the lanes at the three corners first, one slot each, holding every slot until one ends (block runs two at a time, CELSI_LANE_BLOCK_WORKERS=2, and four more at the idle priority; training one thread; then the two ngspice parts side by side) | 3 x 2 | 3 x 2.3 GB during the block runs, 3 x 6.7 GB during the parts |
 | beside it, one thread: `signoff run -j 1 signoff/rx_fe.toml`, then `make test` (both end while the lanes still hold every slot) | 1 | 0.8 GB |
-| once a lane has ended, in the three slots: at most two lanes, and the offset samples (one thread each), the trim bench (the trained setting's 32 codes in two parts side by side, CELSI_TRIM_WORKERS=2), the blocks benches (their own block runs, CELSI_BLOCK_WORKERS=2, and four at the idle priority), the logic bench (LOGIC_JOBS=2, and two cases more at the idle priority, LOGIC_IDLE_JOBS=2) and the flow (FLOW_CORES=8 at the idle priority; its steps up to the clock tree on four), in the locked file's row order | at most 2 + 2 + 2 without the flow; beside it 2 + 2, and the flow the rest | two lanes' parts (13.4 GB) beside the flow (under 2 GB) and a blocks bench (2 x 1.1 GB) at most; a block run more beside others starts only while 9 GB are free |
+| once a lane has ended, in the three slots: at most two lanes, and, in the locked file's row order, the flow first (its rows follow the lanes': FLOW_CORES=8 at the idle priority; its steps up to the clock tree on four), then the offset samples (one thread each), the trim bench (the trained setting's 32 codes in two parts side by side, CELSI_TRIM_WORKERS=2), the blocks benches (their own block runs, CELSI_BLOCK_WORKERS=2, and four at the idle priority) and the logic bench (LOGIC_JOBS=2, and two cases more at the idle priority, LOGIC_IDLE_JOBS=2) | at most 2 + 2 + 2 without the flow; beside it 2 + 2, and the flow the rest | two lanes' parts (13.4 GB) beside the flow (under 2 GB) and a blocks bench (2 x 1.1 GB) at most; a block run more beside others starts only while 9 GB are free |
 | the three planted faults after the spec, three runs at once in the three slots, each fault a signoff run of its own (-j 3 over three faults), its corners two at a time in the run below (tt and ss together, then ff): the blocks bench at its three corners (two block runs at a time, four more at the idle priority), the trim bench (two parts), the logic bench (two cases at a time, two more at the idle priority) | at most 2 + 2 + 2 + 2 (two blocks corners, the trim, the logic: eight, in the round's first 5.5 minutes of that run), and the idle runs on the rest | at most 4 x 2.2 GB |
 
-Each bench's wall time in the run of `.ci/run` that the results name (commit 39efa83, "How these figures
+Each bench's wall time in the run of `.ci/run` that the results name (commit 3ec7eba, "How these figures
 were made"), from its run folder's first and last files, minutes from the start of `signoff run -j 3
 signoff/celsi.toml`, beside its time-out (signoff/celsi.toml `minutes`, signoff's default 30) and half
 that:
 
 | Bench (its run in CI) | Start, min | End, min | Wall time, min | Time-out (half), min |
 |---|---|---|---|---|
-| lane at tt_025C_1v80 | 0.0 | 28.2 | 28.2 | 100 (50) |
-| lane at ff_n40C_1v89 | 0.0 | 33.5 | 33.5 | 100 (50) |
-| lane at ss_125C_1v71 | 0.0 | 26.8 | 26.8 | 100 (50) |
-| offset, its 30 samples at tt_025C_1v80 | 26.8 | 34.7 | 0.4 to 0.6 each | 30 (15) |
-| trim at ss_125C_1v71 | 34.2 | 40.7 | 6.6 | 30 (15) |
-| blocks at tt_025C_1v80 | 34.4 | 40.9 | 6.6 | 20 (10) |
-| blocks at ss_125C_1v71 | 34.7 | 41.0 | 6.3 | 20 (10) |
-| blocks at ff_n40C_1v89 | 40.7 | 47.9 | 7.2 | 20 (10) |
-| logic | 40.9 | 49.5 | 8.6 | 30 (15) |
-| flow | 41.1 | 80.8 | 39.7 | 150 (75) |
-| fault logic_flag_dropped: logic | 80.8 | 89.7 | 8.9 | 30 (15) |
-| fault trim_code_pins_crossed: trim at ss_125C_1v71 | 80.8 | 86.6 | 5.8 | 30 (15) |
-| fault dac_end_bars_short: blocks at ss_125C_1v71 | 80.8 | 86.3 | 5.5 | 20 (10) |
-| fault dac_end_bars_short: blocks at tt_025C_1v80 | 80.8 | 90.6 | 9.7 | 20 (10) |
-| fault dac_end_bars_short: blocks at ff_n40C_1v89 | 86.3 | 95.6 | 9.3 | 20 (10) |
+| lane at tt_025C_1v80 | 0.0 | 15.7 | 15.7 | 100 (50) |
+| lane at ff_n40C_1v89 | 0.0 | 18.8 | 18.8 | 100 (50) |
+| lane at ss_125C_1v71 | 0.0 | 14.3 | 14.3 | 100 (50) |
+| flow | 14.3 | 37.8 | 23.5 | 150 (75) |
+| offset, its 30 samples at tt_025C_1v80 | 15.7 | 20.2 | 0.2 to 0.3 each | 30 (15) |
+| trim at ss_125C_1v71 | 20.2 | 22.1 | 1.9 | 30 (15) |
+| blocks at tt_025C_1v80 | 20.2 | 23.3 | 3.1 | 20 (10) |
+| blocks at ss_125C_1v71 | 22.1 | 25.3 | 3.2 | 20 (10) |
+| blocks at ff_n40C_1v89 | 23.3 | 27.0 | 3.7 | 20 (10) |
+| logic | 25.3 | 28.9 | 3.6 | 30 (15) |
+| fault logic_flag_dropped: logic | 37.8 | 41.7 | 3.9 | 30 (15) |
+| fault trim_code_pins_crossed: trim at ss_125C_1v71 | 37.8 | 40.0 | 2.1 | 30 (15) |
+| fault dac_end_bars_short: blocks at ss_125C_1v71 | 37.8 | 41.1 | 3.3 | 20 (10) |
+| fault dac_end_bars_short: blocks at tt_025C_1v80 | 37.8 | 44.1 | 6.2 | 20 (10) |
+| fault dac_end_bars_short: blocks at ff_n40C_1v89 | 41.1 | 47.1 | 6.0 | 20 (10) |
 
 The fault's corners ran two at a time (each corner's command file: tt and ss from the round's start, ff
-once ss had ended), so its tt and ff corners each shared the cores with another blocks run. Beside them, on one thread: `signoff run -j 1 signoff/rx_fe.toml` 7.7
-minutes, then `make test` 3.1 minutes, both within the lanes' first 11 minutes.
+once ss had ended), so its tt and ff corners each shared the cores with another blocks run. Beside them,
+on one thread: `signoff run -j 1 signoff/rx_fe.toml` 3.0 minutes, then `make test` 1.9 minutes, both
+within the lanes' first 5 minutes.
 
-The whole CI took 95.7 minutes (115 in the run of 8b50ebf before these counts; the landing's run of
-30a6028, the same benches, 6,611 s of its 7,200), over the 45 minutes set for this machine's CI (the
-specification aims at 30): the spec 80.8 minutes, the faults' round 14.8. What moved it: the trim bench
-measures the setting that the slow corner trains, 6.6 minutes in the spec and 5.8 in the round where
-it took 21.5 and 19.5 on four settings (docs/failures/ci-four-setting-trim-bench.md), so the flow
-started at minute 41.1 in place of 54.6; the logic bench's two idle cases, 8.6 minutes in place of
-12.9; the lanes ended 2.5 to 6.3 minutes earlier than in the run of 8b50ebf, on the same runs (their
-block runs had four idle places in place of two, and the machine's own speed moves these times by
-about a tenth either way, docs/failures/ci-past-the-landing-limit.md). The flow is now the spec's longest stretch: from minute
-49.5 it ran alone, and its detailed route (21.9 of its 39.2 minutes by its steps' logs) routed four
-times, once and then after each of three antenna repairs (25, 3 and 1 antenna violations found after
-a route). A fourth slot would start the offset samples beside the lanes, but then the trim and a
-blocks bench could start beside the three lanes' parts (20 GB of the 24), so the slots stay three.
+The whole CI took 47.2 minutes on this machine (the run of 39efa83 that the tables named before, 95.7
+minutes on a machine that ran the lanes' ngspice about half as fast, "How these figures were made"),
+against the 60 that half of CI's 120 allows and the 45 set for this machine (the specification aims at
+30): the spec 37.8 minutes, the faults' round 9.3. The locked rows now put the flow's after the lanes':
+signoff started the flow at minute 14.3, in the first slot that a lane left (41.1 in the run of
+39efa83, after the offsets, the trim, the blocks and the logic), and the flow ended at minute 37.8, alone
+from minute 28.9 (23.2 minutes by its steps' logs, 91.4 CPU minutes by their CPU lines; its detailed
+route 14.1 minutes, routing four times, once and then after each of three antenna repairs that found 25,
+3 and 1 violations after a route). Every bench ended within half its time-out. The lanes' runs now hold
+the blocks' ammeters (the power by block, "What the lane does"), within three in a thousand of the
+former deck's time points and Newton iterations. A fourth slot would start the offset samples beside
+the lanes, but then the trim and a blocks bench could start beside the three lanes' parts (20 GB of the
+24), so the slots stay three.
 
 ## The blocks
 
@@ -354,14 +368,16 @@ after their ports at the slow corner after the tree, two delay cells at clk250's
 them; 1.403 and 1.344 ns at the fast corner). The detailed router routed four times: its first route
 (0 violations after five iterations, from 7,442 after the first), then after each of the stock
 antenna repair's three rounds (27, 3 and 1 diodes for 25, 3 and 1 antenna violations found after a
-route), each route to 0 violations. The flow's steps (each step's own log): 3.5 minutes of synthesis,
-1.6 of floorplan, 5.0 of placement, 1.3 of clock tree, 4.3 of global route with its repair, 21.9 of
-detailed route, 1.6 of fill, final report and GDS: 39.2 minutes and 183 CPU minutes, the first ten
-beside the other benches (the blocks bench's idle runs and the logic bench's idle cases share the idle
-priority), 2.2 GB at most (the detailed router). The same rtl/ and flow/ in the run of 8b50ebf gave the
-same figures to the last digit (in 40.2 minutes by its steps' logs). The setup slack at the slow corner stays under the
-+1.0 ns that the rebuild aimed at, and the flow's time over the 20 minutes it aimed at: the detailed
-router's four routes take 145 CPU minutes on 24,000 instances. The attempts at the slow corner's setup slack before the
+route), each route to 0 violations. The flow's steps (each step's own log): 0.8 minutes of synthesis,
+0.3 of floorplan, 2.6 of placement, 0.9 of clock tree, 3.4 of global route with its repair, 14.1 of
+detailed route, 1.1 of fill, final report and GDS: 23.2 minutes and 91.4 CPU minutes, its first 14.6
+minutes beside the other benches (two lanes, then the offsets, the trim, the blocks and the logic; the
+blocks bench's idle runs and the logic bench's idle cases share the idle priority), 2.2 GB at most (the
+detailed router). The same rtl/ and flow/ in the runs of 8b50ebf and 39efa83 gave the same figures to
+the last digit (in 40.2 and 39.2 minutes by their steps' logs, 183 CPU minutes in the second, on a
+machine about half as fast). The setup slack at the slow corner stays under the +1.0 ns that the rebuild
+aimed at, and the flow's time over the 20 minutes it aimed at: the detailed router's four routes take 70
+CPU minutes on 24,000 instances. The attempts at the slow corner's setup slack before the
 rebuild are in docs/attempts/flow_slack.md.
 
 ## The drawn receiver front end
@@ -431,7 +447,7 @@ where the lane meets it at every corner ("What the lane does"), and it has left 
 attempts in docs/attempts/sample_offset.md).
 
 <!-- drawn results: begin -->
-<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit 39efa83a4da2aabf5b012d5d2304d78424d5605e -->
+<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit 3ec7eba6617a3a000f2a399b92635ff8ec9f9539 -->
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
 | decision_time: drawn receiver front end: slicing clock edge to the 50% point of its latch output, the pad alternating 10 mV above and below vref so that every decision flips its latch, worst of both slicers and both signs, every corner (extracted layout) | <= 350 ps | 244.1 | 331.4 | 185.1 | met |
@@ -459,6 +475,22 @@ by side, docs/lane-runtime.md, made before the receiver's slicer and latch were 
 step, latency to 2 ps and sample offsets to 2.2 ps, in 57 % of the wall time. The training's codes, the sample
 offsets and the model's agreement at each corner are in the tables below, from the run that they name.
 The training trace at the typical corner is docs/img/training.png.
+
+The lane gives its power by block. The deck feeds the byte's blocks from one VDD and one VTT, as on a
+die, and each kind of block takes its supply through a 0 V source of its own in its own branch
+(benches/lane.spice, section "supplies"; each supply behind 1 milliohm, which the DC operating point
+needs with KLU: docs/failures/lane-ammeters-dc-op.md). celsi.lane checks in each part that the ammeters
+add up to their supply's current at every time point (a block left out or counted twice fails the run)
+and takes each block's mean power over the energy's window, one whole PRBS7 period after the settling
+time: the data bits' blocks of both parts, the strobe's, the bias's and the word clock's of part 0. In
+the run that the tables name (transistors, rx_fe extracted; 1088, 1024 and 1088 bits compared), at
+tt_025C_1v80: VDD 55.0 mW and VTT 4.07 mW, 3.692 pJ/bit; the eight drivers 21.2 mW (the signalling
+itself, 36 % of the whole), the eight receiver front ends 10.5, the deserialisers 5.75, the serialisers
+3.43, the DACs 1.08 (the DAC run's static figure, 1.079 mW, to the digit), and the strobe path 12.8 mW
+(its transmitter 3.73, receiver 3.02, trim 2.38, clk_buf 3.63), an eighth of which each data bit's
+energy carries; the bias and the word-clock divider 0.36 together. The lane's whole power is 59.1 / 50.8
+/ 71.6 mW at tt / ss / ff (3.692 / 3.173 / 4.477 pJ/bit). docs/datasheet.md, "Power and energy", gives
+every block at each corner in mW and in pJ/bit; the logic's power is the flow's, apart from the lane's.
 
 The sample offset is taken at each slicer's effective sampling instant: its clock's 50 % point plus its
 lag, the centroid of its impulse sensitivity (celsi/aperture.py). The block runs sa_aperture_0 and _1
@@ -573,7 +605,7 @@ it with JOBS=6, which reran none of them: 461 s of wall time for the other 139).
 - Offset: sigma 5.00 mV, the sample standard deviation of the 60 signed figures (offset_e_mv and
   offset_o_mv) of one run of `signoff sim signoff/celsi.toml offset --corner tt_025C_1v80 -j 3` on commit
   66f08c3 (30 mismatch samples, rx_fe extracted; slicer E mean +1.88 mV, sd 4.71 mV; slicer O mean +2.10
-  mV, sd 5.35 mV; worst 11.95 mV, sample 28, slicer O), the target's default. The offset bench of the run that the tables name (`.ci/run` on 39efa83) gives
+  mV, sd 5.35 mV; worst 11.95 mV, sample 28, slicer O), the target's default. The offset bench of the run that the tables name (`.ci/run` on 3ec7eba) gives
   5.01 mV (E mean +1.92, sd 4.73 mV; O mean +2.24, sd 5.35 mV; worst 12.07 mV, sample 28, slicer O).
   `python3 -m celsi.train_sweep --offset-run build/signoff/celsi.sim.offset/spec/offset` prints it from
   such a run. The model has one offset a bit for both slicers, so both slicers' figures are pooled; their
