@@ -506,6 +506,7 @@ def read_sheet_run(folder, drawn):
     reports = {"lane": check_run(folder), "drawn": check_run(drawn, DRAWN_LIMITS, benches=())}
     drawn_cell_table(drawn, reports["drawn"])
     values, status, entries = {}, {}, {}
+    pending = {key for key, _ in pending_entries(run_commit(folder))[0]}
     for run, limits in ((folder, LANE_LIMITS), (drawn, DRAWN_LIMITS)):
         found, states = read_run(run, limits)
         lines = value_entries(run)
@@ -513,7 +514,6 @@ def read_sheet_run(folder, drawn):
             raise IncompleteRun(f"values {run / 'spec' / 'values.csv'}: no netlist column")
         for entry in lines:
             entries.setdefault(entry["row"], {}).setdefault(entry["where"].split()[0], []).append(entry)
-        pending = {key for key, _ in pending_entries(run_commit(folder))[0]}
         for row, corners in locked_corners_of_rows(limits).items():
             absent = [corner for corner in corners if corner not in found.get(row, {})]
             # a row that the run did not measure at all stands in the sheet only where the run's pending list

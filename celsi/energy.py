@@ -16,7 +16,7 @@ import math
 
 import numpy as np
 
-from celsi.waves import MeasurementError, finite_number, positive_number, record
+from celsi.waves import MeasurementError, check_time, finite_number, positive_number, record
 
 # Record ends within this fraction of a period of a whole number of periods count as that number.
 PERIOD_ROUNDING = 1e-9
@@ -109,27 +109,19 @@ def energy_per_bit(t, i_vdd, vdd, i_vtt, vtt, t_start, period, bitrate):
 SUM_TOLERANCE = 1e-6
 
 
-def ammeters_add_up(currents, i_supply, what="the supply"):
+def ammeters_add_up(t, currents, i_supply, what="the supply"):
     """None where the ammeters' currents add up to the supply's own at every sample:
         |sum_b i_b + i_supply| <= SUM_TOLERANCE * max |i_supply|
-    currents: {block: ngspice's current of the block's ammeter (A), positive from the supply into the
-    block}; i_supply (A): ngspice's current of the supply's source (negative as it delivers), on the same
-    samples. MeasurementError otherwise (a block left out, counted twice or its ammeter reversed), or
-    where no block is given or a record is not finite or of another length."""
+    t (s); currents: {block: ngspice's current of the block's ammeter (A), positive from the supply into
+    the block}; i_supply (A): ngspice's current of the supply's source (negative as it delivers).
+    MeasurementError otherwise (a block left out, counted twice or its ammeter reversed), or where no
+    block is given or a record is bad (record)."""
     if not currents:
         raise MeasurementError(f"{what}: no block's current is given")
-    i_supply = np.asarray(i_supply, dtype=float)
-    total = np.zeros_like(i_supply)
-    for block, current in currents.items():
-        current = np.asarray(current, dtype=float)
-        if current.shape != i_supply.shape or not np.all(np.isfinite(current)):
-            raise MeasurementError(f"{what}: block {block}'s current has {current.shape} values, or values "
-                                   f"that are not finite, for the supply's {i_supply.shape}")
-        total += current
-    if not np.all(np.isfinite(i_supply)):
-        raise MeasurementError(f"{what}: its current has values that are not finite")
-    worst = float(np.max(np.abs(total + i_supply))) if i_supply.size else 0.0
-    scale = float(np.max(np.abs(i_supply))) if i_supply.size else 0.0
+    t, i_supply = record(t, i_supply, f"{what}: its current")
+    total = sum(record(t, current, f"{what}: block {block}'s current")[1] for block, current in currents.items())
+    worst = float(np.max(np.abs(total + i_supply)))
+    scale = float(np.max(np.abs(i_supply)))
     if worst > SUM_TOLERANCE * scale:
         raise MeasurementError(f"{what}: its blocks' currents differ from its own by up to {worst:.3e} A (of "
                                f"{scale:.3e} A at most): a block is left out, counted twice or reversed")
@@ -146,12 +138,13 @@ def block_powers(t, currents, supply_v, t_start, period):
     there is no block, or an input is bad."""
     if not currents:
         raise MeasurementError("no block's current is given")
-    t = np.asarray(t, dtype=float)
+    t = check_time(t)
     supply_v = positive_number(supply_v, "supply (V)")
+    t_stop = whole_periods(t, t_start, period)
     powers = {}
     for block, current in currents.items():
-        t, current = record(t, current, f"block {block}'s current")
-        mean = mean_over(t, current, t_start, whole_periods(t, t_start, period))
+        _, current = record(t, current, f"block {block}'s current")
+        mean = mean_over(t, current, t_start, t_stop)
         if mean < 0.0:
             raise MeasurementError(f"block {block} draws a negative mean current ({mean:.3e} A): its ammeter "
                                    "has the wrong sign (positive from the supply into the block)")

@@ -502,7 +502,7 @@ def supply_figures(records, t, vdd, vtt, bitrate):
     try:
         for index, record in enumerate(records):
             for supply, blocks in (("i(vdd)", VDD_BLOCKS), ("i(vtt)", VTT_BLOCKS)):
-                energy.ammeters_add_up({block: record[vector] for block, vector, _ in blocks}, record[supply],
+                energy.ammeters_add_up(t, {block: record[vector] for block, vector, _ in blocks}, record[supply],
                                        f"part {index}'s {supply}")
         currents = lane_currents(records, VDD_BLOCKS)
         i_vtt = sum(lane_currents(records, VTT_BLOCKS).values())

@@ -144,23 +144,26 @@ def test_bad_block_inputs_raise(change):
 
 def test_ammeters_that_add_up_to_their_supply_pass_and_others_fail():
     # two blocks of 1 and 2 mA that swing; the supply delivers their sum, its current negative
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
     swing = np.array([1.0, -0.5, 1.0, 0.2])
     a, b = 1e-3 * swing, 2e-3 * swing
     supply = -(a + b)
-    ammeters_add_up({"a": a, "b": b}, supply, "vdd")
-    ammeters_add_up({"b": b, "a": a}, supply, "vdd")
+    ammeters_add_up(t, {"a": a, "b": b}, supply, "vdd")
+    ammeters_add_up(t, {"b": b, "a": a}, supply, "vdd")
     # a block left out, counted twice, or reversed: off by its whole share at some time point
     for currents in ({"a": a}, {"a": a, "b": b, "b2": b}, {"a": -a, "b": b}):
         with pytest.raises(MeasurementError, match="left out, counted twice or reversed"):
-            ammeters_add_up(currents, supply, "vdd")
+            ammeters_add_up(t, currents, supply, "vdd")
     # an error of one part in ten million of the largest current is the solver's, and passes
-    ammeters_add_up({"a": a + 3e-10, "b": b}, supply, "vdd")
+    ammeters_add_up(t, {"a": a + 3e-10, "b": b}, supply, "vdd")
     with pytest.raises(MeasurementError, match="no block"):
-        ammeters_add_up({}, supply, "vdd")
-    with pytest.raises(MeasurementError, match="values"):
-        ammeters_add_up({"a": a[:3], "b": b}, supply, "vdd")
-    with pytest.raises(MeasurementError, match="not finite"):
-        ammeters_add_up({"a": a, "b": b}, np.where(np.arange(4) == 1, np.nan, supply), "vdd")
+        ammeters_add_up(t, {}, supply, "vdd")
+    with pytest.raises(MeasurementError, match="block a's current"):
+        ammeters_add_up(t, {"a": a[:3], "b": b}, supply, "vdd")
+    with pytest.raises(MeasurementError, match="NaN"):
+        ammeters_add_up(t, {"a": a, "b": b}, np.where(np.arange(4) == 1, np.nan, supply), "vdd")
+    with pytest.raises(MeasurementError):
+        ammeters_add_up(t[::-1], {"a": a, "b": b}, supply, "vdd")
 
 
 def test_vtt_power_is_the_energys_vtt_part():
