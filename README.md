@@ -146,8 +146,10 @@ environment otherwise, on its 8 cores with nothing beside it: 47.2 minutes in al
 the three planted faults 9.3 more, all three caught (faults: 3 of 3 items passed), and beside it on one
 thread `signoff run -j 1 signoff/rx_fe.toml`, SIGNOFF PASS, 3.0 minutes, then `make test`, 1059 passed in
 1.9 minutes). Each bench's wall time in that run is in "CI: the schedule and each bench's time". The
-commit after it changes no bench, cell or measurement: this README, docs/ (the datasheet, the plots),
-signoff/pending's text, comments of .ci/run and docstrings of celsi/lane.py and tests/test_ci.py. This machine ran the lanes at 0.95 to 1.32 ngspice CPU seconds a simulated bit, where
+commits after it change no bench or cell: this README, docs/ (the datasheet, the plots),
+signoff/pending's text, comments of .ci/run and docstrings; celsi.energy's ammeter check, which now
+checks its records through celsi.waves.record, and celsi.datasheet's one read of the pending list, with
+their tests (`python3 -m pytest -q tests` as `make test` runs them: 1059 passed). This machine ran the lanes at 0.95 to 1.32 ngspice CPU seconds a simulated bit, where
 the run of 39efa83 that the tables named before (95.7 minutes in all) ran them at 1.58 to 2.10, on
 another machine: the lanes' accepted time points and Newton iterations are within three in a thousand of
 that run's (the deck now has the blocks' ammeters), so that machine was about half as fast.

@@ -6,7 +6,7 @@ nothing else on their nodes) ran part 0 at tt_025C_1v80 as before (7 332 accepte
 Newton iterations; the run of the deck before it gave 7 332 and about 35 140), but part 1's DC operating
 point failed: dynamic gmin stepping, true gmin stepping and source stepping each failed, and ngspice's
 transient operating point had run 46 CPU minutes when the run was stopped (`signoff sim
-signoff/celsi.toml lane --corner tt_025C_1v80`). Operating points alone (each part's deck with `op` in
+signoff/celsi.toml lane --corner tt_025C_1v80`; signoff's netlist: schematics, rx_fe extracted). Operating points alone (each part's deck with `op` in
 place of the transient, the stimulus of that run, the corner's header written at each corner) on the
 former deck: every part converged, at ff_n40C_1v89 after dynamic gmin stepping (1 528 iterations). On
 the deck with the ammeters: part 1 failed at tt_025C_1v80 and both parts at ff_n40C_1v89; without KLU
