@@ -298,13 +298,17 @@ def _prepare(folder, header):
     """Make the run folder and its header.spice: a copy of `header`, a corner header file (signoff's
     $SIGNOFF_HEADER in the blocks bench), which must set the temperature (.temp)."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    if header is not None and Path(header).is_dir():
+        raise MeasurementError(f"corner header {header} is a folder, not a file: give the run's header.spice")
     if header is None or not Path(header).is_file():
         raise MeasurementError(f"no corner header file {header!r}: give the run's header.spice")
-    text = Path(header).read_text()
-    if ".temp" not in text:
+    data = Path(header).read_bytes()
+    if ngspice.binary_at(data) is not None:
+        raise MeasurementError(f"corner header {header}: not a text file (a NUL byte at byte {ngspice.binary_at(data)})")
+    if ".temp" not in data.decode(errors="replace"):
         raise MeasurementError(f"{header}: a header without .temp sets no corner")
-    (folder / "header.spice").write_text(text)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_bytes(data)
     return folder
 
 
@@ -505,7 +509,7 @@ def plot_channel_loss(f, s21, png, title=""):
     ax.grid(True, alpha=0.3)
     ax.legend()
     if title:
-        from celsi.plots import fit_title          # wrapped to the figure's width
+        from celsi.figures import fit_title        # wrapped to the figure's width
         fit_title(ax, title, 9)
     fig.tight_layout()
     fig.savefig(png, dpi=120)

@@ -12,8 +12,9 @@ its pins and modes) with each double-braced part filled from the runs (sheet()):
 verdicts, the change table, latency, energy and power, every locked row of both limits files with its
 netlist and samples, the flow's area, slack and power, and signoff/pending.
 
-Only a whole run is written (check_run): report.json there with a verdict of a whole run (not PARTIAL or
-ERROR), the run's commit in its file `commit` (run_commit), values.csv and table.md with their columns
+Only a whole run that did not fail is written (check_run): report.json there with its verdict, the run's
+last line, of a whole run that did not fail (SIGNOFF PASS or SIGNOFF OPEN: not FAIL, PARTIAL or ERROR), which
+the heading line of the README's table of rows states, the run's commit in its file `commit` (run_commit), values.csv and table.md with their columns
 and every locked row (a row that the run measured has a value at each corner that it names), and the lane's and the blocks bench's command logs at every corner
 with every figure that their tables print. The datasheet needs more (read_sheet_run): every row measured
 at each of its corners and values.csv's netlist column, the figures that the sheet prints in each corner's lane and
@@ -152,13 +153,16 @@ BLOCKS_FIGURES = (("training_setting", "trained strobe trim setting"),
                   ("block_runs_wall_s", "block runs' wall time (s)"))
 
 
-def table(folder, limits=LANE_LIMITS, benches=None, extra=None):
+def table(folder, limits=LANE_LIMITS, benches=None, extra=None, verdict=None):
     """The results table of a whole run: every locked row of `limits` at each corner with its status, then
     the tables of the benches' own figures (benches: (bench, heading, figures); the lane's and blocks' by
-    default). extra: (headings, cells) adds columns after the status, cells(row) giving a row's cells."""
+    default). extra: (headings, cells) adds columns after the status, cells(row) giving a row's cells.
+    verdict: the run's verdict line (verdict_line), which the status column's heading then states."""
     values, status = read_run(folder, limits)
     headings, cells = extra if extra else ((), None)
-    lines = ["| Row (the specification's) | Limit | " + " | ".join(CORNERS) + " | Status |" + "".join(f" {h} |" for h in headings),
+    state_heading = f"Status (the run's verdict: {verdict})" if verdict else "Status"
+    lines = ["| Row (the specification's) | Limit | " + " | ".join(CORNERS) + f" | {state_heading} |"
+             + "".join(f" {h} |" for h in headings),
              "|---|---|" + "---|" * len(CORNERS) + "---|" + "---|" * len(headings)]
     for name, about, bars, unit, stretch in rows_of_limits(limits):
         numbers = [f"{values[name][corner]:.4g}" if corner in values.get(name, {}) else "" for corner in CORNERS]
@@ -181,6 +185,7 @@ def table(folder, limits=LANE_LIMITS, benches=None, extra=None):
 VALUES_COLUMNS = ["row", "where", "value", "unit"]
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 WHOLE_VERDICTS = ("PASS", "OPEN", "FAIL")     # of a whole run; PARTIAL (--only) and ERROR are not
+WRITTEN_VERDICTS = ("PASS", "OPEN")           # of a whole run that is written; a FAIL is refused
 
 
 class IncompleteRun(ValueError):
@@ -224,6 +229,10 @@ def check_run(folder, limits=LANE_LIMITS, benches=("lane", "blocks")):
     if word not in WHOLE_VERDICTS:
         raise IncompleteRun(f"report {folder / 'report.json'}: verdict {verdicts[0]!r} is not a whole run's "
                             f"(SIGNOFF {', SIGNOFF '.join(WHOLE_VERDICTS)})")
+    if word not in WRITTEN_VERDICTS:
+        raise IncompleteRun(f"report {folder / 'report.json'}: verdict SIGNOFF {word}: a failed run is not written "
+                            f"(only SIGNOFF {' or SIGNOFF '.join(WRITTEN_VERDICTS)}, all that failed on the pending "
+                            "list)")
     run_commit(folder)
     rows = locked_corners_of_rows(limits)
     values_path = folder / "spec" / "values.csv"
@@ -295,9 +304,10 @@ DRAWN_FIGURES = (("area_um2", "area of the drawn cell (um2; signoff's lvs figure
 
 
 def drawn_table(folder, report, cell="rx_fe"):
-    """The drawn front end's table: its locked rows at each corner (signoff/rx_fe.limits.toml), then the
-    cell's area and extracted wiring capacitance (drawn_cell_table)."""
-    return "\n".join([table(folder, DRAWN_LIMITS, benches=()), "", drawn_cell_table(folder, report, cell)])
+    """The drawn front end's table: its locked rows at each corner (signoff/rx_fe.limits.toml), the run's
+    verdict in its heading line, then the cell's area and extracted wiring capacitance (drawn_cell_table)."""
+    return "\n".join([table(folder, DRAWN_LIMITS, benches=(), verdict=verdict_line(report)), "",
+                      drawn_cell_table(folder, report, cell)])
 
 
 def drawn_cell_table(folder, report, cell="rx_fe"):
@@ -596,7 +606,8 @@ def report_fields(report):
 
 
 def verdict_line(report):
-    """The verdict as the run's last line prints it: SIGNOFF PASS, SIGNOFF OPEN or SIGNOFF FAIL."""
+    """The verdict as the run's last line prints it: SIGNOFF PASS or SIGNOFF OPEN (check_run refuses the
+    others)."""
     word = next(value for key, value in report.items() if key.lower() == "verdict")
     return "SIGNOFF " + word.strip().upper().removeprefix("SIGNOFF").strip()
 
@@ -861,7 +872,8 @@ def sheet(folder, drawn, command, template=TEMPLATE):
 def main(argv=None):
     parser = ngspice.CommandParser(prog="python3 -m celsi.datasheet", description=__doc__.strip().split("\n")[0],
                                    epilog="Only a whole sign-off run is written: its report.json with a whole "
-                                          "run's verdict, spec/values.csv and spec/table.md with every locked row, "
+                                          "run's verdict that is not a failure (SIGNOFF PASS or SIGNOFF OPEN), "
+                                          "spec/values.csv and spec/table.md with every locked row, "
                                           "and the lane's and the blocks bench's command logs at every corner "
                                           "(with --sheet, more: see the module's docstring). Anything less is "
                                           "refused in one line, and every file is left as it was.")
@@ -890,8 +902,8 @@ def main(argv=None):
         rewritten(text, readme, "", "")                    # the markers, before the run is read
         if args.drawn:
             rewritten(text, readme, "", "", DRAWN_BEGIN, DRAWN_END)
-        check_run(folder)
-        new = rewritten(text, readme, run_label(folder), table(folder))
+        report = check_run(folder)
+        new = rewritten(text, readme, run_label(folder), table(folder, verdict=verdict_line(report)))
         if args.drawn:
             report = check_run(args.drawn, DRAWN_LIMITS, benches=())
             new = rewritten(new, readme, run_label(args.drawn, DRAWN_LIMITS), drawn_table(args.drawn, report),

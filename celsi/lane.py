@@ -665,6 +665,9 @@ def design_header(path):
     folder); the project writes no corner header of its own. LaneError where it is missing or is no
     locked corner."""
     path = Path(path)
+    if path.is_dir():
+        raise LaneError(f"header {path} is a folder, not a file: give --header, a header.spice of a signoff sim "
+                        "run at the corner")
     if not path.is_file():
         raise LaneError(f"no header {path}: give --header, a header.spice of a signoff sim run at the corner")
     try:

@@ -46,6 +46,8 @@ from pathlib import Path
 import numpy as np
 from scipy.special import log_ndtr, logsumexp
 
+from celsi.figures import fit_title, save_with_note
+
 UI_S = 500e-12
 VREF_CODES = 64
 DELAY_CODES = 32
@@ -272,6 +274,19 @@ def read_point(folder):
     return record
 
 
+def need_folder(path, what):
+    """MarginError where path, or the nearest of its parents that exists, is not a folder (a file there:
+    the folders under it can't be made); a path not there yet is made later."""
+    path = Path(path)
+    for where in (path, *path.parents):
+        if where.exists() or where.is_symlink():
+            if not where.is_dir():
+                raise MarginError(f"{what} {path} is a file, not a folder" if where == path else
+                                  f"{what} {path}: its parent {where} is a file, not a folder")
+            return path
+    return path
+
+
 def point_folder(root, delay_code, vref_code):
     return Path(root) / f"d{delay_code:02d}_v{vref_code:02d}"
 
@@ -311,14 +326,131 @@ def blocks_run(folder):
     return m, trained, p.corner["name"]
 
 
+# ---- the plots: bathtub.png and margin_scan.png ---------------------------------------------------
+
+def plot_bathtub(m, trained, png, corner, run):
+    """The link model's bathtub of each data bit at the trained codes (model_bathtub): log10
+    error rate against the decision instant after the decided bit's launch edge, the worst bit (the
+    narrowest opening at 1e-12) drawn heavy. Returns the figures it shows."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from celsi import prbs, training
+    shift = m.pa_delay
+    phases = np.arange(m.crossing_s + shift - 0.25 * UI_S, m.crossing_s + shift + 1.25 * UI_S,
+                       PHASE_STEP_S)
+    curves, openings, instants = [], [], None
+    for bit in range(BITS):
+        rate, instants = model_bathtub(m, bit, trained["vref_codes"][bit], trained["delay_code"], phases)
+        curves.append(rate)
+        openings.append(opening(phases, rate, instants["e"]))
+    worst_bit = worst(openings)
+    left, right = openings[worst_bit]
+    floor = -18.0
+    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    for bit, rate in enumerate(curves):
+        if bit != worst_bit:
+            axes.plot(phases * 1e12, np.maximum(rate, floor), linewidth=0.7, alpha=0.6, label=f"bit {bit}")
+    axes.plot(phases * 1e12, np.maximum(curves[worst_bit], floor), color="black", linewidth=1.8,
+              label=f"bit {worst_bit} (worst)")
+    axes.axhline(TARGET_LOG10, color="tab:gray", linewidth=0.8, linestyle="--")
+    for slicer, style in (("e", "-"), ("o", ":")):
+        axes.axvline(instants[slicer] * 1e12, color="tab:red", linewidth=0.9, linestyle=style,
+                     label=f"trained instant, slicer {slicer.upper()} ({instants[slicer] * 1e12:.1f} ps)")
+    axes.set_ylim(floor - 0.5, 0.5)
+    axes.set_xlabel("decision instant after the decided bit's launch edge (ps)")
+    axes.set_ylabel("log10 error rate (model estimate)")
+    axes.legend(loc="upper center", fontsize=6, ncol=2)
+    axes.grid(alpha=0.3)
+    fit_title(axes, f"bathtub of the link model at the trained codes (delay {trained['delay_code']}, "
+                    f"Vref {'/'.join(str(c) for c in sorted(set(trained['vref_codes'])))}), {corner}\n"
+                    f"model estimate; run: {run}", 8)
+    summary = {"worst_bit": worst_bit, "opening_ps": (right - left) * 1e12, "left_ps": left * 1e12,
+               "right_ps": right * 1e12, "instant_e_ps": instants["e"] * 1e12, "instant_o_ps": instants["o"] * 1e12,
+               "margin_left_ps": (min(instants.values()) - left) * 1e12,
+               "margin_right_ps": (right - max(instants.values())) * 1e12,
+               "noise_mv": m.noise_v * 1e3, "jitter_ps": m.jitter_s * 1e12,
+               "openings_ps": [(b - a) * 1e12 for a, b in openings]}
+    save_with_note(figure, png,
+                f"Model (celsi.model on the run's params.json), an estimate: the ISI of {prbs.PERIOD} PRBS7 bits a data "
+                f"bit (after {training.SETTLE_BITS}) at each instant,\nwith the model's Gaussian input noise "
+                f"{summary['noise_mv']:.3f} mV rms (preamp .noise) and jitter {summary['jitter_ps']:.2f} ps rms (the "
+                f"strobe path's supply sensitivity x 5 mV rms of supply\nnoise, assumed), tails unbounded; drawn "
+                f"down to 1e{floor:g}. Worst bit {worst_bit}: open {summary['opening_ps']:.0f} ps at 1e-12, the trained "
+                f"instants {summary['margin_left_ps']:.0f} / {summary['margin_right_ps']:.0f} ps inside its walls.",
+                bottom=0.1)
+    return summary
+
+
+def plot_margin_scan(sweeps, trained, points, png, corner, run):
+    """The model's margin scan (failing_bits of the sweeps) over delay code and Vref code
+    with the trained point and the sweep's centre, and bit LANE_BIT's own sweep with the transistor lane's
+    points [(label, record)] (read_point) beside it. Returns the figures it shows."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.colors import BoundaryNorm, ListedColormap
+    from celsi import prbs, training
+    failing = failing_bits(sweeps)
+    bit = LANE_BIT
+    own = np.asarray(sweeps[bit])
+    extent = (-0.5, DELAY_CODES - 0.5, -0.5, VREF_CODES - 0.5)
+    figure, axes = plt.subplots(1, 2, figsize=(9.6, 4.6), dpi=100, sharey=True)
+    colours = ListedColormap(["white"] + [plt.cm.Reds(0.25 + 0.75 * k / 8) for k in range(1, 9)])
+    image = axes[0].imshow(failing, origin="lower", extent=extent, aspect="auto", cmap=colours,
+                           norm=BoundaryNorm(np.arange(-0.5, 9.5), 9))
+    figure.colorbar(image, ax=axes[0], ticks=range(9), label="data bits with errors (of 8)", pad=0.01)
+    delay, vrefs = trained["delay_code"], trained["vref_codes"]
+    axes[0].scatter([delay] * len(vrefs), vrefs, marker="x", color="tab:blue", s=30,
+                    label=f"trained: delay {delay}, each bit's Vref")
+    centres = [c for c in trained["vref_centres"] if c is not None]
+    axes[0].scatter([trained["delay_centre"]] * len(centres), centres, marker="o", facecolors="none",
+                    edgecolors="tab:green", s=40, label=f"sweep centre: delay {trained['delay_centre']:g}, each bit's Vref")
+    axes[0].set_title("model: bits failing over one PRBS7 period each", fontsize=8)
+    image = axes[1].imshow(np.where(own > 0, own, np.nan), origin="lower", extent=extent, aspect="auto",
+                           cmap="Greys", vmin=0, vmax=max(int(own.max()), 1))
+    figure.colorbar(image, ax=axes[1], label=f"model errors of bit {bit} (of {prbs.PERIOD})", pad=0.01)
+    listed = []
+    for number, (label, record) in enumerate(points, start=1):
+        d, v, e, n = record["delay_code"], record["vref_code"], record["bit_errors"], record["bits_checked"]
+        colour = "tab:green" if e == 0 else "tab:red"
+        axes[1].scatter([d], [v], marker="o" if e == 0 else "s", color=colour, s=36, edgecolors="black", zorder=3)
+        axes[1].annotate(str(number), (d, v), xytext=(3, 3 if v < 60 else -9), textcoords="offset points",
+                         fontsize=7, color="black")
+        listed.append(f"{number} {label}: delay {d}, Vref {v}: lane {e}/{n}, model {own[v, d]}/{prbs.PERIOD}")
+    axes[1].text(0.97, 0.97, "\n".join(["points (errors/bits):"] + listed), transform=axes[1].transAxes,
+                 fontsize=6, ha="right", va="top", bbox={"facecolor": "white", "edgecolor": "tab:gray"})
+    axes[1].set_title(f"data bit {bit}: model sweep and transistor-lane points (errors/bits)", fontsize=8)
+    for axis in axes:
+        axis.set_xlabel("strobe delay code")
+        axis.set_xlim(extent[0], extent[1])
+        axis.grid(alpha=0.2)
+    axes[0].set_ylabel("Vref code")
+    axes[0].legend(loc="upper right", fontsize=6)
+    simulated = sorted({record["bits_simulated"] for _, record in points})
+    figure.suptitle(f"margin scan at {corner}: the link model's sweep (model) and the transistor lane (points)\n"
+                    f"run: {run}", fontsize=8)
+    save_with_note(figure, png,
+                f"model: celsi.training.model_sweeps on the run's params.json, {prbs.PERIOD} bits a data bit and point "
+                f"after {training.SETTLE_BITS}. Points: transistor lane (benches/lane.spice, the run's cells.spice: rx_fe "
+                f"extracted by Magic, the other cells schematics; its header.spice), data bit {bit}\nwith the other seven "
+                f"bits as its loads, one ngspice thread a point, {'/'.join(str(s) for s in simulated)} bits simulated, "
+                f"the bits after the settling time and the aligning word compared (python3 -m celsi.margins points).",
+                bottom=0.07)
+    return {"points": [(label, record["delay_code"], record["vref_code"], record["bit_errors"],
+                        record["bits_checked"], int(own[record["vref_code"], record["delay_code"]]))
+                       for label, record in points],
+            "passing_points": int(np.count_nonzero(failing == 0))}
+
+
 def main(argv=None):
     """Every input is read and checked before a run starts or a PNG is drawn; a refusal is one line on
     stderr and exit 1. `points` runs edge_points of bit LANE_BIT's sweep (POINT_WORKERS at a time, one
     folder each under --out, skipping a folder whose point.json reads back); `plot` draws bathtub.png and
-    margin_scan.png (celsi.plots) in a temporary folder and moves them into --out when both are made."""
+    margin_scan.png (plot_bathtub, plot_margin_scan) in a temporary folder and moves them into --out when both are made."""
     import shutil
     import tempfile
-    from celsi import lane, ngspice, plots, training, waves
+    from celsi import lane, ngspice, training, waves
     parser = ngspice.CommandParser(prog="python3 -m celsi.margins", description=__doc__.split("\n")[0],
                                    epilog=main.__doc__)
     parser.add_argument("action", choices=("points", "plot"))
@@ -329,12 +461,13 @@ def main(argv=None):
                         "for the titles (a commit's hash, no machine path)")
     args = parser.parse_args(argv)
     try:
+        out = Path(args.out or ("build/margins" if args.action == "points" else "docs/img"))
+        need_folder(out, "--out")
         run = ngspice.run_name(args.run) if args.action == "plot" else None
         m, trained, corner = blocks_run(args.blocks)
         sweeps = training.model_sweeps(m)
         chosen = edge_points(sweeps[LANE_BIT], trained["delay_code"], trained["vref_codes"][LANE_BIT])
         if args.action == "points":
-            out = Path(args.out or "build/margins")
             header = ngspice.need_file(Path(args.blocks) / "header.spice", "corner header")
             cells = ngspice.need_file(Path(args.blocks) / "cells.spice", "cells netlist")
             lane.design_header(header)
@@ -351,11 +484,10 @@ def main(argv=None):
                       f"bits_checked = {record['bits_checked']}, wall_s = {record['wall_s']:.0f}")
             return 0
         points = [(label, read_point(point_folder(args.points, delay, vref))) for label, delay, vref in chosen]
-        out = Path(args.out or "docs/img")
         with tempfile.TemporaryDirectory(prefix="celsi_margins_") as scratch:
             scratch = Path(scratch)
-            shown = plots.plot_bathtub(m, trained, scratch / "bathtub.png", corner, run)
-            shown.update(plots.plot_margin_scan(sweeps, trained, points, scratch / "margin_scan.png", corner, run))
+            shown = plot_bathtub(m, trained, scratch / "bathtub.png", corner, run)
+            shown.update(plot_margin_scan(sweeps, trained, points, scratch / "margin_scan.png", corner, run))
             out.mkdir(parents=True, exist_ok=True)
             for png in ("bathtub.png", "margin_scan.png"):
                 shutil.move(str(scratch / png), str(out / png))

@@ -89,17 +89,23 @@ class CannotRun(SimulationFailed):
 
 
 def check_deck(deck):
-    """CannotRun where the deck is missing or holds no card, or is cut short: its last card (blank lines and
-    comments aside) is not .end, or its .control and .endc, or its .subckt and .ends, do not pair up."""
+    """CannotRun where the deck is missing, a folder or not text (binary_at), or holds no card, or is cut
+    short: its last card (blank lines and comments aside) is not .end, or its .control and .endc, or its
+    .subckt and .ends, do not pair up. A card is quoted as a short, escaped excerpt."""
     path = Path(deck)
+    if path.is_dir():
+        raise CannotRun(f"deck {deck} is a folder, not a file")
     if not path.is_file():
         raise CannotRun(f"deck {deck}: no such file")
-    cards = [line.split()[0].lower() for line in path.read_text(errors="replace").splitlines()
+    data = path.read_bytes()
+    if binary_at(data) is not None:
+        raise CannotRun(f"deck {deck}: not a text file (a NUL byte at byte {binary_at(data)})")
+    cards = [line.split()[0].lower() for line in data.decode(errors="replace").splitlines()
              if line.strip() and not line.lstrip().startswith("*")]
     if not cards:
         raise CannotRun(f"deck {deck}: no card, only blank lines and comments")
     if cards[-1] != ".end":
-        raise CannotRun(f"deck {deck}: its last card is {cards[-1]!r}, not .end (a deck cut short?)")
+        raise CannotRun(f"deck {deck}: its last card is {excerpt(cards[-1])}, not .end (a deck cut short?)")
     for opening, closing in ((".control", ".endc"), (".subckt", ".ends")):
         depth = 0
         for card in cards:
@@ -126,6 +132,8 @@ def copy_inputs(folder, header, cells):
     folder = Path(folder)
     pairs = (("header.spice", Path(header)), ("cells.spice", Path(cells)))
     for name, source in pairs:
+        if source.is_dir():
+            raise InputError(f"{name}: {source} is a folder, not a file")
         if not source.is_file():
             raise InputError(f"{name}: no file {source}")
     folder.mkdir(parents=True, exist_ok=True)
@@ -176,6 +184,23 @@ class CommandParser(argparse.ArgumentParser):
         self.exit(2, f"{self.prog}: {one_line(message)} (see --help)\n")
 
 
+EXCERPT = 40       # characters of a file's text that a message quotes at most
+
+
+def excerpt(text, limit=EXCERPT):
+    """A file's text as a message quotes it: its first `limit` characters, escaped as ascii() escapes them
+    (every character that is not printable ASCII, a binary file's bytes too, as a backslash escape),
+    followed by '...' where the text was longer. Never the raw bytes, never more than a short excerpt."""
+    text = str(text)
+    return ascii(text[:limit]) + ("..." if len(text) > limit else "")
+
+
+def binary_at(data):
+    """The offset of the first NUL byte in data (bytes), which no text file holds; None where there is none."""
+    at = data.find(b"\0")
+    return None if at < 0 else at
+
+
 def one_line(message):
     """A message as one line: its line breaks joined with '; '."""
     return "; ".join(part.strip() for part in str(message).splitlines() if part.strip()) or "failed"
@@ -191,10 +216,13 @@ def refuse(name, error):
 
 
 def need_file(path, what):
-    """Path(path) where it names a file that holds text other than blanks, else InputError."""
+    """Path(path) where it names a file that holds text other than blanks, else InputError (a folder in its
+    place is said to be one)."""
     if path is None or str(path) == "":
         raise InputError(f"no {what} given")
     path = Path(path)
+    if path.is_dir():
+        raise InputError(f"{what} {path} is a folder, not a file")
     if not path.is_file():
         raise InputError(f"{what} {path}: no such file")
     try:
@@ -236,10 +264,13 @@ def _header_fields(path):
     where the file is missing or empty, its first line is neither of signoff's, a line is missing,
     repeated or not a number, or two lines disagree (first line, kit includes, .temp, .param vdd)."""
     path = need_file(path, "corner header")
-    lines = [line.strip() for line in path.read_text(errors="replace").splitlines()]
+    data = path.read_bytes()
+    if binary_at(data) is not None:
+        raise InputError(f"corner header {path}: not a text file (a NUL byte at byte {binary_at(data)})")
+    lines = [line.strip() for line in data.decode(errors="replace").splitlines()]
     run_at, named = HEADER_RUN_AT.match(lines[0]), HEADER_NAMED.match(lines[0])
     if not (run_at or named):
-        raise InputError(f"corner header {path}: its first line {lines[0][:60]!r} is neither of signoff's "
+        raise InputError(f"corner header {path}: its first line {excerpt(lines[0])} is neither of signoff's "
                          f"('* run at PROCESS, VDD V, TEMP C' or '* CORNER')")
 
     def one(pattern, what):

@@ -191,10 +191,13 @@ def run_parts(folder, header, cells, deck=DECK, run=None, parts=PARTS):
     CELSI_TRIM_WORKERS (unset: every part at once) parts run at once at ngspice's own priority, and
     CELSI_TRIM_IDLE_WORKERS (unset: none) more at the idle priority beside them, which take only the cores
     that nothing else wants (as the blocks bench's idle block runs do); each worker takes the next part
-    not yet started, in part order. A failed part fails the bench once every started part has ended."""
+    not yet started, in part order. A failed part fails the bench once every started part has ended. Both
+    variables are read and checked before any file is written (InputError in one line)."""
     import threading
     from celsi import ngspice
     run = run or ngspice.run
+    workers = min(len(parts), ngspice.whole_number_env("CELSI_TRIM_WORKERS", len(parts)))
+    idle_workers = min(len(parts) - workers, ngspice.whole_number_env("CELSI_TRIM_IDLE_WORKERS", 0, least=0))
     text = Path(deck).read_text()
     jobs = []
     for setting, first, end in parts:
@@ -202,8 +205,6 @@ def run_parts(folder, header, cells, deck=DECK, run=None, parts=PARTS):
         ngspice.copy_inputs(part, header, cells)
         (part / "trim.spice").write_text(part_deck(text, first, end, setting))
         jobs.append((part / "trim.spice", part))
-    workers = min(len(jobs), ngspice.whole_number_env("CELSI_TRIM_WORKERS", len(jobs)))
-    idle_workers = min(len(jobs) - workers, ngspice.whole_number_env("CELSI_TRIM_IDLE_WORKERS", 0, least=0))
     logs = [None] * len(jobs)
     failures = []
     lock = threading.Lock()

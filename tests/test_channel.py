@@ -228,3 +228,13 @@ def test_a_run_without_a_corner_header_fails(tmp_path):
     no_temp.write_text(".param vdd=1.8\n")
     with pytest.raises(channel.MeasurementError):
         channel.run_pulse(tmp_path / "run", no_temp)
+
+
+def test_a_folder_in_the_corner_headers_place_is_said_to_be_a_folder(tmp_path):
+    (tmp_path / "headers").mkdir()
+    with pytest.raises(channel.MeasurementError, match="headers is a folder, not a file"):
+        channel.run_s21(tmp_path / "run", tmp_path / "headers")
+    (tmp_path / "binary.spice").write_bytes(b".temp 25\n\x00\x01\x02")
+    with pytest.raises(channel.MeasurementError, match="not a text file"):
+        channel.run_pulse(tmp_path / "run", tmp_path / "binary.spice")
+    assert not (tmp_path / "run").exists()

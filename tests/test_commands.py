@@ -579,12 +579,14 @@ def whole_run(tmp_path):
     return {"folder": write_whole_run(tmp_path / "celsi"), "readme": readme}
 
 
-@pytest.mark.parametrize("verdict", ["SIGNOFF OPEN", "PASS", "SIGNOFF FAIL"])
-def test_datasheet_writes_a_whole_run(verdict, whole_run):
+@pytest.mark.parametrize("verdict, line", [("SIGNOFF OPEN", "SIGNOFF OPEN"), ("PASS", "SIGNOFF PASS")])
+def test_datasheet_writes_a_whole_run(verdict, line, whole_run):
     (whole_run["folder"] / "report.json").write_text(json.dumps({"verdict": verdict}))
     result = command("datasheet", whole_run["folder"], whole_run["readme"])
     assert result.returncode == 0, result.stderr
     text = whole_run["readme"].read_text()
+    # the table's heading line states the run's verdict, as its last line prints it
+    assert f"| Status (the run's verdict: {line}) |\n" in text and text.count("the run's verdict") == 1
     assert text.startswith("# A README\n\nBefore.\n\n<!-- results: begin -->\n") and text.endswith(
         "<!-- results: end -->\n\nAfter.\n")
     assert "old table" not in text
@@ -608,6 +610,11 @@ BROKEN_RUNS = {
     "garbled report": (lambda f: (f / "report.json").write_text("{verdict"), ["not JSON"]),
     "report without verdict": (lambda f: (f / "report.json").write_text("{}"), ["no verdict"]),
     "a partial run": (lambda f: (f / "report.json").write_text('{"verdict": "SIGNOFF PARTIAL"}'), ["PARTIAL"]),
+    "a failed run": (lambda f: (f / "report.json").write_text('{"verdict": "SIGNOFF FAIL"}'),
+                     ["verdict SIGNOFF FAIL", "not written"]),
+    "a failed run, its verdict as a word alone": (lambda f: (f / "report.json").write_text('{"verdict": "fail"}'),
+                                                  ["verdict SIGNOFF FAIL"]),
+    "a verdict that is no text": (lambda f: (f / "report.json").write_text('{"verdict": null}'), ["no verdict"]),
     "a run that could not read its configuration": (lambda f: (f / "report.json").write_text('{"verdict": "ERROR"}'),
                                                     ["'ERROR'"]),
     "no commit": (lambda f: (f / "commit").unlink(), ["commit", "no such file"]),

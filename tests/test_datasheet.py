@@ -342,6 +342,9 @@ def test_the_readme_and_the_datasheet_are_written_from_the_same_run(runs, capsys
     assert f"<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit " \
            f"{COMMIT} -->" in readme
     assert f"| the lane (signoff/celsi.toml), LANE_RUN | `signoff run signoff/celsi.toml` | SIGNOFF OPEN |" in text
+    # each README table of rows states its run's verdict in its heading line (both runs' are OPEN)
+    headings = [line for line in readme.splitlines() if line.startswith("| Row (the specification's) |")]
+    assert len(headings) == 2 and all(line.endswith(" | Status (the run's verdict: SIGNOFF OPEN) |") for line in headings)
     # the command as the sheet gives it: the runs by their names in its table, the files by their names
     # (these are outside the project)
     assert text.startswith("<!-- written by python3 -m celsi.datasheet LANE_RUN README.md --drawn DRAWN_RUN "
@@ -413,6 +416,12 @@ SHEET_BROKEN = {
     "the drawn cell's area missing": (lambda r: _put(r / "rx_fe" / "report.json", '"rx_fe.area_um2"', '"rx_fe.other"'),
                                       ["no figure rx_fe.area_um2"]),
     "a partial run": (lambda r: _put(r / "celsi" / "report.json", "SIGNOFF OPEN", "SIGNOFF PARTIAL"), ["PARTIAL"]),
+    "a failed run": (lambda r: _put(r / "celsi" / "report.json", "SIGNOFF OPEN", "SIGNOFF FAIL"),
+                     ["verdict SIGNOFF FAIL", "not written"]),
+    "a failed drawn run": (lambda r: _put(r / "rx_fe" / "report.json", '"OPEN"', '"FAIL"'),
+                           ["rx_fe", "verdict SIGNOFF FAIL"]),
+    "a report with no verdict": (lambda r: _put(r / "celsi" / "report.json", '"verdict": "SIGNOFF OPEN", ', ""),
+                                 ["no verdict"]),
     "no commit of the lane's run": (lambda r: (r / "celsi" / "commit").unlink(), ["commit", "no such file"]),
     "the drawn run of a changed tree": (lambda r: _put(r / "rx_fe" / "commit", COMMIT, COMMIT + " with uncommitted changes"),
                                         ["uncommitted changes"]),
@@ -437,6 +446,21 @@ def test_the_command_never_writes_either_file_from_less_than_two_whole_runs(case
     if case != "a sheet whose folder does not exist":
         assert (runs / "datasheet.md").read_text() == OLD_SHEET
     assert sorted(p.name for p in runs.iterdir() if p.name.startswith(".")) == []
+
+
+@pytest.mark.parametrize("verdict, words", [("SIGNOFF FAIL", ["verdict SIGNOFF FAIL", "not written"]),
+                                            (None, ["no verdict"])])
+def test_the_readme_alone_is_not_written_from_a_failed_run_or_one_without_a_verdict(verdict, words, runs, capsys):
+    report = json.loads((runs / "celsi" / "report.json").read_text())
+    report.pop("verdict")
+    if verdict:
+        report["verdict"] = verdict
+    (runs / "celsi" / "report.json").write_text(json.dumps(report))
+    status = datasheet.main([str(runs / "celsi"), str(runs / "README.md")])
+    out, err = capsys.readouterr()
+    assert status == 1 and out == "" and len(err.splitlines()) == 1 and "Traceback" not in err
+    assert err.startswith("datasheet: report ") and all(word in err for word in words), err
+    assert (runs / "README.md").read_text() == README
 
 
 def test_the_sheet_needs_the_drawn_run(runs, capsys):

@@ -402,3 +402,10 @@ def test_the_neighbour_sources_send_the_streams_that_the_model_is_given():
         stream = lane.neighbour_streams(3, 3)[side]
         changes = [int(stream[0])] + [int(value) for n, value in enumerate(stream) if n and value != stream[n - 1]]
         assert [levels[0]] + levels[2:-1:2] == changes
+
+
+def test_a_folder_given_as_the_design_runs_header_is_said_to_be_a_folder(tmp_path):
+    with pytest.raises(lane.LaneError, match="is a folder, not a file"):
+        lane.design_header(tmp_path)
+    with pytest.raises(lane.LaneError, match="no header"):
+        lane.design_header(tmp_path / "absent.spice")

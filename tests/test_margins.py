@@ -309,3 +309,48 @@ def test_the_command_refuses_a_plot_whose_lane_points_did_not_run(tmp_path):
     refused(command("margins", "plot", "--blocks", blocks, "--points", tmp_path / "points", "--out", out, *RUN),
             "did not run")
     assert listing(out) is None
+
+
+def synthetic_blocks(folder):
+    """A blocks run of the synthetic model at tt_025C_1v80, trained on its own sweep's centres, with the
+    header and cells that the points read (a nokit cell: no point runs here)."""
+    from test_commands import header_text
+    folder.mkdir(parents=True)
+    doc = synthetic_document()
+    doc["parameters"]["noise_in_rms_v"]["value"] = 1e-3
+    (folder / "params.json").write_text(json.dumps(doc))
+    sweeps = training.model_sweeps(model.LinkModel(params.Params(doc)))
+    delay = int(training.delay_centre(sweeps)[0])
+    vrefs = [int(training.vref_centre(s, delay)) for s in sweeps]
+    trained = training.training_errors(delay, vrefs, sweeps)
+    (folder / "training.json").write_text(json.dumps({"delay_code": delay, "vref_codes": vrefs,
+                                                      "delay_centre": trained["delay_centre"],
+                                                      "vref_centres": trained["vref_centres"]}))
+    (folder / "header.spice").write_text(header_text("tt_025C_1v80", named=True))
+    (folder / "cells.spice").write_text(".subckt nokit_cell a b\nr1 a b 1k\n.ends nokit_cell\n")
+    return folder
+
+
+@pytest.mark.parametrize("action", ["points", "plot"])
+@pytest.mark.parametrize("where", ["the folder", "its parent"])
+def test_the_command_refuses_an_out_that_is_a_file_in_one_line(action, where, tmp_path):
+    """--out naming a file (or a folder under a file): refused in one line that says so, not the system's
+    errno, before any point runs; the file is left as it was."""
+    blocks = synthetic_blocks(tmp_path / "blocks")
+    stray = tmp_path / "a_file"
+    stray.write_text("a file in place of the folder\n")
+    out = stray if where == "the folder" else stray / "margins"
+    more = RUN if action == "plot" else []
+    line = refused(command("margins", action, "--blocks", blocks, "--points", tmp_path / "points", "--out", out,
+                           *more), "margins:", f"--out {out}", "is a file, not a folder")
+    assert "Errno" not in line and (f"its parent {stray}" in line) == (where == "its parent")
+    assert stray.read_text() == "a file in place of the folder\n"
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["a_file", "blocks"]
+
+
+def test_need_folder_takes_a_folder_or_a_path_not_there_yet(tmp_path):
+    assert margins.need_folder(tmp_path, "--out") == tmp_path
+    assert margins.need_folder(tmp_path / "new" / "deeper", "--out") == tmp_path / "new" / "deeper"
+    (tmp_path / "f").write_text("x")
+    with pytest.raises(margins.MarginError, match="is a file, not a folder"):
+        margins.need_folder(tmp_path / "f" / "deeper", "--out")

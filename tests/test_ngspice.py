@@ -216,3 +216,67 @@ def test_copy_inputs_puts_header_and_cells_beside_the_deck_and_refuses_a_missing
     with pytest.raises(ngspice.InputError, match="cells.spice: no file"):
         ngspice.copy_inputs(tmp_path / "other", tmp_path / "h", tmp_path / "absent")
     assert not (tmp_path / "other").exists()
+
+
+# ---- a folder or a binary file in a header's or a deck's place ---------------------------------------
+
+def rc_deck_and_header(tmp_path):
+    from test_commands import header_text
+    (tmp_path / "rc.spice").write_text("rc divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\n.endc\n.end\n")
+    (tmp_path / "header.spice").write_text(header_text("ff_n40C_1v89"))
+    return tmp_path / "rc.spice", tmp_path / "header.spice"
+
+
+@pytest.mark.parametrize("which", ["deck", "header"])
+def test_a_folder_in_a_decks_or_a_headers_place_is_said_to_be_a_folder(which, tmp_path):
+    from test_commands import command, refused
+    deck, header = rc_deck_and_header(tmp_path)
+    folder = tmp_path / "a_folder"
+    folder.mkdir()
+    given = {"deck": (folder, header), "header": (deck, folder)}[which]
+    line = refused(command("ngspice", given[0], "--header", given[1], "--out", tmp_path / "out"),
+                   "ngspice:", f"{folder} is a folder, not a file")
+    assert "no such file" not in line and not (tmp_path / "out").exists()
+    with pytest.raises(ngspice.InputError, match="is a folder, not a file"):
+        ngspice.need_file(folder, "corner header")
+    with pytest.raises(ngspice.CannotRun, match="is a folder, not a file"):
+        ngspice.check_deck(folder)
+    with pytest.raises(ngspice.InputError, match="header.spice: .* is a folder, not a file"):
+        ngspice.copy_inputs(tmp_path / "run", folder, header)
+    assert not (tmp_path / "run").exists()
+
+
+BINARY = b"\x7fELF\x02\x01\x01\x00\x00\x00" + bytes(range(256)) * 4 + b"\n.end\n"
+
+
+@pytest.mark.parametrize("which", ["deck", "header"])
+def test_a_binary_deck_or_header_is_refused_without_its_bytes(which, tmp_path):
+    """A binary file (NUL bytes) as the deck or the header: one line of printable ASCII that says it is
+    not text and where its first NUL is, none of its bytes echoed."""
+    from test_commands import command, refused
+    deck, header = rc_deck_and_header(tmp_path)
+    (deck if which == "deck" else header).write_bytes(BINARY)
+    result = command("ngspice", deck, "--header", header, "--out", tmp_path / "out")
+    line = refused(result, "ngspice:", "not a text file (a NUL byte at byte 7)")
+    assert result.stderr.isascii() and all(c.isprintable() for c in line) and "ELF" not in line
+    assert len(line) < 160 and not (tmp_path / "out").exists()
+
+
+def test_a_deck_of_garbage_without_nul_bytes_is_quoted_by_a_short_escaped_excerpt(tmp_path):
+    deck = tmp_path / "garbled.spice"
+    deck.write_bytes(b"a title\n" + b"\xff\xfe\x01\x1b[31m" + b"x" * 500 + b"\n")
+    with pytest.raises(ngspice.CannotRun) as raised:
+        ngspice.check_deck(deck)
+    message = str(raised.value)
+    quoted = message.split("its last card is ", 1)[1].split(", not .end")[0]
+    assert quoted == "'\\ufffd\\ufffd\\x01\\x1b[31m" + "x" * 32 + "'..."         # 8 + 32 characters
+    assert message.isascii() and all(c.isprintable() for c in message)
+
+
+def test_excerpt_and_binary_at_known_answers():
+    assert ngspice.excerpt("abc") == "'abc'"
+    assert ngspice.excerpt("y" * 40) == "'" + "y" * 40 + "'"
+    assert ngspice.excerpt("y" * 41) == "'" + "y" * 40 + "'..."
+    assert ngspice.excerpt("\x00\xffé\n", limit=2) == "'\\x00\\xff'..."
+    assert ngspice.binary_at(b"text\n") is None and ngspice.binary_at(b"ab\x00c\x00") == 2
+    assert ngspice.binary_at(b"\x00") == 0 and ngspice.binary_at(b"") is None

@@ -1,17 +1,25 @@
-"""The plots' titles fit their figures: celsi.plots.fit_title wraps a title at its spaces to the figure's
+"""The plots' titles fit their figures: celsi.figures.fit_title wraps a title at its spaces to the figure's
 width, and the eye (docs/img/eye_tt.png) and the channel's loss, drawn here from records written by the
 test with the longest titles that celsi.plots gives them, leave the PNG's outermost pixel columns white,
-as a title cut at the figure's edge would not.
+as a title cut at the figure's edge would not. celsi.plots is the top of celsi's imports: no module of
+celsi imports it, and celsi's modules import one another in no circle (read from each file's import
+statements, those inside functions too); margins draws its own two PNGs.
 
 The lane record is made of its closed forms: the four 500 MHz phases as steep tanh edges 500 ps apart
 (one launch edge a UI) and the pad as a 1 GHz sine about VTT; the channel's S21 a first-order roll-off.
 """
 
+import ast
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 from matplotlib import image
+from test_commands import command, listing
+from test_params import synthetic_document
 
-from celsi import channel, plots
+from celsi import channel, figures, margins, model, params, plots, training
 
 VDD = 1.8
 # the longest run name that make plots gives: make lane's command, a commit and the uncommitted changes
@@ -62,7 +70,7 @@ def test_the_channels_title_fits_the_figure(tmp_path):
 def test_fit_title_wraps_at_spaces_to_the_figures_width_and_keeps_every_word(width):
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(width, 3), dpi=100)
-    text = plots.fit_title(axes, EYE_TITLE, 9)
+    text = figures.fit_title(axes, EYE_TITLE, 9)
     figure.canvas.draw()
     box = axes.title.get_window_extent(figure.canvas.get_renderer())
     assert 0 <= box.x0 and box.x1 <= figure.bbox.width
@@ -74,3 +82,120 @@ def test_fit_title_wraps_at_spaces_to_the_figures_width_and_keeps_every_word(wid
         assert text.count("\n") >= 5
     if width == 12.0:
         assert text == EYE_TITLE                   # wide enough: as given
+
+
+# ---- celsi's imports: plots on top, no circle ------------------------------------------------------
+
+PACKAGE = Path(__file__).resolve().parent.parent / "celsi"
+
+
+def imports_of(source, modules):
+    """The names in modules that one module's source imports, anywhere in it (inside functions too):
+    import celsi.X, from celsi import X, from celsi.X import ..., from . import X, from .X import ...."""
+    found = set()
+    for node in ast.walk(ast.parse(source)):
+        if isinstance(node, ast.Import):
+            names = [alias.name.split(".") for alias in node.names]
+            found.update(parts[1] for parts in names if len(parts) > 1 and parts[0] == "celsi")
+        elif isinstance(node, ast.ImportFrom):
+            parts = (node.module or "").split(".") if node.module else []
+            if node.level == 0 and parts[:1] != ["celsi"]:
+                continue
+            if node.level == 0:
+                parts = parts[1:]
+            if parts:
+                found.add(parts[0])
+            else:
+                found.update(alias.name for alias in node.names)
+    return found & set(modules)
+
+
+def import_graph(sources):
+    """{module: the celsi modules it imports} of {module: its source}."""
+    return {name: imports_of(text, sources) - {name} for name, text in sources.items()}
+
+
+def importers_of(graph, target):
+    return sorted(name for name, wanted in graph.items() if target in wanted)
+
+
+def circles(graph):
+    """Every import circle found by a depth-first walk, each as its path [a, b, ..., a]."""
+    found, state, path = [], {}, []
+
+    def walk(name):
+        state[name] = "open"
+        path.append(name)
+        for other in sorted(graph[name]):
+            if state.get(other) == "open":
+                found.append(path[path.index(other):] + [other])
+            elif other not in state:
+                walk(other)
+        path.pop()
+        state[name] = "done"
+    for name in sorted(graph):
+        if name not in state:
+            walk(name)
+    return found
+
+
+def celsi_graph():
+    sources = {path.stem: path.read_text() for path in sorted(PACKAGE.glob("*.py"))}
+    assert {"plots", "margins", "channel", "lane", "figures"} <= set(sources)
+    return import_graph(sources)
+
+
+def test_no_module_of_celsi_imports_plots():
+    assert importers_of(celsi_graph(), "plots") == []
+
+
+def test_celsis_modules_import_one_another_in_no_circle():
+    graph = celsi_graph()
+    assert "figures" in graph["channel"] and "figures" in graph["margins"] and "lane" in graph["plots"]
+    assert circles(graph) == []
+
+
+@pytest.mark.parametrize("line", ["from celsi.plots import fit_title", "from celsi import lane, plots",
+                                  "import celsi.plots", "from . import plots", "from .plots import fit_title"])
+def test_the_walk_finds_plots_imported_in_every_form_even_inside_a_function(line):
+    sources = {"plots": "from celsi import lane\n", "lane": "", "margins": f"def main():\n    {line}\n"}
+    assert importers_of(import_graph(sources), "plots") == ["margins"]
+
+
+def test_the_walk_finds_a_circle_through_a_function_and_none_in_a_chain():
+    chain = {"a": "from celsi import b\n", "b": "import celsi.c\n", "c": "import numpy\n"}
+    assert circles(import_graph(chain)) == []
+    circle = chain | {"c": "def late():\n    from celsi.a import x\n"}
+    assert circles(import_graph(circle)) == [["a", "b", "c", "a"]]
+    assert circles(import_graph({"a": "from celsi import b\n", "b": "from celsi import a\n"})) == [["a", "b", "a"]]
+
+
+def test_margins_plot_draws_both_pngs_without_celsi_plots(tmp_path):
+    """python3 -m celsi.margins plot on a blocks run of the synthetic model and its lane points: both PNGs
+    in --out, the worst bit and the points printed."""
+    blocks = tmp_path / "blocks"
+    blocks.mkdir()
+    doc = synthetic_document()
+    doc["parameters"]["noise_in_rms_v"]["value"] = 1e-3
+    (blocks / "params.json").write_text(json.dumps(doc))
+    sweeps = training.model_sweeps(model.LinkModel(params.Params(doc)))
+    delay = int(training.delay_centre(sweeps)[0])
+    vrefs = [int(training.vref_centre(s, delay)) for s in sweeps]
+    trained = training.training_errors(delay, vrefs, sweeps)
+    (blocks / "training.json").write_text(json.dumps({"delay_code": delay, "vref_codes": vrefs,
+                                                      "delay_centre": trained["delay_centre"],
+                                                      "vref_centres": trained["vref_centres"]}))
+    chosen = margins.edge_points(sweeps[margins.LANE_BIT], delay, vrefs[margins.LANE_BIT])
+    for label, d, v in chosen:
+        folder = margins.point_folder(tmp_path / "points", d, v)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / margins.POINT_FILE).write_text(json.dumps({"bit": 0, "delay_code": d, "vref_code": v,
+                                                             "bit_errors": 3 if label == "outside" else 0,
+                                                             "bits_checked": 128, "bits_simulated": 152}))
+    out = tmp_path / "img"
+    done = command("margins", "plot", "--blocks", blocks, "--points", tmp_path / "points", "--out", out,
+                   "--run", "signoff sim signoff/celsi.toml blocks --corner tt_025C_1v80 at commit 0123456789ab")
+    assert done.returncode == 0, done.stderr
+    assert listing(out) == ["bathtub.png", "margin_scan.png"]
+    assert "worst_bit = " in done.stdout and f"points = [('trained', {delay}, {vrefs[0]}, 0, 128, " in done.stdout
+    assert edges_are_blank(out / "bathtub.png")

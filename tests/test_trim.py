@@ -539,6 +539,25 @@ def test_run_parts_refuses_a_bad_worker_count(tmp_path, monkeypatch):
         trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK, run=fake_runs(four_ramps()))
 
 
+@pytest.mark.parametrize("name, value", [("CELSI_TRIM_WORKERS", "0"), ("CELSI_TRIM_WORKERS", "two"),
+                                         ("CELSI_TRIM_WORKERS", "-1"), ("CELSI_TRIM_WORKERS", "1.5"),
+                                         ("CELSI_TRIM_IDLE_WORKERS", "x")])
+def test_the_bench_refuses_a_bad_worker_count_before_it_writes_a_file(name, value, tmp_path):
+    """python3 -m celsi.trim --bench under a good signoff environment at the slow corner, but a worker
+    count that is no whole number: refused in one line naming the variable, and the run folder stays
+    empty (no part's folder, copy or deck)."""
+    from test_commands import command, header_text, listing, refused
+    run = tmp_path / "run"
+    run.mkdir()
+    (tmp_path / "header.spice").write_text(header_text("ss_125C_1v71", named=True))
+    (tmp_path / "cells.spice").write_text(".subckt nokit_cell a b\nr1 a b 1k\n.ends nokit_cell\n")
+    env = {"SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+           "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_CORNER": "ss_125C_1v71",
+           "SIGNOFF_VDD": "1.71", "SIGNOFF_VTT": "0.855", name: value}
+    refused(command("trim", "--bench", env=env), "trim:", f"{name}={value!r}", "not a whole number")
+    assert listing(run) == []
+
+
 def test_path_figures_of_a_backward_path_keep_their_signs():
     """A path whose delay falls 12 ps a code: its range is -372 ps (a lost sign would pass it as 372 ps
     of range), its largest step still 12 ps; duties all early (-9 .. -1.5 ps): the largest is -1.5 ps,
@@ -613,3 +632,60 @@ def test_run_parts_fails_on_a_failed_part_and_refuses_a_bad_idle_count(tmp_path,
     monkeypatch.setenv("CELSI_TRIM_IDLE_WORKERS", "-1")
     with pytest.raises(ValueError):
         trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK, run=plain)
+
+
+# ---- the strobe's receiver: the drawn rx_fe, as the decks build it and the texts say ----------------
+
+ROOT = trim.DECK.parent.parent
+
+
+def subckt_ports(path, name):
+    for line in (ROOT / path).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            return words[2:]
+    raise AssertionError(f"{path}: no .subckt {name}")
+
+
+def instances(path, cell):
+    """The node lists of the instance lines of `cell` in a deck (X lines whose last word is the cell)."""
+    return [line.split()[1:-1] for line in (ROOT / path).read_text().splitlines()
+            if line[:1].lower() == "x" and line.split()[-1] == cell]
+
+
+@pytest.mark.parametrize("deck", ["lane/rx_strobe.spice", "benches/trim.spice"])
+def test_the_strobes_receiver_is_the_drawn_rx_fe_into_stb_buf(deck):
+    ports = subckt_ports("cells/rx_fe.spice", "rx_fe")
+    (fe,) = instances(deck, "rx_fe")
+    (buf,) = instances(deck, "stb_buf")
+    assert len(fe) == len(ports) and buf[:2] == [fe[ports.index("pre_p")], fe[ports.index("pre_n")]]
+    assert instances(deck, "rx_preamp") == []
+
+
+def diagram():
+    text = (ROOT / "README.md").read_text()
+    return text.split("## Block diagram\n", 1)[1].split("```\n", 2)[1]
+
+
+def test_the_readmes_diagram_draws_the_strobes_receiver_as_the_drawn_rx_fe():
+    block = diagram()
+    (strobe,) = [line for line in block.splitlines() if "stb_buf" in line]
+    assert "─► rx_fe ─► pre_p pre_n ─► stb_buf ─► stb_trim ─► clk_buf ─►" in strobe
+    assert "rx_preamp" not in block
+
+
+def test_the_trim_benchs_comments_name_its_receiver_the_drawn_rx_fe():
+    lines = (ROOT / "signoff" / "celsi.toml").read_text().splitlines()
+    start = lines.index('name = "trim"') - 1
+    assert lines[start] == "[[bench]]"
+    above = []
+    for line in reversed(lines[:start]):
+        if not line.startswith("#"):
+            break
+        above.insert(0, line)
+    comment = " ".join(line.lstrip("# ") for line in above)
+    assert "whose receiver is the drawn rx_fe" in comment
+    # no comment of the file says that the trim bench builds its receiver of the schematic rx_preamp
+    comments = " ".join(line.lstrip("# ") for line in lines if line.startswith("#"))
+    sentences = [s for s in comments.split(". ") if "trim bench" in s]
+    assert sentences and not [s for s in sentences if "rx_preamp" in s]

@@ -21,8 +21,8 @@ transistor lane then runs PRBS7 on the codes that the logic found.
  clk250, ph0..ph270 ┘                 two bench neighbours ┘  rx_term ┘  ▲ vref      ▲ clk_e clk_o ▲ wclk
                                                                vref_dac6 ◄ Vref code (6 bits a bit)  │
  strobe (x1): a replica of the data path                                                         des_div ◄ rst
- 1 0 1 0 ─► ser_mux4 ─► sstl_drv ─► ubump_pad ══ chan_3mm ══ ubump_pad ─┬─► rx_preamp ─► stb_buf ─► stb_trim ─► clk_buf ─► clk_e clk_o
-                                                             rx_term ┘  (+ two rx_sa loads)    ▲ delay code (5 bits, byte-wide)
+ 1 0 1 0 ─► ser_mux4 ─► sstl_drv ─► ubump_pad ══ chan_3mm ══ ubump_pad ─┬─► rx_fe ─► pre_p pre_n ─► stb_buf ─► stb_trim ─► clk_buf ─► clk_e clk_o
+                                                             rx_term ┘  (drawn; slicers: dummies)              ▲ delay code (5 bits, byte-wide)
 ```
 
 The blocks, and the logic beside them, are described in "The blocks" below.
