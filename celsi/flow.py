@@ -25,9 +25,20 @@ The figures, each from a file that the flow wrote (FOLDER = sky130hd/celsi_logic
                          default activity with the training sequencer and the PRBS checkers held idle
                          (their registers' outputs at activity 0, the enables of clock gates that clock
                          only them held low; flow/corner_report.tcl says how)
+    flow_cpu_min, flow_wall_min
+                         the flow's CPU and wall minutes: over its steps' logs (every logs/FOLDER/N_*.log,
+                         N a digit; a step still running, N_*.tmp.log, is none), the sum of each step's
+                         user and system CPU time, and the sum of its elapsed times, from the one line that
+                         GNU time ends each step's log with (the stock flow's TIME_CMD, its
+                         scripts/variables.mk): 'Elapsed time: [H:]M:S[h:]min:sec. CPU time: user U sys S
+                         (P%). Peak memory: ...'. The steps run one after another, so the wall minutes are
+                         the steps' own; the few seconds that make and each step's start take between them
+                         (an OpenROAD run of noop.tcl, the step's elapsed-time table) are not counted. A step
+                         log without that line, or with two, fails
 A file that is missing or is not UTF-8 text, a line that can't be read, or a figure that is absent or
 not finite is a FlowError: one line on stderr and exit 1, after the flow's own failure if it failed;
-nothing is printed as a zero in its place. A bad command line is refused in one line (exit 2).
+nothing is printed as a zero in its place. A bad command line is refused in one line (exit 2); an empty
+--read, or a FLOW_CORES that flow/run.sh would refuse, in one line (exit 1) before anything starts.
 """
 
 import json
@@ -46,7 +57,8 @@ CLOCKS = {"word_clock_period_ns": "clk125", "fast_clock_period_ns": "clk250"}
 CORNERS = ("slow", "fast")
 ORDER = ("route_violations", "derate_pct", "word_clock_period_ns", "fast_clock_period_ns",
          "setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns",
-         "logic_area_um2", "core_area_um2", "logic_instances", "logic_power_mw", "logic_power_mission_mw")
+         "logic_area_um2", "core_area_um2", "logic_instances", "logic_power_mw", "logic_power_mission_mw",
+         "flow_cpu_min", "flow_wall_min")
 
 
 class FlowError(RuntimeError):
@@ -179,6 +191,41 @@ def area_figures(doc, where="6_report.json"):
     return figures
 
 
+# GNU time's line at the end of each step's log (TIME_CMD of the stock flow's scripts/variables.mk):
+#   Elapsed time: 1:35.15[h:]min:sec. CPU time: user 96.23 sys 1.54 (102%). Peak memory: 194796KB.
+# %E is M:SS.ss under an hour and H:MM:SS from an hour up.
+TIME_LINE = re.compile(r"^Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec\. "
+                       r"CPU time: user (\S+) sys (\S+) \(")
+STEP_LOG = re.compile(r"\d_[A-Za-z0-9_]+\.log")
+
+
+def step_time(text, where="step log"):
+    """(elapsed, cpu) seconds of one step's log: its one GNU time line; cpu is user + system."""
+    lines = [line for line in text.splitlines() if line.startswith("Elapsed time:")]
+    if len(lines) != 1:
+        raise FlowError(f"{where}: {len(lines)} lines 'Elapsed time: ... CPU time: ...', one expected")
+    match = TIME_LINE.match(lines[0])
+    if not match:
+        raise FlowError(f"{where}: can't read {lines[0].strip()!r}")
+    hours, minutes, seconds, user, system = match.groups()
+    elapsed = 3600 * int(hours or 0) + 60 * int(minutes) + _number(seconds, f"{where}: elapsed seconds")
+    cpu = _number(user, f"{where}: user CPU time") + _number(system, f"{where}: system CPU time")
+    return elapsed, cpu
+
+
+def flow_times(work):
+    """{flow_cpu_min, flow_wall_min} of the step logs in WORK/logs/FOLDER."""
+    base = Path(work) / "logs" / FOLDER
+    steps = sorted(path for path in base.glob("*.log") if STEP_LOG.fullmatch(path.name))
+    if not steps:
+        raise FlowError(f"{base}: no step log (N_*.log)")
+    elapsed = cpu = 0.0
+    for step in steps:
+        wall, used = step_time(_text(step), str(step))
+        elapsed, cpu = elapsed + wall, cpu + used
+    return {"flow_cpu_min": cpu / 60, "flow_wall_min": elapsed / 60}
+
+
 def read(work):
     """Every figure of a finished flow in WORK, in ORDER."""
     work = Path(work)
@@ -191,7 +238,18 @@ def read(work):
     except json.JSONDecodeError as err:
         raise FlowError(f"{report}: not JSON ({err.msg})") from None
     figures.update(area_figures(doc, str(report)))
+    figures.update(flow_times(work))
     return {name: figures[name] for name in ORDER}
+
+
+def flow_cores(environ=None):
+    """FLOW_CORES as flow/run.sh reads it, checked the same way before run.sh starts: unset or empty (run.sh
+    takes every core then), or a whole number from 1 up; FlowError in one line otherwise."""
+    environ = os.environ if environ is None else environ
+    text = environ.get("FLOW_CORES", "")
+    if text and not (re.fullmatch(r"[0-9]+", text) and int(text) >= 1):
+        raise FlowError(f"FLOW_CORES={text!r} is not a whole number from 1 up")
+    return int(text) if text else None
 
 
 def main(argv=None):
@@ -199,9 +257,12 @@ def main(argv=None):
     parser.add_argument("--read", metavar="WORK", help="read a flow already run in WORK")
     args = parser.parse_args(argv)
     try:
-        if args.read:
+        if args.read is not None:
+            if not args.read.strip():
+                raise FlowError("--read: no folder given (WORK, the folder of a flow already run)")
             work = Path(args.read)
         else:
+            flow_cores()
             sdir = os.environ.get("SIGNOFF_DIR")
             work = Path(sdir) / "orfs" if sdir else ROOT / "build" / "flow"
             run = subprocess.run(["bash", str(ROOT / "flow" / "run.sh"), str(work)], cwd=ROOT)

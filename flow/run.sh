@@ -13,6 +13,14 @@ set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 : "${FLOW_HOME:?FLOW_HOME is not set (the OpenROAD flow scripts)}"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
+# signoff runs a bench's command with OMP_NUM_THREADS=1, which nproc and the tools' OpenMP obey; the
+# flow's threads are NUM_CORES
+unset OMP_NUM_THREADS OMP_THREAD_LIMIT
+# FLOW_CORES is checked before anything is made (celsi.flow checks it the same way before it starts this)
+cores="${FLOW_CORES:-$(nproc)}"
+case "$cores" in ''|*[!0-9]*) echo "flow: FLOW_CORES=$cores is not a whole number from 1 up" >&2; exit 1;; esac
+[ "$((10#$cores))" -ge 1 ] || { echo "flow: FLOW_CORES=$cores is not a whole number from 1 up" >&2; exit 1; }
+cores=$((10#$cores))
 work="${1:-${SIGNOFF_DIR:+$SIGNOFF_DIR/orfs}}"
 work="$(mkdir -p "${work:-$root/build/flow}" && cd "${work:-$root/build/flow}" && pwd)"
 case "$work/" in "$root/build/"*) ;; *) echo "flow: $work is not under $root/build" >&2; exit 1;; esac
@@ -21,13 +29,8 @@ case "$work/" in "$root/build/"*) ;; *) echo "flow: $work is not under $root/bui
 signoff_bin="$(command -v signoff)" || { echo "flow: signoff is not on PATH" >&2; exit 1; }
 SIGNOFF_SDC_TCL="$(dirname "$(dirname "$(readlink -f "$signoff_bin")")")/sdc.tcl"
 [ -f "$SIGNOFF_SDC_TCL" ] || { echo "flow: no sdc.tcl beside $signoff_bin" >&2; exit 1; }
-# signoff runs a bench's command with OMP_NUM_THREADS=1, which nproc and the tools' OpenMP obey; the
-# flow's threads are NUM_CORES
-unset OMP_NUM_THREADS OMP_THREAD_LIMIT
 export TMPDIR=/tmp CELSI_ROOT="$root" SIGNOFF_SDC_TCL
 command -v chrt >/dev/null || { echo "flow: chrt (util-linux) is not on PATH" >&2; exit 1; }
-cores="${FLOW_CORES:-$(nproc)}"
-case "$cores" in ''|*[!0-9]*|0) echo "flow: FLOW_CORES=$cores is not a whole number from 1 up" >&2; exit 1;; esac
 # The stock flow's targets in two runs of its Makefile, which takes up each step whose inputs are newer
 # than its results: synthesis, floorplan, placement and clock tree on at most PLACE_CORES threads, then
 # the global and detailed route and the final report on FLOW_CORES. The global placement takes no gain

@@ -49,8 +49,17 @@ REPORT = {"finish__design__instance__area__stdcell": 101234.5, "finish__design__
           "finish__design__instance__count__stdcell": 30123}
 
 
-def work_tree(tmp_path, sdc=SDC, corners=CORNERS, drc=DRC, drc_count=2, report=REPORT):
-    """A flow folder as the stock flow leaves it; a file given as None is left out."""
+STEP_LOGS = Path(__file__).resolve().parent / "cases" / "flow_log_steps"
+
+
+def work_tree(tmp_path, sdc=SDC, corners=CORNERS, drc=DRC, drc_count=2, report=REPORT, steps=STEP_LOGS):
+    """A flow folder as the stock flow leaves it, with the step logs of the folder steps (typed in); a
+    file or steps given as None is left out."""
+    if steps is not None:
+        logs = tmp_path / "logs" / flow.FOLDER
+        logs.mkdir(parents=True, exist_ok=True)
+        for log in Path(steps).iterdir():
+            shutil.copy(log, logs / log.name)
     files = {
         ("results", "6_final.sdc"): sdc,
         ("reports", "6_corners.rpt"): corners,
@@ -202,6 +211,61 @@ def test_help_exits_zero(capsys):
     assert "--read" in capsys.readouterr().out
 
 
+def no_subprocess(monkeypatch):
+    """celsi.flow's subprocess.run replaced by a recorder that starts nothing: the calls it was given."""
+    calls = []
+    monkeypatch.setattr(flow.subprocess, "run", lambda *args, **kwargs: calls.append(args) or
+                        subprocess.CompletedProcess(args, 0))
+    return calls
+
+
+@pytest.mark.parametrize("argv", [["--read", ""], ["--read="], ["--read", "  "]])
+def test_an_empty_read_is_refused_in_one_line_and_starts_no_flow(argv, capsys, monkeypatch, tmp_path):
+    calls = no_subprocess(monkeypatch)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert flow.main(argv) == 1
+    err = capsys.readouterr().err
+    assert err.startswith("flow: --read: no folder given") and err.count("\n") == 1 and "Traceback" not in err
+    assert calls == [] and list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("cores", ["0", "00", "two", "-1", "1.5", " 4", "4\n"])
+def test_a_bad_flow_cores_is_refused_in_one_line_before_the_flow_starts(cores, capsys, monkeypatch, tmp_path):
+    calls = no_subprocess(monkeypatch)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("FLOW_CORES", cores)
+    assert flow.main([]) == 1
+    err = capsys.readouterr().err
+    assert err == f"flow: FLOW_CORES={cores!r} is not a whole number from 1 up\n"
+    assert calls == [] and list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("cores, expected", [(None, None), ("", None), ("1", 1), ("8", 8), ("012", 12)])
+def test_flow_cores_reads_what_run_sh_takes(cores, expected):
+    assert flow.flow_cores({} if cores is None else {"FLOW_CORES": cores}) == expected
+
+
+def test_a_good_flow_cores_starts_run_sh_in_the_run_folder(monkeypatch, tmp_path, capsys):
+    calls = no_subprocess(monkeypatch)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("FLOW_CORES", "2")
+    assert flow.main([]) == 1                    # the recorder ran nothing: no reports to read
+    assert calls == [(["bash", str(flow.ROOT / "flow" / "run.sh"), str(tmp_path / "orfs")],)]
+    assert "can't be read" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("cores", ["0", "two", "-3"])
+def test_run_sh_refuses_a_bad_flow_cores_in_one_line_before_it_makes_a_folder(cores, tmp_path):
+    work = tmp_path / "build" / "flow"
+    env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    env |= {"FLOW_HOME": str(tmp_path / "nokit_flow"), "PDK_ROOT": str(tmp_path / "nokit_pdk"), "FLOW_CORES": cores}
+    run = subprocess.run(["bash", str(flow.ROOT / "flow" / "run.sh"), str(work)], env=env, capture_output=True,
+                         text=True, stdin=subprocess.DEVNULL)
+    assert run.returncode == 1 and run.stdout == ""
+    assert run.stderr == f"flow: FLOW_CORES={cores} is not a whole number from 1 up\n"
+    assert list(tmp_path.iterdir()) == []
+
+
 # flow/corner_report.tcl run by OpenROAD on a small netlist of kit cells, named as the flow's flattened
 # netlist names them: u_train's register behind a clock gate, one register in each of the eight checkers,
 # and registers elsewhere (u_rx), at the flow's two Liberty corners.
@@ -297,3 +361,70 @@ def test_corner_report_without_the_sequencer_gives_no_mission_power(tmp_path):
     assert "no register under u_train" in text
     with pytest.raises(flow.FlowError, match="no slow power_mission"):
         flow.corner_figures(text)
+
+
+# The flow's CPU and wall minutes, from the step logs typed in under tests/cases/flow_log_steps: 1_2_yosys
+# 54.20 s elapsed, 52.10 + 1.30 s CPU; 2_1_floorplan 2:10.00, 100 + 20; 5_2_route 1:02:03 (H:MM:SS), 12000 +
+# 60; 5_3_fillcell.tmp.log (a step still running) has no line and is not a step log.
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_flow_times_known_answer(tmp_path):
+    figures = flow.read(work_tree(tmp_path))
+    assert figures["flow_cpu_min"] == pytest.approx((53.40 + 120.0 + 12060.0) / 60, abs=1e-9)   # 203.89
+    assert figures["flow_wall_min"] == pytest.approx((54.20 + 130.0 + 3723.0) / 60, abs=1e-9)   # 65.12
+    assert list(figures)[-2:] == ["flow_cpu_min", "flow_wall_min"]
+
+
+@pytest.mark.parametrize("line, elapsed, cpu", [
+    ("Elapsed time: 0:54.20[h:]min:sec. CPU time: user 52.10 sys 1.30 (98%). Peak memory: 1KB.", 54.2, 53.4),
+    ("Elapsed time: 12:05.50[h:]min:sec. CPU time: user 1.00 sys 700.00 (96%). Peak memory: 1KB.", 725.5, 701.0),
+    ("Elapsed time: 1:02:03[h:]min:sec. CPU time: user 12000.00 sys 60.00 (324%). Peak memory: 1KB.", 3723.0,
+     12060.0),
+    ("Elapsed time: 2:00:00[h:]min:sec. CPU time: user 0.00 sys 0.00 (?%). Peak memory: 1KB.", 7200.0, 0.0),
+])
+def test_step_time_reads_minutes_seconds_and_hours(line, elapsed, cpu):
+    assert flow.step_time(f"Running a step\n{line}\n") == (pytest.approx(elapsed), pytest.approx(cpu))
+
+
+def test_main_prints_the_flow_times(tmp_path, capsys):
+    assert flow.main(["--read", str(work_tree(tmp_path))]) == 0
+    out = capsys.readouterr().out
+    assert "flow_cpu_min = 203.89\n" in out and "flow_wall_min = 65.12\n" in out
+    assert "route_violations = 2\n" in out                     # the figures before them are kept
+
+
+@pytest.mark.parametrize("case, match", [
+    ("flow_log_no_time.log", "0 lines 'Elapsed time"),
+    ("flow_log_two_times.log", "2 lines 'Elapsed time"),
+    ("flow_log_garbled.log", "not a number"),
+])
+def test_a_step_log_without_one_readable_time_line_fails(tmp_path, capsys, case, match):
+    work = work_tree(tmp_path)
+    shutil.copy(CASES / case, work / "logs" / flow.FOLDER / "3_3_place_gp.log")
+    with pytest.raises(flow.FlowError, match=match):
+        flow.read(work)
+    assert flow.main(["--read", str(work)]) == 1
+    err = capsys.readouterr().err
+    assert err.startswith("flow: ") and "3_3_place_gp.log" in err and err.count("\n") == 1
+
+
+@pytest.mark.parametrize("line", [
+    "Elapsed time: 1:x5.15[h:]min:sec. CPU time: user 96.23 sys 1.54 (102%). Peak memory: 1KB.",
+    "Elapsed time: 1:35.15 CPU time: user 96.23 sys 1.54 (102%). Peak memory: 1KB.",
+    "Elapsed time: 1:35.15[h:]min:sec. CPU time: user 96.23 (102%). Peak memory: 1KB.",
+    "Elapsed time: 95.15[h:]min:sec. CPU time: user 96.23 sys 1.54 (102%). Peak memory: 1KB.",
+    "Elapsed time: 1:35.15[h:]min:sec. CPU time: user nan sys 1.54 (102%). Peak memory: 1KB.",
+])
+def test_a_garbled_time_line_fails(line):
+    with pytest.raises(flow.FlowError):
+        flow.step_time(line + "\n")
+
+
+def test_no_step_log_fails(tmp_path):
+    work = work_tree(tmp_path, steps=None)
+    with pytest.raises(flow.FlowError, match="no step log"):
+        flow.read(work)
+    (work / "logs" / flow.FOLDER / "5_3_fillcell.tmp.log").write_text("a step still running\n")
+    with pytest.raises(flow.FlowError, match="no step log"):       # a running step's log is none
+        flow.read(work)
