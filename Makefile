@@ -29,6 +29,13 @@
 #                       (flow/run.sh), and its figures from the flow's reports (python3 -m celsi.flow)
 #   make datasheet      README's tables and docs/datasheet.md from the whole runs in build/signoff (make
 #                       signoff's, or RUN_DIR=<a CI clone>/build/signoff)
+#   make synth          the logic's quick synthesis in build/synth (celsi/synth.py): yosys (read_slang, synth
+#                       -flatten, abc on tt_025C_1v80), then OpenSTA at ss_100C_1v60 with ideal clocks and no
+#                       wires; cells, flip-flops, both by module, worst setup and hold slack, loops and latches
+#   make lint           verilator --lint-only -Wall on rtl/*.sv (top celsi_logic) with the waivers of
+#                       flow/lint.vlt (flow/lint.sh); fails on any other warning
+#   make logic-phases   the logic bench (python3 -m celsi.logic_bench) at four phases of wclk against clk250
+#                       (LOGIC_PHASES=4; CI runs two), JOBS (3) cases at a time, in build/logic_phases
 #   make lock           refreshes the locked copies from ../shared/lock (commit them)
 
 SHELL := /bin/bash
@@ -96,6 +103,13 @@ lock:
 flow:
 	$(PYTHON) -m celsi.flow
 
+.PHONY: synth lint
+synth:
+	TMPDIR=/tmp $(PYTHON) -m celsi.synth
+
+lint:
+	flow/lint.sh
+
 RUN_DIR ?= build/signoff
 datasheet:
 	$(PYTHON) -m celsi.datasheet $(RUN_DIR)/celsi README.md --drawn $(RUN_DIR)/rx_fe --sheet docs/datasheet.md
@@ -149,6 +163,11 @@ train-sweep: setup $(PARAMS)
 	TMPDIR=/tmp $(PYTHON) -u -m celsi.train_sweep --params $(PARAMS) --out $(SWEEP_OUT) --cases $(CASES) \
 	  --jobs $(JOBS) --first-seed $(FIRST_SEED) --offset-sigma-mv $(OFFSET_SIGMA_MV) \
 	  --skew-sigma-ps $(SKEW_SIGMA_PS) | tee $(SWEEP_OUT).log
+
+.PHONY: logic-phases
+logic-phases:
+	@mkdir -p build/logic_phases
+	SIGNOFF_DIR=$(abspath build/logic_phases) LOGIC_PHASES=4 LOGIC_JOBS=$(JOBS) $(PYTHON) -m celsi.logic_bench | tee build/logic_phases.txt
 
 lane-standins:
 	$(PYTHON) -m celsi.lane --standins --trim 16 --vref 32 --header $(SIM)/header.spice --out build/lane/standins

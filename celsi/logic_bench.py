@@ -11,14 +11,16 @@ Two kinds of case, tests/cases/logic_*.json, each with its reason in "about" (do
     names): the pass or fail of every (bit, delay code, Vref code), the logic's ser_d looped back to
     its des_d with errors injected where the table fails (celsi.training.train_table,
     benches/cocotb/table_loop.py); the sweep is the table itself.
-Each case runs at every phase of wclk of the bench (PHASES: wclk's rising edge after a clk250 rising
+Each case runs at every phase of wclk of the bench (its phases: wclk's rising edge after a clk250 rising
 edge, which the lane does not fix): first the cocotb test probe_latency at PROBE_PHASES_NS on the
 window-table loopback (a delay code change from a passing point to one that errs on every decision)
 and on the model, each phase's word clocks from the change at the pins to the first checker error and
 the number of that word's bits decided on the new code; the phase at which the new code reaches the
 checkers earliest (the least margin for a point followed by the next: the most new bits in the earliest
 word, the first such phase of PROBE_PHASES_NS) is the bench's first phase, the phase half a clk250
-period from it the second. Every (case, phase) run is checked:
+period from it the second; with LOGIC_PHASES=4 (the environment; 2, the default, is the two above, which
+CI runs) the phases a quarter and three quarters of a clk250 period from the first follow them, any
+other value refused. Every (case, phase) run is checked:
   - training ended, within TRAINING_LIMIT_WC word clocks, with no loop time-out;
   - wclk's phase is the run's (as the emulation set it);
   - the bits flagged are exactly the case's out-of-range bits (those that pass nowhere), or the case's
@@ -39,11 +41,16 @@ period from it the second. Every (case, phase) run is checked:
   - in mission mode, every trained bit's words come through unchanged (a word latency is found).
 Then the reset test in Icarus (every output port checked for x or z while reset is held and after).
 It prints each probe, each (case, phase) run's codes and each failed check on its own line, a run that
-fails listed as a miss by case and phase, and
+fails listed as a miss by case and phase (with its cause where tests/cases/logic_misses.txt lists it), and
     cases = N             cases run
     runs = N              (case, phase) runs
     misses = N            runs with a failed check (each named above)
+    listed_misses = N     of them, the misses that tests/cases/logic_misses.txt lists (a line a miss: the
+                          case, the phase in ns and its cause; read_misses)
+    new_misses = N        the misses that it does not list (they count in misses and failures all the
+                          same: the list eases nothing)
     failures = N          failed checks over all runs
+    worst_wc = N          the most word clocks of any training that ended (both of a retrain run)
     flagged_timeouts = N  cases with out-of-range bits that ended, at every phase, with exactly those bits
                           flagged and every other check passed
     unknown_outputs = N   output ports that showed an x or z in the reset test
@@ -52,7 +59,7 @@ fails listed as a miss by case and phase, and
     least_margin_phase_ns the bench's first phase
     cpu_s = N             CPU seconds of the logic's build and of the probes and runs with the simulator
 and exits non-zero when a run cannot be made (a failed compile, a crash, an Icarus error, a probe that
-sees no error).
+sees no error) or an input is missing or garbled (a case, LOGIC_PHASES, the list of misses).
 The logic is built once in Icarus (the run folder's sim_build, training.build_logic) and every probe,
 run and the reset test read that build. The probes and runs go side by side, LOGIC_JOBS worker
 processes (default 4) and LOGIC_IDLE_JOBS more at the idle priority (default none), each in its own folder with its own fixed seeds, so that what a run gives does
@@ -73,6 +80,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES_DIR = ROOT / "tests" / "cases"
 PARAMS_PATH = CASES_DIR / "model_params_tt.json"
 CASES_GLOB = "logic_*.json"
+MISSES_PATH = CASES_DIR / "logic_misses.txt"   # the known misses, a line each (read_misses)
+PHASES = 2                     # phases of wclk a case runs at, unless LOGIC_PHASES says 4
 TRAINING_LIMIT_WC = 4000       # the specification's training time, word clocks
 JOBS = 4                       # cases side by side (LOGIC_JOBS)
 MAX_ERROR_STEPS = 1            # the specification's training rows, steps from the sweep's centre
@@ -247,6 +256,12 @@ def case_failures(case, result, phase_ns=None):
             failures.append(f"{loop} timed out")
     if flagged != expected:
         failures.append(f"flagged bits {flagged}, expected {expected}")
+    # the dead verdict (register DEAD): exactly the bits that pass nowhere, the repair's bits to map out
+    dead = result.get("dead_bits")
+    if not isinstance(dead, list):
+        failures.append("the run read no dead bits (register DEAD)")
+    elif sorted(dead) != sorted(case["out_of_range_bits"]):
+        failures.append(f"dead bits {sorted(dead)}, expected {sorted(case['out_of_range_bits'])} (those that pass nowhere)")
     for i in flagged:
         if i in expected and result["prbs"]["checker_errors"][i] == 0:
             failures.append(f"bit {i}: flagged, but ERR_{i} reads 0 in PRBS mode after training")
@@ -356,13 +371,98 @@ def arrival_bits(probe):
     return 16 * int(probe["first_error_wc"]) - max(int(c) for c in counts)
 
 
-def bench_phases(probes):
+def bench_phases(probes, count=PHASES):
     """The bench's phases from the loopback's probes [(phase_ns, probe result)]: the first phase at
-    which the new code arrives earliest (the least margin), and the phase half a period from it."""
+    which the new code arrives earliest (the least margin), and the phase half a period from it; with
+    count 4, then the phases a quarter and three quarters of a period from the first."""
+    if count not in (2, 4):
+        raise BenchError(f"the bench runs 2 or 4 phases of wclk, not {count!r}")
     if not probes:
         raise BenchError("no probe of wclk's phase")
     least = min(probes, key=lambda item: arrival_bits(item[1]))[0]
-    return [least, (least + PHASE_PERIOD_NS / 2) % PHASE_PERIOD_NS]
+    steps = (0, 2) if count == 2 else (0, 2, 1, 3)
+    return [(least + step * PHASE_PERIOD_NS / 4) % PHASE_PERIOD_NS for step in steps]
+
+
+def phase_count(environ=None):
+    """The phases of wclk a case runs at: LOGIC_PHASES, 2 (the default, where unset or blank) or 4;
+    anything else is refused (BenchError)."""
+    environ = os.environ if environ is None else environ
+    text = environ.get("LOGIC_PHASES", "").strip()
+    if not text:
+        return PHASES
+    if text not in ("2", "4"):
+        raise BenchError(f"LOGIC_PHASES={text!r}: the bench runs 2 or 4 phases of wclk")
+    return int(text)
+
+
+def read_misses(path=MISSES_PATH, case_names=None):
+    """The known misses, {(case, phase_ns): cause}, of the list at path: a line a miss, the case's name,
+    wclk's phase in ns (0 <= phase < 4, as the bench prints it) and its cause, apart by white space; '#'
+    starts a comment, blank lines are skipped. A missing file, a garbled line, a miss listed twice or
+    (with case_names) a case that is not one is refused (BenchError, one line)."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path}: cannot read the list of misses ({error})") from None
+    misses = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split(None, 2)
+        where = f"{path.name}: line {number}"
+        if len(fields) < 3:
+            raise BenchError(f"{where}: a miss is its case, its phase in ns and its cause, got {line!r}")
+        name, phase_text, cause = fields
+        if not name.startswith("logic_") or not name.replace("_", "").isalnum() or not name.isascii():
+            raise BenchError(f"{where}: {name!r} is not a case's name (logic_...)")
+        try:
+            phase = float(phase_text)
+        except ValueError:
+            phase = None
+        if phase is None or not 0 <= phase < PHASE_PERIOD_NS:
+            raise BenchError(f"{where}: the phase {phase_text!r} is not a number 0 <= phase < "
+                             f"{PHASE_PERIOD_NS:g} ns")
+        if case_names is not None and name not in case_names:
+            raise BenchError(f"{where}: no case {name} in tests/cases")
+        if any(n == name and abs(ph - phase) <= PHASE_MATCH_NS for n, ph in misses):
+            raise BenchError(f"{where}: {name} at {phase_text} ns is listed twice")
+        misses[(name, phase)] = cause
+    return misses
+
+
+def listed_cause(misses, name, phase_ns):
+    """The cause that the list of misses gives a (case, phase) run, or None where it lists none."""
+    for (n, ph), cause in misses.items():
+        if n == name and abs(ph - phase_ns) <= PHASE_MATCH_NS:
+            return cause
+    return None
+
+
+def split_misses(misses, known):
+    """(listed, new): the misses [(case, phase_ns, messages)] that the list of misses `known` (read_misses)
+    names, each with its cause [(case, phase_ns, messages, cause)], and those that it does not name."""
+    listed, new = [], []
+    for name, phase_ns, messages in misses:
+        cause = listed_cause(known, name, phase_ns)
+        if cause is None:
+            new.append((name, phase_ns, messages))
+        else:
+            listed.append((name, phase_ns, messages, cause))
+    return listed, new
+
+
+def worst_word_clocks(results):
+    """The most word clocks of any training that ended over the results (a retrain run's first training
+    included), or None where none ended."""
+    counts = []
+    for result in results:
+        for training_run in (result, result.get("first")):
+            if training_run and training_run.get("finished", True) and training_run.get("word_clocks") is not None:
+                counts.append(int(training_run["word_clocks"]))
+    return max(counts) if counts else None
 
 
 def _count(name, default, least):
@@ -425,6 +525,8 @@ def main(argv=None):
     misses = []
     try:
         loaded = [load_case(path) for path in cases]
+        known = read_misses(MISSES_PATH, {case["name"] for case in loaded})
+        count = phase_count()
         workers, idle = jobs(), idle_jobs()
         build_start = _cpu_s()
         build_dir = training.build_logic(folder / "sim_build")
@@ -440,7 +542,8 @@ def main(argv=None):
                           f"clocks after the change, counts in that word {probe['first_error_counts']}"
                           + (f", new code {arrival_bits(probe)} bits after the change" if kind == "table"
                              else ""))
-            phases = bench_phases([(ph, probe) for ph, (probe, _) in zip(PROBE_PHASES_NS, probes["table"])])
+            phases = bench_phases([(ph, probe) for ph, (probe, _) in zip(PROBE_PHASES_NS, probes["table"])],
+                                  count)
             print(f"phases of wclk (ns after a clk250 edge): {[phase_name(ph) for ph in phases]} (the first "
                   "the least margin)")
             runs = [[pool.submit(run_case, case, folder, ph, build_dir) for ph in phases] for case in loaded]
@@ -480,14 +583,24 @@ def main(argv=None):
         return 1
     unknown = reset["unknown_outputs"]
     print(f"reset test: {len(reset['ports_checked'])} output ports checked, unknown: {unknown or 'none'}")
+    listed, new = split_misses(misses, known)
     for name, ph, messages in misses:
-        print(f"miss: {name} phase {phase_name(ph)} ns: {'; '.join(messages)}")
+        cause = listed_cause(known, name, ph)
+        print(f"miss: {name} phase {phase_name(ph)} ns: {'; '.join(messages)} "
+              + (f"(listed: {cause})" if cause is not None else f"(new: not in {MISSES_PATH.name})"))
     table_wc = [p["first_error_wc"] for p, _ in probes["table"]]
     model_wc = [p["first_error_wc"] for p, _ in probes["model"]]
+    worst = worst_word_clocks([result for row in done for result, _ in row])
+    if worst is None:
+        print("logic bench: no training ended, so there is no worst_wc", file=sys.stderr)
+        return 1
     print(f"cases = {len(loaded)}")
     print(f"runs = {len(loaded) * len(phases)}")
     print(f"misses = {len(misses)}")
+    print(f"listed_misses = {len(listed)}")
+    print(f"new_misses = {len(new)}")
     print(f"failures = {failures}")
+    print(f"worst_wc = {worst}")
     print(f"flagged_timeouts = {flagged_timeouts}")
     print(f"unknown_outputs = {len(unknown)}")
     print(f"probe_wc_min = {min(table_wc)}")

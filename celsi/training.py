@@ -146,8 +146,10 @@ def table_sweeps(table, setting=0):
     passes, 1 where it fails.
 
     table["windows"][bit][delay] lists [lo, hi] runs of passing Vref codes; a bit marked stuck, noise or
-    invert passes nowhere, and an edge band's points fail (sparsely) as every other failing point does
-    (benches/cocotb/table_loop.py). Raises TrainingError on a garbled table, its edge band included."""
+    invert passes nowhere, an edge band's points and a sparse band's ("sparse_bands") fail (sparsely) as
+    every other failing point does, and every point of a delay code at which the setting loses the clock
+    ("lost_codes") fails (benches/cocotb/table_loop.py). Raises TrainingError on a garbled table, its edge
+    band, sparse bands and lost codes included."""
     if str(BENCH_DIR) not in sys.path:
         sys.path.insert(0, str(BENCH_DIR))
     import table_loop
@@ -164,21 +166,19 @@ SETTINGS = 4                  # the strobe trim's settings, in the order the tra
 
 def full_window_touch(sweeps):
     """Whether the sweep's centre run (delay_centre's run of codes where m(d) is largest) touches delay
-    code 0 or 31 with windows of the whole DAC range there on every bit, a bit that passes nowhere
-    included: the training's rule for moving to the next setting (its touch test sees full windows on
-    all eight bits at codes 0 and 31, so a bit that passes nowhere holds it where it is). A sweep in
-    which no bit passes does not touch."""
+    code 0 or 31 with windows of the whole DAC range there on every bit that passes somewhere: the
+    training's rule for moving to the next setting (its touch test sees full windows at codes 0 and 31
+    on the bits that its acquisition found, so that a bit that passes nowhere, a dead bit, never holds
+    the setting). A sweep in which no bit passes does not touch."""
     try:
         _, _, m = delay_centre(sweeps)
     except TrainingError as error:
         if "no bit passes" in str(error):
             return False
         raise
-    every = np.array([window_widths(s) for s in sweeps]).min(axis=0)          # every bit, none left out
     start, length = longest_run(m == m.max())
     end = start + length - 1
-    return bool(m.max() == VREF_CODES and ((start == 0 and every[0] == VREF_CODES) or
-                                           (end == DELAY_CODES - 1 and every[-1] == VREF_CODES)))
+    return bool(m.max() == VREF_CODES and (start == 0 or end == DELAY_CODES - 1))
 
 
 def setting_choice(sweeps_of):
@@ -421,6 +421,7 @@ def _result(run, sweeps_of):
         "slips": run["slips"],
         "word_clocks": run["word_clocks"],
         "timeouts": run["timeouts"],
+        "dead_bits": run.get("dead_bits"),
         "eye_cut": run["eye_cut"],
         "no_common": run["no_common"],
         "word_latency_cycles": latency,

@@ -63,11 +63,11 @@ module celsi_logic (
 
     // des_div reset: held 16 word clocks after reset and after a receiver restart
     logic [4:0] des_cnt;
-    logic       rx_restart;
+    logic       rx_restart, tr_restart;
     always_ff @(posedge clk125 or posedge rst125) begin
         if (rst125) begin
             des_cnt <= 5'd0; des_rst <= 1'b1;
-        end else if (rx_restart) begin
+        end else if (rx_restart || tr_restart) begin
             des_cnt <= 5'd0; des_rst <= 1'b1;
         end else if (des_cnt != 5'd16) begin
             des_cnt <= des_cnt + 5'd1; des_rst <= 1'b1;
@@ -85,7 +85,7 @@ module celsi_logic (
     logic [1:0]   mode;
     logic         start, tr_busy, tr_done, tr_load, pat_align;
     logic         to_delay, to_vref, to_align, eye_cut, no_common, chk_resync_next;
-    logic [7:0]   bit_to, chk_locked, chk_lol;
+    logic [7:0]   bit_to, tr_dead, chk_locked, chk_lol;
     logic [15:0]  train_wc;
     logic [4:0]   best_start;
     logic [5:0]   best_len;
@@ -94,9 +94,8 @@ module celsi_logic (
     logic [4:0]   tr_delay;
     logic [1:0]   tr_setting;
     logic [31:0]  tr_slip, slip;
-    logic [63:0]  pt_errs;
     logic [39:0]  err_num;
-    logic         rx_running;
+    logic         rx_running, rx_stall;
     logic [127:0] rx_word;
 
     celsi_regs u_regs (
@@ -104,6 +103,7 @@ module celsi_logic (
         .bus_rd(bus_rd), .bus_rdata(bus_rdata), .tr_busy(tr_busy), .tr_done(tr_done),
         .tr_load(tr_load), .tr_vref(tr_vref), .tr_delay(tr_delay), .tr_setting(tr_setting), .tr_slip(tr_slip),
         .tr_to_delay(to_delay), .tr_to_vref(to_vref), .tr_to_align(to_align), .tr_bit_to(bit_to),
+        .tr_dead(tr_dead),
         .tr_wc(train_wc), .tr_best_start(best_start), .tr_best_len(best_len), .tr_best_m(best_m),
         .tr_eye_cut(eye_cut), .tr_no_common(no_common), .err_num(err_num),
         .chk_locked(chk_locked), .chk_lol(chk_lol),
@@ -118,11 +118,12 @@ module celsi_logic (
 
     celsi_train #(.ALIGN_WORD(ALIGN_WORD)) u_train (
         .clk(clk_train), .rst(rst125), .start(start), .err_num(err_num), .rx_word(rx_word),
+        .rx_ok(rx_running && !rx_stall), .rx_restart(tr_restart), .dead(tr_dead),
         .busy(tr_busy), .done(tr_done), .load(tr_load), .vref(tr_vref), .delay(tr_delay),
         .setting(tr_setting), .slip(tr_slip), .pat_align(pat_align), .resync_next(chk_resync_next), .to_delay(to_delay),
         .to_vref(to_vref), .to_align(to_align), .bit_to(bit_to), .eye_cut(eye_cut),
         .no_common(no_common), .train_wc(train_wc), .best_start(best_start),
-        .best_len(best_len), .best_m(best_m), .pt_errs(pt_errs));
+        .best_len(best_len), .best_m(best_m));
 
     assign train_busy = tr_busy;
     assign train_done = tr_done;
@@ -169,7 +170,7 @@ module celsi_logic (
     logic [63:0]  rd_data, rd_word;
     rx_cdc_fifo u_fifo (
         .wclk(wclk), .wrst(des_rst), .din(des_d), .clk250(clk250), .clk125(clk125), .rrst(rx_rst250),
-        .rd_data(rd_data), .rd_word(rd_word), .started(rx_running));
+        .rd_data(rd_data), .rd_word(rd_word), .started(rx_running), .stall(rx_stall));
 
     rx_8to16 u_rx (
         .clk250(clk250), .clk125(clk125), .rst125(rst125), .rd(rd_data), .rd_w(rd_word), .slip(slip),

@@ -8,14 +8,14 @@
 //                 P  [4] restart the receiver (des_div rst and the crossing, 16 word clocks)
 //   0x01 STATUS   RO [0] training busy  [1] training done  [2] delay loop time-out
 //                    [3] Vref loop time-out  [4] alignment time-out  [5] a bit's time-out
-//                    [6] receive crossing running  [7] eye cut: the delay loop's centre run touches
-//                    delay code 0 or 31 at the trained setting  [8] no common eye: no delay code at which every bit that
-//                    acquisition found passed (trained delay 15)
+//                    [6] receive crossing running  [7] eye cut: the trained delay window touches
+//                    delay code 0 or 31 at the trained setting  [8] no common eye: no delay code at which every
+//                    bit with a window at the start delay passed (the delay falls back to the start delay)
 //   0x02 DELAY    RW [4:0] strobe delay code  [6:5] the strobe trim's setting (s1 s0)
 //   0x03 BIT_TO   RO [7:0] per-bit time-out flags of the last training
 //   0x04 TRAIN_WC RO [15:0] word clocks of the last training, start to done
-//   0x05 RUN      RO [4:0] start and [10:5] length of the delay loop's best run
-//   0x06 RUN_M    RO [6:0] the smallest window (Vref codes) over the bits on that run
+//   0x05 RUN      RO [4:0] first code and [10:5] length of the trained delay window (confirmed)
+//   0x06 RUN_M    RO [6:0] the smallest confirmed Vref window of the trained bits at the trained delay
 //   0x07 LOCK     RO [7:0] each bit's PRBS7 checker locked on its free-running reference (the checkers
 //                    run in PRBS mode and while training is busy; otherwise their state when they stopped)
 //   0x08+i VREF_i RW [5:0] Vref code of data bit i (i = 0..7)
@@ -29,6 +29,8 @@
 //                    clears (CTRL [3]) after switching to PRBS mode, once the stream has settled
 //   0x20+i LOL_i  RO [15:0] losses of lock of data bit i's checker since the last clear, in PRBS mode
 //                    (a locked word with 4 or more errors against the reference; saturating)
+//   0x28 DEAD     RO [7:0] each data bit that passed no point of the last training (at any setting that
+//                    it tried): the bit for a repair to map out
 //   While training is busy, writes to DELAY (code and setting), VREF and SLIP are ignored and the codes come from the
 //   sequencer; at its end the registers take the trained codes.
 // Power: the error counts (ERR_i, LOL_i) are registers on a gated copy of clk (clk_gate, the kit's
@@ -61,6 +63,7 @@ module celsi_regs (
     input  wire logic        tr_to_vref,
     input  wire logic        tr_to_align,
     input  wire logic [7:0]  tr_bit_to,
+    input  wire logic [7:0]  tr_dead,
     input  wire logic [15:0] tr_wc,
     input  wire logic [4:0]  tr_best_start,
     input  wire logic [5:0]  tr_best_len,
@@ -125,6 +128,7 @@ module celsi_regs (
                     6'h05: bus_rdata <= {5'd0, tr_best_len, tr_best_start};
                     6'h06: bus_rdata <= {9'd0, tr_best_m};
                     6'h07: bus_rdata <= {8'd0, chk_locked};
+                    6'h28: bus_rdata <= {8'd0, tr_dead};
                     default: begin
                         for (int i = 0; i < 8; i++) begin
                             if (bus_addr == 6'h08 + 6'(i)) bus_rdata <= {10'd0, vref[6*i +: 6]};

@@ -35,7 +35,8 @@
 //   din[63:0] (des8's dout0..dout7 of bits 0..7, din[8i] = dout0 of bit i), clk250, clk125, rrst
 //   (active high, synchronous to clk250), rd_data[63:0] (the entry that the next clk250 edge reads),
 //   rd_word[63:0] (the entry that the next clk125 edge reads), each one AND-OR of the ring's registers on
-//   a one-hot select register, started (reading has begun).
+//   a one-hot select register, started (reading has begun), stall (clk125: the write pointer has not
+//   moved over two clk125 periods since the start: wclk stopped).
 // Parameters: none (DEPTH = 4 is part of the margin argument above).
 // Clocks: wclk (falling edge: ring, write pointer), clk250 (synchroniser, read pointer, tog250), clk125
 //   (rsel_w, tog125).
@@ -51,10 +52,12 @@ module rx_cdc_fifo (
     input  wire logic        rrst,
     output logic      [63:0] rd_data,
     output logic      [63:0] rd_word,
-    output logic             started
+    output logic             started,
+    output logic             stall
 );
     logic [63:0] ring [4];
     logic [1:0]  wptr_g;        // write pointer, Gray: the next entry written is {g1, g1 ^ g0}
+    logic [3:0]  wsel;          // the same entry one-hot (the ring's write enables, from flip-flops)
     logic [1:0]  sync1, sync2;  // clk250 synchroniser of wptr_g
     logic [3:0]  rsel;          // read pointer, one-hot: rd_data = ring[e] where rsel[e]
     logic [3:0]  rsel_w;        // clk125: the read pointer of the next clk125 edge's read
@@ -70,10 +73,12 @@ module rx_cdc_fifo (
     always_ff @(negedge wclk or posedge wrst_s) begin
         if (wrst_s) begin
             wptr_g <= 2'b00;
+            wsel   <= 4'b0001;
             for (int e = 0; e < 4; e++) ring[e] <= 64'd0;
         end else begin
-            ring[{wptr_g[1], wptr_g[1] ^ wptr_g[0]}] <= din;
+            for (int e = 0; e < 4; e++) if (wsel[e]) ring[e] <= din;
             wptr_g <= {wptr_g[0], ~wptr_g[1]};      // 00 01 11 10 00 ...
+            wsel   <= {wsel[2:0], wsel[3]};         // entry 0 1 2 3 0 ..., as {g1, g1 ^ g0}
         end
     end
 
@@ -120,6 +125,22 @@ module rx_cdc_fifo (
         end else begin
             next   = rsel_after(started, go, rsel, sync2);
             rsel_w <= (started || go) ? {next[2:0], next[3]} : next;
+        end
+    end
+
+    // the word clock stopped (a strobe trim code that loses the clock stops des_div): wclk has the
+    // frequency of clk250, so between two clk125 edges (8 ns) the synchronised write pointer moves on
+    // two writes, or one or three where a write raced a sampling edge, never none while wclk runs;
+    // stall is two such intervals in a row with no move (16 ns without a write) once started
+    logic [1:0] sync_w;        // clk125: sync2 at the last clk125 edge
+    logic       still;         // clk125: no move over the last interval
+    always_ff @(posedge clk125 or posedge rrst) begin
+        if (rrst) begin
+            sync_w <= 2'd0; still <= 1'b0; stall <= 1'b0;
+        end else begin
+            sync_w <= sync2;
+            still  <= started && (sync2 == sync_w);
+            stall  <= started && (sync2 == sync_w) && still;
         end
     end
 

@@ -59,10 +59,6 @@ def test_point_engine_counts_its_window_only(tmp_path):
     run_unit(tmp_path, "train_point", ["train_point.sv"], "train_point")
 
 
-def test_walk_finds_made_up_edges(tmp_path):
-    run_unit(tmp_path, "train_unit", ["train_unit.sv"], "unit_walk")
-
-
 def test_transmit_order_low_half_first(tmp_path):
     run_unit(tmp_path, "tx_16to8", ["tx_16to8.sv"], "tx_order")
 
@@ -247,7 +243,7 @@ def test_garbled_case_is_refused(tmp_path):
 
 
 def _result(delay=15, vref=None, flags=None, centre=15.0, no_common=False, run_length=24, phase=1.625,
-            errors=None):
+            errors=None, dead=()):
     vref = [31] * 8 if vref is None else vref
     return {"finished": True, "word_clocks": 1200, "setting": 0, "sweep_setting": 0,
             "timeouts": {"delay_loop": False, "vref_loop": False, "align_loop": False,
@@ -259,7 +255,8 @@ def _result(delay=15, vref=None, flags=None, centre=15.0, no_common=False, run_l
             "best_run": {"start": 4, "length": run_length, "min_window": 48},
             "prbs": {"checker_errors": [0] * 8 if errors is None else errors,
                      "reference": [{"errors": 0, "checked": 900}] * 8},
-            "latency_by_bit": [4] * 8, "tx_take_off_edges_ns": []}
+            "latency_by_bit": [4] * 8, "tx_take_off_edges_ns": [],
+            "dead_bits": list(dead)}
 
 
 def test_case_checks_known_answers():
@@ -271,8 +268,27 @@ def test_case_checks_known_answers():
     assert len(logic_bench.case_failures(case, _result(flags=flags))) == 1   # a bit flagged wrongly
     oor = {"name": "t", "out_of_range_bits": [5]}
     dead5 = [0] * 5 + [1024] + [0] * 2                                       # bit 5 dead: 16 a word
-    assert logic_bench.case_failures(oor, _result(flags=flags, errors=dead5)) == []
-    assert len(logic_bench.case_failures(oor, _result(errors=dead5))) == 1   # its flag missing
+    r = _result(flags=flags, errors=dead5)
+    r["dead_bits"] = [5]
+    assert logic_bench.case_failures(oor, r) == []
+    r = _result(errors=dead5)
+    r["dead_bits"] = [5]
+    assert len(logic_bench.case_failures(oor, r)) == 1                     # its flag missing
+
+
+def test_case_checks_the_dead_verdict():
+    oor = {"name": "t", "out_of_range_bits": [2, 5]}
+    flags = [i in (2, 5) for i in range(8)]
+    dead = [0, 0, 1024, 0, 0, 1024, 0, 0]
+    r = _result(flags=flags, errors=dead)
+    r["dead_bits"] = [5, 2]
+    assert logic_bench.case_failures(oor, r) == []                         # in either order
+    for wrong in ([5], [2, 5, 6], []):
+        r["dead_bits"] = wrong
+        found = logic_bench.case_failures(oor, r)
+        assert len(found) == 1 and "dead bits" in found[0], (wrong, found)
+    del r["dead_bits"]                                                       # not read: a failure
+    assert any("no dead bits" in f for f in logic_bench.case_failures(oor, r))
 
 
 def test_case_checks_the_16to8_stages_take_edges():
@@ -307,10 +323,10 @@ def test_the_16to8_stages_take_is_judged_on_the_middle_edges_only():
 def test_case_checks_a_flagged_bit_counts_errors():
     oor = {"name": "t", "out_of_range_bits": [5]}
     flags = [False] * 5 + [True] + [False] * 2
-    assert logic_bench.case_failures(oor, _result(flags=flags, errors=[0] * 5 + [1] + [0] * 2)) == []
-    assert len(logic_bench.case_failures(oor, _result(flags=flags))) == 1    # the dead bit reads 0
+    assert logic_bench.case_failures(oor, _result(flags=flags, errors=[0] * 5 + [1] + [0] * 2, dead=[5])) == []
+    assert len(logic_bench.case_failures(oor, _result(flags=flags, dead=[5]))) == 1    # the dead bit reads 0
     dead = {"name": "t", "out_of_range_bits": list(range(8))}
-    r = _result(flags=[True] * 8, errors=[0, 7, 0, 7, 7, 7, 7, 0])         # every bit dead, three at 0
+    r = _result(flags=[True] * 8, errors=[0, 7, 0, 7, 7, 7, 7, 0], dead=range(8))   # every bit dead, three at 0
     r["delay_centre"] = None
     assert len(logic_bench.case_failures(dead, r)) == 3
     wrong = {"name": "t", "out_of_range_bits": []}                           # a live bit flagged wrongly,
@@ -384,10 +400,12 @@ def test_case_checks_lock_and_all_flagged():
     r["prbs"]["losses_of_lock"] = [0, 2] + [0] * 6
     assert len(logic_bench.case_failures(case, r)) == 1
     dead = {"name": "t", "out_of_range_bits": list(range(8))}
-    r = _result(flags=[True] * 8, errors=[1024] * 8)
+    r = _result(flags=[True] * 8, errors=[1024] * 8, dead=range(8))
     r["delay_centre"] = None
     assert logic_bench.case_failures(dead, r) == []
-    assert len(logic_bench.case_failures(dead, _result(flags=[True] * 7 + [False], errors=[1024] * 8))) == 1
+    r = _result(flags=[True] * 7 + [False], errors=[1024] * 8)
+    r["dead_bits"] = list(range(8))
+    assert len(logic_bench.case_failures(dead, r)) == 1
 
 
 def test_loopback_dac_settling_known_answers():
@@ -727,7 +745,7 @@ def test_no_common_check_both_ways():
     assert logic_bench.case_failures(split, r) == [
         "bit 7: flagged, but ERR_7 reads 0 in PRBS mode after training"]
     dead = {"name": "t", "out_of_range_bits": list(range(8))}
-    r = _result(flags=[True] * 8, no_common=True, run_length=0, errors=[1024] * 8)
+    r = _result(flags=[True] * 8, no_common=True, run_length=0, errors=[1024] * 8, dead=range(8))
     assert logic_bench.case_failures(dead, r) == []                 # every bit out: no centre checked
 
 
@@ -833,3 +851,282 @@ def test_case_checks_the_trained_setting_against_the_sweep():
                                     (2, 2, "expects the sweep to pick setting 1")):
         failures = logic_bench.case_failures(case, dict(_result(), setting=setting, sweep_setting=sweep), 1.625)
         assert any(message in f for f in failures), failures
+
+
+# ---- the lost clock: wclk stopped at a lost code, the table's lost codes and sparse bands -----------
+
+PINS_TOP = """`timescale 1ns / 1ps
+// the logic's pins that the emulations read and write, and nothing else (tests/test_logic.py)
+module lane_pins(input logic clk250, input logic des_rst, input logic [63:0] ser_d,
+                 input logic [47:0] vref_code, input logic [4:0] delay_code, input logic [1:0] trim_setting,
+                 input logic wclk, input logic [63:0] des_d);
+endmodule
+"""
+
+
+@pytest.mark.parametrize("testcase", ["lost_clock_lane", "lost_clock_table"])
+def test_emulations_stop_wclk_at_a_lost_code(tmp_path, testcase):
+    from cocotb_tools.runner import get_runner
+    top = tmp_path / "lane_pins.sv"
+    top.write_text(PINS_TOP)
+    runner = get_runner("icarus")
+    runner.build(sources=[top], hdl_toplevel="lane_pins", build_args=["-g2012"], build_dir=tmp_path / "sim_build",
+                 always=True)
+    xml = runner.test(hdl_toplevel="lane_pins", test_module="test_units", testcase=testcase,
+                      build_dir=tmp_path / "sim_build", test_dir=tmp_path)
+    assert not training._failed_tests(xml), f"{testcase} failed; see {tmp_path}"
+
+
+def _lost_table():
+    """Bit 0 passes Vref 20..30 at delay codes 10..27; bits 1..7 pass 0..63 at 10..27; setting 0 loses the
+    clock at delay codes 28..31, setting 2 at 11; an edge band of one code on both axes; bit 0's band
+    24..25 at delay codes 12..20 errs at 1/100."""
+    windows = [[[[20, 30]] if 10 <= d <= 27 else [] for d in range(32)]] + \
+        [[[[0, 63]] if 10 <= d <= 27 else [] for d in range(32)] for _ in range(7)]
+    return {"windows": windows, "edge_error_rate": 1 / 128, "edge_band": 1,
+            "lost_codes": [[28, 29, 30, 31], [], [11], []],
+            "sparse_bands": [{"bit": 0, "vref": [24, 25], "delay": [12, 20], "error_rate": 0.01}]}
+
+
+def test_lost_codes_and_sparse_bands_error_map_known_answers():
+    import table_loop
+    flip, edge = table_loop.FLIP_P, 1 / 128
+    table = _lost_table()
+    p0, p1, p2 = (table_loop.error_map(table, s) for s in (0, 1, 2))
+    # setting 0: code 27 passes, 28 lost (FLIP_P, not the delay edge band's rate), 29..31 lost too
+    assert p0[1, 27, 5] == 0.0 and p0[1, 28, 5] == flip and p0[1, 31, 5] == flip
+    # setting 1 loses nothing: code 28 is the delay edge band's, 29 beyond it
+    assert p1[1, 28, 5] == edge and p1[1, 29, 5] == flip
+    # setting 2 loses code 11 inside the eye: it fails, its neighbours pass; code 9 keeps its edge rate
+    assert p2[1, 11, 5] == flip and p2[1, 10, 5] == 0.0 and p2[1, 12, 5] == 0.0 and p2[1, 9, 5] == edge
+    # the sparse band: bit 0, Vref 24..25 at delay codes 12..20, at every setting, its own rate
+    for p in (p0, p1, p2):
+        assert p[0, 12, 24] == 0.01 and p[0, 20, 25] == 0.01
+        assert p[0, 21, 25] == 0.0 and p[0, 12, 23] == 0.0 and p[0, 12, 26] == 0.0
+        assert p[0, 12, 19] == edge and p[0, 12, 17] == flip          # the window's own edges unchanged
+    assert p0[0, 11, 24] == 0.0 and p2[0, 11, 24] == flip             # code 11 lost at setting 2 only
+    passes = table_loop.pass_map(table, 0)
+    assert not passes[0, 12:21, 24:26].any() and passes[0, 12, 23] and passes[0, 12, 26]
+    assert not passes[:, 28:, :].any() and passes[1:, 27, 0].all() and passes[0, 27, 26]
+    assert table_loop.pass_map(table, 1)[:, 28, :].sum() == 0 and table_loop.pass_map(table, 2)[1, 11].sum() == 0
+
+
+def test_loopback_decides_nothing_at_a_lost_code():
+    """A word pushed at a lost code of the setting at the pins is all 0s and draws nothing; the clock's
+    state follows the code at the pins, setting by setting."""
+    import table_loop
+    table = _lost_table()
+    table["noise"] = [False] * 7 + [True]                       # a dead bit draws at a good code only
+    lb = table_loop.TableLoopback(None, table, seed=3, wclk_phase_ns=1.625)
+    ser = 0xA5A5A5A5A5A5A5A5
+    lb.push_word(4e-9, ser, [25] * 8, 20)
+    assert not lb.clock_lost and lb.stream[1] == 0xA5
+    state = lb.rng.getstate()
+    lb.push_word(8e-9, ser, [25] * 8, 29)
+    assert lb.clock_lost and lb.rng.getstate() == state
+    assert all((s >> 8) & 0xFF == 0 for s in lb.stream)
+    lb.push_word(12e-9, ser, [25] * 8, 29, setting=1)           # code 29 is good at setting 1
+    assert not lb.clock_lost and lb.rng.getstate() != state
+    lb.push_word(16e-9, ser, [25] * 8, 11, setting=2)
+    assert lb.clock_lost
+    assert lb.lost_changes == [(8e-9, True), (12e-9, False), (16e-9, True)]
+
+
+def test_resume_edge_known_answers():
+    import lane_emul
+    ns = 1e-9
+    # clk_e edges at 0.165 + j ns; the old word grid at 1.165 + 4 m ns
+    assert lane_emul.resume_clke_s(10 * ns, 0.165 * ns, 1.165 * ns) == pytest.approx(10.165 * ns)
+    # the first edge after t lies on the old grid (14.165 = 2.165 + 12): the one after it
+    assert lane_emul.resume_clke_s(14 * ns, 0.165 * ns, 2.165 * ns) == pytest.approx(15.165 * ns)
+    # an edge at t itself is not after it
+    assert lane_emul.resume_clke_s(10.165 * ns, 0.165 * ns, 1.165 * ns) == pytest.approx(11.165 * ns)
+    # within half a clk_e period of the grid, on either side, passed over; beyond it, kept
+    assert lane_emul.resume_clke_s(10 * ns, 0.165 * ns, 2.565 * ns) == pytest.approx(11.165 * ns)
+    assert lane_emul.resume_clke_s(10 * ns, 0.165 * ns, 1.765 * ns) == pytest.approx(11.165 * ns)
+    assert lane_emul.resume_clke_s(10 * ns, 0.165 * ns, 2.765 * ns) == pytest.approx(10.165 * ns)
+    assert lane_emul.resume_clke_s(10 * ns, 0.165 * ns, 1.565 * ns) == pytest.approx(10.165 * ns)
+
+
+def test_clock_lost_between_known_answers():
+    import lane_emul
+    lb = lane_emul.Loopback()
+    lb._clock_init()
+    assert not lb.clock_lost_between(0.0, 1.0)
+    lb.note_clock(10.0, False)                                  # no change: nothing kept
+    assert lb.lost_changes == []
+    lb.note_clock(20.0, True)
+    lb.note_clock(24.0, True)
+    lb.note_clock(28.0, False)
+    assert lb.lost_changes == [(20.0, True), (28.0, False)]
+    assert not lb.clock_lost_between(16.0, 19.9)
+    assert lb.clock_lost_between(16.0, 20.0) and lb.clock_lost_between(21.0, 22.0)
+    assert lb.clock_lost_between(27.0, 40.0) and not lb.clock_lost_between(28.0, 40.0)
+    for t in range(32, 32 + 4 * 40, 4):                         # many changes: the latest kept
+        lb.note_clock(float(t), (t // 4) % 2 == 0)
+    assert len(lb.lost_changes) == 16
+    last_lost = max(t for t, lost in lb.lost_changes if lost)
+    assert lb.clock_lost_between(last_lost, last_lost) and not lb.clock_lost_between(last_lost + 4.0, last_lost + 7.0)
+
+
+def test_lane_emulation_takes_the_lost_codes_of_the_setting_at_the_pins():
+    import lane_emul
+    lost_params = ROOT / "tests" / "cases" / "model_params_tt_lost.json"
+    emu = lane_emul.LaneEmulator(None, training.make_model(lost_params), wclk_phase_ns=1.625)
+    assert [c for c in range(128) if emu.lost_a[c]] == [29, 30, 31]
+    emu.push_word(4e-9, 0, [32] * 8, 28)
+    assert not emu.clock_lost
+    emu.push_word(8e-9, 0, [32] * 8, 30)
+    assert emu.clock_lost and (emu.decisions[:, 8:16] == 0).all()
+    emu.push_word(12e-9, 0, [32] * 8, 30, setting=1)
+    assert not emu.clock_lost
+    plain = lane_emul.LaneEmulator(None, training.make_model(logic_bench.PARAMS_PATH), wclk_phase_ns=1.625)
+    assert not any(plain.lost_a)
+
+
+# ---- the bench's phases, its list of misses and its worst word clocks -------------------------------
+
+def test_phase_count_is_read_or_refused(monkeypatch):
+    monkeypatch.delenv("LOGIC_PHASES", raising=False)
+    assert logic_bench.phase_count() == 2
+    for text, count in (("2", 2), ("4", 4), (" 4 ", 4), ("", 2)):
+        monkeypatch.setenv("LOGIC_PHASES", text)
+        assert logic_bench.phase_count() == count
+    for bad in ("3", "1", "0", "8", "-4", "4.0", "four", "2,4"):
+        monkeypatch.setenv("LOGIC_PHASES", bad)
+        with pytest.raises(logic_bench.BenchError):
+            logic_bench.phase_count()
+
+
+def test_four_phases_add_the_quarters_of_a_period():
+    probes = [(0.125, _probe(5, 9)), (1.625, _probe(5, 12)), (2.125, _probe(5, 5)), (3.625, _probe(5, 8))]
+    assert logic_bench.bench_phases(probes, 2) == [1.625, 3.625]
+    assert logic_bench.bench_phases(probes, 4) == [1.625, 3.625, 2.625, 0.625]
+    assert logic_bench.bench_phases(probes[::-1], 4) == [1.625, 3.625, 2.625, 0.625]
+    probes = [(0.375, _probe(6, 15)), (3.125, _probe(5, 2))]
+    assert logic_bench.bench_phases(probes, 4) == [3.125, 1.125, 0.125, 2.125]
+    for bad in (1, 3, 8):
+        with pytest.raises(logic_bench.BenchError):
+            logic_bench.bench_phases(probes, bad)
+
+
+def test_misses_list_is_read_or_refused(tmp_path):
+    path = tmp_path / "logic_misses.txt"
+    names = {"logic_table_flat24", "logic_table_gap"}
+    path.write_text("# a header\n\nlogic_table_flat24 1.625 the delay loop times out  # a comment\n"
+                    "logic_table_gap\t3.625\tbit 2: Vref 35, 20 steps from the centre\n"
+                    "logic_table_flat24 0.625 the fifo's pointers cross\n")
+    misses = logic_bench.read_misses(path, names)
+    assert misses == {("logic_table_flat24", 1.625): "the delay loop times out",
+                      ("logic_table_gap", 3.625): "bit 2: Vref 35, 20 steps from the centre",
+                      ("logic_table_flat24", 0.625): "the fifo's pointers cross"}
+    assert logic_bench.listed_cause(misses, "logic_table_flat24", 1.6251) == "the delay loop times out"
+    assert logic_bench.listed_cause(misses, "logic_table_flat24", 3.625) is None
+    assert logic_bench.listed_cause(misses, "logic_table_gap", 1.625) is None
+    path.write_text("# only a header\n")
+    assert logic_bench.read_misses(path, names) == {}
+    for bad in ("logic_table_flat24 1.625\n",                        # no cause
+                "logic_table_flat24\n",
+                "logic_table_flat24 one the delay loop\n",            # a phase that is no number
+                "logic_table_flat24 4.0 the delay loop\n",            # beyond the period
+                "logic_table_flat24 -0.5 the delay loop\n",
+                "logic_table_flat24 nan the delay loop\n",
+                "table_flat24 1.625 the delay loop\n",                # not a case's name
+                "logic_table_flat24.json 1.625 the delay loop\n",
+                "logic_table_nowhere 1.625 the delay loop\n",         # no such case
+                "logic_table_gap 1.625 a\nlogic_table_gap 1.6251 b\n"):   # listed twice
+        path.write_text(bad)
+        with pytest.raises(logic_bench.BenchError):
+            logic_bench.read_misses(path, names)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_misses(tmp_path / "missing.txt", names)
+    path.write_bytes(b"\xff\xfe logic")
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_misses(path, names)
+
+
+def test_the_cases_list_of_misses_is_read():
+    cases = sorted((ROOT / "tests" / "cases").glob("logic_*.json"))
+    names = {logic_bench.load_case(p)["name"] for p in cases}
+    assert isinstance(logic_bench.read_misses(logic_bench.MISSES_PATH, names), dict)
+    assert logic_bench.MISSES_PATH.read_text().startswith("#")
+
+
+def test_listed_and_new_misses_are_split_in_both_orders():
+    known = {("logic_a", 1.625): "cause a", ("logic_b", 3.625): "cause b"}
+    misses = [("logic_a", 1.625, ["x"]), ("logic_a", 3.625, ["y"]), ("logic_b", 3.625, ["z"]),
+              ("logic_c", 1.625, ["w"])]
+    for order in (misses, misses[::-1]):
+        listed, new = logic_bench.split_misses(order, known)
+        assert sorted(listed) == [("logic_a", 1.625, ["x"], "cause a"), ("logic_b", 3.625, ["z"], "cause b")]
+        assert sorted(new) == [("logic_a", 3.625, ["y"]), ("logic_c", 1.625, ["w"])]
+    assert logic_bench.split_misses([], known) == ([], [])
+    assert logic_bench.split_misses(misses, {}) == ([], misses)
+
+
+def test_worst_word_clocks_in_both_orders():
+    a, b = _result(), _result()
+    a["word_clocks"], b["word_clocks"] = 1200, 2900
+    assert logic_bench.worst_word_clocks([a, b]) == 2900 == logic_bench.worst_word_clocks([b, a])
+    first = dict(_result(), word_clocks=3100)                      # a retrain run's first training
+    c = dict(_result(), word_clocks=1000, first=first)
+    assert logic_bench.worst_word_clocks([a, b, c]) == 3100 == logic_bench.worst_word_clocks([c, b, a])
+    unended = dict(_result(), word_clocks=9999, finished=False)
+    assert logic_bench.worst_word_clocks([a, unended]) == 1200
+    assert logic_bench.worst_word_clocks([unended]) is None and logic_bench.worst_word_clocks([]) is None
+
+
+# ---- the cases by class: each sweep's centre is the one its about gives ------------------------------
+
+CLASS_CENTRES = {   # name: (setting, delay centre, eye cut, bits left out, {bit: Vref centre at the centre})
+    "logic_class_sparse_edge_lens": (0, 15.5, False, [], {0: 30.0, 3: 33.0}),
+    "logic_class_sparse_edge_narrow": (0, 15.5, False, [], {0: 8.5, 7: 57.5}),
+    "logic_class_sparse_edge_notch": (0, 17.0, False, [], {0: 30.0, 3: 33.0}),
+    "logic_class_sparse_band_r100": (0, 15.5, False, [], {3: 38.5, 2: 30.0}),
+    "logic_class_sparse_band_r400": (0, 15.5, False, [], {3: 38.5, 4: 30.0}),
+    "logic_class_trim_ends_first": (0, 5.0, True, [], {0: 27.0, 7: 37.5}),
+    "logic_class_trim_ends_last": (0, 26.0, True, [], {0: 27.0, 7: 37.5}),
+    "logic_class_lost_clock_top": (0, 19.5, False, [], {0: 31.5, 1: 31.5}),
+    "logic_class_dead_bits_stuck_noise": (0, 15.5, False, [1, 6], {0: 31.5, 2: 31.5}),
+    "logic_class_dead_bits_narrow_neighbours": (0, 15.5, False, [4], {3: 29.0, 5: 38.0}),
+    "logic_class_retrain_sparse_edge": (0, 15.5, False, [], {0: 30.0, 3: 33.0}),
+}
+
+
+def test_class_cases_train_to_the_centres_their_abouts_give():
+    paths = sorted((ROOT / "tests" / "cases").glob("logic_class_*.json"))
+    assert sorted(p.stem for p in paths) == sorted(CLASS_CENTRES)
+    for path in paths:
+        c = logic_bench.load_case(path)
+        setting, centre, cut, left, vref = CLASS_CENTRES[c["name"]]
+        assert c["generator"] == "tests/cases/gen_logic_cases.py" and c["out_of_range_bits"] == left
+        got_setting, sweeps = training.setting_choice(lambda s: training.table_sweeps(c["table"], s))
+        got_centre, got_left, m = training.delay_centre(sweeps)
+        assert (got_setting, got_centre, got_left) == (setting, centre, left), c["name"]
+        assert logic_bench.expected_eye_cut(m) == cut, c["name"]
+        assert f"{centre:g}" in c["about"], c["name"]
+        for bit, want in vref.items():
+            assert training.vref_centre(sweeps[bit], int(centre)) == want, (c["name"], bit)
+    lost = json.loads((ROOT / "tests" / "cases" / "logic_class_lost_clock_top.json").read_text())
+    assert lost["table"]["lost_codes"] == [[28, 29, 30, 31], [], [], []] and lost["expect_setting"] == 0
+    for name in ("logic_class_sparse_band_r100", "logic_class_sparse_band_r400"):
+        band = json.loads((ROOT / "tests" / "cases" / f"{name}.json").read_text())["table"]["sparse_bands"]
+        assert [b["error_rate"] for b in band] == [{"r100": 0.01, "r400": 0.0025}[name[-4:]]]
+
+
+@pytest.mark.parametrize("bits", [8, 9])
+def test_the_sequencer_elaborates_for_a_byte_with_and_without_its_spare(bits):
+    """celsi_train over the bits of a byte (8, or 9 with the spare of the 16-bit lane): Verilator's lint
+    with every warning on, and Icarus's elaboration, both with no message (a missing tool fails)."""
+    import shutil
+    import subprocess
+    for tool in ("verilator", "iverilog"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    files = [str(ROOT / "rtl" / "celsi_train.sv"), str(ROOT / "rtl" / "train_point.sv")]
+    lint = subprocess.run(["verilator", "--lint-only", "-Wall", "--quiet-stats", f"-GBITS={bits}",
+                           "--top-module", "celsi_train"] + files, capture_output=True, text=True)
+    assert lint.returncode == 0 and not lint.stderr.strip(), lint.stderr
+    build = subprocess.run(["iverilog", "-g2012", "-P", f"celsi_train.BITS={bits}", "-s", "celsi_train",
+                            "-o", "/dev/null"] + files, capture_output=True, text=True)
+    errors = [line for line in (build.stdout + build.stderr).splitlines() if "sorry" not in line and line.strip()]
+    assert build.returncode == 0 and not errors, "\n".join(errors)

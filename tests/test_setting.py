@@ -223,7 +223,10 @@ def test_full_window_touch_reads_both_ends_and_only_full_windows():
     assert not training.full_window_touch(narrow)
     assert not training.full_window_touch([np.ones((64, 32), dtype=int)] * 8)   # no bit passes
     dead = full_sweeps(10, 31)
-    dead[5] = np.ones((64, 32), dtype=int)                      # a bit that passes nowhere holds the setting
+    dead[5] = np.ones((64, 32), dtype=int)                      # a bit that passes nowhere never holds it
+    assert training.full_window_touch(dead)
+    dead = full_sweeps(3, 28)
+    dead[5] = np.ones((64, 32), dtype=int)                      # nor makes a touch of a run that does not
     assert not training.full_window_touch(dead)
 
 

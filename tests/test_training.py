@@ -227,3 +227,51 @@ def test_phase_and_retrain_arguments_are_checked():
         training.probe_latency("build/never", 1.0, {}, table={"windows": windows[:7]})
     with pytest.raises(training.TrainingError):
         training.probe_latency("build/never", None, {}, table={"windows": windows})
+
+
+def _full_table(**keys):
+    table = {"windows": [[[[0, 63]] for _ in range(D)] for _ in range(8)]}
+    table.update(keys)
+    return table
+
+
+def test_table_sweeps_fail_the_lost_codes_of_their_setting_and_the_sparse_bands():
+    table = _full_table(lost_codes=[[28, 29, 30, 31], [], [3], []],
+                        sparse_bands=[{"bit": 5, "vref": [24, 26], "delay": [4, 27], "error_rate": 0.01}])
+    s0, s1, s2 = (training.table_sweeps(table, s) for s in (0, 1, 2))
+    for bit in range(8):
+        assert (s0[bit][:, 28:] == 1).all() and (s0[bit][:, 27] == 0).sum() == (61 if bit == 5 else 64)
+        assert (s1[bit][:, 28:] == 0).all() and (s2[bit][:, 3] == 1).all() and (s2[bit][:, 28:] == 0).all()
+    assert (s1[5][24:27, 4:28] == 1).all() and (s1[5][23, 4:28] == 0).all() and (s1[5][27, 4:28] == 0).all()
+    assert (s1[5][24:27, 3] == 0).all() and (s1[5][24:27, 28] == 0).all() and (s1[4][24:27, 4:28] == 0).all()
+    # the centre of bit 5's Vref runs beside its band: 27..63 (37 codes) over 0..23
+    assert training.vref_centre(s1[5], 15) == 45.0 and training.vref_centre(s1[4], 15) == 31.5
+    # with the lost codes the eye at setting 0 ends at 27: its centre moves from 15.5 to 13.5
+    lost = _full_table(lost_codes=[[28, 29, 30, 31], [], [], []])
+    assert training.delay_centre(training.table_sweeps(lost, 0))[0] == 13.5
+    assert training.delay_centre(training.table_sweeps(lost, 1))[0] == 15.5
+
+
+@pytest.mark.parametrize("keys", [
+    {"lost_codes": [[28]]}, {"lost_codes": [[28], [], []]}, {"lost_codes": [[28], [], [], [], []]},
+    {"lost_codes": [[32], [], [], []]}, {"lost_codes": [[-1], [], [], []]}, {"lost_codes": [[True], [], [], []]},
+    {"lost_codes": [["28"], [], [], []]}, {"lost_codes": [[28.0], [], [], []]}, {"lost_codes": [[28, 28], [], [], []]},
+    {"lost_codes": [28, [], [], []]}, {"lost_codes": {"0": [28]}}, {"lost_codes": None},
+    {"sparse_bands": []}, {"sparse_bands": {"bit": 1}}, {"sparse_bands": [[1, [24, 26], [4, 27], 0.01]]},
+    {"sparse_bands": [{"bit": 1, "vref": [24, 26], "delay": [4, 27]}]},
+    {"sparse_bands": [{"bit": 1, "vref": [24, 26], "delay": [4, 27], "error_rate": 0.01, "setting": 0}]},
+    {"sparse_bands": [{"bit": 8, "vref": [24, 26], "delay": [4, 27], "error_rate": 0.01}]},
+    {"sparse_bands": [{"bit": True, "vref": [24, 26], "delay": [4, 27], "error_rate": 0.01}]},
+    {"sparse_bands": [{"bit": 1, "vref": [26, 24], "delay": [4, 27], "error_rate": 0.01}]},
+    {"sparse_bands": [{"bit": 1, "vref": [24, 64], "delay": [4, 27], "error_rate": 0.01}]},
+    {"sparse_bands": [{"bit": 1, "vref": [24], "delay": [4, 27], "error_rate": 0.01}]},
+    {"sparse_bands": [{"bit": 1, "vref": [24, 26], "delay": [4, 32], "error_rate": 0.01}]},
+    {"sparse_bands": [{"bit": 1, "vref": [24, 26], "delay": [4.0, 27], "error_rate": 0.01}]},
+    {"sparse_bands": [{"bit": 1, "vref": [24, 26], "delay": [4, 27], "error_rate": 0}]},
+    {"sparse_bands": [{"bit": 1, "vref": [24, 26], "delay": [4, 27], "error_rate": 1.5}]},
+    {"sparse_bands": [{"bit": 1, "vref": [24, 26], "delay": [4, 27], "error_rate": float("nan")}]},
+    {"sparse_bands": [{"bit": 1, "vref": [24, 26], "delay": [4, 27], "error_rate": "1/100"}]},
+])
+def test_garbled_lost_codes_and_sparse_bands_are_refused(keys):
+    with pytest.raises(training.TrainingError):
+        training.table_sweeps(_full_table(**keys))

@@ -33,12 +33,23 @@ One concept: what the logic's pins see of the transistor lane, built on the link
   start (its release seen that many edges later). At a later release the launch offset is kept and
   des_div's start is again moved to the phase. The phase so set holds at the delay code of the release
   (16 after reset); a later delay code moves clk_e, and with it wclk, by the trim's own delay.
+- the lost clock (Loopback): at a delay code of the setting at the pins at which the trim loses the
+  clock (the model's lost[code] of that setting) clk_e stops, and so does des_div: a word whose clk_e
+  edges (those after the last word's end, up to its own) meet the lost code at the pins (from the
+  clk250 edge at which it is pushed) ends in no wclk rising edge, and des_d holds. When the code at the
+  pins is good again (at a clk250 edge), des_div's count comes back as a divider that lost its input
+  edges would: the first clk_e edge after that edge ends a word (where that edge lies within half a
+  clk_e period of the old word grid, the one after it: never the phase of before), and every fourth
+  after, so the crossing's write side has fallen behind its read side (where the clock came back
+  before the word's end showed it lost, the first such edge whose wclk edge is still to come). Only
+  des_rst puts wclk back to the release above (a release while the code at the pins is lost counts
+  from the clock's return).
 So the word latency (in 125 MHz cycles) comes out of these delays, the model's and the logic's.
 """
 
 import numpy as np
 import cocotb
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
 from cocotb.simtime import get_sim_time
 
 UI_S = 500e-12                # one serial bit
@@ -99,6 +110,19 @@ def phase_shift_s(natural_s, clk250_s, phase_s, period_s=CLK250_PERIOD_S):
     target = clk250_s + phase_s + period_s * np.ceil((natural_s - clk250_s - phase_s) / period_s - 1e-9)
     shift = float(target - natural_s)
     return 0.0 if abs(shift) < 1e-15 else shift
+
+
+def resume_clke_s(t_s, clke_s, grid_s, period_s=CLKE_PERIOD_S, word_s=CLK250_PERIOD_S):
+    """The clk_e edge at which des_div's count comes back after its input edges stopped: the first clk_e
+    edge after t_s (clk_e's edges at clke_s + j period_s), or the next one where that edge lies within half a
+    clk_e period of the old word grid (grid_s + m word_s): a divider that lost its input edges does not
+    come back on the phase of before."""
+    j = int(np.floor((t_s - clke_s) / period_s + 1e-9)) + 1
+    edge = clke_s + j * period_s
+    off = (edge - grid_s) % word_s
+    if min(off, word_s - off) < period_s / 2:
+        edge += period_s
+    return float(edge)
 
 
 def word_bits(value, bit, width=WORD_BITS):
@@ -212,10 +236,61 @@ class Loopback:
         cocotb.start_soon(self._tx_loop())
         cocotb.start_soon(self._wclk_loop())
 
+    def _clock_init(self):
+        """The clock at the pins: lost or not (the code pushed last), the clk250 edges at which that changed
+        (the latest few), and the words that ended in no wclk edge."""
+        self.clock_lost = False
+        self.lost_changes = []                                  # (t_s, lost), alternating
+        self.stops = 0
+
+    def note_clock(self, t_s, lost):
+        """The clock's state from the clk250 edge at t_s on: lost (a lost code at the pins) or not."""
+        lost = bool(lost)
+        if lost != self.clock_lost:
+            self.clock_lost = lost
+            self.lost_changes.append((t_s, lost))
+            del self.lost_changes[:-16]
+
+    def clock_lost_between(self, t_a, t_b):
+        """Whether the clock was lost at some instant of [t_a, t_b]."""
+        changes = self.lost_changes
+        state = bool(changes) and not changes[0][1]            # before the first change kept
+        for t, lost in changes:
+            if t <= t_a:
+                state = lost
+            elif t <= t_b and lost:
+                return True
+        return state
+
+    async def _clock_back(self):
+        """Wait, clk250 edge by clk250 edge, while the clock is lost: the instant of the clk250 edge at which
+        it came back, or None where des_rst is raised first."""
+        dut = self.dut
+        while self.clock_lost:
+            await First(RisingEdge(dut.clk250), RisingEdge(dut.des_rst))
+            await Timer(1, unit="ps")                           # after the edge's word has been pushed
+            if int(dut.des_rst.value) != 0:
+                return None
+        return self.lost_changes[-1][0] if self.lost_changes else self.now_s()
+
     async def _wait_until(self, t_s):
         dt_ps = int(round((t_s - self.now_s()) * 1e12))
         if dt_ps > 0:
             await Timer(dt_ps, unit="ps")
+
+
+def lost_table(model):
+    """bool [4 settings x 32 codes]: code 32 s + c loses the clock at setting s (the model's lost of each
+    setting; the model is left at the setting it had)."""
+    before = model.setting
+    out = []
+    for setting in range(SETTINGS):
+        model.select_setting(setting)
+        out += [bool(v) for v in np.asarray(model.lost, dtype=bool)]
+    model.select_setting(before)
+    if len(out) != SETTINGS * DELAY_CODES:
+        raise EmulationError(f"the model's lost codes: {len(out)} values, expected {SETTINGS * DELAY_CODES}")
+    return out
 
 
 class LaneEmulator(Loopback):
@@ -253,6 +328,8 @@ class LaneEmulator(Loopback):
         self.e_phase_a = np.array([self.times.e_phase[c] for c in codes])
         self._inst_e_col = [self.inst_a["e"][:, c][:, None] for c in codes]    # [code] -> (bit, 1)
         self._lag_col = [self.lag_a[:, c][:, None] for c in codes]
+        self.lost_a = lost_table(model)                         # [code 32 s + c]: the clock is lost there
+        self._clock_init()
 
     async def _tx_loop(self):
         """On every clk250 edge: the 16:8 stage's words into ser8 and through the model."""
@@ -272,6 +349,7 @@ class LaneEmulator(Loopback):
         if setting != self.model.setting:
             self.model.select_setting(setting)
         self.delay_code = DELAY_CODES * setting + delay
+        self.note_clock(t_edge, self.lost_a[self.delay_code])
         if self.t0_s is None:
             self.t0_s = t_edge + SER8_LAUNCH_S
             self.clk250_s = t_edge
@@ -382,6 +460,8 @@ class LaneEmulator(Loopback):
                 await FallingEdge(dut.des_rst)
             while self.t0_s is None:
                 await RisingEdge(dut.clk250)
+            if self.clock_lost and await self._clock_back() is None:
+                continue                                        # des_div counts from the clock's return
             t_release = self.now_s()
             code = self.delay_code
             # first clk_e rising edge after the release, then the fourth: the first word's end
@@ -399,20 +479,35 @@ class LaneEmulator(Loopback):
                 shift -= self.launch_offset_s
             k += int(round(shift / CLKE_PERIOD_S))
             first = True
+            counted_from = t_release                            # the word's clk_e edges lie after it
             while True:
                 code = self.delay_code
                 clke = self.times.clke_phase_s(code, self.t0_s) + k * CLKE_PERIOD_S
                 await self._wait_until(clke + WCLK_AFTER_CLKE_S)
                 if int(dut.des_rst.value) != 0:
                     break
+                if self.clock_lost_between(counted_from, clke):
+                    # des_div lost clk_e edges in this word: no word end, des_d held, until the clock is back
+                    self.stops += 1
+                    back = await self._clock_back()
+                    if back is None:
+                        break
+                    phase = self.times.clke_phase_s(self.delay_code, self.t0_s)
+                    after = max(back, self.now_s() - WCLK_AFTER_CLKE_S)   # a wclk edge still to come
+                    k = int(round((resume_clke_s(after, phase, clke) - phase) / CLKE_PERIOD_S))
+                    counted_from = back
+                    continue
                 dut.wclk.value = 1
-                if first:
+                if first and self.first_wclk_s is None:
+                    # the phase that the run set is that of the first release (a later one, after the
+                    # logic restarts the receiver, starts where clk_e is then)
                     self.first_wclk_s = clke + WCLK_AFTER_CLKE_S
-                    first = False
+                first = False
                 word = self.des8_word(clke, code)
                 await self._wait_until(clke + WCLK_AFTER_CLKE_S + DOUT_AFTER_WCLK_S)
                 dut.des_d.value = word
                 self.words_out += 1
                 await self._wait_until(clke + WCLK_AFTER_CLKE_S + 2e-9)
                 dut.wclk.value = 0
+                counted_from = clke
                 k += 4

@@ -36,8 +36,23 @@ such list a setting (0 .. 3: the setting at the pins, trim_setting, chooses); op
                      (whole numbers >= 0, not both 0). A failing point is an edge point when a passing
                      code of the same bit lies within n Vref codes of it at the same delay code, or a
                      passing point within m delay codes at the same Vref code.
+and optionally:
+  "sparse_bands"     a list of bands, each {"bit": b, "vref": [lo, hi], "delay": [d0, d1], "error_rate": r}
+                     (inclusive codes, 0 < r <= 1): the points of bit b at Vref codes lo..hi and delay codes
+                     d0..d1 (at every setting) fail, and a decision there errs with probability r (a band of
+                     sparse errors inside a window), whatever the windows and the edge band say there;
+  "lost_codes"       per setting ([4] lists, setting 0 first), the delay codes at which the strobe trim
+                     loses the clock: every point there fails, and while such a code of the setting at the
+                     pins is at the pins the clock stops: no decision is made (each bit's stream takes 0s
+                     there, as the link model's do, and draws nothing) and wclk stops (below).
 The sweep that a table is held to (celsi.training.table_sweeps) counts every failing point as failing:
-an edge point fails too, only sparsely.
+an edge point and a sparse band's point fail too, only sparsely, and every point of a lost code fails.
+wclk stops as des_div's does when its input edges stop (lane_emul.Loopback: a word whose clk_e edges
+are not all there ends in no rising edge, des_d holds), and comes back at the first clk_e edge after the
+code at the pins is good again (the next one where that edge would keep the word grid of before), the
+clk_e edges taken 1 ns apart on wclk's own grid less WCLK_AFTER_S; the next word is then the first that
+a release would take (the read position is found again), and every word after it 4 ns later. Only
+des_rst puts wclk back on its phase after a clk250 edge.
 """
 
 import math
@@ -133,6 +148,61 @@ def pass_map(table, setting=0):
     for bit, mode in enumerate(dead_modes(table)):
         if mode is not None:
             out[bit] = False
+    for bit, vref, delay, _ in sparse_bands(table):
+        out[bit, delay[0]:delay[1] + 1, vref[0]:vref[1] + 1] = False
+    out[:, lost_codes(table)[setting], :] = False
+    return out
+
+
+def lost_codes(table):
+    """bool [4, 32]: the delay codes at which the trim loses the clock at each setting, from the table's
+    "lost_codes" (none where it has no such key); a garbled list is refused."""
+    out = np.zeros((SETTINGS, DELAY_CODES), dtype=bool)
+    if "lost_codes" not in table:
+        return out
+    per_setting = table["lost_codes"]
+    if not isinstance(per_setting, list) or len(per_setting) != SETTINGS:
+        raise TableError(f"'lost_codes' needs {SETTINGS} lists of delay codes, one a setting")
+    for setting, codes in enumerate(per_setting):
+        if not isinstance(codes, list) or len(set(map(repr, codes))) != len(codes) or \
+                not all(isinstance(c, int) and not isinstance(c, bool) and 0 <= c < DELAY_CODES for c in codes):
+            raise TableError(f"'lost_codes' of setting {setting}: delay codes 0 .. {DELAY_CODES - 1}, each once, "
+                             f"got {codes!r}")
+        out[setting, codes] = True
+    return out
+
+
+def _code_range(value, count, name):
+    if not isinstance(value, list) or len(value) != 2 or \
+            not all(isinstance(v, int) and not isinstance(v, bool) for v in value) or \
+            not 0 <= value[0] <= value[1] < count:
+        raise TableError(f"{name} must be [first, last] codes, 0 <= first <= last < {count}, got {value!r}")
+    return value
+
+
+def sparse_bands(table):
+    """[(bit, [lo, hi], [d0, d1], rate)] of the table's "sparse_bands" (none where it has no such key);
+    a garbled band is refused."""
+    if "sparse_bands" not in table:
+        return []
+    bands = table["sparse_bands"]
+    if not isinstance(bands, list) or not bands:
+        raise TableError("'sparse_bands' must be a list of one band or more")
+    out = []
+    for k, band in enumerate(bands):
+        if not isinstance(band, dict) or set(band) != {"bit", "vref", "delay", "error_rate"}:
+            raise TableError(f"sparse band {k}: an object with the keys bit, vref, delay and error_rate, "
+                             f"got {band!r}")
+        bit = band["bit"]
+        if not isinstance(bit, int) or isinstance(bit, bool) or not 0 <= bit < BITS:
+            raise TableError(f"sparse band {k}: bit must be 0 .. {BITS - 1}, got {bit!r}")
+        vref = _code_range(band["vref"], VREF_CODES, f"sparse band {k}'s vref")
+        delay = _code_range(band["delay"], DELAY_CODES, f"sparse band {k}'s delay")
+        rate = band["error_rate"]
+        if not isinstance(rate, (int, float)) or isinstance(rate, bool) or not math.isfinite(rate) or \
+                not 0 < rate <= 1:
+            raise TableError(f"sparse band {k}: error_rate must be a number 0 < rate <= 1, got {rate!r}")
+        out.append((bit, vref, delay, float(rate)))
     return out
 
 
@@ -182,8 +252,10 @@ def _near(passes, band, axis):
 
 def error_map(table, setting=0):
     """float [8, 32, 64]: the probability that a decision at (bit, delay, Vref) errs at the trim's
-    setting, for the live bits (0 where the table passes, the edge rate in the edge band, FLIP_P
-    elsewhere); a dead bit's row is all FLIP_P (its own mode decides its output, dead_modes)."""
+    setting, for the live bits (0 where the table passes, the edge rate in the edge band, a sparse band's
+    rate in it, FLIP_P elsewhere and at the setting's lost codes, where no decision is made: TableLoopback
+    takes 0s there); a dead bit's row is all FLIP_P outside its sparse bands (its own mode decides its
+    output, dead_modes)."""
     passes = pass_map(table, setting)
     p = np.where(passes, 0.0, FLIP_P)
     band = edge_band(table)
@@ -195,6 +267,9 @@ def error_map(table, setting=0):
         if delay_band:
             near |= _near(passes, delay_band, 1)
         p[near & ~passes] = rate
+    for bit, vref, delay, rate in sparse_bands(table):
+        p[bit, delay[0]:delay[1] + 1, vref[0]:vref[1] + 1] = rate
+    p[:, lost_codes(table)[setting], :] = FLIP_P
     return p
 
 
@@ -282,6 +357,8 @@ class TableLoopback(lane_emul.Loopback):
         # [setting][bit][delay][vref], plain floats
         self.probs = [error_map(table, s).tolist() for s in range(SETTINGS)]
         self.modes = dead_modes(table)
+        self.lost = lost_codes(table).tolist()          # [setting][delay]: the clock is lost there
+        self._clock_init()
         self.phase_s = lane_emul.check_phase_ns(wclk_phase_ns) * 1e-9
         self.rng = random.Random(int(seed))
         self.dacs = [Dac() for _ in range(BITS)]
@@ -309,6 +386,8 @@ class TableLoopback(lane_emul.Loopback):
         stream."""
         if self.clk250_s is None:
             self.clk250_s = t
+        lost = self.lost[setting][delay]
+        self.note_clock(t, lost)
         slip = 0
         if self.prev_delay is not None and (self.prev_delay < SLIP_AT) != (delay < SLIP_AT):
             slip = 1 if delay >= SLIP_AT else -1
@@ -320,7 +399,9 @@ class TableLoopback(lane_emul.Loopback):
             dac.set(codes[bit], t)
             sent = (ser >> (WORD_BITS * bit)) & WORD_MASK
             mode = self.modes[bit]
-            if mode is not None:
+            if lost:
+                got = 0                                        # no clock: no decision, no draw
+            elif mode is not None:
                 got = decide_word(sent, None, self.rng, mode)
             else:
                 row = self.probs[setting][bit][delay]
@@ -362,6 +443,9 @@ class TableLoopback(lane_emul.Loopback):
                 dut.wclk.value = 0
                 self.read = None
                 await FallingEdge(dut.des_rst)
+            if self.clock_lost and await self._clock_back() is None:
+                continue                                # des_div counts from the clock's return
+            counted_from = self.now_s()                 # the word's clk_e edges lie after it
             await RisingEdge(dut.clk250)
             t_edge = self.now_s() + self.phase_s      # wclk's phase after a clk250 edge
             while True:
@@ -369,6 +453,18 @@ class TableLoopback(lane_emul.Loopback):
                 if int(dut.des_rst.value) != 0:
                     break
                 ready = t_edge - WCLK_AFTER_S
+                if self.clock_lost_between(counted_from, ready):
+                    # the clock lost in this word: no wclk edge, des_d held, until it is back; then the
+                    # first clk_e edge after its return (on wclk's grid less WCLK_AFTER_S) ends a word
+                    self.stops += 1
+                    self.read = None
+                    back = await self._clock_back()
+                    if back is None:
+                        break
+                    after = max(back, self.now_s() - WCLK_AFTER_S)         # a wclk edge still to come
+                    t_edge = lane_emul.resume_clke_s(after, ready, ready) + WCLK_AFTER_S
+                    counted_from = back
+                    continue
                 n = len(self.decided_at)
                 if self.read is None:
                     last = max((j for j in range(n) if self.decided_at[j] <= ready), default=None)
@@ -388,4 +484,5 @@ class TableLoopback(lane_emul.Loopback):
                 self.words_out += 1
                 await self._wait_until(t_edge + 2e-9)
                 dut.wclk.value = 0
+                counted_from = ready
                 t_edge += 4e-9

@@ -47,6 +47,7 @@ SEEDS = [0x7F, 0x3C, 0x55, 0x0F, 0x66, 0x19, 0x4A, 0x71]   # celsi_logic's SEEDS
 ALIGN_WORD = 0x00FF
 REG_CTRL, REG_STATUS, REG_DELAY, REG_BIT_TO, REG_TRAIN_WC, REG_RUN, REG_RUN_M = 0, 1, 2, 3, 4, 5, 6
 REG_LOCK = 7
+REG_DEAD = 0x28
 REG_VREF, REG_SLIP, REG_ERR, REG_LOL = 0x08, 0x10, 0x18, 0x20
 MODE_MISSION, MODE_PRBS, MODE_TRAIN = 0, 1, 2
 CTRL_START, CTRL_CLEAR = 1 << 2, 1 << 3
@@ -221,7 +222,7 @@ async def train_once(dut, bus, limit):
     await bus.write(REG_CTRL, MODE_TRAIN | CTRL_START)
     waited = 0
     started = False
-    clk, busy_h, errs_h, delay_h, vref_h = dut.clk125, dut.train_busy, dut.u_train.pt_errs, dut.delay_code, \
+    clk, busy_h, errs_h, delay_h, vref_h = dut.clk125, dut.train_busy, dut.err_num, dut.delay_code, \
         dut.vref_code
     setting_h = dut.trim_setting
     while waited < limit:
@@ -232,7 +233,7 @@ async def train_once(dut, bus, limit):
             started = True
             errs = int(errs_h.value)
             trace.append([int(setting_h.value), int(delay_h.value)] + lane_emul.unpack_codes(vref_h.value, 6)
-                         + lane_emul.unpack_codes(errs, 8))
+                         + lane_emul.unpack_codes(errs, 5))
         elif started:
             break
         waited += 1
@@ -240,7 +241,7 @@ async def train_once(dut, bus, limit):
     finished = started and not int(dut.train_busy.value)
     regs = {name: await bus.read(addr) for name, addr in
             [("status", REG_STATUS), ("delay", REG_DELAY), ("bit_to", REG_BIT_TO),
-             ("train_wc", REG_TRAIN_WC), ("run", REG_RUN), ("run_m", REG_RUN_M)]}
+             ("train_wc", REG_TRAIN_WC), ("run", REG_RUN), ("run_m", REG_RUN_M), ("dead", REG_DEAD)]}
     vref = [await bus.read(REG_VREF + i) for i in range(8)]
     slips = [await bus.read(REG_SLIP + i) for i in range(8)]
     st = regs["status"]
@@ -255,6 +256,7 @@ async def train_once(dut, bus, limit):
         "timeouts": {"delay_loop": bool(st & 4), "vref_loop": bool(st & 8),
                      "align_loop": bool(st & 16),
                      "bits": [bool(regs["bit_to"] >> i & 1) for i in range(8)]},
+        "dead_bits": [i for i in range(8) if regs["dead"] >> i & 1],
         "eye_cut": bool(st & (1 << 7)),
         "no_common": bool(st & (1 << 8)),
         "best_run": {"start": regs["run"] & 0x1F, "length": regs["run"] >> 5 & 0x3F,

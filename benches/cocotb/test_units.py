@@ -18,18 +18,25 @@ Each test names its toplevel; tests/test_logic.py builds that module alone and r
               lost or repeated, each read 2T to 3T after its write, for wclk phases over the whole period
               and a phase that drifts 0.6 ns after start; rd_word gives each clk125 edge rd_data's entry
   train_point train_point: a bit fails on an error sliced in its window's first or last word and on
-              none just outside it, for each window length and three settles; the result's clock and
-              tag, can_go's first clock, counts saturating at 15, a watched point's early stop, abort,
-              and two points back to back
-  unit_walk   train_unit: the confirmation walk on made-up windows, each side, the window and the second
-              run (after CONF_SWAP), from scanned
-              edges 0 to 12 codes into a band of failing codes: the true edge within a bound of points;
-              closed windows end closed
+              none just outside it, for each window length (8 to 128 words) and three settles; the
+              result's clock and tag, can_go's first clock, a watched point's
+              early stop (at its first watched fail, or its last with watch_all), abort, the lost clock
+              (every bit failing, the next point's restart and wait), go_rs, and two points back to back
   tx_order    tx_16to8: each word presented in a clk125 cycle leaves as its low half on ser_d from the
               clk250 edge that ends that cycle, then its high half from the middle edge; the strobe's 1010
   rx_slip     rx_8to16: slip s takes bits s + 1 .. s + 16 of the 32 latest received bits, for every slip
               0..15 and each bit its own slip, each register from its own read port (rd on the middle
               clk250 edge, rd_w on clk125's), and a slip change shows on the next clk125 edge
+  lost_clock_lane, lost_clock_table
+              the emulations' wclk at a lost code (lane_emul.LaneEmulator on the model of
+              tests/cases/model_params_tt_lost.json, table_loop.TableLoopback on a table with lost_codes
+              28..31 at setting 0), on a toplevel of the logic's pins alone (tests/test_logic.py writes
+              it) at wclk phase 1.625 ns: every wclk edge 1.625 ns after a clk250 edge until delay code
+              30 reaches the pins (at the clk250 edge T_a), the last one 1.625 ns after the edge before T_a,
+              none and des_d held until code 16 is back (at the clk250 edge T_b), then edges 0.625 ns
+              after T_b and every 4 ns (the first clk_e edge after T_b ends a word), code 30 at setting 1
+              (no lost code there) stopping nothing, and des_rst (at code 16 of setting 0) putting wclk
+              back at 1.625 ns
 """
 
 import cocotb
@@ -404,50 +411,61 @@ async def fifo_phase(dut):
 async def train_point(dut):
     """train_point: each bit fails on an error sliced inside its window and on none outside it, the
     result comes a fixed count of clocks after the window with its tag, can_go rises GUARD - 1 clocks
-    after the window (a clock ahead of the sequencer's registered go), the counts saturate at 15, a
-    watched point stops at its last watched bit's first error, and abort drops a point."""
-    PIPE, GUARD = int(dut.PIPE.value), int(dut.GUARD.value)
+    after the window (a clock ahead of the sequencer's registered go), a watched point stops at its first watched bit's error (or, with watch_all, at its last one's), abort
+    drops a point, a point at which rx_ok falls fails on every bit and the next one restarts the receiver
+    and waits RESTART_WAIT more, go_rs restarts it too, and two points follow back to back."""
+    PIPE, GUARD, RW = int(dut.PIPE.value), int(dut.GUARD.value), int(dut.RESTART_WAIT.value)
     cocotb.start_soon(Clock(dut.clk, 8, unit="ns").start())
-    for name in ("go", "len", "settle", "watch", "tag", "err_num", "abort"):
+    for name in ("go", "go_rs", "len", "settle", "watch", "watch_all", "judge", "tag", "err_num", "abort"):
         getattr(dut, name).value = 0
+    dut.rx_ok.value = 1
     dut.rst.value = 1
     await ClockCycles(dut.clk, 2)
     await FallingEdge(dut.clk)
     dut.rst.value = 0
-    words = {0: 1, 1: 8, 2: 32, 3: 64}
+    words = {0: 8, 1: 32, 2: 64, 3: 128}
 
-    async def point(length, settle, errs, tag=0, watch=0, abort_at=None, clocks=None):
+    async def point(length, settle, errs, tag=0, watch=0, watch_all=0, abort_at=None, clocks=None,
+                    rx_low=(), go_rs=0, judge=0):
         """One point: go in the clock before t = 1; errs maps a slicing clock t (cnt) to {bit: count},
-        presented at err_num PIPE clocks later. Returns (t of res_v or None, res_fail, res_tag, t from
-        which can_go stood, pt_errs at the result)."""
+        presented at err_num PIPE clocks later; rx_ok is low in the clocks rx_low. Returns (t of res_v or
+        None, res_fail, res_tag, t from which can_go stood); point.resync and
+        point.restart list the clocks of resync_next and restart."""
         dut.len.value, dut.settle.value, dut.watch.value, dut.tag.value = length, settle, watch, tag
+        dut.watch_all.value, dut.go_rs.value, dut.judge.value = watch_all, go_rs, judge
         dut.go.value = 1
         await RisingEdge(dut.clk)
         await FallingEdge(dut.clk)
         dut.go.value = 0
-        got, can_from, t, rs = None, None, 1, []
-        for t in range(1, (clocks or 100) + 1):
+        dut.go_rs.value = 0
+        got, can_from, t, rs, rst = None, None, 1, [], []
+        for t in range(1, (clocks or 240) + 1):
             e = errs.get(t - PIPE, {})
             dut.err_num.value = sum(min(n, 31) << (5 * b) for b, n in e.items())
             dut.abort.value = int(abort_at == t)
+            dut.rx_ok.value = int(t not in rx_low)
             await ReadOnly()
             if int(dut.can_go.value) and can_from is None:
                 can_from = t
             if not int(dut.can_go.value):
                 can_from = None
             if int(dut.res_v.value) and got is None:
-                got = (t, int(dut.res_fail.value), int(dut.res_tag.value), int(dut.pt_errs.value))
+                got = (t, int(dut.res_fail.value), int(dut.res_tag.value))
+                point.any = int(dut.res_any.value)
             if int(dut.resync_next.value):
                 rs.append(t)
+            if int(dut.restart.value):
+                rst.append(t)
             await FallingEdge(dut.clk)
-            if got is not None and int(dut.idle.value) and t > 3 + settle + words[length] + GUARD:
+            if got is not None and int(dut.idle.value) and t > 3 + RW + settle + words[length] + GUARD:
                 break
         dut.err_num.value = 0
         dut.abort.value = 0
-        point.resync = rs
+        dut.rx_ok.value = 1
+        point.resync, point.restart = rs, rst
         if got is None:
-            return None, None, None, can_from, None
-        return got[0], got[1], got[2], can_from, got[3]
+            return None, None, None, can_from
+        return got[0], got[1], got[2], can_from
 
     for length in (0, 1, 2, 3):
         for settle in (0, 3, 17):
@@ -458,8 +476,8 @@ async def train_point(dut):
             errs = {first - 1: {0: 1}, first: {1: 2}, last + 1: {3: 1}}
             errs.setdefault(last, {})[2] = 1
             errs.setdefault((first + last) // 2, {})[4] = 16
-            tag = (length * 7 + settle) & 0xFF
-            t_res, fail, rtag, can_from, pt = await point(length, settle, errs, tag=tag)
+            tag = (length * 7 + settle) & 0x3F
+            t_res, fail, rtag, can_from = await point(length, settle, errs, tag=tag)
             expect = (1 << 1) | (1 << 2) | (1 << 4)
             assert fail == expect, \
                 f"len {length} settle {settle}: res_fail {fail:08b}, expected {expect:08b} (window {first}..{last})"
@@ -472,34 +490,56 @@ async def train_point(dut):
             # first + PIPE - 1 (its errors at err_num a clock later), resync_next a clock before that
             assert point.resync == [first + PIPE - 2], \
                 f"len {length} settle {settle}: resync_next in clocks {point.resync}, expected [{first + PIPE - 2}]"
-            counts = [(pt >> (8 * b)) & 0xFF for b in range(8)]
-            exp_counts = [0, 2, 1, 0, 15, 0, 0, 0]     # bit 4's 16 saturate at 15
-            assert counts == exp_counts, f"len {length} settle {settle}: counts {counts}, expected {exp_counts}"
+            assert point.restart == [], f"len {length} settle {settle}: a restart at {point.restart}"
 
-    # saturation: 16 errors in each of two words read 15, not 0 or 32 mod 16
-    t_res, fail, _, _, pt = await point(1, 0, {3: {6: 16}, 4: {6: 16}})
-    assert fail == 1 << 6 and (pt >> 48) & 0xFF == 15, f"saturation: fail {fail:08b}, count {(pt >> 48) & 0xFF}"
-
-    # early stop: watched bits 0 and 5, both failing early in a 64-word window: the result comes with the
-    # sample of the later one's first error, and a late error of an unwatched bit is not waited for
+    # early stop: watched bits 0 and 5 in a 128-word window, bit 0 failing first: the result comes with
+    # the sample of its first error, and later errors are not waited for
     first = 3
-    t_res, fail, _, _, _ = await point(3, 0, {first + 2: {0: 1}, first + 6: {5: 1}, first + 40: {7: 1}},
+    t_res, fail, _, _ = await point(3, 0, {first + 2: {0: 1}, first + 6: {5: 1}, first + 40: {7: 1}},
                                        watch=0b0010_0001)
-    assert t_res == first + 6 + PIPE + 1 and fail == 0b0010_0001, \
-        f"early stop: result at t = {t_res} (expected {first + 6 + PIPE + 1}), fail {fail:08b}"
+    assert t_res == first + 2 + PIPE + 1 and fail == 0b0000_0001, \
+        f"early stop: result at t = {t_res} (expected {first + 2 + PIPE + 1}), fail {fail:08b}"
     await ClockCycles(dut.clk, 2)
     assert int(dut.idle.value) == 1, "early stop: the engine not idle after its result"
-    # a watched point whose watched bits do not all fail runs its whole window
-    t_res, fail, _, _, _ = await point(2, 0, {first + 2: {0: 1}}, watch=0b0010_0001)
-    assert t_res == 2 + 32 + PIPE + 1 and fail == 1, f"watched, one bit failing: t = {t_res}, fail {fail:08b}"
+    # watch_all: the result comes with the later watched bit's first error, an unwatched bit not waited for
+    t_res, fail, _, _ = await point(3, 0, {first + 2: {0: 1}, first + 6: {5: 1}, first + 40: {7: 1}},
+                                       watch=0b0010_0001, watch_all=1)
+    assert t_res == first + 6 + PIPE + 1 and fail == 0b0010_0001, \
+        f"watch_all: result at t = {t_res} (expected {first + 6 + PIPE + 1}), fail {fail:08b}"
+    # watch_all with one watched bit failing: the whole window
+    t_res, fail, _, _ = await point(2, 0, {first + 2: {0: 1}}, watch=0b0010_0001, watch_all=1)
+    assert t_res == 2 + 64 + PIPE + 1 and fail == 1, f"watch_all, one bit failing: t = {t_res}, fail {fail:08b}"
+
+    # res_any: a failed bit of the judge mask, whatever the watch
+    for judge, expect in ((0b1000_0000, 1), (0b0100_0001, 0), (0b1100_0000, 1), (0, 0)):
+        await point(0, 0, {3 + 5: {7: 1}}, judge=judge)
+        assert point.any == expect, f"res_any with judge {judge:08b}: {point.any}, expected {expect}"
 
     # abort in the window: no result, idle after
-    t_res, *_ = await point(1, 0, {4: {1: 1}}, abort_at=5, clocks=30)
+    t_res, *_ = await point(1, 0, {4: {1: 1}}, abort_at=5, clocks=60)
     assert t_res is None, f"abort: a result came at t = {t_res}"
     assert int(dut.idle.value) == 1, "abort: the engine not idle"
 
+    # the lost clock: rx_ok low for a clock inside the window fails every bit; the next point restarts
+    # the receiver at its t = 1 and counts RESTART_WAIT clocks later; the one after that restarts nothing
+    t_res, fail, *_ = await point(0, 2, {}, rx_low=(9,))
+    assert fail == 0xFF and t_res == 2 + 2 + 8 + PIPE + 1, f"lost clock: fail {fail:08b} at t = {t_res}"
+    t_res, fail, *_ = await point(0, 2, {3 + 2 + RW: {3: 1}, 2 + 2 + RW: {4: 1}})
+    assert point.restart == [1], f"after the lost clock: restart in clocks {point.restart}, expected [1]"
+    assert fail == 1 << 3 and t_res == 2 + RW + 2 + 8 + PIPE + 1, \
+        f"after the lost clock: fail {fail:08b} at t = {t_res} (window from {3 + 2 + RW})"
+    t_res, fail, *_ = await point(0, 2, {})
+    assert point.restart == [] and fail == 0, f"a point after the restart: restart {point.restart}, fail {fail:08b}"
+    # rx_ok low just before the history word is not this point's (the restart's own wait)
+    t_res, fail, *_ = await point(0, 2, {}, rx_low=(3,))
+    assert fail == 0, f"rx_ok low before the point's words: fail {fail:08b}"
+    # go_rs: a restart at t = 1 and the wait, with no lost clock before
+    t_res, fail, *_ = await point(0, 0, {}, go_rs=1)
+    assert point.restart == [1] and t_res == 2 + RW + 8 + PIPE + 1, \
+        f"go_rs: restart {point.restart}, result at t = {t_res}"
+
     # two points back to back (the second at can_go): both results, in order, each its own window
-    dut.len.value, dut.settle.value, dut.watch.value = 1, 0, 0
+    dut.len.value, dut.settle.value, dut.watch.value = 0, 0, 0
     results, goes = [], [0]
     dut.tag.value = 1
     dut.go.value = 1
@@ -531,139 +571,6 @@ async def train_point(dut):
     dut.err_num.value = 0
     assert goes[1] == 10 + GUARD, f"pipelined: the second go in clock {goes[1]}, expected {10 + GUARD}"
     assert results == [(1, 0b1), (2, 0b10)], f"pipelined: results {results}, goes {goes}"
-
-
-UNIT_ENTRY = ["ra", "rb", "rc", "rd", "lo", "hi", "pl", "ph", "lo2", "hi2", "wm", "nc", "dl", "dh", "wst"]
-UNIT_FLAGS = ["found", "closed", "todo", "act2", "ok"]
-OP_CONF_INIT, OP_CONF_STEP, OP_CONF_SWAP, OP_CONF_PREP = 5, 6, 15, 16
-
-
-async def unit_op(dut, op, entry, flags, **ctx):
-    """One train_unit operation on a bit's entry and flags: returns the entry and flags it gives."""
-    dut.op.value = op
-    for name in ("v", "side", "sel2", "last", "mk", "pass", "mres"):
-        getattr(dut, name).value = int(ctx.get(name, 0))
-    for name in UNIT_ENTRY:
-        getattr(dut, name + "_i").value = entry[name]
-    for name in UNIT_FLAGS:
-        getattr(dut, name + "_i").value = flags[name]
-    await Timer(1, unit="ns")
-    out = {name: int(getattr(dut, name + "_o").value) for name in UNIT_ENTRY}
-    fl = {name: int(getattr(dut, name + "_o").value) for name in UNIT_FLAGS}
-    fl["has"] = int(dut.has_o.value)
-    return out, fl
-
-
-@cocotb.test()
-async def unit_walk(dut):
-    """train_unit's confirmation walk (CONF_INIT, CONF_STEP) on made-up windows: from a scanned run
-    [lo, hi] whose edge codes lie in a band of failing codes d deep, the walk tests the codes that its
-    header states (the reference below, code by code) and ends on the true edge of either side, in at
-    most 3 + 2 log2(d) points (three for a band one or two deep); a run whose middle fails ends closed;
-    the second run is walked after CONF_SWAP has put it in the window's place and the window in its."""
-    def reference(scan, true, side):
-        """The walk's codes as its header states them: the edge, the edge one code in, then the gallop
-        (one, two, four ... past the last fail, capped at the middle, whose fail closes), then the
-        bisection between the last fail F and the first pass M (the code (F + M + 1) // 2 on the low side,
-        (F + M) // 2 on the high one) until they are next to each other. Returns (codes, edge, closed)."""
-        lo, hi = scan
-        mid = (lo + hi) // 2
-        sgn = -1 if side else 1
-        e = hi if side else lo
-        ok = (lambda c: true is not None and true[0] <= c <= true[1])
-        codes = [e]
-        if ok(e):
-            return codes, e, False
-        if lo == hi:
-            return codes, e, True
-        e += sgn
-        codes.append(e)
-        if ok(e):
-            return codes, e, False
-        if (e <= mid) if side else (e >= mid):
-            return codes, e, True
-        f, k = e, 0
-        while True:
-            c = f + sgn * (1 << k)
-            if (c <= mid) if side else (c >= mid):
-                c = mid
-            codes.append(c)
-            if ok(c):
-                m = c
-                break
-            if c == mid:
-                return codes, f, True
-            f, k = c, min(k + 1, 5)
-        while abs(m - f) != 1:
-            c = (f + m) // 2 if side else (f + m + 1) // 2
-            codes.append(c)
-            if ok(c):
-                m = c
-            else:
-                f = c
-        return codes, m, False
-
-    async def walk(scan, true, side, sel2=0):
-        entry = {name: 0 for name in UNIT_ENTRY}
-        flags = {"found": 1, "closed": 0, "todo": 0, "act2": 0, "ok": 0}
-        if sel2:
-            # the second run's walk: CONF_SWAP puts it in lo, hi and the window (here 60..63) in lo2, hi2
-            entry["lo2"], entry["hi2"] = scan
-            entry["lo"], entry["hi"] = 60, 63
-            flags["act2"] = 1
-        else:
-            entry["lo"], entry["hi"] = scan
-        entry, fl = await unit_op(dut, OP_CONF_SWAP if sel2 else OP_CONF_INIT, entry, flags, side=side)
-        if sel2:
-            assert (entry["lo2"], entry["hi2"], fl["act2"]) == (60, 63, 1), \
-                f"CONF_SWAP: the window in the second place {entry['lo2'], entry['hi2']}, act2 {fl['act2']}"
-        flags.update({k: fl[k] for k in UNIT_FLAGS})
-        points, codes = 0, []
-        while flags["todo"] and points < 40:
-            code = entry["nc"]
-            codes.append(code)
-            ok = true is not None and true[0] <= code <= true[1]
-            points += 1
-            # CONF_PREP while the point is counted (the candidates of both results), then the step
-            entry, fl = await unit_op(dut, OP_CONF_PREP, entry, flags, side=side)
-            assert entry["nc"] == code, "CONF_PREP changed the code under test"
-            entry, fl = await unit_op(dut, OP_CONF_STEP, entry, flags, side=side, **{"pass": ok})
-            flags.update({k: fl[k] for k in UNIT_FLAGS})
-        lo, hi = entry["lo"], entry["hi"]
-        closed = bool(flags["closed"])
-        if sel2:
-            assert (entry["lo2"], entry["hi2"]) == (60, 63), "the second place changed during the walk"
-        ref_codes, ref_edge, ref_closed = reference(scan, true, side)
-        assert codes == ref_codes, \
-            f"true {true}, scan {scan}, side {side}, sel2 {sel2}: codes {codes}, the walk as stated {ref_codes}"
-        assert closed == ref_closed and (closed or (hi if side else lo) == ref_edge), \
-            f"true {true}, scan {scan}, side {side}: edges {lo, hi} closed {closed}, stated {ref_edge} {ref_closed}"
-        return lo, hi, closed, points
-
-    for true in [(20, 40), (0, 63), (5, 50), (30, 33)]:
-        for depth in (0, 1, 2, 3, 5, 8, 12):
-            scan = (max(0, true[0] - depth), min(63, true[1] + depth))
-            bound = 1 if depth == 0 else 3 if depth <= 2 else 3 + 2 * (depth - 1).bit_length()
-            for side in (0, 1):
-                for sel2 in (0, 1):
-                    lo, hi, closed, points = await walk(scan, true, side, sel2)
-                    edge = hi if side else lo
-                    want = true[1] if side else true[0]
-                    assert not closed and edge == want, \
-                        f"true {true}, scan {scan}, side {side}, sel2 {sel2}: edge {edge} (closed {closed}), expected {want}"
-                    assert points <= bound, \
-                        f"true {true}, scan {scan}, side {side}: {points} points, at most {bound}"
-                    other = lo if side else hi
-                    assert other == (scan[0] if side else scan[1]), \
-                        f"true {true}, scan {scan}, side {side}: the other edge moved to {other}"
-    # no passing code: the walk ends closed (at the edge pair or at the middle), within a few points
-    for scan in [(10, 50), (10, 11), (10, 12), (20, 23), (30, 30)]:
-        for side in (0, 1):
-            lo, hi, closed, points = await walk(scan, None, side)
-            assert closed and points <= 2 + 2 * 6, f"closed window {scan}, side {side}: closed {closed}, {points} points"
-    # a pass on the far side of the middle only: closed once the middle fails
-    lo, hi, closed, points = await walk((10, 50), (40, 50), 0)
-    assert closed, f"a window passing above its middle only, low side: closed {closed}, edges {lo, hi}"
 
 
 @cocotb.test()
@@ -766,3 +673,122 @@ async def rx_slip(dut):
         change = True
     assert len(checked) == 8 * 16 and words_checked >= 40, \
         f"{len(checked)} (bit, slip) pairs and {words_checked} words checked"
+
+
+# ---- the emulations' wclk at a lost code --------------------------------------------------------------
+
+LOST_PHASE_PS = 1625              # the run's phase of wclk
+RESUMED_PHASE_PS = 625            # the first clk_e edge after T_b (0.165 ns) and WCLK_AFTER_CLKE_S (0.46 ns)
+
+
+async def _lost_clock_run(dut, make_emulation):
+    """Drive the pins around an emulation (make_emulation(dut)): des_rst released, delay code 16, then 30
+    for ten clk250 periods, 16 again, then 30 at setting 1, then 16 at setting 0 and a des_rst pulse
+    there; returns the times (ps)
+    of wclk's rising edges and of des_d's changes, the instants (ps) of the clk250 edges at which code 30
+    and code 16 reach the pins (T_a, T_b), the stretch of the setting-1 code and of the pulse's release,
+    and the emulation."""
+    import lane_emul
+    Clock(dut.clk250, 4, unit="ns", impl="gpi").start()
+    dut.des_rst.value = 1
+    dut.ser_d.value = 0
+    dut.vref_code.value = sum(32 << (6 * i) for i in range(8))
+    dut.delay_code.value = 16
+    dut.trim_setting.value = 0
+    await Timer(1, unit="ns")
+    emu = make_emulation(dut)
+    emu.start()
+    edges, changes = [], []
+
+    async def watch_wclk():
+        while True:
+            await RisingEdge(dut.wclk)
+            edges.append(get_sim_time(unit="ps"))
+
+    async def watch_des_d():
+        while True:
+            await dut.des_d.value_change
+            changes.append(get_sim_time(unit="ps"))
+
+    cocotb.start_soon(watch_wclk())
+    cocotb.start_soon(watch_des_d())
+
+    async def after_edge(cycles):
+        await ClockCycles(dut.clk250, cycles)
+        edge = get_sim_time(unit="ps")
+        await Timer(1, unit="ns")
+        return edge
+
+    await after_edge(8)
+    dut.des_rst.value = 0
+    t_a = await after_edge(30) + 4000        # code 30 is pushed at the next clk250 edge
+    dut.delay_code.value = 30
+    t_b = await after_edge(10) + 4000
+    dut.delay_code.value = 16
+    setting_from = await after_edge(12) + 4000
+    dut.trim_setting.value = 1
+    dut.delay_code.value = 30
+    setting_to = await after_edge(12)
+    dut.trim_setting.value = 0                # back to code 16 at setting 0: the release's phase holds there
+    dut.delay_code.value = 16
+    await after_edge(4)
+    dut.des_rst.value = 1
+    await after_edge(3)
+    dut.des_rst.value = 0
+    release = get_sim_time(unit="ps")
+    await ClockCycles(dut.clk250, 12)
+    return {"edges": edges, "changes": changes, "t_a": t_a, "t_b": t_b, "setting_from": setting_from,
+            "setting_to": setting_to, "release": release, "emu": emu}
+
+
+def _on_phase(times, phase_ps, slack_ps=2):
+    return all(min((t - phase_ps) % 4000, 4000 - (t - phase_ps) % 4000) <= slack_ps for t in times)
+
+
+def _check_lost_clock(run, moves_with_setting):
+    edges, t_a, t_b = run["edges"], run["t_a"], run["t_b"]
+    before = [t for t in edges if t < t_a]
+    assert len(before) >= 20 and _on_phase(before, LOST_PHASE_PS), f"edges before the lost code: {before}"
+    assert abs(before[-1] - (t_a - 4000 + LOST_PHASE_PS)) <= 2, \
+        f"the last edge before the lost code at {before[-1]} ps, expected {t_a - 4000 + LOST_PHASE_PS}"
+    stopped = [t for t in edges if before[-1] < t < t_b]
+    assert not stopped, f"wclk rose at {stopped} ps while the clock was lost ({t_a} .. {t_b} ps)"
+    after = [t for t in edges if t_b <= t < run["setting_from"]]
+    assert after and abs(after[0] - (t_b + RESUMED_PHASE_PS)) <= 2, \
+        f"the first edge after the clock's return at {after[:1]} ps, expected {t_b + RESUMED_PHASE_PS}"
+    assert _on_phase(after, RESUMED_PHASE_PS) and all(b - a == 4000 for a, b in zip(after, after[1:])), \
+        f"edges after the return: {after}"
+    held = [t for t in run["changes"] if before[-1] + 200 < t < t_b + RESUMED_PHASE_PS]
+    assert not held, f"des_d changed at {held} ps while wclk was stopped"
+    other = [t for t in edges if run["setting_from"] <= t < run["setting_to"]]
+    assert len(other) >= 10 and all(b - a < 6000 for a, b in zip(other, other[1:])), \
+        f"code 30 at setting 1 (no lost code) stopped wclk: {other}"
+    if not moves_with_setting:
+        assert _on_phase(other, RESUMED_PHASE_PS), f"edges at setting 1: {other}"
+    released = [t for t in edges if t > run["release"]]
+    assert len(released) >= 6 and _on_phase(released, LOST_PHASE_PS), f"edges after des_rst: {released}"
+    assert run["emu"].stops == 1, f"{run['emu'].stops} stops, expected one"
+
+
+@cocotb.test()
+async def lost_clock_lane(dut):
+    """LaneEmulator's wclk at the model's lost codes (the module docstring)."""
+    from pathlib import Path
+    import lane_emul
+    from celsi import training
+    params = Path(training.ROOT) / "tests" / "cases" / "model_params_tt_lost.json"
+    model = training.make_model(params)
+    assert [c for c in range(128) if lane_emul.lost_table(model)[c]] == [29, 30, 31]
+    run = await _lost_clock_run(dut, lambda d: lane_emul.LaneEmulator(d, model, wclk_phase_ns=LOST_PHASE_PS / 1000))
+    _check_lost_clock(run, moves_with_setting=True)
+
+
+@cocotb.test()
+async def lost_clock_table(dut):
+    """TableLoopback's wclk at a table's lost codes (the module docstring)."""
+    import table_loop
+    table = {"windows": [[[[0, 63]] for _ in range(32)] for _ in range(8)],
+             "lost_codes": [[28, 29, 30, 31], [], [], []]}
+    run = await _lost_clock_run(dut, lambda d: table_loop.TableLoopback(d, table, seed=1,
+                                                                       wclk_phase_ns=LOST_PHASE_PS / 1000))
+    _check_lost_clock(run, moves_with_setting=False)

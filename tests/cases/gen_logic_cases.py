@@ -1,4 +1,5 @@
-"""Writes the logic bench's window-table cases, tests/cases/logic_table_*.json.
+"""Writes the logic bench's window-table cases, tests/cases/logic_table_*.json and, by class of eye,
+tests/cases/logic_class_<class>_<variant>.json.
 
     python3 tests/cases/gen_logic_cases.py
 
@@ -60,9 +61,11 @@ def with_hole(per_delay, code):
 
 
 def case(name, about, windows, stuck=None, noise=None, invert=None, edge=None, retrain=False,
-         expect_no_common=False, expect_flagged_bits=None, setting_windows=None, expect_setting=None):
+         expect_no_common=False, expect_flagged_bits=None, setting_windows=None, expect_setting=None,
+         sparse_bands=None, lost_codes=None):
     """One case file's content. edge: (edge_error_rate, edge_band) of the table or None;
-    setting_windows: the windows at each of the strobe trim's four settings, in place of windows (None)."""
+    setting_windows: the windows at each of the strobe trim's four settings, in place of windows (None);
+    sparse_bands, lost_codes: the table's keys of those names (table_loop.py), or None."""
     table = {"windows": windows} if setting_windows is None else {"setting_windows": setting_windows}
     if setting_windows is not None:
         windows = setting_windows[0]
@@ -74,6 +77,10 @@ def case(name, about, windows, stuck=None, noise=None, invert=None, edge=None, r
         table["invert"] = invert
     if edge is not None:
         table["edge_error_rate"], table["edge_band"] = edge
+    if sparse_bands is not None:
+        table["sparse_bands"] = sparse_bands
+    if lost_codes is not None:
+        table["lost_codes"] = lost_codes
     dead = [b for b in range(BITS)
             if (stuck and stuck[b] is not None) or (noise and noise[b]) or (invert and invert[b]) or
             not any(runs for runs in windows[b])]
@@ -395,8 +402,133 @@ def more_cases():
     return out
 
 
+# ---- the cases by class (logic_class_<class>_<variant>) -------------------------------------------
+
+CLASS_EDGE = (1 / 120, {"vref": 2, "delay": 1})     # sparse failing points around the eye
+CLASS_EDGE_TEXT = ("sparse errors around it: the failing points within 2 Vref codes of a window at the same "
+                   "delay code, or 1 delay code beyond it at the same Vref code, err at 1/120 a decision (a "
+                   "64-bit count then reads a pass 59 % of the time), every other failing point at 1/4")
+
+
+def class_lens():
+    """Every bit a lens over delay codes 4..27, up to 24 codes either side of its centre (30..33)."""
+    return [lens(30 + b % 4, 24, 4, 27) for b in range(BITS)]
+
+
+def narrow_lens(centre, d0, d1, least=6, most=10):
+    """A window of `least` codes at delay codes d0 and d1 widening to `most` at their middle (most - least
+    times sqrt(1 - x^2), rounded, more), about `centre`, closed elsewhere."""
+    out = []
+    mid, half = (d0 + d1) / 2, (d1 - d0) / 2
+    for d in range(DELAYS):
+        if not d0 <= d <= d1:
+            out.append([])
+            continue
+        x = (d - mid) / half
+        width = least + int(round((most - least) * math.sqrt(max(0.0, 1 - x * x))))
+        lo = centre - (width - 1) // 2
+        out.append([[lo, lo + width - 1]])
+    return out
+
+
+def with_notch(per_delay, d0, d1, depth):
+    """The same windows with their upper edge lowered by `depth` codes at delay codes d0..d1 (a notch in
+    one side of the eye)."""
+    out = []
+    for d, runs in enumerate(per_delay):
+        out.append([[lo, hi - depth] if d0 <= d <= d1 and hi - depth >= lo else [lo, hi] for lo, hi in runs])
+    return out
+
+
+def band_windows():
+    """Flat windows 10..50 over delay codes 4..27 on every bit (bit 3's band lies in its window)."""
+    return [flat(10, 50, 4, 27) for _ in range(BITS)]
+
+
+def class_cases():
+    """The cases by class of eye (module docstring); each about gives the sweep's centre."""
+    out = []
+    out.append(case(
+        "logic_class_sparse_edge_lens",
+        "sparse failing regions about a plain lens eye: every bit a lens over delay codes 4..27, up to 24 "
+        f"codes either side of its centre (30..33); {CLASS_EDGE_TEXT}; the sweep's centre is delay 15.5",
+        class_lens(), edge=CLASS_EDGE))
+    out.append(case(
+        "logic_class_sparse_edge_narrow",
+        "sparse failing regions about a narrow-Vref eye: bit b's window 6 codes wide at delay codes 4 and 27 "
+        "and 10 at their middle, about Vref code 8 + 7 b, closed elsewhere; "
+        f"{CLASS_EDGE_TEXT}; the sweep's centre is delay 15.5 (windows of 10 codes over 10..21)",
+        [narrow_lens(8 + 7 * b, 4, 27) for b in range(BITS)], edge=CLASS_EDGE))
+    out.append(case(
+        "logic_class_sparse_edge_notch",
+        "sparse failing regions about a non-convex eye: the lens of logic_class_sparse_edge_lens with a notch "
+        "in its upper side, every bit's upper edge 10 codes lower at delay codes 11..14; "
+        f"{CLASS_EDGE_TEXT}; the sweep's centre moves beside the notch: the widest minimum (47 codes) runs "
+        "over delay codes 15..19 only, centre 17 (the lens alone: 12..19, centre 15.5)",
+        [with_notch(w, 11, 14, 10) for w in class_lens()], edge=CLASS_EDGE))
+    for rate, text in ((1 / 100, "1/100 (a 64-bit count then reads a pass 53 % of the time)"),
+                       (1 / 400, "1/400 (a 64-bit count then reads a pass 85 % of the time)")):
+        out.append(case(
+            f"logic_class_sparse_band_r{round(1 / rate)}",
+            "a sparse band inside a window: every bit flat 10..50 over delay codes 4..27, and on bit 3 the "
+            f"Vref codes 24..26 at every one of those delay codes err at {text}, the other failing points at "
+            "1/4; the band's points fail in the sweep, so bit 3's Vref centre is that of the longest run "
+            "beside the band, 38.5 (27..50, the run 10..23 below it shorter), not the window's middle 30; the "
+            "delay centre is 15.5",
+            band_windows(), sparse_bands=[{"bit": 3, "vref": [24, 26], "delay": [4, 27], "error_rate": rate}]))
+    out.append(case(
+        "logic_class_trim_ends_first",
+        "an eye at the trim's first codes: bit b's window 10 + 2 b .. 44 + b at delay codes 0..10 (narrower "
+        "than the DAC's range, so the setting stays 0), closed elsewhere: the sweep's centre is delay 5, its "
+        "run touching code 0, eye cut raised",
+        [flat(10 + 2 * b, 44 + b, 0, 10) for b in range(BITS)], expect_setting=0))
+    out.append(case(
+        "logic_class_trim_ends_last",
+        "an eye at the trim's last codes: bit b's window 10 + 2 b .. 44 + b at delay codes 21..31 (narrower "
+        "than the DAC's range, so the setting stays 0), closed elsewhere: the sweep's centre is delay 26, its "
+        "run touching code 31, eye cut raised",
+        [flat(10 + 2 * b, 44 + b, 21, 31) for b in range(BITS)], expect_setting=0))
+    out.append(case(
+        "logic_class_lost_clock_top",
+        "a lost clock at the top codes, wclk stopped there: at setting 0 the trim loses the clock at delay "
+        "codes 28..31 (lost_codes: every point there fails, and wclk stops while such a code is at the pins), "
+        "the same at no other setting; every bit's full windows (0..63) run over delay codes 12..31 at every "
+        "setting (narrowing over the three codes below 12), so that at setting 0 the eye ends at code 27 and "
+        "does not touch 31: the training must stay at setting 0 and centre at delay 19.5 (12..27)",
+        [full_eye(12, 31, b % 2) for b in range(BITS)], lost_codes=[[28, 29, 30, 31], [], [], []],
+        expect_setting=0))
+    stuck = [None, 1] + [None] * 6
+    noise = [False] * 6 + [True, False]
+    widths = [40, None, 12, 30, 20, 36, None, 16]
+    out.append(case(
+        "logic_class_dead_bits_stuck_noise",
+        "dead bits beside live ones: bit 1 stuck at 1, bit 6 noise; the six live bits' windows of different "
+        "widths about Vref code 32 (bits 0, 2, 3, 4, 5, 7: 40, 12, 30, 20, 36 and 16 codes) over delay codes "
+        "3 + b mod 3 .. 26 + b mod 2: the two dead bits must end flagged, the six live ones trained; the "
+        "sweep's centre is delay 15.5 (5..26, every live bit open)",
+        [flat(32 - w // 2, 32 - w // 2 + w - 1, 3 + b % 3, 26 + b % 2) if w else flat(10, 50, 3, 28)
+         for b, w in enumerate(widths)], stuck=stuck, noise=noise))
+    noise = [False] * 4 + [True] + [False] * 3
+    windows = band_windows()
+    windows[3] = flat(27, 31, 4, 27)
+    windows[5] = flat(36, 40, 4, 27)
+    out.append(case(
+        "logic_class_dead_bits_narrow_neighbours",
+        "a dead bit whose neighbours have narrow windows: bit 4 noise (random bits whatever is sent), bits 3 "
+        "and 5 beside it 5 codes wide (27..31 and 36..40), the other five 10..50, every live bit over delay "
+        "codes 4..27: bit 4 must end flagged, the seven live ones trained; the sweep's centre is delay 15.5",
+        windows, noise=noise))
+    out.append(case(
+        "logic_class_retrain_sparse_edge",
+        f"retraining on sparse edges: the lens of logic_class_sparse_edge_lens with {CLASS_EDGE_TEXT}, trained "
+        "twice with no reset between: both trainings must give the same codes and flags; the sweep's centre "
+        "is delay 15.5",
+        class_lens(), edge=CLASS_EDGE, retrain=True))
+    return out
+
+
 def main():
-    for c in cases():
+    for c in cases() + class_cases():
         (HERE / f"{c['name']}.json").write_text(json.dumps(c, indent=1) + "\n")
         print(f"wrote {c['name']}.json")
 

@@ -12,12 +12,12 @@ of the receive crossing; clk125 rises with every other clk250 rising edge, one s
 |---|---|
 | celsi_logic | top: bit order, transmit source select, resets, des_div's reset |
 | tx_16to8 | each bit's 16-bit word into two 8-bit ser8 words on clk250 (low half first); the strobe's fixed 1010 |
-| rx_cdc_fifo | the crossing from wclk into clk250 (below) |
+| rx_cdc_fifo | the crossing from wclk into clk250 (below), and its stall: the word clock stopped |
 | rx_8to16 | 8:16 into clk125 with a per-bit word alignment (bit slip 0..15) by a shifter of four 2:1 stages |
 | prbs7_gen16, prbs7_chk16 | PRBS7 (x^7 + x^6 + 1) generator (its next word, from the state), and checker that locks and then compares with a free-running reference, 16 bits a clock |
 | celsi_regs | the register block and its bus |
 | clk_gate | clock gate: the kit's sky130_fd_sc_hd__dlclkp in synthesis, a latch and an AND in Icarus (below) |
-| celsi_train, train_point, train_unit | the training sequencer: its controller, its point engine (one test point in flight and one queued) and its per-bit arithmetic (two shared units stepping over the bits) |
+| celsi_train, train_point | the training sequencer (its state machine and the bits' runs) and its point engine (one test point in flight and one queued, whole PRBS7 periods, the lost clock) |
 | reset_sync | reset synchroniser (asynchronous assertion, release on the domain's own edges) |
 
 Bit order everywhere: bit 0 of a word is the first sent (the oldest received). Data bit i's 16-bit
@@ -35,17 +35,18 @@ one-clock pulse.
 | Address | Name | Bits |
 |---|---|---|
 | 0x00 | CTRL | RW [1:0] mode: 0 mission (tx_data to rx_data), 1 PRBS, 2 train; P [2] start training; P [3] clear the error counts; P [4] restart the receiver (des_div's rst and the crossing, 16 word clocks) |
-| 0x01 | STATUS | RO [0] training busy, [1] done, [2] time-out of acquisition, the delay sweep or the delay loop, [3] time-out of the Vref scan and check, [4] alignment time-out, [5] a bit flagged, [6] receive crossing running, [7] eye cut: the delay loop's centre run touches delay code 0 or 31 at the trained setting (at the last setting; at an earlier one only where its windows there were not the whole range, which the touch test does not see), [8] no common eye: no delay code at which every bit that acquisition found passed |
+| 0x01 | STATUS | RO [0] training busy, [1] done, [2] a delay phase ended on its bound (the trained delay a fallback) or the delay walk on its point bound, [3] a Vref phase ended on its bound or a Vref walk on its point bound, [4] alignment time-out, [5] a bit flagged, [6] receive crossing running, [7] eye cut: the confirmed delay window touches delay code 0 or 31 at the trained setting and every trained bit's window at the trained delay passes there too (the eye's widest part runs into the trim's end), [8] no common eye: no start window, a bit that acquisition found with none at the start delay, no delay code at which every bit passes its confirmed start edges, or the delay walk closing the window (the delay falls back to 15) |
 | 0x02 | DELAY | RW [4:0] strobe delay code, [6:5] the strobe trim's setting (trim_setting, to the trim's s1 s0) |
 | 0x03 | BIT_TO | RO [7:0] per-bit time-out flags of the last training |
 | 0x04 | TRAIN_WC | RO [15:0] word clocks of the last training, start to done |
-| 0x05 | RUN | RO [4:0] first code and [10:5] length of the delay loop's centre run |
-| 0x06 | RUN_M | RO [6:0] the smallest window (Vref codes) over the bits on that run |
+| 0x05 | RUN | RO [4:0] first code and [10:5] length of the confirmed delay window (0 where none was confirmed) |
+| 0x06 | RUN_M | RO [6:0] the smallest confirmed Vref window of the trained bits at the trained delay |
 | 0x07 | LOCK | RO [7:0] each bit's PRBS7 checker locked on its free-running reference (the checkers run in PRBS mode and while training is busy; otherwise their state when they stopped) |
 | 0x08 + i | VREF_i | RW [5:0] Vref code of data bit i |
 | 0x10 + i | SLIP_i | RW [3:0] word alignment of data bit i |
 | 0x18 + i | ERR_i | RO [15:0] errors of bit i since the last clear, in PRBS mode, of every word checked, locked or not: against the locked checker's reference one a wrong bit; by the self-synchronising check while unlocked (up to three a wrong bit; 16 a word for a stuck-at-0, stuck-at-1 or inverted input, about 8 for noise), so that a bit that never locks never reads 0; saturating |
 | 0x20 + i | LOL_i | RO [15:0] losses of lock of bit i's checker since the last clear, in PRBS mode (a locked word with 4 or more errors against the reference), saturating |
+| 0x28 | DEAD | RO [7:0] each data bit that passed no point of the last training, at any setting that it tried: the bit for a lane repair to map out |
 
 While training is busy, writes to DELAY (code and setting), VREF_i and SLIP_i are ignored and the codes
 come from the sequencer; when it ends the registers take the trained codes and setting. vref_code,
@@ -120,153 +121,151 @@ with its clock stopped.
 Word clock = clk125 cycle. The sweep's centre that training is held to is the one defined in
 celsi/training.py (the longest zero-error run of Vref codes V_i(d) at each delay code d, their minimum
 m(d) over the bits that pass somewhere, the middle of the first longest run of delay codes where m(d) is
-largest, then each bit's middle of its first longest zero-error Vref run at the trained delay).
-rtl/celsi_train.sv's header gives the phases in full; this section gives the structure and the reasons.
+largest, then each bit's middle of its first longest zero-error Vref run at the trained delay), at the
+setting that its rule picks (setting_choice: from setting 0, the next while that run touches code 0 or 31
+with windows of the whole DAC range on every bit that passes somewhere). rtl/celsi_train.sv's header
+gives the phases in full; this section gives the rule, the structure and the reasons.
 
-### Structure: a point engine, two shared units, rings of per-bit state
+### The rule: whole PRBS7 periods
+
+No verdict rests on less than whole PRBS7 periods. A scan point counts 8 words a bit (128 bits: one
+whole period of 127 and every one of its positions); a verdict that keeps or moves an edge of the delay
+window or of a bit's Vref window counts 32 words (512 bits, four periods); the check of the trained codes
+64 words (1024 bits). A pass is zero errors: a fail is never averaged away. A point that errs as rarely as
+one bit in 128 passes a scan point 37 % of the time, a confirmation 1.8 % and the check 0.03 %; so a scan's
+pass is a candidate only, and every reported edge is a code that passed 512 bits. (Die-to-die training
+counts long too: the UCIe specification's mainband data Vref and eye-width tests send 4 096 UI of LFSR a
+point.) The previous sequencer decided most points on one 16-bit word (docs/failures/train-one-word-verdicts.md).
+
+### Structure: one point engine, a state machine of fourteen states, the bits' runs
 
 - train_point (the point engine) makes one test point at a time, with the next one queued behind it:
-  each bit its own Vref code, one delay code for the byte, a settling, a counted window of 1, 8, 32 or
-  64 words (16 to 1024 bits a data bit), and each bit's pass (no error in the window) PIPE = 5 word
-  clocks after the window's last word. Counted from the clock at which the sequencer raises go (cnt =
-  1): the codes reach the pins a clock later (the register block's output flops), cnt 2 .. 1 + S settle
-  (S from the largest Vref change and the delay change), cnt 2 + S is a word for the checker's history
-  (its resynchronisation takes the last seven bits of the word before the first counted one) and for the
-  receive path's latency spread over wclk's phase, and the window follows. The next point's go may come
-  from cnt = last + GUARD (GUARD = 1; can_go rises a clock before, for the sequencer's registered go),
-  so that its codes reach the pins GUARD + 1 word clocks after the last counted word: at least one whole
-  word lies between a window and the next codes at any phase of wclk against clk125 (one word of the
-  receive path's spread is taken at each end). Points whose codes do not depend on the results before
-  them follow each other without waiting (acquisition, the vetting, the sweep, the scans, a delay
-  code's four check points); a watched point (a walk's) stops as soon as every watched bit has failed.
-- train_unit (two instances) is the per-bit arithmetic: the sweep's and the scans' running records
-  (the current run, the first longest run, the longest after it), the walks' steps, the map's check
-  points and edge updates, the picks of the trained codes. It is combinational; celsi_train keeps the
-  bits' state in two rings of four entries, and during an operation each ring turns one place a word
-  clock through its unit (bits k and 4 + k in word clock k), so that an operation takes four word
-  clocks and its byte-wide reductions (the smallest and widest window, the common range, whether any
-  bit is still under test) two more, inside the points' waits. Each of the unit's operations is a few
-  additions, compares and selects deep; where a step may need one of several codes (the walk's next
-  code: the edge one code in, a gallop code, a bisection code), each candidate is worked out from the
-  registers beside the others and the result only selects.
-- celsi_train is the controller: the phases below, their bounds, the flags.
+  each bit its own Vref code, one delay code for the byte, a settling, a counted window of 8, 32, 64 or
+  128 words, and each bit's pass (no error in the window) PIPE = 5 word clocks after the window's last
+  word. Counted from the clock at which the sequencer raises go (cnt = 1): the codes reach the pins a
+  clock later (the register block's output flops), cnt 2 .. 1 + S settle (S from the Vref and delay
+  change), cnt 2 + S is a word for the checker's history (its resynchronisation takes the last seven bits
+  of the word before the first counted one) and for the receive path's latency spread over wclk's phase,
+  and the window follows. The next point's go may come from cnt = last + GUARD (GUARD = 1), so that at
+  least one whole word lies between a window and the next codes at any phase of wclk against clk125.
+  Points whose codes do not depend on the results before them follow each other without waiting (the
+  scans); a walk's point waits for its result, and may stop early: at the first failing watched bit (the
+  touch and cut tests, the delay walk, where one bit decides) or, with watch_all, when every watched bit
+  has failed (the Vref walk, whose passing bits need the whole count).
+- The lost clock. A strobe trim code at which the trim loses the clock stops des_div's word clock, and
+  with it the crossing's writes. rx_cdc_fifo raises stall when its synchronised write pointer has not moved
+  over two clk125 periods (16 ns; it moves two writes a period, or one or three where a write races the
+  sampling edge, never none while wclk runs), and rx_ok = started and not stall. A point at which rx_ok
+  is low in any word clock from its history word to its window's last word fails on every bit, and the
+  next point restarts the receiver with its codes (rx_restart: des_div's reset, 16 word clocks, and the
+  crossing's) and waits RESTART_WAIT = 24 word clocks more before its settling. A training's first point
+  restarts the receiver too, since a register write before the start can leave it at a lost code.
+- The bits' state is one small record a bit: the code on the pins, the run lo..hi and whether it has one
+  (win), the scan's open run (t_in, t_cst), and the flags fnd (found by acquisition), cf (edge confirmed
+  on the walk's side), ok (trained), ever (passed a point), al_ok and al_fail, the slip. A scan's run
+  tracker (every bit in parallel, results in code order) keeps each bit's first longest run of passing
+  codes in lo..hi: a pass extends the open run, which replaces the best only when it has grown longer, so
+  a later run of the same length does not; a fail closes it. The window sweep has one such tracker for
+  the byte.
+- Each register is written in one always_ff block (a group of one kind of per-bit register in one block),
+  from the state and the engine's result; no variable is declared inside a branch; the byte's reductions
+  (acquisition's common run, the smallest trained window) go one bit a clock over one shared compare; the
+  state is one-hot (a state one flip-flop), the walks' decisions come from the engine's flip-flop res_any
+  (a bit of the point's judge mask failed), and the scan's end, the engine's can_go and the bounds are
+  flip-flops too, so that no register's enable holds the whole next-state function
+  (docs/failures/train-enables-from-next-state.md for why).
 
-### Counts and settling
+### Settling
 
-Settling, in word clocks after the pins change: after a delay code change 2 (the strobe trim settles
-within its 500 ps half period; des8's one-bit disturbance at a code change); after a Vref change of n
-codes the DAC's settling to half an LSB at the slow corner (cells/vref_dac6.spice, benches/blocks/dac_step.spice
-at ss_125C_1v71: one code 20.5 ns, full scale 127.1 ns, between them 20.5 + 106.6 ln(n) / ln(63) ns):
-3 for one code, 7 up to 3 codes, 9 up to 7, 12 up to 15 and 16 for more. Counts: 1 word (16 bits)
-wherever a later long count decides or a misread only widens what is measured (acquisition, the sweep,
-the scans, the map's check points); 64 words (1024 bits) for each start-window walk's first point,
-whose width is the map's threshold; 32 (512 bits) for the vetting, the walks' other points and the final
-Vref edges; 8 (128 bits, one whole PRBS7 period) for the check of the trained codes. A failing point
-that errs as rarely as one bit in 128 passes a count of 512 bits with a probability of 1.8 % and one of
-1024 bits with 0.03 %. The cocotb test probe_latency finds the first error 5 word clocks after a delay
-code change at the pins at every phase of wclk that it runs (the model's emulation and the window-table
-loopback, PROBE_PHASES_NS of celsi/logic_bench.py), which is the engine's PIPE.
+In word clocks after the pins change: after a delay code change S_DLY = 2 (the strobe trim settles within
+its 500 ps half period; des8's one-bit disturbance at a code change); after a Vref change the DAC's
+settling to half an LSB at the slow corner (cells/vref_dac6.spice, benches/blocks/dac_step.spice at
+ss_125C_1v71: one code 20.5 ns, full scale 127.1 ns, between them 20.5 + 106.6 ln(n) / ln(63) ns): one
+code S_V1 = 3 (24 ns), up to three S_V3 = 7 (56 ns, the scans' two-code steps), any change S_VFULL = 16
+(128 ns >= 127.1: the first point of every phase, scan or walk side, whose codes jump). The cocotb test
+probe_latency finds the first error 5 word clocks after a delay code change at the pins at every phase of
+wclk that it runs (the model's emulation and the window-table loopback), which is the engine's PIPE.
 
 ### Phases
 
-Each phase is bounded in word clocks; a bound that cuts a phase drops the point in flight, raises
-to_delay or to_vref, and the training goes on from what it has. No phase goes back to an earlier one,
-except acquisition after a vetting that found every find a misread.
+1. Acquisition [M_ACQ]: every bit at Vref 32 (the DAC's middle) at delay codes 0, 2 .. 30 (8-word
+   points); a bit that passes somewhere is found, with its first longest run of passing delay codes. The
+   start delay d_s is the middle of the found bits' common run (between them where they have none). Where
+   no bit passed, again with each bit on its own even code at delay codes 4, 12, 20, 28 (any eye eight
+   codes wide holds one): at try k (1 .. 32) bit i takes index (k - 1 + 4 i) mod 32 of the even codes in
+   bit-reversed order (0, 32, 16, 48, 8 ...: coarse codes first, spread over the DAC), so that the byte
+   tries eight codes at once and each bit every even code in 32 tries. After the last try with no bit
+   found the training ends with every bit flagged and dead and no common eye.
+2. The trim's setting [M_TOUCH]: at each setting but the last, the found bits at Vref codes 0 and 63 at
+   delay code 31, then at codes 63 and 0 at delay code 0 (512 bits, stopped at the first found bit that
+   fails): where every found bit passes both points of an end, its windows there are the whole DAC range,
+   the eye is cut by the trim's range, and the training moves to the next setting and tests it at once
+   (the found bits are the same); where no end touches, acquisition runs again at that setting if the
+   setting moved. A bit never found (a dead bit) takes no part, so it never holds the setting
+   (celsi.training.full_window_touch leaves it out likewise). A code at which the trim loses the clock
+   fails every bit (the engine), so it never moves the setting.
+3. Start scan [M_SCAN_S]: every bit at Vref codes 0, 2 .. 62, 63 at d_s: each bit's first longest run is
+   its start window. No window, or a found bit with none: no common eye, the delay falls back to 15.
+4. Start confirmation [M_VCONF at d_s]: each start window's low edge with 512 bits, from one code out (the
+   scan stepped two codes), moving one code in while the bit fails; then its high edge likewise. A bit
+   whose window closes leaves; at most WALK_MAX = 8 points a side.
+5. Window sweep [M_WSW]: every bit at its confirmed low edge over delay codes 0..31, then at its high
+   edge (8-word points; each edge one code in where it is not at the DAC's end and the window holds three
+   codes or more, since a code just outside a window can err too rarely for 512 bits); the byte's run is
+   the first longest run of delay codes at which every bit passed both: where every window holds its
+   start window, the run where the smallest window is at least as wide as at d_s. None: no common eye.
+6. Delay confirmation [M_DCONF]: the run's first code a with every bit at both edges, 512 bits each,
+   stopped at the first failing bit; a moves in while a bit fails; then its last code b. The trained delay
+   d_c is the middle of [a, b] (rounded down), RUN holds [a, b]. Closed: no common eye.
+7. Centre scan and confirmation [M_SCAN_C, M_VCONF at d_c]: where d_c is not d_s, every bit at Vref codes
+   0, 2 .. 62, 63 at d_c, then each window's edges confirmed as in phase 4 (where d_c = d_s the confirmed
+   start windows serve).
+8. Cut test [M_CUT]: where [a, b] touches code 0 or 31, every trained bit at its confirmed edges there (512
+   bits each): both pass, the windows at the trim's end are as wide as at d_c, so the eye's widest part runs
+   into the trim's end: eye_cut.
+9. Check [M_CHK]: one point of 1024 bits at the middles of the confirmed windows (rounded down). A bit that
+   fails (a failing code inside its window that the scans stepped over or that erred too rarely for them)
+   is moved once to the middle of the longer part of its window beside the failing code (on a tie the
+   lower, as the first longest run is taken) and checked again; a bit that fails again is flagged and left
+   at code 32.
+10. Word alignment [M_AL_WAIT, M_ALIGN, M_AL_CHK]: the transmitter sends ALIGN_WORD on every bit
+   (pat_align); each trained bit steps its slip 0..15 (two word clocks a step) until its received word
+   equals ALIGN_WORD, which it must then keep for four words; a bit that finds none is flagged.
 
-0. The trim's setting: from setting 0, at each setting but the last a touch test of four points of
-   8 words (128 bits) one behind the other: every bit at Vref codes 0 and 63 at delay code 31, then at
-   Vref 63 and 0 at delay code 0. An end touches where every bit passes both of its points: the windows
-   there are the whole DAC range, so the eye's run of full windows, which is its centre run
-   where the eye is that wide (the model's eyes are, at every corner), touches that end of the trim's
-   range: the training moves to the next setting (a pass at code 31 ends that setting's test; its points
-   at code 0 are dropped). Otherwise, and at the last setting (3), phases 1 to 7 run at that setting. A
-   code at which the trim loses the clock passes no point (no new words reach the checkers), so it counts
-   as failing, and a window cut by a lost clock does not touch the trim's end. Cost: about 50 word clocks
-   a setting that moves on a full window at code 31, about 95 one that tests both ends; at most three
-   settings are tested (under 300 word clocks). T_DELAY counts from the test's end, so that phases 1 to
-   5 keep the time they had before it (counted from the start, as first written, the test's 95 word
-   clocks at setting 0 made the delay phases of five table cases near the bound time out); T_VREF still
-   counts from the start, which keeps the whole training under 4 000 word clocks. The same rule on the exhaustive
-   sweeps (celsi.training.setting_choice: the next setting while the sweep's centre run touches code 0 or
-   31 with windows of the whole range there on every bit) gives the setting that the bench holds the
-   training to. A bit that passes nowhere (out of the DAC's reach, dead) holds the training at the
-   setting where it is (logic_out_of_range trains at setting 0 with eye cut, its bit 5 flagged): a test
-   that took a bit failing every point for a dead one also took a live bit whose eye is closed at that
-   end for one (in a run that did so, logic_offset_wide at 3.625 ns moved to setting 1, its bits at +70
-   and -60 mV closed at code 31, where the sweep stays at setting 0), and it cannot tell the two apart
-   before acquisition. What the test cannot see: a window narrower than the whole range that the trim's end cuts (a
-   table's eye, logic_table_eye_start and logic_table_eye_end); the training stays at that setting and
-   raises eye_cut, as the sweep's rule does, rather than run the delay phases again at the next setting,
-   which the bound of 4 000 word clocks does not leave room for.
-1. Acquisition: the bits not yet found on one Vref code at the grid delay codes 4, 12, 20, 28 (any eye
-   eight delay codes wide holds one), for the codes 32 40 48 56 63 24 16 8 0 (every window of eight codes
-   or more, and every window that touches an end of the DAC's range, holds one); if no bit passed, 4 12
-   .. 60 (every window of four); if none yet, 2 6 .. 62 (every window of two). A bit's first pass is its
-   acquisition point.
-2. Vetting: each found bit on its acquisition point again with 512 bits; a bit that fails was a misread
-   (a code in the sparse errors just outside an eye) and is left to the start scan.
-3. Delay sweep: each found bit on its acquisition code at every other delay code, its first longest run
-   of passing codes; a run of fewer than two sampled codes is dropped. The common range is the
-   intersection of the kept runs, the start delay d_s its middle. Kept runs with no common code raise
-   no_common (the delay falls back to 15, phase 7 runs there); with no run kept at all (a window that
-   moves with the delay, as on skewed eyes) d_s is 15 and the start scan decides.
-4. Start scan and window: every bit at every Vref code at d_s, its first longest run and the longest
-   after it, each edge of both confirmed by a walk (above: a pass confirms, a fail moves the edge in,
-   two fails start a gallop towards the middle and a bisection), the longer confirmed run the window. The
-   smallest window of the found bits is M_c, the map's threshold; M_c = 0 raises no_common.
-5. Delay map: from d_s up to code 31, then down to 0, four check points a delay code track each bit's
-   window (its predicted low edge and the code below, the code above its predicted high edge and the
-   edge). An edge that passes with the code beyond failing is kept, both passing moves it one code out,
-   the edge failing moves it one code in, so the window read is never narrower than the eye: a sparse
-   error only widens it. A leg ends at the first code with m(d) < M_c, which no misread can fake; R is
-   the run of codes from d_s with m(d) >= M_c, the trained delay its middle (rounded down), eye_cut where
-   R touches code 0 or 31. An over-read width inside R cannot move the result, which is what a delay
-   chosen as the widest measured window could not say; an over-read at R's end code can stretch R by
-   that code. Where M_c = 64 (every code passes at the start delay, as on the model's eyes) the edges
-   are the DAC's ends, where no code lies beyond an edge and the map keeps it on a 16-bit point alone
-   (an error rate of 1e-3 there passes 98 % of the time): each end code of R other than d_s is tested
-   again at codes 0 and 63 with 512 bits on every found bit (with m there at least 64, each reads the
-   whole range), and a fail takes it out of R. On the tt model of the blocks bench (`signoff sim signoff/celsi.toml blocks
-   --corner tt_025C_1v80`, the logic of c75969a) R read 8..31 against the sweep's 9..31 (trained 19,
-   centre 20); with the test, 9..31 and 20 (the same model's parameters, the logic of dc60224). With
-   M_c under 64 the map's out points bound the over-read, and the same test of edges that sparse errors
-   have widened took good codes out of R (the bench's lens and two-code cases: 18 misses of 100 against
-   10), so it is not made there. M_c is the width at the start delay, and the eye's widest part can lie
-   away from it (an eye whose widest part the trim's range cuts, as on the model at ff, or offsets that
-   narrow some bits at the start delay): where M_c < 64 and the map read every bit's window as the whole
-   range at some codes, the first longest run of such codes is tested at codes 0 and 63 with 512 bits at
-   its middle and both its ends, and if the middle passes R becomes that run (a failing end taken out)
-   with M_c = 64. On the ff model of the blocks bench (`signoff sim signoff/celsi.toml blocks --corner
-   ff_n40C_1v89`, logic of 494f05f) M_c was 58 at the start delay 23, R 22..31 and the trained delay 26
-   against the sweep's 28; with the test, on the same model's parameters, 26..31 and 28.
-6. Vref at the trained delay: the start's confirmed runs where the trained delay is d_s, else a second
-   scan and walks there; each bit's code is the middle of its longer confirmed run. A bit with no run is
-   flagged. One point of 128 bits checks every bit at its code; a bit that fails is flagged; a flagged
-   bit is left at code 32.
-7. Word alignment: the transmitter sends 16'h00FF on every bit (its 16 rotations differ); each unflagged
-   bit steps its slip 0..15, two word clocks a step, until its received word equals it, and must keep
-   it for four words; a bit that finds none gets its flag.
+A start clears every state of the last training, slips too, and restarts the receiver, so that a second
+training from the same eye starts where the first did. bit_to (BIT_TO) flags each bit that ended without
+a trained code; dead (DEAD) each bit that passed no point of the whole training, at any setting it tried.
 
-A start clears every state of the last training, the slips too, so that a second training from the same
-eye starts where the first did (the bench's retrain cases compare them).
+### Bounds
 
-Bounds: T_DELAY = 3150 word clocks after the touch test for phases 1..5 and T_VREF = 3860 word clocks of
-the training for phase 6's scan and walks (each cut within a
-few word clocks), then the picks of the trained codes (three unit operations, 21 word clocks), the check
-(34) and the alignment (at most 59): under 3 980 word clocks in all, under the specification's 4 000, so
-training always ends and busy falls.
+Phases 1 to 6 end by word clock T_DELAY = 2950 (to_delay; the trained delay is then the middle of what the
+delay confirmation has, or d_s before it), phases 7 and 8 by T_VREF = 3720 (to_vref; the windows as far as
+they are confirmed), the check's second round only before T_REDO = 3790; a point in flight at a bound is
+dropped (the engine's abort). Every wait for a result has its own bound: a point's window is counted in
+word clocks whatever the stream does, the restart's wait is fixed, a walk's side takes at most WALK_MAX
+points, the alignment ALIGN_LIMIT = 40 word clocks. The check (at most two points of 1024 bits after the
+DAC's full settling) and the alignment (at most 12 + 40 + 7) follow: the training ends under 4 000 word
+clocks, the specification's training_time. Each ending is right or flagged: a fallback delay raises
+to_delay or no_common, an eye at the trim's first or last codes trains there with eye_cut, a dead bit is
+flagged and dead and leaves the others' training as it would be without it.
 
-Flags: BIT_TO marks a bit with no confirmed Vref code at the trained delay, a bit that failed the check
-and a bit that could not be aligned; STATUS holds no_common (the delay is a fallback: no common eye, no
-bit found, or a closed start window) and eye_cut (R touches code 0 or 31 at the trained setting: a
-window cut at the last setting, or one the touch test could not see); to_delay and to_vref say that a bound cut a phase. RUN
-and RUN_M give R's start, length and M_c.
+### The cost, in word clocks
 
-What the training assumes: a bit's passing Vref codes at the start delay form runs whose longest (or the
-longest after it) holds the eye; the eye's window moves by at most three codes a delay code beyond the
-step the map has seen (the prediction), else the map reads it closed and the leg ends; an eye at least
-two sampled delay codes wide at a bit's acquisition code, or one that holds delay code 15. A failing
-code inside a window (a hole) is read by the 1-word scan only as often as its errors show in 16 bits.
+A scan point takes N + S + 3 word clocks (8 + 2 + 3 = 13 a delay step, 8 + 7 + 3 = 18 a two-code Vref
+step), a walk's point S + 3 + N + PIPE + 2 (45 for a 512-bit point after a one-code step). Acquisition's
+first try 16 points (about 230), each later try 4 (about 80); the touch test about 55 where no end
+touches, 115 an end that does; a scan 33 points (about 600); the window sweep 64 points (about 870); a
+Vref confirmation two sides of one to eight points; the delay confirmation two to four points a side; the
+check 90; the alignment under 60. On the model at the three corners (the blocks bench, below) the whole
+training took 2 998 to 3 480 word clocks.
+
+### Lint
+
+`make lint` (flow/lint.sh: verilator 5.046 --lint-only -Wall, top celsi_logic, the clock gate's
+behavioural view) gives no warning but the two that flow/lint.vlt waives, each with its argument there:
+des_rst flopped as both synchronous and asynchronous (the crossing's two resets from one clk125 register,
+by design), and bus_wdata[15:7] unused (no register takes more than seven bits of a write). celsi_train
+lints clean on its own at BITS = 8 and 9 (tests/test_logic.py).
 
 ## Receive crossing (rx_cdc_fifo)
 
@@ -356,51 +355,59 @@ model).
 
 ## Size and timing
 
-Size, by yosys 0.69 (read_liberty -lib of the kit's sky130_fd_sc_hd__tt_025C_1v80.lib, read_slang -D
-SYNTHESIS --keep-hierarchy --top celsi_logic on rtl/*.sv, synth -top celsi_logic with the hierarchy kept,
-dfflibmap and abc with the flow's abc_speed.script at -D 8000 on that Liberty, the platform's dont-use
-cells excluded, the last stat per module; cells and flip-flops, the copies of a module added up), on the
-logic of commit aa1199b (before the sequencer's rewrite) and of commit e8a0ca0 (the logic of the run that
-the README's table names):
+The quick synthesis, `make synth` (celsi/synth.py with flow/quick_synth.tcl and flow/quick_sta.tcl):
+yosys 0.69 with read_slang (-D SYNTHESIS, top celsi_logic; the kit's sky130_fd_sc_hd Liberty read with
+read_liberty -lib for the clock-gate cell), synth -flatten, dfflibmap and abc with the stock flow's
+abc_speed script at -D 8000 on tt_025C_1v80 (the platform's dont-use cells excluded), and a second pass
+with the hierarchy kept for the figures by module; then OpenSTA at ss_100C_1v60 on flow/celsi_logic.sdc
+with ideal clocks and no wires (no placement, clock tree or repair: no prediction of the flow's slack,
+which the README gives from the run that its table names). Its figures of the logic of this commit
+against those of commit 19878ab (the previous sequencer, the same command in a copy of that commit's
+rtl/):
 
-| Module | Cells, aa1199b | Flip-flops, aa1199b | Cells, e8a0ca0 | Flip-flops, e8a0ca0 |
+| | 19878ab | this logic |
+|---|---|---|
+| cells (flattened) | 17,021 | 13,335 |
+| flip-flops | 2,859 | 2,016 |
+| worst setup slack, ss_100C_1v60, ideal clocks | +0.30 ns (at wclk; clk125 +0.45) | +0.29 ns (clk125, at a checker's error count; wclk +0.30) |
+| worst hold slack | +0.45 ns | +0.45 ns |
+| logic loops found by yosys | 296, all in train_unit | 0 |
+
+By module, the hierarchy kept (each module's own cells and flip-flops, its copies added up):
+
+| Module | Cells, 19878ab | Flip-flops, 19878ab | Cells | Flip-flops |
 |---|---|---|---|---|
-| the training sequencer: celsi_train with its eight edge_search (aa1199b); celsi_train, train_point and the two train_unit (e8a0ca0) | 27,625 (20,185 + 8 x 930) | 3,245 | 11,218 (7,049 + 1,074 + 1,542 + 1,553) | 1,499 |
-| rx_8to16 | 4,417 | 568 | 1,056 | 312 |
-| rx_cdc_fifo | 1,043 | 270 | 1,241 | 273 |
-| tx_16to8 | 584 | 195 | 392 | 131 |
-| prbs7_chk16 (8) | 3,072 | 184 | 1,784 | 176 |
-| prbs7_gen16 (8) | 466 | 161 | 256 | 56 |
-| celsi_regs | 2,814 | 416 | 2,763 | 416 |
-| clk_gate (3) | - | - | 3 (sky130_fd_sc_hd__dlclkp_1) | - |
-| reset_sync (3) and the top module's own | 380 | 13 | 383 | 13 |
-| the whole logic | 40,401 | 5,052 | 19,096 | 2,876 |
+| celsi_train | 6,191 | 1,361 | 5,560 | 532 |
+| train_point | 948 | 164 | 540 | 101 |
+| train_unit (2) | 3,431 | 0 | - | - |
+| celsi_regs | 2,454 | 420 | 2,415 | 420 |
+| prbs7_chk16 (8) | 1,656 | 176 | 1,656 | 176 |
+| prbs7_gen16 (8) | 216 | 56 | 216 | 56 |
+| rx_8to16 | 1,001 | 312 | 1,001 | 312 |
+| rx_cdc_fifo | 1,030 | 273 | 1,041 | 281 |
+| tx_16to8 | 279 | 131 | 279 | 131 |
+| celsi_logic, clk_gate (3), reset_sync (3) | 416 | 13 | 418 | 13 |
+| all modules | 17,622 | 2,906 | 13,126 | 2,022 |
 
-The trim's setting (phase 0: its touch test's counters and flags, the setting, the bound T_DELAY counted
-from the test's end, the register block's setting and its read-back), by the same yosys 0.69 run flattened
-(read_slang -D SYNTHESIS --top celsi_logic, synth -flatten, dfflibmap and abc with abc_speed.script at
--D 8000 on the typical Liberty, the platform's dont-use cells excluded): 18,457 cells and 168,525 um2 of
-cell area against 18,325 and 167,076 on the logic of commit 8b56927 (+132 cells, +0.9 %), 2,859 flip-flops
-against 2,829 (+30). Timing, not the stock flow (its slack stays the README's, from the run it names):
-OpenSTA in OpenROAD at ss_100C_1v60 with flow/celsi_logic.sdc (that commit's SDC for its logic), ideal
-clocks, after a quick floorplan (utilisation 40), global placement (density 0.60), placement parasitics
-and repair_design, with no clock tree and no repair_timing: worst setup slack -3.527 ns against
--3.219 ns, both at the sequencer's unit rings (endpoints e_lo[3] and e_rb[4], clk125), which the search
-does not change; hold +0.626 against +0.625 ns. That check closes neither logic (the flow's repair_timing
-does: +0.178 ns in the run that the README names), and the 0.31 ns between the two (placement and
-synthesis of two netlists) was not analysed further: it is no prediction of the flow's slack.
-
-The sequencer's cut: one point engine and two shared units in place of eight edge searches and a
-decision a word clock; no table of all delays (the sweep keeps a running AND and its best run, the map
-its running record), no register copies for timing. The whole logic through the stock flow (its own
-synthesis, flattened), its slack after routing and extraction, its power and its time are in the README
-("The logic through the stock OpenROAD flow"), from the run that its table names.
+The goals were at most 12,000 cells and 2,000 flip-flops in this synthesis; neither is met: 13,335 cells
+and 2,016 flip-flops. The sequencer and its engine are 6,100 cells and 633 flip-flops of them by module,
+the rest of the logic 7,026 and 1,389 (the crossing 4 more, its one-hot write select). At 1,989
+flip-flops the sequencer's timing failed after placement (the flow's -0.21 ns at the slow corner on a
+logic of that size, docs/failures/train-enables-from-next-state.md); the flip-flops above 2,000 are those
+that took its decisions a clock ahead (the one-hot state, the scan's end, the tracker's next-code compare). The sequencer's largest parts are its per-bit datapath (the run tracker's compares,
+the edge steps, the codes' select over the phases, 8 bits of it), which a 9-bit byte grows by an
+eighth. The figures of the flow (its own synthesis, placement, clock tree, routing and repair) are in the
+README, from the run that its table names.
 
 ## Benches
 
 - benches/cocotb/lane_emul.py: the bit-level emulation of ser8, des8 and des_div around
   celsi.model.LinkModel, at full byte width, with the logic's register outputs as the codes; wclk's
-  phase set as below.
+  phase set as below. At a delay code that the model marks lost (its stb_lost, the setting's at the pins)
+  des_div's word clock stops: no wclk rising edge and des_d held while a lost code is at the pins; when the
+  code is good again the first clk_e edge after it ends a word (or the next, where that edge lies within
+  half a clk_e period of the old word grid), so that the crossing's write pointer has fallen behind its
+  read pointer; only des_rst (the logic's restart of the receiver) gives back the release of today.
 - benches/cocotb/table_loop.py: in place of the model, a loopback of ser_d to des_d with the timing of
   lane_emul, errors injected where a window table fails (error_map: each decision at a failing point
   flipped with probability 1/4, or at the table's edge_error_rate in its edge band; one seeded
@@ -417,7 +424,9 @@ synthesis, flattened), its slack after routing and extraction, its power and its
   while reset is held and after its release).
 - benches/cocotb/test_units.py: the blocks against Python references (run by tests/test_logic.py):
   prbs_gen, prbs_chk, prbs_count (on the harness benches/cocotb/prbs_count_tb.sv, which only that
-  test's build reads), clk_gate, fifo_phase, tx_order, rx_slip.
+  test's build reads), clk_gate, fifo_phase, train_point (the engine: its window at each length and
+  settling, the early stops, abort, the lost clock and the restart, two points back to back), tx_order,
+  rx_slip, and lost_clock_lane and lost_clock_table (the emulations' wclk edges at a lost code).
 - celsi/training.py: train(params_path, folder, offsets_v, skews_s, wclk_phase_ns, retrain) on the
   model, train_table(table, folder, wclk_phase_ns, retrain) on a window table,
   probe_latency(folder, wclk_phase_ns, probe, table or params_path), and the sweep's centre (of the
@@ -470,6 +479,8 @@ A table (a case's "table", benches/cocotb/table_loop.py):
 | invert | [8] booleans: a receiver whose every decision is flipped (optional) |
 | edge_error_rate | the error probability of a decision at an edge point, 0 < rate <= 1, with edge_band (optional) |
 | edge_band | an integer n >= 1 (n Vref codes and n delay codes) or {"vref": n, "delay": m} (whole numbers, not both 0): a failing point is an edge point where a passing code of its bit lies within n Vref codes at the same delay code, or a passing point within m delay codes at the same Vref code |
+| sparse_bands | a list of {"bit", "vref": [lo, hi], "delay": [d0, d1], "error_rate"}: points that fail in the sweep and err at their own rate (a band inside a window) (optional) |
+| lost_codes | [4] lists, one a setting: the delay codes at which the trim loses the clock; they fail everywhere in the sweep, decide nothing, and stop wclk as lane_emul does (optional) |
 
 A bit marked twice, or a half-given or garbled edge band, is refused. Every other failing point of a
 live bit errs at 1/4 a decision. The sweep that the table is held to counts every failing point, an
@@ -490,7 +501,9 @@ as its first phase the one at which the new code reaches the checkers soonest, 1
 the first error word less that word's new bits (the least margin for a point followed by the next,
 whose codes go out as its last counted bits are sliced: "a passing point followed by a failing one"
 fails there first); a tie goes to the first phase in that order. Its second phase is half a clk250
-period (2 ns) from the first. Every case runs at both.
+period (2 ns) from the first. Every case runs at both. With LOGIC_PHASES=4 in the environment (`make
+logic-phases`; CI runs the default, 2) the bench runs two more, 1 and 3 ns from the first (in the order
+first, +2, +1, +3 ns, so that its first two runs of a case are a two-phase run's).
 
 On the logic of commit 745bb27 (`LOGIC_JOBS=3 python3 -m celsi.logic_bench`): on the loopback the first
 error word is the fifth word clock after the change at every one of the 16 phases, with 9, 9, 10, 10,
@@ -528,15 +541,19 @@ Every (case, phase) run, each failed check printed on its own line with the case
   eye, the three time-outs) and the Vref codes and slips of the bits that neither training flagged are
   the same;
 - on the bits that must train: PRBS mode with no error by the logic's counters and against celsi/prbs.py,
-  every checker locked with no loss of lock, and mission words through (a word latency found).
+  every checker locked with no loss of lock, and mission words through (a word latency found);
+- the dead verdict (register DEAD) is exactly the case's out-of-range bits (those that pass nowhere).
 
 It prints each probe, each run's codes (and a retrained run's first training), each failed check, then
 a line `miss: CASE phase PHASE ns: ...` for every run with a failed check, and cases, runs, misses
 (runs with a failed check), failures (failed checks; the row logic_bench's figure), flagged_timeouts
 (cases with out-of-range bits that passed every check at every phase; the row logic_timeout's),
 unknown_outputs, probe_wc_min and probe_wc_max (the loopback's probe over the phases),
-probe_model_wc_min and probe_model_wc_max, least_margin_phase_ns and cpu_s (the CPU seconds of the
-logic's one Icarus build and of the probes and runs with the simulator). The logic is built once (the
+probe_model_wc_min and probe_model_wc_max, least_margin_phase_ns, listed_misses and new_misses (the
+misses found in tests/cases/logic_misses.txt, one line a miss with its cause, and those not in it: both
+count in misses and failures), worst_wc (the most word clocks of any training, a retrained run's first
+too) and cpu_s (the CPU seconds of the logic's one Icarus build and of the probes and runs with the
+simulator). The logic is built once (the
 run folder's sim_build) and every probe, run and the reset test read that build; a model run's link
 model is made once in its worker process, pickled in the run's folder and loaded by the cocotb test, and
 the sweep is taken on the same model. A case's keys beyond the table: "retrain": true, and "expect_no_common": true with
@@ -601,352 +618,170 @@ The window-table cases are written by tests/cases/gen_logic_cases.py (each file 
 | logic_table_setting_0 | full windows over 0..18 and 0..22 at settings 0 and 1, over 6..27 at 2 and 3: setting 2 expected (centre 16.5) |
 | logic_table_setting_cut | full windows over 10..31 at every setting: setting 3 and eye cut expected (centre 20.5) |
 
+The cases by class (logic_class_CLASS_VARIANT, the same generator), each for a way in which a training
+that counts too short or keeps a lost clock goes wrong:
+
+| Case | Table |
+|---|---|
+| logic_class_sparse_edge_lens, _narrow, _notch | sparse failing regions around the eye: the failing points within 2 Vref codes or 1 delay code of a window err at 1/120 a decision, about a plain lens, a narrow-Vref eye (windows 6 to 10 codes) and a non-convex lens (a notch in its upper side at delay codes 11..14) |
+| logic_class_sparse_band_r100, _r400 | a sparse band inside a window: on bit 3 the Vref codes 24..26 of a window 10..50 err at 1/100 or 1/400 at every delay code; the band fails in the sweep, so its Vref centre is the longer run beside it (38.5) |
+| logic_class_trim_ends_first, _last | an eye at the trim's first codes (0..10) or its last (21..31), narrower than the DAC's range (the setting stays): eye cut |
+| logic_class_lost_clock_top | at setting 0 the trim loses the clock at codes 28..31 (lost_codes, wclk stopped there); full windows over 12..31 at every setting: the training must survive the stopped clock |
+| logic_class_dead_bits_stuck_noise | bit 1 stuck at 1 and bit 6 noise beside six live bits of different widths |
+| logic_class_dead_bits_narrow_neighbours | bit 4 noise beside bits 3 and 5 with windows of 5 codes |
+| logic_class_retrain_sparse_edge | the sparse-edge lens trained twice with no reset between |
+
 ## Results
 
-### The trim's setting search
+### The rebuilt sequencer on the bench's cases
 
-One run of `LOGIC_JOBS=2 python3 -m celsi.logic_bench` on the logic of this section (the touch test of
-phase 0, counting every bit, T_DELAY from the test's end; Icarus 13 through cocotb 2.1, model cases on
-their parameter files, seeds 1, loopback seed 1, two workers on a machine shared with other runs; not
-under signoff): cases = 57, runs = 114, misses = 13, failures = 39, flagged_timeouts = 6,
-unknown_outputs = 0 (10 output ports checked), probe_wc_min = probe_wc_max = 5, probe_model_wc_min =
-probe_model_wc_max = 5, least_margin_phase_ns = 1.625, cpu_s = 1433. Against the run of .ci/run below
-(50 cases, 8 misses, 36 failures) the bench has seven cases more: the three tables and four model
-cases of the setting search.
+A design run of the bench's own case runner (celsi.logic_bench.run_case and case_failures for every case
+of tests/cases/logic_*.json at 1.625 and 3.625 ns, four cases side by side; the checks of `python3 -m
+celsi.logic_bench` without its probes and reset test) on the logic of this commit: 68 cases, 136 runs, 10
+misses, 98 failed checks, the most word clocks of a training 3 763. The misses, each with its cause in
+tests/cases/logic_misses.txt and docs/attempts/logic_bench.md: logic_offset_wide (both phases),
+logic_table_edge_hole_both and logic_table_edge_hole_vref (1.625 ns), logic_table_edge_lens_both_r256,
+logic_table_no_run and logic_table_no_run_late (both phases). The bench's own run in .ci/run, and the
+run at four phases (`make logic-phases`), are in the README with the run that they name.
 
-The setting cases, at both phases: logic_table_setting_31 setting 1, delay 14 (centre 14.5), 3309 and
-3317 word clocks; logic_table_setting_0 setting 2, delay 16 (16.5), 3454 and 3462; logic_table_setting_cut
-setting 3, delay 20 (20.5), eye cut, 3266 and 3274; logic_model_setting_31 setting 1, delay 16 (16.5), 3461
-and 3469; logic_model_setting_0 setting 2, delay 16 (16.5), 3556 and 3564; logic_model_setting_cut setting
-3, delay 22 (22.5), eye cut, 3154 and 3162. Every other case trains at the setting that the sweep's rule
-picks: setting 3 on the model cases whose full windows reach code 31 (logic_skew_offset_a and _b, 2998
-to 3006 word clocks; logic_model_retrain, 2842 and 2798), setting 0 on logic_offset_wide (no full window),
-logic_out_of_range (its bit 5 passes nowhere: 3346 and 3354 word clocks, eye cut) and every table that
-gives no setting_windows.
+| Case | Phase (ns) | Setting | Delay (sweep's centre) | Vref codes | Word clocks | Flagged | Eye cut, no common | |
+|---|---|---|---|---|---|---|---|---|
+| logic_class_dead_bits_narrow_neighbours | 1.625 | 0 | 15 (15.5) | 30, 30, 30, 29, 32, 38, 30, 30 | 2375 | 4 | no, no |  |
+| logic_class_dead_bits_narrow_neighbours | 3.625 | 0 | 15 (15.5) | 30, 30, 30, 29, 32, 38, 30, 30 | 2383 | 4 | no, no |  |
+| logic_class_dead_bits_stuck_noise | 1.625 | 0 | 15 (15.5) | 31, 32, 31, 31, 31, 31, 32, 31 | 3191 | 1, 6 | no, no |  |
+| logic_class_dead_bits_stuck_noise | 3.625 | 0 | 15 (15.5) | 31, 32, 31, 31, 31, 31, 32, 31 | 3199 | 1, 6 | no, no |  |
+| logic_class_lost_clock_top | 1.625 | 0 | 19 (19.5) | 31 on every bit | 3277 | none | no, no |  |
+| logic_class_lost_clock_top | 3.625 | 0 | 19 (19.5) | 31 on every bit | 3285 | none | no, no |  |
+| logic_class_retrain_sparse_edge | 1.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 2510 | none | no, no |  |
+| logic_class_retrain_sparse_edge | 3.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 2518 | none | no, no |  |
+| logic_class_sparse_band_r100 | 1.625 | 0 | 15 (15.5) | 30, 30, 30, 38, 30, 30, 30, 30 | 2360 | none | no, no |  |
+| logic_class_sparse_band_r100 | 3.625 | 0 | 15 (15.5) | 30, 30, 30, 38, 30, 30, 30, 30 | 2369 | none | no, no |  |
+| logic_class_sparse_band_r400 | 1.625 | 0 | 15 (15.5) | 30, 30, 30, 38, 30, 30, 30, 30 | 2361 | none | no, no |  |
+| logic_class_sparse_band_r400 | 3.625 | 0 | 15 (15.5) | 30, 30, 30, 38, 30, 30, 30, 30 | 2369 | none | no, no |  |
+| logic_class_sparse_edge_lens | 1.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 2510 | none | no, no |  |
+| logic_class_sparse_edge_lens | 3.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 2518 | none | no, no |  |
+| logic_class_sparse_edge_narrow | 1.625 | 0 | 15 (15.5) | 8, 15, 22, 29, 36, 43, 50, 57 | 3400 | none | no, no |  |
+| logic_class_sparse_edge_narrow | 3.625 | 0 | 15 (15.5) | 8, 15, 22, 29, 36, 43, 50, 57 | 3408 | none | no, no |  |
+| logic_class_sparse_edge_notch | 1.625 | 0 | 17 (17.0) | 30, 31, 32, 33, 30, 31, 32, 33 | 3508 | none | no, no |  |
+| logic_class_sparse_edge_notch | 3.625 | 0 | 17 (17.0) | 30, 31, 32, 33, 30, 31, 32, 33 | 3516 | none | no, no |  |
+| logic_class_trim_ends_first | 1.625 | 0 | 5 (5.0) | 27, 28, 30, 31, 33, 34, 36, 37 | 2460 | none | yes, no |  |
+| logic_class_trim_ends_first | 3.625 | 0 | 5 (5.0) | 27, 28, 30, 31, 33, 34, 36, 37 | 2468 | none | yes, no |  |
+| logic_class_trim_ends_last | 1.625 | 0 | 26 (26.0) | 27, 28, 30, 31, 33, 34, 36, 37 | 2462 | none | yes, no |  |
+| logic_class_trim_ends_last | 3.625 | 0 | 26 (26.0) | 27, 28, 30, 31, 33, 34, 36, 37 | 2470 | none | yes, no |  |
+| logic_model_lost_clock | 1.625 | 0 | 20 (21.0) | 31 on every bit | 3197 | none | no, no |  |
+| logic_model_lost_clock | 3.625 | 0 | 21 (21.0) | 31 on every bit | 3205 | none | no, no |  |
+| logic_model_retrain | 1.625 | 3 | 25 (25.5) | 31 on every bit | 3656 | none | yes, no |  |
+| logic_model_retrain | 3.625 | 3 | 25 (25.5) | 31 on every bit | 3664 | none | yes, no |  |
+| logic_model_setting_0 | 1.625 | 2 | 16 (16.5) | 31 on every bit | 3536 | none | no, no |  |
+| logic_model_setting_0 | 3.625 | 2 | 16 (16.5) | 31 on every bit | 3544 | none | no, no |  |
+| logic_model_setting_31 | 1.625 | 1 | 16 (16.5) | 31 on every bit | 3362 | none | no, no |  |
+| logic_model_setting_31 | 3.625 | 1 | 16 (16.5) | 31 on every bit | 3370 | none | no, no |  |
+| logic_model_setting_cut | 1.625 | 3 | 22 (22.5) | 31 on every bit | 3688 | none | yes, no |  |
+| logic_model_setting_cut | 3.625 | 3 | 22 (22.5) | 31 on every bit | 3696 | none | yes, no |  |
+| logic_offset_wide | 1.625 | 0 | 24 (27.5) | 31 on every bit | 3221 | none | no, no | miss |
+| logic_offset_wide | 3.625 | 0 | 24 (27.5) | 31 on every bit | 3230 | none | no, no | miss |
+| logic_out_of_range | 1.625 | 3 | 22 (22.0) | 31, 31, 31, 31, 31, 32, 31, 31 | 3688 | 5 | yes, no |  |
+| logic_out_of_range | 3.625 | 3 | 22 (22.0) | 31, 31, 31, 31, 31, 32, 31, 31 | 3696 | 5 | yes, no |  |
+| logic_skew_offset_a | 1.625 | 3 | 24 (23.5) | 31 on every bit | 3684 | none | yes, no |  |
+| logic_skew_offset_a | 3.625 | 3 | 24 (23.5) | 31 on every bit | 3693 | none | yes, no |  |
+| logic_skew_offset_b | 1.625 | 3 | 24 (23.5) | 31 on every bit | 3705 | none | yes, no |  |
+| logic_skew_offset_b | 3.625 | 3 | 24 (23.5) | 31 on every bit | 3714 | none | yes, no |  |
+| logic_table_dead | 1.625 | 0 | 15 (None) | 32 on every bit | 2689 | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes |  |
+| logic_table_dead | 3.625 | 0 | 15 (None) | 32 on every bit | 2689 | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes |  |
+| logic_table_dead_mix | 1.625 | 0 | 15 (15.5) | 30, 32, 32, 30, 30, 32, 32, 30 | 3067 | 1, 2, 5, 6 | no, no |  |
+| logic_table_dead_mix | 3.625 | 0 | 15 (15.5) | 30, 32, 32, 30, 30, 32, 32, 30 | 3075 | 1, 2, 5, 6 | no, no |  |
+| logic_table_dead_mix_b | 1.625 | 0 | 15 (15.5) | 32, 30, 30, 32, 32, 30, 30, 32 | 3067 | 0, 3, 4, 7 | no, no |  |
+| logic_table_dead_mix_b | 3.625 | 0 | 15 (15.5) | 32, 30, 30, 32, 32, 30, 30, 32 | 3075 | 0, 3, 4, 7 | no, no |  |
+| logic_table_edge_ends_vref_r64 | 1.625 | 0 | 15 (15.5) | 31 on every bit | 2308 | none | no, no |  |
+| logic_table_edge_ends_vref_r64 | 3.625 | 0 | 15 (15.5) | 31 on every bit | 2317 | none | no, no |  |
+| logic_table_edge_flat_both | 1.625 | 0 | 15 (15.5) | 31 on every bit | 2397 | none | no, no |  |
+| logic_table_edge_flat_both | 3.625 | 0 | 15 (15.5) | 31 on every bit | 2405 | none | no, no |  |
+| logic_table_edge_flat_both_r64 | 1.625 | 0 | 15 (15.5) | 31 on every bit | 2370 | none | no, no |  |
+| logic_table_edge_flat_both_r64 | 3.625 | 0 | 15 (15.5) | 31 on every bit | 2378 | none | no, no |  |
+| logic_table_edge_flat_delay | 1.625 | 0 | 15 (15.5) | 31 on every bit | 2299 | none | no, no |  |
+| logic_table_edge_flat_delay | 3.625 | 0 | 15 (15.5) | 31 on every bit | 2307 | none | no, no |  |
+| logic_table_edge_flat_vref | 1.625 | 0 | 15 (15.5) | 31 on every bit | 2397 | none | no, no |  |
+| logic_table_edge_flat_vref | 3.625 | 0 | 15 (15.5) | 31 on every bit | 2405 | none | no, no |  |
+| logic_table_edge_gap_both | 1.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2340 | none | no, no |  |
+| logic_table_edge_gap_both | 3.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2348 | none | no, no |  |
+| logic_table_edge_gap_delay | 1.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2313 | none | no, no |  |
+| logic_table_edge_gap_delay | 3.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2321 | none | no, no |  |
+| logic_table_edge_gap_vref | 1.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2340 | none | no, no |  |
+| logic_table_edge_gap_vref | 3.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2348 | none | no, no |  |
+| logic_table_edge_hole_both | 1.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 30, 31, 31 | 2447 | none | no, no | miss |
+| logic_table_edge_hole_both | 3.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 2452 | none | no, no |  |
+| logic_table_edge_hole_delay | 1.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 2434 | none | no, no |  |
+| logic_table_edge_hole_delay | 3.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 2442 | none | no, no |  |
+| logic_table_edge_hole_vref | 1.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 30, 31, 31 | 2447 | none | no, no | miss |
+| logic_table_edge_hole_vref | 3.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 2452 | none | no, no |  |
+| logic_table_edge_lens_both | 1.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3371 | none | no, no |  |
+| logic_table_edge_lens_both | 3.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3379 | none | no, no |  |
+| logic_table_edge_lens_both_r256 | 1.625 | 0 | 15 (15.5) | 29, 30, 32, 33, 30, 31, 31, 32 | 2318 | none | no, yes | miss |
+| logic_table_edge_lens_both_r256 | 3.625 | 0 | 15 (15.5) | 29, 30, 32, 33, 30, 31, 31, 32 | 2327 | none | no, yes | miss |
+| logic_table_edge_lens_delay | 1.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3191 | none | no, no |  |
+| logic_table_edge_lens_delay | 3.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3199 | none | no, no |  |
+| logic_table_edge_lens_vref | 1.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3371 | none | no, no |  |
+| logic_table_edge_lens_vref | 3.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3379 | none | no, no |  |
+| logic_table_edge_narrow_both | 1.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2465 | none | no, no |  |
+| logic_table_edge_narrow_both | 3.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2473 | none | no, no |  |
+| logic_table_edge_narrow_delay | 1.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2375 | none | no, no |  |
+| logic_table_edge_narrow_delay | 3.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2383 | none | no, no |  |
+| logic_table_edge_narrow_vref | 1.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2465 | none | no, no |  |
+| logic_table_edge_narrow_vref | 3.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2473 | none | no, no |  |
+| logic_table_eye_end | 1.625 | 0 | 28 (28.0) | 30, 31, 32, 33, 34, 35, 36, 37 | 2377 | none | no, no |  |
+| logic_table_eye_end | 3.625 | 0 | 28 (28.0) | 30, 31, 32, 33, 34, 35, 36, 37 | 2385 | none | no, no |  |
+| logic_table_eye_middle | 1.625 | 0 | 15 (15.5) | 35, 34, 33, 32, 31, 30, 29, 28 | 2375 | none | no, no |  |
+| logic_table_eye_middle | 3.625 | 0 | 15 (15.5) | 35, 34, 33, 32, 31, 30, 29, 28 | 2383 | none | no, no |  |
+| logic_table_eye_start | 1.625 | 0 | 3 (3.0) | 29, 30, 31, 32, 33, 34, 35, 36 | 2375 | none | no, no |  |
+| logic_table_eye_start | 3.625 | 0 | 3 (3.0) | 29, 30, 31, 32, 33, 34, 35, 36 | 2383 | none | no, no |  |
+| logic_table_flat24 | 1.625 | 0 | 15 (15.5) | 31 on every bit | 2299 | none | no, no |  |
+| logic_table_flat24 | 3.625 | 0 | 15 (15.5) | 31 on every bit | 2307 | none | no, no |  |
+| logic_table_gap | 1.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2313 | none | no, no |  |
+| logic_table_gap | 3.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2321 | none | no, no |  |
+| logic_table_hole | 1.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 2434 | none | no, no |  |
+| logic_table_hole | 3.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 2442 | none | no, no |  |
+| logic_table_lens24 | 1.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3191 | none | no, no |  |
+| logic_table_lens24 | 3.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3199 | none | no, no |  |
+| logic_table_narrow | 1.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2375 | none | no, no |  |
+| logic_table_narrow | 3.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2383 | none | no, no |  |
+| logic_table_no_run | 1.625 | 0 | 15 (15.5) | 45 on every bit | 3615 | none | no, yes | miss |
+| logic_table_no_run | 3.625 | 0 | 15 (15.5) | 45 on every bit | 3763 | none | no, yes | miss |
+| logic_table_no_run_late | 1.625 | 0 | 15 (24.5) | 32 on every bit | 3148 | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes | miss |
+| logic_table_no_run_late | 3.625 | 0 | 15 (24.5) | 32 on every bit | 3199 | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes | miss |
+| logic_table_one_dead | 1.625 | 0 | 15 (15.5) | 30, 30, 30, 32, 30, 30, 30, 30 | 3067 | 3 | no, no |  |
+| logic_table_one_dead | 3.625 | 0 | 15 (15.5) | 30, 30, 30, 32, 30, 30, 30, 30 | 3075 | 3 | no, no |  |
+| logic_table_retrain_edge_lens | 1.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3281 | none | no, no |  |
+| logic_table_retrain_edge_lens | 3.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3379 | none | no, no |  |
+| logic_table_retrain_flat | 1.625 | 0 | 15 (15.5) | 31 on every bit | 2299 | none | no, no |  |
+| logic_table_retrain_flat | 3.625 | 0 | 15 (15.5) | 31 on every bit | 2307 | none | no, no |  |
+| logic_table_setting_0 | 1.625 | 2 | 16 (16.5) | 31 on every bit | 3540 | none | no, no |  |
+| logic_table_setting_0 | 3.625 | 2 | 16 (16.5) | 31 on every bit | 3548 | none | no, no |  |
+| logic_table_setting_31 | 1.625 | 1 | 14 (14.5) | 31 on every bit | 3368 | none | no, no |  |
+| logic_table_setting_31 | 3.625 | 1 | 14 (14.5) | 31 on every bit | 3376 | none | no, no |  |
+| logic_table_setting_cut | 1.625 | 3 | 20 (20.5) | 31 on every bit | 3664 | none | yes, no |  |
+| logic_table_setting_cut | 3.625 | 3 | 20 (20.5) | 31 on every bit | 3672 | none | yes, no |  |
+| logic_table_skew_common | 1.625 | 0 | 13 (13.5) | 31, 32, 33, 34, 35, 36, 37, 38 | 3191 | none | no, no |  |
+| logic_table_skew_common | 3.625 | 0 | 13 (13.5) | 31, 32, 33, 34, 35, 36, 37, 38 | 3199 | none | no, no |  |
+| logic_table_skew_drift | 1.625 | 0 | 15 (15.5) | 27, 28, 29, 30, 31, 32, 33, 34 | 2375 | none | no, no |  |
+| logic_table_skew_drift | 3.625 | 0 | 15 (15.5) | 27, 28, 29, 30, 31, 32, 33, 34 | 2383 | none | no, no |  |
+| logic_table_skew_one_out | 1.625 | 0 | 15 (15.5) | 31, 31, 31, 31, 31, 31, 31, 32 | 1809 | 7 | no, yes |  |
+| logic_table_skew_one_out | 3.625 | 0 | 15 (15.5) | 31, 31, 31, 31, 31, 31, 31, 32 | 1817 | 7 | no, yes |  |
+| logic_table_skew_split | 1.625 | 0 | 15 (15.5) | 32 on every bit | 1769 | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes |  |
+| logic_table_skew_split | 3.625 | 0 | 15 (15.5) | 32 on every bit | 1769 | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes |  |
+| logic_table_stuck | 1.625 | 0 | 15 (None) | 32 on every bit | 2689 | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes |  |
+| logic_table_stuck | 3.625 | 0 | 15 (None) | 32 on every bit | 2689 | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes |  |
+| logic_table_vref_high | 1.625 | 0 | 15 (15.5) | 47, 48, 49, 47, 48, 49, 47, 48 | 3343 | none | no, no |  |
+| logic_table_vref_high | 3.625 | 0 | 15 (15.5) | 47, 48, 49, 47, 48, 49, 47, 48 | 3351 | none | no, no |  |
+| logic_table_vref_low | 1.625 | 0 | 15 (15.5) | 11, 12, 13, 11, 12, 13, 11, 12 | 3267 | none | no, no |  |
+| logic_table_vref_low | 3.625 | 0 | 15 (15.5) | 11, 12, 13, 11, 12, 13, 11, 12 | 3275 | none | no, no |  |
+| logic_table_vref_mid | 1.625 | 0 | 15 (15.5) | 32, 32, 32, 33, 33, 33, 35, 35 | 3191 | none | no, no |  |
+| logic_table_vref_mid | 3.625 | 0 | 15 (15.5) | 32, 32, 32, 33, 33, 33, 35, 35 | 3199 | none | no, no |  |
+| logic_table_win2 | 1.625 | 0 | 15 (15.5) | 1, 11, 17, 27, 33, 43, 49, 59 | 3191 | none | no, no |  |
+| logic_table_win2 | 3.625 | 0 | 15 (15.5) | 1, 11, 17, 27, 33, 43, 49, 59 | 3199 | none | no, no |  |
+| logic_table_win2_off | 1.625 | 0 | 15 (15.5) | 1, 9, 17, 25, 33, 41, 49, 57 | 3191 | none | no, no |  |
+| logic_table_win2_off | 3.625 | 0 | 15 (15.5) | 1, 9, 17, 25, 33, 41, 49, 57 | 3199 | none | no, no |  |
+| logic_table_win3 | 1.625 | 0 | 15 (15.5) | 6, 12, 22, 28, 38, 44, 54, 60 | 3239 | none | no, no |  |
+| logic_table_win3 | 3.625 | 0 | 15 (15.5) | 6, 12, 22, 28, 38, 44, 54, 60 | 3247 | none | no, no |  |
 
-The misses, each with its failed checks (listed; they fail no CI):
-
-- logic_model_lost_clock, both phases: the delay loop and the Vref loop time out (3946 and 3954 word
-  clocks), though setting 0 (the sweep's), delay 22 (centre 21.0) and the Vref codes are within a step.
-  The trace shows the map's down leg held at delay code 15 for about 1 300 word clocks after the up leg
-  had ended on the lost codes 29 and 30 and the R check at code 28 (in the run of .ci/run on 39efa83, at
-  1.625 ns: code 16 for 47 word clocks, then code 15 with every bit at Vref 0 for 39 and at Vref 63 for
-  1 292, no error counted in any of them, until the delay loop's bound at word clock 3 258; the point at
-  code 15, Vref 63 never completes, and the trained delay 22 comes after the bound); a table with the same full windows
-  over 11..28 and closed codes beyond (no lost clock) trains in 2423 word clocks (setting 0, delay 19,
-  centre 19.5). The cause, in the emulation's lost clock (decisions of 0) or in the sequencer, was not
-  found.
-- logic_offset_wide, phase 3.625 ns: delay 23 is 4.5 steps from the sweep's centre 27.5; eye cut set,
-  the sweep's clear (it trained 27 before the touch test; at 1.625 ns it trains 27 now).
-- logic_table_edge_hole_both, both phases; logic_table_edge_hole_vref, 1.625 ns; logic_table_no_run,
-  both phases; logic_table_skew_drift, both phases: misses of the run below (edge_hole_vref at 3.625 ns
-  now passes).
-- logic_table_no_run_late, 1.625 ns: bit 3's Vref 41 is 4.0 steps from 45.0; logic_table_retrain_edge_lens,
-  1.625 ns: delay 15 then 14 on the retraining, 1.5 steps from 15.5; logic_table_win2_off, 1.625 ns: the
-  delay loop timed out. These three passed in the run below. The loopback draws every erring decision
-  from one generator in order, so the touch test's 95 word clocks at setting 0 move every later draw:
-  these are sparse-error cases, whose marginal points now fall otherwise (not traced).
-
-The longest training of a run not missed: 3819 word clocks (logic_table_edge_flat_both, 1.625 ns), under
-the specification's 4 000.
-
-### The present logic, in the run of .ci/run
-
-The bench `logic` in the run of `.ci/run` on a clean clone of commit f948ec7 (README, "How these figures
-were made"; `LOGIC_JOBS=2 python3 -m celsi.logic_bench` under signoff, the logic of rtl/ as at e8a0ca0:
-the point engine, the two shared units, the full-window test; Icarus 13 through cocotb 2.1, model cases
-on tests/cases/model_params_tt.json, seeds 1, loopback seed 1; 50 cases at wclk phases 1.625 and 3.625
-ns): cases = 50, runs = 100, misses = 8, failures = 36, flagged_timeouts = 6, unknown_outputs = 0 (9
-output ports checked), probe_wc_min = probe_wc_max = 5, probe_model_wc_min = probe_model_wc_max = 5,
-least_margin_phase_ns = 1.625, cpu_s = 1324 (4.2 to 41.2 s a run with the simulator), 11.1 minutes of
-wall time on two workers. No run found the 16:8 stage taking a word on a clk250 edge between clk125's (the SDC's multicycle
-paths hold in every run). Every run that measures a word latency reads 5 cycles (92 of the 100; the other
-eight have no trained bit to measure it on, or, in the two holes' runs at 1.625 ns, a bit whose words did
-not come through). Training takes 866 word clocks (logic_table_skew_split, no common eye) to 3,636 in the
-cases that are not missed (the most: logic_table_one_dead, 3,602 and 3,636; then
-logic_table_edge_hole_delay, 3,591 and 3,578), and 3,961 and 3,969 in logic_table_no_run, whose delay
-phases reach their bound; every case stays under the specification's 4,000. The worst case not missed,
-3,636, leaves 9 % of that bound, short of the 10 % (3,600) that the sequencer was designed to leave.
-
-The 46 cases other than these four pass every check at both phases, among them the classes that the
-previous sequencer missed (below), but for the holes, the no-run case and the drift: sparse errors at the
-delay and Vref edges (logic_table_edge_*, but the two holes), eyes that narrow (the lens cases), windows
-of two and three codes, the model with two bits offset by +70 and -60 mV (logic_offset_wide: delay 27,
-centre 27.5), a second training without reset (logic_table_retrain_flat, logic_table_retrain_edge_lens),
-skewed eyes with a common delay and without one, dead bits beside live ones. The misses, each with its
-failed checks, listed (they fail no CI; signoff/pending holds the row):
-
-- logic_table_edge_hole_both, phase 1.625 ns: delay 10 is 5.5 steps from the sweep's centre 15.5; bit 1:
-  Vref 31 is 10.0 steps from the sweep's centre 21.0; bit 5: Vref 30 is 8.5 steps from 38.5; bit 1: 10
-  PRBS checker errors after training, 8 bit errors of 952 against its PRBS7, mission words did not come
-  through.
-- logic_table_edge_hole_both, phase 3.625 ns: bit 1 flagged, none expected; delay 12 is 3.5 steps from
-  15.5; bit 1: Vref 32 is 11.0 steps from 21.0; bit 5: Vref 30 is 8.5 steps from 38.5; bit 1: mission
-  words did not come through.
-- logic_table_edge_hole_vref, both phases: the same checks as logic_table_edge_hole_both at each phase,
-  with the same codes.
-- logic_table_no_run, phase 1.625 ns: delay_loop and vref_loop timed out; delay 19 is 3.5 steps from
-  15.5; bits 3 and 4: Vref 43 and 42 are 2.0 and 3.0 steps from 45.0.
-- logic_table_no_run, phase 3.625 ns: delay_loop and vref_loop timed out; delay 19 is 3.5 steps from
-  15.5; bits 0, 1, 2 and 6: Vref 41, 47, 43 and 48 are 4.0, 2.0, 2.0 and 3.0 steps from 45.0.
-- logic_table_skew_drift, both phases: delay 11 is 4.5 steps from the sweep's centre 15.5.
-
-Their causes as the traces of the earlier runs showed them (docs/attempts/logic_bench.md, "What stands
-in the way"; this run was not traced): a hole (a failing Vref code inside a bit's window, with sparse
-edges) seen by the one-word scan only as often as its errors show in 16 bits, so that a bit's run holds
-the hole; sparse errors eight codes deep on either side of a narrow window, whose walks and map exceed
-the delay phases' bound; windows moving three codes a delay code, which the map's prediction, at most a
-code beyond an edge's last moves, reads as closed.
-
-### The previous sequencer, its first 18 cases
-
-One run of `LOGIC_JOBS=2 python3 -m celsi.logic_bench` (the bench `logic`'s command, two cases side by
-side) on the logic of commit c5868b5 (the shifter of rx_8to16, the crossing's second read port, the
-checkers' counting and their clock gates; logic on the model and on window tables: Icarus 13 through
-cocotb 2.1; model cases on tests/cases/model_params_tt.json, the blocks bench's parameter file of
-tt_025C_1v80, seed 1; loopback seed 1; 9.8 to 60.6 s of CPU a case with the simulator, on a machine
-shared with other runs): cases = 18, misses = 0, failures = 0, flagged_timeouts = 4, unknown_outputs = 0
-(9 output ports checked), the bench now also checking that every out-of-range bit flagged reads
-ERR_i > 0 in PRBS mode after training.
-
-### The previous sequencer over two phases of wclk, with the cases for its rewrite
-
-One run of `LOGIC_JOBS=3 python3 -m celsi.logic_bench` at commit 745bb27 (the bench of this section;
-the logic in rtl/ is that of fbd4a2b, unchanged), Icarus 13 through cocotb 2.1, model cases on
-tests/cases/model_params_tt.json, seeds 1, three workers on a machine shared with other runs (57
-minutes): cases = 50, runs = 100, misses = 38, failures = 105, flagged_timeouts = 6, unknown_outputs =
-0 (9 output ports checked), probe_wc_min = probe_wc_max = 5, probe_model_wc_min = probe_model_wc_max =
-5, least_margin_phase_ns = 1.625, cpu_s = 8488 (8156 for the runs, 29.8 to 189.9 s a run with the
-simulator; the rest the 32 probes). The 18 cases of the earlier bench take 1390 s of it at one phase.
-
-The 18 earlier cases pass every check at both phases. At 1.625 ns the table cases repeat the run below
-(its loopback's wclk at 1.7 ns, in the same band of the probe) word clock for word clock; at 3.625 ns
-they train to the same codes and flags in 0 to 25 fewer word clocks, with a word latency of 6 cycles
-(5 at 1.625 ns) and other slips. The model cases train to the same codes at both phases; their word
-clocks at 3.625 ns are those of the run below (the model's own phase at this parameter file, which
-train() with wclk_phase_ns "model" leaves unshifted, is 3.518 ns), at 1.625 ns 8 fewer, and 216 more
-on logic_skew_offset_b.
-
-The misses, each with its failed checks (the sequencer's rewrite is held to them):
-
-- logic_table_edge_ends_vref_r64 phase 1.625 ns: delay_loop timed out; delay 19 is 3.5 steps from the sweep's centre 15.5
-- logic_table_edge_ends_vref_r64 phase 3.625 ns: delay_loop timed out; delay 19 is 3.5 steps from the sweep's centre 15.5
-- logic_table_edge_flat_both phase 1.625 ns: delay_loop timed out; delay 18 is 2.5 steps from the sweep's centre 15.5
-- logic_table_edge_flat_both phase 3.625 ns: delay_loop timed out; delay 23 is 7.5 steps from the sweep's centre 15.5
-- logic_table_edge_flat_both_r64 phase 1.625 ns: delay_loop timed out; delay 14 is 1.5 steps from the sweep's centre 15.5
-- logic_table_edge_flat_both_r64 phase 3.625 ns: delay_loop timed out; delay 20 is 4.5 steps from the sweep's centre 15.5
-- logic_table_edge_flat_vref phase 1.625 ns: delay_loop timed out; delay 18 is 2.5 steps from the sweep's centre 15.5
-- logic_table_edge_flat_vref phase 3.625 ns: delay_loop timed out; delay 23 is 7.5 steps from the sweep's centre 15.5
-- logic_table_edge_gap_both phase 1.625 ns: delay_loop timed out; delay 18 is 2.5 steps from the sweep's centre 15.5; bit 2: Vref 35 is 20.0 steps from the sweep's centre 15.0
-- logic_table_edge_gap_both phase 3.625 ns: delay_loop timed out; delay 25 is 9.5 steps from the sweep's centre 15.5; bit 2: Vref 34 is 19.0 steps from the sweep's centre 15.0
-- logic_table_edge_gap_vref phase 1.625 ns: delay_loop timed out; delay 18 is 2.5 steps from the sweep's centre 15.5; bit 2: Vref 35 is 20.0 steps from the sweep's centre 15.0
-- logic_table_edge_gap_vref phase 3.625 ns: delay_loop timed out; delay 25 is 9.5 steps from the sweep's centre 15.5; bit 2: Vref 34 is 19.0 steps from the sweep's centre 15.0
-- logic_table_edge_hole_both phase 1.625 ns: delay_loop timed out; delay 23 is 7.5 steps from the sweep's centre 15.5; bit 1: Vref 31 is 10.0 steps from the sweep's centre 21.0; bit 5: Vref 29 is 9.5 steps from the sweep's centre 38.5; bit 1: 8 PRBS checker errors after training; bit 1: 8 bit errors of 952 against its PRBS7; bit 1: mission words did not come through
-- logic_table_edge_hole_both phase 3.625 ns: delay_loop timed out; flagged bits [1], expected []; delay 23 is 7.5 steps from the sweep's centre 15.5; bit 1: Vref 12 is 9.0 steps from the sweep's centre 21.0; bit 1: mission words did not come through
-- logic_table_edge_hole_vref phase 1.625 ns: delay_loop timed out; delay 23 is 7.5 steps from the sweep's centre 15.5; bit 1: Vref 31 is 10.0 steps from the sweep's centre 21.0; bit 5: Vref 29 is 9.5 steps from the sweep's centre 38.5; bit 1: 8 PRBS checker errors after training; bit 1: 8 bit errors of 952 against its PRBS7; bit 1: mission words did not come through
-- logic_table_edge_hole_vref phase 3.625 ns: delay_loop timed out; flagged bits [1], expected []; delay 23 is 7.5 steps from the sweep's centre 15.5; bit 1: Vref 12 is 9.0 steps from the sweep's centre 21.0; bit 1: mission words did not come through
-- logic_table_edge_lens_both phase 1.625 ns: delay_loop timed out; delay 18 is 2.5 steps from the sweep's centre 15.5
-- logic_table_edge_lens_both phase 3.625 ns: delay_loop timed out; delay 14 is 1.5 steps from the sweep's centre 15.5
-- logic_table_edge_lens_both_r256 phase 1.625 ns: delay_loop timed out
-- logic_table_edge_lens_both_r256 phase 3.625 ns: delay_loop timed out
-- logic_table_edge_lens_delay phase 1.625 ns: delay_loop timed out
-- logic_table_edge_lens_delay phase 3.625 ns: delay_loop timed out
-- logic_table_edge_lens_vref phase 1.625 ns: delay_loop timed out; delay 14 is 1.5 steps from the sweep's centre 15.5
-- logic_table_edge_lens_vref phase 3.625 ns: delay_loop timed out
-- logic_table_edge_narrow_both phase 1.625 ns: delay_loop timed out; delay 25 is 9.5 steps from the sweep's centre 15.5
-- logic_table_edge_narrow_both phase 3.625 ns: delay_loop timed out
-- logic_table_edge_narrow_vref phase 1.625 ns: delay_loop timed out; delay 25 is 9.5 steps from the sweep's centre 15.5
-- logic_table_edge_narrow_vref phase 3.625 ns: delay_loop timed out
-- logic_table_no_run phase 1.625 ns: the delay loop found no centre run and no flag was raised (delay 15 taken); bit 0: Vref 43 is 2.0 steps from the sweep's centre 45.0; bit 1: Vref 43 is 2.0 steps from the sweep's centre 45.0; bit 5: Vref 43 is 2.0 steps from the sweep's centre 45.0
-- logic_table_no_run phase 3.625 ns: the delay loop found no centre run and no flag was raised (delay 15 taken); bit 1: Vref 43 is 2.0 steps from the sweep's centre 45.0
-- logic_table_no_run_late phase 1.625 ns: delay 22 is 2.5 steps from the sweep's centre 24.5; eye-cut flag False, the sweep's True; bit 1: Vref 43 is 2.0 steps from the sweep's centre 45.0; bit 5: Vref 43 is 2.0 steps from the sweep's centre 45.0
-- logic_table_no_run_late phase 3.625 ns: delay 29 is 4.5 steps from the sweep's centre 24.5; eye-cut flag False, the sweep's True; bit 2: Vref 47 is 2.0 steps from the sweep's centre 45.0; bit 5: Vref 47 is 2.0 steps from the sweep's centre 45.0
-- logic_table_retrain_edge_lens phase 1.625 ns: delay_loop timed out; retrain: delay 18 then 14; retrain: bit 0: slip 13 then 12; retrain: bit 1: Vref 31 then 30; retrain: bit 1: slip 13 then 12; retrain: bit 2: slip 13 then 12; retrain: bit 3: slip 13 then 12; retrain: bit 4: slip 13 then 12; retrain: bit 5: slip 13 then 12; retrain: bit 6: Vref 31 then 32; retrain: bit 6: slip 13 then 12; retrain: bit 7: slip 13 then 12; delay 14 is 1.5 steps from the sweep's centre 15.5
-- logic_table_retrain_edge_lens phase 3.625 ns: delay_loop timed out; retrain: bit 1: Vref 30 then 31; retrain: bit 3: Vref 33 then 32; retrain: bit 5: Vref 31 then 30; delay 14 is 1.5 steps from the sweep's centre 15.5
-- logic_table_skew_drift phase 1.625 ns: no common eye raised, expected clear
-- logic_table_skew_drift phase 3.625 ns: no common eye raised, expected clear
-- logic_table_win2_off phase 1.625 ns: no common eye raised, expected clear
-- logic_table_win2_off phase 3.625 ns: no common eye raised, expected clear
-
-Every run:
-
-| Case | Phase (ns) | Delay (centre) | Vref codes | Word clocks | Latency | Flagged bits | Eye cut, no common | Centre run (start, length, m) | Failed checks |
-|---|---|---|---|---|---|---|---|---|---|
-| logic_model_retrain | 1.625 | 25 (25.5) | 31 on every bit | 2190 | 5 | none | yes, no | 20, 12, 64 | none |
-| logic_model_retrain | 3.625 | 25 (25.5) | 31 on every bit | 2195 | 5 | none | yes, no | 20, 12, 64 | none |
-| logic_offset_wide | 1.625 | 27 (27.5) | 31 on every bit | 1933 | 5 | none | no, no | 26, 3, 64 | none |
-| logic_offset_wide | 3.625 | 27 (27.5) | 31 on every bit | 1941 | 5 | none | no, no | 26, 3, 64 | none |
-| logic_out_of_range | 1.625 | 22 (22.0) | 31, 31, 31, 31, 31, 0, 31, 31 | 2805 | 5 | 5 | yes, no | 13, 19, 64 | none |
-| logic_out_of_range | 3.625 | 22 (22.0) | 31, 31, 31, 31, 31, 0, 31, 31 | 2813 | 5 | 5 | yes, no | 13, 19, 64 | none |
-| logic_skew_offset_a | 1.625 | 23 (23.5) | 31 on every bit | 2047 | 5 | none | yes, no | 16, 16, 64 | none |
-| logic_skew_offset_a | 3.625 | 23 (23.5) | 31 on every bit | 2055 | 5 | none | yes, no | 16, 16, 64 | none |
-| logic_skew_offset_b | 1.625 | 23 (23.5) | 31 on every bit | 2271 | 5 | none | yes, no | 16, 16, 64 | none |
-| logic_skew_offset_b | 3.625 | 23 (23.5) | 31 on every bit | 2055 | 5 | none | yes, no | 16, 16, 64 | none |
-| logic_table_dead | 1.625 | 15 (None) | 14, 47, 1, 12, 1, 2, 27, 58 | 1389 | None | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes | 0, 0, 0 | none |
-| logic_table_dead | 3.625 | 15 (None) | 14, 7, 54, 38, 1, 54, 27, 22 | 1389 | None | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes | 0, 0, 0 | none |
-| logic_table_dead_mix | 1.625 | 15 (15.5) | 30, 0, 0, 30, 30, 0, 47, 30 | 3834 | 5 | 1, 2, 5, 6 | no, no | 3, 26, 41 | none |
-| logic_table_dead_mix | 3.625 | 15 (15.5) | 30, 0, 0, 30, 30, 0, 47, 30 | 3810 | 6 | 1, 2, 5, 6 | no, no | 3, 26, 41 | none |
-| logic_table_dead_mix_b | 1.625 | 15 (15.5) | 0, 30, 30, 0, 47, 30, 30, 0 | 3834 | 5 | 0, 3, 4, 7 | no, no | 3, 26, 41 | none |
-| logic_table_dead_mix_b | 3.625 | 15 (15.5) | 0, 30, 30, 0, 47, 30, 30, 0 | 3810 | 6 | 0, 3, 4, 7 | no, no | 3, 26, 41 | none |
-| logic_table_edge_ends_vref_r64 | 1.625 | 19 (15.5) | 31, 32, 31, 32, 31, 31, 31, 32 | 3986 | 5 | none | no, no | 12, 16, 62 | 2 |
-| logic_table_edge_ends_vref_r64 | 3.625 | 19 (15.5) | 31, 31, 31, 32, 32, 31, 31, 31 | 3962 | 6 | none | no, no | 11, 17, 62 | 2 |
-| logic_table_edge_flat_both | 1.625 | 18 (15.5) | 31, 32, 31, 31, 32, 31, 31, 31 | 3986 | 5 | none | no, no | 18, 1, 49 | 2 |
-| logic_table_edge_flat_both | 3.625 | 23 (15.5) | 31, 32, 31, 32, 32, 31, 31, 31 | 3962 | 6 | none | no, no | 23, 2, 49 | 2 |
-| logic_table_edge_flat_both_r64 | 1.625 | 14 (15.5) | 31 on every bit | 3984 | 5 | none | no, no | 14, 1, 49 | 2 |
-| logic_table_edge_flat_both_r64 | 3.625 | 20 (15.5) | 31, 31, 31, 32, 31, 31, 31, 32 | 3958 | 6 | none | no, no | 13, 15, 48 | 2 |
-| logic_table_edge_flat_delay | 1.625 | 15 (15.5) | 31 on every bit | 3056 | 5 | none | no, no | 4, 24, 48 | none |
-| logic_table_edge_flat_delay | 3.625 | 15 (15.5) | 31 on every bit | 3032 | 6 | none | no, no | 4, 24, 48 | none |
-| logic_table_edge_flat_vref | 1.625 | 18 (15.5) | 31, 32, 31, 31, 32, 31, 31, 31 | 3986 | 5 | none | no, no | 18, 1, 49 | 2 |
-| logic_table_edge_flat_vref | 3.625 | 23 (15.5) | 31, 32, 31, 32, 32, 31, 31, 31 | 3962 | 6 | none | no, no | 23, 2, 49 | 2 |
-| logic_table_edge_gap_both | 1.625 | 18 (15.5) | 31, 30, 35, 31, 31, 31, 31, 30 | 3986 | 5 | none | no, no | 18, 2, 13 | 3 |
-| logic_table_edge_gap_both | 3.625 | 25 (15.5) | 31, 31, 34, 31, 31, 31, 31, 31 | 3962 | 6 | none | no, no | 25, 2, 13 | 3 |
-| logic_table_edge_gap_delay | 1.625 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 3067 | 5 | none | no, no | 4, 24, 11 | none |
-| logic_table_edge_gap_delay | 3.625 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 3043 | 6 | none | no, no | 4, 24, 11 | none |
-| logic_table_edge_gap_vref | 1.625 | 18 (15.5) | 31, 30, 35, 31, 31, 31, 31, 30 | 3986 | 5 | none | no, no | 18, 2, 13 | 3 |
-| logic_table_edge_gap_vref | 3.625 | 25 (15.5) | 31, 31, 34, 31, 31, 31, 31, 31 | 3962 | 6 | none | no, no | 25, 2, 13 | 3 |
-| logic_table_edge_hole_both | 1.625 | 23 (15.5) | 31, 31, 31, 31, 31, 29, 31, 31 | 3986 | None | none | no, no | 23, 1, 40 | 7 |
-| logic_table_edge_hole_both | 3.625 | 23 (15.5) | 30, 12, 31, 31, 31, 39, 31, 31 | 3962 | 6 | 1 | no, no | 23, 1, 41 | 5 |
-| logic_table_edge_hole_delay | 1.625 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 3080 | 5 | none | no, no | 4, 24, 19 | none |
-| logic_table_edge_hole_delay | 3.625 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 3056 | 6 | none | no, no | 4, 24, 19 | none |
-| logic_table_edge_hole_vref | 1.625 | 23 (15.5) | 31, 31, 31, 31, 31, 29, 31, 31 | 3986 | None | none | no, no | 23, 1, 40 | 7 |
-| logic_table_edge_hole_vref | 3.625 | 23 (15.5) | 30, 12, 31, 31, 31, 39, 31, 31 | 3962 | 6 | 1 | no, no | 23, 1, 41 | 5 |
-| logic_table_edge_lens_both | 1.625 | 18 (15.5) | 30, 31, 32, 33, 30, 31, 31, 33 | 3986 | 5 | none | no, no | 18, 1, 48 | 2 |
-| logic_table_edge_lens_both | 3.625 | 14 (15.5) | 30, 30, 32, 33, 30, 31, 32, 33 | 3960 | 6 | none | no, no | 14, 1, 48 | 2 |
-| logic_table_edge_lens_both_r256 | 1.625 | 16 (15.5) | 29, 32, 32, 33, 29, 31, 32, 32 | 3986 | 5 | none | no, no | 16, 2, 49 | 1 |
-| logic_table_edge_lens_both_r256 | 3.625 | 16 (15.5) | 29, 31, 31, 33, 29, 31, 32, 33 | 3958 | 6 | none | no, no | 16, 2, 49 | 1 |
-| logic_table_edge_lens_delay | 1.625 | 16 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3982 | 5 | none | no, no | 13, 7, 47 | 1 |
-| logic_table_edge_lens_delay | 3.625 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3960 | 6 | none | no, no | 13, 6, 47 | 1 |
-| logic_table_edge_lens_vref | 1.625 | 14 (15.5) | 29, 30, 31, 33, 29, 31, 32, 32 | 3980 | 5 | none | no, no | 14, 1, 48 | 2 |
-| logic_table_edge_lens_vref | 3.625 | 15 (15.5) | 30, 31, 31, 33, 29, 31, 31, 33 | 3960 | 6 | none | no, no | 13, 6, 47 | 1 |
-| logic_table_edge_narrow_both | 1.625 | 25 (15.5) | 2, 11, 23, 32, 42, 48, 55, 61 | 3986 | 5 | none | no, no | 25, 1, 6 | 2 |
-| logic_table_edge_narrow_both | 3.625 | 16 (15.5) | 2, 11, 22, 33, 42, 48, 55, 60 | 3962 | 6 | none | no, no | 16, 1, 6 | 1 |
-| logic_table_edge_narrow_delay | 1.625 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2924 | 5 | none | no, no | 6, 20, 4 | none |
-| logic_table_edge_narrow_delay | 3.625 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2900 | 6 | none | no, no | 6, 20, 4 | none |
-| logic_table_edge_narrow_vref | 1.625 | 25 (15.5) | 2, 11, 23, 32, 42, 48, 55, 61 | 3986 | 5 | none | no, no | 25, 1, 6 | 2 |
-| logic_table_edge_narrow_vref | 3.625 | 16 (15.5) | 2, 11, 22, 33, 42, 48, 55, 60 | 3962 | 6 | none | no, no | 16, 1, 6 | 1 |
-| logic_table_eye_end | 1.625 | 28 (28.0) | 30, 31, 32, 33, 34, 35, 36, 37 | 2593 | 5 | none | no, no | 28, 1, 45 | none |
-| logic_table_eye_end | 3.625 | 28 (28.0) | 30, 31, 32, 33, 34, 35, 36, 37 | 2569 | 6 | none | no, no | 28, 1, 45 | none |
-| logic_table_eye_middle | 1.625 | 15 (15.5) | 35, 34, 33, 32, 31, 30, 29, 28 | 2486 | 5 | none | no, no | 15, 2, 43 | none |
-| logic_table_eye_middle | 3.625 | 15 (15.5) | 35, 34, 33, 32, 31, 30, 29, 28 | 2463 | 6 | none | no, no | 15, 2, 43 | none |
-| logic_table_eye_start | 1.625 | 3 (3.0) | 29, 30, 31, 32, 33, 34, 35, 36 | 2414 | 5 | none | no, no | 3, 1, 45 | none |
-| logic_table_eye_start | 3.625 | 3 (3.0) | 29, 30, 31, 32, 33, 34, 35, 36 | 2390 | 6 | none | no, no | 3, 1, 45 | none |
-| logic_table_flat24 | 1.625 | 15 (15.5) | 31 on every bit | 3056 | 5 | none | no, no | 4, 24, 48 | none |
-| logic_table_flat24 | 3.625 | 15 (15.5) | 31 on every bit | 3032 | 6 | none | no, no | 4, 24, 48 | none |
-| logic_table_gap | 1.625 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 3067 | 5 | none | no, no | 4, 24, 11 | none |
-| logic_table_gap | 3.625 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 3043 | 6 | none | no, no | 4, 24, 11 | none |
-| logic_table_hole | 1.625 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 3080 | 5 | none | no, no | 4, 24, 19 | none |
-| logic_table_hole | 3.625 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 3056 | 6 | none | no, no | 4, 24, 19 | none |
-| logic_table_lens24 | 1.625 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3958 | 5 | none | no, no | 13, 6, 47 | none |
-| logic_table_lens24 | 3.625 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3933 | 6 | none | no, no | 13, 6, 47 | none |
-| logic_table_narrow | 1.625 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2924 | 5 | none | no, no | 6, 20, 4 | none |
-| logic_table_narrow | 3.625 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2900 | 6 | none | no, no | 6, 20, 4 | none |
-| logic_table_no_run | 1.625 | 15 (15.5) | 43, 43, 45, 44, 45, 43, 45, 46 | 1655 | 5 | none | no, no | 0, 0, 0 | 4 |
-| logic_table_no_run | 3.625 | 15 (15.5) | 44, 43, 46, 45, 44, 45, 45, 45 | 1854 | 6 | none | no, no | 0, 0, 0 | 2 |
-| logic_table_no_run_late | 1.625 | 22 (24.5) | 46, 43, 45, 45, 46, 43, 44, 45 | 2077 | 5 | none | no, no | 22, 2, 1 | 4 |
-| logic_table_no_run_late | 3.625 | 29 (24.5) | 45, 46, 47, 45, 45, 47, 44, 45 | 2061 | 6 | none | no, no | 29, 1, 1 | 4 |
-| logic_table_one_dead | 1.625 | 15 (15.5) | 30, 30, 30, 4, 30, 30, 30, 30 | 3834 | 5 | 3 | no, no | 3, 26, 41 | none |
-| logic_table_one_dead | 3.625 | 15 (15.5) | 30, 30, 30, 4, 30, 30, 30, 30 | 3810 | 6 | 3 | no, no | 3, 26, 41 | none |
-| logic_table_retrain_edge_lens | 1.625 | 14 (15.5) | 30, 30, 32, 33, 30, 31, 32, 33 | 3984 | 5 | none | no, no | 14, 1, 48 | 13 |
-| logic_table_retrain_edge_lens | 3.625 | 14 (15.5) | 30, 31, 32, 32, 30, 30, 32, 33 | 3960 | 6 | none | no, no | 14, 1, 48 | 5 |
-| logic_table_retrain_flat | 1.625 | 15 (15.5) | 31 on every bit | 3056 | 5 | none | no, no | 4, 24, 48 | none |
-| logic_table_retrain_flat | 3.625 | 15 (15.5) | 31 on every bit | 3032 | 6 | none | no, no | 4, 24, 48 | none |
-| logic_table_skew_common | 1.625 | 13 (13.5) | 31, 32, 33, 34, 35, 36, 37, 38 | 2428 | 5 | none | no, no | 7, 14, 35 | none |
-| logic_table_skew_common | 3.625 | 13 (13.5) | 31, 32, 33, 34, 35, 36, 37, 38 | 2404 | 6 | none | no, no | 7, 14, 35 | none |
-| logic_table_skew_drift | 1.625 | 15 (15.5) | 27, 28, 29, 30, 31, 32, 33, 34 | 1429 | 5 | none | no, yes | 0, 0, 0 | 1 |
-| logic_table_skew_drift | 3.625 | 15 (15.5) | 27, 28, 29, 30, 31, 32, 33, 34 | 1405 | 6 | none | no, yes | 0, 0, 0 | 1 |
-| logic_table_skew_one_out | 1.625 | 15 (15.5) | 31, 31, 31, 31, 31, 31, 31, 55 | 1020 | 5 | 7 | no, yes | 0, 0, 0 | none |
-| logic_table_skew_one_out | 3.625 | 15 (15.5) | 31, 31, 31, 31, 31, 31, 31, 55 | 996 | 6 | 7 | no, yes | 0, 0, 0 | none |
-| logic_table_skew_split | 1.625 | 15 (15.5) | 40, 49, 41, 30, 25, 3, 12, 25 | 978 | None | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes | 0, 0, 0 | none |
-| logic_table_skew_split | 3.625 | 15 (15.5) | 40, 11, 41, 22, 32, 3, 58, 25 | 978 | None | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes | 0, 0, 0 | none |
-| logic_table_stuck | 1.625 | 15 (None) | 0 on every bit | 1389 | None | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes | 0, 0, 0 | none |
-| logic_table_stuck | 3.625 | 15 (None) | 0 on every bit | 1389 | None | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes | 0, 0, 0 | none |
-| logic_table_vref_high | 1.625 | 15 (15.5) | 47, 48, 49, 47, 48, 49, 47, 48 | 2960 | 5 | none | no, no | 4, 24, 20 | none |
-| logic_table_vref_high | 3.625 | 15 (15.5) | 47, 48, 49, 47, 48, 49, 47, 48 | 2936 | 6 | none | no, no | 4, 24, 20 | none |
-| logic_table_vref_low | 1.625 | 15 (15.5) | 11, 12, 13, 11, 12, 13, 11, 12 | 3041 | 5 | none | no, no | 4, 24, 21 | none |
-| logic_table_vref_low | 3.625 | 15 (15.5) | 11, 12, 13, 11, 12, 13, 11, 12 | 3017 | 6 | none | no, no | 4, 24, 21 | none |
-| logic_table_vref_mid | 1.625 | 15 (15.5) | 32, 32, 32, 33, 33, 33, 35, 35 | 2857 | 5 | none | no, no | 5, 22, 17 | none |
-| logic_table_vref_mid | 3.625 | 15 (15.5) | 32, 32, 32, 33, 33, 33, 35, 35 | 2833 | 6 | none | no, no | 5, 22, 17 | none |
-| logic_table_win2 | 1.625 | 15 (15.5) | 1, 11, 17, 27, 33, 43, 49, 59 | 3102 | 5 | none | no, no | 4, 24, 2 | none |
-| logic_table_win2 | 3.625 | 15 (15.5) | 1, 11, 17, 27, 33, 43, 49, 59 | 3078 | 6 | none | no, no | 4, 24, 2 | none |
-| logic_table_win2_off | 1.625 | 15 (15.5) | 1, 9, 17, 25, 33, 41, 49, 57 | 1415 | 5 | none | no, yes | 0, 0, 0 | 1 |
-| logic_table_win2_off | 3.625 | 15 (15.5) | 1, 9, 17, 25, 33, 41, 49, 57 | 1391 | 6 | none | no, yes | 0, 0, 0 | 1 |
-| logic_table_win3 | 1.625 | 15 (15.5) | 6, 12, 22, 28, 38, 44, 54, 60 | 3128 | 5 | none | no, no | 4, 24, 3 | none |
-| logic_table_win3 | 3.625 | 15 (15.5) | 6, 12, 22, 28, 38, 44, 54, 60 | 3104 | 6 | none | no, no | 4, 24, 3 | none |
-
-### The previous sequencer before the phases
-
-One run of `python3 -m celsi.logic_bench` (the bench `logic`'s command) on the logic of commit
-fbd4a2b (logic on the model and on window tables: Icarus 13 through cocotb 2.1; model cases on
-tests/cases/model_params_tt.json, the blocks bench's parameter file of tt_025C_1v80, seed 1; loopback seed
-1; four cases side by side, 25.4 to 92.0 s of CPU a case with the simulator, on a machine shared with a
-flow run): cases = 18, misses = 0, failures = 0, flagged_timeouts = 4, unknown_outputs = 0 (9 output
-ports checked).
-
-Against a run of the same command at commit aa1199b (the logic of fbd4a2b, before this rebuild; 27.5 to
-104.1 s of CPU a case), every case trains to the same delay, the same Vref codes on every bit (the flagged
-bits' fewest-error codes too), the same slips (14 on the model cases, 12 or 13 on the tables, 0 on the
-flagged bits), in the same word clocks, with the same flags, eye cut and word latency (5 cycles): the
-table below is that of both runs. What changed is what the counts read in PRBS mode after training: at
-aa1199b every flagged bit read ERR_i = 0 (its checker never locked, and words checked unlocked did not
-count); now they read 1264 (logic_out_of_range's bit 5), 574 (logic_table_one_dead's bit 3), 531 to 670
-(logic_table_dead, random bits), 1024 to 1360 (logic_table_stuck: 16 a word, the registers read one
-after another as the count goes on), while every trained bit still reads 0 with its checker locked and
-no loss of lock. The cocotb test probe_latency, run through celsi.training.run_cocotb on
-logic_table_flat24's table (a delay change from code 15 to 0, and a Vref change from 32 to 2, at the
-pins), gives the first checker error 5 and 9 word clocks after the change on both logics.
-
-Earlier: against the run of the same command at commit 7d05f25 (whose table had every case at the same
-delay, Vref codes, slips and flags as a run at 66f08c3, before the logic's timing work for the flow, in 0
-to 4 more word clocks), the run at fbd4a2b trained every case to the same delay and the same Vref codes of
-its trained bits, with the same flags, eye cut and word latency (5 cycles). The slips were 8 more (the
-crossing's read a period later, so that the bits that the word takes sit one entry further along its
-window), and the word clocks moved by -12 to +17 (the received words reach the checkers half a word later
-against the points' counted windows); the codes that flagged bits are left on (their fewest-error codes of
-the scan, which the injected errors decide) moved in logic_table_dead and logic_table_one_dead. An
-intermediate logic (commit 5960f88: the slips' select, the predicted edges' flags, the delay code's common
-flag and the one-hot read, before the read a period later) gave, case for case, the table of 7d05f25, in
-the same word clocks.
-
-| Case | Trained delay (sweep's centre) | Vref codes (centres) | Word clocks | Word latency (cycles) | Flagged bits | Eye cut |
-|---|---|---|---|---|---|---|
-| logic_offset_wide | 27 (27.5) | 31 on every bit (31.5) | 1941 | 5 | none | no |
-| logic_out_of_range | 22 (22) | 31, 31, 31, 31, 31, 0, 31, 31 (31.5, 31.5, 31.5, 31.5, 31.5, none, 31.5, 31.5) | 2813 | 5 | 5 | yes |
-| logic_skew_offset_a | 23 (23.5) | 31 on every bit (31.5) | 2055 | 5 | none | yes |
-| logic_skew_offset_b | 23 (23.5) | 31 on every bit (31.5) | 2055 | 5 | none | yes |
-| logic_table_dead | 15 (none) | 14, 47, 1, 12, 1, 2, 27, 58 (none) | 1389 | none (no bit trained) | 0, 1, 2, 3, 4, 5, 6, 7 | no |
-| logic_table_eye_end | 28 (28) | 30, 31, 32, 33, 34, 35, 36, 37 (30, 31, 32, 33, 34, 35, 36, 37) | 2593 | 5 | none | no |
-| logic_table_eye_middle | 15 (15.5) | 35, 34, 33, 32, 31, 30, 29, 28 (35, 34, 33, 32, 31, 30, 29, 28) | 2486 | 5 | none | no |
-| logic_table_eye_start | 3 (3) | 29, 30, 31, 32, 33, 34, 35, 36 (29, 30, 31, 32, 33, 34, 35, 36) | 2414 | 5 | none | no |
-| logic_table_flat24 | 15 (15.5) | 31 on every bit (31.5) | 3056 | 5 | none | no |
-| logic_table_gap | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 (31, 31, 15, 31, 31, 31, 31, 31) | 3067 | 5 | none | no |
-| logic_table_hole | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 (31, 21, 31, 31, 31, 38.5, 31, 31) | 3080 | 5 | none | no |
-| logic_table_lens24 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 (30, 31, 32, 33, 30, 31, 32, 33) | 3958 | 5 | none | no |
-| logic_table_narrow | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 (2, 12, 22.5, 32.5, 42, 48.5, 55, 61) | 2925 | 5 | none | no |
-| logic_table_one_dead | 15 (15.5) | 30, 30, 30, 4, 30, 30, 30, 30 (30, 30, 30, none, 30, 30, 30, 30) | 3834 | 5 | 3 | no |
-| logic_table_stuck | 15 (none) | 0 on every bit (none) | 1389 | none (no bit trained) | 0, 1, 2, 3, 4, 5, 6, 7 | no |
-| logic_table_vref_high | 15 (15.5) | 47, 48, 49, 47, 48, 49, 47, 48 (47.5, 48.5, 49.5, 47.5, 48.5, 49.5, 47.5, 48.5) | 2960 | 5 | none | no |
-| logic_table_vref_low | 15 (15.5) | 11, 12, 13, 11, 12, 13, 11, 12 (11, 12, 13, 11, 12, 13, 11, 12) | 3041 | 5 | none | no |
-| logic_table_vref_mid | 15 (15.5) | 32, 32, 32, 33, 33, 33, 35, 35 (32, 32, 32, 33.5, 33.5, 33.5, 35, 35) | 2857 | 5 | none | no |
-
-Every trained bit then carried PRBS7 with zero errors by the logic's counters and against celsi/prbs.py,
-its checker locked with no loss of lock, and its mission words came through. The eye-cut flag agrees
-with the sweep's on every case: at this parameter file the model's run of full windows ends at the
-trim's last code, 31, in logic_skew_offset_a, logic_skew_offset_b and logic_out_of_range (flag set);
-logic_offset_wide's centre run is 26..29 (flag clear).
-
-The blocks bench trains with no offsets or skews: its runs at commit 331cc4b (later commits add one word
-clock, the state before the centre run is found, and change only the bounds, what a bound in the delay
-loop leaves, the flags' expression and reset values; these runs met no bound; not rerun) at the three
-corners (`signoff sim signoff/celsi.toml blocks --corner CORNER`, CELSI_BLOCK_WORKERS=1, schematic block
-runs, the model fitted to them) trained delay 21 (centre 21), 9 (centre 9.5), 5 (centre 5.5) at tt, ss
-and ff in 2360, 2318, 2282 word clocks, Vref 31 on every bit (centres 31.5), 4 cycles of word latency;
-training_delay_error_steps 0, 0.5, 0.5, training_vref_error_steps 0.5, 0.5, 0.5. Eye cut: yes (centre
-run 11..31), no (centre run 2..17), yes (centre run 0..11): at tt the run of full windows ends at code
-31 and at ff it starts at code 0, so their centres are biased by the trim's range.
-
-How close the logic comes to the model's sweep is limited by marginal points: at a window's or a run's
-end a count can hold one error in one place and none in another (noise and jitter are drawn
-independently, and the delay loop and the scan count 64 bits a point, the sweep 127). One code of
-difference at one end of the centre run moves its middle by half a step, and rounding down adds up to
-half a step. On the tables there is no marginal point, and the trained codes are the sweep's centres
-rounded down.
+The previous sequencers' results (every case at each phase, the setting search, the runs before the
+phases) are in this file at commit 19878ab.

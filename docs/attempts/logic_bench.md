@@ -70,3 +70,58 @@ internal registers traced):
   closed where it runs ahead; the leg ends early (delay 11 against 15.5).
 - logic_table_edge_gap_both (two runs a bit with sparse edges): four walks in the Vref phase, up to 64
   word clocks a point, reach its bound in some draws.
+
+# Row logic_bench: attempts on the sequencer rebuilt on whole PRBS7 periods
+
+The sequencer above was replaced (rtl/celsi_train.sv, rtl/train_point.sv; docs/logic.md, "Training"):
+one point engine counting whole PRBS7 periods (8 words a scan point, 512 bits a confirmation, 1024 the
+check), fourteen states, every register written in one block, the lost clock survived by a restart of the
+receiver, BITS a parameter. The bench grew to 68 cases (the class cases logic_class_*, written by
+tests/cases/gen_logic_cases.py), 136 (case, phase) runs at 1.625 and 3.625 ns, and checks the dead-bit
+register too. Each attempt below is a design run of the bench's own case runner on the working logic
+(celsi.logic_bench.run_case and case_failures for every case at both phases, five or seven cases side by
+side; the same checks as `python3 -m celsi.logic_bench`, without its probes and reset test, which choose
+and check nothing that these runs need), about 3.5 minutes each; the logic of the last is the commit's.
+
+1. The first cut, a delay window at the bits' centres (acquisition at Vref 32 over every other delay
+   code, the touch test, the start scan, a delay sweep at each bit's start code, the delay window's ends
+   confirmed, the centre scan, the Vref walks, the check): 38 misses of 136. The setting moves, an
+   acquisition each, ran past the delay phases' bound; the model cases trained off the sweep's centre
+   (logic_offset_wide by 8.5 steps): the middle of the delay window at the centre Vref is not the middle
+   of the run where the smallest window is widest; eye cut was read from the window's end; the no-common
+   fallback was the start delay, not 15; wclk's phase was measured at the training's restart of the
+   receiver (the emulation now records the run's first release).
+2. The window sweep in place of the delay sweep (every bit at its start window's edges over every delay
+   code: the run where every window holds its start window), the cut test (the confirmed windows at the
+   trim's end), the touch test moving on without a new acquisition: 64 misses, then, with the start
+   windows confirmed before the sweep (docs/failures/train-window-sweep-at-scan-edges.md), 17.
+3. A dead bit never holding the setting (celsi.training.full_window_touch now leaves out a bit that
+   passes nowhere), no common eye raised where acquisition finds nothing, the sweep and delay walk one
+   code inside the confirmed edges, the Vref walk's point stopped when every bit still walking has failed
+   (watch_all): 9 misses, then 7: logic_class_sparse_band_r400 (both phases), logic_offset_wide (both),
+   logic_table_no_run (1.625 ns) and logic_table_no_run_late (both).
+4. After the size and timing work (the reductions one bit a clock, acquisition's codes bit-reversed in
+   place of a table, the engine's tag held from its window's last word, no error-count probe in the
+   engine; docs/failures/train-enables-from-next-state.md) and with the check's second round kept (a bit
+   failing the check moved to the longer part of its window, which catches a failing code inside a
+   window that the two-code scans stepped over or that erred too rarely for them): 10 misses (below).
+   A 1024-bit start confirmation in place of 512 (tried on this logic, not kept): 12 misses, the same
+   and logic_table_retrain_edge_lens at both phases.
+
+What stands in the way (the listed misses, tests/cases/logic_misses.txt):
+- logic_offset_wide (both phases, delay 24 against 27.5): the model's windows widen by a code or two over
+  delay codes 20..31 and are the whole range only at 27..28; the window sweep takes the run where every
+  window holds its start window (its start delay's width), 20..29 or so, whose middle is 24. Finding the
+  widest run exactly needs each bit's width at every delay code (a map of the windows), about 1 800 word
+  clocks of 8-word points; a second window sweep at the centre's windows, about 900 more.
+- logic_table_edge_hole_both, logic_table_edge_hole_vref (1.625 ns; bit 5's failing code inside its
+  window erring sparsely, off the window's middle): the two-code scans step over it or read it passing,
+  the check at the middle passes (the hole is not there), and the bit trains on the run that holds the
+  hole (8.5 steps off). A scan of every code costs 300 word clocks a scan.
+- logic_table_edge_lens_both_r256 (both phases): codes two deep beside the window err once in 256 bits; a
+  512-bit confirmation passes such a code 13.5 % of the time, and the window sweep, one code inside, then
+  fails at most delay codes: no common eye.
+- logic_table_no_run, logic_table_no_run_late (both phases): sparse errors (1/128) eight Vref codes deep
+  on either side of an 11-code window; the walks take up to eight 512-bit points a side at the start and
+  at the centre, and the Vref phase reaches its bound (to_vref), or the start windows' sparse edges close
+  the delay walk (no common eye).

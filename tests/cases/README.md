@@ -30,10 +30,26 @@ exists, so that a missing file is refused.
 | logic_offset_wide.json | two bits at +70 and -60 mV of offset, typed in |
 | logic_out_of_range.json | bit 5 at +450 mV, beyond the Vref DAC's reach: it must end in its flagged time-out while the other seven train |
 | logic_model_retrain.json | per-bit offsets (-40..+40 mV) and skews (-90..+90 ps), typed in, with "retrain": true: the logic trained twice on the model with no reset between, the two compared; the model is the source for the intermittent errors at its windows' edges |
-| logic_table_*.json | window-table cases of the logic bench, written by `python3 tests/cases/gen_logic_cases.py` (named in each file as its "generator"): for each data bit and delay code the runs of passing Vref codes (or a bit stuck, noisy or inverted), optionally an edge band (edge_error_rate, edge_band: the failing points beside a window err sparsely), the loopback of benches/cocotb/table_loop.py injecting errors elsewhere; some with "retrain", or "expect_no_common" and "expect_flagged_bits"; each file's "about" says what it tries (docs/logic.md lists them and their keys) |
+| logic_table_*.json, logic_class_*.json | window-table cases of the logic bench, written by `python3 tests/cases/gen_logic_cases.py` (named in each file as its "generator"; logic_class_<class>_<variant>.json by class of eye: sparse edges, a sparse band, the trim's ends, a lost clock, dead bits, retraining): for each data bit and delay code the runs of passing Vref codes (or a bit stuck, noisy or inverted), optionally an edge band (edge_error_rate, edge_band: the failing points beside a window err sparsely), sparse bands (sparse_bands: points inside a window that fail and err sparsely) and lost codes (lost_codes: per setting, the delay codes at which the clock is lost and wclk stops), the loopback of benches/cocotb/table_loop.py injecting errors elsewhere; some with "retrain", "expect_setting", or "expect_no_common" and "expect_flagged_bits"; each file's "about" says what it tries (docs/logic.md lists them and their keys) |
+
+| logic_misses.txt | the logic bench's known misses, written by the project from the bench's runs: a line a miss, the case, wclk's phase and the cause (celsi.logic_bench.read_misses; docs/attempts/logic_bench.md gives the causes in full) |
 
 The logic bench (celsi.logic_bench) runs every logic_*.json here at each of its phases of wclk;
 tests/test_logic.py reads them as cases. Rerunning the generator rewrites every table file the same.
+
+## The quick synthesis's and the flow's reports, for their readers
+
+Typed in for tests/test_synth.py and tests/test_flow.py (each a known answer, or garbled for a refusal):
+
+| file | what it is |
+|---|---|
+| synth_cells.lib | a Liberty excerpt: the groups that tell a cell's kind (flip-flop, latch, clock gate), as the kit's sky130_fd_sc_hd Liberty writes them |
+| synth_tiny.sv | a small celsi_logic with known counts: four flip-flops, one latch, one clock gate, no logic loop |
+| synth_tiny_loop.sv | a small celsi_logic with a combinational loop, which yosys's check must report |
+| synth_lint_clean.sv, synth_lint_unused.sv | a small celsi_logic that lints clean, and one with a warning that flow/lint.vlt does not waive |
+| synth_run/ | a quick synthesis's run folder as celsi.synth reads it (yosys's outputs flattened and with the hierarchy kept, OpenSTA's log), excerpts with known figures |
+| flow_log_steps/ | step logs of the stock flow, each ending in its GNU time line (elapsed and CPU), for flow_cpu_min and flow_wall_min |
+| flow_log_no_time.log, flow_log_two_times.log, flow_log_garbled.log | a step log with no time line, with two, and with a garbled one: each refused |
 
 ## A sign-off run's tables, for the datasheet
 
