@@ -436,7 +436,9 @@ FLOW_FIGURES = (("route_violations", "detailed-route DRC violations"),
                 ("logic_instances", "cell instances"),
                 ("logic_power_mw", "power, the flow's final power report at its slow corner, OpenSTA's default activity (mW)"),
                 ("logic_power_mission_mw", "power at the slow corner in mission mode: the training sequencer and "
-                 "the PRBS checkers idle, their clock gates' enables low (mW)"))
+                 "the PRBS checkers idle, their clock gates' enables low (mW)"),
+                ("flow_cpu_min", "the flow's CPU time, user and system, summed over its steps' logs (minutes)"),
+                ("flow_wall_min", "the flow's wall time, its steps' elapsed times summed (minutes)"))
 LOGIC_FIGURES = ("cases", "failures", "flagged_timeouts", "unknown_outputs")
 
 
@@ -834,6 +836,10 @@ def flow_part(run):
               f"| {run.flow_min:.1f} |"]
     lines += ["", "The rows: " + "; ".join(row_said(run, row["name"]) for row in locked_rows(LANE_LIMITS)
                                             if row["figure"].startswith("flow.")) + "."]
+    lines += ["", "The logic's cells and flip-flops in its own quick synthesis (`make synth`: yosys flattened, "
+              "abc on the typical Liberty, OpenSTA at the slow corner with ideal clocks), module by module, are in "
+              "docs/logic.md, \"Size and timing\", of the same commit; the flow's own count is its cell instances "
+              "above (its tap cells, the repair's buffers and the antenna diodes among them)."]
     return "\n".join(lines)
 
 

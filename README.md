@@ -30,10 +30,12 @@ The blocks, and the logic beside them, are described in "The blocks" below.
 ## Results
 
 The specification's rows at each of its corners, and the lane's and the blocks bench's own figures, from
-one run of `.ci/run` on a clean clone of commit 3ec7eba (signoff/celsi.toml: SIGNOFF OPEN, all that
+one run of `.ci/run` on a clean clone of commit 890193d (signoff/celsi.toml: SIGNOFF OPEN, all that
 failed is on signoff/pending; signoff/rx_fe.toml: SIGNOFF PASS, its table under "The drawn receiver front
-end" below; only SIGNOFF PASS is signed off). signoff/pending holds one row unmet, logic_bench (after six
-recorded attempts, docs/attempts/logic_bench.md), and five rows not built yet, "not measured" below:
+end" below; only SIGNOFF PASS is signed off). signoff/pending holds one row unmet, logic_bench (after four
+recorded attempts on the rebuilt training sequencer, docs/attempts/logic_bench.md: 10 of its 136 runs
+miss, each listed with its cause in tests/cases/logic_misses.txt), and five rows not built yet, "not
+measured" below:
 trim_lost_codes (the strobe trim's codes that lose the clock, at every setting) and the 16-bit lane's
 prbs_spare, repair, repair_flagged and training_time_16, rows of the locked file whose benches do not
 print their figures yet. The power by block is in docs/datasheet.md, "Power and energy" ("What the
@@ -48,8 +50,8 @@ routed by the stock OpenROAD flow, timed with parasitics that OpenRCX extracted 
 made, and what the figures are, follows the tables.
 
 <!-- results: begin -->
-<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit 3ec7eba6617a3a000f2a399b92635ff8ec9f9539 -->
-| Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
+<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit 890193d8df91c4cdc332d393c46f18c5fb1d7184 -->
+| Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status (the run's verdict: SIGNOFF OPEN) |
 |---|---|---|---|---|---|
 | prbs_tt: PRBS7 bit errors at 2 Gb/s, all eight data bits, typical corner (transistors) | <= 0 bits | 0 |  |  | met on the schematic |
 | prbs_bits_tt: data bits compared with those sent, typical corner (transistors) | >= 1016 bits | 1088 |  |  | met on the schematic |
@@ -58,20 +60,20 @@ made, and what the figures are, follows the tables.
 | eye_height: eye height at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 200 mV |  | 386.4 |  | met on the schematic |
 | eye_width: eye width at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 0.65 UI |  | 0.94 |  | met on the schematic |
 | eye_width_stretch: eye width at the receiver pad, stretch goal, slow corner (transistors) | >= 0.75 UI |  | 0.94 |  | met on the schematic (stretch) |
-| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 1.041 |  | met on the schematic |
-| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 24.12 | 30.97 | 31.34 | met on the schematic |
+| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 1.053 |  | met on the schematic |
+| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 24.12 | 44.81 | 31.34 | met on the schematic |
 | energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.692 |  |  | met on the schematic |
 | energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.692 |  |  | met on the schematic (stretch) |
-| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1582 | 0.5552 | 0.08062 | met on the schematic |
+| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1582 | 0.5535 | 0.08062 | met on the schematic |
 | model_eye_width: model against transistors on the eye width at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 1.064 | 1.064 | 2.151 | met on the schematic |
 | flow_violations: detailed-route DRC violations of the logic in the kit's stock OpenROAD flow (flow) | <= 0 violations | 0 |  |  | met |
 | flow_derate: on-chip variation derate applied, early and late, in the flow's timing (flow) | >= 5 % | 5 |  |  | met |
 | flow_word_clock: period constrained on the 125 MHz word clock (flow) | <= 8 ns | 8 |  |  | met |
 | flow_fast_clock: period constrained on the 250 MHz clock of the 16:8 stage (flow) | <= 4 ns | 4 |  |  | met |
-| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.2025 |  |  | met |
-| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.2931 |  |  | met |
-| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.244 |  |  | met |
-| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.1064 |  |  | met |
+| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.0828 |  |  | met |
+| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.161 |  |  | met |
+| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.25 |  |  | met |
+| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.0745 |  |  | met |
 | rx_offset: receiver input offset before trim, absolute, each slicer, worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 12.07 |  |  | met on the schematic |
 | trim_step: largest step of the 5-bit strobe delay trim, slow corner (transistors) | <= 20 ps |  | 17.68 |  | met on the schematic |
 | trim_range: delay from code 0 to code 31 of the strobe delay trim, slow corner (transistors) | >= 400 ps |  | 424.7 |  | met on the schematic |
@@ -82,11 +84,11 @@ made, and what the figures are, follows the tables.
 | vref_monotonic: Vref DAC: codes whose output is not above the previous code's, every corner (transistors) | <= 0 codes | 0 | 0 | 0 | met on the schematic |
 | channel_loss: insertion loss of the victim line at 1 GHz, 50 ohm ports, neighbours terminated (channel model) | >= 2 dB | 2.486 |  |  | met on the schematic |
 | word_latency: word-to-word latency in 125 MHz cycles, every corner (logic on the model) | <= 6 cycles | 5 | 5 | 5 | met on the schematic |
-| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 3042 | 2987 | 3112 | met on the schematic |
-| training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 0 | 1 | 0 | met on the schematic |
+| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 3010 | 3443 | 3483 | met on the schematic |
+| training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 0 | 0 | 0 | met on the schematic |
 | training_vref: trained Vref code from an exhaustive sweep's centre, absolute, worst bit, every corner (logic on the model) | <= 1 steps | 0.5 | 0.5 | 0.5 | met on the schematic |
-| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 39 |  |  | missed |
-| logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 6 |  |  | met |
+| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 98 |  |  | missed |
+| logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 8 |  |  | met |
 | logic_reset: outputs of the logic that are unknown after reset, Icarus (logic) | <= 0 outputs | 0 |  |  | met |
 | prbs_spare: PRBS7 bit errors at 2 Gb/s on the byte's spare data bit through pads and channel beside the eight, every corner (transistors) | <= 0 bits |  |  |  | not measured |
 | repair: cases of the 16-bit lane with one dead bit (each of a byte's eight data bits and its spare in turn, dead as an open microbump) in which training does not end with that bit mapped out, the byte's bits trained and PRBS7 error-free on all sixteen data bits (logic on the model) | <= 0 cases |  |  |  | not measured |
@@ -97,34 +99,34 @@ made, and what the figures are, follows the tables.
 |---|---|---|---|
 | data bits compared | 1088 | 1024 | 1088 |
 | bit errors | 0 | 0 | 0 |
-| strobe delay code that the logic trained on the model | 15 | 14 | 15 |
+| strobe delay code that the logic trained on the model | 15 | 15 | 15 |
 | strobe trim setting that the logic trained on the model | 0 | 1 | 2 |
 | Vref code of data bit 0 trained on the model | 31 | 31 | 31 |
-| worst sampling offset, each slicer's effective instant (its clock's 50 % point plus its lag) from the slicer-input eye's centre (ps) | 24.12 | 30.97 | 31.34 |
-| worst offset of the slicers' clock 50 % point alone from that centre (ps) | 52.21 | 75.5 | 30.76 |
+| worst sampling offset, each slicer's effective instant (its clock's 50 % point plus its lag) from the slicer-input eye's centre (ps) | 24.12 | 44.81 | 31.34 |
+| worst offset of the slicers' clock 50 % point alone from that centre (ps) | 52.21 | 64.06 | 30.76 |
 | slicer E's lag: its impulse sensitivity's centroid after its clock's 50 % point (ps) | 41.63 | 59.92 | 29.08 |
 | slicer O's lag (ps) | 41.77 | 60.47 | 29.02 |
 | pad eye height, worst bit (mV) | 420.5 | 386.4 | 446.5 |
 | the model's pad eye height, worst bit (mV) | 421.2 | 388.6 | 446.9 |
 | pad eye width, worst bit (UI) | 0.94 | 0.94 | 0.93 |
 | the model's pad eye width, worst bit (UI) | 0.95 | 0.95 | 0.95 |
-| VDD power of the byte's blocks, the sum of their ammeters (mW; each block's in docs/datasheet.md, "Power and energy") | 55 | 47.77 | 66.13 |
+| VDD power of the byte's blocks, the sum of their ammeters (mW; each block's in docs/datasheet.md, "Power and energy") | 55 | 47.81 | 66.13 |
 | VTT power of the nine terminations (mW) | 4.071 | 3 | 5.506 |
-| word clocks of the training before the lane run | 3042 | 2987 | 3112 |
+| word clocks of the training before the lane run | 3010 | 3443 | 3483 |
 | data bits simulated | 1280 | 1280 | 1280 |
-| ngspice CPU time of the lane, both parts (s) | 1369 | 1213 | 1694 |
-| CPU seconds per simulated bit | 1.069 | 0.9479 | 1.323 |
-| the two parts' transient side by side, wall time (s) | 692.7 | 610.9 | 853 |
-| accepted time points of the part with more iterations (a count, the same on any machine) | 7332 | 6918 | 7833 |
-| Newton iterations of that part | 3.516e+04 | 3.086e+04 | 4.166e+04 |
-| block runs and training before the lane, wall time (s) | 244.9 | 244 | 275.8 |
+| ngspice CPU time of the lane, both parts (s) | 1443 | 1279 | 1800 |
+| CPU seconds per simulated bit | 1.127 | 0.9995 | 1.406 |
+| the two parts' transient side by side, wall time (s) | 729.2 | 646.6 | 910.6 |
+| accepted time points of the part with more iterations (a count, the same on any machine) | 7332 | 6923 | 7833 |
+| Newton iterations of that part | 3.516e+04 | 3.08e+04 | 4.166e+04 |
+| block runs and training before the lane, wall time (s) | 320 | 305.6 | 363.5 |
 
 | Blocks bench (block runs, the model fitted to them, training on it) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | trained strobe trim setting | 0 | 1 | 2 |
-| trained strobe delay code | 15 | 14 | 15 |
+| trained strobe delay code | 15 | 15 | 15 |
 | the exhaustive sweep's delay centre | 15 | 15 | 15 |
-| training word clocks | 3042 | 2987 | 3112 |
+| training word clocks | 3010 | 3443 | 3483 |
 | word-to-word latency (125 MHz cycles) | 5 | 5 | 5 |
 | driver source impedance, pull-up (ohm) | 300.8 | 357.5 | 252.8 |
 | driver source impedance, pull-down (ohm) | 301.3 | 364 | 248.9 |
@@ -134,25 +136,24 @@ made, and what the figures are, follows the tables.
 | strobe path's delay, code 0 to 31, with its real loads (ps) | 464.2 | 628.9 | 297.9 |
 | preamp input-referred noise that the model assumes (mV rms) | 0.3797 | 0.4549 | 0.3461 |
 | sampling jitter that the model assumes (ps rms) | 3.411 | 4.591 | 1.928 |
-| block runs' wall time (s) | 174.1 | 181.5 | 211.4 |
+| block runs' wall time (s) | 184.1 | 178.9 | 264 |
 <!-- results: end -->
 
 ### How these figures were made
 
-Every figure above comes from one run of `.ci/run` on a clean clone of commit 3ec7eba (`git clone` of
+Every figure above comes from one run of `.ci/run` on a clean clone of commit 890193d (`git clone` of
 the project into a new folder, ../shared beside it) with an empty HOME and CI=true, in this machine's
-environment otherwise, on its 8 cores with nothing beside it: 47.2 minutes in all (`make setup` and
-`make layout` in under a minute, then `signoff run -j 3 signoff/celsi.toml`, the spec 37.8 minutes and
-the three planted faults 9.3 more, all three caught (faults: 3 of 3 items passed), and beside it on one
-thread `signoff run -j 1 signoff/rx_fe.toml`, SIGNOFF PASS, 3.0 minutes, then `make test`, 1059 passed in
-1.9 minutes). Each bench's wall time in that run is in "CI: the schedule and each bench's time". The
-commits after it change no bench or cell: this README, docs/ (the datasheet, the plots),
-signoff/pending's text, comments of .ci/run and docstrings; celsi.energy's ammeter check, which now
-checks its records through celsi.waves.record, and celsi.datasheet's one read of the pending list, with
-their tests (`python3 -m pytest -q tests` as `make test` runs them: 1059 passed). This machine ran the lanes at 0.95 to 1.32 ngspice CPU seconds a simulated bit, where
-the run of 39efa83 that the tables named before (95.7 minutes in all) ran them at 1.58 to 2.10, on
-another machine: the lanes' accepted time points and Newton iterations are within three in a thousand of
-that run's (the deck now has the blocks' ammeters), so that machine was about half as fast.
+environment otherwise, on its 8 cores with nothing beside it: 45.8 minutes in all (`make setup` and
+`make layout` in under a minute, then `signoff run -j 3 signoff/celsi.toml`, the spec 36.2 minutes and
+the three planted faults 9.5 more, all three caught (faults: 3 of 3 items passed), and beside it on one
+thread `signoff run -j 1 signoff/rx_fe.toml`, SIGNOFF PASS, 4.4 minutes, then `make test`, 1241 passed in
+2.3 minutes). Each bench's wall time in that run is in "CI: the schedule and each bench's time". The
+commits after it change no bench, cell or logic: this README, docs/ (the datasheet, the plots, the
+logic's figures of that run), signoff/pending's text, and celsi.datasheet's two rows of the flow's time
+(flow_cpu_min and flow_wall_min, which that run's flow bench printed) with their test case (`python3 -m
+pytest -q tests` as `make test` runs them). This machine ran the lanes at 1.00 to 1.41 ngspice CPU
+seconds a simulated bit; the run of 39efa83 that the tables named two runs before (95.7 minutes in all)
+ran them at 1.58 to 2.10 on a machine about half as fast.
 The transistor figures are
 of schematics of kit transistors and kit passives with junction areas, the estimated wire loads of the
 routes between blocks, and rx_fe extracted. Model figures are the link model's, on parameters fitted at
@@ -170,7 +171,7 @@ with every figure of their tables); it refuses anything less in one line and lea
 The plots are generated by `make plots` (celsi/plots.py, and layout/plot.py for the layout) from the run
 folders of `make lane` at tt_025C_1v80, or of another run with `make plots SIM=FOLDER RUN="COMMAND at commit HASH"`; those
 shown are of the `.ci/run` above (`make plots SIM=CLONE/build/signoff/celsi/spec/lane/tt_025C_1v80
-RUN=".ci/run, clean clone of 3ec7eba"`, CLONE that clone's folder; the layout's PNG by layout/plot.py in
+RUN=".ci/run, clean clone of 890193d"`, CLONE that clone's folder; the layout's PNG by layout/plot.py in
 that clone, so that its title names the clean commit): the eye from the transistor lane (rx_fe extracted, data bit 0,
 the bits after the settling time), the channel's loss from the blocks bench's AC run of
 channel/chan_3mm.spice in the lane's block runs, the training trace from the lane's training on the
@@ -258,43 +259,43 @@ that `make signoff` uses the same). Benches share no results: each makes its own
 | once a lane has ended, in the three slots: at most two lanes, and, in the locked file's row order, the flow first (its rows follow the lanes': FLOW_CORES=8 at the idle priority; its steps up to the clock tree on four), then the offset samples (one thread each), the trim bench (the trained setting's 32 codes in two parts side by side, CELSI_TRIM_WORKERS=2), the blocks benches (their own block runs, CELSI_BLOCK_WORKERS=2, and four at the idle priority) and the logic bench (LOGIC_JOBS=2, and two cases more at the idle priority, LOGIC_IDLE_JOBS=2) | at most 2 + 2 + 2 without the flow; beside it 2 + 2, and the flow the rest | two lanes' parts (13.4 GB) beside the flow (under 2 GB) and a blocks bench (2 x 1.1 GB) at most; a block run more beside others starts only while 9 GB are free |
 | the three planted faults after the spec, three runs at once in the three slots, each fault a signoff run of its own (-j 3 over three faults), its corners two at a time in the run below (tt and ss together, then ff): the blocks bench at its three corners (two block runs at a time, four more at the idle priority), the trim bench (two parts), the logic bench (two cases at a time, two more at the idle priority) | at most 2 + 2 + 2 + 2 (two blocks corners, the trim, the logic: eight, in the round's first 5.5 minutes of that run), and the idle runs on the rest | at most 4 x 2.2 GB |
 
-Each bench's wall time in the run of `.ci/run` that the results name (commit 3ec7eba, "How these figures
+Each bench's wall time in the run of `.ci/run` that the results name (commit 890193d, "How these figures
 were made"), from its run folder's first and last files, minutes from the start of `signoff run -j 3
 signoff/celsi.toml`, beside its time-out (signoff/celsi.toml `minutes`, signoff's default 30) and half
 that:
 
 | Bench (its run in CI) | Start, min | End, min | Wall time, min | Time-out (half), min |
 |---|---|---|---|---|
-| lane at tt_025C_1v80 | 0.0 | 15.7 | 15.7 | 100 (50) |
-| lane at ff_n40C_1v89 | 0.0 | 18.8 | 18.8 | 100 (50) |
-| lane at ss_125C_1v71 | 0.0 | 14.3 | 14.3 | 100 (50) |
-| flow | 14.3 | 37.8 | 23.5 | 150 (75) |
-| offset, its 30 samples at tt_025C_1v80 | 15.7 | 20.2 | 0.2 to 0.3 each | 30 (15) |
-| trim at ss_125C_1v71 | 20.2 | 22.1 | 1.9 | 30 (15) |
-| blocks at tt_025C_1v80 | 20.2 | 23.3 | 3.1 | 20 (10) |
-| blocks at ss_125C_1v71 | 22.1 | 25.3 | 3.2 | 20 (10) |
-| blocks at ff_n40C_1v89 | 23.3 | 27.0 | 3.7 | 20 (10) |
-| logic | 25.3 | 28.9 | 3.6 | 30 (15) |
-| fault logic_flag_dropped: logic | 37.8 | 41.7 | 3.9 | 30 (15) |
-| fault trim_code_pins_crossed: trim at ss_125C_1v71 | 37.8 | 40.0 | 2.1 | 30 (15) |
-| fault dac_end_bars_short: blocks at ss_125C_1v71 | 37.8 | 41.1 | 3.3 | 20 (10) |
-| fault dac_end_bars_short: blocks at tt_025C_1v80 | 37.8 | 44.1 | 6.2 | 20 (10) |
-| fault dac_end_bars_short: blocks at ff_n40C_1v89 | 41.1 | 47.1 | 6.0 | 20 (10) |
+| lane at tt_025C_1v80 | 0.0 | 17.5 | 17.5 | 100 (50) |
+| lane at ff_n40C_1v89 | 0.0 | 21.3 | 21.3 | 100 (50) |
+| lane at ss_125C_1v71 | 0.0 | 15.9 | 15.9 | 100 (50) |
+| flow | 15.9 | 36.2 | 20.3 | 150 (75) |
+| offset, its 30 samples at tt_025C_1v80 | 17.5 | 22.6 | 0.2 to 0.3 each | 30 (15) |
+| trim at ss_125C_1v71 | 22.6 | 25.0 | 2.4 | 30 (15) |
+| blocks at tt_025C_1v80 | 22.6 | 25.9 | 3.2 | 20 (10) |
+| blocks at ss_125C_1v71 | 25.0 | 28.2 | 3.2 | 20 (10) |
+| blocks at ff_n40C_1v89 | 25.9 | 30.5 | 4.6 | 20 (10) |
+| logic | 28.2 | 33.2 | 5.0 | 30 (15) |
+| fault logic_flag_dropped: logic | 36.2 | 40.8 | 4.6 | 30 (15) |
+| fault trim_code_pins_crossed: trim at ss_125C_1v71 | 36.2 | 38.6 | 2.4 | 30 (15) |
+| fault dac_end_bars_short: blocks at tt_025C_1v80 | 36.2 | 39.4 | 3.2 | 20 (10) |
+| fault dac_end_bars_short: blocks at ss_125C_1v71 | 36.2 | 42.4 | 6.2 | 20 (10) |
+| fault dac_end_bars_short: blocks at ff_n40C_1v89 | 39.4 | 45.7 | 6.3 | 20 (10) |
 
 The fault's corners ran two at a time (each corner's command file: tt and ss from the round's start, ff
-once ss had ended), so its tt and ff corners each shared the cores with another blocks run. Beside them,
-on one thread: `signoff run -j 1 signoff/rx_fe.toml` 3.0 minutes, then `make test` 1.9 minutes, both
-within the lanes' first 5 minutes.
+once tt had ended), so its ss and ff corners each shared the cores with another blocks run. Beside them,
+on one thread: `signoff run -j 1 signoff/rx_fe.toml` 4.4 minutes, then `make test` 2.3 minutes, both
+within the lanes' first 7 minutes.
 
-The whole CI took 47.2 minutes on this machine (the run of 39efa83 that the tables named before, 95.7
-minutes on a machine that ran the lanes' ngspice about half as fast, "How these figures were made"),
+The whole CI took 45.8 minutes on this machine (the run of 39efa83 that the tables named two runs before,
+95.7 minutes on a machine that ran the lanes' ngspice about half as fast, "How these figures were made"),
 against the 60 that half of CI's 120 allows and the 45 set for this machine (the specification aims at
-30): the spec 37.8 minutes, the faults' round 9.3. The locked rows now put the flow's after the lanes':
-signoff started the flow at minute 14.3, in the first slot that a lane left (41.1 in the run of
-39efa83, after the offsets, the trim, the blocks and the logic), and the flow ended at minute 37.8, alone
-from minute 28.9 (23.2 minutes by its steps' logs, 91.4 CPU minutes by their CPU lines; its detailed
-route 14.1 minutes, routing four times, once and then after each of three antenna repairs that found 25,
-3 and 1 violations after a route). Every bench ended within half its time-out. The lanes' runs now hold
+30): the spec 36.2 minutes, the faults' round 9.5. signoff started the flow at minute 15.9, in the first
+slot that a lane left, and the flow ended at minute 36.2, alone from minute 33.2 (19.9 minutes by its
+steps' logs, 60.9 CPU minutes by their CPU lines, the bench's flow_wall_min and flow_cpu_min; its
+detailed route 12.7 minutes, routing twice, once and then after the antenna repair that found 19
+violations after the route). The logic bench took 995 CPU seconds for its 136 runs (its cpu_s), 5.0
+minutes of wall time. Every bench ended within half its time-out. The lanes' runs now hold
 the blocks' ammeters (the power by block, "What the lane does"), within three in a thousand of the
 former deck's time points and Newton iterations. A fourth slot would start the offset samples beside
 the lanes, but then the trim and a blocks bench could start beside the three lanes' parts (20 GB of the
@@ -313,9 +314,14 @@ gray-pointer crossing from wclk into clk250, per-bit word alignment (a shifter o
 PRBS7 generators and checkers (each checker locks on a clean word, then compares against a free-running
 reference, so that a bit error counts once; the words checked unlocked count too, so that a dead bit never
 reads 0 errors; a lock flag and a loss-of-lock count a bit; the checkers and the counts on the kit's clock
-gate, running in PRBS mode and while training), a register block and the training sequencer (every
-phase bounded in word clocks, every reported code checked over a whole PRBS7 period, an eye-cut flag
-where the centre run of delay codes touches code 0 or 31).
+gate, running in PRBS mode and while training), a register block and the training sequencer: one point
+engine that judges whole PRBS7 periods (128 bits a scan point, 512 a confirmed edge, 1024 the check of
+the trained codes; a fail is never averaged away), fourteen states that read as the algorithm
+(acquisition, the trim's setting, the start scan and its confirmed edges, the window sweep, the delay
+window's confirmed ends, the centre scan and its edges, the cut test, the check, the word alignment), a
+strobe clock lost at a trim code survived by restarting the receiver, every phase bounded in word clocks
+and every ending right or flagged, and a dead-bit register for a lane repair to map out (docs/logic.md,
+"Training").
 
 ## The logic through the stock OpenROAD flow
 
@@ -351,36 +357,37 @@ report and its count, the final SDC as the flow wrote it, the corner report, the
 missing or unreadable report fails the bench.
 
 The logic that the flow takes (docs/logic.md, "Training" and "Size and timing"): the training sequencer
-rebuilt around one point engine and two shared units that step over the bits inside each point's wait,
-each search's next codes ready before its result so that the result only selects, every reduction one
-compare deep; rx_8to16 a shifter of four 2:1 stages on registered words; the checkers' counts in halves.
-The flow's own synthesis (flattened) gives 17,086 cells, 2,829 flip-flops and the three clock gates (its
-synth_stat report); synthesised with the hierarchy kept, 19,096 cells against 40,401 for the logic before
-the rebuild (docs/logic.md, "Size and timing").
+rebuilt on whole PRBS7 periods, one point engine and fourteen one-hot states, each register written in one
+block, the byte's reductions one bit a clock over one compare, the state's decisions and the scans' ends
+in flip-flops a clock ahead; rx_8to16 a shifter of four 2:1 stages on registered words; the checkers'
+counts in halves. The flow's own synthesis (flattened) gives 13,192 cells and 2,019 sequential cells, the
+three clock gates among them (its synth_stat report in the run below), where the previous sequencer's gave
+17,086 and 2,829; the quick synthesis (`make synth`) 13,335 cells and 2,016 flip-flops, module by module
+in docs/logic.md, against goals of 12,000 and 2,000 that it does not meet.
 
 The bench flow in the run of `.ci/run` that the results name ("How these figures were made", at the
 idle priority, its steps up to the clock tree on four threads and the rest on eight, FLOW_CORES=8): no
-detailed-route violation; worst setup slack +0.2025 ns at the slow corner and +1.244 ns at the fast,
-worst hold slack +0.293 and +0.106 ns, after detailed routing and OpenRCX extraction (the rows
-slack_setup_slow, slack_hold_slow, slack_setup_fast, slack_hold_fast, all met); 24,384 cell instances
-(tap cells, the repair's buffers and the antenna diodes among them) of 195,618 um2 in a 400,294 um2 core;
-22.12 mW at the slow corner with OpenSTA's default activity and 19.31 mW in mission mode. On the way
-(flow/post_cts.tcl's line in the clock tree's log): clk125's registers 3.663 ns and clk250's 1.774 ns
-after their ports at the slow corner after the tree, two delay cells at clk250's root (3.539 ns after
-them; 1.403 and 1.344 ns at the fast corner). The detailed router routed four times: its first route
-(0 violations after five iterations, from 7,442 after the first), then after each of the stock
-antenna repair's three rounds (27, 3 and 1 diodes for 25, 3 and 1 antenna violations found after a
-route), each route to 0 violations. The flow's steps (each step's own log): 0.8 minutes of synthesis,
-0.3 of floorplan, 2.6 of placement, 0.9 of clock tree, 3.4 of global route with its repair, 14.1 of
-detailed route, 1.1 of fill, final report and GDS: 23.2 minutes and 91.4 CPU minutes, its first 14.6
-minutes beside the other benches (two lanes, then the offsets, the trim, the blocks and the logic; the
-blocks bench's idle runs and the logic bench's idle cases share the idle priority), 2.2 GB at most (the
-detailed router). The same rtl/ and flow/ in the runs of 8b50ebf and 39efa83 gave the same figures to
-the last digit (in 40.2 and 39.2 minutes by their steps' logs, 183 CPU minutes in the second, on a
-machine about half as fast). The setup slack at the slow corner stays under the +1.0 ns that the rebuild
-aimed at, and the flow's time over the 20 minutes it aimed at: the detailed router's four routes take 70
-CPU minutes on 24,000 instances. The attempts at the slow corner's setup slack before the
-rebuild are in docs/attempts/flow_slack.md.
+detailed-route violation; worst setup slack +0.0828 ns at the slow corner and +1.2497 ns at the fast,
+worst hold slack +0.161 and +0.0745 ns, after detailed routing and OpenRCX extraction (the rows
+slack_setup_slow, slack_hold_slow, slack_setup_fast, slack_hold_fast, all met); 18,315 cell instances
+(tap cells, the repair's buffers and the antenna diodes among them) of 144,489 um2 in a 300,532 um2 core;
+22.45 mW at the slow corner with OpenSTA's default activity and 18.83 mW in mission mode (the training
+sequencer and the PRBS checkers idle behind their clock gates). On the way (flow/post_cts.tcl's line in
+the clock tree's log): clk125's registers 3.085 ns and clk250's 1.634 ns after their ports at the slow
+corner after the tree, two delay cells at clk250's root (3.387 ns after them; 1.184 and 1.292 ns at the
+fast corner). The detailed router routed twice: its first route (0 violations after six iterations, from
+6,248 after the first), then after the stock antenna repair (19 antenna violations found after the
+route), to 0 violations. The flow's steps (each step's own log): 0.6 minutes of synthesis, 0.3 of
+floorplan, 1.7 of placement, 0.7 of clock tree, 3.1 of global route with its repair, 12.7 of detailed
+route, 0.8 of fill, final report and GDS: 19.9 minutes and 60.9 CPU minutes (the bench's flow_wall_min
+and flow_cpu_min), its first 17.3 minutes beside the other benches (two lanes, then the offsets, the
+trim, the blocks and the logic), 2.0 GB at most (the detailed router). Against the previous sequencer's run
+(23.2 minutes and 91.4 CPU minutes): a third less CPU, above the third of its 139 CPU minutes (46) that
+the rebuild aimed at. The setup slack at the slow corner, +0.08 ns, stays under the +1.0 ns aimed at:
+its worst paths are the PRBS checkers' counts and the sequencer's state decisions
+(docs/failures/train-enables-from-next-state.md); a design run of an earlier cut of this logic
+(`signoff sim signoff/celsi.toml flow`, FLOW_CORES=4) gave -0.21 ns. The attempts at the slow corner's
+setup slack before the rebuild are in docs/attempts/flow_slack.md.
 
 ## The drawn receiver front end
 
@@ -449,8 +456,8 @@ where the lane meets it at every corner ("What the lane does"), and it has left 
 attempts in docs/attempts/sample_offset.md).
 
 <!-- drawn results: begin -->
-<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit 3ec7eba6617a3a000f2a399b92635ff8ec9f9539 -->
-| Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
+<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit 890193d8df91c4cdc332d393c46f18c5fb1d7184 -->
+| Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status (the run's verdict: SIGNOFF PASS) |
 |---|---|---|---|---|---|
 | decision_time: drawn receiver front end: slicing clock edge to the 50% point of its latch output, the pad alternating 10 mV above and below vref so that every decision flips its latch, worst of both slicers and both signs, every corner (extracted layout) | <= 350 ps | 244.1 | 331.4 | 185.1 | met |
 
@@ -520,9 +527,9 @@ then stb_buf, stb_trim and clk_buf. stb_trim (cells/stb_trim.spice, its header h
 run) holds a 5-bit code and a 2-bit setting, in the order that the training tries them: 0, the short
 chain (six loaded nodes), the typical corner's; 1, the long chain with its coarse loads, which samples one
 UI later, the slow corner's (each bit is still sampled at its own eye's centre, so no latency changes:
-1.041 ns at ss in the lane below); 2, the long chain with its larger-range bank, the fast corner's; 3,
-both. The training (docs/logic.md, "The trim's setting search") starts at setting 0 and moves on while a
-short touch test finds every bit's window open at delay code 0 or 31 at both extreme Vref codes; the
+1.053 ns at ss in the tables' run); 2, the long chain with its larger-range bank, the fast corner's; 3,
+both. The training (docs/logic.md, "Training", phase 2) starts at setting 0 and moves on while a short
+touch test finds every found bit's window open at delay code 0 or 31 at both extreme Vref codes; the
 register DELAY holds the setting in [6:5]; eye cut now flags a window cut at the trained setting. The
 link model (docs/model.md) carries each setting's clk_e and clk_o delays, fitted to d0 + sum of five bit
 weights on eight codes a setting (the eight stb_codes block runs, two a setting, as before), and the
@@ -543,8 +550,9 @@ run that they name):
 | strobe duty, clk_o less clk_e less one UI, at the trained code (ps, the model's table) | 37 | 51 | 37 |
 | training word clocks | 3042 | 2987 | 2488 |
 
-The row is met at every corner (at most 50 ps); the goal of 25 ps is met at tt and missed at ss (30.9 ps)
-and ff (26.1 ps; 31.3 ps in the tables' run and in that of 8b50ebf, trained on code 15): slicer O samples later than slicer E by about the strobe's duty error, clk_o rising
+The row is met at every corner (at most 50 ps); the goal of 25 ps is met at tt and missed at ss (30.9 ps;
+44.8 ps in the tables' run, whose rebuilt training trained setting 1, delay 15 there, the sweep's centre
+15) and ff (26.1 ps; 31.3 ps in the tables' run and in that of 8b50ebf, trained on code 15): slicer O samples later than slicer E by about the strobe's duty error, clk_o rising
 37 to 51 ps more than one UI after clk_e at the trained codes. stb_buf's rise is slowed against the
 preamp's slow fall (its header), but the drawn preamp's output wiring slows the strobe preamp's fall
 further than the schematic did (its duty error at ss went from 38.8 to 74.8 ps at its worst code), and
@@ -573,10 +581,10 @@ at 3 sigma; s is also the model's own seed (its noise and jitter). Each case is 
 
 - within a step: not flagged, trained at the setting that the rule picks, the delay and every bit's
   Vref at most 1 step from the sweep's centre at that setting;
-- flagged: the logic set a loop time-out (acquisition, the delay sweep or the delay loop; the Vref scan
-  and check; word alignment), a bit's time-out flag, or no common eye. The eye-cut flag does not count:
-  it says that the centre run touches delay code 0 or 31 at the trained setting (the trim's range cuts
-  the window), and the codes are still held to the sweep's centre; the cases with it are counted beside
+- flagged: the logic set a time-out (a delay phase's or a Vref phase's bound, or word alignment's), a
+  bit's flag, or no common eye. The eye-cut flag does not count: it says that the delay window touches
+  code 0 or 31 at the trained setting with windows there as wide as at the trained delay (the trim's range
+  cuts the eye), and the codes are still held to the sweep's centre; the cases with it are counted beside
   the classes;
 - wrong: not flagged, yet another trim setting than the one that the training's rule picks on the
   exhaustive sweeps (celsi.training.setting_choice), the delay or a bit's Vref more than a step from the
@@ -594,20 +602,20 @@ blocks --corner tt_025C_1v80` writes it); when it is absent the target draws the
 bench first. PARAMS=FILE takes another (tests/cases/model_params_tt.json is the logic bench's); CASES,
 FIRST_SEED, OFFSET_SIGMA_MV and SKEW_SIGMA_PS set the rest.
 
-The run recorded here, logic on the model at tt_025C_1v80, on the logic of rtl/ with the trim's setting
-search: `make train-sweep PARAMS=build/signoff/celsi.sim.blocks/spec/blocks/tt_025C_1v80/params.json`
-(200 cases, seeds 1 to 200) on commit 2e3ce90, the sweep that judges the setting (seeds 1 to 61 one case
-at a time at the idle priority beside the run of `.ci/run` on 39efa83, stopped there and resumed after
-it with JOBS=6, which reran none of them: 461 s of wall time for the other 139).
+The run recorded here, logic on the model at tt_025C_1v80, on the logic of rtl/ with the training
+sequencer rebuilt on whole PRBS7 periods: `make train-sweep PARAMS=CLONE/build/signoff/celsi/spec/blocks/tt_025C_1v80/params.json
+JOBS=4` (200 cases, seeds 1 to 200) on commit 890193d's rtl/ (the working tree of the commit after it,
+whose rtl/ is the same), CLONE the clean clone of the run of `.ci/run` that the tables name, beside the
+logic bench at four phases (`make logic-phases JOBS=4`): 558 s of wall time.
 
-- Parameter file: the params.json of one run of `signoff sim signoff/celsi.toml blocks --corner
-  tt_025C_1v80` on commit 30a6028 (block runs with rx_fe extracted, the cells of the run that the tables
-  name; its own training: setting 0, delay 15, the sweep's centre 15, 3042 word clocks; sha256
-  1adfa630...), the blocks run of the bathtub and the margin scan.
+- Parameter file: the params.json of the blocks bench at tt_025C_1v80 in the run of `.ci/run` that the
+  tables name (block runs with rx_fe extracted; its own training: setting 0, delay 15, the sweep's centre
+  15, 3010 word clocks; sha256 1adfa630..., the same file as the blocks run of commit 30a6028 that the
+  bathtub and the margin scan are of: the block runs are deterministic).
 - Offset: sigma 5.00 mV, the sample standard deviation of the 60 signed figures (offset_e_mv and
   offset_o_mv) of one run of `signoff sim signoff/celsi.toml offset --corner tt_025C_1v80 -j 3` on commit
   66f08c3 (30 mismatch samples, rx_fe extracted; slicer E mean +1.88 mV, sd 4.71 mV; slicer O mean +2.10
-  mV, sd 5.35 mV; worst 11.95 mV, sample 28, slicer O), the target's default. The offset bench of the run that the tables name (`.ci/run` on 3ec7eba) gives
+  mV, sd 5.35 mV; worst 11.95 mV, sample 28, slicer O), the target's default. The offset bench of the run that the tables name (`.ci/run` on 890193d) gives
   5.01 mV (E mean +1.92, sd 4.73 mV; O mean +2.24, sd 5.35 mV; worst 12.07 mV, sample 28, slicer O).
   `python3 -m celsi.train_sweep --offset-run build/signoff/celsi.sim.offset/spec/offset` prints it from
   such a run. The model has one offset a bit for both slicers, so both slicers' figures are pooled; their
@@ -622,34 +630,26 @@ it with JOBS=6, which reran none of them: 461 s of wall time for the other 139).
   most.
 - Counts: 200 within a step, 0 flagged, 0 wrong, 0 crashed; eye cut in none. Every case trained at
   setting 0, the setting that the rule picks on its sweeps. The delay was 0 steps from the sweep's
-  centre in 74 cases, 0.5 in 123 and exactly 1 step (the training rows' limit) in 3 (seeds 41, 67 and
-  137); the trained delay code was 15 in 171 cases, 14 in 18 and 16 in 11. Every bit of every case
-  trained Vref 31 against a centre of 31.5 (0.5 steps): at the trained delay every Vref code passes (the
-  eye at the slicer is taller than the DAC's span), so these offsets never moved a Vref centre. Training
-  took 2366 to 3042 word clocks; word latency 5 cycles in every case; in PRBS mode after training no bit
-  had a checker error.
-- Time: 3816 s of CPU over the 200 cases (up to 29 s a case: Icarus and the model's sweeps). A first
-  run of the same command on 30a6028's sweep, which did not yet judge the setting (3 jobs at the idle
-  priority beside a lane, the flow and the margin points, 46 min 55 s of wall time), gave the same
-  class, delay code, centre and errors in every case (their logs' lines, case by case).
+  centre in 71 cases, 0.5 in 123 and exactly 1 step (the training rows' limit) in 6 (seeds 15, 41, 65,
+  67, 137 and 174); the trained delay code was 15 in 172 cases, 14 in 18 and 16 in 10. Every bit of every
+  case trained Vref 31 against a centre of 31.5 (0.5 steps): at the trained delay every Vref code passes
+  (the eye at the slicer is taller than the DAC's span), so these offsets never moved a Vref centre.
+  Training took 2336 to 3102 word clocks; word latency 5 cycles in every case; in PRBS mode after training
+  no bit had a checker error. The previous sequencer's run of this command (on commit 2e3ce90, the
+  parameter file of 30a6028, the same draws): 200 within a step, 3 at exactly 1 step, 2366 to 3042 word
+  clocks.
+- Time: 2156 s of CPU over the 200 cases (up to 17 s a case: Icarus and the model's sweeps).
 
-Earlier runs, on the training sequencer before the setting search (rtl/ before 95f6dae; a parameter file
-of commit 66f08c3 whose training cut the eye at code 31): `make train-sweep
-PARAMS=build/train_sweep_params/params_tt.json` on commit 6aefba3 and again on d7e0230 gave 200 within a
-step, 0 flagged, 0 wrong and 0 crashed each (eye cut in 198 and 199 of them; the delay exactly 1 step
-from the centre in 21 and 22 cases, where the logic's run of full windows was 10..31 and the sweep's
-11..31: marginal points at a run's end), 2232 to 2555 word clocks.
+### The logic bench at four phases of wclk
 
-A wider draw, to try the classes on cases that move the delay loop further: `make train-sweep
-PARAMS=build/train_sweep_params/params_tt.json CASES=60 FIRST_SEED=1001 OFFSET_SIGMA_MV=20
-SKEW_SIGMA_PS=48 SWEEP_OUT=build/train_sweep_wide` (four times both spreads, neither a measurement;
-the same parameter file; 60 cases, seeds 1001 to 1060; on the logic of commit 7ed7a5a, before the
-timing work, not rerun since). Drawn: offsets -51.9 to +54.6 mV,
-skews -128.5 to +144.0 ps (one value clipped), the largest less the smallest skew of a case 137 ps on
-average, 263 ps at most. Counts: 60 within a step, 0 flagged, 0 wrong, 0 crashed; eye cut in 4. The
-trained delay ran from 17 to 27; its error was 0 steps in 29 cases, 0.5 in 28 and exactly 1 in 3
-(seeds 1029, 1039, 1042); every bit trained Vref 31 against 31.5 again; 1808 to 2937 word clocks.
-13 min 14 s of wall time, 2372 s of CPU over the cases, 3 jobs.
+`make logic-phases JOBS=4` (the bench logic with LOGIC_PHASES=4: its two phases 1.625 and 3.625 ns, and
+2.625 and 0.625 ns) on commit 890193d's rtl/ (the working tree of the commit after it, whose rtl/ and
+benches are the same), beside the training sweep above: cases = 68, runs = 272, misses = 20, listed_misses
+= 10, new_misses = 10, failures = 196, worst_wc = 3764, flagged_timeouts = 8, unknown_outputs = 0, cpu_s =
+1911. The misses are the five cases of the two-phase run at the other phases too: logic_offset_wide,
+logic_table_edge_lens_both_r256, logic_table_no_run and logic_table_no_run_late at all four,
+logic_table_edge_hole_both and logic_table_edge_hole_vref at 1.625 and 0.625 ns; the ten at 2.625 and
+0.625 ns are not in tests/cases/logic_misses.txt, which lists the misses of the two phases that CI runs.
 
 ## Layout of the repository
 

@@ -5,8 +5,8 @@ Written by `python3 -m celsi.datasheet LANE_RUN README.md --drawn DRAWN_RUN --sh
 
 | Run | Command | Verdict | report.json's fields | Commit |
 |---|---|---|---|---|
-| the lane (signoff/celsi.toml), LANE_RUN | `signoff run signoff/celsi.toml` | SIGNOFF OPEN | version 1.4, name celsi, verdict OPEN, release False | 3ec7eba6617a3a000f2a399b92635ff8ec9f9539 |
-| the drawn receiver front end (signoff/rx_fe.toml), DRAWN_RUN | `signoff run signoff/rx_fe.toml` | SIGNOFF PASS | version 1.4, name rx_fe, verdict PASS, release False | 3ec7eba6617a3a000f2a399b92635ff8ec9f9539 |
+| the lane (signoff/celsi.toml), LANE_RUN | `signoff run signoff/celsi.toml` | SIGNOFF OPEN | version 1.4, name celsi, verdict OPEN, release False | 890193d8df91c4cdc332d393c46f18c5fb1d7184 |
+| the drawn receiver front end (signoff/rx_fe.toml), DRAWN_RUN | `signoff run signoff/rx_fe.toml` | SIGNOFF PASS | version 1.4, name rx_fe, verdict PASS, release False | 890193d8df91c4cdc332d393c46f18c5fb1d7184 |
 
 Only SIGNOFF PASS is signed off; SIGNOFF OPEN says that all that failed is on the pending list (the last section).
 
@@ -118,27 +118,27 @@ The specification's change list, each change with the figures of the run that sh
 
 | Change | Why | What the run shows |
 |---|---|---|
-| One 1.8 V supply for the blocks and the signalling | removes the level converter and its delay | serialiser's last clock edge to the slicer decision, worst bit (lane, transistors): tt 0.8649, ss 1.041, ff 0.7438 ns; row latency (<= 1.5 ns): ss 1.041 ns, met on the schematic |
+| One 1.8 V supply for the blocks and the signalling | removes the level converter and its delay | serialiser's last clock edge to the slicer decision, worst bit (lane, transistors): tt 0.8649, ss 1.053, ff 0.7438 ns; row latency (<= 1.5 ns): ss 1.053 ns, met on the schematic |
 | A 300 ohm source (driver legs and res_high_po) into a 100 ohm termination to VTT | gives about 450 mVpp at the pad from the 1.8 V driver | driver source impedance, pull-up tt 300.8, ss 357.5, ff 252.8 ohm, pull-down tt 301.3, ss 364, ff 248.9 ohm; termination tt 99.98, ss 119.1, ff 83.93 ohm (blocks bench, DC load lines, transistors); settled swing at the receiver pad (pad_high_v less pad_low_v, blocks bench's driver steps): tt 422.6, ss 395.8, ff 448.9 mVpp; eye height at the receiver pad, worst bit (lane): tt 420.5, ss 386.4, ff 446.5 mV; row eye_height (>= 200 mV): ss 386.4 mV, met on the schematic |
 | Microbump pads, 120 fF of pad and ESD | the dies meet through the interposer's microbumps, whose pad and ESD load the line at each end | pad capacitance (blocks bench, AC at 1 GHz, transistors): tt 119.8, ss 138, ff 102.7 fF; eye width at the receiver pad, worst bit (lane): tt 0.94, ss 0.94, ff 0.93 UI; row eye_width (>= 0.65 UI): ss 0.94 UI, met on the schematic |
-| No DLL: the strobe crosses a replica of the data path (the final mux with a fixed 1010, the driver, the line and the receiver), and a 5-bit switched-load trim places it at mid-eye | the strobe's delay is made of the same blocks as the data's, so the two move together over process, supply and temperature; the trim and the training take out what is left | row trim_range (>= 400 ps): ss 424.7 ps, met on the schematic; row trim_step (<= 20 ps): ss 17.68 ps, met on the schematic; row trim_monotonic (<= 0 codes): ss 0 codes, met on the schematic; the strobe path's delay from code 0 to 31 with its real loads (blocks bench): tt 464.2, ss 628.9, ff 297.9 ps; duty error, clk_o against clk_e, worst code: tt 96.86, ss 112, ff 49.3 ps; supply sensitivity of the strobe path: tt -0.6822, ss -0.9183, ff -0.3857 ps/mV; row sample_offset (<= 50 ps): tt 24.12, ss 30.97, ff 31.34 ps, met on the schematic |
+| No DLL: the strobe crosses a replica of the data path (the final mux with a fixed 1010, the driver, the line and the receiver), and a 5-bit switched-load trim places it at mid-eye | the strobe's delay is made of the same blocks as the data's, so the two move together over process, supply and temperature; the trim and the training take out what is left | row trim_range (>= 400 ps): ss 424.7 ps, met on the schematic; row trim_step (<= 20 ps): ss 17.68 ps, met on the schematic; row trim_monotonic (<= 0 codes): ss 0 codes, met on the schematic; the strobe path's delay from code 0 to 31 with its real loads (blocks bench): tt 464.2, ss 628.9, ff 297.9 ps; duty error, clk_o against clk_e, worst code: tt 96.86, ss 112, ff 49.3 ps; supply sensitivity of the strobe path: tt -0.6822, ss -0.9183, ff -0.3857 ps/mV; row sample_offset (<= 50 ps): tt 24.12, ss 44.81, ff 31.34 ps, met on the schematic |
 
 ## Latency
 
 | Latency | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| serialiser's last clock edge (the ser_mux4 phase edge that launches a bit) to the 50% point of its slicer's rx_sr output, worst bit (lane, transistors; ns) | 0.8649 | 1.041 | 0.7438 |
+| serialiser's last clock edge (the ser_mux4 phase edge that launches a bit) to the 50% point of its slicer's rx_sr output, worst bit (lane, transistors; ns) | 0.8649 | 1.053 | 0.7438 |
 | word to word, tx_data to rx_data, mission mode (logic on the model; 125 MHz cycles) | 5 | 5 | 5 |
 | word to word in ns: cycles times the word clock's period that the flow constrains, 8 ns | 40 | 40 | 40 |
 
-The rows: row latency (<= 1.5 ns): ss 1.041 ns, met on the schematic; row word_latency (<= 6 cycles): tt 5, ss 5, ff 5 cycles, met on the schematic. The word latency is the blocks bench's, from the logic trained on the model of that corner's block runs; a figure of the model, not of the transistor lane, on the preamp's input-referred noise tt 0.3797, ss 0.4549, ff 0.3461 mV rms and the sampling jitter tt 3.411, ss 4.591, ff 1.928 ps rms (blocks bench, from its block runs).
+The rows: row latency (<= 1.5 ns): ss 1.053 ns, met on the schematic; row word_latency (<= 6 cycles): tt 5, ss 5, ff 5 cycles, met on the schematic. The word latency is the blocks bench's, from the logic trained on the model of that corner's block runs; a figure of the model, not of the transistor lane, on the preamp's input-referred noise tt 0.3797, ss 0.4549, ff 0.3461 mV rms and the sampling jitter tt 3.411, ss 4.591, ff 1.928 ps rms (blocks bench, from its block runs).
 
 ## Power and energy
 
 | Energy and power | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| lane energy per data bit: VDD power plus VTT times the mean of its current's magnitude, of the eight data bits and the whole strobe path, over 16 Gb/s (lane, transistors; pJ/bit) | 3.692 | 3.173 | 4.477 |
-| the lane's VDD and VTT power together: that energy times 16 Gb/s (mW) | 59.07 | 50.77 | 71.64 |
+| lane energy per data bit: VDD power plus VTT times the mean of its current's magnitude, of the eight data bits and the whole strobe path, over 16 Gb/s (lane, transistors; pJ/bit) | 3.692 | 3.176 | 4.477 |
+| the lane's VDD and VTT power together: that energy times 16 Gb/s (mW) | 59.07 | 50.81 | 71.64 |
 | a preamp's tail current at its operating point (blocks bench, op of rx_fe with the nine tails on rx_bias, transistors; uA) | 238.8 | 190.4 | 300.9 |
 | the 9 preamps' tails from VDD: 9 times VDD times that current (mW) | 3.868 | 2.93 | 5.118 |
 | a Vref DAC's supply current from VDD, the least of its 64 codes (blocks bench's DAC run, op of each code, loaded by rx_fe, transistors; uA) | 74.96 | 59.39 | 94.32 |
@@ -155,16 +155,16 @@ Power by block in the running lane (lane, transistors, rx_fe extracted, on the t
 | the eight drivers, sstl_drv, with their near-end pads, from VDD | 21.17 | 17.07 | 26.58 |
 | the nine terminations, rx_term (eight data lines and the strobe's), from VTT: VTT times the mean of its current's magnitude | 4.071 | 3 | 5.506 |
 | the eight Vref DACs, vref_dac6, from VDD | 1.079 | 0.8124 | 1.426 |
-| the eight receiver front ends, rx_fe (preamp, two slicers, their latches), with their far-end pads, from VDD | 10.45 | 9.071 | 12.14 |
-| the eight deserialisers, des8, from VDD | 5.75 | 5.355 | 6.21 |
+| the eight receiver front ends, rx_fe (preamp, two slicers, their latches), with their far-end pads, from VDD | 10.45 | 9.067 | 12.14 |
+| the eight deserialisers, des8, from VDD | 5.75 | 5.354 | 6.21 |
 | the strobe's transmitter, tx_strobe (ser_mux4 on 1010, sstl_drv, pad), from VDD | 3.725 | 3.16 | 4.487 |
-| the strobe's receiver: its pad, rx_fe and stb_buf, from VDD | 3.025 | 2.418 | 3.835 |
-| the strobe delay trim, stb_trim, from VDD | 2.381 | 3.03 | 3.406 |
-| clk_buf, which drives clk_e and clk_o to the byte's sixteen slicers and eight deserialisers, from VDD | 3.634 | 3.309 | 3.984 |
+| the strobe's receiver: its pad, rx_fe and stb_buf, from VDD | 3.025 | 2.417 | 3.835 |
+| the strobe delay trim, stb_trim, from VDD | 2.381 | 3.073 | 3.406 |
+| clk_buf, which drives clk_e and clk_o to the byte's sixteen slicers and eight deserialisers, from VDD | 3.634 | 3.311 | 3.984 |
 | rx_bias, the nine preamps' tail bias, from VDD | 0.1172 | 0.08901 | 0.1548 |
 | des_div, the byte's word clock, from VDD | 0.2406 | 0.218 | 0.2688 |
-| VDD, the blocks' sum | 55 | 47.77 | 66.13 |
-| VDD and VTT, the lane's whole power | 59.07 | 50.77 | 71.64 |
+| VDD, the blocks' sum | 55 | 47.81 | 66.13 |
+| VDD and VTT, the lane's whole power | 59.07 | 50.81 | 71.64 |
 
 | The same as energy per data bit: each power over the lane's 16 Gb/s (pJ/bit) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -172,20 +172,20 @@ Power by block in the running lane (lane, transistors, rx_fe extracted, on the t
 | the eight drivers, sstl_drv, with their near-end pads, from VDD | 1.323 | 1.067 | 1.661 |
 | the nine terminations, rx_term (eight data lines and the strobe's), from VTT: VTT times the mean of its current's magnitude | 0.2544 | 0.1875 | 0.3441 |
 | the eight Vref DACs, vref_dac6, from VDD | 0.06745 | 0.05077 | 0.08912 |
-| the eight receiver front ends, rx_fe (preamp, two slicers, their latches), with their far-end pads, from VDD | 0.6532 | 0.5669 | 0.7588 |
-| the eight deserialisers, des8, from VDD | 0.3594 | 0.3347 | 0.3881 |
+| the eight receiver front ends, rx_fe (preamp, two slicers, their latches), with their far-end pads, from VDD | 0.6532 | 0.5667 | 0.7588 |
+| the eight deserialisers, des8, from VDD | 0.3594 | 0.3346 | 0.3881 |
 | the strobe's transmitter, tx_strobe (ser_mux4 on 1010, sstl_drv, pad), from VDD | 0.2328 | 0.1975 | 0.2804 |
 | the strobe's receiver: its pad, rx_fe and stb_buf, from VDD | 0.189 | 0.1511 | 0.2397 |
-| the strobe delay trim, stb_trim, from VDD | 0.1488 | 0.1894 | 0.2129 |
-| clk_buf, which drives clk_e and clk_o to the byte's sixteen slicers and eight deserialisers, from VDD | 0.2271 | 0.2068 | 0.249 |
+| the strobe delay trim, stb_trim, from VDD | 0.1488 | 0.1921 | 0.2129 |
+| clk_buf, which drives clk_e and clk_o to the byte's sixteen slicers and eight deserialisers, from VDD | 0.2271 | 0.2069 | 0.249 |
 | rx_bias, the nine preamps' tail bias, from VDD | 0.007324 | 0.005563 | 0.009675 |
-| des_div, the byte's word clock, from VDD | 0.01504 | 0.01363 | 0.0168 |
-| VDD, the blocks' sum | 3.437 | 2.986 | 4.133 |
-| the lane's energy per data bit | 3.692 | 3.173 | 4.477 |
+| des_div, the byte's word clock, from VDD | 0.01504 | 0.01362 | 0.0168 |
+| VDD, the blocks' sum | 3.437 | 2.988 | 4.133 |
+| the lane's energy per data bit | 3.692 | 3.176 | 4.477 |
 
 The static figures above check two steady loads: the nine preamps' tails and the eight DACs, each at its operating point in a block run, are part of the front ends', the strobe receiver's and the DACs' power in the lane.
 
-The logic: 22.12 mW, the flow's final power report at its slow Liberty corner with OpenSTA's default activity, and 19.31 mW in mission mode (the training sequencer and the eight PRBS checkers idle behind their clock gates, the rest at the default activity) (flow; not a simulation of the lane's traffic); it is not in the lane's energy.
+The logic: 22.45 mW, the flow's final power report at its slow Liberty corner with OpenSTA's default activity, and 18.83 mW in mission mode (the training sequencer and the eight PRBS checkers idle behind their clock gates, the rest at the default activity) (flow; not a simulation of the lane's traffic); it is not in the lane's energy.
 
 ## The specification's rows
 
@@ -194,7 +194,7 @@ drawn receiver front end) with its figure at each corner it is run at (the worst
 several values), its status as the run's table gives it, what it was run on (the netlist column of the
 run's values, and the source that the row names) and its samples.
 
-From the run of `signoff run signoff/celsi.toml` at commit 3ec7eba6617a3a000f2a399b92635ff8ec9f9539 (signoff/celsi.limits.toml):
+From the run of `signoff run signoff/celsi.toml` at commit 890193d8df91c4cdc332d393c46f18c5fb1d7184 (signoff/celsi.limits.toml):
 
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status | Run on | Samples |
 |---|---|---|---|---|---|---|---|
@@ -205,20 +205,20 @@ From the run of `signoff run signoff/celsi.toml` at commit 3ec7eba6617a3a000f2a3
 | eye_height: eye height at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 200 mV |  | 386.4 |  | met on the schematic | schematic; transistors, receiver front end extracted | ss 1024 bits compared of 1280 simulated |
 | eye_width: eye width at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 0.65 UI |  | 0.94 |  | met on the schematic | schematic; transistors, receiver front end extracted | ss 1024 bits compared of 1280 simulated |
 | eye_width_stretch: eye width at the receiver pad, stretch goal, slow corner (transistors) | >= 0.75 UI |  | 0.94 |  | met on the schematic (stretch) | schematic; transistors | ss 1024 bits compared of 1280 simulated |
-| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 1.041 |  | met on the schematic | schematic; transistors | ss 1024 bits compared of 1280 simulated |
-| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 24.12 | 30.97 | 31.34 | met on the schematic | schematic; transistors | tt 1088 bits compared of 1280 simulated; ss 1024 bits compared of 1280 simulated; ff 1088 bits compared of 1280 simulated |
+| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 1.053 |  | met on the schematic | schematic; transistors | ss 1024 bits compared of 1280 simulated |
+| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 24.12 | 44.81 | 31.34 | met on the schematic | schematic; transistors | tt 1088 bits compared of 1280 simulated; ss 1024 bits compared of 1280 simulated; ff 1088 bits compared of 1280 simulated |
 | energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.692 |  |  | met on the schematic | schematic; transistors | tt 1088 bits compared of 1280 simulated |
 | energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.692 |  |  | met on the schematic (stretch) | schematic; transistors | tt 1088 bits compared of 1280 simulated |
-| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1582 | 0.5552 | 0.08062 | met on the schematic | schematic; model and transistors | tt 1088 bits compared of 1280 simulated; ss 1024 bits compared of 1280 simulated; ff 1088 bits compared of 1280 simulated |
+| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1582 | 0.5535 | 0.08062 | met on the schematic | schematic; model and transistors | tt 1088 bits compared of 1280 simulated; ss 1024 bits compared of 1280 simulated; ff 1088 bits compared of 1280 simulated |
 | model_eye_width: model against transistors on the eye width at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 1.064 | 1.064 | 2.151 | met on the schematic | schematic; model and transistors | tt 1088 bits compared of 1280 simulated; ss 1024 bits compared of 1280 simulated; ff 1088 bits compared of 1280 simulated |
 | flow_violations: detailed-route DRC violations of the logic in the kit's stock OpenROAD flow (flow) | <= 0 violations | 0 |  |  | met | configured; flow | values tt 1 |
 | flow_derate: on-chip variation derate applied, early and late, in the flow's timing (flow) | >= 5 % | 5 |  |  | met | configured; flow | values tt 1 |
 | flow_word_clock: period constrained on the 125 MHz word clock (flow) | <= 8 ns | 8 |  |  | met | configured; flow | values tt 1 |
 | flow_fast_clock: period constrained on the 250 MHz clock of the 16:8 stage (flow) | <= 4 ns | 4 |  |  | met | configured; flow | values tt 1 |
-| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.2025 |  |  | met | configured; flow | values tt 1 |
-| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.2931 |  |  | met | configured; flow | values tt 1 |
-| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.244 |  |  | met | configured; flow | values tt 1 |
-| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.1064 |  |  | met | configured; flow | values tt 1 |
+| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.0828 |  |  | met | configured; flow | values tt 1 |
+| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.161 |  |  | met | configured; flow | values tt 1 |
+| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.25 |  |  | met | configured; flow | values tt 1 |
+| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.0745 |  |  | met | configured; flow | values tt 1 |
 | rx_offset: receiver input offset before trim, absolute, each slicer, worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 12.07 |  |  | met on the schematic | schematic; transistors | 30 mismatch samples (the locked row's), values tt 60 |
 | trim_step: largest step of the 5-bit strobe delay trim, slow corner (transistors) | <= 20 ps |  | 17.68 |  | met on the schematic | schematic; transistors | 32 codes, values ss 1 |
 | trim_range: delay from code 0 to code 31 of the strobe delay trim, slow corner (transistors) | >= 400 ps |  | 424.7 |  | met on the schematic | schematic; transistors | 32 codes, values ss 1 |
@@ -229,18 +229,18 @@ From the run of `signoff run signoff/celsi.toml` at commit 3ec7eba6617a3a000f2a3
 | vref_monotonic: Vref DAC: codes whose output is not above the previous code's, every corner (transistors) | <= 0 codes | 0 | 0 | 0 | met on the schematic | schematic; transistors | 64 codes, values tt 1, ss 1, ff 1 |
 | channel_loss: insertion loss of the victim line at 1 GHz, 50 ohm ports, neighbours terminated (channel model) | >= 2 dB | 2.486 |  |  | met on the schematic | schematic; channel model | values tt 1 |
 | word_latency: word-to-word latency in 125 MHz cycles, every corner (logic on the model) | <= 6 cycles | 5 | 5 | 5 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
-| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 3042 | 2987 | 3112 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
-| training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 0 | 1 | 0 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
+| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 3010 | 3443 | 3483 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
+| training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 0 | 0 | 0 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
 | training_vref: trained Vref code from an exhaustive sweep's centre, absolute, worst bit, every corner (logic on the model) | <= 1 steps | 0.5 | 0.5 | 0.5 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
-| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 39 |  |  | missed | configured; logic on the model | 57 cases of the logic bench |
-| logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 6 |  |  | met | configured; logic on the model | 57 cases of the logic bench |
-| logic_reset: outputs of the logic that are unknown after reset, Icarus (logic) | <= 0 outputs | 0 |  |  | met | configured; logic | 57 cases of the logic bench |
+| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 98 |  |  | missed | configured; logic on the model | 68 cases of the logic bench |
+| logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 8 |  |  | met | configured; logic on the model | 68 cases of the logic bench |
+| logic_reset: outputs of the logic that are unknown after reset, Icarus (logic) | <= 0 outputs | 0 |  |  | met | configured; logic | 68 cases of the logic bench |
 | prbs_spare: PRBS7 bit errors at 2 Gb/s on the byte's spare data bit through pads and channel beside the eight, every corner (transistors) | <= 0 bits |  |  |  | not measured | not run: its part is not built (Pending) | none |
 | repair: cases of the 16-bit lane with one dead bit (each of a byte's eight data bits and its spare in turn, dead as an open microbump) in which training does not end with that bit mapped out, the byte's bits trained and PRBS7 error-free on all sixteen data bits (logic on the model) | <= 0 cases |  |  |  | not measured | not run: its part is not built (Pending) | none |
 | repair_flagged: a byte with two dead bits ended in a flagged training error, with the other byte trained (logic on the model) | >= 1 cases |  |  |  | not measured | not run: its part is not built (Pending) | none |
 | training_time_16: word clocks to train the 16-bit lane, both bytes with their spares, Vref, strobe delay and repair, worst of the repair cases (logic on the model) | <= 4000 cycles |  |  |  | not measured | not run: its part is not built (Pending) | none |
 
-From the run of `signoff run signoff/rx_fe.toml` at commit 3ec7eba6617a3a000f2a399b92635ff8ec9f9539 (signoff/rx_fe.limits.toml):
+From the run of `signoff run signoff/rx_fe.toml` at commit 890193d8df91c4cdc332d393c46f18c5fb1d7184 (signoff/rx_fe.limits.toml):
 
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status | Run on | Samples |
 |---|---|---|---|---|---|---|---|
@@ -263,26 +263,30 @@ The flow bench's log `spec/flow/tt_025C_1v80/command.log` of the lane's run (the
 | on-chip variation derate, early and late (%) | 5 |
 | period constrained on the 125 MHz word clock (ns) | 8 |
 | period constrained on the 250 MHz clock of the 16:8 stage (ns) | 4 |
-| worst setup slack, slow Liberty corner (ns) | 0.2025 |
-| worst hold slack, slow Liberty corner (ns) | 0.2931 |
-| worst setup slack, fast Liberty corner (ns) | 1.244 |
-| worst hold slack, fast Liberty corner (ns) | 0.1064 |
-| standard-cell area (um2) | 195618 |
-| core area (um2) | 400294 |
-| cell instances | 24384 |
-| power, the flow's final power report at its slow corner, OpenSTA's default activity (mW) | 22.12 |
-| power at the slow corner in mission mode: the training sequencer and the PRBS checkers idle, their clock gates' enables low (mW) | 19.31 |
-| the flow's time: its steps' elapsed times, as each step's log states them, added up (minutes) | 23.2 |
+| worst setup slack, slow Liberty corner (ns) | 0.0828 |
+| worst hold slack, slow Liberty corner (ns) | 0.161 |
+| worst setup slack, fast Liberty corner (ns) | 1.25 |
+| worst hold slack, fast Liberty corner (ns) | 0.0745 |
+| standard-cell area (um2) | 144489 |
+| core area (um2) | 300532 |
+| cell instances | 18315 |
+| power, the flow's final power report at its slow corner, OpenSTA's default activity (mW) | 22.45 |
+| power at the slow corner in mission mode: the training sequencer and the PRBS checkers idle, their clock gates' enables low (mW) | 18.83 |
+| the flow's CPU time, user and system, summed over its steps' logs (minutes) | 60.9 |
+| the flow's wall time, its steps' elapsed times summed (minutes) | 19.9 |
+| the flow's time: its steps' elapsed times, as each step's log states them, added up (minutes) | 19.9 |
 
-The rows: row flow_violations (<= 0 violations): tt 0 violations, met; row flow_derate (>= 5 %): tt 5 %, met; row flow_word_clock (<= 8 ns): tt 8 ns, met; row flow_fast_clock (<= 4 ns): tt 4 ns, met; row slack_setup_slow (>= 0 ns): tt 0.2025 ns, met; row slack_hold_slow (>= 0 ns): tt 0.2931 ns, met; row slack_setup_fast (>= 0 ns): tt 1.244 ns, met; row slack_hold_fast (>= 0 ns): tt 0.1064 ns, met.
+The rows: row flow_violations (<= 0 violations): tt 0 violations, met; row flow_derate (>= 5 %): tt 5 %, met; row flow_word_clock (<= 8 ns): tt 8 ns, met; row flow_fast_clock (<= 4 ns): tt 4 ns, met; row slack_setup_slow (>= 0 ns): tt 0.0828 ns, met; row slack_hold_slow (>= 0 ns): tt 0.161 ns, met; row slack_setup_fast (>= 0 ns): tt 1.25 ns, met; row slack_hold_fast (>= 0 ns): tt 0.0745 ns, met.
+
+The logic's cells and flip-flops in its own quick synthesis (`make synth`: yosys flattened, abc on the typical Liberty, OpenSTA at the slow corner with ideal clocks), module by module, are in docs/logic.md, "Size and timing", of the same commit; the flow's own count is its cell instances above (its tap cells, the repair's buffers and the antenna diodes among them).
 
 ## Pending
 
-From signoff/pending as committed at the run's commit 3ec7eba6617a3a000f2a399b92635ff8ec9f9539 (git show).
+From signoff/pending as committed at the run's commit 890193d8df91c4cdc332d393c46f18c5fb1d7184 (git show).
 
 | Pending | Reason |
 |---|---|
-| celsi:spec:logic_bench | unmet: 39 failed checks in 13 of the 114 (case, phase) runs of the bench logic (`LOGIC_JOBS=2 python3 -m celsi.logic_bench`, 57 cases at wclk phases 1.625 and 3.625 ns, on the logic that chooses the trim's setting) in the run of .ci/run on a clean clone of 39efa83 (the same misses as in that of 8b50ebf), the same counts as the run in docs/logic.md, "The trim's setting search", after six recorded attempts on the rebuilt training sequencer (docs/attempts/logic_bench.md): the eight misses of the run before the setting search less one (logic_table_edge_hole_vref at 3.625 ns now passes: a failing Vref code inside a bit's window with sparse edges, sparse errors eight codes deep on either side of a narrow window, windows moving three Vref codes a delay code), and six more: logic_model_lost_clock at both phases (the delay and Vref loops time out on a model whose top codes lose the clock; cause not found), logic_offset_wide at 3.625 ns (delay 4.5 steps off centre, eye cut set where the sweep's is clear) and three sparse-error tables at 1.625 ns (logic_table_no_run_late, logic_table_retrain_edge_lens, logic_table_win2_off), every miss listed in docs/logic.md |
+| celsi:spec:logic_bench | unmet: 98 failed checks in 10 of the 136 (case, phase) runs of the bench logic (68 cases at wclk phases 1.625 and 3.625 ns) on the training sequencer rebuilt on whole PRBS7 periods, in design runs of the bench's case runner (celsi.logic_bench.run_case and case_failures) after four recorded attempts on it (docs/attempts/logic_bench.md, second part): every miss is listed with its cause in tests/cases/logic_misses.txt: logic_offset_wide (both phases: the window sweep's run is wider than the widest-window run), logic_table_edge_hole_both and _vref (1.625 ns: a sparse failing code inside a window that the two-code scans step over), logic_table_edge_lens_both_r256 (both: a code erring at 1/256 passes a 512-bit confirmation), logic_table_no_run and logic_table_no_run_late (both: sparse errors eight codes deep, the walks reach the Vref bound) |
 | celsi:spec:trim_lost_codes | not built: the blocks bench runs the strobe trim at the codes of its strobe block runs and prints no trim_lost_codes (codes of every setting that the trim's pins select at which its output does not carry each edge of the strobe once); `make trim-settings` at ss_125C_1v71 on 8281693 (celsi.trim --bench --all-settings, transistors, rx_fe extracted) found settings 2 and 3 losing 13 and 20 codes there, and the lane's block runs at tt_025C_1v80 found setting 3's code 27 missing a clock rise; the part to build: the trim made to keep the clock at every code of every setting, the blocks bench's runs of every code of every setting and the figure |
 | celsi:spec:prbs_spare | not built: the byte has no spare data bit yet (a ninth tx_bit and rx_bit with its own pads, channel line and Vref DAC), so the lane prints no spare_bit_errors; the part to build: the spare in the lane deck at every corner with its own PRBS7 seed, its errors and bits compared |
 | celsi:spec:repair | not built: the logic has no lane repair (the shift-by-one steering of each byte's words, the repair map and its flags) and the logic bench no repair cases, so it prints no repair_failures; the part to build: the 16-bit lane's logic (celsi16_logic) with the repair, the model's dead bit (an open microbump), and one case a dead bit of each byte's eight data bits and spare |

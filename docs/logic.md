@@ -256,8 +256,11 @@ step), a walk's point S + 3 + N + PIPE + 2 (45 for a 512-bit point after a one-c
 first try 16 points (about 230), each later try 4 (about 80); the touch test about 55 where no end
 touches, 115 an end that does; a scan 33 points (about 600); the window sweep 64 points (about 870); a
 Vref confirmation two sides of one to eight points; the delay confirmation two to four points a side; the
-check 90; the alignment under 60. On the model at the three corners (the blocks bench, below) the whole
-training took 2 998 to 3 480 word clocks.
+check 90; the alignment under 60. On the model at the three corners (the blocks bench in the run of
+.ci/run on a clean clone of 890193d, the model fitted to schematic block runs with rx_fe extracted) the
+whole training took 3 010 (tt_025C_1v80, setting 0), 3 443 (ss_125C_1v71, setting 1) and 3 483
+(ff_n40C_1v89, setting 2) word clocks, each at the sweep's centre delay (0 steps) and Vref codes 0.5 steps
+from their centres; on the bench's cases at most 3 764 (below).
 
 ### Lint
 
@@ -635,153 +638,153 @@ that counts too short or keeps a lost clock goes wrong:
 
 ### The rebuilt sequencer on the bench's cases
 
-A design run of the bench's own case runner (celsi.logic_bench.run_case and case_failures for every case
-of tests/cases/logic_*.json at 1.625 and 3.625 ns, four cases side by side; the checks of `python3 -m
-celsi.logic_bench` without its probes and reset test) on the logic of this commit: 68 cases, 136 runs, 10
-misses, 98 failed checks, the most word clocks of a training 3 763. The misses, each with its cause in
-tests/cases/logic_misses.txt and docs/attempts/logic_bench.md: logic_offset_wide (both phases),
-logic_table_edge_hole_both and logic_table_edge_hole_vref (1.625 ns), logic_table_edge_lens_both_r256,
-logic_table_no_run and logic_table_no_run_late (both phases). The bench's own run in .ci/run, and the
-run at four phases (`make logic-phases`), are in the README with the run that they name.
+The bench logic in the run of .ci/run on a clean clone of 890193d (`LOGIC_JOBS=2 LOGIC_IDLE_JOBS=2 python3
+-m celsi.logic_bench` under signoff; logic on the model and on window tables, Icarus 13 through cocotb):
+cases = 68, runs = 136, misses = 10, listed_misses = 10, new_misses = 0, failures = 98, flagged_timeouts =
+8, unknown_outputs = 0, worst_wc = 3764, probe_wc 5 at every phase on the loopback and on the model,
+least_margin_phase_ns = 1.625, cpu_s = 995. The misses, each with its cause in tests/cases/logic_misses.txt
+and docs/attempts/logic_bench.md: logic_offset_wide (both phases), logic_table_edge_hole_both and
+logic_table_edge_hole_vref (1.625 ns), logic_table_edge_lens_both_r256, logic_table_no_run and
+logic_table_no_run_late (both phases). Every run's codes, from that run's log:
 
 | Case | Phase (ns) | Setting | Delay (sweep's centre) | Vref codes | Word clocks | Flagged | Eye cut, no common | |
 |---|---|---|---|---|---|---|---|---|
-| logic_class_dead_bits_narrow_neighbours | 1.625 | 0 | 15 (15.5) | 30, 30, 30, 29, 32, 38, 30, 30 | 2375 | 4 | no, no |  |
-| logic_class_dead_bits_narrow_neighbours | 3.625 | 0 | 15 (15.5) | 30, 30, 30, 29, 32, 38, 30, 30 | 2383 | 4 | no, no |  |
-| logic_class_dead_bits_stuck_noise | 1.625 | 0 | 15 (15.5) | 31, 32, 31, 31, 31, 31, 32, 31 | 3191 | 1, 6 | no, no |  |
-| logic_class_dead_bits_stuck_noise | 3.625 | 0 | 15 (15.5) | 31, 32, 31, 31, 31, 31, 32, 31 | 3199 | 1, 6 | no, no |  |
-| logic_class_lost_clock_top | 1.625 | 0 | 19 (19.5) | 31 on every bit | 3277 | none | no, no |  |
-| logic_class_lost_clock_top | 3.625 | 0 | 19 (19.5) | 31 on every bit | 3285 | none | no, no |  |
-| logic_class_retrain_sparse_edge | 1.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 2510 | none | no, no |  |
-| logic_class_retrain_sparse_edge | 3.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 2518 | none | no, no |  |
-| logic_class_sparse_band_r100 | 1.625 | 0 | 15 (15.5) | 30, 30, 30, 38, 30, 30, 30, 30 | 2360 | none | no, no |  |
-| logic_class_sparse_band_r100 | 3.625 | 0 | 15 (15.5) | 30, 30, 30, 38, 30, 30, 30, 30 | 2369 | none | no, no |  |
-| logic_class_sparse_band_r400 | 1.625 | 0 | 15 (15.5) | 30, 30, 30, 38, 30, 30, 30, 30 | 2361 | none | no, no |  |
-| logic_class_sparse_band_r400 | 3.625 | 0 | 15 (15.5) | 30, 30, 30, 38, 30, 30, 30, 30 | 2369 | none | no, no |  |
-| logic_class_sparse_edge_lens | 1.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 2510 | none | no, no |  |
-| logic_class_sparse_edge_lens | 3.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 2518 | none | no, no |  |
-| logic_class_sparse_edge_narrow | 1.625 | 0 | 15 (15.5) | 8, 15, 22, 29, 36, 43, 50, 57 | 3400 | none | no, no |  |
-| logic_class_sparse_edge_narrow | 3.625 | 0 | 15 (15.5) | 8, 15, 22, 29, 36, 43, 50, 57 | 3408 | none | no, no |  |
-| logic_class_sparse_edge_notch | 1.625 | 0 | 17 (17.0) | 30, 31, 32, 33, 30, 31, 32, 33 | 3508 | none | no, no |  |
-| logic_class_sparse_edge_notch | 3.625 | 0 | 17 (17.0) | 30, 31, 32, 33, 30, 31, 32, 33 | 3516 | none | no, no |  |
-| logic_class_trim_ends_first | 1.625 | 0 | 5 (5.0) | 27, 28, 30, 31, 33, 34, 36, 37 | 2460 | none | yes, no |  |
-| logic_class_trim_ends_first | 3.625 | 0 | 5 (5.0) | 27, 28, 30, 31, 33, 34, 36, 37 | 2468 | none | yes, no |  |
-| logic_class_trim_ends_last | 1.625 | 0 | 26 (26.0) | 27, 28, 30, 31, 33, 34, 36, 37 | 2462 | none | yes, no |  |
-| logic_class_trim_ends_last | 3.625 | 0 | 26 (26.0) | 27, 28, 30, 31, 33, 34, 36, 37 | 2470 | none | yes, no |  |
-| logic_model_lost_clock | 1.625 | 0 | 20 (21.0) | 31 on every bit | 3197 | none | no, no |  |
-| logic_model_lost_clock | 3.625 | 0 | 21 (21.0) | 31 on every bit | 3205 | none | no, no |  |
-| logic_model_retrain | 1.625 | 3 | 25 (25.5) | 31 on every bit | 3656 | none | yes, no |  |
-| logic_model_retrain | 3.625 | 3 | 25 (25.5) | 31 on every bit | 3664 | none | yes, no |  |
-| logic_model_setting_0 | 1.625 | 2 | 16 (16.5) | 31 on every bit | 3536 | none | no, no |  |
-| logic_model_setting_0 | 3.625 | 2 | 16 (16.5) | 31 on every bit | 3544 | none | no, no |  |
-| logic_model_setting_31 | 1.625 | 1 | 16 (16.5) | 31 on every bit | 3362 | none | no, no |  |
-| logic_model_setting_31 | 3.625 | 1 | 16 (16.5) | 31 on every bit | 3370 | none | no, no |  |
-| logic_model_setting_cut | 1.625 | 3 | 22 (22.5) | 31 on every bit | 3688 | none | yes, no |  |
-| logic_model_setting_cut | 3.625 | 3 | 22 (22.5) | 31 on every bit | 3696 | none | yes, no |  |
-| logic_offset_wide | 1.625 | 0 | 24 (27.5) | 31 on every bit | 3221 | none | no, no | miss |
-| logic_offset_wide | 3.625 | 0 | 24 (27.5) | 31 on every bit | 3230 | none | no, no | miss |
-| logic_out_of_range | 1.625 | 3 | 22 (22.0) | 31, 31, 31, 31, 31, 32, 31, 31 | 3688 | 5 | yes, no |  |
-| logic_out_of_range | 3.625 | 3 | 22 (22.0) | 31, 31, 31, 31, 31, 32, 31, 31 | 3696 | 5 | yes, no |  |
-| logic_skew_offset_a | 1.625 | 3 | 24 (23.5) | 31 on every bit | 3684 | none | yes, no |  |
-| logic_skew_offset_a | 3.625 | 3 | 24 (23.5) | 31 on every bit | 3693 | none | yes, no |  |
-| logic_skew_offset_b | 1.625 | 3 | 24 (23.5) | 31 on every bit | 3705 | none | yes, no |  |
-| logic_skew_offset_b | 3.625 | 3 | 24 (23.5) | 31 on every bit | 3714 | none | yes, no |  |
+| logic_class_dead_bits_narrow_neighbours | 1.625 | 0 | 15 (15.5) | 30, 30, 30, 29, 32, 38, 30, 30 | 2376 | 4 | no, no |  |
+| logic_class_dead_bits_narrow_neighbours | 3.625 | 0 | 15 (15.5) | 30, 30, 30, 29, 32, 38, 30, 30 | 2384 | 4 | no, no |  |
+| logic_class_dead_bits_stuck_noise | 1.625 | 0 | 15 (15.5) | 31, 32, 31, 31, 31, 31, 32, 31 | 3192 | 1, 6 | no, no |  |
+| logic_class_dead_bits_stuck_noise | 3.625 | 0 | 15 (15.5) | 31, 32, 31, 31, 31, 31, 32, 31 | 3200 | 1, 6 | no, no |  |
+| logic_class_lost_clock_top | 1.625 | 0 | 19 (19.5) | 31 on every bit | 3278 | none | no, no |  |
+| logic_class_lost_clock_top | 3.625 | 0 | 19 (19.5) | 31 on every bit | 3286 | none | no, no |  |
+| logic_class_retrain_sparse_edge | 1.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 2511 | none | no, no |  |
+| logic_class_retrain_sparse_edge | 3.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 2519 | none | no, no |  |
+| logic_class_sparse_band_r100 | 1.625 | 0 | 15 (15.5) | 30, 30, 30, 38, 30, 30, 30, 30 | 2361 | none | no, no |  |
+| logic_class_sparse_band_r100 | 3.625 | 0 | 15 (15.5) | 30, 30, 30, 38, 30, 30, 30, 30 | 2370 | none | no, no |  |
+| logic_class_sparse_band_r400 | 1.625 | 0 | 15 (15.5) | 30, 30, 30, 38, 30, 30, 30, 30 | 2362 | none | no, no |  |
+| logic_class_sparse_band_r400 | 3.625 | 0 | 15 (15.5) | 30, 30, 30, 38, 30, 30, 30, 30 | 2370 | none | no, no |  |
+| logic_class_sparse_edge_lens | 1.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 2511 | none | no, no |  |
+| logic_class_sparse_edge_lens | 3.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 2519 | none | no, no |  |
+| logic_class_sparse_edge_narrow | 1.625 | 0 | 15 (15.5) | 8, 15, 22, 29, 36, 43, 50, 57 | 3401 | none | no, no |  |
+| logic_class_sparse_edge_narrow | 3.625 | 0 | 15 (15.5) | 8, 15, 22, 29, 36, 43, 50, 57 | 3409 | none | no, no |  |
+| logic_class_sparse_edge_notch | 1.625 | 0 | 17 (17.0) | 30, 31, 32, 33, 30, 31, 32, 33 | 3509 | none | no, no |  |
+| logic_class_sparse_edge_notch | 3.625 | 0 | 17 (17.0) | 30, 31, 32, 33, 30, 31, 32, 33 | 3517 | none | no, no |  |
+| logic_class_trim_ends_first | 1.625 | 0 | 5 (5.0) | 27, 28, 30, 31, 33, 34, 36, 37 | 2461 | none | yes, no |  |
+| logic_class_trim_ends_first | 3.625 | 0 | 5 (5.0) | 27, 28, 30, 31, 33, 34, 36, 37 | 2469 | none | yes, no |  |
+| logic_class_trim_ends_last | 1.625 | 0 | 26 (26.0) | 27, 28, 30, 31, 33, 34, 36, 37 | 2463 | none | yes, no |  |
+| logic_class_trim_ends_last | 3.625 | 0 | 26 (26.0) | 27, 28, 30, 31, 33, 34, 36, 37 | 2471 | none | yes, no |  |
+| logic_model_lost_clock | 1.625 | 0 | 20 (21.0) | 31 on every bit | 3198 | none | no, no |  |
+| logic_model_lost_clock | 3.625 | 0 | 21 (21.0) | 31 on every bit | 3206 | none | no, no |  |
+| logic_model_retrain | 1.625 | 3 | 25 (25.5) | 31 on every bit | 3657 | none | yes, no |  |
+| logic_model_retrain | 3.625 | 3 | 25 (25.5) | 31 on every bit | 3665 | none | yes, no |  |
+| logic_model_setting_0 | 1.625 | 2 | 16 (16.5) | 31 on every bit | 3537 | none | no, no |  |
+| logic_model_setting_0 | 3.625 | 2 | 16 (16.5) | 31 on every bit | 3545 | none | no, no |  |
+| logic_model_setting_31 | 1.625 | 1 | 16 (16.5) | 31 on every bit | 3363 | none | no, no |  |
+| logic_model_setting_31 | 3.625 | 1 | 16 (16.5) | 31 on every bit | 3371 | none | no, no |  |
+| logic_model_setting_cut | 1.625 | 3 | 22 (22.5) | 31 on every bit | 3689 | none | yes, no |  |
+| logic_model_setting_cut | 3.625 | 3 | 22 (22.5) | 31 on every bit | 3697 | none | yes, no |  |
+| logic_offset_wide | 1.625 | 0 | 24 (27.5) | 31 on every bit | 3222 | none | no, no | miss |
+| logic_offset_wide | 3.625 | 0 | 24 (27.5) | 31 on every bit | 3231 | none | no, no | miss |
+| logic_out_of_range | 1.625 | 3 | 22 (22.0) | 31, 31, 31, 31, 31, 32, 31, 31 | 3689 | 5 | yes, no |  |
+| logic_out_of_range | 3.625 | 3 | 22 (22.0) | 31, 31, 31, 31, 31, 32, 31, 31 | 3697 | 5 | yes, no |  |
+| logic_skew_offset_a | 1.625 | 3 | 24 (23.5) | 31 on every bit | 3685 | none | yes, no |  |
+| logic_skew_offset_a | 3.625 | 3 | 24 (23.5) | 31 on every bit | 3694 | none | yes, no |  |
+| logic_skew_offset_b | 1.625 | 3 | 24 (23.5) | 31 on every bit | 3706 | none | yes, no |  |
+| logic_skew_offset_b | 3.625 | 3 | 24 (23.5) | 31 on every bit | 3715 | none | yes, no |  |
 | logic_table_dead | 1.625 | 0 | 15 (None) | 32 on every bit | 2689 | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes |  |
 | logic_table_dead | 3.625 | 0 | 15 (None) | 32 on every bit | 2689 | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes |  |
-| logic_table_dead_mix | 1.625 | 0 | 15 (15.5) | 30, 32, 32, 30, 30, 32, 32, 30 | 3067 | 1, 2, 5, 6 | no, no |  |
-| logic_table_dead_mix | 3.625 | 0 | 15 (15.5) | 30, 32, 32, 30, 30, 32, 32, 30 | 3075 | 1, 2, 5, 6 | no, no |  |
-| logic_table_dead_mix_b | 1.625 | 0 | 15 (15.5) | 32, 30, 30, 32, 32, 30, 30, 32 | 3067 | 0, 3, 4, 7 | no, no |  |
-| logic_table_dead_mix_b | 3.625 | 0 | 15 (15.5) | 32, 30, 30, 32, 32, 30, 30, 32 | 3075 | 0, 3, 4, 7 | no, no |  |
-| logic_table_edge_ends_vref_r64 | 1.625 | 0 | 15 (15.5) | 31 on every bit | 2308 | none | no, no |  |
-| logic_table_edge_ends_vref_r64 | 3.625 | 0 | 15 (15.5) | 31 on every bit | 2317 | none | no, no |  |
-| logic_table_edge_flat_both | 1.625 | 0 | 15 (15.5) | 31 on every bit | 2397 | none | no, no |  |
-| logic_table_edge_flat_both | 3.625 | 0 | 15 (15.5) | 31 on every bit | 2405 | none | no, no |  |
-| logic_table_edge_flat_both_r64 | 1.625 | 0 | 15 (15.5) | 31 on every bit | 2370 | none | no, no |  |
-| logic_table_edge_flat_both_r64 | 3.625 | 0 | 15 (15.5) | 31 on every bit | 2378 | none | no, no |  |
-| logic_table_edge_flat_delay | 1.625 | 0 | 15 (15.5) | 31 on every bit | 2299 | none | no, no |  |
-| logic_table_edge_flat_delay | 3.625 | 0 | 15 (15.5) | 31 on every bit | 2307 | none | no, no |  |
-| logic_table_edge_flat_vref | 1.625 | 0 | 15 (15.5) | 31 on every bit | 2397 | none | no, no |  |
-| logic_table_edge_flat_vref | 3.625 | 0 | 15 (15.5) | 31 on every bit | 2405 | none | no, no |  |
-| logic_table_edge_gap_both | 1.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2340 | none | no, no |  |
-| logic_table_edge_gap_both | 3.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2348 | none | no, no |  |
-| logic_table_edge_gap_delay | 1.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2313 | none | no, no |  |
-| logic_table_edge_gap_delay | 3.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2321 | none | no, no |  |
-| logic_table_edge_gap_vref | 1.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2340 | none | no, no |  |
-| logic_table_edge_gap_vref | 3.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2348 | none | no, no |  |
-| logic_table_edge_hole_both | 1.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 30, 31, 31 | 2447 | none | no, no | miss |
-| logic_table_edge_hole_both | 3.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 2452 | none | no, no |  |
-| logic_table_edge_hole_delay | 1.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 2434 | none | no, no |  |
-| logic_table_edge_hole_delay | 3.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 2442 | none | no, no |  |
-| logic_table_edge_hole_vref | 1.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 30, 31, 31 | 2447 | none | no, no | miss |
-| logic_table_edge_hole_vref | 3.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 2452 | none | no, no |  |
-| logic_table_edge_lens_both | 1.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3371 | none | no, no |  |
-| logic_table_edge_lens_both | 3.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3379 | none | no, no |  |
-| logic_table_edge_lens_both_r256 | 1.625 | 0 | 15 (15.5) | 29, 30, 32, 33, 30, 31, 31, 32 | 2318 | none | no, yes | miss |
-| logic_table_edge_lens_both_r256 | 3.625 | 0 | 15 (15.5) | 29, 30, 32, 33, 30, 31, 31, 32 | 2327 | none | no, yes | miss |
-| logic_table_edge_lens_delay | 1.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3191 | none | no, no |  |
-| logic_table_edge_lens_delay | 3.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3199 | none | no, no |  |
-| logic_table_edge_lens_vref | 1.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3371 | none | no, no |  |
-| logic_table_edge_lens_vref | 3.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3379 | none | no, no |  |
-| logic_table_edge_narrow_both | 1.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2465 | none | no, no |  |
-| logic_table_edge_narrow_both | 3.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2473 | none | no, no |  |
-| logic_table_edge_narrow_delay | 1.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2375 | none | no, no |  |
-| logic_table_edge_narrow_delay | 3.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2383 | none | no, no |  |
-| logic_table_edge_narrow_vref | 1.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2465 | none | no, no |  |
-| logic_table_edge_narrow_vref | 3.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2473 | none | no, no |  |
-| logic_table_eye_end | 1.625 | 0 | 28 (28.0) | 30, 31, 32, 33, 34, 35, 36, 37 | 2377 | none | no, no |  |
-| logic_table_eye_end | 3.625 | 0 | 28 (28.0) | 30, 31, 32, 33, 34, 35, 36, 37 | 2385 | none | no, no |  |
-| logic_table_eye_middle | 1.625 | 0 | 15 (15.5) | 35, 34, 33, 32, 31, 30, 29, 28 | 2375 | none | no, no |  |
-| logic_table_eye_middle | 3.625 | 0 | 15 (15.5) | 35, 34, 33, 32, 31, 30, 29, 28 | 2383 | none | no, no |  |
-| logic_table_eye_start | 1.625 | 0 | 3 (3.0) | 29, 30, 31, 32, 33, 34, 35, 36 | 2375 | none | no, no |  |
-| logic_table_eye_start | 3.625 | 0 | 3 (3.0) | 29, 30, 31, 32, 33, 34, 35, 36 | 2383 | none | no, no |  |
-| logic_table_flat24 | 1.625 | 0 | 15 (15.5) | 31 on every bit | 2299 | none | no, no |  |
-| logic_table_flat24 | 3.625 | 0 | 15 (15.5) | 31 on every bit | 2307 | none | no, no |  |
-| logic_table_gap | 1.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2313 | none | no, no |  |
-| logic_table_gap | 3.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2321 | none | no, no |  |
-| logic_table_hole | 1.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 2434 | none | no, no |  |
-| logic_table_hole | 3.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 2442 | none | no, no |  |
-| logic_table_lens24 | 1.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3191 | none | no, no |  |
-| logic_table_lens24 | 3.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3199 | none | no, no |  |
-| logic_table_narrow | 1.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2375 | none | no, no |  |
-| logic_table_narrow | 3.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2383 | none | no, no |  |
-| logic_table_no_run | 1.625 | 0 | 15 (15.5) | 45 on every bit | 3615 | none | no, yes | miss |
-| logic_table_no_run | 3.625 | 0 | 15 (15.5) | 45 on every bit | 3763 | none | no, yes | miss |
-| logic_table_no_run_late | 1.625 | 0 | 15 (24.5) | 32 on every bit | 3148 | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes | miss |
-| logic_table_no_run_late | 3.625 | 0 | 15 (24.5) | 32 on every bit | 3199 | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes | miss |
-| logic_table_one_dead | 1.625 | 0 | 15 (15.5) | 30, 30, 30, 32, 30, 30, 30, 30 | 3067 | 3 | no, no |  |
-| logic_table_one_dead | 3.625 | 0 | 15 (15.5) | 30, 30, 30, 32, 30, 30, 30, 30 | 3075 | 3 | no, no |  |
-| logic_table_retrain_edge_lens | 1.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3281 | none | no, no |  |
-| logic_table_retrain_edge_lens | 3.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3379 | none | no, no |  |
-| logic_table_retrain_flat | 1.625 | 0 | 15 (15.5) | 31 on every bit | 2299 | none | no, no |  |
-| logic_table_retrain_flat | 3.625 | 0 | 15 (15.5) | 31 on every bit | 2307 | none | no, no |  |
-| logic_table_setting_0 | 1.625 | 2 | 16 (16.5) | 31 on every bit | 3540 | none | no, no |  |
-| logic_table_setting_0 | 3.625 | 2 | 16 (16.5) | 31 on every bit | 3548 | none | no, no |  |
-| logic_table_setting_31 | 1.625 | 1 | 14 (14.5) | 31 on every bit | 3368 | none | no, no |  |
-| logic_table_setting_31 | 3.625 | 1 | 14 (14.5) | 31 on every bit | 3376 | none | no, no |  |
-| logic_table_setting_cut | 1.625 | 3 | 20 (20.5) | 31 on every bit | 3664 | none | yes, no |  |
-| logic_table_setting_cut | 3.625 | 3 | 20 (20.5) | 31 on every bit | 3672 | none | yes, no |  |
-| logic_table_skew_common | 1.625 | 0 | 13 (13.5) | 31, 32, 33, 34, 35, 36, 37, 38 | 3191 | none | no, no |  |
-| logic_table_skew_common | 3.625 | 0 | 13 (13.5) | 31, 32, 33, 34, 35, 36, 37, 38 | 3199 | none | no, no |  |
-| logic_table_skew_drift | 1.625 | 0 | 15 (15.5) | 27, 28, 29, 30, 31, 32, 33, 34 | 2375 | none | no, no |  |
-| logic_table_skew_drift | 3.625 | 0 | 15 (15.5) | 27, 28, 29, 30, 31, 32, 33, 34 | 2383 | none | no, no |  |
-| logic_table_skew_one_out | 1.625 | 0 | 15 (15.5) | 31, 31, 31, 31, 31, 31, 31, 32 | 1809 | 7 | no, yes |  |
-| logic_table_skew_one_out | 3.625 | 0 | 15 (15.5) | 31, 31, 31, 31, 31, 31, 31, 32 | 1817 | 7 | no, yes |  |
-| logic_table_skew_split | 1.625 | 0 | 15 (15.5) | 32 on every bit | 1769 | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes |  |
-| logic_table_skew_split | 3.625 | 0 | 15 (15.5) | 32 on every bit | 1769 | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes |  |
+| logic_table_dead_mix | 1.625 | 0 | 15 (15.5) | 30, 32, 32, 30, 30, 32, 32, 30 | 3068 | 1, 2, 5, 6 | no, no |  |
+| logic_table_dead_mix | 3.625 | 0 | 15 (15.5) | 30, 32, 32, 30, 30, 32, 32, 30 | 3076 | 1, 2, 5, 6 | no, no |  |
+| logic_table_dead_mix_b | 1.625 | 0 | 15 (15.5) | 32, 30, 30, 32, 32, 30, 30, 32 | 3068 | 0, 3, 4, 7 | no, no |  |
+| logic_table_dead_mix_b | 3.625 | 0 | 15 (15.5) | 32, 30, 30, 32, 32, 30, 30, 32 | 3076 | 0, 3, 4, 7 | no, no |  |
+| logic_table_edge_ends_vref_r64 | 1.625 | 0 | 15 (15.5) | 31 on every bit | 2309 | none | no, no |  |
+| logic_table_edge_ends_vref_r64 | 3.625 | 0 | 15 (15.5) | 31 on every bit | 2318 | none | no, no |  |
+| logic_table_edge_flat_both | 1.625 | 0 | 15 (15.5) | 31 on every bit | 2398 | none | no, no |  |
+| logic_table_edge_flat_both | 3.625 | 0 | 15 (15.5) | 31 on every bit | 2406 | none | no, no |  |
+| logic_table_edge_flat_both_r64 | 1.625 | 0 | 15 (15.5) | 31 on every bit | 2371 | none | no, no |  |
+| logic_table_edge_flat_both_r64 | 3.625 | 0 | 15 (15.5) | 31 on every bit | 2379 | none | no, no |  |
+| logic_table_edge_flat_delay | 1.625 | 0 | 15 (15.5) | 31 on every bit | 2300 | none | no, no |  |
+| logic_table_edge_flat_delay | 3.625 | 0 | 15 (15.5) | 31 on every bit | 2308 | none | no, no |  |
+| logic_table_edge_flat_vref | 1.625 | 0 | 15 (15.5) | 31 on every bit | 2398 | none | no, no |  |
+| logic_table_edge_flat_vref | 3.625 | 0 | 15 (15.5) | 31 on every bit | 2406 | none | no, no |  |
+| logic_table_edge_gap_both | 1.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2341 | none | no, no |  |
+| logic_table_edge_gap_both | 3.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2349 | none | no, no |  |
+| logic_table_edge_gap_delay | 1.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2314 | none | no, no |  |
+| logic_table_edge_gap_delay | 3.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2322 | none | no, no |  |
+| logic_table_edge_gap_vref | 1.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2341 | none | no, no |  |
+| logic_table_edge_gap_vref | 3.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2349 | none | no, no |  |
+| logic_table_edge_hole_both | 1.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 30, 31, 31 | 2448 | none | no, no | miss |
+| logic_table_edge_hole_both | 3.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 2453 | none | no, no |  |
+| logic_table_edge_hole_delay | 1.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 2435 | none | no, no |  |
+| logic_table_edge_hole_delay | 3.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 2443 | none | no, no |  |
+| logic_table_edge_hole_vref | 1.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 30, 31, 31 | 2448 | none | no, no | miss |
+| logic_table_edge_hole_vref | 3.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 2453 | none | no, no |  |
+| logic_table_edge_lens_both | 1.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3372 | none | no, no |  |
+| logic_table_edge_lens_both | 3.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3380 | none | no, no |  |
+| logic_table_edge_lens_both_r256 | 1.625 | 0 | 15 (15.5) | 29, 30, 32, 33, 30, 31, 31, 32 | 2319 | none | no, yes | miss |
+| logic_table_edge_lens_both_r256 | 3.625 | 0 | 15 (15.5) | 29, 30, 32, 33, 30, 31, 31, 32 | 2328 | none | no, yes | miss |
+| logic_table_edge_lens_delay | 1.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3192 | none | no, no |  |
+| logic_table_edge_lens_delay | 3.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3200 | none | no, no |  |
+| logic_table_edge_lens_vref | 1.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3372 | none | no, no |  |
+| logic_table_edge_lens_vref | 3.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3380 | none | no, no |  |
+| logic_table_edge_narrow_both | 1.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2466 | none | no, no |  |
+| logic_table_edge_narrow_both | 3.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2474 | none | no, no |  |
+| logic_table_edge_narrow_delay | 1.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2376 | none | no, no |  |
+| logic_table_edge_narrow_delay | 3.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2384 | none | no, no |  |
+| logic_table_edge_narrow_vref | 1.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2466 | none | no, no |  |
+| logic_table_edge_narrow_vref | 3.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2474 | none | no, no |  |
+| logic_table_eye_end | 1.625 | 0 | 28 (28.0) | 30, 31, 32, 33, 34, 35, 36, 37 | 2378 | none | no, no |  |
+| logic_table_eye_end | 3.625 | 0 | 28 (28.0) | 30, 31, 32, 33, 34, 35, 36, 37 | 2386 | none | no, no |  |
+| logic_table_eye_middle | 1.625 | 0 | 15 (15.5) | 35, 34, 33, 32, 31, 30, 29, 28 | 2376 | none | no, no |  |
+| logic_table_eye_middle | 3.625 | 0 | 15 (15.5) | 35, 34, 33, 32, 31, 30, 29, 28 | 2384 | none | no, no |  |
+| logic_table_eye_start | 1.625 | 0 | 3 (3.0) | 29, 30, 31, 32, 33, 34, 35, 36 | 2376 | none | no, no |  |
+| logic_table_eye_start | 3.625 | 0 | 3 (3.0) | 29, 30, 31, 32, 33, 34, 35, 36 | 2384 | none | no, no |  |
+| logic_table_flat24 | 1.625 | 0 | 15 (15.5) | 31 on every bit | 2300 | none | no, no |  |
+| logic_table_flat24 | 3.625 | 0 | 15 (15.5) | 31 on every bit | 2308 | none | no, no |  |
+| logic_table_gap | 1.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2314 | none | no, no |  |
+| logic_table_gap | 3.625 | 0 | 15 (15.5) | 31, 31, 15, 31, 31, 31, 31, 31 | 2322 | none | no, no |  |
+| logic_table_hole | 1.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 2435 | none | no, no |  |
+| logic_table_hole | 3.625 | 0 | 15 (15.5) | 31, 21, 31, 31, 31, 38, 31, 31 | 2443 | none | no, no |  |
+| logic_table_lens24 | 1.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3192 | none | no, no |  |
+| logic_table_lens24 | 3.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3200 | none | no, no |  |
+| logic_table_narrow | 1.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2376 | none | no, no |  |
+| logic_table_narrow | 3.625 | 0 | 15 (15.5) | 2, 12, 22, 32, 42, 48, 55, 61 | 2384 | none | no, no |  |
+| logic_table_no_run | 1.625 | 0 | 15 (15.5) | 45 on every bit | 3616 | none | no, yes | miss |
+| logic_table_no_run | 3.625 | 0 | 15 (15.5) | 45 on every bit | 3764 | none | no, yes | miss |
+| logic_table_no_run_late | 1.625 | 0 | 15 (24.5) | 32 on every bit | 3150 | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes | miss |
+| logic_table_no_run_late | 3.625 | 0 | 15 (24.5) | 32 on every bit | 3201 | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes | miss |
+| logic_table_one_dead | 1.625 | 0 | 15 (15.5) | 30, 30, 30, 32, 30, 30, 30, 30 | 3068 | 3 | no, no |  |
+| logic_table_one_dead | 3.625 | 0 | 15 (15.5) | 30, 30, 30, 32, 30, 30, 30, 30 | 3076 | 3 | no, no |  |
+| logic_table_retrain_edge_lens | 1.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3282 | none | no, no |  |
+| logic_table_retrain_edge_lens | 3.625 | 0 | 15 (15.5) | 30, 31, 32, 33, 30, 31, 32, 33 | 3380 | none | no, no |  |
+| logic_table_retrain_flat | 1.625 | 0 | 15 (15.5) | 31 on every bit | 2300 | none | no, no |  |
+| logic_table_retrain_flat | 3.625 | 0 | 15 (15.5) | 31 on every bit | 2308 | none | no, no |  |
+| logic_table_setting_0 | 1.625 | 2 | 16 (16.5) | 31 on every bit | 3541 | none | no, no |  |
+| logic_table_setting_0 | 3.625 | 2 | 16 (16.5) | 31 on every bit | 3549 | none | no, no |  |
+| logic_table_setting_31 | 1.625 | 1 | 14 (14.5) | 31 on every bit | 3369 | none | no, no |  |
+| logic_table_setting_31 | 3.625 | 1 | 14 (14.5) | 31 on every bit | 3377 | none | no, no |  |
+| logic_table_setting_cut | 1.625 | 3 | 20 (20.5) | 31 on every bit | 3665 | none | yes, no |  |
+| logic_table_setting_cut | 3.625 | 3 | 20 (20.5) | 31 on every bit | 3673 | none | yes, no |  |
+| logic_table_skew_common | 1.625 | 0 | 13 (13.5) | 31, 32, 33, 34, 35, 36, 37, 38 | 3192 | none | no, no |  |
+| logic_table_skew_common | 3.625 | 0 | 13 (13.5) | 31, 32, 33, 34, 35, 36, 37, 38 | 3200 | none | no, no |  |
+| logic_table_skew_drift | 1.625 | 0 | 15 (15.5) | 27, 28, 29, 30, 31, 32, 33, 34 | 2376 | none | no, no |  |
+| logic_table_skew_drift | 3.625 | 0 | 15 (15.5) | 27, 28, 29, 30, 31, 32, 33, 34 | 2384 | none | no, no |  |
+| logic_table_skew_one_out | 1.625 | 0 | 15 (15.5) | 31, 31, 31, 31, 31, 31, 31, 32 | 1810 | 7 | no, yes |  |
+| logic_table_skew_one_out | 3.625 | 0 | 15 (15.5) | 31, 31, 31, 31, 31, 31, 31, 32 | 1818 | 7 | no, yes |  |
+| logic_table_skew_split | 1.625 | 0 | 15 (15.5) | 32 on every bit | 1771 | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes |  |
+| logic_table_skew_split | 3.625 | 0 | 15 (15.5) | 32 on every bit | 1771 | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes |  |
 | logic_table_stuck | 1.625 | 0 | 15 (None) | 32 on every bit | 2689 | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes |  |
 | logic_table_stuck | 3.625 | 0 | 15 (None) | 32 on every bit | 2689 | 0, 1, 2, 3, 4, 5, 6, 7 | no, yes |  |
-| logic_table_vref_high | 1.625 | 0 | 15 (15.5) | 47, 48, 49, 47, 48, 49, 47, 48 | 3343 | none | no, no |  |
-| logic_table_vref_high | 3.625 | 0 | 15 (15.5) | 47, 48, 49, 47, 48, 49, 47, 48 | 3351 | none | no, no |  |
-| logic_table_vref_low | 1.625 | 0 | 15 (15.5) | 11, 12, 13, 11, 12, 13, 11, 12 | 3267 | none | no, no |  |
-| logic_table_vref_low | 3.625 | 0 | 15 (15.5) | 11, 12, 13, 11, 12, 13, 11, 12 | 3275 | none | no, no |  |
-| logic_table_vref_mid | 1.625 | 0 | 15 (15.5) | 32, 32, 32, 33, 33, 33, 35, 35 | 3191 | none | no, no |  |
-| logic_table_vref_mid | 3.625 | 0 | 15 (15.5) | 32, 32, 32, 33, 33, 33, 35, 35 | 3199 | none | no, no |  |
-| logic_table_win2 | 1.625 | 0 | 15 (15.5) | 1, 11, 17, 27, 33, 43, 49, 59 | 3191 | none | no, no |  |
-| logic_table_win2 | 3.625 | 0 | 15 (15.5) | 1, 11, 17, 27, 33, 43, 49, 59 | 3199 | none | no, no |  |
-| logic_table_win2_off | 1.625 | 0 | 15 (15.5) | 1, 9, 17, 25, 33, 41, 49, 57 | 3191 | none | no, no |  |
-| logic_table_win2_off | 3.625 | 0 | 15 (15.5) | 1, 9, 17, 25, 33, 41, 49, 57 | 3199 | none | no, no |  |
-| logic_table_win3 | 1.625 | 0 | 15 (15.5) | 6, 12, 22, 28, 38, 44, 54, 60 | 3239 | none | no, no |  |
-| logic_table_win3 | 3.625 | 0 | 15 (15.5) | 6, 12, 22, 28, 38, 44, 54, 60 | 3247 | none | no, no |  |
+| logic_table_vref_high | 1.625 | 0 | 15 (15.5) | 47, 48, 49, 47, 48, 49, 47, 48 | 3344 | none | no, no |  |
+| logic_table_vref_high | 3.625 | 0 | 15 (15.5) | 47, 48, 49, 47, 48, 49, 47, 48 | 3352 | none | no, no |  |
+| logic_table_vref_low | 1.625 | 0 | 15 (15.5) | 11, 12, 13, 11, 12, 13, 11, 12 | 3268 | none | no, no |  |
+| logic_table_vref_low | 3.625 | 0 | 15 (15.5) | 11, 12, 13, 11, 12, 13, 11, 12 | 3276 | none | no, no |  |
+| logic_table_vref_mid | 1.625 | 0 | 15 (15.5) | 32, 32, 32, 33, 33, 33, 35, 35 | 3192 | none | no, no |  |
+| logic_table_vref_mid | 3.625 | 0 | 15 (15.5) | 32, 32, 32, 33, 33, 33, 35, 35 | 3200 | none | no, no |  |
+| logic_table_win2 | 1.625 | 0 | 15 (15.5) | 1, 11, 17, 27, 33, 43, 49, 59 | 3192 | none | no, no |  |
+| logic_table_win2 | 3.625 | 0 | 15 (15.5) | 1, 11, 17, 27, 33, 43, 49, 59 | 3200 | none | no, no |  |
+| logic_table_win2_off | 1.625 | 0 | 15 (15.5) | 1, 9, 17, 25, 33, 41, 49, 57 | 3192 | none | no, no |  |
+| logic_table_win2_off | 3.625 | 0 | 15 (15.5) | 1, 9, 17, 25, 33, 41, 49, 57 | 3200 | none | no, no |  |
+| logic_table_win3 | 1.625 | 0 | 15 (15.5) | 6, 12, 22, 28, 38, 44, 54, 60 | 3240 | none | no, no |  |
+| logic_table_win3 | 3.625 | 0 | 15 (15.5) | 6, 12, 22, 28, 38, 44, 54, 60 | 3248 | none | no, no |  |
 
 The previous sequencers' results (every case at each phase, the setting search, the runs before the
 phases) are in this file at commit 19878ab.

@@ -81,7 +81,7 @@ tests/cases/gen_logic_cases.py), 136 (case, phase) runs at 1.625 and 3.625 ns, a
 register too. Each attempt below is a design run of the bench's own case runner on the working logic
 (celsi.logic_bench.run_case and case_failures for every case at both phases, five or seven cases side by
 side; the same checks as `python3 -m celsi.logic_bench`, without its probes and reset test, which choose
-and check nothing that these runs need), about 3.5 minutes each; the logic of the last is the commit's.
+and check nothing that these runs need), about 3.5 minutes each.
 
 1. The first cut, a delay window at the bits' centres (acquisition at Vref 32 over every other delay
    code, the touch test, the start scan, a delay sweep at each bit's start code, the delay window's ends
@@ -104,7 +104,11 @@ and check nothing that these runs need), about 3.5 minutes each; the logic of th
    place of a table, the engine's tag held from its window's last word, no error-count probe in the
    engine; docs/failures/train-enables-from-next-state.md) and with the check's second round kept (a bit
    failing the check moved to the longer part of its window, which catches a failing code inside a
-   window that the two-code scans stepped over or that erred too rarely for them): 10 misses (below).
+   window that the two-code scans stepped over or that erred too rarely for them): 10 misses (below). The
+   timing work after it (the state one-hot, the walks' decisions and the scan's end from flip-flops, the
+   tracker's compare a clock ahead) left the same 10 misses in a design run, and the bench in the run of
+   .ci/run on a clean clone of 890193d gave them too: 98 failed checks, every miss listed
+   (listed_misses 10, new_misses 0).
    A 1024-bit start confirmation in place of 512 (tried on this logic, not kept): 12 misses, the same
    and logic_table_retrain_edge_lens at both phases.
 

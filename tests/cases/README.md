@@ -70,7 +70,7 @@ lane log, two corners' blocks logs and the rows prbs and flow_violations taken o
 | datasheet_run/spec/lane/CORNER/command.log | the lane's figures at each corner (the README's and the datasheet's: latency_ns, energy_pj_per_bit, ...), a different number at each, and a line that is no figure |
 | datasheet_run/spec/blocks/CORNER/command.log | the blocks bench's figures at each corner (with pad_low_v, pad_high_v, pa_tail_a, stb_supply_sens_ps_per_mv for the datasheet) |
 | datasheet_run/spec/blocks/CORNER/runs/dac_codes/dac_codes.log | the blocks bench's DAC run at each corner, the lines that the datasheet reads: written by `python3 tests/cases/gen_datasheet_run.py`, each code's supply current 74.9 (tt), 62.3 (ss), 88.1 (ff) uA at code 0 and 0.01 uA more a code |
-| datasheet_run/spec/flow/tt_025C_1v80/command.log | the flow bench's figures: route_violations, derate, the two clock periods, the four slacks, logic_area_um2 41235.5, core_area_um2, logic_instances, logic_power_mw 4.82, logic_power_mission_mw 3.91 |
+| datasheet_run/spec/flow/tt_025C_1v80/command.log | the flow bench's figures: route_violations, derate, the two clock periods, the four slacks, logic_area_um2 41235.5, core_area_um2, logic_instances, logic_power_mw 4.82, logic_power_mission_mw 3.91, flow_cpu_min 181.7, flow_wall_min 63.64 |
 | datasheet_run/spec/flow/tt_025C_1v80/orfs/logs/sky130hd/celsi_logic/base/ | two of the stock flow's step logs, each its GNU time line typed in (1_2_yosys.log 1:35.15, 5_2_route.log 1:02:03.00: 63.64 minutes together) and a step still running (5_3_fillcell.tmp.log), which the flow's time leaves out |
 | datasheet_run/spec/logic/tt_025C_1v80/command.log | the logic bench's counts: cases 15, failures, flagged_timeouts 4, unknown_outputs |
 
