@@ -1,7 +1,7 @@
 // celsi_train: the training sequencer: the strobe trim's setting, the byte's strobe delay at the
-//   middle of the delay window common to the bits, each bit's Vref at the middle of its window there,
-//   the word alignment; every verdict on whole PRBS7 periods, every phase bounded in word clocks, and
-//   every ending either right or flagged.
+//   middle of the delay window where every bit's Vref window holds its start window, each bit's Vref at
+//   the middle of its window there, the word alignment; every verdict on whole PRBS7 periods, every phase
+//   bounded in word clocks, and every ending either right or flagged.
 //
 // The rule. No verdict rests on less than whole PRBS7 periods: a scan point counts 8 words (128 bits, a
 //   whole period of 127 and every one of its positions), a verdict that moves an edge of the delay
@@ -15,43 +15,50 @@
 //   its 500 ps half period; des8's one-bit disturbance at a code change); after a Vref change of n codes
 //   the DAC's settling to half an LSB at the slow corner (cells/vref_dac6.spice;
 //   benches/blocks/dac_step.spice at ss_125C_1v71: one code 20.5 ns, full scale 127.1 ns, between them
-//   20.5 + 106.6 ln(n) / ln(63) ns): n = 1: S_V1 = 3 (24 ns), the first point of a phase, whose codes
-//   jump: S_VFULL = 16 (128 ns >= 127.1). A scan's points follow each other without waiting for their
-//   results (the engine's queue); a walk's point waits for the result before it.
+//   20.5 + 106.6 ln(n) / ln(63) ns): n = 1: S_V1 = 3 (24 ns), n <= 3: S_V3 = 7 (56 ns, the scans' two-code
+//   steps), the first point of a phase, a scan or a walk's side, whose codes jump: S_VFULL = 16 (128 ns >=
+//   127.1). A scan's points follow each other without waiting for their results (the engine's queue); a
+//   walk's point waits for the result before it.
 // Phases (the state machine's states in brackets; docs/logic.md gives the algorithm and its reasons):
-//   1. Acquisition [M_ACQ]: every bit on one Vref code (32, the middle of the DAC) at delay codes 0, 2
-//      .. 30; a bit that passes somewhere is found, with its first longest run of passing delay codes.
-//      Where no bit passed, again with each bit on its own code of a list of 16 (staggered over the bits,
-//      so that eight codes are tried at once) at delay codes 0, 4 .. 28, until a bit passes.
+//   1. Acquisition [M_ACQ]: every bit on Vref code 32 (the middle of the DAC) at delay codes 0, 2 .. 30;
+//      a bit that passes somewhere is found, with its first longest run of passing delay codes; the start
+//      delay d_s is the middle of the found bits' common run (between them where they have none). Where
+//      no bit passed, again at delay codes 4, 12, 20, 28, each bit on its own even code (at try k, index
+//      k - 1 + 4 i of the even codes in bit-reversed order), until a bit passes or every bit has tried
+//      every even code (the training then ends with every bit flagged and dead, and no common eye).
 //   2. The trim's setting [M_TOUCH]: at each setting but the last, the found bits at Vref codes 0 and 63
 //      at delay code 31, then at codes 63 and 0 at delay code 0 (512 bits, stopped at the first bit
 //      that fails): where every found bit passes both points of an end, its windows there are the whole
-//      DAC range, the eye is cut by the trim's range: the training moves to the next setting and
-//      acquires again. A bit never found (a dead bit) takes no part, so it never holds the setting. A
-//      code at which the trim loses the clock fails every bit (the engine), so it never moves it.
-//   3. Start scan [M_SCAN_S]: every bit at every Vref code 0..63 at the start delay d_s (the middle of
-//      the found bits' common run of acquisition, or between them where they have none); each bit's
-//      first longest run of passing codes is its start window, whose middle is its start code.
-//   4. Delay sweep [M_DSW]: each bit with a start window at its start code, at every delay code 0..31;
-//      each bit's first longest run of passing delay codes; the common range [a, b] is their
-//      intersection. None: no_common, and the delay falls back to d_s.
-//   5. Delay confirmation [M_DCONF]: every bit of the sweep at its start code at delay code a with a
-//      512-bit count, a moving in while any bit fails (stopped at its first error); then b likewise. The
-//      trained delay d_c is the middle of [a, b] (rounded down); eye_cut where [a, b] touches code 0 or
-//      31 (the eye cut by the trim's range at the trained setting).
-//   6. Centre scan [M_SCAN_C]: every bit at every Vref code at d_c (where d_c = d_s the start scan's
-//      windows serve): each bit's first longest run of passing codes is its window.
-//   7. Vref confirmation [M_VCONF]: each window's low edge with a 512-bit count, moving in one code while
-//      the bit fails, then its high edge likewise; a window that closes leaves its bit flagged. The
-//      trained Vref code is the middle of the confirmed window (rounded down).
-//   8. Check [M_CHK]: one point of 1024 bits at the trained codes. A bit that fails is moved once to the
-//      middle of the longer part of its window beside the failing code and checked again; a bit that
-//      fails again is flagged. A flagged bit is left at code 32.
-//   9. Word alignment [M_AL_WAIT, M_ALIGN, M_AL_CHK]: the transmitter sends ALIGN_WORD on every bit
+//      DAC range, the eye is cut by the trim's range: the training moves to the next setting and tests
+//      it, and acquires again at the setting where no end touches. A bit never found (a dead bit) takes
+//      no part, so it never holds the setting. A code at which the trim loses the clock fails every bit
+//      (the engine), so it never moves it.
+//   3. Start scan [M_SCAN_S]: every bit at Vref codes 0, 2 .. 62, 63 at d_s; each bit's first longest
+//      run of passing codes is its start window. No window, or a bit that passed a point without one:
+//      no_common, and the delay falls back to FB (15).
+//   4. Start confirmation [M_VCONF, vs]: each start window's low edge with 512 bits from one code out,
+//      moving in one code while the bit fails (stopped when every bit still walking has failed), then
+//      its high edge likewise; a window that closes leaves its bit.
+//   5. Window sweep [M_WSW]: every bit at its confirmed low edge over delay codes 0..31, then at its high
+//      edge (each one code in where it is not at the DAC's end and the window holds three codes or
+//      more); the first longest run of delay codes at which every bit passed both is [a, b]. None:
+//      no_common, FB.
+//   6. Delay confirmation [M_DCONF]: every bit at both edges at delay code a with 512 bits each (stopped
+//      at the first failing bit), a moving in while a bit fails; then b likewise. The trained delay d_c
+//      is the middle of [a, b] (rounded down). Closed: no_common, FB.
+//   7. Centre scan and confirmation [M_SCAN_C, M_VCONF]: where d_c is not d_s, every bit at Vref codes
+//      0, 2 .. 62, 63 at d_c, each bit's first longest run confirmed as in phase 4 (where d_c = d_s the
+//      confirmed start windows serve).
+//   8. Cut test [M_CUT]: where [a, b] touches code 0 or 31, every bit at its confirmed edges there (512
+//      bits each): both passing, the eye's widest part runs into the trim's end: eye_cut.
+//   9. Check [M_CHK]: one point of 1024 bits at the middles of the confirmed windows (rounded down). A bit
+//      that fails is moved once to the middle of the longer part of its window beside the failing code
+//      and checked again; a bit that fails again is flagged. A flagged bit is left at code 32.
+//  10. Word alignment [M_AL_WAIT, M_ALIGN, M_AL_CHK]: the transmitter sends ALIGN_WORD on every bit
 //      (pat_align); each trained bit steps its slip 0..15 (two word clocks a step) until its received
 //      word equals ALIGN_WORD, which it must then keep for four words; a bit that finds none is flagged.
-// Bounds and flags: phases 1..5 end by word clock T_DELAY (to_delay: the delay is then the fallback:
-//   the middle of what the confirmation has, or d_s), phases 6 and 7 by T_VREF (to_vref: the windows
+// Bounds and flags: phases 1..6 end by word clock T_DELAY (to_delay: the delay is then the middle of
+//   what the delay confirmation has, or d_s before it), phases 7 and 8 by T_VREF (to_vref: the windows
 //   as far as they are confirmed); a point in flight at a bound is dropped. The check, its second round
 //   (taken only before T_REDO) and the alignment follow: under 4 000 word clocks in all. bit_to flags
 //   each bit that ended without a trained code; dead flags each bit that passed no point of the whole
@@ -59,7 +66,10 @@
 //   and restarts the receiver with its first point, so that a second training from the same eye gives
 //   the same codes and flags.
 // Registers: each register is written in one always_ff block (a group of one kind of per-bit register in
-//   one block), from the state and the engine's result; no variable is declared inside a branch.
+//   one block), from the state and the engine's result; no variable is declared inside a branch. The
+//   state is one-hot; the walks' decisions come from the engine's res_any, the scans' end, the engine's
+//   can_go and the bounds from flip-flops, so that no register's enable holds the whole next-state
+//   function.
 // Ports:  clk (clk125), rst, start (pulse), err_num[5*BITS-1:0] (checker errors of the last word, 5 bits
 //   a data bit), rx_word[16*BITS-1:0] (aligned received words), rx_ok (the crossing runs and writes),
 //   busy, done (level, from the end to the next start), load (pulse with done: the register block takes

@@ -149,7 +149,8 @@ the three planted faults 9.5 more, all three caught (faults: 3 of 3 items passed
 thread `signoff run -j 1 signoff/rx_fe.toml`, SIGNOFF PASS, 4.4 minutes, then `make test`, 1241 passed in
 2.3 minutes). Each bench's wall time in that run is in "CI: the schedule and each bench's time". The
 commits after it change no bench, cell or logic: this README, docs/ (the datasheet, the plots, the
-logic's figures of that run), signoff/pending's text, and celsi.datasheet's two rows of the flow's time
+logic's figures of that run), signoff/pending's text, rtl/celsi_train.sv's header comment (its phases as
+the logic has them), and celsi.datasheet's two rows of the flow's time
 (flow_cpu_min and flow_wall_min, which that run's flow bench printed) with their test case (`python3 -m
 pytest -q tests` as `make test` runs them). This machine ran the lanes at 1.00 to 1.41 ngspice CPU
 seconds a simulated bit; the run of 39efa83 that the tables named two runs before (95.7 minutes in all)
