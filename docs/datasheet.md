@@ -100,17 +100,18 @@ RW: read and write; RO: read only; P: write 1 for a one-clock pulse (reads 0).
 | Address | Register | Fields |
 |---|---|---|
 | 0x00 | CTRL | RW [1:0] mode; P [2] start training; P [3] clear the error counts; P [4] restart the receiver (des_div's rst and the crossing, 16 word clocks) |
-| 0x01 | STATUS | RO [0] training busy, [1] done, [2] delay loop time-out, [3] Vref loop time-out, [4] alignment time-out, [5] a bit's time-out, [6] receive crossing running, [7] eye cut (the delay loop's centre run touches code 0 or 31 at the trained setting: at the last setting, or at an earlier one whose windows there were not the whole Vref range), [8] no common eye (trained delay 15) |
+| 0x01 | STATUS | RO [0] training busy, [1] done, [2] a delay phase's bound (the trained delay a fallback) or the delay walk's point bound, [3] a Vref phase's bound or a Vref walk's point bound, [4] alignment time-out, [5] a bit flagged, [6] receive crossing running, [7] eye cut (the confirmed delay window touches delay code 0 or 31 at the trained setting with every trained window passing there), [8] no common eye (no delay code at which every bit passes its confirmed start edges, or a bit alive with no start window: the delay falls back to 15) |
 | 0x02 | DELAY | RW [4:0] strobe delay code, [6:5] the strobe trim's setting (trim_setting, to the trim's s1 s0) |
 | 0x03 | BIT_TO | RO [7:0] per-bit time-out flags of the last training |
 | 0x04 | TRAIN_WC | RO [15:0] word clocks of the last training, start to done |
-| 0x05 | RUN | RO [4:0] start and [10:5] length of the delay loop's best run |
-| 0x06 | RUN_M | RO [6:0] the smallest window (Vref codes) over the bits on that run |
+| 0x05 | RUN | RO [4:0] first code and [10:5] length of the confirmed delay window (0 where none was confirmed) |
+| 0x06 | RUN_M | RO [6:0] the smallest confirmed Vref window of the trained bits at the trained delay |
 | 0x07 | LOCK | RO [7:0] each bit's PRBS7 checker locked on its free-running reference (the checkers run in PRBS mode and while training is busy) |
 | 0x08 + i | VREF_i | RW [5:0] Vref code of data bit i |
 | 0x10 + i | SLIP_i | RW [3:0] word alignment of data bit i |
 | 0x18 + i | ERR_i | RO [15:0] errors of data bit i since the last clear, PRBS mode, of every word checked: one a wrong bit against the locked reference, by the self-synchronising check while unlocked (16 a word for a stuck or inverted bit), saturating |
 | 0x20 + i | LOL_i | RO [15:0] losses of lock of data bit i's checker since the last clear, PRBS mode, saturating |
+| 0x28 | DEAD | RO [7:0] each data bit that passed no point of the last training, at any setting it tried: the bit for a lane repair to map out |
 
 ## What changed, and why
 
