@@ -17,7 +17,6 @@ import numpy as np
 import pytest
 from matplotlib import image
 from test_commands import command, listing
-from test_params import synthetic_document
 
 from celsi import channel, figures, margins, model, params, plots, training
 
@@ -173,18 +172,12 @@ def test_the_walk_finds_a_circle_through_a_function_and_none_in_a_chain():
 def test_margins_plot_draws_both_pngs_without_celsi_plots(tmp_path):
     """python3 -m celsi.margins plot on a blocks run of the synthetic model and its lane points: both PNGs
     in --out, the worst bit and the points printed."""
+    from test_margins import synthetic_blocks
     blocks = tmp_path / "blocks"
-    blocks.mkdir()
-    doc = synthetic_document()
-    doc["parameters"]["noise_in_rms_v"]["value"] = 1e-3
-    (blocks / "params.json").write_text(json.dumps(doc))
-    sweeps = training.model_sweeps(model.LinkModel(params.Params(doc)))
-    delay = int(training.delay_centre(sweeps)[0])
-    vrefs = [int(training.vref_centre(s, delay)) for s in sweeps]
-    trained = training.training_errors(delay, vrefs, sweeps)
-    (blocks / "training.json").write_text(json.dumps({"delay_code": delay, "vref_codes": vrefs,
-                                                      "delay_centre": trained["delay_centre"],
-                                                      "vref_centres": trained["vref_centres"]}))
+    synthetic_blocks(blocks)
+    trained = json.loads((blocks / "training.json").read_text())
+    delay, vrefs = trained["delay_code"], trained["vref_codes"]
+    sweeps = training.model_sweeps(model.LinkModel(params.Params(json.loads((blocks / "params.json").read_text()))))
     chosen = margins.edge_points(sweeps[margins.LANE_BIT], delay, vrefs[margins.LANE_BIT])
     for label, d, v in chosen:
         folder = margins.point_folder(tmp_path / "points", d, v)
