@@ -30,8 +30,22 @@ that launches it), bits n launched at T_n = n UI:
 Decisions come in slots: slot j holds the decision whose effective instant s - pa_delay - skew lies
 in [j UI, (j + 1) UI) for slicer E; slicer O's decision after it fills slot j + 1. Slot j decides bit
 j - lag. Any error rate from this model is an estimate under these assumptions.
+
+Lanes: bits = 8 (the byte's data lanes 0..7, the default) or 9 (and the spare, lane 8); "bit" in every
+method is a lane 0 .. bits - 1. Dead lanes (dead = {lane: mode}), in every path that decides or draws a
+waveform (Stream, StreamBatch, slicer_record, sweep, pad_waveform, slicer_input_waveform):
+  open:   pad(tau) = vtt (the corner's vtt_v: the receiver's pad through its termination, no line and no
+          crosstalk), so vin = vtt - vref(code) - pa_offset - offset_bit and the slicers decide on their
+          offsets and the noise: constant decisions, or noise where vref sits at vtt.
+  short:  lane k's microbump shorted to lane k + 1's: both receivers see one node,
+          node(tau) = (pad_k(tau - skew_k) + pad_(k+1)(tau - skew_(k+1))) / 2 (two equal drivers and lines
+          into two terminations, superposed), each pad with its own bits and neighbours' crosstalk; each
+          receiver applies its own Vref, offset and instants to it. The partner's bits are an argument.
+A lane's crosstalk comes from its own two neighbour streams (the lane bench's a and b sources), not from
+the other lanes' data: a dead lane leaves every live lane's decisions as they are without it.
 """
 
+import copy
 import math
 
 import numpy as np
@@ -40,19 +54,35 @@ from celsi import params as params_module
 from celsi import prbs
 
 UI_S = 500e-12                        # s, unit interval at 2 Gb/s
-BITS = 8                              # data bits of the byte lane
+BITS = 8                              # data bits of the byte lane (LinkModel's default lane count)
+LANE_COUNTS = (8, 9)                  # a model's lanes: the byte's eight data lanes, or those and the spare (lane 8)
 GRID_PER_UI = 25                      # model grid points a UI (20 ps)
 VREF_CODES = 64
 DELAY_CODES = 32
 LANE_T0_S = 1e-9                      # the lane bench's first ph0 edge (celsi.lane.T0_S)
 NEIGHBOUR_SKEW_S = 200e-12            # the lane bench launches the neighbours this long after each phase
                                       # edge (celsi.lane.NEIGHBOUR_SKEW_S)
-NEIGHBOUR_STATES = [0x01 + 7 * n for n in range(18)]   # celsi.lane.NEIGHBOUR_STATES: a, b of bit n at 2n, 2n+1
+# celsi.lane.NEIGHBOUR_STATES: the PRBS7 start states of each line's two neighbours, a and b: data lane n's at
+# 2n, 2n + 1 (n = 0..7), the strobe's at 16, 17, the spare's (lane 8) at 18, 19. Entry n is 0x01 + 7 n taken
+# into the 7-bit states 1..127, 1 + (7 n mod 127): 0x01 + 7 n for n = 0..18, and 7 for n = 19 (0x01 + 7 x 19 =
+# 134 is no 7-bit state).
+NEIGHBOUR_STATES = [1 + (7 * n) % 127 for n in range(20)]
+STROBE_NEIGHBOURS = 16                # the strobe's neighbours' first entry
+SPARE_LANE = 8
+SPARE_NEIGHBOURS = 18                 # the spare's neighbours' first entry
+DEAD_MODES = ("open", "short")        # a dead lane: its microbump open, or shorted to the next lane's
 LOOKAHEAD_UI = 0.5                    # the pad's response to a bit launched later starts after 0.15 ns at least
 
 
 class ModelError(ValueError):
     """The model's parameters are missing or not physical, or a call's arguments are wrong."""
+
+
+def neighbour_states(lane):
+    """(a, b): the PRBS7 start states of lane's two neighbours (lane 0..8, 8 the spare)."""
+    lane = _code(lane, SPARE_LANE + 1, "lane")
+    first = SPARE_NEIGHBOURS if lane == SPARE_LANE else 2 * lane
+    return NEIGHBOUR_STATES[first], NEIGHBOUR_STATES[first + 1]
 
 
 def _code(value, count, what):
@@ -81,12 +111,15 @@ def _resample(values, dt_from, dt_to, length, shift=0.0, settled=None):
 
 class LinkModel:
     """The byte lane's model at one corner: LinkModel(params, offsets_v=None, skews_s=None, seed=1,
-    setting=0); select_setting(s) moves it to the trim's setting s (0 .. 3)."""
+    setting=0, bits=8, dead=None); select_setting(s) moves it to the trim's setting s (0 .. 3).
+
+    bits: the lanes, 8 (the byte's data lanes 0..7, the default) or 9 (and the spare, lane 8); every
+    method that takes a bit takes a lane 0 .. bits - 1, and offsets_v, skews_s hold one value a lane."""
 
     UI_S = UI_S
-    BITS = BITS
+    BITS = BITS                   # the class's default; an instance's BITS is its own lane count
 
-    def __init__(self, p, offsets_v=None, skews_s=None, seed=1, setting=0):
+    def __init__(self, p, offsets_v=None, skews_s=None, seed=1, setting=0, bits=BITS, dead=None):
         if isinstance(p, dict):
             try:
                 p = params_module.Params(p)
@@ -99,8 +132,13 @@ class LinkModel:
         except params_module.ParamsError as error:
             raise ModelError(f"parameters: {error}") from None
         self.p = p
+        if isinstance(bits, bool) or not isinstance(bits, (int, np.integer)) or bits not in LANE_COUNTS:
+            raise ModelError(f"bits must be one of {LANE_COUNTS} (lanes), got {bits!r}")
+        self.bits = self.BITS = int(bits)
         self.offsets_v = self._per_bit(offsets_v, "offsets_v", 0.5)
         self.skews_s = self._per_bit(skews_s, "skews_s", 2 * UI_S)
+        self.dead, self.partner = self._dead_lanes(dead)            # {lane: mode}, {lane: the lane shorted to it}
+        self.vtt = float(p.corner["vtt_v"])                         # V, an open lane's pad (its termination's rail)
         if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)):
             raise ModelError(f"seed must be an integer, got {seed!r}")
         self.seed = int(seed)
@@ -154,13 +192,71 @@ class LinkModel:
         self.lost = lost
         self._firsts = {}
 
-    @staticmethod
-    def _per_bit(values, what, bound):
+    def _dead_lanes(self, dead):
+        """({lane: "open" | "short"}, {lane: its partner}) from dead (None, or a dict of lanes 0 .. bits - 1).
+
+        "open": the lane's microbump is open; "short": lane k's microbump is shorted to lane k + 1's (both
+        are dead; k + 1 must be a lane of the model). A lane takes part in one fault at most (a chain of
+        shorts, or a lane both open and shorted, is refused), and a shorted pair's skews differ by less
+        than a UI (the node's rows look one UI ahead at most)."""
+        if dead is None:
+            return {}, {}
+        if not isinstance(dead, dict):
+            raise ModelError(f"dead must be a dict {{lane: 'open' | 'short'}}, got {type(dead).__name__}")
+        faults, partner, taken = {}, {}, {}
+        for lane in sorted(dead, key=lambda k: (not isinstance(k, (int, np.integer)), str(k))):
+            mode = dead[lane]
+            if isinstance(lane, bool) or not isinstance(lane, (int, np.integer)) or not 0 <= lane < self.bits:
+                raise ModelError(f"dead: lane {lane!r} is not a lane 0 .. {self.bits - 1}")
+            lane = int(lane)
+            if not isinstance(mode, str) or mode not in DEAD_MODES:
+                raise ModelError(f"dead: lane {lane}: mode {mode!r} is not one of {', '.join(DEAD_MODES)}")
+            lanes = (lane,) if mode == "open" else (lane, lane + 1)
+            if mode == "short" and lane + 1 >= self.bits:
+                raise ModelError(f"dead: lane {lane} is the last lane of {self.bits}: no lane {lane + 1} to short to")
+            for k in lanes:
+                if k in taken:
+                    raise ModelError(f"dead: lane {k} is in two faults ({taken[k]} and lane {lane} {mode})")
+                taken[k] = f"lane {lane} {mode}"
+            faults[lane] = mode
+            if mode == "short":
+                partner[lane], partner[lane + 1] = lane + 1, lane
+                if abs(self.skews_s[lane + 1] - self.skews_s[lane]) >= UI_S:
+                    raise ModelError(f"dead: lanes {lane} and {lane + 1} shorted: their skews must differ by "
+                                     "less than one UI")
+        return faults, partner
+
+    def fault(self, bit):
+        """The lane's fault: None (live), "open", or "short" (either lane of a shorted pair)."""
+        bit = _code(bit, self.bits, "bit")
+        if bit in self.partner:
+            return "short"
+        return self.dead.get(bit)
+
+    def _partner_bits(self, bit, sent, partner_sent):
+        """partner_sent checked: the bits lane bit's shorted partner sends over sent's slots (required for a
+        shorted lane, refused for any other)."""
+        if bit not in self.partner:
+            if partner_sent is not None:
+                raise ModelError(f"lane {bit} is not shorted: it takes no partner's bits")
+            return None
+        if partner_sent is None:
+            raise ModelError(f"lane {bit} is shorted to lane {self.partner[bit]}: give the bits that lane sends "
+                             "(partner_sent)")
+        partner_sent = _bits(partner_sent, "partner_sent")
+        if partner_sent.shape != sent.shape:
+            raise ModelError(f"partner_sent must hold as many bits as sent ({sent.size}), got {partner_sent.size}")
+        return partner_sent
+
+    def _per_bit(self, values, what, bound):
         if values is None:
-            return np.zeros(BITS)
-        array = np.asarray(values, dtype=float)
-        if array.shape != (BITS,) or not np.all(np.isfinite(array)) or np.any(np.abs(array) > bound):
-            raise ModelError(f"{what} must be {BITS} finite numbers of magnitude <= {bound:g}")
+            return np.zeros(self.bits)
+        try:
+            array = np.asarray(values, dtype=float)
+        except (TypeError, ValueError):
+            raise ModelError(f"{what} must be {self.bits} finite numbers of magnitude <= {bound:g}") from None
+        if array.shape != (self.bits,) or not np.all(np.isfinite(array)) or np.any(np.abs(array) > bound):
+            raise ModelError(f"{what} must be {self.bits} finite numbers of magnitude <= {bound:g}")
         return array
 
     # ---- the receiver's front end on the model grid ----
@@ -258,13 +354,13 @@ class LinkModel:
 
         E's decision in slot `first` (effective instant `phase`) decides the bit whose eye holds it:
         n = floor((phase - crossing) / UI), the crossing being the eye's edge on the tau axis."""
-        bit = _code(bit, BITS, "bit")
+        bit = _code(bit, self.bits, "bit")
         phase, first, _ = self._first(bit, delay_code)
         return first - int(math.floor((phase - self.crossing_s) / UI_S))
 
     def sampling_instant_s(self, bit, slicer, delay_code):
         """The slicer's decision instant (s) after the launch edge of the bit it decides."""
-        bit = _code(bit, BITS, "bit")
+        bit = _code(bit, self.bits, "bit")
         if slicer not in ("e", "o"):
             raise ModelError(f"slicer must be 'e' or 'o', got {slicer!r}")
         phase, first, o_after = self._first(bit, delay_code)
@@ -282,20 +378,40 @@ class LinkModel:
         return float(self.vref[_code(code, VREF_CODES, "vref code")])
 
     def stream(self, bit):
-        return Stream(self, _code(bit, BITS, "bit"))
+        return Stream(self, _code(bit, self.bits, "bit"))
 
     # ---- waveforms in absolute time, as the lane bench's stimulus launches them ----
 
     def pad_waveform(self, bit, sent, neighbour_a, neighbour_b, t0_s, t_s,
-                     neighbour_t0_s=LANE_T0_S + NEIGHBOUR_SKEW_S - UI_S):
+                     neighbour_t0_s=LANE_T0_S + NEIGHBOUR_SKEW_S - UI_S, partner=None):
         """V at the victim's receiver pad at times t_s (s).
 
         sent[n] is launched at t0_s + n UI (t0_s: the 50 % crossing of the phase edge that launches
         sent[0], as celsi.lane.launch_edges finds it; for the lane's first word, lane_launch_s(4));
         the line is low before. The neighbours hold neighbour_x[m] from neighbour_t0_s + m UI on
         (celsi.lane's stepped sources: value 0 from t = 0, each change a ramp that starts there).
+        A dead lane: open, vtt at every time (no line, no crosstalk); shorted, the mean of its own pad and
+        its partner's, partner = (sent, neighbour_a, neighbour_b) of the partner lane (required there,
+        refused elsewhere), each pad with its own skew.
         """
-        bit = _code(bit, BITS, "bit")
+        bit = _code(bit, self.bits, "bit")
+        if (partner is not None) != (bit in self.partner):
+            raise ModelError(f"lane {bit} is shorted to lane {self.partner[bit]}: give partner = (sent, neighbour_a, "
+                             "neighbour_b) of that lane" if bit in self.partner else
+                             f"lane {bit} is not shorted: it takes no partner")
+        if partner is not None:
+            if not isinstance(partner, (tuple, list)) or len(partner) != 3:
+                raise ModelError("partner must be (sent, neighbour_a, neighbour_b) of the partner lane")
+            own = self._pad_alone(bit, sent, neighbour_a, neighbour_b, t0_s, t_s, neighbour_t0_s)
+            other = self._pad_alone(self.partner[bit], *partner, t0_s, t_s, neighbour_t0_s)
+            return 0.5 * (own + other)
+        v = self._pad_alone(bit, sent, neighbour_a, neighbour_b, t0_s, t_s, neighbour_t0_s)
+        if self.dead.get(bit) == "open":
+            return np.full(v.shape, self.vtt)
+        return v
+
+    def _pad_alone(self, bit, sent, neighbour_a, neighbour_b, t0_s, t_s, neighbour_t0_s):
+        """pad_waveform of a live lane."""
         sent = _bits(sent, "sent")
         t = np.asarray(t_s, dtype=float)
         p = self.p
@@ -318,29 +434,32 @@ class LinkModel:
         return v
 
     def slicer_input_waveform(self, bit, sent, neighbour_a, neighbour_b, t0_s, t_s, vref_code=32,
-                              neighbour_t0_s=LANE_T0_S + NEIGHBOUR_SKEW_S - UI_S):
-        """The preamp's differential output (V) at times t_s (s), for the same stimulus as pad_waveform."""
-        bit = _code(bit, BITS, "bit")
+                              neighbour_t0_s=LANE_T0_S + NEIGHBOUR_SKEW_S - UI_S, partner=None):
+        """The preamp's differential output (V) at times t_s (s), for the same stimulus as pad_waveform
+        (a shorted lane's partner as there)."""
+        bit = _code(bit, self.bits, "bit")
         t = np.asarray(t_s, dtype=float)
         start = min(float(np.min(t)), t0_s) - 2e-9
         grid = start + np.arange(int(math.ceil((float(np.max(t)) - start) / self.dt)) + 2) * self.dt
-        pad = self.pad_waveform(bit, sent, neighbour_a, neighbour_b, t0_s, grid, neighbour_t0_s)
+        pad = self.pad_waveform(bit, sent, neighbour_a, neighbour_b, t0_s, grid, neighbour_t0_s, partner=partner)
         vin = pad - self.vref_v(vref_code) - self.pa_offset - self.offsets_v[bit]
         z = self._preamp(vin)
         return np.interp(t - self.pa_delay, grid, z)
 
     # ---- the noise-free record behind the decisions ----
 
-    def slicer_record(self, bit, sent, vref_codes=None):
+    def slicer_record(self, bit, sent, vref_codes=None, partner_sent=None):
         """z (V) without noise, on the model grid tau = k dt (k = 0 .. (sent.size + 1) K - 1) from the launch
         of sent[0], for a fresh receiver of `bit` (the line low before, its neighbours' own streams): one row
-        a Vref code of vref_codes (all 64 by default). The sweep and the bathtub (celsi.margins) read it."""
-        bit = _code(bit, BITS, "bit")
+        a Vref code of vref_codes (all 64 by default). The sweep and the bathtub (celsi.margins) read it.
+        A shorted lane takes its partner's bits over the same slots (partner_sent, required there)."""
+        bit = _code(bit, self.bits, "bit")
         sent = _bits(sent, "sent")
+        partner_sent = self._partner_bits(bit, sent, partner_sent)
         codes = np.arange(VREF_CODES) if vref_codes is None else \
             np.array([_code(code, VREF_CODES, "vref code") for code in vref_codes], dtype=int)
         receiver = Stream(self, bit)
-        rows = receiver._rows(sent)                                        # (n + 1, K) of the pad, V
+        rows = receiver._rows(sent, partner_sent)                          # (n + 1, K) of the pad, V
         vin = rows[None] - (self.vref[codes] + self.pa_offset + self.offsets_v[bit])[:, None, None]
         u = self.limit * np.tanh(self.gain * vin / self.limit)
         return self._pole(u, u[:, 0, 0]).reshape(codes.size, -1)
@@ -348,7 +467,7 @@ class LinkModel:
     def decision_instants(self, bit, delay_code, decided):
         """(tau (s), is_e): the effective instant s - pa_delay - skew, without jitter, of the decision of each
         bit n of `decided` (ints >= 0) on slicer_record's tau axis, and whether slicer E makes it (slot n + lag)."""
-        bit = _code(bit, BITS, "bit")
+        bit = _code(bit, self.bits, "bit")
         decided = np.asarray(decided)
         if decided.ndim != 1 or decided.dtype.kind not in "iu" or (decided.size and decided.min() < 0):
             raise ModelError("decided must be a 1-D array of bit indices >= 0")
@@ -356,18 +475,19 @@ class LinkModel:
 
     # ---- the exhaustive sweep ----
 
-    def sweep(self, bit, sent, settle_bits):
+    def sweep(self, bit, sent, settle_bits, partner_sent=None):
         """Errors over sent after settle_bits at every (vref code, delay code): int array [64, 32].
 
         A fresh receiver of `bit` (with its neighbours' own streams) takes sent once per point; the
-        decisions of slots j >= settle_bits are compared with sent[j - lag(bit, code)].
+        decisions of slots j >= settle_bits are compared with sent[j - lag(bit, code)]. A shorted lane
+        takes its partner's bits over the same slots (partner_sent, required there; sweep_lanes gives them).
         """
-        bit = _code(bit, BITS, "bit")
+        bit = _code(bit, self.bits, "bit")
         sent = _bits(sent, "sent")
         if isinstance(settle_bits, bool) or not isinstance(settle_bits, (int, np.integer)) \
                 or not 0 <= settle_bits < sent.size:
             raise ModelError(f"settle_bits must be an integer 0 .. {sent.size - 1}")
-        z = self.slicer_record(bit, sent)                                  # (64, points)
+        z = self.slicer_record(bit, sent, partner_sent=partner_sent)      # (64, points)
         rng = np.random.default_rng([self.seed, bit, 1])
         slots = np.arange(sent.size)
         errors = np.zeros((VREF_CODES, DELAY_CODES), dtype=int)
@@ -388,6 +508,72 @@ class LinkModel:
                 errors[:, code] = keep.size                               # no clock: every point fails
         return errors
 
+    def sweep_lanes(self, sents, settle_bits):
+        """sweep of every lane 0 .. bits - 1, sents[lane] the bits that lane sends (a shorted lane's partner's
+        from the same list): a list of int arrays [64, 32]."""
+        if isinstance(sents, np.ndarray):
+            sents = list(sents)
+        if not isinstance(sents, (list, tuple)) or len(sents) != self.bits:
+            raise ModelError(f"sents must hold {self.bits} bit arrays, one a lane")
+        return [self.sweep(bit, sents[bit], settle_bits,
+                           partner_sent=sents[self.partner[bit]] if bit in self.partner else None)
+                for bit in range(self.bits)]
+
+
+def _neighbour_rows(m, lane):
+    """Both neighbours' crosstalk at lane's pad, row j mod 127 (V):
+        sum_(m < H) [c[j-m] > c[j-m-1]] X_rise_m + [c[j-m] < c[j-m-1]] X_fall_m, for each neighbour c."""
+    H, period = m.H, prbs.PERIOD
+    rows = np.zeros((period, GRID_PER_UI))
+    for side, (rise, fall) in enumerate(((m.kernel[2], m.kernel[3]), (m.kernel[4], m.kernel[5]))):
+        c = prbs.prbs7(period, neighbour_states(lane)[side]).astype(int)
+        before = np.roll(c, 1)
+        flags_r, flags_f = (c > before).astype(float), (c < before).astype(float)
+        for age in range(H):
+            rows += np.roll(flags_r, age)[:, None] * rise[age] + np.roll(flags_f, age)[:, None] * fall[age]
+    return rows
+
+
+class _ShortNode:
+    """The node of a shorted pair as one of its two receivers sees it, on that receiver's own pad axis u
+    (its bits' launches, its skew taken out):
+        node(u) = (pad_own(u) + pad_partner(u - d)) / 2,   d = skew_partner - skew_own (|d| < UI)    V
+    each pad as a live lane's (its own bits' patterns, the line low before the first, its own two
+    neighbours' crosstalk); the partner's taken linearly between grid points, with two rows after its last
+    bit that hold that bit (no new launch: the pad's response to a later launch starts after its line's
+    delay), and before its first bit its first value. State: the partner's pattern and its last row."""
+
+    def __init__(self, m, bit):
+        self.partner = m.partner[bit]
+        self.shift = (m.skews_s[self.partner] - m.skews_s[bit]) / m.dt         # grid steps the partner lags
+        self.own_neighbours = _neighbour_rows(m, bit)                          # (127, K) V
+        self.partner_neighbours = _neighbour_rows(m, self.partner)
+        self.pattern = 0
+        self.mask = 2 ** (m.H + 1) - 1
+        self.tail = None
+
+    def rows(self, m, own_patterns, partner_sent, count):
+        """The node's rows (V), (n + 1, K), for the slots count .. count + n - 1 and one more, from the
+        receiver's own pattern indices (n + 1) and the partner's n bits; updates the partner's state."""
+        n, K = partner_sent.size, GRID_PER_UI
+        pattern, mask = self.pattern, self.mask
+        patterns = np.empty(n + 2, dtype=np.intp)
+        for j, b in enumerate(partner_sent.tolist()):
+            pattern = ((pattern << 1) | b) & mask
+            patterns[j] = pattern
+        self.pattern = pattern
+        patterns[n] = ((pattern << 1) | (pattern & 1)) & mask
+        patterns[n + 1] = ((patterns[n] << 1) | (patterns[n] & 1)) & mask
+        slots = (count + np.arange(n + 2)) % prbs.PERIOD
+        partner = m.table[patterns] + self.partner_neighbours[slots]               # (n + 2, K) V
+        tail = np.full(K, partner[0, 0]) if self.tail is None else self.tail
+        if n:
+            self.tail = partner[n - 1]
+        record = np.concatenate([tail, partner.ravel()])                          # from (count - 1) UI on
+        shifted = np.interp(np.arange((n + 1) * K) + K - self.shift, np.arange(record.size), record)
+        own = m.table[own_patterns] + self.own_neighbours[slots[:n + 1]]
+        return 0.5 * (own + shifted.reshape(n + 1, K))
+
 
 class Stream:
     """One bit's receiver with its own history: push(sent, vref_code, delay_code) -> decisions.
@@ -395,7 +581,11 @@ class Stream:
     Its state: the last H bits sent (the line is low before the first), the count of bits pushed
     (the slots' origin), the preamp's output at the end of the last UI and over that UI, and its two
     neighbours' own PRBS7 streams (celsi.lane's seeds for this bit), which run one bit a UI from the
-    start as if they had run forever (their crosstalk is periodic in 127 UI)."""
+    start as if they had run forever (their crosstalk is periodic in 127 UI).
+
+    A dead lane (the model's dead): open, its pad at vtt (no line, no crosstalk), its slicers deciding on
+    their offsets and noise; shorted, its pad the pair's node (_ShortNode), push taking the partner lane's
+    bits over the same slots (partner_sent, required there and refused elsewhere)."""
 
     def __init__(self, model, bit):
         m = self.m = model
@@ -415,20 +605,13 @@ class Stream:
         self.neighbour_x = self.neighbour_tiled * self.scale
         self.offset_v = m.pa_offset + m.offsets_v[bit]
         self.rng = np.random.default_rng([model.seed, bit, 0])
+        self.fault = m.fault(bit)                                          # None, "open" or "short"
+        self.node = _ShortNode(m, bit) if self.fault == "short" else None
+        self.open_x = m.vtt * self.scale                                   # an open lane's pad, x scale
 
     def _neighbour_rows(self):
-        """Both neighbours' crosstalk at the victim pad, row j mod 127 (V):
-            sum_(m < H) [c[j-m] > c[j-m-1]] X_rise_m + [c[j-m] < c[j-m-1]] X_fall_m, for each neighbour c."""
-        m = self.m
-        H, period = m.H, prbs.PERIOD
-        rows = np.zeros((period, GRID_PER_UI))
-        for side, (rise, fall) in enumerate(((m.kernel[2], m.kernel[3]), (m.kernel[4], m.kernel[5]))):
-            c = prbs.prbs7(period, NEIGHBOUR_STATES[2 * self.bit + side]).astype(int)
-            before = np.roll(c, 1)
-            flags_r, flags_f = (c > before).astype(float), (c < before).astype(float)
-            for age in range(H):
-                rows += np.roll(flags_r, age)[:, None] * rise[age] + np.roll(flags_f, age)[:, None] * fall[age]
-        return rows
+        """Both neighbours' crosstalk at the victim pad, row j mod 127 (V) (_neighbour_rows)."""
+        return _neighbour_rows(self.m, self.bit)
 
     def _patterns(self, sent):
         """Pattern indices of the slots of sent and of the slot after them (no new launch in it):
@@ -448,9 +631,22 @@ class Stream:
             return table[first:first + n]
         return table[(self.count + np.arange(n)) % prbs.PERIOD]
 
-    def _rows(self, sent):
-        """The pad's rows (V) for the slots of sent and one more (no new launch in it); updates the bits."""
-        return self.m.table[self._patterns(sent)] + self._neighbours(self.neighbour_tiled, sent.size + 1)
+    def _rows(self, sent, partner_sent=None):
+        """The pad's rows (V) for the slots of sent and one more (no new launch in it); updates the bits.
+        A dead lane's: vtt (open), or the node of its pair (short: partner_sent the partner's bits)."""
+        if self.fault is None:
+            return self.m.table[self._patterns(sent)] + self._neighbours(self.neighbour_tiled, sent.size + 1)
+        patterns = self._patterns(sent)
+        if self.fault == "open":
+            return np.full((sent.size + 1, GRID_PER_UI), self.m.vtt)
+        return self.node.rows(self.m, patterns, partner_sent, self.count)
+
+    def _dead_x(self, sent, partner_sent):
+        """A dead lane's pad rows on push's scale (pa_gain pad / pa_limit); updates the bits."""
+        patterns = self._patterns(sent)
+        if self.fault == "open":
+            return np.full((sent.size + 1, GRID_PER_UI), self.open_x)
+        return self.node.rows(self.m, patterns, partner_sent, self.count) * self.scale
 
     def _slots(self, delay_code, n):
         """(grid index of each slot's instant from the record's start, the slicers' offsets (V) x gain)
@@ -466,17 +662,22 @@ class Stream:
             self.slot_cache[key] = (base, offset)
         return self.slot_cache[key]
 
-    def push(self, sent, vref_code, delay_code):
-        """The next decisions (uint8) of this bit's two slicers for the next bits sent."""
+    def push(self, sent, vref_code, delay_code, partner_sent=None):
+        """The next decisions (uint8) of this bit's two slicers for the next bits sent (a shorted lane:
+        partner_sent, the partner lane's bits over the same slots)."""
         m = self.m
         sent = _bits(sent, "sent")
         vref = m.vref_v(vref_code)
         _code(delay_code, DELAY_CODES, "delay_code")
+        partner_sent = m._partner_bits(self.bit, sent, partner_sent)
         n = sent.size
         if n == 0:
             return np.zeros(0, dtype=np.uint8)
-        x = self.table_x[self._patterns(sent)]                             # pa_gain pad / pa_limit
-        x += self._neighbours(self.neighbour_x, n + 1)
+        if self.fault is None:
+            x = self.table_x[self._patterns(sent)]                         # pa_gain pad / pa_limit
+            x += self._neighbours(self.neighbour_x, n + 1)
+        else:
+            x = self._dead_x(sent, partner_sent)
         x -= (vref + self.offset_v) * self.scale                           # x = pa_gain vin / pa_limit
         w = m._pole(np.tanh(x), np.tanh(x[0, 0]) if self.z_last is None else self.z_last)   # z / pa_limit
         tail = np.full(GRID_PER_UI, w[0, 0]) if self.tail is None else self.tail
@@ -503,7 +704,8 @@ class StreamBatch:
     from a table of every word where n is 8, the pole's row-end recursion on Python floats as Stream
     does, the noise and jitter drawn ahead from each stream's own generator, in its order). The batch
     takes the streams' state over from their count on: from here on they are pushed only through it
-    (their own state is left where the batch found it)."""
+    (their own state is left where the batch found it). A dead lane's row is its stream's (Stream._dead_x on
+    a copy of its state); a shorted lane's partner must be in the batch, whose row gives its bits."""
 
     DRAW_AHEAD = 1024           # normal draws that each generator makes at once
 
@@ -528,6 +730,18 @@ class StreamBatch:
         self.z_last = [s.z_last for s in streams]                          # None before the first push
         self.tail = None if streams[0].tail is None else np.stack([s.tail for s in streams])
         self.rngs = [s.rng for s in streams]
+        self.faults = [s.fault for s in streams]
+        self.nodes = [copy.deepcopy(s.node) for s in streams]              # a shorted stream's node, its own copy
+        self.open_x = [s.open_x for s in streams]
+        self.partner_row = {}
+        for b, s in enumerate(streams):
+            if s.fault == "short":
+                rows = [i for i, t in enumerate(streams) if t.bit == m.partner[s.bit]]
+                if len(rows) != 1:
+                    raise ModelError(f"lane {s.bit} is shorted to lane {m.partner[s.bit]}: a batch with lane "
+                                     f"{s.bit} needs that lane once, has it {len(rows)} times")
+                self.partner_row[b] = rows[0]
+        self.dead_rows = [b for b, fault in enumerate(self.faults) if fault]
         self.draws, self.used = None, 0                                   # drawn ahead, (B, L)
         self.slot_cache = {}
         self.level_cache = {}
@@ -612,6 +826,12 @@ class StreamBatch:
             x += self.neighbour_x[:, first:first + n + 1]
         else:
             x += self.neighbour_x[:, (self.count + np.arange(n + 1)) % prbs.PERIOD]
+        for b in self.dead_rows:                                           # Stream._dead_x's rows
+            if self.faults[b] == "open":
+                x[b] = np.full((n + 1, K), self.open_x[b])
+            else:
+                x[b] = self.nodes[b].rows(m, patterns[b], sent[self.partner_row[b]].astype(np.uint8),
+                                          self.count) * self.scale
         x -= level
         start = [float(np.tanh(x[b, 0, 0])) if z is None else float(z) for b, z in enumerate(self.z_last)]
         np.tanh(x, out=x)

@@ -1,6 +1,7 @@
 # The CELSI link model
 
-`celsi/model.py` is a bit-by-bit model of one byte lane at one corner. Its parameters come from
+`celsi/model.py` is a bit-by-bit model of one byte lane at one corner (eight data lanes, or nine with
+the spare; any of them dead, open or shorted: section "Lanes and dead lanes"). Its parameters come from
 transistor block runs of the lane's own cells at that corner (`celsi/blockruns.py`, the decks of
 `benches/model/`, through signoff's corner header and cells netlist), written and checked as one JSON
 file a corner (`celsi/params.py`, format `celsi-model-params 1`). The blocks bench
@@ -83,6 +84,83 @@ the responses at their own 5 ps grid in absolute time, with the lane bench's lau
 at t0_s + n UI (t0_s the crossing of the launching phase edge), neighbour values held from
 1 ns + 200 ps + (m - 1) UI as celsi.lane's sources.
 
+## Lanes and dead lanes
+
+`LinkModel(p, offsets_v=None, skews_s=None, seed=1, setting=0, bits=8, dead=None)`. bits is the lane
+count: 8, the byte's data lanes 0..7 (the default: the model as it was before it had a spare, to the
+figure), or 9, those and the spare, lane 8 (the same cells as the others: the same parameters at the
+corner). Every method that takes a bit takes a lane 0 .. bits - 1; offsets_v and skews_s hold one value a
+lane. With no repair data bit i is on lane i; the steering between data bits and lanes is the logic's,
+not the model's.
+
+Each lane's crosstalk comes from its own two neighbours' PRBS7 streams, as the lane bench's a and b
+sources drive them (their start states NEIGHBOUR_STATES, celsi.lane's: data lane n's at 2n and 2n + 1,
+the strobe's at 16 and 17, the spare's at 18 and 19). Entry n is 0x01 + 7 n on the 7-bit states,
+1 + (7 n mod 127): 0x01 + 7 n for n = 0..18, and 7 for n = 19, as 0x01 + 7 x 19 = 134 is no 7-bit state.
+No lane's crosstalk comes from another lane's data, so a dead lane leaves every live lane's decisions
+exactly as they are without it (tests/test_model16.py checks it to the bit on sweeps and on a batch).
+
+dead = {lane: mode} (several lanes; each lane in one fault at most):
+
+    open     lane k's microbump open: its receiver's pad sits at the termination's rail with no line and
+             no crosstalk,
+                 pad_k(tau) = vtt                    (the parameter file's corner vtt_v)          V
+             so vin = vtt - vref(code) - pa_offset - offset_k is constant and the slicers decide on their
+             offsets and the input noise: every decision the same where vref is more than a few noise
+             sigmas from vtt - pa_offset - offset_k - sa_offset, noise where it sits there.
+    short    lane k's microbump shorted to lane k + 1's (k + 1 a lane of the model; the spare sits beside
+             lane 7, so 7 -> 8 is a short of a nine-lane model): both receivers see one node, two equal
+             drivers and lines into two terminations, superposed,
+                 node(tau) = (pad_k(tau - skew_k) + pad_(k+1)(tau - skew_(k+1))) / 2             V
+             each pad as a live lane's (its own bits, its own neighbours' crosstalk); each receiver takes
+             the node with its own Vref, offset, instants and noise. Both lanes are dead.
+
+On the grid a shorted receiver's rows are its own pad's and its partner's, the partner's taken linearly
+between grid points at the skews' difference (which must be under a UI); after the partner's last bit
+pushed its pad holds that bit (no new launch), which leaves the decisions the same in chunks and in one
+push while the line's delay to its first response exceeds the skews' difference. A shorted lane needs
+its partner's bits over the same slots: `sweep(bit, sent, settle_bits, partner_sent=...)`,
+`Stream.push(sent, vref_code, delay_code, partner_sent=...)`, `pad_waveform(..., partner=(sent,
+neighbour_a, neighbour_b))`; a StreamBatch takes them from the partner's row (the partner must be in the
+batch); `sweep_lanes(sents, settle_bits)` sweeps every lane from one list. A lane out of range, an
+unknown mode, a short from the last lane, a lane in two faults, a shorted pair's skews a UI or more apart,
+a shorted lane without its partner's bits and a live lane given them are refused (ModelError).
+
+On the bench's parameter file (tests/cases/model_params_tt.json, tt_025C_1v80; the model, an estimate),
+the 16-bit lane's draw with seed 1 (below) and each lane's PRBS7 from the logic's seed over one period
+after 32 bits, the points of the 64 x 32 sweep with no error, lanes 0..8:
+
+| byte, dead lanes | passing points, lanes 0 .. 8 |
+|---|---|
+| byte 0, none | 1708 1655 1688 1676 1717 1677 1680 1670 1706 |
+| byte 0, lane 3 open | 1708 1655 1688 0 1717 1677 1680 1670 1706 |
+| byte 1, none | 1666 1668 1710 1700 1702 1731 1684 1677 1699 |
+| byte 1, lane 5 shorted to 6 | 1666 1668 1710 1700 1702 0 0 1677 1699 |
+
+(`python3 -c` on celsi.lane16.models("tests/cases/model_params_tt.json", seed=1, dead=...) and each
+model's sweep_lanes([prbs.prbs7(159, s) for s in (0x7F, 0x15, 0x2A, 0x33, 0x4C, 0x5A, 0x65, 0x0F, 0x2B)],
+32), on the working tree of this change.)
+
+### The 16-bit lane's two bytes (celsi/lane16.py)
+
+`lane16.models(p, seed=1, dead=(dead_0, dead_1), setting=0)` gives byte 0's and byte 1's models (byte 0
+carries data bits 0..7, byte 1 data bits 8..15), bits = 9 each, on one parameter file (a path, a Params
+or its document), each with its own dead lanes. Each lane's offset and skew are drawn as
+celsi.train_sweep draws a case's, from the offset run's measured spread (OFFSET_SIGMA_MV, 5.00 mV) and the
+stated skew allowance (SKEW_SIGMA_PS, 12 ps, an assumption), with numpy's default generator:
+
+    s_b      = 2 seed + b                                 byte b's seed (b = 0, 1)
+    offset_j = OFFSET_SIGMA clip(g_j, -3, 3)              g_0 .. g_8: the first nine draws of default_rng(s_b)
+    skew_j   = SKEW_SIGMA clip(h_j, -3, 3)                h_0 .. h_8: the next nine
+
+The bound is train_sweep's SKEW_BOUND_SIGMAS (3), here on the offsets as well as the skews (train_sweep's
+own draw bounds the skews alone). Each byte's model takes s_b as its noise and jitter seed, as a
+train_sweep case's model takes its draw's: the bytes' seeds differ, and no two (seed, byte) share one.
+With seed 1, byte 0's offsets are 0.95 -2.61 -2.07 -12.21 9.00 5.72 -1.63 3.87 1.41 mV and skews -6.6
+11.7 -3.7 -3.9 -9.5 5.5 -1.2 6.5 -7.3 ps; byte 1's lane 0 skew is clipped at 36.0 ps. Over 300 seeds (5400
+values each) tests/test_model16.py holds the spread within 20 % of the sigmas and every value within
+3 sigma.
+
 ## Figures as run
 
 From one blocks-bench run a corner (`signoff sim signoff/celsi.toml blocks --corner CORNER`, each
@@ -140,8 +218,9 @@ in 3313 word clocks, 5 cycles of word latency.
 
     from celsi import params, model
     p = params.load("tests/cases/model_params_tt.json")        # ParamsError if missing, garbled or unphysical
-    m = model.LinkModel(p, offsets_v=None, skews_s=None, seed=1)
-    s = m.stream(bit)                                           # bit 0 .. 7, with its own history
+    m = model.LinkModel(p, offsets_v=None, skews_s=None, seed=1)   # bits=8 lanes, no dead lane
+    m9 = model.LinkModel(p, bits=9, dead={3: "open", 6: "short"})  # the spare's lane 8; lane 3 open, 6-7 shorted
+    s = m.stream(bit)                                           # bit 0 .. bits - 1, with its own history
     q = s.push(sent, vref_code, delay_code)                     # decisions of the next len(sent) slots
     m.lag(bit, delay_code)                                      # slot j decides bit j - lag
     m.sweep(bit, sent, settle_bits)                             # errors [64 vref codes, 32 delay codes]
@@ -149,6 +228,11 @@ in 3313 word clocks, 5 cycles of word latency.
     m.pad_waveform(bit, sent, neighbour_a, neighbour_b, t0_s, t_s)
     m.slicer_input_waveform(bit, sent, neighbour_a, neighbour_b, t0_s, t_s, vref_code=32)
     m.lane_launch_s(k)                                          # the lane bench's k-th phase crossing
+    m9.sweep(6, sent, settle_bits, partner_sent=sent_7)         # a shorted lane: its partner's bits too
+    m9.sweep_lanes(sents, settle_bits)                          # every lane, sents[lane] each lane's bits
+    m9.fault(lane)                                              # None, "open" or "short"
+    from celsi import lane16
+    byte0, byte1 = lane16.models(path, seed=1, dead=({3: "open"}, None))   # the 16-bit lane's two bytes
 
 tests/cases/model_params_tt.json is the parameter file of a blocks-bench run at tt_025C_1v80; its
 "generator" names the command. A chunk of 16 bits on all eight streams took 0.7 ms on this machine
@@ -241,3 +325,6 @@ Mismatch (the per-bit offsets_v stand for it when the caller gives them); the sl
 their dependence on their input's size (the aperture is a small-signal figure, the centroid of 5 mV pulses' sensitivity); the preamp's
 dependence on the Vref common mode; nonlinear interaction of successive transitions at the driver;
 crosstalk that depends on the victim's own level; the deserialiser (the decisions are the slicers').
+For dead lanes: a short is ideal (no resistance between the two microbumps) and an open pad is at vtt
+with no leakage or pickup; an open lane's unterminated line (its reflections, and its changed crosstalk
+onto the lines beside it) is not modelled, as no lane's crosstalk comes from another lane's data.
