@@ -57,14 +57,31 @@
 //  10. Word alignment [M_AL_WAIT, M_ALIGN, M_AL_CHK]: the transmitter sends ALIGN_WORD on every bit
 //      (pat_align); each trained bit steps its slip 0..15 (two word clocks a step) until its received
 //      word equals ALIGN_WORD, which it must then keep for four words; a bit that finds none is flagged.
+//  11. Repair decision [M_REP] (BITS = 9 only: the byte's nine lanes, lane 8 the spare; also after
+//      acquisition where it found nothing): three clocks on registers (rp_k 0: the summary of D, the
+//      lanes flagged in bit_to as the alignment ends, into rp_any, rp_many, rp_idx; 1: the map and the
+//      flags; 2: on to the retest where the map maps a lane out, else to the end). FORCE set: the map is
+//      MAP_SET (8..15 none), repaired where it maps a lane out. Else |D| = 0: none; D = {8}: none,
+//      spare_dead; D = {k}, k < 8: map k, repaired; |D| >= 2: none, repair_err. The map (rep_map) steers
+//      both ways from the clock after (celsi_regs's selects, registered).
+//  12. Retest [M_RETEST] (BITS = 9, a map 0..7): one 1024-bit point (LEN64) at the codes and delay on the
+//      pins, after S_RT word clocks of settling (the steering's change through the 16:8 stage, ser8 and
+//      the lane to the slicers), the checkers re-locked by the point's resync_next, judged (and watched:
+//      stopped at the first failing one) on data bits 0..7 through the steering; any failing: the map
+//      back to none, repaired cleared, repair_err.
 // Bounds and flags: phases 1..6 end by word clock T_DELAY (to_delay: the delay is then the middle of
 //   what the delay confirmation has, or d_s before it), phases 7 and 8 by T_VREF (to_vref: the windows
 //   as far as they are confirmed); a point in flight at a bound is dropped. The check, its second round
-//   (taken only before T_REDO) and the alignment follow: under 4 000 word clocks in all. bit_to flags
+//   (taken only before T_REDO), the alignment, and with BITS = 9 the repair's decision (3 word clocks)
+//   and retest (at most S_RT + 3 + 64 + PIPE + 3 = 83 with the defaults) follow: under 4 000 word clocks
+//   in all where the bounds are set so (celsi_logic's with BITS = 9 are 70 to 90 sooner). bit_to flags
 //   each bit that ended without a trained code; dead flags each bit that passed no point of the whole
 //   training (at any setting it tried). A start clears every state of the last training, slips too,
 //   and restarts the receiver with its first point, so that a second training from the same eye gives
-//   the same codes and flags.
+//   the same codes and flags. With BITS = 9: rep_map (0..8, 8 none: none from a start, the decided map
+//   from the decision on, none again where the retest fails), repaired, repair_err, spare_dead (cleared
+//   by a start; docs/logic.md, "Lane repair"); with BITS = 8 rep_map is 8 and the flags 0, and the
+//   training ends after the alignment as it always did.
 // Registers: each register is written in one always_ff block (a group of one kind of per-bit register in
 //   one block), from the state and the engine's result; no variable is declared inside a branch. The
 //   state is one-hot; the walks' decisions come from the engine's res_any, the scans' end, the engine's
@@ -78,10 +95,12 @@
 //   opens a point), rx_restart (one clock: des_div's reset and the crossing's), to_delay, to_vref,
 //   to_align, bit_to[BITS-1:0], dead[BITS-1:0], eye_cut, no_common, train_wc[15:0] (word clocks from
 //   start to done), best_start[4:0], best_len[5:0] (the delay window [a, b]: first code and length),
-//   best_m[6:0] (the smallest window of the trained bits at d_c).
-// Parameters: BITS (the data bits of a byte: 8, or 9 with a spare), the engine's PIPE, GUARD and
-//   RESTART_WAIT, the settlings, WALK_MAX (points of one edge's confirmation), the bounds, ALIGN_LIMIT,
-//   ALIGN_WORD.
+//   best_m[6:0] (the smallest window of the trained bits at d_c); rep_force, rep_map_set[3:0] (REPAIR's
+//   FORCE and MAP_SET, registers that hold while busy), rep_map[3:0], repaired, repair_err, spare_dead
+//   (above; the register block takes rep_map at load, and steers by it while busy).
+// Parameters: BITS (the lanes of a byte: 8, or 9 with a spare and the repair), the engine's PIPE, GUARD
+//   and RESTART_WAIT, the settlings, WALK_MAX (points of one edge's confirmation), the bounds,
+//   ALIGN_LIMIT, S_RT (the retest's settling), ALIGN_WORD.
 // Clocks: clk only.
 `timescale 1ns / 1ps
 `default_nettype none
@@ -100,6 +119,7 @@ module celsi_train #(
     parameter int          T_VREF       = 3720,  // word clock by which phases 6..8 end
     parameter int          T_REDO       = 3790,  // the check's second round only before this word clock
     parameter int          ALIGN_LIMIT  = 40,    // word clocks of the word alignment
+    parameter int          S_RT         = 8,     // the retest's settling after the steering's change
     parameter logic [15:0] ALIGN_WORD   = 16'h00FF
 ) (
     input  wire logic               clk,
@@ -108,6 +128,8 @@ module celsi_train #(
     input  wire logic [5*BITS-1:0]  err_num,
     input  wire logic [16*BITS-1:0] rx_word,
     input  wire logic               rx_ok,
+    input  wire logic               rep_force,
+    input  wire logic [3:0]         rep_map_set,
     output logic                    busy,
     output logic                    done,
     output logic                    load,
@@ -128,7 +150,11 @@ module celsi_train #(
     output logic      [15:0]        train_wc,
     output logic      [4:0]         best_start,
     output logic      [5:0]         best_len,
-    output logic      [6:0]         best_m
+    output logic      [6:0]         best_m,
+    output logic      [3:0]         rep_map,
+    output logic                    repaired,
+    output logic                    repair_err,
+    output logic                    spare_dead
 );
     localparam int AL_WAIT = 12;       // word clocks for the alignment word to reach rx_word
     localparam logic [1:0] LEN8 = 2'd0, LEN32 = 2'd1, LEN64 = 2'd2;
@@ -152,7 +178,7 @@ module celsi_train #(
     // ---- the state --------------------------------------------------------------------------------
     // one-hot: a state is one flip-flop, so that each state's test is one bit (the next-state logic and
     // every register that follows the state decode it directly)
-    localparam int NS = 14;
+    localparam int NS = 16;
     localparam int I_IDLE = 0;
     localparam int I_ACQ = 1;
     localparam int I_TOUCH = 2;
@@ -167,6 +193,8 @@ module celsi_train #(
     localparam int I_ALIGN = 11;
     localparam int I_AL_CHK = 12;
     localparam int I_DONE = 13;
+    localparam int I_REP = 14;          // (BITS = 9) the repair decision
+    localparam int I_RETEST = 15;       // (BITS = 9) the retest of the decided map
     typedef logic [NS-1:0] mstate_t;
     localparam mstate_t M_IDLE = mstate_t'(1) << I_IDLE;
     localparam mstate_t M_ACQ = mstate_t'(1) << I_ACQ;
@@ -182,12 +210,19 @@ module celsi_train #(
     localparam mstate_t M_ALIGN = mstate_t'(1) << I_ALIGN;
     localparam mstate_t M_AL_CHK = mstate_t'(1) << I_AL_CHK;
     localparam mstate_t M_DONE = mstate_t'(1) << I_DONE;
+    localparam mstate_t M_REP = mstate_t'(1) << I_REP;
+    localparam mstate_t M_RETEST = mstate_t'(1) << I_RETEST;
+    // with the spare (BITS = 9) the training's last phases are the repair's; without it, the end
+    localparam bit      SPARE = (BITS == 9);
+    localparam mstate_t M_END = SPARE ? M_REP : M_DONE;
+    localparam logic [BITS-1:0] DATA = BITS'(8'hFF);    // the data lanes 0..7 (the retest's judge)
     mstate_t ms, ms_nx;
 
     // ---- the point engine ---------------------------------------------------------------------------
     // (judge: the walk's bits, which stand from the clock of go_now to that of go, a clock later, since a
     // walk's state, cf and win change only with its result)
-    logic [BITS-1:0] w_mask;
+    logic [BITS-1:0] w_mask, pt_judge;   // (pt_judge: the engine's judge, w_mask but in the retest)
+    logic            rt_st;              // the retest (BITS = 9 only)
     logic            go, go_rs, can_go, eng_idle, res_v, abort;
     logic [1:0]      go_len;
     logic [4:0]      go_settle;
@@ -196,7 +231,7 @@ module celsi_train #(
     logic [5:0]      go_tag, res_tag;
     train_point #(.BITS(BITS), .PIPE(PIPE), .GUARD(GUARD), .RESTART_WAIT(RESTART_WAIT), .TAGW(6)) u_pt (
         .clk(clk), .rst(rst), .abort(abort), .go(go), .go_rs(go_rs), .len(go_len), .settle(go_settle),
-        .watch(go_watch), .watch_all(go_wall), .judge(w_mask), .tag(go_tag), .err_num(err_num), .rx_ok(rx_ok), .can_go(can_go), .idle(eng_idle),
+        .watch(go_watch), .watch_all(go_wall), .judge(pt_judge), .tag(go_tag), .err_num(err_num), .rx_ok(rx_ok), .can_go(can_go), .idle(eng_idle),
         .res_v(res_v), .res_fail(res_fail), .res_any(res_any), .res_tag(res_tag),
         .resync_next(resync_next), .restart(rx_restart));
 
@@ -212,6 +247,7 @@ module celsi_train #(
     logic            moved;              // the touch test moved the setting: acquisition again at the last
     logic [4:0]      d_s, d_c, c_a, c_b; // start delay, trained delay, the delay window's ends
     logic [5:0]      wait_cnt;           // clocks since a scan's last result; the alignment's clocks
+    logic [1:0]      rp_k;               // the repair decision's clocks (BITS = 9)
     logic [31:0]     vl;                 // the window sweep: every bit passed at its low edge, by delay code
     // the window sweep's run tracker: the byte's run of delay codes at which every bit passed both edges
     logic            b_in, b_have;
@@ -327,6 +363,10 @@ module celsi_train #(
     logic            w_any, w_over, d_closed, touch_ok;
     assign w_res  = wait_res && res_v;
     assign w_mask = (ms[I_VCONF]) ? (win & ~cf) : win;   // (in the touch test: acquisition's found bits)
+    // the engine's judge: the walk's bits, in the retest (BITS = 9 only) the data bits 0..7 (a select of
+    // its own, so that the walks' decisions from w_mask gain nothing)
+    assign rt_st    = SPARE && ms[I_RETEST];
+    assign pt_judge = rt_st ? DATA : w_mask;
     assign w_fail = w_mask & res_fail;
     assign w_any  = res_any;                             // w_fail != NONE, from the engine's flip-flop
     assign w_over = (ms[I_VCONF]) ? (t_k == 4'(WALK_MAX - 1)) : (t_k[3:1] == 3'(WALK_MAX - 1));
@@ -389,7 +429,7 @@ module celsi_train #(
         ms_nx = ms;
         unique case (1'b1)
             ms[I_IDLE]:    if (start) ms_nx = M_ACQ;
-            ms[I_ACQ]:     if (cut_d || acq_none)            ms_nx = M_DONE;                // nothing found
+            ms[I_ACQ]:     if (cut_d || acq_none)            ms_nx = M_END;                 // nothing found
                        else if (fin && r_any && (setting == 2'd3 || moved)) ms_nx = M_SCAN_S;
                        else if (fin && r_any)            ms_nx = M_TOUCH;
             ms[I_TOUCH]:   if (cut_d)                        ms_nx = M_SCAN_S;
@@ -409,7 +449,9 @@ module celsi_train #(
             ms[I_CHK]:     if (chk_end)                      ms_nx = M_AL_WAIT;
             ms[I_AL_WAIT]: if (wait_cnt == 6'(AL_WAIT))      ms_nx = M_ALIGN;
             ms[I_ALIGN]:   if (wait_cnt >= 6'(ALIGN_LIMIT) || (al_ok | al_fail) == ALL) ms_nx = M_AL_CHK;
-            ms[I_AL_CHK]:  if (al_end)                       ms_nx = M_DONE;
+            ms[I_AL_CHK]:  if (al_end)                       ms_nx = M_END;
+            ms[I_REP]:     if (rp_k == 2'd2)                 ms_nx = rep_map[3] ? M_DONE : M_RETEST;
+            ms[I_RETEST]:  if (w_res)                        ms_nx = M_DONE;
             ms[I_DONE]:                                      ms_nx = M_IDLE;
             default:                                     ms_nx = M_IDLE;
         endcase
@@ -483,6 +525,13 @@ module celsi_train #(
                 pt_delay = d_c;
                 for (int i = 0; i < BITS; i++) pt_code[i] = win[i] ? mid6(lo[i], hi[i]) : 6'd32;
                 pt_len = LEN64;
+            end
+            ms[I_RETEST]: begin
+                // the decided map's retest: one 1024-bit point of the data bits through the steering at
+                // their trained codes (the codes and delay on the pins), stopped at the first failing one
+                pt_len = LEN64;
+                pt_settle = 5'(S_RT);
+                pt_watch = DATA;
             end
             default: want = 1'b0;
         endcase
@@ -819,7 +868,7 @@ module celsi_train #(
     always_ff @(posedge clk or posedge rst) begin
         if (rst)                                    pat_align <= 1'b0;
         else if (ms[I_CHK] && chk_end)            pat_align <= 1'b1;
-        else if (ms[I_DONE] || ms[I_IDLE])      pat_align <= 1'b0;
+        else if (ms[I_DONE] || ms[I_IDLE] || ms[I_REP]) pat_align <= 1'b0;
         else                                        pat_align <= pat_align;
     end
 
@@ -906,6 +955,73 @@ module celsi_train #(
             bit_to <= bit_to; dead <= dead;
         end
     end
+
+    // ---- the repair (BITS = 9) ------------------------------------------------------------------------
+    // The decision [M_REP], three clocks from the alignment's end (or acquisition's, where nothing was
+    // found), each on registers: rp_k = 0: the dead set's summary (rp_any, rp_many, rp_idx) taken from
+    // bit_to (a register since the alignment's end); rp_k = 1: the map and the flags from the summary
+    // and REPAIR's FORCE and MAP_SET (registers that a write while busy does not change); rp_k = 2: the
+    // retest where the map maps a lane out (rep_map[3] clear), else the end. The retest [M_RETEST]: its
+    // point's result (res_any: a data bit failed) clears the map to none and repaired, and raises
+    // repair_err. A start clears the map (to none) and the flags.
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst)              rp_k <= 2'd0;
+        else if (ms[I_REP])   rp_k <= rp_k + 2'd1;
+        else                  rp_k <= 2'd0;
+    end
+    generate
+        if (BITS == 9) begin : g_rep
+            logic       rp_any, rp_many;     // a lane without a trained code; two or more
+            logic [3:0] rp_idx;              // the lowest such lane
+            logic [3:0] rp_low;
+            always_comb begin
+                rp_low = 4'd8;
+                for (int j = BITS - 1; j >= 0; j--) if (bit_to[j]) rp_low = 4'(j);
+            end
+            always_ff @(posedge clk or posedge rst) begin
+                if (rst) begin
+                    rp_any <= 1'b0; rp_many <= 1'b0; rp_idx <= 4'd8;
+                end else begin
+                    rp_any  <= (bit_to != NONE);
+                    rp_many <= ((bit_to & (bit_to - BITS'(1))) != NONE);
+                    rp_idx  <= rp_low;
+                end
+            end
+            logic rt_fail;                   // the retest's result is in and a data bit failed
+            assign rt_fail = ms[I_RETEST] && w_res && res_any;
+            always_ff @(posedge clk or posedge rst) begin
+                if (rst) begin
+                    rep_map <= 4'd8; repaired <= 1'b0; repair_err <= 1'b0; spare_dead <= 1'b0;
+                end else if (ms[I_IDLE] && start) begin
+                    rep_map <= 4'd8; repaired <= 1'b0; repair_err <= 1'b0; spare_dead <= 1'b0;
+                end else if (ms[I_REP] && rp_k == 2'd1) begin
+                    if (rep_force) begin
+                        // software's map (8..15: none), retested where it maps a lane out
+                        rep_map <= rep_map_set[3] ? 4'd8 : rep_map_set; repaired <= !rep_map_set[3];
+                        repair_err <= 1'b0; spare_dead <= 1'b0;
+                    end else begin
+                        // one dead data lane: mapped out; the spare alone: none, spare_dead; two or
+                        // more: none, repair_err; none dead: none
+                        rep_map    <= (rp_any && !rp_many && rp_idx != 4'd8) ? rp_idx : 4'd8;
+                        repaired   <= rp_any && !rp_many && rp_idx != 4'd8;
+                        repair_err <= rp_many;
+                        spare_dead <= rp_any && !rp_many && rp_idx == 4'd8;
+                    end
+                end else if (rt_fail) begin
+                    rep_map <= 4'd8; repaired <= 1'b0; repair_err <= 1'b1; spare_dead <= spare_dead;
+                end else begin
+                    rep_map <= rep_map; repaired <= repaired; repair_err <= repair_err; spare_dead <= spare_dead;
+                end
+            end
+        end else begin : g_norep
+            assign rep_map = 4'd8;
+            assign repaired = 1'b0;
+            assign repair_err = 1'b0;
+            assign spare_dead = 1'b0;
+            logic unused_rep;
+            assign unused_rep = ^{rep_force, rep_map_set, rp_k};
+        end
+    endgenerate
 endmodule
 
 `default_nettype wire

@@ -13,31 +13,35 @@
 //   Which clk250 edge is the middle one is found without sampling a clock: tog125 toggles on every
 //   clk125 edge, and the clk250 side compares it with its own copy taken one clk250 edge before
 //   (they differ on the middle edge only); that comparison, made on each edge for the next one (the
-//   edges alternate), is registered (next_mid), so that the 128 registers' selection comes from a
+//   edges alternate), is registered (next_mid), so that the 16 BITS registers' selection comes from a
 //   register. clk125 and clk250 come from one source, clk125 rising with every other clk250 rising edge
 //   (the lane plan's clocks), so these are synchronous paths.
 //   The strobe's fixed 1010 (ser_mux4 q0..q3 = 1 0 1 0) is put out as stb_q, a constant.
 // Ports:  clk125, clk250, rst125 and rst250 (active high, each released on its own clock's edges by the
-//   top), word_next[127:0] (clk125 domain, a cycle ahead), ser_d[63:0] (clk250 register outputs: low),
-//   stb_q[3:0] (q0 = stb_q[0]).
+//   top), word_next[16*BITS-1:0] (clk125 domain, a cycle ahead), ser_d[8*BITS-1:0] (clk250 register
+//   outputs: low), stb_q[3:0] (q0 = stb_q[0]).
+// Parameters: BITS, the lanes (8: the byte's data lanes; 9: with the spare, lane 8); lane i's word is
+//   word_next[16i +: 16], its ser8 word ser_d[8i +: 8].
 // Clocks: clk125 (tog125 only), clk250 (everything else).
 `timescale 1ns / 1ps
 `default_nettype none
 
-module tx_16to8 (
-    input  wire logic         clk125,
-    input  wire logic         clk250,
-    input  wire logic         rst125,
-    input  wire logic         rst250,
-    input  wire logic [127:0] word_next,
-    output logic      [63:0]  ser_d,
-    output logic      [3:0]   stb_q
+module tx_16to8 #(
+    parameter int BITS = 8    // lanes: 8, or 9 with the spare
+) (
+    input  wire logic                 clk125,
+    input  wire logic                 clk250,
+    input  wire logic                 rst125,
+    input  wire logic                 rst250,
+    input  wire logic [16*BITS-1:0]   word_next,
+    output logic      [8*BITS-1:0]    ser_d,
+    output logic      [3:0]           stb_q
 );
     logic        tog125;    // clk125 domain: toggles every word clock
     logic        tog250;    // clk250 copy of tog125, one clk250 edge old
     logic        next_mid;  // the next clk250 edge is the middle of a clk125 cycle
-    logic [63:0] low;       // the half on ser_d now (eight bits a data bit)
-    logic [63:0] high;      // the high halves of the word taken on the last coincident edge
+    logic [8*BITS-1:0] low;   // the half on ser_d now (eight bits a lane)
+    logic [8*BITS-1:0] high;  // the high halves of the word taken on the last coincident edge
 
     always_ff @(posedge clk125 or posedge rst125) begin
         if (rst125) tog125 <= 1'b0;
@@ -48,8 +52,8 @@ module tx_16to8 (
         if (rst250) begin
             tog250   <= 1'b0;
             next_mid <= 1'b0;
-            low      <= 64'd0;
-            high     <= 64'd0;
+            low      <= '0;
+            high     <= '0;
         end else begin
             tog250   <= tog125;
             // this edge is the middle one when tog125 and tog250 differ; the next is then not
@@ -57,7 +61,7 @@ module tx_16to8 (
             if (next_mid) begin
                 low <= high;
             end else begin
-                for (int i = 0; i < 8; i++) begin
+                for (int i = 0; i < BITS; i++) begin
                     low[8*i +: 8]  <= word_next[16*i +: 8];
                     high[8*i +: 8] <= word_next[16*i + 8 +: 8];
                 end

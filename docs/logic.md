@@ -137,7 +137,7 @@ pass is a candidate only, and every reported edge is a code that passed 512 bits
 counts long too: the UCIe specification's mainband data Vref and eye-width tests send 4 096 UI of LFSR a
 point.) The previous sequencer decided most points on one 16-bit word (docs/failures/train-one-word-verdicts.md).
 
-### Structure: one point engine, a state machine of fourteen states, the bits' runs
+### Structure: one point engine, a state machine of fourteen states (sixteen with the spare's repair), the bits' runs
 
 - train_point (the point engine) makes one test point at a time, with the next one queued behind it:
   each bit its own Vref code, one delay code for the byte, a settling, a counted window of 8, 32, 64 or
@@ -295,7 +295,8 @@ again a period or more after that edge (four entries). Both margins, at least T 
 wclk's phase that the strobe trim can make after the start (its whole range, about 0.5 ns). The only
 asynchronous sample is the pointer's, used once, two flip-flops late; the entry data path is
 asynchronous by construction and is constrained as such in the flow (7.5 ns from the entry's write to
-its read, both read ports). The read a period sooner (that value + 1) leaves the margins the other way
+its read through rd_data and rd_word; 3.5 ns through rd_mid, the third read, which the 8:16 stage takes
+on the clk125 edge a period before its entry's read). The read a period sooner (that value + 1) leaves the margins the other way
 round, T to 2T, and its read path, bounded to 3.5 ns, was the slowest of the logic at the slow corner
 (docs/failures/logic-flow-word-clock-paths.md). The pytest case
 test_crossing_keeps_order_at_every_phase runs the crossing in Icarus at 14 phases of wclk over the
@@ -312,22 +313,33 @@ it sees the first write.
 ## Receive 8:16 and word alignment (rx_8to16)
 
 At each clk125 edge the stage has bit i's four latest entries: e0, the one that edge reads (rd_word),
-e1 in w1 (a clk250 register that takes rd_data on every edge: the middle edge's entry), and e2, e3 in
-prev (a clk125 register that took rd_word and w1 on the edge before; e3's bit 0 is never needed). The
-32-bit window win = {e0, e1, e2, e3} (win[0] the oldest bit) holds the 32 latest bits, and the word
-register takes word = win[slip + 1 +: 16], so that each of the 16 alignments is reachable and a word
-leaves on the first clk125 edge at which its newest bit has been read (slips 8 to 15 take bits of e0,
-slips 0 to 7 registered bits only). The select is a shifter of four stages of 2:1 selects on the slip's
-own bits (by 8, 4, 2 and 1: 23, 19, 17 and 16 selects a bit), with no decode of the slip; a slip
-change shows in the word on the next clk125 edge, as the alignment phase of the training expects (it
-steps a slip every two word clocks and reads the word in between). The slips mean what they meant
-before (the same trained slips). Into the word register: from the ring through rd_word, bounded to 7.5
-ns from the entry's write (flow/celsi_logic.sdc); from rd_word's select, a clk125 register, and from
-the slips (celsi_regs), a whole word clock; from w1, half of one (the middle clk250 edge to the next
-clk125 edge). The unit test rx_slip runs each data bit on its own PRBS7, one entry a clk250 edge, on rd
-before the middle edges and on rd_w before clk125's with random bits on the other port, and changes
-each bit's slip in every clk125 cycle ((7 c + 3 i) mod 16 in cycle c): every slip on every bit, each
-word against the slip set in the cycle before its edge.
+e1 in e1r (a clk125 register that took, on the edge before, the crossing's rd_mid: the entry after
+rd_word's, the one that the middle clk250 edge reads), and e2, e3 in prev (a clk125 register that took
+rd_word and e1r on the edge before; e3's bit 0 is never needed). The 32-bit window win = {e0, e1, e2,
+e3} (win[0] the oldest bit) holds the 32 latest bits, and the word register takes word = win[slip + 1
++: 16], so that each of the 16 alignments is reachable and a word leaves on the first clk125 edge at
+which its newest bit has been read (slips 8 to 15 take bits of e0, slips 0 to 7 registered bits only).
+The select is a shifter of four stages of 2:1 selects on the slip's own bits (by 8, 4, 2 and 1: 23, 19,
+17 and 16 selects a bit), with no decode of the slip; a slip change shows in the word on the next clk125
+edge, as the alignment phase of the training expects (it steps a slip every two word clocks and reads
+the word in between). The slips mean what they meant before (the same trained slips). With the spare
+(BITS = 9) the repair's steering sits between the shifter and the word register ("Lane repair" below).
+Into the word register: from the ring through rd_word, bounded to 7.5 ns from the entry's write
+(flow/celsi_logic.sdc); from e1r, prev, rd_word's select (a clk125 register), the slips and the
+steering's selects (celsi_regs), a whole word clock; nothing from clk250. e1r's own path from the ring
+(rd_mid's AND-OR alone) is bounded to 3.5 ns: its entry was written one to two periods before the clk125
+edge that takes it, and is not written again for two more. e1 is not read from the ring on the edge that
+uses it (the entry before rd_word's): that entry is written again between that edge and a period after
+it, at no margin at the phase where the crossing's start raced a write (docs/failures/rx-e1-half-clock.md,
+where e1 on clk250, half a word clock into the word register, failed the flow of celsi16_logic by 1.24 ns).
+The first two words after each crossing start differ from those that e1 on clk250 gave (the first holds no
+window, the second its window at slips 7 to 15); from the third on the words are the same bit for bit
+(tests/test_rx_rtl.py, pair_same); a restart's words fall inside the sequencer's RESTART_WAIT and nothing
+judges them. The unit test rx_slip (test_units.py) runs the stage with E1_CLK125 = 0, e1 on clk250, the
+mode kept only for it (celsi_logic builds E1_CLK125 = 1); rx_slip_mid (test_rx_units.py) runs it with e1
+on clk125 at BITS 8 and 9: rd_w and rd_mid carry entries j and j + 1 before each clk125 edge and random
+bits before the middle edges, and each bit's slip changes in every clk125 cycle ((7 c + 3 i) mod 16 in
+cycle c): every slip on every bit, each word against the slip set in the cycle before its edge.
 
 ## Word latency
 
@@ -355,6 +367,97 @@ period later and made the latency 6 cycles at wclk phases late in the clk250 per
 bench); without it the bench reads 5 cycles on every trained bit at both phases of its cases (the
 run of `LOGIC_JOBS=7 python3 -m celsi.logic_bench` on the logic of 076f6f4, window-table loopback and
 model).
+
+## Lane repair
+
+CELSI16's byte has a ninth, spare lane (lane 8) and a repair: celsi_logic with BITS = 9 (rtl/celsi_logic.sv;
+celsi16_logic, rtl/celsi16_logic.sv, builds two such bytes on one bus). BITS = 8, the default, is the byte
+without a spare: no steering, the register map as above, REPAIR reading map none. The interfaces are those
+of the project's repair specification (the numbering, the map, the registers, the decision).
+
+**Numbering and the map.** A byte has nine lanes 0..8 (8 the spare) and eight data bits 0..7 (the word
+interface); the repair map m is 0..8, m = k maps lane k out, m = 8 is none. Transmit: lane j carries data
+bit j for j < m, the unused word at j = m, data bit j - 1 for j > m. Receive: data bit i is lane i for
+i < m, lane i + 1 for i >= m; the unused lane is lane m. The nine PRBS7 generators and checkers belong to
+data bits 0..7 and to the unused lane (index 8, seed 7'h2B); with m = 8, as throughout a training up to its
+repair decision, index = lane. The unused lane carries generator 8's PRBS7 in every mode (mission mode
+too), the alignment word while training aligns. Per lane: Vref code, slip, BIT_TO, DEAD; per data bit
+(steered): ERR_i, LOL_i, LOCK [i]; the unused lane's ERR_S, LOL_S, LOCK [8].
+
+**The steering.** No register and no word clock of its own, so the word latency (the budget above) and
+the training's PIPE (slicer to err_num, 5) are those of the byte without it. Transmit: in the path of the word
+presented to the 16:8 stage, after the choice of source (mission, PRBS, alignment) and before tx_16to8's
+registers: lane j = st_un[j] ? the unused word : st_dn[j] ? data bit j - 1 : data bit j, a 3:1 select of
+16 bits a lane inside the stage's whole-cycle path. Receive: in rx_8to16, between the slip shifter (each
+lane's own slip) and the word register: data bit i = st_dn[i + 1] ? lane i + 1 : lane i (one 2:1 select),
+the unused lane the AND-OR of the lanes on the one-hot st_un. The selects are registers of celsi_regs
+(st_un[j] = (j == m) one-hot, st_dn[j] = (j > m)), decoded from the map in use a clock before.
+
+**The map in use** is a register of celsi_regs (MAP, REPAIR [11:8]): while the training is busy, and to
+its load (slip_tr, busy a clock late, as the slips), the sequencer's map, which is none from the start
+(so the training runs on the nine lanes unsteered) to its repair decision; otherwise the map the last
+training ended with, taken at the load. A write to REPAIR (ignored while training is busy, as VREF and
+SLIP) never changes it by itself: it takes effect at the end of the next training.
+
+**Registers (BITS = 9).** STATUS [9] repaired (the last training mapped a data lane out onto the spare),
+[10] repair error (two or more dead lanes, or the retest failed; map none), [11] spare dead (the spare
+had no trained code; map none); BIT_TO, LOCK and DEAD [8:0]; VREF_i and SLIP_i (0x08+i, 0x10+i) lanes
+0..7; ERR_i and LOL_i (0x18+i, 0x20+i) data bits 0..7; 0x29 VREF_S and 0x2A SLIP_S lane 8's; 0x2B ERR_S and
+0x2C LOL_S the unused lane's; 0x2D REPAIR: RW [3:0] MAP_SET (0..7 the data lane to map out, 8..15 none;
+reset 8), RW [4] FORCE (the next trainings end with MAP_SET as the map, the retest still made where it
+maps a lane out; reset 0), RO [11:8] MAP, [12] repaired, [13] repair error, [14] spare dead. With BITS = 8
+the addresses 0x29..0x2C read 0, REPAIR reads 16'h0800 (MAP none, no flag), writes to them are ignored,
+and STATUS [11:9] read 0.
+
+**Training with repair (celsi_train, BITS = 9).** All nine lanes train together, phases 1 to 10 as above
+(the spare's Vref and slip at the byte's delay; a dead lane takes no part in the delay choice). Two states
+follow the alignment (and acquisition, where it found nothing), only with BITS = 9:
+- [M_REP] the decision, three word clocks on registers: the summary of D (the lanes flagged in BIT_TO as
+  the alignment ends: any, two or more, the lowest) into three registers; then the map and the flags from
+  that summary and REPAIR's FORCE and MAP_SET; then on to the retest where the map maps a lane out.
+  FORCE set: m = MAP_SET (8..15 none), repaired where m < 8. Else |D| = 0: m = 8; D = {8}: m = 8, spare
+  dead; D = {k}, k < 8: m = k, repaired; |D| >= 2: m = 8, repair error.
+- [M_RETEST] where m < 8: the steering set to m (from the decision's clock on, both ways), one 1024-bit
+  point (64 words) of the point engine at the trained codes and delay after S_RT = 8 word clocks of
+  settling (the change of transmit words reaches the slicers through the 16:8 stage, ser8 and the lane
+  within about two word clocks; the engine's PIPE covers slicer to checker), the checkers re-locked by
+  the point's resync_next on its first counted word, judged on data bits 0..7 through the steering and
+  stopped at the first failing one. Any failing: repair error, m = 8, repaired cleared. Where m = 8 no
+  retest (the check and the alignment have passed every lane used).
+The map goes to the register block at the load; a start clears the flags and the map (none). The retest
+costs S_RT + 3 + 64 + PIPE + 3 = 83 word clocks and the decision 3 (TRAIN_WC 2405 with lane 3 dead
+against 2322 with none: Icarus, the unit test repair_case on its loopback, not the model). So that the longest bounded training still ends
+under 4 000 word clocks, celsi_logic's bounds with BITS = 9 are T_DELAY = 2880, T_VREF = 3640 and
+T_REDO = 3700 (70, 80 and 90 word clocks sooner than the byte's 2950, 3720, 3790): a check's second round
+from T_REDO (about 90) and the alignment (at most 60) end by about 3 850, the decision and retest by
+about 3 940. The decision's inputs (BIT_TO, FORCE, MAP_SET) are registers, its summary is registered
+before the map is chosen, the retest's judge mask has its own select into the engine (the walks' masks
+gain nothing), and the map and the flags are written in one always_ff block; with BITS = 8 the two states
+are never entered, the map is 8 and the flags 0. (The state machine thus has sixteen states, two of
+them for the repair.)
+
+**Lint.** `verilator --lint-only -Wall` (5.046) is clean with flow/lint.vlt's two waivers on celsi_logic
+at BITS = 8 and 9 and on celsi16_logic, where the des_rst warning comes once a byte, named by its instance
+path ('celsi16_logic.u_byte0.des_rst'), which the waiver's match takes; no other warning, no new waiver.
+Icarus (-g2012) builds celsi_logic at BITS = 8 and 9 and celsi16_logic (tests/test_repair_rtl.py).
+
+**Unit tests** (benches/cocotb/test_repair_units.py, run by tests/test_repair_rtl.py in Icarus):
+steer_maps, the steering's known answers at every map 0..8 both ways on celsi_logic #(9) (the map in use
+forced, a distinct word a data bit and a distinct byte a lane, so that a swap or an off-by-one shows; lane
+m must carry PRBS7); map_at_end, the map in use unchanged by a REPAIR write (before, during, after a
+training) and the forced map taken at the training's end; regs_bits8, the byte without spare's map
+(0x29..0x2C read 0, REPAIR 16'h0800); repair_case, the decision and retest on a loopback of ser_d to
+des_d in the test (each lane a window of Vref and delay codes, a dead lane random bits): no dead lane,
+one dead data lane at each index 0..7, the spare dead, two dead ({2, 5}, {3, 4}, {0, 8}), the forced map
+3 with no dead lane and with lane 5 dead (the retest fails), the forced map 12 (none): MAP and the flags,
+BIT_TO and DEAD, the maps in use over the training (none, then the decided map; back to none where the
+retest fails; no retest where none is mapped out), TRAIN_WC, and where a lane is mapped out PRBS mode
+error-free and locked on the eight data bits and mission words through unchanged; bus16, celsi16_logic's
+bus (a write to byte 0, byte 1 or both by bus_byte, a read from byte 0 where bus_byte[0] is set, else
+byte 1, held after the read; a broadcast start raising both bytes' busy on the same clock). Each test was
+seen to fail on a mutant of its part (the receive select off by one lane, the transmit selects swapped,
+the unused lane's select fixed, the retest skipped, its judge mask empty, the two-dead summary cleared,
+the spare-dead flag cleared, a REPAIR write loading the map, the read's byte taken from bus_byte[1]).
 
 ## Size and timing
 
