@@ -15,8 +15,10 @@ stderr and exit 1, and nothing is written.
 Steps: celsi.blockruns runs the decks of benches/model (and the channel's AC deck) in subfolders of
 $SIGNOFF_DIR in parallel, one ngspice thread each, and fits the parameters; they are checked
 (celsi.params: a value out of its physical range stops the bench) and written to params.json; a
-LinkModel is built on them; celsi.training.train(params.json, folder) trains the SystemVerilog logic on
-that model. It prints "name = number" lines: the DAC's span and reversals, the channel's loss, the
+LinkModel is built on them; celsi.training.train(params.json, folder, bits=9) trains the SystemVerilog
+logic (celsi_logic at BITS = 9: the byte with its spare, lane 8, as celsi16_logic's bytes are) on the
+nine-lane model of them (lane 8 the spare, offset and skew 0 as every lane's here), so that the lane gets
+nine Vref codes; the training's figures are of the nine lanes. It prints "name = number" lines: the DAC's span and reversals, the channel's loss, the
 training's figures (the trained setting of the strobe trim, training_setting, and the sweep's rule's,
 training_sweep_setting, among them), and the model's parameters (scalars, and the first, last, least and largest of
 each list). A failed block run, a parameter out of range or a missing training module exits
@@ -127,10 +129,16 @@ def check_model(params_path):
         raise BlocksError(f"the model refuses the parameters: {error}") from error
 
 
-def train(params_path, folder):
-    """The logic trained on the model of params_path: (training result, figures of the training rows).
+TRAIN_LANES = 9               # the lanes trained: a byte's eight data lanes and its spare (lane 8)
 
-    At this bench no offset is planted, so every bit must train: a bit that ends flagged has no trained
+
+def train(params_path, folder):
+    """The logic trained on the nine-lane model of params_path (celsi_logic at BITS = 9, TRAIN_LANES):
+    (training result, figures of the training rows), every per-lane figure of the nine lanes (lane 8 the
+    spare: training_vref_code_bit8), and the repair that the training ended with (training_repair_map: 8,
+    none, where every lane trained; training_repair_flags: repaired, repair error and spare dead set).
+
+    At this bench no offset is planted, so every lane must train: a lane that ends flagged has no trained
     code, and the training's Vref error is then taken as the DAC's whole span (64 steps), a failure
     that no rounding hides. The word latency is left out where a trained bit's words did not come
     through. Raises BlocksError where the training is not built or could not run.
@@ -140,7 +148,8 @@ def train(params_path, folder):
     except ImportError as error:
         raise BlocksError(f"training not built ({error})") from error
     try:
-        found = training.train(params_path, Path(folder) / "training", wclk_phase_ns=training.MODEL_PHASE)
+        found = training.train(params_path, Path(folder) / "training", wclk_phase_ns=training.MODEL_PHASE,
+                               bits=TRAIN_LANES)
     except Exception as error:          # a TrainingError or a crash of the logic's run: the rows fail
         raise BlocksError(f"training failed: {type(error).__name__}: {error}") from error
     Path(folder, "training.json").write_text(json.dumps(found, indent=1, default=str))
@@ -160,6 +169,10 @@ def train(params_path, folder):
                    "training_eye_cut": int(bool(found["eye_cut"])),
                    "training_timeouts": int(np.count_nonzero(np.asarray(_flags(found["timeouts"]))))}
         figures.update({f"training_vref_code_bit{bit}": code for bit, code in enumerate(found["vref_codes"])})
+        repair = found["repair"]
+        figures["training_repair_map"] = repair["map"]
+        figures["training_repair_flags"] = int(bool(repair["repaired"])) + int(bool(repair["repair_error"])) + \
+            int(bool(repair["spare_dead"]))
         # the word latency exists only where every trained bit's mission words came through; where they did
         # not, the figure is left out (its row then has no value and fails) and the reason is printed
         if found["word_latency_cycles"] is not None:

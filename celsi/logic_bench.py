@@ -42,9 +42,9 @@ other value refused. Every (case, phase) run is checked:
 Then the reset test in Icarus (every output port checked for x or z while reset is held and after).
 It prints each probe, each (case, phase) run's codes and each failed check on its own line, a run that
 fails listed as a miss by case and phase (with its cause where tests/cases/logic_misses.txt lists it), and
-    cases = N             cases run
-    runs = N              (case, phase) runs
-    misses = N            runs with a failed check (each named above)
+    cases = N             byte cases run (tests/cases/logic_*.json; the repair cases below are counted apart)
+    runs = N              (case, phase) runs of them
+    misses = N            runs with a failed check (each named above), the repair cases' included
     listed_misses = N     of them, the misses that tests/cases/logic_misses.txt lists (a line a miss: the
                           case, the phase in ns and its cause; read_misses)
     new_misses = N        the misses that it does not list (they count in misses and failures all the
@@ -60,6 +60,29 @@ fails listed as a miss by case and phase (with its cause where tests/cases/logic
     cpu_s = N             CPU seconds of the logic's build and of the probes and runs with the simulator
 and exits non-zero when a run cannot be made (a failed compile, a crash, an Icarus error, a probe that
 sees no error) or an input is missing or garbled (a case, LOGIC_PHASES, the list of misses).
+The 16-bit lane's repair cases, tests/cases/logic16_*.json (written by tests/cases/gen_logic16_cases.py,
+docs/repair.md lists them), run beside them at the same phases and on the same workers: celsi16_logic
+(built once, as celsi_logic is) trained through cocotb on two nine-lane models, one a byte (the 16-bit
+lane's draw of celsi.model on the bench's parameter file, with the case's seed and dead lanes; byte 0's
+wclk at the run's phase, byte 1's half a clk250 period later, celsi.training.train16). Each run is checked
+(repair_failures_of): every byte ends trained (training ended within TRAINING_LIMIT_WC, no loop
+time-out, the lanes flagged (BIT_TO) and dead (DEAD) exactly its dead lanes, its wclk phase the run's, the
+16:8 stage's loads on clk125's edges) with the repair that the rule gives its dead lanes (expected_repair:
+none dead, map none; one data lane k, map k and repaired; the spare, map none and spare dead; two or
+more, map none and the repair error; a forced map, the map forced and no repair error), and a byte that
+is not in repair error has every data bit through the steering error-free and locked with no loss of
+lock (ERR_i, LOL_i, LOCK [i]) and against celsi.prbs on its eight data bits of rx_data, the unused lane's
+checker locked with no error where that lane is live (ERR_S > 0 where it is dead), and its mission words
+through; a retrain case's two trainings of each byte the same (map, repair flags, the flags, the codes).
+Their figures, printed with the others (repair_cases and repair_runs: their count and their runs'):
+    repair_failures = N          one-dead cases with any run failing its checks
+    repair_two_dead_flagged = N  two-dead cases whose every run passes its checks (the byte with two dead
+                                 lanes in repair error, map none; the other trained)
+    training_word_clocks_16 = N  the most word clocks of either byte over every run of the repair cases
+                                 (the first trainings of a retrain case included)
+A failing repair run is a miss as a byte case's is (by case and phase, in tests/cases/logic_misses.txt
+where listed), counted in misses and failures. The reset test runs on celsi16_logic too: unknown_outputs
+counts the output ports of both tops that showed an x or z.
 The logic is built once in Icarus (the run folder's sim_build, training.build_logic) and every probe,
 run and the reset test read that build. The probes and runs go side by side, LOGIC_JOBS worker
 processes (default 4) and LOGIC_IDLE_JOBS more at the idle priority (default none), each in its own folder with its own fixed seeds, so that what a run gives does
@@ -80,6 +103,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES_DIR = ROOT / "tests" / "cases"
 PARAMS_PATH = CASES_DIR / "model_params_tt.json"
 CASES_GLOB = "logic_*.json"
+CASES16_GLOB = "logic16_*.json"                 # the 16-bit lane's repair cases
+GENERATOR16 = "tests/cases/gen_logic16_cases.py"
+REPAIR_CLASSES = ("one_dead", "two_dead", "forced", "retrain")
+LANES16 = 9                                     # a byte's lanes in the 16-bit lane (lane 8 the spare)
+MAP_NONE = 8
 MISSES_PATH = CASES_DIR / "logic_misses.txt"   # the known misses, a line each (read_misses)
 PHASES = 2                     # phases of wclk a case runs at, unless LOGIC_PHASES says 4
 TRAINING_LIMIT_WC = 4000       # the specification's training time, word clocks
@@ -218,7 +246,7 @@ def retrain_failures(first, second):
     flags2 = [i for i, f in enumerate(second["timeouts"]["bits"]) if f]
     if flags1 != flags2:
         failures.append(f"retrain: flagged bits {flags1} then {flags2}")
-    for i in range(training.BITS):
+    for i in range(len(second["vref_codes"])):
         if i in flags1 or i in flags2:
             continue
         for key, name in (("vref_codes", "Vref"), ("slips", "slip")):
@@ -323,6 +351,269 @@ def _trained_bit_failures(result, trained):
     return failures
 
 
+# ---- the 16-bit lane's repair cases ----------------------------------------------------------------
+
+def dead_lane_set(dead):
+    """The lanes that a byte's dead lanes {lane: "open" | "short"} kill: an open lane itself, a short its
+    lane and the next."""
+    lanes = set()
+    for lane, kind in dead.items():
+        lane = int(lane)
+        lanes |= {lane, lane + 1} if kind == "short" else {lane}
+    return sorted(lanes)
+
+
+def expected_repair(dead_lanes, force=None):
+    """The repair that the rule gives a byte (its lanes without a trained code, dead_lanes; force: a
+    MAP_SET written with FORCE, or None): {"map", "repaired", "repair_error", "spare_dead"}, None where a
+    flag is not held to a value (repaired under a forced map)."""
+    dead_lanes = sorted(set(dead_lanes))
+    if force is not None:
+        if dead_lanes:
+            raise BenchError("a forced map is held to a byte with no dead lane only")
+        return {"map": force if force < MAP_NONE else MAP_NONE, "repaired": None, "repair_error": False,
+                "spare_dead": False}
+    if not dead_lanes:
+        return {"map": MAP_NONE, "repaired": False, "repair_error": False, "spare_dead": False}
+    if len(dead_lanes) >= 2:
+        return {"map": MAP_NONE, "repaired": False, "repair_error": True, "spare_dead": None}
+    lane = dead_lanes[0]
+    if lane == MAP_NONE:
+        return {"map": MAP_NONE, "repaired": False, "repair_error": False, "spare_dead": True}
+    return {"map": lane, "repaired": True, "repair_error": False, "spare_dead": False}
+
+
+def _dead_of(value, path, byte):
+    if not isinstance(value, dict):
+        raise BenchError(f"{path}: dead[{byte}] must map lanes to 'open' or 'short'")
+    out = {}
+    for key, kind in value.items():
+        if not isinstance(key, str) or not key.isdigit() or not 0 <= int(key) < LANES16 or \
+                kind not in ("open", "short") or (kind == "short" and int(key) + 1 >= LANES16):
+            raise BenchError(f"{path}: dead[{byte}]: lane {key!r}: {kind!r} is not an open or a short of a lane "
+                             f"0..{LANES16 - 1} (a short names the lower lane)")
+        out[int(key)] = kind
+    lanes = [lane for k, kind in out.items() for lane in ((k, k + 1) if kind == "short" else (k,))]
+    if len(lanes) != len(set(lanes)):
+        raise BenchError(f"{path}: dead[{byte}]: a lane is in two faults")
+    return out
+
+
+def load_case16(path):
+    """A repair case of the 16-bit lane: {"name" (logic16_...), "about", "kind": "repair", "generator"
+    (GENERATOR16), "class" (REPAIR_CLASSES), "seed" (the 16-bit lane's draw's), "dead" [2] (per byte
+    {lane: "open" | "short"}, lanes as text), optional "force_maps" [2] (per byte a MAP_SET 0..15 or null)
+    and "retrain"}; each class what it says: one_dead one byte with one open lane, the other clean, no
+    force; two_dead one byte with two dead lanes (a short, or two opens), the other clean; forced no dead
+    lane and a forced map; retrain trained twice. The case gains "dead_lanes" [2] and "expect" [2]
+    (expected_repair). A missing or garbled key is refused (BenchError)."""
+    path = Path(path)
+    try:
+        case = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: cannot read the case ({error})") from None
+    if not isinstance(case, dict):
+        raise BenchError(f"{path}: a case is a JSON object")
+    for key in ("name", "about", "kind", "generator", "class", "seed", "dead"):
+        if key not in case:
+            raise BenchError(f"{path}: no {key!r}")
+    name = case["name"]
+    if not isinstance(name, str) or not name.startswith("logic16_") or name != path.stem:
+        raise BenchError(f"{path}: the name must be logic16_... and the file's, got {name!r}")
+    if case["kind"] != "repair" or case["generator"] != GENERATOR16:
+        raise BenchError(f"{path}: kind must be 'repair' and generator {GENERATOR16}")
+    if not isinstance(case["about"], str) or not case["about"].strip():
+        raise BenchError(f"{path}: about must say what the case breaks")
+    if case["class"] not in REPAIR_CLASSES:
+        raise BenchError(f"{path}: class must be one of {', '.join(REPAIR_CLASSES)}, got {case['class']!r}")
+    seed = case["seed"]
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
+        raise BenchError(f"{path}: seed must be a whole number >= 0, got {seed!r}")
+    dead = case["dead"]
+    if not isinstance(dead, list) or len(dead) != 2:
+        raise BenchError(f"{path}: dead must give one entry a byte (two)")
+    dead = [_dead_of(d, path, b) for b, d in enumerate(dead)]
+    forces = case.get("force_maps", [None, None])
+    if not isinstance(forces, list) or len(forces) != 2 or \
+            not all(f is None or (isinstance(f, int) and not isinstance(f, bool) and 0 <= f < 16) for f in forces):
+        raise BenchError(f"{path}: force_maps must give per byte a MAP_SET 0..15 or null, got {forces!r}")
+    retrain = case.get("retrain", False)
+    if not isinstance(retrain, bool):
+        raise BenchError(f"{path}: retrain must be true or false, got {retrain!r}")
+    lanes = [dead_lane_set(d) for d in dead]
+    kind = case["class"]
+    counts = sorted(len(x) for x in lanes)
+    forced = any(f is not None for f in forces)
+    opens = [len(d) == 1 and list(d.values()) == ["open"] for d in dead]
+    if kind == "one_dead" and not (counts == [0, 1] and any(opens) and not forced and not retrain):
+        raise BenchError(f"{path}: a one_dead case has one open lane in one byte, the other byte clean, no "
+                         "forced map and no retrain")
+    if kind == "two_dead" and not (counts == [0, 2] and not forced and not retrain):
+        raise BenchError(f"{path}: a two_dead case has two dead lanes in one byte, the other byte clean")
+    if kind == "forced" and not (counts == [0, 0] and forced and not retrain):
+        raise BenchError(f"{path}: a forced case has no dead lane and a forced map")
+    if kind == "retrain" and not (retrain and not forced):
+        raise BenchError(f"{path}: a retrain case says retrain, with no forced map")
+    case.update(dead=dead, force_maps=forces, retrain=retrain, dead_lanes=lanes,
+                expect=[expected_repair(lanes[b], forces[b]) for b in range(2)])
+    return case
+
+
+def _phase_off(got, phase_ns):
+    return got is None or abs((got - phase_ns + PHASE_PERIOD_NS / 2) % PHASE_PERIOD_NS
+                              - PHASE_PERIOD_NS / 2) > PHASE_MATCH_NS
+
+
+def byte16_failures(entry, dead_lanes, expect, phase_ns=None):
+    """The failed checks of one byte of a 16-bit lane's run (train16's bytes[b]) against its dead lanes and
+    the repair expected (expected_repair); phase_ns: the byte's wclk phase (not checked where None)."""
+    failures = []
+    if not entry.get("finished"):
+        failures.append("training did not end")
+    if entry.get("word_clocks") is None or entry["word_clocks"] > TRAINING_LIMIT_WC:
+        failures.append(f"training took {entry.get('word_clocks')} word clocks (> {TRAINING_LIMIT_WC})")
+    off_edges = entry.get("tx_take_off_edges_ns")
+    if not isinstance(off_edges, list):
+        failures.append("the 16:8 stage's loads were not watched (no tx_take_off_edges_ns)")
+    elif off_edges:
+        failures.append(f"the 16:8 stage took clk125's words on {len(off_edges)} clk250 edges between clk125's")
+    if phase_ns is not None and _phase_off(entry.get("wclk_phase_ns"), phase_ns):
+        failures.append(f"wclk's phase {entry.get('wclk_phase_ns')} ns, the run's {phase_ns} ns")
+    for loop in ("delay_loop", "vref_loop", "align_loop"):
+        if entry["timeouts"][loop]:
+            failures.append(f"{loop} timed out")
+    flagged = [i for i, f in enumerate(entry["timeouts"]["bits"]) if f]
+    if flagged != sorted(dead_lanes):
+        failures.append(f"flagged lanes {flagged}, expected {sorted(dead_lanes)}")
+    if sorted(entry.get("dead_bits") or []) != sorted(dead_lanes):
+        failures.append(f"dead lanes {sorted(entry.get('dead_bits') or [])}, expected {sorted(dead_lanes)}")
+    repair = entry.get("repair")
+    if not isinstance(repair, dict):
+        return failures + ["the run read no repair (REPAIR)"]
+    if repair["map"] != expect["map"]:
+        failures.append(f"map {repair['map']}, expected {expect['map']}")
+    for key in ("repaired", "repair_error", "spare_dead"):
+        if expect[key] is not None and bool(repair[key]) != expect[key]:
+            failures.append(f"{key.replace('_', ' ')} {'set' if repair[key] else 'clear'}, expected "
+                            f"{'set' if expect[key] else 'clear'}")
+        if f"status_{key}" in repair and bool(repair[f"status_{key}"]) != bool(repair[key]):
+            failures.append(f"STATUS's {key.replace('_', ' ')} differs from REPAIR's")
+    if expect["repair_error"]:
+        return failures
+    # the data bits through the steering, the unused lane's checker
+    prbs = entry["prbs"]
+    for i in range(training.BITS):
+        ref = prbs["reference"][i]
+        if prbs["checker_errors"][i] != 0:
+            failures.append(f"data bit {i}: {prbs['checker_errors'][i]} PRBS checker errors after training")
+        if not prbs["locked"][i]:
+            failures.append(f"data bit {i}: its PRBS checker is not locked after training")
+        if prbs["losses_of_lock"][i] != 0:
+            failures.append(f"data bit {i}: {prbs['losses_of_lock'][i]} losses of lock after training")
+        if ref["errors"] is None or ref["checked"] == 0:
+            failures.append(f"data bit {i}: the received words do not align with its PRBS7")
+        elif ref["errors"] != 0:
+            failures.append(f"data bit {i}: {ref['errors']} bit errors of {ref['checked']} against its PRBS7")
+        if entry["latency_by_bit"][i] is None:
+            failures.append(f"data bit {i}: mission words did not come through")
+    unused_lane = repair["map"] if 0 <= repair["map"] < MAP_NONE else MAP_NONE
+    unused = prbs.get("unused")
+    if not isinstance(unused, dict):
+        failures.append("the run read no unused lane's counters (ERR_S, LOL_S)")
+    elif unused_lane in dead_lanes:
+        if unused["errors"] == 0:
+            failures.append(f"the unused lane {unused_lane} is dead, but ERR_S reads 0")
+    else:
+        if unused["errors"] != 0 or unused["losses_of_lock"] != 0 or not prbs["locked"][MAP_NONE]:
+            failures.append(f"the unused lane {unused_lane}: {unused['errors']} errors, {unused['losses_of_lock']} "
+                            f"losses of lock, {'locked' if prbs['locked'][MAP_NONE] else 'not locked'}")
+    return failures
+
+
+def repair_retrain_failures(first, second):
+    """The differences between a byte's two trainings (no reset between): retrain_failures' and the repair's
+    map and flags."""
+    if first is None:
+        return ["the case says retrain, but the run holds no first training"]
+    failures = retrain_failures(first, second)
+    r1, r2 = first.get("repair") or {}, second.get("repair") or {}
+    for key in ("map", "repaired", "repair_error", "spare_dead"):
+        if r1.get(key) != r2.get(key):
+            failures.append(f"retrain: {key.replace('_', ' ')} {r1.get(key)} then {r2.get(key)}")
+    if sorted(first.get("dead_bits") or []) != sorted(second.get("dead_bits") or []):
+        failures.append(f"retrain: dead lanes {first.get('dead_bits')} then {second.get('dead_bits')}")
+    return failures
+
+
+def repair_failures_of(case, result, phase_ns=None):
+    """The failed checks of one (repair case, phase) run (train16's result), each named by its byte."""
+    failures = []
+    phases = [None, None] if phase_ns is None else training.byte_phases(phase_ns)
+    for byte in range(2):
+        entry = result["bytes"][byte]
+        messages = byte16_failures(entry, case["dead_lanes"][byte], case["expect"][byte], phases[byte])
+        if case["retrain"]:
+            first = result.get("first")
+            messages += repair_retrain_failures(first[byte] if first else None, entry)
+        failures += [f"byte {byte}: {m}" for m in messages]
+    return failures
+
+
+def repair_figures(cases, runs):
+    """The repair figures of the repair cases and their runs (runs[k]: [(result, failures)] a phase of
+    cases[k]): repair_failures, repair_two_dead_flagged, training_word_clocks_16 (None where no training
+    ended)."""
+    if len(cases) != len(runs):
+        raise BenchError("the repair figures need one row of runs a case")
+    one_failed = sum(1 for case, row in zip(cases, runs) if case["class"] == "one_dead" and any(f for _, f in row))
+    two_flagged = sum(1 for case, row in zip(cases, runs)
+                      if case["class"] == "two_dead" and row and not any(f for _, f in row))
+    counts = []
+    for row in runs:
+        for result, _ in row:
+            for trainings in (result.get("bytes"), result.get("first")):
+                for entry in trainings or []:
+                    if entry.get("finished") and entry.get("word_clocks") is not None:
+                        counts.append(int(entry["word_clocks"]))
+    return {"repair_failures": one_failed, "repair_two_dead_flagged": two_flagged,
+            "training_word_clocks_16": max(counts) if counts else None}
+
+
+def models16(case, params_path=PARAMS_PATH):
+    """The two bytes' nine-lane models of a repair case: the 16-bit lane's draw (celsi.lane16.models) on the
+    parameter file with the case's seed and its dead lanes."""
+    from celsi import lane16, model, params
+    try:
+        return list(lane16.models(params_path, seed=case["seed"], dead=[d or None for d in case["dead"]]))
+    except (model.ModelError, params.ParamsError, OSError) as error:
+        raise BenchError(f"{case['name']}: the 16-bit lane's models: {error}") from None
+
+
+def run_case16(case, folder, phase_ns, build_dir=None):
+    """Train one repair case at one phase in folder / its name / phase_<phase> on celsi16_logic (built in
+    build_dir); returns (result, CPU seconds with the simulator)."""
+    start = _cpu_s()
+    where = folder / case["name"] / f"phase_{phase_name(phase_ns)}"
+    result = training.train16(models16(case), where, phase_ns, retrain=case["retrain"],
+                              force_maps=case["force_maps"], seed=case["seed"], build_dir=build_dir)
+    return result, _cpu_s() - start
+
+
+def describe16(case, phase_ns, result, cpu_s):
+    """One line of a repair run: per byte its setting, delay, nine Vref codes, map and flags."""
+    parts = []
+    for byte, entry in enumerate(result["bytes"]):
+        r = entry["repair"]
+        flags = [i for i, f in enumerate(entry["timeouts"]["bits"]) if f]
+        parts.append(f"byte {byte}: setting {entry['setting']}, delay {entry['delay_code']}, vref {entry['vref_codes']}, "
+                     f"slips {entry['slips']}, flagged lanes {flags}, dead {entry['dead_bits']}, map {r['map']}"
+                     f"{' repaired' if r['repaired'] else ''}{' repair-error' if r['repair_error'] else ''}"
+                     f"{' spare-dead' if r['spare_dead'] else ''}, {entry['word_clocks']} word clocks, "
+                     f"latency {entry['latency_by_bit']}")
+    return (f"case {case['name']} (repair, {case['class']}) phase {phase_name(phase_ns)} ns: " + "; ".join(parts)
+            + f"; {cpu_s:.1f} s CPU (with the simulator)")
+
+
 def _cpu_s():
     """CPU seconds of this process and of the simulators it has run."""
     t = os.times()
@@ -416,8 +707,9 @@ def read_misses(path=MISSES_PATH, case_names=None):
         if len(fields) < 3:
             raise BenchError(f"{where}: a miss is its case, its phase in ns and its cause, got {line!r}")
         name, phase_text, cause = fields
-        if not name.startswith("logic_") or not name.replace("_", "").isalnum() or not name.isascii():
-            raise BenchError(f"{where}: {name!r} is not a case's name (logic_...)")
+        if not name.startswith(("logic_", "logic16_")) or not name.replace("_", "").isalnum() or \
+                not name.isascii():
+            raise BenchError(f"{where}: {name!r} is not a case's name (logic_... or logic16_...)")
         try:
             phase = float(phase_text)
         except ValueError:
@@ -515,6 +807,7 @@ def main(argv=None):
     parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic_bench"))
     cases = sorted((ROOT / "tests" / "cases").glob(CASES_GLOB))
+    cases16 = sorted((ROOT / "tests" / "cases").glob(CASES16_GLOB))
     if not cases:
         print(f"logic bench: no cases {CASES_GLOB} in tests/cases", file=sys.stderr)
         return 2
@@ -525,11 +818,14 @@ def main(argv=None):
     misses = []
     try:
         loaded = [load_case(path) for path in cases]
-        known = read_misses(MISSES_PATH, {case["name"] for case in loaded})
+        loaded16 = [load_case16(path) for path in cases16]
+        known = read_misses(MISSES_PATH, {case["name"] for case in loaded + loaded16})
         count = phase_count()
         workers, idle = jobs(), idle_jobs()
         build_start = _cpu_s()
         build_dir = training.build_logic(folder / "sim_build")
+        build16 = training.build_logic(folder / "sim_build16", top=training.TOP16, bits=LANES16) \
+            if loaded16 else None
         cpu_s = _cpu_s() - build_start
         with worker_pool(workers, idle) as pool:
             probe_runs = {kind: [pool.submit(run_probe, kind, folder, ph, build_dir) for ph in PROBE_PHASES_NS]
@@ -546,7 +842,10 @@ def main(argv=None):
                                   count)
             print(f"phases of wclk (ns after a clk250 edge): {[phase_name(ph) for ph in phases]} (the first "
                   "the least margin)")
+            # the repair runs (the longest) first, then the byte cases
+            runs16 = [[pool.submit(run_case16, case, folder, ph, build16) for ph in phases] for case in loaded16]
             runs = [[pool.submit(run_case, case, folder, ph, build_dir) for ph in phases] for case in loaded]
+            done16 = [[run.result() for run in row] for row in runs16]
             done = [[run.result() for run in row] for row in runs]
         flagged_timeouts = 0
         for case, row in zip(loaded, done):
@@ -577,12 +876,35 @@ def main(argv=None):
             if case_ok and case["out_of_range_bits"] and not case["expect_no_common"]:
                 # the out-of-range bits flagged (and no other), the other bits trained and checked
                 flagged_timeouts += 1
+        checked16 = []
+        for case, row in zip(loaded16, done16):
+            checked = []
+            for ph, (result, run_cpu_s) in zip(phases, row):
+                cpu_s += run_cpu_s
+                messages = repair_failures_of(case, result, ph)
+                failures += len(messages)
+                if messages:
+                    misses.append((case["name"], ph, messages))
+                checked.append((result, messages))
+                print(describe16(case, ph, result, run_cpu_s))
+                for message in messages:
+                    print(f"case {case['name']} phase {phase_name(ph)} ns: FAILED: {message}")
+                where = folder / case["name"] / f"phase_{phase_name(ph)}"
+                (where / "result.json").write_text(json.dumps(result))
+            checked16.append(checked)
+        figures16 = repair_figures(loaded16, checked16) if loaded16 else None
         reset = training.run_cocotb(folder / "reset", {}, "reset_x", build_dir=build_dir)
+        reset16 = training.run_cocotb(folder / "reset16", {}, "reset16_x", test_module=training.TEST_MODULE16,
+                                      build_dir=build16, top=training.TOP16, bits=LANES16) if loaded16 else None
     except (training.TrainingError, BenchError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
-    unknown = reset["unknown_outputs"]
+    unknown = list(reset["unknown_outputs"])
     print(f"reset test: {len(reset['ports_checked'])} output ports checked, unknown: {unknown or 'none'}")
+    if reset16 is not None:
+        unknown += [f"celsi16_logic.{name}" for name in reset16["unknown_outputs"]]
+        print(f"reset test of celsi16_logic: {len(reset16['ports_checked'])} output ports checked, unknown: "
+              f"{reset16['unknown_outputs'] or 'none'}")
     listed, new = split_misses(misses, known)
     for name, ph, messages in misses:
         cause = listed_cause(known, name, ph)
@@ -608,6 +930,15 @@ def main(argv=None):
     print(f"probe_model_wc_min = {min(model_wc)}")
     print(f"probe_model_wc_max = {max(model_wc)}")
     print(f"least_margin_phase_ns = {phase_name(phases[0])}")
+    if figures16 is not None:
+        print(f"repair_cases = {len(loaded16)}")
+        print(f"repair_runs = {len(loaded16) * len(phases)}")
+        for name in ("repair_failures", "repair_two_dead_flagged"):
+            print(f"{name} = {figures16[name]}")
+        if figures16["training_word_clocks_16"] is None:
+            print("logic bench: no training of a repair case ended: no training_word_clocks_16", file=sys.stderr)
+            return 1
+        print(f"training_word_clocks_16 = {figures16['training_word_clocks_16']}")
     print(f"cpu_s = {cpu_s:.0f}")
     return 0
 

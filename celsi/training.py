@@ -36,6 +36,12 @@ does not fix it, benches/cocotb/lane_emul.py and table_loop.py say how each emul
 retrain (the logic trained a second time over the bus, with no reset, after the first training ends;
 the first training's codes and flags come back as "first"). probe_latency() runs the cocotb test
 probe_latency at one phase: the word clocks from a code change at the pins to the first checker error.
+train() takes bits (8, today's byte, celsi_logic at BITS = 8; or 9: celsi_logic at BITS = 9, the byte with
+its spare, lane 8, and the repair, on the nine-lane model) and dead ({lane: "open" | "short"}, the model's
+dead lanes); at nine lanes the sweeps and the centres are of the nine lanes (lane 8's PRBS7 the unused
+lane's, seed 0x2B: a dead lane passes nowhere and is left out, as a bit that passes nowhere is), the word
+latency of the data bits through the repair map, and the result holds the byte's repair (map, repaired,
+repair error, spare dead). Every Icarus build names its top and BITS (build_logic).
 """
 
 import json
@@ -51,13 +57,19 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL_DIR = ROOT / "rtl"
 BENCH_DIR = ROOT / "benches" / "cocotb"
 TOP = "celsi_logic"
+TOP16 = "celsi16_logic"       # the 16-bit lane's top: two celsi_logic #(.BITS(9))
 TEST_MODULE = "test_celsi_lane"
+TEST_MODULE16 = "test_celsi16"
 
 VREF_CODES = 64               # Vref DAC codes (6 bits)
 DELAY_CODES = 32              # strobe trim codes (5 bits)
 BITS = 8                      # data bits of the byte
+LANES = (8, 9)                # a byte's lanes: its data lanes, or those and the spare (lane 8)
+SPARE = 8                     # the spare lane; as a repair map, "none"
 SETTLE_BITS = 32              # sweep: bits sent before the counted period
 SEEDS = (0x7F, 0x3C, 0x55, 0x0F, 0x66, 0x19, 0x4A, 0x71)   # the logic's PRBS7 seeds, bit 0 first
+SPARE_SEED = 0x2B             # the PRBS7 seed of index 8 (the unused lane's generator)
+LANE_SEEDS = SEEDS + (SPARE_SEED,)
 TRAIN_LIMIT_WC = 6000         # the bench waits at most this for training to end (the logic's own
                               # loop limits end it before 4,000 word clocks)
 
@@ -115,16 +127,18 @@ def window_widths(sweep):
 def delay_centre(sweeps):
     """The sweep's delay centre over all bits: (centre, left_out, m).
 
-    sweeps: sequence of 8 sweeps (one a data bit). left_out: the bits that pass nowhere (flagged).
+    sweeps: sequence of 8 sweeps (one a data bit), or 9 (one a lane of a byte with its spare).
+    left_out: the bits that pass nowhere (flagged).
     m: the minimum window width over the remaining bits at each delay code (int [32]).
     Raises TrainingError if no bit passes anywhere.
     """
-    if sweeps is None or len(sweeps) != BITS:
-        raise TrainingError(f"delay_centre needs {BITS} sweeps, got "
+    if sweeps is None or len(sweeps) not in LANES:
+        raise TrainingError(f"delay_centre needs {BITS} sweeps (or {LANES[-1]} with the spare), got "
                             f"{None if sweeps is None else len(sweeps)}")
+    lanes = len(sweeps)
     widths = np.array([window_widths(s) for s in sweeps])          # [bit, d]
-    left_out = [i for i in range(BITS) if not np.any(widths[i] > 0)]
-    kept = [i for i in range(BITS) if i not in left_out]
+    left_out = [i for i in range(lanes) if not np.any(widths[i] > 0)]
+    kept = [i for i in range(lanes) if i not in left_out]
     if not kept:
         raise TrainingError("no bit passes at any Vref and delay code: the sweep has no centre")
     m = widths[kept].min(axis=0)
@@ -193,18 +207,20 @@ def setting_choice(sweeps_of):
 
 
 def training_errors(delay_code, vref_codes, sweeps):
-    """The training rows' figures of trained codes against the sweeps (module docstring)."""
-    if vref_codes is None or len(vref_codes) != BITS:
-        raise TrainingError(f"need {BITS} trained Vref codes, got {vref_codes!r}")
+    """The training rows' figures of trained codes against the sweeps (module docstring): one Vref code a
+    sweep (8 data bits, or the 9 lanes of a byte with its spare)."""
+    lanes = BITS if sweeps is None else len(sweeps)
+    if vref_codes is None or len(vref_codes) != lanes:
+        raise TrainingError(f"need {lanes} trained Vref codes, got {vref_codes!r}")
     for code in vref_codes:
         if not (isinstance(code, (int, np.integer)) and 0 <= code < VREF_CODES):
             raise TrainingError(f"a trained Vref code must be an integer 0..{VREF_CODES - 1}, got {code!r}")
     centre, left_out, m = delay_centre(sweeps)
     if not (isinstance(delay_code, (int, np.integer)) and 0 <= delay_code < DELAY_CODES):
         raise TrainingError(f"trained delay code must be an integer 0..{DELAY_CODES - 1}, got {delay_code!r}")
-    centres = [None if i in left_out else vref_centre(sweeps[i], delay_code) for i in range(BITS)]
+    centres = [None if i in left_out else vref_centre(sweeps[i], delay_code) for i in range(lanes)]
     vref_errors = []
-    for i in range(BITS):
+    for i in range(lanes):
         if i in left_out:
             continue
         vref_errors.append(float(VREF_CODES) if centres[i] is None else abs(vref_codes[i] - centres[i]))
@@ -234,9 +250,27 @@ def word_latency(latencies, flagged):
     return int(max(latencies[i] for i in trained))
 
 
+def data_lanes(repair_map, lanes=BITS):
+    """The lane of each data bit 0..7 through a repair map (docs: the steering's receive side): data bit i
+    on lane i for i < m, on lane i + 1 for i >= m; a byte of 8 lanes, or map none (8), lane i."""
+    if lanes == BITS:
+        return list(range(BITS))
+    if isinstance(repair_map, bool) or not isinstance(repair_map, (int, np.integer)) or not 0 <= repair_map <= SPARE:
+        raise TrainingError(f"a repair map is 0..{SPARE}, got {repair_map!r}")
+    return [i if i < repair_map else i + 1 for i in range(BITS)]
+
+
+def model_lanes(model):
+    """The lanes of a link model (its per-lane offsets): 8, or 9 with the spare."""
+    lanes = len(np.asarray(model.offsets_v).ravel())
+    if lanes not in LANES:
+        raise TrainingError(f"the model has {lanes} lanes; a byte has 8, or 9 with its spare")
+    return lanes
+
+
 def model_sweeps(model, settle_bits=SETTLE_BITS, setting=None):
-    """m.sweep of every bit over one PRBS7 period (the bit's own seed) after settle_bits, at the trim's
-    setting (the model's own where None; the model is left at the setting it had)."""
+    """m.sweep of every lane over one PRBS7 period (the lane's own seed, LANE_SEEDS) after settle_bits, at
+    the trim's setting (the model's own where None; the model is left at the setting it had)."""
     if setting is not None:
         before = model.setting
         model.select_setting(setting)
@@ -245,11 +279,14 @@ def model_sweeps(model, settle_bits=SETTLE_BITS, setting=None):
         finally:
             model.select_setting(before)
     from celsi import prbs
-    sweeps = []
-    for bit in range(BITS):
-        sent = prbs.prbs7(settle_bits + prbs.PERIOD, SEEDS[bit])
-        sweeps.append(_check_sweep(model.sweep(bit, sent, settle_bits), f"sweep of bit {bit}"))
-    return sweeps
+    lanes = model_lanes(model)
+    sents = [prbs.prbs7(settle_bits + prbs.PERIOD, LANE_SEEDS[bit]) for bit in range(lanes)]
+    if getattr(model, "partner", None):
+        # shorted lanes: each swept with its partner's bits over the same slots (the model's sweep_lanes)
+        found = model.sweep_lanes(sents, settle_bits)
+    else:
+        found = [model.sweep(bit, sents[bit], settle_bits) for bit in range(lanes)]
+    return [_check_sweep(sweep, f"sweep of bit {bit}") for bit, sweep in enumerate(found)]
 
 
 # ---- the cocotb run ---------------------------------------------------------------------------
@@ -282,17 +319,49 @@ def _check_retrain(retrain):
     return retrain
 
 
-def build_logic(build_dir, log_file=None):
-    """Build the logic (rtl/, top celsi_logic) in Icarus in build_dir; returns build_dir, for run_cocotb's
-    build_dir (one build serves any number of runs, side by side: a run only reads it)."""
+def build_parameters(top=TOP, bits=BITS):
+    """The Icarus build's parameters: celsi_logic's BITS (8 or 9); celsi16_logic takes none (its bytes are
+    celsi_logic #(.BITS(9)))."""
+    if top == TOP:
+        if bits not in LANES or isinstance(bits, bool):
+            raise TrainingError(f"celsi_logic is built with BITS 8 or 9, got {bits!r}")
+        return {"BITS": int(bits)}
+    if top == TOP16:
+        if bits != LANES[-1]:
+            raise TrainingError(f"celsi16_logic's bytes have {LANES[-1]} lanes, got bits {bits!r}")
+        return {}
+    raise TrainingError(f"the logic's tops are {TOP} and {TOP16}, got {top!r}")
+
+
+def _build(build_dir, top, bits, log_file):
     from cocotb_tools.runner import get_runner
+    try:
+        get_runner("icarus").build(sources=rtl_sources(), hdl_toplevel=top, build_args=["-g2012"], always=True,
+                                   parameters=build_parameters(top, bits), build_dir=build_dir,
+                                   log_file=log_file)
+    except (SystemExit, RuntimeError, OSError) as error:
+        raise TrainingError(f"Icarus build of the logic ({top}, BITS {bits}) failed in {build_dir}: "
+                            f"{error!r}") from error
+    (Path(build_dir) / "celsi_build.json").write_text(json.dumps({"top": top, "bits": bits}))
+
+
+def built_as(build_dir):
+    """(top, bits) that build_logic built in build_dir, or TrainingError where it built nothing there."""
+    path = Path(build_dir) / "celsi_build.json"
+    try:
+        found = json.loads(path.read_text())
+        return found["top"], found["bits"]
+    except (OSError, ValueError, KeyError, TypeError):
+        raise TrainingError(f"{build_dir} holds no build of the logic by build_logic") from None
+
+
+def build_logic(build_dir, log_file=None, top=TOP, bits=BITS):
+    """Build the logic (rtl/, its top: celsi_logic at BITS = bits, or celsi16_logic) in Icarus in
+    build_dir; returns build_dir, for run_cocotb's build_dir (one build serves any number of runs, side by
+    side: a run only reads it)."""
     build_dir = Path(build_dir).resolve()
     build_dir.mkdir(parents=True, exist_ok=True)
-    try:
-        get_runner("icarus").build(sources=rtl_sources(), hdl_toplevel=TOP, build_args=["-g2012"], always=True,
-                                   build_dir=build_dir, log_file=log_file or build_dir / "build.log")
-    except (SystemExit, RuntimeError, OSError) as error:
-        raise TrainingError(f"Icarus build of the logic failed in {build_dir}: {error!r}") from error
+    _build(build_dir, top, bits, log_file or build_dir / "build.log")
     return build_dir
 
 
@@ -306,9 +375,11 @@ def simulator_env(test_module):
             "OPENBLAS_NUM_THREADS": os.environ.get("OPENBLAS_NUM_THREADS", "1")}
 
 
-def run_cocotb(folder, config, testcase, test_module=TEST_MODULE, extra_path=(), build_dir=None):
-    """Build the logic in Icarus in `folder` and run one cocotb test; returns its result JSON.
-    build_dir: a folder where the logic is already built (build_logic; it is then not built again)."""
+def run_cocotb(folder, config, testcase, test_module=TEST_MODULE, extra_path=(), build_dir=None, top=TOP,
+               bits=BITS):
+    """Build the logic (top, BITS = bits) in Icarus in `folder` and run one cocotb test; returns its
+    result JSON. build_dir: a folder where the logic is already built (build_logic; it is then not built
+    again, and must be of that top and BITS)."""
     from cocotb_tools.runner import get_runner
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -327,9 +398,10 @@ def run_cocotb(folder, config, testcase, test_module=TEST_MODULE, extra_path=(),
     try:
         if build_dir is None:
             build_dir = folder / "sim_build"
-            runner.build(sources=rtl_sources(), hdl_toplevel=TOP, build_args=["-g2012"], always=True,
-                         build_dir=build_dir, log_file=folder / "build.log")
-        runner.test(hdl_toplevel=TOP, hdl_toplevel_lang="verilog", test_module=test_module, testcase=testcase,
+            _build(build_dir, top, bits, folder / "build.log")
+        elif built_as(build_dir) != (top, bits):
+            raise TrainingError(f"{build_dir} holds {built_as(build_dir)}, the run needs ({top!r}, {bits})")
+        runner.test(hdl_toplevel=top, hdl_toplevel_lang="verilog", test_module=test_module, testcase=testcase,
                     build_dir=build_dir, test_dir=folder, results_xml=str(xml),
                     extra_env={"CELSI_BENCH_CONFIG": str(config_path), **simulator_env(test_module)},
                     log_file=folder / f"{testcase}.log")
@@ -353,21 +425,57 @@ def _failed_tests(xml):
     return [c.get("name") for c in cases if c.find("failure") is not None or c.find("error") is not None]
 
 
-def _check_vector(values, name):
+def _check_vector(values, name, lanes=BITS):
     if values is None:
         return None
-    values = [float(v) for v in values]
-    if len(values) != BITS or not all(math.isfinite(v) for v in values):
-        raise TrainingError(f"{name}: need {BITS} finite numbers, got {values!r}")
+    try:
+        values = [float(v) for v in values]
+    except (TypeError, ValueError):
+        raise TrainingError(f"{name}: need {lanes} finite numbers, got {values!r}") from None
+    if len(values) != lanes or not all(math.isfinite(v) for v in values):
+        raise TrainingError(f"{name}: need {lanes} finite numbers, got {values!r}")
     return values
 
 
-def make_model(params_path, offsets_v=None, skews_s=None, seed=1):
-    """celsi.model.LinkModel on the parameter file; a garbled file or argument raises TrainingError."""
+def _check_bits(bits):
+    if isinstance(bits, bool) or bits not in LANES:
+        raise TrainingError(f"bits must be {' or '.join(map(str, LANES))} (a byte's lanes), got {bits!r}")
+    return int(bits)
+
+
+def _check_dead(dead, lanes):
+    """dead lanes {lane: "open" | "short"} (keys may be the lanes' numbers as text, as JSON has them)."""
+    if dead is None:
+        return None
+    if not isinstance(dead, dict):
+        raise TrainingError(f"dead must map lanes to 'open' or 'short', got {dead!r}")
+    out = {}
+    for key, kind in dead.items():
+        try:
+            lane = int(key)
+        except (TypeError, ValueError):
+            lane = None
+        if lane is None or isinstance(key, bool) or str(lane) != str(key).strip() or not 0 <= lane < lanes \
+                or kind not in ("open", "short") or (kind == "short" and lane + 1 >= lanes):
+            raise TrainingError(f"dead: lane {key!r}: {kind!r} is not an open or a short of a lane 0..{lanes - 1} "
+                                "(a short names the lower of its two lanes)")
+        out[lane] = kind
+    return out
+
+
+def make_model(params_path, offsets_v=None, skews_s=None, seed=1, bits=BITS, dead=None):
+    """celsi.model.LinkModel on the parameter file (bits lanes, dead lanes where given: the model's
+    arguments, named only where they differ from a byte of 8 clean lanes); a garbled file or argument
+    raises TrainingError."""
     from celsi import model, params
+    extra = {}
+    if bits != BITS:
+        extra["bits"] = bits
+    if dead:
+        extra["dead"] = dead
     try:
-        return model.LinkModel(params.load(params_path), offsets_v=offsets_v, skews_s=skews_s, seed=seed)
-    except (model.ModelError, params.ParamsError, OSError, ValueError) as error:
+        return model.LinkModel(params.load(params_path), offsets_v=offsets_v, skews_s=skews_s, seed=seed, **extra)
+    except (model.ModelError, params.ParamsError, OSError, ValueError, TypeError) as error:
         raise TrainingError(f"link model on {params_path}: {error}") from None
 
 
@@ -401,19 +509,32 @@ def _result(run, sweeps_of):
         return cache[s]
     sweep_setting, _ = setting_choice(cached)
     sweeps = cached(setting)
+    lanes = len(sweeps)
     flagged = run["timeouts"]["bits"]
+    if len(flagged) != lanes or len(run["vref_codes"]) != lanes:
+        raise TrainingError(f"the run gives {len(run['vref_codes'])} Vref codes and {len(flagged)} flags, "
+                            f"the sweeps {lanes} lanes")
     if all(not np.any(window_widths(s) > 0) for s in sweeps):
         # no bit passes anywhere: the sweep has no centre (every bit should then end flagged; the
         # bench's checks say so where one does not)
-        errors = {"delay_centre": None, "vref_centres": [None] * BITS, "left_out": list(range(BITS)),
+        errors = {"delay_centre": None, "vref_centres": [None] * lanes, "left_out": list(range(lanes)),
                   "min_window": [0] * DELAY_CODES, "training_delay_error_steps": 0.0,
                   "training_vref_error_steps": 0.0}
     else:
         errors = training_errors(run["delay_code"], run["vref_codes"], sweeps)
     latencies = run["mission"]["latency_cycles"]
-    latency = word_latency(latencies, flagged)
+    repair = run.get("repair")
+    if lanes == BITS:
+        data_flagged = flagged
+    else:
+        if not isinstance(repair, dict):
+            raise TrainingError("a run of a byte with its spare gives no repair")
+        data_flagged = [flagged[lane] for lane in data_lanes(repair["map"], lanes)]
+    latency = word_latency(latencies, data_flagged)
     trace = run["trace"]
     return {
+        "lanes": lanes,
+        "repair": repair,
         "setting": setting,
         "sweep_setting": sweep_setting,
         "delay_code": run["delay_code"],
@@ -440,8 +561,8 @@ def _result(run, sweeps_of):
         "first": run["first"],
         "trace": {"setting": [row[0] for row in trace],
                   "delay_code": [row[1] for row in trace],
-                  "vref_codes": [row[2:2 + BITS] for row in trace],
-                  "error_counts": [row[2 + BITS:] for row in trace]},
+                  "vref_codes": [row[2:2 + lanes] for row in trace],
+                  "error_counts": [row[2 + lanes:] for row in trace]},
     }
 
 
@@ -462,7 +583,7 @@ def train_table(table, folder, wclk_phase_ns, seed=1, prbs_words=64, mission_wor
 
 def train(params_path, folder, offsets_v=None, skews_s=None, seed=1, prbs_words=64,
           mission_words=48, wclk_phase_ns=None, retrain=False, test_module=TEST_MODULE, extra_path=(),
-          build_dir=None):
+          build_dir=None, bits=BITS, dead=None, force_map=None):
     """Train the logic on the model (contract section 4); returns a dict (see the module docstring).
 
     Keys: delay_code, vref_codes[8], slips[8], word_clocks, timeouts {delay_loop, vref_loop,
@@ -475,24 +596,36 @@ def train(params_path, folder, offsets_v=None, skews_s=None, seed=1, prbs_words=
     did not watch it), first (retrain: the first training's codes and flags, the
     keys of the cocotb test's train_once; else None). wclk_phase_ns is required (the module docstring);
     MODEL_PHASE leaves wclk where the model's delays and des_div's release put it (the lane's benches).
-    build_dir: as run_cocotb's.
+    build_dir: as run_cocotb's (built for celsi_logic at BITS = bits). bits: 8, or 9 (the byte with its
+    spare, the lists above then of nine lanes, lane 8 the spare; and repair: the REPAIR register's map,
+    repaired, repair_error, spare_dead); dead: the model's dead lanes {lane: "open" | "short"};
+    force_map: at nine lanes, REPAIR written with FORCE and this MAP_SET before the training.
     """
     phase = check_phase(wclk_phase_ns, model_ok=True)
     retrain = _check_retrain(retrain)
-    offsets_v = _check_vector(offsets_v, "offsets_v")
-    skews_s = _check_vector(skews_s, "skews_s")
+    bits = _check_bits(bits)
+    dead = _check_dead(dead, bits)
+    if force_map is not None and (bits == BITS or isinstance(force_map, bool) or
+                                  not isinstance(force_map, int) or not 0 <= force_map < 16):
+        raise TrainingError(f"force_map is a MAP_SET 0..15 of a byte with its spare, got {force_map!r}")
+    offsets_v = _check_vector(offsets_v, "offsets_v", bits)
+    skews_s = _check_vector(skews_s, "skews_s", bits)
     if not Path(params_path).is_file():
         raise TrainingError(f"parameter file not found: {params_path}")
     for path in [str(ROOT), *map(str, extra_path)]:
         if path not in sys.path:
             sys.path.insert(0, path)
-    model = make_model(params_path, offsets_v, skews_s, seed)
+    model = make_model(params_path, offsets_v, skews_s, seed, bits, dead)
+    if model_lanes(model) != bits:
+        raise TrainingError(f"the model has {model_lanes(model)} lanes, the training {bits}")
     config = {"params_path": str(Path(params_path).resolve()), "offsets_v": offsets_v,
               "skews_s": skews_s, "seed": seed, "train_limit_wc": TRAIN_LIMIT_WC,
               "prbs_words": prbs_words, "mission_words": mission_words, "wclk_phase_ns": phase,
-              "retrain": retrain, "model_path": save_model(model, folder)}
+              "retrain": retrain, "model_path": save_model(model, folder), "bits": bits}
+    if force_map is not None:
+        config["force_map"] = force_map
     run = run_cocotb(folder, config, "lane_train", test_module=test_module, extra_path=extra_path,
-                     build_dir=build_dir)
+                     build_dir=build_dir, bits=bits)
     if not run["finished"]:
         raise TrainingError(f"training did not end within {TRAIN_LIMIT_WC} word clocks")
     return _result(run, lambda s: model_sweeps(model, setting=s))
@@ -520,3 +653,87 @@ def probe_latency(folder, wclk_phase_ns, probe, table=None, params_path=None, se
     if run.get("first_error_wc") is None:
         raise TrainingError(f"probe_latency at wclk phase {wclk_phase_ns} ns saw no error")
     return run
+
+
+# ---- the 16-bit lane (celsi16_logic: two bytes with their spares) ------------------------------
+
+BYTES16 = 2                   # the 16-bit lane's bytes
+
+
+def byte_phases(wclk_phase_ns):
+    """Each byte's wclk phase of a 16-bit lane's run at wclk_phase_ns: byte 0 at the run's phase, byte 1
+    half a clk250 period later (the two bytes' word clocks are independent: each strobe's flight and
+    des_div's release set its own), both in [0, 4) ns."""
+    phase = check_phase(wclk_phase_ns)
+    period = 4.0
+    return [phase, round((phase + period / 2) % period, 9)]
+
+
+def _check_force_maps(force_maps):
+    if force_maps is None:
+        return [None] * BYTES16
+    if not isinstance(force_maps, (list, tuple)) or len(force_maps) != BYTES16:
+        raise TrainingError(f"force_maps gives one entry a byte ({BYTES16}), got {force_maps!r}")
+    for value in force_maps:
+        if value is not None and (isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < 16):
+            raise TrainingError(f"force_maps: a MAP_SET is 0..15 or None, got {value!r}")
+    return list(force_maps)
+
+
+def train16(models, folder, wclk_phase_ns, retrain=False, force_maps=None, seed=1, prbs_words=64,
+            mission_words=48, build_dir=None):
+    """Train celsi16_logic in Icarus through cocotb (benches/cocotb/test_celsi16.py) on two link models,
+    one a byte (nine lanes each: the 16-bit lane's draw, its dead lanes), each byte's wclk at its phase
+    (byte_phases); both trainings started by one broadcast write. force_maps: per byte a MAP_SET written
+    with FORCE before the training, or None. retrain: trained twice, no reset between.
+
+    Returns {"bytes": [per byte: the keys of the cocotb test's read_training (nine lanes' codes, slips and
+    flags, repair {map, repaired, repair_error, spare_dead, ...}, word_clocks, finished), "prbs" (its
+    counters: checker_errors and losses_of_lock of data bits 0..7, locked [9], unused {errors,
+    losses_of_lock}, and reference: celsi.prbs on its eight data bits of rx_data), latency_by_bit [8],
+    data_lanes (each data bit's lane through the map), wclk_phase_ns (as its emulation set it),
+    tx_take_off_edges_ns], "first": the first trainings' bytes where retrain (else None), "word_clocks":
+    the longer training's, "wclk_phases_ns": the phases asked for}. build_dir: a build of celsi16_logic
+    (build_logic(..., top=TOP16, bits=9))."""
+    phases = byte_phases(wclk_phase_ns)
+    retrain = _check_retrain(retrain)
+    force_maps = _check_force_maps(force_maps)
+    if not isinstance(models, (list, tuple)) or len(models) != BYTES16:
+        raise TrainingError(f"train16 takes one model a byte ({BYTES16}), got {models!r}")
+    folder = Path(folder).resolve()
+    paths = []
+    for byte, model in enumerate(models):
+        if model_lanes(model) != LANES[-1]:
+            raise TrainingError(f"byte {byte}: the model has {model_lanes(model)} lanes, a byte of the 16-bit "
+                                f"lane {LANES[-1]}")
+        paths.append(save_model(model, folder / f"byte{byte}"))
+    config = {"model_paths": paths, "wclk_phases_ns": phases, "retrain": retrain, "force_maps": force_maps,
+              "seed": seed, "train_limit_wc": TRAIN_LIMIT_WC, "prbs_words": prbs_words,
+              "mission_words": mission_words}
+    run = run_cocotb(folder, config, "lane16_train", test_module=TEST_MODULE16, build_dir=build_dir, top=TOP16,
+                     bits=LANES[-1])
+    return result16(run, phases)
+
+
+def result16(run, phases):
+    """train16's dict from the cocotb test's result (train16's docstring); a garbled one raises
+    TrainingError."""
+    try:
+        out = []
+        for byte in range(BYTES16):
+            entry = dict(run["bytes"][byte])
+            data = slice(BITS * byte, BITS * (byte + 1))
+            entry["prbs"] = dict(entry["prbs"], reference=run["prbs_reference"][data])
+            entry["latency_by_bit"] = run["mission"]["latency_cycles"][data]
+            entry["data_lanes"] = data_lanes(entry["repair"]["map"], LANES[-1]) \
+                if 0 <= entry["repair"]["map"] <= SPARE else None
+            entry["wclk_phase_ns"] = run["wclk_phase_ns"][byte]
+            entry["tx_take_off_edges_ns"] = run["tx_take_off_edges_ns"][byte]
+            out.append(entry)
+        first = run.get("first")
+        if not all(entry["finished"] for entry in out):
+            raise TrainingError(f"a byte's training did not end within {TRAIN_LIMIT_WC} word clocks")
+        return {"bytes": out, "first": first, "word_clocks": max(int(e["word_clocks"]) for e in out),
+                "wclk_phases_ns": list(phases)}
+    except (KeyError, IndexError, TypeError) as error:
+        raise TrainingError(f"the 16-bit lane's run lacks a figure: {error!r}") from None

@@ -1048,6 +1048,7 @@ def test_misses_list_is_read_or_refused(tmp_path):
 def test_the_cases_list_of_misses_is_read():
     cases = sorted((ROOT / "tests" / "cases").glob("logic_*.json"))
     names = {logic_bench.load_case(p)["name"] for p in cases}
+    names |= {logic_bench.load_case16(p)["name"] for p in (ROOT / "tests" / "cases").glob("logic16_*.json")}
     assert isinstance(logic_bench.read_misses(logic_bench.MISSES_PATH, names), dict)
     assert logic_bench.MISSES_PATH.read_text().startswith("#")
 

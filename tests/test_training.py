@@ -275,3 +275,49 @@ def test_table_sweeps_fail_the_lost_codes_of_their_setting_and_the_sparse_bands(
 def test_garbled_lost_codes_and_sparse_bands_are_refused(keys):
     with pytest.raises(training.TrainingError):
         training.table_sweeps(_full_table(**keys))
+
+
+def test_nine_lanes_centre_with_the_spare_in_both_orders():
+    """A byte with its spare (nine sweeps, lane 8 the spare): the spare's window counts in the delay centre
+    as a data lane's does, a dead lane is left out; the worst Vref error over nine lanes."""
+    narrow = sweep_from_windows([(10, 50)] * 20 + [(4, 63)] * 6 + [(10, 50)] * 6)   # widest on 20..25
+    full = sweep_from_windows([(0, 63)] * D)
+    dead = sweep_from_windows([None] * D)
+    for sweeps in ([full] * 8 + [narrow], [narrow] + [full] * 8):
+        centre, left_out, m = training.delay_centre(sweeps)
+        assert centre == 22.5 and left_out == [] and m.max() == 60
+    centre, left_out, _ = training.delay_centre([full] * 3 + [dead] + [full] * 4 + [narrow])
+    assert centre == 22.5 and left_out == [3]
+    codes = [31] * 8 + [36]
+    r = training.training_errors(22, codes, [full] * 8 + [narrow])
+    assert r["vref_centres"][8] == 33.5 and r["training_vref_error_steps"] == 2.5
+    r = training.training_errors(22, codes[::-1], [narrow] + [full] * 8)
+    assert r["training_vref_error_steps"] == 2.5
+    with pytest.raises(training.TrainingError):
+        training.training_errors(22, [31] * 8, [full] * 9)          # eight codes for nine lanes
+    with pytest.raises(training.TrainingError):
+        training.delay_centre([full] * 10)
+
+
+def test_lane_and_dead_arguments_are_checked():
+    from celsi import logic_bench
+    for bits in (7, 10, True, "9"):
+        with pytest.raises(training.TrainingError, match="bits"):
+            training.train(logic_bench.PARAMS_PATH, "build/never", wclk_phase_ns=1.0, bits=bits)
+    for dead in ({9: "open"}, {8: "short"}, {3: "burnt"}, {"x": "open"}, [3]):
+        with pytest.raises(training.TrainingError, match="dead"):
+            training.train(logic_bench.PARAMS_PATH, "build/never", wclk_phase_ns=1.0, bits=9, dead=dead)
+    with pytest.raises(training.TrainingError, match="dead"):
+        training.train(logic_bench.PARAMS_PATH, "build/never", wclk_phase_ns=1.0, bits=8, dead={8: "open"})
+    for force in (16, -1, True):
+        with pytest.raises(training.TrainingError, match="force_map"):
+            training.train(logic_bench.PARAMS_PATH, "build/never", wclk_phase_ns=1.0, bits=9, force_map=force)
+    with pytest.raises(training.TrainingError, match="force_map"):
+        training.train(logic_bench.PARAMS_PATH, "build/never", wclk_phase_ns=1.0, bits=8, force_map=3)
+    with pytest.raises(training.TrainingError, match="offsets_v"):
+        training.train(logic_bench.PARAMS_PATH, "build/never", wclk_phase_ns=1.0, bits=9, offsets_v=[0.0] * 8)
+    assert training._check_dead({"3": "open", 5: "short"}, 9) == {3: "open", 5: "short"}
+    with pytest.raises(training.TrainingError, match="force_maps"):
+        training.train16([None, None], "build/never", 1.0, force_maps=[3])
+    with pytest.raises(training.TrainingError, match="one model a byte"):
+        training.train16([None], "build/never", 1.0)

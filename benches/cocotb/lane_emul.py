@@ -45,6 +45,10 @@ One concept: what the logic's pins see of the transistor lane, built on the link
   des_rst puts wclk back to the release above (a release while the code at the pins is lost counts
   from the clock's return).
 So the word latency (in 125 MHz cycles) comes out of these delays, the model's and the logic's.
+The byte's lanes: as many as the model has (model_lanes: 8, or 9 with the spare of the 16-bit lane, lane
+8), each lane a bit of ser_d, des_d and vref_code as above (lane j at [8j +: 8], [6j +: 6]). The ports:
+the DUT's own names (celsi_logic), or with a byte's suffix (celsi16_logic's _0, _1: BytePins), so that
+one LaneEmulator drives each byte of the 16-bit lane; clk125, clk250 and rst are shared.
 """
 
 import numpy as np
@@ -59,7 +63,8 @@ SER8_LAUNCH_S = 6e-9          # 16:8 register update -> d0's launch edge (4 ns +
 WCLK_AFTER_CLKE_S = 0.46e-9   # wclk after the clk_e edge that ends a word (assumed, see above)
 DOUT_AFTER_WCLK_S = 0.15e-9   # dout after wclk rises (assumed, see above)
 WORD_BITS = 8                 # des8 / ser8 word
-BITS = 8                      # data bits of the byte
+BITS = 8                      # data bits of the byte (lanes of a byte without its spare)
+LANES_ALLOWED = (8, 9)        # a byte's lanes: its eight data lanes, or those and the spare (lane 8)
 DELAY_CODES = 32              # strobe trim codes
 SETTINGS = 4                  # the strobe trim's settings (s1 s0), trim_setting at the pins
 
@@ -169,8 +174,40 @@ def unpack_codes(value, width, count=BITS):
 
 _SPAN = np.arange(-3, 4)      # DecisionTimes.slots_near's slots about the estimate (span 3)
 _EDGE_STEPS = np.arange(WORD_BITS) * UI_S                      # m UI, the word's slicing edges
-_ROWS3 = np.arange(BITS)[:, None, None]
-_ROWS2, _EDGES2 = np.arange(BITS)[:, None], np.arange(WORD_BITS)[None, :]
+_EDGES2 = np.arange(WORD_BITS)[None, :]
+
+
+def model_lanes(model):
+    """The lanes of a link model: the length of its per-lane offsets (8, or 9 with the spare); any other
+    count is refused (EmulationError)."""
+    try:
+        lanes = len(np.asarray(model.offsets_v, dtype=float).ravel())
+    except (AttributeError, TypeError, ValueError):
+        raise EmulationError("the model gives no per-lane offsets (offsets_v)") from None
+    if lanes not in LANES_ALLOWED:
+        raise EmulationError(f"the model has {lanes} lanes; a byte has {' or '.join(map(str, LANES_ALLOWED))}")
+    return lanes
+
+
+SHARED_PORTS = ("clk125", "clk250", "rst")   # the ports that the bytes of celsi16_logic share
+
+
+class BytePins:
+    """One byte's ports of a DUT: name + suffix (celsi16_logic's ser_d_0, wclk_1, ...), the shared clocks and
+    reset (SHARED_PORTS) as they are; with suffix "" the DUT's own ports (celsi_logic)."""
+
+    def __init__(self, dut, suffix):
+        if suffix not in ("", "_0", "_1"):
+            raise EmulationError(f"a byte's port suffix is '', '_0' or '_1', got {suffix!r}")
+        self._dut = dut
+        self._suffix = suffix
+
+    def __getattr__(self, name):
+        if name.startswith("_"):
+            raise AttributeError(name)
+        if name in SHARED_PORTS:
+            return getattr(self._dut, name)
+        return getattr(self._dut, name + self._suffix)
 
 
 class DecisionTimes:
@@ -185,7 +222,7 @@ class DecisionTimes:
     delay); slot n is an E decision when t_b(n) lies on that grid, an O decision otherwise.
     """
 
-    def __init__(self, model, codes=range(SETTINGS * DELAY_CODES)):
+    def __init__(self, model, codes=range(SETTINGS * DELAY_CODES), lanes=BITS):
         self.lag = {}
         self.inst = {}
         self.e_phase = {}
@@ -193,7 +230,7 @@ class DecisionTimes:
             model.select_setting(code // DELAY_CODES)
             c = code % DELAY_CODES
             self.e_phase[code] = float(model.instants(c)[0] + model.pa_delay)
-            for bit in range(BITS):
+            for bit in range(lanes):
                 self.lag[bit, code] = int(model.lag(bit, c))
                 for slicer in ("e", "o"):
                     self.inst[bit, slicer, code] = float(model.sampling_instant_s(bit, slicer, c))
@@ -294,36 +331,42 @@ def lost_table(model):
 
 
 class LaneEmulator(Loopback):
-    """ser8, the model and des_div + des8 around the DUT (celsi_logic)."""
+    """ser8, the model and des_div + des8 around the DUT (celsi_logic), on every lane of the model
+    (model_lanes); suffix: the byte's ports of celsi16_logic ("_0", "_1"), "" the DUT's own (BytePins)."""
 
-    def __init__(self, dut, model, max_bits=1 << 18, wclk_phase_ns=None):
-        self.dut = dut
+    def __init__(self, dut, model, max_bits=1 << 18, wclk_phase_ns=None, suffix=""):
+        self.dut = dut if not suffix or dut is None else BytePins(dut, suffix)
+        if suffix and dut is None:
+            BytePins(None, suffix)                              # the suffix checked all the same
         self.model = model
+        self.lanes = lanes = model_lanes(model)
         phase = check_phase_ns(wclk_phase_ns, model_ok=True)
         self.phase_s = None if phase == MODEL_PHASE else phase * 1e-9
         self.launch_offset_s = None                             # set at the first release
         self.first_wclk_s = None                                # the first wclk rising edge after it
         self.clk250_s = None                                    # a clk250 rising edge
-        self.times = DecisionTimes(model)
-        self.streams = [model.stream(b) for b in range(BITS)]
+        self.times = DecisionTimes(model, lanes=lanes)
+        self.streams = [model.stream(b) for b in range(lanes)]
         from celsi.model import StreamBatch
         self.batch = StreamBatch(self.streams)                  # the eight pushed together
-        self.decisions = np.zeros((BITS, max_bits), dtype=np.uint8)
-        self.sent = np.zeros((BITS, max_bits), dtype=np.uint8)
+        self.decisions = np.zeros((lanes, max_bits), dtype=np.uint8)
+        self.sent = np.zeros((lanes, max_bits), dtype=np.uint8)
         self.slot_code = np.zeros(max_bits, dtype=np.int16)    # code 32 s + c each slot was made at
-        self.slot_t = np.zeros((BITS, max_bits))               # slot_time of each slot pushed (s)
+        self.slot_t = np.zeros((lanes, max_bits))              # slot_time of each slot pushed (s)
         self.n_timed = 0                                        # slots with slot_t set, at t0_timed
         self.t0_timed = None
-        self.last_slot = [-1] * BITS                            # the last slot packed into a word
-        self.last_bit = [0] * BITS                              # and its decision
+        self.last_slot = [-1] * lanes                           # the last slot packed into a word
+        self.last_bit = [0] * lanes                             # and its decision
+        self._rows3 = np.arange(lanes)[:, None, None]
+        self._rows2 = np.arange(lanes)[:, None]
         self.n_pushed = 0
         self.t0_s = None
         self.delay_code = 16                                    # 32 setting + delay code at the pins
         self.words_out = 0
         # DecisionTimes' figures as arrays [bit, code] (and [code]), for the slots' instants at once
         codes = range(SETTINGS * DELAY_CODES)
-        self.lag_a = np.array([[self.times.lag[b, c] for c in codes] for b in range(BITS)], dtype=np.int64)
-        self.inst_a = {sl: np.array([[self.times.inst[b, sl, c] for c in codes] for b in range(BITS)])
+        self.lag_a = np.array([[self.times.lag[b, c] for c in codes] for b in range(lanes)], dtype=np.int64)
+        self.inst_a = {sl: np.array([[self.times.inst[b, sl, c] for c in codes] for b in range(lanes)])
                        for sl in ("e", "o")}
         self.e_phase_a = np.array([self.times.e_phase[c] for c in codes])
         self._inst_e_col = [self.inst_a["e"][:, c][:, None] for c in codes]    # [code] -> (bit, 1)
@@ -337,12 +380,12 @@ class LaneEmulator(Loopback):
         while True:
             await RisingEdge(dut.clk250)
             await ReadOnly()
-            self.push_word(self.now_s(), int(dut.ser_d.value), unpack_codes(dut.vref_code.value, 6),
+            self.push_word(self.now_s(), int(dut.ser_d.value), unpack_codes(dut.vref_code.value, 6, self.lanes),
                            int(dut.delay_code.value), int(dut.trim_setting.value))
 
     def push_word(self, t_edge, ser, vref, delay, setting=0):
-        """The 16:8 stage's word ser (every bit's eight, packed as ser_d) at a clk250 edge at t_edge, with
-        the Vref codes vref[8], the delay code and the trim's setting at the pins then: into ser8 and
+        """The 16:8 stage's word ser (every lane's eight, packed as ser_d) at a clk250 edge at t_edge, with
+        the Vref codes vref[lanes], the delay code and the trim's setting at the pins then: into ser8 and
         through the model (at that setting)."""
         if not (0 <= delay < DELAY_CODES and 0 <= setting < SETTINGS):
             raise EmulationError(f"delay code {delay} or setting {setting} out of range")
@@ -357,7 +400,7 @@ class LaneEmulator(Loopback):
         if n + WORD_BITS > self.sent.shape[1]:
             raise EmulationError("emulation buffer full: raise max_bits")
 
-        bits = word_bits_all(ser)
+        bits = word_bits_all(ser, count=self.lanes)
         self.sent[:, n:n + WORD_BITS] = bits
         self.decisions[:, n:n + WORD_BITS] = self.batch.push(bits, vref, delay)
         self.slot_code[n:n + WORD_BITS] = self.delay_code
@@ -408,11 +451,12 @@ class LaneEmulator(Loopback):
         cand = np.rint(est).astype(np.int64)[:, :, None] + _SPAN            # (bit, m, 7) slots
         slot = np.clip(cand, 0, n_pushed - 1)
         valid = slot == cand                                                # 0 <= slot < n_pushed
-        dt = np.where(valid, np.abs(self.slot_t[_ROWS3, slot] - edges[None, :, None]), np.inf)
+        rows3, rows2 = self._rows3, self._rows2
+        dt = np.where(valid, np.abs(self.slot_t[rows3, slot] - edges[None, :, None]), np.inf)
         pick = np.argmin(dt, axis=2)                                        # the first nearest
-        best = cand[_ROWS2, _EDGES2, pick]                                  # (bit, m)
-        best_dt = dt[_ROWS2, _EDGES2, pick]
-        bits = self.decisions[_ROWS2, slot[_ROWS2, _EDGES2, pick]]
+        best = cand[rows2, _EDGES2, pick]                                   # (bit, m)
+        best_dt = dt[rows2, _EDGES2, pick]
+        bits = self.decisions[rows2, slot[rows2, _EDGES2, pick]]
         plain = ((best_dt <= UI_S / 2).all(axis=1) & (best[:, 1:] > best[:, :-1]).all(axis=1) &
                  (best[:, 0] > self.last_slot)).tolist()
         if all(plain):                                                      # every bit's word as chosen
@@ -420,7 +464,7 @@ class LaneEmulator(Loopback):
             self.last_bit = bits[:, -1].tolist()
             return _pack_bits(bits)
         words = bits.copy()
-        for bit in range(BITS):
+        for bit in range(self.lanes):
             if plain[bit]:
                 self.last_slot[bit] = int(best[bit, -1])
                 self.last_bit[bit] = int(bits[bit, -1])
@@ -452,7 +496,7 @@ class LaneEmulator(Loopback):
         return _pack_bits(words)
 
     async def _wclk_loop(self):
-        """des_div and des8: wclk and dout0..dout7 of the eight bits."""
+        """des_div and des8: wclk and dout0..dout7 of every lane."""
         dut = self.dut
         while True:
             if int(dut.des_rst.value) != 0:
