@@ -1,16 +1,19 @@
-* CELSI byte lane: eight data bits and the forwarded strobe, PRBS7 through pads and channel
+* CELSI byte lane: eight data bits, the spare and the forwarded strobe, PRBS7 through pads and channel
 *
 * The deck of the whole lane: the strobe path, the byte's word clock and bias, and a section for each
-* data bit (its serialiser, driver, pads, channel, termination, DAC, front end and deserialiser). The
-* bench command (python3 -m celsi.lane) runs it in two parts side by side, each in its own folder and
-* its own ngspice thread: part 0 keeps data bits 0..3 as transistors, part 1 bits 4..7, and each part
-* has the whole strobe path. In a part, each data bit that the other part carries is replaced by
-* bit_loads (benches/loads/bit_loads.spice): what that bit presents to the nets that the byte shares,
-* built of the same kit devices (its rx_fe on the strobe clocks and nbias, des8's strobe and word-clock
-* input stages with their flip-flops' clock gates, ser8's clock inputs on clk250 and the four phases).
-* The data bits meet only on those nets (the supplies are the bench's), so each part's strobe, word
-* clock, bias and bench clocks carry the byte's whole load; the two runs' figures are put together
-* by celsi.lane.measure (docs/lane-runtime.md: why, and the check of the parts against the whole deck).
+* of the nine lanes (its serialiser, driver, pads, channel, termination, DAC, front end and
+* deserialiser): "data bit 0" .. "data bit 7" are the data lanes 0..7, "data bit 8" the spare, lane 8,
+* beside lane 7 (the strobe beyond it). The bench command (python3 -m celsi.lane) runs it in two parts
+* side by side, each in its own folder and its own ngspice thread: part 0 keeps lanes 0..3 as
+* transistors, part 1 lanes 4..8, and each part has the whole strobe path. In a part, each lane that the
+* other part carries is replaced by bit_loads (benches/loads/bit_loads.spice): what that lane presents
+* to the nets that the byte shares, built of the same kit devices (its rx_fe on the strobe clocks and
+* nbias, des8's strobe and word-clock input stages with their flip-flops' clock gates, ser8's clock
+* inputs on clk250 and the four phases). The lanes meet only on those nets (the supplies are the
+* bench's), so each part's strobe, word clock, bias and bench clocks carry the byte's whole load; the
+* two runs' figures are put together by celsi.lane.measure (docs/lane-runtime.md: why, and the check of
+* the parts against the whole deck). A run that keeps lanes 0..7 alone (a section left out is gone
+* whole) is the byte without its spare.
 * The run folder of a part holds three files that the command writes or is given there:
 *   header.spice    the corner's models, .temp and .param vdd / vtt (signoff's $SIGNOFF_HEADER)
 *   cells.spice     the leaf blocks' subcircuits (signoff's $SIGNOFF_NETLIST; behavioural stand-ins
@@ -24,9 +27,11 @@
 * one VTT (vtt), as on a die; each kind of block takes its supply through an ammeter of its own, a 0 V
 * source in its own branch of that supply (the section "supplies" below), so that the run gives the
 * power by block, every block's current summing to the supply's own (celsi.lane.measure). The
-* ammeters change no node's voltage. The lane's energy counts the data bits' ammeters of both parts and
-* the shared blocks' (the strobe path, the bias, the word-clock divider) of part 0 alone; the left-out
-* bits' loads hang on vdd_ld and vtt_ld, which are not counted.
+* ammeters change no node's voltage. The lane's power counts the data lanes' ammeters of both parts, the
+* spare's (its section's, a block of its own: the power by block holds the nine lanes) and the shared
+* blocks' (the strobe path, the bias, the word-clock divider) of part 0 alone; energy_pj_per_bit leaves
+* the spare's out, energy_with_spare_pj_per_bit counts them. The left-out lanes' loads hang on vdd_ld and
+* vtt_ld, which are not counted.
 * Clocks come from the bench through 50 ohm with 30 ps edges: clk250 (4 ns) and the four 500 MHz
 * phases, ph0 rising at t0 = 1 ns and each next phase 0.5 ns later (docs/lane-plan.md).
 .include header.spice
@@ -62,8 +67,9 @@ Rvtt vtt_src vtt 1m
 * holds it). vdd and vtt feed nothing but their ammeters, and take the supply's current through Rvdd and
 * Rvtt, so that each supply's current is the sum of its ammeters' at every time point (celsi.lane.measure
 * checks it).
-* The data bits, from vdd: ser8 (ser_retime and ser_mux4); sstl_drv and the near-end ubump_pad;
-* vref_dac6; rx_fe and the far-end ubump_pad; des8. From vtt: their rx_term.
+* The data lanes, from vdd: ser8 (ser_retime and ser_mux4); sstl_drv and the near-end ubump_pad;
+* vref_dac6; rx_fe and the far-end ubump_pad; des8. From vtt: their rx_term. (The spare's own two, its
+* VDD and its termination's, are in its section "data bit 8".)
 Viser vdd vdd_ser 0
 Vidrv vdd vdd_drv 0
 Vidac vdd vdd_dac 0
@@ -208,5 +214,27 @@ Xta7 a7_out vtt_nb rx_term
 Xnb7n b7_in vdd_nb 0 ubump_pad
 Xnb7f b7_out vdd_nb 0 ubump_pad
 Xtb7 b7_out vtt_nb rx_term
+
+* ---- data bit 8 ----
+* The spare (lane 8), beside lane 7 on the die and the interposer: the same tx_bit, chan_3mm, rx_bit,
+* pads and terminations as the data bits, between its own two neighbours a8, b8. It takes the same vdd
+* and vtt through two ammeters of its own, a block of the power by block: Vispare (all its VDD blocks:
+* ser8, sstl_drv and its pads, vref_dac6, rx_fe, des8) and Vittspare (its rx_term), so that the run gives
+* the spare's own power; celsi.lane.measure counts both in their supplies' sums. The section holds them,
+* so that a part that loads the spare, or a run that leaves it out, has none. (The spare's blocks through
+* the data lanes' ammeters, each kind behind an ammeter of its own, lost the part's DC operating point:
+* docs/failures/lane-spare-ammeters-dc-op.md.)
+Vispare vdd vdd_spare 0
+Vittspare vtt vtt_spare 0
+Xtx8 d8_0 d8_1 d8_2 d8_3 d8_4 d8_5 d8_6 d8_7 clk250 ph0 ph90 ph180 ph270 tx8 vdd_spare vdd_spare 0 tx_bit
+Xch8 a8_in tx8 b8_in a8_out rx8 b8_out 0 chan_3mm
+Xrx8 rx8 vtt_spare c8_0 c8_1 c8_2 c8_3 c8_4 c8_5 clk_e clk_o nbias dout8_0 dout8_1 dout8_2 dout8_3 dout8_4 dout8_5 dout8_6 dout8_7
++ wclk vdd_spare vdd_spare vdd_spare 0 rx_bit
+Xna8n a8_in vdd_nb 0 ubump_pad
+Xna8f a8_out vdd_nb 0 ubump_pad
+Xta8 a8_out vtt_nb rx_term
+Xnb8n b8_in vdd_nb 0 ubump_pad
+Xnb8f b8_out vdd_nb 0 ubump_pad
+Xtb8 b8_out vtt_nb rx_term
 
 .end

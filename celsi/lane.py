@@ -6,14 +6,18 @@
 
 Under signoff it first makes the block runs at the corner, fits the link model to them and trains the
 SystemVerilog logic on that model (celsi.blocks, the same code as the bench `blocks`, which makes its own
-runs: benches share no results); the transistor lane then runs on the strobe delay code and the eight
-Vref codes that training found. It writes each data bit's PRBS7 words (x^7 + x^6 + 1, its own fixed start state) and the neighbours' sequences as bench
-sources into stimulus.spice and runs benches/lane.spice in two parts side by side (PARTS: data bits 0..3
-and 4..7, each part with the whole strobe path and the other part's bits as their loads on the shared
-nets), one ngspice thread each in the folders part0 and part1 of the run folder, and measures each bit
-on its part's record:
+runs: benches share no results); the transistor lane then runs on the strobe delay code and the nine
+Vref codes that training found (the byte logic with its spare: lanes 0..7 and the spare's, lane 8; a
+training that gives any other count, eight of the byte logic without its spare among them, is refused). It writes each lane's PRBS7 words (x^7 + x^6 + 1,
+its own fixed start state, DATA_STATES: lane 8's 0x47) and the neighbours' sequences as bench sources into
+stimulus.spice and runs benches/lane.spice in two parts side by side (PARTS: lanes 0..3 and 4..8, each
+part with the whole strobe path and the other part's lanes as their loads on the shared nets), one
+ngspice thread each in the folders part0 and part1 of the run folder, and measures each lane on its
+part's record. Every lane gets its own figures (bitN_*: lane 8's are the spare's); the rows' figures below
+are over the data lanes 0..7 alone, as before the spare:
 - bit_errors, bits_checked: each bit's deserialised words against the sent PRBS7; the alignment is found
   once from the first word after the settling time, and every bit of every later word is compared;
+  spare_bit_errors, spare_bits_checked: the same of lane 8 against its own stream;
 - eye_height_mv, eye_width_ui: the inner eye at each receiver pad over every bit after the settling
   time, each bit labelled from the stimulus's own stream, height at the best phase, width at that bit's
   Vref; worst bit;
@@ -29,18 +33,25 @@ on its part's record:
   sample_offset_bit, sample_offset_slicer, bitB_sample_offset_S_ps and the lags sa_lag_e_ps, sa_lag_o_ps.
   A design run on the stand-ins has no block runs and so no lags: it prints the clock's figures only;
 - energy_pj_per_bit: VDD power plus vtt times the mean |I(vtt)| over one whole PRBS7 period, over the
-  lane's 16 Gb/s, of both parts' data bits and one part's shared blocks (the strobe path, the bias and
-  the word-clock divider), each taken from its ammeters (benches/lane.spice, "supplies"); bench sources
-  (clocks, words, neighbours) and the loads of a part's left-out bits are not counted;
-- power_BLOCK_mw for each block of VDD_BLOCKS (the eight data bits' serialisers, drivers, DACs, front ends
-  and deserialisers; the strobe's transmitter, receiver and trim, clk_buf, rx_bias, des_div) and
-  power_vtt_mw (the nine terminations from VTT): the same window's mean power of each, from the block's
-  ammeter; power_vdd_mw their VDD sum. They add up to the energy times the lane's bit rate. Each part's
-  ammeters must add up to its supply's current at every time point (a block left out or counted twice,
-  else LaneError);
+  lane's 16 Gb/s, of both parts' data lanes and one part's shared blocks (the strobe path, the bias and
+  the word-clock divider), each taken from its ammeters (benches/lane.spice, "supplies"), the spare's
+  blocks left out (its own ammeters, beside the data lanes'); energy_with_spare_pj_per_bit: the
+  same with the spare's blocks counted, over the same 16 Gb/s; bench sources (clocks, words, neighbours)
+  and the loads of a part's left-out lanes are not counted;
+- power_BLOCK_mw for each block of VDD_BLOCKS (the eight data lanes' serialisers, drivers, DACs, front
+  ends and deserialisers; the strobe's transmitter, receiver and trim, clk_buf, rx_bias, des_div),
+  power_spare_vdd_mw (the spare, lane 8, a VDD block of its own: its two ammeters SPARE_VDD, SPARE_VTT)
+  and power_vtt_mw (the ten terminations from VTT, the spare's among them): the same window's mean power
+  of each, from the block's ammeter; power_vdd_mw their VDD sum, the spare's among them. They add up to
+  energy_with_spare_pj_per_bit times the lane's bit rate. The spare's own: power_spare_vdd_mw,
+  power_spare_vtt_mw and their sum power_spare_mw. Each part's ammeters (the spare's among them) must
+  add up to its supply's current at every time point (a block left out or counted twice, else
+  LaneError);
 - model_eye_height_error_pct, model_eye_width_error_pct: the link model's pad eye (the same streams and
-  neighbours, on the fitted parameters) against the transistors', worst bit, |model - transistors| /
-  transistors.
+  neighbours, on the fitted parameters) against the transistors', worst data lane 0..7, |model -
+  transistors| / transistors.
+celsi.lane_repair runs the same deck with one lane's far-end microbump open and the streams steered
+through the spare (run's states, opened, rows and unread).
 A failed ngspice run, a missing file or a word that can't be read ends the command with a non-zero exit
 and a message; no figure is then printed. Every input is checked before a folder is made, a file copied
 or a block run started: under signoff its environment and header against the locked corner
@@ -70,7 +81,9 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "lane.spice"
 
 UI_S = 500e-12                 # unit interval at 2 Gb/s, s
-BITS = 8                       # data bits in the byte lane
+BITS = 8                       # data lanes of the byte (0..7): the rows' figures are theirs
+SPARE = 8                      # the spare lane, beside lane 7 (the deck's section "data bit 8")
+LANES = BITS + 1               # the byte's physical lanes: the data lanes and the spare
 WORD_BITS = 8                  # bits a serialiser word carries (d0 first)
 WORD_S = WORD_BITS * UI_S      # 4 ns: the 250 MHz word clock
 T0_S = 1e-9                    # first ph0 and clk250 rising edge (benches/lane.spice, .param t0)
@@ -90,15 +103,19 @@ SETTLE_S = 9e-9                # clocks, latches, Vref and the word clock have s
                                # 6.1 ns, holds bits from before the stream); the DACs' Vref means are within
                                # 1 mV of their later values from 4 ns
 RST_RELEASE_S = 2e-9           # the logic releases des_div's reset here (the word clock starts after it)
-LANE_BIT_RATE = BITS / UI_S    # 16 Gb/s
+LANE_BIT_RATE = BITS / UI_S    # 16 Gb/s: the eight data bits'; the spare carries none
 STEP_S = 5e-12                 # the transient's output step (linearised), s
 MAX_PIPELINE_BITS = 40         # the serialiser's pipeline, launch edge to stream bit, is found in 0..40 bits
-# The lane runs in two parts side by side, one ngspice thread each: each part keeps four data bits as
-# transistors and the whole strobe path, and loads the byte's shared nets with the other four bits'
-# bit_loads (benches/lane.spice). One deck of all eight bits takes one thread about 37 minutes at the
-# fast corner and 5 GB (the kit expands every MOSFET with its own binned models); a part takes about
-# 60 % of its time and memory (docs/lane-runtime.md).
-PARTS = ((0, 1, 2, 3), (4, 5, 6, 7))
+# The lane runs in two parts side by side, one ngspice thread each: each part keeps its lanes as
+# transistors and the whole strobe path, and loads the byte's shared nets with the other part's lanes'
+# bit_loads (benches/lane.spice): lanes 0..3, and lanes 4..7 with the spare beside lane 7. One deck of
+# the eight data bits took one thread about 37 minutes at the fast corner and 5 GB (the kit expands
+# every MOSFET with its own binned models); a part of four lanes about 60 % of its time and memory
+# (docs/lane-runtime.md, which has the parts' times and memory with the spare).
+PARTS = ((0, 1, 2, 3), (4, 5, 6, 7, SPARE))
+# The byte without its spare, as the lane ran before it had one: the parts of a design run of the eight
+# data lanes alone (--bits 8).
+PARTS_8 = ((0, 1, 2, 3), (4, 5, 6, 7))
 # The lane's block runs at a time where CELSI_LANE_BLOCK_WORKERS is not set: as many as its parts, which run
 # side by side after them, so that a lane holds the same cores from its first block run to its end (its
 # training between them takes one). The bench blocks' own count is CELSI_BLOCK_WORKERS (celsi.blockruns).
@@ -118,9 +135,21 @@ VDD_BLOCKS = (("ser", "i(viser)", False), ("drv", "i(vidrv)", False), ("dac", "i
 VTT_BLOCKS = (("term", "i(vittd)", False), ("strobe_term", "i(vitts)", True))
 SUPPLY_VECTORS = ["i(vdd)", "i(vtt)"] + [vector for _, vector, _ in VDD_BLOCKS + VTT_BLOCKS]
 
-# Fixed PRBS7 start states: one a data bit, one a neighbour (two neighbours a line, nine lines).
-DATA_STATES = [0x7F, 0x15, 0x2A, 0x33, 0x4C, 0x5A, 0x65, 0x0F]
-NEIGHBOUR_STATES = [0x01 + 7 * n for n in range(18)]
+# The spare's own two ammeters, in its section of the deck, on the same vdd and vtt as the data lanes': its
+# VDD blocks' (ser8, sstl_drv and its pads, vref_dac6, rx_fe, des8) and its termination's. The spare is a
+# block of its own in the power by block (power_spare_vdd_mw, power_spare_vtt_mw), counted in its supply's
+# sum; the data lanes' blocks (VDD_BLOCKS' lane blocks, term) hold the eight data lanes.
+SPARE_VDD = "i(vispare)"
+SPARE_VTT = "i(vittspare)"
+SPARE_VECTORS = [SPARE_VDD, SPARE_VTT]
+
+# Fixed PRBS7 start states: one a lane (the data lanes 0..7, then the spare's 0x47), one a neighbour
+# (two neighbours a line, ten lines: NEIGHBOUR_LINES, data lane n's at 2n, 2n + 1, the strobe's at 16, 17,
+# the spare's at 18, 19). The neighbours' states are 0x01 + 7 n, n = 0..19, each taken into 1..127 (the
+# PRBS7's states; 0 locks it): the 20th, 0x01 + 7 * 19 = 134, is 7.
+DATA_STATES = [0x7F, 0x15, 0x2A, 0x33, 0x4C, 0x5A, 0x65, 0x0F, 0x47]
+NEIGHBOUR_LINES = tuple(str(lane) for lane in range(BITS)) + ("s", str(SPARE))
+NEIGHBOUR_STATES = [(0x01 + 7 * n - 1) % prbs.PERIOD + 1 for n in range(2 * len(NEIGHBOUR_LINES))]
 
 
 class LaneError(RuntimeError):
@@ -140,23 +169,31 @@ def part_folder(folder, bit):
 
 
 def bit_list(bits):
-    """The data bits a run keeps as transistors: an int n means bits 0 .. n-1, else the bit numbers given."""
+    """The lanes a run keeps as transistors: an int n means lanes 0 .. n-1, else the lane numbers given
+    (0..7 the data lanes, 8 the spare)."""
     kept = list(range(bits)) if isinstance(bits, (int, np.integer)) else list(bits)
-    if not kept or len(set(kept)) != len(kept) or any(not 0 <= bit < BITS for bit in kept):
-        raise LaneError(f"data bits {bits}: distinct numbers 0 .. {BITS - 1}, at least one")
+    if not kept or len(set(kept)) != len(kept) or any(not 0 <= bit < LANES for bit in kept):
+        raise LaneError(f"lanes {bits}: distinct numbers 0 .. {LANES - 1}, at least one")
     return sorted(kept)
 
 
-def stimulus(vdd, vref_codes, trim_code, words=WORDS, bits=BITS, setting=0):
-    """The text of stimulus.spice and the streams sent: {bit: serial bits in order}.
+def stimulus(vdd, vref_codes, trim_code, words=WORDS, bits=BITS, setting=0, states=None):
+    """The text of stimulus.spice and the streams sent: {lane: serial bits in order}.
 
-    vref_codes: the Vref code of each kept data bit, in the order of bit_list(bits) (0..63); trim_code:
+    vref_codes: the Vref code of each kept lane, in the order of bit_list(bits) (0..63); trim_code:
     the strobe delay code (0..31); setting: the strobe trim's setting (0..3, Vset0 its LSB s0, Vset1 s1).
     The codes come from the register block, so they are CMOS levels behind
     1 kohm; rst (des_div's reset, from the logic) is high until RST_RELEASE_S and low after it. Each
-    bit's stream and neighbours are its own whichever bits a run keeps.
+    lane's stream and neighbours are its own whichever lanes a run keeps: lane j sends the PRBS7 from
+    DATA_STATES[j], or from states[j] where states ({lane: start state}, a repaired byte's steering)
+    names it.
     """
     bits = bit_list(bits)
+    states = dict(states or {})
+    for lane, state in states.items():
+        if lane not in bits or isinstance(state, bool) or not isinstance(state, (int, np.integer)) \
+                or not 1 <= state <= prbs.PERIOD:
+            raise LaneError(f"stream start state {state!r} of lane {lane}: a kept lane's, 1 .. {prbs.PERIOD}")
     vref_codes = dict(zip(bits, checked_codes(vref_codes, len(bits), 63, "Vref")))
     trim_code = checked_codes([trim_code], 1, 31, "strobe delay")[0]
     setting = checked_codes([setting], 1, 3, "strobe trim setting")[0]
@@ -164,7 +201,7 @@ def stimulus(vdd, vref_codes, trim_code, words=WORDS, bits=BITS, setting=0):
              f".param trim_code={trim_code}", f".param trim_setting={setting}"]
     streams = {}
     for bit in bits:
-        stream = prbs.prbs7(words * WORD_BITS, DATA_STATES[bit])
+        stream = prbs.prbs7(words * WORD_BITS, states.get(bit, DATA_STATES[bit]))
         streams[bit] = stream
         for k in range(WORD_BITS):
             # Word w holds serial bits 8w .. 8w+7; d0 goes out first.
@@ -200,13 +237,12 @@ def checked_codes(codes, count, top, what):
 
 def neighbour_sources(vdd, words, bits=BITS):
     """Each line's two neighbours: own PRBS7 at 2 Gb/s, 0 to VDD behind 300 ohm, the driver's edges."""
-    # Neighbour n is side "ab"[n % 2] of line n // 2 (data bits 0..7, then the strobe s): its seed is
-    # NEIGHBOUR_STATES[n] whether or not a run leaves some lines out.
-    names = [str(bit) for bit in range(BITS)] + ["s"]
+    # Neighbour n is side "ab"[n % 2] of line NEIGHBOUR_LINES[n // 2] (data lanes 0..7, the strobe s, the
+    # spare 8): its seed is NEIGHBOUR_STATES[n] whether or not a run leaves some lines out.
     kept = [str(bit) for bit in bit_list(bits)] + ["s"]
     lines = []
     for n, state in enumerate(NEIGHBOUR_STATES):
-        line, side = names[n // 2], "ab"[n % 2]
+        line, side = NEIGHBOUR_LINES[n // 2], "ab"[n % 2]
         if line not in kept:
             continue
         corners = stepped(prbs.prbs7(words * WORD_BITS + 8, state), T0_S + NEIGHBOUR_SKEW_S - UI_S, UI_S,
@@ -221,6 +257,8 @@ def vectors(bits=BITS):
     for bit in bit_list(bits):
         names += [f"v(xtx{bit}.ser)", f"v(rx{bit})", f"v(xrx{bit}.vref)", f"v(xrx{bit}.q_e)", f"v(xrx{bit}.q_o)",
                   f"v(xrx{bit}.xfe.pa_p)", f"v(xrx{bit}.xfe.pa_n)"] + [f"v(dout{bit}_{k})" for k in range(WORD_BITS)]
+        if bit == SPARE:
+            names += SPARE_VECTORS
     return names
 
 
@@ -236,16 +274,25 @@ def control(words=WORDS, bits=BITS):
                       "quit", ".endc"]) + "\n"
 
 
-def deck_text(bits=BITS, loaded=()):
-    """benches/lane.spice with the data bits `bits` (bit_list) as transistors; each bit of `loaded` is
-    replaced by its bit_loads on the shared nets (a part of the lane), any other bit is left out (a
-    partial run while designing). A bit's section runs from its header line to the next section's header
-    or the deck's .end, which every text keeps."""
-    bits, loaded = bit_list(bits), sorted(loaded)
+def deck_text(bits=BITS, loaded=(), opened=()):
+    """benches/lane.spice with the lanes `bits` (bit_list) as transistors; each lane of `loaded` is
+    replaced by its bit_loads on the shared nets (a part of the lane), any other lane is left out (a
+    partial run while designing, or the byte without its spare). A lane's section runs from its header
+    line to the next section's header or the deck's .end, which every text keeps.
+
+    opened: lanes whose far-end microbump is open (a dead lane, celsi.lane_repair): in a kept lane's
+    section the channel's far end goes to a node of its own, rxK_open (no receiver, no termination on
+    it), and the receiver's pad rxK keeps its termination to VTT alone; everything else stays. A loaded
+    lane's bit_loads already present its receiver at VTT, so an opened lane that a part loads is left
+    as it is. LaneError where an opened lane is neither kept nor loaded, or its channel's card is not the
+    deck's."""
+    bits, loaded, opened = bit_list(bits), sorted(loaded), sorted(opened)
     if set(bits) & set(loaded):
-        raise LaneError(f"data bits {sorted(set(bits) & set(loaded))} both kept and loaded")
+        raise LaneError(f"lanes {sorted(set(bits) & set(loaded))} both kept and loaded")
+    if any(lane not in bits and lane not in loaded for lane in opened):
+        raise LaneError(f"opened lanes {opened}: each must be kept or loaded (kept {bits}, loaded {loaded})")
     text = DECK.read_text()
-    kept, skip, section = [], False, None
+    kept, skip, section, cut = [], False, None, []
     for line in text.splitlines():
         if line.startswith("* ---- data bit "):
             section = int(line.split()[4])
@@ -256,22 +303,38 @@ def deck_text(bits=BITS, loaded=()):
         elif line.startswith("* ----") or line.strip().lower() == ".end":
             # the next section's header, or the deck's end, which follows the last bit's section
             skip = False
+        if not skip and section in opened and section in bits and line.startswith(f"Xch{section} "):
+            # Xch<k> a<k>_in tx<k> b<k>_in a<k>_out rx<k> b<k>_out 0 chan_3mm: the far end rx<k> cut off
+            words = line.split()
+            if len(words) != 9 or words[5] != f"rx{section}" or words[-1] != "chan_3mm":
+                raise LaneError(f"lane {section}'s channel card is not the deck's: {line}")
+            words[5] = f"rx{section}_open"
+            line = " ".join(words)
+            kept.append(f"* lane {section}'s far-end microbump open: the channel ends on rx{section}_open, the pad "
+                        f"rx{section} on its termination alone")
+            cut.append(section)
         if not skip:
             kept.append(line)
+    missing = [lane for lane in opened if lane in bits and lane not in cut]
+    if missing:
+        raise LaneError(f"lanes {missing}: no channel card Xch<k> in their sections to open")
     return "\n".join(kept) + "\n"
 
 
-def prepare(folder, cells, header, vdd, vref_codes, trim_code, words=WORDS, bits=BITS, loaded=(), setting=0):
-    """Lay out the run folder: header, cells, stimulus and the deck (deck_text(bits, loaded)). Returns the
-    streams sent."""
+def prepare(folder, cells, header, vdd, vref_codes, trim_code, words=WORDS, bits=BITS, loaded=(), setting=0,
+            states=None, opened=()):
+    """Lay out the run folder: header, cells, stimulus (stimulus(..., states)) and the deck
+    (deck_text(bits, loaded, opened)). Returns the streams sent."""
     folder = Path(folder)
     try:
         ngspice.copy_inputs(folder, header, cells)
     except ngspice.InputError as error:
         raise LaneError(str(error)) from None
-    text, streams = stimulus(vdd, vref_codes, trim_code, words, bits, setting)
+    deck = deck_text(bits, loaded, opened)
+    text, streams = stimulus(vdd, vref_codes, trim_code, words, bits, setting,
+                             {lane: state for lane, state in (states or {}).items() if lane in bit_list(bits)})
     (folder / "stimulus.spice").write_text(text + control(words, bits))
-    (folder / "lane.spice").write_text(deck_text(bits, loaded))
+    (folder / "lane.spice").write_text(deck)
     return streams
 
 
@@ -425,35 +488,53 @@ def slicer_lags(params_path):
     return {slicer: float(p[f"sa_aperture_{slicer}_s"]) for slicer in aperture.SLICERS}
 
 
-def measure(parts, streams, vdd, vtt, lags_s=None):
-    """The lane's figures from the parts' lane.dat files; parts: [(run folder, its data bits)], streams:
-    {bit: serial bits sent} for every bit of the parts; lags_s: {slicer: lag (s)}, the slicers' lags at
+def row_lanes(lanes):
+    """The lanes whose figures make the rows by default: the data lanes 0..7 among `lanes` (the spare's
+    figures are its own)."""
+    return [lane for lane in sorted(lanes) if lane < BITS]
+
+
+def measure(parts, streams, vdd, vtt, lags_s=None, rows=None, unread=()):
+    """The lane's figures from the parts' lane.dat files; parts: [(run folder, its lanes)], streams:
+    {lane: serial bits sent} for every lane of the parts; lags_s: {slicer: lag (s)}, the slicers' lags at
     the corner (None in a design run on the stand-ins: the clock's sample offsets only).
 
-    Each bit is measured on the record of the part that carried it. The energy and the power by block
-    take the lane's currents from the ammeters (lane_currents): each data-bit block's summed over the
-    parts, each shared block's of the first part; i_vdd = -sum_b i_b over VDD_BLOCKS and
-    i_vtt = i_term + i_strobe_term (A), then celsi.energy (|i_vtt| is taken of that sum, as one VTT
-    supply sees it)."""
+    Each lane is measured on the record of the part that carried it, and gets its own figures (bitN_*,
+    bitN_errors and bitN_bits_checked among them). rows: the lanes whose figures make the rows
+    (bit_errors, bits_checked, the eye, latency and sample-offset worsts): by default the data lanes 0..7
+    (row_lanes), never the spare, whose PRBS7 against its own stream is spare_bit_errors and
+    spare_bits_checked where the run carries it and it is no row lane. unread: lanes that carry no signal
+    to measure (a dead lane, celsi.lane_repair, which reads its words itself): no figure of theirs.
+
+    The energy and the power by block take the lane's currents from the ammeters (lane_currents): each
+    lane block's summed over the parts, each shared block's of the first part; i_vdd = -sum_b i_b over
+    VDD_BLOCKS and i_vtt = i_term + i_strobe_term (A), then celsi.energy (|i_vtt| is taken of that sum,
+    as one VTT supply sees it); supply_figures has the spare's own and the bit rate (the row lanes')."""
     by_bit, records = read_parts(parts)
     if sorted(by_bit) != sorted(streams):
-        raise LaneError(f"the parts carry bits {sorted(by_bit)}, the streams are of bits {sorted(streams)}")
+        raise LaneError(f"the parts carry lanes {sorted(by_bit)}, the streams are of lanes {sorted(streams)}")
+    unread = sorted(unread)
+    rows = row_lanes(streams) if rows is None else sorted(rows)
+    if not rows or any(lane not in streams or lane in unread for lane in rows) or len(set(rows)) != len(rows):
+        raise LaneError(f"row lanes {rows}: distinct lanes of the run ({sorted(streams)}), none unread ({unread})")
+    if any(lane not in streams for lane in unread):
+        raise LaneError(f"unread lanes {unread}: lanes of the run ({sorted(streams)})")
     t = records[0]["time"]
-    figures, eyes, delays, offsets_s = {}, [], [], {}
-    errors = checked = 0
+    figures, eyes, delays, offsets_s = {}, {}, {}, {}
     for bit in sorted(streams):
+        if bit in unread:
+            continue
         data = by_bit[bit]
         edges = launch_edges(data, vdd)
         period = streams[bit][:prbs.PERIOD]
         wrong, count = prbs.compare(period, received_words(data, bit, vdd))
-        errors, checked = errors + wrong, checked + count
         launched, sent = sent_labels(data, edges, streams[bit], bit, vdd)
         # the serialiser's pipeline: launch edges from the first to the one that sent stream bit 0
         figures[f"bit{bit}_pipeline_bits"] = int(round((launched[0] - edges[0]) / UI_S))
         late = launched > SETTLE_S
         vref = float(np.mean(data[f"v(xrx{bit}.vref)"][t > SETTLE_S]))
         found = eye.eye(t, data[f"v(rx{bit})"], launched[late], sent[late], vref, UI_S)
-        eyes.append(found)
+        eyes[bit] = found
         # The slicers' clock against the eye at their own input (the preamp's differential output).
         diff = data[f"v(xrx{bit}.xfe.pa_p)"] - data[f"v(xrx{bit}.xfe.pa_n)"]
         inner = eye.eye(t, diff, launched[late], sent[late], 0.0, UI_S)
@@ -465,54 +546,102 @@ def measure(parts, streams, vdd, vtt, lags_s=None):
             # sample offset at the clock's 50 % point = mean(clock edge - launch of the bit it slices) -
             # centre of the slicer-input eye (s); sample_offsets() adds each slicer's lag
             offsets_s[(bit, slicer)] = float(np.mean(phase)) - inner["centre_s"]
-        delays.append(worst_bit)
+        delays[bit] = worst_bit
         figures[f"bit{bit}_slicer_eye_height_mv"] = inner["height_v"] * 1e3
         figures[f"bit{bit}_slicer_eye_width_ui"] = inner["width_ui"]
         figures[f"bit{bit}_errors"] = wrong
+        figures[f"bit{bit}_bits_checked"] = count
         figures[f"bit{bit}_eye_height_mv"] = found["height_v"] * 1e3
         figures[f"bit{bit}_eye_width_ui"] = found["width_ui"]
         figures[f"bit{bit}_vref_mv"] = vref * 1e3
         figures[f"bit{bit}_latency_ns"] = worst_bit * 1e9
-    worst = eye.worst(eyes)
-    figures["bit_errors"] = errors
-    figures["bits_checked"] = checked
+    worst = eye.worst([eyes[bit] for bit in rows])
+    figures["bit_errors"] = sum(figures[f"bit{bit}_errors"] for bit in rows)
+    figures["bits_checked"] = sum(figures[f"bit{bit}_bits_checked"] for bit in rows)
     figures["eye_height_mv"] = worst["height"]["height_v"] * 1e3
     figures["eye_width_ui"] = worst["width"]["width_ui"]
-    figures["latency_ns"] = max(delays) * 1e9
-    # sample_offset = max over bits and slicers of |offset| (ps), at the clock's 50 % point and at the
-    # effective instant
-    figures.update(sample_offsets(offsets_s, lags_s))
-    figures.update(supply_figures(records, t, vdd, vtt, LANE_BIT_RATE * len(streams) / BITS))
+    figures["latency_ns"] = max(delays[bit] for bit in rows) * 1e9
+    # sample_offset = max over the row lanes and slicers of |offset| (ps), at the clock's 50 % point and
+    # at the effective instant; the other measured lanes' signed figures beside them
+    figures.update(sample_offsets({key: value for key, value in offsets_s.items() if key[0] in rows}, lags_s))
+    others = {key: value for key, value in offsets_s.items() if key[0] not in rows}
+    if others:
+        figures.update({name: value for name, value in sample_offsets(others, lags_s).items()
+                        if name.startswith("bit")})
+    if SPARE in streams and SPARE not in rows and SPARE not in unread:
+        figures["spare_bit_errors"] = figures[f"bit{SPARE}_errors"]
+        figures["spare_bits_checked"] = figures[f"bit{SPARE}_bits_checked"]
+    figures.update(supply_figures(records, t, vdd, vtt, len(rows) / UI_S, leave_out_spare=SPARE not in rows))
     return figures
 
 
 def lane_currents(records, blocks):
-    """{block: the lane's current of it (A), sample by sample}: a data bit's block summed over the parts'
+    """{block: the lane's current of it (A), sample by sample}: a data-lane block's summed over the parts'
     records, a shared block's from the first part's (blocks: VDD_BLOCKS or VTT_BLOCKS)."""
     return {block: (records[0][vector] if shared else sum(record[vector] for record in records))
             for block, vector, shared in blocks}
 
 
-def supply_figures(records, t, vdd, vtt, bitrate):
+def spare_currents(records):
+    """(the spare's VDD current (A), its termination's current from vtt (A)) from the one part's record
+    that holds the spare's ammeters (SPARE_VDD, SPARE_VTT); None where no part carries the spare. LaneError where two parts hold them, or a part holds some of them but not all."""
+    some = [record for record in records if any(vector in record for vector in SPARE_VECTORS)]
+    holding = [record for record in records if all(vector in record for vector in SPARE_VECTORS)]
+    if len(some) != len(holding):
+        raise LaneError(f"a part's record holds some of the spare's ammeters ({', '.join(SPARE_VECTORS)}) but not all")
+    if not holding:
+        return None
+    if len(holding) > 1:
+        raise LaneError("two parts' records hold the spare's ammeters: the spare is in one part")
+    record = holding[0]
+    return record[SPARE_VDD], record[SPARE_VTT]
+
+
+def supply_figures(records, t, vdd, vtt, bitrate, leave_out_spare=True):
     """The energy and the power by block from the parts' records (the module's docstring): each part's
-    ammeters checked against its supplies (celsi.energy.ammeters_add_up), then energy_pj_per_bit,
-    power_BLOCK_mw of each VDD block, power_vtt_mw and power_vdd_mw, over the whole PRBS7 periods after
-    the settling time. LaneError where a part's ammeters do not add up to its supply's current."""
+    ammeters checked against its supplies (celsi.energy.ammeters_add_up; the spare's among them), then
+    power_BLOCK_mw of each VDD block (the data lanes' blocks: the eight data lanes), power_vtt_mw and
+    power_vdd_mw (every lane that the parts carry, the spare's two ammeters with the data lanes'), over the
+    whole PRBS7 periods after the settling time, and the energy over `bitrate` (b/s, the row lanes'). Where
+    a part carries the spare, its own power from its own ammeters, a block of its own: power_spare_vdd_mw,
+    power_spare_vtt_mw (vtt times the mean |I| of its termination's current) and power_spare_mw, their
+    sum; energy_with_spare_pj_per_bit counts every block; energy_pj_per_bit leaves
+    the spare's blocks out where leave_out_spare (the lane: the eight data bits' energy), else it is the
+    same. LaneError where a part's ammeters (the spare's among them) do not add up to its supply's current."""
     period = prbs.PERIOD * UI_S
     try:
         for index, record in enumerate(records):
             for supply, blocks in (("i(vdd)", VDD_BLOCKS), ("i(vtt)", VTT_BLOCKS)):
-                energy.ammeters_add_up(t, {block: record[vector] for block, vector, _ in blocks}, record[supply],
-                                       f"part {index}'s {supply}")
+                currents = {block: record[vector] for block, vector, _ in blocks}
+                if all(vector in record for vector in SPARE_VECTORS):
+                    currents["spare"] = record[SPARE_VDD if supply == "i(vdd)" else SPARE_VTT]
+                energy.ammeters_add_up(t, currents, record[supply], f"part {index}'s {supply}")
         currents = lane_currents(records, VDD_BLOCKS)
         i_vtt = sum(lane_currents(records, VTT_BLOCKS).values())
+        spare = spare_currents(records)
+        figures = {}
+        if spare is not None:
+            # the spare: a VDD block of its own, and its termination among VTT's
+            spare_vdd, spare_vtt = spare
+            figures["power_spare_vtt_mw"] = energy.vtt_power(t, spare_vtt, vtt, SETTLE_S, period) * 1e3
+            currents["spare"] = spare_vdd
+            i_vtt_lanes, i_vtt = i_vtt, i_vtt + spare_vtt
         powers = energy.block_powers(t, currents, vdd, SETTLE_S, period)
         power_vtt = energy.vtt_power(t, i_vtt, vtt, SETTLE_S, period)
         # i_vdd = -sum_b i_b: the lane's VDD current as one source would carry it (negative as it delivers)
-        joules = energy.energy_per_bit(t, -sum(currents.values()), vdd, i_vtt, vtt, SETTLE_S, period, bitrate)
+        i_vdd = -sum(currents.values())
+        joules = energy.energy_per_bit(t, i_vdd, vdd, i_vtt, vtt, SETTLE_S, period, bitrate)
+        if spare is not None:
+            figures["power_spare_vdd_mw"] = powers["spare"] * 1e3
+            figures["power_spare_mw"] = figures["power_spare_vdd_mw"] + figures["power_spare_vtt_mw"]
+            figures["energy_with_spare_pj_per_bit"] = joules * 1e12
+            if leave_out_spare:
+                # the lane without the spare's blocks: its VDD current and its termination's taken out
+                joules = energy.energy_per_bit(t, i_vdd + spare_vdd, vdd, i_vtt_lanes, vtt, SETTLE_S, period,
+                                               bitrate)
     except waves.MeasurementError as error:
         raise LaneError(f"supplies: {error}") from None
-    figures = {f"power_{block}_mw": watts * 1e3 for block, watts in powers.items()}
+    figures.update({f"power_{block}_mw": watts * 1e3 for block, watts in powers.items() if block != "spare"})
     figures["power_vdd_mw"] = sum(powers.values()) * 1e3
     figures["power_vtt_mw"] = power_vtt * 1e3
     figures["energy_pj_per_bit"] = joules * 1e12
@@ -535,37 +664,53 @@ def solver_counts(log_text):
     return counts
 
 
-def run(folder, cells, header, vdd, vtt, vref_codes, trim_code, words=WORDS, parts=PARTS, lags_s=None, setting=0):
+def run(folder, cells, header, vdd, vtt, vref_codes, trim_code, words=WORDS, parts=PARTS, lags_s=None, setting=0,
+        states=None, opened=(), rows=None, unread=()):
     """The transistor lane on the given codes, its parts side by side (one ngspice thread each, in the
-    folders part0, part1, ... of folder): (figures, streams sent). vref_codes: {bit: code} of every bit
-    of the parts. In a part, the bits of the other parts are loaded (bit_loads), never left out."""
+    folders part0, part1, ... of folder): (figures, streams sent). vref_codes: {lane: code} of every lane
+    of the parts. In a part, the lanes of the other parts are loaded (bit_loads), never left out.
+    states ({lane: PRBS7 start state}, stimulus), opened (lanes with their far-end microbump open,
+    deck_text), rows and unread (measure): a repaired byte's run (celsi.lane_repair); by default the lane's."""
     if not MIN_WORDS <= words:
         raise LaneError(f"--words {words}: at least {MIN_WORDS} (one PRBS7 period after the settling time)")
     parts = [bit_list(bits) for bits in parts]
     every = sorted(bit for bits in parts for bit in bits)
     if len(set(every)) != len(every):
-        raise LaneError(f"parts {parts}: a data bit in two parts")
+        raise LaneError(f"parts {parts}: a lane in two parts")
     if sorted(vref_codes) != every:
-        raise LaneError(f"Vref codes for bits {sorted(vref_codes)}, the parts carry bits {every}")
+        raise LaneError(f"Vref codes for lanes {sorted(vref_codes)}, the parts carry lanes {every}")
+    if any(lane not in every for lane in list(states or {}) + list(opened)):
+        raise LaneError(f"stream states of lanes {sorted(states or {})} and opened lanes {sorted(opened)}: "
+                        f"lanes of the parts ({every})")
     streams, runs = {}, []
     for index, bits in enumerate(parts):
         part = Path(folder) / f"part{index}"
         loaded = [bit for bit in every if bit not in bits]
         streams.update(prepare(part, cells, header, vdd, [vref_codes[bit] for bit in bits], trim_code, words,
-                               bits, loaded, setting))
+                               bits, loaded, setting, states, opened))
         runs.append((part, bits))
+    part_walls = [0.0] * len(runs)
+
+    def timed(index):
+        begun = time.monotonic()
+        try:
+            return ngspice.run(runs[index][0] / "lane.spice", runs[index][0])
+        finally:
+            part_walls[index] = time.monotonic() - begun
     before, started = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        logs = list(pool.map(lambda run_: ngspice.run(run_[0] / "lane.spice", run_[0]), runs))
+        logs = list(pool.map(timed, range(len(runs))))
     after, wall_s = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic() - started
-    figures = measure(runs, streams, vdd, vtt, lags_s)
+    figures = measure(runs, streams, vdd, vtt, lags_s, rows, unread)
+    for index, part_wall in enumerate(part_walls):
+        figures[f"part{index}_wall_s"] = part_wall
     # ngspice's own counts, each part's and (unsuffixed) those of the part with the most iterations,
     # the one that sets the lane's length
     counts = [solver_counts(log_text) for log_text in logs]
     for index, part_counts in enumerate(counts):
         figures.update({f"part{index}_{name}": value for name, value in part_counts.items()})
     figures.update(max(counts, key=lambda part_counts: part_counts["transient_iterations"]))
-    # The benchmark: ngspice's CPU time (all parts) over the data bits simulated (every word sent).
+    # The benchmark: ngspice's CPU time (all parts) over the lanes' bits simulated (every word sent).
     cpu_s = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     figures["bits_simulated"] = len(every) * words * WORD_BITS
     figures["cpu_s"] = cpu_s
@@ -575,8 +720,10 @@ def run(folder, cells, header, vdd, vtt, vref_codes, trim_code, words=WORDS, par
 
 
 def neighbour_streams(bit, words):
-    """The two neighbours' streams of data line `bit` (a, b), as neighbour_sources sends them."""
-    return tuple(prbs.prbs7(words * WORD_BITS + 8, NEIGHBOUR_STATES[2 * bit + side]) for side in (0, 1))
+    """The two neighbours' streams of lane `bit`'s line (a, b), as neighbour_sources sends them (the line
+    NEIGHBOUR_LINES names: the spare's neighbours at 18, 19)."""
+    line = NEIGHBOUR_LINES.index(str(bit_list([bit])[0]))
+    return tuple(prbs.prbs7(words * WORD_BITS + 8, NEIGHBOUR_STATES[2 * line + side]) for side in (0, 1))
 
 
 def error_pct(model_value, transistor_value, what):
@@ -679,8 +826,8 @@ def design_header(path):
 def check_arguments(args):
     """The command line's checks, all made before anything is copied or run: LaneError naming the first
     that fails."""
-    if not 1 <= args.bits <= BITS:
-        raise LaneError(f"--bits {args.bits}: 1 .. {BITS}")
+    if args.bits is not None and not 1 <= args.bits <= BITS:
+        raise LaneError(f"--bits {args.bits}: 1 .. {BITS} (the data lanes; the spare runs with the whole byte alone)")
     if args.words < MIN_WORDS:
         raise LaneError(f"--words {args.words}: at least {MIN_WORDS} (one PRBS7 period after the settling time)")
     if args.trim is not None and not 0 <= args.trim <= 31:
@@ -698,6 +845,20 @@ def check_arguments(args):
         raise LaneError(f"--out {args.out}: a file, not a folder")
 
 
+def trained_codes(codes):
+    """The training's Vref codes as the lane takes them: nine (lanes 0..7 and the spare's, from the byte
+    logic with its spare, celsi_logic at BITS = 9), each a whole number 0..63; LaneError naming the count
+    otherwise (a training of the byte without its spare gives eight: refused)."""
+    try:
+        codes = list(codes)
+    except TypeError:
+        raise LaneError(f"the training's Vref codes {codes!r}: a list of {LANES} expected") from None
+    if len(codes) != LANES:
+        raise LaneError(f"the training gave {len(codes)} Vref codes: the lane takes {LANES}, lanes 0..7 and the "
+                        f"spare's (the byte logic with its spare)")
+    return checked_codes(codes, len(codes), 63, "trained Vref")
+
+
 def transistor_blocks(text):
     """The blocks that --transistors names: 'all' for every leaf, else the names between its commas."""
     return list(LEAVES) if text == "all" else [name.strip() for name in text.split(",") if name.strip()]
@@ -713,8 +874,10 @@ def main(argv=None):
     parser.add_argument("--standins", action="store_true", help="behavioural stand-ins in place of the cells")
     parser.add_argument("--transistors", default="",
                         help="with --standins: blocks (commas, or 'all') run as transistors")
-    parser.add_argument("--bits", type=int, default=BITS,
-                        help="while designing: data bits 0..bits-1 only (the energy is then that part's)")
+    parser.add_argument("--bits", type=int, default=None,
+                        help=f"while designing: data lanes 0..bits-1 only, without the spare ({BITS}: the byte "
+                             f"without its spare in PARTS_8; fewer: one run, the energy then that run's); by "
+                             f"default the {LANES} lanes, the spare among them, in PARTS")
     parser.add_argument("--trim", type=int, default=None,
                         help="while designing: strobe delay code 0..31 (signoff's runs take the trained one)")
     parser.add_argument("--setting", type=int, default=0,
@@ -735,9 +898,9 @@ def main(argv=None):
         signed = bool(os.environ.get("SIGNOFF_DIR"))
         if signed:
             if args.standins or args.trim is not None or args.setting != 0 or args.vref is not None \
-                    or args.bits != BITS or args.whole \
+                    or args.bits is not None or args.whole \
                     or args.transistors or args.words != WORDS or args.header or args.out:
-                raise LaneError("under signoff the lane runs every block as transistors, all eight bits, on the "
+                raise LaneError("under signoff the lane runs every block as transistors, all nine lanes, on the "
                                 "codes that training found: --standins, --transistors, --trim, --setting, --vref, --bits, "
                                 "--whole, --words, --header and --out are for design runs")
             try:
@@ -777,16 +940,18 @@ def main(argv=None):
                        "lags_s": slicer_lags(params_path),
                        "eye_cut": training_figures["training_eye_cut"],
                        "wall_s": time.monotonic() - started}
-            trim, vref_codes = int(found["delay_code"]), [int(code) for code in found["vref_codes"]]
+            trim, vref_codes = int(found["delay_code"]), trained_codes(found["vref_codes"])
             setting = int(found["setting"])
         else:
             folder.mkdir(parents=True, exist_ok=True)
             cells = mixed_cells(folder / "mixed_cells.spice", transistor_blocks(args.transistors))
             trained = None
-            trim, vref_codes = args.trim, [args.vref] * args.bits
+            trim, vref_codes = args.trim, [args.vref] * (LANES if args.bits is None else args.bits)
             setting = args.setting
-        # the parts side by side (PARTS); a design run of fewer bits, or --whole, is one run of its bits
-        parts = PARTS if args.bits == BITS and not args.whole else [tuple(range(args.bits))]
+        # the parts side by side (PARTS, or PARTS_8 for the eight data lanes alone); a design run of other
+        # lanes, or --whole, is one run of its lanes
+        parts = {LANES: PARTS, BITS: PARTS_8}.get(len(vref_codes)) if not args.whole else None
+        parts = parts or [tuple(range(len(vref_codes)))]
         figures, streams = run(folder, cells, header, vdd, vtt, dict(enumerate(vref_codes)), trim, args.words,
                                parts, trained["lags_s"] if trained is not None else None, setting)
         if trained is None:
@@ -797,7 +962,9 @@ def main(argv=None):
         for bit, code in enumerate(vref_codes):
             figures[f"bit{bit}_vref_code"] = code
         if trained is not None:
-            figures.update(model_comparison(trained["params_path"], streams, figures, vref_codes, args.words))
+            # the model against the data lanes 0..7 (the rows'), as the lane was before its spare
+            figures.update(model_comparison(trained["params_path"], {lane: streams[lane] for lane in row_lanes(streams)},
+                                            figures, vref_codes, args.words))
             figures["training_word_clocks"] = trained["word_clocks"]
             figures["training_eye_cut"] = trained["eye_cut"]
             figures["blocks_and_training_wall_s"] = trained["wall_s"]

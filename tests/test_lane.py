@@ -5,6 +5,8 @@ from a known stream and known delays, and checks the figure against the answer; 
 input must raise.
 """
 
+import re
+
 import numpy as np
 import pytest
 from test_params import synthetic_document
@@ -288,14 +290,15 @@ def test_every_deck_text_is_whole_whichever_bit_is_last_left_out(tmp_path, bits,
 
 
 def test_the_parts_are_the_byte_once():
-    assert sorted(bit for part in lane.PARTS for bit in part) == list(range(lane.BITS))
+    assert sorted(bit for part in lane.PARTS for bit in part) == list(range(lane.LANES))
+    assert sorted(bit for part in lane.PARTS_8 for bit in part) == list(range(lane.BITS))
 
 
 def test_the_lanes_block_runs_go_as_many_at_a_time_as_its_parts():
     assert lane.BLOCK_WORKERS == len(lane.PARTS) == 2
 
 
-@pytest.mark.parametrize("bits", [[], [3, 3], [8], [-1]])
+@pytest.mark.parametrize("bits", [[], [3, 3], [9], [-1]])
 def test_bit_lists_refuse_repeats_and_bits_out_of_the_byte(bits):
     with pytest.raises(lane.LaneError):
         lane.bit_list(bits)
@@ -409,3 +412,111 @@ def test_a_folder_given_as_the_design_runs_header_is_said_to_be_a_folder(tmp_pat
         lane.design_header(tmp_path)
     with pytest.raises(lane.LaneError, match="no header"):
         lane.design_header(tmp_path / "absent.spice")
+
+
+# ---- the spare, lane 8 ----
+
+def test_the_lane_states_and_the_neighbours_of_the_spare():
+    assert lane.DATA_STATES[lane.SPARE] == 0x47 and len(set(lane.DATA_STATES)) == lane.LANES
+    # 0x01 + 7 n for n = 0..18 (the strobe's neighbours at 16, 17 as before, the spare's at 18, 19); the
+    # 20th, 134, outside the PRBS7's states 1..127, taken into them: 7
+    assert len(lane.NEIGHBOUR_STATES) == 20
+    assert lane.NEIGHBOUR_STATES[:19] == [0x01 + 7 * n for n in range(19)] and lane.NEIGHBOUR_STATES[19] == 7
+    assert len(set(lane.NEIGHBOUR_STATES)) == 20 and all(1 <= s <= 127 for s in lane.NEIGHBOUR_STATES)
+    assert lane.NEIGHBOUR_LINES[8] == "s" and lane.NEIGHBOUR_LINES[9] == "8"
+
+
+def test_the_stimulus_of_the_nine_lanes():
+    codes = [32, 1, 32, 32, 32, 32, 32, 62, 5]
+    text, streams = lane.stimulus(VDD, vref_codes=codes, trim_code=5, words=3, bits=lane.LANES)
+    assert sorted(streams) == list(range(9))
+    for bit in range(9):
+        assert np.array_equal(streams[bit], prbs.prbs7(24, lane.DATA_STATES[bit]))
+    assert np.array_equal(streams[8], prbs.prbs7(24, 0x47))
+    # the spare's words on d8_0 .. d8_7 (d8_7 carries serial bits 7, 15, 23), its code 5 on c8_0 and c8_2
+    line = next(row for row in text.splitlines() if row.startswith("Vd8_7 "))
+    levels = [float(word) for word in line.split("PWL(")[1].rstrip(")").split()[1::2]]
+    assert levels[0] == pytest.approx(VDD * streams[8][7]) and levels[-1] == pytest.approx(VDD * streams[8][23])
+    assert "Rd8_7 sd8_7 d8_7 200" in text
+    assert "Vc8_0 sc8_0 0 1.8" in text and "Vc8_1 sc8_1 0 0\n" in text and "Vc8_2 sc8_2 0 1.8" in text
+    # the neighbours: the strobe's (Vas, Vbs) keep states 16, 17; the spare's (Va8, Vb8) take 18, 19
+    for name, index in (("Vas", 16), ("Vbs", 17), ("Va8", 18), ("Vb8", 19), ("Va7", 14)):
+        line = next(row for row in text.splitlines() if row.startswith(name + " "))
+        levels = [round(float(word) / VDD) for word in line.split("PWL(")[1].rstrip(")").split()[1::2]]
+        stream = prbs.prbs7(3 * 8 + 8, lane.NEIGHBOUR_STATES[index])
+        changes = [int(stream[0])] + [int(value) for n, value in enumerate(stream) if n and value != stream[n - 1]]
+        assert [levels[0]] + levels[2:-1:2] == changes, name
+    assert "Ra8 sa8 a8_in 300" in text and "Rb8 sb8 b8_in 300" in text
+    assert [np.array_equal(a, b) for a, b in zip(lane.neighbour_streams(8, 3), (
+        prbs.prbs7(32, lane.NEIGHBOUR_STATES[18]), prbs.prbs7(32, lane.NEIGHBOUR_STATES[19])))] == [True, True]
+
+
+def test_the_spares_section_is_lane_7s_on_its_own_ammeters():
+    """Its section holds the same cards as lane 7's, lane 8's nets in place of lane 7's, with the spare's
+    own supply branches behind its two ammeters, from vdd and vtt beside the data lanes'."""
+    text = lane.DECK.read_text()
+    def section(n):
+        body = text.split(f"* ---- data bit {n} ----\n")[1].split("\n* ----")[0].split("\n.end")[0]
+        return [line for line in body.splitlines() if line.strip() and not line.startswith("*")]
+    seven, eight = section(7), section(8)
+    ammeters = [line for line in eight if line.startswith("V")]
+    assert ammeters == ["Vispare vdd vdd_spare 0", "Vittspare vtt vtt_spare 0"]
+    assert [f"i({name.split()[0].lower()})" for name in ammeters] == lane.SPARE_VECTORS
+    # the lane number follows a letter in every name (Xtx7, d7_0, a7_in, dout7_3); a word's bit after "_" stays
+    renamed = [re.sub(r"(?<=[a-zA-Z])7", "8", line) for line in seven]
+    for supply in ("vdd_ser", "vdd_drv", "vdd_fe", "vdd_dac", "vdd_des"):
+        renamed = [re.sub(rf"\b{supply}\b", "vdd_spare", line) for line in renamed]
+    renamed = [re.sub(r"\bvtt_d\b", "vtt_spare", line) for line in renamed]
+    assert [line for line in eight if not line.startswith("V")] == renamed
+
+
+def test_the_parts_carry_the_spare_beside_lane_7():
+    first, second = (lane.deck_text(bits, [b for b in range(9) if b not in bits]) for bits in lane.PARTS)
+    assert "\nXtx8 " in second and "\nXrx8 " in second and "\nVispare " in second and "\nXld8 " not in second
+    assert "\nXld8 clk_e clk_o wclk nbias clk250 ph0 ph90 ph180 ph270 vdd_ld vtt_ld 0 bit_loads" in first
+    assert "Vispare" not in first and "Vittspare" not in first and "\nXtx8 " not in first
+    # the byte without its spare (eight lanes, PARTS_8, or a design run of fewer): no spare, no loads of it
+    for bits, loaded in ((8, ()), ((0, 1, 2, 3), (4, 5, 6, 7))):
+        text = lane.deck_text(bits, loaded)
+        assert "Xtx8" not in text and "Xld8" not in text and "Vispare" not in text
+    assert set(lane.SPARE_VECTORS) <= set(lane.vectors([8])) and not set(lane.SPARE_VECTORS) & set(lane.vectors(8))
+
+
+def test_a_stream_start_state_given_for_a_lane_is_its_own():
+    text, streams = lane.stimulus(VDD, [32] * 9, 5, words=3, bits=9, states={3: 0x47, 8: 0x33})
+    assert np.array_equal(streams[3], prbs.prbs7(24, 0x47)) and np.array_equal(streams[8], prbs.prbs7(24, 0x33))
+    assert np.array_equal(streams[4], prbs.prbs7(24, lane.DATA_STATES[4]))
+    for states in ({9: 0x47}, {3: 0}, {3: 128}, {3: True}, {3: "0x47"}):
+        with pytest.raises(lane.LaneError):
+            lane.stimulus(VDD, [32] * 4, 5, words=3, bits=4, states=states)
+
+
+def test_an_opened_lane_ends_its_channel_on_a_node_of_its_own(tmp_path):
+    loaded = [4, 5, 6, 7, 8]
+    whole, opened = lane.deck_text([0, 1, 2, 3], loaded), lane.deck_text([0, 1, 2, 3], loaded, opened=[3])
+    assert "\nXch3 a3_in tx3 b3_in a3_out rx3_open b3_out 0 chan_3mm\n" in opened
+    assert "\nXch3 a3_in tx3 b3_in a3_out rx3 b3_out 0 chan_3mm\n" not in opened
+    # the receiver keeps its pad rx3 (its termination and its pad's cell inside rx_bit), nothing else changes
+    assert "\nXrx3 rx3 vtt_d " in opened and opened.count("rx3_open") == 2
+    changed = [line for line in opened.splitlines() if line not in whole.splitlines()]
+    assert changed == ["* lane 3's far-end microbump open: the channel ends on rx3_open, the pad rx3 on its "
+                       "termination alone", "Xch3 a3_in tx3 b3_in a3_out rx3_open b3_out 0 chan_3mm"]
+    deck = tmp_path / "lane.spice"
+    deck.write_text(opened)
+    ngspice.check_deck(deck)
+    # a lane that this part loads is left as it is (bit_loads is its receiver at VTT already)
+    assert lane.deck_text([0, 1, 2, 3], loaded, opened=[5]) == whole
+    with pytest.raises(lane.LaneError, match="kept or loaded"):
+        lane.deck_text([0, 1], opened=[3])
+
+
+@pytest.mark.parametrize("codes, ok", [([31] * 9, True), ([31] * 8, False), ([31] * 7, False), ([31] * 10, False),
+                                       ([31] * 8 + [64], False), ([31] * 8 + ["31"], False), (None, False)])
+def test_the_lane_takes_nine_trained_codes(codes, ok):
+    """Nine codes, the byte logic's with its spare; eight (the byte logic without its spare) or any other
+    count refused, saying how many the training gave."""
+    if ok:
+        assert lane.trained_codes(codes) == codes
+    else:
+        with pytest.raises(lane.LaneError, match="Vref code"):
+            lane.trained_codes(codes)

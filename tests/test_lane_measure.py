@@ -15,6 +15,7 @@ period, each give a wrong figure here.
 """
 
 import json
+import re
 from pathlib import Path
 
 import numpy as np
@@ -94,9 +95,17 @@ def nrz(t, bits, starts, low, high, rise, fall=None):
                 np.where(bits[change] == 1, rise, fall))
 
 
-def synthetic(tmp_path):
-    """Write lane.dat; return (folder, streams, answers)."""
-    _, streams = lane.stimulus(VDD, [32] * BITS, 5, WORDS, BITS)
+# The spare's own two ammeters where a part carries lane 8 (synthetic(lanes=(0, 8)) or (8, 0)), beside that
+# part's data-lane ammeters on the same supplies: 1.0 mA of VDD, its termination -1 mA swinging. The lane's
+# power then holds them: 11 mA of VDD in place of 10, and VTT's 5 + (-1) = 4 mA swinging in place of 5.
+SPARE_SHARE = 1.0e-3
+SPARE_TERM = -1e-3
+
+
+def synthetic(tmp_path, lanes=(0, 1)):
+    """Write lane.dat; return (folder, streams, answers). lanes: the lane numbers that the two synthetic
+    bits carry (the first in part0, the second in part1), each with its index's delays and levels."""
+    _, streams = lane.stimulus(VDD, [32] * BITS, 5, WORDS, list(lanes))
     t = np.arange(0.0, lane.T0_S + WORDS * lane.WORD_S + 1e-12, STEP)
     data = {"time": t}
     n_edges = int((t[-1] - lane.T0_S) / UI) + 1
@@ -117,22 +126,22 @@ def synthetic(tmp_path):
     wclk = lane.T0_S + 1.2e-9 + np.arange(WORDS + 1) * lane.WORD_S
     data["v(wclk)"] = ramp(t, np.sort(np.concatenate([wclk, wclk + 2e-9])), [0.0] + [VDD, 0.0] * wclk.size, 30e-12)
     answers = {"latency": [], "offset": {}}
-    for bit in range(BITS):
+    for n, bit in enumerate(lanes):
         stream = streams[bit]
         # every launch edge j from PIPELINE on carries stream bit j - PIPELINE
         launch = edges[PIPELINE:PIPELINE + stream.size]
         sent = stream[:launch.size]
         data[f"v(xtx{bit}.ser)"] = nrz(t, sent, launch + SER_DELAY, 0.0, VDD, 30e-12)
         starts = launch + PAD_DELAY
-        if bit == 0:
+        if n == 0:
             # a transition that follows two or more equal bits starts JITTER late
             late = np.zeros(sent.size, dtype=bool)
             late[2:] = (sent[1:-1] == sent[:-2])
             starts = starts + JITTER * late
-        a = AMPLITUDE[bit]
+        a = AMPLITUDE[n]
         data[f"v(rx{bit})"] = np.where(t < GARBLED_UNTIL, VTT, nrz(t, sent, starts, VTT - a, VTT + a, PAD_RAMP))
-        data[f"v(xrx{bit}.vref)"] = VREF[bit] * np.clip(t / VREF_RAMP, 0.0, 1.0)
-        diff = np.where(t < GARBLED_UNTIL, 0.0, nrz(t, sent, launch + PA_DELAY[bit], -0.5, 0.5, PA_RISE, PA_FALL))
+        data[f"v(xrx{bit}.vref)"] = VREF[n] * np.clip(t / VREF_RAMP, 0.0, 1.0)
+        diff = np.where(t < GARBLED_UNTIL, 0.0, nrz(t, sent, launch + PA_DELAY[n], -0.5, 0.5, PA_RISE, PA_FALL))
         data[f"v(xrx{bit}.xfe.pa_p)"] = 1.3 + diff / 2
         data[f"v(xrx{bit}.xfe.pa_n)"] = 1.3 - diff / 2
         # slicer E decides the bits launched on even edges, O the odd ones; each latch shows its decision
@@ -141,8 +150,8 @@ def synthetic(tmp_path):
             index = np.arange(parity, edges.size, 2) - PIPELINE       # stream bit that each clock slices
             ok = (index >= 0) & (index < sent.size)
             decided = sent[index[ok]]
-            latch = np.full(clock.size, LATCH[bit][slicer])
-            if (bit, slicer) == (1, "e"):
+            latch = np.full(clock.size, LATCH[n][slicer])
+            if (n, slicer) == (1, "e"):
                 latch[2::4] += LATCH_LATE
             data[f"v(xrx{bit}.q_{slicer})"] = nrz(t, decided, clock[ok] + latch[ok], 0.0, VDD, 30e-12)
             # latency of each change of the latch after the settling time: launch edge to its 50 % point
@@ -157,30 +166,36 @@ def synthetic(tmp_path):
             answers["latency"].append(float(np.max((when - launched_at[change])[inside])))
             # offset: the mean clock phase over the kept clock edges, less the centre
             phase = float(np.mean((clock[ok] - launched_at)[kept]))
-            answers["offset"][(bit, slicer)] = phase - CENTRE[bit]
+            answers["offset"][(bit, slicer)] = phase - CENTRE[n]
         # des8's words: the sliced stream (the stream itself) in chunks of eight, dout0 the oldest, dout_k
         # changing 100 ps + k WORD_BIT_SKEW after its wclk rise; the word before the settling time garbled
         words = [stream[WORD_SHIFT + 8 * w:WORD_SHIFT + 8 * w + 8].copy() for w in range(WORDS)]
         words[0] = np.array([1, 0, 0, 1, 1, 1, 1, 1], dtype=np.uint8)
-        if bit == FLIPPED[0]:
+        if n == FLIPPED[0]:
             words[FLIPPED[1]][FLIPPED[2]] ^= 1
         for k in range(8):
             data[f"v(dout{bit}_{k})"] = ramp(t, wclk[1:WORDS] + 100e-12 + k * WORD_BIT_SKEW,
                                              [0.0] + [VDD * word[k] for word in words[:WORDS - 1]], 30e-12)
     parts = []
-    for bit, share in enumerate(SHARES):
-        folder = tmp_path / f"part{bit}"
+    for n, share in enumerate(SHARES):
+        bit = lanes[n]
+        folder = tmp_path / f"part{n}"
         folder.mkdir()
         record = dict(data)
         for block, vector, _ in lane.VDD_BLOCKS:
             record[vector] = np.full(t.shape, share[block])
-        if bit == 0:
+        if n == 0:
             record["i(vidrv)"][t < GARBLED_UNTIL] += I_VDD_SETTLING - 6e-3
         for block, vector, _ in lane.VTT_BLOCKS:
             record[vector] = share[block] * swing
         # each supply's current: the sum of its ammeters', negative as it delivers
         record["i(vdd)"] = -sum(record[vector] for _, vector, _ in lane.VDD_BLOCKS)
         record["i(vtt)"] = -sum(record[vector] for _, vector, _ in lane.VTT_BLOCKS)
+        if bit == lane.SPARE:
+            record[lane.SPARE_VDD] = np.full(t.shape, SPARE_SHARE)
+            record["i(vdd)"] = record["i(vdd)"] - record[lane.SPARE_VDD]
+            record[lane.SPARE_VTT] = SPARE_TERM * swing
+            record["i(vtt)"] = record["i(vtt)"] - record[lane.SPARE_VTT]
         names = ["time", *lane.vectors([bit])]
         table = np.column_stack([record[name] for name in names])
         (folder / "lane.dat").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in table) + "\n")
@@ -441,3 +456,152 @@ def test_a_wrong_stream_fails(measured):
     wrong[1] = prbs.prbs7(streams[1].size, 0x33)
     with pytest.raises(lane.LaneError):
         lane.measure(parts, wrong, VDD, VTT)
+
+
+# ---- the spare (lane 8): its own figures beside the rows, which stay the data lanes' ----
+
+@pytest.fixture(scope="module")
+def spare_second(tmp_path_factory):
+    """Lane 0 in part0 and the spare, lane 8, in part1 with the second synthetic bit's figures: the lower pad
+    eye (360 mV), the latest latch and the one flipped bit."""
+    parts, streams, answers = synthetic(tmp_path_factory.mktemp("spare_second"), lanes=(0, lane.SPARE))
+    return lane.measure(parts, streams, VDD, VTT, LAGS), answers, parts, streams
+
+
+@pytest.fixture(scope="module")
+def spare_first(tmp_path_factory):
+    """The spare in part0 with the first synthetic bit's figures (the narrower eye, the worst sampling
+    offset), lane 0 in part1 with the second's (its flipped bit among them)."""
+    parts, streams, answers = synthetic(tmp_path_factory.mktemp("spare_first"), lanes=(lane.SPARE, 0))
+    return lane.measure(parts, streams, VDD, VTT, LAGS), answers, parts, streams
+
+
+def test_the_spares_worse_eye_latency_and_error_do_not_move_the_rows(spare_second):
+    figures, _, _, _ = spare_second
+    # the rows: lane 0 alone (its 440 mV, 0.91 UI, 925 ps and no error); the spare's own figures beside them
+    assert figures["eye_height_mv"] == pytest.approx(440.0, abs=0.5)
+    assert figures["bit8_eye_height_mv"] == pytest.approx(360.0, abs=0.5)
+    assert figures["latency_ns"] == pytest.approx(0.925, abs=2 * STEP * 1e9)
+    assert figures["bit8_latency_ns"] == pytest.approx(0.965, abs=2 * STEP * 1e9)
+    assert figures["bit_errors"] == 0 and figures["bits_checked"] == 136
+    # the spare's PRBS7 against its own stream (DATA_STATES[8]): the one flipped bit of its 17 words
+    assert figures["spare_bit_errors"] == 1 and figures["spare_bits_checked"] == 136
+    assert figures["bit8_errors"] == 1 and figures["bit8_bits_checked"] == 136
+
+
+def test_the_spares_narrower_eye_and_worse_offset_do_not_move_the_rows(spare_first):
+    figures, answers, _, _ = spare_first
+    # lane 0 now has the second bit's 0.95 UI and its offsets (slicer E about +70 ps at the clock, +110 ps
+    # with E's 40 ps lag); the spare's 0.91 UI and -130 ps (slicer O) are its own
+    assert figures["eye_width_ui"] == pytest.approx(0.95, abs=1e-9)
+    assert figures["bit8_eye_width_ui"] == pytest.approx(0.91, abs=1e-9)
+    assert figures["sample_offset_clock_ps"] == pytest.approx(abs(answers["offset"][(0, "e")]) * 1e12, abs=3.0)
+    assert figures["sample_offset_clock_ps"] == pytest.approx(70.0, abs=3.0)
+    assert (figures["sample_offset_clock_bit"], figures["sample_offset_clock_slicer"]) == (0, 0)
+    assert figures["sample_offset_ps"] == pytest.approx(110.0, abs=3.0)
+    assert figures["bit8_sample_offset_clock_o_ps"] == pytest.approx(-130.0, abs=3.0)
+    assert figures["bit8_sample_offset_o_ps"] == pytest.approx(-120.0, abs=3.0)
+    # the flipped bit is lane 0's: a row error; the spare's stream came through whole
+    assert figures["bit_errors"] == 1 and figures["spare_bit_errors"] == 0 and figures["spare_bits_checked"] == 136
+
+
+@pytest.mark.parametrize("fixture", ["spare_second", "spare_first"])
+def test_the_spares_own_power_and_the_energy_with_and_without_it(fixture, request):
+    figures, _, _, _ = request.getfixturevalue(fixture)
+    # the power by block holds the spare as a block of its own: 10 mA of VDD and 1 mA of the spare's; the data
+    # lanes' kinds of block their own currents alone
+    assert figures["power_vdd_mw"] == pytest.approx(VDD * 11.0, rel=1e-6)
+    assert figures["power_drv_mw"] == pytest.approx(VDD * 2.3, rel=1e-6)
+    assert figures["power_strobe_tx_mw"] == pytest.approx(VDD * 0.8, rel=1e-6)
+    assert figures["power_vtt_mw"] == pytest.approx(VTT * 4.0, rel=0.005)
+    blocks = sum(figures[f"power_{block}_mw"] for block, _, _ in lane.VDD_BLOCKS) + figures["power_spare_vdd_mw"]
+    assert blocks == pytest.approx(figures["power_vdd_mw"], rel=1e-9)
+    # the spare's own: 1.0 mA of VDD, its termination's 1 mA swinging from VTT
+    assert figures["power_spare_vdd_mw"] == pytest.approx(VDD * 1.0, rel=1e-6)
+    assert figures["power_spare_vtt_mw"] == pytest.approx(VTT * 1.0, rel=0.005)
+    assert figures["power_spare_mw"] == pytest.approx(VDD * 1.0 + VTT * 1.0, rel=0.005)
+    # over the row lanes' bit rate, lane 0's 2 Gb/s: with the spare (1.8 V * 11 mA + 0.9 V * 4 mA) / 2 Gb/s
+    # = 11.7 pJ; without it (1.8 V * 10 mA + 0.9 V * 5 mA) / 2 Gb/s = 11.25 pJ
+    assert figures["energy_with_spare_pj_per_bit"] == pytest.approx(11.7, rel=0.005)
+    assert figures["energy_pj_per_bit"] == pytest.approx(11.25, rel=0.005)
+    total_mw = figures["power_vdd_mw"] + figures["power_vtt_mw"]
+    assert total_mw == pytest.approx(figures["energy_with_spare_pj_per_bit"] * 1e-12 * 2e9 * 1e3, rel=1e-9)
+
+
+def test_a_run_without_the_spare_has_no_spare_figures(measured):
+    figures, _, _, _ = measured
+    assert not [name for name in figures if "spare" in name]
+
+
+def edited_spare_part(parts, tmp_path, edit):
+    """A copy of the parts with the lane.dat lines of the part that carries the spare passed through edit."""
+    copies = []
+    for folder, bits in parts:
+        copy = tmp_path / folder.name
+        copy.mkdir()
+        lines = (folder / "lane.dat").read_text().splitlines()
+        (copy / "lane.dat").write_text("\n".join(edit(lines) if lane.SPARE in bits else lines) + "\n")
+        copies.append((copy, bits))
+    return copies
+
+
+def drop_column(name):
+    def drop(lines):
+        column = lines[0].split().index(name)
+        return [" ".join(word for k, word in enumerate(line.split()) if k != column) for line in lines]
+    return drop
+
+
+@pytest.mark.parametrize("name", ["v(dout8_3)", "v(rx8)", "i(vispare)", "i(vittspare)"])
+def test_a_missing_spare_vector_fails(spare_second, tmp_path, name):
+    _, _, parts, streams = spare_second
+    with pytest.raises(waves.MeasurementError, match=re.escape(name)):
+        lane.measure(edited_spare_part(parts, tmp_path, drop_column(name)), streams, VDD, VTT)
+
+
+@pytest.mark.parametrize("name", ["v(dout8_5)", "i(vispare)"])
+def test_a_garbled_spare_value_fails(spare_second, tmp_path, name):
+    _, _, parts, streams = spare_second
+
+    def garble(lines):
+        column = lines[0].split().index(name)
+        words = lines[700].split()
+        words[column] = words[column] + "x"
+        lines[700] = " ".join(words)
+        return lines
+    with pytest.raises(waves.MeasurementError, match="line 701"):
+        lane.measure(edited_spare_part(parts, tmp_path, garble), streams, VDD, VTT)
+
+
+@pytest.mark.parametrize("name, change", [
+    # the spare's VDD counted twice, its supply's current left as it was
+    ("i(vispare)", lambda value, t: 2 * value),
+    # the spare's termination left out
+    ("i(vittspare)", lambda value, t: 0.0)])
+def test_spare_ammeters_that_do_not_add_up_to_their_supply_fail(spare_second, tmp_path, name, change):
+    _, _, parts, streams = spare_second
+    with pytest.raises(lane.LaneError, match="left out, counted twice"):
+        lane.measure(edited_spare_part(parts, tmp_path, lambda lines: edit_vector(lines, name, change)),
+                     streams, VDD, VTT)
+
+
+def test_a_spare_stream_of_another_start_state_fails(spare_second):
+    """The spare compared against a stream of another state than the one it sent: no word aligns."""
+    _, _, parts, streams = spare_second
+    wrong = dict(streams)
+    wrong[lane.SPARE] = prbs.prbs7(streams[lane.SPARE].size, lane.DATA_STATES[0])
+    with pytest.raises(lane.LaneError):
+        lane.measure(parts, wrong, VDD, VTT)
+
+
+@pytest.mark.parametrize("rows, unread", [([8, 0], ()), ([0, 0], ()), ([], ()), ([3], ()), ([0], (0,)), ([0], (5,))])
+def test_row_and_unread_lanes_must_be_lanes_of_the_run(spare_second, rows, unread):
+    _, _, parts, streams = spare_second
+    if rows == [8, 0]:
+        # the spare as a row lane (a repaired byte) is allowed: the rows then take its figures
+        figures = lane.measure(parts, streams, VDD, VTT, LAGS, rows=rows)
+        assert figures["bit_errors"] == 1 and "spare_bit_errors" not in figures
+        assert figures["eye_height_mv"] == pytest.approx(360.0, abs=0.5)
+        return
+    with pytest.raises(lane.LaneError):
+        lane.measure(parts, streams, VDD, VTT, LAGS, rows=rows, unread=unread)

@@ -173,3 +173,146 @@ A second clean-clone `.ci/run`, of commit 55d8278 (the same lane, benches and co
 of the first to the last digit and took 2263 s (spec 1744 s, faults 487 s): the parts 1286 / 1121 / 1420 s
 of wall time and 2415 / 2096 / 2684 s of CPU, 4 to 7 % more than in the first run on the same counts of
 time points and iterations. The margin under 40 minutes is therefore about 2 to 4 minutes on this machine.
+
+## Since: the spare, lane 8
+
+The deck has a ninth lane, the spare (benches/lane.spice, section "data bit 8": the same tx_bit,
+chan_3mm, rx_bit, pads and terminations, between its own neighbours a8, b8), and the lane runs its nine
+lanes in two parts side by side: lanes 0..3, and lanes 4..7 with the spare beside lane 7
+(celsi.lane.PARTS). The spare takes vdd and vtt through two ammeters of its own, Vispare (its VDD blocks)
+and Vittspare (its termination): a block of its own in the power by block (power_spare_vdd_mw,
+power_spare_vtt_mw, their sum power_spare_mw), counted in power_vdd_mw and power_vtt_mw, which then hold
+the nine lanes; power_ser_mw ... power_des_mw hold the eight data lanes. energy_pj_per_bit leaves the
+spare's two currents out (the eight data bits over 16 Gb/s, as before it; the strobe path, bias and word
+clock now carry nine lanes' loads), energy_with_spare_pj_per_bit counts them over the same 16 Gb/s, and
+power_vdd_mw plus power_vtt_mw equal the latter times 16 Gb/s. (The spare's blocks through the data
+lanes' ammeters, each kind behind one of its own, lost the parts' DC operating point:
+docs/failures/lane-spare-ammeters-dc-op.md.)
+
+The design run of the whole lane with the spare, every block transistors, tt_025C_1v80 (`python3 -m
+celsi.lane --standins --transistors all --trim 15 --setting 0 --vref 31 --header
+build/signoff/celsi.sim.lane/spec/lane/tt_025C_1v80/header.spice --out build/h3/lane_tt`: the header of a
+`signoff sim signoff/celsi.toml lane --corner tt_025C_1v80` run, the codes its training found; schematic
+cells, rx_fe's schematic among them, as --transistors takes them; 20 words), on the deck of the first
+arrangement (the spare's six ammeters in series behind the data lanes', the failure note's), beside other
+runs on the machine's 8 cores (load 5 to 8):
+
+| Figure | lanes 0..7 (the rows) | the spare, lane 8 |
+|---|---|---|
+| PRBS7 errors / bits compared | 0 / 1088 | 0 / 136 |
+| pad eye height (mV), worst lane | 420.835 | 420.909 |
+| pad eye width (UI), worst lane | 0.94 | 0.94 |
+| latency (ns), worst lane | 0.736 | 0.736 |
+| clock's sample offset (ps), worst lane and slicer | 57.2 | |
+| energy (pJ/bit, over 16 Gb/s) | 3.466 without the spare | 3.784 with it |
+| the spare's own power (mW) | | 6.70 (VDD 4.92: driver 2.64, rx_fe 1.00, des8 0.72, ser8 0.43, DAC 0.13; VTT 1.78) |
+
+The nine lanes' VDD blocks together drew 44.33 mW, 4.93 mW a lane, the spare's own 4.92.
+
+| Part | lanes | ngspice wall (s) | accepted / rejected time points | Newton iterations | peak memory (GB) |
+|---|---|---|---|---|---|
+| part0 | 0..3 (the spare as its loads) | 645 | 7615 / 879 | 37 717 | 3.15 |
+| part1 | 4..8 | 1057 | 7769 / 937 | 52 365 | 3.66 |
+
+Both parts took 1695 s of ngspice CPU for 1440 simulated bits (1.18 s a bit); the peak memory is each
+ngspice process's VmHWM, read every 5 s. The part of five lanes sets the lane's length: 1057 s against the
+645 of the part of four, 39 % more Newton iterations on 2 % more time points. No other split of nine lanes
+into two parts has fewer than five in one; the one tried, lanes 0..3 with the spare and 4..7, lost its DC
+operating point (the failure note).
+
+The bench itself with the spare on its two ammeters (the deck as it is), `signoff sim signoff/celsi.toml
+lane --corner tt_025C_1v80 --out build/signoff/h3_lane_tt` (CELSI_LANE_BLOCK_WORKERS=2,
+CELSI_BLOCK_IDLE_WORKERS=0; signoff's netlist, rx_fe extracted; the byte logic with its spare trained
+on the nine-lane model: strobe 15, setting 0, Vref 31 on all nine lanes, 3014 word clocks), beside other
+runs on the machine (a flow run, logic benches): every row met, prbs_spare among them.
+
+| Figure | lanes 0..7 (the rows) | the spare, lane 8 |
+|---|---|---|
+| PRBS7 errors / bits compared | 0 / 1088 | 0 / 136 |
+| pad eye height (mV), worst lane | 420.623 | 420.691 |
+| pad eye width (UI), worst lane | 0.94 | 0.94 |
+| latency (ns), worst lane | 0.870 | 0.869 |
+| sample offset (ps), worst lane and slicer (the clock's) | 28.5 (47.5) | (47.5, slicer E) |
+| energy (pJ/bit, over 16 Gb/s) | 3.707 without the spare | 4.045 with it |
+| the spare's own power (mW) | | 7.01 (VDD 5.23, VTT 1.78) |
+| model eye height / width error (%) | 0.14 / 1.06 | |
+
+The data lanes' blocks drew what they drew before the spare (ser8 3.428 mW, sstl_drv 21.175, DACs
+1.079, rx_fe 10.442, des8 5.752; the run of the eight lanes alone: 3.426, 21.168, 1.079, 10.451, 5.750);
+clk_buf, which drives nine lanes' slicers, 3.877 mW in place of 3.634. The spare's VDD, 5.230 mW, is
+within 0.1 % of the data lanes' 41.877 mW over eight (5.235).
+
+| Part | lanes | ngspice wall (s) | accepted / rejected time points | Newton iterations | peak memory (GB) |
+|---|---|---|---|---|---|
+| part0 | 0..3 (the spare as its loads) | 694 | 7346 / 837 | 35 276 | 3.40 |
+| part1 | 4..8 | 800 | 7376 / 838 | 35 478 | 3.91 |
+
+248 s of block runs and training, then the parts side by side, 1492 s of ngspice CPU for 1440 simulated
+bits (1.04 s a bit); 17.5 minutes in all. The eight lanes' run before the spare: 7332 and 7321 accepted
+time points, 35 163 and 35 111 iterations. The part of five lanes now takes 1 % more iterations than the
+parts of four did (the spare's six ammeters in series had taken 39 % more, in the design run above). Three
+corners' lanes side by side in CI hold 3 x (3.40 + 3.91) = 21.9 GB of the machine's 24, against 19.8 GB
+for the parts of eight lanes: the blocks benches' runs beside them have less room than before.
+
+## The repaired byte: make lane-repair
+
+`make lane-repair` (python3 -m celsi.lane_repair, a design run) makes the lane's block runs at
+tt_025C_1v80 on a signoff sim run's header and netlist, fits the model, trains the byte logic with its
+spare (celsi_logic at BITS = 9) on the nine-lane model with lane LANE_REPAIR_DEAD (3) dead as "open", and
+runs the transistor lane on the codes found with that lane's far-end microbump open (the deck written by
+the bench from benches/lane.spice: the channel's far end on rx3_open, the receiver's pad rx3 on its
+termination alone) and the streams as the steering sends them through map 3 (lanes 0..2 their own
+generators', lane 3 the unused lane's, generator 8's, lanes 4..8 generators 3..7's). Lane 3: a data lane
+whose map moves five data bits (3..7), the spare among their lanes, and whose neighbours on both sides
+are in its own part.
+
+Its run, `make lane-repair LANE_REPAIR_SIM=build/signoff/h3_lane_tt/spec/lane/tt_025C_1v80` (the header and
+netlist of the lane's sign-off run above: signoff's netlist, rx_fe extracted), tt_025C_1v80,
+transistors:
+
+| Figure | |
+|---|---|
+| training | map 3, repaired, no repair error, spare not dead; 3097 word clocks; strobe 15, setting 0; Vref 31 on lanes 0..2 and 4..8, 32 on the dead lane 3 |
+| PRBS7 on the eight data bits through the map (data bit i on lane i, i < 3; on lane i + 1, i >= 3) | 0 errors of 1088 bits |
+| the dead lane 3 against the stream it was sent (generator 8's) | 69 errors of 136 bits: it decided 0 on every bit (0 % ones), and the 69 were the ones of the stream |
+| pad eye height (mV) / width (UI), worst of the eight data bits' lanes | 420.62 / 0.94 |
+| latency (ns), worst / sample offset (ps): the effective instant's (the clock's) | 0.870 / 28.5 (47.8) |
+| energy (pJ/bit): every lane's blocks, the dead lane's receiver among them, over 16 Gb/s | 3.954 (energy_with_spare_pj_per_bit, equal: the spare carries data bit 7) |
+| the spare's own power (mW), carrying data bit 7 | 7.01 (VDD 5.24, VTT 1.78) |
+
+The dead lane's receiver sees VTT (its pad on its termination alone) against its Vref at code 32 (not
+measured: the lane is not read but for its words); its slicers decide a constant 0; its driver's line ends open, so the drivers of lanes 0..7 (power_drv_mw)
+drew 20.11 mW in place of the lane run's 21.18. Times: 229 s of block runs and training, the parts 687 and 754 s
+(7744 / 1065 and 7367 / 827 accepted / rejected time points, 37 650 and 35 416 iterations; the part with
+the dead lane took 5 % more time points), 1441 s of ngspice CPU; 16.5 minutes in all; the parts' peak
+memory 3.40 and 3.91 GB.
+
+## The lane with its spare at the three corners
+
+`signoff sim signoff/celsi.toml lane --corner C --out build/signoff/h3_lane_C` (CELSI_LANE_BLOCK_WORKERS=2,
+CELSI_BLOCK_IDLE_WORKERS=0; signoff's netlist, rx_fe extracted; transistors), one after the other beside
+other runs on the machine (the part with the spare's DC operating point: true gmin stepping at ff, no stepping
+at ss, dynamic gmin stepping at tt):
+
+| Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| trained strobe code, setting; Vref (nine lanes); word clocks | 15, 0; 31; 3014 | 15, 1; 31; 3446 | 15, 2; 31; 3488 |
+| PRBS7 errors / bits, data lanes 0..7 | 0 / 1088 | 0 / 1024 | 0 / 1088 |
+| PRBS7 errors / bits, the spare (spare_bit_errors) | 0 / 136 | 0 / 128 | 0 / 136 |
+| pad eye height (mV) / width (UI), worst data lane | 420.62 / 0.94 | 386.14 / 0.94 | 446.52 / 0.93 |
+| the spare's pad eye height (mV) / width (UI) | 420.69 / 0.94 | 386.26 / 0.94 | 446.59 / 0.93 |
+| latency (ns), worst data lane; the spare's | 0.870; 0.869 | 1.061; 1.060 | 0.749; 0.749 |
+| sample offset (ps), effective instant (the clock's) | 28.46 (47.46) | 49.77 (59.34) | 35.18 (26.48) |
+| energy (pJ/bit): without the spare / with it | 3.707 / 4.045 | 3.189 / 3.477 | 4.494 / 4.898 |
+| the spare's own power (mW): VDD, VTT | 5.23, 1.78 | 4.44, 1.30 | 6.24, 2.40 |
+| model eye height / width error (%) | 0.14 / 1.06 | 0.63 / 1.06 | 0.08 / 2.15 |
+| parts' wall (s); Newton iterations (part1) | 694, 800; 35 478 | 565, 666; 30 823 | 915, 1062; 41 286 |
+| block runs and training (s); the whole run (min) | 248; 17.5 | 226; 14.9 | 392; 24.3 |
+| parts' peak memory (GB) | 3.40, 3.91 | 3.40, 3.91 | 3.40, 3.91 |
+
+The sample offset at the effective instant grew with the spare: 24.12 to 28.46 ps at tt, 44.81 to 49.77 ps
+at ss, 31.34 to 35.18 ps at ff (the README's run of the eight lanes), 0.23 ps under the row's 50 ps at ss. clk_buf now drives a ninth
+rx_fe and des8 on clk_e and clk_o (its power 3.634 to 3.877 mW at tt), which delays the slicers' clocks by
+about 4.5 ps at tt and 5 ps at ss; the model's strobe block run (benches/model/stb_net.spice) loads clk_buf
+with eight rx_fe and eight des8 clock inputs, so the model's strobe timing, on which the training chose
+code 15 at both corners as before the spare, leaves the ninth lane's load out.
