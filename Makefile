@@ -22,18 +22,34 @@
 #                       ngspice runs side by side) at TRIM_CORNER (ss_125C_1v71) on the corner header and netlist
 #                       of signoff sim's trim bench there (run first when absent), in build/trim_settings;
 #                       the sign-off bench itself measures the setting that the slow corner trains
+#   make lane-repair    the transistor lane at tt_025C_1v80 with lane LANE_REPAIR_DEAD's (3) far-end microbump
+#                       open: block runs, the model, the byte logic with its spare trained on the nine-lane
+#                       model with that lane dead and repaired, then PRBS7 on the eight data bits through
+#                       the spare (python3 -m celsi.lane_repair, a design run), on the corner header and
+#                       netlist of a signoff sim run (LANE_REPAIR_SIM: the blocks bench's at tt, which holds
+#                       every cell the lane needs; run first when absent), in build/lane_repair, log
+#                       build/lane_repair.txt
 #   make signoff        the layout, then signoff run on signoff/rx_fe.toml and signoff/celsi.toml, whole, with
 #                       CI's slots and thread counts (one after the other; CI runs them side by side), each
 #                       run's commit written in its folder (commit) after it; it fails if either fails
-#   make flow           the logic (rtl/) through the kit's stock OpenROAD flow for sky130hd in build/flow
-#                       (flow/run.sh), and its figures from the flow's reports (python3 -m celsi.flow)
+#   make flow           the byte logic with its spare (rtl/, top celsi_logic at BITS = 9, flow/config.mk's
+#                       VERILOG_TOP_PARAMS) through the kit's stock OpenROAD flow for sky130hd in build/flow
+#                       (flow/run.sh), and its figures from the flow's reports (python3 -m celsi.flow): the
+#                       sign-off bench flow's run
+#   make flow16         the same flow on celsi16_logic (the two bytes of nine lanes, flow/celsi16_logic.sdc) in
+#                       build/flow16 (python3 -m celsi.flow --top celsi16_logic): a longer run whose results are
+#                       recorded (flow/config.mk, "The flow's time"), not CI's
 #   make datasheet      README's tables and docs/datasheet.md from the whole runs in build/signoff (make
 #                       signoff's, or RUN_DIR=<a CI clone>/build/signoff)
-#   make synth          the logic's quick synthesis in build/synth (celsi/synth.py): yosys (read_slang, synth
-#                       -flatten, abc on tt_025C_1v80), then OpenSTA at ss_100C_1v60 with ideal clocks and no
-#                       wires; cells, flip-flops, both by module, worst setup and hold slack, loops and latches
-#   make lint           verilator --lint-only -Wall on rtl/*.sv (top celsi_logic) with the waivers of
-#                       flow/lint.vlt (flow/lint.sh); fails on any other warning
+#   make synth          the logic's quick synthesis (celsi/synth.py) of SYNTH_TOP: celsi16_logic, the default,
+#                       in build/synth (flow/celsi16_logic.sdc), or celsi_logic, the byte with its spare
+#                       (BITS = 9: read_slang's -G BITS=9, celsi/synth.py's PARAMS), in build/synth_byte
+#                       (flow/celsi_logic.sdc): yosys (read_slang, synth -flatten, abc on tt_025C_1v80), then
+#                       OpenSTA at ss_100C_1v60 with ideal clocks and no wires; cells, flip-flops, both by
+#                       module, worst setup and hold slack, loops and latches
+#   make lint           verilator --lint-only -Wall on rtl/*.sv (top celsi16_logic, then top celsi_logic at
+#                       BITS = 8 and at BITS = 9) with the waivers of flow/lint.vlt (flow/lint.sh); fails on
+#                       any other warning
 #   make logic-phases   the logic bench (python3 -m celsi.logic_bench) at four phases of wclk against clk250
 #                       (LOGIC_PHASES=4; CI runs two), JOBS (3) cases at a time, in build/logic_phases
 #   make lock           refreshes the locked copies from ../shared/lock (commit them)
@@ -69,7 +85,7 @@ MARGIN_BLOCKS = build/signoff/celsi.sim.blocks/spec/blocks/$(CORNER)
 MARGIN_POINTS = build/margins
 MARGIN_RUN = signoff sim signoff/celsi.toml blocks --corner $(CORNER) at commit $(call commit_of,$(MARGIN_BLOCKS),blocks)
 
-.PHONY: setup check-tools layout lane test plots margins margin-points lane-standins signoff lock flow datasheet train-sweep trim-settings
+.PHONY: setup check-tools layout lane test plots margins margin-points lane-standins signoff lock flow flow16 datasheet train-sweep trim-settings lane-repair
 
 # The training sweep: its parameter file, cases, jobs and spread (celsi/train_sweep.py has the defaults'
 # sources: the offset run's sigma, the skew's stated allowance).
@@ -103,9 +119,14 @@ lock:
 flow:
 	$(PYTHON) -m celsi.flow
 
+flow16:
+	$(PYTHON) -m celsi.flow --top celsi16_logic
+
 .PHONY: synth lint
+SYNTH_TOP ?= celsi16_logic
+SYNTH_OUT = $(if $(filter celsi_logic,$(SYNTH_TOP)),build/synth_byte,build/synth)
 synth:
-	TMPDIR=/tmp $(PYTHON) -m celsi.synth
+	TMPDIR=/tmp $(PYTHON) -m celsi.synth --top $(SYNTH_TOP) --out $(SYNTH_OUT)
 
 lint:
 	flow/lint.sh
@@ -157,6 +178,23 @@ trim-settings: setup layout
 	SIGNOFF_DIR=$(abspath $(TRIM_SETTINGS_OUT)) SIGNOFF_HEADER=$(abspath $(TRIM_SIM))/header.spice \
 	SIGNOFF_NETLIST=$(abspath $(TRIM_SIM))/cells.spice SIGNOFF_CORNER=$(TRIM_CORNER) SIGNOFF_VDD=$$vdd SIGNOFF_VTT=$$vtt \
 	  $(PYTHON) -m celsi.trim --bench --all-settings | tee $(TRIM_SETTINGS_OUT).txt
+
+# The repaired byte on transistors: a signoff sim folder gives the corner's header and netlist (signoff's
+# inputs; the blocks bench's and the lane's netlists hold every leaf cell, the trim's does not), the run
+# two lane parts side by side after its block runs, two at a time (CELSI_LANE_BLOCK_WORKERS).
+LANE_REPAIR_DEAD ?= 3
+LANE_REPAIR_CORNER = tt_025C_1v80
+LANE_REPAIR_SIM ?= build/signoff/celsi.sim.blocks/spec/blocks/$(LANE_REPAIR_CORNER)
+LANE_REPAIR_OUT = build/lane_repair
+lane-repair: setup layout
+	[ -f $(LANE_REPAIR_SIM)/header.spice ] && [ -f $(LANE_REPAIR_SIM)/cells.spice ] || \
+	  CELSI_BLOCK_WORKERS=2 CELSI_BLOCK_IDLE_WORKERS=0 signoff sim signoff/celsi.toml blocks --corner $(LANE_REPAIR_CORNER)
+	rm -rf $(LANE_REPAIR_OUT); mkdir -p $(LANE_REPAIR_OUT)
+	read -r vdd vtt < <($(PYTHON) -c "from celsi import ngspice; c = ngspice.CORNERS['$(LANE_REPAIR_CORNER)']; print(c.vdd, c.vtt)"); \
+	SIGNOFF_DIR=$(abspath $(LANE_REPAIR_OUT)) SIGNOFF_HEADER=$(abspath $(LANE_REPAIR_SIM))/header.spice \
+	SIGNOFF_NETLIST=$(abspath $(LANE_REPAIR_SIM))/cells.spice SIGNOFF_CORNER=$(LANE_REPAIR_CORNER) SIGNOFF_VDD=$$vdd SIGNOFF_VTT=$$vtt \
+	CELSI_LANE_BLOCK_WORKERS=2 CELSI_BLOCK_IDLE_WORKERS=0 \
+	  $(PYTHON) -m celsi.lane_repair --dead $(LANE_REPAIR_DEAD) 2>&1 | tee $(LANE_REPAIR_OUT).txt
 
 train-sweep: setup $(PARAMS)
 	@mkdir -p build

@@ -1,10 +1,16 @@
-"""The bench flow: celsi_logic through the kit's stock OpenROAD flow, its figures read from the flow's reports.
+"""The bench flow: the byte logic with its spare through the kit's stock OpenROAD flow, figures from its reports.
 
-    python3 -m celsi.flow                 as signoff's bench `flow` (no corners): runs flow/run.sh in
-                                          $SIGNOFF_DIR/orfs (build/flow outside signoff), then reads it
-    python3 -m celsi.flow --read WORK     reads the reports of a flow already run in WORK
+    python3 -m celsi.flow                 as signoff's bench `flow` (no corners): runs flow/run.sh on the
+                                          top celsi_logic (BITS = 9, the byte with its spare: flow/config.mk
+                                          sets it) in $SIGNOFF_DIR/orfs (build/flow outside signoff), then
+                                          reads it
+    python3 -m celsi.flow --top celsi16_logic
+                                          the same on the two bytes, celsi16_logic (make flow16), in
+                                          $SIGNOFF_DIR/orfs (build/flow16 outside signoff)
+    python3 -m celsi.flow --read WORK     reads the reports of a flow already run in WORK (of the top
+                                          --top, celsi_logic where not given)
 
-The figures, each from a file that the flow wrote (FOLDER = sky130hd/celsi_logic/base under WORK):
+The figures, each from a file that the flow wrote (FOLDER = sky130hd/TOP/base under WORK, TOP the top):
     route_violations     the detailed router's violations: the entries of reports/FOLDER/5_route_drc.rpt,
                          which must equal the router's own count, detailedroute__route__drc_errors of
                          logs/FOLDER/5_2_route.json
@@ -22,9 +28,10 @@ The figures, each from a file that the flow wrote (FOLDER = sky130hd/celsi_logic
     logic_power_mw       the slow corner's total power in 6_corners.rpt (OpenSTA's default activity)
     logic_power_mission_mw
                          the slow corner's total power in mission mode in 6_corners.rpt: the same
-                         default activity with the training sequencer and the PRBS checkers held idle
-                         (their registers' outputs at activity 0, the enables of clock gates that clock
-                         only them held low; flow/corner_report.tcl says how)
+                         default activity with the training sequencer and the nine PRBS checkers of
+                         each byte (the one byte of celsi_logic, both of celsi16_logic) held idle (their
+                         registers' outputs at activity 0, the enables of clock gates that clock only
+                         them held low; flow/corner_report.tcl says how)
     flow_cpu_min, flow_wall_min
                          the flow's CPU and wall minutes: over its steps' logs (every logs/FOLDER/N_*.log,
                          N a digit; a step still running, N_*.tmp.log, is none), the sum of each step's
@@ -52,7 +59,18 @@ from pathlib import Path
 from celsi import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
-FOLDER = Path("sky130hd") / "celsi_logic" / "base"
+# the tops that the flow takes (flow/config.mk's CELSI_TOP), each with its folder outside signoff; the first
+# is the bench's (make flow), the second make flow16's
+TOPS = {"celsi_logic": ROOT / "build" / "flow", "celsi16_logic": ROOT / "build" / "flow16"}
+TOP = "celsi_logic"
+
+
+def folder_of(top=TOP):
+    """The flow's folder of a top under WORK's reports/, logs/ and results/ (sky130hd/TOP/base)."""
+    return Path("sky130hd") / top / "base"
+
+
+FOLDER = folder_of(TOP)
 CLOCKS = {"word_clock_period_ns": "clk125", "fast_clock_period_ns": "clk250"}
 CORNERS = ("slow", "fast")
 ORDER = ("route_violations", "derate_pct", "word_clock_period_ns", "fast_clock_period_ns",
@@ -89,9 +107,9 @@ def drc_entries(text):
     return sum(1 for line in text.splitlines() if line.strip().startswith("violation type:"))
 
 
-def route_violations(work):
-    rpt = Path(work) / "reports" / FOLDER / "5_route_drc.rpt"
-    metrics = Path(work) / "logs" / FOLDER / "5_2_route.json"
+def route_violations(work, top=TOP):
+    rpt = Path(work) / "reports" / folder_of(top) / "5_route_drc.rpt"
+    metrics = Path(work) / "logs" / folder_of(top) / "5_2_route.json"
     entries = drc_entries(_text(rpt))
     try:
         doc = json.loads(_text(metrics))
@@ -213,9 +231,9 @@ def step_time(text, where="step log"):
     return elapsed, cpu
 
 
-def flow_times(work):
+def flow_times(work, top=TOP):
     """{flow_cpu_min, flow_wall_min} of the step logs in WORK/logs/FOLDER."""
-    base = Path(work) / "logs" / FOLDER
+    base = Path(work) / "logs" / folder_of(top)
     steps = sorted(path for path in base.glob("*.log") if STEP_LOG.fullmatch(path.name))
     if not steps:
         raise FlowError(f"{base}: no step log (N_*.log)")
@@ -226,19 +244,25 @@ def flow_times(work):
     return {"flow_cpu_min": cpu / 60, "flow_wall_min": elapsed / 60}
 
 
-def read(work):
-    """Every figure of a finished flow in WORK, in ORDER."""
+def read(work, top=TOP):
+    """Every figure of a finished flow of top in WORK, in ORDER. FlowError where WORK holds no flow of that
+    top (its folder sky130hd/TOP/base under logs/ absent: another top's flow, or none)."""
     work = Path(work)
-    figures = {"route_violations": route_violations(work)}
-    figures.update(sdc_figures(_text(work / "results" / FOLDER / "6_final.sdc"), "6_final.sdc"))
-    figures.update(corner_figures(_text(work / "reports" / FOLDER / "6_corners.rpt")))
-    report = work / "logs" / FOLDER / "6_report.json"
+    folder = folder_of(top)
+    if not (work / "logs" / folder).is_dir():
+        others = [other for other in TOPS if other != top and (work / "logs" / folder_of(other)).is_dir()]
+        raise FlowError(f"{work}: no flow of {top} (no logs/{folder})" +
+                        (f"; a flow of {', '.join(others)} (--top)" if others else ""))
+    figures = {"route_violations": route_violations(work, top)}
+    figures.update(sdc_figures(_text(work / "results" / folder / "6_final.sdc"), "6_final.sdc"))
+    figures.update(corner_figures(_text(work / "reports" / folder / "6_corners.rpt")))
+    report = work / "logs" / folder / "6_report.json"
     try:
         doc = json.loads(_text(report))
     except json.JSONDecodeError as err:
         raise FlowError(f"{report}: not JSON ({err.msg})") from None
     figures.update(area_figures(doc, str(report)))
-    figures.update(flow_times(work))
+    figures.update(flow_times(work, top))
     return {name: figures[name] for name in ORDER}
 
 
@@ -255,6 +279,8 @@ def flow_cores(environ=None):
 def main(argv=None):
     parser = ngspice.CommandParser(prog="python3 -m celsi.flow", description=__doc__.split("\n")[0])
     parser.add_argument("--read", metavar="WORK", help="read a flow already run in WORK")
+    parser.add_argument("--top", choices=list(TOPS), default=TOP,
+                        help=f"the top (default {TOP}, BITS = 9: the bench's; celsi16_logic: the two bytes, make flow16)")
     args = parser.parse_args(argv)
     try:
         if args.read is not None:
@@ -264,11 +290,12 @@ def main(argv=None):
         else:
             flow_cores()
             sdir = os.environ.get("SIGNOFF_DIR")
-            work = Path(sdir) / "orfs" if sdir else ROOT / "build" / "flow"
-            run = subprocess.run(["bash", str(ROOT / "flow" / "run.sh"), str(work)], cwd=ROOT)
+            work = Path(sdir) / "orfs" if sdir else TOPS[args.top]
+            run = subprocess.run(["bash", str(ROOT / "flow" / "run.sh"), str(work)], cwd=ROOT,
+                                 env=os.environ | {"CELSI_TOP": args.top})
             if run.returncode != 0:
                 raise FlowError(f"flow/run.sh exited {run.returncode}")
-        figures = read(work)
+        figures = read(work, args.top)
     except FlowError as err:
         print(f"flow: {err}", file=sys.stderr)
         return 1

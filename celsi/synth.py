@@ -1,16 +1,20 @@
-"""The logic's quick synthesis: celsi_logic (rtl/*.sv as it stands) through yosys and OpenSTA, no flow.
+"""The logic's quick synthesis: celsi16_logic (rtl/*.sv as it stands) through yosys and OpenSTA, no flow.
 
     python3 -m celsi.synth [--out DIR]    runs it in DIR (default build/synth; a folder under build/),
                                           then reads and prints its figures (make synth)
     python3 -m celsi.synth --read DIR     reads a run already made in DIR
+    --top celsi_logic                     the same of one byte alone: the byte logic with its spare,
+                                          celsi_logic at BITS = 9 (read_slang's -G BITS=9, as the flow sets
+                                          it: PARAMS), with flow/celsi_logic.sdc, in place of the top
+                                          celsi16_logic (the two bytes of nine lanes, flow/celsi16_logic.sdc)
 
-The run, in DIR: yosys twice side by side (flow/quick_synth.tcl: read_slang -D SYNTHESIS --keep-hierarchy,
-the kit's typical Liberty sky130_fd_sc_hd__tt_025C_1v80.lib read with read_liberty -lib for the clock
-gate's cell; synth, the platform's latch map, dfflibmap, abc with the flow's abc_speed.script at -D the word
-clock's period (clk125's -period in flow/celsi_logic.sdc, in ps), the platform's dont-use cells excluded;
-once with synth -flatten in flat/, once with the hierarchy kept in hier/), then OpenSTA (flow/quick_sta.tcl)
-on the flattened netlist at ss_100C_1v60 with flow/celsi_logic.sdc, ideal clocks, no wires, recovery and
-removal not checked. This is a size and depth check of the mapped logic, not the stock flow's result: no
+The run, in DIR: yosys twice side by side (flow/quick_synth.tcl: read_slang -D SYNTHESIS --keep-hierarchy
+with the top's parameters as -G NAME=VALUE, the kit's typical Liberty sky130_fd_sc_hd__tt_025C_1v80.lib
+read with read_liberty -lib for the clock gate's cell; synth, the platform's latch map, dfflibmap, abc
+with the flow's abc_speed.script at -D the word clock's period (clk125's -period in the top's SDC, in ps),
+the platform's dont-use cells excluded; once with synth -flatten in flat/, once with the hierarchy kept
+in hier/), then OpenSTA (flow/quick_sta.tcl) on the flattened netlist at ss_100C_1v60 with the top's SDC,
+ideal clocks, no wires, recovery and removal not checked. This is a size and depth check of the mapped logic, not the stock flow's result: no
 placement, clock tree, buffering or repair (make flow gives those).
 
 The figures, each from a file that the run wrote:
@@ -35,7 +39,9 @@ The figures, each from a file that the run wrote:
                              unmapped cells, undriven or multiply driven nets; it sees no loop through
                              the kit's cells (read_liberty -lib gives them no arcs), which logic_loops counts
 and the same cells and sequential kinds module by module from the hierarchy kept (hier/mapped.json: each
-module's own cells, the copies of a module added up by how often the hierarchy instantiates it).
+module's own cells, the copies of a module added up by how often the hierarchy instantiates it; both bytes'
+copies of a module together). Both passes must have the top that was asked for (the flattened design its
+one module, the hierarchy its root).
 A file that is missing or is not UTF-8 text, a report that can't be read, or a figure that is absent or
 not finite is a SynthError: one line on stderr and exit 1, nothing printed as a zero in its place. The
 figures printed, the exit status is 1 where yosys found a logic loop or check -mapped a problem, else 0.
@@ -54,8 +60,12 @@ from pathlib import Path
 from celsi import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
-TOP = "celsi_logic"
-SDC = ROOT / "flow" / "celsi_logic.sdc"
+# the tops that the quick synthesis takes, each with its SDC; the first is make synth's
+TOPS = {"celsi16_logic": ROOT / "flow" / "celsi16_logic.sdc", "celsi_logic": ROOT / "flow" / "celsi_logic.sdc"}
+TOP = "celsi16_logic"
+SDC = TOPS[TOP]
+# each top's parameters, as the flow sets them (flow/config.mk's VERILOG_TOP_PARAMS): the byte with its spare
+PARAMS = {"celsi16_logic": {}, "celsi_logic": {"BITS": 9}}
 WORD_CLOCK = "clk125"
 MAP_CORNER, STA_CORNER = "tt_025C_1v80", "ss_100C_1v60"
 PASSES = ("flat", "hier")
@@ -199,25 +209,25 @@ def kind_counts(by_type, lib, where="stat"):
     return counts
 
 
-def design_figures(doc, lib, where="flat/mapped.json"):
+def design_figures(doc, lib, where="flat/mapped.json", top=TOP):
     """{cells, flip_flops, latch_cells, clock_gates, area_um2} of the flattened mapped design (one module, top)."""
     cells, subs = stat_modules(doc, where)
-    if list(cells) != [TOP]:
-        raise SynthError(f"{where}: modules {', '.join(cells)}, not {TOP} alone (not flattened)")
-    figures = kind_counts(cells[TOP], lib, where)
-    area = [entry.get("area") for name, entry in doc["modules"].items() if name.lstrip("\\") == TOP][0]
+    if list(cells) != [top]:
+        raise SynthError(f"{where}: modules {', '.join(cells)}, not {top} alone (not flattened, or another top)")
+    figures = kind_counts(cells[top], lib, where)
+    area = [entry.get("area") for name, entry in doc["modules"].items() if name.lstrip("\\") == top][0]
     figures["area_um2"] = _number(area, f"{where}: area")
     return figures
 
 
-def module_figures(doc, lib, where="hier/mapped.json"):
+def module_figures(doc, lib, where="hier/mapped.json", top=TOP):
     """{source module: {copies, cells, flip_flops, latch_cells, clock_gates}} of the hierarchy kept: each
     module's own cells (not its submodules'), its copies added up by how often the hierarchy holds them;
     the top first, then by name."""
     cells, subs = stat_modules(doc, where)
-    count = copies(subs, TOP, where)
+    count = copies(subs, top, where)
     found = {}
-    for name in sorted(count, key=lambda n: (n != TOP, base_name(n))):
+    for name in sorted(count, key=lambda n: (n != top, base_name(n))):
         own = kind_counts(cells[name], lib, where)
         entry = found.setdefault(base_name(name), {"copies": 0, "cells": 0, **{kind: 0 for kind in KINDS}})
         entry["copies"] += count[name]
@@ -369,13 +379,13 @@ def sta_figures(text, where="sta.log"):
 
 # ---- a run's folder --------------------------------------------------------------------------------
 
-def read(folder, liberty):
-    """Every figure of a run in folder: (figures in ORDER, modules (module_figures), warnings (log_warnings
-    of the flattened pass), groups (sta_figures)); liberty is the path of the Liberty that abc mapped on,
-    whose groups tell the sequential cells."""
+def read(folder, liberty, top=TOP):
+    """Every figure of a run of top in folder: (figures in ORDER, modules (module_figures), warnings
+    (log_warnings of the flattened pass), groups (sta_figures)); liberty is the path of the Liberty that abc
+    mapped on, whose groups tell the sequential cells."""
     folder = Path(folder)
     lib = liberty_cells(_text(liberty), str(liberty))
-    figures = design_figures(_json(folder / "flat" / "mapped.json"), lib, str(folder / "flat" / "mapped.json"))
+    figures = design_figures(_json(folder / "flat" / "mapped.json"), lib, str(folder / "flat" / "mapped.json"), top)
     sta, groups = sta_figures(_text(folder / "sta.log"), str(folder / "sta.log"))
     figures.update(sta)
     warnings = yosys_log(_text(folder / "flat" / "yosys.log"), str(folder / "flat" / "yosys.log"))
@@ -384,7 +394,7 @@ def read(folder, liberty):
     figures["inferred_latches"] = inferred_latches(_json(folder / "flat" / "generic.json"),
                                                    str(folder / "flat" / "generic.json"))
     figures["check_problems"] = check_problems(_text(folder / "flat" / "check.txt"), str(folder / "flat" / "check.txt"))
-    modules = module_figures(_json(folder / "hier" / "mapped.json"), lib, str(folder / "hier" / "mapped.json"))
+    modules = module_figures(_json(folder / "hier" / "mapped.json"), lib, str(folder / "hier" / "mapped.json"), top)
     return {name: figures[name] for name in ORDER}, modules, warnings, groups
 
 
@@ -451,7 +461,7 @@ def signoff_sdc_tcl():
     flow/run.sh finds it."""
     command = shutil.which("signoff")
     if not command:
-        raise SynthError("signoff is not on PATH (its sdc.tcl, which flow/celsi_logic.sdc sources, is beside it)")
+        raise SynthError("signoff is not on PATH (its sdc.tcl, which the flow's SDC sources, is beside it)")
     helper = Path(command).resolve().parent.parent / "sdc.tcl"
     if not helper.is_file():
         raise SynthError(f"no sdc.tcl beside {command}")
@@ -488,11 +498,13 @@ def inputs():
     return {"libs": libs, "flow_home": flow_home, "abc_script": abc_script, "helper": signoff_sdc_tcl()}
 
 
-def yosys_env(found, folder, rtl, period_ps):
-    """The environment of flow/quick_synth.tcl for the files rtl (found: inputs())."""
+def yosys_env(found, folder, rtl, period_ps, top=TOP, params=None):
+    """The environment of flow/quick_synth.tcl for the files rtl, top module top with the parameters params
+    ({name: value}; None or empty: the top's defaults) (found: inputs())."""
     platform = platform_vars(found["flow_home"], folder)
     return os.environ | {
-        "TMPDIR": "/tmp", "CELSI_RTL": " ".join(str(path) for path in rtl), "CELSI_LIB": str(found["libs"][MAP_CORNER]),
+        "TMPDIR": "/tmp", "CELSI_TOP": top, "CELSI_PARAMS": " ".join(f"{k} {v}" for k, v in (params or {}).items()),
+        "CELSI_RTL": " ".join(str(path) for path in rtl), "CELSI_LIB": str(found["libs"][MAP_CORNER]),
         "CELSI_DONT_USE": platform["DONT_USE_CELLS"], "CELSI_LATCH_MAP": platform["LATCH_MAP_FILE"],
         "CELSI_ABC_DRIVER": platform["ABC_DRIVER_CELL"], "CELSI_ABC_LOAD": platform["ABC_LOAD_IN_FF"],
         "CELSI_TIEHI": platform["TIEHI_CELL_AND_PORT"], "CELSI_TIELO": platform["TIELO_CELL_AND_PORT"],
@@ -519,9 +531,12 @@ def start_yosys(folder, name, env):
     return wait
 
 
-def run(folder):
-    """The quick synthesis of rtl/*.sv in folder (emptied first, under build/); returns the Liberty that abc
-    mapped on."""
+def run(folder, top=TOP):
+    """The quick synthesis of rtl/*.sv, top module top (a key of TOPS), in folder (emptied first, under
+    build/); returns the Liberty that abc mapped on."""
+    if top not in TOPS:
+        raise SynthError(f"top {top}: not one of {', '.join(TOPS)}")
+    sdc = TOPS[top]
     folder = Path(folder).resolve()
     build = (ROOT / "build").resolve()
     if build not in folder.parents:
@@ -530,11 +545,12 @@ def run(folder):
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
     if not rtl:
         raise SynthError(f"no SystemVerilog file in {ROOT / 'rtl'}")
-    period = word_clock_ps(_text(SDC))
+    period = word_clock_ps(_text(sdc), str(sdc))
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    env = yosys_env(found, folder, rtl, period)
-    print(f"synth: {len(rtl)} files of rtl/ in {folder.relative_to(build.parent)}: yosys flattened and with the "
+    env = yosys_env(found, folder, rtl, period, top, PARAMS[top])
+    params = "".join(f", {name} = {value}" for name, value in PARAMS[top].items())
+    print(f"synth: {top}{params}, {len(rtl)} files of rtl/ in {folder.relative_to(build.parent)}: yosys flattened and with the "
           f"hierarchy kept, side by side (abc on {MAP_CORNER}, -D {period} ps), then OpenSTA", flush=True)
     waits = [start_yosys(folder, name, env) for name in PASSES]
     failed = [failure for failure in (wait() for wait in waits) if failure]
@@ -545,7 +561,7 @@ def run(folder):
                               cwd=folder, stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                               env=env | {"CELSI_LIB": str(found["libs"][STA_CORNER]), "SIGNOFF_SDC_TCL": str(found["helper"]),
                                          "CELSI_NETLIST": str(folder / "flat" / "netlist.v"),
-                                         "CELSI_SDC": str(SDC)}).returncode
+                                         "CELSI_SDC": str(sdc)}).returncode
     if code != 0:
         raise SynthError(f"OpenSTA exited {code}: {_failure(folder / 'sta.log', 'see ' + str(folder / 'sta.log'))}")
     return found["libs"][MAP_CORNER]
@@ -556,6 +572,8 @@ def main(argv=None):
     where = parser.add_mutually_exclusive_group()
     where.add_argument("--out", metavar="DIR", help="the run's folder, under build/ (default build/synth)")
     where.add_argument("--read", metavar="DIR", help="read a run already made in DIR")
+    parser.add_argument("--top", choices=list(TOPS), default=TOP,
+                        help=f"the top module (default {TOP}; celsi_logic: one byte alone, at BITS = 9)")
     args = parser.parse_args(argv)
     try:
         if args.read:
@@ -564,12 +582,13 @@ def main(argv=None):
                        f"sky130_fd_sc_hd__{MAP_CORNER}.lib")
         else:
             folder = Path(args.out) if args.out else ROOT / "build" / "synth"
-            liberty = run(folder)
-        figures, modules, warnings, groups = read(folder, liberty)
+            liberty = run(folder, args.top)
+        figures, modules, warnings, groups = read(folder, liberty, args.top)
     except SynthError as err:
         print(f"synth: {ngspice.one_line(err)}", file=sys.stderr)
         return 1
-    print(f"synth: abc on {MAP_CORNER}; OpenSTA at {STA_CORNER} on flow/celsi_logic.sdc, ideal clocks, no wires, "
+    params = "".join(f", {name} = {value}" for name, value in PARAMS[args.top].items())
+    print(f"synth: {args.top}{params}: abc on {MAP_CORNER}; OpenSTA at {STA_CORNER} on flow/{TOPS[args.top].name}, ideal clocks, no wires, "
           "no recovery or removal check; no placement, clock tree or repair")
     for line in report(figures, modules, warnings, groups):
         print(line)

@@ -3,8 +3,12 @@
 # line each, then the slow corner's total power in mission mode, into REPORTS_DIR/6_corners.rpt. The
 # stock report gives the worst slack over all corners only.
 #
-# Mission mode: the training sequencer (instance u_train) and the eight PRBS checkers (g_bit[i].u_chk)
-# idle, the rest at OpenSTA's default activity (every input 0.1 transitions a period of the fastest
+# Mission mode: in each byte of the top (DESIGN_NAME: celsi_logic, the byte alone, its instances at the
+# top; celsi16_logic, its two bytes u_byte0 and u_byte1, each instance under u_byteB.), the training
+# sequencer (instance u_train) and the byte's CELSI_LANES PRBS checkers (g_bit[i].u_chk, i = 0..8 with
+# CELSI_LANES = 9, flow/config.mk's: the eight data bits' and the unused lane's, all nine behind the
+# byte's checker clock gate, which mission mode stops) idle; the rest at OpenSTA's default activity
+# (every input 0.1 transitions a period of the fastest
 # clock, propagated through the logic and its registers). Their registers are held: every output pin
 # of each register whose name lies under those instances gets activity 0 (set_power_activity, which
 # overrides the activity that OpenSTA propagates from D to Q). A register's clock pin keeps its clock's
@@ -15,10 +19,26 @@
 # gate that also clocks another register keeps its default activity. Activities set by command, not a VCD or SAIF
 # of a simulation: the idle blocks' registers are held whatever the mission data, and the rest is timed
 # at the same default activity as the first figure, so the two figures differ by the idle blocks alone.
-# Where no register is found under u_train or under any one of the eight checkers, the report says so in
-# a comment and gives no mission power (celsi/flow.py then fails).
-set idle_scopes [list u_train]
-for { set i 0 } { $i < 8 } { incr i } { lappend idle_scopes "g_bit\[$i\].u_chk" }
+# The generators stay at the default activity: the unused lane carries generator 8's PRBS7 in mission
+# mode too, and the others run free. Where no register is found under a byte's sequencer or under any
+# one of its checkers, the report says so in a comment and gives no mission power (celsi/flow.py then
+# fails); so does a DESIGN_NAME that is neither top, or a CELSI_LANES that is not 8 or 9.
+set idle_scopes {}
+set mission_error ""
+switch -- [expr { [info exists ::env(DESIGN_NAME)] ? $::env(DESIGN_NAME) : "" }] {
+  celsi_logic   { set byte_prefixes [list ""] }
+  celsi16_logic { set byte_prefixes [list "u_byte0." "u_byte1."] }
+  default       { set byte_prefixes {}; set mission_error "DESIGN_NAME is neither celsi_logic nor celsi16_logic" }
+}
+set lanes [expr { [info exists ::env(CELSI_LANES)] ? $::env(CELSI_LANES) : "" }]
+if { $lanes != "8" && $lanes != "9" } {
+  set byte_prefixes {}
+  set mission_error "CELSI_LANES is '$lanes', not 8 or 9"
+}
+foreach prefix $byte_prefixes {
+  lappend idle_scopes "${prefix}u_train"
+  for { set i 0 } { $i < $lanes } { incr i } { lappend idle_scopes "${prefix}g_bit\[$i\].u_chk" }
+}
 
 proc celsi_scope_of { name scopes } {
   # the scope (an instance path) that a flat instance name lies under, or ""
@@ -36,10 +56,16 @@ proc celsi_net_of { pin } {
 }
 
 proc celsi_reg_scope { reg scopes } {
-  # the idle scope of a register: that of its instance name, or where synthesis left the instance
-  # unnamed (_1234_), that of a net on its outputs (the register's own name in the logic)
-  set scope [celsi_scope_of [get_full_name $reg] $scopes]
-  if { $scope != "" } { return $scope }
+  # the idle scope of a register: that of its instance name, or only where synthesis left the instance
+  # unnamed (_1234_), that of a net on its outputs (the register's own name in the logic). A named
+  # register outside the scopes is not theirs, whatever its output net is called: the flattened netlist
+  # may name a register's output after the port that it drives (u_rx.word[128..143], the unused lane's
+  # received word, u_byteB.u_rx.word[...] in celsi16_logic, drives g_bit[8].u_chk's word alone, and its
+  # net takes that name; it runs in mission mode, on generator 8's PRBS7; docs/failures/
+  # flow-mission-idle-by-net-name.md)
+  set name [get_full_name $reg]
+  set scope [celsi_scope_of $name $scopes]
+  if { $scope != "" || ![regexp {^_[0-9]+_$} $name] } { return $scope }
   foreach out [get_pins -quiet -of_objects $reg -filter "direction == output"] {
     set net [celsi_net_of $out]
     if { $net == "" } { continue }
@@ -89,6 +115,7 @@ foreach corner $::env(CORNERS) {
 
 # mission mode: the idle blocks' registers held, their clock gates' enables low
 set idle_regs [dict create]
+set found [dict create]
 foreach scope $idle_scopes { dict set found $scope 0 }
 foreach reg [all_registers -cells] {
   set scope [celsi_reg_scope $reg $idle_scopes]
@@ -116,7 +143,9 @@ set missing {}
 dict for {scope count} $found { if { $count == 0 } { lappend missing $scope } }
 puts $rpt [format "# mission: %d registers held (%s), %d clock gates' enables held low" \
   [dict size $idle_regs] [join [lmap {s c} $found {format "%s %d" $s $c}] ", "] $gates]
-if { $missing == "" } {
+if { $mission_error != "" } {
+  puts $rpt "# mission: $mission_error: no mission power"
+} elseif { $missing == "" } {
   puts $rpt [format "slow power_mission %.6g" [lindex [sta::design_power [sta::find_scene slow]] 3]]
 } else {
   puts $rpt "# mission: no register under [join $missing {, }]: no mission power"

@@ -6,13 +6,14 @@
 # every flip-flop of a domain), which the stock flow's repair buffers; their slews would stand for nothing.
 #
 # Environment (celsi/synth.py sets every one):
+#   CELSI_TOP        the top module of the netlist (celsi16_logic, or celsi_logic for one byte alone)
 #   CELSI_LIB        the Liberty of the corner (sky130_fd_sc_hd__ss_100C_1v60.lib of the kit)
 #   CELSI_NETLIST    the flattened netlist
-#   CELSI_SDC        flow/celsi_logic.sdc
+#   CELSI_SDC        the top's SDC (flow/celsi16_logic.sdc; flow/celsi_logic.sdc for celsi_logic)
 #   SIGNOFF_SDC_TCL  signoff's SDC helper (at_mean_arrival), which the SDC sources
 # Prints 'quick_sta setup SLACK_NS' and 'quick_sta hold SLACK_NS' (the worst of each, in ns), then the
 # worst path's endpoint of each path group, both checks.
-foreach name {CELSI_LIB CELSI_NETLIST CELSI_SDC SIGNOFF_SDC_TCL} {
+foreach name {CELSI_TOP CELSI_LIB CELSI_NETLIST CELSI_SDC SIGNOFF_SDC_TCL} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
     puts "quick_sta: $name is not set"
     exit 1
@@ -20,7 +21,7 @@ foreach name {CELSI_LIB CELSI_NETLIST CELSI_SDC SIGNOFF_SDC_TCL} {
 }
 read_liberty $::env(CELSI_LIB)
 read_verilog $::env(CELSI_NETLIST)
-link_design celsi_logic
+link_design $::env(CELSI_TOP)
 set sta_recovery_removal_checks_enabled 0
 source $::env(CELSI_SDC)
 set_cmd_units -time ns

@@ -6,6 +6,10 @@
 # sky130_fd_sc_hd__dlclkp_1) stays a black box of known ports.
 #
 # Environment (celsi/synth.py sets every one):
+#   CELSI_TOP        the top module (celsi16_logic, or celsi_logic for one byte alone)
+#   CELSI_PARAMS     the top's parameters, pairs NAME VALUE separated by spaces (celsi_logic: BITS 9), each
+#                    given to read_slang as -G NAME=VALUE, as the stock flow gives VERILOG_TOP_PARAMS; may
+#                    be empty or unset (the top's defaults)
 #   CELSI_RTL        the SystemVerilog files, as they stand when run (rtl/*.sv), separated by spaces
 #   CELSI_LIB        the Liberty that abc maps on (sky130_fd_sc_hd__tt_025C_1v80.lib of the kit)
 #   CELSI_DONT_USE   the platform's DONT_USE_CELLS
@@ -17,30 +21,36 @@
 #   CELSI_ABC_SCRIPT the flow's abc_speed.script
 #   CELSI_ABC_PS     abc's delay target -D, in ps
 #   CELSI_FLATTEN    1: synth -flatten, cells renamed after the wires they drive (as the stock flow's
-#                    synthesis names them: u_tx.low[0]$_DFF_PP0_), netlist.v written for OpenSTA;
-#                    0: the hierarchy kept, one module a copy (train_unit$celsi_logic.u_train.g_unit[0].u_unit)
+#                    synthesis names them: u_byte0.u_tx.low[0]$_DFF_PP0_), netlist.v written for OpenSTA;
+#                    0: the hierarchy kept, one module a copy (prbs7_chk16$celsi16_logic.u_byte0.g_bit[0].u_chk)
 #   CELSI_OUT        the folder of the outputs: generic.json (stat -json after synth, before any mapping),
 #                    mapped.json (stat -json -liberty of the mapped design), check.txt (check -mapped of it)
 yosys -import
 
-foreach name {CELSI_RTL CELSI_LIB CELSI_DONT_USE CELSI_LATCH_MAP CELSI_ABC_DRIVER CELSI_ABC_LOAD CELSI_TIEHI CELSI_TIELO
+foreach name {CELSI_TOP CELSI_RTL CELSI_LIB CELSI_DONT_USE CELSI_LATCH_MAP CELSI_ABC_DRIVER CELSI_ABC_LOAD CELSI_TIEHI CELSI_TIELO
               CELSI_ABC_SCRIPT CELSI_ABC_PS CELSI_FLATTEN CELSI_OUT} {
   if {![info exists ::env($name)] || $::env($name) eq ""} { error "quick_synth.tcl: $name is not set" }
 }
 set out $::env(CELSI_OUT)
+set top $::env(CELSI_TOP)
 set lib $::env(CELSI_LIB)
+set params {}
+if {[info exists ::env(CELSI_PARAMS)]} {
+  if {[llength $::env(CELSI_PARAMS)] % 2} { error "quick_synth.tcl: CELSI_PARAMS '$::env(CELSI_PARAMS)' is not pairs NAME VALUE" }
+  foreach {key value} $::env(CELSI_PARAMS) { lappend params -G "$key=$value" }
+}
 set dont_use {}
 foreach cell $::env(CELSI_DONT_USE) { lappend dont_use -dont_use $cell }
 
 read_liberty -lib $lib
-read_slang -D SYNTHESIS --keep-hierarchy --compat=vcs --ignore-assertions --top celsi_logic {*}$::env(CELSI_RTL)
+read_slang -D SYNTHESIS --keep-hierarchy --compat=vcs --ignore-assertions --top $top {*}$params {*}$::env(CELSI_RTL)
 # as the stock flow does after read_slang (its workaround for yosys-slang#119)
 setattr -unset init
-hierarchy -check -top celsi_logic
+hierarchy -check -top $top
 if {$::env(CELSI_FLATTEN)} {
-  synth -flatten -top celsi_logic
+  synth -flatten -top $top
 } else {
-  synth -top celsi_logic
+  synth -top $top
 }
 tee -q -o $out/generic.json stat -json
 if {$::env(CELSI_FLATTEN)} {

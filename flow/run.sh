@@ -1,10 +1,14 @@
 #!/usr/bin/env bash
-# celsi_logic (rtl/) through the stock OpenROAD flow scripts for sky130hd: synthesis, floorplan, place,
+# The logic (rtl/) through the stock OpenROAD flow scripts for sky130hd: synthesis, floorplan, place,
 # clock tree, route, final report, as $FLOW_HOME/Makefile runs them on flow/config.mk.
 #   flow/run.sh [WORK]    WORK: the flow's folder, under build/ (default build/flow; under signoff,
 #                         $SIGNOFF_DIR/orfs). The flow writes nothing outside it.
+#   CELSI_TOP             the top (flow/config.mk): celsi_logic, the byte logic with its spare (BITS = 9),
+#                         where unset (the bench flow's, make flow); celsi16_logic, the two bytes (make flow16)
 #   FLOW_CORES            the route's threads (NUM_CORES; default: every core that nproc finds); the
 #                         steps up to the clock tree take at most PLACE_CORES of them
+#   CELSI_RTL_DIR         a folder of SystemVerilog files in place of rtl/ (flow/config.mk: a copy of rtl/
+#                         that a design run keeps fixed while the tree changes); unset: rtl/
 # The stock flow runs at the idle priority (chrt --idle, SCHED_IDLE): its threads take the cores that
 # nothing else wants, so that a bench beside it keeps its own cores whatever FLOW_CORES is (CI gives the
 # flow every core beside two benches of two threads at most: README, "CI: the schedule and each bench's
@@ -21,6 +25,8 @@ cores="${FLOW_CORES:-$(nproc)}"
 case "$cores" in ''|*[!0-9]*) echo "flow: FLOW_CORES=$cores is not a whole number from 1 up" >&2; exit 1;; esac
 [ "$((10#$cores))" -ge 1 ] || { echo "flow: FLOW_CORES=$cores is not a whole number from 1 up" >&2; exit 1; }
 cores=$((10#$cores))
+top="${CELSI_TOP:-celsi_logic}"
+case "$top" in celsi_logic|celsi16_logic) ;; *) echo "flow: CELSI_TOP=$top is neither celsi_logic nor celsi16_logic" >&2; exit 1;; esac
 work="${1:-${SIGNOFF_DIR:+$SIGNOFF_DIR/orfs}}"
 work="$(mkdir -p "${work:-$root/build/flow}" && cd "${work:-$root/build/flow}" && pwd)"
 case "$work/" in "$root/build/"*) ;; *) echo "flow: $work is not under $root/build" >&2; exit 1;; esac
@@ -44,9 +50,9 @@ cd "$work"
 : > "$work/flow.log"
 for step in "cts $place_cores" "finish $cores"; do
   set -- $step
-  chrt --idle 0 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+  chrt --idle 0 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" CELSI_TOP="$top" \
        NUM_CORES="$2" "$1" >> "$work/flow.log" 2>&1 || {
-    echo "flow: the stock flow failed at its target $1; the last lines of $work/flow.log:" >&2
+    echo "flow: the stock flow failed at its target $1 ($top); the last lines of $work/flow.log:" >&2
     tail -n 30 "$work/flow.log" >&2
     exit 1
   }

@@ -52,11 +52,12 @@ REPORT = {"finish__design__instance__area__stdcell": 101234.5, "finish__design__
 STEP_LOGS = Path(__file__).resolve().parent / "cases" / "flow_log_steps"
 
 
-def work_tree(tmp_path, sdc=SDC, corners=CORNERS, drc=DRC, drc_count=2, report=REPORT, steps=STEP_LOGS):
-    """A flow folder as the stock flow leaves it, with the step logs of the folder steps (typed in); a
-    file or steps given as None is left out."""
+def work_tree(tmp_path, sdc=SDC, corners=CORNERS, drc=DRC, drc_count=2, report=REPORT, steps=STEP_LOGS,
+              top=flow.TOP):
+    """A flow folder of top as the stock flow leaves it, with the step logs of the folder steps (typed in);
+    a file or steps given as None is left out."""
     if steps is not None:
-        logs = tmp_path / "logs" / flow.FOLDER
+        logs = tmp_path / "logs" / flow.folder_of(top)
         logs.mkdir(parents=True, exist_ok=True)
         for log in Path(steps).iterdir():
             shutil.copy(log, logs / log.name)
@@ -69,7 +70,7 @@ def work_tree(tmp_path, sdc=SDC, corners=CORNERS, drc=DRC, drc_count=2, report=R
         ("logs", "6_report.json"): None if report is None else json.dumps(report),
     }
     for (kind, name), text in files.items():
-        folder = tmp_path / kind / flow.FOLDER
+        folder = tmp_path / kind / flow.folder_of(top)
         folder.mkdir(parents=True, exist_ok=True)
         if text is not None:
             (folder / name).write_text(text)
@@ -91,6 +92,38 @@ def test_known_figures(tmp_path):
     assert figures["logic_power_mission_mw"] == pytest.approx(8.8)  # its own line, not the default's
     assert figures["logic_area_um2"] == pytest.approx(101234.5)
     assert figures["logic_instances"] == 30123
+
+
+def test_the_bench_takes_the_byte_and_flow16_the_two_bytes():
+    assert flow.TOP == "celsi_logic" and flow.FOLDER == Path("sky130hd") / "celsi_logic" / "base"
+    assert flow.TOPS == {"celsi_logic": flow.ROOT / "build" / "flow", "celsi16_logic": flow.ROOT / "build" / "flow16"}
+    assert flow.folder_of("celsi16_logic") == Path("sky130hd") / "celsi16_logic" / "base"
+
+
+def test_a_flow_of_celsi16_logic_is_read_with_its_top(tmp_path, capsys):
+    sdc16 = SDC.replace("current_design celsi_logic", "current_design celsi16_logic").replace(
+        "create_clock -name wclk -period 4.0000 [get_ports {wclk}]\n",
+        "create_clock -name wclk_0 -period 4.0000 [get_ports {wclk_0}]\n"
+        "create_clock -name wclk_1 -period 4.0000 [get_ports {wclk_1}]\n")
+    work = work_tree(tmp_path, sdc=sdc16, corners=CORNERS.replace("0.1234", "-1.2418"), top="celsi16_logic")
+    figures = flow.read(work, "celsi16_logic")
+    assert figures["setup_slack_slow_ns"] == pytest.approx(-1.2418) and figures["word_clock_period_ns"] == 8.0
+    assert flow.main(["--read", str(work), "--top", "celsi16_logic"]) == 0
+    assert "setup_slack_slow_ns = -1.2418\n" in capsys.readouterr().out
+    # read as the bench's top, the folder holds no flow of it: refused in one line, naming the top it holds
+    with pytest.raises(flow.FlowError, match=r"no flow of celsi_logic .*; a flow of celsi16_logic \(--top\)"):
+        flow.read(work)
+    assert flow.main(["--read", str(work)]) == 1
+    err = capsys.readouterr().err
+    assert err.startswith("flow: ") and "no flow of celsi_logic" in err and err.count("\n") == 1
+
+
+def test_an_unknown_top_is_refused_in_one_line(capsys):
+    with pytest.raises(SystemExit) as stop:
+        flow.main(["--top", "nokit_logic"])
+    assert stop.value.code == 2
+    err = capsys.readouterr().err
+    assert err.startswith("python3 -m celsi.flow: ") and "nokit_logic" in err and err.count("\n") == 1
 
 
 def test_clock_periods_by_name_not_order():
@@ -178,7 +211,7 @@ def test_main_prints_and_fails(tmp_path, capsys):
     assert "derate_pct = 5\n" in out and "route_violations = 2\n" in out
     assert "logic_power_mw = 21.2\n" in out and "logic_power_mission_mw = 8.8\n" in out
     assert flow.main(["--read", str(tmp_path / "none")]) == 1
-    assert "can't be read" in capsys.readouterr().err
+    assert "no flow of celsi_logic" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("kind, name", [("reports", "6_corners.rpt"), ("results", "6_final.sdc"),
@@ -214,8 +247,8 @@ def test_help_exits_zero(capsys):
 def no_subprocess(monkeypatch):
     """celsi.flow's subprocess.run replaced by a recorder that starts nothing: the calls it was given."""
     calls = []
-    monkeypatch.setattr(flow.subprocess, "run", lambda *args, **kwargs: calls.append(args) or
-                        subprocess.CompletedProcess(args, 0))
+    monkeypatch.setattr(flow.subprocess, "run", lambda *args, **kwargs: calls.append(
+        (*args, kwargs.get("env", {}).get("CELSI_TOP"))) or subprocess.CompletedProcess(args, 0))
     return calls
 
 
@@ -250,8 +283,68 @@ def test_a_good_flow_cores_starts_run_sh_in_the_run_folder(monkeypatch, tmp_path
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("FLOW_CORES", "2")
     assert flow.main([]) == 1                    # the recorder ran nothing: no reports to read
-    assert calls == [(["bash", str(flow.ROOT / "flow" / "run.sh"), str(tmp_path / "orfs")],)]
-    assert "can't be read" in capsys.readouterr().err
+    assert calls == [(["bash", str(flow.ROOT / "flow" / "run.sh"), str(tmp_path / "orfs")], "celsi_logic")]
+    assert "no flow of celsi_logic" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("argv, top, folder", [([], "celsi_logic", "flow"),
+                                               (["--top", "celsi16_logic"], "celsi16_logic", "flow16")])
+def test_outside_signoff_each_top_runs_in_its_own_folder(monkeypatch, capsys, argv, top, folder):
+    calls = no_subprocess(monkeypatch)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.delenv("FLOW_CORES", raising=False)
+    monkeypatch.setattr(flow, "read", lambda work, top: {"route_violations": 0})
+    assert flow.main(argv) == 0
+    assert calls == [(["bash", str(flow.ROOT / "flow" / "run.sh"), str(flow.ROOT / "build" / folder)], top)]
+    assert capsys.readouterr().out == "route_violations = 0\n"
+
+
+def test_make_flow_and_flow16_run_their_commands():
+    for target, line in (("flow", "python3 -m celsi.flow"), ("flow16", "python3 -m celsi.flow --top celsi16_logic")):
+        run = subprocess.run(["make", "--no-print-directory", "-n", target, "PYTHON=python3"], cwd=flow.ROOT,
+                             capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        assert run.returncode == 0 and run.stdout.splitlines() == [line], run.stdout + run.stderr
+
+
+def config_vars(top, *names):
+    """{name: value} of flow/config.mk as the stock flow's Makefile reads it with CELSI_TOP=top (its
+    print-NAME targets), or the make run's failure where it fails."""
+    flow_home = os.environ.get("FLOW_HOME", "")
+    assert flow_home and (Path(flow_home) / "Makefile").is_file(), "FLOW_HOME has no stock flow Makefile"
+    run = subprocess.run(["make", "-s", "-C", flow_home, f"DESIGN_CONFIG={flow.ROOT / 'flow' / 'config.mk'}",
+                          f"CELSI_ROOT={flow.ROOT}", "WORK_HOME=/nonexistent/celsi_flow", f"CELSI_TOP={top}",
+                          *(f"print-{name}" for name in names)], capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL, timeout=120)
+    if run.returncode != 0:
+        return run
+    return dict(line.split(": ", 1) if ": " in line else (line.rstrip(":"), "")
+                for line in run.stdout.splitlines() if line.split(":")[0] in names)
+
+
+def test_config_sets_each_top_and_the_byte_s_nine_lanes():
+    names = ("DESIGN_NAME", "DESIGN_NICKNAME", "SDC_FILE", "VERILOG_TOP_PARAMS", "CELSI_LANES")
+    byte = config_vars("celsi_logic", *names)
+    assert byte == {"DESIGN_NAME": "celsi_logic", "DESIGN_NICKNAME": "celsi_logic",
+                    "SDC_FILE": str(flow.ROOT / "flow" / "celsi_logic.sdc"), "VERILOG_TOP_PARAMS": "BITS 9",
+                    "CELSI_LANES": "9"}
+    both = config_vars("celsi16_logic", *names)
+    assert both == {"DESIGN_NAME": "celsi16_logic", "DESIGN_NICKNAME": "celsi16_logic",
+                    "SDC_FILE": str(flow.ROOT / "flow" / "celsi16_logic.sdc"), "VERILOG_TOP_PARAMS": "",
+                    "CELSI_LANES": "9"}
+    run = config_vars("nokit_logic", "DESIGN_NAME")
+    assert run.returncode != 0 and "CELSI_TOP=nokit_logic is neither celsi_logic nor celsi16_logic" in run.stderr
+
+
+def test_run_sh_refuses_an_unknown_top_in_one_line_before_it_makes_a_folder(tmp_path):
+    work = tmp_path / "build" / "flow"
+    env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    env |= {"FLOW_HOME": str(tmp_path / "nokit_flow"), "PDK_ROOT": str(tmp_path / "nokit_pdk"), "FLOW_CORES": "2",
+            "CELSI_TOP": "nokit_logic"}
+    run = subprocess.run(["bash", str(flow.ROOT / "flow" / "run.sh"), str(work)], env=env, capture_output=True,
+                         text=True, stdin=subprocess.DEVNULL)
+    assert run.returncode == 1 and run.stdout == ""
+    assert run.stderr == "flow: CELSI_TOP=nokit_logic is neither celsi_logic nor celsi16_logic\n"
+    assert list(tmp_path.iterdir()) == []
 
 
 @pytest.mark.parametrize("cores", ["0", "two", "-3"])
@@ -267,29 +360,45 @@ def test_run_sh_refuses_a_bad_flow_cores_in_one_line_before_it_makes_a_folder(co
 
 
 # flow/corner_report.tcl run by OpenROAD on a small netlist of kit cells, named as the flow's flattened
-# netlist names them: u_train's register behind a clock gate, one register in each of the eight checkers,
-# and registers elsewhere (u_rx), at the flow's two Liberty corners.
+# netlist of each top names them: in each byte (celsi_logic: the one byte, its instances at the top;
+# celsi16_logic: u_byte0 and u_byte1), u_train's register behind a clock gate, one register in each of the
+# nine checkers (g_bit[0..8].u_chk), and registers elsewhere (u_rx), at the flow's two Liberty corners.
 HD_LIB = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 LIBS = {"slow": HD_LIB / "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": HD_LIB / "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
 PLATFORM = Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "platforms" / "sky130hd" / "lef"
 LEFS = {"tech_lef": PLATFORM / "sky130_fd_sc_hd.tlef", "sc_lef": PLATFORM / "sky130_fd_sc_hd_merged.lef"}
+PREFIXES = {"celsi_logic": ("",), "celsi16_logic": ("u_byte0.", "u_byte1.")}
+CHECKERS = 9
 
 
-def netlist(train="u_train", gated_extra=False):
-    """celsi_logic of a few kit cells: REG names the instance u_train's register has; gated_extra also
-    clocks a register of u_rx through u_train's clock gate (the gate is then not idle)."""
-    cells = [f"  sky130_fd_sc_hd__dlclkp_1 \\{train}.u_cg  (.CLK(clk), .GATE(en), .GCLK(gclk));",
-             f"  sky130_fd_sc_hd__dfxtp_1 \\{train}.st  (.CLK(gclk), .D(d), .Q(t));"]
-    wires = ["gclk", "t"]
-    prev = "t"
-    for i in range(8):
-        cells.append(f"  sky130_fd_sc_hd__xor2_1 x{i} (.A({prev}), .B(d), .X(x{i}));")
-        cells.append(f"  sky130_fd_sc_hd__dfxtp_1 \\g_bit[{i}].u_chk.e  (.CLK(clk), .D(x{i}), .Q(c{i}));")
-        wires += [f"x{i}", f"c{i}"]
-        prev = f"c{i}"
-    cells.append(f"  sky130_fd_sc_hd__dfxtp_1 \\u_rx.w  (.CLK(clk), .D({prev}), .Q(q));")
-    cells.append(f"  sky130_fd_sc_hd__dfxtp_1 \\u_rx.v  (.CLK({'gclk' if gated_extra else 'clk'}), .D(d), .Q(p));")
-    return ("module celsi_logic (clk, en, d, q, p);\n  input clk, en, d;\n  output q, p;\n"
+def netlist(top="celsi16_logic", train="u_train", gated_extra=False, checkers=CHECKERS, nets=False):
+    """top of a few kit cells: in each byte (PREFIXES[top], first F, last L), TRAIN names the instance that
+    u_train's register has; gated_extra also clocks a register of the first byte's u_rx through that
+    byte's u_train clock gate (that gate is then not idle); checkers: how many of each byte's nine checkers
+    have a register; nets: two registers more, F u_rx.word[130] (named, outside the idle scopes) whose
+    output net is named after the first byte's ninth checker's port, and _1234_ (unnamed) whose output
+    net is L u_train.r."""
+    first, last = PREFIXES[top][0], PREFIXES[top][-1]
+    cells, wires, prev = [], [], "d"
+    if nets:
+        cells += [f"  sky130_fd_sc_hd__dfxtp_1 \\{first}u_rx.word[130]  (.CLK(clk), .D(d), .Q(\\{first}g_bit[8].u_chk.word[2] ));",
+                  f"  sky130_fd_sc_hd__dfxtp_1 _1234_ (.CLK(clk), .D(\\{first}g_bit[8].u_chk.word[2] ), .Q(\\{last}u_train.r ));"]
+        wires += [f"\\{first}g_bit[8].u_chk.word[2] ", f"\\{last}u_train.r "]
+        prev = f"\\{last}u_train.r "
+    for b, pre in enumerate(PREFIXES[top]):
+        cells += [f"  sky130_fd_sc_hd__dlclkp_1 \\{pre}{train}.u_cg  (.CLK(clk), .GATE(en), .GCLK(gclk{b}));",
+                  f"  sky130_fd_sc_hd__dfxtp_1 \\{pre}{train}.st  (.CLK(gclk{b}), .D({prev}), .Q(t{b}));"]
+        wires += [f"gclk{b}", f"t{b}"]
+        prev = f"t{b}"
+        for i in range(checkers):
+            cells.append(f"  sky130_fd_sc_hd__xor2_1 x{b}_{i} (.A({prev}), .B(d), .X(x{b}_{i}));")
+            cells.append(f"  sky130_fd_sc_hd__dfxtp_1 \\{pre}g_bit[{i}].u_chk.e  (.CLK(clk), .D(x{b}_{i}), "
+                         f".Q(c{b}_{i}));")
+            wires += [f"x{b}_{i}", f"c{b}_{i}"]
+            prev = f"c{b}_{i}"
+    cells.append(f"  sky130_fd_sc_hd__dfxtp_1 \\{last}u_rx.w  (.CLK(clk), .D({prev}), .Q(q));")
+    cells.append(f"  sky130_fd_sc_hd__dfxtp_1 \\{first}u_rx.v  (.CLK({'gclk0' if gated_extra else 'clk'}), .D(d), .Q(p));")
+    return (f"module {top} (clk, en, d, q, p);\n  input clk, en, d;\n  output q, p;\n"
             f"  wire {', '.join(wires)};\n" + "\n".join(cells) + "\nendmodule\n")
 
 
@@ -300,7 +409,7 @@ define_corners slow fast
 read_liberty -corner slow {slow}
 read_liberty -corner fast {fast}
 read_verilog {netlist}
-link_design celsi_logic
+link_design {top}
 create_clock -name clk125 -period 8 [get_ports clk]
 set_input_delay 1 -clock clk125 [get_ports {{en d}}]
 set_output_delay 1 -clock clk125 [get_ports {{q p}}]
@@ -308,39 +417,51 @@ set_propagated_clock [all_clocks]
 """
 
 
-def openroad(tmp_path, script):
+def openroad(tmp_path, script, env=None):
+    """OpenROAD on script in tmp_path, with the environment of the flow's final report (REPORTS_DIR,
+    CORNERS, and env: DESIGN_NAME and CELSI_LANES as flow/config.mk exports them)."""
     assert shutil.which("openroad"), "openroad is not on PATH: flow/corner_report.tcl can't be tried"
     assert all(lib.is_file() for lib in LIBS.values()), f"no sky130_fd_sc_hd Liberty under {HD_LIB}"
     assert all(lef.is_file() for lef in LEFS.values()), f"no sky130hd LEF under {PLATFORM} (FLOW_HOME)"
     (tmp_path / "run.tcl").write_text(script)
-    env = os.environ | {"REPORTS_DIR": str(tmp_path), "CORNERS": "slow fast"}
+    env = {name: value for name, value in os.environ.items() if name not in ("DESIGN_NAME", "CELSI_LANES")} | \
+        {"REPORTS_DIR": str(tmp_path), "CORNERS": "slow fast"} | (env or {})
     run = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(tmp_path / "run.tcl")], cwd=tmp_path,
                          env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     return run.stdout
 
 
-def corner_report(tmp_path, **kwargs):
+def corner_report(tmp_path, top="celsi16_logic", design=None, lanes="9", **kwargs):
+    """flow/corner_report.tcl's report on netlist(top, **kwargs), run with DESIGN_NAME design (top where
+    None) and CELSI_LANES lanes (None: unset)."""
     tmp_path.mkdir(parents=True, exist_ok=True)
-    (tmp_path / "net.v").write_text(netlist(**kwargs))
-    load = LOAD.format(netlist=tmp_path / "net.v", **LIBS, **LEFS)
-    openroad(tmp_path, load + f"source {flow.ROOT / 'flow' / 'corner_report.tcl'}\n")
+    (tmp_path / "net.v").write_text(netlist(top, **kwargs))
+    load = LOAD.format(netlist=tmp_path / "net.v", top=top, **LIBS, **LEFS)
+    env = {"DESIGN_NAME": design or top} | ({} if lanes is None else {"CELSI_LANES": lanes})
+    openroad(tmp_path, load + f"source {flow.ROOT / 'flow' / 'corner_report.tcl'}\n", env)
     return (tmp_path / "6_corners.rpt").read_text()
 
 
-def test_corner_report_mission_power_against_hand_set_activities(tmp_path):
-    text = corner_report(tmp_path / "report")
+@pytest.mark.parametrize("top, held, gates", [("celsi16_logic", 20, 2), ("celsi_logic", 10, 1)])
+def test_corner_report_mission_power_against_hand_set_activities(tmp_path, top, held, gates):
+    text = corner_report(tmp_path / "report", top)
     figures = flow.corner_figures(text)
-    assert "9 registers held" in text and "1 clock gates' enables held low" in text
-    # the same activities set by hand on the same netlist: every idle register's Q and the gate's GATE
+    # each byte's sequencer register and nine checker registers, each byte's gate
+    assert f"{held} registers held" in text and f"{gates} clock gates' enables held low" in text
+    last = PREFIXES[top][-1]
+    assert f"({PREFIXES[top][0]}u_train 1," in text and f"{last}g_bit[8].u_chk 1)" in text
+    # the same activities set by hand on the same netlist: every idle register's Q and the gates' GATE
     hand = tmp_path / "hand"
     hand.mkdir()
-    (hand / "net.v").write_text(netlist())
-    pins = "u_train.st/Q " + " ".join(f"g_bit\\[{i}\\].u_chk.e/Q" for i in range(8))
-    out = openroad(hand, LOAD.format(netlist=hand / "net.v", **LIBS, **LEFS) +
+    (hand / "net.v").write_text(netlist(top))
+    pins = " ".join(f"{pre}u_train.st/Q " + " ".join(f"{pre}g_bit\\[{i}\\].u_chk.e/Q" for i in range(CHECKERS))
+                    for pre in PREFIXES[top])
+    gate_pins = " ".join(f"{pre}u_train.u_cg/GATE" for pre in PREFIXES[top])
+    out = openroad(hand, LOAD.format(netlist=hand / "net.v", top=top, **LIBS, **LEFS) +
                    'puts "default [lindex [sta::design_power [sta::find_scene slow]] 3]"\n'
                    f"set_power_activity -pins [get_pins {{{pins}}}] -activity 0 -duty 0\n"
-                   "set_power_activity -pins [get_pins u_train.u_cg/GATE] -activity 0 -duty 0\n"
+                   f"set_power_activity -pins [get_pins {{{gate_pins}}}] -activity 0 -duty 0\n"
                    'puts "mission [lindex [sta::design_power [sta::find_scene slow]] 3]"\n')
     default = float(re.search(r"^default (\S+)$", out, re.M).group(1))
     mission = float(re.search(r"^mission (\S+)$", out, re.M).group(1))
@@ -351,14 +472,55 @@ def test_corner_report_mission_power_against_hand_set_activities(tmp_path):
 
 def test_corner_report_gate_that_clocks_an_active_register_is_not_held(tmp_path):
     text = corner_report(tmp_path, gated_extra=True)
-    assert "9 registers held" in text and "0 clock gates' enables held low" in text
+    # byte 0's gate also clocks u_byte0.u_rx.v: held no more; byte 1's still is
+    assert "20 registers held" in text and "1 clock gates' enables held low" in text
     figures = flow.corner_figures(text)
     assert figures["logic_power_mission_mw"] < figures["logic_power_mw"]
 
 
+@pytest.mark.parametrize("top, held, scopes", [
+    ("celsi16_logic", 21, ("u_byte1.u_train 2", "u_byte0.g_bit[8].u_chk 1,")),
+    ("celsi_logic", 11, ("(u_train 2,", "g_bit[8].u_chk 1)")),
+])
+def test_corner_report_takes_an_output_net_s_scope_for_unnamed_registers_alone(tmp_path, top, held, scopes):
+    text = corner_report(tmp_path, top, nets=True)
+    # _1234_ is the last byte's u_train's by its net; the first byte's u_rx.word[130] stays u_rx's, whatever
+    # its net's name (docs/failures/flow-mission-idle-by-net-name.md)
+    assert f"{held} registers held" in text and all(scope in text for scope in scopes), text
+
+
 def test_corner_report_without_the_sequencer_gives_no_mission_power(tmp_path):
     text = corner_report(tmp_path, train="u_tx")
-    assert "no register under u_train" in text
+    assert "no register under u_byte0.u_train, u_byte1.u_train" in text
+    with pytest.raises(flow.FlowError, match="no slow power_mission"):
+        flow.corner_figures(text)
+
+
+@pytest.mark.parametrize("top, missing", [("celsi16_logic", "u_byte0.g_bit[8].u_chk, u_byte1.g_bit[8].u_chk"),
+                                          ("celsi_logic", "g_bit[8].u_chk: no")])
+def test_corner_report_without_the_ninth_checker_gives_no_mission_power(tmp_path, top, missing):
+    text = corner_report(tmp_path, top, checkers=8)
+    assert f"no register under {missing}" in text
+    with pytest.raises(flow.FlowError, match="no slow power_mission"):
+        flow.corner_figures(text)
+
+
+def test_corner_report_of_the_byte_takes_no_byte_prefix(tmp_path):
+    # celsi16_logic's netlist reported as celsi_logic: its registers lie under u_byteB., none at the top
+    text = corner_report(tmp_path, "celsi16_logic", design="celsi_logic")
+    assert "0 registers held" in text and "no register under u_train, g_bit[0].u_chk" in text
+    with pytest.raises(flow.FlowError, match="no slow power_mission"):
+        flow.corner_figures(text)
+
+
+@pytest.mark.parametrize("design, lanes, match", [
+    ("nokit_logic", "9", "DESIGN_NAME is neither celsi_logic nor celsi16_logic: no mission power"),
+    ("celsi_logic", None, "CELSI_LANES is '', not 8 or 9: no mission power"),
+    ("celsi_logic", "10", "CELSI_LANES is '10', not 8 or 9: no mission power"),
+])
+def test_corner_report_of_an_unknown_top_or_lane_count_gives_no_mission_power(tmp_path, design, lanes, match):
+    text = corner_report(tmp_path, "celsi_logic", design=design, lanes=lanes)
+    assert f"# mission: {match}" in text
     with pytest.raises(flow.FlowError, match="no slow power_mission"):
         flow.corner_figures(text)
 

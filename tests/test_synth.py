@@ -24,6 +24,8 @@ ROOT = synth.ROOT
 CASES = ROOT / "tests" / "cases"
 RUN = CASES / "synth_run"
 CELLS = CASES / "synth_cells.lib"
+# the top of the run typed in and of the small designs typed in: celsi_logic (the byte alone, --top celsi_logic)
+BYTE = "celsi_logic"
 
 
 def lib():
@@ -67,7 +69,7 @@ def test_an_empty_liberty_is_refused():
 # ---- the run folder typed in ---------------------------------------------------------------------
 
 def test_known_figures():
-    figures, modules, warnings, groups = synth.read(RUN, CELLS)
+    figures, modules, warnings, groups = synth.read(RUN, CELLS, BYTE)
     assert list(figures) == list(synth.ORDER)
     assert figures["cells"] == 25
     assert figures["flip_flops"] == 9                  # dfxtp 5 + dfrtp 3 + dfstp 1: every ff group
@@ -88,7 +90,7 @@ def test_known_figures():
 
 
 def test_known_modules():
-    _, modules, _, _ = synth.read(RUN, CELLS)
+    _, modules, _, _ = synth.read(RUN, CELLS, BYTE)
     assert list(modules)[0] == "celsi_logic"
     assert modules == {
         "celsi_logic": {"copies": 1, "cells": 6, "flip_flops": 2, "latch_cells": 0, "clock_gates": 0},
@@ -186,7 +188,7 @@ def test_garbled_stat_fails(tmp_path, name, change, match):
     folder = run_copy(tmp_path)
     garble_json(folder, name, change)
     with pytest.raises(synth.SynthError, match=match):
-        synth.read(folder, CELLS)
+        synth.read(folder, CELLS, BYTE)
 
 
 @pytest.mark.parametrize("name, text, match", [
@@ -200,7 +202,7 @@ def test_garbled_report_fails(tmp_path, name, text, match):
     folder = run_copy(tmp_path)
     (folder / name).write_text(text)
     with pytest.raises(synth.SynthError, match=match):
-        synth.read(folder, CELLS)
+        synth.read(folder, CELLS, BYTE)
 
 
 def test_check_problems_known_answer():
@@ -213,7 +215,7 @@ def test_missing_report_fails(tmp_path, name):
     folder = run_copy(tmp_path)
     (folder / name).unlink()
     with pytest.raises(synth.SynthError, match="can't be read"):
-        synth.read(folder, CELLS)
+        synth.read(folder, CELLS, BYTE)
 
 
 def pdk_with_excerpt(tmp_path):
@@ -226,7 +228,7 @@ def pdk_with_excerpt(tmp_path):
 
 def test_main_prints_the_figures_and_fails_on_the_loops(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(pdk_with_excerpt(tmp_path)))
-    assert synth.main(["--read", str(RUN)]) == 1
+    assert synth.main(["--read", str(RUN), "--top", BYTE]) == 1
     captured = capsys.readouterr()
     assert "cells = 25\n" in captured.out and "flip_flops = 9\n" in captured.out
     assert "setup_slack_ns = -0.1234\n" in captured.out and "logic_loops = 3\n" in captured.out
@@ -242,7 +244,7 @@ def test_main_passes_a_run_without_loops(tmp_path, capsys, monkeypatch):
     log = folder / "flat" / "yosys.log"
     log.write_text("\n".join(line for line in log.read_text().splitlines()
                              if "found logic loop" not in line) + "\n")
-    assert synth.main(["--read", str(folder)]) == 0
+    assert synth.main(["--read", str(folder), "--top", BYTE]) == 0
     captured = capsys.readouterr()
     assert "logic_loops = 0\n" in captured.out and captured.err == ""
 
@@ -252,7 +254,7 @@ def test_main_refuses_a_check_problem(tmp_path, capsys, monkeypatch):
     folder = run_copy(tmp_path)
     (folder / "flat" / "yosys.log").write_text("End of script.\n")
     (folder / "flat" / "check.txt").write_text("Found and reported 2 problems.\n")
-    assert synth.main(["--read", str(folder)]) == 1
+    assert synth.main(["--read", str(folder), "--top", BYTE]) == 1
     assert capsys.readouterr().err.startswith("synth: check -mapped found 2 problems")
 
 
@@ -260,14 +262,14 @@ def test_a_report_not_utf8_fails_in_one_line(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(pdk_with_excerpt(tmp_path)))
     folder = run_copy(tmp_path)
     (folder / "sta.log").write_bytes(b"quick_sta setup 0.1\n\xff\xfe\n")
-    assert synth.main(["--read", str(folder)]) == 1
+    assert synth.main(["--read", str(folder), "--top", BYTE]) == 1
     err = capsys.readouterr().err
     assert err.startswith("synth: ") and "sta.log" in err and "not UTF-8" in err and err.count("\n") == 1
 
 
 def test_a_missing_run_fails_in_one_line(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(pdk_with_excerpt(tmp_path)))
-    assert synth.main(["--read", str(tmp_path / "none")]) == 1
+    assert synth.main(["--read", str(tmp_path / "none"), "--top", BYTE]) == 1
     err = capsys.readouterr().err
     assert err.startswith("synth: ") and "can't be read" in err and err.count("\n") == 1
 
@@ -310,28 +312,276 @@ def test_word_clock_period_refused(text):
         synth.word_clock_ps(text)
 
 
-def test_the_project_sdc_gives_the_word_clock():
-    assert synth.word_clock_ps(synth.SDC.read_text()) == 8000
+@pytest.mark.parametrize("top", list(synth.TOPS))
+def test_the_project_sdc_gives_the_word_clock(top):
+    assert synth.word_clock_ps(synth.TOPS[top].read_text()) == 8000
+
+
+def test_make_synth_takes_celsi16_logic():
+    assert synth.TOP == "celsi16_logic" and synth.SDC == ROOT / "flow" / "celsi16_logic.sdc"
+    assert list(synth.TOPS) == ["celsi16_logic", "celsi_logic"]
+    # the byte alone is the byte with its spare, as the flow builds it (flow/config.mk's VERILOG_TOP_PARAMS)
+    assert synth.PARAMS == {"celsi16_logic": {}, "celsi_logic": {"BITS": 9}}
+
+
+def test_a_run_of_another_top_is_refused():
+    # the run typed in is the byte's (celsi_logic): read as make synth's top, it is not that design
+    with pytest.raises(synth.SynthError, match="modules celsi_logic, not celsi16_logic alone"):
+        synth.read(RUN, CELLS)
+    doc = json.loads((RUN / "hier" / "mapped.json").read_text())
+    with pytest.raises(synth.SynthError, match="no module celsi16_logic"):
+        synth.module_figures(doc, lib())
+
+
+def test_an_unknown_top_is_refused(capsys):
+    with pytest.raises(SystemExit) as stop:
+        synth.main(["--top", "nokit_logic"])
+    assert stop.value.code == 2
+    err = capsys.readouterr().err
+    assert err.startswith("python3 -m celsi.synth: ") and "nokit_logic" in err and err.count("\n") == 1
+
+
+# ---- flow/celsi16_logic.sdc in OpenSTA, on a small netlist written here --------------------------
+
+PORTS16 = {"input": {"clk125": 1, "clk250": 1, "rst": 1, "tx_data": 256, "bus_byte": 2, "bus_addr": 6,
+                     "bus_wdata": 16, "bus_wr": 1, "bus_rd": 1, **{f"{n}_{b}": w for b in (0, 1)
+                                                                     for n, w in (("wclk", 1), ("des_d", 72))}},
+           "output": {"rx_data": 256, "bus_rdata": 16, **{f"{n}_{b}": w for b in (0, 1) for n, w in (
+               ("ser_d", 72), ("stb_q", 4), ("des_rst", 1), ("vref_code", 54), ("delay_code", 5),
+               ("trim_setting", 2), ("train_busy", 1), ("train_done", 1))}}}
+
+
+def netlist16(low=None, high=72, sync1=2, e1r=(72, 72)):
+    """celsi16_logic's ports (every one that flow/celsi16_logic.sdc names) and, in each byte b, the 16:8
+    stage's flip-flops as the synthesis names them: low[b] (a function of the byte and the bit) names each
+    of the 72 low flip-flops, high of them u_byteB.u_tx.high[k], sync1 of them u_byteB.u_fifo.sync1[k],
+    e1r[b] of them u_byteB.u_rx.e1r[k]."""
+    low = low or (lambda b, k: f"u_byte{b}.u_tx.ser_d[{k}]")
+    ports, decls, cells = [], [], []
+    for direction, widths in PORTS16.items():
+        for name, width in widths.items():
+            ports.append(name)
+            decls.append(f"  {direction} {'' if width == 1 else f'[{width - 1}:0] '}{name};")
+    n = 0
+    for b in (0, 1):
+        names = [low(b, k) for k in range(72)] + [f"u_byte{b}.u_tx.high[{k}]" for k in range(high)] + \
+                [f"u_byte{b}.u_fifo.sync1[{k}]" for k in range(sync1)] + [f"u_byte{b}.u_rx.e1r[{k}]" for k in range(e1r[b])]
+        for name in names:
+            cells.append(f"  sky130_fd_sc_hd__dfxtp_1 \\{name}$_DFF_P_  (.CLK(clk250), .D(tx_data[{n % 256}]), .Q(q{n}));")
+            n += 1
+    decls.append("  wire " + ", ".join(f"q{i}" for i in range(n)) + ";")
+    return f"module celsi16_logic ({', '.join(ports)});\n" + "\n".join(decls + cells) + "\nendmodule\n"
+
+
+def sta16(tmp_path, text):
+    """OpenSTA on the netlist text with flow/celsi16_logic.sdc at the slow Liberty: (exit status, output)."""
+    found = synth.inputs()
+    (tmp_path / "net.v").write_text(text)
+    (tmp_path / "run.tcl").write_text(
+        f"read_liberty {found['libs'][synth.STA_CORNER]}\nread_verilog {tmp_path / 'net.v'}\nlink_design celsi16_logic\n"
+        f"source {synth.TOPS['celsi16_logic']}\nputs \"clocks [lsort [lmap c [all_clocks] {{sta::get_name $c}}]]\"\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "run.tcl")], cwd=tmp_path,
+                         capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300,
+                         env=os.environ | {"SIGNOFF_SDC_TCL": str(synth.signoff_sdc_tcl())})
+    return run.returncode, run.stdout + run.stderr
+
+
+def test_celsi16_sdc_finds_both_bytes_16to8_registers_by_either_name(tmp_path):
+    # the stock flow's names (u_byteB.u_tx.ser_d[k]) and the quick synthesis's (the top port's, ser_d_B[k])
+    for where, low in (("stock", None), ("quick", lambda b, k: f"ser_d_{b}[{k}]")):
+        (tmp_path / where).mkdir()
+        code, out = sta16(tmp_path / where, netlist16(low))
+        assert code == 0 and "clocks clk125 clk250 wclk_0 wclk_1" in out, out[-2000:]
+        assert "Error" not in out, out[-2000:]
+
+
+@pytest.mark.parametrize("change, match", [
+    ({"high": 71}, "143 flip-flops of byte 0's 16:8 stage's low and high registers found, not 144"),
+    ({"low": lambda b, k: f"u_byte{b}.u_tx.ser_d[{k}]" if b == 0 or k else f"u_byte{b}.u_tx.other[{k}]"},
+     "143 flip-flops of byte 1's 16:8 stage's low and high registers found, not 144"),
+    ({"sync1": 1}, "1 flip-flops of byte 0's pointer synchroniser"),
+    ({"e1r": (72, 71)}, "71 flip-flops of byte 1's 8:16 stage's e1r (u_byte1.u_rx.e1r) found, not 72"),
+    ({"e1r": (64, 72)}, "64 flip-flops of byte 0's 8:16 stage's e1r (u_byte0.u_rx.e1r) found, not 72"),
+])
+def test_celsi16_sdc_refuses_a_register_count_short_in_either_byte(tmp_path, change, match):
+    code, out = sta16(tmp_path, netlist16(**change))
+    assert code != 0 and match in out, out[-2000:]
+
+
+def sta_bound(tmp_path, top, text, sdc, endpoint):
+    """OpenSTA on the netlist text (top) with sdc at the slow Liberty: the setup path's required time at
+    endpoint (a flip-flop's D pin), in ns, as report_checks gives it, or (exit status, output) where the
+    run fails."""
+    found = synth.inputs()
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "net.v").write_text(text)
+    (tmp_path / "run.tcl").write_text(
+        f"read_liberty {found['libs'][synth.STA_CORNER]}\nread_verilog {tmp_path / 'net.v'}\nlink_design {top}\n"
+        f"source {sdc}\nreport_checks -path_delay max -to [get_pins {{{endpoint}}}] -format full -digits 3\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "run.tcl")], cwd=tmp_path,
+                         capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300,
+                         env=os.environ | {"SIGNOFF_SDC_TCL": str(synth.signoff_sdc_tcl())})
+    out = run.stdout + run.stderr
+    required = re.search(r"^\s*(-?[0-9.]+)\s+data required time", out, re.M)
+    if run.returncode != 0 or not required:
+        return run.returncode, out
+    return float(required.group(1)), out
+
+
+def test_celsi16_sdc_bounds_the_ring_into_e1r_to_a_period_less_the_drift(tmp_path):
+    # a ring entry (a wclk_1 register) into byte 1's e1r and, beside it, into its word register (the same
+    # entry read through rd_word): 3.5 ns and 7.5 ns from the write, the clocks' latencies aside
+    text = netlist16().replace("endmodule\n", (
+        "  wire r3, w9;\n"
+        "  sky130_fd_sc_hd__dfxtp_1 \\u_byte1.u_fifo.ring[3]$_DFFE_NP0P_  (.CLK(wclk_1), .D(des_d_1[3]), .Q(r3));\n"
+        "  sky130_fd_sc_hd__dfxtp_1 \\u_byte1.u_rx.word[9]$_DFF_PP0_  (.CLK(clk125), .D(r3), .Q(w9));\n"
+        "endmodule\n"))
+    text = text.replace("(.CLK(clk250), .D(tx_data[", "(.CLK(clk125), .D(tx_data[")
+    text = re.sub(r"(\\u_byte1\.u_rx\.e1r\[5\]\$_DFF_P_  \(\.CLK\(clk125\), \.D\()tx_data\[\d+\]", r"\1r3", text)
+    e1r, out = sta_bound(tmp_path / "e1r", "celsi16_logic", text, synth.TOPS["celsi16_logic"],
+                         "u_byte1.u_rx.e1r\\[5\\]$_DFF_P_/D")
+    assert isinstance(e1r, float), out[-2000:]
+    word, out = sta_bound(tmp_path / "word", "celsi16_logic", text, synth.TOPS["celsi16_logic"],
+                          "u_byte1.u_rx.word\\[9\\]$_DFF_PP0_/D")
+    assert isinstance(word, float), out[-2000:]
+    # each a max delay less the capturing flip-flop's setup (the same cell, the same setup in both)
+    assert 3.0 < e1r < 3.5 and 7.0 < word < 7.5 and word - e1r == pytest.approx(4.0, abs=0.01)
+
+
+# ---- flow/celsi_logic.sdc in OpenSTA, on small netlists of the byte at 8 and 9 lanes ------------------
+
+def ports_byte(lanes):
+    """celsi_logic's ports at BITS = lanes (every one that flow/celsi_logic.sdc names)."""
+    return {"input": {"clk125": 1, "clk250": 1, "rst": 1, "tx_data": 128, "bus_addr": 6, "bus_wdata": 16,
+                      "bus_wr": 1, "bus_rd": 1, "wclk": 1, "des_d": 8 * lanes},
+            "output": {"rx_data": 128, "bus_rdata": 16, "ser_d": 8 * lanes, "stb_q": 4, "des_rst": 1,
+                       "vref_code": 6 * lanes, "delay_code": 5, "trim_setting": 2, "train_busy": 1, "train_done": 1}}
+
+
+def netlist_byte(lanes=9, low=None, high=None, sync1=2, e1r=None):
+    """celsi_logic at BITS = lanes: its ports and its 16:8 stage's flip-flops as the synthesis names them
+    (low, a function of the bit, names each of the 8 * lanes low flip-flops; the stock flow's u_tx.ser_d[k]
+    where None), high of them u_tx.high[k] (8 * lanes where None), sync1 of them u_fifo.sync1[k], e1r of
+    them u_rx.e1r[k] (8 * lanes where None)."""
+    low = low or (lambda k: f"u_tx.ser_d[{k}]")
+    high = 8 * lanes if high is None else high
+    e1r = 8 * lanes if e1r is None else e1r
+    ports, decls, cells = [], [], []
+    for direction, widths in ports_byte(lanes).items():
+        for name, width in widths.items():
+            ports.append(name)
+            decls.append(f"  {direction} {'' if width == 1 else f'[{width - 1}:0] '}{name};")
+    names = [low(k) for k in range(8 * lanes)] + [f"u_tx.high[{k}]" for k in range(high)] + \
+            [f"u_fifo.sync1[{k}]" for k in range(sync1)] + [f"u_rx.e1r[{k}]" for k in range(e1r)]
+    for n, name in enumerate(names):
+        cells.append(f"  sky130_fd_sc_hd__dfxtp_1 \\{name}$_DFF_P_  (.CLK(clk250), .D(tx_data[{n % 128}]), .Q(q{n}));")
+    decls.append("  wire " + ", ".join(f"q{i}" for i in range(len(names))) + ";")
+    return "module celsi_logic (" + ", ".join(ports) + ");\n" + "\n".join(decls + cells) + "\nendmodule\n"
+
+
+def sta_byte(tmp_path, text):
+    """OpenSTA on the netlist text with flow/celsi_logic.sdc at the slow Liberty: (exit status, output)."""
+    found = synth.inputs()
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "net.v").write_text(text)
+    (tmp_path / "run.tcl").write_text(
+        f"read_liberty {found['libs'][synth.STA_CORNER]}\nread_verilog {tmp_path / 'net.v'}\nlink_design celsi_logic\n"
+        f"source {synth.TOPS['celsi_logic']}\nputs \"lanes $lanes, clocks [lsort [lmap c [all_clocks] {{sta::get_name $c}}]]\"\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "run.tcl")], cwd=tmp_path,
+                         capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300,
+                         env=os.environ | {"SIGNOFF_SDC_TCL": str(synth.signoff_sdc_tcl())})
+    return run.returncode, run.stdout + run.stderr
+
+
+@pytest.mark.parametrize("lanes", [9, 8])
+def test_byte_sdc_takes_its_lanes_from_ser_d_by_either_name(tmp_path, lanes):
+    # the stock flow's names (u_tx.ser_d[k]) and the quick synthesis's (the top port's, ser_d[k])
+    for where, low in (("stock", None), ("quick", lambda k: f"ser_d[{k}]")):
+        code, out = sta_byte(tmp_path / where, netlist_byte(lanes, low))
+        assert code == 0 and f"lanes {lanes}, clocks clk125 clk250 wclk" in out, out[-2000:]
+        assert "Error" not in out, out[-2000:]
+
+
+@pytest.mark.parametrize("lanes, change, match", [
+    (9, {"high": 71}, "143 flip-flops of the 16:8 stage's low and high registers found, not 144"),
+    (8, {"high": 72}, "136 flip-flops of the 16:8 stage's low and high registers found, not 128"),
+    (9, {"e1r": 64}, "64 flip-flops of the 8:16 stage's e1r (u_rx.e1r) found, not 72"),
+    (8, {"e1r": 72}, "72 flip-flops of the 8:16 stage's e1r (u_rx.e1r) found, not 64"),
+    (9, {"sync1": 3}, "3 flip-flops of the pointer synchroniser (u_fifo.sync1) found, not 2"),
+])
+def test_byte_sdc_refuses_a_register_count_that_its_lanes_do_not_give(tmp_path, lanes, change, match):
+    code, out = sta_byte(tmp_path, netlist_byte(lanes, **change))
+    assert code != 0 and match in out, out[-2000:]
+
+
+def test_byte_sdc_bounds_the_ring_into_e1r_to_a_period_less_the_drift(tmp_path):
+    # as test_celsi16_sdc_bounds_the_ring_into_e1r_to_a_period_less_the_drift, on the byte alone (wclk)
+    text = netlist_byte(9).replace("endmodule\n", (
+        "  wire r3, w9;\n"
+        "  sky130_fd_sc_hd__dfxtp_1 \\u_fifo.ring[3]$_DFFE_NP0P_  (.CLK(wclk), .D(des_d[3]), .Q(r3));\n"
+        "  sky130_fd_sc_hd__dfxtp_1 \\u_rx.word[9]$_DFF_PP0_  (.CLK(clk125), .D(r3), .Q(w9));\n"
+        "endmodule\n"))
+    text = text.replace("(.CLK(clk250), .D(tx_data[", "(.CLK(clk125), .D(tx_data[")
+    text = re.sub(r"(\\u_rx\.e1r\[70\]\$_DFF_P_  \(\.CLK\(clk125\), \.D\()tx_data\[\d+\]", r"\1r3", text)
+    e1r, out = sta_bound(tmp_path / "e1r", "celsi_logic", text, synth.TOPS["celsi_logic"], "u_rx.e1r\\[70\\]$_DFF_P_/D")
+    assert isinstance(e1r, float), out[-2000:]
+    word, out = sta_bound(tmp_path / "word", "celsi_logic", text, synth.TOPS["celsi_logic"], "u_rx.word\\[9\\]$_DFF_PP0_/D")
+    assert isinstance(word, float), out[-2000:]
+    assert 3.0 < e1r < 3.5 and 7.0 < word < 7.5 and word - e1r == pytest.approx(4.0, abs=0.01)
+
+
+def test_byte_sdc_refuses_a_ser_d_of_no_whole_lane_count(tmp_path):
+    text = netlist_byte(9).replace("output [71:0] ser_d;", "output [79:0] ser_d;")
+    code, out = sta_byte(tmp_path, text)
+    assert code != 0 and "ser_d has 80 bits, not 8 a lane of 8 or 9 lanes" in out, out[-2000:]
 
 
 # ---- flow/quick_synth.tcl in yosys, on small designs typed in -----------------------------------
 
-def quick_synth(tmp_path, design):
-    """flow/quick_synth.tcl on tests/cases/DESIGN with rtl/clk_gate.sv, both passes one after the other
-    (one yosys at a time); the flattened pass's figures, its warnings and the hierarchy's modules, read
-    with the kit's typical Liberty."""
+def quick_synth(tmp_path, design, params=None):
+    """flow/quick_synth.tcl on tests/cases/DESIGN (or the file DESIGN where it is a path) with rtl/clk_gate.sv
+    and the top's parameters params, both passes one after the other (one yosys at a time); the flattened
+    pass's figures, its warnings and the hierarchy's modules, read with the kit's typical Liberty."""
     found = synth.inputs()
-    env = synth.yosys_env(found, tmp_path, [CASES / design, ROOT / "rtl" / "clk_gate.sv"], 8000)
+    source = design if isinstance(design, Path) else CASES / design
+    env = synth.yosys_env(found, tmp_path, [source, ROOT / "rtl" / "clk_gate.sv"], 8000, BYTE, params)
     for name in synth.PASSES:
         failure = synth.start_yosys(tmp_path, name, env)()
         assert failure is None, failure
     kinds = synth.liberty_cells(found["libs"][synth.MAP_CORNER].read_text())
-    figures = synth.design_figures(json.loads((tmp_path / "flat" / "mapped.json").read_text()), kinds)
+    figures = synth.design_figures(json.loads((tmp_path / "flat" / "mapped.json").read_text()), kinds, top=BYTE)
     warnings = synth.yosys_log((tmp_path / "flat" / "yosys.log").read_text())
     figures["inferred_latches"] = synth.inferred_latches(json.loads((tmp_path / "flat" / "generic.json").read_text()))
     figures["check_problems"] = synth.check_problems((tmp_path / "flat" / "check.txt").read_text())
-    modules = synth.module_figures(json.loads((tmp_path / "hier" / "mapped.json").read_text()), kinds)
+    modules = synth.module_figures(json.loads((tmp_path / "hier" / "mapped.json").read_text()), kinds, top=BYTE)
     return figures, warnings, modules
+
+
+# a top with a width parameter, as celsi_logic's BITS: BITS registers of one bit each
+PARAM_TOP = """\
+module celsi_logic #(parameter int BITS = 8) (input logic clk, input logic [BITS-1:0] d, output logic [BITS-1:0] q);
+    always_ff @(posedge clk) q <= d;
+endmodule
+"""
+
+
+@pytest.mark.parametrize("params, flip_flops", [(None, 8), ({"BITS": 9}, 9), ({"BITS": 3}, 3)])
+def test_quick_synth_sets_the_top_s_parameters(tmp_path, params, flip_flops):
+    design = tmp_path / "param_top.sv"
+    design.write_text(PARAM_TOP)
+    (tmp_path / "run").mkdir()
+    figures, _, modules = quick_synth(tmp_path / "run", design, params)
+    assert figures["flip_flops"] == flip_flops and modules["celsi_logic"]["flip_flops"] == flip_flops
+
+
+def test_quick_synth_refuses_parameters_that_are_not_pairs(tmp_path):
+    found = synth.inputs()
+    design = tmp_path / "param_top.sv"
+    design.write_text(PARAM_TOP)
+    (tmp_path / "run").mkdir()
+    env = synth.yosys_env(found, tmp_path / "run", [design], 8000, BYTE) | {"CELSI_PARAMS": "BITS"}
+    failure = synth.start_yosys(tmp_path / "run", "flat", env)()
+    assert failure and "CELSI_PARAMS 'BITS' is not pairs NAME VALUE" in failure, failure
 
 
 def test_quick_synth_counts_a_small_design(tmp_path):
@@ -367,22 +617,38 @@ def test_lint_of_the_rtl():
     run = lint()
     assert run.returncode == 0, "make lint fails on rtl/*.sv:\n" + "\n".join(
         line for line in (run.stdout + run.stderr).splitlines() if line.startswith(("%Warning", "%Error", "lint:")))
-    assert run.stdout.startswith("lint: ")
+    files = len(list((ROOT / "rtl").glob("*.sv")))
+    assert run.stdout == (f"lint: {files} files, top celsi16_logic, celsi_logic, celsi_logic -GBITS=9: no warning but "
+                          "those that flow/lint.vlt waives\n")
 
 
 def test_lint_passes_a_clean_file():
-    run = lint(CASES / "synth_lint_clean.sv")
+    run = lint("--top", BYTE, CASES / "synth_lint_clean.sv")
     assert run.returncode == 0, run.stdout + run.stderr
-    assert run.stdout == "lint: 1 files, no warning but those that flow/lint.vlt waives\n"
+    assert run.stdout == "lint: 1 files, top celsi_logic: no warning but those that flow/lint.vlt waives\n"
+
+
+def test_lint_takes_both_tops_by_default():
+    # the clean file has celsi_logic alone: the first top, celsi16_logic, is not found
+    run = lint(CASES / "synth_lint_clean.sv")
+    assert run.returncode == 1 and run.stdout == ""
+    assert "'celsi16_logic' was not found" in run.stderr
+    assert run.stderr.endswith("lint: verilator exited 1 on 1 files, top celsi16_logic: the warnings above are not "
+                               "waived in flow/lint.vlt\n")
 
 
 def test_lint_fails_on_a_warning_not_waived():
-    run = lint(CASES / "synth_lint_unused.sv")
+    run = lint("--top", BYTE, CASES / "synth_lint_unused.sv")
     assert run.returncode == 1
     assert re.search(r"^%Warning-UNUSEDSIGNAL: \S*tests/cases/synth_lint_unused\.sv:13:11: Signal is not used: 'spare'$",
                      run.stderr, re.M)
-    assert run.stderr.endswith("lint: verilator exited 1 on 1 files: the warnings above are not waived in "
-                               "flow/lint.vlt\n")
+    assert run.stderr.endswith("lint: verilator exited 1 on 1 files, top celsi_logic: the warnings above are not "
+                               "waived in flow/lint.vlt\n")
+
+
+def test_lint_refuses_a_top_without_a_name():
+    run = lint("--top")
+    assert run.returncode == 1 and run.stderr == "lint: --top needs a module name\n" and run.stdout == ""
 
 
 def test_lint_of_a_missing_file_fails_in_one_line():
@@ -424,16 +690,27 @@ def waivers():
     return found
 
 
-def test_each_waiver_is_argued_and_names_a_warning_that_verilator_gives_without_it():
+def test_lint_of_the_byte_at_bits_9_is_of_nine_lanes(tmp_path):
+    # -GBITS=9 reaches the byte: with BITS = 10 celsi_logic's seeds (SEEDS9, nine of them) run short
+    files = sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv"))
+    run = subprocess.run(["verilator", "--lint-only", "-Wall", "--quiet-stats", "-USYNTHESIS", "--top-module",
+                          "celsi_logic", "-GBITS=10", "flow/lint.vlt", *files], cwd=ROOT, capture_output=True,
+                         text=True, stdin=subprocess.DEVNULL)
+    assert run.returncode != 0 and "%Warning-SELRANGE: rtl/celsi_logic.sv" in run.stderr, run.stderr[-1000:]
+
+
+@pytest.mark.parametrize("top, params", [("celsi16_logic", []), ("celsi_logic", []), ("celsi_logic", ["-GBITS=9"])])
+def test_each_waiver_is_argued_and_names_a_warning_that_verilator_gives_without_it(top, params):
     assert shutil.which("verilator"), "verilator is not on PATH"
     files = sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv"))
     run = subprocess.run(["verilator", "--lint-only", "-Wall", "--quiet-stats", "-USYNTHESIS", "--top-module",
-                          "celsi_logic", *files], cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+                          top, *params, *files], cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     warnings = re.findall(r"^%Warning-(\w+): ([^:]+):\d+:\d+: (.*)$", run.stderr, re.M)
+    assert warnings, f"verilator gives no warning in top {top} without flow/lint.vlt: {run.stderr[-500:]}"
     assert waivers(), "flow/lint.vlt waives nothing"
     for rule, file, match, comment in waivers():
         assert any(r == rule and wildcard(file).match(f) and wildcard(match).match(m) for r, f, m in warnings), \
-            f"flow/lint.vlt: the waiver of {rule} in {file} names no warning that verilator gives"
+            f"flow/lint.vlt: the waiver of {rule} in {file} names no warning that verilator gives in top {top}"
         name = file.lstrip("*")
         assert comment.startswith(name) and len(comment) > 200, f"flow/lint.vlt: the waiver of {rule} in {file} " \
             "is not argued in the comment above it (its file first)"
@@ -441,7 +718,10 @@ def test_each_waiver_is_argued_and_names_a_warning_that_verilator_gives_without_
 
 
 def test_make_synth_and_lint_run_their_commands():
-    for target, line in (("synth", "TMPDIR=/tmp python3 -m celsi.synth"), ("lint", "flow/lint.sh")):
-        run = subprocess.run(["make", "--no-print-directory", "-n", target, "PYTHON=python3"], cwd=ROOT,
+    for args, line in ((["synth"], "TMPDIR=/tmp python3 -m celsi.synth --top celsi16_logic --out build/synth"),
+                       (["synth", "SYNTH_TOP=celsi_logic"],
+                        "TMPDIR=/tmp python3 -m celsi.synth --top celsi_logic --out build/synth_byte"),
+                       (["lint"], "flow/lint.sh")):
+        run = subprocess.run(["make", "--no-print-directory", "-n", *args, "PYTHON=python3"], cwd=ROOT,
                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
         assert run.returncode == 0 and run.stdout.splitlines() == [line], run.stdout + run.stderr
