@@ -7,9 +7,11 @@ each row), and the lane's and the blocks bench's command logs for the lane's and
 rewrites the part of the README between the markers '<!-- results: begin -->' and '<!-- results: end -->'.
 With --drawn it also writes the drawn front end's whole run (signoff/rx_fe.toml) between the markers
 '<!-- drawn results: begin -->' and '<!-- drawn results: end -->'. With --sheet (and --drawn) it also
-writes the datasheet from the same two runs: docs/datasheet.template.md (the static text: what the IP is,
-its pins and modes) with each double-braced part filled from the runs (sheet()): the runs and their
-verdicts, the change table, latency, energy and power, every locked row of both limits files with its
+writes the datasheet from the same two runs: docs/datasheet.template.md (the static text: what CELSI16 is,
+its pins, modes and registers, the repair's procedure) with each double-braced part filled from the runs
+(sheet()): the runs and their verdicts, the change table, latency, energy and power, the spare's cost (its
+figures and power in the lane run, the energy with it counted, the device area of its blocks from their
+schematics at the run's commit, celsi.area, and rx_fe's drawn area), every locked row of both limits files with its
 netlist and samples, the flow's area, slack and power, and signoff/pending.
 
 Only a whole run that did not fail is written (check_run): report.json there with its verdict, the run's
@@ -18,7 +20,7 @@ the heading line of the README's table of rows states, the run's commit in its f
 and every locked row (a row that the run measured has a value at each corner that it names), and the lane's and the blocks bench's command logs at every corner
 with every figure that their tables print. The datasheet needs more (read_sheet_run): every row measured
 at each of its corners and values.csv's netlist column, the figures that the sheet prints in each corner's lane and
-blocks log, the blocks bench's DAC run at each corner with every code's supply current, the drawn cell's
+blocks log (the lane's of the byte with its spare: a run without the spare's figures is refused), the blocks bench's DAC run at each corner with every code's supply current, the drawn cell's
 figures, and the one command log of each bench with no corners (flow, logic) with each of its figures. Anything short of that, or a README without its markers, is refused in one line
 on stderr with exit 1, and every file is left as it was.
 
@@ -42,7 +44,7 @@ import tomllib
 from pathlib import Path
 from typing import NamedTuple
 
-from celsi import dac, lane, ngspice, trim
+from celsi import area, dac, lane, ngspice, trim
 
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 ROOT = Path(__file__).resolve().parent.parent
@@ -103,20 +105,29 @@ def read_run(folder, limits=LANE_LIMITS):
 
 
 def bench_logs(folder, bench):
-    """{corner: {figure: value}} from a bench's command logs (spec/BENCH/CORNER/command.log)."""
+    """{corner: {figure: value}} from a bench's command logs (spec/BENCH/CORNER/command.log); IncompleteRun
+    naming the log and the figure where a figure's value is no number."""
     found = {}
     for log in sorted(Path(folder, "spec", bench).glob("*/command.log")):
         figures = dict(re.findall(FIGURE_LINE, log.read_text()))
-        found[log.parent.name] = {name: float(value) for name, value in figures.items()}
+        found[log.parent.name] = {}
+        for name, value in figures.items():
+            try:
+                found[log.parent.name][name] = float(value)
+            except ValueError:
+                raise IncompleteRun(f"the {bench} bench's log {log}: {name} = {value!r} is not a number") from None
     return found
 
 
-LANE_HEADING = ("Lane run (transistors: schematics, each data bit's receiver front end extracted; on the trained codes; "
-                "`signoff run signoff/celsi.toml`)")
+LANE_HEADING = ("Lane run (transistors: schematics, each lane's receiver front end extracted; one byte, its eight data "
+                "lanes and the spare, lane 8; on the trained codes; `signoff run signoff/celsi.toml`)")
 LANE_FIGURES = (("bits_checked", "data bits compared"), ("bit_errors", "bit errors"),
+                ("spare_bits_checked", "the spare's (lane 8's) bits compared with its own PRBS7"),
+                ("spare_bit_errors", "the spare's bit errors"),
                 ("trim_code", "strobe delay code that the logic trained on the model"),
                 ("trim_setting", "strobe trim setting that the logic trained on the model"),
                 ("bit0_vref_code", "Vref code of data bit 0 trained on the model"),
+                ("bit8_vref_code", "Vref code of the spare, lane 8, trained on the model"),
                 ("sample_offset_ps", "worst sampling offset, each slicer's effective instant (its clock's 50 % point "
                                      "plus its lag) from the slicer-input eye's centre (ps)"),
                 ("sample_offset_clock_ps", "worst offset of the slicers' clock 50 % point alone from that centre (ps)"),
@@ -126,9 +137,13 @@ LANE_FIGURES = (("bits_checked", "data bits compared"), ("bit_errors", "bit erro
                 ("model_eye_height_mv", "the model's pad eye height, worst bit (mV)"),
                 ("eye_width_ui", "pad eye width, worst bit (UI)"),
                 ("model_eye_width_ui", "the model's pad eye width, worst bit (UI)"),
-                ("power_vdd_mw", "VDD power of the byte's blocks, the sum of their ammeters (mW; each block's in "
-                                 "docs/datasheet.md, \"Power and energy\")"),
-                ("power_vtt_mw", "VTT power of the nine terminations (mW)"),
+                ("power_vdd_mw", "VDD power of the byte's blocks, the nine lanes' and the strobe path's, the sum of "
+                                 "their ammeters (mW; each block's in docs/datasheet.md, \"Power and energy\")"),
+                ("power_vtt_mw", "VTT power of the ten terminations, the nine lanes' and the strobe's (mW)"),
+                ("power_spare_mw", "the spare's own power: its blocks from VDD and its termination from VTT, PRBS7 "
+                                   "on it (mW)"),
+                ("energy_with_spare_pj_per_bit", "energy per data bit with the spare's blocks counted, over the "
+                                                 "eight data bits' 16 Gb/s (pJ/bit)"),
                 ("training_word_clocks", "word clocks of the training before the lane run"),
                 ("bits_simulated", "data bits simulated"),
                 ("cpu_s", "ngspice CPU time of the lane, both parts (s)"),
@@ -281,6 +296,9 @@ def check_run(folder, limits=LANE_LIMITS, benches=("lane", "blocks")):
     return report
 
 
+SPARE_PREFIXES = ("spare_", "bit8_", "power_spare_", "energy_with_spare_")   # the lane's figures of its spare
+
+
 def log_figures(log, bench, figures):
     """{figure: value} of the command log `log` of bench `bench`, for each name of `figures`; IncompleteRun
     where the log is missing or empty, or lacks one of them or prints it as no finite number."""
@@ -288,7 +306,11 @@ def log_figures(log, bench, figures):
     values = {}
     for figure in figures:
         if figure not in found:
-            raise IncompleteRun(f"the {bench} bench's log {log}: no figure {figure}")
+            # a lane run without the spare's figures is of the byte without its spare (lane 8)
+            spare = bench == "lane" and figure.startswith(SPARE_PREFIXES)
+            raise IncompleteRun(f"the {bench} bench's log {log}: no figure {figure}"
+                                + (": a run of the byte without its spare (lane 8); CELSI16's lane runs the nine "
+                                   "lanes, and the tables give the spare's figures" if spare else ""))
         try:
             values[figure] = float(found[figure])
         except ValueError:
@@ -394,32 +416,43 @@ def project_path(path):
 
 TEMPLATE = ROOT / "docs" / "datasheet.template.md"
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
-PREAMPS = 9          # the tails on rx_bias: eight data bits' preamps and the strobe's (cells/rx_bias.spice)
+PREAMPS = 10         # the tails on a byte's rx_bias in the lane: the nine lanes' preamps and the strobe's
+BENCH_PREAMPS = 9    # the tails on rx_bias in the blocks bench's op of rx_fe (benches/model/pa_ac.spice)
 # The figures that the sheet reads besides the tables': the lane's and the blocks bench's at every corner,
 # and the command benches with no corners (flow, logic), whose one log each is under spec/BENCH.
 # The lane's power by block (celsi.lane: power_BLOCK_mw, each block's ammeter in benches/lane.spice), in the
 # sheet's order, with what each holds; "vtt" is the terminations' power from VTT, the others' from VDD.
-POWER_BLOCKS = (("ser", "the eight serialisers, ser8 (ser_retime and ser_mux4), from VDD"),
-                ("drv", "the eight drivers, sstl_drv, with their near-end pads, from VDD"),
-                ("vtt", "the nine terminations, rx_term (eight data lines and the strobe's), from VTT: VTT times "
-                        "the mean of its current's magnitude"),
-                ("dac", "the eight Vref DACs, vref_dac6, from VDD"),
-                ("rx_fe", "the eight receiver front ends, rx_fe (preamp, two slicers, their latches), with their "
-                          "far-end pads, from VDD"),
-                ("des", "the eight deserialisers, des8, from VDD"),
+# The data lanes' kinds of block hold the eight data lanes; the spare (lane 8) is one VDD block of its own
+# (its ammeter Vispare: all its VDD blocks, not split), its termination among VTT's ten.
+POWER_BLOCKS = (("ser", "the eight data lanes' serialisers, ser8 (ser_retime and ser_mux4), from VDD"),
+                ("drv", "the eight data lanes' drivers, sstl_drv, with their near-end pads, from VDD"),
+                ("vtt", "the ten terminations, rx_term (the eight data lanes' lines, the spare's and the strobe's), "
+                        "from VTT: VTT times the mean of its current's magnitude"),
+                ("dac", "the eight data lanes' Vref DACs, vref_dac6, from VDD"),
+                ("rx_fe", "the eight data lanes' receiver front ends, rx_fe (preamp, two slicers, their latches), "
+                          "with their far-end pads, from VDD"),
+                ("des", "the eight data lanes' deserialisers, des8, from VDD"),
+                ("spare_vdd", "the spare, lane 8: all its VDD blocks together (ser8, sstl_drv with its near-end pad, "
+                              "vref_dac6, rx_fe with its far-end pad, des8), one figure from its own ammeter, from VDD"),
                 ("strobe_tx", "the strobe's transmitter, tx_strobe (ser_mux4 on 1010, sstl_drv, pad), from VDD"),
                 ("strobe_rx", "the strobe's receiver: its pad, rx_fe and stb_buf, from VDD"),
                 ("strobe_trim", "the strobe delay trim, stb_trim, from VDD"),
-                ("clk_buf", "clk_buf, which drives clk_e and clk_o to the byte's sixteen slicers and eight "
+                ("clk_buf", "clk_buf, which drives clk_e and clk_o to the byte's eighteen slicers and nine "
                             "deserialisers, from VDD"),
-                ("bias", "rx_bias, the nine preamps' tail bias, from VDD"),
+                ("bias", "rx_bias, the ten preamps' tail bias, from VDD"),
                 ("div", "des_div, the byte's word clock, from VDD"))
 POWER_FIGURES = tuple(f"power_{block}_mw" for block, _ in POWER_BLOCKS) + ("power_vdd_mw",)
+# What a lane run of the byte with its spare prints besides the data lanes' figures (celsi.lane.measure and
+# supply_figures); a run without them, of the byte without its spare, has no datasheet of CELSI16.
+SPARE_FIGURES = (("spare_bit_errors", "spare_bits_checked", "bit8_eye_height_mv", "bit8_eye_width_ui",
+                  "bit8_latency_ns", "energy_with_spare_pj_per_bit", "power_spare_mw", "power_spare_vdd_mw",
+                  "power_spare_vtt_mw"))
 # The printed power figures (six digits each) add up to the printed energy times the lane's bit rate
 # within this fraction; a log whose figures do not is refused.
 POWER_SUM_TOLERANCE = 1e-4
 SHEET_LANE = ("bits_checked", "bits_simulated", "latency_ns", "energy_pj_per_bit", "eye_height_mv",
-              "eye_width_ui", "sample_offset_ps") + POWER_FIGURES
+              "eye_width_ui", "sample_offset_ps") + SPARE_FIGURES + tuple(
+                  figure for figure in POWER_FIGURES if figure not in SPARE_FIGURES)
 SHEET_BLOCKS = ("drv_source_up_ohm", "drv_source_down_ohm", "term_ohm", "pad_c_ff", "pad_low_v", "pad_high_v",
                 "strobe_trim_range_ps", "strobe_duty_error_ps", "stb_supply_sens_ps_per_mv", "jitter_rms_ps",
                 "noise_in_rms_mv", "pa_tail_a", "word_latency_cycles")
@@ -435,11 +468,21 @@ FLOW_FIGURES = (("route_violations", "detailed-route DRC violations"),
                 ("core_area_um2", "core area (um2)"),
                 ("logic_instances", "cell instances"),
                 ("logic_power_mw", "power, the flow's final power report at its slow corner, OpenSTA's default activity (mW)"),
-                ("logic_power_mission_mw", "power at the slow corner in mission mode: the training sequencer and "
-                 "the PRBS checkers idle, their clock gates' enables low (mW)"),
+                ("logic_power_mission_mw", "power at the slow corner in mission mode: both bytes' training "
+                 "sequencers and PRBS checkers idle, their clock gates' enables low (mW)"),
                 ("flow_cpu_min", "the flow's CPU time, user and system, summed over its steps' logs (minutes)"),
                 ("flow_wall_min", "the flow's wall time, its steps' elapsed times summed (minutes)"))
-LOGIC_FIGURES = ("cases", "failures", "flagged_timeouts", "unknown_outputs")
+LOGIC_FIGURES = ("cases", "failures", "flagged_timeouts", "unknown_outputs", "repair_cases", "repair_runs",
+                 "repair_failures", "repair_two_dead_flagged", "training_word_clocks_16")
+# the logic bench's rows on its repair cases (the 16-bit lane's), whose samples are those cases
+REPAIR_FIGURES = ("logic.repair_failures", "logic.repair_two_dead_flagged", "logic.training_word_clocks_16")
+# The blocks of the spare lane whose schematics give their device area (celsi.area), with their count in a
+# lane, in the sheet's order (tx_bit: ser8, sstl_drv, a pad; rx_bit: a pad, rx_term, vref_dac6, rx_fe, des8);
+# rx_fe is drawn, and the drawn run gives its area.
+AREA_BLOCKS = (("ser8", 1, "ser8: ser_retime and ser_mux4"), ("sstl_drv", 1, "sstl_drv"),
+               ("ubump_pad", 2, "ubump_pad, the near-end and the far-end microbump"), ("rx_term", 1, "rx_term"),
+               ("vref_dac6", 1, "vref_dac6"), ("des8", 1, "des8"))
+DRAWN_BLOCK = "rx_fe"
 
 
 class SheetRun(NamedTuple):
@@ -458,6 +501,7 @@ class SheetRun(NamedTuple):
     flow_min: float    # the stock flow's steps' time, minutes (flow_minutes)
     dac_ua: dict       # {corner: [the DAC's supply current at codes 0 .. 63]} (uA), the blocks bench's DAC run
     commits: dict      # {"lane": the commit of folder, "drawn": that of drawn} (run_commit)
+    areas: dict        # {block: celsi.area.Area} of AREA_BLOCKS and DRAWN_BLOCK, their schematics at the lane run's commit
 
 
 def dac_supply_ua(folder, corner):
@@ -549,23 +593,47 @@ def read_sheet_run(folder, drawn):
     flow_min = flow_minutes(logs["flow"])
     dac_ua = {corner: dac_supply_ua(folder, corner) for corner in CORNERS}
     commits = {"lane": run_commit(folder), "drawn": run_commit(drawn)}
+    try:
+        areas = area.block_areas([block for block, _, _ in AREA_BLOCKS] + [DRAWN_BLOCK], commit=commits["lane"])
+    except area.AreaError as error:
+        raise IncompleteRun(f"the device area of the spare's blocks: {error}") from None
     return SheetRun(folder, drawn, reports, values, status, entries, lane, blocks, flow, logic, logs, flow_min, dac_ua,
-                    commits)
+                    commits, areas)
+
 
 
 NOT_MEASURED = "not measured"      # signoff's status of a row that no run gave a value
 
 
 def power_adds_up(figures, log):
-    """None where a lane log's power figures add up: the VDD blocks to power_vdd_mw, and power_vdd_mw with
-    power_vtt_mw to energy_pj_per_bit times the lane's bit rate, each within POWER_SUM_TOLERANCE;
-    IncompleteRun naming the log otherwise."""
+    """None where a lane log's power figures add up, each sum within POWER_SUM_TOLERANCE: the VDD blocks
+    (the data lanes' kinds of block, the eight data lanes each, the strobe path's and the spare's one VDD
+    figure, power_spare_vdd_mw) to power_vdd_mw; power_vdd_mw with power_vtt_mw (all nine lanes and the
+    strobe) to energy_with_spare_pj_per_bit times the lane's bit rate; power_spare_vdd_mw with
+    power_spare_vtt_mw to power_spare_mw. And where it is bounded: energy_pj_per_bit (the spare's two
+    currents left out) such that its power, energy times the bit rate, less VDD's without the spare's
+    (power_vdd_mw - power_spare_vdd_mw), is VTT's without the spare's termination: within power_spare_vtt_mw
+    of power_vtt_mw (| |a + s| - |a| | <= |s| for VTT's magnitude of a sum). The spare's power is not split
+    by block (its two ammeters), so no block of it is checked against the data lanes'. IncompleteRun naming
+    the log otherwise."""
+    rate_mw = 1e-12 * lane.LANE_BIT_RATE * 1e3          # pJ/bit to mW at the lane's bit rate
     blocks = sum(figures[f"power_{block}_mw"] for block, _ in POWER_BLOCKS if block != "vtt")
-    total_mw = figures["energy_pj_per_bit"] * 1e-12 * lane.LANE_BIT_RATE * 1e3
-    for what, got, want in (("the VDD blocks' powers", blocks, figures["power_vdd_mw"]),
-                            ("power_vdd_mw and power_vtt_mw", figures["power_vdd_mw"] + figures["power_vtt_mw"], total_mw)):
+    total_mw = figures["energy_with_spare_pj_per_bit"] * rate_mw
+    for what, got, want in (("the VDD blocks' powers (the spare's power_spare_vdd_mw among them)", blocks,
+                             figures["power_vdd_mw"]),
+                            ("power_vdd_mw and power_vtt_mw", figures["power_vdd_mw"] + figures["power_vtt_mw"],
+                             total_mw),
+                            ("power_spare_vdd_mw and power_spare_vtt_mw",
+                             figures["power_spare_vdd_mw"] + figures["power_spare_vtt_mw"], figures["power_spare_mw"])):
         if not abs(got - want) <= POWER_SUM_TOLERANCE * abs(want):
             raise IncompleteRun(f"the lane bench's log {log}: {what} add up to {got:.6g} mW, not {want:.6g} mW")
+    vtt_without = figures["energy_pj_per_bit"] * rate_mw - (figures["power_vdd_mw"] - figures["power_spare_vdd_mw"])
+    slack = figures["power_spare_vtt_mw"] + POWER_SUM_TOLERANCE * total_mw
+    if not abs(vtt_without - figures["power_vtt_mw"]) <= slack:
+        raise IncompleteRun(f"the lane bench's log {log}: energy_pj_per_bit {figures['energy_pj_per_bit']:.6g} pJ/bit "
+                            f"leaves {vtt_without:.6g} mW for VTT without the spare, not within "
+                            f"power_spare_vtt_mw {figures['power_spare_vtt_mw']:.6g} mW of power_vtt_mw "
+                            f"{figures['power_vtt_mw']:.6g} mW")
 
 
 def corner_short(corner):
@@ -643,8 +711,9 @@ def sheet_run_part(run, command):
              "runs below (LANE_RUN and DRAWN_RUN, each run's folder, which signoff writes as build/signoff/NAME "
              "of the clone that ran it); the same command writes the README's results tables from the same "
              "runs. Every figure here is taken from those runs' tables, command logs and reports, except the "
-             "corners (the locked limits file's) and the design's counts (codes of the trim and the DAC, the nine "
-             "preamps, the lane's 16 Gb/s).", "",
+             "corners (the locked limits file's), the design's counts (codes of the trim and the DAC, the lane's "
+             "preamps and DACs, its 16 Gb/s) and the device area of the spare's blocks, which celsi.area measures on "
+             "the schematics as committed at the lane run's commit.", "",
              "| Run | Command | Verdict | report.json's fields | Commit |", "|---|---|---|---|---|"]
     for key, words, limits in (("lane", "the lane (signoff/celsi.toml), LANE_RUN", LANE_LIMITS),
                                ("drawn", "the drawn receiver front end (signoff/rx_fe.toml), DRAWN_RUN", DRAWN_LIMITS)):
@@ -729,52 +798,144 @@ def latency_part(run):
 
 def power_part(run):
     energy = of_log(run.lane, "energy_pj_per_bit")
+    with_spare = of_log(run.lane, "energy_with_spare_pj_per_bit")
     rate = lane.LANE_BIT_RATE
+    to_mw = 1e-12 * rate * 1e3                     # pJ/bit times the lane's bit rate, in mW
     tail = of_log(run.blocks, "pa_tail_a")
     tails = {c: PREAMPS * ngspice.CORNERS[c].vdd * tail[c] for c in CORNERS}
     least = {c: min(currents) for c, currents in run.dac_ua.items()}
     most = {c: max(currents) for c, currents in run.dac_ua.items()}
     dacs = {c: lane.BITS * ngspice.CORNERS[c].vdd * most[c] for c in CORNERS}
     rows = (("lane energy per data bit: VDD power plus VTT times the mean of its current's magnitude, of the eight "
-             f"data bits and the whole strobe path, over {rate / 1e9:g} Gb/s (lane, transistors; pJ/bit)", energy, 1.0),
-            (f"the lane's VDD and VTT power together: that energy times {rate / 1e9:g} Gb/s (mW)", energy, 1e-12 * rate * 1e3),
-            ("a preamp's tail current at its operating point (blocks bench, op of rx_fe with the nine tails on "
+             "data lanes and the whole strobe path, the spare's own blocks left out (its ammeters' currents taken "
+             f"off), over {rate / 1e9:g} Gb/s (lane, transistors; pJ/bit)", energy, 1.0),
+            ("the same with the spare's blocks counted, every block of the nine lanes and the strobe path, over the "
+             f"same {rate / 1e9:g} Gb/s of the eight data bits (lane, transistors; pJ/bit)", with_spare, 1.0),
+            (f"the lane's VDD and VTT power together, the spare's with the data lanes': that energy times "
+             f"{rate / 1e9:g} Gb/s (mW)", with_spare, to_mw),
+            (f"a preamp's tail current at its operating point (blocks bench, op of rx_fe with {BENCH_PREAMPS} tails on "
              "rx_bias, transistors; uA)", tail, 1e6),
-            (f"the {PREAMPS} preamps' tails from VDD: {PREAMPS} times VDD times that current (mW)", tails, 1e3),
+            (f"the lane's {PREAMPS} preamps' tails from VDD (nine lanes and the strobe): {PREAMPS} times VDD times "
+             "that current (mW)", tails, 1e3),
             (f"a Vref DAC's supply current from VDD, the least of its {dac.N_CODES} codes (blocks bench's DAC run, op "
              "of each code, loaded by rx_fe, transistors; uA)", least, 1.0),
             (f"the same, the largest of its {dac.N_CODES} codes (uA)", most, 1.0),
-            (f"the {lane.BITS} DACs from VDD at the largest: {lane.BITS} times VDD times that current (mW)", dacs, 1e-3))
+            (f"the {lane.BITS} data lanes' DACs from VDD at the largest: {lane.BITS} times VDD times that current "
+             "(mW)", dacs, 1e-3))
     blocks = [(words, of_log(run.lane, f"power_{block}_mw"), 1.0) for block, words in POWER_BLOCKS]
     blocks.append(("VDD, the blocks' sum", of_log(run.lane, "power_vdd_mw"), 1.0))
-    blocks.append(("VDD and VTT, the lane's whole power", energy, 1e-12 * rate * 1e3))
+    blocks.append(("VDD and VTT, the lane's whole power", with_spare, to_mw))
     shares = [(words, values, 1e-3 / rate * 1e12) for words, values, _ in blocks[:-1]]
-    shares.append(("the lane's energy per data bit", energy, 1.0))
+    shares.append(("the lane's energy per data bit with the spare's blocks counted", with_spare, 1.0))
+    shares.append(("the lane's energy per data bit, the spare's blocks left out (the energy row's)", energy, 1.0))
     return "\n".join([
         corner_table("Energy and power", rows), "",
         f"The rows: {row_said(run, 'energy')}; {row_said(run, 'energy_stretch')}. The energy row is judged at "
-        "the typical corner; the lane's log prints the same figure at the other two corners, which no row judges.", "",
+        "the typical corner; the lane's log prints the same figure at the other two corners, which no row judges. "
+        "The energy with the spare counted is no row's; the spare's own power is in \"The spare's cost\".", "",
         "Power by block in the running lane (lane, transistors, rx_fe extracted, on the trained codes, PRBS7 on "
-        "every data bit beside its two neighbours): the byte's blocks share one VDD and one VTT in the lane deck, "
-        "and each kind of block takes its supply through a 0 V source of its own in its own branch "
-        "(benches/lane.spice, section \"supplies\"); the lane checks that each supply's current is the sum of its "
-        "ammeters' at every time point, and takes each block's mean power over the same window as the energy "
-        "(one whole PRBS7 period after the settling time). The figures are the byte's: every data bit's block of "
-        "the eight together, and the strobe's blocks once. The bench sources (the neighbours, the clocks' and "
-        "words' sources, the left-out bits' loads in each of the lane's two parts) are not counted. VTT is one "
-        "figure for the nine terminations, as the energy counts it (VTT spends what it sinks as what it "
-        "sources: the magnitude is of the sum of the nine lines' currents, which is not the sum of their "
-        "magnitudes).", "",
+        "every lane beside its two neighbours, the spare's own PRBS7 on lane 8): the byte's blocks share one VDD "
+        "and one VTT in the lane deck, and each kind of block takes its supply through a 0 V source of its own in "
+        "its own branch (benches/lane.spice, section \"supplies\"); the lane checks that each supply's current is "
+        "the sum of its ammeters' at every time point, and takes each block's mean power over the same window as "
+        "the energy (one whole PRBS7 period after the settling time). The figures are the byte's: each kind of "
+        "block of the eight data lanes together, the spare's (lane 8's) VDD blocks one figure of their own (its "
+        "own ammeter from VDD; its termination's from VTT is among the ten terminations', and its power is in "
+        "\"The spare's cost\"), and the strobe's blocks once. The bench "
+        "sources (the neighbours, the clocks' and words' sources, the left-out lanes' loads in each of the lane's "
+        "two parts) are not counted. VTT is one figure for the ten terminations, as the energy counts it (VTT "
+        "spends what it sinks as what it sources: the magnitude is of the sum of the lines' currents, which is "
+        "not the sum of their magnitudes).", "",
         corner_table("Power by block (mW)", blocks), "",
         corner_table("The same as energy per data bit: each power over the lane's "
                      f"{rate / 1e9:g} Gb/s (pJ/bit)", shares), "",
-        "The static figures above check two steady loads: the nine preamps' tails and the eight DACs, each at "
-        "its operating point in a block run, are part of the front ends', the strobe receiver's and the DACs' "
-        "power in the lane.", "",
-        f"The logic: {shown(run.flow['logic_power_mw'])} mW, the flow's final power report at its slow Liberty "
-        f"corner with OpenSTA's default activity, and {shown(run.flow['logic_power_mission_mw'])} mW in mission "
-        "mode (the training sequencer and the eight PRBS checkers idle behind their clock gates, the rest at "
-        "the default activity) (flow; not a simulation of the lane's traffic); it is not in the lane's energy."])
+        f"The static figures above check two steady loads: the preamps' tails and the DACs, each at its operating "
+        f"point in a block run, are part of the front ends', the strobe receiver's, the spare's and the DACs' power "
+        f"in the lane (the blocks bench's op holds {BENCH_PREAMPS} tails on rx_bias, the lane {PREAMPS}: eight in "
+        "the data lanes' front ends, one in the spare's, one in the strobe receiver's).", "",
+        f"The logic: {shown(run.flow['logic_power_mw'])} mW, celsi16_logic (both bytes) in the flow's final power "
+        f"report at its slow Liberty corner with OpenSTA's default activity, and "
+        f"{shown(run.flow['logic_power_mission_mw'])} mW in mission mode (both bytes' training sequencers and PRBS "
+        "checkers idle behind their clock gates, the rest at the default activity) (flow; not a simulation of the "
+        "lane's traffic); it is not in the lane's energy."])
+
+
+def spare_part(run):
+    """The spare's cost: its figures and power in the lane run at each corner, the energy with it counted,
+    and the device area of its blocks from their schematics (celsi.area) with rx_fe's drawn area."""
+    rate = lane.LANE_BIT_RATE
+    figures = [("bits compared on the spare with its own PRBS7 (lane, transistors)", of_log(run.lane, "spare_bits_checked"), 1.0),
+               ("the spare's bit errors", of_log(run.lane, "spare_bit_errors"), 1.0),
+               ("the spare's pad eye height (mV)", of_log(run.lane, "bit8_eye_height_mv"), 1.0),
+               ("the spare's pad eye width (UI)", of_log(run.lane, "bit8_eye_width_ui"), 1.0),
+               ("the spare's latency, serialiser's last clock edge to its slicer's rx_sr output (ns)",
+                of_log(run.lane, "bit8_latency_ns"), 1.0)]
+    power = [("the spare's blocks from VDD, all of them in one figure: ser8, sstl_drv with its near-end pad, "
+              "vref_dac6, rx_fe with its far-end pad, des8 (mW)", of_log(run.lane, "power_spare_vdd_mw"), 1.0),
+             ("the spare's rx_term, from VTT: VTT times the mean of its own current's magnitude (mW)",
+              of_log(run.lane, "power_spare_vtt_mw"), 1.0)]
+    power.append(("the spare's power, VDD and VTT (mW)", of_log(run.lane, "power_spare_mw"), 1.0))
+    whole = {c: run.lane[c]["energy_with_spare_pj_per_bit"] * 1e-12 * rate * 1e3 for c in CORNERS}
+    power.append(("the same as a share of the lane's whole power, VDD and VTT (%)",
+                  {c: run.lane[c]["power_spare_mw"] / whole[c] for c in CORNERS}, 100.0))
+    power.append((f"the same over the lane's {rate / 1e9:g} Gb/s (pJ/bit)", of_log(run.lane, "power_spare_mw"),
+                   1e-3 / rate * 1e12))
+    energy = [("energy per data bit, the spare's blocks left out (pJ/bit; the energy row's)",
+               of_log(run.lane, "energy_pj_per_bit"), 1.0),
+              ("energy per data bit with the spare's blocks counted (pJ/bit)",
+               of_log(run.lane, "energy_with_spare_pj_per_bit"), 1.0),
+              ("the difference: the spare's cost per data bit (pJ/bit)",
+               {c: run.lane[c]["energy_with_spare_pj_per_bit"] - run.lane[c]["energy_pj_per_bit"] for c in CORNERS}, 1.0)]
+    commit = run.commits["lane"]
+    drawn = run.reports["drawn"]["figures"][f"{DRAWN_BLOCK}.area_um2"]
+    lines = ["| Block of the spare lane | In a lane | Device area each (um2) | In the lane (um2) | Of |",
+             "|---|---|---|---|---|"]
+    total = 0.0
+    for block, count, words in AREA_BLOCKS:
+        each = run.areas[block].total
+        total += count * each
+        lines.append(f"| {words} | {count} | {shown(each)} | {shown(count * each)} | the schematic's devices |")
+    total += drawn
+    lines.append(f"| {DRAWN_BLOCK} | 1 | {shown(drawn)} | {shown(drawn)} | the drawn cell (signoff's lvs figure of "
+                 "the drawn run) |")
+    lines.append(f"| the spare lane's blocks | | | {shown(total)} | device area of the schematics and rx_fe's drawn "
+                 "cell, no wiring between them |")
+    lines.append(f"| CELSI16's two spare lanes | | | {shown(2 * total)} | the same, twice |")
+    kinds = "; ".join(f"{block}: MOSFET {shown(run.areas[block].mos)}, resistor {shown(run.areas[block].res)}, MIM "
+                      f"{shown(run.areas[block].cap)}, diode {shown(run.areas[block].diode)} um2, "
+                      f"{run.areas[block].devices} devices"
+                      for block, _, _ in AREA_BLOCKS)
+    return "\n".join([
+        "Each byte's spare, lane 8, is a lane of the same cells as a data lane's: tx_bit (ser8, sstl_drv, a "
+        "microbump), the channel line, rx_bit (a microbump, rx_term, vref_dac6, rx_fe, des8). Where no lane is "
+        "mapped out the spare is the unused lane, and the unused lane carries generator 8's PRBS7 in every "
+        "mode, mission mode too: its power in mission mode is its power with PRBS7 traffic, which the lane run "
+        "measures (its own PRBS7 on lane 8 beside its neighbours). Where a lane is mapped out, the spare carries "
+        "that lane's data bit and the lane mapped out the PRBS7.", "",
+        f"The spare in the lane run (`{RUN_COMMANDS[LANE_LIMITS]}`, bench lane, transistors, rx_fe extracted; "
+        f"{row_said(run, 'prbs_spare')}):", "",
+        corner_table("The spare, lane 8", figures), "",
+        "Its power is two figures, one from VDD and one from VTT, each from an ammeter of its own (benches/lane.spice, "
+        "section \"data bit 8\": Vispare from VDD into all the spare's VDD blocks, Vittspare from VTT into its "
+        "termination), beside the data lanes' ammeters: its blocks are not split, and the spare's power by kind of "
+        "block is not measured (two ammeters for the spare keep the lane deck's DC operating point, "
+        "docs/failures/lane-spare-ammeters-dc-op.md). The shared blocks' "
+        "part of the spare (clk_buf driving its two slicers and its des8's clock inputs, rx_bias's tail for its "
+        "preamp, des_div's word clock to its des8) is in those blocks' power (\"Power and energy\"), not here:", "",
+        corner_table("The spare's power", power), "",
+        corner_table("The spare's cost in energy", energy), "",
+        "The device area of the spare's blocks: the sum over each block's devices of the kit device's drawn area "
+        "(MOSFETs W x L x m, W being the kit's total width of the nf fingers, each W / nf wide; resistors and MIM "
+        "capacitors W x L x m; diodes their junction area x m), its subcircuits expanded with their multipliers, "
+        f"from the schematics as committed at the lane run's commit {commit} (`python3 -m celsi.area BLOCK "
+        f"--commit {commit}`, celsi/area.py). It is the device area of the schematic, no wiring, spacing, wells, "
+        "taps, guard rings or contacts: a lower bound of a layout's area, not a layout's area. rx_fe, drawn, gives "
+        f"its drawn cell's area (the drawn run's, DRAWN_RUN); its schematic's device area is "
+        f"{shown(run.areas[DRAWN_BLOCK].total)} um2 by the same measurement.", "",
+        "\n".join(lines), "",
+        f"By kind (um2): {kinds}. The spare's share of the logic (the ninth PRBS7 generator and checker, the "
+        "steering, the repair's registers and decision) is in celsi16_logic's area (\"The logic's area and "
+        "timing\"), which the flow gives whole."])
 
 
 def run_on(run, name, about):
@@ -797,11 +958,17 @@ def samples_of(run, row):
     if not counts:
         return "none"
     values = "values " + ", ".join(f"{corner_short(c)} {counts[c]}" for c in CORNERS if c in counts)
+    if row["figure"].startswith("lane.spare_"):
+        return "; ".join(f"{corner_short(c)} {run.lane[c]['spare_bits_checked']:.0f} bits compared on the spare, "
+                         "lane 8" for c in CORNERS if c in counts)
     if bench == "lane":
         return "; ".join(f"{corner_short(c)} {run.lane[c]['bits_checked']:.0f} bits compared of "
                          f"{run.lane[c]['bits_simulated']:.0f} simulated" for c in CORNERS if c in counts)
     if "samples" in row:
         return f"{row['samples']} mismatch samples (the locked row's), {values}"
+    if row["figure"] in REPAIR_FIGURES:
+        return (f"{run.logic['repair_cases']:.0f} repair cases of the logic bench (the 16-bit lane's), "
+                f"{run.logic['repair_runs']:.0f} runs")
     if bench == "logic":
         return f"{run.logic['cases']:.0f} cases of the logic bench"
     if bench == "trim":
@@ -828,8 +995,8 @@ def rows_part(run):
 
 def flow_part(run):
     log = run.logs["flow"].relative_to(run.folder).as_posix()
-    lines = [f"The flow bench's log `{log}` of the lane's run (the logic through the kit's stock OpenROAD "
-             "flow, one run; the flow sets its own slow and fast Liberty corners):", "",
+    lines = [f"The flow bench's log `{log}` of the lane's run (the logic's top, celsi16_logic, both bytes, through "
+             "the kit's stock OpenROAD flow, one run; the flow sets its own slow and fast Liberty corners):", "",
              "| The logic in the flow | figure |", "|---|---|"]
     lines += [f"| {words} | {shown(run.flow[figure])} |" for figure, words in FLOW_FIGURES]
     lines += [f"| the flow's time: its steps' elapsed times, as each step's log states them, added up (minutes) "
@@ -860,7 +1027,7 @@ def sheet(folder, drawn, command, template=TEMPLATE):
     run = read_sheet_run(folder, drawn)
     parts = {"run": lambda: sheet_run_part(run, command), "corners": corners_part, "changes": lambda: changes_part(run),
              "latency": lambda: latency_part(run), "power": lambda: power_part(run), "rows": lambda: rows_part(run),
-             "flow": lambda: flow_part(run), "pending": lambda: pending_part(run)}
+             "flow": lambda: flow_part(run), "pending": lambda: pending_part(run), "spare": lambda: spare_part(run)}
     text = _text(Path(template), "the datasheet's template")
     if text.startswith("<!--"):                      # the template's own note, not the sheet's
         text = text.split("-->", 1)[1].lstrip("\n")

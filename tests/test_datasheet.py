@@ -7,7 +7,12 @@ file as it is now), spec/values.csv (every locked
 row at each of its corners; several values of one row at one corner, the worst of them listed first at one
 corner and last at another, against a max bar and a min bar), spec/table.md (each row's status in its
 eighth column) and the command logs of the lane and the blocks bench at each corner and of the flow and the
-logic bench (each figure a different number at each corner). The README's table is tested on a copy short
+logic bench (each figure a different number at each corner; the lane's with the spare's figures, spare_*,
+bit8_*, power_spare_vdd_mw, power_spare_vtt_mw, power_spare_mw and energy_with_spare_pj_per_bit: the data
+lanes' kinds of block hold the eight data lanes, the spare's VDD figure is among the VDD blocks' sum, VDD
+and VTT add up to the energy with the spare, and the energy without the spare is within the spare's VTT
+power of the lanes'; the logic's with the repair cases' figures).
+The spare's blocks' device area is celsi.area's on the schematics at the case's commit. The README's table is tested on a copy short
 of whole (partial_run: a corner's lane log, two corners' blocks logs and two rows taken out), the
 datasheet on the whole folder.
 """
@@ -19,7 +24,7 @@ import subprocess
 
 import pytest
 
-from celsi import datasheet, ngspice
+from celsi import area, datasheet, ngspice
 
 RUN = datasheet.ROOT / "tests" / "cases" / "datasheet_run"
 DRAWN_RUN = datasheet.ROOT / "tests" / "cases" / "datasheet_drawn_run"
@@ -81,6 +86,11 @@ def test_the_lane_and_blocks_tables_show_each_figure_of_each_corners_log(table):
     assert cells(table, "| pad eye height, worst bit (mV) |")[1:4] == ["420.9", "386.7", ""]
     assert cells(table, "| the model's pad eye height, worst bit (mV) |")[1:4] == ["421.4", "390.4", ""]
     assert cells(table, "| the exhaustive sweep's delay centre |")[1:4] == ["", "", "5.5"]
+    # the spare's own figures beside the data lanes'
+    assert cells(table, "| the spare's bit errors |")[1:4] == ["0", "1", ""]
+    assert cells(table, "| the spare's (lane 8's) bits compared with its own PRBS7 |")[1:4] == ["128", "127", ""]
+    assert cells(table, "| Vref code of the spare, lane 8, trained on the model |")[1:4] == ["31", "30", ""]
+    assert cells(table, "| energy per data bit with the spare's blocks counted")[1:4] == ["3.175", "3.402", ""]
 
 
 def test_a_run_without_its_tables_or_with_a_garbled_value_fails(tmp_path):
@@ -194,32 +204,111 @@ def test_latency_energy_and_power_at_each_corner(sheet):
     assert cells(latency, "| word to word in ns")[1:] == ["32", "40", "24"]
     assert "row latency (<= 1.5 ns): ss 1.012 ns, met on the schematic" in latency
     power = section(sheet, "Power and energy")
-    assert cells(power, "| lane energy per data bit")[1:] == ["3.175", "3.402", "3.853"]
-    # energy times 16 Gb/s: 3.175 pJ x 16e9 /s = 50.8 mW
+    # the energy row's figure (the spare's blocks left out), then with them counted
+    assert cells(power, "| lane energy per data bit")[1:] == ["2.883", "3.093", "3.497"]
+    assert cells(power, "| the same with the spare's blocks counted")[1:] == ["3.175", "3.402", "3.853"]
+    # the energy with the spare times 16 Gb/s: 3.175 pJ x 16e9 /s = 50.8 mW, the nine lanes' VDD and VTT
     assert cells(power, "| the lane's VDD and VTT power")[1:] == ["50.8", "54.43", "61.65"]
     assert cells(power, "| a preamp's tail current")[1:] == ["180", "155", "205"]
-    # 9 x VDD x tail, each corner's VDD: 9 x 1.8 x 180 uA = 2.916 mW, 9 x 1.71 x 155 uA, 9 x 1.89 x 205 uA
-    assert cells(power, "| the 9 preamps' tails")[1:] == ["2.916", "2.385", "3.487"]
+    # 10 x VDD x tail, each corner's VDD: 10 x 1.8 x 180 uA = 3.24 mW, 10 x 1.71 x 155 uA = 2.6505 mW,
+    # 10 x 1.89 x 205 uA = 3.8745 mW (each to four digits from its binary value)
+    assert cells(power, "| the lane's 10 preamps' tails")[1:] == ["3.24", "2.651", "3.874"]
     # the DAC's supply at codes 0 .. 63: 74.9 uA at code 0 and 0.01 uA more a code at tt (62.3 at ss, 88.1 at ff)
     assert cells(power, "| a Vref DAC's supply current from VDD, the least")[1:] == ["74.9", "62.3", "88.1"]
     assert cells(power, "| the same, the largest")[1:] == ["75.53", "62.93", "88.73"]
-    # 8 x VDD x the largest: 8 x 1.8 V x 75.53 uA = 1.088 mW
-    assert cells(power, "| the 8 DACs from VDD")[1:] == ["1.088", "0.8609", "1.342"]
+    # the eight data lanes' DACs (power_dac_mw's), 8 x VDD x the largest: 8 x 1.8 V x 75.53 uA = 1.0876 mW,
+    # 8 x 1.71 x 62.93 = 0.8609, 8 x 1.89 x 88.73 = 1.3416
+    assert cells(power, "| the 8 data lanes' DACs from VDD")[1:] == ["1.088", "0.8609", "1.342"]
     # power by block: each block's figure from each corner's lane log, their VDD sum, and VDD with VTT
     power, shares = power.split("(pJ/bit) |", 1)
-    assert cells(power, "| the eight serialisers, ser8")[1:] == ["6.1", "6.4", "7.5"]
-    assert cells(power, "| the nine terminations, rx_term")[1:] == ["16.5", "18.4", "20.49"]
+    # the data lanes' kinds of block hold the eight data lanes; the spare's VDD is one figure of its own
+    assert cells(power, "| the eight data lanes' serialisers, ser8")[1:] == ["5.42", "5.69", "6.667"]
+    assert cells(power, "| the eight data lanes' deserialisers, des8")[1:] == ["4.71", "4.978", "5.867"]
+    assert cells(power, "| the spare, lane 8: all its VDD blocks together")[1:] == ["2.887", "2.961", "3.46"]
+    assert cells(power, "| the ten terminations, rx_term")[1:] == ["16.5", "18.4", "20.49"]
     assert cells(power, "| clk_buf, which drives clk_e and clk_o")[1:] == ["3.4", "3.8", "4.2"]
     assert cells(power, "| des_div, the byte's word clock")[1:] == ["0.4", "0.472", "0.5"]
     assert cells(power, "| VDD, the blocks' sum |")[1:] == ["34.3", "36.03", "41.16"]
     assert cells(power, "| VDD and VTT, the lane's whole power |")[1:] == ["50.8", "54.43", "61.65"]
-    # the same over 16 Gb/s: 6.1 mW / 16 Gb/s = 0.38125 pJ/bit; the energy's own row last
-    assert cells(shares, "| the eight serialisers, ser8")[1:] == ["0.3813", "0.4", "0.4688"]
+    # the same over 16 Gb/s: 5.42 mW / 16 Gb/s = 0.33875 pJ/bit, 2.887 / 16 = 0.1804; the energies' own rows last
+    assert cells(shares, "| the eight data lanes' serialisers, ser8")[1:] == ["0.3388", "0.3556", "0.4167"]
+    assert cells(shares, "| the spare, lane 8: all its VDD blocks together")[1:] == ["0.1804", "0.1851", "0.2163"]
     assert cells(shares, "| VDD, the blocks' sum |")[1:] == ["2.144", "2.252", "2.573"]
-    assert cells(shares, "| the lane's energy per data bit |")[1:] == ["3.175", "3.402", "3.853"]
+    assert cells(shares, "| the lane's energy per data bit with the spare's blocks counted |")[1:] == \
+        ["3.175", "3.402", "3.853"]
+    assert cells(shares, "| the lane's energy per data bit, the spare's blocks left out")[1:] == ["2.883", "3.093", "3.497"]
     assert "each kind of block takes its supply through a 0 V source of its own" in power
     assert "The logic: 4.82 mW" in shares
     assert "and 3.91 mW in mission mode" in shares       # its own figure, not the default activity's
+
+
+def test_the_spares_cost_its_figures_power_and_energy_at_each_corner(sheet):
+    spare = section(sheet, "The spare's cost")
+    assert "row prbs_spare (<= 0 bits): tt 0, ss 1, ff 0 bits, missed on the schematic" in spare
+    assert cells(spare, "| bits compared on the spare")[1:] == ["128", "127", "129"]
+    assert cells(spare, "| the spare's bit errors |")[1:] == ["0", "1", "0"]
+    assert cells(spare, "| the spare's pad eye height (mV) |")[1:] == ["418.2", "381.5", "441.9"]
+    assert cells(spare, "| the spare's latency")[1:] == ["0.8702", "1.009", "0.6993"]
+    # its power: one figure from VDD (all its blocks, not split) and one from VTT (its termination)
+    assert "Its power is two figures, one from VDD and one from VTT" in spare
+    assert "its blocks are not split" in spare
+    assert "the spare's ser8" not in spare and "power_spare_ser" not in spare
+    assert cells(spare, "| the spare's blocks from VDD, all of them in one figure")[1:] == ["2.887", "2.961", "3.46"]
+    assert cells(spare, "| the spare's rx_term, from VTT")[1:] == ["1.83", "2.04", "2.276"]
+    # its power, VDD's and VTT's: tt 2.887 + 1.83 = 4.717 mW
+    assert cells(spare, "| the spare's power, VDD and VTT (mW) |")[1:] == ["4.717", "5.001", "5.736"]
+    # of the lane's whole power, energy with the spare times 16 Gb/s: 4.717 / 50.8 = 9.285 %
+    assert cells(spare, "| the same as a share of the lane's whole power")[1:] == ["9.285", "9.188", "9.304"]
+    # over 16 Gb/s: 4.717 mW / 16e9 /s = 0.2948 pJ/bit
+    assert cells(spare, "| the same over the lane's 16 Gb/s (pJ/bit) |")[1:] == ["0.2948", "0.3126", "0.3585"]
+    assert cells(spare, "| energy per data bit, the spare's blocks left out")[1:] == ["2.883", "3.093", "3.497"]
+    assert cells(spare, "| energy per data bit with the spare's blocks counted")[1:] == ["3.175", "3.402", "3.853"]
+    # 3.175 - 2.88269 = 0.29231 pJ/bit
+    assert cells(spare, "| the difference: the spare's cost per data bit")[1:] == ["0.2923", "0.3094", "0.3561"]
+
+
+def test_the_spares_blocks_device_area_from_the_schematics_at_the_runs_commit(sheet):
+    spare = section(sheet, "The spare's cost")
+    assert f"as committed at the lane run's commit {COMMIT}" in spare
+    assert f"`python3 -m celsi.area BLOCK --commit {COMMIT}`" in spare
+    assert "a lower bound of a layout's area, not a layout's area" in spare
+    measured = area.block_areas(["ser8", "sstl_drv", "ubump_pad", "rx_term", "vref_dac6", "des8", "rx_fe"], commit=COMMIT)
+    # rx_term: three res_high_po 5.73 x 4.015 um; two pads, each its 6.45 x 6.45 um MIM and 13 + 13 um2 of diodes
+    assert cells(spare, "| rx_term |")[1:] == ["1", "69.02", "69.02", "the schematic's devices"]
+    assert cells(spare, "| ubump_pad, the near-end")[1:4] == ["2", "67.6", "135.2"]
+    for block, start in (("ser8", "| ser8: "), ("sstl_drv", "| sstl_drv |"), ("vref_dac6", "| vref_dac6 |"),
+                         ("des8", "| des8 |")):
+        assert cells(spare, start)[2] == datasheet.shown(measured[block].total), block
+    # rx_fe: the drawn run's area, beside its schematic's device area
+    assert cells(spare, "| rx_fe |")[1:4] == ["1", "2071", "2071"]
+    assert f"its schematic's device area is {datasheet.shown(measured['rx_fe'].total)} um2" in spare
+    total = sum(count * measured[block].total for block, count, _ in datasheet.AREA_BLOCKS) + 2071.25
+    assert cells(spare, "| the spare lane's blocks |")[3] == datasheet.shown(total)
+    assert cells(spare, "| CELSI16's two spare lanes |")[3] == datasheet.shown(2 * total)
+
+
+def test_the_rows_table_has_the_spare_at_three_corners_and_the_repairs_rows(sheet):
+    rows = section(sheet, "The specification's rows")
+    assert cells(rows, "| prbs_spare:")[1:9] == ["<= 0 bits", "0", "1", "0", "missed on the schematic",
+                                                  "schematic; transistors",
+                                                  "tt 128 bits compared on the spare, lane 8; ss 127 bits compared on "
+                                                  "the spare, lane 8; ff 129 bits compared on the spare, lane 8"]
+    samples = "21 repair cases of the logic bench (the 16-bit lane's), 42 runs"
+    assert cells(rows, "| repair:")[1:9] == ["<= 0 cases", "0", "", "", "met", "schematic; logic on the model", samples]
+    assert cells(rows, "| repair_flagged:")[1:9] == [">= 1 cases", "1", "", "", "met", "schematic; logic on the model",
+                                                      samples]
+    assert cells(rows, "| training_time_16:")[1:9] == ["<= 4000 cycles", "3120", "", "", "met",
+                                                        "schematic; logic on the model", samples]
+    # the byte cases' rows keep their own samples
+    assert cells(rows, "| logic_timeout:")[7] == "15 cases of the logic bench"
+
+
+def test_a_netlist_of_the_spares_blocks_refused_stops_the_sheet(monkeypatch):
+    def refused(blocks, commit=None, root=None):
+        raise area.AreaError("cells/des8.spice, line 3: element r1 is no kit device")
+    monkeypatch.setattr(datasheet.area, "block_areas", refused)
+    with pytest.raises(datasheet.IncompleteRun, match="the device area of the spare's blocks: cells/des8.spice, line 3"):
+        datasheet.sheet(RUN, DRAWN_RUN, COMMAND)
 
 
 def test_the_change_table_gives_each_change_its_figures(sheet):
@@ -404,11 +493,42 @@ SHEET_BROKEN = {
     "a power figure missing": (lambda r: _drop_lines(r / "celsi" / "spec" / "lane" / "ff_n40C_1v89" / "command.log",
                                                      "power_strobe_trim_mw"), ["ff_n40C_1v89", "no figure power_strobe_trim_mw"]),
     "the blocks' power not adding up to VDD's": (lambda r: _put(
-        r / "celsi" / "spec" / "lane" / "tt_025C_1v80" / "command.log", "power_ser_mw = 6.1", "power_ser_mw = 6.2"),
-        ["tt_025C_1v80", "the VDD blocks' powers add up to 34.4 mW, not 34.3 mW"]),
+        r / "celsi" / "spec" / "lane" / "tt_025C_1v80" / "command.log", "power_ser_mw = 5.42", "power_ser_mw = 5.52"),
+        ["tt_025C_1v80", "the VDD blocks' powers (the spare's power_spare_vdd_mw among them) add up to 34.4 mW, "
+                         "not 34.3 mW"]),
     "VDD and VTT not adding up to the energy": (lambda r: _put(
         r / "celsi" / "spec" / "lane" / "ss_125C_1v71" / "command.log", "power_vtt_mw = 18.4", "power_vtt_mw = 9.2"),
         ["ss_125C_1v71", "power_vdd_mw and power_vtt_mw add up to 45.232 mW, not 54.432 mW"]),
+    "a lane run of the byte without its spare": (lambda r: _drop_lines(
+        r / "celsi" / "spec" / "lane" / "ss_125C_1v71" / "command.log", "spare_", "bit8_", "power_spare_",
+        "energy_with_spare_"), ["ss_125C_1v71", "no figure spare_bits_checked", "the byte without its spare (lane 8)"]),
+    "a lane run without the spare's energy": (lambda r: _drop_lines(
+        r / "celsi" / "spec" / "lane" / "ff_n40C_1v89" / "command.log", "energy_with_spare_"),
+        ["ff_n40C_1v89", "no figure energy_with_spare_pj_per_bit"]),
+    # the spare's VDD is among VDD's blocks: more of it (its own sum kept) breaks VDD's sum
+    "the spare's VDD not adding up in VDD's": (lambda r: [_put(
+        r / "celsi" / "spec" / "lane" / "tt_025C_1v80" / "command.log", old, new) for old, new in (
+            ("power_spare_vdd_mw = 2.887", "power_spare_vdd_mw = 2.987"), ("power_spare_mw = 4.717", "power_spare_mw = 4.817"))],
+        ["tt_025C_1v80", "the VDD blocks' powers (the spare's power_spare_vdd_mw among them) add up to 34.4 mW, "
+                         "not 34.3 mW"]),
+    "the spare's VDD figure missing": (lambda r: _drop_lines(
+        r / "celsi" / "spec" / "lane" / "ss_125C_1v71" / "command.log", "power_spare_vdd_mw"),
+        ["ss_125C_1v71", "no figure power_spare_vdd_mw", "the byte without its spare (lane 8)"]),
+    "the spare's VTT figure missing": (lambda r: _drop_lines(
+        r / "celsi" / "spec" / "lane" / "ff_n40C_1v89" / "command.log", "power_spare_vtt_mw"),
+        ["ff_n40C_1v89", "no figure power_spare_vtt_mw"]),
+    "the spare's VTT figure garbled": (lambda r: _put(
+        r / "celsi" / "spec" / "lane" / "tt_025C_1v80" / "command.log", "power_spare_vtt_mw = 1.83",
+        "power_spare_vtt_mw = 1.8.3"), ["tt_025C_1v80", "power_spare_vtt_mw", "'1.8.3' is not a number"]),
+    "the spare's power not its VDD and VTT": (lambda r: _put(
+        r / "celsi" / "spec" / "lane" / "tt_025C_1v80" / "command.log", "power_spare_mw = 4.717", "power_spare_mw = 5.717"),
+        ["power_spare_vdd_mw and power_spare_vtt_mw add up to 4.717 mW, not 5.717 mW"]),
+    "the energy without the spare beyond its bounds": (lambda r: _put(
+        r / "celsi" / "spec" / "lane" / "ff_n40C_1v89" / "command.log", "energy_pj_per_bit = 3.49688",
+        "energy_pj_per_bit = 3.3"), ["ff_n40C_1v89", "energy_pj_per_bit 3.3 pJ/bit leaves 15.1 mW"]),
+    "a repair figure missing": (lambda r: _drop_lines(r / "celsi" / "spec" / "logic" / "tt_025C_1v80" / "command.log",
+                                                      "training_word_clocks_16"),
+                                ["no figure training_word_clocks_16"]),
     "values without a netlist column": (lambda r: (r / "celsi" / "spec" / "values.csv").write_text("".join(
         line.rsplit(",", 1)[0] + "\n" for line in (r / "celsi" / "spec" / "values.csv").read_text().splitlines(keepends=True))),
                                         ["no netlist column"]),
@@ -471,15 +591,76 @@ def test_the_sheet_needs_the_drawn_run(runs, capsys):
 
 # ---- the template's pins against the sources --------------------------------------------------------------
 
+PORT = re.compile(r"(input|output)\s+(?:wire\s+)?logic\s*(?:\[([^\]]+):0\])?\s+(\w+)")
+
+
+def rtl_ports(module):
+    """[(direction, width as the template gives it, name)] of rtl/MODULE.sv's port list: a width [N:0] as
+    N + 1, a width [K*BITS-1:0] as 'K BITS', none as 1."""
+    text = (datasheet.ROOT / "rtl" / f"{module}.sv").read_text()
+    header = re.split(rf"module {module}\s*(?:#\(.*?\)\s*)?\(", text, maxsplit=1, flags=re.S)[1].split(");", 1)[0]
+    ports = []
+    for direction, msb, name in PORT.findall(header):
+        bits = re.fullmatch(r"(\d+)\*BITS-1", msb.replace(" ", ""))
+        width = f"{bits.group(1)} BITS" if bits else str(int(msb) + 1) if msb else "1"
+        ports.append((direction.removesuffix("put"), width, name))
+    return ports
+
+
+def port_table(heading):
+    """{name: (direction, width)} of the template's port table under '### heading', each row's first cell
+    naming one port or several (`a` `b`); an assertion where a name is in two rows."""
+    text = datasheet.TEMPLATE.read_text().split(f"### {heading}", 1)[1].split("\n### ", 1)[0]
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("| `"):
+            continue
+        row = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        for name in re.findall(r"`(\w+)`", row[0]):
+            assert name not in found, f"{name} in two rows"
+            found[name] = (row[1], row[2])
+    return found
+
+
 def test_the_templates_logic_ports_are_the_rtls():
-    header = (datasheet.ROOT / "rtl" / "celsi_logic.sv").read_text().split("module celsi_logic (", 1)[1].split(");", 1)[0]
-    ports = re.findall(r"(input|output)\s+(?:wire\s+)?logic\s*(?:\[(\d+):0\])?\s+(\w+)", header)
-    assert len(ports) == 20
-    assert ("output", "1", "trim_setting") in ports
-    template = datasheet.TEMPLATE.read_text().split("### The logic", 1)[1].split("### Modes", 1)[0]
-    for direction, msb, name in ports:
-        row = cells(template, f"| `{name}` |")
-        assert row[1:3] == [direction.removesuffix("put"), str(int(msb) + 1 if msb else 1)], name
+    """The top's table is celsi16_logic's ports, each once with its direction and width, and no other; the
+    byte's table is celsi_logic's, its widths of BITS as the RTL writes them."""
+    top = rtl_ports("celsi16_logic")
+    assert len(top) == 31 and ("in", "2", "bus_byte") in top and ("out", "72", "ser_d_1") in top
+    assert ("out", "54", "vref_code_0") in top and ("out", "256", "rx_data") in top
+    table = port_table("The logic (rtl/celsi16_logic.sv)")
+    assert {name: (direction, width) for direction, width, name in top} == table
+    byte = rtl_ports("celsi_logic")
+    assert len(byte) == 20 and ("out", "8 BITS", "ser_d") in byte and ("out", "6 BITS", "vref_code") in byte
+    assert ("out", "2", "trim_setting") in byte and ("in", "128", "tx_data") in byte
+    table = port_table("One byte's logic (rtl/celsi_logic.sv, celsi_logic #(BITS))")
+    assert {name: (direction, width) for direction, width, name in byte} == table
+
+
+def test_the_templates_registers_are_the_register_blocks_at_nine_lanes():
+    """Every address that celsi_regs's header names at BITS = 9 (0x00 .. 0x28, the spare's 0x29 .. 0x2D) has
+    its row, and the repair's fields are those of its header: STATUS [11:9], REPAIR's MAP_SET, FORCE, MAP and
+    flags, the per-lane registers of nine lanes."""
+    header = (datasheet.ROOT / "rtl" / "celsi_regs.sv").read_text().split("module celsi_regs", 1)[0]
+    nine = header.split("With BITS = 9", 1)[1]
+    names = set(re.findall(r"0x[0-9A-F]{2}(?:\+i)? (\w+)", header)) | set(re.findall(r"0x[0-9A-F]{2} (\w+)", nine))
+    assert {"VREF_S", "SLIP_S", "ERR_S", "LOL_S", "REPAIR", "DEAD", "STATUS"} <= names
+    text = datasheet.TEMPLATE.read_text().split("### Modes and registers", 1)[1].split("\n### ", 1)[0]
+    rows = {}
+    for line in text.splitlines():
+        if line.startswith("| 0x"):
+            address, name, fields = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            rows[name] = (address, fields)
+    assert names <= set(rows), names - set(rows)
+    assert [rows[name][0] for name in ("VREF_S", "SLIP_S", "ERR_S", "LOL_S", "REPAIR")] == \
+        ["0x29", "0x2A", "0x2B", "0x2C", "0x2D"]
+    status = rows["STATUS"][1]
+    assert "[9] repaired" in status and "[10] repair error" in status and "[11] spare dead" in status
+    repair = rows["REPAIR"][1]
+    assert all(field in repair for field in ("RW [3:0] MAP_SET", "RW [4] FORCE", "RO [11:8] MAP", "[12] repaired",
+                                              "[13] repair error", "[14] spare dead"))
+    assert all("[8:0]" in rows[name][1] for name in ("BIT_TO", "LOCK", "DEAD"))
+    assert "lane 8" in rows["VREF_S"][1] and "data bit i (steered)" in rows["ERR_i"][1]
 
 
 def test_the_templates_lane_pins_are_the_lane_levels_ports():

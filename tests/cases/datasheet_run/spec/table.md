@@ -9,8 +9,8 @@
 | eye width at the receiver pad, stretch goal, slow corner (transistors) | at least 0.75 | 0.93 | UI | ss_125C_1v71 bit 2 | 0.93 | 0.97 | met on the schematic |
 | serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | at most 1.5 | 1.012 | ns | ss_125C_1v71 | 1.012 | 1.012 | met on the schematic |
 | each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | at most 50 | 130.6 | ps | ff_n40C_1v89 slicer e | 12.5 | 130.6 | missed on the schematic |
-| lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | at most 20 | 3.175 | pJ/bit | tt_025C_1v80 | 3.175 | 3.175 | met on the schematic |
-| lane energy per data bit, stretch goal, typical corner (transistors) | at most 12 | 3.175 | pJ/bit | tt_025C_1v80 | 3.175 | 3.175 | met on the schematic (stretch) |
+| lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | at most 20 | 2.883 | pJ/bit | tt_025C_1v80 | 2.883 | 2.883 | met on the schematic |
+| lane energy per data bit, stretch goal, typical corner (transistors) | at most 12 | 2.883 | pJ/bit | tt_025C_1v80 | 2.883 | 2.883 | met on the schematic (stretch) |
 | model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | at most 20 | 0.5536 | % | ss_125C_1v71 | 0.03254 | 0.5536 | met on the schematic |
 | model against transistors on the eye width at the receiver pad, absolute error, every corner (model and transistors) | at most 20 | 2.151 | % | ff_n40C_1v89 | 1.064 | 2.151 | met on the schematic |
 | detailed-route DRC violations of the logic in the kit's stock OpenROAD flow (flow) | at most 0 | 0 | violations | tt_025C_1v80 | 0 | 0 | met |
