@@ -62,11 +62,13 @@ be one of the locked corners (design_header); a refusal is one line on stderr an
 """
 
 import argparse
+import fcntl
 import json
 import os
 import re
 import resource
 import sys
+import threading
 import tomllib
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -120,6 +122,61 @@ PARTS_8 = ((0, 1, 2, 3), (4, 5, 6, 7))
 # side by side after them, so that a lane holds the same cores from its first block run to its end (its
 # training between them takes one). The bench blocks' own count is CELSI_BLOCK_WORKERS (celsi.blockruns).
 BLOCK_WORKERS = len(PARTS)
+# Memory: a part holds 3.4 GB (lanes 0..3) or 3.9 GB (lanes 4..8) at its peak, which it reaches within
+# its first 10 to 25 s (a part of lanes 4..8 at tt_025C_1v80: 2.6 GB after 5 s, 4.0 GB after 10 s, its peak
+# 4.09 GB after 30 s), and CI's three lanes side by side would hold 21.9 GB of the machine's 24 with their
+# six parts: in a run of .ci/run on a clean clone of 3de6ec6, beside the tests, ss_125C_1v71's second part
+# was killed by the kernel's out-of-memory killer (docs/failures/lane-parts-out-of-memory.md). So each
+# part's start, in any lane on the machine, goes through one lock (PART_LOCK, a file in the temporary
+# folder, fcntl's flock): a lane's first part starts at once (a lane always runs one); a part beside
+# another of its lane starts only while the kernel's MemAvailable is at least PART_FREE_BYTES (a part's
+# 4.4 GB and 1.1 GB for the rest of the machine's work), and otherwise once its lane's other part has
+# ended; the lock is held PART_SETTLE_S after each start, so that the next start, in any lane, sees this
+# part's memory. The larger part starts first, so that a part that has to wait is the shorter one.
+PART_FREE_BYTES = 5.5e9
+PART_SETTLE_S = 30.0
+PART_POLL_S = 2.0
+PART_LOCK = "celsi-lane-parts.lock"
+
+
+class PartAdmission:
+    """The starts of a lane's parts (see PART_FREE_BYTES): enter(alone) returns once the part may start,
+    holding the machine-wide lock for settle_s after it; alone is True where none of the lane's other
+    parts is going. mem_available: bytes, as celsi.blockruns.mem_available_bytes (0 where unreadable:
+    the parts then go one at a time)."""
+
+    def __init__(self, lock_path=None, free_bytes=PART_FREE_BYTES, settle_s=PART_SETTLE_S, poll_s=PART_POLL_S,
+                 mem_available=None, sleep=time.sleep):
+        from celsi import blockruns
+        import tempfile
+        self.lock_path = Path(lock_path) if lock_path else Path(tempfile.gettempdir()) / PART_LOCK
+        self.free_bytes, self.settle_s, self.poll_s, self.sleep = free_bytes, settle_s, poll_s, sleep
+        self.mem_available = mem_available or blockruns.mem_available_bytes
+
+    def enter(self, alone):
+        """Wait for this part's turn (alone(): whether none of the lane's other parts is going, asked
+        afresh at each look), hold the lock while the part starts and settles: returns a callable that
+        the caller invokes once the part has been started, which sleeps settle_s and releases the lock."""
+        while True:
+            stream = open(self.lock_path, "a")
+            try:
+                fcntl.flock(stream, fcntl.LOCK_EX)
+                if alone() or self.mem_available() >= self.free_bytes:
+                    def started():
+                        try:
+                            self.sleep(self.settle_s)
+                        finally:
+                            fcntl.flock(stream, fcntl.LOCK_UN)
+                            stream.close()
+                    return started
+                fcntl.flock(stream, fcntl.LOCK_UN)
+            except BaseException:
+                stream.close()
+                raise
+            stream.close()
+            self.sleep(self.poll_s)
+
+
 # Fewest words a run sends: one whole PRBS7 period after the settling time, for the energy (the compare
 # then has 15 words or more after the settling time: the first aligns, the others are compared).
 MIN_WORDS = int(np.ceil((SETTLE_S + prbs.PERIOD * UI_S - T0_S) / WORD_S))
@@ -665,12 +722,13 @@ def solver_counts(log_text):
 
 
 def run(folder, cells, header, vdd, vtt, vref_codes, trim_code, words=WORDS, parts=PARTS, lags_s=None, setting=0,
-        states=None, opened=(), rows=None, unread=()):
+        states=None, opened=(), rows=None, unread=(), admission=None):
     """The transistor lane on the given codes, its parts side by side (one ngspice thread each, in the
     folders part0, part1, ... of folder): (figures, streams sent). vref_codes: {lane: code} of every lane
     of the parts. In a part, the lanes of the other parts are loaded (bit_loads), never left out.
     states ({lane: PRBS7 start state}, stimulus), opened (lanes with their far-end microbump open,
-    deck_text), rows and unread (measure): a repaired byte's run (celsi.lane_repair); by default the lane's."""
+    deck_text), rows and unread (measure): a repaired byte's run (celsi.lane_repair); by default the lane's.
+    admission: the parts' starts (PartAdmission, by default the machine-wide one)."""
     if not MIN_WORDS <= words:
         raise LaneError(f"--words {words}: at least {MIN_WORDS} (one PRBS7 period after the settling time)")
     parts = [bit_list(bits) for bits in parts]
@@ -691,15 +749,35 @@ def run(folder, cells, header, vdd, vtt, vref_codes, trim_code, words=WORDS, par
         runs.append((part, bits))
     part_walls = [0.0] * len(runs)
 
+    admission = admission or PartAdmission()
+    going, going_lock = set(), threading.Lock()
+
     def timed(index):
+        # the part's start through the machine-wide admission (PART_FREE_BYTES); its wall time from its start
+        def alone():
+            with going_lock:
+                return not (going - {index})
+        started = admission.enter(alone)
+        with going_lock:
+            going.add(index)
         begun = time.monotonic()
+        settle = threading.Thread(target=started)
+        settle.start()
         try:
             return ngspice.run(runs[index][0] / "lane.spice", runs[index][0])
         finally:
             part_walls[index] = time.monotonic() - begun
+            with going_lock:
+                going.discard(index)
+            settle.join()
+    # the larger part first (PART_FREE_BYTES: a part that waits is then the shorter one)
+    order = sorted(range(len(runs)), key=lambda index: -len(runs[index][1]))
     before, started = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        logs = list(pool.map(timed, range(len(runs))))
+        futures = {}
+        for index in order:
+            futures[index] = pool.submit(timed, index)
+        logs = [futures[index].result() for index in range(len(runs))]
     after, wall_s = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic() - started
     figures = measure(runs, streams, vdd, vtt, lags_s, rows, unread)
     for index, part_wall in enumerate(part_walls):

@@ -520,3 +520,73 @@ def test_the_lane_takes_nine_trained_codes(codes, ok):
     else:
         with pytest.raises(lane.LaneError, match="Vref code"):
             lane.trained_codes(codes)
+
+
+# ---- the parts' admission (celsi.lane.PartAdmission) ----------------------------------------------
+
+def _admission(tmp_path, memory, sleeps):
+    """A PartAdmission on a lock in tmp_path whose MemAvailable reads from the list `memory` in turn (the
+    last value repeated) and whose sleeps are recorded in `sleeps`, not slept."""
+    values = list(memory)
+
+    def mem_available():
+        return values.pop(0) if len(values) > 1 else values[0]
+    return lane.PartAdmission(lock_path=tmp_path / "parts.lock", mem_available=mem_available,
+                              sleep=sleeps.append)
+
+
+def test_part_admission_starts_a_lanes_first_part_at_once_whatever_the_memory(tmp_path):
+    sleeps = []
+    started = _admission(tmp_path, [0], sleeps).enter(lambda: True)
+    assert sleeps == []
+    started()
+    assert sleeps == [lane.PART_SETTLE_S]
+
+
+def test_part_admission_waits_for_the_memory_beside_another_part(tmp_path):
+    sleeps = []
+    low, high = lane.PART_FREE_BYTES - 1, lane.PART_FREE_BYTES
+    started = _admission(tmp_path, [low, low, low, high], sleeps).enter(lambda: False)
+    assert sleeps == [lane.PART_POLL_S] * 3
+    started()
+    assert sleeps[-1] == lane.PART_SETTLE_S
+
+
+def test_part_admission_starts_once_the_lanes_other_part_has_ended(tmp_path):
+    sleeps = []
+    looks = iter([False, False, True])
+    started = _admission(tmp_path, [0], sleeps).enter(lambda: next(looks))
+    assert sleeps == [lane.PART_POLL_S] * 2
+    started()
+
+
+def test_part_admission_holds_the_lock_until_the_part_has_settled(tmp_path):
+    import threading
+    release = threading.Event()
+    first = lane.PartAdmission(lock_path=tmp_path / "parts.lock", mem_available=lambda: 0,
+                               sleep=lambda s: release.wait(5))
+    started = first.enter(lambda: True)
+    settle = threading.Thread(target=started)
+    settle.start()
+    entered = threading.Event()
+
+    def second():
+        lane.PartAdmission(lock_path=tmp_path / "parts.lock", mem_available=lambda: 0,
+                           sleep=lambda s: None).enter(lambda: True)
+        entered.set()
+    other = threading.Thread(target=second)
+    other.start()
+    assert not entered.wait(0.5)          # the first part's settling holds the lock
+    release.set()
+    settle.join(5)
+    assert entered.wait(5)
+    other.join(5)
+
+
+def test_part_admission_reads_no_memory_as_none_free(tmp_path):
+    from celsi import blockruns
+    assert blockruns.mem_available_bytes(tmp_path / "no_meminfo") == 0
+    sleeps = []
+    looks = iter([False, True])
+    _admission(tmp_path, [0], sleeps).enter(lambda: next(looks))
+    assert sleeps == [lane.PART_POLL_S]
