@@ -119,7 +119,13 @@ export POST_FINAL_REPORT_TCL = $(CELSI_ROOT)/flow/corner_report.tcl
 #   first iteration, 0 after the eighth), then the antenna repair's rounds: 104 antenna violations and 118
 #   diodes, a route of 9.6 minutes; 3 and 3, 6.3; 1 and 1, 6.1; then none. Those three routes took 22.0
 #   minutes and 63.4 CPU minutes, 45 % of the route. The same way from the CI run above: about 54 minutes
-#   on CI's eight threads (the route 37).
+#   on CI's eight threads (the route 37). On the RTL with the 8:16 stage's e1 on clk125 (make flow16's
+#   flow, `CELSI_TOP=celsi16_logic FLOW_CORES=4 flow/run.sh build/h4b_flow/flow16` on the same copy of
+#   rtl/ as the byte's run above), up to the global route: 14.5 minutes (synthesis 1.3, floorplan 0.6,
+#   placement 3.6, clock tree 1.6 with its setup repair on 60 endpoints, global route 7.4 with its setup
+#   repair on 322 endpoints, which left 4 at -0.047 ns, a checker's lol, before the detailed route); the
+#   detailed route not run to its end (the run was stopped each time it came to run beside a run of
+#   .ci/run, whose times it would have changed).
 # What a departure would save celsi16_logic's flow, none of them taken here:
 # - the antenna rounds would save 22.0 minutes on three threads, about 17.6 on eight (their 63.4 CPU
 #   minutes at the route's 0.28 wall minutes a CPU minute in CI), a flow of about 36 there, were the

@@ -1,7 +1,9 @@
 # CELSI: a byte lane across a silicon interposer, SKY130
 
 CELSI is hard IP for a logic die that reads and writes stacked memory across a silicon interposer: one
-low-latency, single-ended byte lane of eight data bits and one forwarded strobe at 2 Gb/s per pin, on
+low-latency, single-ended byte lane of eight data bits and one forwarded strobe at 2 Gb/s per pin (and
+CELSI16, two such bytes, each with a ninth, spare data lane and lane repair: "CELSI16: the 16-bit lane
+with lane repair" below), on
 SKY130 at 1.8 V +-5% from -40 to 125 C. Each pin carries SSTL_2-style signalling at 1.8 V: a push-pull
 driver behind a 300 ohm series resistor, 100 ohm termination to VTT = VDD/2 at the far end, and a
 differential-pair receiver against a per-bit Vref from a 6-bit DAC. StrongARM slicers clocked at half
@@ -9,14 +11,15 @@ rate by the strobe take each bit; the strobe crosses a replica of the data path 
 mux, driver, pads, channel, termination and preamp), in place of a DLL, and is placed at mid-eye by a
 5-bit trim. The lane trains itself: SystemVerilog logic centres the strobe and searches each bit's Vref
 on a bit-by-bit link model that the bench fits to transistor block runs at each corner, and the
-transistor lane then runs PRBS7 on the codes that the logic found.
+transistor lane then runs PRBS7 on the codes that the logic found. The transistor lane simulates one byte
+with its spare lane; the 16-bit lane runs on the model and in the logic.
 
 ## Block diagram
 
 ```
  logic (rtl/, 125 MHz words of 16 bits a data bit; 16:8 and 8:16 stages on clk250)
    │ d0..d7 @250M                                                                   dout0..7, wclk ▲
- data bit i (x8)                                                                                   │
+ data lane i (x9: data bits 0..7 and the spare, lane 8; the repair's steering in the logic)         │
  d0..d7 ─► ser8 ─► sstl_drv ─► ubump_pad ══ chan_3mm ══ ubump_pad ─┬─► rx_fe ─► q_e q_o ─► des8 ──┘
  clk250, ph0..ph270 ┘                 two bench neighbours ┘  rx_term ┘  ▲ vref      ▲ clk_e clk_o ▲ wclk
                                                                vref_dac6 ◄ Vref code (6 bits a bit)  │
@@ -30,15 +33,16 @@ The blocks, and the logic beside them, are described in "The blocks" below.
 ## Results
 
 The specification's rows at each of its corners, and the lane's and the blocks bench's own figures, from
-one run of `.ci/run` on a clean clone of commit 890193d (signoff/celsi.toml: SIGNOFF OPEN, all that
+one run of `.ci/run` on a clean clone of commit 747334c (signoff/celsi.toml: SIGNOFF OPEN, all that
 failed is on signoff/pending; signoff/rx_fe.toml: SIGNOFF PASS, its table under "The drawn receiver front
 end" below; only SIGNOFF PASS is signed off). signoff/pending holds one row unmet, logic_bench (after four
-recorded attempts on the rebuilt training sequencer, docs/attempts/logic_bench.md: 10 of its 136 runs
-miss, each listed with its cause in tests/cases/logic_misses.txt), and five rows not built yet, "not
-measured" below:
-trim_lost_codes (the strobe trim's codes that lose the clock, at every setting) and the 16-bit lane's
-prbs_spare, repair, repair_flagged and training_time_16, rows of the locked file whose benches do not
-print their figures yet. The power by block is in docs/datasheet.md, "Power and energy" ("What the
+recorded attempts on the rebuilt training sequencer, docs/attempts/logic_bench.md: 12 of its 180 runs
+miss, each listed with its cause in tests/cases/logic_misses.txt), one row not built yet, trim_lost_codes
+(the strobe trim's codes that lose the clock, at every setting), "not measured" below, and two parts of
+the 16-bit lane not built: celsi16_logic through the flow in CI (CI's flow takes the byte logic with its
+spare) and the byte's clock and bias loads of nine lanes in the benches that stand in for them. The 16-bit
+lane's rows (prbs_spare at every corner, repair, repair_flagged, training_time_16) are met: "CELSI16: the
+16-bit lane with lane repair" below. The power by block is in docs/datasheet.md, "Power and energy" ("What the
 lane does" below). Transistor figures are of schematics of kit devices, except
 each data bit's receiver front end, rx_fe, which is drawn and simulated extracted (capacitance) in every
 lane and block run: the lane's netlist at each corner holds rx_fe as Magic's flat extraction, 208
@@ -50,30 +54,30 @@ routed by the stock OpenROAD flow, timed with parasitics that OpenRCX extracted 
 made, and what the figures are, follows the tables.
 
 <!-- results: begin -->
-<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit 890193d8df91c4cdc332d393c46f18c5fb1d7184 -->
+<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit 747334ce71eb4ce77454430376423c963d16ac74 -->
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status (the run's verdict: SIGNOFF OPEN) |
 |---|---|---|---|---|---|
 | prbs_tt: PRBS7 bit errors at 2 Gb/s, all eight data bits, typical corner (transistors) | <= 0 bits | 0 |  |  | met on the schematic |
 | prbs_bits_tt: data bits compared with those sent, typical corner (transistors) | >= 1016 bits | 1088 |  |  | met on the schematic |
 | prbs: PRBS7 bit errors at 2 Gb/s, all eight data bits, every corner (transistors) | <= 0 bits | 0 | 0 | 0 | met on the schematic |
 | prbs_bits: data bits compared with those sent, every corner (transistors) | >= 1016 bits | 1088 | 1024 | 1088 | met on the schematic |
-| eye_height: eye height at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 200 mV |  | 386.4 |  | met on the schematic |
+| eye_height: eye height at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 200 mV |  | 386.1 |  | met on the schematic |
 | eye_width: eye width at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 0.65 UI |  | 0.94 |  | met on the schematic |
 | eye_width_stretch: eye width at the receiver pad, stretch goal, slow corner (transistors) | >= 0.75 UI |  | 0.94 |  | met on the schematic (stretch) |
-| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 1.053 |  | met on the schematic |
-| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 24.12 | 44.81 | 31.34 | met on the schematic |
-| energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.692 |  |  | met on the schematic |
-| energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.692 |  |  | met on the schematic (stretch) |
-| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1582 | 0.5535 | 0.08062 | met on the schematic |
+| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 1.061 |  | met on the schematic |
+| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 28.46 | 49.77 | 35.18 | met on the schematic |
+| energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.707 |  |  | met on the schematic |
+| energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.707 |  |  | met on the schematic (stretch) |
+| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1372 | 0.6301 | 0.07623 | met on the schematic |
 | model_eye_width: model against transistors on the eye width at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 1.064 | 1.064 | 2.151 | met on the schematic |
 | flow_violations: detailed-route DRC violations of the logic in the kit's stock OpenROAD flow (flow) | <= 0 violations | 0 |  |  | met |
 | flow_derate: on-chip variation derate applied, early and late, in the flow's timing (flow) | >= 5 % | 5 |  |  | met |
 | flow_word_clock: period constrained on the 125 MHz word clock (flow) | <= 8 ns | 8 |  |  | met |
 | flow_fast_clock: period constrained on the 250 MHz clock of the 16:8 stage (flow) | <= 4 ns | 4 |  |  | met |
-| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.0828 |  |  | met |
-| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.161 |  |  | met |
-| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.25 |  |  | met |
-| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.0745 |  |  | met |
+| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.0216 |  |  | met |
+| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.2005 |  |  | met |
+| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.264 |  |  | met |
+| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.0693 |  |  | met |
 | rx_offset: receiver input offset before trim, absolute, each slicer, worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 12.07 |  |  | met on the schematic |
 | trim_step: largest step of the 5-bit strobe delay trim, slow corner (transistors) | <= 20 ps |  | 17.68 |  | met on the schematic |
 | trim_range: delay from code 0 to code 31 of the strobe delay trim, slow corner (transistors) | >= 400 ps |  | 424.7 |  | met on the schematic |
@@ -84,49 +88,54 @@ made, and what the figures are, follows the tables.
 | vref_monotonic: Vref DAC: codes whose output is not above the previous code's, every corner (transistors) | <= 0 codes | 0 | 0 | 0 | met on the schematic |
 | channel_loss: insertion loss of the victim line at 1 GHz, 50 ohm ports, neighbours terminated (channel model) | >= 2 dB | 2.486 |  |  | met on the schematic |
 | word_latency: word-to-word latency in 125 MHz cycles, every corner (logic on the model) | <= 6 cycles | 5 | 5 | 5 | met on the schematic |
-| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 3010 | 3443 | 3483 | met on the schematic |
+| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 3014 | 3446 | 3488 | met on the schematic |
 | training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 0 | 0 | 0 | met on the schematic |
 | training_vref: trained Vref code from an exhaustive sweep's centre, absolute, worst bit, every corner (logic on the model) | <= 1 steps | 0.5 | 0.5 | 0.5 | met on the schematic |
-| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 98 |  |  | missed |
+| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 100 |  |  | missed |
 | logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 8 |  |  | met |
 | logic_reset: outputs of the logic that are unknown after reset, Icarus (logic) | <= 0 outputs | 0 |  |  | met |
-| prbs_spare: PRBS7 bit errors at 2 Gb/s on the byte's spare data bit through pads and channel beside the eight, every corner (transistors) | <= 0 bits |  |  |  | not measured |
-| repair: cases of the 16-bit lane with one dead bit (each of a byte's eight data bits and its spare in turn, dead as an open microbump) in which training does not end with that bit mapped out, the byte's bits trained and PRBS7 error-free on all sixteen data bits (logic on the model) | <= 0 cases |  |  |  | not measured |
-| repair_flagged: a byte with two dead bits ended in a flagged training error, with the other byte trained (logic on the model) | >= 1 cases |  |  |  | not measured |
-| training_time_16: word clocks to train the 16-bit lane, both bytes with their spares, Vref, strobe delay and repair, worst of the repair cases (logic on the model) | <= 4000 cycles |  |  |  | not measured |
+| prbs_spare: PRBS7 bit errors at 2 Gb/s on the byte's spare data bit through pads and channel beside the eight, every corner (transistors) | <= 0 bits | 0 | 0 | 0 | met on the schematic |
+| repair: cases of the 16-bit lane with one dead bit (each of a byte's eight data bits and its spare in turn, dead as an open microbump) in which training does not end with that bit mapped out, the byte's bits trained and PRBS7 error-free on all sixteen data bits (logic on the model) | <= 0 cases | 0 |  |  | met |
+| repair_flagged: a byte with two dead bits ended in a flagged training error, with the other byte trained (logic on the model) | >= 1 cases | 2 |  |  | met |
+| training_time_16: word clocks to train the 16-bit lane, both bytes with their spares, Vref, strobe delay and repair, worst of the repair cases (logic on the model) | <= 4000 cycles | 3800 |  |  | met |
 
-| Lane run (transistors: schematics, each data bit's receiver front end extracted; on the trained codes; `signoff run signoff/celsi.toml`) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+| Lane run (transistors: schematics, each lane's receiver front end extracted; one byte, its eight data lanes and the spare, lane 8; on the trained codes; `signoff run signoff/celsi.toml`) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | data bits compared | 1088 | 1024 | 1088 |
 | bit errors | 0 | 0 | 0 |
+| the spare's (lane 8's) bits compared with its own PRBS7 | 136 | 128 | 136 |
+| the spare's bit errors | 0 | 0 | 0 |
 | strobe delay code that the logic trained on the model | 15 | 15 | 15 |
 | strobe trim setting that the logic trained on the model | 0 | 1 | 2 |
 | Vref code of data bit 0 trained on the model | 31 | 31 | 31 |
-| worst sampling offset, each slicer's effective instant (its clock's 50 % point plus its lag) from the slicer-input eye's centre (ps) | 24.12 | 44.81 | 31.34 |
-| worst offset of the slicers' clock 50 % point alone from that centre (ps) | 52.21 | 64.06 | 30.76 |
+| Vref code of the spare, lane 8, trained on the model | 31 | 31 | 31 |
+| worst sampling offset, each slicer's effective instant (its clock's 50 % point plus its lag) from the slicer-input eye's centre (ps) | 28.46 | 49.77 | 35.18 |
+| worst offset of the slicers' clock 50 % point alone from that centre (ps) | 47.46 | 59.34 | 26.48 |
 | slicer E's lag: its impulse sensitivity's centroid after its clock's 50 % point (ps) | 41.63 | 59.92 | 29.08 |
 | slicer O's lag (ps) | 41.77 | 60.47 | 29.02 |
-| pad eye height, worst bit (mV) | 420.5 | 386.4 | 446.5 |
+| pad eye height, worst bit (mV) | 420.6 | 386.1 | 446.5 |
 | the model's pad eye height, worst bit (mV) | 421.2 | 388.6 | 446.9 |
 | pad eye width, worst bit (UI) | 0.94 | 0.94 | 0.93 |
 | the model's pad eye width, worst bit (UI) | 0.95 | 0.95 | 0.95 |
-| VDD power of the byte's blocks, the sum of their ammeters (mW; each block's in docs/datasheet.md, "Power and energy") | 55 | 47.81 | 66.13 |
-| VTT power of the nine terminations (mW) | 4.071 | 3 | 5.506 |
-| word clocks of the training before the lane run | 3010 | 3443 | 3483 |
-| data bits simulated | 1280 | 1280 | 1280 |
-| ngspice CPU time of the lane, both parts (s) | 1443 | 1279 | 1800 |
-| CPU seconds per simulated bit | 1.127 | 0.9995 | 1.406 |
-| the two parts' transient side by side, wall time (s) | 729.2 | 646.6 | 910.6 |
-| accepted time points of the part with more iterations (a count, the same on any machine) | 7332 | 6923 | 7833 |
-| Newton iterations of that part | 3.516e+04 | 3.08e+04 | 4.166e+04 |
-| block runs and training before the lane, wall time (s) | 320 | 305.6 | 363.5 |
+| VDD power of the byte's blocks, the nine lanes' and the strobe path's, the sum of their ammeters (mW; each block's in docs/datasheet.md, "Power and energy") | 60.48 | 52.47 | 72.64 |
+| VTT power of the ten terminations, the nine lanes' and the strobe's (mW) | 4.244 | 3.159 | 5.723 |
+| the spare's own power: its blocks from VDD and its termination from VTT, PRBS7 on it (mW) | 7.007 | 5.744 | 8.64 |
+| energy per data bit with the spare's blocks counted, over the eight data bits' 16 Gb/s (pJ/bit) | 4.045 | 3.477 | 4.898 |
+| word clocks of the training before the lane run | 3014 | 3446 | 3488 |
+| data bits simulated | 1440 | 1440 | 1440 |
+| ngspice CPU time of the lane, both parts (s) | 1716 | 1480 | 2096 |
+| CPU seconds per simulated bit | 1.191 | 1.028 | 1.456 |
+| the two parts' transient side by side, wall time (s) | 1014 | 829.1 | 1686 |
+| accepted time points of the part with more iterations (a count, the same on any machine) | 7376 | 6890 | 7795 |
+| Newton iterations of that part | 3.548e+04 | 3.082e+04 | 4.129e+04 |
+| block runs and training before the lane, wall time (s) | 300.9 | 299.7 | 328.3 |
 
 | Blocks bench (block runs, the model fitted to them, training on it) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | trained strobe trim setting | 0 | 1 | 2 |
 | trained strobe delay code | 15 | 15 | 15 |
 | the exhaustive sweep's delay centre | 15 | 15 | 15 |
-| training word clocks | 3010 | 3443 | 3483 |
+| training word clocks | 3014 | 3446 | 3488 |
 | word-to-word latency (125 MHz cycles) | 5 | 5 | 5 |
 | driver source impedance, pull-up (ohm) | 300.8 | 357.5 | 252.8 |
 | driver source impedance, pull-down (ohm) | 301.3 | 364 | 248.9 |
@@ -136,25 +145,23 @@ made, and what the figures are, follows the tables.
 | strobe path's delay, code 0 to 31, with its real loads (ps) | 464.2 | 628.9 | 297.9 |
 | preamp input-referred noise that the model assumes (mV rms) | 0.3797 | 0.4549 | 0.3461 |
 | sampling jitter that the model assumes (ps rms) | 3.411 | 4.591 | 1.928 |
-| block runs' wall time (s) | 184.1 | 178.9 | 264 |
+| block runs' wall time (s) | 262.1 | 215.9 | 293.1 |
 <!-- results: end -->
 
 ### How these figures were made
 
-Every figure above comes from one run of `.ci/run` on a clean clone of commit 890193d (`git clone` of
-the project into a new folder, ../shared beside it) with an empty HOME and CI=true, in this machine's
-environment otherwise, on its 8 cores with nothing beside it: 45.8 minutes in all (`make setup` and
-`make layout` in under a minute, then `signoff run -j 3 signoff/celsi.toml`, the spec 36.2 minutes and
-the three planted faults 9.5 more, all three caught (faults: 3 of 3 items passed), and beside it on one
-thread `signoff run -j 1 signoff/rx_fe.toml`, SIGNOFF PASS, 4.4 minutes, then `make test`, 1241 passed in
-2.3 minutes). Each bench's wall time in that run is in "CI: the schedule and each bench's time". The
-commits after it change no bench, cell or logic: this README, docs/ (the datasheet, the plots, the
-logic's figures of that run), signoff/pending's text, rtl/celsi_train.sv's header comment (its phases as
-the logic has them), and celsi.datasheet's two rows of the flow's time
-(flow_cpu_min and flow_wall_min, which that run's flow bench printed) with their test case (`python3 -m
-pytest -q tests` as `make test` runs them). This machine ran the lanes at 1.00 to 1.41 ngspice CPU
-seconds a simulated bit; the run of 39efa83 that the tables named two runs before (95.7 minutes in all)
-ran them at 1.58 to 2.10 on a machine about half as fast.
+Every figure above comes from one run of `.ci/run` on a clean clone of commit 747334c (`git clone` of
+the project into a new folder, ../shared beside it) with an empty HOME, in this machine's environment
+otherwise, on its 8 cores: 65.4 minutes in all (`make setup` and `make layout` in under a minute, then
+`signoff run -j 3 signoff/celsi.toml`, the spec 54.6 minutes and the three planted faults 10.7 more, all three caught (faults: 3 of 3 items passed),
+and beside it on one thread `signoff run -j 1 signoff/rx_fe.toml`, SIGNOFF PASS, 3.3 minutes, then `make
+test`, 1534 passed in 5.5 minutes). Not alone on the machine: a design run of celsi16_logic's flow (`make
+flow16`, four threads at the idle priority) ran beside it from about minute 10 to minute 33 and was
+stopped then; it took idle cores from the CI's flow (34.7 minutes, against 24.6 in a design run of the same
+flow on four threads), not from the lanes or the benches at ngspice's own priority; the figures are the
+same as without it (every run deterministic). The commits after it change only this README, docs/ (the
+datasheet, the plots, the logic's figures), and signoff/pending's text. The lanes ran at 1.04 to 1.50
+ngspice CPU seconds a simulated bit (the lane table).
 The transistor figures are
 of schematics of kit transistors and kit passives with junction areas, the estimated wire loads of the
 routes between blocks, and rx_fe extracted. Model figures are the link model's, on parameters fitted at
@@ -172,7 +179,10 @@ with every figure of their tables); it refuses anything less in one line and lea
 The plots are generated by `make plots` (celsi/plots.py, and layout/plot.py for the layout) from the run
 folders of `make lane` at tt_025C_1v80, or of another run with `make plots SIM=FOLDER RUN="COMMAND at commit HASH"`; those
 shown are of the `.ci/run` above (`make plots SIM=CLONE/build/signoff/celsi/spec/lane/tt_025C_1v80
-RUN=".ci/run, clean clone of 890193d"`, CLONE that clone's folder; the layout's PNG by layout/plot.py in
+RUN=".ci/run, clean clone of 890193d"`, CLONE that clone's folder, a run of the byte before its spare:
+`make plots` on the run that the tables name fails, since celsi/plots.py takes a training trace of eight
+lanes only and refuses the nine-lane trace, a fault of the plots left to fix; the PNGs stay those of that
+earlier run, each naming it in its title; the layout's PNG by layout/plot.py in
 that clone, so that its title names the clean commit): the eye from the transistor lane (rx_fe extracted, data bit 0,
 the bits after the settling time), the channel's loss from the blocks bench's AC run of
 channel/chan_3mm.spice in the lane's block runs, the training trace from the lane's training on the
@@ -228,8 +238,9 @@ the lane deck on the behavioural stand-ins of benches/standins (never a sign-off
 the layout and runs signoff whole on both configurations (with CI's slots and thread counts, one after the
 other). `make train-sweep` trains the logic on the model over 200
 cases of per-bit offsets and skews ("The training sweep over 200 cases" below), `make margins` draws the
-model's bathtub and margin scan, `make flow` takes the logic through the stock OpenROAD flow ("The logic
-through the stock OpenROAD flow" below), `make datasheet` writes the README's tables and
+model's bathtub and margin scan, `make flow` takes the byte logic through the stock OpenROAD flow and `make flow16` celsi16_logic ("The logic
+through the stock OpenROAD flow" below), `make lane-repair` runs the transistor lane with one lane's
+microbump open, trained and repaired ("CELSI16" below), `make datasheet` writes the README's tables and
 docs/datasheet.md from a whole run's folders, `make trim-settings` measures the strobe trim at each of its
 four settings at ss_125C_1v71 (the trim bench measures the one that the slow corner trains). A block deck of
 benches/blocks runs alone as `python3 -m celsi.ngspice DECK --header HEADER --out FOLDER`, HEADER a
@@ -255,52 +266,45 @@ that `make signoff` uses the same). Benches share no results: each makes its own
 
 | What can run at once | Threads | Memory |
 |---|---|---|
-| signoff/celsi.toml, `-j 3`: the lanes at the three corners first, one slot each, holding every slot until one ends (block runs two at a time, CELSI_LANE_BLOCK_WORKERS=2, and four more at the idle priority; training one thread; then the two ngspice parts side by side) | 3 x 2 | 3 x 2.3 GB during the block runs, 3 x 6.7 GB during the parts |
+| signoff/celsi.toml, `-j 3`: the lanes at the three corners first, one slot each, holding every slot until one ends (block runs two at a time, CELSI_LANE_BLOCK_WORKERS=2, and four more at the idle priority; training one thread; then the two ngspice parts, the second beside the first only while 5.5 GB are free, celsi.lane.PartAdmission) | 3 x 2 | 3 x 2.3 GB during the block runs, 3 x 4.1 + 2 x 3.6 GB during the parts (the sixth part after another has ended) |
 | beside it, one thread: `signoff run -j 1 signoff/rx_fe.toml`, then `make test` (both end while the lanes still hold every slot) | 1 | 0.8 GB |
 | once a lane has ended, in the three slots: at most two lanes, and, in the locked file's row order, the flow first (its rows follow the lanes': FLOW_CORES=8 at the idle priority; its steps up to the clock tree on four), then the offset samples (one thread each), the trim bench (the trained setting's 32 codes in two parts side by side, CELSI_TRIM_WORKERS=2), the blocks benches (their own block runs, CELSI_BLOCK_WORKERS=2, and four at the idle priority) and the logic bench (LOGIC_JOBS=2, and two cases more at the idle priority, LOGIC_IDLE_JOBS=2) | at most 2 + 2 + 2 without the flow; beside it 2 + 2, and the flow the rest | two lanes' parts (13.4 GB) beside the flow (under 2 GB) and a blocks bench (2 x 1.1 GB) at most; a block run more beside others starts only while 9 GB are free |
 | the three planted faults after the spec, three runs at once in the three slots, each fault a signoff run of its own (-j 3 over three faults), its corners two at a time in the run below (tt and ss together, then ff): the blocks bench at its three corners (two block runs at a time, four more at the idle priority), the trim bench (two parts), the logic bench (two cases at a time, two more at the idle priority) | at most 2 + 2 + 2 + 2 (two blocks corners, the trim, the logic: eight, in the round's first 5.5 minutes of that run), and the idle runs on the rest | at most 4 x 2.2 GB |
 
-Each bench's wall time in the run of `.ci/run` that the results name (commit 890193d, "How these figures
+Each bench's wall time in the run of `.ci/run` that the results name (commit 747334c, "How these figures
 were made"), from its run folder's first and last files, minutes from the start of `signoff run -j 3
 signoff/celsi.toml`, beside its time-out (signoff/celsi.toml `minutes`, signoff's default 30) and half
 that:
 
 | Bench (its run in CI) | Start, min | End, min | Wall time, min | Time-out (half), min |
 |---|---|---|---|---|
-| lane at tt_025C_1v80 | 0.0 | 17.5 | 17.5 | 100 (50) |
-| lane at ff_n40C_1v89 | 0.0 | 21.3 | 21.3 | 100 (50) |
-| lane at ss_125C_1v71 | 0.0 | 15.9 | 15.9 | 100 (50) |
-| flow | 15.9 | 36.2 | 20.3 | 150 (75) |
-| offset, its 30 samples at tt_025C_1v80 | 17.5 | 22.6 | 0.2 to 0.3 each | 30 (15) |
-| trim at ss_125C_1v71 | 22.6 | 25.0 | 2.4 | 30 (15) |
-| blocks at tt_025C_1v80 | 22.6 | 25.9 | 3.2 | 20 (10) |
-| blocks at ss_125C_1v71 | 25.0 | 28.2 | 3.2 | 20 (10) |
-| blocks at ff_n40C_1v89 | 25.9 | 30.5 | 4.6 | 20 (10) |
-| logic | 28.2 | 33.2 | 5.0 | 30 (15) |
-| fault logic_flag_dropped: logic | 36.2 | 40.8 | 4.6 | 30 (15) |
-| fault trim_code_pins_crossed: trim at ss_125C_1v71 | 36.2 | 38.6 | 2.4 | 30 (15) |
-| fault dac_end_bars_short: blocks at tt_025C_1v80 | 36.2 | 39.4 | 3.2 | 20 (10) |
-| fault dac_end_bars_short: blocks at ss_125C_1v71 | 36.2 | 42.4 | 6.2 | 20 (10) |
-| fault dac_end_bars_short: blocks at ff_n40C_1v89 | 39.4 | 45.7 | 6.3 | 20 (10) |
+| lane at ss_125C_1v71 | 0.0 | 18.9 | 18.9 | 100 (50) |
+| lane at tt_025C_1v80 | 0.0 | 22.0 | 22.0 | 100 (50) |
+| lane at ff_n40C_1v89 | 0.0 | 33.6 | 33.6 | 100 (50) |
+| flow | 18.9 | 54.6 | 35.7 | 150 (75) |
+| offset, its 30 samples at tt_025C_1v80 | 22.0 | 28.5 | 0.2 to 0.3 each | 30 (15) |
+| trim at ss_125C_1v71 | 28.5 | 30.8 | 2.3 | 30 (15) |
+| blocks at tt_025C_1v80 | 30.8 | 35.4 | 4.6 | 20 (10) |
+| blocks at ss_125C_1v71 | 33.6 | 37.5 | 3.9 | 20 (10) |
+| blocks at ff_n40C_1v89 | 35.4 | 40.6 | 5.2 | 20 (10) |
+| logic | 37.5 | 51.5 | 14.0 | 30 (15) |
+| the three planted faults (logic_flag_dropped, trim_code_pins_crossed, dac_end_bars_short), three runs at once | 54.6 | 65.3 | 10.7 (the round) | as their benches' |
 
-The fault's corners ran two at a time (each corner's command file: tt and ss from the round's start, ff
-once tt had ended), so its ss and ff corners each shared the cores with another blocks run. Beside them,
-on one thread: `signoff run -j 1 signoff/rx_fe.toml` 4.4 minutes, then `make test` 2.3 minutes, both
-within the lanes' first 7 minutes.
+Beside them, on one thread: `signoff run -j 1 signoff/rx_fe.toml` 3.3 minutes, then `make test` 5.5
+minutes, both within the lanes' first 9 minutes.
 
-The whole CI took 45.8 minutes on this machine (the run of 39efa83 that the tables named two runs before,
-95.7 minutes on a machine that ran the lanes' ngspice about half as fast, "How these figures were made"),
-against the 60 that half of CI's 120 allows and the 45 set for this machine (the specification aims at
-30): the spec 36.2 minutes, the faults' round 9.5. signoff started the flow at minute 15.9, in the first
-slot that a lane left, and the flow ended at minute 36.2, alone from minute 33.2 (19.9 minutes by its
-steps' logs, 60.9 CPU minutes by their CPU lines, the bench's flow_wall_min and flow_cpu_min; its
-detailed route 12.7 minutes, routing twice, once and then after the antenna repair that found 19
-violations after the route). The logic bench took 995 CPU seconds for its 136 runs (its cpu_s), 5.0
-minutes of wall time. Every bench ended within half its time-out. The lanes' runs now hold
-the blocks' ammeters (the power by block, "What the lane does"), within three in a thousand of the
-former deck's time points and Newton iterations. A fourth slot would start the offset samples beside
-the lanes, but then the trim and a blocks bench could start beside the three lanes' parts (20 GB of the
-24), so the slots stay three.
+**The whole CI took 65.4 minutes on this machine, past the 60 that half of CI's 120 allows** (it passed,
+but it does not hold the rule's margin for a machine half as fast): the spec 54.6 minutes, the faults' round
+10.7. Three things make it longer than the eight-lane byte's 45.8: the lane at
+ff_n40C_1v89 waited for its second part (33.6 minutes against 21.3: its part of lanes 0..3 started only
+once another lane's part had ended, celsi.lane.PartAdmission, since the three lanes' six parts, 21.9 GB,
+do not fit beside the rest: docs/failures/lane-parts-out-of-memory.md), which held the third slot and
+so the trim, the blocks and the logic later; the logic bench's 44 repair runs (2820 CPU seconds for its
+180 runs, 14.0 minutes of wall time, against 995 and 5.0); and the flow, slowed by a design run of
+celsi16_logic's flow at the idle priority beside it for its first 16 minutes (35.7 minutes against the
+24.6 of the same flow's design run on four threads). Every bench ended within half its time-out. On a
+machine half as fast this run would not hold CI's 120 minutes with room to spare: the next work on the
+schedule is the lanes' memory (a part's 3.4 to 3.9 GB) and the flow's time.
 
 ## The blocks
 
@@ -321,14 +325,18 @@ the trained codes; a fail is never averaged away), fourteen states that read as 
 (acquisition, the trim's setting, the start scan and its confirmed edges, the window sweep, the delay
 window's confirmed ends, the centre scan and its edges, the cut test, the check, the word alignment), a
 strobe clock lost at a trim code survived by restarting the receiver, every phase bounded in word clocks
-and every ending right or flagged, and a dead-bit register for a lane repair to map out (docs/logic.md,
-"Training").
+and every ending right or flagged, and a dead-bit register (docs/logic.md, "Training"). With the spare
+(celsi_logic at BITS = 9, as celsi16_logic builds each byte) it holds nine lanes, the repair's
+shift-by-one steering on both sides and two states more, the repair's decision and its retest
+(docs/logic.md, "Lane repair"; "CELSI16: the 16-bit lane with lane repair" below).
 
 ## The logic through the stock OpenROAD flow
 
 `make flow`, and the bench `flow` of signoff/celsi.toml (a command with no corners, `python3 -m
-celsi.flow`), take rtl/ through the OpenROAD flow scripts for sky130hd as installed ($FLOW_HOME) by one
-short script, flow/run.sh, on flow/config.mk and flow/celsi_logic.sdc: synthesis (Yosys with read_slang),
+celsi.flow`), take the byte logic with its spare, celsi_logic with BITS = 9 (the stock flow's
+VERILOG_TOP_PARAMS; the block that celsi16_logic instantiates twice), through the OpenROAD flow scripts
+for sky130hd as installed ($FLOW_HOME) by one short script, flow/run.sh, on flow/config.mk and
+flow/celsi_logic.sdc: synthesis (Yosys with read_slang),
 floorplan, placement, clock tree, repair, global and detailed routing, OpenRCX extraction and the final
 report, in build/flow (under signoff, the bench's own folder); nothing is written outside it. The stock
 flow times the logic at two Liberty corners of sky130_fd_sc_hd, each the kit's nearest view beyond the
@@ -338,12 +346,13 @@ fast ff_n40C_1v95. The constraints: 8.0 ns on clk125, the 125 MHz word clock; 4.
 bounded as rtl/rx_cdc_fifo.sv states it (7.5 ns from the ring's write to its read, 3.5 ns into the
 pointer's synchroniser, no hold check); a 5% on-chip-variation derate early and late; port budgets
 counted from each clock's mean arrival at the registers; the 16:8 stage's take of clk125's words a
-whole-cycle path, its 128 registers checked by name in the SDC. Two hooks of the stock flow:
+whole-cycle path, its 144 registers (nine lanes) checked by name in the SDC; the 8:16 stage's e1 register
+from the ring bounded to 3.5 ns. Two hooks of the stock flow:
 flow/post_cts.tcl reads the constraints again with the tree built and runs the stock repair ('signoff
 help closing'), after delay cells at clk250's root where the tree builder's balancing behind the three
 clock gates leaves clk125's registers later than clk250's by more than half a cell; flow/corner_report.tcl
 writes the worst setup and hold slack and the power at each corner into the final reports, and the slow
-corner's power in mission mode: the training sequencer (u_train) and the eight PRBS checkers
+corner's power in mission mode: the training sequencer (u_train) and the nine PRBS checkers
 (g_bit[i].u_chk) idle, their registers' outputs at activity 0 and the enables of the clock gates that
 clock only them held low (set_power_activity), the rest at OpenSTA's default activity, so that the two
 figures differ by the idle blocks alone. Otherwise the flow runs on the sky130hd platform's settings but
@@ -357,38 +366,47 @@ density of 0.55) are gone. celsi/flow.py reads every figure from the flow's own 
 report and its count, the final SDC as the flow wrote it, the corner report, the final metrics); a
 missing or unreadable report fails the bench.
 
-The logic that the flow takes (docs/logic.md, "Training" and "Size and timing"): the training sequencer
-rebuilt on whole PRBS7 periods, one point engine and fourteen one-hot states, each register written in one
-block, the byte's reductions one bit a clock over one compare, the state's decisions and the scans' ends
-in flip-flops a clock ahead; rx_8to16 a shifter of four 2:1 stages on registered words; the checkers'
-counts in halves. The flow's own synthesis (flattened) gives 13,192 cells and 2,019 sequential cells, the
-three clock gates among them (its synth_stat report in the run below), where the previous sequencer's gave
-17,086 and 2,829; the quick synthesis (`make synth`) 13,335 cells and 2,016 flip-flops, module by module
-in docs/logic.md, against goals of 12,000 and 2,000 that it does not meet.
+CI's flow takes the byte, not celsi16_logic (signoff/pending, celsi16_flow): `make flow16` takes
+celsi16_logic (two bytes, flow/celsi16_logic.sdc with both bytes' word clocks) through the same flow in
+build/flow16, a longer run whose results are recorded here. Its design run (`FLOW_CORES=3 signoff sim
+signoff/celsi.toml flow` on celsi16_logic, on the logic of the repair's first step, before the 8:16
+stage's e1 moved to clk125) routed with no violation but missed setup at the slow corner: -1.2418 ns
+(+1.2018 at the fast corner; hold +0.4067 and +0.1397 ns), 43,981 instances, 351,602 um2 of cells in a
+703,300 um2 core, 48.50 mW (37.90 mW in mission mode); 72.1 wall and 171.4 CPU minutes on three threads
+(its detailed route 49.3 and 133.5, the stock antenna repair re-routing three times), some 54 minutes on
+CI's eight, which would take CI to about 79 minutes against the 60 it must hold. Its failing paths: 286
+endpoints from rx_8to16's w1 (clk250, the middle edge) through the slip shifter and the repair's steering
+into the word register (clk125), half a word clock, down to -1.24 ns at the unused lane's 9-input select
+(now gone: docs/failures/rx-e1-half-clock.md); 12 from bus_addr into the bytes' bus_rdata (-0.30 ns: the
+bus crosses the core to both bytes); 8 in a sequencer's midpoint sum (-0.01 to -0.10 ns). On the fixed
+logic its run reached the end of the global route only (14.5 minutes on four threads; after the global
+route's setup repair 4 endpoints at -0.047 ns, a checker's loss-of-lock flag) and was stopped there so as
+not to run beside CI (flow/config.mk, "The flow's time"): celsi16_logic's routed slack on the fixed logic
+is not known.
+
+The logic that the flow takes (docs/logic.md, "Training", "Lane repair" and "Size and timing"): the
+training sequencer on whole PRBS7 periods, one point engine and sixteen one-hot states with the repair's
+two, each register written in one block; rx_8to16 a shifter of four 2:1 stages on clk125 registers, the
+repair's steering between it and the word register; the checkers' counts in halves. The quick synthesis
+(`make synth`, celsi16_logic, both bytes) gives 30,806 cells and 4,535 flip-flops, worst setup slack -0.32 ns at ss_100C_1v60 with ideal clocks and no wires (a checker's error count in byte 1: no prediction of a flow's slack); the byte alone (`python3 -m celsi.synth --top
+celsi_logic`, BITS = 9) 15,603 cells and 2,269 flip-flops, +0.11 ns (the unused lane's word register), against the eight-lane byte's 13,335 and 2,016 (these runs of the committed logic: `python3 -m celsi.synth --out build/...`, with and without `--top celsi_logic`).
 
 The bench flow in the run of `.ci/run` that the results name ("How these figures were made", at the
-idle priority, its steps up to the clock tree on four threads and the rest on eight, FLOW_CORES=8): no
-detailed-route violation; worst setup slack +0.0828 ns at the slow corner and +1.2497 ns at the fast,
-worst hold slack +0.161 and +0.0745 ns, after detailed routing and OpenRCX extraction (the rows
-slack_setup_slow, slack_hold_slow, slack_setup_fast, slack_hold_fast, all met); 18,315 cell instances
-(tap cells, the repair's buffers and the antenna diodes among them) of 144,489 um2 in a 300,532 um2 core;
-22.45 mW at the slow corner with OpenSTA's default activity and 18.83 mW in mission mode (the training
-sequencer and the PRBS checkers idle behind their clock gates). On the way (flow/post_cts.tcl's line in
-the clock tree's log): clk125's registers 3.085 ns and clk250's 1.634 ns after their ports at the slow
-corner after the tree, two delay cells at clk250's root (3.387 ns after them; 1.184 and 1.292 ns at the
-fast corner). The detailed router routed twice: its first route (0 violations after six iterations, from
-6,248 after the first), then after the stock antenna repair (19 antenna violations found after the
-route), to 0 violations. The flow's steps (each step's own log): 0.6 minutes of synthesis, 0.3 of
-floorplan, 1.7 of placement, 0.7 of clock tree, 3.1 of global route with its repair, 12.7 of detailed
-route, 0.8 of fill, final report and GDS: 19.9 minutes and 60.9 CPU minutes (the bench's flow_wall_min
-and flow_cpu_min), its first 17.3 minutes beside the other benches (two lanes, then the offsets, the
-trim, the blocks and the logic), 2.0 GB at most (the detailed router). Against the previous sequencer's run
-(23.2 minutes and 91.4 CPU minutes): a third less CPU, above the third of its 139 CPU minutes (46) that
-the rebuild aimed at. The setup slack at the slow corner, +0.08 ns, stays under the +1.0 ns aimed at:
-its worst paths are the PRBS checkers' counts and the sequencer's state decisions
-(docs/failures/train-enables-from-next-state.md); a design run of an earlier cut of this logic
-(`signoff sim signoff/celsi.toml flow`, FLOW_CORES=4) gave -0.21 ns. The attempts at the slow corner's
-setup slack before the rebuild are in docs/attempts/flow_slack.md.
+idle priority, its steps up to the clock tree on four threads and the rest on eight, FLOW_CORES=8):
+no detailed-route violation; worst setup slack +0.0216 ns at the slow corner and +1.2639 ns at the fast,
+worst hold slack +0.2005 and +0.0693 ns, after detailed routing and OpenRCX extraction (the rows
+slack_setup_slow, slack_hold_slow, slack_setup_fast, slack_hold_fast, all met, the slow corner's setup by
+22 ps); 22,300 cell instances of 171,809 um2 in a 353,499 um2 core; 32.56 mW at the slow corner with
+OpenSTA's default activity and 20.15 mW in mission mode; 34.7 minutes and 90.9 CPU minutes (the bench's
+flow_wall_min and flow_cpu_min), slowed by a design run of celsi16_logic's flow at the idle priority on
+four threads that shared the idle cores with it for its first 16 minutes (stopped then; the same figures
+as the design run below, to the last digit).
+
+A design run of the byte's flow before that run (`FLOW_CORES=4 signoff sim signoff/celsi.toml flow` on
+the same logic, four threads beside other work): no violation, setup +0.0216 ns at the slow corner and
++1.2639 at the fast, hold +0.2005 and +0.0693 ns, 22,300 instances, 32.56 mW (20.15 mW in mission mode),
+24.6 wall and 75.9 CPU minutes. The setup slack at the slow corner stays under the +1.0 ns aimed at
+earlier (docs/attempts/flow_slack.md: the attempts before the sequencer's rebuild).
 
 ## The drawn receiver front end
 
@@ -457,7 +475,7 @@ where the lane meets it at every corner ("What the lane does"), and it has left 
 attempts in docs/attempts/sample_offset.md).
 
 <!-- drawn results: begin -->
-<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit 890193d8df91c4cdc332d393c46f18c5fb1d7184 -->
+<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit 747334ce71eb4ce77454430376423c963d16ac74 -->
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status (the run's verdict: SIGNOFF PASS) |
 |---|---|---|---|---|---|
 | decision_time: drawn receiver front end: slicing clock edge to the 50% point of its latch output, the pad alternating 10 mV above and below vref so that every decision flips its latch, worst of both slicers and both signs, every corner (extracted layout) | <= 350 ps | 244.1 | 331.4 | 185.1 | met |
@@ -474,11 +492,15 @@ At each corner the lane bench (`python3 -m celsi.lane`, bench `lane`) first make
 bench blocks (benches/model: the transistor driver's steps through pads, channel and termination, the
 neighbours' crosstalk, the preamp, the slicers, the DAC's 64 codes, the strobe path at its 32 codes),
 fits the link model (celsi/model.py, docs/model.md) and trains the logic on it in Icarus through cocotb
-(benches/cocotb, celsi/training.py); then it runs the whole transistor lane, PRBS7 on all eight bits
-through pads and channel, on the strobe delay code and the eight Vref codes that training found (no fixed
-code is left), and compares the model's pad eye with the transistors'. The transistor lane runs as two
-ngspice runs side by side, one thread each: data bits 0..3 and 4..7, each with the whole strobe path,
-the word clock and the bias, and the other four bits' loads on the nets that the byte shares
+(benches/cocotb, celsi/training.py; the byte logic with its spare, nine lanes); then it runs the whole
+transistor lane, PRBS7 on all nine lanes (the eight data bits and the spare, lane 8, each its own seed)
+through pads and channel, on the strobe delay code and the nine Vref codes that training found (no fixed
+code is left), and compares the model's pad eye with the transistors'. The rows' figures are of the eight
+data lanes; the spare's errors and bits compared (the row prbs_spare), its eye, latency and power are
+printed beside them. The transistor lane runs as two ngspice runs, one thread each: lanes 0..3 and 4..8,
+each with the whole strobe path, the word clock and the bias, and the other part's lanes' loads on the
+nets that the byte shares (the larger part first, the other beside it only while 5.5 GB are free,
+celsi.lane.PartAdmission; docs/failures/lane-parts-out-of-memory.md)
 (benches/loads/bit_loads.spice: their rx_fe, des8's and ser8's clock inputs, of kit devices). Against one
 run of the whole deck (schematic, tt_025C_1v80, trim 21 and Vref 31, 1024 bits compared; design runs side
 by side, docs/lane-runtime.md, made before the receiver's slicer and latch were rebuilt, not repeated) the two parts gave the same errors and eye to 0.04 mV and one 0.01 UI
@@ -652,6 +674,95 @@ logic_table_edge_lens_both_r256, logic_table_no_run and logic_table_no_run_late 
 logic_table_edge_hole_both and logic_table_edge_hole_vref at 1.625 and 0.625 ns; the ten at 2.625 and
 0.625 ns are not in tests/cases/logic_misses.txt, which lists the misses of the two phases that CI runs.
 
+## CELSI16: the 16-bit lane with lane repair
+
+CELSI16 is two byte lanes, each with its own forwarded strobe, strobe trim and training, and a ninth,
+spare data lane a byte (lane 8, beside lane 7): the same cells as the other eight (lane/tx_bit.spice,
+lane/rx_bit.spice: ser8, sstl_drv, the pads, chan_3mm, rx_term, its own vref_dac6, rx_fe and des8). The
+repair, after the die-to-die practice of redundant lanes (a test of each lane, a failed lane's traffic
+moved to a redundant one, the test repeated, a training error where the failures outnumber the spares;
+the UCIe specification's lane repair is of that kind, and no compliance with it is claimed), is a
+shift-by-one steering of words in the logic on both sides, set by each byte's repair map m (0..7 the lane
+mapped out, 8 none): transmit, before the 16:8 stage, lane j carries data bit j for j < m, the unused
+word (generator 8's PRBS7) at j = m and data bit j - 1 for j > m; receive, after the word alignment,
+data bit i is lane i for i < m and lane i + 1 for i >= m. What was simulated on what, plainly: **the
+transistor lane simulates one byte with its spare** (nine lanes and the strobe, every block in cell, at
+every corner); **the 16-bit lane runs on the link model and in the logic** (celsi16_logic in Icarus,
+each byte on its own nine-lane model); the second byte is the same cells and was not simulated as
+transistors.
+
+- **The spare in the transistor lane** (benches/lane.spice's section "data bit 8", celsi.lane): its own
+  PRBS7 seed (0x47), neighbours and Vref code (the training's ninth), two ammeters of its own (its VDD
+  blocks, its termination; docs/failures/lane-spare-ammeters-dc-op.md). The lane prints spare_bit_errors
+  and spare_bits_checked (the row prbs_spare), the spare's eye, latency and power, and
+  energy_with_spare_pj_per_bit; the eight data lanes' rows are taken as before, over lanes 0..7. The two
+  parts are now lanes 0..3 and 4..8 (docs/lane-runtime.md: their times and memory).
+- **The repair in the logic** (rtl/celsi_logic.sv with BITS = 9, rtl/celsi16_logic.sv; docs/logic.md,
+  "Lane repair"): the map's selects are registers; the map in use is none from a training's start and
+  takes the trained (or software's forced) map at its end, never under mission traffic and never by a
+  register write alone. Registers a byte: REPAIR (0x2D: MAP_SET and FORCE for test, the map in use, the
+  repaired, repair-error and spare-dead flags, also in STATUS [11:9]), VREF_S, SLIP_S, ERR_S, LOL_S
+  (0x29..0x2C) of the spare and the unused lane; BIT_TO, DEAD and LOCK of nine lanes.
+- **Training with repair**: the nine lanes train together (the spare's Vref and slip at the byte's
+  delay); after the word alignment the lanes without a trained code are dead: none, map none; the spare,
+  map none and spare dead; one data lane k, map k and repaired, then the retest, one 1024-bit point of
+  the eight data bits through the steering at their codes (a failure: repair error, map none); two or
+  more, map none and a repair error, the other byte trained as it would be alone. Both bytes start on one
+  broadcast write (bus_byte = 3).
+- **celsi16_logic**: two celsi_logic #(.BITS(9)), one register bus with a byte select (bus_byte: a
+  write to every byte whose bit is set, a read from byte 0 where bus_byte[0] is set, else byte 1), the
+  word interface as two 16-bit words a data bit (tx_data, rx_data 256 bits). The flow takes the byte
+  logic with its spare in CI, not celsi16_logic (signoff/pending, celsi16_flow; "The logic through the
+  stock OpenROAD flow" below).
+- **The model of the 16-bit lane** (celsi/lane16.py, celsi/model.py; docs/model.md, "Lanes and dead
+  lanes"): two bytes of nine lanes on the block runs' parameters, each lane's offset and skew drawn from
+  fixed seeds (offsets N(0, 5.00 mV), skews N(0, 12 ps), both clipped at 3 sigma); a dead lane as an open
+  microbump (its receiver sees VTT through its termination, its slicers decide on their offsets and
+  noise) or as a short of two neighbouring microbumps (both receivers see the mean of the two pads: two
+  dead lanes).
+- **The logic bench's repair cases** (tests/cases/logic16_*.json, docs/repair.md): one dead lane, each of
+  a byte's eight data lanes and its spare in turn, in each byte (18 cases: the row repair); two dead lanes
+  in one byte, a short and two opens apart (the row repair_flagged); a forced map; a retrain after a
+  repair; each at the bench's two phases of wclk (byte 1's half a clk250 period from byte 0's). Their word
+  clocks give training_word_clocks_16 (the row training_time_16, worst case).
+
+The figures (logic on the model; the bench's run in the run of `.ci/run` that the results name):
+repair_failures 0 of the 18 one-dead cases (each ended with its lane mapped out, or the spare left
+out, trained and PRBS7 error-free on all sixteen data bits through the steering, mission words through,
+at both phases); repair_two_dead_flagged 2 (both two-dead cases flagged with their byte's map at none, the
+other byte trained); training_word_clocks_16 3800 (logic16_dead_b1_lane6, byte 1, 1.625 ns) against the
+row's 4000; the forced map ended as forced; the retrain case misses at both phases (byte 0's delay code 22
+then 21, each 0.5 step from the sweep's centre: listed in tests/cases/logic_misses.txt), its maps, flags
+and Vref codes the same. 44 repair runs of the bench's 180 (`python3 -m celsi.logic_bench`, the bench
+logic; cpu_s 2820 for all its runs). Each one-dead case's word clocks, byte by byte, are in
+docs/repair.md.
+
+`make lane-repair` (celsi.lane_repair, a design run; docs/lane-runtime.md, "The repaired byte"): the
+transistor lane at tt_025C_1v80 with lane 3's far-end microbump open (the bench writes that deck from
+benches/lane.spice: the channel's far end on a node of its own, the receiver's pad on its termination
+alone; no switch in a cell), the byte logic (BITS = 9) trained on the nine-lane model with lane 3 dead as
+"open", the nine lanes' streams as the steering sends them through map 3, PRBS7 compared on the eight
+data bits on their lanes. Its run (`make lane-repair LANE_REPAIR_SIM=...`, on the header and netlist of a
+`signoff sim signoff/celsi.toml lane --corner tt_025C_1v80` run of the lane with its spare, rx_fe
+extracted; transistors; the logic of the repair before the 8:16 stage's e1 moved to clk125, whose words
+are the same from the third after a start): the training ended with map 3, repaired, no repair error,
+in 3097 word clocks (strobe code 15, setting 0; Vref 31 on the live lanes); **0 errors in 1088 data
+bits** through the map (data bits 3..7 on lanes 4..8, the spare carrying data bit 7); the dead lane 3
+gave 69 errors of its 136 bits: it decided 0 on every bit (its pad at VTT through its termination), so
+that its errors are the ones of the stream sent to it; pad eye 420.62 mV and 0.94 UI (worst of the eight
+data bits' lanes), energy 3.954 pJ/bit with every lane's blocks counted; 16.5 minutes (229 s of block
+runs and training, parts of 687 and 754 s). A failure it would show, a data bit erring through the map
+or a training not repaired, is printed the same way; none was seen in this one run of 1088 bits, which
+proves no low error rate.
+
+The spare's cost (docs/datasheet.md, "The spare's cost", from the run that the tables name): its power
+in mission mode (it carries its PRBS7 in every mode where it carries no data bit), the energy a data bit
+with it counted (energy_with_spare_pj_per_bit beside the row energy's energy_pj_per_bit), the device
+area of its schematic blocks (celsi.area: the sum of its devices' drawn areas, no wiring or spacing, a
+lower bound of a layout, not a layout's area) and rx_fe's drawn area. What is not yet built for the
+16-bit lane: celsi16_logic through the flow within CI's time, and the benches that stand in for the
+byte's clock and bias loads brought to nine lanes (signoff/pending: celsi16_flow, byte_loads_nine_lanes).
+
 ## Layout of the repository
 
 | Folder | What is in it |
@@ -660,10 +771,10 @@ logic_table_edge_hole_both and logic_table_edge_hole_vref at 1.625 and 0.625 ns;
 | layout/ | the drawn receiver front end: rx_fe.py (the top cell and its wiring) over rx_preamp.py, rx_sa.py and rx_sr.py, kit.py (the kit's layers, the rules kept, the shapes every device is built from), plot.py (the layout PNG) |
 | lane/ | the levels above the leaves: a data bit's transmit and receive sides, the strobe's |
 | channel/ | chan_3mm, the 3 mm interposer line between its two neighbours, and its derivation (README) |
-| rtl/ | the logic, synthesisable SystemVerilog, one module a file (docs/logic.md: registers, training, crossing, latency) |
-| flow/ | the logic through the kit's stock OpenROAD flow for sky130hd: run.sh (the script), config.mk, celsi_logic.sdc (the constraints), fastroute.tcl (the global route's layers), post_cts.tcl and corner_report.tcl (the flow's hooks) |
+| rtl/ | the logic, synthesisable SystemVerilog, one module a file: celsi_logic (a byte; BITS = 9 with its spare and the repair), celsi16_logic (CELSI16's top, two bytes) (docs/logic.md: registers, training, repair, crossing, latency) |
+| flow/ | the logic through the kit's stock OpenROAD flow for sky130hd: run.sh (the script), config.mk, celsi_logic.sdc and celsi16_logic.sdc (the constraints), fastroute.tcl (the global route's layers), post_cts.tcl and corner_report.tcl (the flow's hooks) |
 | benches/ | the lane deck (lane.spice), the trim and offset decks, the model's block runs (model/), block decks (blocks/), loads that several benches share (loads/), the cocotb bench around the model (cocotb/), the behavioural stand-ins (standins/) |
-| celsi/ | the bench commands (lane, blocks, logic_bench, flow), the block runs and the link model (blockruns, params, model), training and its sweep (train_sweep), the measurements (PRBS compare, eye, latency, energy, trim, DAC, margins), the flow's report reader (flow), ngspice runner with the commands' input checks (corner headers and signoff's environment against the locked corners), plots, the datasheet and the README's tables (datasheet) |
+| celsi/ | the bench commands (lane, lane_repair, blocks, logic_bench, flow), the block runs and the link model (blockruns, params, model, lane16: the 16-bit lane's two bytes), the spare's device area (area), training and its sweep (train_sweep), the measurements (PRBS compare, eye, latency, energy, trim, DAC, margins), the flow's report reader (flow), ngspice runner with the commands' input checks (corner headers and signoff's environment against the locked corners), plots, the datasheet and the README's tables (datasheet) |
 | signoff/ | the sign-off configurations (celsi.toml for the lane, rx_fe.toml for the drawn front end), the locked limits (copies), and pending: what is not met or not built |
 | docs/ | the datasheet's template (datasheet.template.md; `make datasheet` writes datasheet.md from a whole run), the model, the logic, the strobe trim, runtime, design failures met on the way (failures/), attempts at rows not met (attempts/), plots (img/) |
 | tests/ | pytest cases of known answers for every measurement, and every command on bad input (test_commands); cases/ holds the project's test inputs, faults/ the planted test bugs |

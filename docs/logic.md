@@ -495,6 +495,13 @@ By module, the hierarchy kept (each module's own cells and flip-flops, its copie
 | celsi_logic, clk_gate (3), reset_sync (3) | 416 | 13 | 418 | 13 |
 | all modules | 17,622 | 2,906 | 13,126 | 2,022 |
 
+With the spare and the repair (the same command on the logic with them: `python3 -m celsi.synth`, top
+celsi16_logic, and `--top celsi_logic`, one byte at BITS = 9): celsi16_logic 30,806 cells and 4,535
+flip-flops, worst setup slack -0.32 ns (clk125, a checker's error count in byte 1; clk250 +0.44, the
+ring into e1r +2.00 against its 3.5 ns bound, wclk_0 and wclk_1 +0.35); the byte at BITS = 9 15,603 cells
+and 2,269 flip-flops, +0.11 ns (clk125, the unused lane's word register; the ring into e1r +2.01). The
+tables above are of the eight-lane byte before the repair.
+
 The goals were at most 12,000 cells and 2,000 flip-flops in this synthesis; neither is met: 13,335 cells
 and 2,016 flip-flops. The sequencer and its engine are 6,100 cells and 633 flip-flops of them by module,
 the rest of the logic 7,026 and 1,389 (the crossing 4 more, its one-hot write select). At 1,989

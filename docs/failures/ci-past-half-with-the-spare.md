@@ -1,0 +1,17 @@
+# CI: 65.4 minutes, past the 60 that half of its limit allows, with the spare and the repair cases
+
+What was seen: the run of `.ci/run` on a clean clone of 747334c passed (signoff/celsi.toml SIGNOFF OPEN,
+rx_fe.toml SIGNOFF PASS, 1534 tests) in 65.4 minutes on this machine, against the 60 that half of CI's
+120 allows (the eight-lane byte's run: 45.8). A design run of celsi16_logic's flow at the idle priority
+shared the idle cores with CI's flow for 16 minutes of it (the flow 35.7 minutes against 24.6 in a design
+run alone on four threads).
+
+Causes, each from the run's folders: the lane at ff_n40C_1v89 took 33.6 minutes (21.3 before) because its
+second part waited for memory (celsi.lane.PartAdmission: six parts of the lane with its spare, 21.9 GB, do
+not fit beside the rest), and it held CI's third slot, so the trim, the blocks benches and the logic
+started later; the logic bench took 14.0 minutes (5.0 before) for its 44 repair runs more; the flow,
+above. Without the flow's neighbour the spec would still have ended at the logic bench's 51.5 minutes and
+CI at about 63.
+
+Not fixed in this landing: the lanes' memory (a part's 3.4 to 3.9 GB, most of it the kit's model expansion
+for every MOSFET), the repair cases' cost (about 29 CPU seconds a run), the flow's time.
