@@ -48,6 +48,7 @@ from cocotb.handle import Force, Release
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
 
 from celsi import prbs
+from test_units import UnitBus      # celsi_regs's bus, on clk125 here
 
 REG_CTRL, REG_STATUS, REG_BIT_TO, REG_TRAIN_WC, REG_LOCK = 0x00, 0x01, 0x03, 0x04, 0x07
 REG_VREF, REG_SLIP, REG_ERR, REG_LOL, REG_DEAD = 0x08, 0x10, 0x18, 0x20, 0x28
@@ -64,34 +65,6 @@ TRAIN_LIMIT_WC = 6000         # word clocks to wait for a training's end (a boun
 def window(lane):
     """(vref_lo, vref_hi, delay_lo, delay_hi): the loopback's passing codes of a lane."""
     return 14 + 2 * lane, 44 + 2 * lane, 4, 27
-
-
-class Bus:
-    """celsi_regs's bus on clk125: one-clock strobes, read data on the clock after bus_rd."""
-
-    def __init__(self, dut):
-        self.dut = dut
-        dut.bus_addr.value = 0
-        dut.bus_wdata.value = 0
-        dut.bus_wr.value = 0
-        dut.bus_rd.value = 0
-
-    async def write(self, addr, data):
-        await FallingEdge(self.dut.clk125)
-        self.dut.bus_addr.value = addr
-        self.dut.bus_wdata.value = data
-        self.dut.bus_wr.value = 1
-        await FallingEdge(self.dut.clk125)
-        self.dut.bus_wr.value = 0
-
-    async def read(self, addr):
-        await FallingEdge(self.dut.clk125)
-        self.dut.bus_addr.value = addr
-        self.dut.bus_rd.value = 1
-        await FallingEdge(self.dut.clk125)
-        self.dut.bus_rd.value = 0
-        await FallingEdge(self.dut.clk125)
-        return int(self.dut.bus_rdata.value)
 
 
 class Loopback:
@@ -148,7 +121,7 @@ async def clocks_and_reset(dut, lanes):
     cocotb.start_soon(Clock(dut.clk125, 8, unit="ns").start())
     await Timer(WCLK_PHASE_NS, unit="ns")
     cocotb.start_soon(Clock(dut.wclk, 4, unit="ns").start())
-    bus = Bus(dut)
+    bus = UnitBus(dut, "clk125")
     await ClockCycles(dut.clk125, 4)
     await FallingEdge(dut.clk125)
     dut.rst.value = 0

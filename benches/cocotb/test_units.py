@@ -133,30 +133,32 @@ async def prbs_chk(dut):
 
 
 class UnitBus:
-    """celsi_regs's bus on clk: one-clock strobes, read data on the clock after bus_rd."""
+    """celsi_regs's bus on the clock `clock` (clk, or clk125 at a byte logic's top): one-clock strobes,
+    read data on the clock after bus_rd."""
 
-    def __init__(self, dut):
+    def __init__(self, dut, clock="clk"):
         self.dut = dut
+        self.clk = getattr(dut, clock)
         dut.bus_addr.value = 0
         dut.bus_wdata.value = 0
         dut.bus_wr.value = 0
         dut.bus_rd.value = 0
 
     async def write(self, addr, data):
-        await FallingEdge(self.dut.clk)
+        await FallingEdge(self.clk)
         self.dut.bus_addr.value = addr
         self.dut.bus_wdata.value = data
         self.dut.bus_wr.value = 1
-        await FallingEdge(self.dut.clk)
+        await FallingEdge(self.clk)
         self.dut.bus_wr.value = 0
 
     async def read(self, addr):
-        await FallingEdge(self.dut.clk)
+        await FallingEdge(self.clk)
         self.dut.bus_addr.value = addr
         self.dut.bus_rd.value = 1
-        await FallingEdge(self.dut.clk)
+        await FallingEdge(self.clk)
         self.dut.bus_rd.value = 0
-        await FallingEdge(self.dut.clk)
+        await FallingEdge(self.clk)
         return int(self.dut.bus_rdata.value)
 
 
