@@ -812,9 +812,12 @@ def error_pct(model_value, transistor_value, what):
 
 
 def leaf_cells(config=ROOT / "signoff" / "celsi.toml"):
-    """{leaf block: its schematic files}, in the order of the sign-off configuration's [[cell]] tables."""
+    """{leaf block: its schematic files}, in the order of the sign-off configuration's [[cell]] tables (the
+    project's blocks: a kit cell listed for its extraction alone has no schematic and is none)."""
     found = {}
     for cell in tomllib.loads(Path(config).read_text())["cell"]:
+        if "schematic" not in cell:
+            continue
         files = cell["schematic"]
         found[cell["name"]] = [files] if isinstance(files, str) else list(files)
     return found

@@ -426,9 +426,11 @@ SHOWN_NAMES = 4          # a refusal names this many missing cells, then says ho
 
 
 def signoff_cells(config=CONFIG):
-    """The leaf cells that the sign-off configuration lists ([[cell]] names), in its order: the netlist that
-    signoff passes the lane's and the blocks bench's command benches holds a .subckt of each."""
-    return [cell["name"] for cell in tomllib.loads(Path(config).read_text())["cell"]]
+    """The project's leaf cells that the sign-off configuration lists ([[cell]] names with a schematic), in
+    its order: the netlist that signoff passes the lane's and the blocks bench's command benches holds a
+    .subckt of each. A kit cell that it lists for its extraction alone (no schematic of the project's: a
+    bench's load) is none of them."""
+    return [cell["name"] for cell in tomllib.loads(Path(config).read_text())["cell"] if "schematic" in cell]
 
 
 def need_cells(netlist, names=None):

@@ -2,7 +2,7 @@
 counts that .ci/run gives signoff, read from the script as text, against this machine's 8 cores.
 
 Each bench's threads follow from the project's own files: a lane holds the larger of its block runs at a
-time and its parts (celsi.lane); the deck bench offset one ngspice thread; the trim its parts (celsi.trim.PARTS),
+time and its parts (celsi.lane); the deck benches offset and des one ngspice thread a run; the trim its parts (celsi.trim.PARTS),
 CELSI_TRIM_WORKERS at a time; the logic LOGIC_JOBS (and LOGIC_IDLE_JOBS more at the idle priority); the
 flow FLOW_CORES; the bench blocks CELSI_BLOCK_WORKERS (it makes its own block runs: benches share no
 results), and CELSI_BLOCK_IDLE_WORKERS more at the idle priority. signoff starts the benches in the order
@@ -73,7 +73,8 @@ def fault_runs():
 def threads_of(variables):
     """{bench: threads} of the lane configuration's benches under .ci/run's variables."""
     lane_threads = max(variables["CELSI_LANE_BLOCK_WORKERS"], len(lane.PARTS))
-    return {"lane": lane_threads, "offset": DECK_BENCH_THREADS, "trim": min(len(trim.PARTS), variables["CELSI_TRIM_WORKERS"]),
+    return {"lane": lane_threads, "offset": DECK_BENCH_THREADS, "des": DECK_BENCH_THREADS,
+            "trim": min(len(trim.PARTS), variables["CELSI_TRIM_WORKERS"]),
             "blocks": variables["CELSI_BLOCK_WORKERS"],
             "logic": variables["LOGIC_JOBS"], "flow": variables["FLOW_CORES"]}
 
@@ -108,7 +109,7 @@ def test_the_lanes_hold_every_slot_first():
 
 def test_every_mix_of_the_spec_fits_once_a_lane_has_ended():
     """Once a lane has ended, any celsi_slots benches may run at once: at most the other lanes, the offset
-    samples (up to a slot each), the trim, the blocks, the logic and the flow. The largest such mix of the
+    samples and the des bench's runs (up to a slot each), the trim, the blocks, the logic and the flow. The largest such mix of the
     benches other than the flow fits; the largest mix of them in the slots beside the flow leaves
     FLOW_FLOOR_CORES at least to the work at the idle priority (the flow's threads, a blocks bench's idle
     runs), and the flow asks for no more threads than the cores."""
@@ -116,7 +117,8 @@ def test_every_mix_of_the_spec_fits_once_a_lane_has_ended():
     threads = threads_of(variables)
     corners = len(ngspice.CORNERS)
     pool = sorted([threads["lane"]] * (corners - 1) + [threads["offset"]] * celsi_slots
-                  + [threads["blocks"]] * corners + [threads[bench] for bench in ("trim", "logic")], reverse=True)
+                  + [threads["des"]] * celsi_slots + [threads["blocks"]] * corners
+                  + [threads[bench] for bench in ("trim", "logic")], reverse=True)
     assert sum(pool[:celsi_slots]) <= CORES, pool
     assert CORES - sum(pool[:celsi_slots - 1]) >= FLOW_FLOOR_CORES, pool
     assert threads["flow"] <= CORES

@@ -171,7 +171,7 @@ def test_a_bad_signoff_input_is_refused_before_any_block_run(module, case, signo
     assert listing(tmp_path / "run") == []                   # no block run, no copy, no parameter file
 
 
-CELLS = [cell["name"] for cell in tomllib.loads((ROOT / "signoff" / "celsi.toml").read_text())["cell"]]
+CELLS = ngspice.signoff_cells()          # the project's leaf cells (a kit cell listed for its extraction is none)
 
 
 def all_cells_but(*left_out):
