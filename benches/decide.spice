@@ -87,7 +87,6 @@ CELSI decide: the drawn receiver front end's decision time, each slicer and latc
 * ---------------------------------------------------------------------------------------------------
 
 *** include: the lane's other blocks and the bench loads (signoff supplies rx_fe and the models)
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include cells/vref_dac6.spice
 .include cells/rx_bias.spice
 .include cells/rx_preamp.spice
@@ -95,6 +94,7 @@ CELSI decide: the drawn receiver front end's decision time, each slicer and latc
 .include cells/stb_trim.spice
 .include cells/clk_buf.spice
 .include cells/des_div.spice
+.include cells/dff_msr.spice
 .include cells/dff_ms.spice
 .include benches/loads/des8_input.spice
 .include benches/loads/des8_clocks.spice

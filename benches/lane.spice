@@ -50,6 +50,13 @@
 * KLU, the sparse solver for large circuits: the same time points as the default solver on a one-bit
 * part of this deck, in 60 % of the time (docs/lane-runtime.md).
 .option klu
+* KLU's relative pivot threshold 0.1 (pivrel; KLU takes no absolute one): with des_div's reset flip-flops
+* held in reset at the start, the middle nodes of their series stacks (both devices off) are held by their
+* junctions alone, and with the default threshold KLU's factorisation took pivots small enough on their
+* rows that part 0 lost its first transient steps at tt_025C_1v80 ("timestep too small" at 30 .. 120 fs)
+* and its DC operating point at ff_n40C_1v89 (gmin and source stepping failed), where the default solver
+* found both (docs/failures/lane-klu-reset-stacks.md).
+.option pivrel=0.1
 
 * ---- supplies: the byte's VDD and VTT (counted through the ammeters), the bench neighbours' and the
 * left-out bits' loads (not counted) ----

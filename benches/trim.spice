@@ -25,9 +25,9 @@ CELSI strobe delay trim: stb_trim's delay from in to out at each setting 0..3 an
 *           a listed cell) against vtt on rx_bias, its slicers clocked on clk_e and clk_o, its preamp's
 *           outputs pre_p pre_n (sp sn here) into stb_buf behind the 3 fF route estimate a side.
 *   stb_buf drives stb_trim; stb_trim drives clk_buf, whose clk_e and clk_o each carry the byte's
-*           clock loads: eight rx_sa clock inputs, eight des8 clock inputs (the kit clkbuf_2 that des8
-*           and des_div take their clocks through, each driving its flip-flops' clock load) and, on
-*           clk_e, des_div's clkbuf_2; clk_buf itself carries the 100 fF byte-wide wire estimates.
+*           clock loads: eight rx_sa clock inputs, eight des8 clock inputs (each a kit clkbuf_2, extracted,
+*           with the gates of des8's first phase inverter, driving a lumped capacitor for the rest of its
+*           clock load) and, on clk_e, des_div itself; clk_buf carries the 100 fF byte-wide wire estimates.
 *   code:   t0..t4 from the rails through 1 kohm (CMOS levels from the register block), held static.
 * Run: signoff sim signoff/celsi.toml trim --corner ss_125C_1v71
 * ---------------------------------------------------------------------------------------------------
@@ -110,12 +110,12 @@ xlso5 lsp lsn clk_o lsop5 lson5 vdd_l 0 rx_sa
 xlso6 lsp lsn clk_o lsop6 lson6 vdd_l 0 rx_sa
 xlso7 lsp lsn clk_o lsop7 lson7 vdd_l 0 rx_sa
 xlso8 lsp lsn clk_o lsop8 lson8 vdd_l 0 rx_sa
-* eight des8 clock inputs each (clkbuf_2 into its flip-flops' clocks, 18 fF on clk_e's, 12 fF on clk_o's).
-* des8's pins now drive its own phase buffers (cells/des8.spice), whose first inverter has a clkbuf_2's
-* input gates; with des8_clocks of benches/loads/des8_clocks.spice and a real des_div in place of these
-* seventeen loads, the bench at ss_125C_1v71 gave step_max_ps 17.256 and range_ps 505.36 against 17.26
-* and 505.4 with these (stb_trim's out is before clk_buf, which isolates it from them), and took two to
-* three times as long; these loads stay.
+* eight des8 clock inputs each (the kit's clkbuf_2, extracted, into a capacitor for the rest of its clock
+* load: 18 fF on clk_e's, 12 fF on clk_o's). des8's pins drive its own phase buffers (cells/des8.spice),
+* whose first inverter has a clkbuf_2's input gates; with des8_clocks of benches/loads/des8_clocks.spice in
+* place of these sixteen loads (and des_div's then clkbuf_2 in place of des_div), the bench at ss_125C_1v71
+* gave step_max_ps 17.256 and range_ps 505.36 against 17.26 and 505.4 with these (stb_trim's out is before
+* clk_buf, which isolates it from them), and took two to three times as long; these loads stay.
 xlde1 clk_e 0 0 vdd_l vdd_l lde1 sky130_fd_sc_hd__clkbuf_2
 xlde2 clk_e 0 0 vdd_l vdd_l lde2 sky130_fd_sc_hd__clkbuf_2
 xlde3 clk_e 0 0 vdd_l vdd_l lde3 sky130_fd_sc_hd__clkbuf_2
@@ -148,9 +148,9 @@ cldo5 ldo5 0 12f
 cldo6 ldo6 0 12f
 cldo7 ldo7 0 12f
 cldo8 ldo8 0 12f
-* des_div's clock input on clk_e (clkbuf_2 into its four flip-flops' clocks, 12 fF)
-xldv clk_e 0 0 vdd_l vdd_l ldv sky130_fd_sc_hd__clkbuf_2
-cldv ldv 0 12f
+* des_div on clk_e (the listed cell: its reset low, so that it divides; its wclk output on its own wire
+* estimate only)
+xldv clk_e 0 ldvw vdd_l 0 des_div
 
 .control
 set num_threads=1

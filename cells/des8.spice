@@ -5,17 +5,18 @@
 *   rising, q_o on clk_e rising (mid-way through each latch's 1 ns valid time, as the lane plan's
 *   section Deserialiser asks). The E register is taken again on clk_e rising (the E retime), so that
 *   all eight bits change together after each clk_e edge, and an 8-bit word register loads them into
-*   dout0..dout7 on wclk, the byte's one word clock (cells/des_div.spice: clk_e / 4, its phase set by
-*   the logic's reset, shared by the eight des8 and the logic).
+*   dout0..dout7 on wclk, the byte's one word clock (cells/des_div.spice: clk_e / 4 on clk_e's falling
+*   edges, its phase set by the logic's reset, shared by the nine des8 and the logic).
 *
 * Bit map (dout0 the oldest, dout7 the newest of the eight most recent sliced bits):
 *   dout0, dout2, dout4, dout6 are q_e samples (bits sliced on clk_e rising);
 *   dout1, dout3, dout5, dout7 are q_o samples (bits sliced on clk_o rising).
-*   For the word loaded after clk_e rising edge k (time k ns: the edge after which des_div's wclk rises),
+*   For the word loaded after clk_e rising edge k (time k ns: des_div's wclk rises after the clk_e fall
+*   that follows it),
 *   with bit E(t) / O(t) sliced at t ns:
 *   dout0 = E(k-4)  dout1 = O(k-3.5)  dout2 = E(k-3)  dout3 = O(k-2.5)
 *   dout4 = E(k-2)  dout5 = O(k-1.5)  dout6 = E(k-1)  dout7 = O(k-0.5)
-*   Which clk_e edges end words is set by des_div, the same for all eight bits; word alignment
+*   Which clk_e edges end words is set by des_div, the same for all nine bits; word alignment
 *   (which sliced bit is the first of a word) belongs to the logic.
 *
 * Topology (the flip-flops are dff_ms of cells/dff_ms.spice, a static master-slave of 16 kit MOSFETs
@@ -41,21 +42,20 @@
 * Ports
 *   q_e, q_o   in   CMOS data from rx_fe's two latches; each drives one inverter input (0.42 / 0.64 um,
 *                   as dff_st's d input; the rx_fe and rx_sa benches load them with benches/loads/des8_input.spice): 1.35 / 1.37 /
-*                   1.38 fF (tt / ss / ff; des_words' charge over an edge)
-*   clk_e      in   strobe, 1 GHz; one inverter input (0.42 / 1.0 um); des_words' charge over an edge on
-*                   the clk_e pin, which also holds des_div's clkbuf_2: 3.41 / 3.51 / 4.58 fF (before:
-*                   4.44 / 3.37 / 3.35 fF); des8's pin alone 1.83 / 1.81 / 1.84 fF
-*                   (charge over a rising edge behind 50 ohm, a run-folder deck not kept; the old cell's
-*                   clkbuf_2 1.72 / 1.71 / 1.75 fF)
-*   clk_o      in   complement of clk_e; the same input: 1.75 / 1.81 / 1.76 fF (des_words; before 1.66 /
-*                   1.67 / 1.67 fF); alone 1.76 / 1.79 / 1.79 fF (old 1.68 / 1.69 / 1.70 fF)
-*   dout0..7   out  the word, CMOS, changing 303 .. 395 / 412 .. 515 / 226 .. 302 ps (tt / ss / ff)
-*                   after wclk rises at this pin (at des_div's output), so that the logic's capture
-*                   flip-flops on the same wclk take the previous word (before: 379 .. 384 / 499 .. 515 /
-*                   290 .. 300 ps); each for one dfxtp D input of the logic plus cw_dout* (5 fF)
-*   wclk       in   the byte's word clock from des_div, 250 MHz; one inverter input (0.42 / 1.0 um, as
-*                   the kit clkbuf_2's that it replaces, 2.2 fF in the kit's Liberty): 1.78 / 1.79 /
-*                   1.81 fF (the same deck; the old cell's clkbuf_2 1.70 / 1.70 / 1.73 fF)
+*                   1.38 fF (tt / ss / ff; des_words' charge over an edge at q_e: 1.35 / 1.42 / 1.38)
+*   clk_e      in   strobe, 1 GHz; one inverter input (0.42 / 1.0 um): 1.83 / 1.81 / 1.84 fF (charge
+*                   over a rising edge behind 50 ohm, a run-folder deck not kept); des_words' charge over
+*                   an edge on the clk_e pin, which also holds des_div's clock input: 14.1 / 18.0 / 14.0 fF
+*   clk_o      in   complement of clk_e; the same input: 1.76 / 1.77 / 1.76 fF (des_words); alone 1.76 /
+*                   1.79 / 1.79 fF
+*   dout0..7   out  the word, CMOS, changing 236 .. 287 / 321 .. 377 / 180 .. 225 ps (tt / ss / ff,
+*                   des_words) after wclk rises at this pin (at des_div's output), within the 0.1 .. 0.6 ns
+*                   that the logic's timing budgets (flow/celsi_logic.sdc), so that the logic's capture
+*                   flip-flops on the same wclk take the previous word; each for one dfxtp D input of the
+*                   logic plus cw_dout* (5 fF)
+*   wclk       in   the byte's word clock from des_div, 250 MHz; one inverter input (1.0 / 2.4 um, 3.4 um
+*                   of gate): 4.1 .. 4.4 fF (charge over an edge at tt, ss and ff, the check in
+*                   benches/loads/des8_wclk.spice)
 *   vdd, vss        1.71 .. 1.89 V; nfet bodies on vss, pfet bodies on vdd
 *
 * Branch currents and node voltages
@@ -64,8 +64,8 @@
 *   cko do too; one register then sits on a low clock and the other on a high one, and each
 *   flip-flop has one latch driven through its transmission gate from a static output and the other
 *   held by its feedback). No static branch.
-*   Average supply current with 2 Gb/s PRBS7 data (des_words' i_vdd_ua): 402 uA (tt), 393 uA (ss),
-*   415 uA (ff); before: 460 / 448 / 474 uA. 0.72 mW at tt, about 0.36 pJ a bit. Most of it is the
+*   Average supply current with 2 Gb/s PRBS7 data (des_words' i_vdd_ua): 410 uA (tt), 402 uA (ss),
+*   423 uA (ff). 0.74 mW at tt, about 0.37 pJ a bit. Most of it is the
 *   strobe phase buffers with the twelve flip-flops' clock gates (about 45 fF a phase at 1 GHz).
 *   At the operating point (clocks at the bench's t = 0 levels; des_words' i_op_ua): 0.011 uA (tt),
 *   0.21 uA (ss), 0.002 uA (ff); the old cell's 37 uA at ss (a slave latch left at its balance point
@@ -85,17 +85,20 @@
 *     that it replaces, so that the pin load stays about 1.8 fF); 0.6 / 1.4 um at l = 0.3 um, 1.2 / 2.8,
 *     3.0 / 7.2 um (fan-out about 3 a stage). Each phase carries 27.0 (cke: nfet 11.84, pfet 15.2 um)
 *     or 28.6 um (cko: nfet 10.96, pfet 17.68 um) of clock gate, about 37 fF, and cw_cke / cw_cko 6 fF
-*     (each phase runs over all twelve flip-flops); edges 81 / 69 ps (tt), 91 / 89 ps (ss), 60 / 67 ps
-*     (ff; cke / cko 10-90 % rising, des_words), against the old cke's 149 / 174 / 138 ps. Four stages
+*     (each phase runs over all twelve flip-flops); edges 70 / 70 ps (tt), 94 / 85 ps (ss), 67 / 63 ps
+*     (ff; cke / cko 10-90 % rising, des_words). Four stages
 *     and the long second stage set the sampling point: with two stages (0.42 / 1.0, 1.5 / 3.6 um)
 *     both registers sampled about 50 ps earlier and the input setup margins fell to 243 / 231 ps at
-*     tt (failure note des8-shared-clock-sampling-point). clk_e -> cke: 231 / 297 / 177 ps.
-*   - Word phases: wclk -> xcw1 0.42 / 1.0 um (the pin load, as the clkbuf_2 it replaces) -> xcw2
-*     1.2 / 2.8 um -> wck, which carries the eight ckp gate sets (17 um) and xcw3's 3.4 um (about
-*     27 fF) and cw_wck 5 fF; xcw3 1.0 / 2.4 um -> wckn, the eight ckn gate sets (20 um, about 26 fF)
-*     and cw_wckn 5 fF. wckn lags wck by xcw3, so both phases stand high for that lag after wck rises
-*     and both low after it falls; the word register's inputs are steady then (the word-load window
-*     below). wck rising edge 125 / 152 / 110 ps (before 159 / 183 / 146 ps).
+*     tt (failure note des8-shared-clock-sampling-point). clk_e -> cke: 229 / 298 / 180 ps (des_words).
+*   - Word phases: wclk -> xcw1 1.0 / 2.4 um (the pin load) -> xcw2 3 / 7 um -> wck, which carries the
+*     eight ckp gate sets (17 um) and xcw3's 6.8 um (about 31 fF) and cw_wck 5 fF; xcw3 2 / 4.8 um ->
+*     wckn, the eight ckn gate sets (20 um, about 26 fF) and cw_wckn 5 fF: fan-outs of 2.9, 2.8 and 3.5,
+*     so that wck follows wclk closely. des_div takes wclk from clk_e's falling edge, and des8's two
+*     inverters are part of the path from that edge to the load that sets where the load falls in its
+*     window (below): with 0.42 / 1.0 and 1.2 / 2.8 um here wclk -> wck was 134 ps at tt, 103 ps with
+*     these (a run-folder deck of des_div with the byte's word-clock load, not kept). wckn lags wck by
+*     xcw3, so both phases stand high for that lag after wck rises and both low after it falls; the word
+*     register's inputs are steady then. wck rising edge 79 / 88 / 61 ps (des_words).
 *   - Input inverters 0.42 / 0.64 um: dff_st's input stage, so that q_e and q_o keep the load (1.4 fF)
 *     and the isolation from a transmission gate's charge that rx_fe and rx_sr were designed with.
 *   - Registers and retime: dff_ms with no output stage; a q drives at most two d inputs.
@@ -110,15 +113,15 @@
 *     386 / 597 ps at ss, 430 / 560 ps at ff; before 319 / 668, 248 / 729, 365 / 621 ps).
 *   - Word-load window: the O register and the retimed E register change together at T_k + t1
 *     (t1 = t_buf + t_cq after clk_e edge k) and next at T_k + 1 ns + t1, so wck must rise at
-*     T_k + t1 + b with t_su < b < 1 ns - t_h. des_div's path clk_e -> ckd -> dv1 -> wclk, then this
-*     cell's xcw1, xcw2 to wck, gives b = 363 / 519 / 287 ps (tt / ss / ff, des_words'
-*     word_setup_skew: wck rising minus the last change of so* and re*), and the next change comes
-*     609 / 441 / 688 ps after wck (word_hold_skew); before 346 / 637, 483 / 495, 271 / 711 ps, with
-*     wck then the clkbuf_2's output ahead of dff_st's own clock inverters. Against dff_ms's t_su and
-*     t_h the window is at least 211 ps clear on the setup side (ff; 257 ps at tt, 386 ps at ss) and
-*     523 ps on the hold side (ss); the old cell's header gave 251 ps (ff) and 481 ps (ss) against
-*     dff_st's t_su and t_h (200 ps clock edges). The retime is at least 253 ps clear of t_su (ss;
-*     before 205 ps against dff_st's 43 ps).
+*     T_k + t1 + b with t_su < b < 1 ns - t_h. des_div's path from clk_e's fall (half a period after
+*     edge k) through its flip-flop and its output taper to wclk, then this cell's xcw1, xcw2 to wck,
+*     gives b = 555 / 575 / 544 ps (tt / ss / ff, des_words' word_setup_skew: wck rising minus the last
+*     change of so* and re*, on clocks of 50 % duty), and the next change comes 408 / 389 / 435 ps
+*     after wck (word_hold_skew). Against dff_ms's t_su and t_h the window is at least 442 ps clear on
+*     the setup side (ss) and 471 ps on the hold side (ss). In the byte, with the strobe's duty error
+*     of 112 ps either way moving clk_e's fall, the bench des gives at least 409 ps (setup) and 269 ps
+*     (hold) at each corner at -40 and 125 C (cells/des_div.spice, Figures). The retime is at least
+*     256 ps clear of t_su (ss).
 *
 * Power-up and reset: des8 has no reset and needs none: its registers hold data only, and the word
 *   boundary is des_div's (reset by the logic). The word is undefined until the first wclk edge.
@@ -132,26 +135,24 @@
 *     150 ps - limit).
 *                                          tt_025C_1v80   ss_125C_1v71   ff_n40C_1v89
 *   des_words: word / bit errors            0 / 0 of 18    0 / 0 of 18    0 / 0 of 18 words
-*   des_words: supply current                  402            393            415       uA
-*     (before)                                (460)          (448)          (474)
-*   des_words: retime setup / hold skew     412 / 570      386 / 597      430 / 560    ps
-*   des_words: word setup / hold skew       363 / 609      519 / 441      287 / 688    ps
-*   des_words: wclk -> dout                 303 .. 395     412 .. 515     226 .. 302   ps
+*   des_words: supply current                  410            402            423       uA
+*   des_words: retime setup / hold skew     413 / 570      389 / 597      433 / 556    ps
+*   des_words: word setup / hold skew       555 / 408      575 / 389      544 / 435    ps
+*   des_words: wclk -> dout                 236 .. 287     321 .. 377     180 .. 225   ps
 *   des_start: failures (runs 1 .. 7)           0              0              0
 *   des_margin: q_e setup / hold margin     337 / 524      360 / 475      325 / 541    ps
-*     (before)                             (290 / 573)    (313 / 524)    (290 / 573)
-*   des_margin: q_o setup / hold margin     337 / 508      360 / 475      325 / 541    ps
-*     (before)                             (325 / 524)    (348 / 491)    (313 / 557)
-*   The input margins moved towards the setup side by 35 .. 47 ps (q_e) and 12 ps (q_o), and the hold
-*   margins lost 16 .. 49 ps; the setup margin, the smaller of each pair, grew at every corner (a
-*   slicer given a small input resolves late, while no latch output can come before its clock edge).
-*   des_start: wclk held low under rst (below 40 mV, also under the 10 ns supply ramp), first rise
-*   after the 4th clk_e edge after a release (3rd for the release 80 ps after an edge), every 4.00 ns,
-*   held low again after rst rises, at each corner.
+*   des_margin: q_o setup / hold margin     337 / 508      360 / 475      325 / 524    ps
+*   des_start: wclk held low under rst (below 13 uV; below 94 mV under the 10 ns supply ramp), first
+*   rise after the 4th clk_e edge after each of five releases 80 .. 880 ps after an edge, every 4.00 ns,
+*   held low again after rst rises, at each corner (cells/des_div.spice).
+*   In the byte (the bench des: this cell's word load on the strobe's real clocks with the byte's loads
+*   and a duty error of 112 ps either way, each corner at -40 and 125 C, cells/des_div.spice): no bit
+*   wrong in 88 a run, the word-load window at least 409 ps (setup) and 269 ps (hold), wclk -> dout
+*   179 .. 380 ps.
 *   ngspice time of one des8 alone (1 GHz strobe, 250 MHz word clock, 40 ns, KLU, tt, one thread; a
 *   run-folder deck not kept): transient 28.0 s, of which device evaluation (load) 21.0 s, against
 *   43.4 s and 33.2 s for the old cell, on the same 2637 time points: 36 % less for 27 % fewer MOSFETs.
-*   Not run: mismatch, supply noise, clock duty-cycle error, layout; the transistor lane with this cell.
+*   Not run: mismatch, supply noise, layout; the transistor lane with this cell is the lane bench's.
 *
 .subckt des8 q_e q_o clk_e clk_o dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 wclk vdd vss
 * ---- strobe phases: clk_e -> ce1 -> ce2 -> ce3 -> cke, clk_o -> co1 -> co2 -> co3 -> cko (four inverters a pin)
@@ -176,12 +177,12 @@ cw_cke cke vss 6f
 * estimated wire load
 cw_cko cko vss 6f
 * ---- word phases: wclk -> wckb -> wck (ckp) -> wckn (ckn)
-xcw1n wckb wclk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcw1p wckb wclk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcw2n wck wckb vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xcw2p wck wckb vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xcw3n wckn wck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcw3p wckn wck vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xcw1n wckb wclk vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcw1p wckb wclk vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xcw2n wck wckb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcw2p wck wckb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xcw3n wckn wck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcw3p wckn wck vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
 * estimated wire load
 cw_wck wck vss 5f
 * estimated wire load

@@ -830,10 +830,10 @@ def mixed_cells(path, transistors):
     """A cells file of the stand-ins with the named blocks swapped for their transistor cells.
 
     For closing the lane block by block (make lane-standins); the sign-off runs take signoff's netlist.
-    Each swapped block brings the files that signoff/celsi.toml lists for it (dff_tspc with ser_retime
-    and des8; rx_preamp, rx_sa and rx_sr with rx_fe), each file once, and the kit's standard cells,
-    which des_div uses; every stand-in that those files define anew is taken out. Where rx_fe is not
-    swapped, its level (cells/rx_fe.spice) is built over the stand-ins of its children.
+    Each swapped block brings the files that signoff/celsi.toml lists for it (dff_tspc with ser_retime,
+    dff_ms with des8, dff_msr with des_div; rx_preamp, rx_sa and rx_sr with rx_fe), each file once; every
+    stand-in that those files define anew is taken out. Where rx_fe is not swapped, its level
+    (cells/rx_fe.spice) is built over the stand-ins of its children.
     """
     text = (ROOT / "benches" / "standins" / "standins.spice").read_text()
     files = []
@@ -850,9 +850,6 @@ def mixed_cells(path, transistors):
         files.append("cells/rx_fe.spice")
     for file in files:
         text += "\n" + (ROOT / file).read_text()
-    if transistors:
-        kit = Path(os.environ.get("PDK_ROOT", ""), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-        text = f'.include "{kit}"\n' + text
     Path(path).write_text(text)
     return Path(path)
 

@@ -5,6 +5,7 @@ des8 margin bench: setup and hold of q_e and q_o, by bisection on the data delay
 .include cells/dff_ms.spice
 .include cells/des8.spice
 .include cells/des_div.spice
+.include cells/dff_msr.spice
 
 * ---- parameters -----------------------------------------------------------------------------------
 * tde, tdo: time from the slicer's clock edge (clk_e for q_e, clk_o for q_o, 50 % points) to the 50 %
@@ -53,7 +54,8 @@ rqo qo_src q_o 1k
 xdiv clk_e rst wclk vdd_div 0 des_div
 xdes q_e q_o clk_e clk_o dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 wclk vdd_des 0 des8
 
-* ---- load: the logic's capture flip-flops, one kit dfxtp D input on each dout, clocked by wclk ------
+* ---- load: the logic's capture flip-flops, one kit dfxtp D input on each dout, clocked by wclk (the kit's
+* plain netlists here; the bench des loads dout with the kit's extracted cell) ------
 xl0 wclk dout0 0 0 vdd_log vdd_log ql0 sky130_fd_sc_hd__dfxtp_1
 xl1 wclk dout1 0 0 vdd_log vdd_log ql1 sky130_fd_sc_hd__dfxtp_1
 xl2 wclk dout2 0 0 vdd_log vdd_log ql2 sky130_fd_sc_hd__dfxtp_1

@@ -5,6 +5,7 @@ des_div start-up bench: the word clock under the logic's reset, its release, and
 .include cells/dff_ms.spice
 .include cells/des8.spice
 .include cells/des_div.spice
+.include cells/dff_msr.spice
 
 * ---- parameters -----------------------------------------------------------------------------------
 * trel: instant of rst's fall (50 % point, 50 ps edges); clk_e's 50 % rising points are at 2.02 ns + k ns.
@@ -51,7 +52,7 @@ xl7 wclk dout7 0 0 vdd_log vdd_log ql7 sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-save v(vdd_des) v(vdd_div) v(wclk) v(rst) v(xdiv.dv0) v(xdiv.dv1) v(xdiv.run_b)
+save v(vdd_des) v(vdd_div) v(wclk) v(rst) v(xdiv.dv0) v(xdiv.dv1) v(xdiv.run)
 let run = 1
 let bad = 0
 while run <= 7

@@ -5,6 +5,7 @@ des8 bench: 1:8 deserialiser on the byte's word clock (des_div), PRBS7 words rea
 .include cells/dff_ms.spice
 .include cells/des8.spice
 .include cells/des_div.spice
+.include cells/dff_msr.spice
 
 * ---- parameters -----------------------------------------------------------------------------------
 * tde, tdo: time from the slicer's clock edge (clk_e for q_e, clk_o for q_o, 50 % points) to the
@@ -72,7 +73,8 @@ rqo qo_src q_o 1k
 xdiv clk_e rst wclk vdd_div 0 des_div
 xdes q_e q_o clk_e clk_o dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 wclk vdd_des 0 des8
 
-* ---- load: the logic's capture flip-flops, one kit dfxtp D input on each dout, clocked by wclk ------
+* ---- load: the logic's capture flip-flops, one kit dfxtp D input on each dout, clocked by wclk (the kit's
+* plain netlists here; the bench des loads dout with the kit's extracted cell) ------
 xl0 wclk dout0 0 0 vdd_log vdd_log ql0 sky130_fd_sc_hd__dfxtp_1
 xl1 wclk dout1 0 0 vdd_log vdd_log ql1 sky130_fd_sc_hd__dfxtp_1
 xl2 wclk dout2 0 0 vdd_log vdd_log ql2 sky130_fd_sc_hd__dfxtp_1
@@ -86,7 +88,8 @@ xl7 wclk dout7 0 0 vdd_log vdd_log ql7 sky130_fd_sc_hd__dfxtp_1
 
 .control
 * ---- checks ---------------------------------------------------------------------------------------
-* A word is loaded after clk_e edge k (T_k = 2.02 ns + k ns) when des_div's dv1 goes high there;
+* A word is loaded after clk_e edge k (T_k = 2.02 ns + k ns) when des_div's dv1 goes high in the strobe
+* period after it (after the clk_e fall that follows that edge);
 * it must hold bits n = 2k-8 .. 2k-1 on dout0 .. dout7 (dout0 the oldest). Each dout is read at 1 ns,
 * 2 ns (the middle of the wclk period) and 3.8 ns after wclk rises, against the sent bits.
 * Printed: words_checked, word_errors, bit_errors; i_vdd_ua (des8's average supply current over 14

@@ -39,7 +39,6 @@ stb_path: the strobe path after its preamp (stb_buf, stb_trim, clk_buf) at 32 co
 
 * ---- include ------------------------------------------------------------------------------------
 .include header.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include cells/ubump_pad.spice
 .include cells/rx_term.spice
 .include cells/rx_bias.spice
@@ -50,6 +49,7 @@ stb_path: the strobe path after its preamp (stb_buf, stb_trim, clk_buf) at 32 co
 .include cells/stb_trim.spice
 .include cells/clk_buf.spice
 .include cells/des_div.spice
+.include cells/dff_msr.spice
 .include channel/chan_3mm.spice
 .include benches/loads/des8_clocks.spice
 .include benches/loads/byte_clock_load.spice

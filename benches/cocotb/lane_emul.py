@@ -21,8 +21,13 @@ One concept: what the logic's pins see of the transistor lane, built on the link
   wclk rises after the fourth clk_e edge after rst falls and every fourth after
   (cells/des_div.spice), WCLK_AFTER_CLKE_S after C, and dout changes DOUT_AFTER_WCLK_S after wclk.
   Those two delays are assumed: they are the typical-corner schematic figures of des8 when it held
-  its own divider (des_words); des_div's own are not in its header yet. The crossing's margins
-  (docs/logic.md) are whole clock periods, far beyond what these fractions of a nanosecond move.
+  its own divider. des_div's and des8's own at tt are 0.77 ns and 0.24 .. 0.29 ns (cells/des_div.spice,
+  cells/des8.spice: des_words), 0.31 ns and about 0.1 ns later; a design run of the logic bench
+  (`LOGIC_JOBS=2 LOGIC_IDLE_JOBS=2 signoff sim signoff/celsi.toml logic`) with these two set to 0.77
+  and 0.26 ns gave the same verdicts (100 failed checks, all in the 12 listed misses, none new;
+  flagged_timeouts 8, repair_failures 0, repair_two_dead_flagged 2) and training_word_clocks_16 3804
+  against 3800. The crossing's margins (docs/logic.md) are whole clock periods, far beyond what these
+  fractions of a nanosecond move.
 - wclk's phase (a run's configuration, wclk_phase_ns, 0 <= phase < 4 ns, or MODEL_PHASE for wclk where
   the rules above put it, unshifted, as the lane's own benches train; check_phase_ns): the lane
   does not fix wclk's phase against clk250 (it follows the strobe's flight and des_div's release), so the

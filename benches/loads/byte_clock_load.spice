@@ -4,8 +4,8 @@
 * its inputs on two bench levels, vdd - 0.4 V +- 10 mV, a preamp output's common mode, since they carry
 * only load), eight des8 clock inputs (des8_clocks) and, on clk_e, des_div (its reset low, so that it
 * divides; its wclk output unloaded). benches/decide.spice and benches/blocks/stb_path.spice load
-* clk_buf with it; the decks that use it include cells/rx_sa.spice, cells/des_div.spice (and the kit's
-* standard cells that des_div uses) and benches/loads/des8_clocks.spice.
+* clk_buf with it; the decks that use it include cells/rx_sa.spice, cells/des_div.spice (and its flip-flop,
+* cells/dff_msr.spice) and benches/loads/des8_clocks.spice.
 * Ports: clk_e clk_o vdd vss.
 .subckt byte_clock_load clk_e clk_o vdd vss
 vlp lsp vss {vdd-0.4+0.01}

@@ -313,7 +313,10 @@ dff_tspc on the free-running transmit clocks) and ser_mux4 (a quarter-rate 4:1 m
 phases); rx_fe is rx_preamp, two rx_sa StrongARM slicers (clk_e on the strobe's rise, clk_o on its fall)
 and their rx_sr latches, biased by rx_bias. des8 is built of the static flip-flop dff_ms (its clocks stop
 with the strobe), whose two clock phases come from des8's own phase buffers, one a register; des_div is
-the byte's one word clock, clk_e / 4, its phase set by rst from the logic.
+the byte's one word clock, clk_e / 4 on clk_e's falling edges (so that des8's word load falls half a
+strobe period after the edge that ends a word, on a path that scales with des8's own), of the static
+flip-flop with reset dff_msr, its phase set by rst from the logic. No block uses a kit standard cell; the
+benches' loads of the logic's capture flip-flops are the kit's dfxtp_1, extracted.
 The logic (rtl/celsi_logic.sv and its modules, docs/logic.md) holds the 16:8 and 8:16 stages, a
 gray-pointer crossing from wclk into clk250, per-bit word alignment (a shifter of four 2:1 stages),
 PRBS7 generators and checkers (each checker locks on a clean word, then compares against a free-running
