@@ -54,6 +54,9 @@ FIGURE_LINE = r"(?m)^(\w+) = (\S+)$"     # a bench's figure as a command prints 
 
 LANE_LIMITS = "celsi.limits.toml"
 DRAWN_LIMITS = "rx_fe.limits.toml"
+# the configuration that includes each locked limits file and adds the project's own rows (signoff/NAME.toml)
+CONFIGS = {LANE_LIMITS: "celsi.toml", DRAWN_LIMITS: "rx_fe.toml"}
+OWN_MARK = "the project's row, not the specification's"   # how the table names a row of the configuration's own
 
 
 def locked_rows(limits=LANE_LIMITS):
@@ -61,10 +64,17 @@ def locked_rows(limits=LANE_LIMITS):
     return tomllib.loads((ROOT / "signoff" / limits).read_text())["spec"]
 
 
-def rows_of_limits(limits=LANE_LIMITS):
-    """[(name, about, limit text, unit, stretch)] in the locked file's order."""
+def own_rows(limits=LANE_LIMITS):
+    """The [[spec]] tables that the configuration of a locked limits file adds of its own (signoff/celsi.toml's
+    des_* rows: the project's rows, no locked one), in its order; none where it adds none."""
+    return tomllib.loads((ROOT / "signoff" / CONFIGS[limits]).read_text()).get("spec", [])
+
+
+def rows_of_limits(limits=LANE_LIMITS, own=False):
+    """[(name, about, limit text, unit, stretch)] in the locked file's order; with own, the configuration's
+    own rows (own_rows) instead."""
     found = []
-    for row in locked_rows(limits):
+    for row in (own_rows(limits) if own else locked_rows(limits)):
         bars = [f"{word} {row[key]:g}" for key, word in (("min", ">="), ("max", "<=")) if key in row]
         found.append((row["name"], row.get("about", ""), " ".join(bars), row.get("unit", ""), row.get("stretch", False)))
     return found
@@ -88,7 +98,7 @@ def read_run(folder, limits=LANE_LIMITS):
     values, status = {}, {}
     # A row judged on several values at a corner (both slicers, the mismatch samples) shows its worst:
     # the largest against a max, the smallest against a min.
-    bounds = {row["name"]: ("max" if "max" in row else "min") for row in locked_rows(limits)}
+    bounds = {row["name"]: ("max" if "max" in row else "min") for row in locked_rows(limits) + own_rows(limits)}
     for entry in value_entries(folder):
         corner = entry["where"].split()[0]
         value = float(entry["value"])
@@ -96,7 +106,7 @@ def read_run(folder, limits=LANE_LIMITS):
         if corner in kept:
             value = max(kept[corner], value) if bounds.get(entry["row"]) == "max" else min(kept[corner], value)
         kept[corner] = value
-    abouts = {about: name for name, about, *_ in rows_of_limits(limits)}
+    abouts = {about: name for name, about, *_ in rows_of_limits(limits) + rows_of_limits(limits, own=True)}
     for line in (folder / "spec" / "table.md").read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip("|").split(" | ")]
         if len(cells) >= 8 and cells[0] in abouts:
@@ -169,9 +179,10 @@ BLOCKS_FIGURES = (("training_setting", "trained strobe trim setting"),
 
 
 def table(folder, limits=LANE_LIMITS, benches=None, extra=None, verdict=None):
-    """The results table of a whole run: every locked row of `limits` at each corner with its status, then
-    the tables of the benches' own figures (benches: (bench, heading, figures); the lane's and blocks' by
-    default). extra: (headings, cells) adds columns after the status, cells(row) giving a row's cells.
+    """The results table of a whole run: every locked row of `limits` at each corner with its status, and each
+    of the configuration's own rows that the run holds (own_rows, named OWN_MARK: a row at a corner and a
+    temperature of its own stands in its corner's column), then the tables of the benches' own figures
+    (benches: (bench, heading, figures); the lane's and blocks' by default). extra: (headings, cells) adds columns after the status, cells(row) giving a row's cells.
     verdict: the run's verdict line (verdict_line), which the status column's heading then states."""
     values, status = read_run(folder, limits)
     headings, cells = extra if extra else ((), None)
@@ -179,11 +190,15 @@ def table(folder, limits=LANE_LIMITS, benches=None, extra=None, verdict=None):
     lines = ["| Row (the specification's) | Limit | " + " | ".join(CORNERS) + f" | {state_heading} |"
              + "".join(f" {h} |" for h in headings),
              "|---|---|" + "---|" * len(CORNERS) + "---|" + "---|" * len(headings)]
-    for name, about, bars, unit, stretch in rows_of_limits(limits):
+    shown = rows_of_limits(limits) + [(f"{name} ({OWN_MARK})", about, bars, unit, stretch)
+                                      for name, about, bars, unit, stretch in rows_of_limits(limits, own=True)
+                                      if name in status]
+    for label, about, bars, unit, stretch in shown:
+        name = label.split(" (")[0]
         numbers = [f"{values[name][corner]:.4g}" if corner in values.get(name, {}) else "" for corner in CORNERS]
         state = status.get(name, "not run") + (" (stretch)" if stretch and "stretch" not in status.get(name, "") else "")
         more = "".join(f" {cell} |" for cell in cells(name)) if cells else ""
-        lines.append(f"| {name}: {about} | {bars} {unit} | " + " | ".join(numbers) + f" | {state} |" + more)
+        lines.append(f"| {label}: {about} | {bars} {unit} | " + " | ".join(numbers) + f" | {state} |" + more)
     if benches is None:
         benches = (("lane", LANE_HEADING, LANE_FIGURES), ("blocks", BLOCKS_HEADING, BLOCKS_FIGURES))
     for bench, heading, figures in benches:
@@ -207,12 +222,13 @@ class IncompleteRun(ValueError):
     """The run folder is not a whole sign-off run's, or the README has no markers; the message says why."""
 
 
-def locked_corners_of_rows(limits=LANE_LIMITS):
-    """{row: the corners it is run at} from the locked limits file: those it names; where it names none,
-    the typical corner for a row of mismatch samples (signoff runs those at the typical corner), every
-    corner for any other."""
+def locked_corners_of_rows(limits=LANE_LIMITS, own=False):
+    """{row: the corners it is run at} from the locked limits file (with own, from the configuration's own
+    rows): those it names; where it names none, the typical corner for a row of mismatch samples (signoff
+    runs those at the typical corner), every corner for any other."""
     typical = [name for name, corner in ngspice.CORNERS.items() if corner.process == "tt"]
-    return {row["name"]: list(row.get("corners", typical if "samples" in row else CORNERS)) for row in locked_rows(limits)}
+    return {row["name"]: list(row.get("corners", typical if "samples" in row else CORNERS))
+            for row in (own_rows(limits) if own else locked_rows(limits))}
 
 
 def _text(path, what):
@@ -250,6 +266,7 @@ def check_run(folder, limits=LANE_LIMITS, benches=("lane", "blocks")):
                             "list)")
     run_commit(folder)
     rows = locked_corners_of_rows(limits)
+    own = locked_corners_of_rows(limits, own=True)
     values_path = folder / "spec" / "values.csv"
     lines = _text(values_path, "values").splitlines()
     entries = list(csv.DictReader(lines))
@@ -264,8 +281,9 @@ def check_run(folder, limits=LANE_LIMITS, benches=("lane", "blocks")):
         if None in entry or any(entry.get(name) is None for name in VALUES_COLUMNS):
             raise IncompleteRun(f"values {values_path}: line {number} has {len(lines[number - 1].split(','))} "
                                 f"fields, not {len(header)}")
-        if entry["row"] not in rows:
-            raise IncompleteRun(f"values {values_path}: line {number} names row {entry['row']!r}, no locked row")
+        if entry["row"] not in rows and entry["row"] not in own:
+            raise IncompleteRun(f"values {values_path}: line {number} names row {entry['row']!r}, no locked row "
+                                f"nor one of signoff/{CONFIGS[limits]}'s own")
         corner = (entry["where"].split() or [""])[0]
         if corner not in CORNERS:
             raise IncompleteRun(f"values {values_path}: line {number} names corner {corner!r}, no locked corner")
@@ -281,7 +299,8 @@ def check_run(folder, limits=LANE_LIMITS, benches=("lane", "blocks")):
     if [cell.strip() for cell in table_lines[0].strip().strip("|").split("|")] != TABLE_COLUMNS:
         raise IncompleteRun(f"table {table_path}: its first line is not the columns {' | '.join(TABLE_COLUMNS)}")
     status = read_run(folder, limits)[1]
-    for row, corners in rows.items():
+    # every locked row; the configuration's own where the run holds them (a run of the locked rows alone is whole)
+    for row, corners in list(rows.items()) + [(row, corners) for row, corners in own.items() if row in status]:
         if row not in status:
             raise IncompleteRun(f"table {table_path}: row {row} is missing")
         if status[row].startswith(("met", "missed")):

@@ -602,6 +602,64 @@ def test_datasheet_writes_a_whole_run(verdict, line, whole_run):
     assert ngspice.machine_paths(text) == [] and str(whole_run["folder"]) not in text
 
 
+OWN = tomllib.loads((ROOT / "signoff" / "celsi.toml").read_text())["spec"]   # signoff/celsi.toml's own rows
+
+
+def add_own_rows(folder):
+    """The run's values and table with each of signoff/celsi.toml's own rows (des_*) added: 20.5 at the
+    first corner that it is run at, 21.5 at the second, ...; a row with a temperature of its own (des_*_cold)
+    at its corner, written as signoff writes it (ss_125C_1v71 temp=-40)."""
+    corners = datasheet.locked_corners_of_rows(own=True)
+    with open(folder / "spec" / "values.csv", "a", newline="") as stream:
+        writer = csv.writer(stream)
+        for row in OWN:
+            at = "".join(f" {key}={value:g}" for key, value in row.get("at", {}).items())
+            for index, corner in enumerate(corners[row["name"]]):
+                writer.writerow([row["name"], corner + at, f"{index + 20.5}", row.get("unit", ""), "schematic"])
+    with open(folder / "spec" / "table.md", "a") as stream:
+        for row in OWN:
+            stream.write(f"| {row['about']} | at least 1 | 20.5 | {row.get('unit', '')} | tt_025C_1v80 | 20.5 | 20.5 "
+                         f"| met on the schematic |\n")
+
+
+def test_datasheet_shows_the_configurations_own_rows_that_the_run_holds(whole_run):
+    assert {row["name"] for row in OWN} >= {"des_word_setup", "des_word_hold_cold"}
+    add_own_rows(whole_run["folder"])
+    result = command("datasheet", whole_run["folder"], whole_run["readme"])
+    assert result.returncode == 0, result.stderr
+    text = whole_run["readme"].read_text()
+    # each own row after the locked ones, named as the project's; des_word_setup at tt, ss, ff: 20.5, 21.5, 22.5
+    assert text.index("| des_word_setup (the project's row, not the specification's): ") > text.index("| prbs: ")
+    assert "| >= 200 ps | 20.5 | 21.5 | 22.5 | met on the schematic |" in text
+    # the cold twin, run at the slow corner alone, stands in the slow corner's column
+    assert "| des_word_hold_cold (the project's row, not the specification's): " in text
+    line = next(line for line in text.splitlines() if line.startswith("| des_word_hold_cold "))
+    assert line.endswith("| >= 200 ps |  | 20.5 |  | met on the schematic |")
+    assert text.count("(the project's row, not the specification's)") == len(OWN)
+
+
+def test_datasheet_leaves_out_the_own_rows_that_the_run_lacks(whole_run):
+    # a run of the locked rows alone is whole; no own row is shown
+    result = command("datasheet", whole_run["folder"], whole_run["readme"])
+    assert result.returncode == 0, result.stderr
+    assert "the project's row" not in whole_run["readme"].read_text()
+
+
+@pytest.mark.parametrize("case, words", [
+    ("an own row missing at a corner", ["row des_word_setup", "ff_n40C_1v89"]),
+    ("an own row of another name", ["'des_nokit'", "no locked row"]),
+])
+def test_datasheet_refuses_a_broken_own_row(case, words, whole_run):
+    folder = whole_run["folder"]
+    add_own_rows(folder)
+    if case == "an own row missing at a corner":
+        _drop_matching(folder / "spec" / "values.csv", "des_word_setup,ff_n40C_1v89")
+    else:
+        _replace(folder / "spec" / "values.csv", "des_bits,", "des_nokit,")
+    refused(command("datasheet", folder, whole_run["readme"]), "datasheet:", *words)
+    assert whole_run["readme"].read_text() == README
+
+
 BROKEN_RUNS = {
     # name: (how the whole run is broken, words the line must hold)
     "no folder": (lambda f: __import__("shutil").rmtree(f), ["no such folder"]),
