@@ -1000,7 +1000,7 @@ def samples_of(run, row):
 def rows_part(run):
     parts = []
     for folder, limits, key in ((run.folder, LANE_LIMITS, "lane"), (run.drawn, DRAWN_LIMITS, "drawn")):
-        rows = {row["name"]: row for row in locked_rows(limits)}
+        rows = {row["name"]: row for row in locked_rows(limits) + own_rows(limits)}
         extra = (("Run on", "Samples"), lambda name: (run_on(run, name, rows[name].get("about", "")),
                                                       samples_of(run, rows[name])))
         parts.append(f"From the run of `{RUN_COMMANDS[limits]}` at commit {run.commits[key]} (signoff/{limits}):\n\n"

@@ -402,6 +402,30 @@ def test_the_template_must_name_each_part_once_known(tmp_path):
             datasheet.sheet(RUN, DRAWN_RUN, COMMAND, template=template)
 
 
+def test_the_sheet_gives_an_own_row_of_the_run_its_netlist_and_samples(tmp_path):
+    # the case's run with signoff/celsi.toml's des_word_setup (every corner) and des_word_hold_cold (the
+    # slow corner at -40 C) added, as signoff writes them
+    run = tmp_path / "run"
+    shutil.copytree(RUN, run)
+    with open(run / "spec" / "values.csv", "a") as stream:
+        stream.write("des_word_setup,tt_025C_1v80,439.2,ps,schematic\ndes_word_setup,ss_125C_1v71,441.4,ps,schematic\n"
+                     "des_word_setup,ff_n40C_1v89,424.8,ps,schematic\n"
+                     "des_word_hold_cold,ss_125C_1v71 temp=-40,291.3,ps,schematic\n")
+    own = {row["name"]: row for row in datasheet.own_rows()}
+    with open(run / "spec" / "table.md", "a") as stream:
+        for name, worst in (("des_word_setup", "424.8"), ("des_word_hold_cold", "291.3")):
+            stream.write(f"| {own[name]['about']} | at least 200 | {worst} | ps | ss_125C_1v71 | {worst} | {worst} | "
+                         "met on the schematic |\n")
+    rows = section(datasheet.sheet(run, DRAWN_RUN, COMMAND), "The specification's rows")
+    assert cells(rows, "| des_word_setup (the project's row, not the specification's):")[1:9] == [
+        ">= 200 ps", "439.2", "441.4", "424.8", "met on the schematic", "schematic; transistors",
+        "values tt 1, ss 1, ff 1"]
+    assert cells(rows, "| des_word_hold_cold (the project's row, not the specification's):")[1:9] == [
+        ">= 200 ps", "", "291.3", "", "met on the schematic", "schematic; transistors", "values ss 1"]
+    # the own rows the run lacks are not shown
+    assert "| des_bits (the project's row" not in rows
+
+
 # ---- the command: README and datasheet from one run, or neither ------------------------------------------
 
 README = "# A README\n\n<!-- results: begin -->\nold\n<!-- results: end -->\n\n<!-- drawn results: begin -->\nold drawn\n" \

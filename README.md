@@ -33,7 +33,7 @@ The blocks, and the logic beside them, are described in "The blocks" below.
 ## Results
 
 The specification's rows at each of its corners, and the lane's and the blocks bench's own figures, from
-one run of `.ci/run` on a clean clone of commit 747334c (signoff/celsi.toml: SIGNOFF OPEN, all that
+one run of `.ci/run` on a clean clone of commit 17b1f44 (signoff/celsi.toml: SIGNOFF OPEN, all that
 failed is on signoff/pending; signoff/rx_fe.toml: SIGNOFF PASS, its table under "The drawn receiver front
 end" below; only SIGNOFF PASS is signed off). signoff/pending holds one row unmet, logic_bench (after four
 recorded attempts on the rebuilt training sequencer, docs/attempts/logic_bench.md: 12 of its 180 runs
@@ -43,7 +43,10 @@ the 16-bit lane not built: celsi16_logic through the flow in CI (CI's flow takes
 spare) and the byte's clock and bias loads of nine lanes in the benches that stand in for them. The 16-bit
 lane's rows (prbs_spare at every corner, repair, repair_flagged, training_time_16) are met: "CELSI16: the
 16-bit lane with lane repair" below. The power by block is in docs/datasheet.md, "Power and energy" ("What the
-lane does" below). Transistor figures are of schematics of kit devices, except
+lane does" below). The last eight rows, des_*, are the project's own (signoff/celsi.toml), not the
+specification's: the words that des8 gives the logic and the window of its word register, from the des
+bench at each corner and at the slow corner at -40 C ("The blocks" below). Transistor figures are of
+schematics of kit devices, except
 each data bit's receiver front end, rx_fe, which is drawn and simulated extracted (capacitance) in every
 lane and block run: the lane's netlist at each corner holds rx_fe as Magic's flat extraction, 208
 capacitors beside its devices. signoff's status column says "on the schematic" for the lane's
@@ -54,7 +57,7 @@ routed by the stock OpenROAD flow, timed with parasitics that OpenRCX extracted 
 made, and what the figures are, follows the tables.
 
 <!-- results: begin -->
-<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit 747334ce71eb4ce77454430376423c963d16ac74 -->
+<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit 17b1f4434578afc5c7c8a9ded25e2e0907530f79 -->
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status (the run's verdict: SIGNOFF OPEN) |
 |---|---|---|---|---|---|
 | prbs_tt: PRBS7 bit errors at 2 Gb/s, all eight data bits, typical corner (transistors) | <= 0 bits | 0 |  |  | met on the schematic |
@@ -64,11 +67,11 @@ made, and what the figures are, follows the tables.
 | eye_height: eye height at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 200 mV |  | 386.1 |  | met on the schematic |
 | eye_width: eye width at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 0.65 UI |  | 0.94 |  | met on the schematic |
 | eye_width_stretch: eye width at the receiver pad, stretch goal, slow corner (transistors) | >= 0.75 UI |  | 0.94 |  | met on the schematic (stretch) |
-| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 1.061 |  | met on the schematic |
-| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 28.46 | 49.77 | 35.18 | met on the schematic |
-| energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.707 |  |  | met on the schematic |
-| energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.707 |  |  | met on the schematic (stretch) |
-| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1372 | 0.6301 | 0.07623 | met on the schematic |
+| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 1.047 |  | met on the schematic |
+| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 28.41 | 35.79 | 35.3 | met on the schematic |
+| energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.728 |  |  | met on the schematic |
+| energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.728 |  |  | met on the schematic (stretch) |
+| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1322 | 0.6322 | 0.07308 | met on the schematic |
 | model_eye_width: model against transistors on the eye width at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 1.064 | 1.064 | 2.151 | met on the schematic |
 | flow_violations: detailed-route DRC violations of the logic in the kit's stock OpenROAD flow (flow) | <= 0 violations | 0 |  |  | met |
 | flow_derate: on-chip variation derate applied, early and late, in the flow's timing (flow) | >= 5 % | 5 |  |  | met |
@@ -80,7 +83,7 @@ made, and what the figures are, follows the tables.
 | slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.0693 |  |  | met |
 | rx_offset: receiver input offset before trim, absolute, each slicer, worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 12.07 |  |  | met on the schematic |
 | trim_step: largest step of the 5-bit strobe delay trim, slow corner (transistors) | <= 20 ps |  | 17.68 |  | met on the schematic |
-| trim_range: delay from code 0 to code 31 of the strobe delay trim, slow corner (transistors) | >= 400 ps |  | 424.7 |  | met on the schematic |
+| trim_range: delay from code 0 to code 31 of the strobe delay trim, slow corner (transistors) | >= 400 ps |  | 424.9 |  | met on the schematic |
 | trim_monotonic: codes whose delay is not above the previous code's, slow corner (transistors) | <= 0 codes |  | 0 |  | met on the schematic |
 | trim_lost_codes: codes of the strobe delay trim, over every setting that its pins select, at which its output does not carry each edge of the strobe once (an edge missing or an edge added), every corner (transistors) | <= 0 codes |  |  |  | not measured |
 | vref_below_vtt: Vref DAC: VTT less the output at code 0, every corner (transistors) | >= 120 mV | 139.3 | 128.6 | 149.6 | met on the schematic |
@@ -88,8 +91,8 @@ made, and what the figures are, follows the tables.
 | vref_monotonic: Vref DAC: codes whose output is not above the previous code's, every corner (transistors) | <= 0 codes | 0 | 0 | 0 | met on the schematic |
 | channel_loss: insertion loss of the victim line at 1 GHz, 50 ohm ports, neighbours terminated (channel model) | >= 2 dB | 2.486 |  |  | met on the schematic |
 | word_latency: word-to-word latency in 125 MHz cycles, every corner (logic on the model) | <= 6 cycles | 5 | 5 | 5 | met on the schematic |
-| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 3014 | 3446 | 3488 | met on the schematic |
-| training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 0 | 0 | 0 | met on the schematic |
+| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 3042 | 3429 | 3488 | met on the schematic |
+| training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 0.5 | 1 | 0 | met on the schematic |
 | training_vref: trained Vref code from an exhaustive sweep's centre, absolute, worst bit, every corner (logic on the model) | <= 1 steps | 0.5 | 0.5 | 0.5 | met on the schematic |
 | logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 100 |  |  | missed |
 | logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 8 |  |  | met |
@@ -98,6 +101,14 @@ made, and what the figures are, follows the tables.
 | repair: cases of the 16-bit lane with one dead bit (each of a byte's eight data bits and its spare in turn, dead as an open microbump) in which training does not end with that bit mapped out, the byte's bits trained and PRBS7 error-free on all sixteen data bits (logic on the model) | <= 0 cases | 0 |  |  | met |
 | repair_flagged: a byte with two dead bits ended in a flagged training error, with the other byte trained (logic on the model) | >= 1 cases | 2 |  |  | met |
 | training_time_16: word clocks to train the 16-bit lane, both bytes with their spares, Vref, strobe delay and repair, worst of the repair cases (logic on the model) | <= 4000 cycles | 3800 |  |  | met |
+| des_bit_errors (the project's row, not the specification's): bits wrong in des8's words (dout0..dout7 at mid word period) against the PRBS7 sent, one data bit in the byte, every corner (transistors) | <= 0 bits | 0 | 0 | 0 | met on the schematic |
+| des_bits (the project's row, not the specification's): bits compared in des8's words, every corner (transistors) | >= 80 bits | 88 | 88 | 88 | met on the schematic |
+| des_word_setup (the project's row, not the specification's): des8's word-register clock after the last change of the registers that it loads, least over the words, every corner (transistors) | >= 200 ps | 439.2 | 441.4 | 424.8 | met on the schematic |
+| des_word_hold (the project's row, not the specification's): the next change of the registers that des8's word register loads after its clock, least over the words, every corner (transistors) | >= 200 ps | 303.9 | 268.9 | 323.2 | met on the schematic |
+| des_bit_errors_cold (the project's row, not the specification's): as des_bit_errors, at the slow corner at -40 C (transistors) | <= 0 bits |  | 0 |  | met on the schematic |
+| des_bits_cold (the project's row, not the specification's): as des_bits, at the slow corner at -40 C (transistors) | >= 80 bits |  | 88 |  | met on the schematic |
+| des_word_setup_cold (the project's row, not the specification's): as des_word_setup, at the slow corner at -40 C (transistors) | >= 200 ps |  | 408.8 |  | met on the schematic |
+| des_word_hold_cold (the project's row, not the specification's): as des_word_hold, at the slow corner at -40 C (transistors) | >= 200 ps |  | 291.3 |  | met on the schematic |
 
 | Lane run (transistors: schematics, each lane's receiver front end extracted; one byte, its eight data lanes and the spare, lane 8; on the trained codes; `signoff run signoff/celsi.toml`) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -105,63 +116,62 @@ made, and what the figures are, follows the tables.
 | bit errors | 0 | 0 | 0 |
 | the spare's (lane 8's) bits compared with its own PRBS7 | 136 | 128 | 136 |
 | the spare's bit errors | 0 | 0 | 0 |
-| strobe delay code that the logic trained on the model | 15 | 15 | 15 |
+| strobe delay code that the logic trained on the model | 15 | 14 | 15 |
 | strobe trim setting that the logic trained on the model | 0 | 1 | 2 |
 | Vref code of data bit 0 trained on the model | 31 | 31 | 31 |
 | Vref code of the spare, lane 8, trained on the model | 31 | 31 | 31 |
-| worst sampling offset, each slicer's effective instant (its clock's 50 % point plus its lag) from the slicer-input eye's centre (ps) | 28.46 | 49.77 | 35.18 |
-| worst offset of the slicers' clock 50 % point alone from that centre (ps) | 47.46 | 59.34 | 26.48 |
-| slicer E's lag: its impulse sensitivity's centroid after its clock's 50 % point (ps) | 41.63 | 59.92 | 29.08 |
-| slicer O's lag (ps) | 41.77 | 60.47 | 29.02 |
+| worst sampling offset, each slicer's effective instant (its clock's 50 % point plus its lag) from the slicer-input eye's centre (ps) | 28.41 | 35.79 | 35.3 |
+| worst offset of the slicers' clock 50 % point alone from that centre (ps) | 46.43 | 72.05 | 25.47 |
+| slicer E's lag: its impulse sensitivity's centroid after its clock's 50 % point (ps) | 41.83 | 60.21 | 29.18 |
+| slicer O's lag (ps) | 41.78 | 60.46 | 29.02 |
 | pad eye height, worst bit (mV) | 420.6 | 386.1 | 446.5 |
 | the model's pad eye height, worst bit (mV) | 421.2 | 388.6 | 446.9 |
 | pad eye width, worst bit (UI) | 0.94 | 0.94 | 0.93 |
 | the model's pad eye width, worst bit (UI) | 0.95 | 0.95 | 0.95 |
-| VDD power of the byte's blocks, the nine lanes' and the strobe path's, the sum of their ammeters (mW; each block's in docs/datasheet.md, "Power and energy") | 60.48 | 52.47 | 72.64 |
-| VTT power of the ten terminations, the nine lanes' and the strobe's (mW) | 4.244 | 3.159 | 5.723 |
-| the spare's own power: its blocks from VDD and its termination from VTT, PRBS7 on it (mW) | 7.007 | 5.744 | 8.64 |
-| energy per data bit with the spare's blocks counted, over the eight data bits' 16 Gb/s (pJ/bit) | 4.045 | 3.477 | 4.898 |
-| word clocks of the training before the lane run | 3014 | 3446 | 3488 |
+| VDD power of the byte's blocks, the nine lanes' and the strobe path's, the sum of their ammeters (mW; each block's in docs/datasheet.md, "Power and energy") | 60.82 | 52.73 | 72.99 |
+| VTT power of the ten terminations, the nine lanes' and the strobe's (mW) | 4.244 | 3.158 | 5.723 |
+| the spare's own power: its blocks from VDD and its termination from VTT, PRBS7 on it (mW) | 7.024 | 5.757 | 8.656 |
+| energy per data bit with the spare's blocks counted, over the eight data bits' 16 Gb/s (pJ/bit) | 4.066 | 3.493 | 4.92 |
+| word clocks of the training before the lane run | 3042 | 3429 | 3488 |
 | data bits simulated | 1440 | 1440 | 1440 |
-| ngspice CPU time of the lane, both parts (s) | 1716 | 1480 | 2096 |
-| CPU seconds per simulated bit | 1.191 | 1.028 | 1.456 |
-| the two parts' transient side by side, wall time (s) | 1014 | 829.1 | 1686 |
-| accepted time points of the part with more iterations (a count, the same on any machine) | 7376 | 6890 | 7795 |
-| Newton iterations of that part | 3.548e+04 | 3.082e+04 | 4.129e+04 |
-| block runs and training before the lane, wall time (s) | 300.9 | 299.7 | 328.3 |
+| ngspice CPU time of the lane, both parts (s) | 1966 | 1666 | 2233 |
+| CPU seconds per simulated bit | 1.365 | 1.157 | 1.551 |
+| the two parts' transient side by side, wall time (s) | 1072 | 938.3 | 1779 |
+| accepted time points of the part with more iterations (a count, the same on any machine) | 7409 | 6871 | 7848 |
+| Newton iterations of that part | 3.551e+04 | 3.042e+04 | 4.096e+04 |
+| block runs and training before the lane, wall time (s) | 330.3 | 348.5 | 391.6 |
 
 | Blocks bench (block runs, the model fitted to them, training on it) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | trained strobe trim setting | 0 | 1 | 2 |
-| trained strobe delay code | 15 | 15 | 15 |
-| the exhaustive sweep's delay centre | 15 | 15 | 15 |
-| training word clocks | 3014 | 3446 | 3488 |
+| trained strobe delay code | 15 | 14 | 15 |
+| the exhaustive sweep's delay centre | 14.5 | 15 | 15 |
+| training word clocks | 3042 | 3429 | 3488 |
 | word-to-word latency (125 MHz cycles) | 5 | 5 | 5 |
 | driver source impedance, pull-up (ohm) | 300.8 | 357.5 | 252.8 |
 | driver source impedance, pull-down (ohm) | 301.3 | 364 | 248.9 |
 | termination (ohm) | 99.98 | 119.1 | 83.93 |
 | microbump pad capacitance (fF) | 119.8 | 138 | 102.7 |
-| strobe duty error, clk_o against clk_e, worst code (ps) | 96.86 | 112 | 49.3 |
-| strobe path's delay, code 0 to 31, with its real loads (ps) | 464.2 | 628.9 | 297.9 |
+| strobe duty error, clk_o against clk_e, worst code (ps) | 92.7 | 110 | 47.66 |
+| strobe path's delay, code 0 to 31, with its real loads (ps) | 463.4 | 628.5 | 301.5 |
 | preamp input-referred noise that the model assumes (mV rms) | 0.3797 | 0.4549 | 0.3461 |
-| sampling jitter that the model assumes (ps rms) | 3.411 | 4.591 | 1.928 |
-| block runs' wall time (s) | 262.1 | 215.9 | 293.1 |
+| sampling jitter that the model assumes (ps rms) | 3.403 | 4.58 | 2.018 |
+| block runs' wall time (s) | 198 | 178.3 | 255.5 |
 <!-- results: end -->
 
 ### How these figures were made
 
-Every figure above comes from one run of `.ci/run` on a clean clone of commit 747334c (`git clone` of
+Every figure above comes from one run of `.ci/run` on a clean clone of commit 17b1f44 (`git clone` of
 the project into a new folder, ../shared beside it) with an empty HOME, in this machine's environment
-otherwise, on its 8 cores: 65.4 minutes in all (`make setup` and `make layout` in under a minute, then
-`signoff run -j 3 signoff/celsi.toml`, the spec 54.6 minutes and the three planted faults 10.7 more, all three caught (faults: 3 of 3 items passed),
-and beside it on one thread `signoff run -j 1 signoff/rx_fe.toml`, SIGNOFF PASS, 3.3 minutes, then `make
-test`, 1534 passed in 5.5 minutes). Not alone on the machine: a design run of celsi16_logic's flow (`make
-flow16`, four threads at the idle priority) ran beside it from about minute 10 to minute 33 and was
-stopped then; it took idle cores from the CI's flow (34.7 minutes, against 24.6 in a design run of the same
-flow on four threads), not from the lanes or the benches at ngspice's own priority; the figures are the
-same as without it (every run deterministic). The commits after it change only this README, docs/ (the
-datasheet, the plots, the logic's figures), and signoff/pending's text. The lanes ran at 1.04 to 1.50
-ngspice CPU seconds a simulated bit (the lane table).
+otherwise, on its 8 cores, alone on the machine: 64.2 minutes in all (`make setup` and `make layout` in
+under a minute, then `signoff run -j 3 signoff/celsi.toml`, the spec 52.3 minutes and the three planted
+faults 11.8 more, all three caught (faults: 3 of 3 items passed), and beside it on one thread `signoff run
+-j 1 signoff/rx_fe.toml`, SIGNOFF PASS, 5.1 minutes, then `make test`, 1548 passed in 6.8 minutes). The
+commits after it change celsi/datasheet.py (the table shows signoff/celsi.toml's own rows, the des_* rows,
+marked as the project's; its tests beside it), this README and docs/datasheet.md (`make datasheet` from
+that run), docs/failures/ci-past-half-with-the-spare.md, docs/lane-runtime.md's note on the sample
+offset and signoff/pending's text. The lanes ran at 1.16 to 1.55 ngspice CPU seconds a simulated bit (the
+lane table).
 The transistor figures are
 of schematics of kit transistors and kit passives with junction areas, the estimated wire loads of the
 routes between blocks, and rx_fe extracted. Model figures are the link model's, on parameters fitted at
@@ -268,43 +278,47 @@ that `make signoff` uses the same). Benches share no results: each makes its own
 |---|---|---|
 | signoff/celsi.toml, `-j 3`: the lanes at the three corners first, one slot each, holding every slot until one ends (block runs two at a time, CELSI_LANE_BLOCK_WORKERS=2, and four more at the idle priority; training one thread; then the two ngspice parts, the second beside the first only while 5.5 GB are free, celsi.lane.PartAdmission) | 3 x 2 | 3 x 2.3 GB during the block runs, 3 x 4.1 + 2 x 3.6 GB during the parts (the sixth part after another has ended) |
 | beside it, one thread: `signoff run -j 1 signoff/rx_fe.toml`, then `make test` (both end while the lanes still hold every slot) | 1 | 0.8 GB |
-| once a lane has ended, in the three slots: at most two lanes, and, in the locked file's row order, the flow first (its rows follow the lanes': FLOW_CORES=8 at the idle priority; its steps up to the clock tree on four), then the offset samples (one thread each), the trim bench (the trained setting's 32 codes in two parts side by side, CELSI_TRIM_WORKERS=2), the blocks benches (their own block runs, CELSI_BLOCK_WORKERS=2, and four at the idle priority) and the logic bench (LOGIC_JOBS=2, and two cases more at the idle priority, LOGIC_IDLE_JOBS=2) | at most 2 + 2 + 2 without the flow; beside it 2 + 2, and the flow the rest | two lanes' parts (13.4 GB) beside the flow (under 2 GB) and a blocks bench (2 x 1.1 GB) at most; a block run more beside others starts only while 9 GB are free |
+| once a lane has ended, in the three slots: at most two lanes, and, in the locked file's row order, the flow first (its rows follow the lanes': FLOW_CORES=8 at the idle priority; its steps up to the clock tree on four), then the offset samples (one thread each), the trim bench (the trained setting's 32 codes in two parts side by side, CELSI_TRIM_WORKERS=2), the blocks benches (their own block runs, CELSI_BLOCK_WORKERS=2, and four at the idle priority), the logic bench (LOGIC_JOBS=2, and two cases more at the idle priority, LOGIC_IDLE_JOBS=2) and the des bench's four runs (one ngspice thread each) | at most 2 + 2 + 2 without the flow; beside it 2 + 2, and the flow the rest | two lanes' parts (13.4 GB) beside the flow (under 2 GB) and a blocks bench (2 x 1.1 GB) at most; a block run more beside others starts only while 9 GB are free |
 | the three planted faults after the spec, three runs at once in the three slots, each fault a signoff run of its own (-j 3 over three faults), its corners two at a time in the run below (tt and ss together, then ff): the blocks bench at its three corners (two block runs at a time, four more at the idle priority), the trim bench (two parts), the logic bench (two cases at a time, two more at the idle priority) | at most 2 + 2 + 2 + 2 (two blocks corners, the trim, the logic: eight, in the round's first 5.5 minutes of that run), and the idle runs on the rest | at most 4 x 2.2 GB |
 
-Each bench's wall time in the run of `.ci/run` that the results name (commit 747334c, "How these figures
+Each bench's wall time in the run of `.ci/run` that the results name (commit 17b1f44, "How these figures
 were made"), from its run folder's first and last files, minutes from the start of `signoff run -j 3
 signoff/celsi.toml`, beside its time-out (signoff/celsi.toml `minutes`, signoff's default 30) and half
 that:
 
 | Bench (its run in CI) | Start, min | End, min | Wall time, min | Time-out (half), min |
 |---|---|---|---|---|
-| lane at ss_125C_1v71 | 0.0 | 18.9 | 18.9 | 100 (50) |
-| lane at tt_025C_1v80 | 0.0 | 22.0 | 22.0 | 100 (50) |
-| lane at ff_n40C_1v89 | 0.0 | 33.6 | 33.6 | 100 (50) |
-| flow | 18.9 | 54.6 | 35.7 | 150 (75) |
-| offset, its 30 samples at tt_025C_1v80 | 22.0 | 28.5 | 0.2 to 0.3 each | 30 (15) |
-| trim at ss_125C_1v71 | 28.5 | 30.8 | 2.3 | 30 (15) |
-| blocks at tt_025C_1v80 | 30.8 | 35.4 | 4.6 | 20 (10) |
-| blocks at ss_125C_1v71 | 33.6 | 37.5 | 3.9 | 20 (10) |
-| blocks at ff_n40C_1v89 | 35.4 | 40.6 | 5.2 | 20 (10) |
-| logic | 37.5 | 51.5 | 14.0 | 30 (15) |
-| the three planted faults (logic_flag_dropped, trim_code_pins_crossed, dac_end_bars_short), three runs at once | 54.6 | 65.3 | 10.7 (the round) | as their benches' |
+| lane at ss_125C_1v71 | 0.1 | 21.6 | 21.5 | 100 (50) |
+| lane at tt_025C_1v80 | 0.1 | 23.5 | 23.4 | 100 (50) |
+| lane at ff_n40C_1v89 | 0.1 | 36.3 | 36.2 | 100 (50) |
+| flow | 21.6 | 52.0 | 30.4 | 150 (75) |
+| offset, its 30 samples at tt_025C_1v80 | 23.5 | 30.3 | 0.2 to 0.3 each | 30 (15) |
+| trim at ss_125C_1v71 | 30.3 | 33.7 | 3.4 | 30 (15) |
+| blocks at tt_025C_1v80 | 33.7 | 37.2 | 3.6 | 20 (10) |
+| blocks at ss_125C_1v71 | 36.3 | 39.5 | 3.2 | 20 (10) |
+| blocks at ff_n40C_1v89 | 37.2 | 41.7 | 4.5 | 20 (10) |
+| logic | 39.5 | 52.4 | 12.9 | 30 (15) |
+| des at tt_025C_1v80 | 41.8 | 43.8 | 2.0 | 30 (15) |
+| des at ss_125C_1v71 | 43.8 | 45.6 | 1.8 | 30 (15) |
+| des at ff_n40C_1v89 | 45.6 | 49.5 | 3.9 | 30 (15) |
+| des at ss_125C_1v71, -40 C | 49.5 | 51.7 | 2.1 | 30 (15) |
+| the three planted faults (logic_flag_dropped, trim_code_pins_crossed, dac_end_bars_short), three runs at once | 52.3 | 64.1 | 11.8 (the round) | as their benches' |
 
-Beside them, on one thread: `signoff run -j 1 signoff/rx_fe.toml` 3.3 minutes, then `make test` 5.5
-minutes, both within the lanes' first 9 minutes.
+Beside them, on one thread: `signoff run -j 1 signoff/rx_fe.toml` 5.1 minutes, then `make test` 6.8
+minutes, both within the lanes' first 12 minutes.
 
-**The whole CI took 65.4 minutes on this machine, past the 60 that half of CI's 120 allows** (it passed,
-but it does not hold the rule's margin for a machine half as fast): the spec 54.6 minutes, the faults' round
-10.7. Three things make it longer than the eight-lane byte's 45.8: the lane at
-ff_n40C_1v89 waited for its second part (33.6 minutes against 21.3: its part of lanes 0..3 started only
-once another lane's part had ended, celsi.lane.PartAdmission, since the three lanes' six parts, 21.9 GB,
-do not fit beside the rest: docs/failures/lane-parts-out-of-memory.md), which held the third slot and
-so the trim, the blocks and the logic later; the logic bench's 44 repair runs (2820 CPU seconds for its
-180 runs, 14.0 minutes of wall time, against 995 and 5.0); and the flow, slowed by a design run of
-celsi16_logic's flow at the idle priority beside it for its first 16 minutes (35.7 minutes against the
-24.6 of the same flow's design run on four threads). Every bench ended within half its time-out. On a
-machine half as fast this run would not hold CI's 120 minutes with room to spare: the next work on the
-schedule is the lanes' memory (a part's 3.4 to 3.9 GB) and the flow's time.
+**The whole CI took 64.2 minutes on this machine, past the 60 that half of CI's 120 allows** (it passed,
+but it does not hold the rule's margin for a machine half as fast): the spec 52.3 minutes, the faults'
+round 11.8. Two things make it longer than the eight-lane byte's 45.8: the lane at ff_n40C_1v89 waited for
+its second part (36.3 minutes against 23.5 at tt: its part of lanes 0..3 started only once another lane's
+part had ended, celsi.lane.PartAdmission, since the three lanes' six parts, 21.9 GB, do not fit beside the
+rest: docs/failures/lane-parts-out-of-memory.md), which held the third slot and so the blocks and the
+logic later; and the logic bench's 44 repair runs (2643 CPU seconds for its 180 runs, 12.9 minutes of wall
+time, against 995 and 5.0), which ended with the flow (30.4 minutes) at minute 52. The des bench's four
+runs (9.8 minutes, one thread) ran in a slot beside the logic and the flow and ended before them. Every
+bench ended within half its time-out. On a machine half as fast this run would not hold CI's 120 minutes
+with room to spare: the next work on the schedule is the lanes' memory (a part's 3.4 to 3.9 GB), the logic
+bench's repair runs and the flow's time (docs/failures/ci-past-half-with-the-spare.md).
 
 ## The blocks
 
@@ -316,7 +330,10 @@ with the strobe), whose two clock phases come from des8's own phase buffers, one
 the byte's one word clock, clk_e / 4 on clk_e's falling edges (so that des8's word load falls half a
 strobe period after the edge that ends a word, on a path that scales with des8's own), of the static
 flip-flop with reset dff_msr, its phase set by rst from the logic. No block uses a kit standard cell; the
-benches' loads of the logic's capture flip-flops are the kit's dfxtp_1, extracted.
+benches' loads of the logic's capture flip-flops are the kit's dfxtp_1, extracted. The des bench
+(benches/des.spice, celsi/wordload.py) runs one data bit from its PRBS7 source through the channel,
+rx_fe and des8 with the byte's real strobe clocks and wclk's whole load (nine des8 and 72 capture
+flip-flops), and gives the des_* rows: the words' bit errors and the word register's window each side.
 The logic (rtl/celsi_logic.sv and its modules, docs/logic.md) holds the 16:8 and 8:16 stages, a
 gray-pointer crossing from wclk into clk250, per-bit word alignment (a shifter of four 2:1 stages),
 PRBS7 generators and checkers (each checker locks on a clean word, then compares against a free-running
@@ -478,10 +495,10 @@ where the lane meets it at every corner ("What the lane does"), and it has left 
 attempts in docs/attempts/sample_offset.md).
 
 <!-- drawn results: begin -->
-<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit 747334ce71eb4ce77454430376423c963d16ac74 -->
+<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit 17b1f4434578afc5c7c8a9ded25e2e0907530f79 -->
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status (the run's verdict: SIGNOFF PASS) |
 |---|---|---|---|---|---|
-| decision_time: drawn receiver front end: slicing clock edge to the 50% point of its latch output, the pad alternating 10 mV above and below vref so that every decision flips its latch, worst of both slicers and both signs, every corner (extracted layout) | <= 350 ps | 244.1 | 331.4 | 185.1 | met |
+| decision_time: drawn receiver front end: slicing clock edge to the 50% point of its latch output, the pad alternating 10 mV above and below vref so that every decision flips its latch, worst of both slicers and both signs, every corner (extracted layout) | <= 350 ps | 244.3 | 331.8 | 185.2 | met |
 
 | The drawn cell | figure |
 |---|---|

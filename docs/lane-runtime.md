@@ -316,3 +316,6 @@ rx_fe and des8 on clk_e and clk_o (its power 3.634 to 3.877 mW at tt), which del
 about 4.5 ps at tt and 5 ps at ss; the model's strobe block run (benches/model/stb_net.spice) loads clk_buf
 with eight rx_fe and eight des8 clock inputs, so the model's strobe timing, on which the training chose
 code 15 at both corners as before the spare, leaves the ninth lane's load out.
+In the run of `.ci/run` on a clean clone of 17b1f44 (des_div rebuilt on clk_e's fall, docs/failures/des_div-word-clock-on-the-next-edge.md),
+the model trained code 14 at ss_125C_1v71 and the lane's sample offset there is 35.79 ps (the README's
+lane table; 28.41 ps at tt, 35.30 ps at ff).

@@ -15,3 +15,9 @@ CI at about 63.
 
 Not fixed in this landing: the lanes' memory (a part's 3.4 to 3.9 GB, most of it the kit's model expansion
 for every MOSFET), the repair cases' cost (about 29 CPU seconds a run), the flow's time.
+
+Seen again, alone on the machine: the run of `.ci/run` on a clean clone of 17b1f44 (des_div rebuilt, the
+des bench's four runs added) passed in 64.2 minutes (spec 52.3, faults 11.8; 1548 tests). The lane at
+ff_n40C_1v89 took 36.3 minutes (its second part waited for memory as above), the logic bench 12.9 from
+minute 39.5 and the flow 30.4 from minute 21.6; both ended at minute 52. The des bench's runs took a slot
+beside them and ended at minute 51.7, so they moved neither end. Still not fixed: the same three causes.
