@@ -84,7 +84,9 @@
 *   clk_e rise -> wclk (duty +-112)  658..887  685..919  716..973 745..1000  600..827  635..864  ps
 *   wclk rising edge, 10-90 %         93        98       112       111        79        92     ps
 *   supply current                   282       304       263       281       300       340     uA
-*   (the rows des_word_setup and des_word_hold: 200 ps at least.)
+*   (the rows des_word_setup and des_word_hold: 200 ps at least.) At tt_025C_1v80's own 25 C, in the run
+*   of .ci/run on a clean clone of 17b1f44: 0 of 88 bits wrong, setup 439 ps, hold 304 ps, wclk -> dout
+*   239..290 ps, clk_e rise -> wclk 672..900 ps, wclk's rise 95 ps, 287 uA.
 *   benches/blocks/des_words.spice (python3 -m celsi.ngspice DECK --header HEADER, signoff's corner header;
 *   des8 and this divider with the rest of the byte's word-clock load, benches/blocks/des_wclk_load.spice,
 *   ideal complementary clocks of 40 ps edges, 18 PRBS7 words):

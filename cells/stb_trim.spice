@@ -29,7 +29,10 @@
 *   setting 2 13 codes lost (487.236 ps over the others, 2 reversals); setting 3 20 codes lost. The
 *   bench now runs setting 1 alone (its 32 codes in two parts), and gave the same three figures to the
 *   last digit (`signoff sim signoff/celsi.toml trim --corner ss_125C_1v71`, 4.4 minutes); every setting
-*   is the design run `make trim-settings`. The
+*   is the design run `make trim-settings`. With the bench's loads as they now stand (des_div's clock
+*   input of the static dff_msr, the kit's clkbuf_2 stand-ins extracted), the run of .ci/run on a clean
+*   clone of 17b1f44 gave setting 1 step_max 17.675 ps, range 424.923 ps, 0 reversals, 0 codes lost at
+*   ss_125C_1v71 (path 956.9 ps at code 0, 1415.3 ps at code 31). The
 *   figures below are of the bench before, with the schematic rx_preamp as the strobe's receiver.
 *   The rows trim_step, trim_range and trim_monotonic are judged at ss_125C_1v71 on setting 1, the
 *   slow corner's (celsi.trim.TRAINED_AT_SLOW). ss and ff from runs of the bench with its parts two at a
