@@ -170,7 +170,8 @@ faults 11.8 more, all three caught (faults: 3 of 3 items passed), and beside it 
 commits after it change celsi/datasheet.py (the table shows signoff/celsi.toml's own rows, the des_* rows,
 marked as the project's; its tests beside it), this README and docs/datasheet.md (`make datasheet` from
 that run), docs/failures/ci-past-half-with-the-spare.md, docs/lane-runtime.md's note on the sample
-offset and signoff/pending's text. The lanes ran at 1.16 to 1.55 ngspice CPU seconds a simulated bit (the
+offset, signoff/pending's text, and comments of cells/des_div.spice and cells/stb_trim.spice that quote
+that run's figures. The lanes ran at 1.16 to 1.55 ngspice CPU seconds a simulated bit (the
 lane table).
 The transistor figures are
 of schematics of kit transistors and kit passives with junction areas, the estimated wire loads of the
