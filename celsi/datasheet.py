@@ -190,11 +190,10 @@ def table(folder, limits=LANE_LIMITS, benches=None, extra=None, verdict=None):
     lines = ["| Row (the specification's) | Limit | " + " | ".join(CORNERS) + f" | {state_heading} |"
              + "".join(f" {h} |" for h in headings),
              "|---|---|" + "---|" * len(CORNERS) + "---|" + "---|" * len(headings)]
-    shown = rows_of_limits(limits) + [(f"{name} ({OWN_MARK})", about, bars, unit, stretch)
-                                      for name, about, bars, unit, stretch in rows_of_limits(limits, own=True)
-                                      if name in status]
-    for label, about, bars, unit, stretch in shown:
-        name = label.split(" (")[0]
+    shown = ([(name, name) + tuple(rest) for name, *rest in rows_of_limits(limits)]
+             + [(name, f"{name} ({OWN_MARK})") + tuple(rest) for name, *rest in rows_of_limits(limits, own=True)
+                if name in status])
+    for name, label, about, bars, unit, stretch in shown:
         numbers = [f"{values[name][corner]:.4g}" if corner in values.get(name, {}) else "" for corner in CORNERS]
         state = status.get(name, "not run") + (" (stretch)" if stretch and "stretch" not in status.get(name, "") else "")
         more = "".join(f" {cell} |" for cell in cells(name)) if cells else ""
@@ -299,8 +298,10 @@ def check_run(folder, limits=LANE_LIMITS, benches=("lane", "blocks")):
     if [cell.strip() for cell in table_lines[0].strip().strip("|").split("|")] != TABLE_COLUMNS:
         raise IncompleteRun(f"table {table_path}: its first line is not the columns {' | '.join(TABLE_COLUMNS)}")
     status = read_run(folder, limits)[1]
-    # every locked row; the configuration's own where the run holds them (a run of the locked rows alone is whole)
-    for row, corners in list(rows.items()) + [(row, corners) for row, corners in own.items() if row in status]:
+    # every locked row; the configuration's own where the run holds them, in its table or its values (a run of
+    # the locked rows alone is whole)
+    held = set(status) | set(seen)
+    for row, corners in list(rows.items()) + [(row, corners) for row, corners in own.items() if row in held]:
         if row not in status:
             raise IncompleteRun(f"table {table_path}: row {row} is missing")
         if status[row].startswith(("met", "missed")):

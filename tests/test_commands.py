@@ -648,12 +648,15 @@ def test_datasheet_leaves_out_the_own_rows_that_the_run_lacks(whole_run):
 @pytest.mark.parametrize("case, words", [
     ("an own row missing at a corner", ["row des_word_setup", "ff_n40C_1v89"]),
     ("an own row of another name", ["'des_nokit'", "no locked row"]),
+    ("an own row in the values, not in the table", ["row des_bits is missing"]),
 ])
 def test_datasheet_refuses_a_broken_own_row(case, words, whole_run):
     folder = whole_run["folder"]
     add_own_rows(folder)
     if case == "an own row missing at a corner":
         _drop_matching(folder / "spec" / "values.csv", "des_word_setup,ff_n40C_1v89")
+    elif case == "an own row in the values, not in the table":
+        _drop_matching(folder / "spec" / "table.md", "| bits compared in des8's words, every corner")
     else:
         _replace(folder / "spec" / "values.csv", "des_bits,", "des_nokit,")
     refused(command("datasheet", folder, whole_run["readme"]), "datasheet:", *words)
