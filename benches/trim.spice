@@ -1,6 +1,6 @@
 CELSI strobe delay trim: stb_trim's delay from in to out at each setting 0..3 and code 0..31, in its own strobe path
 * ---------------------------------------------------------------------------------------------------
-* What it measures (rows trim_step, trim_range, trim_monotonic, judged at the slow corner on setting 1)
+* What it measures (rows trim_step, trim_range, trim_monotonic, judged at the slow corner on settings 0 and 1)
 *   For each setting (s1 s0) and code 0..31 (t0 the LSB), the delay from stb_trim's in to its out at
 *   50 % of vdd, rising edge, after the fourth rise of in (the first three 1 GHz periods settle the
 *   path), and the strobe-only stages' delay from the preamp's fourth rising zero crossing to clk_e's
@@ -8,13 +8,13 @@ CELSI strobe delay trim: stb_trim's delay from in to out at each setting 0..3 an
 *   read in hops of less than a period (in to a2 or l3, to a4, to out, each the first crossing after
 *   the one before). Each code prints one line "trim_setting S code K delay_ps D path_ps P", or
 *   "trim_setting S code K lost" where a hop does not come (out stops toggling). The trim bench
-*   (python3 -m celsi.trim --bench, a signoff command) runs this deck's 32 codes of setting 1, the one
-*   that the slow corner trains (celsi.trim.TRAINED_AT_SLOW: its eye's centre lies before the short
-*   chain's code 0 at ss, so it samples one UI later on the long chain with its coarse loads), as two
-*   parts side by side, codes 0..15 and 16..31 (its lines "let setting", "let code", "while code" set to
-*   its part, signoff's header and cells included after this title); it prints that setting's
-*   step_max_ps, range_ps, reversals and lost codes (s1_...) and the rows' figures step_max_ps, range_ps
-*   and reversals. A design run of every setting, one part a setting (`make trim-settings`: python3 -m
+*   (python3 -m celsi.trim --bench, a signoff command) runs this deck's 32 codes of settings 0 and 1, the
+*   settings on which the training can end at the slow corner (celsi.trim.SLOW_SETTINGS: 0, the
+*   training's first, which it keeps where neither end code passes its touch test, and 1, the slow
+*   corner's own), as two parts a setting, codes 0..15 and 16..31 (its lines "let setting", "let code",
+*   "while code" set to its part, signoff's header and cells included after this title); it prints each
+*   setting's step_max_ps, range_ps, reversals and lost codes (s0_..., s1_...) and the rows' figures
+*   step_max_ps, range_ps and reversals, the worst of the two. A design run of every setting, one part a setting (`make trim-settings`: python3 -m
 *   celsi.trim --bench --all-settings on the bench's header and cells), prints each setting's s<S>_...
 * The trim in its own path, every neighbour the real block of the lane
 *   pad:    a driver-like source (0 to vdd, 60 ps edges, the edges of sstl_drv's legs) behind the

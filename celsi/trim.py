@@ -16,9 +16,15 @@ stages, the preamp's crossing to clk_e) or "trim_setting S code K lost" (a code 
 toggling); parse_settings_log() reads them back, setting_figures() gives each setting's figures over its
 codes before the first lost one, and bench_lines() the bench's printed lines: every setting's figures
 (s<S>_step_max_ps, s<S>_range_ps, s<S>_reversals, s<S>_lost_codes, s<S>_path_code<K>_ps) and the rows'
-three figures of TRAINED_AT_SLOW, the setting that the slow corner trains (a lost code there refuses).
+three figures over SLOW_SETTINGS, the settings on which the training can end at the slow corner (the
+worst of them: the largest step, the least range, the reversals of all; a lost code on one refuses):
+
+    step_max_ps  = max over S of s<S>_step_max_ps
+    range_ps     = min over S of s<S>_range_ps
+    reversals    = sum over S of s<S>_reversals
+
 The trim bench is `python3 -m celsi.trim --bench`, a signoff command: it runs the one deck's 32 codes of
-TRAINED_AT_SLOW as two parts side by side (PARTS: 16 codes each, one ngspice thread each, set by
+each of SLOW_SETTINGS as two parts a setting (PARTS: 16 codes each, one ngspice thread each, set by
 part_deck()); `--bench --all-settings`, a design run, runs every setting (ALL_SETTINGS_PARTS: one part a
 setting, its 32 codes); a log of those lines given as `python3 -m celsi.trim LOG` (of every setting:
 `--all-settings LOG`) prints the same. The strobe-path block deck prints
@@ -47,20 +53,22 @@ from pathlib import Path
 
 CODES = 32  # 5-bit code, 0..31
 SETTINGS = 4  # 2-bit range setting s1 s0, 0..3
-# The setting that the slow corner trains, on which the rows trim_step, trim_range and trim_monotonic are
-# judged: at ss_125C_1v71 the eye's centre lies about 709 ps after the strobe preamp's crossing, before
-# the short chain's code 0 (its strobe-only stages take about 610 ps there), so the slow corner samples
-# one UI later, about 1209 ps, on the long chain with its coarse loads (setting 1, cells/stb_trim.spice);
-# settings 0 (the short chain) touches code 0 there and so comes first in the training.
-TRAINED_AT_SLOW = 1
+# The settings on which the training can end at the slow corner, on which the rows trim_step, trim_range and
+# trim_monotonic are judged (each, and the worst of them for the rows): the training starts on setting 0
+# (the short chain) and leaves it only where every bit passes Vref codes 0 and 63 at delay code 31 or 0
+# (docs/logic.md, "Training", phase 2), which at ss_125C_1v71 rests on the transistors' eye at the trim's
+# end codes; where neither end passes, it trains setting 0 there. Setting 1 (the long chain with its
+# coarse loads, one UI later) is the slow corner's own: its codes hold the eye's window at the training's
+# extreme Vref levels inside codes 2 .. 29 there, so the training goes no further (cells/stb_trim.spice).
+SLOW_SETTINGS = (0, 1)
 DECK = Path(__file__).resolve().parent.parent / "benches" / "trim.spice"
-# The trim bench's runs, side by side, one ngspice thread each, of the one deck: the 32 codes of the setting
-# that the slow corner trains, in two parts of 16 codes (the bench holds two threads: tests/test_ci.py counts
-# them in CI's schedule). The rows are read on that setting alone; the other three settings' codes cost three
-# times its CPU time, and the model carries every setting from the strobe's own block runs (stb_codes,
-# celsi.blockruns), so they are measured by a design run, --all-settings (ALL_SETTINGS_PARTS: one part a
-# setting, four threads; `make trim-settings`), and not in each sign-off run.
-PARTS = ((TRAINED_AT_SLOW, 0, CODES // 2), (TRAINED_AT_SLOW, CODES // 2, CODES))
+# The trim bench's runs, one ngspice thread each, of the one deck: the 32 codes of each of SLOW_SETTINGS, in
+# two parts of 16 codes a setting (CELSI_TRIM_WORKERS at a time; tests/test_ci.py counts the bench's threads
+# in CI's schedule). The other two settings' codes (2, 3) feed no row: the model carries every setting from
+# the strobe's own block runs (stb_codes, celsi.blockruns), so they are measured by a design run,
+# --all-settings (ALL_SETTINGS_PARTS: one part a setting, four threads; `make trim-settings`), and not in
+# each sign-off run.
+PARTS = tuple((setting, first, first + CODES // 2) for setting in SLOW_SETTINGS for first in (0, CODES // 2))
 ALL_SETTINGS_PARTS = tuple((setting, 0, CODES) for setting in range(SETTINGS))
 LOOP_SETTING = "let setting = 0"        # the deck's part lines, as benches/trim.spice writes them
 LOOP_FIRST = "let code = 0"
@@ -232,11 +240,10 @@ def run_parts(folder, header, cells, deck=DECK, run=None, parts=PARTS):
     return "\n".join(logs)
 
 
-def parse_settings_log(text, settings=(TRAINED_AT_SLOW,)):
+def parse_settings_log(text, settings=SLOW_SETTINGS):
     """The trim bench's log -> (delays, paths): {setting: list of 32 delays in ps (index = code), None for a
     code that lost the clock}, and the same of the strobe-only stages' delay (preamp crossing to clk_e),
-    for each of settings (the bench's: the setting that the slow corner trains; a design run of
-    --all-settings: 0..3).
+    for each of settings (the bench's: SLOW_SETTINGS; a design run of --all-settings: 0..3).
 
     Every one of settings must give every code 0..31 once, as "trim_setting S code K delay_ps D path_ps P"
     or "trim_setting S code K lost", and no other setting may appear. Raises ValueError on a garbled line,
@@ -291,12 +298,18 @@ def setting_figures(delays):
     return out
 
 
-def bench_lines(delays, paths, trained=TRAINED_AT_SLOW):
+def bench_lines(delays, paths, judged=SLOW_SETTINGS):
     """The trim bench's printed lines: each setting's codes and figures (s<S>_...), for the settings that
-    delays holds, then the rows' figures step_max_ps, range_ps, reversals of the setting `trained`.
-    ValueError where delays lacks that setting or it lost a code."""
-    if trained not in delays:
-        raise ValueError(f"setting {trained}, the one that the slow corner trains, is not in the log")
+    delays holds, then the rows' figures over the settings `judged` (SLOW_SETTINGS): step_max_ps the largest
+    of their steps, range_ps the least of their ranges, reversals the sum of their reversals, and the
+    settings that gave the first two (step_max_setting, range_setting). ValueError where delays lacks one of
+    them or one of them lost a code."""
+    judged = tuple(judged)
+    if not judged:
+        raise ValueError("no setting to judge the rows on")
+    missing = [s for s in judged if s not in delays]
+    if missing:
+        raise ValueError(f"settings {missing}, on which the training can end at the slow corner, are not in the log")
     lines = []
     for setting in sorted(delays):
         for code in range(CODES):
@@ -317,14 +330,19 @@ def bench_lines(delays, paths, trained=TRAINED_AT_SLOW):
         for code in (0, 2, 29, CODES - 1):
             if path[code] is not None:
                 lines.append(f"s{setting}_path_code{code}_ps = {path[code]:.3f}")
-    if any(delay is None for delay in delays[trained]):
-        raise ValueError(f"setting {trained}, the one that the slow corner trains, lost the clock at codes "
-                         f"{[k for k, d in enumerate(delays[trained]) if d is None]}")
-    result = figures(delays[trained])
-    lines.append(f"trained_setting = {trained}")
-    lines.append(f"step_max_ps = {result['step_max_ps']:.3f}")
-    lines.append(f"range_ps = {result['range_ps']:.3f}")
-    lines.append(f"reversals = {result['reversals']}")
+    lost = {s: [k for k, d in enumerate(delays[s]) if d is None] for s in judged}
+    lost = {s: codes for s, codes in lost.items() if codes}
+    if lost:
+        raise ValueError("; ".join(f"setting {s}, on which the training can end at the slow corner, lost the "
+                                   f"clock at codes {codes}" for s, codes in sorted(lost.items())))
+    each = {s: figures(delays[s]) for s in judged}
+    step_setting = max(judged, key=lambda s: (each[s]["step_max_ps"], -s))
+    range_setting = min(judged, key=lambda s: (each[s]["range_ps"], s))
+    lines.append(f"step_max_setting = {step_setting}")
+    lines.append(f"range_setting = {range_setting}")
+    lines.append(f"step_max_ps = {each[step_setting]['step_max_ps']:.3f}")
+    lines.append(f"range_ps = {each[range_setting]['range_ps']:.3f}")
+    lines.append(f"reversals = {sum(each[s]['reversals'] for s in judged)}")
     return lines
 
 
@@ -423,8 +441,8 @@ def main(argv=None):
     python3 -m celsi.trim --path LOG prints path_figures() of the strobe-path block deck's log;
     python3 -m celsi.trim --bench is the trim bench, a signoff command: with signoff's inputs
     ($SIGNOFF_DIR, _HEADER, _NETLIST, _CORNER, _VDD, _VTT, each checked before any run) it runs
-    benches/trim.spice as PARTS side by side in $SIGNOFF_DIR and prints bench_lines(): the codes and
-    figures of the setting that the slow corner trains, then its three figures for the rows. With
+    benches/trim.spice as PARTS in $SIGNOFF_DIR and prints bench_lines(): the codes and figures of each
+    of SLOW_SETTINGS, then the rows' three figures over them. With
     --all-settings (a design run, or a log of one) every setting's codes and figures come first. A
     missing, empty or garbled log, a refused input or a failed run is one line on stderr and exit 1; a
     bad command line exit 2; --help prints the usage and exits 0.
@@ -435,7 +453,7 @@ def main(argv=None):
     parser.add_argument("--path", metavar="LOG", default=None, help="a strobe-path block deck's log")
     parser.add_argument("--bench", action="store_true", help="the trim bench under signoff (its command)")
     parser.add_argument("--all-settings", action="store_true",
-                        help="every setting 0..3 (a design run of the bench, or a log of one), not only the trained one")
+                        help="every setting 0..3 (a design run of the bench, or a log of one), not only SLOW_SETTINGS")
     args = parser.parse_args(argv)
     if sum((args.log is not None, args.path is not None, args.bench)) != 1:
         print("python3 -m celsi.trim: give one of LOG, --path LOG and --bench (see --help)", file=sys.stderr)
@@ -451,7 +469,7 @@ def main(argv=None):
         if args.path is not None:
             result = path_figures(*parse_path_log(text))
         elif args.bench or "trim_setting" in text:
-            lines = bench_lines(*parse_settings_log(text, range(SETTINGS) if args.all_settings else (TRAINED_AT_SLOW,)))
+            lines = bench_lines(*parse_settings_log(text, range(SETTINGS) if args.all_settings else SLOW_SETTINGS))
         else:
             delays = parse_log(text)
             result = figures(delays)

@@ -316,10 +316,10 @@ def test_part_deck_refuses_a_deck_or_bounds_it_cannot_split(text, first, end, se
         trim.part_deck(text, first, end, setting)
 
 
-def test_the_benchs_parts_cover_the_trained_settings_codes_once_and_the_design_runs_every_setting():
+def test_the_benchs_parts_cover_the_slow_settings_codes_once_and_the_design_runs_every_setting():
     pairs = [(setting, code) for setting, first, end in trim.PARTS for code in range(first, end)]
-    assert sorted(pairs) == [(trim.TRAINED_AT_SLOW, k) for k in range(trim.CODES)]
-    assert len(pairs) == len(set(pairs)) and len(trim.PARTS) == 2
+    assert sorted(pairs) == [(s, k) for s in trim.SLOW_SETTINGS for k in range(trim.CODES)]
+    assert len(pairs) == len(set(pairs)) and len(trim.PARTS) == 2 * len(trim.SLOW_SETTINGS)
     pairs = [(setting, code) for setting, first, end in trim.ALL_SETTINGS_PARTS for code in range(first, end)]
     assert sorted(pairs) == [(s, k) for s in range(trim.SETTINGS) for k in range(trim.CODES)]
     assert len(pairs) == len(set(pairs)) and len(trim.ALL_SETTINGS_PARTS) == 4
@@ -331,8 +331,11 @@ def test_the_committed_deck_splits():
         assert f"while code < {end}" in text and f"let setting = {setting}" in text
 
 
-def test_the_trained_setting_is_a_setting():
-    assert trim.TRAINED_AT_SLOW in range(trim.SETTINGS)
+def test_the_slow_settings_are_settings_and_hold_the_trainings_first():
+    """The training starts on setting 0 and can end there at every corner, so the slow corner's rows
+    judge it, beside the slow corner's own setting 1."""
+    assert set(trim.SLOW_SETTINGS) <= set(range(trim.SETTINGS)) and len(set(trim.SLOW_SETTINGS)) == len(trim.SLOW_SETTINGS)
+    assert 0 in trim.SLOW_SETTINGS and 1 in trim.SLOW_SETTINGS
 
 
 def settings_log(delays, paths=None, lose=()):
@@ -411,42 +414,66 @@ def test_setting_figures_refuses_what_it_cannot_judge(bad):
         trim.setting_figures(bad)
 
 
-def test_bench_lines_print_every_setting_and_the_trained_settings_rows():
+def test_bench_lines_print_every_setting_and_the_rows_over_the_slow_settings():
     d = four_ramps()
-    d[trim.TRAINED_AT_SLOW][17] = d[trim.TRAINED_AT_SLOW][16] - 3.0   # one reversal on the trained setting only
+    d[1][17] = d[1][16] - 3.0   # one reversal, on setting 1 only
     lines = trim.bench_lines(*parse_all(settings_log(d)))
     values = dict(line.split(" = ") for line in lines if " = " in line)
     for s in range(trim.SETTINGS):
-        assert float(values[f"s{s}_range_ps"]) == pytest.approx(31 * (10.0 + 2 * s))
+        assert float(values[f"s{s}_range_ps"]) == pytest.approx(31 * (10.0 + 2 * s))   # code 17 alone moved
         assert values[f"s{s}_lost_codes"] == "0"
         assert float(values[f"s{s}_path_code0_ps"]) == pytest.approx(550.0 + 100 * s)
-    t = trim.TRAINED_AT_SLOW
-    step = 10.0 + 2 * t
-    assert values["trained_setting"] == str(t)
-    assert values["reversals"] == "1" and values[f"s{t}_reversals"] == "1"
+    assert values["reversals"] == "1" and values["s1_reversals"] == "1" and values["s0_reversals"] == "0"
     assert sum(values[f"s{s}_reversals"] == "0" for s in range(trim.SETTINGS)) == trim.SETTINGS - 1
-    assert float(values["step_max_ps"]) == pytest.approx(2 * step + 3.0)
-    assert float(values["range_ps"]) == pytest.approx(31 * step)
+    # setting 1's reversal is a step of 2 * 12 + 3 ps (code 17 back to 16's less 3 ps, then on to 18)
+    assert float(values["step_max_ps"]) == pytest.approx(2 * 12.0 + 3.0) and values["step_max_setting"] == "1"
+    # the least range: setting 0's 310 ps (setting 1's is 372 ps)
+    assert float(values["range_ps"]) == pytest.approx(310.0) and values["range_setting"] == "0"
 
 
-@pytest.mark.parametrize("trained", range(4))
-def test_bench_lines_rows_follow_the_trained_setting(trained):
-    lines = trim.bench_lines(*parse_all(settings_log(four_ramps())), trained=trained)
+def test_bench_lines_take_the_worst_of_the_slow_settings_in_either_order():
+    """Unequal figures both ways round: the larger step and the smaller range from whichever setting
+    has them, and the reversals of both added."""
+    for first, second in ((0, 1), (1, 0)):
+        d = four_ramps()
+        d[first] = ramp(step=11.0, base=250.0)          # range 341 ps, steps 11 ps
+        d[second] = ramp(step=14.0, base=400.0)         # range 434 ps, steps 14 ps
+        d[second][5] = d[second][4]                      # one reversal (a step of 0): steps 0 and 28 ps
+        d[first][9] = d[first][8] - 1.0                  # one reversal: steps -1 and 23 ps
+        values = dict(line.split(" = ") for line in trim.bench_lines(*parse_all(settings_log(d))) if " = " in line)
+        assert float(values["step_max_ps"]) == pytest.approx(28.0) and values["step_max_setting"] == str(second)
+        assert float(values["range_ps"]) == pytest.approx(341.0) and values["range_setting"] == str(first)
+        assert values["reversals"] == "2"
+
+
+@pytest.mark.parametrize("judged", [(s,) for s in range(4)])
+def test_bench_lines_rows_follow_the_judged_settings(judged):
+    lines = trim.bench_lines(*parse_all(settings_log(four_ramps())), judged=judged)
     values = dict(line.split(" = ") for line in lines if " = " in line)
-    assert float(values["step_max_ps"]) == pytest.approx(10.0 + 2 * trained)
+    assert float(values["step_max_ps"]) == pytest.approx(10.0 + 2 * judged[0])
+    assert float(values["range_ps"]) == pytest.approx(31 * (10.0 + 2 * judged[0]))
 
 
 def test_bench_lines_with_a_lost_code_elsewhere_print_it_and_keep_the_rows():
-    other = (trim.TRAINED_AT_SLOW + 1) % trim.SETTINGS
+    other = next(s for s in range(trim.SETTINGS) if s not in trim.SLOW_SETTINGS)
     lines = trim.bench_lines(*parse_all(settings_log(four_ramps(), lose={(other, 31)})))
     values = dict(line.split(" = ") for line in lines if " = " in line)
     assert values[f"s{other}_lost_codes"] == "1" and values[f"s{other}_first_lost_code"] == "31"
     assert f"trim_setting {other} code 31 lost" in lines and "step_max_ps" in values
 
 
-def test_bench_lines_refuse_a_lost_code_on_the_trained_setting():
-    with pytest.raises(ValueError, match="lost"):
-        trim.bench_lines(*parse_all(settings_log(four_ramps(), lose={(trim.TRAINED_AT_SLOW, 31)})))
+@pytest.mark.parametrize("setting", trim.SLOW_SETTINGS)
+def test_bench_lines_refuse_a_lost_code_on_a_slow_setting(setting):
+    with pytest.raises(ValueError, match=f"setting {setting}.*lost"):
+        trim.bench_lines(*parse_all(settings_log(four_ramps(), lose={(setting, 31)})))
+
+
+def test_bench_lines_refuse_a_log_without_a_slow_setting_or_nothing_to_judge():
+    d = {s: r for s, r in four_ramps().items() if s != 0}
+    with pytest.raises(ValueError, match="not in the log"):
+        trim.bench_lines(*trim.parse_settings_log(settings_log(d), sorted(d)))
+    with pytest.raises(ValueError):
+        trim.bench_lines(*parse_all(settings_log(four_ramps())), judged=())
 
 
 def test_main_reads_a_bench_log(tmp_path, capsys):
@@ -454,8 +481,8 @@ def test_main_reads_a_bench_log(tmp_path, capsys):
     path.write_text(settings_log(four_ramps()))
     assert trim.main(["--all-settings", str(path)]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert out[-3:] == [f"step_max_ps = {10.0 + 2 * trim.TRAINED_AT_SLOW:.3f}",
-                        f"range_ps = {31 * (10.0 + 2 * trim.TRAINED_AT_SLOW):.3f}", "reversals = 0"]
+    # the slow settings 0 and 1: the larger step setting 1's 12 ps, the least range setting 0's 310 ps
+    assert out[-3:] == ["step_max_ps = 12.000", "range_ps = 310.000", "reversals = 0"]
 
 
 def test_main_fails_on_a_bench_log_with_a_setting_missing(tmp_path):
@@ -464,20 +491,23 @@ def test_main_fails_on_a_bench_log_with_a_setting_missing(tmp_path):
     assert trim.main(["--all-settings", str(path)]) == 1
 
 
-def test_main_reads_the_benchs_log_of_the_trained_setting_and_refuses_other_settings_in_it(tmp_path, capsys):
-    """The bench's log holds the trained setting alone: read, its rows printed and no other setting's
+def test_main_reads_the_benchs_log_of_the_slow_settings_and_refuses_other_settings_in_it(tmp_path, capsys):
+    """The bench's log holds the slow settings alone: read, its rows printed and no other setting's
     figures; a log that also holds another setting is not the bench's and fails (read it with
-    --all-settings), as does one of every setting but the trained one."""
-    t = trim.TRAINED_AT_SLOW
+    --all-settings), as does one that lacks a slow setting."""
     path = tmp_path / "bench.log"
-    path.write_text(settings_log({t: four_ramps()[t]}))
+    path.write_text(settings_log({s: four_ramps()[s] for s in trim.SLOW_SETTINGS}))
     assert trim.main([str(path)]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert out[-3:] == [f"step_max_ps = {10.0 + 2 * t:.3f}", f"range_ps = {31 * (10.0 + 2 * t):.3f}", "reversals = 0"]
-    assert not [line for line in out if line.startswith("s") and not line.startswith(f"s{t}_") and " = " in line
-                and not line.startswith("step_")]
+    assert out[-3:] == ["step_max_ps = 12.000", "range_ps = 310.000", "reversals = 0"]
+    figures = {line.split(" = ")[0] for line in out if " = " in line}
+    assert {name.split("_")[0] for name in figures if name[0] == "s" and name[1].isdigit()} == {f"s{s}" for s in trim.SLOW_SETTINGS}
     path.write_text(settings_log(four_ramps()))
     assert trim.main([str(path)]) == 1
+    for left_out in trim.SLOW_SETTINGS:
+        path.write_text(settings_log({s: four_ramps()[s] for s in trim.SLOW_SETTINGS if s != left_out}))
+        assert trim.main([str(path)]) == 1
+    t = trim.SLOW_SETTINGS[0]
     path.write_text(settings_log({s: r for s, r in four_ramps().items() if s != t}))
     assert trim.main(["--all-settings", str(path)]) == 1
     with pytest.raises(ValueError):
@@ -509,17 +539,18 @@ def test_run_parts_joins_the_four_logs(tmp_path):
     assert sorted(p.name for p in tmp_path.iterdir() if p.is_dir()) == [f"setting_{s}_codes_0_31" for s in range(4)]
 
 
-def test_run_parts_of_the_bench_run_the_trained_settings_two_halves(tmp_path):
-    """The bench's default parts: the trained setting's codes 0..15 and 16..31, one folder each; their
-    joined log reads as the trained setting's 32 codes, in order."""
+def test_run_parts_of_the_bench_run_each_slow_settings_two_halves(tmp_path):
+    """The bench's default parts: each slow setting's codes 0..15 and 16..31, one folder each; their
+    joined log reads as those settings' 32 codes, in order."""
     (tmp_path / "h.spice").write_text("header")
     (tmp_path / "c.spice").write_text("cells")
     d = four_ramps()
-    t = trim.TRAINED_AT_SLOW
     text = trim.run_parts(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", deck=trim.DECK, run=fake_runs(d))
     delays, _ = trim.parse_settings_log(text)
-    assert list(delays) == [t] and delays[t] == pytest.approx(d[t])
-    assert sorted(p.name for p in tmp_path.iterdir() if p.is_dir()) == [f"setting_{t}_codes_0_15", f"setting_{t}_codes_16_31"]
+    assert sorted(delays) == sorted(trim.SLOW_SETTINGS)
+    assert all(delays[s] == pytest.approx(d[s]) for s in trim.SLOW_SETTINGS)
+    assert sorted(p.name for p in tmp_path.iterdir() if p.is_dir()) == sorted(
+        f"setting_{s}_codes_{a}_{b}" for s in trim.SLOW_SETTINGS for a, b in ((0, 15), (16, 31)))
 
 
 def test_run_parts_with_a_code_lost_fails_to_parse(tmp_path):

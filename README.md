@@ -253,7 +253,7 @@ model's bathtub and margin scan, `make flow` takes the byte logic through the st
 through the stock OpenROAD flow" below), `make lane-repair` runs the transistor lane with one lane's
 microbump open, trained and repaired ("CELSI16" below), `make datasheet` writes the README's tables and
 docs/datasheet.md from a whole run's folders, `make trim-settings` measures the strobe trim at each of its
-four settings at ss_125C_1v71 (the trim bench measures the one that the slow corner trains). A block deck of
+four settings at ss_125C_1v71 (the trim bench measures settings 0 and 1, those on which the training can end there). A block deck of
 benches/blocks runs alone as `python3 -m celsi.ngspice DECK --header HEADER --out FOLDER`, HEADER a
 header.spice that signoff wrote at the corner: a `signoff sim` run of a command bench (blocks or lane)
 leaves one in its corner's folder, spec/BENCH/CORNER/header.spice (a deck bench's holds its header inside
@@ -279,8 +279,8 @@ that `make signoff` uses the same). Benches share no results: each makes its own
 |---|---|---|
 | signoff/celsi.toml, `-j 3`: the lanes at the three corners first, one slot each, holding every slot until one ends (block runs two at a time, CELSI_LANE_BLOCK_WORKERS=2, and four more at the idle priority; training one thread; then the two ngspice parts, the second beside the first only while 5.5 GB are free, celsi.lane.PartAdmission) | 3 x 2 | 3 x 2.3 GB during the block runs, 3 x 4.1 + 2 x 3.6 GB during the parts (the sixth part after another has ended) |
 | beside it, one thread: `signoff run -j 1 signoff/rx_fe.toml`, then `make test` (both end while the lanes still hold every slot) | 1 | 0.8 GB |
-| once a lane has ended, in the three slots: at most two lanes, and, in the locked file's row order, the flow first (its rows follow the lanes': FLOW_CORES=8 at the idle priority; its steps up to the clock tree on four), then the offset samples (one thread each), the trim bench (the trained setting's 32 codes in two parts side by side, CELSI_TRIM_WORKERS=2), the blocks benches (their own block runs, CELSI_BLOCK_WORKERS=2, and four at the idle priority), the logic bench (LOGIC_JOBS=2, and two cases more at the idle priority, LOGIC_IDLE_JOBS=2) and the des bench's four runs (one ngspice thread each) | at most 2 + 2 + 2 without the flow; beside it 2 + 2, and the flow the rest | two lanes' parts (13.4 GB) beside the flow (under 2 GB) and a blocks bench (2 x 1.1 GB) at most; a block run more beside others starts only while 9 GB are free |
-| the three planted faults after the spec, three runs at once in the three slots, each fault a signoff run of its own (-j 3 over three faults), its corners two at a time in the run below (tt and ss together, then ff): the blocks bench at its three corners (two block runs at a time, four more at the idle priority), the trim bench (two parts), the logic bench (two cases at a time, two more at the idle priority) | at most 2 + 2 + 2 + 2 (two blocks corners, the trim, the logic: eight, in the round's first 5.5 minutes of that run), and the idle runs on the rest | at most 4 x 2.2 GB |
+| once a lane has ended, in the three slots: at most two lanes, and, in the locked file's row order, the flow first (its rows follow the lanes': FLOW_CORES=8 at the idle priority; its steps up to the clock tree on four), then the offset samples (one thread each), the trim bench (settings 0 and 1, 32 codes each in two parts, two at a time, CELSI_TRIM_WORKERS=2), the blocks benches (their own block runs, CELSI_BLOCK_WORKERS=2, and four at the idle priority), the logic bench (LOGIC_JOBS=2, and two cases more at the idle priority, LOGIC_IDLE_JOBS=2) and the des bench's four runs (one ngspice thread each) | at most 2 + 2 + 2 without the flow; beside it 2 + 2, and the flow the rest | two lanes' parts (13.4 GB) beside the flow (under 2 GB) and a blocks bench (2 x 1.1 GB) at most; a block run more beside others starts only while 9 GB are free |
+| the three planted faults after the spec, three runs at once in the three slots, each fault a signoff run of its own (-j 3 over three faults), its corners two at a time in the run below (tt and ss together, then ff): the blocks bench at its three corners (two block runs at a time, four more at the idle priority), the trim bench (four parts, two at a time), the logic bench (two cases at a time, two more at the idle priority) | at most 2 + 2 + 2 + 2 (two blocks corners, the trim, the logic: eight, in the round's first 5.5 minutes of that run), and the idle runs on the rest | at most 4 x 2.2 GB |
 
 Each bench's wall time in the run of `.ci/run` that the results name (commit 17b1f44, "How these figures
 were made"), from its run folder's first and last files, minutes from the start of `signoff run -j 3
@@ -603,7 +603,7 @@ further than the schematic did (its duty error at ss went from 38.8 to 74.8 ps a
 the mirror was not retuned for it. Not met, beside it (goals of the design, no row): the long chain's
 larger range (settings 2 and 3) loses the clock at the slow corner's top codes (the trim bench of every
 setting at ss, in the run of .ci/run on a clean clone of 8b50ebf, whose cells the lane still has; the
-bench now measures setting 1 alone, and `make trim-settings` every setting, which on 8281693 (`make
+bench now measures settings 0 and 1, and `make trim-settings` every setting, which on 8281693 (`make
 trim-settings`, ss_125C_1v71; transistors: schematic cells, the strobe receiver rx_fe extracted) gave the
 same figures to the last digit in 12.2 minutes on four threads: setting 2 loses 13 codes, setting 3 20; at tt setting 3's code 27 misses a
 clock rise in the lane's block runs), which the training never reaches at ss (setting 1 fits there) and
