@@ -3,76 +3,65 @@
 * Function: out follows in after a delay set by the code t4..t0 and the setting s1 s0 (CMOS levels from the
 *   register block); at each setting the delay grows with the code. Settings, in the order that the
 *   training tries them (it starts at 0 and moves on while its window touches code 0 or 31):
-*     0: the short chain (six loaded nodes, the five-bit trim's loads x 1.33): the typical corner's
+*     0: the short chain (six loaded nodes, the five-bit trim's loads x 1.42): the typical corner's
 *     1: the long chain with its coarse loads (one UI later at the slow corner): the slow corner's
 *     2: the long chain with its larger-range bank and no coarse loads: the fast corner's
 *     3: the long chain with both (the latest of all; no corner's own)
-* Figures (schematic; the trim bench's parts, `signoff sim signoff/celsi.toml trim --corner CORNER`,
-*   benches/trim.spice: the real stb_buf behind the real rx_preamp and line, loaded by the real clk_buf
-*   with the byte's clock loads). trim: in to out at 50 % of vdd, rising edge; S: the strobe-only stages,
-*   the preamp's rising zero crossing to clk_e's rising 50 % point (stb_buf, stb_trim, clk_buf); steps
-*   between neighbouring codes; "lost": out stops toggling (the trim bench prints the code as lost).
-*   corner        setting  trim(0)  range  step_max  reversals  S(0)   S(2)   S(29)   S(31)  (ps)
-*   ss_125C_1v71  0        343.2    577.9  22.9      0          587.7  630.6  1176.2  1201.2
-*                 1        700.1    451.4  18.0      0          946.7  981.1  1402.0  1431.5
-*                 2        526.2    lost from code 21 (673.5 ps over codes 0..20)   772.3  852.0
-*                 3        700.1    lost from code 15 (433.2 ps over codes 0..14)   946.7  1029.9
-*   tt_025C_1v80  0        266.0    442.7  18.4      0          463.6  494.7   900.8   928.0
-*                 1 .. 3   not run at tt (the bench's time; see below)
-*   ff_n40C_1v89  0        195.2    288.5  18.5      0          343.8  362.2   625.8   643.4
-*                 1        372.4    214.8  13.5      0          522.3  535.6   733.9   747.8
-*                 2        293.8    548.3  24.0      0          442.3  476.9   969.3  1004.6
-*                 3        372.4    522.1 over codes 0..30, 23.9, 0     522.3  554.8  1045.3  (code 31 not run)
-*   The trim bench as it now stands (its strobe receiver the drawn rx_fe, extracted, as the lane's), at
-*   ss_125C_1v71 in the run of .ci/run on a clean clone of 8b50ebf: setting 1 step_max 17.680 ps, range
-*   424.723 ps, 0 reversals (the rows); setting 0 step_max 46.942 ps, range 461.373 ps, 2 reversals;
-*   setting 2 13 codes lost (487.236 ps over the others, 2 reversals); setting 3 20 codes lost. The
-*   bench now runs setting 1 alone (its 32 codes in two parts), and gave the same three figures to the
-*   last digit (`signoff sim signoff/celsi.toml trim --corner ss_125C_1v71`, 4.4 minutes); every setting
-*   is the design run `make trim-settings`. With the bench's loads as they now stand (des_div's clock
-*   input of the static dff_msr, the kit's clkbuf_2 stand-ins extracted), the run of .ci/run on a clean
-*   clone of 17b1f44 gave setting 1 step_max 17.675 ps, range 424.923 ps, 0 reversals, 0 codes lost at
-*   ss_125C_1v71 (path 956.9 ps at code 0, 1415.3 ps at code 31). The
-*   figures below are of the bench before, with the schematic rx_preamp as the strobe's receiver.
-*   The rows trim_step, trim_range and trim_monotonic are judged at ss_125C_1v71 on setting 1, the
-*   slow corner's (celsi.trim.TRAINED_AT_SLOW). ss and ff from runs of the bench with its parts two at a
-*   time (CELSI_TRIM_WORKERS=2 at ff, 1 at ss), which signoff stopped at its 30-minute limit after the
-*   lines above (their part logs), and a run with CELSI_TRIM_WORKERS=2 at ss that gave the same lines
-*   and whose command failed on the ngspice errors of the lost codes' measures (benches/trim.spice now
-*   measures a hop only where its node crosses, so that a lost code prints as lost without an error);
-*   tt setting 0 from its part's deck of the bench, run alone. The five-bit trim's runs before it:
-*   ss 309 ps at code 0, range 505 ps, steps 12.1 .. 17.3 ps; tt 240, 356; ff 186, 241.
-*   Against the eye centres of the strobe's targets (S* about 709 / 719 / 734 ps after the preamp's
-*   crossing at ss / tt / ff, the passing window about 300 / 350 / 380 ps wide at the training's extreme
-*   Vref levels, to lie inside codes 2..29), at each corner's own setting:
-*     ss setting 1 (one UI later, S* about 1209 ps): S(2) 981.1 <= 1059 (78 ps to spare), S(29) 1402.0
-*       >= 1359 (43 ps); setting 0 before it touches code 0 (S(0) 587.7 against the window's 559 ps
-*       start) and code 31 (S(31) 1201.2 against the next window's 1359 ps end).
-*     tt setting 0: S(2) 494.7 <= 544 (49 ps), S(29) 900.8 >= 894 (7 ps: short of the +-25 ps that the
-*       targets are good to; a base scale of about 1.45 in place of 1.33 would share it about evenly,
-*       not run); no setting before it.
-*     ff setting 2: S(2) 476.9 <= 544 (67 ps), S(29) 969.3 >= 924 (45 ps); settings 0 and 1 before it
-*       touch code 31 (S(31) 643.4 and 747.8 against the window's 924 ps end). The windows one UI
-*       before and after (ending 424 ps, starting 1044 ps) lie outside S(0) .. S(31), 18 and 39 ps clear.
+* Figures (schematic, the strobe receiver rx_fe extracted; design runs of the trim bench's deck
+*   benches/trim.spice at each corner, every setting, on signoff's header and cells of `signoff sim
+*   signoff/celsi.toml trim --corner CORNER`: the real stb_buf behind the drawn rx_fe and the line, loaded
+*   by the real clk_buf with the byte's clock loads). trim: in to out at 50 % of vdd, rising edge; S: the
+*   strobe-only stages, the preamp's rising zero crossing to clk_e's rising 50 % point (stb_buf,
+*   stb_trim, clk_buf); steps between neighbouring codes; lost: out stops toggling (the bench prints the
+*   code as lost; the figures are over the codes before the first lost one).
+*   corner        setting  trim(0)  range  step_max  reversals  lost        S(0)   S(2)   S(29)   S(31)  (ps)
+*   ss_125C_1v71  0        361.9    544.0  18.93     0          none        615.6  653.9  1161.4  1191.2
+*                 1        710.6    438.0  15.86     0          none        964.3  1000.5 1406.5  1432.4
+*                 2        537.3    over codes 0..18: 562.2, 59.99, 1     19..31      792.8  871.8  lost    lost
+*                 3        710.6    over codes 0..12: 251.3, 58.54, 2     13..31      964.3  1046.4 lost    lost
+*   tt_025C_1v80  0        275.6    400.1  18.30     0          none        481.2  508.4  875.8   901.6
+*                 1        530.1    328.2  13.48     0          none        736.1  758.9  1062.4  1084.6
+*                 2        408.9    780.1  40.39     0          none        614.7  667.8  1382.5  1415.5
+*                 3        530.1    over codes 0..30: 650.9, 40.24, 2     31          736.1  791.1  1390.1  lost
+*   ff_n40C_1v89  0        199.1    258.4  17.37     0          none        354.4  370.5  607.2   622.9
+*                 1        375.5    210.4  13.38     0          none        530.7  544.4  738.7   752.3
+*                 2        297.0    543.1  24.65     0          none        452.0  485.3  973.4   1007.1
+*                 3        375.5    538.5  24.60     0          none        530.7  563.9  1049.2  1080.2
+*   The rows trim_step, trim_range and trim_monotonic are judged at ss_125C_1v71 on settings 0 and 1, those
+*   on which the training can end there (celsi.trim.SLOW_SETTINGS; the project's rows *_setting0 on
+*   setting 0 alone): 18.93 / 544.0 ps / 0 on setting 0, 15.86 / 438.0 ps / 0 on setting 1. At ss, -40 C,
+*   1.71 V (no row) setting 0 keeps every code: step_max 20.48 ps, range 574.7 ps, no reversal.
+*   The training on the link model fitted to the block runs at each corner (`signoff sim
+*   signoff/celsi.toml blocks --corner CORNER`): tt trains setting 0, delay 16, the middle of the delay codes
+*   7..25 at which every bit passes the DAC's whole Vref range; ss setting 1, delay 14 (codes 7..21); ff
+*   setting 2, delay 15 (codes 7..23). On transistors at ss_125C_1v71 (the whole byte, rx_fe extracted,
+*   nine lanes at setting 0, every bit at one Vref code; design runs of the lane's parts) no lane erred at
+*   delay code 31 or 0 with Vref code 0 or 63 (128 bits a lane and point; the training's touch test takes
+*   512): setting 0's ends pass there, and so the training moves on to setting 1 at the slow corner
+*   (where it did not, setting 0 meets the rows there too).
 *   Not met: the long chain's larger range (settings 2 and 3) loses the clock at the slow corner's top
-*   codes (ss: setting 2 from code 21, setting 3 from code 15; tt not run): its loads sit on four long nodes, and the range that the fast corner needs
-*   is 2.1 times as large at ss (failure note on the long range at the slow corner).
+*   codes (above), and setting 3 its code 31 at tt: its loads sit on four long nodes, and the range that
+*   the fast corner needs is 2.1 times as large at ss (failure note on the long range at the slow corner);
+*   the training never reaches them at ss or tt.
 * Topology: two chains that merge at a4 and share a4, a5 and out.
-*   short chain: in -> a1 -> a2 -> a3 = nand(a2, en_s) -> a4 (3/6 um inverters, the NAND2 with a 3/6
+*   short chain: in -> a1 -> a2 -> a3 = nand(a2, en_s) -> a4 (3/8.4 um inverters, the NAND2 with a 3/8.4
 *     inverter's drive from its chain input, its enable pfet 0.42 um);
 *   long chain:  in -> l1 = nand(in, en_l) (1/2 um drive) -> l2 (2/4) -> l3 -> l4 (3/6) ->
 *     l5 = nand(l4, en_l) -> a4;
-*   merge and tail: a4 = nand(a3, l5) -> a5 (4.5/9 um) -> out (12/24 um, to clk_buf's input).
+*   merge and tail: a4 = nand(a3, l5) (its a3 pfet 8.4 um, its l5 pfet 6 um) -> a5 (4.5/12.6 um) -> out
+*     (12/33.6 um, to clk_buf's input).
 *   The chain that is not selected holds its input to a4 high (its NAND's enable low), so a4 follows the
 *   other. Decode (inside, minimum size): en_s = nor(s0, s1), en_l = not en_s; u<bit> = t<bit> and s1.
 *   Loads, each a kit MIM (sky130_fd_pr__cap_mim_m3_1) whose bottom plate one nfet ties to vss:
-*     base (gate t<bit>): the five-bit trim's units x 1.33 on a1 .. a4 (t1 .. t4) and a3, a4 (t0); on a5
-*       and out scaled with their drive (x 1.5, x 4), t0's unit on out at 1.33 of the 3/6 side;
+*     base (gate t<bit>): the five-bit trim's units x 1.42 on a1 .. a4 (t1 .. t4; t4 x 1.44) and a3, a4
+*       (t0, x 1.54); on a5 and out scaled with their drive (x 1.5, x 4), t0's unit on out at 1.54 of
+*       the 3/6 side;
 *     L1 (gate t<bit>, bits t1 .. t4): 0.62 x 2/3 of a 3/6 node's unit a long node, scaled with each
 *       long node's drive (l2 at 2/3 of l3 .. l5);
 *     L2 (gate u<bit>, settings 2 and 3): 3.0 x 2/3 of a 3/6 node's unit a long node (t0 at 3/4);
-*     coarse (gate s0, settings 1 and 3): 29 fF a long node (l2 19 fF).
-* Ports: in (from stb_buf: a1's 3/6 um gate and l1's 1/2 um NAND input, about 20 fF), t0 .. t4 (code, t0
+*     coarse (gate s0, settings 1 and 3): 29 fF a long node (l2 19 fF);
+*     fixed: 6 fF on a1 and on a2 (no switch).
+* Ports: in (from stb_buf: a1's 3/8.4 um gate and l1's 1/2 um NAND input, about 23 fF by hand), t0 .. t4 (code, t0
 *   the LSB; the switches' and the gated-code NANDs' gates), out (to clk_buf: e1's gate and, through
 *   its transmission gate, clk_o's 22/44 um output stage, about 135 fF), s0 s1 (the setting, s0 the
 *   LSB; minimum gates), vdd, vss.
@@ -82,17 +71,32 @@
 *
 * Sizes and why:
 * - Corner tracking: the inverters are 1.7 times faster at ff than at ss and the MIM units 1.3 to 1.7
-*   times smaller, so one load set gives about half the range at ff that it gives at ss; and the
-*   strobe-only stages take about 610 ps at ss before code 0 (the eye's centre about 709 ps after the
-*   preamp's crossing) and 350 ps at ff (734 ps). One setting a corner: the typical corner's range on the
-*   short chain (x 1.33), the slow corner's one UI later on the long chain's coarse loads (+359 ps at
-*   ss code 0), the fast corner's on the long chain's larger bank (about x 2 at ff) with the long chain's two
-*   extra stages as its fixed delay (+98.5 ps at ff code 0, which centres its window).
+*   times smaller, so one load set gives about half the range at ff that it gives at ss (setting 0: 544,
+*   400 and 258 ps at ss, tt and ff); the strobe-only stages take about 615 / 481 / 354 ps at ss / tt /
+*   ff before code 0. One setting a corner: the typical corner's range on the short chain, the slow
+*   corner's one UI later on the long chain's coarse loads (+349 ps at ss code 0), the fast corner's on
+*   the long chain's larger bank (about x 2 at ff) with the long chain's two extra stages as its fixed
+*   delay (+98 ps at ff code 0, which centres its window).
+* - The short chain's loads: the slow corner's step and the typical corner's range pull against each
+*   other, since a load gives about 1.4 times the step at ss that it gives at tt (the MIM's cap-high
+*   corner on top of the slower inverters). x 1.42 gives tt 400 ps over the 31 codes, its passing window
+*   (codes 7..25 on the model) six codes or more clear of either end, and ss steps of 13.6 .. 18.9 ps,
+*   under the row's 20 (the steps above code 23 are the smaller, 13.6 .. 16.7 ps: the nodes' edges slow
+*   there); t0 at 1.54, so that its own steps at ss (17.3 .. 18.9 ps over codes 1 .. 23) match the carries
+*   into t1 (18.0 .. 18.9 ps), and t4 at 1.44 (the carry into code 16: 17.8 ps at ss). The fixed 6 fF on
+*   a1 and a2 (+15 ps at tt code 0) put the typical corner's window at the middle of the codes.
+* - Pull-ups at 2.8 times the pull-downs in the short chain and the tail (a1, a2, a3's and a4's chain
+*   inputs 8.4 um against 3 um of nfet, a5 12.6 against 4.5, out 33.6 against 12): with 2 times, the nodes
+*   that rise on the strobe's falling edge (a1, a3, a5) rose up to 1.5 times slower than they fell at ss
+*   at the top codes, out's low phase shrank to 237 ps of the 1 ns period at code 31, the out node no
+*   longer reached its low rail and the codes reversed, and with the byte's whole load the clock was
+*   lost there (failure note on the short chain at the slow corner). With 2.8 times out is high 587 ps at
+*   ss code 31 (550 at code 0) and every node's swing reaches within 75 mV of either rail.
 * - No range bank on the short chain: a switched load adds its switch's junction at every code where
 *   it is off, and a bank of series switches on the six nodes added 21 ps at tt's code 0, the select 28
 *   ps more (failure note on the range bank's off-state load). The short chain's loads are one set
-*   scaled, and the tail is tapered (a5 4.5/9, out 12/24, their loads scaled with the drive): out drives
-*   clk_buf's 135 fF at a fan-out of about 2.5 in place of 5 (37 ps less at tt, the same note).
+*   scaled, and the tail is tapered (a5, out, their loads scaled with the drive): out drives clk_buf's
+*   135 fF at a low fan-out (37 ps less at tt than an untapered tail, in the note's run).
 * - The long chain's larger bank switches through gated code bits, single nfets of the one-switch width:
 *   series setting switches loaded the slow corner's setting at its top codes (failure note on the
 *   series switch's mid node). t0 has no load on the long chain: at the least MIM side it weighed 1.5
@@ -142,22 +146,25 @@ xn_u4 u4 ub4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xp_u4 u4 ub4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * short chain (setting 0): a1, a2, a3 = nand(a2, en_s); a4 = nand(a3, l5) merges the long chain
 xn1 a1 in vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp1 a1 in vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp1 a1 in vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
 xn2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp2 a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp2 a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
+* fixed loads on a1 and a2 (6 fF each, no switch): the typical corner's window at the middle of the codes
+xc_fix_a1 a1 vss sky130_fd_pr__cap_mim_m3_1 w=1.582 l=1.582
+xc_fix_a2 a2 vss sky130_fd_pr__cap_mim_m3_1 w=1.582 l=1.582
 xna3 a3 a2 m3 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnb3 m3 en_s vss vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpa3 a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpa3 a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
 xpb3 a3 en_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xna4 a4 a3 m4 vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnb4 m4 l5 vss vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpa4 a4 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpa4 a4 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
 xpb4 a4 l5 vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * shared tail: a5 and out
 xn5 a5 a4 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xp5 a5 a4 vdd vdd sky130_fd_pr__pfet_01v8 w=9.0 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xp5 a5 a4 vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
 xn6 out a5 vss vss sky130_fd_pr__nfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xp6 out a5 vdd vdd sky130_fd_pr__pfet_01v8 w=24.0 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xp6 out a5 vdd vdd sky130_fd_pr__pfet_01v8 w=33.6 l=0.15 ad=9.744 as=9.744 pd=67.78 ps=67.78
 * long chain (settings 1 to 3): l1 = nand(in, en_l), l2 .. l4, l5 = nand(l4, en_l) into a4
 xnal1 l1 in ml1 vss sky130_fd_pr__nfet_01v8 w=1.98 l=0.15 ad=0.5742 as=0.5742 pd=4.54 ps=4.54
 xnbl1 ml1 en_l vss vss sky130_fd_pr__nfet_01v8 w=1.98 l=0.15 ad=0.5742 as=0.5742 pd=4.54 ps=4.54
@@ -174,62 +181,62 @@ xnbl5 ml5 en_l vss vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=1
 xpal5 l5 l4 vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpbl5 l5 en_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * short chain and shared loads (code only)
-xc_b_a3_t0 a3 p_b_a3_t0 sky130_fd_pr__cap_mim_m3_1 w=1.234 l=1.234
-xs0_b_a3_t0 p_b_a3_t0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.479 l=0.15 ad=0.1389 as=0.1389 pd=1.538 ps=1.538
-xc_b_a4_t0 a4 p_b_a4_t0 sky130_fd_pr__cap_mim_m3_1 w=1.234 l=1.234
-xs0_b_a4_t0 p_b_a4_t0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.479 l=0.15 ad=0.1389 as=0.1389 pd=1.538 ps=1.538
-xc_b_a5_t0 a5 p_b_a5_t0 sky130_fd_pr__cap_mim_m3_1 w=1.545 l=1.545
-xs0_b_a5_t0 p_b_a5_t0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.718 l=0.15 ad=0.2082 as=0.2082 pd=2.016 ps=2.016
-xc_b_out_t0 out p_b_out_t0 sky130_fd_pr__cap_mim_m3_1 w=1.234 l=1.234
-xs0_b_out_t0 p_b_out_t0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.479 l=0.15 ad=0.1389 as=0.1389 pd=1.538 ps=1.538
-xc_b_a1_t1 a1 p_b_a1_t1 sky130_fd_pr__cap_mim_m3_1 w=1.369 l=1.369
-xs0_b_a1_t1 p_b_a1_t1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.577 l=0.15 ad=0.1673 as=0.1673 pd=1.734 ps=1.734
-xc_b_a2_t1 a2 p_b_a2_t1 sky130_fd_pr__cap_mim_m3_1 w=1.369 l=1.369
-xs0_b_a2_t1 p_b_a2_t1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.577 l=0.15 ad=0.1673 as=0.1673 pd=1.734 ps=1.734
-xc_b_a3_t1 a3 p_b_a3_t1 sky130_fd_pr__cap_mim_m3_1 w=1.369 l=1.369
-xs0_b_a3_t1 p_b_a3_t1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.577 l=0.15 ad=0.1673 as=0.1673 pd=1.734 ps=1.734
-xc_b_a4_t1 a4 p_b_a4_t1 sky130_fd_pr__cap_mim_m3_1 w=1.369 l=1.369
-xs0_b_a4_t1 p_b_a4_t1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.577 l=0.15 ad=0.1673 as=0.1673 pd=1.734 ps=1.734
-xc_b_a5_t1 a5 p_b_a5_t1 sky130_fd_pr__cap_mim_m3_1 w=1.71 l=1.71
-xs0_b_a5_t1 p_b_a5_t1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.865 l=0.15 ad=0.2508 as=0.2508 pd=2.31 ps=2.31
-xc_b_out_t1 out p_b_out_t1 sky130_fd_pr__cap_mim_m3_1 w=2.888 l=2.888
-xs0_b_out_t1 p_b_out_t1 t1 vss vss sky130_fd_pr__nfet_01v8 w=2.307 l=0.15 ad=0.669 as=0.669 pd=5.194 ps=5.194
-xc_b_a1_t2 a1 p_b_a1_t2 sky130_fd_pr__cap_mim_m3_1 w=2.001 l=2.001
-xs0_b_a1_t2 p_b_a1_t2 t2 vss vss sky130_fd_pr__nfet_01v8 w=1.157 l=0.15 ad=0.3355 as=0.3355 pd=2.894 ps=2.894
-xc_b_a2_t2 a2 p_b_a2_t2 sky130_fd_pr__cap_mim_m3_1 w=2.001 l=2.001
-xs0_b_a2_t2 p_b_a2_t2 t2 vss vss sky130_fd_pr__nfet_01v8 w=1.157 l=0.15 ad=0.3355 as=0.3355 pd=2.894 ps=2.894
-xc_b_a3_t2 a3 p_b_a3_t2 sky130_fd_pr__cap_mim_m3_1 w=2.001 l=2.001
-xs0_b_a3_t2 p_b_a3_t2 t2 vss vss sky130_fd_pr__nfet_01v8 w=1.157 l=0.15 ad=0.3355 as=0.3355 pd=2.894 ps=2.894
-xc_b_a4_t2 a4 p_b_a4_t2 sky130_fd_pr__cap_mim_m3_1 w=2.001 l=2.001
-xs0_b_a4_t2 p_b_a4_t2 t2 vss vss sky130_fd_pr__nfet_01v8 w=1.157 l=0.15 ad=0.3355 as=0.3355 pd=2.894 ps=2.894
-xc_b_a5_t2 a5 p_b_a5_t2 sky130_fd_pr__cap_mim_m3_1 w=2.484 l=2.484
-xs0_b_a5_t2 p_b_a5_t2 t2 vss vss sky130_fd_pr__nfet_01v8 w=1.735 l=0.15 ad=0.5031 as=0.5031 pd=4.05 ps=4.05
-xc_b_out_t2 out p_b_out_t2 sky130_fd_pr__cap_mim_m3_1 w=4.152 l=4.152
-xs0_b_out_t2 p_b_out_t2 t2 vss vss sky130_fd_pr__nfet_01v8 w=4.626 l=0.15 ad=1.3415 as=1.3415 pd=9.832 ps=9.832
-xc_b_a1_t3 a1 p_b_a1_t3 sky130_fd_pr__cap_mim_m3_1 w=2.906 l=2.906
-xs0_b_a1_t3 p_b_a1_t3 t3 vss vss sky130_fd_pr__nfet_01v8 w=2.335 l=0.15 ad=0.6771 as=0.6771 pd=5.25 ps=5.25
-xc_b_a2_t3 a2 p_b_a2_t3 sky130_fd_pr__cap_mim_m3_1 w=2.906 l=2.906
-xs0_b_a2_t3 p_b_a2_t3 t3 vss vss sky130_fd_pr__nfet_01v8 w=2.335 l=0.15 ad=0.6771 as=0.6771 pd=5.25 ps=5.25
-xc_b_a3_t3 a3 p_b_a3_t3 sky130_fd_pr__cap_mim_m3_1 w=2.906 l=2.906
-xs0_b_a3_t3 p_b_a3_t3 t3 vss vss sky130_fd_pr__nfet_01v8 w=2.335 l=0.15 ad=0.6771 as=0.6771 pd=5.25 ps=5.25
-xc_b_a4_t3 a4 p_b_a4_t3 sky130_fd_pr__cap_mim_m3_1 w=2.906 l=2.906
-xs0_b_a4_t3 p_b_a4_t3 t3 vss vss sky130_fd_pr__nfet_01v8 w=2.335 l=0.15 ad=0.6771 as=0.6771 pd=5.25 ps=5.25
-xc_b_a5_t3 a5 p_b_a5_t3 sky130_fd_pr__cap_mim_m3_1 w=3.593 l=3.593
-xs0_b_a5_t3 p_b_a5_t3 t3 vss vss sky130_fd_pr__nfet_01v8 w=3.502 l=0.15 ad=1.0156 as=1.0156 pd=7.584 ps=7.584
-xc_b_out_t3 out p_b_out_t3 sky130_fd_pr__cap_mim_m3_1 w=5.962 l=5.962
-xs0_b_out_t3 p_b_out_t3 t3 vss vss sky130_fd_pr__nfet_01v8 w=9.34 l=0.15 ad=2.7086 as=2.7086 pd=19.26 ps=19.26
-xc_b_a1_t4 a1 p_b_a1_t4 sky130_fd_pr__cap_mim_m3_1 w=4.175 l=4.175
-xs0_b_a1_t4 p_b_a1_t4 t4 vss vss sky130_fd_pr__nfet_01v8 w=4.676 l=0.15 ad=1.356 as=1.356 pd=9.932 ps=9.932
-xc_b_a2_t4 a2 p_b_a2_t4 sky130_fd_pr__cap_mim_m3_1 w=4.175 l=4.175
-xs0_b_a2_t4 p_b_a2_t4 t4 vss vss sky130_fd_pr__nfet_01v8 w=4.676 l=0.15 ad=1.356 as=1.356 pd=9.932 ps=9.932
-xc_b_a3_t4 a3 p_b_a3_t4 sky130_fd_pr__cap_mim_m3_1 w=4.175 l=4.175
-xs0_b_a3_t4 p_b_a3_t4 t4 vss vss sky130_fd_pr__nfet_01v8 w=4.676 l=0.15 ad=1.356 as=1.356 pd=9.932 ps=9.932
-xc_b_a4_t4 a4 p_b_a4_t4 sky130_fd_pr__cap_mim_m3_1 w=4.175 l=4.175
-xs0_b_a4_t4 p_b_a4_t4 t4 vss vss sky130_fd_pr__nfet_01v8 w=4.676 l=0.15 ad=1.356 as=1.356 pd=9.932 ps=9.932
-xc_b_a5_t4 a5 p_b_a5_t4 sky130_fd_pr__cap_mim_m3_1 w=5.147 l=5.147
-xs0_b_a5_t4 p_b_a5_t4 t4 vss vss sky130_fd_pr__nfet_01v8 w=7.014 l=0.15 ad=2.0341 as=2.0341 pd=14.608 ps=14.608
-xc_b_out_t4 out p_b_out_t4 sky130_fd_pr__cap_mim_m3_1 w=8.499 l=8.499
-xs0_b_out_t4 p_b_out_t4 t4 vss vss sky130_fd_pr__nfet_01v8 w=18.703 l=0.15 ad=5.4239 as=5.4239 pd=37.986 ps=37.986
+xc_b_a3_t0 a3 p_b_a3_t0 sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34
+xs0_b_a3_t0 p_b_a3_t0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.5548 l=0.15 ad=0.1609 as=0.1609 pd=1.69 ps=1.69
+xc_b_a4_t0 a4 p_b_a4_t0 sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34
+xs0_b_a4_t0 p_b_a4_t0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.5548 l=0.15 ad=0.1609 as=0.1609 pd=1.69 ps=1.69
+xc_b_a5_t0 a5 p_b_a5_t0 sky130_fd_pr__cap_mim_m3_1 w=1.674 l=1.674
+xs0_b_a5_t0 p_b_a5_t0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.8322 l=0.15 ad=0.2413 as=0.2413 pd=2.244 ps=2.244
+xc_b_out_t0 out p_b_out_t0 sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34
+xs0_b_out_t0 p_b_out_t0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.5548 l=0.15 ad=0.1609 as=0.1609 pd=1.69 ps=1.69
+xc_b_a1_t1 a1 p_b_a1_t1 sky130_fd_pr__cap_mim_m3_1 w=1.421 l=1.421
+xs0_b_a1_t1 p_b_a1_t1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.6171 l=0.15 ad=0.179 as=0.179 pd=1.814 ps=1.814
+xc_b_a2_t1 a2 p_b_a2_t1 sky130_fd_pr__cap_mim_m3_1 w=1.421 l=1.421
+xs0_b_a2_t1 p_b_a2_t1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.6171 l=0.15 ad=0.179 as=0.179 pd=1.814 ps=1.814
+xc_b_a3_t1 a3 p_b_a3_t1 sky130_fd_pr__cap_mim_m3_1 w=1.421 l=1.421
+xs0_b_a3_t1 p_b_a3_t1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.6171 l=0.15 ad=0.179 as=0.179 pd=1.814 ps=1.814
+xc_b_a4_t1 a4 p_b_a4_t1 sky130_fd_pr__cap_mim_m3_1 w=1.421 l=1.421
+xs0_b_a4_t1 p_b_a4_t1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.6171 l=0.15 ad=0.179 as=0.179 pd=1.814 ps=1.814
+xc_b_a5_t1 a5 p_b_a5_t1 sky130_fd_pr__cap_mim_m3_1 w=1.774 l=1.774
+xs0_b_a5_t1 p_b_a5_t1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.9257 l=0.15 ad=0.2684 as=0.2684 pd=2.431 ps=2.431
+xc_b_out_t1 out p_b_out_t1 sky130_fd_pr__cap_mim_m3_1 w=2.992 l=2.992
+xs0_b_out_t1 p_b_out_t1 t1 vss vss sky130_fd_pr__nfet_01v8 w=2.468 l=0.15 ad=0.7159 as=0.7159 pd=5.517 ps=5.517
+xc_b_a1_t2 a1 p_b_a1_t2 sky130_fd_pr__cap_mim_m3_1 w=2.075 l=2.075
+xs0_b_a1_t2 p_b_a1_t2 t2 vss vss sky130_fd_pr__nfet_01v8 w=1.238 l=0.15 ad=0.359 as=0.359 pd=3.056 ps=3.056
+xc_b_a2_t2 a2 p_b_a2_t2 sky130_fd_pr__cap_mim_m3_1 w=2.075 l=2.075
+xs0_b_a2_t2 p_b_a2_t2 t2 vss vss sky130_fd_pr__nfet_01v8 w=1.238 l=0.15 ad=0.359 as=0.359 pd=3.056 ps=3.056
+xc_b_a3_t2 a3 p_b_a3_t2 sky130_fd_pr__cap_mim_m3_1 w=2.075 l=2.075
+xs0_b_a3_t2 p_b_a3_t2 t2 vss vss sky130_fd_pr__nfet_01v8 w=1.238 l=0.15 ad=0.359 as=0.359 pd=3.056 ps=3.056
+xc_b_a4_t2 a4 p_b_a4_t2 sky130_fd_pr__cap_mim_m3_1 w=2.075 l=2.075
+xs0_b_a4_t2 p_b_a4_t2 t2 vss vss sky130_fd_pr__nfet_01v8 w=1.238 l=0.15 ad=0.359 as=0.359 pd=3.056 ps=3.056
+xc_b_a5_t2 a5 p_b_a5_t2 sky130_fd_pr__cap_mim_m3_1 w=2.575 l=2.575
+xs0_b_a5_t2 p_b_a5_t2 t2 vss vss sky130_fd_pr__nfet_01v8 w=1.857 l=0.15 ad=0.5385 as=0.5385 pd=4.294 ps=4.294
+xc_b_out_t2 out p_b_out_t2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+xs0_b_out_t2 p_b_out_t2 t2 vss vss sky130_fd_pr__nfet_01v8 w=4.951 l=0.15 ad=1.436 as=1.436 pd=10.48 ps=10.48
+xc_b_a1_t3 a1 p_b_a1_t3 sky130_fd_pr__cap_mim_m3_1 w=3.011 l=3.011
+xs0_b_a1_t3 p_b_a1_t3 t3 vss vss sky130_fd_pr__nfet_01v8 w=2.498 l=0.15 ad=0.7246 as=0.7246 pd=5.577 ps=5.577
+xc_b_a2_t3 a2 p_b_a2_t3 sky130_fd_pr__cap_mim_m3_1 w=3.011 l=3.011
+xs0_b_a2_t3 p_b_a2_t3 t3 vss vss sky130_fd_pr__nfet_01v8 w=2.498 l=0.15 ad=0.7246 as=0.7246 pd=5.577 ps=5.577
+xc_b_a3_t3 a3 p_b_a3_t3 sky130_fd_pr__cap_mim_m3_1 w=3.011 l=3.011
+xs0_b_a3_t3 p_b_a3_t3 t3 vss vss sky130_fd_pr__nfet_01v8 w=2.498 l=0.15 ad=0.7246 as=0.7246 pd=5.577 ps=5.577
+xc_b_a4_t3 a4 p_b_a4_t3 sky130_fd_pr__cap_mim_m3_1 w=3.011 l=3.011
+xs0_b_a4_t3 p_b_a4_t3 t3 vss vss sky130_fd_pr__nfet_01v8 w=2.498 l=0.15 ad=0.7246 as=0.7246 pd=5.577 ps=5.577
+xc_b_a5_t3 a5 p_b_a5_t3 sky130_fd_pr__cap_mim_m3_1 w=3.722 l=3.722
+xs0_b_a5_t3 p_b_a5_t3 t3 vss vss sky130_fd_pr__nfet_01v8 w=3.748 l=0.15 ad=1.087 as=1.087 pd=8.075 ps=8.075
+xc_b_out_t3 out p_b_out_t3 sky130_fd_pr__cap_mim_m3_1 w=6.173 l=6.173
+xs0_b_out_t3 p_b_out_t3 t3 vss vss sky130_fd_pr__nfet_01v8 w=9.994 l=0.15 ad=2.898 as=2.898 pd=20.57 ps=20.57
+xc_b_a1_t4 a1 p_b_a1_t4 sky130_fd_pr__cap_mim_m3_1 w=4.357 l=4.357
+xs0_b_a1_t4 p_b_a1_t4 t4 vss vss sky130_fd_pr__nfet_01v8 w=5.079 l=0.15 ad=1.473 as=1.473 pd=10.74 ps=10.74
+xc_b_a2_t4 a2 p_b_a2_t4 sky130_fd_pr__cap_mim_m3_1 w=4.357 l=4.357
+xs0_b_a2_t4 p_b_a2_t4 t4 vss vss sky130_fd_pr__nfet_01v8 w=5.079 l=0.15 ad=1.473 as=1.473 pd=10.74 ps=10.74
+xc_b_a3_t4 a3 p_b_a3_t4 sky130_fd_pr__cap_mim_m3_1 w=4.357 l=4.357
+xs0_b_a3_t4 p_b_a3_t4 t4 vss vss sky130_fd_pr__nfet_01v8 w=5.079 l=0.15 ad=1.473 as=1.473 pd=10.74 ps=10.74
+xc_b_a4_t4 a4 p_b_a4_t4 sky130_fd_pr__cap_mim_m3_1 w=4.357 l=4.357
+xs0_b_a4_t4 p_b_a4_t4 t4 vss vss sky130_fd_pr__nfet_01v8 w=5.079 l=0.15 ad=1.473 as=1.473 pd=10.74 ps=10.74
+xc_b_a5_t4 a5 p_b_a5_t4 sky130_fd_pr__cap_mim_m3_1 w=5.37 l=5.37
+xs0_b_a5_t4 p_b_a5_t4 t4 vss vss sky130_fd_pr__nfet_01v8 w=7.618 l=0.15 ad=2.209 as=2.209 pd=15.82 ps=15.82
+xc_b_out_t4 out p_b_out_t4 sky130_fd_pr__cap_mim_m3_1 w=8.864 l=8.864
+xs0_b_out_t4 p_b_out_t4 t4 vss vss sky130_fd_pr__nfet_01v8 w=20.31 l=0.15 ad=5.891 as=5.891 pd=41.21 ps=41.21
 * long chain loads: L1 (code only), L2 (code and s1)
 xc_l2_l2_t0 l2 p_l2_l2_t0 sky130_fd_pr__cap_mim_m3_1 w=1.388 l=1.388
 xs0_l2_l2_t0 p_l2_l2_t0 u0 vss vss sky130_fd_pr__nfet_01v8 w=0.591 l=0.15 ad=0.1714 as=0.1714 pd=1.762 ps=1.762

@@ -601,17 +601,23 @@ The row is met at every corner (at most 50 ps); the goal of 25 ps is met at tt a
 preamp's slow fall (its header), but the drawn preamp's output wiring slows the strobe preamp's fall
 further than the schematic did (its duty error at ss went from 38.8 to 74.8 ps at its worst code), and
 the mirror was not retuned for it. Not met, beside it (goals of the design, no row): the long chain's
-larger range (settings 2 and 3) loses the clock at the slow corner's top codes (the trim bench of every
-setting at ss, in the run of .ci/run on a clean clone of 8b50ebf, whose cells the lane still has; the
-bench now measures settings 0 and 1, and `make trim-settings` every setting, which on 8281693 (`make
-trim-settings`, ss_125C_1v71; transistors: schematic cells, the strobe receiver rx_fe extracted) gave the
-same figures to the last digit in 12.2 minutes on four threads: setting 2 loses 13 codes, setting 3 20; at tt setting 3's code 27 misses a
-clock rise in the lane's block runs), which the training never reaches at ss (setting 1 fits there) and
-the model carries as lost codes, and the same bench gives setting 0 two reversals and a 47 ps step at ss,
-where the training tests only its end codes; every setting's worst-code duty error (the blocks bench,
-over the four settings' 128 codes) is 97 / 112 / 49 ps at tt / ss / ff against 7.2 / 37.8 / 16.8 ps of
-the five-bit trim; the strobe path's supply sensitivity (the blocks bench, code 16 of setting 0) is
--0.68 / -0.92 / -0.39 ps/mV against -0.65 / -0.78 / -0.44 before, where the goal was half; the preamp's tail stays in triode at Vref code 0 with the pad low at ss (two drawn variants that
+larger range (settings 2 and 3) loses the clock at the slow corner's top codes (design runs of the trim
+bench's deck at every setting on the present cell, the figures in cells/stb_trim.spice: at ss_125C_1v71
+setting 2 loses its codes 19 .. 31 and setting 3 its codes 13 .. 31, at tt_025C_1v80 setting 3 its code 31;
+the trim bench measures settings 0 and 1, `make trim-settings` every setting), which the training never
+reaches at ss (setting 1 fits there) and the model carries as lost codes. Setting 0, on which the training can also end at ss, meets the trim's
+rows there (the trim bench judges settings 0 and 1) and keeps the clock at every code with the byte's
+whole load (docs/failures/stb_trim-short-chain-slow-corner.md). Every setting's worst-code duty error (the
+blocks bench, over the four settings' 128 codes; design runs on the present cell, `signoff sim
+signoff/celsi.toml blocks --corner CORNER`) is 43.3 / 48.9 ps at tt / ff, against 7.2 / 37.8 / 16.8 ps
+of the five-bit trim at tt / ss / ff; at ss it reads 1 265 ps, at setting 2's codes 16 .. 23 (and 24 .. 31, which the model carries as
+lost), whose strobe
+run (codes 16, 24, 25, 27) lost most of its clock's edges (4 clk_e and 2 clk_o rises in its record, where
+the setting's first run had 8 of each): the block runs' lost-code test, a clk_e rise and fall in a
+code's slot, kept code 16 and read clk_o 1.27 ns after clk_e there; on settings 0 and 1 it is at most
+82.7 ps; the strobe path's supply
+sensitivity (the blocks bench, code 16 of setting 0) is -0.62 / -0.90 / -0.40 ps/mV against -0.65 / -0.78
+/ -0.44 of the five-bit trim, where the goal was half; the preamp's tail stays in triode at Vref code 0 with the pad low at ss (two drawn variants that
 lifted it doubled the strobe's duty error: docs/failures/rx_preamp-tail-triode.md).
 
 ## The training sweep over 200 cases

@@ -21,7 +21,7 @@ below.
 | sa_offset_e_v, sa_offset_o_v | sa_offset | each slicer path's flip point by bisection (0.02 mV), less the preamp's offset |
 | sa_aperture_e_s, sa_aperture_o_s | sa_aperture | each slicer's lag: the centroid of its impulse sensitivity after its clock's 50 % point at rx_fe's pin (celsi.aperture), the clocks through the real stb_trim (code 16, setting 0) and clk_buf with the byte's clock load; 5 mV, 15 ps differential pulses forced on the slicers' input at 16 offsets from -60 to +165 ps, the regenerating pair's imbalance xp - xn read where its common mode falls through vdd/2; the lane takes the same figures as each slicer's effective sampling instant |
 | dac_vref_v | dac_codes | vref_dac6 at its 64 codes (op), loaded by rx_fe |
-| stb_clk_e_s, stb_clk_o_s | stb_codes (runs stb_codes_0 .. 7) | tx_strobe (ser_mux4 with 1 0 1 0, sstl_drv, ubump_pad), chan_3mm, rx_strobe (ubump_pad, rx_term, rx_preamp, stb_buf, stb_trim, clk_buf), clk_e and clk_o loaded as in the lane by eight rx_fe, eight des8 clock inputs (each des8's two strobe phase buffers with its flip-flops' clock gates: des8_clocks of benches/loads/des8_clocks.spice) and des_div: four codes a run (code sources written by celsi.blockruns), one every 2 ns, each from the strobe's rising launch edge; two runs a setting of the trim (Vset0 Vset1 at the setting), codes 0 1 3 7 and 8 24 25 27, fitted below |
+| stb_clk_e_s, stb_clk_o_s | stb_codes (runs stb_codes_0 .. 7) | tx_strobe (ser_mux4 with 1 0 1 0, sstl_drv, ubump_pad), chan_3mm, rx_strobe (ubump_pad, rx_term, rx_preamp, stb_buf, stb_trim, clk_buf), clk_e and clk_o loaded as in the lane by eight rx_fe, eight des8 clock inputs (each des8's two strobe phase buffers with its flip-flops' clock gates: des8_clocks of benches/loads/des8_clocks.spice) and des_div: four codes a run (code sources written by celsi.blockruns), one every 2 ns, each from the strobe's rising launch edge; two runs a setting of the trim (Vset0 Vset1 at the setting), codes 0 1 3 7 and 16 24 25 27, fitted below |
 | stb_lost, stb_fit_e_s, stb_fit_o_s, stb_fit_rms_s | stb_codes (the same runs) | where the trim loses the clock at a code (clk_e does not both rise and fall from 1 ns after the code is set to the next code's setting); each setting's fit d0 w0 .. w4 of clk_e and clk_o; its rms residual over the eight codes, the larger of the two |
 | stb_supply_sens_s_per_v, jitter_rms_s | stb_supply | the same path at code 16 with the strobe receiver's supply at vdd - 20 mV, then vdd + 20 mV |
 | channel_loss_db | benches/blocks/chan_ac.spice | S21 of chan_3mm with 50 ohm ports, neighbours terminated, through celsi.channel |
@@ -204,15 +204,18 @@ the strobe path with its sixteen loads.
 
 ### The strobe's tables a setting
 
-One run of `signoff sim signoff/celsi.toml blocks --corner tt_025C_1v80` (CELSI_BLOCK_WORKERS=2, no idle
-workers; schematic cells of commit 8b56927, on which every setting of stb_trim is the same chain): the
-fit of setting 0, clk_e d0 892.69 ps and weights 11.38, 23.04, 47.14, 96.71, 195.88 ps (t0 .. t4),
-clk_o d0 1390.27 ps and 10.77, 23.75, 45.73, 93.35, 197.52 ps; rms residual 1.26 ps at every setting
-(the four settings alike, as the cell is); range 374.15 ps; no code lost the clock; duty error 7.8 ps;
-the block runs 275 s of wall time. The training moved from setting 0 to 1, 2 and 3 at word clocks 64,
-127 and 190 (its touch test found full windows at code 31 each time), trained setting 3 (the sweep's
-rule's), delay 20 (the sweep's centre 20.0, centre run 9..31, eye cut), Vref 0.5 steps from the centres,
-in 3313 word clocks, 5 cycles of word latency.
+One run of `signoff sim signoff/celsi.toml blocks --corner tt_025C_1v80` (CELSI_BLOCK_WORKERS=2, one
+idle worker; schematic cells, rx_fe extracted, on the present stb_trim): setting 0's fit, clk_e d0
+912.05 ps and weights 10.82, 27.13, 51.00, 107.86, 220.35 ps (t0 .. t4), clk_o d0 1445.40 ps and
+13.33, 25.42, 50.13, 115.02, 220.60 ps; rms residuals 1.00, 0.43, 2.42 and 0.00 ps at settings 0 .. 3
+(setting 3 fitted on its four codes without t3, the bit whose codes lost the clock, so that its sixteen
+codes with t3 set are carried as lost); clk_e's range 417.2, 347.6, 838.5 and 633.9 ps at settings 0 ..
+3; duty error 43.3 ps at its worst code (setting 0); the block runs 442 s of wall time beside other
+runs. The training stayed on setting 0 (its touch test found no full window at code 31 or 0) and
+trained delay 16, the sweep's centre 16.0, in the run of delay codes 7 .. 25 at which every bit passes
+the DAC's whole range, Vref 0.5 steps from the centres, in 3014 word clocks, 5 cycles of word latency.
+The same bench at ss_125C_1v71 moved to setting 1 at word clock 384 and trained delay 14 (the sweep's
+centre), at ff_n40C_1v89 to settings 1 and 2 at word clocks 384 and 500 and trained delay 15.
 
 ## How it is called
 
