@@ -57,6 +57,14 @@
 * and its DC operating point at ff_n40C_1v89 (gmin and source stepping failed), where the default solver
 * found both (docs/failures/lane-klu-reset-stacks.md).
 .option pivrel=0.1
+* A 1 Tohm shunt from every node to ground (rshunt): such leakage-held nodes (the reset stacks above, each
+* off switch's MIM bottom plate in stb_trim) get a conductance of their own, 1.9 pA at 1.89 V, under a
+* millivolt a nanosecond on a 2 fF node. At ff_n40C_1v89 (-40 C, where the junctions leak least) part 0's
+* operating point failed without it on the present stb_trim: gmin and source stepping failed and ngspice's
+* transient operating point stopped at "timestep too small"; with it both parts' operating points come
+* from that transient operating point (gmin and source stepping still fail there), and at tt and ss from
+* dynamic gmin stepping (docs/failures/lane-ff-operating-point.md).
+.option rshunt=1e12
 
 * ---- supplies: the byte's VDD and VTT (counted through the ammeters), the bench neighbours' and the
 * left-out bits' loads (not counted) ----
