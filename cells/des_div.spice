@@ -78,15 +78,17 @@
 *   own temperatures and ss at -40 C):
 *                                 tt -40 C  tt 125 C  ss -40 C  ss 125 C  ff -40 C  ff 125 C
 *   bits wrong of 88 (des8's words)   0         0         0         0         0         0
-*   word-load setup skew             428       454       409       441       425       450     ps
-*   word-load hold skew              312       293       291       269       323       299     ps
-*   wclk -> dout (least .. most)  229..286  253..301  302..377  325..380  179..227  205..247  ps
-*   clk_e rise -> wclk (duty +-112)  658..887  685..919  716..973 745..1000  600..827  635..864  ps
-*   wclk rising edge, 10-90 %         93        98       112       111        79        92     ps
-*   supply current                   282       304       263       281       300       340     uA
-*   (the rows des_word_setup and des_word_hold: 200 ps at least.) At tt_025C_1v80's own 25 C, in the run
-*   of .ci/run on a clean clone of 17b1f44: 0 of 88 bits wrong, setup 439 ps, hold 304 ps, wclk -> dout
-*   239..290 ps, clk_e rise -> wclk 672..900 ps, wclk's rise 95 ps, 287 uA.
+*   word-load setup skew             436       458       422       454       434       458     ps
+*   word-load hold skew              295       282       283       265       311       289     ps
+*   wclk -> dout (least .. most)  229..283  252..301  304..379  323..380  180..225  205..246  ps
+*   clk_e rise -> wclk (duty +-112)  664..893  690..926  736..975  ..1000.2   608..836  643..871  ps
+*   wclk rising edge, 10-90 %         92        99       110       111        79        92     ps
+*   supply current                   282       305       264       281       299       334     uA
+*   (the rows des_word_setup and des_word_hold: 200 ps at least; at ss 125 C one word's wclk came 0.2 ps
+*   after a clk_e rise, 1000.2 ps after the one before, and the bench reads it as 0.2.) At
+*   tt_025C_1v80's own 25 C, in the run of .ci/run on a clean clone of e1b6cd9: 0 of 88 bits wrong, setup
+*   447 ps, hold 291 ps, wclk -> dout 240..290 ps, clk_e rise -> wclk 679..909 ps, wclk's rise 95 ps,
+*   290 uA. The strobe's clocks come through the present stb_trim (code 15, setting 0).
 *   benches/blocks/des_words.spice (python3 -m celsi.ngspice DECK --header HEADER, signoff's corner header;
 *   des8 and this divider with the rest of the byte's word-clock load, benches/blocks/des_wclk_load.spice,
 *   ideal complementary clocks of 40 ps edges, 18 PRBS7 words):

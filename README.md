@@ -33,7 +33,7 @@ The blocks, and the logic beside them, are described in "The blocks" below.
 ## Results
 
 The specification's rows at each of its corners, and the lane's and the blocks bench's own figures, from
-one run of `.ci/run` on a clean clone of commit 17b1f44 (signoff/celsi.toml: SIGNOFF OPEN, all that
+one run of `.ci/run` on a clean clone of commit e1b6cd9 (signoff/celsi.toml: SIGNOFF OPEN, all that
 failed is on signoff/pending; signoff/rx_fe.toml: SIGNOFF PASS, its table under "The drawn receiver front
 end" below; only SIGNOFF PASS is signed off). signoff/pending holds one row unmet, logic_bench (after four
 recorded attempts on the rebuilt training sequencer, docs/attempts/logic_bench.md: 12 of its 180 runs
@@ -57,7 +57,7 @@ routed by the stock OpenROAD flow, timed with parasitics that OpenRCX extracted 
 made, and what the figures are, follows the tables.
 
 <!-- results: begin -->
-<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit 17b1f4434578afc5c7c8a9ded25e2e0907530f79 -->
+<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit e1b6cd951d8b0fe4e4a27071c6cf31ae1067b2e0 -->
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status (the run's verdict: SIGNOFF OPEN) |
 |---|---|---|---|---|---|
 | prbs_tt: PRBS7 bit errors at 2 Gb/s, all eight data bits, typical corner (transistors) | <= 0 bits | 0 |  |  | met on the schematic |
@@ -67,11 +67,11 @@ made, and what the figures are, follows the tables.
 | eye_height: eye height at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 200 mV |  | 386.1 |  | met on the schematic |
 | eye_width: eye width at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 0.65 UI |  | 0.94 |  | met on the schematic |
 | eye_width_stretch: eye width at the receiver pad, stretch goal, slow corner (transistors) | >= 0.75 UI |  | 0.94 |  | met on the schematic (stretch) |
-| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 1.047 |  | met on the schematic |
-| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 28.41 | 35.79 | 35.3 | met on the schematic |
-| energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.728 |  |  | met on the schematic |
-| energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.728 |  |  | met on the schematic (stretch) |
-| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1322 | 0.6322 | 0.07308 | met on the schematic |
+| latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 1.044 |  | met on the schematic |
+| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 34.73 | 32.86 | 34.26 | met on the schematic |
+| energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.75 |  |  | met on the schematic |
+| energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.75 |  |  | met on the schematic (stretch) |
+| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1284 | 0.6313 | 0.07294 | met on the schematic |
 | model_eye_width: model against transistors on the eye width at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 1.064 | 1.064 | 2.151 | met on the schematic |
 | flow_violations: detailed-route DRC violations of the logic in the kit's stock OpenROAD flow (flow) | <= 0 violations | 0 |  |  | met |
 | flow_derate: on-chip variation derate applied, early and late, in the flow's timing (flow) | >= 5 % | 5 |  |  | met |
@@ -82,8 +82,8 @@ made, and what the figures are, follows the tables.
 | slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.264 |  |  | met |
 | slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.0693 |  |  | met |
 | rx_offset: receiver input offset before trim, absolute, each slicer, worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 12.07 |  |  | met on the schematic |
-| trim_step: largest step of the 5-bit strobe delay trim, slow corner (transistors) | <= 20 ps |  | 17.68 |  | met on the schematic |
-| trim_range: delay from code 0 to code 31 of the strobe delay trim, slow corner (transistors) | >= 400 ps |  | 424.9 |  | met on the schematic |
+| trim_step: largest step of the 5-bit strobe delay trim, slow corner (transistors) | <= 20 ps |  | 18.93 |  | met on the schematic |
+| trim_range: delay from code 0 to code 31 of the strobe delay trim, slow corner (transistors) | >= 400 ps |  | 438 |  | met on the schematic |
 | trim_monotonic: codes whose delay is not above the previous code's, slow corner (transistors) | <= 0 codes |  | 0 |  | met on the schematic |
 | trim_lost_codes: codes of the strobe delay trim, over every setting that its pins select, at which its output does not carry each edge of the strobe once (an edge missing or an edge added), every corner (transistors) | <= 0 codes |  |  |  | not measured |
 | vref_below_vtt: Vref DAC: VTT less the output at code 0, every corner (transistors) | >= 120 mV | 139.3 | 128.6 | 149.6 | met on the schematic |
@@ -91,8 +91,8 @@ made, and what the figures are, follows the tables.
 | vref_monotonic: Vref DAC: codes whose output is not above the previous code's, every corner (transistors) | <= 0 codes | 0 | 0 | 0 | met on the schematic |
 | channel_loss: insertion loss of the victim line at 1 GHz, 50 ohm ports, neighbours terminated (channel model) | >= 2 dB | 2.486 |  |  | met on the schematic |
 | word_latency: word-to-word latency in 125 MHz cycles, every corner (logic on the model) | <= 6 cycles | 5 | 5 | 5 | met on the schematic |
-| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 3042 | 3429 | 3488 | met on the schematic |
-| training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 0.5 | 1 | 0 | met on the schematic |
+| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 3014 | 3374 | 3488 | met on the schematic |
+| training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 0 | 0 | 0 | met on the schematic |
 | training_vref: trained Vref code from an exhaustive sweep's centre, absolute, worst bit, every corner (logic on the model) | <= 1 steps | 0.5 | 0.5 | 0.5 | met on the schematic |
 | logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 100 |  |  | missed |
 | logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 8 |  |  | met |
@@ -101,14 +101,17 @@ made, and what the figures are, follows the tables.
 | repair: cases of the 16-bit lane with one dead bit (each of a byte's eight data bits and its spare in turn, dead as an open microbump) in which training does not end with that bit mapped out, the byte's bits trained and PRBS7 error-free on all sixteen data bits (logic on the model) | <= 0 cases | 0 |  |  | met |
 | repair_flagged: a byte with two dead bits ended in a flagged training error, with the other byte trained (logic on the model) | >= 1 cases | 2 |  |  | met |
 | training_time_16: word clocks to train the 16-bit lane, both bytes with their spares, Vref, strobe delay and repair, worst of the repair cases (logic on the model) | <= 4000 cycles | 3800 |  |  | met |
+| trim_step_setting0 (the project's row, not the specification's): largest step of the strobe delay trim on setting 0 (the short chain, the training's first), slow corner (transistors) | <= 20 ps |  | 18.93 |  | met on the schematic |
+| trim_range_setting0 (the project's row, not the specification's): delay from code 0 to code 31 of the strobe delay trim on setting 0, slow corner (transistors) | >= 400 ps |  | 544 |  | met on the schematic |
+| trim_monotonic_setting0 (the project's row, not the specification's): codes of the strobe delay trim on setting 0 whose delay is not above the previous code's, slow corner (transistors) | <= 0 codes |  | 0 |  | met on the schematic |
 | des_bit_errors (the project's row, not the specification's): bits wrong in des8's words (dout0..dout7 at mid word period) against the PRBS7 sent, one data bit in the byte, every corner (transistors) | <= 0 bits | 0 | 0 | 0 | met on the schematic |
 | des_bits (the project's row, not the specification's): bits compared in des8's words, every corner (transistors) | >= 80 bits | 88 | 88 | 88 | met on the schematic |
-| des_word_setup (the project's row, not the specification's): des8's word-register clock after the last change of the registers that it loads, least over the words, every corner (transistors) | >= 200 ps | 439.2 | 441.4 | 424.8 | met on the schematic |
-| des_word_hold (the project's row, not the specification's): the next change of the registers that des8's word register loads after its clock, least over the words, every corner (transistors) | >= 200 ps | 303.9 | 268.9 | 323.2 | met on the schematic |
+| des_word_setup (the project's row, not the specification's): des8's word-register clock after the last change of the registers that it loads, least over the words, every corner (transistors) | >= 200 ps | 447.3 | 454.3 | 434.1 | met on the schematic |
+| des_word_hold (the project's row, not the specification's): the next change of the registers that des8's word register loads after its clock, least over the words, every corner (transistors) | >= 200 ps | 291.2 | 265.2 | 311.3 | met on the schematic |
 | des_bit_errors_cold (the project's row, not the specification's): as des_bit_errors, at the slow corner at -40 C (transistors) | <= 0 bits |  | 0 |  | met on the schematic |
 | des_bits_cold (the project's row, not the specification's): as des_bits, at the slow corner at -40 C (transistors) | >= 80 bits |  | 88 |  | met on the schematic |
-| des_word_setup_cold (the project's row, not the specification's): as des_word_setup, at the slow corner at -40 C (transistors) | >= 200 ps |  | 408.8 |  | met on the schematic |
-| des_word_hold_cold (the project's row, not the specification's): as des_word_hold, at the slow corner at -40 C (transistors) | >= 200 ps |  | 291.3 |  | met on the schematic |
+| des_word_setup_cold (the project's row, not the specification's): as des_word_setup, at the slow corner at -40 C (transistors) | >= 200 ps |  | 422.2 |  | met on the schematic |
+| des_word_hold_cold (the project's row, not the specification's): as des_word_hold, at the slow corner at -40 C (transistors) | >= 200 ps |  | 282.6 |  | met on the schematic |
 
 | Lane run (transistors: schematics, each lane's receiver front end extracted; one byte, its eight data lanes and the spare, lane 8; on the trained codes; `signoff run signoff/celsi.toml`) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -116,62 +119,62 @@ made, and what the figures are, follows the tables.
 | bit errors | 0 | 0 | 0 |
 | the spare's (lane 8's) bits compared with its own PRBS7 | 136 | 128 | 136 |
 | the spare's bit errors | 0 | 0 | 0 |
-| strobe delay code that the logic trained on the model | 15 | 14 | 15 |
+| strobe delay code that the logic trained on the model | 16 | 14 | 15 |
 | strobe trim setting that the logic trained on the model | 0 | 1 | 2 |
 | Vref code of data bit 0 trained on the model | 31 | 31 | 31 |
 | Vref code of the spare, lane 8, trained on the model | 31 | 31 | 31 |
-| worst sampling offset, each slicer's effective instant (its clock's 50 % point plus its lag) from the slicer-input eye's centre (ps) | 28.41 | 35.79 | 35.3 |
-| worst offset of the slicers' clock 50 % point alone from that centre (ps) | 46.43 | 72.05 | 25.47 |
-| slicer E's lag: its impulse sensitivity's centroid after its clock's 50 % point (ps) | 41.83 | 60.21 | 29.18 |
-| slicer O's lag (ps) | 41.78 | 60.46 | 29.02 |
-| pad eye height, worst bit (mV) | 420.6 | 386.1 | 446.5 |
+| worst sampling offset, each slicer's effective instant (its clock's 50 % point plus its lag) from the slicer-input eye's centre (ps) | 34.73 | 32.86 | 34.26 |
+| worst offset of the slicers' clock 50 % point alone from that centre (ps) | 44.31 | 69.05 | 25.82 |
+| slicer E's lag: its impulse sensitivity's centroid after its clock's 50 % point (ps) | 41.72 | 60.16 | 29.22 |
+| slicer O's lag (ps) | 41.76 | 60.63 | 29.12 |
+| pad eye height, worst bit (mV) | 420.7 | 386.1 | 446.5 |
 | the model's pad eye height, worst bit (mV) | 421.2 | 388.6 | 446.9 |
 | pad eye width, worst bit (UI) | 0.94 | 0.94 | 0.93 |
 | the model's pad eye width, worst bit (UI) | 0.95 | 0.95 | 0.95 |
-| VDD power of the byte's blocks, the nine lanes' and the strobe path's, the sum of their ammeters (mW; each block's in docs/datasheet.md, "Power and energy") | 60.82 | 52.73 | 72.99 |
-| VTT power of the ten terminations, the nine lanes' and the strobe's (mW) | 4.244 | 3.158 | 5.723 |
-| the spare's own power: its blocks from VDD and its termination from VTT, PRBS7 on it (mW) | 7.024 | 5.757 | 8.656 |
-| energy per data bit with the spare's blocks counted, over the eight data bits' 16 Gb/s (pJ/bit) | 4.066 | 3.493 | 4.92 |
-| word clocks of the training before the lane run | 3042 | 3429 | 3488 |
+| VDD power of the byte's blocks, the nine lanes' and the strobe path's, the sum of their ammeters (mW; each block's in docs/datasheet.md, "Power and energy") | 61.18 | 52.96 | 73.2 |
+| VTT power of the ten terminations, the nine lanes' and the strobe's (mW) | 4.244 | 3.158 | 5.722 |
+| the spare's own power: its blocks from VDD and its termination from VTT, PRBS7 on it (mW) | 7.024 | 5.758 | 8.656 |
+| energy per data bit with the spare's blocks counted, over the eight data bits' 16 Gb/s (pJ/bit) | 4.089 | 3.507 | 4.933 |
+| word clocks of the training before the lane run | 3014 | 3374 | 3488 |
 | data bits simulated | 1440 | 1440 | 1440 |
-| ngspice CPU time of the lane, both parts (s) | 1966 | 1666 | 2233 |
-| CPU seconds per simulated bit | 1.365 | 1.157 | 1.551 |
-| the two parts' transient side by side, wall time (s) | 1072 | 938.3 | 1779 |
-| accepted time points of the part with more iterations (a count, the same on any machine) | 7409 | 6871 | 7848 |
-| Newton iterations of that part | 3.551e+04 | 3.042e+04 | 4.096e+04 |
-| block runs and training before the lane, wall time (s) | 330.3 | 348.5 | 391.6 |
+| ngspice CPU time of the lane, both parts (s) | 1757 | 1520 | 2243 |
+| CPU seconds per simulated bit | 1.22 | 1.055 | 1.557 |
+| the two parts' transient side by side, wall time (s) | 1001 | 852.5 | 1698 |
+| accepted time points of the part with more iterations (a count, the same on any machine) | 7410 | 6873 | 7849 |
+| Newton iterations of that part | 3.558e+04 | 3.048e+04 | 4.11e+04 |
+| block runs and training before the lane, wall time (s) | 248 | 241.6 | 277.1 |
 
 | Blocks bench (block runs, the model fitted to them, training on it) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | trained strobe trim setting | 0 | 1 | 2 |
-| trained strobe delay code | 15 | 14 | 15 |
-| the exhaustive sweep's delay centre | 14.5 | 15 | 15 |
-| training word clocks | 3042 | 3429 | 3488 |
+| trained strobe delay code | 16 | 14 | 15 |
+| the exhaustive sweep's delay centre | 16 | 14 | 15 |
+| training word clocks | 3014 | 3374 | 3488 |
 | word-to-word latency (125 MHz cycles) | 5 | 5 | 5 |
 | driver source impedance, pull-up (ohm) | 300.8 | 357.5 | 252.8 |
 | driver source impedance, pull-down (ohm) | 301.3 | 364 | 248.9 |
 | termination (ohm) | 99.98 | 119.1 | 83.93 |
 | microbump pad capacitance (fF) | 119.8 | 138 | 102.7 |
-| strobe duty error, clk_o against clk_e, worst code (ps) | 92.7 | 110 | 47.66 |
-| strobe path's delay, code 0 to 31, with its real loads (ps) | 463.4 | 628.5 | 301.5 |
+| strobe duty error, clk_o against clk_e, worst code (ps) | 43.27 | 1265 | 48.86 |
+| strobe path's delay, code 0 to 31, with its real loads (ps) | 417.2 | 591.2 | 268.1 |
 | preamp input-referred noise that the model assumes (mV rms) | 0.3797 | 0.4549 | 0.3461 |
-| sampling jitter that the model assumes (ps rms) | 3.403 | 4.58 | 2.018 |
-| block runs' wall time (s) | 198 | 178.3 | 255.5 |
+| sampling jitter that the model assumes (ps rms) | 3.101 | 4.522 | 1.977 |
+| block runs' wall time (s) | 194.9 | 191.5 | 258.3 |
 <!-- results: end -->
 
 ### How these figures were made
 
-Every figure above comes from one run of `.ci/run` on a clean clone of commit 17b1f44 (`git clone` of
+Every figure above comes from one run of `.ci/run` on a clean clone of commit e1b6cd9 (`git clone` of
 the project into a new folder, ../shared beside it) with an empty HOME, in this machine's environment
-otherwise, on its 8 cores, alone on the machine: 64.2 minutes in all (`make setup` and `make layout` in
-under a minute, then `signoff run -j 3 signoff/celsi.toml`, the spec 52.3 minutes and the three planted
-faults 11.8 more, all three caught (faults: 3 of 3 items passed), and beside it on one thread `signoff run
--j 1 signoff/rx_fe.toml`, SIGNOFF PASS, 5.1 minutes, then `make test`, 1548 passed in 6.8 minutes). The
-commits after it change celsi/datasheet.py (the table shows signoff/celsi.toml's own rows, the des_* rows,
-marked as the project's; its tests beside it), this README and docs/datasheet.md (`make datasheet` from
-that run), docs/failures/ci-past-half-with-the-spare.md, docs/lane-runtime.md's note on the sample
-offset, signoff/pending's text, and comments of cells/des_div.spice and cells/stb_trim.spice that quote
-that run's figures. The lanes ran at 1.16 to 1.55 ngspice CPU seconds a simulated bit (the
+otherwise, on its 8 cores, alone on the machine: 62.3 minutes in all (`make setup` and `make layout` in
+under a minute, then `signoff run -j 3 signoff/celsi.toml`, the spec 49.7 minutes and the three planted
+faults 12.6 more, all three caught (faults: 3 of 3 items passed), and beside it on one thread `signoff run
+-j 1 signoff/rx_fe.toml`, SIGNOFF PASS, 3.4 minutes, then `make test`, 1557 passed in 5.7 minutes). The
+commit after it changes this README, docs/datasheet.md (`make datasheet` from that run, its template's
+note on the strobe's duty error), docs/failures/ci-past-half-with-the-spare.md, docs/lane-runtime.md's
+note on the sample offset, signoff/pending's text, a comment of .ci/run, the des rows' reason in
+signoff/celsi.toml and the figures of cells/des_div.spice (that run's, and design runs of the des bench on
+the present stb_trim). The lanes ran at 1.06 to 1.56 ngspice CPU seconds a simulated bit (the
 lane table).
 The transistor figures are
 of schematics of kit transistors and kit passives with junction areas, the estimated wire loads of the
@@ -203,9 +206,10 @@ by `make margins` from a blocks run at tt_025C_1v80. Nine transistor-lane points
 extracted) stand beside the scan. docs/model.md, section "Margins at the trained codes: the bathtub and
 the margin scan", names the runs and the noise and jitter assumed; the bathtub's rate is a model estimate.
 Both are of a blocks run at commit 30a6028 (`signoff sim signoff/celsi.toml blocks --corner
-tt_025C_1v80`, its title names it; the cells of the run that the tables name, whose blocks bench at tt
-trained the same codes: setting 0, delay 15, Vref 31), with its nine lane points by `make margin-points`
-on that run's folder (25 minutes on three threads).
+tt_025C_1v80`, its title names it; the cells then had the strobe trim before its present sizes, and its
+blocks bench at tt trained setting 0, delay 15, Vref 31, where the present cell trains delay 16; they are
+not redrawn on the present cell), with its nine lane points by `make margin-points` on that run's folder
+(25 minutes on three threads).
 
 Benchmark: the lane table gives the ngspice CPU seconds per simulated data bit of each corner's lane run
 (both parts' CPU over the eight data bits' simulated bits; each part one ngspice thread), and the parts'
@@ -282,44 +286,45 @@ that `make signoff` uses the same). Benches share no results: each makes its own
 | once a lane has ended, in the three slots: at most two lanes, and, in the locked file's row order, the flow first (its rows follow the lanes': FLOW_CORES=8 at the idle priority; its steps up to the clock tree on four), then the offset samples (one thread each), the trim bench (settings 0 and 1, 32 codes each in two parts, two at a time, CELSI_TRIM_WORKERS=2), the blocks benches (their own block runs, CELSI_BLOCK_WORKERS=2, and four at the idle priority), the logic bench (LOGIC_JOBS=2, and two cases more at the idle priority, LOGIC_IDLE_JOBS=2) and the des bench's four runs (one ngspice thread each) | at most 2 + 2 + 2 without the flow; beside it 2 + 2, and the flow the rest | two lanes' parts (13.4 GB) beside the flow (under 2 GB) and a blocks bench (2 x 1.1 GB) at most; a block run more beside others starts only while 9 GB are free |
 | the three planted faults after the spec, three runs at once in the three slots, each fault a signoff run of its own (-j 3 over three faults), its corners two at a time in the run below (tt and ss together, then ff): the blocks bench at its three corners (two block runs at a time, four more at the idle priority), the trim bench (four parts, two at a time), the logic bench (two cases at a time, two more at the idle priority) | at most 2 + 2 + 2 + 2 (two blocks corners, the trim, the logic: eight, in the round's first 5.5 minutes of that run), and the idle runs on the rest | at most 4 x 2.2 GB |
 
-Each bench's wall time in the run of `.ci/run` that the results name (commit 17b1f44, "How these figures
+Each bench's wall time in the run of `.ci/run` that the results name (commit e1b6cd9, "How these figures
 were made"), from its run folder's first and last files, minutes from the start of `signoff run -j 3
 signoff/celsi.toml`, beside its time-out (signoff/celsi.toml `minutes`, signoff's default 30) and half
 that:
 
 | Bench (its run in CI) | Start, min | End, min | Wall time, min | Time-out (half), min |
 |---|---|---|---|---|
-| lane at ss_125C_1v71 | 0.1 | 21.6 | 21.5 | 100 (50) |
-| lane at tt_025C_1v80 | 0.1 | 23.5 | 23.4 | 100 (50) |
-| lane at ff_n40C_1v89 | 0.1 | 36.3 | 36.2 | 100 (50) |
-| flow | 21.6 | 52.0 | 30.4 | 150 (75) |
-| offset, its 30 samples at tt_025C_1v80 | 23.5 | 30.3 | 0.2 to 0.3 each | 30 (15) |
-| trim at ss_125C_1v71 | 30.3 | 33.7 | 3.4 | 30 (15) |
-| blocks at tt_025C_1v80 | 33.7 | 37.2 | 3.6 | 20 (10) |
-| blocks at ss_125C_1v71 | 36.3 | 39.5 | 3.2 | 20 (10) |
-| blocks at ff_n40C_1v89 | 37.2 | 41.7 | 4.5 | 20 (10) |
-| logic | 39.5 | 52.4 | 12.9 | 30 (15) |
-| des at tt_025C_1v80 | 41.8 | 43.8 | 2.0 | 30 (15) |
-| des at ss_125C_1v71 | 43.8 | 45.6 | 1.8 | 30 (15) |
-| des at ff_n40C_1v89 | 45.6 | 49.5 | 3.9 | 30 (15) |
-| des at ss_125C_1v71, -40 C | 49.5 | 51.7 | 2.1 | 30 (15) |
-| the three planted faults (logic_flag_dropped, trim_code_pins_crossed, dac_end_bars_short), three runs at once | 52.3 | 64.1 | 11.8 (the round) | as their benches' |
+| lane at ss_125C_1v71 | 0.0 | 18.3 | 18.3 | 100 (50) |
+| lane at tt_025C_1v80 | 0.0 | 20.9 | 20.9 | 100 (50) |
+| lane at ff_n40C_1v89 | 0.0 | 33.0 | 33.0 | 100 (50) |
+| flow | 18.3 | 47.4 | 29.1 | 150 (75) |
+| offset, its 30 samples at tt_025C_1v80 | 20.9 | 27.5 | 0.2 to 0.3 each | 30 (15) |
+| trim at ss_125C_1v71 (settings 0 and 1) | 27.5 | 33.5 | 6.0 | 30 (15) |
+| blocks at tt_025C_1v80 | 33.0 | 36.4 | 3.5 | 20 (10) |
+| blocks at ss_125C_1v71 | 33.5 | 37.0 | 3.4 | 20 (10) |
+| blocks at ff_n40C_1v89 | 36.4 | 41.0 | 4.6 | 20 (10) |
+| logic | 37.0 | 49.6 | 12.7 | 30 (15) |
+| des at tt_025C_1v80 | 41.1 | 43.1 | 2.0 | 30 (15) |
+| des at ss_125C_1v71 | 43.1 | 44.8 | 1.7 | 30 (15) |
+| des at ff_n40C_1v89 | 44.8 | 48.4 | 3.6 | 30 (15) |
+| des at ss_125C_1v71, -40 C | 47.4 | 49.7 | 2.3 | 30 (15) |
+| the three planted faults (logic_flag_dropped 12.5, dac_end_bars_short 10.2, trim_code_pins_crossed 6.0), three runs at once | 49.7 | 62.2 | 12.6 (the round) | as their benches' |
 
-Beside them, on one thread: `signoff run -j 1 signoff/rx_fe.toml` 5.1 minutes, then `make test` 6.8
-minutes, both within the lanes' first 12 minutes.
+Beside them, on one thread: `signoff run -j 1 signoff/rx_fe.toml` 3.4 minutes, then `make test` 5.7
+minutes, both within the lanes' first 10 minutes.
 
-**The whole CI took 64.2 minutes on this machine, past the 60 that half of CI's 120 allows** (it passed,
-but it does not hold the rule's margin for a machine half as fast): the spec 52.3 minutes, the faults'
-round 11.8. Two things make it longer than the eight-lane byte's 45.8: the lane at ff_n40C_1v89 waited for
-its second part (36.3 minutes against 23.5 at tt: its part of lanes 0..3 started only once another lane's
-part had ended, celsi.lane.PartAdmission, since the three lanes' six parts, 21.9 GB, do not fit beside the
-rest: docs/failures/lane-parts-out-of-memory.md), which held the third slot and so the blocks and the
-logic later; and the logic bench's 44 repair runs (2643 CPU seconds for its 180 runs, 12.9 minutes of wall
-time, against 995 and 5.0), which ended with the flow (30.4 minutes) at minute 52. The des bench's four
-runs (9.8 minutes, one thread) ran in a slot beside the logic and the flow and ended before them. Every
-bench ended within half its time-out. On a machine half as fast this run would not hold CI's 120 minutes
-with room to spare: the next work on the schedule is the lanes' memory (a part's 3.4 to 3.9 GB), the logic
-bench's repair runs and the flow's time (docs/failures/ci-past-half-with-the-spare.md).
+**The whole CI took 62.3 minutes on this machine, past the 60 that half of CI's 120 allows** (it passed,
+but it does not hold the rule's margin for a machine half as fast): the spec 49.7 minutes, the faults'
+round 12.6. The spec's end is the logic bench's (12.7 minutes from minute 37.0), which starts once the
+offset samples, the trim bench and the blocks have each taken the slot that the lane at tt left: the
+trim bench now measures two settings (6.0 minutes, 3.4 with one in the run of 17b1f44), which put the
+blocks and the logic 2.6 minutes later. The lane at ff_n40C_1v89 still waits for its second part (33.0
+minutes against 20.9 at tt: its part of lanes 0..3 starts only once another lane's part has ended,
+celsi.lane.PartAdmission, since the three lanes' six parts, 21.9 GB, do not fit beside the rest:
+docs/failures/lane-parts-out-of-memory.md), and the faults' round ends with the logic bench's fault
+(12.5 minutes). Every bench ended within half its time-out. On a machine half as fast this run would not
+hold CI's 120 minutes with room to spare: the next work on the schedule is the lanes' memory (a part's
+3.4 to 3.9 GB), the logic bench's repair runs, and the trim bench's and the flow's time
+(docs/failures/ci-past-half-with-the-spare.md).
 
 ## The blocks
 
@@ -418,10 +423,8 @@ no detailed-route violation; worst setup slack +0.0216 ns at the slow corner and
 worst hold slack +0.2005 and +0.0693 ns, after detailed routing and OpenRCX extraction (the rows
 slack_setup_slow, slack_hold_slow, slack_setup_fast, slack_hold_fast, all met, the slow corner's setup by
 22 ps); 22,300 cell instances of 171,809 um2 in a 353,499 um2 core; 32.56 mW at the slow corner with
-OpenSTA's default activity and 20.15 mW in mission mode; 34.7 minutes and 90.9 CPU minutes (the bench's
-flow_wall_min and flow_cpu_min), slowed by a design run of celsi16_logic's flow at the idle priority on
-four threads that shared the idle cores with it for its first 16 minutes (stopped then; the same figures
-as the design run below, to the last digit).
+OpenSTA's default activity and 20.15 mW in mission mode; 28.7 minutes and 88.8 CPU minutes (the bench's
+flow_wall_min and flow_cpu_min), the same figures as the design run below, to the last digit.
 
 A design run of the byte's flow before that run (`FLOW_CORES=4 signoff sim signoff/celsi.toml flow` on
 the same logic, four threads beside other work): no violation, setup +0.0216 ns at the slow corner and
@@ -496,10 +499,10 @@ where the lane meets it at every corner ("What the lane does"), and it has left 
 attempts in docs/attempts/sample_offset.md).
 
 <!-- drawn results: begin -->
-<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit 17b1f4434578afc5c7c8a9ded25e2e0907530f79 -->
+<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit e1b6cd951d8b0fe4e4a27071c6cf31ae1067b2e0 -->
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status (the run's verdict: SIGNOFF PASS) |
 |---|---|---|---|---|---|
-| decision_time: drawn receiver front end: slicing clock edge to the 50% point of its latch output, the pad alternating 10 mV above and below vref so that every decision flips its latch, worst of both slicers and both signs, every corner (extracted layout) | <= 350 ps | 244.3 | 331.8 | 185.2 | met |
+| decision_time: drawn receiver front end: slicing clock edge to the 50% point of its latch output, the pad alternating 10 mV above and below vref so that every decision flips its latch, worst of both slicers and both signs, every corner (extracted layout) | <= 350 ps | 243.8 | 330.9 | 185.5 | met |
 
 | The drawn cell | figure |
 |---|---|
@@ -537,12 +540,13 @@ add up to their supply's current at every time point (a block left out or counte
 and takes each block's mean power over the energy's window, one whole PRBS7 period after the settling
 time: the data bits' blocks of both parts, the strobe's, the bias's and the word clock's of part 0. In
 the run that the tables name (transistors, rx_fe extracted; 1088, 1024 and 1088 bits compared), at
-tt_025C_1v80: VDD 55.0 mW and VTT 4.07 mW, 3.692 pJ/bit; the eight drivers 21.2 mW (the signalling
-itself, 36 % of the whole), the eight receiver front ends 10.5, the deserialisers 5.75, the serialisers
-3.43, the DACs 1.08 (the DAC run's static figure, 1.079 mW, to the digit), and the strobe path 12.8 mW
-(its transmitter 3.73, receiver 3.02, trim 2.38, clk_buf 3.63), an eighth of which each data bit's
-energy carries; the bias and the word-clock divider 0.36 together. The lane's whole power is 59.1 / 50.8
-/ 71.6 mW at tt / ss / ff (3.692 / 3.173 / 4.477 pJ/bit). docs/datasheet.md, "Power and energy", gives
+tt_025C_1v80: VDD 61.2 mW with the spare's blocks (5.25 of it) and VTT 4.24 mW, 3.750 pJ/bit; the eight
+data lanes' drivers 21.2 mW (the signalling itself, 38 % of the VDD power without the spare), their
+receiver front ends 10.4, the deserialisers 5.89, the serialisers 3.43, the DACs 1.08 (the DAC run's
+static figure, 1.079 mW, to the digit), and the strobe path 13.4 mW (its transmitter 3.73, receiver
+3.03, trim 2.74, clk_buf 3.91), an eighth of which each data bit's energy carries; the bias and the
+word-clock divider 0.52 together. The VDD power is 61.2 / 53.0 / 73.2 mW at tt / ss / ff (3.750 / 3.219
+/ 4.528 pJ/bit). docs/datasheet.md, "Power and energy", gives
 every block at each corner in mW and in pJ/bit; the logic's power is the flow's, apart from the lane's.
 
 The sample offset is taken at each slicer's effective sampling instant: its clock's 50 % point plus its
@@ -571,7 +575,7 @@ then stb_buf, stb_trim and clk_buf. stb_trim (cells/stb_trim.spice, its header h
 run) holds a 5-bit code and a 2-bit setting, in the order that the training tries them: 0, the short
 chain (six loaded nodes), the typical corner's; 1, the long chain with its coarse loads, which samples one
 UI later, the slow corner's (each bit is still sampled at its own eye's centre, so no latency changes:
-1.053 ns at ss in the tables' run); 2, the long chain with its larger-range bank, the fast corner's; 3,
+1.044 ns at ss in the tables' run); 2, the long chain with its larger-range bank, the fast corner's; 3,
 both. The training (docs/logic.md, "Training", phase 2) starts at setting 0 and moves on while a short
 touch test finds every found bit's window open at delay code 0 or 31 at both extreme Vref codes; the
 register DELAY holds the setting in [6:5]; eye cut now flags a window cut at the trained setting. The
@@ -594,10 +598,10 @@ run that they name):
 | strobe duty, clk_o less clk_e less one UI, at the trained code (ps, the model's table) | 37 | 51 | 37 |
 | training word clocks | 3042 | 2987 | 2488 |
 
-The row is met at every corner (at most 50 ps); the goal of 25 ps is met at tt and missed at ss (30.9 ps;
-44.8 ps in the tables' run, whose rebuilt training trained setting 1, delay 15 there, the sweep's centre
-15) and ff (26.1 ps; 31.3 ps in the tables' run and in that of 8b50ebf, trained on code 15): slicer O samples later than slicer E by about the strobe's duty error, clk_o rising
-37 to 51 ps more than one UI after clk_e at the trained codes. stb_buf's rise is slowed against the
+The row is met at every corner (at most 50 ps); the goal of 25 ps is met at tt in these runs and missed
+at ss (30.9 ps) and ff (26.1 ps), and in the tables' run it is missed at every corner (34.7 / 32.9 / 34.3
+ps at tt / ss / ff, on setting 0 code 16, setting 1 code 14 and setting 2 code 15, the sweeps' centres). In those runs slicer O samples later than slicer E by about the strobe's duty
+error, clk_o rising 37 to 51 ps more than one UI after clk_e at the trained codes. stb_buf's rise is slowed against the
 preamp's slow fall (its header), but the drawn preamp's output wiring slows the strobe preamp's fall
 further than the schematic did (its duty error at ss went from 38.8 to 74.8 ps at its worst code), and
 the mirror was not retuned for it. Not met, beside it (goals of the design, no row): the long chain's
@@ -655,17 +659,17 @@ FIRST_SEED, OFFSET_SIGMA_MV and SKEW_SIGMA_PS set the rest.
 The run recorded here, logic on the model at tt_025C_1v80, on the logic of rtl/ with the training
 sequencer rebuilt on whole PRBS7 periods: `make train-sweep PARAMS=CLONE/build/signoff/celsi/spec/blocks/tt_025C_1v80/params.json
 JOBS=4` (200 cases, seeds 1 to 200) on commit 890193d's rtl/ (the working tree of the commit after it,
-whose rtl/ is the same), CLONE the clean clone of the run of `.ci/run` that the tables name, beside the
+whose rtl/ is the same), CLONE the clean clone of the run of `.ci/run` on 890193d, beside the
 logic bench at four phases (`make logic-phases JOBS=4`): 558 s of wall time.
 
-- Parameter file: the params.json of the blocks bench at tt_025C_1v80 in the run of `.ci/run` that the
-  tables name (block runs with rx_fe extracted; its own training: setting 0, delay 15, the sweep's centre
+- Parameter file: the params.json of the blocks bench at tt_025C_1v80 in the run of `.ci/run` on a clean
+  clone of 890193d (block runs with rx_fe extracted, the strobe trim before its present sizes; its own training: setting 0, delay 15, the sweep's centre
   15, 3010 word clocks; sha256 1adfa630..., the same file as the blocks run of commit 30a6028 that the
   bathtub and the margin scan are of: the block runs are deterministic).
 - Offset: sigma 5.00 mV, the sample standard deviation of the 60 signed figures (offset_e_mv and
   offset_o_mv) of one run of `signoff sim signoff/celsi.toml offset --corner tt_025C_1v80 -j 3` on commit
   66f08c3 (30 mismatch samples, rx_fe extracted; slicer E mean +1.88 mV, sd 4.71 mV; slicer O mean +2.10
-  mV, sd 5.35 mV; worst 11.95 mV, sample 28, slicer O), the target's default. The offset bench of the run that the tables name (`.ci/run` on 890193d) gives
+  mV, sd 5.35 mV; worst 11.95 mV, sample 28, slicer O), the target's default. The offset bench of the run of `.ci/run` on 890193d gives
   5.01 mV (E mean +1.92, sd 4.73 mV; O mean +2.24, sd 5.35 mV; worst 12.07 mV, sample 28, slicer O).
   `python3 -m celsi.train_sweep --offset-run build/signoff/celsi.sim.offset/spec/offset` prints it from
   such a run. The model has one offset a bit for both slicers, so both slicers' figures are pooled; their
@@ -761,7 +765,7 @@ other byte trained); training_word_clocks_16 3800 (logic16_dead_b1_lane6, byte 1
 row's 4000; the forced map ended as forced; the retrain case misses at both phases (byte 0's delay code 22
 then 21, each 0.5 step from the sweep's centre: listed in tests/cases/logic_misses.txt), its maps, flags
 and Vref codes the same. 44 repair runs of the bench's 180 (`python3 -m celsi.logic_bench`, the bench
-logic; cpu_s 2820 for all its runs). Each one-dead case's word clocks, byte by byte, are in
+logic; cpu_s 2586 for all its runs). Each one-dead case's word clocks, byte by byte, are in
 docs/repair.md.
 
 `make lane-repair` (celsi.lane_repair, a design run; docs/lane-runtime.md, "The repaired byte"): the

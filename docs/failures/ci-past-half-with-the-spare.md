@@ -21,3 +21,11 @@ des bench's four runs added) passed in 64.2 minutes (spec 52.3, faults 11.8; 154
 ff_n40C_1v89 took 36.3 minutes (its second part waited for memory as above), the logic bench 12.9 from
 minute 39.5 and the flow 30.4 from minute 21.6; both ended at minute 52. The des bench's runs took a slot
 beside them and ended at minute 51.7, so they moved neither end. Still not fixed: the same three causes.
+
+Seen again, alone on the machine: the run of `.ci/run` on a clean clone of e1b6cd9 (the trim bench
+judging settings 0 and 1, 64 codes in four parts two at a time) passed in 62.3 minutes (spec 49.7, faults
+12.6; 1557 tests). The trim bench took 6.0 minutes of the slot that the lane at tt left (3.4 with one
+setting), so the blocks and the logic bench started 2.6 minutes later and the spec ended with the logic
+bench at minute 49.6; the lane at ff_n40C_1v89 took 33.0 minutes, and the faults' round ended with the
+logic bench's fault (12.5 minutes). Still not fixed: the same three causes, and now the trim bench's
+second setting on the spec's critical path.
