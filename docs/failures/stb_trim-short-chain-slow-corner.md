@@ -6,8 +6,9 @@ setting 0, the short chain, stepped 47.08 ps and reversed twice (codes 29, 30, 3
 805.18 ps); setting 1 met the rows (17.675 ps, 424.923 ps, monotonic). The training starts on setting 0
 and leaves it only where every bit passes Vref codes 0 and 63 at delay code 31 or at code 0. Design runs
 of the whole byte on transistors at ss_125C_1v71 (signoff's lane netlist, rx_fe extracted; nine lanes,
-every bit at one Vref code, setting 0; celsi.lane.run on the lane's two parts; 128 word bits and 143
-slicer decisions a lane where the clock ran):
+every bit at one Vref code, setting 0; celsi.lane.run on the lane's two parts; 143 slicer decisions a
+lane where the clock ran; the lane's own word compare aligns on a run's first word and could not align
+these, so their words were read again at the best of the 127 alignments, every word counted):
 
 | delay code, Vref code | lanes that erred | clk_e / clk_o rises in the 81 ns record |
 |---|---|---|
