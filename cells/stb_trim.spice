@@ -7,10 +7,11 @@
 *     1: the long chain with its coarse loads (one UI later at the slow corner): the slow corner's
 *     2: the long chain with its larger-range bank and no coarse loads: the fast corner's
 *     3: the long chain with both (the latest of all; no corner's own)
-* Figures (schematic, the strobe receiver rx_fe extracted; design runs of the trim bench's deck
-*   benches/trim.spice at each corner, every setting, on signoff's header and cells of `signoff sim
-*   signoff/celsi.toml trim --corner CORNER`: the real stb_buf behind the drawn rx_fe and the line, loaded
-*   by the real clk_buf with the byte's clock loads). trim: in to out at 50 % of vdd, rising edge; S: the
+* Figures (schematic, the strobe receiver rx_fe extracted; `make trim-settings TRIM_CORNER=CORNER`, the
+*   trim bench's deck benches/trim.spice at every setting on the header and cells of the trim bench at the
+*   corner, on this cell as of commit 1e68b03; at ss_125C_1v71 on those of the trim bench in the run of
+*   .ci/run on a clean clone of e1b6cd9: the real stb_buf behind the drawn rx_fe and the line, loaded by
+*   the real clk_buf with the byte's clock loads). trim: in to out at 50 % of vdd, rising edge; S: the
 *   strobe-only stages, the preamp's rising zero crossing to clk_e's rising 50 % point (stb_buf,
 *   stb_trim, clk_buf); steps between neighbouring codes; lost: out stops toggling (the bench prints the
 *   code as lost; the figures are over the codes before the first lost one).
@@ -31,8 +32,8 @@
 *   on which the training can end there (celsi.trim.SLOW_SETTINGS; the project's rows *_setting0 on
 *   setting 0 alone): 18.93 / 544.0 ps / 0 on setting 0, 15.86 / 438.0 ps / 0 on setting 1. At ss, -40 C,
 *   1.71 V (no row) setting 0 keeps every code: step_max 20.48 ps, range 574.7 ps, no reversal.
-*   The training on the link model fitted to the block runs at each corner (`signoff sim
-*   signoff/celsi.toml blocks --corner CORNER`): tt trains setting 0, delay 16, the middle of the delay codes
+*   The training on the link model fitted to the block runs at each corner (the blocks bench in the run
+*   of .ci/run on a clean clone of e1b6cd9): tt trains setting 0, delay 16, the middle of the delay codes
 *   7..25 at which every bit passes the DAC's whole Vref range; ss setting 1, delay 14 (codes 7..21); ff
 *   setting 2, delay 15 (codes 7..23). On transistors at ss_125C_1v71 (the whole byte, rx_fe extracted,
 *   nine lanes at setting 0, every bit at one Vref code; design runs of the lane's parts) no lane erred at

@@ -612,8 +612,7 @@ the trim bench measures settings 0 and 1, `make trim-settings` every setting), w
 reaches at ss (setting 1 fits there) and the model carries as lost codes. Setting 0, on which the training can also end at ss, meets the trim's
 rows there (the trim bench judges settings 0 and 1) and keeps the clock at every code with the byte's
 whole load (docs/failures/stb_trim-short-chain-slow-corner.md). Every setting's worst-code duty error (the
-blocks bench, over the four settings' 128 codes; design runs on the present cell, `signoff sim
-signoff/celsi.toml blocks --corner CORNER`) is 43.3 / 48.9 ps at tt / ff, against 7.2 / 37.8 / 16.8 ps
+blocks bench, over the four settings' 128 codes, in the tables' run) is 43.3 / 48.9 ps at tt / ff, against 7.2 / 37.8 / 16.8 ps
 of the five-bit trim at tt / ss / ff; at ss it reads 1 265 ps, at setting 2's codes 16 .. 23 (and 24 .. 31, which the model carries as
 lost), whose strobe
 run (codes 16, 24, 25, 27) lost most of its clock's edges (4 clk_e and 2 clk_o rises in its record, where

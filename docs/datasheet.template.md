@@ -194,8 +194,8 @@ The specification's change list, each change with the figures of the run that sh
 The strobe path's duty error is the worst over every setting's codes, the settings that the training
 never reaches at a corner among them: at ss_125C_1v71 setting 2 loses its top codes (cells/stb_trim.spice),
 its strobe run of codes 16, 24, 25 and 27 keeps few of its clock's edges, and the blocks bench reads clk_o
-late at the codes that it keeps there; on settings 0 and 1, the slow corner's, it is at most 82.7 ps
-there in the run that this sheet names (the blocks bench's parameter file).
+late at the codes that it keeps there (each setting's table is in the blocks bench's parameter file,
+stb_clk_e_s and stb_clk_o_s, docs/model.md).
 
 ## Latency
 
