@@ -23,9 +23,11 @@ CI runs) the phases a quarter and three quarters of a clk250 period from the fir
 other value refused. Every (case, phase) run is checked:
   - training ended, within TRAINING_LIMIT_WC word clocks, with no loop time-out;
   - wclk's phase is the run's (as the emulation set it);
-  - the bits flagged are exactly the case's out-of-range bits (those that pass nowhere), or the case's
-    expect_flagged_bits where it says expect_no_common; every out-of-range bit flagged reads ERR_i > 0
-    in PRBS mode after training (a dead bit never reads 0);
+  - the bits flagged are exactly the case's out-of-range bits (those that pass nowhere) and its
+    vref_cut_bits (those whose Vref window the DAC's end cuts: an offset beyond the DAC's range, the eye
+    reaching into it; celsi.training.dac_cut_bits), or the case's expect_flagged_bits where it says
+    expect_no_common;
+    every out-of-range bit flagged reads ERR_i > 0 in PRBS mode after training (a dead bit never reads 0);
   - the flag no common eye raised exactly where the case says expect_no_common (not checked where every
     bit is out of range);
   - a delay loop that found no centre run (RUN's length 0) with no flag (no common eye, the delay loop's
@@ -51,8 +53,8 @@ fails listed as a miss by case and phase (with its cause where tests/cases/logic
                           same: the list eases nothing)
     failures = N          failed checks over all runs
     worst_wc = N          the most word clocks of any training that ended (both of a retrain run)
-    flagged_timeouts = N  cases with out-of-range bits that ended, at every phase, with exactly those bits
-                          flagged and every other check passed
+    flagged_timeouts = N  cases with out-of-range bits or vref_cut_bits that ended, at every phase, with
+                          exactly those bits flagged and every other check passed
     unknown_outputs = N   output ports that showed an x or z in the reset test
     probe_wc_min, probe_wc_max, probe_model_wc_min, probe_model_wc_max  probe_latency's word clocks over
                           the phases, on the loopback and on the model
@@ -147,8 +149,11 @@ def load_case(path):
     with no delay code common to every bit) with "expect_flagged_bits" (the bits that end flagged then;
     on a table, those that pass nowhere at the fallback delay code, FALLBACK_DELAY), "params_file" (a
     model case: a parameter file in tests/cases in place of model_params_tt.json, such as one with
-    per-setting strobe delays) and "expect_setting" (the trim setting that the sweep's rule picks,
-    0 .. 3: checked against the sweep, so that a case is what it says)."""
+    per-setting strobe delays), "expect_setting" (the trim setting that the sweep's rule picks,
+    0 .. 3: checked against the sweep, so that a case is what it says) and "vref_cut_bits" (the bits,
+    none of them out of range, whose Vref window the DAC's end cuts, which must end flagged but not dead;
+    on a table, checked against the bits that the sweep leaves out for it, celsi.training.delay_centre's;
+    not with expect_no_common)."""
     path = Path(path)
     try:
         case = json.loads(path.read_text())
@@ -171,12 +176,18 @@ def load_case(path):
                     not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in values):
                 raise BenchError(f"{path}: {key} must be {training.BITS} numbers")
     bits = _bit_list(case["out_of_range_bits"], path, "out_of_range_bits")
+    cut = _bit_list(case.get("vref_cut_bits", []), path, "vref_cut_bits")
+    if set(cut) & set(bits):
+        raise BenchError(f"{path}: a bit is in both out_of_range_bits {bits} and vref_cut_bits {cut}")
     for key in ("retrain", "expect_no_common"):
         if not isinstance(case.get(key, False), bool):
             raise BenchError(f"{path}: {key} must be true or false, got {case[key]!r}")
     no_common = case.get("expect_no_common", False)
     if no_common != ("expect_flagged_bits" in case):
         raise BenchError(f"{path}: expect_flagged_bits is given with expect_no_common true, and only then")
+    if no_common and cut:
+        raise BenchError(f"{path}: vref_cut_bits are held to the trained delay, which a case with "
+                         "expect_no_common has not")
     if no_common:
         flagged = _bit_list(case["expect_flagged_bits"], path, "expect_flagged_bits")
         if not set(bits) <= set(flagged):
@@ -190,6 +201,11 @@ def load_case(path):
         if sorted(bits) != dead:
             raise BenchError(f"{path}: out_of_range_bits {bits} differ from the table's bits that pass "
                              f"nowhere {dead}")
+        if not no_common and dead != list(range(training.BITS)):
+            found = [i for i in training.delay_centre(sweeps)[1] if i not in dead]
+            if sorted(cut) != found:
+                raise BenchError(f"{path}: vref_cut_bits {cut} differ from the table's bits whose window the "
+                                 f"DAC's end cuts (celsi.training.dac_cut_bits), {found}")
         live = [i for i in range(training.BITS) if i not in dead]
         common = [d for d in range(training.DELAY_CODES)
                   if live and all((sweeps[i][:, d] == 0).any() for i in live)]
@@ -211,6 +227,7 @@ def load_case(path):
         if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value < training.SETTINGS:
             raise BenchError(f"{path}: expect_setting must be 0 .. {training.SETTINGS - 1}, got {value!r}")
     case["kind"] = kind
+    case["vref_cut_bits"] = cut
     case["retrain"] = case.get("retrain", False)
     case["expect_no_common"] = no_common
     return case
@@ -260,7 +277,8 @@ def case_failures(case, result, phase_ns=None):
     run's phase of wclk, checked against the one the emulation set (not checked where None)."""
     failures = []
     no_common_case = case.get("expect_no_common", False)
-    expected = sorted(case["expect_flagged_bits"] if no_common_case else case["out_of_range_bits"])
+    cut = list(case.get("vref_cut_bits", []))
+    expected = sorted(case["expect_flagged_bits"] if no_common_case else case["out_of_range_bits"] + cut)
     flagged = [i for i, f in enumerate(result["timeouts"]["bits"]) if f]
     trained = [i for i in range(training.BITS) if i not in expected]
     all_out = len(case["out_of_range_bits"]) == training.BITS
@@ -291,7 +309,8 @@ def case_failures(case, result, phase_ns=None):
     elif sorted(dead) != sorted(case["out_of_range_bits"]):
         failures.append(f"dead bits {sorted(dead)}, expected {sorted(case['out_of_range_bits'])} (those that pass nowhere)")
     for i in flagged:
-        if i in expected and result["prbs"]["checker_errors"][i] == 0:
+        # (a bit that the DAC's end cuts, left at code 32, may pass there: not held to errors)
+        if i in expected and i not in cut and result["prbs"]["checker_errors"][i] == 0:
             failures.append(f"bit {i}: flagged, but ERR_{i} reads 0 in PRBS mode after training")
     if not all_out and bool(result["no_common"]) != no_common_case:
         failures.append(f"no common eye {'raised' if result['no_common'] else 'not raised'}, expected "
@@ -873,8 +892,9 @@ def main(argv=None):
                     print(f"case {case['name']} phase {phase_name(ph)} ns: FAILED: {message}")
                 where = folder / case["name"] / f"phase_{phase_name(ph)}"
                 (where / "result.json").write_text(json.dumps(result))
-            if case_ok and case["out_of_range_bits"] and not case["expect_no_common"]:
-                # the out-of-range bits flagged (and no other), the other bits trained and checked
+            if case_ok and (case["out_of_range_bits"] or case["vref_cut_bits"]) and not case["expect_no_common"]:
+                # the out-of-range bits and those whose window the DAC's end cuts flagged (and no other),
+                # the other bits trained and checked
                 flagged_timeouts += 1
         checked16 = []
         for case, row in zip(loaded16, done16):

@@ -20,10 +20,11 @@ run folder and returns the trained codes, the logic's flags and the errors from 
              still held to the sweep's centre, and it is counted beside the classes (eye_cut);
     within   not flagged, the trim setting the one that the training's rule picks on the exhaustive
              sweeps (celsi.training.setting_choice: sweep_setting), delay and every bit's Vref within
-             MAX_ERROR_STEPS (1 step) of the centre of the sweep at that setting, and no bit that passes
-             nowhere in the sweep;
+             MAX_ERROR_STEPS (1 step) of the centre of the sweep at that setting, and no bit that the
+             sweep leaves out (one that passes nowhere, or whose window the DAC's end cuts:
+             celsi.training.delay_centre);
     wrong    not flagged, yet another setting than the rule's, the delay or a bit's Vref more than a
-             step from the centre, or a bit that passes nowhere in the sweep left unflagged.
+             step from the centre, or a bit that the sweep leaves out left unflagged.
 A case whose run fails (a compile or Icarus error, a training that did not end, a garbled result, a
 process that died) is a crash, not a flagged case: the sweep writes what it has and exits 1.
 
@@ -224,7 +225,8 @@ def classify(result):
     if vref_error > MAX_ERROR_STEPS:
         reasons.append(f"a bit's Vref {vref_error:g} steps from the sweep's centre")
     if left_out:
-        reasons.append(f"bits {left_out} pass nowhere in the sweep, not flagged")
+        reasons.append(f"bits {left_out} left out of the sweep (passing nowhere, or cut by the DAC's end), "
+                       "not flagged")
     return ("wrong", reasons) if reasons else ("within", [])
 
 

@@ -12,6 +12,11 @@ period after settling:
     delay centre = middle of the longest run of delay codes d with m(d) = max over d of m(d)
                    (the first such run if two are equally long); a half code where the run's
                    length is even
+    bits that the DAC's end cuts at that centre (rounded down; dac_cut_bits: the bit's first longest
+                   run there touches Vref code 0 or 63 and holds at most half as many codes as the
+                   widest of the byte's runs there, so that its eye's centre lies beyond the DAC's
+                   end, an offset beyond the DAC's range) are left out and flagged too, and m(d) and
+                   the delay centre taken again over the bits that remain
     Vref centre of bit i = middle of the longest run of zero-error Vref codes at the trained
                    delay code (the first such run on a tie)
     training_delay_error_steps = |trained delay - delay centre|
@@ -124,11 +129,25 @@ def window_widths(sweep):
     return np.array([longest_run(array[:, d] == 0)[1] for d in range(DELAY_CODES)], dtype=int)
 
 
+def dac_cut_bits(sweeps, delay_code, among=None):
+    """The bits (of among: every bit where None) whose Vref window the DAC's end cuts at delay_code, as
+    the training's DAC-end test flags them: the bit's first longest run of passing codes there touches
+    code 0 or 63 and holds at most half as many codes as the widest of those bits' runs there (by the
+    widest window's height its eye's centre lies beyond the DAC's end). A window of the whole range is
+    never cut (no run is longer)."""
+    among = range(len(sweeps)) if among is None else among
+    runs = {i: longest_run(_check_sweep(sweeps[i])[:, delay_code] == 0) for i in among}
+    widest = max((length for _, length in runs.values()), default=0)
+    return [i for i, (start, length) in runs.items()
+            if length and (start == 0 or start + length == VREF_CODES) and 2 * length <= widest]
+
+
 def delay_centre(sweeps):
     """The sweep's delay centre over all bits: (centre, left_out, m).
 
     sweeps: sequence of 8 sweeps (one a data bit), or 9 (one a lane of a byte with its spare).
-    left_out: the bits that pass nowhere (flagged).
+    left_out: the bits that pass nowhere and those that the DAC's end cuts at the centre of the others
+    (dac_cut_bits at the first centre, rounded down; the module docstring), flagged, in bit order.
     m: the minimum window width over the remaining bits at each delay code (int [32]).
     Raises TrainingError if no bit passes anywhere.
     """
@@ -143,6 +162,12 @@ def delay_centre(sweeps):
         raise TrainingError("no bit passes at any Vref and delay code: the sweep has no centre")
     m = widths[kept].min(axis=0)
     start, length = longest_run(m == m.max())
+    cut = dac_cut_bits(sweeps, int(run_middle(start, length)), kept)
+    if cut:
+        left_out = sorted(left_out + cut)
+        kept = [i for i in kept if i not in cut]
+        m = widths[kept].min(axis=0)
+        start, length = longest_run(m == m.max())
     return run_middle(start, length), left_out, m
 
 

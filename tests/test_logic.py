@@ -333,6 +333,44 @@ def test_case_checks_a_flagged_bit_counts_errors():
     assert len(logic_bench.case_failures(wrong, _result(flags=flags))) == 1  # 0 errors: one failure only
 
 
+def test_case_checks_bits_that_the_dacs_end_cuts():
+    cut = {"name": "t", "out_of_range_bits": [], "vref_cut_bits": [3]}
+    flags = [i == 3 for i in range(8)]
+    # flagged, not dead, left at code 32 where it may pass (0 errors): no failure
+    assert logic_bench.case_failures(cut, _result(flags=flags, vref=[31, 31, 31, 32, 31, 31, 31, 31])) == []
+    found = logic_bench.case_failures(cut, _result())                        # not flagged
+    assert len(found) == 1 and "flagged bits [], expected [3]" in found[0]
+    found = logic_bench.case_failures(cut, _result(flags=flags, dead=[3]))   # flagged, but read dead
+    assert len(found) == 1 and "dead bits" in found[0]
+    both = {"name": "t", "out_of_range_bits": [5], "vref_cut_bits": [3]}     # beside a dead bit
+    flags = [i in (3, 5) for i in range(8)]
+    errors = [0] * 5 + [1024] + [0] * 2
+    assert logic_bench.case_failures(both, _result(flags=flags, errors=errors, dead=[5])) == []
+    assert len(logic_bench.case_failures(both, _result(flags=flags, dead=[5]))) == 1   # the dead bit at 0
+
+
+def _load_written(case, folder):
+    path = folder / "logic_written.json"
+    path.write_text(json.dumps(case))
+    return logic_bench.load_case(path)
+
+
+def test_cut_bits_of_a_table_case_are_held_to_its_table(tmp_path):
+    good = json.loads((ROOT / "tests" / "cases" / "logic_table_vref_cut.json").read_text())
+    assert _load_written(good, tmp_path)["vref_cut_bits"] == [1, 2, 6]
+    for wrong in ([1, 2], [1, 2, 4, 6], []):
+        with pytest.raises(logic_bench.BenchError, match="vref_cut_bits"):
+            _load_written(dict(good, vref_cut_bits=wrong), tmp_path)
+    with pytest.raises(logic_bench.BenchError, match="both"):
+        _load_written(dict(good, vref_cut_bits=[1, 2, 6], out_of_range_bits=[2]), tmp_path)
+    with pytest.raises(logic_bench.BenchError):
+        _load_written(dict(good, vref_cut_bits="1"), tmp_path)
+    model = json.loads((ROOT / "tests" / "cases" / "logic_offset_cut.json").read_text())
+    assert _load_written(model, tmp_path)["vref_cut_bits"] == [3]
+    with pytest.raises(logic_bench.BenchError, match="expect_no_common"):
+        _load_written(dict(model, expect_no_common=True, expect_flagged_bits=[3]), tmp_path)
+
+
 def test_table_cases_name_their_generator_and_their_dead_bits():
     cases = sorted((ROOT / "tests" / "cases").glob("logic_table_*.json"))
     assert len(cases) >= 14

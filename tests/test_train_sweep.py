@@ -92,9 +92,9 @@ def test_a_missing_or_garbled_setting_raises(name, value):
         ts.classify(r)
 
 
-def test_a_bit_passing_nowhere_left_unflagged_is_wrong_and_flagged_is_flagged():
+def test_a_bit_left_out_of_the_sweep_unflagged_is_wrong_and_flagged_is_flagged():
     category, reasons = ts.classify(result(0, 0, left_out=[4]))
-    assert category == "wrong" and "bits [4] pass nowhere" in reasons[0]
+    assert category == "wrong" and "bits [4] left out of the sweep" in reasons[0]
     assert ts.classify(result(0, 0, bits=(4,), left_out=[4]))[0] == "flagged"
 
 

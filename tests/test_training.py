@@ -65,6 +65,49 @@ def test_bit_passing_nowhere_is_left_out():
     assert result["vref_centres"][3] is None
 
 
+def _column(windows):
+    """Sweeps whose every delay code holds windows[i] (lo, hi) or None on bit i."""
+    return [sweep_from_windows([w] * D) for w in windows]
+
+
+def test_dac_cut_bits_known_answers_at_both_ends_in_both_orders():
+    full = (0, 63)
+    # bit 1 0..31 (32 codes, half the widest: cut), bit 2 0..32 (33: not), bit 4 32..63 (cut at the top),
+    # bit 5 31..63 (33: not), bit 6 10..20 (narrow, touching neither end: not), bit 7 dead
+    windows = [full, (0, 31), (0, 32), full, (32, 63), (31, 63), (10, 20), None]
+    assert training.dac_cut_bits(_column(windows), 15) == [1, 4]
+    assert training.dac_cut_bits(_column(windows[::-1]), 15) == [3, 6]
+    # the widest window sets the height: with none wider than 40 codes, a 20-code window at code 0 is cut
+    # and a 21-code one is not
+    assert training.dac_cut_bits(_column([(0, 19), (10, 49)] + [(10, 40)] * 6), 3) == [0]
+    assert training.dac_cut_bits(_column([(0, 20), (10, 49)] + [(10, 40)] * 6), 3) == []
+    # narrow windows at the ends among windows as narrow are not cut (the narrow table's 0..4 and 59..63)
+    assert training.dac_cut_bits(_column([(0, 4), (20, 23), (40, 44), (59, 63)] * 2), 9) == []
+    # only the bits named are weighed
+    assert training.dac_cut_bits(_column(windows), 15, among=[1, 2, 6]) == []
+
+
+def test_a_bit_that_the_dacs_end_cuts_is_left_out_and_the_centre_taken_again():
+    # seven bits full over delay codes 4..27 (20..40 elsewhere); bit 3 0..20 over 20..31, 0..10 elsewhere:
+    # with bit 3 the minimum is largest (21) over 20..27, centre 23.5; at 23 bit 3's 21 codes are at
+    # most half of 64: left out, and the centre of the other seven is 15.5
+    others = sweep_from_windows([(20, 40)] * 4 + [(0, 63)] * 24 + [(20, 40)] * 4)
+    cut = sweep_from_windows([(0, 10)] * 20 + [(0, 20)] * 12)
+    sweeps = [others] * 3 + [cut] + [others] * 4
+    centre, left_out, m = training.delay_centre(sweeps)
+    assert left_out == [3] and centre == 15.5 and m.max() == 64
+    r = training.training_errors(15, [31, 31, 31, 32, 31, 31, 31, 31], sweeps)
+    assert r["vref_centres"][3] is None and r["training_vref_error_steps"] == 0.5
+    # a dead bit beside it: both left out, in bit order
+    dead = sweep_from_windows([None] * D)
+    centre, left_out, _ = training.delay_centre([dead] + sweeps[1:])
+    assert left_out == [0, 3] and centre == 15.5
+    # bit 3 at 0..40 (41 codes, more than half): it stays, and holds the centre at 23.5
+    wide = sweep_from_windows([(0, 30)] * 20 + [(0, 40)] * 12)
+    centre, left_out, _ = training.delay_centre([others] * 3 + [wide] + [others] * 4)
+    assert left_out == [] and centre == 23.5
+
+
 def test_training_errors_known_answers():
     windows = [(12, 60)] * D
     sweeps = [sweep_from_windows(windows)] * 8

@@ -62,10 +62,11 @@ def with_hole(per_delay, code):
 
 def case(name, about, windows, stuck=None, noise=None, invert=None, edge=None, retrain=False,
          expect_no_common=False, expect_flagged_bits=None, setting_windows=None, expect_setting=None,
-         sparse_bands=None, lost_codes=None):
+         sparse_bands=None, lost_codes=None, vref_cut_bits=None):
     """One case file's content. edge: (edge_error_rate, edge_band) of the table or None;
     setting_windows: the windows at each of the strobe trim's four settings, in place of windows (None);
-    sparse_bands, lost_codes: the table's keys of those names (table_loop.py), or None."""
+    sparse_bands, lost_codes: the table's keys of those names (table_loop.py), or None; vref_cut_bits:
+    the bits whose window the DAC's end cuts, which must end flagged but not dead (or None)."""
     table = {"windows": windows} if setting_windows is None else {"setting_windows": setting_windows}
     if setting_windows is not None:
         windows = setting_windows[0]
@@ -93,6 +94,8 @@ def case(name, about, windows, stuck=None, noise=None, invert=None, edge=None, r
         out["expect_flagged_bits"] = expect_flagged_bits
     if expect_setting is not None:
         out["expect_setting"] = expect_setting
+    if vref_cut_bits is not None:
+        out["vref_cut_bits"] = vref_cut_bits
     return out
 
 
@@ -292,6 +295,15 @@ def cases():
     out += edge_cases()
     out += more_cases()
     out += setting_cases()
+    out.append(case(
+        "logic_table_vref_cut",
+        "windows that the DAC's ends cut, flat over delay codes 4..27: bits 0, 3, 5 and 7 over the whole "
+        "range (0..63, 64 codes), bit 1 0..25 (26 codes), bit 2 0..31 (32, half the widest), bit 6 40..63 "
+        "(24, at the top end), bit 4 0..32 (33, more than half): bits 1, 2 and 6 must end flagged, not dead "
+        "(an offset beyond the DAC's range by the widest window's height), bit 4 trained at its window's "
+        "middle (16) and the four full bits at 31; the delay centre is 15.5",
+        [flat(0, 63, 4, 27), flat(0, 25, 4, 27), flat(0, 31, 4, 27), flat(0, 63, 4, 27), flat(0, 32, 4, 27),
+         flat(0, 63, 4, 27), flat(40, 63, 4, 27), flat(0, 63, 4, 27)], vref_cut_bits=[1, 2, 6]))
     out.append(case(
         "logic_table_edge_ends_vref_r64",
         "windows 1..62 on every bit, flat over delay codes 4..27, the DAC's end codes 0 and 63 erring "
