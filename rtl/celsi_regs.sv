@@ -7,12 +7,15 @@
 //                 P  [2] start training (in any mode)   P [3] clear the error counts
 //                 P  [4] restart the receiver (des_div rst and the crossing, 16 word clocks)
 //   0x01 STATUS   RO [0] training busy  [1] training done  [2] delay loop time-out
-//                    [3] Vref loop time-out  [4] alignment time-out  [5] a bit's time-out
+//                    [3] Vref loop time-out  [4] alignment time-out  [5] a bit's time-out (BIT_TO)
 //                    [6] receive crossing running  [7] eye cut: the trained delay window touches
 //                    delay code 0 or 31 at the trained setting  [8] no common eye: no delay code at which every
 //                    bit with a window at the start delay passed (the delay falls back to the start delay)
 //   0x02 DELAY    RW [4:0] strobe delay code  [6:5] the strobe trim's setting (s1 s0)
-//   0x03 BIT_TO   RO [7:0] per-bit time-out flags of the last training
+//   0x03 BIT_TO   RO [7:0] per-bit time-out flags of the last training: each bit that ended without a
+//                    trained code (it passed no point; its confirmed window at the start delay touches
+//                    Vref code 0 or 63 and holds at most half the byte's widest, an offset beyond the
+//                    DAC's range; it failed the check twice; it found no alignment), left at Vref code 32
 //   0x04 TRAIN_WC RO [15:0] word clocks of the last training, start to done
 //   0x05 RUN      RO [4:0] first code and [10:5] length of the trained delay window (confirmed)
 //   0x06 RUN_M    RO [6:0] the smallest confirmed Vref window of the trained bits at the trained delay

@@ -38,7 +38,13 @@
 //      no_common, and the delay falls back to FB (15).
 //   4. Start confirmation [M_VCONF, vs]: each start window's low edge with 512 bits from one code out,
 //      moving in one code while the bit fails (stopped when every bit still walking has failed), then
-//      its high edge likewise; a window that closes leaves its bit.
+//      its high edge likewise; a window that closes leaves its bit. Then the DAC-end test [M_DCUT],
+//      BITS + 20 word clocks on the byte's shared compare: a bit whose confirmed start window touches
+//      Vref code 0 or 63 and holds at most half as many codes as the byte's widest confirmed start
+//      window leaves the training (vcut) and ends flagged, not dead: by the widest window's height its
+//      eye's centre lies beyond the DAC's end, an offset beyond the DAC's range that the DAC cannot
+//      centre. A window of the whole range is never cut; narrow windows at the DAC's ends beside windows
+//      as narrow train. It takes no part in the delay phases, the centre scan or the check.
 //   5. Window sweep [M_WSW]: every bit at its confirmed low edge over delay codes 0..31, then at its high
 //      edge (each one code in where it is not at the DAC's end and the window holds three codes or
 //      more); the first longest run of delay codes at which every bit passed both is [a, b]. None:
@@ -69,19 +75,21 @@
 //      the lane to the slicers), the checkers re-locked by the point's resync_next, judged (and watched:
 //      stopped at the first failing one) on data bits 0..7 through the steering; any failing: the map
 //      back to none, repaired cleared, repair_err.
-// Bounds and flags: phases 1..6 end by word clock T_DELAY (to_delay: the delay is then the middle of
-//   what the delay confirmation has, or d_s before it), phases 7 and 8 by T_VREF (to_vref: the windows
-//   as far as they are confirmed); a point in flight at a bound is dropped. The check, its second round
-//   (taken only before T_REDO), the alignment, and with BITS = 9 the repair's decision (3 word clocks)
-//   and retest (at most S_RT + 3 + 64 + PIPE + 3 = 83 with the defaults) follow: under 4 000 word clocks
-//   in all where the bounds are set so (celsi_logic's with BITS = 9 are 70 to 90 sooner). bit_to flags
-//   each bit that ended without a trained code; dead flags each bit that passed no point of the whole
-//   training (at any setting it tried). A start clears every state of the last training, slips too,
-//   and restarts the receiver with its first point, so that a second training from the same eye gives
-//   the same codes and flags. With BITS = 9: rep_map (0..8, 8 none: none from a start, the decided map
-//   from the decision on, none again where the retest fails), repaired, repair_err, spare_dead (cleared
-//   by a start; docs/logic.md, "Lane repair"); with BITS = 8 rep_map is 8 and the flags 0, and the
-//   training ends after the alignment as it always did.
+// Bounds and flags: phases 1..6 (the DAC-end test with them) end by word clock T_DELAY (to_delay: the delay
+//   is then the middle of what the delay confirmation has, or d_s before it; the DAC-end test is not made
+//   where the bound ends the start confirmation or the test itself), phases 7 and 8 by T_VREF (to_vref: the
+//   windows as far as they are confirmed); a point in flight at a bound is dropped. The check, its second
+//   round (taken only before T_REDO), the alignment, and with BITS = 9 the repair's decision (3 word
+//   clocks) and retest (at most S_RT + 3 + 64 + PIPE + 3 = 83 with the defaults) follow: under 4 000 word
+//   clocks in all where the bounds are set so (celsi_logic's with BITS = 9 are 70 to 90 sooner). bit_to
+//   flags each bit that ended without a trained code (one that passed nowhere, that the DAC-end test took
+//   out, that failed the check twice or found no alignment); dead flags each bit that passed no point of
+//   the whole training (at any setting it tried). A start clears every state of the last training, slips
+//   too, and restarts the receiver with its first point, so that a second training from the same eye gives
+//   the same codes and flags. With BITS = 9: rep_map (0..8, 8 none: none from a start, the decided map from
+//   the decision on, none again where the retest fails), repaired, repair_err, spare_dead (cleared by a
+//   start; docs/logic.md, "Lane repair"); with BITS = 8 rep_map is 8 and the flags 0, and the training ends
+//   after the alignment as it always did.
 // Registers: each register is written in one always_ff block (a group of one kind of per-bit register in
 //   one block), from the state and the engine's result; no variable is declared inside a branch. The
 //   state is one-hot; the walks' decisions come from the engine's res_any, the scans' end, the engine's
@@ -178,7 +186,7 @@ module celsi_train #(
     // ---- the state --------------------------------------------------------------------------------
     // one-hot: a state is one flip-flop, so that each state's test is one bit (the next-state logic and
     // every register that follows the state decode it directly)
-    localparam int NS = 16;
+    localparam int NS = 17;
     localparam int I_IDLE = 0;
     localparam int I_ACQ = 1;
     localparam int I_TOUCH = 2;
@@ -195,6 +203,7 @@ module celsi_train #(
     localparam int I_DONE = 13;
     localparam int I_REP = 14;          // (BITS = 9) the repair decision
     localparam int I_RETEST = 15;       // (BITS = 9) the retest of the decided map
+    localparam int I_DCUT = 16;         // the DAC-end test of the confirmed start windows
     typedef logic [NS-1:0] mstate_t;
     localparam mstate_t M_IDLE = mstate_t'(1) << I_IDLE;
     localparam mstate_t M_ACQ = mstate_t'(1) << I_ACQ;
@@ -212,6 +221,7 @@ module celsi_train #(
     localparam mstate_t M_DONE = mstate_t'(1) << I_DONE;
     localparam mstate_t M_REP = mstate_t'(1) << I_REP;
     localparam mstate_t M_RETEST = mstate_t'(1) << I_RETEST;
+    localparam mstate_t M_DCUT = mstate_t'(1) << I_DCUT;
     // with the spare (BITS = 9) the training's last phases are the repair's; without it, the end
     localparam bit      SPARE = (BITS == 9);
     localparam mstate_t M_END = SPARE ? M_REP : M_DONE;
@@ -282,8 +292,8 @@ module celsi_train #(
     logic [6:0] p_last, p_step;
     assign scan_st  = (ms[I_ACQ]) || (ms[I_SCAN_S]) || (ms[I_WSW]) || (ms[I_SCAN_C]);
     assign scan_v   = (ms[I_SCAN_S]) || (ms[I_SCAN_C]);         // the scan steps the Vref codes
-    assign delay_ph = (ms[I_ACQ]) || (ms[I_TOUCH]) || (ms[I_SCAN_S]) || (ms[I_WSW]) || (ms[I_DCONF]) ||
-                      (ms[I_VCONF] && vs);
+    assign delay_ph = (ms[I_ACQ]) || (ms[I_TOUCH]) || (ms[I_SCAN_S]) || (ms[I_DCUT]) || (ms[I_WSW]) ||
+                      (ms[I_DCONF]) || (ms[I_VCONF] && vs);
     assign vref_ph  = (ms[I_SCAN_C]) || (ms[I_VCONF] && !vs) || (ms[I_CUT]);
     // the bounds, compared a clock ahead (registered: over_* stands from word clock T on)
     logic over_d, over_v, over_r;
@@ -320,7 +330,8 @@ module celsi_train #(
 
     // byte-wide reductions, one bit a clock over a shared compare: the latest first code and the
     // earliest last code of acquisition's runs (the BITS clocks after its scan's last result, before its
-    // end), the smallest window of the trained bits (during the alignment's wait); whether a bit has a run
+    // end), the widest confirmed start window and each bit's verdict against it (the DAC-end test, below),
+    // the smallest window of the trained bits (during the alignment's wait); whether a bit has a run
     logic [4:0]      r_lo, r_hi;             // (acquisition's runs: delay codes)
     logic            r_any;
     logic [6:0]      r_min;
@@ -332,14 +343,18 @@ module celsi_train #(
     assign r_i = BW'(r_j - 4'd1);
     // the bit's run, registered, then taken into the reductions a clock later
     logic [5:0]      q_lo, q_hi;
-    logic            q_win, q_ok, q_v;
+    logic            q_win, q_ok, q_v, q_p2;
+    logic [BW-1:0]   q_i;                    // the bit in q
     assign r_w = 7'(q_hi) - 7'(q_lo) + 7'd1;
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            q_lo <= 6'd0; q_hi <= 6'd0; q_win <= 1'b0; q_ok <= 1'b0; q_v <= 1'b0;
+            q_lo <= 6'd0; q_hi <= 6'd0; q_win <= 1'b0; q_ok <= 1'b0; q_v <= 1'b0; q_p2 <= 1'b0;
+            q_i <= '0;
         end else begin
             q_lo <= lo[r_i]; q_hi <= hi[r_i]; q_win <= win[r_i]; q_ok <= ok[r_i];
             q_v  <= (r_j != 4'd0) && (r_j <= 4'(BITS));
+            q_p2 <= wait_cnt[4];             // (the DAC-end test's second pass)
+            q_i  <= r_i;
         end
     end
     always_ff @(posedge clk or posedge rst) begin
@@ -356,6 +371,33 @@ module celsi_train #(
         end
     end
     assign r_any = (win != NONE);
+
+    // the DAC-end test [M_DCUT], on the same registered run, after the start windows are confirmed: a
+    // first pass over the bits (wait_cnt 1 .. BITS) takes the widest confirmed window r_max, a second
+    // (wait_cnt 17 .. 16 + BITS, r_j again 1 .. BITS) each bit's verdict against it, vcut: its window
+    // touches code 0 or 63 and holds at most half of r_max codes, so that by the widest window's height
+    // its eye's centre lies beyond the DAC's end (an offset beyond the DAC's range). A window of the whole
+    // range is never cut (no window is wider). The last verdict is in from wait_cnt 18 + BITS (DC_END),
+    // where the cut bits leave the training (win) and it goes on to the window sweep.
+    localparam int DC_END = 18 + BITS;
+    logic [6:0]      r_max;
+    logic            c_q, dc_end;
+    logic [BITS-1:0] vcut;                   // the bits that the DAC-end test took out
+    assign c_q    = q_win && (q_lo == 6'd0 || q_hi == 6'd63) && ({r_w, 1'b0} <= {1'b0, r_max});
+    assign dc_end = ms[I_DCUT] && (wait_cnt == 6'(DC_END));
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst)                                 r_max <= 7'd0;
+        else if (wait_cnt == 6'd0)               r_max <= 7'd0;
+        else if (ms[I_DCUT] && q_v && !q_p2)     r_max <= (q_win && r_w > r_max) ? r_w : r_max;
+        else                                     r_max <= r_max;
+    end
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst)                                 vcut <= NONE;
+        else if (ms[I_IDLE] && start)            vcut <= NONE;
+        else if (ms[I_DCUT] && q_v && q_p2) begin
+            for (int i = 0; i < BITS; i++) vcut[i] <= (q_i == BW'(i)) ? c_q : vcut[i];
+        end else                                 vcut <= vcut;
+    end
 
     // ---- a walk's result and what it decides -----------------------------------------------------------
     logic            w_res;                              // the walk's result is in
@@ -406,7 +448,7 @@ module celsi_train #(
         else                             d_next = mid5(c_a, c_b);
     end
     // where d_c = d_s the confirmed start windows serve: the cut test and the check follow
-    assign d_at_s = (d_next == d_s) && (ms[I_WSW] || ms[I_DCONF] || (ms[I_VCONF] && vs));
+    assign d_at_s = (d_next == d_s) && (ms[I_DCUT] || ms[I_WSW] || ms[I_DCONF] || (ms[I_VCONF] && vs));
     mstate_t m_after_d;                                  // the state after the delay phases
     always_comb if (d_at_s) m_after_d = M_CUT; else m_after_d = M_SCAN_C;
 
@@ -438,12 +480,14 @@ module celsi_train #(
                        else if (pair_end && !touch_ok && sub) ms_nx = M_SCAN_S;       // no touch at either end
             ms[I_SCAN_S]:  if (cut_d || (fin && nc_now))     ms_nx = M_SCAN_C;
                        else if (fin)                     ms_nx = M_VCONF;
+            ms[I_DCUT]:    if (cut_d)                        ms_nx = m_after_d;
+                       else if (dc_end)                  ms_nx = M_WSW;
             ms[I_WSW]:     if (cut_d || (fin && sub && !b_have)) ms_nx = m_after_d;
                        else if (fin && sub)              ms_nx = M_DCONF;
             ms[I_DCONF]:   if (cut_d || (w_res && w_any && d_closed) || (d_side_end && sub)) ms_nx = m_after_d;
             ms[I_SCAN_C]:  if (cut_v || fin)                 ms_nx = M_VCONF;
             ms[I_VCONF]:   if (vs && cut_d)                  ms_nx = m_after_d;
-                       else if (vs && v_side_end && sub) ms_nx = M_WSW;
+                       else if (vs && v_side_end && sub) ms_nx = M_DCUT;
                        else if (cut_v || (v_side_end && sub)) ms_nx = M_CUT;
             ms[I_CUT]:     if (cut_v || !eye_end || (pair_end && (sub || !cut_both))) ms_nx = M_CHK;
             ms[I_CHK]:     if (chk_end)                      ms_nx = M_AL_WAIT;
@@ -640,7 +684,7 @@ module celsi_train #(
         if (rst)                        wait_cnt <= 6'd0;
         else if (scan_new || fin)       wait_cnt <= 6'd0;
         else if (scan_st)               wait_cnt <= scan_end ? wait_cnt + 6'd1 : 6'd0;
-        else if (ms[I_AL_WAIT] || ms[I_ALIGN] || ms[I_AL_CHK]) wait_cnt <= wait_cnt + 6'd1;
+        else if (ms[I_DCUT] || ms[I_AL_WAIT] || ms[I_ALIGN] || ms[I_AL_CHK]) wait_cnt <= wait_cnt + 6'd1;
         else                            wait_cnt <= wait_cnt;
     end
 
@@ -718,8 +762,9 @@ module celsi_train #(
     always_comb begin
         for (int i = 0; i < BITS; i++) begin
             t_st[i]   = t_in[i] ? t_cst[i] : res_tag;
-            // a run that opens now has no length: it is the first longest only where there is none
-            t_grow[i] = pass[i] && (!win[i] || (t_in[i] && t_long[i]));
+            // a run that opens now has no length: it is the first longest only where there is none; a bit
+            // that the DAC-end test took out takes no run again (the centre scan)
+            t_grow[i] = pass[i] && !vcut[i] && (!win[i] || (t_in[i] && t_long[i]));
         end
     end
     always_ff @(posedge clk or posedge rst) begin
@@ -804,6 +849,10 @@ module celsi_train #(
                 hi[i] <= ( sub && w_left[i]) ? hi[i] - 6'd1 :
                          (!sub && v_side_end && hi[i] != 6'd63) ? hi[i] + 6'd1 : hi[i];
             end
+        end else if (dc_end) begin
+            // the DAC-end test's verdict: a cut bit leaves the training (it ends without a trained code)
+            win <= win & ~vcut;
+            for (int i = 0; i < BITS; i++) begin lo[i] <= lo[i]; hi[i] <= hi[i]; end
         end else if (ms[I_CHK] && chk_redo) begin
             // the second round (a window of one code has no part left: its bit leaves the check)
             for (int i = 0; i < BITS; i++) begin

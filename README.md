@@ -347,11 +347,13 @@ reference, so that a bit error counts once; the words checked unlocked count too
 reads 0 errors; a lock flag and a loss-of-lock count a bit; the checkers and the counts on the kit's clock
 gate, running in PRBS mode and while training), a register block and the training sequencer: one point
 engine that judges whole PRBS7 periods (128 bits a scan point, 512 a confirmed edge, 1024 the check of
-the trained codes; a fail is never averaged away), fourteen states that read as the algorithm
-(acquisition, the trim's setting, the start scan and its confirmed edges, the window sweep, the delay
-window's confirmed ends, the centre scan and its edges, the cut test, the check, the word alignment), a
-strobe clock lost at a trim code survived by restarting the receiver, every phase bounded in word clocks
-and every ending right or flagged, and a dead-bit register (docs/logic.md, "Training"). With the spare
+the trained codes; a fail is never averaged away), fifteen states that read as the algorithm
+(acquisition, the trim's setting, the start scan and its confirmed edges, the DAC-end test, the window
+sweep, the delay window's confirmed ends, the centre scan and its edges, the cut test, the check, the word
+alignment), a strobe clock lost at a trim code survived by restarting the receiver, every phase bounded in
+word clocks and every ending right or flagged (a bit whose offset lies beyond the Vref DAC's range
+flagged, also where its eye still reaches into the DAC's span: docs/logic.md, "An offset beyond the DAC's
+range"), and a dead-bit register (docs/logic.md, "Training"). With the spare
 (celsi_logic at BITS = 9, as celsi16_logic builds each byte) it holds nine lanes, the repair's
 shift-by-one steering on both sides and two states more, the repair's decision and its retest
 (docs/logic.md, "Lane repair"; "CELSI16: the 16-bit lane with lane repair" below).
@@ -411,7 +413,7 @@ not to run beside CI (flow/config.mk, "The flow's time"): celsi16_logic's routed
 is not known.
 
 The logic that the flow takes (docs/logic.md, "Training", "Lane repair" and "Size and timing"): the
-training sequencer on whole PRBS7 periods, one point engine and sixteen one-hot states with the repair's
+training sequencer on whole PRBS7 periods, one point engine and seventeen one-hot states with the repair's
 two, each register written in one block; rx_8to16 a shifter of four 2:1 stages on clk125 registers, the
 repair's steering between it and the word register; the checkers' counts in halves. The quick synthesis
 (`make synth`, celsi16_logic, both bytes) gives 30,806 cells and 4,535 flip-flops, worst setup slack -0.32 ns at ss_100C_1v60 with ideal clocks and no wires (a checker's error count in byte 1: no prediction of a flow's slack); the byte alone (`python3 -m celsi.synth --top

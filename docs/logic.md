@@ -35,9 +35,9 @@ one-clock pulse.
 | Address | Name | Bits |
 |---|---|---|
 | 0x00 | CTRL | RW [1:0] mode: 0 mission (tx_data to rx_data), 1 PRBS, 2 train; P [2] start training; P [3] clear the error counts; P [4] restart the receiver (des_div's rst and the crossing, 16 word clocks) |
-| 0x01 | STATUS | RO [0] training busy, [1] done, [2] a delay phase ended on its bound (the trained delay a fallback) or the delay walk on its point bound, [3] a Vref phase ended on its bound or a Vref walk on its point bound, [4] alignment time-out, [5] a bit flagged, [6] receive crossing running, [7] eye cut: the confirmed delay window touches delay code 0 or 31 at the trained setting and every trained bit's window at the trained delay passes there too (the eye's widest part runs into the trim's end), [8] no common eye: no start window, a bit that acquisition found with none at the start delay, no delay code at which every bit passes its confirmed start edges, or the delay walk closing the window (the delay falls back to 15) |
+| 0x01 | STATUS | RO [0] training busy, [1] done, [2] a delay phase ended on its bound (the trained delay a fallback) or the delay walk on its point bound, [3] a Vref phase ended on its bound or a Vref walk on its point bound, [4] alignment time-out, [5] a bit flagged (BIT_TO), [6] receive crossing running, [7] eye cut: the confirmed delay window touches delay code 0 or 31 at the trained setting and every trained bit's window at the trained delay passes there too (the eye's widest part runs into the trim's end), [8] no common eye: no start window, a bit that acquisition found with none at the start delay, no delay code at which every bit passes its confirmed start edges, or the delay walk closing the window (the delay falls back to 15) |
 | 0x02 | DELAY | RW [4:0] strobe delay code, [6:5] the strobe trim's setting (trim_setting, to the trim's s1 s0) |
-| 0x03 | BIT_TO | RO [7:0] per-bit time-out flags of the last training |
+| 0x03 | BIT_TO | RO [7:0] per-bit time-out flags of the last training: each bit that ended without a trained code, left at Vref code 32 (it passed no point; the DAC-end test took it out: its confirmed Vref window at the start delay touches code 0 or 63 and holds at most half as many codes as the byte's widest, an offset beyond the DAC's range; it failed the check twice; it found no word alignment) |
 | 0x04 | TRAIN_WC | RO [15:0] word clocks of the last training, start to done |
 | 0x05 | RUN | RO [4:0] first code and [10:5] length of the confirmed delay window (0 where none was confirmed) |
 | 0x06 | RUN_M | RO [6:0] the smallest confirmed Vref window of the trained bits at the trained delay |
@@ -137,7 +137,7 @@ pass is a candidate only, and every reported edge is a code that passed 512 bits
 counts long too: the UCIe specification's mainband data Vref and eye-width tests send 4 096 UI of LFSR a
 point.) The previous sequencer decided most points on one 16-bit word (docs/failures/train-one-word-verdicts.md).
 
-### Structure: one point engine, a state machine of fourteen states (sixteen with the spare's repair), the bits' runs
+### Structure: one point engine, a state machine of fifteen states (seventeen with the spare's repair), the bits' runs
 
 - train_point (the point engine) makes one test point at a time, with the next one queued behind it:
   each bit its own Vref code, one delay code for the byte, a settling, a counted window of 8, 32, 64 or
@@ -208,7 +208,10 @@ wclk that it runs (the model's emulation and the window-table loopback), which i
    its start window. No window, or a found bit with none: no common eye, the delay falls back to 15.
 4. Start confirmation [M_VCONF at d_s]: each start window's low edge with 512 bits, from one code out (the
    scan stepped two codes), moving one code in while the bit fails; then its high edge likewise. A bit
-   whose window closes leaves; at most WALK_MAX = 8 points a side.
+   whose window closes leaves; at most WALK_MAX = 8 points a side. Then the DAC-end test [M_DCUT] on the
+   confirmed start windows ("An offset beyond the DAC's range" below): a bit whose window touches Vref
+   code 0 or 63 and holds at most half as many codes as the byte's widest leaves the training and ends
+   flagged, not dead.
 5. Window sweep [M_WSW]: every bit at its confirmed low edge over delay codes 0..31, then at its high
    edge (8-word points; each edge one code in where it is not at the DAC's end and the window holds three
    codes or more, since a code just outside a window can err too rarely for 512 bits); the byte's run is
@@ -238,8 +241,9 @@ a trained code; dead (DEAD) each bit that passed no point of the whole training,
 
 ### Bounds
 
-Phases 1 to 6 end by word clock T_DELAY = 2950 (to_delay; the trained delay is then the middle of what the
-delay confirmation has, or d_s before it), phases 7 and 8 by T_VREF = 3720 (to_vref; the windows as far as
+Phases 1 to 6, the DAC-end test with them, end by word clock T_DELAY = 2950 (to_delay; the trained delay is
+then the middle of what the delay confirmation has, or d_s before it; where the bound falls before the
+DAC-end test has ended, no bit is taken out by it), phases 7 and 8 by T_VREF = 3720 (to_vref; the windows as far as
 they are confirmed), the check's second round only before T_REDO = 3790; a point in flight at a bound is
 dropped (the engine's abort). Every wait for a result has its own bound: a point's window is counted in
 word clocks whatever the stream does, the restart's wait is fixed, a walk's side takes at most WALK_MAX
@@ -247,7 +251,47 @@ points, the alignment ALIGN_LIMIT = 40 word clocks. The check (at most two point
 DAC's full settling) and the alignment (at most 12 + 40 + 7) follow: the training ends under 4 000 word
 clocks, the specification's training_time. Each ending is right or flagged: a fallback delay raises
 to_delay or no_common, an eye at the trim's first or last codes trains there with eye_cut, a dead bit is
-flagged and dead and leaves the others' training as it would be without it.
+flagged and dead and leaves the others' training as it would be without it, and a bit whose offset lies
+beyond the DAC's range is flagged: as a dead bit where its eye does not reach into the DAC's span, by the
+DAC-end test where it does.
+
+### An offset beyond the DAC's range
+
+A bit whose input offset lies beyond the Vref DAC's range (about VTT +-139 mV at tt_025C_1v80, +-128 mV at
+ss_125C_1v71) has its eye's centre beyond the DAC's first or last code. Where its eye is taller than the
+distance from that centre to the DAC's end, the eye still reaches into the DAC's span: the bit passes at
+the codes next to that end, its window runs into code 0 or 63, and the middle of that window is not its
+eye's centre. Such a bit is not dead, and without a test of its own it would train at the middle of the
+cut window, unflagged.
+
+The DAC-end test [M_DCUT] runs once, after the start confirmation, on the confirmed start windows at d_s
+(512-bit edges), in BITS + 20 word clocks on the byte's shared compare (one bit a clock: a first pass over
+the bits takes the widest window, a second each bit's verdict against it). A bit is cut where its window
+touches code 0 or 63 and holds at most half as many codes as the widest: the bits of a byte share their
+channel, driver and receiver, so the widest window is taken as the least height of the bit's eye, and by
+that height its centre lies beyond the DAC's end. A cut bit leaves the training there: it takes no part
+in the window sweep, the delay confirmation, the centre scan, the cut test or the check (so that the
+byte's delay is set by the bits that can be centred, as a dead bit's is), it ends without a trained code,
+flagged in BIT_TO and STATUS [5], left at Vref code 32, and not dead (DEAD: it passed points). With the
+spare (BITS = 9) the repair takes it as it takes any lane without a trained code.
+
+What the test does not flag. A window of the whole range (0..63) is never cut, nor is a window touching an
+end that holds more than half the widest: narrow eyes at the DAC's ends beside eyes as narrow train
+(logic_table_narrow: 0..4 and 59..63 among windows of 4 and 5 codes), as does a window cut by the DAC's end
+whose bit the DAC can still centre by this measure. The widest window is only the least height of the eye:
+where every other window is the whole range (the eye taller than the DAC's span, as at every corner of the
+link model), the test flags a bit only once its eye's centre lies beyond the DAC's end by half the eye's
+height less 31.5 codes or more. Design runs of celsi.training's sweep, whose DAC-end rule is the logic's
+(make_model, model_sweeps and delay_centre on the link model of the blocks bench's params.json at each
+corner in the run of .ci/run on a clean clone of 99f2480; nine lanes, setting 0, the other lanes'
+offsets -20..+20 mV, no skew; one lane's offset in 5 mV steps): a positive offset is flagged from +205 mV
+at tt_025C_1v80, +180 mV at ss_125C_1v71 and +215 mV at ff_n40C_1v89; between the DAC's end and those
+offsets the bit trains unflagged at the middle of its cut window, which there holds 33 or more codes (16
+or more codes from its visible edge). A byte whose every bit is cut alike (a common
+offset, VTT itself out of place) has no wider window to measure the height by and is not flagged by the
+test. The exhaustive sweep's centre (celsi/training.py) leaves the cut bits out as it leaves out those
+that pass nowhere: dac_cut_bits at the centre of the other bits, rounded down, then the centre taken
+again without them.
 
 ### The cost, in word clocks
 
@@ -256,7 +300,7 @@ step), a walk's point S + 3 + N + PIPE + 2 (45 for a 512-bit point after a one-c
 first try 16 points (about 230), each later try 4 (about 80); the touch test about 55 where no end
 touches, 115 an end that does; a scan 33 points (about 600); the window sweep 64 points (about 870); a
 Vref confirmation two sides of one to eight points; the delay confirmation two to four points a side; the
-check 90; the alignment under 60. On the model at the three corners (the blocks bench in the run of
+check 90; the alignment under 60; the DAC-end test 28 (29 with the spare). On the model at the three corners (the blocks bench in the run of
 .ci/run on a clean clone of 890193d, the model fitted to schematic block runs with rx_fe extracted) the
 whole training took 3 010 (tt_025C_1v80, setting 0), 3 443 (ss_125C_1v71, setting 1) and 3 483
 (ff_n40C_1v89, setting 2) word clocks, each at the sweep's centre delay (0 steps) and Vref codes 0.5 steps
@@ -433,7 +477,7 @@ from T_REDO (about 90) and the alignment (at most 60) end by about 3 850, the de
 about 3 940. The decision's inputs (BIT_TO, FORCE, MAP_SET) are registers, its summary is registered
 before the map is chosen, the retest's judge mask has its own select into the engine (the walks' masks
 gain nothing), and the map and the flags are written in one always_ff block; with BITS = 8 the two states
-are never entered, the map is 8 and the flags 0. (The state machine thus has sixteen states, two of
+are never entered, the map is 8 and the flags 0. (The state machine thus has seventeen states, two of
 them for the repair.)
 
 **Lint.** `verilator --lint-only -Wall` (5.046) is clean with flow/lint.vlt's two waivers on celsi_logic
@@ -640,8 +684,10 @@ Every (case, phase) run, each failed check printed on its own line with the case
   reset's release to the test's end, on every clk250 edge between two clk125 edges the stage's registers
   move high into low and hold high, and take nothing from clk125's registers (lane_emul.tx_take_off_edge;
   each such edge is reported with its time, and a run whose stage was not watched fails);
-- the bits flagged are exactly the case's out-of-range bits (those that pass nowhere), or its
-  expect_flagged_bits where it says expect_no_common;
+- the bits flagged are exactly the case's out-of-range bits (those that pass nowhere) and its
+  vref_cut_bits (those that the DAC-end test must take out: flagged, not dead, not held to errors at code
+  32, where a window at the DAC's top end may pass), or its expect_flagged_bits where it says
+  expect_no_common;
 - no common eye is raised exactly where the case says expect_no_common (not checked where every bit is
   out of range: acquisition then finds none and the flag is raised);
 - a delay loop that found no centre run (RUN's length 0) without the flag no common eye or the delay
@@ -669,9 +715,11 @@ too) and cpu_s (the CPU seconds of the logic's one Icarus build and of the probe
 simulator). The logic is built once (the
 run folder's sim_build) and every probe, run and the reset test read that build; a model run's link
 model is made once in its worker process, pickled in the run's folder and loaded by the cocotb test, and
-the sweep is taken on the same model. A case's keys beyond the table: "retrain": true, and "expect_no_common": true with
-"expect_flagged_bits" (on a table, the bits that pass nowhere at the fallback delay code 15, which
-load_case checks, with the table having no delay code at which every live bit passes).
+the sweep is taken on the same model. A case's keys beyond the table: "retrain": true, "expect_no_common":
+true with "expect_flagged_bits" (on a table, the bits that pass nowhere at the fallback delay code 15,
+which load_case checks, with the table having no delay code at which every live bit passes), and
+"vref_cut_bits" (on a table, the bits that the sweep leaves out as cut by the DAC's end, which load_case
+checks; not with expect_no_common).
 
 The model cases were typed for the bench (each says why in its "about"):
 
@@ -681,6 +729,7 @@ The model cases were typed for the bench (each says why in its "about"):
 | logic_skew_offset_b | the same in the reverse bit order |
 | logic_offset_wide | two bits at +70 and -60 mV: no delay code passes every Vref code on every bit, so the windows themselves are measured |
 | logic_out_of_range | bit 5 at +450 mV, beyond the DAC's reach: it must end flagged while the other seven train |
+| logic_offset_cut | bit 3 at +250 mV, beyond the DAC's range while its eye reaches into it (its window 0..21 at the trained delay, the others' the whole range): vref_cut_bits [3], flagged and not dead while the other seven train |
 | logic_model_retrain | offsets -40..+40 mV and skews -90..+90 ps (full windows only from delay code 20 up, the model's noise and jitter making the narrower windows' edges intermittent), trained twice with no reset between (retrain) |
 | logic_model_setting_31 | small offsets and skews on tests/cases/model_params_tt_setting_31.json: setting 0's full windows run to code 31, settings 1..3 (100 ps later) fit: setting 1 expected |
 | logic_model_setting_0 | the same on model_params_tt_setting_0.json: settings 0 and 1 (250 and 200 ps later) run from code 0, settings 2 and 3 fit: setting 2 expected |
@@ -700,6 +749,7 @@ The window-table cases are written by tests/cases/gen_logic_cases.py (each file 
 | logic_table_vref_low | windows below mid-scale (codes 1..23), flat over 4..27 |
 | logic_table_vref_mid | windows around mid-scale, each bit a code or two from its neighbour, flat over 5..26 |
 | logic_table_narrow | windows of 4 and 5 codes over the whole range, two at its ends (0..4, 59..63), flat over 6..25 |
+| logic_table_vref_cut | windows that the DAC's ends cut, flat over 4..27: four bits the whole range, bit 1 0..25, bit 2 0..31 (half the widest), bit 6 40..63, bit 4 0..32 (33 codes): bits 1, 2 and 6 flagged, not dead (vref_cut_bits), bit 4 trained at 16 |
 | logic_table_gap | bit 2 passes at 10..20 and 30..40 (a gap; centre 15, the middle of its outer edges fails) |
 | logic_table_hole | a failing code inside a window: bit 1 at its middle (centre 21), bit 5 off its middle (centre 38.5) |
 | logic_table_eye_start | an eye open only at delay codes 0..6 (lens-shaped) |

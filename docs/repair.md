@@ -134,8 +134,12 @@ training and 21 in the second. Its confirmed delay window (setting 3, eye cut at
 13 in the first training and at 12 in the second (RUN 13 + 19, then 12 + 20): code 12, the edge of the
 sweep's run 12..31 (every lane passes it in the sweep's one-period count; the sweep's centre 21.5), is
 left out of the first training's confirmed window and taken into the second's. Both trained codes are
-0.5 steps from the sweep's centre; the map (2), the flags and the Vref codes are the same in both. It is
-listed in tests/cases/logic_misses.txt with that cause; the check is not eased.
+0.5 steps from the sweep's centre; the map (2), the flags and the Vref codes are the same in both. On the
+logic with the DAC-end test (docs/logic.md, "An offset beyond the DAC's range": BITS + 20 word clocks before
+the window sweep, so that every later point on the model meets other bits of its noise) both trainings of
+each byte give the same codes at both phases, and the miss is no longer listed
+(docs/failures/training-dac-end-cut-unflagged.md); code 12 stays an edge code that a confirmation can take
+or leave.
 
 What is not checked on a repair run: the trained codes against the exhaustive sweep's centres (the byte
 cases and the blocks bench hold the nine-lane training to them; the repair cases hold the repair, the

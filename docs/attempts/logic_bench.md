@@ -113,11 +113,11 @@ and check nothing that these runs need), about 3.5 minutes each.
    and logic_table_retrain_edge_lens at both phases.
 
 What stands in the way (the listed misses, tests/cases/logic_misses.txt):
-- logic_offset_wide (both phases, delay 24 against 27.5): the model's windows widen by a code or two over
+- logic_offset_wide (both phases, delay 23 against 27.5): the model's windows widen by a code or two over
   delay codes 20..31 and are the whole range only at 27..28; the window sweep takes the run where every
-  window holds its start window (its start delay's width), 20..29 or so, whose middle is 24. Finding the
-  widest run exactly needs each bit's width at every delay code (a map of the windows), about 1 800 word
-  clocks of 8-word points; a second window sweep at the centre's windows, about 900 more.
+  window holds its start window (its start delay's width), 16..31 in the bench's runs, whose middle is 23.
+  Finding the widest run exactly needs each bit's width at every delay code (a map of the windows), about
+  1 800 word clocks of 8-word points; a second window sweep at the centre's windows, about 900 more.
 - logic_table_edge_hole_both, logic_table_edge_hole_vref (1.625 ns; bit 5's failing code inside its
   window erring sparsely, off the window's middle): the two-code scans step over it or read it passing,
   the check at the middle passes (the hole is not there), and the bit trains on the run that holds the
