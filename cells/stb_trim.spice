@@ -33,9 +33,9 @@
 *   setting 0 alone): 18.93 / 544.0 ps / 0 on setting 0, 15.86 / 438.0 ps / 0 on setting 1. At ss, -40 C,
 *   1.71 V (no row) setting 0 keeps every code: step_max 20.48 ps, range 574.7 ps, no reversal.
 *   The training on the link model fitted to the block runs at each corner (the blocks bench in the run
-*   of .ci/run on a clean clone of e1b6cd9): tt trains setting 0, delay 16, the middle of the delay codes
-*   7..25 at which every bit passes the DAC's whole Vref range; ss setting 1, delay 14 (codes 7..21); ff
-*   setting 2, delay 15 (codes 7..23). On transistors at ss_125C_1v71 (the whole byte, rx_fe extracted,
+*   of .ci/run on a clean clone of dca294e): tt trains setting 0, delay 15 (its confirmed window 7..24),
+*   a step from the sweep's centre 16, the middle of the delay codes 7..25 at which every bit passes the
+*   DAC's whole Vref range; ss setting 1, delay 14 (codes 7..21); ff setting 2, delay 15 (codes 7..23). On transistors at ss_125C_1v71 (the whole byte, rx_fe extracted,
 *   nine lanes at setting 0, every bit at one Vref code; design runs of the lane's parts) no lane erred at
 *   delay code 31 or 0 with Vref code 0 or 63 (128 bits a lane and point; the training's touch test takes
 *   512): setting 0's ends pass there, and so the training moves on to setting 1 at the slow corner

@@ -33,10 +33,10 @@ The blocks, and the logic beside them, are described in "The blocks" below.
 ## Results
 
 The specification's rows at each of its corners, and the lane's and the blocks bench's own figures, from
-one run of `.ci/run` on a clean clone of commit e1b6cd9 (signoff/celsi.toml: SIGNOFF OPEN, all that
+one run of `.ci/run` on a clean clone of commit dca294e (signoff/celsi.toml: SIGNOFF OPEN, all that
 failed is on signoff/pending; signoff/rx_fe.toml: SIGNOFF PASS, its table under "The drawn receiver front
 end" below; only SIGNOFF PASS is signed off). signoff/pending holds one row unmet, logic_bench (after four
-recorded attempts on the rebuilt training sequencer, docs/attempts/logic_bench.md: 12 of its 180 runs
+recorded attempts on the rebuilt training sequencer, docs/attempts/logic_bench.md: 10 of its 184 runs
 miss, each listed with its cause in tests/cases/logic_misses.txt), one row not built yet, trim_lost_codes
 (the strobe trim's codes that lose the clock, at every setting), "not measured" below, and two parts of
 the 16-bit lane not built: celsi16_logic through the flow in CI (CI's flow takes the byte logic with its
@@ -57,7 +57,7 @@ routed by the stock OpenROAD flow, timed with parasitics that OpenRCX extracted 
 made, and what the figures are, follows the tables.
 
 <!-- results: begin -->
-<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit e1b6cd951d8b0fe4e4a27071c6cf31ae1067b2e0 -->
+<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit dca294e0cde27b1573f3b301329a61f6d3aaddee -->
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status (the run's verdict: SIGNOFF OPEN) |
 |---|---|---|---|---|---|
 | prbs_tt: PRBS7 bit errors at 2 Gb/s, all eight data bits, typical corner (transistors) | <= 0 bits | 0 |  |  | met on the schematic |
@@ -68,19 +68,19 @@ made, and what the figures are, follows the tables.
 | eye_width: eye width at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 0.65 UI |  | 0.94 |  | met on the schematic |
 | eye_width_stretch: eye width at the receiver pad, stretch goal, slow corner (transistors) | >= 0.75 UI |  | 0.94 |  | met on the schematic (stretch) |
 | latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 1.044 |  | met on the schematic |
-| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 34.73 | 32.86 | 34.26 | met on the schematic |
-| energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.75 |  |  | met on the schematic |
-| energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.75 |  |  | met on the schematic (stretch) |
-| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1284 | 0.6313 | 0.07294 | met on the schematic |
+| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 22.91 | 32.86 | 34.26 | met on the schematic |
+| energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.744 |  |  | met on the schematic |
+| energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.744 |  |  | met on the schematic (stretch) |
+| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.205 | 0.6313 | 0.07294 | met on the schematic |
 | model_eye_width: model against transistors on the eye width at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 1.064 | 1.064 | 2.151 | met on the schematic |
 | flow_violations: detailed-route DRC violations of the logic in the kit's stock OpenROAD flow (flow) | <= 0 violations | 0 |  |  | met |
 | flow_derate: on-chip variation derate applied, early and late, in the flow's timing (flow) | >= 5 % | 5 |  |  | met |
 | flow_word_clock: period constrained on the 125 MHz word clock (flow) | <= 8 ns | 8 |  |  | met |
 | flow_fast_clock: period constrained on the 250 MHz clock of the 16:8 stage (flow) | <= 4 ns | 4 |  |  | met |
-| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.0216 |  |  | met |
-| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.2005 |  |  | met |
-| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.264 |  |  | met |
-| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.0693 |  |  | met |
+| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.0777 |  |  | met |
+| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.1654 |  |  | met |
+| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.254 |  |  | met |
+| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.076 |  |  | met |
 | rx_offset: receiver input offset before trim, absolute, each slicer, worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 12.07 |  |  | met on the schematic |
 | trim_step: largest step of the 5-bit strobe delay trim, slow corner (transistors) | <= 20 ps |  | 18.93 |  | met on the schematic |
 | trim_range: delay from code 0 to code 31 of the strobe delay trim, slow corner (transistors) | >= 400 ps |  | 438 |  | met on the schematic |
@@ -91,16 +91,16 @@ made, and what the figures are, follows the tables.
 | vref_monotonic: Vref DAC: codes whose output is not above the previous code's, every corner (transistors) | <= 0 codes | 0 | 0 | 0 | met on the schematic |
 | channel_loss: insertion loss of the victim line at 1 GHz, 50 ohm ports, neighbours terminated (channel model) | >= 2 dB | 2.486 |  |  | met on the schematic |
 | word_latency: word-to-word latency in 125 MHz cycles, every corner (logic on the model) | <= 6 cycles | 5 | 5 | 5 | met on the schematic |
-| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 3014 | 3374 | 3488 | met on the schematic |
-| training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 0 | 0 | 0 | met on the schematic |
+| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 3043 | 3403 | 3517 | met on the schematic |
+| training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 1 | 0 | 0 | met on the schematic |
 | training_vref: trained Vref code from an exhaustive sweep's centre, absolute, worst bit, every corner (logic on the model) | <= 1 steps | 0.5 | 0.5 | 0.5 | met on the schematic |
-| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 100 |  |  | missed |
-| logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 8 |  |  | met |
+| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 98 |  |  | missed |
+| logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 10 |  |  | met |
 | logic_reset: outputs of the logic that are unknown after reset, Icarus (logic) | <= 0 outputs | 0 |  |  | met |
 | prbs_spare: PRBS7 bit errors at 2 Gb/s on the byte's spare data bit through pads and channel beside the eight, every corner (transistors) | <= 0 bits | 0 | 0 | 0 | met on the schematic |
 | repair: cases of the 16-bit lane with one dead bit (each of a byte's eight data bits and its spare in turn, dead as an open microbump) in which training does not end with that bit mapped out, the byte's bits trained and PRBS7 error-free on all sixteen data bits (logic on the model) | <= 0 cases | 0 |  |  | met |
 | repair_flagged: a byte with two dead bits ended in a flagged training error, with the other byte trained (logic on the model) | >= 1 cases | 2 |  |  | met |
-| training_time_16: word clocks to train the 16-bit lane, both bytes with their spares, Vref, strobe delay and repair, worst of the repair cases (logic on the model) | <= 4000 cycles | 3800 |  |  | met |
+| training_time_16: word clocks to train the 16-bit lane, both bytes with their spares, Vref, strobe delay and repair, worst of the repair cases (logic on the model) | <= 4000 cycles | 3840 |  |  | met |
 | trim_step_setting0 (the project's row, not the specification's): largest step of the strobe delay trim on setting 0 (the short chain, the training's first), slow corner (transistors) | <= 20 ps |  | 18.93 |  | met on the schematic |
 | trim_range_setting0 (the project's row, not the specification's): delay from code 0 to code 31 of the strobe delay trim on setting 0, slow corner (transistors) | >= 400 ps |  | 544 |  | met on the schematic |
 | trim_monotonic_setting0 (the project's row, not the specification's): codes of the strobe delay trim on setting 0 whose delay is not above the previous code's, slow corner (transistors) | <= 0 codes |  | 0 |  | met on the schematic |
@@ -119,37 +119,37 @@ made, and what the figures are, follows the tables.
 | bit errors | 0 | 0 | 0 |
 | the spare's (lane 8's) bits compared with its own PRBS7 | 136 | 128 | 136 |
 | the spare's bit errors | 0 | 0 | 0 |
-| strobe delay code that the logic trained on the model | 16 | 14 | 15 |
+| strobe delay code that the logic trained on the model | 15 | 14 | 15 |
 | strobe trim setting that the logic trained on the model | 0 | 1 | 2 |
 | Vref code of data bit 0 trained on the model | 31 | 31 | 31 |
 | Vref code of the spare, lane 8, trained on the model | 31 | 31 | 31 |
-| worst sampling offset, each slicer's effective instant (its clock's 50 % point plus its lag) from the slicer-input eye's centre (ps) | 34.73 | 32.86 | 34.26 |
-| worst offset of the slicers' clock 50 % point alone from that centre (ps) | 44.31 | 69.05 | 25.82 |
+| worst sampling offset, each slicer's effective instant (its clock's 50 % point plus its lag) from the slicer-input eye's centre (ps) | 22.91 | 32.86 | 34.26 |
+| worst offset of the slicers' clock 50 % point alone from that centre (ps) | 64.63 | 69.05 | 25.82 |
 | slicer E's lag: its impulse sensitivity's centroid after its clock's 50 % point (ps) | 41.72 | 60.16 | 29.22 |
 | slicer O's lag (ps) | 41.76 | 60.63 | 29.12 |
-| pad eye height, worst bit (mV) | 420.7 | 386.1 | 446.5 |
+| pad eye height, worst bit (mV) | 420.3 | 386.1 | 446.5 |
 | the model's pad eye height, worst bit (mV) | 421.2 | 388.6 | 446.9 |
 | pad eye width, worst bit (UI) | 0.94 | 0.94 | 0.93 |
 | the model's pad eye width, worst bit (UI) | 0.95 | 0.95 | 0.95 |
-| VDD power of the byte's blocks, the nine lanes' and the strobe path's, the sum of their ammeters (mW; each block's in docs/datasheet.md, "Power and energy") | 61.18 | 52.96 | 73.2 |
+| VDD power of the byte's blocks, the nine lanes' and the strobe path's, the sum of their ammeters (mW; each block's in docs/datasheet.md, "Power and energy") | 61.07 | 52.96 | 73.2 |
 | VTT power of the ten terminations, the nine lanes' and the strobe's (mW) | 4.244 | 3.158 | 5.722 |
-| the spare's own power: its blocks from VDD and its termination from VTT, PRBS7 on it (mW) | 7.024 | 5.758 | 8.656 |
-| energy per data bit with the spare's blocks counted, over the eight data bits' 16 Gb/s (pJ/bit) | 4.089 | 3.507 | 4.933 |
-| word clocks of the training before the lane run | 3014 | 3374 | 3488 |
+| the spare's own power: its blocks from VDD and its termination from VTT, PRBS7 on it (mW) | 7.025 | 5.758 | 8.656 |
+| energy per data bit with the spare's blocks counted, over the eight data bits' 16 Gb/s (pJ/bit) | 4.082 | 3.507 | 4.933 |
+| word clocks of the training before the lane run | 3043 | 3403 | 3517 |
 | data bits simulated | 1440 | 1440 | 1440 |
-| ngspice CPU time of the lane, both parts (s) | 1757 | 1520 | 2243 |
-| CPU seconds per simulated bit | 1.22 | 1.055 | 1.557 |
-| the two parts' transient side by side, wall time (s) | 1001 | 852.5 | 1698 |
-| accepted time points of the part with more iterations (a count, the same on any machine) | 7410 | 6873 | 7849 |
-| Newton iterations of that part | 3.558e+04 | 3.048e+04 | 4.11e+04 |
-| block runs and training before the lane, wall time (s) | 248 | 241.6 | 277.1 |
+| ngspice CPU time of the lane, both parts (s) | 1975 | 1677 | 2546 |
+| CPU seconds per simulated bit | 1.372 | 1.164 | 1.768 |
+| the two parts' transient side by side, wall time (s) | 1074 | 973.8 | 1953 |
+| accepted time points of the part with more iterations (a count, the same on any machine) | 7367 | 6873 | 7849 |
+| Newton iterations of that part | 3.53e+04 | 3.048e+04 | 4.11e+04 |
+| block runs and training before the lane, wall time (s) | 345.8 | 352.9 | 411.9 |
 
 | Blocks bench (block runs, the model fitted to them, training on it) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | trained strobe trim setting | 0 | 1 | 2 |
-| trained strobe delay code | 16 | 14 | 15 |
+| trained strobe delay code | 15 | 14 | 15 |
 | the exhaustive sweep's delay centre | 16 | 14 | 15 |
-| training word clocks | 3014 | 3374 | 3488 |
+| training word clocks | 3043 | 3403 | 3517 |
 | word-to-word latency (125 MHz cycles) | 5 | 5 | 5 |
 | driver source impedance, pull-up (ohm) | 300.8 | 357.5 | 252.8 |
 | driver source impedance, pull-down (ohm) | 301.3 | 364 | 248.9 |
@@ -159,23 +159,23 @@ made, and what the figures are, follows the tables.
 | strobe path's delay, code 0 to 31, with its real loads (ps) | 417.2 | 591.2 | 268.1 |
 | preamp input-referred noise that the model assumes (mV rms) | 0.3797 | 0.4549 | 0.3461 |
 | sampling jitter that the model assumes (ps rms) | 3.101 | 4.522 | 1.977 |
-| block runs' wall time (s) | 194.9 | 191.5 | 258.3 |
+| block runs' wall time (s) | 217.5 | 208.4 | 371.3 |
 <!-- results: end -->
 
 ### How these figures were made
 
-Every figure above comes from one run of `.ci/run` on a clean clone of commit e1b6cd9 (`git clone` of
+Every figure above comes from one run of `.ci/run` on a clean clone of commit dca294e (`git clone` of
 the project into a new folder, ../shared beside it) with an empty HOME, in this machine's environment
-otherwise, on its 8 cores, alone on the machine: 62.3 minutes in all (`make setup` and `make layout` in
-under a minute, then `signoff run -j 3 signoff/celsi.toml`, the spec 49.7 minutes and the three planted
-faults 12.6 more, all three caught (faults: 3 of 3 items passed), and beside it on one thread `signoff run
--j 1 signoff/rx_fe.toml`, SIGNOFF PASS, 3.4 minutes, then `make test`, 1557 passed in 5.7 minutes). The
-commit after it changes this README, docs/datasheet.md (`make datasheet` from that run, its template's
-note on the strobe's duty error), docs/failures/ci-past-half-with-the-spare.md, docs/lane-runtime.md's
-note on the sample offset, signoff/pending's text, a comment of .ci/run, the des rows' reason in
-signoff/celsi.toml and the figures of cells/des_div.spice (that run's, and design runs of the des bench on
-the present stb_trim). The lanes ran at 1.06 to 1.56 ngspice CPU seconds a simulated bit (the
-lane table).
+otherwise, on its 8 cores, alone on the machine: 71.7 minutes in all (`make setup` and `make layout` in
+under a minute, then `signoff run -j 3 signoff/celsi.toml`, the spec 59.5 minutes and the three planted
+faults 12.2 more, all three caught (faults: 3 of 3 items passed), and beside it on one thread `signoff run
+-j 1 signoff/rx_fe.toml`, SIGNOFF PASS, 5.8 minutes, then `make test`, 1561 passed in 6.6 minutes). The
+commit after it changes this README, docs/datasheet.md (`make datasheet` from that run), signoff/pending's
+text, docs/lane-runtime.md's note on the sample offset, docs/model.md's and cells/stb_trim.spice's
+figures of the training on the model (that run's), docs/repair.md's repair figures, the failure note on
+CI's time and docs/logic.md's wording of the DAC-end test (comments and documents only). The lanes ran at
+1.16 to 1.77 ngspice CPU seconds a simulated bit (the lane table; 1.06 to 1.56 in the run of e1b6cd9, the
+same lanes: the machine ran the spec's benches 1.1 to 1.4 times slower in this run, "The whole CI" below).
 The transistor figures are
 of schematics of kit transistors and kit passives with junction areas, the estimated wire loads of the
 routes between blocks, and rx_fe extracted. Model figures are the link model's, on parameters fitted at
@@ -207,8 +207,9 @@ extracted) stand beside the scan. docs/model.md, section "Margins at the trained
 the margin scan", names the runs and the noise and jitter assumed; the bathtub's rate is a model estimate.
 Both are of a blocks run at commit 30a6028 (`signoff sim signoff/celsi.toml blocks --corner
 tt_025C_1v80`, its title names it; the cells then had the strobe trim before its present sizes, and its
-blocks bench at tt trained setting 0, delay 15, Vref 31, where the present cell trains delay 16; they are
-not redrawn on the present cell), with its nine lane points by `make margin-points` on that run's folder
+blocks bench at tt trained setting 0, delay 15, Vref 31, as the present cell and logic do (delay 15, a
+step from the sweep's centre 16, where before the DAC-end test the present cell trained 16); they are not
+redrawn on the present cell), with its nine lane points by `make margin-points` on that run's folder
 (25 minutes on three threads).
 
 Benchmark: the lane table gives the ngspice CPU seconds per simulated data bit of each corner's lane run
@@ -286,45 +287,47 @@ that `make signoff` uses the same). Benches share no results: each makes its own
 | once a lane has ended, in the three slots: at most two lanes, and, in the locked file's row order, the flow first (its rows follow the lanes': FLOW_CORES=8 at the idle priority; its steps up to the clock tree on four), then the offset samples (one thread each), the trim bench (settings 0 and 1, 32 codes each in two parts, two at a time, CELSI_TRIM_WORKERS=2), the blocks benches (their own block runs, CELSI_BLOCK_WORKERS=2, and four at the idle priority), the logic bench (LOGIC_JOBS=2, and two cases more at the idle priority, LOGIC_IDLE_JOBS=2) and the des bench's four runs (one ngspice thread each) | at most 2 + 2 + 2 without the flow; beside it 2 + 2, and the flow the rest | two lanes' parts (13.4 GB) beside the flow (under 2 GB) and a blocks bench (2 x 1.1 GB) at most; a block run more beside others starts only while 9 GB are free |
 | the three planted faults after the spec, three runs at once in the three slots, each fault a signoff run of its own (-j 3 over three faults), its corners two at a time in the run below (tt and ss together, then ff): the blocks bench at its three corners (two block runs at a time, four more at the idle priority), the trim bench (four parts, two at a time), the logic bench (two cases at a time, two more at the idle priority) | at most 2 + 2 + 2 + 2 (two blocks corners, the trim, the logic: eight, in the round's first 5.5 minutes of that run), and the idle runs on the rest | at most 4 x 2.2 GB |
 
-Each bench's wall time in the run of `.ci/run` that the results name (commit e1b6cd9, "How these figures
+Each bench's wall time in the run of `.ci/run` that the results name (commit dca294e, "How these figures
 were made"), from its run folder's first and last files, minutes from the start of `signoff run -j 3
 signoff/celsi.toml`, beside its time-out (signoff/celsi.toml `minutes`, signoff's default 30) and half
-that:
+that, and its wall time in the run of e1b6cd9 (the same benches, but the logic bench's two cases more):
 
-| Bench (its run in CI) | Start, min | End, min | Wall time, min | Time-out (half), min |
-|---|---|---|---|---|
-| lane at ss_125C_1v71 | 0.0 | 18.3 | 18.3 | 100 (50) |
-| lane at tt_025C_1v80 | 0.0 | 20.9 | 20.9 | 100 (50) |
-| lane at ff_n40C_1v89 | 0.0 | 33.0 | 33.0 | 100 (50) |
-| flow | 18.3 | 47.4 | 29.1 | 150 (75) |
-| offset, its 30 samples at tt_025C_1v80 | 20.9 | 27.5 | 0.2 to 0.3 each | 30 (15) |
-| trim at ss_125C_1v71 (settings 0 and 1) | 27.5 | 33.5 | 6.0 | 30 (15) |
-| blocks at tt_025C_1v80 | 33.0 | 36.4 | 3.5 | 20 (10) |
-| blocks at ss_125C_1v71 | 33.5 | 37.0 | 3.4 | 20 (10) |
-| blocks at ff_n40C_1v89 | 36.4 | 41.0 | 4.6 | 20 (10) |
-| logic | 37.0 | 49.6 | 12.7 | 30 (15) |
-| des at tt_025C_1v80 | 41.1 | 43.1 | 2.0 | 30 (15) |
-| des at ss_125C_1v71 | 43.1 | 44.8 | 1.7 | 30 (15) |
-| des at ff_n40C_1v89 | 44.8 | 48.4 | 3.6 | 30 (15) |
-| des at ss_125C_1v71, -40 C | 47.4 | 49.7 | 2.3 | 30 (15) |
-| the three planted faults (logic_flag_dropped 12.5, dac_end_bars_short 10.2, trim_code_pins_crossed 6.0), three runs at once | 49.7 | 62.2 | 12.6 (the round) | as their benches' |
+| Bench (its run in CI) | Start, min | End, min | Wall time, min | In the run of e1b6cd9, min | Time-out (half), min |
+|---|---|---|---|---|---|
+| lane at ss_125C_1v71 | 0.0 | 22.2 | 22.2 | 18.3 | 100 (50) |
+| lane at tt_025C_1v80 | 0.0 | 23.7 | 23.7 | 20.9 | 100 (50) |
+| lane at ff_n40C_1v89 | 0.0 | 39.5 | 39.5 | 33.0 | 100 (50) |
+| flow | 22.2 | 57.0 | 34.8 | 29.1 | 150 (75) |
+| offset, its 30 samples at tt_025C_1v80 | 23.7 | 31.2 | 0.2 to 0.4 each | 0.2 to 0.3 each | 30 (15) |
+| trim at ss_125C_1v71 (settings 0 and 1) | 31.2 | 39.6 | 8.4 | 6.0 | 30 (15) |
+| blocks at tt_025C_1v80 | 39.5 | 43.3 | 3.8 | 3.5 | 20 (10) |
+| blocks at ss_125C_1v71 | 39.6 | 43.4 | 3.7 | 3.4 | 20 (10) |
+| blocks at ff_n40C_1v89 | 43.3 | 49.8 | 6.5 | 4.6 | 20 (10) |
+| logic | 43.4 | 58.1 | 14.8 | 12.7 | 30 (15) |
+| des at tt_025C_1v80 | 49.8 | 52.1 | 2.3 | 2.0 | 30 (15) |
+| des at ss_125C_1v71 | 52.1 | 54.3 | 2.2 | 1.7 | 30 (15) |
+| des at ff_n40C_1v89 | 54.3 | 58.3 | 4.0 | 3.6 | 30 (15) |
+| des at ss_125C_1v71, -40 C | 57.0 | 59.5 | 2.5 | 2.3 | 30 (15) |
+| the three planted faults (logic_flag_dropped 12.2, dac_end_bars_short 11.0, trim_code_pins_crossed 6.3), three runs at once | 59.5 | 71.7 | 12.2 (the round) | 12.6 | as their benches' |
 
-Beside them, on one thread: `signoff run -j 1 signoff/rx_fe.toml` 3.4 minutes, then `make test` 5.7
-minutes, both within the lanes' first 10 minutes.
+Beside them, on one thread: `signoff run -j 1 signoff/rx_fe.toml` 5.8 minutes (3.4 in the run of
+e1b6cd9), then `make test` 6.6 minutes (5.7), both within the lanes' first 13 minutes.
 
-**The whole CI took 62.3 minutes on this machine, past the 60 that half of CI's 120 allows** (it passed,
-but it does not hold the rule's margin for a machine half as fast): the spec 49.7 minutes, the faults'
-round 12.6. The spec's end is the logic bench's (12.7 minutes from minute 37.0), which starts once the
-offset samples, the trim bench and the blocks have each taken the slot that the lane at tt left: the
-trim bench now measures two settings (6.0 minutes, 3.4 with one in the run of 17b1f44), which put the
-blocks and the logic 2.6 minutes later. The lane at ff_n40C_1v89 still waits for its second part (33.0
-minutes against 20.9 at tt: its part of lanes 0..3 starts only once another lane's part has ended,
-celsi.lane.PartAdmission, since the three lanes' six parts, 21.9 GB, do not fit beside the rest:
-docs/failures/lane-parts-out-of-memory.md), and the faults' round ends with the logic bench's fault
-(12.5 minutes). Every bench ended within half its time-out. On a machine half as fast this run would not
-hold CI's 120 minutes with room to spare: the next work on the schedule is the lanes' memory (a part's
-3.4 to 3.9 GB), the logic bench's repair runs, and the trim bench's and the flow's time
-(docs/failures/ci-past-half-with-the-spare.md).
+**The whole CI took 71.7 minutes on this machine, past the 60 that half of CI's 120 allows** (it passed,
+but it does not hold the rule's margin for a machine half as fast): the spec 59.5 minutes, the faults'
+round 12.2. The same schedule took 62.3 minutes in the run of e1b6cd9 and 52.3 minutes in that of
+99f2480 (the commit before the DAC-end test, whose benches are those of e1b6cd9 but for documents); in
+this run the machine ran the spec's benches 1.1 to 1.4 times slower than in e1b6cd9's (the table), while
+the logic bench's work grew by its two cases (184 runs against 180) and the training's 28 word clocks a
+run. The spec's end is the des bench's fourth run (59.5 minutes) and the logic bench's (58.1), which start
+once the lanes, the offset samples, the trim bench and the blocks have each taken a slot. The lane at
+ff_n40C_1v89 still waits for its second part (39.5 minutes against 23.7 at tt: its part of lanes 0..3
+starts only once another lane's part has ended, celsi.lane.PartAdmission, since the three lanes' six
+parts, 21.9 GB, do not fit beside the rest: docs/failures/lane-parts-out-of-memory.md), and the faults'
+round ends with the logic bench's fault (12.2 minutes). Every bench ended within half its time-out. On a
+machine half as fast this run would not hold CI's 120 minutes with room to spare: the next work on the
+schedule is the lanes' memory (a part's 3.4 to 3.9 GB), the logic bench's repair runs, and the trim
+bench's and the flow's time (docs/failures/ci-past-half-with-the-spare.md).
 
 ## The blocks
 
@@ -416,8 +419,14 @@ The logic that the flow takes (docs/logic.md, "Training", "Lane repair" and "Siz
 training sequencer on whole PRBS7 periods, one point engine and seventeen one-hot states with the repair's
 two, each register written in one block; rx_8to16 a shifter of four 2:1 stages on clk125 registers, the
 repair's steering between it and the word register; the checkers' counts in halves. The quick synthesis
-(`make synth`, celsi16_logic, both bytes) gives 30,806 cells and 4,535 flip-flops, worst setup slack -0.32 ns at ss_100C_1v60 with ideal clocks and no wires (a checker's error count in byte 1: no prediction of a flow's slack); the byte alone (`python3 -m celsi.synth --top
-celsi_logic`, BITS = 9) 15,603 cells and 2,269 flip-flops, +0.11 ns (the unused lane's word register), against the eight-lane byte's 13,335 and 2,016 (these runs of the committed logic: `python3 -m celsi.synth --out build/...`, with and without `--top celsi_logic`).
+(`make synth`, celsi16_logic, both bytes) gives 30,881 cells and 4,579 flip-flops, worst setup slack -0.21 ns
+at ss_100C_1v60 with ideal clocks and no wires (a sequencer's Vref code register in byte 0: no prediction of
+a flow's slack); the byte alone (`python3 -m celsi.synth --top celsi_logic`, BITS = 9) 15,757 cells and
+2,291 flip-flops, -0.04 ns (a checker's lock flag), where the logic before the DAC-end test gave 15,603
+and 2,269, +0.11 ns, and the eight-lane byte of that logic 13,335 and 2,016 (these runs: `python3 -m
+celsi.synth --out build/...`, with and without `--top celsi_logic`, on the logic of dca294e, and of the
+commits before it for the earlier figures). CI's flow of the byte with its spare on the logic of dca294e
+meets setup at both corners (slack_setup_slow 0.0777 ns, the results above).
 
 The bench flow in the run of `.ci/run` that the results name ("How these figures were made", at the
 idle priority, its steps up to the clock tree on four threads and the rest on eight, FLOW_CORES=8):
@@ -501,7 +510,7 @@ where the lane meets it at every corner ("What the lane does"), and it has left 
 attempts in docs/attempts/sample_offset.md).
 
 <!-- drawn results: begin -->
-<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit e1b6cd951d8b0fe4e4a27071c6cf31ae1067b2e0 -->
+<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit dca294e0cde27b1573f3b301329a61f6d3aaddee -->
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status (the run's verdict: SIGNOFF PASS) |
 |---|---|---|---|---|---|
 | decision_time: drawn receiver front end: slicing clock edge to the 50% point of its latch output, the pad alternating 10 mV above and below vref so that every decision flips its latch, worst of both slicers and both signs, every corner (extracted layout) | <= 350 ps | 243.8 | 330.9 | 185.5 | met |
@@ -762,12 +771,11 @@ The figures (logic on the model; the bench's run in the run of `.ci/run` that th
 repair_failures 0 of the 18 one-dead cases (each ended with its lane mapped out, or the spare left
 out, trained and PRBS7 error-free on all sixteen data bits through the steering, mission words through,
 at both phases); repair_two_dead_flagged 2 (both two-dead cases flagged with their byte's map at none, the
-other byte trained); training_word_clocks_16 3800 (logic16_dead_b1_lane6, byte 1, 1.625 ns) against the
-row's 4000; the forced map ended as forced; the retrain case misses at both phases (byte 0's delay code 22
-then 21, each 0.5 step from the sweep's centre: listed in tests/cases/logic_misses.txt), its maps, flags
-and Vref codes the same. 44 repair runs of the bench's 180 (`python3 -m celsi.logic_bench`, the bench
-logic; cpu_s 2586 for all its runs). Each one-dead case's word clocks, byte by byte, are in
-docs/repair.md.
+other byte trained); training_word_clocks_16 3840 (logic16_dead_b1_lane6, byte 1, 1.625 ns) against the
+row's 4000; the forced map ended as forced; the retrain case's two trainings of each byte gave the same
+codes, maps and flags at both phases. 44 repair runs of the bench's 184 (`python3 -m celsi.logic_bench`,
+the bench logic; cpu_s 2893 for all its runs). Each one-dead case's word clocks, byte by byte, are in
+docs/repair.md (of a run before the DAC-end test, which adds 29 word clocks to each byte's training).
 
 `make lane-repair` (celsi.lane_repair, a design run; docs/lane-runtime.md, "The repaired byte"): the
 transistor lane at tt_025C_1v80 with lane 3's far-end microbump open (the bench writes that deck from

@@ -5,8 +5,8 @@ Written by `python3 -m celsi.datasheet LANE_RUN README.md --drawn DRAWN_RUN --sh
 
 | Run | Command | Verdict | report.json's fields | Commit |
 |---|---|---|---|---|
-| the lane (signoff/celsi.toml), LANE_RUN | `signoff run signoff/celsi.toml` | SIGNOFF OPEN | version 1.6c, name celsi, verdict OPEN, release False | e1b6cd951d8b0fe4e4a27071c6cf31ae1067b2e0 |
-| the drawn receiver front end (signoff/rx_fe.toml), DRAWN_RUN | `signoff run signoff/rx_fe.toml` | SIGNOFF PASS | version 1.6c, name rx_fe, verdict PASS, release False | e1b6cd951d8b0fe4e4a27071c6cf31ae1067b2e0 |
+| the lane (signoff/celsi.toml), LANE_RUN | `signoff run signoff/celsi.toml` | SIGNOFF OPEN | version 1.6c, name celsi, verdict OPEN, release False | dca294e0cde27b1573f3b301329a61f6d3aaddee |
+| the drawn receiver front end (signoff/rx_fe.toml), DRAWN_RUN | `signoff run signoff/rx_fe.toml` | SIGNOFF PASS | version 1.6c, name rx_fe, verdict PASS, release False | dca294e0cde27b1573f3b301329a61f6d3aaddee |
 
 Only SIGNOFF PASS is signed off; SIGNOFF OPEN says that all that failed is on the pending list (the last section).
 
@@ -202,10 +202,10 @@ The specification's change list, each change with the figures of the run that sh
 
 | Change | Why | What the run shows |
 |---|---|---|
-| One 1.8 V supply for the blocks and the signalling | removes the level converter and its delay | serialiser's last clock edge to the slicer decision, worst bit (lane, transistors): tt 0.8764, ss 1.044, ff 0.7478 ns; row latency (<= 1.5 ns): ss 1.044 ns, met on the schematic |
-| A 300 ohm source (driver legs and res_high_po) into a 100 ohm termination to VTT | gives about 450 mVpp at the pad from the 1.8 V driver | driver source impedance, pull-up tt 300.8, ss 357.5, ff 252.8 ohm, pull-down tt 301.3, ss 364, ff 248.9 ohm; termination tt 99.98, ss 119.1, ff 83.93 ohm (blocks bench, DC load lines, transistors); settled swing at the receiver pad (pad_high_v less pad_low_v, blocks bench's driver steps): tt 422.6, ss 395.8, ff 448.9 mVpp; eye height at the receiver pad, worst bit (lane): tt 420.7, ss 386.1, ff 446.5 mV; row eye_height (>= 200 mV): ss 386.1 mV, met on the schematic |
+| One 1.8 V supply for the blocks and the signalling | removes the level converter and its delay | serialiser's last clock edge to the slicer decision, worst bit (lane, transistors): tt 0.8556, ss 1.044, ff 0.7478 ns; row latency (<= 1.5 ns): ss 1.044 ns, met on the schematic |
+| A 300 ohm source (driver legs and res_high_po) into a 100 ohm termination to VTT | gives about 450 mVpp at the pad from the 1.8 V driver | driver source impedance, pull-up tt 300.8, ss 357.5, ff 252.8 ohm, pull-down tt 301.3, ss 364, ff 248.9 ohm; termination tt 99.98, ss 119.1, ff 83.93 ohm (blocks bench, DC load lines, transistors); settled swing at the receiver pad (pad_high_v less pad_low_v, blocks bench's driver steps): tt 422.6, ss 395.8, ff 448.9 mVpp; eye height at the receiver pad, worst bit (lane): tt 420.3, ss 386.1, ff 446.5 mV; row eye_height (>= 200 mV): ss 386.1 mV, met on the schematic |
 | Microbump pads, 120 fF of pad and ESD | the dies meet through the interposer's microbumps, whose pad and ESD load the line at each end | pad capacitance (blocks bench, AC at 1 GHz, transistors): tt 119.8, ss 138, ff 102.7 fF; eye width at the receiver pad, worst bit (lane): tt 0.94, ss 0.94, ff 0.93 UI; row eye_width (>= 0.65 UI): ss 0.94 UI, met on the schematic |
-| No DLL: the strobe crosses a replica of the data path (the final mux with a fixed 1010, the driver, the line and the receiver), and a 5-bit switched-load trim places it at mid-eye | the strobe's delay is made of the same blocks as the data's, so the two move together over process, supply and temperature; the trim and the training take out what is left | row trim_range (>= 400 ps): ss 438 ps, met on the schematic; row trim_step (<= 20 ps): ss 18.93 ps, met on the schematic; row trim_monotonic (<= 0 codes): ss 0 codes, met on the schematic; the strobe path's delay from code 0 to 31 with its real loads (blocks bench): tt 417.2, ss 591.2, ff 268.1 ps; duty error, clk_o against clk_e, worst code: tt 43.27, ss 1265, ff 48.86 ps; supply sensitivity of the strobe path: tt -0.6202, ss -0.9043, ff -0.3954 ps/mV; row sample_offset (<= 50 ps): tt 34.73, ss 32.86, ff 34.26 ps, met on the schematic |
+| No DLL: the strobe crosses a replica of the data path (the final mux with a fixed 1010, the driver, the line and the receiver), and a 5-bit switched-load trim places it at mid-eye | the strobe's delay is made of the same blocks as the data's, so the two move together over process, supply and temperature; the trim and the training take out what is left | row trim_range (>= 400 ps): ss 438 ps, met on the schematic; row trim_step (<= 20 ps): ss 18.93 ps, met on the schematic; row trim_monotonic (<= 0 codes): ss 0 codes, met on the schematic; the strobe path's delay from code 0 to 31 with its real loads (blocks bench): tt 417.2, ss 591.2, ff 268.1 ps; duty error, clk_o against clk_e, worst code: tt 43.27, ss 1265, ff 48.86 ps; supply sensitivity of the strobe path: tt -0.6202, ss -0.9043, ff -0.3954 ps/mV; row sample_offset (<= 50 ps): tt 22.91, ss 32.86, ff 34.26 ps, met on the schematic |
 
 The strobe path's duty error is the worst over every setting's codes, the settings that the training
 never reaches at a corner among them: at ss_125C_1v71 setting 2 loses its top codes (cells/stb_trim.spice),
@@ -217,7 +217,7 @@ stb_clk_e_s and stb_clk_o_s, docs/model.md).
 
 | Latency | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| serialiser's last clock edge (the ser_mux4 phase edge that launches a bit) to the 50% point of its slicer's rx_sr output, worst bit (lane, transistors; ns) | 0.8764 | 1.044 | 0.7478 |
+| serialiser's last clock edge (the ser_mux4 phase edge that launches a bit) to the 50% point of its slicer's rx_sr output, worst bit (lane, transistors; ns) | 0.8556 | 1.044 | 0.7478 |
 | word to word, tx_data to rx_data, mission mode (logic on the model; 125 MHz cycles) | 5 | 5 | 5 |
 | word to word in ns: cycles times the word clock's period that the flow constrains, 8 ns | 40 | 40 | 40 |
 
@@ -227,16 +227,16 @@ The rows: row latency (<= 1.5 ns): ss 1.044 ns, met on the schematic; row word_l
 
 | Energy and power | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| lane energy per data bit: VDD power plus VTT times the mean of its current's magnitude, of the eight data lanes and the whole strobe path, the spare's own blocks left out (its ammeters' currents taken off), over 16 Gb/s (lane, transistors; pJ/bit) | 3.75 | 3.219 | 4.528 |
-| the same with the spare's blocks counted, every block of the nine lanes and the strobe path, over the same 16 Gb/s of the eight data bits (lane, transistors; pJ/bit) | 4.089 | 3.507 | 4.933 |
-| the lane's VDD and VTT power together, the spare's with the data lanes': that energy times 16 Gb/s (mW) | 65.42 | 56.12 | 78.92 |
+| lane energy per data bit: VDD power plus VTT times the mean of its current's magnitude, of the eight data lanes and the whole strobe path, the spare's own blocks left out (its ammeters' currents taken off), over 16 Gb/s (lane, transistors; pJ/bit) | 3.744 | 3.219 | 4.528 |
+| the same with the spare's blocks counted, every block of the nine lanes and the strobe path, over the same 16 Gb/s of the eight data bits (lane, transistors; pJ/bit) | 4.082 | 3.507 | 4.933 |
+| the lane's VDD and VTT power together, the spare's with the data lanes': that energy times 16 Gb/s (mW) | 65.32 | 56.12 | 78.92 |
 | a preamp's tail current at its operating point (blocks bench, op of rx_fe with 9 tails on rx_bias, transistors; uA) | 238.8 | 190.4 | 300.9 |
 | the lane's 10 preamps' tails from VDD (nine lanes and the strobe): 10 times VDD times that current (mW) | 4.298 | 3.255 | 5.687 |
 | a Vref DAC's supply current from VDD, the least of its 64 codes (blocks bench's DAC run, op of each code, loaded by rx_fe, transistors; uA) | 74.96 | 59.39 | 94.32 |
 | the same, the largest of its 64 codes (uA) | 74.96 | 59.41 | 94.32 |
 | the 8 data lanes' DACs from VDD at the largest: 8 times VDD times that current (mW) | 1.079 | 0.8128 | 1.426 |
 
-The rows: row energy (<= 20 pJ/bit): tt 3.75 pJ/bit, met on the schematic; row energy_stretch (<= 12 pJ/bit): tt 3.75 pJ/bit, met on the schematic (stretch). The energy row is judged at the typical corner; the lane's log prints the same figure at the other two corners, which no row judges. The energy with the spare counted is no row's; the spare's own power is in "The spare's cost".
+The rows: row energy (<= 20 pJ/bit): tt 3.744 pJ/bit, met on the schematic; row energy_stretch (<= 12 pJ/bit): tt 3.744 pJ/bit, met on the schematic (stretch). The energy row is judged at the typical corner; the lane's log prints the same figure at the other two corners, which no row judges. The energy with the spare counted is no row's; the spare's own power is in "The spare's cost".
 
 Power by block in the running lane (lane, transistors, rx_fe extracted, on the trained codes, PRBS7 on every lane beside its two neighbours, the spare's own PRBS7 on lane 8): the byte's blocks share one VDD and one VTT in the lane deck, and each kind of block takes its supply through a 0 V source of its own in its own branch (benches/lane.spice, section "supplies"); the lane checks that each supply's current is the sum of its ammeters' at every time point, and takes each block's mean power over the same window as the energy (one whole PRBS7 period after the settling time). The figures are the byte's: each kind of block of the eight data lanes together, the spare's (lane 8's) VDD blocks one figure of their own (its own ammeter from VDD; its termination's from VTT is among the ten terminations', and its power is in "The spare's cost"), and the strobe's blocks once. The bench sources (the neighbours, the clocks' and words' sources, the left-out lanes' loads in each of the lane's two parts) are not counted. VTT is one figure for the ten terminations, as the energy counts it (VTT spends what it sinks as what it sources: the magnitude is of the sum of the lines' currents, which is not the sum of their magnitudes).
 
@@ -246,40 +246,40 @@ Power by block in the running lane (lane, transistors, rx_fe extracted, on the t
 | the eight data lanes' drivers, sstl_drv, with their near-end pads, from VDD | 21.17 | 17.07 | 26.57 |
 | the ten terminations, rx_term (the eight data lanes' lines, the spare's and the strobe's), from VTT: VTT times the mean of its current's magnitude | 4.244 | 3.158 | 5.722 |
 | the eight data lanes' Vref DACs, vref_dac6, from VDD | 1.079 | 0.8124 | 1.426 |
-| the eight data lanes' receiver front ends, rx_fe (preamp, two slicers, their latches), with their far-end pads, from VDD | 10.44 | 9.067 | 12.13 |
+| the eight data lanes' receiver front ends, rx_fe (preamp, two slicers, their latches), with their far-end pads, from VDD | 10.45 | 9.067 | 12.13 |
 | the eight data lanes' deserialisers, des8, from VDD | 5.894 | 5.468 | 6.347 |
-| the spare, lane 8: all its VDD blocks together (ser8, sstl_drv with its near-end pad, vref_dac6, rx_fe with its far-end pad, des8), one figure from its own ammeter, from VDD | 5.247 | 4.459 | 6.261 |
-| the strobe's transmitter, tx_strobe (ser_mux4 on 1010, sstl_drv, pad), from VDD | 3.729 | 3.16 | 4.488 |
-| the strobe's receiver: its pad, rx_fe and stb_buf, from VDD | 3.026 | 2.42 | 3.837 |
-| the strobe delay trim, stb_trim, from VDD | 2.74 | 3.254 | 3.626 |
-| clk_buf, which drives clk_e and clk_o to the byte's eighteen slicers and nine deserialisers, from VDD | 3.906 | 3.545 | 4.287 |
+| the spare, lane 8: all its VDD blocks together (ser8, sstl_drv with its near-end pad, vref_dac6, rx_fe with its far-end pad, des8), one figure from its own ammeter, from VDD | 5.248 | 4.459 | 6.261 |
+| the strobe's transmitter, tx_strobe (ser_mux4 on 1010, sstl_drv, pad), from VDD | 3.728 | 3.16 | 4.488 |
+| the strobe's receiver: its pad, rx_fe and stb_buf, from VDD | 3.027 | 2.42 | 3.837 |
+| the strobe delay trim, stb_trim, from VDD | 2.63 | 3.254 | 3.626 |
+| clk_buf, which drives clk_e and clk_o to the byte's eighteen slicers and nine deserialisers, from VDD | 3.903 | 3.545 | 4.287 |
 | rx_bias, the ten preamps' tail bias, from VDD | 0.1172 | 0.08901 | 0.1548 |
-| des_div, the byte's word clock, from VDD | 0.3993 | 0.3719 | 0.432 |
-| VDD, the blocks' sum | 61.18 | 52.96 | 73.2 |
-| VDD and VTT, the lane's whole power | 65.42 | 56.12 | 78.92 |
+| des_div, the byte's word clock, from VDD | 0.399 | 0.3719 | 0.432 |
+| VDD, the blocks' sum | 61.07 | 52.96 | 73.2 |
+| VDD and VTT, the lane's whole power | 65.32 | 56.12 | 78.92 |
 
 | The same as energy per data bit: each power over the lane's 16 Gb/s (pJ/bit) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | the eight data lanes' serialisers, ser8 (ser_retime and ser_mux4), from VDD | 0.2142 | 0.2028 | 0.2273 |
 | the eight data lanes' drivers, sstl_drv, with their near-end pads, from VDD | 1.323 | 1.067 | 1.661 |
-| the ten terminations, rx_term (the eight data lanes' lines, the spare's and the strobe's), from VTT: VTT times the mean of its current's magnitude | 0.2653 | 0.1974 | 0.3576 |
+| the ten terminations, rx_term (the eight data lanes' lines, the spare's and the strobe's), from VTT: VTT times the mean of its current's magnitude | 0.2652 | 0.1974 | 0.3576 |
 | the eight data lanes' Vref DACs, vref_dac6, from VDD | 0.06745 | 0.05077 | 0.08912 |
-| the eight data lanes' receiver front ends, rx_fe (preamp, two slicers, their latches), with their far-end pads, from VDD | 0.6525 | 0.5667 | 0.7583 |
-| the eight data lanes' deserialisers, des8, from VDD | 0.3684 | 0.3418 | 0.3967 |
-| the spare, lane 8: all its VDD blocks together (ser8, sstl_drv with its near-end pad, vref_dac6, rx_fe with its far-end pad, des8), one figure from its own ammeter, from VDD | 0.3279 | 0.2787 | 0.3913 |
-| the strobe's transmitter, tx_strobe (ser_mux4 on 1010, sstl_drv, pad), from VDD | 0.2331 | 0.1975 | 0.2805 |
+| the eight data lanes' receiver front ends, rx_fe (preamp, two slicers, their latches), with their far-end pads, from VDD | 0.6529 | 0.5667 | 0.7583 |
+| the eight data lanes' deserialisers, des8, from VDD | 0.3683 | 0.3418 | 0.3967 |
+| the spare, lane 8: all its VDD blocks together (ser8, sstl_drv with its near-end pad, vref_dac6, rx_fe with its far-end pad, des8), one figure from its own ammeter, from VDD | 0.328 | 0.2787 | 0.3913 |
+| the strobe's transmitter, tx_strobe (ser_mux4 on 1010, sstl_drv, pad), from VDD | 0.233 | 0.1975 | 0.2805 |
 | the strobe's receiver: its pad, rx_fe and stb_buf, from VDD | 0.1892 | 0.1512 | 0.2398 |
-| the strobe delay trim, stb_trim, from VDD | 0.1712 | 0.2033 | 0.2266 |
-| clk_buf, which drives clk_e and clk_o to the byte's eighteen slicers and nine deserialisers, from VDD | 0.2441 | 0.2216 | 0.2679 |
+| the strobe delay trim, stb_trim, from VDD | 0.1644 | 0.2033 | 0.2266 |
+| clk_buf, which drives clk_e and clk_o to the byte's eighteen slicers and nine deserialisers, from VDD | 0.244 | 0.2216 | 0.2679 |
 | rx_bias, the ten preamps' tail bias, from VDD | 0.007324 | 0.005563 | 0.009675 |
-| des_div, the byte's word clock, from VDD | 0.02496 | 0.02324 | 0.027 |
-| VDD, the blocks' sum | 3.824 | 3.31 | 4.575 |
-| the lane's energy per data bit with the spare's blocks counted | 4.089 | 3.507 | 4.933 |
-| the lane's energy per data bit, the spare's blocks left out (the energy row's) | 3.75 | 3.219 | 4.528 |
+| des_div, the byte's word clock, from VDD | 0.02494 | 0.02324 | 0.027 |
+| VDD, the blocks' sum | 3.817 | 3.31 | 4.575 |
+| the lane's energy per data bit with the spare's blocks counted | 4.082 | 3.507 | 4.933 |
+| the lane's energy per data bit, the spare's blocks left out (the energy row's) | 3.744 | 3.219 | 4.528 |
 
 The static figures above check two steady loads: the preamps' tails and the DACs, each at its operating point in a block run, are part of the front ends', the strobe receiver's, the spare's and the DACs' power in the lane (the blocks bench's op holds 9 tails on rx_bias, the lane 10: eight in the data lanes' front ends, one in the spare's, one in the strobe receiver's).
 
-The logic: 32.56 mW, celsi16_logic (both bytes) in the flow's final power report at its slow Liberty corner with OpenSTA's default activity, and 20.15 mW in mission mode (both bytes' training sequencers and PRBS checkers idle behind their clock gates, the rest at the default activity) (flow; not a simulation of the lane's traffic); it is not in the lane's energy.
+The logic: 23.78 mW, celsi16_logic (both bytes) in the flow's final power report at its slow Liberty corner with OpenSTA's default activity, and 19.91 mW in mission mode (both bytes' training sequencers and PRBS checkers idle behind their clock gates, the rest at the default activity) (flow; not a simulation of the lane's traffic); it is not in the lane's energy.
 
 ## The spare's cost
 
@@ -291,27 +291,27 @@ The spare in the lane run (`signoff run signoff/celsi.toml`, bench lane, transis
 |---|---|---|---|
 | bits compared on the spare with its own PRBS7 (lane, transistors) | 136 | 128 | 136 |
 | the spare's bit errors | 0 | 0 | 0 |
-| the spare's pad eye height (mV) | 420.7 | 386.2 | 446.6 |
+| the spare's pad eye height (mV) | 420.4 | 386.2 | 446.6 |
 | the spare's pad eye width (UI) | 0.94 | 0.94 | 0.93 |
-| the spare's latency, serialiser's last clock edge to its slicer's rx_sr output (ns) | 0.8759 | 1.044 | 0.7477 |
+| the spare's latency, serialiser's last clock edge to its slicer's rx_sr output (ns) | 0.8543 | 1.044 | 0.7477 |
 
 Its power is two figures, one from VDD and one from VTT, each from an ammeter of its own (benches/lane.spice, section "data bit 8": Vispare from VDD into all the spare's VDD blocks, Vittspare from VTT into its termination), beside the data lanes' ammeters: its blocks are not split, and the spare's power by kind of block is not measured (two ammeters for the spare keep the lane deck's DC operating point, docs/failures/lane-spare-ammeters-dc-op.md). The shared blocks' part of the spare (clk_buf driving its two slicers and its des8's clock inputs, rx_bias's tail for its preamp, des_div's word clock to its des8) is in those blocks' power ("Power and energy"), not here:
 
 | The spare's power | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| the spare's blocks from VDD, all of them in one figure: ser8, sstl_drv with its near-end pad, vref_dac6, rx_fe with its far-end pad, des8 (mW) | 5.247 | 4.459 | 6.261 |
+| the spare's blocks from VDD, all of them in one figure: ser8, sstl_drv with its near-end pad, vref_dac6, rx_fe with its far-end pad, des8 (mW) | 5.248 | 4.459 | 6.261 |
 | the spare's rx_term, from VTT: VTT times the mean of its own current's magnitude (mW) | 1.777 | 1.299 | 2.395 |
-| the spare's power, VDD and VTT (mW) | 7.024 | 5.758 | 8.656 |
-| the same as a share of the lane's whole power, VDD and VTT (%) | 10.74 | 10.26 | 10.97 |
-| the same over the lane's 16 Gb/s (pJ/bit) | 0.439 | 0.3599 | 0.541 |
+| the spare's power, VDD and VTT (mW) | 7.025 | 5.758 | 8.656 |
+| the same as a share of the lane's whole power, VDD and VTT (%) | 10.76 | 10.26 | 10.97 |
+| the same over the lane's 16 Gb/s (pJ/bit) | 0.4391 | 0.3599 | 0.541 |
 
 | The spare's cost in energy | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| energy per data bit, the spare's blocks left out (pJ/bit; the energy row's) | 3.75 | 3.219 | 4.528 |
-| energy per data bit with the spare's blocks counted (pJ/bit) | 4.089 | 3.507 | 4.933 |
+| energy per data bit, the spare's blocks left out (pJ/bit; the energy row's) | 3.744 | 3.219 | 4.528 |
+| energy per data bit with the spare's blocks counted (pJ/bit) | 4.082 | 3.507 | 4.933 |
 | the difference: the spare's cost per data bit (pJ/bit) | 0.3386 | 0.2884 | 0.4048 |
 
-The device area of the spare's blocks: the sum over each block's devices of the kit device's drawn area (MOSFETs W x L x m, W being the kit's total width of the nf fingers, each W / nf wide; resistors and MIM capacitors W x L x m; diodes their junction area x m), its subcircuits expanded with their multipliers, from the schematics as committed at the lane run's commit e1b6cd951d8b0fe4e4a27071c6cf31ae1067b2e0 (`python3 -m celsi.area BLOCK --commit e1b6cd951d8b0fe4e4a27071c6cf31ae1067b2e0`, celsi/area.py). It is the device area of the schematic, no wiring, spacing, wells, taps, guard rings or contacts: a lower bound of a layout's area, not a layout's area. rx_fe, drawn, gives its drawn cell's area (the drawn run's, DRAWN_RUN); its schematic's device area is 83.34 um2 by the same measurement.
+The device area of the spare's blocks: the sum over each block's devices of the kit device's drawn area (MOSFETs W x L x m, W being the kit's total width of the nf fingers, each W / nf wide; resistors and MIM capacitors W x L x m; diodes their junction area x m), its subcircuits expanded with their multipliers, from the schematics as committed at the lane run's commit dca294e0cde27b1573f3b301329a61f6d3aaddee (`python3 -m celsi.area BLOCK --commit dca294e0cde27b1573f3b301329a61f6d3aaddee`, celsi/area.py). It is the device area of the schematic, no wiring, spacing, wells, taps, guard rings or contacts: a lower bound of a layout's area, not a layout's area. rx_fe, drawn, gives its drawn cell's area (the drawn run's, DRAWN_RUN); its schematic's device area is 83.34 um2 by the same measurement.
 
 | Block of the spare lane | In a lane | Device area each (um2) | In the lane (um2) | Of |
 |---|---|---|---|---|
@@ -334,7 +334,7 @@ drawn receiver front end) with its figure at each corner it is run at (the worst
 several values), its status as the run's table gives it, what it was run on (the netlist column of the
 run's values, and the source that the row names) and its samples.
 
-From the run of `signoff run signoff/celsi.toml` at commit e1b6cd951d8b0fe4e4a27071c6cf31ae1067b2e0 (signoff/celsi.limits.toml):
+From the run of `signoff run signoff/celsi.toml` at commit dca294e0cde27b1573f3b301329a61f6d3aaddee (signoff/celsi.limits.toml):
 
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status | Run on | Samples |
 |---|---|---|---|---|---|---|---|
@@ -346,19 +346,19 @@ From the run of `signoff run signoff/celsi.toml` at commit e1b6cd951d8b0fe4e4a27
 | eye_width: eye width at the receiver pad, worst data bit, slow corner (transistors, receiver front end extracted) | >= 0.65 UI |  | 0.94 |  | met on the schematic | schematic; transistors, receiver front end extracted | ss 1024 bits compared of 1440 simulated |
 | eye_width_stretch: eye width at the receiver pad, stretch goal, slow corner (transistors) | >= 0.75 UI |  | 0.94 |  | met on the schematic (stretch) | schematic; transistors | ss 1024 bits compared of 1440 simulated |
 | latency: serialiser's last clock edge to the slicer decision, worst bit, slow corner (transistors) | <= 1.5 ns |  | 1.044 |  | met on the schematic | schematic; transistors | ss 1024 bits compared of 1440 simulated |
-| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 34.73 | 32.86 | 34.26 | met on the schematic | schematic; transistors | tt 1088 bits compared of 1440 simulated; ss 1024 bits compared of 1440 simulated; ff 1088 bits compared of 1440 simulated |
-| energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.75 |  |  | met on the schematic | schematic; transistors | tt 1088 bits compared of 1440 simulated |
-| energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.75 |  |  | met on the schematic (stretch) | schematic; transistors | tt 1088 bits compared of 1440 simulated |
-| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.1284 | 0.6313 | 0.07294 | met on the schematic | schematic; model and transistors | tt 1088 bits compared of 1440 simulated; ss 1024 bits compared of 1440 simulated; ff 1088 bits compared of 1440 simulated |
+| sample_offset: each slicer's sampling instant, on the strobe trim code that the logic trained on the model, from the centre of the eye at its input, absolute, worst bit and slicer, every corner (transistors) | <= 50 ps | 22.91 | 32.86 | 34.26 | met on the schematic | schematic; transistors | tt 1088 bits compared of 1440 simulated; ss 1024 bits compared of 1440 simulated; ff 1088 bits compared of 1440 simulated |
+| energy: lane energy per data bit with VDD and VTT power and an eighth of the strobe path, typical corner (transistors) | <= 20 pJ/bit | 3.744 |  |  | met on the schematic | schematic; transistors | tt 1088 bits compared of 1440 simulated |
+| energy_stretch: lane energy per data bit, stretch goal, typical corner (transistors) | <= 12 pJ/bit | 3.744 |  |  | met on the schematic (stretch) | schematic; transistors | tt 1088 bits compared of 1440 simulated |
+| model_eye_height: model against transistors on the eye height at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 0.205 | 0.6313 | 0.07294 | met on the schematic | schematic; model and transistors | tt 1088 bits compared of 1440 simulated; ss 1024 bits compared of 1440 simulated; ff 1088 bits compared of 1440 simulated |
 | model_eye_width: model against transistors on the eye width at the receiver pad, absolute error, every corner (model and transistors) | <= 20 % | 1.064 | 1.064 | 2.151 | met on the schematic | schematic; model and transistors | tt 1088 bits compared of 1440 simulated; ss 1024 bits compared of 1440 simulated; ff 1088 bits compared of 1440 simulated |
 | flow_violations: detailed-route DRC violations of the logic in the kit's stock OpenROAD flow (flow) | <= 0 violations | 0 |  |  | met | configured; flow | values tt 1 |
 | flow_derate: on-chip variation derate applied, early and late, in the flow's timing (flow) | >= 5 % | 5 |  |  | met | configured; flow | values tt 1 |
 | flow_word_clock: period constrained on the 125 MHz word clock (flow) | <= 8 ns | 8 |  |  | met | configured; flow | values tt 1 |
 | flow_fast_clock: period constrained on the 250 MHz clock of the 16:8 stage (flow) | <= 4 ns | 4 |  |  | met | configured; flow | values tt 1 |
-| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.0216 |  |  | met | configured; flow | values tt 1 |
-| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.2005 |  |  | met | configured; flow | values tt 1 |
-| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.264 |  |  | met | configured; flow | values tt 1 |
-| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.0693 |  |  | met | configured; flow | values tt 1 |
+| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.0777 |  |  | met | configured; flow | values tt 1 |
+| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.1654 |  |  | met | configured; flow | values tt 1 |
+| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.254 |  |  | met | configured; flow | values tt 1 |
+| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.076 |  |  | met | configured; flow | values tt 1 |
 | rx_offset: receiver input offset before trim, absolute, each slicer, worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 12.07 |  |  | met on the schematic | schematic; transistors | 30 mismatch samples (the locked row's), values tt 60 |
 | trim_step: largest step of the 5-bit strobe delay trim, slow corner (transistors) | <= 20 ps |  | 18.93 |  | met on the schematic | schematic; transistors | 32 codes, values ss 1 |
 | trim_range: delay from code 0 to code 31 of the strobe delay trim, slow corner (transistors) | >= 400 ps |  | 438 |  | met on the schematic | schematic; transistors | 32 codes, values ss 1 |
@@ -369,16 +369,16 @@ From the run of `signoff run signoff/celsi.toml` at commit e1b6cd951d8b0fe4e4a27
 | vref_monotonic: Vref DAC: codes whose output is not above the previous code's, every corner (transistors) | <= 0 codes | 0 | 0 | 0 | met on the schematic | schematic; transistors | 64 codes, values tt 1, ss 1, ff 1 |
 | channel_loss: insertion loss of the victim line at 1 GHz, 50 ohm ports, neighbours terminated (channel model) | >= 2 dB | 2.486 |  |  | met on the schematic | schematic; channel model | values tt 1 |
 | word_latency: word-to-word latency in 125 MHz cycles, every corner (logic on the model) | <= 6 cycles | 5 | 5 | 5 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
-| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 3014 | 3374 | 3488 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
-| training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 0 | 0 | 0 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
+| training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 3043 | 3403 | 3517 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
+| training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 1 | 0 | 0 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
 | training_vref: trained Vref code from an exhaustive sweep's centre, absolute, worst bit, every corner (logic on the model) | <= 1 steps | 0.5 | 0.5 | 0.5 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
-| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 100 |  |  | missed | configured; logic on the model | 68 cases of the logic bench |
-| logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 8 |  |  | met | configured; logic on the model | 68 cases of the logic bench |
-| logic_reset: outputs of the logic that are unknown after reset, Icarus (logic) | <= 0 outputs | 0 |  |  | met | configured; logic | 68 cases of the logic bench |
+| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 98 |  |  | missed | configured; logic on the model | 70 cases of the logic bench |
+| logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 10 |  |  | met | configured; logic on the model | 70 cases of the logic bench |
+| logic_reset: outputs of the logic that are unknown after reset, Icarus (logic) | <= 0 outputs | 0 |  |  | met | configured; logic | 70 cases of the logic bench |
 | prbs_spare: PRBS7 bit errors at 2 Gb/s on the byte's spare data bit through pads and channel beside the eight, every corner (transistors) | <= 0 bits | 0 | 0 | 0 | met on the schematic | schematic; transistors | tt 136 bits compared on the spare, lane 8; ss 128 bits compared on the spare, lane 8; ff 136 bits compared on the spare, lane 8 |
 | repair: cases of the 16-bit lane with one dead bit (each of a byte's eight data bits and its spare in turn, dead as an open microbump) in which training does not end with that bit mapped out, the byte's bits trained and PRBS7 error-free on all sixteen data bits (logic on the model) | <= 0 cases | 0 |  |  | met | configured; logic on the model | 22 repair cases of the logic bench (the 16-bit lane's), 44 runs |
 | repair_flagged: a byte with two dead bits ended in a flagged training error, with the other byte trained (logic on the model) | >= 1 cases | 2 |  |  | met | configured; logic on the model | 22 repair cases of the logic bench (the 16-bit lane's), 44 runs |
-| training_time_16: word clocks to train the 16-bit lane, both bytes with their spares, Vref, strobe delay and repair, worst of the repair cases (logic on the model) | <= 4000 cycles | 3800 |  |  | met | configured; logic on the model | 22 repair cases of the logic bench (the 16-bit lane's), 44 runs |
+| training_time_16: word clocks to train the 16-bit lane, both bytes with their spares, Vref, strobe delay and repair, worst of the repair cases (logic on the model) | <= 4000 cycles | 3840 |  |  | met | configured; logic on the model | 22 repair cases of the logic bench (the 16-bit lane's), 44 runs |
 | trim_step_setting0 (the project's row, not the specification's): largest step of the strobe delay trim on setting 0 (the short chain, the training's first), slow corner (transistors) | <= 20 ps |  | 18.93 |  | met on the schematic | schematic; transistors | 32 codes, values ss 1 |
 | trim_range_setting0 (the project's row, not the specification's): delay from code 0 to code 31 of the strobe delay trim on setting 0, slow corner (transistors) | >= 400 ps |  | 544 |  | met on the schematic | schematic; transistors | 32 codes, values ss 1 |
 | trim_monotonic_setting0 (the project's row, not the specification's): codes of the strobe delay trim on setting 0 whose delay is not above the previous code's, slow corner (transistors) | <= 0 codes |  | 0 |  | met on the schematic | schematic; transistors | 32 codes, values ss 1 |
@@ -391,7 +391,7 @@ From the run of `signoff run signoff/celsi.toml` at commit e1b6cd951d8b0fe4e4a27
 | des_word_setup_cold (the project's row, not the specification's): as des_word_setup, at the slow corner at -40 C (transistors) | >= 200 ps |  | 422.2 |  | met on the schematic | schematic; transistors | values ss 1 |
 | des_word_hold_cold (the project's row, not the specification's): as des_word_hold, at the slow corner at -40 C (transistors) | >= 200 ps |  | 282.6 |  | met on the schematic | schematic; transistors | values ss 1 |
 
-From the run of `signoff run signoff/rx_fe.toml` at commit e1b6cd951d8b0fe4e4a27071c6cf31ae1067b2e0 (signoff/rx_fe.limits.toml):
+From the run of `signoff run signoff/rx_fe.toml` at commit dca294e0cde27b1573f3b301329a61f6d3aaddee (signoff/rx_fe.limits.toml):
 
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status | Run on | Samples |
 |---|---|---|---|---|---|---|---|
@@ -414,30 +414,30 @@ The flow bench's log `spec/flow/tt_025C_1v80/command.log` of the lane's run (the
 | on-chip variation derate, early and late (%) | 5 |
 | period constrained on the 125 MHz word clock (ns) | 8 |
 | period constrained on the 250 MHz clock of the 16:8 stage (ns) | 4 |
-| worst setup slack, slow Liberty corner (ns) | 0.0216 |
-| worst hold slack, slow Liberty corner (ns) | 0.2005 |
-| worst setup slack, fast Liberty corner (ns) | 1.264 |
-| worst hold slack, fast Liberty corner (ns) | 0.0693 |
-| standard-cell area (um2) | 171809 |
-| core area (um2) | 353499 |
-| cell instances | 22300 |
-| power, the flow's final power report at its slow corner, OpenSTA's default activity (mW) | 32.56 |
-| power at the slow corner in mission mode: both bytes' training sequencers and PRBS checkers idle, their clock gates' enables low (mW) | 20.15 |
-| the flow's CPU time, user and system, summed over its steps' logs (minutes) | 88.78 |
-| the flow's wall time, its steps' elapsed times summed (minutes) | 28.71 |
-| the flow's time: its steps' elapsed times, as each step's log states them, added up (minutes) | 28.7 |
+| worst setup slack, slow Liberty corner (ns) | 0.0777 |
+| worst hold slack, slow Liberty corner (ns) | 0.1654 |
+| worst setup slack, fast Liberty corner (ns) | 1.254 |
+| worst hold slack, fast Liberty corner (ns) | 0.076 |
+| standard-cell area (um2) | 173448 |
+| core area (um2) | 355943 |
+| cell instances | 22414 |
+| power, the flow's final power report at its slow corner, OpenSTA's default activity (mW) | 23.78 |
+| power at the slow corner in mission mode: both bytes' training sequencers and PRBS checkers idle, their clock gates' enables low (mW) | 19.91 |
+| the flow's CPU time, user and system, summed over its steps' logs (minutes) | 104.1 |
+| the flow's wall time, its steps' elapsed times summed (minutes) | 34.36 |
+| the flow's time: its steps' elapsed times, as each step's log states them, added up (minutes) | 34.4 |
 
-The rows: row flow_violations (<= 0 violations): tt 0 violations, met; row flow_derate (>= 5 %): tt 5 %, met; row flow_word_clock (<= 8 ns): tt 8 ns, met; row flow_fast_clock (<= 4 ns): tt 4 ns, met; row slack_setup_slow (>= 0 ns): tt 0.0216 ns, met; row slack_hold_slow (>= 0 ns): tt 0.2005 ns, met; row slack_setup_fast (>= 0 ns): tt 1.264 ns, met; row slack_hold_fast (>= 0 ns): tt 0.0693 ns, met.
+The rows: row flow_violations (<= 0 violations): tt 0 violations, met; row flow_derate (>= 5 %): tt 5 %, met; row flow_word_clock (<= 8 ns): tt 8 ns, met; row flow_fast_clock (<= 4 ns): tt 4 ns, met; row slack_setup_slow (>= 0 ns): tt 0.0777 ns, met; row slack_hold_slow (>= 0 ns): tt 0.1654 ns, met; row slack_setup_fast (>= 0 ns): tt 1.254 ns, met; row slack_hold_fast (>= 0 ns): tt 0.076 ns, met.
 
 The logic's cells and flip-flops in its own quick synthesis (`make synth`: yosys flattened, abc on the typical Liberty, OpenSTA at the slow corner with ideal clocks), module by module, are in docs/logic.md, "Size and timing", of the same commit; the flow's own count is its cell instances above (its tap cells, the repair's buffers and the antenna diodes among them).
 
 ## Pending
 
-From signoff/pending as committed at the run's commit e1b6cd951d8b0fe4e4a27071c6cf31ae1067b2e0 (git show).
+From signoff/pending as committed at the run's commit dca294e0cde27b1573f3b301329a61f6d3aaddee (git show).
 
 | Pending | Reason |
 |---|---|
-| celsi:spec:logic_bench | unmet: 100 failed checks in 12 of the 180 (case, phase) runs of the bench logic (`LOGIC_JOBS=2 LOGIC_IDLE_JOBS=2 python3 -m celsi.logic_bench`, 68 byte cases and 22 cases of the 16-bit lane's repair at wclk phases 1.625 and 3.625 ns; logic on the model) in the run of .ci/run on a clean clone of 17b1f44, the training sequencer rebuilt on whole PRBS7 periods, after four recorded attempts on it (docs/attempts/logic_bench.md, second part); every miss is listed with its cause in tests/cases/logic_misses.txt (listed_misses 12, new_misses 0): logic16_retrain_repair (both phases: byte 0's confirmed delay window starts at code 13, then 12, at the sweep's run edge: delay 22 then 21, each 0.5 from the centre), and logic_offset_wide (both phases: the window sweep's run is wider than the widest-window run), logic_table_edge_hole_both and _vref (1.625 ns: a sparse failing code inside a window that the two-code scans step over), logic_table_edge_lens_both_r256 (both: a code erring at 1/256 passes a 512-bit confirmation), logic_table_no_run and logic_table_no_run_late (both: sparse errors eight codes deep, the walks reach the Vref bound) |
+| celsi:spec:logic_bench | unmet: 100 failed checks in 12 of the 180 (case, phase) runs of the bench logic (`LOGIC_JOBS=2 LOGIC_IDLE_JOBS=2 python3 -m celsi.logic_bench`, 68 byte cases and 22 cases of the 16-bit lane's repair at wclk phases 1.625 and 3.625 ns; logic on the model) in the run of .ci/run on a clean clone of e1b6cd9 (and of 17b1f44 before it), the training sequencer rebuilt on whole PRBS7 periods, after four recorded attempts on it (docs/attempts/logic_bench.md, second part); every miss is listed with its cause in tests/cases/logic_misses.txt (listed_misses 12, new_misses 0): logic16_retrain_repair (both phases: byte 0's confirmed delay window starts at code 13, then 12, at the sweep's run edge: delay 22 then 21, each 0.5 from the centre), and logic_offset_wide (both phases: the window sweep's run is wider than the widest-window run), logic_table_edge_hole_both and _vref (1.625 ns: a sparse failing code inside a window that the two-code scans step over), logic_table_edge_lens_both_r256 (both: a code erring at 1/256 passes a 512-bit confirmation), logic_table_no_run and logic_table_no_run_late (both: sparse errors eight codes deep, the walks reach the Vref bound) |
 | celsi:spec:trim_lost_codes | not built: the blocks bench runs the strobe trim at the codes of its strobe block runs and prints no trim_lost_codes (codes of every setting that the trim's pins select at which its output does not carry each edge of the strobe once); design runs of the trim bench's deck at every setting on the present cell (the figures in cells/stb_trim.spice; transistors, rx_fe extracted) found setting 2 losing its codes 19 .. 31 and setting 3 its codes 13 .. 31 at ss_125C_1v71 and setting 3 its code 31 at tt_025C_1v80, and the blocks bench's strobe runs at tt_025C_1v80 setting 3's code 24 (its second run), so that the model carries setting 3's sixteen codes with t3 set as lost there; settings 0 and 1 keep every code at the three corners; the part to build: the trim made to keep the clock at every code of every setting, the blocks bench's runs of every code of every setting and the figure |
 | celsi16_flow | not built: CI's flow bench takes the byte logic with its spare, celsi_logic #(.BITS(9)), the block that celsi16_logic instantiates twice, not celsi16_logic itself: celsi16_logic's flow (`make flow16`, a design run on three threads on the repair's first RTL) routed with no violation but missed setup at the slow corner by 1.24 ns (the 8:16 stage's half-clock path, since moved to clk125) and took 72 wall and 171 CPU minutes, some 54 minutes in CI, which would take CI past the 60 minutes that half its limit allows; the part to build: celsi16_logic through the flow within CI's time (one byte placed and routed as a block and placed twice, or a flow that holds its time), its bus's read paths (-0.30 ns from bus_addr in that run) closed |
-| byte_loads_nine_lanes | not built: the benches that stand in for the byte's loads on the strobe's clocks and the preamps' bias (benches/model/stb_net.spice and stb_codes.spice, which fit the model's strobe; benches/trim.spice; benches/decide.spice of signoff/rx_fe.toml; benches/loads/byte_clock_load.spice; pa_ac's tails; celsi.margins' transistor points) still load clk_e, clk_o and nbias with the eight data lanes, while the lane carries nine (the spare): in the lane, whose every block is in place, the sample offset at ss_125C_1v71 rose from 44.81 to 49.77 ps (row sample_offset, limit 50; `signoff sim signoff/celsi.toml lane` at each corner on the lane with its spare; 35.79 ps in the run of .ci/run on a clean clone of 17b1f44, des_div rebuilt, where the model trained code 14 there, not 15); the part to build: every such bench loaded with the nine lanes, and the rows taken again |
+| byte_loads_nine_lanes | not built: the benches that stand in for the byte's loads on the strobe's clocks and the preamps' bias (benches/model/stb_net.spice and stb_codes.spice, which fit the model's strobe; benches/trim.spice; benches/decide.spice of signoff/rx_fe.toml; benches/loads/byte_clock_load.spice; pa_ac's tails; celsi.margins' transistor points) still load clk_e, clk_o and nbias with the eight data lanes, while the lane carries nine (the spare): in the lane, whose every block is in place, the sample offset at ss_125C_1v71 rose from 44.81 to 49.77 ps (row sample_offset, limit 50; `signoff sim signoff/celsi.toml lane` at each corner on the lane with its spare; 35.79 ps in the run of .ci/run on a clean clone of 17b1f44, des_div rebuilt, where the model trained code 14 there, not 15; 32.86 ps in that of e1b6cd9, on the present stb_trim, code 14); the part to build: every such bench loaded with the nine lanes, and the rows taken again |

@@ -319,5 +319,7 @@ code 15 at both corners as before the spare, leaves the ninth lane's load out.
 In the run of `.ci/run` on a clean clone of 17b1f44 (des_div rebuilt on clk_e's fall, docs/failures/des_div-word-clock-on-the-next-edge.md),
 the model trained code 14 at ss_125C_1v71 and the lane's sample offset there was 35.79 ps (28.41 ps at tt,
 35.30 ps at ff); in that of e1b6cd9 (stb_trim's short chain resized,
-docs/failures/stb_trim-short-chain-slow-corner.md) it trained code 14 again there and the offset is 32.86
-ps (the README's lane table; 34.73 ps at tt on code 16, 34.26 ps at ff).
+docs/failures/stb_trim-short-chain-slow-corner.md) it trained code 14 again there and the offset was 32.86
+ps (34.73 ps at tt on code 16, 34.26 ps at ff); in that of dca294e (the training's DAC-end test,
+docs/failures/training-dac-end-cut-unflagged.md) the model trained code 15 at tt, and the offsets are
+22.91, 32.86 and 34.26 ps (the README's lane table).

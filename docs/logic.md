@@ -241,19 +241,19 @@ a trained code; dead (DEAD) each bit that passed no point of the whole training,
 
 ### Bounds
 
-Phases 1 to 6, the DAC-end test with them, end by word clock T_DELAY = 2950 (to_delay; the trained delay is
-then the middle of what the delay confirmation has, or d_s before it; where the bound falls before the
-DAC-end test has ended, no bit is taken out by it), phases 7 and 8 by T_VREF = 3720 (to_vref; the windows as far as
-they are confirmed), the check's second round only before T_REDO = 3790; a point in flight at a bound is
-dropped (the engine's abort). Every wait for a result has its own bound: a point's window is counted in
-word clocks whatever the stream does, the restart's wait is fixed, a walk's side takes at most WALK_MAX
-points, the alignment ALIGN_LIMIT = 40 word clocks. The check (at most two points of 1024 bits after the
-DAC's full settling) and the alignment (at most 12 + 40 + 7) follow: the training ends under 4 000 word
-clocks, the specification's training_time. Each ending is right or flagged: a fallback delay raises
-to_delay or no_common, an eye at the trim's first or last codes trains there with eye_cut, a dead bit is
-flagged and dead and leaves the others' training as it would be without it, and a bit whose offset lies
-beyond the DAC's range is flagged: as a dead bit where its eye does not reach into the DAC's span, by the
-DAC-end test where it does.
+Phases 1 to 6, the DAC-end test with them, end by word clock T_DELAY = 2950 (to_delay; the trained delay
+is then the middle of what the delay confirmation has, or d_s before it; where the bound falls before the
+DAC-end test has ended, no bit is taken out by it), phases 7 and 8 by T_VREF = 3720 (to_vref; the windows
+as far as they are confirmed), the check's second round only before T_REDO = 3790; a point in flight at a
+bound is dropped (the engine's abort). Every wait for a result has its own bound: a point's window is
+counted in word clocks whatever the stream does, the restart's wait is fixed, a walk's side takes at most
+WALK_MAX points, the alignment ALIGN_LIMIT = 40 word clocks. The check (at most two points of 1024 bits
+after the DAC's full settling) and the alignment (at most 12 + 40 + 7) follow: the training ends under
+4 000 word clocks, the specification's training_time. Each ending is right or flagged: a fallback delay
+raises to_delay or no_common, an eye at the trim's first or last codes trains there with eye_cut, a dead
+bit is flagged and dead and leaves the others' training as it would be without it, and a bit whose offset
+lies beyond the DAC's range is flagged: as a dead bit where its eye does not reach into the DAC's span, by
+the DAC-end test where it does.
 
 ### An offset beyond the DAC's range
 
@@ -277,21 +277,20 @@ spare (BITS = 9) the repair takes it as it takes any lane without a trained code
 
 What the test does not flag. A window of the whole range (0..63) is never cut, nor is a window touching an
 end that holds more than half the widest: narrow eyes at the DAC's ends beside eyes as narrow train
-(logic_table_narrow: 0..4 and 59..63 among windows of 4 and 5 codes), as does a window cut by the DAC's end
-whose bit the DAC can still centre by this measure. The widest window is only the least height of the eye:
-where every other window is the whole range (the eye taller than the DAC's span, as at every corner of the
-link model), the test flags a bit only once its eye's centre lies beyond the DAC's end by half the eye's
-height less 31.5 codes or more. Design runs of celsi.training's sweep, whose DAC-end rule is the logic's
-(make_model, model_sweeps and delay_centre on the link model of the blocks bench's params.json at each
-corner in the run of .ci/run on a clean clone of 99f2480; nine lanes, setting 0, the other lanes'
-offsets -20..+20 mV, no skew; one lane's offset in 5 mV steps): a positive offset is flagged from +205 mV
-at tt_025C_1v80, +180 mV at ss_125C_1v71 and +215 mV at ff_n40C_1v89; between the DAC's end and those
-offsets the bit trains unflagged at the middle of its cut window, which there holds 33 or more codes (16
-or more codes from its visible edge). A byte whose every bit is cut alike (a common
-offset, VTT itself out of place) has no wider window to measure the height by and is not flagged by the
-test. The exhaustive sweep's centre (celsi/training.py) leaves the cut bits out as it leaves out those
-that pass nowhere: dac_cut_bits at the centre of the other bits, rounded down, then the centre taken
-again without them.
+(logic_table_narrow: 0..4 and 59..63 among windows of 4 and 5 codes). The widest window is only the least
+height of the eye: where every other window is the whole range (the eye taller than the DAC's span, as at
+every corner of the link model), the test flags a bit only once its eye's centre lies beyond the DAC's end
+by half the eye's height less 31.5 codes or more. Design runs of celsi.training's sweep, whose DAC-end
+rule is the logic's (make_model, model_sweeps and delay_centre on the link model of the blocks bench's
+params.json at each corner in the run of .ci/run on a clean clone of 99f2480; nine lanes, setting 0, the
+other lanes' offsets -20..+20 mV, no skew; one lane's offset in 5 mV steps): a positive offset is flagged
+from +205 mV at tt_025C_1v80, +180 mV at ss_125C_1v71 and +215 mV at ff_n40C_1v89; between the DAC's end
+and those offsets the bit trains unflagged at the middle of its cut window, which there holds 33 or more
+codes (16 or more codes from its visible edge). A byte whose every bit is cut alike (a common offset, VTT
+itself out of place) has no wider window to measure the height by and is not flagged by the test. The
+exhaustive sweep's centre (celsi/training.py) leaves the cut bits out as it leaves out those that pass
+nowhere: dac_cut_bits at the first centre (of every bit that passes somewhere), rounded down, then the
+centre taken again without them.
 
 ### The cost, in word clocks
 
@@ -300,11 +299,11 @@ step), a walk's point S + 3 + N + PIPE + 2 (45 for a 512-bit point after a one-c
 first try 16 points (about 230), each later try 4 (about 80); the touch test about 55 where no end
 touches, 115 an end that does; a scan 33 points (about 600); the window sweep 64 points (about 870); a
 Vref confirmation two sides of one to eight points; the delay confirmation two to four points a side; the
-check 90; the alignment under 60; the DAC-end test 28 (29 with the spare). On the model at the three corners (the blocks bench in the run of
-.ci/run on a clean clone of 890193d, the model fitted to schematic block runs with rx_fe extracted) the
-whole training took 3 010 (tt_025C_1v80, setting 0), 3 443 (ss_125C_1v71, setting 1) and 3 483
-(ff_n40C_1v89, setting 2) word clocks, each at the sweep's centre delay (0 steps) and Vref codes 0.5 steps
-from their centres; on the bench's cases at most 3 764 (below).
+check 90; the alignment under 60; the DAC-end test 28 (29 with the spare). On the model at the three
+corners (the blocks bench in the run of .ci/run on a clean clone of 890193d, the model fitted to schematic
+block runs with rx_fe extracted) the whole training took 3 010 (tt_025C_1v80, setting 0), 3 443
+(ss_125C_1v71, setting 1) and 3 483 (ff_n40C_1v89, setting 2) word clocks, each at the sweep's centre
+delay (0 steps) and Vref codes 0.5 steps from their centres; on the bench's cases at most 3 764 (below).
 
 ### Lint
 

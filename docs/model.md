@@ -204,15 +204,17 @@ the strobe path with its sixteen loads.
 
 ### The strobe's tables a setting
 
-The blocks bench at tt_025C_1v80 in the run of `.ci/run` on a clean clone of e1b6cd9 (CELSI_BLOCK_WORKERS=2,
+The blocks bench at tt_025C_1v80 in the run of `.ci/run` on a clean clone of dca294e (CELSI_BLOCK_WORKERS=2,
 four idle workers; schematic cells, rx_fe extracted, the present stb_trim): setting 0's fit, clk_e d0
 912.05 ps and weights 10.82, 27.13, 51.00, 107.86, 220.35 ps (t0 .. t4), clk_o d0 1445.40 ps and
 13.33, 25.42, 50.13, 115.02, 220.60 ps; rms residuals 1.00, 0.43, 2.42 and 0.00 ps at settings 0 .. 3
 (setting 3 fitted on its four codes without t3, the bit whose codes lost the clock, so that its sixteen
 codes with t3 set are carried as lost); clk_e's range 417.2, 347.6, 838.5 and 633.9 ps at settings 0 ..
-3; duty error 43.3 ps at its worst code (setting 0); the block runs 195 s of wall time. The training stayed on setting 0 (its touch test found no full window at code 31 or 0) and
-trained delay 16, the sweep's centre 16.0, in the run of delay codes 7 .. 25 at which every bit passes
-the DAC's whole range, Vref 0.5 steps from the centres, in 3014 word clocks, 5 cycles of word latency.
+3; duty error 43.3 ps at its worst code (setting 0); the block runs 217 s of wall time. The training stayed
+on setting 0 (its touch test found no full window at code 31 or 0) and trained delay 15, the middle of
+its confirmed delay window 7 .. 24, a step from the sweep's centre 16.0 (the run of delay codes 7 .. 25 at
+which every bit passes the DAC's whole range), Vref 0.5 steps from the centres, in 3043 word clocks, 5
+cycles of word latency.
 The same run's blocks bench at ss_125C_1v71 moved to setting 1 at word clock 384 and trained delay 14 (the sweep's
 centre), at ff_n40C_1v89 to settings 1 and 2 at word clocks 384 and 500 and trained delay 15.
 

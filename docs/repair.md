@@ -1,7 +1,7 @@
 # The logic bench's repair cases (CELSI16)
 
 The 16-bit lane's repair is checked in the logic bench (`python3 -m celsi.logic_bench`, the sign-off bench
-`logic`, no corners) beside its 68 byte cases: celsi16_logic (two celsi_logic #(.BITS(9)), one register
+`logic`, no corners) beside its 70 byte cases: celsi16_logic (two celsi_logic #(.BITS(9)), one register
 bus) in Icarus through cocotb, each byte on its own nine-lane link model. What follows is of the logic on
 the model: no transistor runs, no layout.
 

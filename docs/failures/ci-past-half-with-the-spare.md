@@ -29,3 +29,10 @@ setting), so the blocks and the logic bench started 2.6 minutes later and the sp
 bench at minute 49.6; the lane at ff_n40C_1v89 took 33.0 minutes, and the faults' round ended with the
 logic bench's fault (12.5 minutes). Still not fixed: the same three causes, and now the trim bench's
 second setting on the spec's critical path.
+
+Seen again, alone on the machine: the run of `.ci/run` on a clean clone of 99f2480 (documents after
+e1b6cd9) passed in 52.3 minutes (spec 41.4, faults 10.8) and that of dca294e (the training's DAC-end
+test, the logic bench's two cases more) in 71.7 minutes (spec 59.5, faults 12.2; 1561 tests): in the
+latter every bench of the spec took 1.1 to 1.4 times its wall time in the run of e1b6cd9 (the lane at
+ff_n40C_1v89 39.5 minutes, the flow 34.8, the trim bench 8.4, the logic bench 14.8), the machine's speed
+moving by that much from one run to the next with the same schedule. Still not fixed: the same causes.
