@@ -430,17 +430,18 @@ meets setup at both corners (slack_setup_slow 0.0777 ns, the results above).
 
 The bench flow in the run of `.ci/run` that the results name ("How these figures were made", at the
 idle priority, its steps up to the clock tree on four threads and the rest on eight, FLOW_CORES=8):
-no detailed-route violation; worst setup slack +0.0216 ns at the slow corner and +1.2639 ns at the fast,
-worst hold slack +0.2005 and +0.0693 ns, after detailed routing and OpenRCX extraction (the rows
+no detailed-route violation; worst setup slack +0.0777 ns at the slow corner and +1.2537 ns at the fast,
+worst hold slack +0.1654 and +0.0760 ns, after detailed routing and OpenRCX extraction (the rows
 slack_setup_slow, slack_hold_slow, slack_setup_fast, slack_hold_fast, all met, the slow corner's setup by
-22 ps); 22,300 cell instances of 171,809 um2 in a 353,499 um2 core; 32.56 mW at the slow corner with
-OpenSTA's default activity and 20.15 mW in mission mode; 28.7 minutes and 88.8 CPU minutes (the bench's
-flow_wall_min and flow_cpu_min), the same figures as the design run below, to the last digit.
+78 ps); 22,414 cell instances of 173,448 um2 in a 355,943 um2 core; 23.78 mW at the slow corner with
+OpenSTA's default activity and 19.91 mW in mission mode; 34.4 minutes and 104.1 CPU minutes (the bench's
+flow_wall_min and flow_cpu_min; 22.9 and 73.5 in the run of 99f2480 on the logic before the DAC-end
+test, whose figures were +0.0216 / +1.2639 ns of setup slack, +0.2005 / +0.0693 ns of hold, 22,300
+instances, 32.56 mW and 20.15 mW in mission mode).
 
-A design run of the byte's flow before that run (`FLOW_CORES=4 signoff sim signoff/celsi.toml flow` on
-the same logic, four threads beside other work): no violation, setup +0.0216 ns at the slow corner and
-+1.2639 at the fast, hold +0.2005 and +0.0693 ns, 22,300 instances, 32.56 mW (20.15 mW in mission mode),
-24.6 wall and 75.9 CPU minutes. The setup slack at the slow corner stays under the +1.0 ns aimed at
+A design run of the byte's flow on the logic before the DAC-end test (`FLOW_CORES=4 signoff sim
+signoff/celsi.toml flow`, four threads beside other work) gave those figures of that logic to the last
+digit in 24.6 wall and 75.9 CPU minutes. The setup slack at the slow corner stays under the +1.0 ns aimed at
 earlier (docs/attempts/flow_slack.md: the attempts before the sequencer's rebuild).
 
 ## The drawn receiver front end
@@ -551,12 +552,12 @@ add up to their supply's current at every time point (a block left out or counte
 and takes each block's mean power over the energy's window, one whole PRBS7 period after the settling
 time: the data bits' blocks of both parts, the strobe's, the bias's and the word clock's of part 0. In
 the run that the tables name (transistors, rx_fe extracted; 1088, 1024 and 1088 bits compared), at
-tt_025C_1v80: VDD 61.2 mW with the spare's blocks (5.25 of it) and VTT 4.24 mW, 3.750 pJ/bit; the eight
+tt_025C_1v80: VDD 61.1 mW with the spare's blocks (5.25 of it) and VTT 4.24 mW, 3.744 pJ/bit; the eight
 data lanes' drivers 21.2 mW (the signalling itself, 38 % of the VDD power without the spare), their
 receiver front ends 10.4, the deserialisers 5.89, the serialisers 3.43, the DACs 1.08 (the DAC run's
-static figure, 1.079 mW, to the digit), and the strobe path 13.4 mW (its transmitter 3.73, receiver
-3.03, trim 2.74, clk_buf 3.91), an eighth of which each data bit's energy carries; the bias and the
-word-clock divider 0.52 together. The VDD power is 61.2 / 53.0 / 73.2 mW at tt / ss / ff (3.750 / 3.219
+static figure, 1.079 mW, to the digit), and the strobe path 13.3 mW (its transmitter 3.73, receiver
+3.03, trim 2.63, clk_buf 3.90), an eighth of which each data bit's energy carries; the bias and the
+word-clock divider 0.52 together. The VDD power is 61.1 / 53.0 / 73.2 mW at tt / ss / ff (3.744 / 3.219
 / 4.528 pJ/bit). docs/datasheet.md, "Power and energy", gives
 every block at each corner in mW and in pJ/bit; the logic's power is the flow's, apart from the lane's.
 
@@ -610,8 +611,9 @@ run that they name):
 | training word clocks | 3042 | 2987 | 2488 |
 
 The row is met at every corner (at most 50 ps); the goal of 25 ps is met at tt in these runs and missed
-at ss (30.9 ps) and ff (26.1 ps), and in the tables' run it is missed at every corner (34.7 / 32.9 / 34.3
-ps at tt / ss / ff, on setting 0 code 16, setting 1 code 14 and setting 2 code 15, the sweeps' centres). In those runs slicer O samples later than slicer E by about the strobe's duty
+at ss (30.9 ps) and ff (26.1 ps), and in the tables' run it is met at tt and missed at ss and ff (22.9 /
+32.9 / 34.3 ps at tt / ss / ff, on setting 0 code 15, a step before the sweep's centre 16, setting 1 code
+14 and setting 2 code 15, the sweeps' centres). In those runs slicer O samples later than slicer E by about the strobe's duty
 error, clk_o rising 37 to 51 ps more than one UI after clk_e at the trained codes. stb_buf's rise is slowed against the
 preamp's slow fall (its header), but the drawn preamp's output wiring slows the strobe preamp's fall
 further than the schematic did (its duty error at ss went from 38.8 to 74.8 ps at its worst code), and
