@@ -30,8 +30,12 @@
 *                 3        375.5    538.5  24.60     0          none        530.7  563.9  1049.2  1080.2
 *   The rows trim_step, trim_range and trim_monotonic are judged at ss_125C_1v71 on settings 0 and 1, those
 *   on which the training can end there (celsi.trim.SLOW_SETTINGS; the project's rows *_setting0 on
-*   setting 0 alone): 18.93 / 544.0 ps / 0 on setting 0, 15.86 / 438.0 ps / 0 on setting 1. At ss, -40 C,
-*   1.71 V (no row) setting 0 keeps every code: step_max 20.48 ps, range 574.7 ps, no reversal.
+*   setting 0 alone): 18.93 / 544.0 ps / 0 on setting 0, 15.86 / 438.0 ps / 0 on setting 1, steps of the
+*   trim's own delay, in to out. The step at the slicers' clock is larger, since the code's loads on out
+*   slow clk_buf's input edge: the path figure S steps by 20.94 ps at most on setting 0 (codes 18 to 19)
+*   and 18.90 ps on setting 1 (codes 1 to 2) (the trim bench's path_ps in the run of .ci/run on a clean
+*   clone of dca294e; no row holds it). At ss, -40 C, 1.71 V (no row) setting 0 keeps every code:
+*   step_max 20.48 ps, range 574.7 ps, no reversal.
 *   The training on the link model fitted to the block runs at each corner (the blocks bench in the run
 *   of .ci/run on a clean clone of dca294e): tt trains setting 0, delay 15 (its confirmed window 7..24),
 *   a step from the sweep's centre 16, the middle of the delay codes 7..25 at which every bit passes the

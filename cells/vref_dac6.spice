@@ -120,7 +120,9 @@
 *     previous 4 / 8 gate (2.1 kohm, same model and corner). ss at -40 C is not a corner of the project:
 *     there both lose most of their conduction at the top taps (kit model, 0.98 V: nfet_01v8_lvt
 *     480 kohm*um, pfet_01v8 380 kohm*um), the previous gates as well as these switches; the DC value
-*     holds, and settling there is not checked.
+*     holds, and the DAC settles there more slowly than the training's waits: a full-scale jump beyond
+*     S_VFULL, one code at the top taps beyond S_V1 (by the switches' conduction; the project has no
+*     settling run there). Its effect on the training is not measured by the project.
 *     Only the four pair switches touch vref: a tree on b4 and b5 put a node that had held a tap up to
 *     32 LSB away, and a 32 um gate switching one way, on vref at the carry (failure note "vref_dac6: slow
 *     mid-scale carry through an nfet tree on b3, b4, b5"); decoding only b1 b0 at the taps hung 28 lines

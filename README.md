@@ -33,28 +33,32 @@ The blocks, and the logic beside them, are described in "The blocks" below.
 ## Results
 
 The specification's rows at each of its corners, and the lane's and the blocks bench's own figures, from
-one run of `.ci/run` on a clean clone of commit dca294e (signoff/celsi.toml: SIGNOFF OPEN, all that
-failed is on signoff/pending; signoff/rx_fe.toml: SIGNOFF PASS, its table under "The drawn receiver front
-end" below; only SIGNOFF PASS is signed off). signoff/pending holds one row unmet, logic_bench (after four
+one run of `.ci/run` on a clean clone of commit dca294e (signoff/celsi.toml: SIGNOFF OPEN, all that failed
+is on signoff/pending; signoff/rx_fe.toml: SIGNOFF PASS, its table under "The drawn receiver front end"
+below; only SIGNOFF PASS is signed off). signoff/pending holds one row unmet, logic_bench (after four
 recorded attempts on the rebuilt training sequencer, docs/attempts/logic_bench.md: 10 of its 184 runs
-miss, each listed with its cause in tests/cases/logic_misses.txt), one row not built yet, trim_lost_codes
-(the strobe trim's codes that lose the clock, at every setting), "not measured" below, and two parts of
-the 16-bit lane not built: celsi16_logic through the flow in CI (CI's flow takes the byte logic with its
-spare) and the byte's clock and bias loads of nine lanes in the benches that stand in for them. The 16-bit
-lane's rows (prbs_spare at every corner, repair, repair_flagged, training_time_16) are met: "CELSI16: the
-16-bit lane with lane repair" below. The power by block is in docs/datasheet.md, "Power and energy" ("What the
-lane does" below). The last eight rows, des_*, are the project's own (signoff/celsi.toml), not the
-specification's: the words that des8 gives the logic and the window of its word register, from the des
-bench at each corner and at the slow corner at -40 C ("The blocks" below). Transistor figures are of
-schematics of kit devices, except
-each data bit's receiver front end, rx_fe, which is drawn and simulated extracted (capacitance) in every
-lane and block run: the lane's netlist at each corner holds rx_fe as Magic's flat extraction, 208
-capacitors beside its devices. signoff's status column says "on the schematic" for the lane's
-configuration, whose other blocks are schematics; it says "met" for the drawn block's own. Model figures
-are the link model's. The flow rows' figures (marked "(flow)") are of the logic's netlist placed and
-routed by the stock OpenROAD flow, timed with parasitics that OpenRCX extracted from that route. The tables are written by `python3 -m celsi.datasheet build/signoff/celsi README.md
---drawn build/signoff/rx_fe` from that run's own tables and command logs, never typed; how the run was
-made, and what the figures are, follows the tables.
+miss, each listed with its cause in tests/cases/logic_misses.txt), one row missed that no bench of the run
+measures, trim_lost_codes (the strobe trim's codes that lose the clock, at every setting: "not measured"
+below, the run's status, since no bench prints its figure; design runs of the trim bench's deck at every
+setting on the present cell, `make trim-settings` with the figures in cells/stb_trim.spice, find setting 2
+losing its codes 19 .. 31 and setting 3 its codes 13 .. 31 at ss_125C_1v71, 32 codes, and setting 3 its
+code 31 at tt_025C_1v80, against the row's 0; settings 0 and 1 keep every code at the three corners), and
+two parts of the 16-bit lane not built: celsi16_logic through the flow in CI (CI's flow takes the byte
+logic with its spare) and the byte's clock and bias loads of nine lanes in the benches that stand in for
+them. The 16-bit lane's rows (prbs_spare at every corner, repair, repair_flagged, training_time_16) are
+met: "CELSI16: the 16-bit lane with lane repair" below. The power by block is in docs/datasheet.md, "Power
+and energy" ("What the lane does" below). The last eight rows, des_*, are the project's own
+(signoff/celsi.toml), not the specification's: the words that des8 gives the logic and the window of its
+word register, from the des bench at each corner and at the slow corner at -40 C ("The blocks" below).
+Transistor figures are of schematics of kit devices, except each data bit's receiver front end, rx_fe,
+which is drawn and simulated extracted (capacitance) in every lane and block run: the lane's netlist at
+each corner holds rx_fe as Magic's flat extraction, 208 capacitors beside its devices. signoff's status
+column says "on the schematic" for the lane's configuration, whose other blocks are schematics; it says
+"met" for the drawn block's own. Model figures are the link model's. The flow rows' figures (marked
+"(flow)") are of the logic's netlist placed and routed by the stock OpenROAD flow, timed with parasitics
+that OpenRCX extracted from that route. The tables are written by `python3 -m celsi.datasheet
+build/signoff/celsi README.md --drawn build/signoff/rx_fe` from that run's own tables and command logs,
+never typed; how the run was made, and what the figures are, follows the tables.
 
 <!-- results: begin -->
 <!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit dca294e0cde27b1573f3b301329a61f6d3aaddee -->
@@ -164,29 +168,29 @@ made, and what the figures are, follows the tables.
 
 ### How these figures were made
 
-Every figure above comes from one run of `.ci/run` on a clean clone of commit dca294e (`git clone` of
-the project into a new folder, ../shared beside it) with an empty HOME, in this machine's environment
+Every figure above comes from one run of `.ci/run` on a clean clone of commit dca294e (`git clone` of the
+project into a new folder, ../shared beside it) with an empty HOME, in this machine's environment
 otherwise, on its 8 cores, alone on the machine: 71.7 minutes in all (`make setup` and `make layout` in
 under a minute, then `signoff run -j 3 signoff/celsi.toml`, the spec 59.5 minutes and the three planted
 faults 12.2 more, all three caught (faults: 3 of 3 items passed), and beside it on one thread `signoff run
 -j 1 signoff/rx_fe.toml`, SIGNOFF PASS, 5.8 minutes, then `make test`, 1561 passed in 6.6 minutes). The
-commit after it changes this README, docs/datasheet.md (`make datasheet` from that run), signoff/pending's
-text, docs/lane-runtime.md's note on the sample offset, docs/model.md's and cells/stb_trim.spice's
-figures of the training on the model (that run's), docs/repair.md's repair figures, the failure note on
-CI's time and docs/logic.md's wording of the DAC-end test (comments and documents only). The lanes ran at
-1.16 to 1.77 ngspice CPU seconds a simulated bit (the lane table; 1.06 to 1.56 in the run of e1b6cd9, the
-same lanes: the machine ran the spec's benches 1.1 to 1.4 times slower in this run, "The whole CI" below).
-The transistor figures are
-of schematics of kit transistors and kit passives with junction areas, the estimated wire loads of the
-routes between blocks, and rx_fe extracted. Model figures are the link model's, on parameters fitted at
-that corner (to block runs with rx_fe extracted); a rate from the model is an estimate under the noise
-and jitter it states (docs/model.md).
-Empty cells are rows whose bench is not built yet or corners a row does not name. celsi.datasheet writes
-the tables only from a whole run's folder (its report.json with a whole run's verdict, the run's commit in
-its file `commit`, which `make signoff` and `.ci/run` write there after the run since signoff's report
-records none, and which names the run in the tables' notes and the datasheet, spec/values.csv and
-spec/table.md with every locked row, and the lane's and the blocks bench's command logs at every corner
-with every figure of their tables); it refuses anything less in one line and leaves the README as it was.
+commits after it change documents and comments only, and two fault patches' line numbers: this README and
+docs/datasheet.md (`make datasheet` from that run, and its template's words on trim_lost_codes and on the
+strobe's step at the slicers' clock), signoff/pending's text, docs/lane-runtime.md, docs/model.md,
+docs/repair.md, docs/logic.md, a failure note, and the headers of cells/stb_trim.spice and
+cells/vref_dac6.spice. The lanes ran at 1.16 to 1.77 ngspice CPU seconds a simulated bit (the lane table;
+1.06 to 1.56 in the run of e1b6cd9, the same lanes: the machine ran the spec's benches 1.1 to 1.4 times
+slower in this run, "The whole CI" below). The transistor figures are of schematics of kit transistors and
+kit passives with junction areas, the estimated wire loads of the routes between blocks, and rx_fe
+extracted. Model figures are the link model's, on parameters fitted at that corner (to block runs with
+rx_fe extracted); a rate from the model is an estimate under the noise and jitter it states
+(docs/model.md). Empty cells are rows whose bench is not built yet or corners a row does not name.
+celsi.datasheet writes the tables only from a whole run's folder (its report.json with a whole run's
+verdict, the run's commit in its file `commit`, which `make signoff` and `.ci/run` write there after the
+run since signoff's report records none, and which names the run in the tables' notes and the datasheet,
+spec/values.csv and spec/table.md with every locked row, and the lane's and the blocks bench's command
+logs at every corner with every figure of their tables); it refuses anything less in one line and leaves
+the README as it was.
 
 ![Eye at the receiver pad](docs/img/eye_tt.png) ![Channel loss](docs/img/channel_loss.png)
 
@@ -588,7 +592,14 @@ run) holds a 5-bit code and a 2-bit setting, in the order that the training trie
 chain (six loaded nodes), the typical corner's; 1, the long chain with its coarse loads, which samples one
 UI later, the slow corner's (each bit is still sampled at its own eye's centre, so no latency changes:
 1.044 ns at ss in the tables' run); 2, the long chain with its larger-range bank, the fast corner's; 3,
-both. The training (docs/logic.md, "Training", phase 2) starts at setting 0 and moves on while a short
+both. The rows trim_step, trim_range and trim_monotonic are of the trim's own delay, from its input to its
+output at 50 % (their definition): at ss_125C_1v71 in the tables' run its largest step is 18.93 ps on
+setting 0 and 15.86 ps on setting 1. The step seen at the slicers' clock is larger, since the code's
+loads on the trim's output node slow clk_buf's input edge: the trim bench's path figure of each code (its
+log's path_ps, the strobe preamp's crossing to clk_e's 50 % point) steps by 20.94 ps at most on setting 0
+(codes 18 to 19) and 18.90 ps on setting 1 (codes 1 to 2) in the same run (the largest difference of
+neighbouring codes' path_ps in that bench's log; no row holds it). The training (docs/logic.md,
+"Training", phase 2) starts at setting 0 and moves on while a short
 touch test finds every found bit's window open at delay code 0 or 31 at both extreme Vref codes; the
 register DELAY holds the setting in [6:5]; eye cut now flags a window cut at the trained setting. The
 link model (docs/model.md) carries each setting's clk_e and clk_o delays, fitted to d0 + sum of five bit
@@ -617,12 +628,13 @@ at ss (30.9 ps) and ff (26.1 ps), and in the tables' run it is met at tt and mis
 error, clk_o rising 37 to 51 ps more than one UI after clk_e at the trained codes. stb_buf's rise is slowed against the
 preamp's slow fall (its header), but the drawn preamp's output wiring slows the strobe preamp's fall
 further than the schematic did (its duty error at ss went from 38.8 to 74.8 ps at its worst code), and
-the mirror was not retuned for it. Not met, beside it (goals of the design, no row): the long chain's
-larger range (settings 2 and 3) loses the clock at the slow corner's top codes (design runs of the trim
-bench's deck at every setting on the present cell, the figures in cells/stb_trim.spice: at ss_125C_1v71
-setting 2 loses its codes 19 .. 31 and setting 3 its codes 13 .. 31, at tt_025C_1v80 setting 3 its code 31;
-the trim bench measures settings 0 and 1, `make trim-settings` every setting), which the training never
-reaches at ss (setting 1 fits there) and the model carries as lost codes. Setting 0, on which the training can also end at ss, meets the trim's
+the mirror was not retuned for it. Missed beside it, the row trim_lost_codes (no bench of the run
+measures it, signoff/pending): the long chain's larger range (settings 2 and 3) loses the clock at the
+slow corner's top codes (design runs of the trim bench's deck at every setting on the present cell, the
+figures in cells/stb_trim.spice: at ss_125C_1v71 setting 2 loses its codes 19 .. 31 and setting 3 its
+codes 13 .. 31, at tt_025C_1v80 setting 3 its code 31; the trim bench measures settings 0 and 1, `make
+trim-settings` every setting), which the training never reaches at ss (setting 1 fits there) and the
+model carries as lost codes. Setting 0, on which the training can also end at ss, meets the trim's
 rows there (the trim bench judges settings 0 and 1) and keeps the clock at every code with the byte's
 whole load (docs/failures/stb_trim-short-chain-slow-corner.md). Every setting's worst-code duty error (the
 blocks bench, over the four settings' 128 codes, in the tables' run) is 43.3 / 48.9 ps at tt / ff, against 7.2 / 37.8 / 16.8 ps

@@ -197,6 +197,12 @@ its strobe run of codes 16, 24, 25 and 27 keeps few of its clock's edges, and th
 late at the codes that it keeps there (each setting's table is in the blocks bench's parameter file,
 stb_clk_e_s and stb_clk_o_s, docs/model.md).
 
+The rows trim_step, trim_range and trim_monotonic are of the trim's own delay, from its input to its output
+(their definition). The step seen at the slicers' clock is larger, since the code's loads on the trim's
+output node slow clk_buf's input edge: the trim bench prints each code's path figure, the strobe preamp's
+crossing to clk_e (path_ps in its log; the README's section on the strobe path gives its largest step in
+the run that the tables name).
+
 ## Latency
 
 {{latency}}
@@ -217,6 +223,12 @@ several values), its status as the run's table gives it, what it was run on (the
 run's values, and the source that the row names) and its samples.
 
 {{rows}}
+
+trim_lost_codes, which reads not measured (no bench of the run prints its figure: its part is not built,
+Pending), is missed: design runs of the trim bench's deck at every setting on the present cell (`make
+trim-settings`, the figures in cells/stb_trim.spice; schematic, rx_fe extracted) find setting 2 losing its
+codes 19 .. 31 and setting 3 its codes 13 .. 31 at ss_125C_1v71 (32 codes) and setting 3 its code 31 at
+tt_025C_1v80, against the row's 0; settings 0 and 1 keep every code at the three corners.
 
 ## The logic's area and timing
 

@@ -182,9 +182,13 @@ its 500 ps half period; des8's one-bit disturbance at a code change); after a Vr
 settling to half an LSB at the slow corner (cells/vref_dac6.spice, benches/blocks/dac_step.spice at
 ss_125C_1v71: one code 20.5 ns, full scale 127.1 ns, between them 20.5 + 106.6 ln(n) / ln(63) ns): one
 code S_V1 = 3 (24 ns), up to three S_V3 = 7 (56 ns, the scans' two-code steps), any change S_VFULL = 16
-(128 ns >= 127.1: the first point of every phase, scan or walk side, whose codes jump). The cocotb test
-probe_latency finds the first error 5 word clocks after a delay code change at the pins at every phase of
-wclk that it runs (the model's emulation and the window-table loopback), which is the engine's PIPE.
+(128 ns >= 127.1: the first point of every phase, scan or walk side, whose codes jump). At ss, -40 C,
+1.71 V, not a corner of the project, the DAC settles more slowly than these waits: a full-scale jump
+beyond S_VFULL, one code at the top taps beyond S_V1 (its switches lose most of their conduction there,
+cells/vref_dac6.spice; the project has no settling run there); its effect on the training is not measured
+by the project. The cocotb test probe_latency finds the first error 5 word clocks after a delay code
+change at the pins at every phase of wclk that it runs (the model's emulation and the window-table
+loopback), which is the engine's PIPE.
 
 ### Phases
 
