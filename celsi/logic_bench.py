@@ -26,8 +26,8 @@ other value refused. Every (case, phase) run is checked:
   - the bits flagged are exactly the case's out-of-range bits (those that pass nowhere) and its
     vref_cut_bits (those whose Vref window the DAC's end cuts: an offset beyond the DAC's range, the eye
     reaching into it; celsi.training.dac_cut_bits), or the case's expect_flagged_bits where it says
-    expect_no_common;
-    every out-of-range bit flagged reads ERR_i > 0 in PRBS mode after training (a dead bit never reads 0);
+    expect_no_common; every out-of-range bit flagged reads ERR_i > 0 in PRBS mode after training (a dead
+    bit never reads 0);
   - the flag no common eye raised exactly where the case says expect_no_common (not checked where every
     bit is out of range);
   - a delay loop that found no centre run (RUN's length 0) with no flag (no common eye, the delay loop's

@@ -146,8 +146,9 @@ def delay_centre(sweeps):
     """The sweep's delay centre over all bits: (centre, left_out, m).
 
     sweeps: sequence of 8 sweeps (one a data bit), or 9 (one a lane of a byte with its spare).
-    left_out: the bits that pass nowhere and those that the DAC's end cuts at the centre of the others
-    (dac_cut_bits at the first centre, rounded down; the module docstring), flagged, in bit order.
+    left_out: the bits that pass nowhere and those that the DAC's end cuts (dac_cut_bits at the first
+    centre, that of every bit that passes somewhere, rounded down; the module docstring), flagged, in bit
+    order.
     m: the minimum window width over the remaining bits at each delay code (int [32]).
     Raises TrainingError if no bit passes anywhere.
     """

@@ -597,8 +597,8 @@ output at 50 % (their definition): at ss_125C_1v71 in the tables' run its larges
 setting 0 and 15.86 ps on setting 1. The step seen at the slicers' clock is larger, since the code's
 loads on the trim's output node slow clk_buf's input edge: the trim bench's path figure of each code (its
 log's path_ps, the strobe preamp's crossing to clk_e's 50 % point) steps by 20.94 ps at most on setting 0
-(codes 18 to 19) and 18.90 ps on setting 1 (codes 1 to 2) in the same run (the largest difference of
-neighbouring codes' path_ps in that bench's log; no row holds it). The training (docs/logic.md,
+(codes 18 to 19) and 18.90 ps on setting 1 (codes 1 to 2) in the same run (schematic, rx_fe extracted;
+the largest difference of neighbouring codes' path_ps in that bench's log; no row holds it). The training (docs/logic.md,
 "Training", phase 2) starts at setting 0 and moves on while a short
 touch test finds every found bit's window open at delay code 0 or 31 at both extreme Vref codes; the
 register DELAY holds the setting in [6:5]; eye cut now flags a window cut at the trained setting. The
