@@ -5,7 +5,8 @@ no corners).
 
 Two kinds of case, tests/cases/logic_*.json, each with its reason in "about" (docs/logic.md lists them):
   - model cases (typed in): per-bit offsets and skews of celsi.model.LinkModel on the parameter file
-    tests/cases/model_params_tt.json; the logic is trained in Icarus through cocotb on the model
+    tests/cases/model_params_tt.json (or the case's params_file, such as the blocks bench's models of
+    each corner, model_params_blocks_*.json); the logic is trained in Icarus through cocotb on the model
     (celsi.training.train, full byte width: ser8, the model, des8 and des_div emulated bit by bit);
   - window-table cases ("kind": "table", written by tests/cases/gen_logic_cases.py, which each file
     names): the pass or fail of every (bit, delay code, Vref code), the logic's ser_d looped back to
@@ -35,6 +36,9 @@ other value refused. Every (case, phase) run is checked:
   - unless every bit is out of range or the case expects no common eye: delay and every trained bit's
     Vref within MAX_ERROR_STEPS of the exhaustive sweep's centre, and the eye-cut flag equal to the
     sweep's (its centre run touches delay code 0 or 31);
+  - where the case names vref_cut_bits: the setting, the delay and every trained bit's Vref those that
+    the sweeps give the other bits without them (held_out_failures: celsi.training.held_out_reference,
+    the cut bits' sweeps failing everywhere, within MAX_ERROR_STEPS);
   - where the case says retrain (trained twice, the second started over the bus after the first ended,
     no reset between): the two trainings' delay code, every flag (per bit, eye cut, no common eye, the
     time-outs) and the Vref codes and slips of the bits that neither flagged are the same;
@@ -345,7 +349,35 @@ def case_failures(case, result, phase_ns=None):
         if error > MAX_ERROR_STEPS:
             failures.append(f"bit {i}: Vref {result['vref_codes'][i]} is {error} steps from the "
                             f"sweep's centre {centre}")
+    if cut:
+        failures += held_out_failures(result, trained)
     return failures + _trained_bit_failures(result, trained)
+
+
+def held_out_failures(result, trained):
+    """The checks of a case with vref_cut_bits against what the other bits train without them (the
+    result's "held_out": the exhaustive sweeps with the cut bits failing everywhere, so that the rule that
+    flags them takes no part): the trim setting that setting_choice picks there, the delay within
+    MAX_ERROR_STEPS of that sweep's centre, and each trained bit's Vref within MAX_ERROR_STEPS of its
+    centre there at the trained delay."""
+    held = result.get("held_out")
+    if not isinstance(held, dict):
+        return ["the run gives no reference without the cut bits (held_out)"]
+    failures = []
+    if result["setting"] != held["setting"]:
+        failures.append(f"trim setting {result['setting']}, without the cut bits the sweep's rule picks "
+                        f"{held['setting']}")
+    error = abs(result["delay_code"] - held["delay_centre"])
+    if error > MAX_ERROR_STEPS:
+        failures.append(f"delay {result['delay_code']} is {error} steps from the centre without the cut bits "
+                        f"{held['delay_centre']}")
+    for i in trained:
+        centre = held["vref_centres"][i]
+        error = training.VREF_CODES if centre is None else abs(result["vref_codes"][i] - centre)
+        if error > MAX_ERROR_STEPS:
+            failures.append(f"bit {i}: Vref {result['vref_codes'][i]} is {error} steps from its centre "
+                            f"without the cut bits {centre}")
+    return failures
 
 
 def _trained_bit_failures(result, trained):
@@ -651,11 +683,13 @@ def run_case(case, folder, phase_ns, build_dir=None):
     where = folder / case["name"] / f"phase_{phase_name(phase_ns)}"
     if case["kind"] == "table":
         result = training.train_table(case["table"], where, wclk_phase_ns=phase_ns,
-                                      retrain=case["retrain"], build_dir=build_dir)
+                                      retrain=case["retrain"], build_dir=build_dir,
+                                      held_out=case["vref_cut_bits"])
     else:
         params_path = CASES_DIR / case["params_file"] if "params_file" in case else PARAMS_PATH
         result = training.train(params_path, where, offsets_v=case["offsets_v"], skews_s=case["skews_s"],
-                                wclk_phase_ns=phase_ns, retrain=case["retrain"], build_dir=build_dir)
+                                wclk_phase_ns=phase_ns, retrain=case["retrain"], build_dir=build_dir,
+                                held_out=case["vref_cut_bits"])
     return result, _cpu_s() - start
 
 

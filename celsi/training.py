@@ -339,6 +339,14 @@ def check_phase(wclk_phase_ns, model_ok=False):
         raise TrainingError(str(error)) from None
 
 
+def _check_held_out(held_out, lanes):
+    """Held-out lanes: a list of distinct lane numbers 0 .. lanes - 1 (empty: none)."""
+    if not isinstance(held_out, (list, tuple)) or len(set(held_out)) != len(held_out) or \
+            not all(isinstance(i, int) and not isinstance(i, bool) and 0 <= i < lanes for i in held_out):
+        raise TrainingError(f"held_out must list distinct lanes 0..{lanes - 1}, got {held_out!r}")
+    return list(held_out)
+
+
 def _check_retrain(retrain):
     if not isinstance(retrain, bool):
         raise TrainingError(f"retrain must be True or False, got {retrain!r}")
@@ -520,10 +528,29 @@ def save_model(model, folder):
     return str(path)
 
 
-def _result(run, sweeps_of):
+def held_out_reference(sweeps_of, held_out, delay_code):
+    """What the byte trains without the lanes held_out, on exhaustive sweeps: {"setting" (setting_choice's
+    on the sweeps with those lanes failing at every point), "delay_centre", "vref_centres" (of every
+    other lane at delay_code, the trained delay; None for a held-out lane or one with no window there)};
+    None where no other lane passes anywhere. sweeps_of(s): the sweeps at setting s."""
+    held = sorted(set(held_out))
+
+    def without(s):
+        return [np.ones_like(sweep) if i in held else sweep for i, sweep in enumerate(sweeps_of(s))]
+    setting, sweeps = setting_choice(without)
+    if all(not np.any(window_widths(sweep) > 0) for sweep in sweeps):
+        return None
+    centre, _, _ = delay_centre(sweeps)
+    return {"setting": setting, "delay_centre": centre,
+            "vref_centres": [None if i in held else vref_centre(sweeps[i], delay_code)
+                             for i in range(len(sweeps))]}
+
+
+def _result(run, sweeps_of, held_out=()):
     """train()'s and train_table()'s dict from a cocotb run and the sweeps it is held to: sweeps_of(s)
     gives the sweeps at the trim's setting s; the trained codes are held to the sweeps of the trained
-    setting, and the trained setting to setting_choice's."""
+    setting, and the trained setting to setting_choice's; with held_out (lanes), "held_out" is
+    held_out_reference's on the same sweeps (else None)."""
     setting = run.get("setting")
     if not isinstance(setting, int) or isinstance(setting, bool) or not 0 <= setting < SETTINGS:
         raise TrainingError(f"the run gives no trim setting 0 .. {SETTINGS - 1}: {setting!r}")
@@ -548,6 +575,7 @@ def _result(run, sweeps_of):
                   "training_vref_error_steps": 0.0}
     else:
         errors = training_errors(run["delay_code"], run["vref_codes"], sweeps)
+    held = held_out_reference(cached, held_out, run["delay_code"]) if held_out else None
     latencies = run["mission"]["latency_cycles"]
     repair = run.get("repair")
     if lanes == BITS:
@@ -579,6 +607,7 @@ def _result(run, sweeps_of):
         "min_window": errors["min_window"],
         "training_delay_error_steps": errors["training_delay_error_steps"],
         "training_vref_error_steps": errors["training_vref_error_steps"],
+        "held_out": held,
         "prbs": run["prbs"],
         "best_run": run["best_run"],
         "finished": run["finished"],
@@ -593,10 +622,11 @@ def _result(run, sweeps_of):
 
 
 def train_table(table, folder, wclk_phase_ns, seed=1, prbs_words=64, mission_words=48, retrain=False,
-                test_module=TEST_MODULE, extra_path=(), build_dir=None):
+                test_module=TEST_MODULE, extra_path=(), build_dir=None, held_out=()):
     """Train the logic on a window table (table_loop.py) in place of the model; the same dict as
-    train(), the sweeps being the table's (table_sweeps). build_dir: as run_cocotb's."""
+    train(), the sweeps being the table's (table_sweeps). build_dir, held_out: as train()'s."""
     table_sweeps(table)
+    held_out = _check_held_out(held_out, BITS)
     config = {"table": table, "seed": seed, "train_limit_wc": TRAIN_LIMIT_WC,
               "prbs_words": prbs_words, "mission_words": mission_words,
               "wclk_phase_ns": check_phase(wclk_phase_ns), "retrain": _check_retrain(retrain)}
@@ -604,12 +634,12 @@ def train_table(table, folder, wclk_phase_ns, seed=1, prbs_words=64, mission_wor
                      build_dir=build_dir)
     if not run["finished"]:
         raise TrainingError(f"training did not end within {TRAIN_LIMIT_WC} word clocks")
-    return _result(run, lambda s: table_sweeps(table, s))
+    return _result(run, lambda s: table_sweeps(table, s), held_out)
 
 
 def train(params_path, folder, offsets_v=None, skews_s=None, seed=1, prbs_words=64,
           mission_words=48, wclk_phase_ns=None, retrain=False, test_module=TEST_MODULE, extra_path=(),
-          build_dir=None, bits=BITS, dead=None, force_map=None):
+          build_dir=None, bits=BITS, dead=None, force_map=None, held_out=()):
     """Train the logic on the model (contract section 4); returns a dict (see the module docstring).
 
     Keys: delay_code, vref_codes[8], slips[8], word_clocks, timeouts {delay_loop, vref_loop,
@@ -625,12 +655,15 @@ def train(params_path, folder, offsets_v=None, skews_s=None, seed=1, prbs_words=
     build_dir: as run_cocotb's (built for celsi_logic at BITS = bits). bits: 8, or 9 (the byte with its
     spare, the lists above then of nine lanes, lane 8 the spare; and repair: the REPAIR register's map,
     repaired, repair_error, spare_dead); dead: the model's dead lanes {lane: "open" | "short"};
-    force_map: at nine lanes, REPAIR written with FORCE and this MAP_SET before the training.
+    force_map: at nine lanes, REPAIR written with FORCE and this MAP_SET before the training; held_out:
+    lanes whose absence the result's "held_out" gives (held_out_reference: the setting, delay centre and
+    Vref centres that the exhaustive sweeps give the other lanes), None where none are named.
     """
     phase = check_phase(wclk_phase_ns, model_ok=True)
     retrain = _check_retrain(retrain)
     bits = _check_bits(bits)
     dead = _check_dead(dead, bits)
+    held_out = _check_held_out(held_out, bits)
     if force_map is not None and (bits == BITS or isinstance(force_map, bool) or
                                   not isinstance(force_map, int) or not 0 <= force_map < 16):
         raise TrainingError(f"force_map is a MAP_SET 0..15 of a byte with its spare, got {force_map!r}")
@@ -654,7 +687,7 @@ def train(params_path, folder, offsets_v=None, skews_s=None, seed=1, prbs_words=
                      build_dir=build_dir, bits=bits)
     if not run["finished"]:
         raise TrainingError(f"training did not end within {TRAIN_LIMIT_WC} word clocks")
-    return _result(run, lambda s: model_sweeps(model, setting=s))
+    return _result(run, lambda s: model_sweeps(model, setting=s), held_out)
 
 
 def probe_latency(folder, wclk_phase_ns, probe, table=None, params_path=None, seed=1, build_dir=None):

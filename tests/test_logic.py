@@ -256,7 +256,8 @@ def _result(delay=15, vref=None, flags=None, centre=15.0, no_common=False, run_l
             "prbs": {"checker_errors": [0] * 8 if errors is None else errors,
                      "reference": [{"errors": 0, "checked": 900}] * 8},
             "latency_by_bit": [4] * 8, "tx_take_off_edges_ns": [],
-            "dead_bits": list(dead)}
+            "dead_bits": list(dead),
+            "held_out": {"setting": 0, "delay_centre": centre, "vref_centres": [31.5] * 8}}
 
 
 def test_case_checks_known_answers():
@@ -347,6 +348,31 @@ def test_case_checks_bits_that_the_dacs_end_cuts():
     errors = [0] * 5 + [1024] + [0] * 2
     assert logic_bench.case_failures(both, _result(flags=flags, errors=errors, dead=[5])) == []
     assert len(logic_bench.case_failures(both, _result(flags=flags, dead=[5]))) == 1   # the dead bit at 0
+
+
+def test_case_checks_bits_that_the_dacs_end_cuts_against_the_others_without_them():
+    cut = {"name": "t", "out_of_range_bits": [], "vref_cut_bits": [3]}
+    flags = [i == 3 for i in range(8)]
+    vref = [31, 31, 31, 32, 31, 31, 31, 31]
+
+    def run(setting=0, centre=15.0, centres=None):
+        r = _result(flags=flags, vref=vref)
+        r["held_out"] = {"setting": setting, "delay_centre": centre,
+                         "vref_centres": [31.5] * 8 if centres is None else centres}
+        return logic_bench.case_failures(cut, r)
+    assert run() == []
+    found = run(setting=2)                                       # the others train setting 2 without it
+    assert len(found) == 1 and "trim setting 0, without the cut bits the sweep's rule picks 2" in found[0]
+    assert len(run(centre=17.0)) == 1 and len(run(centre=16.0)) == 0 and len(run(centre=13.0)) == 1
+    found = run(centres=[31.5] * 6 + [33.5, 31.5])               # bit 6 two steps off its centre
+    assert len(found) == 1 and "bit 6" in found[0]
+    found = run(centres=[31.5] * 3 + [None] + [31.5] * 4)        # the cut bit's own centre is not asked
+    assert found == []
+    found = run(centres=[None] + [31.5] * 7)                     # a trained bit with no centre there
+    assert len(found) == 1 and "bit 0" in found[0]
+    r = _result(flags=flags, vref=vref)
+    del r["held_out"]                                            # no reference: a failure
+    assert logic_bench.case_failures(cut, r) == ["the run gives no reference without the cut bits (held_out)"]
 
 
 def _load_written(case, folder):

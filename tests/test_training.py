@@ -1,6 +1,8 @@
 """Tests of celsi.training's exhaustive-sweep centre (the training rows' definition) on made-up
 sweeps with known answers, in both orders, and garbled inputs, which must raise."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -108,6 +110,19 @@ def test_a_bit_that_the_dacs_end_cuts_is_left_out_and_the_centre_taken_again():
     assert left_out == [] and centre == 23.5
 
 
+
+def test_held_out_reference_trains_the_others_without_the_held_lanes():
+    others = sweep_from_windows([(20, 40)] * 4 + [(0, 63)] * 24 + [(20, 40)] * 4)
+    cut = sweep_from_windows([(0, 10)] * 20 + [(0, 20)] * 12)
+    sweeps = [others] * 3 + [cut] + [others] * 4
+    held = training.held_out_reference(lambda s: sweeps, [3], 15)
+    assert held["setting"] == 0 and held["delay_centre"] == 15.5
+    assert held["vref_centres"][3] is None and held["vref_centres"][0] == 31.5
+    # a full bit held out: the sweep's own rule still leaves bit 3 out; the cut bit alone: its own centre
+    assert training.held_out_reference(lambda s: sweeps, [0], 15)["delay_centre"] == 15.5
+    assert training.held_out_reference(lambda s: [cut] + [others] * 7, list(range(1, 8)), 15)["delay_centre"] == 25.5
+    assert training.held_out_reference(lambda s: sweeps, list(range(8)), 15) is None
+
 def test_training_errors_known_answers():
     windows = [(12, 60)] * D
     sweeps = [sweep_from_windows(windows)] * 8
@@ -153,6 +168,13 @@ def test_garbled_calls_raise():
         training.training_errors(3, [31] * 7 + [64], [good] * 8)
     with pytest.raises(training.TrainingError):
         training.train("tests/cases/missing_params.json", "build/never")
+    # held-out lanes are checked before any run: out of range, twice, not a list
+    params = Path(__file__).resolve().parent / "cases" / "model_params_tt.json"
+    for bad in ([8], [1, 1], "3", [True], [-1]):
+        with pytest.raises(training.TrainingError, match="held_out"):
+            training.train(params, "build/never", wclk_phase_ns=1.625, held_out=bad)
+    with pytest.raises(training.TrainingError, match="held_out"):
+        training.train(params, "build/never", wclk_phase_ns=1.625, bits=9, held_out=[9])
 
 
 def test_vref_centre_is_read_at_the_trained_delay():

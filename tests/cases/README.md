@@ -30,6 +30,10 @@ exists, so that a missing file is refused.
 | logic_offset_wide.json | two bits at +70 and -60 mV of offset, typed in |
 | logic_out_of_range.json | bit 5 at +450 mV, beyond the Vref DAC's reach: it must end in its flagged time-out while the other seven train |
 | logic_offset_cut.json | bit 3 at +250 mV, beyond the Vref DAC's range while its eye reaches into it (its window cut by the DAC's code 0): "vref_cut_bits" [3], it must end in its flagged time-out, not dead, while the other seven train |
+| model_params_blocks_tt.json, model_params_blocks_ss.json, model_params_blocks_ff.json | the link model's parameter files of tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89 of the present cells (the strobe trim's four settings each its own chain), written by `python3 -m celsi.blocks` (their "generator") in the run folders of `signoff sim signoff/celsi.toml blocks --corner CORNER` on a clean clone of 471bc2d (params.json there) and copied here unchanged; the logic bench's cases logic_offset_edge_* train on them ("params_file") |
+| logic_offset_edge_tt.json, logic_offset_edge_ss.json, logic_offset_edge_ss_low.json, logic_offset_edge_ff.json | one bit just beyond the Vref DAC's range on the model of each corner (+165 mV at tt, +150 mV and -150 mV at ss, +175 mV at ff; the DAC's ends about +-139, +128 / -129 and +-150 mV), typed in: "vref_cut_bits", it must end flagged, not dead, while the other seven train the setting, delay and Vref codes that they train without it (the ss and ff cases with "expect_setting" 1 and 2) |
+| logic_offset_edge_ss_wide.json | the ss case with the other bits at -20..+20 mV, where the sweep's rule keeps setting 0 (the trim's range there holds two eyes), typed in |
+| logic_offset_edge_tt_cut.json | bit 3 at +165 mV on model_params_tt.json, whose eye the trim's last code cuts at every setting, typed in |
 | logic_model_retrain.json | per-bit offsets (-40..+40 mV) and skews (-90..+90 ps), typed in, with "retrain": true: the logic trained twice on the model with no reset between, the two compared; the model is the source for the intermittent errors at its windows' edges |
 | logic_table_*.json, logic_class_*.json | window-table cases of the logic bench, written by `python3 tests/cases/gen_logic_cases.py` (named in each file as its "generator"; logic_class_<class>_<variant>.json by class of eye: sparse edges, a sparse band, the trim's ends, a lost clock, dead bits, retraining): for each data bit and delay code the runs of passing Vref codes (or a bit stuck, noisy or inverted), optionally an edge band (edge_error_rate, edge_band: the failing points beside a window err sparsely), sparse bands (sparse_bands: points inside a window that fail and err sparsely) and lost codes (lost_codes: per setting, the delay codes at which the clock is lost and wclk stops), the loopback of benches/cocotb/table_loop.py injecting errors elsewhere; some with "retrain", "expect_setting", "vref_cut_bits" (logic_table_vref_cut), or "expect_no_common" and "expect_flagged_bits"; each file's "about" says what it tries (docs/logic.md lists them and their keys) |
 | logic16_*.json | the logic bench's repair cases of the 16-bit lane (celsi16_logic, both bytes, on the 16-bit lane's draw of the link model, each lane's offset and skew drawn with the case's fixed seed, 16001..16022), written by `python3 tests/cases/gen_logic16_cases.py` (named in each file as its "generator"); each named by what it breaks, its "class", "seed" and "dead" (per byte, {lane: "open"} or {lane: "short"}), some with "force_maps" or "retrain": logic16_dead_b<B>_lane<K> (one open lane K, 0..8, 8 the spare, in byte B, the other clean: 18 cases), logic16_two_dead_b0_short_lane3_4 and logic16_two_dead_b1_open_lanes1_6 (two dead lanes in a byte: repair error, map none), logic16_forced_map (no dead lane, byte 0 forced to map 5, byte 1 to MAP_SET 12, read as none), logic16_retrain_repair (byte 0's lane 2 and byte 1's lane 6 open, trained twice with no reset between); celsi.logic_bench.load_case16 reads them, docs/repair.md lists them with the repair each must end with and the checks |
