@@ -343,12 +343,7 @@ def case_failures(case, result, phase_ns=None):
                         f"from the sweep's centre {result['delay_centre']}")
     if "eye_cut" in result and bool(result["eye_cut"]) != expected_eye_cut(result["min_window"]):
         failures.append(f"eye-cut flag {result['eye_cut']}, the sweep's {expected_eye_cut(result['min_window'])}")
-    for i in trained:
-        centre = result["vref_centres"][i]
-        error = training.VREF_CODES if centre is None else abs(result["vref_codes"][i] - centre)
-        if error > MAX_ERROR_STEPS:
-            failures.append(f"bit {i}: Vref {result['vref_codes'][i]} is {error} steps from the "
-                            f"sweep's centre {centre}")
+    failures += vref_failures(result["vref_codes"], result["vref_centres"], trained, "the sweep's centre")
     if cut:
         failures += held_out_failures(result, trained)
     return failures + _trained_bit_failures(result, trained)
@@ -371,12 +366,19 @@ def held_out_failures(result, trained):
     if error > MAX_ERROR_STEPS:
         failures.append(f"delay {result['delay_code']} is {error} steps from the centre without the cut bits "
                         f"{held['delay_centre']}")
+    return failures + vref_failures(result["vref_codes"], held["vref_centres"], trained,
+                                    "its centre without the cut bits")
+
+
+def vref_failures(codes, centres, trained, what):
+    """The trained bits whose Vref code lies more than MAX_ERROR_STEPS from its centre (a bit with none
+    counts VREF_CODES steps), a message each naming what the centre is."""
+    failures = []
     for i in trained:
-        centre = held["vref_centres"][i]
-        error = training.VREF_CODES if centre is None else abs(result["vref_codes"][i] - centre)
+        centre = centres[i]
+        error = training.VREF_CODES if centre is None else abs(codes[i] - centre)
         if error > MAX_ERROR_STEPS:
-            failures.append(f"bit {i}: Vref {result['vref_codes'][i]} is {error} steps from its centre "
-                            f"without the cut bits {centre}")
+            failures.append(f"bit {i}: Vref {codes[i]} is {error} steps from {what} {centre}")
     return failures
 
 

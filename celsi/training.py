@@ -129,17 +129,51 @@ def window_widths(sweep):
     return np.array([longest_run(array[:, d] == 0)[1] for d in range(DELAY_CODES)], dtype=int)
 
 
+MID_LOW, MID_HIGH = 32, 31    # the DAC-end test's codes of a window cut at code 0, at code 63
+
+
+def delay_run(sweep, vref_code):
+    """The length of the first longest run of delay codes at which one bit passes Vref code vref_code."""
+    array = _check_sweep(sweep)
+    if not (isinstance(vref_code, (int, np.integer)) and 0 <= vref_code < VREF_CODES):
+        raise TrainingError(f"Vref code must be an integer 0..{VREF_CODES - 1}, got {vref_code!r}")
+    return longest_run(array[int(vref_code), :] == 0)[1]
+
+
 def dac_cut_bits(sweeps, delay_code, among=None):
     """The bits (of among: every bit where None) whose Vref window the DAC's end cuts at delay_code, as
-    the training's DAC-end test flags them: the bit's first longest run of passing codes there touches
-    code 0 or 63 and holds at most half as many codes as the widest of those bits' runs there (by the
-    widest window's height its eye's centre lies beyond the DAC's end). A window of the whole range is
-    never cut (no run is longer)."""
+    the training's DAC-end tests flag them: the bit's first longest run of passing codes there touches
+    code 0 or 63, not both, and its eye's centre lies beyond the DAC's end by one of two measures.
+      - By height: the run holds at most half as many codes as the widest of those bits' runs there (by
+        the widest window's height the centre lies beyond the end).
+      - By width, where some of those bits have a window of the whole range there (the full bits) and no
+        full bit passes Vref code 0 or 63 at delay code 0 or 31 (their eyes at the DAC's ends lie inside
+        the trim's range, so that a run's length does not depend on where it lies): the bit's eye at its
+        DAC-middle code (MID_LOW, 32, for a window cut at code 0; MID_HIGH, 31, for one cut at code 63)
+        is narrower in delay than the full bits' eyes on average at the DAC's end on the same side of
+        their centres: its delay_run there times the number of full bits is less than the sum of their
+        delay_runs at code 63 (at code 0 for a window cut at code 63). A full bit's eye is about 31.5
+        codes from its centre there, so a bit whose eye 31 or 32 codes from the DAC's end is narrower
+        has its centre beyond that end: an offset beyond the DAC's range.
+    A window of the whole range is never cut; where no window is full, or a full bit's eye runs into the
+    trim's end, only the first measure is taken (a byte whose every bit is cut alike has no eye to
+    measure by)."""
     among = range(len(sweeps)) if among is None else among
-    runs = {i: longest_run(_check_sweep(sweeps[i])[:, delay_code] == 0) for i in among}
+    arrays = {i: _check_sweep(sweeps[i]) for i in among}
+    runs = {i: longest_run(arrays[i][:, delay_code] == 0) for i in among}
     widest = max((length for _, length in runs.values()), default=0)
-    return [i for i, (start, length) in runs.items()
-            if length and (start == 0 or start + length == VREF_CODES) and 2 * length <= widest]
+    one_end = {i: (start == 0) for i, (start, length) in runs.items()
+               if 0 < length < VREF_CODES and (start == 0 or start + length == VREF_CODES)}
+    by_height = [i for i in one_end if 2 * runs[i][1] <= widest]
+    full = [i for i, (_, length) in runs.items() if length == VREF_CODES]
+    ends = [(0, 0), (0, DELAY_CODES - 1), (VREF_CODES - 1, 0), (VREF_CODES - 1, DELAY_CODES - 1)]
+    if not full or any(arrays[i][v, d] == 0 for i in full for v, d in ends):
+        return sorted(by_height)
+    total = {True: sum(delay_run(arrays[i], VREF_CODES - 1) for i in full),
+             False: sum(delay_run(arrays[i], 0) for i in full)}
+    by_width = [i for i, low in one_end.items() if i not in by_height and
+                len(full) * delay_run(arrays[i], MID_LOW if low else MID_HIGH) < total[low]]
+    return sorted(by_height + by_width)
 
 
 def delay_centre(sweeps):
@@ -205,20 +239,21 @@ SETTINGS = 4                  # the strobe trim's settings, in the order the tra
 
 
 def full_window_touch(sweeps):
-    """Whether the sweep's centre run (delay_centre's run of codes where m(d) is largest) touches delay
-    code 0 or 31 with windows of the whole DAC range there on every bit that passes somewhere: the
-    training's rule for moving to the next setting (its touch test sees full windows at codes 0 and 31
-    on the bits that its acquisition found, so that a bit that passes nowhere, a dead bit, never holds
-    the setting). A sweep in which no bit passes does not touch."""
-    try:
-        _, _, m = delay_centre(sweeps)
-    except TrainingError as error:
-        if "no bit passes" in str(error):
-            return False
-        raise
-    start, length = longest_run(m == m.max())
-    end = start + length - 1
-    return bool(m.max() == VREF_CODES and (start == 0 or end == DELAY_CODES - 1))
+    """Whether the full bits' run touches delay code 0 or 31: the bits whose Vref window is the whole DAC
+    range at some delay code (those that the training's touch test judges: its full bits' test looks for
+    them at the touch end, two delay codes inside it and at its start delay), the first longest run of delay codes at which every one of them has a window of the whole
+    range, touching code 0 or 31: the training's rule for moving to the next setting. A bit whose window
+    is never the whole range (one that passes nowhere, a dead bit, or one that the DAC's end or its own
+    height cuts) never holds the setting. A sweep in which no bit's window is ever full does not touch."""
+    if sweeps is None or len(sweeps) not in LANES:
+        raise TrainingError(f"full_window_touch needs {BITS} sweeps (or {LANES[-1]} with the spare), got "
+                            f"{None if sweeps is None else len(sweeps)}")
+    widths = np.array([window_widths(s) for s in sweeps])          # [bit, d]
+    full = [i for i in range(len(sweeps)) if widths[i].max() == VREF_CODES]
+    if not full:
+        return False
+    start, length = longest_run(widths[full].min(axis=0) == VREF_CODES)
+    return bool(length and (start == 0 or start + length - 1 == DELAY_CODES - 1))
 
 
 def setting_choice(sweeps_of):

@@ -8,14 +8,17 @@
 //                 P  [4] restart the receiver (des_div rst and the crossing, 16 word clocks)
 //   0x01 STATUS   RO [0] training busy  [1] training done  [2] delay loop time-out
 //                    [3] Vref loop time-out  [4] alignment time-out  [5] a bit's time-out (BIT_TO)
-//                    [6] receive crossing running  [7] eye cut: the trained delay window touches
-//                    delay code 0 or 31 at the trained setting  [8] no common eye: no delay code at which every
-//                    bit with a window at the start delay passed (the delay falls back to the start delay)
+//                    [6] receive crossing running (rx_run_q, a clock late)  [7] eye cut: the trained delay
+//                    window touches delay code 0 or 31 at the trained setting  [8] no common eye: no delay
+//                    code at which every bit with a window at the start delay passed (the delay falls
+//                    back to the start delay)
 //   0x02 DELAY    RW [4:0] strobe delay code  [6:5] the strobe trim's setting (s1 s0)
 //   0x03 BIT_TO   RO [7:0] per-bit time-out flags of the last training: each bit that ended without a
-//                    trained code (it passed no point; its confirmed window at the start delay touches
-//                    Vref code 0 or 63 and holds at most half the byte's widest, an offset beyond the
-//                    DAC's range; it failed the check twice; it found no alignment), left at Vref code 32
+//                    trained code (it passed no point; a DAC-end test took it out, an offset beyond the
+//                    DAC's range: its confirmed window at the start delay touches Vref code 0 or 63 and
+//                    holds at most half the byte's widest, or, beside windows of the whole range, its
+//                    eye at the DAC's middle code is narrower in delay than theirs on average at the
+//                    DAC's end; it failed the check twice; it found no alignment), left at Vref code 32
 //   0x04 TRAIN_WC RO [15:0] word clocks of the last training, start to done
 //   0x05 RUN      RO [4:0] first code and [10:5] length of the trained delay window (confirmed)
 //   0x06 RUN_M    RO [6:0] the smallest confirmed Vref window of the trained bits at the trained delay
@@ -131,6 +134,7 @@ module celsi_regs #(
     logic [3:0]         map_use;      // the map in use (the steering's), a register
     logic [15:0]        rd_rep;       // REPAIR as read
     logic [2:0]         st_rep;       // STATUS [11:9]
+    logic               rx_run_q;     // STATUS [6]: the crossing's running flag in a clk125 register
     logic         clear;
     logic         clk_cnt;    // clk, gated: PRBS mode, or a clear
 
@@ -166,7 +170,7 @@ module celsi_regs #(
                 bus_rdata <= 16'd0;
                 case (bus_addr)
                     6'h00: bus_rdata <= {14'd0, mode};
-                    6'h01: bus_rdata <= {4'd0, st_rep, tr_no_common, tr_eye_cut, rx_running, |tr_bit_to,
+                    6'h01: bus_rdata <= {4'd0, st_rep, tr_no_common, tr_eye_cut, rx_run_q, |tr_bit_to,
                                          tr_to_align, tr_to_vref, tr_to_delay, tr_done, tr_busy};
                     6'h02: bus_rdata <= {9'd0, setting, delay};
                     6'h03: bus_rdata <= 16'(tr_bit_to);
@@ -193,6 +197,17 @@ module celsi_regs #(
                 endcase
             end
         end
+    end
+
+    // the crossing's running flag (rx_cdc_fifo's started, a clk250 register) taken into a clk125 register
+    // before STATUS's read select, so that the read's path from the clk250 domain, on clk250's edge half a
+    // clk125 period before, is that register's input alone: with the select behind it, the flow's run on
+    // the byte with the DAC-end test by width missed setup there by 0.25 ns at the slow corner, clk250's
+    // tree three delay cells late to balance clk125's mean against this block's early branch (a status
+    // bit, so a clock of latency is of no account)
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) rx_run_q <= 1'b0;
+        else     rx_run_q <= rx_running;
     end
 
     // PRBS errors of every word checked (locked or not) and losses of lock (mode 1), saturating, on

@@ -27,20 +27,28 @@
 //      k - 1 + 4 i of the even codes in bit-reversed order), until a bit passes or every bit has tried
 //      every even code (the training then ends with every bit flagged and dead, and no common eye).
 //   2. The trim's setting [M_TOUCH]: at each setting but the last, the found bits at Vref codes 0 and 63
-//      at delay code 31, then at codes 63 and 0 at delay code 0 (512 bits, stopped at the first bit
-//      that fails): where every found bit passes both points of an end, its windows there are the whole
-//      DAC range, the eye is cut by the trim's range: the training moves to the next setting and tests
-//      it, and acquires again at the setting where no end touches. A bit never found (a dead bit) takes
-//      no part, so it never holds the setting. A code at which the trim loses the clock fails every bit
-//      (the engine), so it never moves it.
+//      at delay code 31, then at codes 63 and 0 at delay code 0 (512 bits): where every judged bit passes
+//      both points of an end, its windows there are the whole DAC range, the eye is cut by the trim's
+//      range: the training moves to the next setting and tests it, and acquires again at the setting where
+//      no end touches. At a later setting a point stops at the first judged bit that fails. At the first
+//      it stops only when every judged bit has failed (an end's second point judges the bits that passed
+//      its first), so that each found bit's verdict is known; where some found bits pass both points of
+//      the end but not all, the full bits' test [M_FULL]: every bit at Vref codes 0 and 63 (8 words each)
+//      two delay codes inside the end, then at d_s. The end touches where every bit that passes both
+//      inside it passes both at the end too (the bits that fail at the end are full nowhere that the test
+//      looked: windows that the DAC's end cuts, an offset beyond the DAC's range among them, or narrower
+//      than the DAC's range); the setting moves, and the touch test judges the bits full at that end from
+//      then on. So a bit whose window is never the whole range never holds the setting, nor does a bit
+//      never found (a dead bit). A code at which the trim loses the clock fails every bit (the engine), so
+//      it never moves it.
 //   3. Start scan [M_SCAN_S]: every bit at Vref codes 0, 2 .. 62, 63 at d_s; each bit's first longest
 //      run of passing codes is its start window. No window, or a bit that passed a point without one:
 //      no_common, and the delay falls back to FB (15).
 //   4. Start confirmation [M_VCONF, vs]: each start window's low edge with 512 bits from one code out,
 //      moving in one code while the bit fails (stopped when every bit still walking has failed), then
-//      its high edge likewise; a window that closes leaves its bit. Then the DAC-end test [M_DCUT],
-//      BITS + 20 word clocks on the byte's shared compare: a bit whose confirmed start window touches
-//      Vref code 0 or 63 and holds at most half as many codes as the byte's widest confirmed start
+//      its high edge likewise; a window that closes leaves its bit. Then the DAC-end test by height
+//      [M_DCUT], BITS + 20 word clocks on the byte's shared compare: a bit whose confirmed start window
+//      touches Vref code 0 or 63 and holds at most half as many codes as the byte's widest confirmed start
 //      window leaves the training (vcut) and ends flagged, not dead: by the widest window's height its
 //      eye's centre lies beyond the DAC's end, an offset beyond the DAC's range that the DAC cannot
 //      centre. A window of the whole range is never cut; narrow windows at the DAC's ends beside windows
@@ -48,7 +56,18 @@
 //   5. Window sweep [M_WSW]: every bit at its confirmed low edge over delay codes 0..31, then at its high
 //      edge (each one code in where it is not at the DAC's end and the window holds three codes or
 //      more); the first longest run of delay codes at which every bit passed both is [a, b]. None:
-//      no_common, FB.
+//      no_common, FB. Where the byte has a full start window, a cut-window bit (a start window touching
+//      code 0 or 63, not both) is swept on its cut side at the DAC's middle code in place of that edge
+//      (32 with the low edges for a window cut at code 0, 31 with the high edges for one cut at 63), a
+//      result that [a, b] leaves out; each bit's longest run of passing delay codes in each sweep is kept,
+//      and a second run, [a, b] of the other bits alone. Then the DAC-end test by width [M_DEND], where a
+//      cut-window bit is left and no full bit passed at delay code 0 or 31 (their eyes at the DAC's end
+//      codes inside the trim's range, so that a run's length does not depend on where the run lies): BITS
+//      + 22 word clocks on the shared compare; a cut-window bit whose run at the middle code, times the
+//      count of full bits, is less than the sum of the full bits' runs at code 63 (for a window cut at
+//      code 0; at code 0 for one cut at 63) leaves the training as the test by height's do (its eye 31 or
+//      32 codes from the DAC's end is narrower in delay than theirs on average 31.5 codes from their
+//      centres, so its centre lies beyond the DAC's end), and [a, b] is then the second run.
 //   6. Delay confirmation [M_DCONF]: every bit at both edges at delay code a with 512 bits each (stopped
 //      at the first failing bit), a moving in while a bit fails; then b likewise. The trained delay d_c
 //      is the middle of [a, b] (rounded down). Closed: no_common, FB.
@@ -75,14 +94,14 @@
 //      the lane to the slicers), the checkers re-locked by the point's resync_next, judged (and watched:
 //      stopped at the first failing one) on data bits 0..7 through the steering; any failing: the map
 //      back to none, repaired cleared, repair_err.
-// Bounds and flags: phases 1..6 (the DAC-end test with them) end by word clock T_DELAY (to_delay: the delay
-//   is then the middle of what the delay confirmation has, or d_s before it; the DAC-end test is not made
-//   where the bound ends the start confirmation or the test itself), phases 7 and 8 by T_VREF (to_vref: the
+// Bounds and flags: phases 1..6 (the DAC-end tests with them) end by word clock T_DELAY (to_delay: the delay
+//   is then the middle of what the delay confirmation has, or d_s before it; a DAC-end test is not made
+//   where the bound ends the phase before it or the test itself), phases 7 and 8 by T_VREF (to_vref: the
 //   windows as far as they are confirmed); a point in flight at a bound is dropped. The check, its second
 //   round (taken only before T_REDO), the alignment, and with BITS = 9 the repair's decision (3 word
 //   clocks) and retest (at most S_RT + 3 + 64 + PIPE + 3 = 83 with the defaults) follow: under 4 000 word
 //   clocks in all where the bounds are set so (celsi_logic's with BITS = 9 are 70 to 90 sooner). bit_to
-//   flags each bit that ended without a trained code (one that passed nowhere, that the DAC-end test took
+//   flags each bit that ended without a trained code (one that passed nowhere, that a DAC-end test took
 //   out, that failed the check twice or found no alignment); dead flags each bit that passed no point of
 //   the whole training (at any setting it tried). A start clears every state of the last training, slips
 //   too, and restarts the receiver with its first point, so that a second training from the same eye gives
@@ -186,7 +205,7 @@ module celsi_train #(
     // ---- the state --------------------------------------------------------------------------------
     // one-hot: a state is one flip-flop, so that each state's test is one bit (the next-state logic and
     // every register that follows the state decode it directly)
-    localparam int NS = 17;
+    localparam int NS = 19;
     localparam int I_IDLE = 0;
     localparam int I_ACQ = 1;
     localparam int I_TOUCH = 2;
@@ -203,7 +222,9 @@ module celsi_train #(
     localparam int I_DONE = 13;
     localparam int I_REP = 14;          // (BITS = 9) the repair decision
     localparam int I_RETEST = 15;       // (BITS = 9) the retest of the decided map
-    localparam int I_DCUT = 16;         // the DAC-end test of the confirmed start windows
+    localparam int I_DCUT = 16;         // the DAC-end test of the confirmed start windows, by height
+    localparam int I_DEND = 17;         // the DAC-end test by width, on the window sweep's runs
+    localparam int I_FULL = 18;         // the full bits' test of a touch end that failed at setting 0
     typedef logic [NS-1:0] mstate_t;
     localparam mstate_t M_IDLE = mstate_t'(1) << I_IDLE;
     localparam mstate_t M_ACQ = mstate_t'(1) << I_ACQ;
@@ -222,6 +243,8 @@ module celsi_train #(
     localparam mstate_t M_REP = mstate_t'(1) << I_REP;
     localparam mstate_t M_RETEST = mstate_t'(1) << I_RETEST;
     localparam mstate_t M_DCUT = mstate_t'(1) << I_DCUT;
+    localparam mstate_t M_DEND = mstate_t'(1) << I_DEND;
+    localparam mstate_t M_FULL = mstate_t'(1) << I_FULL;
     // with the spare (BITS = 9) the training's last phases are the repair's; without it, the end
     localparam bit      SPARE = (BITS == 9);
     localparam mstate_t M_END = SPARE ? M_REP : M_DONE;
@@ -256,12 +279,25 @@ module celsi_train #(
     logic            vs;                 // the Vref walk confirms the start windows (at d_s)
     logic            moved;              // the touch test moved the setting: acquisition again at the last
     logic [4:0]      d_s, d_c, c_a, c_b; // start delay, trained delay, the delay window's ends
+    logic [BITS-1:0] ft;                 // the full bits at the touch end that moved the setting
+    logic            f_done;             // the full bits' test moved the setting (the touch test judges ft)
+    logic            f_end;              // the touch end under the full bits' test (1: delay code 0)
+    logic            f_sub;              // the touch end to go on at after the test
+    logic [BITS-1:0] tpa;                // the touch test at the first setting: the bits that passed its
+                                         // end's first point
+    logic            t0, t_ambig;        // the first setting's touch points; an end that some found bits
+                                         // but not all pass
+    logic [BITS-1:0] fp, fe, fs;         // the test's pair so far; found bits full at the end; inside it
+    logic            f_move, f_stand, f_pair;  // the test's verdicts: the end touches; it fails; go on to d_s
     logic [5:0]      wait_cnt;           // clocks since a scan's last result; the alignment's clocks
     logic [1:0]      rp_k;               // the repair decision's clocks (BITS = 9)
-    logic [31:0]     vl;                 // the window sweep: every bit passed at its low edge, by delay code
-    // the window sweep's run tracker: the byte's run of delay codes at which every bit passed both edges
-    logic            b_in, b_have;
-    logic [4:0]      b_cst, b_bst, b_ben;
+    // the window sweep's two run trackers, k = 0: the byte's run of delay codes at which every bit with a
+    // start window passed both its edges; k = 1: that of the bits that are not cut-window bits (the run
+    // that the test by width leaves where it cuts a bit): the codes at which every judged bit passed at
+    // its low edge (vl), the open run (b_in, b_cst), the first longest run (b_have, b_bst .. b_ben)
+    logic [31:0]     vl [2];
+    logic [1:0]      b_in, b_have;
+    logic [4:0]      b_cst [2], b_bst [2], b_ben [2];
     // per bit
     logic [5:0]      code [BITS];        // the bit's code on the pins (from the point's issue)
     // the bit's run: a scan's first longest run of passing codes (acquisition's of delay codes, then the
@@ -274,6 +310,17 @@ module celsi_train #(
     logic [BITS-1:0] ok;                 // trained (a confirmed window, the check passed)
     logic [BITS-1:0] ever;               // passed a point
     logic [BITS-1:0] al_ok, al_fail;
+    // the window sweep's run of each bit (the DAC-end test by width): the open run's length, the longest
+    // run of this sweep, the longest of the low edges' sweep (all in delay codes)
+    logic [5:0]      w_run [BITS], w_best [BITS], w_l1 [BITS];
+    // the start windows' kinds, from the confirmed start windows (lo, hi) at d_s: a window of the whole
+    // range (a full bit), one cut at code 0 only (w_cb) or at code 63 only (w_ct), the last two only
+    // where the byte has a full bit (the cut-window bits, swept at the DAC's middle on their cut side)
+    logic [BITS-1:0] w_full, w_cb, w_ct, w_cand;
+    logic            w_any_full;         // a full bit (of the start windows, before the register)
+    logic [5:0]      lo_r [BITS], hi_r [BITS];  // each bit's edges one code in (lo_in, hi_in), registered
+    logic            w_dend;             // the test by width is made (a cut-window bit; the ends inside)
+    logic            e_have;             // the run that the test by width leaves holds a code
 
     // ---- decode of the state ------------------------------------------------------------------------
     logic scan_st, scan_v, delay_ph, vref_ph, cut_d, cut_v, scan_all, scan_end, fin, enter, go_now;
@@ -292,8 +339,8 @@ module celsi_train #(
     logic [6:0] p_last, p_step;
     assign scan_st  = (ms[I_ACQ]) || (ms[I_SCAN_S]) || (ms[I_WSW]) || (ms[I_SCAN_C]);
     assign scan_v   = (ms[I_SCAN_S]) || (ms[I_SCAN_C]);         // the scan steps the Vref codes
-    assign delay_ph = (ms[I_ACQ]) || (ms[I_TOUCH]) || (ms[I_SCAN_S]) || (ms[I_DCUT]) || (ms[I_WSW]) ||
-                      (ms[I_DCONF]) || (ms[I_VCONF] && vs);
+    assign delay_ph = (ms[I_ACQ]) || (ms[I_TOUCH]) || (ms[I_FULL]) || (ms[I_SCAN_S]) || (ms[I_DCUT]) ||
+                      (ms[I_WSW]) || (ms[I_DEND]) || (ms[I_DCONF]) || (ms[I_VCONF] && vs);
     assign vref_ph  = (ms[I_SCAN_C]) || (ms[I_VCONF] && !vs) || (ms[I_CUT]);
     // the bounds, compared a clock ahead (registered: over_* stands from word clock T on)
     logic over_d, over_v, over_r;
@@ -330,8 +377,10 @@ module celsi_train #(
 
     // byte-wide reductions, one bit a clock over a shared compare: the latest first code and the
     // earliest last code of acquisition's runs (the BITS clocks after its scan's last result, before its
-    // end), the widest confirmed start window and each bit's verdict against it (the DAC-end test, below),
-    // the smallest window of the trained bits (during the alignment's wait); whether a bit has a run
+    // end), the widest confirmed start window and each bit's verdict against it (the
+    // DAC-end test by height, below), the full bits' runs and each cut-window bit's verdict against them
+    // (the DAC-end test by width, below), the smallest window of the trained bits (during the alignment's
+    // wait); whether a bit has a run
     logic [4:0]      r_lo, r_hi;             // (acquisition's runs: delay codes)
     logic            r_any;
     logic [6:0]      r_min;
@@ -342,18 +391,21 @@ module celsi_train #(
     logic [BW-1:0]   r_i;                    // that bit
     assign r_i = BW'(r_j - 4'd1);
     // the bit's run, registered, then taken into the reductions a clock later
-    logic [5:0]      q_lo, q_hi;
+    logic [5:0]      q_lo, q_hi, q_best, q_l1;
     logic            q_win, q_ok, q_v, q_p2;
     logic [BW-1:0]   q_i;                    // the bit in q
-    assign r_w = 7'(q_hi) - 7'(q_lo) + 7'd1;
+    logic [6:0]      q_w;                    // its width, registered with it (the compares start from it)
+    assign r_w = q_w;
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             q_lo <= 6'd0; q_hi <= 6'd0; q_win <= 1'b0; q_ok <= 1'b0; q_v <= 1'b0; q_p2 <= 1'b0;
-            q_i <= '0;
+            q_i <= '0; q_best <= 6'd0; q_l1 <= 6'd0; q_w <= 7'd1;
         end else begin
             q_lo <= lo[r_i]; q_hi <= hi[r_i]; q_win <= win[r_i]; q_ok <= ok[r_i];
+            q_w  <= 7'(hi[r_i]) - 7'(lo[r_i]) + 7'd1;
+            q_best <= w_best[r_i]; q_l1 <= w_l1[r_i];
             q_v  <= (r_j != 4'd0) && (r_j <= 4'(BITS));
-            q_p2 <= wait_cnt[4];             // (the DAC-end test's second pass)
+            q_p2 <= wait_cnt[4];             // (the DAC-end tests' second pass)
             q_i  <= r_i;
         end
     end
@@ -372,9 +424,9 @@ module celsi_train #(
     end
     assign r_any = (win != NONE);
 
-    // the DAC-end test [M_DCUT], on the same registered run, after the start windows are confirmed: a
-    // first pass over the bits (wait_cnt 1 .. BITS) takes the widest confirmed window r_max, a second
-    // (wait_cnt 17 .. 16 + BITS, r_j again 1 .. BITS) each bit's verdict against it, vcut: its window
+    // the DAC-end test by height [M_DCUT], on the same registered run, after the start windows are
+    // confirmed: a first pass over the bits (wait_cnt 1 .. BITS) takes the widest confirmed window r_max,
+    // a second (wait_cnt 17 .. 16 + BITS, r_j again 1 .. BITS) each bit's verdict against it, vcut: its window
     // touches code 0 or 63 and holds at most half of r_max codes, so that by the widest window's height
     // its eye's centre lies beyond the DAC's end (an offset beyond the DAC's range). A window of the whole
     // range is never cut (no window is wider). The last verdict is in from wait_cnt 18 + BITS (DC_END),
@@ -382,7 +434,7 @@ module celsi_train #(
     localparam int DC_END = 18 + BITS;
     logic [6:0]      r_max;
     logic            c_q, dc_end;
-    logic [BITS-1:0] vcut;                   // the bits that the DAC-end test took out
+    logic [BITS-1:0] vcut;                   // the bits that the DAC-end tests took out
     assign c_q    = q_win && (q_lo == 6'd0 || q_hi == 6'd63) && ({r_w, 1'b0} <= {1'b0, r_max});
     assign dc_end = ms[I_DCUT] && (wait_cnt == 6'(DC_END));
     always_ff @(posedge clk or posedge rst) begin
@@ -391,20 +443,79 @@ module celsi_train #(
         else if (ms[I_DCUT] && q_v && !q_p2)     r_max <= (q_win && r_w > r_max) ? r_w : r_max;
         else                                     r_max <= r_max;
     end
+    // the DAC-end test by width [M_DEND], after the window sweep, where a cut-window bit is left and no
+    // full bit passed at delay code 0 or 31 (e_end: the full bits' eyes at the DAC's end codes then lie
+    // inside the trim's range, and a run's length does not depend on where it lies): a first pass over
+    // the bits sums the full bits' runs at code 0 (w_l1) and at code 63 (w_best) and counts them, a second
+    // gives each cut-window bit its verdict: its run at the DAC's middle code (a window cut at code 0: 32,
+    // swept with the low edges, w_l1; cut at 63: 31, with the high edges, w_best) times the count is less
+    // than the full bits' sum on the same side of their centres (code 63; code 0), so that its eye 31 or
+    // 32 codes from the DAC's end is narrower in delay than theirs on average 31.5 codes from their
+    // centres: its centre lies beyond the DAC's end. The same clocks as the test by height and two more
+    // (the product and the compare each registered); the last verdict is in from wait_cnt DE_END, where
+    // the cut bits leave the training and the byte's run is that of the bits that are left.
+    localparam int DE_END = 20 + BITS;
+    logic [3:0]      e_n;                    // the full bits
+    logic [8:0]      e_slo, e_shi;           // their runs' sums at code 0, at code 63
+    logic            e_end;                  // a full bit passed at delay code 0 or 31 in the sweep
+    logic            c_e, de_end;
+    logic [9:0]      e_p;                    // the registered product, its sum, its bit, whether it is one
+    logic [8:0]      e_s;                    // to judge (a cut-window bit in the second pass); then the
+    logic [BW-1:0]   e_i, e_i2;              // registered verdict, its bit and whether it is one
+    logic            e_k, e_k2, e_lt;
+    logic            q_full, q_cb, q_ct;
+    assign q_full = q_win && q_lo == 6'd0 && q_hi == 6'd63;
+    assign q_cb   = q_win && q_lo == 6'd0 && q_hi != 6'd63;
+    assign q_ct   = q_win && q_hi == 6'd63 && q_lo != 6'd0;
+    // (one product: the bit's run on its cut side against the full bits' sum on the same side)
+    logic [5:0]  e_run;
+    logic [8:0]  e_sum;
+    assign e_run  = q_cb ? q_l1 : q_best;
+    assign e_sum  = q_cb ? e_shi : e_slo;
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            e_p <= 10'd0; e_s <= 9'd0; e_i <= '0; e_k <= 1'b0; e_lt <= 1'b0; e_i2 <= '0; e_k2 <= 1'b0;
+        end else begin
+            e_p <= {4'd0, e_run} * {6'd0, e_n}; e_s <= e_sum; e_i <= q_i;
+            e_k <= ms[I_DEND] && q_v && q_p2 && (q_cb || q_ct);
+            e_lt <= e_p < {1'b0, e_s}; e_i2 <= e_i; e_k2 <= e_k;
+        end
+    end
+    assign c_e    = e_k2 && e_lt;
+    assign de_end = ms[I_DEND] && (wait_cnt == 6'(DE_END));
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            e_n <= 4'd0; e_slo <= 9'd0; e_shi <= 9'd0;
+        end else if (wait_cnt == 6'd0) begin
+            e_n <= 4'd0; e_slo <= 9'd0; e_shi <= 9'd0;
+        end else if (ms[I_DEND] && q_v && !q_p2 && q_full) begin
+            e_n <= e_n + 4'd1; e_slo <= e_slo + 9'(q_l1); e_shi <= e_shi + 9'(q_best);
+        end else begin
+            e_n <= e_n; e_slo <= e_slo; e_shi <= e_shi;
+        end
+    end
     always_ff @(posedge clk or posedge rst) begin
         if (rst)                                 vcut <= NONE;
         else if (ms[I_IDLE] && start)            vcut <= NONE;
         else if (ms[I_DCUT] && q_v && q_p2) begin
             for (int i = 0; i < BITS; i++) vcut[i] <= (q_i == BW'(i)) ? c_q : vcut[i];
+        end else if (ms[I_DEND] && e_k2) begin
+            for (int i = 0; i < BITS; i++) vcut[i] <= (e_i2 == BW'(i)) ? (vcut[i] || c_e) : vcut[i];
         end else                                 vcut <= vcut;
     end
+    // the bits that the test by width takes out (at its end: those of the training that vcut now holds)
+    logic [BITS-1:0] e_cut;
+    assign e_cut = win & vcut;
 
     // ---- a walk's result and what it decides -----------------------------------------------------------
     logic            w_res;                              // the walk's result is in
     logic [BITS-1:0] w_fail, w_left, w_closed;
     logic            w_any, w_over, d_closed, touch_ok;
     assign w_res  = wait_res && res_v;
-    assign w_mask = (ms[I_VCONF]) ? (win & ~cf) : win;   // (in the touch test: acquisition's found bits)
+    // (in the touch test: acquisition's found bits, those that are full bits once the full bits' test
+    // was made)
+    assign w_mask = (ms[I_VCONF]) ? (win & ~cf) : (t0 && t_k[0]) ? (win & tpa) :
+                    (ms[I_TOUCH] && f_done) ? (win & ft) : win;
     // the engine's judge: the walk's bits, in the retest (BITS = 9 only) the data bits 0..7 (a select of
     // its own, so that the walks' decisions from w_mask gain nothing)
     assign rt_st    = SPARE && ms[I_RETEST];
@@ -413,7 +524,12 @@ module celsi_train #(
     assign w_any  = res_any;                             // w_fail != NONE, from the engine's flip-flop
     assign w_over = (ms[I_VCONF]) ? (t_k == 4'(WALK_MAX - 1)) : (t_k[3:1] == 3'(WALK_MAX - 1));
     assign d_closed = (c_a >= c_b);                      // the delay window has no code left to give
-    assign touch_ok = !w_any;
+    // (at the first setting the touch points stop only when every judged bit has failed, so that each
+    // found bit's verdict at the end is known: the end's second point judges the bits that passed its
+    // first, and the end touches where every found bit passed both)
+    assign t0       = ms[I_TOUCH] && !moved;
+    assign touch_ok = t0 ? (t_k[0] && (tpa & pass) == win) : !w_any;
+    assign t_ambig  = t0 && w_res && t_k[0] && (tpa & pass) != NONE && (tpa & pass) != win;
     always_comb begin
         for (int i = 0; i < BITS; i++) begin
             w_closed[i] = w_fail[i] && (lo[i] == hi[i]);     // (lo never passes hi: each step keeps lo <= hi)
@@ -426,7 +542,7 @@ module celsi_train #(
     // (a bit whose window closes leaves the walk with its result: the next point goes on without it)
     assign v_side_end = w_res && (!res_any || w_over);
     assign d_side_end = w_res && ((t_k[0] && !w_any) || (w_any && w_over));
-    assign pair_end   = w_res && (w_any || t_k[0]);
+    assign pair_end   = w_res && (t0 ? (t_k[0] || (win & pass) == NONE) : (w_any || t_k[0]));
     logic [BITS-1:0] chk_fail, ok_nx;                   // the check's result: the bits failing, trained
     assign chk_fail = win & res_fail;
     assign ok_nx    = ok | (win & ~res_fail);
@@ -440,7 +556,8 @@ module celsi_train #(
     // no common eye: no start window, or a found bit without one at d_s; no delay code at which every bit
     // passed both its confirmed start edges; the delay walk closing the window
     assign nc_now = (ms[I_ACQ] && fin && !r_any && a_k == 6'd32) || (ms[I_SCAN_S] && fin && (s_none || (ever & ~win) != NONE)) ||
-                    (ms[I_WSW] && fin && sub && !b_have) || (ms[I_DCONF] && w_res && w_any && d_closed);
+                    (ms[I_WSW] && fin && sub && !w_dend && !b_have[0]) || (ms[I_DEND] && de_end && !e_have) ||
+                    (ms[I_DCONF] && w_res && w_any && d_closed);
     always_comb begin
         if (cut_d && ms[I_DCONF])      d_next = mid5(c_a, c_b);
         else if (cut_d)                  d_next = d_s;
@@ -448,7 +565,7 @@ module celsi_train #(
         else                             d_next = mid5(c_a, c_b);
     end
     // where d_c = d_s the confirmed start windows serve: the cut test and the check follow
-    assign d_at_s = (d_next == d_s) && (ms[I_DCUT] || ms[I_WSW] || ms[I_DCONF] || (ms[I_VCONF] && vs));
+    assign d_at_s = (d_next == d_s) && (ms[I_DCUT] || ms[I_WSW] || ms[I_DEND] || ms[I_DCONF] || (ms[I_VCONF] && vs));
     mstate_t m_after_d;                                  // the state after the delay phases
     always_comb if (d_at_s) m_after_d = M_CUT; else m_after_d = M_SCAN_C;
 
@@ -476,14 +593,21 @@ module celsi_train #(
                        else if (fin && r_any)            ms_nx = M_TOUCH;
             ms[I_TOUCH]:   if (cut_d)                        ms_nx = M_SCAN_S;
                        else if (pair_end && touch_ok && setting == 2'd2) ms_nx = M_ACQ;   // to the last setting
+                       else if (t_ambig)                 ms_nx = M_FULL;                // whose bits fail?
                        else if (pair_end && !touch_ok && sub && moved) ms_nx = M_ACQ;   // at a new setting
                        else if (pair_end && !touch_ok && sub) ms_nx = M_SCAN_S;       // no touch at either end
             ms[I_SCAN_S]:  if (cut_d || (fin && nc_now))     ms_nx = M_SCAN_C;
                        else if (fin)                     ms_nx = M_VCONF;
+            ms[I_FULL]:    if (cut_d)                        ms_nx = M_SCAN_S;
+                       else if (f_stand && f_end)        ms_nx = M_SCAN_S;      // no touch at either end
+                       else if (f_stand || f_move)       ms_nx = M_TOUCH;
             ms[I_DCUT]:    if (cut_d)                        ms_nx = m_after_d;
                        else if (dc_end)                  ms_nx = M_WSW;
-            ms[I_WSW]:     if (cut_d || (fin && sub && !b_have)) ms_nx = m_after_d;
+            ms[I_WSW]:     if (cut_d || (fin && sub && !w_dend && !b_have[0])) ms_nx = m_after_d;
+                       else if (fin && sub && w_dend)    ms_nx = M_DEND;
                        else if (fin && sub)              ms_nx = M_DCONF;
+            ms[I_DEND]:    if (cut_d || (de_end && !e_have)) ms_nx = m_after_d;
+                       else if (de_end)                  ms_nx = M_DCONF;
             ms[I_DCONF]:   if (cut_d || (w_res && w_any && d_closed) || (d_side_end && sub)) ms_nx = m_after_d;
             ms[I_SCAN_C]:  if (cut_v || fin)                 ms_nx = M_VCONF;
             ms[I_VCONF]:   if (vs && cut_d)                  ms_nx = m_after_d;
@@ -539,18 +663,27 @@ module celsi_train #(
                 pt_delay = scan_v ? ((ms[I_SCAN_S]) ? d_s : d_c) :
                            (ms[I_ACQ] && a_k != 6'd0) ? (5'(p_code) | 5'd4) : 5'(p_code);
                 for (int i = 0; i < BITS; i++)
-                    pt_code[i] = scan_v ? 6'(p_code) : (ms[I_WSW]) ? (sub ? hi_in[i] : lo_in[i]) : acq[i];
+                    pt_code[i] = scan_v ? 6'(p_code) :
+                                 (ms[I_WSW] && sub) ? (w_ct[i] ? 6'd31 : hi_r[i]) :
+                                 (ms[I_WSW])        ? (w_cb[i] ? 6'd32 : lo_r[i]) : acq[i];
                 pt_settle = first ? 5'(S_VFULL) : (scan_v && p_code != 7'd63) ? 5'(S_V3) :
                             scan_v ? 5'(S_V1) : 5'(S_DLY);
+            end
+            ms[I_FULL]: begin
+                // every bit at Vref code 0, then 63, two delay codes inside the end, then at d_s (8 words
+                // each, no bit watched)
+                pt_delay = t_k[1] ? d_s : (f_end ? 5'd2 : 5'd29);
+                pt_len = LEN8;
+                for (int i = 0; i < BITS; i++) pt_code[i] = t_k[0] ? 6'd63 : 6'd0;
             end
             ms[I_TOUCH]: begin
                 pt_delay = sub ? 5'd0 : 5'd31;
                 for (int i = 0; i < BITS; i++) pt_code[i] = (t_k[0] ^ sub) ? 6'd63 : 6'd0;
-                pt_watch = win;                    // acquisition's found bits
+                pt_watch = w_mask;                 // acquisition's found bits (the full bits once known)
             end
             ms[I_DCONF]: begin
                 pt_delay = sub ? c_b : c_a;
-                for (int i = 0; i < BITS; i++) pt_code[i] = t_k[0] ? hi_in[i] : lo_in[i];
+                for (int i = 0; i < BITS; i++) pt_code[i] = t_k[0] ? hi_r[i] : lo_r[i];
                 pt_watch = win;
             end
             ms[I_VCONF]: begin
@@ -593,7 +726,7 @@ module celsi_train #(
             go_len    <= go_now ? pt_len : go_len;
             go_settle <= go_now ? pt_settle : go_settle;
             go_watch  <= go_now ? pt_watch : go_watch;
-            go_wall   <= go_now ? (ms[I_VCONF]) : go_wall;
+            go_wall   <= go_now ? (ms[I_VCONF] || t0) : go_wall;
             go_tag    <= go_now ? (scan_v ? 6'(p_code) : 6'(pt_delay)) : go_tag;
         end
     end
@@ -631,6 +764,7 @@ module celsi_train #(
         if (rst)                                   setting <= 2'd0;
         else if (ms[I_IDLE] && start)            setting <= 2'd0;
         else if (ms[I_TOUCH] && touch_move)      setting <= setting + 2'd1;
+        else if (f_move)                          setting <= setting + 2'd1;
         else                                       setting <= setting;
     end
 
@@ -662,7 +796,7 @@ module celsi_train #(
     // walk's high edges, the cut test's code 31 where both ends touch, the check's second round
     always_ff @(posedge clk or posedge rst) begin
         if (rst)                                         sub <= 1'b0;
-        else if (st_new)                                 sub <= 1'b0;
+        else if (st_new)                                 sub <= (ms[I_TOUCH]) ? f_sub : 1'b0;
         else if (ms[I_TOUCH] && pair_end)              sub <= !touch_ok;   // a move: the next setting's delay-31 end
         else if (ms[I_WSW] && fin)                     sub <= 1'b1;
         else if (ms[I_DCONF] && d_side_end)            sub <= 1'b1;
@@ -676,6 +810,7 @@ module celsi_train #(
         if (rst)                                        t_k <= 4'd0;
         else if (st_new)                                t_k <= 4'd0;
         else if ((ms[I_TOUCH] || ms[I_CUT]) && w_res) t_k <= pair_end ? 4'd0 : 4'd1;
+        else if (ms[I_FULL] && w_res)                 t_k <= t_k + 4'd1;
         else if (ms[I_DCONF] && w_res)                t_k <= d_side_end ? 4'd0 : w_any ? {t_k[3:1] + 3'd1, 1'b0} : t_k + 4'd1;
         else if (ms[I_VCONF] && w_res)                t_k <= v_side_end ? 4'd0 : t_k + 4'd1;
         else                                            t_k <= t_k;
@@ -684,7 +819,7 @@ module celsi_train #(
         if (rst)                        wait_cnt <= 6'd0;
         else if (scan_new || fin)       wait_cnt <= 6'd0;
         else if (scan_st)               wait_cnt <= scan_end ? wait_cnt + 6'd1 : 6'd0;
-        else if (ms[I_DCUT] || ms[I_AL_WAIT] || ms[I_ALIGN] || ms[I_AL_CHK]) wait_cnt <= wait_cnt + 6'd1;
+        else if (ms[I_DCUT] || ms[I_DEND] || ms[I_AL_WAIT] || ms[I_ALIGN] || ms[I_AL_CHK]) wait_cnt <= wait_cnt + 6'd1;
         else                            wait_cnt <= wait_cnt;
     end
 
@@ -698,7 +833,7 @@ module celsi_train #(
     always_ff @(posedge clk or posedge rst) begin
         if (rst)                                    moved <= 1'b0;
         else if (ms[I_IDLE])                      moved <= 1'b0;
-        else if (ms[I_TOUCH] && touch_move)       moved <= 1'b1;
+        else if ((ms[I_TOUCH] && touch_move) || f_move) moved <= 1'b1;
         else                                        moved <= moved;
     end
 
@@ -709,6 +844,59 @@ module celsi_train #(
         else if (ms[I_ACQ] && fin && r_any)     d_s <= mid5(r_lo, r_hi);
         else                                      d_s <= d_s;
     end
+    // the touch end's full bits at the first setting (tpa, then fe at its second point), and the full
+    // bits' test [M_FULL] where some found bits but not all are full at the end (its failing bits may be
+    // ones whose window is never the whole range): every bit at Vref code 0, then 63, two delay codes
+    // inside the end (29, or 2), then at d_s (fs: the found bits that pass both at either). The end
+    // touches where every bit full inside it is full at the end too (fs within fe): the bits that fail at
+    // the end are full nowhere that the test looked, not full bits, and the eye of those that are runs
+    // into the trim's end; the setting moves and the touch test judges fe from then on (ft). Otherwise the
+    // end's verdict stands: a bit is full inside the end but not at it.
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst)                                  tpa <= NONE;
+        else if (ms[I_IDLE] && start)           tpa <= NONE;
+        else if (t0 && w_res && !t_k[0])        tpa <= win & pass;
+        else                                      tpa <= tpa;
+    end
+    logic [BITS-1:0] f_now;                              // the pair's bits that passed both codes
+    assign f_now   = fp & pass;
+    assign f_pair  = ms[I_FULL] && w_res && t_k[0];
+    assign f_stand = (f_pair && !t_k[1] && (f_now & ~fe) != NONE) ||
+                     (f_pair &&  t_k[1] && ((fs | f_now) & ~fe) != NONE);
+    assign f_move  = f_pair && t_k[1] && ((fs | f_now) & ~fe) == NONE;
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            fp <= NONE; fe <= NONE; fs <= NONE;
+        end else if (ms[I_IDLE] && start) begin
+            fp <= NONE; fe <= NONE; fs <= NONE;
+        end else if (t_ambig) begin
+            fp <= fp; fe <= tpa & pass; fs <= NONE;
+        end else if (ms[I_FULL] && w_res) begin
+            fp <= t_k[0] ? fp : (win & pass);
+            fe <= fe;
+            fs <= t_k[0] ? (fs | f_now) : fs;
+        end else begin
+            fp <= fp; fe <= fe; fs <= fs;
+        end
+    end
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            ft <= NONE; f_done <= 1'b0; f_end <= 1'b0; f_sub <= 1'b0;
+        end else if (ms[I_IDLE] && start) begin
+            ft <= NONE; f_done <= 1'b0; f_end <= 1'b0; f_sub <= 1'b0;
+        end else if (t_ambig) begin
+            // the end under test
+            ft <= ft; f_done <= f_done; f_end <= sub; f_sub <= f_sub;
+        end else if (f_move) begin
+            // the next setting's delay-31 end, judged on the full bits
+            ft <= fe; f_done <= 1'b1; f_end <= f_end; f_sub <= 1'b0;
+        end else if (f_stand) begin
+            // the delay-0 end next (where the delay-31 end failed)
+            ft <= ft; f_done <= f_done; f_end <= f_end; f_sub <= 1'b1;
+        end else begin
+            ft <= ft; f_done <= f_done; f_end <= f_end; f_sub <= f_sub;
+        end
+    end
     // the delay window: the window sweep's run, then moved in by the delay walk's fails
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
@@ -716,7 +904,10 @@ module celsi_train #(
         end else if (ms[I_IDLE]) begin
             c_a <= 5'd0; c_b <= 5'd31;
         end else if (ms[I_WSW] && fin && sub) begin
-            c_a <= b_bst; c_b <= b_ben;
+            c_a <= b_bst[0]; c_b <= b_ben[0];
+        end else if (de_end) begin
+            // the test by width's end: the run of the bits that are left
+            c_a <= (e_cut != NONE) ? b_bst[1] : b_bst[0]; c_b <= (e_cut != NONE) ? b_ben[1] : b_ben[0];
         end else if (ms[I_DCONF] && w_res && w_any && !d_closed && !w_over) begin
             c_a <= sub ? c_a : c_a + 5'd1;
             c_b <= sub ? c_b - 5'd1 : c_b;
@@ -724,10 +915,18 @@ module celsi_train #(
             c_a <= c_a; c_b <= c_b;
         end
     end
+    // the delay phases' end (each of their transitions to the centre scan or the cut test, its own
+    // condition: not the next-state function, whose touch and full-bits terms lie off this path)
+    logic d_done;
+    assign d_done = (ms[I_SCAN_S] && (cut_d || (fin && nc_now))) || (ms[I_DCUT] && cut_d) ||
+                    (ms[I_WSW] && (cut_d || (fin && sub && !w_dend && !b_have[0]))) ||
+                    (ms[I_DEND] && (cut_d || (de_end && !e_have))) ||
+                    (ms[I_DCONF] && (cut_d || (w_res && w_any && d_closed) || (d_side_end && sub))) ||
+                    (ms[I_VCONF] && vs && cut_d);
     always_ff @(posedge clk or posedge rst) begin
         if (rst)                                            d_c <= FB;
         else if (ms[I_IDLE])                              d_c <= FB;
-        else if (delay_ph && (ms_nx[I_SCAN_C] || ms_nx[I_CUT])) d_c <= d_next;
+        else if (d_done)                                    d_c <= d_next;
         else                                                d_c <= d_c;
     end
 
@@ -763,7 +962,7 @@ module celsi_train #(
         for (int i = 0; i < BITS; i++) begin
             t_st[i]   = t_in[i] ? t_cst[i] : res_tag;
             // a run that opens now has no length: it is the first longest only where there is none; a bit
-            // that the DAC-end test took out takes no run again (the centre scan)
+            // that a DAC-end test took out takes no run again (the centre scan)
             t_grow[i] = pass[i] && !vcut[i] && (!win[i] || (t_in[i] && t_long[i]));
         end
     end
@@ -782,29 +981,113 @@ module celsi_train #(
             for (int i = 0; i < BITS; i++) t_cst[i] <= t_cst[i];
         end
     end
-    logic       b_res, b_pass, b_grow;
-    logic [4:0] b_st, b_code;
+    logic            b_res;
+    logic [4:0]      b_code;
+    logic [BITS-1:0] b_lo [2], b_hi [2];                 // each tracker's judged bits at the low, high edges
+    logic [1:0]      b_pass, b_grow;
+    logic [4:0]      b_st [2];
     assign b_res  = res_v && ms[I_WSW];
     assign b_code = 5'(res_tag);
-    assign b_pass = ((win & res_fail) == NONE) && vl[b_code];
-    assign b_st   = b_in ? b_cst : b_code;
-    assign b_grow = b_pass && (!b_have || (6'(b_code) - 6'(b_st)) > (6'(b_ben) - 6'(b_bst)));
-    always_ff @(posedge clk or posedge rst) begin
-        if (rst)                          vl <= 32'd0;
-        else if (!ms[I_WSW])             vl <= 32'd0;
-        else if (b_res && !sub)           vl <= vl | (32'((win & res_fail) == NONE) << b_code);
-        else                              vl <= vl;
+    // (a cut-window bit's result at the DAC's middle code, on its cut side, is not an edge: tracker 0
+    // leaves it out, tracker 1 leaves the cut-window bits out altogether)
+    always_comb begin
+        b_lo[0] = win & ~w_cb;   b_hi[0] = win & ~w_ct;
+        b_lo[1] = win & ~w_cand; b_hi[1] = win & ~w_cand;
+        for (int k = 0; k < 2; k++) begin
+            b_pass[k] = ((b_hi[k] & res_fail) == NONE) && vl[k][b_code];
+            b_st[k]   = b_in[k] ? b_cst[k] : b_code;
+            b_grow[k] = b_pass[k] && (!b_have[k] || (6'(b_code) - 6'(b_st[k])) > (6'(b_ben[k]) - 6'(b_bst[k])));
+        end
     end
+    assign e_have = (e_cut != NONE) ? b_have[1] : b_have[0];
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            b_in <= 1'b0; b_have <= 1'b0; b_cst <= 5'd0; b_bst <= 5'd0; b_ben <= 5'd0;
+            for (int k = 0; k < 2; k++) vl[k] <= 32'd0;
         end else if (!ms[I_WSW]) begin
-            b_in <= 1'b0; b_have <= 1'b0; b_cst <= 5'd0; b_bst <= 5'd0; b_ben <= 5'd0;
-        end else if (b_res && sub) begin
-            b_in <= b_pass; b_have <= b_have | b_grow; b_cst <= b_st;
-            b_bst <= b_grow ? b_st : b_bst; b_ben <= b_grow ? b_code : b_ben;
+            for (int k = 0; k < 2; k++) vl[k] <= 32'd0;
+        end else if (b_res && !sub) begin
+            for (int k = 0; k < 2; k++) vl[k] <= vl[k] | (32'((b_lo[k] & res_fail) == NONE) << b_code);
         end else begin
-            b_in <= b_in; b_have <= b_have; b_cst <= b_cst; b_bst <= b_bst; b_ben <= b_ben;
+            for (int k = 0; k < 2; k++) vl[k] <= vl[k];
+        end
+    end
+    // (both trackers hold through the test by width, which picks one)
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            b_in <= 2'b00; b_have <= 2'b00;
+            for (int k = 0; k < 2; k++) begin b_cst[k] <= 5'd0; b_bst[k] <= 5'd0; b_ben[k] <= 5'd0; end
+        end else if (!(ms[I_WSW] || ms[I_DEND])) begin
+            b_in <= 2'b00; b_have <= 2'b00;
+            for (int k = 0; k < 2; k++) begin b_cst[k] <= 5'd0; b_bst[k] <= 5'd0; b_ben[k] <= 5'd0; end
+        end else if (b_res && sub) begin
+            b_in <= b_pass; b_have <= b_have | b_grow;
+            for (int k = 0; k < 2; k++) begin
+                b_cst[k] <= b_st[k];
+                b_bst[k] <= b_grow[k] ? b_st[k] : b_bst[k]; b_ben[k] <= b_grow[k] ? b_code : b_ben[k];
+            end
+        end else begin
+            b_in <= b_in; b_have <= b_have;
+            for (int k = 0; k < 2; k++) begin b_cst[k] <= b_cst[k]; b_bst[k] <= b_bst[k]; b_ben[k] <= b_ben[k]; end
+        end
+    end
+    // the start windows' kinds, registered (a clock after the start windows and win settle, which they
+    // do before the window sweep's first point, and held until the test by width's end), so that the
+    // trackers' passes and the sweep's codes start from flip-flops
+    logic [BITS-1:0] k_full, k_cb, k_ct;
+    assign w_any_full = (k_full != NONE);
+    always_comb
+        for (int i = 0; i < BITS; i++) begin
+            k_full[i] = win[i] && lo[i] == 6'd0 && hi[i] == 6'd63;
+            k_cb[i]   = w_any_full && win[i] && lo[i] == 6'd0 && hi[i] != 6'd63;
+            k_ct[i]   = w_any_full && win[i] && hi[i] == 6'd63 && lo[i] != 6'd0;
+        end
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            w_full <= NONE; w_cb <= NONE; w_ct <= NONE; w_cand <= NONE;
+        end else begin
+            w_full <= k_full; w_cb <= k_cb; w_ct <= k_ct; w_cand <= k_cb | k_ct;
+        end
+    end
+    // the window sweep's and the delay walk's edges one code in, registered as the kinds are (the
+    // windows hold from the start confirmation's end on; the sweep puts a cut-window bit's cut side at the
+    // DAC's middle code instead: 32 in place of a low edge at code 0, 31 in place of a high edge at 63)
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            for (int i = 0; i < BITS; i++) begin lo_r[i] <= 6'd0; hi_r[i] <= 6'd63; end
+        end else begin
+            for (int i = 0; i < BITS; i++) begin lo_r[i] <= lo_in[i]; hi_r[i] <= hi_in[i]; end
+        end
+    end
+    // the test by width is made where a cut-window bit is left and the full bits' eyes at the DAC's end
+    // codes lie inside the trim's range
+    assign w_dend = (w_cand != NONE) && !e_end;
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst)                                    e_end <= 1'b0;
+        else if (ms[I_WSW] && scan_new && !sub)     e_end <= 1'b0;
+        else if (b_res && (b_code == 5'd0 || b_code == 5'd31) && (w_full & pass) != NONE) e_end <= 1'b1;
+        else                                        e_end <= e_end;
+    end
+    // each bit's run of delay codes in each sweep: the open run's length, the longest (the low edges'
+    // sweep's kept in w_l1 as the high edges' starts)
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            for (int i = 0; i < BITS; i++) begin
+                w_run[i] <= 6'd0; w_best[i] <= 6'd0; w_l1[i] <= 6'd0;
+            end
+        end else if (ms[I_WSW] && scan_new) begin
+            for (int i = 0; i < BITS; i++) begin
+                w_run[i] <= 6'd0; w_best[i] <= 6'd0; w_l1[i] <= sub ? w_best[i] : 6'd0;
+            end
+        end else if (b_res) begin
+            for (int i = 0; i < BITS; i++) begin
+                w_run[i]  <= pass[i] ? w_run[i] + 6'd1 : 6'd0;
+                w_best[i] <= (pass[i] && w_run[i] + 6'd1 > w_best[i]) ? w_run[i] + 6'd1 : w_best[i];
+                w_l1[i]   <= w_l1[i];
+            end
+        end else begin
+            for (int i = 0; i < BITS; i++) begin
+                w_run[i] <= w_run[i]; w_best[i] <= w_best[i]; w_l1[i] <= w_l1[i];
+            end
         end
     end
 
@@ -849,8 +1132,8 @@ module celsi_train #(
                 hi[i] <= ( sub && w_left[i]) ? hi[i] - 6'd1 :
                          (!sub && v_side_end && hi[i] != 6'd63) ? hi[i] + 6'd1 : hi[i];
             end
-        end else if (dc_end) begin
-            // the DAC-end test's verdict: a cut bit leaves the training (it ends without a trained code)
+        end else if (dc_end || de_end) begin
+            // the DAC-end tests' verdicts: a cut bit leaves the training (it ends without a trained code)
             win <= win & ~vcut;
             for (int i = 0; i < BITS; i++) begin lo[i] <= lo[i]; hi[i] <= hi[i]; end
         end else if (ms[I_CHK] && chk_redo) begin

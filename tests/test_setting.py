@@ -228,6 +228,13 @@ def test_full_window_touch_reads_both_ends_and_only_full_windows():
     dead = full_sweeps(3, 28)
     dead[5] = np.ones((64, 32), dtype=int)                      # nor makes a touch of a run that does not
     assert not training.full_window_touch(dead)
+    cut = full_sweeps(10, 31)
+    cut[2] = np.ones((64, 32), dtype=int)
+    cut[2][:40, 12:31] = 0                                      # a window never full (0..39): it never holds it
+    assert training.full_window_touch(cut)
+    full_elsewhere = full_sweeps(10, 31)
+    full_elsewhere[6] = full_sweeps(8, 29)[0]                   # a full bit whose run ends at 29 holds it
+    assert not training.full_window_touch(full_elsewhere)
 
 
 def test_setting_choice_moves_while_the_run_touches_and_stops_at_the_last():

@@ -104,11 +104,60 @@ def test_a_bit_that_the_dacs_end_cuts_is_left_out_and_the_centre_taken_again():
     dead = sweep_from_windows([None] * D)
     centre, left_out, _ = training.delay_centre([dead] + sweeps[1:])
     assert left_out == [0, 3] and centre == 15.5
-    # bit 3 at 0..40 (41 codes, more than half): it stays, and holds the centre at 23.5
-    wide = sweep_from_windows([(0, 30)] * 20 + [(0, 40)] * 12)
-    centre, left_out, _ = training.delay_centre([others] * 3 + [wide] + [others] * 4)
-    assert left_out == [] and centre == 23.5
+    # bit 3 at 0..40 (41 codes, more than half) over delay codes 20..31: not cut by height, but its eye
+    # at code 32 runs over 12 delay codes, the full bits' at code 63 over 24: cut by width
+    narrow = sweep_from_windows([(0, 30)] * 20 + [(0, 40)] * 12)
+    centre, left_out, _ = training.delay_centre([others] * 3 + [narrow] + [others] * 4)
+    assert left_out == [3] and centre == 15.5
+    # at 0..40 over the full bits' run 4..27 its eye at code 32 is as wide as theirs at 63: it stays, and
+    # its window sets the minimum there
+    wide = sweep_from_windows([(0, 30)] * 4 + [(0, 40)] * 24 + [(0, 30)] * 4)
+    centre, left_out, m = training.delay_centre([others] * 3 + [wide] + [others] * 4)
+    assert left_out == [] and centre == 15.5 and m.max() == 41
 
+
+def _eyes(full_runs, cut, cut_run, low=True):
+    """Eight sweeps: bits 0..6 full (0..63) over delay codes full_runs[i] (lo, hi inclusive), 20..40
+    elsewhere; bit 7's window cut at code 0 (low) or 63, 0..cut or cut..63, over cut_run, 0..10 or 53..63
+    elsewhere (the middle codes fail there)."""
+    sweeps = []
+    for lo, hi in full_runs:
+        sweeps.append(sweep_from_windows([(0, 63) if lo <= d <= hi else (20, 40) for d in range(D)]))
+    inside, outside = ((0, cut), (0, 10)) if low else ((cut, 63), (53, 63))
+    sweeps.append(sweep_from_windows([inside if cut_run[0] <= d <= cut_run[1] else outside for d in range(D)]))
+    return sweeps
+
+
+def test_dac_cut_bits_by_width_known_answers_at_both_ends_in_both_orders():
+    runs = [(4, 27), (5, 26), (3, 28), (4, 27), (6, 25), (4, 27), (4, 27)]   # 24 22 26 24 20 24 24: mean 23.43
+    # a window 0..40 (41 codes: not cut by height) whose eye at code 32 runs over 23 codes: cut (23 < 23.43);
+    # over 24: not
+    assert training.dac_cut_bits(_eyes(runs, 40, (5, 27)), 15) == [7]
+    assert training.dac_cut_bits(_eyes(runs, 40, (4, 27)), 15) == []
+    # the same at the top (31..63 at code 31 against the full bits at code 0), and in the other bit order
+    assert training.dac_cut_bits(_eyes(runs, 23, (5, 27), low=False), 15) == [7]
+    assert training.dac_cut_bits(_eyes(runs, 23, (4, 27), low=False), 15) == []
+    assert training.dac_cut_bits(_eyes(runs, 40, (5, 27))[::-1], 15) == [0]
+    assert training.dac_cut_bits(_eyes(runs, 40, (4, 27))[::-1], 15) == []
+    # half the runs (a factor of 2) is cut, twice as long is not
+    assert training.dac_cut_bits(_eyes(runs, 40, (10, 21)), 15) == [7]
+    # a full bit whose eye at the DAC's end codes reaches delay code 0 or 31: no test by width
+    assert training.dac_cut_bits(_eyes([(0, 27)] + runs[1:], 40, (10, 21)), 15) == []
+    assert training.dac_cut_bits(_eyes([(4, 31)] + runs[1:], 40, (10, 21)), 15) == []
+    # no full bit at the delay code: no test by width
+    assert training.dac_cut_bits(_eyes(runs, 40, (10, 21)), 1) == []
+
+
+def test_delay_run_known_answer_and_garbled_input():
+    # code 32 passes at delay codes 0..2 and 4..13 (the longer run: 10), 63 and 41 at 0..2 only
+    sweep = sweep_from_windows([(0, 63)] * 3 + [None] + [(0, 40)] * 10 + [None] * 18)
+    assert training.delay_run(sweep, 32) == 10 and training.delay_run(sweep, 63) == 3
+    assert training.delay_run(sweep, 41) == 3
+    for bad in (64, -1, 3.0, None):
+        with pytest.raises(training.TrainingError):
+            training.delay_run(sweep, bad)
+    with pytest.raises(training.TrainingError):
+        training.delay_run(np.zeros((64, 31), dtype=int), 0)
 
 
 def test_held_out_reference_trains_the_others_without_the_held_lanes():
@@ -122,6 +171,7 @@ def test_held_out_reference_trains_the_others_without_the_held_lanes():
     assert training.held_out_reference(lambda s: sweeps, [0], 15)["delay_centre"] == 15.5
     assert training.held_out_reference(lambda s: [cut] + [others] * 7, list(range(1, 8)), 15)["delay_centre"] == 25.5
     assert training.held_out_reference(lambda s: sweeps, list(range(8)), 15) is None
+
 
 def test_training_errors_known_answers():
     windows = [(12, 60)] * D

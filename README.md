@@ -354,13 +354,17 @@ reference, so that a bit error counts once; the words checked unlocked count too
 reads 0 errors; a lock flag and a loss-of-lock count a bit; the checkers and the counts on the kit's clock
 gate, running in PRBS mode and while training), a register block and the training sequencer: one point
 engine that judges whole PRBS7 periods (128 bits a scan point, 512 a confirmed edge, 1024 the check of
-the trained codes; a fail is never averaged away), fifteen states that read as the algorithm
-(acquisition, the trim's setting, the start scan and its confirmed edges, the DAC-end test, the window
-sweep, the delay window's confirmed ends, the centre scan and its edges, the cut test, the check, the word
-alignment), a strobe clock lost at a trim code survived by restarting the receiver, every phase bounded in
-word clocks and every ending right or flagged (a bit whose offset lies beyond the Vref DAC's range
-flagged, also where its eye still reaches into the DAC's span: docs/logic.md, "An offset beyond the DAC's
-range"), and a dead-bit register (docs/logic.md, "Training"). With the spare
+the trained codes; a fail is never averaged away), seventeen states that read as the algorithm
+(acquisition, the trim's setting and its full bits' test, the start scan and its confirmed edges, the
+DAC-end test by height, the window sweep, the DAC-end test by width, the delay window's confirmed ends, the
+centre scan and its edges, the cut test, the check, the word alignment), a strobe clock lost at a trim code
+survived by restarting the receiver, every phase bounded in word clocks and every ending right or flagged
+but one: a bit whose offset lies beyond the Vref DAC's range is flagged where it passes nowhere, and where
+its eye reaches into the DAC's span where a DAC-end test finds its centre beyond the DAC's end, which
+design runs find from a few mV beyond that end (up to 15 mV at ff_n40C_1v89), not where the trim's end
+cuts the eye at the DAC's end codes; in that band it trains unflagged at the middle of its cut window
+(docs/logic.md, "An offset beyond the DAC's range"). It has a dead-bit register (docs/logic.md,
+"Training"). With the spare
 (celsi_logic at BITS = 9, as celsi16_logic builds each byte) it holds nine lanes, the repair's
 shift-by-one steering on both sides and two states more, the repair's decision and its retest
 (docs/logic.md, "Lane repair"; "CELSI16: the 16-bit lane with lane repair" below).
@@ -420,16 +424,17 @@ not to run beside CI (flow/config.mk, "The flow's time"): celsi16_logic's routed
 is not known.
 
 The logic that the flow takes (docs/logic.md, "Training", "Lane repair" and "Size and timing"): the
-training sequencer on whole PRBS7 periods, one point engine and seventeen one-hot states with the repair's
+training sequencer on whole PRBS7 periods, one point engine and nineteen one-hot states with the repair's
 two, each register written in one block; rx_8to16 a shifter of four 2:1 stages on clk125 registers, the
 repair's steering between it and the word register; the checkers' counts in halves. The quick synthesis
-(`make synth`, celsi16_logic, both bytes) gives 30,881 cells and 4,579 flip-flops, worst setup slack -0.21 ns
-at ss_100C_1v60 with ideal clocks and no wires (a sequencer's Vref code register in byte 0: no prediction of
-a flow's slack); the byte alone (`python3 -m celsi.synth --top celsi_logic`, BITS = 9) 15,757 cells and
-2,291 flip-flops, -0.04 ns (a checker's lock flag), where the logic before the DAC-end test gave 15,603
-and 2,269, +0.11 ns, and the eight-lane byte of that logic 13,335 and 2,016 (these runs: `python3 -m
-celsi.synth --out build/...`, with and without `--top celsi_logic`, on the logic of dca294e, and of the
-commits before it for the earlier figures). CI's flow of the byte with its spare on the logic of dca294e
+(`make synth`, celsi16_logic, both bytes) gives 35,145 cells and 5,533 flip-flops, worst setup slack
+-0.02 ns at ss_100C_1v60 with ideal clocks and no wires (a sequencer's scan_new in byte 1: no prediction of
+a flow's slack); the byte alone (`python3 -m celsi.synth --top celsi_logic`, BITS = 9) 17,690 cells and
+2,768 flip-flops, +0.07 ns (the sequencer's scan_new), where the logic before the DAC-end test by width
+gave 15,757 and 2,291, -0.04 ns, the logic before the DAC-end test 15,603 and 2,269, +0.11 ns, and the
+eight-lane byte of that logic 13,335 and 2,016 (these runs: `python3 -m celsi.synth --out build/...`,
+with and without `--top celsi_logic`, on the logic of this commit, and of the commits before it for the
+earlier figures). CI's flow of the byte with its spare on the logic of dca294e
 meets setup at both corners (slack_setup_slow 0.0777 ns, the results above).
 
 The bench flow in the run of `.ci/run` that the results name ("How these figures were made", at the

@@ -141,9 +141,9 @@ bit i is lane i). RW: read and write; RO: read only; P: write 1 for a one-clock 
 | Address | Register | Fields |
 |---|---|---|
 | 0x00 | CTRL | RW [1:0] mode; P [2] start training; P [3] clear the error counts; P [4] restart the receiver (des_div's rst and the crossing, 16 word clocks) |
-| 0x01 | STATUS | RO [0] training busy, [1] done, [2] a delay phase's bound (the trained delay a fallback) or the delay walk's point bound, [3] a Vref phase's bound or a Vref walk's point bound, [4] alignment time-out, [5] a lane flagged (BIT_TO), [6] receive crossing running, [7] eye cut (the confirmed delay window touches delay code 0 or 31 at the trained setting with every trained window passing there), [8] no common eye (no delay code at which every lane passes its confirmed start edges, or a lane alive with no start window: the delay falls back to 15), [9] repaired (the last training mapped a data lane out onto the spare), [10] repair error (two or more dead lanes, or the retest failed; map none), [11] spare dead (the spare had no trained code; map none) |
+| 0x01 | STATUS | RO [0] training busy, [1] done, [2] a delay phase's bound (the trained delay a fallback) or the delay walk's point bound, [3] a Vref phase's bound or a Vref walk's point bound, [4] alignment time-out, [5] a lane flagged (BIT_TO), [6] receive crossing running (a clk125 register of the crossing's flag, a clock late), [7] eye cut (the confirmed delay window touches delay code 0 or 31 at the trained setting with every trained window passing there), [8] no common eye (no delay code at which every lane passes its confirmed start edges, or a lane alive with no start window: the delay falls back to 15), [9] repaired (the last training mapped a data lane out onto the spare), [10] repair error (two or more dead lanes, or the retest failed; map none), [11] spare dead (the spare had no trained code; map none) |
 | 0x02 | DELAY | RW [4:0] strobe delay code, [6:5] the strobe trim's setting (trim_setting, to the trim's s1 s0) |
-| 0x03 | BIT_TO | RO [8:0] per-lane time-out flags of the last training: each lane that ended without a trained code, left at Vref code 32 (it passed no point; its confirmed Vref window at the start delay touches code 0 or 63 and holds at most half as many codes as the byte's widest, an offset beyond the DAC's range; it failed the check twice; it found no word alignment) |
+| 0x03 | BIT_TO | RO [8:0] per-lane time-out flags of the last training: each lane that ended without a trained code, left at Vref code 32 (it passed no point; a DAC-end test took it out, an offset beyond the DAC's range: its confirmed Vref window at the start delay touches code 0 or 63 and holds at most half as many codes as the byte's widest, or, where the byte has a window of the whole range, its eye at the DAC's middle code is narrower in delay than those lanes' eyes on average at the DAC's end; it failed the check twice; it found no word alignment) |
 | 0x04 | TRAIN_WC | RO [15:0] word clocks of the last training, start to done |
 | 0x05 | RUN | RO [4:0] first code and [10:5] length of the confirmed delay window (0 where none was confirmed) |
 | 0x06 | RUN_M | RO [6:0] the smallest confirmed Vref window of the trained lanes at the trained delay |

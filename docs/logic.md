@@ -35,9 +35,9 @@ one-clock pulse.
 | Address | Name | Bits |
 |---|---|---|
 | 0x00 | CTRL | RW [1:0] mode: 0 mission (tx_data to rx_data), 1 PRBS, 2 train; P [2] start training; P [3] clear the error counts; P [4] restart the receiver (des_div's rst and the crossing, 16 word clocks) |
-| 0x01 | STATUS | RO [0] training busy, [1] done, [2] a delay phase ended on its bound (the trained delay a fallback) or the delay walk on its point bound, [3] a Vref phase ended on its bound or a Vref walk on its point bound, [4] alignment time-out, [5] a bit flagged (BIT_TO), [6] receive crossing running, [7] eye cut: the confirmed delay window touches delay code 0 or 31 at the trained setting and every trained bit's window at the trained delay passes there too (the eye's widest part runs into the trim's end), [8] no common eye: no start window, a bit that acquisition found with none at the start delay, no delay code at which every bit passes its confirmed start edges, or the delay walk closing the window (the delay falls back to 15) |
+| 0x01 | STATUS | RO [0] training busy, [1] done, [2] a delay phase ended on its bound (the trained delay a fallback) or the delay walk on its point bound, [3] a Vref phase ended on its bound or a Vref walk on its point bound, [4] alignment time-out, [5] a bit flagged (BIT_TO), [6] receive crossing running (a clk125 register of the crossing's flag, a clock late), [7] eye cut: the confirmed delay window touches delay code 0 or 31 at the trained setting and every trained bit's window at the trained delay passes there too (the eye's widest part runs into the trim's end), [8] no common eye: no start window, a bit that acquisition found with none at the start delay, no delay code at which every bit passes its confirmed start edges, or the delay walk closing the window (the delay falls back to 15) |
 | 0x02 | DELAY | RW [4:0] strobe delay code, [6:5] the strobe trim's setting (trim_setting, to the trim's s1 s0) |
-| 0x03 | BIT_TO | RO [7:0] per-bit time-out flags of the last training: each bit that ended without a trained code, left at Vref code 32 (it passed no point; the DAC-end test took it out: its confirmed Vref window at the start delay touches code 0 or 63 and holds at most half as many codes as the byte's widest, an offset beyond the DAC's range; it failed the check twice; it found no word alignment) |
+| 0x03 | BIT_TO | RO [7:0] per-bit time-out flags of the last training: each bit that ended without a trained code, left at Vref code 32 (it passed no point; a DAC-end test took it out, an offset beyond the DAC's range: its confirmed Vref window at the start delay touches code 0 or 63 and holds at most half as many codes as the byte's widest, or, where the byte has a window of the whole range, its eye at the DAC's middle code is narrower in delay than those bits' eyes on average at the DAC's end; it failed the check twice; it found no word alignment) |
 | 0x04 | TRAIN_WC | RO [15:0] word clocks of the last training, start to done |
 | 0x05 | RUN | RO [4:0] first code and [10:5] length of the confirmed delay window (0 where none was confirmed) |
 | 0x06 | RUN_M | RO [6:0] the smallest confirmed Vref window of the trained bits at the trained delay |
@@ -137,7 +137,7 @@ pass is a candidate only, and every reported edge is a code that passed 512 bits
 counts long too: the UCIe specification's mainband data Vref and eye-width tests send 4 096 UI of LFSR a
 point.) The previous sequencer decided most points on one 16-bit word (docs/failures/train-one-word-verdicts.md).
 
-### Structure: one point engine, a state machine of fifteen states (seventeen with the spare's repair), the bits' runs
+### Structure: one point engine, a state machine of seventeen states (nineteen with the spare's repair), the bits' runs
 
 - train_point (the point engine) makes one test point at a time, with the next one queued behind it:
   each bit its own Vref code, one delay code for the byte, a settling, a counted window of 8, 32, 64 or
@@ -165,8 +165,14 @@ point.) The previous sequencer decided most points on one 16-bit word (docs/fail
   on the walk's side), ok (trained), ever (passed a point), al_ok and al_fail, the slip. A scan's run
   tracker (every bit in parallel, results in code order) keeps each bit's first longest run of passing
   codes in lo..hi: a pass extends the open run, which replaces the best only when it has grown longer, so
-  a later run of the same length does not; a fail closes it. The window sweep has one such tracker for
-  the byte.
+  a later run of the same length does not; a fail closes it. The window sweep has two such trackers for
+  the byte (its run of every bit, and that without the cut-window bits, which the DAC-end test by width
+  takes where it cuts a bit), and for each bit the length of its open run and of its longest in each of
+  its two sweeps (the test by width's measure); the start windows' kinds (full, cut at code 0, cut at
+  code 63) and each bit's edges one code in are registered from the start confirmation's end on, so that
+  the sweep's codes and the delay walk's start from flip-flops. The touch test at the first setting keeps
+  the bits that passed its end's first point, and the full bits' test its bits full at the end and
+  inside it.
 - Each register is written in one always_ff block (a group of one kind of per-bit register in one block),
   from the state and the engine's result; no variable is declared inside a branch; the byte's reductions
   (acquisition's common run, the smallest trained window) go one bit a clock over one shared compare; the
@@ -201,26 +207,46 @@ loopback), which is the engine's PIPE.
    tries eight codes at once and each bit every even code in 32 tries. After the last try with no bit
    found the training ends with every bit flagged and dead and no common eye.
 2. The trim's setting [M_TOUCH]: at each setting but the last, the found bits at Vref codes 0 and 63 at
-   delay code 31, then at codes 63 and 0 at delay code 0 (512 bits, stopped at the first found bit that
-   fails): where every found bit passes both points of an end, its windows there are the whole DAC range,
-   the eye is cut by the trim's range, and the training moves to the next setting and tests it at once
-   (the found bits are the same); where no end touches, acquisition runs again at that setting if the
-   setting moved. A bit never found (a dead bit) takes no part, so it never holds the setting
-   (celsi.training.full_window_touch leaves it out likewise). A code at which the trim loses the clock
-   fails every bit (the engine), so it never moves the setting.
+   delay code 31, then at codes 63 and 0 at delay code 0 (512 bits): where every judged bit passes both
+   points of an end, its windows there are the whole DAC range, the eye is cut by the trim's range, and
+   the training moves to the next setting and tests it at once (the judged bits are the same); where no
+   end touches, acquisition runs again at that setting if the setting moved. At a later setting a point
+   stops at the first judged bit that fails. At the first setting it stops only when every judged bit has
+   failed, and an end's second point judges the bits that passed its first, so that each found bit's
+   verdict at the end is known; where some found bits pass both points but not all, the full bits' test
+   [M_FULL] asks whose bits failed: every bit at Vref codes 0 and 63 (8-word points, no bit watched) two
+   delay codes inside the end (29, or 2), then at d_s. The end touches where every bit that passes both
+   there passes both at the end too: the bits that fail at the end are full nowhere that the test looked,
+   so their windows are not the whole DAC range (a window that the DAC's end cuts, an offset beyond the
+   DAC's range among them, or one narrower than the range), and the eye of the bits that are full runs into
+   the trim's end; the setting moves, and from then on the touch test judges the bits full at that end.
+   Otherwise the end's verdict stands: a bit is full inside the end but not at it, its eye's full part
+   ending within the trim's range. So a bit whose window is never the whole range never holds the setting
+   (celsi.training.full_window_touch judges the bits whose window is the whole range at some delay code
+   likewise), nor does a bit never found (a dead bit). A code at which the trim loses the clock fails every
+   bit (the engine), so it never moves the setting.
 3. Start scan [M_SCAN_S]: every bit at Vref codes 0, 2 .. 62, 63 at d_s: each bit's first longest run is
    its start window. No window, or a found bit with none: no common eye, the delay falls back to 15.
 4. Start confirmation [M_VCONF at d_s]: each start window's low edge with 512 bits, from one code out (the
    scan stepped two codes), moving one code in while the bit fails; then its high edge likewise. A bit
-   whose window closes leaves; at most WALK_MAX = 8 points a side. Then the DAC-end test [M_DCUT] on the
-   confirmed start windows ("An offset beyond the DAC's range" below): a bit whose window touches Vref
-   code 0 or 63 and holds at most half as many codes as the byte's widest leaves the training and ends
-   flagged, not dead.
+   whose window closes leaves; at most WALK_MAX = 8 points a side. Then the DAC-end test by height
+   [M_DCUT] on the confirmed start windows ("An offset beyond the DAC's range" below): a bit whose window
+   touches Vref code 0 or 63 and holds at most half as many codes as the byte's widest leaves the training
+   and ends flagged, not dead.
 5. Window sweep [M_WSW]: every bit at its confirmed low edge over delay codes 0..31, then at its high
    edge (8-word points; each edge one code in where it is not at the DAC's end and the window holds three
    codes or more, since a code just outside a window can err too rarely for 512 bits); the byte's run is
    the first longest run of delay codes at which every bit passed both: where every window holds its
    start window, the run where the smallest window is at least as wide as at d_s. None: no common eye.
+   Where the byte has a full start window, a cut-window bit (a start window touching code 0 or 63, not
+   both) is swept on its cut side at the DAC's middle code in place of that edge, which lies at the DAC's
+   end (32 with the low edges for a window cut at code 0, 31 with the high edges for one cut at 63); the
+   byte's run leaves those results out. Each bit's longest run of passing delay codes in each sweep is
+   kept, and a second byte's run of the other bits alone. Then the DAC-end test by width [M_DEND] ("An
+   offset beyond the DAC's range" below), where a cut-window bit is left and no full bit passed at delay
+   code 0 or 31: a cut-window bit whose eye at the middle code is narrower in delay than the full bits'
+   on average at the DAC's end leaves the training as those of the test by height do, and the byte's run
+   is then the second one.
 6. Delay confirmation [M_DCONF]: the run's first code a with every bit at both edges, 512 bits each,
    stopped at the first failing bit; a moves in while a bit fails; then its last code b. The trained delay
    d_c is the middle of [a, b] (rounded down), RUN holds [a, b]. Closed: no common eye.
@@ -245,56 +271,95 @@ a trained code; dead (DEAD) each bit that passed no point of the whole training,
 
 ### Bounds
 
-Phases 1 to 6, the DAC-end test with them, end by word clock T_DELAY = 2950 (to_delay; the trained delay
-is then the middle of what the delay confirmation has, or d_s before it; where the bound falls before the
-DAC-end test has ended, no bit is taken out by it), phases 7 and 8 by T_VREF = 3720 (to_vref; the windows
-as far as they are confirmed), the check's second round only before T_REDO = 3790; a point in flight at a
-bound is dropped (the engine's abort). Every wait for a result has its own bound: a point's window is
-counted in word clocks whatever the stream does, the restart's wait is fixed, a walk's side takes at most
-WALK_MAX points, the alignment ALIGN_LIMIT = 40 word clocks. The check (at most two points of 1024 bits
-after the DAC's full settling) and the alignment (at most 12 + 40 + 7) follow: the training ends under
-4 000 word clocks, the specification's training_time. Each ending is right or flagged: a fallback delay
-raises to_delay or no_common, an eye at the trim's first or last codes trains there with eye_cut, a dead
-bit is flagged and dead and leaves the others' training as it would be without it, and a bit whose offset
-lies beyond the DAC's range is flagged: as a dead bit where its eye does not reach into the DAC's span, by
-the DAC-end test where it does.
+Phases 1 to 6, the full bits' test and the DAC-end tests with them, end by word clock T_DELAY = 2950
+(to_delay; the trained delay is then the middle of what the delay confirmation has, or d_s before it;
+where the bound falls before a DAC-end test has ended, no bit is taken out by it), phases 7 and 8 by
+T_VREF = 3720 (to_vref; the windows as far as they are confirmed), the check's second round only before
+T_REDO = 3790; a point in flight at a bound is dropped (the engine's abort). Every wait for a result has
+its own bound: a point's window is counted in word clocks whatever the stream does, the restart's wait is
+fixed, a walk's side takes at most WALK_MAX points, the alignment ALIGN_LIMIT = 40 word clocks. The check
+(at most two points of 1024 bits after the DAC's full settling) and the alignment (at most 12 + 40 + 7)
+follow: the training ends under 4 000 word clocks, the specification's training_time. Each ending is right
+or flagged: a fallback delay raises to_delay or no_common, an eye at the trim's first or last codes trains
+there with eye_cut, a dead bit is flagged and dead and leaves the others' training as it would be without
+it, and a bit whose offset lies beyond the DAC's range is flagged as a dead bit where its eye does not
+reach into the DAC's span; where it does, it is flagged where one of the DAC-end tests finds its centre
+beyond the DAC's end ("An offset beyond the DAC's range" below gives where they do not).
 
 ### An offset beyond the DAC's range
 
-A bit whose input offset lies beyond the Vref DAC's range (about VTT +-139 mV at tt_025C_1v80, +-128 mV at
-ss_125C_1v71) has its eye's centre beyond the DAC's first or last code. Where its eye is taller than the
-distance from that centre to the DAC's end, the eye still reaches into the DAC's span: the bit passes at
-the codes next to that end, its window runs into code 0 or 63, and the middle of that window is not its
-eye's centre. Such a bit is not dead, and without a test of its own it would train at the middle of the
-cut window, unflagged.
+A bit whose input offset lies beyond the Vref DAC's range (VTT -139.3 / +139.3 mV at tt_025C_1v80,
+-128.6 / +128.4 mV at ss_125C_1v71, -149.6 / +149.6 mV at ff_n40C_1v89, the blocks bench's dac_vref_v) has
+its eye's centre beyond the DAC's first or last code. Where its eye is taller than the distance from that
+centre to the DAC's end, the eye still reaches into the DAC's span: the bit passes at the codes next to
+that end, its window runs into code 0 or 63, and the middle of that window is not its eye's centre. Such
+a bit is not dead. Without a test of its own it would train at the middle of its cut window, unflagged;
+its cut window, widest where its eye is tallest, would hold the byte's delay; and since its window is never
+the whole range, it would hold the trim's setting (the touch test needs every judged bit full at an end).
 
-The DAC-end test [M_DCUT] runs once, after the start confirmation, on the confirmed start windows at d_s
-(512-bit edges), in BITS + 20 word clocks on the byte's shared compare (one bit a clock: a first pass over
-the bits takes the widest window, a second each bit's verdict against it). A bit is cut where its window
-touches code 0 or 63 and holds at most half as many codes as the widest: the bits of a byte share their
-channel, driver and receiver, so the widest window is taken as the least height of the bit's eye, and by
-that height its centre lies beyond the DAC's end. A cut bit leaves the training there: it takes no part
-in the window sweep, the delay confirmation, the centre scan, the cut test or the check (so that the
-byte's delay is set by the bits that can be centred, as a dead bit's is), it ends without a trained code,
-flagged in BIT_TO and STATUS [5], left at Vref code 32, and not dead (DEAD: it passed points). With the
-spare (BITS = 9) the repair takes it as it takes any lane without a trained code.
+Two tests take such a bit out, and it then leaves the training: it takes no part in the window sweep's run,
+the delay confirmation, the centre scan, the cut test or the check (so that the byte's delay is set by the
+bits that can be centred, as a dead bit's is), it ends without a trained code, flagged in BIT_TO and
+STATUS [5], left at Vref code 32, and not dead (DEAD: it passed points). With the spare (BITS = 9) the
+repair takes it as it takes any lane without a trained code. It holds the setting in neither case: the
+touch test judges only the full bits (phase 2), and a window that the DAC's end cuts is never full.
 
-What the test does not flag. A window of the whole range (0..63) is never cut, nor is a window touching an
-end that holds more than half the widest: narrow eyes at the DAC's ends beside eyes as narrow train
-(logic_table_narrow: 0..4 and 59..63 among windows of 4 and 5 codes). The widest window is only the least
-height of the eye: where every other window is the whole range (the eye taller than the DAC's span, as at
-every corner of the link model), the test flags a bit only once its eye's centre lies beyond the DAC's end
-by half the eye's height less 31.5 codes or more. Design runs of celsi.training's sweep, whose DAC-end
-rule is the logic's (make_model, model_sweeps and delay_centre on the link model of the blocks bench's
-params.json at each corner in the run of .ci/run on a clean clone of 99f2480; nine lanes, setting 0, the
-other lanes' offsets -20..+20 mV, no skew; one lane's offset in 5 mV steps): a positive offset is flagged
-from +205 mV at tt_025C_1v80, +180 mV at ss_125C_1v71 and +215 mV at ff_n40C_1v89; between the DAC's end
-and those offsets the bit trains unflagged at the middle of its cut window, which there holds 33 or more
-codes (16 or more codes from its visible edge). A byte whose every bit is cut alike (a common offset, VTT
-itself out of place) has no wider window to measure the height by and is not flagged by the test. The
-exhaustive sweep's centre (celsi/training.py) leaves the cut bits out as it leaves out those that pass
-nowhere: dac_cut_bits at the first centre (of every bit that passes somewhere), rounded down, then the
-centre taken again without them.
+By height [M_DCUT], once, after the start confirmation, on the confirmed start windows at d_s (512-bit
+edges), BITS + 20 word clocks on the byte's shared compare (one bit a clock: a first pass over the bits
+takes the widest window, a second each bit's verdict against it): a bit is cut where its window touches
+code 0 or 63 and holds at most half as many codes as the widest. The bits of a byte share their channel,
+driver and receiver, so the widest window is taken as the least height of the bit's eye, and by that
+height its centre lies beyond the DAC's end. The widest window is only the least height: where the other
+windows are the whole range (the eye taller than the DAC's span, as at every corner of the link model)
+this test flags a bit only once its centre lies beyond the DAC's end by half the eye's height less 31.5
+codes (design runs of the sweep's rule on the blocks bench's models of the run of 99f2480: from +205 /
++180 / +215 mV at tt / ss / ff).
+
+By width [M_DEND], after the window sweep, where the byte has a full start window (a window of the whole
+range at d_s), a cut-window bit is left (a start window touching code 0 or 63, not both, not cut by
+height) and no full bit passed at delay code 0 or 31 in the sweep. In the sweep each cut-window bit is swept
+on its cut side at the DAC's middle code in place of its edge there, which lies at the DAC's end: code 32
+with the low edges for a window cut at code 0, code 31 with the high edges for one cut at 63; each bit's
+longest run of passing delay codes in each sweep is kept. A full bit's eye at code 63 is about 31.5 codes
+above its centre; a cut-window bit's eye at code 32 is 32 codes above the DAC's end and more above its
+centre where that centre lies beyond code 0. The eyes' widths in delay at those heights compare: where the
+cut-window bit's run at code 32 is shorter than the full bits' runs at code 63 on average (its length
+times the count of full bits less than the sum of theirs), its centre lies beyond code 0; at the top, its
+run at code 31 against the full bits' at code 0. Both sides compare an eye's half with the same half (the
+eye's lower half at the slicers is narrower than its upper half at the same height: runs of 12 to 17
+delay codes at code 0 against 18 to 20 at code 63 at ss_125C_1v71, setting 1), and the average takes out
+most of the full bits' own offsets (each moves its run at the DAC's end by a code or so). A run's length
+does not depend on where the run lies, so the bits' skews do not enter; where a full bit's eye at code 0
+or 63 reaches delay code 0 or 31, its run is cut short by the trim's end, its length would read the
+skews, and the test is not made. BITS + 22 word clocks on the shared compare: a first pass sums and counts
+the full bits' runs, a second gives each verdict (its product and its compare each registered). Where it takes a bit out, the byte's run is the window
+sweep's second run, of the other bits alone; where it takes out only some of the cut-window bits, the
+others' edges are left to the delay confirmation, which walks [a, b] in while any bit fails at its edges.
+
+What the tests do not flag. A window of the whole range is never cut, nor, where no window is full, a
+window touching an end that holds more than half the widest: narrow eyes at the DAC's ends beside eyes as
+narrow train (logic_table_narrow: 0..4 and 59..63 among windows of 4 and 5 codes), and a byte whose every
+bit is cut alike (a common offset, VTT itself out of place) has no full bit to measure by. The test by
+width resolves a run to one delay code, so it flags from a little beyond the DAC's end, and a skew moves
+that edge by a code or two either way. Design runs of the sweep's rule (celsi.training.dac_cut_bits, the
+logic's rule: make_model, model_sweeps, setting_choice and delay_centre on tests/cases/model_params_blocks_
+{tt,ss,ff}.json, the blocks bench's models of the run of 471bc2d; eight bits, the others' offsets
+-8..+8 mV and skews -20..+25 ps, bit 3's offset in 5 mV steps, its skew +15, -30 and +30 ps) flag a
+positive offset from +150 / +145 / +145 mV at tt_025C_1v80, +130 / +130 / +135 mV at ss_125C_1v71 and
++150 / +160 / +165 mV at ff_n40C_1v89, a negative one from -140 / -145 / -140, -130 / -130 / -125 and
+-150 / -160 / -140 mV. Between the DAC's end and those offsets (up to 11 mV beyond it at tt, 7 at ss and
+15 at ff) a bit trains unflagged at the middle of its cut window; with a skew of +30 ps the test flags a
+bit whose centre lies just inside the DAC's range (-125 mV at ss, about one code inside; -140 mV at ff,
+two codes inside). Where a full bit's eye at the DAC's end codes runs into the trim's first or last code
+(an eye that the trim cuts at every setting), only the test by height is made: on tests/cases/
+model_params_tt.json, whose four settings are one chain, +165 mV ends unflagged (logic_offset_edge_tt_cut,
+a listed miss of the bench). The specification's "an offset beyond the DAC's range must end in a flagged
+time-out" is so met on the bench's cases of such offsets but logic_offset_edge_tt_cut, and not in those
+bands (signoff/pending, logic_bench; docs/attempts/dac_end_band.md gives the attempts).
+
+The exhaustive sweep's centre (celsi/training.py) leaves the cut bits out as it leaves out those that pass
+nowhere: dac_cut_bits (both tests, the windows and the full bits taken at the first centre, of every bit
+that passes somewhere, rounded down), then the centre taken again without them.
 
 ### The cost, in word clocks
 
@@ -303,7 +368,9 @@ step), a walk's point S + 3 + N + PIPE + 2 (45 for a 512-bit point after a one-c
 first try 16 points (about 230), each later try 4 (about 80); the touch test about 55 where no end
 touches, 115 an end that does; a scan 33 points (about 600); the window sweep 64 points (about 870); a
 Vref confirmation two sides of one to eight points; the delay confirmation two to four points a side; the
-check 90; the alignment under 60; the DAC-end test 28 (29 with the spare). On the model at the three
+check 90; the alignment under 60; the DAC-end test by height 28 (29 with the spare). Where they are made:
+the full bits' test up to four 8-word points (about 135), the test by width 30 (31), and at the first
+setting a touch point runs its whole count where a judged bit still passes. On the model at the three
 corners (the blocks bench in the run of .ci/run on a clean clone of 890193d, the model fitted to schematic
 block runs with rx_fe extracted) the whole training took 3 010 (tt_025C_1v80, setting 0), 3 443
 (ss_125C_1v71, setting 1) and 3 483 (ff_n40C_1v89, setting 2) word clocks, each at the sweep's centre
@@ -543,11 +610,16 @@ By module, the hierarchy kept (each module's own cells and flip-flops, its copie
 | all modules | 17,622 | 2,906 | 13,126 | 2,022 |
 
 With the spare and the repair (the same command on the logic with them: `python3 -m celsi.synth`, top
-celsi16_logic, and `--top celsi_logic`, one byte at BITS = 9): celsi16_logic 30,806 cells and 4,535
-flip-flops, worst setup slack -0.32 ns (clk125, a checker's error count in byte 1; clk250 +0.44, the
-ring into e1r +2.00 against its 3.5 ns bound, wclk_0 and wclk_1 +0.35); the byte at BITS = 9 15,603 cells
-and 2,269 flip-flops, +0.11 ns (clk125, the unused lane's word register; the ring into e1r +2.01). The
-tables above are of the eight-lane byte before the repair.
+celsi16_logic, and `--top celsi_logic`, one byte at BITS = 9), on the logic with the DAC-end test by width
+and the full bits' test: celsi16_logic 35,145 cells and 5,533 flip-flops, worst setup slack -0.02 ns
+(clk125, the sequencer's scan_new in byte 1; clk250 +0.44, the ring into e1r +2.00 against its 3.5 ns
+bound, wclk_0 and wclk_1 +0.35); the byte at BITS = 9 17,690 cells and 2,768 flip-flops, +0.07 ns (clk125,
+scan_new; the ring into e1r +2.01), celsi_train 8,272 cells and 1,088 flip-flops of it by module. The two
+tests add about 1,900 cells and 480 flip-flops to the byte (15,757 and 2,291 before them, -0.04 ns): each
+bit's runs of delay codes in the window sweep (three 6-bit counts a bit), the sweep's second run tracker,
+the start windows' kinds and each bit's sweep edges registered (so that the sweep's and the delay walk's
+codes and the trackers start from flip-flops), the full bits' masks, the test's sums, product and compare,
+each registered. The tables above are of the eight-lane byte before the repair.
 
 The goals were at most 12,000 cells and 2,000 flip-flops in this synthesis; neither is met: 13,335 cells
 and 2,016 flip-flops. The sequencer and its engine are 6,100 cells and 633 flip-flops of them by module,
@@ -699,6 +771,10 @@ Every (case, phase) run, each failed check printed on its own line with the case
   sweep's rule's (setting_choice), and the setting that the case expects (expect_setting) equal to it;
   the delay and every trained bit's Vref code within one step of the sweep's centre at the trained
   setting, and eye cut equal to the sweep's there;
+- where the case names vref_cut_bits: the trained setting, the delay within one step and every trained
+  bit's Vref code within one step of what the exhaustive sweeps give the other bits without them (the cut
+  bits' sweeps failing at every point: celsi.training.held_out_reference), so that the rule that flags
+  them takes no part in that reference;
 - where the case says retrain: the two trainings' delay code, every flag (each bit's, eye cut, no common
   eye, the three time-outs) and the Vref codes and slips of the bits that neither training flagged are
   the same;
@@ -709,7 +785,8 @@ Every (case, phase) run, each failed check printed on its own line with the case
 It prints each probe, each run's codes (and a retrained run's first training), each failed check, then
 a line `miss: CASE phase PHASE ns: ...` for every run with a failed check, and cases, runs, misses
 (runs with a failed check), failures (failed checks; the row logic_bench's figure), flagged_timeouts
-(cases with out-of-range bits that passed every check at every phase; the row logic_timeout's),
+(cases with out-of-range bits or vref_cut_bits that passed every check at every phase; the row
+logic_timeout's),
 unknown_outputs, probe_wc_min and probe_wc_max (the loopback's probe over the phases),
 probe_model_wc_min and probe_model_wc_max, least_margin_phase_ns, listed_misses and new_misses (the
 misses found in tests/cases/logic_misses.txt, one line a miss with its cause, and those not in it: both
@@ -733,6 +810,11 @@ The model cases were typed for the bench (each says why in its "about"):
 | logic_offset_wide | two bits at +70 and -60 mV: no delay code passes every Vref code on every bit, so the windows themselves are measured |
 | logic_out_of_range | bit 5 at +450 mV, beyond the DAC's reach: it must end flagged while the other seven train |
 | logic_offset_cut | bit 3 at +250 mV, beyond the DAC's range while its eye reaches into it (its window 0..21 at the trained delay, the others' the whole range): vref_cut_bits [3], flagged and not dead while the other seven train |
+| logic_offset_edge_tt | bit 3 at +165 mV on model_params_blocks_tt.json (the blocks bench's model of tt_025C_1v80 of the run of 471bc2d; the DAC's end +139 mV), just beyond the DAC's range, its window 0..41, more than half the others' whole range: vref_cut_bits [3], flagged (by width) while the other seven train their setting 0, delay and Vref codes |
+| logic_offset_edge_ss, _ss_low | bit 3 at +150 mV, and bit 5 at -150 mV, on model_params_blocks_ss.json (ss_125C_1v71; the DAC's ends +128 and -129 mV), the others within 8 mV: flagged (by width, at the DAC's bottom and top codes), the others at setting 1 (expect_setting), where the flagged bit must not hold the byte at setting 0 |
+| logic_offset_edge_ff | bit 3 at +175 mV on model_params_blocks_ff.json (ff_n40C_1v89; the DAC's end +150 mV): flagged, the others at setting 2 (expect_setting), where the eye's full windows run into the trim's ends at settings 0 and 1: the flagged bit must hold neither the setting nor the delay |
+| logic_offset_edge_ss_wide | bit 3 at +150 mV at ss_125C_1v71 with the others at -20..+20 mV: the sweep's rule keeps setting 0 (bit 1's window at delay code 0 is 1..63, and the trim's range there holds two eyes, at delay codes 0..12 and 18..31), the logic moves to setting 1 at the second eye's full windows at code 31 (a listed miss) |
+| logic_offset_edge_tt_cut | bit 3 at +165 mV on model_params_tt.json, whose four settings are one chain, so that the full windows run into the trim's last code at every setting: the test by width is not made (only the test by height), and the bit ends unflagged (a listed miss) |
 | logic_model_retrain | offsets -40..+40 mV and skews -90..+90 ps (full windows only from delay code 20 up, the model's noise and jitter making the narrower windows' edges intermittent), trained twice with no reset between (retrain) |
 | logic_model_setting_31 | small offsets and skews on tests/cases/model_params_tt_setting_31.json: setting 0's full windows run to code 31, settings 1..3 (100 ps later) fit: setting 1 expected |
 | logic_model_setting_0 | the same on model_params_tt_setting_0.json: settings 0 and 1 (250 and 200 ps later) run from code 0, settings 2 and 3 fit: setting 2 expected |

@@ -1,7 +1,7 @@
 # The logic bench's repair cases (CELSI16)
 
 The 16-bit lane's repair is checked in the logic bench (`python3 -m celsi.logic_bench`, the sign-off bench
-`logic`, no corners) beside its 70 byte cases: celsi16_logic (two celsi_logic #(.BITS(9)), one register
+`logic`, no corners) beside its 76 byte cases: celsi16_logic (two celsi_logic #(.BITS(9)), one register
 bus) in Icarus through cocotb, each byte on its own nine-lane link model. What follows is of the logic on
 the model: no transistor runs, no layout.
 
@@ -135,7 +135,7 @@ training and 21 in the second. Its confirmed delay window (setting 3, eye cut at
 sweep's run 12..31 (every lane passes it in the sweep's one-period count; the sweep's centre 21.5), is
 left out of the first training's confirmed window and taken into the second's. Both trained codes are
 0.5 steps from the sweep's centre; the map (2), the flags and the Vref codes are the same in both. On the
-logic with the DAC-end test (docs/logic.md, "An offset beyond the DAC's range": BITS + 20 word clocks before
+logic with the DAC-end test by height (docs/logic.md, "An offset beyond the DAC's range": BITS + 20 word clocks before
 the window sweep, so that every later point on the model meets other bits of its noise) both trainings of
 each byte give the same codes at both phases, and the miss is no longer listed
 (docs/failures/training-dac-end-cut-unflagged.md); code 12 stays an edge code that a confirmation can take
