@@ -33,11 +33,13 @@ The blocks, and the logic beside them, are described in "The blocks" below.
 ## Results
 
 The specification's rows at each of its corners, and the lane's and the blocks bench's own figures, from
-one run of `.ci/run` on a clean clone of commit dca294e (signoff/celsi.toml: SIGNOFF OPEN, all that failed
+one run of `.ci/run` on a clean clone of commit 6cac740 (signoff/celsi.toml: SIGNOFF OPEN, all that failed
 is on signoff/pending; signoff/rx_fe.toml: SIGNOFF PASS, its table under "The drawn receiver front end"
 below; only SIGNOFF PASS is signed off). signoff/pending holds one row unmet, logic_bench (after four
-recorded attempts on the rebuilt training sequencer, docs/attempts/logic_bench.md: 10 of its 184 runs
-miss, each listed with its cause in tests/cases/logic_misses.txt), one row missed that no bench of the run
+recorded attempts on the rebuilt training sequencer, docs/attempts/logic_bench.md: 15 of its 196 runs
+miss, each listed with its cause in tests/cases/logic_misses.txt; and a band of offsets just beyond each
+end of the Vref DAC's range that ends unflagged, up to 11 / 7 / 15 mV beyond it at tt / ss / ff in design
+runs, after five recorded attempts, docs/attempts/dac_end_band.md), one row missed that no bench of the run
 measures, trim_lost_codes (the strobe trim's codes that lose the clock, at every setting: "not measured"
 below, the run's status, since no bench prints its figure; design runs of the trim bench's deck at every
 setting on the present cell, `make trim-settings` with the figures in cells/stb_trim.spice, find setting 2
@@ -61,7 +63,7 @@ build/signoff/celsi README.md --drawn build/signoff/rx_fe` from that run's own t
 never typed; how the run was made, and what the figures are, follows the tables.
 
 <!-- results: begin -->
-<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit dca294e0cde27b1573f3b301329a61f6d3aaddee -->
+<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/celsi.toml at commit 6cac7402877cf5744e6c913c1dc3f2d5430c879c -->
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status (the run's verdict: SIGNOFF OPEN) |
 |---|---|---|---|---|---|
 | prbs_tt: PRBS7 bit errors at 2 Gb/s, all eight data bits, typical corner (transistors) | <= 0 bits | 0 |  |  | met on the schematic |
@@ -81,10 +83,10 @@ never typed; how the run was made, and what the figures are, follows the tables.
 | flow_derate: on-chip variation derate applied, early and late, in the flow's timing (flow) | >= 5 % | 5 |  |  | met |
 | flow_word_clock: period constrained on the 125 MHz word clock (flow) | <= 8 ns | 8 |  |  | met |
 | flow_fast_clock: period constrained on the 250 MHz clock of the 16:8 stage (flow) | <= 4 ns | 4 |  |  | met |
-| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.0777 |  |  | met |
-| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.1654 |  |  | met |
-| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.254 |  |  | met |
-| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.076 |  |  | met |
+| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.2164 |  |  | met |
+| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.2033 |  |  | met |
+| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.205 |  |  | met |
+| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.0945 |  |  | met |
 | rx_offset: receiver input offset before trim, absolute, each slicer, worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 12.07 |  |  | met on the schematic |
 | trim_step: largest step of the 5-bit strobe delay trim, slow corner (transistors) | <= 20 ps |  | 18.93 |  | met on the schematic |
 | trim_range: delay from code 0 to code 31 of the strobe delay trim, slow corner (transistors) | >= 400 ps |  | 438 |  | met on the schematic |
@@ -98,8 +100,8 @@ never typed; how the run was made, and what the figures are, follows the tables.
 | training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 3043 | 3403 | 3517 | met on the schematic |
 | training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 1 | 0 | 0 | met on the schematic |
 | training_vref: trained Vref code from an exhaustive sweep's centre, absolute, worst bit, every corner (logic on the model) | <= 1 steps | 0.5 | 0.5 | 0.5 | met on the schematic |
-| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 98 |  |  | missed |
-| logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 10 |  |  | met |
+| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 131 |  |  | missed |
+| logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 14 |  |  | met |
 | logic_reset: outputs of the logic that are unknown after reset, Icarus (logic) | <= 0 outputs | 0 |  |  | met |
 | prbs_spare: PRBS7 bit errors at 2 Gb/s on the byte's spare data bit through pads and channel beside the eight, every corner (transistors) | <= 0 bits | 0 | 0 | 0 | met on the schematic |
 | repair: cases of the 16-bit lane with one dead bit (each of a byte's eight data bits and its spare in turn, dead as an open microbump) in which training does not end with that bit mapped out, the byte's bits trained and PRBS7 error-free on all sixteen data bits (logic on the model) | <= 0 cases | 0 |  |  | met |
@@ -141,12 +143,12 @@ never typed; how the run was made, and what the figures are, follows the tables.
 | energy per data bit with the spare's blocks counted, over the eight data bits' 16 Gb/s (pJ/bit) | 4.082 | 3.507 | 4.933 |
 | word clocks of the training before the lane run | 3043 | 3403 | 3517 |
 | data bits simulated | 1440 | 1440 | 1440 |
-| ngspice CPU time of the lane, both parts (s) | 1975 | 1677 | 2546 |
-| CPU seconds per simulated bit | 1.372 | 1.164 | 1.768 |
-| the two parts' transient side by side, wall time (s) | 1074 | 973.8 | 1953 |
+| ngspice CPU time of the lane, both parts (s) | 2943 | 2507 | 3843 |
+| CPU seconds per simulated bit | 2.044 | 1.741 | 2.669 |
+| the two parts' transient side by side, wall time (s) | 1600 | 1421 | 3011 |
 | accepted time points of the part with more iterations (a count, the same on any machine) | 7367 | 6873 | 7849 |
 | Newton iterations of that part | 3.53e+04 | 3.048e+04 | 4.11e+04 |
-| block runs and training before the lane, wall time (s) | 345.8 | 352.9 | 411.9 |
+| block runs and training before the lane, wall time (s) | 530.1 | 530.4 | 587.7 |
 
 | Blocks bench (block runs, the model fitted to them, training on it) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -163,24 +165,22 @@ never typed; how the run was made, and what the figures are, follows the tables.
 | strobe path's delay, code 0 to 31, with its real loads (ps) | 417.2 | 591.2 | 268.1 |
 | preamp input-referred noise that the model assumes (mV rms) | 0.3797 | 0.4549 | 0.3461 |
 | sampling jitter that the model assumes (ps rms) | 3.101 | 4.522 | 1.977 |
-| block runs' wall time (s) | 217.5 | 208.4 | 371.3 |
+| block runs' wall time (s) | 393.2 | 294 | 391.5 |
 <!-- results: end -->
 
 ### How these figures were made
 
-Every figure above comes from one run of `.ci/run` on a clean clone of commit dca294e (`git clone` of the
+Every figure above comes from one run of `.ci/run` on a clean clone of commit 6cac740 (`git clone` of the
 project into a new folder, ../shared beside it) with an empty HOME, in this machine's environment
-otherwise, on its 8 cores, alone on the machine: 71.7 minutes in all (`make setup` and `make layout` in
-under a minute, then `signoff run -j 3 signoff/celsi.toml`, the spec 59.5 minutes and the three planted
-faults 12.2 more, all three caught (faults: 3 of 3 items passed), and beside it on one thread `signoff run
--j 1 signoff/rx_fe.toml`, SIGNOFF PASS, 5.8 minutes, then `make test`, 1561 passed in 6.6 minutes). The
-commits after it change documents and comments only, and two fault patches' line numbers: this README and
-docs/datasheet.md (`make datasheet` from that run, and its template's words on trim_lost_codes and on the
-strobe's step at the slicers' clock), signoff/pending's text, docs/lane-runtime.md, docs/model.md,
-docs/repair.md, docs/logic.md, a failure note, and the headers of cells/stb_trim.spice and
-cells/vref_dac6.spice. The lanes ran at 1.16 to 1.77 ngspice CPU seconds a simulated bit (the lane table;
-1.06 to 1.56 in the run of e1b6cd9, the same lanes: the machine ran the spec's benches 1.1 to 1.4 times
-slower in this run, "The whole CI" below). The transistor figures are of schematics of kit transistors and
+otherwise, on its 8 cores, alone on the machine: 128.6 minutes in all (`make setup` and `make layout` in
+under a minute, then `signoff run -j 3 signoff/celsi.toml`, the spec 99.2 minutes and the three planted
+faults 29.4 more, all three caught (faults: 3 of 3 items passed), and beside it on one thread `signoff run
+-j 1 signoff/rx_fe.toml`, SIGNOFF PASS, 8.8 minutes, then `make test`, 1565 passed in 10.3 minutes). The
+commit after it changes documents and comments only, and the logic bench's time-out in signoff/celsi.toml
+(from signoff's default 30 minutes to 60, "The whole CI" below): this README and docs/datasheet.md (`make
+datasheet` from that run), docs/logic.md's wording. The lanes ran at 1.74 to 2.67 ngspice CPU seconds a simulated bit (the lane table;
+1.16 to 1.77 in the run of dca294e, the same lanes: the machine ran the spec's benches 1.1 to 1.9 times
+longer in this run, "The whole CI" below). The transistor figures are of schematics of kit transistors and
 kit passives with junction areas, the estimated wire loads of the routes between blocks, and rx_fe
 extracted. Model figures are the link model's, on parameters fitted at that corner (to block runs with
 rx_fe extracted); a rate from the model is an estimate under the noise and jitter it states
@@ -291,47 +291,49 @@ that `make signoff` uses the same). Benches share no results: each makes its own
 | once a lane has ended, in the three slots: at most two lanes, and, in the locked file's row order, the flow first (its rows follow the lanes': FLOW_CORES=8 at the idle priority; its steps up to the clock tree on four), then the offset samples (one thread each), the trim bench (settings 0 and 1, 32 codes each in two parts, two at a time, CELSI_TRIM_WORKERS=2), the blocks benches (their own block runs, CELSI_BLOCK_WORKERS=2, and four at the idle priority), the logic bench (LOGIC_JOBS=2, and two cases more at the idle priority, LOGIC_IDLE_JOBS=2) and the des bench's four runs (one ngspice thread each) | at most 2 + 2 + 2 without the flow; beside it 2 + 2, and the flow the rest | two lanes' parts (13.4 GB) beside the flow (under 2 GB) and a blocks bench (2 x 1.1 GB) at most; a block run more beside others starts only while 9 GB are free |
 | the three planted faults after the spec, three runs at once in the three slots, each fault a signoff run of its own (-j 3 over three faults), its corners two at a time in the run below (tt and ss together, then ff): the blocks bench at its three corners (two block runs at a time, four more at the idle priority), the trim bench (four parts, two at a time), the logic bench (two cases at a time, two more at the idle priority) | at most 2 + 2 + 2 + 2 (two blocks corners, the trim, the logic: eight, in the round's first 5.5 minutes of that run), and the idle runs on the rest | at most 4 x 2.2 GB |
 
-Each bench's wall time in the run of `.ci/run` that the results name (commit dca294e, "How these figures
+Each bench's wall time in the run of `.ci/run` that the results name (commit 6cac740, "How these figures
 were made"), from its run folder's first and last files, minutes from the start of `signoff run -j 3
-signoff/celsi.toml`, beside its time-out (signoff/celsi.toml `minutes`, signoff's default 30) and half
-that, and its wall time in the run of e1b6cd9 (the same benches, but the logic bench's two cases more):
+signoff/celsi.toml`, beside its time-out (signoff/celsi.toml `minutes`, signoff's default 30; the logic
+bench's 30 in that run) and half that, and its wall time in the run of dca294e (the same benches, but the
+logic bench's six cases fewer and the logic without the DAC-end test by width):
 
-| Bench (its run in CI) | Start, min | End, min | Wall time, min | In the run of e1b6cd9, min | Time-out (half), min |
+| Bench (its run in CI) | Start, min | End, min | Wall time, min | In the run of dca294e, min | Time-out (half), min |
 |---|---|---|---|---|---|
-| lane at ss_125C_1v71 | 0.0 | 22.2 | 22.2 | 18.3 | 100 (50) |
-| lane at tt_025C_1v80 | 0.0 | 23.7 | 23.7 | 20.9 | 100 (50) |
-| lane at ff_n40C_1v89 | 0.0 | 39.5 | 39.5 | 33.0 | 100 (50) |
-| flow | 22.2 | 57.0 | 34.8 | 29.1 | 150 (75) |
-| offset, its 30 samples at tt_025C_1v80 | 23.7 | 31.2 | 0.2 to 0.4 each | 0.2 to 0.3 each | 30 (15) |
-| trim at ss_125C_1v71 (settings 0 and 1) | 31.2 | 39.6 | 8.4 | 6.0 | 30 (15) |
-| blocks at tt_025C_1v80 | 39.5 | 43.3 | 3.8 | 3.5 | 20 (10) |
-| blocks at ss_125C_1v71 | 39.6 | 43.4 | 3.7 | 3.4 | 20 (10) |
-| blocks at ff_n40C_1v89 | 43.3 | 49.8 | 6.5 | 4.6 | 20 (10) |
-| logic | 43.4 | 58.1 | 14.8 | 12.7 | 30 (15) |
-| des at tt_025C_1v80 | 49.8 | 52.1 | 2.3 | 2.0 | 30 (15) |
-| des at ss_125C_1v71 | 52.1 | 54.3 | 2.2 | 1.7 | 30 (15) |
-| des at ff_n40C_1v89 | 54.3 | 58.3 | 4.0 | 3.6 | 30 (15) |
-| des at ss_125C_1v71, -40 C | 57.0 | 59.5 | 2.5 | 2.3 | 30 (15) |
-| the three planted faults (logic_flag_dropped 12.2, dac_end_bars_short 11.0, trim_code_pins_crossed 6.3), three runs at once | 59.5 | 71.7 | 12.2 (the round) | 12.6 | as their benches' |
+| lane at ss_125C_1v71 | 0.0 | 32.6 | 32.6 | 22.2 | 100 (50) |
+| lane at tt_025C_1v80 | 0.0 | 35.6 | 35.6 | 23.7 | 100 (50) |
+| lane at ff_n40C_1v89 | 0.0 | 60.1 | 60.1 | 39.5 | 100 (50) |
+| flow | 32.6 | 95.1 | 62.5 | 34.8 | 150 (75) |
+| offset, its 30 samples at tt_025C_1v80 | 35.6 | 53.9 | 0.4 to 0.8 each | 0.2 to 0.4 each | 30 (15) |
+| trim at ss_125C_1v71 (settings 0 and 1) | 53.9 | 70.2 | 16.3 | 8.4 | 30 (15) |
+| blocks at tt_025C_1v80 | 60.1 | 67.1 | 7.1 | 3.8 | 20 (10) |
+| blocks at ss_125C_1v71 | 67.1 | 72.5 | 5.3 | 3.7 | 20 (10) |
+| blocks at ff_n40C_1v89 | 70.2 | 77.2 | 7.1 | 6.5 | 20 (10) |
+| logic | 72.5 | 99.1 | 26.7 | 14.8 | 30 (15) |
+| des at tt_025C_1v80 | 77.3 | 81.0 | 3.7 | 2.3 | 30 (15) |
+| des at ss_125C_1v71 | 81.0 | 84.2 | 3.2 | 2.2 | 30 (15) |
+| des at ff_n40C_1v89 | 84.2 | 90.8 | 6.6 | 4.0 | 30 (15) |
+| des at ss_125C_1v71, -40 C | 90.8 | 94.8 | 4.1 | 2.5 | 30 (15) |
+| the three planted faults (logic_flag_dropped 29.4, dac_end_bars_short 19.1, trim_code_pins_crossed 14.0), three runs at once | 99.2 | 128.5 | 29.4 (the round) | 12.2 | as their benches' |
 
-Beside them, on one thread: `signoff run -j 1 signoff/rx_fe.toml` 5.8 minutes (3.4 in the run of
-e1b6cd9), then `make test` 6.6 minutes (5.7), both within the lanes' first 13 minutes.
+Beside them, on one thread: `signoff run -j 1 signoff/rx_fe.toml` 8.8 minutes (5.8 in the run of
+dca294e), then `make test` 10.3 minutes (6.6), both within the lanes' first 20 minutes.
 
-**The whole CI took 71.7 minutes on this machine, past the 60 that half of CI's 120 allows** (it passed,
-but it does not hold the rule's margin for a machine half as fast): the spec 59.5 minutes, the faults'
-round 12.2. The same schedule took 62.3 minutes in the run of e1b6cd9 and 52.3 minutes in that of
-99f2480 (the commit before the DAC-end test, whose benches are those of e1b6cd9 but for documents); in
-this run the machine ran the spec's benches 1.1 to 1.4 times slower than in e1b6cd9's (the table), while
-the logic bench's work grew by its two cases (184 runs against 180) and the training's 28 word clocks a
-run. The spec's end is the des bench's fourth run (59.5 minutes) and the logic bench's (58.1), which start
-once the lanes, the offset samples, the trim bench and the blocks have each taken a slot. The lane at
-ff_n40C_1v89 still waits for its second part (39.5 minutes against 23.7 at tt: its part of lanes 0..3
-starts only once another lane's part has ended, celsi.lane.PartAdmission, since the three lanes' six
-parts, 21.9 GB, do not fit beside the rest: docs/failures/lane-parts-out-of-memory.md), and the faults'
-round ends with the logic bench's fault (12.2 minutes). Every bench ended within half its time-out. On a
-machine half as fast this run would not hold CI's 120 minutes with room to spare: the next work on the
-schedule is the lanes' memory (a part's 3.4 to 3.9 GB), the logic bench's repair runs, and the trim
-bench's and the flow's time (docs/failures/ci-past-half-with-the-spare.md).
+**The whole CI took 128.6 minutes on this machine, past CI's 120** (it passed here, with no time-out of
+its own; it does not hold CI's limit on this machine, still less the margin for one half as fast): the
+spec 99.2 minutes, the faults' round 29.4. The same schedule took 71.7 minutes in the run of dca294e and
+52.3 in that of 99f2480; in this run the machine ran every bench 1.1 to 1.9 times longer than in dca294e's
+(the table; the lanes, whose benches are the same, 1.5 times, and their ngspice 1.5 times the CPU seconds
+a bit), while the logic bench's work grew by its six cases (196 runs against 184). The spec's end is the
+logic bench's (99.1 minutes) and the flow's (95.1), which start once the lanes, the offset samples, the
+trim bench and the blocks have each taken a slot. The lane at ff_n40C_1v89 still waits for its second part
+(60.1 minutes against 35.6 at tt: its part of lanes 0..3 starts only once another lane's part has ended,
+celsi.lane.PartAdmission, since the three lanes' six parts, 21.9 GB, do not fit beside the rest:
+docs/failures/lane-parts-out-of-memory.md), and the faults' round ends with the logic bench's fault (29.4
+minutes). The lane at ff_n40C_1v89, the trim bench and the logic bench ran past half their time-outs, the
+logic bench and its fault within 3.3 and 0.6 minutes of its 30: its time-out is 60 minutes from the commit
+after this run (signoff/celsi.toml). The next work on the schedule is the lanes' memory (a part's 3.4 to
+3.9 GB), the logic bench's runs, and the trim bench's and the flow's time
+(docs/failures/ci-past-half-with-the-spare.md).
 
 ## The blocks
 
@@ -434,19 +436,23 @@ a flow's slack); the byte alone (`python3 -m celsi.synth --top celsi_logic`, BIT
 gave 15,757 and 2,291, -0.04 ns, the logic before the DAC-end test 15,603 and 2,269, +0.11 ns, and the
 eight-lane byte of that logic 13,335 and 2,016 (these runs: `python3 -m celsi.synth --out build/...`,
 with and without `--top celsi_logic`, on the logic of this commit, and of the commits before it for the
-earlier figures). CI's flow of the byte with its spare on the logic of dca294e
-meets setup at both corners (slack_setup_slow 0.0777 ns, the results above).
+earlier figures). CI's flow of the byte with its spare on the logic of 6cac740
+meets setup at both corners (slack_setup_slow 0.2164 ns, the results above).
 
 The bench flow in the run of `.ci/run` that the results name ("How these figures were made", at the
 idle priority, its steps up to the clock tree on four threads and the rest on eight, FLOW_CORES=8):
-no detailed-route violation; worst setup slack +0.0777 ns at the slow corner and +1.2537 ns at the fast,
-worst hold slack +0.1654 and +0.0760 ns, after detailed routing and OpenRCX extraction (the rows
-slack_setup_slow, slack_hold_slow, slack_setup_fast, slack_hold_fast, all met, the slow corner's setup by
-78 ps); 22,414 cell instances of 173,448 um2 in a 355,943 um2 core; 23.78 mW at the slow corner with
-OpenSTA's default activity and 19.91 mW in mission mode; 34.4 minutes and 104.1 CPU minutes (the bench's
-flow_wall_min and flow_cpu_min; 22.9 and 73.5 in the run of 99f2480 on the logic before the DAC-end
-test, whose figures were +0.0216 / +1.2639 ns of setup slack, +0.2005 / +0.0693 ns of hold, 22,300
-instances, 32.56 mW and 20.15 mW in mission mode).
+no detailed-route violation; worst setup slack +0.2164 ns at the slow corner (the crossing's read select,
+tog250 into rsel_w) and +1.2051 ns at the fast, worst hold slack +0.2033 and +0.0945 ns, after detailed
+routing and OpenRCX extraction (the rows slack_setup_slow, slack_hold_slow, slack_setup_fast,
+slack_hold_fast, all met); 25,212 cell instances of 196,410 um2 in a 405,794 um2 core; 22.03 mW at the
+slow corner with OpenSTA's default activity and 19.17 mW in mission mode; 61.8 minutes and 192.3 CPU
+minutes (the bench's flow_wall_min and flow_cpu_min, on a machine that ran the benches of this run 1.1 to
+1.9 times longer than in the run of dca294e; a design run of the same flow alone on the machine, `make
+flow` with FLOW_CORES=8, took 37.4 minutes with the same figures). The run of dca294e, on the logic
+before the DAC-end test by width: +0.0777 / +1.2537 ns of setup slack, +0.1654 / +0.0760 ns of hold,
+22,414 instances of 173,448 um2 in a 355,943 um2 core, 23.78 mW and 19.91 mW in mission mode, 34.4 and
+104.1 CPU minutes; before that the run of 99f2480, before the DAC-end test: +0.0216 / +1.2639 ns, 22,300
+instances.
 
 A design run of the byte's flow on the logic before the DAC-end test (`FLOW_CORES=4 signoff sim
 signoff/celsi.toml flow`, four threads beside other work) gave those figures of that logic to the last
@@ -520,7 +526,7 @@ where the lane meets it at every corner ("What the lane does"), and it has left 
 attempts in docs/attempts/sample_offset.md).
 
 <!-- drawn results: begin -->
-<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit dca294e0cde27b1573f3b301329a61f6d3aaddee -->
+<!-- written by python3 -m celsi.datasheet from the run of signoff run signoff/rx_fe.toml at commit 6cac7402877cf5744e6c913c1dc3f2d5430c879c -->
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status (the run's verdict: SIGNOFF PASS) |
 |---|---|---|---|---|---|
 | decision_time: drawn receiver front end: slicing clock edge to the 50% point of its latch output, the pad alternating 10 mV above and below vref so that every decision flips its latch, worst of both slicers and both signs, every corner (extracted layout) | <= 350 ps | 243.8 | 330.9 | 185.5 | met |

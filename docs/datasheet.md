@@ -5,8 +5,8 @@ Written by `python3 -m celsi.datasheet LANE_RUN README.md --drawn DRAWN_RUN --sh
 
 | Run | Command | Verdict | report.json's fields | Commit |
 |---|---|---|---|---|
-| the lane (signoff/celsi.toml), LANE_RUN | `signoff run signoff/celsi.toml` | SIGNOFF OPEN | version 1.6c, name celsi, verdict OPEN, release False | dca294e0cde27b1573f3b301329a61f6d3aaddee |
-| the drawn receiver front end (signoff/rx_fe.toml), DRAWN_RUN | `signoff run signoff/rx_fe.toml` | SIGNOFF PASS | version 1.6c, name rx_fe, verdict PASS, release False | dca294e0cde27b1573f3b301329a61f6d3aaddee |
+| the lane (signoff/celsi.toml), LANE_RUN | `signoff run signoff/celsi.toml` | SIGNOFF OPEN | version 1.6c, name celsi, verdict OPEN, release False | 6cac7402877cf5744e6c913c1dc3f2d5430c879c |
+| the drawn receiver front end (signoff/rx_fe.toml), DRAWN_RUN | `signoff run signoff/rx_fe.toml` | SIGNOFF PASS | version 1.6c, name rx_fe, verdict PASS, release False | 6cac7402877cf5744e6c913c1dc3f2d5430c879c |
 
 Only SIGNOFF PASS is signed off; SIGNOFF OPEN says that all that failed is on the pending list (the last section).
 
@@ -152,9 +152,9 @@ bit i is lane i). RW: read and write; RO: read only; P: write 1 for a one-clock 
 | Address | Register | Fields |
 |---|---|---|
 | 0x00 | CTRL | RW [1:0] mode; P [2] start training; P [3] clear the error counts; P [4] restart the receiver (des_div's rst and the crossing, 16 word clocks) |
-| 0x01 | STATUS | RO [0] training busy, [1] done, [2] a delay phase's bound (the trained delay a fallback) or the delay walk's point bound, [3] a Vref phase's bound or a Vref walk's point bound, [4] alignment time-out, [5] a lane flagged (BIT_TO), [6] receive crossing running, [7] eye cut (the confirmed delay window touches delay code 0 or 31 at the trained setting with every trained window passing there), [8] no common eye (no delay code at which every lane passes its confirmed start edges, or a lane alive with no start window: the delay falls back to 15), [9] repaired (the last training mapped a data lane out onto the spare), [10] repair error (two or more dead lanes, or the retest failed; map none), [11] spare dead (the spare had no trained code; map none) |
+| 0x01 | STATUS | RO [0] training busy, [1] done, [2] a delay phase's bound (the trained delay a fallback) or the delay walk's point bound, [3] a Vref phase's bound or a Vref walk's point bound, [4] alignment time-out, [5] a lane flagged (BIT_TO), [6] receive crossing running (a clk125 register of the crossing's flag, a clock late), [7] eye cut (the confirmed delay window touches delay code 0 or 31 at the trained setting with every trained window passing there), [8] no common eye (no delay code at which every lane passes its confirmed start edges, or a lane alive with no start window: the delay falls back to 15), [9] repaired (the last training mapped a data lane out onto the spare), [10] repair error (two or more dead lanes, or the retest failed; map none), [11] spare dead (the spare had no trained code; map none) |
 | 0x02 | DELAY | RW [4:0] strobe delay code, [6:5] the strobe trim's setting (trim_setting, to the trim's s1 s0) |
-| 0x03 | BIT_TO | RO [8:0] per-lane time-out flags of the last training: each lane that ended without a trained code, left at Vref code 32 (it passed no point; its confirmed Vref window at the start delay touches code 0 or 63 and holds at most half as many codes as the byte's widest, an offset beyond the DAC's range; it failed the check twice; it found no word alignment) |
+| 0x03 | BIT_TO | RO [8:0] per-lane time-out flags of the last training: each lane that ended without a trained code, left at Vref code 32 (it passed no point; a DAC-end test took it out, an offset beyond the DAC's range: its confirmed Vref window at the start delay touches code 0 or 63 and holds at most half as many codes as the byte's widest, or, where the byte has a window of the whole range, its eye at the DAC's middle code is narrower in delay than those lanes' eyes on average at the DAC's end; it failed the check twice; it found no word alignment) |
 | 0x04 | TRAIN_WC | RO [15:0] word clocks of the last training, start to done |
 | 0x05 | RUN | RO [4:0] first code and [10:5] length of the confirmed delay window (0 where none was confirmed) |
 | 0x06 | RUN_M | RO [6:0] the smallest confirmed Vref window of the trained lanes at the trained delay |
@@ -285,7 +285,7 @@ Power by block in the running lane (lane, transistors, rx_fe extracted, on the t
 
 The static figures above check two steady loads: the preamps' tails and the DACs, each at its operating point in a block run, are part of the front ends', the strobe receiver's, the spare's and the DACs' power in the lane (the blocks bench's op holds 9 tails on rx_bias, the lane 10: eight in the data lanes' front ends, one in the spare's, one in the strobe receiver's).
 
-The logic: 23.78 mW, celsi16_logic (both bytes) in the flow's final power report at its slow Liberty corner with OpenSTA's default activity, and 19.91 mW in mission mode (both bytes' training sequencers and PRBS checkers idle behind their clock gates, the rest at the default activity) (flow; not a simulation of the lane's traffic); it is not in the lane's energy.
+The logic: 22.03 mW, celsi16_logic (both bytes) in the flow's final power report at its slow Liberty corner with OpenSTA's default activity, and 19.17 mW in mission mode (both bytes' training sequencers and PRBS checkers idle behind their clock gates, the rest at the default activity) (flow; not a simulation of the lane's traffic); it is not in the lane's energy.
 
 ## The spare's cost
 
@@ -317,7 +317,7 @@ Its power is two figures, one from VDD and one from VTT, each from an ammeter of
 | energy per data bit with the spare's blocks counted (pJ/bit) | 4.082 | 3.507 | 4.933 |
 | the difference: the spare's cost per data bit (pJ/bit) | 0.3386 | 0.2884 | 0.4048 |
 
-The device area of the spare's blocks: the sum over each block's devices of the kit device's drawn area (MOSFETs W x L x m, W being the kit's total width of the nf fingers, each W / nf wide; resistors and MIM capacitors W x L x m; diodes their junction area x m), its subcircuits expanded with their multipliers, from the schematics as committed at the lane run's commit dca294e0cde27b1573f3b301329a61f6d3aaddee (`python3 -m celsi.area BLOCK --commit dca294e0cde27b1573f3b301329a61f6d3aaddee`, celsi/area.py). It is the device area of the schematic, no wiring, spacing, wells, taps, guard rings or contacts: a lower bound of a layout's area, not a layout's area. rx_fe, drawn, gives its drawn cell's area (the drawn run's, DRAWN_RUN); its schematic's device area is 83.34 um2 by the same measurement.
+The device area of the spare's blocks: the sum over each block's devices of the kit device's drawn area (MOSFETs W x L x m, W being the kit's total width of the nf fingers, each W / nf wide; resistors and MIM capacitors W x L x m; diodes their junction area x m), its subcircuits expanded with their multipliers, from the schematics as committed at the lane run's commit 6cac7402877cf5744e6c913c1dc3f2d5430c879c (`python3 -m celsi.area BLOCK --commit 6cac7402877cf5744e6c913c1dc3f2d5430c879c`, celsi/area.py). It is the device area of the schematic, no wiring, spacing, wells, taps, guard rings or contacts: a lower bound of a layout's area, not a layout's area. rx_fe, drawn, gives its drawn cell's area (the drawn run's, DRAWN_RUN); its schematic's device area is 83.34 um2 by the same measurement.
 
 | Block of the spare lane | In a lane | Device area each (um2) | In the lane (um2) | Of |
 |---|---|---|---|---|
@@ -340,7 +340,7 @@ drawn receiver front end) with its figure at each corner it is run at (the worst
 several values), its status as the run's table gives it, what it was run on (the netlist column of the
 run's values, and the source that the row names) and its samples.
 
-From the run of `signoff run signoff/celsi.toml` at commit dca294e0cde27b1573f3b301329a61f6d3aaddee (signoff/celsi.limits.toml):
+From the run of `signoff run signoff/celsi.toml` at commit 6cac7402877cf5744e6c913c1dc3f2d5430c879c (signoff/celsi.limits.toml):
 
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status | Run on | Samples |
 |---|---|---|---|---|---|---|---|
@@ -361,10 +361,10 @@ From the run of `signoff run signoff/celsi.toml` at commit dca294e0cde27b1573f3b
 | flow_derate: on-chip variation derate applied, early and late, in the flow's timing (flow) | >= 5 % | 5 |  |  | met | configured; flow | values tt 1 |
 | flow_word_clock: period constrained on the 125 MHz word clock (flow) | <= 8 ns | 8 |  |  | met | configured; flow | values tt 1 |
 | flow_fast_clock: period constrained on the 250 MHz clock of the 16:8 stage (flow) | <= 4 ns | 4 |  |  | met | configured; flow | values tt 1 |
-| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.0777 |  |  | met | configured; flow | values tt 1 |
-| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.1654 |  |  | met | configured; flow | values tt 1 |
-| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.254 |  |  | met | configured; flow | values tt 1 |
-| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.076 |  |  | met | configured; flow | values tt 1 |
+| slack_setup_slow: worst setup slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.2164 |  |  | met | configured; flow | values tt 1 |
+| slack_hold_slow: worst hold slack at the slow Liberty corner, 5% derate (flow) | >= 0 ns | 0.2033 |  |  | met | configured; flow | values tt 1 |
+| slack_setup_fast: worst setup slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 1.205 |  |  | met | configured; flow | values tt 1 |
+| slack_hold_fast: worst hold slack at the fast Liberty corner, 5% derate (flow) | >= 0 ns | 0.0945 |  |  | met | configured; flow | values tt 1 |
 | rx_offset: receiver input offset before trim, absolute, each slicer, worst of 30 mismatch samples at typical (transistors) | <= 25 mV | 12.07 |  |  | met on the schematic | schematic; transistors | 30 mismatch samples (the locked row's), values tt 60 |
 | trim_step: largest step of the 5-bit strobe delay trim, slow corner (transistors) | <= 20 ps |  | 18.93 |  | met on the schematic | schematic; transistors | 32 codes, values ss 1 |
 | trim_range: delay from code 0 to code 31 of the strobe delay trim, slow corner (transistors) | >= 400 ps |  | 438 |  | met on the schematic | schematic; transistors | 32 codes, values ss 1 |
@@ -378,9 +378,9 @@ From the run of `signoff run signoff/celsi.toml` at commit dca294e0cde27b1573f3b
 | training_time: word clocks to train all eight bits, Vref and strobe delay, every corner (logic on the model) | <= 4000 cycles | 3043 | 3403 | 3517 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
 | training_delay: trained strobe delay code from an exhaustive sweep's centre, absolute, every corner (logic on the model) | <= 1 steps | 1 | 0 | 0 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
 | training_vref: trained Vref code from an exhaustive sweep's centre, absolute, worst bit, every corner (logic on the model) | <= 1 steps | 0.5 | 0.5 | 0.5 | met on the schematic | schematic; logic on the model | values tt 1, ss 1, ff 1 |
-| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 98 |  |  | missed | configured; logic on the model | 70 cases of the logic bench |
-| logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 10 |  |  | met | configured; logic on the model | 70 cases of the logic bench |
-| logic_reset: outputs of the logic that are unknown after reset, Icarus (logic) | <= 0 outputs | 0 |  |  | met | configured; logic | 70 cases of the logic bench |
+| logic_bench: failed checks of the logic's self-checking bench around the model, full byte width (logic on the model) | <= 0 checks | 131 |  |  | missed | configured; logic on the model | 76 cases of the logic bench |
+| logic_timeout: an offset beyond the DAC's range ended in a flagged time-out (logic on the model) | >= 1 cases | 14 |  |  | met | configured; logic on the model | 76 cases of the logic bench |
+| logic_reset: outputs of the logic that are unknown after reset, Icarus (logic) | <= 0 outputs | 0 |  |  | met | configured; logic | 76 cases of the logic bench |
 | prbs_spare: PRBS7 bit errors at 2 Gb/s on the byte's spare data bit through pads and channel beside the eight, every corner (transistors) | <= 0 bits | 0 | 0 | 0 | met on the schematic | schematic; transistors | tt 136 bits compared on the spare, lane 8; ss 128 bits compared on the spare, lane 8; ff 136 bits compared on the spare, lane 8 |
 | repair: cases of the 16-bit lane with one dead bit (each of a byte's eight data bits and its spare in turn, dead as an open microbump) in which training does not end with that bit mapped out, the byte's bits trained and PRBS7 error-free on all sixteen data bits (logic on the model) | <= 0 cases | 0 |  |  | met | configured; logic on the model | 22 repair cases of the logic bench (the 16-bit lane's), 44 runs |
 | repair_flagged: a byte with two dead bits ended in a flagged training error, with the other byte trained (logic on the model) | >= 1 cases | 2 |  |  | met | configured; logic on the model | 22 repair cases of the logic bench (the 16-bit lane's), 44 runs |
@@ -397,7 +397,7 @@ From the run of `signoff run signoff/celsi.toml` at commit dca294e0cde27b1573f3b
 | des_word_setup_cold (the project's row, not the specification's): as des_word_setup, at the slow corner at -40 C (transistors) | >= 200 ps |  | 422.2 |  | met on the schematic | schematic; transistors | values ss 1 |
 | des_word_hold_cold (the project's row, not the specification's): as des_word_hold, at the slow corner at -40 C (transistors) | >= 200 ps |  | 282.6 |  | met on the schematic | schematic; transistors | values ss 1 |
 
-From the run of `signoff run signoff/rx_fe.toml` at commit dca294e0cde27b1573f3b301329a61f6d3aaddee (signoff/rx_fe.limits.toml):
+From the run of `signoff run signoff/rx_fe.toml` at commit 6cac7402877cf5744e6c913c1dc3f2d5430c879c (signoff/rx_fe.limits.toml):
 
 | Row (the specification's) | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status | Run on | Samples |
 |---|---|---|---|---|---|---|---|
@@ -426,30 +426,30 @@ The flow bench's log `spec/flow/tt_025C_1v80/command.log` of the lane's run (the
 | on-chip variation derate, early and late (%) | 5 |
 | period constrained on the 125 MHz word clock (ns) | 8 |
 | period constrained on the 250 MHz clock of the 16:8 stage (ns) | 4 |
-| worst setup slack, slow Liberty corner (ns) | 0.0777 |
-| worst hold slack, slow Liberty corner (ns) | 0.1654 |
-| worst setup slack, fast Liberty corner (ns) | 1.254 |
-| worst hold slack, fast Liberty corner (ns) | 0.076 |
-| standard-cell area (um2) | 173448 |
-| core area (um2) | 355943 |
-| cell instances | 22414 |
-| power, the flow's final power report at its slow corner, OpenSTA's default activity (mW) | 23.78 |
-| power at the slow corner in mission mode: both bytes' training sequencers and PRBS checkers idle, their clock gates' enables low (mW) | 19.91 |
-| the flow's CPU time, user and system, summed over its steps' logs (minutes) | 104.1 |
-| the flow's wall time, its steps' elapsed times summed (minutes) | 34.36 |
-| the flow's time: its steps' elapsed times, as each step's log states them, added up (minutes) | 34.4 |
+| worst setup slack, slow Liberty corner (ns) | 0.2164 |
+| worst hold slack, slow Liberty corner (ns) | 0.2033 |
+| worst setup slack, fast Liberty corner (ns) | 1.205 |
+| worst hold slack, fast Liberty corner (ns) | 0.0945 |
+| standard-cell area (um2) | 196410 |
+| core area (um2) | 405794 |
+| cell instances | 25212 |
+| power, the flow's final power report at its slow corner, OpenSTA's default activity (mW) | 22.03 |
+| power at the slow corner in mission mode: both bytes' training sequencers and PRBS checkers idle, their clock gates' enables low (mW) | 19.17 |
+| the flow's CPU time, user and system, summed over its steps' logs (minutes) | 192.3 |
+| the flow's wall time, its steps' elapsed times summed (minutes) | 61.81 |
+| the flow's time: its steps' elapsed times, as each step's log states them, added up (minutes) | 61.8 |
 
-The rows: row flow_violations (<= 0 violations): tt 0 violations, met; row flow_derate (>= 5 %): tt 5 %, met; row flow_word_clock (<= 8 ns): tt 8 ns, met; row flow_fast_clock (<= 4 ns): tt 4 ns, met; row slack_setup_slow (>= 0 ns): tt 0.0777 ns, met; row slack_hold_slow (>= 0 ns): tt 0.1654 ns, met; row slack_setup_fast (>= 0 ns): tt 1.254 ns, met; row slack_hold_fast (>= 0 ns): tt 0.076 ns, met.
+The rows: row flow_violations (<= 0 violations): tt 0 violations, met; row flow_derate (>= 5 %): tt 5 %, met; row flow_word_clock (<= 8 ns): tt 8 ns, met; row flow_fast_clock (<= 4 ns): tt 4 ns, met; row slack_setup_slow (>= 0 ns): tt 0.2164 ns, met; row slack_hold_slow (>= 0 ns): tt 0.2033 ns, met; row slack_setup_fast (>= 0 ns): tt 1.205 ns, met; row slack_hold_fast (>= 0 ns): tt 0.0945 ns, met.
 
 The logic's cells and flip-flops in its own quick synthesis (`make synth`: yosys flattened, abc on the typical Liberty, OpenSTA at the slow corner with ideal clocks), module by module, are in docs/logic.md, "Size and timing", of the same commit; the flow's own count is its cell instances above (its tap cells, the repair's buffers and the antenna diodes among them).
 
 ## Pending
 
-From signoff/pending as committed at the run's commit dca294e0cde27b1573f3b301329a61f6d3aaddee (git show).
+From signoff/pending as committed at the run's commit 6cac7402877cf5744e6c913c1dc3f2d5430c879c (git show).
 
 | Pending | Reason |
 |---|---|
-| celsi:spec:logic_bench | unmet: 100 failed checks in 12 of the 180 (case, phase) runs of the bench logic (`LOGIC_JOBS=2 LOGIC_IDLE_JOBS=2 python3 -m celsi.logic_bench`, 68 byte cases and 22 cases of the 16-bit lane's repair at wclk phases 1.625 and 3.625 ns; logic on the model) in the run of .ci/run on a clean clone of e1b6cd9 (and of 17b1f44 before it), the training sequencer rebuilt on whole PRBS7 periods, after four recorded attempts on it (docs/attempts/logic_bench.md, second part); every miss is listed with its cause in tests/cases/logic_misses.txt (listed_misses 12, new_misses 0): logic16_retrain_repair (both phases: byte 0's confirmed delay window starts at code 13, then 12, at the sweep's run edge: delay 22 then 21, each 0.5 from the centre), and logic_offset_wide (both phases: the window sweep's run is wider than the widest-window run), logic_table_edge_hole_both and _vref (1.625 ns: a sparse failing code inside a window that the two-code scans step over), logic_table_edge_lens_both_r256 (both: a code erring at 1/256 passes a 512-bit confirmation), logic_table_no_run and logic_table_no_run_late (both: sparse errors eight codes deep, the walks reach the Vref bound) |
-| celsi:spec:trim_lost_codes | not built: the blocks bench runs the strobe trim at the codes of its strobe block runs and prints no trim_lost_codes (codes of every setting that the trim's pins select at which its output does not carry each edge of the strobe once); design runs of the trim bench's deck at every setting on the present cell (the figures in cells/stb_trim.spice; transistors, rx_fe extracted) found setting 2 losing its codes 19 .. 31 and setting 3 its codes 13 .. 31 at ss_125C_1v71 and setting 3 its code 31 at tt_025C_1v80, and the blocks bench's strobe runs at tt_025C_1v80 setting 3's code 24 (its second run), so that the model carries setting 3's sixteen codes with t3 set as lost there; settings 0 and 1 keep every code at the three corners; the part to build: the trim made to keep the clock at every code of every setting, the blocks bench's runs of every code of every setting and the figure |
+| celsi:spec:logic_bench | unmet: 131 failed checks in 15 of the 196 (case, phase) runs of the bench logic (`python3 -m celsi.logic_bench`, 76 byte cases and 22 cases of the 16-bit lane's repair at wclk phases 1.625 and 3.625 ns; logic on the model) on the logic with the DAC-end test by width (`SIGNOFF_DIR=... LOGIC_JOBS=6 python3 -m celsi.logic_bench`, a design run; the same figures are expected in CI's run), the training sequencer rebuilt on whole PRBS7 periods, after four recorded attempts on it (docs/attempts/logic_bench.md, second part); every miss is listed with its cause in tests/cases/logic_misses.txt (listed_misses 15, new_misses 0): logic_offset_wide (both phases: the window sweep's run is wider than the widest-window run), logic_table_edge_hole_both and _vref (1.625 ns: a sparse failing code inside a window that the two-code scans step over), logic_table_edge_lens_both_r256 (both: a code erring at 1/256 passes a 512-bit confirmation), logic_table_no_run and logic_table_no_run_late (both: sparse errors eight codes deep, the walks reach the Vref bound), logic_class_sparse_edge_narrow (3.625 ns: the first setting's touch points now run until every judged bit has failed, and the later points fall on other sparse errors), logic_offset_edge_ss_wide (both: two eyes in the trim's range at ss_125C_1v71 setting 0, the touch test moves on the second's full windows at delay code 31 where the sweep's rule keeps setting 0), logic_offset_edge_tt_cut (both: an offset of +165 mV, just beyond the DAC's range, where the trim's end cuts the eye at every setting: the DAC-end test by width is not made and the bit ends unflagged); and the specification's requirement that an offset beyond the DAC's range end in a flagged time-out is not met in a band just beyond each end of the DAC's range: design runs of the training's rule flag from +150 / +130 / +150 mV and -140 / -130 / -150 mV at tt / ss / ff (the DAC's ends +-139, +128 / -129, +-150 mV; up to 11 / 7 / 15 mV unflagged beyond them, and a skew of +30 ps flags a bit one to two codes inside the range), after five recorded attempts (docs/attempts/dac_end_band.md) |
+| celsi:spec:trim_lost_codes | not built, and missed in design runs: the blocks bench runs the strobe trim at the codes of its strobe block runs and prints no trim_lost_codes (codes of every setting that the trim's pins select at which its output does not carry each edge of the strobe once); design runs of the trim bench's deck at every setting on the present cell (the figures in cells/stb_trim.spice; transistors, rx_fe extracted) found setting 2 losing its codes 19 .. 31 (13 codes) and setting 3 its codes 13 .. 31 (19 codes) at ss_125C_1v71 and setting 3 its code 31 at tt_025C_1v80 (32 and 1 codes, against the row's 0), and the blocks bench's strobe runs at tt_025C_1v80 setting 3's code 24 (its second run), so that the model carries setting 3's sixteen codes with t3 set as lost there; settings 0 and 1 keep every code at the three corners, and setting 0 every code at ss, -40 C, 1.71 V too (no row there; cells/stb_trim.spice); the part to build: the trim made to keep the clock at every code of every setting, the blocks bench's runs of every code of every setting and the figure |
 | celsi16_flow | not built: CI's flow bench takes the byte logic with its spare, celsi_logic #(.BITS(9)), the block that celsi16_logic instantiates twice, not celsi16_logic itself: celsi16_logic's flow (`make flow16`, a design run on three threads on the repair's first RTL) routed with no violation but missed setup at the slow corner by 1.24 ns (the 8:16 stage's half-clock path, since moved to clk125) and took 72 wall and 171 CPU minutes, some 54 minutes in CI, which would take CI past the 60 minutes that half its limit allows; the part to build: celsi16_logic through the flow within CI's time (one byte placed and routed as a block and placed twice, or a flow that holds its time), its bus's read paths (-0.30 ns from bus_addr in that run) closed |
 | byte_loads_nine_lanes | not built: the benches that stand in for the byte's loads on the strobe's clocks and the preamps' bias (benches/model/stb_net.spice and stb_codes.spice, which fit the model's strobe; benches/trim.spice; benches/decide.spice of signoff/rx_fe.toml; benches/loads/byte_clock_load.spice; pa_ac's tails; celsi.margins' transistor points) still load clk_e, clk_o and nbias with the eight data lanes, while the lane carries nine (the spare): in the lane, whose every block is in place, the sample offset at ss_125C_1v71 rose from 44.81 to 49.77 ps (row sample_offset, limit 50; `signoff sim signoff/celsi.toml lane` at each corner on the lane with its spare; 35.79 ps in the run of .ci/run on a clean clone of 17b1f44, des_div rebuilt, where the model trained code 14 there, not 15; 32.86 ps in that of e1b6cd9, on the present stb_trim, code 14); the part to build: every such bench loaded with the nine lanes, and the rows taken again |

@@ -317,24 +317,25 @@ codes (design runs of the sweep's rule on the blocks bench's models of the run o
 
 By width [M_DEND], after the window sweep, where the byte has a full start window (a window of the whole
 range at d_s), a cut-window bit is left (a start window touching code 0 or 63, not both, not cut by
-height) and no full bit passed at delay code 0 or 31 in the sweep. In the sweep each cut-window bit is swept
-on its cut side at the DAC's middle code in place of its edge there, which lies at the DAC's end: code 32
-with the low edges for a window cut at code 0, code 31 with the high edges for one cut at 63; each bit's
-longest run of passing delay codes in each sweep is kept. A full bit's eye at code 63 is about 31.5 codes
-above its centre; a cut-window bit's eye at code 32 is 32 codes above the DAC's end and more above its
-centre where that centre lies beyond code 0. The eyes' widths in delay at those heights compare: where the
-cut-window bit's run at code 32 is shorter than the full bits' runs at code 63 on average (its length
+height) and no full bit passed at delay code 0 or 31 in the sweep. In the sweep each cut-window bit is
+swept on its cut side at the DAC's middle code in place of its edge there, which lies at the DAC's end:
+code 32 with the low edges for a window cut at code 0, code 31 with the high edges for one cut at 63; each
+bit's longest run of passing delay codes in each sweep is kept. A full bit's eye at code 63 is about 31.5
+codes above its centre; a cut-window bit's eye at code 32 is 32 codes above the DAC's end and more above
+its centre where that centre lies beyond code 0. The eyes' widths in delay at those heights compare: where
+the cut-window bit's run at code 32 is shorter than the full bits' runs at code 63 on average (its length
 times the count of full bits less than the sum of theirs), its centre lies beyond code 0; at the top, its
 run at code 31 against the full bits' at code 0. Both sides compare an eye's half with the same half (the
-eye's lower half at the slicers is narrower than its upper half at the same height: runs of 12 to 17
-delay codes at code 0 against 18 to 20 at code 63 at ss_125C_1v71, setting 1), and the average takes out
-most of the full bits' own offsets (each moves its run at the DAC's end by a code or so). A run's length
-does not depend on where the run lies, so the bits' skews do not enter; where a full bit's eye at code 0
-or 63 reaches delay code 0 or 31, its run is cut short by the trim's end, its length would read the
-skews, and the test is not made. BITS + 22 word clocks on the shared compare: a first pass sums and counts
-the full bits' runs, a second gives each verdict (its product and its compare each registered). Where it takes a bit out, the byte's run is the window
-sweep's second run, of the other bits alone; where it takes out only some of the cut-window bits, the
-others' edges are left to the delay confirmation, which walks [a, b] in while any bit fails at its edges.
+eye's lower half at the slicers is narrower than its upper half at the same height: runs of 12 to 17 delay
+codes at code 0 against 18 to 20 at code 63 at ss_125C_1v71, setting 1), and the average takes out most of
+the full bits' own offsets (each moves its run at the DAC's end by a code or so). A run's length does not
+depend on where the run lies, so the bits' skews do not enter; where a full bit's eye at code 0 or 63
+reaches delay code 0 or 31, its run is cut short by the trim's end, its length would read the skews, and
+the test is not made. BITS + 22 word clocks on the shared compare: a first pass sums and counts the full
+bits' runs, a second gives each verdict (its product and its compare each registered). Where it takes a
+bit out, the byte's run is the window sweep's second run, of the other bits alone; where it takes out only
+some of the cut-window bits, the others' edges are left to the delay confirmation, which walks [a, b] in
+while any bit fails at its edges.
 
 What the tests do not flag. A window of the whole range is never cut, nor, where no window is full, a
 window touching an end that holds more than half the widest: narrow eyes at the DAC's ends beside eyes as
