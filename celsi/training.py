@@ -241,8 +241,9 @@ SETTINGS = 4                  # the strobe trim's settings, in the order the tra
 def full_window_touch(sweeps):
     """Whether the full bits' run touches delay code 0 or 31: the bits whose Vref window is the whole DAC
     range at some delay code (those that the training's touch test judges: its full bits' test looks for
-    them at the touch end, two delay codes inside it and at its start delay), the first longest run of delay codes at which every one of them has a window of the whole
-    range, touching code 0 or 31: the training's rule for moving to the next setting. A bit whose window
+    them at the touch end, two delay codes inside it and at its start delay), the first longest run of
+    delay codes at which every one of them has a window of the whole range, touching code 0 or 31: the
+    training's rule for moving to the next setting. A bit whose window
     is never the whole range (one that passes nowhere, a dead bit, or one that the DAC's end or its own
     height cuts) never holds the setting. A sweep in which no bit's window is ever full does not touch."""
     if sweeps is None or len(sweeps) not in LANES:

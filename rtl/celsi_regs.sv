@@ -201,10 +201,9 @@ module celsi_regs #(
 
     // the crossing's running flag (rx_cdc_fifo's started, a clk250 register) taken into a clk125 register
     // before STATUS's read select, so that the read's path from the clk250 domain, on clk250's edge half a
-    // clk125 period before, is that register's input alone: with the select behind it, the flow's run on
-    // the byte with the DAC-end test by width missed setup there by 0.25 ns at the slow corner, clk250's
-    // tree three delay cells late to balance clk125's mean against this block's early branch (a status
-    // bit, so a clock of latency is of no account)
+    // clk125 period before, is that register's input alone and does not depend on how far the clock tree
+    // balances clk250 against this block's branch of clk125 (docs/failures/flow-status-read-from-clk250.md);
+    // a status bit, so a clock of latency is of no account
     always_ff @(posedge clk or posedge rst) begin
         if (rst) rx_run_q <= 1'b0;
         else     rx_run_q <= rx_running;
