@@ -435,7 +435,7 @@ a flow's slack); the byte alone (`python3 -m celsi.synth --top celsi_logic`, BIT
 2,768 flip-flops, +0.07 ns (the sequencer's scan_new), where the logic before the DAC-end test by width
 gave 15,757 and 2,291, -0.04 ns, the logic before the DAC-end test 15,603 and 2,269, +0.11 ns, and the
 eight-lane byte of that logic 13,335 and 2,016 (these runs: `python3 -m celsi.synth --out build/...`,
-with and without `--top celsi_logic`, on the logic of this commit, and of the commits before it for the
+with and without `--top celsi_logic`, on the logic of 6cac740 (the present rtl/), and of the commits before it for the
 earlier figures). CI's flow of the byte with its spare on the logic of 6cac740
 meets setup at both corners (slack_setup_slow 0.2164 ns, the results above).
 
